@@ -1,0 +1,1 @@
+"""halswing: measurements on the die-to-die data slice's ngspice waveforms."""
