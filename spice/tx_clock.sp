@@ -6,7 +6,7 @@
 *   txclk  15 um (from the clock tree)   3.0 fF
 *   vhi, vmid, vlo  8 um each            1.6 fF
 .subckt tx_clock txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad vdd vss
-xmux txclk vss vss vss vdd vss vss vss yc vdd vss tx_mux4
+xmux txclk vss vss vss vdd vss vss vdd yc vdd vss tx_mux4
 xdrv yc txcpad ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref vhi vmid vlo vdd vss tx_driver
 xstr vhi vmid vlo vdd vss tx_rstring
 cwck txclk vss {3f*cap_scale*wire_scale}
