@@ -48,10 +48,11 @@ def main():
     codes = codes_at_corner(setup)
     for key, value in codes.items():
         say(f"code_{key}", value)
-    deck, info = lane.lane_deck(setup, codes)
+    taps = lane.string_levels(setup)
+    deck, info = lane.lane_deck(setup, codes, taps)
     lane.run_ngspice(deck, setup.folder / "lane.sp", minutes=55)
     data = waves.read_wrdata(setup.folder / "lane.dat", info["probes"])
-    result = lane.measure_lane(data, info, setup.vdd, lane.line_capacitance())
+    result = lane.measure_lane(data, info, setup.vdd, lane.line_capacitance(setup))
     for name, value in result.items():
         say(name, value)
     measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], lane.UI, result["t_eye_from_ns"] * 1e-9, result["t_eye_to_ns"] * 1e-9,

@@ -13,12 +13,16 @@ with an odd count of inversions, so xa toggles once per ck period. NIan/NIap (1/
 Outputs, each through two inverters (3/4 fins, then 16/20 fins) for 8 bits of demux clock load (8 fins each of ck2
 and ck2b per demux, 64 fins) and 32 fF of spine: ck2 from xa and ck2b from xab change after ck falls; ck2q from
 xbb and ck2qb from xb change after ck rises, a quarter of the 2 GHz period away. The 1-fin inverters keep the load on
-the dynamic nodes xa and xb small; the 3/4 stage is a fanout of about 5 into the 16/20 drivers.
-Figures at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp): divides by two at every corner (no edge missing); ck fall to ck2 rise
+the nodes xa and xb small; the 3/4 stage is a fanout of about 5 into the 16/20 drivers.
+Static hold: a clocked feedback inverter on each latch, on only while that latch is opaque (1-fin stacks): xa from xab
+(NFApd/NFApc/NFAnc/NFAnd, enabled while ck is high), xb from xbb (NFB*, enabled while ck is low). The first cut was
+dynamic; its floating nodes left the lane's DC operating point singular, and a stopped clock lost the divider's state.
+Figures of the dynamic first cut at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp): divides by two at every corner (no edge missing); ck fall to ck2 rise
 47.8/70.3/34.9 ps, ck rise to ck2q rise 54.9/80.0/40.6 ps; quadrature error (ck2q rise - ck2 rise - 125 ps)
 4.8/1.0/3.7 ps; ck2 duty 0.495/0.491/0.496. The complement lags by the 1-fin inverter: ck2/ck2b skew 9.0/13.7/6.8 ps,
 ck2q/ck2qb 12.6/18.3/9.9 ps; the demux's data changes a clock-to-q after the flop's edge, about 125 ps plus the
-divider's delay away from these edges, and no bit error followed. Held nodes xa, xb stay within 10.6/20.5/3.9 mV of their rails in their hold phase (mV, larger of the two).
+divider's delay away from these edges, and no bit error followed. Held nodes xa, xb stayed within 10.6/20.5/3.9 mV of their rails in their hold phase (mV, larger of the two). That
+bench was not rerun with the static latches, which the transistor lane (bench lane) runs.
 lvt, l = 20n. Sizes are the first cut's, checked, not swept. Every internal net carries 0.15 fF.} -1400 -1400 0 0 0.25 0.25 {}
 C {ipin.sym} -500 0 0 0 {name=p1 lab=ck}
 C {opin.sym} -500 100 0 0 {name=p2 lab=ck2}
@@ -222,3 +226,55 @@ C {lab_pin.sym} 900 1230 0 0 {name=l146 lab=vss}
 C {capa.sym} 1050 1200 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 1050 1170 0 0 {name=l147 lab=u4}
 C {lab_pin.sym} 1050 1230 0 0 {name=l148 lab=vss}
+C {pfet.sym} 200 1600 0 0 {name=NFApd model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1570 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 180 1600 0 0 {name=l150 lab=xab}
+C {lab_pin.sym} 220 1630 0 0 {name=l151 lab=fau}
+C {lab_pin.sym} 220 1600 0 0 {name=l152 lab=vdd}
+C {pfet.sym} 400 1600 0 0 {name=NFApc model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 1570 0 0 {name=l153 lab=fau}
+C {lab_pin.sym} 380 1600 0 0 {name=l154 lab=ckb}
+C {lab_pin.sym} 420 1630 0 0 {name=l155 lab=xa}
+C {lab_pin.sym} 420 1600 0 0 {name=l156 lab=vdd}
+C {nfet.sym} 600 1600 0 0 {name=NFAnc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1570 0 0 {name=l157 lab=xa}
+C {lab_pin.sym} 580 1600 0 0 {name=l158 lab=ck}
+C {lab_pin.sym} 620 1630 0 0 {name=l159 lab=fad}
+C {lab_pin.sym} 620 1600 0 0 {name=l160 lab=vss}
+C {nfet.sym} 800 1600 0 0 {name=NFAnd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 1570 0 0 {name=l161 lab=fad}
+C {lab_pin.sym} 780 1600 0 0 {name=l162 lab=xab}
+C {lab_pin.sym} 820 1630 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 820 1600 0 0 {name=l164 lab=vss}
+C {pfet.sym} 1000 1600 0 0 {name=NFBpd model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 1570 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 980 1600 0 0 {name=l166 lab=xbb}
+C {lab_pin.sym} 1020 1630 0 0 {name=l167 lab=fbu}
+C {lab_pin.sym} 1020 1600 0 0 {name=l168 lab=vdd}
+C {pfet.sym} 1200 1600 0 0 {name=NFBpc model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 1570 0 0 {name=l169 lab=fbu}
+C {lab_pin.sym} 1180 1600 0 0 {name=l170 lab=ck}
+C {lab_pin.sym} 1220 1630 0 0 {name=l171 lab=xb}
+C {lab_pin.sym} 1220 1600 0 0 {name=l172 lab=vdd}
+C {nfet.sym} 1400 1600 0 0 {name=NFBnc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 1570 0 0 {name=l173 lab=xb}
+C {lab_pin.sym} 1380 1600 0 0 {name=l174 lab=ckb}
+C {lab_pin.sym} 1420 1630 0 0 {name=l175 lab=fbd}
+C {lab_pin.sym} 1420 1600 0 0 {name=l176 lab=vss}
+C {nfet.sym} 1600 1600 0 0 {name=NFBnd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1620 1570 0 0 {name=l177 lab=fbd}
+C {lab_pin.sym} 1580 1600 0 0 {name=l178 lab=xbb}
+C {lab_pin.sym} 1620 1630 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 1620 1600 0 0 {name=l180 lab=vss}
+C {capa.sym} 150 1800 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 150 1770 0 0 {name=l181 lab=fau}
+C {lab_pin.sym} 150 1830 0 0 {name=l182 lab=vss}
+C {capa.sym} 300 1800 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 300 1770 0 0 {name=l183 lab=fad}
+C {lab_pin.sym} 300 1830 0 0 {name=l184 lab=vss}
+C {capa.sym} 450 1800 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 450 1770 0 0 {name=l185 lab=fbu}
+C {lab_pin.sym} 450 1830 0 0 {name=l186 lab=vss}
+C {capa.sym} 600 1800 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 600 1770 0 0 {name=l187 lab=fbd}
+C {lab_pin.sym} 600 1830 0 0 {name=l188 lab=vss}

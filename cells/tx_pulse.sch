@@ -12,8 +12,9 @@ Systems, Section 3, Fig. 3: NAND and NOR with a short delay line). Ports: a pg n
 Sizes, from the tx_drive bench (td_ps = pg width at vdd/2): TD 44.6 ps at tt, 63 ps at ss, 34 ps at ff.
   delay line rvt 1,1,1,1 fins then N3/P3 (it drives the NOR and NAND ad inputs, 24 fins): three lvt stages gave
   only 25 ps and 53 mV of swing; five rvt stages give 44.6 ps. TD ends well inside the 125 ps UI at every corner.
-  pg driver N18/P18 drives 184 fins of PMOS gates in tx_drive (about 9 fF with its wires): pg reaches 0 V and vdd
-  inside each pulse at tt. ng driver N16/P16 for 138 fins of NMOS gates. NOR P stack 10 + 10 fins, N 5 + 5; NAND
+  pg driver N18/P18 was sized for 184 fins of PMOS gates in tx_drive (about 9 fF with its wires): pg reaches 0 V and
+  vdd inside each pulse at tt; ng driver N16/P16 for 138 fins of NMOS gates. Since tx_drive was scaled by 0.45 they
+  drive 83 and 64 fins, with faster edges; they were not resized (energy to be had there). NOR P stack 10 + 10 fins, N 5 + 5; NAND
   N stack 10 + 10, P 5 + 5: each drives a 32-36 fin inverter with edges near its own. Input inverter N5/P5: the load
   that y (tx_mux4) drives, with the NOR/NAND ab inputs (30 fins) as its own load.
 24 devices (lvt except the delay line); every net carries 0.15 fF.} -1200 -900 0 0 0.25 0.25 {}

@@ -31,7 +31,8 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12  # 8 Gb/s
 EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inverter
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
-IREF = 20e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes)
+IREF = 10e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, about 5 uA each)
+TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control takes smaller ones at the edges)
 LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
 
 
@@ -124,6 +125,27 @@ def channel_netlist():
     return path
 
 
+def header_param(setup, name):
+    """A .param of the corner's header (res_scale, cap_scale, wire_scale, vdd); raises ValueError when it is absent."""
+    text = setup.header.read_text()
+    m = re.search(rf"\b{name}\s*=\s*\{{?\s*([-+0-9.eE]+)", text)
+    if not m:
+        raise ValueError(f"{setup.header}: no .param {name}")
+    return float(m.group(1))
+
+
+def line_capacitance(setup):
+    """The data line's total capacitance at the corner (F): the trace's ground capacitance and its couplings to both
+    neighbours, read from the generated channel netlist, and the two 150 fF bumps, all times cap_scale."""
+    from . import channel
+    caps = channel.netlist_caps(channel.read_netlist(channel_netlist().read_text()))
+    bump = re.search(r"\{([-+0-9.eE]+)f\*cap_scale\}", bump_netlist().read_text())
+    if not bump:
+        raise ValueError(f"{bump_netlist()}: no bump capacitance of the form {{Nf*cap_scale}}")
+    nominal = caps["d"] + caps[("a", "d")] + caps[("b", "d")] + 2 * float(bump.group(1)) * 1e-15
+    return nominal * header_param(setup, "cap_scale")
+
+
 def run_ngspice(deck_text, path, minutes=60):
     """Runs a deck in batch mode; any error line in its log fails the run (ASAP7 can abort with exit code 0)."""
     path.write_text(deck_text)
@@ -137,6 +159,43 @@ def run_ngspice(deck_text, path, minutes=60):
     if done.returncode != 0 or bad or "analysis" not in text.lower():
         raise RuntimeError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
     return text
+
+
+def string_levels(setup):
+    """The resistor string's taps (vhi, vmid, vlo) at the corner, from an operating point of one tx_rstring."""
+    lines = ["* tx_rstring taps at the corner", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
+             "vvdd vdd 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring", ".control", "op", "print v(vhi) v(vmid) v(vlo)",
+             ".endc", ".end"]
+    text = run_ngspice("\n".join(lines), setup.folder / "string.sp", minutes=2)
+    taps = []
+    for name in ("vhi", "vmid", "vlo"):
+        m = re.search(rf"v\({name}\)\s*=\s*(\S+)", text)
+        if not m:
+            raise RuntimeError(f"string.sp printed no v({name})")
+        taps.append(float(m.group(1)))
+    return tuple(taps)
+
+
+def channel_nodes():
+    """The internal nodes of the generated channel, by line ('d', 'a', 'b'), ports left out."""
+    from . import channel
+    nodes = {"d": set(), "a": set(), "b": set()}
+    for e in channel.read_netlist(channel_netlist().read_text()):
+        for n in e.nodes:
+            if n != "vss" and n not in channel.PORTS:
+                nodes[channel._line_of(n)].add(n)
+    return {k: sorted(v) for k, v in nodes.items()}
+
+
+def line_initial_conditions(instance, ports, levels):
+    """`.ic` lines that start one hs_channel instance's three lines, their bumps and pads, at their keepers' levels:
+    `ports` maps 'd', 'a', 'b' to (near net, far net), `levels` maps them to volts."""
+    out = []
+    for line, nodes in channel_nodes().items():
+        names = list(ports[line]) + [f"{instance}.{n}" for n in nodes]
+        for k in range(0, len(names), 8):
+            out.append(".ic " + " ".join(f"v({n})={levels[line]:.4f}" for n in names[k:k + 8]))
+    return out
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -177,7 +236,7 @@ def rx_code_sweep(setup):
     return code, thresholds, vmid
 
 
-def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=127):
+def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=64):
     """Mean far-end level of the transmitter at codes 0..12 under `pattern` ("prbs" or "clock"); returns (code, levels)."""
     vdd, t0 = setup.vdd, 4 * UI
     bits = measure.prbs7(nbits + 8) if pattern == "prbs" else np.array([(k + 1) % 2 for k in range(nbits + 8)], dtype=np.uint8)
@@ -191,7 +250,7 @@ def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=127):
                   f"xres{k} ao{k} ro{k} vdd 0 rx_restore"]
     t_end = t0 + (nbits + 8) * UI
     t_from = t0 + (8 + min(40, nbits // 2)) * UI  # past the start-up of the level
-    lines += [f".tran 1p {t_end:.4e}", ".control", "run"]
+    lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g}", ".control", "run"]
     lines += [f"meas tran lvl{k} avg v(rxp{k}) from={t_from:.4e} to={t_end:.4e}" for k in range(13)]
     lines += ["print " + " ".join(f"lvl{k}" for k in range(13)), ".endc", ".end"]
     text = run_ngspice("\n".join(lines), setup.folder / f"tx_sweep_{name}.sp", minutes=20)
@@ -207,7 +266,7 @@ def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=127):
 class Pattern:
     """The lane's bits: a preamble (not counted), then the 383 checked bits, then a tail for the latency."""
 
-    preamble: int = 48
+    preamble: int = 32
     tail: int = 24
 
     def bits(self):
@@ -217,8 +276,13 @@ class Pattern:
         return np.concatenate([start, checked, tail]).astype(np.uint8), len(start), len(checked)
 
 
-def lane_deck(setup, codes, pattern=Pattern(), t_start=8 * UI):
-    """The whole lane's deck; bit n occupies the mux window [t_start + n*UI, t_start + (n+1)*UI)."""
+def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
+    """The whole lane's deck; bit n occupies the mux window [t_start + n*UI, t_start + (n+1)*UI).
+    The run starts from initial conditions (uic), not from an operating point: ngspice finds no DC solution of the
+    whole lane (its flops, latches and the line's high-impedance DC path), so every line, bump and pad starts at the
+    level its keeper holds (taps = the string's vhi, vmid, vlo, by the first bit each driver sends) and every other
+    node at 0 V; the circuits settle in the bits before the preamble, and the line's level is the one an operating
+    point would give."""
     vdd = setup.vdd
     bits, n_pre, n_checked = pattern.bits()
     n = len(bits)
@@ -232,11 +296,13 @@ def lane_deck(setup, codes, pattern=Pattern(), t_start=8 * UI):
     for i in range(4):
         lane = bits[i::4]
         lines.append(driven(f"txd{i}", f"txd{i}", lane, t_start + (i - 1.5) * UI, 4 * UI, vdd))
-    # Quarter-rate phases: ph_i high for 2 UI from t_start + i*UI, period 4 UI.
-    cycles = nb // 4 + 2
+    # Quarter-rate phases: ph_i high for 2 UI from t_start + i*UI, period 4 UI, running from t = 0, so that exactly one
+    # branch of the mux is open at every instant, the operating point included.
+    slots = np.arange(int(round(t_end / UI)) + 1)
+    k0 = int(round(t_start / UI))
     for i in range(4):
-        phase_bits = np.array([1, 1, 0, 0] * cycles, dtype=np.uint8)
-        lines.append(driven(f"ph{i}", f"ph{i}", phase_bits, t_start + i * UI - 4 * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
+        phase_bits = (((slots - k0 - i) % 4) < 2).astype(np.uint8)
+        lines.append(driven(f"ph{i}", f"ph{i}", phase_bits, 0.0, UI, vdd, "INVx4_ASAP7_75t_R"))
     # Forwarded clock: 4 GHz, edges in the middle of each data window.
     clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
     lines.append(driven("txclk", "txclk", clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, "INVx4_ASAP7_75t_R"))
@@ -262,7 +328,14 @@ def lane_deck(setup, codes, pattern=Pattern(), t_start=8 * UI):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
               "v(xdut.xrx.d)", "v(xdut.ck)", "i(vvddd)", "i(vvddc)"]
-    lines += [f".tran 0.5p {t_end:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    vhi, _, vlo = taps
+    level = lambda bit: vhi if bit else vlo
+    nbit0 = {name: measure.prbs7(1, state=state)[0] for name, state in (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))}
+    lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
+                                     {"d": level(bits[0]), "a": level(nbit0["na"]), "b": level(nbit0["nb"])})
+    lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
+                                     {"d": level(clock_bits[0]), "a": level(nbit0["nc"]), "b": level(nbit0["nd"])})
+    lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, t_start=t_start, t_end=t_end,
                                   probes=probes)

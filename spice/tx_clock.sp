@@ -1,5 +1,5 @@
 * tx_clock: the forwarded clock's transmitter. txclk (4 GHz, in quadrature to the data) passes through a tx_mux4
-* whose first branch is held open (p0 = vdd, p1..p3 = vss; d1..d3 tied low): the mux's own data-to-output delay, so
+* whose first branch is held open (p0 = p3 = vdd, p1 = p2 = vss; d1..d3 tied low): the mux's own data-to-output delay, so
 * that the clock leaves the mux as late as the data does. Then the replica tx_driver (codes ctc0..11) and a
 * tx_rstring of its own on the clock supply.
 * Wire loads, {C*cap_scale*wire_scale} at 0.2 fF/um:

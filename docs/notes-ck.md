@@ -1,8 +1,10 @@
 # Receiver clock and flop leaves: rx_saff, rx_div2, rx_demux2, rx_clkbuf (notes)
 
 These are first-cut transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, with 0.15 fF on every
-leaf net. This pass checked the cells as an earlier helper drew them; no size or topology was changed (see "Design
-failures met": none of the cells failed at a corner). Each figure below is marked "bench" (the committed deck named)
+leaf net. This pass checked the first-cut cells at three corners; no size or topology was changed by it (see "Design
+failures met": none of the cells failed at a corner). Afterwards rx_div2 and rx_demux2 were made static (a clocked
+feedback inverter on every latch, see the cells' texts); the figures below are of the dynamic first cut, and this
+bench was not rerun since. Each figure below is marked "bench" (the committed deck named)
 or "scratch" (not committed). Bench figures come from `scripts/ngspice.sh` on the per-corner wrappers, run by hand,
 not through `signoff sim`.
 
@@ -120,7 +122,7 @@ No cell failed at a corner in this bench: no wrong division, no bit error, no he
   by source stepping; rx_demux2 and rx_clkbuf converge directly. The bench holds 16 SR latches, 16 demuxes (64 C2MOS
   stages, half of them floating at any clock level) and the divider's loop. Fix: both runs start from zero
   (uic), and the code-nearest-vdd/2 search reads nine feedback rx_amp copies in the first run instead of 13 .op.
-  The lead's lane log showed "Transient op failed, timestep too small" at tt, possibly the same cause (not checked).
+  The lane met the same failure ("Transient op failed, timestep too small"); see docs/failures.md.
 - ngspice control language: a vector named `ne` is read as the operator "not equal" (syntax error in the probe
   loop of the first tt run; setup/hold were not computed there). Renamed.
 - Run time: the first version (13.4 ns) took 18 minutes at tt. Cut to 8.4 ns (20 ck periods in the window,

@@ -9,7 +9,7 @@ failures met. Every figure below is from the schematic netlists (no layout), fro
 |---|---|---|
 | tx_mux4 | d0 d1 d2 d3 p0 p1 p2 p3 y vdd vss | 34 (four 3-stack tri-state cells, 4 phase inverters, output inverter) |
 | tx_pulse | a pg ng vdd vss | 24 (input inverter, 5-stage rvt delay line, NOR, NAND, pg and ng drivers) |
-| tx_drive | pg ng c0 .. c11 pad vdd vss | 26 (main PMOS 76 fins, NMOS 60 fins, 6 + 6 graded trim legs) |
+| tx_drive | pg ng c0 .. c11 pad vdd vss | 26 (main PMOS 34 fins, NMOS 27 fins, 6 + 6 graded trim legs; first cut 76 / 60, scaled by 0.45 after the lane, see below) |
 | tx_keeper | a enref vhi vmid vlo pad vdd vss | 8 devices + 150 kohm |
 | tx_rstring | vhi vmid vlo vdd vss | 4 resistors (24k, 5k, 5k, 24k) |
 
@@ -31,7 +31,8 @@ level; a scratch run gave 27 ps from d0 to y with p3 = vdd and 22 ps with p3 = v
   `scripts/ngspice.sh benches/blocks/tx_drive_tt.sp LOG`.
 
 ## Figures
-FIGURES_TABLE
+The figures of these benches are in each cell's text (cells/tx_*.sch), each with the bench that made it; no
+separate table was kept.
 
 ## Design failures met
 - Pulse too short: a delay line of three lvt inverters gave TD of about 25 ps and only 53 mV of far-end swing
@@ -63,9 +64,14 @@ FIGURES_TABLE
   about 75 ps after the phase edge). Fix: sample a bit's level at its start + 130 ps (after its own edge, before
   the next one reaches the far end, at all three corners).
 
+## After these benches
+The figures above are of the first cut. In the transistor lane on the channel model its far end rang to 225 mV
+peak-to-peak at tt, and every device of tx_drive was scaled by 0.45 (cells/tx_drive.sch gives the sizes and the
+scratch run behind them). The tx_drive, tx_trim and tx_keeper benches were not rerun with the new sizes.
+
 ## Open
 - Reference mode needs the data still: tx_pulse has no enable, so a toggling a moves the pad off vmid. The logic
-  must hold txd (or the lead adds an enable) while enref = 1.
+  must hold txd (or tx_pulse gets an enable) while enref = 1.
 - At ss (100 C) the output stage's leakage holds a resting pad 43-49 mV above vhi / vlo against the 150 kohm
   keeper; within a 64-bit run the level moves by under 3 mV, so the PRBS is not affected, but a long idle line
   rests above its keeper taps at ss.
@@ -73,6 +79,6 @@ FIGURES_TABLE
   codes 0 and 12 at tt), and the swing grows (137 mV at code 0, 133 mV at code 12 at tt; 173 and 167 mV at ff):
   a trained code far from 6 at ff could pass the 170 mV row.
 - The mux keeps about 6 ps peak-to-peak of data-dependent timing at y; the far end's crossings spread 7 ps at tt.
-- The channel model is not in these benches: the lumped line of the lane plan stands in for it.
+- The channel model is not in these benches: a lumped line stands in for it.
 - Not run: mismatch (the kit has none; the specification's 15 mV per fin is left to the lane's seeded runs), the
   doubled wire loads, and the clock replica's level (spice/tx_clock.sp) beyond the scratch check above.
