@@ -12,6 +12,8 @@ a taper of about 3 a stage. Chain B: in -> NB1 (5/5) -> b1 -> transmission gate 
 NB3 (14/16) -> b3 -> NB4 (54/64) -> ckb: three inversions, the gate standing in for the missing one's delay; NB1 is
 larger than NA1 because it drives the gate and NB3 through it. NX1, NX2 (1/1 inverters, a2 -> b2 and b2 -> a2)
 cross-couple the two chains' second nodes so that a2 and b2 cross together whatever the corner does to the gate.
+The same cell is the data's matched buffer in rx_slice (its ck output drives the two flops' d, each output loaded
+with the spine's 32 fF), so that the data's delay to the flops tracks the clock's.
 lvt, l = 20n. Sizes are the first cut's, checked, not swept.
 Figures at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp), driven by the real rx_amp and rx_restore from a 4 GHz +-60 mV
 clock: ck/ckb skew (ckb fall - ck rise, ckb rise - ck fall, larger) 0.7/1.4/0.5 ps; ck duty 0.510/0.534/0.508;

@@ -98,6 +98,34 @@ def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", sup
     return pwl(times, values, f"v{name}", f"{name}_in") + f"\nx{name} {name}_in {supply} 0 {node} {cell}"
 
 
+def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock"), suffixes=("",)):
+    """The transmitter's inputs as the lane sends them: txd0..3 (txd_i carries bits 4k + i and changes 1.5 UI before
+    its window [t_start + n*UI, +UI) opens), the quarter-rate phases ph0..3 (ph_i high for 2 UI from t_start + i*UI,
+    period 4 UI, running from t = 0, so that exactly one branch of the mux is open at every instant) and the 4 GHz
+    forwarded clock txclk (edges in the middle of each window). Each is a PWL with real edges into a kit inverter; one
+    PWL feeds an inverter per suffix (node NAME + suffix), so several copies of a transmitter see the same inputs."""
+    nb = len(bits)
+    forms = []
+    if "data" in which:
+        for i in range(4):
+            forms.append((f"txd{i}", *nrz_breakpoints(bits[i::4], t_start + (i - 1.5) * UI, 4 * UI, vdd, invert=True),
+                          "INVx2_ASAP7_75t_R"))
+        slots = np.arange(int(round(t_end / UI)) + 1)
+        k0 = int(round(t_start / UI))
+        for i in range(4):
+            phase_bits = (((slots - k0 - i) % 4) < 2).astype(np.uint8)
+            forms.append((f"ph{i}", *nrz_breakpoints(phase_bits, 0.0, UI, vdd, invert=True), "INVx4_ASAP7_75t_R"))
+    if "clock" in which:
+        clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
+        forms.append(("txclk", *nrz_breakpoints(clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, invert=True),
+                      "INVx4_ASAP7_75t_R"))
+    lines = []
+    for name, times, values, cell in forms:
+        lines.append(pwl(times, values, f"v{name}", f"{name}_in"))
+        lines += [f"x{name}{s} {name}_in vbench 0 {name}{s} {cell}" for s in suffixes]
+    return lines
+
+
 def includes(setup, with_levels=True):
     """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above."""
     lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
@@ -237,7 +265,11 @@ def rx_code_sweep(setup):
 
 
 def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=64):
-    """Mean far-end level of the transmitter at codes 0..12 under `pattern` ("prbs" or "clock"); returns (code, levels)."""
+    """Mean far-end level of the transmitter at codes 0..12 under `pattern` ("prbs" or "clock"); returns (code, levels).
+    13 tx_driver copies, driven together by one kit inverter, each on its own bump, channel (neighbours held at
+    ground) and bump, into an rx_amp at the receiver's code and its rx_restore. (A sweep through tx_slice, with the
+    mux and the phases as the lane sends them, read 11 mV higher at code 6 at ss, away from the lane's level, and
+    was not kept.)"""
     vdd, t0 = setup.vdd, 4 * UI
     bits = measure.prbs7(nbits + 8) if pattern == "prbs" else np.array([(k + 1) % 2 for k in range(nbits + 8)], dtype=np.uint8)
     lines = [f"* transmitter level per code ({pattern}): 13 copies, each on its own line", includes(setup, True),
@@ -254,7 +286,13 @@ def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=64):
     lines += [f"meas tran lvl{k} avg v(rxp{k}) from={t_from:.4e} to={t_end:.4e}" for k in range(13)]
     lines += ["print " + " ".join(f"lvl{k}" for k in range(13)), ".endc", ".end"]
     text = run_ngspice("\n".join(lines), setup.folder / f"tx_sweep_{name}.sp", minutes=20)
-    levels = np.array([float(re.search(rf"^lvl{k}\s*=\s*(\S+)", text, re.M).group(1)) for k in range(13)])
+    levels = []
+    for k in range(13):
+        m = re.search(rf"^lvl{k}\s*=\s*(\S+)", text, re.M)
+        if not m:
+            raise RuntimeError(f"tx_sweep_{name}.sp printed no lvl{k}")
+        levels.append(float(m.group(1)))
+    levels = np.array(levels)
     code = int(np.argmin(np.abs(levels - threshold)))
     return code, levels
 
@@ -292,20 +330,8 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
     lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True),
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
              f"iiref vbench iref {IREF:.4g}"]
-    # Data: txd_i carries bits 4k+i; it changes 1.5 UI before its window opens (its branch is off then).
-    for i in range(4):
-        lane = bits[i::4]
-        lines.append(driven(f"txd{i}", f"txd{i}", lane, t_start + (i - 1.5) * UI, 4 * UI, vdd))
-    # Quarter-rate phases: ph_i high for 2 UI from t_start + i*UI, period 4 UI, running from t = 0, so that exactly one
-    # branch of the mux is open at every instant, the operating point included.
-    slots = np.arange(int(round(t_end / UI)) + 1)
-    k0 = int(round(t_start / UI))
-    for i in range(4):
-        phase_bits = (((slots - k0 - i) % 4) < 2).astype(np.uint8)
-        lines.append(driven(f"ph{i}", f"ph{i}", phase_bits, 0.0, UI, vdd, "INVx4_ASAP7_75t_R"))
-    # Forwarded clock: 4 GHz, edges in the middle of each data window.
+    lines += serial_stimulus(bits, t_start, t_end, vdd)
     clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
-    lines.append(driven("txclk", "txclk", clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, "INVx4_ASAP7_75t_R"))
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {code_nets(dtc)} {code_nets(ctc)} 0 txpad txcpad"
                  f"\n+ rxpad rxcpad {code_nets(drc)} {code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")

@@ -1,0 +1,80 @@
+# halswing
+
+halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two compute chiplets on a
+passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
+4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver with switched trim legs and a weak
+keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
+with switched threshold-trim legs, a restoring inverter, two StrongARM flops on both clock edges, a divide-by-two and
+two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings about 120 mV. The 16-bit bus,
+its training logic and its statistical model are still to come (see "Open items").
+
+## Block diagram
+
+```
+ TX chiplet                                                              RX chiplet
+ txd0..3 (2 GHz) -> tx_mux4 -> tx_pulse -> tx_drive --+-> bump = channel = bump -> rx_amp -> rx_restore -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
+ ph0..3 (2 GHz, 0/90/180/270) ^            tx_keeper -+   (2 mm, 2 neighbours)    ^ drc0..11           +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
+                     dtc0..11 -> tx_drive   ^ tx_rstring (vhi vmid vlo), enref                      ck, ckb ^      ck2, ck2q ^     rxck2
+ txclk (4 GHz, quadrature) -> tx_mux4 replica -> tx_driver replica -> bump = channel = bump -> rx_amp replica -> rx_restore -> rx_clkbuf -> rx_div2
+                     ctc0..11 ^                                                          crc0..11 ^
+```
+
+- Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
+  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each schematic's text gives its topology and the reasons for its sizes.
+- Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
+  each net between leaves with its estimated wire load and the length it assumes.
+- Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
+  ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
+- Benches: `benches/lane.py` (the whole transistor lane), `benches/channel.py`, and design benches of the blocks in
+  `benches/blocks/` (not part of the sign-off).
+- Measurements: `halswing/measure.py`, `halswing/waves.py`, with tests in `tests/`.
+
+## Results
+
+Every figure below is from the schematic netlists (transistors, 0.15 fF on every leaf net and the estimated wire
+loads; no layout exists), simulated in ngspice 45 with the ASAP7 BSIM-CMG models, unless it says otherwise. The
+lane's figures come from bench `lane` (benches/lane.py): 32 preamble bits, then the 383 checked bits (255 PRBS7,
+64 ones, 64 zeros), then 24 tail bits at 8 Gb/s, both neighbours driven with their own PRBS7, codes from the
+block-level sweeps at the same corner (all four codes came out 6 at tt). They were made by the lane's deck at tt
+run on 2026-12-19 (the deck that `signoff run signoff/halswing.toml` writes at tt, run by hand in a scratch folder
+with codes 6; CI reruns it). The channel's come from bench `channel` at tt.
+
+| row (the specification's limit) | figure | source |
+|---|---|---|
+| bit errors at tt (0) / bits checked (at least 383) | 0 / 383 | lane, tt, transistors |
+| receiver bump swing (80 to 170 mV peak-to-peak) | 110.2 mV | lane, tt, transistors |
+| eye width at the flop input (at least 0.5 UI) | 0.859 UI | lane, tt, transistors |
+| energy per bit (at most 0.5 pJ/bit; stretch 0.3) | 0.0298 pJ/bit (data 0.0210, clock / 8 0.0089) | lane, tt, transistors |
+| a full-swing inverter on the same channel (printed) | 0.0672 pJ/bit (0.820 pF at the pattern's transition density) | lane, tt, from the channel's capacitance |
+| bit errors at tt with every wire load doubled (0) | 0 / 383; swing 122.5 mV, eye 0.841 UI, 0.0436 pJ/bit | lane, tt, wire_scale 2, transistors |
+| latency, first checked bit's window to its rxd sample | 685 ps | lane, tt, transistors |
+| channel loss at 4 GHz (1.9 to 2.1 dB) | 1.958 dB | channel, ladder in ngspice |
+| channel fit error, DC to 16 GHz (at most 0.25 dB) | 0.080 dB | channel, ladder against the scikit-rf model |
+| channel 125 ps pulse error (at most 5 %) | 1.78 % | channel, ngspice against the model's inverse FFT |
+| channel capacitance to ground / to a neighbour | 0.4004 pF / 0.0600 pF | channel, ngspice .ac |
+
+Not met yet, or not built (signoff/pending lists each with its reason): the lane at ss stops (its data line sits
+about 30 mV below the receiver's threshold at the code the block sweep picks), and at ff the eye at the flop input
+is under 0.5 UI; the rows with every wire load doubled at ss and ff; the model and its agreement rows; the trim
+benches; the logic, its flow and the four faults.
+
+![eye at the flop input, tt](docs/eye_tt.png)
+
+## Set-up and the two commands
+
+Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Python 3 with the packages of requirements.txt, the
+ASAP7 kit under `$PDK_ROOT`, and **signoff**, the project's sign-off tool (`signoff help`). Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of
+open items in signoff/pending.
+
+    make lane      # builds the netlists, the channel and the kit cells, then runs the transistor lane at tt
+    make test      # builds the same, then runs the project's tests (pytest)
+
+`make help` lists the rest (`make signoff` runs the whole sign-off, as CI does in `.ci/run`).
+
+## Open items
+
+signoff/pending is the one list of what is not met or not built yet; CI prints it. docs/failures.md holds each
+design failure met, with its cause and fix; docs/conventions.md the design conventions; docs/notes-tx.md,
+notes-rx.md, notes-ck.md and notes-ch.md the block benches' figures per block (first cuts), docs/notes-ms.md the
+measurements' conventions. docs/channel_loss.png is the channel's loss (model and ladder).
