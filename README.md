@@ -4,19 +4,24 @@ halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, b
 passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
 4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver with switched trim legs and a weak
 keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
-with switched threshold-trim legs, a restoring inverter, two StrongARM flops on both clock edges, a divide-by-two and
-two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings about 120 mV. The 16-bit bus,
-its training logic and its statistical model are still to come (see "Open items").
+with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on
+both clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply
+and swings about 120 mV. The 16-bit bus, its training logic and its statistical model are still to come (see
+"Open items").
+
+The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run signoff/halswing.toml` judges every
+row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is on the list of open items, signoff/pending; nothing here is signed off yet.
 
 ## Block diagram
 
 ```
- TX chiplet                                                              RX chiplet
- txd0..3 (2 GHz) -> tx_mux4 -> tx_pulse -> tx_drive --+-> bump = channel = bump -> rx_amp -> rx_restore -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
- ph0..3 (2 GHz, 0/90/180/270) ^            tx_keeper -+   (2 mm, 2 neighbours)    ^ drc0..11           +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
-                     dtc0..11 -> tx_drive   ^ tx_rstring (vhi vmid vlo), enref                      ck, ckb ^      ck2, ck2q ^     rxck2
+ TX chiplet                                                      RX chiplet
+ txd0..3 (2 GHz) -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = channel = bump -> rx_amp -> rx_restore -> rx_clkbuf (matched) -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
+ ph0..3 (2 GHz, 0/90/180/270) ^          tx_keeper -+   (2 mm, 2 neighbours)     ^ drc0..11                                     +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
+                  dtc0..11 -> tx_drive    ^ tx_rstring (vhi vmid vlo), enref                                          ck, ckb ^  ck2, ck2q ^   rxck2
  txclk (4 GHz, quadrature) -> tx_mux4 replica -> tx_driver replica -> bump = channel = bump -> rx_amp replica -> rx_restore -> rx_clkbuf -> rx_div2
-                     ctc0..11 ^                                                          crc0..11 ^
+                  ctc0..11 ^                                                          crc0..11 ^
 ```
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
@@ -63,9 +68,7 @@ benches; the logic, its flow and the four faults.
 ## Set-up and the two commands
 
 Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Python 3 with the packages of requirements.txt, the
-ASAP7 kit under `$PDK_ROOT`, and **signoff**, the project's sign-off tool (`signoff help`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of
-open items in signoff/pending.
+ASAP7 kit under `$PDK_ROOT`, and signoff (above).
 
     make lane      # builds the netlists, the channel and the kit cells, then runs the transistor lane at tt
     make test      # builds the same, then runs the project's tests (pytest)
