@@ -40,9 +40,8 @@ Every figure below is from the schematic netlists (transistors, 0.15 fF on every
 loads; no layout exists), simulated in ngspice 45 with the ASAP7 BSIM-CMG models, unless it says otherwise. The
 lane's figures come from bench `lane` (benches/lane.py): 32 preamble bits, then the 383 checked bits (255 PRBS7,
 64 ones, 64 zeros), then 24 tail bits at 8 Gb/s, both neighbours driven with their own PRBS7, codes from the
-block-level sweeps at the same corner (all four codes came out 6 at tt). They were made by the lane's deck at tt
-run on 2026-12-19 (the deck that `signoff run signoff/halswing.toml` writes at tt, run by hand in a scratch folder
-with codes 6; CI reruns it). The channel's come from bench `channel` at tt.
+block-level sweeps at the same corner (all four codes came out 6 at tt). They were made by `signoff run signoff/halswing.toml` in .ci/run on a
+clean clone on 2026-12-19 (verdict SIGNOFF OPEN: everything that failed is in signoff/pending). The channel's come from bench `channel` at tt.
 
 | row (the specification's limit) | figure | source |
 |---|---|---|
@@ -58,10 +57,12 @@ with codes 6; CI reruns it). The channel's come from bench `channel` at tt.
 | channel 125 ps pulse error (at most 5 %) | 1.78 % | channel, ngspice against the model's inverse FFT |
 | channel capacitance to ground / to a neighbour | 0.4004 pF / 0.0600 pF | channel, ngspice .ac |
 
-Not met yet, or not built (signoff/pending lists each with its reason): the lane at ss stops (its data line sits
-about 30 mV below the receiver's threshold at the code the block sweep picks), and at ff the eye at the flop input
-is under 0.5 UI; the rows with every wire load doubled at ss and ff; the model and its agreement rows; the trim
-benches; the logic, its flow and the four faults.
+Not met yet, or not built (signoff/pending lists each with its reason; figures from the same CI run of
+`signoff run signoff/halswing.toml`, transistors): at ss the lane stops, its data line sitting 302 mV against a
+threshold of 332 mV at the codes the block-level sweeps pick (the sweep read 334 mV); at ff 10 of 383 bits fail for
+the same reason (347 mV against 369 mV; eye 0.296 UI, swing 160.8 mV); at ff with every wire load doubled the
+swing is 175.2 mV (0 errors, eye 0.846 UI); the same rows at ss with doubled wire loads; the model and its
+agreement rows; the trim benches; the logic, its flow and the four faults.
 
 ![eye at the flop input, tt](docs/eye_tt.png)
 

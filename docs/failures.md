@@ -112,6 +112,6 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   sampled 88 ps after the data's crossings at tt (25 ps past the eye's middle) and later still with the doubled
   spine. Fix: the data takes an rx_clkbuf of its own in rx_slice, loaded like the clock spine (32 fF on each
   output), so its delay tracks the clock buffer's.
-- CI ran the six lane runs one after another (about 3.5 hours). Cause: `.ci/run` sets OMP_NUM_THREADS=1 for
+- CI ran the six lane runs one after another (six runs of about 35 minutes each, stopped after the first). Cause: `.ci/run` sets OMP_NUM_THREADS=1 for
   numpy, and GNU `nproc` obeys it, so `signoff run -j "$(nproc)"` got -j 1. Fix: the core count is read with
   `getconf _NPROCESSORS_ONLN` before the thread variables are set.
