@@ -33,6 +33,7 @@ EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inver
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
 IREF = 10e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, about 5 uA each)
 TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control takes smaller ones at the edges)
+NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
 LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
 
 
@@ -98,12 +99,11 @@ def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", sup
     return pwl(times, values, f"v{name}", f"{name}_in") + f"\nx{name} {name}_in {supply} 0 {node} {cell}"
 
 
-def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock"), suffixes=("",)):
+def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
     """The transmitter's inputs as the lane sends them: txd0..3 (txd_i carries bits 4k + i and changes 1.5 UI before
     its window [t_start + n*UI, +UI) opens), the quarter-rate phases ph0..3 (ph_i high for 2 UI from t_start + i*UI,
     period 4 UI, running from t = 0, so that exactly one branch of the mux is open at every instant) and the 4 GHz
-    forwarded clock txclk (edges in the middle of each window). Each is a PWL with real edges into a kit inverter; one
-    PWL feeds an inverter per suffix (node NAME + suffix), so several copies of a transmitter see the same inputs."""
+    forwarded clock txclk (edges in the middle of each window), each a PWL with real edges into a kit inverter."""
     nb = len(bits)
     forms = []
     if "data" in which:
@@ -122,7 +122,7 @@ def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock"), suffixes
     lines = []
     for name, times, values, cell in forms:
         lines.append(pwl(times, values, f"v{name}", f"{name}_in"))
-        lines += [f"x{name}{s} {name}_in vbench 0 {name}{s} {cell}" for s in suffixes]
+        lines.append(f"x{name} {name}_in vbench 0 {name} {cell}")
     return lines
 
 
@@ -319,8 +319,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
     The run starts from initial conditions (uic), not from an operating point: ngspice finds no DC solution of the
     whole lane (its flops, latches and the line's high-impedance DC path), so every line, bump and pad starts at the
     level its keeper holds (taps = the string's vhi, vmid, vlo, by the first bit each driver sends) and every other
-    node at 0 V; the circuits settle in the bits before the preamble, and the line's level is the one an operating
-    point would give."""
+    node at 0 V; the circuits settle in the bits before the preamble. (The clock line reached its sweep's level
+    within 4 ns at tt, ss and ff; the data line's level in the lane differs from its sweep's at ss and ff, a
+    difference whose cause is still open.)"""
     vdd = setup.vdd
     bits, n_pre, n_checked = pattern.bits()
     n = len(bits)
@@ -331,7 +332,6 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
              f"iiref vbench iref {IREF:.4g}"]
     lines += serial_stimulus(bits, t_start, t_end, vdd)
-    clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {code_nets(dtc)} {code_nets(ctc)} 0 txpad txcpad"
                  f"\n+ rxpad rxcpad {code_nets(drc)} {code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")
@@ -341,7 +341,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
     # Neighbours: tx_driver copies on their own supply, fed full-rate PRBS7 of their own phase through kit
     # inverters, with bumps at both ends and an rx_amp + rx_restore load at the far end.
     lines.append("xnstr nvhi nvmid nvlo vnb 0 tx_rstring")
-    for j, (name, state) in enumerate((("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))):
+    for name, state in NEIGHBOURS:
         nbits = measure.prbs7(nb + 8, state=state)
         lines += [driven(f"{name}a", f"{name}a", nbits, t_start - 8 * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
                   f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
@@ -356,11 +356,11 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
               "v(xdut.xrx.d)", "v(xdut.ck)", "i(vvddd)", "i(vvddc)"]
     vhi, _, vlo = taps
     level = lambda bit: vhi if bit else vlo
-    nbit0 = {name: measure.prbs7(1, state=state)[0] for name, state in (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))}
+    nbit0 = {name: measure.prbs7(1, state=state)[0] for name, state in NEIGHBOURS}
     lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": level(bits[0]), "a": level(nbit0["na"]), "b": level(nbit0["nb"])})
     lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
-                                     {"d": level(clock_bits[0]), "a": level(nbit0["nc"]), "b": level(nbit0["nd"])})
+                                     {"d": level(1), "a": level(nbit0["nc"]), "b": level(nbit0["nd"])})  # txclk starts high
     lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, t_start=t_start, t_end=t_end,
