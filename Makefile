@@ -1,15 +1,21 @@
 # halswing: build, benches and sign-off. `make help` lists the targets.
+# Every target runs with the project's own Python: a virtual environment in .venv made from requirements.txt
+# (the first `make` makes it), first on PATH, so that the benches' `python3` is that one too.
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+BASE_PYTHON ?= python3
 CELLS := tx_mux4 tx_pulse tx_drive tx_keeper tx_rstring rx_amp rx_restore rx_saff rx_div2 rx_demux2 rx_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/halswing.toml
 BENCH ?= lane
 CORNER ?= tt
 
-.PHONY: help all netlists channel kit test bench lane signoff pending clean eye
+.PHONY: help all venv netlists channel kit test bench lane model signoff pending clean eye
 
 help:
+	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
 	@echo "make netlists        netlist the eleven xschem leaves into build/netlist/"
 	@echo "make channel         fit the channel model to its RC ladder: build/channel/channel.spice"
 	@echo "make kit             the kit inverters the benches drive with: build/kit/kit_cells.spice"
@@ -17,12 +23,20 @@ help:
 	@echo "make test            the project's tests (pytest)"
 	@echo "make bench BENCH=b CORNER=c   one bench at one corner through signoff sim (default lane at tt)"
 	@echo "make lane            the transistor lane at tt (signoff sim ... lane --corner tt)"
+	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
 	@echo "make pending         print signoff/pending"
-	@echo "make clean           remove build/"
+	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
 
-all: netlists channel kit
+all: venv netlists channel kit
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -31,12 +45,12 @@ build/netlist/%.spice: cells/%.sch xschem/xschemrc xschem/symbols/nfet.sym xsche
 
 channel: build/channel/channel.spice
 
-build/channel/channel.spice: scripts/make_channel.py halswing/channel.py
+build/channel/channel.spice: scripts/make_channel.py halswing/channel.py | venv
 	$(PYTHON) scripts/make_channel.py $@
 
 kit: build/kit/kit_cells.spice
 
-build/kit/kit_cells.spice: scripts/kitcells.py
+build/kit/kit_cells.spice: scripts/kitcells.py | venv
 	$(PYTHON) scripts/kitcells.py $@ INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R
 
 test: all
@@ -47,6 +61,9 @@ bench: all
 
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
+
+model: all
+	signoff sim $(CONFIG) model --corner tt
 
 eye: lane
 	cp build/signoff/halswing.sim.lane/spec/lane/tt/eye.png docs/eye_tt.png
