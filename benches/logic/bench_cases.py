@@ -1,0 +1,317 @@
+"""cocotb tests of bench logic on tb_top (halswing_top with its loops closed around model.Bus): the reset test and
+the five cases. Run by benches/logic.py, which reads what each test records.
+
+Every check is recorded (case, check, ok, detail) into the JSON-lines file $HALSWING_LOGIC_RESULTS; a test that
+stops on an exception records that as a failed check too. The cases:
+  training     training on tests/cases/params_tt.json: done, no fail, codes equal the model's own answer
+               (bus.expected), training time under 10 us, then mission data error-free on all 16 bits;
+  no_code      a params copy whose data levels never reach the eye: the fail flag and exactly the right lines'
+               tx fail bits, training ends (no hang);
+  time_out     bit 5's receiver never answers (its returned bits stuck at 0): the alignment step times out, with
+               bit 5 alone in the time-out mask; the other bits align;
+  idle         after the training case: idle, codes held and the data lines quiet, then mission without retraining,
+               data error-free at the same word latency;
+  reference    reference mode: enref on the data transmitters, data held still, codes unchanged, then mission
+               again error-free.
+"""
+from __future__ import annotations
+
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from halswing import model, training
+from halswing.training import (A_ALIGNED, A_CKFAIL, A_CTRL, A_RXFAIL, A_TOMASK, A_TXFAIL, CLOCKS, MODE_IDLE,
+                               MODE_MISSION, MODE_REFERENCE, N_DATA, RESET_CODE, STEP_ALIGN, Link, a_force,
+                               widest_window, word_latency)
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMS_TT = ROOT / "tests" / "cases" / "params_tt.json"
+NOISE_SIGMAS = 3.0          # a receiver code within this many noise sigmas of vmid may read either way
+MISSION_WORDS = 300
+TRAIN_LIMIT_US = 10.0
+
+
+class Recorder:
+    def __init__(self, case):
+        self.case = case
+        self.path = Path(os.environ["HALSWING_LOGIC_RESULTS"])
+
+    def check(self, name, ok, detail=""):
+        with self.path.open("a") as fh:
+            fh.write(json.dumps({"case": self.case, "check": name, "ok": bool(ok), "detail": str(detail)}) + "\n")
+        return bool(ok)
+
+
+def guarded(case):
+    """Runs a case's body; an exception inside it is one failed check of that case (and the test fails)."""
+    def wrap(body):
+        async def test(dut):
+            rec = Recorder(case)
+            rec.check("case started", True)
+            try:
+                await body(dut, rec)
+            except Exception as error:  # the case could not finish: that is a failure, never a pass
+                rec.check("case ran to its end", False, f"{type(error).__name__}: {error}\n{traceback.format_exc()}")
+                raise
+            rec.check("case ran to its end", True)
+        test.__name__ = body.__name__
+        test.__qualname__ = body.__name__
+        return cocotb.test()(test)
+    return wrap
+
+
+def rx_agrees(bus, line, code, exp):
+    """The trained receiver code against the model's answer: the downward sweep keeps the first code that reads 1,
+    which is exp['rx_turn'][0] (the last code reading 1 without noise). A code next to it is accepted where the
+    threshold between them lies within NOISE_SIGMAS noise sigmas of vmid (the reading there goes either way).
+    Returns (ok, text)."""
+    want = exp["rx_turn"][0]
+    if want is None:
+        return False, f"the model has no turn for line {line}"
+    if code == want:
+        return True, f"{code}"
+    sigma = bus.p.rx_noise_mv_rms * 1e-3
+    vmid = bus.p.vmid_v
+    if code == want + 1 and bus.threshold(line, code) - vmid < NOISE_SIGMAS * sigma:
+        return True, f"{code} (model {want}; code {code}'s threshold {1e3 * (bus.threshold(line, code) - vmid):+.2f} mV from vmid)"
+    if code == want - 1 and vmid - bus.threshold(line, want) < NOISE_SIGMAS * sigma:
+        return True, f"{code} (model {want}; code {want}'s threshold {1e3 * (bus.threshold(line, want) - vmid):+.2f} mV from vmid)"
+    return False, f"{code}, model {want}"
+
+
+def model_answers(params, res, seed=1):
+    """bus.expected(line) for lines 0..17 on a fresh model.Bus of the same seed whose clocks sit settled at the
+    clock codes that training found (set_clock twice, the second time long after: Bus.expected reads the clock
+    line's level at its last set_clock call, which right after a code change is still the old level)."""
+    bus = model.Bus(params, seed=seed)
+    for g, line in enumerate(CLOCKS):
+        tx, rx = res["codes"][line]["tx"], res["codes"][line]["rx"]
+        bus.set_clock(g, 0.0, tx, rx)
+        bus.set_clock(g, 1.0e6, tx, rx)
+    return bus, {line: bus.expected(line) for line in range(18)}
+
+
+async def mission_check(link, rec, label, words=MISSION_WORDS, seed=7):
+    """Random core words on all 16 bits for `words` words: each bit's returned words must equal those sent at one
+    word latency. Returns {line: latency}."""
+    rng = np.random.default_rng(seed)
+    sent, got = [], []
+    dut = link.dut
+    for _ in range(words):
+        w = rng.integers(0, 256, N_DATA)
+        await link.ticks(1)
+        dut.tx_word.value = training.pack(np.unpackbits(w.astype(np.uint8)[:, None], axis=1, bitorder="little"))
+        value = dut.rx_word.value
+        if not value.is_resolvable:
+            raise RuntimeError(f"rx_word unknown: {value}")
+        sent.append(w)
+        got.append(training.unpack(int(value), N_DATA, 8) @ (1 << np.arange(8)))
+    sent, got = np.array(sent), np.array(got)
+    lat = {}
+    for line in range(N_DATA):
+        latency, errors = word_latency(sent[:, line], got[:, line])
+        lat[line] = latency
+        rec.check(f"{label}: bit {line} error-free", errors == 0,
+                  f"{errors} wrong words of {words - 24} compared, at latency {latency} words")
+    return lat
+
+
+def pins_now(link):
+    return link.pins()
+
+
+async def check_codes_on_pins(link, rec, res, label):
+    pins = pins_now(link)
+    bad = [line for line in range(18)
+           if (pins["tx"][line], pins["rx"][line]) != (res["codes"][line]["tx"], res["codes"][line]["rx"])]
+    rec.check(f"{label}: codes on the pins equal the registers", not bad, f"lines differing: {bad}")
+
+
+def prbs_ok(bits):
+    """True when a bit stream follows PRBS7 (b[k] = b[k-6] XOR b[k-7]) throughout and is not all zero."""
+    b = np.asarray(bits, np.uint8)
+    return len(b) > 7 and bool(b.any()) and bool(np.all(b[7:] == (b[1:-6] ^ b[:-7])))
+
+
+# ------------------------------------------------------------------------------------------------ reset test
+
+OUTPUTS = ("rx_word", "txd", "dtc", "drc", "ctc", "crc", "enref_d", "enref_c", "reg_rdata")
+
+
+def unknown_bits(top):
+    """(unknown, read) over every output of halswing_top: bits that are x or z, and bits read."""
+    unknown = read = 0
+    for name in OUTPUTS:
+        text = str(getattr(top, name).value).lower()
+        read += len(text)
+        unknown += sum(1 for ch in text if ch not in "01")
+    return unknown, read
+
+
+@cocotb.test()
+async def reset_test(dut):
+    """Every output bit of halswing_top after reset (inputs driven, both clocks running, reset held eight words)."""
+    rec = Recorder("reset")
+    top = dut.u_dut
+    before, read0 = unknown_bits(top)   # at time 0, before any clock: every flop is x
+    rec.check("the test sees unknown outputs before reset", before > 0, f"{before} of {read0} unknown at time 0")
+    link = Link(dut, bus=None)
+    await link.reset(words=8)
+    unknown, read = unknown_bits(top)
+    width = sum(len(getattr(top, name)) for name in OUTPUTS)
+    Path(os.environ["HALSWING_LOGIC_RESET"]).write_text(json.dumps({"unknown": unknown, "read": read}))
+    rec.check("outputs read equal the ports' widths", read == width, f"{read} read, {width} wide")
+    rec.check("no unknown output after reset", unknown == 0, f"{unknown} of {read} unknown")
+    rec.check("rx_word read in full (128 bits)", len(top.rx_word) == 128, f"{len(top.rx_word)}")
+
+
+# ------------------------------------------------------------------------------------------------ the cases
+
+async def train_and_read(link, rec, max_words=40000):
+    status, sim_ns = await link.train(max_words=max_words)
+    rec.check("training ends (done, no hang)", sim_ns is not None and status["done"],
+              f"status {status} after {sim_ns} ns")
+    res = await link.results()
+    res["sim_ns"] = sim_ns
+    return res
+
+
+@guarded("training")
+async def case_training(dut, rec):
+    bus = model.Bus(model.Params.from_json(PARAMS_TT), seed=1)
+    link = Link(dut, bus, seed=1, record=True)
+    cocotb.start_soon(link.run())
+    await link.reset()
+    res = await train_and_read(link, rec)
+    rec.check("no fail flag", not res["fail"], f"rx_fail {res['rx_fail']} tx_fail {res['tx_fail']}")
+    rec.check("no time-out", not res["timed_out"], f"step {res['to_step']} lines {res['timed_out_lines']}")
+    rec.check("training under 10 us", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
+    rec.check("the logic's cycle count agrees with the simulation time", res["sim_ns"] is not None and
+              0 <= res["sim_ns"] - res["training_cycles"] < 40, f"{res['training_cycles']} cycles, {res['sim_ns']} ns")
+    ref_bus, answers = model_answers(bus.p, res)
+    for line in range(18):
+        exp = answers[line]
+        ok, text = rx_agrees(ref_bus, line, res["codes"][line]["rx"], exp)
+        rec.check(f"line {line} rx code equals the model's", ok, text)
+        err, win = res["errors"][line], res["windows"][line]
+        rec.check(f"line {line} window is the widest run of its error register", win == widest_window(err),
+                  f"window {win}, error register 0x{err:04x}")
+        if line < N_DATA:
+            rec.check(f"line {line} tx code equals the model's", res["codes"][line]["tx"] == exp["tx_code"],
+                      f"logic {res['codes'][line]['tx']} (window {win}), model {exp['tx_code']} "
+                      f"(window {exp['tx_window']})")
+            ew = exp["tx_window"]
+            rec.check(f"line {line} window holds the model's error-free codes",
+                      win is not None and ew is not None and win[0] <= ew[0] and win[1] >= ew[1],
+                      f"logic {win}, model {ew} (the logic's check is {32 * 8} bits a code, the model's 1e-12)")
+        else:
+            c = res["codes"][line]["tx"]
+            rec.check(f"clock {line} tx code is the middle of its window",
+                      win is not None and c == training.middle(*win), f"code {c}, window {win}")
+    await check_codes_on_pins(link, rec, res, "trained")
+    # the serial stream of bit 0 in the middle of the first data transmitter sweep is PRBS7
+    idx = [i for i, w in enumerate(link.log) if w["tx"][0] == 3 and not w["er_d"][0]]
+    run = [i for n, i in enumerate(idx) if i - idx[0] == n]          # the first code 3 (of step dtx1) alone
+    stream = np.concatenate([link.log[i]["txbits"][0] for i in run[1:-1]]) if len(run) > 40 else np.zeros(0)
+    rec.check("bit 0 sends PRBS7 in the transmitter sweep", prbs_ok(stream), f"{len(stream)} bits")
+    # forced codes override, and release gives the trained ones back
+    await link.write(a_force(3), (1 << 15) | (9 << 4) | 2)
+    await link.ticks(2)
+    p = pins_now(link)
+    rec.check("forced codes reach the pins", (p["tx"][3], p["rx"][3]) == (2, 9), f"tx {p['tx'][3]} rx {p['rx'][3]}")
+    await link.write(a_force(3), 0)
+    await link.ticks(2)
+    await check_codes_on_pins(link, rec, res, "after release of the force")
+    await link.ticks(100)   # bit 3's line settles back from the forced code (10 ns time constant)
+    lat = await mission_check(link, rec, "mission")
+    # ---------------------------------------------------------------- case idle (on this training)
+    idle = Recorder("idle")
+    try:
+        await link.write(A_CTRL, MODE_IDLE << 4)
+        n0 = len(link.log)
+        await link.ticks(1000)
+        words = link.log[n0 + 4:]
+        loud = sum(int(w["txbits"].any()) for w in words)
+        idle.check("data lines quiet in idle", loud == 0, f"{loud} of {len(words)} words with a 1 sent")
+        moved = sum(1 for w in words if (w["tx"], w["rx"]) != (link.log[n0]["tx"], link.log[n0]["rx"]))
+        idle.check("codes held through idle", moved == 0, f"{moved} words with other codes")
+        idle.check("no enref in idle", all(not any(w["er_d"]) and not any(w["er_c"]) for w in words))
+        await link.write(A_CTRL, MODE_MISSION << 4)
+        after = await link.results()
+        idle.check("codes survive idle", after["codes"] == res["codes"], "")
+        idle.check("status kept (done, no fail)", after["done"] and not after["fail"], "")
+        lat2 = await mission_check(link, idle, "mission after idle", seed=8)
+        idle.check("word boundaries kept through idle (same latency)", lat2 == lat, f"{lat} -> {lat2}")
+        idle.check("case ran to its end", True)
+    except Exception as error:
+        idle.check("case ran to its end", False, f"{type(error).__name__}: {error}")
+        raise
+    # ---------------------------------------------------------------- case reference (on this training)
+    ref = Recorder("reference")
+    try:
+        await link.write(A_CTRL, MODE_REFERENCE << 4)
+        n0 = len(link.log)
+        await link.ticks(300)
+        words = link.log[n0 + 4:]
+        ref.check("enref on both groups' data transmitters", all(w["er_d"] == [1, 1] for w in words), "")
+        ref.check("clock transmitters stay in mission mode", all(w["er_c"] == [0, 0] for w in words), "")
+        loud = sum(int(w["txbits"].any()) for w in words)
+        ref.check("data held still in reference mode", loud == 0, f"{loud} of {len(words)} words with a 1 sent")
+        moved = sum(1 for w in words if (w["tx"], w["rx"]) != (link.log[n0]["tx"], link.log[n0]["rx"]))
+        ref.check("codes unchanged in reference mode", moved == 0, f"{moved} words with other codes")
+        await link.write(A_CTRL, MODE_MISSION << 4)
+        after = await link.results()
+        ref.check("registers unchanged after reference mode", after["codes"] == res["codes"], "")
+        await mission_check(link, ref, "mission after reference", seed=9)
+        ref.check("case ran to its end", True)
+    except Exception as error:
+        ref.check("case ran to its end", False, f"{type(error).__name__}: {error}")
+        raise
+
+
+@guarded("no_code")
+async def case_no_code(dut, rec):
+    params = model.Params.from_json(PARAMS_TT)
+    # the data line's levels pushed 150 mV below the lowest threshold, still monotonic: no code reaches the eye
+    low = min(params.rx_threshold_v) - 0.15
+    params.tx_level_v = [low + 0.001 * k for k in range(13)]
+    bus = model.Bus(params, seed=1)
+    link = Link(dut, bus, seed=1)
+    cocotb.start_soon(link.run())
+    await link.reset()
+    res = await train_and_read(link, rec)
+    _, answers = model_answers(params, res)
+    want = sorted(line for line in range(N_DATA) if answers[line]["tx_window"] is None)
+    rec.check("the model finds no passing code on any bit", want == list(range(N_DATA)), f"{want}")
+    rec.check("fail flag set", res["fail"], "")
+    rec.check("tx fail bits on exactly the right bits", [l for l in res["tx_fail"] if l < N_DATA] == want,
+              f"logic {res['tx_fail']}, model {want}")
+    rec.check("clocks fail too (no data bit passes at any clock code)", all(c in res["tx_fail"] for c in CLOCKS),
+              f"{res['tx_fail']}")
+    rec.check("no receiver fail", res["rx_fail"] == [], f"{res['rx_fail']}")
+    rec.check("failed bits left at the reset code",
+              all(res["codes"][l]["tx"] == RESET_CODE for l in want), "")
+    rec.check("failed bits' error registers full", all(res["errors"][l] == 0x1FFF for l in want), "")
+    rec.check("training time bounded", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
+
+
+@guarded("time_out")
+async def case_time_out(dut, rec):
+    bus = model.Bus(model.Params.from_json(PARAMS_TT), seed=1)
+    link = Link(dut, bus, seed=1, dead_lines=(5,))
+    cocotb.start_soon(link.run())
+    await link.reset()
+    res = await train_and_read(link, rec)
+    rec.check("timed-out flag set", res["timed_out"], "")
+    rec.check("the alignment step timed out", res["to_step"] == STEP_ALIGN, f"step {res['to_step']}")
+    rec.check("time-out mask is bit 5 alone", res["timed_out_lines"] == [5], f"{res['timed_out_lines']}")
+    rec.check("every other bit aligned", res["aligned"] == [l for l in range(N_DATA) if l != 5], f"{res['aligned']}")
+    rec.check("bit 5's receiver sweep never turns: rx fail", res["rx_fail"] == [5], f"{res['rx_fail']}")
+    rec.check("bit 5 has no passing code: tx fail", [l for l in res["tx_fail"] if l < N_DATA] == [5],
+              f"{res['tx_fail']}")
+    rec.check("fail flag set", res["fail"], "")

@@ -1,0 +1,91 @@
+// halswing_top: the logic of the 16-bit bus, both chiplets' ends, on the 1 GHz word clock (clk) and its 2 GHz
+// companion (clk2, same source, rising edges on both edges of clk) for the 8:4 serialisers and 4:8 deserialisers.
+// Two groups of eight bits (group g = bits 8g..8g+7), each with its forwarded clock.
+//
+// Per bit i: tx_word[8i +: 8] the core's word in, rx_word[8i +: 8] the word returned; txd[4i +: 4] to the transmit
+// slice's tx_mux4 (txd0..3, 2 GHz) and rxd[4i +: 4] from the receive slice's two demuxes (rxd0..3, 2 GHz); the
+// thermometer codes dtc[12i +: 12] (tx_drive c0..c11) and drc[12i +: 12] (rx_amp c0..c11). Per group g: ctc[12g +: 12]
+// and crc[12g +: 12] the clock path's codes, enref_d[g] the data transmitters' reference mode (tx_keeper enref),
+// enref_c[g] the clock transmitter's, ck_mon[g] the received clock level ck (not timed to clk; synchronised here).
+// rst is synchronous and active high: hold it for at least four word clocks with both clocks running.
+// Every output is a register or a function of registers, all reset, except rx_word's source (sr in
+// hs_deserialiser), which fills from rxd during the reset.
+// What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (about 11.7k generic cells; mapped in
+// a scratch run onto the asap7 RVT TT cells, about 11.1k cells and 1450 um2, 2091 of them flops). Not yet run: the
+// kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+module halswing_top (
+    input  logic         clk,
+    input  logic         clk2,
+    input  logic         rst,
+    input  logic [127:0] tx_word,
+    output logic [127:0] rx_word,
+    output logic [63:0]  txd,
+    input  logic [63:0]  rxd,
+    output logic [191:0] dtc,
+    output logic [191:0] drc,
+    output logic [23:0]  ctc,
+    output logic [23:0]  crc,
+    output logic [1:0]   enref_d,
+    output logic [1:0]   enref_c,
+    input  logic [1:0]   ck_mon,
+    input  logic [7:0]   reg_addr,
+    input  logic [15:0]  reg_wdata,
+    input  logic         reg_we,
+    output logic [15:0]  reg_rdata
+);
+    logic [1:0]        txsrc, ckm;
+    logic              chk_clr, chk_en, align_start, align_search;
+    logic [15:0]       lvl, aligned;
+    logic [15:0][7:0]  err_counts;
+    logic [15:0][2:0]  slip;
+    logic [17:0][3:0]  tx_code, rx_code, win_lo, win_hi, force_tx, force_rx;
+    logic [17:0][12:0] err;
+    logic [17:0]       rx_fail, tx_fail, force_en;
+    logic [15:0]       to_mask, train_cycles;
+    logic              busy, done, fail, timed_out, start;
+    logic [2:0]        step, to_step;
+    logic [1:0]        mode;
+
+    for (genvar i = 0; i < 16; i++) begin : g_lane
+        hs_lane #(.SEED(7'(127 - 5 * i))) u_lane (
+            .clk(clk), .clk2(clk2), .rst(rst), .txsrc(txsrc), .core_word(tx_word[8*i +: 8]),
+            .txd(txd[4*i +: 4]), .rxd(rxd[4*i +: 4]), .rx_word(rx_word[8*i +: 8]), .lvl(lvl[i]),
+            .chk_clr(chk_clr), .chk_en(chk_en), .err_count(err_counts[i]),
+            .align_start(align_start), .align_search(align_search), .aligned(aligned[i]), .slip(slip[i]));
+    end
+
+    for (genvar g = 0; g < 2; g++) begin : g_ckmon
+        hs_sync2 u_sync (.clk(clk), .rst(rst), .d(ck_mon[g]), .q(ckm[g]));
+    end
+
+    hs_sequencer u_seq (
+        .clk(clk), .rst(rst), .start(start), .mode(mode), .lvl(lvl), .ckm(ckm), .err_counts(err_counts),
+        .aligned(aligned), .txsrc(txsrc), .enref_d(enref_d), .enref_c(enref_c), .chk_clr(chk_clr),
+        .chk_en(chk_en), .align_start(align_start), .align_search(align_search), .tx_code(tx_code),
+        .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi), .err(err), .rx_fail(rx_fail), .tx_fail(tx_fail),
+        .to_mask(to_mask), .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step),
+        .to_step(to_step), .train_cycles(train_cycles));
+
+    hs_regs u_regs (
+        .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+        .start(start), .mode(mode), .force_en(force_en), .force_tx(force_tx), .force_rx(force_rx),
+        .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step), .to_step(to_step),
+        .rx_fail(rx_fail), .tx_fail(tx_fail), .to_mask(to_mask), .train_cycles(train_cycles),
+        .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
+        .err(err), .slip(slip));
+
+    // the codes the slices see: forced, or as trained (or as being swept)
+    for (genvar i = 0; i < 18; i++) begin : g_codes
+        logic [3:0] tc, rc;
+        assign tc = force_en[i] ? force_tx[i] : tx_code[i];
+        assign rc = force_en[i] ? force_rx[i] : rx_code[i];
+        if (i < 16) begin : g_data
+            hs_therm u_tt (.code(tc), .c(dtc[12*i +: 12]));
+            hs_therm u_tr (.code(rc), .c(drc[12*i +: 12]));
+        end else begin : g_clock
+            hs_therm u_tt (.code(tc), .c(ctc[12*(i-16) +: 12]));
+            hs_therm u_tr (.code(rc), .c(crc[12*(i-16) +: 12]));
+        end
+    end
+endmodule

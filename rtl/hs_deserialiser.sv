@@ -1,0 +1,38 @@
+// hs_deserialiser: 4:8 deserialiser with word alignment by bit slip.
+//
+// The two receive demultiplexers hand four bits a 2 GHz cycle (rxd[0] the earliest in time). The receive divider
+// starts in either phase and the path has its own latency, so the word boundary sits at an unknown bit of the
+// stream: the frames arrive rotated by an unknown count of bits. The frames shift into sr (16 bits, time order: bit 0
+// the oldest, bit 15 the newest), two frames a word period, so any eight consecutive bits sr[slip +: 8] taken on the
+// word clock are a word at that boundary, with the serial order kept (word bit 0 = the earliest bit). hs_aligner sets
+// slip (0 to 7) by searching for the framing word that the far side sends during training.
+//
+// The receive side's 2 GHz clock (rxck2, from the forwarded clock through rx_div2) is mesochronous with the word
+// clock; in this one-top model of the two chiplets both come from one source and the frames are taken on clk2.
+// Whatever fixed phase lies between them is a fixed count of bits, which the slip search absorbs.
+//
+// raw (the newest eight bits) feeds the self-synchronising PRBS7 checker, which needs no word boundary; lvl (the
+// newest bit) is what the receiver's reference sweep reads. sr has no reset: it fills from rxd within two word
+// periods, well inside the reset, and the registered word has one.
+module hs_deserialiser (
+    input  logic       clk,
+    input  logic       clk2,
+    input  logic       rst,
+    input  logic [3:0] rxd,
+    input  logic [2:0] slip,
+    output logic [7:0] raw,
+    output logic       lvl,
+    output logic [7:0] word
+);
+    logic [15:0] sr;
+
+    always_ff @(posedge clk2) sr <= {rxd, sr[15:4]};
+
+    assign raw = sr[15:8];
+    assign lvl = sr[15];
+
+    always_ff @(posedge clk) begin
+        if (rst) word <= '0;
+        else     word <= sr[slip +: 8];
+    end
+endmodule

@@ -1,0 +1,100 @@
+// hs_regs: the register block, on the word clock: address, write data, write enable, read data (registered, one
+// word clock after the address).
+//
+// Map (16-bit words; line L = 0..15 data bits, 16 and 17 the clocks of groups 0 and 1):
+//   0x00 CTRL     write: bit 0 = 1 starts training (ignored while training); bits 5:4 mode (0 mission,
+//                 1 reference, 2 idle). Read: mode in bits 5:4.
+//   0x01 STATUS   bit 0 busy, 1 done, 2 fail, 3 timed out; bits 6:4 the present step, 10:8 the step that timed out
+//                 (steps as in hs_sequencer: 1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 ALIGN).
+//   0x02 RXFAIL   data lines whose receiver sweep never turned
+//   0x03 TXFAIL   data lines with no passing transmitter code
+//   0x04 CKFAIL   bits 1:0 clocks' receiver sweep never turned, bits 3:2 clocks with no passing code
+//   0x05 TOMASK   data lines whose word alignment timed out
+//   0x06 CYCLES   word clocks from the start of training to done (saturating)
+//   0x07 ALIGNED  data lines aligned
+//   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
+//   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
+//   0x42 + 4L     FORCE  read/write: bit 15 force, bits 3:0 forced tx code, 7:4 forced rx code. While force is
+//                 set the line's codes are the forced ones, training or not; training still records its own.
+// Other addresses read 0.
+module hs_regs (
+    input  logic              clk,
+    input  logic              rst,
+    input  logic [7:0]        addr,
+    input  logic [15:0]       wdata,
+    input  logic              we,
+    output logic [15:0]       rdata,
+    output logic              start,
+    output logic [1:0]        mode,
+    output logic [17:0]       force_en,
+    output logic [17:0][3:0]  force_tx,
+    output logic [17:0][3:0]  force_rx,
+    input  logic              busy,
+    input  logic              done,
+    input  logic              fail,
+    input  logic              timed_out,
+    input  logic [2:0]        step,
+    input  logic [2:0]        to_step,
+    input  logic [17:0]       rx_fail,
+    input  logic [17:0]       tx_fail,
+    input  logic [15:0]       to_mask,
+    input  logic [15:0]       train_cycles,
+    input  logic [15:0]       aligned,
+    input  logic [17:0][3:0]  tx_code,
+    input  logic [17:0][3:0]  rx_code,
+    input  logic [17:0][3:0]  win_lo,
+    input  logic [17:0][3:0]  win_hi,
+    input  logic [17:0][12:0] err,
+    input  logic [15:0][2:0]  slip
+);
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            start    <= 1'b0;
+            mode     <= 2'd0;
+            force_en <= '0;
+            for (int i = 0; i < 18; i++) begin
+                force_tx[i] <= 4'd6;
+                force_rx[i] <= 4'd6;
+            end
+        end else begin
+            start <= we && (addr == 8'h00) && wdata[0];
+            if (we && addr == 8'h00) mode <= wdata[5:4];
+            for (int i = 0; i < 18; i++) begin
+                if (we && addr == 8'(8'h42 + 4 * i)) begin
+                    force_en[i] <= wdata[15];
+                    force_tx[i] <= (wdata[3:0] > 4'd12) ? 4'd12 : wdata[3:0];
+                    force_rx[i] <= (wdata[7:4] > 4'd12) ? 4'd12 : wdata[7:4];
+                end
+            end
+        end
+    end
+
+    logic [15:0] rd, rxf_d, txf_d, ckf;
+    assign rxf_d = rx_fail[15:0];
+    assign txf_d = tx_fail[15:0];
+    assign ckf   = {12'd0, tx_fail[17:16], rx_fail[17:16]};
+    always_comb begin
+        rd = 16'h0000;
+        case (addr)
+            8'h00: rd = {10'd0, mode, 4'd0};
+            8'h01: rd = {5'd0, to_step, 1'b0, step, timed_out, fail, done, busy};
+            8'h02: rd = rxf_d;
+            8'h03: rd = txf_d;
+            8'h04: rd = ckf;
+            8'h05: rd = to_mask;
+            8'h06: rd = train_cycles;
+            8'h07: rd = aligned;
+            default: ;
+        endcase
+        for (int i = 0; i < 18; i++) begin
+            if (addr == 8'(8'h40 + 4 * i)) rd = {win_hi[i], win_lo[i], rx_code[i], tx_code[i]};
+            if (addr == 8'(8'h41 + 4 * i)) rd = {(i < 16) ? slip[i % 16] : 3'd0, err[i]};
+            if (addr == 8'(8'h42 + 4 * i)) rd = {force_en[i], 7'd0, force_rx[i], force_tx[i]};
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (rst) rdata <= '0;
+        else     rdata <= rd;
+    end
+endmodule
