@@ -4,12 +4,14 @@ closed around the model (halswing/model.py's Bus, through halswing/training.py's
     python3 benches/logic.py          (signoff's bench "logic"; works in $SIGNOFF_DIR, or build/logic-bench)
 
 Builds rtl/*.sv with each bench wrapper (benches/logic/tb_top.sv, tb_prbs.sv) into the run folder, runs the cocotb
-tests (benches/logic/bench_cases.py: the reset test and the five cases; bench_prbs.py: the generator's first 127
+tests (benches/logic/bench_cases.py: the reset test and the six cases; bench_prbs.py: the generator's first 127
 serial bits), and prints
     failures = N               failed checks, every case's and the reset test's and the PRBS test's
-    cases = N                  of the five cases (training, no_code, time_out, idle, reference), those that ran
+    cases = N                  of the six cases (training, no_code, time_out, idle, reference, clock_retry), those
+                               that ran
     unknown_outputs = N        output bits of halswing_top that are x or z after reset
     reset_outputs_checked = N  output bits the reset test read
+    known_misses = N           listed known misses that missed (each printed with its reason; not in failures)
 and each failed check by case and name. Exits non-zero when Icarus or cocotb does not run, or a test reports
 nothing: a check that can't run fails.
 """
@@ -26,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from halswing import training  # noqa: E402
 
-CASES = ("training", "no_code", "time_out", "idle", "reference")
+CASES = ("training", "no_code", "time_out", "idle", "reference", "clock_retry")
 
 
 def main():
@@ -50,7 +52,9 @@ def main():
             problems.append(f"{module}: {error}")
     if not results.exists() or not reset.exists():
         problems.append("the tests recorded no checks or no reset result")
-    checks = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    records = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    checks = [c for c in records if not c.get("known_miss")]
+    known = [c for c in records if c.get("known_miss")]
     failed = [c for c in checks if not c["ok"]]
     ran = [c for c in CASES if any(k["case"] == c and k["check"] == "case ran to its end" for k in checks)]
     started = [c for c in CASES if any(k["case"] == c for k in checks)]
@@ -59,6 +63,9 @@ def main():
         print(f"# MISS {c['case']}: {c['check']}: {c['detail'].splitlines()[0] if c['detail'] else ''}")
     for c in missing:
         print(f"# MISS {c}: the case did not run")
+    for c in known:
+        if not c["ok"]:
+            print(f"# KNOWN MISS {c['case']}: {c['check']}: {c['detail']}")
     per_case = {c: (sum(1 for k in checks if k["case"] == c and k["ok"]),
                     sum(1 for k in checks if k["case"] == c)) for c in (*CASES, "reset", "prbs7")}
     for c, (ok, n) in per_case.items():
@@ -69,6 +76,7 @@ def main():
         unknown, read = r["unknown"], r["read"]
     print(f"failures = {len(failed) + len(missing)}")
     print(f"cases = {len(started)}")
+    print(f"known_misses = {sum(1 for c in known if not c['ok'])}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
         print(f"reset_outputs_checked = {read}")

@@ -153,6 +153,28 @@ def channel_netlist():
     return path
 
 
+def channel_with_ic(text):
+    """The channel netlist's hs_channel as hs_channel_ic, with parameters vd, va, vb (volts, default 0) that start
+    its T lines charged at those levels under uic (IC = v1, 0, v2, 0 on each T line: its two ports at the level,
+    no current). ngspice's T line does not take its charge from `.ic` on its nodes: started without IC it is
+    discharged, and a scratch run of the lane (tt) read the receiver pad falling from 361 to 96 mV in the first
+    10 ps, the data line's level 35 mV low over the first 32 bits and settling again over some 100 bits. Raises
+    ValueError unless the text holds one hs_channel with one T line for each of d, a and b."""
+    head = re.compile(r"^\.subckt\s+hs_channel\s+(d_near d_far a_near a_far b_near b_far vss)\s*$", re.M | re.I)
+    if len(head.findall(text)) != 1 or len(re.findall(r"^\.ends\s+hs_channel\s*$", text, re.M | re.I)) != 1:
+        raise ValueError("channel netlist: expected one .subckt hs_channel d_near d_far a_near a_far b_near b_far vss")
+    text = head.sub(r".subckt hs_channel_ic \1 vd=0 va=0 vb=0", text)
+    text = re.sub(r"^\.ends\s+hs_channel\s*$", ".ends hs_channel_ic", text, flags=re.M | re.I)
+    for line in "dab":
+        t_line = re.compile(rf"^(T_{line}\s+.*?)\s*$", re.M)
+        if len(t_line.findall(text)) != 1:
+            raise ValueError(f"channel netlist: expected one T line T_{line}")
+        if re.search(rf"^T_{line}\s.*\bic\s*=", text, re.M | re.I):
+            raise ValueError(f"channel netlist: T_{line} already has an ic")
+        text = t_line.sub(lambda m: m.group(1) + f" ic={{v{line}}}, 0, {{v{line}}}, 0", text)
+    return text
+
+
 def header_param(setup, name):
     """A .param of the corner's header (res_scale, cap_scale, wire_scale, vdd); raises ValueError when it is absent."""
     text = setup.header.read_text()
@@ -216,13 +238,16 @@ def channel_nodes():
 
 
 def line_initial_conditions(instance, ports, levels):
-    """`.ic` lines that start one hs_channel instance's three lines, their bumps and pads, at their keepers' levels:
-    `ports` maps 'd', 'a', 'b' to (near net, far net), `levels` maps them to volts."""
+    """`.ic` lines that start one hs_channel instance's three lines, their bumps and pads: `ports` maps 'd', 'a', 'b'
+    to (near net, far net), `levels` maps them to volts. Every node on a line's path (ports, ladder nodes, skin
+    branches) starts at its line's level; the dielectric branches' inner nodes (name ending _g<k>, behind their
+    series capacitor, tied to ground through their resistor) start at 0 V, where they sit at DC."""
     out = []
     for line, nodes in channel_nodes().items():
-        names = list(ports[line]) + [f"{instance}.{n}" for n in nodes]
+        names = [(n, levels[line]) for n in ports[line]]
+        names += [(f"{instance}.{n}", 0.0 if re.search(r"_g\d+$", n) else levels[line]) for n in nodes]
         for k in range(0, len(names), 8):
-            out.append(".ic " + " ".join(f"v({n})={levels[line]:.4f}" for n in names[k:k + 8]))
+            out.append(".ic " + " ".join(f"v({n})={v:.4f}" for n, v in names[k:k + 8]))
     return out
 
 
@@ -302,32 +327,141 @@ def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=64):
 
 @dataclass
 class Pattern:
-    """The lane's bits: a preamble (not counted), then the 383 checked bits, then a tail for the latency."""
+    """The lane's bits: a preamble (not counted), then the checked bits (`prbs` bits of PRBS7, then `ones` ones and
+    `zeros` zeros: 383 by default), then a tail for the latency: the run ends 13 to 16 UI (1.6 ns or more) after
+    the last checked bit's window opens, and the lane's latency was 685 ps at tt (bench lane); a latency beyond the
+    tail shows as bits_checked below 383 (align), never as a silent pass."""
 
     preamble: int = 32
-    tail: int = 24
+    tail: int = 12
+    prbs: int = 255
+    ones: int = 64
+    zeros: int = 64
 
     def bits(self):
-        checked = measure.lane_pattern()
+        checked = measure.lane_pattern(self.prbs, self.ones, self.zeros)
         start = measure.prbs7(127)[-self.preamble:] if self.preamble <= 127 else measure.prbs7(self.preamble)
         tail = measure.prbs7(self.tail, state=0x35)
         return np.concatenate([start, checked, tail]).astype(np.uint8), len(start), len(checked)
 
 
-def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
+# V: the line's swing assumed for the start when `levels` gives none. A scratch run of the lane's transmit half
+# (transistors, 512 bits from the keepers' taps) read 31 mV on the data line at tt, code 6 (37 mV at ss, code 7;
+# the clock line 16 mV at tt, 30 mV at ss).
+DEFAULT_SWING = 0.03
+
+
+def start_levels(levels, vdd):
+    """Checks a `levels` dict and returns (data level, clock level, data swing, clock swing) in volts.
+    Needs 'data' and 'clock': the settled levels, the eye's centre at the receiver bump (halfway between the mean
+    1 level and the mean 0 level at the eye's centre phase), between 0 and vdd. 'data_swing' and 'clock_swing'
+    are optional (DEFAULT_SWING when absent): the difference of those two means, the step a line holds between
+    bits, which is far below its peak-to-peak (the far end's overshoot and ringing)."""
+    if not isinstance(levels, dict):
+        raise ValueError(f"levels must be a dict with 'data' and 'clock', not {levels!r}")
+    out = []
+    for key, default in (("data", None), ("clock", None), ("data_swing", DEFAULT_SWING), ("clock_swing", DEFAULT_SWING)):
+        value = levels.get(key, default)
+        if value is None:
+            raise ValueError(f"levels has no {key!r}")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"levels[{key!r}] = {value!r} is not a number") from None
+        if not (np.isfinite(value) and 0 < value < vdd):
+            raise ValueError(f"levels[{key!r}] = {value!r} lies outside (0, vdd = {vdd})")
+        out.append(value)
+    return tuple(out)
+
+
+def neighbour_bits(n, lead=8):
+    """Each neighbour's bits, indexed like the data bits: bits[name][k] is held at the neighbour's driver input
+    (its kit inverter's output) from t_start + k*UI, when data bit k's mux window opens. The neighbours start
+    `lead` bits before t_start (from t = 0); their PRBS7 states are NEIGHBOURS'."""
+    return {name: measure.prbs7(n + lead, state=state)[lead:] for name, state in NEIGHBOURS}
+
+
+HOLD_R = 1e3  # ohm: how the start-state deck holds each pad at its start level (against the keeper's 150 kohm)
+
+
+def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
+    """The transmitters' state at t = 0 as `.ic` lines: an operating point of the lane's transmit half alone (which
+    converges, unlike the whole lane's) with the same stimulus at t = 0, each pad held at its start level through
+    HOLD_R from a source (only in this deck, which computes the start; the lane holds no pad). Without it the
+    drivers start from 0 V inside: tx_pulse's pg at 0 V turns tx_drive's pull-up on, and a scratch run of the lane
+    at tt read both pads 50 mV up within 80 ps and the data line's level 16 mV high over the first 32 bits.
+    `stimulus`: deck lines of the sources and kit inverters; `drivers`: instance lines of the transmit blocks, whose
+    names the lane uses too; `pads`: {pad net: start level}. Returns `.ic` lines for every node the operating point
+    prints but the pads, the sources' own nodes and the devices' internal nodes (names with '#')."""
+    lines = [f"* {name}: the lane's transmit half at t = 0 (operating point)", includes(setup, True),
+             "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}"]
+    lines += list(stimulus) + list(drivers)
+    for k, (pad, level) in enumerate(pads.items()):
+        lines += [f"rhold{k} {pad} hold{k} {HOLD_R:g}", f"vhold{k} hold{k} 0 {level:.4f}"]
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    text = run_ngspice("\n".join(lines), setup.folder / f"{name}.sp", minutes=10)
+    return start_ic_lines(text, pads, name)
+
+
+def start_ic_lines(text, pads, name="tx_start"):
+    """`.ic` lines from the `print all` of transmit_start's operating point (see there); nodes of the transmit
+    blocks xtx and xtxc become xdut.xtx... and xdut.xtxc..., as they sit inside halswing_slice in the lane."""
+    skip = set(pads) | {"vddd", "vddc", "vbench", "vnb", "chi"} | {f"hold{k}" for k in range(len(pads))}
+    values = {}
+    for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        node, value = m.group(1).lower(), float(m.group(2))
+        if node in skip or node.endswith("_in"):
+            continue
+        values[node] = value
+    if not any(node.startswith("xtx.") for node in values) or not any(node.startswith("xtxc.") for node in values):
+        raise RuntimeError(f"{name}.sp printed no node of the data or the clock transmitter")
+    out = []
+    names = [(("xdut." + n) if n.startswith(("xtx.", "xtxc.")) else n, v) for n, v in sorted(values.items())]
+    for k in range(0, len(names), 8):
+        out.append(".ic " + " ".join(f"v({n})={v:.5g}" for n, v in names[k:k + 8]))
+    return out
+
+
+def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI):
     """The whole lane's deck; bit n occupies the mux window [t_start + n*UI, t_start + (n+1)*UI).
+
+    codes = {'dtc', 'ctc', 'drc', 'crc'} (0..12 each); taps = the string's (vhi, vmid, vlo); levels = the settled
+    line levels at those codes, {'data': V, 'clock': V} and optionally 'data_swing', 'clock_swing' (see
+    start_levels), from the block simulations at the corner.
     The run starts from initial conditions (uic), not from an operating point: ngspice finds no DC solution of the
-    whole lane (its flops, latches and the line's high-impedance DC path), so every line, bump and pad starts at the
-    level its keeper holds (taps = the string's vhi, vmid, vlo, by the first bit each driver sends) and every other
-    node at 0 V; the circuits settle in the bits before the preamble. (The clock line reached its sweep's level
-    within 4 ns at tt, ss and ff; the data line's level in the lane differs from its sweep's at ss and ff, a
-    difference whose cause is still open.)"""
+    whole lane (its flops, latches and the line's high-impedance DC path). With `levels`, every line, its bumps,
+    pads and the channel's inner nodes start at its settled level plus or minus half its swing for the first bit it
+    sends: the data line and its neighbours (at the data code, so at the data level) by their first bits, the clock
+    line high (txclk starts high); the channels' T lines start charged at the same levels (channel_with_ic), and
+    the transmitters (tx_slice, tx_clock and the neighbours' tx_driver copies, with their stimulus) in their state
+    at t = 0 (transmit_start). A scratch run of the lane at tt, codes 6, so started: the eye centre at the bump over
+    the first 64 checked bits 1.1 mV from that over the last 64 PRBS bits (level_drift_mv). Without `levels` they start at the keeper's taps (vhi or vlo by the first bit),
+    from which the data line takes some 100 bits to settle, longer than the 40 bits before the first checked one
+    (a scratch run of the lane at ss, code 6: the eye centre at the bump read 370 mV over bits 0-39, 333 over 40-79,
+    309 over 80-119 and 301 mV from bit 120 on; scratch runs of the lane's transmit half from the taps: the level
+    within 3 mV of its last value after 96 bits at tt, ss and ff). Every other node starts at 0 V and settles in
+    the 8 UI before bit 0 and the preamble.
+    info: 'bits' (all sent, preamble and tail included), 'n_pre', 'n_checked', 'n_prbs' (the checked PRBS bits),
+    't_start', 't_end', 'neighbours' (neighbour_bits), 'neighbour_lines' (which line each neighbour sits beside),
+    'start' (the start levels used, V), 'probes'."""
     vdd = setup.vdd
     bits, n_pre, n_checked = pattern.bits()
     n = len(bits)
     nb = -(-n // 4) * 4
     bits = np.concatenate([bits, np.zeros(nb - n, dtype=np.uint8)])
     t_end = t_start + nb * UI + 4 * UI
+    lead = int(round(t_start / UI))
+    nbr_all = {name: measure.prbs7(nb + lead, state=state) for name, state in NEIGHBOURS}
+    first = {name: int(nbr_all[name][0]) for name, _ in NEIGHBOURS}
+    first["data"], first["clock"] = int(bits[0]), 1  # txclk starts high
+    if levels is None:
+        vhi, _, vlo = taps
+        start = {key: (vhi if bit else vlo) for key, bit in first.items()}
+    else:
+        v_data, v_clock, s_data, s_clock = start_levels(levels, vdd)
+        at = lambda level, swing, bit: level + (0.5 if bit else -0.5) * swing
+        start = {key: at(v_data, s_data, bit) for key, bit in first.items()}
+        start["clock"] = at(v_clock, s_clock, first["clock"])
     lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True),
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
              f"iiref vbench iref {IREF:.4g}"]
@@ -336,14 +470,20 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {code_nets(dtc)} {code_nets(ctc)} 0 txpad txcpad"
                  f"\n+ rxpad rxcpad {code_nets(drc)} {code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
+    # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
+    channel_ic = setup.folder / "channel_ic.spice"
+    channel_ic.write_text(channel_with_ic(channel_netlist().read_text()))
+    lines.append(f'.include "{channel_ic}"')
     lines += ["xbtd txpad 0 hs_bump", "xbrd rxpad 0 hs_bump", "xbtc txcpad 0 hs_bump", "xbrc rxcpad 0 hs_bump",
-              "xchd txpad rxpad na_t na_r nb_t nb_r 0 hs_channel", "xchc txcpad rxcpad nc_t nc_r nd_t nd_r 0 hs_channel"]
+              "xchd txpad rxpad na_t na_r nb_t nb_r 0 hs_channel_ic"
+              f" vd={start['data']:.4f} va={start['na']:.4f} vb={start['nb']:.4f}",
+              "xchc txcpad rxcpad nc_t nc_r nd_t nd_r 0 hs_channel_ic"
+              f" vd={start['clock']:.4f} va={start['nc']:.4f} vb={start['nd']:.4f}"]
     # Neighbours: tx_driver copies on their own supply, fed full-rate PRBS7 of their own phase through kit
     # inverters, with bumps at both ends and an rx_amp + rx_restore load at the far end.
     lines.append("xnstr nvhi nvmid nvlo vnb 0 tx_rstring")
-    for name, state in NEIGHBOURS:
-        nbits = measure.prbs7(nb + 8, state=state)
-        lines += [driven(f"{name}a", f"{name}a", nbits, t_start - 8 * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
+    for name, _ in NEIGHBOURS:
+        lines += [driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
                   f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
                   f"x{name}amp {name}_r {name}_ao {code_nets(drc)} {name}_ib vnb 0 rx_amp",
@@ -354,17 +494,28 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), t_start=8 * UI):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
               "v(xdut.xrx.d)", "v(xdut.ck)", "i(vvddd)", "i(vvddc)"]
-    vhi, _, vlo = taps
-    level = lambda bit: vhi if bit else vlo
-    nbit0 = {name: measure.prbs7(1, state=state)[0] for name, state in NEIGHBOURS}
     lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
-                                     {"d": level(bits[0]), "a": level(nbit0["na"]), "b": level(nbit0["nb"])})
+                                     {"d": start["data"], "a": start["na"], "b": start["nb"]})
     lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
-                                     {"d": level(1), "a": level(nbit0["nc"]), "b": level(nbit0["nd"])})  # txclk starts high
+                                     {"d": start["clock"], "a": start["nc"], "b": start["nd"]})
+    if levels is not None:
+        # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start).
+        stimulus = serial_stimulus(bits, t_start, t_end, vdd)
+        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {code_nets(dtc)} 0 txpad vddd 0 tx_slice",
+                   f"xtxc txclk {code_nets(ctc)} 0 txcpad vddc 0 tx_clock", "xnstr nvhi nvmid nvlo vnb 0 tx_rstring"]
+        for name, _ in NEIGHBOURS:
+            stimulus.append(driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
+            drivers.append(f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver")
+        pads = {"txpad": start["data"], "txcpad": start["clock"]}
+        pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS})
+        lines += transmit_start(setup, stimulus, drivers, pads)
     lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
-    return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, t_start=t_start, t_end=t_end,
-                                  probes=probes)
+              "rusage", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
+    neighbours = neighbour_bits(n, lead)
+    return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=min(pattern.prbs, n_checked),
+                                  t_start=t_start, t_end=t_end, probes=probes, neighbours=neighbours,
+                                  neighbour_lines={"na": "data a", "nb": "data b", "nc": "clock a", "nd": "clock b"},
+                                  start=start, levels=None if levels is None else dict(levels))
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -387,10 +538,26 @@ def analog_delay(t, v, bits, t_bits, threshold, span=8 * UI, step=1e-12):
     return float(delays[(starts[widest] + ends[widest] - 1) // 2]), bool(inverted), float(best)
 
 
-def measure_lane(data, info, vdd, c_line):
-    """The lane's figures from its waveforms (see benches/lane.py for their meaning)."""
+def eye_centre(t, v, bits, t_bits, delay, inverted):
+    """The eye's centre level (V) of a node: halfway between the mean of its 1 samples and the mean of its 0
+    samples, sampled at t_bits + delay + UI/2 (`inverted`: the node carries the complement). Raises ValueError when
+    the bits hold no 1 or no 0."""
+    vs = np.interp(np.asarray(t_bits) + delay + UI / 2, t, v)
+    ones = np.asarray(bits) == (0 if inverted else 1)
+    if ones.all() or not ones.any():
+        raise ValueError("the bits hold no 1 or no 0: no eye centre")
+    return float(0.5 * (vs[ones].mean() + vs[~ones].mean()))
+
+
+def measure_lane(data, info, vdd, c_line, bump_threshold=None):
+    """The lane's figures from its waveforms (see benches/lane.py for their meaning), all on the checked bits:
+    eye width and height at the flop input (threshold vdd/2, the height at the eye's centre phase), and at the
+    receiver bump (threshold `bump_threshold`, the data receiver's threshold at its code, or when None the eye's
+    own middle at its centre phase; bump_threshold_given says which), the level drift (the bump's eye centre over
+    the last 64 PRBS bits less that over the first 64 checked bits, and the clock line's mean likewise)."""
     t = data["time"]
     bits, n_pre, n_checked, t_start = info["bits"], info["n_pre"], info["n_checked"], info["t_start"]
+    n_prbs = info.get("n_prbs", n_checked)
     checked = slice(n_pre, n_pre + n_checked)
     t_bits = t_start + np.arange(len(bits)) * UI
     flop = data["v(xdut.xrx.d)"]
@@ -398,26 +565,53 @@ def measure_lane(data, info, vdd, c_line):
     pad = data["v(rxpad)"]
     t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
     pad_mid = 0.5 * (pad[(t > t0) & (t < t1)].max() + pad[(t > t0) & (t < t1)].min())
-    d_pad, _, _ = analog_delay(t, pad, bits[checked], t_bits[checked], pad_mid)
+    d_pad, pad_inverted, _ = analog_delay(t, pad, bits[checked], t_bits[checked], pad_mid)
     out = {}
     out["rx_swing_mv"] = 1e3 * measure.swing_pp(t, pad, t0 + d_pad, t1 + d_pad)
     out["eye_width_ui"] = measure.eye_width_ui(t, flop, vdd / 2, UI, t0 + d_flop, t1 + d_flop)
+    phase = measure.sample_phase(t, flop, vdd / 2, UI, t0 + d_flop, t1 + d_flop)
+    out["eye_height_mv"] = 1e3 * measure.eye_height(t, flop, UI, phase, t0 + d_flop, t1 + d_flop, vdd / 2)
     out["t_eye_from_ns"], out["t_eye_to_ns"] = (t0 + d_flop) * 1e9, (t1 + d_flop) * 1e9
     out["delay_pad_ps"], out["delay_flop_ps"] = d_pad * 1e12, d_flop * 1e12
     out["lane_inverted"] = int(inverted)
+    # The receiver bump: the eye at the receiver's threshold, or at its own centre level.
+    if bump_threshold is None:
+        thr = eye_centre(t, pad, bits[checked], t_bits[checked], d_pad, pad_inverted)
+    else:
+        thr = float(bump_threshold)
+        if not (np.isfinite(thr) and 0 < thr < vdd):
+            raise ValueError(f"bump threshold {bump_threshold!r} lies outside (0, vdd)")
+    out["bump_threshold_mv"], out["bump_threshold_given"] = thr * 1e3, int(bump_threshold is not None)
+    out["bump_eye_width_ui"] = measure.eye_width_ui(t, pad, thr, UI, t0 + d_pad, t1 + d_pad)
+    bump_phase = measure.sample_phase(t, pad, thr, UI, t0 + d_pad, t1 + d_pad)
+    out["bump_eye_height_mv"] = 1e3 * measure.eye_height(t, pad, UI, bump_phase, t0 + d_pad, t1 + d_pad, thr)
+    # The level's drift over the checked PRBS bits (a line started off its settled level drifts here).
+    w = min(64, n_prbs // 2)
+    first, last = slice(n_pre, n_pre + w), slice(n_pre + n_prbs - w, n_pre + n_prbs)
+    lv_first = eye_centre(t, pad, bits[first], t_bits[first], d_pad, pad_inverted)
+    lv_last = eye_centre(t, pad, bits[last], t_bits[last], d_pad, pad_inverted)
+    out["level_first_mv"], out["level_last_mv"] = lv_first * 1e3, lv_last * 1e3
+    out["level_drift_mv"] = (lv_last - lv_first) * 1e3
+    if "v(rxcpad)" in data:
+        clk = data["v(rxcpad)"]
+        mean = lambda a, b: float(np.mean(np.interp(np.linspace(a, b, 16 * int(round((b - a) / UI)) + 1), t, clk)))
+        c_first = mean(t_bits[first.start] + d_pad, t_bits[first.stop] + d_pad)
+        c_last = mean(t_bits[last.start] + d_pad, t_bits[last.stop - 1] + UI + d_pad)
+        out["clock_level_first_mv"], out["clock_level_drift_mv"] = c_first * 1e3, (c_last - c_first) * 1e3
     # The four outputs, each sampled once per 4 UI in the middle of its own stable window; a stream whose
     # window falls late in the frame may start one frame later than the others (align's max_skew = 1).
     streams, sample_times = [], []
     t_from, t_to = t_bits[0] + d_flop + 4 * UI, t[-1] - 4 * UI
     for k in range(4):
         v = data[f"v(rxd{k})"]
-        phase = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
-        first = t_from + ((phase - t_from) % (4 * UI))
-        times = np.arange(first, t_to, 4 * UI)
+        phase_k = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
+        first_t = t_from + ((phase_k - t_from) % (4 * UI))
+        times = np.arange(first_t, t_to, 4 * UI)
         streams.append(measure.sample(t, v, vdd / 2, times))
         sample_times.append(times)
     sent = 1 - bits if inverted else bits
-    found = measure.align(sent, streams, max_latency=64, max_skew=1, checked=checked)
+    # The latency is counted from the first bit sent: the search covers the preamble and 64 bits more.
+    found = measure.align(sent, streams, max_latency=n_pre + 64, max_skew=1, checked=checked)
     out["bit_errors"], out["bits_checked"] = found.bit_errors, found.bits_checked
     # Latency: from the first checked bit's mux window to the instant its copy is read at rxd.
     slot = found.order[n_pre % 4]

@@ -9,6 +9,8 @@ runs the 16-bit bus from reset through training to done and returns
      'codes': {line: {'tx': k, 'rx': k}} for lines 0..17 (16, 17 the groups' clocks), as trained,
      'windows': {line: (lo, hi)} the widest error-free transmitter window of the last sweep (None where none passed),
      'errors': {line: the 13-bit error register}, 'rx_fail', 'tx_fail', 'timed_out_lines': lists of lines,
+     'ck_dtx1': {clock line: {'code': k, 'try': n}} the clock code of each group's last DTX1 sweep and its try
+              (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
      'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on: the code just left,
               and for a transmitter sweep the error words its check counted (for a clock, its group's sum)}
 and raises RuntimeError when the simulation does not run or the test inside it fails.
@@ -19,7 +21,10 @@ The loop (class Link, one call of step() a word period at the wrapper's tick):
   ctc/crc change;
 - a data line whose group's data transmitters are in reference mode (enref_d) reads bus.reference(line, rx code)
   instead, one reading a word (the flops sample a still line); a line whose group's clock transmitter is in
-  reference mode (enref_c: the forwarded clock held still) gets no clock, so its flops hold their last bit;
+  reference mode (enref_c: the forwarded clock held still) gets no clock, so its flops hold their last bit. Not
+  modelled: the reading in reference mode does not ask whether the group's clock line, at its present code, crosses
+  its receiver's threshold; in the slice the data flops need that clock, so a clock start code that gives no clock
+  would leave the data receivers' sweep (DRX, at the clock's start code) reading held bits;
 - ck_mon of a group is bus.reference(clock line, crc) while its clock is in reference mode, and a fixed-seed random
   level otherwise (the 4 GHz clock sampled at no fixed phase);
 - the decided bits come back into rxd delayed by a fixed latency plus a fixed-seed count of 0 to 7 bits per line
@@ -44,10 +49,14 @@ N_DATA = 16
 CLOCKS = (16, 17)
 N_LINES = 18
 N_CODES = 13
-RESET_CODE = 6
+TX_START = 8      # the transmitters' start and fall-back code (rtl/halswing_top.sv: level nearest vdd/2)
+RX_START = 6      # the receivers' reset code
+MID_CODE = 6      # the thermometer's middle: the window's tie-break (rtl/hs_sequencer.sv)
+CK_TRIES = 5      # DTX1's sweeps a group may take, each at its next clock code (rtl/hs_sequencer.sv)
+BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this code) when it names none
 
 # The register map of rtl/hs_regs.sv
-A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED = range(8)
+A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY = range(9)
 MODE_MISSION, MODE_REFERENCE, MODE_IDLE = 0, 1, 2
 STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "align", 7: "fin"}
 STEP_ALIGN = 6
@@ -126,7 +135,19 @@ def middle(lo, hi):
     if not 0 <= lo <= hi < N_CODES:
         raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
     half = (lo + hi) // 2
-    return half + 1 if (lo + hi) % 2 and half < RESET_CODE else half
+    return half + 1 if (lo + hi) % 2 and half < MID_CODE else half
+
+
+def try_codes(start=TX_START, tries=CK_TRIES):
+    """DTX1's clock transmitter codes in the order the logic tries them: start, start-1, start+1, start-2, ...,
+    clamped to 0..12 (as rtl/hs_sequencer.sv's try_code)."""
+    if not 0 <= start < N_CODES or tries < 1:
+        raise ValueError(f"start {start} or tries {tries} out of range")
+    out = []
+    for t in range(tries):
+        off = (t + 1) // 2
+        out.append(min(max(start - off if t % 2 else start + off, 0), N_CODES - 1))
+    return out
 
 
 def widest_window(err_register):
@@ -165,7 +186,8 @@ class Link:
         self.avail = 0            # bits decided so far on every data line (stream positions 0 .. avail-1)
         self.k = 0                # words read so far
         self.pending = []         # words read, not yet handed to the model
-        self.bus_clock = [(RESET_CODE, RESET_CODE), (RESET_CODE, RESET_CODE)]
+        c0 = int(getattr(bus, "RESET_CODE", BUS_RESET_CODE))   # the codes the Bus's clocks start settled at
+        self.bus_clock = [(c0, c0), (c0, c0)]
         self.cache = {}
         self.trace = []
         self.record = record
@@ -385,6 +407,7 @@ class Link:
         ckf = await self.read(A_CKFAIL)
         tom = await self.read(A_TOMASK)
         aligned = await self.read(A_ALIGNED)
+        cktry = await self.read(A_CKTRY)
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
         codes, windows, errors, slips, forced = {}, {}, {}, {}, {}
@@ -403,7 +426,9 @@ class Link:
                 "codes": codes, "windows": windows, "errors": errors, "rx_fail": rx_fail, "tx_fail": tx_fail,
                 "timed_out_lines": [i for i in range(N_DATA) if (tom >> i) & 1],
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
-                "rotation": [int(r) for r in self.rotation]}
+                "rotation": [int(r) for r in self.rotation],
+                "ck_dtx1": {16 + g: {"code": (cktry >> (8 * g)) & 15, "try": (cktry >> (8 * g + 4)) & 15}
+                            for g in range(2)}}
 
 
 # ------------------------------------------------------------------------------------------------ the cocotb side
@@ -506,7 +531,7 @@ def train(params_path, workdir, seed=1, bus_factory=None):
     if failed or not out.exists():
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
-    for key in ("codes", "windows", "errors", "forced", "slips"):
+    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     res["trace"] = [tuple(e) for e in res["trace"]]
     return res

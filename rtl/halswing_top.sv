@@ -11,8 +11,9 @@
 // Every output is a register or a function of registers, all reset, except rx_word's source (sr in
 // hs_deserialiser), which fills from rxd during the reset.
 // What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
-// its reset test reads all 644 output bits) and Yosys's read_slang and synth (about 11.7k generic cells; mapped in
-// a scratch run onto the asap7 RVT TT cells, about 11.1k cells and 1450 um2, 2091 of them flops). Not yet run: the
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (12693 generic cells, 2109 of them
+// flops, with the DTX1 clock retry; before it about 11.7k, and mapped in a scratch run onto the asap7 RVT TT cells
+// about 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun with the retry). Not yet run: the
 // kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
 module halswing_top (
     input  logic         clk,
@@ -46,6 +47,14 @@ module halswing_top (
     logic              busy, done, fail, timed_out, start;
     logic [2:0]        step, to_step;
     logic [1:0]        mode;
+    logic [1:0][3:0]   ck_try, ck_dtx1;
+
+    // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
+    // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
+    // transistors: within 0 to +3 mV of vdd/2 at ss and tt, +19 mV at ff); the thermometer's middle code 6 lies 8 to
+    // 25 mV below it. The receivers reset to code 6, their threshold nearest vmid.
+    localparam logic [3:0] TX_START = 4'd8;
+    localparam logic [3:0] RX_START = 4'd6;
 
     for (genvar i = 0; i < 16; i++) begin : g_lane
         hs_lane #(.SEED(7'(127 - 5 * i))) u_lane (
@@ -59,21 +68,21 @@ module halswing_top (
         hs_sync2 u_sync (.clk(clk), .rst(rst), .d(ck_mon[g]), .q(ckm[g]));
     end
 
-    hs_sequencer u_seq (
+    hs_sequencer #(.TX_START(TX_START), .RX_START(RX_START)) u_seq (
         .clk(clk), .rst(rst), .start(start), .mode(mode), .lvl(lvl), .ckm(ckm), .err_counts(err_counts),
         .aligned(aligned), .txsrc(txsrc), .enref_d(enref_d), .enref_c(enref_c), .chk_clr(chk_clr),
         .chk_en(chk_en), .align_start(align_start), .align_search(align_search), .tx_code(tx_code),
         .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi), .err(err), .rx_fail(rx_fail), .tx_fail(tx_fail),
         .to_mask(to_mask), .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step),
-        .to_step(to_step), .train_cycles(train_cycles));
+        .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1));
 
-    hs_regs u_regs (
+    hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .start(start), .mode(mode), .force_en(force_en), .force_tx(force_tx), .force_rx(force_rx),
         .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step), .to_step(to_step),
         .rx_fail(rx_fail), .tx_fail(tx_fail), .to_mask(to_mask), .train_cycles(train_cycles),
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
-        .err(err), .slip(slip));
+        .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes

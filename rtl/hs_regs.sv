@@ -12,12 +12,19 @@
 //   0x05 TOMASK   data lines whose word alignment timed out
 //   0x06 CYCLES   word clocks from the start of training to done (saturating)
 //   0x07 ALIGNED  data lines aligned
+//   0x08 CKTRY    the data transmitters' first sweep (DTX1) per group: bits 3:0 group 0's clock transmitter code
+//                 in its last try, 7:4 that try (0 = the start code, 1 the next code, ...); 11:8, 15:12 group 1's
 //   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
 //   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
 //   0x42 + 4L     FORCE  read/write: bit 15 force, bits 3:0 forced tx code, 7:4 forced rx code. While force is
 //                 set the line's codes are the forced ones, training or not; training still records its own.
+//                 Reset values: tx code TX_START (8, as the sequencer's: the level nearest vdd/2 with the present
+//                 tx_drive), rx code RX_START (6).
 // Other addresses read 0.
-module hs_regs (
+module hs_regs #(
+    parameter logic [3:0] TX_START = 4'd8,
+    parameter logic [3:0] RX_START = 4'd6
+) (
     input  logic              clk,
     input  logic              rst,
     input  logic [7:0]        addr,
@@ -45,7 +52,9 @@ module hs_regs (
     input  logic [17:0][3:0]  win_lo,
     input  logic [17:0][3:0]  win_hi,
     input  logic [17:0][12:0] err,
-    input  logic [15:0][2:0]  slip
+    input  logic [15:0][2:0]  slip,
+    input  logic [1:0][3:0]   ck_try,
+    input  logic [1:0][3:0]   ck_dtx1
 );
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -53,8 +62,8 @@ module hs_regs (
             mode     <= 2'd0;
             force_en <= '0;
             for (int i = 0; i < 18; i++) begin
-                force_tx[i] <= 4'd6;
-                force_rx[i] <= 4'd6;
+                force_tx[i] <= TX_START;
+                force_rx[i] <= RX_START;
             end
         end else begin
             start <= we && (addr == 8'h00) && wdata[0];
@@ -69,7 +78,8 @@ module hs_regs (
         end
     end
 
-    logic [15:0] rd, rxf_d, txf_d, ckf;
+    logic [15:0] rd, rxf_d, txf_d, ckf, cktry;
+    assign cktry = {ck_try[1], ck_dtx1[1], ck_try[0], ck_dtx1[0]};
     assign rxf_d = rx_fail[15:0];
     assign txf_d = tx_fail[15:0];
     assign ckf   = {12'd0, tx_fail[17:16], rx_fail[17:16]};
@@ -84,6 +94,7 @@ module hs_regs (
             8'h05: rd = to_mask;
             8'h06: rd = train_cycles;
             8'h07: rd = aligned;
+            8'h08: rd = cktry;
             default: ;
         endcase
         for (int i = 0; i < 18; i++) begin

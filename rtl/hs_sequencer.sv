@@ -22,8 +22,9 @@
 //           (threshold below vmid) and 0 at high codes. So each receiver sweeps from code 12 downwards, monotonic,
 //           and stops at the first code whose output is 1: the highest code whose threshold lies below vmid (the
 //           paper's "as RXOUT transitions high"). A line whose output is 1 already at code 12, or still 0 at code
-//           0, never turns: its rx fail bit is set and its code goes back to the reset code 6.
-//   3 DTX1  data transmitters' sweep, codes 0 to 12, the clocks at their reset transmitter code 6: per code a
+//           0, never turns: its rx fail bit is set and its code goes back to the receivers' reset code 6.
+//   3 DTX1  data transmitters' sweep, codes 0 to 12, each group's clock at a fixed transmitter code, first the
+//           transmitters' start code TX_START: per code a
 //           settle wait (SETTLE word clocks, at least five of the line's ~10 ns time constant plus the loop's
 //           latency), SYNC words to load the self-synchronising checker, then up to CHECK_D words counted; the
 //           check of a code ends early once every line of the sweep has an error (a failing code shows in a word
@@ -32,17 +33,31 @@
 //           is the middle of the widest run of passing codes (the first such run on a tie); in a run of an even
 //           count the two middle codes are equally far from the failing codes, and the one nearer code 6 (the trim
 //           range's middle, where the legs balance) is kept; none
-//           passing sets the tx fail bit and leaves code 6.
+//           passing sets the tx fail bit and leaves the start code TX_START.
+//           Clock retry: the clock's swing at the receiver bump is only a few tens of mV about its settled level, so
+//           a clock transmitter code one or two codes off can leave the line never crossing the clock receiver's
+//           threshold: no clock, the flops hold their last bit and no data code passes. So a group whose sweep
+//           ends with no passing code on any of its eight bits sweeps again (its error registers and windows
+//           cleared) with its clock at the next code of the order TX_START, TX_START-1, TX_START+1, TX_START-2,
+//           TX_START+2, ... (clamped to 0..12), at most CK_TRIES sweeps in all, until some bit of the group passes.
+//           Each group tries on its own: a group that has passed keeps its results and leaves the sweep while the
+//           other retries (the lines still swept stay in lockstep on the data code). A group with no passing bit
+//           after CK_TRIES sweeps keeps the tx fail bits of its eight bits, as without the retry. A try with no
+//           clock fails every code in its first checked word, so the early end keeps it to about SETTLE + SYNC + 2
+//           word clocks a code (about 0.9 us a try). ck_try and ck_dtx1 report each group's try and its clock code.
 //   4 CTX   forwarded clocks' transmitter sweep, codes 0 to 12, the same settle and check, a clock code passing when
-//           all eight bits of its group are error-free at their codes of step 3. Its check is longer, CHECK_C words
-//           (8 x 2048 bits a group at 256): a clock level off by a code skews the sampling instants of all eight
-//           bits and can leave error rates of 1e-4 to 1e-6 (a scratch run of the model's statistical eye on
-//           tests/cases/params_tt.json put group 1's clock code 5 there), which a check of 256 bits a bit mostly
-//           passes; the early end keeps the failing codes
-//           short. No check of this length sees a rate of 1e-6 reliably: the kept code is the window's middle.
+//           every bit of its group that passed in step 3 is error-free at its code of step 3 (a bit that found no
+//           code there, such as a dead receiver, does not fail its group's clock; a group none of whose bits
+//           passed fails its clock). A clock with no passing code keeps its step 3 code. Its check is longer,
+//           CHECK_C words (8 x 2048 bits a group at 256): a clock level off by a code skews the sampling
+//           instants of all eight bits and can leave error rates of 1e-4 to 1e-6 (a scratch run of the model's
+//           statistical eye on tests/cases/params_tt.json put group 1's clock code 5 there), which a check of 256
+//           bits a bit mostly passes; the early end keeps the failing codes short. No check of this length sees
+//           a rate of 1e-6 reliably: the kept code is the window's middle.
 //   5 DTX2  the data transmitters' sweep again, with the clocks' trained codes: this is what the data codes keep.
 //           Order: the data window needs a clock level that samples well and the clock's window needs data codes
-//           that pass; one pass at the clock's reset code, the clock's sweep, then the data again breaks the loop.
+//           that pass; one pass at the clock's start code (or its retry), the clock's sweep, then the data again
+//           breaks the loop.
 //   6 ALIGN the far side sends the framing word; each line's hs_aligner searches its bit slip (after FLUSH words for
 //           the loop's latency). Every data line must align: a line that never does (its receiver never answers)
 //           sets its bit in to_mask and timed_out.
@@ -50,6 +65,13 @@
 // Each step has a time-out: a cycle counter from the step's start against the step's own bound. The sweeps have a
 // fixed length and stay inside it; a step that outlasts it (the alignment, by design the one step that waits on
 // the far side) sets timed_out and to_step and ends training.
+//
+// Start codes (parameters): TX_START = 8 for every transmitter (data and clock), the reset value of their codes and
+// the code a line with no passing code falls back to. It is the code whose settled level lies nearest mid-supply
+// with the present tx_drive (scratch runs of the lumped line on its transistors, codes 0..12: code 8 within 0 to
+// +3 mV of vdd/2 at ss and tt, +19 mV at ff, where code 7 is +3 mV; code 6 lies 8 to 25 mV below vdd/2). The
+// thermometer's middle code 6 is not where this driver's level is at mid-supply. The receivers' reset code
+// RX_START = 6: their thresholds are near vmid there (the receiver front end's block bench, tt).
 //
 // Modes when not training (mode register): 0 mission (the core's words, trained codes), 1 reference (enref = 1 on
 // the data transmitters, data held still, the clocks running, codes held), 2 idle (data held still: the line quiet,
@@ -61,7 +83,10 @@ module hs_sequencer #(
     parameter int CHECK_D  = 32,   // words checked per code, data sweeps
     parameter int CHECK_C  = 256,  // words checked per code, clock sweep
     parameter int FLUSH    = 16,   // word clocks for the framing word to arrive before the search
-    parameter int ALIGN_TO = 256   // word clocks the slip search may take
+    parameter int ALIGN_TO = 256,  // word clocks the slip search may take
+    parameter logic [3:0] TX_START = 4'd8,  // transmitters' start code: level nearest vdd/2 (see above)
+    parameter logic [3:0] RX_START = 4'd6,  // receivers' reset code
+    parameter int CK_TRIES = 5     // DTX1 sweeps a group may take, each at its next clock code (1..13)
 ) (
     input  logic              clk,
     input  logic              rst,
@@ -92,18 +117,31 @@ module hs_sequencer #(
     output logic              timed_out,
     output logic [2:0]        step,
     output logic [2:0]        to_step,
-    output logic [15:0]       train_cycles
+    output logic [15:0]       train_cycles,
+    output logic [1:0][3:0]   ck_try,         // per group: DTX1's try (0 = the start code) that ended its sweeps
+    output logic [1:0][3:0]   ck_dtx1         // per group: its clock transmitter code in that try
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CRX = 3'd1, S_DRX = 3'd2, S_DTX1 = 3'd3,
                            S_CTX = 3'd4, S_DTX2 = 3'd5, S_ALIGN = 3'd6, S_FIN = 3'd7;
     localparam int LIM_RX = 13 * RX_WAIT + 4;
     localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;
+    localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;   // DTX1 with every retry
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + 1) + 4;
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
     localparam int T_EVAL_C = SETTLE + SYNC + CHECK_C;
-    localparam logic [3:0] RESET_CODE = 4'd6;
+    localparam logic [3:0] MID_CODE = 4'd6;   // the thermometer's middle (the window's tie-break)
+
+    // DTX1's clock code at try t: TX_START, TX_START-1, TX_START+1, TX_START-2, ... clamped to 0..12
+    function automatic logic [3:0] try_code(input logic [3:0] t);
+        int off, c;
+        off = (int'(t) + 1) / 2;
+        c   = t[0] ? int'(TX_START) - off : int'(TX_START) + off;
+        if (c < 0)  c = 0;
+        if (c > 12) c = 12;
+        return 4'(c);
+    endfunction
 
     logic [2:0]  state, nstate;
     logic        adv;
@@ -118,8 +156,10 @@ module hs_sequencer #(
     // which lines the present step sweeps
     logic [17:0] set_rx, set_tx;
     assign set_rx = (state == S_CRX) ? 18'h30000 : (state == S_DRX) ? 18'h0FFFF : 18'h0;
+    logic [1:0] grp_on;   // DTX1: the groups still sweeping (no bit passed in their earlier tries)
     assign set_tx = (state == S_CTX) ? 18'h30000 :
-                    (state == S_DTX1 || state == S_DTX2) ? 18'h0FFFF : 18'h0;
+                    (state == S_DTX1) ? {2'b00, {8{grp_on[1]}}, {8{grp_on[0]}}} :
+                    (state == S_DTX2) ? 18'h0FFFF : 18'h0;
 
     localparam int VOTES = 7;
     logic [17:0][2:0] votes;   // readings of 1 among the present code's last words
@@ -134,7 +174,8 @@ module hs_sequencer #(
     always_comb begin
         case (state)
             S_CRX, S_DRX:         wd_trip = (wd >= 16'(LIM_RX));
-            S_DTX1, S_DTX2:       wd_trip = (wd >= 16'(LIM_TX));
+            S_DTX1:               wd_trip = (wd >= 16'(LIM_T1));
+            S_DTX2:               wd_trip = (wd >= 16'(LIM_TX));
             S_CTX:                wd_trip = (wd >= 16'(LIM_CK));
             S_ALIGN:              wd_trip = (wd >= 16'(LIM_AL));
             default:              wd_trip = 1'b0;
@@ -148,10 +189,13 @@ module hs_sequencer #(
             rnow[i] = lvl[i];
             pass[i] = (err_counts[i] == 8'd0);
         end
+        // a clock code passes when every bit of its group that passed in DTX1 is error-free (a bit with no
+        // passing code there, such as a dead receiver, does not fail its group's clock), and at least one did
         for (int g = 0; g < 2; g++) begin
             rnow[16+g] = ckm[g];
-            pass[16+g] = 1'b1;
-            for (int j = 0; j < 8; j++) pass[16+g] = pass[16+g] & (err_counts[8*g+j] == 8'd0);
+            pass[16+g] = ~(&tx_fail[8*g +: 8]);
+            for (int j = 0; j < 8; j++)
+                pass[16+g] = pass[16+g] & ((err_counts[8*g+j] == 8'd0) | tx_fail[8*g+j]);
         end
         for (int i = 0; i < 18; i++) rbit[i] = ((votes[i] + 3'(rnow[i])) >= 3'd4);   // majority of seven
         nfound = found | (set_rx & rbit);
@@ -178,8 +222,16 @@ module hs_sequencer #(
             // the middle; of two middle codes the one nearer code 6
             half    = 4'(({1'b0, nlo[i]} + {1'b0, nhi[i]}) >> 1);
             odd     = ((nlo[i] ^ nhi[i]) & 4'd1) != 4'd0;
-            mid[i]  = half + 4'((odd && half < 4'd6) ? 1 : 0);
+            mid[i]  = half + 4'((odd && half < MID_CODE) ? 1 : 0);
         end
+    end
+
+    // DTX1's end of a sweep: a group still sweeping retries when none of its bits passed and tries remain
+    logic [1:0] retry;
+    always_comb begin
+        for (int g = 0; g < 2; g++)
+            retry[g] = (state == S_DTX1) && tx_eval && (cur == 4'd12) && grp_on[g] &&
+                       !(|nhave[8*g +: 8]) && (ck_try[g] < 4'(CK_TRIES - 1));
     end
 
     // next step
@@ -189,7 +241,7 @@ module hs_sequencer #(
             S_IDLE:  if (start) nstate = S_CRX;
             S_CRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DRX;
             S_DRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DTX1;
-            S_DTX1:  if (tx_eval && cur == 4'd12) nstate = S_CTX;
+            S_DTX1:  if (tx_eval && cur == 4'd12 && !(|retry)) nstate = S_CTX;
             S_CTX:   if (tx_eval && cur == 4'd12) nstate = S_DTX2;
             S_DTX2:  if (tx_eval && cur == 4'd12) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
@@ -226,7 +278,7 @@ module hs_sequencer #(
                     cur <= cur - 4'd1;
                 end else if (tx_eval) begin
                     cyc <= '0;
-                    cur <= cur + 4'd1;
+                    cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;   // code 12 without a step change: a retry
                 end else begin
                     cyc <= cyc + 16'd1;
                 end
@@ -258,8 +310,8 @@ module hs_sequencer #(
     always_ff @(posedge clk) begin
         if (rst) begin
             for (int i = 0; i < 18; i++) begin
-                tx_code[i]   <= RESET_CODE;
-                rx_code[i]   <= RESET_CODE;
+                tx_code[i]   <= TX_START;
+                rx_code[i]   <= RX_START;
                 win_lo[i]    <= '0;
                 win_hi[i]    <= '0;
                 run_start[i] <= '0;
@@ -270,6 +322,9 @@ module hs_sequencer #(
             in_run  <= '0;
             rx_fail <= '0;
             tx_fail <= '0;
+            grp_on  <= '0;
+            ck_try  <= '0;
+            ck_dtx1 <= {TX_START, TX_START};
         end else begin
             // A code's reading or check, the step's last one included (the step may end on the same edge).
             if (rx_sample) begin
@@ -280,7 +335,7 @@ module hs_sequencer #(
                         end else if (rbit[i] || cur == 4'd0) begin
                             found[i]   <= 1'b1;          // 1 at code 12 or 0 at code 0: never turns
                             rx_fail[i] <= 1'b1;
-                            rx_code[i] <= RESET_CODE;
+                            rx_code[i] <= RX_START;
                         end else begin
                             rx_code[i] <= cur - 4'd1;
                         end
@@ -289,7 +344,15 @@ module hs_sequencer #(
             end
             if (tx_eval) begin
                 for (int i = 0; i < 18; i++) begin
-                    if (set_tx[i]) begin
+                    if (set_tx[i] && i < 16 && retry[i / 8]) begin
+                        tx_code[i] <= 4'd0;              // the group's sweep again, at its next clock code
+                        err[i]     <= '0;
+                        win_lo[i]  <= '0;
+                        win_hi[i]  <= '0;
+                        have[i]    <= 1'b0;
+                        in_run[i]  <= 1'b0;
+                        tx_fail[i] <= 1'b0;
+                    end else if (set_tx[i]) begin
                         err[i]       <= err[i] | ({12'd0, ~pass[i]} << cur);   // cleared at the step's start
                         in_run[i]    <= pass[i];
                         run_start[i] <= rstart[i];
@@ -297,7 +360,9 @@ module hs_sequencer #(
                         win_lo[i]    <= nlo[i];
                         win_hi[i]    <= nhi[i];
                         if (cur == 4'd12) begin
-                            tx_code[i] <= nhave[i] ? mid[i] : RESET_CODE;
+                            // no passing code: a data line falls back to the start code, a clock to its code
+                            // of DTX1 (where its group's bits passed, if any did)
+                            tx_code[i] <= nhave[i] ? mid[i] : (i >= 16) ? ck_dtx1[i - 16] : TX_START;
                             tx_fail[i] <= ~nhave[i];
                         end else begin
                             tx_code[i] <= cur + 4'd1;
@@ -305,10 +370,30 @@ module hs_sequencer #(
                     end
                 end
             end
+            // DTX1's ends of sweeps: a group that passed (or ran out of tries) leaves; one that retries moves its
+            // clock to the next code.
+            if (state == S_DTX1 && tx_eval && cur == 4'd12) begin
+                for (int g = 0; g < 2; g++) begin
+                    if (retry[g]) begin
+                        ck_try[g]      <= ck_try[g] + 4'd1;
+                        ck_dtx1[g]     <= try_code(ck_try[g] + 4'd1);
+                        tx_code[16+g]  <= try_code(ck_try[g] + 4'd1);
+                    end else begin
+                        grp_on[g] <= 1'b0;
+                    end
+                end
+            end
             // The next step's lines start (they are never the lines of the step that ends).
             if (adv && state == S_IDLE) begin   // a new training run
                 rx_fail <= '0;
                 tx_fail <= '0;
+            end
+            if (adv && nstate == S_DTX1) begin     // each group's first try: its clock at the start code
+                grp_on  <= 2'b11;
+                ck_try  <= '0;
+                ck_dtx1 <= {TX_START, TX_START};
+                tx_code[16] <= TX_START;
+                tx_code[17] <= TX_START;
             end
             if (adv) for (int i = 0; i < 18; i++) begin
                 if ((nstate == S_CRX && i >= 16) || (nstate == S_DRX && i < 16)) begin

@@ -3,10 +3,12 @@
 * at {vdd}: energy per bit = (E(vddd) + E(vddc)/8) / bits. iref is the bench's reference current; it biases the
 * two rx_amp instances (data and clock replica), whose diodes share it.
 * The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
-* seven rx_clkload, each the clock pins of one more bit: the clocked devices of its two rx_saff and two rx_demux2 with
-* their other terminals on the rails, so each clock net sees the same gate capacitance (and the cells' 0.15 fF) as in
-* a whole bit, and the clock path's supply pays for charging it. Whole flops in their place would add the other
-* bits' own switching to vddc (an over-count of the slice's energy) and made the lane's run three times slower.
+* rx_clkload7, the clock pins of the seven other bits of the group: the clocked devices of their two rx_saff and two
+* rx_demux2 each, with their other terminals on the rails, so each clock net sees the same gate capacitance (and the
+* cells' 0.15 fF) as in seven whole bits, and the clock path's supply pays for charging it. Whole flops in their
+* place would add the other bits' own switching to vddc (an over-count of the slice's energy) and made the lane's
+* run three times slower. The seven bits' devices are one device per clocked position with seven times the fins
+* (seven copies of a one-bit cell cost the lane 72 more device evaluations a time step for the same charge).
 * Wire loads of the group's clock spine, {C*cap_scale*wire_scale} at 0.2 fF/um: 160 um (eight bits at a 20 um
 * pitch) on each of ck, ckb, ck2, ck2b, ck2q, ck2qb: 32 fF each.
 .subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad
@@ -15,13 +17,7 @@ xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 
 xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad vddc vss tx_clock
 xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
 xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
-xload1 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload2 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload3 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload4 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload5 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload6 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
-xload7 ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload
+xload ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload7
 cwck ck vss {32f*cap_scale*wire_scale}
 cwckb ckb vss {32f*cap_scale*wire_scale}
 cwck2 rxck2 vss {32f*cap_scale*wire_scale}
@@ -30,30 +26,31 @@ cwck2q ck2q vss {32f*cap_scale*wire_scale}
 cwck2qb ck2qb vss {32f*cap_scale*wire_scale}
 .ends halswing_slice
 
-* rx_clkload: the clock pins of one bit of the group (see halswing_slice), from the leaves' netlists:
+* rx_clkload7: the clock pins of seven bits of the group (see halswing_slice), from the leaves' netlists, per bit:
 *   rx_saff, clock ck:    Ntl nmos_lvt 4 fins; Nra, Nrb pmos_lvt 1 fin each
 *   rx_demux2, clock ck2: pmos_lvt 2 + 2 + 1 + 1 fins (NM0pc, NS1pc, NFS0pc, NFM1pc), nmos_lvt 2 + 2 + 1 + 1
 *                         (NS0nc, NM1nc, NFM0nc, NFS1nc); clock ck2b the same counts (the other halves)
-* One rx_saff on ck and one on ckb; one rx_demux2 on (ck2, ck2b) and one on (ck2q, ck2qb). Each device keeps its
-* fins with its source and drain on its own rail; tests/test_levels.py checks these counts against the netlists.
-.subckt rx_clkload ck ckb ck2 ck2b ck2q ck2qb vdd vss
-Nsat vss ck vss vss nmos_lvt l=20n nfin=4
-Nsar vdd ck vdd vdd pmos_lvt l=20n nfin=2
-Nsbt vss ckb vss vss nmos_lvt l=20n nfin=4
-Nsbr vdd ckb vdd vdd pmos_lvt l=20n nfin=2
-Nda1 vss ck2 vss vss nmos_lvt l=20n nfin=6
-Nda2 vdd ck2 vdd vdd pmos_lvt l=20n nfin=6
-Nda3 vss ck2b vss vss nmos_lvt l=20n nfin=6
-Nda4 vdd ck2b vdd vdd pmos_lvt l=20n nfin=6
-Ndb1 vss ck2q vss vss nmos_lvt l=20n nfin=6
-Ndb2 vdd ck2q vdd vdd pmos_lvt l=20n nfin=6
-Ndb3 vss ck2qb vss vss nmos_lvt l=20n nfin=6
-Ndb4 vdd ck2qb vdd vdd pmos_lvt l=20n nfin=6
-* the leaves' 0.15 fF on their clock ports: one rx_saff ck each, one rx_demux2 ck2 and ck2b each
-cck ck vss {0.15f*cap_scale*wire_scale}
-cckb ckb vss {0.15f*cap_scale*wire_scale}
-cck2 ck2 vss {0.15f*cap_scale*wire_scale}
-cck2b ck2b vss {0.15f*cap_scale*wire_scale}
-cck2q ck2q vss {0.15f*cap_scale*wire_scale}
-cck2qb ck2qb vss {0.15f*cap_scale*wire_scale}
-.ends rx_clkload
+* Per bit one rx_saff on ck and one on ckb; one rx_demux2 on (ck2, ck2b) and one on (ck2q, ck2qb). Each device
+* holds seven bits' fins with its source and drain on its own rail; tests/test_levels.py checks these counts
+* against seven times the netlists'.
+.subckt rx_clkload7 ck ckb ck2 ck2b ck2q ck2qb vdd vss
+Nsat vss ck vss vss nmos_lvt l=20n nfin=28
+Nsar vdd ck vdd vdd pmos_lvt l=20n nfin=14
+Nsbt vss ckb vss vss nmos_lvt l=20n nfin=28
+Nsbr vdd ckb vdd vdd pmos_lvt l=20n nfin=14
+Nda1 vss ck2 vss vss nmos_lvt l=20n nfin=42
+Nda2 vdd ck2 vdd vdd pmos_lvt l=20n nfin=42
+Nda3 vss ck2b vss vss nmos_lvt l=20n nfin=42
+Nda4 vdd ck2b vdd vdd pmos_lvt l=20n nfin=42
+Ndb1 vss ck2q vss vss nmos_lvt l=20n nfin=42
+Ndb2 vdd ck2q vdd vdd pmos_lvt l=20n nfin=42
+Ndb3 vss ck2qb vss vss nmos_lvt l=20n nfin=42
+Ndb4 vdd ck2qb vdd vdd pmos_lvt l=20n nfin=42
+* the leaves' 0.15 fF on their clock ports, seven bits: one rx_saff ck each, one rx_demux2 ck2 and ck2b each
+cck ck vss {1.05f*cap_scale*wire_scale}
+cckb ckb vss {1.05f*cap_scale*wire_scale}
+cck2 ck2 vss {1.05f*cap_scale*wire_scale}
+cck2b ck2b vss {1.05f*cap_scale*wire_scale}
+cck2q ck2q vss {1.05f*cap_scale*wire_scale}
+cck2qb ck2qb vss {1.05f*cap_scale*wire_scale}
+.ends rx_clkload7

@@ -56,3 +56,311 @@ def test_phases_open_one_branch_at_every_instant():
         p = [level_at(lines, f"ph{i}", t) > 0.35 for i in range(4)]
         assert [i for i in range(4) if p[i] and not p[(i + 1) % 4]] == [n % 4]
         assert (level_at(lines, f"txd{n % 4}", t) > 0.35) == bool(bits[n])
+
+
+# ---------------------------------------------------------------------------------------------------- start levels
+
+def test_start_levels_known_and_defaults():
+    assert lane.start_levels({"data": 0.30, "clock": 0.36, "data_swing": 0.11, "clock_swing": 0.09}, 0.7) == \
+        (0.30, 0.36, 0.11, 0.09)
+    assert lane.start_levels({"data": 0.36, "clock": 0.30}, 0.7) == (0.36, 0.30, lane.DEFAULT_SWING, lane.DEFAULT_SWING)
+    assert 0.01 < lane.DEFAULT_SWING < 0.06
+
+
+@pytest.mark.parametrize("levels", [None, {"data": 0.3}, {"clock": 0.3}, {"data": "high", "clock": 0.3},
+                                    {"data": 0.3, "clock": 0.8}, {"data": -0.1, "clock": 0.3},
+                                    {"data": float("nan"), "clock": 0.3}, {"data": 0.3, "clock": 0.3, "data_swing": 0}])
+def test_start_levels_refuses(levels):
+    with pytest.raises(ValueError):
+        lane.start_levels(levels, 0.7)
+
+
+@pytest.fixture(autouse=True)
+def no_transmit_start(monkeypatch):
+    """The deck tests only read decks: transmit_start's operating point (an ngspice run) is replaced by a stand-in
+    that records the pads it was given."""
+    calls = []
+
+    def stand_in(setup, stimulus, drivers, pads, name="tx_start"):
+        calls.append(dict(pads))
+        return [".ic v(xdut.xtx.xdrv.pg)=0.7"]
+    monkeypatch.setattr(lane, "transmit_start", stand_in)
+    return calls
+
+
+def deck_setup(tmp_path):
+    if not lane.channel_netlist().exists():
+        pytest.fail("build/channel/channel.spice is missing: run `make channel` first")
+    (tmp_path / "kit_cells.spice").write_text("* kit cells stand-in: the deck is only read here, never run\n")
+    return setup_with(tmp_path, ".param cap_scale=1.0\n.param res_scale=1.0\n.param vdd=0.7\n")
+
+
+def ic_values(deck):
+    out = {}
+    for line in deck.splitlines():
+        if line.startswith(".ic "):
+            for item in line[4:].split():
+                name, value = item.split("=")
+                out[name[2:-1]] = float(value)
+    return out
+
+
+CODES = {"dtc": 6, "ctc": 6, "drc": 6, "crc": 6}
+TAPS = (0.40, 0.35, 0.30)
+
+
+@pytest.mark.parametrize("data, clock", [(0.30, 0.36), (0.36, 0.30)])
+def test_lane_deck_starts_each_line_at_its_level(tmp_path, data, clock):
+    levels = {"data": data, "clock": clock, "data_swing": 0.10, "clock_swing": 0.08}
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels=levels)
+    ic = ic_values(deck)
+    half = lambda level, swing, bit: pytest.approx(level + (0.5 if bit else -0.5) * swing, abs=1e-4)
+    b0 = info["bits"][0]
+    for node in ("txpad", "rxpad", "xchd.d1", "xchd.d2_s1", "xchd.d4"):
+        assert ic[node] == half(data, 0.10, b0), node
+    for node in ("txcpad", "rxcpad", "xchc.d2", "xchc.d3_s0"):
+        assert ic[node] == half(clock, 0.08, 1), node  # txclk starts high
+    # Neighbours run at the data code, so at the data level, each by its own first bit (both bits occur).
+    firsts = set()
+    for name, port, inner in (("na", "na_t", "xchd.a2"), ("nb", "nb_r", "xchd.b1"), ("nc", "nc_t", "xchc.a3"),
+                              ("nd", "nd_r", "xchc.b2")):
+        bit = lane.measure.prbs7(1, state=dict(lane.NEIGHBOURS)[name])[0]
+        firsts.add(int(bit))
+        assert ic[port] == half(data, 0.10, bit) and ic[inner] == half(data, 0.10, bit), name
+    assert firsts == {0, 1}
+    # The dielectric branches' inner nodes sit at 0 V, as at DC.
+    assert ic["xchd.d1_g0"] == 0 and ic["xchc.a2_g0"] == 0
+    assert info["start"]["data"] == pytest.approx(data + (0.05 if b0 else -0.05))
+
+
+def test_lane_deck_without_levels_starts_at_taps(tmp_path):
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    ic = ic_values(deck)
+    assert ic["rxpad"] == pytest.approx(TAPS[0] if info["bits"][0] else TAPS[2])
+    assert ic["rxcpad"] == pytest.approx(TAPS[0])
+    assert info["levels"] is None
+
+
+def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, pattern=lane.Pattern(preamble=8, tail=8, prbs=40, ones=4, zeros=4))
+    lines = deck.replace("\n+ ", " ").splitlines()
+    n = len(info["bits"])
+    assert set(info["neighbours"]) == {"na", "nb", "nc", "nd"}
+    for name, bits in info["neighbours"].items():
+        assert len(bits) == n
+        seen = [int(level_at(lines, f"{name}a", info["t_start"] + (k + 0.5) * lane.UI) > 0.35) for k in range(n)]
+        assert seen == list(bits), name
+    assert len({tuple(b) for b in info["neighbours"].values()}) == 4  # each its own phase
+    assert info["n_prbs"] == 40 and info["n_checked"] == 48
+
+
+# ---------------------------------------------------------------------------------------------------- measure_lane
+
+def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=None, vdd=0.7):
+    """Waveforms of a lane with known figures: the bump an NRZ of `swing` about `level` (+ slope * t), 100 ps after
+    the mux windows, 40 ps edges; the flop input 0.05..0.65 V at 300 ps, 20 ps edges; rxd_k carries bits
+    4m + k, each held 4 UI from t_start + 500 ps + (4m + k) UI; supplies draw 1 mA (data) and 0.5 mA (clock)."""
+    UI = lane.UI
+    pattern = lane.Pattern()
+    bits, n_pre, n_checked = pattern.bits()
+    t_start = 8 * UI
+    t = np.arange(0.0, t_start + (len(bits) + 12) * UI, 1e-12)
+    nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
+    data = {"time": t}
+    data["v(rxpad)"] = level + slope * t + swing * (nrz(bits, t_start + 100e-12, UI, 40e-12) - 0.5)
+    data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + 300e-12, UI, 20e-12)
+    out_bits = bits.copy()
+    if flip is not None:
+        out_bits[flip] ^= 1
+    for k in range(4):
+        data[f"v(rxd{k})"] = vdd * nrz(out_bits[k::4], t_start + 500e-12 + k * UI, 4 * UI, 20e-12)
+    data["v(rxcpad)"] = 0.35 + 0.05 * np.sin(2 * np.pi * 4e9 * t)
+    data["i(vvddd)"] = np.full_like(t, -1e-3)
+    data["i(vvddc)"] = np.full_like(t, -0.5e-3)
+    info = dict(bits=bits, n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.prbs, t_start=t_start)
+    return data, info
+
+
+def test_measure_lane_known_answers():
+    data, info = synthetic_lane()
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"]) == (0, 383)
+    assert r["latency_ps"] == pytest.approx(500 + 2 * 125, abs=2)
+    assert r["rx_swing_mv"] == pytest.approx(120, abs=0.5)
+    assert r["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert r["eye_height_mv"] == pytest.approx(600, abs=1)
+    assert r["bump_threshold_given"] == 0 and r["bump_threshold_mv"] == pytest.approx(330, abs=0.5)
+    assert r["bump_eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert r["bump_eye_height_mv"] == pytest.approx(120, abs=0.5)
+    assert r["level_drift_mv"] == pytest.approx(0, abs=0.1) and r["level_first_mv"] == pytest.approx(330, abs=0.5)
+    assert r["clock_level_drift_mv"] == pytest.approx(0, abs=0.5)
+    assert r["delay_pad_ps"] == pytest.approx(100, abs=3) and r["delay_flop_ps"] == pytest.approx(300, abs=3)
+    assert r["energy_data_pj_per_bit"] == pytest.approx(0.7 * 1e-3 * 125e-12 * 1e12, rel=1e-3)
+    assert r["energy_clock_pj_per_bit"] == pytest.approx(0.7 * 0.5e-3 * 125e-12 * 1e12 / 8, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [+0.03, -0.03])
+def test_measure_lane_bump_eye_at_given_threshold(offset):
+    # A threshold 30 mV off the middle of a 120 mV, 40 ps edge: crossings 10 ps either side, 0.84 UI open,
+    # and the opening at the centre phase is the distance to the nearer rail: 60 - 30 + 60 + 30 = 120 mV still.
+    data, info = synthetic_lane()
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12, bump_threshold=0.33 + offset)
+    assert r["bump_threshold_given"] == 1 and r["bump_threshold_mv"] == pytest.approx(330 + 1e3 * offset)
+    assert r["bump_eye_width_ui"] == pytest.approx(0.84, abs=0.01)
+    assert r["bump_eye_height_mv"] == pytest.approx(120, abs=1)
+    assert r["eye_width_ui"] == pytest.approx(1.0, abs=0.01)  # the flop input's eye is not the bump's
+
+
+@pytest.mark.parametrize("drift_mv", [+20.0, -20.0])
+def test_measure_lane_level_drift_sign_and_size(drift_mv):
+    # A level that moves drift_mv over the 191 UI between the two 64-bit windows' starts.
+    slope = drift_mv * 1e-3 / (191 * lane.UI)
+    data, info = synthetic_lane(slope=slope)
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12)
+    assert r["level_drift_mv"] == pytest.approx(drift_mv, rel=0.05)
+
+
+def test_measure_lane_counts_a_flipped_bit():
+    data, info = synthetic_lane(flip=info_first_checked() + 100)
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"]) == (1, 383)
+
+
+def info_first_checked():
+    return lane.Pattern().bits()[1]
+
+
+def test_measure_lane_long_preamble_still_aligns():
+    # The latency search counts from the first bit sent: a 96-bit preamble must still align.
+    UI = lane.UI
+    data, info = synthetic_lane()
+    p = lane.Pattern(preamble=96)
+    bits, n_pre, n_checked = p.bits()
+    t = np.arange(0.0, 8 * UI + (len(bits) + 12) * UI, 1e-12)
+    nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
+    data = {"time": t, "v(rxpad)": 0.33 + 0.12 * (nrz(bits, 8 * UI + 100e-12, UI, 40e-12) - 0.5),
+            "v(xdut.xrx.d)": 0.05 + 0.6 * nrz(bits, 8 * UI + 300e-12, UI, 20e-12),
+            "i(vvddd)": np.full_like(t, -1e-3), "i(vvddc)": np.full_like(t, -0.5e-3)}
+    for k in range(4):
+        data[f"v(rxd{k})"] = 0.7 * nrz(bits[k::4], 8 * UI + 500e-12 + k * UI, 4 * UI, 20e-12)
+    r = lane.measure_lane(data, dict(bits=bits, n_pre=n_pre, n_checked=n_checked, n_prbs=255, t_start=8 * UI), 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"]) == (0, 383)
+    assert r["latency_ps"] == pytest.approx(750, abs=2)
+
+
+@pytest.mark.parametrize("threshold", [0.0, 0.7, float("nan")])
+def test_measure_lane_refuses_bad_threshold(threshold):
+    data, info = synthetic_lane()
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12, bump_threshold=threshold)
+
+
+def test_measure_lane_refuses_missing_or_flat():
+    data, info = synthetic_lane()
+    del data["v(rxpad)"]
+    with pytest.raises(KeyError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)
+    data, info = synthetic_lane()
+    data["v(xdut.xrx.d)"] = np.full_like(data["time"], 0.2)  # a flop input that never crosses
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)
+
+
+def test_eye_centre_known_and_refuses():
+    t = np.arange(0, 20e-9, 1e-12)
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 4, dtype=np.uint8)
+    tb = np.arange(len(bits)) * lane.UI
+    v = 0.30 + 0.1 * np.interp(t, *lane.nrz_breakpoints(bits, 0.0, lane.UI, 1.0, 20e-12))
+    assert lane.eye_centre(t, v, bits, tb, 0.0, False) == pytest.approx(0.35, abs=1e-6)
+    # Inverted: the 1 bits read the low level; the centre is the same, the split is not.
+    assert lane.eye_centre(t, 0.7 - v, bits, tb, 0.0, True) == pytest.approx(0.35, abs=1e-6)
+    with pytest.raises(ValueError):
+        lane.eye_centre(t, v, np.ones(8, np.uint8), tb[:8], 0.0, False)
+
+
+# ---------------------------------------------------------------------------------------------------- channel IC
+
+CHANNEL = """* a channel
+.subckt hs_channel d_near d_far a_near a_far b_near b_far vss
+Cg_d0 d_near vss {1e-14*cap_scale}
+T_d d4 vss d_far vss z0={48/sqrt(cap_scale)} td={1e-11*sqrt(cap_scale)} rel=10
+T_a a4 vss a_far vss z0={45/sqrt(cap_scale)} td={1e-11*sqrt(cap_scale)} rel=10
+T_b b4 vss b_far vss z0={45/sqrt(cap_scale)} td={1e-11*sqrt(cap_scale)} rel=10
+.ends hs_channel
+"""
+
+
+def test_channel_with_ic_charges_each_t_line_by_its_own_level():
+    out = lane.channel_with_ic(CHANNEL)
+    assert ".subckt hs_channel_ic d_near d_far a_near a_far b_near b_far vss vd=0 va=0 vb=0" in out
+    assert ".ends hs_channel_ic" in out and "\n.ends hs_channel\n" not in out
+    for line in "dab":
+        t_line = next(l for l in out.splitlines() if l.startswith(f"T_{line} "))
+        assert t_line.endswith(f"rel=10 ic={{v{line}}}, 0, {{v{line}}}, 0"), t_line
+    assert "Cg_d0 d_near vss {1e-14*cap_scale}" in out
+
+
+@pytest.mark.parametrize("text", [CHANNEL.replace("T_a ", "* T_a "), CHANNEL + CHANNEL, CHANNEL.replace("hs_channel", "hs_line"),
+                                  CHANNEL.replace("rel=10\nT_a", "rel=10 ic=0, 0, 0, 0\nT_a"), ""])
+def test_channel_with_ic_refuses(text):
+    with pytest.raises(ValueError):
+        lane.channel_with_ic(text)
+
+
+def test_lane_deck_charges_the_channels_t_lines(tmp_path):
+    levels = {"data": 0.31, "clock": 0.37, "data_swing": 0.04, "clock_swing": 0.02}
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels=levels)
+    st = info["start"]
+    chd = next(l for l in deck.splitlines() if l.startswith("xchd "))
+    chc = next(l for l in deck.splitlines() if l.startswith("xchc "))
+    assert chd.endswith(f"hs_channel_ic vd={st['data']:.4f} va={st['na']:.4f} vb={st['nb']:.4f}")
+    assert chc.endswith(f"hs_channel_ic vd={st['clock']:.4f} va={st['nc']:.4f} vb={st['nd']:.4f}")
+    assert st["clock"] == pytest.approx(0.38) and st["data"] in (pytest.approx(0.29), pytest.approx(0.33))
+    assert (tmp_path / "channel_ic.spice").read_text().count(" ic={v") == 3
+    assert f'.include "{tmp_path / "channel_ic.spice"}"' in deck
+
+
+def test_lane_deck_starts_transmitters_with_pads_at_start_levels(tmp_path, no_transmit_start):
+    levels = {"data": 0.31, "clock": 0.37, "data_swing": 0.04, "clock_swing": 0.02}
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels=levels)
+    assert ".ic v(xdut.xtx.xdrv.pg)=0.7" in deck.splitlines()
+    st = info["start"]
+    assert no_transmit_start == [{"txpad": st["data"], "txcpad": st["clock"], "na_t": st["na"], "nb_t": st["nb"],
+                                  "nc_t": st["nc"], "nd_t": st["nd"]}]
+    no_transmit_start.clear()
+    lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)  # the keepers' start computes no transmitter state
+    assert no_transmit_start == []
+
+
+OP_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+v(1) = 3.5e-01
+hold0 = 3.1e-01
+n.xtx.xdrv.xdrive.nmnb#di = 2.6e-12
+naa = 7.0e-01
+naa_in = 0.0e+00
+ph0 = 6.9e-01
+txpad = 3.6e-01
+vddd = 7.0e-01
+xnadrv.pg = 6.9e-01
+xtx.xdrv.pg = 6.8e-01
+xtx.xdrv.xdrive.xp0 = 4.2e-01
+xtxc.xdrv.ng = 1.0e-06
+Total analysis time (seconds) = 0.05
+"""
+
+
+def test_start_ic_lines_maps_and_skips():
+    lines = lane.start_ic_lines(OP_PRINT, {"txpad": 0.31})
+    values = dict(item[2:].split(")=") for line in lines for item in line[4:].split())
+    assert values == {"naa": "0.7", "ph0": "0.69", "xnadrv.pg": "0.69", "xdut.xtx.xdrv.pg": "0.68",
+                      "xdut.xtx.xdrv.xdrive.xp0": "0.42", "xdut.xtxc.xdrv.ng": "1e-06"}
+    assert all(line.startswith(".ic ") for line in lines)
+
+
+@pytest.mark.parametrize("drop", ["xtx.", "xtxc."])
+def test_start_ic_lines_refuses_without_a_transmitter(drop):
+    text = "\n".join(line for line in OP_PRINT.splitlines() if not line.startswith(drop))
+    with pytest.raises(RuntimeError):
+        lane.start_ic_lines(text, {"txpad": 0.31})
+    with pytest.raises(RuntimeError):
+        lane.start_ic_lines("", {"txpad": 0.31})

@@ -1,5 +1,6 @@
-"""The levels above the leaves: rx_clkload (spice/halswing_slice.sp) must carry the same clocked fins as one bit's
-two rx_saff and two rx_demux2, as netlisted from xschem (build/netlist, made by `make netlists`)."""
+"""The levels above the leaves: rx_clkload7 (spice/halswing_slice.sp) must carry the same clocked fins as seven bits'
+two rx_saff and two rx_demux2 each, as netlisted from xschem (build/netlist, made by `make netlists`), and
+halswing_slice must hold exactly one of it."""
 import re
 from collections import Counter
 from pathlib import Path
@@ -40,7 +41,7 @@ def netlist(cell):
     return path.read_text()
 
 
-def test_clkload_matches_one_bit():
+def test_clkload_matches_seven_bits():
     saff = gate_fins(netlist("rx_saff"), "rx_saff", {"ck"})
     demux = gate_fins(netlist("rx_demux2"), "rx_demux2", {"ck2", "ck2b"})
     want = Counter()
@@ -50,9 +51,11 @@ def test_clkload_matches_one_bit():
     for pair in (("ck2", "ck2b"), ("ck2q", "ck2qb")):
         for (gate, model), n in demux.items():
             want[(pair[0] if gate == "ck2" else pair[1], model)] += n
-    load = gate_fins((ROOT / "spice" / "halswing_slice.sp").read_text(), "rx_clkload",
-                     {"ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb"})
-    assert load == want
+    text = (ROOT / "spice" / "halswing_slice.sp").read_text()
+    load = gate_fins(text, "rx_clkload7", {"ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb"})
+    assert load == Counter({key: 7 * n for key, n in want.items()})
+    _, body = subckt_body(text, "halswing_slice")
+    assert len(re.findall(r"^x\S*\s.*\brx_clkload7\s*$", body, re.M)) == 1
     assert sum(want.values()) > 0
 
 

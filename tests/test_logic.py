@@ -211,3 +211,24 @@ def test_link_rejects_a_garbled_code_on_the_pins():
     dut.dtc.value = int(dut.dtc.value) ^ (1 << 13)            # bit 1's c1 flipped: no thermometer
     with pytest.raises(ValueError):
         link.step()
+
+
+# ------------------------------------------------------------------------------------------------ the clock retry
+
+def test_try_codes_order_and_clamp():
+    assert training.try_codes() == [8, 7, 9, 6, 10]                 # start 8, then down before up
+    assert training.try_codes(start=3, tries=3) == [3, 2, 4]
+    assert training.try_codes(start=0, tries=4) == [0, 0, 1, 0]     # clamped at code 0
+    assert training.try_codes(start=12, tries=3) == [12, 11, 12]    # and at code 12
+    for start, tries in ((13, 3), (-1, 3), (8, 0)):
+        with pytest.raises(ValueError):
+            training.try_codes(start=start, tries=tries)
+
+
+def test_rtl_start_codes_match_the_harness():
+    """The RTL's start codes and try count are the harness's (training.TX_START, RX_START, CK_TRIES)."""
+    top = (ROOT / "rtl" / "halswing_top.sv").read_text()
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    assert re.search(r"localparam logic \[3:0\] TX_START = 4'd(\d+);", top).group(1) == str(training.TX_START)
+    assert re.search(r"localparam logic \[3:0\] RX_START = 4'd(\d+);", top).group(1) == str(training.RX_START)
+    assert re.search(r"parameter int CK_TRIES = (\d+)", seq).group(1) == str(training.CK_TRIES)

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Benches `model` and `lane`: the link at the corner that signoff gives.
+
+    python3 benches/link.py model    block simulations -> params.json -> the logic's training on the model ->
+                                     the 16-bit bus at the trained codes: statistical eye, code windows, long runs
+    python3 benches/link.py lane     the same, then the transistor lane at the trained codes of bit 0 and clock 16,
+                                     and the model against the transistors on the same bits
+
+Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (halswing/blocks.py writes its decks with them), works in $SIGNOFF_DIR,
+prints "name = number". Every figure of the bus is from the model (Python), its parameters from the block
+simulations (transistors) at this corner; the lane's figures are from the transistors. Rows:
+  stat_eye_width_ui   statistical eye width at 1e-12, worst bit of the bus at its trained codes (model estimate,
+                      with the noise and jitter printed as model_noise_mv_rms and model_jitter_ps_rms)
+  training_us         the logic's training on the model (halswing.training: the real RTL in Icarus)
+  tx_window_codes     the narrowest bit's error-free transmitter window (model, at its trained receiver code)
+Exits non-zero when a simulation fails or the training can't run. A training that ends without trained codes on
+every line is a result: training_us is then not printed (the row gets no figure), training_stopped_us and
+training_trained = 0 are, and the bus's figures are at the codes it left.
+"""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from halswing import blocks, lane, measure, model  # noqa: E402
+
+LONG_BITS = 100_000  # PRBS7 bits through every data line of the bus in the long run
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def run_training(params_path, workdir):
+    try:
+        from halswing import training
+    except ImportError as error:
+        raise RuntimeError(f"the training (halswing.training) is missing: {error}") from None
+    result = training.train(str(params_path), str(workdir), seed=1)
+    return result
+
+
+def bus_at_codes(params, codes, seed=1):
+    """A Bus with both groups' clocks at their trained codes, settled (t = 0)."""
+    bus = model.Bus(params, seed=seed)
+    for group, line in ((0, 16), (1, 17)):
+        bus.state[line].code = codes[line]["tx"]
+        bus.state[line].target = bus.state[line].level_ref = bus.settled_level(line, codes[line]["tx"])
+        bus.clock_rx[group] = codes[line]["rx"]
+    for line in range(16):
+        st = bus.state[line]
+        st.code = codes[line]["tx"]
+        st.target = st.level_ref = bus.settled_level(line, codes[line]["tx"])
+    return bus
+
+
+def bus_figures(params, codes, folder):
+    """The bus at the trained codes: statistical eyes, windows, the long run, the margin scan."""
+    bus = bus_at_codes(params, codes)
+    widths, windows = {}, {}
+    for line in range(16):
+        tx, rx = codes[line]["tx"], codes[line]["rx"]
+        eye = bus.stat_eye(line, tx, rx)
+        widths[line] = eye["width_ui"]
+        exp = bus.expected(line)
+        passing = [c for c in range(13) if max(bus.stat_eye(line, c, rx)[k] for k in ("ber_even", "ber_odd")) < model.BER_TARGET]
+        runs = model._runs(np.isin(np.arange(13), passing))
+        window = max((b - a for a, b in runs), default=0)
+        windows[line] = window
+        say(f"stat_eye_width_bit{line}_ui", eye["width_ui"])
+        say(f"stat_eye_margin_bit{line}_ps", eye["margin_ps"])
+        say(f"tx_window_bit{line}_codes", window)
+        say(f"expected_rx_code_bit{line}", exp["rx_code"] if exp["rx_code"] is not None else -1)
+    worst = min(widths, key=widths.get)
+    narrow = min(windows, key=windows.get)
+    say("stat_eye_width_ui", widths[worst])
+    say("stat_eye_worst_bit", worst)
+    say("tx_window_codes", windows[narrow])
+    say("tx_window_narrowest_bit", narrow)
+    # Long run: PRBS7 through every data line at its trained codes, noise and jitter drawn (fixed seeds).
+    bits = np.resize(measure.prbs7(127), LONG_BITS).astype(np.uint8)
+    errors = 0
+    for line in range(16):
+        got = bus.send(line, 0.0, bits, codes[line]["tx"], codes[line]["rx"])
+        e = int(np.sum(got != bits))
+        errors += e
+        say(f"long_errors_bit{line}", e)
+    say("long_bits_per_line", LONG_BITS)
+    say("long_bits", LONG_BITS * 16)
+    say("long_errors", errors)
+    say("long_ber_estimate", errors / (LONG_BITS * 16))
+    note("long_ber_estimate is a model estimate, with the noise and jitter printed above"
+         + (f"; no error in {LONG_BITS * 16} bits bounds the rate only to about {3 / (LONG_BITS * 16):.1g} (95 %)"
+            if errors == 0 else ""))
+    # Margin scan: eye width of bit 0 and of the worst bit against a threshold offset.
+    offsets = np.arange(-30, 31, 2.5) * 1e-3
+    scan = {}
+    for line in sorted({0, worst}):
+        scan[line] = [bus.stat_eye(line, codes[line]["tx"], codes[line]["rx"], theta_shift_v=o)["width_ui"] for o in offsets]
+    plot_margin(offsets, scan, folder / "margin_scan.png", params.corner)
+    return bus, widths, windows
+
+
+def plot_margin(offsets, scan, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for line, widths in scan.items():
+        ax.plot(offsets * 1e3, widths, marker="o", ms=3, label=f"bit {line}")
+    ax.axhline(0.3, color="r", ls="--", lw=1, label="the specification's 0.3 UI")
+    ax.set_xlabel("threshold offset from the trained threshold (mV)")
+    ax.set_ylabel("statistical eye width at 1e-12 (UI)")
+    ax.set_title(f"margin scan, corner {corner} (model, block parameters from transistors)")
+    ax.legend()
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def model_part(setup):
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True))
+    params_path = setup.folder / "params.json"
+    params.to_json(params_path)
+    for name, value in figures.items():
+        say(name, value)
+    for name in ("fe_delay_rise_ps", "fe_delay_fall_ps", "fe_shift_rise_ps_per_mv", "fe_shift_fall_ps_per_mv",
+                 "clk_delay_rise_ps", "clk_delay_fall_ps", "flop_setup_ps", "flop_hold_ps", "flop_flip_ps", "level_tau_ns"):
+        say(name, getattr(params, name))
+    say("model_noise_mv_rms", params.rx_noise_mv_rms)
+    say("model_jitter_ps_rms", params.clock_jitter_ps_rms)
+    note("the model assumes the receiver's input-referred noise (model_noise_mv_rms, Gaussian, from .noise of rx_amp) "
+         "and the clock path's random jitter (model_jitter_ps_rms, Gaussian: that noise over the clock line's slope)")
+    result = run_training(params_path, setup.folder / "training")
+    trained = bool(result["done"]) and not result["fail"] and not result["timed_out"]
+    if trained:
+        say("training_us", result["training_us"])
+    else:
+        # Not a time to trained codes: the row training_time gets no figure (a failure), the time is printed apart.
+        say("training_stopped_us", result["training_us"])
+        note(f"training ended without trained codes on every line: tx_fail {result.get('tx_fail')}, "
+             f"rx_fail {result.get('rx_fail')}, timed out {result.get('timed_out_lines')}")
+    say("training_done", int(bool(result["done"])))
+    say("training_fail", int(bool(result["fail"])))
+    say("training_timed_out", int(bool(result["timed_out"])))
+    codes = {int(k): v for k, v in result["codes"].items()}
+    for line in range(18):
+        say(f"code_tx_line{line}", codes[line]["tx"])
+        say(f"code_rx_line{line}", codes[line]["rx"])
+    say("code_dtc", codes[0]["tx"])
+    say("code_drc", codes[0]["rx"])
+    say("code_ctc", codes[16]["tx"])
+    say("code_crc", codes[16]["rx"])
+    (setup.folder / "training.json").write_text(json.dumps({k: v for k, v in result.items() if k != "trace"}, default=str, indent=1))
+    if not trained:
+        note("the bus figures below are at the codes the training left (lines that failed keep their last codes)")
+    bus, widths, windows = bus_figures(params, codes, setup.folder)
+    return params, codes, bus, trained
+
+
+def lane_part(setup, params, codes, bus):
+    """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
+    the model against the transistors on the same bits, codes and neighbour patterns."""
+    from halswing import waves
+    lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}
+    levels = model.start_levels_for_lane(bus, lane_codes["dtc"], lane_codes["ctc"])
+    for key, value in levels.items():
+        say(f"lane_start_{key}_mv", value * 1e3)
+    taps = lane.string_levels(setup)
+    deck, info = lane.lane_deck(setup, lane_codes, taps, levels=levels)
+    lane.run_ngspice(deck, setup.folder / "lane.sp", minutes=55)
+    data = waves.read_wrdata(setup.folder / "lane.dat", info["probes"])
+    threshold = bus.threshold(0, lane_codes["drc"])
+    result = lane.measure_lane(data, info, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
+    for name, value in result.items():
+        if isinstance(value, (int, float, np.integer, np.floating)):
+            say(name, value)
+    agree = model.compare_with_lane(bus, info, result, lane_codes)
+    for name, value in agree.items():
+        say(name, value)
+    measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], lane.UI, result["t_eye_from_ns"] * 1e-9,
+                     result["t_eye_to_ns"] * 1e-9, setup.vdd / 2, setup.folder / "eye.png",
+                     f"flop input, corner {setup.corner} (transistors)")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: benches/link.py model|lane")
+    setup = lane.Setup.from_environment()
+    params, codes, bus, trained = model_part(setup)
+    if sys.argv[1] == "lane":
+        lane_part(setup, params, codes, bus)
+    say("training_trained", int(trained))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"link failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,934 @@
+"""Block simulations at one corner: the model's parameters, each figure from an ngspice run of the leaves (transistors,
+schematic netlists as $SIGNOFF_NETLIST gives them, the corner's $SIGNOFF_HEADER), the levels in spice/*.sp, the
+bumps (benches/lib/bump.sp), the channel (build/channel/channel.spice, with its T lines given initial voltages) and
+kit inverters for drive.
+
+Each block writes its own decks in the run folder, runs them with one thread (lane.run_ngspice: any error line in the
+log fails it; at most two at once), and returns its figures; block_params() runs them all and fills a model.Params.
+
+  thresholds    op: 13 data rx_amp copies (codes 0..12) and 13 clock replicas, each with its rx_restore load and
+                its input tied to its output (the threshold is that operating point); the resistor string's vmid.
+  driver states op: one tx_driver per code and input bit, its pad held at vmid: the start state of every node inside
+                the drivers of the level and edge runs (which start from initial conditions, uic).
+  levels        transient: copies of a line (tx_driver, bump, channel, bump, rx_amp + rx_restore) between two driven
+                neighbours (tx_driver, bumps, rx_amp + rx_restore loads, their own PRBS7), one deck a copy, started
+                at a level (every node of the three lines and the T lines at it, plus or minus half a swing by the
+                first bit); each copy's level and drift are fitted over 20 bits after 8. A bracketing pair (two
+                starts) gives a code's settled level as the zero of the drift and the time constant as the drift's
+                slope against the level: data codes 4, 7, 10 and code 6 of the clock line (clock pattern). Then one
+                start each at data codes 5, 6, 8, 9, at the pairs' interpolated level (level + tau x drift, tau
+                interpolated), and at the end codes 0..3, 11, 12 (extrapolated starts, the nearest pair's tau).
+                A 320-bit run of one copy at tt (scratch, 2 ps steps, an earlier transmitter) settled at 344.7 mV
+                at code 6 and 487.0 mV at code 10; pairs read 344.3 and 488.3 mV.
+  edges         transient: one line between its neighbours, started at its settled level, with the slice's receive
+                half at its far end (rx_slice, clocked by rx_clock on neighbour b's far end with the group's clock
+                load) and two more front ends at codes -+2: isolated rising and falling edges of the victim and of
+                each neighbour (the edge and crosstalk responses at the victim's bump, 1 ns each), then PRBS7 on the
+                victim and the clock pattern on neighbour b (the front end's and the clock path's delays, the flop
+                input's edge time, the edges' move with the threshold).
+  flop          transient: rx_saff probes clocked by an rx_clkbuf, a vernier of data edges against the clock:
+                setup, hold and the flip offset, for both data edge directions.
+  noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
+                input-referred noise; the clock path's jitter is that noise over the clock line's slope.
+"""
+import math
+import re
+import resource
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import lane, measure, model, waves
+
+UI = lane.UI
+IREF_HALF = lane.IREF / 2
+
+
+def _cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+@dataclass
+class Run:
+    """One deck's run: its name, CPU seconds and the log's text."""
+    name: str
+    cpu_s: float
+    log: str
+
+
+class Runner:
+    """Runs decks in the setup's folder and keeps their CPU time."""
+
+    def __init__(self, setup, say=print):
+        self.setup, self.say, self.runs = setup, say, []
+        self.retried = []  # decks of this corner's run that needed their second form (kept across groups)
+
+    def run_many(self, group, decks, minutes=10, workers=2, follow=True):
+        """Runs several decks, at most `workers` at once: decks = [(name, lines, retry)], retry None or the lines of
+        a second try when the first stops on "Timestep too small" (an ASAP7 abort); returns their logs in order and
+        prints the group's CPU seconds and the number of retries (after two, the group's later decks go straight
+        to their second form, and so do every later group's with follow=True: at ff every level copy needed it)."""
+        from concurrent.futures import ThreadPoolExecutor
+        t0 = _cpu_children()
+        folder = self.setup.folder
+        retries = []
+
+        def one(deck):
+            name, lines, retry = deck
+            if follow and len(self.retried) >= 2 and retry is not None:  # after two decks needed the second try, the rest take it
+                return lane.run_ngspice("\n".join(retry) + "\n", folder / f"{name}.sp", minutes=minutes)
+            try:
+                return lane.run_ngspice("\n".join(lines) + "\n", folder / f"{name}.sp", minutes=minutes)
+            except RuntimeError as error:
+                if retry is None or "Timestep too small" not in str(error):
+                    raise
+                retries.append(name)
+                self.retried.append(name)
+                log = folder / f"{name}.log"
+                log.rename(folder / f"{name}.first.log")
+                return lane.run_ngspice("\n".join(retry) + "\n", folder / f"{name}.sp", minutes=minutes)
+
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            logs = list(pool.map(one, decks))
+        self.say(f"retries_{group} = {len(retries)}")
+        run = Run(group, _cpu_children() - t0, "")
+        self.runs.append(run)
+        self.say(f"cpu_{group}_s = {run.cpu_s:.4g}")
+        return logs
+
+    def run(self, name, lines, minutes=10):
+        t0 = _cpu_children()
+        text = lane.run_ngspice("\n".join(lines) + "\n", self.setup.folder / f"{name}.sp", minutes=minutes)
+        run = Run(name, _cpu_children() - t0, text)
+        self.runs.append(run)
+        self.say(f"cpu_{name}_s = {run.cpu_s:.4g}")
+        return run
+
+
+def printed(text, name):
+    """A value that ngspice printed as 'name = value' (the last one); raises RuntimeError when there is none."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not found:
+        raise RuntimeError(f"the run printed no {name}")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise RuntimeError(f"{name} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Receiver thresholds
+
+
+def thresholds(runner):
+    """Thresholds of the data rx_amp and of the clock replica, each with its rx_restore load, at codes
+    0..12, each the operating point of a copy with its input tied to its output; the string's vmid.
+    Returns (data thresholds (13,), clock thresholds (13,), vmid)."""
+    setup = runner.setup
+    lines = ["* receiver thresholds: input tied to output, one copy per code", lane.includes(setup, False),
+             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring"]
+    for k in range(13):
+        lines += [f"xamp{k} d{k} d{k} {lane.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+                  f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {{0.6f*cap_scale*wire_scale}}",
+                  f"xcamp{k} c{k} c{k} {lane.code_nets(k)} cib{k} vdd 0 rx_amp", f"ciref{k} vdd cib{k} {IREF_HALF:.4g}",
+                  f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {{0.6f*cap_scale*wire_scale}}"]
+    names = ["v(vmid)"] + [f"v(d{k})" for k in range(13)] + [f"v(c{k})" for k in range(13)]
+    lines += [".control", "op"] + [f"print {n}" for n in names] + [".endc", ".end"]
+    text = runner.run("thresholds", lines, minutes=5).log
+    vmid = printed(text, "v(vmid)")
+    data = np.array([printed(text, f"v(d{k})") for k in range(13)])
+    clock = np.array([printed(text, f"v(c{k})") for k in range(13)])
+    for name, th in (("data", data), ("clock", clock)):
+        if not np.all(np.diff(th) > 0):
+            raise RuntimeError(f"{name} receiver thresholds are not monotonic in the code: {np.round(th * 1e3, 1)}")
+    return data, clock, vmid
+
+
+def nearest_code(table, value):
+    return int(np.argmin(np.abs(np.asarray(table) - value)))
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Lines: a victim and its two neighbours, each a real transmitter and receiver load
+
+
+CH_PORTS = ("d", "a", "b")
+
+
+def channel_ic_text(text):
+    """The generated channel's text as hs_channel_ic, its T lines' initial voltages the parameters vd, va, vb.
+    Under uic a T line without IC starts discharged: a line started at its level by `.ic` on its nodes then shares
+    its charge with the T line (which holds about 0.6 of the trace's capacitance) and starts far below it."""
+    text, n = re.subn(r"^\.subckt hs_channel (.*)$", r".subckt hs_channel_ic \1 vd=0 va=0 vb=0", text, flags=re.M)
+    text = re.sub(r"^\.ends hs_channel\s*$", ".ends hs_channel_ic", text, flags=re.M)
+    out, count = [], 0
+    for line in text.splitlines():
+        m = re.match(r"^(T_([dab]) .*)$", line)
+        if m:
+            v = {"d": "vd", "a": "va", "b": "vb"}[m.group(2)]
+            line = f"{m.group(1)} IC={{{v}}}, 0, {{{v}}}, 0"
+            count += 1
+        out.append(line)
+    if n != 1 or count != 3:
+        raise ValueError(f"channel: expected one hs_channel with three T lines (T_d, T_a, T_b), found {n} and {count}")
+    return "\n".join(out) + "\n"
+
+
+def channel_ic_netlist(setup):
+    """Writes channel_ic_text of the generated channel into the run folder; returns its path."""
+    path = setup.folder / "channel_ic.spice"
+    path.write_text(channel_ic_text(lane.channel_netlist().read_text()))
+    return path
+
+
+@dataclass
+class LineCopy:
+    """One victim line between two driven neighbours: its tag, codes, bits and start levels."""
+    tag: str
+    tx_code: int
+    bits: np.ndarray
+    start: float                      # the victim's level at t = 0 (its nodes start at start +- swing/2)
+    nbr_bits: dict = field(default_factory=dict)   # 'a', 'b' -> bits
+    nbr_code: int = 6
+    nbr_start: float = 0.35
+    rx_code: int = 6
+    nbr_codes: dict = None            # 'a', 'b' -> code, where a neighbour's code is not nbr_code
+    nbr_starts: dict = None           # 'a', 'b' -> start level, where it is not nbr_start
+    fit_nbrs: tuple = ()              # neighbours whose own level is fitted too ('a', 'b')
+
+    def code_of(self, line):
+        if line == "d":
+            return self.tx_code
+        return (self.nbr_codes or {}).get(line, self.nbr_code)
+
+    def start_of(self, line):
+        if line == "d":
+            return self.start
+        return (self.nbr_starts or {}).get(line, self.nbr_start)
+
+
+def line_copy(c: LineCopy, t0, vdd, swing, op=False):
+    """Deck lines of one copy: victim on nodes tp<tag> (transmitter bump) and rp<tag> (receiver bump), neighbours
+    ta/ra and tb/rb; each line its own tx_rstring, tx_driver fed by a kit inverter, bumps, channel, rx_amp and
+    rx_restore at the far end; `.ic` on every node of the three lines (and the channel's T lines) at its level plus
+    or minus swing/2 by its first bit. Bit k of each line is sent in [t0 + k UI, t0 + (k+1) UI).
+    With op=True the same circuits for an operating point of the start: each line's pads held at its start level by
+    a source, each driver's input at its first bit (start_state() reads every other node from it)."""
+    t = c.tag
+    out = []
+    lines = {"d": (c.bits, c.tx_code, c.start), "a": (c.nbr_bits["a"], c.code_of("a"), c.start_of("a")),
+             "b": (c.nbr_bits["b"], c.code_of("b"), c.start_of("b"))}
+    ports = {"d": (f"tp{t}", f"rp{t}"), "a": (f"ta{t}", f"ra{t}"), "b": (f"tb{t}", f"rb{t}")}
+    levels = {}
+    for line, (bits, code, start) in lines.items():
+        near, far = ports[line]
+        name = f"{line}{t}"
+        levels[line] = start + (swing / 2 if bits[0] else -swing / 2)
+        if op:
+            out += [f"vk{name} a{name} 0 {vdd * int(bits[0]):.4g}", f"vn{name} {near} 0 {levels[line]:.5f}",
+                    f"vf{name} {far} 0 {levels[line]:.5f}"]
+        else:
+            out += [lane.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
+                    f".ic v(a{name})={vdd * int(bits[0]):.4g}",
+                    f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
+                    f"cwr{name} {far} 0 {{2f*cap_scale*wire_scale}}"]
+        out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
+                f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver",
+                f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
+                f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
+        # (Its output was once named r{name}: for the neighbours that is their far bump's node, ra<tag> / rb<tag>, so
+        # each neighbour's restoring inverter drove its own line, which ran off towards a rail.)
+    if not op:
+        out.append(f"xch{t} {ports['d'][0]} {ports['d'][1]} {ports['a'][0]} {ports['a'][1]} {ports['b'][0]} {ports['b'][1]} 0 "
+                   f"hs_channel_ic vd={levels['d']:.4f} va={levels['a']:.4f} vb={levels['b']:.4f}")
+        out += lane.line_initial_conditions(f"xch{t}", ports, levels)
+    return out
+
+
+def driver_states(runner, codes, vdd, pad):
+    """Every node of a tx_driver (and its string) at each code and input bit, from an operating point with its pad
+    held at `pad`: {(code, bit): {node inside the driver: V}} (the static state a copy's driver starts from)."""
+    codes = sorted(set(codes))
+    lines = ["* tx_driver start states: operating point per code and input bit", lane.includes(runner.setup, True),
+             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vpad pad 0 {pad:.4f}"]
+    for code in codes:
+        for bit in (0, 1):
+            n = f"{code}_{bit}"
+            lines += [f"va{n} a{n} 0 {vdd * bit:.4g}", f"xs{n} vh{n} vm{n} vl{n} vdd 0 tx_rstring",
+                      f"xt{n} a{n} pad {lane.code_nets(code)} 0 vh{n} vm{n} vl{n} vdd 0 tx_driver"]
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    text = runner.run("driver_states", lines, minutes=5).log
+    states = {}
+    for node, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)\s*$", text, re.M):
+        m = re.match(r"^(xt|vh|vm|vl)(\d+)_(\d)(\..*)?$", node)
+        if m and "#" not in node:
+            key = (int(m.group(2)), int(m.group(3)))
+            states.setdefault(key, {})[(m.group(1), m.group(4) or "")] = float(value)
+    for code in codes:
+        for bit in (0, 1):
+            if len(states.get((code, bit), {})) < 10:
+                raise RuntimeError(f"driver_states: the operating point printed too few nodes for code {code}, bit {bit}")
+    return states
+
+
+def copy_ic(c: LineCopy, states, codes=None):
+    """`.ic` lines for a copy's drivers and strings from driver_states (its line nodes are set by line_copy);
+    codes: {'d', 'a', 'b'} the lines' codes when they differ from the copy's."""
+    out = []
+    codes = codes or {line: c.code_of(line) for line in "dab"}
+    for line, bits in (("d", c.bits), ("a", c.nbr_bits["a"]), ("b", c.nbr_bits["b"])):
+        code = codes[line]
+        name = f"{line}{c.tag}"
+        items = []
+        for (inst, path), value in states[(code, int(bits[0]))].items():
+            items.append(f"v({inst}{name}{path})={value:.5f}")
+        out += [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return out
+
+
+def bit_levels(t, v, t_first, n_bits, delay=60e-12):
+    """Mean of v over each bit's window at the bump, [t_first + k UI + delay, + UI), k = 0 .. n_bits-1."""
+    grid_t = t_first + delay + np.arange(n_bits * 125 + 1) * (UI / 125)
+    if grid_t[-1] > t[-1]:
+        raise RuntimeError("the run ended before its last bit")
+    g = np.interp(grid_t, t, v)
+    return np.array([np.mean(g[k * 125:(k + 1) * 125]) for k in range(n_bits)])
+
+
+def fit_level(means, bits, t_bits, skip):
+    """Level and drift of a line from its bit means: means_k = L0 + s (t_k - t_mid) + sum_j a_j (b_(k-j) - 1/2),
+    j = -1..2, least squares over bits skip.. . Returns (L0 at t_mid (V), s (V/s), t_mid (s), residual rms (V))."""
+    bits = np.asarray(bits, float) - 0.5
+    ks = np.arange(max(skip, 2), len(means) - 1)
+    t_mid = float(np.mean(t_bits[ks]))
+    cols = [np.ones(len(ks)), t_bits[ks] - t_mid] + [bits[ks - j] for j in (-1, 0, 1, 2)]
+    a = np.stack(cols, axis=1)
+    coef, *_ = np.linalg.lstsq(a, means[ks], rcond=None)
+    resid = means[ks] - a @ coef
+    return float(coef[0]), float(coef[1]), t_mid, float(np.sqrt(np.mean(resid ** 2)))
+
+
+def zero_of_drift(l_a, s_a, l_b, s_b):
+    """The level where the drift vanishes, by the straight line through (l_a, s_a) and (l_b, s_b), and the
+    settling time constant -dl/ds. Raises RuntimeError if the drift does not fall with the level."""
+    if l_b < l_a:
+        (l_a, s_a), (l_b, s_b) = (l_b, s_b), (l_a, s_a)
+    if not s_b < s_a or not l_b > l_a:
+        raise RuntimeError(f"drift does not fall with the level: ({l_a:.4f} V, {s_a:.3g} V/s), ({l_b:.4f} V, {s_b:.3g} V/s)")
+    tau = (l_b - l_a) / (s_a - s_b)
+    return l_a + s_a * tau, tau
+
+
+def clock_bits(n):
+    return np.array([(k + 1) % 2 for k in range(n)], dtype=np.uint8)
+
+
+def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_swing=None):
+    """Runs line copies, one deck each (two at once), from their start states for n_bits, and fits each victim's
+    level and drift, and those of the neighbours a copy lists in fit_nbrs (under the tag f"{tag}_{a or b}"):
+    {tag: (level at t_mid (V), drift (V/s), t_mid (s), residual rms (V), start (V))}."""
+    setup = runner.setup
+    vdd, t0 = setup.vdd, 2 * UI
+    swing = 2 * (half_swing if half_swing is not None else START_HALF_SWING * vdd)
+    t_end = t0 + (n_bits + 1) * UI
+    decks = []
+    ic_path = channel_ic_netlist(setup)
+    probes_of = lambda c: [f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
+    for c in copies:
+        lines = [f"* line level: a line between two driven neighbours, code {c.tx_code}, start {c.start:.4f} V",
+                 lane.includes(setup, True), f'.include "{ic_path}"',
+                 "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
+        lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states)
+        probes = " ".join(probes_of(c))
+        tran = lambda step: [f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
+                             "set wr_vecnames", "run", f"wrdata {name}_{c.tag}.dat {probes}", ".endc", ".end"]
+        # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
+        # did at 5 ps in a run here).
+        decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
+    runner.run_many(name, decks, minutes=20)
+    t_bits = t0 + np.arange(n_bits) * UI
+    fits, waves_out = {}, {}
+    for c in copies:
+        data = waves.read_wrdata(setup.folder / f"{name}_{c.tag}.dat", probes_of(c))
+        means = bit_levels(data["time"], data[f"v(rp{c.tag})"], t0, n_bits)
+        fits[c.tag] = fit_level(means, c.bits[:n_bits], t_bits, skip) + (c.start,)
+        for n in c.fit_nbrs:
+            means = bit_levels(data["time"], data[f"v(r{n}{c.tag})"], t0, n_bits)
+            fits[f"{c.tag}_{n}"] = fit_level(means, c.nbr_bits[n][:n_bits], t_bits, skip) + (c.start_of(n),)
+        waves_out[c.tag] = data
+    return fits, waves_out
+
+
+START_HALF_SWING = 0.035  # of vdd: the bit-mean swing at the bump is about 50 mV (a scratch run at tt)
+SPREAD = 0.02             # V: the two starts of a bracketing pair lie this far either side of the first estimate
+STEP_GUESS = 0.017        # V per code: first estimate of the level's step near code 6 (10 to 19 mV in the runs
+                          # at tt and ss with this transmitter; a pair finds its level from starts further off too)
+LEVEL_TMAX = 5e-12        # largest time step of the level runs (a scratch check at tt: ~1 mV off 2 ps)
+
+
+PAIR_CODES = (4, 7, 10)   # codes of the data line's bracketing pairs (the clock line's: code 6)
+SINGLE_CODES = (5, 6, 8, 9)  # the data line's codes between them: one start each, at the pairs' interpolated level
+END_CODES = (0, 1, 2, 3, 11, 12)  # the ends of the range (away from any trained code): one start each
+END_GROWTH = 1.5          # the first estimate of the end codes' steps grows this much a code outward
+# Neighbour lines start at the code-6 estimate in every level copy: a neighbour that drifts couples into the victim
+# through the channel's coupling (its level is held only by its driver's pulses and keeper), so its start moves the
+# victim's fitted level. A scratch run at tt with neighbours at end codes, started far from their levels and
+# drifting by 100 to 160 mV, read the victims 1.3 to 6 mV lower than the pairs (those neighbours were dropped).
+LEVEL_SKIP, LEVEL_FIT = 8, 20  # data level runs: bits 0..7 left out, the level and drift fitted over the next 20
+# The data line's PRBS7 starts 106 bits into its sequence (from 0x7F), so that the fitted bits are bits 114..133 of
+# it: a level fit over 20 bits of PRBS7 picks up a drift from the pattern's own run lengths that depends on where
+# the window falls (1.1 mV/ns rms over the 127 phases, nearly the same at codes 6 and 10 in two settled 320-bit
+# scratch runs at tt); over these bits it read 0.01 and -0.01 mV/ns there. (A 16-bit fit after 6 bits, on a window
+# chosen the same way, read the code 6 level 7.5 mV high in a scratch run at tt; this one 0.4 mV low.)
+PRBS_OFFSET = 106
+
+
+def level_prbs(n):
+    return np.resize(np.roll(measure.prbs7(127), -PRBS_OFFSET), n).astype(np.uint8)
+
+
+def interpolate_codes(known, codes):
+    """Values at `codes` by straight lines between the nearest known codes on either side ({code: value})."""
+    ks = sorted(known)
+    return {c: float(np.interp(c, ks, [known[k] for k in ks])) for c in codes}
+
+
+def end_guesses(levels, codes):
+    """First estimates of the end codes' levels from the pairs' levels ({code: V}, three or more codes): from the
+    lowest pair code down and the highest up, each step END_GROWTH times the one before, the first the step between
+    the two lowest (highest) pairs ({code: V})."""
+    ks = sorted(levels)
+    lo, hi = ks[0], ks[-1]
+    step_lo = (levels[ks[1]] - levels[lo]) / (ks[1] - lo)
+    step_hi = (levels[hi] - levels[ks[-2]]) / (hi - ks[-2])
+    out = {}
+    for c in codes:
+        if lo <= c <= hi:
+            raise ValueError(f"code {c} is not outside {lo}..{hi}")
+        ref, sign, step = (lo, -1, step_lo) if c < lo else (hi, 1, step_hi)
+        out[c] = levels[ref] + sign * step * sum(END_GROWTH ** j for j in range(1, abs(c - ref) + 1))
+    return out
+
+
+def settled_levels(runner, rx_code, vmid, states, say=print):
+    """Settled levels of the data line (PRBS7) at codes 0..12 and of the clock line (clock pattern), and the
+    level's time constant.
+
+    First group: a bracketing pair (two copies, started SPREAD below and above a first estimate) at each of the
+    data line's PAIR_CODES and at the clock line's code 6 gives each of those codes' settled level (the zero of the
+    drift) and time constant (the drift's slope against the level). Second group: one copy at each of
+    SINGLE_CODES, started at the level interpolated between the pairs, its settled level its fitted level plus the
+    interpolated time constant times its drift (the line settles exponentially, so the error is the time
+    constant's error times the small distance left to settle); and one copy at each of END_CODES, started at
+    end_guesses, with the nearest pair's time constant: less accurate, away from any trained code. In every copy
+    both neighbours run code 6 from the code-6 estimate, as in the pairs. The clock line's
+    level at code k is the data line's plus the two lines' difference at code 6 (not simulated at other codes).
+    Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...}}."""
+    n_data = LEVEL_SKIP + LEVEL_FIT + 1
+    nb = n_data + 4
+    prbs = level_prbs(nb)
+    clk = clock_bits(nb)
+    nbr = {"a": measure.prbs7(nb, state=0x11), "b": measure.prbs7(nb, state=0x5A)}
+    guess6 = vmid - 0.015
+    guess = lambda code: guess6 + (code - 6) * STEP_GUESS
+    pair = []
+    for pattern, bits, codes in (("prbs", prbs, PAIR_CODES), ("clock", clk, (6,))):
+        for code in codes:
+            for side, sign in (("lo", -1), ("hi", 1)):
+                pair.append(LineCopy(f"{pattern[0]}{code}{side}", code, bits, guess(code) + sign * SPREAD, nbr, 6,
+                                     guess6, rx_code))
+    fits1, _ = run_copies(runner, "levels_pairs", pair, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
+    out = {"prbs": np.full(13, np.nan), "clock": np.full(13, np.nan), "fits": dict(fits1)}
+    taus = {"prbs": {}, "clock": {}}
+    for pattern, codes in (("prbs", PAIR_CODES), ("clock", (6,))):
+        for code in codes:
+            la, sa, *_ = fits1[f"{pattern[0]}{code}lo"]
+            lb, sb, *_ = fits1[f"{pattern[0]}{code}hi"]
+            out[pattern][code], taus[pattern][code] = zero_of_drift(la, sa, lb, sb)
+            say(f"level_pair_{pattern}_code{code}_mv = {out[pattern][code] * 1e3:.2f}")
+            say(f"level_tau_{pattern}_code{code}_ns = {taus[pattern][code] * 1e9:.3f}")
+    pc = list(PAIR_CODES)
+    pair_levels = {c: out["prbs"][c] for c in pc}
+    start = interpolate_codes(pair_levels, SINGLE_CODES)
+    start.update(end_guesses(pair_levels, END_CODES))
+    tau_data = np.array([interpolate_codes(taus["prbs"], [c])[c] for c in range(13)])  # ends: the nearest pair's
+    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code)
+               for code in list(SINGLE_CODES) + list(END_CODES)]
+    fits2, _ = run_copies(runner, "levels_data", singles, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
+    out["fits"].update(fits2)
+    for code in list(SINGLE_CODES) + list(END_CODES):
+        level, drift, *_rest = fits2[f"p{code}"]
+        out["prbs"][code] = level + tau_data[code] * drift
+    out["clock"] = out["prbs"] + (out["clock"][6] - out["prbs"][6])
+    out["tau_s"] = {"prbs": tau_data, "clock": tau_data * taus["clock"][6] / tau_data[6]}
+    if not np.all(np.isfinite(out["prbs"])):
+        raise RuntimeError(f"data levels missing at codes {np.nonzero(~np.isfinite(out['prbs']))[0].tolist()}")
+    if not np.all(np.diff(out["prbs"]) > 0):
+        raise RuntimeError(f"data levels are not monotonic in the code: {np.round(out['prbs'] * 1e3, 1)}")
+    return out
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Edges, crosstalk, the front end and the clock path: one run of a line between its neighbours with the receive
+# half of the slice at the far ends
+
+RESP_UI = 8  # edge and crosstalk responses are recorded over 8 UI (1 ns) after the transmitter's edge
+EVENTS = {"v_rise": ("d", 4), "v_fall": ("d", 12), "a_rise": ("a", 20), "a_fall": ("a", 28), "b_rise": ("b", 36),
+          "b_fall": ("b", 44)}
+N_QUIET = 52     # bits of isolated edges; then the victim sends PRBS7 and neighbour b the clock pattern
+STUCK_DELAY = 2 * UI  # the delay the model takes for a path whose output does not follow its input within a UI
+N_BUSY = 20
+EDGE_TMAX = 4e-12  # largest time step of the edge run. The same deck at tt (scratch, this transmitter) at 4 ps
+# against 2 ps: settled values within 0.2 %, peaks within 1.3 %, the front end's and the clock path's delays within
+# 0.5 ps, the flop input's 10-90 % edge 0.7 ps longer; 46 against 75 CPU-s (at 5 ps: delays within 0.8 ps, 44 CPU-s)
+
+
+def edge_patterns():
+    """Bits of the edge run: each line rises and falls once at the bits of EVENTS (otherwise still); from bit
+    N_QUIET the victim sends PRBS7 and neighbour b the clock pattern."""
+    n = N_QUIET + N_BUSY + 2
+    bits = {k: np.zeros(n, dtype=np.uint8) for k in "dab"}
+    for line in "dab":
+        rise, fall = (bit for name, (ln, bit) in EVENTS.items() if ln == line)
+        bits[line][rise:fall] = 1
+    bits["d"][N_QUIET:] = measure.prbs7(n - N_QUIET, state=0x2B)
+    bits["b"][N_QUIET:] = clock_bits(n - N_QUIET)
+    return bits
+
+
+def crossing_times(t, v, level, direction, t0, t1):
+    """Times in [t0, t1] where v crosses `level` upward (direction > 0) or downward, interpolated."""
+    keep = (t >= t0) & (t <= t1)
+    tt, vv = t[keep], v[keep] - level
+    if direction > 0:
+        k = np.nonzero((vv[:-1] <= 0) & (vv[1:] > 0))[0]
+    else:
+        k = np.nonzero((vv[:-1] >= 0) & (vv[1:] < 0))[0]
+    return tt[k] - vv[k] * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k])
+
+
+def paired_delays(t_from, t_to, max_delay):
+    """For each time in t_from, the first time in t_to after it within max_delay: the delays (s)."""
+    out = []
+    for a in t_from:
+        later = t_to[(t_to > a) & (t_to < a + max_delay)]
+        if len(later):
+            out.append(later[0] - a)
+    return np.array(out)
+
+
+def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states, say=print, clock_code=None,
+                    b_code=6, b_level=None):
+    """One run: the victim (tx_code, started at its settled level `level`; neighbour a at code 6, neighbour b at
+    b_code, started at b_level) with the receive half of the slice at its
+    far end (rx_slice at rx_code, clocked by rx_clock on neighbour b's far end with the group's clock load), and two
+    more front ends (rx_amp, rx_restore, rx_clkbuf with rx_slice's wire loads) at rx_code -+ 2 on the victim's bump;
+    neighbour a loaded by rx_amp + rx_restore. Returns the responses and delays (see block_params)."""
+    setup = runner.setup
+    vdd, t0 = setup.vdd, 2 * UI
+    clock_code = rx_code if clock_code is None else clock_code
+    bits = edge_patterns()
+    n = len(bits["d"])
+    half = START_HALF_SWING * vdd
+    tag = "e"
+    ports = {"d": ("tpe", "rpe"), "a": ("tae", "rae"), "b": ("tbe", "rbe")}
+    lines = ["* edges, crosstalk, front end and clock path: a line between two neighbours, the slice's receive half",
+             lane.includes(setup, True), f'.include "{channel_ic_netlist(setup)}"',
+             "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}", f"iiref vdd iref {lane.IREF:.4g}"]
+    starts = {}
+    for line in "dab":
+        near, far = ports[line]
+        name = f"{line}{tag}"
+        lv_line = b_level if (line == "b" and b_level is not None) else level
+        starts[line] = lv_line + (half if bits[line][0] else -half)
+        lines += [lane.driven(f"k{name}", f"a{name}", bits[line], t0, UI, vdd, "INVx2_ASAP7_75t_R"),
+                  f".ic v(a{name})={vdd * int(bits[line][0]):.4g}",
+                  f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
+                  f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
+                  f"xt{name} a{name} {near} {lane.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+    # Victim's receiver: the slice's receive half as rx_slice draws it, its clocks from the clock path on line b.
+    lines += [f"xrx rpe {lane.code_nets(rx_code)} iref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
+              f"xrxc rbe {lane.code_nets(clock_code)} iref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
+    lines += ["xload ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clkload7"]  # the other seven bits' clock pins (halswing_slice.sp)
+    lines += [f"cw{net} {net} 0 {{32f*cap_scale*wire_scale}}" for net in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")]
+    lines += [f"xlr{k} rxd{k} vbench 0 lrxd{k} INVx1_ASAP7_75t_R" for k in range(4)]
+    # Front ends at rx_code -+ 2 on the victim's bump (for the edges' move with the threshold).
+    for name, code in (("m", rx_code - 2), ("p", rx_code + 2)):
+        lines += [f"xo{name} rpe oa{name} {lane.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
+                  f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} odb{name} vdd 0 rx_clkbuf",
+                  f"cwoa{name} oa{name} 0 {{0.6f*cap_scale*wire_scale}}", f"cwor{name} or{name} 0 {{1.2f*cap_scale*wire_scale}}",
+                  f"cwod{name} od{name} 0 {{2f*cap_scale*wire_scale}}", f"cld{name} od{name} 0 {{32f*cap_scale*wire_scale}}",
+                  f"cldb{name} odb{name} 0 {{32f*cap_scale*wire_scale}}"]
+    # Neighbour a's load.
+    lines += [f"xaa rae oae {lane.code_nets(rx_code)} iba vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
+              "xra oae rra vdd 0 rx_restore", "cwra rae 0 {2f*cap_scale*wire_scale}"]
+    lines.append("xche tpe rpe tae rae tbe rbe 0 hs_channel_ic "
+                 f"vd={starts['d']:.4f} va={starts['a']:.4f} vb={starts['b']:.4f}")
+    lines += lane.line_initial_conditions("xche", ports, starts)
+    lines += copy_ic(LineCopy(tag, tx_code, bits["d"], level, {"a": bits["a"], "b": bits["b"]}, 6, level, rx_code), states,
+                     codes={"d": tx_code, "a": 6, "b": b_code})
+    t_end = t0 + (n - 1) * UI
+    probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)"]
+    lines += [f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata edges.dat " + " ".join(probes), ".endc", ".end"]
+    tran = f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic"
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
+    if retry == lines:
+        raise RuntimeError("edges: the deck has no .tran line to retry")
+    runner.run_many("edges", [("edges", lines, retry)], minutes=20, follow=False)  # 2 ps if 4 ps stops
+    data = waves.read_wrdata(setup.folder / "edges.dat", probes)
+    return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
+
+
+def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code):
+    """The figures of the edge run from its waveforms (thr_data, thr_clock: thresholds per code, V)."""
+    t = data["time"]
+    grid = np.arange(RESP_UI * 125) * 1e-12
+    out = {}
+    for name, (line, bit) in EVENTS.items():
+        te = t0 + bit * UI
+        if te + grid[-1] > t[-1]:
+            raise RuntimeError("the edge run ended inside a response window")
+        v = np.interp(te + grid, t, data["v(rpe)"])
+        out[name] = v - v[0]
+    out["level_before_v"] = float(np.interp(t0 + 4 * UI, t, data["v(rpe)"]))
+    if not out["v_rise"][-1] > 0 > out["v_fall"][-1]:
+        raise RuntimeError(f"the victim's edges did not move its bump: rise {out['v_rise'][-1]:.4f} V, fall {out['v_fall'][-1]:.4f} V")
+    # Front end: the victim's bump crossings of the threshold at rx_code to the flop input's vdd/2 crossings.
+    theta = thr_data[rx_code]
+    t_all0, t_all1 = t0 + 3 * UI, t[-1] - UI
+    out["front_end_stuck"] = 0
+    for direction, key in ((1, "rise"), (-1, "fall")):
+        at_bump = crossing_times(t, data["v(rpe)"], theta, direction, t_all0, t_all1)
+        at_d = crossing_times(t, data["v(xrx.d)"], vdd / 2, direction, t_all0, t[-1])
+        d = paired_delays(at_bump, at_d, UI)
+        out[f"fe_edges_{key}"] = len(d)
+        if len(d) < 5:
+            # A circuit result, not a failed simulation: the flop input does not follow the bump's edges this way
+            # within a UI. The model takes STUCK_DELAY (its eye then has no width).
+            out[f"fe_delay_{key}_s"], out[f"fe_delay_{key}_spread_s"] = STUCK_DELAY, math.nan
+            out[f"fe_edge_{key}_s"], out[f"fe_shift_{key}_s_per_v"] = math.nan, math.nan
+            out["front_end_stuck"] = 1
+            continue
+        out[f"fe_delay_{key}_s"] = float(np.median(d))
+        out[f"fe_delay_{key}_spread_s"] = float(np.ptp(d))
+        lo = crossing_times(t, data["v(xrx.d)"], 0.1 * vdd if direction > 0 else 0.9 * vdd, direction, t_all0, t[-1])
+        hi = crossing_times(t, data["v(xrx.d)"], 0.9 * vdd if direction > 0 else 0.1 * vdd, direction, t_all0, t[-1])
+        slews = paired_delays(lo, hi, UI / 2)
+        out[f"fe_edge_{key}_s"] = float(np.median(slews)) if len(slews) >= 3 else math.nan
+        # Offset: the flop input's edges of the front ends at rx_code -+ 2, each against the main one's nearest edge.
+        tm = crossing_times(t, data["v(odm)"], vdd / 2, direction, t_all0, t[-1])
+        tp = crossing_times(t, data["v(odp)"], vdd / 2, direction, t_all0, t[-1])
+        shift = []
+        for te in at_d[at_d > t_all0 + UI]:
+            nm, np_ = tm[np.abs(tm - te) < 40e-12], tp[np.abs(tp - te) < 40e-12]
+            if len(nm) == 1 and len(np_) == 1:
+                shift.append(np_[0] - nm[0])
+        dv = thr_data[rx_code + 2] - thr_data[rx_code - 2]
+        out[f"fe_shift_{key}_s_per_v"] = float(np.median(shift) / dv) if len(shift) >= 3 else math.nan
+    # Clock path: neighbour b's bump crossings of the clock threshold to ck rising (upward) and ckb rising (downward).
+    theta_c = thr_clock[clock_code]
+    tb0 = t0 + (N_QUIET + 2) * UI
+    out["clock_path_stuck"] = 0
+    for direction, key, node in ((1, "rise", "v(ck)"), (-1, "fall", "v(ckb)")):
+        at_bump = crossing_times(t, data["v(rbe)"], theta_c, direction, tb0, t[-1] - UI)
+        at_ck = crossing_times(t, data[node], vdd / 2, 1, tb0, t[-1])
+        d = paired_delays(at_bump, at_ck, UI)
+        out[f"clk_edges_{key}"] = len(d)
+        if len(d) < 5:
+            out[f"clk_delay_{key}_s"], out["clock_path_stuck"] = STUCK_DELAY, 1
+            continue
+        out[f"clk_delay_{key}_s"] = float(np.median(d))
+    return out
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The flop's aperture: a vernier of data edges against the clock
+
+FLOP_PROBES = 8
+FLOP_CYCLES = 14
+FLOP_STEP = 0.75e-12   # the data edge walks this far a cycle against ck
+FLOP_FIRST = -35e-12   # probe p starts at FLOP_FIRST + p * FLOP_CYCLES * FLOP_STEP
+CK_PERIOD = 2 * UI
+FLOP_TMAX = 2e-12      # largest time step: the same deck at tt (scratch) at 1 ps and at 2 ps read the window 16.517
+                       # and 16.521 ps, its middle 7.655 and 7.611 ps, clock-to-q 39.12 and 39.16 ps
+
+
+def flop_aperture(runner):
+    """rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF of spine on ck and ckb), each
+    probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the 34 fF that d carries in rx_slice (its matched
+    buffer's load), its edges walking FLOP_STEP a cycle against ck; q loaded by a kit INVx1 and 1.2 fF.
+    Returns setup, hold, flip (s) and counts."""
+    setup = runner.setup
+    vdd = setup.vdd
+    t_first = 4 * UI  # the first ck rising edge (nominal, at the PWL)
+    n_cyc = FLOP_CYCLES + 2
+    lines = ["* rx_saff aperture: vernier of data edges against the clock", lane.includes(setup, False),
+             "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
+    cbits = np.array([1 - (k % 2) for k in range(2 * n_cyc + 2)], dtype=np.uint8)  # 1 0 1 0 ...: rises at even k
+    lines += [lane.driven("kck", "ckin", cbits, t_first, UI, vdd, "INVx2_ASAP7_75t_R"),
+              "xcbuf ckin ck ckb vdd 0 rx_clkbuf", "cwck ck 0 {32f*cap_scale*wire_scale}", "cwckb ckb 0 {32f*cap_scale*wire_scale}"]
+    for p in range(FLOP_PROBES):
+        times, values = [0.0], [vdd]  # the PWL carries the complement: d starts low
+        level = 0
+        for j in range(n_cyc):
+            te = t_first + j * CK_PERIOD + FLOP_FIRST + (p * FLOP_CYCLES + j) * FLOP_STEP
+            times += [te - lane.EDGE / 2, te + lane.EDGE / 2]
+            values += [vdd * (1 - level), vdd * level]
+            level = 1 - level
+        lines += [lane.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
+                  f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
+                  f"cwd{p} d{p} 0 {{34f*cap_scale*wire_scale}}",
+                  f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {{1.2f*cap_scale*wire_scale}}",
+                  f"xlq{p} q{p} vbench 0 lq{p} INVx1_ASAP7_75t_R", f"xlqb{p} qb{p} vbench 0 lqb{p} INVx1_ASAP7_75t_R"]
+    t_end = t_first + n_cyc * CK_PERIOD
+    probes = ["v(ck)"] + [f"v(d{p})" for p in range(FLOP_PROBES)] + [f"v(q{p})" for p in range(FLOP_PROBES)]
+    lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata flop.dat " + " ".join(probes), ".endc", ".end"]
+    tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 1e-12 uic" for x in lines]
+    if retry == lines:
+        raise RuntimeError("flop: the deck has no .tran line to retry")
+    runner.run_many("flop", [("flop", lines, retry)], minutes=10, follow=False)  # 1 ps if 2 ps stops
+    data = waves.read_wrdata(setup.folder / "flop.dat", probes)
+    return measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD)
+
+
+def measure_aperture(data, vdd, t_from):
+    """Setup, hold and flip from the vernier's waveforms: for each ck rise after t_from and each probe, the data
+    edge nearest it (offset = data crossing - ck crossing, at vdd/2), whether q took the new bit, and q's delay.
+    Per data edge direction: the flip halfway between the latest offset that took the new bit and the earliest that
+    took the old one, setup and hold from the latest clean new capture to the flip and from the flip to the earliest
+    clean old capture (clean: clock-to-q within 10 % of its value far ahead of the clock). The flop's window spans
+    both directions' (rising and falling data flip at different offsets), flip_s is its middle, and setup_s and
+    hold_s reach from its ends to that middle."""
+    t = data["time"]
+    cks = crossing_times(t, data["v(ck)"], vdd / 2, 1, t_from, t[-1] - CK_PERIOD / 2)
+    rows = []  # (offset, new?, clean?, tcq, direction)
+    for p in range(FLOP_PROBES):
+        d, q = data[f"v(d{p})"], data[f"v(q{p})"]
+        edges_up = crossing_times(t, d, vdd / 2, 1, t[0], t[-1])
+        edges_dn = crossing_times(t, d, vdd / 2, -1, t[0], t[-1])
+        for tc in cks:
+            cand = [(e, 1) for e in edges_up if abs(e - tc) < 60e-12] + [(e, -1) for e in edges_dn if abs(e - tc) < 60e-12]
+            if len(cand) != 1:
+                continue
+            te, direction = cand[0]
+            new = 1 if direction > 0 else 0
+            q_after = float(np.interp(tc + 0.8 * CK_PERIOD, t, q)) > vdd / 2
+            window = (t > tc) & (t < tc + 0.8 * CK_PERIOD)
+            q_before = float(np.interp(tc, t, q)) > vdd / 2
+            moved = crossing_times(t, q, vdd / 2, 1 if not q_before else -1, tc, tc + 0.8 * CK_PERIOD)
+            tcq = float(moved[0] - tc) if len(moved) else math.nan
+            excursion = np.max(np.abs(q[window] - (vdd if q_before else 0.0))) if np.any(window) else 0.0
+            rows.append((te - tc, int(q_after) == new, excursion, tcq, direction))
+    if len(rows) < FLOP_PROBES * (FLOP_CYCLES - 4):
+        raise RuntimeError(f"flop: only {len(rows)} probe cycles found a data edge near the clock")
+    rows = np.array(rows, dtype=float)
+    captured_new = rows[:, 1] > 0.5
+    clean_tcq = np.nanmedian(rows[captured_new & (rows[:, 0] < -20e-12), 3])
+    if not np.isfinite(clean_tcq):
+        raise RuntimeError("flop: no clean capture far ahead of the clock")
+    out = {"tcq_s": float(clean_tcq), "probe_cycles": len(rows)}
+    spans = []
+    for direction, key in ((1, "rise"), (-1, "fall")):
+        sel = rows[:, 4] == direction
+        off, new, exc, tcq = rows[sel, 0], captured_new[sel], rows[sel, 2], rows[sel, 3]
+        if not np.any(new) or not np.any(~new):
+            raise RuntimeError(f"flop: the {key} probes never flipped from the new bit to the old one")
+        last_new, first_old = off[new].max(), off[~new].min()
+        flip = 0.5 * (last_new + first_old)
+        # Clean: q moved within 10 % of the clean clock-to-q, or (it kept its value) never left its rail by 10 %.
+        clean = np.where(np.isfinite(tcq), tcq <= 1.1 * clean_tcq, exc < 0.1 * vdd)
+        clean_new = off[new & clean]
+        clean_old = off[~new & clean]
+        a = clean_new.max() if len(clean_new) else last_new
+        b = clean_old.min() if len(clean_old) else first_old
+        out[f"flip_{key}_s"], out[f"setup_{key}_s"], out[f"hold_{key}_s"] = flip, flip - a, b - flip
+        out[f"inversions_{key}"] = int(np.sum(new & (off > first_old)) + np.sum(~new & (off < last_new)))
+        spans.append((min(a, flip), max(b, flip)))
+    # The aperture of the flop for either data edge: from the earlier direction's last clean new capture to the
+    # later one's first clean old capture; the flop decides at its middle.
+    lo, hi = min(s[0] for s in spans), max(s[1] for s in spans)
+    out["flip_s"] = 0.5 * (lo + hi)
+    out["window_s"], out["setup_s"], out["hold_s"] = hi - lo, out["flip_s"] - lo, hi - out["flip_s"]
+    return out
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Noise
+
+
+def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
+    """.noise of rx_amp at rx_code (rx_restore load, 0.6 fF of wire) with its input held at its threshold theta
+    through 50 ohm and the bump's 150 fF plus 2 fF of wire, under the sparse solver (KLU breaks .noise). The
+    input-referred noise is the output noise integrated over f_lo..f_hi (flicker included from 1 MHz: slower wander
+    is left to the trim) over the low-frequency gain: (V rms, gain)."""
+    setup = runner.setup
+    lines = ["* rx_amp noise at its threshold", ".option sparse", lane.includes(setup, False),
+             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
+             "cbump in 0 {150f*cap_scale}", "cwin in 0 {2f*cap_scale*wire_scale}",
+             f"xamp in ao {lane.code_nets(rx_code)} ib vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
+             "xres ao ro vdd 0 rx_restore", "cwao ao 0 {0.6f*cap_scale*wire_scale}", "cwro ro 0 {1.2f*cap_scale*wire_scale}",
+             ".control", "op", "print v(in) v(ao)", "ac lin 1 1e6 1e6", "let gain_lf = mag(v(ao))", "print gain_lf",
+             f"noise v(ao) vin dec 20 {f_lo:.3g} {f_hi:.3g}", "setplot noise2", "print onoise_total",
+             ".endc", ".end"]
+    text = runner.run("noise", lines, minutes=5).log
+    gain = printed(text, "gain_lf")
+    onoise = printed(text, "onoise_total")
+    v_out = printed(text, "v(ao)")
+    if gain < 2:
+        raise RuntimeError(f"noise: rx_amp's gain at its threshold is {gain:.3g} (output at {v_out:.3f} V): not biased")
+    # ngspice's onoise_total is the output noise integrated over the sweep, in V rms (its parts add in quadrature:
+    # a scratch run at tt read 2.61 mV over 1 MHz..1 GHz, 4.33 mV over 1..100 GHz and 5.05 mV over both).
+    return onoise / gain, gain
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Fin counts from the netlist (for the model's mismatch)
+
+
+def subckt_devices(netlist_text, cell):
+    """Devices of one .subckt in a netlist: [(name, d, g, s, b, model, nfin)]; raises ValueError if absent."""
+    m = re.search(rf"^\.subckt {re.escape(cell)}\b.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"the netlist has no .subckt {cell}")
+    out = []
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "Nn":
+            fin = re.search(r"nfin=(\d+)", line)
+            if not fin:
+                raise ValueError(f"{cell}: device {f[0]} has no nfin")
+            out.append((f[0], f[1], f[2], f[3], f[4], f[5].lower(), int(fin.group(1))))
+    if not out:
+        raise ValueError(f"{cell}: no devices")
+    return out
+
+
+def rx_amp_fins(netlist_text):
+    """rx_amp's input devices (gate `in`): fins of the n and p devices always on, and of each n leg c0..c5 and p
+    leg c6..c11 (the input device in series with the switch that the leg's code bit gates)."""
+    devs = subckt_devices(netlist_text, "rx_amp")
+    main = {"n": 0, "p": 0}
+    legs = {"n": [0] * 6, "p": [0] * 6}
+    for name, d, g, s, b, model, nfin in devs:
+        if g != "in":
+            continue
+        kind = "n" if model.startswith("n") else "p"
+        inner = [x for x in (d, s) if x not in ("out", "vdd", "vss")]
+        if not inner:
+            main[kind] += nfin
+            continue
+        switch = [dv for dv in devs if dv[2].startswith("c") and inner[0] in (dv[1], dv[3])]
+        if len(switch) != 1:
+            raise ValueError(f"rx_amp: {name} reaches {inner[0]}, not one code switch")
+        bit = int(switch[0][2][1:])
+        legs[kind][bit if kind == "n" else bit - 6] += nfin
+    if not main["n"] or not main["p"]:
+        raise ValueError("rx_amp: no input device straight to a rail")
+    return main, legs
+
+
+def tx_drive_fins(netlist_text):
+    """tx_drive's pulse-driven devices (gate ng: n, gate pg: p), fins each."""
+    devs = subckt_devices(netlist_text, "tx_drive")
+    n = [d[6] for d in devs if d[2] == "ng"]
+    p = [d[6] for d in devs if d[2] == "pg"]
+    if not n or not p:
+        raise ValueError("tx_drive: no device gated by ng or pg")
+    return n, p
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# All of it
+
+
+def block_params(setup, say=print):
+    """Runs every block simulation at the setup's corner and returns (model.Params, figures dict)."""
+    from . import model
+    runner = Runner(setup, say)
+    vdd = setup.vdd
+    t_start = time.time()
+    thr_data, thr_clock, vmid = thresholds(runner)
+    rx_code = nearest_code(thr_data, vmid)
+    say(f"vmid_mv = {vmid * 1e3:.3f}")
+    for k in range(13):
+        say(f"rx_threshold_code{k}_mv = {thr_data[k] * 1e3:.3f}")
+    for k in range(13):
+        say(f"rx_clock_threshold_code{k}_mv = {thr_clock[k] * 1e3:.3f}")
+    say(f"block_rx_code = {rx_code}")
+    states = driver_states(runner, range(13), vdd, vmid)
+    lv = settled_levels(runner, rx_code, vmid, states, say=say)
+    for k in range(13):
+        say(f"tx_level_code{k}_mv = {lv['prbs'][k] * 1e3:.3f}")
+    for k in range(13):
+        say(f"tx_clock_level_code{k}_mv = {lv['clock'][k] * 1e3:.3f}")
+    tx_code = nearest_code(lv["prbs"], thr_data[rx_code])
+    # The edge run's receivers sit at the codes whose thresholds lie nearest their lines' levels (the victim at
+    # tx_code, neighbour b at code 6), so that both edges of each cross them as after training.
+    fe_code = int(np.clip(nearest_code(thr_data, lv["prbs"][tx_code]), 2, 10))
+    say(f"block_tx_code = {tx_code}")
+    say(f"block_fe_code = {fe_code}")
+    # Neighbour b carries the clock pattern for the clock path's delays: at the code whose clock level lies nearest
+    # the clock receiver's threshold at rx_code, its receiver at the code nearest that level.
+    b_code = nearest_code(lv["clock"], thr_clock[rx_code])
+    clock_code = nearest_code(thr_clock, lv["clock"][b_code])
+    say(f"block_clock_tx_code = {b_code}")
+    say(f"block_clock_rx_code = {clock_code}")
+    edges = edges_and_paths(runner, fe_code, tx_code, lv["prbs"][tx_code], thr_data, thr_clock, states, say=say,
+                            clock_code=clock_code, b_code=b_code, b_level=lv["prbs"][b_code])
+    flop = flop_aperture(runner)
+    noise_v, gain = rx_noise(runner, rx_code, thr_data[rx_code])
+    text = setup.netlist.read_text()
+    rx_main, rx_legs = rx_amp_fins(text)
+    tx_n, tx_p = tx_drive_fins(text)
+    slews = [x for x in (edges["fe_edge_rise_s"], edges["fe_edge_fall_s"]) if np.isfinite(x)]
+    fe_edge_ps = float(np.mean(slews)) * 1e12 if slews else STUCK_DELAY * 1e12
+    params = model.Params(
+        note=(f"Block simulations at corner {setup.corner} (transistors, schematic netlists, ngspice; "
+              f"halswing/blocks.py), {time.strftime('%Y-%m-%d')}"),
+        corner=setup.corner, vdd_v=vdd, ui_ps=round(UI * 1e12, 6), vmid_v=vmid,
+        rx_threshold_v=[float(x) for x in thr_data], rx_clock_threshold_v=[float(x) for x in thr_clock],
+        tx_level_v=[float(x) for x in lv["prbs"]], tx_clock_level_v=[float(x) for x in lv["clock"]],
+        level_tau_ns=float(lv["tau_s"]["prbs"][tx_code] * 1e9), edge_dt_ps=1.0,
+        edge_rise_v=[round(float(x), 7) for x in edges["v_rise"]], edge_fall_v=[round(float(x), 7) for x in edges["v_fall"]],
+        xtalk_a_rise_v=[round(float(x), 7) for x in edges["a_rise"]], xtalk_a_fall_v=[round(float(x), 7) for x in edges["a_fall"]],
+        xtalk_b_rise_v=[round(float(x), 7) for x in edges["b_rise"]], xtalk_b_fall_v=[round(float(x), 7) for x in edges["b_fall"]],
+        fe_delay_rise_ps=edges["fe_delay_rise_s"] * 1e12, fe_delay_fall_ps=edges["fe_delay_fall_s"] * 1e12,
+        fe_edge_ps=fe_edge_ps,
+        fe_shift_rise_ps_per_mv=float(np.nan_to_num(edges["fe_shift_rise_s_per_v"] * 1e9)),
+        fe_shift_fall_ps_per_mv=float(np.nan_to_num(edges["fe_shift_fall_s_per_v"] * 1e9)),
+        clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
+        flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,
+        rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
+        rx_fins_n_main=rx_main["n"], rx_fins_p_main=rx_main["p"], rx_fins_n_legs=rx_legs["n"], rx_fins_p_legs=rx_legs["p"],
+        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p)
+    # The clock path's jitter: the replica receiver's input-referred noise (the same rx_amp and load) over the
+    # clock line's slope where it crosses its threshold (the model's clock waveform at the block codes).
+    resp = model.Responses(params.check())
+    cross = model.clock_crossings(resp, lv["clock"][tx_code], thr_clock[nearest_code(thr_clock, lv["clock"][tx_code])])
+    if cross is None:
+        raise RuntimeError("the clock line at the block codes does not cross its threshold")
+    slope = min(abs(cross["up"][1]), abs(cross["down"][1]))  # V/ps
+    params.clock_jitter_ps_rms = noise_v / slope
+    figures = {"rx_gain_vv": gain, "clock_slope_mv_per_ps": slope * 1e3, "tcq_ps": flop["tcq_s"] * 1e12,
+               "flop_window_ps": flop["window_s"] * 1e12, "flop_flip_rise_ps": flop["flip_rise_s"] * 1e12,
+               "flop_flip_fall_ps": flop["flip_fall_s"] * 1e12, "flop_probe_cycles": flop["probe_cycles"],
+               "front_end_stuck": edges["front_end_stuck"], "clock_path_stuck": edges["clock_path_stuck"],
+               "fe_delay_rise_spread_ps": edges["fe_delay_rise_spread_s"] * 1e12,
+               "fe_delay_fall_spread_ps": edges["fe_delay_fall_spread_s"] * 1e12,
+               "fe_edges_rise": edges["fe_edges_rise"], "fe_edges_fall": edges["fe_edges_fall"],
+               "clk_edges_rise": edges["clk_edges_rise"], "clk_edges_fall": edges["clk_edges_fall"],
+               "edge_rise_final_mv": edges["v_rise"][-1] * 1e3, "edge_fall_final_mv": edges["v_fall"][-1] * 1e3,
+               "xtalk_a_rise_final_mv": edges["a_rise"][-1] * 1e3, "xtalk_b_rise_final_mv": edges["b_rise"][-1] * 1e3,
+               "xtalk_a_rise_peak_mv": float(np.max(np.abs(edges["a_rise"]))) * 1e3,
+               "xtalk_b_rise_peak_mv": float(np.max(np.abs(edges["b_rise"]))) * 1e3,
+               "level_tau_clock_ns": float(lv["tau_s"]["clock"][tx_code] * 1e9),
+               "block_cpu_s": sum(r.cpu_s for r in runner.runs), "block_wall_s": time.time() - t_start}
+    params.extra = {k: float(v) for k, v in figures.items()}
+    params.extra.update({f"cpu_{r.name}_s": r.cpu_s for r in runner.runs})
+    params.check()
+    return params, figures

@@ -1,0 +1,863 @@
+"""The link's model: the analog side of the 16-bit bus, from block figures that ngspice measures at one corner.
+
+Everything here is the model (Python), not transistors; its inputs, Params, come from block simulations at a corner
+(halswing/blocks.py) or from a typed-in case (tests/cases/params_tt.json).
+
+The line at the receiver bump (volts), for a line sending bits b_k in windows [t_k, t_k + UI):
+
+    v(t) = L + A (b_base - 1/2) + A sum_k d_k g_dir(k)(t - t_k)                       victim
+             + sum_nbr [ X (bn_base - 1/2) + sum_k dn_k x_s(t - t_k) + sum_k |dn_k| x_c(t - t_k) ]   crosstalk
+
+  L            the settled level at the transmitter code (tx_level_v, plus the line's mismatch offset), reached with
+               the time constant level_tau_ns after a code change;
+  d_k          b_k - b_(k-1) (+1 rising, -1 falling); g_rise, g_fall the victim's edge responses at the bump, each
+               scaled to end at 1; A the mean of their end values (edge_rise_v[-1] and -edge_fall_v[-1]); b_base the
+               bit before the oldest transition still inside the response window;
+  x_s, x_c     the symmetric part (rise - fall)/2 and the common part (rise + fall)/2 minus its end value of a
+               neighbour's crosstalk responses at the victim's bump; X = x_s(end), the part that stays.
+Beyond the recorded window (1 ns in the block runs) the responses hold their last values (the slow return of a
+coupled step is not modelled; it is conservative). The level's own settling (level_tau_ns) is modelled apart.
+Neighbours always send PRBS7 (each its own fixed phase); data lines sit side by side 0..15 with a driven PRBS guard
+line beyond 0 and beyond 15, and each clock runs between two driven PRBS guard lines (as in the lane).
+
+The receiver: the flop input d rises d_rise after v(t) crosses the threshold theta upward and falls d_fall after it
+crosses downward (theta = rx_threshold_v at the receiver's code plus the line's offset); so
+    d(t) = [v(t - d_rise) > theta] AND [v(t - d_fall) > theta]   if d_rise >= d_fall   (OR otherwise).
+The clock line is the same waveform with the clock pattern (1010..., edges in the middle of the data windows) at the
+clock's codes; each clock edge's bump crossing plus the clock path's delay (clk_delay_rise_ps for ck, the flop of the
+even bits, clk_delay_fall_ps for ckb, the odd bits) plus the flop's flip offset (flop_flip_ps) is the instant the
+flop decides. Noise: a Gaussian of rx_noise_mv_rms added to v at each decision (input-referred); jitter: a Gaussian
+of clock_jitter_ps_rms on each decision instant. A clock line that never crosses its threshold gives no clock: the
+flops hold their last bit.
+
+The statistical eye (Bus.stat_eye) takes the same waveform at 1e-12: the victim's bits n-5 .. n+1 enumerated
+exactly, older victim bits (mean edge shape) and every neighbour bit as independent equiprobable cursors (a
+neighbour's common part counted at each transition with probability 1/2), the noise and jitter as Gaussians, and the
+clock line's own crosstalk as a timing spread through its edge slope. The eye width is the widest span of bump
+instants with a BER under 1e-12 at both decision phases, less the flop's aperture (setup + hold) and the front
+end's rise/fall delay difference |d_rise - d_fall|. Not modelled: the front end's delay change with the overdrive
+(the block runs' fe_shift is printed, not used; the model moves an edge by the bump waveform's own crossing only),
+supply noise, and any noise but the receiver's input-referred .noise.
+
+Mismatch: a threshold offset of mismatch_sigma_mv_1fin / sqrt(fins) on each device, drawn per line from a fixed
+seed; the receiver's threshold moves by the fin-weighted mean of its input devices' offsets (those on at the code; n
+up, p down, as an inverter's trip point), the transmitter's level by the fin-weighted mean over its pad devices.
+Line 0 and clock 16 draw none.
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+UI_PS = 125.0  # 8 Gb/s
+N_CODES = 13
+N_DATA = 16
+CLOCKS = (16, 17)
+BER_TARGET = 1e-12
+PRBS7_STATE = 0x7F
+
+
+def prbs7(n, state=PRBS7_STATE):
+    """n bits of PRBS7 (x^7 + x^6 + 1) from `state`, the same sequence as halswing.measure.prbs7."""
+    from .measure import prbs7 as _prbs7
+    return _prbs7(n, state)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Parameters
+
+
+@dataclass
+class Params:
+    """Block figures at one corner, each field's unit in its name (v, mv, ps, ns) or in its comment."""
+
+    note: str = ""                       # where the figures come from (runs, transistors or typed in)
+    corner: str = "tt"
+    vdd_v: float = 0.7
+    ui_ps: float = UI_PS
+    vmid_v: float = 0.35                 # the resistor string's vmid: the line in reference mode
+    rx_threshold_v: list = field(default_factory=list)        # 13: data receiver's threshold per code 0..12
+    rx_clock_threshold_v: list = field(default_factory=list)  # 13: the clock's replica receiver, per code
+    tx_level_v: list = field(default_factory=list)            # 13: data line's settled level at the bump, PRBS7
+    tx_clock_level_v: list = field(default_factory=list)      # 13: clock line's settled level, clock pattern
+    level_tau_ns: float = 10.0           # time constant of the level after a code change
+    edge_dt_ps: float = 1.0              # sample step of the responses below, from the transmitter's edge at t = 0
+    edge_rise_v: list = field(default_factory=list)   # victim's bump voltage change after a rising edge (V)
+    edge_fall_v: list = field(default_factory=list)   # after a falling edge (V, goes negative)
+    xtalk_a_rise_v: list = field(default_factory=list)  # victim's bump change after neighbour a rises (V)
+    xtalk_a_fall_v: list = field(default_factory=list)  # after neighbour a falls
+    xtalk_b_rise_v: list = field(default_factory=list)  # after neighbour b rises
+    xtalk_b_fall_v: list = field(default_factory=list)  # after neighbour b falls
+    fe_delay_rise_ps: float = 60.0       # bump crossing at the threshold (upward) to the flop input's rising vdd/2
+    fe_delay_fall_ps: float = 60.0       # downward crossing to the flop input's falling vdd/2
+    fe_edge_ps: float = 20.0             # the flop input's 10-90 % transition time (for its waveform in comparisons)
+    fe_shift_rise_ps_per_mv: float = 0.0  # measured move of the flop input's rising edge per mV of threshold offset
+    fe_shift_fall_ps_per_mv: float = 0.0  # the same for the falling edge (printed against the model's; not used)
+    clk_delay_rise_ps: float = 60.0      # clock bump crossing upward to ck rising at the flops
+    clk_delay_fall_ps: float = 60.0      # clock bump crossing downward to ckb rising at the flops
+    flop_setup_ps: float = 1.0           # flop aperture: setup (worse data edge direction)
+    flop_hold_ps: float = 12.0           # flop aperture: hold (worse data edge direction)
+    flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
+    rx_noise_mv_rms: float = 1.0         # receiver's input-referred noise (rms, mV)
+    clock_jitter_ps_rms: float = 1.0     # clock path's random jitter at the flops (rms, ps)
+    mismatch_sigma_mv_1fin: float = 15.0  # threshold offset sigma of a one-fin device (mV)
+    rx_fins_n_main: int = 7              # rx_amp input devices always on (n, fins)
+    rx_fins_p_main: int = 10             # (p, fins)
+    rx_fins_n_legs: list = field(default_factory=lambda: [4, 3, 3, 2, 2, 1])  # input device of n leg c0..c5
+    rx_fins_p_legs: list = field(default_factory=lambda: [1, 2, 2, 3, 3, 4])  # input device of p leg c6..c11
+    tx_fins_n_pad: list = field(default_factory=list)   # tx_drive's n devices on the pad (fins each)
+    tx_fins_p_pad: list = field(default_factory=list)   # tx_drive's p devices on the pad (fins each)
+    extra: dict = field(default_factory=dict)           # further figures of the block runs (printed, not used)
+
+    def check(self):
+        """Raises ValueError on a garbled set: wrong lengths, non-finite values, responses too short."""
+        for name in ("rx_threshold_v", "rx_clock_threshold_v", "tx_level_v", "tx_clock_level_v"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (N_CODES,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"Params.{name}: need {N_CODES} finite values, got {values.shape}")
+        n = len(self.edge_rise_v)
+        if n < 4 * self.ui_ps / self.edge_dt_ps:
+            raise ValueError(f"Params.edge_rise_v: {n} samples is under 4 UI")
+        for name in ("edge_fall_v", "xtalk_a_rise_v", "xtalk_a_fall_v", "xtalk_b_rise_v", "xtalk_b_fall_v"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (n,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"Params.{name}: need {n} finite samples like edge_rise_v, got {values.shape}")
+        if not self.edge_rise_v[-1] > 0 > self.edge_fall_v[-1]:
+            raise ValueError("Params: edge_rise_v must end above 0 and edge_fall_v below 0")
+        for name in ("level_tau_ns", "edge_dt_ps", "ui_ps", "vdd_v"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"Params.{name} must be positive")
+        for name in ("rx_noise_mv_rms", "clock_jitter_ps_rms", "flop_setup_ps", "flop_hold_ps"):
+            if not np.isfinite(getattr(self, name)):
+                raise ValueError(f"Params.{name} is not finite")
+        if self.rx_noise_mv_rms < 0 or self.clock_jitter_ps_rms < 0:
+            raise ValueError("Params: noise and jitter must be zero or positive")
+        return self
+
+    def to_json(self, path=None):
+        text = json.dumps(dataclasses.asdict(self), indent=1)
+        if path is not None:
+            Path(path).write_text(text + "\n")
+        return text
+
+    @classmethod
+    def from_dict(cls, data):
+        names = {f.name for f in dataclasses.fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError(f"Params: unknown fields {sorted(unknown)}")
+        return cls(**data).check()
+
+    @classmethod
+    def from_json(cls, path):
+        text = Path(path).read_text()
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON ({error})") from None
+        if not isinstance(data, dict):
+            raise ValueError(f"{path}: not a JSON object")
+        return cls.from_dict(data)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Responses and the waveform
+
+
+class Responses:
+    """The victim's and the neighbours' responses of a Params, split as in the module's equations."""
+
+    def __init__(self, p: Params):
+        self.ui = p.ui_ps
+        self.t = np.arange(len(p.edge_rise_v)) * p.edge_dt_ps
+        rise, fall = np.asarray(p.edge_rise_v, float), np.asarray(p.edge_fall_v, float)
+        self.amp = 0.5 * (rise[-1] - fall[-1])                    # A
+        self.g_rise, self.g_fall = rise / rise[-1], fall / fall[-1]
+        self.g_mean = 0.5 * (self.g_rise + self.g_fall)
+        self.x_s, self.x_c, self.x_end = {}, {}, {}
+        for side in ("a", "b"):
+            xr = np.asarray(getattr(p, f"xtalk_{side}_rise_v"), float)
+            xf = np.asarray(getattr(p, f"xtalk_{side}_fall_v"), float)
+            self.x_s[side] = 0.5 * (xr - xf)
+            common = 0.5 * (xr + xf)
+            self.x_c[side] = common - common[-1]
+            self.x_end[side] = self.x_s[side][-1]                 # X
+        self.span = self.t[-1]
+        self.memory = int(math.ceil(self.span / self.ui)) + 1    # transitions older than this have settled
+        self.width = self.memory + 3                              # a row: bits n-memory-1 .. n+1
+
+    def at(self, shape, age_ps):
+        """A response at ages (ps): 0 before its edge, its last value beyond the recorded window."""
+        return np.interp(age_ps, self.t, shape, left=0.0, right=shape[-1])
+
+    def ages(self, t_ps):
+        """Ages of a row's columns (bit n at column width-2) at instants t_ps (N, J) after bit n's window opens."""
+        m = (self.width - 2) - np.arange(self.width)
+        return t_ps[:, :, None] + m[None, None, :] * self.ui
+
+
+def _steps(rows):
+    d = np.zeros(rows.shape, dtype=np.int8)
+    d[:, 1:] = rows[:, 1:] - rows[:, :-1]
+    return d
+
+
+def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True):
+    """The bump voltage of the module's equations. rows (N, width): each decision's bits n-memory-1 .. n+1;
+    t_ps (N, J): instants after bit n's window opens; level: (N,) or scalar; nbr_rows: [(side, rows), ...]."""
+    rows = np.asarray(rows, dtype=np.int8)
+    t_ps = np.asarray(t_ps, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != resp.width:
+        raise ValueError(f"wave: rows must be (N, {resp.width})")
+    if t_ps.ndim == 1:
+        t_ps = t_ps[:, None]
+    ages = resp.ages(t_ps)
+    v = np.broadcast_to(np.asarray(level, float), (rows.shape[0],))[:, None] + np.zeros(t_ps.shape)
+    if victim:
+        d = _steps(rows)[:, None, :]
+        moving = (d > 0) * resp.at(resp.g_rise, ages) - (d < 0) * resp.at(resp.g_fall, ages)
+        v = v + resp.amp * ((rows[:, :1] - 0.5) + np.sum(moving, axis=2))
+    for side, nrows in nbr_rows:
+        nrows = np.asarray(nrows, dtype=np.int8)
+        dn = _steps(nrows)[:, None, :]
+        v = v + resp.x_end[side] * (nrows[:, :1] - 0.5)
+        v = v + np.sum(dn * resp.at(resp.x_s[side], ages) + np.abs(dn) * resp.at(resp.x_c[side], ages), axis=2)
+    return v
+
+
+def rows_of(bits, width):
+    """Rows for decisions on bits[width-2 :], each row the bits n-width+2 .. n+1 (the last bit's next repeats it)."""
+    bits = np.asarray(bits, dtype=np.int8)
+    padded = np.concatenate([bits, bits[-1:]])
+    return np.lib.stride_tricks.sliding_window_view(padded, width)
+
+
+def decide(v_rise_tap, v_fall_tap, theta, d_rise, d_fall):
+    """The flop input's value from the bump taken at t - d_rise and at t - d_fall (see the module's equations)."""
+    up, down = v_rise_tap > theta, v_fall_tap > theta
+    return (up & down) if d_rise >= d_fall else (up | down)
+
+
+def clock_pattern_rows(resp, want):
+    """One row of the clock pattern (1010...) whose bit n starts with a rising (want=+1) or falling (-1) edge."""
+    first = 1 if want > 0 else 0
+    row = np.array([(first + resp.width - 2 - c) % 2 for c in range(resp.width)], dtype=np.int8)
+    return row[None, :]
+
+
+def clock_crossings(resp: Responses, level, theta, step=0.25):
+    """The clock pattern at `level`, no crosstalk: ps from each transmitter edge to the bump's upward and
+    downward crossings of theta, and the slopes there (V/ps): {'up': (t, slope), 'down': (t, slope)}, or None when
+    the clock line never crosses its threshold."""
+    out = {}
+    times = np.arange(0.0, 2 * resp.ui, step)
+    for want, name in ((1, "up"), (-1, "down")):
+        v = wave(resp, clock_pattern_rows(resp, want), times[None, :], level)[0]
+        s = v - theta
+        hit = (s[:-1] <= 0) & (s[1:] > 0) if want > 0 else (s[:-1] >= 0) & (s[1:] < 0)
+        idx = np.nonzero(hit)[0]
+        if len(idx) == 0:
+            return None
+        i = idx[0]
+        out[name] = (times[i] + step * s[i] / (s[i] - s[i + 1]), (v[i + 1] - v[i]) / step)
+    return out
+
+
+def crossing_delay_ps(resp: Responses, fraction=0.5):
+    """Time from the transmitter's edge to the mean edge response's `fraction` point at the bump."""
+    i = int(np.argmax(resp.g_mean >= fraction))
+    return float(resp.t[i])
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Mismatch
+
+
+def mismatch_offsets(p: Params, rng):
+    """One line's fixed offsets: (receiver threshold offset per code (V, 13), transmitter level offset (V)).
+    Each device draws mismatch_sigma_mv_1fin / sqrt(fins); the offsets are fin-weighted means (n devices raise a
+    trip point, p devices lower it)."""
+    s = p.mismatch_sigma_mv_1fin * 1e-3
+    n_main = rng.normal(0, s / math.sqrt(p.rx_fins_n_main))
+    p_main = rng.normal(0, s / math.sqrt(p.rx_fins_p_main))
+    n_legs = [rng.normal(0, s / math.sqrt(f)) for f in p.rx_fins_n_legs]
+    p_legs = [rng.normal(0, s / math.sqrt(f)) for f in p.rx_fins_p_legs]
+    rx = []
+    for code in range(N_CODES):
+        # n leg i is on while c_i = 1 (i >= code); p leg j (gate c(6+j)) while c(6+j) = 0 (6 + j < code).
+        devices = [(p.rx_fins_n_main, n_main), (p.rx_fins_p_main, -p_main)]
+        devices += [(f, o) for i, (f, o) in enumerate(zip(p.rx_fins_n_legs, n_legs)) if i >= code]
+        devices += [(f, -o) for j, (f, o) in enumerate(zip(p.rx_fins_p_legs, p_legs)) if 6 + j < code]
+        rx.append(sum(f * o for f, o in devices) / sum(f for f, _ in devices))
+    tx_devices = [(f, rng.normal(0, s / math.sqrt(f))) for f in p.tx_fins_n_pad]
+    tx_devices += [(f, -rng.normal(0, s / math.sqrt(f))) for f in p.tx_fins_p_pad]
+    total = sum(f for f, _ in tx_devices)
+    tx = sum(f * o for f, o in tx_devices) / total if total else 0.0
+    return np.array(rx), float(tx)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The statistical part: at one decision instant, the deterministic victim patterns and the independent cursors
+
+
+class Spread:
+    """The distribution of sum_j c_j beta_j (beta_j in {0, 1}, each equiprobable and independent) plus a Gaussian
+    of `sigma`, on a grid: P(sum < x) and P(sum > x)."""
+
+    def __init__(self, cursors, sigma, step):
+        c = np.asarray([x for x in cursors if abs(x) > step * 1e-3], dtype=float)
+        lo = float(np.sum(c[c < 0])) - 8 * sigma - 2 * step
+        hi = float(np.sum(c[c > 0])) + 8 * sigma + 2 * step
+        n = int(math.ceil((hi - lo) / step)) + 1
+        self.x = lo + np.arange(n) * step
+        pdf = np.zeros(n)
+        pos = -lo / step
+        i0 = int(math.floor(pos))
+        pdf[i0], pdf[i0 + 1] = 1 - (pos - i0), pos - i0
+        for cj in c:
+            s = cj / step
+            k = int(math.floor(s))
+            f = s - k
+            moved = (1 - f) * _shifted(pdf, k) + f * _shifted(pdf, k + 1)
+            pdf = 0.5 * (pdf + moved)
+        if sigma > 0:
+            half = int(math.ceil(8 * sigma / step))
+            xs = np.arange(-half, half + 1) * step
+            kern = np.exp(-0.5 * (xs / sigma) ** 2)
+            pdf = np.convolve(pdf, kern / kern.sum(), mode="same")
+        pdf = np.clip(pdf, 0, None)
+        pdf /= pdf.sum()
+        self.pdf = pdf
+        self.below = np.cumsum(pdf) - 0.5 * pdf           # P(sum < x) at the grid's points
+        self.above = np.cumsum(pdf[::-1])[::-1] - 0.5 * pdf  # P(sum > x)
+
+    def p_below(self, x):
+        return np.interp(x, self.x, self.below, left=0.0, right=1.0)
+
+    def p_above(self, x):
+        return np.interp(x, self.x, self.above, left=1.0, right=0.0)
+
+
+def _shifted(a, k):
+    out = np.zeros_like(a)
+    if k >= 0:
+        out[k:] = a[:len(a) - k] if k < len(a) else 0
+    else:
+        out[:k] = a[-k:]
+    return out
+
+
+def neighbour_cursors(resp: Responses, side, ages):
+    """A neighbour's terms at one instant (ages of a row's columns): its symmetric part is linear in its bits,
+    sum_j coef_j b_j + const; its common part adds xc at each transition, taken as present with probability 1/2.
+    Returns (const, cursors)."""
+    xs = resp.at(resp.x_s[side], ages)
+    xc = resp.at(resp.x_c[side], ages)
+    x_end = resp.x_end[side]
+    # f(b) = x_end (b_0 - 1/2) + sum_(c>=1) (b_c - b_(c-1)) xs_c  =>  coefficient of b_j below
+    coef = np.concatenate([[x_end], xs[1:]]) - np.concatenate([xs[1:], [0.0]])
+    return -0.5 * x_end, list(coef) + list(xc[1:])
+
+
+N_EXACT = 5  # victim bits n-5 .. n+1 enumerated exactly
+
+
+class DecisionStats:
+    """At a bump instant t (ps after bit n's window opens), with the level and threshold left free: the victim's
+    exact patterns' values (less the level) and the spread of everything else (older victim bits, both neighbours,
+    the receiver's noise). The same for every line of the bus (all lines have two driven neighbours)."""
+
+    def __init__(self, resp: Responses, p: Params, t_ps, n_exact=N_EXACT, step=5e-5):
+        w = resp.width
+        ages = resp.ages(np.array([[t_ps]]))[0, 0]  # (width,)
+        ne = n_exact + 2
+        pats = ((np.arange(2 ** ne)[:, None] >> np.arange(ne)[None, :]) & 1).astype(np.int8)
+        rows = np.empty((len(pats), w), dtype=np.int8)
+        rows[:, w - ne:] = pats
+        rows[:, :w - ne] = pats[:, :1]
+        self.b_n = pats[:, -2]
+        v_exact = wave(resp, rows, np.full((len(pats), 1), t_ps), 0.0)[:, 0]
+        # Older victim bits (mean edge shape): sum_(k < n-E) c_k (b_k - b_(n-E)), c_k = A (h_k - h_(k+1)), h = g - 1.
+        h = resp.at(resp.g_mean, ages) - 1.0
+        first_exact = w - ne
+        old = [resp.amp * (h[c] - h[c + 1]) for c in range(1, first_exact)]
+        old.insert(0, resp.amp * (0.0 - h[1]))  # the row's base bit: its (settled) step relative to bit n-E
+        cursors = list(old)
+        const = 0.0
+        for side in ("a", "b"):
+            c0, cs = neighbour_cursors(resp, side, ages)
+            const += c0
+            cursors += cs
+        self.v_det = v_exact - pats[:, 0] * sum(old) + const
+        self.spread = Spread(cursors, p.rx_noise_mv_rms * 1e-3, step)
+
+    def ber(self, level, theta):
+        """BER at this instant for a line at `level` deciding at `theta` (arrays broadcast)."""
+        level = np.atleast_1d(np.asarray(level, float))
+        theta = np.atleast_1d(np.asarray(theta, float))
+        x = theta[:, None] - level[:, None] - self.v_det[None, :]
+        err = np.where(self.b_n[None, :] == 1, self.spread.p_below(x), self.spread.p_above(x))
+        return err.mean(axis=1)
+
+
+class StatGrid:
+    """DecisionStats on a grid of bump instants (ps after bit n's window opens), computed once for the bus."""
+
+    def __init__(self, resp: Responses, p: Params, step_ps=0.5):
+        d0 = crossing_delay_ps(resp)
+        self.step = step_ps
+        self.t = np.arange(d0 - 0.3 * p.ui_ps, d0 + 1.3 * p.ui_ps + step_ps / 2, step_ps)
+        self.stats = [DecisionStats(resp, p, t) for t in self.t]
+
+    def ber(self, level, theta):
+        return np.array([s.ber(level, theta)[0] for s in self.stats])
+
+
+def timing_kernel(p: Params, resp: Responses, clock_slope, clock_cross_ps, step_ps):
+    """The decision instant's spread: the clock path's Gaussian jitter and the clock line's crosstalk (its
+    neighbours' voltage at the crossing over the edge's slope), on a grid of step_ps; returns (offsets, weights)."""
+    ages = resp.ages(np.array([[clock_cross_ps]]))[0, 0]
+    const, cursors = 0.0, []
+    for side in ("a", "b"):
+        c0, cs = neighbour_cursors(resp, side, ages)
+        const += c0
+        cursors += cs
+    spread = Spread(cursors, 0.0, 1e-5)
+    shift = -(spread.x + const) / clock_slope  # ps
+    half = int(math.ceil((np.max(np.abs(shift)) + 8 * p.clock_jitter_ps_rms) / step_ps)) + 1
+    offsets = np.arange(-half, half + 1) * step_ps
+    weights = np.zeros(len(offsets))
+    np.add.at(weights, np.clip(np.round(shift / step_ps).astype(int) + half, 0, len(offsets) - 1), spread.pdf)
+    if p.clock_jitter_ps_rms > 0:
+        g = np.exp(-0.5 * (offsets / p.clock_jitter_ps_rms) ** 2)
+        weights = np.convolve(weights, g / g.sum(), mode="same")
+    return offsets, weights / weights.sum()
+
+
+def _runs(flags):
+    """(start, end) index pairs of the runs of True in a boolean array, end exclusive."""
+    f = np.concatenate([[False], np.asarray(flags, bool), [False]]).astype(int)
+    starts, ends = np.nonzero(np.diff(f) == 1)[0], np.nonzero(np.diff(f) == -1)[0]
+    return list(zip(starts, ends))
+
+
+def eye_from_ber(t, ber, target=BER_TARGET):
+    """The widest span of instants with ber below target: (width in ps, start, end); (0, nan, nan) if none."""
+    runs = _runs(ber < target)
+    if not runs:
+        return 0.0, math.nan, math.nan
+    a, b = max(runs, key=lambda r: r[1] - r[0])
+    step = t[1] - t[0]
+    return float((b - a) * step), float(t[a]), float(t[b - 1])
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The bus
+
+
+def neighbours(line):
+    """(side, neighbour name) of a line: data lines sit side by side in the order 0..15, a driven PRBS guard line
+    beyond 0 and beyond 15; each clock runs between two driven PRBS guard lines of its own (as in the lane)."""
+    if line in CLOCKS:
+        return (("a", f"g{line}a"), ("b", f"g{line}b"))
+    left = line - 1 if line > 0 else "g-left"
+    right = line + 1 if line < N_DATA - 1 else "g-right"
+    return (("a", left), ("b", right))
+
+
+def _phase_of(name):
+    """A fixed PRBS7 phase (0..126) per neighbour, so that no two neighbours send in step."""
+    key = str(name)
+    return (sum((i + 1) * ord(c) for i, c in enumerate(key)) * 37 + 11) % 127
+
+
+class _LineState:
+    def __init__(self, level, code):
+        self.t_ref_ns, self.level_ref, self.target, self.code = None, level, level, code
+        self.t_last_ns = -math.inf
+        self.history = None  # the last bits sent (for the responses' memory)
+        self.held = 0        # the flops' last bit (held while no clock arrives)
+
+
+class Bus:
+    """The 16-bit bus's analog side as the logic sees it: reference, send, set_clock, expected (INTERFACES).
+
+    Lines 0..15 are data (group = line // 8), 16 and 17 the groups' forwarded clocks. Every line's neighbours send
+    PRBS7 at all times, each at its own fixed phase by absolute bit slot (slot = t / UI), whatever the caller sends
+    on them: the crosstalk is always that of driven neighbours. Bits in even slots are decided by ck (the clock
+    line's rising edges), odd slots by ckb. Reset state: every transmitter and receiver at code 6, every line settled
+    at its level there, until told otherwise."""
+
+    RESET_CODE = 6
+
+    def __init__(self, params: Params, seed=1):
+        self.p = params.check()
+        self.resp = Responses(params)
+        self.seed = seed
+        self.rng = np.random.default_rng([seed, 0xB05])
+        self.rx_off, self.tx_off = {}, {}
+        for line in list(range(N_DATA)) + list(CLOCKS):
+            if line in (0, CLOCKS[0]):
+                self.rx_off[line], self.tx_off[line] = np.zeros(N_CODES), 0.0
+            else:
+                self.rx_off[line], self.tx_off[line] = mismatch_offsets(params, np.random.default_rng([seed, line]))
+        self.state = {line: _LineState(self._target(line, self.RESET_CODE), self.RESET_CODE)
+                      for line in list(range(N_DATA)) + list(CLOCKS)}
+        self.clock_rx = {0: self.RESET_CODE, 1: self.RESET_CODE}
+        self._prbs = prbs7(127).astype(np.int8)
+        self._grid = None
+
+    # --- levels and thresholds
+    def _target(self, line, tx_code):
+        table = self.p.tx_clock_level_v if line in CLOCKS else self.p.tx_level_v
+        return table[tx_code] + self.tx_off[line]
+
+    def settled_level(self, line, tx_code):
+        """The line's settled level (V) at a transmitter code, its mismatch offset included."""
+        return self._target(line, tx_code)
+
+    def threshold(self, line, rx_code):
+        """The receiver's threshold (V) at a code, its mismatch offset included."""
+        table = self.p.rx_clock_threshold_v if line in CLOCKS else self.p.rx_threshold_v
+        return table[rx_code] + self.rx_off[line][rx_code]
+
+    @staticmethod
+    def _check_codes(*codes):
+        for c in codes:
+            if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < N_CODES:
+                raise ValueError(f"code {c!r} is not an integer 0..12")
+
+    def _level_at(self, st, t_ns):
+        if st.t_ref_ns is None:
+            return st.target
+        return st.target + (st.level_ref - st.target) * np.exp(-(np.asarray(t_ns) - st.t_ref_ns) / self.p.level_tau_ns)
+
+    def _set_code(self, line, t_ns, tx_code):
+        st = self.state[line]
+        if t_ns < st.t_last_ns - 1e-6:
+            raise ValueError(f"line {line}: a call at {t_ns} ns after one that ran to {st.t_last_ns} ns")
+        if tx_code != st.code:
+            now = float(self._level_at(st, t_ns))
+            st.t_ref_ns, st.level_ref, st.target, st.code = t_ns, now, self._target(line, tx_code), tx_code
+
+    def level(self, line, t_ns):
+        """The line's level (V) at t_ns, as it settles after its last code change."""
+        return float(self._level_at(self.state[line], t_ns))
+
+    # --- the interface
+    def reference(self, line, rx_code):
+        """The receiver's output with its transmitter in reference mode (the line held at vmid, data still): 1 when
+        vmid plus the receiver's noise lies above the threshold at rx_code."""
+        if line not in self.state:
+            raise ValueError(f"reference: no line {line}")
+        self._check_codes(rx_code)
+        noise = self.rng.normal(0, self.p.rx_noise_mv_rms * 1e-3)
+        return int(self.p.vmid_v + noise > self.threshold(line, rx_code))
+
+    def set_clock(self, group, t_ns, tx_code, rx_code):
+        """The group's forwarded clock codes from t_ns on (its line settles to the new level)."""
+        if group not in (0, 1):
+            raise ValueError(f"group {group} is not 0 or 1")
+        self._check_codes(tx_code, rx_code)
+        self._set_code(CLOCKS[group], t_ns, tx_code)
+        self.state[CLOCKS[group]].t_last_ns = t_ns
+        self.clock_rx[group] = rx_code
+
+    def _neighbour_bits(self, name, slots):
+        return self._prbs[(slots + _phase_of(name)) % 127]
+
+    def clock_phases(self, group, t_ns, level=None):
+        """Decision instants (ps after a data window opens) of even-slot bits (ck) and odd-slot bits (ckb) with
+        the clock line at its level at t_ns, its crossings (ps after its transmitter edges) and slopes (V/ps);
+        None when the clock line does not cross its threshold."""
+        line = CLOCKS[group]
+        level = self.level(line, t_ns) if level is None else level
+        cross = clock_crossings(self.resp, level, self.threshold(line, self.clock_rx[group]))
+        if cross is None:
+            return None
+        half, p = self.p.ui_ps / 2, self.p  # the forwarded clock's edges sit in the middle of the data windows
+        return dict(even=half + cross["up"][0] + p.clk_delay_rise_ps + p.flop_flip_ps,
+                    odd=half + cross["down"][0] + p.clk_delay_fall_ps + p.flop_flip_ps,
+                    cross_up=cross["up"][0], cross_down=cross["down"][0],
+                    slope_up=cross["up"][1], slope_down=cross["down"][1])
+
+    def send(self, line, t_ns, bits, tx_code, rx_code, noise=True, neighbour_bits=None):
+        """The bits the flops decide for `bits` sent through data line `line` from t_ns at 8 Gb/s (no latency).
+        neighbour_bits: optional {'a': bits, 'b': bits} (same length) in place of the model's PRBS neighbours."""
+        if not (isinstance(line, (int, np.integer)) and 0 <= line < N_DATA):
+            raise ValueError(f"send: line {line!r} is not a data line 0..15")
+        self._check_codes(tx_code, rx_code)
+        bits = np.asarray(bits)
+        if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError("send: bits must be a 1-D array of 0 and 1")
+        n = len(bits)
+        if n == 0:
+            return np.zeros(0, dtype=np.uint8)
+        p, resp = self.p, self.resp
+        self._set_code(line, t_ns, tx_code)
+        st = self.state[line]
+        w = resp.width
+        slot0 = int(round(t_ns * 1e3 / p.ui_ps))
+        slots = slot0 + np.arange(-(w - 2), n + 1)
+        hist = st.history if st.history is not None else self._prbs[(slots[:w - 2] + 64) % 127]
+        all_bits = np.concatenate([hist[-(w - 2):], bits.astype(np.int8)])
+        st.history = all_bits[-(w - 2):].copy()
+        st.t_last_ns = t_ns + n * p.ui_ps * 1e-3
+        phases = self.clock_phases(line // 8, t_ns + 0.5 * n * p.ui_ps * 1e-3)
+        if phases is None:
+            return np.full(n, st.held, dtype=np.uint8)
+        rows = rows_of(all_bits, w)[:n]
+        if neighbour_bits is None:
+            nbr = [(side, rows_of(self._neighbour_bits(name, slots[:-1]), w)[:n]) for side, name in neighbours(line)]
+        else:
+            nbr = []
+            for side in ("a", "b"):
+                nb = np.asarray(neighbour_bits[side], dtype=np.int8)
+                if nb.shape != bits.shape:
+                    raise ValueError(f"send: neighbour {side} bits must match the bits sent")
+                nb = np.concatenate([self._neighbour_bits(side, slots[:w - 2]), nb])
+                nbr.append((side, rows_of(nb, w)[:n]))
+        level = self._level_at(st, t_ns + np.arange(n) * p.ui_ps * 1e-3)
+        theta = self.threshold(line, rx_code)
+        parity = slots[w - 2:w - 2 + n] % 2
+        t_dec = np.where(parity == 0, phases["even"], phases["odd"]).astype(float)
+        t_dec = t_dec + self._clock_xtalk_shift(line // 8, slots, n, parity, phases)
+        if noise:
+            t_dec = t_dec + self.rng.normal(0, p.clock_jitter_ps_rms, n)
+        taps = np.stack([t_dec - p.fe_delay_rise_ps, t_dec - p.fe_delay_fall_ps], axis=1)
+        v = wave(resp, rows, taps, level, nbr)
+        if noise:
+            v = v + self.rng.normal(0, p.rx_noise_mv_rms * 1e-3, n)[:, None]
+        out = decide(v[:, 0], v[:, 1], theta, p.fe_delay_rise_ps, p.fe_delay_fall_ps).astype(np.uint8)
+        st.held = int(out[-1])
+        return out
+
+    def _clock_xtalk_shift(self, group, slots, n, parity, phases):
+        """Each decision instant's move by the clock line's crosstalk: the neighbours' voltage at the crossing
+        over the clock edge's slope."""
+        resp, w = self.resp, self.resp.width
+        line = CLOCKS[group]
+        # The clock edge for a data bit in slot s starts clock window s (offset by UI/2): same slots, same rows.
+        nbr = [(side, rows_of(self._neighbour_bits(name, slots[:-1]), w)[:n]) for side, name in neighbours(line)]
+        t_cross = np.where(parity == 0, phases["cross_up"], phases["cross_down"])
+        x = wave(resp, np.zeros((n, w), np.int8), t_cross[:, None], 0.0, nbr, victim=False)[:, 0]
+        slope = np.where(parity == 0, phases["slope_up"], phases["slope_down"])
+        return -x / slope
+
+    # --- the statistical eye
+    def grid(self):
+        if self._grid is None:
+            self._grid = StatGrid(self.resp, self.p)
+        return self._grid
+
+    def stat_eye(self, line, tx_code, rx_code, clock_codes=None, theta_shift_v=0.0):
+        """The statistical eye of a data line at these codes, its level settled and its group's clock at
+        clock_codes (tx, rx) or as set: {'width_ui', 'ber_even', 'ber_odd' (at the decision instants), 't_ps',
+        'ber' (the BER curve against the bump instant), 'eye_from_ps', 'eye_to_ps', 'margin_ps'}."""
+        p, g = self.p, self.grid()
+        group = line // 8
+        if clock_codes is not None:
+            cl = CLOCKS[group]
+            level_c = self._target(cl, clock_codes[0])
+            saved = self.clock_rx[group]
+            self.clock_rx[group] = clock_codes[1]
+            phases = self.clock_phases(group, 0.0, level=level_c)
+            self.clock_rx[group] = saved
+        else:
+            phases = self.clock_phases(group, self.state[CLOCKS[group]].t_last_ns)
+        level = self._target(line, tx_code)
+        theta = self.threshold(line, rx_code) + theta_shift_v
+        raw = g.ber(level, theta)
+        d_mean = 0.5 * (p.fe_delay_rise_ps + p.fe_delay_fall_ps)
+        out = {"t_ps": g.t, "ber_raw": raw}
+        if phases is None:
+            out.update(width_ui=0.0, ber=np.ones_like(raw), ber_even=1.0, ber_odd=1.0, eye_from_ps=math.nan,
+                       eye_to_ps=math.nan, margin_ps=math.nan, clock=False)
+            return out
+        bers = {}
+        for name, slope, cross in (("even", phases["slope_up"], phases["cross_up"]),
+                                   ("odd", phases["slope_down"], phases["cross_down"])):
+            offs, wts = timing_kernel(p, self.resp, slope, cross, g.step)
+            padded = np.concatenate([np.ones(len(offs)), raw, np.ones(len(offs))])
+            conv = np.convolve(padded, wts[::-1], mode="same")[len(offs):-len(offs)]
+            bers[name] = conv
+        ber = np.maximum(bers["even"], bers["odd"])
+        width_ps, a, b = eye_from_ber(g.t, ber)
+        lost = p.flop_setup_ps + p.flop_hold_ps + abs(p.fe_delay_rise_ps - p.fe_delay_fall_ps)
+        out.update(clock=True, ber=ber, width_ui=max(0.0, width_ps - lost) / p.ui_ps, eye_from_ps=a, eye_to_ps=b,
+                   open_ps=width_ps, lost_ps=lost)
+        for name in ("even", "odd"):
+            t_b = phases[name] - d_mean
+            out[f"ber_{name}"] = float(np.interp(t_b, g.t, bers[name], left=1.0, right=1.0))
+            out[f"t_{name}_ps"] = t_b
+        t_e, t_o = out["t_even_ps"], out["t_odd_ps"]
+        out["margin_ps"] = min(min(t_e, t_o) - a, b - max(t_e, t_o)) if np.isfinite(a) else math.nan
+        return out
+
+    def expected(self, line):
+        """The model's own answer for one line: {'rx_code': the first code whose reference reads 0 (the sweep's
+        turn; None if none does), 'rx_turn': (last code reading 1, first reading 0), 'thresholds_v': per code,
+        and for data lines, with the group's clock as set: 'tx_codes_ok': codes whose BER at both decision instants
+        is under 1e-12 at the settled level (receiver at rx_code), 'tx_window': (lo, hi) the widest run of them,
+        'tx_code': its middle (lower middle when even), or None for both}."""
+        thr = np.array([self.threshold(line, k) for k in range(N_CODES)])
+        reads = (self.p.vmid_v > thr).astype(int)
+        zeros = np.nonzero(reads == 0)[0]
+        rx_code = int(zeros[0]) if len(zeros) else None
+        out = {"rx_code": rx_code, "rx_turn": (rx_code - 1 if rx_code else None, rx_code),
+               "thresholds_v": thr.tolist()}
+        if line in CLOCKS:
+            return out
+        rxc = rx_code if rx_code is not None else N_CODES - 1
+        ok = []
+        for code in range(N_CODES):
+            eye = self.stat_eye(line, code, rxc)
+            if max(eye["ber_even"], eye["ber_odd"]) < BER_TARGET:
+                ok.append(code)
+        out["tx_codes_ok"] = ok
+        runs = _runs(np.isin(np.arange(N_CODES), ok))
+        if runs:
+            a, b = max(runs, key=lambda r: r[1] - r[0])
+            out["tx_window"], out["tx_code"] = (int(a), int(b - 1)), int((a + b - 1) // 2)
+        else:
+            out["tx_window"], out["tx_code"] = None, None
+        return out
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Waveforms for comparison with the transistor lane
+
+
+def line_waveforms(bus: Bus, line, bits, nbr_bits, tx_code, rx_code, step_ps=1.0):
+    """The model's noise-free waveforms of a data line sending `bits` (bit k's transmitter edge at k UI) next to
+    neighbours sending nbr_bits = {'a': bits, 'b': bits} (same length; None for a still neighbour), the line
+    settled at tx_code: (t (s), bump (V), flop input (V)). Before bit 0 every line holds its first bit. The flop
+    input is rail to rail, each edge a ramp of fe_edge_ps (10-90 %) at the bump's threshold crossing plus the front
+    end's delay."""
+    p, resp = bus.p, bus.resp
+    w = resp.width
+    bits = np.asarray(bits, dtype=np.int8)
+    n = len(bits)
+    if n < 2:
+        raise ValueError("line_waveforms: need at least two bits")
+    pad = lambda b: np.concatenate([np.full(w - 2, b[0], dtype=np.int8), np.asarray(b, dtype=np.int8)])
+    rows = rows_of(pad(bits), w)[:n]
+    nbr = []
+    for side in ("a", "b"):
+        nb = nbr_bits.get(side) if nbr_bits else None
+        if nb is None:
+            continue
+        nb = np.asarray(nb)
+        if len(nb) < n:
+            raise ValueError(f"line_waveforms: neighbour {side} has {len(nb)} bits for {n}")
+        nbr.append((side, rows_of(pad(nb[:n]), w)[:n]))
+    phases = np.arange(int(round(p.ui_ps / step_ps))) * step_ps  # one UI of phases (ui_ps may carry rounding)
+    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(line, tx_code), nbr).ravel()
+    t_ps = (np.arange(n)[:, None] * p.ui_ps + phases[None, :]).ravel()
+    theta = bus.threshold(line, rx_code)
+    s = v - theta
+    high = s > 0
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    tc = t_ps[k] + step_ps * s[k] / (s[k] - s[k + 1])
+    up = high[k + 1]
+    ramp = p.fe_edge_ps / 0.8
+    flop = np.full(len(t_ps), p.vdd_v if s[0] > 0 else 0.0)
+    for te, rising in zip(tc + np.where(up, p.fe_delay_rise_ps, p.fe_delay_fall_ps), up):
+        flop += (1 if rising else -1) * p.vdd_v * np.clip((t_ps - te) / ramp + 0.5, 0.0, 1.0)
+    return t_ps * 1e-12, v, np.clip(flop, 0.0, p.vdd_v)
+
+
+def lane_eyes(t, bump, flop, bits, n_pre, n_checked, vdd, bump_threshold, t_first=0.0, ui=UI_PS * 1e-12):
+    """Eye width and height at the flop input (vdd/2) and at the bump (bump_threshold) over the checked bits, by
+    the same definitions as the transistor lane's measurement (halswing.lane.measure_lane)."""
+    from . import lane, measure
+    checked = slice(n_pre, n_pre + n_checked)
+    t_bits = t_first + np.arange(len(bits)) * ui
+    d_flop, _, _ = lane.analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
+    t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * ui
+    win = (t > t0) & (t < t1)
+    pad_mid = 0.5 * (bump[win].max() + bump[win].min())
+    d_pad, _, _ = lane.analog_delay(t, bump, bits[checked], t_bits[checked], pad_mid)
+    out = {"eye_width_ui": measure.eye_width_ui(t, flop, vdd / 2, ui, t0 + d_flop, t1 + d_flop)}
+    phase = measure.sample_phase(t, flop, vdd / 2, ui, t0 + d_flop, t1 + d_flop)
+    out["eye_height_mv"] = 1e3 * measure.eye_height(t, flop, ui, phase, t0 + d_flop, t1 + d_flop, vdd / 2)
+    out["bump_eye_width_ui"] = measure.eye_width_ui(t, bump, bump_threshold, ui, t0 + d_pad, t1 + d_pad)
+    bphase = measure.sample_phase(t, bump, bump_threshold, ui, t0 + d_pad, t1 + d_pad)
+    out["bump_eye_height_mv"] = 1e3 * measure.eye_height(t, bump, ui, bphase, t0 + d_pad, t1 + d_pad, bump_threshold)
+    out["rx_swing_mv"] = 1e3 * measure.swing_pp(t, bump, t0 + d_pad, t1 + d_pad)
+    return out
+
+
+AGREEMENT = (("model_height_err_pct", "eye_height_mv"), ("model_width_err_pct", "eye_width_ui"),
+             ("model_height_err_bump_pct", "bump_eye_height_mv"), ("model_width_err_bump_pct", "bump_eye_width_ui"))
+
+
+def agreement(model_eyes, lane_result):
+    """100 |model - transistors| / transistors for the flop input's and the bump's eye height and width. Raises
+    ValueError when a figure is missing or the transistors' figure is not positive."""
+    out = {}
+    for name, key in AGREEMENT:
+        if key not in model_eyes or key not in lane_result:
+            raise ValueError(f"agreement: {key} is missing from the {'model' if key not in model_eyes else 'lane'}'s figures")
+        m, x = float(model_eyes[key]), float(lane_result[key])
+        if not (np.isfinite(m) and np.isfinite(x)) or x <= 0:
+            raise ValueError(f"agreement: {key} is {m!r} (model) against {x!r} (transistors)")
+        out[name] = 100.0 * abs(m - x) / x
+    return out
+
+
+def compare_with_lane(bus: Bus, info, lane_result, codes, line=0):
+    """The model on the transistor lane's bits, codes and neighbour patterns (info from halswing.lane.lane_deck,
+    lane_result from measure_lane with bump_threshold = the model's threshold at drc): the model's eyes and the
+    agreement figures. The lane's neighbours na, nb sit at the data line's sides a and b."""
+    bits = np.asarray(info["bits"])
+    nbr = {"a": np.asarray(info["neighbours"]["na"]), "b": np.asarray(info["neighbours"]["nb"])}
+    t, bump, flop = line_waveforms(bus, line, bits, nbr, codes["dtc"], codes["drc"])
+    eyes = lane_eyes(t, bump, flop, bits, info["n_pre"], info["n_checked"], bus.p.vdd_v,
+                     bus.threshold(line, codes["drc"]))
+    out = {f"model_{k}": v for k, v in eyes.items()}
+    out.update(agreement(eyes, lane_result))
+    return out
+
+
+def start_levels_for_lane(bus: Bus, tx_code, clock_code, line=0, n_bits=254):
+    """The settled lines as the lane starts them (halswing.lane.start_levels): the data line's eye centre at the bump
+    (halfway between the mean 1 and mean 0 samples at its eye's centre phase) and their difference under PRBS7, and
+    the same for the clock line at the clock pattern; from the model's waveforms. Returns the levels dict."""
+    from . import lane
+    ui = bus.p.ui_ps * 1e-12
+    out = {}
+    for key, bits, code in (("data", np.resize(prbs7(127), n_bits), tx_code),
+                            ("clock", np.array([(k + 1) % 2 for k in range(n_bits)]), clock_code)):
+        nbr = {"a": prbs7(n_bits, state=0x11), "b": prbs7(n_bits, state=0x5A)}
+        if key == "clock":
+            t, v = _clock_wave(bus, bits, nbr, code)
+        else:
+            t, v, _ = line_waveforms(bus, line, bits, nbr, code, Bus.RESET_CODE)
+        t_bits = np.arange(n_bits) * ui
+        sel = slice(32, n_bits - 16)
+        mid = 0.5 * (v.max() + v.min())
+        d, inv, _ = lane.analog_delay(t, v, bits[sel], t_bits[sel], mid)
+        centre = lane.eye_centre(t, v, bits[sel], t_bits[sel], d, inv)
+        vs = np.interp(t_bits[sel] + d + ui / 2, t, v)
+        ones = bits[sel] == 1
+        out[key], out[f"{key}_swing"] = centre, float(abs(vs[ones].mean() - vs[~ones].mean()))
+    return out
+
+
+def _clock_wave(bus, bits, nbr, tx_code):
+    p, resp = bus.p, bus.resp
+    w = resp.width
+    pad = lambda b: np.concatenate([np.full(w - 2, b[0], dtype=np.int8), np.asarray(b, dtype=np.int8)])
+    n = len(bits)
+    rows = rows_of(pad(bits), w)[:n]
+    nb = [(side, rows_of(pad(nbr[side][:n]), w)[:n]) for side in ("a", "b")]
+    phases = np.arange(int(round(p.ui_ps)), dtype=float)  # one UI of 1 ps phases
+    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb).ravel()
+    t = (np.arange(n)[:, None] * p.ui_ps + phases[None, :]).ravel() * 1e-12
+    return t, v

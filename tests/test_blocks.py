@@ -1,0 +1,288 @@
+"""Tests of the block simulations' measurements (halswing/blocks.py) on signals with known answers; no ngspice."""
+import math
+
+import numpy as np
+import pytest
+
+from halswing import blocks, measure
+
+UI = 125e-12
+
+
+def test_fit_level_recovers_level_and_drift():
+    rng = np.random.default_rng(1)
+    bits = rng.integers(0, 2, 40)
+    t_bits = np.arange(40) * UI
+    for level, drift in ((0.34, 2e6), (0.36, -4e6)):
+        t_mid = np.mean(t_bits[8:39])
+        means = level + drift * (t_bits - t_mid) + 0.02 * (bits - 0.5) + 0.004 * (np.roll(bits, 1) - 0.5)
+        got = blocks.fit_level(means, bits, t_bits, 8)
+        assert got[0] == pytest.approx(level, abs=1e-6)
+        assert got[1] == pytest.approx(drift, rel=1e-3)
+        assert got[3] < 1e-9
+
+
+def test_zero_of_drift_in_both_orders_and_its_failure():
+    tau = 6e-9
+    level = 0.3447
+    s = lambda l: (level - l) / tau
+    for a, b in ((0.33, 0.36), (0.36, 0.33)):
+        got, t = blocks.zero_of_drift(a, s(a), b, s(b))
+        assert got == pytest.approx(level, abs=1e-9)
+        assert t == pytest.approx(tau, rel=1e-9)
+    with pytest.raises(RuntimeError):
+        blocks.zero_of_drift(0.33, -1e6, 0.36, 1e6)  # drift rising with the level: no settled level
+
+
+def test_crossings_and_paired_delays():
+    t = np.arange(0, 2e-9, 1e-13)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    up = blocks.crossing_times(t, v, 0.0, 1, 0.1e-9, 1.9e-9)
+    dn = blocks.crossing_times(t, v, 0.0, -1, 0.1e-9, 1.9e-9)
+    assert np.allclose(up, [1e-9], atol=1e-14)
+    assert np.allclose(dn, [0.5e-9, 1.5e-9], atol=1e-14)
+    w = np.sin(2 * np.pi * 1e9 * (t - 30e-12))
+    later = blocks.crossing_times(t, w, 0.0, -1, 0.1e-9, 1.99e-9)
+    assert np.allclose(blocks.paired_delays(dn, later, 100e-12), 30e-12, atol=1e-14)
+    assert len(blocks.paired_delays(dn, later, 20e-12)) == 0
+
+
+def test_bit_levels():
+    t = np.arange(0, 12 * UI, 1e-12)
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 0])
+    v = 0.3 + 0.05 * bits[np.clip((t // UI).astype(int), 0, 9)]
+    got = blocks.bit_levels(t, v, 0.0, 10, delay=0.0)
+    assert np.allclose(got, 0.3 + 0.05 * bits, atol=1e-3)
+    with pytest.raises(RuntimeError):
+        blocks.bit_levels(t, v, 0.0, 12, delay=UI)
+
+
+def test_level_prbs_window_falls_on_its_phase():
+    p = measure.prbs7(254)
+    got = blocks.level_prbs(40)
+    assert np.array_equal(got[blocks.LEVEL_SKIP:blocks.LEVEL_SKIP + 20], p[114:134])
+
+
+def test_channel_ic_text():
+    text = "\n".join([".subckt hs_channel d_near d_far a_near a_far b_near b_far vss", "R1 d_near d4 1",
+                      "T_d d4 vss d_far vss z0=50 td=10p", "T_a a4 vss a_far vss z0=50 td=10p",
+                      "T_b b4 vss b_far vss z0=50 td=10p", ".ends hs_channel"])
+    out = blocks.channel_ic_text(text)
+    assert ".subckt hs_channel_ic d_near d_far a_near a_far b_near b_far vss vd=0 va=0 vb=0" in out
+    assert "T_a a4 vss a_far vss z0=50 td=10p IC={va}, 0, {va}, 0" in out
+    assert out.strip().endswith(".ends hs_channel_ic")
+    with pytest.raises(ValueError):
+        blocks.channel_ic_text(text.replace("T_b b4 vss b_far vss z0=50 td=10p\n", ""))
+
+
+NETLIST = """
+.subckt rx_amp in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss
+N1 out in vdd vdd pmos_lvt l=20n nfin=10
+N2 out in vss vss nmos_lvt l=20n nfin=7
+N3 xp0 c6 vdd vdd pmos_lvt l=20n nfin=1
+N4 out in xp0 vdd pmos_lvt l=20n nfin=2
+N15 out in xn0 vss nmos_lvt l=20n nfin=4
+N16 xn0 c0 vss vss nmos_lvt l=20n nfin=2
+N17 out in xn5 vss nmos_lvt l=20n nfin=3
+N18 xn5 c5 vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt tx_drive pg ng c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 pad vdd vss
+NMNB pad ng vss vss nmos_lvt l=20n nfin=27
+NMPB pad pg vdd vdd pmos_lvt l=20n nfin=34
+NN0 xn0 ng vss vss nmos_lvt l=20n nfin=10
+NNS0 pad c0 xn0 vss nmos_lvt l=20n nfin=21
+.ends
+"""
+
+
+def test_fins_from_netlist():
+    main, legs = blocks.rx_amp_fins(NETLIST)
+    assert main == {"n": 7, "p": 10}
+    assert legs["n"] == [4, 0, 0, 0, 0, 3] and legs["p"] == [2, 0, 0, 0, 0, 0]
+    assert blocks.tx_drive_fins(NETLIST) == ([27, 10], [34])
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(NETLIST.replace(".subckt rx_amp", ".subckt rx_other"))
+    with pytest.raises(ValueError):
+        blocks.subckt_devices(NETLIST.replace("nfin=27", "w=1u"), "tx_drive")
+
+
+def test_printed():
+    assert blocks.printed("x = 1\ngain_lf = 2.5e+01\n", "gain_lf") == 25.0
+    with pytest.raises(RuntimeError):
+        blocks.printed("gain = 3\n", "gain_lf")
+
+
+def synthetic_vernier(flip=5e-12, window=(-1e-12, 12e-12), tcq=30e-12, vdd=0.7, swap=False, flip_fall=None):
+    """ck, d and q of the vernier probes with a flop that takes the new bit when data - ck < flip (else the bit
+    before it), and whose clock-to-q grows to 1.3 tcq inside `window` (swap: the decision the wrong way round, a
+    broken flop)."""
+    step = 0.2e-12
+    n_cyc = blocks.FLOP_CYCLES + 2
+    t_first = 4 * UI
+    t = np.arange(0, t_first + (n_cyc + 1) * blocks.CK_PERIOD, step)
+    ck_rises = t_first + np.arange(n_cyc) * blocks.CK_PERIOD
+    ck = np.zeros_like(t)
+    for r in ck_rises:
+        ck[(t >= r) & (t < r + blocks.CK_PERIOD / 2)] = vdd
+    ck = np.convolve(ck, np.ones(20) / 20, mode="same")  # 4 ps edges
+    data = {"time": t, "v(ck)": ck}
+    for p in range(blocks.FLOP_PROBES):
+        d = np.zeros_like(t)
+        q = np.zeros_like(t)
+        level = 0
+        for j in range(n_cyc):
+            te = ck_rises[j] + blocks.FLOP_FIRST + (p * blocks.FLOP_CYCLES + j) * blocks.FLOP_STEP
+            d[t >= te] = vdd * (1 - level)
+            level = 1 - level
+            off = te - ck_rises[j]
+            rising = level == 1
+            new = (off < (flip if rising or flip_fall is None else flip_fall)) != swap
+            took = level if new else 1 - level  # late: the data as it was before its edge
+            delay = tcq * (1.3 if window[0] < off < window[1] else 1.0)
+            q[t >= ck_rises[j] + delay] = vdd * took
+        data[f"v(d{p})"] = np.convolve(d, np.ones(25) / 25, mode="same")
+        data[f"v(q{p})"] = np.convolve(q, np.ones(25) / 25, mode="same")
+    return data, t_first + 1.5 * blocks.CK_PERIOD
+
+
+def test_measure_aperture_known_flop():
+    data, t_from = synthetic_vernier()
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["flip_s"] == pytest.approx(5e-12, abs=1.2e-12)
+    assert got["tcq_s"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert got["window_s"] == pytest.approx(13e-12, abs=2.5e-12)
+    assert got["setup_s"] + got["hold_s"] == pytest.approx(got["window_s"])
+    assert got["flip_rise_s"] == pytest.approx(5e-12, abs=1.2e-12) and got["flip_fall_s"] == pytest.approx(5e-12, abs=1.2e-12)
+
+
+def test_measure_aperture_later_flip_and_wrong_flop():
+    data, t_from = synthetic_vernier(flip=12e-12, window=(5e-12, 20e-12))
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["flip_s"] == pytest.approx(12e-12, abs=1.2e-12)
+    data, t_from = synthetic_vernier(swap=True)  # takes the old bit early and the new one late: never flips right
+    with pytest.raises(RuntimeError):
+        blocks.measure_aperture(data, 0.7, t_from)
+
+
+def test_measure_aperture_missing_probe_raises():
+    data, t_from = synthetic_vernier()
+    del data["v(q3)"]
+    with pytest.raises(KeyError):
+        blocks.measure_aperture(data, 0.7, t_from)
+
+
+def test_measure_aperture_spans_both_edge_directions():
+    data, t_from = synthetic_vernier(flip=3e-12, flip_fall=9e-12, window=(-20e-12, -19e-12))
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["flip_rise_s"] == pytest.approx(3e-12, abs=1.2e-12)
+    assert got["flip_fall_s"] == pytest.approx(9e-12, abs=1.2e-12)
+    assert got["window_s"] == pytest.approx(6e-12, abs=2e-12)
+    assert got["flip_s"] == pytest.approx(6e-12, abs=1.2e-12)
+    data, t_from = synthetic_vernier(flip=9e-12, flip_fall=3e-12, window=(-20e-12, -19e-12))
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["flip_rise_s"] == pytest.approx(9e-12, abs=1.2e-12) and got["flip_fall_s"] == pytest.approx(3e-12, abs=1.2e-12)
+
+
+def test_interpolate_codes_and_end_guesses():
+    got = blocks.interpolate_codes({4: 0.28, 7: 0.34, 10: 0.40}, [5, 6, 8, 12])
+    assert got[5] == pytest.approx(0.30) and got[6] == pytest.approx(0.32) and got[8] == pytest.approx(0.36)
+    assert got[12] == pytest.approx(0.40)  # beyond the last known code: its value
+    ends = blocks.end_guesses({4: 0.28, 7: 0.31, 10: 0.40}, [3, 2, 11])  # steps 10 mV low, 30 mV high
+    g = blocks.END_GROWTH
+    assert ends[3] == pytest.approx(0.28 - 0.01 * g)
+    assert ends[2] == pytest.approx(0.28 - 0.01 * (g + g ** 2))
+    assert ends[11] == pytest.approx(0.40 + 0.03 * g)
+    with pytest.raises(ValueError):
+        blocks.end_guesses({4: 0.28, 7: 0.31, 10: 0.40}, [7])
+
+
+def test_level_plan_covers_every_code_once():
+    codes = list(blocks.PAIR_CODES) + list(blocks.SINGLE_CODES) + list(blocks.END_CODES)
+    assert sorted(codes) == list(range(13))
+
+
+def _exponential_lines(levels, taus, monkeypatch):
+    """Replaces run_copies by lines that settle exponentially to `levels` (per code, V) with `taus` (s): each fit
+    is the level at t_mid and its drift, as an exact fit of a settling line would read them."""
+    calls = []
+
+    def fake(runner, name, copies, n_bits, skip, states, tmax=None, half_swing=None):
+        calls.append((name, [c.tag for c in copies]))
+        t_mid = 2 * UI + (skip + (n_bits - 1 - skip) / 2) * UI
+        fits = {}
+        for c in copies:
+            for line, tag in [("d", c.tag)] + [(n, f"{c.tag}_{n}") for n in c.fit_nbrs]:
+                code, start = c.code_of(line), c.start_of(line)
+                pattern = "c" if c.tag.startswith("c") and line == "d" else "p"
+                lv = levels[code] + (0.01 if pattern == "c" else 0.0)
+                tau = taus[code]
+                lvl = lv + (start - lv) * math.exp(-t_mid / tau)
+                fits[tag] = (lvl, (lv - lvl) / tau, t_mid, 0.0, start)
+        return fits, {}
+
+    monkeypatch.setattr(blocks, "run_copies", fake)
+    return calls
+
+
+def test_settled_levels_on_exponential_lines(monkeypatch):
+    levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 347, 365, 397, 467, 520]) * 1e-3
+    taus = np.array([1.2, 1.3, 1.5, 1.7, 1.95, 2.18, 2.33, 2.33, 2.33, 2.23, 2.1, 1.9, 1.7]) * 1e-9
+    calls = _exponential_lines(levels, taus, monkeypatch)
+    out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
+    assert [c[0] for c in calls] == ["levels_pairs", "levels_data"]
+    assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
+    assert len(calls[1][1]) == len(blocks.SINGLE_CODES) + len(blocks.END_CODES)
+    err = np.abs(out["prbs"] - levels)
+    assert np.all(err[3:11] < 0.5e-3), err * 1e3  # trained codes: within half a mV
+    assert np.all(err < 10e-3), err * 1e3          # the ends: within 10 mV
+    assert out["clock"][6] - out["prbs"][6] == pytest.approx(0.01, abs=0.5e-3)
+    for code in blocks.PAIR_CODES:
+        assert out["tau_s"]["prbs"][code] == pytest.approx(taus[code], rel=1e-6)
+
+
+def test_settled_levels_refuse_non_monotonic_levels(monkeypatch):
+    levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 300, 365, 397, 467, 520]) * 1e-3  # code 8 below 7
+    _exponential_lines(levels, np.full(13, 2e-9), monkeypatch)
+    with pytest.raises(RuntimeError):
+        blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
+
+
+def test_runner_retries_and_goes_straight_after_two(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(text, path, minutes=10):
+        seen.append((path.stem, text.strip()))
+        path.with_suffix(".log").write_text("log")
+        if text.strip() == "first":
+            raise RuntimeError("ngspice failed on x: ['Timestep too small']")
+        return "analysis done"
+
+    monkeypatch.setattr(blocks.lane, "run_ngspice", fake_run)
+    setup = type("S", (), {"folder": tmp_path})()
+    runner = blocks.Runner(setup, say=lambda s: None)
+    decks = [(f"d{k}", ["first"], ["second"]) for k in range(4)]
+    runner.run_many("g", decks, workers=1)
+    # d0 and d1 each tried the first form and then the second; d2 and d3 went straight to the second
+    assert [s for s in seen if s[0] in ("d2", "d3")] == [("d2", "second"), ("d3", "second")]
+    assert [s[1] for s in seen if s[0] == "d0"] == ["first", "second"]
+    assert runner.retried == ["d0", "d1"]
+    seen.clear()
+    runner.run_many("h", [("e", ["first"], ["second"])], workers=1, follow=False)  # its own first try still
+    assert [s[1] for s in seen] == ["first", "second"]
+    with pytest.raises(RuntimeError):  # no second form: the failure stands
+        runner.run_many("k", [("f", ["first"], None)], workers=1)
+
+
+def test_line_copy_restore_outputs_drive_no_line():
+    nb = 12
+    bits = measure.prbs7(nb)
+    c = blocks.LineCopy("t1", 7, bits, 0.33, {"a": measure.prbs7(nb, state=0x11), "b": measure.prbs7(nb, state=0x5A)},
+                        6, 0.335, 6)
+    lines = blocks.line_copy(c, 2 * UI, 0.7, 0.05)
+    restore_out = [l.split()[2] for l in lines if l.startswith("x") and l.split()[-1] == "rx_restore"]
+    assert len(restore_out) == 3
+    ports = {"tpt1", "rpt1", "tat1", "rat1", "tbt1", "rbt1"}
+    assert not set(restore_out) & ports
+    for net in restore_out:  # each restore output is on its own instance only (a load, driving nothing else)
+        users = [l for l in lines if l.startswith(("x", "c", "r", "v", "i")) and net in l.split()[1:-1]]
+        assert len(users) == 1, users

@@ -32,6 +32,27 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   which keeps the up/down strength ratios that set the DC level (scratch on the channel: 116 mV at code 6, levels
   -172 / +180 mV at codes 0 / 12).
 
+- The swing at the receiver bump spread 2.2 times over the corners (about 74 mV at ss, 175 mV at ff with doubled wire
+  loads; the row is 80 to 170 mV). Cause, found in scratch channel runs: most of the bump's peak-to-peak was ringing
+  (a mode of about 16 GHz between the two bumps and the trace) set off by the abrupt end of the current pulse, and the
+  pulse width tracked the drive only partly. Fix: tx_pulse's delay starts with a replica of the output devices
+  charging a capacitor that scales with cap_scale (the charge per edge then follows the line's capacitance, not the
+  device current), and the pulse ends softly (3-fin end drivers). Scratch, code near mid-supply: 85 to 88 mV at ss,
+  102 to 105 at tt, 154 to 160 at ff, doubled wires 91 to 93 (ss) and 154 to 156 (ff).
+- Replica delay with sharp pulse ends: on a lumped line the spread fell from 1.9 to about 1.35, on the channel it was
+  still 1.77. Cause: the ringing above. Fix: the soft pulse end. End drivers of 5 / 4 fins gave 167 mV at ff (the end
+  still too fast at ff); 3 / 3 fins are kept.
+- The replica's ramp fed straight into the NOR and NAND put code 6 57 to 83 mV below vdd/2. Cause: the gates' own
+  thresholds and a ramp that did not finish within a UI. Fix: a sense inverter and a driver after the replica node.
+- Not kept (scratch): an sram-Vt replica (a 110 ps pulse at ss, a lower ss eye), an R-C damper at the pad (the ringing
+  went, the step with it: tt eye 21.6 mV), a latch on the replica node (no gain).
+- Trim steps of 32 to 38 mV near the middle left at most one code inside the bump's eye. Fix: fine legs of 1 to 2
+  fins nearest code 6, the last legs 0.7 of a main device for the range (steps 10 to 18 mV over codes 3 to 9; range
+  at least -199 / +175 mV at every corner, bench tx_trim).
+- Scratch benches of the driver: two variants run at once wrote the same cells file (fix: one file a process); a
+  `uic` start turned the PMOS on at t = 0 and knocked the line off its level (fix: an operating-point start with the
+  line held by `.ic`); a one-UI eye search missed the far end's delay (fix: three UI).
+
 ## Receiver front end (rx_amp, rx_restore)
 - A mirrored NMOS footer of iref under rx_amp's n devices killed the n-side trim (steps 0.2 to 1.5 mV, code 0 still
   56 to 72 mV above vdd/2) and moved the threshold 7 to 26 mV per doubling of iref (scratch). Cause: a saturated
@@ -115,3 +136,53 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - CI ran the six lane runs one after another (six runs of about 35 minutes each, stopped after the first). Cause: `.ci/run` sets OMP_NUM_THREADS=1 for
   numpy, and GNU `nproc` obeys it, so `signoff run -j "$(nproc)"` got -j 1. Fix: the core count is read with
   `getconf _NPROCESSORS_ONLN` before the thread variables are set.
+- The level of the first checked bits had not settled: at ss, code 6, the eye centre read 370 mV over bits 0-39,
+  333 over 40-79 and 301-302 mV from bit 120 on, and the code sweep averaged bits 40 to 72. Causes (scratch lanes):
+  the channel's T lines started discharged under `uic` (the receiver pad fell from 361 to 96 mV in 10 ps and took
+  about 100 bits to recover), and the transmitters powered up from 0 V (tx_pulse's pg at 0 V turned the pull-up on,
+  and both pads jumped about 50 mV). Fix: the T lines carry `ic=` at the start level, an operating point of the
+  transmit half alone (pads held at their start levels through 1 kohm in that deck only) gives the transmitters'
+  initial conditions, and every line starts at the settled level the block simulations measured at its code;
+  the level then holds within 1.5 mV over the checked bits.
+- A largest time step of 4 ps aborted the lane ("Timestep too small" at 4.26 ns); 2 ps is kept.
+
+## Trim benches (rx_trim, tx_trim)
+- Every mismatch seed drew the same offsets. Cause: ngspice takes the first `.option seed` of a deck, and the
+  corner's header carries seed=1; a seed line after the header's include was ignored (ngspice only warns "Multiple
+  'option seed' found"). Fix: the seed line goes ahead of the header, and the bench fails if two seeds draw the same
+  offset on one device.
+- An `op` after `alter` started from the previous sweep's last point and returned about 1e15 V with no error line
+  (rx_amp with the planted fault, tt, seed 13). Fix: the decision is read from a DC sweep, and a swept node outside the
+  rails by more than 50 mV fails the bench.
+- tx_trim at ss, code 12, still drifted 2.84 mV per 100 bits after 64 settling bits. Fix: a second run from the
+  first run's level; the bench fails if that one still drifts.
+
+## Logic (rtl/) and its bench
+- A sweep's last reading was dropped, because the step change took priority over it: data codes came out 12 and
+  the clock sweep found nothing. Fix: the result and the step's entry in separate branches.
+- Icarus 13 could not elaborate `a[i][k]` or `a[i][4:1]` on packed 2-D arrays inside loops. Fix: those expressions
+  rewritten.
+- A clock window of (5, 6) kept code 5, where the model's statistical eye gives error rates of 1e-4 to 1e-6 for the
+  group, which a 256-bit check passes. Fix: a longer clock check that ends early on failure, and ties resolved toward
+  the middle of the range.
+- The bench's mission check right after a forced code was released saw one wrong word while the line re-settled.
+  Fix: the bench waits 100 words.
+
+## Block simulations and the model (halswing/blocks.py, halswing/model.py)
+- Lines started at their level sank at once. Cause: under `uic` the channel's T lines (about 0.6 of the trace's
+  capacitance) start discharged; ngspice's T line ignores `.ic` on its nodes. Fix: the T lines carry `ic=` at the start
+  levels (the lane's decks too).
+- A level fitted over 20 to 32 bits of PRBS7 picked up about 1.1 mV/ns of drift from the pattern itself (code 6 read
+  339.4 mV against 344.7 mV from a long run). Fix: the fit sits on PRBS7 bits 114 to 133, which read 0.01 mV/ns on two
+  settled long runs.
+- Levels from one start were up to 25 mV off (ss code 7: 308.8 against 332 mV). Fix: two starts bracketing the level
+  at the codes near the middle, the level where the drift is zero.
+- A current source named `oim...` was read as a lossy line; a repeated code gave duplicate instance names. Fixes:
+  renamed; codes de-duplicated.
+- `onoise_total` is V rms, not V^2: the input noise first read 2.65 mV in place of 0.19 mV. Fix: read as V rms.
+- At ss the edge run's receiver sat 18 mV below the line and saw no falling edge; clock-path delays read with the
+  clock line 30 mV off its threshold came out 68 / 92 ps. Fix: each receiver (and the clock's neighbour) at the code
+  nearest its own line's level.
+- Every ff level copy stopped on "Timestep too small" at a 5 ps largest step. Fix: retried at 2 ps.
+- The flop's vernier rule "clean old capture" never held on a toggling pattern. Fix: a capture is clean when its
+  clock-to-q is within 10 % of the nominal.
