@@ -5,9 +5,9 @@ One deck a code, on the leaves as netlisted from xschem (transistors) at the cor
 (tx_pulse, tx_drive, tx_keeper) with its tx_rstring and the string's wire loads of spice/tx_slice.sp, fed PRBS7
 at 8 Gb/s by a kit inverter (INVx4, a PWL with real edges at its input) in place of the mux, on a bump, the 2 mm
 channel (build/channel/channel.spice) and a bump, into rx_amp (code 6) with its rx_restore load and the wire loads
-of spice/rx_slice.sp. Both neighbours of the channel are driven like benches/lane.py's: their own tx_driver
+of spice/rx_slice.sp. Both neighbours of the channel are driven like the lane's (halswing/lane.py): their own tx_driver
 copies (code 6, the middle, as trained lanes sit near it; their DC level reaches the data line through no DC
-path), their own PRBS7 phases (benches/lane.py's states 0x11 and 0x5A), their own string, bumps at both ends and
+path), their own PRBS7 phases (the lane's states 0x11 and 0x5A), their own string, bumps at both ends and
 an rx_amp + rx_restore load each, on their own supply.
 
 The level: the mean far-end voltage (the receiver's input) over one whole PRBS7 period (127 bits). Each run starts

@@ -6,16 +6,8 @@ with real edges; the data line and the clock line each cross a bump, the 2 mm ch
 are driven like real lanes, with their own PRBS7 phases) and a bump. Outputs rxd0..3 and rxck2 load kit inverters
 (the deserialiser's inputs).
 
-Before the lane, the trim codes come from block-level sweeps at the same corner (stand-ins for the training logic,
-which is not built yet):
-  receiver:    13 copies of rx_amp + rx_restore, one per code, swept in DC against the input; each code's threshold
-               is where the amplifier's output equals its input; the code whose threshold lies nearest the
-               resistor string's vmid is kept (the reference-mode sweep of "Ultra-Low Swing CMOS Transceiver for
-               2.5-D Integrated Systems", Section 5, read on the analog threshold instead of one output bit).
-  transmitter: 13 copies of the data transmitter, one per code, each on its own bump-channel-bump line loaded by
-               an rx_amp at the receiver's code, sent PRBS7 at 8 Gb/s; the code whose mean far-end level lies
-               nearest the receiver's threshold is kept (the centre of the error-free window, taken as the level
-               that sits on the threshold). The clock line's code is found the same way with the clock pattern.
+The lane runs at the codes that the logic found on the model at the same corner (benches/link.py: bench lane), each
+line started at the settled level that the block simulations measured at its code (halswing/blocks.py).
 """
 import os
 import re
@@ -252,77 +244,6 @@ def line_initial_conditions(instance, ports, levels):
 
 
 # ----------------------------------------------------------------------------------------------------------------
-# Block-level code sweeps (stand-ins for the training logic).
-
-def rx_code_sweep(setup):
-    """Thresholds of rx_amp at codes 0..12 (DC), and the string's vmid; returns (code, thresholds, vmid)."""
-    vdd = setup.vdd
-    lines = ["* receiver threshold per code: 13 rx_amp + rx_restore copies, DC sweep of the input", includes(setup, False),
-             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}",
-             "xstr vhi vmid vlo vdd 0 tx_rstring",
-             # The input reaches every copy through a 1 kohm source resistance; no DC current flows into the gates.
-             # A slow ramp (quasi-static: 0.1 vdd to 0.9 vdd in 40 ns) stands for a DC sweep of the input.
-             f"vin vin_src 0 pwl(0 {0.1 * vdd:.4f} 1n {0.1 * vdd:.4f} 41n {0.9 * vdd:.4f})", "rin vin_src vin 1k"]
-    for k in range(13):
-        lines += [f"xamp{k} vin ao{k} {code_nets(k)} ib{k} vdd 0 rx_amp",
-                  f"xres{k} ao{k} ro{k} vdd 0 rx_restore",
-                  f"iref{k} vdd ib{k} {IREF / 2:.4g}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "print v(vmid)",
-              "tran 10p 41n",
-              "wrdata rxsweep.dat v(vin) " + " ".join(f"v(ao{k})" for k in range(13)), ".endc", ".end"]
-    text = run_ngspice("\n".join(lines), setup.folder / "rx_sweep.sp", minutes=10)
-    vmid = float(re.search(r"v\(vmid\)\s*=\s*(\S+)", text).group(1))
-    data = waves.read_wrdata(setup.folder / "rxsweep.dat", ["v(vin)"] + [f"v(ao{k})" for k in range(13)])
-    vin = data["v(vin)"]
-    thresholds = []
-    vin, keep = vin, data["time"] > 1.2e-9
-    vin = vin[keep]
-    for k in range(13):
-        diff = data[f"v(ao{k})"][keep] - vin  # falls through zero at the threshold (an inverting amplifier)
-        idx = np.nonzero((diff[:-1] > 0) & (diff[1:] <= 0))[0]
-        if len(idx) != 1:
-            raise RuntimeError(f"rx_amp code {k}: {len(idx)} crossings of output = input in the DC sweep")
-        i = idx[0]
-        thresholds.append(vin[i] + (vin[i + 1] - vin[i]) * diff[i] / (diff[i] - diff[i + 1]))
-    thresholds = np.array(thresholds)
-    code = int(np.argmin(np.abs(thresholds - vmid)))
-    return code, thresholds, vmid
-
-
-def tx_code_sweep(setup, rx_code, threshold, pattern, name, nbits=64):
-    """Mean far-end level of the transmitter at codes 0..12 under `pattern` ("prbs" or "clock"); returns (code, levels).
-    13 tx_driver copies, driven together by one kit inverter, each on its own bump, channel (neighbours held at
-    ground) and bump, into an rx_amp at the receiver's code and its rx_restore. (A sweep through tx_slice, with the
-    mux and the phases as the lane sends them, read 11 mV higher at code 6 at ss, away from the lane's level, and
-    was not kept.)"""
-    vdd, t0 = setup.vdd, 4 * UI
-    bits = measure.prbs7(nbits + 8) if pattern == "prbs" else np.array([(k + 1) % 2 for k in range(nbits + 8)], dtype=np.uint8)
-    lines = [f"* transmitter level per code ({pattern}): 13 copies, each on its own line", includes(setup, True),
-             "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}", driven("a", "a", bits, t0, UI, vdd, "INVx4_ASAP7_75t_R")]
-    for k in range(13):
-        lines += [f"xdrv{k} a txp{k} {code_nets(k)} 0 vhi{k} vmid{k} vlo{k} vdd 0 tx_driver",
-                  f"xstr{k} vhi{k} vmid{k} vlo{k} vdd 0 tx_rstring",
-                  f"xbn{k} txp{k} 0 hs_bump", f"xch{k} txp{k} rxp{k} 0 qa{k} 0 qb{k} 0 hs_channel", f"xbf{k} rxp{k} 0 hs_bump",
-                  f"xamp{k} rxp{k} ao{k} {code_nets(rx_code)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF / 2:.4g}",
-                  f"xres{k} ao{k} ro{k} vdd 0 rx_restore"]
-    t_end = t0 + (nbits + 8) * UI
-    t_from = t0 + (8 + min(40, nbits // 2)) * UI  # past the start-up of the level
-    lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g}", ".control", "run"]
-    lines += [f"meas tran lvl{k} avg v(rxp{k}) from={t_from:.4e} to={t_end:.4e}" for k in range(13)]
-    lines += ["print " + " ".join(f"lvl{k}" for k in range(13)), ".endc", ".end"]
-    text = run_ngspice("\n".join(lines), setup.folder / f"tx_sweep_{name}.sp", minutes=20)
-    levels = []
-    for k in range(13):
-        m = re.search(rf"^lvl{k}\s*=\s*(\S+)", text, re.M)
-        if not m:
-            raise RuntimeError(f"tx_sweep_{name}.sp printed no lvl{k}")
-        levels.append(float(m.group(1)))
-    levels = np.array(levels)
-    code = int(np.argmin(np.abs(levels - threshold)))
-    return code, levels
-
-
-# ----------------------------------------------------------------------------------------------------------------
 # The lane.
 
 @dataclass
@@ -550,7 +471,7 @@ def eye_centre(t, v, bits, t_bits, delay, inverted):
 
 
 def measure_lane(data, info, vdd, c_line, bump_threshold=None):
-    """The lane's figures from its waveforms (see benches/lane.py for their meaning), all on the checked bits:
+    """The lane's figures from its waveforms (see benches/link.py for their meaning), all on the checked bits:
     eye width and height at the flop input (threshold vdd/2, the height at the eye's centre phase), and at the
     receiver bump (threshold `bump_threshold`, the data receiver's threshold at its code, or when None the eye's
     own middle at its centre phase; bump_threshold_given says which), the level drift (the bump's eye centre over

@@ -2,12 +2,15 @@
 
 halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two compute chiplets on a
 passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
-4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver with switched trim legs and a weak
+4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver (its pulse timed by a replica of its
+own output devices, so that the charge it puts on the line follows the corner) with switched trim legs and a weak
 keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
-with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on
-both clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply
-and swings about 120 mV. The 16-bit bus, its training logic and its statistical model are still to come (see
-"Open items").
+with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on both
+clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings
+about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
+(serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
+model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
+the transistor lane runs at the codes it found.
 
 The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run signoff/halswing.toml` judges every
 row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
@@ -16,23 +19,36 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 ## Block diagram
 
 ```
- TX chiplet                                                      RX chiplet
+ core (1 GHz words) -> rtl: serialiser 8:4 (2 GHz), PRBS7 generator, framing word ---------------------------------------------+
+ TX chiplet                                                      RX chiplet                                                   |
  txd0..3 (2 GHz) -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = channel = bump -> rx_amp -> rx_restore -> rx_clkbuf (matched) -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
  ph0..3 (2 GHz, 0/90/180/270) ^          tx_keeper -+   (2 mm, 2 neighbours)     ^ drc0..11                                     +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
                   dtc0..11 -> tx_drive    ^ tx_rstring (vhi vmid vlo), enref                                          ck, ckb ^  ck2, ck2q ^   rxck2
  txclk (4 GHz, quadrature) -> tx_mux4 replica -> tx_driver replica -> bump = channel = bump -> rx_amp replica -> rx_restore -> rx_clkbuf -> rx_div2
-                  ctc0..11 ^                                                          crc0..11 ^
+                  ctc0..11 ^                                                          crc0..11 ^                       ck_mon (ck, synchronised)
+ rxd0..3 -> rtl: deserialiser 4:8 with bit-slip word alignment, PRBS7 checker -> core (1 GHz words)
+ rtl: registers (codes, windows, error registers, status, mode, forced codes) and the sequencer, which drives
+      dtc/drc/ctc/crc and enref: receiver sweeps against vmid, transmitter sweeps with a PRBS7 check per code
+ 16-bit bus = two groups of eight such bits, each group with its forwarded clock (logic and model; one bit and its
+      clock are transistors)
 ```
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
   rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each schematic's text gives its topology and the reasons for its sizes.
 - Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
   each net between leaves with its estimated wire load and the length it assumes.
+- Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
+- Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
+  simulations of `halswing/blocks.py` at the corner; the logic's training on it: `halswing/training.py` (cocotb on
+  Icarus).
 - Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
   ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
-- Benches: `benches/lane.py` (the whole transistor lane), `benches/channel.py`, and design benches of the blocks in
-  `benches/blocks/` (not part of the sign-off).
-- Measurements: `halswing/measure.py`, `halswing/waves.py`, with tests in `tests/`.
+- Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
+  training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
+  self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`; design
+  benches of the first-cut blocks in `benches/blocks/` (not part of the sign-off).
+- Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
+  `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
 
 ## Results
 
@@ -68,17 +84,22 @@ agreement rows; the trim benches; the logic, its flow and the four faults.
 
 ## Set-up and the two commands
 
-Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Python 3 with the packages of requirements.txt, the
-ASAP7 kit under `$PDK_ROOT`, and signoff (above).
+Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Icarus Verilog, Python 3 (3.11 here) with its venv
+module, the ASAP7 kit under `$PDK_ROOT`, and signoff (above). The Python packages of requirements.txt (NumPy, SciPy,
+scikit-rf, Matplotlib, pytest, cocotb) need no step of their own: the first `make` makes a virtual environment in
+`.venv` and installs them there, and every target runs with that Python first on PATH (the benches' `python3` too).
 
-    make lane      # builds the netlists, the channel and the kit cells, then runs the transistor lane at tt
-    make test      # builds the same, then runs the project's tests (pytest)
+    make lane      # makes .venv, the netlists, the channel and the kit cells, then runs bench lane at tt
+    make test      # makes the same, then runs the project's tests (pytest)
 
-`make help` lists the rest (`make signoff` runs the whole sign-off, as CI does in `.ci/run`).
+`make help` lists the rest (`make model` runs bench model at tt; `make signoff` runs the whole sign-off, as CI does
+in `.ci/run`).
 
 ## Open items
 
 signoff/pending is the one list of what is not met or not built yet; CI prints it. docs/failures.md holds each
 design failure met, with its cause and fix; docs/conventions.md the design conventions; docs/notes-tx.md,
-notes-rx.md, notes-ck.md and notes-ch.md the block benches' figures per block (first cuts), docs/notes-ms.md the
-measurements' conventions. docs/channel_loss.png is the channel's loss (model and ladder).
+notes-rx.md, notes-ck.md and notes-ch.md the block benches' figures per block (first cuts; the transmitter's
+tx_pulse and tx_drive have been redesigned since, and their cells' texts hold their present figures),
+docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic. docs/channel_loss.png is the
+channel's loss (model and ladder).
