@@ -9,6 +9,9 @@ runs the 16-bit bus from reset through training to done and returns
      'codes': {line: {'tx': k, 'rx': k}} for lines 0..17 (16, 17 the groups' clocks), as trained,
      'windows': {line: (lo, hi)} the widest error-free transmitter window of the last sweep (None where none passed),
      'errors': {line: the 13-bit error register}, 'rx_fail', 'tx_fail', 'timed_out_lines': lists of lines,
+     'margin': {data line: {'level': 3, 2, 1 or 0, 'window': (lo, hi) or None}} the window DTX2 kept the code from:
+              3 error-free at the receiver code and at rx-1, rx+1, rx-2, rx+2, 2 at rx and rx+-1, 1 at rx only,
+              0 none (rtl/hs_sequencer.sv's step 5),
      'ck_dtx1': {clock line: {'code': k, 'try': n}} the clock code of each group's last DTX1 sweep and its try
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
      'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on: the code just left,
@@ -74,6 +77,10 @@ def a_force(line):
     return 0x42 + 4 * line
 
 
+def a_margin(line):
+    return 0x43 + 4 * line
+
+
 # ------------------------------------------------------------------------------------------------ pure helpers
 
 def therm_code(word):
@@ -136,6 +143,30 @@ def middle(lo, hi):
         raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
     half = (lo + hi) // 2
     return half + 1 if (lo + hi) % 2 and half < MID_CODE else half
+
+
+def margin_middle(lo, hi):
+    """The code DTX2 keeps in a margin window (lo, hi) (levels 2 and 3, rtl/hs_sequencer.sv): its middle; of two
+    middle codes the upper one (the plain check passes low codes too easily, see the sequencer's header)."""
+    if not 0 <= lo <= hi < N_CODES:
+        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
+    return (lo + hi + 1) // 2
+
+
+def decode_margin(word):
+    """The MARGIN register of a data line (rtl/hs_regs.sv): {'level': 0..3, 'window': (lo, hi) or None (level 0)}.
+    Raises ValueError for a word no sequencer writes (bits outside 11:8, 7:4, 1:0, an edge past 12, lo > hi)."""
+    word = int(word)
+    if word & ~0x0FF3 or word < 0:
+        raise ValueError(f"0x{word:04x} is not a MARGIN word")
+    level, lo, hi = word & 3, (word >> 4) & 15, (word >> 8) & 15
+    if level == 0:
+        if lo or hi:
+            raise ValueError(f"0x{word:04x}: a window without a level")
+        return {"level": 0, "window": None}
+    if not lo <= hi < N_CODES:
+        raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
+    return {"level": level, "window": (lo, hi)}
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -410,7 +441,7 @@ class Link:
         cktry = await self.read(A_CKTRY)
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
-        codes, windows, errors, slips, forced = {}, {}, {}, {}, {}
+        codes, windows, errors, slips, forced, margin = {}, {}, {}, {}, {}, {}
         for line in range(N_LINES):
             c = await self.read(a_codes(line))
             e = await self.read(a_err(line))
@@ -420,12 +451,14 @@ class Link:
             errors[line] = e & 0x1FFF
             if line < N_DATA:
                 slips[line] = e >> 13
+                margin[line] = decode_margin(await self.read(a_margin(line)))
             forced[line] = {"force": f >> 15, "tx": f & 15, "rx": (f >> 4) & 15}
         return {"training_us": cycles / 1000.0, "training_cycles": cycles, "done": bool(st["done"]),
                 "fail": bool(st["fail"]), "timed_out": bool(st["timed_out"]), "to_step": st["to_step"],
                 "codes": codes, "windows": windows, "errors": errors, "rx_fail": rx_fail, "tx_fail": tx_fail,
                 "timed_out_lines": [i for i in range(N_DATA) if (tom >> i) & 1],
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
+                "margin": margin,
                 "rotation": [int(r) for r in self.rotation],
                 "ck_dtx1": {16 + g: {"code": (cktry >> (8 * g)) & 15, "try": (cktry >> (8 * g + 4)) & 15}
                             for g in range(2)}}
@@ -531,7 +564,7 @@ def train(params_path, workdir, seed=1, bus_factory=None):
     if failed or not out.exists():
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
-    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1"):
+    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     res["trace"] = [tuple(e) for e in res["trace"]]
     return res

@@ -48,6 +48,8 @@ module halswing_top (
     logic [2:0]        step, to_step;
     logic [1:0]        mode;
     logic [1:0][3:0]   ck_try, ck_dtx1;
+    logic [15:0][1:0]  m_level;
+    logic [15:0][3:0]  m_lo, m_hi;
 
     // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
     // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
@@ -74,7 +76,8 @@ module halswing_top (
         .chk_en(chk_en), .align_start(align_start), .align_search(align_search), .tx_code(tx_code),
         .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi), .err(err), .rx_fail(rx_fail), .tx_fail(tx_fail),
         .to_mask(to_mask), .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step),
-        .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1));
+        .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
+        .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi));
 
     hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -82,7 +85,7 @@ module halswing_top (
         .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step), .to_step(to_step),
         .rx_fail(rx_fail), .tx_fail(tx_fail), .to_mask(to_mask), .train_cycles(train_cycles),
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
-        .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1));
+        .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes

@@ -16,6 +16,9 @@
 //                 in its last try, 7:4 that try (0 = the start code, 1 the next code, ...); 11:8, 15:12 group 1's
 //   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
 //   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
+//   0x43 + 4L     MARGIN (data lines; the clocks' read 0) bits 1:0 the margin level of the window the last data
+//                 transmitter sweep (DTX2) kept its code from: 3 error-free also at rx-2 and rx+2, 2 at rx-1 and
+//                 rx+1, 1 at the trained rx code only, 0 none; bits 7:4 that window's low edge, 11:8 its high edge
 //   0x42 + 4L     FORCE  read/write: bit 15 force, bits 3:0 forced tx code, 7:4 forced rx code. While force is
 //                 set the line's codes are the forced ones, training or not; training still records its own.
 //                 Reset values: tx code TX_START (8, as the sequencer's: the level nearest vdd/2 with the present
@@ -54,7 +57,10 @@ module hs_regs #(
     input  logic [17:0][12:0] err,
     input  logic [15:0][2:0]  slip,
     input  logic [1:0][3:0]   ck_try,
-    input  logic [1:0][3:0]   ck_dtx1
+    input  logic [1:0][3:0]   ck_dtx1,
+    input  logic [15:0][1:0]  m_level,
+    input  logic [15:0][3:0]  m_lo,
+    input  logic [15:0][3:0]  m_hi
 );
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -101,6 +107,8 @@ module hs_regs #(
             if (addr == 8'(8'h40 + 4 * i)) rd = {win_hi[i], win_lo[i], rx_code[i], tx_code[i]};
             if (addr == 8'(8'h41 + 4 * i)) rd = {(i < 16) ? slip[i % 16] : 3'd0, err[i]};
             if (addr == 8'(8'h42 + 4 * i)) rd = {force_en[i], 7'd0, force_rx[i], force_tx[i]};
+            if (addr == 8'(8'h43 + 4 * i) && i < 16)
+                rd = {4'd0, m_hi[i % 16], m_lo[i % 16], 2'd0, m_level[i % 16]};
         end
     end
 

@@ -55,6 +55,30 @@
 //           bits a bit mostly passes; the early end keeps the failing codes short. No check of this length sees
 //           a rate of 1e-6 reliably: the kept code is the window's middle.
 //   5 DTX2  the data transmitters' sweep again, with the clocks' trained codes: this is what the data codes keep.
+//           Margin: each code's check at the line's trained receiver code (phase 0, as in DTX1: the error register
+//           and the window reported are this check's) is repeated, for the lines that passed it, with the line's
+//           receiver code at rx-1, rx+1, rx-2, rx+2 (phases 1 to 4, in that order), each after MWAIT word clocks
+//           (the receiver's code moves its threshold at once, without settling, so only the loop's latency is
+//           waited; the harness's is 9 words at most, RX_WAIT's bound 13), SYNC words and CHECK_D words checked;
+//           a phase ends early once every line still passing has an error, and the code's checks end once none
+//           passes. A receiver step is 2.7 to 7.9 mV (the block parameters of bench model at tt, ss and ff), so
+//           rx+-2 is a vertical margin of about 6 to 15 mV on each side. Each line keeps three windows: level 1
+//           error-free at rx (the plain window), level 2 also at rx-1 and rx+1, level 3 also at rx-2 and rx+2;
+//           the kept code is the middle of the widest window at the highest level that has one (level 1 alone:
+//           the middle as in DTX1), and m_level, m_lo, m_hi report which. A margin code past 0..12 can't be
+//           checked and counts as failing. Of two middle codes in a margin window the upper one is kept.
+//           Why: the PRBS7 check at one receiver code, with the neighbours at fixed PRBS7 phases (127 pattern
+//           combinations), passes codes whose error rate in the model's statistical eye is 1e-2 to 1e-7, mostly
+//           on the low side, so the plain window's middle lay a code low: scratch runs of halswing.training on
+//           the block parameters of bench model (build/i-lane/spec/lane/*/params.json, model only) gave a worst
+//           bit's statistical eye width (1e-12) of 0.140 UI at ss (bit 6 at code 7, its neighbours at 8), 0.237
+//           at ff, 0.593 at tt, 0.409 at tt with doubled wire loads, 0.678 at ff doubled; with the margin checks
+//           and the upper middle, 0.292, 0.761, 0.657, 0.465 and 0.678 (at ss bit 14's best code gives 0.29
+//           at its receiver code: the eye, not the choice). In those runs every two-code margin window's upper
+//           code had the wider eye (ss 0.41 to 0.44 UI against 0.06 to 0.10, tt 0.68 against 0.55 to 0.59,
+//           ff 0.77 against 0.24). Cost: about 51 word clocks a margin check, run only on codes some line
+//           passes: training 4.7 to 5.5 us on those sets (4.1 to 4.8 before), 7.44 us in the scratch worst case
+//           of the clock retry (both groups on their fifth try; 7.2 before).
 //           Order: the data window needs a clock level that samples well and the clock's window needs data codes
 //           that pass; one pass at the clock's start code (or its retry), the clock's sweep, then the data again
 //           breaks the loop.
@@ -86,7 +110,8 @@ module hs_sequencer #(
     parameter int ALIGN_TO = 256,  // word clocks the slip search may take
     parameter logic [3:0] TX_START = 4'd8,  // transmitters' start code: level nearest vdd/2 (see above)
     parameter logic [3:0] RX_START = 4'd6,  // receivers' reset code
-    parameter int CK_TRIES = 5     // DTX1 sweeps a group may take, each at its next clock code (1..13)
+    parameter int CK_TRIES = 5,    // DTX1 sweeps a group may take, each at its next clock code (1..13)
+    parameter int MWAIT    = 16    // DTX2: word clocks after a receiver code change (the loop's latency)
 ) (
     input  logic              clk,
     input  logic              rst,
@@ -119,18 +144,23 @@ module hs_sequencer #(
     output logic [2:0]        to_step,
     output logic [15:0]       train_cycles,
     output logic [1:0][3:0]   ck_try,         // per group: DTX1's try (0 = the start code) that ended its sweeps
-    output logic [1:0][3:0]   ck_dtx1         // per group: its clock transmitter code in that try
+    output logic [1:0][3:0]   ck_dtx1,        // per group: its clock transmitter code in that try
+    output logic [15:0][1:0]  m_level,        // DTX2: margin level of the kept code's window (see the header)
+    output logic [15:0][3:0]  m_lo,           // DTX2: that window's low edge
+    output logic [15:0][3:0]  m_hi            //       and high edge
 );
     localparam logic [2:0] S_IDLE = 3'd0, S_CRX = 3'd1, S_DRX = 3'd2, S_DTX1 = 3'd3,
                            S_CTX = 3'd4, S_DTX2 = 3'd5, S_ALIGN = 3'd6, S_FIN = 3'd7;
     localparam int LIM_RX = 13 * RX_WAIT + 4;
-    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;
+    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + 1 + 4 * (MWAIT + SYNC + CHECK_D + 1)) + 4;  // DTX2
     localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;   // DTX1 with every retry
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + 1) + 4;
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
     localparam int T_EVAL_C = SETTLE + SYNC + CHECK_C;
+    localparam int T_CLR_M  = MWAIT + SYNC;            // DTX2's margin checks: cleared while cyc < T_CLR_M
+    localparam int T_EVAL_M = MWAIT + SYNC + CHECK_D;
     localparam logic [3:0] MID_CODE = 4'd6;   // the thermometer's middle (the window's tie-break)
 
     // DTX1's clock code at try t: TX_START, TX_START-1, TX_START+1, TX_START-2, ... clamped to 0..12
@@ -150,8 +180,12 @@ module hs_sequencer #(
     logic [17:0] found, have, in_run;
     logic [17:0][3:0] run_start;
 
-    logic [15:0] t_eval;
-    assign t_eval = (state == S_CTX) ? 16'(T_EVAL_C) : 16'(T_EVAL_D);
+    // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
+    logic [2:0]  mph;
+    logic [17:0] alive, ok1, ok2;      // passed every check of the present code so far; level 1, 2 results
+    logic [15:0] t_eval, t_clr;
+    assign t_eval = (state == S_CTX) ? 16'(T_EVAL_C) : (mph != 3'd0) ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
+    assign t_clr  = (mph != 3'd0) ? 16'(T_CLR_M) : 16'(T_CLR);
 
     // which lines the present step sweeps
     logic [17:0] set_rx, set_tx;
@@ -163,12 +197,14 @@ module hs_sequencer #(
 
     localparam int VOTES = 7;
     logic [17:0][2:0] votes;   // readings of 1 among the present code's last words
-    logic rx_step, tx_step, rx_sample, rx_vote, tx_eval, wd_trip, all_aligned, all_failed;
+    logic rx_step, tx_step, rx_sample, rx_vote, tx_eval, ph_eval, ph_next, more, wd_trip, all_aligned, all_failed;
     assign rx_step   = (state == S_CRX) || (state == S_DRX);
     assign tx_step   = (state == S_DTX1) || (state == S_CTX) || (state == S_DTX2);
     assign rx_sample = rx_step && (cyc == 16'(RX_WAIT - 1));
     assign rx_vote   = rx_step && (cyc >= 16'(RX_WAIT - VOTES));
-    assign tx_eval   = tx_step && ((cyc == t_eval) || (cyc > 16'(T_CLR) && all_failed));
+    assign ph_eval   = tx_step && ((cyc == t_eval) || (cyc > t_clr && all_failed));
+    assign ph_next   = ph_eval && more;    // the same code's next check
+    assign tx_eval   = ph_eval && !more;   // the code's last check: on to the next code
     assign all_aligned = &aligned;
 
     always_comb begin
@@ -183,7 +219,24 @@ module hs_sequencer #(
     end
 
     // each line's reading in a receiver sweep, and its pass in a transmitter sweep
-    logic [17:0] rnow, rbit, pass, nfound;
+    logic [17:0] rnow, rbit, pass, nfound, roff_ok, q;
+    logic [17:0][3:0] rxc;   // the receivers' trained codes (rx_code drives them, offset in DTX2's margin checks)
+    logic signed [4:0] roff;
+    always_comb begin
+        case (mph)
+            3'd1:    roff = -5'sd1;
+            3'd2:    roff =  5'sd1;
+            3'd3:    roff = -5'sd2;
+            3'd4:    roff =  5'sd2;
+            default: roff =  5'sd0;
+        endcase
+        for (int i = 0; i < 18; i++) begin
+            // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
+            roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
+            rx_code[i] = (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
+                                                                               : rxc[i];
+        end
+    end
     always_comb begin
         for (int i = 0; i < 16; i++) begin
             rnow[i] = lvl[i];
@@ -199,13 +252,21 @@ module hs_sequencer #(
         end
         for (int i = 0; i < 18; i++) rbit[i] = ((votes[i] + 3'(rnow[i])) >= 3'd4);   // majority of seven
         nfound = found | (set_rx & rbit);
-        all_failed = &(~pass | ~set_tx);
+        q          = pass & alive & roff_ok;          // passes this check and every earlier one of the code
+        all_failed = &(~q | ~set_tx);
+        more       = (state == S_DTX2) && (mph < 3'd4) && |(q & set_tx);
     end
 
     // window tracking: the run of passing codes that the present code extends or ends
     logic [17:0][3:0] nlo, nhi, rstart;
     logic [17:0]      nhave;
     logic [17:0][3:0] mid;
+    logic [17:0]      p1, lev2, lev3;
+    always_comb begin
+        p1   = (mph == 3'd0) ? q : ok1;                                   // the code's check at rx
+        lev2 = (mph == 3'd2) ? q : (mph > 3'd2) ? ok2 : 18'h0;            // and at rx-1, rx+1
+        lev3 = (mph == 3'd4) ? q : 18'h0;                                 // and at rx-2, rx+2
+    end
     always_comb begin
         logic [3:0] half;
         logic       odd;
@@ -214,7 +275,7 @@ module hs_sequencer #(
             nlo[i]    = win_lo[i];
             nhi[i]    = win_hi[i];
             nhave[i]  = have[i];
-            if (pass[i] && (!have[i] || (cur - rstart[i]) > (win_hi[i] - win_lo[i]))) begin
+            if (p1[i] && (!have[i] || (cur - rstart[i]) > (win_hi[i] - win_lo[i]))) begin
                 nlo[i]   = rstart[i];
                 nhi[i]   = cur;
                 nhave[i] = 1'b1;
@@ -223,6 +284,40 @@ module hs_sequencer #(
             half    = 4'(({1'b0, nlo[i]} + {1'b0, nhi[i]}) >> 1);
             odd     = ((nlo[i] ^ nhi[i]) & 4'd1) != 4'd0;
             mid[i]  = half + 4'((odd && half < MID_CODE) ? 1 : 0);
+        end
+    end
+
+    // DTX2's windows at margin levels 2 (error-free at rx-1, rx, rx+1) and 3 (also at rx-2, rx+2), as above
+    logic [15:0][3:0] w2_lo, w2_hi, rs2, n2lo, n2hi, rst2, mid2, w3_lo, w3_hi, rs3, n3lo, n3hi, rst3, mid3;
+    logic [15:0]      have2, run2, n2have, have3, run3, n3have;
+    always_comb begin
+        logic [3:0] half;
+        logic       odd;
+        for (int i = 0; i < 16; i++) begin
+            rst2[i] = run2[i] ? rs2[i] : cur;
+            n2lo[i] = w2_lo[i];
+            n2hi[i] = w2_hi[i];
+            n2have[i] = have2[i];
+            if (lev2[i] && (!have2[i] || (cur - rst2[i]) > (w2_hi[i] - w2_lo[i]))) begin
+                n2lo[i]   = rst2[i];
+                n2hi[i]   = cur;
+                n2have[i] = 1'b1;
+            end
+            half    = 4'(({1'b0, n2lo[i]} + {1'b0, n2hi[i]}) >> 1);
+            odd     = ((n2lo[i] ^ n2hi[i]) & 4'd1) != 4'd0;
+            mid2[i] = half + 4'(odd ? 1 : 0);   // of two middle codes the upper (see the header)
+            rst3[i] = run3[i] ? rs3[i] : cur;
+            n3lo[i] = w3_lo[i];
+            n3hi[i] = w3_hi[i];
+            n3have[i] = have3[i];
+            if (lev3[i] && (!have3[i] || (cur - rst3[i]) > (w3_hi[i] - w3_lo[i]))) begin
+                n3lo[i]   = rst3[i];
+                n3hi[i]   = cur;
+                n3have[i] = 1'b1;
+            end
+            half    = 4'(({1'b0, n3lo[i]} + {1'b0, n3hi[i]}) >> 1);
+            odd     = ((n3lo[i] ^ n3hi[i]) & 4'd1) != 4'd0;
+            mid3[i] = half + 4'(odd ? 1 : 0);   // of two middle codes the upper (see the header)
         end
     end
 
@@ -276,6 +371,8 @@ module hs_sequencer #(
                 if (rx_sample) begin
                     cyc <= '0;
                     cur <= cur - 4'd1;
+                end else if (ph_next) begin
+                    cyc <= '0;                                   // the same code's next margin check
                 end else if (tx_eval) begin
                     cyc <= '0;
                     cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;   // code 12 without a step change: a retry
@@ -311,12 +408,27 @@ module hs_sequencer #(
         if (rst) begin
             for (int i = 0; i < 18; i++) begin
                 tx_code[i]   <= TX_START;
-                rx_code[i]   <= RX_START;
+                rxc[i]       <= RX_START;
                 win_lo[i]    <= '0;
                 win_hi[i]    <= '0;
                 run_start[i] <= '0;
                 err[i]       <= '0;
             end
+            for (int i = 0; i < 16; i++) begin
+                m_level[i] <= '0;
+                m_lo[i]    <= '0;
+                m_hi[i]    <= '0;
+                w2_lo[i]   <= '0;
+                w2_hi[i]   <= '0;
+                rs2[i]     <= '0;
+                w3_lo[i]   <= '0;
+                w3_hi[i]   <= '0;
+                rs3[i]     <= '0;
+            end
+            have2 <= '0;
+            run2  <= '0;
+            have3 <= '0;
+            run3  <= '0;
             found   <= '0;
             have    <= '0;
             in_run  <= '0;
@@ -335,9 +447,9 @@ module hs_sequencer #(
                         end else if (rbit[i] || cur == 4'd0) begin
                             found[i]   <= 1'b1;          // 1 at code 12 or 0 at code 0: never turns
                             rx_fail[i] <= 1'b1;
-                            rx_code[i] <= RX_START;
+                            rxc[i]     <= RX_START;
                         end else begin
-                            rx_code[i] <= cur - 4'd1;
+                            rxc[i]     <= cur - 4'd1;
                         end
                     end
                 end
@@ -353,17 +465,41 @@ module hs_sequencer #(
                         in_run[i]  <= 1'b0;
                         tx_fail[i] <= 1'b0;
                     end else if (set_tx[i]) begin
-                        err[i]       <= err[i] | ({12'd0, ~pass[i]} << cur);   // cleared at the step's start
-                        in_run[i]    <= pass[i];
+                        err[i]       <= err[i] | ({12'd0, ~p1[i]} << cur);     // cleared at the step's start
+                        in_run[i]    <= p1[i];
                         run_start[i] <= rstart[i];
                         have[i]      <= nhave[i];
                         win_lo[i]    <= nlo[i];
                         win_hi[i]    <= nhi[i];
-                        if (cur == 4'd12) begin
+                        if (i < 16 && state == S_DTX2) begin
+                            run2[i % 16]  <= lev2[i];
+                            rs2[i % 16]   <= rst2[i % 16];
+                            have2[i % 16] <= n2have[i % 16];
+                            w2_lo[i % 16] <= n2lo[i % 16];
+                            w2_hi[i % 16] <= n2hi[i % 16];
+                            run3[i % 16]  <= lev3[i];
+                            rs3[i % 16]   <= rst3[i % 16];
+                            have3[i % 16] <= n3have[i % 16];
+                            w3_lo[i % 16] <= n3lo[i % 16];
+                            w3_hi[i % 16] <= n3hi[i % 16];
+                        end
+                        if (cur == 4'd12 && i < 16 && state == S_DTX2 && (n2have[i % 16] || n3have[i % 16])) begin
+                            // DTX2 keeps the middle of the widest window at the highest margin level found
+                            tx_code[i]      <= n3have[i % 16] ? mid3[i % 16] : mid2[i % 16];
+                            tx_fail[i]      <= 1'b0;
+                            m_level[i % 16] <= n3have[i % 16] ? 2'd3 : 2'd2;
+                            m_lo[i % 16]    <= n3have[i % 16] ? n3lo[i % 16] : n2lo[i % 16];
+                            m_hi[i % 16]    <= n3have[i % 16] ? n3hi[i % 16] : n2hi[i % 16];
+                        end else if (cur == 4'd12) begin
                             // no passing code: a data line falls back to the start code, a clock to its code
                             // of DTX1 (where its group's bits passed, if any did)
                             tx_code[i] <= nhave[i] ? mid[i] : (i >= 16) ? ck_dtx1[i - 16] : TX_START;
                             tx_fail[i] <= ~nhave[i];
+                            if (i < 16 && state == S_DTX2) begin
+                                m_level[i % 16] <= nhave[i] ? 2'd1 : 2'd0;
+                                m_lo[i % 16]    <= nhave[i] ? nlo[i] : 4'd0;
+                                m_hi[i % 16]    <= nhave[i] ? nhi[i] : 4'd0;
+                            end
                         end else begin
                             tx_code[i] <= cur + 4'd1;
                         end
@@ -397,7 +533,7 @@ module hs_sequencer #(
             end
             if (adv) for (int i = 0; i < 18; i++) begin
                 if ((nstate == S_CRX && i >= 16) || (nstate == S_DRX && i < 16)) begin
-                    rx_code[i] <= 4'd12;
+                    rxc[i]     <= 4'd12;
                     found[i]   <= 1'b0;
                 end
                 if (((nstate == S_DTX1 || nstate == S_DTX2) && i < 16) || (nstate == S_CTX && i >= 16)) begin
@@ -408,6 +544,19 @@ module hs_sequencer #(
                     have[i]    <= 1'b0;
                     in_run[i]  <= 1'b0;
                     tx_fail[i] <= 1'b0;
+                    if (nstate == S_DTX2 && i < 16) begin
+                        m_level[i % 16] <= '0;
+                        m_lo[i % 16]    <= '0;
+                        m_hi[i % 16]    <= '0;
+                        have2[i % 16] <= 1'b0;
+                        run2[i % 16]  <= 1'b0;
+                        w2_lo[i % 16] <= '0;
+                        w2_hi[i % 16] <= '0;
+                        have3[i % 16] <= 1'b0;
+                        run3[i % 16]  <= 1'b0;
+                        w3_lo[i % 16] <= '0;
+                        w3_hi[i % 16] <= '0;
+                    end
                 end
             end
         end
@@ -420,10 +569,27 @@ module hs_sequencer #(
         end
     end
 
+    // DTX2's margin checks of a code: its phase, and which lines passed every check of the code so far
+    always_ff @(posedge clk) begin
+        if (rst || adv || tx_eval) begin
+            mph   <= '0;
+            alive <= '1;
+            if (rst || adv) begin
+                ok1 <= '0;
+                ok2 <= '0;
+            end
+        end else if (ph_next) begin
+            mph   <= mph + 3'd1;
+            alive <= q;
+            if (mph == 3'd0) ok1 <= q;
+            if (mph == 3'd2) ok2 <= q;
+        end
+    end
+
     // what the lines do
     always_comb begin
-        chk_clr      = tx_step && (cyc < 16'(T_CLR));
-        chk_en       = tx_step && (cyc >= 16'(T_CLR)) && (cyc < t_eval);
+        chk_clr      = tx_step && (cyc < t_clr);
+        chk_en       = tx_step && (cyc >= t_clr) && (cyc < t_eval);
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));
         case (state)

@@ -232,3 +232,31 @@ def test_rtl_start_codes_match_the_harness():
     assert re.search(r"localparam logic \[3:0\] TX_START = 4'd(\d+);", top).group(1) == str(training.TX_START)
     assert re.search(r"localparam logic \[3:0\] RX_START = 4'd(\d+);", top).group(1) == str(training.RX_START)
     assert re.search(r"parameter int CK_TRIES = (\d+)", seq).group(1) == str(training.CK_TRIES)
+
+
+def test_margin_middle_takes_the_upper_of_two():
+    assert training.margin_middle(8, 8) == 8
+    assert training.margin_middle(7, 8) == 8      # two middle codes: the upper, whichever side of 6
+    assert training.margin_middle(4, 5) == 5
+    assert training.margin_middle(6, 8) == 7
+    assert training.margin_middle(5, 8) == 7
+    with pytest.raises(ValueError):
+        training.margin_middle(8, 7)
+    with pytest.raises(ValueError):
+        training.margin_middle(0, 13)
+
+
+def test_decode_margin_known_words_and_garbled():
+    assert training.decode_margin(0x0873) == {"level": 3, "window": (7, 8)}
+    assert training.decode_margin(0x0662) == {"level": 2, "window": (6, 6)}
+    assert training.decode_margin(0x0000) == {"level": 0, "window": None}
+    for bad in (0x0783, 0x0D73, 0x1873, 0x0874, 0x0070):   # lo > hi, hi past 12, stray bits, no level
+        with pytest.raises(ValueError):
+            training.decode_margin(bad)
+
+
+def test_rtl_margin_order_and_tie_match_the_harness():
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    for phase, off in ((1, "-5'sd1"), (2, "5'sd1"), (3, "-5'sd2"), (4, "5'sd2")):
+        assert f"3'd{phase}:    roff = {off.rjust(6)};" in seq or f"3'd{phase}:    roff = {off};" in seq
+    assert seq.count("half + 4'(odd ? 1 : 0)") == 2   # levels 2 and 3: the upper middle, as margin_middle

@@ -406,10 +406,11 @@ async def case_time_out(dut, rec):
 
 
 RETRY_TX_MISS = (
-    "known miss: with the redesigned transmitter's levels (10 to 16 mV a code near vdd/2) the logic's check "
-    "(PRBS7, 256 bits a code, the neighbours' PRBS7 at fixed phases, so 127 pattern combinations) passes codes whose "
-    "BER in the model's statistical eye (independent neighbour bits, 1e-12) is 1e-2 to 1e-7, so its window is a "
-    "code or two wider on the low side and its middle can sit a code below the model's")
+    "known miss: the logic keeps the middle of its margin window (codes error-free at the trained receiver code and "
+    "at rx-1, rx+1, rx-2, rx+2; PRBS7, 256 bits a check, the neighbours' PRBS7 at fixed phases, so 127 pattern "
+    "combinations), the model the middle of its 1e-12 window at the receiver code alone; of two middle codes the "
+    "logic keeps the upper and the model the lower, and the check passes codes whose BER in the model's "
+    "statistical eye is 1e-2 to 1e-7, so the two can differ by a code, either way")
 
 
 def _retry_params():

@@ -31,7 +31,12 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    passing bit retries with its clock's transmitter at the next code of 8, 7, 9, 6, 10 (the clock's swing at the bump
    is only a few tens of mV, so a clock code one or two off can leave no clock).
 4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits.
-5. DTX2: the data transmitters' sweep again, with the clocks' trained codes.
+5. DTX2: the data transmitters' sweep again, with the clocks' trained codes, each code checked with margin: the
+   check at the trained receiver code (the error register and the window reported are this one's) repeated, for the
+   lines that passed it, at rx-1, rx+1, rx-2, rx+2 (16 word clocks' wait for the loop's latency, 2 + 32 words a
+   check; a receiver step is 2.7 to 7.9 mV, so about 6 to 15 mV of vertical margin each side). The kept code is the
+   middle of the widest window at the highest margin level found (3: all five checks, 2: rx and rx+-1, 1: rx
+   alone), the upper of two middle codes in a margin window; register MARGIN (0x43 + 4L) reports level and window.
 6. ALIGN: the framing word, each bit's slip search.
 Every step has a time-out; a fail flag is set when no code passes or a sweep never turns. The transmitters start at
 code 8, the code whose settled level lies nearest mid-supply with the present tx_drive; the receivers at code 6.
@@ -44,12 +49,25 @@ the reset test (every output bit of halswing_top read after reset, x or z counte
 serial bits against halswing.measure.prbs7, and six cases: training on tests/cases/params_tt.json, no code passes,
 a step times out (bit 5's receiver never answers), codes survive idle, reference mode, and a clock that needs the
 retry. A check that fails counts into `failures`; a listed known miss is printed with its reason and counted
-apart (`known_misses`): in the clock-retry case eight bits keep a code one below the model's answer, because a
-PRBS7 check with the neighbours at fixed phases covers only 127 pattern combinations and passes codes whose error
-rate in the model's statistical eye lies between 1e-2 and 1e-7; a longer pattern would be the fix.
+apart (`known_misses`): in the clock-retry case four bits keep a code one off the model's answer (two above, two
+below; before DTX2's margin checks, eight bits a code below), because a PRBS7 check with the neighbours at fixed
+phases covers only 127 pattern combinations and passes codes whose error rate in the model's statistical eye lies
+between 1e-2 and 1e-7, and of two middle codes the logic keeps the upper, the model the lower.
 
-Figures of the runs of this session (bench logic through `signoff sim`, Icarus 13, model only, no transistors):
-failures 0, cases 6, unknown outputs 0 of 644 read, known misses 8; training 4.1 us (ss) and 4.6 us (tt) on the
-block parameters of bench model with the present cells, 6.0 to 6.6 us in the bench's retry cases, 7.2 us measured in
-a scratch worst case (both groups on their fifth try). Yosys (read_slang, synth): about 12.7k generic cells, 2,109
-flops. Not run: the kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+Why the margin checks (scratch runs, model only, block parameters of bench model from the transistors in
+build/i-lane/spec/lane/*/params.json, halswing.training.train then each bit's statistical eye at its trained codes
+as bench model computes stat_eye_width_ui): worst bit's width at 1e-12 before / after, in UI: tt 0.593 / 0.657,
+ss 0.140 / 0.292 (bit 6 had code 7, its neighbours 8; after, bit 14 at its best code for its receiver code: 0.29
+is its eye), ff 0.237 / 0.761, tt with doubled wire loads 0.409 / 0.465, ff doubled 0.678 / 0.678. The narrowest
+model window (codes error-free at 1e-12) is unchanged by the logic: 2, 2, 1, 3, 2 codes. In every two-code margin
+window of those runs the upper code had the wider eye (ss 0.41 to 0.44 UI against 0.06 to 0.10, tt 0.68 against
+0.55 to 0.59, ff 0.77 against 0.24): hence the upper middle. Not run: the transistor lane at the new codes.
+
+Figures (bench logic through `signoff sim`, Icarus 13, model only, no transistors): failures 0, cases 6, unknown
+outputs 0 of 644 read, known misses 4; the planted fault (tests/faults/logic_count_not_cleared.patch) gives
+failures 120 in a scratch copy. Training on the block parameters of bench model: 4.69 us (ss), 5.26 (tt), 5.37
+(ff), 5.44 (tt, doubled wire loads), 5.54 (ff, doubled; 4.1 to 4.8 us before the margin checks); 7.44 us measured in
+a scratch worst case (tests/cases/params_tt.json with the clock levels 135 mV lower: both groups on their fifth
+try; 7.2 before). DTX2's own bound (its time-out) is 3.9 us, reached only if every code passed all five checks.
+Yosys (read_slang, synth -top halswing_top): 19,098 generic cells, 2,772 flops (12,693 and 2,109 before the
+margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
