@@ -17,7 +17,8 @@ log fails it; at most two at once), and returns its figures; block_params() runs
                 starts) gives a code's settled level as the zero of the drift and the time constant as the drift's
                 slope against the level: data codes 4, 7, 10 and code 6 of the clock line (clock pattern). Then one
                 start each at data codes 5, 6, 8, 9, at the pairs' interpolated level (level + tau x drift, tau
-                interpolated), and at the end codes 0..3, 11, 12 (extrapolated starts, the nearest pair's tau).
+                interpolated), and at the end codes 0, 2, 12 (extrapolated starts, the nearest pair's tau); codes 1, 3
+                and 11 interpolated between the codes either side (far from any threshold; not simulated).
                 A 320-bit run of one copy at tt (scratch, 2 ps steps, an earlier transmitter) settled at 344.7 mV
                 at code 6 and 487.0 mV at code 10; pairs read 344.3 and 488.3 mV.
   edges         transient: one line between its neighbours, started at its settled level, with the slice's receive
@@ -27,7 +28,8 @@ log fails it; at most two at once), and returns its figures; block_params() runs
                 victim and the clock pattern on neighbour b (the front end's and the clock path's delays, the flop
                 input's edge time, the edges' move with the threshold).
   flop          transient: rx_saff probes clocked by an rx_clkbuf, a vernier of data edges against the clock:
-                setup, hold and the flip offset, for both data edge directions.
+                setup, hold and the flip offset, for both data edge directions; a short run with the data held
+                first reads the clock's delay to ck, and the vernier follows it.
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
 """
@@ -370,7 +372,11 @@ LEVEL_TMAX = 5e-12        # largest time step of the level runs (a scratch check
 
 PAIR_CODES = (4, 7, 10)   # codes of the data line's bracketing pairs (the clock line's: code 6)
 SINGLE_CODES = (5, 6, 8, 9)  # the data line's codes between them: one start each, at the pairs' interpolated level
-END_CODES = (0, 1, 2, 3, 11, 12)  # the ends of the range (away from any trained code): one start each
+END_CODES = (0, 2, 12)    # the ends of the range (away from any trained code): one start each
+END_BETWEEN = (1, 3, 11)  # not simulated: on the straight line between the codes either side (codes 0 to 3 and 11
+# sit 60 to 200 mV from the receiver's thresholds at tt, far outside any tx window). In a run at tt that simulated
+# them (bench model, transistors) codes 1, 3, 11 read 197.0, 266.4, 467.0 mV; the straight lines give 193.3, 260.2,
+# 474.0 mV.
 END_GROWTH = 1.5          # the first estimate of the end codes' steps grows this much a code outward
 # Neighbour lines start at the code-6 estimate in every level copy: a neighbour that drifts couples into the victim
 # through the channel's coupling (its level is held only by its driver's pulses and keeper), so its start moves the
@@ -422,7 +428,8 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     SINGLE_CODES, started at the level interpolated between the pairs, its settled level its fitted level plus the
     interpolated time constant times its drift (the line settles exponentially, so the error is the time
     constant's error times the small distance left to settle); and one copy at each of END_CODES, started at
-    end_guesses, with the nearest pair's time constant: less accurate, away from any trained code. In every copy
+    end_guesses, with the nearest pair's time constant: less accurate, away from any trained code; END_BETWEEN
+    (codes 1, 3, 11) are interpolated between their neighbours' codes, not simulated. In every copy
     both neighbours run code 6 from the code-6 estimate, as in the pairs. The clock line's
     level at code k is the data line's plus the two lines' difference at code 6 (not simulated at other codes).
     Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...}}."""
@@ -461,6 +468,9 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     for code in list(SINGLE_CODES) + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
+    known = {c: out["prbs"][c] for c in range(13) if c not in END_BETWEEN}
+    for code, value in interpolate_codes(known, END_BETWEEN).items():
+        out["prbs"][code] = value
     out["clock"] = out["prbs"] + (out["clock"][6] - out["prbs"][6])
     out["tau_s"] = {"prbs": tau_data, "clock": tau_data * taus["clock"][6] / tau_data[6]}
     if not np.all(np.isfinite(out["prbs"])):
@@ -480,9 +490,11 @@ EVENTS = {"v_rise": ("d", 4), "v_fall": ("d", 12), "a_rise": ("a", 20), "a_fall"
 N_QUIET = 52     # bits of isolated edges; then the victim sends PRBS7 and neighbour b the clock pattern
 STUCK_DELAY = 2 * UI  # the delay the model takes for a path whose output does not follow its input within a UI
 N_BUSY = 20
-EDGE_TMAX = 4e-12  # largest time step of the edge run. The same deck at tt (scratch, this transmitter) at 4 ps
-# against 2 ps: settled values within 0.2 %, peaks within 1.3 %, the front end's and the clock path's delays within
-# 0.5 ps, the flop input's 10-90 % edge 0.7 ps longer; 46 against 75 CPU-s (at 5 ps: delays within 0.8 ps, 44 CPU-s)
+EDGE_TMAX = 4e-12  # largest time step of the edge run (a retry at the lane's 2 ps if it stops). The same deck at tt
+# (scratch, this transmitter) at 4 ps against 2 ps: settled values within 0.2 %, peaks within 1.3 %, the front end's
+# and the clock path's delays within 0.5 ps, the flop input's 10-90 % edge 0.7 ps longer; 46 against 75 CPU-s (at
+# 5 ps: delays within 0.8 ps, 44 CPU-s). (The clock path's delay to ck read 55.0 ps in one bench run and 56.9 ps in
+# later ones, at 2 ps as at 4 ps: the clock receiver's code there moved from 5 to 6 with the clock level.)
 
 
 def edge_patterns():
@@ -575,9 +587,10 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
               "wrdata edges.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic"
     retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
-    if retry == lines:
+    if tran not in lines:
         raise RuntimeError("edges: the deck has no .tran line to retry")
-    runner.run_many("edges", [("edges", lines, retry)], minutes=20, follow=False)  # 2 ps if 4 ps stops
+    # A retry at the lane's step if a larger EDGE_TMAX stops on "Timestep too small"; none when they are the same.
+    runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > lane.TMAX else None)], minutes=20, follow=False)
     data = waves.read_wrdata(setup.folder / "edges.dat", probes)
     return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
 
@@ -656,15 +669,17 @@ FLOP_TMAX = 2e-12      # largest time step: the same deck at tt (scratch) at 1 p
                        # and 16.521 ps, its middle 7.655 and 7.611 ps, clock-to-q 39.12 and 39.16 ps
 
 
-def flop_aperture(runner):
-    """rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF of spine on ck and ckb), each
-    probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the 34 fF that d carries in rx_slice (its matched
-    buffer's load), its edges walking FLOP_STEP a cycle against ck; q loaded by a kit INVx1 and 1.2 fF.
-    Returns setup, hold, flip (s) and counts."""
-    setup = runner.setup
+FLOP_CK_REF = 32.2e-12  # the clock's delay from its PWL edge to ck rising at vdd/2 in a run at tt (bench model,
+# transistors): the vernier is placed as it was there, moved by the measured delay's difference from it
+
+
+def flop_deck(setup, n_cyc, shift=0.0, still=False):
+    """The vernier deck's lines and probes: rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF
+    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the 34 fF that d
+    carries in rx_slice, its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
+    INVx1 and 1.2 fF. still=True holds every d low (the clock's own delay with its load)."""
     vdd = setup.vdd
     t_first = 4 * UI  # the first ck rising edge (nominal, at the PWL)
-    n_cyc = FLOP_CYCLES + 2
     lines = ["* rx_saff aperture: vernier of data edges against the clock", lane.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
     cbits = np.array([1 - (k % 2) for k in range(2 * n_cyc + 2)], dtype=np.uint8)  # 1 0 1 0 ...: rises at even k
@@ -673,11 +688,13 @@ def flop_aperture(runner):
     for p in range(FLOP_PROBES):
         times, values = [0.0], [vdd]  # the PWL carries the complement: d starts low
         level = 0
-        for j in range(n_cyc):
-            te = t_first + j * CK_PERIOD + FLOP_FIRST + (p * FLOP_CYCLES + j) * FLOP_STEP
+        for j in range(0 if still else n_cyc):
+            te = t_first + j * CK_PERIOD + FLOP_FIRST + (p * FLOP_CYCLES + j) * FLOP_STEP + shift
             times += [te - lane.EDGE / 2, te + lane.EDGE / 2]
             values += [vdd * (1 - level), vdd * level]
             level = 1 - level
+        if still:
+            times, values = [0.0, t_first], [vdd, vdd]
         lines += [lane.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
                   f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
                   f"cwd{p} d{p} 0 {{34f*cap_scale*wire_scale}}",
@@ -685,15 +702,48 @@ def flop_aperture(runner):
                   f"xlq{p} q{p} vbench 0 lq{p} INVx1_ASAP7_75t_R", f"xlqb{p} qb{p} vbench 0 lqb{p} INVx1_ASAP7_75t_R"]
     t_end = t_first + n_cyc * CK_PERIOD
     probes = ["v(ck)"] + [f"v(d{p})" for p in range(FLOP_PROBES)] + [f"v(q{p})" for p in range(FLOP_PROBES)]
+    return lines, probes, t_first, t_end
+
+
+def clock_delay(t, ck, vdd, t_first, n_cyc):
+    """ck's rising crossings of vdd/2 against the nominal edges t_first + j CK_PERIOD (j >= 1): their median delay
+    (s). Raises RuntimeError when ck does not rise in a cycle."""
+    got = []
+    for j in range(1, n_cyc):
+        nominal = t_first + j * CK_PERIOD
+        c = crossing_times(t, ck, vdd / 2, 1, nominal, nominal + CK_PERIOD)
+        if not len(c):
+            raise RuntimeError(f"flop: ck does not rise within a period after its edge {j}")
+        got.append(c[0] - nominal)
+    return float(np.median(got))
+
+
+def flop_aperture(runner):
+    """The vernier (flop_deck): first a short run with every d held, for the clock's delay to ck with its load; the
+    vernier's data edges then move by that delay's difference from FLOP_CK_REF, so that they walk across ck's real
+    edge when the clock buffer is slower or faster. Returns setup, hold, flip (s), counts and the clock's delay."""
+    setup = runner.setup
+    vdd = setup.vdd
+    lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
+    lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata flop_clock.dat v(ck)", ".endc", ".end"]
+    runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5, follow=False)
+    ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)"])
+    delay = clock_delay(ckd["time"], ckd["v(ck)"], vdd, t_first, 3)
+    shift = round((delay - FLOP_CK_REF) / 1e-13) * 1e-13
+    n_cyc = FLOP_CYCLES + 2
+    lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
     lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
     retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 1e-12 uic" for x in lines]
-    if retry == lines:
+    if tran not in lines:
         raise RuntimeError("flop: the deck has no .tran line to retry")
     runner.run_many("flop", [("flop", lines, retry)], minutes=10, follow=False)  # 1 ps if 2 ps stops
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
-    return measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD)
+    out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
+    out["ck_delay_s"], out["vernier_shift_s"] = delay, shift
+    return out
 
 
 def measure_aperture(data, vdd, t_from):
@@ -916,6 +966,7 @@ def block_params(setup, say=print):
     params.clock_jitter_ps_rms = noise_v / slope
     figures = {"rx_gain_vv": gain, "clock_slope_mv_per_ps": slope * 1e3, "tcq_ps": flop["tcq_s"] * 1e12,
                "flop_window_ps": flop["window_s"] * 1e12, "flop_flip_rise_ps": flop["flip_rise_s"] * 1e12,
+               "flop_ck_delay_ps": flop["ck_delay_s"] * 1e12, "flop_vernier_shift_ps": flop["vernier_shift_s"] * 1e12,
                "flop_flip_fall_ps": flop["flip_fall_s"] * 1e12, "flop_probe_cycles": flop["probe_cycles"],
                "front_end_stuck": edges["front_end_stuck"], "clock_path_stuck": edges["clock_path_stuck"],
                "fe_delay_rise_spread_ps": edges["fe_delay_rise_spread_s"] * 1e12,

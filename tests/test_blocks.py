@@ -197,8 +197,10 @@ def test_interpolate_codes_and_end_guesses():
 
 
 def test_level_plan_covers_every_code_once():
-    codes = list(blocks.PAIR_CODES) + list(blocks.SINGLE_CODES) + list(blocks.END_CODES)
+    codes = list(blocks.PAIR_CODES) + list(blocks.SINGLE_CODES) + list(blocks.END_CODES) + list(blocks.END_BETWEEN)
     assert sorted(codes) == list(range(13))
+    for c in blocks.END_BETWEEN:  # each interpolated code has simulated codes on both sides
+        assert c - 1 not in blocks.END_BETWEEN and c + 1 not in blocks.END_BETWEEN and 0 < c < 12
 
 
 def _exponential_lines(levels, taus, monkeypatch):
@@ -233,8 +235,8 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
     assert len(calls[1][1]) == len(blocks.SINGLE_CODES) + len(blocks.END_CODES)
     err = np.abs(out["prbs"] - levels)
-    assert np.all(err[3:11] < 0.5e-3), err * 1e3  # trained codes: within half a mV
-    assert np.all(err < 10e-3), err * 1e3          # the ends: within 10 mV
+    assert np.all(err[4:11] < 0.5e-3), err * 1e3  # codes 4..10: within half a mV
+    assert np.all(err < 12e-3), err * 1e3          # the ends: within 12 mV (1, 3, 11 interpolated)
     assert out["clock"][6] - out["prbs"][6] == pytest.approx(0.01, abs=0.5e-3)
     for code in blocks.PAIR_CODES:
         assert out["tau_s"]["prbs"][code] == pytest.approx(taus[code], rel=1e-6)
@@ -286,3 +288,13 @@ def test_line_copy_restore_outputs_drive_no_line():
     for net in restore_out:  # each restore output is on its own instance only (a load, driving nothing else)
         users = [l for l in lines if l.startswith(("x", "c", "r", "v", "i")) and net in l.split()[1:-1]]
         assert len(users) == 1, users
+
+
+def test_clock_delay_reads_the_late_edge_and_refuses_a_dead_clock():
+    t = np.arange(0, 4 * UI + 4 * blocks.CK_PERIOD, 0.5e-12)
+    for delay in (32e-12, 119e-12):  # a healthy buffer and one four times slower
+        phase = (t - 4 * UI - delay) % blocks.CK_PERIOD
+        ck = np.where(phase < blocks.CK_PERIOD / 2, 0.7, 0.0)
+        assert blocks.clock_delay(t, ck, 0.7, 4 * UI, 3) == pytest.approx(delay, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        blocks.clock_delay(t, np.zeros_like(t), 0.7, 4 * UI, 3)

@@ -33,7 +33,7 @@ def sharp(amp=0.12, t50=50.0, n=1000, xtalk=0.0, t1090=2.0):
 
 def test_params_round_trip(tmp_path):
     p = model.Params.from_json(CASE)
-    assert "Typed in" in p.note
+    assert "typed in" in p.note.lower()  # the case says where its figures come from
     path = tmp_path / "p.json"
     p.to_json(path)
     q = model.Params.from_json(path)
