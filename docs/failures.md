@@ -186,3 +186,33 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - Every ff level copy stopped on "Timestep too small" at a 5 ps largest step. Fix: retried at 2 ps.
 - The flop's vernier rule "clean old capture" never held on a toggling pattern. Fix: a capture is clean when its
   clock-to-q is within 10 % of the nominal.
+- The level decks named each line's rx_restore output r<line><tag>, which for the two neighbours is their own far
+  bump node: every neighbour was driven by its own receiver's inverter and ran off to about 95 or 620 mV, and the
+  victim's level followed the neighbours' start (397.4 against 406.5 mV at code 10). Fix: the output is q<line><tag>;
+  a test fails on the old naming. (The same slip had explained a 29 mV level drop under an earlier model fault.)
+- Neighbours started far from their level (to save decks, the end codes put on the neighbour lines) drift, and the
+  drift read into the victims 1.3 to 6 mV low. Not kept.
+- The flop's vernier placed its data edges against the clock's input edge, not against ck: with a slow rx_clkbuf
+  (the model fault) ck came 87 ps late and the block failed. Fix: a three-cycle pre-run with the data held reads
+  ck's delay, and the vernier follows it.
+- The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
+  redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
+  in rx_clkbuf's ck pull-up, which the block simulations read.
+
+## Sequencer (training)
+- With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
+  sweep needed all eight bits error-free, so the clock never passed and fell back to a code with no clock. Fix: a
+  clock code passes when every bit that passed in the first data sweep is error-free, and a clock with no passing
+  code keeps its first-sweep code.
+- At ss the clock line's level at the clock transmitter's first start code (6) lay about 30 mV below its
+  receiver's threshold (model, block figures of the first transmitter): no clock, no data code passed. Fix: start
+  code 8 (the present driver's level nearest mid-supply) and a retry of the first data sweep at the next clock codes
+  (8, 7, 9, 6, 10) for a group with no passing bit.
+- The kept transmitter codes sat a code low on several bits (statistical eye 0.140 UI at ss, bit 6): the PRBS7
+  check, with the neighbours at fixed phases, covers 127 pattern combinations and passes codes whose error rate in
+  the model's statistical eye is 1e-2 to 1e-7. Fix: the second data sweep repeats each passing code's check with the
+  receiver code one and two steps either side, and keeps the middle of the widest window that passes with margin
+  (ss 0.292 UI, ff 0.237 to 0.761, tt 0.593 to 0.657, model). A first version kept the lower of two middle codes
+  (the old tie towards code 6) and made ss worse (0.056 UI); the upper one is kept.
+- Icarus refused loop-variable indices into a two-level packed array (one array holding both margin levels'
+  trackers). Fix: one array a level.
