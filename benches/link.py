@@ -3,8 +3,10 @@
 
     python3 benches/link.py model    block simulations -> params.json -> the logic's training on the model ->
                                      the 16-bit bus at the trained codes: statistical eye, code windows, long runs
-    python3 benches/link.py lane     the same, then the transistor lane at the trained codes of bit 0 and clock 16,
-                                     and the model against the transistors on the same bits
+    python3 benches/link.py lane     the block simulations and the training as bench model (not the bus figures:
+                                     statistical eyes, windows, long runs, margin scan), then the transistor lane at
+                                     the trained codes of bit 0 and clock 16, and the model against the transistors
+                                     on the same bits
 
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (halswing/blocks.py writes its decks with them), works in $SIGNOFF_DIR,
 prints "name = number". Every figure of the bus is from the model (Python), its parameters from the block
@@ -128,13 +130,16 @@ def plot_margin(offsets, scan, path, corner):
     plt.close(fig)
 
 
-def model_part(setup):
+def model_part(setup, with_bus_figures=True):
+    """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
+    lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
     params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True))
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():
         say(name, value)
     for name in ("fe_delay_rise_ps", "fe_delay_fall_ps", "fe_shift_rise_ps_per_mv", "fe_shift_fall_ps_per_mv",
+                 "fe_charge_rise_v_ps", "fe_charge_fall_v_ps", "fe_fixed_rise_ps", "fe_fixed_fall_ps",
                  "clk_delay_rise_ps", "clk_delay_fall_ps", "flop_setup_ps", "flop_hold_ps", "flop_flip_ps", "level_tau_ns"):
         say(name, getattr(params, name))
     say("model_noise_mv_rms", params.rx_noise_mv_rms)
@@ -162,6 +167,10 @@ def model_part(setup):
     say("code_ctc", codes[16]["tx"])
     say("code_crc", codes[16]["rx"])
     (setup.folder / "training.json").write_text(json.dumps({k: v for k, v in result.items() if k != "trace"}, default=str, indent=1))
+    if not with_bus_figures:
+        note("lane mode: the bus's statistical eyes, code windows, long runs and margin scan are not run here "
+             "(bench model gives them); the bus is set at the trained codes for the comparison")
+        return params, codes, bus_at_codes(params, codes), trained
     if not trained:
         note("the bus figures below are at the codes the training left (lines that failed keep their last codes)")
     bus, widths, windows = bus_figures(params, codes, setup.folder)
@@ -197,7 +206,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         raise SystemExit("usage: benches/link.py model|lane")
     setup = lane.Setup.from_environment()
-    params, codes, bus, trained = model_part(setup)
+    params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)
     say("training_trained", int(trained))

@@ -488,7 +488,11 @@ RESP_UI = 8  # edge and crosstalk responses are recorded over 8 UI (1 ns) after 
 EVENTS = {"v_rise": ("d", 4), "v_fall": ("d", 12), "a_rise": ("a", 20), "a_fall": ("a", 28), "b_rise": ("b", 36),
           "b_fall": ("b", 44)}
 N_QUIET = 52     # bits of isolated edges; then the victim sends PRBS7 and neighbour b the clock pattern
-STUCK_DELAY = 2 * UI  # the delay the model takes for a path whose output does not follow its input within a UI
+STUCK_DELAY = 2 * UI  # the delay the model takes for a path whose output does not follow its input within PATH_SPAN
+PATH_SPAN = 2 * UI    # a front end's or clock path's output edge is paired with the input crossing before it when it
+# comes within this span: same-direction crossings of a line are at least 2 UI apart, and at ss with doubled wire
+# loads the falling delays reach about 140 ps (bench model, ss wire_scale 2: bump falls to flop-input falls 136 to
+# 144 ps), more than a UI
 N_BUSY = 20
 EDGE_TMAX = 4e-12  # largest time step of the edge run (a retry at the lane's 2 ps if it stops). The same deck at tt
 # (scratch, this transmitter) at 4 ps against 2 ps: settled values within 0.2 %, peaks within 1.3 %, the front end's
@@ -616,11 +620,11 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
     for direction, key in ((1, "rise"), (-1, "fall")):
         at_bump = crossing_times(t, data["v(rpe)"], theta, direction, t_all0, t_all1)
         at_d = crossing_times(t, data["v(xrx.d)"], vdd / 2, direction, t_all0, t[-1])
-        d = paired_delays(at_bump, at_d, UI)
+        d = paired_delays(at_bump, at_d, PATH_SPAN)
         out[f"fe_edges_{key}"] = len(d)
         if len(d) < 5:
             # A circuit result, not a failed simulation: the flop input does not follow the bump's edges this way
-            # within a UI. The model takes STUCK_DELAY (its eye then has no width).
+            # within PATH_SPAN. The model takes STUCK_DELAY (its eye then has no width).
             out[f"fe_delay_{key}_s"], out[f"fe_delay_{key}_spread_s"] = STUCK_DELAY, math.nan
             out[f"fe_edge_{key}_s"], out[f"fe_shift_{key}_s_per_v"] = math.nan, math.nan
             out["front_end_stuck"] = 1
@@ -641,6 +645,17 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
                 shift.append(np_[0] - nm[0])
         dv = thr_data[rx_code + 2] - thr_data[rx_code - 2]
         out[f"fe_shift_{key}_s_per_v"] = float(np.median(shift) / dv) if len(shift) >= 3 else math.nan
+    # The front end's speed: its charge and fixed delay per direction, from the three front ends' edges.
+    fronts = (("v(xrx.d)", rx_code), ("v(odm)", rx_code - 2), ("v(odp)", rx_code + 2))
+    for direction, key in ((1, "rise"), (-1, "fall")):
+        pairs = []
+        for node, code in fronts:
+            theta_k = thr_data[code]
+            at_bump = crossing_times(t, data["v(rpe)"], theta_k, direction, t_all0, t_all1)
+            at_d = crossing_times(t, data[node], vdd / 2, direction, t_all0, t[-1])
+            pairs += [(a, theta_k, b) for a in at_bump for b in at_d[(at_d > a) & (at_d < a + PATH_SPAN)][:1]]
+        fit = fit_front_end(t, data["v(rpe)"], pairs, direction) if out[f"fe_edges_{key}"] >= 5 else (0.0, math.nan, math.nan)
+        out[f"fe_charge_{key}_v_s"], out[f"fe_fixed_{key}_s"], out[f"fe_fit_{key}_rms_s"] = fit
     # Clock path: neighbour b's bump crossings of the clock threshold to ck rising (upward) and ckb rising (downward).
     theta_c = thr_clock[clock_code]
     tb0 = t0 + (N_QUIET + 2) * UI
@@ -648,7 +663,7 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
     for direction, key, node in ((1, "rise", "v(ck)"), (-1, "fall", "v(ckb)")):
         at_bump = crossing_times(t, data["v(rbe)"], theta_c, direction, tb0, t[-1] - UI)
         at_ck = crossing_times(t, data[node], vdd / 2, 1, tb0, t[-1])
-        d = paired_delays(at_bump, at_ck, UI)
+        d = paired_delays(at_bump, at_ck, PATH_SPAN)
         out[f"clk_edges_{key}"] = len(d)
         if len(d) < 5:
             out[f"clk_delay_{key}_s"], out["clock_path_stuck"] = STUCK_DELAY, 1
@@ -673,11 +688,61 @@ FLOP_CK_REF = 32.2e-12  # the clock's delay from its PWL edge to ck rising at vd
 # transistors): the vernier is placed as it was there, moved by the measured delay's difference from it
 
 
+FLOP_D_REF = 34.0e-12  # the data chain's delay from its PWL edge to d at vdd/2 at tt (the vernier deck of bench
+# model at tt, transistors: median 34.0 ps over its probes' edges)
+
+
+def vernier_shift(ck_delay, d_delay):
+    """How far the vernier's PWL data edges move (s, 0.1 ps grid) so that d's edges sit against ck's as they did at
+    tt: ck's delay beyond FLOP_CK_REF, less the data chain's delay beyond FLOP_D_REF (a slower chain at a slow corner
+    or with heavier wires moves d later by itself)."""
+    return round(((ck_delay - FLOP_CK_REF) - (d_delay - FLOP_D_REF)) / 1e-13) * 1e-13
+
+
+FIT_STEP = 0.25e-12  # s: the grid of the front end's overdrive integral
+
+
+def overdrive_integral(t, v, t_cross, theta, direction, span=UI):
+    """(times after t_cross (s), the integral of direction*(v - theta) from t_cross (V*s), clipped at 0 from below
+    for the integrand) on a FIT_STEP grid over span."""
+    tg = np.arange(0.0, span, FIT_STEP)
+    s = np.maximum(direction * (np.interp(t_cross + tg, t, v) - theta), 0.0)
+    return tg, np.concatenate([[0.0], np.cumsum(0.5 * (s[1:] + s[:-1]) * FIT_STEP)])
+
+
+def fit_front_end(t, v, pairs, direction, charges=None):
+    """The front end as in halswing.model.front_end_edges: each flop-input edge at the bump crossing plus the time
+    the overdrive's integral takes to reach a charge Q, plus a fixed delay D. pairs: [(bump crossing (s), threshold
+    (V), flop-input edge (s)), ...] from front ends at several thresholds on one bump v(t). Returns (Q (V*s), D (s),
+    rms residual (s)) of the least-squares fit (Q on a grid, D the mean residual); (0, nan, nan) with fewer than 4
+    edges or two thresholds (the model then keeps the constant delay)."""
+    if len(pairs) < 4 or len({round(th, 6) for _, th, _ in pairs}) < 2:
+        return 0.0, math.nan, math.nan
+    curves = [overdrive_integral(t, v, a, th, direction) for a, th, _ in pairs]
+    delays = np.array([b - a for a, _, b in pairs])
+    top = min(c[1][-1] for c in curves)
+    if not top > 0:
+        return 0.0, math.nan, math.nan
+    charges = np.linspace(top / 400, top, 400) if charges is None else np.asarray(charges)
+    best = None
+    for q in charges:
+        reach = np.array([np.interp(q, c[1], c[0]) for c in curves])  # integral rises monotonically
+        r = delays - reach
+        d = float(np.mean(r))
+        rms = float(np.sqrt(np.mean((r - d) ** 2)))
+        if best is None or rms < best[2]:
+            best = (float(q), d, rms)
+    if best[1] < 0:
+        return 0.0, math.nan, math.nan  # an edge earlier than its integral: not this front end's shape
+    return best
+
+
 def flop_deck(setup, n_cyc, shift=0.0, still=False):
     """The vernier deck's lines and probes: rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF
     of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the 34 fF that d
     carries in rx_slice, its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
-    INVx1 and 1.2 fF. still=True holds every d low (the clock's own delay with its load)."""
+    INVx1 and 1.2 fF. still=True gives every d one rising and one falling edge between ck's edges (still_edges:
+    the clock's own delay with its load, and the data chain's)."""
     vdd = setup.vdd
     t_first = 4 * UI  # the first ck rising edge (nominal, at the PWL)
     lines = ["* rx_saff aperture: vernier of data edges against the clock", lane.includes(setup, False),
@@ -694,7 +759,11 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
             values += [vdd * (1 - level), vdd * level]
             level = 1 - level
         if still:
-            times, values = [0.0, t_first], [vdd, vdd]
+            # One rising and one falling d edge a quarter period off ck's edges, for the data chain's own delay.
+            times, values = [0.0], [vdd]
+            for k, te in enumerate(still_edges(t_first)):
+                times += [te - lane.EDGE / 2, te + lane.EDGE / 2]
+                values += [vdd * (1 - k), vdd * k]  # the PWL carries the complement of d
         lines += [lane.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
                   f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
                   f"cwd{p} d{p} 0 {{34f*cap_scale*wire_scale}}",
@@ -703,6 +772,23 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
     t_end = t_first + n_cyc * CK_PERIOD
     probes = ["v(ck)"] + [f"v(d{p})" for p in range(FLOP_PROBES)] + [f"v(q{p})" for p in range(FLOP_PROBES)]
     return lines, probes, t_first, t_end
+
+
+def still_edges(t_first):
+    """The PWL edge instants of the pre-run's d (rising, then falling), a quarter period after ck's nominal edges."""
+    return t_first + 0.25 * CK_PERIOD, t_first + 1.25 * CK_PERIOD
+
+
+def data_delay(t, d, vdd, t_first):
+    """The data chain's delay (s): the mean of d's rising and falling vdd/2 crossings after their PWL edges
+    (still_edges). Raises RuntimeError when d does not follow an edge within half a period."""
+    got = []
+    for direction, te in zip((1, -1), still_edges(t_first)):
+        c = crossing_times(t, d, vdd / 2, direction, te, te + CK_PERIOD / 2)
+        if not len(c):
+            raise RuntimeError(f"flop: d does not {'rise' if direction > 0 else 'fall'} within half a period of its edge")
+        got.append(c[0] - te)
+    return float(np.mean(got))
 
 
 def clock_delay(t, ck, vdd, t_first, n_cyc):
@@ -726,11 +812,12 @@ def flop_aperture(runner):
     vdd = setup.vdd
     lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
     lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", "wrdata flop_clock.dat v(ck)", ".endc", ".end"]
+              "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
     runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5, follow=False)
-    ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)"])
+    ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
     delay = clock_delay(ckd["time"], ckd["v(ck)"], vdd, t_first, 3)
-    shift = round((delay - FLOP_CK_REF) / 1e-13) * 1e-13
+    d_delay = data_delay(ckd["time"], ckd["v(d0)"], vdd, t_first)
+    shift = vernier_shift(delay, d_delay)
     n_cyc = FLOP_CYCLES + 2
     lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
     lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -742,7 +829,7 @@ def flop_aperture(runner):
     runner.run_many("flop", [("flop", lines, retry)], minutes=10, follow=False)  # 1 ps if 2 ps stops
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
     out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
-    out["ck_delay_s"], out["vernier_shift_s"] = delay, shift
+    out["ck_delay_s"], out["vernier_shift_s"], out["d_delay_s"] = delay, shift, d_delay
     return out
 
 
@@ -951,6 +1038,10 @@ def block_params(setup, say=print):
         fe_edge_ps=fe_edge_ps,
         fe_shift_rise_ps_per_mv=float(np.nan_to_num(edges["fe_shift_rise_s_per_v"] * 1e9)),
         fe_shift_fall_ps_per_mv=float(np.nan_to_num(edges["fe_shift_fall_s_per_v"] * 1e9)),
+        fe_charge_rise_v_ps=float(edges["fe_charge_rise_v_s"] * 1e12),
+        fe_charge_fall_v_ps=float(edges["fe_charge_fall_v_s"] * 1e12),
+        fe_fixed_rise_ps=float(np.nan_to_num(edges["fe_fixed_rise_s"] * 1e12)),
+        fe_fixed_fall_ps=float(np.nan_to_num(edges["fe_fixed_fall_s"] * 1e12)),
         clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
         flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,
         rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
@@ -967,11 +1058,13 @@ def block_params(setup, say=print):
     figures = {"rx_gain_vv": gain, "clock_slope_mv_per_ps": slope * 1e3, "tcq_ps": flop["tcq_s"] * 1e12,
                "flop_window_ps": flop["window_s"] * 1e12, "flop_flip_rise_ps": flop["flip_rise_s"] * 1e12,
                "flop_ck_delay_ps": flop["ck_delay_s"] * 1e12, "flop_vernier_shift_ps": flop["vernier_shift_s"] * 1e12,
+               "flop_d_delay_ps": flop["d_delay_s"] * 1e12,
                "flop_flip_fall_ps": flop["flip_fall_s"] * 1e12, "flop_probe_cycles": flop["probe_cycles"],
                "front_end_stuck": edges["front_end_stuck"], "clock_path_stuck": edges["clock_path_stuck"],
                "fe_delay_rise_spread_ps": edges["fe_delay_rise_spread_s"] * 1e12,
                "fe_delay_fall_spread_ps": edges["fe_delay_fall_spread_s"] * 1e12,
                "fe_edges_rise": edges["fe_edges_rise"], "fe_edges_fall": edges["fe_edges_fall"],
+               "fe_fit_rise_rms_ps": edges["fe_fit_rise_rms_s"] * 1e12, "fe_fit_fall_rms_ps": edges["fe_fit_fall_rms_s"] * 1e12,
                "clk_edges_rise": edges["clk_edges_rise"], "clk_edges_fall": edges["clk_edges_fall"],
                "edge_rise_final_mv": edges["v_rise"][-1] * 1e3, "edge_fall_final_mv": edges["v_fall"][-1] * 1e3,
                "xtalk_a_rise_final_mv": edges["a_rise"][-1] * 1e3, "xtalk_b_rise_final_mv": edges["b_rise"][-1] * 1e3,

@@ -20,8 +20,21 @@ coupled step is not modelled; it is conservative). The level's own settling (lev
 Neighbours always send PRBS7 (each its own fixed phase); data lines sit side by side 0..15 with a driven PRBS guard
 line beyond 0 and beyond 15, and each clock runs between two driven PRBS guard lines (as in the lane).
 
-The receiver: the flop input d rises d_rise after v(t) crosses the threshold theta upward and falls d_fall after it
-crosses downward (theta = rx_threshold_v at the receiver's code plus the line's offset); so
+The receiver's front end (rx_amp, rx_restore, rx_clkbuf to the flop input d) as one high-gain stage of finite
+speed: after the bump crosses the threshold theta (rx_threshold_v at the receiver's code plus the line's offset) at
+t_c, its output charges at a rate set by the overdrive, and d switches at
+
+    t_d = t_c + D_int + D_fix,   D_int: the first instant where  int_{t_c}^{t_c + D_int} (+-(v(t) - theta)) dt = Q
+
+(+ for a rising, - for a falling edge; Q = fe_charge_rise_v_ps or fe_charge_fall_v_ps, D_fix = fe_fixed_rise_ps or
+fe_fixed_fall_ps, fitted in the block simulations' edge run to the flop-input edges of three front ends at codes
+rx-2, rx, rx+2 on one bump: blocks.fit_front_end). For a ramp of slope k through theta, D_int = sqrt(2 Q / k): an
+edge with little overdrive (a lone bit after a run, a level near the threshold) comes later, so the flop-input eye
+is narrower than the bump's by the spread of these delays over the pattern. A crossing that turns back before the
+integral reaches Q gives no edge (front_end_edges). Params without a charge (Q = 0, e.g. older params sets) take the
+constant delays fe_delay_rise_ps / fe_delay_fall_ps (the edge run's median at one code). Bus.send decides from the
+bump at t - d_rise and t - d_fall with d_rise, d_fall the front end's mean delays over PRBS7 at the line's level and
+threshold (front_end_delays):
     d(t) = [v(t - d_rise) > theta] AND [v(t - d_fall) > theta]   if d_rise >= d_fall   (OR otherwise).
 The clock line is the same waveform with the clock pattern (1010..., edges in the middle of the data windows) at the
 clock's codes; each clock edge's bump crossing plus the clock path's delay (clk_delay_rise_ps for ck, the flop of the
@@ -34,10 +47,13 @@ The statistical eye (Bus.stat_eye) takes the same waveform at 1e-12: the victim'
 exactly, older victim bits (mean edge shape) and every neighbour bit as independent equiprobable cursors (a
 neighbour's common part counted at each transition with probability 1/2), the noise and jitter as Gaussians, and the
 clock line's own crosstalk as a timing spread through its edge slope. The eye width is the widest span of bump
-instants with a BER under 1e-12 at both decision phases, less the flop's aperture (setup + hold) and the front
-end's rise/fall delay difference |d_rise - d_fall|. Not modelled: the front end's delay change with the overdrive
-(the block runs' fe_shift is printed, not used; the model moves an edge by the bump waveform's own crossing only),
-supply noise, and any noise but the receiver's input-referred .noise.
+instants with a BER under 1e-12 at both decision phases, less the flop's aperture (setup + hold) and the spread of
+the front end's delays (highest less lowest, both edge directions, over PRBS7 at the line's level and threshold:
+front_end_spread; with constant delays |d_rise - d_fall|), taken whole: an upper bound, as if the latest bump
+crossing also took the longest delay. Not modelled: the front end's delays under noise (its
+spread is taken on the noise-free waveform), supply noise, and any noise but the receiver's input-referred .noise.
+The block runs' fe_shift (edge move per mV of threshold) is printed, not used: the charge model gives that move
+itself.
 
 Mismatch: a threshold offset of mismatch_sigma_mv_1fin / sqrt(fins) on each device, drawn per line from a fixed
 seed; the receiver's threshold moves by the fin-weighted mean of its input devices' offsets (those on at the code; n
@@ -60,6 +76,7 @@ N_DATA = 16
 CLOCKS = (16, 17)
 BER_TARGET = 1e-12
 PRBS7_STATE = 0x7F
+FE_LEVEL_STEP_V = 0.5e-3  # front_end_delays memoises its delays per level on this grid
 
 
 def prbs7(n, state=PRBS7_STATE):
@@ -98,6 +115,11 @@ class Params:
     fe_edge_ps: float = 20.0             # the flop input's 10-90 % transition time (for its waveform in comparisons)
     fe_shift_rise_ps_per_mv: float = 0.0  # measured move of the flop input's rising edge per mV of threshold offset
     fe_shift_fall_ps_per_mv: float = 0.0  # the same for the falling edge (printed against the model's; not used)
+    fe_charge_rise_v_ps: float = 0.0     # front end's overdrive integral (V*ps) from the upward crossing to its
+                                         # flop-input edge (see front_end_edges); 0: the constant fe_delay_rise_ps
+    fe_charge_fall_v_ps: float = 0.0     # the same for downward crossings
+    fe_fixed_rise_ps: float = 0.0        # the front end's fixed delay after the integral is reached (rising)
+    fe_fixed_fall_ps: float = 0.0        # (falling)
     clk_delay_rise_ps: float = 60.0      # clock bump crossing upward to ck rising at the flops
     clk_delay_fall_ps: float = 60.0      # clock bump crossing downward to ckb rising at the flops
     flop_setup_ps: float = 1.0           # flop aperture: setup (worse data edge direction)
@@ -629,11 +651,14 @@ class Bus:
         t_dec = t_dec + self._clock_xtalk_shift(line // 8, slots, n, parity, phases)
         if noise:
             t_dec = t_dec + self.rng.normal(0, p.clock_jitter_ps_rms, n)
-        taps = np.stack([t_dec - p.fe_delay_rise_ps, t_dec - p.fe_delay_fall_ps], axis=1)
+        fe = front_end_delays(self, float(np.mean(level)), theta)
+        if fe is None:  # the flop input follows no edge at this level and threshold: the flops hold their last bit
+            return np.full(n, st.held, dtype=np.uint8)
+        taps = np.stack([t_dec - fe["rise"], t_dec - fe["fall"]], axis=1)
         v = wave(resp, rows, taps, level, nbr)
         if noise:
             v = v + self.rng.normal(0, p.rx_noise_mv_rms * 1e-3, n)[:, None]
-        out = decide(v[:, 0], v[:, 1], theta, p.fe_delay_rise_ps, p.fe_delay_fall_ps).astype(np.uint8)
+        out = decide(v[:, 0], v[:, 1], theta, fe["rise"], fe["fall"]).astype(np.uint8)
         st.held = int(out[-1])
         return out
 
@@ -673,7 +698,10 @@ class Bus:
         level = self._target(line, tx_code)
         theta = self.threshold(line, rx_code) + theta_shift_v
         raw = g.ber(level, theta)
-        d_mean = 0.5 * (p.fe_delay_rise_ps + p.fe_delay_fall_ps)
+        spread = front_end_spread(self, line, tx_code, rx_code, theta_shift_v)
+        if spread is None:  # the flop input follows no edge of the pattern: no eye
+            spread = (0.0, p.ui_ps)
+        d_mean = 0.5 * (spread[0] + spread[1])
         out = {"t_ps": g.t, "ber_raw": raw}
         if phases is None:
             out.update(width_ui=0.0, ber=np.ones_like(raw), ber_even=1.0, ber_odd=1.0, eye_from_ps=math.nan,
@@ -688,7 +716,7 @@ class Bus:
             bers[name] = conv
         ber = np.maximum(bers["even"], bers["odd"])
         width_ps, a, b = eye_from_ber(g.t, ber)
-        lost = p.flop_setup_ps + p.flop_hold_ps + abs(p.fe_delay_rise_ps - p.fe_delay_fall_ps)
+        lost = p.flop_setup_ps + p.flop_hold_ps + (spread[1] - spread[0])
         out.update(clock=True, ber=ber, width_ui=max(0.0, width_ps - lost) / p.ui_ps, eye_from_ps=a, eye_to_ps=b,
                    open_ps=width_ps, lost_ps=lost)
         for name in ("even", "odd"):
@@ -737,8 +765,8 @@ def line_waveforms(bus: Bus, line, bits, nbr_bits, tx_code, rx_code, step_ps=1.0
     """The model's noise-free waveforms of a data line sending `bits` (bit k's transmitter edge at k UI) next to
     neighbours sending nbr_bits = {'a': bits, 'b': bits} (same length; None for a still neighbour), the line
     settled at tx_code: (t (s), bump (V), flop input (V)). Before bit 0 every line holds its first bit. The flop
-    input is rail to rail, each edge a ramp of fe_edge_ps (10-90 %) at the bump's threshold crossing plus the front
-    end's delay."""
+    input is rail to rail, each edge a ramp of fe_edge_ps (10-90 %) centred where front_end_edges puts it (the
+    bump's threshold crossing plus the front end's overdrive-dependent delay)."""
     p, resp = bus.p, bus.resp
     w = resp.width
     bits = np.asarray(bits, dtype=np.int8)
@@ -763,13 +791,106 @@ def line_waveforms(bus: Bus, line, bits, nbr_bits, tx_code, rx_code, step_ps=1.0
     s = v - theta
     high = s > 0
     k = np.nonzero(high[1:] != high[:-1])[0]
-    tc = t_ps[k] + step_ps * s[k] / (s[k] - s[k + 1])
-    up = high[k + 1]
+    edges = front_end_edges(p, t_ps, s, step_ps)
     ramp = p.fe_edge_ps / 0.8
     flop = np.full(len(t_ps), p.vdd_v if s[0] > 0 else 0.0)
-    for te, rising in zip(tc + np.where(up, p.fe_delay_rise_ps, p.fe_delay_fall_ps), up):
+    for _, te, rising in edges:
         flop += (1 if rising else -1) * p.vdd_v * np.clip((t_ps - te) / ramp + 0.5, 0.0, 1.0)
     return t_ps * 1e-12, v, np.clip(flop, 0.0, p.vdd_v)
+
+
+def front_end_edges(p: Params, t_ps, s, step_ps):
+    """The front end's output edges for the bump's overdrive s = v - theta (V) on a uniform grid t_ps (step
+    step_ps): [(bump crossing (ps), flop-input edge at vdd/2 (ps), rising), ...].
+
+    The front end (rx_amp, rx_restore, rx_clkbuf) as one high-gain stage of finite speed: its output charges at a
+    rate set by the overdrive, so it reaches its switching point when the overdrive's integral since the bump's
+    crossing, int (+-s) dt, reaches the charge fe_charge_*_v_ps; the later stages add fe_fixed_*_ps. A small
+    overdrive (a short bit after a long run, a level near the threshold) so gives a later edge, and a crossing
+    that turns back before the integral is reached gives no edge. Both figures come from the block simulations'
+    edge run (blocks.fit_front_end). With fe_charge_*_v_ps = 0 the delay is the constant fe_delay_*_ps."""
+    s = np.asarray(s, dtype=float)
+    t_ps = np.asarray(t_ps, dtype=float)
+    high = s > 0
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    if len(k) == 0:
+        return []
+    tc = t_ps[k] + step_ps * s[k] / (s[k] - s[k + 1])
+    up = high[k + 1]
+    charge = {True: p.fe_charge_rise_v_ps, False: p.fe_charge_fall_v_ps}
+    fixed = {True: p.fe_fixed_rise_ps, False: p.fe_fixed_fall_ps}
+    const = {True: p.fe_delay_rise_ps, False: p.fe_delay_fall_ps}
+    state = bool(high[0])
+    out = []
+    ends = np.append(k[1:] + 1, len(s))
+    for j, (i, t_cross, rising) in enumerate(zip(k, tc, up)):
+        rising = bool(rising)
+        if rising == state:
+            continue  # the output already sits there (an earlier crossing turned back before it switched)
+        q = charge[rising]
+        if q <= 0:
+            out.append((float(t_cross), float(t_cross + const[rising]), rising))
+            state = rising
+            continue
+        # The overdrive's integral from the crossing, up to the next crossing (trapezoids on the grid).
+        seg = (1.0 if rising else -1.0) * s[i + 1:ends[j]]
+        first = 0.5 * seg[0] * (t_ps[i + 1] - t_cross) if len(seg) else 0.0
+        integral = first + np.concatenate([[0.0], np.cumsum(0.5 * (seg[1:] + seg[:-1]) * step_ps)])
+        hit = np.nonzero(integral >= q)[0]
+        if len(hit) == 0:
+            continue  # turned back (or the record ended) before the output switched
+        h = hit[0]
+        if h == 0:
+            t_q = t_cross + (t_ps[i + 1] - t_cross) * q / max(first, 1e-30)
+        else:
+            t_q = t_ps[i + 1 + h - 1] + step_ps * (q - integral[h - 1]) / max(integral[h] - integral[h - 1], 1e-30)
+        out.append((float(t_cross), float(t_q + fixed[rising]), rising))
+        state = rising
+    return out
+
+
+def front_end_spread(bus, line, tx_code, rx_code, theta_shift_v=0.0):
+    """The front end's delays (bump crossing to flop-input edge, ps) over PRBS7 on the line at its settled level
+    with PRBS neighbours (the model's noise-free waveform): (lowest, highest) over both edge directions, or None
+    when the flop input follows no edge. With constant delays this is (min, max) of fe_delay_rise_ps and
+    fe_delay_fall_ps."""
+    d = front_end_delays(bus, bus._target(line, tx_code), bus.threshold(line, rx_code) + theta_shift_v)
+    return None if d is None else (d["lo"], d["hi"])
+
+
+def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
+    """{'rise', 'fall': mean delays (ps), 'lo', 'hi': lowest and highest} of the front end (front_end_edges) over
+    PRBS7 at this level and threshold, PRBS neighbours; None when no edge gets through. Memoised per Bus."""
+    p, resp = bus.p, bus.resp
+    if p.fe_charge_rise_v_ps <= 0 and p.fe_charge_fall_v_ps <= 0:
+        return {"rise": p.fe_delay_rise_ps, "fall": p.fe_delay_fall_ps,
+                "lo": min(p.fe_delay_rise_ps, p.fe_delay_fall_ps), "hi": max(p.fe_delay_rise_ps, p.fe_delay_fall_ps)}
+    cache = bus.__dict__.setdefault("_fe_cache", {})
+    key = (round(float(level) / FE_LEVEL_STEP_V), round(float(theta), 6))  # the level on a 0.5 mV grid
+    if key in cache:
+        return cache[key]
+    level = key[0] * FE_LEVEL_STEP_V
+    if "_fe_base" not in bus.__dict__:
+        # The pattern's waveform about the level (the waveform is the level plus this), computed once per Bus.
+        w = resp.width
+        bits = np.resize(prbs7(127), n_bits).astype(np.int8)
+        pad = lambda b: np.concatenate([np.full(w - 2, b[0], dtype=np.int8), np.asarray(b, dtype=np.int8)])
+        rows = rows_of(pad(bits), w)[:n_bits]
+        nbr = [(side, rows_of(pad(prbs7(n_bits, state=st)), w)[:n_bits]) for side, st in (("a", 0x11), ("b", 0x5A))]
+        phases = np.arange(int(round(p.ui_ps / step_ps))) * step_ps
+        base = wave(resp, rows, np.tile(phases, (n_bits, 1)), 0.0, nbr).ravel()
+        bus._fe_base = ((np.arange(n_bits)[:, None] * p.ui_ps + phases[None, :]).ravel(), base)
+    t_ps, base = bus._fe_base
+    v = base + level
+    edges = [e for e in front_end_edges(p, t_ps, v - theta, step_ps) if e[0] > 16 * p.ui_ps]
+    rise = [te - tc for tc, te, r in edges if r]
+    fall = [te - tc for tc, te, r in edges if not r]
+    out = None
+    if rise and fall:
+        out = {"rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
+               "lo": float(min(rise + fall)), "hi": float(max(rise + fall))}
+    cache[key] = out
+    return out
 
 
 def lane_eyes(t, bump, flop, bits, n_pre, n_checked, vdd, bump_threshold, t_first=0.0, ui=UI_PS * 1e-12):

@@ -298,3 +298,83 @@ def test_clock_delay_reads_the_late_edge_and_refuses_a_dead_clock():
         assert blocks.clock_delay(t, ck, 0.7, 4 * UI, 3) == pytest.approx(delay, abs=1e-12)
     with pytest.raises(RuntimeError):
         blocks.clock_delay(t, np.zeros_like(t), 0.7, 4 * UI, 3)
+
+
+def front_end_case(q=0.8e-12, d0=12e-12, direction=1):
+    """A bump of ramps with unequal slopes through 0.35 V, and the flop-input edges of a front end that switches
+    when the overdrive's integral reaches q (V s), d0 later, at thresholds 0.34 and 0.36 V."""
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    v = np.full(len(t), 0.30 if direction > 0 else 0.40)
+    starts = [0.5e-9, 1.5e-9, 2.5e-9]
+    slopes = [0.5e9, 1.0e9, 2.0e9]  # V/s
+    for t0, k in zip(starts, slopes):
+        seg = (t >= t0) & (t < t0 + 0.8e-9)
+        ramp = np.clip(0.30 + k * (t - t0), 0.30, 0.40)
+        v[seg] = ramp[seg] if direction > 0 else (0.70 - ramp)[seg]
+    pairs = []
+    for theta in (0.34, 0.36):
+        for t0 in starts:
+            c = blocks.crossing_times(t, v, theta, direction, t0, t0 + 0.8e-9)[0]
+            tg, integral = blocks.overdrive_integral(t, v, c, theta, direction)
+            pairs.append((c, theta, c + np.interp(q, integral, tg) + d0))
+    return t, v, pairs
+
+
+@pytest.mark.parametrize("q, d0, direction", [(0.8e-12, 12e-12, 1), (0.3e-12, 40e-12, 1), (0.8e-12, 12e-12, -1)])
+def test_fit_front_end_recovers_charge_and_fixed_delay(q, d0, direction):
+    t, v, pairs = front_end_case(q, d0, direction)
+    got_q, got_d, rms = blocks.fit_front_end(t, v, pairs, direction, charges=np.linspace(0.05e-12, 2e-12, 391))
+    assert got_q == pytest.approx(q, rel=0.02)
+    assert got_d == pytest.approx(d0, abs=0.3e-12)
+    assert rms < 0.2e-12
+
+
+def test_fit_front_end_refuses_too_few_edges_or_one_threshold():
+    t, v, pairs = front_end_case()
+    assert blocks.fit_front_end(t, v, pairs[:3], 1)[0] == 0.0
+    one = [x for x in pairs if x[1] == 0.34]
+    assert blocks.fit_front_end(t, v, one, 1)[0] == 0.0
+
+
+def test_vernier_shift_follows_clock_and_data_chain():
+    assert blocks.vernier_shift(blocks.FLOP_CK_REF, blocks.FLOP_D_REF) == pytest.approx(0.0, abs=1e-15)
+    # a slower clock moves the data edges later; a slower data chain moves them earlier (both orders)
+    assert blocks.vernier_shift(blocks.FLOP_CK_REF + 20e-12, blocks.FLOP_D_REF) == pytest.approx(20e-12, abs=1e-15)
+    assert blocks.vernier_shift(blocks.FLOP_CK_REF, blocks.FLOP_D_REF + 20e-12) == pytest.approx(-20e-12, abs=1e-15)
+    assert blocks.vernier_shift(55.3e-12, 76.2e-12) == pytest.approx(-19.1e-12, abs=0.06e-12)
+
+
+def test_data_delay_reads_both_edges_and_refuses_a_dead_input():
+    t = np.arange(0.0, 2e-9, 0.5e-12)
+    t_first = 4 * UI
+    r, f = blocks.still_edges(t_first)
+    d = 0.7 * ((t > r + 30e-12) & (t < f + 50e-12))  # rises 30 ps, falls 50 ps after its PWL edges
+    assert blocks.data_delay(t, d, 0.7, t_first) == pytest.approx(40e-12, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        blocks.data_delay(t, np.zeros_like(t), 0.7, t_first)
+
+
+def test_flop_pre_run_drives_d_up_then_down(tmp_path):
+    # The pre-run's PWL carries d's complement (three inverters): high before the first edge, low after it, high
+    # again after the second; a swapped pair would leave d with no rising edge (data_delay then raises).
+    from halswing import lane
+    (tmp_path / "kit_cells.spice").write_text("* kit cells (test)\n")
+    setup = lane.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 0.7, "tt")
+    lines, probes, t_first, t_end = blocks.flop_deck(setup, 3, still=True)
+    text = "\n".join(lines)
+    start = text.index("vd0 ")
+    body = text[start:text.index(")", start)].split("pwl(")[1].replace("\n+", " ").split()
+    pts = np.array([float(x) for x in body]).reshape(-1, 2)
+    r, f = blocks.still_edges(t_first)
+    at = lambda x: np.interp(x, pts[:, 0], pts[:, 1])
+    assert at(r - 20e-12) == pytest.approx(0.7) and at(r + 20e-12) == pytest.approx(0.0)
+    assert at(f + 20e-12) == pytest.approx(0.7)
+
+
+def test_a_path_slower_than_a_ui_is_measured_not_stuck():
+    # at ss with doubled wires the front end's falls take about 140 ps: paired, not taken as stuck
+    a = np.array([1e-9, 1.5e-9, 2.25e-9])
+    assert np.allclose(blocks.paired_delays(a, a + 140e-12, blocks.PATH_SPAN), 140e-12)
+    # an output that never comes within the span pairs nothing
+    assert len(blocks.paired_delays(a, a + blocks.PATH_SPAN + 10e-12, blocks.PATH_SPAN)) == 0
+    assert blocks.PATH_SPAN <= 2 * UI  # same-direction crossings of a line are at least 2 UI apart

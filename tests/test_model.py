@@ -237,3 +237,68 @@ def test_a_stuck_front_end_closes_the_eye():
     assert bus.stat_eye(0, 6, 6)["width_ui"] == 0.0
     bits = model.prbs7(300)
     assert np.sum(bus.send(0, 0.0, bits, 6, 6) != bits) > 50
+
+
+def ramp_overdrive():
+    """An overdrive (V) on a 0.25 ps grid: -50 mV, an upward crossing at 100 ps with slope 1 mV/ps, held at +150 mV,
+    a downward crossing at 400 ps with slope -2 mV/ps, down to -200 mV."""
+    t = np.arange(0.0, 600.0, 0.25)
+    s = np.clip(1e-3 * (t - 100.0), -0.05, 0.15)
+    s = np.where(t > 325.0, np.maximum(0.15 - 2e-3 * (t - 325.0), -0.2), s)
+    return t, s
+
+
+def test_front_end_edges_integrate_the_overdrive():
+    t, s = ramp_overdrive()
+    # The integral k D^2 / 2 of a ramp of slope k reaches Q after D = sqrt(2 Q / k).
+    for q_r, q_f, d_r, d_f in ((0.5, 2.0, 10.0, 20.0), (2.0, 0.5, 20.0, 10.0)):  # unequal, both orders
+        p = dataclasses.replace(sharp(), fe_charge_rise_v_ps=q_r, fe_charge_fall_v_ps=q_f, fe_fixed_rise_ps=d_r,
+                                fe_fixed_fall_ps=d_f)
+        edges = model.front_end_edges(p, t, s, 0.25)
+        assert [e[2] for e in edges] == [True, False]
+        assert edges[0][0] == pytest.approx(100.0, abs=0.01) and edges[1][0] == pytest.approx(400.0, abs=0.01)
+        assert edges[0][1] == pytest.approx(100.0 + math.sqrt(2 * q_r / 1e-3) + d_r, abs=0.1)
+        assert edges[1][1] == pytest.approx(400.0 + math.sqrt(2 * q_f / 2e-3) + d_f, abs=0.1)
+
+
+def test_front_end_without_a_charge_keeps_the_constant_delays():
+    t, s = ramp_overdrive()
+    p = dataclasses.replace(sharp(), fe_delay_rise_ps=40.0, fe_delay_fall_ps=55.0)
+    edges = model.front_end_edges(p, t, s, 0.25)
+    assert [round(b - a, 6) for a, b, _ in edges] == [40.0, 55.0]
+
+
+def test_front_end_ignores_a_crossing_that_turns_back_early():
+    t = np.arange(0.0, 600.0, 0.25)
+    # a 20 ps blip 10 mV over the threshold (integral 0.2 V ps) at 100 ps, then a real rise at 300 ps
+    s = np.where((t > 100) & (t < 120), 0.01, -0.05)
+    s = np.where(t > 300, 0.1, s)
+    p = dataclasses.replace(sharp(), fe_charge_rise_v_ps=0.5, fe_charge_fall_v_ps=0.5, fe_fixed_rise_ps=5.0,
+                            fe_fixed_fall_ps=5.0)
+    edges = model.front_end_edges(p, t, s, 0.25)
+    assert len(edges) == 1 and edges[0][2] and edges[0][0] == pytest.approx(300.0, abs=0.3)
+    assert edges[0][1] == pytest.approx(300.0 + 0.5 / 0.1 + 5.0, abs=0.3)
+    # a larger charge than the blip's integral is the whole point: with a small one the blip gets through
+    p = dataclasses.replace(p, fe_charge_rise_v_ps=0.1, fe_charge_fall_v_ps=0.1)
+    assert len(model.front_end_edges(p, t, s, 0.25)) == 3
+
+
+def test_stat_eye_loses_the_front_end_delay_spread():
+    # A slow edge: the overdrive after each crossing depends on the bits before it, and so does the delay.
+    base = dataclasses.replace(sharp(t1090=150.0, t50=120.0), fe_delay_rise_ps=40.0, fe_delay_fall_ps=52.0)
+    bus = model.Bus(base, seed=1)
+    eye = bus.stat_eye(0, 6, 6)
+    assert eye["lost_ps"] == pytest.approx(base.flop_setup_ps + base.flop_hold_ps + 12.0)
+    p = dataclasses.replace(base, fe_charge_rise_v_ps=0.8, fe_charge_fall_v_ps=0.3, fe_fixed_rise_ps=15.0,
+                            fe_fixed_fall_ps=30.0)
+    bus = model.Bus(p, seed=1)
+    d = model.front_end_delays(bus, bus.settled_level(0, 6), bus.threshold(0, 6))
+    assert d["lo"] <= min(d["rise"], d["fall"]) < max(d["rise"], d["fall"]) <= d["hi"]
+    assert d["hi"] - d["lo"] > 1.0  # the pattern moves the edges
+    eye = bus.stat_eye(0, 6, 6)
+    assert eye["lost_ps"] == pytest.approx(p.flop_setup_ps + p.flop_hold_ps + d["hi"] - d["lo"])
+    # half the swing is half the overdrive: every edge later
+    half = dataclasses.replace(p, edge_rise_v=[x / 2 for x in p.edge_rise_v], edge_fall_v=[x / 2 for x in p.edge_fall_v])
+    bus_h = model.Bus(half, seed=1)
+    d_h = model.front_end_delays(bus_h, bus_h.settled_level(0, 6), bus_h.threshold(0, 6))
+    assert d_h["rise"] > d["rise"] + 1.0 and d_h["fall"] > d["fall"] + 1.0
