@@ -2,11 +2,12 @@
 """The README's table of results: every row of the specification at every corner, from the figures that a signoff
 run wrote (its spec/values.csv), with the limits from the locked limits file.
 
-    python3 scripts/results_table.py VALUES_CSV [--limits signoff/halswing.limits.toml] [--run "words"]
+    python3 scripts/results_table.py VALUES_CSV [--limits signoff/halswing.limits.toml]
 
 prints a Markdown table: a line a row, a column for each corner with wire loads as estimated and with them doubled
 (wire_scale 2), a dash where the row has no figure there (a row that runs at fewer corners, or a run that gave no
-value, which the sign-off lists). Values print as signoff wrote them, to four significant figures.
+value, which the sign-off lists). Values print as signoff wrote them, to four significant figures; a row with several
+values at one place (one a mismatch seed) prints their range and count.
 """
 import argparse
 import csv
@@ -32,7 +33,8 @@ def place(where):
 
 
 def read_values(path):
-    """{row: {(corner, wire): value}} from values.csv; raises on a missing file, column or unreadable value."""
+    """{row: {(corner, wire): [values]}} from values.csv (a row with samples, such as one value a mismatch seed, has
+    several at one place); raises on a missing file, column or unreadable value."""
     with open(path, newline="") as fh:
         reader = csv.DictReader(fh)
         need = {"row", "where", "value", "unit"}
@@ -40,10 +42,17 @@ def read_values(path):
             raise ValueError(f"{path}: columns {reader.fieldnames}, need {sorted(need)}")
         out = {}
         for rec in reader:
-            out.setdefault(rec["row"], {})[place(rec["where"])] = (float(rec["value"]), rec["unit"])
+            out.setdefault(rec["row"], {}).setdefault(place(rec["where"]), []).append(float(rec["value"]))
     if not out:
         raise ValueError(f"{path}: no figures")
     return out
+
+
+def cell(values):
+    """One value as it is; several (one a seed) as their range and count."""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)})"
 
 
 def limit_text(spec):
@@ -65,13 +74,15 @@ def table(values, specs):
         got = values.get(name, {})
         cells = []
         for col in cols:
-            cells.append(f"{got[col][0]:.4g}" if col in got else "-")
+            cells.append(cell(got[col]) if col in got else "-")
         source = "model" if spec["figure"].startswith("model.") else (
             "logic (Icarus)" if spec["figure"].startswith("logic.") else "transistors")
         if spec["figure"].startswith("lane.model_"):
             source = "model against transistors"
         if spec["figure"].startswith("channel."):
             source = "channel ladder in ngspice"
+        if spec["figure"].startswith("flow."):
+            source = "the logic's flow (not built)"
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")

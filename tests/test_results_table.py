@@ -25,12 +25,15 @@ def test_known_table(tmp_path):
                         "rx_swing,tt wire_scale=1.0,110.83,mV,schematic\n"
                         "rx_swing,ss wire_scale=1.0,88.6754,mV,schematic\n"
                         "rx_swing_wire2x,ff wire_scale=2.0,155.2,mV,schematic\n"
-                        "stat_eye_width,ss,0.292,UI,schematic\n")
+                        "stat_eye_width,ss,0.292,UI,schematic\n"
+                        "stat_eye_width,tt,0.61,UI,schematic\n"
+                        "stat_eye_width,tt,0.532,UI,schematic\n")
     lines = rt.table(rt.read_values(p), SPECS).splitlines()
     assert lines[2] == "| rx_swing | 80 to 170 | mV | 110.8 | 88.68 | - | - | - | - | transistors |"
     # a doubled-wire figure lands in the doubled column of its corner, not in the estimated one
     assert lines[3] == "| rx_swing_wire2x | 80 to 170 | mV | - | - | - | - | - | 155.2 | transistors |"
-    assert lines[4] == "| stat_eye_width | >= 0.3 | UI | - | 0.292 | - | - | - | - | model |"
+    # several values at one place (one a seed) print as their range and count, in either order of the records
+    assert lines[4] == "| stat_eye_width | >= 0.3 | UI | 0.532 to 0.61 (2) | 0.292 | - | - | - | - | model |"
 
 
 def test_place_and_refusals(tmp_path):

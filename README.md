@@ -52,35 +52,76 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, 0.15 fF on every leaf net and the estimated wire
-loads; no layout exists), simulated in ngspice 45 with the ASAP7 BSIM-CMG models, unless it says otherwise. The
-lane's figures come from bench `lane` (benches/lane.py): 32 preamble bits, then the 383 checked bits (255 PRBS7,
-64 ones, 64 zeros), then 24 tail bits at 8 Gb/s, both neighbours driven with their own PRBS7, codes from the
-block-level sweeps at the same corner (all four codes came out 6 at tt). They were made by `signoff run signoff/halswing.toml` in .ci/run on a
-clean clone on 2026-12-19 (verdict SIGNOFF OPEN: everything that failed is in signoff/pending). The channel's come from bench `channel` at tt.
+The table holds every row of the specification at every corner, with wire loads as estimated and with every one of
+them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures (spec/values.csv) of one run:
+`.ci/run` on a clean clone of commit 949b360 with shared/ beside it and an empty HOME, on 2026-12-19 (its sign-off
+ran for 29 minutes before its faults; verdict below). "transistors" is ngspice 45 on the schematic netlists with the
+ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the estimated wire loads (no layout exists); "model" is
+halswing/model.py on block figures that the same bench simulated at that corner; "logic" is the RTL in Icarus.
+The lane (bench lane): 32 preamble bits, the 383 checked bits (255 PRBS7, 64 ones, 64 zeros), 12 tail bits at
+8 Gb/s, both neighbours driven with their own PRBS7, every line started at the settled level that the block
+simulations measured at its code, at the codes that the logic found on the model for bit 0 and its clock
+(tx / rx: tt 8 / 5, clock 7 / 5; ss 9 / 4, clock 8 / 4; ff 7 / 6, clock 8 / 6). A short run proves no low error
+rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits
+at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
-| row (the specification's limit) | figure | source |
-|---|---|---|
-| bit errors at tt (0) / bits checked (at least 383) | 0 / 383 | lane, tt, transistors |
-| receiver bump swing (80 to 170 mV peak-to-peak) | 110.2 mV | lane, tt, transistors |
-| eye width at the flop input (at least 0.5 UI) | 0.859 UI | lane, tt, transistors |
-| energy per bit (at most 0.5 pJ/bit; stretch 0.3) | 0.0298 pJ/bit (data 0.0210, clock / 8 0.0089) | lane, tt, transistors |
-| a full-swing inverter on the same channel (printed) | 0.0672 pJ/bit (0.820 pF at the pattern's transition density) | lane, tt, from the channel's capacitance |
-| bit errors at tt with every wire load doubled (0) | 0 / 383; swing 122.5 mV, eye 0.841 UI, 0.0436 pJ/bit | lane, tt, wire_scale 2, transistors |
-| latency, first checked bit's window to its rxd sample | 685 ps | lane, tt, transistors |
-| channel loss at 4 GHz (1.9 to 2.1 dB) | 1.958 dB | channel, ladder in ngspice |
-| channel fit error, DC to 16 GHz (at most 0.25 dB) | 0.080 dB | channel, ladder against the scikit-rf model |
-| channel 125 ps pulse error (at most 5 %) | 1.78 % | channel, ngspice against the model's inverse FFT |
-| channel capacitance to ground / to a neighbour | 0.4004 pF / 0.0600 pF | channel, ngspice .ac |
+| row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
+|---|---|---|---|---|---|---|---|---|---|
+| prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
+| prbs_corners | <= 0 | bits | 0 | 10 | 0 | - | - | - | transistors |
+| prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 110.8 | 90.05 | 160.4 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.7943 | 0.2816 | 0.8905 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03376 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03376 | - | - | - | - | - | transistors |
+| full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
+| model_height_agree | <= 20 | % | 0.07986 | 8.89 | 0.1171 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 13.12 | 80.69 | 3.272 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 27 | 0 | transistors |
+| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 107.5 | 97.41 | 160.1 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.8168 | 0.1979 | 0.8326 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04651 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -5.005 to 0.1725 (30) | -6.165 to 0.189 (30) | -3.658 to -0.282 (30) | - | - | - | transistors |
+| rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | -5.081 to 6.636 (30) | 2.66 to 14.47 (30) | -8.04 to 3.505 (30) | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.6 | 175.2 | 189.2 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 205.9 | 199.6 | 199.2 | - | - | - | transistors |
+| channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
+| channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
+| channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
+| channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
+| channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
+| stat_eye_width | >= 0.3 | UI | 0.5318 | 0.02686 | 0.6969 | - | - | - | model |
+| training_time | <= 10 | us | 5.097 | 4.369 | 5.335 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
+| logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
+| logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
+| logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
+| logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
+| flow_setup_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
+| flow_hold_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
+| flow_setup_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
+| flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
+| flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
 
-Not met yet, or not built (signoff/pending lists each with its reason; figures from the same CI run of
-`signoff run signoff/halswing.toml`, transistors): at ss the lane stops, its data line sitting 302 mV against a
-threshold of 332 mV at the codes the block-level sweeps pick (the sweep read 334 mV); at ff 10 of 383 bits fail for
-the same reason (347 mV against 369 mV; eye 0.296 UI, swing 160.8 mV); at ff with every wire load doubled the
-swing is 175.2 mV (0 errors, eye 0.846 UI); the same rows at ss with doubled wire loads; the model and its
-agreement rows; the trim benches; the logic, its flow and the four faults.
+Further figures of the same run: latency from the first checked bit's window to its rxd sample 688 / 811 / 631 ps
+(tt / ss / ff, transistors); energy at tt 0.0338 pJ/bit = data 0.0238 + clock / 8 0.0100, against 0.0672 pJ/bit
+for a full-swing inverter on the same 0.820 pF line at the pattern's transition density (from the channel's
+capacitance); bump eye at the receiver's threshold 0.878 UI / 50.2 mV at tt (transistors); the model's noise 0.188 /
+0.250 / 0.191 mV rms (input-referred, from .noise) and clock jitter 0.065 / 0.242 / 0.038 ps rms (tt / ss / ff).
 
-![eye at the flop input, tt](docs/eye_tt.png)
+Not met (signoff/pending has each with its figure and what was tried): at ss the logic trained bit 0 on the model to
+transmitter code 9, where the line's level sits 12 mV above the threshold and the transistor lane's bump eye (0.487
+UI) is far narrower than the model's (0.755 UI), so 10 of 383 bits fail and the flop-input eye is 0.282 UI (a
+scratch run of bench lane at code 8, from an earlier model, had 0 errors and 0.707 UI); the model's flop-input
+width is then 80.7 % off; at ss with doubled wire loads 27 bits fail (eye 0.198 UI); the statistical eye at ss is
+0.027 UI (model); the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met
+(0.034 against 0.3 pJ/bit), the transmitter window is 1 to 2 codes against 3.
+
+![eye at the flop input, tt (transistors, bench lane of that run)](docs/eye_tt.png)
+
+![margin scan, tt: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan_tt.png)
 
 ## Set-up and the two commands
 

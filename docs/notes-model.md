@@ -1,0 +1,46 @@
+# Notes: the model (halswing/model.py) and its block simulations (halswing/blocks.py)
+
+The model is Python (NumPy, SciPy); its equations stand in the opening text of halswing/model.py. Its parameters
+come from block simulations that benches `model` and `lane` (benches/link.py, one script) run at the corner that
+signoff gives, through the corner's header and the leaves' netlists; no bench shares a result with another.
+
+## Block simulations, each a plain ngspice deck written by halswing/blocks.py (transistors)
+| figure | how |
+|---|---|
+| each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
+| the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours: two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), the level where the drift is zero and the time constant from the drift's slope; one start at codes 5, 6, 8, 9 from the pairs' interpolation and at 0, 2, 12; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
+| the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
+| the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
+| the clock path's delay to ck and ckb | the clock pattern on the neighbour line through rx_clock |
+| the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays) |
+| the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
+| the clock path's random jitter | that noise over the clock line's slope at its crossing |
+
+## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
+- Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no
+  other source of noise.
+- Jitter: the clock path's random jitter, Gaussian, from that noise over the clock's slope; no transmitter jitter and
+  no supply-induced jitter.
+- Mismatch: 15 mV of threshold offset for a one-fin device, over sqrt(fins), drawn per line of the bus from a fixed
+  seed (bit 0 and group 0's clock draw none: they are the nominal ones that the transistor lane carries); the
+  receiver's threshold moves by the fin-weighted mean of its input devices' offsets, the transmitter's level by the
+  fin-weighted mean over its pad devices (a first-order stand-in for the current mismatch's effect on the level).
+- The statistical eye at 1e-12: the victim's recent bits enumerated, older bits and every neighbour bit as
+  independent equiprobable cursors, less the flop's aperture and the spread of the front end's delays, taken whole
+  (an upper bound of the loss). Any error rate it gives is an estimate with this noise and jitter; the long runs
+  (10^5 bits of PRBS7 through every bit of the bus) count errors of the bit-true model with the same noise and
+  jitter drawn from fixed seeds.
+
+## Training on the model
+halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
+side: the serialisers' bits go to the model at the codes the logic drives, and the bits the model's flops decide come
+back into the deserialisers, rotated by a fixed-seed count of bits a line (the receive divider's unknown phase).
+Bench `model` prints the training time from the logic's own cycle count, the codes of every line, the statistical
+eye of every bit at its trained codes, the narrowest transmitter window, the long runs' counts and a margin scan
+(eye width against threshold offset, margin_scan.png in its run folder).
+
+## The model against the transistors
+Bench `lane` runs the model on the same bits, codes and neighbour patterns as the transistor lane and prints the
+differences of eye width and height at the flop input (rows model_width_agree and model_height_agree) and at the
+receiver bump. The eye height at the flop input is that of a rail-to-rail signal, so the row on it says little; the
+bump's height and the flop input's width are the figures that test the model.
