@@ -159,29 +159,13 @@ def nearest_code(table, value):
 CH_PORTS = ("d", "a", "b")
 
 
-def channel_ic_text(text):
-    """The generated channel's text as hs_channel_ic, its T lines' initial voltages the parameters vd, va, vb.
-    Under uic a T line without IC starts discharged: a line started at its level by `.ic` on its nodes then shares
-    its charge with the T line (which holds about 0.6 of the trace's capacitance) and starts far below it."""
-    text, n = re.subn(r"^\.subckt hs_channel (.*)$", r".subckt hs_channel_ic \1 vd=0 va=0 vb=0", text, flags=re.M)
-    text = re.sub(r"^\.ends hs_channel\s*$", ".ends hs_channel_ic", text, flags=re.M)
-    out, count = [], 0
-    for line in text.splitlines():
-        m = re.match(r"^(T_([dab]) .*)$", line)
-        if m:
-            v = {"d": "vd", "a": "va", "b": "vb"}[m.group(2)]
-            line = f"{m.group(1)} IC={{{v}}}, 0, {{{v}}}, 0"
-            count += 1
-        out.append(line)
-    if n != 1 or count != 3:
-        raise ValueError(f"channel: expected one hs_channel with three T lines (T_d, T_a, T_b), found {n} and {count}")
-    return "\n".join(out) + "\n"
-
-
 def channel_ic_netlist(setup):
-    """Writes channel_ic_text of the generated channel into the run folder; returns its path."""
+    """Writes the generated channel as hs_channel_ic (lane.channel_with_ic: its T lines charged at the parameters vd,
+    va, vb; under uic a T line without IC starts discharged, and a line started at its level by `.ic` on its nodes
+    then shares its charge with the T line, which holds about 0.6 of the trace's capacitance) into the run folder;
+    returns its path."""
     path = setup.folder / "channel_ic.spice"
-    path.write_text(channel_ic_text(lane.channel_netlist().read_text()))
+    path.write_text(lane.channel_with_ic(lane.channel_netlist().read_text()))
     return path
 
 

@@ -63,18 +63,6 @@ def test_level_prbs_window_falls_on_its_phase():
     assert np.array_equal(got[blocks.LEVEL_SKIP:blocks.LEVEL_SKIP + 20], p[114:134])
 
 
-def test_channel_ic_text():
-    text = "\n".join([".subckt hs_channel d_near d_far a_near a_far b_near b_far vss", "R1 d_near d4 1",
-                      "T_d d4 vss d_far vss z0=50 td=10p", "T_a a4 vss a_far vss z0=50 td=10p",
-                      "T_b b4 vss b_far vss z0=50 td=10p", ".ends hs_channel"])
-    out = blocks.channel_ic_text(text)
-    assert ".subckt hs_channel_ic d_near d_far a_near a_far b_near b_far vss vd=0 va=0 vb=0" in out
-    assert "T_a a4 vss a_far vss z0=50 td=10p IC={va}, 0, {va}, 0" in out
-    assert out.strip().endswith(".ends hs_channel_ic")
-    with pytest.raises(ValueError):
-        blocks.channel_ic_text(text.replace("T_b b4 vss b_far vss z0=50 td=10p\n", ""))
-
-
 NETLIST = """
 .subckt rx_amp in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss
 N1 out in vdd vdd pmos_lvt l=20n nfin=10
