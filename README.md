@@ -54,8 +54,10 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 The table holds every row of the specification at every corner, with wire loads as estimated and with every one of
 them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures (spec/values.csv) of one run:
-`.ci/run` on a clean clone of commit 949b360 with shared/ beside it and an empty HOME, on 2026-12-19 (its sign-off
-ran for 29 minutes before its faults; verdict below). "transistors" is ngspice 45 on the schematic netlists with the
+`.ci/run` on a clean clone of commit 949b360 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took 40.7 minutes on 8 cores, its
+sign-off's rows 29 minutes of that and the faults 9.5; the run ended SIGNOFF FAIL because signoff/pending at that commit
+still listed six rows that the run met and lacked the model fault's row, and the list has been set to that run's
+failures since; no figure changed). "transistors" is ngspice 45 on the schematic netlists with the
 ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the estimated wire loads (no layout exists); "model" is
 halswing/model.py on block figures that the same bench simulated at that corner; "logic" is the RTL in Icarus.
 The lane (bench lane): 32 preamble bits, the 383 checked bits (255 PRBS7, 64 ones, 64 zeros), 12 tail bits at
@@ -116,7 +118,8 @@ transmitter code 9, where the line's level sits 12 mV above the threshold and th
 UI) is far narrower than the model's (0.755 UI), so 10 of 383 bits fail and the flop-input eye is 0.282 UI (a
 scratch run of bench lane at code 8, from an earlier model, had 0 errors and 0.707 UI); the model's flop-input
 width is then 80.7 % off; at ss with doubled wire loads 27 bits fail (eye 0.198 UI); the statistical eye at ss is
-0.027 UI (model); the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met
+0.027 UI (model), so the model fault, which takes that row from 0.532 to 0 UI at tt, can't count as caught
+yet; the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met
 (0.034 against 0.3 pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ![eye at the flop input, tt (transistors, bench lane of that run)](docs/eye_tt.png)
