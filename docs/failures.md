@@ -216,3 +216,19 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   (the old tie towards code 6) and made ss worse (0.056 UI); the upper one is kept.
 - Icarus refused loop-variable indices into a two-level packed array (one array holding both margin levels'
   trackers). Fix: one array a level.
+
+## The model against the transistor lane
+- At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes
+  agreed. Cause: the front end's delay moves with the overdrive (rises 86.9 to 98.4 ps, falls 91.5 to 103.8 ps at
+  ss), and the model used one constant delay per direction, measured at another receiver code. Fix: the front end
+  as a high-gain stage of finite speed (an edge comes when the integral of the overdrive since the crossing reaches a
+  charge Q fitted in the block edge run at three receiver codes); 5.2 % against the stored lane.
+- At ss with doubled wire loads the flop's vernier found too few data edges near the clock: its data edges
+  followed the clock's delay but not the data inverters' own (34 ps at tt, 76 ps there). Fix: the pre-run reads
+  both delays. Its first form swapped the data's polarity (the data never rose); a test now fails on that.
+- At ss with doubled wire loads falling flop-input edges (136 to 144 ps) fell outside the one-UI window that pairs
+  them with the bump's crossing, and were taken as stuck. Fix: a two-UI window.
+- With the finite-speed front end the logic trained bit 0 at ss to transmitter code 9, where the line's level sits
+  12 mV above the threshold: the transistor lane's bump eye there is 0.487 UI against the model's 0.755, and 10 of
+  383 bits fail (CI run of 949b360). Cause: the model's edge responses are taken at one level, and the driver's
+  pulses are not symmetric away from it. Not fixed yet (signoff/pending).
