@@ -145,5 +145,6 @@ signoff/pending is the one list of what is not met or not built yet; CI prints i
 design failure met, with its cause and fix; docs/conventions.md the design conventions; docs/notes-tx.md,
 notes-rx.md, notes-ck.md and notes-ch.md the block benches' figures per block (first cuts; the transmitter's
 tx_pulse and tx_drive have been redesigned since, and their cells' texts hold their present figures),
-docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic. docs/channel_loss.png is the
+docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
+its block simulations. docs/channel_loss.png is the
 channel's loss (model and ladder).
