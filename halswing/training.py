@@ -6,7 +6,8 @@ analog side a model.Bus (halswing/model.py).
 runs the 16-bit bus from reset through training to done and returns
     {'training_us': start of training to done (the logic's own cycle count at the 1 GHz word clock),
      'done', 'fail', 'timed_out': the status flags,
-     'codes': {line: {'tx': k, 'rx': k}} for lines 0..17 (16, 17 the groups' clocks), as trained,
+     'codes': {line: {'tx': k, 'rx': k}} for lines 0..17 (16, 17 the groups' clocks), as trained (a data line's
+              rx code is the one the receiver centring RXC kept),
      'windows': {line: (lo, hi)} the widest error-free transmitter window of the last sweep (None where none passed),
      'errors': {line: the 13-bit error register}, 'rx_fail', 'tx_fail', 'timed_out_lines': lists of lines,
      'margin': {data line: {'level': 3, 2, 1 or 0, 'window': (lo, hi) or None}} the window DTX2 kept the code from:
@@ -14,8 +15,16 @@ runs the 16-bit bus from reset through training to done and returns
               0 none (rtl/hs_sequencer.sv's step 5),
      'ck_dtx1': {clock line: {'code': k, 'try': n}} the clock code of each group's last DTX1 sweep and its try
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
-     'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on: the code just left,
-              and for a transmitter sweep the error words its check counted (for a clock, its group's sum)}
+     'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step 6)
+              widest run of error-free receiver codes at the line's trained tx code (None where none passed),
+     'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
+     'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
+     'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on ('dtx1-tx',
+              'rxc-rx', ...: the step, then which code): the code just left, and for a transmitter sweep (and for
+              a data line's receiver code in RXC) the error words its check counted (for a clock, its group's
+              sum); a sweep's first entry, the line leaving its code of before the step, carries what the checker
+              held then, and its last code is left as the next step begins, so that entry carries the next
+              step's name}
 and raises RuntimeError when the simulation does not run or the test inside it fails.
 
 The loop (class Link, one call of step() a word period at the wrapper's tick):
@@ -59,10 +68,11 @@ CK_TRIES = 5      # DTX1's sweeps a group may take, each at its next clock code 
 BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this code) when it names none
 
 # The register map of rtl/hs_regs.sv
-A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY = range(9)
+A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY, A_RCFAIL = range(10)
 MODE_MISSION, MODE_REFERENCE, MODE_IDLE = 0, 1, 2
-STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "align", 7: "fin"}
-STEP_ALIGN = 6
+STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "rxc", 7: "align", 8: "fin"}
+STEP_RXC = 6
+STEP_ALIGN = 7
 
 
 def a_codes(line):
@@ -79,6 +89,13 @@ def a_force(line):
 
 def a_margin(line):
     return 0x43 + 4 * line
+
+
+def a_rxwin(line):
+    """RXWIN of a data line 0..15 (the receiver centring's window)."""
+    if not 0 <= line < N_DATA:
+        raise ValueError(f"RXWIN: no data line {line}")
+    return 0x90 + line
 
 
 # ------------------------------------------------------------------------------------------------ pure helpers
@@ -153,6 +170,15 @@ def margin_middle(lo, hi):
     return (lo + hi + 1) // 2
 
 
+def rx_middle(lo, hi):
+    """The receiver code the receiver centring (RXC, rtl/hs_sequencer.sv's step 6) keeps in its run (lo, hi) of
+    error-free receiver codes: its middle; of two middle codes the lower one (the check's run reaches further past
+    the error-free run at its top, see the sequencer's header)."""
+    if not 0 <= lo <= hi < N_CODES:
+        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
+    return (lo + hi) // 2
+
+
 def decode_margin(word):
     """The MARGIN register of a data line (rtl/hs_regs.sv): {'level': 0..3, 'window': (lo, hi) or None (level 0)}.
     Raises ValueError for a word no sequencer writes (bits outside 11:8, 7:4, 1:0, an edge past 12, lo > hi)."""
@@ -167,6 +193,25 @@ def decode_margin(word):
     if not lo <= hi < N_CODES:
         raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
     return {"level": level, "window": (lo, hi)}
+
+
+def decode_rxwin(word):
+    """The RXWIN register of a data line (rtl/hs_regs.sv): {'window': (lo, hi) or None (no run found),
+    'before': the receiver code before RXC}. Raises ValueError for a word no sequencer writes (bits 11:9 set, an
+    edge or code past 12, lo > hi, edges without a run)."""
+    word = int(word)
+    if word & 0x0E00 or not 0 <= word <= 0xFFFF:
+        raise ValueError(f"0x{word:04x} is not an RXWIN word")
+    lo, hi, found, before = word & 15, (word >> 4) & 15, (word >> 8) & 1, word >> 12
+    if before >= N_CODES:
+        raise ValueError(f"0x{word:04x}: receiver code {before} is not within 0..12")
+    if not found:
+        if lo or hi:
+            raise ValueError(f"0x{word:04x}: a window without a run")
+        return {"window": None, "before": before}
+    if not lo <= hi < N_CODES:
+        raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
+    return {"window": (lo, hi), "before": before}
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -366,7 +411,8 @@ class Link:
         counts = unpack(int(self.top.err_counts.value), N_DATA, 8) @ (1 << np.arange(8))
         for line, which in changed:
             errors = None
-            if which == "tx" and step in ("dtx1", "ctx", "dtx2"):
+            if (which == "tx" and step in ("dtx1", "ctx", "dtx2")) or (which == "rx" and step == "rxc"
+                                                                       and line < N_DATA):
                 errors = int(counts[line]) if line < N_DATA else int(counts[8 * (line - 16):8 * (line - 15)].sum())
             self.trace.append((round(float(t_ns), 3), line, f"{step}-{which}", int(prev[which][line]), errors))
 
@@ -413,7 +459,7 @@ class Link:
     async def status(self):
         s = await self.read(A_STATUS)
         return dict(busy=s & 1, done=(s >> 1) & 1, fail=(s >> 2) & 1, timed_out=(s >> 3) & 1,
-                    step=(s >> 4) & 7, to_step=(s >> 8) & 7)
+                    step=(s >> 4) & 15, to_step=(s >> 8) & 15)
 
     async def train(self, mode=MODE_MISSION, max_words=40000):
         """Start training and wait for done (or max_words): returns (status, sim ns from start to done seen)."""
@@ -439,9 +485,10 @@ class Link:
         tom = await self.read(A_TOMASK)
         aligned = await self.read(A_ALIGNED)
         cktry = await self.read(A_CKTRY)
+        rcf = await self.read(A_RCFAIL)
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
-        codes, windows, errors, slips, forced, margin = {}, {}, {}, {}, {}, {}
+        codes, windows, errors, slips, forced, margin, rx_windows, rx_dtx2 = {}, {}, {}, {}, {}, {}, {}, {}
         for line in range(N_LINES):
             c = await self.read(a_codes(line))
             e = await self.read(a_err(line))
@@ -452,13 +499,16 @@ class Link:
             if line < N_DATA:
                 slips[line] = e >> 13
                 margin[line] = decode_margin(await self.read(a_margin(line)))
+                rw = decode_rxwin(await self.read(a_rxwin(line)))
+                rx_windows[line], rx_dtx2[line] = rw["window"], rw["before"]
             forced[line] = {"force": f >> 15, "tx": f & 15, "rx": (f >> 4) & 15}
         return {"training_us": cycles / 1000.0, "training_cycles": cycles, "done": bool(st["done"]),
                 "fail": bool(st["fail"]), "timed_out": bool(st["timed_out"]), "to_step": st["to_step"],
                 "codes": codes, "windows": windows, "errors": errors, "rx_fail": rx_fail, "tx_fail": tx_fail,
                 "timed_out_lines": [i for i in range(N_DATA) if (tom >> i) & 1],
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
-                "margin": margin,
+                "margin": margin, "rx_windows": rx_windows, "rx_dtx2": rx_dtx2,
+                "rc_fail": [i for i in range(N_DATA) if (rcf >> i) & 1],
                 "rotation": [int(r) for r in self.rotation],
                 "ck_dtx1": {16 + g: {"code": (cktry >> (8 * g)) & 15, "try": (cktry >> (8 * g + 4)) & 15}
                             for g in range(2)}}
@@ -564,7 +614,7 @@ def train(params_path, workdir, seed=1, bus_factory=None):
     if failed or not out.exists():
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
-    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin"):
+    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     res["trace"] = [tuple(e) for e in res["trace"]]
     return res

@@ -11,10 +11,11 @@
 // Every output is a register or a function of registers, all reset, except rx_word's source (sr in
 // hs_deserialiser), which fills from rxd during the reset.
 // What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
-// its reset test reads all 644 output bits) and Yosys's read_slang and synth (12693 generic cells, 2109 of them
-// flops, with the DTX1 clock retry; before it about 11.7k, and mapped in a scratch run onto the asap7 RVT TT cells
-// about 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun with the retry). Not yet run: the
-// kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (21465 generic cells, 3077 of them
+// flops, with the receiver centring RXC; 19098 and 2772 before it, 12693 and 2109 before DTX2's margin checks,
+// about 11.7k before the DTX1 clock retry, and mapped in a scratch run then onto the asap7 RVT TT cells about
+// 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun since). Not yet run: the kit's OpenROAD
+// flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
 module halswing_top (
     input  logic         clk,
     input  logic         clk2,
@@ -45,11 +46,12 @@ module halswing_top (
     logic [17:0]       rx_fail, tx_fail, force_en;
     logic [15:0]       to_mask, train_cycles;
     logic              busy, done, fail, timed_out, start;
-    logic [2:0]        step, to_step;
+    logic [3:0]        step, to_step;
     logic [1:0]        mode;
     logic [1:0][3:0]   ck_try, ck_dtx1;
     logic [15:0][1:0]  m_level;
-    logic [15:0][3:0]  m_lo, m_hi;
+    logic [15:0][3:0]  m_lo, m_hi, rw_lo, rw_hi, rx_pre;
+    logic [15:0]       rc_fail, rw_found;
 
     // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
     // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
@@ -77,7 +79,8 @@ module halswing_top (
         .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi), .err(err), .rx_fail(rx_fail), .tx_fail(tx_fail),
         .to_mask(to_mask), .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step),
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
-        .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi));
+        .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
+        .rx_pre(rx_pre), .rc_fail(rc_fail));
 
     hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -85,7 +88,8 @@ module halswing_top (
         .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step), .to_step(to_step),
         .rx_fail(rx_fail), .tx_fail(tx_fail), .to_mask(to_mask), .train_cycles(train_cycles),
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
-        .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi));
+        .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
+        .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes

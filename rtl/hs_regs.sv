@@ -4,8 +4,9 @@
 // Map (16-bit words; line L = 0..15 data bits, 16 and 17 the clocks of groups 0 and 1):
 //   0x00 CTRL     write: bit 0 = 1 starts training (ignored while training); bits 5:4 mode (0 mission,
 //                 1 reference, 2 idle). Read: mode in bits 5:4.
-//   0x01 STATUS   bit 0 busy, 1 done, 2 fail, 3 timed out; bits 6:4 the present step, 10:8 the step that timed out
-//                 (steps as in hs_sequencer: 1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 ALIGN).
+//   0x01 STATUS   bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that timed out
+//                 (steps as in hs_sequencer: 1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 RXC, 7 ALIGN, 8 done).
+//                 Fail is set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL.
 //   0x02 RXFAIL   data lines whose receiver sweep never turned
 //   0x03 TXFAIL   data lines with no passing transmitter code
 //   0x04 CKFAIL   bits 1:0 clocks' receiver sweep never turned, bits 3:2 clocks with no passing code
@@ -14,6 +15,8 @@
 //   0x07 ALIGNED  data lines aligned
 //   0x08 CKTRY    the data transmitters' first sweep (DTX1) per group: bits 3:0 group 0's clock transmitter code
 //                 in its last try, 7:4 that try (0 = the start code, 1 the next code, ...); 11:8, 15:12 group 1's
+//   0x09 RCFAIL   data lines with no error-free receiver code in the receiver centring (RXC): each kept its
+//                 receiver code of DTX2 (RXWIN's bits 15:12)
 //   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
 //   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
 //   0x43 + 4L     MARGIN (data lines; the clocks' read 0) bits 1:0 the margin level of the window the last data
@@ -23,6 +26,11 @@
 //                 set the line's codes are the forced ones, training or not; training still records its own.
 //                 Reset values: tx code TX_START (8, as the sequencer's: the level nearest vdd/2 with the present
 //                 tx_drive), rx code RX_START (6).
+//   0x90 + L      RXWIN (data lines L = 0..15) the receiver centring (RXC) at the line's trained tx code: bits 3:0
+//                 the low edge, 7:4 the high edge of the widest run of error-free receiver codes (both 0 when none
+//                 passed: RCFAIL's bit), bit 8 1 = a run was found (0 after reset and while none has), bits 11:9
+//                 0; bits 15:12 the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid).
+//                 CODES's rx code is the run's middle (or, with no run, that code of before).
 // Other addresses read 0.
 module hs_regs #(
     parameter logic [3:0] TX_START = 4'd8,
@@ -43,8 +51,8 @@ module hs_regs #(
     input  logic              done,
     input  logic              fail,
     input  logic              timed_out,
-    input  logic [2:0]        step,
-    input  logic [2:0]        to_step,
+    input  logic [3:0]        step,
+    input  logic [3:0]        to_step,
     input  logic [17:0]       rx_fail,
     input  logic [17:0]       tx_fail,
     input  logic [15:0]       to_mask,
@@ -60,7 +68,12 @@ module hs_regs #(
     input  logic [1:0][3:0]   ck_dtx1,
     input  logic [15:0][1:0]  m_level,
     input  logic [15:0][3:0]  m_lo,
-    input  logic [15:0][3:0]  m_hi
+    input  logic [15:0][3:0]  m_hi,
+    input  logic [15:0][3:0]  rw_lo,
+    input  logic [15:0][3:0]  rw_hi,
+    input  logic [15:0]       rw_found,
+    input  logic [15:0][3:0]  rx_pre,
+    input  logic [15:0]       rc_fail
 );
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -93,7 +106,7 @@ module hs_regs #(
         rd = 16'h0000;
         case (addr)
             8'h00: rd = {10'd0, mode, 4'd0};
-            8'h01: rd = {5'd0, to_step, 1'b0, step, timed_out, fail, done, busy};
+            8'h01: rd = {4'd0, to_step, step, timed_out, fail, done, busy};
             8'h02: rd = rxf_d;
             8'h03: rd = txf_d;
             8'h04: rd = ckf;
@@ -101,6 +114,7 @@ module hs_regs #(
             8'h06: rd = train_cycles;
             8'h07: rd = aligned;
             8'h08: rd = cktry;
+            8'h09: rd = rc_fail;
             default: ;
         endcase
         for (int i = 0; i < 18; i++) begin
@@ -110,6 +124,8 @@ module hs_regs #(
             if (addr == 8'(8'h43 + 4 * i) && i < 16)
                 rd = {4'd0, m_hi[i % 16], m_lo[i % 16], 2'd0, m_level[i % 16]};
         end
+        for (int i = 0; i < 16; i++)
+            if (addr == 8'(8'h90 + i)) rd = {rx_pre[i], 3'd0, rw_found[i], rw_hi[i], rw_lo[i]};
     end
 
     always_ff @(posedge clk) begin

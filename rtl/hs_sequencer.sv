@@ -82,10 +82,57 @@
 //           Order: the data window needs a clock level that samples well and the clock's window needs data codes
 //           that pass; one pass at the clock's start code (or its retry), the clock's sweep, then the data again
 //           breaks the loop.
-//   6 ALIGN the far side sends the framing word; each line's hs_aligner searches its bit slip (after FLUSH words for
+//   6 RXC   data receivers' centring: every data line at its trained transmitter code (DTX2's) and the clocks at
+//           theirs, the data receivers sweep one shared code 0 to 12 under PRBS7, each code checked as in DTX2's
+//           margin phases: after the receiver code's change MWAIT word clocks (the loop's latency; the threshold
+//           moves at once, with no settle), SYNC words to load the checker, then up to CHECK_D words counted,
+//           the check ending early once every data line has an error. The first code waits SETTLE instead: the
+//           transmitters have just moved from DTX2's last code to their trained ones. Each data line keeps the
+//           middle of its widest run of error-free receiver codes (the first such run on a tie) as its trained
+//           receiver code; of two middle codes, the lower one (halswing.training.rx_middle). Why the lower: the
+//           check passes receiver codes whose BER in the model's statistical eye is about 1e-3 (at times 1e-2:
+//           the neighbours' PRBS7 at fixed phases give 127 pattern combinations), and that BER falls off over
+//           more receiver codes above the line's level than below it (a longer tail, and smaller threshold steps
+//           there), so the run the check sees reaches further past the error-free run (1e-12) at its top than at
+//           its bottom. In scratch runs (halswing.training.train, seed 1, on the model's block
+//           parameters at ss and tt, on tests/cases/params_tt.json and on that set with the clock levels 135 mV
+//           lower), the lower of two middle codes had the wider statistical eye at 1e-12 in 19 of the 23 runs of
+//           an even count (the upper in three runs cut at code 0 or 12, and in one at ss by 0.374 to 0.357 UI).
+//           A line with no error-free receiver code keeps its receiver code of DTX2 and sets its rc_fail bit
+//           (register RCFAIL), which sets fail at the end like the rx and tx fail bits; rw_lo, rw_hi and rw_found
+//           (register RXWIN) report the run, rx_pre the receiver code of before.
+//           Why: DRX puts each receiver's threshold at vmid with the line still, and the transmitter sweeps then
+//           bring the line's level onto it in the transmitter's steps, which are coarse against the eye. On the
+//           model's block parameters at ss (the block simulations of the corner, halswing/blocks.py), bit 0's
+//           settled level at tx codes 7, 8, 9, 10 lies -23, -5, +12, +51 mV from its threshold as DRX trimmed it
+//           (rx code 4), while the eye at the receiver bump is only about +-25 mV tall: two codes pass, DTX2
+//           keeps the upper middle one, 9, 12 mV above the threshold, and the transistor lane (bench lane) at
+//           that code had 10 bit errors in 383, where a scratch run of it at code 8 (-5 mV), from an earlier model,
+//           had none. The receiver's steps are 2.7 to 7.9 mV, so moving the threshold to the middle of the
+//           receiver codes that pass at the level the transmitter code left puts it within a few mV of the eye's
+//           middle: on those parameters bit 0 keeps tx 9 and its receiver goes from code 4 to 6 (error-free run
+//           3 to 9, as the model's statistical eye has it at 1e-12; code 6's threshold lies 1.6 mV below the
+//           level).
+//           One shared code, not offsets about each line's code: a receiver code change costs the same check on
+//           every line, one pass over 0..12 sees each line's whole run wherever it lies (offsets would need as
+//           many steps to see as much, and clip at 0 and 12), and the step's code counter does it.
+//           The clocks' receivers are not swept: a clock receiver's threshold sets where its clock line crosses,
+//           that is the sampling instants of its group's eight bits, not a decision on data. CRX trimmed it
+//           against vmid, and CTX and DTX2 chose the clock's and the data's transmitter codes at it; moving it
+//           would shift every bit of the group at once and undo those windows, and a check on the data can't
+//           tell a clock threshold from a clock level (both move the crossings).
+//           Cost: at most SETTLE + SYNC + CHECK_D + 1 = 99 word clocks for the first code and
+//           MWAIT + SYNC + CHECK_D + 1 = 51 for each other (0.71 us; its bound LIM_RC, 0.72 us). Measured
+//           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
+//           model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on tests/cases/params_tt.json,
+//           7.44 / 8.11 us in the scratch worst case of the clock retry (that set with the clock levels 135 mV
+//           lower: both groups on their fifth try). The worst bit's statistical eye (1e-12) at the trained codes
+//           went from 0.027 to 0.221 UI at ss and from 0.532 to 0.579 UI at tt (bit 0 from 0.101 to 0.421 UI at
+//           ss, 0.697 to 0.648 at tt).
+//   7 ALIGN the far side sends the framing word; each line's hs_aligner searches its bit slip (after FLUSH words for
 //           the loop's latency). Every data line must align: a line that never does (its receiver never answers)
 //           sets its bit in to_mask and timed_out.
-//   7 FIN   done; fail if any fail bit is set.
+//   8 FIN   done; fail if any fail bit is set (rx_fail, tx_fail, rc_fail).
 // Each step has a time-out: a cycle counter from the step's start against the step's own bound. The sweeps have a
 // fixed length and stay inside it; a step that outlasts it (the alignment, by design the one step that waits on
 // the far side) sets timed_out and to_step and ends training.
@@ -140,27 +187,33 @@ module hs_sequencer #(
     output logic              done,
     output logic              fail,
     output logic              timed_out,
-    output logic [2:0]        step,
-    output logic [2:0]        to_step,
+    output logic [3:0]        step,
+    output logic [3:0]        to_step,
     output logic [15:0]       train_cycles,
     output logic [1:0][3:0]   ck_try,         // per group: DTX1's try (0 = the start code) that ended its sweeps
     output logic [1:0][3:0]   ck_dtx1,        // per group: its clock transmitter code in that try
     output logic [15:0][1:0]  m_level,        // DTX2: margin level of the kept code's window (see the header)
     output logic [15:0][3:0]  m_lo,           // DTX2: that window's low edge
-    output logic [15:0][3:0]  m_hi            //       and high edge
+    output logic [15:0][3:0]  m_hi,           //       and high edge
+    output logic [15:0][3:0]  rw_lo,          // RXC: the receiver window's low edge (0 where none passed)
+    output logic [15:0][3:0]  rw_hi,          //      and its high edge
+    output logic [15:0]       rw_found,       // RXC: some receiver code passed (the window above holds)
+    output logic [15:0][3:0]  rx_pre,         // RXC: the line's receiver code before it (DTX2's, from DRX)
+    output logic [15:0]       rc_fail         // RXC: no receiver code passed; the line kept its code of before
 );
-    localparam logic [2:0] S_IDLE = 3'd0, S_CRX = 3'd1, S_DRX = 3'd2, S_DTX1 = 3'd3,
-                           S_CTX = 3'd4, S_DTX2 = 3'd5, S_ALIGN = 3'd6, S_FIN = 3'd7;
+    localparam logic [3:0] S_IDLE = 4'd0, S_CRX = 4'd1, S_DRX = 4'd2, S_DTX1 = 4'd3, S_CTX = 4'd4,
+                           S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8;
     localparam int LIM_RX = 13 * RX_WAIT + 4;
     localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + 1 + 4 * (MWAIT + SYNC + CHECK_D + 1)) + 4;  // DTX2
     localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;   // DTX1 with every retry
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + 1) + 4;
+    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + 1) + 12 * (MWAIT + SYNC + CHECK_D + 1) + 4;   // RXC
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
     localparam int T_EVAL_C = SETTLE + SYNC + CHECK_C;
     localparam int T_CLR_M  = MWAIT + SYNC;            // DTX2's margin checks: cleared while cyc < T_CLR_M
-    localparam int T_EVAL_M = MWAIT + SYNC + CHECK_D;
+    localparam int T_EVAL_M = MWAIT + SYNC + CHECK_D;   // (and RXC's receiver codes after its first)
     localparam logic [3:0] MID_CODE = 4'd6;   // the thermometer's middle (the window's tie-break)
 
     // DTX1's clock code at try t: TX_START, TX_START-1, TX_START+1, TX_START-2, ... clamped to 0..12
@@ -173,7 +226,7 @@ module hs_sequencer #(
         return 4'(c);
     endfunction
 
-    logic [2:0]  state, nstate;
+    logic [3:0]  state, nstate;
     logic        adv;
     logic [15:0] cyc, wd;
     logic [3:0]  cur;
@@ -184,27 +237,32 @@ module hs_sequencer #(
     logic [2:0]  mph;
     logic [17:0] alive, ok1, ok2;      // passed every check of the present code so far; level 1, 2 results
     logic [15:0] t_eval, t_clr;
-    assign t_eval = (state == S_CTX) ? 16'(T_EVAL_C) : (mph != 3'd0) ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
-    assign t_clr  = (mph != 3'd0) ? 16'(T_CLR_M) : 16'(T_CLR);
+    logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
+    assign short_wait = (mph != 3'd0) || (state == S_RXC && cur != 4'd0);
+    assign t_eval = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
+    assign t_clr  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
 
     // which lines the present step sweeps
-    logic [17:0] set_rx, set_tx;
+    logic [17:0] set_rx, set_tx, set_chk;
     assign set_rx = (state == S_CRX) ? 18'h30000 : (state == S_DRX) ? 18'h0FFFF : 18'h0;
     logic [1:0] grp_on;   // DTX1: the groups still sweeping (no bit passed in their earlier tries)
     assign set_tx = (state == S_CTX) ? 18'h30000 :
                     (state == S_DTX1) ? {2'b00, {8{grp_on[1]}}, {8{grp_on[0]}}} :
                     (state == S_DTX2) ? 18'h0FFFF : 18'h0;
+    assign set_chk = set_tx | ((state == S_RXC) ? 18'h0FFFF : 18'h0);   // the lines whose checks count
 
     localparam int VOTES = 7;
     logic [17:0][2:0] votes;   // readings of 1 among the present code's last words
-    logic rx_step, tx_step, rx_sample, rx_vote, tx_eval, ph_eval, ph_next, more, wd_trip, all_aligned, all_failed;
+    logic rx_step, tx_step, chk_step, rx_sample, rx_vote, tx_eval, ph_eval, ph_next, more, wd_trip, all_aligned,
+          all_failed;
     assign rx_step   = (state == S_CRX) || (state == S_DRX);
     assign tx_step   = (state == S_DTX1) || (state == S_CTX) || (state == S_DTX2);
+    assign chk_step  = tx_step || (state == S_RXC);   // the steps of PRBS7 checks, one or more a code
     assign rx_sample = rx_step && (cyc == 16'(RX_WAIT - 1));
     assign rx_vote   = rx_step && (cyc >= 16'(RX_WAIT - VOTES));
-    assign ph_eval   = tx_step && ((cyc == t_eval) || (cyc > t_clr && all_failed));
+    assign ph_eval   = chk_step && ((cyc == t_eval) || (cyc > t_clr && all_failed));
     assign ph_next   = ph_eval && more;    // the same code's next check
-    assign tx_eval   = ph_eval && !more;   // the code's last check: on to the next code
+    assign tx_eval   = ph_eval && !more;   // the code's last check: on to the next code (RXC: receiver code)
     assign all_aligned = &aligned;
 
     always_comb begin
@@ -212,6 +270,7 @@ module hs_sequencer #(
             S_CRX, S_DRX:         wd_trip = (wd >= 16'(LIM_RX));
             S_DTX1:               wd_trip = (wd >= 16'(LIM_T1));
             S_DTX2:               wd_trip = (wd >= 16'(LIM_TX));
+            S_RXC:                wd_trip = (wd >= 16'(LIM_RC));
             S_CTX:                wd_trip = (wd >= 16'(LIM_CK));
             S_ALIGN:              wd_trip = (wd >= 16'(LIM_AL));
             default:              wd_trip = 1'b0;
@@ -233,7 +292,8 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) begin
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
-            rx_code[i] = (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
+            rx_code[i] = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
+                         (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
         end
     end
@@ -253,7 +313,7 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) rbit[i] = ((votes[i] + 3'(rnow[i])) >= 3'd4);   // majority of seven
         nfound = found | (set_rx & rbit);
         q          = pass & alive & roff_ok;          // passes this check and every earlier one of the code
-        all_failed = &(~q | ~set_tx);
+        all_failed = &(~q | ~set_chk);
         more       = (state == S_DTX2) && (mph < 3'd4) && |(q & set_tx);
     end
 
@@ -321,6 +381,25 @@ module hs_sequencer #(
         end
     end
 
+    // RXC's receiver windows (data lines, one shared receiver code): the widest run of error-free codes, the first
+    // on a tie, and its middle, of two middle codes the lower one (see the header)
+    logic [15:0][3:0] rw_rs, nrw_lo, nrw_hi, rrs, rmid;
+    logic [15:0]      rw_run, nrw_found;
+    always_comb begin
+        for (int i = 0; i < 16; i++) begin
+            rrs[i]       = rw_run[i] ? rw_rs[i] : cur;
+            nrw_lo[i]    = rw_lo[i];
+            nrw_hi[i]    = rw_hi[i];
+            nrw_found[i] = rw_found[i];
+            if (q[i] && (!rw_found[i] || (cur - rrs[i]) > (rw_hi[i] - rw_lo[i]))) begin
+                nrw_lo[i]    = rrs[i];
+                nrw_hi[i]    = cur;
+                nrw_found[i] = 1'b1;
+            end
+            rmid[i] = 4'(({1'b0, nrw_lo[i]} + {1'b0, nrw_hi[i]}) >> 1);   // of two middle codes the lower
+        end
+    end
+
     // DTX1's end of a sweep: a group still sweeping retries when none of its bits passed and tries remain
     logic [1:0] retry;
     always_comb begin
@@ -338,7 +417,8 @@ module hs_sequencer #(
             S_DRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DTX1;
             S_DTX1:  if (tx_eval && cur == 4'd12 && !(|retry)) nstate = S_CTX;
             S_CTX:   if (tx_eval && cur == 4'd12) nstate = S_DTX2;
-            S_DTX2:  if (tx_eval && cur == 4'd12) nstate = S_ALIGN;
+            S_DTX2:  if (tx_eval && cur == 4'd12) nstate = S_RXC;
+            S_RXC:   if (tx_eval && cur == 4'd12) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
             default: nstate = S_IDLE;   // S_FIN
         endcase
@@ -398,7 +478,7 @@ module hs_sequencer #(
             if (state == S_FIN) begin
                 busy <= 1'b0;
                 done <= 1'b1;
-                fail <= |(rx_fail | tx_fail);
+                fail <= |(rx_fail | tx_fail) | |rc_fail;
             end
         end
     end
@@ -429,6 +509,15 @@ module hs_sequencer #(
             run2  <= '0;
             have3 <= '0;
             run3  <= '0;
+            for (int i = 0; i < 16; i++) begin
+                rw_lo[i]  <= '0;
+                rw_hi[i]  <= '0;
+                rw_rs[i]  <= '0;
+                rx_pre[i] <= RX_START;
+            end
+            rw_found <= '0;
+            rw_run   <= '0;
+            rc_fail  <= '0;
             found   <= '0;
             have    <= '0;
             in_run  <= '0;
@@ -506,6 +595,21 @@ module hs_sequencer #(
                     end
                 end
             end
+            // RXC: each receiver code's check extends or ends each data line's run; after code 12 a line with an
+            // error-free code keeps its window's middle, one without keeps its code of before and its rc_fail bit.
+            if (state == S_RXC && tx_eval) begin
+                for (int i = 0; i < 16; i++) begin
+                    rw_run[i]   <= q[i];
+                    rw_rs[i]    <= rrs[i];
+                    rw_found[i] <= nrw_found[i];
+                    rw_lo[i]    <= nrw_lo[i];
+                    rw_hi[i]    <= nrw_hi[i];
+                    if (cur == 4'd12) begin
+                        if (nrw_found[i]) rxc[i] <= rmid[i];
+                        rc_fail[i] <= ~nrw_found[i];
+                    end
+                end
+            end
             // DTX1's ends of sweeps: a group that passed (or ran out of tries) leaves; one that retries moves its
             // clock to the next code.
             if (state == S_DTX1 && tx_eval && cur == 4'd12) begin
@@ -523,6 +627,17 @@ module hs_sequencer #(
             if (adv && state == S_IDLE) begin   // a new training run
                 rx_fail <= '0;
                 tx_fail <= '0;
+                rc_fail <= '0;
+            end
+            if (adv && nstate == S_RXC) begin   // RXC starts: the receiver codes of DTX2 kept, the windows cleared
+                for (int i = 0; i < 16; i++) begin
+                    rx_pre[i] <= rxc[i];
+                    rw_lo[i]  <= '0;
+                    rw_hi[i]  <= '0;
+                end
+                rw_found <= '0;
+                rw_run   <= '0;
+                rc_fail  <= '0;
             end
             if (adv && nstate == S_DTX1) begin     // each group's first try: its clock at the start code
                 grp_on  <= 2'b11;
@@ -588,15 +703,15 @@ module hs_sequencer #(
 
     // what the lines do
     always_comb begin
-        chk_clr      = tx_step && (cyc < t_clr);
-        chk_en       = tx_step && (cyc >= t_clr) && (cyc < t_eval);
+        chk_clr      = chk_step && (cyc < t_clr);
+        chk_en       = chk_step && (cyc >= t_clr) && (cyc < t_eval);
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));
         case (state)
-            S_CRX, S_DRX:          txsrc = 2'd0;
-            S_DTX1, S_CTX, S_DTX2: txsrc = 2'd2;
-            S_ALIGN:               txsrc = 2'd3;
-            default:               txsrc = (mode == 2'd0) ? 2'd1 : 2'd0;
+            S_CRX, S_DRX:                 txsrc = 2'd0;
+            S_DTX1, S_CTX, S_DTX2, S_RXC: txsrc = 2'd2;
+            S_ALIGN:                      txsrc = 2'd3;
+            default:                      txsrc = (mode == 2'd0) ? 2'd1 : 2'd0;
         endcase
     end
 

@@ -260,3 +260,38 @@ def test_rtl_margin_order_and_tie_match_the_harness():
     for phase, off in ((1, "-5'sd1"), (2, "5'sd1"), (3, "-5'sd2"), (4, "5'sd2")):
         assert f"3'd{phase}:    roff = {off.rjust(6)};" in seq or f"3'd{phase}:    roff = {off};" in seq
     assert seq.count("half + 4'(odd ? 1 : 0)") == 2   # levels 2 and 3: the upper middle, as margin_middle
+
+
+# ------------------------------------------------------------------------------------------------ the receiver centring
+
+def test_decode_rxwin_known_words_and_garbled():
+    assert training.decode_rxwin(0x4193) == {"window": (3, 9), "before": 4}
+    assert training.decode_rxwin(0x6000) == {"window": None, "before": 6}       # no run: the code of before kept
+    assert training.decode_rxwin(0x0100) == {"window": (0, 0), "before": 0}
+    for bad in (0x4139, 0x41D3, 0x4393, 0xD193, 0x6093):   # lo > hi, hi past 12, stray bit, code past 12, no run
+        with pytest.raises(ValueError):
+            training.decode_rxwin(bad)
+    assert training.a_rxwin(0) == 0x90 and training.a_rxwin(15) == 0x9F
+    with pytest.raises(ValueError):
+        training.a_rxwin(16)                                # the clocks' receivers are not centred
+
+
+def test_rtl_steps_match_the_harness():
+    """The sequencer's step numbers (STATUS's step fields) are the harness's (training.STEPS)."""
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    found = {int(n): name.lower() for name, n in re.findall(r"\bS_(\w+)\s*=\s*4'd(\d+)", seq)}
+    assert found == training.STEPS
+    assert training.STEPS[training.STEP_RXC] == "rxc" and training.STEPS[training.STEP_ALIGN] == "align"
+
+
+def test_rx_middle_takes_the_lower_of_two():
+    assert training.rx_middle(3, 9) == 6
+    assert training.rx_middle(2, 9) == 5          # two middle codes: the lower, whichever side of 6
+    assert training.rx_middle(7, 10) == 8
+    assert training.rx_middle(0, 0) == 0
+    with pytest.raises(ValueError):
+        training.rx_middle(9, 3)
+    with pytest.raises(ValueError):
+        training.rx_middle(0, 13)
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    assert "rmid[i] = 4'(({1'b0, nrw_lo[i]} + {1'b0, nrw_hi[i]}) >> 1);" in seq   # the RTL's rule is the same

@@ -4,14 +4,17 @@ the six cases. Run by benches/logic.py, which reads what each test records.
 Every check is recorded (case, check, ok, detail) into the JSON-lines file $HALSWING_LOGIC_RESULTS; a test that
 stops on an exception records that as a failed check too. The cases:
   training     training on tests/cases/params_tt.json: done, no fail, codes equal the model's own answer
-               (bus.expected), training time under 10 us, then mission data error-free on all 16 bits. Its clock
+               (bus.expected; a data line's receiver code of DRX, and the receiver centring's window and code
+               against the model's error-free receiver codes at the trained tx code: rx_window_expected), training
+               time under 10 us, then mission data error-free on all 16 bits. Its clock
                levels are the first lane's (the transmitter before its redesign): at the start code 8 the clock
                line sits about 57 mV above the clock receiver's threshold and never crosses it, so both groups'
                data sweeps need the clock retry (to code 7), which the case checks against the model;
   no_code      a params copy whose data levels never reach the eye: the fail flag and exactly the right lines'
-               tx fail bits, every clock retry used, training ends (no hang) under 10 us;
+               tx fail bits, every clock retry used, the receiver centring's fail bit on every bit with its receiver
+               code kept, training ends (no hang) under 10 us;
   time_out     bit 5's receiver never answers (its returned bits stuck at 0): the alignment step times out, with
-               bit 5 alone in the time-out mask; the other bits align;
+               bit 5 alone in the time-out mask; the other bits align; bit 5 alone fails the receiver centring;
   idle         after the training case: idle, codes held and the data lines quiet, then mission without retraining,
                data error-free at the same word latency;
   reference    reference mode: enref on the data transmitters, data held still, codes unchanged, then mission
@@ -34,7 +37,7 @@ import numpy as np
 
 from halswing import model, training
 from halswing.training import (A_ALIGNED, A_CKFAIL, A_CTRL, A_RXFAIL, A_TOMASK, A_TXFAIL, CLOCKS, MODE_IDLE,
-                               MODE_MISSION, MODE_REFERENCE, N_DATA, STEP_ALIGN, TX_START, Link, a_force,
+                               MODE_MISSION, MODE_REFERENCE, N_CODES, N_DATA, STEP_ALIGN, TX_START, Link, a_force,
                                try_codes, widest_window, word_latency)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -114,6 +117,67 @@ def model_answers(params, res, seed=1, tweak=None):
         bus.set_clock(g, 0.0, tx, rx)
         bus.set_clock(g, 1.0e6, tx, rx)
     return bus, {line: bus.expected(line) for line in range(18)}
+
+
+# A receiver code whose BER is this passes a PRBS7 check of CHECK_BITS bits half the time (1 - (1 - p)^256 = 1/2)
+CHECK_BITS = 32 * 8
+BER_CHECK = 1.0 - 0.5 ** (1.0 / CHECK_BITS)
+RXC_MIDDLE_MISS = (
+    "known miss: the logic's check (PRBS7, 256 bits a code, the neighbours' PRBS7 at fixed phases, so 127 pattern "
+    "combinations) passes receiver codes whose BER in the model's statistical eye is about 1e-3, at times 1e-2 or "
+    "more, so it centres the run it sees, not the model's error-free run at 1e-12; that BER falls off over more "
+    "codes above the line's level than below, so the two middles can lie two codes apart while the kept code is "
+    "error-free at 1e-12 (its counted check)")
+
+
+def rx_window_expected(bus, line, tx_code):
+    """The model's answers for the receiver centring (RXC) of a data line at its trained tx code, the group's clock
+    as set on bus: {'window': the widest run (the first on a tie) of receiver codes 0..12 whose BER at both
+    decision instants is under 1e-12 in the statistical eye (bus.stat_eye), 'middle': its middle as the logic takes
+    a middle (training.rx_middle), 'seen': the widest run of codes under BER_CHECK (the run a check of 256 bits
+    sees), 'seen_middle': its middle, 'ber': the BER per code}; a run none passes is None, and so its middle."""
+    ber = []
+    for rx in range(N_CODES):
+        eye = bus.stat_eye(line, tx_code, rx)
+        ber.append(max(eye["ber_even"], eye["ber_odd"]))
+    out = {"ber": ber}
+    for key, limit in (("window", model.BER_TARGET), ("seen", BER_CHECK)):
+        win = widest_window(sum(1 << k for k in range(N_CODES) if ber[k] >= limit))
+        out[key] = win
+        out["middle" if key == "window" else "seen_middle"] = None if win is None else training.rx_middle(*win)
+    return out
+
+
+def check_rx_centring(rec, bus, res):
+    """RXC's results against the model (rx_window_expected at each data line's trained tx code). The logic's check
+    (PRBS7, 256 bits a code, the neighbours at fixed phases) passes receiver codes whose BER in the model's
+    statistical eye is far above 1e-12 (about 1e-3 at the run's edges, at times 1e-2 or more, as for the
+    transmitter codes), so the run it centres is the model's run at the check's own level (BER_CHECK), not the
+    model's error-free run at 1e-12, which it holds and may pass by a few codes, unevenly on the two sides. So the
+    counted checks: the logic's window holds the model's 1e-12 run; the kept code lies within that run (error-free
+    at 1e-12: what the centring is for); the kept code lies within one code of the middle of the model's run at
+    BER_CHECK (a code at an edge passes or fails by chance); and it is the middle of the logic's own window. The
+    kept code within one code of the 1e-12 run's middle is recorded as a listed known miss (RXC_MIDDLE_MISS) where
+    the model has such a run."""
+    rec.check("no line fails the receiver centring", res["rc_fail"] == [], f"rc_fail {res['rc_fail']}")
+    for line in range(N_DATA):
+        tx, rx, win = res["codes"][line]["tx"], res["codes"][line]["rx"], res["rx_windows"][line]
+        m = rx_window_expected(bus, line, tx)
+        want, mid, seen, smid = m["window"], m["middle"], m["seen"], m["seen_middle"]
+        text = (f"logic rx {rx} (window {win}, before RXC {res['rx_dtx2'][line]}), model run at 1e-12 {want} "
+                f"middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; BER per code "
+                + " ".join(f"{b:.0e}" for b in m["ber"]))
+        rec.check(f"line {line} rx code is the middle of its RXC window",
+                  win is not None and rx == training.rx_middle(*win), text)
+        rec.check(f"line {line} RXC window holds the model's error-free receiver codes",
+                  win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
+        rec.check(f"line {line} RXC rx code within the model's error-free receiver codes",
+                  want is not None and want[0] <= rx <= want[1], text)
+        rec.check(f"line {line} RXC rx code within one code of the middle of the model's run at the check's level",
+                  smid is not None and abs(rx - smid) <= 1, text)
+        if mid is not None:   # (no error-free run in the model: the counted checks above have failed already)
+            rec.known(f"line {line} RXC rx code within one code of the model's error-free middle",
+                      abs(rx - mid) <= 1, f"{text}; {RXC_MIDDLE_MISS}")
 
 
 def clock_tries_expected(params, res, seed=1, tweak=None):
@@ -257,8 +321,11 @@ def check_trained(rec, params, res, tweak=None, tx_known_miss=None):
     ref_bus, answers = model_answers(params, res, tweak=tweak)
     for line in range(18):
         exp = answers[line]
-        ok, text = rx_agrees(ref_bus, line, res["codes"][line]["rx"], exp)
-        rec.check(f"line {line} rx code equals the model's", ok, text)
+        # a data line's receiver code of DRX (against vmid) is the one RXC started from; a clock's is as trained
+        rx_drx = res["rx_dtx2"][line] if line < N_DATA else res["codes"][line]["rx"]
+        ok, text = rx_agrees(ref_bus, line, rx_drx, exp)
+        rec.check(f"line {line} rx code equals the model's" + (" (DRX's, before RXC)" if line < N_DATA else ""),
+                  ok, text)
         err, win = res["errors"][line], res["windows"][line]
         rec.check(f"line {line} window is the widest run of its error register", win == widest_window(err),
                   f"window {win}, error register 0x{err:04x}")
@@ -280,6 +347,7 @@ def check_trained(rec, params, res, tweak=None, tx_known_miss=None):
             c = res["codes"][line]["tx"]
             rec.check(f"clock {line} tx code is the middle of its window",
                       win is not None and c == training.middle(*win), f"code {c}, window {win}")
+    check_rx_centring(rec, ref_bus, res)
 
 
 @guarded("training")
@@ -383,6 +451,12 @@ async def case_no_code(dut, rec):
         seen = dtx1_clock_codes(link.trace, line)
         rec.check(f"clock {line}: DTX1 tries every code in order", seen == try_codes(), f"tried {seen}")
     rec.check("failed bits' error registers full", all(res["errors"][l] == 0x1FFF for l in want), "")
+    rec.check("the receiver centring finds no receiver code on any bit (its fail bits)",
+              res["rc_fail"] == list(range(N_DATA)) and all(res["rx_windows"][l] is None for l in range(N_DATA)),
+              f"rc_fail {res['rc_fail']}, windows {res['rx_windows']}")
+    rec.check("receiver codes kept at their codes of before the centring",
+              all(res["codes"][l]["rx"] == res["rx_dtx2"][l] for l in range(N_DATA)),
+              f"{[(res['codes'][l]['rx'], res['rx_dtx2'][l]) for l in range(N_DATA)]}")
     rec.check("training time bounded", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
 
 
@@ -402,6 +476,10 @@ async def case_time_out(dut, rec):
               f"{res['tx_fail']}")
     rec.check("the dead bit does not fail its group's clock", not any(c in res["tx_fail"] for c in CLOCKS),
               f"{res['tx_fail']}")
+    rec.check("bit 5 alone fails the receiver centring, its receiver code kept",
+              res["rc_fail"] == [5] and res["rx_windows"][5] is None and
+              res["codes"][5]["rx"] == res["rx_dtx2"][5], f"rc_fail {res['rc_fail']}, bit 5 rx "
+              f"{res['codes'][5]['rx']} (before {res['rx_dtx2'][5]}), window {res['rx_windows'][5]}")
     rec.check("fail flag set", res["fail"], "")
 
 

@@ -13,7 +13,7 @@ SystemVerilog on the 1 GHz word clock `clk`, with its 2 GHz companion `clk2` (sa
 | hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1, the order of halswing/measure.py's prbs7), eight bits a word; a self-synchronising checker counting error words, which works at any word boundary |
 | hs_sync2 | two-flop synchroniser of each group's received clock level (ck_mon) |
 | hs_therm | code 0..12 to the 12-bit thermometer of the blocks page |
-| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes |
+| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes, per data line the receiver centring's window (RXWIN) and fail bit (RCFAIL) |
 | hs_sequencer | the training steps, the modes, the time-outs |
 
 Ports of halswing_top: per bit the core's word in and out, txd (4 bits at 2 GHz to tx_mux4), rxd (4 bits at 2 GHz
@@ -37,9 +37,21 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    check; a receiver step is 2.7 to 7.9 mV, so about 6 to 15 mV of vertical margin each side). The kept code is the
    middle of the widest window at the highest margin level found (3: all five checks, 2: rx and rx+-1, 1: rx
    alone), the upper of two middle codes in a margin window; register MARGIN (0x43 + 4L) reports level and window.
-6. ALIGN: the framing word, each bit's slip search.
-Every step has a time-out; a fail flag is set when no code passes or a sweep never turns. The transmitters start at
-code 8, the code whose settled level lies nearest mid-supply with the present tx_drive; the receivers at code 6.
+6. RXC: the data receivers' centring. Every data line at its trained transmitter code and the clocks at theirs,
+   the data receivers sweep one shared code 0 to 12 with a PRBS7 check per code (16 word clocks' wait for the
+   loop's latency, 64 before the first code while the transmitters settle from DTX2's last code, then 2 + 32
+   words, an early end once every line has an error); each line keeps the middle of its widest run of error-free
+   receiver codes, of two middle codes the lower. A line with none keeps its DTX2 receiver code and sets its bit
+   in RCFAIL (0x09), which sets the fail flag; RXWIN (0x90 + L) reports the run and the code of before. Why: the
+   transmitter's steps are coarse against the eye (the model's block parameters at ss: bit 0's level at tx codes
+   7, 8, 9, 10 sits -23, -5, +12, +51 mV from its DRX threshold, the bump eye about +-25 mV tall, so DTX2 kept
+   code 9, 12 mV off, where the transistor lane had 10 errors in 383), the receiver's fine (2.7 to 7.9 mV a step).
+   The clocks' receivers are not swept: their thresholds set the group's sampling instants, which CTX and DTX2
+   were trained at.
+7. ALIGN: the framing word, each bit's slip search.
+Every step has a time-out; a fail flag is set when no code passes or a sweep never turns (or, in RXC, no
+receiver code passes). The transmitters start at code 8, the code whose settled level lies nearest mid-supply with
+the present tx_drive; the receivers at code 6.
 Modes: mission, reference (enref on the data transmitters, data held still), idle (data still, codes and word
 boundaries held; mission resumes without retraining).
 
@@ -52,7 +64,14 @@ retry. A check that fails counts into `failures`; a listed known miss is printed
 apart (`known_misses`): in the clock-retry case four bits keep a code one off the model's answer (two above, two
 below; before DTX2's margin checks, eight bits a code below), because a PRBS7 check with the neighbours at fixed
 phases covers only 127 pattern combinations and passes codes whose error rate in the model's statistical eye lies
-between 1e-2 and 1e-7, and of two middle codes the logic keeps the upper, the model the lower.
+between 1e-2 and 1e-7, and of two middle codes the logic keeps the upper, the model the lower. The receiver
+centring is checked, in the training and clock-retry cases, against the model's BER per receiver code at each
+bit's trained tx code (its statistical eye): counted, the logic's run holds the model's error-free run (1e-12),
+the kept code lies in that run and within one code of the middle of the model's run at the check's own level (BER
+2.7e-3, where a 256-bit check passes half the time), and it is the middle of the logic's run; listed as a known
+miss, the kept code within one code of the middle of the model's error-free run, which a bit or two miss by one
+code more (the check passes codes of BER 1e-3 and at times above 1e-2 in the model, and that BER falls off over
+more codes above the level than below).
 
 Why the margin checks (scratch runs, model only, block parameters of bench model from the transistors in
 build/i-lane/spec/lane/*/params.json, halswing.training.train then each bit's statistical eye at its trained codes
@@ -64,10 +83,21 @@ window of those runs the upper code had the wider eye (ss 0.41 to 0.44 UI agains
 0.55 to 0.59, ff 0.77 against 0.24): hence the upper middle. Not run: the transistor lane at the new codes.
 
 Figures (bench logic through `signoff sim`, Icarus 13, model only, no transistors): failures 0, cases 6, unknown
-outputs 0 of 644 read, known misses 4; the planted fault (tests/faults/logic_count_not_cleared.patch) gives
-failures 120 in a scratch copy. Training on the block parameters of bench model: 4.69 us (ss), 5.26 (tt), 5.37
-(ff), 5.44 (tt, doubled wire loads), 5.54 (ff, doubled; 4.1 to 4.8 us before the margin checks); 7.44 us measured in
-a scratch worst case (tests/cases/params_tt.json with the clock levels 135 mV lower: both groups on their fifth
-try; 7.2 before). DTX2's own bound (its time-out) is 3.9 us, reached only if every code passed all five checks.
-Yosys (read_slang, synth -top halswing_top): 19,098 generic cells, 2,772 flops (12,693 and 2,109 before the
-margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+outputs 0 of 644 read, known misses 5 (the clock retry's four, and bit 15 of the training case, kept at receiver
+code 6 where the model's error-free run is 2 to 7, middle 4, and its run at the check's level 1 to 9, middle 5), its
+training case 7.45 us (in one simulation after the reset test); the planted fault
+(tests/faults/logic_count_not_cleared.patch) gives failures 239 in a scratch copy (120 before the receiver
+centring's checks). Training (halswing.training.train, seed 1, model only) without / with the receiver centring:
+4.37 / 4.99 us on the model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on
+tests/cases/params_tt.json, 7.44 / 8.11 us in the scratch worst case (that set with the clock levels 135 mV lower:
+both groups on their fifth try). Earlier runs without it, on the block parameters of bench model from build/i-lane:
+4.69 us (ss), 5.26 (tt), 5.37 (ff), 5.44 (tt, doubled wire loads), 5.54 (ff, doubled), and 4.1 to 4.8 us before
+DTX2's margin checks. DTX2's own bound (its time-out) is 3.9 us, reached only if every code passed all five checks;
+RXC's is 0.72 us. With the centring, bit 0 at ss keeps tx 9 and moves its receiver from code 4 to 6 (run 3 to 9), at
+tt tx 8 and 5 to 6 (run 2 to 10); the worst bit's statistical eye (1e-12) at the trained codes goes from 0.027 to
+0.221 UI at ss and from 0.532 to 0.579 UI at tt (bit 0: 0.101 to 0.421 UI at ss, 0.697 to 0.648 at tt). Not run: the
+transistor lane at the new codes.
+Yosys (read_slang, synth -top halswing_top): 21,465 generic cells, 3,077 flops (19,098 and 2,772 before the receiver
+centring: 305 flops for its run trackers, the receiver codes of before and the step's fourth bit; 12,693 and 2,109
+before the margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's
+OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
