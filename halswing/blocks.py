@@ -328,12 +328,12 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
                  "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
         lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states)
         probes = " ".join(probes_of(c))
-        tran = lambda step: [f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
+        tran = lambda step: [lane.KLU, f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
                              "set wr_vecnames", "run", f"wrdata {name}_{c.tag}.dat {probes}", ".endc", ".end"]
         # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
         # did at 5 ps in a run here).
         decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
-    runner.run_many(name, decks, minutes=20)
+    runner.run_many(name, decks, minutes=20, workers=COPY_WORKERS)
     t_bits = t0 + np.arange(n_bits) * UI
     fits, waves_out = {}, {}
     for c in copies:
@@ -352,6 +352,7 @@ SPREAD = 0.02             # V: the two starts of a bracketing pair lie this far 
 STEP_GUESS = 0.017        # V per code: first estimate of the level's step near code 6 (10 to 19 mV in the runs
                           # at tt and ss with this transmitter; a pair finds its level from starts further off too)
 LEVEL_TMAX = 5e-12        # largest time step of the level runs (a scratch check at tt: ~1 mV off 2 ps)
+COPY_WORKERS = 4          # level copies run at once (ngspice processes of one thread each)
 
 
 PAIR_CODES = (4, 7, 10)   # codes of the data line's bracketing pairs (the clock line's: code 6)
@@ -571,7 +572,7 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
                      codes={"d": tx_code, "a": 6, "b": b_code})
     t_end = t0 + (n - 1) * UI
     probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)"]
-    lines += [f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata edges.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic"
     retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
@@ -795,7 +796,7 @@ def flop_aperture(runner):
     setup = runner.setup
     vdd = setup.vdd
     lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
-    lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
     runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5, follow=False)
     ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
@@ -804,7 +805,7 @@ def flop_aperture(runner):
     shift = vernier_shift(delay, d_delay)
     n_cyc = FLOP_CYCLES + 2
     lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
-    lines += [f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
     retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 1e-12 uic" for x in lines]
@@ -1028,6 +1029,8 @@ def block_params(setup, say=print):
         fe_fixed_fall_ps=float(np.nan_to_num(edges["fe_fixed_fall_s"] * 1e12)),
         clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
         flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,
+        flop_flip_rise_ps=flop["flip_rise_s"] * 1e12, flop_flip_fall_ps=flop["flip_fall_s"] * 1e12,
+        flop_aperture_ps=max(flop["setup_rise_s"] + flop["hold_rise_s"], flop["setup_fall_s"] + flop["hold_fall_s"]) * 1e12,
         rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
         rx_fins_n_main=rx_main["n"], rx_fins_p_main=rx_main["p"], rx_fins_n_legs=rx_legs["n"], rx_fins_p_legs=rx_legs["p"],
         tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p)

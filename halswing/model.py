@@ -34,7 +34,9 @@ is narrower than the bump's by the spread of these delays over the pattern. A cr
 integral reaches Q gives no edge (front_end_edges). Params without a charge (Q = 0, e.g. older params sets) take the
 constant delays fe_delay_rise_ps / fe_delay_fall_ps (the edge run's median at one code). Bus.send decides from the
 bump at t - d_rise and t - d_fall with d_rise, d_fall the front end's mean delays over PRBS7 at the line's level and
-threshold (front_end_delays):
+threshold (front_end_delays), each less the flop's flip offset of its direction (decision_delays: the vernier
+finds that a falling d edge is still taken some ps later than a rising one, flop_flip_rise_ps against
+flop_flip_fall_ps, by the delay of the flop's local inverter that makes db):
     d(t) = [v(t - d_rise) > theta] AND [v(t - d_fall) > theta]   if d_rise >= d_fall   (OR otherwise).
 The clock line is the same waveform with the clock pattern (1010..., edges in the middle of the data windows) at the
 clock's codes; each clock edge's bump crossing plus the clock path's delay (clk_delay_rise_ps for ck, the flop of the
@@ -47,10 +49,12 @@ The statistical eye (Bus.stat_eye) takes the same waveform at 1e-12: the victim'
 exactly, older victim bits (mean edge shape) and every neighbour bit as independent equiprobable cursors (a
 neighbour's common part counted at each transition with probability 1/2), the noise and jitter as Gaussians, and the
 clock line's own crosstalk as a timing spread through its edge slope. The eye width is the widest span of bump
-instants with a BER under 1e-12 at both decision phases, less the flop's aperture (setup + hold) and the spread of
-the front end's delays (highest less lowest, both edge directions, over PRBS7 at the line's level and threshold:
-front_end_spread; with constant delays |d_rise - d_fall|), taken whole: an upper bound, as if the latest bump
-crossing also took the longest delay. Not modelled: the front end's delays under noise (its
+instants with a BER under 1e-12 at both decision phases, less the flop's aperture (the larger direction's setup +
+hold about its own flip: flop_aperture_ps, or setup + hold over both directions where a Params has no per-direction
+flips) and the spread of the delays from bump crossing to decision (the front end's delay less its direction's
+flip offset; highest less lowest, both edge directions, over PRBS7 at the line's level and threshold:
+front_end_spread; with constant delays and no per-direction flips |d_rise - d_fall|), taken whole: an upper bound,
+as if the latest bump crossing also took the longest delay. Not modelled: the front end's delays under noise (its
 spread is taken on the noise-free waveform), supply noise, and any noise but the receiver's input-referred .noise.
 The block runs' fe_shift (edge move per mV of threshold) is printed, not used: the charge model gives that move
 itself.
@@ -125,6 +129,10 @@ class Params:
     flop_setup_ps: float = 1.0           # flop aperture: setup (worse data edge direction)
     flop_hold_ps: float = 12.0           # flop aperture: hold (worse data edge direction)
     flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
+    flop_flip_rise_ps: float | None = None  # the same for a rising data edge alone (None: flop_flip_ps)
+    flop_flip_fall_ps: float | None = None  # for a falling data edge alone (None: flop_flip_ps)
+    flop_aperture_ps: float | None = None   # the larger of the two directions' setup + hold, each about its own
+                                            # flip (None: flop_setup_ps + flop_hold_ps, the window over both)
     rx_noise_mv_rms: float = 1.0         # receiver's input-referred noise (rms, mV)
     clock_jitter_ps_rms: float = 1.0     # clock path's random jitter at the flops (rms, ps)
     mismatch_sigma_mv_1fin: float = 15.0  # threshold offset sigma of a one-fin device (mV)
@@ -159,7 +167,26 @@ class Params:
                 raise ValueError(f"Params.{name} is not finite")
         if self.rx_noise_mv_rms < 0 or self.clock_jitter_ps_rms < 0:
             raise ValueError("Params: noise and jitter must be zero or positive")
+        for name in ("flop_flip_rise_ps", "flop_flip_fall_ps", "flop_aperture_ps"):
+            value = getattr(self, name)
+            if value is not None and not (isinstance(value, (int, float)) and np.isfinite(value)):
+                raise ValueError(f"Params.{name} is {value!r}: a finite number or None")
+        if (self.flop_flip_rise_ps is None) != (self.flop_flip_fall_ps is None):
+            raise ValueError("Params: flop_flip_rise_ps and flop_flip_fall_ps come as a pair")
+        if self.flop_aperture_ps is not None and self.flop_aperture_ps < 0:
+            raise ValueError("Params.flop_aperture_ps must be zero or positive")
         return self
+
+    def flip_offsets(self):
+        """(rising, falling): how much later than flop_flip_ps (the decision instant of clock_phases) a data edge of
+        each direction may reach the flop input and still be taken (ps); (0, 0) without per-direction flips."""
+        if self.flop_flip_rise_ps is None:
+            return 0.0, 0.0
+        return self.flop_flip_rise_ps - self.flop_flip_ps, self.flop_flip_fall_ps - self.flop_flip_ps
+
+    def aperture(self):
+        """The flop's aperture that the statistical eye loses (ps): see flop_aperture_ps."""
+        return self.flop_setup_ps + self.flop_hold_ps if self.flop_aperture_ps is None else self.flop_aperture_ps
 
     def to_json(self, path=None):
         text = json.dumps(dataclasses.asdict(self), indent=1)
@@ -654,11 +681,12 @@ class Bus:
         fe = front_end_delays(self, float(np.mean(level)), theta)
         if fe is None:  # the flop input follows no edge at this level and threshold: the flops hold their last bit
             return np.full(n, st.held, dtype=np.uint8)
-        taps = np.stack([t_dec - fe["rise"], t_dec - fe["fall"]], axis=1)
+        d_rise, d_fall = decision_delays(p, fe)
+        taps = np.stack([t_dec - d_rise, t_dec - d_fall], axis=1)
         v = wave(resp, rows, taps, level, nbr)
         if noise:
             v = v + self.rng.normal(0, p.rx_noise_mv_rms * 1e-3, n)[:, None]
-        out = decide(v[:, 0], v[:, 1], theta, fe["rise"], fe["fall"]).astype(np.uint8)
+        out = decide(v[:, 0], v[:, 1], theta, d_rise, d_fall).astype(np.uint8)
         st.held = int(out[-1])
         return out
 
@@ -716,7 +744,7 @@ class Bus:
             bers[name] = conv
         ber = np.maximum(bers["even"], bers["odd"])
         width_ps, a, b = eye_from_ber(g.t, ber)
-        lost = p.flop_setup_ps + p.flop_hold_ps + (spread[1] - spread[0])
+        lost = p.aperture() + (spread[1] - spread[0])
         out.update(clock=True, ber=ber, width_ui=max(0.0, width_ps - lost) / p.ui_ps, eye_from_ps=a, eye_to_ps=b,
                    open_ps=width_ps, lost_ps=lost)
         for name in ("even", "odd"):
@@ -849,22 +877,38 @@ def front_end_edges(p: Params, t_ps, s, step_ps):
     return out
 
 
+def decision_delays(p: Params, fe):
+    """(rising, falling): the delays from a bump crossing to the flop's decision instant of clock_phases at which
+    an edge of that direction is just taken: the front end's delay less the flop's per-direction flip offset
+    (Params.flip_offsets). A flop that takes falling edges later than rising ones (its local inverter's delay)
+    so offsets a front end whose falling edges come later."""
+    off_rise, off_fall = p.flip_offsets()
+    return fe["rise"] - off_rise, fe["fall"] - off_fall
+
+
 def front_end_spread(bus, line, tx_code, rx_code, theta_shift_v=0.0):
-    """The front end's delays (bump crossing to flop-input edge, ps) over PRBS7 on the line at its settled level
-    with PRBS neighbours (the model's noise-free waveform): (lowest, highest) over both edge directions, or None
-    when the flop input follows no edge. With constant delays this is (min, max) of fe_delay_rise_ps and
-    fe_delay_fall_ps."""
+    """The spread of the delays from the bump's crossings to the flop's decision (the front end's delay, bump
+    crossing to flop-input edge, less the flop's flip offset of the edge's direction: decision_delays) over PRBS7
+    on the line at its settled level with PRBS neighbours (the model's noise-free waveform): (lowest, highest) over
+    both edge directions, or None when the flop input follows no edge. With constant delays and no per-direction
+    flips this is (min, max) of fe_delay_rise_ps and fe_delay_fall_ps."""
     d = front_end_delays(bus, bus._target(line, tx_code), bus.threshold(line, rx_code) + theta_shift_v)
-    return None if d is None else (d["lo"], d["hi"])
+    if d is None:
+        return None
+    off_rise, off_fall = bus.p.flip_offsets()
+    return (min(d["rise_lo"] - off_rise, d["fall_lo"] - off_fall), max(d["rise_hi"] - off_rise, d["fall_hi"] - off_fall))
 
 
 def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
-    """{'rise', 'fall': mean delays (ps), 'lo', 'hi': lowest and highest} of the front end (front_end_edges) over
+    """{'rise', 'fall': mean delays (ps), 'lo', 'hi': lowest and highest, 'rise_lo', 'rise_hi', 'fall_lo',
+    'fall_hi': the same per direction} of the front end (front_end_edges) over
     PRBS7 at this level and threshold, PRBS neighbours; None when no edge gets through. Memoised per Bus."""
     p, resp = bus.p, bus.resp
     if p.fe_charge_rise_v_ps <= 0 and p.fe_charge_fall_v_ps <= 0:
         return {"rise": p.fe_delay_rise_ps, "fall": p.fe_delay_fall_ps,
-                "lo": min(p.fe_delay_rise_ps, p.fe_delay_fall_ps), "hi": max(p.fe_delay_rise_ps, p.fe_delay_fall_ps)}
+                "lo": min(p.fe_delay_rise_ps, p.fe_delay_fall_ps), "hi": max(p.fe_delay_rise_ps, p.fe_delay_fall_ps),
+                "rise_lo": p.fe_delay_rise_ps, "rise_hi": p.fe_delay_rise_ps,
+                "fall_lo": p.fe_delay_fall_ps, "fall_hi": p.fe_delay_fall_ps}
     cache = bus.__dict__.setdefault("_fe_cache", {})
     key = (round(float(level) / FE_LEVEL_STEP_V), round(float(theta), 6))  # the level on a 0.5 mV grid
     if key in cache:
@@ -888,7 +932,9 @@ def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
     out = None
     if rise and fall:
         out = {"rise": float(np.mean(rise)), "fall": float(np.mean(fall)),
-               "lo": float(min(rise + fall)), "hi": float(max(rise + fall))}
+               "lo": float(min(rise + fall)), "hi": float(max(rise + fall)),
+               "rise_lo": float(min(rise)), "rise_hi": float(max(rise)),
+               "fall_lo": float(min(fall)), "fall_hi": float(max(fall))}
     cache[key] = out
     return out
 

@@ -302,3 +302,41 @@ def test_stat_eye_loses_the_front_end_delay_spread():
     bus_h = model.Bus(half, seed=1)
     d_h = model.front_end_delays(bus_h, bus_h.settled_level(0, 6), bus_h.threshold(0, 6))
     assert d_h["rise"] > d["rise"] + 1.0 and d_h["fall"] > d["fall"] + 1.0
+
+
+@pytest.mark.parametrize("off_rise, off_fall, dcd", [(5.0, -5.0, 0.0), (-5.0, 5.0, 20.0)])
+def test_flop_flip_per_direction_offsets_the_front_end(off_rise, off_fall, dcd):
+    # Falling edges 10 ps slower through the front end (constant delays: 50 against 60 ps... here rise 60, fall 50).
+    # A flop that takes rising edges 5 ps later than its mean flip and falling ones 5 ps earlier sees no duty-cycle
+    # distortion; the other way round it sees 20 ps of it, and the statistical eye loses it.
+    base = dataclasses.replace(sharp(), fe_delay_rise_ps=60.0, fe_delay_fall_ps=50.0, flop_flip_ps=3.0,
+                               flop_flip_rise_ps=3.0 + off_rise, flop_flip_fall_ps=3.0 + off_fall, flop_aperture_ps=4.0)
+    bus = model.Bus(base, seed=1)
+    d = model.front_end_delays(bus, bus.settled_level(0, 6), bus.threshold(0, 6))
+    d_rise, d_fall = model.decision_delays(base, d)
+    assert d_rise == pytest.approx(60.0 - off_rise) and d_fall == pytest.approx(50.0 - off_fall)
+    lo, hi = model.front_end_spread(bus, 0, 6, 6)
+    assert hi - lo == pytest.approx(dcd)
+    eye = bus.stat_eye(0, 6, 6)
+    assert eye["lost_ps"] == pytest.approx(4.0 + dcd)  # the per-direction aperture, not setup + hold (3 ps)
+
+
+def test_flop_flips_come_as_a_pair():
+    with pytest.raises(ValueError):
+        dataclasses.replace(sharp(), flop_flip_rise_ps=2.0).check()
+    with pytest.raises(ValueError):
+        dataclasses.replace(sharp(), flop_flip_rise_ps=2.0, flop_flip_fall_ps=float("nan")).check()
+
+
+def test_send_takes_each_direction_at_its_own_flip():
+    # A lone 1 after zeros and a lone 0 after ones. A flop that takes a rising edge only 0.6 UI before its mean
+    # decision instant (its rising flip 75 ps early) misses every rising edge's first bit: the lone 1 is lost and
+    # the first 1 of a run reads 0, while the lone 0 (a falling edge, flip unchanged) still comes through.
+    p = dataclasses.replace(sharp(), flop_flip_ps=0.0, flop_flip_rise_ps=-0.6 * UI, flop_flip_fall_ps=0.0)
+    bus = model.Bus(p, seed=1)
+    bits = np.array([0] * 12 + [1] + [0] * 12 + [1] * 12 + [0] + [1] * 12, dtype=np.uint8)
+    got = bus.send(0, 0.0, bits, 6, 6, noise=False)
+    ref = model.Bus(sharp(), seed=1).send(0, 0.0, bits, 6, 6, noise=False)
+    assert np.array_equal(ref, bits)
+    assert got[12] == 0 and got[25] == 0 and got[26] == 1
+    assert got[36] == 1 and got[37] == 0 and got[38] == 0 and got[39] == 1  # the 1 after the lone 0 rises late too

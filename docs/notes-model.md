@@ -12,7 +12,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
 | the clock path's delay to ck and ckb | the clock pattern on the neighbour line through rx_clock |
-| the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays) |
+| the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
 
@@ -26,8 +26,14 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
   receiver's threshold moves by the fin-weighted mean of its input devices' offsets, the transmitter's level by the
   fin-weighted mean over its pad devices (a first-order stand-in for the current mismatch's effect on the level).
 - The statistical eye at 1e-12: the victim's recent bits enumerated, older bits and every neighbour bit as
-  independent equiprobable cursors, less the flop's aperture and the spread of the front end's delays, taken whole
-  (an upper bound of the loss). Any error rate it gives is an estimate with this noise and jitter; the long runs
+  independent equiprobable cursors, less the flop's aperture and the spread of the delays from the bump's crossings
+  to the flop's decision, taken whole (an upper bound of the loss). The flop takes a falling data edge later than a
+  rising one (its local inverter makes db from d: in the vernier at tt the flip lies 1.7 ps after ck for a rising
+  edge and 10.7 ps for a falling one, at ss 3.1 and 17.0 ps: block runs of `signoff sim` of bench model at tt and
+  of bench lane at ss, on the tree before this accounting), while the front end's falling edges come later (66.0 against 56.0 ps at tt): each edge's
+  delay is taken less its own direction's flip, and the aperture lost is the larger direction's setup plus hold
+  about its own flip (6.0 and 9.0 ps at ss), not the span over both directions' flips (24.4 ps at ss), which counted
+  the flop's own duty-cycle offset as uncertainty and against the front end's, where the two cancel in part. Any error rate it gives is an estimate with this noise and jitter; the long runs
   (10^5 bits of PRBS7 through every bit of the bus) count errors of the bit-true model with the same noise and
   jitter drawn from fixed seeds.
 
