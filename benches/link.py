@@ -19,6 +19,7 @@ Exits non-zero when a simulation fails or the training can't run. A training tha
 every line is a result: training_us is then not printed (the row gets no figure), training_stopped_us and
 training_trained = 0 are, and the bus's figures are at the codes it left.
 """
+import dataclasses
 import json
 import math
 import os
@@ -140,7 +141,7 @@ def model_part(setup, with_bus_figures=True):
         say(name, value)
     for name in ("fe_delay_rise_ps", "fe_delay_fall_ps", "fe_shift_rise_ps_per_mv", "fe_shift_fall_ps_per_mv",
                  "fe_charge_rise_v_ps", "fe_charge_fall_v_ps", "fe_fixed_rise_ps", "fe_fixed_fall_ps",
-                 "clk_delay_rise_ps", "clk_delay_fall_ps", "flop_setup_ps", "flop_hold_ps", "flop_flip_ps", "level_tau_ns"):
+                 "clk_delay_rise_ps", "clk_delay_fall_ps", "flop_setup_ps", "flop_hold_ps", "flop_flip_ps", "flop_aperture_ps", "level_tau_ns"):
         say(name, getattr(params, name))
     say("model_noise_mv_rms", params.rx_noise_mv_rms)
     say("model_jitter_ps_rms", params.clock_jitter_ps_rms)
@@ -177,29 +178,48 @@ def model_part(setup, with_bus_figures=True):
     return params, codes, bus, trained
 
 
+LANE_SEGMENTS = 2  # the lane's checked bits run as this many decks side by side (lane.Pattern.segments)
+
+
 def lane_part(setup, params, codes, bus):
     """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
-    the model against the transistors on the same bits, codes and neighbour patterns."""
+    the model against the transistors on the same bits, codes and neighbour patterns. The 383 checked bits run as
+    LANE_SEGMENTS decks at once, each in its own folder (segment0, ...), each from the settled levels with the 32
+    bits that come before its first checked bit in the whole run as its preamble and its neighbours' sequences where
+    the whole run has them; measure_segments pools their eyes and sums their errors, and the model runs the whole
+    run's bits. Each segment costs its own 52 UI of lead, preamble and tail (about 12 % more CPU in all for two) and
+    halves the time the bench waits on its longest run."""
+    from concurrent.futures import ThreadPoolExecutor
     from halswing import waves
     lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}
     levels = model.start_levels_for_lane(bus, lane_codes["dtc"], lane_codes["ctc"])
     for key, value in levels.items():
         say(f"lane_start_{key}_mv", value * 1e3)
     taps = lane.string_levels(setup)
-    deck, info = lane.lane_deck(setup, lane_codes, taps, levels=levels)
-    lane.run_ngspice(deck, setup.folder / "lane.sp", minutes=55)
-    data = waves.read_wrdata(setup.folder / "lane.dat", info["probes"])
+    runs = []
+    for k, segment in enumerate(lane.Pattern().segments(LANE_SEGMENTS)):
+        folder = setup.folder / f"segment{k}"
+        folder.mkdir(exist_ok=True)
+        part = dataclasses.replace(setup, folder=folder)
+        deck, info = lane.lane_deck(part, lane_codes, taps, pattern=segment, levels=levels)
+        runs.append((folder, deck, info))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        done = list(pool.map(lambda r: lane.run_lane(r[1], r[2], r[0] / "lane.sp", minutes=55), runs))
+    say("lane_retries", sum(retries for _, retries in done))
+    pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, _, info in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
-    result = lane.measure_lane(data, info, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
+    result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
     for name, value in result.items():
         if isinstance(value, (int, float, np.integer, np.floating)):
             say(name, value)
-    agree = model.compare_with_lane(bus, info, result, lane_codes)
+    agree = model.compare_with_lane(bus, lane.whole_run(), result, lane_codes)
     for name, value in agree.items():
         say(name, value)
+    data, info = pairs[0]
+    n = info["n_checked"]
     measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], lane.UI, result["t_eye_from_ns"] * 1e-9,
                      result["t_eye_to_ns"] * 1e-9, setup.vdd / 2, setup.folder / "eye.png",
-                     f"flop input, corner {setup.corner} (transistors)")
+                     f"flop input, corner {setup.corner}, checked bits 0-{n - 1} (transistors)")
 
 
 def main():

@@ -10,6 +10,7 @@ The lane runs at the codes that the logic found on the model at the same corner 
 line started at the settled level that the block simulations measured at its code (halswing/blocks.py).
 """
 import os
+import dataclasses
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -25,6 +26,16 @@ EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inver
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
 IREF = 10e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, about 5 uA each)
 TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control takes smaller ones at the edges)
+# The whole lane's deck takes a larger step, with KLU as its linear solver, and goes back to TMAX (and the default
+# solver) if ngspice stops on "Timestep too small" (run_lane). Scratch runs of the lane at tt (codes of bench model at
+# tt, 64 checked bits, 116 UI in all), against the same deck at 2 ps: at 3 ps the flop input's 53 crossings of
+# vdd/2 within 0.95 ps and the receiver bump within 2.2 mV (0.39 mV rms), the data supply's charge within 0.12 %;
+# the same deck at 2 ps with the gear method in place of the trapezoidal one differed from it as much (1.06 ps,
+# 1.9 mV, 0.23 %), so that is the integration's own uncertainty. KLU gave the same waveforms to the last digit.
+# CPU 405 s at 2 ps, 376 s with KLU, 338 s at 3 ps.
+LANE_TMAX = 3e-12
+KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
+# operating point can fail under it, and never with .noise
 NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
 LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
 
@@ -203,6 +214,20 @@ def run_ngspice(deck_text, path, minutes=60):
     return text
 
 
+def run_lane(deck_text, info, path, minutes=60):
+    """Runs the lane's deck (lane_deck); when ngspice stops on "Timestep too small" at LANE_TMAX, runs its
+    retry_deck (TMAX, the default solver) in its place. Returns (log text, retries: 0 or 1); raises RuntimeError
+    on any other failure or when the retry fails too."""
+    try:
+        return run_ngspice(deck_text, path, minutes=minutes), 0
+    except RuntimeError as error:
+        if "Timestep too small" not in str(error) or not info.get("retry_deck"):
+            raise
+        first = path.with_suffix(".first.log")
+        path.with_suffix(".log").replace(first)
+    return run_ngspice(info["retry_deck"], path, minutes=minutes), 1
+
+
 def string_levels(setup):
     """The resistor string's taps (vhi, vmid, vlo) at the corner, from an operating point of one tx_rstring."""
     lines = ["* tx_rstring taps at the corner", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
@@ -258,12 +283,39 @@ class Pattern:
     prbs: int = 255
     ones: int = 64
     zeros: int = 64
+    first: int = 0   # a segment of the checked bits: from checked bit `first`, `count` of them (0: to the end)
+    count: int = 0
 
-    def bits(self):
+    def whole(self):
+        """The sequence of the whole run: (preamble, checked bits, tail)."""
         checked = measure.lane_pattern(self.prbs, self.ones, self.zeros)
         start = measure.prbs7(127)[-self.preamble:] if self.preamble <= 127 else measure.prbs7(self.preamble)
         tail = measure.prbs7(self.tail, state=0x35)
-        return np.concatenate([start, checked, tail]).astype(np.uint8), len(start), len(checked)
+        return start.astype(np.uint8), checked.astype(np.uint8), tail.astype(np.uint8)
+
+    def bits(self):
+        """(bits sent, n_pre, n_checked) of the run or of its segment: a segment sends the `preamble` bits that
+        come before its first checked bit in the whole run (so its line carries the same history) and the
+        `tail` bits that come after its last."""
+        start, checked, tail = self.whole()
+        count = self.count or len(checked) - self.first
+        if not (0 <= self.first and self.first + count <= len(checked) and count > 0):
+            raise ValueError(f"segment {self.first} + {count} lies outside the {len(checked)} checked bits")
+        seq = np.concatenate([start, checked, tail])
+        return seq[self.first:self.first + self.preamble + count + self.tail], self.preamble, count
+
+    def n_prbs(self):
+        """The segment's checked bits that are PRBS7 (the first `prbs` of the whole run's checked bits)."""
+        count = self.bits()[2]
+        return int(np.clip(self.prbs - self.first, 0, count))
+
+    def segments(self, k):
+        """The run as k segments of nearly equal length (each with its own preamble and tail), each starting on a
+        multiple of 4 bits, so that every bit goes through the same branch of tx_mux4 (txd_i carries bits 4m + i)
+        as in the whole run."""
+        n = len(self.whole()[1])
+        edges = [0] + [4 * round(i * n / k / 4) for i in range(1, k)] + [n]
+        return [dataclasses.replace(self, first=a, count=b - a) for a, b in zip(edges[:-1], edges[1:])]
 
 
 # V: the line's swing assumed for the start when `levels` gives none. A scratch run of the lane's transmit half
@@ -295,11 +347,26 @@ def start_levels(levels, vdd):
     return tuple(out)
 
 
-def neighbour_bits(n, lead=8):
+def neighbour_bits(n, lead=8, offset=0):
     """Each neighbour's bits, indexed like the data bits: bits[name][k] is held at the neighbour's driver input
     (its kit inverter's output) from t_start + k*UI, when data bit k's mux window opens. The neighbours start
-    `lead` bits before t_start (from t = 0); their PRBS7 states are NEIGHBOURS'."""
-    return {name: measure.prbs7(n + lead, state=state)[lead:] for name, state in NEIGHBOURS}
+    `lead` bits before t_start (from t = 0); their PRBS7 states are NEIGHBOURS'. A segment that starts `offset`
+    bits into the whole run's bits takes its neighbours' sequences from there on, as they run in the whole run."""
+    return {name: measure.prbs7(n + lead + offset, state=state)[lead + offset:] for name, state in NEIGHBOURS}
+
+
+def neighbour_drive(n, lead=8, offset=0):
+    """The neighbours' bits from t = 0 (lead bits before t_start), as their kit inverters are driven."""
+    return {name: measure.prbs7(n + lead + offset, state=state)[offset:] for name, state in NEIGHBOURS}
+
+
+def whole_run(pattern=None, t_start=8 * UI):
+    """info of the whole run (bits, n_pre, n_checked, n_prbs, neighbours, t_start) as one deck would send it: what
+    the model is compared on when the lane runs as segments."""
+    pattern = dataclasses.replace(pattern or Pattern(), first=0, count=0)
+    bits, n_pre, n_checked = pattern.bits()
+    return dict(bits=bits, n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(), t_start=t_start,
+                neighbours=neighbour_bits(len(bits), int(round(t_start / UI))))
 
 
 HOLD_R = 1e3  # ohm: how the start-state deck holds each pad at its start level (against the keeper's 150 kohm)
@@ -372,7 +439,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     bits = np.concatenate([bits, np.zeros(nb - n, dtype=np.uint8)])
     t_end = t_start + nb * UI + 4 * UI
     lead = int(round(t_start / UI))
-    nbr_all = {name: measure.prbs7(nb + lead, state=state) for name, state in NEIGHBOURS}
+    nbr_all = neighbour_drive(nb, lead, pattern.first)
     first = {name: int(nbr_all[name][0]) for name, _ in NEIGHBOURS}
     first["data"], first["clock"] = int(bits[0]), 1  # txclk starts high
     if levels is None:
@@ -430,10 +497,14 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         pads = {"txpad": start["data"], "txcpad": start["clock"]}
         pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS})
         lines += transmit_start(setup, stimulus, drivers, pads)
-    lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "rusage", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
-    neighbours = neighbour_bits(n, lead)
-    return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=min(pattern.prbs, n_checked),
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
+               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
+    retry = "\n".join(lines + [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control)
+    lines += [KLU, f".tran 1p {t_end:.4e} 0 {LANE_TMAX:.3g} uic"] + control
+    neighbours = neighbour_bits(n, lead, pattern.first)
+    return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
+                                  first=pattern.first,
+                                  retry_deck=retry,
                                   t_start=t_start, t_end=t_end, probes=probes, neighbours=neighbours,
                                   neighbour_lines={"na": "data a", "nb": "data b", "nc": "clock a", "nd": "clock b"},
                                   start=start, levels=None if levels is None else dict(levels))
@@ -475,75 +546,146 @@ def measure_lane(data, info, vdd, c_line, bump_threshold=None):
     eye width and height at the flop input (threshold vdd/2, the height at the eye's centre phase), and at the
     receiver bump (threshold `bump_threshold`, the data receiver's threshold at its code, or when None the eye's
     own middle at its centre phase; bump_threshold_given says which), the level drift (the bump's eye centre over
-    the last 64 PRBS bits less that over the first 64 checked bits, and the clock line's mean likewise)."""
-    t = data["time"]
-    bits, n_pre, n_checked, t_start = info["bits"], info["n_pre"], info["n_checked"], info["t_start"]
-    n_prbs = info.get("n_prbs", n_checked)
-    checked = slice(n_pre, n_pre + n_checked)
-    t_bits = t_start + np.arange(len(bits)) * UI
-    flop = data["v(xdut.xrx.d)"]
-    d_flop, inverted, _ = analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
-    pad = data["v(rxpad)"]
-    t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
-    pad_mid = 0.5 * (pad[(t > t0) & (t < t1)].max() + pad[(t > t0) & (t < t1)].min())
-    d_pad, pad_inverted, _ = analog_delay(t, pad, bits[checked], t_bits[checked], pad_mid)
+    the last 64 PRBS bits less that over the first 64 checked bits, and the clock line's mean likewise).
+    One run: measure_segments([(data, info)], ...)."""
+    return measure_segments([(data, info)], vdd, c_line, bump_threshold)
+
+
+def measure_segments(runs, vdd, c_line, bump_threshold=None):
+    """The lane's figures (measure_lane) over runs = [(data, info), ...] that each carry a segment of the checked
+    bits (Pattern.segments), as if one run had carried them all: the eyes from the threshold crossings and the eye
+    samples of every segment's checked window pooled (every segment's bits sit on the same grid t_start + k UI, so
+    crossings fold modulo UI together), the swing over all of them, the bit errors and bits checked summed over
+    each segment's own word alignment (each run's divider starts in its own phase), the energy summed over the
+    windows, the level's drift from the first segment's first 64 checked bits to the last PRBS bits (up to 64) of
+    the segment holding the last. latency_ps and rxd_order are the first segment's (rxd_order_k each segment's)."""
+    if not runs:
+        raise ValueError("measure_segments: no run")
+    segs = []
+    for data, info in runs:
+        t = data["time"]
+        bits, n_pre, n_checked, t_start = info["bits"], info["n_pre"], info["n_checked"], info["t_start"]
+        checked = slice(n_pre, n_pre + n_checked)
+        t_bits = t_start + np.arange(len(bits)) * UI
+        flop, pad = data["v(xdut.xrx.d)"], data["v(rxpad)"]
+        d_flop, inverted, _ = analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
+        t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
+        segs.append(dict(data=data, info=info, t=t, bits=bits, n_pre=n_pre, n_checked=n_checked, checked=checked,
+                         t_bits=t_bits, flop=flop, pad=pad, d_flop=d_flop, inverted=inverted, t0=t0, t1=t1,
+                         n_prbs=info.get("n_prbs", n_checked), first=info.get("first", 0)))
+    if len({s["inverted"] for s in segs}) != 1:
+        raise ValueError("the segments' flop inputs disagree on the lane's polarity")
+    inside = lambda s, v: v[(s["t"] > s["t0"]) & (s["t"] < s["t1"])]
+    pad_mid = 0.5 * (max(inside(s, s["pad"]).max() for s in segs) + min(inside(s, s["pad"]).min() for s in segs))
+    for s in segs:
+        s["d_pad"], s["pad_inverted"], _ = analog_delay(s["t"], s["pad"], s["bits"][s["checked"]], s["t_bits"][s["checked"]], pad_mid)
+    window = lambda s, d: (s["t0"] + d, s["t1"] + d)
+
+    def pooled_crossings(node, threshold, delay):
+        tc = [measure.crossings(s["t"], s[node] if node in s else s["data"][node], threshold, *window(s, s[delay])) for s in segs]
+        tc = np.concatenate(tc)
+        if len(tc) == 0:
+            raise ValueError(f"{node} does not cross {threshold:.4g} V in any segment's window: no eye")
+        return tc
+
+    def pooled_height(node, phase, threshold, delay):
+        high, low = [], []
+        for s in segs:
+            a, b = window(s, s[delay])
+            k = np.arange(np.ceil((a - phase) / UI), np.floor((b - phase) / UI) + 1)
+            times = phase + k * UI
+            vs = np.interp(times[(times >= a) & (times <= b)], s["t"], s[node])
+            high += list(vs[vs > threshold])
+            low += list(vs[vs <= threshold])
+        if not high or not low:
+            raise ValueError("no sample on one side of the threshold: no eye height")
+        return float(min(high) - max(low))
+
+    def eye(node, threshold, delay):
+        start, width = measure.widest_gap(pooled_crossings(node, threshold, delay), UI)
+        phase = float(np.mod(start + width / 2, UI))
+        return width / UI, phase, pooled_height(node, phase, threshold, delay)
+
     out = {}
-    out["rx_swing_mv"] = 1e3 * measure.swing_pp(t, pad, t0 + d_pad, t1 + d_pad)
-    out["eye_width_ui"] = measure.eye_width_ui(t, flop, vdd / 2, UI, t0 + d_flop, t1 + d_flop)
-    phase = measure.sample_phase(t, flop, vdd / 2, UI, t0 + d_flop, t1 + d_flop)
-    out["eye_height_mv"] = 1e3 * measure.eye_height(t, flop, UI, phase, t0 + d_flop, t1 + d_flop, vdd / 2)
-    out["t_eye_from_ns"], out["t_eye_to_ns"] = (t0 + d_flop) * 1e9, (t1 + d_flop) * 1e9
-    out["delay_pad_ps"], out["delay_flop_ps"] = d_pad * 1e12, d_flop * 1e12
-    out["lane_inverted"] = int(inverted)
+    pad_in = [measure._clip(s["t"], s["pad"], *window(s, s["d_pad"]))[1] for s in segs]
+    out["rx_swing_mv"] = 1e3 * (max(float(v.max()) for v in pad_in) - min(float(v.min()) for v in pad_in))
+    out["eye_width_ui"], _, out["eye_height_mv"] = eye("flop", vdd / 2, "d_flop")
+    out["eye_height_mv"] *= 1e3
+    s0 = segs[0]
+    out["t_eye_from_ns"], out["t_eye_to_ns"] = (s0["t0"] + s0["d_flop"]) * 1e9, (s0["t1"] + s0["d_flop"]) * 1e9
+    out["delay_pad_ps"], out["delay_flop_ps"] = s0["d_pad"] * 1e12, s0["d_flop"] * 1e12
+    out["delay_flop_spread_ps"] = (max(s["d_flop"] for s in segs) - min(s["d_flop"] for s in segs)) * 1e12
+    out["lane_inverted"] = int(s0["inverted"])
+    out["segments"] = len(segs)
     # The receiver bump: the eye at the receiver's threshold, or at its own centre level.
     if bump_threshold is None:
-        thr = eye_centre(t, pad, bits[checked], t_bits[checked], d_pad, pad_inverted)
+        thr = eye_centre(s0["t"], s0["pad"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]], s0["d_pad"], s0["pad_inverted"])
     else:
         thr = float(bump_threshold)
         if not (np.isfinite(thr) and 0 < thr < vdd):
             raise ValueError(f"bump threshold {bump_threshold!r} lies outside (0, vdd)")
     out["bump_threshold_mv"], out["bump_threshold_given"] = thr * 1e3, int(bump_threshold is not None)
-    out["bump_eye_width_ui"] = measure.eye_width_ui(t, pad, thr, UI, t0 + d_pad, t1 + d_pad)
-    bump_phase = measure.sample_phase(t, pad, thr, UI, t0 + d_pad, t1 + d_pad)
-    out["bump_eye_height_mv"] = 1e3 * measure.eye_height(t, pad, UI, bump_phase, t0 + d_pad, t1 + d_pad, thr)
-    # The level's drift over the checked PRBS bits (a line started off its settled level drifts here).
-    w = min(64, n_prbs // 2)
-    first, last = slice(n_pre, n_pre + w), slice(n_pre + n_prbs - w, n_pre + n_prbs)
-    lv_first = eye_centre(t, pad, bits[first], t_bits[first], d_pad, pad_inverted)
-    lv_last = eye_centre(t, pad, bits[last], t_bits[last], d_pad, pad_inverted)
+    out["bump_eye_width_ui"], _, height = eye("pad", thr, "d_pad")
+    out["bump_eye_height_mv"] = 1e3 * height
+    # The level's drift over the checked PRBS bits (a line started off its settled level drifts here): from the
+    # first segment's first bits to the PRBS bits at the end of the segment that holds the last of them.
+    last_seg = max((s for s in segs if s["n_prbs"] > 0), key=lambda s: s["first"])
+    w_first = min(64, s0["n_prbs"] // 2 if len(segs) == 1 else s0["n_prbs"])
+    w_last = min(64, last_seg["n_prbs"] // 2 if len(segs) == 1 else last_seg["n_prbs"])
+    first = slice(s0["n_pre"], s0["n_pre"] + w_first)
+    last = slice(last_seg["n_pre"] + last_seg["n_prbs"] - w_last, last_seg["n_pre"] + last_seg["n_prbs"])
+    lv_first = eye_centre(s0["t"], s0["pad"], s0["bits"][first], s0["t_bits"][first], s0["d_pad"], s0["pad_inverted"])
+    ls = last_seg
+    lv_last = eye_centre(ls["t"], ls["pad"], ls["bits"][last], ls["t_bits"][last], ls["d_pad"], ls["pad_inverted"])
     out["level_first_mv"], out["level_last_mv"] = lv_first * 1e3, lv_last * 1e3
     out["level_drift_mv"] = (lv_last - lv_first) * 1e3
-    if "v(rxcpad)" in data:
-        clk = data["v(rxcpad)"]
-        mean = lambda a, b: float(np.mean(np.interp(np.linspace(a, b, 16 * int(round((b - a) / UI)) + 1), t, clk)))
-        c_first = mean(t_bits[first.start] + d_pad, t_bits[first.stop] + d_pad)
-        c_last = mean(t_bits[last.start] + d_pad, t_bits[last.stop - 1] + UI + d_pad)
+    if all("v(rxcpad)" in s["data"] for s in segs):
+        def mean(s, a, b):
+            return float(np.mean(np.interp(np.linspace(a, b, 16 * int(round((b - a) / UI)) + 1), s["t"], s["data"]["v(rxcpad)"])))
+        c_first = mean(s0, s0["t_bits"][first.start] + s0["d_pad"], s0["t_bits"][first.stop] + s0["d_pad"])
+        c_last = mean(ls, ls["t_bits"][last.start] + ls["d_pad"], ls["t_bits"][last.stop - 1] + UI + ls["d_pad"])
         out["clock_level_first_mv"], out["clock_level_drift_mv"] = c_first * 1e3, (c_last - c_first) * 1e3
-    # The four outputs, each sampled once per 4 UI in the middle of its own stable window; a stream whose
-    # window falls late in the frame may start one frame later than the others (align's max_skew = 1).
-    streams, sample_times = [], []
-    t_from, t_to = t_bits[0] + d_flop + 4 * UI, t[-1] - 4 * UI
-    for k in range(4):
-        v = data[f"v(rxd{k})"]
-        phase_k = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
-        first_t = t_from + ((phase_k - t_from) % (4 * UI))
-        times = np.arange(first_t, t_to, 4 * UI)
-        streams.append(measure.sample(t, v, vdd / 2, times))
-        sample_times.append(times)
-    sent = 1 - bits if inverted else bits
-    # The latency is counted from the first bit sent: the search covers the preamble and 64 bits more.
-    found = measure.align(sent, streams, max_latency=n_pre + 64, max_skew=1, checked=checked)
-    out["bit_errors"], out["bits_checked"] = found.bit_errors, found.bits_checked
-    # Latency: from the first checked bit's mux window to the instant its copy is read at rxd.
-    slot = found.order[n_pre % 4]
-    frame = (found.latency // 4) + found.skew[slot]
-    out["latency_ps"] = (sample_times[slot][frame] - t_bits[n_pre]) * 1e12
-    out["rxd_order"] = int("".join(str(1 + found.order[(n_pre + p) % 4]) for p in range(4)))  # digits: rxd index + 1
-    # Energy over n_checked UI, centred on the checked bits' passage through the lane.
-    e0 = t0 + d_flop / 2
-    energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n_checked * UI, n_checked)
-    out["energy_pj_per_bit"], out["energy_data_pj_per_bit"], out["energy_clock_pj_per_bit"] = energy
-    rising = int(np.sum((bits[checked][1:] == 1) & (bits[checked][:-1] == 0)))
-    out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_checked
+    # The four outputs of each run, each sampled once per 4 UI in the middle of its own stable window; a stream
+    # whose window falls late in the frame may start one frame later than the others (align's max_skew = 1).
+    errors, checked_bits, e_data, e_clock, n_bits, rising = 0, 0, 0.0, 0.0, 0, 0
+    for k, s in enumerate(segs):
+        data, t, bits, n_pre, n_checked = s["data"], s["t"], s["bits"], s["n_pre"], s["n_checked"]
+        streams, sample_times = [], []
+        t_from, t_to = s["t_bits"][0] + s["d_flop"] + 4 * UI, t[-1] - 4 * UI
+        for j in range(4):
+            v = data[f"v(rxd{j})"]
+            phase_j = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
+            first_t = t_from + ((phase_j - t_from) % (4 * UI))
+            times = np.arange(first_t, t_to, 4 * UI)
+            streams.append(measure.sample(t, v, vdd / 2, times))
+            sample_times.append(times)
+        sent = 1 - bits if s["inverted"] else bits
+        # The latency is counted from the first bit sent: the search covers the preamble and 64 bits more.
+        found = measure.align(sent, streams, max_latency=n_pre + 64, max_skew=1, checked=s["checked"])
+        errors += found.bit_errors
+        checked_bits += found.bits_checked
+        order = int("".join(str(1 + found.order[(n_pre + p) % 4]) for p in range(4)))  # digits: rxd index + 1
+        if len(segs) > 1:
+            out[f"bit_errors_{k}"], out[f"rxd_order_{k}"] = found.bit_errors, order
+        if k == 0:
+            # Latency: from the first checked bit's mux window to the instant its copy is read at rxd.
+            slot = found.order[n_pre % 4]
+            frame = (found.latency // 4) + found.skew[slot]
+            out["latency_ps"] = (sample_times[slot][frame] - s["t_bits"][n_pre]) * 1e12
+            out["rxd_order"] = order
+        # Energy over n_checked UI, centred on the checked bits' passage through the lane.
+        e0 = s["t0"] + s["d_flop"] / 2
+        energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n_checked * UI, n_checked)
+        e_data += energy.data * n_checked
+        e_clock += energy.clock * n_checked
+        n_bits += n_checked
+        c = bits[s["checked"]]
+        rising += int(np.sum((c[1:] == 1) & (c[:-1] == 0)))
+        if k > 0:  # the bit before this segment's first checked bit is the last of the one before
+            rising += int(c[0] == 1 and bits[n_pre - 1] == 0)
+    out["bit_errors"], out["bits_checked"] = errors, checked_bits
+    out["energy_pj_per_bit"] = (e_data + e_clock) / n_bits
+    out["energy_data_pj_per_bit"], out["energy_clock_pj_per_bit"] = e_data / n_bits, e_clock / n_bits
+    out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_bits
     out["line_capacitance_pf"] = c_line * 1e12
     return out

@@ -156,19 +156,20 @@ def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
 
 # ---------------------------------------------------------------------------------------------------- measure_lane
 
-def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=None, vdd=0.7):
+def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=None, vdd=0.7, pattern=None,
+                   flop_delay=300e-12):
     """Waveforms of a lane with known figures: the bump an NRZ of `swing` about `level` (+ slope * t), 100 ps after
     the mux windows, 40 ps edges; the flop input 0.05..0.65 V at 300 ps, 20 ps edges; rxd_k carries bits
     4m + k, each held 4 UI from t_start + 500 ps + (4m + k) UI; supplies draw 1 mA (data) and 0.5 mA (clock)."""
     UI = lane.UI
-    pattern = lane.Pattern()
+    pattern = pattern or lane.Pattern()
     bits, n_pre, n_checked = pattern.bits()
     t_start = 8 * UI
     t = np.arange(0.0, t_start + (len(bits) + 12) * UI, 1e-12)
     nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
     data = {"time": t}
     data["v(rxpad)"] = level + slope * t + swing * (nrz(bits, t_start + 100e-12, UI, 40e-12) - 0.5)
-    data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + 300e-12, UI, 20e-12)
+    data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + flop_delay, UI, 20e-12)
     out_bits = bits.copy()
     if flip is not None:
         out_bits[flip] ^= 1
@@ -177,7 +178,8 @@ def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=No
     data["v(rxcpad)"] = 0.35 + 0.05 * np.sin(2 * np.pi * 4e9 * t)
     data["i(vvddd)"] = np.full_like(t, -1e-3)
     data["i(vvddc)"] = np.full_like(t, -0.5e-3)
-    info = dict(bits=bits, n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.prbs, t_start=t_start)
+    info = dict(bits=bits, n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(), t_start=t_start,
+                first=pattern.first)
     return data, info
 
 
@@ -364,3 +366,109 @@ def test_start_ic_lines_refuses_without_a_transmitter(drop):
         lane.start_ic_lines(text, {"txpad": 0.31})
     with pytest.raises(RuntimeError):
         lane.start_ic_lines("", {"txpad": 0.31})
+
+
+def test_lane_deck_steps_and_its_retry(tmp_path):
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and ".option klu" in deck
+    retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
+    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" not in info["retry_deck"]
+    # the two decks differ only there
+    strip = lambda text: [l for l in text.splitlines() if not l.startswith((".tran", ".option klu"))]
+    assert strip(deck) == strip(info["retry_deck"])
+
+
+@pytest.mark.parametrize("first, second, want", [
+    ("Timestep too small", None, ("retry", 1)),                 # stops at the larger step: the retry's log, 1 retry
+    (None, None, ("deck", 0)),                                  # runs: no retry
+    ("exit 1: Error on line 8", None, RuntimeError),            # any other failure is not retried
+    ("Timestep too small", "Timestep too small", RuntimeError),  # the retry fails too
+])
+def test_run_lane_retries_only_a_stopped_step(tmp_path, monkeypatch, first, second, want):
+    calls = []
+
+    def fake(text, path, minutes=60):
+        calls.append(text)
+        path.with_suffix(".log").write_text("log")
+        failure = first if len(calls) == 1 else second
+        if failure:
+            raise RuntimeError(f"ngspice failed on {path.name}: ['{failure}']")
+        return text
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    info = {"retry_deck": "retry"}
+    if want is RuntimeError:
+        with pytest.raises(RuntimeError):
+            lane.run_lane("deck", info, tmp_path / "lane.sp")
+        return
+    assert lane.run_lane("deck", info, tmp_path / "lane.sp") == want
+    assert (tmp_path / "lane.first.log").exists() == (want[1] == 1)
+
+
+# ---------------------------------------------------------------------------------------------------- segments
+
+def test_pattern_segments_cover_the_run_with_its_history():
+    whole = lane.Pattern()
+    start, checked, tail = whole.whole()
+    seq = np.concatenate([start, checked, tail])
+    segs = whole.segments(2)
+    assert [s.first for s in segs] == [0, 192] and sum(s.bits()[2] for s in segs) == 383
+    assert all(s.first % 4 == 0 for s in segs)
+    got = np.concatenate([s.bits()[0][s.preamble:s.preamble + s.bits()[2]] for s in segs])
+    assert np.array_equal(got, checked)
+    for s in segs:
+        bits, n_pre, count = s.bits()
+        assert np.array_equal(bits, seq[s.first:s.first + n_pre + count + s.tail])  # the same bits around it
+    assert [s.n_prbs() for s in segs] == [192, 63]
+    assert np.array_equal(whole.bits()[0], seq) and whole.n_prbs() == 255
+    with pytest.raises(ValueError):
+        lane.Pattern(first=380, count=8).bits()
+
+
+def test_segment_neighbours_continue_the_whole_runs(tmp_path):
+    b = lane.Pattern().segments(2)[1]
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, pattern=b)
+    whole = lane.whole_run()
+    for name, bits in info["neighbours"].items():
+        n = len(bits)
+        assert np.array_equal(bits, whole["neighbours"][name][b.first:b.first + n]), name
+    assert info["first"] == 192 and info["n_prbs"] == 63
+
+
+def segment_runs(**kw):
+    return [synthetic_lane(pattern=s, **kw) for s in lane.Pattern().segments(2)]
+
+
+def test_measure_segments_equal_the_whole_run():
+    whole = lane.measure_lane(*synthetic_lane(), 0.7, 0.82e-12)
+    r = lane.measure_segments(segment_runs(), 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"], r["segments"]) == (0, 383, 2)
+    for key in ("rx_swing_mv", "eye_width_ui", "eye_height_mv", "bump_eye_width_ui", "bump_eye_height_mv",
+                "energy_data_pj_per_bit", "energy_clock_pj_per_bit", "full_swing_pj_per_bit", "latency_ps"):
+        assert r[key] == pytest.approx(whole[key], rel=1e-3, abs=1e-3), key
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_measure_segments_pool_the_crossings(late):
+    # One segment's flop input 20 ps later than the other's (edges 20 ps): each alone is open 1 UI, the pooled
+    # eye loses the 20 ps whichever segment is the late one.
+    segs = lane.Pattern().segments(2)
+    runs = [synthetic_lane(pattern=s, flop_delay=300e-12 + (20e-12 if k == late else 0.0)) for k, s in enumerate(segs)]
+    r = lane.measure_segments(runs, 0.7, 0.82e-12)
+    assert r["eye_width_ui"] == pytest.approx(1 - 20 / 125, abs=0.01)
+    assert lane.measure_lane(*runs[late], 0.7, 0.82e-12)["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_measure_segments_count_a_flipped_bit_in_either(which):
+    segs = lane.Pattern().segments(2)
+    runs = [synthetic_lane(pattern=s, flip=(s.preamble + 50 if k == which else None)) for k, s in enumerate(segs)]
+    r = lane.measure_segments(runs, 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"]) == (1, 383)
+    assert r[f"bit_errors_{which}"] == 1 and r[f"bit_errors_{1 - which}"] == 0
+
+
+def test_measure_segments_need_a_run():
+    with pytest.raises(ValueError):
+        lane.measure_segments([], 0.7, 0.82e-12)
