@@ -311,7 +311,7 @@ def clock_bits(n):
     return np.array([(k + 1) % 2 for k in range(n)], dtype=np.uint8)
 
 
-def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_swing=None):
+def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_swing=None, workers=None):
     """Runs line copies, one deck each (two at once), from their start states for n_bits, and fits each victim's
     level and drift, and those of the neighbours a copy lists in fit_nbrs (under the tag f"{tag}_{a or b}"):
     {tag: (level at t_mid (V), drift (V/s), t_mid (s), residual rms (V), start (V))}."""
@@ -333,7 +333,7 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
         # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
         # did at 5 ps in a run here).
         decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
-    runner.run_many(name, decks, minutes=20, workers=COPY_WORKERS)
+    runner.run_many(name, decks, minutes=20, workers=workers or COPY_WORKERS)
     t_bits = t0 + np.arange(n_bits) * UI
     fits, waves_out = {}, {}
     for c in copies:
@@ -363,11 +363,20 @@ END_BETWEEN = (1, 3, 11)  # not simulated: on the straight line between the code
 # them (bench model, transistors) codes 1, 3, 11 read 197.0, 266.4, 467.0 mV; the straight lines give 193.3, 260.2,
 # 474.0 mV.
 END_GROWTH = 1.5          # the first estimate of the end codes' steps grows this much a code outward
-# Neighbour lines start at the code-6 estimate in every level copy: a neighbour that drifts couples into the victim
-# through the channel's coupling (its level is held only by its driver's pulses and keeper), so its start moves the
-# victim's fitted level. A scratch run at tt with neighbours at end codes, started far from their levels and
-# drifting by 100 to 160 mV, read the victims 1.3 to 6 mV lower than the pairs (those neighbours were dropped).
+# A neighbour that drifts couples into the victim through the channel's coupling (its level is held only by its
+# driver's pulses and keeper), so its start moves the victim's fitted level: a scratch run at tt with neighbours at
+# end codes, started far from their levels and drifting by 100 to 160 mV, read the victims 1.3 to 6 mV lower than
+# the pairs. So the pairs' neighbours start at the code-6 estimate at code 6, and the second group's start where the
+# pairs put their own code's level (settled_levels).
 LEVEL_SKIP, LEVEL_FIT = 8, 20  # data level runs: bits 0..7 left out, the level and drift fitted over the next 20
+LONG_CODES = (7, 8, 9)  # the codes where trained codes lie (tt 8, ss 9 or 8, ff 7 and the doubled wires' 8 and 7 in
+# bench lane): their copies run a whole PRBS7 period after LEVEL_SKIP_LONG bits and fit the level over it (at ss
+# 45 CPU-s a copy against 8 for a short one: the other codes stay short)
+LEVEL_SKIP_LONG, LEVEL_FIT_LONG = 16, 127
+# Why a whole period: the line's level follows the pattern's local density of ones with the keeper's time constant
+# (about 2.5 ns, 20 bits): a copy at code 9 at ss run for 200 bits (scratch, bench lane's block runs' cells and
+# starts) read 32-bit means of 346.1, 349.7, 354.6, 343.3 and 348.6 mV from bit 40 on, 348.4 mV in all, and the
+# transistor lane at those codes 348.3 mV over its checked PRBS bits, where the 20-bit fit had read 342.8 mV.
 # The data line's PRBS7 starts 106 bits into its sequence (from 0x7F), so that the fitted bits are bits 114..133 of
 # it: a level fit over 20 bits of PRBS7 picks up a drift from the pattern's own run lengths that depends on where
 # the window falls (1.1 mV/ns rms over the 127 phases, nearly the same at codes 6 and 10 in two settled 320-bit
@@ -408,15 +417,21 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     level's time constant.
 
     First group: a bracketing pair (two copies, started SPREAD below and above a first estimate) at each of the
-    data line's PAIR_CODES and at the clock line's code 6 gives each of those codes' settled level (the zero of the
-    drift) and time constant (the drift's slope against the level). Second group: one copy at each of
-    SINGLE_CODES, started at the level interpolated between the pairs, its settled level its fitted level plus the
-    interpolated time constant times its drift (the line settles exponentially, so the error is the time
-    constant's error times the small distance left to settle); and one copy at each of END_CODES, started at
-    end_guesses, with the nearest pair's time constant: less accurate, away from any trained code; END_BETWEEN
-    (codes 1, 3, 11) are interpolated between their neighbours' codes, not simulated. In every copy
-    both neighbours run code 6 from the code-6 estimate, as in the pairs. The clock line's
-    level at code k is the data line's plus the two lines' difference at code 6 (not simulated at other codes).
+    data line's PAIR_CODES and at the clock line's code 6, both neighbours at code 6 from the code-6 estimate, gives
+    each of those codes' first level (the zero of the drift) and time constant (the drift's slope against the
+    level). Second group: one copy at each of NEAR_CODES (the pairs' codes and SINGLE_CODES between them, where
+    trained codes lie) with both neighbours at the victim's own code, all three lines started at the level the
+    pairs give or interpolate, its settled level its fitted level plus the interpolated time constant times its
+    drift (the line settles exponentially, so the error is the time constant's error times the small distance left
+    to settle), the copies at LONG_CODES over a whole PRBS7 period (see there), the others over LEVEL_FIT bits; and one copy at each of END_CODES, neighbours at code 6, started at end_guesses, with the nearest
+    pair's time constant: less accurate, away from any trained code; END_BETWEEN (codes 1, 3, 11) are interpolated
+    between their neighbours' codes, not simulated. The clock line's level at code k is the data line's plus the
+    two lines' difference at code 6 (not simulated at other codes).
+    Why the neighbours at the victim's code: so they sit in a trained bus (every line trained to a level near the
+    same thresholds) and in the transmitter sweeps (every data line on one code), and so the lane has them (its
+    neighbours run the data code). With them at code 6 the level at code 9 at ss read 342.7 mV against the
+    transistor lane's 348.3 mV (the bit-mean over its checked PRBS bits, bench lane at ss, codes tx 9, rx 6):
+    the neighbours sat some 50 mV lower, and a neighbour's level reaches the victim through the channel's coupling.
     Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...}}."""
     n_data = LEVEL_SKIP + LEVEL_FIT + 1
     nb = n_data + 4
@@ -432,6 +447,7 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
                 pair.append(LineCopy(f"{pattern[0]}{code}{side}", code, bits, guess(code) + sign * SPREAD, nbr, 6,
                                      guess6, rx_code))
     fits1, _ = run_copies(runner, "levels_pairs", pair, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
+    near = sorted(set(PAIR_CODES) | set(SINGLE_CODES))
     out = {"prbs": np.full(13, np.nan), "clock": np.full(13, np.nan), "fits": dict(fits1)}
     taus = {"prbs": {}, "clock": {}}
     for pattern, codes in (("prbs", PAIR_CODES), ("clock", (6,))):
@@ -444,13 +460,24 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     pc = list(PAIR_CODES)
     pair_levels = {c: out["prbs"][c] for c in pc}
     start = interpolate_codes(pair_levels, SINGLE_CODES)
+    start.update(pair_levels)
     start.update(end_guesses(pair_levels, END_CODES))
     tau_data = np.array([interpolate_codes(taus["prbs"], [c])[c] for c in range(13)])  # ends: the nearest pair's
-    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code)
-               for code in list(SINGLE_CODES) + list(END_CODES)]
+    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code)
+               for code in near if code not in LONG_CODES]
+    singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
     fits2, _ = run_copies(runner, "levels_data", singles, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
     out["fits"].update(fits2)
-    for code in list(SINGLE_CODES) + list(END_CODES):
+    n_long = LEVEL_SKIP_LONG + LEVEL_FIT_LONG + 1
+    prbs_long = level_prbs(n_long + 4)
+    nbr_long = {"a": measure.prbs7(n_long + 4, state=0x11), "b": measure.prbs7(n_long + 4, state=0x5A)}
+    longs = [LineCopy(f"p{code}", code, prbs_long, start[code], nbr_long, code, start[code], rx_code)
+             for code in LONG_CODES]
+    fits3, _ = run_copies(runner, "levels_long", longs, n_long, skip=LEVEL_SKIP_LONG, states=states,
+                          tmax=LEVEL_TMAX, workers=len(longs))
+    out["fits"].update(fits3)
+    fits2 = {**fits2, **fits3}
+    for code in near + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
     known = {c: out["prbs"][c] for c in range(13) if c not in END_BETWEEN}

@@ -26,14 +26,18 @@ EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inver
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
 IREF = 10e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, about 5 uA each)
 TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control takes smaller ones at the edges)
-# The whole lane's deck takes a larger step, with KLU as its linear solver, and goes back to TMAX (and the default
-# solver) if ngspice stops on "Timestep too small" (run_lane). Scratch runs of the lane at tt (codes of bench model at
+# The whole lane's deck takes a larger step, with KLU as its linear solver, and goes back to TMAX if ngspice stops
+# on "Timestep too small" (run_lane): at ff both segments stopped at 3 ps (12 to 15 ns into their 31 ns, at nodes of
+# the receive path's amplifier and matched buffer: xdut.xrx.ao, xdut.xrx.xbuf.a1), the same without KLU, and ran
+# at 2 ps with KLU (bench lane at ff, `signoff sim`, and scratch reruns of its deck). Scratch runs of the lane at tt (codes of bench model at
 # tt, 64 checked bits, 116 UI in all), against the same deck at 2 ps: at 3 ps the flop input's 53 crossings of
 # vdd/2 within 0.95 ps and the receiver bump within 2.2 mV (0.39 mV rms), the data supply's charge within 0.12 %;
 # the same deck at 2 ps with the gear method in place of the trapezoidal one differed from it as much (1.06 ps,
 # 1.9 mV, 0.23 %), so that is the integration's own uncertainty. KLU gave the same waveforms to the last digit.
 # CPU 405 s at 2 ps, 376 s with KLU, 338 s at 3 ps.
 LANE_TMAX = 3e-12
+LANE_TMAX_CORNER = {"ff": TMAX}  # the corners that start at TMAX: at ff, where edges are fastest, both segments
+# stopped at 3 ps (above) and a rerun of one at 3 ps with the gear method took 8 CPU-min where 2 ps took 10
 KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
 # operating point can fail under it, and never with .noise
 NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
@@ -499,8 +503,11 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         lines += transmit_start(setup, stimulus, drivers, pads)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
-    retry = "\n".join(lines + [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control)
-    lines += [KLU, f".tran 1p {t_end:.4e} 0 {LANE_TMAX:.3g} uic"] + control
+    retry = "\n".join(lines + [KLU, f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control)
+    if LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX) <= TMAX:
+        retry = None  # the first form already takes TMAX
+    tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
+    lines += [KLU, f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
     neighbours = neighbour_bits(n, lead, pattern.first)
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
                                   first=pattern.first,
@@ -558,7 +565,10 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     crossings fold modulo UI together), the swing over all of them, the bit errors and bits checked summed over
     each segment's own word alignment (each run's divider starts in its own phase), the energy summed over the
     windows, the level's drift from the first segment's first 64 checked bits to the last PRBS bits (up to 64) of
-    the segment holding the last. latency_ps and rxd_order are the first segment's (rxd_order_k each segment's)."""
+    the segment holding the last. latency_ps and rxd_order are the first segment's (rxd_order_k each segment's).
+    A segment whose rxd streams carry no alignment of its bits (measure.align finds none: an error rate of 10 % or
+    more, or outputs that never switch, rxd_static counting them) counts all its checked bits as errors and none as
+    checked (align_failed counts such segments), so both rows fail on it rather than the bench."""
     if not runs:
         raise ValueError("measure_segments: no run")
     segs = []
@@ -652,27 +662,43 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         data, t, bits, n_pre, n_checked = s["data"], s["t"], s["bits"], s["n_pre"], s["n_checked"]
         streams, sample_times = [], []
         t_from, t_to = s["t_bits"][0] + s["d_flop"] + 4 * UI, t[-1] - 4 * UI
+        static = 0
         for j in range(4):
             v = data[f"v(rxd{j})"]
-            phase_j = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
+            try:
+                phase_j = measure.sample_phase(t, v, vdd / 2, 4 * UI, t_from, t_to)
+            except ValueError:
+                # rxd_j never switched (no clock reached the flops, or the flop held): it carries one value, read
+                # at any phase, and the alignment below counts its bits as it finds them.
+                phase_j, static = t_from, static + 1
             first_t = t_from + ((phase_j - t_from) % (4 * UI))
             times = np.arange(first_t, t_to, 4 * UI)
             streams.append(measure.sample(t, v, vdd / 2, times))
             sample_times.append(times)
         sent = 1 - bits if s["inverted"] else bits
         # The latency is counted from the first bit sent: the search covers the preamble and 64 bits more.
-        found = measure.align(sent, streams, max_latency=n_pre + 64, max_skew=1, checked=s["checked"])
-        errors += found.bit_errors
-        checked_bits += found.bits_checked
-        order = int("".join(str(1 + found.order[(n_pre + p) % 4]) for p in range(4)))  # digits: rxd index + 1
-        if len(segs) > 1:
-            out[f"bit_errors_{k}"], out[f"rxd_order_{k}"] = found.bit_errors, order
-        if k == 0:
-            # Latency: from the first checked bit's mux window to the instant its copy is read at rxd.
-            slot = found.order[n_pre % 4]
-            frame = (found.latency // 4) + found.skew[slot]
-            out["latency_ps"] = (sample_times[slot][frame] - s["t_bits"][n_pre]) * 1e12
-            out["rxd_order"] = order
+        out["rxd_static"] = out.get("rxd_static", 0) + static
+        try:
+            found = measure.align(sent, streams, max_latency=n_pre + 64, max_skew=1, checked=s["checked"])
+        except ValueError:
+            # No interleave and latency carries the bits (an error rate of 10 % or more, or rxd never switched):
+            # none of this segment's bits is counted as received right, and none as compared.
+            errors += n_checked
+            out["align_failed"] = out.get("align_failed", 0) + 1
+            if len(segs) > 1:
+                out[f"bit_errors_{k}"] = n_checked
+        else:
+            errors += found.bit_errors
+            checked_bits += found.bits_checked
+            order = int("".join(str(1 + found.order[(n_pre + p) % 4]) for p in range(4)))  # digits: rxd index + 1
+            if len(segs) > 1:
+                out[f"bit_errors_{k}"], out[f"rxd_order_{k}"] = found.bit_errors, order
+            if k == 0:
+                # Latency: from the first checked bit's mux window to the instant its copy is read at rxd.
+                slot = found.order[n_pre % 4]
+                frame = (found.latency // 4) + found.skew[slot]
+                out["latency_ps"] = (sample_times[slot][frame] - s["t_bits"][n_pre]) * 1e12
+                out["rxd_order"] = order
         # Energy over n_checked UI, centred on the checked bits' passage through the lane.
         e0 = s["t0"] + s["d_flop"] / 2
         energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n_checked * UI, n_checked)

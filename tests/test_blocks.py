@@ -196,8 +196,8 @@ def _exponential_lines(levels, taus, monkeypatch):
     is the level at t_mid and its drift, as an exact fit of a settling line would read them."""
     calls = []
 
-    def fake(runner, name, copies, n_bits, skip, states, tmax=None, half_swing=None):
-        calls.append((name, [c.tag for c in copies]))
+    def fake(runner, name, copies, n_bits, skip, states, tmax=None, half_swing=None, workers=None):
+        calls.append((name, [c.tag for c in copies], copies))
         t_mid = 2 * UI + (skip + (n_bits - 1 - skip) / 2) * UI
         fits = {}
         for c in copies:
@@ -219,9 +219,11 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     taus = np.array([1.2, 1.3, 1.5, 1.7, 1.95, 2.18, 2.33, 2.33, 2.33, 2.23, 2.1, 1.9, 1.7]) * 1e-9
     calls = _exponential_lines(levels, taus, monkeypatch)
     out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
-    assert [c[0] for c in calls] == ["levels_pairs", "levels_data"]
+    assert [c[0] for c in calls] == ["levels_pairs", "levels_data", "levels_long"]
     assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
-    assert len(calls[1][1]) == len(blocks.SINGLE_CODES) + len(blocks.END_CODES)
+    near = set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES)
+    assert len(calls[1][1]) == len(near - set(blocks.LONG_CODES)) + len(blocks.END_CODES)
+    assert sorted(c.tx_code for c in calls[2][2]) == list(blocks.LONG_CODES)
     err = np.abs(out["prbs"] - levels)
     assert np.all(err[4:11] < 0.5e-3), err * 1e3  # codes 4..10: within half a mV
     assert np.all(err < 12e-3), err * 1e3          # the ends: within 12 mV (1, 3, 11 interpolated)
@@ -366,3 +368,19 @@ def test_a_path_slower_than_a_ui_is_measured_not_stuck():
     # an output that never comes within the span pairs nothing
     assert len(blocks.paired_delays(a, a + blocks.PATH_SPAN + 10e-12, blocks.PATH_SPAN)) == 0
     assert blocks.PATH_SPAN <= 2 * UI  # same-direction crossings of a line are at least 2 UI apart
+
+
+def test_settled_levels_second_group_neighbours_at_the_victims_code(monkeypatch):
+    # Near the trained codes both neighbours run the victim's own code from its start (as in the lane and in the
+    # transmitter sweeps); at the ends of the range they run code 6.
+    levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 347, 365, 397, 467, 520]) * 1e-3
+    calls = _exponential_lines(levels, np.full(13, 2e-9), monkeypatch)
+    blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
+    second = {c.tx_code: c for c in calls[1][2] + calls[2][2]}
+    for code in set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES):
+        c = second[code]
+        assert c.code_of("a") == c.code_of("b") == code and c.start_of("a") == c.start_of("b") == c.start
+    for code in blocks.END_CODES:
+        assert second[code].code_of("a") == second[code].code_of("b") == 6
+    for c in calls[0][2]:  # the pairs' neighbours at code 6
+        assert c.code_of("a") == c.code_of("b") == 6

@@ -368,14 +368,22 @@ def test_start_ic_lines_refuses_without_a_transmitter(drop):
         lane.start_ic_lines("", {"txpad": 0.31})
 
 
+def test_lane_deck_at_ff_starts_at_the_small_step(tmp_path):
+    import dataclasses
+    setup = dataclasses.replace(deck_setup(tmp_path), corner="ff")
+    deck, info = lane.lane_deck(setup, CODES, TAPS)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" in deck and info["retry_deck"] is None
+
+
 def test_lane_deck_steps_and_its_retry(tmp_path):
     deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and ".option klu" in deck
     retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
-    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" not in info["retry_deck"]
+    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" in info["retry_deck"]
     # the two decks differ only there
-    strip = lambda text: [l for l in text.splitlines() if not l.startswith((".tran", ".option klu"))]
+    strip = lambda text: [l for l in text.splitlines() if not l.startswith(".tran")]
     assert strip(deck) == strip(info["retry_deck"])
 
 
@@ -472,3 +480,14 @@ def test_measure_segments_count_a_flipped_bit_in_either(which):
 def test_measure_segments_need_a_run():
     with pytest.raises(ValueError):
         lane.measure_segments([], 0.7, 0.82e-12)
+
+
+def test_measure_segments_dead_outputs_count_as_errors_not_checked():
+    # rxd of the second segment held still (no clock at the flops): its bits are all errors and none is checked.
+    runs = segment_runs()
+    data, info = runs[1]
+    for k in range(4):
+        data[f"v(rxd{k})"] = np.zeros_like(data["time"])
+    r = lane.measure_segments(runs, 0.7, 0.82e-12)
+    assert r["bit_errors"] == 191 and r["bits_checked"] == 192 and r["align_failed"] == 1 and r["rxd_static"] == 4
+    assert r["bit_errors_1"] == 191 and r["bit_errors_0"] == 0

@@ -28,7 +28,8 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
                   ctc0..11 ^                                                          crc0..11 ^                       ck_mon (ck, synchronised)
  rxd0..3 -> rtl: deserialiser 4:8 with bit-slip word alignment, PRBS7 checker -> core (1 GHz words)
  rtl: registers (codes, windows, error registers, status, mode, forced codes) and the sequencer, which drives
-      dtc/drc/ctc/crc and enref: receiver sweeps against vmid, transmitter sweeps with a PRBS7 check per code
+      dtc/drc/ctc/crc and enref: receiver sweeps against vmid, transmitter sweeps with a PRBS7 check per code,
+      then each data receiver centred on its line's level by a sweep of its codes under PRBS7
  16-bit bus = two groups of eight such bits, each group with its forwarded clock (logic and model; one bit and its
       clock are transistors)
 ```

@@ -230,5 +230,38 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   them with the bump's crossing, and were taken as stuck. Fix: a two-UI window.
 - With the finite-speed front end the logic trained bit 0 at ss to transmitter code 9, where the line's level sits
   12 mV above the threshold: the transistor lane's bump eye there is 0.487 UI against the model's 0.755, and 10 of
-  383 bits fail (CI run of 949b360). Cause: the model's edge responses are taken at one level, and the driver's
-  pulses are not symmetric away from it. Not fixed yet (signoff/pending).
+  383 bits fail (CI run of 949b360). Cause, read from that lane's waveforms (bench lane at ss, `signoff sim` on
+  6caed82, its bits against the model's on the same bits): the transistors' mean bump level lies 5.3 mV above the
+  model's (347.7 against 342.4 mV), so 17 mV above the threshold, and their falling crossings of the threshold
+  spread over 36 ps of the UI against the model's 11.5 ps (rising 16 against 5 ps): far from the line's level the
+  eye's lower side is narrow and the model misses how much. The training kept that code because the transmitter's
+  steps (17, 17 and 39 mV about codes 8 to 10 at ss) are coarse against the bump's eye (about 50 mV tall): two codes
+  passed and the sequencer kept the upper. Fix: a receiver centring step after the second data sweep (RXC): each
+  data receiver sweeps its codes under PRBS7 at the trained transmitter code and keeps the middle of its
+  error-free run, so the threshold sits within a receiver step (2.7 to 7.9 mV) of the level: bit 0 at ss now
+  trains to tx 9 / rx 6 (the model's threshold 1.6 mV below the level).
+- After the centring, the transistor lane at ss (tx 9 / rx 6) had 0 errors but a flop-input eye of 0.499 UI and the
+  model's was 60 % wider: the transistors' level at code 9 was 348.3 mV (the bit-mean over the checked PRBS bits),
+  the block simulations' 342.7 mV, so the centred threshold sat 7 mV below the real level. Cause: the level copies
+  fitted 20 bits after 8, and the line's level follows the pattern's local density of ones with the keeper's time
+  constant (2.5 ns, 20 bits): a copy run for 200 bits read 32-bit means of 343 to 355 mV, 348.4 mV in all. Running
+  the neighbours at the victim's code instead of code 6 moved it by 0.2 mV only. Fix: the copies at the codes where
+  training ends (7, 8, 9) fit a whole PRBS7 period (code 9 at ss: 348.2 mV).
+- The statistical eye took the flop's aperture as the span from the earlier direction's clean capture to the later
+  one's (24.4 ps at ss), and the front end's delays without the flop's own per-direction offset. The flop takes a
+  falling data edge later than a rising one (flips 3.1 and 17.0 ps after ck at ss, 1.7 and 10.7 ps at tt: its local
+  inverter makes db from d), while the front end's falling edges come later (104 against 83 ps at ss): the two
+  partly cancel, and the model counted both as loss. Fix: each edge's delay to the decision less its own direction's
+  flip, in the bit-true model and in the eye's spread, and the aperture the larger direction's setup + hold about
+  its own flip (9.0 ps at ss); a test gives the loss in both orders of the two offsets.
+
+## CI time
+- CI took 40.7 minutes (CI run of 949b360), over the 30 aimed at: six transistor lanes of about 18 to 23 CPU-min
+  each (2.8 CPU-s a bit: about 770 BSIM-CMG devices, a 1.6 ps mean step under the 2 ps limit) ran one ngspice each
+  after their block simulations, and the longest (ss) set the sign-off's length. Fixes: the lane's checked bits as
+  two segments side by side, each with the whole run's 32 bits of history and its neighbours' sequences where the
+  whole run has them, their eyes pooled from every segment's crossings (a test: one segment 20 ps late closes the
+  pooled eye by 20 ps whichever it is); KLU as the lane's solver (the same waveforms, 7 % less CPU) and a 3 ps step
+  limit (crossings within 0.95 ps of the 2 ps run's, as close as the gear method's at 2 ps; 17 % less CPU), with a
+  retry at 2 ps if it stops; the block simulations' level copies four at once. Bench lane at tt (both wire scales,
+  `signoff sim`): 7.4 minutes and 26.8 CPU-min against about 25 minutes and 50 CPU-min before.
