@@ -184,11 +184,11 @@ LANE_SEGMENTS = 2  # the lane's checked bits run as this many decks side by side
 def lane_part(setup, params, codes, bus):
     """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
     the model against the transistors on the same bits, codes and neighbour patterns. The 383 checked bits run as
-    LANE_SEGMENTS decks at once, each in its own folder (segment0, ...), each from the settled levels with the 32
-    bits that come before its first checked bit in the whole run as its preamble and its neighbours' sequences where
-    the whole run has them; measure_segments pools their eyes and sums their errors, and the model runs the whole
-    run's bits. Each segment costs its own 52 UI of lead, preamble and tail (about 12 % more CPU in all for two) and
-    halves the time the bench waits on its longest run."""
+    LANE_SEGMENTS decks at once, each in its own folder (segment0, ...), each from the settled levels with the
+    preamble's bits that come before its first checked bit in the whole run (lane.Pattern) and its neighbours'
+    sequences where the whole run has them; measure_segments pools their eyes and sums their errors, and the model
+    runs the whole run's bits. Each segment costs its own 36 UI of lead, preamble and tail (about 8 % more CPU in
+    all for two) and halves the time the bench waits on its longest run."""
     from concurrent.futures import ThreadPoolExecutor
     from halswing import waves
     lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}

@@ -183,6 +183,8 @@ class LineCopy:
     nbr_codes: dict = None            # 'a', 'b' -> code, where a neighbour's code is not nbr_code
     nbr_starts: dict = None           # 'a', 'b' -> start level, where it is not nbr_start
     fit_nbrs: tuple = ()              # neighbours whose own level is fitted too ('a', 'b')
+    n_bits: int = 0                   # bits run and fitted, where not run_copies' n_bits and skip
+    skip: int = 0
 
     def code_of(self, line):
         if line == "d":
@@ -318,7 +320,7 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
     setup = runner.setup
     vdd, t0 = setup.vdd, 2 * UI
     swing = 2 * (half_swing if half_swing is not None else START_HALF_SWING * vdd)
-    t_end = t0 + (n_bits + 1) * UI
+    bits_of = lambda c: c.n_bits or n_bits
     decks = []
     ic_path = channel_ic_netlist(setup)
     probes_of = lambda c: [f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
@@ -328,21 +330,23 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
                  "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
         lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states)
         probes = " ".join(probes_of(c))
+        t_end = t0 + (bits_of(c) + 1) * UI
         tran = lambda step: [lane.KLU, f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
                              "set wr_vecnames", "run", f"wrdata {name}_{c.tag}.dat {probes}", ".endc", ".end"]
         # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
         # did at 5 ps in a run here).
         decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
     runner.run_many(name, decks, minutes=20, workers=workers or COPY_WORKERS)
-    t_bits = t0 + np.arange(n_bits) * UI
     fits, waves_out = {}, {}
     for c in copies:
+        nb, sk = bits_of(c), c.skip or skip
+        t_bits = t0 + np.arange(nb) * UI
         data = waves.read_wrdata(setup.folder / f"{name}_{c.tag}.dat", probes_of(c))
-        means = bit_levels(data["time"], data[f"v(rp{c.tag})"], t0, n_bits)
-        fits[c.tag] = fit_level(means, c.bits[:n_bits], t_bits, skip) + (c.start,)
+        means = bit_levels(data["time"], data[f"v(rp{c.tag})"], t0, nb)
+        fits[c.tag] = fit_level(means, c.bits[:nb], t_bits, sk) + (c.start,)
         for n in c.fit_nbrs:
-            means = bit_levels(data["time"], data[f"v(r{n}{c.tag})"], t0, n_bits)
-            fits[f"{c.tag}_{n}"] = fit_level(means, c.nbr_bits[n][:n_bits], t_bits, skip) + (c.start_of(n),)
+            means = bit_levels(data["time"], data[f"v(r{n}{c.tag})"], t0, nb)
+            fits[f"{c.tag}_{n}"] = fit_level(means, c.nbr_bits[n][:nb], t_bits, sk) + (c.start_of(n),)
         waves_out[c.tag] = data
     return fits, waves_out
 
@@ -351,7 +355,11 @@ START_HALF_SWING = 0.035  # of vdd: the bit-mean swing at the bump is about 50 m
 SPREAD = 0.02             # V: the two starts of a bracketing pair lie this far either side of the first estimate
 STEP_GUESS = 0.017        # V per code: first estimate of the level's step near code 6 (10 to 19 mV in the runs
                           # at tt and ss with this transmitter; a pair finds its level from starts further off too)
-LEVEL_TMAX = 5e-12        # largest time step of the level runs (a scratch check at tt: ~1 mV off 2 ps)
+LEVEL_TMAX = 3e-12        # largest time step of the level runs, a retry at 2 ps if one stops. At 5 ps (a scratch
+# check at tt: ~1 mV off 2 ps) copies at tt and ff stopped on "Timestep too small" (two and four of the eight pairs
+# in CI's run of ad21a51), and after two every later copy took the 2 ps form; reruns of four of them at ff
+# stopped at 4 ps and 5 ps and ran at 3 ps (11 CPU-s against 15 at 2 ps, bit means within 0.3 mV of the 2 ps run's;
+# the gear method ran at 5 ps at tt but moved the bit means by 0.6 to 1.6 mV)
 COPY_WORKERS = 4          # level copies run at once (ngspice processes of one thread each)
 
 
@@ -369,14 +377,15 @@ END_GROWTH = 1.5          # the first estimate of the end codes' steps grows thi
 # the pairs. So the pairs' neighbours start at the code-6 estimate at code 6, and the second group's start where the
 # pairs put their own code's level (settled_levels).
 LEVEL_SKIP, LEVEL_FIT = 8, 20  # data level runs: bits 0..7 left out, the level and drift fitted over the next 20
-LONG_CODES = (7, 8, 9)  # the codes where trained codes lie (tt 8, ss 9 or 8, ff 7 and the doubled wires' 8 and 7 in
-# bench lane): their copies run a whole PRBS7 period after LEVEL_SKIP_LONG bits and fit the level over it (at ss
-# 45 CPU-s a copy against 8 for a short one: the other codes stay short)
-LEVEL_SKIP_LONG, LEVEL_FIT_LONG = 16, 127
+LEVEL_SKIP_LONG, LEVEL_FIT_LONG = 16, 127  # the long copy: a whole PRBS7 period after 16 bits
 # Why a whole period: the line's level follows the pattern's local density of ones with the keeper's time constant
 # (about 2.5 ns, 20 bits): a copy at code 9 at ss run for 200 bits (scratch, bench lane's block runs' cells and
 # starts) read 32-bit means of 346.1, 349.7, 354.6, 343.3 and 348.6 mV from bit 40 on, 348.4 mV in all, and the
-# transistor lane at those codes 348.3 mV over its checked PRBS bits, where the 20-bit fit had read 342.8 mV.
+# transistor lane at those codes 348.3 mV over its checked PRBS bits, where the 20-bit fit had read 342.8 mV. The
+# 20-bit fits (all on the same bits of PRBS7) are off by nearly the same amount at neighbouring codes: long copies at
+# codes 7, 8, 9 at ss (bench lane, `signoff sim`) read 4.4, 5.0 and 5.4 mV above the 20-bit fits. So one long copy,
+# at the code nearest vmid, gives the 20-bit fits' bias, and every code from 4 to 10 takes it (at ss 45 CPU-s for
+# the long copy against 8 for a short one).
 # The data line's PRBS7 starts 106 bits into its sequence (from 0x7F), so that the fitted bits are bits 114..133 of
 # it: a level fit over 20 bits of PRBS7 picks up a drift from the pattern's own run lengths that depends on where
 # the window falls (1.1 mV/ns rms over the 127 phases, nearly the same at codes 6 and 10 in two settled 320-bit
@@ -423,7 +432,8 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     trained codes lie) with both neighbours at the victim's own code, all three lines started at the level the
     pairs give or interpolate, its settled level its fitted level plus the interpolated time constant times its
     drift (the line settles exponentially, so the error is the time constant's error times the small distance left
-    to settle), the copies at LONG_CODES over a whole PRBS7 period (see there), the others over LEVEL_FIT bits; and one copy at each of END_CODES, neighbours at code 6, started at end_guesses, with the nearest
+    to settle), over LEVEL_FIT bits, and every one of them moved by the bias of those fits that one more copy, at
+    the near code nearest vmid over a whole PRBS7 period, finds against its own short fit (see LEVEL_SKIP_LONG); and one copy at each of END_CODES, neighbours at code 6, started at end_guesses, with the nearest
     pair's time constant: less accurate, away from any trained code; END_BETWEEN (codes 1, 3, 11) are interpolated
     between their neighbours' codes, not simulated. The clock line's level at code k is the data line's plus the
     two lines' difference at code 6 (not simulated at other codes).
@@ -463,23 +473,31 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     start.update(pair_levels)
     start.update(end_guesses(pair_levels, END_CODES))
     tau_data = np.array([interpolate_codes(taus["prbs"], [c])[c] for c in range(13)])  # ends: the nearest pair's
-    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code)
-               for code in near if code not in LONG_CODES]
+    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in near]
     singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
-    fits2, _ = run_copies(runner, "levels_data", singles, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
-    out["fits"].update(fits2)
+    # The long copy: at the near code whose level lies nearest vmid (where the receivers' thresholds sit after
+    # their sweep, so where training ends), over a whole PRBS7 period; with the two groups side by side.
+    long_code = min(near, key=lambda c: abs(start[c] - vmid))
     n_long = LEVEL_SKIP_LONG + LEVEL_FIT_LONG + 1
     prbs_long = level_prbs(n_long + 4)
     nbr_long = {"a": measure.prbs7(n_long + 4, state=0x11), "b": measure.prbs7(n_long + 4, state=0x5A)}
-    longs = [LineCopy(f"p{code}", code, prbs_long, start[code], nbr_long, code, start[code], rx_code)
-             for code in LONG_CODES]
-    fits3, _ = run_copies(runner, "levels_long", longs, n_long, skip=LEVEL_SKIP_LONG, states=states,
-                          tmax=LEVEL_TMAX, workers=len(longs))
-    out["fits"].update(fits3)
-    fits2 = {**fits2, **fits3}
+    longs = [LineCopy(f"l{long_code}", long_code, prbs_long, start[long_code], nbr_long, long_code, start[long_code],
+                      rx_code, n_bits=n_long, skip=LEVEL_SKIP_LONG)]
+    # One group, the long copy first so that it runs beside the short ones.
+    fits2, _ = run_copies(runner, "levels_data", longs + singles, n_data, skip=LEVEL_SKIP, states=states,
+                          tmax=LEVEL_TMAX)
+    out["fits"].update(fits2)
+    fits3 = fits2
     for code in near + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
+    level, drift, *_rest = fits3[f"l{long_code}"]
+    bias = level + tau_data[long_code] * drift - out["prbs"][long_code]
+    for code in near:
+        out["prbs"][code] += bias
+    out["long_code"], out["bias_v"] = long_code, bias
+    say(f"level_long_code = {long_code}")
+    say(f"level_short_fit_bias_mv = {bias * 1e3:.3f}")
     known = {c: out["prbs"][c] for c in range(13) if c not in END_BETWEEN}
     for code, value in interpolate_codes(known, END_BETWEEN).items():
         out["prbs"][code] = value
@@ -827,8 +845,12 @@ def flop_aperture(runner):
               "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
     runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5, follow=False)
     ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
-    delay = clock_delay(ckd["time"], ckd["v(ck)"], vdd, t_first, 3)
     d_delay = data_delay(ckd["time"], ckd["v(d0)"], vdd, t_first)
+    try:
+        delay = clock_delay(ckd["time"], ckd["v(ck)"], vdd, t_first, 3)
+    except RuntimeError as error:
+        runner.say(f"# flop: {error}: the flops get no clock, so no window to capture in (flop_clock_stuck)")
+        return stuck_flop(d_delay)
     shift = vernier_shift(delay, d_delay)
     n_cyc = FLOP_CYCLES + 2
     lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
@@ -842,6 +864,19 @@ def flop_aperture(runner):
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
     out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
     out["ck_delay_s"], out["vernier_shift_s"], out["d_delay_s"] = delay, shift, d_delay
+    out["clock_stuck"] = 0
+    return out
+
+
+def stuck_flop(d_delay):
+    """The flop's figures when its clock never rises in the pre-run (an rx_clkbuf that can't pull ck up): no instant
+    captures cleanly, so the aperture is the whole UI (setup and hold half a UI each way, in both directions) and
+    the statistical eye loses all of it; the delays are STUCK_DELAY, as for a stuck path (edges_and_paths)."""
+    half = UI / 2
+    out = {"tcq_s": STUCK_DELAY, "probe_cycles": 0, "flip_s": 0.0, "window_s": UI, "setup_s": half, "hold_s": half,
+           "ck_delay_s": STUCK_DELAY, "vernier_shift_s": 0.0, "d_delay_s": d_delay, "clock_stuck": 1}
+    for key in ("rise", "fall"):
+        out[f"flip_{key}_s"], out[f"setup_{key}_s"], out[f"hold_{key}_s"], out[f"inversions_{key}"] = 0.0, half, half, 0
     return out
 
 
@@ -1073,6 +1108,7 @@ def block_params(setup, say=print):
                "flop_window_ps": flop["window_s"] * 1e12, "flop_flip_rise_ps": flop["flip_rise_s"] * 1e12,
                "flop_ck_delay_ps": flop["ck_delay_s"] * 1e12, "flop_vernier_shift_ps": flop["vernier_shift_s"] * 1e12,
                "flop_d_delay_ps": flop["d_delay_s"] * 1e12,
+               "flop_clock_stuck": flop["clock_stuck"],
                "flop_flip_fall_ps": flop["flip_fall_s"] * 1e12, "flop_probe_cycles": flop["probe_cycles"],
                "front_end_stuck": edges["front_end_stuck"], "clock_path_stuck": edges["clock_path_stuck"],
                "fe_delay_rise_spread_ps": edges["fe_delay_rise_spread_s"] * 1e12,

@@ -282,7 +282,8 @@ class Pattern:
     the last checked bit's window opens, and the lane's latency was 685 ps at tt (bench lane); a latency beyond the
     tail shows as bits_checked below 383 (align), never as a silent pass."""
 
-    preamble: int = 32
+    preamble: int = 16  # every line starts at its settled level: the preamble gives the line its history (the
+    # channel's memory is 8 UI, the keeper's time constant about 20 bits); 32 before the settled start
     tail: int = 12
     prbs: int = 255
     ones: int = 64

@@ -191,20 +191,24 @@ def test_level_plan_covers_every_code_once():
         assert c - 1 not in blocks.END_BETWEEN and c + 1 not in blocks.END_BETWEEN and 0 < c < 12
 
 
-def _exponential_lines(levels, taus, monkeypatch):
+def _exponential_lines(levels, taus, monkeypatch, short_bias=0.0):
     """Replaces run_copies by lines that settle exponentially to `levels` (per code, V) with `taus` (s): each fit
-    is the level at t_mid and its drift, as an exact fit of a settling line would read them."""
+    is the level at t_mid and its drift, as an exact fit of a settling line would read them; a data copy of the
+    short form (no n_bits of its own) reads short_bias more, as 20 bits of PRBS7 do."""
     calls = []
 
     def fake(runner, name, copies, n_bits, skip, states, tmax=None, half_swing=None, workers=None):
         calls.append((name, [c.tag for c in copies], copies))
-        t_mid = 2 * UI + (skip + (n_bits - 1 - skip) / 2) * UI
         fits = {}
         for c in copies:
+            nb, sk = c.n_bits or n_bits, c.skip or skip
+            t_mid = 2 * UI + (sk + (nb - 1 - sk) / 2) * UI
             for line, tag in [("d", c.tag)] + [(n, f"{c.tag}_{n}") for n in c.fit_nbrs]:
                 code, start = c.code_of(line), c.start_of(line)
                 pattern = "c" if c.tag.startswith("c") and line == "d" else "p"
                 lv = levels[code] + (0.01 if pattern == "c" else 0.0)
+                if pattern == "p" and line == "d" and not c.n_bits:
+                    lv += short_bias
                 tau = taus[code]
                 lvl = lv + (start - lv) * math.exp(-t_mid / tau)
                 fits[tag] = (lvl, (lv - lvl) / tau, t_mid, 0.0, start)
@@ -219,11 +223,13 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     taus = np.array([1.2, 1.3, 1.5, 1.7, 1.95, 2.18, 2.33, 2.33, 2.33, 2.23, 2.1, 1.9, 1.7]) * 1e-9
     calls = _exponential_lines(levels, taus, monkeypatch)
     out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
-    assert [c[0] for c in calls] == ["levels_pairs", "levels_data", "levels_long"]
+    assert [c[0] for c in calls] == ["levels_pairs", "levels_data"]
     assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
     near = set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES)
-    assert len(calls[1][1]) == len(near - set(blocks.LONG_CODES)) + len(blocks.END_CODES)
-    assert sorted(c.tx_code for c in calls[2][2]) == list(blocks.LONG_CODES)
+    assert len(calls[1][1]) == 1 + len(near) + len(blocks.END_CODES)
+    long = [c for c in calls[1][2] if c.n_bits]
+    assert len(long) == 1 and long[0].n_bits == blocks.LEVEL_SKIP_LONG + blocks.LEVEL_FIT_LONG + 1
+    assert long[0].tx_code == out["long_code"] == 8  # its start (352 mV, between the pairs at 7 and 10) nearest vmid
     err = np.abs(out["prbs"] - levels)
     assert np.all(err[4:11] < 0.5e-3), err * 1e3  # codes 4..10: within half a mV
     assert np.all(err < 12e-3), err * 1e3          # the ends: within 12 mV (1, 3, 11 interpolated)
@@ -376,7 +382,7 @@ def test_settled_levels_second_group_neighbours_at_the_victims_code(monkeypatch)
     levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 347, 365, 397, 467, 520]) * 1e-3
     calls = _exponential_lines(levels, np.full(13, 2e-9), monkeypatch)
     blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
-    second = {c.tx_code: c for c in calls[1][2] + calls[2][2]}
+    second = {c.tx_code: c for c in calls[1][2] if not c.n_bits}
     for code in set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES):
         c = second[code]
         assert c.code_of("a") == c.code_of("b") == code and c.start_of("a") == c.start_of("b") == c.start
@@ -384,3 +390,45 @@ def test_settled_levels_second_group_neighbours_at_the_victims_code(monkeypatch)
         assert second[code].code_of("a") == second[code].code_of("b") == 6
     for c in calls[0][2]:  # the pairs' neighbours at code 6
         assert c.code_of("a") == c.code_of("b") == 6
+
+
+@pytest.mark.parametrize("bias", [+0.005, -0.005])
+def test_settled_levels_take_the_short_fits_bias_from_the_long_copy(monkeypatch, bias):
+    # Short fits that read 5 mV off (either way): the codes near vmid come out right, the ends keep the bias.
+    levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 347, 365, 397, 467, 520]) * 1e-3
+    _exponential_lines(levels, np.full(13, 2e-9), monkeypatch, short_bias=bias)
+    out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
+    assert out["bias_v"] == pytest.approx(-bias, abs=0.2e-3)
+    near = sorted(set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES))
+    assert np.all(np.abs(out["prbs"][near] - levels[near]) < 0.5e-3)
+    for code in blocks.END_CODES:
+        assert out["prbs"][code] - levels[code] == pytest.approx(bias, abs=12e-3)
+
+
+@pytest.mark.parametrize("ck_rises", [False, True])
+def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_rises):
+    # The pre-run's ck never rises (an rx_clkbuf that can't pull it up): the flop has no window to capture in, and
+    # its aperture is the whole UI; with a ck that rises, the vernier runs (here it stops at its own deck, faked).
+    setup = type("S", (), {"folder": tmp_path, "vdd": 0.7})()
+    monkeypatch.setattr(blocks, "flop_deck", lambda setup, n, shift=0.0, still=False: (["* deck"], [], 4 * UI, 20 * UI))
+    runs = []
+    monkeypatch.setattr(blocks.Runner, "run_many", lambda self, group, decks, **kw: runs.append(group))
+    t = np.arange(0.0, 20 * UI, 1e-12)
+    d_up, d_dn = blocks.still_edges(4 * UI)
+    d0 = np.where((t > d_up + 20e-12) & (t < d_dn + 20e-12), 0.7, 0.0)
+    ck = 0.35 + 0.3 * np.sin(2 * np.pi * t / blocks.CK_PERIOD - 0.3) if ck_rises else np.zeros_like(t)
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda path, probes: {"time": t, "v(ck)": ck, "v(d0)": d0})
+    runner = blocks.Runner(setup, say=lambda s: None)
+    if ck_rises:
+        try:  # goes on to the vernier (whose faked waveforms are the pre-run's: whatever it reads of them)
+            got = blocks.flop_aperture(runner)
+            assert got["clock_stuck"] == 0
+        except (RuntimeError, KeyError, ValueError):
+            pass
+        assert runs == ["flop_clock", "flop"]
+        return
+    got = blocks.flop_aperture(runner)
+    assert runs == ["flop_clock"] and got["clock_stuck"] == 1
+    assert got["window_s"] == pytest.approx(UI) and got["setup_s"] + got["hold_s"] == pytest.approx(UI)
+    assert got["setup_rise_s"] + got["hold_rise_s"] == pytest.approx(UI)
+    assert got["d_delay_s"] == pytest.approx(20e-12, abs=2e-12)

@@ -255,6 +255,13 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   flip, in the bit-true model and in the eye's spread, and the aperture the larger direction's setup + hold about
   its own flip (9.0 ps at ss); a test gives the loss in both orders of the two offsets.
 
+- At ss with doubled wire loads, after the level copies' change, the training kept the clock transmitter at code 6
+  (it had been 7): the clock line swung 264 to 353 mV about its receiver's threshold at 330.6 mV, ck reached only
+  0.52 V of 0.665, the divider never switched and every rxd output stood still (bench lane, `signoff sim` at ss).
+  The model has the clock path's delay, not its swing, so it saw a clock there. The measurement then stopped on the
+  still outputs; now a segment whose outputs carry no alignment counts all its bits as errors and none as checked.
+  Not fixed (the doubled-wire lane at ss is listed in signoff/pending).
+
 ## CI time
 - CI took 40.7 minutes (CI run of 949b360), over the 30 aimed at: six transistor lanes of about 18 to 23 CPU-min
   each (2.8 CPU-s a bit: about 770 BSIM-CMG devices, a 1.6 ps mean step under the 2 ps limit) ran one ngspice each
@@ -265,3 +272,16 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   limit (crossings within 0.95 ps of the 2 ps run's, as close as the gear method's at 2 ps; 17 % less CPU), with a
   retry at 2 ps if it stops; the block simulations' level copies four at once. Bench lane at tt (both wire scales,
   `signoff sim`): 7.4 minutes and 26.8 CPU-min against about 25 minutes and 50 CPU-min before.
+- CI's run of ad21a51 (a clean clone, .ci/run) took 41.7 minutes: the sign-off's rows 32.5 and its faults 7.8.
+  With all eight processors busy every run is slower: a lane segment at tt took 8.5 CPU-min there against 4.3 run
+  alone, and the block simulations 400 to 880 CPU-s against 200 to 430. At tt and ff two and four of the eight
+  level pairs stopped at 5 ps, after which every later copy took the 2 ps form, and the three long copies cost
+  150 to 340 CPU-s a run. Fixes: the level copies at 3 ps first (a retry at 2 ps), one long copy whose bias every
+  near code takes (its figures above), a 16-bit preamble where the lane starts settled.
+
+## Faults
+- The model fault (rx_clkbuf's ck pull-up at 4 fins for 64) was not counted in CI's run of ad21a51: at ss the
+  flop's pre-run found ck never rising and bench model stopped, so stat_eye_width had no figure at ss and the
+  sign-off took the row as broken, not as failing (at tt it read 0 UI). Cause: the vernier took a flop without a
+  clock for a failed measurement. Fix: a flop whose clock never rises has no window to capture in: its aperture is
+  the whole UI (blocks.stuck_flop), the bench goes on and the statistical eye is 0.
