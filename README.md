@@ -55,36 +55,37 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 The table holds every row of the specification at every corner, with wire loads as estimated and with every one of
 them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures (spec/values.csv) of one run:
-`.ci/run` on a clean clone of commit 949b360 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took 40.7 minutes on 8 cores, its
-sign-off's rows 29 minutes of that and the faults 9.5; the run ended SIGNOFF FAIL because signoff/pending at that commit
-still listed six rows that the run met and lacked the model fault's row, and the list has been set to that run's
-failures since; no figure changed). "transistors" is ngspice 45 on the schematic netlists with the
-ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the estimated wire loads (no layout exists); "model" is
-halswing/model.py on block figures that the same bench simulated at that corner; "logic" is the RTL in Icarus.
-The lane (bench lane): 32 preamble bits, the 383 checked bits (255 PRBS7, 64 ones, 64 zeros), 12 tail bits at
-8 Gb/s, both neighbours driven with their own PRBS7, every line started at the settled level that the block
-simulations measured at its code, at the codes that the logic found on the model for bit 0 and its clock
-(tx / rx: tt 8 / 5, clock 7 / 5; ss 9 / 4, clock 8 / 4; ff 7 / 6, clock 8 / 6). A short run proves no low error
-rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits
-at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
+`.ci/run` on a clean clone of commit 1d80651 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took
+31.4 minutes on 8 cores, its sign-off's rows 24.2 minutes of that and the faults 5.9; the run ended SIGNOFF OPEN, exit 0: everything that failed is on signoff/pending, and all three faults were caught; the list's texts carry this run's figures since, its rows unchanged).
+"transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
+the estimated wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
+simulated at that corner; "logic" is the RTL in Icarus.
+The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s, run as two segments side by
+side (checked bits 0-191 and 192-382, each with the 16 bits that come before it as its preamble and 12 tail bits,
+their eyes pooled and their errors summed), both neighbours driven with their own PRBS7, every line started at the
+settled level that the block simulations measured at its code, at the codes that the logic found on the model for
+bit 0 and its clock (tx / rx: tt 8 / 7, clock 7 / 5; ss 8 / 3, clock 8 / 4; ff 7 / 6, clock 6 / 6; with doubled
+wires tt 8 / 7, clock 7 / 5; ss 8 / 6, clock 7 / 4; ff 7 / 8, clock 6 / 6). A short run proves no low error rate:
+the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at
+every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
-| prbs_corners | <= 0 | bits | 0 | 10 | 0 | - | - | - | transistors |
+| prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 110.8 | 90.05 | 160.4 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.7943 | 0.2816 | 0.8905 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.03376 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03376 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 107 | 91.9 | 159.1 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.9065 | 0.561 | 0.9232 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 0.07986 | 8.89 | 0.1171 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 13.12 | 80.69 | 3.272 | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 27 | 0 | transistors |
+| model_height_agree | <= 20 | % | 0.05905 | 0.1911 | 0.02806 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.804 | 27.64 | 1.958 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 4 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 107.5 | 97.41 | 160.1 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.8168 | 0.1979 | 0.8326 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04651 | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 104.8 | 101.2 | 159.9 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7188 | 0.3497 | 0.905 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04663 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -5.005 to 0.1725 (30) | -6.165 to 0.189 (30) | -3.658 to -0.282 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.081 to 6.636 (30) | 2.66 to 14.47 (30) | -8.04 to 3.505 (30) | - | - | - | transistors |
@@ -95,9 +96,9 @@ at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noi
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.5318 | 0.02686 | 0.6969 | - | - | - | model |
-| training_time | <= 10 | us | 5.097 | 4.369 | 5.335 | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7036 | 0.3997 | 0.8161 | - | - | - | model |
+| training_time | <= 10 | us | 5.858 | 5.046 | 5.878 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 2 | 1 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
@@ -108,22 +109,21 @@ at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noi
 | flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
 | flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
 
-Further figures of the same run: latency from the first checked bit's window to its rxd sample 688 / 811 / 631 ps
+Further figures of the same run: latency from the first checked bit's window to its rxd sample 689 / 812 / 623 ps
 (tt / ss / ff, transistors); energy at tt 0.0338 pJ/bit = data 0.0238 + clock / 8 0.0100, against 0.0672 pJ/bit
 for a full-swing inverter on the same 0.820 pF line at the pattern's transition density (from the channel's
-capacitance); bump eye at the receiver's threshold 0.878 UI / 50.2 mV at tt (transistors); the model's noise 0.188 /
-0.250 / 0.191 mV rms (input-referred, from .noise) and clock jitter 0.065 / 0.242 / 0.038 ps rms (tt / ss / ff).
+capacitance); bump eye at the receiver's threshold 0.949 UI / 55.2 mV at tt (transistors); the model's noise 0.188 /
+0.250 / 0.191 mV rms (input-referred, from .noise) and clock jitter 0.065 / 0.243 / 0.039 ps rms, the flop's
+aperture 7.5 / 9.0 / 4.5 ps (tt / ss / ff).
 
-Not met (signoff/pending has each with its figure and what was tried): at ss the logic trained bit 0 on the model to
-transmitter code 9, where the line's level sits 12 mV above the threshold and the transistor lane's bump eye (0.487
-UI) is far narrower than the model's (0.755 UI), so 10 of 383 bits fail and the flop-input eye is 0.282 UI (a
-scratch run of bench lane at code 8, from an earlier model, had 0 errors and 0.707 UI); the model's flop-input
-width is then 80.7 % off; at ss with doubled wire loads 27 bits fail (eye 0.198 UI); the statistical eye at ss is
-0.027 UI (model), so the model fault, which takes that row from 0.532 to 0 UI at tt, can't count as caught
-yet; the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met
-(0.034 against 0.3 pJ/bit), the transmitter window is 1 to 2 codes against 3.
+Not met (signoff/pending has each with its figure and what was tried): at ss the model's flop-input eye is 27.6 %
+wider than the transistors' (0.716 against 0.561 UI: the transistors' threshold crossings spread wider than the
+model's isolated-edge responses give); at ss with doubled wire loads 4 of 383 bits fail (flop-input eye 0.350 UI);
+the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met (0.034 against 0.3
+pJ/bit), the transmitter window is 1 to 2 codes against 3. CI's time is over the 30 minutes aimed at (docs/failures.md,
+"CI time").
 
-![eye at the flop input, tt (transistors, bench lane of that run)](docs/eye_tt.png)
+![eye at the flop input, tt, checked bits 0-191 (transistors, bench lane of that run)](docs/eye_tt.png)
 
 ![margin scan, tt: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan_tt.png)
 

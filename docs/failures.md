@@ -277,7 +277,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   alone, and the block simulations 400 to 880 CPU-s against 200 to 430. At tt and ff two and four of the eight
   level pairs stopped at 5 ps, after which every later copy took the 2 ps form, and the three long copies cost
   150 to 340 CPU-s a run. Fixes: the level copies at 3 ps first (a retry at 2 ps), one long copy whose bias every
-  near code takes (its figures above), a 16-bit preamble where the lane starts settled.
+  near code takes (its figures above), a 16-bit preamble where the lane starts settled. CI's run of 1d80651 then
+  took 31.4 minutes (rows 24.2, faults 5.9), still over the 30 aimed at: the longest runs are the lanes at ff,
+  which start at 2 ps (about twice the CPU of a 3 ps segment) and end the rows' part; next, a larger step at ff
+  that does not stop (2.5 ps, or the gear method at 3 ps: 8 CPU-min for one segment run alone, against 10 at 2 ps).
 
 ## Faults
 - The model fault (rx_clkbuf's ck pull-up at 4 fins for 64) was not counted in CI's run of ad21a51: at ss the
