@@ -179,12 +179,17 @@ def model_part(setup, with_bus_figures=True):
 
 
 LANE_SEGMENTS = 2  # the lane's checked bits run as this many decks side by side (lane.Pattern.segments)
+LANE_SEGMENTS_CORNER = {"ff": 3}  # ff's lane takes the 2 ps step (lane.LANE_TMAX_CORNER), about 1.7 times the CPU
+# of a 3 ps one (a segment of it alone: 433 CPU-s, and 375 at 2.5 ps, 406 with the gear method at 3 ps): three
+# segments keep its wall time near the other corners' (in CI's run of 1d80651 the two lanes at ff ended 2.5 to 4
+# minutes after the others, the rows' part of the sign-off with them)
 
 
 def lane_part(setup, params, codes, bus):
     """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
     the model against the transistors on the same bits, codes and neighbour patterns. The 383 checked bits run as
-    LANE_SEGMENTS decks at once, each in its own folder (segment0, ...), each from the settled levels with the
+    LANE_SEGMENTS decks at once (LANE_SEGMENTS_CORNER where a corner takes more), each in its own folder (segment0,
+    ...), each from the settled levels with the
     preamble's bits that come before its first checked bit in the whole run (lane.Pattern) and its neighbours'
     sequences where the whole run has them; measure_segments pools their eyes and sums their errors, and the model
     runs the whole run's bits. Each segment costs its own 36 UI of lead, preamble and tail (about 8 % more CPU in
@@ -197,7 +202,7 @@ def lane_part(setup, params, codes, bus):
         say(f"lane_start_{key}_mv", value * 1e3)
     taps = lane.string_levels(setup)
     runs = []
-    for k, segment in enumerate(lane.Pattern().segments(LANE_SEGMENTS)):
+    for k, segment in enumerate(lane.Pattern().segments(LANE_SEGMENTS_CORNER.get(setup.corner, LANE_SEGMENTS))):
         folder = setup.folder / f"segment{k}"
         folder.mkdir(exist_ok=True)
         part = dataclasses.replace(setup, folder=folder)

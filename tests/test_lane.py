@@ -491,3 +491,22 @@ def test_measure_segments_dead_outputs_count_as_errors_not_checked():
     r = lane.measure_segments(runs, 0.7, 0.82e-12)
     assert r["bit_errors"] == 191 and r["bits_checked"] == 192 and r["align_failed"] == 1 and r["rxd_static"] == 4
     assert r["bit_errors_1"] == 191 and r["bit_errors_0"] == 0
+
+
+def test_pattern_three_segments_cover_the_run():
+    segs = lane.Pattern().segments(3)
+    assert [s.first for s in segs] == [0, 128, 256] and [s.bits()[2] for s in segs] == [128, 128, 127]
+    assert [s.n_prbs() for s in segs] == [128, 127, 0]
+    _, checked, _ = lane.Pattern().whole()
+    got = np.concatenate([s.bits()[0][s.preamble:s.preamble + s.bits()[2]] for s in segs])
+    assert np.array_equal(got, checked)
+
+
+def test_measure_three_segments_equal_the_whole_run():
+    whole = lane.measure_lane(*synthetic_lane(), 0.7, 0.82e-12)
+    r = lane.measure_segments([synthetic_lane(pattern=s) for s in lane.Pattern().segments(3)], 0.7, 0.82e-12)
+    assert (r["bit_errors"], r["bits_checked"], r["segments"]) == (0, 383, 3)
+    for key in ("rx_swing_mv", "eye_width_ui", "eye_height_mv", "bump_eye_width_ui", "energy_data_pj_per_bit",
+                "full_swing_pj_per_bit"):
+        assert r[key] == pytest.approx(whole[key], rel=1e-3, abs=1e-3), key
+    assert r["level_drift_mv"] == pytest.approx(0, abs=0.1)
