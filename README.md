@@ -55,13 +55,13 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 The table holds every row of the specification at every corner, with wire loads as estimated and with every one of
 them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures (spec/values.csv) of one run:
-`.ci/run` on a clean clone of commit 1d80651 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took
-31.4 minutes on 8 cores, its sign-off's rows 24.2 minutes of that and the faults 5.9; the run ended SIGNOFF OPEN, exit 0: everything that failed is on signoff/pending, and all three faults were caught; the list's texts carry this run's figures since, its rows unchanged).
+`.ci/run` on a clean clone of commit 28e59e4 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took
+28.1 minutes on 8 cores, its sign-off's rows 19.9 minutes of that and the faults 7.0; the run ended SIGNOFF OPEN, exit 0: everything that failed is on signoff/pending, and all three faults were caught).
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the estimated wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
 simulated at that corner; "logic" is the RTL in Icarus.
 The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s, run as two segments side by
-side (checked bits 0-191 and 192-382, each with the 16 bits that come before it as its preamble and 12 tail bits,
+side (checked bits 0-191 and 192-382; at ff, whose lane takes a 2 ps step, three: 0-127, 128-255, 256-382; each with the 16 bits that come before it as its preamble and 12 tail bits,
 their eyes pooled and their errors summed), both neighbours driven with their own PRBS7, every line started at the
 settled level that the block simulations measured at its code, at the codes that the logic found on the model for
 bit 0 and its clock (tx / rx: tt 8 / 7, clock 7 / 5; ss 8 / 3, clock 8 / 4; ff 7 / 6, clock 6 / 6; with doubled
@@ -74,17 +74,17 @@ every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise 
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 107 | 91.9 | 159.1 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 107 | 91.9 | 161.8 | - | - | - | transistors |
 | eye_width | >= 0.5 | UI | 0.9065 | 0.561 | 0.9232 | - | - | - | transistors |
 | energy | <= 0.5 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
 | energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 0.05905 | 0.1911 | 0.02806 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 0.05905 | 0.1911 | 0.02819 | - | - | - | model against transistors |
 | model_width_agree | <= 20 | % | 4.804 | 27.64 | 1.958 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 4 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 104.8 | 101.2 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7188 | 0.3497 | 0.905 | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 104.8 | 101.2 | 162.4 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7188 | 0.3497 | 0.9113 | transistors |
 | energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04663 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -5.005 to 0.1725 (30) | -6.165 to 0.189 (30) | -3.658 to -0.282 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
@@ -120,8 +120,7 @@ Not met (signoff/pending has each with its figure and what was tried): at ss the
 wider than the transistors' (0.716 against 0.561 UI: the transistors' threshold crossings spread wider than the
 model's isolated-edge responses give); at ss with doubled wire loads 4 of 383 bits fail (flop-input eye 0.350 UI);
 the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met (0.034 against 0.3
-pJ/bit), the transmitter window is 1 to 2 codes against 3. CI's time is over the 30 minutes aimed at (docs/failures.md,
-"CI time").
+pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ![eye at the flop input, tt, checked bits 0-191 (transistors, bench lane of that run)](docs/eye_tt.png)
 

@@ -281,6 +281,9 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   took 31.4 minutes (rows 24.2, faults 5.9), still over the 30 aimed at: the longest runs are the lanes at ff,
   which start at 2 ps (about twice the CPU of a 3 ps segment) and end the rows' part; next, a larger step at ff
   that does not stop (2.5 ps, or the gear method at 3 ps: 8 CPU-min for one segment run alone, against 10 at 2 ps).
+  Fix: three segments at ff (a segment of its run alone took 433 CPU-s at 2 ps, 375 at 2.5 ps and 406 with the gear
+  method at 3 ps: neither larger step saved enough to be worth a stop). CI's run of 28e59e4: 28.1 minutes (rows
+  19.9, faults 7.0).
 
 ## Faults
 - The model fault (rx_clkbuf's ck pull-up at 4 fins for 64) was not counted in CI's run of ad21a51: at ss the
