@@ -428,7 +428,7 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     First group: a bracketing pair (two copies, started SPREAD below and above a first estimate) at each of the
     data line's PAIR_CODES and at the clock line's code 6, both neighbours at code 6 from the code-6 estimate, gives
     each of those codes' first level (the zero of the drift) and time constant (the drift's slope against the
-    level). Second group: one copy at each of NEAR_CODES (the pairs' codes and SINGLE_CODES between them, where
+    level). Second group: one copy at each near code (the pairs' codes and SINGLE_CODES between them, where
     trained codes lie) with both neighbours at the victim's own code, all three lines started at the level the
     pairs give or interpolate, its settled level its fitted level plus the interpolated time constant times its
     drift (the line settles exponentially, so the error is the time constant's error times the small distance left
@@ -437,11 +437,11 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     pair's time constant: less accurate, away from any trained code; END_BETWEEN (codes 1, 3, 11) are interpolated
     between their neighbours' codes, not simulated. The clock line's level at code k is the data line's plus the
     two lines' difference at code 6 (not simulated at other codes).
-    Why the neighbours at the victim's code: so they sit in a trained bus (every line trained to a level near the
-    same thresholds) and in the transmitter sweeps (every data line on one code), and so the lane has them (its
-    neighbours run the data code). With them at code 6 the level at code 9 at ss read 342.7 mV against the
-    transistor lane's 348.3 mV (the bit-mean over its checked PRBS bits, bench lane at ss, codes tx 9, rx 6):
-    the neighbours sat some 50 mV lower, and a neighbour's level reaches the victim through the channel's coupling.
+    Why the neighbours at the victim's code: so they sit as in a trained bus (every line trained to a level near
+    the same thresholds), in the transmitter sweeps (every data line on one code) and in the lane (its neighbours
+    run the data code). It moved the level at code 9 at ss by 0.2 mV only (bench lane at ss, `signoff sim`): the
+    5.6 mV between the 20-bit fit (342.7 mV) and the transistor lane (348.3 mV) was the fit's, which the long copy
+    now measures (LEVEL_SKIP_LONG).
     Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...}}."""
     n_data = LEVEL_SKIP + LEVEL_FIT + 1
     nb = n_data + 4
@@ -476,7 +476,7 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in near]
     singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
     # The long copy: at the near code whose level lies nearest vmid (where the receivers' thresholds sit after
-    # their sweep, so where training ends), over a whole PRBS7 period; with the two groups side by side.
+    # their sweep, so where training ends), over a whole PRBS7 period.
     long_code = min(near, key=lambda c: abs(start[c] - vmid))
     n_long = LEVEL_SKIP_LONG + LEVEL_FIT_LONG + 1
     prbs_long = level_prbs(n_long + 4)
@@ -487,11 +487,10 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     fits2, _ = run_copies(runner, "levels_data", longs + singles, n_data, skip=LEVEL_SKIP, states=states,
                           tmax=LEVEL_TMAX)
     out["fits"].update(fits2)
-    fits3 = fits2
     for code in near + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
-    level, drift, *_rest = fits3[f"l{long_code}"]
+    level, drift, *_rest = fits2[f"l{long_code}"]
     bias = level + tau_data[long_code] * drift - out["prbs"][long_code]
     for code in near:
         out["prbs"][code] += bias

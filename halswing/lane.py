@@ -219,8 +219,8 @@ def run_ngspice(deck_text, path, minutes=60):
 
 
 def run_lane(deck_text, info, path, minutes=60):
-    """Runs the lane's deck (lane_deck); when ngspice stops on "Timestep too small" at LANE_TMAX, runs its
-    retry_deck (TMAX, the default solver) in its place. Returns (log text, retries: 0 or 1); raises RuntimeError
+    """Runs the lane's deck (lane_deck); when ngspice stops on "Timestep too small" at its larger step, runs its
+    retry_deck (TMAX, still with KLU) in its place. Returns (log text, retries: 0 or 1); raises RuntimeError
     on any other failure or when the retry fails too."""
     try:
         return run_ngspice(deck_text, path, minutes=minutes), 0
@@ -504,10 +504,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         lines += transmit_start(setup, stimulus, drivers, pads)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
-    retry = "\n".join(lines + [KLU, f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control)
-    if LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX) <= TMAX:
-        retry = None  # the first form already takes TMAX
     tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
+    # (no retry where the first form already takes TMAX)
+    retry = "\n".join(lines + [KLU, f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control) if tmax > TMAX else None
     lines += [KLU, f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
     neighbours = neighbour_bits(n, lead, pattern.first)
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
@@ -593,24 +592,17 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     window = lambda s, d: (s["t0"] + d, s["t1"] + d)
 
     def pooled_crossings(node, threshold, delay):
-        tc = [measure.crossings(s["t"], s[node] if node in s else s["data"][node], threshold, *window(s, s[delay])) for s in segs]
-        tc = np.concatenate(tc)
+        tc = np.concatenate([measure.crossings(s["t"], s[node], threshold, *window(s, s[delay])) for s in segs])
         if len(tc) == 0:
             raise ValueError(f"{node} does not cross {threshold:.4g} V in any segment's window: no eye")
         return tc
 
     def pooled_height(node, phase, threshold, delay):
-        high, low = [], []
-        for s in segs:
-            a, b = window(s, s[delay])
-            k = np.arange(np.ceil((a - phase) / UI), np.floor((b - phase) / UI) + 1)
-            times = phase + k * UI
-            vs = np.interp(times[(times >= a) & (times <= b)], s["t"], s[node])
-            high += list(vs[vs > threshold])
-            low += list(vs[vs <= threshold])
-        if not high or not low:
+        vs = np.concatenate([measure.eye_samples(s["t"], s[node], UI, phase, *window(s, s[delay])) for s in segs])
+        high, low = vs[vs > threshold], vs[vs <= threshold]
+        if len(high) == 0 or len(low) == 0:
             raise ValueError("no sample on one side of the threshold: no eye height")
-        return float(min(high) - max(low))
+        return float(high.min() - low.max())
 
     def eye(node, threshold, delay):
         start, width = measure.widest_gap(pooled_crossings(node, threshold, delay), UI)

@@ -213,6 +213,15 @@ def eye_width_ui(t, v, threshold, ui, t0, t1):
     return float(widest_gap(tc, ui)[1] / ui)
 
 
+def eye_samples(t, v, ui, phase, t0, t1):
+    """v (linearly interpolated) at phase + k * ui, every such instant inside [t0, t1]."""
+    t, v = _trace(t, v)
+    _window(t, t0, t1)
+    k = np.arange(np.ceil((t0 - phase) / ui), np.floor((t1 - phase) / ui) + 1)
+    times = phase + k * ui
+    return np.interp(times[(times >= t0) & (times <= t1)], t, v)
+
+
 def eye_height(t, v, ui, phase, t0, t1, threshold):
     """Vertical opening at the sampling phase (volts): min of v above threshold minus max of v below.
 
@@ -220,11 +229,7 @@ def eye_height(t, v, ui, phase, t0, t1, threshold):
     the figure positive by construction: a closed eye shows as bit errors, not as a negative height. Raises
     ValueError when no bit lies on one side of the threshold.
     """
-    t, v = _trace(t, v)
-    _window(t, t0, t1)
-    k = np.arange(np.ceil((t0 - phase) / ui), np.floor((t1 - phase) / ui) + 1)
-    times = phase + k * ui
-    vs = np.interp(times[(times >= t0) & (times <= t1)], t, v)
+    vs = eye_samples(t, v, ui, phase, t0, t1)
     high, low = vs[vs > threshold], vs[vs <= threshold]
     if len(high) == 0 or len(low) == 0:
         raise ValueError("no sample on one side of the threshold: no eye height")

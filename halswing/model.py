@@ -895,8 +895,9 @@ def front_end_spread(bus, line, tx_code, rx_code, theta_shift_v=0.0):
     d = front_end_delays(bus, bus._target(line, tx_code), bus.threshold(line, rx_code) + theta_shift_v)
     if d is None:
         return None
-    off_rise, off_fall = bus.p.flip_offsets()
-    return (min(d["rise_lo"] - off_rise, d["fall_lo"] - off_fall), max(d["rise_hi"] - off_rise, d["fall_hi"] - off_fall))
+    lo = decision_delays(bus.p, {"rise": d["rise_lo"], "fall": d["fall_lo"]})
+    hi = decision_delays(bus.p, {"rise": d["rise_hi"], "fall": d["fall_hi"]})
+    return min(lo), max(hi)
 
 
 def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
