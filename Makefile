@@ -11,8 +11,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/halswing.toml
 BENCH ?= lane
 CORNER ?= tt
+# The block benches (signoff/halswing.toml, "Block benches"): the figures in the leaves' texts.
+BLOCK_BENCHES_TXMUX :=
+BLOCK_BENCHES_TXDRV :=
+BLOCK_BENCHES_RXAMP :=
+BLOCK_BENCHES_RXSAFF :=
+BLOCK_BENCHES_RXDIV :=
+BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench lane model signoff pending clean eye
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -22,6 +29,7 @@ help:
 	@echo "make all             everything above"
 	@echo "make test            the project's tests (pytest)"
 	@echo "make bench BENCH=b CORNER=c   one bench at one corner through signoff sim (default lane at tt)"
+	@echo "make blocks CORNER=c the block benches behind the leaves' figures, each through signoff sim at corner c"
 	@echo "make lane            the transistor lane at tt (signoff sim ... lane --corner tt)"
 	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
@@ -58,6 +66,10 @@ test: all
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+blocks: all
+	@test -n "$(strip $(BLOCK_BENCHES))" || { echo "make blocks: no block bench is listed" >&2; exit 1; }
+	set -e; for b in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$b --corner $(CORNER) --out build/signoff/$$b-$(CORNER); done
 
 lane: all
 	signoff sim $(CONFIG) lane --corner tt

@@ -9,11 +9,16 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
   `model`, `l`, `nfin`; the instance name must start with N, which ASAP7's OSDI devices need). Models: `nmos_lvt`,
   `pmos_lvt` (fast paths), `nmos_rvt`, `pmos_rvt` (where leakage matters), `*_slvt` where a path needs it. l = 20n
   unless a comment says why. Bulk (b) of an n device to vss, of a p device to vdd.
-- Connectivity by labels: a `lab_pin.sym` placed exactly on each device pin (nfet at (X,Y): d at (X+20,Y-30), g at
-  (X-20,Y), s at (X+20,Y+30), b at (X+20,Y); pfet at (X,Y): s at (X+20,Y-30), g at (X-20,Y), d at (X+20,Y+30),
-  b at (X+20,Y)). Ports are `ipin.sym`, `opin.sym`, `iopin.sym`, placed in the port order of the specification's
-  blocks page; the order of placement in the file is the order of the `.subckt` line. `xschem/xschemrc` sets the
-  library path.
+- Drawn by hand as a schematic a designer reads: devices placed by function (pull-up above pull-down, the signal
+  left to right, trim legs side by side beside the device they trim, clocked devices where they act), joined by drawn
+  wires (`N x1 y1 x2 y2 {lab=NET}`), ports at the edges, the text beside. A wire joins a device where its end lies
+  on the pin (nfet at (X,Y): d at (X+20,Y-30), g at (X-20,Y), s at (X+20,Y+30), b at (X+20,Y); pfet at (X,Y):
+  s at (X+20,Y-30), g at (X-20,Y), d at (X+20,Y+30), b at (X+20,Y)). Labels (`lab_pin.sym`) stand only for the
+  rails (vdd, vss, bulks) and for a code bit at the gate of its leg; every other connection is a wire. Ports are
+  `ipin.sym`, `opin.sym`, `iopin.sym`, placed in the port order of the specification's blocks page; the order of
+  placement in the file is the order of the `.subckt` line. `xschem/xschemrc` sets the library path.
+  tests/test_schematics.py holds each leaf's netlist to its reference in tests/cases/netlists (ports in order,
+  devices, sizes and connections, names aside).
 - Every net inside a leaf, ports but vdd and vss included, carries at least 0.15 fF to vss:
   `capa.sym` with `value="\{0.15f*cap_scale*wire_scale\}"`. A larger local wire is `\{C*cap_scale*wire_scale\}`
   with its assumed length in a comment. Every other capacitor is `\{C*cap_scale\}`, every resistor `\{R*res_scale\}`
@@ -25,7 +30,7 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
 
 ## Levels above (hand-written SPICE, `spice/NAME.sp`)
 - Instances of leaves, and on every net between leaves a wire load `C... net vss {C*cap_scale*wire_scale}` whose
-  comment gives the length it assumes (0.2 fF/um of local routing).
+  comment gives the length and metal layer it assumes, from the floorplan.
 - vddd feeds the data bit's blocks, vddc the clock path's; both are at {vdd} in the benches.
 
 ## Benches
