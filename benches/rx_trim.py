@@ -45,7 +45,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import lane, trim  # noqa: E402
+from halswing import floorplan, lane, trim  # noqa: E402
 
 SEEDS = range(1, 31)
 CODES = range(12, -1, -1)  # the order the sequencer sets them
@@ -68,8 +68,8 @@ def seed_deck(setup, netlist, seed, devices):
              "xstr vhi vmid vlo str 0 tx_rstring",
              "xamp vmid ao " + " ".join(f"c{i}" for i in range(12)) + " ib vdd 0 rx_amp",
              "xres ao ro vdd 0 rx_restore",
-             "cwin vmid 0 {2f*cap_scale*wire_scale}", "cwao ao 0 {0.6f*cap_scale*wire_scale}",
-             "cwdr ro 0 {1.2f*cap_scale*wire_scale}"]
+             f"cwin vmid 0 {floorplan.load('rx_slice', 'rxpad')}", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
+             f"cwdr ro 0 {floorplan.load('rx_slice', 'dr')}"]
     # The code bits as the register block's static outputs hold them: code k sets c0..c(k-1) to 0, the rest to 1.
     lines += [f"vc{i} c{i} 0 {vdd:.6g}" for i in range(12)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",

@@ -32,7 +32,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import lane, measure, trim  # noqa: E402
+from halswing import floorplan, lane, measure, trim  # noqa: E402
 
 UI = lane.UI
 PERIOD = 127  # PRBS7
@@ -67,26 +67,24 @@ def deck(setup, code, nsent, start_level, start_neighbours):
              lane.driven("a", "a", bits, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
              f"xdrv a txp {lane.code_nets(code)} 0 vhi vmid vlo vdd 0 tx_driver",
              "xstr vhi vmid vlo vdd 0 tx_rstring",
-             "cwhi vhi 0 {1.6f*cap_scale*wire_scale}", "cwmid vmid 0 {1.6f*cap_scale*wire_scale}",
-             "cwlo vlo 0 {1.6f*cap_scale*wire_scale}",
+             *[f"cw{n} {n} 0 {floorplan.load('tx_slice', n)}" for n in ("vhi", "vmid", "vlo")],
              "xbt txp 0 hs_bump", "xch txp rxp na_t na_r nb_t nb_r 0 hs_channel", "xbr rxp 0 hs_bump",
-             "cwin rxp 0 {2f*cap_scale*wire_scale}",
+             f"cwin rxp 0 {floorplan.load('rx_slice', 'rxpad')}",
              f"xamp rxp ao {lane.code_nets(RX_CODE)} ib vdd 0 rx_amp", f"iib vdd ib {IB:.4g}",
-             "cwao ao 0 {0.6f*cap_scale*wire_scale}", "xres ao ro vdd 0 rx_restore",
-             "cwdr ro 0 {1.2f*cap_scale*wire_scale}",
+             f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}", "xres ao ro vdd 0 rx_restore",
+             f"cwdr ro 0 {floorplan.load('rx_slice', 'dr')}",
              "xnstr nvhi nvmid nvlo vnb 0 tx_rstring",
-             "cnwhi nvhi 0 {1.6f*cap_scale*wire_scale}", "cnwmid nvmid 0 {1.6f*cap_scale*wire_scale}",
-             "cnwlo nvlo 0 {1.6f*cap_scale*wire_scale}"]
+             *[f"cnw{n} nv{n} 0 {floorplan.load('tx_slice', 'v' + n)}" for n in ("hi", "mid", "lo")]]
     for name, state in lane.NEIGHBOURS[:2]:
         nb = measure.prbs7(nbits, state=state)
         lines += [lane.driven(f"{name}a", f"{name}a", nb, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
                   f"x{name}drv {name}a {name}_t {lane.code_nets(NEIGHBOUR_CODE)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
-                  f"c{name}win {name}_r 0 {{2f*cap_scale*wire_scale}}",
+                  f"c{name}win {name}_r 0 {floorplan.load('rx_slice', 'rxpad')}",
                   f"x{name}amp {name}_r {name}_ao {lane.code_nets(RX_CODE)} {name}_ib vnb 0 rx_amp",
-                  f"i{name}ib vnb {name}_ib {IB:.4g}", f"c{name}wao {name}_ao 0 {{0.6f*cap_scale*wire_scale}}",
+                  f"i{name}ib vnb {name}_ib {IB:.4g}", f"c{name}wao {name}_ao 0 {floorplan.load('rx_slice', 'ao')}",
                   f"x{name}res {name}_ao {name}_ro vnb 0 rx_restore",
-                  f"c{name}wdr {name}_ro 0 {{1.2f*cap_scale*wire_scale}}"]
+                  f"c{name}wdr {name}_ro 0 {floorplan.load('rx_slice', 'dr')}"]
     lines += lane.line_initial_conditions("xch", line_ports(),
                                           {"d": start_level, "a": start_neighbours, "b": start_neighbours})
     lines += [f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -41,7 +41,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import lane, measure, model, waves
+from . import floorplan, lane, measure, model, waves
 
 UI = lane.UI
 IREF_HALF = lane.IREF / 2
@@ -133,9 +133,9 @@ def thresholds(runner):
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring"]
     for k in range(13):
         lines += [f"xamp{k} d{k} d{k} {lane.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
-                  f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {{0.6f*cap_scale*wire_scale}}",
+                  f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
                   f"xcamp{k} c{k} c{k} {lane.code_nets(k)} cib{k} vdd 0 rx_amp", f"ciref{k} vdd cib{k} {IREF_HALF:.4g}",
-                  f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {{0.6f*cap_scale*wire_scale}}"]
+                  f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}"]
     names = ["v(vmid)"] + [f"v(d{k})" for k in range(13)] + [f"v(c{k})" for k in range(13)]
     lines += [".control", "op"] + [f"print {n}" for n in names] + [".endc", ".end"]
     text = runner.run("thresholds", lines, minutes=5).log
@@ -221,7 +221,7 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
             out += [lane.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
                     f".ic v(a{name})={vdd * int(bits[0]):.4g}",
                     f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
-                    f"cwr{name} {far} 0 {{2f*cap_scale*wire_scale}}"]
+                    f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}"]
         out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
                 f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver",
                 f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
@@ -597,18 +597,19 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     lines += [f"xrx rpe {lane.code_nets(rx_code)} iref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
               f"xrxc rbe {lane.code_nets(clock_code)} iref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
     lines += ["xload ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clkload7"]  # the other seven bits' clock pins (halswing_slice.sp)
-    lines += [f"cw{net} {net} 0 {{32f*cap_scale*wire_scale}}" for net in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")]
+    lines += [f"cw{net} {net} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
+              for net in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")]
     lines += [f"xlr{k} rxd{k} vbench 0 lrxd{k} INVx1_ASAP7_75t_R" for k in range(4)]
     # Front ends at rx_code -+ 2 on the victim's bump (for the edges' move with the threshold).
     for name, code in (("m", rx_code - 2), ("p", rx_code + 2)):
         lines += [f"xo{name} rpe oa{name} {lane.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
                   f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} odb{name} vdd 0 rx_clkbuf",
-                  f"cwoa{name} oa{name} 0 {{0.6f*cap_scale*wire_scale}}", f"cwor{name} or{name} 0 {{1.2f*cap_scale*wire_scale}}",
-                  f"cwod{name} od{name} 0 {{2f*cap_scale*wire_scale}}", f"cld{name} od{name} 0 {{32f*cap_scale*wire_scale}}",
-                  f"cldb{name} odb{name} 0 {{32f*cap_scale*wire_scale}}"]
+                  f"cwoa{name} oa{name} 0 {floorplan.load('rx_slice', 'ao')}",
+                  f"cwor{name} or{name} 0 {floorplan.load('rx_slice', 'dr')}",
+                  f"cwod{name} od{name} 0 {floorplan.load('rx_slice', 'd')}"]
     # Neighbour a's load.
     lines += [f"xaa rae oae {lane.code_nets(rx_code)} iba vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
-              "xra oae rra vdd 0 rx_restore", "cwra rae 0 {2f*cap_scale*wire_scale}"]
+              "xra oae rra vdd 0 rx_restore", f"cwra rae 0 {floorplan.load('rx_slice', 'rxpad')}"]
     lines.append("xche tpe rpe tae rae tbe rbe 0 hs_channel_ic "
                  f"vd={starts['d']:.4f} va={starts['a']:.4f} vb={starts['b']:.4f}")
     lines += lane.line_initial_conditions("xche", ports, starts)
@@ -778,7 +779,8 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
     cbits = np.array([1 - (k % 2) for k in range(2 * n_cyc + 2)], dtype=np.uint8)  # 1 0 1 0 ...: rises at even k
     lines += [lane.driven("kck", "ckin", cbits, t_first, UI, vdd, "INVx2_ASAP7_75t_R"),
-              "xcbuf ckin ck ckb vdd 0 rx_clkbuf", "cwck ck 0 {32f*cap_scale*wire_scale}", "cwckb ckb 0 {32f*cap_scale*wire_scale}"]
+              "xcbuf ckin ck ckb vdd 0 rx_clkbuf", f"cwck ck 0 {floorplan.load('halswing_slice', 'ck')}",
+              f"cwckb ckb 0 {floorplan.load('halswing_slice', 'ckb')}"]
     for p in range(FLOP_PROBES):
         times, values = [0.0], [vdd]  # the PWL carries the complement: d starts low
         level = 0
@@ -795,8 +797,8 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
                 values += [vdd * (1 - k), vdd * k]  # the PWL carries the complement of d
         lines += [lane.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
                   f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
-                  f"cwd{p} d{p} 0 {{34f*cap_scale*wire_scale}}",
-                  f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {{1.2f*cap_scale*wire_scale}}",
+                  f"cwd{p} d{p} 0 {floorplan.load('rx_slice', 'd')}",
+                  f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {floorplan.load('rx_slice', 'qa')}",
                   f"xlq{p} q{p} vbench 0 lq{p} INVx1_ASAP7_75t_R", f"xlqb{p} qb{p} vbench 0 lqb{p} INVx1_ASAP7_75t_R"]
     t_end = t_first + n_cyc * CK_PERIOD
     probes = ["v(ck)"] + [f"v(d{p})" for p in range(FLOP_PROBES)] + [f"v(q{p})" for p in range(FLOP_PROBES)]
@@ -952,9 +954,10 @@ def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
     setup = runner.setup
     lines = ["* rx_amp noise at its threshold", ".option sparse", lane.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
-             "cbump in 0 {150f*cap_scale}", "cwin in 0 {2f*cap_scale*wire_scale}",
+             "cbump in 0 {150f*cap_scale}", f"cwin in 0 {floorplan.load('rx_slice', 'rxpad')}",
              f"xamp in ao {lane.code_nets(rx_code)} ib vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
-             "xres ao ro vdd 0 rx_restore", "cwao ao 0 {0.6f*cap_scale*wire_scale}", "cwro ro 0 {1.2f*cap_scale*wire_scale}",
+             "xres ao ro vdd 0 rx_restore", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
+             f"cwro ro 0 {floorplan.load('rx_slice', 'dr')}",
              ".control", "op", "print v(in) v(ao)", "ac lin 1 1e6 1e6", "let gain_lf = mag(v(ao))", "print gain_lf",
              f"noise v(ao) vin dec 20 {f_lo:.3g} {f_hi:.3g}", "setplot noise2", "print onoise_total",
              ".endc", ".end"]

@@ -133,13 +133,114 @@ def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
     return lines
 
 
-def includes(setup, with_levels=True):
-    """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above."""
+def includes(setup, with_levels=True, metered=False):
+    """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above; with
+    metered, the levels as metered_levels writes them (a 0 V source in each block's supply)."""
     lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
              f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"']
-    if with_levels:
+    if with_levels and metered:
+        lines.append(f'.include "{metered_levels(setup.folder)}"')
+    elif with_levels:
         lines += [f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS]
     return "\n".join(lines + setup.extra)
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# The energy split: a meter in each block's supply
+
+LEAVES = ["tx_mux4", "tx_pulse", "tx_drive", "tx_keeper", "tx_rstring",
+          "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf"]
+METERED_CELLS = set(LEAVES) | {"rx_clkload7"}  # rx_clkload7: the seven other bits' clock pins (halswing_slice)
+# The corners whose lane runs carry the meters (the energy rows are at tt). Those decks run without KLU: with the
+# meters' 0 V sources, KLU stopped both of the lane's runs at tt (wire_scale 1 and 2) with "Timestep too small" at
+# 208 ps (xdut.xrx.d) and 13 ps (a neighbour's tx_pulse), where the same deck without the meters, or with them and
+# without KLU, ran (scratch reruns of bench lane's deck at tt, 0.6 ns).
+METER_CORNERS = {"tt"}
+
+
+def meter_level_text(text, cells=METERED_CELLS):
+    """The levels' SPICE text with each instance of a metered cell fed through its own 0 V source: in
+    `xNAME ... vdd vss CELL` the supply node (the one before vss, as every block ends with vdd vss) becomes
+    vdd_xNAME, and `vpxNAME vdd vdd_xNAME 0` joins it to the level's own supply. The source's current is the block's
+    supply current, so that ngspice reports it as i(v.PATH.vpxNAME). Continuation lines are joined first. Raises
+    ValueError when a metered instance has fewer than two nodes."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in cells:
+            nodes = words[1:-1]
+            if len(nodes) < 2:
+                raise ValueError(f"metered instance with no supply: {line!r}")
+            name, supply = words[0], nodes[-2]
+            nodes[-2] = f"vdd_{name}"
+            out.append(f"vp{name} {supply} vdd_{name} 0")
+            out.append(" ".join([name] + nodes + [words[-1]]))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def metered_levels(folder):
+    """Writes the levels (spice/*.sp, LEVELS) as meter_level_text gives them into folder/levels_metered.sp."""
+    path = Path(folder) / "levels_metered.sp"
+    text = "".join(meter_level_text((ROOT / "spice" / f"{name}.sp").read_text()) for name in LEVELS)
+    path.write_text("* The levels of spice/ with a 0 V meter in each block's supply (halswing/lane.py, meter_level_text)\n"
+                    + text)
+    return path
+
+
+def meter_paths(text=None, top="xdut"):
+    """The metered blocks of halswing_slice under the instance `top`: {path: (cell, side)} with path the meter's
+    place (e.g. xdut.xtx.xdrv.vpxpulse) and side 'data' or 'clock' by the supply (vddd or vddc) that feeds it,
+    found by walking the levels' text (all of LEVELS by default) from halswing_slice down."""
+    if text is None:
+        text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEVELS)
+    subckts = {}
+    body = None
+    for line in meter_level_text(text, set()).splitlines():  # joins continuation lines only
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            body = subckts.setdefault(words[1], (words[2:], []))[1]
+        elif words[0].lower() == ".ends":
+            body = None
+        elif body is not None and words[0][0] in "xX":
+            body.append(words)
+    if "halswing_slice" not in subckts:
+        raise ValueError("the levels hold no halswing_slice")
+    found = {}
+
+    def walk(cell, path, supply_of):
+        ports, body = subckts[cell]
+        for words in body:
+            name, nodes, sub = words[0], words[1:-1], words[-1]
+            side = supply_of(nodes[-2]) if len(nodes) >= 2 else None
+            if sub in METERED_CELLS:
+                if side is None:
+                    raise ValueError(f"{path}.{name}: its supply is not one of the slice's")
+                found[f"{path}.vp{name}"] = (sub, side)
+            elif sub in subckts:
+                inner = dict(zip(subckts[sub][0], nodes))
+                walk(sub, f"{path}.{name}", lambda n, inner=inner, outer=supply_of: outer(inner.get(n, "")) if n in inner else None)
+
+    top_ports = subckts["halswing_slice"][0]
+    walk("halswing_slice", top, lambda n: {"vddd": "data", "vddc": "clock"}.get(n) if n in top_ports else None)
+    return found
+
+
+def meter_name(path, top="xdut"):
+    """The figure name of a meter: xdut.xtx.xdrv.vpxpulse -> tx_drv_pulse (the instance path without its x's)."""
+    parts = path.split(".")
+    if parts[0] != top or not parts[-1].startswith("vpx"):
+        raise ValueError(f"not a meter path: {path!r}")
+    return "_".join([p[1:] for p in parts[1:-1]] + [parts[-1][3:]])
 
 
 def kit_cells(setup):
@@ -455,7 +556,8 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         at = lambda level, swing, bit: level + (0.5 if bit else -0.5) * swing
         start = {key: at(v_data, s_data, bit) for key, bit in first.items()}
         start["clock"] = at(v_clock, s_clock, first["clock"])
-    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True),
+    metered = setup.corner in METER_CORNERS
+    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True, metered=metered),
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
              f"iiref vbench iref {IREF:.4g}"]
     lines += serial_stimulus(bits, t_start, t_end, vdd)
@@ -486,7 +588,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
-              "v(xdut.xrx.d)", "v(xdut.ck)", "i(vvddd)", "i(vvddc)"]
+              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
+    if metered:
+        probes += [f"i(v.{p})" for p in meter_paths()]
     lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
     lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
@@ -506,8 +610,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
     # (no retry where the first form already takes TMAX)
-    retry = "\n".join(lines + [KLU, f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control) if tmax > TMAX else None
-    lines += [KLU, f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
+    solver = [] if metered else [KLU]  # KLU with the meters stopped at tt ("Timestep too small", xdut.xrx.d)
+    retry = "\n".join(lines + solver + [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control) if tmax > TMAX else None
+    lines += solver + [f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
     neighbours = neighbour_bits(n, lead, pattern.first)
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
                                   first=pattern.first,
@@ -630,6 +735,25 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     out["bump_threshold_mv"], out["bump_threshold_given"] = thr * 1e3, int(bump_threshold is not None)
     out["bump_eye_width_ui"], _, height = eye("pad", thr, "d_pad")
     out["bump_eye_height_mv"] = 1e3 * height
+    # The front end between them, where every segment recorded it: the amplifier's output (at its own eye centre,
+    # the restore's threshold being unknown here) and the restore's output (at vdd/2), so that the flop input's eye
+    # can be told from what the amplifier, the restore and the matched buffer each take from it.
+    for node, probe in (("ao", "v(xdut.xrx.ao)"), ("dr", "v(xdut.xrx.dr)")):
+        if not all(probe in s["data"] for s in segs):
+            continue
+        for s in segs:
+            s[node] = s["data"][probe]
+            mid = 0.5 * (inside(s, s[node]).max() + inside(s, s[node]).min()) if node == "ao" else vdd / 2
+            s[f"d_{node}"], s[f"{node}_inverted"], _ = analog_delay(s["t"], s[node], s["bits"][s["checked"]],
+                                                                    s["t_bits"][s["checked"]], mid)
+        if node == "ao":
+            level = eye_centre(s0["t"], s0["ao"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]],
+                               s0["d_ao"], s0["ao_inverted"])
+            out["ao_level_mv"] = 1e3 * level
+        else:
+            level = vdd / 2
+        out[f"{node}_eye_width_ui"], _, h = eye(node, level, f"d_{node}")
+        out[f"{node}_eye_height_mv"] = 1e3 * h
     # The level's drift over the checked PRBS bits (a line started off its settled level drifts here): from the
     # first segment's first bits to the PRBS bits at the end of the segment that holds the last of them.
     last_seg = max((s for s in segs if s["n_prbs"] > 0), key=lambda s: s["first"])
@@ -651,6 +775,9 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     # The four outputs of each run, each sampled once per 4 UI in the middle of its own stable window; a stream
     # whose window falls late in the frame may start one frame later than the others (align's max_skew = 1).
     errors, checked_bits, e_data, e_clock, n_bits, rising = 0, 0, 0.0, 0.0, 0, 0
+    # The energy split: the blocks whose meters (meter_paths) every segment recorded.
+    meters = {p: side for p, (_, side) in meter_paths().items() if all(f"i(v.{p})" in s["data"] for s in segs)}
+    e_blocks = {}
     for k, s in enumerate(segs):
         data, t, bits, n_pre, n_checked = s["data"], s["t"], s["bits"], s["n_pre"], s["n_checked"]
         streams, sample_times = [], []
@@ -697,6 +824,10 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n_checked * UI, n_checked)
         e_data += energy.data * n_checked
         e_clock += energy.clock * n_checked
+        for path in meters:
+            # A meter's current flows from the level's supply into the block: ngspice's i(v) is already positive.
+            e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(
+                t, data[f"i(v.{path})"], vdd, e0, e0 + n_checked * UI)
         n_bits += n_checked
         c = bits[s["checked"]]
         rising += int(np.sum((c[1:] == 1) & (c[:-1] == 0)))
@@ -705,6 +836,15 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     out["bit_errors"], out["bits_checked"] = errors, checked_bits
     out["energy_pj_per_bit"] = (e_data + e_clock) / n_bits
     out["energy_data_pj_per_bit"], out["energy_clock_pj_per_bit"] = e_data / n_bits, e_clock / n_bits
+    if meters:
+        # Each block's share of the energy a bit in fJ, the clock path's blocks counted an eighth as in the total;
+        # the blocks of each supply must add up to what that supply delivered.
+        for side, total in (("data", e_data), ("clock", e_clock * 8)):
+            part = sum(e for p, e in e_blocks.items() if meters[p] == side)
+            if abs(part - total) > 0.01 * abs(total):
+                raise ValueError(f"the {side} blocks' energies add up to {part:.4g} pJ, the {side} supply's to {total:.4g}")
+        for p, e in e_blocks.items():
+            out[f"energy_{meter_name(p)}_fj"] = 1e3 * e / n_bits / (8 if meters[p] == "clock" else 1)
     out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_bits
     out["line_capacitance_pf"] = c_line * 1e12
     return out

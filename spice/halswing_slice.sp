@@ -9,8 +9,13 @@
 * place would add the other bits' own switching to vddc (an over-count of the slice's energy) and made the lane's
 * run three times slower. The seven bits' devices are one device per clocked position with seven times the fins
 * (seven copies of a one-bit cell cost the lane 72 more device evaluations a time step for the same charge).
-* Wire loads of the group's clock spine, {C*cap_scale*wire_scale} at 0.2 fF/um: 160 um (eight bits at a 20 um
-* pitch) on each of ck, ckb, ck2, ck2b, ck2q, ck2qb: 32 fF each.
+* Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
+* kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
+*   ck, ckb, rxck2, ck2b, ck2q, ck2qb  160 um M6 x 0.1761 = 28.183 fF each: the group's clock spine, from the
+*                        clock's column in the middle to the four lanes on each side (20 um pitch), 80 um each way;
+*                        each lane's flops and demuxes sit under it (via stacks)
+*   iref    20 um M4 x 0.1894 = 3.789 fF  the bias's entry in the clock column to the data lane's amplifier
+*   enref   20 um M4 x 0.1894 = 3.789 fF  the reference-mode control to the data lane's and the clock's drivers
 .subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad
 + rxpad rxcpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc vss
 xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad vddd vss tx_slice
@@ -18,12 +23,14 @@ xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref t
 xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
 xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
 xload ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload7
-cwck ck vss {32f*cap_scale*wire_scale}
-cwckb ckb vss {32f*cap_scale*wire_scale}
-cwck2 rxck2 vss {32f*cap_scale*wire_scale}
-cwck2b ck2b vss {32f*cap_scale*wire_scale}
-cwck2q ck2q vss {32f*cap_scale*wire_scale}
-cwck2qb ck2qb vss {32f*cap_scale*wire_scale}
+cwck ck vss {28.183f*cap_scale*wire_scale}
+cwckb ckb vss {28.183f*cap_scale*wire_scale}
+cwck2 rxck2 vss {28.183f*cap_scale*wire_scale}
+cwck2b ck2b vss {28.183f*cap_scale*wire_scale}
+cwck2q ck2q vss {28.183f*cap_scale*wire_scale}
+cwck2qb ck2qb vss {28.183f*cap_scale*wire_scale}
+cwiref iref vss {3.789f*cap_scale*wire_scale}
+cwenref enref vss {3.789f*cap_scale*wire_scale}
 .ends halswing_slice
 
 * rx_clkload7: the clock pins of seven bits of the group (see halswing_slice), from the leaves' netlists, per bit:

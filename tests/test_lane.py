@@ -1,5 +1,6 @@
 """The lane bench's own measures that are not in halswing.measure: the line's capacitance at a corner, the header's
 parameters, and the stimulus's phases (exactly one branch of the mux open at every instant)."""
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -376,12 +377,17 @@ def test_lane_deck_at_ff_starts_at_the_small_step(tmp_path):
     assert tran[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" in deck and info["retry_deck"] is None
 
 
-def test_lane_deck_steps_and_its_retry(tmp_path):
-    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_lane_deck_steps_and_its_retry(tmp_path, corner):
+    setup = dataclasses.replace(deck_setup(tmp_path), corner=corner)
+    deck, info = lane.lane_deck(setup, CODES, TAPS)
+    metered = corner in lane.METER_CORNERS
+    assert ("levels_metered.sp" in deck) == metered and ("i(v.xdut.xrx.vpxbuf)" in deck) == metered
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and ".option klu" in deck
+    assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and (".option klu" in deck) != metered
     retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
-    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" in info["retry_deck"]
+    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}"
+    assert (".option klu" in info["retry_deck"]) != metered
     # the two decks differ only there
     strip = lambda text: [l for l in text.splitlines() if not l.startswith(".tran")]
     assert strip(deck) == strip(info["retry_deck"])
@@ -510,3 +516,113 @@ def test_measure_three_segments_equal_the_whole_run():
                 "full_swing_pj_per_bit"):
         assert r[key] == pytest.approx(whole[key], rel=1e-3, abs=1e-3), key
     assert r["level_drift_mv"] == pytest.approx(0, abs=0.1)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The energy split's meters
+
+LEVELS_TEXT = """.subckt top a b vd vc vss
+xone a m vd vss blk
+xtwo m b
++ vc vss blk
+xmid a vd vss mid
+c1 m vss 1f
+.ends top
+.subckt mid a vdd vss
+xin a q vdd vss blk
+.ends mid
+"""
+
+
+def test_meter_level_text_feeds_each_block_through_its_own_source():
+    text = lane.meter_level_text(LEVELS_TEXT, {"blk"})
+    lines = text.splitlines()
+    assert "vpxone vd vdd_xone 0" in lines and "xone a m vdd_xone vss blk" in lines
+    assert "vpxtwo vc vdd_xtwo 0" in lines and "xtwo m b vdd_xtwo vss blk" in lines  # continuation joined
+    assert "vpxin vdd vdd_xin 0" in lines and "xin a q vdd_xin vss blk" in lines
+    assert "xmid a vd vss mid" in lines and "c1 m vss 1f" in lines  # not a metered cell: as it was
+    with pytest.raises(ValueError):
+        lane.meter_level_text("xbad vss blk\n", {"blk"})
+
+
+def test_meter_paths_of_the_slice_follow_its_supplies():
+    found = lane.meter_paths()
+    assert found["xdut.xtx.xdrv.vpxdrive"] == ("tx_drive", "data")
+    assert found["xdut.xtxc.xdrv.vpxdrive"] == ("tx_drive", "clock")
+    assert found["xdut.xrx.vpxbuf"] == ("rx_clkbuf", "data")
+    assert found["xdut.xrxc.vpxbuf"] == ("rx_clkbuf", "clock")
+    assert found["xdut.vpxload"] == ("rx_clkload7", "clock")
+    # every leaf instance of the slice: 5 + 5 on the transmit side (mux, pulse, drive, keeper, string, for data
+    # and clock), 7 in rx_slice, 4 in rx_clock, and the seven bits' clock load
+    assert len(found) == 22
+    assert lane.meter_name("xdut.xtx.xdrv.vpxpulse") == "tx_drv_pulse"
+    with pytest.raises(ValueError):
+        lane.meter_name("xdut.xtx.xdrv")
+    with pytest.raises(ValueError):
+        lane.meter_paths(".subckt other a vdd vss\n.ends\n")
+
+
+def test_meter_paths_refuse_a_block_off_the_slice_supplies():
+    text = """.subckt halswing_slice a vddd vddc vss
+xone a m vlocal vss tx_mux4
+.ends
+"""
+    with pytest.raises(ValueError):
+        lane.meter_paths(text)
+
+
+def with_front_end(run, ao_edge=30e-12, dr_delay=200e-12, ao_inverted=True):
+    """Adds ao (an inverted 200 mV NRZ about 0.35 V at 150 ps, edges ao_edge) and dr (rail to rail at dr_delay,
+    20 ps edges) to a synthetic lane's waveforms (synthetic_lane's (data, info)), on the run's own bits."""
+    data, info = run
+    t = data["time"]
+    UI = lane.UI
+    bits = info["bits"]
+    nrz = lambda delay, edge: np.interp(t, *lane.nrz_breakpoints(bits, 8 * UI + delay, UI, 1.0, edge))
+    ao = nrz(150e-12, ao_edge)
+    data["v(xdut.xrx.ao)"] = 0.35 + 0.2 * ((1 - ao) if ao_inverted else ao) - 0.1
+    data["v(xdut.xrx.dr)"] = 0.7 * nrz(dr_delay, 20e-12)
+    return data, info
+
+
+def test_measure_lane_front_end_eyes_known_answers():
+    r = lane.measure_lane(*with_front_end(synthetic_lane()), 0.7, 0.82e-12)
+    assert r["ao_eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert r["ao_eye_height_mv"] == pytest.approx(200, abs=1)
+    assert r["ao_level_mv"] == pytest.approx(350, abs=1)
+    assert r["dr_eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert r["dr_eye_height_mv"] == pytest.approx(700, abs=1)
+    # without the probes, no front-end figure (and no failure)
+    r = lane.measure_lane(*synthetic_lane(), 0.7, 0.82e-12)
+    assert "ao_eye_width_ui" not in r
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_measure_segments_front_end_eye_pools_a_late_segment(late):
+    segs = lane.Pattern().segments(2)
+    runs = []
+    for k, s in enumerate(segs):
+        runs.append(with_front_end(synthetic_lane(pattern=s), dr_delay=200e-12 + (25e-12 if k == late else 0.0)))
+    r = lane.measure_segments(runs, 0.7, 0.82e-12)
+    assert r["dr_eye_width_ui"] == pytest.approx(1 - 25 / 125, abs=0.01)
+    assert r["ao_eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_measure_lane_block_energies_add_up_or_fail():
+    data, info = synthetic_lane()
+    paths = lane.meter_paths()
+    data_side = [p for p, (_, side) in paths.items() if side == "data"]
+    clock_side = [p for p, (_, side) in paths.items() if side == "clock"]
+    for p in data_side:
+        data[f"i(v.{p})"] = np.full_like(data["time"], 1e-3 / len(data_side))
+    for p in clock_side:
+        data[f"i(v.{p})"] = np.full_like(data["time"], 0.5e-3 / len(clock_side))
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12)
+    one = lane.meter_name(data_side[0])
+    assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 1e-3 * 125e-12 * 1e15 / len(data_side), rel=1e-3)
+    one = lane.meter_name(clock_side[0])
+    assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 0.5e-3 * 125e-12 * 1e15 / 8 / len(clock_side), rel=1e-3)
+    # a block that draws more than its supply delivered: the split does not add up
+    data[f"i(v.{data_side[0]})"] = data[f"i(v.{data_side[0]})"] * 3
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)

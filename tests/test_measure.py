@@ -439,3 +439,21 @@ def test_plot_eye_empty_window_raises(tmp_path):
     t, v = nrz(ms.prbs7(20))
     with pytest.raises(ValueError):
         ms.plot_eye(t, v, UI, 10 * UI, 10 * UI, 0.5, tmp_path / "eye.png", "empty")
+
+
+def test_supply_energy_known_answer_and_sign():
+    t = np.linspace(0, 1e-9, 1001)
+    i = np.where(t < 0.5e-9, 2e-3, 0.0)  # 2 mA for the first half: 0.7 V * 2 mA * 0.5 ns = 0.7 pJ
+    assert ms.supply_energy_pj(t, i, 0.7, 0.0, 1e-9) == pytest.approx(0.7, rel=2e-3)
+    assert ms.supply_energy_pj(t, i, 0.7, 0.5e-9, 1e-9) == pytest.approx(0.0, abs=2e-3)
+    assert ms.supply_energy_pj(t, -i, 0.7, 0.0, 1e-9) == pytest.approx(-0.7, rel=2e-3)
+
+
+def test_supply_energy_refuses_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        ms.supply_energy_pj(t, np.ones(10), 0.7, 0, 1e-9)
+    with pytest.raises(ValueError):
+        ms.supply_energy_pj(t, np.ones(11), 0.7, 0, 2e-9)
+    with pytest.raises(ValueError):
+        ms.supply_energy_pj(t, np.full(11, np.nan), 0.7, 0, 1e-9)

@@ -1,0 +1,121 @@
+"""The slice's floorplan: where the leaves sit, and each wire between them, from which every wire load of spice/*.sp
+is taken (length times the kit's capacitance per micrometre of its layer).
+
+The kit has no layout for analog blocks, so this is the floorplan on paper that docs/floorplan.md describes and
+scripts/floorplan.py draws. Coordinates in micrometres; x runs along the die edge (across the bits), y inward from
+the bump field. ASAP7's routing layers alternate: M2, M4, M6 horizontal (along x), M3, M5, M7 vertical (along y)
+(the kit's technology LEF of the OpenROAD flow's asap7 platform, DIRECTION of each LAYER).
+
+Bumps: micro-bumps on a 40 um pitch in two staggered rows, so that the lanes sit on a 20 um pitch along the edge.
+A group is eight data bits and their forwarded clock: nine columns of 20 um, the clock's in the middle (four bits on
+each side). Each column holds its lane's leaves stacked inward under its bump, in signal order.
+"""
+from dataclasses import dataclass
+
+# The kit's wire capacitance per micrometre of each routing layer, fF/um: the OpenROAD flow's asap7 platform,
+# setRC.tcl, "set_layer_rc -layer Mx ... -capacitance" (its correlation result; the platform's units are the
+# liberty's, kohm and fF). M1's figure there is a placeholder (1e-10, "fixed up from -4.8e-02"), so no wire of the
+# floorplan runs on M1.
+LAYER_C_FF_PER_UM = {"M2": 0.184542, "M3": 0.153955, "M4": 0.189434, "M5": 0.171593, "M6": 0.176146, "M7": 0.147030}
+SETRC = "platforms/asap7/setRC.tcl"  # under $FLOW_HOME
+
+BUMP_PITCH_UM = 40.0  # each of the two staggered rows
+LANE_PITCH_UM = 20.0  # along the edge: two rows of 40 um, offset by 20 um
+BITS_PER_GROUP = 8
+# The clock spine: from the clock column in the middle to the farthest bit, four lanes away, each way.
+SPINE_UM = 2 * (BITS_PER_GROUP // 2) * LANE_PITCH_UM  # 160 um on each clock net of the group
+# The two bump rows' centres (y, um): even columns (the clock's among them) in the near row, odd in the far row.
+# A pad's wire runs from its bump's centre to the driver's or amplifier's pin at y = 0: 12 um from the near row,
+# 30 um from the far. The data lane simulated is a far-row lane (the longer pad wire); the clock's is near.
+BUMP_Y_UM = (-12.0, -30.0)
+PAD_FAR_UM = 30.0
+PAD_NEAR_UM = 12.0
+
+
+@dataclass(frozen=True)
+class Wire:
+    level: str  # the level of spice/ that carries its load (spice/LEVEL.sp)
+    net: str  # the net in that level
+    length_um: float
+    layer: str
+    what: str
+
+    @property
+    def c_ff(self):
+        """Its capacitance, fF: length times its layer's figure, to 1 aF."""
+        return round(self.length_um * LAYER_C_FF_PER_UM[self.layer], 3)
+
+
+# Each wire between leaves, by the level that writes its load. Lengths from the column's stack (below).
+WIRES = [
+    # tx_slice (data column, TX chiplet): the serialiser's last flops sit 15 um inward of the mux; the phase tree's
+    # branch for this bit comes down from the group's phase spine (M6, along the edge) on M3.
+    *[Wire("tx_slice", f"txd{i}", 15, "M3", "serialiser's last flop to the mux") for i in range(4)],
+    *[Wire("tx_slice", f"ph{i}", 15, "M3", "this bit's branch of the phase tree to the mux") for i in range(4)],
+    *[Wire("tx_slice", n, 8, "M2", "resistor string to the keeper") for n in ("vhi", "vmid", "vlo")],
+    # tx_driver (inside tx_slice, and the clock's replica in tx_clock): mux, pulse gates, output devices, bump.
+    Wire("tx_driver", "a", 6, "M2", "mux output to the pulse gates and the keeper"),
+    Wire("tx_driver", "pg", 4, "M2", "pulse gate to the output pull-up and its legs"),
+    Wire("tx_driver", "ng", 4, "M2", "pulse gate to the output pull-down and its legs"),
+    Wire("tx_driver", "pad", PAD_FAR_UM, "M5", "output devices and keeper to a far-row bump (the clock's replica too)"),
+    # tx_clock (clock column, TX chiplet)
+    Wire("tx_clock", "txclk", 15, "M3", "the group's clock tree to the clock's mux"),
+    *[Wire("tx_clock", n, 8, "M2", "resistor string to the keeper") for n in ("vhi", "vmid", "vlo")],
+    # rx_slice (data column, RX chiplet)
+    Wire("rx_slice", "rxpad", PAD_FAR_UM, "M5", "a far-row bump to the amplifier"),
+    Wire("rx_slice", "ao", 3, "M2", "amplifier to restore"),
+    Wire("rx_slice", "dr", 6, "M3", "restore to the matched buffer"),
+    Wire("rx_slice", "d", 10, "M2", "matched buffer to both flops, side by side"),
+    Wire("rx_slice", "d", SPINE_UM, "M6", "the matched buffer's replica of one clock spine, folded in the column"),
+    Wire("rx_slice", "qa", 6, "M2", "ck flop to its demux"),
+    Wire("rx_slice", "qb", 6, "M2", "ckb flop to its demux"),
+    *[Wire("rx_slice", f"rxd{i}", 15, "M3", "demux to the deserialiser's flops inward") for i in range(4)],
+    # rx_clock (clock column, RX chiplet)
+    Wire("rx_clock", "rxcpad", PAD_NEAR_UM, "M5", "the clock's near-row bump to the amplifier"),
+    Wire("rx_clock", "cao", 3, "M2", "amplifier to restore"),
+    Wire("rx_clock", "cin", 6, "M3", "restore to the clock buffer"),
+    # halswing_slice: the group's clock spine, each net from the clock column to the four lanes on each side; the
+    # flops and demuxes of each lane sit under it (via stacks, no length).
+    *[Wire("halswing_slice", n, SPINE_UM, "M6", "the group's clock spine, 80 um each way")
+      for n in ("ck", "ckb", "rxck2", "ck2b", "ck2q", "ck2qb")],
+    # Static nets of the group: the bias current and the reference-mode control, from the clock column to the lane
+    # next to it (20 um).
+    Wire("halswing_slice", "iref", 20, "M4", "the bias's entry in the clock column to the data lane's amplifier"),
+    Wire("halswing_slice", "enref", 20, "M4", "the reference-mode control to the data lane's and the clock's drivers"),
+]
+
+# Nets between blocks whose wire a level further in or out writes: (level, net) -> (level, net) that carries it.
+WRITTEN_ELSEWHERE = {
+    ("tx_slice", "y"): ("tx_driver", "a"),
+    ("tx_clock", "yc"): ("tx_driver", "a"),
+    ("rx_clock", "ck"): ("halswing_slice", "ck"),
+    ("rx_clock", "ckb"): ("halswing_slice", "ckb"),
+}
+
+# Each column's stack, inward from the bump field (y, um, of each leaf's lower edge and its height), for the drawing
+# and for the lengths above: the leaves of a column follow the signal.
+TX_STACK = [("tx_driver: tx_drive, tx_pulse, tx_keeper", 0, 8), ("tx_rstring", 8, 4), ("tx_mux4", 12, 6),
+            ("serialiser's last flops", 27, 6)]
+RX_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf (matched buffer)", 8, 6),
+            ("rx_saff x2", 16, 5), ("rx_demux2 x2", 22, 6), ("deserialiser", 37, 6)]
+RX_CLOCK_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf", 8, 6), ("rx_div2", 16, 6)]
+SPINE_Y_UM = 18.0  # the spine's M6 tracks run along x over the flop row
+
+
+def wires_of(level):
+    """The wires whose loads spice/LEVEL.sp writes: {net: [Wire, ...]}."""
+    out = {}
+    for w in WIRES:
+        if w.level == level:
+            out.setdefault(w.net, []).append(w)
+    return out
+
+
+def load(level, net):
+    """The wire load of `net` as spice/LEVEL.sp writes it, for a bench's own copy of that net:
+    "{C f*cap_scale*wire_scale}" with C the sum of the net's wires in fF. Raises KeyError for a net the floorplan
+    does not hold."""
+    wires = wires_of(level).get(net)
+    if not wires:
+        raise KeyError(f"the floorplan holds no wire {level}.{net}")
+    return f"{{{round(sum(w.c_ff for w in wires), 3):g}f*cap_scale*wire_scale}}"

@@ -262,6 +262,15 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   still outputs; now a segment whose outputs carry no alignment counts all its bits as errors and none as checked.
   Not fixed (the doubled-wire lane at ss is listed in signoff/pending).
 
+## The energy split (meters in the blocks' supplies)
+- The lane at tt with a 0 V source in each block's supply (halswing/lane.py, meter_level_text) stopped with
+  "Timestep too small": at 208 ps at xdut.xrx.d (wire loads as estimated) and at 13 ps in a neighbour's tx_pulse
+  (doubled), first at 3 ps and again on the 2 ps retry (bench lane at tt, `signoff sim`). Cause: KLU with the
+  meters' sources; the same deck without the meters, or with them and without KLU, ran (scratch reruns of the deck
+  to 0.6 ns). Fix: only the corner that the energy rows read (tt) carries the meters, and its decks run with
+  ngspice's default solver: a whole segment then took 567 s against 537 s with KLU and no meters (scratch reruns of
+  one segment's deck side by side on a loaded machine).
+
 ## CI time
 - CI took 40.7 minutes (CI run of 949b360), over the 30 aimed at: six transistor lanes of about 18 to 23 CPU-min
   each (2.8 CPU-s a bit: about 770 BSIM-CMG devices, a 1.6 ps mean step under the 2 ps limit) ran one ngspice each

@@ -1,0 +1,56 @@
+# The slice's floorplan, and its wire loads
+
+ASAP7 has no layout for analog blocks, so halswing's layout step is its wire loads: each estimated from where the
+blocks sit on this floorplan, then all of them doubled (wire_scale = 2) for the rows `*_wire2x`. The floorplan is
+data in `halswing/floorplan.py`; `scripts/floorplan.py docs/floorplan.png` draws it; each level of `spice/` writes
+its nets' loads with the length, layer and figure in its comment; `tests/test_floorplan.py` holds every wire
+capacitor of the levels to length x figure, checks that every net joining two or more blocks inside a level carries
+one, and reads the kit's figures back from the flow's platform files.
+
+![floorplan](floorplan.png)
+
+## The kit's figures
+Capacitance per micrometre of each routing layer, from the OpenROAD flow's asap7 platform, `setRC.tcl`
+(`set_layer_rc -layer Mx ... -capacitance`, its correlation result, in the platform's liberty units, fF/um):
+
+| layer | direction | fF/um |
+|---|---|---|
+| M2 | horizontal | 0.1845 |
+| M3 | vertical | 0.1540 |
+| M4 | horizontal | 0.1894 |
+| M5 | vertical | 0.1716 |
+| M6 | horizontal | 0.1761 |
+| M7 | vertical | 0.1470 |
+
+M1's figure in that file is a placeholder (1e-10, "fixed up from -4.8e-02"), so no wire of the floorplan runs on M1.
+Directions are the technology LEF's of the same platform. One figure per layer is the file's whole-wire estimate
+(ground and neighbours together); no coupling to a particular neighbour wire is modelled inside the slice.
+
+## Bumps and the group
+- Micro-bumps on a 40 um pitch in two staggered rows, so the lanes sit on a 20 um pitch along the die edge.
+- A group is eight data lanes and their forwarded clock: nine columns of 20 um, the clock's column in the middle
+  with four data lanes on each side. Even columns (the clock's among them) have their bump in the near row (centre
+  12 um from the leaves' first pin), odd columns in the far row (30 um). The data lane that the lane benches
+  simulate is a far-row lane: its pad wires (tx_driver's pad, rx_slice's rxpad) are the longer ones, 30 um of M5.
+  The clock's receiver pad is 12 um. tx_driver is one level for the data and the clock, so the clock's replica
+  driver carries the data's 30 um pad wire too and stays its replica.
+- Each column stacks its lane's leaves inward from the bump field in signal order. TX: tx_driver (tx_drive,
+  tx_pulse, tx_keeper), tx_rstring, tx_mux4, then 15 um inward the serialiser's last flops. RX: rx_amp,
+  rx_restore, the matched rx_clkbuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
+  deserialiser. The clock's RX column: rx_amp, rx_restore, rx_clkbuf, rx_div2.
+
+## The wires
+- Local wires between leaves of one column: M2 along x, M3 along y, a few micrometres each (the levels' comments give
+  each).
+- The pads: M5, from the bump's centre down to the driver's output or the amplifier's input.
+- The receive side's clock spine: six nets (ck, ckb from rx_clkbuf; ck2, ck2b, ck2q, ck2qb from rx_div2), each
+  160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Each lane's
+  flops and demuxes sit under the spine and reach it through via stacks (no length counted).
+- The matched buffer's replica: the data's rx_clkbuf drives the flops' d and a replica of one spine (160 um of M6
+  folded in the lane's column), so that the data's delay tracks the clock's over corners and with doubled wires.
+  Its other output db drives nothing and carries no replica (rx_slice's comment gives the reason).
+- The TX phase tree: each lane's four phases come down 15 um of M3 from the group's phase spine; the spine's own
+  share is not in the slice's levels (it is the phase generator's load, outside the slice).
+- Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
+
+Every net inside a leaf carries at least 0.15 fF (the leaves' own capacitors, scaled by wire_scale like the wires).
