@@ -7,265 +7,329 @@ E {}
 T {rx_amp: ports in out c0..c11 ib vdd vss. Self-biased inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7. The input is the line
 itself, DC-coupled; it rests at the line's DC level near vdd/2, where the inverter's gain is highest.
-Figures: benches/blocks/rx_amp_dc.sp and rx_frontend_tran.sp at tt / ss / ff, unless called scratch (not committed).
+Drawing: the main inverter at the left (N1 pull-up above N2 pull-down); beside N1 the six p legs (c6..c11), beside N2
+the six n legs (c0..c5), each leg a column with its code switch at the rail and its input device towards out. in
+enters at the left and reaches every input gate; out runs through all the drains to the right edge; the code ports
+sit at the top (p) and bottom (n) edges, each bit's label at its switch's gate; the ib diode N27 at the left.
+Figures: transistors (the schematic netlists, 0.15 fF a net, the wire loads of spice/rx_slice.sp), from signoff sim
+of the block benches block_rx_amp (benches/blocks/rx_amp_dc.sp), block_rx_frontend (rx_frontend.sp) and
+block_rx_sizes (rx_sizes.sp), and of the sign-off bench rx_trim, at tt / ss / ff where not said otherwise.
 
 N1 pmos_lvt nfin=10, N2 nmos_lvt nfin=7: the main inverter. The 10:7 ratio puts the code-6 threshold at vdd/2 at tt
-(+0.9 mV; ss +8.6, ff -2.1 mV). 7 n / 10 p fins rather than 5 / 7: with the wire loads of spice/rx_slice.sp doubled
-(wire_scale 2) the eye at the restore output at ss rose from 0.61 to 0.73 UI; 10 / 14 gained 0.04 UI more in a
-scratch sweep at 1.4 times the current. Gain at the threshold 26.9 / 22.9 / 25.0 V/V; current at code 6
-42 / 32 / 65 uA (at most 96 uA, ff, all legs of a side on).
+(block_rx_amp: +0.9 mV; ss +8.6, ff -2.1 mV). Gain at the threshold, code 6 (the lowest of the codes), 26.9 / 22.9 /
+25.0 V/V; current at the threshold, code 6, 42.3 / 32.2 / 64.8 uA (at most 62.8 / 47.4 / 96.1 uA, code 12)
+(block_rx_amp); mean current under PRBS7 27.1 / 27.5 / 38.5 uA (block_rx_frontend).
+Main inverter's size, block_rx_sizes at ss (the alternatives beside the design on one line, four amplifier inputs
+more on it than in the slice, each copy at its own code nearest vdd/2): eye at the restore output 0.590 UI for
+7 n / 10 p (code 4, -1.9 mV off vdd/2), 0.633 for 5 / 7 (+1.8 mV), 0.689 for 10 / 14 (+0.2 mV), at 27.6 / 19.0 /
+37.2 uA. Each copy's residual offset sets much of its duty-cycle distortion (-8.1 / +5.7 / -0.1 ps). With every
+wire load doubled (--at wire_scale=2) the eyes are 0.416 / 0.140 / 0.635 UI, at the flop input d 0.320 / 0 (edges
+lost) / 0.604 UI: there 7 / 10 is well ahead of 5 / 7. Still 7 / 10 is not the widest of these: 10 / 14 is, at
+1.35 times the current (the receiver front end's notes, Open).
+Front end (block_rx_frontend: the channel with both neighbours driven, PRBS7, rx_restore into the matched buffer
+rx_clkbuf and the two flops): delay from rxpad to the restore output 36.7 / 51.8 / 22.4 ps, duty-cycle distortion
++2.3 / -7.7 / +0.5 ps, eye at the restore output 0.883 / 0.606 / 0.947 UI against 0.894 / 0.739 / 0.949 UI at rxpad.
 
-Trim legs. n leg i (c_i, 1 = on): input nmos_lvt, gate in, from out to xn_i, then the switch nmos_lvt, gate c_i, from
-xn_i to vss. p leg j (c(6+j), 0 = on): input pmos_lvt, gate in, from out to xp_j, then the switch pmos_lvt from xp_j
-to vdd. The switch sits at the rail, so an off leg puts only its input device's drain on out.
+Trim legs. n leg i (c_i, 1 = on): input nmos_lvt, gate in, from out to its node, then the switch nmos_lvt, gate c_i,
+to vss. p leg j (c(6+j), 0 = on): input pmos_lvt, gate in, from out to its node, then the switch pmos_lvt to vdd.
+The switch sits at the rail, so an off leg puts only its input device's drain on out.
 Fins, input/switch: n c0 4/2, c1 3/2, c2 3/2, c3 2/1, c4 2/1, c5 1/1; p c6 1/1, c7 2/1, c8 2/1, c9 3/2, c10 3/2,
 c11 4/2. The thermometer turns c0 off first and c11 on last, so the legs switched at the ends of the range are the
-largest: this evens the steps (2.7 to 6.9 mV at tt, 3.1 to 7.9 at ss, 2.7 to 7.0 at ff; monotonic; about 3.5 mV
-either side of code 6) and gives a range of -32/+27 mV about vdd/2 at tt, -29/+39 at ss, -35/+25 at ff. That covers
-the corners and 3 sigma of mismatch: in a scratch run of 30 seeds a corner (15 mV/sqrt(fins) on every device) the
-code-6 sigma was 3.2 mV, the worst seed still spanned -29/+22 mV at tt (ss -26/+34, ff -32/+20), every seed stayed
-monotonic (smallest step 2.1 mV), and the first code above vdd/2 left at most 5.6 mV. The step is kept well under
-10 mV on purpose: each mV between threshold and line level costs about 3 ps of duty-cycle distortion at ss.
+largest: this evens the steps (block_rx_amp: 2.7 to 6.9 mV at tt, 3.1 to 7.9 at ss, 2.7 to 7.0 at ff; monotonic;
+3.2 / 3.7 / 3.3 mV either side of code 6) and gives a range of -32.0 / +27.4 mV about vdd/2 at tt, -29.0 / +38.9
+at ss, -35.4 / +24.7 at ff. That covers the corners and mismatch: bench rx_trim (30 seeds a corner, 15 mV/sqrt(fins)
+on every transistor) gave a code-6 sigma of 3.28 / 3.30 / 3.25 mV, every seed monotonic (steps 2.14 to 8.47 mV at
+tt, 2.53 to 9.51 at ss, 2.18 to 8.48 at ff), every seed's range at least -28.7 / +22.3 mV about vmid at tt (ss
+-25.7 / +33.8, ff -32.1 / +19.5), and after its trim every threshold within -5.0 to +0.2 mV of vmid at tt (ss -6.2
+to +0.2, ff -3.7 to -0.3). The step is kept well under 10 mV on purpose: a threshold off the line's level moves the
+rising and falling crossings apart (duty-cycle distortion) by that offset over the line's slope at rxpad.
 
 N27 nmos_lvt nfin=1, diode at ib: it only draws the bench's reference current (10 uA shared by the data and the
-clock-replica rx_amp, about 5 uA each); the amplifier's current is set by its own devices. A mirrored NMOS footer
-under the n devices was simulated (scratch, these sizes) and not kept, since it takes the n side of the trim: at 1:4
-of the diode the current fell to 17 uA at tt but the n steps to 0.2-1.5 mV, and code 0 stayed 56 to 72 mV above
-vdd/2; at 1:12 code 0 was still 7 to 19 mV above vdd/2 (no trim down to the line level at any corner), and doubling
-iref moved the threshold by 7 to 26 mV.
-lvt throughout: at vdd/2 a 2+2-fin lvt inverter gave 27 V/V and 10 uA; rvt 38 V/V at 3.6 uA (too slow for the
-line's edges); slvt 17 V/V at 18.5 uA, and in a scratch sweep no wider eye at ss (0.868 against 0.864 UI for lvt of
-a like size). l = 20n. Every net but vdd and vss carries 0.15 fF.} -1200 -2000 0 0 0.3 0.3 {}
-C {ipin.sym} -900 -1000 0 0 {name=p1 lab=in}
-C {opin.sym} -700 -1000 0 0 {name=p2 lab=out}
-C {ipin.sym} -900 -900 0 0 {name=p3 lab=c0}
-C {ipin.sym} -800 -900 0 0 {name=p4 lab=c1}
-C {ipin.sym} -700 -900 0 0 {name=p5 lab=c2}
-C {ipin.sym} -600 -900 0 0 {name=p6 lab=c3}
-C {ipin.sym} -500 -900 0 0 {name=p7 lab=c4}
-C {ipin.sym} -400 -900 0 0 {name=p8 lab=c5}
-C {ipin.sym} -300 -900 0 0 {name=p9 lab=c6}
-C {ipin.sym} -200 -900 0 0 {name=p10 lab=c7}
-C {ipin.sym} -100 -900 0 0 {name=p11 lab=c8}
-C {ipin.sym} 0 -900 0 0 {name=p12 lab=c9}
-C {ipin.sym} 100 -900 0 0 {name=p13 lab=c10}
-C {ipin.sym} 200 -900 0 0 {name=p14 lab=c11}
-C {ipin.sym} -900 -800 0 0 {name=p15 lab=ib}
-C {iopin.sym} -700 -800 0 0 {name=p16 lab=vdd}
-C {iopin.sym} -500 -800 0 0 {name=p17 lab=vss}
-C {pfet.sym} -800 -500 0 0 {name=N1 model=pmos_lvt l=20n nfin=10}
-C {lab_pin.sym} -780 -530 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=in}
-C {lab_pin.sym} -780 -470 0 0 {name=l3 lab=out}
-C {lab_pin.sym} -780 -500 0 0 {name=l4 lab=vdd}
-C {nfet.sym} -800 -200 0 0 {name=N2 model=nmos_lvt l=20n nfin=7}
-C {lab_pin.sym} -780 -230 0 0 {name=l5 lab=out}
-C {lab_pin.sym} -820 -200 0 0 {name=l6 lab=in}
-C {lab_pin.sym} -780 -170 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} -780 -200 0 0 {name=l8 lab=vss}
-C {pfet.sym} -600 -600 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -580 -630 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} -620 -600 0 0 {name=l10 lab=c6}
-C {lab_pin.sym} -580 -570 0 0 {name=l11 lab=xp0}
-C {lab_pin.sym} -580 -600 0 0 {name=l12 lab=vdd}
-C {pfet.sym} -600 -450 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -580 -480 0 0 {name=l13 lab=xp0}
-C {lab_pin.sym} -620 -450 0 0 {name=l14 lab=in}
-C {lab_pin.sym} -580 -420 0 0 {name=l15 lab=out}
-C {lab_pin.sym} -580 -450 0 0 {name=l16 lab=vdd}
-C {pfet.sym} -400 -600 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -380 -630 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} -420 -600 0 0 {name=l18 lab=c7}
-C {lab_pin.sym} -380 -570 0 0 {name=l19 lab=xp1}
-C {lab_pin.sym} -380 -600 0 0 {name=l20 lab=vdd}
-C {pfet.sym} -400 -450 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -380 -480 0 0 {name=l21 lab=xp1}
-C {lab_pin.sym} -420 -450 0 0 {name=l22 lab=in}
-C {lab_pin.sym} -380 -420 0 0 {name=l23 lab=out}
-C {lab_pin.sym} -380 -450 0 0 {name=l24 lab=vdd}
-C {pfet.sym} -200 -600 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -180 -630 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} -220 -600 0 0 {name=l26 lab=c8}
-C {lab_pin.sym} -180 -570 0 0 {name=l27 lab=xp2}
-C {lab_pin.sym} -180 -600 0 0 {name=l28 lab=vdd}
-C {pfet.sym} -200 -450 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -180 -480 0 0 {name=l29 lab=xp2}
-C {lab_pin.sym} -220 -450 0 0 {name=l30 lab=in}
-C {lab_pin.sym} -180 -420 0 0 {name=l31 lab=out}
-C {lab_pin.sym} -180 -450 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 0 -600 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -630 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 -600 0 0 {name=l34 lab=c9}
-C {lab_pin.sym} 20 -570 0 0 {name=l35 lab=xp3}
-C {lab_pin.sym} 20 -600 0 0 {name=l36 lab=vdd}
-C {pfet.sym} 0 -450 0 0 {name=N10 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 -480 0 0 {name=l37 lab=xp3}
-C {lab_pin.sym} -20 -450 0 0 {name=l38 lab=in}
-C {lab_pin.sym} 20 -420 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 20 -450 0 0 {name=l40 lab=vdd}
-C {pfet.sym} 200 -600 0 0 {name=N11 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 -630 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 180 -600 0 0 {name=l42 lab=c10}
-C {lab_pin.sym} 220 -570 0 0 {name=l43 lab=xp4}
-C {lab_pin.sym} 220 -600 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 200 -450 0 0 {name=N12 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 -480 0 0 {name=l45 lab=xp4}
-C {lab_pin.sym} 180 -450 0 0 {name=l46 lab=in}
-C {lab_pin.sym} 220 -420 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 220 -450 0 0 {name=l48 lab=vdd}
-C {pfet.sym} 400 -600 0 0 {name=N13 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 -630 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 380 -600 0 0 {name=l50 lab=c11}
-C {lab_pin.sym} 420 -570 0 0 {name=l51 lab=xp5}
-C {lab_pin.sym} 420 -600 0 0 {name=l52 lab=vdd}
-C {pfet.sym} 400 -450 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 420 -480 0 0 {name=l53 lab=xp5}
-C {lab_pin.sym} 380 -450 0 0 {name=l54 lab=in}
-C {lab_pin.sym} 420 -420 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 420 -450 0 0 {name=l56 lab=vdd}
-C {nfet.sym} -600 -250 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -580 -280 0 0 {name=l57 lab=out}
-C {lab_pin.sym} -620 -250 0 0 {name=l58 lab=in}
-C {lab_pin.sym} -580 -220 0 0 {name=l59 lab=xn0}
-C {lab_pin.sym} -580 -250 0 0 {name=l60 lab=vss}
-C {nfet.sym} -600 -100 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -580 -130 0 0 {name=l61 lab=xn0}
-C {lab_pin.sym} -620 -100 0 0 {name=l62 lab=c0}
-C {lab_pin.sym} -580 -70 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} -580 -100 0 0 {name=l64 lab=vss}
-C {nfet.sym} -400 -250 0 0 {name=N17 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} -380 -280 0 0 {name=l65 lab=out}
-C {lab_pin.sym} -420 -250 0 0 {name=l66 lab=in}
-C {lab_pin.sym} -380 -220 0 0 {name=l67 lab=xn1}
-C {lab_pin.sym} -380 -250 0 0 {name=l68 lab=vss}
-C {nfet.sym} -400 -100 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -380 -130 0 0 {name=l69 lab=xn1}
-C {lab_pin.sym} -420 -100 0 0 {name=l70 lab=c1}
-C {lab_pin.sym} -380 -70 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} -380 -100 0 0 {name=l72 lab=vss}
-C {nfet.sym} -200 -250 0 0 {name=N19 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} -180 -280 0 0 {name=l73 lab=out}
-C {lab_pin.sym} -220 -250 0 0 {name=l74 lab=in}
-C {lab_pin.sym} -180 -220 0 0 {name=l75 lab=xn2}
-C {lab_pin.sym} -180 -250 0 0 {name=l76 lab=vss}
-C {nfet.sym} -200 -100 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -180 -130 0 0 {name=l77 lab=xn2}
-C {lab_pin.sym} -220 -100 0 0 {name=l78 lab=c2}
-C {lab_pin.sym} -180 -70 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} -180 -100 0 0 {name=l80 lab=vss}
-C {nfet.sym} 0 -250 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -280 0 0 {name=l81 lab=out}
-C {lab_pin.sym} -20 -250 0 0 {name=l82 lab=in}
-C {lab_pin.sym} 20 -220 0 0 {name=l83 lab=xn3}
-C {lab_pin.sym} 20 -250 0 0 {name=l84 lab=vss}
-C {nfet.sym} 0 -100 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 -130 0 0 {name=l85 lab=xn3}
-C {lab_pin.sym} -20 -100 0 0 {name=l86 lab=c3}
-C {lab_pin.sym} 20 -70 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 20 -100 0 0 {name=l88 lab=vss}
-C {nfet.sym} 200 -250 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 -280 0 0 {name=l89 lab=out}
-C {lab_pin.sym} 180 -250 0 0 {name=l90 lab=in}
-C {lab_pin.sym} 220 -220 0 0 {name=l91 lab=xn4}
-C {lab_pin.sym} 220 -250 0 0 {name=l92 lab=vss}
-C {nfet.sym} 200 -100 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 -130 0 0 {name=l93 lab=xn4}
-C {lab_pin.sym} 180 -100 0 0 {name=l94 lab=c4}
-C {lab_pin.sym} 220 -70 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 220 -100 0 0 {name=l96 lab=vss}
-C {nfet.sym} 400 -250 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 -280 0 0 {name=l97 lab=out}
-C {lab_pin.sym} 380 -250 0 0 {name=l98 lab=in}
-C {lab_pin.sym} 420 -220 0 0 {name=l99 lab=xn5}
-C {lab_pin.sym} 420 -250 0 0 {name=l100 lab=vss}
-C {nfet.sym} 400 -100 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 -130 0 0 {name=l101 lab=xn5}
-C {lab_pin.sym} 380 -100 0 0 {name=l102 lab=c5}
-C {lab_pin.sym} 420 -70 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 420 -100 0 0 {name=l104 lab=vss}
-C {nfet.sym} -800 100 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -780 70 0 0 {name=l105 lab=ib}
-C {lab_pin.sym} -820 100 0 0 {name=l106 lab=ib}
-C {lab_pin.sym} -780 130 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} -780 100 0 0 {name=l108 lab=vss}
-C {capa.sym} -900 300 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -900 270 0 0 {name=l109 lab=in}
-C {lab_pin.sym} -900 330 0 0 {name=l110 lab=vss}
-C {capa.sym} -780 300 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -780 270 0 0 {name=l111 lab=out}
-C {lab_pin.sym} -780 330 0 0 {name=l112 lab=vss}
-C {capa.sym} -660 300 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -660 270 0 0 {name=l113 lab=c0}
-C {lab_pin.sym} -660 330 0 0 {name=l114 lab=vss}
-C {capa.sym} -540 300 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -540 270 0 0 {name=l115 lab=c1}
-C {lab_pin.sym} -540 330 0 0 {name=l116 lab=vss}
-C {capa.sym} -420 300 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -420 270 0 0 {name=l117 lab=c2}
-C {lab_pin.sym} -420 330 0 0 {name=l118 lab=vss}
-C {capa.sym} -300 300 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -300 270 0 0 {name=l119 lab=c3}
-C {lab_pin.sym} -300 330 0 0 {name=l120 lab=vss}
-C {capa.sym} -180 300 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -180 270 0 0 {name=l121 lab=c4}
-C {lab_pin.sym} -180 330 0 0 {name=l122 lab=vss}
-C {capa.sym} -60 300 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -60 270 0 0 {name=l123 lab=c5}
-C {lab_pin.sym} -60 330 0 0 {name=l124 lab=vss}
-C {capa.sym} 60 300 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 60 270 0 0 {name=l125 lab=c6}
-C {lab_pin.sym} 60 330 0 0 {name=l126 lab=vss}
-C {capa.sym} 180 300 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 180 270 0 0 {name=l127 lab=c7}
-C {lab_pin.sym} 180 330 0 0 {name=l128 lab=vss}
-C {capa.sym} 300 300 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l129 lab=c8}
-C {lab_pin.sym} 300 330 0 0 {name=l130 lab=vss}
-C {capa.sym} 420 300 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 420 270 0 0 {name=l131 lab=c9}
-C {lab_pin.sym} 420 330 0 0 {name=l132 lab=vss}
-C {capa.sym} 540 300 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 540 270 0 0 {name=l133 lab=c10}
-C {lab_pin.sym} 540 330 0 0 {name=l134 lab=vss}
-C {capa.sym} 660 300 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 660 270 0 0 {name=l135 lab=c11}
-C {lab_pin.sym} 660 330 0 0 {name=l136 lab=vss}
-C {capa.sym} -900 450 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -900 420 0 0 {name=l137 lab=ib}
-C {lab_pin.sym} -900 480 0 0 {name=l138 lab=vss}
-C {capa.sym} -780 450 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -780 420 0 0 {name=l139 lab=xp0}
-C {lab_pin.sym} -780 480 0 0 {name=l140 lab=vss}
-C {capa.sym} -660 450 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -660 420 0 0 {name=l141 lab=xp1}
-C {lab_pin.sym} -660 480 0 0 {name=l142 lab=vss}
-C {capa.sym} -540 450 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -540 420 0 0 {name=l143 lab=xp2}
-C {lab_pin.sym} -540 480 0 0 {name=l144 lab=vss}
-C {capa.sym} -420 450 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -420 420 0 0 {name=l145 lab=xp3}
-C {lab_pin.sym} -420 480 0 0 {name=l146 lab=vss}
-C {capa.sym} -300 450 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -300 420 0 0 {name=l147 lab=xp4}
-C {lab_pin.sym} -300 480 0 0 {name=l148 lab=vss}
-C {capa.sym} -180 450 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -180 420 0 0 {name=l149 lab=xp5}
-C {lab_pin.sym} -180 480 0 0 {name=l150 lab=vss}
-C {capa.sym} -60 450 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -60 420 0 0 {name=l151 lab=xn0}
-C {lab_pin.sym} -60 480 0 0 {name=l152 lab=vss}
-C {capa.sym} 60 450 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 60 420 0 0 {name=l153 lab=xn1}
-C {lab_pin.sym} 60 480 0 0 {name=l154 lab=vss}
-C {capa.sym} 180 450 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 180 420 0 0 {name=l155 lab=xn2}
-C {lab_pin.sym} 180 480 0 0 {name=l156 lab=vss}
-C {capa.sym} 300 450 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 420 0 0 {name=l157 lab=xn3}
-C {lab_pin.sym} 300 480 0 0 {name=l158 lab=vss}
-C {capa.sym} 420 450 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 420 420 0 0 {name=l159 lab=xn4}
-C {lab_pin.sym} 420 480 0 0 {name=l160 lab=vss}
-C {capa.sym} 540 450 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 540 420 0 0 {name=l161 lab=xn5}
-C {lab_pin.sym} 540 480 0 0 {name=l162 lab=vss}
+clock-replica rx_amp, about 5 uA each); the amplifier's current is set by its own devices. A mirrored nmos footer
+under the n devices (an alternative in block_rx_amp, these sizes) is not kept, since it takes the n side of the
+trim: at 1:4 of the diode the current fell to 16.6 / 15.5 / 18.0 uA but the n steps to 0.2 to 1.5 mV, and code 0
+stayed 56.0 / 57.9 / 72.3 mV above vdd/2; at 1:12 code 0 was still 6.7 / 6.8 / 19.2 mV above vdd/2 (no trim down to
+the line level at any corner), and doubling iref moved the code-6 threshold by 7.0 to 26.0 mV.
+lvt throughout: 2+2-fin inverters at their own threshold (alternatives in block_rx_amp, tt) gave 27.1 V/V at
+10.0 uA for lvt, 38.6 V/V at 3.5 uA for rvt (a third of the current, so a third of the drive at a like size) and
+17.0 V/V at 19.5 uA for slvt (two thirds of the gain at twice the current); no bench compares an slvt amplifier's
+eye. l = 20n. Every net but vdd and vss carries 0.15 fF.} -960 260 0 0 0.3 0.3 {}
+C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
+C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
+C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}
+C {ipin.sym} -260 100 0 0 {name=p4 lab=c1}
+C {ipin.sym} -60 100 0 0 {name=p5 lab=c2}
+C {ipin.sym} 140 100 0 0 {name=p6 lab=c3}
+C {ipin.sym} 340 100 0 0 {name=p7 lab=c4}
+C {ipin.sym} 540 100 0 0 {name=p8 lab=c5}
+C {ipin.sym} -460 -600 0 0 {name=p9 lab=c6}
+C {ipin.sym} -260 -600 0 0 {name=p10 lab=c7}
+C {ipin.sym} -60 -600 0 0 {name=p11 lab=c8}
+C {ipin.sym} 140 -600 0 0 {name=p12 lab=c9}
+C {ipin.sym} 340 -600 0 0 {name=p13 lab=c10}
+C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
+C {ipin.sym} -960 -140 0 0 {name=p15 lab=ib}
+C {iopin.sym} 820 -500 0 0 {name=p16 lab=vdd}
+C {iopin.sym} 820 0 0 0 {name=p17 lab=vss}
+C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=10}
+C {lab_pin.sym} -580 -340 0 1 {name=l1 lab=vdd}
+C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=7}
+C {lab_pin.sym} -580 -190 0 1 {name=l2 lab=vss}
+C {pfet.sym} -400 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -420 -440 0 0 {name=l3 lab=c6}
+C {lab_pin.sym} -380 -440 0 1 {name=l4 lab=vdd}
+C {pfet.sym} -400 -340 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -380 -340 0 1 {name=l5 lab=vdd}
+C {pfet.sym} -200 -440 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -220 -440 0 0 {name=l6 lab=c7}
+C {lab_pin.sym} -180 -440 0 1 {name=l7 lab=vdd}
+C {pfet.sym} -200 -340 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -180 -340 0 1 {name=l8 lab=vdd}
+C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -20 -440 0 0 {name=l9 lab=c8}
+C {lab_pin.sym} 20 -440 0 1 {name=l10 lab=vdd}
+C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
+C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 180 -440 0 0 {name=l12 lab=c9}
+C {lab_pin.sym} 220 -440 0 1 {name=l13 lab=vdd}
+C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 -340 0 1 {name=l14 lab=vdd}
+C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 380 -440 0 0 {name=l15 lab=c10}
+C {lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd}
+C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 420 -340 0 1 {name=l17 lab=vdd}
+C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 580 -440 0 0 {name=l18 lab=c11}
+C {lab_pin.sym} 620 -440 0 1 {name=l19 lab=vdd}
+C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 620 -340 0 1 {name=l20 lab=vdd}
+C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -380 -190 0 1 {name=l21 lab=vss}
+C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -420 -90 0 0 {name=l22 lab=c0}
+C {lab_pin.sym} -380 -90 0 1 {name=l23 lab=vss}
+C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} -180 -190 0 1 {name=l24 lab=vss}
+C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -220 -90 0 0 {name=l25 lab=c1}
+C {lab_pin.sym} -180 -90 0 1 {name=l26 lab=vss}
+C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 20 -190 0 1 {name=l27 lab=vss}
+C {nfet.sym} 0 -90 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -20 -90 0 0 {name=l28 lab=c2}
+C {lab_pin.sym} 20 -90 0 1 {name=l29 lab=vss}
+C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 -190 0 1 {name=l30 lab=vss}
+C {nfet.sym} 200 -90 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 180 -90 0 0 {name=l31 lab=c3}
+C {lab_pin.sym} 220 -90 0 1 {name=l32 lab=vss}
+C {nfet.sym} 400 -190 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 420 -190 0 1 {name=l33 lab=vss}
+C {nfet.sym} 400 -90 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 -90 0 0 {name=l34 lab=c4}
+C {lab_pin.sym} 420 -90 0 1 {name=l35 lab=vss}
+C {nfet.sym} 600 -190 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -190 0 1 {name=l36 lab=vss}
+C {nfet.sym} 600 -90 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 580 -90 0 0 {name=l37 lab=c5}
+C {lab_pin.sym} 620 -90 0 1 {name=l38 lab=vss}
+C {nfet.sym} -760 -90 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -740 -90 0 1 {name=l39 lab=vss}
+C {capa.sym} -800 -250 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -800 -220 0 1 {name=l40 lab=vss}
+C {capa.sym} 740 -220 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 740 -190 0 1 {name=l41 lab=vss}
+C {capa.sym} -420 130 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -420 160 0 1 {name=l42 lab=vss}
+C {capa.sym} -220 130 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -220 160 0 1 {name=l43 lab=vss}
+C {capa.sym} -20 130 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -20 160 0 1 {name=l44 lab=vss}
+C {capa.sym} 180 130 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 180 160 0 1 {name=l45 lab=vss}
+C {capa.sym} 380 130 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 380 160 0 1 {name=l46 lab=vss}
+C {capa.sym} 580 130 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 580 160 0 1 {name=l47 lab=vss}
+C {capa.sym} -420 -570 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -420 -540 0 1 {name=l48 lab=vss}
+C {capa.sym} -220 -570 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -220 -540 0 1 {name=l49 lab=vss}
+C {capa.sym} -20 -570 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -20 -540 0 1 {name=l50 lab=vss}
+C {capa.sym} 180 -570 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 180 -540 0 1 {name=l51 lab=vss}
+C {capa.sym} 380 -570 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 380 -540 0 1 {name=l52 lab=vss}
+C {capa.sym} 580 -570 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 580 -540 0 1 {name=l53 lab=vss}
+C {capa.sym} -880 -110 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -880 -80 0 1 {name=l54 lab=vss}
+C {capa.sym} -340 -360 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -340 -330 0 1 {name=l55 lab=vss}
+C {capa.sym} -140 -360 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -140 -330 0 1 {name=l56 lab=vss}
+C {capa.sym} 60 -360 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 60 -330 0 1 {name=l57 lab=vss}
+C {capa.sym} 260 -360 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 260 -330 0 1 {name=l58 lab=vss}
+C {capa.sym} 460 -360 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 460 -330 0 1 {name=l59 lab=vss}
+C {capa.sym} 660 -360 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 660 -330 0 1 {name=l60 lab=vss}
+C {capa.sym} -340 -110 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -340 -80 0 1 {name=l61 lab=vss}
+C {capa.sym} -140 -110 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -140 -80 0 1 {name=l62 lab=vss}
+C {capa.sym} 60 -110 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 60 -80 0 1 {name=l63 lab=vss}
+C {capa.sym} 260 -110 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 260 -80 0 1 {name=l64 lab=vss}
+C {capa.sym} 460 -110 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 460 -80 0 1 {name=l65 lab=vss}
+C {capa.sym} 660 -110 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 660 -80 0 1 {name=l66 lab=vss}
+N -960 -280 -800 -280 {lab=in}
+N -800 -280 -640 -280 {lab=in}
+N -640 -280 -640 -340 {lab=in}
+N -640 -340 -620 -340 {lab=in}
+N -640 -280 -640 -190 {lab=in}
+N -640 -190 -620 -190 {lab=in}
+N -640 -280 -440 -280 {lab=in}
+N -440 -280 -240 -280 {lab=in}
+N -240 -280 -40 -280 {lab=in}
+N -40 -280 160 -280 {lab=in}
+N 160 -280 360 -280 {lab=in}
+N 360 -280 560 -280 {lab=in}
+N -440 -280 -440 -340 {lab=in}
+N -440 -340 -420 -340 {lab=in}
+N -440 -280 -440 -190 {lab=in}
+N -440 -190 -420 -190 {lab=in}
+N -240 -280 -240 -340 {lab=in}
+N -240 -340 -220 -340 {lab=in}
+N -240 -280 -240 -190 {lab=in}
+N -240 -190 -220 -190 {lab=in}
+N -40 -280 -40 -340 {lab=in}
+N -40 -340 -20 -340 {lab=in}
+N -40 -280 -40 -190 {lab=in}
+N -40 -190 -20 -190 {lab=in}
+N 160 -280 160 -340 {lab=in}
+N 160 -340 180 -340 {lab=in}
+N 160 -280 160 -190 {lab=in}
+N 160 -190 180 -190 {lab=in}
+N 360 -280 360 -340 {lab=in}
+N 360 -340 380 -340 {lab=in}
+N 360 -280 360 -190 {lab=in}
+N 360 -190 380 -190 {lab=in}
+N 560 -280 560 -340 {lab=in}
+N 560 -340 580 -340 {lab=in}
+N 560 -280 560 -190 {lab=in}
+N 560 -190 580 -190 {lab=in}
+N -580 -310 -580 -250 {lab=out}
+N -580 -250 -580 -220 {lab=out}
+N -380 -310 -380 -250 {lab=out}
+N -380 -250 -380 -220 {lab=out}
+N -180 -310 -180 -250 {lab=out}
+N -180 -250 -180 -220 {lab=out}
+N 20 -310 20 -250 {lab=out}
+N 20 -250 20 -220 {lab=out}
+N 220 -310 220 -250 {lab=out}
+N 220 -250 220 -220 {lab=out}
+N 420 -310 420 -250 {lab=out}
+N 420 -250 420 -220 {lab=out}
+N 620 -310 620 -250 {lab=out}
+N 620 -250 620 -220 {lab=out}
+N -580 -250 -380 -250 {lab=out}
+N -380 -250 -180 -250 {lab=out}
+N -180 -250 20 -250 {lab=out}
+N 20 -250 220 -250 {lab=out}
+N 220 -250 420 -250 {lab=out}
+N 420 -250 620 -250 {lab=out}
+N 620 -250 740 -250 {lab=out}
+N 740 -250 820 -250 {lab=out}
+N -380 -410 -380 -390 {lab=xp0}
+N -380 -390 -380 -370 {lab=xp0}
+N -380 -390 -340 -390 {lab=xp0}
+N -180 -410 -180 -390 {lab=xp1}
+N -180 -390 -180 -370 {lab=xp1}
+N -180 -390 -140 -390 {lab=xp1}
+N 20 -410 20 -390 {lab=xp2}
+N 20 -390 20 -370 {lab=xp2}
+N 20 -390 60 -390 {lab=xp2}
+N 220 -410 220 -390 {lab=xp3}
+N 220 -390 220 -370 {lab=xp3}
+N 220 -390 260 -390 {lab=xp3}
+N 420 -410 420 -390 {lab=xp4}
+N 420 -390 420 -370 {lab=xp4}
+N 420 -390 460 -390 {lab=xp4}
+N 620 -410 620 -390 {lab=xp5}
+N 620 -390 620 -370 {lab=xp5}
+N 620 -390 660 -390 {lab=xp5}
+N -380 -160 -380 -140 {lab=xn0}
+N -380 -140 -380 -120 {lab=xn0}
+N -380 -140 -340 -140 {lab=xn0}
+N -180 -160 -180 -140 {lab=xn1}
+N -180 -140 -180 -120 {lab=xn1}
+N -180 -140 -140 -140 {lab=xn1}
+N 20 -160 20 -140 {lab=xn2}
+N 20 -140 20 -120 {lab=xn2}
+N 20 -140 60 -140 {lab=xn2}
+N 220 -160 220 -140 {lab=xn3}
+N 220 -140 220 -120 {lab=xn3}
+N 220 -140 260 -140 {lab=xn3}
+N 420 -160 420 -140 {lab=xn4}
+N 420 -140 420 -120 {lab=xn4}
+N 420 -140 460 -140 {lab=xn4}
+N 620 -160 620 -140 {lab=xn5}
+N 620 -140 620 -120 {lab=xn5}
+N 620 -140 660 -140 {lab=xn5}
+N 820 -500 620 -500 {lab=vdd}
+N 620 -500 420 -500 {lab=vdd}
+N 420 -500 220 -500 {lab=vdd}
+N 220 -500 20 -500 {lab=vdd}
+N 20 -500 -180 -500 {lab=vdd}
+N -180 -500 -380 -500 {lab=vdd}
+N -380 -500 -580 -500 {lab=vdd}
+N -580 -500 -580 -370 {lab=vdd}
+N -380 -500 -380 -470 {lab=vdd}
+N -180 -500 -180 -470 {lab=vdd}
+N 20 -500 20 -470 {lab=vdd}
+N 220 -500 220 -470 {lab=vdd}
+N 420 -500 420 -470 {lab=vdd}
+N 620 -500 620 -470 {lab=vdd}
+N 820 0 620 0 {lab=vss}
+N 620 0 420 0 {lab=vss}
+N 420 0 220 0 {lab=vss}
+N 220 0 20 0 {lab=vss}
+N 20 0 -180 0 {lab=vss}
+N -180 0 -380 0 {lab=vss}
+N -380 0 -580 0 {lab=vss}
+N -580 0 -740 0 {lab=vss}
+N -580 0 -580 -160 {lab=vss}
+N -740 0 -740 -60 {lab=vss}
+N -380 0 -380 -60 {lab=vss}
+N -180 0 -180 -60 {lab=vss}
+N 20 0 20 -60 {lab=vss}
+N 220 0 220 -60 {lab=vss}
+N 420 0 420 -60 {lab=vss}
+N 620 0 620 -60 {lab=vss}
+N -960 -140 -880 -140 {lab=ib}
+N -880 -140 -800 -140 {lab=ib}
+N -800 -140 -740 -140 {lab=ib}
+N -740 -140 -740 -120 {lab=ib}
+N -800 -140 -800 -90 {lab=ib}
+N -800 -90 -780 -90 {lab=ib}
+N -460 100 -420 100 {lab=c0}
+N -260 100 -220 100 {lab=c1}
+N -60 100 -20 100 {lab=c2}
+N 140 100 180 100 {lab=c3}
+N 340 100 380 100 {lab=c4}
+N 540 100 580 100 {lab=c5}
+N -460 -600 -420 -600 {lab=c6}
+N -260 -600 -220 -600 {lab=c7}
+N -60 -600 -20 -600 {lab=c8}
+N 140 -600 180 -600 {lab=c9}
+N 340 -600 380 -600 {lab=c10}
+N 540 -600 580 -600 {lab=c11}

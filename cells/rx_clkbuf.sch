@@ -6,149 +6,195 @@ S {}
 E {}
 T {rx_clkbuf: ports in ck ckb vdd vss (no added port). Matched buffers: ck (in phase with in) and ckb (its complement),
 with equal delay, for the clock load of eight bits: 8 rx_saff on each (6 fins each: tail 4, precharge 1 + 1), the
-divider's clocked devices (4 fins on each of ck and ckb) and 32 fF of spine.
-Chain A: in -> NA1 (2/2 fins) -> a1 -> NA2 (5 n/6 p) -> a2 -> NA3 (14/16) -> a3 -> NA4 (54/64) -> ck, four inversions,
-a taper of about 3 a stage. Chain B: in -> NB1 (5/5) -> b1 -> transmission gate NTn/NTp (4/4, always on) -> b2 ->
-NB3 (14/16) -> b3 -> NB4 (54/64) -> ckb: three inversions, the gate standing in for the missing one's delay; NB1 is
-larger than NA1 because it drives the gate and NB3 through it. NX1, NX2 (1/1 inverters, a2 -> b2 and b2 -> a2)
-cross-couple the two chains' second nodes so that a2 and b2 cross together whatever the corner does to the gate.
-The same cell is the data's matched buffer in rx_slice (its ck output drives the two flops' d, each output loaded
-with the spine's 32 fF), so that the data's delay to the flops tracks the clock's.
+divider's clocked devices (4 fins on each of ck and ckb) and the spine's wire.
+Top row, chain A: in -> NA1 (2 n/2 p fins) -> a1 -> NA2 (5/6) -> a2 -> NA3 (14/16) -> a3 -> NA4 (54/64) -> ck, four
+inversions, a taper of about 3 a stage. Bottom row, chain B: in -> NB1 (5/5) -> b1 -> transmission gate NTp/NTn (4/4,
+gates on vss and vdd: always on) -> b2 -> NB3 (14/16) -> b3 -> NB4 (54/64) -> ckb: three inversions, the gate standing
+in for the missing one's delay; NB1 is larger than NA1 because it drives the gate and NB3 through it. Between the rows,
+NX1 and NX2 (1/1 inverters, a2 -> b2 and b2 -> a2) cross-couple the chains' second nodes so that a2 and b2 cross
+together whatever the corner does to the gate.
+The same cell is the data's matched buffer in rx_slice: its ck output drives the two flops' d and a replica of the
+spine's wire, so that the data's delay to the flops tracks the clock's; its ckb output drives nothing there.
 lvt, l = 20n. Sizes are the first cut's, checked, not swept.
-Figures at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp), driven by the real rx_amp and rx_restore from a 4 GHz +-60 mV
-clock: ck/ckb skew (ckb fall - ck rise, ckb rise - ck fall, larger) 0.7/1.4/0.5 ps; ck duty 0.510/0.534/0.508;
-ckb rise - ck rise - 125 ps 3.0/10.0/2.4 ps (the duty-cycle error the front end brings, passed on);
-rxcpad to ck 60.5/79.5/44.0 ps. Current of the whole rx_clock (amplifier, restore, buffers, divider) with this load
-545.5/562.9/546.6 uA. Every internal net carries 0.15 fF.} -1400 -1400 0 0 0.25 0.25 {}
-C {ipin.sym} -500 0 0 0 {name=p1 lab=in}
-C {opin.sym} -500 100 0 0 {name=p2 lab=ck}
-C {opin.sym} -500 200 0 0 {name=p3 lab=ckb}
-C {iopin.sym} -500 300 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -500 400 0 0 {name=p5 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=NA1n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {pfet.sym} 200 0 0 0 {name=NA1p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=a1}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 400 0 0 0 {name=NA2n model=nmos_lvt l=20n nfin=5}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=a2}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=a1}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {pfet.sym} 600 0 0 0 {name=NA2p model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=a1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=a2}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 800 0 0 0 {name=NA3n model=nmos_lvt l=20n nfin=14}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=a3}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=a2}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {pfet.sym} 1000 0 0 0 {name=NA3p model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=a2}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=a3}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 1200 0 0 0 {name=NA4n model=nmos_lvt l=20n nfin=54}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=ck}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=a3}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
-C {pfet.sym} 1400 0 0 0 {name=NA4p model=pmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=a3}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=ck}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 0 200 0 0 {name=NB1n model=nmos_lvt l=20n nfin=5}
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=b1}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=in}
-C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {pfet.sym} 200 200 0 0 {name=NB1p model=pmos_lvt l=20n nfin=5}
-C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l38 lab=in}
-C {lab_pin.sym} 220 230 0 0 {name=l39 lab=b1}
-C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=NTn model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 420 170 0 0 {name=l41 lab=b2}
-C {lab_pin.sym} 380 200 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 420 230 0 0 {name=l43 lab=b1}
-C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vss}
-C {pfet.sym} 600 200 0 0 {name=NTp model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 170 0 0 {name=l45 lab=b1}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 620 230 0 0 {name=l47 lab=b2}
-C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 800 200 0 0 {name=NB3n model=nmos_lvt l=20n nfin=14}
-C {lab_pin.sym} 820 170 0 0 {name=l49 lab=b3}
-C {lab_pin.sym} 780 200 0 0 {name=l50 lab=b2}
-C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
-C {pfet.sym} 1000 200 0 0 {name=NB3p model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 980 200 0 0 {name=l54 lab=b2}
-C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=b3}
-C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 1200 200 0 0 {name=NB4n model=nmos_lvt l=20n nfin=54}
-C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=ckb}
-C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=b3}
-C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
-C {pfet.sym} 1400 200 0 0 {name=NB4p model=pmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=b3}
-C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=ckb}
-C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vdd}
-C {nfet.sym} 0 400 0 0 {name=NX1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=b2}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=a2}
-C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
-C {pfet.sym} 200 400 0 0 {name=NX1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 370 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 180 400 0 0 {name=l70 lab=a2}
-C {lab_pin.sym} 220 430 0 0 {name=l71 lab=b2}
-C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 400 400 0 0 {name=NX2n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 370 0 0 {name=l73 lab=a2}
-C {lab_pin.sym} 380 400 0 0 {name=l74 lab=b2}
-C {lab_pin.sym} 420 430 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vss}
-C {pfet.sym} 600 400 0 0 {name=NX2p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 370 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 580 400 0 0 {name=l78 lab=b2}
-C {lab_pin.sym} 620 430 0 0 {name=l79 lab=a2}
-C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
-C {capa.sym} 0 800 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l81 lab=in}
-C {lab_pin.sym} 0 830 0 0 {name=l82 lab=vss}
-C {capa.sym} 150 800 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 150 770 0 0 {name=l83 lab=ck}
-C {lab_pin.sym} 150 830 0 0 {name=l84 lab=vss}
-C {capa.sym} 300 800 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l85 lab=ckb}
-C {lab_pin.sym} 300 830 0 0 {name=l86 lab=vss}
-C {capa.sym} 450 800 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 450 770 0 0 {name=l87 lab=a1}
-C {lab_pin.sym} 450 830 0 0 {name=l88 lab=vss}
-C {capa.sym} 600 800 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l89 lab=a2}
-C {lab_pin.sym} 600 830 0 0 {name=l90 lab=vss}
-C {capa.sym} 750 800 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 750 770 0 0 {name=l91 lab=a3}
-C {lab_pin.sym} 750 830 0 0 {name=l92 lab=vss}
-C {capa.sym} 900 800 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 900 770 0 0 {name=l93 lab=b1}
-C {lab_pin.sym} 900 830 0 0 {name=l94 lab=vss}
-C {capa.sym} 1050 800 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1050 770 0 0 {name=l95 lab=b2}
-C {lab_pin.sym} 1050 830 0 0 {name=l96 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l97 lab=b3}
-C {lab_pin.sym} 1200 830 0 0 {name=l98 lab=vss}
+Figures at tt/ss/ff from bench block_rx_clkbuf (benches/blocks/rx_clock.sp through signoff sim; transistors, the
+leaves' schematic netlists): in driven by rx_restore (itself fed by a kit INVx1), ck and ckb loaded as in
+halswing_slice (the real bit's two rx_saff, rx_clkload7's seven bits, rx_div2, the spine's 28.2 fF), at vdd/2:
+in to ck rising 26.5/36.6/20.7 ps, falling 28.7/39.6/22.4 ps; in to ckb falling 26.8/36.6/21.1 ps, rising
+29.3/40.8/22.8 ps. Skew ckb fall - ck rise 0.37/0.02/0.44 ps, ckb rise - ck fall 0.63/1.17/0.39 ps.
+Edges under the load (10-90 %, worst): ck rise 13.4/21.6/9.1 ps, fall 12.6/19.2/8.9 ps; ckb rise 13.6/21.9/9.3 ps,
+fall 12.8/19.4/9.0 ps (in, from the restore: 10.0/15.5/7.2 and 11.5/17.2/8.5 ps). Duty of ck 52.1/53.2/51.5 %
+against in's 51.2/52.0/50.9 %: the buffer adds its falling less its rising delay (2.2/3.0/1.7 ps).
+As the data's matched buffer (d: 30.0 fF and two flops): dr to d 26.3/36.4/20.5 ps rising, 28.4/39.4/22.1 ps falling,
+0.32/0.35/0.32 ps less than the clock's. Supply current of the clock's buffer at 4 GHz 261/264/262 uA.
+Every internal net carries 0.15 fF.} -200 520 0 0 0.25 0.25 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
+C {opin.sym} 1200 -250 0 0 {name=p2 lab=ck}
+C {opin.sym} 1200 250 0 0 {name=p3 lab=ckb}
+C {iopin.sym} -200 420 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 460 0 0 {name=p5 lab=vss}
+N -200 0 -100 0 {lab=in}
+N -100 0 0 0 {lab=in}
+N 0 0 0 -250 {lab=in}
+N 0 -250 80 -250 {lab=in}
+N 0 0 0 250 {lab=in}
+N 0 250 80 250 {lab=in}
+C {capa.sym} -100 60 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N -100 0 -100 30 {lab=in}
+C {lab_pin.sym} -100 90 0 0 {name=l1 lab=vss}
+N 120 -360 370 -360 {lab=vdd}
+N 370 -360 720 -360 {lab=vdd}
+N 720 -360 970 -360 {lab=vdd}
+N 120 -360 120 -330 {lab=vdd}
+N 370 -360 370 -330 {lab=vdd}
+N 720 -360 720 -330 {lab=vdd}
+N 970 -360 970 -330 {lab=vdd}
+C {lab_pin.sym} 120 -360 0 0 {name=l2 lab=vdd}
+C {pfet.sym} 100 -300 0 0 {name=NA1p model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
+C {nfet.sym} 100 -200 0 0 {name=NA1n model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 -200 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 120 -170 0 1 {name=l5 lab=vss}
+N 80 -300 80 -250 {lab=in}
+N 80 -250 80 -200 {lab=in}
+N 120 -270 120 -250 {lab=a1}
+N 120 -250 120 -230 {lab=a1}
+N 120 -250 220 -250 {lab=a1}
+N 220 -250 330 -250 {lab=a1}
+C {capa.sym} 220 -190 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 220 -250 220 -220 {lab=a1}
+C {lab_pin.sym} 220 -160 0 0 {name=l6 lab=vss}
+C {pfet.sym} 350 -300 0 0 {name=NA2p model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 370 -300 0 1 {name=l7 lab=vdd}
+C {nfet.sym} 350 -200 0 0 {name=NA2n model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 370 -200 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 370 -170 0 1 {name=l9 lab=vss}
+N 330 -300 330 -250 {lab=a1}
+N 330 -250 330 -200 {lab=a1}
+N 370 -270 370 -250 {lab=a2}
+N 370 -250 370 -230 {lab=a2}
+N 370 -250 420 -250 {lab=a2}
+N 420 -250 580 -250 {lab=a2}
+N 580 -250 650 -250 {lab=a2}
+N 650 -250 680 -250 {lab=a2}
+C {capa.sym} 580 -190 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 580 -250 580 -220 {lab=a2}
+C {lab_pin.sym} 580 -160 0 0 {name=l10 lab=vss}
+C {pfet.sym} 700 -300 0 0 {name=NA3p model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 720 -300 0 1 {name=l11 lab=vdd}
+C {nfet.sym} 700 -200 0 0 {name=NA3n model=nmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 720 -200 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 720 -170 0 1 {name=l13 lab=vss}
+N 680 -300 680 -250 {lab=a2}
+N 680 -250 680 -200 {lab=a2}
+N 720 -270 720 -250 {lab=a3}
+N 720 -250 720 -230 {lab=a3}
+N 720 -250 820 -250 {lab=a3}
+N 820 -250 930 -250 {lab=a3}
+C {capa.sym} 820 -190 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 820 -250 820 -220 {lab=a3}
+C {lab_pin.sym} 820 -160 0 0 {name=l14 lab=vss}
+C {pfet.sym} 950 -300 0 0 {name=NA4p model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 970 -300 0 1 {name=l15 lab=vdd}
+C {nfet.sym} 950 -200 0 0 {name=NA4n model=nmos_lvt l=20n nfin=54}
+C {lab_pin.sym} 970 -200 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 970 -170 0 1 {name=l17 lab=vss}
+N 930 -300 930 -250 {lab=a3}
+N 930 -250 930 -200 {lab=a3}
+N 970 -270 970 -250 {lab=ck}
+N 970 -250 970 -230 {lab=ck}
+N 970 -250 1070 -250 {lab=ck}
+N 1070 -250 1200 -250 {lab=ck}
+C {capa.sym} 1070 -190 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 1070 -250 1070 -220 {lab=ck}
+C {lab_pin.sym} 1070 -160 0 0 {name=l18 lab=vss}
+C {pfet.sym} 460 -60 0 0 {name=NX1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 -90 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 480 -60 0 1 {name=l20 lab=vdd}
+C {nfet.sym} 460 40 0 0 {name=NX1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 480 40 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 480 70 0 1 {name=l22 lab=vss}
+C {pfet.sym} 600 -60 0 0 {name=NX2p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -90 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 620 -60 0 1 {name=l24 lab=vdd}
+C {nfet.sym} 600 40 0 0 {name=NX2n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 40 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 620 70 0 1 {name=l26 lab=vss}
+N 420 -250 420 -10 {lab=a2}
+N 420 -10 440 -10 {lab=a2}
+N 440 -60 440 -10 {lab=a2}
+N 440 -10 440 40 {lab=a2}
+N 480 -30 480 -10 {lab=b2}
+N 480 -10 480 10 {lab=b2}
+N 480 -10 540 -10 {lab=b2}
+N 540 -10 580 -10 {lab=b2}
+N 540 -10 540 250 {lab=b2}
+N 580 -60 580 -10 {lab=b2}
+N 580 -10 580 40 {lab=b2}
+N 620 -30 620 -10 {lab=a2}
+N 620 -10 620 10 {lab=a2}
+N 620 -10 650 -10 {lab=a2}
+N 650 -10 650 -250 {lab=a2}
+C {pfet.sym} 100 200 0 0 {name=NB1p model=pmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 120 170 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 120 200 0 1 {name=l28 lab=vdd}
+C {nfet.sym} 100 300 0 0 {name=NB1n model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 120 300 0 1 {name=l29 lab=vss}
+N 80 200 80 250 {lab=in}
+N 80 250 80 300 {lab=in}
+N 120 230 120 250 {lab=b1}
+N 120 250 120 270 {lab=b1}
+N 120 250 220 250 {lab=b1}
+N 220 250 320 250 {lab=b1}
+C {capa.sym} 220 310 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 220 250 220 280 {lab=b1}
+C {lab_pin.sym} 220 340 0 0 {name=l30 lab=vss}
+C {pfet.sym} 350 190 1 0 {name=NTp model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 350 170 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 350 210 0 1 {name=l32 lab=vdd}
+C {nfet.sym} 350 310 3 0 {name=NTn model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 350 330 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 350 290 0 1 {name=l34 lab=vss}
+N 320 210 320 250 {lab=b1}
+N 320 250 320 290 {lab=b1}
+N 380 210 380 250 {lab=b2}
+N 380 250 380 290 {lab=b2}
+N 380 250 540 250 {lab=b2}
+N 540 250 620 250 {lab=b2}
+N 620 250 680 250 {lab=b2}
+C {capa.sym} 620 310 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 620 250 620 280 {lab=b2}
+C {lab_pin.sym} 620 340 0 0 {name=l35 lab=vss}
+C {pfet.sym} 700 200 0 0 {name=NB3p model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 720 170 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 720 200 0 1 {name=l37 lab=vdd}
+C {nfet.sym} 700 300 0 0 {name=NB3n model=nmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 720 300 0 1 {name=l38 lab=vss}
+N 680 200 680 250 {lab=b2}
+N 680 250 680 300 {lab=b2}
+N 720 230 720 250 {lab=b3}
+N 720 250 720 270 {lab=b3}
+N 720 250 820 250 {lab=b3}
+N 820 250 930 250 {lab=b3}
+C {capa.sym} 820 310 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 820 250 820 280 {lab=b3}
+C {lab_pin.sym} 820 340 0 0 {name=l39 lab=vss}
+C {pfet.sym} 950 200 0 0 {name=NB4p model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 970 170 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 970 200 0 1 {name=l41 lab=vdd}
+C {nfet.sym} 950 300 0 0 {name=NB4n model=nmos_lvt l=20n nfin=54}
+C {lab_pin.sym} 970 300 0 1 {name=l42 lab=vss}
+N 930 200 930 250 {lab=b3}
+N 930 250 930 300 {lab=b3}
+N 970 230 970 250 {lab=ckb}
+N 970 250 970 270 {lab=ckb}
+N 970 250 1070 250 {lab=ckb}
+N 1070 250 1200 250 {lab=ckb}
+C {capa.sym} 1070 310 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+N 1070 250 1070 280 {lab=ckb}
+C {lab_pin.sym} 1070 340 0 0 {name=l43 lab=vss}
+N 120 330 120 360 {lab=vss}
+N 720 330 720 360 {lab=vss}
+N 970 330 970 360 {lab=vss}
+N 120 360 720 360 {lab=vss}
+N 720 360 970 360 {lab=vss}
+C {lab_pin.sym} 120 360 0 0 {name=l44 lab=vss}

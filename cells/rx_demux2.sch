@@ -20,305 +20,410 @@ The demux's clock edge comes about 125 ps plus the divider's delay after the flo
 flop's 250 ps output bit, so its own timing is not critical.
 Figures of the dynamic first cut at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp): 0/0/0 errors
 of 40/40/40 bits; that bench was not rerun with the static latches, which the transistor lane (bench lane) runs.
-lvt, l = 20n. Every internal net carries 0.15 fF.} -1400 -1400 0 0 0.25 0.25 {}
-C {ipin.sym} -500 0 0 0 {name=p1 lab=d}
-C {ipin.sym} -500 100 0 0 {name=p2 lab=ck2}
-C {ipin.sym} -500 200 0 0 {name=p3 lab=ck2b}
-C {opin.sym} -500 300 0 0 {name=p4 lab=q0}
-C {opin.sym} -500 400 0 0 {name=p5 lab=q1}
-C {iopin.sym} -500 500 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -500 600 0 0 {name=p7 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=NIn model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=db}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {pfet.sym} 200 0 0 0 {name=NIp model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=d}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=db}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {pfet.sym} 400 0 0 0 {name=NM0pd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=db}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=m0u}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {pfet.sym} 600 0 0 0 {name=NM0pc model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=m0u}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ck2}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=m0}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 800 0 0 0 {name=NM0nc model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=m0}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=ck2b}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=m0d}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {nfet.sym} 1000 0 0 0 {name=NM0nd model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=m0d}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=db}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-C {pfet.sym} 1200 0 0 0 {name=NS0pd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=m0}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=s0u}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
-C {pfet.sym} 1400 0 0 0 {name=NS0pc model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=s0u}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=ck2b}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=s0}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 0 200 0 0 {name=NS0nc model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=s0}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=ck2}
-C {lab_pin.sym} 20 230 0 0 {name=l35 lab=s0d}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {nfet.sym} 200 200 0 0 {name=NS0nd model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 170 0 0 {name=l37 lab=s0d}
-C {lab_pin.sym} 180 200 0 0 {name=l38 lab=m0}
-C {lab_pin.sym} 220 230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vss}
-C {nfet.sym} 400 200 0 0 {name=NO0n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 170 0 0 {name=l41 lab=q0}
-C {lab_pin.sym} 380 200 0 0 {name=l42 lab=s0}
-C {lab_pin.sym} 420 230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vss}
-C {pfet.sym} 600 200 0 0 {name=NO0p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=s0}
-C {lab_pin.sym} 620 230 0 0 {name=l47 lab=q0}
-C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
-C {pfet.sym} 800 200 0 0 {name=NM1pd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 170 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 780 200 0 0 {name=l50 lab=db}
-C {lab_pin.sym} 820 230 0 0 {name=l51 lab=m1u}
-C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vdd}
-C {pfet.sym} 1000 200 0 0 {name=NM1pc model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=m1u}
-C {lab_pin.sym} 980 200 0 0 {name=l54 lab=ck2b}
-C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=m1}
-C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 1200 200 0 0 {name=NM1nc model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=m1}
-C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=ck2}
-C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=m1d}
-C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
-C {nfet.sym} 1400 200 0 0 {name=NM1nd model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=m1d}
-C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=db}
-C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
-C {pfet.sym} 0 400 0 0 {name=NS1pd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=m1}
-C {lab_pin.sym} 20 430 0 0 {name=l67 lab=s1u}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vdd}
-C {pfet.sym} 200 400 0 0 {name=NS1pc model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 370 0 0 {name=l69 lab=s1u}
-C {lab_pin.sym} 180 400 0 0 {name=l70 lab=ck2}
-C {lab_pin.sym} 220 430 0 0 {name=l71 lab=s1}
-C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 400 400 0 0 {name=NS1nc model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 370 0 0 {name=l73 lab=s1}
-C {lab_pin.sym} 380 400 0 0 {name=l74 lab=ck2b}
-C {lab_pin.sym} 420 430 0 0 {name=l75 lab=s1d}
-C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vss}
-C {nfet.sym} 600 400 0 0 {name=NS1nd model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 370 0 0 {name=l77 lab=s1d}
-C {lab_pin.sym} 580 400 0 0 {name=l78 lab=m1}
-C {lab_pin.sym} 620 430 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vss}
-C {nfet.sym} 800 400 0 0 {name=NO1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 370 0 0 {name=l81 lab=q1}
-C {lab_pin.sym} 780 400 0 0 {name=l82 lab=s1}
-C {lab_pin.sym} 820 430 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 820 400 0 0 {name=l84 lab=vss}
-C {pfet.sym} 1000 400 0 0 {name=NO1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1020 370 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l86 lab=s1}
-C {lab_pin.sym} 1020 430 0 0 {name=l87 lab=q1}
-C {lab_pin.sym} 1020 400 0 0 {name=l88 lab=vdd}
-C {capa.sym} 0 800 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l89 lab=d}
-C {lab_pin.sym} 0 830 0 0 {name=l90 lab=vss}
-C {capa.sym} 150 800 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 150 770 0 0 {name=l91 lab=ck2}
-C {lab_pin.sym} 150 830 0 0 {name=l92 lab=vss}
-C {capa.sym} 300 800 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l93 lab=ck2b}
-C {lab_pin.sym} 300 830 0 0 {name=l94 lab=vss}
-C {capa.sym} 450 800 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 450 770 0 0 {name=l95 lab=q0}
-C {lab_pin.sym} 450 830 0 0 {name=l96 lab=vss}
-C {capa.sym} 600 800 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l97 lab=q1}
-C {lab_pin.sym} 600 830 0 0 {name=l98 lab=vss}
-C {capa.sym} 750 800 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 750 770 0 0 {name=l99 lab=db}
-C {lab_pin.sym} 750 830 0 0 {name=l100 lab=vss}
-C {capa.sym} 900 800 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 900 770 0 0 {name=l101 lab=m0u}
-C {lab_pin.sym} 900 830 0 0 {name=l102 lab=vss}
-C {capa.sym} 1050 800 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1050 770 0 0 {name=l103 lab=m0}
-C {lab_pin.sym} 1050 830 0 0 {name=l104 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l105 lab=m0d}
-C {lab_pin.sym} 1200 830 0 0 {name=l106 lab=vss}
-C {capa.sym} 1350 800 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1350 770 0 0 {name=l107 lab=s0u}
-C {lab_pin.sym} 1350 830 0 0 {name=l108 lab=vss}
-C {capa.sym} 0 1000 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l109 lab=s0}
-C {lab_pin.sym} 0 1030 0 0 {name=l110 lab=vss}
-C {capa.sym} 150 1000 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 150 970 0 0 {name=l111 lab=s0d}
-C {lab_pin.sym} 150 1030 0 0 {name=l112 lab=vss}
-C {capa.sym} 300 1000 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 970 0 0 {name=l113 lab=m1u}
-C {lab_pin.sym} 300 1030 0 0 {name=l114 lab=vss}
-C {capa.sym} 450 1000 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 450 970 0 0 {name=l115 lab=m1}
-C {lab_pin.sym} 450 1030 0 0 {name=l116 lab=vss}
-C {capa.sym} 600 1000 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l117 lab=m1d}
-C {lab_pin.sym} 600 1030 0 0 {name=l118 lab=vss}
-C {capa.sym} 750 1000 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 750 970 0 0 {name=l119 lab=s1u}
-C {lab_pin.sym} 750 1030 0 0 {name=l120 lab=vss}
-C {capa.sym} 900 1000 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 900 970 0 0 {name=l121 lab=s1}
-C {lab_pin.sym} 900 1030 0 0 {name=l122 lab=vss}
-C {capa.sym} 1050 1000 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1050 970 0 0 {name=l123 lab=s1d}
-C {lab_pin.sym} 1050 1030 0 0 {name=l124 lab=vss}
-C {nfet.sym} 200 1600 0 0 {name=NK0n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 1570 0 0 {name=l125 lab=m0n}
-C {lab_pin.sym} 180 1600 0 0 {name=l126 lab=m0}
-C {lab_pin.sym} 220 1630 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 220 1600 0 0 {name=l128 lab=vss}
-C {pfet.sym} 400 1600 0 0 {name=NK0p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 1570 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 380 1600 0 0 {name=l130 lab=m0}
-C {lab_pin.sym} 420 1630 0 0 {name=l131 lab=m0n}
-C {lab_pin.sym} 420 1600 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 600 1600 0 0 {name=NFM0pd model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 1570 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 580 1600 0 0 {name=l134 lab=m0n}
-C {lab_pin.sym} 620 1630 0 0 {name=l135 lab=fm0u}
-C {lab_pin.sym} 620 1600 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 800 1600 0 0 {name=NFM0pc model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 1570 0 0 {name=l137 lab=fm0u}
-C {lab_pin.sym} 780 1600 0 0 {name=l138 lab=ck2b}
-C {lab_pin.sym} 820 1630 0 0 {name=l139 lab=m0}
-C {lab_pin.sym} 820 1600 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 1000 1600 0 0 {name=NFM0nc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1020 1570 0 0 {name=l141 lab=m0}
-C {lab_pin.sym} 980 1600 0 0 {name=l142 lab=ck2}
-C {lab_pin.sym} 1020 1630 0 0 {name=l143 lab=fm0d}
-C {lab_pin.sym} 1020 1600 0 0 {name=l144 lab=vss}
-C {nfet.sym} 1200 1600 0 0 {name=NFM0nd model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 1570 0 0 {name=l145 lab=fm0d}
-C {lab_pin.sym} 1180 1600 0 0 {name=l146 lab=m0n}
-C {lab_pin.sym} 1220 1630 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 1220 1600 0 0 {name=l148 lab=vss}
-C {pfet.sym} 1400 1600 0 0 {name=NFS0pd model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1420 1570 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 1380 1600 0 0 {name=l150 lab=q0}
-C {lab_pin.sym} 1420 1630 0 0 {name=l151 lab=fs0u}
-C {lab_pin.sym} 1420 1600 0 0 {name=l152 lab=vdd}
-C {pfet.sym} 1600 1600 0 0 {name=NFS0pc model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 1570 0 0 {name=l153 lab=fs0u}
-C {lab_pin.sym} 1580 1600 0 0 {name=l154 lab=ck2}
-C {lab_pin.sym} 1620 1630 0 0 {name=l155 lab=s0}
-C {lab_pin.sym} 1620 1600 0 0 {name=l156 lab=vdd}
-C {nfet.sym} 1800 1600 0 0 {name=NFS0nc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1820 1570 0 0 {name=l157 lab=s0}
-C {lab_pin.sym} 1780 1600 0 0 {name=l158 lab=ck2b}
-C {lab_pin.sym} 1820 1630 0 0 {name=l159 lab=fs0d}
-C {lab_pin.sym} 1820 1600 0 0 {name=l160 lab=vss}
-C {nfet.sym} 2000 1600 0 0 {name=NFS0nd model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2020 1570 0 0 {name=l161 lab=fs0d}
-C {lab_pin.sym} 1980 1600 0 0 {name=l162 lab=q0}
-C {lab_pin.sym} 2020 1630 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 2020 1600 0 0 {name=l164 lab=vss}
-C {nfet.sym} 2200 1600 0 0 {name=NK1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2220 1570 0 0 {name=l165 lab=m1n}
-C {lab_pin.sym} 2180 1600 0 0 {name=l166 lab=m1}
-C {lab_pin.sym} 2220 1630 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 2220 1600 0 0 {name=l168 lab=vss}
-C {pfet.sym} 2400 1600 0 0 {name=NK1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 1570 0 0 {name=l169 lab=vdd}
-C {lab_pin.sym} 2380 1600 0 0 {name=l170 lab=m1}
-C {lab_pin.sym} 2420 1630 0 0 {name=l171 lab=m1n}
-C {lab_pin.sym} 2420 1600 0 0 {name=l172 lab=vdd}
-C {pfet.sym} 2600 1600 0 0 {name=NFM1pd model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2620 1570 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 2580 1600 0 0 {name=l174 lab=m1n}
-C {lab_pin.sym} 2620 1630 0 0 {name=l175 lab=fm1u}
-C {lab_pin.sym} 2620 1600 0 0 {name=l176 lab=vdd}
-C {pfet.sym} 2800 1600 0 0 {name=NFM1pc model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2820 1570 0 0 {name=l177 lab=fm1u}
-C {lab_pin.sym} 2780 1600 0 0 {name=l178 lab=ck2}
-C {lab_pin.sym} 2820 1630 0 0 {name=l179 lab=m1}
-C {lab_pin.sym} 2820 1600 0 0 {name=l180 lab=vdd}
-C {nfet.sym} 3000 1600 0 0 {name=NFM1nc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3020 1570 0 0 {name=l181 lab=m1}
-C {lab_pin.sym} 2980 1600 0 0 {name=l182 lab=ck2b}
-C {lab_pin.sym} 3020 1630 0 0 {name=l183 lab=fm1d}
-C {lab_pin.sym} 3020 1600 0 0 {name=l184 lab=vss}
-C {nfet.sym} 3200 1600 0 0 {name=NFM1nd model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3220 1570 0 0 {name=l185 lab=fm1d}
-C {lab_pin.sym} 3180 1600 0 0 {name=l186 lab=m1n}
-C {lab_pin.sym} 3220 1630 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 3220 1600 0 0 {name=l188 lab=vss}
-C {pfet.sym} 3400 1600 0 0 {name=NFS1pd model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3420 1570 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 3380 1600 0 0 {name=l190 lab=q1}
-C {lab_pin.sym} 3420 1630 0 0 {name=l191 lab=fs1u}
-C {lab_pin.sym} 3420 1600 0 0 {name=l192 lab=vdd}
-C {pfet.sym} 3600 1600 0 0 {name=NFS1pc model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3620 1570 0 0 {name=l193 lab=fs1u}
-C {lab_pin.sym} 3580 1600 0 0 {name=l194 lab=ck2b}
-C {lab_pin.sym} 3620 1630 0 0 {name=l195 lab=s1}
-C {lab_pin.sym} 3620 1600 0 0 {name=l196 lab=vdd}
-C {nfet.sym} 3800 1600 0 0 {name=NFS1nc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3820 1570 0 0 {name=l197 lab=s1}
-C {lab_pin.sym} 3780 1600 0 0 {name=l198 lab=ck2}
-C {lab_pin.sym} 3820 1630 0 0 {name=l199 lab=fs1d}
-C {lab_pin.sym} 3820 1600 0 0 {name=l200 lab=vss}
-C {nfet.sym} 4000 1600 0 0 {name=NFS1nd model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 4020 1570 0 0 {name=l201 lab=fs1d}
-C {lab_pin.sym} 3980 1600 0 0 {name=l202 lab=q1}
-C {lab_pin.sym} 4020 1630 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 4020 1600 0 0 {name=l204 lab=vss}
-C {capa.sym} 150 1800 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 150 1770 0 0 {name=l205 lab=m0n}
-C {lab_pin.sym} 150 1830 0 0 {name=l206 lab=vss}
-C {capa.sym} 300 1800 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 300 1770 0 0 {name=l207 lab=fm0u}
-C {lab_pin.sym} 300 1830 0 0 {name=l208 lab=vss}
-C {capa.sym} 450 1800 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 450 1770 0 0 {name=l209 lab=fm0d}
-C {lab_pin.sym} 450 1830 0 0 {name=l210 lab=vss}
-C {capa.sym} 600 1800 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 1770 0 0 {name=l211 lab=fs0u}
-C {lab_pin.sym} 600 1830 0 0 {name=l212 lab=vss}
-C {capa.sym} 750 1800 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 750 1770 0 0 {name=l213 lab=fs0d}
-C {lab_pin.sym} 750 1830 0 0 {name=l214 lab=vss}
-C {capa.sym} 900 1800 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 900 1770 0 0 {name=l215 lab=m1n}
-C {lab_pin.sym} 900 1830 0 0 {name=l216 lab=vss}
-C {capa.sym} 1050 1800 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1050 1770 0 0 {name=l217 lab=fm1u}
-C {lab_pin.sym} 1050 1830 0 0 {name=l218 lab=vss}
-C {capa.sym} 1200 1800 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 1770 0 0 {name=l219 lab=fm1d}
-C {lab_pin.sym} 1200 1830 0 0 {name=l220 lab=vss}
-C {capa.sym} 1350 1800 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1350 1770 0 0 {name=l221 lab=fs1u}
-C {lab_pin.sym} 1350 1830 0 0 {name=l222 lab=vss}
-C {capa.sym} 1500 1800 0 0 {name=C28 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1500 1770 0 0 {name=l223 lab=fs1d}
-C {lab_pin.sym} 1500 1830 0 0 {name=l224 lab=vss}
+lvt, l = 20n. Every internal net carries 0.15 fF.} 1850 -300 0 0 0.25 0.25 {}
+T {path 0: q0 takes d at the rising edge of ck2} 180 -330 0 0 0.3 0.3 {}
+T {master M0 (open while ck2 is low)} 180 -280 0 0 0.2 0.2 {}
+T {its hold} 500 -280 0 0 0.2 0.2 {}
+T {m0n} 720 -280 0 0 0.2 0.2 {}
+T {slave S0 (open while ck2 is high)} 880 -280 0 0 0.2 0.2 {}
+T {its hold} 1200 -280 0 0 0.2 0.2 {}
+T {q0} 1420 -280 0 0 0.2 0.2 {}
+T {path 1: q1 takes d at the falling edge of ck2} 180 1540 0 0 0.3 0.3 {}
+T {master M1 (open while ck2 is high)} 180 1590 0 0 0.2 0.2 {}
+T {slave S1 (open while ck2 is low)} 880 1590 0 0 0.2 0.2 {}
+T {db = not d} -60 540 0 0 0.2 0.2 {}
+C {ipin.sym} -400 650 0 0 {name=p1 lab=d}
+C {ipin.sym} -400 -200 0 0 {name=p2 lab=ck2}
+C {ipin.sym} -400 500 0 0 {name=p3 lab=ck2b}
+C {opin.sym} 1650 150 0 0 {name=p4 lab=q0}
+C {opin.sym} 1650 1150 0 0 {name=p5 lab=q1}
+C {iopin.sym} -400 1700 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 1750 0 0 {name=p7 lab=vss}
+C {pfet.sym} 0 600 0 0 {name=NIp model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 700 0 0 {name=NIn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 570 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 700 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 730 0 0 {name=l4 lab=vss}
+C {pfet.sym} 300 0 0 0 {name=NM0pd model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 300 100 0 0 {name=NM0pc model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 300 200 0 0 {name=NM0nc model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 300 300 0 0 {name=NM0nd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 0 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 320 100 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 320 200 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 320 300 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 320 330 0 0 {name=l10 lab=vss}
+C {pfet.sym} 550 0 0 0 {name=NFM0pd model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 550 100 0 0 {name=NFM0pc model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 550 200 0 0 {name=NFM0nc model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 550 300 0 0 {name=NFM0nd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 570 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 570 0 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 570 100 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 570 200 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 570 300 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 570 330 0 0 {name=l16 lab=vss}
+C {pfet.sym} 750 50 0 0 {name=NK0p model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 750 250 0 0 {name=NK0n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 770 20 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 770 50 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 770 250 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 770 280 0 0 {name=l20 lab=vss}
+C {pfet.sym} 1000 0 0 0 {name=NS0pd model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1000 100 0 0 {name=NS0pc model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 1000 200 0 0 {name=NS0nc model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1000 300 0 0 {name=NS0nd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1020 0 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1020 100 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1020 200 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1020 330 0 0 {name=l26 lab=vss}
+C {pfet.sym} 1250 0 0 0 {name=NFS0pd model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 1250 100 0 0 {name=NFS0pc model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1250 200 0 0 {name=NFS0nc model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1250 300 0 0 {name=NFS0nd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1270 -30 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1270 0 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 1270 100 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1270 200 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1270 300 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1270 330 0 0 {name=l32 lab=vss}
+C {pfet.sym} 1450 50 0 0 {name=NO0p model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1450 250 0 0 {name=NO0n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1470 20 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1470 50 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1470 250 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1470 280 0 0 {name=l36 lab=vss}
+C {pfet.sym} 300 1000 0 0 {name=NM1pd model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 300 1100 0 0 {name=NM1pc model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 300 1200 0 0 {name=NM1nc model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 300 1300 0 0 {name=NM1nd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 970 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 320 1000 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 320 1100 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 320 1200 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 320 1300 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 320 1330 0 0 {name=l42 lab=vss}
+C {pfet.sym} 550 1000 0 0 {name=NFM1pd model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 550 1100 0 0 {name=NFM1pc model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 550 1200 0 0 {name=NFM1nc model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 550 1300 0 0 {name=NFM1nd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 570 970 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 570 1000 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 570 1100 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 570 1200 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 570 1300 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 570 1330 0 0 {name=l48 lab=vss}
+C {pfet.sym} 750 1050 0 0 {name=NK1p model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 750 1250 0 0 {name=NK1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 770 1020 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 770 1050 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 770 1250 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 770 1280 0 0 {name=l52 lab=vss}
+C {pfet.sym} 1000 1000 0 0 {name=NS1pd model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1000 1100 0 0 {name=NS1pc model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} 1000 1200 0 0 {name=NS1nc model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1000 1300 0 0 {name=NS1nd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 970 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1020 1000 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 1020 1100 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1020 1300 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1020 1330 0 0 {name=l58 lab=vss}
+C {pfet.sym} 1250 1000 0 0 {name=NFS1pd model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 1250 1100 0 0 {name=NFS1pc model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1250 1200 0 0 {name=NFS1nc model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1250 1300 0 0 {name=NFS1nd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1270 970 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1270 1000 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1270 1100 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1270 1200 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1270 1300 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1270 1330 0 0 {name=l64 lab=vss}
+C {pfet.sym} 1450 1050 0 0 {name=NO1p model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1450 1250 0 0 {name=NO1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1470 1020 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 1470 1050 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1470 1250 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1470 1280 0 0 {name=l68 lab=vss}
+C {capa.sym} -150 710 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} -340 -140 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} -340 560 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1560 330 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1560 1330 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 60 710 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 370 80 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 410 210 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 370 280 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1070 80 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1110 210 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1070 280 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 370 1080 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 410 1210 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 370 1280 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1070 1080 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1110 1210 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1070 1280 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 860 390 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 620 80 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 620 280 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1320 80 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1320 280 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 860 1390 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 620 1080 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 620 1280 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1320 1080 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1320 1280 0 0 {name=C28 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -150 740 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} -340 -110 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} -340 590 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1560 360 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1560 1360 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 60 740 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 370 110 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 410 240 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 370 310 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 1070 110 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1110 240 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1070 310 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 370 1110 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 410 1240 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 370 1310 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1070 1110 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1110 1240 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1070 1310 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 860 420 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 620 110 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 620 310 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 1320 110 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1320 310 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 860 1420 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 620 1110 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 620 1310 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1320 1110 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1320 1310 0 0 {name=l96 lab=vss}
+N -400 650 -150 650 {lab=d}
+N -150 650 -20 650 {lab=d}
+N -150 650 -150 680 {lab=d}
+N -20 600 -20 650 {lab=d}
+N -20 650 -20 700 {lab=d}
+N 20 630 20 650 {lab=db}
+N 20 650 20 670 {lab=db}
+N 20 650 60 650 {lab=db}
+N 60 650 100 650 {lab=db}
+N 60 650 60 680 {lab=db}
+N 100 650 100 300 {lab=db}
+N 100 300 200 300 {lab=db}
+N 100 650 100 1000 {lab=db}
+N 100 1000 200 1000 {lab=db}
+N -400 -200 -340 -200 {lab=ck2}
+N -340 -200 -300 -200 {lab=ck2}
+N -340 -200 -340 -170 {lab=ck2}
+N -300 -200 240 -200 {lab=ck2}
+N 240 -200 490 -200 {lab=ck2}
+N 490 -200 940 -200 {lab=ck2}
+N 940 -200 1190 -200 {lab=ck2}
+N 240 -200 240 100 {lab=ck2}
+N 240 100 280 100 {lab=ck2}
+N 490 -200 490 200 {lab=ck2}
+N 490 200 530 200 {lab=ck2}
+N 940 -200 940 200 {lab=ck2}
+N 940 200 980 200 {lab=ck2}
+N 1190 -200 1190 100 {lab=ck2}
+N 1190 100 1230 100 {lab=ck2}
+N -300 -200 -300 1500 {lab=ck2}
+N -400 500 -340 500 {lab=ck2b}
+N -340 500 -250 500 {lab=ck2b}
+N -340 500 -340 530 {lab=ck2b}
+N -250 500 260 500 {lab=ck2b}
+N 260 500 510 500 {lab=ck2b}
+N 510 500 960 500 {lab=ck2b}
+N 960 500 1210 500 {lab=ck2b}
+N 260 500 260 200 {lab=ck2b}
+N 260 200 280 200 {lab=ck2b}
+N 510 500 510 100 {lab=ck2b}
+N 510 100 530 100 {lab=ck2b}
+N 960 500 960 100 {lab=ck2b}
+N 960 100 980 100 {lab=ck2b}
+N 1210 500 1210 200 {lab=ck2b}
+N 1210 200 1230 200 {lab=ck2b}
+N -250 500 -250 800 {lab=ck2b}
+N 320 30 320 50 {lab=m0u}
+N 320 50 320 70 {lab=m0u}
+N 320 50 370 50 {lab=m0u}
+N 320 130 320 150 {lab=m0}
+N 320 150 320 170 {lab=m0}
+N 320 230 320 250 {lab=m0d}
+N 320 250 320 270 {lab=m0d}
+N 320 250 370 250 {lab=m0d}
+N 570 30 570 50 {lab=fm0u}
+N 570 50 570 70 {lab=fm0u}
+N 570 50 620 50 {lab=fm0u}
+N 570 130 570 150 {lab=m0}
+N 570 150 570 170 {lab=m0}
+N 570 230 570 250 {lab=fm0d}
+N 570 250 570 270 {lab=fm0d}
+N 570 250 620 250 {lab=fm0d}
+N 1020 30 1020 50 {lab=s0u}
+N 1020 50 1020 70 {lab=s0u}
+N 1020 50 1070 50 {lab=s0u}
+N 1020 130 1020 150 {lab=s0}
+N 1020 150 1020 170 {lab=s0}
+N 1020 230 1020 250 {lab=s0d}
+N 1020 250 1020 270 {lab=s0d}
+N 1020 250 1070 250 {lab=s0d}
+N 1270 30 1270 50 {lab=fs0u}
+N 1270 50 1270 70 {lab=fs0u}
+N 1270 50 1320 50 {lab=fs0u}
+N 1270 130 1270 150 {lab=s0}
+N 1270 150 1270 170 {lab=s0}
+N 1270 230 1270 250 {lab=fs0d}
+N 1270 250 1270 270 {lab=fs0d}
+N 1270 250 1320 250 {lab=fs0d}
+N 200 0 200 300 {lab=db}
+N 200 0 280 0 {lab=db}
+N 200 300 280 300 {lab=db}
+N 320 150 410 150 {lab=m0}
+N 410 150 570 150 {lab=m0}
+N 410 150 410 180 {lab=m0}
+N 570 150 730 150 {lab=m0}
+N 730 50 730 150 {lab=m0}
+N 730 150 730 250 {lab=m0}
+N 730 50 730 -100 {lab=m0}
+N 730 -100 900 -100 {lab=m0}
+N 900 -100 900 0 {lab=m0}
+N 900 0 900 300 {lab=m0}
+N 900 0 980 0 {lab=m0}
+N 900 300 980 300 {lab=m0}
+N 770 80 770 150 {lab=m0n}
+N 770 150 770 220 {lab=m0n}
+N 770 150 820 150 {lab=m0n}
+N 820 150 820 360 {lab=m0n}
+N 820 360 820 420 {lab=m0n}
+N 820 360 860 360 {lab=m0n}
+N 820 420 450 420 {lab=m0n}
+N 450 420 450 300 {lab=m0n}
+N 450 0 450 300 {lab=m0n}
+N 450 0 530 0 {lab=m0n}
+N 450 300 530 300 {lab=m0n}
+N 1020 150 1110 150 {lab=s0}
+N 1110 150 1270 150 {lab=s0}
+N 1110 150 1110 180 {lab=s0}
+N 1270 150 1430 150 {lab=s0}
+N 1430 50 1430 150 {lab=s0}
+N 1430 150 1430 250 {lab=s0}
+N 1470 80 1470 150 {lab=q0}
+N 1470 150 1470 220 {lab=q0}
+N 1470 150 1510 150 {lab=q0}
+N 1510 150 1650 150 {lab=q0}
+N 1510 150 1510 300 {lab=q0}
+N 1510 300 1510 460 {lab=q0}
+N 1510 300 1560 300 {lab=q0}
+N 1510 460 1150 460 {lab=q0}
+N 1150 460 1150 300 {lab=q0}
+N 1150 0 1150 300 {lab=q0}
+N 1150 0 1230 0 {lab=q0}
+N 1150 300 1230 300 {lab=q0}
+N -250 800 240 800 {lab=ck2b}
+N 240 800 490 800 {lab=ck2b}
+N 490 800 940 800 {lab=ck2b}
+N 940 800 1190 800 {lab=ck2b}
+N 240 800 240 1100 {lab=ck2b}
+N 240 1100 280 1100 {lab=ck2b}
+N 490 800 490 1200 {lab=ck2b}
+N 490 1200 530 1200 {lab=ck2b}
+N 940 800 940 1200 {lab=ck2b}
+N 940 1200 980 1200 {lab=ck2b}
+N 1190 800 1190 1100 {lab=ck2b}
+N 1190 1100 1230 1100 {lab=ck2b}
+N -300 1500 260 1500 {lab=ck2}
+N 260 1500 510 1500 {lab=ck2}
+N 510 1500 960 1500 {lab=ck2}
+N 960 1500 1210 1500 {lab=ck2}
+N 260 1500 260 1200 {lab=ck2}
+N 260 1200 280 1200 {lab=ck2}
+N 510 1500 510 1100 {lab=ck2}
+N 510 1100 530 1100 {lab=ck2}
+N 960 1500 960 1100 {lab=ck2}
+N 960 1100 980 1100 {lab=ck2}
+N 1210 1500 1210 1200 {lab=ck2}
+N 1210 1200 1230 1200 {lab=ck2}
+N 320 1030 320 1050 {lab=m1u}
+N 320 1050 320 1070 {lab=m1u}
+N 320 1050 370 1050 {lab=m1u}
+N 320 1130 320 1150 {lab=m1}
+N 320 1150 320 1170 {lab=m1}
+N 320 1230 320 1250 {lab=m1d}
+N 320 1250 320 1270 {lab=m1d}
+N 320 1250 370 1250 {lab=m1d}
+N 570 1030 570 1050 {lab=fm1u}
+N 570 1050 570 1070 {lab=fm1u}
+N 570 1050 620 1050 {lab=fm1u}
+N 570 1130 570 1150 {lab=m1}
+N 570 1150 570 1170 {lab=m1}
+N 570 1230 570 1250 {lab=fm1d}
+N 570 1250 570 1270 {lab=fm1d}
+N 570 1250 620 1250 {lab=fm1d}
+N 1020 1030 1020 1050 {lab=s1u}
+N 1020 1050 1020 1070 {lab=s1u}
+N 1020 1050 1070 1050 {lab=s1u}
+N 1020 1130 1020 1150 {lab=s1}
+N 1020 1150 1020 1170 {lab=s1}
+N 1020 1230 1020 1250 {lab=s1d}
+N 1020 1250 1020 1270 {lab=s1d}
+N 1020 1250 1070 1250 {lab=s1d}
+N 1270 1030 1270 1050 {lab=fs1u}
+N 1270 1050 1270 1070 {lab=fs1u}
+N 1270 1050 1320 1050 {lab=fs1u}
+N 1270 1130 1270 1150 {lab=s1}
+N 1270 1150 1270 1170 {lab=s1}
+N 1270 1230 1270 1250 {lab=fs1d}
+N 1270 1250 1270 1270 {lab=fs1d}
+N 1270 1250 1320 1250 {lab=fs1d}
+N 200 1000 200 1300 {lab=db}
+N 200 1000 280 1000 {lab=db}
+N 200 1300 280 1300 {lab=db}
+N 320 1150 410 1150 {lab=m1}
+N 410 1150 570 1150 {lab=m1}
+N 410 1150 410 1180 {lab=m1}
+N 570 1150 730 1150 {lab=m1}
+N 730 1050 730 1150 {lab=m1}
+N 730 1150 730 1250 {lab=m1}
+N 730 1050 730 900 {lab=m1}
+N 730 900 900 900 {lab=m1}
+N 900 900 900 1000 {lab=m1}
+N 900 1000 900 1300 {lab=m1}
+N 900 1000 980 1000 {lab=m1}
+N 900 1300 980 1300 {lab=m1}
+N 770 1080 770 1150 {lab=m1n}
+N 770 1150 770 1220 {lab=m1n}
+N 770 1150 820 1150 {lab=m1n}
+N 820 1150 820 1360 {lab=m1n}
+N 820 1360 820 1420 {lab=m1n}
+N 820 1360 860 1360 {lab=m1n}
+N 820 1420 450 1420 {lab=m1n}
+N 450 1420 450 1300 {lab=m1n}
+N 450 1000 450 1300 {lab=m1n}
+N 450 1000 530 1000 {lab=m1n}
+N 450 1300 530 1300 {lab=m1n}
+N 1020 1150 1110 1150 {lab=s1}
+N 1110 1150 1270 1150 {lab=s1}
+N 1110 1150 1110 1180 {lab=s1}
+N 1270 1150 1430 1150 {lab=s1}
+N 1430 1050 1430 1150 {lab=s1}
+N 1430 1150 1430 1250 {lab=s1}
+N 1470 1080 1470 1150 {lab=q1}
+N 1470 1150 1470 1220 {lab=q1}
+N 1470 1150 1510 1150 {lab=q1}
+N 1510 1150 1650 1150 {lab=q1}
+N 1510 1150 1510 1300 {lab=q1}
+N 1510 1300 1510 1460 {lab=q1}
+N 1510 1300 1560 1300 {lab=q1}
+N 1510 1460 1150 1460 {lab=q1}
+N 1150 1460 1150 1300 {lab=q1}
+N 1150 1000 1150 1300 {lab=q1}
+N 1150 1000 1230 1000 {lab=q1}
+N 1150 1300 1230 1300 {lab=q1}

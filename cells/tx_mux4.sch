@@ -6,286 +6,421 @@ S {}
 E {}
 T {tx_mux4: quarter-rate 4:1 CMOS multiplexer (after A 20 Gb/s 0.3 pJ/b Single-Ended Die-to-Die Transceiver in 28 nm-SOI CMOS,
 Section III.A: four unit cells, each a pull-up and a pull-down network, each phase loading the cells equally).
-Ports: d0 d1 d2 d3 p0 p1 p2 p3 y vdd vss. Cell i drives the shared node yb while p(i) = 1 and p(i+1) = 0 (i+1 mod 4):
+Ports: d0 d1 d2 d3 p0 p1 p2 p3 y vdd vss. Drawn: the data buses above, the four cells left to right (pull-up stack
+above the shared node yb, pull-down stack below it), the phase buses and the four phase inverters below, the output
+inverter at the right.
+Cell i drives yb while p(i) = 1 and p(i+1) = 0 (i+1 mod 4):
   pull-down  vss - N(d(i)) - N(pb(i+1)) - N(p(i)) - yb      pull-up  vdd - P(d(i)) - P(p(i+1)) - P(pb(i)) - yb
-  pb(i) = not p(i) from four local inverters, so the window needs only p(i) and p(i+1): the cell works with any levels
-  on the other phases (the clock replica ties p0 = vdd and the rest low, or p3 high). Phase devices sit next to yb,
-  data devices at the rails (data settles 125 ps before its window). Output inverter yb -> y = d(i).
-Sizes (lvt, l = 20n), from the tx_drive bench at tt (phase edge to y crossing, PRBS7, 127 bits):
-  stack devices 3 fins: 2 fins gave 15 ps peak-to-peak of y timing; 3 fins give 6 ps.
-  phase inverters N4/P4: they set how much later the pull-up opens than the pull-down (pb one inverter after p).
-  output inverter N7/P4: skewed so that y rises and falls at the same time (with N4/P4 y fell 6 ps after it rose);
-  y edges 17 ps (rise) and 12 ps (fall) 20-80 % into tx_pulse (N5/P5), tx_keeper and 1.2 fF of wire.
-  Left: about 5 ps of data-dependent timing from charge kept on the off stack's inner nodes.
-34 devices; every net carries 0.15 fF.} -1200 -900 0 0 0.25 0.25 {}
-C {ipin.sym} -1200 40 0 0 {name=p1 lab=d0}
-C {ipin.sym} -1200 80 0 0 {name=p2 lab=d1}
-C {ipin.sym} -1200 120 0 0 {name=p3 lab=d2}
-C {ipin.sym} -1200 160 0 0 {name=p4 lab=d3}
-C {ipin.sym} -1200 200 0 0 {name=p5 lab=p0}
-C {ipin.sym} -1200 240 0 0 {name=p6 lab=p1}
-C {ipin.sym} -1200 280 0 0 {name=p7 lab=p2}
-C {ipin.sym} -1200 320 0 0 {name=p8 lab=p3}
-C {opin.sym} -1000 360 0 0 {name=p9 lab=y}
-C {iopin.sym} -1000 400 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -1000 440 0 0 {name=p11 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=N0in model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pb0}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=p0}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {pfet.sym} 200 0 0 0 {name=N0ip model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=p0}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=pb0}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 400 0 0 0 {name=N1in model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=pb1}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=p1}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {pfet.sym} 600 0 0 0 {name=N1ip model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=p1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=pb1}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 800 0 0 0 {name=N2in model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=pb2}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=p2}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {pfet.sym} 1000 0 0 0 {name=N2ip model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=p2}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=pb2}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 1200 0 0 0 {name=N3in model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=pb3}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=p3}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
-C {pfet.sym} 1400 0 0 0 {name=N3ip model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=p3}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=pb3}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 1600 0 0 0 {name=N0na model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=x0n1}
-C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=d0}
-C {lab_pin.sym} 1620 30 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=vss}
-C {nfet.sym} 1800 0 0 0 {name=N0nb model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=x0n2}
-C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=pb1}
-C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=x0n1}
-C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=vss}
-C {nfet.sym} 0 200 0 0 {name=N0nc model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 170 0 0 {name=l41 lab=yb}
-C {lab_pin.sym} -20 200 0 0 {name=l42 lab=p0}
-C {lab_pin.sym} 20 230 0 0 {name=l43 lab=x0n2}
-C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vss}
-C {pfet.sym} 200 200 0 0 {name=N0pa model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 170 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l46 lab=d0}
-C {lab_pin.sym} 220 230 0 0 {name=l47 lab=x0p1}
-C {lab_pin.sym} 220 200 0 0 {name=l48 lab=vdd}
-C {pfet.sym} 400 200 0 0 {name=N0pb model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 420 170 0 0 {name=l49 lab=x0p1}
-C {lab_pin.sym} 380 200 0 0 {name=l50 lab=p1}
-C {lab_pin.sym} 420 230 0 0 {name=l51 lab=x0p2}
-C {lab_pin.sym} 420 200 0 0 {name=l52 lab=vdd}
-C {pfet.sym} 600 200 0 0 {name=N0pc model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 620 170 0 0 {name=l53 lab=x0p2}
-C {lab_pin.sym} 580 200 0 0 {name=l54 lab=pb0}
-C {lab_pin.sym} 620 230 0 0 {name=l55 lab=yb}
-C {lab_pin.sym} 620 200 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 800 200 0 0 {name=N1na model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 170 0 0 {name=l57 lab=x1n1}
-C {lab_pin.sym} 780 200 0 0 {name=l58 lab=d1}
-C {lab_pin.sym} 820 230 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l60 lab=vss}
-C {nfet.sym} 1000 200 0 0 {name=N1nb model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1020 170 0 0 {name=l61 lab=x1n2}
-C {lab_pin.sym} 980 200 0 0 {name=l62 lab=pb2}
-C {lab_pin.sym} 1020 230 0 0 {name=l63 lab=x1n1}
-C {lab_pin.sym} 1020 200 0 0 {name=l64 lab=vss}
-C {nfet.sym} 1200 200 0 0 {name=N1nc model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1220 170 0 0 {name=l65 lab=yb}
-C {lab_pin.sym} 1180 200 0 0 {name=l66 lab=p1}
-C {lab_pin.sym} 1220 230 0 0 {name=l67 lab=x1n2}
-C {lab_pin.sym} 1220 200 0 0 {name=l68 lab=vss}
-C {pfet.sym} 1400 200 0 0 {name=N1pa model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1420 170 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1380 200 0 0 {name=l70 lab=d1}
-C {lab_pin.sym} 1420 230 0 0 {name=l71 lab=x1p1}
-C {lab_pin.sym} 1420 200 0 0 {name=l72 lab=vdd}
-C {pfet.sym} 1600 200 0 0 {name=N1pb model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1620 170 0 0 {name=l73 lab=x1p1}
-C {lab_pin.sym} 1580 200 0 0 {name=l74 lab=p2}
-C {lab_pin.sym} 1620 230 0 0 {name=l75 lab=x1p2}
-C {lab_pin.sym} 1620 200 0 0 {name=l76 lab=vdd}
-C {pfet.sym} 1800 200 0 0 {name=N1pc model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1820 170 0 0 {name=l77 lab=x1p2}
-C {lab_pin.sym} 1780 200 0 0 {name=l78 lab=pb1}
-C {lab_pin.sym} 1820 230 0 0 {name=l79 lab=yb}
-C {lab_pin.sym} 1820 200 0 0 {name=l80 lab=vdd}
-C {nfet.sym} 0 400 0 0 {name=N2na model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 370 0 0 {name=l81 lab=x2n1}
-C {lab_pin.sym} -20 400 0 0 {name=l82 lab=d2}
-C {lab_pin.sym} 20 430 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l84 lab=vss}
-C {nfet.sym} 200 400 0 0 {name=N2nb model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 370 0 0 {name=l85 lab=x2n2}
-C {lab_pin.sym} 180 400 0 0 {name=l86 lab=pb3}
-C {lab_pin.sym} 220 430 0 0 {name=l87 lab=x2n1}
-C {lab_pin.sym} 220 400 0 0 {name=l88 lab=vss}
-C {nfet.sym} 400 400 0 0 {name=N2nc model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 420 370 0 0 {name=l89 lab=yb}
-C {lab_pin.sym} 380 400 0 0 {name=l90 lab=p2}
-C {lab_pin.sym} 420 430 0 0 {name=l91 lab=x2n2}
-C {lab_pin.sym} 420 400 0 0 {name=l92 lab=vss}
-C {pfet.sym} 600 400 0 0 {name=N2pa model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 620 370 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 580 400 0 0 {name=l94 lab=d2}
-C {lab_pin.sym} 620 430 0 0 {name=l95 lab=x2p1}
-C {lab_pin.sym} 620 400 0 0 {name=l96 lab=vdd}
-C {pfet.sym} 800 400 0 0 {name=N2pb model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 370 0 0 {name=l97 lab=x2p1}
-C {lab_pin.sym} 780 400 0 0 {name=l98 lab=p3}
-C {lab_pin.sym} 820 430 0 0 {name=l99 lab=x2p2}
-C {lab_pin.sym} 820 400 0 0 {name=l100 lab=vdd}
-C {pfet.sym} 1000 400 0 0 {name=N2pc model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1020 370 0 0 {name=l101 lab=x2p2}
-C {lab_pin.sym} 980 400 0 0 {name=l102 lab=pb2}
-C {lab_pin.sym} 1020 430 0 0 {name=l103 lab=yb}
-C {lab_pin.sym} 1020 400 0 0 {name=l104 lab=vdd}
-C {nfet.sym} 1200 400 0 0 {name=N3na model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1220 370 0 0 {name=l105 lab=x3n1}
-C {lab_pin.sym} 1180 400 0 0 {name=l106 lab=d3}
-C {lab_pin.sym} 1220 430 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1220 400 0 0 {name=l108 lab=vss}
-C {nfet.sym} 1400 400 0 0 {name=N3nb model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1420 370 0 0 {name=l109 lab=x3n2}
-C {lab_pin.sym} 1380 400 0 0 {name=l110 lab=pb0}
-C {lab_pin.sym} 1420 430 0 0 {name=l111 lab=x3n1}
-C {lab_pin.sym} 1420 400 0 0 {name=l112 lab=vss}
-C {nfet.sym} 1600 400 0 0 {name=N3nc model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1620 370 0 0 {name=l113 lab=yb}
-C {lab_pin.sym} 1580 400 0 0 {name=l114 lab=p3}
-C {lab_pin.sym} 1620 430 0 0 {name=l115 lab=x3n2}
-C {lab_pin.sym} 1620 400 0 0 {name=l116 lab=vss}
-C {pfet.sym} 1800 400 0 0 {name=N3pa model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1820 370 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 1780 400 0 0 {name=l118 lab=d3}
-C {lab_pin.sym} 1820 430 0 0 {name=l119 lab=x3p1}
-C {lab_pin.sym} 1820 400 0 0 {name=l120 lab=vdd}
-C {pfet.sym} 0 600 0 0 {name=N3pb model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 570 0 0 {name=l121 lab=x3p1}
-C {lab_pin.sym} -20 600 0 0 {name=l122 lab=p0}
-C {lab_pin.sym} 20 630 0 0 {name=l123 lab=x3p2}
-C {lab_pin.sym} 20 600 0 0 {name=l124 lab=vdd}
-C {pfet.sym} 200 600 0 0 {name=N3pc model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 570 0 0 {name=l125 lab=x3p2}
-C {lab_pin.sym} 180 600 0 0 {name=l126 lab=pb3}
-C {lab_pin.sym} 220 630 0 0 {name=l127 lab=yb}
-C {lab_pin.sym} 220 600 0 0 {name=l128 lab=vdd}
-C {nfet.sym} 400 600 0 0 {name=Nyn model=nmos_lvt l=20n nfin=7}
-C {lab_pin.sym} 420 570 0 0 {name=l129 lab=y}
-C {lab_pin.sym} 380 600 0 0 {name=l130 lab=yb}
-C {lab_pin.sym} 420 630 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l132 lab=vss}
-C {pfet.sym} 600 600 0 0 {name=Nyp model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 570 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 580 600 0 0 {name=l134 lab=yb}
-C {lab_pin.sym} 620 630 0 0 {name=l135 lab=y}
-C {lab_pin.sym} 620 600 0 0 {name=l136 lab=vdd}
-C {capa.sym} 800 600 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 800 570 0 0 {name=l137 lab=pb0}
-C {lab_pin.sym} 800 630 0 0 {name=l138 lab=vss}
-C {capa.sym} 1000 600 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l139 lab=p0}
-C {lab_pin.sym} 1000 630 0 0 {name=l140 lab=vss}
-C {capa.sym} 1200 600 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l141 lab=pb1}
-C {lab_pin.sym} 1200 630 0 0 {name=l142 lab=vss}
-C {capa.sym} 1400 600 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l143 lab=p1}
-C {lab_pin.sym} 1400 630 0 0 {name=l144 lab=vss}
-C {capa.sym} 1600 600 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l145 lab=pb2}
-C {lab_pin.sym} 1600 630 0 0 {name=l146 lab=vss}
-C {capa.sym} 1800 600 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l147 lab=p2}
-C {lab_pin.sym} 1800 630 0 0 {name=l148 lab=vss}
-C {capa.sym} 0 800 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l149 lab=pb3}
-C {lab_pin.sym} 0 830 0 0 {name=l150 lab=vss}
-C {capa.sym} 200 800 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l151 lab=p3}
-C {lab_pin.sym} 200 830 0 0 {name=l152 lab=vss}
-C {capa.sym} 400 800 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 400 770 0 0 {name=l153 lab=x0n1}
-C {lab_pin.sym} 400 830 0 0 {name=l154 lab=vss}
-C {capa.sym} 600 800 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l155 lab=d0}
-C {lab_pin.sym} 600 830 0 0 {name=l156 lab=vss}
-C {capa.sym} 800 800 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 800 770 0 0 {name=l157 lab=x0n2}
-C {lab_pin.sym} 800 830 0 0 {name=l158 lab=vss}
-C {capa.sym} 1000 800 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1000 770 0 0 {name=l159 lab=yb}
-C {lab_pin.sym} 1000 830 0 0 {name=l160 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l161 lab=x0p1}
-C {lab_pin.sym} 1200 830 0 0 {name=l162 lab=vss}
-C {capa.sym} 1400 800 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1400 770 0 0 {name=l163 lab=x0p2}
-C {lab_pin.sym} 1400 830 0 0 {name=l164 lab=vss}
-C {capa.sym} 1600 800 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1600 770 0 0 {name=l165 lab=x1n1}
-C {lab_pin.sym} 1600 830 0 0 {name=l166 lab=vss}
-C {capa.sym} 1800 800 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1800 770 0 0 {name=l167 lab=d1}
-C {lab_pin.sym} 1800 830 0 0 {name=l168 lab=vss}
-C {capa.sym} 0 1000 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l169 lab=x1n2}
-C {lab_pin.sym} 0 1030 0 0 {name=l170 lab=vss}
-C {capa.sym} 200 1000 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 200 970 0 0 {name=l171 lab=x1p1}
-C {lab_pin.sym} 200 1030 0 0 {name=l172 lab=vss}
-C {capa.sym} 400 1000 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 400 970 0 0 {name=l173 lab=x1p2}
-C {lab_pin.sym} 400 1030 0 0 {name=l174 lab=vss}
-C {capa.sym} 600 1000 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l175 lab=x2n1}
-C {lab_pin.sym} 600 1030 0 0 {name=l176 lab=vss}
-C {capa.sym} 800 1000 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 800 970 0 0 {name=l177 lab=d2}
-C {lab_pin.sym} 800 1030 0 0 {name=l178 lab=vss}
-C {capa.sym} 1000 1000 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1000 970 0 0 {name=l179 lab=x2n2}
-C {lab_pin.sym} 1000 1030 0 0 {name=l180 lab=vss}
-C {capa.sym} 1200 1000 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1200 970 0 0 {name=l181 lab=x2p1}
-C {lab_pin.sym} 1200 1030 0 0 {name=l182 lab=vss}
-C {capa.sym} 1400 1000 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1400 970 0 0 {name=l183 lab=x2p2}
-C {lab_pin.sym} 1400 1030 0 0 {name=l184 lab=vss}
-C {capa.sym} 1600 1000 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1600 970 0 0 {name=l185 lab=x3n1}
-C {lab_pin.sym} 1600 1030 0 0 {name=l186 lab=vss}
-C {capa.sym} 1800 1000 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1800 970 0 0 {name=l187 lab=d3}
-C {lab_pin.sym} 1800 1030 0 0 {name=l188 lab=vss}
-C {capa.sym} 0 1200 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l189 lab=x3n2}
-C {lab_pin.sym} 0 1230 0 0 {name=l190 lab=vss}
-C {capa.sym} 200 1200 0 0 {name=C28 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 200 1170 0 0 {name=l191 lab=x3p1}
-C {lab_pin.sym} 200 1230 0 0 {name=l192 lab=vss}
-C {capa.sym} 400 1200 0 0 {name=C29 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 400 1170 0 0 {name=l193 lab=x3p2}
-C {lab_pin.sym} 400 1230 0 0 {name=l194 lab=vss}
-C {capa.sym} 600 1200 0 0 {name=C30 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l195 lab=y}
-C {lab_pin.sym} 600 1230 0 0 {name=l196 lab=vss}
+  pb(i) = not p(i) from the four local inverters, so the window needs only p(i) and p(i+1): the cell works with any
+  levels on the other phases (the clock replica, spice/tx_clock.sp, ties p0 = p3 = vdd, p1 = p2 = vss). Phase devices
+  sit next to yb, data devices at the rails (d(i) settles 183-186 ps before its window, at the lane's timing).
+  Output inverter yb -> y = d(i).
+Sizes (lvt, l = 20n): stack devices 3 fins (2 fins left a wider data-dependent spread of y in the first cut); phase
+  inverters N4/P4: they set how much later the pull-up opens than the pull-down (pb one inverter after p); output
+  inverter N7/P4, skewed so that y rises and falls at the same time (N4/P4 made y fall late in the first cut).
+Figures from the transistors (the leaves' schematic netlists), at tt / ss / ff:
+  bench block_tx_mux4: in tx_slice with its wire loads, into tx_driver (code 6) on the channel, PRBS7 as the
+  transistor lane sends it, 32 rising and 32 falling edges of y. Delay from the opening phase's crossing of vdd/2 to
+  y's: rising 26.3 / 36.9 / 20.3 ps, falling 26.8 / 38.9 / 20.0 ps; spread (max - min, both edges) 5.9 / 10.4 / 3.9 ps,
+  of which 1.0 / 1.3 / 0.9 ps between the four cells' means. The rest depends on the bits sent 3 and 4 UI before
+  (the next cell's and this cell's last bits): an edge comes 2.1-2.8 / 3.2-4.5 / 1.5-1.8 ps earlier when such a bit
+  equals the new one. y 20-80 %: rise 12.6 / 19.7 / 9.1 ps, fall 9.5 / 14.6 / 7.0 ps.
+  bench block_tx_mux4_replica: tied as tx_clock ties it, txclk (4 GHz) on d0. Delay from txclk's crossing to y's:
+  rising 32.4 / 45.4 / 25.0 ps, falling 33.4 / 49.0 / 24.9 ps; y 20-80 %: rise 12.7 / 19.8 / 9.1 ps,
+  fall 9.6 / 14.7 / 7.1 ps.
+  with every wire load doubled (signoff sim --at wire_scale=2, tt): block_tx_mux4 rising 36.9 ps, falling 36.3 ps,
+  spread 9.7 ps, y rise 19.6 ps, fall 14.0 ps; block_tx_mux4_replica rising 45.1 ps, falling 46.2 ps.
+34 devices; every net carries 0.15 fF.} -100 -1250 0 0 0.25 0.25 {}
+C {ipin.sym} -100 -460 0 0 {name=p1 lab=d0}
+C {ipin.sym} -100 -490 0 0 {name=p2 lab=d1}
+C {ipin.sym} -100 -520 0 0 {name=p3 lab=d2}
+C {ipin.sym} -100 -550 0 0 {name=p4 lab=d3}
+C {ipin.sym} -100 200 0 0 {name=p5 lab=p0}
+C {ipin.sym} -100 260 0 0 {name=p6 lab=p1}
+C {ipin.sym} -100 320 0 0 {name=p7 lab=p2}
+C {ipin.sym} -100 380 0 0 {name=p8 lab=p3}
+C {opin.sym} 3640 -150 0 0 {name=p9 lab=y}
+C {iopin.sym} -100 800 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -100 840 0 1 {name=p11 lab=vss}
+T {data d0..d3: one bus each to its cell} -100 -600 0 0 0.2 0.2 {}
+N -100 -460 1360 -460 {lab=d0}
+N -100 -490 1860 -490 {lab=d1}
+N -100 -520 2360 -520 {lab=d2}
+N -100 -550 2860 -550 {lab=d3}
+T {phases p0..p3 and their complements pb0..pb3} -100 160 0 0 0.2 0.2 {}
+N -100 200 90 200 {lab=p0}
+N 90 200 1420 200 {lab=p0}
+N 1420 200 2880 200 {lab=p0}
+N 250 230 1400 230 {lab=pb0}
+N 1400 230 2940 230 {lab=pb0}
+N -100 260 390 260 {lab=p1}
+N 390 260 1380 260 {lab=p1}
+N 1380 260 1920 260 {lab=p1}
+N 550 290 1440 290 {lab=pb1}
+N 1440 290 1900 290 {lab=pb1}
+N -100 320 690 320 {lab=p2}
+N 690 320 1880 320 {lab=p2}
+N 1880 320 2420 320 {lab=p2}
+N 850 350 1940 350 {lab=pb2}
+N 1940 350 2400 350 {lab=pb2}
+N -100 380 990 380 {lab=p3}
+N 990 380 2380 380 {lab=p3}
+N 2380 380 2920 380 {lab=p3}
+N 1150 410 2440 410 {lab=pb3}
+N 2440 410 2900 410 {lab=pb3}
+T {phase inverters: pb(i) = not p(i)} 40 480 0 0 0.2 0.2 {}
+C {pfet.sym} 150 560 0 0 {name=N0ip model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 150 660 0 0 {name=N0in model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 170 530 0 0 {name=l1 lab=vdd}
+N 170 560 190 560 {lab=vdd}
+C {lab_pin.sym} 190 560 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 170 690 0 0 {name=l3 lab=vss}
+N 170 660 190 660 {lab=vss}
+C {lab_pin.sym} 190 660 0 1 {name=l4 lab=vss}
+N 130 560 90 560 {lab=p0}
+N 90 560 90 610 {lab=p0}
+N 90 610 90 660 {lab=p0}
+N 90 660 130 660 {lab=p0}
+N 90 560 90 200 {lab=p0}
+N 90 610 50 610 {lab=p0}
+C {capa.sym} 50 640 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 50 670 0 0 {name=l5 lab=vss}
+N 170 590 170 610 {lab=pb0}
+N 170 610 170 630 {lab=pb0}
+N 170 610 250 610 {lab=pb0}
+N 250 610 310 610 {lab=pb0}
+N 250 610 250 230 {lab=pb0}
+C {capa.sym} 310 640 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 310 670 0 0 {name=l6 lab=vss}
+C {pfet.sym} 450 560 0 0 {name=N1ip model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 450 660 0 0 {name=N1in model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 470 530 0 0 {name=l7 lab=vdd}
+N 470 560 490 560 {lab=vdd}
+C {lab_pin.sym} 490 560 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 470 690 0 0 {name=l9 lab=vss}
+N 470 660 490 660 {lab=vss}
+C {lab_pin.sym} 490 660 0 1 {name=l10 lab=vss}
+N 430 560 390 560 {lab=p1}
+N 390 560 390 610 {lab=p1}
+N 390 610 390 660 {lab=p1}
+N 390 660 430 660 {lab=p1}
+N 390 560 390 260 {lab=p1}
+N 390 610 350 610 {lab=p1}
+C {capa.sym} 350 640 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 350 670 0 0 {name=l11 lab=vss}
+N 470 590 470 610 {lab=pb1}
+N 470 610 470 630 {lab=pb1}
+N 470 610 550 610 {lab=pb1}
+N 550 610 610 610 {lab=pb1}
+N 550 610 550 290 {lab=pb1}
+C {capa.sym} 610 640 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 610 670 0 0 {name=l12 lab=vss}
+C {pfet.sym} 750 560 0 0 {name=N2ip model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 750 660 0 0 {name=N2in model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 770 530 0 0 {name=l13 lab=vdd}
+N 770 560 790 560 {lab=vdd}
+C {lab_pin.sym} 790 560 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 770 690 0 0 {name=l15 lab=vss}
+N 770 660 790 660 {lab=vss}
+C {lab_pin.sym} 790 660 0 1 {name=l16 lab=vss}
+N 730 560 690 560 {lab=p2}
+N 690 560 690 610 {lab=p2}
+N 690 610 690 660 {lab=p2}
+N 690 660 730 660 {lab=p2}
+N 690 560 690 320 {lab=p2}
+N 690 610 650 610 {lab=p2}
+C {capa.sym} 650 640 0 0 {name=C6 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 650 670 0 0 {name=l17 lab=vss}
+N 770 590 770 610 {lab=pb2}
+N 770 610 770 630 {lab=pb2}
+N 770 610 850 610 {lab=pb2}
+N 850 610 910 610 {lab=pb2}
+N 850 610 850 350 {lab=pb2}
+C {capa.sym} 910 640 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 910 670 0 0 {name=l18 lab=vss}
+C {pfet.sym} 1050 560 0 0 {name=N3ip model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 1050 660 0 0 {name=N3in model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1070 530 0 0 {name=l19 lab=vdd}
+N 1070 560 1090 560 {lab=vdd}
+C {lab_pin.sym} 1090 560 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 1070 690 0 0 {name=l21 lab=vss}
+N 1070 660 1090 660 {lab=vss}
+C {lab_pin.sym} 1090 660 0 1 {name=l22 lab=vss}
+N 1030 560 990 560 {lab=p3}
+N 990 560 990 610 {lab=p3}
+N 990 610 990 660 {lab=p3}
+N 990 660 1030 660 {lab=p3}
+N 990 560 990 380 {lab=p3}
+N 990 610 950 610 {lab=p3}
+C {capa.sym} 950 640 0 0 {name=C8 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 950 670 0 0 {name=l23 lab=vss}
+N 1070 590 1070 610 {lab=pb3}
+N 1070 610 1070 630 {lab=pb3}
+N 1070 610 1150 610 {lab=pb3}
+N 1150 610 1210 610 {lab=pb3}
+N 1150 610 1150 410 {lab=pb3}
+C {capa.sym} 1210 640 0 0 {name=C7 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1210 670 0 0 {name=l24 lab=vss}
+T {cell 0: d0 while p0 = 1, p1 = 0} 1380 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 -370 0 0 {name=N0pa model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1500 -290 0 0 {name=N0pb model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1500 -210 0 0 {name=N0pc model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 1500 -90 0 0 {name=N0nc model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1500 -10 0 0 {name=N0nb model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1500 70 0 0 {name=N0na model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1520 -400 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1520 100 0 0 {name=l26 lab=vss}
+N 1520 -370 1540 -370 {lab=vdd}
+C {lab_pin.sym} 1540 -370 0 1 {name=l27 lab=vdd}
+N 1520 -290 1540 -290 {lab=vdd}
+C {lab_pin.sym} 1540 -290 0 1 {name=l28 lab=vdd}
+N 1520 -210 1540 -210 {lab=vdd}
+C {lab_pin.sym} 1540 -210 0 1 {name=l29 lab=vdd}
+N 1520 -90 1540 -90 {lab=vss}
+C {lab_pin.sym} 1540 -90 0 1 {name=l30 lab=vss}
+N 1520 -10 1540 -10 {lab=vss}
+C {lab_pin.sym} 1540 -10 0 1 {name=l31 lab=vss}
+N 1520 70 1540 70 {lab=vss}
+C {lab_pin.sym} 1540 70 0 1 {name=l32 lab=vss}
+N 1520 -340 1520 -330 {lab=x0p1}
+N 1520 -330 1520 -320 {lab=x0p1}
+N 1520 -330 1600 -330 {lab=x0p1}
+C {capa.sym} 1600 -300 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1600 -270 0 0 {name=l33 lab=vss}
+N 1520 -260 1520 -250 {lab=x0p2}
+N 1520 -250 1520 -240 {lab=x0p2}
+N 1520 -250 1600 -250 {lab=x0p2}
+C {capa.sym} 1600 -220 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1600 -190 0 0 {name=l34 lab=vss}
+N 1520 -180 1520 -150 {lab=yb}
+N 1520 -150 1520 -120 {lab=yb}
+N 1520 -60 1520 -50 {lab=x0n2}
+N 1520 -50 1520 -40 {lab=x0n2}
+N 1520 -50 1600 -50 {lab=x0n2}
+C {capa.sym} 1600 -20 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1600 10 0 0 {name=l35 lab=vss}
+N 1520 20 1520 30 {lab=x0n1}
+N 1520 30 1520 40 {lab=x0n1}
+N 1520 30 1600 30 {lab=x0n1}
+C {capa.sym} 1600 60 0 0 {name=C9 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1600 90 0 0 {name=l36 lab=vss}
+N 1480 -370 1360 -370 {lab=d0}
+N 1360 -460 1360 -370 {lab=d0}
+N 1360 -370 1360 0 {lab=d0}
+N 1360 0 1360 70 {lab=d0}
+N 1360 70 1480 70 {lab=d0}
+N 1360 0 1300 0 {lab=d0}
+C {capa.sym} 1300 30 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1300 60 0 0 {name=l37 lab=vss}
+N 1480 -290 1380 -290 {lab=p1}
+N 1380 -290 1380 260 {lab=p1}
+N 1480 -210 1400 -210 {lab=pb0}
+N 1400 -210 1400 230 {lab=pb0}
+N 1480 -90 1420 -90 {lab=p0}
+N 1420 -90 1420 200 {lab=p0}
+N 1480 -10 1440 -10 {lab=pb1}
+N 1440 -10 1440 290 {lab=pb1}
+T {cell 1: d1 while p1 = 1, p2 = 0} 1880 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 -370 0 0 {name=N1pa model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 2000 -290 0 0 {name=N1pb model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 2000 -210 0 0 {name=N1pc model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2000 -90 0 0 {name=N1nc model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 2000 -10 0 0 {name=N1nb model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 2000 70 0 0 {name=N1na model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2020 -400 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 2020 100 0 0 {name=l39 lab=vss}
+N 2020 -370 2040 -370 {lab=vdd}
+C {lab_pin.sym} 2040 -370 0 1 {name=l40 lab=vdd}
+N 2020 -290 2040 -290 {lab=vdd}
+C {lab_pin.sym} 2040 -290 0 1 {name=l41 lab=vdd}
+N 2020 -210 2040 -210 {lab=vdd}
+C {lab_pin.sym} 2040 -210 0 1 {name=l42 lab=vdd}
+N 2020 -90 2040 -90 {lab=vss}
+C {lab_pin.sym} 2040 -90 0 1 {name=l43 lab=vss}
+N 2020 -10 2040 -10 {lab=vss}
+C {lab_pin.sym} 2040 -10 0 1 {name=l44 lab=vss}
+N 2020 70 2040 70 {lab=vss}
+C {lab_pin.sym} 2040 70 0 1 {name=l45 lab=vss}
+N 2020 -340 2020 -330 {lab=x1p1}
+N 2020 -330 2020 -320 {lab=x1p1}
+N 2020 -330 2100 -330 {lab=x1p1}
+C {capa.sym} 2100 -300 0 0 {name=C18 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2100 -270 0 0 {name=l46 lab=vss}
+N 2020 -260 2020 -250 {lab=x1p2}
+N 2020 -250 2020 -240 {lab=x1p2}
+N 2020 -250 2100 -250 {lab=x1p2}
+C {capa.sym} 2100 -220 0 0 {name=C19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2100 -190 0 0 {name=l47 lab=vss}
+N 2020 -180 2020 -150 {lab=yb}
+N 2020 -150 2020 -120 {lab=yb}
+N 2020 -60 2020 -50 {lab=x1n2}
+N 2020 -50 2020 -40 {lab=x1n2}
+N 2020 -50 2100 -50 {lab=x1n2}
+C {capa.sym} 2100 -20 0 0 {name=C17 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2100 10 0 0 {name=l48 lab=vss}
+N 2020 20 2020 30 {lab=x1n1}
+N 2020 30 2020 40 {lab=x1n1}
+N 2020 30 2100 30 {lab=x1n1}
+C {capa.sym} 2100 60 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2100 90 0 0 {name=l49 lab=vss}
+N 1980 -370 1860 -370 {lab=d1}
+N 1860 -490 1860 -370 {lab=d1}
+N 1860 -370 1860 0 {lab=d1}
+N 1860 0 1860 70 {lab=d1}
+N 1860 70 1980 70 {lab=d1}
+N 1860 0 1800 0 {lab=d1}
+C {capa.sym} 1800 30 0 0 {name=C16 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1800 60 0 0 {name=l50 lab=vss}
+N 1980 -290 1880 -290 {lab=p2}
+N 1880 -290 1880 320 {lab=p2}
+N 1980 -210 1900 -210 {lab=pb1}
+N 1900 -210 1900 290 {lab=pb1}
+N 1980 -90 1920 -90 {lab=p1}
+N 1920 -90 1920 260 {lab=p1}
+N 1980 -10 1940 -10 {lab=pb2}
+N 1940 -10 1940 350 {lab=pb2}
+T {cell 2: d2 while p2 = 1, p3 = 0} 2380 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 2500 -370 0 0 {name=N2pa model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 2500 -290 0 0 {name=N2pb model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 2500 -210 0 0 {name=N2pc model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 2500 -90 0 0 {name=N2nc model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 2500 -10 0 0 {name=N2nb model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 2500 70 0 0 {name=N2na model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2520 -400 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 2520 100 0 0 {name=l52 lab=vss}
+N 2520 -370 2540 -370 {lab=vdd}
+C {lab_pin.sym} 2540 -370 0 1 {name=l53 lab=vdd}
+N 2520 -290 2540 -290 {lab=vdd}
+C {lab_pin.sym} 2540 -290 0 1 {name=l54 lab=vdd}
+N 2520 -210 2540 -210 {lab=vdd}
+C {lab_pin.sym} 2540 -210 0 1 {name=l55 lab=vdd}
+N 2520 -90 2540 -90 {lab=vss}
+C {lab_pin.sym} 2540 -90 0 1 {name=l56 lab=vss}
+N 2520 -10 2540 -10 {lab=vss}
+C {lab_pin.sym} 2540 -10 0 1 {name=l57 lab=vss}
+N 2520 70 2540 70 {lab=vss}
+C {lab_pin.sym} 2540 70 0 1 {name=l58 lab=vss}
+N 2520 -340 2520 -330 {lab=x2p1}
+N 2520 -330 2520 -320 {lab=x2p1}
+N 2520 -330 2600 -330 {lab=x2p1}
+C {capa.sym} 2600 -300 0 0 {name=C23 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2600 -270 0 0 {name=l59 lab=vss}
+N 2520 -260 2520 -250 {lab=x2p2}
+N 2520 -250 2520 -240 {lab=x2p2}
+N 2520 -250 2600 -250 {lab=x2p2}
+C {capa.sym} 2600 -220 0 0 {name=C24 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2600 -190 0 0 {name=l60 lab=vss}
+N 2520 -180 2520 -150 {lab=yb}
+N 2520 -150 2520 -120 {lab=yb}
+N 2520 -60 2520 -50 {lab=x2n2}
+N 2520 -50 2520 -40 {lab=x2n2}
+N 2520 -50 2600 -50 {lab=x2n2}
+C {capa.sym} 2600 -20 0 0 {name=C22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2600 10 0 0 {name=l61 lab=vss}
+N 2520 20 2520 30 {lab=x2n1}
+N 2520 30 2520 40 {lab=x2n1}
+N 2520 30 2600 30 {lab=x2n1}
+C {capa.sym} 2600 60 0 0 {name=C20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2600 90 0 0 {name=l62 lab=vss}
+N 2480 -370 2360 -370 {lab=d2}
+N 2360 -520 2360 -370 {lab=d2}
+N 2360 -370 2360 0 {lab=d2}
+N 2360 0 2360 70 {lab=d2}
+N 2360 70 2480 70 {lab=d2}
+N 2360 0 2300 0 {lab=d2}
+C {capa.sym} 2300 30 0 0 {name=C21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2300 60 0 0 {name=l63 lab=vss}
+N 2480 -290 2380 -290 {lab=p3}
+N 2380 -290 2380 380 {lab=p3}
+N 2480 -210 2400 -210 {lab=pb2}
+N 2400 -210 2400 350 {lab=pb2}
+N 2480 -90 2420 -90 {lab=p2}
+N 2420 -90 2420 320 {lab=p2}
+N 2480 -10 2440 -10 {lab=pb3}
+N 2440 -10 2440 410 {lab=pb3}
+T {cell 3: d3 while p3 = 1, p0 = 0} 2880 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 -370 0 0 {name=N3pa model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 3000 -290 0 0 {name=N3pb model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 3000 -210 0 0 {name=N3pc model=pmos_lvt l=20n nfin=3}
+C {nfet.sym} 3000 -90 0 0 {name=N3nc model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 3000 -10 0 0 {name=N3nb model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 3000 70 0 0 {name=N3na model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3020 -400 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 3020 100 0 0 {name=l65 lab=vss}
+N 3020 -370 3040 -370 {lab=vdd}
+C {lab_pin.sym} 3040 -370 0 1 {name=l66 lab=vdd}
+N 3020 -290 3040 -290 {lab=vdd}
+C {lab_pin.sym} 3040 -290 0 1 {name=l67 lab=vdd}
+N 3020 -210 3040 -210 {lab=vdd}
+C {lab_pin.sym} 3040 -210 0 1 {name=l68 lab=vdd}
+N 3020 -90 3040 -90 {lab=vss}
+C {lab_pin.sym} 3040 -90 0 1 {name=l69 lab=vss}
+N 3020 -10 3040 -10 {lab=vss}
+C {lab_pin.sym} 3040 -10 0 1 {name=l70 lab=vss}
+N 3020 70 3040 70 {lab=vss}
+C {lab_pin.sym} 3040 70 0 1 {name=l71 lab=vss}
+N 3020 -340 3020 -330 {lab=x3p1}
+N 3020 -330 3020 -320 {lab=x3p1}
+N 3020 -330 3100 -330 {lab=x3p1}
+C {capa.sym} 3100 -300 0 0 {name=C28 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3100 -270 0 0 {name=l72 lab=vss}
+N 3020 -260 3020 -250 {lab=x3p2}
+N 3020 -250 3020 -240 {lab=x3p2}
+N 3020 -250 3100 -250 {lab=x3p2}
+C {capa.sym} 3100 -220 0 0 {name=C29 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3100 -190 0 0 {name=l73 lab=vss}
+N 3020 -180 3020 -150 {lab=yb}
+N 3020 -150 3020 -120 {lab=yb}
+N 3020 -60 3020 -50 {lab=x3n2}
+N 3020 -50 3020 -40 {lab=x3n2}
+N 3020 -50 3100 -50 {lab=x3n2}
+C {capa.sym} 3100 -20 0 0 {name=C27 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3100 10 0 0 {name=l74 lab=vss}
+N 3020 20 3020 30 {lab=x3n1}
+N 3020 30 3020 40 {lab=x3n1}
+N 3020 30 3100 30 {lab=x3n1}
+C {capa.sym} 3100 60 0 0 {name=C25 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3100 90 0 0 {name=l75 lab=vss}
+N 2980 -370 2860 -370 {lab=d3}
+N 2860 -550 2860 -370 {lab=d3}
+N 2860 -370 2860 0 {lab=d3}
+N 2860 0 2860 70 {lab=d3}
+N 2860 70 2980 70 {lab=d3}
+N 2860 0 2800 0 {lab=d3}
+C {capa.sym} 2800 30 0 0 {name=C26 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2800 60 0 0 {name=l76 lab=vss}
+N 2980 -290 2880 -290 {lab=p0}
+N 2880 -290 2880 200 {lab=p0}
+N 2980 -210 2900 -210 {lab=pb3}
+N 2900 -210 2900 410 {lab=pb3}
+N 2980 -90 2920 -90 {lab=p3}
+N 2920 -90 2920 380 {lab=p3}
+N 2980 -10 2940 -10 {lab=pb0}
+N 2940 -10 2940 230 {lab=pb0}
+T {shared node yb} 2700 -180 0 0 0.2 0.2 {}
+N 1520 -150 2020 -150 {lab=yb}
+N 2020 -150 2520 -150 {lab=yb}
+N 2520 -150 3020 -150 {lab=yb}
+N 3020 -150 3260 -150 {lab=yb}
+N 3260 -150 3340 -150 {lab=yb}
+C {capa.sym} 3260 -120 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3260 -90 0 0 {name=l77 lab=vss}
+T {output inverter yb -> y} 3340 -280 0 0 0.2 0.2 {}
+C {pfet.sym} 3400 -200 0 0 {name=Nyp model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 3400 -100 0 0 {name=Nyn model=nmos_lvt l=20n nfin=7}
+C {lab_pin.sym} 3420 -230 0 0 {name=l78 lab=vdd}
+N 3420 -200 3440 -200 {lab=vdd}
+C {lab_pin.sym} 3440 -200 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 3420 -70 0 0 {name=l80 lab=vss}
+N 3420 -100 3440 -100 {lab=vss}
+C {lab_pin.sym} 3440 -100 0 1 {name=l81 lab=vss}
+N 3380 -200 3340 -200 {lab=yb}
+N 3340 -200 3340 -150 {lab=yb}
+N 3340 -150 3340 -100 {lab=yb}
+N 3340 -100 3380 -100 {lab=yb}
+N 3420 -170 3420 -150 {lab=y}
+N 3420 -150 3420 -130 {lab=y}
+N 3420 -150 3520 -150 {lab=y}
+N 3520 -150 3640 -150 {lab=y}
+C {capa.sym} 3520 -120 0 0 {name=C30 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 3520 -90 0 0 {name=l82 lab=vss}

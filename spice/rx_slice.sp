@@ -9,8 +9,9 @@
 * the middle of the data's eye. Without the matched buffer the flops sampled 88 ps after the data's crossings (25 ps
 * past the middle) at tt, and 6 bits failed at tt with every wire load doubled (bench lane, first lane). Its other
 * output db drives nothing: the ck chain's delay does not see db's load (the two chains meet only in the weak
-* cross-coupled pair at a2 / b2, ahead of the last two stages), so db carries no replica. A second 32 fF replica
-* there cost 0.007 pJ/bit at tt, a fifth of the slice's energy (see docs/floorplan.md, energy by block).
+* cross-coupled pair at a2 / b2, ahead of the last two stages), so db carries no replica: one there would cost
+* C V^2 a rising edge, 2.3 fJ a bit at tt at the lane pattern's 0.167 rising edges a bit (28.2 fF, 0.7 V; computed,
+* not simulated; docs/floorplan.md has the energy by block).
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   rxpad   30 um M5 x 0.1716 =  5.148 fF  a far-row bump to the amplifier

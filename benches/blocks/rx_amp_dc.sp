@@ -1,40 +1,48 @@
-* rx_amp DC bench: switching threshold for each trim code 0..12, the amplifier's current and gain there
+* rx_amp DC bench (block_rx_amp): threshold of each trim code, steps, range, current and gain; alternatives
 *
-* What it measures, per thermometer code k (c0..c(k-1) = 0, the rest 1; code 0 = all six n legs on, code 12 =
-* all six p legs on):
-*   vth_codeK_mv   the switching threshold, defined as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated
-*                  Systems", Section 4: the crossover of input and output on the DC transfer curve. It is read
-*                  as the operating point of an rx_amp whose input is tied to its output (xfb), one .op a code.
-* and then, as figures for the specification's trim rows:
-*   range_lo_mv / range_hi_mv  threshold at code 0 / code 12 minus vdd/2 (the trim range about the line level)
-*   vth_min_mv / vth_max_mv    lowest / highest threshold over the 13 codes (absolute, mV)
-*   lsb_min_mv / lsb_max_mv    smallest / largest step between neighbouring codes; lsb_min_mv > 0 means the
-*                              threshold rises monotonically with the code
-*   lsb_mid_mv                 mean of the two steps either side of code 6 (5->6 and 6->7)
-*   code_at_mid                the code whose threshold is nearest vdd/2; vth_mid_err_mv is that threshold - vdd/2
-*   idd_ua                     DC current that the amplifier draws from its vdd at its threshold, code 6
-*                              (idd_max_ua: the largest over the codes); the bias diode's current comes from iref
-*   gain_vv                    small-signal gain (magnitude, V/V) at the threshold, code 6, of a second rx_amp
-*                              (xol) whose input sits at that threshold (.tf); gain_min_vv: the smallest over codes
+* Run by signoff sim (signoff/halswing.toml, bench block_rx_amp) at the corner it is given: its header supplies the
+* models, temperature, vdd and the corner's res_scale, cap_scale and wire_scale, and the leaves' netlists (rx_amp and
+* rx_restore as netlisted from xschem: transistors). No .measure is used, so no figure keeps a stale value.
 *
-* Bench: vdd and the amplifier's own supply (vdda, to read its current) are ideal; iref (10 uA) is the bench's
-* reference current, shared by the two rx_amp instances as in the lane (each has its own diode: about 5 uA each).
-* The codes are ideal DC levels at 0 or vdd (static register bits). Each rx_amp drives an rx_restore, its next
-* stage, and xol's restore drives the stand-in flop load (two kit INVx2 and 2 fF of wire; 0.6 fF between amplifier
-* and restore), the wire loads of spice/rx_slice.sp.
-* Corners: the header of signoff supplies models, temperature and the corner's params; the .param line below
-* holds the typical defaults for a run by hand. No .measure is used, so no figure can keep a stale value.
+* The slice's receive half as spice/rx_slice.sp and spice/halswing_slice.sp connect it:
+*   xamp   the data rx_amp, its input from vin (set to each code's threshold, for the gain), on its own supply vdda;
+*          then 0.554 fF of wire (ao), rx_restore and 0.924 fF (dr), spice/rx_slice.sp's wire loads. The matched
+*          buffer rx_clkbuf that rx_restore drives in the slice is left out here: at DC its gates draw nothing, so it
+*          changes no figure of this deck, and at the threshold (input = output) the cascade of amplifier, restore
+*          and the buffer's inverters all near their switching points made the operating point fail to converge
+*          at several codes (the gain read as nan). Bench block_rx_frontend runs the whole chain.
+*   xrep   the clock replica's rx_amp on the same iref net (halswing_slice: iref biases both rx_amp instances, each
+*          through its own diode, about 5 uA each), its input tied to its output: its operating point is its
+*          switching threshold, the crossover of input and output on the DC transfer curve ("Ultra-Low Swing CMOS
+*          Transceiver for 2.5-D Integrated Systems", Section 4); its rx_restore, 0.554 and 0.924 fF as in spice/rx_clock.sp.
+*          Its supply vrep gives the amplifier's current at its threshold.
+* The codes are static register bits: DC levels at 0 or vdd. Thermometer code k: c0..c(k-1) = 0, the rest = 1.
+*
+* Figures, code k = 0 .. 12 (one .op a code, no sweep):
+*   vth_codeK_mv              threshold at code k minus vdd/2 (vmid_mv = vdd/2)
+*   range_lo_mv, range_hi_mv  the same at codes 0 and 12: the trim range about the line's level
+*   lsb_min_mv, lsb_max_mv    smallest and largest step between neighbouring codes (> 0: monotonic)
+*   lsb_mid_mv                mean of the steps 5-6 and 6-7
+*   code_at_mid, vth_mid_err_mv   the code nearest vdd/2 and its threshold minus vdd/2
+*   idd_ua, idd_max_ua        the amplifier's current from its supply at its threshold, code 6 / the largest code
+*   gain_vv, gain_min_vv      |v(ao)/v(in)| of xamp at its threshold (.tf), code 6 / the lowest over the codes
+*
+* ALTERNATIVES (clearly not the design; each on its own nets, sharing only the rails and the code bits):
+*   alt_f4_*, alt_f12_*  the mirrored footer that the design does not use: rx_amp's devices as drawn with the sources
+*          of all n devices (main nmos and the six n switches) on a node nf, and an nmos_lvt footer of 4 (f4) or 12
+*          (f12) fins from nf to vss mirrored from the 1-fin ib diode; two such instances (input tied to output)
+*          share an iref of 10 uA (irefalt), as xamp and xrep do. Printed: idd_ua (one instance, code 6), code0_mv
+*          (code 0 minus vdd/2), nstep_min_mv / nstep_max_mv (steps over codes 0..6, the n legs' part), vth6_mv,
+*          and shift2x_mv: code 6's threshold with irefalt doubled to 20 uA minus that at 10 uA.
+*   alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*  a plain inverter of one 2-fin n and one 2-fin p device of each
+*          flavour, input tied to output (vth_mv minus vdd/2, idd_ua) and an open-loop copy at that input (gain_vv).
 
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.include build/netlist/rx_amp.spice
-.include build/netlist/rx_restore.spice
-.include build/kit/kit_cells.spice
+.param kcode=6 irefalt=10u
 
-.param vdd=0.7 cap_scale=1 res_scale=1 wire_scale=1 kcode=6
-
-vdd vdd 0 {vdd}
 vss vss 0 0
+vddd vdd 0 {vdd}
 vdda vdda 0 {vdd}
+vrep vrep 0 {vdd}
 iref vdd ib 10u
 
 * thermometer code k: ci = 0 for i < k, else vdd
@@ -51,63 +59,162 @@ vc9 c9 vss {kcode > 9 ? 0 : vdd}
 vc10 c10 vss {kcode > 10 ? 0 : vdd}
 vc11 c11 vss {kcode > 11 ? 0 : vdd}
 
-* xfb: input tied to output, so its operating point is its switching threshold
-xfb fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdda vss rx_amp
-xfr fb fbr vdd vss rx_restore
-* xol: open loop, input from vin (set to the threshold found by xfb) for the gain
+* the data amplifier and its loads (spice/rx_slice.sp)
 vin vin vss {vdd/2}
-xol vin ol c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss rx_amp
-xolr ol rout vdd vss rx_restore
-* wires as in spice/rx_slice.sp (0.2 fF/um): amplifier to restore 3 um, restore to both flops 10 um;
-* the stand-in flop load on the restore output: two kit INVx2 gates
-cwa ol vss {0.6f*cap_scale*wire_scale}
-cw rout vss {2f*cap_scale*wire_scale}
-xl1 rout vdd vss l1 INVx2_ASAP7_75t_R
-xl2 rout vdd vss l2 INVx2_ASAP7_75t_R
+xamp vin ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdda vss rx_amp
+cwao ao vss {0.554f*cap_scale*wire_scale}
+xres ao dr vdd vss rx_restore
+cwdr dr vss {0.924f*cap_scale*wire_scale}
+
+* the clock replica's amplifier on the same iref net, input tied to output (spice/rx_clock.sp's loads)
+xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vrep vss rx_amp
+cwfb fb vss {0.554f*cap_scale*wire_scale}
+xrepr fb fbr vdd vss rx_restore
+cwfbr fbr vss {0.924f*cap_scale*wire_scale}
+
+* ---- ALTERNATIVE (not the design): rx_amp with a mirrored footer under all n devices, nff fins ----
+* Devices as in cells/rx_amp.sch (same models, fins and legs); only the n sources move from vss to nf.
+.subckt alt_rx_amp_footer in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss nff=4
+Na1 out in vdd vdd pmos_lvt l=20n nfin=10
+Na2 out in nf vss nmos_lvt l=20n nfin=7
+Na3 xp0 c6 vdd vdd pmos_lvt l=20n nfin=1
+Na4 out in xp0 vdd pmos_lvt l=20n nfin=1
+Na5 xp1 c7 vdd vdd pmos_lvt l=20n nfin=1
+Na6 out in xp1 vdd pmos_lvt l=20n nfin=2
+Na7 xp2 c8 vdd vdd pmos_lvt l=20n nfin=1
+Na8 out in xp2 vdd pmos_lvt l=20n nfin=2
+Na9 xp3 c9 vdd vdd pmos_lvt l=20n nfin=2
+Na10 out in xp3 vdd pmos_lvt l=20n nfin=3
+Na11 xp4 c10 vdd vdd pmos_lvt l=20n nfin=2
+Na12 out in xp4 vdd pmos_lvt l=20n nfin=3
+Na13 xp5 c11 vdd vdd pmos_lvt l=20n nfin=2
+Na14 out in xp5 vdd pmos_lvt l=20n nfin=4
+Na15 out in xn0 vss nmos_lvt l=20n nfin=4
+Na16 xn0 c0 nf vss nmos_lvt l=20n nfin=2
+Na17 out in xn1 vss nmos_lvt l=20n nfin=3
+Na18 xn1 c1 nf vss nmos_lvt l=20n nfin=2
+Na19 out in xn2 vss nmos_lvt l=20n nfin=3
+Na20 xn2 c2 nf vss nmos_lvt l=20n nfin=2
+Na21 out in xn3 vss nmos_lvt l=20n nfin=2
+Na22 xn3 c3 nf vss nmos_lvt l=20n nfin=1
+Na23 out in xn4 vss nmos_lvt l=20n nfin=2
+Na24 xn4 c4 nf vss nmos_lvt l=20n nfin=1
+Na25 out in xn5 vss nmos_lvt l=20n nfin=1
+Na26 xn5 c5 nf vss nmos_lvt l=20n nfin=1
+Na27 ib ib vss vss nmos_lvt l=20n nfin=1
+Nafoot nf ib vss vss nmos_lvt l=20n nfin={nff}
+.ends alt_rx_amp_footer
+ifa4 vdd ibf4 {irefalt}
+vf4 vf4 0 {vdd}
+xf4a f4a f4a c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf4 vf4 vss alt_rx_amp_footer nff=4
+xf4b f4b f4b c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf4 vdd vss alt_rx_amp_footer nff=4
+ifa12 vdd ibf12 {irefalt}
+vf12 vf12 0 {vdd}
+xf12a f12a f12a c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf12 vf12 vss alt_rx_amp_footer nff=12
+xf12b f12b f12b c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf12 vdd vss alt_rx_amp_footer nff=12
+
+* ---- ALTERNATIVE (not the design): 2+2-fin inverters of each flavour ----
+* self-biased (input tied to output) on its own supply, and an open-loop copy whose input is set to that threshold
+vsl svl 0 {vdd}
+Nsl1 fl fl svl svl pmos_lvt l=20n nfin=2
+Nsl2 fl fl vss vss nmos_lvt l=20n nfin=2
+vsr svr 0 {vdd}
+Nsr1 fr fr svr svr pmos_rvt l=20n nfin=2
+Nsr2 fr fr vss vss nmos_rvt l=20n nfin=2
+vsls svs 0 {vdd}
+Nss1 fs fs svs svs pmos_slvt l=20n nfin=2
+Nss2 fs fs vss vss nmos_slvt l=20n nfin=2
+vgl gl vss {vdd/2}
+Ngl1 ql gl vdd vdd pmos_lvt l=20n nfin=2
+Ngl2 ql gl vss vss nmos_lvt l=20n nfin=2
+vgr gr vss {vdd/2}
+Ngr1 qr gr vdd vdd pmos_rvt l=20n nfin=2
+Ngr2 qr gr vss vss nmos_rvt l=20n nfin=2
+vgs gs vss {vdd/2}
+Ngs1 qs gs vdd vdd pmos_slvt l=20n nfin=2
+Ngs2 qs gs vss vss nmos_slvt l=20n nfin=2
 
 .control
+set num_threads=1
+* results are kept in vectors of the const plot made before the first analysis (assigned by index)
 let vth = 0*vector(13)
 let idd = 0*vector(13)
 let gain = 0*vector(13)
-let vmid = 0
+let f4 = 0*vector(13)
+let f12 = 0*vector(13)
+* alt: 0 f4 current, 1 f12 current, 2 f4 code 6 at 2x iref, 3 f12 the same, 4..6 lvt/rvt/slvt vth,
+* 7..9 their currents, 10..12 their gains
+let alt = 0*vector(13)
+let vmid = 0*vector(1)
 let k = 0
 while k < 13
   alterparam kcode = $&k
   reset
   op
   let vth[k] = v(fb)
-  let idd[k] = -i(vdda)
+  let idd[k] = -i(vrep)
+  let f4[k] = v(f4a)
+  let f12[k] = v(f12a)
+  if k eq 6
+    let alt[0] = -i(vf4)
+    let alt[1] = -i(vf12)
+    let alt[4] = v(fl)
+    let alt[5] = v(fr)
+    let alt[6] = v(fs)
+    let alt[7] = -i(vsl)
+    let alt[8] = -i(vsr)
+    let alt[9] = -i(vsls)
+  end
   let vmid[0] = v(vdd)/2
   let vt = v(fb)
   alter vin dc = $&vt
-  tf v(ol) vin
+  tf v(ao) vin
   let gain[k] = abs(transfer_function)
   let k = k + 1
 end
+* ALTERNATIVES: code 6 with the footers' iref doubled
+alterparam kcode = 6
+alterparam irefalt = 20e-6
+reset
+op
+let alt[2] = v(f4a)
+let alt[3] = v(f12a)
+* the flavours' open-loop copies at their thresholds
+let vt = alt[4]
+alter vgl dc = $&vt
+let vt = alt[5]
+alter vgr dc = $&vt
+let vt = alt[6]
+alter vgs dc = $&vt
+tf v(ql) vgl
+let alt[10] = abs(transfer_function)
+tf v(qr) vgr
+let alt[11] = abs(transfer_function)
+tf v(qs) vgs
+let alt[12] = abs(transfer_function)
 setplot const
-let vth_code0_mv = 1000*vth[0]
-let vth_code1_mv = 1000*vth[1]
-let vth_code2_mv = 1000*vth[2]
-let vth_code3_mv = 1000*vth[3]
-let vth_code4_mv = 1000*vth[4]
-let vth_code5_mv = 1000*vth[5]
-let vth_code6_mv = 1000*vth[6]
-let vth_code7_mv = 1000*vth[7]
-let vth_code8_mv = 1000*vth[8]
-let vth_code9_mv = 1000*vth[9]
-let vth_code10_mv = 1000*vth[10]
-let vth_code11_mv = 1000*vth[11]
-let vth_code12_mv = 1000*vth[12]
-print vth_code0_mv vth_code1_mv vth_code2_mv vth_code3_mv vth_code4_mv vth_code5_mv vth_code6_mv
+let vmid_mv = 1000*vmid
+let vth_code0_mv = 1000*(vth[0] - vmid)
+let vth_code1_mv = 1000*(vth[1] - vmid)
+let vth_code2_mv = 1000*(vth[2] - vmid)
+let vth_code3_mv = 1000*(vth[3] - vmid)
+let vth_code4_mv = 1000*(vth[4] - vmid)
+let vth_code5_mv = 1000*(vth[5] - vmid)
+let vth_code6_mv = 1000*(vth[6] - vmid)
+let vth_code7_mv = 1000*(vth[7] - vmid)
+let vth_code8_mv = 1000*(vth[8] - vmid)
+let vth_code9_mv = 1000*(vth[9] - vmid)
+let vth_code10_mv = 1000*(vth[10] - vmid)
+let vth_code11_mv = 1000*(vth[11] - vmid)
+let vth_code12_mv = 1000*(vth[12] - vmid)
+print vmid_mv vth_code0_mv vth_code1_mv vth_code2_mv vth_code3_mv vth_code4_mv vth_code5_mv vth_code6_mv
 print vth_code7_mv vth_code8_mv vth_code9_mv vth_code10_mv vth_code11_mv vth_code12_mv
 let lsb = 1000*(vth[1,12] - vth[0,11])
 let lsb_min_mv = vecmin(lsb)
 let lsb_max_mv = vecmax(lsb)
 let lsb_mid_mv = (lsb[5] + lsb[6])/2
-let range_lo_mv = 1000*(vth[0] - vmid)
-let range_hi_mv = 1000*(vth[12] - vmid)
-let vth_min_mv = 1000*vecmin(vth)
-let vth_max_mv = 1000*vecmax(vth)
+let range_lo_mv = vth_code0_mv
+let range_hi_mv = vth_code12_mv
 let code_at_mid = 0
 let best = 1e9
 let k = 0
@@ -124,8 +231,36 @@ let idd_ua = 1e6*idd[6]
 let idd_max_ua = 1e6*vecmax(idd)
 let gain_vv = gain[6]
 let gain_min_vv = vecmin(gain)
-let vmid_mv = 1000*vmid
-print vmid_mv range_lo_mv range_hi_mv vth_min_mv vth_max_mv lsb_min_mv lsb_max_mv lsb_mid_mv
-print code_at_mid vth_mid_err_mv idd_ua idd_max_ua gain_vv gain_min_vv
+print range_lo_mv range_hi_mv lsb_min_mv lsb_max_mv lsb_mid_mv code_at_mid vth_mid_err_mv
+print idd_ua idd_max_ua gain_vv gain_min_vv
+* ALTERNATIVES
+let f4s = 1000*(f4[1,6] - f4[0,5])
+let f12s = 1000*(f12[1,6] - f12[0,5])
+let alt_f4_idd_ua = 1e6*alt[0]
+let alt_f4_code0_mv = 1000*(f4[0] - vmid)
+let alt_f4_vth6_mv = 1000*(f4[6] - vmid)
+let alt_f4_nstep_min_mv = vecmin(f4s)
+let alt_f4_nstep_max_mv = vecmax(f4s)
+let alt_f4_shift2x_mv = 1000*(alt[2] - f4[6])
+let alt_f12_idd_ua = 1e6*alt[1]
+let alt_f12_code0_mv = 1000*(f12[0] - vmid)
+let alt_f12_vth6_mv = 1000*(f12[6] - vmid)
+let alt_f12_nstep_min_mv = vecmin(f12s)
+let alt_f12_nstep_max_mv = vecmax(f12s)
+let alt_f12_shift2x_mv = 1000*(alt[3] - f12[6])
+print alt_f4_idd_ua alt_f4_code0_mv alt_f4_vth6_mv alt_f4_nstep_min_mv alt_f4_nstep_max_mv alt_f4_shift2x_mv
+print alt_f12_idd_ua alt_f12_code0_mv alt_f12_vth6_mv alt_f12_nstep_min_mv alt_f12_nstep_max_mv alt_f12_shift2x_mv
+let alt_inv_lvt_vth_mv = 1000*(alt[4] - vmid)
+let alt_inv_rvt_vth_mv = 1000*(alt[5] - vmid)
+let alt_inv_slvt_vth_mv = 1000*(alt[6] - vmid)
+let alt_inv_lvt_idd_ua = 1e6*alt[7]
+let alt_inv_rvt_idd_ua = 1e6*alt[8]
+let alt_inv_slvt_idd_ua = 1e6*alt[9]
+let alt_inv_lvt_gain_vv = alt[10]
+let alt_inv_rvt_gain_vv = alt[11]
+let alt_inv_slvt_gain_vv = alt[12]
+print alt_inv_lvt_vth_mv alt_inv_lvt_idd_ua alt_inv_lvt_gain_vv
+print alt_inv_rvt_vth_mv alt_inv_rvt_idd_ua alt_inv_rvt_gain_vv
+print alt_inv_slvt_vth_mv alt_inv_slvt_idd_ua alt_inv_slvt_gain_vv
 .endc
 .end

@@ -1,0 +1,132 @@
+* block_tx_mux4_replica: tx_mux4 as the forwarded clock's level uses it, spice/tx_clock.sp (with the wire loads
+* written there and in spice/tx_driver.sp): its first branch held open (p0 = p3 = vdd, p1 = p2 = vss, d1..d3 low),
+* txclk on d0, into the replica tx_driver (code 6) with its own tx_rstring, on a bump, the 2 mm channel (its
+* neighbours at rest) and a bump. Transistors: the leaves' schematic netlists, which signoff supplies at the corner
+* it is given, with the kit inverters' own netlists (ports VSS VDD A Y). Needs build/channel/channel.spice.
+* txclk: the 4 GHz clock as the transistor lane sends it (halswing/lane.py), a kit inverter (INVx4) fed by a PWL
+* with 15 ps edges, one edge every 125 ps. Figures over 16 rising and 16 falling edges from 3 ns on:
+*   clk_delay_rise_ps, clk_delay_fall_ps  mean delay from txclk's crossing of vdd/2 (at the mux's d0) to the mux
+*                                         output's, rising / falling
+*   clk_delay_pp_ps                       the spread of both (max - min)
+*   yc_rise_ps, yc_fall_ps                the mux output's 20-80 % edge times, mean
+.include ../../spice/tx_driver.sp
+.include ../../spice/tx_clock.sp
+.include ../lib/bump.sp
+.include ../../build/channel/channel.spice
+
+* supplies: vddc feeds the clock path, vbench the bench's kit inverter; chi is the code rail; enref = 0
+Vddc vddc 0 {vdd}
+Vbench vbench 0 {vdd}
+Vchi chi 0 {vdd}
+Venref enref 0 0
+
+* txclk: PWL (15 ps edges, the complement) into a kit inverter
+Vtxclk txclk_in 0 pwl(
++ 0.0p 0 -320.0p 0 -305.0p {vdd} -195.0p {vdd} -180.0p 0 -70.0p 0 -55.0p {vdd} 55.0p {vdd}
++ 70.0p 0 180.0p 0 195.0p {vdd} 305.0p {vdd} 320.0p 0 430.0p 0 445.0p {vdd} 555.0p {vdd}
++ 570.0p 0 680.0p 0 695.0p {vdd} 805.0p {vdd} 820.0p 0 930.0p 0 945.0p {vdd} 1055.0p {vdd}
++ 1070.0p 0 1180.0p 0 1195.0p {vdd} 1305.0p {vdd} 1320.0p 0 1430.0p 0 1445.0p {vdd} 1555.0p {vdd}
++ 1570.0p 0 1680.0p 0 1695.0p {vdd} 1805.0p {vdd} 1820.0p 0 1930.0p 0 1945.0p {vdd} 2055.0p {vdd}
++ 2070.0p 0 2180.0p 0 2195.0p {vdd} 2305.0p {vdd} 2320.0p 0 2430.0p 0 2445.0p {vdd} 2555.0p {vdd}
++ 2570.0p 0 2680.0p 0 2695.0p {vdd} 2805.0p {vdd} 2820.0p 0 2930.0p 0 2945.0p {vdd} 3055.0p {vdd}
++ 3070.0p 0 3180.0p 0 3195.0p {vdd} 3305.0p {vdd} 3320.0p 0 3430.0p 0 3445.0p {vdd} 3555.0p {vdd}
++ 3570.0p 0 3680.0p 0 3695.0p {vdd} 3805.0p {vdd} 3820.0p 0 3930.0p 0 3945.0p {vdd} 4055.0p {vdd}
++ 4070.0p 0 4180.0p 0 4195.0p {vdd} 4305.0p {vdd} 4320.0p 0 4430.0p 0 4445.0p {vdd} 4555.0p {vdd}
++ 4570.0p 0 4680.0p 0 4695.0p {vdd} 4805.0p {vdd} 4820.0p 0 4930.0p 0 4945.0p {vdd} 5055.0p {vdd}
++ 5070.0p 0 5180.0p 0 5195.0p {vdd} 5305.0p {vdd} 5320.0p 0 5430.0p 0 5445.0p {vdd} 5555.0p {vdd}
++ 5570.0p 0 5680.0p 0 5695.0p {vdd} 5805.0p {vdd} 5820.0p 0 5930.0p 0 5945.0p {vdd} 6055.0p {vdd}
++ 6070.0p 0 6180.0p 0 6195.0p {vdd} 6305.0p {vdd} 6320.0p 0 6430.0p 0 6445.0p {vdd} 6555.0p {vdd}
++ 6570.0p 0 6680.0p 0 6695.0p {vdd} 6805.0p {vdd} 6820.0p 0 6930.0p 0 6945.0p {vdd} 7055.0p {vdd}
++ 7070.0p 0 7180.0p 0 7195.0p {vdd} 7305.0p {vdd} 7320.0p 0 7430.0p 0 7445.0p {vdd} 7555.0p {vdd}
++ 7570.0p 0 7680.0p 0 7695.0p {vdd} 7805.0p {vdd} 7820.0p 0 7930.0p 0 7945.0p {vdd} 8055.0p {vdd}
++ 8070.0p 0 8180.0p 0 8195.0p {vdd} 8305.0p {vdd} 8320.0p 0 8430.0p 0 8445.0p {vdd})
+Xtxclk 0 vbench txclk_in txclk INVx4_ASAP7_75t_R
+
+* the clock's transmitter at code 6 (c0..c5 = 0, c6..c11 = 1)
+Xclk txclk 0 0 0 0 0 0 chi chi chi chi chi chi enref txcpad vddc 0 tx_clock
+
+* the line (bench side): bump, the 2 mm channel (build/channel/channel.spice) between its two neighbours, bump; at
+* the far end rx_slice's rxpad wire (its cwin in spice/rx_slice.sp) and 2 fF standing in for rx_amp's input
+Xbt txcpad 0 hs_bump
+Xch txcpad far na_t na_r nb_t nb_r 0 hs_channel
+Xbr far 0 hs_bump
+Cwin far 0 {5.148f*cap_scale*wire_scale}
+Crxin far 0 {2f*cap_scale}
+* the neighbours at rest: each line held by its own tx_keeper (a = 0 on line a, 1 on line b, from kit inverters) on
+* its own tx_rstring, with the wire loads of spice/tx_slice.sp (taps), spice/tx_driver.sp (pad) and
+* spice/rx_slice.sp (rxpad), and bumps at both ends; supply vnb
+Vnb vnb 0 {vdd}
+Vnain nain 0 {vdd}
+Xna 0 vnb nain naa INVx2_ASAP7_75t_R
+Vnbin nbin 0 0
+Xnb 0 vnb nbin nba INVx2_ASAP7_75t_R
+Xnakeep naa 0 nvhi nvmid nvlo na_t vnb 0 tx_keeper
+Xnbkeep nba 0 nvhi nvmid nvlo nb_t vnb 0 tx_keeper
+Xnstr nvhi nvmid nvlo vnb 0 tx_rstring
+Cnwhi nvhi 0 {1.476f*cap_scale*wire_scale}
+Cnwmid nvmid 0 {1.476f*cap_scale*wire_scale}
+Cnwlo nvlo 0 {1.476f*cap_scale*wire_scale}
+Cnapad na_t 0 {5.148f*cap_scale*wire_scale}
+Cnbpad nb_t 0 {5.148f*cap_scale*wire_scale}
+Xnabt na_t 0 hs_bump
+Xnabr na_r 0 hs_bump
+Cnawin na_r 0 {5.148f*cap_scale*wire_scale}
+Xnbbt nb_t 0 hs_bump
+Xnbbr nb_r 0 hs_bump
+Cnbwin nb_r 0 {5.148f*cap_scale*wire_scale}
+
+.control
+set num_threads=1
+tran 0.5p 9000p 0 1p
+meas tran vdd_v find v(vddc) at=100p > /dev/null
+let v50 = 0.5 * vdd_v
+let v20 = 0.2 * vdd_v
+let v80 = 0.8 * vdd_v
+let sr = 0
+let sf = 0
+let er = 0
+let ef = 0
+let lo = 1
+let hi = -1
+let k = 1
+while k <= 16
+  meas tran ti when v(txclk)=$&v50 rise=$&k td=3000p > /dev/null
+  meas tran to when v(xclk.yc)=$&v50 rise=1 td=$&ti > /dev/null
+  meas tran t20 when v(xclk.yc)=$&v20 rise=1 td=$&ti > /dev/null
+  meas tran t80 when v(xclk.yc)=$&v80 rise=1 td=$&ti > /dev/null
+  let d = to - ti
+  let sr = sr + d
+  let er = er + t80 - t20
+  if d < lo
+    let lo = d
+  end
+  if d > hi
+    let hi = d
+  end
+  meas tran ti when v(txclk)=$&v50 fall=$&k td=3000p > /dev/null
+  meas tran to when v(xclk.yc)=$&v50 fall=1 td=$&ti > /dev/null
+  meas tran t80 when v(xclk.yc)=$&v80 fall=1 td=$&ti > /dev/null
+  meas tran t20 when v(xclk.yc)=$&v20 fall=1 td=$&ti > /dev/null
+  let d = to - ti
+  let sf = sf + d
+  let ef = ef + t20 - t80
+  if d < lo
+    let lo = d
+  end
+  if d > hi
+    let hi = d
+  end
+  let k = k + 1
+end
+let clk_delay_rise_ps = sr / 16 * 1e12
+let clk_delay_fall_ps = sf / 16 * 1e12
+let clk_delay_pp_ps = (hi - lo) * 1e12
+let yc_rise_ps = er / 16 * 1e12
+let yc_fall_ps = ef / 16 * 1e12
+echo "clk_delay_rise_ps = $&clk_delay_rise_ps"
+echo "clk_delay_fall_ps = $&clk_delay_fall_ps"
+echo "clk_delay_pp_ps = $&clk_delay_pp_ps"
+echo "yc_rise_ps = $&yc_rise_ps"
+echo "yc_fall_ps = $&yc_fall_ps"
+.endc
+.end

@@ -35,9 +35,15 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 ```
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
-  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each schematic's text gives its topology and the reasons for its sizes.
+  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
+  its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
+  holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
 - Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
-  each net between leaves with its estimated wire load and the length it assumes.
+  each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
+  capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
+- Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
+  `halswing/floorplan.py`): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
+  clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
 - Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
 - Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
   simulations of `halswing/blocks.py` at the corner; the logic's training on it: `halswing/training.py` (cocotb on
@@ -46,8 +52,10 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
   ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
 - Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
   training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
-  self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`; design
-  benches of the first-cut blocks in `benches/blocks/` (not part of the sign-off).
+  self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.
+- Block benches: `benches/blocks/`, one `[[bench]]` named `block_*` each in signoff/halswing.toml, run through
+  `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No row reads them, so `signoff run`
+  leaves them out; they make the figures in the leaves' texts.
 - Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
   `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
 
@@ -143,8 +151,8 @@ in `.ci/run`).
 
 signoff/pending is the one list of what is not met or not built yet; CI prints it. docs/failures.md holds each
 design failure met, with its cause and fix; docs/conventions.md the design conventions; docs/notes-tx.md,
-notes-rx.md, notes-ck.md and notes-ch.md the block benches' figures per block (first cuts; the transmitter's
-tx_pulse and tx_drive have been redesigned since, and their cells' texts hold their present figures),
+notes-rx.md, notes-ck.md and notes-ch.md the blocks' notes and their block benches (each leaf's text holds its
+present figures, made by those benches), docs/floorplan.md the floorplan, its wire loads and the energy by block,
 docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
 its block simulations. docs/channel_loss.png is the
 channel's loss (model and ladder).

@@ -262,6 +262,31 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   still outputs; now a segment whose outputs carry no alignment counts all its bits as errors and none as checked.
   Not fixed (the doubled-wire lane at ss is listed in signoff/pending).
 
+## Block benches (benches/blocks)
+- block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
+  buffer were both instances xbuf. Fix: each bit's instances carry a tag.
+- Its second run stopped on the bench's own missing-edge check: the stimulus's PWL was written for three inversions to
+  d where there are two (the kit inverter and rx_restore; the buffer's ck output does not invert). Fix: the PWL
+  carries d itself.
+- Its vernier's offsets came out quantised: halswing.lane.pwl writes times to four digits, 1 ps beyond 10 ns, coarser
+  than the vernier's 0.23 ps step. Fix: the bench writes its own PWL to 1e-17 s.
+- In a signoff deck the kit's inverters are signoff's copies, ports VSS VDD A Y, where build/kit's are A VDD VSS Y
+  (found on a probe deck before block_rx_clkbuf was written, which uses signoff's order).
+- block_tx_mux4's first runs had the kit inverters wired A VDD VSS Y, as in build/kit: under signoff sim a plain
+  deck gets the kit's own netlist (VSS VDD A Y), so the phases never switched and every measure failed. Fix: the
+  decks use signoff's order.
+- block_tx_keeper's reference mode: with the channel's lossless lines in the deck, the operating point came out
+  wrong (vmid 148 mV low, the pad 34 mV below it); with the lines replaced by small resistors the pad and vmid sat at
+  mid-supply. Fix: reference mode is read from a 60 ns transient.
+- block_tx_drive's first deck drove each neighbour with a whole tx_driver and loaded the far end with rx_amp and
+  rx_restore: 1.4 CPU-s a bit, hours a corner. Fix: the neighbours held by their keepers, a capacitor for rx_amp's
+  input, one sweep over the codes in one run (30 to 32 CPU-min a corner).
+- block_tx_rstring kept its resting taps as `let` vectors, which the next `reset` dropped. Fix: `set` variables.
+- A `meas` inside a control loop printed under its own name, which signoff read as a figure. Fix: each such
+  measure's output goes to /dev/null.
+- The levels' wire loads changed while the block benches were being written (the floorplan's): every block figure
+  quoted in a leaf's text was remade on the floorplan's loads.
+
 ## The energy split (meters in the blocks' supplies)
 - The lane at tt with a 0 V source in each block's supply (halswing/lane.py, meter_level_text) stopped with
   "Timestep too small": at 208 ps at xdut.xrx.d (wire loads as estimated) and at 13 ps in a neighbour's tx_pulse

@@ -54,3 +54,37 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
 
 Every net inside a leaf carries at least 0.15 fF (the leaves' own capacitors, scaled by wire_scale like the wires).
+
+## Energy by block, and what the wires cost
+Bench lane meters each block's supply at tt (a 0 V source in each leaf instance's supply, halswing/lane.py,
+meter_level_text; the blocks' energies must add up to the two supplies' within 1 %) and prints energy_BLOCK_fj, the
+clock path's blocks counted an eighth (eight bits a clock), as in the energy row. Figures of one run, `signoff sim
+signoff/halswing.toml lane --corner tt` on the floorplan's loads (transistors, fJ a bit, 383 checked bits):
+
+| block | wires as estimated | wires doubled |
+|---|---|---|
+| tx_drive (data) | 7.12 | 7.86 |
+| tx_pulse (data) | 2.50 | 2.94 |
+| tx_rstring (data) | 1.06 | 1.06 |
+| tx_mux4 (data) | 0.68 | 0.95 |
+| the clock's tx_drive, tx_pulse, tx_mux4, tx_rstring (/ 8) | 3.81 | 4.32 |
+| rx_amp (data) | 2.76 | 2.73 |
+| rx_clkbuf, the data's matched buffer | 5.05 | 7.72 |
+| rx_restore, two rx_saff, two rx_demux2 (data) | 1.56 | 2.44 |
+| the clock's rx_clkbuf (/ 8) | 2.86 | 4.73 |
+| rx_div2 (/ 8) | 2.37 | 4.21 |
+| the clock's rx_amp and rx_restore (/ 8) | 0.46 | 0.52 |
+| total (the energy row) | 30.2 | 39.5 |
+
+- tx_drive and tx_pulse charge the line (bumps, channel, pad wires) and the output devices' gates: 9.6 fJ, which
+  the doubled wires raise by 1.2 fJ (of their loads only the pad wire and the pulse gates' wires are wires).
+- The wires' cost sits in the receive side's buffers: the matched buffer's replica of the spine and the clock spine
+  itself (six nets of 28.2 fF, two at 4 GHz and four at 2 GHz, an eighth each to a bit). Doubled, the matched
+  buffer pays 2.7 fJ more, the clock buffer and the divider 3.7 fJ more (an eighth of their supplies' rise).
+- Cut: the matched buffer's second output db no longer carries a replica of the spine. The data's delay does not
+  depend on it (rx_slice's comment), and it cost C V^2 a rising edge, 2.3 fJ a bit at tt (computed from the replica's
+  28.2 fF and the pattern's 0.167 rising edges a bit). The slice's energy at tt was 0.0338 pJ/bit (0.0466 with
+  doubled wires) in the CI run of 28e59e4, with that replica and the earlier 0.2 fF/um loads; it is 0.0302 (0.0395)
+  in the run above. The full-swing inverter on the same line takes 0.0672 pJ/bit.
+- Left as they are: the d replica (the clock's sampling instant tracks the data's through it over corners and wire
+  loads, the reason for the matched buffer) and the spine (its length is the group's width).

@@ -4,7 +4,11 @@ These are first-cut transistor leaves on ASAP7 (schematic, pre-layout), lvt devi
 leaf net. This pass checked the first-cut cells at three corners; no size or topology was changed by it (see "Design
 failures met": none of the cells failed at a corner). Afterwards rx_div2 and rx_demux2 were made static (a clocked
 feedback inverter on every latch, see the cells' texts); the figures below are of the dynamic first cut, and this
-bench was not rerun since. Each figure below is marked "bench" (the committed deck named)
+bench was not rerun since. The static rx_div2 and rx_demux2 have their own block benches, block_rx_div2 and
+block_rx_demux2 (section "rx_div2 and rx_demux2, static: block benches"), whose figures replace this table's divider
+and demux rows. rx_saff and rx_clkbuf have theirs too, block_rx_saff and block_rx_clkbuf (section "rx_saff and
+rx_clkbuf: block benches"), whose figures replace this table's flop and buffer rows, removed from it. Each figure
+below is marked "bench" (the committed deck named)
 or "scratch" (not committed). Bench figures come from `scripts/ngspice.sh` on the per-corner wrappers, run by hand,
 not through `signoff sim`.
 
@@ -13,8 +17,8 @@ not through `signoff sim`.
 | leaf | ports (in order) | devices |
 |---|---|---|
 | rx_saff | d ck q qb vdd vss | 19 transistors, 12 caps of 0.15 fF |
-| rx_div2 | ck ck2 ck2b ckb ck2q ck2qb vdd vss | 28 transistors, 18 caps of 0.15 fF |
-| rx_demux2 | d ck2 ck2b q0 q1 vdd vss | 22 transistors, 18 caps of 0.15 fF |
+| rx_div2 | ck ck2 ck2b ckb ck2q ck2qb vdd vss | 36 transistors, 22 caps of 0.15 fF (static; the first cut had 28, 18) |
+| rx_demux2 | d ck2 ck2b q0 q1 vdd vss | 42 transistors, 28 caps of 0.15 fF (static; the first cut had 22, 18) |
 | rx_clkbuf | in ck ckb vdd vss | 20 transistors, 9 caps of 0.15 fF |
 
 rx_div2 adds ckb (the clocked devices' complement) and the quadrature pair ck2q ck2qb after the specification's
@@ -23,21 +27,26 @@ ck ck2 ck2b, before vdd vss, as spice/rx_clock.sp and spice/rx_slice.sp already 
 - rx_saff: StrongARM flop, pseudo-differential. A local inverter (1/1 fins) makes db from d. Precharge (1-fin pmos
   on oa, ob) while ck = 0. Tail 4 fins (gate ck), input pair 2 + 2 (d, db), cross-coupled nmos 2 + 2 and pmos 1 + 1.
   Then an SR latch of two NAND gates (1-fin p, 2 + 2-fin n stack): q = d at the ck rising edge. ck load 6 fins.
+  Drawn with wires, left to right: d and its inverter, the StrongARM (precharge pmos outside, the cross-coupled
+  pairs inside, the input pair and the clocked tail below), the two NAND gates, q and qb.
 - rx_div2: two C2MOS latches in a loop (2 fins per device). A is transparent while ck is low, B while ck is high;
   a 1/1 inverter closes the loop (xbb = not xb) and another makes xab = not xa. Outputs through two inverters each
   (3 n/4 p, then 16/20 fins): ck2 from xa, ck2b from xab (change after ck falls), ck2q from xbb, ck2qb from xb
-  (change after ck rises).
-- rx_demux2: two dynamic master-slave C2MOS flops (2 fins per device) on db (a local 1/1 inverter), output
-  inverters 1/1. q0 takes d at the rising edge of ck2, q1 at the falling edge. Clock load 8 fins on each of ck2, ck2b.
+  (change after ck rises). Static: a clocked 1-fin feedback inverter on each latch, on while that latch is opaque.
+- rx_demux2: two master-slave C2MOS flops (2 fins per device) on db (a local 1/1 inverter), output
+  inverters 1/1. q0 takes d at the rising edge of ck2, q1 at the falling edge. Static: a clocked 1-fin feedback
+  inverter on each of its four latches. Clock load 12 fins on each of ck2, ck2b (8 in the dynamic first cut).
 - rx_clkbuf: chain A in -> 2/2 -> 5/6 -> 14/16 -> 54/64 -> ck (four inversions); chain B in -> 5/5 -> transmission
   gate 4/4 (always on) -> 14/16 -> 54/64 -> ckb (three inversions, the gate matching the missing one's delay);
-  weak 1/1 inverters cross-couple a2 and b2.
+  weak 1/1 inverters cross-couple a2 and b2. Drawn with wires: chain A along the top, chain B along the bottom (the
+  transmission gate as two horizontal devices), the cross-coupled pair between them.
 
 ## Benches
 
 - `benches/blocks/rx_clock_tran.sp` (circuit and analysis), with the corner wrappers `rx_clock_tt.sp`,
-  `rx_clock_ss.sp`, `rx_clock_ff.sp` (models, vdd, temperature, res/cap scales). Run as
-  `scripts/ngspice.sh benches/blocks/rx_clock_ss.sp LOG` from the project root.
+  `rx_clock_ss.sp`, `rx_clock_ff.sp` (models, vdd, temperature, res/cap scales), run by hand with
+  `scripts/ngspice.sh`. Removed with its wrappers when the block benches replaced them; no committed bench remakes
+  the rows left in the table below.
   - Chain: `spice/rx_clock.sp` as drawn (replica rx_amp -> rx_restore -> rx_clkbuf -> rx_div2).
   - Stimulus: a PULSE of vdd/2 +- 60 mV, 4 GHz, 20 ps edges, behind 150 ohm (res_scale), with a 150 fF bump at
     rxcpad (cap_scale). The clock rx_amp runs at the code nearest vdd/2, found in the same deck from nine rx_amp
@@ -75,42 +84,91 @@ are n/a at ss; after ss and ff only comment lines changed. An earlier, longer tt
 | figure | tt | ss | ff |
 |---|---|---|---|
 | code of the clock rx_amp (nearest vdd/2), its threshold - vdd/2 (mV) | 6, 0.9 | 4, -1.9 | 7, 0.6 |
-| rxcpad to ck, rising (ps) | 60.5 | 79.5 | 44.0 |
-| ck duty / ckb duty | 0.510 / 0.490 | 0.534 / 0.460 | 0.508 / 0.492 |
-| ck/ckb skew: ckb fall - ck rise / ckb rise - ck fall (ps) | 0.4 / 0.7 | 0.1 / 1.4 | 0.5 / 0.4 |
-| ckb rise - ck rise - 125 ps (ps) | 3.0 | 10.0 | 2.4 |
 | edges missing or extra, ck path / divider outputs | 0 / 0 | 0 / 0 | 0 / 0 |
 | ck fall to ck2 rise / ck rise to ck2q rise (ps) | 47.8 / 54.9 | 70.3 / 80.0 | 34.9 / 40.6 |
 | quadrature error, ck2q rise - ck2 rise - 125 ps (ps) | 4.8 | 1.0 | 3.7 |
 | ck2 duty / ck2q duty | 0.495 / 0.503 | 0.491 / 0.500 | 0.496 / 0.503 |
 | complement skew ck2/ck2b, ck2q/ck2qb (ps, worst sign) | 9.0, 12.6 | 13.7, 18.3 | 6.8, 9.9 |
-| flop clock-to-q, ck flop mean / worst (ps) | 33.0 / 34.2 | 48.8 / 49.7 | 23.6 / 24.9 |
-| flop clock-to-q, ckb flop mean / worst (ps) | 32.7 / 34.1 | 49.2 / 50.1 | 23.3 / 24.8 |
-| setup / hold / window, better edge direction as printed (ps, 10 % clock-to-q rise) | -0.6 / 9.1 / 8.5 | -0.5 / 15.0 / 14.5 | 0.0 / 7.2 / 7.2 |
-| setup / hold / window, worse edge direction (ps, from the rise and fall lines) | 0.9 / 12.2 / 13.2 | n/a / n/a / n/a | 1.3 / 9.5 / 10.8 |
-| setup / hold, rising data edges only (ps) | -0.6 / 9.1 | n/a / n/a | 0.0 / 7.2 |
-| setup / hold, falling data edges only (ps) | 0.9 / 12.2 | n/a / n/a | 1.3 / 9.5 |
-| capture flips at data - ck (ps); worst probe clock-to-q (ps) | 5.2; 121.6 | 8.5; 90.7 | 4.1; 43.3 |
-| probe offsets covered (ps) | -42.6 to 41.2 | -30.7 to 52.6 | -43.2 to 40.8 |
 | bit errors / bits checked (rxd0..3); d against PRBS7 sent | 0 / 40; 0 | 0 / 40; 0 | 0 / 40; 0 |
 | held dynamic nodes, worst distance from rail: demux m0 s0 m1 s1 / divider xa xb (mV) | 81.3 / 10.6 | 114.5 / 20.5 | 79.1 / 3.9 |
 | current: rx_clock / real bit / seven load bits (uA) | 545.5 / 18.4 / 59.6 | 562.9 / 18.5 / 58.9 | 546.6 / 18.3 / 62.7 |
 
 Reading the table:
 - The clock path divides by two at every corner, with no edge missing, and every demuxed bit was right.
-- ck/ckb skew stays within 1.4 ps. The ck duty cycle moves off 50 % at ss (ckb rise - ck rise is 10 ps over half
-  a period). Likely the front end's duty-cycle distortion passed on by the buffers: the data front end gave -9.0 ps
-  of distortion at ss in rx_frontend_tran.sp (see the receiver front end's notes); the duty at the buffer input was
-  not printed here. The ckb flop then samples off the centre of its bit by that much.
 - ck2b lags ck2 and ck2q lags ck2qb by one 1-fin inverter (7 to 18 ps). The demux's data (the flop's output) is
   stable from the flop's clock-to-q after its ck edge until the next, and the demux clock edge comes about 125 ps +
   the divider's delay after that ck edge, so that overlap did not cause an error.
-- The probe sweep flips the captured bit a few ps after the ck edge, not at it. Rising and falling data edges flip
-  at different offsets (see the two rows), since for the local inverter's delay d and db are both high (rising d)
-  or both low (falling d). A cycle that takes the new bit after the first that took the old one counts as a probe
-  inversion (ss: 8 of 140 cycles, ff: 3).
 - The dynamic nodes held: at ss 100 C the worst distance from its rail was 115 mV (of 332 mV to mid-supply), and the
   next stage's sense never flipped (no bit error).
+
+## rx_saff and rx_clkbuf: block benches
+
+Both run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make blocks CORNER=C` runs every listed block
+bench), with the corner's models, temperature and .params from signoff's header and the leaves' schematic netlists;
+one bench file each, no per-corner copy. Their measurements are in `benches/blocks/rx_sample.py`, checked on signals
+of known answer by `tests/test_rx_sample.py`.
+
+- block_rx_saff: `benches/blocks/rx_sample.py` (command bench; leaves rx_restore, rx_clkbuf, rx_div2, rx_saff,
+  rx_demux2).
+  - Clock: a 4 GHz PWL (15 ps edges) -> kit INVx1 (in the clock rx_amp's place) -> 0.554 fF -> rx_restore ->
+    0.924 fF -> rx_clkbuf -> ck, ckb -> rx_div2; the spine's 28.183 fF on each of the six clocks; the seven other
+    bits' demux clock pins from rx_clkload7 (`spice/halswing_slice.sp`, its flop pins on vss since the flops are real
+    here). Every wire load is the levels' (`tests/test_rx_sample.py` holds both benches' to them).
+  - Eight bits as `spice/rx_slice.sp` after its amplifier: PWL -> kit INVx1 -> 0.554 fF -> rx_restore -> 0.924 fF
+    -> the data's matched rx_clkbuf -> d (1.845 + 28.183 fF; db unloaded) -> an rx_saff on ck and one on ckb (q
+    1.107 fF). So ck and ckb each carry eight real flops. The real bit: PRBS7 at 8 Gb/s, crossings midway between
+    sampling edges, qa and qb into two rx_demux2 (rxd0..3 with 2.309 fF and a kit INVx1), checked by
+    `halswing.measure.align`. Seven probe
+    bits: a vernier, one data edge a ck period at ck's edge plus an offset that walks 0.229 ps a cycle (40 cycles
+    each, rising and falling in turn), -32 to +32 ps at the PWL and -32 to +35 ... +39 ps at the pins (the falling
+    chain is slower); their q carry a demux's d input (its 1/1 inverter's gates and 0.15 fF) and 1.107 fF.
+  - Aperture, per data direction: setup = -(latest offset still taken as the new bit with clock-to-q within 10 % of
+    its value with the data 20 ps or more ahead), hold = earliest offset taken as the old bit within the same 10 %,
+    flip = midway between the latest new capture and the earliest old one; the figure is the worse direction's.
+  - One run of 12.2 ns from zero (uic), 1 ps maximum step, KLU: 8 to 12 minutes a corner.
+- block_rx_clkbuf: `benches/blocks/rx_clock.sp` (deck) with post `python3 benches/blocks/rx_sample.py clock-post`.
+  - The clock path of `spice/rx_clock.sp` after its amplifier: PULSE (15 ps edges) -> kit INVx1 -> 0.6 fF ->
+    rx_restore -> cin -> rx_clkbuf (alone on its supply) -> ck, ckb -> rx_div2; load as in
+    `spice/halswing_slice.sp`: the spine on each of the six clocks, rx_clkload7, and the real bit after its amplifier
+    (restore, the data's matched rx_clkbuf with 30.0 fF on d, two rx_saff, two rx_demux2).
+  - 4.4 ns from zero (uic), 0.5 ps maximum step; figures over the last 3 ns (12 periods), at vdd/2 and 10-90 %.
+  - In signoff's decks the kit's cells come from signoff, with their ports in the order VSS VDD A Y.
+
+Figures (bench as named; transistors, schematic netlists, 0.15 fF per leaf net; runs of tt, ss and ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rx_clkbuf: in to ck rising / falling (ps) | 26.5 / 28.7 | 36.6 / 39.6 | 20.7 / 22.4 |
+| rx_clkbuf: in to ckb falling / rising (ps) | 26.8 / 29.3 | 36.6 / 40.8 | 21.1 / 22.8 |
+| rx_clkbuf: skew ckb fall - ck rise / ckb rise - ck fall (ps) | 0.37 / 0.63 | 0.02 / 1.17 | 0.44 / 0.39 |
+| rx_clkbuf: ck rise / fall, ckb rise / fall, 10-90 % under the load (ps) | 13.4 / 12.6, 13.6 / 12.8 | 21.6 / 19.2, 21.9 / 19.4 | 9.1 / 8.9, 9.3 / 9.0 |
+| rx_clkbuf: its input from rx_restore, rise / fall (ps) | 10.0 / 11.5 | 15.5 / 17.2 | 7.2 / 8.5 |
+| rx_clkbuf: duty of ck / of its input (%) | 52.1 / 51.2 | 53.2 / 52.0 | 51.5 / 50.9 |
+| rx_clkbuf: ckb rise - ck rise (ps) | 130.9 | 134.2 | 129.2 |
+| rx_clkbuf as the data's buffer: dr to d rising / falling (ps); clock's delay less the data's (ps) | 26.3 / 28.4; 0.32 | 36.4 / 39.4; 0.35 | 20.5 / 22.1; 0.32 |
+| rx_clkbuf: supply current at 4 GHz with the eight bits' load (uA) | 261 | 264 | 262 |
+| rx_saff: clock-to-q mean / worst (ps), PRBS7 centred | 32.0 / 33.6 | 47.5 / 49.1 | 23.0 / 24.5 |
+| rx_saff: clock-to-q, q rising / q falling; ck flop / ckb flop (ps) | 30.7 / 33.2; 31.8 / 32.1 | 46.6 / 48.4; 47.3 / 47.7 | 21.6 / 24.2; 22.9 / 23.0 |
+| rx_saff: setup / hold, rising d (ps) | -0.27 / 7.6 | 0.19 / 9.4 | -0.27 / 7.1 |
+| rx_saff: setup / hold, falling d (ps) | 2.3 / 13.2 | 3.5 / 19.3 | 1.4 / 9.2 |
+| rx_saff: setup / hold / window, worse direction (ps) | 2.3 / 13.2 / 15.5 | 3.5 / 19.3 / 22.9 | 1.4 / 9.2 / 10.6 |
+| rx_saff: sampling offset (flip after ck's edge), rising / falling d / mean (ps) | 4.2 / 7.1 / 5.6 | 4.2 / 12.2 / 8.2 | 3.3 / 4.8 / 4.0 |
+| rx_saff: slowest capture of the sweep (ps); inversions rising / falling d (of 140 each) | 134; 0 / 0 | 133; 0 / 6 | 52; 0 / 0 |
+| rx_saff: d at the flops, rise / fall 10-90 % (ps) | 13.0 / 12.3 | 21.1 / 18.9 | 8.7 / 8.5 |
+| rx_saff: bit errors / bits checked through the demuxes; centring margins (ps) | 0 / 64; 57.7, 56.7 | 0 / 64; 55.3, 53.7 | 0 / 64; 59.0, 58.2 |
+
+Reading the table:
+- ck/ckb skew stays within 1.2 ps at every corner. The buffer adds to its input's duty cycle its falling less its
+  rising delay (2.2 / 3.0 / 1.7 ps); the rest comes from the restore driven by a kit inverter, not from the clock's
+  real front end, so ckb rise - ck rise here is not the slice's.
+- As the data's buffer the same cell, lighter loaded, is 0.3 ps faster than the clock's at every corner: the matched
+  buffer tracks. In the flop bench d's rising edge and ck's come 0.17 ps apart from their PWL edges at each corner.
+- The flop decides a few ps after ck's edge, later for falling d (d and db both low for the local inverter's delay)
+  than for rising d; the falling direction sets both the setup and the hold of the window. At ss the falling flip
+  is not monotonic: 6 cycles between 11.1 and 13.4 ps took the other side's bit, q keeping its previous value in
+  each (whether the flop decided there or held, q cannot tell).
+- The earlier deck's flop figures (by the better direction, with the flop's d driven by kit inverters) are not
+  comparable and were removed with it.
 
 ## Design failures met (for docs/failures.md)
 
@@ -128,6 +186,18 @@ No cell failed at a corner in this bench: no wrong division, no bit error, no he
 - Run time: the first version (13.4 ns) took 18 minutes at tt. Cut to 8.4 ns (20 ck periods in the window,
   vernier step 0.6 ps instead of 0.3 ps).
 
+Failures of the block benches block_rx_saff and block_rx_clkbuf (no cell failed in them; no cell was changed):
+- The flop bench's first tt run stopped on "device already exists": the real bit's matched buffer and the clock's
+  buffer were both instances xbuf. Fix: the bits' instances carry their own tag.
+- Its second stopped on its own check ("an edge is not followed within a period"): the PWL was written as d's
+  complement, counting three inversions to d where the buffer's ck output does not invert (two: kit INVx1,
+  rx_restore). Fix: the PWL carries d.
+- The vernier's offsets came in repeated values 1 ps apart late in the run: halswing.lane's PWL writer prints times
+  with four digits (1 ps beyond 10 ns), coarser than the 0.23 ps step. Fix: the bench writes its PWL to 1e-17 s.
+- In a deck run by signoff, the kit's cells are signoff's, with their ports in the order VSS VDD A Y, where
+  build/kit's are A VDD VSS Y (seen on a probe deck before rx_clock.sp was written). Fix: rx_clock.sp uses signoff's
+  order; the command bench includes build/kit-style cells from scripts/kitcells.py in its own decks.
+
 ## Not run
 
 - Mismatch (no seeds), noise, supply noise, wire_scale = 2, temperatures other than the three corners.
@@ -135,13 +205,24 @@ No cell failed at a corner in this bench: no wrong division, no bit error, no he
 - The real rx_restore on the data (kit INVx1 -> INVx2 stand in); the lane as a whole.
 - Sweeps of any size in these cells: every size is the first cut's, checked, not optimised.
 - The op of the whole bench was not traced further than the per-cell .op runs above; no .nodeset was tried.
+- In block_rx_saff and block_rx_clkbuf: the clock rx_amp and the data rx_amp (a kit INVx1 drives each rx_restore,
+  so the clock's duty cycle there is not the slice's); the ckb flop's aperture (its clock-to-q only); the flop's
+  offset in volts and its sensitivity; the seven other bits' demuxes (rx_clkload7's clock pins stand in);
+  mismatch, wire_scale = 2.
 
 ## Open
 
-- Duty cycle at ss: ckb rise - ck rise is 10 ps over half a period. A duty-cycle corrector in rx_clkbuf, or a
+- Duty cycle: in block_rx_clkbuf ckb rise - ck rise is 5.9 / 9.2 / 4.2 ps over half a period at tt / ss / ff: its
+  input's duty (rx_restore fed by a kit INVx1) gives 3.0 / 5.0 / 2.1 ps, the buffer's falling less its rising delay
+  2.2 / 3.0 / 1.7 ps and its ckb rise - ck fall skew 0.6 / 1.2 / 0.4 ps. With the real front end ahead it was not
+  run. A duty-cycle corrector in rx_clkbuf, or a
   trim of the clock rx_amp's code for duty rather than for threshold, would recentre the ckb flop.
-- ck2/ck2b and ck2q/ck2qb skew (one inverter, 7 to 18 ps): harmless with the demux's timing here, but a
-  transmission gate or a cross-coupled pair as in rx_clkbuf would match the two paths.
+- ck2/ck2b and ck2q/ck2qb skew (one inverter; 8.4 to 20.5 ps in the static divider, block_rx_div2): harmless with
+  the demux's timing here (block_rx_demux2's margins), but a transmission gate or a cross-coupled pair as in
+  rx_clkbuf would match the two paths. The same inverter (xbb from xb) puts ck2q 5 to 14 ps past its quarter period.
 - The clock path draws about 0.55 mA at tt. The six 32 fF spines alone, at C V f (two nets at 4 GHz, four at 2 GHz),
   account for about 0.36 mA by calculation; the rest is gate load and the cells' own nodes (not split by a run).
-- The dynamic demux and divider rely on 2 GHz and 4 GHz clocks: at a stopped or slow clock they lose their state.
+- The dynamic first-cut demux and divider relied on 2 GHz and 4 GHz clocks: at a stopped or slow clock they lost
+  their state. Both are static now; block_rx_div2 stops the clock for 2 ns low and for 2 ns high and the divider
+  keeps its state at every corner (section "rx_div2 and rx_demux2, static: block benches"). The demux was not run
+  with a stopped clock.

@@ -1,9 +1,11 @@
 # Receiver front end: rx_amp and rx_restore (notes)
 
 These are first-cut transistor leaves on ASAP7 (schematic, pre-layout), with lvt devices and l = 20n. Each section
-says what was run and what was not. A figure marked "bench" comes from one of the committed decks below, run
-through `signoff sim` on a configuration that lists only these two benches (kind models, the tt / ss / ff corners of
-the locked limits file). A figure marked "scratch" comes from a deck that is not committed.
+says what was run and what was not. Every figure below comes from the transistors (the leaves' schematic netlists,
+0.15 fF per net and the estimated wire loads) in one of the committed block benches of signoff/halswing.toml,
+block_rx_amp, block_rx_frontend and block_rx_sizes (`signoff sim signoff/halswing.toml BENCH --corner c`, at the
+tt / ss / ff corners of the locked limits file; `make blocks CORNER=c` runs them all), or in the sign-off bench
+rx_trim, and names its bench and corner. Figures of earlier cuts that no bench remakes were removed.
 
 ## Cells
 
@@ -25,120 +27,189 @@ CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7.
 
 rx_restore is one inverter: pmos_lvt 6 fins, nmos_lvt 4 fins.
 
+Both are drawn by hand with wires (tests/test_schematics.py holds each to its netlist before the redraw). rx_amp:
+the main inverter at the left, its pull-up above its pull-down; beside the pull-up the six p legs side by side (each
+a column: the code switch at vdd, its input device below it towards out), beside the pull-down the six n legs (input
+device at out, the code switch at vss below it); in enters at the left and runs to every input gate, out is one
+wire through all the drains to the right edge; the vdd and vss rails are drawn wires across the top and bottom; each
+code bit's label sits at its switch's gate, its port at the top (c6..c11) or bottom (c0..c5) edge with its 0.15 fF;
+the ib diode at the left. rx_restore: one inverter, pull-up above pull-down, in at the left, out at the right.
+
 ## Benches
 
-- `benches/blocks/rx_amp_dc.sp`
-  - Method: the threshold of each code 0..12 is read as the operating point of an rx_amp whose input is tied to its
-    output (the input = output crossover), one .op per code. The gain comes from .tf on a second rx_amp biased at
-    that threshold. The amplifier's current is read from its own supply.
-  - Prints: vth_code0_mv .. vth_code12_mv, range_lo_mv, range_hi_mv, vth_min_mv, vth_max_mv, lsb_min_mv, lsb_max_mv,
+Three block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark),
+plain ngspice decks that signoff runs at the corner it is given: its header supplies the models, temperature, vdd,
+res_scale, cap_scale and wire_scale (`--at wire_scale=2` doubles every wire load), the leaves' netlists and the kit's
+own netlists of the inverters; no deck keeps a copy per corner, and none uses .measure.
+
+- block_rx_amp, `benches/blocks/rx_amp_dc.sp` (DC)
+  - The data rx_amp (input from a source, own supply) into 0.554 fF, rx_restore and 0.924 fF; the clock replica's
+    rx_amp on the same iref net (10 uA through the two diodes, as in spice/halswing_slice.sp), input tied to output.
+  - The threshold of each code 0..12 is the replica's operating point (the input = output crossover), one .op per
+    code; the gain is .tf of the data amplifier with its input at that threshold; the current is the replica's own
+    supply current at its threshold.
+  - The matched buffer rx_clkbuf that rx_restore drives in the slice is not in this deck: at DC its gates draw
+    nothing, and with it the operating point at the threshold (amplifier, restore and the buffer's inverters all near
+    their switching points) failed to converge at some codes.
+  - Prints: vmid_mv, vth_code0_mv .. vth_code12_mv (minus vdd/2), range_lo_mv, range_hi_mv, lsb_min_mv, lsb_max_mv,
     lsb_mid_mv, code_at_mid, vth_mid_err_mv, idd_ua, idd_max_ua, gain_vv, gain_min_vv.
-- `benches/blocks/rx_frontend_tran.sp`
-  - Stimulus: a PWL of vdd/2 +- 60 mV with 20 ps edges, PRBS7, 200 bits at 8 Gb/s. It drives 50 ohm and then the
-    lumped line, with quiet neighbours.
-  - Chain: rx_amp -> 0.6 fF -> rx_restore -> 2 fF + two kit INVx2. These are the wire loads of `spice/rx_slice.sp`;
-    the first estimate had been about 1 fF on the restore output.
-  - The deck first finds the code nearest vdd/2. It does this on a second rx_amp on the same iref net, wired in unity
-    feedback. Then it runs the transient.
-  - Prints: delay_ps (rxpad to restore output), delay_rise_ps, delay_fall_ps, dcd_ps, eye_width_ui (restore output
-    at vdd/2, folded on the 125 ps UI), jitter_pp_ps, far_jitter_pp_ps, edges_checked, edges_missing, idd_avg_ua,
-    bits_simulated, eyecheck_fail.
-- Self-check of the eye measurement (eyecheck_fail, must be 0). On each run the same control code also runs on
-  signals whose answers are known:
+  - Alternatives, clearly marked in the deck, each on its own nets: rx_amp's devices with a mirrored nmos footer of
+    4 or 12 fins under all n devices (two instances sharing 10 uA, then 20 uA): alt_f4_*, alt_f12_*; 2+2-fin
+    inverters of each flavour at their own threshold: alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*.
+- block_rx_frontend, `benches/blocks/rx_frontend.sp` (transient, 200 bits of PRBS7 at 8 Gb/s, 1 ps steps)
+  - The line as the lane has it: the generated channel (three lines, `make channel`), a 150 fF bump at each end of
+    each line. Each line is driven through a real source impedance with real edges: a PWL of its bits (15 ps edges)
+    into a kit INVx2 and four kit INVx8, then 220 ohm to the near bump, which 120 ohm to each rail hold at vdd/2
+    (about 50 ohm, about +-60 mV). Both neighbours carry their own PRBS7 and end in an rx_amp and rx_restore.
+  - The receive half as spice/rx_slice.sp connects it, with its wire loads (from the floorplan): rxpad 5.148 fF,
+    rx_amp (own supply), 0.554 fF, rx_restore, 0.924 fF, rx_clkbuf (the restore's real load), d 1.845 + 28.183 fF
+    (the spine's replica), db nothing, two rx_saff clocked at 4 GHz (kit inverters) near the middle of the eye at
+    d, q 1.107 fF and a kit INVx1 each. The clock replica's rx_amp shares iref and gives each
+    code's threshold (input tied to output) before the transient, which runs at the code nearest vdd/2.
+  - Prints: code_used, vth_used_mv, delay_ps, delay_rise_ps, delay_fall_ps, dcd_ps, eye_width_ui, jitter_pp_ps (at
+    the restore output), d_delay_ps, d_dcd_ps, d_eye_width_ui, d_jitter_pp_ps (at the flop input d, through
+    rx_clkbuf), flop_phase_ui, far_jitter_pp_ps, far_eye_width_ui (at rxpad), rx_swing_mv, rx_level_mv,
+    edges_checked, edges_missing, idd_avg_ua, bits_simulated, eyecheck_fail.
+- block_rx_sizes, `benches/blocks/rx_sizes.sp` (transient, as block_rx_frontend)
+  - Five receive halves on one line's rxpad, each with its own replica, iref and code nearest vdd/2: the design,
+    and the alternatives (marked so in the deck) of rx_amp with its main inverter at 5 n / 7 p or 10 n / 14 p fins
+    and of rx_restore at 3 n / 4 p or 6 n / 8 p fins. Each restore drives an rx_clkbuf with d's loads; two kit INVx1
+    stand in for the flops' d inputs. The five amplifier inputs load rxpad more than in the slice, so the copies
+    are compared with each other; block_rx_frontend gives the design's own figures.
+  - Prints, per copy (d0_, a57_, a1014_, r43_, r86_): code, vth_mv, eye_ui, jpp_ps, delay_ps, dcd_ps, d_eye_ui,
+    idd_ua; then edges_missing, bits_simulated, eyecheck_fail.
+- Self-check of the eye measurement (eyecheck_fail, must be 0) in both transient decks: the same control code also
+  runs on signals whose answers are known:
   - a sine wave with a 30 ps delay;
   - a duty-cycle offset of +-10 ps, once of each sign (dcd -20 and +20 ps, eye 0.84 UI);
   - one group of late edges and one of early edges, in both orders (eye 0.80 UI);
   - a flat signal and a half-flat signal, which must read as missing edges and eye 0.
-- Four errors were planted in a scratch copy: rise and fall swapped, delay doubled, the latest edge taken from rising
-  edges only, and the missing-edge test removed. Each one raised eyecheck_fail (to 2, 3, 1 and 2).
-- Neither deck uses .measure.
-- Both decks include `build/netlist/rx_amp.spice` and `rx_restore.spice`. xschem comments out their top .subckt, and
-  signoff puts it back. To run a deck by hand with `scripts/ngspice.sh`, those two lines must be uncommented in a copy
-  of the netlists.
-- Neither deck sets a temperature; signoff's header does that.
+- The decks name the leaves (rx_amp, rx_restore, rx_clkbuf, rx_saff) and the kit inverters by name only; signoff
+  supplies them (the kit's inverters with their pins in the kit's order VSS VDD A Y).
 
-## Measured figures (bench: transistors, schematic, 0.15 fF per net)
+## Measured figures (transistors: schematic netlists, 0.15 fF per net, estimated wire loads)
 
-rx_amp_dc.sp:
+block_rx_amp (benches/blocks/rx_amp_dc.sp):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | vdd/2 (mV) | 350.0 | 332.5 | 367.5 |
-| threshold - vdd/2, codes 0 .. 12 (mV) | -32.0 -25.8 -19.9 -13.0 -8.2 -2.9 +0.9 +3.6 +7.6 +11.4 +17.0 +22.0 +27.4 | -29.0 -22.0 -15.2 -7.4 -1.9 +4.3 +8.6 +11.7 +16.3 +20.6 +27.0 +32.7 +38.9 | -35.4 -29.1 -23.1 -16.1 -11.3 -5.9 -2.1 +0.6 +4.7 +8.4 +14.1 +19.2 +24.7 |
+| threshold - vdd/2, codes 0 .. 12 (mV) | -32.0 -25.8 -19.9 -13.0 -8.2 -2.9 +0.9 +3.6 +7.6 +11.4 +17.0 +22.0 +27.4 | -29.0 -22.0 -15.3 -7.4 -1.9 +4.3 +8.6 +11.7 +16.3 +20.6 +27.0 +32.7 +38.9 | -35.4 -29.1 -23.1 -16.1 -11.3 -5.9 -2.1 +0.6 +4.7 +8.4 +14.1 +19.2 +24.7 |
 | smallest / largest step (mV), monotonic | 2.7 / 6.9 | 3.1 / 7.9 | 2.7 / 7.0 |
 | step about code 6, mean of 5-6 and 6-7 (mV) | 3.2 | 3.7 | 3.3 |
 | code nearest vdd/2, its error (mV) | 6, +0.9 | 4, -1.9 | 7, +0.6 |
 | amplifier current at threshold, code 6 / largest over codes (uA) | 42.3 / 62.8 | 32.2 / 47.4 | 64.8 / 96.1 |
 | gain at threshold, code 6 (V/V; the lowest of all codes) | 26.9 | 22.9 | 25.0 |
+| alternative 2+2-fin inverters at their threshold, gain (V/V) at current (uA): lvt / rvt / slvt | 27.1 at 10.0 / 38.6 at 3.5 / 17.0 at 19.5 | 23.1 at 7.6 / 34.8 at 3.1 / 14.2 at 13.9 | 25.3 at 15.5 / 35.6 at 5.6 / 16.2 at 28.9 |
 
-rx_frontend_tran.sp (200 bits simulated, 93 edges compared, none missing, eyecheck_fail = 0 at each corner):
+block_rx_frontend (benches/blocks/rx_frontend.sp; 200 bits simulated, 91 edges compared, none missing at the
+restore output, d or rxpad, eyecheck_fail = 0 at each corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | code used (nearest vdd/2), its threshold - vdd/2 (mV) | 6, +0.9 | 4, -1.9 | 7, +0.6 |
-| delay rxpad to restore output (ps), rise / fall | 41.2 (41.3 / 41.2) | 55.3 (50.8 / 59.8) | 27.9 (27.8 / 28.0) |
-| duty-cycle distortion, rise - fall delay (ps) | +0.1 | -9.0 | -0.3 |
-| eye width at the restore output (UI) | 0.950 | 0.815 | 0.979 |
-| jitter p-p at the restore output / at rxpad (ps) | 6.3 / 5.0 | 23.1 / 10.9 | 2.6 / 1.9 |
-| mean rx_amp current under PRBS (uA) | 27.0 | 25.8 | 41.1 |
+| swing at rxpad, max - min (mV); its mean - vdd/2 (mV) | 123.8; -3.4 | 109.8; -2.5 | 137.1; -3.5 |
+| eye width / jitter p-p at rxpad (UI / ps) | 0.894 / 13.2 | 0.739 / 32.7 | 0.949 / 6.3 |
+| delay rxpad to restore output (ps), rise / fall | 36.7 (37.8 / 35.5) | 51.8 (47.9 / 55.6) | 22.4 (22.6 / 22.1) |
+| duty-cycle distortion, rise - fall delay (ps) | +2.3 | -7.7 | +0.5 |
+| eye width / jitter p-p at the restore output (UI / ps) | 0.883 / 14.6 | 0.606 / 49.3 | 0.947 / 6.6 |
+| through rx_clkbuf to d (the flop input): delay (ps), dcd (ps), eye (UI) | 65.0, +0.3, 0.865 | 91.5, -10.6, 0.583 | 44.1, -1.0, 0.934 |
+| flops' clock edges in the fold at d (0.5 = middle of the eye) | 0.52 | 0.16 | 0.80 |
+| mean rx_amp current under PRBS (uA) | 27.1 | 27.5 | 38.5 |
 
-Scratch runs (not committed), with the same cells:
-- Mismatch: 30 fixed seeds at each corner, delvtrand = agauss(0, 15 mV/sqrt(nfin), 1) on all 27 transistors
-  (switches and diode included), thresholds by the same feedback .op.
-  - Code-6 sigma: 3.2 mV at each corner. Mean: +0.7 / +8.5 / -2.3 mV.
-  - Every seed was monotonic; the smallest step was 2.1 mV.
-  - The worst seed still spanned -28.7 / +22.3 mV about vdd/2 at tt (ss -25.7 / +33.8, ff -32.1 / +19.5).
-  - Residual offset: the first code above vdd/2 (what the lane's sweep picks) left at most 4.3 / 5.6 / 3.9 mV; the
-    nearest code left at most 2.1 / 3.4 / 2.0 mV.
-- Eye against threshold offset: the transient bench at ss with the code forced one step off.
-  - Code 5 (+4.3 mV): eye 0.820 UI, dcd +8.4 ps.
-  - Code 3 (-7.4 mV): eye 0.682 UI, dcd -24.9 ps.
-  - That is about 3 ps of duty-cycle distortion per mV at ss, set by the line's edge rate at rxpad. This is why the
-    step is kept near 3-8 mV rather than 10-12 mV.
-- wire_scale = 2 (every wire load and leaf cap doubled), code nearest vdd/2: eye 0.936 / 0.729 / 0.971 UI, delay
-  57.1 / 77.5 / 38.1 ps at tt / ss / ff. The first cut with 5 n / 7 p fins in the main inverter gave 0.612 UI at ss.
-- Both neighbours toggling (+-60 mV PRBS7 at other phases, through 1 kohm) at ss: eye 0.730 UI, jitter p-p at
-  rxpad 18.0 ps, no edge missing.
+The line's own jitter at rxpad dominates: the front end adds 1.4 / 16.6 / 0.3 ps p-p, most at ss, where the line's
+edges are slowest (the ss source inverters, res_scale and cap_scale 1.15) and the amplifier's gain lowest. The
+lane's receiver bump eye at ss is of the same size (0.729 UI, bench lane at ss, the CI run that signoff/pending
+names). The flops' clock phase is fixed in the deck at the middle of tt's eye at d; at ss it falls 0.16 UI after
+d's crossings (d is 26 ps later than at tt), at ff 0.80 UI (21 ps earlier).
+
+
+block_rx_sizes (benches/blocks/rx_sizes.sp): the design and the alternatives side by side on one line at ss (the
+corner where the eye is narrowest), each at its own code nearest vdd/2; 200 bits, none missing, eyecheck_fail = 0.
+The five amplifier inputs on rxpad make the line slower than in block_rx_frontend (the design's eye 0.590 here).
+
+| copy | code, threshold - vdd/2 (mV) | eye at restore output (UI) | jitter p-p (ps) | delay (ps) | dcd (ps) | eye at d (UI) | amplifier current (uA) |
+|---|---|---|---|---|---|---|---|
+| design: main 7 n / 10 p, restore 4 n / 6 p | 4, -1.9 | 0.590 | 51.2 | 52.2 | -8.1 | 0.567 | 27.6 |
+| main 5 n / 7 p (alternative) | 5, +1.8 | 0.633 | 45.9 | 63.0 | +5.7 | 0.615 | 19.0 |
+| main 10 n / 14 p (alternative) | 4, +0.2 | 0.689 | 38.9 | 45.7 | -0.1 | 0.667 | 37.2 |
+| restore 3 n / 4 p (alternative) | 4, -1.9 | 0.612 | 48.5 | 54.5 | -6.1 | 0.588 | 27.5 |
+| restore 6 n / 8 p (alternative) | 4, -1.9 | 0.597 | 50.4 | 51.2 | -6.6 | 0.578 | 27.7 |
+
+Each copy's residual offset at its nearest code sets the sign and much of the size of its duty-cycle distortion
+(the design at -1.9 mV: -8.1 ps; the 5/7 copy at +1.8 mV: +5.7 ps; the 10/14 copy at +0.2 mV: -0.1 ps), and so
+of its eye: at nominal wires this bench does not put the
+design ahead of the 5 n / 7 p amplifier or of the 3 n / 4 p restore; the 10 n / 14 p amplifier, at the smallest
+offset and 1.35 times the current, is the widest.
+With every wire load doubled (`--at wire_scale=2`, ss; 200 bits, eyecheck_fail = 0, edges_missing = 5, all at the
+5 n / 7 p copy's d), the same copies at the same codes:
+
+| copy | eye at restore output (UI) | jitter p-p (ps) | delay (ps) | dcd (ps) | eye at d (UI) | amplifier current (uA) |
+|---|---|---|---|---|---|---|
+| design | 0.416 | 73.0 | 69.7 | -11.9 | 0.320 | 28.3 |
+| main 5 n / 7 p | 0.140 | 107.5 | 82.1 | +4.0 | 0 (edges lost at d) | 19.6 |
+| main 10 n / 14 p | 0.635 | 45.6 | 61.5 | -1.1 | 0.604 | 37.9 |
+| restore 3 n / 4 p | 0.395 | 75.6 | 74.1 | -10.3 | 0.243 | 28.2 |
+| restore 6 n / 8 p | 0.462 | 67.2 | 66.6 | -9.0 | 0.406 | 28.4 |
+
+So with doubled wires at ss, on this line (four amplifier inputs heavier than the slice's), the design's eye at the
+flop input is 0.320 UI; of these sizes only the 10 n / 14 p amplifier keeps it above 0.5 UI (0.604), at 1.34
+times the design's current; 7 / 10 is well ahead of 5 / 7 there, and the larger restore helps. The leaves' sizes
+are not changed here (see Open).
+
+Mismatch (bench rx_trim, 30 fixed seeds a corner, delvtrand = agauss(0, 15 mV/sqrt(nfin), 1) on all 29 transistors
+of rx_amp and rx_restore, the threshold trimmed against tx_rstring's vmid as the sequencer trims):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| code-6 threshold - vmid: mean, sigma (mV) | +0.72, 3.28 | +8.48, 3.30 | -2.30, 3.25 |
+| smallest / largest step over all seeds (mV); seeds not monotonic | 2.14 / 8.47; 0 | 2.53 / 9.51; 0 | 2.18 / 8.48; 0 |
+| narrowest range of a seed, code 0 / code 12 - vmid (mV, from its per-seed lines) | -28.7 / +22.3 | -25.7 / +33.8 | -32.1 / +19.5 |
+| threshold after the trim - vmid, over the seeds (mV) | -5.0 to +0.2 | -6.2 to +0.2 | -3.7 to -0.3 |
+| kept codes | 4 to 7 | 3 to 5 | 5 to 8 |
 
 ## Bias through ib
 
 The specification plans to lower the receiver's bias current later, so the amplifier's current was to be a mirror
-of iref. A scratch run tried a mirrored NMOS footer under all the n devices, with the final sizes, a 1-fin diode
-per instance, and iref of 10 or 20 uA shared by two instances:
+of iref. block_rx_amp keeps that alternative in its deck (marked as such): rx_amp's devices as drawn with a mirrored
+nmos footer under all the n devices, a 1-fin diode per instance, and iref of 10 uA (then 20 uA) shared by two
+instances (tt / ss / ff):
 - Footer of 4 fins (1:4):
-  - The amplifier's current fell to 17 uA at tt (42 uA without the footer).
-  - The n-leg steps fell to 0.2-1.5 mV.
-  - Code 0 stayed 56 (tt), 58 (ss) and 72 (ff) mV above vdd/2, so the trim cannot reach the line level.
-- Footer of 12 fins: code 0 was still 7 / 7 / 19 mV above vdd/2.
-- Doubling iref moved the code-6 threshold by 7 to 26 mV.
-- An earlier sizing tried a footer under the main nmos only, with the legs going straight to vss. The step between
-  codes 5 and 6 became 15 to 53 mV.
+  - The amplifier's current falls to 16.6 / 15.5 / 18.0 uA at code 6 (42.3 / 32.2 / 64.8 uA without the footer).
+  - The n-leg steps (codes 0..6) fall to 0.48-0.73 / 1.01-1.46 / 0.22-0.30 mV.
+  - Code 0 stays 56.0 / 57.9 / 72.3 mV above vdd/2, so the trim cannot reach the line level.
+- Footer of 12 fins: code 0 is still 6.7 / 6.8 / 19.2 mV above vdd/2 (n steps 2.2-3.5 / 2.9-4.9 / 1.5-2.1 mV).
+- Doubling iref moves the code-6 threshold by -20.4 / -19.3 / -26.0 mV (1:4) and -7.7 / -7.0 / -12.0 mV (1:12).
+- A footer under the main nmos alone was tried at an earlier sizing; no bench remakes it, and it is not kept here.
 
 The footer takes over the n side of the trim. A saturated tail sets the n current whatever the n legs are, and the
 threshold becomes the pmos's gate voltage at that current. So rx_amp keeps the ib port with a diode that only draws
-iref, and its current is set by its own devices (42 uA at tt, code 6). That current costs about 30 uW, or 3.7 fJ/bit
-at 8 Gb/s, for the data amplifier.
+iref, and its current is set by its own devices (42.3 uA at tt, code 6, block_rx_amp; 27.1 uA mean under PRBS7,
+block_rx_frontend at tt). At 0.7 V the latter is about 19 uW, or 2.4 fJ/bit at 8 Gb/s, for the data amplifier.
 
 ## Design failures met (for docs/failures.md)
 
-- Footer mirror of iref in rx_amp: the n-side trim died (steps 0.2-1.5 mV, code 0 56-72 mV above vdd/2), and the
-  threshold moved 7-26 mV per doubling of iref. Cause: a saturated tail fixes the n current, so the n legs stop
-  mattering. Fix: a diode-only ib port; the amplifier's current is the inverter's own.
-- Footer under the main nmos only: a 15-53 mV step between codes 5 and 6. Cause: the first n leg adds unlimited
-  current beside a current-limited main device. Fix: as above.
-- Threshold from a DC sweep with `meas when v(out)=v(in)`: in one mismatch seed, one code read 116 mV off. Cause:
+- Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
+  mV above vdd/2 at 1:4), and the threshold moves 7-26 mV per doubling of iref. Cause: a saturated tail fixes the n
+  current, so the n legs stop mattering. Fix: a diode-only ib port; the amplifier's current is the inverter's own.
+- Threshold from a DC sweep with `meas when v(out)=v(in)`: in one mismatch seed, one code read far off. Cause:
   ngspice fell into gmin stepping in the middle of the sweep, and the measure caught a false crossing. Fix: read the
   threshold as the .op of an amplifier with its input tied to its output, one .op per code, with no sweep and no
   .measure.
-- First cut (main 3 n / 4 p fins, legs of 1-2 fins): 0.73 UI at ss. Cause: the nearest code left -3.8 mV of offset
-  (about 3 ps of distortion per mV at ss), and the amplifier was slow. Fix: a larger main inverter with graded legs.
-  5 n / 7 p gave 0.86 UI with 1 fF on the restore output.
-- 5 n / 7 p with the wire loads of spice/rx_slice.sp (0.6 fF after the amplifier, 2 fF after the restore): 0.85 UI
-  at ss, but 0.61 UI with those loads doubled. Cause: the 0.6 fF wire at the amplifier's output is as large as the
-  node's own capacitance. Fix: 7 n / 10 p and a 6/4 restore: 0.73 UI doubled, 0.815 UI nominal.
-- A restore of 2 p / 1 n fins gave 0.66 UI at ss with an earlier amplifier. Cause: too weak for the two INVx2 gates
-  and the wire. Fix: 6/4 fins (the best worst case of four loads and offsets, 0.75 UI, against 0.68 for 4/3 and 0.72
-  for 8/6).
+- Earlier cuts: a main inverter of 3 n / 4 p fins with legs of 1-2 fins, then 5 n / 7 p, and a restore of 2 p / 1 n
+  fins, each gave too narrow an eye at ss; the figures of those cuts came from decks that are not kept, and the
+  comparison that stands is block_rx_sizes' (main inverter 5/7, 7/10, 10/14 n/p; restore 3/4, 4/6, 6/8 n/p).
+- The DC bench's operating point at the threshold failed to converge at several codes (the gain read nan) with the
+  matched buffer rx_clkbuf behind the restore. Cause: at input = output the amplifier, the restore and the buffer's
+  inverters all sit near their switching points, a cascade of high gains. Fix: block_rx_amp leaves the buffer out
+  (its gates draw nothing at DC); block_rx_frontend runs the whole chain.
+- The transient decks' operating points while the replica steps through the codes: block_rx_sizes' failed at ss
+  at code 12 and block_rx_frontend's at ff at code 10 (nan on every node; ngspice's gmin and source stepping and its
+  transient op all failed), each with the data amplifiers stepping with the replicas. Fix: the replicas take their
+  own code bits, and the data amplifiers (whose chains carry the buffers and flops) stay at code 6 until the
+  transient, which runs both at the code found.
+- Kit inverters in a deck run by signoff: signoff supplies the kit's own netlists, whose pins are VSS VDD A Y (not
+  the A VDD VSS Y of build/kit/kit_cells.spice); a first run with the latter order was wrong and stopped.
 - ngspice control-language traps:
   - `vector(n)` holds 0 .. n-1, not zeros; an unset check vector counted 3 false failures. Use `0*vector(n)`.
   - A `let` after an analysis puts the vector in that analysis's plot, and it is not found after the next analysis.
@@ -148,19 +219,34 @@ at 8 Gb/s, for the data amplifier.
 
 ## Not run
 
-- The rx_trim bench (the threshold after the thermometer sweep against the reference, over 30 seeds) is not written
-  here. The mismatch figures above come from scratch runs.
 - The restore-referred threshold (the input at which the restore output crosses vdd/2) is not printed. The bench
   gives the amplifier's crossover, as in the paper's Section 4.
-- Not run at all: the real rx_saff as load (two kit INVx2 stand in for it), the project's channel model (the lumped
-  line stands in for it), the lane, noise, supply noise, and temperatures other than the three corners.
-- Aggressor neighbours ran in scratch at ss only; wire_scale = 2 ran in scratch at the three corners.
+- Not run in these benches: the lane, noise, supply noise, temperatures other than the three corners' own, and a
+  transient with the threshold forced off the line's level (the duty-cycle distortion per mV of offset). In
+  block_rx_sizes two kit INVx1 stand in for the flops' d inputs; block_rx_frontend has the real rx_saff.
+  In the slice rx_restore drives the data's matched rx_clkbuf (and the clock's), not the flops: the receiver clock
+  benches block_rx_saff and block_rx_clkbuf run it so, with its wire, fed by a kit INVx1 in rx_amp's place. There its
+  output's edges are 10.0 / 15.5 / 7.2 ps rising and 11.5 / 17.2 / 8.5 ps falling (10-90 %, tt / ss / ff,
+  block_rx_clkbuf; transistors), its duty 51.2 / 52.0 / 50.9 %; see the receiver clock notes.
+- block_rx_sizes ran at ss only (nominal and doubled wire loads), the corner where the eye is narrowest; not at tt
+  and ff, for lack of time (a run takes 15 to 30 minutes). block_rx_frontend was not run with doubled wire loads
+  at the floorplan's loads (spice/rx_slice.sp's present ones); an earlier run at the previous estimates is not kept.
+- The comparisons of earlier cuts (a 3 n / 4 p main inverter, a 2 p / 1 n restore, an slvt amplifier's eye, the eye
+  with the code forced one step off, a footer under the main nmos alone) are not remade: their figures are gone.
 
 ## Open
 
 - The lane's trim stops at the first code whose threshold lies above the reference, so up to one step of offset
-  remains (at most 5.6 mV in the scratch mismatch run). At ss that code (code 5 at nominal) gave 0.82 UI at the
-  restore output. A code 7 mV below gave 0.68 UI. The lane's eye row is at the flop input (at least 0.5 UI).
+  remains (bench rx_trim: after the trim every threshold within -5.0 to +0.2 / -6.2 to +0.2 / -3.7 to -0.3 mV of
+  vmid). block_rx_frontend runs at the code nearest vdd/2 instead. The lane's eye row is at the flop input (at
+  least 0.5 UI); block_rx_frontend's eye at d is 0.865 / 0.583 / 0.934 UI.
+- The sizes: block_rx_sizes at ss does not put the drawn 7 n / 10 p main inverter or the 6 p / 4 n restore ahead of
+  their alternatives at nominal wires; the 10 n / 14 p main inverter gives the widest eye at both wire scales
+  (0.689 / 0.635 UI at the restore output against 0.590 / 0.416) at 1.35 times the current, and with doubled wires
+  the design's flop input keeps 0.320 UI on that (heavier) line. The lane's open rows at ss with doubled wires (signoff/pending) point the
+  same way. A larger main inverter (and restore) is the next step to weigh against the current; the legs would need
+  their steps checked again, as the main ratio sets the code-6 threshold.
 - Lowering the receiver's bias current later needs a different topology from a footer under this trimmed inverter,
   for example trim legs that act on the mirror. The ib port and its diode are in place for it.
-- A limit row on rx_frontend_tran's eyecheck_fail (max 0) would keep the measurement's own checks in CI.
+- No row reads the block benches, so `signoff run` does not run them: `make blocks CORNER=c` does. A row on
+  block_rx_frontend's eyecheck_fail (max 0) would keep the measurement's own checks in CI.
