@@ -5,21 +5,30 @@ V {}
 S {}
 E {}
 T {rx_demux2: ports d ck2 ck2b q0 q1 vdd vss (no added port). 1:2 demultiplexer of one flop's 4 Gb/s output: two
-static master-slave C2MOS flops on d. A local inverter (NIn/NIp, 1/1 fins) makes db, which feeds both flops.
+static master-slave C2MOS flops on d, drawn as two rows, q0's above and q1's below, each left to right: master, its
+hold, slave, its hold, output inverter; ck2 on the rails above q0's row and below q1's, ck2b on the two between.
+A local inverter (NIn/NIp, 1/1 fins) at the left makes db, which feeds both flops.
 q0: master M0 (p clock ck2, n clock ck2b) transparent while ck2 is low, slave S0 transparent while ck2 is high, so
 q0 takes d at the rising edge of ck2. q1: master M1 transparent while ck2 is high, slave S1 while ck2 is low, so q1
 takes d at the falling edge of ck2. Output inverters (NO0, NO1, 1/1) restore the sense (q = d) and drive rxd and
-its 3 fF of wire. Data and clocked devices 2 fins each (clocked devices at the output node, data devices at the
+its 2.309 fF of wire. Data and clocked devices 2 fins each (clocked devices at the output node, data devices at the
 rails; first-cut sizes, checked, not swept).
 Static hold: each latch has a clocked feedback inverter (1-fin stacks, on only while its latch is opaque, so it
 never fights the input): M0 from m0n = not m0 (NK0n/NK0p, 1/1), S0 from q0, M1 from m1n (NK1n/NK1p), S1 from q1.
-Reasons: the first cut was dynamic, and its held nodes drooped by up to 114.5 mV (ss, 100 C) within their 250 ps;
-and its floating nodes left the lane's DC operating point singular. Each demux puts 12 fins on ck2 and 12 on ck2b
-(6 n, 6 p each), which sets the divider's load for eight bits (spice/halswing_slice.sp, rx_clkload).
+Reasons: the first cut was dynamic: its held nodes drooped within their 250 ps, and its floating nodes left the
+lane's DC operating point singular. Each demux puts 12 fins on ck2 and 12 on ck2b (6 n, 6 p each), which sets the
+divider's load for eight bits (spice/halswing_slice.sp, rx_clkload7).
 The demux's clock edge comes about 125 ps plus the divider's delay after the flop's clock edge, in the middle of the
-flop's 250 ps output bit, so its own timing is not critical.
-Figures of the dynamic first cut at tt/ss/ff from benches/blocks/rx_clock_tran.sp (rx_clock_tt/ss/ff.sp): 0/0/0 errors
-of 40/40/40 bits; that bench was not rerun with the static latches, which the transistor lane (bench lane) runs.
+flop's 250 ps output bit, so its own timing is not critical; the margins below measure how far it is from critical.
+Figures, tt/ss, from bench block_rx_demux2 (benches/blocks/rx_demux2.sp through signoff sim), transistors (the leaves'
+schematic netlists), after a real rx_saff on PRBS7 at 8 Gb/s, clocked by the real rx_div2 behind the real rx_clkbuf
+with eight bits' clock load, each rxd with 2.309 fF and a kit inverter: 0/0 errors of 32 bits (two demuxes); qa's last
+crossing before the capturing ck2 edge 138.8/144.3 ps, its next crossing after it 106.0/98.9 ps (worse of q0 and q1);
+margins, how much later or earlier qa can come with every bit of q0 and q1 right: setup 105.0/95.0 ps, hold
+126.9/131.2 ps (bisections to 5 and 4.4 ps); so the demux's own setup time is 36.0/53.7 ps and its hold time
+-20.9/-27.7 ps; ck2 edge to q0 48.9/70.5 ps, to q1 45.5/69.7 ps; held nodes within 54.9/72.0 mV of their rails in
+their hold phases (clock feedthrough); the two demuxes draw 11.5/12.1 uA. At ff the bench's run is void: one hold-side
+sweep run stopped (ngspice: timestep too small), so no ff figure is given here.
 lvt, l = 20n. Every internal net carries 0.15 fF.} 1850 -300 0 0 0.25 0.25 {}
 T {path 0: q0 takes d at the rising edge of ck2} 180 -330 0 0 0.3 0.3 {}
 T {master M0 (open while ck2 is low)} 180 -280 0 0 0.2 0.2 {}

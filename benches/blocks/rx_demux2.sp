@@ -151,8 +151,8 @@ let nrun = 12
 let r = 0
 while r < nrun
   * the run's shift and length
-  * par: the run's shift, length and number of checked 500 ps windows (in the const plot, so that the analysis's
-  * own plots see them)
+  * par: the run's shift, length, number of checked 500 ps windows and last time point (in the const plot, so that
+  * the analysis's own plots see them)
   let par[0] = 0
   let par[1] = 6n
   let par[2] = 8
@@ -178,10 +178,13 @@ while r < nrun
   end
   let tend = par[1]
   tran 0.5p $&tend 0 0.5p uic
+  * the run's last time point, before linearize (which fills the grid to the stop time even after an abort)
+  let nt = length(time)
+  let par[3] = time[nt-1]
   linearize v(ck) v(ckb) v(ckf) v(ckbf) v(ck2) v(ck2q) v(d) v(qa) v(qb) v(rxd0) v(rxd1) v(rxd2) v(rxd3) v(xdma.net3) v(xdma.net8) v(xdma.net14) v(xdma.net19) v(vdm) vdm#branch
   let n = length(time)
   let shv = par[0]
-  let short = time[n-1] lt par[1] - 1p
+  let short = par[3] lt par[1] - 1p
   let res[17] = res[17] + short
   let nj = par[2]
   let dt = time[1] - time[0]

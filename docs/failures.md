@@ -65,14 +65,14 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   as the operating point of an amplifier with its input tied to its output.
 - First cut (main 3 n / 4 p fins): 0.73 UI at ss at the restore output. Cause: a coarse trim left -3.8 mV of offset
   (about 3 ps of duty-cycle distortion per mV at ss) and the amplifier was slow. Fix: a larger main inverter (7 n /
-  10 p) with graded legs; 0.815 UI at ss (rx_frontend_tran bench).
+  10 p) with graded legs; 0.815 UI at ss (the rx_frontend_tran bench of that cut, since replaced by block_rx_frontend).
 - 5 n / 7 p fins: 0.61 UI at ss with the wire loads doubled. Cause: the 0.6 fF wire at the amplifier's output is as
   large as the node's own capacitance. Fix: 7 n / 10 p and a 6/4-fin restore (0.73 UI doubled).
 - A 2 p / 1 n restore gave 0.66 UI at ss. Cause: too weak for two flop inputs and the wire. Fix: 6/4 fins.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
-  within their 250 ps (rx_clock_tran bench; no bit error), and their floating nodes made the DC operating point of
+  within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
   any deck holding them singular or nearly so. Fix: a clocked feedback inverter on every latch (1-fin stacks, on
   only while the latch is opaque), so every node is driven at DC.
 - The operating point of the rx_clock bench did not converge (gmin and source stepping failed; the transient op
@@ -284,6 +284,24 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - block_tx_rstring kept its resting taps as `let` vectors, which the next `reset` dropped. Fix: `set` variables.
 - A `meas` inside a control loop printed under its own name, which signoff read as a figure. Fix: each such
   measure's output goes to /dev/null.
+- block_rx_div2's first run never reached ck: the kit inverters wired as build/kit's A VDD VSS Y (signoff's copies
+  take VSS VDD A Y). Fix: signoff's order, no include of build/kit.
+- block_rx_demux2: a vector made by `let` after a `tran` is not seen from the plot that `linearize` makes. Fix: such
+  values live in vectors of the const plot made before the first analysis, set by index.
+- block_rx_demux2 read a false droop of 350 mV: its hold windows came from ck2q crossings left over from the loop over
+  the two demuxes. Fix: they come from ck2's own crossings.
+- block_rx_demux2's sweep run at a shift of -131.25 ps stopped with "Timestep too small" at tt under the default
+  integration; with the gear method tt and ss run, but at ff the same run still stops, so signoff voids the ff run
+  and rx_demux2's text has no ff figure (open: a sweep span that avoids that step, rerun at every corner). The
+  deck's check for a run that ends early read 0 because `linearize` pads an aborted run to its stop time; the check
+  was mended after the tt and ss runs (it changes no figure of a complete run).
+- The decks of rx_div2 and rx_demux2 probe xschem's names of unlabelled inner nets (net2, net11, ...); a probe_ok
+  figure fails if a later redraw renames them.
+- rx_amp's figures: the DC operating point did not converge with rx_clkbuf behind the restore (the whole cascade sits
+  near its switching points). Fix: block_rx_amp leaves the buffer out (at DC its gates draw nothing). In the
+  transient decks the operating points of the code loop failed (block_rx_sizes at ss, code 12; block_rx_frontend
+  at ff, code 10). Fix: the replicas take their own code bits and the data amplifiers stay at code 6 until the
+  transient.
 - The levels' wire loads changed while the block benches were being written (the floorplan's): every block figure
   quoted in a leaf's text was remade on the floorplan's loads.
 

@@ -170,6 +170,101 @@ Reading the table:
 - The earlier deck's flop figures (by the better direction, with the flop's d driven by kit inverters) are not
   comparable and were removed with it.
 
+## rx_div2 and rx_demux2, static: block benches
+
+Both run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make blocks CORNER=C`), one deck each with the
+corner from signoff's header; transistors (the leaves' schematic netlists), the kit's own INVx1/INVx2 netlists from
+signoff (pins VSS VDD A Y), the wire loads of `spice/` (28.183 fF on each clock spine, 0.924 fF at the buffer's input,
+1.845 fF on d, 1.107 fF on qa and qb, 2.309 fF on each rxd). Time step 0.5 ps, every run from t = 0 with uic, no
+.measure.
+
+- block_rx_div2, `benches/blocks/rx_div2.sp`: a 4 GHz PULSE (0 / vdd, 15 ps edges) through kit INVx1 -> INVx2 into
+  the real rx_clkbuf, then rx_div2 (alone on its supply). Load as in `spice/halswing_slice.sp` and `spice/rx_slice.sp`:
+  the spine on each of ck ckb ck2 ck2b ck2q ck2qb, rx_clkload7 (included from halswing_slice), the real bit's two
+  rx_saff (d at vss) and two rx_demux2 (each rxd with a kit INVx1). Three runs: from every node at 0 V (the figures,
+  16 ck periods); from the loop state xa = 1, xb = 0 with the clock stopped low for 2 ns; from the opposite state
+  with the clock stopped high for 2 ns (the clock of these two is three bench sources in series ahead of the kit
+  inverters). The loop nodes are probed by the names xschem gives them (net2 = xa, net11 = xab, net7 = xb, net12 =
+  xbb); probe_ok checks them against the outputs they drive. 4 to 6 minutes a corner here.
+- block_rx_demux2, `benches/blocks/rx_demux2.sp`: the same clock tree for the demuxes; the real bit's two rx_saff on a
+  second, identical tree whose source is delayed by sh, sampling PRBS7 at 8 Gb/s (PWL, 15 ps edges, kit INVx1 ->
+  INVx2, delayed with the flops by sh); their q into xdma (ck2, ck2b) and xdmb (ck2q, ck2qb), each rxd with a kit
+  INVx1. A 1.5 ns run sets the data's delay so that d crosses midway between sampling edges; the nominal run (sh = 0)
+  checks 32 bits and measures the time qa leaves the demux before and after its ck2 edges; then sh is bisected later
+  (0 to 160 ps, 5 runs, to 5 ps) and earlier (0 to 140 ps, 5 runs, to 4.4 ps), a run passing when every q0 and q1
+  bit of xdma is the bit its flop took at its sampling edge. The margin is how far qa can move against ck2; the
+  demux's own setup and hold time is the time available less the margin. Gear integration (with the trapezoidal
+  rule one sweep run stopped with "timestep too small"). 20 to 30 minutes a corner here.
+
+Figures, block_rx_div2 (transistors, schematic netlists, through signoff sim; run 0 over 16 ck periods):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| output edges missing or extra (run 0) | 0 | 0 | 0 |
+| ck fall to ck2 rise / fall (ps) | 47.2 / 44.6 | 69.0 / 64.2 | 34.9 / 33.1 |
+| ck fall to ck2b rise / fall (ps) | 55.4 / 56.6 | 80.2 / 80.8 | 41.6 / 42.5 |
+| ck rise to ck2q rise / fall (ps) | 55.9 / 57.5 | 80.7 / 81.3 | 42.0 / 43.4 |
+| ck rise to ck2qb rise / fall (ps) | 44.8 / 41.6 | 65.6 / 60.2 | 32.9 / 30.6 |
+| duty ck2 / ck2b / ck2q / ck2qb | 0.495 / 0.503 / 0.503 / 0.494 | 0.490 / 0.501 / 0.501 / 0.489 | 0.496 / 0.502 / 0.502 / 0.495 |
+| quadrature error, ck2q - ck2 - 125 ps, rising / falling (ps) | 6.4 / 10.6 | 8.2 / 13.7 | 5.4 / 8.5 |
+| complement skew ck2/ck2b, ck2q/ck2qb (ps, larger sign) | 10.9, 14.3 | 16.0, 20.5 | 8.4, 11.4 |
+| slowest 10-90 % rise / fall of the four outputs (ps) | 40.3 / 39.4 | 65.8 / 59.9 | 26.8 / 27.3 |
+| ck at the divider: 10-90 % rise / fall (ps), duty | 13.4 / 12.6, 0.508 | 21.6 / 19.2, 0.514 | 9.1 / 8.9, 0.506 |
+| held xa, xb: worst distance from rail in the hold phase (mV) | 23.0 | 41.8 | 12.9 |
+| clock stopped 2 ns low / high: wrong edges after the restart | 0 / 0 | 0 / 0 | 0 / 0 |
+| held node over the stop, low / high: worst distance from rail (mV) | 0.4 / 1.3 | 0.9 / 6.2 | 0.2 / 0.6 |
+| ck2 phase, runs 0 / 1 / 2 (0: ck2 rises after the first window period's ck fall, 1: after the next) | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 |
+| ck2q a quarter period after ck2, runs 1 and 2 | yes, yes | yes, yes | yes, yes |
+| rx_div2's mean current (uA) | 216 | 225 | 209 |
+
+Reading it: the static divider divides at every corner and keeps its state through a 2 ns stop of the clock, low or
+high, its held node within 6.2 mV of the rail. It has no reset: from the two opposite loop states it runs in the two
+opposite phases, so the phase is set at power-up, not by the circuit; ck2q lags ck2 by a quarter period in both, and
+the receiver's alignment takes the bit order as it comes. ck2b and ck2q lag by the 1-fin inverter that makes them
+(xab from xa, xbb from xb): complement skew up to 20.5 ps and quadrature error up to 13.7 ps at ss. The outputs' 10-90 %
+edges reach 66 ps at ss (the 16/20 drivers into eight bits' demux clocks and the spine).
+
+Figures, block_rx_demux2 (transistors, schematic netlists, through signoff sim). The ff run is void for signoff: its
+fourth hold-side sweep run (sh = -131.25 ps) stopped with "timestep too small" at 4.32 ns (the same place where the
+trapezoidal rule had stopped at tt, before Gear was set) and was counted as failing, so its hold margin (and hold
+time) are bounds, not measurements; its other figures come from the runs that completed, and stand here only as such.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors / bits checked (rxd0..3, both demuxes); flop errors | 0 / 32; 0 | 0 / 32; 0 | 0 / 32; 0 |
+| xdma: qa's last crossing to the capturing ck2 edge, q0 / q1 (ps) | 141.0 / 138.8 | 148.7 / 144.3 | 137.2 / 135.8 |
+| xdma: the capturing ck2 edge to qa's next crossing, q0 / q1 (ps) | 106.0 / 108.5 | 98.9 / 103.6 | 109.8 / 111.5 |
+| xdmb (qb against ck2q), worse of q0 and q1: before / after the edge (ps) | 144.7 / 102.5 | 152.6 / 95.2 | 140.6 / 106.5 |
+| setup margin (ps), the output that failed first | 105.0, q0 | 95.0, q0 | 110.0, q0 |
+| hold margin (ps), the output that failed first | 126.9, both | 131.2, q1 | 122.5 or more (the aborted run) |
+| the demux's setup / hold time (ps) | 36.0 / -20.9 | 53.7 / -27.7 | 27.2 / -11.0 or less |
+| ck2 edge to q0 / q1, mean (ps); worst of both demuxes | 48.9 / 45.5; 54.9 | 70.5 / 69.7; 86.1 | 34.0 / 31.2; 37.7 |
+| held nodes m0 s0 m1 s1 of xdma: worst distance from rail in the hold phase (mV) | 54.9 | 72.0 | 46.3 |
+| the two demuxes' mean current (uA) | 11.5 | 12.1 | 11.5 |
+| data source to d (ps); the data delay set (ps) | 19.7; 294.5 | 27.2; 303.0 | 15.1; 289.6 |
+| runs that ended early | 0 | 0 | 1 (printed 0: the guard's fault, since fixed) |
+
+Reading it: every bit right at every corner; the demux's data leaves it at least 95 ps of setup margin and 127 ps of
+hold margin (tt, ss), against its own setup time of 36 to 54 ps and a negative hold time: its timing is not critical,
+and the divider's complement skew (up to 20.5 ps) and quadrature error do not come near it. The held nodes move up to
+72 mV from their rails at ss (clock feedthrough; the static latches restore them).
+Not run: the demux with a stopped clock, wire_scale = 2, mismatch; the ff run again with a changed sweep.
+
+Failures met by these two benches:
+- signoff replaces a deck's kit cells with the kit's own netlists, whose ports are VSS VDD A Y (build/kit's are
+  A VDD VSS Y): written in build/kit's order, the clock source's INVx1 never switched and ck stayed high. Fix: kit
+  instances in the order VSS VDD A Y, no include of build/kit.
+- ngspice control language: a vector first made by `let` after `tran` lives in that run's plot, and the plot that
+  `linearize` makes does not see it ("vector nk is not available"). Fix: values that cross runs live in const-plot
+  vectors made before the first analysis and set by index.
+- After `linearize` an aborted run's time vector reaches the stop time anyway, so the demux bench's check for a
+  short run read 0 at ff; it now takes the last time point before `linearize` (the figures of complete runs do not
+  change).
+- The demux bench's first held-node figure (350 mV) came from ck2q's crossings left over from the loop over the two
+  demuxes; the hold windows now come from ck2's own crossings.
+- The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while these benches ran; every
+  figure above is from runs with the new loads.
+
 ## Design failures met (for docs/failures.md)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss
