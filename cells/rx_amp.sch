@@ -15,41 +15,38 @@ Figures: transistors (the schematic netlists, 0.15 fF a net, the wire loads of s
 of the block benches block_rx_amp (benches/blocks/rx_amp_dc.sp), block_rx_frontend (rx_frontend.sp) and
 block_rx_sizes (rx_sizes.sp), and of the sign-off bench rx_trim, at tt / ss / ff where not said otherwise.
 
-N1 pmos_lvt nfin=10, N2 nmos_lvt nfin=7: the main inverter. The 10:7 ratio puts the code-6 threshold at vdd/2 at tt
-(block_rx_amp: +0.9 mV; ss +8.6, ff -2.1 mV). Gain at the threshold, code 6 (the lowest of the codes), 26.9 / 22.9 /
-25.0 V/V; current at the threshold, code 6, 42.3 / 32.2 / 64.8 uA (at most 62.8 / 47.4 / 96.1 uA, code 12)
-(block_rx_amp); mean current under PRBS7 27.1 / 27.5 / 38.5 uA (block_rx_frontend).
-Main inverter's size, block_rx_sizes at ss (the alternatives beside the design on one line, four amplifier inputs
-more on it than in the slice, each copy at its own code nearest vdd/2): eye at the restore output 0.590 UI for
-7 n / 10 p (code 4, -1.9 mV off vdd/2), 0.633 for 5 / 7 (+1.8 mV), 0.689 for 10 / 14 (+0.2 mV), at 27.6 / 19.0 /
-37.2 uA. Each copy's residual offset sets much of its duty-cycle distortion (-8.1 / +5.7 / -0.1 ps). With every
-wire load doubled (--at wire_scale=2) the eyes are 0.416 / 0.140 / 0.635 UI, at the flop input d 0.320 / 0 (edges
-lost) / 0.604 UI: there 7 / 10 is well ahead of 5 / 7. Still 7 / 10 is not the widest of these: 10 / 14 is, at
-1.35 times the current (the receiver front end's notes, Open).
-Front end (block_rx_frontend: the channel with both neighbours driven, PRBS7, rx_restore into the matched buffer
-rx_clkbuf and the two flops): delay from rxpad to the restore output 36.7 / 51.8 / 22.4 ps, duty-cycle distortion
-+2.3 / -7.7 / +0.5 ps, eye at the restore output 0.883 / 0.606 / 0.947 UI against 0.894 / 0.739 / 0.949 UI at rxpad.
+N1 pmos_lvt nfin=14, N2 nmos_lvt nfin=10: the main inverter. The 14:10 ratio puts the code-6 threshold at vdd/2 at
+tt (block_rx_amp: +0.1 mV; ss +7.7, ff -2.9 mV). Gain at the threshold, code 6, 26.9 / 22.9 / 25.0 V/V; current at
+the threshold, code 6, 59.8 / 45.6 / 91.7 uA (at most 81.6 / 61.8 / 124.9 uA, code 12) (block_rx_amp).
+Main inverter's size: block_rx_sizes at ss (the alternatives beside the design on one line, four amplifier inputs
+more on it than in the slice, each copy at its own code nearest vdd/2), run while 7 n / 10 p was the drawn size and
+10 n / 14 p its alternative (the same amplifier circuits on the same line as now): eye at the restore output 0.689
+UI for 10 n / 14 p (+0.2 mV off vdd/2 at its code), 0.590 for 7 n / 10 p (-1.9 mV), 0.633 for 5 / 7 (+1.8 mV), at
+37.2 / 27.6 / 19.0 uA; with every wire load doubled (--at wire_scale=2) 0.635 / 0.416 / 0.140 UI, and at the flop
+input d 0.604 / 0.320 / 0 UI (edges lost). 10 / 14 is kept for that margin at ss with doubled wires, where the
+transistor lane's flop-input eye was 0.478 UI at 7 / 10 (bench lane at ss, wire_scale 2, on the floorplan's loads),
+at 1.35 times the amplifier's current (about 1 fJ a bit more at tt, estimated from rx_amp's 2.76 fJ of the
+slice's 30.2 at 7 / 10).
+block_rx_frontend gives the front end's delay, duty-cycle distortion and eyes at these sizes (the receiver front
+end's notes).
 
 Trim legs. n leg i (c_i, 1 = on): input nmos_lvt, gate in, from out to its node, then the switch nmos_lvt, gate c_i,
 to vss. p leg j (c(6+j), 0 = on): input pmos_lvt, gate in, from out to its node, then the switch pmos_lvt to vdd.
 The switch sits at the rail, so an off leg puts only its input device's drain on out.
 Fins, input/switch: n c0 4/2, c1 3/2, c2 3/2, c3 2/1, c4 2/1, c5 1/1; p c6 1/1, c7 2/1, c8 2/1, c9 3/2, c10 3/2,
 c11 4/2. The thermometer turns c0 off first and c11 on last, so the legs switched at the ends of the range are the
-largest: this evens the steps (block_rx_amp: 2.7 to 6.9 mV at tt, 3.1 to 7.9 at ss, 2.7 to 7.0 at ff; monotonic;
-3.2 / 3.7 / 3.3 mV either side of code 6) and gives a range of -32.0 / +27.4 mV about vdd/2 at tt, -29.0 / +38.9
-at ss, -35.4 / +24.7 at ff. That covers the corners and mismatch: bench rx_trim (30 seeds a corner, 15 mV/sqrt(fins)
-on every transistor) gave a code-6 sigma of 3.28 / 3.30 / 3.25 mV, every seed monotonic (steps 2.14 to 8.47 mV at
-tt, 2.53 to 9.51 at ss, 2.18 to 8.48 at ff), every seed's range at least -28.7 / +22.3 mV about vmid at tt (ss
--25.7 / +33.8, ff -32.1 / +19.5), and after its trim every threshold within -5.0 to +0.2 mV of vmid at tt (ss -6.2
-to +0.2, ff -3.7 to -0.3). The step is kept well under 10 mV on purpose: a threshold off the line's level moves the
+largest: this evens the steps (block_rx_amp: 1.9 to 5.4 mV at tt, 2.2 to 6.2 at ss, 2.0 to 5.5 at ff; monotonic;
+about 2 to 3 mV either side of code 6) and gives a range of -25.3 / +20.5 mV about vdd/2 at tt, -21.4 / +31.0 at ss,
+-28.6 / +17.6 at ff. That covers the corners and mismatch: bench rx_trim (30 seeds a corner, 15 mV/sqrt(fins) on
+every transistor) trims every seed to vmid; its rows rx_trim_offset and rx_pretrim_offset hold its figures (the
+README's table names the run). The step is kept well under 10 mV on purpose: a threshold off the line's level moves the
 rising and falling crossings apart (duty-cycle distortion) by that offset over the line's slope at rxpad.
 
 N27 nmos_lvt nfin=1, diode at ib: it only draws the bench's reference current (10 uA shared by the data and the
 clock-replica rx_amp, about 5 uA each); the amplifier's current is set by its own devices. A mirrored nmos footer
-under the n devices (an alternative in block_rx_amp, these sizes) is not kept, since it takes the n side of the
-trim: at 1:4 of the diode the current fell to 16.6 / 15.5 / 18.0 uA but the n steps to 0.2 to 1.5 mV, and code 0
-stayed 56.0 / 57.9 / 72.3 mV above vdd/2; at 1:12 code 0 was still 6.7 / 6.8 / 19.2 mV above vdd/2 (no trim down to
-the line level at any corner), and doubling iref moved the code-6 threshold by 7.0 to 26.0 mV.
+under the n devices (an alternative in block_rx_amp at these sizes) is not kept, since it takes the n side of the
+trim: at 1:4 of the diode (block_rx_amp) the current fell to 17.6 / 17.0 / 18.5 uA, but the n steps to 0.10 to
+0.68 mV, and code 0 stayed 71.8 / 77.4 / 86.5 mV above vdd/2: no trim down to the line's level at any corner.
 lvt throughout: 2+2-fin inverters at their own threshold (alternatives in block_rx_amp, tt) gave 27.1 V/V at
 10.0 uA for lvt, 38.6 V/V at 3.5 uA for rvt (a third of the current, so a third of the drive at a like size) and
 17.0 V/V at 19.5 uA for slvt (two thirds of the gain at twice the current); no bench compares an slvt amplifier's
@@ -71,9 +68,9 @@ C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
 C {ipin.sym} -960 -140 0 0 {name=p15 lab=ib}
 C {iopin.sym} 820 -500 0 0 {name=p16 lab=vdd}
 C {iopin.sym} 820 0 0 0 {name=p17 lab=vss}
-C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=10}
+C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=14}
 C {lab_pin.sym} -580 -340 0 1 {name=l1 lab=vdd}
-C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=7}
+C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} -580 -190 0 1 {name=l2 lab=vss}
 C {pfet.sym} -400 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -420 -440 0 0 {name=l3 lab=c6}

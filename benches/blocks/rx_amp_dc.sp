@@ -75,8 +75,8 @@ cwfbr fbr vss {0.924f*cap_scale*wire_scale}
 * ---- ALTERNATIVE (not the design): rx_amp with a mirrored footer under all n devices, nff fins ----
 * Devices as in cells/rx_amp.sch (same models, fins and legs); only the n sources move from vss to nf.
 .subckt alt_rx_amp_footer in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss nff=4
-Na1 out in vdd vdd pmos_lvt l=20n nfin=10
-Na2 out in nf vss nmos_lvt l=20n nfin=7
+Na1 out in vdd vdd pmos_lvt l=20n nfin=14
+Na2 out in nf vss nmos_lvt l=20n nfin=10
 Na3 xp0 c6 vdd vdd pmos_lvt l=20n nfin=1
 Na4 out in xp0 vdd pmos_lvt l=20n nfin=1
 Na5 xp1 c7 vdd vdd pmos_lvt l=20n nfin=1

@@ -9,7 +9,8 @@
 * and on d two kit INVx1 gates (here in the place of the two rx_saff d inputs, to keep the deck small):
 *   d0  the design: rx_amp and rx_restore as drawn (the leaves' netlists)
 *   a57 ALTERNATIVE amplifier: alt_rx_amp, rx_amp's devices with the main inverter at 5 n / 7 p fins (an earlier cut)
-*   a1014 ALTERNATIVE amplifier: the main inverter at 10 n / 14 p fins; both with rx_restore as drawn
+*   a710 ALTERNATIVE amplifier: the main inverter at 7 n / 10 p fins (the cut before 10 n / 14 p); both with
+*        rx_restore as drawn
 *   r43 ALTERNATIVE restore: alt_rx_restore at 3 n / 4 p fins, behind rx_amp as drawn
 *   r86 ALTERNATIVE restore: 6 n / 8 p fins, behind rx_amp as drawn
 * Each copy has its own clock-replica amplifier of its own kind (input tied to output, with its restore) on its own
@@ -23,7 +24,7 @@
 * The line: as in block_rx_frontend (channel, bumps, the same sources and bits); the neighbours' far ends carry 5.148 fF,
 * an rx_amp at code 6 and its rx_restore.
 *
-* Figures, each with the copy's name as prefix (d0_, a57_, a1014_, r43_, r86_), edges of bits 9 to 196 of 200:
+* Figures, each with the copy's name as prefix (d0_, a57_, a710_, r43_, r86_), edges of bits 9 to 196 of 200:
 *   X_code, X_vth_mv        the copy's code (nearest vdd/2) and its threshold minus vdd/2
 *   X_eye_ui, X_jpp_ps      eye width and jitter p-p at the restore output (fold on the UI, as block_rx_frontend)
 *   X_delay_ps, X_dcd_ps    rxpad to the restore output: mean delay, rise minus fall delay
@@ -35,7 +36,7 @@
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 
-.param kd0=6 ka57=6 ka1014=6 kr43=6 kr86=6 kpd0=6 kpa57=6 kpa1014=6 kpr43=6 kpr86=6
+.param kd0=6 ka57=6 ka710=6 kr43=6 kr86=6 kpd0=6 kpa57=6 kpa710=6 kpr43=6 kpr86=6
 
 vss vss 0 0
 vddd vdd 0 {vdd}
@@ -277,24 +278,24 @@ cwpa57 fba57 vss {0.554f*cap_scale*wire_scale}
 xpra57 fba57 fbra57 vdd vss rx_restore
 cwpra57 fbra57 vss {0.924f*cap_scale*wire_scale}
 
-* ---- copy a1014: ALTERNATIVE amplifier, main inverter 10 n / 14 p fins ----
-xka1014 a1014c0 a1014c1 a1014c2 a1014c3 a1014c4 a1014c5 a1014c6 a1014c7 a1014c8 a1014c9 a1014c10 a1014c11 vss codebits k={ka1014}
-xkpa1014 a1014p0 a1014p1 a1014p2 a1014p3 a1014p4 a1014p5 a1014p6 a1014p7 a1014p8 a1014p9 a1014p10 a1014p11 vss codebits k={kpa1014}
-ira1014 vdd iba1014 10u
-vaa1014 vaa1014 0 {vdd}
-xaa1014 rxpad aoa1014 a1014c0 a1014c1 a1014c2 a1014c3 a1014c4 a1014c5 a1014c6 a1014c7 a1014c8 a1014c9 a1014c10 a1014c11 iba1014 vaa1014 vss alt_rx_amp nn=10 np=14
-cwaa1014 aoa1014 vss {0.554f*cap_scale*wire_scale}
-xra1014 aoa1014 dra1014 vdd vss rx_restore
-cwra1014 dra1014 vss {0.924f*cap_scale*wire_scale}
-xba1014 dra1014 da1014 dba1014 vdd vss rx_clkbuf
-cwda1014 da1014 vss {1.845f*cap_scale*wire_scale}
-clda1014 da1014 vss {28.183f*cap_scale*wire_scale}
-xl1a1014 vss vbench da1014 l1a1014 INVx1_ASAP7_75t_R
-xl2a1014 vss vbench da1014 l2a1014 INVx1_ASAP7_75t_R
-xpa1014 fba1014 fba1014 a1014p0 a1014p1 a1014p2 a1014p3 a1014p4 a1014p5 a1014p6 a1014p7 a1014p8 a1014p9 a1014p10 a1014p11 iba1014 vdd vss alt_rx_amp nn=10 np=14
-cwpa1014 fba1014 vss {0.554f*cap_scale*wire_scale}
-xpra1014 fba1014 fbra1014 vdd vss rx_restore
-cwpra1014 fbra1014 vss {0.924f*cap_scale*wire_scale}
+* ---- copy a710: ALTERNATIVE amplifier, main inverter 7 n / 10 p fins ----
+xka710 a710c0 a710c1 a710c2 a710c3 a710c4 a710c5 a710c6 a710c7 a710c8 a710c9 a710c10 a710c11 vss codebits k={ka710}
+xkpa710 a710p0 a710p1 a710p2 a710p3 a710p4 a710p5 a710p6 a710p7 a710p8 a710p9 a710p10 a710p11 vss codebits k={kpa710}
+ira710 vdd iba710 10u
+vaa710 vaa710 0 {vdd}
+xaa710 rxpad aoa710 a710c0 a710c1 a710c2 a710c3 a710c4 a710c5 a710c6 a710c7 a710c8 a710c9 a710c10 a710c11 iba710 vaa710 vss alt_rx_amp nn=7 np=10
+cwaa710 aoa710 vss {0.554f*cap_scale*wire_scale}
+xra710 aoa710 dra710 vdd vss rx_restore
+cwra710 dra710 vss {0.924f*cap_scale*wire_scale}
+xba710 dra710 da710 dba710 vdd vss rx_clkbuf
+cwda710 da710 vss {1.845f*cap_scale*wire_scale}
+clda710 da710 vss {28.183f*cap_scale*wire_scale}
+xl1a710 vss vbench da710 l1a710 INVx1_ASAP7_75t_R
+xl2a710 vss vbench da710 l2a710 INVx1_ASAP7_75t_R
+xpa710 fba710 fba710 a710p0 a710p1 a710p2 a710p3 a710p4 a710p5 a710p6 a710p7 a710p8 a710p9 a710p10 a710p11 iba710 vdd vss alt_rx_amp nn=7 np=10
+cwpa710 fba710 vss {0.554f*cap_scale*wire_scale}
+xpra710 fba710 fbra710 vdd vss rx_restore
+cwpra710 fbra710 vss {0.924f*cap_scale*wire_scale}
 
 * ---- copy r43: ALTERNATIVE restore, 3 n / 4 p fins ----
 xkr43 r43c0 r43c1 r43c2 r43c3 r43c4 r43c5 r43c6 r43c7 r43c8 r43c9 r43c10 r43c11 vss codebits k={kr43}
@@ -337,21 +338,21 @@ cwprr86 fbrr86 vss {0.924f*cap_scale*wire_scale}
 .control
 set num_threads=1
 * --- 1. each copy's thresholds (its replica), codes 0..12, and its code nearest vdd/2
-* th[13*i + k]: copy i (0 d0, 1 a57, 2 a1014, 3 r43, 4 r86) at code k
+* th[13*i + k]: copy i (0 d0, 1 a57, 2 a710, 3 r43, 4 r86) at code k
 let th = 0*vector(65)
 let vmid = 0
 let k = 0
 while k < 13
   alterparam kpd0 = $&k
   alterparam kpa57 = $&k
-  alterparam kpa1014 = $&k
+  alterparam kpa710 = $&k
   alterparam kpr43 = $&k
   alterparam kpr86 = $&k
   reset
   op
   let th[k] = v(fbd0)
   let th[13 + k] = v(fba57)
-  let th[26 + k] = v(fba1014)
+  let th[26 + k] = v(fba710)
   let th[39 + k] = v(fbr43)
   let th[52 + k] = v(fbr86)
   let vmid[0] = v(vdd)/2
@@ -382,8 +383,8 @@ let kk = code[1]
 alterparam ka57 = $&kk
 alterparam kpa57 = $&kk
 let kk = code[2]
-alterparam ka1014 = $&kk
-alterparam kpa1014 = $&kk
+alterparam ka710 = $&kk
+alterparam kpa710 = $&kk
 let kk = code[3]
 alterparam kr43 = $&kk
 alterparam kpr43 = $&kk
@@ -393,9 +394,9 @@ alterparam kpr86 = $&kk
 * --- 2. the transient, every copy at its own code (time step 1 ps at most)
 reset
 tran 1p 25n 0 1p
-linearize v(pd) v(rxpad) v(drd0) v(dra57) v(dra1014) v(drr43) v(drr86) v(dd0) v(da57) v(da1014) v(dr43) v(dr86) vad0#branch vaa57#branch vaa1014#branch var43#branch var86#branch
+linearize v(pd) v(rxpad) v(drd0) v(dra57) v(dra710) v(drr43) v(drr86) v(dd0) v(da57) v(da710) v(dr43) v(dr86) vad0#branch vaa57#branch vaa710#branch var43#branch var86#branch
 * --- 3. crossings folded on the UI: case 1 rxpad; 2..6 the copies' restore outputs, 7..11 their d (order d0 a57
-* a1014 r43 r86); 12..18 checks of this code on known signals (as block_rx_frontend's 3..9)
+* a710 r43 r86); 12..18 checks of this code on known signals (as block_rx_frontend's 3..9)
 let ui = 125p
 let ta = 8.5*ui
 let tb = 196.5*ui
@@ -428,7 +429,7 @@ foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     let w = v(dra57)
   end
   if cs eq 4
-    let w = v(dra1014)
+    let w = v(dra710)
   end
   if cs eq 5
     let w = v(drr43)
@@ -443,7 +444,7 @@ foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     let w = v(da57)
   end
   if cs eq 9
-    let w = v(da1014)
+    let w = v(da710)
   end
   if cs eq 10
     let w = v(dr43)
@@ -551,14 +552,14 @@ let a57_delay_ps = 1e12*(res_dly[3] - res_dly[1])
 let a57_dcd_ps = 1e12*(res_dr[3] - res_dr[1] - res_df[3] + res_df[1])
 let a57_d_eye_ui = res_eye[8]*ok
 let a57_idd_ua = -1e6*mean(vaa57#branch*iw)/mean(iw)
-let a1014_code = code[2]
-let a1014_vth_mv = vthu[2]
-let a1014_eye_ui = res_eye[4]*ok
-let a1014_jpp_ps = 1e12*res_jpp[4]
-let a1014_delay_ps = 1e12*(res_dly[4] - res_dly[1])
-let a1014_dcd_ps = 1e12*(res_dr[4] - res_dr[1] - res_df[4] + res_df[1])
-let a1014_d_eye_ui = res_eye[9]*ok
-let a1014_idd_ua = -1e6*mean(vaa1014#branch*iw)/mean(iw)
+let a710_code = code[2]
+let a710_vth_mv = vthu[2]
+let a710_eye_ui = res_eye[4]*ok
+let a710_jpp_ps = 1e12*res_jpp[4]
+let a710_delay_ps = 1e12*(res_dly[4] - res_dly[1])
+let a710_dcd_ps = 1e12*(res_dr[4] - res_dr[1] - res_df[4] + res_df[1])
+let a710_d_eye_ui = res_eye[9]*ok
+let a710_idd_ua = -1e6*mean(vaa710#branch*iw)/mean(iw)
 let r43_code = code[3]
 let r43_vth_mv = vthu[3]
 let r43_eye_ui = res_eye[5]*ok
@@ -579,7 +580,7 @@ let edges_missing = res_miss[1] + res_miss[2] + res_miss[3] + res_miss[4] + res_
 let bits_simulated = 200
 print d0_code d0_vth_mv d0_eye_ui d0_jpp_ps d0_delay_ps d0_dcd_ps d0_d_eye_ui d0_idd_ua
 print a57_code a57_vth_mv a57_eye_ui a57_jpp_ps a57_delay_ps a57_dcd_ps a57_d_eye_ui a57_idd_ua
-print a1014_code a1014_vth_mv a1014_eye_ui a1014_jpp_ps a1014_delay_ps a1014_dcd_ps a1014_d_eye_ui a1014_idd_ua
+print a710_code a710_vth_mv a710_eye_ui a710_jpp_ps a710_delay_ps a710_dcd_ps a710_d_eye_ui a710_idd_ua
 print r43_code r43_vth_mv r43_eye_ui r43_jpp_ps r43_delay_ps r43_dcd_ps r43_d_eye_ui r43_idd_ua
 print r86_code r86_vth_mv r86_eye_ui r86_jpp_ps r86_delay_ps r86_dcd_ps r86_d_eye_ui r86_idd_ua
 print edges_missing bits_simulated eyecheck_fail

@@ -305,6 +305,25 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - The levels' wire loads changed while the block benches were being written (the floorplan's): every block figure
   quoted in a leaf's text was remade on the floorplan's loads.
 
+## The lane with every wire load doubled (ss)
+- On the floorplan's loads the lane at ss with doubled wires had 13 of 383 bits wrong, its flop-input eye 0.478 UI
+  (bump 0.731, amplifier output 0.608, restore output 0.519; bench lane at ss, `signoff sim`). Causes, read from its
+  waveforms: (1) the forwarded clock's duty cycle: at the clock receiver's code 4 (330.6 mV) the clock line sits at
+  319.6 mV, so ck's high time is 83.5 ps for 125 (24 ps from the bump's crossings, 17 more in the clock path) and
+  the ck flop samples 29 ps after the data eye's middle, the ckb flop 12 ps before it; (2) the front end: the
+  amplifier and the restore each take about 0.1 UI of the bump's eye. Tried on scratch reruns of that run's decks:
+  rx_clkbuf's last pull-ups at 80 fins for 64 (6 errors, ck high 87.6 ps); the clock receiver at code 2 by hand
+  (0 errors, ck high 144.9 ps; not the logic's code, so not a fix). For (2): rx_amp's main inverter at 10 n / 14 p
+  for 7 n / 10 p (block_rx_sizes: at ss with doubled wires the flop input keeps 0.604 UI against 0.320). With it the
+  lane at ss (wires as estimated) opened from 0.580 to 0.699 UI and the model's width agreement went from 27.9 to
+  22.8 %; but with doubled wires the logic trained the clock's transmitter one code lower on the model (code 6, its
+  line at 308.4 mV against its receiver's 328.5 mV at code 3), the clock's crossings were too distorted to sample
+  with and none of the 383 bits came through (bench lane at ss, `signoff sim`). (1) stays open: the logic keeps
+  the clock receiver's code from its sweep against vmid and picks the clock's transmitter code on the model, whose
+  clock stays balanced where the transistors' is not (at the 7 / 10 size it put the balanced receiver code about
+  1.5 codes above the transistors'); the next step is a centring step for the clocks' receivers on a model whose
+  clock duty follows the level and the code.
+
 ## The energy split (meters in the blocks' supplies)
 - The lane at tt with a 0 V source in each block's supply (halswing/lane.py, meter_level_text) stopped with
   "Timestep too small": at 208 ps at xdut.xrx.d (wire loads as estimated) and at 13 ps in a neighbour's tx_pulse
@@ -338,6 +357,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   19.9, faults 7.0).
 
 ## Faults
+- After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no
+  longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy),
+  inside +-15 mV, since the stronger main inverter makes the 1-fin leg's step smaller. Fix: the planted slip is on
+  n leg 4 (2 fins, the same slip one leg over): -17.2 / -17.8 mV at tt / ss (6 and 8 seeds outside), -3.0 at ff.
 - The model fault (rx_clkbuf's ck pull-up at 4 fins for 64) was not counted in CI's run of ad21a51: at ss the
   flop's pre-run found ck never rising and bench model stopped, so stat_eye_width had no figure at ss and the
   sign-off took the row as broken, not as failing (at tt it read 0 UI). Cause: the vernier took a flop without a

@@ -124,6 +124,11 @@ names). The flops' clock phase is fixed in the deck at the middle of tt's eye at
 d's crossings (d is 26 ps later than at tt), at ff 0.80 UI (21 ps earlier).
 
 
+(The runs of block_rx_frontend and block_rx_sizes in this section were made while rx_amp's main inverter was
+7 n / 10 p. It is 10 n / 14 p since, for the margin at ss with doubled wires that the table below shows; rx_amp's
+text has the present sizes' figures from block_rx_amp, and block_rx_sizes now holds 7 n / 10 p as the alternative
+a710.)
+
 block_rx_sizes (benches/blocks/rx_sizes.sp): the design and the alternatives side by side on one line at ss (the
 corner where the eye is narrowest), each at its own code nearest vdd/2; 200 bits, none missing, eyecheck_fail = 0.
 The five amplifier inputs on rxpad make the line slower than in block_rx_frontend (the design's eye 0.590 here).
@@ -244,8 +249,8 @@ block_rx_frontend at tt). At 0.7 V the latter is about 19 uW, or 2.4 fJ/bit at 8
   their alternatives at nominal wires; the 10 n / 14 p main inverter gives the widest eye at both wire scales
   (0.689 / 0.635 UI at the restore output against 0.590 / 0.416) at 1.35 times the current, and with doubled wires
   the design's flop input keeps 0.320 UI on that (heavier) line. The lane's open rows at ss with doubled wires (signoff/pending) point the
-  same way. A larger main inverter (and restore) is the next step to weigh against the current; the legs would need
-  their steps checked again, as the main ratio sets the code-6 threshold.
+  same way. Done: the main inverter is 10 n / 14 p; block_rx_amp's thresholds, steps and ranges at that size are in
+  rx_amp's text (code 6 at +0.1 / +7.7 / -2.9 mV, steps 1.9 to 6.2 mV, monotonic).
 - Lowering the receiver's bias current later needs a different topology from a footer under this trimmed inverter,
   for example trim legs that act on the mirror. The ib port and its diode are in place for it.
 - No row reads the block benches, so `signoff run` does not run them: `make blocks CORNER=c` does. A row on
