@@ -63,6 +63,10 @@ def seed_deck(setup, netlist, seed, devices):
     vdd = setup.vdd
     lines = [f"* rx_trim: rx_amp + rx_restore, mismatch seed {seed}",
              f".option seed={seed}",  # ahead of the header's own seed option: the first one counts
+             # 1e12 ohm from every node to ground: without it seed 7's sweep at code 11 at ss diverged (every node
+             # near 1e26 V, CI's run of 2844212, with rx_amp at 10 n / 14 p); with it that sweep ran, and at codes 0,
+             # 6, 10 and 12 vmid moved 0.02 uV and ao 0.16 uV at most (scratch rerun of that seed's deck).
+             ".option rshunt=1e12",
              f'.include "{setup.header}"', f'.include "{netlist}"',
              "vvdd vdd 0 {vdd}", "vstr str 0 {vdd}", "iib vdd ib %.4g" % IB,
              "xstr vhi vmid vlo str 0 tx_rstring",
