@@ -9,7 +9,9 @@ as estimated (the row's own value in RUN_DIR/spec/values.csv), the figure with t
 doubled figure is the row's *_wire2x twin where the specification has one (prbs_corners and prbs_wire2x, ...);
 otherwise it is what bench lane printed for the same figure in its run at wire_scale 2 at that corner
 (RUN_DIR/spec/lane/CORNER_wire_scale_2.0/command.log; bench lane runs bench model's script first, so the model's
-figures are printed there too). A second table splits the energy a bit by block at tt (bench lane's energy_*_fj).
+figures are printed there too, but for its statistical eye and transmitter window, which only bench model makes:
+those print "-" with doubled wires, as does the training's time where the training stopped with its fail flag). A
+second table splits the energy a bit by block at tt (bench lane's energy_*_fj).
 A missing file, a row without its figure, or a log line that does not parse stops the script.
 """
 import argparse
@@ -23,6 +25,9 @@ CORNERS = ("tt", "ss", "ff")
 BENCHES = ("lane", "model")
 TWINS = {"prbs_corners": "prbs_wire2x", "prbs_bits": "prbs_bits_wire2x", "rx_swing": "rx_swing_wire2x",
          "eye_width": "eye_width_wire2x", "energy": "energy_wire2x"}
+# Bench model's figures that bench lane does not make (it stops the model's part after the training): with doubled
+# wires these rows have no figure, printed as "-".
+LANE_SKIPS = {"stat_eye_width_ui", "tx_window_codes"}
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -93,10 +98,15 @@ def moves(run, limits):
             else:
                 if corner not in printed:
                     printed[corner] = read_printed(lane_log(run, corner, 2.0))
-                if figure not in printed[corner]:
+                if figure in printed[corner]:
+                    dbl = printed[corner][figure]
+                elif bench == "model" and figure in LANE_SKIPS:
+                    dbl = None
+                elif figure == "training_us" and "training_stopped_us" in printed[corner]:
+                    dbl = None  # the training stopped with its fail flag: the row has no figure (bench link.py)
+                else:
                     raise ValueError(f"bench lane printed no {figure} at {corner}, wire_scale 2")
-                dbl = printed[corner][figure]
-            out.append((name, corner, est, dbl, dbl - est))
+            out.append((name, corner, est, dbl, None if dbl is None else dbl - est))
     return out
 
 
@@ -115,7 +125,10 @@ def energy_split(run, corner="tt"):
 def table(rows, split):
     lines = ["| row | corner | wires as estimated | wires doubled | change |", "|---|---|---|---|---|"]
     for name, corner, est, dbl, change in rows:
-        lines.append(f"| {name} | {corner} | {est:.4g} | {dbl:.4g} | {change:+.4g} |")
+        if dbl is None:
+            lines.append(f"| {name} | {corner} | {est:.4g} | - | - |")
+        else:
+            lines.append(f"| {name} | {corner} | {est:.4g} | {dbl:.4g} | {change:+.4g} |")
     lines += ["", "| block (energy a bit at tt, fJ) | wires as estimated | wires doubled | change |",
               "|---|---|---|---|"]
     for block, est, dbl in sorted(split, key=lambda r: -(r[2] - r[1])):
