@@ -59,14 +59,12 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def seed_deck(setup, netlist, seed, devices):
+def seed_deck(setup, netlist, seed, devices, rshunt=None):
+    rshunt = SHUNTS[0] if rshunt is None else rshunt
     vdd = setup.vdd
     lines = [f"* rx_trim: rx_amp + rx_restore, mismatch seed {seed}",
              f".option seed={seed}",  # ahead of the header's own seed option: the first one counts
-             # 1e12 ohm from every node to ground: without it seed 7's sweep at code 11 at ss diverged (every node
-             # near 1e26 V, CI's run of 2844212, with rx_amp at 10 n / 14 p); with it that sweep ran, and at codes 0,
-             # 6, 10 and 12 vmid moved 0.02 uV and ao 0.16 uV at most (scratch rerun of that seed's deck).
-             ".option rshunt=1e12",
+             f".option rshunt={rshunt:g}",  # see SHUNTS
              f'.include "{setup.header}"', f'.include "{netlist}"',
              "vvdd vdd 0 {vdd}", "vstr str 0 {vdd}", "iib vdd ib %.4g" % IB,
              "xstr vhi vmid vlo str 0 tx_rstring",
@@ -94,9 +92,32 @@ def dev_path(subckt, name):
     return f"{INSTANCE[subckt]}.{name}".lower()
 
 
+# A shunt from every node to ground, tried in turn for a seed whose DC sweeps leave the rails (a sweep that converged
+# on nonsense: every node near 1e26 V). Without one, seed 7's sweep at code 11 at ss diverged (CI's run of 2844212,
+# rx_amp at 10 n / 14 p); with 1e12 ohm seed 28's at code 4 at ff (CI's run of 5f2fd64), which 1e9 ohm ran; with
+# 1e9 ohm for every seed, seed 3's at code 3 at tt diverged (`signoff sim`). So each seed starts at 1e12 ohm and
+# takes the next shunt only when a sweep leaves the rails. Between 1e12 and 1e9 ohm, seed 28's vmid moved 15 uV and
+# ao 0.25 mV at most at codes 0, 6 and 12 (10 uV at the input, at the amplifier's gain of 25; scratch reruns).
+SHUNTS = (1e12, 1e9, 1e10)
+
+
 def run_seed(setup, netlist, seed, devices):
+    """One seed's trim (run_seed_with), each shunt of SHUNTS in turn while the seed's sweeps leave the rails."""
+    for k, rshunt in enumerate(SHUNTS):
+        try:
+            return run_seed_with(setup, netlist, seed, devices, rshunt)
+        except RailError:
+            if k == len(SHUNTS) - 1:
+                raise
+
+
+class RailError(RuntimeError):
+    """A DC sweep whose nodes leave the rails."""
+
+
+def run_seed_with(setup, netlist, seed, devices, rshunt):
     vdd = setup.vdd
-    deck = seed_deck(setup, netlist, seed, devices)
+    deck = seed_deck(setup, netlist, seed, devices, rshunt)
     log = lane.run_ngspice(deck, setup.folder / f"rx_trim_{seed}.sp", minutes=5)
     draws = trim.read_values(log, [f"@n.{dev_path(s, n)}[delvtrand]" for s, n, _, _ in devices])
     draws = {(s, n.lower()): draws[f"@n.{dev_path(s, n)}[delvtrand]"] for s, n, _, _ in devices}
@@ -105,7 +126,7 @@ def run_seed(setup, netlist, seed, devices):
         table = trim.read_table(setup.folder / f"dc_{seed}_{c}.dat", ["v(vmid)", "v(ao)", "v(ro)"])
         for name in ("v(vmid)", "v(ao)", "v(ro)"):
             if table[name].min() < -0.05 or table[name].max() > vdd + 0.05:
-                raise RuntimeError(f"seed {seed}, code {c}: {name} leaves the rails in the DC sweep")
+                raise RailError(f"seed {seed}, code {c}: {name} leaves the rails in the DC sweep (shunt {rshunt:g} ohm)")
         # the sweep's point with the string at vdd: the input held at vmid, as the sequencer holds it
         at = trim.point_at(table["scale"], vdd, SWEEP_STEP / 100)
         vmids[c] = float(table["v(vmid)"][at])

@@ -61,52 +61,59 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 ## Results
 
-The table holds every row of the specification at every corner, with wire loads as estimated and with every one of
-them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures (spec/values.csv) of one run:
-`.ci/run` on a clean clone of commit 28e59e4 with shared/ beside it and an empty HOME, on 2026-12-19 (.ci/run took
-28.1 minutes on 8 cores, its sign-off's rows 19.9 minutes of that and the faults 7.0; the run ended SIGNOFF OPEN, exit 0: everything that failed is on signoff/pending, and all three faults were caught).
+The table holds every row of the specification at every corner, with wire loads as estimated (the floorplan's) and
+with every one of them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures
+(spec/values.csv) of one run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an empty
+HOME, on 2026-12-19. That run took 41.3 minutes on 8 cores (over the 30 aimed at) and ended SIGNOFF FAIL: bench
+rx_trim stopped at ff (seed 28's DC sweep at code 4 converged on nonsense), so its three rows have no figure in it
+and the rx_trim fault could not be judged; the other two faults were caught. The next commit gives each seed a
+1e12 ohm shunt on every node and a larger one only when a sweep leaves the rails; with it rx_trim ran at tt / ss /
+ff through `signoff sim` (transistors): after the trim every seed within -3.7 to +0.2 / -5.9 to +0.6 / -3.0 to
++0.2 mV of vmid (rx_trim_offset, limit +-15), 30 seeds each, pre-trim offsets -4.9 to +4.9 / +2.7 to +12.7 /
+-7.9 to +1.8 mV. No whole `.ci/run` ran after that commit.
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
-the estimated wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
+the floorplan's wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
 simulated at that corner; "logic" is the RTL in Icarus.
 The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s, run as two segments side by
-side (checked bits 0-191 and 192-382; at ff, whose lane takes a 2 ps step, three: 0-127, 128-255, 256-382; each with the 16 bits that come before it as its preamble and 12 tail bits,
-their eyes pooled and their errors summed), both neighbours driven with their own PRBS7, every line started at the
-settled level that the block simulations measured at its code, at the codes that the logic found on the model for
-bit 0 and its clock (tx / rx: tt 8 / 7, clock 7 / 5; ss 8 / 3, clock 8 / 4; ff 7 / 6, clock 6 / 6; with doubled
-wires tt 8 / 7, clock 7 / 5; ss 8 / 6, clock 7 / 4; ff 7 / 8, clock 6 / 6). A short run proves no low error rate:
-the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at
-every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
+side (checked bits 0-191 and 192-382; at ff, whose lane takes a 2 ps step, three: 0-127, 128-255, 256-382; each
+with the 16 bits that come before it as its preamble and 12 tail bits, their eyes pooled and their errors summed),
+both neighbours driven with their own PRBS7, every line started at the settled level that the block simulations
+measured at its code, at the codes that the logic found on the model for bit 0 and its clock (tx / rx: tt 8 / 7,
+clock 7 / 5; ss 8 / 3, clock 8 / 3; ff 7 / 6, clock 6 / 7; with doubled wires tt 7 / 5, clock 7 / 5; ss 8 / 4,
+clock 6 / 3, where the training ended with its fail flag; ff 7 / 7, clock 6 / 7). A short run proves no low error
+rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits
+at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 107 | 91.9 | 161.8 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.9065 | 0.561 | 0.9232 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03378 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.6 | 90.68 | 161.9 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8988 | 0.6994 | 0.9224 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 0.05905 | 0.1911 | 0.02819 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.804 | 27.64 | 1.958 | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 4 | 0 | transistors |
-| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 104.8 | 101.2 | 162.4 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7188 | 0.3497 | 0.9113 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04663 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | -5.005 to 0.1725 (30) | -6.165 to 0.189 (30) | -3.658 to -0.282 (30) | - | - | - | transistors |
-| rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
-| rx_pretrim_offset (stretch) | printed | mV | -5.081 to 6.636 (30) | 2.66 to 14.47 (30) | -8.04 to 3.505 (30) | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.6 | 175.2 | 189.2 | - | - | - | transistors |
-| tx_trim_down | >= 150 | mV | 205.9 | 199.6 | 199.2 | - | - | - | transistors |
+| model_height_agree | <= 20 | % | 0.04613 | 0.04805 | 0.07478 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.237 | 22.77 | 1.785 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 383 | 0 | transistors |
+| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 0 | 383 | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 99.7 | 162 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9115 | 0.1897 | 0.8872 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04054 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | - | - | - | - | - | - | transistors |
+| rx_trim_seeds | >= 30 | seeds | - | - | - | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | - | - | - | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.4 | 174.9 | 189 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 205.8 | 199.7 | 198.8 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7036 | 0.3997 | 0.8161 | - | - | - | model |
-| training_time | <= 10 | us | 5.858 | 5.046 | 5.878 | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 2 | 1 | 1 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7549 | 0.4872 | 0.8263 | - | - | - | model |
+| training_time | <= 10 | us | 5.987 | 5.084 | 5.961 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
@@ -117,18 +124,101 @@ every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise 
 | flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
 | flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
 
-Further figures of the same run: latency from the first checked bit's window to its rxd sample 689 / 812 / 623 ps
-(tt / ss / ff, transistors); energy at tt 0.0338 pJ/bit = data 0.0238 + clock / 8 0.0100, against 0.0672 pJ/bit
-for a full-swing inverter on the same 0.820 pF line at the pattern's transition density (from the channel's
-capacitance); bump eye at the receiver's threshold 0.949 UI / 55.2 mV at tt (transistors); the model's noise 0.188 /
-0.250 / 0.191 mV rms (input-referred, from .noise) and clock jitter 0.065 / 0.243 / 0.039 ps rms, the flop's
-aperture 7.5 / 9.0 / 4.5 ps (tt / ss / ff).
+Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
+sample 675 / 786 / 612 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096, against
+0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition density (from the
+channel's capacitance); bump eye at the receiver's threshold 0.938 UI / 54.0 mV at tt; the model's noise 0.190 /
+0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.069 / 0.289 / 0.039 ps rms, the flop's
+aperture 6.0 / 7.6 / 4.5 ps (tt / ss / ff, block simulations).
 
-Not met (signoff/pending has each with its figure and what was tried): at ss the model's flop-input eye is 27.6 %
-wider than the transistors' (0.716 against 0.561 UI: the transistors' threshold crossings spread wider than the
-model's isolated-edge responses give); at ss with doubled wire loads 4 of 383 bits fail (flop-input eye 0.350 UI);
-the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met (0.034 against 0.3
+Not met (signoff/pending has each with its figure, what was tried and why): at ss the model's flop-input eye is
+22.8 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled the logic's training
+on the model ends with its fail flag and no bit comes through (prbs_wire2x, prbs_bits_wire2x, eye_width_wire2x);
+the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met (0.031 against 0.3
 pJ/bit), the transmitter window is 1 to 2 codes against 3.
+
+### How the rows move with every wire load doubled
+
+`scripts/wire_moves.py` made these two tables from the same run (its spec/values.csv, and bench lane's printed
+figures at wire_scale 2 for the model rows, which have no row of their own there; bench lane does not make the
+statistical eye or the transmitter window, so those print "-", as does the training's time where it stopped).
+
+| row | corner | wires as estimated | wires doubled | change |
+|---|---|---|---|---|
+| prbs_tt | tt | 0 | 0 | +0 |
+| prbs_corners | tt | 0 | 0 | +0 |
+| prbs_corners | ss | 0 | 383 | +383 |
+| prbs_corners | ff | 0 | 0 | +0 |
+| prbs_bits | tt | 383 | 383 | +0 |
+| prbs_bits | ss | 383 | 0 | -383 |
+| prbs_bits | ff | 383 | 383 | +0 |
+| rx_swing | tt | 106.6 | 102.7 | -3.92 |
+| rx_swing | ss | 90.68 | 99.7 | +9.023 |
+| rx_swing | ff | 161.9 | 162 | +0.123 |
+| eye_width | tt | 0.8988 | 0.9115 | +0.01267 |
+| eye_width | ss | 0.6994 | 0.1897 | -0.5097 |
+| eye_width | ff | 0.9224 | 0.8872 | -0.03519 |
+| energy | tt | 0.0314 | 0.04054 | +0.009139 |
+| energy_stretch | tt | 0.0314 | 0.04054 | +0.009139 |
+| full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
+| model_height_agree | tt | 0.04613 | 0.02872 | -0.01741 |
+| model_height_agree | ss | 0.04805 | 73.99 | +73.94 |
+| model_height_agree | ff | 0.07478 | 0.00207 | -0.07271 |
+| model_width_agree | tt | 4.237 | 3.648 | -0.5892 |
+| model_width_agree | ss | 22.77 | 203.6 | +180.8 |
+| model_width_agree | ff | 1.785 | 2.103 | +0.3185 |
+| stat_eye_width | tt | 0.7549 | - | - |
+| stat_eye_width | ss | 0.4872 | - | - |
+| stat_eye_width | ff | 0.8263 | - | - |
+| training_time | tt | 5.987 | 5.936 | -0.051 |
+| training_time | ss | 5.084 | - | - |
+| training_time | ff | 5.961 | 6.254 | +0.293 |
+| tx_window | tt | 2 | - | - |
+| tx_window | ss | 2 | - | - |
+| tx_window | ff | 1 | - | - |
+
+| block (energy a bit at tt, fJ) | wires as estimated | wires doubled | change |
+|---|---|---|---|
+| rx_buf | 5.05 | 7.72 | +2.67 |
+| rxc_buf | 2.86 | 4.73 | +1.87 |
+| rxc_div | 2.37 | 4.21 | +1.84 |
+| tx_drv_drive | 7.12 | 7.73 | +0.611 |
+| tx_drv_pulse | 2.5 | 2.94 | +0.439 |
+| txc_drv_drive | 2.59 | 2.87 | +0.279 |
+| tx_mux | 0.677 | 0.951 | +0.274 |
+| rx_dmb | 0.331 | 0.538 | +0.207 |
+| rx_dma | 0.32 | 0.52 | +0.2 |
+| rx_sb | 0.352 | 0.536 | +0.184 |
+| rx_sa | 0.351 | 0.532 | +0.181 |
+| txc_drv_pulse | 0.924 | 1.09 | +0.162 |
+| rx_res | 0.198 | 0.303 | +0.104 |
+| txc_mux | 0.159 | 0.232 | +0.0726 |
+| rxc_res | 0.0733 | 0.111 | +0.0378 |
+| rxc_amp | 0.517 | 0.533 | +0.0166 |
+| tx_str | 1.06 | 1.06 | +0.00225 |
+| txc_drv_keep | -1.24e-06 | -1.09e-06 | +1.47e-07 |
+| tx_drv_keep | 1.19e-05 | 1.06e-05 | -1.35e-06 |
+| txc_str | 0.133 | 0.133 | -2.5e-05 |
+| load | -4.78e-07 | -0.000109 | -0.000108 |
+| rx_amp | 3.81 | 3.8 | -0.0134 |
+
+Why the large moves, read from the run's waveforms (bench lane's figures at each node):
+- Energy at tt, 0.0314 to 0.0405 pJ/bit: the receive side's buffers pay for the wires. The data's matched buffer
+  drives its replica of the clock spine (+2.7 fJ a bit), the clock buffer and the divider drive the six spine nets
+  (+1.9 and +1.8 fJ, an eighth each to a bit); the data's tx_drive and tx_pulse add 1.1 fJ (the pad and pulse-gate
+  wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their
+  local wires). rx_amp, the strings and the keepers do not move.
+- ss, doubled wires: the eye at the receiver bump closes from 0.80 to 0.56 UI, the amplifier's output to 0.52 and
+  the restore's to 0.32 UI (against 0.78 and 0.72 with wires as estimated); the model's training found no
+  error-free transmitter code on four of the eight lines of a group (bit 0 among them) and ended with its fail
+  flag, and at the codes it ended with the clock line sits 20 mV below its receiver's threshold, so the clock's
+  crossings are too unequal to sample with: no bit comes through and the model no longer agrees with the lane (its
+  flop-input eye 0.58 UI against 0.19).
+- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by 0.01 to 0.04 UI, and the delay
+  from the transmitter's windows to the flop input grows 36 ps at tt and 21 ps at ff; the clock's path carries the
+  same leaves and loads, and no bit was sampled wrong.
+- rx_swing: the swing at the bump moves by at most 9 mV (ss: 90.7 to 99.7 mV); it stays within 80 to 170 mV at
+  every corner with either wire scale (ff 162 mV).
 
 ![eye at the flop input, tt, checked bits 0-191 (transistors, bench lane of that run)](docs/eye_tt.png)
 
