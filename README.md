@@ -66,11 +66,12 @@ with every one of them doubled (wire_scale 2), as `scripts/results_table.py` mad
 (spec/values.csv) of one run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an empty
 HOME, on 2026-12-19. That run took 41.3 minutes on 8 cores (over the 30 aimed at) and ended SIGNOFF FAIL: bench
 rx_trim stopped at ff (seed 28's DC sweep at code 4 converged on nonsense), so its three rows have no figure in it
-and the rx_trim fault could not be judged; the other two faults were caught. The next commit gives each seed a
+and the rx_trim fault could not be judged; the other two faults were caught. Commit 20259bd gives each seed a
 1e12 ohm shunt on every node and a larger one only when a sweep leaves the rails; with it rx_trim ran at tt / ss /
 ff through `signoff sim` (transistors): after the trim every seed within -3.7 to +0.2 / -5.9 to +0.6 / -3.0 to
 +0.2 mV of vmid (rx_trim_offset, limit +-15), 30 seeds each, pre-trim offsets -4.9 to +4.9 / +2.7 to +12.7 /
--7.9 to +1.8 mV. No whole `.ci/run` ran after that commit.
+-7.9 to +1.8 mV; on a copy with the rx_trim fault's patch, rx_trim_offset missed at tt and ss (6 and 8 seeds
+outside, down to -17.2 and -17.8 mV), so the fault is caught. No whole `.ci/run` ran after 5f2fd64.
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
 simulated at that corner; "logic" is the RTL in Icarus.
