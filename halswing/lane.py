@@ -158,20 +158,25 @@ METERED_CELLS = set(LEAVES) | {"rx_clkload7"}  # rx_clkload7: the seven other bi
 METER_CORNERS = {"tt"}
 
 
-def meter_level_text(text, cells=METERED_CELLS):
-    """The levels' SPICE text with each instance of a metered cell fed through its own 0 V source: in
-    `xNAME ... vdd vss CELL` the supply node (the one before vss, as every block ends with vdd vss) becomes
-    vdd_xNAME, and `vpxNAME vdd vdd_xNAME 0` joins it to the level's own supply. The source's current is the block's
-    supply current, so that ngspice reports it as i(v.PATH.vpxNAME). Continuation lines are joined first. Raises
-    ValueError when a metered instance has fewer than two nodes."""
+def joined_lines(text):
+    """SPICE text's lines with each continuation line (+ ...) joined to the line it continues."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def meter_level_text(text, cells=METERED_CELLS):
+    """The levels' SPICE text with each instance of a metered cell fed through its own 0 V source: in
+    `xNAME ... vdd vss CELL` the supply node (the one before vss, as every block ends with vdd vss) becomes
+    vdd_xNAME, and `vpxNAME vdd vdd_xNAME 0` joins it to the level's own supply. The source's current is the block's
+    supply current, so that ngspice reports it as i(v.PATH.vpxNAME). Continuation lines are joined first. Raises
+    ValueError when a metered instance has fewer than two nodes."""
     out = []
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         if words and words[0][0] in "xX" and words[-1] in cells:
             nodes = words[1:-1]
@@ -203,7 +208,7 @@ def meter_paths(text=None, top="xdut"):
         text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEVELS)
     subckts = {}
     body = None
-    for line in meter_level_text(text, set()).splitlines():  # joins continuation lines only
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
