@@ -15,13 +15,14 @@ second table splits the energy a bit by block at tt (bench lane's energy_*_fj).
 A missing file, a row without its figure, or a log line that does not parse stops the script.
 """
 import argparse
-import csv
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from results_table import CORNERS, read_values  # noqa: E402
+
 BENCHES = ("lane", "model")
 TWINS = {"prbs_corners": "prbs_wire2x", "prbs_bits": "prbs_bits_wire2x", "rx_swing": "rx_swing_wire2x",
          "eye_width": "eye_width_wire2x", "energy": "energy_wire2x"}
@@ -32,26 +33,10 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def read_rows(values_csv):
-    """{(row, corner, wire_scale): value} from a run's values.csv (rows with one value per place)."""
-    out = {}
-    with open(values_csv, newline="") as fh:
-        reader = csv.DictReader(fh)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{values_csv}: columns {reader.fieldnames}")
-        for rec in reader:
-            parts = rec["where"].split()
-            if not parts or parts[0] not in CORNERS:
-                raise ValueError(f"{values_csv}: unknown place {rec['where']!r}")
-            wire = 1.0
-            for p in parts[1:]:
-                name, _, value = p.partition("=")
-                if name != "wire_scale":
-                    raise ValueError(f"{values_csv}: unknown place {rec['where']!r}")
-                wire = float(value)
-            out[(rec["row"], parts[0], wire)] = float(rec["value"])
-    if not out:
-        raise ValueError(f"{values_csv}: no figures")
-    return out
+    """{(row, corner, wire_scale): value} from a run's values.csv (results_table.read_values, which raises on a
+    missing file, column or unreadable value); a place with several values (a row with samples) keeps its first."""
+    return {(row, corner, wire): vals[0] for row, places in read_values(values_csv).items()
+            for (corner, wire), vals in places.items()}
 
 
 def read_printed(log):
