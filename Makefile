@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye starts
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -33,6 +33,7 @@ help:
 	@echo "make lane            the transistor lane at tt (signoff sim ... lane --corner tt)"
 	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
+	@echo "make starts          every bench's operating points at tt, ss, ff x vdd 0.665/0.735 x 0/100 C x wire_scale 1/2"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
@@ -79,6 +80,11 @@ model: all
 
 eye: lane
 	cp build/signoff/halswing.sim.lane/spec/lane/tt/eye.png docs/eye_tt.png
+
+# Bench starts (halswing/starts.py) at the 24 places, three at once; any place where an op fails fails the target.
+STARTS_AT := --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2
+starts: all
+	fail=0; for c in tt ss ff; do signoff sim $(CONFIG) starts --corner $$c $(STARTS_AT) -j 3 --out build/signoff/starts-$$c || fail=1; done; exit $$fail
 
 signoff: all
 	signoff run $(CONFIG)

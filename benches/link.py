@@ -7,6 +7,7 @@
                                      statistical eyes, windows, long runs, margin scan), then the transistor lane at
                                      the trained codes of bit 0 and clock 16, and the model against the transistors
                                      on the same bits
+    python3 benches/link.py starts   every operating point that the benches start from, alone (halswing/starts.py)
 
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (halswing/blocks.py writes its decks with them), works in $SIGNOFF_DIR,
 prints "name = number". Every figure of the bus is from the model (Python), its parameters from the block
@@ -227,10 +228,21 @@ def lane_part(setup, params, codes, bus):
                      f"flop input, corner {setup.corner}, checked bits 0-{n - 1} (transistors)")
 
 
+def starts_part(setup):
+    """Bench `starts`: every operating point that the benches start from, at this place alone (halswing/starts.py);
+    exits 1 when one failed."""
+    from halswing import starts
+    failed = starts.run(setup, say=lambda text: print(text, flush=True))
+    if failed:
+        raise SystemExit(1)
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        raise SystemExit("usage: benches/link.py model|lane")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "starts"):
+        raise SystemExit("usage: benches/link.py model|lane|starts")
     setup = lane.Setup.from_environment()
+    if sys.argv[1] == "starts":
+        return starts_part(setup)
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)

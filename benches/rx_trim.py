@@ -136,7 +136,7 @@ def run_seed_with(setup, netlist, seed, devices, rshunt):
     if max(abs(v - vmid) for v in vmids.values()) > 1e-4:
         raise RuntimeError(f"seed {seed}: vmid moved with the code by more than 0.1 mV")
     code, found = trim.trim_search(bits)
-    return dict(vmid=vmid, bits=bits, thresholds=thresholds, code=code, found=found, draws=draws)
+    return dict(vmid=vmid, bits=bits, thresholds=thresholds, code=code, found=found, draws=draws, rshunt=rshunt)
 
 
 def main():

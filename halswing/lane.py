@@ -481,31 +481,108 @@ def whole_run(pattern=None, t_start=8 * UI):
 
 
 HOLD_R = 1e3  # ohm: how the start-state deck holds each pad at its start level (against the keeper's 150 kohm)
+START_SUPPLIES = ("vddd", "vddc", "vbench", "vnb", "chi")  # the start decks' ideal DC sources, each from {vdd}
+# The shunts from every node to ground that each transmitter's operating point tries in turn (None: none) while
+# ngspice finds no operating point (gmin stepping, source stepping and its transient op all failing). Every node
+# that a device drives moves by far less than a microvolt under them; what they set is the nodes between two off
+# devices, which only leakage holds (tx_drive's legs at a code whose switches are off, tx_mux4's stacks): 1e12 ohm
+# (1 pA at 1 V) is above that leakage at a cold slow corner, so those nodes sit where the shunt and the leakage
+# balance, and are rewritten by the first edge that switches their devices. The failure each shunt answers, and
+# what the bench starts read over the whole range, are in the design failures' notes (the transistor lane).
+START_SHUNTS = (None, 1e12, 1e10)
+
+
+def element_nodes(line):
+    """The nodes of one SPICE element line (continuations joined): a subcircuit instance's words between its name
+    and its subcircuit (parameters name=value left out), a device's four, a two-terminal element's two. Raises
+    ValueError on any other line."""
+    words = [w for w in line.split() if "=" not in w]
+    if not words:
+        raise ValueError("an empty element line")
+    kind = words[0][0].lower()
+    if kind == "x" and len(words) >= 3:
+        return words[1:-1]
+    if kind == "n" and len(words) >= 6:
+        return words[1:5]
+    if kind in "vrci" and len(words) >= 3:
+        return words[1:3]
+    raise ValueError(f"not an element line with its nodes: {line[:80]!r}")
+
+
+def independent_parts(blocks, held=("0",) + START_SUPPLIES):
+    """Groups of `blocks` (each a text of one or more element lines) that share no node but those that ideal sources
+    hold (`held`): the start deck's parts whose operating points do not depend on each other. Returns lists of
+    block indices, ordered by their first block."""
+    parent = list(range(len(blocks)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    owner = {}
+    for i, text in enumerate(blocks):
+        for line in joined_lines(text):
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            for node in element_nodes(line):
+                node = node.lower()
+                if node in held:
+                    continue
+                if node in owner:
+                    parent[root(i)] = root(owner[node])
+                else:
+                    owner[node] = i
+    groups = {}
+    for i in range(len(blocks)):
+        groups.setdefault(root(i), []).append(i)
+    return sorted(groups.values(), key=lambda g: g[0])
 
 
 def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
-    """The transmitters' state at t = 0 as `.ic` lines: an operating point of the lane's transmit half alone (which
-    converges, unlike the whole lane's) with the same stimulus at t = 0, each pad held at its start level through
-    HOLD_R from a source (only in this deck, which computes the start; the lane holds no pad). Without it the
+    """The transmitters' state at t = 0 as `.ic` lines: operating points of the lane's transmit half alone (which
+    converge, unlike the whole lane's) with the same stimulus at t = 0, each pad held at its start level through
+    HOLD_R from a source (only in these decks, which compute the start; the lane holds no pad). Without it the
     drivers start from 0 V inside: tx_pulse's pg at 0 V turns tx_drive's pull-up on, and a scratch run of the lane
     at tt read both pads 50 mV up within 80 ps and the data line's level 16 mV high over the first 32 bits.
-    `stimulus`: deck lines of the sources and kit inverters; `drivers`: instance lines of the transmit blocks, whose
-    names the lane uses too; `pads`: {pad net: start level}. Returns `.ic` lines for every node the operating point
-    prints but the pads, the sources' own nodes and the devices' internal nodes (names with '#')."""
-    lines = [f"* {name}: the lane's transmit half at t = 0 (operating point)", includes(setup, True),
-             "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}"]
-    lines += list(stimulus) + list(drivers)
-    for k, (pad, level) in enumerate(pads.items()):
-        lines += [f"rhold{k} {pad} hold{k} {HOLD_R:g}", f"vhold{k} hold{k} 0 {level:.4f}"]
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    text = run_ngspice("\n".join(lines), setup.folder / f"{name}.sp", minutes=10)
-    return start_ic_lines(text, pads, name)
+    The transmit half is solved as its independent parts (independent_parts: the data transmitter, the clock
+    transmitter, the neighbours with their shared string, each with its stimulus and pad holds), one deck each,
+    {name}_{k}.sp: they share only ideal sources, so their operating points are those of the one deck, and a part
+    that needs a stronger way there does not hold the others to it (at ss, 0 C, 0.665 V the one deck failed in every
+    way ngspice has, where the data transmitter alone converged by source stepping and the other two by gmin
+    stepping). Each part tries START_SHUNTS in turn; a failed try's log is kept as {name}_{k}.tryN.log.
+    `stimulus`: deck texts of the sources and kit inverters; `drivers`: instance lines of the transmit blocks, whose
+    names the lane uses too; `pads`: {pad net: start level}. Returns `.ic` lines for every node the operating points
+    print but the pads, the sources' own nodes and the devices' internal nodes (names with '#'); raises
+    RuntimeError when a part finds no operating point with any shunt."""
+    head = [includes(setup, True)] + [f"v{n} {n} 0 {{vdd}}" for n in START_SUPPLIES]
+    holds = [f"rhold{k} {pad} hold{k} {HOLD_R:g}\nvhold{k} hold{k} 0 {level:.4f}" for k, (pad, level) in enumerate(pads.items())]
+    blocks = list(stimulus) + list(drivers) + holds
+    n_driven = len(stimulus)
+    texts = []
+    parts = [g for g in independent_parts(blocks) if any(n_driven <= i < n_driven + len(drivers) for i in g)]
+    for k, group in enumerate(parts):
+        deck = f"{name}_{k}.sp"
+        for j, rshunt in enumerate(START_SHUNTS):
+            lines = [f"* {name}, part {k}: the lane's transmit half at t = 0 (operating point)"]
+            lines += ([f".option rshunt={rshunt:g}"] if rshunt else []) + head + [blocks[i] for i in group]
+            lines += [".control", "op", "print all", ".endc", ".end"]
+            try:
+                texts.append(run_ngspice("\n".join(lines), setup.folder / deck, minutes=10))
+                break
+            except RuntimeError:
+                if j == len(START_SHUNTS) - 1:
+                    raise
+                log = (setup.folder / deck).with_suffix(".log")
+                if log.exists():
+                    log.replace(log.with_suffix(f".try{j}.log"))
+    return start_ic_lines("\n".join(texts), pads, name)
 
 
 def start_ic_lines(text, pads, name="tx_start"):
     """`.ic` lines from the `print all` of transmit_start's operating point (see there); nodes of the transmit
     blocks xtx and xtxc become xdut.xtx... and xdut.xtxc..., as they sit inside halswing_slice in the lane."""
-    skip = set(pads) | {"vddd", "vddc", "vbench", "vnb", "chi"} | {f"hold{k}" for k in range(len(pads))}
+    skip = set(pads) | set(START_SUPPLIES) | {f"hold{k}" for k in range(len(pads))}
     values = {}
     for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         node, value = m.group(1).lower(), float(m.group(2))
@@ -593,7 +670,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
-              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
+              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
     if metered:
         probes += [f"i(v.{p})" for p in meter_paths()]
     lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
@@ -658,6 +735,102 @@ def eye_centre(t, v, bits, t_bits, delay, inverted):
     return float(0.5 * (vs[ones].mean() + vs[~ones].mean()))
 
 
+# ----------------------------------------------------------------------------------------------------------------
+# Where the flops sample: the clocks' high times and each flop's sampling edge against the data's crossings.
+
+# The flops' own pins in the slice. Both rx_saff of rx_slice take d from xdut.xrx.d (rx_slice's net d, the data's
+# matched rx_clkbuf's ck output); the ck flop (xdut.xrx.xsa) takes its clock pin from halswing_slice's net ck
+# (xdut.ck) and the ckb flop (xdut.xrx.xsb) from ckb (xdut.ckb), rx_clock's rx_clkbuf outputs on the group's
+# spine. Each of these nets is one node (its wire load lumped on it), so the node is the pin. rx_saff samples d at
+# the rising edge of its ck pin (its schematic text): the ck flop at ck's rising edges, the ckb flop at ckb's rising
+# edges (ck's falling edges, as rx_clkbuf makes them).
+FLOP_PROBES = {"d": "v(xdut.xrx.d)", "ck": "v(xdut.ck)", "ckb": "v(xdut.ckb)"}
+CLOCK_PERIOD = 2 * UI  # the forwarded clock at the flops: 4 GHz
+
+
+def edge_times(t, v, threshold, direction, t0, t1):
+    """Times in [t0, t1] where v crosses `threshold` upward (direction > 0) or downward (direction < 0), linearly
+    interpolated between samples; ValueError on a garbled trace or a window outside the record."""
+    t, v = measure._trace(t, v)
+    measure._window(t, t0, t1)
+    high = v > threshold
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    k = k[high[k + 1]] if direction > 0 else k[~high[k + 1]]
+    tc = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return tc[(tc >= t0) & (tc <= t1)]
+
+
+def missing_pulses(rises, t0, t1, period=CLOCK_PERIOD):
+    """Clock pulses that did not cross the threshold in [t0, t1], from the rising edges that did: a gap of n periods
+    between two rising edges lacks n - 1 pulses (n rounded), and the window's ends lack floor(gap / period) each
+    (no edge at all: floor of the window over the period)."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if len(rises) == 0:
+        return int(np.floor((t1 - t0) / period))
+    gaps = np.diff(rises)
+    inner = int(np.sum(np.maximum(np.round(gaps / period) - 1, 0)))
+    return inner + int(np.floor((rises[0] - t0) / period)) + int(np.floor((t1 - rises[-1]) / period))
+
+
+def sampling_margins(segments, vdd):
+    """Where each flop takes its bit, over segments = [dict(t, d, ck, ckb, w0, w1, r0), ...] pooled (each segment's
+    checked window at the flop input [w0, w1]; the data's crossings are read from r0 to the end of its record).
+    At vdd/2 on every node (the flop's own offset is not counted):
+      {clk}_high_mean_ps, _min_ps, _max_ps   the clock's high time: each rising edge in a window to the falling edge
+                                             after it (clk = ck, ckb)
+      {clk}_flop_after_ps                    the {clk} flop (sampling at {clk}'s rising edge): least time from the
+                                             data's last crossing before a sampling edge in a window to that edge
+      {clk}_flop_before_ps                   least time from a sampling edge to the data's next crossing
+      {clk}_flop_edges                       sampling edges in the windows
+      {clk}_missing_pulses                   pulses missing from the windows (missing_pulses)
+      {clk}_flop_open_after, _open_before    sampling edges with no data crossing before (after) them in the record:
+                                             they bound nothing on that side and are left out of that least time
+    A clock with no rising edge in any window prints its edges (0) and missing pulses only; a clock whose edges all
+    lack a crossing on one side, or whose rising edges have no falling edge after them, raises ValueError, as do a
+    garbled trace and a window outside its record."""
+    if not segments:
+        raise ValueError("sampling_margins: no segment")
+    out = {}
+    for clk in ("ck", "ckb"):
+        highs, after, before = [], [], []
+        edges = missing = open_after = open_before = 0
+        for s in segments:
+            t, w0, w1, r0 = s["t"], s["w0"], s["w1"], s["r0"]
+            d_cross = np.sort(measure.crossings(t, s["d"], vdd / 2, r0, t[-1]))
+            rises = edge_times(t, s[clk], vdd / 2, +1, w0, w1)
+            falls = edge_times(t, s[clk], vdd / 2, -1, w0, t[-1])
+            missing += missing_pulses(rises, w0, w1)
+            edges += len(rises)
+            for tr in rises:
+                later = falls[falls > tr]
+                if len(later):
+                    highs.append(later[0] - tr)
+                k = np.searchsorted(d_cross, tr)  # d_cross[k-1] <= tr < d_cross[k]
+                if k > 0:
+                    after.append(tr - d_cross[k - 1])
+                else:
+                    open_after += 1
+                if k < len(d_cross):
+                    before.append(d_cross[k] - tr)
+                else:
+                    open_before += 1
+        out[f"{clk}_flop_edges"], out[f"{clk}_missing_pulses"] = edges, missing
+        out[f"{clk}_flop_open_after"], out[f"{clk}_flop_open_before"] = open_after, open_before
+        if edges == 0:
+            continue
+        if not highs:
+            raise ValueError(f"{clk}: no rising edge in the windows has a falling edge after it: no high time")
+        if not after or not before:
+            raise ValueError(f"{clk} flop: no sampling edge has a data crossing {'before' if not after else 'after'} it")
+        highs = np.array(highs)
+        out[f"{clk}_high_mean_ps"] = 1e12 * float(highs.mean())
+        out[f"{clk}_high_min_ps"] = 1e12 * float(highs.min())
+        out[f"{clk}_high_max_ps"] = 1e12 * float(highs.max())
+        out[f"{clk}_flop_after_ps"] = 1e12 * float(min(after))
+        out[f"{clk}_flop_before_ps"] = 1e12 * float(min(before))
+    return out
+
+
 def measure_lane(data, info, vdd, c_line, bump_threshold=None):
     """The lane's figures from its waveforms (see benches/link.py for their meaning), all on the checked bits:
     eye width and height at the flop input (threshold vdd/2, the height at the eye's centre phase), and at the
@@ -678,7 +851,10 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     the segment holding the last. latency_ps and rxd_order are the first segment's (rxd_order_k each segment's).
     A segment whose rxd streams carry no alignment of its bits (measure.align finds none: an error rate of 10 % or
     more, or outputs that never switch, rxd_static counting them) counts all its checked bits as errors and none as
-    checked (align_failed counts such segments), so both rows fail on it rather than the bench."""
+    checked (align_failed counts such segments), so both rows fail on it rather than the bench. Where the flops
+    sample (sampling_margins: the clocks' high times, each flop's least time from the data's last crossing to its
+    sampling edge and from it to the next, missing clock pulses) is read on the same windows at the flops' pins
+    (FLOP_PROBES); a record without ck or ckb raises ValueError."""
     if not runs:
         raise ValueError("measure_segments: no run")
     segs = []
@@ -687,7 +863,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         bits, n_pre, n_checked, t_start = info["bits"], info["n_pre"], info["n_checked"], info["t_start"]
         checked = slice(n_pre, n_pre + n_checked)
         t_bits = t_start + np.arange(len(bits)) * UI
-        flop, pad = data["v(xdut.xrx.d)"], data["v(rxpad)"]
+        flop, pad = data[FLOP_PROBES["d"]], data["v(rxpad)"]
         d_flop, inverted, _ = analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
         t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
         segs.append(dict(data=data, info=info, t=t, bits=bits, n_pre=n_pre, n_checked=n_checked, checked=checked,
@@ -730,6 +906,13 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     out["delay_flop_spread_ps"] = (max(s["d_flop"] for s in segs) - min(s["d_flop"] for s in segs)) * 1e12
     out["lane_inverted"] = int(s0["inverted"])
     out["segments"] = len(segs)
+    # Where the flops sample, on the same windows as the eye (sampling_margins, at the flops' own pins).
+    for probe in (FLOP_PROBES["ck"], FLOP_PROBES["ckb"]):
+        if not all(probe in s["data"] for s in segs):
+            raise ValueError(f"the lane's record has no {probe}: no sampling margin")
+    out.update(sampling_margins([dict(t=s["t"], d=s["flop"], ck=s["data"][FLOP_PROBES["ck"]],
+                                      ckb=s["data"][FLOP_PROBES["ckb"]], w0=window(s, s["d_flop"])[0],
+                                      w1=window(s, s["d_flop"])[1], r0=s["t_bits"][0] + s["d_flop"]) for s in segs], vdd))
     # The receiver bump: the eye at the receiver's threshold, or at its own centre level.
     if bump_threshold is None:
         thr = eye_centre(s0["t"], s0["pad"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]], s0["d_pad"], s0["pad_inverted"])

@@ -76,6 +76,9 @@ def test_start_levels_refuses(levels):
         lane.start_levels(levels, 0.7)
 
 
+REAL_TRANSMIT_START = lane.transmit_start  # the deck tests below replace it (no_transmit_start)
+
+
 @pytest.fixture(autouse=True)
 def no_transmit_start(monkeypatch):
     """The deck tests only read decks: transmit_start's operating point (an ngspice run) is replaced by a stand-in
@@ -157,11 +160,29 @@ def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
 
 # ---------------------------------------------------------------------------------------------------- measure_lane
 
+def square(t, first_rise, high, period=2 * lane.UI, edge=15e-12, vdd=0.7):
+    """A clock of `period` swinging 0..vdd with linear edges of `edge`, crossing vdd/2 upward at first_rise + k period
+    (k over the whole record, first_rise may lie before it) and downward `high` after each."""
+    k = np.arange(np.floor((t[0] - first_rise) / period) - 1, np.ceil((t[-1] - first_rise) / period) + 1)
+    rise = first_rise + k * period
+    times = np.stack([rise - edge / 2, rise + edge / 2, rise + high - edge / 2, rise + high + edge / 2], axis=1).ravel()
+    values = np.tile([0.0, vdd, vdd, 0.0], len(k))
+    return np.interp(t, times, values)
+
+
+CK_AFTER, CK_HIGH, CKB_LAG = 50e-12, 115e-12, 3e-12
+
+
 def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=None, vdd=0.7, pattern=None,
-                   flop_delay=300e-12):
+                   flop_delay=300e-12, ck_after=CK_AFTER, ck_high=CK_HIGH, ckb_lag=CKB_LAG):
     """Waveforms of a lane with known figures: the bump an NRZ of `swing` about `level` (+ slope * t), 100 ps after
-    the mux windows, 40 ps edges; the flop input 0.05..0.65 V at 300 ps, 20 ps edges; rxd_k carries bits
-    4m + k, each held 4 UI from t_start + 500 ps + (4m + k) UI; supplies draw 1 mA (data) and 0.5 mA (clock)."""
+    the mux windows, 40 ps edges; the flop input 0.05..0.65 V at 300 ps, 20 ps edges (crossing vdd/2 at
+    t_start + flop_delay + k UI where the bits change); rxd_k carries bits 4m + k, each held 4 UI from
+    t_start + 500 ps + (4m + k) UI; supplies draw 1 mA (data) and 0.5 mA (clock). The flops' clocks (15 ps edges):
+    ck rises `ck_after` after the flop input's even crossings (t_start + flop_delay + ck_after + 2m UI) and is high
+    for `ck_high`; ckb rises `ckb_lag` after ck falls and falls `ckb_lag` after ck rises (so ckb is not ck's exact
+    complement). Defaults: the ck flop samples 50 ps after a crossing and 75 ps before the next, the ckb flop
+    43 ps after and 82 ps before (50 + 115 + 3 - 125)."""
     UI = lane.UI
     pattern = pattern or lane.Pattern()
     bits, n_pre, n_checked = pattern.bits()
@@ -171,6 +192,9 @@ def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=No
     data = {"time": t}
     data["v(rxpad)"] = level + slope * t + swing * (nrz(bits, t_start + 100e-12, UI, 40e-12) - 0.5)
     data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + flop_delay, UI, 20e-12)
+    ck_rise = t_start + flop_delay + ck_after
+    data["v(xdut.ck)"] = square(t, ck_rise, ck_high, vdd=vdd)
+    data["v(xdut.ckb)"] = square(t, ck_rise + ck_high + ckb_lag, 2 * UI - ck_high, vdd=vdd)
     out_bits = bits.copy()
     if flip is not None:
         out_bits[flip] ^= 1
@@ -243,6 +267,7 @@ def test_measure_lane_long_preamble_still_aligns():
     nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
     data = {"time": t, "v(rxpad)": 0.33 + 0.12 * (nrz(bits, 8 * UI + 100e-12, UI, 40e-12) - 0.5),
             "v(xdut.xrx.d)": 0.05 + 0.6 * nrz(bits, 8 * UI + 300e-12, UI, 20e-12),
+            "v(xdut.ck)": square(t, 8 * UI + 350e-12, CK_HIGH), "v(xdut.ckb)": square(t, 8 * UI + 475e-12, CK_HIGH),
             "i(vvddd)": np.full_like(t, -1e-3), "i(vvddc)": np.full_like(t, -0.5e-3)}
     for k in range(4):
         data[f"v(rxd{k})"] = 0.7 * nrz(bits[k::4], 8 * UI + 500e-12 + k * UI, 4 * UI, 20e-12)
@@ -626,3 +651,224 @@ def test_measure_lane_block_energies_add_up_or_fail():
     data[f"i(v.{data_side[0]})"] = data[f"i(v.{data_side[0]})"] * 3
     with pytest.raises(ValueError):
         lane.measure_lane(data, info, 0.7, 0.82e-12)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Where the flops sample (sampling_margins, at the flops' pins)
+
+def test_sampling_margins_known_answers():
+    # ck high 115 ps of 250; the ck flop samples 50 ps after a crossing and 75 ps before the next; the ckb flop at
+    # ckb's rising edge, 3 ps after ck falls: 43 ps after and 82 ps before. Each pair tells ck from ckb, a rising
+    # edge from a falling one (ck's falling edges would give 40 / 85, ckb's 53 / 72) and after from before.
+    r = lane.measure_lane(*synthetic_lane(), 0.7, 0.82e-12)
+    assert r["ck_high_mean_ps"] == pytest.approx(115, abs=0.3)
+    assert r["ck_high_min_ps"] == pytest.approx(115, abs=0.3) and r["ck_high_max_ps"] == pytest.approx(115, abs=0.3)
+    assert r["ckb_high_mean_ps"] == pytest.approx(135, abs=0.3)
+    assert r["ck_flop_after_ps"] == pytest.approx(50, abs=0.3) and r["ck_flop_before_ps"] == pytest.approx(75, abs=0.3)
+    assert r["ckb_flop_after_ps"] == pytest.approx(43, abs=0.3) and r["ckb_flop_before_ps"] == pytest.approx(82, abs=0.3)
+    # 383 checked UI: 191 or 192 sampling edges between the two flops, none missing, each bounded on both sides
+    assert r["ck_flop_edges"] + r["ckb_flop_edges"] in (382, 383) and min(r["ck_flop_edges"], r["ckb_flop_edges"]) >= 191
+    assert r["ck_missing_pulses"] == 0 and r["ckb_missing_pulses"] == 0
+    assert (r["ck_flop_open_after"], r["ck_flop_open_before"], r["ckb_flop_open_after"]) == (0, 0, 0)
+
+
+def test_sampling_margins_late_clock_moves_each_side_its_way():
+    # ck 20 ps later: the ck flop 70 ps after and 55 ps before; the duty and ckb's lag as they were.
+    r = lane.measure_lane(*synthetic_lane(ck_after=70e-12), 0.7, 0.82e-12)
+    assert r["ck_flop_after_ps"] == pytest.approx(70, abs=0.3) and r["ck_flop_before_ps"] == pytest.approx(55, abs=0.3)
+    assert r["ckb_flop_after_ps"] == pytest.approx(63, abs=0.3) and r["ckb_flop_before_ps"] == pytest.approx(62, abs=0.3)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_sampling_margins_pool_the_least_of_each_side(late):
+    # One segment's clock 10 ps later (60 ps after, 65 before) than the other's (50 after, 75 before): the pooled
+    # least times take 50 from the early segment and 65 from the late one, whichever is which.
+    segs = lane.Pattern().segments(2)
+    runs = [synthetic_lane(pattern=s, ck_after=CK_AFTER + (10e-12 if k == late else 0.0)) for k, s in enumerate(segs)]
+    r = lane.measure_segments(runs, 0.7, 0.82e-12)
+    assert r["ck_flop_after_ps"] == pytest.approx(50, abs=0.3)
+    assert r["ck_flop_before_ps"] == pytest.approx(65, abs=0.3)
+
+
+def clock_with(t, rises, highs, vdd=0.7, edge=2e-12):
+    """A clock from listed rising crossings (vdd/2) and the high time after each."""
+    times, values = [t[0]], [0.0]
+    for r, h in zip(rises, highs):
+        times += [r - edge / 2, r + edge / 2, r + h - edge / 2, r + h + edge / 2]
+        values += [0.0, vdd, vdd, 0.0]
+    times.append(t[-1])
+    values.append(0.0)
+    return np.interp(t, times, values)
+
+
+def one_segment(rises, highs, d_cross, t_end=3e-9, w=(0.5e-9, 2.5e-9)):
+    t = np.arange(0.0, t_end, 0.25e-12)
+    d = np.zeros_like(t)
+    level = 0.0
+    for k, c in enumerate(sorted(d_cross)):  # a data line that toggles at each listed crossing (2 ps edges)
+        level = 0.7 - level
+        d = np.where(t >= c - 1e-12, np.interp(t, [c - 1e-12, c + 1e-12], [0.7 - level, level]), d)
+    ck = clock_with(t, rises, highs)
+    ckb = clock_with(t, [r + h for r, h in zip(rises, highs)], [250e-12 - h for h in highs])
+    return dict(t=t, d=d, ck=ck, ckb=ckb, w0=w[0], w1=w[1], r0=0.0)
+
+
+@pytest.mark.parametrize("order", [(30e-12, 45e-12), (45e-12, 30e-12)])
+def test_sampling_margins_least_of_unequal_edges_in_both_orders(order):
+    # Two crossings, each followed by a ck edge: the least time after a crossing is the smaller of the two, whether
+    # it comes first or second; and the least time before the next crossing likewise.
+    c1, c2 = 1.0e-9, 1.5e-9
+    rises = [c1 + order[0], c2 + order[1]]
+    seg = one_segment(rises, [100e-12, 100e-12], [c1, c2, 2.0e-9], w=(0.9e-9, 1.7e-9))
+    r = lane.sampling_margins([seg], 0.7)
+    assert r["ck_flop_after_ps"] == pytest.approx(30, abs=0.3)
+    # before: edge 1 to c2 = 500 - order[0], edge 2 to 2.0 ns = 500 - order[1]: the least is 455 either way
+    assert r["ck_flop_before_ps"] == pytest.approx(455, abs=0.3)
+    assert r["ck_flop_edges"] == 2
+
+
+def test_sampling_margins_edge_without_a_crossing_on_one_side():
+    # The first sampling edge comes before the data's first crossing in the record: it bounds nothing after a
+    # crossing (counted in open_after and left out); the last has no crossing after it (open_before).
+    rises = [0.6e-9 + 250e-12 * k for k in range(8)]  # 0.6 .. 2.35 ns
+    seg = one_segment(rises, [120e-12] * 8, [0.8e-9, 1.3e-9], w=(0.5e-9, 2.5e-9))
+    r = lane.sampling_margins([seg], 0.7)
+    assert r["ck_flop_open_after"] == 1 and r["ck_flop_open_before"] == 5
+    # edges at 0.85, 1.1 after the crossing at 0.8 (50 ps least); 1.35 after 1.3 (50); before: 0.6 -> 0.8 (200),
+    # 0.85, 1.1 -> 1.3 (450, 200); the least 200
+    assert r["ck_flop_after_ps"] == pytest.approx(50, abs=0.3)
+    assert r["ck_flop_before_ps"] == pytest.approx(200, abs=0.3)
+
+
+def test_sampling_margins_count_missing_and_short_pulses():
+    # Eight periods in the window; pulses 3 and 4 missing, pulse 6 a runt of 30 ps that still crosses vdd/2.
+    period = 250e-12
+    rises = [0.6e-9 + period * k for k in range(8) if k not in (3, 4)]
+    highs = [30e-12 if abs(r - (0.6e-9 + 6 * period)) < 1e-13 else 120e-12 for r in rises]
+    seg = one_segment(rises, highs, [0.55e-9, 2.45e-9], w=(0.5e-9, 2.5e-9))
+    r = lane.sampling_margins([seg], 0.7)
+    assert r["ck_missing_pulses"] == 2 and r["ck_flop_edges"] == 6
+    assert r["ck_high_min_ps"] == pytest.approx(30, abs=0.3) and r["ck_high_max_ps"] == pytest.approx(120, abs=0.3)
+    assert r["ck_high_mean_ps"] == pytest.approx((5 * 120 + 30) / 6, abs=0.3)
+    # the window's ends: no edge in its first 1.2 periods counts one missing pulse there
+    seg = one_segment([0.8e-9 + period * k for k in range(7)], [120e-12] * 7, [0.55e-9, 2.45e-9], w=(0.5e-9, 2.5e-9))
+    assert lane.sampling_margins([seg], 0.7)["ck_missing_pulses"] == 1
+
+
+def test_missing_pulses_known():
+    T = lane.CLOCK_PERIOD
+    assert lane.missing_pulses([0.1 * T + k * T for k in range(10)], 0.0, 10 * T) == 0
+    assert lane.missing_pulses([0.1 * T, 3.1 * T], 0.0, 4 * T) == 2
+    assert lane.missing_pulses([], 0.0, 10 * T) == 10
+
+
+def test_sampling_margins_clock_that_never_rises():
+    # ck held low: no sampling edge and every pulse missing; no margin figure for it (no row reads them), ckb's stand.
+    t = np.arange(0.0, 3e-9, 0.25e-12)
+    seg = one_segment([0.6e-9 + 250e-12 * k for k in range(8)], [120e-12] * 8, [0.55e-9, 0.9e-9, 2.45e-9])
+    seg["ck"] = np.zeros_like(t)
+    r = lane.sampling_margins([seg], 0.7)
+    assert r["ck_flop_edges"] == 0 and r["ck_missing_pulses"] == 8
+    assert "ck_flop_after_ps" not in r and "ck_high_min_ps" not in r
+    assert r["ckb_flop_edges"] == 8
+
+
+def test_sampling_margins_missing_or_garbled_waveforms_fail():
+    data, info = synthetic_lane()
+    del data["v(xdut.ckb)"]
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)
+    data, info = synthetic_lane()
+    data["v(xdut.ck)"] = data["v(xdut.ck)"].copy()
+    data["v(xdut.ck)"][5000] = np.nan
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)
+    data, info = synthetic_lane()
+    data["v(xdut.ck)"] = data["v(xdut.ck)"][:-10]  # a column shorter than the time
+    with pytest.raises(ValueError):
+        lane.measure_lane(data, info, 0.7, 0.82e-12)
+    with pytest.raises(ValueError):
+        lane.sampling_margins([], 0.7)
+    # a data line that never crosses: no margin can be bounded
+    seg = one_segment([0.6e-9 + 250e-12 * k for k in range(8)], [120e-12] * 8, [])
+    with pytest.raises(ValueError):
+        lane.sampling_margins([seg], 0.7)
+
+
+def test_lane_deck_records_the_flops_pins(tmp_path):
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    wr = next(line for line in deck.splitlines() if line.startswith("wrdata lane.dat"))
+    for probe in lane.FLOP_PROBES.values():
+        assert probe in info["probes"] and probe in wr.split(), probe
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The transmit half's start: its independent parts
+
+def test_element_nodes_of_each_kind():
+    assert lane.element_nodes("xtx a b c vddd 0 tx_slice") == ["a", "b", "c", "vddd", "0"]
+    assert lane.element_nodes("xch p q 0 hs_channel_ic vd=0.3 va=0.2") == ["p", "q", "0"]
+    assert lane.element_nodes("Nm1 d g s b nmos_lvt l=20n nfin=2") == ["d", "g", "s", "b"]
+    assert lane.element_nodes("rhold0 txpad hold0 1000") == ["txpad", "hold0"]
+    assert lane.element_nodes("vtxd0 txd0_in 0 pwl( 0 0.7 1e-9 0 )") == ["txd0_in", "0"]
+    for bad in ("", ".option rshunt=1e12", "q1 a b"):
+        with pytest.raises(ValueError):
+            lane.element_nodes(bad)
+
+
+def test_independent_parts_join_through_shared_nodes_only():
+    blocks = ["va a_in 0 pwl(\n+ 0 0.7 1e-9 0\n+ )\nxa a_in vbench 0 a INVx2_ASAP7_75t_R",   # 0: a's stimulus
+              "vb b_in 0 pwl( 0 0 )\nxb b_in vbench 0 b INVx2_ASAP7_75t_R",                 # 1: b's stimulus
+              "xstr vhi vmid vlo vnb 0 tx_rstring",                                        # 2: a shared string
+              "xd1 a p1 vhi vmid vlo vnb 0 tx_driver",                                     # 3: on a and the string
+              "xd2 b p2 vhi vmid vlo vnb 0 tx_driver",                                     # 4: on b and the string
+              "xd3 c p3 vddd 0 tx_other",                                                  # 5: alone
+              "rhold0 p3 hold0 1000\nvhold0 hold0 0 0.3"]                                  # 6: holds p3
+    assert lane.independent_parts(blocks) == [[0, 1, 2, 3, 4], [5, 6]]
+    # without the shared string, a's and b's drivers are apart (vbench, vnb and 0 are held by ideal sources)
+    assert lane.independent_parts([blocks[k] for k in (0, 1, 3, 5)]) == [[0, 2], [1], [3]]
+    with pytest.raises(ValueError):
+        lane.independent_parts(["not a line"])
+
+
+def test_transmit_start_solves_each_part_and_retries_with_a_shunt(tmp_path, monkeypatch):
+    # Stand-in ngspice: the data part fails unless its deck carries a shunt; every deck prints one node of its own.
+    decks = []
+
+    def fake(text, path, minutes=60):
+        decks.append((path.name, text))
+        if "xtx " in text and "rshunt" not in text:
+            path.with_suffix(".log").write_text("Warning: source stepping failed")
+            raise RuntimeError(f"ngspice failed on {path.name}")
+        node = "xtx.pg" if "xtx " in text else "xtxc.pg" if "xtxc " in text else "xnadrv.pg"
+        return f"{node} = 6.9e-01\n"
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    setup = deck_setup(tmp_path)
+    stimulus = ["vtxd0 txd0_in 0 pwl( 0 0 )\nxtxd0 txd0_in vbench 0 txd0 INVx2_ASAP7_75t_R",
+                "vtxclk txclk_in 0 pwl( 0 0 )\nxtxclk txclk_in vbench 0 txclk INVx4_ASAP7_75t_R",
+                "vnaa naa_in 0 pwl( 0 0 )\nxnaa naa_in vbench 0 naa INVx4_ASAP7_75t_R"]
+    drivers = ["xtx txd0 0 txpad vddd 0 tx_slice", "xtxc txclk 0 txcpad vddc 0 tx_clock",
+               "xnstr nvhi nvmid nvlo vnb 0 tx_rstring", "xnadrv naa na_t 0 nvhi nvmid nvlo vnb 0 tx_driver"]
+    ic = REAL_TRANSMIT_START(setup, stimulus, drivers, {"txpad": 0.31, "txcpad": 0.36, "na_t": 0.33})
+    names = [name for name, _ in decks]
+    assert names == ["tx_start_0.sp", "tx_start_0.sp", "tx_start_1.sp", "tx_start_2.sp"]
+    first, second = decks[0][1], decks[1][1]
+    assert "rshunt" not in first and ".option rshunt=1e+12" in second and "xtxc " not in second
+    assert "rhold0 txpad hold0" in second and "rhold1" not in second  # each part with its own pad's hold
+    assert "xnstr " in decks[3][1] and "xnadrv " in decks[3][1] and "rhold2 na_t" in decks[3][1]
+    assert (tmp_path / "tx_start_0.try0.log").exists()
+    values = dict(item[2:].split(")=") for line in ic for item in line[4:].split())
+    assert values == {"xdut.xtx.pg": "0.69", "xdut.xtxc.pg": "0.69", "xnadrv.pg": "0.69"}
+
+
+def test_transmit_start_fails_when_no_shunt_helps(tmp_path, monkeypatch):
+    def fake(text, path, minutes=60):
+        path.with_suffix(".log").write_text("Error: Transient op failed, timestep too small")
+        raise RuntimeError(f"ngspice failed on {path.name}")
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    with pytest.raises(RuntimeError):
+        REAL_TRANSMIT_START(deck_setup(tmp_path), ["vtxd0 txd0_in 0 pwl( 0 0 )\nxtxd0 txd0_in vbench 0 txd0 INVx2_ASAP7_75t_R"],
+                            ["xtx txd0 0 txpad vddd 0 tx_slice"], {"txpad": 0.31})
+    tries = sorted(p.name for p in tmp_path.glob("tx_start_0*.log"))
+    assert tries == ["tx_start_0.log"] + [f"tx_start_0.try{j}.log" for j in range(len(lane.START_SHUNTS) - 1)]

@@ -1,4 +1,4 @@
-# Notes: the lane's measurements (halswing/measure.py, halswing/waves.py)
+# Notes: the lane's measurements (halswing/measure.py, halswing/waves.py, halswing/lane.py)
 
 What the code does, the conventions it fixes, what was run, and the failures met while writing it.
 
@@ -23,6 +23,38 @@ What the code does, the conventions it fixes, what was run, and the failures met
   `clock = E_clock / 8 / nbits`. A non-positive energy on either supply (a wrong sign) raises.
 - Every measure raises ValueError on a window that is empty or outside the record, and on input it cannot
   measure (no crossing, no sample on one side of the threshold, fewer than half the checked bits received).
+
+## Where the flops sample (bench lane: halswing/lane.py, sampling_margins)
+Bench lane prints these at every corner and wire scale, over the checked bits of every segment pooled as the eye is
+(each segment's window at the flop input, from the first checked bit's mux window plus the flop input's delay, for
+the checked bits' length), from the waveforms at the flops' own pins: d at `xdut.xrx.d` (rx_slice's net d, the
+data's matched rx_clkbuf output, both flops' d), the ck flop's clock pin at `xdut.ck` and the ckb flop's at
+`xdut.ckb` (halswing_slice's nets ck and ckb, rx_clock's rx_clkbuf outputs on the spine). rx_saff samples at the
+rising edge of its ck pin, so the ck flop samples at ck's rising edges and the ckb flop at ckb's rising edges
+(ck's falling ones). Every crossing is at vdd/2, linearly interpolated; the flop's own sampling offset (the block
+simulations' flip, a few ps after the clock's edge) is not counted.
+
+| figure | meaning |
+|---|---|
+| `ck_high_mean_ps`, `ck_high_min_ps`, `ck_high_max_ps` | ck's high time, from each rising edge in the windows to the falling edge after it: mean, least, most (of a 250 ps period); `ckb_high_*` the same for ckb |
+| `ck_flop_after_ps`, `ck_flop_before_ps` | the ck flop: the least time from the data's last crossing before a sampling edge to that edge, and the least from a sampling edge to the data's next crossing |
+| `ckb_flop_after_ps`, `ckb_flop_before_ps` | the same for the ckb flop |
+| `ck_flop_edges`, `ckb_flop_edges` | sampling edges in the windows (about 192 each for 383 checked bits) |
+| `ck_missing_pulses`, `ckb_missing_pulses` | clock pulses that did not cross vdd/2 in the windows: a gap of n periods between two rising edges lacks n - 1 (n rounded), and each end of a window lacks floor(its gap to the nearest edge / 250 ps) |
+| `ck_flop_open_after`, `ck_flop_open_before` (and `ckb_`) | sampling edges with no data crossing before (after) them in the record: they bound nothing on that side and are left out of that least time |
+
+The data's crossings are read over the whole record from the first bit's passage at the flop input, so an edge at
+a window's start is bounded by the crossing just before the window. A clock that never rises in any window prints
+its edges (0) and missing pulses only; a record without `v(xdut.ck)` or `v(xdut.ckb)`, a garbled trace, an edge
+set of which none is bounded on one side, and a clock whose rising edges have no falling edge after them fail the
+measure (ValueError), and with it the bench. A clock whose pulses go missing shows as missing pulses, fewer edges
+and a small `ck_high_min_ps`. No row reads these figures.
+Run on the transistors: bench lane at tt, wire loads as estimated (`signoff sim signoff/halswing.toml lane --corner
+tt --at wire_scale=1`, codes tx 8 / rx 7, clock 7 / 5; 0 errors in 383 bits): ck high 115.3 ps mean (109.7 to
+121.3), ckb high 134.4 ps (127.9 to 140.5); the ck flop 65.9 ps after the data's last crossing and 44.7 ps before
+its next, the ckb flop 55.6 and 53.3 ps; 192 and 191 sampling edges, no pulse missing, none unbounded. Read on that
+run's first segment from 4 to 12 ns alone, the same measure gives ck high 115.7 ps (110.1 to 120.8), the ck flop
+66.2 / 45.9 ps and the ckb flop 58.5 / 56.8 ps.
 
 ## What was run
 - `pytest tests/test_measure.py`: 62 tests, all pass (about 1 s, no simulator).
