@@ -145,6 +145,32 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   initial conditions, and every line starts at the settled level the block simulations measured at its code;
   the level then holds within 1.5 mV over the checked bits.
 - A largest time step of 4 ps aborted the lane ("Timestep too small" at 4.26 ns); 2 ps is kept.
+- Bench lane stopped before its first bit at a process and temperature inside the specification's range that the
+  three corners do not visit: the operating point of the transmit half's start deck (tx_start.sp) failed in gmin
+  stepping, source stepping and the transient op ("timestep too small"), with wire loads as estimated and doubled;
+  with `.option rshunt=1e12` in that deck alone source stepping converged with the estimated loads and still failed
+  with them doubled (scratch). Reproduced by bench starts at ss, 0 C, 0.665 V, wire_scale 2 (transmitters at codes
+  0, 6 and 12, lines started at vmid): the first segment's start failed at every code (each about 100 s), the second
+  converged by gmin stepping. Cause, by cutting the deck down (scratch, that place): the data transmitter alone
+  converged by source stepping, the clock transmitter and the neighbours alone by gmin stepping; in one deck source
+  stepping steps every part together and failed. The data transmitter's gmin stepping failed in each of the 8 input
+  states of txd0..3 at t = 0 with txd0 = 0 (the first segment's) and in 2 of the 8 with txd0 = 1, with tx_mux4
+  driving tx_pulse: each alone, or tx_pulse from a source, a resistor or a kit inverter, converged by
+  gmin stepping, and a shunt of 1e8 ohm on every node did not make it converge either, so it is not a node that
+  only leakage holds. The wire loads do not enter an operating point (capacitors are open at DC): with them doubled
+  the lane's codes and start levels differ, which is where the two scratch runs parted. Fix: halswing/lane.py's
+  transmit_start solves the transmit half as its independent parts (the data transmitter, the clock transmitter,
+  the neighbours with their shared string; they share only ideal sources, so the operating point is the same), one
+  deck each, each trying no shunt, then 1e12 and 1e10 ohm in turn. Met: bench starts (`make starts`, commit 64ad46a)
+  at all 24 places (tt, ss and ff with their own res_scale and cap_scale, 0 and 100 C, 0.665 and 0.735 V, wire_scale
+  1 and 2): every one of 1032 operating points converged (the first segment's data transmitter by source stepping
+  at every place, every other start by gmin stepping, none needing a shunt); the lane's own start at the codes the
+  logic trained on the model at ss, 0 C, 0.665 V converged with both wire scales (scratch), and the parts' start at tt
+  lies within 0.06 mV of the one deck's (the bench starts' notes have both).
+- rx_trim's DC sweeps leave the rails at 1e12 ohm for some seeds at places the corners do not visit, as seed 28's
+  does at ff (0 C, 0.735 V, again here): seed 18 at tt, 100 C, 0.665 V and seed 22 at ss, 100 C, 0.735 V (bench
+  starts, both wire scales). The bench's own ladder of shunts took each to 1e9 ohm, inside the rails; every seed
+  converged at all 24 places.
 
 ## Trim benches (rx_trim, tx_trim)
 - Every mismatch seed drew the same offsets. Cause: ngspice takes the first `.option seed` of a deck, and the

@@ -50,11 +50,12 @@ set of which none is bounded on one side, and a clock whose rising edges have no
 measure (ValueError), and with it the bench. A clock whose pulses go missing shows as missing pulses, fewer edges
 and a small `ck_high_min_ps`. No row reads these figures.
 Run on the transistors: bench lane at tt, wire loads as estimated (`signoff sim signoff/halswing.toml lane --corner
-tt --at wire_scale=1`, codes tx 8 / rx 7, clock 7 / 5; 0 errors in 383 bits): ck high 115.3 ps mean (109.7 to
-121.3), ckb high 134.4 ps (127.9 to 140.5); the ck flop 65.9 ps after the data's last crossing and 44.7 ps before
-its next, the ckb flop 55.6 and 53.3 ps; 192 and 191 sampling edges, no pulse missing, none unbounded. Read on that
-run's first segment from 4 to 12 ns alone, the same measure gives ck high 115.7 ps (110.1 to 120.8), the ck flop
-66.2 / 45.9 ps and the ckb flop 58.5 / 56.8 ps.
+tt --at wire_scale=1`, from this tree just before commit 64ad46a, its measure as committed there, 13.9 minutes wall;
+codes tx 8 / rx 7, clock 7 / 5; 0 errors in 383 bits): ck high 115.3 ps mean (109.7 to 121.3), ckb high 134.4 ps
+(127.9 to 140.5); the ck flop 65.9 ps after the data's last crossing and 44.7 ps before its next, the ckb flop 55.6
+and 53.3 ps; 192 and 191 sampling edges, no pulse missing, none unbounded. Read on that run's first segment from 4
+to 12 ns alone, the same measure gives ck high 115.7 ps (110.1 to 120.8), the ck flop 66.2 / 45.9 ps and the ckb
+flop 58.5 / 56.8 ps.
 
 ## What was run
 - `pytest tests/test_measure.py`: 62 tests, all pass (about 1 s, no simulator).
