@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye datasheet
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -34,6 +34,8 @@ help:
 	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
+	@echo "make datasheet RUN=build/signoff/halswing RUNNAME=\"which run, commit, date\""
+	@echo "                     docs/datasheet.md, its plots and README.md's table of results from that run's folder"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
 
@@ -82,6 +84,13 @@ eye: lane
 
 signoff: all
 	signoff run $(CONFIG)
+
+# The datasheet from ONE sign-off run's folder (scripts/datasheet.py): docs/datasheet.md, its plots in docs/, and
+# README.md's table of results with its "Run:" line. RUNNAME names the run (which run, on which commit, when).
+RUN ?= build/signoff/halswing
+datasheet: venv
+	@test -n "$(strip $(RUNNAME))" || { echo 'make datasheet: give RUNNAME="which run, on which commit, when"' >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN) --run "$(RUNNAME)" --out docs/datasheet.md --readme README.md
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,823 @@
+#!/usr/bin/env python3
+"""The datasheet (docs/datasheet.md) and its plots, from the folder of ONE sign-off run, made by this script.
+
+    python3 scripts/datasheet.py RUN_DIR --run "CI's .ci/run on a clean clone of COMMIT, DATE"
+                                 [--out docs/datasheet.md] [--plots docs] [--readme README.md] [--no-report]
+
+RUN_DIR is what `signoff run signoff/halswing.toml` leaves in build/signoff/halswing: report.json (the verdict and
+every check's items), spec/values.csv (every row's figures) and a folder a bench run, spec/BENCH/CORNER (or
+CORNER_wire_scale_2.0), holding its command.log ("name = number" lines, '#' lines notes) and its files (params.json,
+training.json and training/training.json of the model's part, segmentK/lane.dat of the lane's decks).
+--run names the run in every section and plot. --no-report reads a folder of `signoff sim` (no report.json): the
+datasheet then says that it holds no verdict. --readme replaces README.md's table of results (the block of lines
+starting at "| row | limit | unit |") and the "Run: " line above it with this run's.
+
+What it reads with the project's own readers: spec/values.csv with scripts/results_table.py (read_values, table),
+bench logs with scripts/wire_moves.py (read_printed) and its energy split, the lane's waveforms with
+halswing/waves.py, the lane's pattern from halswing/lane.py (Pattern, analog_delay), the model's bathtub from
+halswing/model.py on the run's params.json and trained codes (benches/link.py's bus_at_codes).
+Missing: a figure that a bench did not print, a bench log or waveform that is absent, prints "-" and is listed in
+the datasheet's last section (and on stderr); --strict makes any missing figure an error. Fails (exit 1): a missing
+RUN_DIR, values.csv or report.json (without --no-report), a values.csv or log line that does not parse, a garbled
+waveform table, a bathtub that disagrees with the figure its bench printed.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import inspect
+import json
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
+import results_table  # noqa: E402
+import wire_moves  # noqa: E402
+
+CORNERS = results_table.CORNERS
+WIRES = (1.0, 2.0)
+FIGURE_LINE = wire_moves.FIGURE_LINE
+SAMPLING = [  # bench lane's sampling margins, at every corner and wire scale
+    ("ck_high_mean_ps", "ck's high time, mean over the checked windows"),
+    ("ck_high_min_ps", "ck's high time, least"),
+    ("ck_high_max_ps", "ck's high time, greatest"),
+    ("ck_flop_after_ps", "ck flop: least time from the data's last crossing to a sampling edge"),
+    ("ck_flop_before_ps", "ck flop: least time from a sampling edge to the data's next crossing"),
+    ("ckb_flop_after_ps", "ckb flop: least time from the data's last crossing to a sampling edge"),
+    ("ckb_flop_before_ps", "ckb flop: least time from a sampling edge to the data's next crossing"),
+]
+SAMPLING_EXTRA = [("ck_flop_edges", "ck's sampling edges counted"), ("ckb_flop_edges", "ckb's sampling edges counted"),
+                  ("ck_missing_pulses", "ck pulses missing in the windows"),
+                  ("ckb_missing_pulses", "ckb pulses missing in the windows")]
+PLOTS = {"eye_bump": "eye_bump.png", "eye_flop": "eye_flop.png", "bathtub": "bathtub.png",
+         "margin_scan": "margin_scan.png", "training": "training_trace.png"}
+PROBES = {"bump": "v(rxpad)", "flop": "v(xdut.xrx.d)"}
+
+
+class DatasheetError(ValueError):
+    """A required input is missing or garbled."""
+
+
+def fmt(value, digits=4):
+    """A figure as text; None (missing) as "-"."""
+    if value is None:
+        return "-"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.{digits}g}"
+
+
+def place_name(corner, wire):
+    return corner if wire == 1.0 else f"{corner}, wires x{wire:g}"
+
+
+# ------------------------------------------------------------------------------------------------------- the run
+
+class Run:
+    """One run folder: its values, its report and its benches' printed figures, each read once; every figure asked
+    for and not found is recorded in `missing` (what, where)."""
+
+    def __init__(self, folder, report=True):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"{self.folder}: no such run folder")
+        values_csv = self.folder / "spec" / "values.csv"
+        if not values_csv.is_file():
+            raise DatasheetError(f"{values_csv} is missing")
+        self.values = results_table.read_values(values_csv)
+        self.report = None
+        if report:
+            path = self.folder / "report.json"
+            if not path.is_file():
+                raise DatasheetError(f"{path} is missing (a folder of signoff sim has none: pass --no-report)")
+            try:
+                self.report = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise DatasheetError(f"{path}: not JSON ({error})") from None
+            for key in ("verdict", "checks"):
+                if key not in self.report:
+                    raise DatasheetError(f"{path}: no '{key}'")
+        self.missing = []
+        self._logs = {}
+
+    def bench_dir(self, bench, corner, wire=1.0):
+        """spec/BENCH/CORNER (wire scale 1, as signoff run names it) or spec/BENCH/CORNER_wire_scale_W; for wire
+        scale 1 also CORNER_wire_scale_1.0 where CORNER is absent (a signoff sim run given --at wire_scale=1.0)."""
+        base = self.folder / "spec" / bench
+        if wire != 1.0:
+            return base / f"{corner}_wire_scale_{wire:.1f}"
+        if not (base / corner).is_dir() and (base / f"{corner}_wire_scale_1.0").is_dir():
+            return base / f"{corner}_wire_scale_1.0"
+        return base / corner
+
+    def printed(self, bench, corner, wire=1.0):
+        """{name: value} that the bench printed at the place, or None (recorded as missing) where its log is absent
+        or printed no figure; a figure line that does not parse raises (wire_moves.read_printed)."""
+        key = (bench, corner, wire)
+        if key not in self._logs:
+            log = self.bench_dir(bench, corner, wire) / "command.log"
+            if not log.is_file():
+                self.missing.append((f"bench {bench}'s log", place_name(corner, wire), f"{log} is absent"))
+                self._logs[key] = None
+            elif not any(FIGURE_LINE.match(line.strip()) for line in log.read_text().splitlines()):
+                self.missing.append((f"bench {bench}'s figures", place_name(corner, wire), f"{log} printed none"))
+                self._logs[key] = None
+            else:
+                self._logs[key] = wire_moves.read_printed(log)
+        return self._logs[key]
+
+    def figure(self, bench, corner, name, wire=1.0, count=True):
+        """A printed figure, or None; a figure absent from a log that exists is recorded as missing (count)."""
+        got = self.printed(bench, corner, wire)
+        if got is None:
+            return None
+        if name not in got:
+            if count:
+                self.missing.append((f"{bench}.{name}", place_name(corner, wire), "not printed"))
+            return None
+        return got[name]
+
+    def row(self, name, corner, wire=1.0):
+        vals = self.values.get(name, {}).get((corner, wire))
+        return None if not vals else vals
+
+
+# ------------------------------------------------------------------------------------------------------ the text
+
+def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
+    """halswing_slice's ports, from its .subckt line, buses folded (txd0..txd3), each with its description; a port
+    without one stops the script (the table would no longer be the slice's)."""
+    text = slice_sp.read_text()
+    m = re.search(r"^\.subckt\s+halswing_slice\s+(.*?)(?=^[^+])", text, re.M | re.S)
+    if not m:
+        raise DatasheetError(f"{slice_sp}: no .subckt halswing_slice")
+    ports = " ".join(line.lstrip("+") for line in m.group(1).splitlines()).split()
+    groups = []
+    for port in ports:
+        base = re.fullmatch(r"([a-z]+?)(\d+)", port)
+        if base and groups and groups[-1][0] == base.group(1) and groups[-1][2] == int(base.group(2)) - 1:
+            groups[-1][2] = int(base.group(2))
+        elif base and base.group(1) in PIN_TEXT:
+            groups.append([base.group(1), int(base.group(2)), int(base.group(2))])
+        else:
+            groups.append([port, None, None])
+    lines = ["| pin | side | direction | what |", "|---|---|---|---|"]
+    for name, lo, hi in groups:
+        if name not in PIN_TEXT:
+            raise DatasheetError(f"halswing_slice's port {name} has no description in scripts/datasheet.py")
+        side, direction, what = PIN_TEXT[name]
+        label = name if lo is None else f"{name}{lo}..{name}{hi}"
+        lines.append(f"| {label} | {side} | {direction} | {what} |")
+    return "\n".join(lines)
+
+
+PIN_TEXT = {
+    "txd": ("TX", "in", "the four 2 GHz quarter-rate bits of the data line from the logic's 8:4 serialiser "
+            "(halswing_top's txd), to tx_mux4"),
+    "ph": ("TX", "in", "the four 2 GHz quarter-rate phases, 0/90/180/270 degrees (from the bench)"),
+    "txclk": ("TX", "in", "the 4 GHz half-rate clock in quadrature to the data (from the bench), into the clock's "
+              "replica driver"),
+    "dtc": ("TX", "in", "the data transmitter's trim code c0..c11 (thermometer, tx_drive), halswing_top's dtc"),
+    "ctc": ("TX", "in", "the clock transmitter's trim code c0..c11, halswing_top's ctc"),
+    "enref": ("TX", "in", "reference mode: 1 holds both pads at vmid through tx_keeper (the data and the clock "
+              "transmitter; the logic drives enref_d and enref_c per group)"),
+    "txpad": ("TX", "out", "the data line's transmit bump"),
+    "txcpad": ("TX", "out", "the forwarded clock's transmit bump"),
+    "rxpad": ("RX", "in", "the data line's receive bump"),
+    "rxcpad": ("RX", "in", "the forwarded clock's receive bump"),
+    "drc": ("RX", "in", "the data receiver's threshold trim code c0..c11 (thermometer, rx_amp), halswing_top's drc"),
+    "crc": ("RX", "in", "the clock receiver's threshold trim code c0..c11, halswing_top's crc"),
+    "rxd": ("RX", "out", "the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser "
+            "(halswing_top's rxd)"),
+    "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
+    "iref": ("RX", "in", "the bench's reference current (10 uA in the lane's bench), biasing the data and the "
+             "clock rx_amp"),
+    "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
+    "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
+    "vss": ("both", "ground", "ground"),
+}
+
+# The register block (rtl/hs_regs.sv, its header's map; the reset values as its reset and hs_sequencer's set them).
+# tests/test_datasheet.py reads every address after reset in Icarus and holds this table to it.
+REGISTERS = [
+    # (address, name, access, fields, reset as read after reset: {address: value})
+    ("0x00", "CTRL", "R/W", "write: bit 0 = 1 starts training (ignored while training), bits 5:4 mode (0 mission, "
+     "1 reference, 2 idle, 3 as idle); read: the mode in bits 5:4", {0x00: 0x0000}),
+    ("0x01", "STATUS", "R", "bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that "
+     "timed out (1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 RXC, 7 ALIGN, 8 done); fail is set by any bit of RXFAIL, "
+     "TXFAIL, CKFAIL or RCFAIL", {0x01: 0x0000}),
+    ("0x02", "RXFAIL", "R", "bit L: data line L's receiver sweep never turned", {0x02: 0x0000}),
+    ("0x03", "TXFAIL", "R", "bit L: data line L had no passing transmitter code", {0x03: 0x0000}),
+    ("0x04", "CKFAIL", "R", "bits 1:0 the clocks whose receiver sweep never turned, bits 3:2 the clocks with no "
+     "passing code", {0x04: 0x0000}),
+    ("0x05", "TOMASK", "R", "bit L: data line L's word alignment timed out", {0x05: 0x0000}),
+    ("0x06", "CYCLES", "R", "word clocks from the start of training to done (saturating at 0xFFFF)", {0x06: 0x0000}),
+    ("0x07", "ALIGNED", "R", "bit L: data line L is aligned", {0x07: 0x0000}),
+    ("0x08", "CKTRY", "R", "the first data transmitter sweep (DTX1) per group: bits 3:0 group 0's clock transmitter "
+     "code in its last try, 7:4 that try (0 = the start code); bits 11:8, 15:12 group 1's", {0x08: 0x0808}),
+    ("0x09", "RCFAIL", "R", "bit L: data line L had no error-free receiver code in the receiver centring (RXC)",
+     {0x09: 0x0000}),
+    ("0x40 + 4L", "CODES", "R", "line L = 0..17 (16, 17 the clocks): bits 3:0 tx code, 7:4 rx code, 11:8 the "
+     "window's low edge, 15:12 its high edge, as trained", {0x40 + 4 * i: 0x0068 for i in range(18)}),
+    ("0x41 + 4L", "ERR", "R", "bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip "
+     "(data lines)", {0x41 + 4 * i: 0x0000 for i in range(18)}),
+    ("0x42 + 4L", "FORCE", "R/W", "bit 15 force, bits 3:0 the forced tx code, 7:4 the forced rx code (written above "
+     "12: 12); while force is set the line's codes are the forced ones, training or not",
+     {0x42 + 4 * i: 0x0068 for i in range(18)}),
+    ("0x43 + 4L", "MARGIN", "R", "data lines (the clocks' read 0): bits 1:0 the margin level of the window DTX2 kept "
+     "the code from (3 error-free also at rx-2 and rx+2, 2 at rx-1 and rx+1, 1 at rx only, 0 none), 7:4 that "
+     "window's low edge, 11:8 its high edge", {0x43 + 4 * i: 0x0000 for i in range(18)}),
+    ("0x90 + L", "RXWIN", "R", "data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the "
+     "high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver "
+     "code before RXC", {0x90 + i: 0x6000 for i in range(16)}),
+]
+
+
+def register_table():
+    lines = ["| address | register | access | fields | reset |", "|---|---|---|---|---|"]
+    for addr, name, access, fields, reset in REGISTERS:
+        values = sorted(set(reset.values()))
+        lines.append(f"| {addr} | {name} | {access} | {fields} | {', '.join(f'0x{v:04X}' for v in values)} |")
+    lines.append("| other | - | R | read 0 | 0x0000 |")
+    return "\n".join(lines)
+
+
+def register_resets():
+    """{address: value after reset} of every address 0x00..0xFF (the others read 0)."""
+    out = {a: 0 for a in range(256)}
+    for *_, reset in REGISTERS:
+        out.update(reset)
+    return out
+
+
+TRAINING_STEPS = """\
+The sequencer (rtl/hs_sequencer.sv) trains all 16 data lines and both clocks, every line of a step in lockstep on
+one shared code, each step with its own time-out (a step that outlasts it sets timed out and ends training; a step
+whose sweep finds no code sets its lines' fail bits and the fail flag):
+1. CRX: the clock receivers' thermometer sweep against vmid (the clock transmitters in reference mode), read through
+   ck_mon, from code 12 down to the first code whose output is 1.
+2. DRX: the data receivers' sweep against vmid (the data transmitters in reference mode, the forwarded clock
+   running), read through the flops, each code the majority of seven words.
+3. DTX1: the data transmitters' sweep, codes 0 to 12, a settle wait of 64 words and a PRBS7 check per code; the kept
+   code is the middle of the widest error-free run. A group with no passing bit tries again with its clock's
+   transmitter at the next code of 8, 7, 9, 6, 10.
+4. CTX: the clocks' transmitter sweep, each code checked by the PRBS7 of its group's bits (256 words a code).
+5. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
+   code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
+   the highest margin level found (register MARGIN).
+6. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
+   12 under PRBS7; each line keeps the middle of its widest error-free run of receiver codes (register RXWIN), a line
+   with none keeps its code and sets its RCFAIL bit.
+7. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
+Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
+at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
+reference (the data transmitters' enref set, the data held still, the clocks running), idle (the data held still,
+the trained codes and word boundaries kept: mission resumes without training again)."""
+
+
+# ------------------------------------------------------------------------------------------------------ sections
+
+def sources_text():
+    return ("Sources: \"transistors\" is ngspice on the schematic netlists of the leaves (xschem) and the levels "
+            "above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the "
+            "floorplan's wire loads (no layout exists, so nothing is extracted); \"model\" is halswing/model.py on "
+            "block figures that the same bench simulated in transistors at that corner; \"logic\" is the RTL in "
+            "Icarus (cocotb); \"the logic's flow\" is the kit's OpenROAD flow; \"channel ladder\" is the fitted RC "
+            "ladder of the channel's scikit-rf model, in ngspice.")
+
+
+def training_section(run, specs):
+    lines = ["| corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's "
+             "tx / rx | training | source |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        vals = run.row("training_time", corner)
+        time = results_table.cell(vals) if vals else "-"
+        if not vals:
+            run.missing.append(("row training_time", corner, "no figure in values.csv"))
+        codes = [run.figure("model", corner, n) for n in ("code_dtc", "code_drc", "code_ctc", "code_crc")]
+        state = {1.0: "trained", 0.0: "ended without trained codes"}.get(run.figure("model", corner,
+                                                                                     "training_trained"), "-")
+        lines.append(f"| {corner} | {time} | {fmt(codes[0])} / {fmt(codes[1])} | {fmt(codes[2])} / {fmt(codes[3])} "
+                     f"| {state} | logic on the model (bench model) |")
+    for corner in CORNERS:
+        t = run.figure("lane", corner, "training_us", 2.0, count=False)
+        stopped = run.figure("lane", corner, "training_stopped_us", 2.0, count=False)
+        if run.printed("lane", corner, 2.0) is None:
+            continue
+        codes = [run.figure("lane", corner, n, 2.0) for n in ("code_dtc", "code_drc", "code_ctc", "code_crc")]
+        if t is None and stopped is None:
+            run.missing.append(("lane.training_us", place_name(corner, 2.0), "not printed"))
+        time = fmt(t) if t is not None else (f"- (stopped at {fmt(stopped)})" if stopped is not None else "-")
+        state = "trained" if t is not None else "ended without trained codes" if stopped is not None else "-"
+        lines.append(f"| {corner}, wires x2 | {time} | {fmt(codes[0])} / {fmt(codes[1])} | {fmt(codes[2])} / "
+                     f"{fmt(codes[3])} | {state} | logic on the model (bench lane's training) |")
+    return "\n".join(lines)
+
+
+def sampling_section(run):
+    places = [(c, w) for w in WIRES for c in CORNERS]
+    head = "| figure (ps unless a count) | " + " | ".join(place_name(c, w) for c, w in places) + " |"
+    lines = [head, "|" + "---|" * (len(places) + 1)]
+    for name, what in SAMPLING + SAMPLING_EXTRA:
+        count = (name, what) in SAMPLING
+        cells = [fmt(run.figure("lane", c, name, w, count=count)) for c, w in places]
+        lines.append(f"| {name}: {what} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def energy_section(run, vdd):
+    out = []
+    try:
+        split = wire_moves.energy_split(run.folder)
+    except (OSError, ValueError) as error:
+        run.missing.append(("the energy by block", "tt", str(error)))
+        split = None
+    if split:
+        total1 = sum(e for _, e, _ in split)
+        total2 = sum(d for _, _, d in split)
+        out += ["| block | energy a bit at tt (fJ), wires as estimated | wires doubled |", "|---|---|---|"]
+        for block, est, dbl in sorted(split, key=lambda r: -r[1]):
+            out.append(f"| {block} | {est:.3g} | {dbl:.3g} |")
+        out.append(f"| sum of the blocks | {total1:.4g} | {total2:.4g} |")
+    else:
+        out.append("The energy by block: - (bench lane's energy_*_fj at tt are missing from the run).")
+    total = run.figure("lane", "tt", "energy_pj_per_bit")
+    data = run.figure("lane", "tt", "energy_data_pj_per_bit")
+    clock = run.figure("lane", "tt", "energy_clock_pj_per_bit")
+    full = run.figure("lane", "tt", "full_swing_pj_per_bit")
+    cap = run.figure("lane", "tt", "line_capacitance_pf")
+    ratio = "-" if total is None or full is None or full == 0 else f"{total / full:.3g}"
+    out += ["", "| at tt, wires as estimated | pJ/bit |", "|---|---|",
+            f"| the lane: one data bit plus an eighth of the clock path (row energy) | {fmt(total)} |",
+            f"| of which the data bit (vddd) | {fmt(data)} |",
+            f"| of which an eighth of the clock path (vddc / 8) | {fmt(clock)} |",
+            f"| a full-swing inverter on the same channel (row full_swing_energy) | {fmt(full)} |",
+            f"| the lane against it | {ratio} |"]
+    dens = None
+    if full is not None and cap:
+        dens = full / (cap * vdd ** 2)
+    out += ["", "The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): "
+            "C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's "
+            "capacitance to ground and to both neighbours (read from the generated channel netlist) and the two "
+            "150 fF bumps, times cap_scale"
+            + (f" ({fmt(cap)} pF in this run at tt)" if cap is not None else " (- in this run)")
+            + f", vdd the corner's supply ({vdd:g} V at tt), and N_rise the rising transitions among the N_bits checked "
+              "bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2)"
+            + (f": {dens:.3f} rising edges a bit here" if dens is not None else "") + "."]
+    return "\n".join(out)
+
+
+def model_section(run):
+    names = [("model_noise_mv_rms", "receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp)",
+              "model"),
+             ("model_jitter_ps_rms", "clock path's random jitter, rms (ps; that noise over the clock line's slope)",
+              "model"),
+             ("flop_aperture_ps", "the flop's aperture (ps): the larger direction's setup + hold", "model"),
+             ("flop_setup_ps", "the flop's setup (ps)", "model"),
+             ("flop_hold_ps", "the flop's hold (ps)", "model"),
+             ("latency_ps", "latency from the first checked bit's mux window to its rxd sample (ps)", "lane")]
+    lines = ["| figure | " + " | ".join(CORNERS) + " | bench |", "|---|" + "---|" * (len(CORNERS) + 1)]
+    for name, what, bench in names:
+        cells = [fmt(run.figure(bench, c, name)) for c in CORNERS]
+        src = ("block simulations (transistors) at the corner, as the model takes them (bench model)"
+               if bench == "model" else "transistors (bench lane)")
+        lines.append(f"| {what} | " + " | ".join(cells) + f" | {src} |")
+    long_bits = [run.figure("model", c, "long_bits") for c in CORNERS]
+    long_err = [run.figure("model", c, "long_errors") for c in CORNERS]
+    lines.append("| the model's long run: errors in bits (PRBS7 through each of the 16 bits) | "
+                 + " | ".join(f"{fmt(e)} in {fmt(b)}" for e, b in zip(long_err, long_bits))
+                 + " | model (an estimate, with the noise and jitter above) |")
+    return "\n".join(lines)
+
+
+def report_section(run, pending, specs):
+    out = []
+    if run.report is None:
+        out.append("This folder is a `signoff sim` run's: it has no report.json, so no verdict and no check's items "
+                   "are shown here (--no-report).")
+    else:
+        rep = run.report
+        out.append(f"Verdict of the run: SIGNOFF {rep['verdict']}."
+                   + (f" Not run: {', '.join(rep['not_run'])}." if rep.get("not_run") else ""))
+        out += ["", "| check | status | item | what signoff wrote | open item (signoff/pending) |", "|---|---|---|---|---|"]
+        any_missed = False
+        for name, result in rep["checks"].items():
+            items = [i for i in result.get("items", []) if i.get("status") != "pass"]
+            if result.get("status") not in ("pass", "n/a") or items:
+                for item in items or [{"name": "-", "status": result.get("status"), "text": ""}]:
+                    any_missed = True
+                    text = str(item.get("text", "")).replace("|", "/").replace("\n", " ")
+                    out.append(f"| {name} | {item.get('status')} | {item.get('name')} | {text} | "
+                               f"{item.get('pending', '-')} |")
+            for note in result.get("notes", []):
+                out.append(f"| {name} | note | - | {str(note).replace('|', '/')} | - |")
+        if not any_missed:
+            out.append("| - | - | - | every item passed | - |")
+    benches = sorted({s["figure"].partition(".")[0] for s in specs})
+    absent = [b for b in benches if not (run.folder / "spec" / b).is_dir()]
+    out += ["", "Benches that a row reads and that left no folder in this run (not run): "
+            + (", ".join(absent) if absent else "none") + ". Not run by the sign-off at all: the block benches "
+            "(`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets."]
+    out += ["", "Open items (signoff/pending, as the tree holds it):", ""]
+    if pending:
+        out += [f"- `{key}`: {reason}" for key, reason in pending]
+    else:
+        out.append("- none")
+    return "\n".join(out)
+
+
+def read_pending(path):
+    """[(key, reason)] of signoff/pending; a line without a reason stops the script."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    out = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}: the line {line!r} has no reason")
+        out.append((key, reason.strip()))
+    return out
+
+
+# ------------------------------------------------------------------------------------------------------- plots
+
+def lane_segments(folder):
+    """The segment folders of one bench lane run, in order, with the pattern each carried (lane.Pattern.segments of
+    their count, as benches/link.py ran them) and the t_start of lane.lane_deck."""
+    from halswing import lane
+    segs = sorted(folder.glob("segment*"), key=lambda p: int(re.sub(r"\D", "", p.name) or -1))
+    if not segs:
+        raise FileNotFoundError(f"{folder} holds no segment folder")
+    if [p.name for p in segs] != [f"segment{k}" for k in range(len(segs))]:
+        raise DatasheetError(f"{folder}: segment folders {[p.name for p in segs]} are not segment0..")
+    t_start = inspect.signature(lane.lane_deck).parameters["t_start"].default
+    return list(zip(segs, lane.Pattern().segments(len(segs)))), t_start
+
+
+def lane_eye(folder, node, vdd, threshold):
+    """eye_lines of one node over the checked bits of every segment of a lane run (each segment's window shifted by
+    its own delay from the mux windows to the node, lane.analog_delay at `threshold`, or at the middle of the node's
+    range when None). Raises FileNotFoundError on a missing lane.dat, ValueError on a garbled one, DatasheetError
+    when a record's end does not match the pattern it should carry."""
+    from halswing import lane, plots, waves
+    probe = PROBES[node]
+    segments, t_start = lane_segments(folder)
+    out = []
+    for seg_dir, pattern in segments:
+        dat = seg_dir / "lane.dat"
+        if not dat.is_file():
+            raise FileNotFoundError(f"{dat} is missing")
+        data = waves.read_wrdata(dat, [probe])
+        t, v = data["time"], data[probe]
+        bits, n_pre, n_checked = pattern.bits()
+        nb = -(-len(bits) // 4) * 4
+        t_end = t_start + nb * lane.UI + 4 * lane.UI
+        if abs(t[-1] - t_end) > 2e-12:
+            raise DatasheetError(f"{dat} ends at {t[-1]:.4g} s, its segment's pattern at {t_end:.4g} s")
+        t_bits = t_start + np.arange(len(bits)) * lane.UI
+        checked = slice(n_pre, n_pre + n_checked)
+        t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * lane.UI
+        inside = v[(t > t0) & (t < t1 + 8 * lane.UI)]
+        thr = 0.5 * (inside.max() + inside.min()) if threshold is None else threshold
+        delay, _, _ = lane.analog_delay(t, v, bits[checked], t_bits[checked], thr)
+        out += plots.eye_lines(t, v, lane.UI, t0 + delay, t1 + delay)
+    return out
+
+
+def make_plots(run, run_name, plot_dir, corners_vdd):
+    """Every plot that the run's files allow; {key: (file name, caption) or None}, a None recorded as missing."""
+    from halswing import lane, plots
+    plot_dir.mkdir(parents=True, exist_ok=True)
+    made = {}
+
+    def gone(key, why):
+        run.missing.append((f"plot {PLOTS[key]}", "", why))
+        stale = plot_dir / PLOTS[key]
+        if stale.exists():
+            stale.unlink()  # never leave another run's plot beside this run's datasheet
+        made[key] = None
+
+    short = run_name if len(run_name) <= 90 else run_name[:87] + "..."
+    for node, key in (("bump", "eye_bump"), ("flop", "eye_flop")):
+        panels, why = [], []
+        for corner in CORNERS:
+            folder = run.bench_dir("lane", corner)
+            vdd = corners_vdd[corner]
+            if node == "bump":
+                thr_mv = run.figure("lane", corner, "bump_threshold_mv", count=False)
+                threshold = None if thr_mv is None else thr_mv * 1e-3
+                label_thr = "the data receiver's threshold at its code" if thr_mv is not None else "no threshold"
+            else:
+                threshold, label_thr = vdd / 2, "vdd/2"
+            try:
+                lines = lane_eye(folder, node, vdd, threshold if node == "flop" else None)
+            except FileNotFoundError as error:
+                why.append(f"{corner}: {error}")
+                continue
+            except DatasheetError:
+                raise
+            except ValueError as error:
+                if "no delay makes" not in str(error):
+                    raise
+                why.append(f"{corner}: {error}")
+                continue
+            width = run.figure("lane", corner, "bump_eye_width_ui" if node == "bump" else "eye_width_ui", count=False)
+            panels.append((f"{corner}: eye {fmt(width, 3)} UI; line: {label_thr}", lines, threshold))
+        for w in why:
+            run.missing.append((f"eye at the {node}", w.split(":")[0], w.split(": ", 1)[1]))
+        if not panels:
+            gone(key, "no lane waveform in the run")
+            continue
+        where = "receiver bump v(rxpad)" if node == "bump" else "flop input v(xdut.xrx.d)"
+        plots.plot_eyes(panels, lane.UI, plot_dir / PLOTS[key], f"eye at the {where}, checked bits of every "
+                        "segment (transistors, bench lane)", note=short)
+        made[key] = (PLOTS[key], f"The eye at the {where} at each corner with wire loads as estimated, the 383 "
+                     f"checked bits of every segment of bench lane pooled (transistors; {run_name})"
+                     + (f"; no eye at {', '.join(w.split(':')[0] for w in why)}" if why else ""))
+    # The model's bathtub of bit 0 at its trained codes, and bench model's margin scans.
+    curves, scans = [], []
+    for corner in CORNERS:
+        folder = run.bench_dir("model", corner)
+        params_json, training_json = folder / "params.json", folder / "training.json"
+        if params_json.is_file() and training_json.is_file():
+            curves.append((corner, *bathtub(run, corner, params_json, training_json)))
+        else:
+            run.missing.append(("the bathtub of bit 0", corner, f"{params_json} or {training_json} is absent"))
+        if (folder / "margin_scan.png").is_file():
+            scans.append((corner, folder / "margin_scan.png"))
+        else:
+            run.missing.append(("bench model's margin_scan.png", corner, "absent"))
+    if curves:
+        plots.plot_bathtub([(f"{c}: {fmt(w, 3)} UI at 1e-12", t, b, m) for c, t, b, m, w in curves],
+                           plot_dir / PLOTS["bathtub"], "bathtub of bit 0 at its trained codes (model)", note=short)
+        made["bathtub"] = (PLOTS["bathtub"], "The bathtub of bit 0: the statistical eye's bit error rate against "
+                           "the instant at the receiver bump, the larger of the two flops' (dotted: their decision "
+                           "instants), at the codes the logic trained it to, from halswing.model on the run's "
+                           f"params.json of bench model at each corner (model; {run_name}); the eye width printed "
+                           "is less the flop's aperture and the front end's delay spread")
+    else:
+        gone("bathtub", "no params.json of bench model in the run")
+    if scans:
+        plots.side_by_side([p for _, p in scans], [c for c, _ in scans], plot_dir / PLOTS["margin_scan"],
+                           "margin scan: statistical eye width against threshold offset (model, bench model)",
+                           note=short)
+        made["margin_scan"] = (PLOTS["margin_scan"], "Bench model's margin scans (its margin_scan.png at each "
+                               "corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against "
+                               f"an offset of the receiver's threshold (model; {run_name})")
+    else:
+        gone("margin_scan", "no margin_scan.png of bench model in the run")
+    panels = []
+    for corner in CORNERS:
+        path = run.bench_dir("model", corner) / "training" / "training.json"
+        if not path.is_file():
+            run.missing.append(("the training's trace", corner, f"{path} is absent"))
+            continue
+        try:
+            res = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: not JSON ({error})") from None
+        if "trace" not in res:
+            raise DatasheetError(f"{path}: no trace")
+        series = {}
+        for line, label in ((0, "bit 0"), (16, "clock 0")):
+            for which in ("tx", "rx"):
+                series[f"{label} {which}"] = plots.trace_series(res["trace"], line, which)
+        panels.append((f"{corner}: {fmt(res.get('training_us'))} us to done", series))
+    if panels:
+        plots.plot_training(panels, plot_dir / PLOTS["training"], "training of the 16-bit bus: bit 0 and its "
+                            "group's clock (logic in Icarus on the model)", note=short)
+        made["training"] = (PLOTS["training"], "The training's trace: the code each of bit 0's and its group's "
+                            "clock's transmitter and receiver left, against the time of the logic's run, and the "
+                            "error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 "
+                            "and the receiver centring RXC; a clock's count is its group's sum), from "
+                            "halswing.training's trace in bench model's training/training.json at each corner "
+                            f"(logic on the model; {run_name})")
+    else:
+        gone("training", "no training trace of bench model in the run")
+    return made
+
+
+def bathtub(run, corner, params_json, training_json):
+    """(t_ps, ber, decision instants, width_ui) of bit 0's statistical eye at its trained codes, from the run's
+    params.json and training.json of bench model at the corner (benches/link.py's bus_at_codes, as bench model set
+    the bus); the width must equal what bench model printed for bit 0 (stat_eye_width_bit0_ui)."""
+    from halswing import model
+    link = _link()
+    params = model.Params.from_json(params_json)
+    try:
+        codes = {int(k): v for k, v in json.loads(training_json.read_text())["codes"].items()}
+    except (json.JSONDecodeError, KeyError) as error:
+        raise DatasheetError(f"{training_json}: no codes ({error})") from None
+    bus = link.bus_at_codes(params, codes)
+    eye = bus.stat_eye(0, codes[0]["tx"], codes[0]["rx"])
+    printed = run.figure("model", corner, "stat_eye_width_bit0_ui")
+    if printed is not None and abs(printed - eye["width_ui"]) > 1e-3:
+        raise DatasheetError(f"the bathtub of bit 0 at {corner} gives {eye['width_ui']:.4f} UI, bench model printed "
+                             f"{printed:.4f}: the plot would not be the run's")
+    marks = [eye[k] for k in ("t_even_ps", "t_odd_ps") if k in eye]
+    return eye["t_ps"], eye["ber"], marks, eye["width_ui"]
+
+
+def _link():
+    spec = importlib.util.spec_from_file_location("halswing_link_bench", ROOT / "benches" / "link.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ---------------------------------------------------------------------------------------------------- assembly
+
+def figure_md(made, key, alt, rel):
+    if made.get(key) is None:
+        return f"- {alt}: - (not in this run; listed below)"
+    name, caption = made[key]
+    return f"![{alt}]({rel(name)})\n\n{caption}."
+
+
+def datasheet(run, run_name, specs, corners_vdd, pending, made, out_dir, plot_dir):
+    """The datasheet's text; links to the plots in plot_dir and to docs/ relative to out_dir."""
+    layout = ROOT / "docs" / "layout.png"
+
+    def rel(name, folder=None):
+        return os.path.relpath(Path(folder or plot_dir) / name, out_dir)
+    sections = []
+    sections.append(f"""# halswing: datasheet
+
+Made by `scripts/datasheet.py` from the folder of one run: **{run_name}**. Every figure below is from that run
+unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
+A "-" is a figure that the run does not hold; the last section lists each one.
+
+## 1. What it is
+
+halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two chiplets on a passive
+silicon interposer (a 2 mm trace, a micro-bump with 150 fF of pad and ESD at each end), on the ASAP7 FinFET models.
+One data bit and its forwarded 4 GHz clock are transistors (halswing_slice: tx_mux4, tx_pulse, tx_drive, tx_keeper,
+tx_rstring on the transmit side; rx_amp, rx_restore, rx_clkbuf, two rx_saff, rx_div2, two rx_demux2 on the receive
+side; the clock through replicas of the same driver and amplifier). The 16-bit bus, two groups of eight bits each
+with its forwarded clock, is SystemVerilog logic (rtl/: serialisers, deserialisers with word alignment, PRBS7,
+registers, the training sequencer) and a Python model built from block simulations at each corner
+(halswing/model.py). The line rests near mid-supply and swings about 100 mV (row rx_swing). No layout exists: every
+transistor figure is from the schematic netlists with estimated wire loads.
+
+Supply: one supply, 0.7 V +-5 % (0.665 V at ss, 0.735 V at ff), metered as two sources, vddd for the data bit's
+blocks and vddc for the clock path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or
+external reference (iref is the bench's reference current). Temperature 0 to 100 C (ff at 0 C, ss at 100 C, tt at
+25 C); every resistor and capacitor spreads +-15 % over the corners.
+
+### Pins (halswing_slice, in its port order)
+
+{pins_table()}
+
+### Modes, registers and training
+
+Modes: mission, reference and idle (register CTRL). The register block (rtl/hs_regs.sv) is one 16-bit word an 8-bit
+address on the 1 GHz word clock, read one word clock after the address; L is a line, 0..15 the data bits, 16 and 17
+the clocks of groups 0 and 1. The reset values are as read after reset (tests/test_datasheet.py reads every address
+in Icarus).
+
+{register_table()}
+
+{TRAINING_STEPS}
+
+Its time to trained codes at each corner (row training_time, and the codes of bit 0 and its clock that the lane
+then ran at):
+
+{training_section(run, specs)}""")
+    sections.append(f"""## 2. Every row of the specification
+
+Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
+`scripts/results_table.py` makes it from the run's spec/values.csv ({run_name}); the limits are the
+specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
+(section 7 lists the run's misses).
+
+{results_table.table(run.values, specs)}
+
+{sources_text()}""")
+    sections.append(f"""## 3. Sampling margins (transistors, bench lane)
+
+Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
+over the checked bits of every segment of bench lane at each corner and wire scale ({run_name}): the high time of
+the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
+to the data's next crossing (before), for the flop on ck and the flop on ckb.
+
+{sampling_section(run)}""")
+    sections.append(f"""## 4. Energy a bit (transistors, bench lane at tt)
+
+Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it ({run_name}):
+
+{energy_section(run, corners_vdd['tt'])}""")
+    sections.append(f"""## 5. What the model assumes; aperture and latency
+
+The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
+on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
+({run_name}):
+
+{model_section(run)}
+
+A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
+estimate with the noise and jitter above.""")
+    plot_lines = [
+        "## 6. Plots", "",
+        f"![channel loss]({rel('channel_loss.png', ROOT / 'docs')})", "",
+        "The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: made by "
+        "`scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py (the channel model, not "
+        "this run; the ladder's figures of this run are the channel rows of section 2).", "",
+        figure_md(made, "eye_bump", "eye at the receiver bump", rel), "",
+        figure_md(made, "eye_flop", "eye at the flop input", rel), "",
+        figure_md(made, "bathtub", "bathtub of bit 0 (model)", rel), "",
+        figure_md(made, "margin_scan", "margin scans (model)", rel), "",
+        figure_md(made, "training", "training trace (logic on the model)", rel), "",
+    ]
+    if layout.is_file():
+        plot_lines += [f"![the logic's layout]({rel('layout.png', ROOT / 'docs')})", "",
+                       "The logic's layout (docs/layout.png, from the logic's flow: not made by this script, nor "
+                       "from this run's folder)."]
+    else:
+        run.missing.append(("the logic's layout docs/layout.png", "", "absent: the logic's flow has not made it"))
+        plots_missing = "- the logic's layout: - (docs/layout.png is absent)"
+        plot_lines.append(plots_missing)
+    sections.append("\n".join(plot_lines))
+    # Section 7 last, so that every missing figure above is in its list.
+    body = report_section(run, pending, specs)
+    miss = ["", "Figures this datasheet asked the run for and did not find (each printed \"-\" above):", ""]
+    if run.missing:
+        miss += [f"- {what}" + (f" at {where}" if where else "") + f": {why}" for what, where, why in run.missing]
+    else:
+        miss.append("- none")
+    sections.append("## 7. What was not run, and what is missed\n\n" + body + "\n" + "\n".join(miss))
+    return "\n\n".join(sections) + "\n"
+
+
+def update_readme(path, run_name, table):
+    """README.md with its table of results and the "Run: " line above it replaced by this run's."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        head = next(k for k, line in enumerate(lines) if line.startswith("| row | limit | unit |"))
+    except StopIteration:
+        raise DatasheetError(f"{path}: no table of results (a line starting '| row | limit | unit |')") from None
+    end = head
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    if head == 0 or not lines[head - 1].startswith("Run: "):
+        raise DatasheetError(f"{path}: the line above the table of results does not start with 'Run: '")
+    new = (lines[:head - 1] + [f"Run: {run_name} (`scripts/results_table.py` on its spec/values.csv; wires x2: every "
+                               "wire load doubled)."] + table.splitlines() + lines[end:])
+    Path(path).write_text("\n".join(new) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run_dir")
+    ap.add_argument("--run", required=True, help="the run's name: which run, on which commit, when")
+    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    ap.add_argument("--plots", default=None, help="the folder of the plots (default: the datasheet's)")
+    ap.add_argument("--limits", default=str(ROOT / "signoff" / "halswing.limits.toml"))
+    ap.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    ap.add_argument("--readme", default=None, help="README.md whose table of results to replace")
+    ap.add_argument("--no-report", action="store_true", help="a folder of signoff sim: no report.json")
+    ap.add_argument("--strict", action="store_true", help="any missing figure is an error")
+    args = ap.parse_args(argv)
+    if not args.run.strip():
+        raise DatasheetError("--run is empty: name the run")
+    limits = tomllib.loads(Path(args.limits).read_text())
+    specs = limits["spec"]
+    corners_vdd = {c["name"]: float(c["vdd"]) for c in limits["corner"]}
+    if set(CORNERS) - set(corners_vdd):
+        raise DatasheetError(f"{args.limits}: corners {sorted(corners_vdd)}, need {CORNERS}")
+    run = Run(args.run_dir, report=not args.no_report)
+    pending = read_pending(args.pending)
+    out = Path(args.out)
+    plot_dir = Path(args.plots) if args.plots else out.parent
+    made = make_plots(run, args.run, plot_dir, corners_vdd)
+    text = datasheet(run, args.run, specs, corners_vdd, pending, made, out.parent, plot_dir)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    if args.readme:
+        update_readme(args.readme, args.run, results_table.table(run.values, specs))
+    if run.missing:
+        print(f"datasheet: {len(run.missing)} figures missing from the run (listed in section 7 of {out}):",
+              file=sys.stderr)
+        for what, where, why in run.missing:
+            print(f"  {what}" + (f" at {where}" if where else "") + f": {why}", file=sys.stderr)
+        if args.strict:
+            raise DatasheetError(f"{len(run.missing)} figures missing (--strict)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,305 @@
+"""scripts/datasheet.py and halswing/plots.py: the datasheet from a made-up run folder (tests/cases/datasheet) with
+known figures, a missing file and a garbled line failing, the eyes folded from a lane record with a known delay, the
+training trace, the bathtub's agreement with its bench, the README's table, and the register map against the RTL
+read after reset in Icarus."""
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet as ds  # noqa: E402
+from halswing import lane, plots  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "datasheet"
+LIMITS = ROOT / "signoff" / "halswing.limits.toml"
+RUN = "a made-up run of the tests"
+
+
+def copy_case(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    return run
+
+
+def make(tmp_path, run, *extra):
+    out = tmp_path / "docs" / "datasheet.md"
+    ds.main([str(run), "--run", RUN, "--out", str(out), "--limits", str(LIMITS), "--pending", str(run / "pending"),
+             *extra])
+    return out.read_text()
+
+
+def row(text, start):
+    hits = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(hits) == 1, (start, hits)
+    return [c.strip() for c in hits[0].strip("|").split("|")]
+
+
+def test_known_figures_in_their_places(tmp_path):
+    text = make(tmp_path, copy_case(tmp_path))
+    assert RUN in text.splitlines()[2]
+    # sampling margins: tt and tt with doubled wires printed, ss's log has none of them: "-" (never 0 or blank)
+    cells = row(text, "| ck_flop_after_ps:")
+    assert cells[1:] == ["50", "-", "-", "44", "-", "-"]
+    assert row(text, "| ckb_flop_before_ps:")[1:] == ["82", "-", "-", "-", "-", "-"]
+    assert row(text, "| ck_high_mean_ps:")[1:4] == ["115", "-", "-"]
+    # the results table is results_table's, from values.csv
+    assert row(text, "| eye_width |")[3:5] == ["0.9", "0.45"]
+    # energy: the split sorted by the larger share first, the sum, the lane against the full-swing inverter
+    lines = text.splitlines()
+    first = [k for k, line in enumerate(lines) if line.startswith("| tx_drv_drive |")][0]
+    assert lines[first + 1].startswith("| rx_buf |") and lines[first + 2].startswith("| rx_amp |")
+    assert row(text, "| sum of the blocks |")[1:] == ["15.98", "19.25"]
+    assert row(text, "| the lane against it |")[1] == "0.467"
+    assert "0.167 rising edges a bit" in text  # 0.06718 pJ / (0.82 pF x 0.7^2 V^2)
+    # the model's noise and jitter, the aperture, the latency per corner
+    assert row(text, "| receiver's input-referred noise")[1:4] == ["0.1904", "-", "-"]
+    assert row(text, "| latency from the first checked bit's")[1:4] == ["675", "786", "-"]
+    # training: the row's time, the codes from bench model; with doubled wires from bench lane
+    assert row(text, "| tt | 5.9 |")[2:5] == ["8 / 7", "7 / 5", "trained"]
+    assert row(text, "| tt, wires x2 |")[1:3] == ["5.94", "7 / 5"]
+    # the report's misses with their open items, and signoff/pending
+    assert "Verdict of the run: SIGNOFF OPEN." in text
+    assert row(text, "| spec | fail | eye_width |")[4] == "the eye at ss is narrow"
+    assert "| spec | fail | prbs_tt |" not in text and "| lock |" not in text
+    assert "- `flow`: the logic's flow is not written yet" in text
+
+
+def test_missing_figures_listed_not_hidden(tmp_path, capsys):
+    text = make(tmp_path, copy_case(tmp_path))
+    missing = text[text.index("did not find"):]
+    for what in ("lane.ck_flop_after_ps at ss", "lane.ckb_flop_before_ps at tt, wires x2",
+                 "bench model's log at ss", "plot eye_flop.png", "the bathtub of bit 0 at tt"):
+        assert what in missing, what
+    assert "lane.ck_flop_edges" not in missing  # the counts beside the margins are shown, not required
+    assert "figures missing from the run" in capsys.readouterr().err
+    with pytest.raises(ds.DatasheetError):
+        make(tmp_path, copy_case(tmp_path / "again"), "--strict")
+
+
+def test_a_stale_plot_is_removed(tmp_path):
+    run = copy_case(tmp_path)
+    stale = tmp_path / "docs" / "eye_flop.png"
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"another run's plot")
+    text = make(tmp_path, run)
+    assert not stale.exists() and "eye_flop.png)" not in text
+
+
+def test_missing_inputs_fail(tmp_path):
+    run = copy_case(tmp_path)
+    (run / "report.json").unlink()
+    with pytest.raises(ds.DatasheetError):
+        make(tmp_path, run)
+    assert "no verdict" in make(tmp_path, run, "--no-report")
+    (run / "spec" / "values.csv").unlink()
+    with pytest.raises(ds.DatasheetError):
+        make(tmp_path, run, "--no-report")
+    with pytest.raises(ds.DatasheetError):
+        make(tmp_path, tmp_path / "nowhere", "--no-report")
+    with pytest.raises(ds.DatasheetError):
+        make(tmp_path, copy_case(tmp_path / "b"), "--pending", str(tmp_path / "no_pending"))
+
+
+@pytest.mark.parametrize("where, old, new", [
+    ("spec/lane/tt/command.log", "ck_high_mean_ps = 115", "ck_high_mean_ps = 11x5"),
+    ("spec/values.csv", "eye_width,tt,0.9,UI", "eye_width,tt,nine,UI"),
+    ("report.json", '"verdict": "OPEN",', ""),
+    ("report.json", '"checks": {', '"checks": {{'),
+    ("pending", "flow the logic's", "flow\nthe logic's"),
+])
+def test_garbled_inputs_fail(tmp_path, where, old, new):
+    run = copy_case(tmp_path)
+    path = run / where
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(ValueError):
+        make(tmp_path, run)
+
+
+def test_pins_from_the_slice_and_an_unknown_port(tmp_path):
+    table = ds.pins_table()
+    assert "| txd0..txd3 | TX | in |" in table and "| dtc0..dtc11 |" in table and "| vddc | both | supply |" in table
+    fake = tmp_path / "slice.sp"
+    fake.write_text(".subckt halswing_slice txd0 txd1 mystery\n+ vss\nx1 a b c\n.ends\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.pins_table(fake)
+
+
+def test_readme_table_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n\nRun: an old run.\n| row | limit | unit |\n|---|---|---|\n| a | 1 | V |\n\nbelow\n")
+    ds.update_readme(readme, "the new run", "| row | limit | unit |\n|---|---|---|\n| b | 2 | A |")
+    text = readme.read_text()
+    assert "Run: the new run" in text and "| b | 2 | A |" in text and "| a |" not in text
+    assert text.endswith("\nbelow\n") and "an old run" not in text
+    readme.write_text("# x\n\n| row | limit | unit |\n|---|---|---|\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.update_readme(readme, "r", "| row | limit | unit |")
+
+
+# --------------------------------------------------------------------------------------------------- plots
+
+def nrz(bits, t_first, ui, delay, step, edge=10e-12, lo=0.3, hi=0.4):
+    """A record of bits sent from t_first, one a UI, arriving `delay` later with linear edges `edge` long, each
+    centred on t_first + delay + k ui (where bit k begins)."""
+    t = np.arange(0.0, t_first + (len(bits) + 8) * ui, step)
+    knots_t, knots_v = [0.0], [bits[0]]
+    for k in range(1, len(bits)):
+        tb = t_first + delay + k * ui
+        knots_t += [tb - edge / 2, tb + edge / 2]
+        knots_v += [bits[k - 1], bits[k]]
+    level = np.interp(t, knots_t, knots_v)
+    return t, lo + (hi - lo) * level
+
+
+def crossings_of(lines, threshold):
+    out = []
+    for ln in lines:
+        s = np.sign(ln[:, 1] - threshold)
+        for j in np.nonzero(s[:-1] * s[1:] < 0)[0]:
+            x0, x1, y0, y1 = ln[j, 0], ln[j + 1, 0], ln[j, 1], ln[j + 1, 1]
+            out.append(x0 + (threshold - y0) * (x1 - x0) / (y1 - y0))
+    return np.array(out)
+
+
+def test_eye_lines_fold_at_the_delay():
+    ui = 125e-12
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 8)
+    for delay in (30e-12, 80e-12):  # the crossings sit at delay and delay + UI in every 2 UI trace
+        t, v = nrz(bits, 2 * ui, ui, delay, 1e-12)
+        lines = plots.eye_lines(t, v, ui, 2 * ui + delay, 2 * ui + delay + 48 * ui)
+        cross = crossings_of(lines, 0.35)
+        got = np.mod(cross - delay * 1e12, ui * 1e12)
+        assert np.all(np.minimum(got, ui * 1e12 - got) < 0.6)
+        assert 48 <= len(lines) <= 50 and all(ln[:, 0].max() <= 250.0 + 1e-9 for ln in lines)
+    with pytest.raises(ValueError):
+        plots.eye_lines(t, v, ui, t[-1] + ui, t[-1] + 2 * ui)  # outside the record
+
+
+def write_lane_run(folder, delays, segments=2, step=2e-12, cut=0.0):
+    """Segment folders of a made-up bench lane run: each lane.dat carries its segment's bits (lane.Pattern) at the
+    bump and at the flop input, each node `delays[node]` after the mux windows."""
+    t_start = 8 * lane.UI
+    for k, pattern in enumerate(lane.Pattern().segments(segments)):
+        bits = pattern.bits()[0].astype(float)
+        nb = -(-len(bits) // 4) * 4
+        t_end = t_start + nb * lane.UI + 4 * lane.UI - cut
+        t = np.arange(0.0, t_end + step / 2, step)
+        cols = [t]
+        for node, (lo, hi) in (("bump", (0.30, 0.40)), ("flop", (0.0, 0.7))):
+            tt, v = nrz(bits, t_start, lane.UI, delays[node], step, lo=lo, hi=hi)
+            cols.append(np.interp(t, tt, v))
+        seg = folder / f"segment{k}"
+        seg.mkdir(parents=True)
+        np.savetxt(seg / "lane.dat", np.column_stack(cols), header="time v(rxpad) v(xdut.xrx.d)", comments="",
+                   fmt="%.6e")
+
+
+def test_lane_eye_known_delay(tmp_path):
+    write_lane_run(tmp_path / "tt", {"bump": 200e-12, "flop": 430e-12})
+    for node, delay, thr in (("flop", 430e-12, 0.35), ("bump", 200e-12, None)):
+        lines = ds.lane_eye(tmp_path / "tt", node, 0.7, thr)
+        cross = crossings_of(lines, 0.35)
+        got = np.mod(cross - delay * 1e12, lane.UI * 1e12)
+        assert np.all(np.minimum(got, lane.UI * 1e12 - got) < 1.5), node
+        assert 383 <= len(lines) <= 383 + 4  # the checked bits of both segments, pooled
+
+
+def test_lane_eye_garbled_or_short_record_fails(tmp_path):
+    write_lane_run(tmp_path / "short", {"bump": 200e-12, "flop": 430e-12}, cut=50e-12)
+    with pytest.raises(ds.DatasheetError):
+        ds.lane_eye(tmp_path / "short", "flop", 0.7, 0.35)
+    write_lane_run(tmp_path / "bad", {"bump": 200e-12, "flop": 430e-12})
+    dat = tmp_path / "bad" / "segment1" / "lane.dat"
+    lines = dat.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    dat.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        ds.lane_eye(tmp_path / "bad", "flop", 0.7, 0.35)
+    with pytest.raises(FileNotFoundError):
+        ds.lane_eye(tmp_path / "none", "flop", 0.7, 0.35)
+
+
+def test_trace_series_known_answer():
+    trace = [(10.0, 16, "crx-rx", 6, None), (20.0, 0, "drx-rx", 6, None), (30.0, 0, "dtx1-tx", 8, 0),
+             (40.0, 0, "dtx1-tx", 0, 5), (40.0, 16, "ctx-tx", 3, 2), (50.0, 0, "rxc-rx", 4, 1)]
+    t, codes, errors = plots.trace_series(trace, 0, "tx")
+    assert list(t) == pytest.approx([0.03, 0.04]) and list(codes) == [8, 0] and list(errors) == [0, 5]
+    t, codes, errors = plots.trace_series(trace, 0, "rx")
+    assert list(codes) == [6, 4] and np.isnan(errors[0]) and errors[1] == 1
+    assert list(plots.trace_series(trace, 16, "tx")[1]) == [3]
+    with pytest.raises(ValueError):
+        plots.trace_series(trace, 5, "tx")
+    with pytest.raises(ValueError):
+        plots.trace_series(list(reversed(trace)), 0, "tx")  # time backwards
+    with pytest.raises(ValueError):
+        plots.trace_series(trace + [(60.0, 0, "dtx2-tx", 7)], 0, "tx")
+    with pytest.raises(ValueError):
+        plots.trace_series(trace + [(60.0, 0, "dtx2-tx", 13, 0)], 0, "tx")
+
+
+def test_plots_write_small_pngs(tmp_path):
+    ui = 125e-12
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 8)
+    t, v = nrz(bits, 2 * ui, ui, 30e-12, 1e-12)
+    lines = plots.eye_lines(t, v, ui, 3 * ui, 40 * ui)
+    for path in (plots.plot_eyes([("tt", lines, 0.35), ("ss", lines, None)], ui, tmp_path / "e.png", "eyes", "n"),
+                 plots.plot_bathtub([("tt", np.arange(10.0), np.logspace(0, -20, 10), [4.0])], tmp_path / "b.png",
+                                    "b"),
+                 plots.plot_training([("tt", {"bit 0 tx": (np.array([0.1, 0.2]), np.array([3, 4]),
+                                                         np.array([np.nan, 2.0]))})], tmp_path / "t.png", "t")):
+        assert path.stat().st_size < 400_000
+    plots.side_by_side([tmp_path / "e.png", tmp_path / "b.png"], ["a", "b"], tmp_path / "s.png", "s")
+    with pytest.raises(FileNotFoundError):
+        plots.side_by_side([tmp_path / "nothing.png"], ["a"], tmp_path / "x.png", "x")
+    with pytest.raises(ValueError):
+        plots.plot_bathtub([("tt", np.arange(3.0), np.ones(4), [])], tmp_path / "y.png", "y")
+
+
+def test_bathtub_agrees_with_its_bench_or_fails(tmp_path):
+    run = copy_case(tmp_path)
+    folder = run / "spec" / "model" / "tt"
+    shutil.copy(ROOT / "tests" / "cases" / "params_tt.json", folder / "params.json")
+    codes = {str(k): {"tx": 6, "rx": 4} for k in range(18)}  # an open eye on that set (about 0.55 UI)
+    (folder / "training.json").write_text(json.dumps({"codes": codes}))
+    log = folder / "command.log"
+    text = log.read_text()
+    log.write_text(text.replace("stat_eye_width_bit0_ui = 0.780618\n", ""))
+    t, ber, marks, width = ds.bathtub(ds.Run(run), "tt", folder / "params.json", folder / "training.json")
+    assert len(t) == len(ber) and len(marks) == 2 and 0.4 < width < 0.7
+    mid = ber[(t > min(marks) - 2) & (t < max(marks) + 2)]
+    assert mid.max() < 1e-12 and ber[0] > 1e-3 and ber[-1] > 1e-3  # open at the decision instants, closed at the edges
+    for printed, fails in ((width, False), (width + 0.05, True), (width - 0.05, True)):
+        log.write_text(text.replace("stat_eye_width_bit0_ui = 0.780618", f"stat_eye_width_bit0_ui = {printed:.6f}"))
+        if fails:
+            with pytest.raises(ds.DatasheetError):
+                ds.bathtub(ds.Run(run), "tt", folder / "params.json", folder / "training.json")
+        else:
+            ds.bathtub(ds.Run(run), "tt", folder / "params.json", folder / "training.json")
+
+
+# ------------------------------------------------------------------------------------------------ registers
+
+def test_register_map_matches_the_rtl_after_reset(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is needed to read the registers"
+    tb = ROOT / "tests" / "cases" / "datasheet_regs" / "tb_regs.sv"
+    out = tmp_path / "tb.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(out), "-s", "tb_regs", *sorted(map(str, (ROOT / "rtl").glob("*.sv"))),
+                    str(tb)], check=True, capture_output=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(out)], check=True, capture_output=True, text=True, timeout=120)
+    got = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("REG "):
+            _, addr, value = line.split()
+            got[int(addr, 16)] = int(value, 16)
+    assert sorted(got) == list(range(256))
+    want = ds.register_resets()
+    assert {a: (got[a], want[a]) for a in want if got[a] != want[a]} == {}
+    assert want[0x08] == 0x0808 and want[0x40] == 0x0068 and want[0x90] == 0x6000  # the non-zero ones are in it

@@ -1,89 +1,22 @@
 # halswing
 
-halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two compute chiplets on a
-passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
-4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver (its pulse timed by a replica of its
-own output devices, so that the charge it puts on the line follows the corner) with switched trim legs and a weak
-keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
-with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on both
-clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
-(serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
-model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
-the transistor lane runs at the codes it found.
-
-The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run signoff/halswing.toml` judges every
-row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
-failed is on the list of open items, signoff/pending; nothing here is signed off yet.
-
-## Block diagram
+halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit between two chiplets on a passive silicon
+interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its forwarded 4 GHz clock in transistors (a
+pulsed driver with trim legs and a keeper; a self-biased inverter receiver, StrongARM flops on both clock edges), the
+16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 
 ```
- core (1 GHz words) -> rtl: serialiser 8:4 (2 GHz), PRBS7 generator, framing word ---------------------------------------------+
- TX chiplet                                                      RX chiplet                                                   |
- txd0..3 (2 GHz) -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = channel = bump -> rx_amp -> rx_restore -> rx_clkbuf (matched) -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
- ph0..3 (2 GHz, 0/90/180/270) ^          tx_keeper -+   (2 mm, 2 neighbours)     ^ drc0..11                                     +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
-                  dtc0..11 -> tx_drive    ^ tx_rstring (vhi vmid vlo), enref                                          ck, ckb ^  ck2, ck2q ^   rxck2
- txclk (4 GHz, quadrature) -> tx_mux4 replica -> tx_driver replica -> bump = channel = bump -> rx_amp replica -> rx_restore -> rx_clkbuf -> rx_div2
-                  ctc0..11 ^                                                          crc0..11 ^                       ck_mon (ck, synchronised)
- rxd0..3 -> rtl: deserialiser 4:8 with bit-slip word alignment, PRBS7 checker -> core (1 GHz words)
- rtl: registers (codes, windows, error registers, status, mode, forced codes) and the sequencer, which drives
-      dtc/drc/ctc/crc and enref: receiver sweeps against vmid, transmitter sweeps with a PRBS7 check per code,
-      then each data receiver centred on its line's level by a sweep of its codes under PRBS7
- 16-bit bus = two groups of eight such bits, each group with its forwarded clock (logic and model; one bit and its
-      clock are transistors)
+ TX chiplet                                                                  RX chiplet
+ core words (1 GHz) -> rtl: serialiser 8:4, PRBS7, framing          rtl: deserialiser 4:8, word alignment, PRBS7 check -> core words
+ txd0..3 (2 GHz), ph0..3 -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = 2 mm channel = bump -> rx_amp -> rx_restore -> rx_clkbuf -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
+                      tx_keeper + tx_rstring (vhi vmid vlo) -+   (2 driven neighbours)         ^ drc0..11              (matched) +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
+                                     ^ dtc0..11, enref                                                                   ck, ckb ^ ck2, ck2q ^  rxck2
+ txclk (4 GHz, quadrature) -> replica tx_mux4 -> tx_driver -> bump = channel = bump -> replica rx_amp -> rx_restore -> rx_clkbuf -> rx_div2
+                                                 ^ ctc0..11                             ^ crc0..11
+ rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
-
-- Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
-  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
-  its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
-  holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
-- Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
-  each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
-  capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
-- Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
-  `halswing/floorplan.py`): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
-  clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
-- Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
-- Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
-  simulations of `halswing/blocks.py` at the corner; the logic's training on it: `halswing/training.py` (cocotb on
-  Icarus).
-- Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
-  ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
-- Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
-  training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
-  self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.
-- Block benches: `benches/blocks/`, one `[[bench]]` named `block_*` each in signoff/halswing.toml, run through
-  `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No row reads them, so `signoff run`
-  leaves them out; they make the figures in the leaves' texts.
-- Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
-  `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
-
 ## Results
-
-The table holds every row of the specification at every corner, with wire loads as estimated (the floorplan's) and
-with every one of them doubled (wire_scale 2), as `scripts/results_table.py` made it from the figures
-(spec/values.csv) of one run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an empty
-HOME, on 2026-12-19. That run took 41.3 minutes on 8 cores (over the 30 aimed at) and ended SIGNOFF FAIL: bench
-rx_trim stopped at ff (seed 28's DC sweep at code 4 converged on nonsense), so its three rows have no figure in it
-and the rx_trim fault could not be judged; the other two faults were caught. Commit 20259bd gives each seed a
-1e12 ohm shunt on every node and a larger one only when a sweep leaves the rails; with it rx_trim ran at tt / ss /
-ff through `signoff sim` (transistors): after the trim every seed within -3.7 to +0.2 / -5.9 to +0.6 / -3.0 to
-+0.2 mV of vmid (rx_trim_offset, limit +-15), 30 seeds each, pre-trim offsets -4.9 to +4.9 / +2.7 to +12.7 /
--7.9 to +1.8 mV; on a copy with the rx_trim fault's patch, rx_trim_offset missed at tt and ss (6 and 8 seeds
-outside, down to -17.2 and -17.8 mV), so the fault is caught. No whole `.ci/run` ran after 5f2fd64.
-"transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
-the floorplan's wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
-simulated at that corner; "logic" is the RTL in Icarus.
-The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s, run as two segments side by
-side (checked bits 0-191 and 192-382; at ff, whose lane takes a 2 ps step, three: 0-127, 128-255, 256-382; each
-with the 16 bits that come before it as its preamble and 12 tail bits, their eyes pooled and their errors summed),
-both neighbours driven with their own PRBS7, every line started at the settled level that the block simulations
-measured at its code, at the codes that the logic found on the model for bit 0 and its clock (tx / rx: tt 8 / 7,
-clock 7 / 5; ss 8 / 3, clock 8 / 3; ff 7 / 6, clock 6 / 7; with doubled wires tt 7 / 5, clock 7 / 5; ss 8 / 4,
-clock 6 / 3, where the training ended with its fail flag; ff 7 / 7, clock 6 / 7). A short run proves no low error
-rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits
-at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
+Run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an empty HOME, on 2026-12-19 (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -124,6 +57,28 @@ at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noi
 | flow_setup_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
 | flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
 | flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
+
+### The run
+The run named above took 41.3 minutes on 8 cores (over the 30 aimed at) and ended SIGNOFF FAIL: bench rx_trim stopped at ff
+(seed 28's DC sweep at code 4 converged on nonsense), so its three rows have no figure in it and the rx_trim fault
+could not be judged; the other two faults were caught.
+Commit 20259bd gives each seed a 1e12 ohm shunt on every node and a larger one only when a sweep leaves the rails;
+with it rx_trim ran at tt / ss / ff through `signoff sim` (transistors): after the trim every seed within -3.7 to
++0.2 / -5.9 to +0.6 / -3.0 to +0.2 mV of vmid (rx_trim_offset, limit +-15), 30 seeds each, pre-trim offsets -4.9 to
++4.9 / +2.7 to +12.7 / -7.9 to +1.8 mV; on a copy with the rx_trim fault's patch, rx_trim_offset missed at tt and ss
+(6 and 8 seeds outside, down to -17.2 and -17.8 mV), so the fault is caught. No whole `.ci/run` ran after 5f2fd64.
+"transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
+the floorplan's wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
+simulated at that corner; "logic" is the RTL in Icarus. The lane (bench lane): the 383 checked bits (255 PRBS7, 64
+ones, 64 zeros) at 8 Gb/s, run as two segments side by side (checked bits 0-191 and 192-382; at ff, whose lane takes
+a 2 ps step, three: 0-127, 128-255, 256-382; each with the 16 bits that come before it as its preamble and 12 tail
+bits, their eyes pooled and their errors summed), both neighbours driven with their own PRBS7, every line started at
+the settled level that the block simulations measured at its code, at the codes that the logic found on the model
+for bit 0 and its clock (tx / rx: tt 8 / 7, clock 7 / 5; ss 8 / 3, clock 8 / 3; ff 7 / 6, clock 6 / 7; with doubled
+wires tt 7 / 5, clock 7 / 5; ss 8 / 4, clock 6 / 3, where the training ended with its fail flag; ff 7 / 7, clock 6 /
+7). A short run proves no low error rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of
+PRBS7 through each of the 16 bits at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise
+and jitter below).
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
 sample 675 / 786 / 612 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096, against
@@ -225,6 +180,55 @@ Why the large moves, read from the run's waveforms (bench lane's figures at each
 
 ![margin scan, tt: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan_tt.png)
 
+
+The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
+RUN=build/signoff/halswing RUNNAME="..."`), holds the pins, supplies, modes, register map and training sequence,
+this table, the sampling margins, the energy by block against a full-swing inverter, the model's noise and
+jitter, the plots and what each run did not run or missed.
+
+## What is in it
+
+halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two compute chiplets on a
+passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
+4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver (its pulse timed by a replica of its
+own output devices, so that the charge it puts on the line follows the corner) with switched trim legs and a weak
+keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
+with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on both
+clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings
+about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
+(serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
+model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
+the transistor lane runs at the codes it found.
+
+The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run signoff/halswing.toml` judges every
+row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is on the list of open items, signoff/pending; nothing here is signed off yet.
+
+- Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
+  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
+  its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
+  holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
+- Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
+  each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
+  capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
+- Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
+  `halswing/floorplan.py`): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
+  clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
+- Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
+- Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
+  simulations of `halswing/blocks.py` at the corner; the logic's training on it: `halswing/training.py` (cocotb on
+  Icarus).
+- Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
+  ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
+- Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
+  training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
+  self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.
+- Block benches: `benches/blocks/`, one `[[bench]]` named `block_*` each in signoff/halswing.toml, run through
+  `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No row reads them, so `signoff run`
+  leaves them out; they make the figures in the leaves' texts.
+- Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
+  `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
+
 ## Set-up and the two commands
 
 Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Icarus Verilog, Python 3 (3.11 here) with its venv
@@ -236,7 +240,12 @@ scikit-rf, Matplotlib, pytest, cocotb) need no step of their own: the first `mak
     make test      # makes the same, then runs the project's tests (pytest)
 
 `make help` lists the rest (`make model` runs bench model at tt; `make signoff` runs the whole sign-off, as CI does
-in `.ci/run`).
+in `.ci/run`). After a whole sign-off run,
+
+    make datasheet RUN=build/signoff/halswing RUNNAME="CI's .ci/run on a clean clone of COMMIT, DATE"
+
+remakes docs/datasheet.md and its plots from that run's folder and this README's table of results (and its "Run:"
+line) with `scripts/datasheet.py`; the run's details under the table are not remade.
 
 ## Open items
 
@@ -245,5 +254,5 @@ design failure met, with its cause and fix; docs/conventions.md the design conve
 notes-rx.md, notes-ck.md and notes-ch.md the blocks' notes and their block benches (each leaf's text holds its
 present figures, made by those benches), docs/floorplan.md the floorplan, its wire loads and the energy by block,
 docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
-its block simulations. docs/channel_loss.png is the
-channel's loss (model and ladder).
+its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), made by
+`scripts/make_channel.py --plot docs/channel_loss.png`.

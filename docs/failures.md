@@ -366,3 +366,14 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   sign-off took the row as broken, not as failing (at tt it read 0 UI). Cause: the vernier took a flop without a
   clock for a failed measurement. Fix: a flop whose clock never rises has no window to capture in: its aperture is
   the whole UI (blocks.stuck_flop), the bench goes on and the statistical eye is 0.
+
+## Datasheet (scripts/datasheet.py)
+- A folder of `signoff sim` (bench model at tt) holds spec/values.csv and spec/table.md but no report.json, so the
+  datasheet's script refused it. Cause: only `signoff run` writes the verdict. Fix: --no-report reads such a folder
+  and the datasheet says that it holds no verdict; without it a missing report.json still stops the script.
+- The made-up lane record of the eye test first crossed vdd/2 0.8 ps early at every edge. Cause: each edge was cut
+  at the bit boundary (its first half fell in the bit before, which held the old level), so the record jumped to
+  mid-swing there. Fix: edges drawn from breakpoints half an edge either side of the boundary.
+- `make datasheet` (and `make test`) in a fresh worktree tried to make .venv again, and failed, where .venv is a
+  link to a venv made before the worktree's requirements.txt was checked out (the file is newer than
+  .venv/.installed). `make -o .venv/.installed TARGET` runs the target with the existing venv.
