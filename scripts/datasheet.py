@@ -107,6 +107,13 @@ class Run:
         self.missing = []
         self._logs = {}
 
+    def rel(self, path):
+        """A path inside the run as RUN/..., for the lists of what is missing."""
+        try:
+            return f"RUN/{Path(path).relative_to(self.folder)}"
+        except ValueError:
+            return str(path)
+
     def bench_dir(self, bench, corner, wire=1.0):
         """spec/BENCH/CORNER (wire scale 1, as signoff run names it) or spec/BENCH/CORNER_wire_scale_W; for wire
         scale 1 also CORNER_wire_scale_1.0 where CORNER is absent (a signoff sim run given --at wire_scale=1.0)."""
@@ -124,10 +131,10 @@ class Run:
         if key not in self._logs:
             log = self.bench_dir(bench, corner, wire) / "command.log"
             if not log.is_file():
-                self.missing.append((f"bench {bench}'s log", place_name(corner, wire), f"{log} is absent"))
+                self.missing.append((f"bench {bench}'s log", place_name(corner, wire), f"{self.rel(log)} is absent"))
                 self._logs[key] = None
             elif not any(FIGURE_LINE.match(line.strip()) for line in log.read_text().splitlines()):
-                self.missing.append((f"bench {bench}'s figures", place_name(corner, wire), f"{log} printed none"))
+                self.missing.append((f"bench {bench}'s figures", place_name(corner, wire), f"{self.rel(log)} printed none"))
                 self._logs[key] = None
             else:
                 self._logs[key] = wire_moves.read_printed(log)
@@ -337,7 +344,7 @@ def energy_section(run, vdd):
     try:
         split = wire_moves.energy_split(run.folder)
     except (OSError, ValueError) as error:
-        run.missing.append(("the energy by block", "tt", str(error)))
+        run.missing.append(("the energy by block", "tt", str(error).replace(str(run.folder), "RUN")))
         split = None
     if split:
         total1 = sum(e for _, e, _ in split)
@@ -522,7 +529,7 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
             try:
                 lines = lane_eye(folder, node, vdd, threshold if node == "flop" else None)
             except FileNotFoundError as error:
-                why.append(f"{corner}: {error}")
+                why.append(f"{corner}: {str(error).replace(str(run.folder), 'RUN')}")
                 continue
             except DatasheetError:
                 raise
@@ -552,7 +559,8 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
         if params_json.is_file() and training_json.is_file():
             curves.append((corner, *bathtub(run, corner, params_json, training_json)))
         else:
-            run.missing.append(("the bathtub of bit 0", corner, f"{params_json} or {training_json} is absent"))
+            run.missing.append(("the bathtub of bit 0", corner,
+                                f"{run.rel(params_json)} or {run.rel(training_json)} is absent"))
         if (folder / "margin_scan.png").is_file():
             scans.append((corner, folder / "margin_scan.png"))
         else:
@@ -580,7 +588,7 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
     for corner in CORNERS:
         path = run.bench_dir("model", corner) / "training" / "training.json"
         if not path.is_file():
-            run.missing.append(("the training's trace", corner, f"{path} is absent"))
+            run.missing.append(("the training's trace", corner, f"{run.rel(path)} is absent"))
             continue
         try:
             res = json.loads(path.read_text())
@@ -744,13 +752,13 @@ estimate with the noise and jitter above.""")
                        "The logic's layout (docs/layout.png, from the logic's flow: not made by this script, nor "
                        "from this run's folder)."]
     else:
-        run.missing.append(("the logic's layout docs/layout.png", "", "absent: the logic's flow has not made it"))
+        run.missing.append(("the logic's layout", "", "docs/layout.png is absent"))
         plots_missing = "- the logic's layout: - (docs/layout.png is absent)"
         plot_lines.append(plots_missing)
     sections.append("\n".join(plot_lines))
     # Section 7 last, so that every missing figure above is in its list.
     body = report_section(run, pending, specs)
-    miss = ["", "Figures this datasheet asked the run for and did not find (each printed \"-\" above):", ""]
+    miss = ["", "Figures this datasheet asked the run for and did not find (each printed \"-\" above; RUN is the run's folder):", ""]
     if run.missing:
         miss += [f"- {what}" + (f" at {where}" if where else "") + f": {why}" for what, where, why in run.missing]
     else:

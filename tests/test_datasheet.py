@@ -303,3 +303,16 @@ def test_register_map_matches_the_rtl_after_reset(tmp_path):
     want = ds.register_resets()
     assert {a: (got[a], want[a]) for a in want if got[a] != want[a]} == {}
     assert want[0x08] == 0x0808 and want[0x40] == 0x0068 and want[0x90] == 0x6000  # the non-zero ones are in it
+
+
+def test_eye_plots_from_the_lane_segments(tmp_path):
+    run = copy_case(tmp_path)
+    write_lane_run(run / "spec" / "lane" / "tt", {"bump": 200e-12, "flop": 430e-12})
+    text = make(tmp_path, run)
+    for name in ("eye_bump.png", "eye_flop.png"):
+        png = tmp_path / "docs" / name
+        assert png.is_file() and png.stat().st_size < 400_000
+        assert f"]({name})" in text
+    missing = text[text.index("did not find"):]
+    assert "eye at the flop at ss" in missing and "eye at the flop at tt" not in missing
+    assert "no eye at ss, ff" in text
