@@ -87,10 +87,12 @@ signoff: all
 
 # The datasheet from ONE sign-off run's folder (scripts/datasheet.py): docs/datasheet.md, its plots in docs/, and
 # README.md's table of results with its "Run:" line. RUNNAME names the run (which run, on which commit, when).
+# DATASHEET_FLAGS: more options of the script (--strict: any missing figure is an error).
 RUN ?= build/signoff/halswing
+DATASHEET_FLAGS ?=
 datasheet: venv
 	@test -n "$(strip $(RUNNAME))" || { echo 'make datasheet: give RUNNAME="which run, on which commit, when"' >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py $(RUN) --run "$(RUNNAME)" --out docs/datasheet.md --readme README.md
+	$(PYTHON) scripts/datasheet.py $(RUN) --run "$(RUNNAME)" --out docs/datasheet.md --readme README.md $(DATASHEET_FLAGS)
 
 pending:
 	@cat signoff/pending

@@ -53,7 +53,9 @@ SAMPLING = [  # bench lane's sampling margins, at every corner and wire scale
     ("ckb_flop_after_ps", "ckb flop: least time from the data's last crossing to a sampling edge"),
     ("ckb_flop_before_ps", "ckb flop: least time from a sampling edge to the data's next crossing"),
 ]
-SAMPLING_EXTRA = [("ck_flop_edges", "ck's sampling edges counted"), ("ckb_flop_edges", "ckb's sampling edges counted"),
+SAMPLING_EXTRA = [("ckb_high_mean_ps", "ckb's high time, mean"), ("ckb_high_min_ps", "ckb's high time, least"),
+                  ("ckb_high_max_ps", "ckb's high time, greatest"),
+                  ("ck_flop_edges", "ck's sampling edges counted"), ("ckb_flop_edges", "ckb's sampling edges counted"),
                   ("ck_missing_pulses", "ck pulses missing in the windows"),
                   ("ckb_missing_pulses", "ckb pulses missing in the windows")]
 PLOTS = {"eye_bump": "eye_bump.png", "eye_flop": "eye_flop.png", "bathtub": "bathtub.png",
@@ -161,6 +163,7 @@ class Run:
 def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
     """halswing_slice's ports, from its .subckt line, buses folded (txd0..txd3), each with its description; a port
     without one stops the script (the table would no longer be the slice's)."""
+    from halswing import lane
     text = slice_sp.read_text()
     m = re.search(r"^\.subckt\s+halswing_slice\s+(.*?)(?=^[^+])", text, re.M | re.S)
     if not m:
@@ -180,6 +183,7 @@ def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
         if name not in PIN_TEXT:
             raise DatasheetError(f"halswing_slice's port {name} has no description in scripts/datasheet.py")
         side, direction, what = PIN_TEXT[name]
+        what = what.format(iref_ua=lane.IREF * 1e6)
         label = name if lo is None else f"{name}{lo}..{name}{hi}"
         lines.append(f"| {label} | {side} | {direction} | {what} |")
     return "\n".join(lines)
@@ -204,8 +208,8 @@ PIN_TEXT = {
     "rxd": ("RX", "out", "the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser "
             "(halswing_top's rxd)"),
     "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
-    "iref": ("RX", "in", "the bench's reference current (10 uA in the lane's bench), biasing the data and the "
-             "clock rx_amp"),
+    "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, halswing/lane.py), "
+             "biasing the data and the clock rx_amp"),
     "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
     "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
     "vss": ("both", "ground", "ground"),
@@ -344,15 +348,22 @@ def energy_section(run, vdd):
     try:
         split = wire_moves.energy_split(run.folder)
     except (OSError, ValueError) as error:
-        run.missing.append(("the energy by block", "tt", str(error).replace(str(run.folder), "RUN")))
-        split = None
+        # wire_moves needs both wire scales' logs: with the doubled one absent, the estimated column alone.
+        one = run.printed("lane", "tt") or {}
+        split = [(k[len("energy_"):-len("_fj")], v, None) for k, v in one.items()
+                 if k.startswith("energy_") and k.endswith("_fj")]
+        run.missing.append(("the energy by block" + (" with doubled wires" if split else ""), "tt",
+                            str(error).replace(str(run.folder), "RUN")))
     if split:
         total1 = sum(e for _, e, _ in split)
-        total2 = sum(d for _, _, d in split)
-        out += ["| block | energy a bit at tt (fJ), wires as estimated | wires doubled |", "|---|---|---|"]
+        total2 = None if any(d is None for *_, d in split) else sum(d for _, _, d in split)
+        from halswing import lane
+        leaf = {lane.meter_name(path): f"{cell} ({side})" for path, (cell, side) in lane.meter_paths().items()}
+        out += ["| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as "
+                "estimated | wires doubled |", "|---|---|---|---|"]
         for block, est, dbl in sorted(split, key=lambda r: -r[1]):
-            out.append(f"| {block} | {est:.3g} | {dbl:.3g} |")
-        out.append(f"| sum of the blocks | {total1:.4g} | {total2:.4g} |")
+            out.append(f"| {block} | {leaf.get(block, '-')} | {est:.3g} | {fmt(dbl, 3)} |")
+        out.append(f"| sum of the blocks | | {total1:.4g} | {fmt(total2)} |")
     else:
         out.append("The energy by block: - (bench lane's energy_*_fj at tt are missing from the run).")
     total = run.figure("lane", "tt", "energy_pj_per_bit")
@@ -652,7 +663,17 @@ def figure_md(made, key, alt, rel):
     return f"![{alt}]({rel(name)})\n\n{caption}."
 
 
-def datasheet(run, run_name, specs, corners_vdd, pending, made, out_dir, plot_dir):
+def corner_table(corners):
+    lines = ["| corner | process | vdd (V) | temperature (C) | res_scale | cap_scale | wire_scale |",
+             "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        par = c.get("params", {})
+        lines.append(f"| {c['name']} | {c.get('process', '-')} | {c['vdd']:g} | {c['temp']:g} | "
+                     + " | ".join(fmt(par.get(k)) for k in ("res_scale", "cap_scale", "wire_scale")) + " |")
+    return "\n".join(lines)
+
+
+def datasheet(run, run_name, specs, corners, pending, made, out_dir, plot_dir):
     """The datasheet's text; links to the plots in plot_dir and to docs/ relative to out_dir."""
     layout = ROOT / "docs" / "layout.png"
 
@@ -674,13 +695,17 @@ tx_rstring on the transmit side; rx_amp, rx_restore, rx_clkbuf, two rx_saff, rx_
 side; the clock through replicas of the same driver and amplifier). The 16-bit bus, two groups of eight bits each
 with its forwarded clock, is SystemVerilog logic (rtl/: serialisers, deserialisers with word alignment, PRBS7,
 registers, the training sequencer) and a Python model built from block simulations at each corner
-(halswing/model.py). The line rests near mid-supply and swings about 100 mV (row rx_swing). No layout exists: every
-transistor figure is from the schematic netlists with estimated wire loads.
+(halswing/model.py). The line rests near mid-supply and swings by about a hundred millivolts (row rx_swing in
+section 2 holds this run's figure at every corner). No layout exists: every transistor figure is from the schematic
+netlists with estimated wire loads.
 
-Supply: one supply, 0.7 V +-5 % (0.665 V at ss, 0.735 V at ff), metered as two sources, vddd for the data bit's
-blocks and vddc for the clock path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or
-external reference (iref is the bench's reference current). Temperature 0 to 100 C (ff at 0 C, ss at 100 C, tt at
-25 C); every resistor and capacitor spreads +-15 % over the corners.
+Supply: one supply, 0.7 V +-5 %, metered as two sources, vddd for the data bit's blocks and vddc for the clock
+path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or external reference (iref is the
+bench's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
+locked limits file; res_scale and cap_scale multiply every resistor and capacitor, wire_scale every estimated wire
+load, and the rows "*_wire2x" run at wire_scale 2):
+
+{corner_table(corners)}
 
 ### Pins (halswing_slice, in its port order)
 
@@ -724,7 +749,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it ({run_name}):
 
-{energy_section(run, corners_vdd['tt'])}""")
+{energy_section(run, next(float(c['vdd']) for c in corners if c['name'] == 'tt'))}""")
     sections.append(f"""## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
@@ -808,7 +833,7 @@ def main(argv=None):
     out = Path(args.out)
     plot_dir = Path(args.plots) if args.plots else out.parent
     made = make_plots(run, args.run, plot_dir, corners_vdd)
-    text = datasheet(run, args.run, specs, corners_vdd, pending, made, out.parent, plot_dir)
+    text = datasheet(run, args.run, specs, limits["corner"], pending, made, out.parent, plot_dir)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     if args.readme:

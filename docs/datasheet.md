@@ -13,13 +13,21 @@ tx_rstring on the transmit side; rx_amp, rx_restore, rx_clkbuf, two rx_saff, rx_
 side; the clock through replicas of the same driver and amplifier). The 16-bit bus, two groups of eight bits each
 with its forwarded clock, is SystemVerilog logic (rtl/: serialisers, deserialisers with word alignment, PRBS7,
 registers, the training sequencer) and a Python model built from block simulations at each corner
-(halswing/model.py). The line rests near mid-supply and swings about 100 mV (row rx_swing). No layout exists: every
-transistor figure is from the schematic netlists with estimated wire loads.
+(halswing/model.py). The line rests near mid-supply and swings by about a hundred millivolts (row rx_swing in
+section 2 holds this run's figure at every corner). No layout exists: every transistor figure is from the schematic
+netlists with estimated wire loads.
 
-Supply: one supply, 0.7 V +-5 % (0.665 V at ss, 0.735 V at ff), metered as two sources, vddd for the data bit's
-blocks and vddc for the clock path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or
-external reference (iref is the bench's reference current). Temperature 0 to 100 C (ff at 0 C, ss at 100 C, tt at
-25 C); every resistor and capacitor spreads +-15 % over the corners.
+Supply: one supply, 0.7 V +-5 %, metered as two sources, vddd for the data bit's blocks and vddc for the clock
+path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or external reference (iref is the
+bench's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
+locked limits file; res_scale and cap_scale multiply every resistor and capacitor, wire_scale every estimated wire
+load, and the rows "*_wire2x" run at wire_scale 2):
+
+| corner | process | vdd (V) | temperature (C) | res_scale | cap_scale | wire_scale |
+|---|---|---|---|---|---|---|
+| tt | tt | 0.7 | 25 | 1 | 1 | 1 |
+| ss | ss | 0.665 | 100 | 1.15 | 1.15 | 1 |
+| ff | ff | 0.735 | 0 | 0.85 | 0.85 | 1 |
 
 ### Pins (halswing_slice, in its port order)
 
@@ -39,7 +47,7 @@ external reference (iref is the bench's reference current). Temperature 0 to 100
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
 | rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
 | rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), for the deserialiser |
-| iref | RX | in | the bench's reference current (10 uA in the lane's bench), biasing the data and the clock rx_amp |
+| iref | RX | in | the bench's reference current (10 uA in the lane's bench, halswing/lane.py), biasing the data and the clock rx_amp |
 | vddd | both | supply | the data bit's blocks on both chiplets, 0.7 V +-5 % |
 | vddc | both | supply | the clock path's blocks on both chiplets, the same supply as vddd, metered apart |
 | vss | both | ground | ground |
@@ -167,6 +175,9 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 | ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | - | - | - | - | - | - |
 | ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | - | - | - | - | - | - |
 | ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | - | - | - | - | - | - |
+| ckb_high_mean_ps: ckb's high time, mean | - | - | - | - | - | - |
+| ckb_high_min_ps: ckb's high time, least | - | - | - | - | - | - |
+| ckb_high_max_ps: ckb's high time, greatest | - | - | - | - | - | - |
 | ck_flop_edges: ck's sampling edges counted | - | - | - | - | - | - |
 | ckb_flop_edges: ckb's sampling edges counted | - | - | - | - | - | - |
 | ck_missing_pulses: ck pulses missing in the windows | - | - | - | - | - | - |
