@@ -802,10 +802,13 @@ def update_readme(path, run_name, table):
     end = head
     while end < len(lines) and lines[end].startswith("|"):
         end += 1
-    if head == 0 or not lines[head - 1].startswith("Run: "):
+    above = head - 1
+    while above >= 0 and not lines[above].strip():
+        above -= 1
+    if above < 0 or not lines[above].startswith("Run: "):
         raise DatasheetError(f"{path}: the line above the table of results does not start with 'Run: '")
-    new = (lines[:head - 1] + [f"Run: {run_name} (`scripts/results_table.py` on its spec/values.csv; wires x2: every "
-                               "wire load doubled)."] + table.splitlines() + lines[end:])
+    new = (lines[:above] + [f"Run: {run_name} (`scripts/results_table.py` on its spec/values.csv; wires x2: every "
+                            "wire load doubled)."] + lines[above + 1:head] + table.splitlines() + lines[end:])
     Path(path).write_text("\n".join(new) + "\n")
 
 

@@ -139,6 +139,11 @@ def test_readme_table_replaced(tmp_path):
     text = readme.read_text()
     assert "Run: the new run" in text and "| b | 2 | A |" in text and "| a |" not in text
     assert text.endswith("\nbelow\n") and "an old run" not in text
+    readme.write_text("# x\n\nRun: an old run.\n\n| row | limit | unit |\n|---|---|---|\n| a | 1 | V |\nafter\n")
+    ds.update_readme(readme, "the new run", "| row | limit | unit |\n|---|---|---|\n| b | 2 | A |")
+    assert readme.read_text().splitlines()[2:5] == [
+        "Run: the new run (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).", "",
+        "| row | limit | unit |"] and readme.read_text().endswith("| b | 2 | A |\nafter\n")
     readme.write_text("# x\n\n| row | limit | unit |\n|---|---|---|\n")
     with pytest.raises(ds.DatasheetError):
         ds.update_readme(readme, "r", "| row | limit | unit |")
