@@ -4,6 +4,8 @@ halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit be
 interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its forwarded 4 GHz clock in transistors (a
 pulsed driver with trim legs and a keeper; a self-biased inverter receiver, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
+Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing here is signed off yet.
 
 ```
  TX chiplet                                                                  RX chiplet
