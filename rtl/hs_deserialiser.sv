@@ -12,8 +12,12 @@
 // Whatever fixed phase lies between them is a fixed count of bits, which the slip search absorbs.
 //
 // raw (the newest eight bits) feeds the self-synchronising PRBS7 checker, which needs no word boundary; lvl (the
-// newest bit) is what the receiver's reference sweep reads. sr has no reset: it fills from rxd within two word
-// periods, well inside the reset, and the registered word has one.
+// newest bit, registered on the word clock) is what the receiver's reference sweep reads. sr has no reset: it fills
+// from rxd within two word periods, well inside the reset, and the registered word and lvl have one.
+// Why lvl is registered here: sr[15] is launched on a clk2 edge half a word period before the word clock's edge,
+// and the sequencer's reading of it (its vote, the sweep's end and the step change that fans out to most of its
+// registers) does not fit in that half period at the kit's slow corner. On clk the reading gets a whole word
+// period; the sweep's reading comes one word clock later, inside its wait for the loop's latency (RX_WAIT).
 module hs_deserialiser (
     input  logic       clk,
     input  logic       clk2,
@@ -29,10 +33,14 @@ module hs_deserialiser (
     always_ff @(posedge clk2) sr <= {rxd, sr[15:4]};
 
     assign raw = sr[15:8];
-    assign lvl = sr[15];
 
     always_ff @(posedge clk) begin
-        if (rst) word <= '0;
-        else     word <= sr[slip +: 8];
+        if (rst) begin
+            word <= '0;
+            lvl  <= 1'b0;
+        end else begin
+            word <= sr[slip +: 8];
+            lvl  <= sr[15];
+        end
     end
 endmodule

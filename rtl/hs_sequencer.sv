@@ -43,7 +43,7 @@
 //           Each group tries on its own: a group that has passed keeps its results and leaves the sweep while the
 //           other retries (the lines still swept stay in lockstep on the data code). A group with no passing bit
 //           after CK_TRIES sweeps keeps the tx fail bits of its eight bits, as without the retry. A try with no
-//           clock fails every code in its first checked word, so the early end keeps it to about SETTLE + SYNC + 2
+//           clock fails every code in its first checked word, so the early end keeps it to about SETTLE + SYNC + 3
 //           word clocks a code (about 0.9 us a try). ck_try and ck_dtx1 report each group's try and its clock code.
 //   4 CTX   forwarded clocks' transmitter sweep, codes 0 to 12, the same settle and check, a clock code passing when
 //           every bit of its group that passed in step 3 is error-free at its code of step 3 (a bit that found no
@@ -59,7 +59,7 @@
 //           and the window reported are this check's) is repeated, for the lines that passed it, with the line's
 //           receiver code at rx-1, rx+1, rx-2, rx+2 (phases 1 to 4, in that order), each after MWAIT word clocks
 //           (the receiver's code moves its threshold at once, without settling, so only the loop's latency is
-//           waited; the harness's is 9 words at most, RX_WAIT's bound 13), SYNC words and CHECK_D words checked;
+//           waited; the harness's is 9 words at most, 11 with the code and lvl registers, RX_WAIT's bound 13), SYNC words and CHECK_D words checked;
 //           a phase ends early once every line still passing has an error, and the code's checks end once none
 //           passes. A receiver step is 2.7 to 7.9 mV (the block parameters of bench model at tt, ss and ff), so
 //           rx+-2 is a vertical margin of about 6 to 15 mV on each side. Each line keeps three windows: level 1
@@ -76,7 +76,7 @@
 //           and the upper middle, 0.292, 0.761, 0.657, 0.465 and 0.678 (at ss bit 14's best code gives 0.29
 //           at its receiver code: the eye, not the choice). In those runs every two-code margin window's upper
 //           code had the wider eye (ss 0.41 to 0.44 UI against 0.06 to 0.10, tt 0.68 against 0.55 to 0.59,
-//           ff 0.77 against 0.24). Cost: about 51 word clocks a margin check, run only on codes some line
+//           ff 0.77 against 0.24). Cost: about 52 word clocks a margin check, run only on codes some line
 //           passes: training 4.7 to 5.5 us on those sets (4.1 to 4.8 before), 7.44 us in the scratch worst case
 //           of the clock retry (both groups on their fifth try; 7.2 before).
 //           Order: the data window needs a clock level that samples well and the clock's window needs data codes
@@ -121,8 +121,8 @@
 //           against vmid, and CTX and DTX2 chose the clock's and the data's transmitter codes at it; moving it
 //           would shift every bit of the group at once and undo those windows, and a check on the data can't
 //           tell a clock threshold from a clock level (both move the crossings).
-//           Cost: at most SETTLE + SYNC + CHECK_D + 1 = 99 word clocks for the first code and
-//           MWAIT + SYNC + CHECK_D + 1 = 51 for each other (0.71 us; its bound LIM_RC, 0.72 us). Measured
+//           Cost: at most SETTLE + SYNC + CHECK_D + 2 = 100 word clocks for the first code and
+//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us; its bound LIM_RC, 0.73 us). Measured
 //           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
 //           model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on tests/cases/params_tt.json,
 //           7.44 / 8.11 us in the scratch worst case of the clock retry (that set with the clock levels 135 mV
@@ -136,6 +136,24 @@
 // Each step has a time-out: a cycle counter from the step's start against the step's own bound. The sweeps have a
 // fixed length and stay inside it; a step that outlasts it (the alignment, by design the one step that waits on
 // the far side) sets timed_out and to_step and ends training.
+//
+// Pipeline stages (for the 1 GHz word clock at the kit's slow corner; docs/notes-logic.md, section Pipeline, has
+// the timing before and after): the logic's function is unchanged, each stage only moves work a cycle earlier or a
+// decision a cycle later, and the steps wait for it.
+//   judge stage   q_r, hit_r, gt_r: a check is judged one word clock after its last counted word, on the passes
+//                 registered from that word (every step with checks: DTX1, CTX, DTX2, RXC). Cuts the path from
+//                 the checkers' counts through the early end and the margin phases' pick to every register of the
+//                 step. Adds one word clock a check (the time-outs count it: JT).
+//   window stage  ext*_r, midc*_r, midk*_r: each tracker's compare of the present run with the kept window and
+//                 both windows' middles, registered while the code is checked (their inputs hold from a code's
+//                 start to its judgement); the judgement only picks with the pass. Cuts the subtract, compare,
+//                 add and round behind the pass. Adds no cycle.
+//   check bounds  t_eval, t_clr from a register (no cycle: see there).
+//   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
+//                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
+//                 reading, inside RX_WAIT).
+// A check costs one word clock more than before; training's time grows by one word clock a check (DTX1 13 a
+// try, CTX 13, DTX2 13 to 65, RXC 13).
 //
 // Start codes (parameters): TX_START = 8 for every transmitter (data and clock), the reset value of their codes and
 // the code a line with no passing code falls back to. It is the code whose settled level lies nearest mid-supply
@@ -203,11 +221,13 @@ module hs_sequencer #(
 );
     localparam logic [3:0] S_IDLE = 4'd0, S_CRX = 4'd1, S_DRX = 4'd2, S_DTX1 = 4'd3, S_CTX = 4'd4,
                            S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8;
+    // A check's cycles past its last counted word: the cycle at cyc == T_EVAL and the judge stage's cycle (below).
+    localparam int JT     = 2;
     localparam int LIM_RX = 13 * RX_WAIT + 4;
-    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + 1 + 4 * (MWAIT + SYNC + CHECK_D + 1)) + 4;  // DTX2
-    localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + 1) + 4;   // DTX1 with every retry
-    localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + 1) + 4;
-    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + 1) + 12 * (MWAIT + SYNC + CHECK_D + 1) + 4;   // RXC
+    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + JT + 4 * (MWAIT + SYNC + CHECK_D + JT)) + 4;  // DTX2
+    localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + JT) + 4;   // DTX1 with every retry
+    localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + 4;
+    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + 4;   // RXC
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
@@ -215,6 +235,26 @@ module hs_sequencer #(
     localparam int T_CLR_M  = MWAIT + SYNC;            // DTX2's margin checks: cleared while cyc < T_CLR_M
     localparam int T_EVAL_M = MWAIT + SYNC + CHECK_D;   // (and RXC's receiver codes after its first)
     localparam logic [3:0] MID_CODE = 4'd6;   // the thermometer's middle (the window's tie-break)
+
+    // The middles of a window lo..hi (lo <= hi): of two middle codes the one nearer code 6 (DTX1, CTX, DTX2's
+    // level 1), the upper one (DTX2's margin levels 2 and 3), the lower one (RXC). See the header for each choice.
+    function automatic logic [3:0] mid_near6(input logic [3:0] lo, input logic [3:0] hi);
+        logic [3:0] half;
+        logic       odd;
+        half = 4'(({1'b0, lo} + {1'b0, hi}) >> 1);
+        odd  = ((lo ^ hi) & 4'd1) != 4'd0;
+        return half + 4'((odd && half < MID_CODE) ? 1 : 0);
+    endfunction
+    function automatic logic [3:0] mid_upper(input logic [3:0] lo, input logic [3:0] hi);
+        logic [3:0] half;
+        logic       odd;
+        half = 4'(({1'b0, lo} + {1'b0, hi}) >> 1);
+        odd  = ((lo ^ hi) & 4'd1) != 4'd0;
+        return half + 4'(odd ? 1 : 0);   // of two middle codes the upper
+    endfunction
+    function automatic logic [3:0] mid_lower(input logic [3:0] lo, input logic [3:0] hi);
+        return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);   // of two middle codes the lower
+    endfunction
 
     // DTX1's clock code at try t: TX_START, TX_START-1, TX_START+1, TX_START-2, ... clamped to 0..12
     function automatic logic [3:0] try_code(input logic [3:0] t);
@@ -236,11 +276,25 @@ module hs_sequencer #(
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
     logic [2:0]  mph;
     logic [17:0] alive, ok1, ok2;      // passed every check of the present code so far; level 1, 2 results
-    logic [15:0] t_eval, t_clr;
+    logic [15:0] t_eval, t_clr, t_eval_nx, t_clr_nx;
     logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
     assign short_wait = (mph != 3'd0) || (state == S_RXC && cur != 4'd0);
-    assign t_eval = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
-    assign t_clr  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
+    assign t_eval_nx = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
+    assign t_clr_nx  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
+    // Check-length register: the check's bounds come from a register, so the compares of cyc with them (the
+    // checkers' clear and count enables, the judge stage's flags) start at flops. state, mph and cur change only
+    // on edges that also restart cyc at 0, so the registered bounds are those of the present check from cyc = 1 on,
+    // and at cyc = 0 every compare gives the same answer with either check's bounds (each is at least T_CLR_M:
+    // cleared, not counted, not judged).
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            t_eval <= 16'(T_EVAL_D);
+            t_clr  <= 16'(T_CLR);
+        end else begin
+            t_eval <= t_eval_nx;
+            t_clr  <= t_clr_nx;
+        end
+    end
 
     // which lines the present step sweeps
     logic [17:0] set_rx, set_tx, set_chk;
@@ -260,7 +314,16 @@ module hs_sequencer #(
     assign chk_step  = tx_step || (state == S_RXC);   // the steps of PRBS7 checks, one or more a code
     assign rx_sample = rx_step && (cyc == 16'(RX_WAIT - 1));
     assign rx_vote   = rx_step && (cyc >= 16'(RX_WAIT - VOTES));
-    assign ph_eval   = chk_step && ((cyc == t_eval) || (cyc > t_clr && all_failed));
+    // Judge stage: the code's judgement (ph_eval) is taken one cycle after the check it judges, from registers:
+    // q_r (each line's pass of the previous cycle), hit_r (the previous cycle was cyc == t_eval) and gt_r (it was
+    // past t_clr). A check that ends at cyc == t_eval is judged at t_eval + 1 on the counts of t_eval (chk_en is
+    // low from t_eval on, so they hold); an early end (every line of the check failing) is judged a cycle after
+    // the original cycle on that cycle's passes. So each check takes one word clock more and every decision is
+    // the one the passes of the same words give. hit_r and gt_r clear on every judgement and step change, so the
+    // next check starts afresh.
+    logic [17:0] q_r;
+    logic        hit_r, gt_r;
+    assign ph_eval   = chk_step && (hit_r || (gt_r && all_failed));
     assign ph_next   = ph_eval && more;    // the same code's next check
     assign tx_eval   = ph_eval && !more;   // the code's last check: on to the next code (RXC: receiver code)
     assign all_aligned = &aligned;
@@ -280,6 +343,7 @@ module hs_sequencer #(
     // each line's reading in a receiver sweep, and its pass in a transmitter sweep
     logic [17:0] rnow, rbit, pass, nfound, roff_ok, q;
     logic [17:0][3:0] rxc;   // the receivers' trained codes (rx_code drives them, offset in DTX2's margin checks)
+    logic [17:0][3:0] rx_nx; // the receiver codes of the next word clock (rx_code registers them)
     logic signed [4:0] roff;
     always_comb begin
         case (mph)
@@ -292,9 +356,21 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) begin
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
-            rx_code[i] = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
+            rx_nx[i]   = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
                          (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
+        end
+    end
+    // Code register: the receiver codes reach the pins (drc, crc) and the register block from a register, one
+    // word clock after the step's code, offset or trained code that sets them. Without it the margin offset's
+    // add and range check, the pick and the pins' force mux and thermometer ran in one path with the output's
+    // budget, which missed the slow corner. The word clock it adds lies inside every wait for the loop's latency
+    // (RX_WAIT - VOTES = 13 words in the receiver sweeps, MWAIT = 16 in DTX2's margin checks and RXC, against the
+    // harness's latency of at most 9 words, plus this register and lvl's in hs_deserialiser).
+    always_ff @(posedge clk) begin
+        for (int i = 0; i < 18; i++) begin
+            if (rst) rx_code[i] <= RX_START;
+            else     rx_code[i] <= rx_nx[i];
         end
     end
     always_comb begin
@@ -313,8 +389,19 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) rbit[i] = ((votes[i] + 3'(rnow[i])) >= 3'd4);   // majority of seven
         nfound = found | (set_rx & rbit);
         q          = pass & alive & roff_ok;          // passes this check and every earlier one of the code
-        all_failed = &(~q | ~set_chk);
-        more       = (state == S_DTX2) && (mph < 3'd4) && |(q & set_tx);
+        all_failed = &(~q_r | ~set_chk);              // judged on the registered passes (judge stage)
+        more       = (state == S_DTX2) && (mph < 3'd4) && |(q_r & set_tx);
+    end
+    always_ff @(posedge clk) begin
+        if (rst) q_r <= '0;
+        else     q_r <= q;
+        if (rst || adv || ph_eval) begin
+            hit_r <= 1'b0;
+            gt_r  <= 1'b0;
+        end else begin
+            hit_r <= chk_step && (cyc == t_eval);
+            gt_r  <= chk_step && (cyc > t_clr);
+        end
     end
 
     // window tracking: the run of passing codes that the present code extends or ends
@@ -323,80 +410,98 @@ module hs_sequencer #(
     logic [17:0][3:0] mid;
     logic [17:0]      p1, lev2, lev3;
     always_comb begin
-        p1   = (mph == 3'd0) ? q : ok1;                                   // the code's check at rx
-        lev2 = (mph == 3'd2) ? q : (mph > 3'd2) ? ok2 : 18'h0;            // and at rx-1, rx+1
-        lev3 = (mph == 3'd4) ? q : 18'h0;                                 // and at rx-2, rx+2
+        p1   = (mph == 3'd0) ? q_r : ok1;                                 // the code's check at rx
+        lev2 = (mph == 3'd2) ? q_r : (mph > 3'd2) ? ok2 : 18'h0;          // and at rx-1, rx+1
+        lev3 = (mph == 3'd4) ? q_r : 18'h0;                               // and at rx-2, rx+2
+    end
+    // Window stage: whether the run that the present code would extend (rstart..cur) is wider than the window
+    // kept so far (or none is kept), and the middles of both, are registered a cycle ahead of the judgement
+    // (ext1_r, midc1_r, midk1_r). Their inputs (cur, the run's start, the window, have) change only on a
+    // judgement, a retry or a step change, each of which restarts cyc, and a judgement comes at least T_CLR_M
+    // cycles later, so at every judgement these registers hold the values of the present code: the judgement
+    // only picks between them with the code's pass. The same for levels 2 and 3 and for RXC below.
+    logic [17:0]      ext1_r;
+    logic [17:0][3:0] midc1_r, midk1_r;
+    logic [17:0]      upd1;
+    always_comb begin
+        for (int i = 0; i < 18; i++) rstart[i] = in_run[i] ? run_start[i] : cur;
+    end
+    always_ff @(posedge clk) begin
+        for (int i = 0; i < 18; i++) begin
+            ext1_r[i]  <= !have[i] || (cur - rstart[i]) > (win_hi[i] - win_lo[i]);
+            midc1_r[i] <= mid_near6(rstart[i], cur);
+            midk1_r[i] <= mid_near6(win_lo[i], win_hi[i]);
+        end
     end
     always_comb begin
-        logic [3:0] half;
-        logic       odd;
         for (int i = 0; i < 18; i++) begin
-            rstart[i] = in_run[i] ? run_start[i] : cur;
-            nlo[i]    = win_lo[i];
-            nhi[i]    = win_hi[i];
-            nhave[i]  = have[i];
-            if (p1[i] && (!have[i] || (cur - rstart[i]) > (win_hi[i] - win_lo[i]))) begin
-                nlo[i]   = rstart[i];
-                nhi[i]   = cur;
-                nhave[i] = 1'b1;
-            end
-            // the middle; of two middle codes the one nearer code 6
-            half    = 4'(({1'b0, nlo[i]} + {1'b0, nhi[i]}) >> 1);
-            odd     = ((nlo[i] ^ nhi[i]) & 4'd1) != 4'd0;
-            mid[i]  = half + 4'((odd && half < MID_CODE) ? 1 : 0);
+            upd1[i]  = p1[i] && ext1_r[i];                 // the present run becomes the widest
+            nlo[i]   = upd1[i] ? rstart[i] : win_lo[i];
+            nhi[i]   = upd1[i] ? cur : win_hi[i];
+            nhave[i] = have[i] | p1[i];
+            mid[i]   = upd1[i] ? midc1_r[i] : midk1_r[i];  // the middle; of two middle codes the one nearer code 6
         end
     end
 
     // DTX2's windows at margin levels 2 (error-free at rx-1, rx, rx+1) and 3 (also at rx-2, rx+2), as above
     logic [15:0][3:0] w2_lo, w2_hi, rs2, n2lo, n2hi, rst2, mid2, w3_lo, w3_hi, rs3, n3lo, n3hi, rst3, mid3;
     logic [15:0]      have2, run2, n2have, have3, run3, n3have;
+    // (their window stage: ext2_r, midc2_r, midk2_r and ext3_r, midc3_r, midk3_r, as for level 1 above)
+    logic [15:0]      ext2_r, ext3_r, upd2, upd3;
+    logic [15:0][3:0] midc2_r, midk2_r, midc3_r, midk3_r;
     always_comb begin
-        logic [3:0] half;
-        logic       odd;
         for (int i = 0; i < 16; i++) begin
             rst2[i] = run2[i] ? rs2[i] : cur;
-            n2lo[i] = w2_lo[i];
-            n2hi[i] = w2_hi[i];
-            n2have[i] = have2[i];
-            if (lev2[i] && (!have2[i] || (cur - rst2[i]) > (w2_hi[i] - w2_lo[i]))) begin
-                n2lo[i]   = rst2[i];
-                n2hi[i]   = cur;
-                n2have[i] = 1'b1;
-            end
-            half    = 4'(({1'b0, n2lo[i]} + {1'b0, n2hi[i]}) >> 1);
-            odd     = ((n2lo[i] ^ n2hi[i]) & 4'd1) != 4'd0;
-            mid2[i] = half + 4'(odd ? 1 : 0);   // of two middle codes the upper (see the header)
             rst3[i] = run3[i] ? rs3[i] : cur;
-            n3lo[i] = w3_lo[i];
-            n3hi[i] = w3_hi[i];
-            n3have[i] = have3[i];
-            if (lev3[i] && (!have3[i] || (cur - rst3[i]) > (w3_hi[i] - w3_lo[i]))) begin
-                n3lo[i]   = rst3[i];
-                n3hi[i]   = cur;
-                n3have[i] = 1'b1;
-            end
-            half    = 4'(({1'b0, n3lo[i]} + {1'b0, n3hi[i]}) >> 1);
-            odd     = ((n3lo[i] ^ n3hi[i]) & 4'd1) != 4'd0;
-            mid3[i] = half + 4'(odd ? 1 : 0);   // of two middle codes the upper (see the header)
+        end
+    end
+    always_ff @(posedge clk) begin
+        for (int i = 0; i < 16; i++) begin
+            ext2_r[i]  <= !have2[i] || (cur - rst2[i]) > (w2_hi[i] - w2_lo[i]);
+            midc2_r[i] <= mid_upper(rst2[i], cur);         // of two middle codes the upper (see the header)
+            midk2_r[i] <= mid_upper(w2_lo[i], w2_hi[i]);
+            ext3_r[i]  <= !have3[i] || (cur - rst3[i]) > (w3_hi[i] - w3_lo[i]);
+            midc3_r[i] <= mid_upper(rst3[i], cur);
+            midk3_r[i] <= mid_upper(w3_lo[i], w3_hi[i]);
+        end
+    end
+    always_comb begin
+        for (int i = 0; i < 16; i++) begin
+            upd2[i]   = lev2[i] && ext2_r[i];
+            n2lo[i]   = upd2[i] ? rst2[i] : w2_lo[i];
+            n2hi[i]   = upd2[i] ? cur : w2_hi[i];
+            n2have[i] = have2[i] | lev2[i];
+            mid2[i]   = upd2[i] ? midc2_r[i] : midk2_r[i];
+            upd3[i]   = lev3[i] && ext3_r[i];
+            n3lo[i]   = upd3[i] ? rst3[i] : w3_lo[i];
+            n3hi[i]   = upd3[i] ? cur : w3_hi[i];
+            n3have[i] = have3[i] | lev3[i];
+            mid3[i]   = upd3[i] ? midc3_r[i] : midk3_r[i];
         end
     end
 
     // RXC's receiver windows (data lines, one shared receiver code): the widest run of error-free codes, the first
     // on a tie, and its middle, of two middle codes the lower one (see the header)
-    logic [15:0][3:0] rw_rs, nrw_lo, nrw_hi, rrs, rmid;
-    logic [15:0]      rw_run, nrw_found;
+    // (its window stage: extr_r, midcr_r, midkr_r, as for DTX's level 1 above; the pass is the judge stage's q_r)
+    logic [15:0][3:0] rw_rs, nrw_lo, nrw_hi, rrs, rmid, midcr_r, midkr_r;
+    logic [15:0]      rw_run, nrw_found, extr_r, updr;
+    always_comb begin
+        for (int i = 0; i < 16; i++) rrs[i] = rw_run[i] ? rw_rs[i] : cur;
+    end
+    always_ff @(posedge clk) begin
+        for (int i = 0; i < 16; i++) begin
+            extr_r[i]  <= !rw_found[i] || (cur - rrs[i]) > (rw_hi[i] - rw_lo[i]);
+            midcr_r[i] <= mid_lower(rrs[i], cur);          // of two middle codes the lower
+            midkr_r[i] <= mid_lower(rw_lo[i], rw_hi[i]);
+        end
+    end
     always_comb begin
         for (int i = 0; i < 16; i++) begin
-            rrs[i]       = rw_run[i] ? rw_rs[i] : cur;
-            nrw_lo[i]    = rw_lo[i];
-            nrw_hi[i]    = rw_hi[i];
-            nrw_found[i] = rw_found[i];
-            if (q[i] && (!rw_found[i] || (cur - rrs[i]) > (rw_hi[i] - rw_lo[i]))) begin
-                nrw_lo[i]    = rrs[i];
-                nrw_hi[i]    = cur;
-                nrw_found[i] = 1'b1;
-            end
-            rmid[i] = 4'(({1'b0, nrw_lo[i]} + {1'b0, nrw_hi[i]}) >> 1);   // of two middle codes the lower
+            updr[i]      = q_r[i] && extr_r[i];
+            nrw_lo[i]    = updr[i] ? rrs[i] : rw_lo[i];
+            nrw_hi[i]    = updr[i] ? cur : rw_hi[i];
+            nrw_found[i] = rw_found[i] | q_r[i];
+            rmid[i]      = updr[i] ? midcr_r[i] : midkr_r[i];
         end
     end
 
@@ -599,7 +704,7 @@ module hs_sequencer #(
             // error-free code keeps its window's middle, one without keeps its code of before and its rc_fail bit.
             if (state == S_RXC && tx_eval) begin
                 for (int i = 0; i < 16; i++) begin
-                    rw_run[i]   <= q[i];
+                    rw_run[i]   <= q_r[i];
                     rw_rs[i]    <= rrs[i];
                     rw_found[i] <= nrw_found[i];
                     rw_lo[i]    <= nrw_lo[i];
@@ -695,9 +800,9 @@ module hs_sequencer #(
             end
         end else if (ph_next) begin
             mph   <= mph + 3'd1;
-            alive <= q;
-            if (mph == 3'd0) ok1 <= q;
-            if (mph == 3'd2) ok2 <= q;
+            alive <= q_r;
+            if (mph == 3'd0) ok1 <= q_r;
+            if (mph == 3'd2) ok2 <= q_r;
         end
     end
 

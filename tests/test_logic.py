@@ -259,7 +259,11 @@ def test_rtl_margin_order_and_tie_match_the_harness():
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
     for phase, off in ((1, "-5'sd1"), (2, "5'sd1"), (3, "-5'sd2"), (4, "5'sd2")):
         assert f"3'd{phase}:    roff = {off.rjust(6)};" in seq or f"3'd{phase}:    roff = {off};" in seq
-    assert seq.count("half + 4'(odd ? 1 : 0)") == 2   # levels 2 and 3: the upper middle, as margin_middle
+    # levels 2 and 3: the upper middle (function mid_upper), as margin_middle, for the candidate run and the kept window
+    assert seq.count("half + 4'(odd ? 1 : 0)") == 1 and "function automatic logic [3:0] mid_upper(" in seq
+    for lv in ("2", "3"):
+        assert f"midc{lv}_r[i] <= mid_upper(rst{lv}[i], cur);" in seq
+        assert f"midk{lv}_r[i] <= mid_upper(w{lv}_lo[i], w{lv}_hi[i]);" in seq
 
 
 # ------------------------------------------------------------------------------------------------ the receiver centring
@@ -294,4 +298,7 @@ def test_rx_middle_takes_the_lower_of_two():
     with pytest.raises(ValueError):
         training.rx_middle(0, 13)
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    assert "rmid[i] = 4'(({1'b0, nrw_lo[i]} + {1'b0, nrw_hi[i]}) >> 1);" in seq   # the RTL's rule is the same
+    # the RTL's rule is the same (function mid_lower, for the candidate run and the kept window)
+    assert "return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);" in seq
+    assert "midcr_r[i] <= mid_lower(rrs[i], cur);" in seq and "midkr_r[i] <= mid_lower(rw_lo[i], rw_hi[i]);" in seq
+    assert "rmid[i]      = updr[i] ? midcr_r[i] : midkr_r[i];" in seq

@@ -92,8 +92,8 @@ centring's checks). Training (halswing.training.train, seed 1, model only) witho
 tests/cases/params_tt.json, 7.44 / 8.11 us in the scratch worst case (that set with the clock levels 135 mV lower:
 both groups on their fifth try). Earlier runs without it, on the block parameters of bench model from build/i-lane:
 4.69 us (ss), 5.26 (tt), 5.37 (ff), 5.44 (tt, doubled wire loads), 5.54 (ff, doubled), and 4.1 to 4.8 us before
-DTX2's margin checks. DTX2's own bound (its time-out) is 3.9 us, reached only if every code passed all five checks;
-RXC's is 0.72 us. With the centring, bit 0 at ss keeps tx 9 and moves its receiver from code 4 to 6 (run 3 to 9), at
+DTX2's margin checks. DTX2's own bound (its time-out) is 4.0 us, reached only if every code passed all five checks;
+RXC's is 0.73 us. With the centring, bit 0 at ss keeps tx 9 and moves its receiver from code 4 to 6 (run 3 to 9), at
 tt tx 8 and 5 to 6 (run 2 to 10); the worst bit's statistical eye (1e-12) at the trained codes goes from 0.027 to
 0.221 UI at ss and from 0.532 to 0.579 UI at tt (bit 0: 0.101 to 0.421 UI at ss, 0.697 to 0.648 at tt). Not run: the
 transistor lane at the new codes.
