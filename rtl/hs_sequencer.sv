@@ -137,8 +137,8 @@
 // fixed length and stay inside it; a step that outlasts it (the alignment, by design the one step that waits on
 // the far side) sets timed_out and to_step and ends training.
 //
-// Pipeline stages (for the 1 GHz word clock at the kit's slow corner; docs/notes-logic.md, section Pipeline, has
-// the timing before and after): the logic's function is unchanged, each stage only moves work a cycle earlier or a
+// Pipeline stages (for the 1 GHz word clock at the kit's slow corner; "Notes: the logic and its bench", section
+// Pipeline, has the timing before and after): the logic's function is unchanged, each stage only moves work a cycle earlier or a
 // decision a cycle later, and the steps wait for it.
 //   judge stage   q_r, hit_r, gt_r: a check is judged one word clock after its last counted word, on the passes
 //                 registered from that word (every step with checks: DTX1, CTX, DTX2, RXC). Cuts the path from
@@ -151,7 +151,7 @@
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).
 //   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
 //                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
-//                 reading, inside RX_WAIT).
+//                 reading, inside RX_WAIT), and rst for the clk2 flops in hs_serialiser (no change after reset).
 // A check costs one word clock more than before; training's time grows by one word clock a check (DTX1 13 a
 // try, CTX 13, DTX2 13 to 65, RXC 13).
 //

@@ -242,6 +242,17 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   (the old tie towards code 6) and made ss worse (0.056 UI); the upper one is kept.
 - Icarus refused loop-variable indices into a two-level packed array (one array holding both margin levels'
   trackers). Fix: one array a level.
+- The kit's stock OpenROAD flow (SLVT, synthesis on the SS Liberty, the 5 % derate) missed the 1 GHz word clock at
+  the slow corner: -441 ps at synthesis (OpenSTA on the flow's netlist, ideal clocks), 1932 endpoints, all in the
+  sequencer. Cause: one path of 32 to 36 cells from the margin phase and the checkers' counts through the range
+  check, the early end, the judgement, the window trackers' compare and the middle's add to the code registers,
+  and the step change's fanout. Fix: a judge stage (the check judged a word clock later on registered passes) and
+  a window stage (compare and middles registered while the code is checked): +74 ps at synthesis.
+- Then the receiver code pins (drc, crc) missed by 229 ps: the receiver codes were combinational from the margin
+  phase (offset add, range check, pick) through the force mux and thermometer to the pins with the port budget.
+  Fix: the receiver codes from a register (a word clock inside the loop's waits), and the check bounds too.
+- Placed, rst into the serialisers' clk2 flops kept 57 ps: the port budget (200 ps) and the reset's tree in the
+  half word period. Fix: rst registered on clk in each serialiser for its clk2 flops.
 
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes

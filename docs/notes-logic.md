@@ -101,3 +101,48 @@ Yosys (read_slang, synth -top halswing_top): 21,465 generic cells, 3,077 flops (
 centring: 305 flops for its run trackers, the receiver codes of before and the step's fourth bit; 12,693 and 2,109
 before the margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's
 OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+
+## Pipeline (the word clock at the kit's slow corner)
+The sequencer's training steps judge one code every 50 to 300 word clocks, so their slow control logic is cut by
+registered stages that either compute a cycle early what the judgement then only picks, or take the judgement a cycle
+later; the steps wait for it. The function is the same: the same words are counted, the same codes kept, the same
+registers read (bench logic, below). hs_sequencer's header lists the stages too.
+
+| stage | registers | what it cuts | cycles added | why the function is the same |
+|---|---|---|---|---|
+| judge | q_r, hit_r, gt_r (hs_sequencer) | the checkers' counts, the margin offset's range check, the early end (every line failing) and the margin phases' pick, through the judgement to every register of the step | one word clock a check (JT in the time-outs) | the judgement at cyc = t_eval + 1 uses the passes of cyc = t_eval (the counts hold: chk_en is low from t_eval on); an early end comes a cycle after the cycle it was seen in, on that cycle's passes; hit_r and gt_r clear at each judgement and step change |
+| window | ext1_r, midc1_r, midk1_r; ext2_r ... midk3_r; extr_r, midcr_r, midkr_r | each window tracker's subtract and compare (present run against the kept window) and the middles' add and round, behind the pass | none | their inputs (cur, the run's start, the window, have) change only on a judgement, a retry or a step change, each restarting cyc, and the next judgement is at least T_CLR_M cycles later: at each judgement the registers hold the present code's values, and the judgement picks between them with the pass |
+| check bounds | t_eval, t_clr | the bounds' mux (step, margin phase, code) into the compares with cyc | none | state, mph and cur change only on edges that restart cyc; at cyc = 0 each compare answers the same with either check's bounds (each at least T_CLR_M) |
+| code | rx_code (hs_sequencer) | the margin offset's add and range check, the pick, the pins' force mux and thermometer, in one path with the output budget | one word clock from a receiver code's source to the pins and the register block | inside every wait for the loop's latency (RX_WAIT - VOTES = 13 words, MWAIT = 16, against the harness's 9 and the two registers here) |
+| lvl | lvl (hs_deserialiser, on clk) | the half word period from sr[15] (clk2) to the receiver sweeps' vote, their end and the step change | one word clock in the receiver sweeps' reading | inside RX_WAIT's wait, as above |
+| reset | rst_w (hs_serialiser) | rst's port budget and fanout into the clk2 flops, a half word period | none after the reset | on the last clk2 edge that rst_w alone still resets, t, t2 and w are at their reset values, so the flops take 0 either way |
+
+Runs (scratch, not committed: the flow's settings of the flow's configuration, its SDC and its post-tree script copied
+into build/; the kit's stock OpenROAD flow, asap7, SLVT, synthesis on the SS Liberty): the stock Makefile's `synth`
+target, then OpenSTA 3.1 on its 1_2_yosys.v with the SS SLVT NLDM Liberty and the flow's SDC (5 % derate, 20 ps setup
+uncertainty, ideal clocks, no wires, ABC's buffers in); and its targets through `place` (one thread), then OpenROAD on
+3_place.odb with the platform's wire RC and placement parasitics at SS alone. Setup slack at the slow corner, before
+any timing repair of the flow (placement's own buffering and sizing are in); depth in cells.
+
+| RTL | run | clk worst | path, depth | endpoints below 0 | clk2 worst |
+|---|---|---|---|---|---|
+| before (da462fc) | synthesis | -441.0 ps | u_seq.mph -> u_seq.tx_code, 32 to 36 | 1932 (TNS -660 ns), all in u_seq: tx_code, err, the margin trackers, rx_pre, rxc | +75.4 ps, rst -> u_ser.t2, 5 |
+| judge, window, lvl | synthesis | -229.0 ps | u_seq.mph -> drc, 18 | 192 (drc, crc) | |
+| and code, check bounds | synthesis | +74.2 ps | u_seq.mph -> u_seq.rx_code, 15 | 0 | +101.5 ps, u_des.sr -> u_chk.count, 13 |
+| the same | placement | +83.6 ps (u_seq: +104.8 ps) | u_des.sr (clk2) -> u_chk.count, 12 (u_seq.w2_hi, 21) | 0 | +56.9 ps, rst -> u_ser.txd, 3 and rst's tree |
+| and reset (this RTL) | synthesis | +74.9 ps (u_seq: +79.0 ps) | u_des.sr (clk2) -> u_chk.count, 14 (u_seq.mph -> u_seq.rx_code, 15) | 0 | +315.0 ps (u_ser.txd -> txd) |
+| the same | placement | +85.8 ps (u_seq: +116.2 ps) | u_des.sr (clk2) -> u_chk.count, 8 to 11 (u_seq.run2, err, the margin trackers, 15 to 16) | 0 | +248.1 ps, u_ser.rst_w -> u_ser.t2, 3 |
+
+Before, the 30 worst endpoint families at synthesis were all in u_seq (-441 to -336 ps, 28 to 36 cells: tx_code,
+err, in_run, the margin trackers have2/3, run2/3, w2, w3, m_lo, m_hi, m_level, win_lo/hi, cur, ok1/2, tx_fail, alive,
+have, wd, rxc, cyc, mph, votes, ck_dtx1, rx_pre, ck_try, found, rc_fail); after, the worst is the checkers' count (a
+path from clk2's sr, a half word period), then the receiver code register. Not run: the flow past placement (the
+clock tree, its repair, global routing, the final timing), the fast corner, hold. The flow's synthesis took 2.2 min
+(one thread) and its steps through placement 4.8 min more. The stages cost flops: the flow's synthesis maps 24,198
+cells, 3,336 um2, 3,770 flops (22,467 cells, 2,987 um2, 3,077 flops before), most of it the window stage's
+registers.
+Bench logic on this RTL (`signoff sim signoff/halswing.toml logic`, Icarus, model only, 6.3 min wall, 377 s CPU):
+failures 0, cases 6, unknown outputs 0 of 644, known misses 3; the training case 7.537 us (7.45 before), the clock
+retry 7.462 us. Yosys (read_slang, as the flow reads it) maps every module; Verilator's lint (-Wall) gives the same four
+warnings as before the change, none on a line changed here (hs_deserialiser's slip index width, hs_prbs7_gen's order
+of assignments, two unused signals).
