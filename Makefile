@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye flow layout-png
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -33,6 +33,8 @@ help:
 	@echo "make lane            the transistor lane at tt (signoff sim ... lane --corner tt)"
 	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
+	@echo "make flow            the logic through the kit's stock OpenROAD flow alone (scripts/flow.sh): build/flow"
+	@echo "make layout-png      docs/layout.png from make flow's routed GDS (KLayout, \$$PYTHON_EXE)"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
@@ -79,6 +81,20 @@ model: all
 
 eye: lane
 	cp build/signoff/halswing.sim.lane/spec/lane/tt/eye.png docs/eye_tt.png
+
+# The logic's flow alone (FLOW_THREADS, default 2, OpenROAD's threads); bench flow runs the same script in its own folder.
+FLOW_THREADS ?= 2
+FLOW_WORK := build/flow
+FLOW_GDS := $(FLOW_WORK)/results/asap7/halswing/base/6_final.gds
+
+flow:
+	FLOW_THREADS=$(FLOW_THREADS) scripts/flow.sh $(FLOW_WORK)
+
+layout-png:
+	@test -f $(FLOW_GDS) || { echo "make layout-png: no $(FLOW_GDS); run make flow first" >&2; exit 1; }
+	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$$PYTHON_EXE scripts/layout_png.py $(FLOW_GDS) docs/layout.png \
+	    "make flow of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow scripts/flow.sh || echo ' with changes'), $$(date -u -r $(FLOW_GDS) +%Y-%m-%d)"
 
 signoff: all
 	signoff run $(CONFIG)

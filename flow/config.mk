@@ -1,0 +1,55 @@
+# The logic (rtl/, top module halswing_top) through the kit's stock OpenROAD flow (ORFS, $FLOW_HOME) on asap7.
+# Read by the stock Makefile as its DESIGN_CONFIG (scripts/flow.sh passes it); every line here is a setting of that
+# flow, nothing replaces a step of it. Times are in ps and capacitances in fF, as the asap7 Liberty is.
+# The reasons for each setting: the flow's notes (docs/notes-flow.md).
+
+export HALSWING_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export PLATFORM         = asap7
+export DESIGN_NAME      = halswing_top
+export DESIGN_NICKNAME  = halswing
+
+export VERILOG_FILES    = $(sort $(wildcard $(HALSWING_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE         = $(HALSWING_ROOT)/flow/halswing_top.sdc
+
+# The kit's super-low-threshold cells (SLVT): with the regular ones (RVT) the placed logic missed the 1 GHz word clock
+# by 600 ps at the slow corner (its longest paths run about 30 cells deep through the sequencer's window trackers).
+export ASAP7_USE_VT     = SLVT
+
+# Synthesis maps onto the slow Liberty (SS, 0.63 V, 100 C); the flow's own default is the fast one.
+export CORNER           = WC
+# Placement, the tree, repair and the final timing see both ends: slow (SS) and fast (FF, 0.77 V, 25 C).
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# Floorplan and placement: about 3,000 um2 of cells (22,467 after synthesis) in 65 % of the core.
+export CORE_UTILIZATION = 65
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.72
+
+# The tree's own repair is skipped: flow/post_cts.tcl reads the SDC again once the tree is built (its port budgets
+# count from the clocks' mean arrival, which needs the tree) and then runs the same stock repair. The SDC's path
+# under a name of this project's own: SDC_FILE is unset by then.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL     = $(HALSWING_ROOT)/flow/post_cts.tcl
+export HALSWING_SDC     = $(HALSWING_ROOT)/flow/halswing_top.sdc
+
+# Hold repaired with a margin of 20 ps at every corner loaded (slow and fast).
+export HOLD_SLACK_MARGIN = 20
+
+# Detailed routing reuses the pin access that the global route step computed and stored in the database (about 9
+# minutes at 2 threads here, which it would otherwise compute again); the other arguments are the stock ones.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# The stock reports of each step (report_metrics: about 50 s of timing reports a step here) are skipped; the final
+# step's per-corner timing reports that the bench reads are written at its end.
+export SKIP_REPORT_METRICS = 1
+export POST_FINAL_REPORT_TCL = $(HALSWING_ROOT)/flow/corner_reports.tcl
+
+# Before placement the netlist has no buffers on its high-fanout nets and no wires, so the flow's setup repair at the
+# floorplan (sizing only) chases violations that buffering removes: take ABC's buffers out there instead and leave
+# buffering and repair to placement, the tree and global routing.
+export REMOVE_ABC_BUFFERS = 1

@@ -1,0 +1,65 @@
+"""docs/layout.png: the logic's routed layout (the flow's 6_final.gds), drawn by KLayout.
+
+    $PYTHON_EXE scripts/layout_png.py GDS PNG "RUN"     (make layout-png; needs the klayout module)
+
+Loads the GDS with the kit's layer properties (asap7.lyp under $FLOW_HOME/platforms/asap7/KLayout), shows every level
+of the hierarchy and writes an image of the whole die, with a title above it that says what it is and RUN (which run
+made it). Exits non-zero when the GDS or the layer file is missing or the image comes out empty.
+"""
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH = HEIGHT = 1100
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    gds, png, run = Path(argv[1]), Path(argv[2]), argv[3]
+    lyp = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+    for need in (gds, lyp):
+        if not need.is_file():
+            print(f"layout_png: no {need}", file=sys.stderr)
+            return 1
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    layout = view.cellview(0).layout()
+    top = view.cellview(0).cell
+    box = top.dbbox()
+    if box.empty():
+        print("layout_png: the GDS's top cell is empty", file=sys.stderr)
+        return 1
+    title = lay.Annotation()
+    title.style = lay.Annotation.StyleLine
+    title.outline = lay.Annotation.OutlineDiag
+    y = box.top + 0.04 * box.height()
+    title.p1 = db.DPoint(box.left, y)
+    title.p2 = db.DPoint(box.right, y)
+    title.fmt = (f"halswing_top ({top.name}): routed layout of the logic, kit's stock OpenROAD flow on asap7, "
+                 f"{box.width():.1f} x {box.height():.1f} um; {run}")
+    title.main_position = lay.Annotation.PositionCenter
+    title.main_yalign = lay.Annotation.AlignBottom
+    view.insert_annotation(title)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_box(db.DBox(box.left - 0.02 * box.width(), box.bottom - 0.02 * box.height(),
+                          box.right + 0.02 * box.width(), box.top + 0.10 * box.height()))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), WIDTH, HEIGHT)
+    if not png.is_file() or png.stat().st_size == 0:
+        print(f"layout_png: no image written to {png}", file=sys.stderr)
+        return 1
+    print(f"layout_png: {png} ({png.stat().st_size} bytes) from {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

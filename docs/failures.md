@@ -356,6 +356,35 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   method at 3 ps: neither larger step saved enough to be worth a stop). CI's run of 28e59e4: 28.1 minutes (rows
   19.9, faults 7.0).
 
+## The logic's flow (the kit's stock OpenROAD flow on asap7)
+Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
+transistors); runs in build/, their folders named in the flow's notes.
+- The floorplan step's setup repair ran 9 minutes on 2,163 failing endpoints without moving the worst slack
+  (-724 ps). Cause: before placement the netlist has no buffers on its high-fanout nets (the reset, the sequencer's
+  step enables) and no wires, so the repair's sizing chases delays that buffering removes. Fix: REMOVE_ABC_BUFFERS
+  = 1 (the stock alternative to that repair); buffering and repair at placement, after the tree and at global route.
+- With the kit's RVT cells the placed logic missed the 1 GHz word clock by 601 ps at the slow corner (SS, 0.63 V,
+  100 C): its longest paths run about 30 cells deep through the sequencer's window trackers (compare, select,
+  midpoint, kept code in one word clock), 1,571 ps. An OpenSTA session on the same netlist with the cells renamed,
+  no wires: RVT -435 ps, LVT -73, SLVT +56. Fix: ASAP7_USE_VT = SLVT.
+- With SLVT, the tree built and repaired, the worst setup slack stayed at -27 ps (port budgets from the clock's
+  edge at its port, 50 % utilisation), -16.7 ps (65 %, placement density 0.72) and -14.0 ps (budgets from the
+  clocks' mean arrival) after 300 to 1,200 repair iterations; 1,094 to 1,282 endpoints failing. Cause: every one is
+  a half-word-clock path (500 ps, clk2's edge in the middle of the word period to clk's next edge) from a
+  deserialiser's newest bit (hs_deserialiser's lvl = sr[15], on clk2) through the sequencer's majority vote
+  (rbit), its next step (nstate, adv) and the clear or load of about 1,000 registers at a step change. Not fixed in
+  the logic: a scratch copy with lvl registered on clk (one flop a bit) met setup after the tree (+0.22 ps), and
+  then missed by 9.9 ps after global routing on one sequencer path (u_seq.tx_code[43], a full word clock through
+  the window trackers).
+- Port budgets counted from the clock's edge at its port charged the block's own tree (107 to 199 ps at the slow
+  corner) to every port: -99 ps on the trim-code outputs (drc) before repair, 100 ps of hold to buffer on each
+  input at the fast corner (1,873 endpoints). Fix: the budgets count from each clock's mean arrival at the
+  registers (the sign-off tool's sdc.tcl, at_mean_arrival), the SDC read again once the tree is built
+  (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl); the inputs' hold miss fell to 33 ps before repair.
+- Pin access took 24 minutes at 1 thread in the global route step (552 s wall, 18.3 CPU-min at 2 threads on the
+  placed design), and detailed routing computed it again. Fix for the second: DETAILED_ROUTE_ARGS with
+  -no_pin_access (detailed routing takes the access points stored by the global route step).
+
 ## Faults
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no
   longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy),
