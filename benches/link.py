@@ -23,6 +23,7 @@ import dataclasses
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -30,7 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import blocks, lane, measure, model  # noqa: E402
+from halswing import blocks, lane, measure, model, slots  # noqa: E402
 
 LONG_BITS = 100_000  # PRBS7 bits through every data line of the bus in the long run
 
@@ -43,12 +44,22 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
+def cpu_now():
+    """CPU seconds of this script and of its children that have ended (user + system)."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
 def run_training(params_path, workdir):
+    """The logic's training on the model (Icarus under cocotb), in one slot of the machine's pool."""
     try:
         from halswing import training
     except ImportError as error:
         raise RuntimeError(f"the training (halswing.training) is missing: {error}") from None
-    result = training.train(str(params_path), str(workdir), seed=1)
+    t0 = cpu_now()
+    with slots.slot():
+        result = training.train(str(params_path), str(workdir), seed=1)
+    say("cpu_training_s", cpu_now() - t0)
     return result
 
 
@@ -174,15 +185,21 @@ def model_part(setup, with_bus_figures=True):
         return params, codes, bus_at_codes(params, codes), trained
     if not trained:
         note("the bus figures below are at the codes the training left (lines that failed keep their last codes)")
-    bus, widths, windows = bus_figures(params, codes, setup.folder)
+    t0 = cpu_now()
+    with slots.slot():  # this script's own numerical work, in one slot of the machine's pool
+        bus, widths, windows = bus_figures(params, codes, setup.folder)
+    say("cpu_bus_figures_s", cpu_now() - t0)
     return params, codes, bus, trained
 
 
-LANE_SEGMENTS = 2  # the lane's checked bits run as this many decks side by side (lane.Pattern.segments)
-LANE_SEGMENTS_CORNER = {"ff": 3}  # ff's lane takes the 2 ps step (lane.LANE_TMAX_CORNER), about 1.7 times the CPU
-# of a 3 ps one (a segment of it alone: 433 CPU-s, and 375 at 2.5 ps, 406 with the gear method at 3 ps): three
-# segments keep its wall time near the other corners' (in CI's run of 1d80651 the two lanes at ff ended 2.5 to 4
-# minutes after the others, the rows' part of the sign-off with them)
+LANE_SEGMENTS = 1  # the lane's checked bits as this many decks side by side (lane.Pattern.segments)
+LANE_SEGMENTS_CORNER = {}  # corners that take another count
+# One deck a run: each segment pays its own 8 UI of lead, 16-bit preamble and 12 tail bits (with the padding to 4
+# bits, about 40 UI: 17 % of a 232-UI segment, 24 % of a 168-UI one), and the sign-off runs six lanes, nine model and
+# block runs and the other benches side by side on the machine's cores, so that splitting a lane into segments
+# shortens its own wall time but not the sign-off's, whose length is every bench's CPU over the cores (Design
+# failures, "CI time"). Bench lane before this change (`signoff sim`, wire scale 1): at tt two segments of 499 and
+# 491 CPU-s, at ff three of 380, 408 and 420.
 
 
 def lane_part(setup, params, codes, bus):
@@ -192,8 +209,7 @@ def lane_part(setup, params, codes, bus):
     ...), each from the settled levels with the
     preamble's bits that come before its first checked bit in the whole run (lane.Pattern) and its neighbours'
     sequences where the whole run has them; measure_segments pools their eyes and sums their errors, and the model
-    runs the whole run's bits. Each segment costs its own 36 UI of lead, preamble and tail (about 8 % more CPU in
-    all for two) and halves the time the bench waits on its longest run."""
+    runs the whole run's bits. Each segment costs its own 40 UI of lead, preamble, tail and padding (LANE_SEGMENTS)."""
     from concurrent.futures import ThreadPoolExecutor
     from halswing import waves
     lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}
@@ -201,17 +217,26 @@ def lane_part(setup, params, codes, bus):
     for key, value in levels.items():
         say(f"lane_start_{key}_mv", value * 1e3)
     taps = lane.string_levels(setup)
-    runs = []
-    for k, segment in enumerate(lane.Pattern().segments(LANE_SEGMENTS_CORNER.get(setup.corner, LANE_SEGMENTS))):
+    segments = lane.Pattern().segments(LANE_SEGMENTS_CORNER.get(setup.corner, LANE_SEGMENTS))
+
+    def one(k, segment):
+        # Each segment's deck (its transmitters' start state is an operating point of its own) and its run, side
+        # by side as the machine's pool of slots allows.
         folder = setup.folder / f"segment{k}"
         folder.mkdir(exist_ok=True)
         part = dataclasses.replace(setup, folder=folder)
         deck, info = lane.lane_deck(part, lane_codes, taps, pattern=segment, levels=levels)
-        runs.append((folder, deck, info))
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        done = list(pool.map(lambda r: lane.run_lane(r[1], r[2], r[0] / "lane.sp", minutes=55), runs))
-    say("lane_retries", sum(retries for _, retries in done))
-    pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, _, info in runs]
+        _, retries = lane.run_lane(deck, info, folder / "lane.sp", minutes=55)
+        return folder, info, retries
+
+    with ThreadPoolExecutor(max_workers=len(segments)) as pool:
+        runs = list(pool.map(one, range(len(segments)), segments))
+    say("lane_retries", sum(retries for _, _, retries in runs))
+    say("lane_segments", len(runs))
+    for k, (folder, info, _) in enumerate(runs):
+        say(f"cpu_lane_segment{k}_s", lane.CPU_S.get(str(folder / "lane.sp"), math.nan))
+        say(f"cpu_lane_start{k}_s", lane.CPU_S.get(str(folder / "tx_start.sp"), math.nan))
+    pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, info, _ in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
     result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
     for name, value in result.items():
@@ -235,6 +260,7 @@ def main():
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)
     say("training_trained", int(trained))
+    say("cpu_bench_s", cpu_now())  # this script and every child process it ran (simulators, the training)
 
 
 if __name__ == "__main__":

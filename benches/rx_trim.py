@@ -39,6 +39,7 @@ simulation fails or a table can't be read.
 """
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,7 @@ MIDDLE = 6
 IB = 5e-6  # into the ib diode: the slice's share of the bench's 10 uA (halswing/lane.py's IREF / 2)
 SWEEP_V = 0.2  # the string's supply swept +-0.2 V about vdd: vmid +-100 mV
 SWEEP_STEP = 4e-3  # string supply step: 2 mV at vmid (a scratch run of one seed at tt: under 4 uV from 0.5 mV steps)
+JOBS = 8  # seeds whose decks may run at once (the machine's pool of slots bounds them further)
 
 
 def say(name, value):
@@ -149,8 +151,10 @@ def main():
     netlist.write_text(text)
     offsets, pretrim, codes, steps, z, first_draws = [], [], [], [], [], set()
     nonmonotonic = failed = 0
-    for seed in SEEDS:
-        r = run_seed(setup, netlist, seed, used)
+    # The seeds' decks side by side (each ngspice run takes a slot of the machine's pool first); read in seed order.
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda seed: run_seed(setup, netlist, seed, used), SEEDS))
+    for seed, r in zip(SEEDS, results):
         th = np.array([r["thresholds"][c] for c in range(13)])
         offsets.append((r["thresholds"][r["code"]] - r["vmid"]) * 1e3)
         pretrim.append((r["thresholds"][MIDDLE] - r["vmid"]) * 1e3)

@@ -8,7 +8,7 @@ channel (build/channel/channel.spice) and a bump, into rx_amp (code 6) with its 
 of spice/rx_slice.sp. Both neighbours of the channel are driven like the lane's (halswing/lane.py): their own tx_driver
 copies (code 6, the middle, as trained lanes sit near it; their DC level reaches the data line through no DC
 path), their own PRBS7 phases (the lane's states 0x11 and 0x5A), their own string, bumps at both ends and
-an rx_amp + rx_restore load each, on their own supply.
+a receiver's load each (halswing/lane.py's NEIGHBOUR_RX_C, as in the lane), on their own supply.
 
 The level: the mean far-end voltage (the receiver's input) over one whole PRBS7 period (127 bits). Each run starts
 from an operating point with every node of the data line, its bumps and pads held (.ic) at a start level (the
@@ -43,7 +43,11 @@ IB = 5e-6  # into each rx_amp's ib diode (halswing/lane.py's IREF / 2)
 MAX_DRIFT = 2e-3  # V per 100 bits
 SETTLE = 64  # bits before the measured period
 DRIFT_BITS = 32
-JOBS = 2  # ngspice processes at once (one a code)
+JOBS = 2  # the two codes' decks side by side (each ngspice run takes a slot of the machine's pool first)
+TMAX = 3e-12  # largest time step. Against 2 ps with the neighbours' rx_amp + rx_restore loads, this form (3 ps, the
+# neighbours' receiver loads as in the lane, lane.NEIGHBOUR_RX_C) read the levels at codes 0 and 12 0.23 and 0.15 mV
+# lower and their drifts within 0.02 mV per 100 bits, with 35 % less CPU (scratch reruns of bench tx_trim's two decks
+# at tt, first runs)
 
 
 def say(name, value):
@@ -81,13 +85,10 @@ def deck(setup, code, nsent, start_level, start_neighbours):
                   f"x{name}drv {name}a {name}_t {lane.code_nets(NEIGHBOUR_CODE)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
                   f"c{name}win {name}_r 0 {floorplan.load('rx_slice', 'rxpad')}",
-                  f"x{name}amp {name}_r {name}_ao {lane.code_nets(RX_CODE)} {name}_ib vnb 0 rx_amp",
-                  f"i{name}ib vnb {name}_ib {IB:.4g}", f"c{name}wao {name}_ao 0 {floorplan.load('rx_slice', 'ao')}",
-                  f"x{name}res {name}_ao {name}_ro vnb 0 rx_restore",
-                  f"c{name}wdr {name}_ro 0 {floorplan.load('rx_slice', 'dr')}"]
+                  lane.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
     lines += lane.line_initial_conditions("xch", line_ports(),
                                           {"d": start_level, "a": start_neighbours, "b": start_neighbours})
-    lines += [f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata tx_trim_{code}.dat v(rxp) v(txp)", ".endc", ".end"]
     return "\n".join(lines), t_first
 

@@ -4,7 +4,8 @@ bumps (benches/lib/bump.sp), the channel (build/channel/channel.spice, with its 
 kit inverters for drive.
 
 Each block writes its own decks in the run folder, runs them with one thread (lane.run_ngspice: any error line in the
-log fails it; at most two at once), and returns its figures; block_params() runs them all and fills a model.Params.
+log fails it; side by side as the machine's pool of slots allows, halswing.slots), and returns its figures;
+block_params() runs them all and fills a model.Params (the flop's vernier and the noise beside the level copies).
 
   thresholds    op: 13 data rx_amp copies (codes 0..12) and 13 clock replicas, each with its rx_restore load and
                 its input tied to its output (the threshold is that operating point); the resistor string's vmid.
@@ -35,7 +36,6 @@ log fails it; at most two at once), and returns its figures; block_params() runs
 """
 import math
 import re
-import resource
 import time
 from dataclasses import dataclass, field
 
@@ -47,11 +47,6 @@ UI = lane.UI
 IREF_HALF = lane.IREF / 2
 
 
-def _cpu_children():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 @dataclass
 class Run:
     """One deck's run: its name, CPU seconds and the log's text."""
@@ -61,26 +56,31 @@ class Run:
 
 
 class Runner:
-    """Runs decks in the setup's folder and keeps their CPU time."""
+    """Runs decks in the setup's folder and keeps their CPU time (each run's own, from lane.CPU_S, so that groups
+    that run side by side each get theirs)."""
 
     def __init__(self, setup, say=print):
         self.setup, self.say, self.runs = setup, say, []
-        self.retried = []  # decks of this corner's run that needed their second form (kept across groups)
+        self.retried = []  # decks of this corner's run that needed their second form
 
-    def run_many(self, group, decks, minutes=10, workers=2, follow=True):
-        """Runs several decks, at most `workers` at once: decks = [(name, lines, retry)], retry None or the lines of
-        a second try when the first stops on "Timestep too small" (an ASAP7 abort); returns their logs in order and
-        prints the group's CPU seconds and the number of retries (after two, the group's later decks go straight
-        to their second form, and so do every later group's with follow=True: at ff every level copy needed it)."""
+    def _cpu(self, names):
+        return sum(lane.CPU_S.get(str(self.setup.folder / f"{name}.sp"), 0.0) for name in names)
+
+    def run_many(self, group, decks, minutes=10, workers=None):
+        """Runs several decks side by side, each as soon as the machine's pool gives it a slot (halswing.slots;
+        `workers`, if given, bounds this group's own): decks = [(name, lines, retry)], retry None or the lines of a
+        second try when the first stops on "Timestep too small" (an ASAP7 abort); returns their logs in order and
+        prints the group's CPU seconds and the number of retries. Each deck takes its second form only when its own
+        first one stops. (Once, after two decks had needed it, every later deck of the run went straight to its
+        second form: at 5 ps every level copy at ff stopped. At 3 ps the copies that stop at ff are the clock line's
+        pair, and with the rule every data copy at ff then ran at 2 ps, its level 0.5 mV above its 3 ps form, and the
+        training's clock code at ff with wire scale 1 moved from 6 to 8: bench lane, `signoff sim`, this tree.)"""
         from concurrent.futures import ThreadPoolExecutor
-        t0 = _cpu_children()
         folder = self.setup.folder
         retries = []
 
         def one(deck):
             name, lines, retry = deck
-            if follow and len(self.retried) >= 2 and retry is not None:  # after two decks needed the second try, the rest take it
-                return lane.run_ngspice("\n".join(retry) + "\n", folder / f"{name}.sp", minutes=minutes)
             try:
                 return lane.run_ngspice("\n".join(lines) + "\n", folder / f"{name}.sp", minutes=minutes)
             except RuntimeError as error:
@@ -92,18 +92,17 @@ class Runner:
                 log.rename(folder / f"{name}.first.log")
                 return lane.run_ngspice("\n".join(retry) + "\n", folder / f"{name}.sp", minutes=minutes)
 
-        with ThreadPoolExecutor(max_workers=workers) as pool:
+        with ThreadPoolExecutor(max_workers=workers or max(1, len(decks))) as pool:
             logs = list(pool.map(one, decks))
         self.say(f"retries_{group} = {len(retries)}")
-        run = Run(group, _cpu_children() - t0, "")
+        run = Run(group, self._cpu([name for name, _, _ in decks]), "")
         self.runs.append(run)
         self.say(f"cpu_{group}_s = {run.cpu_s:.4g}")
         return logs
 
     def run(self, name, lines, minutes=10):
-        t0 = _cpu_children()
         text = lane.run_ngspice("\n".join(lines) + "\n", self.setup.folder / f"{name}.sp", minutes=minutes)
-        run = Run(name, _cpu_children() - t0, text)
+        run = Run(name, self._cpu([name]), text)
         self.runs.append(run)
         self.say(f"cpu_{name}_s = {run.cpu_s:.4g}")
         return run
@@ -185,6 +184,7 @@ class LineCopy:
     fit_nbrs: tuple = ()              # neighbours whose own level is fitted too ('a', 'b')
     n_bits: int = 0                   # bits run and fitted, where not run_copies' n_bits and skip
     skip: int = 0
+    short_tag: str = ""               # a long copy's first bits fitted as run_copies' short form, under this tag
 
     def code_of(self, line):
         if line == "d":
@@ -199,8 +199,8 @@ class LineCopy:
 
 def line_copy(c: LineCopy, t0, vdd, swing, op=False):
     """Deck lines of one copy: victim on nodes tp<tag> (transmitter bump) and rp<tag> (receiver bump), neighbours
-    ta/ra and tb/rb; each line its own tx_rstring, tx_driver fed by a kit inverter, bumps, channel, rx_amp and
-    rx_restore at the far end; `.ic` on every node of the three lines (and the channel's T lines) at its level plus
+    ta/ra and tb/rb; each line its own tx_rstring, tx_driver fed by a kit inverter, bumps, channel and at the far end
+    the victim's rx_amp and rx_restore, each neighbour's receiver load (lane.NEIGHBOUR_RX_C); `.ic` on every node of the three lines (and the channel's T lines) at its level plus
     or minus swing/2 by its first bit. Bit k of each line is sent in [t0 + k UI, t0 + (k+1) UI).
     With op=True the same circuits for an operating point of the start: each line's pads held at its start level by
     a source, each driver's input at its first bit (start_state() reads every other node from it)."""
@@ -223,9 +223,12 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
                     f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
                     f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}"]
         out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
-                f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver",
-                f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
-                f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
+                f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+        if line == "d":
+            out += [f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
+                    f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
+        else:  # a neighbour: its receiver's load on its far bump, as in the lane (lane.NEIGHBOUR_RX_C)
+            out.append(lane.neighbour_rx_load(f"cn{name}", far))
         # (Its output was once named r{name}: for the neighbours that is their far bump's node, ra<tag> / rb<tag>, so
         # each neighbour's restoring inverter drove its own line, which ran off towards a rail.)
     if not op:
@@ -314,7 +317,7 @@ def clock_bits(n):
 
 
 def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_swing=None, workers=None):
-    """Runs line copies, one deck each (two at once), from their start states for n_bits, and fits each victim's
+    """Runs line copies, one deck each (side by side, as the machine's pool allows), from their start states for n_bits, and fits each victim's
     level and drift, and those of the neighbours a copy lists in fit_nbrs (under the tag f"{tag}_{a or b}"):
     {tag: (level at t_mid (V), drift (V/s), t_mid (s), residual rms (V), start (V))}."""
     setup = runner.setup
@@ -336,7 +339,7 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
         # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
         # did at 5 ps in a run here).
         decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
-    runner.run_many(name, decks, minutes=20, workers=workers or COPY_WORKERS)
+    runner.run_many(name, decks, minutes=20, workers=workers)
     fits, waves_out = {}, {}
     for c in copies:
         nb, sk = bits_of(c), c.skip or skip
@@ -344,6 +347,13 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
         data = waves.read_wrdata(setup.folder / f"{name}_{c.tag}.dat", probes_of(c))
         means = bit_levels(data["time"], data[f"v(rp{c.tag})"], t0, nb)
         fits[c.tag] = fit_level(means, c.bits[:nb], t_bits, sk) + (c.start,)
+        if c.short_tag:
+            # The same fit as a short copy with this copy's bits, start, codes and neighbours (its first n_bits
+            # are that copy's run: in bench lane at tt the two decks' bit means agreed to the last digit).
+            if nb < n_bits:
+                raise ValueError(f"copy {c.tag}: {nb} bits, fewer than the short form's {n_bits}")
+            short = means[:n_bits]
+            fits[c.short_tag] = fit_level(short, c.bits[:n_bits], t_bits[:n_bits], skip) + (c.start,)
         for n in c.fit_nbrs:
             means = bit_levels(data["time"], data[f"v(r{n}{c.tag})"], t0, nb)
             fits[f"{c.tag}_{n}"] = fit_level(means, c.nbr_bits[n][:nb], t_bits, sk) + (c.start_of(n),)
@@ -359,8 +369,11 @@ LEVEL_TMAX = 3e-12        # largest time step of the level runs, a retry at 2 ps
 # check at tt: ~1 mV off 2 ps) copies at tt and ff stopped on "Timestep too small" (two and four of the eight pairs
 # in CI's run of ad21a51), and after two every later copy took the 2 ps form; reruns of four of them at ff
 # stopped at 4 ps and 5 ps and ran at 3 ps (11 CPU-s against 15 at 2 ps, bit means within 0.3 mV of the 2 ps run's;
-# the gear method ran at 5 ps at tt but moved the bit means by 0.6 to 1.6 mV)
-COPY_WORKERS = 4          # level copies run at once (ngspice processes of one thread each)
+# the gear method ran at 5 ps at tt but moved the bit means by 0.6 to 1.6 mV). At 4 ps nine copies of bench lane at
+# tt (scratch reruns of its decks) read their fitted levels 0.9 to 2.4 mV above the 3 ps runs (the 3 ps ones 0.3 to
+# 0.8 mV below 2 ps), with 15 % fewer iterations: not kept. At ff the clock line's pair still stops at 3 ps (and at 3
+# ps with vntol = 1e-5 one of the two; with the channel's T lines as eight LC sections neither did, but the lane's
+# deck at ff then stopped at a transmitter node instead): each takes its own 2 ps retry (Runner.run_many).
 
 
 PAIR_CODES = (4, 7, 10)   # codes of the data line's bracketing pairs (the clock line's: code 6)
@@ -473,16 +486,19 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     start.update(pair_levels)
     start.update(end_guesses(pair_levels, END_CODES))
     tau_data = np.array([interpolate_codes(taus["prbs"], [c])[c] for c in range(13)])  # ends: the nearest pair's
-    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in near]
-    singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
     # The long copy: at the near code whose level lies nearest vmid (where the receivers' thresholds sit after
-    # their sweep, so where training ends), over a whole PRBS7 period.
+    # their sweep, so where training ends), over a whole PRBS7 period. Its first n_data bits are the short copy of
+    # its code (the same bits, start, codes and neighbours' sequences from their start), so that code's short fit
+    # is read from them (short_tag) and has no deck of its own.
     long_code = min(near, key=lambda c: abs(start[c] - vmid))
+    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in near
+               if code != long_code]
+    singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
     n_long = LEVEL_SKIP_LONG + LEVEL_FIT_LONG + 1
     prbs_long = level_prbs(n_long + 4)
     nbr_long = {"a": measure.prbs7(n_long + 4, state=0x11), "b": measure.prbs7(n_long + 4, state=0x5A)}
     longs = [LineCopy(f"l{long_code}", long_code, prbs_long, start[long_code], nbr_long, long_code, start[long_code],
-                      rx_code, n_bits=n_long, skip=LEVEL_SKIP_LONG)]
+                      rx_code, n_bits=n_long, skip=LEVEL_SKIP_LONG, short_tag=f"p{long_code}")]
     # One group, the long copy first so that it runs beside the short ones.
     fits2, _ = run_copies(runner, "levels_data", longs + singles, n_data, skip=LEVEL_SKIP, states=states,
                           tmax=LEVEL_TMAX)
@@ -523,11 +539,14 @@ PATH_SPAN = 2 * UI    # a front end's or clock path's output edge is paired with
 # loads the falling delays reach about 140 ps (bench model, ss wire_scale 2: bump falls to flop-input falls 136 to
 # 144 ps), more than a UI
 N_BUSY = 20
-EDGE_TMAX = 4e-12  # largest time step of the edge run (a retry at the lane's 2 ps if it stops). The same deck at tt
-# (scratch, this transmitter) at 4 ps against 2 ps: settled values within 0.2 %, peaks within 1.3 %, the front end's
-# and the clock path's delays within 0.5 ps, the flop input's 10-90 % edge 0.7 ps longer; 46 against 75 CPU-s (at
-# 5 ps: delays within 0.8 ps, 44 CPU-s). (The clock path's delay to ck read 55.0 ps in one bench run and 56.9 ps in
-# later ones, at 2 ps as at 4 ps: the clock receiver's code there moved from 5 to 6 with the clock level.)
+EDGE_TMAX = 3e-12  # largest time step of the edge run (a retry at the lane's 2 ps if it stops). At 4 ps the edge run
+# stopped on "Timestep too small" at the victim's receiver bump (rpe) at tt and at ff (bench lane at tt and ff, wire
+# scale 1, `signoff sim` of this tree before the change: 7.5 ns into its 9.4 ns at tt) and went on to its 2 ps form:
+# 130 and 70 CPU-s for the group. The same two decks at 3 ps ran through (scratch reruns, 58 and 62 CPU-s); against
+# the 2 ps runs of the same decks: the victim's edge responses within 1.0 / 2.1 mV of their 83 / 114 mV peaks (tt /
+# ff), the crosstalk responses within 0.3 / 0.6 mV, the front end's and the clock path's delays within 0.27 / 0.36 ps,
+# the flop input's 10-90 % edges within 0.27 / 0.54 ps, the front end's fixed delays within 0.4 / 0.7 ps. (Earlier, at
+# 4 ps against 2 ps at tt: settled values within 0.2 %, peaks within 1.3 %, delays within 0.5 ps; 46 against 75 CPU-s.)
 
 
 def edge_patterns():
@@ -624,7 +643,7 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     if tran not in lines:
         raise RuntimeError("edges: the deck has no .tran line to retry")
     # A retry at the lane's step if a larger EDGE_TMAX stops on "Timestep too small"; none when they are the same.
-    runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > lane.TMAX else None)], minutes=20, follow=False)
+    runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > lane.TMAX else None)], minutes=20)
     data = waves.read_wrdata(setup.folder / "edges.dat", probes)
     return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
 
@@ -844,7 +863,7 @@ def flop_aperture(runner):
     lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
     lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
-    runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5, follow=False)
+    runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5)
     ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
     d_delay = data_delay(ckd["time"], ckd["v(d0)"], vdd, t_first)
     try:
@@ -861,7 +880,7 @@ def flop_aperture(runner):
     retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 1e-12 uic" for x in lines]
     if tran not in lines:
         raise RuntimeError("flop: the deck has no .tran line to retry")
-    runner.run_many("flop", [("flop", lines, retry)], minutes=10, follow=False)  # 1 ps if 2 ps stops
+    runner.run_many("flop", [("flop", lines, retry)], minutes=10)  # 1 ps if 2 ps stops
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
     out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
     out["ck_delay_s"], out["vernier_shift_s"], out["d_delay_s"] = delay, shift, d_delay
@@ -1034,12 +1053,25 @@ def tx_drive_fins(netlist_text):
 
 def block_params(setup, say=print):
     """Runs every block simulation at the setup's corner and returns (model.Params, figures dict)."""
-    from . import model
+    from concurrent.futures import ThreadPoolExecutor
     runner = Runner(setup, say)
     vdd = setup.vdd
     t_start = time.time()
+    # The flop's vernier needs nothing from the other groups and the noise only the thresholds: both run beside the
+    # level copies and the edge run (one after the other, in the pool's slots), off the chain that the edge run ends.
+    side = ThreadPoolExecutor(max_workers=1)
+    try:
+        return _block_params(setup, runner, vdd, t_start, side, say)
+    finally:
+        side.shutdown(wait=True, cancel_futures=True)
+
+
+def _block_params(setup, runner, vdd, t_start, side, say):
+    from . import model
+    flop_run = side.submit(flop_aperture, runner)
     thr_data, thr_clock, vmid = thresholds(runner)
     rx_code = nearest_code(thr_data, vmid)
+    noise_run = side.submit(rx_noise, runner, rx_code, thr_data[rx_code])
     say(f"vmid_mv = {vmid * 1e3:.3f}")
     for k in range(13):
         say(f"rx_threshold_code{k}_mv = {thr_data[k] * 1e3:.3f}")
@@ -1066,8 +1098,8 @@ def block_params(setup, say=print):
     say(f"block_clock_rx_code = {clock_code}")
     edges = edges_and_paths(runner, fe_code, tx_code, lv["prbs"][tx_code], thr_data, thr_clock, states, say=say,
                             clock_code=clock_code, b_code=b_code, b_level=lv["prbs"][b_code])
-    flop = flop_aperture(runner)
-    noise_v, gain = rx_noise(runner, rx_code, thr_data[rx_code])
+    flop = flop_run.result()
+    noise_v, gain = noise_run.result()
     text = setup.netlist.read_text()
     rx_main, rx_legs = rx_amp_fins(text)
     tx_n, tx_p = tx_drive_fins(text)

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waves
+from . import measure, slots, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12  # 8 Gb/s
@@ -36,11 +36,30 @@ TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control
 # 1.9 mV, 0.23 %), so that is the integration's own uncertainty. KLU gave the same waveforms to the last digit.
 # CPU 405 s at 2 ps, 376 s with KLU, 338 s at 3 ps.
 LANE_TMAX = 3e-12
-LANE_TMAX_CORNER = {"ff": TMAX}  # the corners that start at TMAX: at ff, where edges are fastest, both segments
-# stopped at 3 ps (above) and a rerun of one at 3 ps with the gear method took 8 CPU-min where 2 ps took 10
+LANE_TMAX_CORNER = {"ff": 2.5e-12}  # at ff, where edges are fastest, both segments stopped at 3 ps (above) and a
+# rerun of one at 3 ps with the gear method took 8 CPU-min where 2 ps took 10; at 3 ps with vntol = 1e-5 one stopped
+# 1.2 ns in. At 2.5 ps (a retry at TMAX if it stops) a whole segment of bench lane at ff (wire scale 1, checked bits
+# 0-127, 21 ns, scratch rerun of its deck) ran through with 13 % fewer Newton iterations than at 2 ps (43251 against
+# 49569); against the 2 ps run: the flop input's, ck's and rxd's crossings within 0.72 ps, the bumps' bit means within
+# 1.3 mV, the supplies' charge within 0.15 %; the segment's eye width at the flop input 0.92185 against 0.92243 UI,
+# rx_swing 157.0 against 157.5 mV, latency 612.1 against 611.7 ps. (At tt the same comparison of 4 ps against 3 ps
+# narrowed the eye by 0.01 UI, so tt and ss keep 3 ps.)
 KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
 # operating point can fail under it, and never with .noise
 NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
+NEIGHBOUR_RX_C = 8e-15  # F (times cap_scale): what a neighbour line's receiver puts on its far bump. The bench's
+# neighbours are driven like real lanes (their own tx_driver and string, bumps at both ends) and loaded at the far end
+# by this capacitor in place of an rx_amp with its rx_restore: that pair's input takes 2.9 fF at 4 GHz 100 mV below
+# its threshold and 12.7 fF at it (tt, code 7; scratch AC runs of rx_amp + rx_restore), beside the bump's 150 fF and
+# the pad's 5 fF. The victim lines keep their real receivers. Against the real pairs on the same decks (scratch reruns
+# of bench lane's decks at tt, before the change): the lane's flop input, ck and rxd crossings within 0.05 ps, the
+# bumps' bit means within 0.07 mV, the supplies' charge within 0.001 % (the first 10 ns of a segment; 8 % less CPU);
+# a level copy's fitted level within 0.01 mV and its drift within 0.03 mV/ns (seven copies at tt; 25 % less CPU).
+
+
+def neighbour_rx_load(name, node):
+    """The deck line of a neighbour line's receiver load (NEIGHBOUR_RX_C) on its far bump `node`."""
+    return f"{name} {node} 0 {{{NEIGHBOUR_RX_C * 1e15:g}f*cap_scale}}"
 LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
 
 
@@ -309,18 +328,28 @@ def line_capacitance(setup):
     return nominal * header_param(setup, "cap_scale")
 
 
+CPU_S = {}  # str(deck path) -> CPU seconds of its ngspice runs (run_ngspice; a retry on the same path adds), for the
+# benches' CPU figures
+
+
 def run_ngspice(deck_text, path, minutes=60):
-    """Runs a deck in batch mode; any error line in its log fails the run (ASAP7 can abort with exit code 0)."""
+    """Runs a deck in batch mode; any error line in its log fails the run (ASAP7 can abort with exit code 0).
+    The run first takes a slot of the machine's pool (halswing.slots: the minutes count from its start) and keeps
+    its own CPU seconds, added to CPU_S[str(path)], failed runs too."""
     path.write_text(deck_text)
     log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent,
-                              timeout=minutes * 60)
+    with slots.slot(), open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent)
+        try:
+            returncode, cpu = slots.child_cpu_seconds(proc, minutes * 60)
+        except TimeoutError as error:
+            raise RuntimeError(f"ngspice ran over its {minutes} minutes on {path.name} ({error}); see {log}") from None
+    CPU_S[str(path)] = CPU_S.get(str(path), 0.0) + cpu
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line) or re.search(r"Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode != 0 or bad or "analysis" not in text.lower():
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    if returncode != 0 or bad or "analysis" not in text.lower():
+        raise RuntimeError(f"ngspice failed on {path.name} (exit {returncode}): {bad[:2]}; see {log}")
     return text
 
 
@@ -580,15 +609,13 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
               "xchc txcpad rxcpad nc_t nc_r nd_t nd_r 0 hs_channel_ic"
               f" vd={start['clock']:.4f} va={start['nc']:.4f} vb={start['nd']:.4f}"]
     # Neighbours: tx_driver copies on their own supply, fed full-rate PRBS7 of their own phase through kit
-    # inverters, with bumps at both ends and an rx_amp + rx_restore load at the far end.
+    # inverters, with bumps at both ends and a receiver's load at the far end (NEIGHBOUR_RX_C).
     lines.append("xnstr nvhi nvmid nvlo vnb 0 tx_rstring")
     for name, _ in NEIGHBOURS:
         lines += [driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
                   f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
-                  f"x{name}amp {name}_r {name}_ao {code_nets(drc)} {name}_ib vnb 0 rx_amp",
-                  f"i{name}ib vnb {name}_ib {IREF / 2:.4g}",
-                  f"x{name}res {name}_ao {name}_ro vnb 0 rx_restore"]
+                  neighbour_rx_load(f"c{name}rx", f"{name}_r")]
     # The deserialiser's inputs.
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")

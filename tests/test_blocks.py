@@ -201,17 +201,21 @@ def _exponential_lines(levels, taus, monkeypatch, short_bias=0.0):
         calls.append((name, [c.tag for c in copies], copies))
         fits = {}
         for c in copies:
-            nb, sk = c.n_bits or n_bits, c.skip or skip
-            t_mid = 2 * UI + (sk + (nb - 1 - sk) / 2) * UI
-            for line, tag in [("d", c.tag)] + [(n, f"{c.tag}_{n}") for n in c.fit_nbrs]:
-                code, start = c.code_of(line), c.start_of(line)
-                pattern = "c" if c.tag.startswith("c") and line == "d" else "p"
-                lv = levels[code] + (0.01 if pattern == "c" else 0.0)
-                if pattern == "p" and line == "d" and not c.n_bits:
-                    lv += short_bias
-                tau = taus[code]
-                lvl = lv + (start - lv) * math.exp(-t_mid / tau)
-                fits[tag] = (lvl, (lv - lvl) / tau, t_mid, 0.0, start)
+            forms = [(c.n_bits or n_bits, c.skip or skip, [("d", c.tag)] + [(n, f"{c.tag}_{n}") for n in c.fit_nbrs],
+                      not c.n_bits)]
+            if c.short_tag:  # a long copy's first bits, fitted as a short copy's
+                forms.append((n_bits, skip, [("d", c.short_tag)], True))
+            for nb, sk, tags, short in forms:
+                t_mid = 2 * UI + (sk + (nb - 1 - sk) / 2) * UI
+                for line, tag in tags:
+                    code, start = c.code_of(line), c.start_of(line)
+                    pattern = "c" if c.tag.startswith("c") and line == "d" else "p"
+                    lv = levels[code] + (0.01 if pattern == "c" else 0.0)
+                    if pattern == "p" and line == "d" and short:
+                        lv += short_bias
+                    tau = taus[code]
+                    lvl = lv + (start - lv) * math.exp(-t_mid / tau)
+                    fits[tag] = (lvl, (lv - lvl) / tau, t_mid, 0.0, start)
         return fits, {}
 
     monkeypatch.setattr(blocks, "run_copies", fake)
@@ -226,10 +230,12 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     assert [c[0] for c in calls] == ["levels_pairs", "levels_data"]
     assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
     near = set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES)
-    assert len(calls[1][1]) == 1 + len(near) + len(blocks.END_CODES)
+    # one deck a near code and an end code: the long copy's first bits stand for the short copy of its code
+    assert len(calls[1][1]) == len(near) + len(blocks.END_CODES)
     long = [c for c in calls[1][2] if c.n_bits]
     assert len(long) == 1 and long[0].n_bits == blocks.LEVEL_SKIP_LONG + blocks.LEVEL_FIT_LONG + 1
     assert long[0].tx_code == out["long_code"] == 8  # its start (352 mV, between the pairs at 7 and 10) nearest vmid
+    assert long[0].short_tag == "p8" and "p8" not in calls[1][1]
     err = np.abs(out["prbs"] - levels)
     assert np.all(err[4:11] < 0.5e-3), err * 1e3  # codes 4..10: within half a mV
     assert np.all(err < 12e-3), err * 1e3          # the ends: within 12 mV (1, 3, 11 interpolated)
@@ -245,14 +251,16 @@ def test_settled_levels_refuse_non_monotonic_levels(monkeypatch):
         blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
 
 
-def test_runner_retries_and_goes_straight_after_two(monkeypatch, tmp_path):
+def test_runner_retries_each_deck_that_stops_and_no_other(monkeypatch, tmp_path):
     seen = []
 
     def fake_run(text, path, minutes=10):
         seen.append((path.stem, text.strip()))
         path.with_suffix(".log").write_text("log")
-        if text.strip() == "first":
+        if text.strip() == "first" and path.stem in ("d0", "d1"):
             raise RuntimeError("ngspice failed on x: ['Timestep too small']")
+        if text.strip() == "bad":
+            raise RuntimeError("ngspice failed on x: ['Error: no such vector']")
         return "analysis done"
 
     monkeypatch.setattr(blocks.lane, "run_ngspice", fake_run)
@@ -260,15 +268,17 @@ def test_runner_retries_and_goes_straight_after_two(monkeypatch, tmp_path):
     runner = blocks.Runner(setup, say=lambda s: None)
     decks = [(f"d{k}", ["first"], ["second"]) for k in range(4)]
     runner.run_many("g", decks, workers=1)
-    # d0 and d1 each tried the first form and then the second; d2 and d3 went straight to the second
-    assert [s for s in seen if s[0] in ("d2", "d3")] == [("d2", "second"), ("d3", "second")]
-    assert [s[1] for s in seen if s[0] == "d0"] == ["first", "second"]
-    assert runner.retried == ["d0", "d1"]
+    # d0 and d1 stopped and took their second form; d2 and d3 ran their first form, after the two retries too
+    assert sorted(seen) == sorted([("d0", "first"), ("d0", "second"), ("d1", "first"), ("d1", "second"),
+                                   ("d2", "first"), ("d3", "first")])
+    assert runner.retried == ["d0", "d1"] and (tmp_path / "d0.first.log").exists()
     seen.clear()
-    runner.run_many("h", [("e", ["first"], ["second"])], workers=1, follow=False)  # its own first try still
-    assert [s[1] for s in seen] == ["first", "second"]
+    runner.run_many("h", [("d2", ["first"], ["second"])])  # a later group: its first form still
+    assert seen == [("d2", "first")]
     with pytest.raises(RuntimeError):  # no second form: the failure stands
-        runner.run_many("k", [("f", ["first"], None)], workers=1)
+        runner.run_many("k", [("d0", ["first"], None)], workers=1)
+    with pytest.raises(RuntimeError):  # another error than a stop takes no second form
+        runner.run_many("m", [("e", ["bad"], ["second"])], workers=1)
 
 
 def test_line_copy_restore_outputs_drive_no_line():
@@ -278,7 +288,10 @@ def test_line_copy_restore_outputs_drive_no_line():
                         6, 0.335, 6)
     lines = blocks.line_copy(c, 2 * UI, 0.7, 0.05)
     restore_out = [l.split()[2] for l in lines if l.startswith("x") and l.split()[-1] == "rx_restore"]
-    assert len(restore_out) == 3
+    assert len(restore_out) == 1  # the victim's; each neighbour carries its receiver's load on its far bump
+    loads = [l.split() for l in lines if l.startswith("cn")]
+    assert sorted(f[1] for f in loads) == ["rat1", "rbt1"] and all(f[2] == "0" for f in loads)
+    assert [l.split()[1] for l in lines if l.split()[-1] == "rx_amp"] == ["rpt1"]
     ports = {"tpt1", "rpt1", "tat1", "rat1", "tbt1", "rbt1"}
     assert not set(restore_out) & ports
     for net in restore_out:  # each restore output is on its own instance only (a load, driving nothing else)
@@ -383,6 +396,7 @@ def test_settled_levels_second_group_neighbours_at_the_victims_code(monkeypatch)
     calls = _exponential_lines(levels, np.full(13, 2e-9), monkeypatch)
     blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
     second = {c.tx_code: c for c in calls[1][2] if not c.n_bits}
+    second.update({c.tx_code: c for c in calls[1][2] if c.short_tag})  # the long copy stands for its code's short one
     for code in set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES):
         c = second[code]
         assert c.code_of("a") == c.code_of("b") == code and c.start_of("a") == c.start_of("b") == c.start
@@ -432,3 +446,45 @@ def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_r
     assert got["window_s"] == pytest.approx(UI) and got["setup_s"] + got["hold_s"] == pytest.approx(UI)
     assert got["setup_rise_s"] + got["hold_rise_s"] == pytest.approx(UI)
     assert got["d_delay_s"] == pytest.approx(20e-12, abs=2e-12)
+
+
+def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
+    """run_copies with its decks not run: each copy's victim bump reads level_of(tag, t) (V), the neighbours' 0."""
+    monkeypatch.setattr(blocks, "channel_ic_netlist", lambda setup: tmp_path / "channel_ic.spice")
+    monkeypatch.setattr(blocks.Runner, "run_many", lambda self, group, decks, **kw: [""] * len(decks))
+    (tmp_path / "kit_cells.spice").write_text("")
+
+    def read(path, probes):
+        tag = path.stem.split("_", 1)[1]
+        t = np.arange(0.0, 200 * UI, 1e-12)
+        return {"time": t, probes[0]: level_of(tag, t), **{p: np.zeros_like(t) for p in probes[1:]}}
+
+    monkeypatch.setattr(blocks.waves, "read_wrdata", read)
+    setup = blocks.lane.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
+    return blocks.Runner(setup, say=lambda s: None)
+
+
+def test_run_copies_fits_a_long_copys_first_bits_as_its_short_form(monkeypatch, tmp_path):
+    # The long copy's bump falls at 20 mV/ns until 32 UI and is flat after: its own fit over bits 34.. reads the
+    # flat part; the short form over its first 29 bits (skip 8) reads the slope and the level at its middle, the same
+    # as a short copy on the same line does.
+    def level_of(tag, t):
+        return np.where(t < 32 * UI, 0.36 - 20e6 * t, 0.36 - 20e6 * 32 * UI)
+
+    runner = _copies_on_known_lines(monkeypatch, tmp_path, level_of)
+    nbr = lambda n: {"a": measure.prbs7(n, state=0x11), "b": measure.prbs7(n, state=0x5A)}
+    states = {(code, bit): {("xt", ".n1"): 0.1} for code in (6, 7) for bit in (0, 1)}
+    long_ = blocks.LineCopy("l7", 7, blocks.level_prbs(148), 0.36, nbr(148), 7, 0.36, 6, n_bits=144, skip=34,
+                            short_tag="p7")
+    short = blocks.LineCopy("p6", 6, blocks.level_prbs(33), 0.36, nbr(33), 6, 0.36, 6)
+    fits, _ = blocks.run_copies(runner, "levels", [long_, short], 29, skip=8, states=states)
+    assert fits["p7"][:3] == pytest.approx(fits["p6"][:3], rel=1e-9, abs=1e-12)  # the same line, the same form
+    assert fits["p7"][1] == pytest.approx(-20e6, rel=0.01)                        # its slope, V/s
+    # the level at t_mid of the bit means, each the mean over [60 ps, 185 ps) of its bit (bit_levels)
+    assert fits["p7"][0] == pytest.approx(0.36 - 20e6 * (fits["p7"][2] + 60e-12 + UI / 2), abs=0.05e-3)
+    assert fits["l7"][1] == pytest.approx(0.0, abs=1e4) and fits["l7"][0] == pytest.approx(0.28, abs=0.05e-3)
+    assert fits["p7"][1] < fits["l7"][1]  # the two forms of one copy differ: the short one is not the long one's
+    with pytest.raises(ValueError):       # a copy shorter than the short form can't stand for it
+        blocks.run_copies(runner, "levels", [blocks.LineCopy("l8", 7, blocks.level_prbs(24), 0.36, nbr(24), 7, 0.36,
+                                                              6, n_bits=20, skip=4, short_tag="p8")],
+                          29, skip=8, states=states)

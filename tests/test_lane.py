@@ -369,12 +369,25 @@ def test_start_ic_lines_refuses_without_a_transmitter(drop):
         lane.start_ic_lines("", {"txpad": 0.31})
 
 
-def test_lane_deck_at_ff_starts_at_the_small_step(tmp_path):
+def test_lane_deck_at_ff_starts_at_its_own_step_with_a_retry_at_the_small_one(tmp_path):
     import dataclasses
     setup = dataclasses.replace(deck_setup(tmp_path), corner="ff")
     deck, info = lane.lane_deck(setup, CODES, TAPS)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    assert tran[0].split()[4] == f"{lane.TMAX:.3g}" and ".option klu" in deck and info["retry_deck"] is None
+    assert tran[0].split()[4] == f"{lane.LANE_TMAX_CORNER['ff']:.3g}" == "2.5e-12" and ".option klu" in deck
+    retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
+    assert retry[0].split()[4] == f"{lane.TMAX:.3g}"
+
+
+def test_the_lane_neighbours_carry_a_receiver_load_and_the_victims_their_receivers(tmp_path):
+    deck, _ = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    lines = deck.splitlines()
+    amps = sorted(l.split()[1] for l in lines if l.split() and l.split()[-1] == "rx_amp")
+    assert amps == []  # the slice's own receivers sit inside halswing_slice, the neighbours carry none
+    loads = {l.split()[1]: l.split()[3] for l in lines if l.startswith("cn") and l.split()[0].endswith("rx")}
+    assert sorted(loads) == ["na_r", "nb_r", "nc_r", "nd_r"]
+    assert all(v == "{8f*cap_scale}" for v in loads.values())
+    assert lane.neighbour_rx_load("cx", "n1") == "cx n1 0 {8f*cap_scale}"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -355,6 +355,36 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   Fix: three segments at ff (a segment of its run alone took 433 CPU-s at 2 ps, 375 at 2.5 ps and 406 with the gear
   method at 3 ps: neither larger step saved enough to be worth a stop). CI's run of 28e59e4: 28.1 minutes (rows
   19.9, faults 7.0).
+- CI took 37.4 minutes on the tree of 45f5215 (rows 27.5 at a load of about 16, faults 7.8), before a bench `flow`
+  (the logic through the OpenROAD flow, about 2 cores for 15 minutes, once in the rows and once in a fault) joins
+  it. Where the time went, each bench alone through `signoff sim` (CPU seconds on this machine while other work ran
+  on it, so within about 20 % from run to run): bench lane at tt, wire scale 1, 1548 in all, 15.3 minutes on two
+  processes: block simulations 474 (thresholds 1, drivers' start states 4, level pairs 104, single and long copies
+  200, edge run 130 of which its 4 ps try stopped 7.5 ns into 9.4 and it ran again at 2 ps, flop vernier 35, noise
+  0.2), the training on the model 56, segments 499 and 491; at ff 1739 (block simulations 444 with three retries,
+  segments 380, 408, 420); bench model at tt 442 (block simulations 337, training 58, the bus's figures 45); rx_trim
+  66; tx_trim 240; logic 372 (one process, 6.2 minutes); channel 4; make test 69 s. Cause: the rows' CPU, about
+  12800 s, over 8 cores is 26.7 minutes, as CI measured: the sign-off lasts as long as its benches' CPU over the
+  cores, and the lanes' 14 segments were half of it, the 12 block-simulation runs (six lanes, three models, three in
+  the model fault) a third. Each lane run started four level copies at once and then its segments beside seven
+  other benches: a load of 16 to 32, every process on half a core or less, the flow's threads among them.
+- Fixes (each figure's check is in the code's comments): one pool of process slots for every simulator run of
+  every bench, as many as the cores (halswing/slots.py; the logic's bench and each training hold one), so that the
+  load is the core count and a run holds a whole core; the neighbour lines' receivers as their load, 8 fF, in the
+  lane, the level copies and tx_trim (8 %, 25 % and part of 35 % less CPU; the victims' figures within 0.05 ps and
+  0.07 mV); the long level copy's first bits in place of its code's short copy (the same bit means to the last
+  digit); the edge run at 3 ps, which runs through, in place of 4 ps, which stopped; each copy that stops retried
+  alone (the rule that sent every later copy to 2 ps after two stops moved the levels at ff by 0.5 mV and the
+  training's clock code at ff from 6 to 8); the flop's vernier and the noise beside the level copies; the lane at ff
+  at 2.5 ps (13 % fewer Newton iterations than at 2 ps); one segment a lane run (each segment paid 40 UI of lead,
+  preamble, tail and padding: 17 to 24 % of it); tx_trim at 3 ps; rx_trim's seeds side by side; the benches and
+  the faults in the order of their chains (lane, logic, model, tx_trim, rx_trim, channel; faults: logic, model,
+  rx_trim); make test beside the sign-off in .ci/run.
+- Tried and not kept: the lane at 4 ps at tt (19 % less CPU, but the flop-input eye 0.01 UI narrower than at 3 ps
+  over both segments), the level copies at 4 ps (levels 0.9 to 2.4 mV above 3 ps), the gear method at 4 ps (further
+  from 2 ps than trapezoidal 4 ps, and slower), vntol = 1e-5 with abstol = 1e-10 (5 % less CPU; stops not cured),
+  the lane at ff at 3 ps (it stops, with vntol = 1e-5 too, and with the channel's T lines as LC sections at a
+  transmitter node), the singles at codes 4 and 10 left to the pairs (0.6 to 1 mV off).
 
 ## Faults
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no
