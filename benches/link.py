@@ -256,6 +256,8 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         raise SystemExit("usage: benches/link.py model|lane")
     setup = lane.Setup.from_environment()
+    if sys.argv[1] == "lane":
+        slots.PRIORITY = "high"  # the sign-off's longest chain: its runs take freed slots first (halswing.slots)
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)

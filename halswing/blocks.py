@@ -378,6 +378,10 @@ LEVEL_TMAX = 3e-12        # largest time step of the level runs, a retry at 2 ps
 
 PAIR_CODES = (4, 7, 10)   # codes of the data line's bracketing pairs (the clock line's: code 6)
 SINGLE_CODES = (5, 6, 8, 9)  # the data line's codes between them: one start each, at the pairs' interpolated level
+CENTRE_CODES = (7,)       # the pair codes that take a single copy too (the trained codes lie at 6 to 8); at the
+# outer pair codes 4 and 10 the pair's level stands, with the long copy's bias: in bench lane's runs at tt and ff
+# (`signoff sim`, wire scale 1) the pairs' levels there came within 0.75 and 0.52 mV of the singles' (tt: 288.99
+# against 289.74 and 408.88 against 409.51 mV), 35 to 45 mV from the nearest receiver threshold
 END_CODES = (0, 2, 12)    # the ends of the range (away from any trained code): one start each
 END_BETWEEN = (1, 3, 11)  # not simulated: on the straight line between the codes either side (codes 0 to 3 and 11
 # sit 60 to 200 mV from the receiver's thresholds at tt, far outside any tx window). In a run at tt that simulated
@@ -441,8 +445,8 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     First group: a bracketing pair (two copies, started SPREAD below and above a first estimate) at each of the
     data line's PAIR_CODES and at the clock line's code 6, both neighbours at code 6 from the code-6 estimate, gives
     each of those codes' first level (the zero of the drift) and time constant (the drift's slope against the
-    level). Second group: one copy at each near code (the pairs' codes and SINGLE_CODES between them, where
-    trained codes lie) with both neighbours at the victim's own code, all three lines started at the level the
+    level). Second group: one copy at each near code (CENTRE_CODES and SINGLE_CODES, where trained codes lie;
+    the outer pair codes keep their pairs' levels) with both neighbours at the victim's own code, all three lines started at the level the
     pairs give or interpolate, its settled level its fitted level plus the interpolated time constant times its
     drift (the line settles exponentially, so the error is the time constant's error times the small distance left
     to settle), over LEVEL_FIT bits, and every one of them moved by the bias of those fits that one more copy, at
@@ -470,7 +474,8 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
                 pair.append(LineCopy(f"{pattern[0]}{code}{side}", code, bits, guess(code) + sign * SPREAD, nbr, 6,
                                      guess6, rx_code))
     fits1, _ = run_copies(runner, "levels_pairs", pair, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
-    near = sorted(set(PAIR_CODES) | set(SINGLE_CODES))
+    near = sorted(set(PAIR_CODES) | set(SINGLE_CODES))    # the codes that take the long copy's bias
+    singled = sorted(set(CENTRE_CODES) | set(SINGLE_CODES))  # the near codes with a single copy of their own
     out = {"prbs": np.full(13, np.nan), "clock": np.full(13, np.nan), "fits": dict(fits1)}
     taus = {"prbs": {}, "clock": {}}
     for pattern, codes in (("prbs", PAIR_CODES), ("clock", (6,))):
@@ -490,8 +495,8 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     # their sweep, so where training ends), over a whole PRBS7 period. Its first n_data bits are the short copy of
     # its code (the same bits, start, codes and neighbours' sequences from their start), so that code's short fit
     # is read from them (short_tag) and has no deck of its own.
-    long_code = min(near, key=lambda c: abs(start[c] - vmid))
-    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in near
+    long_code = min(singled, key=lambda c: abs(start[c] - vmid))
+    singles = [LineCopy(f"p{code}", code, prbs, start[code], nbr, code, start[code], rx_code) for code in singled
                if code != long_code]
     singles += [LineCopy(f"p{code}", code, prbs, start[code], nbr, 6, guess6, rx_code) for code in END_CODES]
     n_long = LEVEL_SKIP_LONG + LEVEL_FIT_LONG + 1
@@ -503,7 +508,7 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     fits2, _ = run_copies(runner, "levels_data", longs + singles, n_data, skip=LEVEL_SKIP, states=states,
                           tmax=LEVEL_TMAX)
     out["fits"].update(fits2)
-    for code in near + list(END_CODES):
+    for code in singled + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
     level, drift, *_rest = fits2[f"l{long_code}"]
@@ -729,8 +734,10 @@ FLOP_CYCLES = 14
 FLOP_STEP = 0.75e-12   # the data edge walks this far a cycle against ck
 FLOP_FIRST = -35e-12   # probe p starts at FLOP_FIRST + p * FLOP_CYCLES * FLOP_STEP
 CK_PERIOD = 2 * UI
-FLOP_TMAX = 2e-12      # largest time step: the same deck at tt (scratch) at 1 ps and at 2 ps read the window 16.517
-                       # and 16.521 ps, its middle 7.655 and 7.611 ps, clock-to-q 39.12 and 39.16 ps
+FLOP_TMAX = 3e-12      # largest time step (2 ps if it stops): the same deck at tt (scratch) at 1 ps and at 2 ps read
+# the window 16.517 and 16.521 ps, its middle 7.655 and 7.611 ps, clock-to-q 39.12 and 39.16 ps; bench lane's
+# vernier at tt (wire scale 1) rerun at 3 ps against its 2 ps run: clock-to-q 35.15 against 35.06 ps, both flips
+# within 0.03 ps, each setup and hold within 0.1 ps, the aperture 5.88 against 5.97 ps, 20 against 30 CPU-s
 
 
 FLOP_CK_REF = 32.2e-12  # the clock's delay from its PWL edge to ck rising at vdd/2 in a run at tt (bench model,
@@ -877,10 +884,10 @@ def flop_aperture(runner):
     lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
-    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 1e-12 uic" for x in lines]
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
     if tran not in lines:
         raise RuntimeError("flop: the deck has no .tran line to retry")
-    runner.run_many("flop", [("flop", lines, retry)], minutes=10)  # 1 ps if 2 ps stops
+    runner.run_many("flop", [("flop", lines, retry)], minutes=10)  # 2 ps if 3 ps stops
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
     out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
     out["ck_delay_s"], out["vernier_shift_s"], out["d_delay_s"] = delay, shift, d_delay

@@ -7,8 +7,8 @@ chain (the lane's segments) took twice their CPU time in wall time. Every ngspic
 (halswing.lane.run_ngspice) and the logic's training on the model take a slot first; the pool has HALSWING_SLOTS
 slots (default: the machine's processor count), one lock file each in HALSWING_SLOT_DIR (default: a folder of the
 user's own in the system's temporary folder). A slot is an exclusive flock on its file, so a process that dies
-frees its slot; the bench that waits for one polls every POLL_S seconds. The pool holds no result of any run: it
-only bounds how many run at once.
+frees its slot; a run that waits for one tries again every POLL_S[PRIORITY] seconds, more often for the lane's
+runs. The pool holds no result of any run: it only bounds how many run at once.
 
 child_cpu_seconds(proc, timeout_s) waits for a subprocess.Popen and returns (exit code, its user + system CPU
 seconds, from os.wait4), so that runs side by side in one bench each get their own CPU time.
@@ -21,7 +21,10 @@ import threading
 import time
 from pathlib import Path
 
-POLL_S = 0.5
+POLL_S = {"high": 0.1, "normal": 1.0}  # how often a waiting run tries the pool again, by its bench's priority
+PRIORITY = "normal"  # this process's: a bench on the sign-off's longest chain (the lane) sets "high", so that a
+# freed slot goes to its runs first (an estimate of CI's schedule from the benches' CPU put the rows' part 0.7 minutes
+# shorter when the lanes' runs go first)
 
 
 def pool_size():
@@ -63,7 +66,7 @@ def slot(size=None, folder=None, poll_s=None):
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return
-        time.sleep(POLL_S if poll_s is None else poll_s)
+        time.sleep(POLL_S[PRIORITY] if poll_s is None else poll_s)
 
 
 def child_cpu_seconds(proc, timeout_s):

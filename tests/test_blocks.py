@@ -229,9 +229,12 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
     assert [c[0] for c in calls] == ["levels_pairs", "levels_data"]
     assert len(calls[0][1]) == 2 * len(blocks.PAIR_CODES) + 2
-    near = set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES)
-    # one deck a near code and an end code: the long copy's first bits stand for the short copy of its code
-    assert len(calls[1][1]) == len(near) + len(blocks.END_CODES)
+    singled = set(blocks.CENTRE_CODES) | set(blocks.SINGLE_CODES)
+    assert singled == {5, 6, 7, 8, 9}
+    # one deck a singled code and an end code: the long copy's first bits stand for the short copy of its code, the
+    # outer pair codes keep their pairs' levels
+    assert len(calls[1][1]) == len(singled) + len(blocks.END_CODES)
+    assert not {f"p{c}" for c in set(blocks.PAIR_CODES) - singled} & set(calls[1][1])
     long = [c for c in calls[1][2] if c.n_bits]
     assert len(long) == 1 and long[0].n_bits == blocks.LEVEL_SKIP_LONG + blocks.LEVEL_FIT_LONG + 1
     assert long[0].tx_code == out["long_code"] == 8  # its start (352 mV, between the pairs at 7 and 10) nearest vmid
@@ -397,7 +400,7 @@ def test_settled_levels_second_group_neighbours_at_the_victims_code(monkeypatch)
     blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None)
     second = {c.tx_code: c for c in calls[1][2] if not c.n_bits}
     second.update({c.tx_code: c for c in calls[1][2] if c.short_tag})  # the long copy stands for its code's short one
-    for code in set(blocks.PAIR_CODES) | set(blocks.SINGLE_CODES):
+    for code in set(blocks.CENTRE_CODES) | set(blocks.SINGLE_CODES):
         c = second[code]
         assert c.code_of("a") == c.code_of("b") == code and c.start_of("a") == c.start_of("b") == c.start
     for code in blocks.END_CODES:

@@ -100,3 +100,30 @@ def test_the_command_form_holds_its_slots_and_passes_the_exit_code(tmp_path, mon
     assert run(2) == 10  # both held
     assert subprocess.run([sys.executable, "-m", "halswing.slots", "3", "--", "true"], cwd=root).returncode != 0
     assert subprocess.run([sys.executable, "-m", "halswing.slots", "x", "--", "true"], cwd=root).returncode != 0
+
+
+def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, monkeypatch):
+    # One slot, held; a normal and a high waiter: the high one gets it when it is freed (it polls ten times as often).
+    order = []
+    gate = threading.Event()
+
+    def hold():
+        with slots.slot(size=1, folder=tmp_path):
+            gate.wait(5)
+            time.sleep(0.3)
+
+    def wait(name, poll):
+        with slots.slot(size=1, folder=tmp_path, poll_s=poll):
+            order.append(name)
+
+    holder = threading.Thread(target=hold)
+    holder.start()
+    time.sleep(0.1)
+    waiters = [threading.Thread(target=wait, args=("normal", slots.POLL_S["normal"])),
+               threading.Thread(target=wait, args=("high", slots.POLL_S["high"]))]
+    for w in waiters:
+        w.start()
+    gate.set()
+    for t in [holder] + waiters:
+        t.join(10)
+    assert order == ["high", "normal"]

@@ -377,14 +377,19 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   alone (the rule that sent every later copy to 2 ps after two stops moved the levels at ff by 0.5 mV and the
   training's clock code at ff from 6 to 8); the flop's vernier and the noise beside the level copies; the lane at ff
   at 2.5 ps (13 % fewer Newton iterations than at 2 ps); one segment a lane run (each segment paid 40 UI of lead,
-  preamble, tail and padding: 17 to 24 % of it); tx_trim at 3 ps; rx_trim's seeds side by side; the benches and
-  the faults in the order of their chains (lane, logic, model, tx_trim, rx_trim, channel; faults: logic, model,
-  rx_trim); make test beside the sign-off in .ci/run.
+  preamble, tail and padding: 17 to 24 % of it); the flop's vernier at 3 ps; no single level copies at the outer pair
+  codes 4 and 10 (the pairs' levels there within 0.75 mV of the singles'); tx_trim at 3 ps; rx_trim's seeds side by
+  side; the lane's runs first to a freed slot; the benches and the faults in the order of their chains (lane,
+  logic, model, tx_trim, rx_trim, channel; faults: logic, model, rx_trim); make test beside the sign-off in .ci/run.
+- The block groups' CPU figures, read as the change of RUSAGE_CHILDREN around a group, mix once groups run side by
+  side (a child's time counts when it is reaped, whichever group waits). Fix: each run's own CPU from os.wait4
+  (halswing/slots.child_cpu_seconds), summed by deck (lane.CPU_S).
 - Tried and not kept: the lane at 4 ps at tt (19 % less CPU, but the flop-input eye 0.01 UI narrower than at 3 ps
   over both segments), the level copies at 4 ps (levels 0.9 to 2.4 mV above 3 ps), the gear method at 4 ps (further
   from 2 ps than trapezoidal 4 ps, and slower), vntol = 1e-5 with abstol = 1e-10 (5 % less CPU; stops not cured),
   the lane at ff at 3 ps (it stops, with vntol = 1e-5 too, and with the channel's T lines as LC sections at a
-  transmitter node), the singles at codes 4 and 10 left to the pairs (0.6 to 1 mV off).
+  transmitter node), the lane at 3.5 ps at tt (one whole segment: the eye 0.001 UI wider, the bump's first level
+  0.7 mV lower, 7 % less CPU: too little for a step no other corner has run).
 
 ## Faults
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no

@@ -8,7 +8,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | figure | how |
 |---|---|
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
-| the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 4 to 10 with both neighbours at the victim's own code (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
+| the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
 | the clock path's delay to ck and ckb | the clock pattern on the neighbour line through rx_clock |
@@ -20,7 +20,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 Every deck runs with one thread and takes a slot of the machine's pool first (halswing/slots.py: as many slots as
 processors, shared by every bench that signoff runs side by side), so a bench never adds more processes than the
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
-drivers' start states, the bracketing pairs (8 decks side by side), the single copies and the long copy (10), and
+drivers' start states, the bracketing pairs (8 decks side by side), the single copies and the long copy (8), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
 the level copies. Their CPU, in seconds (bench lane at tt, wire scale 1, `signoff sim`, on this machine while other
 work ran on it, so within about 20 % from run to run):
@@ -29,9 +29,9 @@ work ran on it, so within about 20 % from run to run):
 |---|---|---|---|
 | thresholds, drivers' start states | 6 | 8 | - |
 | level pairs (8 copies) | 104 | 94 | the neighbours' receivers as their load |
-| single and long copies | 200 (11 decks) | 154 (10) | the long copy's first bits stand for its code's short copy; the neighbours' load |
+| single and long copies | 200 (11 decks) | 154 (10 decks; now 8) | the long copy's first bits stand for its code's short copy; the neighbours' load; (now) no singles at the outer pair codes 4 and 10 |
 | edge run | 130 | 61 | 3 ps, which runs through, in place of 4 ps, which stopped and went on at 2 ps |
-| flop's vernier and its pre-run | 35 | 39 | beside the level copies |
+| flop's vernier and its pre-run | 35 | 39 | beside the level copies; (now) at 3 ps, 20 against 30 CPU-s on the same deck |
 | noise | 0.2 | 0.1 | beside the level copies |
 | in all | 474, 336 s wall on 2 slots | 356, 216 s wall on 2 slots | |
 
