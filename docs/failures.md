@@ -362,25 +362,50 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   processes: block simulations 474 (thresholds 1, drivers' start states 4, level pairs 104, single and long copies
   200, edge run 130 of which its 4 ps try stopped 7.5 ns into 9.4 and it ran again at 2 ps, flop vernier 35, noise
   0.2), the training on the model 56, segments 499 and 491; at ff 1739 (block simulations 444 with three retries,
-  segments 380, 408, 420); bench model at tt 442 (block simulations 337, training 58, the bus's figures 45); rx_trim
-  66; tx_trim 240; logic 372 (one process, 6.2 minutes); channel 4; make test 69 s. Cause: the rows' CPU, about
-  12800 s, over 8 cores is 26.7 minutes, as CI measured: the sign-off lasts as long as its benches' CPU over the
-  cores, and the lanes' 14 segments were half of it, the 12 block-simulation runs (six lanes, three models, three in
-  the model fault) a third. Each lane run started four level copies at once and then its segments beside seven
-  other benches: a load of 16 to 32, every process on half a core or less, the flow's threads among them.
-- Fixes (each figure's check is in the code's comments): one pool of process slots for every simulator run of
-  every bench, as many as the cores (halswing/slots.py; the logic's bench and each training hold one), so that the
-  load is the core count and a run holds a whole core; the neighbour lines' receivers as their load, 8 fF, in the
-  lane, the level copies and tx_trim (8 %, 25 % and part of 35 % less CPU; the victims' figures within 0.05 ps and
-  0.07 mV); the long level copy's first bits in place of its code's short copy (the same bit means to the last
-  digit); the edge run at 3 ps, which runs through, in place of 4 ps, which stopped; each copy that stops retried
-  alone (the rule that sent every later copy to 2 ps after two stops moved the levels at ff by 0.5 mV and the
-  training's clock code at ff from 6 to 8); the flop's vernier and the noise beside the level copies; the lane at ff
-  at 2.5 ps (13 % fewer Newton iterations than at 2 ps); one segment a lane run (each segment paid 40 UI of lead,
-  preamble, tail and padding: 17 to 24 % of it); the flop's vernier at 3 ps; no single level copies at the outer pair
-  codes 4 and 10 (the pairs' levels there within 0.75 mV of the singles'); tx_trim at 3 ps; rx_trim's seeds side by
-  side; the lane's runs first to a freed slot; the benches and the faults in the order of their chains (lane,
-  logic, model, tx_trim, rx_trim, channel; faults: logic, model, rx_trim); make test beside the sign-off in .ci/run.
+  segments 380, 408, 420); bench model at tt the same block simulations, then the training (58) and the bus's
+  figures (45); rx_trim 66; tx_trim 240; logic 372 (one process, 6.2 minutes); channel 4; make test 69 s. Cause: the
+  rows' CPU, about 12700 s, over 8 cores is 26.4 minutes, near the 27.5 that CI measured: the sign-off lasts as long
+  as its benches' CPU over the cores, and the lanes' 14 segments were half of it, the 12 block-simulation runs (six
+  lanes, three models, three in the model fault) a third. Each lane run started four level copies at once and then
+  its segments beside seven other benches: a load of 16 to 32, every process on half a core or less, where
+  the flow's threads are to run too.
+- Fixes (each figure's check is in the code's comments): one pool of process slots for every simulator run of every
+  bench, as many as the cores (halswing/slots.py; the logic's bench and each training hold one), so that the load is
+  the core count and a run holds a whole core; the neighbour lines' receivers as their load, 8 fF, in the lane, the
+  level copies and tx_trim (8 %, 25 % and part of 35 % less CPU; the victims' figures within 0.05 ps and 0.07 mV);
+  the long level copy's first bits in place of its code's short copy (the same bit means to the last digit); the
+  edge run at 3 ps, which runs through, in place of 4 ps, which stopped; each copy that stops retried alone (the
+  rule that sent every later copy to 2 ps after two stops moved the levels at ff by 0.5 mV and the training's clock
+  code at ff from 6 to 8); the flop's vernier and the noise beside the level copies; the lane at ff at 2.5 ps (13 %
+  fewer Newton iterations than at 2 ps); one segment a lane run (each segment paid 40 UI of lead, preamble, tail and
+  padding: 17 to 24 % of it); the flop's vernier at 3 ps; no single level copies at the outer pair codes 4 and 10
+  (the pairs' levels there within 0.75 mV of the singles'); tx_trim at 3 ps; rx_trim's seeds side by side; the
+  lane's runs first to a freed slot; the benches and the faults in the order of their chains (lane, logic, model,
+  tx_trim, rx_trim, channel; faults: logic, model, rx_trim); make test beside the sign-off in .ci/run.
+- After (`signoff sim`, one bench at a time, CPU seconds as above): bench lane at tt, wire scale 1, 1236 (block
+  simulations 356, training 60, one segment 798; before the last two block cuts), at ss 1116 (307, 49, 740), at ff
+  1350 (371, 55, 900); bench model at tt 427 (311, 69, 44); tx_trim at tt 128; rx_trim 77; logic and channel as
+  before. Every figure held: at tt the trained codes, the levels at the trained codes within 0.05 mV, the flop-input
+  eye 0.89859 against 0.89884 UI, rx_swing 106.77 against 106.59 mV, the latency 674.87 against 674.88 ps, the
+  energy within 0.01 %, the model's agreement within 0.15 points; at ff the codes, the eye 0.92162 against 0.92243
+  UI, the latency +0.5 ps, rx_swing 159.1 against 161.9 mV (the three segments' pooled swing took its top from one
+  segment and its bottom from the 64 zeros' floor of the last, which started at its settled level 79 bits before
+  them: 283.0 against 286.1 mV in the one whole run); at ss the codes, the eye 0.69935 UI (CI's run of 5f2fd64:
+  0.6994), rx_swing 90.16 mV (90.68), model_width_agree 22.68 % (22.77); bench model at tt: stat_eye_width 0.7577
+  (CI's 0.7549: the edge run's step), the windows and the training as before; the levels at codes 3, 4, 10, 11 0.3
+  to 0.75 mV lower (no singles at 4 and 10); tx_trim's dc_down and dc_up 206.02 and 184.24 mV (205.79, 184.39);
+  rx_trim's worst offsets, pre-trim offsets and codes the same. The model fault still caught at tt (stat_eye_width 0
+  UI on a patched copy).
+- The estimate of CI (the whole `.ci/run` and `signoff run` were not run here): the rows' CPU from the figures above
+  (ss taken as measured at wire scale 1, each wire scale 2 run as its wire scale 1 run) is about 9480 CPU-s against
+  12700 before; over 8 cores 19.7 minutes against 26.4, and CI measured 27.5 for the latter, so about 20.5 minutes;
+  a schedule of the same figures through the pool (every run its CPU on one slot of 8, the benches started in the
+  file's order, eight at a time) gives 21.3. The faults: the logic's bench, one process of 6.2 minutes, is the
+  longest chain; the model at three corners and rx_trim at three are 1500 CPU-s beside it: about 6.5 minutes. With
+  install and make all (make test beside the sign-off), about 29 to 30 minutes in all, against 37.4. With a bench
+  `flow` of 2 cores for 15 minutes in the rows and again in its fault: the rows about 24.5 minutes (its 1800 CPU-s
+  more) and the faults at least the flow's own 15, about 41 minutes; no share of the other benches' work brings that
+  under 32, the flow's two runs and the set-up.
 - The block groups' CPU figures, read as the change of RUSAGE_CHILDREN around a group, mix once groups run side by
   side (a child's time counts when it is reaped, whichever group waits). Fix: each run's own CPU from os.wait4
   (halswing/slots.child_cpu_seconds), summed by deck (lane.CPU_S).
@@ -388,8 +413,8 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   over both segments), the level copies at 4 ps (levels 0.9 to 2.4 mV above 3 ps), the gear method at 4 ps (further
   from 2 ps than trapezoidal 4 ps, and slower), vntol = 1e-5 with abstol = 1e-10 (5 % less CPU; stops not cured),
   the lane at ff at 3 ps (it stops, with vntol = 1e-5 too, and with the channel's T lines as LC sections at a
-  transmitter node), the lane at 3.5 ps at tt (one whole segment: the eye 0.001 UI wider, the bump's first level
-  0.7 mV lower, 7 % less CPU: too little for a step no other corner has run).
+  transmitter node), the lane at 3.5 ps at tt (one whole segment: the eye 0.001 UI wider, the bump's first level 0.7
+  mV lower, 7 % less CPU: too little for a step no other corner has run).
 
 ## Faults
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no

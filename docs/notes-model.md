@@ -22,18 +22,19 @@ processors, shared by every bench that signoff runs side by side), so a bench ne
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
 drivers' start states, the bracketing pairs (8 decks side by side), the single copies and the long copy (8), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
-the level copies. Their CPU, in seconds (bench lane at tt, wire scale 1, `signoff sim`, on this machine while other
-work ran on it, so within about 20 % from run to run):
+the level copies. Their CPU, in seconds, on this machine while other work ran on it (so within about 20 % from run
+to run), before (bench lane at tt, wire scale 1, `signoff sim` of the tree of 45f5215) and after (bench
+model at tt, `signoff sim`, the same block simulations):
 
 | group | before | after | what changed |
 |---|---|---|---|
 | thresholds, drivers' start states | 6 | 8 | - |
-| level pairs (8 copies) | 104 | 94 | the neighbours' receivers as their load |
-| single and long copies | 200 (11 decks) | 154 (10 decks; now 8) | the long copy's first bits stand for its code's short copy; the neighbours' load; (now) no singles at the outer pair codes 4 and 10 |
-| edge run | 130 | 61 | 3 ps, which runs through, in place of 4 ps, which stopped and went on at 2 ps |
-| flop's vernier and its pre-run | 35 | 39 | beside the level copies; (now) at 3 ps, 20 against 30 CPU-s on the same deck |
-| noise | 0.2 | 0.1 | beside the level copies |
-| in all | 474, 336 s wall on 2 slots | 356, 216 s wall on 2 slots | |
+| level pairs (8 copies) | 104 | 92 | the neighbours' receivers as their load (25 % less CPU on the same decks) |
+| single and long copies | 200 (11 decks) | 119 (8 decks) | the long copy's first bits stand for its code's short copy; no singles at the outer pair codes 4 and 10; the neighbours' load |
+| edge run | 130 | 62 | 3 ps, which runs through, in place of 4 ps, which stopped and went on at 2 ps |
+| flop's vernier and its pre-run | 35 | 29 | at 3 ps (20 against 30 CPU-s on the same deck), beside the level copies |
+| noise | 0.2 | 0.2 | beside the level copies |
+| in all | 474 | 311 | |
 
 ## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
 - Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no
