@@ -15,9 +15,9 @@
 // flops, with the receiver centring RXC; 19098 and 2772 before it, 12693 and 2109 before DTX2's margin checks,
 // about 11.7k before the DTX1 clock retry, and mapped in a scratch run then onto the asap7 RVT TT cells about
 // 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun since). The kit's stock OpenROAD
-// flow (asap7, SLVT, synthesis on the SS Liberty) in scratch runs through placement, timed at the slow corner
-// before repair: every setup slack at least +85 ps at placement, +75 ps at synthesis ("Notes: the logic and its
-// bench", section Pipeline). Not run here: the flow past placement, the fast corner, hold.
+// flow (asap7, SLVT, synthesis on the SS Liberty) in scratch runs through the clock tree, timed at the slow corner:
+// every setup slack at least +75 ps at synthesis and +85 ps at placement before repair, +69 ps after the tree and
+// its hold repair ("Notes: the logic and its bench", section Pipeline). Not run here: routing, the final timing.
 module halswing_top (
     input  logic         clk,
     input  logic         clk2,

@@ -136,8 +136,12 @@ any timing repair of the flow (placement's own buffering and sizing are in); dep
 Before, the 30 worst endpoint families at synthesis were all in u_seq (-441 to -336 ps, 28 to 36 cells: tx_code,
 err, in_run, the margin trackers have2/3, run2/3, w2, w3, m_lo, m_hi, m_level, win_lo/hi, cur, ok1/2, tx_fail, alive,
 have, wd, rxc, cyc, mph, votes, ck_dtx1, rx_pre, ck_try, found, rc_fail); after, the worst is the checkers' count (a
-path from clk2's sr, a half word period), then the receiver code register. Not run: the flow past placement (the
-clock tree, its repair, global routing, the final timing), the fast corner, hold. The flow's synthesis took 2.2 min
+path from clk2's sr, a half word period), then the receiver code register. The flow's clock tree step on it (`cts`,
+two threads, 1.8 min, with the flow's stock repair after the tree): no setup violation before repair; hold at 724
+endpoints, worst -46 ps at u_des.sr (the rxd inputs, whose minimum input delay is 0 against the tree's latency),
+mended with 1743 hold buffers in 43 s; after it (OpenROAD on 4_cts.odb, propagated clocks, placement parasitics,
+slow corner alone) the worst setup slack is +69.6 ps (u_des.sr -> u_chk.count, 13 cells), rxd -> u_des.sr +169 ps.
+Not run: global routing, the final timing, the fast corner's setup. The flow's synthesis took 2.2 min
 (one thread) and its steps through placement 4.8 min more. The stages cost flops: the flow's synthesis maps 24,198
 cells, 3,336 um2, 3,770 flops (22,467 cells, 2,987 um2, 3,077 flops before), most of it the window stage's
 registers.
