@@ -82,7 +82,7 @@ def table(values, specs):
         if spec["figure"].startswith("channel."):
             source = "channel ladder in ngspice"
         if spec["figure"].startswith("flow."):
-            source = "the logic's flow (not built)"
+            source = "the logic's routed layout (OpenROAD flow)"
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")
