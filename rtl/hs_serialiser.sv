@@ -17,16 +17,8 @@ module hs_serialiser (
 );
     logic [7:0] w;
     logic       t, t2;
-    logic       rst_w;   // rst registered on clk: the reset of the clk2 flops
 
-    // Why rst_w: rst comes to the block with its port budget of 20 % of the word clock and fans out to every flop;
-    // a clk2 flop has only the half word period to the next clk2 edge for it, which at the kit's slow corner left
-    // under 60 ps (placed, before repair). rst_w gives it from a local flop. After the reset the clk2 flops hold
-    // the same values as with rst itself: on the last clk2 edge that rst_w still resets them (the word clock's edge
-    // where rst is first seen low), t, t2 and w are all still at their reset values, so t2 <= t and
-    // txd <= w[7:4] would give 0 as well. rst is held for at least four word clocks, so rst_w resets them too.
     always_ff @(posedge clk) begin
-        rst_w <= rst;
         if (rst) begin
             w <= '0;
             t <= 1'b0;
@@ -37,7 +29,7 @@ module hs_serialiser (
     end
 
     always_ff @(posedge clk2) begin
-        if (rst_w) begin
+        if (rst) begin
             t2  <= 1'b0;
             txd <= '0;
         end else begin

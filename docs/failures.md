@@ -252,7 +252,12 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   phase (offset add, range check, pick) through the force mux and thermometer to the pins with the port budget.
   Fix: the receiver codes from a register (a word clock inside the loop's waits), and the check bounds too.
 - Placed, rst into the serialisers' clk2 flops kept 57 ps: the port budget (200 ps) and the reset's tree in the
-  half word period. Fix: rst registered on clk in each serialiser for its clk2 flops.
+  half word period. Tried: rst registered on clk in each serialiser for its clk2 flops (rst_w). Failed: before the
+  first word-clock edge rst_w is unknown, so the serialisers' first 2 GHz frames were unknown, and the training on
+  the model (halswing.training, which reads every frame from the first word on) stopped at 0.75 ns ("txcap is
+  unknown") in every bench lane and model run of CI's run of 07494c9. Fix: rst_w taken out again (the clk2 flops
+  reset by rst, as before, 57 ps of setup slack placed, which the flow's repair keeps positive); the training
+  on tests/cases/params_tt.json then ran (7.557 us).
 
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes

@@ -115,7 +115,7 @@ registers read (bench logic, below). hs_sequencer's header lists the stages too.
 | check bounds | t_eval, t_clr | the bounds' mux (step, margin phase, code) into the compares with cyc | none | state, mph and cur change only on edges that restart cyc; at cyc = 0 each compare answers the same with either check's bounds (each at least T_CLR_M) |
 | code | rx_code (hs_sequencer) | the margin offset's add and range check, the pick, the pins' force mux and thermometer, in one path with the output budget | one word clock from a receiver code's source to the pins and the register block | inside every wait for the loop's latency (RX_WAIT - VOTES = 13 words, MWAIT = 16, against the harness's 9 and the two registers here) |
 | lvl | lvl (hs_deserialiser, on clk) | the half word period from sr[15] (clk2) to the receiver sweeps' vote, their end and the step change | one word clock in the receiver sweeps' reading | inside RX_WAIT's wait, as above |
-| reset | rst_w (hs_serialiser) | rst's port budget and fanout into the clk2 flops, a half word period | none after the reset | on the last clk2 edge that rst_w alone still resets, t, t2 and w are at their reset values, so the flops take 0 either way |
+| (reset) | not kept: rst_w (rst registered on clk for hs_serialiser's clk2 flops) left those flops unknown until the first word-clock edge, and the training on the model reads the frames from the first word (docs/failures.md); the clk2 flops take rst itself, as before | | | |
 
 Runs (scratch, not committed: the flow's settings of the flow's configuration, its SDC and its post-tree script copied
 into build/; the kit's stock OpenROAD flow, asap7, SLVT, synthesis on the SS Liberty): the stock Makefile's `synth`
@@ -130,7 +130,7 @@ any timing repair of the flow (placement's own buffering and sizing are in); dep
 | judge, window, lvl | synthesis | -229.0 ps | u_seq.mph -> drc, 18 | 192 (drc, crc) | |
 | and code, check bounds | synthesis | +74.2 ps | u_seq.mph -> u_seq.rx_code, 15 | 0 | +101.5 ps, u_des.sr -> u_chk.count, 13 |
 | the same | placement | +83.6 ps (u_seq: +104.8 ps) | u_des.sr (clk2) -> u_chk.count, 12 (u_seq.w2_hi, 21) | 0 | +56.9 ps, rst -> u_ser.txd, 3 and rst's tree |
-| and reset (this RTL) | synthesis | +74.9 ps (u_seq: +79.0 ps) | u_des.sr (clk2) -> u_chk.count, 14 (u_seq.mph -> u_seq.rx_code, 15) | 0 | +315.0 ps (u_ser.txd -> txd) |
+| and reset (rst_w, not kept) | synthesis | +74.9 ps (u_seq: +79.0 ps) | u_des.sr (clk2) -> u_chk.count, 14 (u_seq.mph -> u_seq.rx_code, 15) | 0 | +315.0 ps (u_ser.txd -> txd) |
 | the same | placement | +85.8 ps (u_seq: +116.2 ps) | u_des.sr (clk2) -> u_chk.count, 8 to 11 (u_seq.run2, err, the margin trackers, 15 to 16) | 0 | +248.1 ps, u_ser.rst_w -> u_ser.t2, 3 |
 
 Before, the 30 worst endpoint families at synthesis were all in u_seq (-441 to -336 ps, 28 to 36 cells: tx_code,
