@@ -145,8 +145,11 @@ Not run: global routing, the final timing, the fast corner's setup. The flow's s
 (one thread) and its steps through placement 4.8 min more. The stages cost flops: the flow's synthesis maps 24,198
 cells, 3,336 um2, 3,770 flops (22,467 cells, 2,987 um2, 3,077 flops before), most of it the window stage's
 registers.
-Bench logic on this RTL (`signoff sim signoff/halswing.toml logic`, Icarus, model only, 6.3 min wall, 377 s CPU):
+Bench logic on the RTL with rst_w (`signoff sim signoff/halswing.toml logic`, Icarus, model only, 6.3 min wall, 377 s CPU):
 failures 0, cases 6, unknown outputs 0 of 644, known misses 3; the training case 7.537 us (7.45 before), the clock
 retry 7.462 us. Yosys (read_slang, as the flow reads it) maps every module; Verilator's lint (-Wall) gives the same four
 warnings as before the change, none on a line changed here (hs_deserialiser's slip index width, hs_prbs7_gen's order
 of assignments, two unused signals).
+On the RTL as committed (rst_w taken out: commit cf02738), the same bench (`signoff sim`, 7.3 min wall): failures 0,
+cases 6, unknown outputs 0 of 644, known misses 3; the training on tests/cases/params_tt.json (halswing.training,
+Icarus, model only) 7.557 us.
