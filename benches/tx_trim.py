@@ -101,7 +101,15 @@ def level_at(setup, code, start, vmid):
     runs = []
     for attempt in (1, 2):
         text, t_first = deck(setup, code, nsent, start, vmid)
-        lane.run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
+        try:
+            lane.run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
+        except RuntimeError as error:
+            # The deck again at the lane's 2 ps (this bench's step before 3 ps) if 3 ps stops on "Timestep too
+            # small" (an ASAP7 abort); 3 ps ran at tt, and was not tried at ss and ff before a CI run.
+            if "Timestep too small" not in str(error):
+                raise
+            text = text.replace(f" 0 {TMAX:.3g}\n", f" 0 {lane.TMAX:.3g}\n", 1)
+            lane.run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
         data = trim.read_table(setup.folder / f"tx_trim_{code}.dat", ["v(rxp)"])
         if abs(data["scale"][-1] - (t_first + nsent * UI)) > 1e-12:
             raise RuntimeError(f"code {code}: run {attempt} stopped at {data['scale'][-1]:.4g} s")

@@ -870,7 +870,11 @@ def flop_aperture(runner):
     lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
     lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
-    runner.run_many("flop_clock", [("flop_clock", lines, None)], minutes=5)
+    # 2 ps if 3 ps stops, as the vernier below: at ff with doubled wire loads the pre-run at 3 ps stopped on
+    # "Timestep too small" at 1.05 ns (node ckin) in a CI run of commit cf02738
+    tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
+    runner.run_many("flop_clock", [("flop_clock", lines, retry)], minutes=5)
     ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
     d_delay = data_delay(ckd["time"], ckd["v(d0)"], vdd, t_first)
     try:
