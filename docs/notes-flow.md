@@ -1,0 +1,86 @@
+# Notes: the logic's flow (the kit's stock OpenROAD flow on asap7)
+
+The logic (rtl/, top module halswing_top; docs/notes-logic.md) goes through the stock OpenROAD flow (ORFS, under
+`$FLOW_HOME`) by one short script, `scripts/flow.sh`, which runs the stock Makefile to its last step (6_final: the
+routed database, its GDS and the final reports) with `flow/config.mk` as its design configuration:
+
+    make flow                          # scripts/flow.sh build/flow, FLOW_THREADS (default 2) as NUM_CORES
+    signoff sim signoff/halswing.toml flow --out build/signoff/flow     # bench flow: the flow in its own folder
+    make layout-png                    # docs/layout.png from make flow's GDS (KLayout through $PYTHON_EXE)
+
+No step of the flow is the project's own. Three short Tcl files hook into stock steps through the flow's own
+variables: `flow/post_cts.tcl` (POST_CTS_TCL: the SDC read again once the tree is built, then the stock repair and
+legalisation), `flow/corner_reports.tcl` (POST_FINAL_REPORT_TCL: one timing report a corner and a check at the end
+of the final step) and the SDC, `flow/halswing_top.sdc`. Outputs stay in build/ and are never committed.
+
+## Settings and why
+
+| setting | value | why |
+|---|---|---|
+| CORNER | WC | synthesis maps onto the slow Liberty (SS, 0.63 V, 100 C); the flow's default is the fast one |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | placement, repair and the final timing see both ends (FF: 0.77 V, 25 C) |
+| ASAP7_USE_VT | SLVT | with RVT the placed logic missed 1 GHz by 601 ps at the slow corner (below) |
+| CORE_UTILIZATION, PLACE_DENSITY | 65 %, 0.72 | about 3,000 um2 of cells; at 50 % / 0.60 the repaired slack was 10 ps worse (below) |
+| REMOVE_ABC_BUFFERS | 1 | the floorplan step's sizing-only repair ran 9 minutes on unbuffered nets without moving the worst slack |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the clocks' mean arrival, which needs the tree: the SDC is read again after it, then the same stock repair runs |
+| HOLD_SLACK_MARGIN | 20 (ps) | hold repaired 20 ps beyond zero at both corners, for what routing and extraction add |
+| DETAILED_ROUTE_ARGS | the stock arguments and -no_pin_access | detailed routing takes the access points that the global route step stored instead of computing them again (about 9 minutes at 2 threads) |
+| SKIP_REPORT_METRICS | 1 | the stock reports of each step cost about 50 s of timing a step; the bench reads only the final step's per-corner reports |
+| POST_FINAL_REPORT_TCL | flow/corner_reports.tcl | report_checks at each corner of CORNERS (the stock final report gives the worst over both corners only) |
+
+Everything else is the platform's default: the PDN (M1, M2, M5, M6), routing on M2 to M7, timing- and
+routability-driven global placement, the flow's antenna repair and fill.
+
+## The SDC (ps, fF)
+- clk 1000 ps and clk2 500 ps, both from their ports, edges at 0; clk2's rising edges fall on both of clk's, so
+  the two are one family and every crossing is timed (clk2 to clk: 500 ps).
+- Clock uncertainty 20 ps setup, 10 ps hold (jitter, and the skew between the two clock ports' sources).
+- The specification's 5 % derate: `set_timing_derate -late 1.05` and `-early 0.95`, cells and nets, clock and data.
+- Ports: inputs driven by BUFx4 (SLVT), 5 fF on every output; 20 % of the port's clock period outside at most and
+  none at least, counted from the clock's mean arrival at the registers (`source /opt/signoff/sdc.tcl`,
+  `at_mean_arrival`: `-clock CLK` before the tree, `-reference_pin` of the register nearest the mean after it).
+  rxd and txd are on clk2, the rest on clk.
+- ck_mon (the received clock level, asynchronous): `set_max_delay 500 -ignore_clock_latency` to the synchroniser's
+  first flop and no hold check.
+
+## Cell count
+- Yosys on rtl/ (read_slang, synth -top halswing_top, generic cells): 21,465 cells, 3,077 flops. By module (the
+  same with --keep-hierarchy): hs_sequencer 14,157 (1,804 flops), hs_regs 2,801 (181 flops, most of the rest its
+  read multiplexer), the sixteen hs_lane 236 each (3,776), the 36 hs_therm 19 each (684).
+- The flow's synthesis (SLVT, slow Liberty): 22,467 cells, 2,987 um2; after the tree, hold repair and the
+  global route step's repair about 25,000 instances (2,331 hold buffers in the scratch run below).
+- Where the logic is large for what it does: the sequencer keeps for each of its 18 lines, in parallel, three
+  window trackers (the plain window and DTX2's two margin levels, each a compare of two 4-bit differences, a
+  select, a midpoint adder and the kept code) and RXC's receiver window, all updated in the same word clock
+  although the lines step in lockstep on one shared code and a code's check lasts tens of words: one tracker
+  shared in turn over the lines (a line a word clock) would do the same work. Those trackers are also the longest
+  full-word-clock paths (about 30 cells, 1,571 ps on RVT at the slow corner).
+
+## Runs, slacks and violations
+All figures are the logic's flow (OpenROAD 26Q2, Yosys 0.69, ORFS as installed), the design and constraints of
+the run's commit unless a line says scratch. A "stopped" run was ended before its last step, when its repair no
+longer moved the worst slack.
+
+- Scratch, the logic before its pipeline stages (docs/notes-logic.md, "Pipeline"), RVT cells: the placed logic
+  missed the word clock by about 600 ps at the slow corner (the sequencer's window trackers, about 30 cells deep).
+- Scratch, the same logic on SLVT cells, 2 threads: after the tree the repair held the worst setup slack at -16 to
+  -28 ps on about 1,200 endpoints (u_seq); with the deserialiser's lvl registered, the global route step's repair
+  ran 27 minutes (1,642 CPU-s) and still ended at -12 ps on 384 endpoints. Stopped in detailed routing.
+- Scratch, the pipelined logic (with the serialisers' rst_w, taken out since), 4 threads: no setup violation
+  before the global route step's repair; hold at 107 endpoints repaired with 155 buffers to +20.0 ps. Stopped in
+  detailed routing (the machine was needed for CI).
+- CI's run: see the datasheet (docs/datasheet.md), whose table names that run: its five flow rows are the bench
+  flow's figures from the routed layout of that run.
+
+## Times
+Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
+while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
+placement 2:05), the tree 1:35, global routing 9:14 (of which the pin access that detailed routing then reuses
+7:12, at about 3.6 cores), detailed routing not finished (stopped). So the flow takes about 25 minutes at 4 threads
+beside other work, and CI runs it twice (the rows, then the layout fault on a patched copy): alone it takes more than
+the 30 minutes CI aims at. The figure for CI's run is in its closing record and the README.
+
+## Not run
+- The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
+  are read from the flow's own reports. The flow's `make lvs` fails as installed (not run).
+- The flow at 4 threads through the whole flow: see Times for what was measured.
