@@ -61,38 +61,50 @@ Run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an 
 | flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
 
 ### The run
-The run named above took 41.3 minutes on 8 cores (over the 30 aimed at) and ended SIGNOFF FAIL: bench rx_trim stopped at ff
-(seed 28's DC sweep at code 4 converged on nonsense), so its three rows have no figure in it and the rx_trim fault
-could not be judged; the other two faults were caught.
-Commit 20259bd gives each seed a 1e12 ohm shunt on every node and a larger one only when a sweep leaves the rails;
-with it rx_trim ran at tt / ss / ff through `signoff sim` (transistors): after the trim every seed within -3.7 to
-+0.2 / -5.9 to +0.6 / -3.0 to +0.2 mV of vmid (rx_trim_offset, limit +-15), 30 seeds each, pre-trim offsets -4.9 to
-+4.9 / +2.7 to +12.7 / -7.9 to +1.8 mV; on a copy with the rx_trim fault's patch, rx_trim_offset missed at tt and ss
-(6 and 8 seeds outside, down to -17.2 and -17.8 mV), so the fault is caught. No whole `.ci/run` ran after 5f2fd64.
+The table's figures come from the rows of CI's `.ci/run` on a clean clone of commit 39091ea with shared/ beside it
+and an empty HOME, on 2026-12-20, started at 03:00 UTC (its spec/values.csv through `scripts/datasheet.py`, which
+also made docs/datasheet.md). Its fault phase (the four faults, the layout fault rerunning the whole flow on a
+patched copy) had not ended when this was written, so the verdict and the faults of that run are not given here;
+the two earlier starts of the same CI that day were stopped (07494c9: the training on the model stopped at once on
+the serialisers' unknown first frames; cf02738: the flop's clock pre-run stopped at ff with doubled wires), both
+mended (docs/failures.md). CI's time: the rows alone took FLOWEND minutes, because signoff ran the corner benches first
+and started bench flow only once one of its eight jobs ended (about 20 minutes in), and the layout fault runs the
+flow once more; CI in this form takes about an hour on 8 cores, over the 30 minutes it aims at (docs/notes-flow.md).
+
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
-the floorplan's wire loads (no layout exists); "model" is halswing/model.py on block figures that the same bench
-simulated at that corner; "logic" is the RTL in Icarus. The lane (bench lane): the 383 checked bits (255 PRBS7, 64
-ones, 64 zeros) at 8 Gb/s, run as two segments side by side (checked bits 0-191 and 192-382; at ff, whose lane takes
-a 2 ps step, three: 0-127, 128-255, 256-382; each with the 16 bits that come before it as its preamble and 12 tail
-bits, their eyes pooled and their errors summed), both neighbours driven with their own PRBS7, every line started at
-the settled level that the block simulations measured at its code, at the codes that the logic found on the model
-for bit 0 and its clock (tx / rx: tt 8 / 7, clock 7 / 5; ss 8 / 3, clock 8 / 3; ff 7 / 6, clock 6 / 7; with doubled
-wires tt 7 / 5, clock 7 / 5; ss 8 / 4, clock 6 / 3, where the training ended with its fail flag; ff 7 / 7, clock 6 /
-7). A short run proves no low error rate: the lane checks 383 bits a corner; the model's long runs sent 10^5 bits of
-PRBS7 through each of the 16 bits at every corner (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise
-and jitter below).
+the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
+same bench simulated at that corner; "logic" is the RTL in Icarus; the flow's rows are the kit's stock OpenROAD flow
+on the logic, routed. The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s in one
+run a corner and wire scale, after a 16-bit preamble, both neighbours driven with their own PRBS7, every line
+started at the settled level that the block simulations measured at its code, at the codes that the logic found on
+the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 7, 7 / 5; ss 8 / 3, 8 / 3; ff 7 / 6, 6 / 7; with
+doubled wires tt 7 / 5, 7 / 5; ss 8 / 5, 7 / 3; ff 7 / 7, 6 / 7). A short run proves no low error rate: the lane
+checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
+(1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
+
+Where the flops sample (bench lane, transistors, the same run; ck's high time mean (least to most) of 250 ps, then
+each flop's least time from the data's last crossing to its sampling edge / from it to the next crossing):
+
+| place | ck high (ps) | ck flop (ps) | ckb flop (ps) |
+|---|---|---|---|
+| tt | 115.4 (109.7 to 121.3) | 65.3 / 44.7 | 55.8 / 53.3 |
+| ss | 125.2 (112.1 to 139.0) | 49.0 / 35.2 | 48.7 / 36.2 |
+| ff | 121.0 (117.4 to 125.0) | 61.6 / 52.3 | 57.6 / 54.5 |
+| tt, wires x2 | 126.8 (119.5 to 134.1) | 63.5 / 48.1 | 63.2 / 46.8 |
+| ss, wires x2 | 101.9 (82.7 to 119.7) | 4.2 / 7.7 | 26.3 / 29.3 |
+| ff, wires x2 | 126.1 (122.7 to 129.7) | 59.5 / 50.7 | 59.4 / 48.2 |
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
-sample 675 / 786 / 612 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096, against
-0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition density (from the
-channel's capacitance); bump eye at the receiver's threshold 0.938 UI / 54.0 mV at tt; the model's noise 0.190 /
-0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.069 / 0.289 / 0.039 ps rms, the flop's
-aperture 6.0 / 7.6 / 4.5 ps (tt / ss / ff, block simulations).
+sample 675 / 785 / 612 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096 (0.0405 with doubled
+wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition
+density (from the channel's capacitance); bump eye at the receiver's threshold 0.939 UI / 54.1 mV at tt; the
+model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.068 / 0.327 / 0.040 ps
+rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
 Not met (signoff/pending has each with its figure, what was tried and why): at ss the model's flop-input eye is
-22.8 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled the logic's training
-on the model ends with its fail flag and no bit comes through (prbs_wire2x, prbs_bits_wire2x, eye_width_wire2x);
-the logic's flow (five rows) and the layout fault are not built. The stretch rows: energy is met (0.031 against 0.3
+22.7 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled 2 of 383 bits are
+wrong and the flop-input eye is 0.450 UI: the forwarded clock is not centred on its own line (ck high 82.7 to 119.7
+ps, the ck flop sampling 4.2 ps after the data's last crossing). The stretch rows: energy is met (0.031 against 0.3
 pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ### How the rows move with every wire load doubled
