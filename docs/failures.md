@@ -458,6 +458,13 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   transmitter node), the lane at 3.5 ps at tt (one whole segment: the eye 0.001 UI wider, the bump's first level 0.7
   mV lower, 7 % less CPU: too little for a step no other corner has run).
 
+- CI's whole run with the flow in it (`.ci/run` on a clean clone of 39091ea, 8 cores, started 03:00 UTC): signoff
+  started the benches that run at corners first, eight jobs at once (six lane runs, three of model, tx_trim and
+  rx_trim), and bench flow, though listed first, only when one of them ended, about 20 minutes in; the flow then took
+  about half an hour beside them, and the layout fault runs it again. So CI takes about an hour, against the 30
+  minutes it aims at. Not fixed: the flow's own time (pin access alone about 7 minutes at 4 threads) is more than
+  the fault phase can hide, whatever the ngspice benches take.
+
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
 transistors); runs in build/, their folders named in the flow's notes.
