@@ -61,15 +61,17 @@ Run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an 
 | flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
 
 ### The run
-The table's figures come from the rows of CI's `.ci/run` on a clean clone of commit 39091ea with shared/ beside it
-and an empty HOME, on 2026-12-20, started at 03:00 UTC (its spec/values.csv through `scripts/datasheet.py`, which
-also made docs/datasheet.md). Its fault phase (the four faults, the layout fault rerunning the whole flow on a
-patched copy) had not ended when this was written, so the verdict and the faults of that run are not given here;
-the two earlier starts of the same CI that day were stopped (07494c9: the training on the model stopped at once on
-the serialisers' unknown first frames; cf02738: the flop's clock pre-run stopped at ff with doubled wires), both
-mended (docs/failures.md). CI's time: the rows alone took FLOWEND minutes, because signoff ran the corner benches first
-and started bench flow only once one of its eight jobs ended (about 20 minutes in), and the layout fault runs the
-flow once more; CI in this form takes about an hour on 8 cores, over the 30 minutes it aims at (docs/notes-flow.md).
+The table above is still that of the run its "Run:" line names (5f2fd64): its flow rows print "-" because the flow
+was not built then. The figures below come from the rows of CI's `.ci/run` on a clean clone of commit 39091ea with
+shared/ beside it and an empty HOME, started on 2026-12-20 at 03:00 UTC, read from its bench logs: its bench flow
+and its fault phase (the layout fault reruns the whole flow on a patched copy) had not ended when this was written,
+so that run's spec/values.csv, flow figures, faults and verdict are not here, nor a table or a datasheet from it
+(docs/datasheet.md is still its generator's first output, from a `signoff sim` run of bench model at tt alone, which
+it names). Two earlier starts of the same CI that day were stopped and mended (07494c9: the training on the model
+stopped at once on the serialisers' unknown first frames; cf02738: the flop's clock pre-run stopped at ff with
+doubled wires; docs/failures.md). CI's time: signoff ran the corner benches first and started bench flow only when
+one of its eight jobs ended (about 20 minutes in); the flow then takes about half an hour, and the layout fault runs
+it once more, so CI in this form takes about an hour on 8 cores, over the 30 minutes it aims at (docs/failures.md).
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
@@ -109,7 +111,7 @@ pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ### How the rows move with every wire load doubled
 
-`scripts/wire_moves.py` made these two tables from the same run (its spec/values.csv, and bench lane's printed
+`scripts/wire_moves.py` made these two tables from the run of 5f2fd64 that the table of results names (its spec/values.csv, and bench lane's printed
 figures at wire_scale 2 for the model rows, which have no row of their own there; bench lane does not make the
 statistical eye or the transmitter window, so those print "-", as does the training's time where it stopped).
 
