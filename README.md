@@ -71,7 +71,8 @@ it names). Two earlier starts of the same CI that day were stopped and mended (0
 stopped at once on the serialisers' unknown first frames; cf02738: the flop's clock pre-run stopped at ff with
 doubled wires; docs/failures.md). CI's time: signoff ran the corner benches first and started bench flow only when
 one of its eight jobs ended (about 20 minutes in); the flow then takes about half an hour, and the layout fault runs
-it once more, so CI in this form takes about an hour on 8 cores, over the 30 minutes it aims at (docs/failures.md).
+it once more, so CI in that form takes about an hour or more on 8 cores, over the 30 minutes it aims at; since then
+.ci/run gives signoff twice the cores' jobs, so that the flow starts at once (not yet run as a whole; docs/failures.md).
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the

@@ -462,7 +462,8 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   started the benches that run at corners first, eight jobs at once (six lane runs, three of model, tx_trim and
   rx_trim), and bench flow, though listed first, only when one of them ended, about 20 minutes in; the flow then took
   about half an hour beside them, and the layout fault runs it again. So CI takes about an hour, against the 30
-  minutes it aims at. Not fixed: the flow's own time (pin access alone about 7 minutes at 4 threads) is more than
+  minutes it aims at. Mended in part (commit 7503b59, not yet run as a whole CI): signoff's -j at twice the cores,
+  so that bench flow starts at once while the pool still bounds the simulators, and the flow at 6 threads. Not fixed: the flow's own time (pin access alone about 7 minutes at 4 threads) is more than
   the fault phase can hide, whatever the ngspice benches take.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
