@@ -144,16 +144,17 @@
 //                 registered from that word (every step with checks: DTX1, CTX, DTX2, RXC). Cuts the path from
 //                 the checkers' counts through the early end and the margin phases' pick to every register of the
 //                 step. Adds one word clock a check (the time-outs count it: JT).
-//   window stage  ext*_r, midc*_r, midk*_r: each tracker's compare of the present run with the kept window and
-//                 both windows' middles, registered while the code is checked (their inputs hold from a code's
-//                 start to its judgement); the judgement only picks with the pass. Cuts the subtract, compare,
-//                 add and round behind the pass. Adds no cycle.
+//   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC) visits the lines in turn after each
+//                 judgement, in three stages (read, extend the run and the window, after the last code the kept
+//                 code): the judgement only hands over the code and the passes. The walk ends WK = 21 word clocks
+//                 after the judgement, inside the next code's check; after a step's last code the step waits for
+//                 it (fin_w): WK word clocks a step, four steps.
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).
 //   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
 //                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
 //                 reading, inside RX_WAIT), and rst for the clk2 flops in hs_serialiser (no change after reset).
 // A check costs one word clock more than before; training's time grows by one word clock a check (DTX1 13 a
-// try, CTX 13, DTX2 13 to 65, RXC 13).
+// try, CTX 13, DTX2 13 to 65, RXC 13), and by WK = 21 word clocks at the end of DTX1, CTX, DTX2 and RXC.
 //
 // Start codes (parameters): TX_START = 8 for every transmitter (data and clock), the reset value of their codes and
 // the code a line with no passing code falls back to. It is the code whose settled level lies nearest mid-supply
@@ -223,11 +224,13 @@ module hs_sequencer #(
                            S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8;
     // A check's cycles past its last counted word: the cycle at cyc == T_EVAL and the judge stage's cycle (below).
     localparam int JT     = 2;
+    localparam int WKB    = 21;   // the window walk's word clocks after a sweep's last judgement (WK below)
+    // The steps' bounds; each sweep's also holds the window walk after its last code (WK, below).
     localparam int LIM_RX = 13 * RX_WAIT + 4;
-    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + JT + 4 * (MWAIT + SYNC + CHECK_D + JT)) + 4;  // DTX2
-    localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + JT) + 4;   // DTX1 with every retry
-    localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + 4;
-    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + 4;   // RXC
+    localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + JT + 4 * (MWAIT + SYNC + CHECK_D + JT)) + WKB + 4;  // DTX2
+    localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + JT) + WKB + 4;   // DTX1 with every retry
+    localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
+    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;   // RXC
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
@@ -272,10 +275,16 @@ module hs_sequencer #(
     logic [3:0]  cur;
     logic [17:0] found, have, in_run;
     logic [17:0][3:0] run_start;
+    // the windows of levels 2 and 3 and of RXC, and their present runs (level 1's: have, in_run, run_start,
+    // win_lo, win_hi above and in the ports)
+    logic [15:0][3:0] w2_lo, w2_hi, rs2, w3_lo, w3_hi, rs3, rw_rs;
+    logic [15:0]      have2, run2, have3, run3, rw_run;
+    logic        fin_w;   // the step's last code is judged; the step waits for the window walk
 
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
     logic [2:0]  mph;
-    logic [17:0] alive, ok1, ok2;      // passed every check of the present code so far; level 1, 2 results
+    logic [17:0] alive, ok1;           // passed every check of the present code so far; level 1 results
+    logic [15:0] ok2;                  // the data lines' level 2 results
     logic [15:0] t_eval, t_clr, t_eval_nx, t_clr_nx;
     logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
     assign short_wait = (mph != 3'd0) || (state == S_RXC && cur != 4'd0);
@@ -323,7 +332,7 @@ module hs_sequencer #(
     // next check starts afresh.
     logic [17:0] q_r;
     logic        hit_r, gt_r;
-    assign ph_eval   = chk_step && (hit_r || (gt_r && all_failed));
+    assign ph_eval   = chk_step && !fin_w && (hit_r || (gt_r && all_failed));
     assign ph_next   = ph_eval && more;    // the same code's next check
     assign tx_eval   = ph_eval && !more;   // the code's last check: on to the next code (RXC: receiver code)
     assign all_aligned = &aligned;
@@ -404,107 +413,151 @@ module hs_sequencer #(
         end
     end
 
-    // window tracking: the run of passing codes that the present code extends or ends
-    logic [17:0][3:0] nlo, nhi, rstart;
-    logic [17:0]      nhave;
-    logic [17:0][3:0] mid;
-    logic [17:0]      p1, lev2, lev3;
+    // The passes that a code's judgement hands to the window walk: the code's check at rx (level 1), also at rx-1 and
+    // rx+1 (level 2), also at rx-2 and rx+2 (level 3); in RXC the receiver code's check (q_r).
+    logic [17:0] p1, nhave;
+    logic [15:0] lev2, lev3;
+    logic [15:0] n2have, n3have, nrw_found;
     always_comb begin
         p1   = (mph == 3'd0) ? q_r : ok1;                                 // the code's check at rx
-        lev2 = (mph == 3'd2) ? q_r : (mph > 3'd2) ? ok2 : 18'h0;          // and at rx-1, rx+1
-        lev3 = (mph == 3'd4) ? q_r : 18'h0;                               // and at rx-2, rx+2
-    end
-    // Window stage: whether the run that the present code would extend (rstart..cur) is wider than the window
-    // kept so far (or none is kept), and the middles of both, are registered a cycle ahead of the judgement
-    // (ext1_r, midc1_r, midk1_r). Their inputs (cur, the run's start, the window, have) change only on a
-    // judgement, a retry or a step change, each of which restarts cyc, and a judgement comes at least T_CLR_M
-    // cycles later, so at every judgement these registers hold the values of the present code: the judgement
-    // only picks between them with the code's pass. The same for levels 2 and 3 and for RXC below.
-    logic [17:0]      ext1_r;
-    logic [17:0][3:0] midc1_r, midk1_r;
-    logic [17:0]      upd1;
-    always_comb begin
-        for (int i = 0; i < 18; i++) rstart[i] = in_run[i] ? run_start[i] : cur;
-    end
-    always_ff @(posedge clk) begin
-        for (int i = 0; i < 18; i++) begin
-            ext1_r[i]  <= !have[i] || (cur - rstart[i]) > (win_hi[i] - win_lo[i]);
-            midc1_r[i] <= mid_near6(rstart[i], cur);
-            midk1_r[i] <= mid_near6(win_lo[i], win_hi[i]);
-        end
-    end
-    always_comb begin
-        for (int i = 0; i < 18; i++) begin
-            upd1[i]  = p1[i] && ext1_r[i];                 // the present run becomes the widest
-            nlo[i]   = upd1[i] ? rstart[i] : win_lo[i];
-            nhi[i]   = upd1[i] ? cur : win_hi[i];
-            nhave[i] = have[i] | p1[i];
-            mid[i]   = upd1[i] ? midc1_r[i] : midk1_r[i];  // the middle; of two middle codes the one nearer code 6
-        end
+        lev2 = (mph == 3'd2) ? q_r[15:0] : (mph > 3'd2) ? ok2 : 16'h0;   // and at rx-1, rx+1
+        lev3 = (mph == 3'd4) ? q_r[15:0] : 16'h0;                             // and at rx-2, rx+2
+        // whether a line has a window once this code is counted (the walk of the code before has ended)
+        nhave     = have | p1;
+        n2have    = have2 | lev2;
+        n3have    = have3 | lev3;
+        nrw_found = rw_found | q_r[15:0];
     end
 
-    // DTX2's windows at margin levels 2 (error-free at rx-1, rx, rx+1) and 3 (also at rx-2, rx+2), as above
-    logic [15:0][3:0] w2_lo, w2_hi, rs2, n2lo, n2hi, rst2, mid2, w3_lo, w3_hi, rs3, n3lo, n3hi, rst3, mid3;
-    logic [15:0]      have2, run2, n2have, have3, run3, n3have;
-    // (their window stage: ext2_r, midc2_r, midk2_r and ext3_r, midc3_r, midk3_r, as for level 1 above)
-    logic [15:0]      ext2_r, ext3_r, upd2, upd3;
-    logic [15:0][3:0] midc2_r, midk2_r, midc3_r, midk3_r;
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            rst2[i] = run2[i] ? rs2[i] : cur;
-            rst3[i] = run3[i] ? rs3[i] : cur;
+    // Window walk. Each line keeps the widest run of passing codes of the sweep so far (the first such run on a
+    // tie): at level 1 (lines 0..17, DTX1, CTX, DTX2), at levels 2 and 3 (data lines, DTX2) and the receiver
+    // window (data lines, RXC). A code's judgement extends or ends each line's present run, and a run wider than
+    // the window kept becomes the window. The lines step in lockstep on one code and a code's check lasts at least
+    // T_CLR_M + 2 = 20 word clocks, so one tracker a kind serves every line in turn: the judgement hands it the
+    // code and each line's pass (wk_*), and the walk visits line j at wk_j = j, in three stages a word clock
+    // apart: A reads the line's run and window, B computes the run's extension and the window and writes them
+    // back, C (after the sweep's last code) writes the kept code, the middle of the window (of two middle codes:
+    // the one nearer code 6 at level 1, the upper at levels 2 and 3, the lower in RXC; see the header). The walk
+    // ends WK word clocks after the judgement, before the next code's; the step waits for it after its last code
+    // (fin_w). One tracker a kind in place of one a line and kind: the 66 trackers were about three quarters of
+    // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
+    localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
+    logic        wk_on, wk_last;
+    logic [4:0]  wk_j;
+    logic [3:0]  wk_code;
+    logic [17:0] wk_p1, wk_m1;
+    logic [15:0] wk_p2, wk_p3, wk_pr, wk_m23, wk_mr;
+    logic [17:0] retry_lines;
+    logic [4:0]  wk_i;   // the line that stage A reads (0 past the last line)
+    logic [3:0]  wk_k;   // its index among the data lines
+    assign wk_i = (wk_j < 5'd18) ? wk_j : 5'd0;
+    assign wk_k = wk_i[3:0];
+    // stage A: the line's present run (in_run, its start rs) and its window (have, lo..hi) at each kind
+    logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr;
+    logic [4:0]  a_j;
+    logic [3:0]  a_rs1, a_lo1, a_hi1, a_rs2, a_lo2, a_hi2, a_rs3, a_lo3, a_hi3, a_rsr, a_lor, a_hir;
+    // stage B's results: the run and window after the code
+    logic        b_v, b_e1, b_e2, b_er, b_h1, b_h2, b_h3, b_hr;
+    logic [4:0]  b_j;
+    logic [3:0]  b_lo1, b_hi1, b_lo2, b_hi2, b_lo3, b_hi3, b_lor, b_hir;
+    logic        u_in1, u_h1, u_in2, u_h2, u_in3, u_h3, u_inr, u_hr;
+    logic [3:0]  u_rs1, u_lo1, u_hi1, u_rs2, u_lo2, u_hi2, u_rs3, u_lo3, u_hi3, u_rsr, u_lor, u_hir;
+
+    // one tracker: the run that code extends (its start rs, or the code itself), and the window after the code
+    task automatic track(input logic b, input logic in_run_i, input logic [3:0] rs_i, input logic have_i,
+                         input logic [3:0] lo_i, input logic [3:0] hi_i, input logic [3:0] code,
+                         output logic in_run_o, output logic [3:0] rs_o, output logic have_o,
+                         output logic [3:0] lo_o, output logic [3:0] hi_o);
+        logic [3:0] rstart;
+        logic       upd;
+        rstart   = in_run_i ? rs_i : code;
+        upd      = b && (!have_i || (code - rstart) > (hi_i - lo_i));   // the present run becomes the widest
+        in_run_o = b;
+        rs_o     = rstart;
+        have_o   = have_i | b;
+        lo_o     = upd ? rstart : lo_i;
+        hi_o     = upd ? code : hi_i;
+    endtask
+
+    always_ff @(posedge clk) begin
+        if (rst || adv) begin
+            wk_on <= 1'b0;
+            wk_j  <= '0;
+        end else if (tx_eval) begin
+            wk_on   <= 1'b1;
+            wk_j    <= '0;
+            wk_code <= cur;
+            wk_last <= (cur == 4'd12);
+            wk_p1   <= p1;
+            wk_p2   <= lev2;
+            wk_p3   <= lev3;
+            wk_pr   <= q_r[15:0];
+            wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
+            wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
+            wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
+        end else if (wk_on) begin
+            wk_j <= wk_j + 5'd1;
+            if (wk_j == 5'(WK - 2)) wk_on <= 1'b0;
         end
+    end
+    // stage A
+    always_ff @(posedge clk) begin
+        a_v  <= !(rst || adv) && wk_on && (wk_j < 5'd18);
+        a_j  <= wk_i;
+        a_e1 <= (wk_j < 5'd18) && wk_m1[wk_i];
+        a_b1 <= wk_p1[wk_i];
+        a_in1 <= in_run[wk_i];
+        a_rs1 <= run_start[wk_i];
+        a_h1  <= have[wk_i];
+        a_lo1 <= win_lo[wk_i];
+        a_hi1 <= win_hi[wk_i];
+        a_e2  <= (wk_j < 5'd16) && wk_m23[wk_k];
+        a_b2  <= wk_p2[wk_k];
+        a_in2 <= run2[wk_k];
+        a_rs2 <= rs2[wk_k];
+        a_h2  <= have2[wk_k];
+        a_lo2 <= w2_lo[wk_k];
+        a_hi2 <= w2_hi[wk_k];
+        a_b3  <= wk_p3[wk_k];
+        a_in3 <= run3[wk_k];
+        a_rs3 <= rs3[wk_k];
+        a_h3  <= have3[wk_k];
+        a_lo3 <= w3_lo[wk_k];
+        a_hi3 <= w3_hi[wk_k];
+        a_er  <= (wk_j < 5'd16) && wk_mr[wk_k];
+        a_br  <= wk_pr[wk_k];
+        a_inr <= rw_run[wk_k];
+        a_rsr <= rw_rs[wk_k];
+        a_hr  <= rw_found[wk_k];
+        a_lor <= rw_lo[wk_k];
+        a_hir <= rw_hi[wk_k];
+    end
+    // stage B (its write-back is in the per-line state below)
+    always_comb begin
+        track(a_b1, a_in1, a_rs1, a_h1, a_lo1, a_hi1, wk_code, u_in1, u_rs1, u_h1, u_lo1, u_hi1);
+        track(a_b2, a_in2, a_rs2, a_h2, a_lo2, a_hi2, wk_code, u_in2, u_rs2, u_h2, u_lo2, u_hi2);
+        track(a_b3, a_in3, a_rs3, a_h3, a_lo3, a_hi3, wk_code, u_in3, u_rs3, u_h3, u_lo3, u_hi3);
+        track(a_br, a_inr, a_rsr, a_hr, a_lor, a_hir, wk_code, u_inr, u_rsr, u_hr, u_lor, u_hir);
     end
     always_ff @(posedge clk) begin
-        for (int i = 0; i < 16; i++) begin
-            ext2_r[i]  <= !have2[i] || (cur - rst2[i]) > (w2_hi[i] - w2_lo[i]);
-            midc2_r[i] <= mid_upper(rst2[i], cur);         // of two middle codes the upper (see the header)
-            midk2_r[i] <= mid_upper(w2_lo[i], w2_hi[i]);
-            ext3_r[i]  <= !have3[i] || (cur - rst3[i]) > (w3_hi[i] - w3_lo[i]);
-            midc3_r[i] <= mid_upper(rst3[i], cur);
-            midk3_r[i] <= mid_upper(w3_lo[i], w3_hi[i]);
-        end
+        b_v   <= !(rst || adv) && a_v && wk_last;   // stage C acts after the sweep's last code only
+        b_j   <= a_j;
+        b_e1  <= a_e1;
+        b_e2  <= a_e2;
+        b_er  <= a_er;
+        b_h1  <= u_h1;
+        b_lo1 <= u_lo1;
+        b_hi1 <= u_hi1;
+        b_h2  <= u_h2;
+        b_lo2 <= u_lo2;
+        b_hi2 <= u_hi2;
+        b_h3  <= u_h3;
+        b_lo3 <= u_lo3;
+        b_hi3 <= u_hi3;
+        b_hr  <= u_hr;
+        b_lor <= u_lor;
+        b_hir <= u_hir;
     end
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            upd2[i]   = lev2[i] && ext2_r[i];
-            n2lo[i]   = upd2[i] ? rst2[i] : w2_lo[i];
-            n2hi[i]   = upd2[i] ? cur : w2_hi[i];
-            n2have[i] = have2[i] | lev2[i];
-            mid2[i]   = upd2[i] ? midc2_r[i] : midk2_r[i];
-            upd3[i]   = lev3[i] && ext3_r[i];
-            n3lo[i]   = upd3[i] ? rst3[i] : w3_lo[i];
-            n3hi[i]   = upd3[i] ? cur : w3_hi[i];
-            n3have[i] = have3[i] | lev3[i];
-            mid3[i]   = upd3[i] ? midc3_r[i] : midk3_r[i];
-        end
-    end
-
-    // RXC's receiver windows (data lines, one shared receiver code): the widest run of error-free codes, the first
-    // on a tie, and its middle, of two middle codes the lower one (see the header)
-    // (its window stage: extr_r, midcr_r, midkr_r, as for DTX's level 1 above; the pass is the judge stage's q_r)
-    logic [15:0][3:0] rw_rs, nrw_lo, nrw_hi, rrs, rmid, midcr_r, midkr_r;
-    logic [15:0]      rw_run, nrw_found, extr_r, updr;
-    always_comb begin
-        for (int i = 0; i < 16; i++) rrs[i] = rw_run[i] ? rw_rs[i] : cur;
-    end
-    always_ff @(posedge clk) begin
-        for (int i = 0; i < 16; i++) begin
-            extr_r[i]  <= !rw_found[i] || (cur - rrs[i]) > (rw_hi[i] - rw_lo[i]);
-            midcr_r[i] <= mid_lower(rrs[i], cur);          // of two middle codes the lower
-            midkr_r[i] <= mid_lower(rw_lo[i], rw_hi[i]);
-        end
-    end
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            updr[i]      = q_r[i] && extr_r[i];
-            nrw_lo[i]    = updr[i] ? rrs[i] : rw_lo[i];
-            nrw_hi[i]    = updr[i] ? cur : rw_hi[i];
-            nrw_found[i] = rw_found[i] | q_r[i];
-            rmid[i]      = updr[i] ? midcr_r[i] : midkr_r[i];
-        end
-    end
-
     // DTX1's end of a sweep: a group still sweeping retries when none of its bits passed and tries remain
     logic [1:0] retry;
     always_comb begin
@@ -512,6 +565,11 @@ module hs_sequencer #(
             retry[g] = (state == S_DTX1) && tx_eval && (cur == 4'd12) && grp_on[g] &&
                        !(|nhave[8*g +: 8]) && (ck_try[g] < 4'(CK_TRIES - 1));
     end
+    assign retry_lines = {2'b00, {8{retry[1]}}, {8{retry[0]}}};
+    // the step's last code is judged (a DTX1 sweep that a group retries is not its last): the step then waits for
+    // the window walk to write the kept codes (fin_w)
+    logic step_end;
+    assign step_end = tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry));
 
     // next step
     always_comb begin
@@ -520,10 +578,10 @@ module hs_sequencer #(
             S_IDLE:  if (start) nstate = S_CRX;
             S_CRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DRX;
             S_DRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DTX1;
-            S_DTX1:  if (tx_eval && cur == 4'd12 && !(|retry)) nstate = S_CTX;
-            S_CTX:   if (tx_eval && cur == 4'd12) nstate = S_DTX2;
-            S_DTX2:  if (tx_eval && cur == 4'd12) nstate = S_RXC;
-            S_RXC:   if (tx_eval && cur == 4'd12) nstate = S_ALIGN;
+            S_DTX1:  if (fin_w && !wk_on) nstate = S_CTX;
+            S_CTX:   if (fin_w && !wk_on) nstate = S_DTX2;
+            S_DTX2:  if (fin_w && !wk_on) nstate = S_RXC;
+            S_RXC:   if (fin_w && !wk_on) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
             default: nstate = S_IDLE;   // S_FIN
         endcase
@@ -538,6 +596,7 @@ module hs_sequencer #(
             cyc          <= '0;
             wd           <= '0;
             cur          <= '0;
+            fin_w        <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -547,6 +606,8 @@ module hs_sequencer #(
             train_cycles <= '0;
         end else begin
             state <= nstate;
+            if (adv) fin_w <= 1'b0;
+            else if (step_end) fin_w <= 1'b1;
             if (adv) begin
                 cyc <= '0;
                 wd  <= '0;
@@ -560,7 +621,8 @@ module hs_sequencer #(
                     cyc <= '0;                                   // the same code's next margin check
                 end else if (tx_eval) begin
                     cyc <= '0;
-                    cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;   // code 12 without a step change: a retry
+                    // code 12 ending the step: held while the step waits for the walk; without one: a retry
+                    if (!step_end) cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;
                 end else begin
                     cyc <= cyc + 16'd1;
                 end
@@ -648,6 +710,8 @@ module hs_sequencer #(
                     end
                 end
             end
+            // A code's judgement: its error bit, the next code (the kept one comes from the walk's stage C), and
+            // after the last code the tx fail bits (no window at any level) and RXC's rc fail bits.
             if (tx_eval) begin
                 for (int i = 0; i < 18; i++) begin
                     if (set_tx[i] && i < 16 && retry[i / 8]) begin
@@ -659,62 +723,63 @@ module hs_sequencer #(
                         in_run[i]  <= 1'b0;
                         tx_fail[i] <= 1'b0;
                     end else if (set_tx[i]) begin
-                        err[i]       <= err[i] | ({12'd0, ~p1[i]} << cur);     // cleared at the step's start
-                        in_run[i]    <= p1[i];
-                        run_start[i] <= rstart[i];
-                        have[i]      <= nhave[i];
-                        win_lo[i]    <= nlo[i];
-                        win_hi[i]    <= nhi[i];
-                        if (i < 16 && state == S_DTX2) begin
-                            run2[i % 16]  <= lev2[i];
-                            rs2[i % 16]   <= rst2[i % 16];
-                            have2[i % 16] <= n2have[i % 16];
-                            w2_lo[i % 16] <= n2lo[i % 16];
-                            w2_hi[i % 16] <= n2hi[i % 16];
-                            run3[i % 16]  <= lev3[i];
-                            rs3[i % 16]   <= rst3[i % 16];
-                            have3[i % 16] <= n3have[i % 16];
-                            w3_lo[i % 16] <= n3lo[i % 16];
-                            w3_hi[i % 16] <= n3hi[i % 16];
-                        end
-                        if (cur == 4'd12 && i < 16 && state == S_DTX2 && (n2have[i % 16] || n3have[i % 16])) begin
-                            // DTX2 keeps the middle of the widest window at the highest margin level found
-                            tx_code[i]      <= n3have[i % 16] ? mid3[i % 16] : mid2[i % 16];
-                            tx_fail[i]      <= 1'b0;
-                            m_level[i % 16] <= n3have[i % 16] ? 2'd3 : 2'd2;
-                            m_lo[i % 16]    <= n3have[i % 16] ? n3lo[i % 16] : n2lo[i % 16];
-                            m_hi[i % 16]    <= n3have[i % 16] ? n3hi[i % 16] : n2hi[i % 16];
-                        end else if (cur == 4'd12) begin
-                            // no passing code: a data line falls back to the start code, a clock to its code
-                            // of DTX1 (where its group's bits passed, if any did)
-                            tx_code[i] <= nhave[i] ? mid[i] : (i >= 16) ? ck_dtx1[i - 16] : TX_START;
-                            tx_fail[i] <= ~nhave[i];
-                            if (i < 16 && state == S_DTX2) begin
-                                m_level[i % 16] <= nhave[i] ? 2'd1 : 2'd0;
-                                m_lo[i % 16]    <= nhave[i] ? nlo[i] : 4'd0;
-                                m_hi[i % 16]    <= nhave[i] ? nhi[i] : 4'd0;
-                            end
-                        end else begin
+                        err[i] <= err[i] | ({12'd0, ~p1[i]} << cur);     // cleared at the step's start
+                        if (cur == 4'd12)
+                            tx_fail[i] <= (i < 16 && state == S_DTX2 && (n2have[i % 16] || n3have[i % 16])) ? 1'b0
+                                                                                                       : ~nhave[i];
+                        else
                             tx_code[i] <= cur + 4'd1;
-                        end
                     end
                 end
             end
-            // RXC: each receiver code's check extends or ends each data line's run; after code 12 a line with an
-            // error-free code keeps its window's middle, one without keeps its code of before and its rc_fail bit.
-            if (state == S_RXC && tx_eval) begin
-                for (int i = 0; i < 16; i++) begin
-                    rw_run[i]   <= q_r[i];
-                    rw_rs[i]    <= rrs[i];
-                    rw_found[i] <= nrw_found[i];
-                    rw_lo[i]    <= nrw_lo[i];
-                    rw_hi[i]    <= nrw_hi[i];
-                    if (cur == 4'd12) begin
-                        if (nrw_found[i]) rxc[i] <= rmid[i];
-                        rc_fail[i] <= ~nrw_found[i];
-                    end
+            if (state == S_RXC && tx_eval && cur == 4'd12) begin
+                for (int i = 0; i < 16; i++) rc_fail[i] <= ~nrw_found[i];
+            end
+            // The walk's stage B: line a_j's runs and windows after the code.
+            if (a_v && a_e1) begin
+                in_run[a_j]    <= u_in1;
+                run_start[a_j] <= u_rs1;
+                have[a_j]      <= u_h1;
+                win_lo[a_j]    <= u_lo1;
+                win_hi[a_j]    <= u_hi1;
+            end
+            if (a_v && a_e2) begin
+                run2[a_j[3:0]]  <= u_in2;
+                rs2[a_j[3:0]]   <= u_rs2;
+                have2[a_j[3:0]] <= u_h2;
+                w2_lo[a_j[3:0]] <= u_lo2;
+                w2_hi[a_j[3:0]] <= u_hi2;
+                run3[a_j[3:0]]  <= u_in3;
+                rs3[a_j[3:0]]   <= u_rs3;
+                have3[a_j[3:0]] <= u_h3;
+                w3_lo[a_j[3:0]] <= u_lo3;
+                w3_hi[a_j[3:0]] <= u_hi3;
+            end
+            if (a_v && a_er) begin
+                rw_run[a_j[3:0]]   <= u_inr;
+                rw_rs[a_j[3:0]]    <= u_rsr;
+                rw_found[a_j[3:0]] <= u_hr;
+                rw_lo[a_j[3:0]]    <= u_lor;
+                rw_hi[a_j[3:0]]    <= u_hir;
+            end
+            // The walk's stage C, after the sweep's last code: line b_j's kept code. DTX2 keeps the middle of the
+            // widest window at the highest margin level found; with no window a data line falls back to the start
+            // code, a clock to its code of DTX1 (where its group's bits passed, if any did). RXC: a line with an
+            // error-free receiver code keeps its window's middle, one without keeps its code of before.
+            if (b_v && b_e1 && b_e2 && (b_h2 || b_h3)) begin
+                tx_code[b_j]      <= b_h3 ? mid_upper(b_lo3, b_hi3) : mid_upper(b_lo2, b_hi2);
+                m_level[b_j[3:0]] <= b_h3 ? 2'd3 : 2'd2;
+                m_lo[b_j[3:0]]    <= b_h3 ? b_lo3 : b_lo2;
+                m_hi[b_j[3:0]]    <= b_h3 ? b_hi3 : b_hi2;
+            end else if (b_v && b_e1) begin
+                tx_code[b_j] <= b_h1 ? mid_near6(b_lo1, b_hi1) : (b_j >= 5'd16) ? ck_dtx1[b_j[0]] : TX_START;
+                if (b_e2) begin
+                    m_level[b_j[3:0]] <= b_h1 ? 2'd1 : 2'd0;
+                    m_lo[b_j[3:0]]    <= b_h1 ? b_lo1 : 4'd0;
+                    m_hi[b_j[3:0]]    <= b_h1 ? b_hi1 : 4'd0;
                 end
             end
+            if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);
             // DTX1's ends of sweeps: a group that passed (or ran out of tries) leaves; one that retries moves its
             // clock to the next code.
             if (state == S_DTX1 && tx_eval && cur == 4'd12) begin
@@ -802,7 +867,7 @@ module hs_sequencer #(
             mph   <= mph + 3'd1;
             alive <= q_r;
             if (mph == 3'd0) ok1 <= q_r;
-            if (mph == 3'd2) ok2 <= q_r;
+            if (mph == 3'd2) ok2 <= q_r[15:0];
         end
     end
 

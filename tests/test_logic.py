@@ -259,11 +259,10 @@ def test_rtl_margin_order_and_tie_match_the_harness():
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
     for phase, off in ((1, "-5'sd1"), (2, "5'sd1"), (3, "-5'sd2"), (4, "5'sd2")):
         assert f"3'd{phase}:    roff = {off.rjust(6)};" in seq or f"3'd{phase}:    roff = {off};" in seq
-    # levels 2 and 3: the upper middle (function mid_upper), as margin_middle, for the candidate run and the kept window
+    # levels 2 and 3: the upper middle (function mid_upper), as margin_middle, of the kept window that the window
+    # walk's stage C reads after the sweep's last code, level 3 before level 2
     assert seq.count("half + 4'(odd ? 1 : 0)") == 1 and "function automatic logic [3:0] mid_upper(" in seq
-    for lv in ("2", "3"):
-        assert f"midc{lv}_r[i] <= mid_upper(rst{lv}[i], cur);" in seq
-        assert f"midk{lv}_r[i] <= mid_upper(w{lv}_lo[i], w{lv}_hi[i]);" in seq
+    assert "tx_code[b_j]      <= b_h3 ? mid_upper(b_lo3, b_hi3) : mid_upper(b_lo2, b_hi2);" in seq
 
 
 # ------------------------------------------------------------------------------------------------ the receiver centring
@@ -298,7 +297,7 @@ def test_rx_middle_takes_the_lower_of_two():
     with pytest.raises(ValueError):
         training.rx_middle(0, 13)
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    # the RTL's rule is the same (function mid_lower, for the candidate run and the kept window)
+    # the RTL's rule is the same (function mid_lower, of the kept receiver window that the window walk's stage C
+    # reads after the sweep's last code)
     assert "return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);" in seq
-    assert "midcr_r[i] <= mid_lower(rrs[i], cur);" in seq and "midkr_r[i] <= mid_lower(rw_lo[i], rw_hi[i]);" in seq
-    assert "rmid[i]      = updr[i] ? midcr_r[i] : midkr_r[i];" in seq
+    assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);" in seq

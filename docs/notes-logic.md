@@ -111,7 +111,7 @@ registers read (bench logic, below). hs_sequencer's header lists the stages too.
 | stage | registers | what it cuts | cycles added | why the function is the same |
 |---|---|---|---|---|
 | judge | q_r, hit_r, gt_r (hs_sequencer) | the checkers' counts, the margin offset's range check, the early end (every line failing) and the margin phases' pick, through the judgement to every register of the step | one word clock a check (JT in the time-outs) | the judgement at cyc = t_eval + 1 uses the passes of cyc = t_eval (the counts hold: chk_en is low from t_eval on); an early end comes a cycle after the cycle it was seen in, on that cycle's passes; hit_r and gt_r clear at each judgement and step change |
-| window | ext1_r, midc1_r, midk1_r; ext2_r ... midk3_r; extr_r, midcr_r, midkr_r | each window tracker's subtract and compare (present run against the kept window) and the middles' add and round, behind the pass | none | their inputs (cur, the run's start, the window, have) change only on a judgement, a retry or a step change, each restarting cyc, and the next judgement is at least T_CLR_M cycles later: at each judgement the registers hold the present code's values, and the judgement picks between them with the pass |
+| window walk | wk_* and the stages a_*, b_* (hs_sequencer): one tracker a kind (level 1, levels 2 and 3, RXC) visiting the lines in turn, in place of one a line and kind (the window stage ext1_r ... midkr_r before it) | each window tracker's subtract and compare (present run against the kept window) and the middles' add and round, now in stages a word clock apart (read the line; extend its run and window; after the last code its kept code), and 66 trackers' cells | 21 word clocks at the end of each of DTX1, CTX, DTX2 and RXC (WK, in the time-outs) | the lines step in lockstep on one code, so each line's run and window see the same codes and passes in the same order; a code's check lasts at least 20 word clocks, and the walk of a code (18 lines, three stages) ends before the next judgement; after a step's last code the step waits for the walk (fin_w) before it changes |
 | check bounds | t_eval, t_clr | the bounds' mux (step, margin phase, code) into the compares with cyc | none | state, mph and cur change only on edges that restart cyc; at cyc = 0 each compare answers the same with either check's bounds (each at least T_CLR_M) |
 | code | rx_code (hs_sequencer) | the margin offset's add and range check, the pick, the pins' force mux and thermometer, in one path with the output budget | one word clock from a receiver code's source to the pins and the register block | inside every wait for the loop's latency (RX_WAIT - VOTES = 13 words, MWAIT = 16, against the harness's 9 and the two registers here) |
 | lvl | lvl (hs_deserialiser, on clk) | the half word period from sr[15] (clk2) to the receiver sweeps' vote, their end and the step change | one word clock in the receiver sweeps' reading | inside RX_WAIT's wait, as above |
@@ -153,3 +153,24 @@ of assignments, two unused signals).
 On the RTL as committed (rst_w taken out: commit cf02738), the same bench (`signoff sim`, 7.3 min wall): failures 0,
 cases 6, unknown outputs 0 of 644, known misses 3; the training on tests/cases/params_tt.json (halswing.training,
 Icarus, model only) 7.557 us.
+
+### The window walk (one tracker a kind in place of one a line and kind)
+The sequencer kept, for each of its 18 lines, up to four window trackers (level 1, DTX2's levels 2 and 3, RXC's
+receiver window), each with its window stage: 66 trackers, all updated at the same judgement although the lines
+step in lockstep on one code and a code's check lasts at least 20 word clocks. Yosys (read_slang, synth -top, generic
+cells): with DTX2's levels 2 and 3 cut from a scratch copy the sequencer fell from 16,360 to 10,195 cells, about 190
+a tracker, so the trackers were about three quarters of it. Now one tracker a kind visits the lines in turn after
+each judgement (hs_sequencer's header, "window walk"): the same runs and windows from the same codes and passes, the
+kept codes written after the sweep's last code, and each of DTX1, CTX, DTX2 and RXC 21 word clocks longer (the
+step waits for the walk; the time-outs count it).
+- Yosys 0.69 (read_slang, synth, generic cells): hs_sequencer 16,360 -> 10,440 cells; halswing_top 23,638 ->
+  17,765 cells, 3,769 -> 3,372 flops. The flow's synthesis (SLVT, slow Liberty): 24,157 -> 18,753 cells,
+  3,333 -> 2,694 um2.
+- Bench logic (`signoff sim signoff/halswing.toml logic`, Icarus, model only, 5.2 min wall): failures 0, cases 6,
+  unknown outputs 0 of 644, known misses 5 (3 before): every check of the logic's own results passed (167 in the
+  training case, 148 in the clock retry); the known misses are the model comparisons that the header and the bench
+  list as known (a kept code a code from the model's 1e-12 middle): the walk's 21 word clocks a step move every
+  later check in time, and which codes near a window's edge a 256-bit check passes changed with it (lines 15 in the
+  training case, 3, 7 and 13 in the clock retry; not traced further). The training
+  case 7.621 us (7.557 before), no_code 7.32 us, the clock retry 7.555 us.
+- Verilator's lint (-Wall): the four warnings of before, none in hs_sequencer.
