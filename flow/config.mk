@@ -24,11 +24,13 @@ export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
-# Floorplan and placement: about 3,000 um2 of cells (22,467 after synthesis) in 65 % of the core.
-export CORE_UTILIZATION = 65
+# Floorplan and placement: about 2,700 um2 of cells (18,753 after synthesis) in 50 % of the core, at the platform's
+# placement density: at 65 % and 0.72 the global route step's setup repair ran 210 s without reaching its margin
+# (below), at 50 % and 0.60 48 s.
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.72
+export PLACE_DENSITY    = 0.60
 
 # The tree's own repair is skipped: flow/post_cts.tcl reads the SDC again once the tree is built (its port budgets
 # count from the clocks' mean arrival, which needs the tree) and then runs the same stock repair. The SDC's path
@@ -39,6 +41,9 @@ export HALSWING_SDC     = $(HALSWING_ROOT)/flow/halswing_top.sdc
 
 # Hold repaired with a margin of 20 ps at every corner loaded (slow and fast).
 export HOLD_SLACK_MARGIN = 20
+# Setup repaired with a margin of 30 ps, after the tree and at the global route step, for what routing and extraction
+# add: with no margin the routed layout of CI's run of 525aa0f had -25.9 ps at the slow corner.
+export SETUP_SLACK_MARGIN = 30
 
 # Detailed routing reuses the pin access that the global route step computed and stored in the database (about 9
 # minutes at 2 threads here, which it would otherwise compute again); the other arguments are the stock ones.

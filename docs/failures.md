@@ -465,6 +465,15 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   minutes it aims at. Mended in part (commit 7503b59, not yet run as a whole CI): signoff's -j at twice the cores,
   so that bench flow starts at once while the pool still bounds the simulators, and the flow at 6 threads. Not fixed: the flow's own time (pin access alone about 7 minutes at 4 threads) is more than
   the fault phase can hide, whatever the ngspice benches take.
+- CI's run of 525aa0f (that form: signoff -j 16, the flow at 6 threads) did not end within CI's 7,200 s: its spec
+  phase alone took 4,624 s (77 minutes; the flow beside the six lane runs and the other corner benches), and the
+  layout fault then runs the whole flow again. Its flow row flow_setup_slow also failed (-25.9 ps at the slow
+  corner on the routed layout). Cause of the time: the flow itself, on 24,157 cells, took most of an hour beside the
+  simulators; in scratch runs of that logic at 4 threads two at once (50 % utilisation) the steps up to global
+  routing took 10 minutes and global routing 7.3, detailed routing's first pass 12.5 minutes (6,633 violations)
+  and its second 13.7 (1,097 left). Mended (commit 19c9114 and after): the sequencer's window walk (one tracker a
+  kind for the 66 trackers: 18,753 cells in the flow's synthesis, 2,694 um2), the flow at every core
+  (FLOW_THREADS = the cores). See the logic's flow below for the slack.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

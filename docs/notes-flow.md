@@ -20,10 +20,11 @@ of the final step) and the SDC, `flow/halswing_top.sdc`. Outputs stay in build/ 
 | CORNER | WC | synthesis maps onto the slow Liberty (SS, 0.63 V, 100 C); the flow's default is the fast one |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | placement, repair and the final timing see both ends (FF: 0.77 V, 25 C) |
 | ASAP7_USE_VT | SLVT | with RVT the placed logic missed 1 GHz by 601 ps at the slow corner (below) |
-| CORE_UTILIZATION, PLACE_DENSITY | 65 %, 0.72 | about 3,000 um2 of cells; at 50 % / 0.60 the repaired slack was 10 ps worse (below) |
+| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.60 | about 2,700 um2 of cells at the platform's placement density; at 65 % / 0.72 the global route step's setup repair ran 210 s at its 30 ps margin without reaching it, at 50 % / 0.60 48 s (scratch, the logic before the window walk) |
 | REMOVE_ABC_BUFFERS | 1 | the floorplan step's sizing-only repair ran 9 minutes on unbuffered nets without moving the worst slack |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the clocks' mean arrival, which needs the tree: the SDC is read again after it, then the same stock repair runs |
 | HOLD_SLACK_MARGIN | 20 (ps) | hold repaired 20 ps beyond zero at both corners, for what routing and extraction add |
+| SETUP_SLACK_MARGIN | 30 (ps) | setup repaired 30 ps beyond zero after the tree and at the global route step: with no margin the routed layout of CI's run of 525aa0f had -25.9 ps at the slow corner |
 | DETAILED_ROUTE_ARGS | the stock arguments and -no_pin_access | detailed routing takes the access points that the global route step stored instead of computing them again (about 9 minutes at 2 threads) |
 | SKIP_REPORT_METRICS | 1 | the stock reports of each step cost about 50 s of timing a step; the bench reads only the final step's per-corner reports |
 | POST_FINAL_REPORT_TCL | flow/corner_reports.tcl | report_checks at each corner of CORNERS (the stock final report gives the worst over both corners only) |
@@ -44,16 +45,18 @@ routability-driven global placement, the flow's antenna repair and fill.
   first flop and no hold check.
 
 ## Cell count
-- Yosys on rtl/ (read_slang, synth -top halswing_top, generic cells): 21,465 cells, 3,077 flops. By module (the
-  same with --keep-hierarchy): hs_sequencer 14,157 (1,804 flops), hs_regs 2,801 (181 flops, most of the rest its
-  read multiplexer), the sixteen hs_lane 236 each (3,776), the 36 hs_therm 19 each (684).
-- The flow's synthesis (SLVT, slow Liberty): 22,467 cells, 2,987 um2; after the tree, hold repair and the
-  global route step's repair about 25,000 instances (2,331 hold buffers in the scratch run below).
-- Where the logic is large for what it does: the sequencer keeps for each of its 18 lines, in parallel, three
+- Yosys on rtl/ (read_slang, synth -top halswing_top, generic cells, Yosys 0.69): 17,765 cells, 3,372 flops;
+  hs_sequencer alone 10,440. Before the sequencer's window walk (docs/notes-logic.md, "The window walk"): 23,638
+  cells, 3,769 flops, hs_sequencer 16,360; hs_regs 2,801 (181 flops, most of the rest its read multiplexer), the
+  sixteen hs_lane 236 each (3,776), the 36 hs_therm 19 each (684), in an earlier count of 21,465 cells.
+- The flow's synthesis (SLVT, slow Liberty): 18,753 cells, 2,694 um2 (24,157 cells, 3,333 um2 before the walk).
+  After the tree's hold repair about 20,500 instances (1,714 hold buffers at the tree step, 93 more at the global
+  route step, in the scratch run of the walk below).
+- Where the logic was large for what it does: the sequencer kept for each of its 18 lines, in parallel, three
   window trackers (the plain window and DTX2's two margin levels, each a compare of two 4-bit differences, a
   select, a midpoint adder and the kept code) and RXC's receiver window, all updated in the same word clock
-  although the lines step in lockstep on one shared code and a code's check lasts tens of words: one tracker
-  shared in turn over the lines (a line a word clock) would do the same work. Those trackers are also the longest
+  although the lines step in lockstep on one shared code and a code's check lasts tens of words. The window walk
+  shares one tracker a kind over the lines (a line a word clock), and those trackers were also the longest
   full-word-clock paths (about 30 cells, 1,571 ps on RVT at the slow corner).
 
 ## Runs, slacks and violations
