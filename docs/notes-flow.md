@@ -72,6 +72,28 @@ longer moved the worst slack.
 - Scratch, the pipelined logic (with the serialisers' rst_w, taken out since), 4 threads: no setup violation
   before the global route step's repair; hold at 107 endpoints repaired with 155 buffers to +20.0 ps. Stopped in
   detailed routing (the machine was needed for CI).
+- CI's run of 525aa0f (the pipelined logic, 65 % / 0.72, no setup margin, 6 threads beside the simulators): the
+  routed layout missed setup at the slow corner by 25.9 ps (flow_setup_slow); the run ended at CI's time limit
+  before its fault phase (docs/failures.md, "CI time").
+- Scratch, two runs at once at 4 threads each, the logic before the window walk with SETUP_SLACK_MARGIN = 30: at
+  65 % / 0.72 the global route step's setup repair ran 210 s and ended at +25.9 ps, short of its margin; at 50 % /
+  0.60 48 s, +31.8 ps. Detailed routing (50 %): first pass 12.5 minutes, 6,633 violations; second 13.7 minutes,
+  1,097 left. Both stopped there for the run below.
+- Scratch, the window walk (commit 19c9114's RTL, with flow/config.mk of 22f3594 given on the command line), 4
+  threads beside one other flow: after the tree 35 setup endpoints repaired to +34.4 ps and 694 hold endpoints
+  with 1,714 buffers to +20.0 ps; at the global route step +43.3 ps (setup) and 93 hold buffers more. Detailed
+  routing: 5,638 violations after its first pass (M2 end-of-line keep-outs most of them), 858, 672, 14, 0 after
+  the fifth; 38.8 minutes, 2 h 21 min of CPU. From its final reports (benches/flow.py's reading): setup slack
+  +0.0615 ns slow, +0.1378 ns fast; hold slack +0.0430 ns slow, +0.0159 ns fast; 0 route violations. The whole
+  flow 54 minutes wall, 10,453 CPU-s, of which detailed routing 8,622.
+- Scratch, two tries from that run's tree (4_cts.odb), at 4 threads each, to make detailed routing's first pass
+  leave fewer violations: the global route's M2 capacity cut to 40 % (a FASTROUTE_TCL with M2's adjustment 0.6 in
+  place of the platform's 0.25), and detailed routing computing its own pin access (no -no_pin_access). Both gave
+  the same counts as the run above at 30 %, 60 % and 70 % of the first pass (1,231, 2,369): no gain, and the second
+  costs the pin access again. Stopped there.
+- Scratch, the same with the layout fault's HOLD_SLACK_MARGIN = -20 given on the command line: the repair after the
+  tree stopped at -19.9 ps (93 hold buffers in place of 1,714), the global route step's at -19.9 ps. Stopped in
+  detailed routing: the fault phase of CI runs it to its end.
 - CI's run: see the datasheet (docs/datasheet.md), whose table names that run: its five flow rows are the bench
   flow's figures from the routed layout of that run.
 
@@ -79,11 +101,14 @@ longer moved the worst slack.
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
 placement 2:05), the tree 1:35, global routing 9:14 (of which the pin access that detailed routing then reuses
-7:12, at about 3.6 cores), detailed routing not finished (stopped). So the flow takes about 25 minutes at 4 threads
-beside other work, and CI runs it twice (the rows, then the layout fault on a patched copy): alone it takes more than
-the 30 minutes CI aims at. The figure for CI's run is in its closing record and the README.
+7:12, at about 3.6 cores), detailed routing not finished (stopped). That run never reached its end. The
+scratch run of the window walk above, at 4 threads beside another flow: synthesis 1:25, floorplan 0:30, placement
+2:50, the tree 1:06, global routing 5:38 (pin access 4:01), detailed routing 39:57, fill and the final reports
+2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. CI runs the flow twice (the rows, then
+the layout fault on a patched copy), so the flow alone is more than the 30 minutes CI aims at. The figure for CI's
+run is in its closing record and the README.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
   are read from the flow's own reports. The flow's `make lvs` fails as installed (not run).
-- The flow at 4 threads through the whole flow: see Times for what was measured.
+- The flow alone on an idle machine at 8 threads: not timed here (every run above shared the machine).
