@@ -474,6 +474,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   and its second 13.7 (1,097 left). Mended (commit 19c9114 and after): the sequencer's window walk (one tracker a
   kind for the 66 trackers: 18,753 cells in the flow's synthesis, 2,694 um2), the flow at every core
   (FLOW_THREADS = the cores). See the logic's flow below for the slack.
+- In a CI-form run of 224282d here, signoff -j 16 (twice the cores) still left bench flow waiting: signoff starts
+  the bench runs in the order of the specification's rows, and the flow's rows come last, after 17 runs (six lane
+  runs, three each of model, rx_trim and tx_trim, channel, logic); 10 minutes in, the flow had not started. Fix:
+  -j 32, enough for every run at once (the process pool still bounds the simulators to the cores).
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
