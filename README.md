@@ -18,61 +18,65 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: `.ci/run` on a clean clone of commit 5f2fd64 with shared/ beside it and an empty HOME, on 2026-12-19 (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.6 | 90.68 | 161.9 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8988 | 0.6994 | 0.9224 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8986 | 0.6994 | 0.9216 | - | - | - | transistors |
 | energy | <= 0.5 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
 | energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 0.04613 | 0.04805 | 0.07478 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.237 | 22.77 | 1.785 | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 383 | 0 | transistors |
-| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 0 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 99.7 | 162 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9115 | 0.1897 | 0.8872 | transistors |
+| model_height_agree | <= 20 | % | 6.572 | 0.1844 | 0.02107 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.293 | 22.68 | 1.516 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 2 | 0 | transistors |
+| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9114 | 0.4496 | 0.8834 | transistors |
 | energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04054 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | - | - | - | - | - | - | transistors |
-| rx_trim_seeds | >= 30 | seeds | - | - | - | - | - | - | transistors |
-| rx_pretrim_offset (stretch) | printed | mV | - | - | - | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.4 | 174.9 | 189 | - | - | - | transistors |
-| tx_trim_down | >= 150 | mV | 205.8 | 199.7 | 198.8 | - | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
+| rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.9 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7549 | 0.4872 | 0.8263 | - | - | - | model |
-| training_time | <= 10 | us | 5.987 | 5.084 | 5.961 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7577 | 0.4859 | 0.8293 | - | - | - | model |
+| training_time | <= 10 | us | 6.137 | 5.224 | 6.056 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_hold_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_setup_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
+| flow_setup_slow | >= 0 | ns | 0.0508 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0415 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1413 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0157 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 ### The run
-The table above is still that of the run its "Run:" line names (5f2fd64): its flow rows print "-" because the flow
-was not built then. The figures below come from the rows of CI's `.ci/run` on a clean clone of commit 39091ea with
-shared/ beside it and an empty HOME, started on 2026-12-20 at 03:00 UTC, read from its bench logs: its bench flow
-and its fault phase (the layout fault reruns the whole flow on a patched copy) had not ended when this was written,
-so that run's spec/values.csv, flow figures, faults and verdict are not here, nor a table or a datasheet from it
-(docs/datasheet.md is still its generator's first output, from a `signoff sim` run of bench model at tt alone, which
-it names). Two earlier starts of the same CI that day were stopped and mended (07494c9: the training on the model
-stopped at once on the serialisers' unknown first frames; cf02738: the flop's clock pre-run stopped at ff with
-doubled wires; docs/failures.md). CI's time: signoff ran the corner benches first and started bench flow only when
-one of its eight jobs ended (about 20 minutes in); the flow then takes about half an hour, and the layout fault runs
-it once more, so CI in that form takes about an hour or more on 8 cores, over the 30 minutes it aims at; since then
-.ci/run gives signoff twice the cores' jobs, so that the flow starts at once (not yet run as a whole; docs/failures.md).
+The table above, and every figure in this section, come from one run: `.ci/run` in CI's form on a clean clone of
+commit b3858ca with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-20 at
+08:58 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder). Its last line was
+`SIGNOFF OPEN`: the spec check met 30 of its 33 items in 2,758 s (the three still missed are on signoff/pending,
+below), and the four faults were caught (faults 4 of 4, 2,205 s). CI took 84 minutes (5,031 s) in all, over the 30
+minutes it aims at: bench flow ran 46 minutes beside the simulators in the rows (the other benches had all ended 31
+minutes into the run), and the layout fault runs the whole flow again on a patched copy (36.7 minutes there, at 8
+threads with little else running; its routed layout's hold slack -18.0 ps at the fast corner and -19.5 ps at the
+slow, so flow_hold_fast fails on the patched copy); detailed routing is about four fifths of the flow's CPU
+(docs/notes-flow.md). The lane's figures are those of CI's run of 39091ea to the last digit (the same trained codes
+at every corner and wire scale); the logic's training on the model is 21 word clocks a step longer than there (the
+sequencer's window walk, docs/notes-logic.md): 6.137 / 5.224 / 6.056 us at tt / ss / ff.
+
+The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png):
+18,753 cells after synthesis, 2,694 um2, on a core of 50 %; worst setup slack +50.8 ps at the slow corner and
++141.3 ps at the fast, worst hold slack +41.5 ps and +15.7 ps, 0 violations left by detailed routing.
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
@@ -112,40 +116,40 @@ pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ### How the rows move with every wire load doubled
 
-`scripts/wire_moves.py` made these two tables from the run of 5f2fd64 that the table of results names (its spec/values.csv, and bench lane's printed
-figures at wire_scale 2 for the model rows, which have no row of their own there; bench lane does not make the
-statistical eye or the transmitter window, so those print "-", as does the training's time where it stopped).
+`scripts/wire_moves.py` made these two tables from the run that the table of results names (its spec/values.csv,
+and bench lane's printed figures at wire_scale 2 for the model rows, which have no row of their own there; bench
+lane does not make the statistical eye or the transmitter window, so those print "-").
 
 | row | corner | wires as estimated | wires doubled | change |
 |---|---|---|---|---|
 | prbs_tt | tt | 0 | 0 | +0 |
 | prbs_corners | tt | 0 | 0 | +0 |
-| prbs_corners | ss | 0 | 383 | +383 |
+| prbs_corners | ss | 0 | 2 | +2 |
 | prbs_corners | ff | 0 | 0 | +0 |
 | prbs_bits | tt | 383 | 383 | +0 |
-| prbs_bits | ss | 383 | 0 | -383 |
+| prbs_bits | ss | 383 | 383 | +0 |
 | prbs_bits | ff | 383 | 383 | +0 |
-| rx_swing | tt | 106.6 | 102.7 | -3.92 |
-| rx_swing | ss | 90.68 | 99.7 | +9.023 |
-| rx_swing | ff | 161.9 | 162 | +0.123 |
-| eye_width | tt | 0.8988 | 0.9115 | +0.01267 |
-| eye_width | ss | 0.6994 | 0.1897 | -0.5097 |
-| eye_width | ff | 0.9224 | 0.8872 | -0.03519 |
-| energy | tt | 0.0314 | 0.04054 | +0.009139 |
-| energy_stretch | tt | 0.0314 | 0.04054 | +0.009139 |
+| rx_swing | tt | 106.8 | 102.7 | -4.072 |
+| rx_swing | ss | 90.16 | 98.83 | +8.675 |
+| rx_swing | ff | 159.1 | 159.9 | +0.781 |
+| eye_width | tt | 0.8986 | 0.9114 | +0.01279 |
+| eye_width | ss | 0.6994 | 0.4496 | -0.2497 |
+| eye_width | ff | 0.9216 | 0.8834 | -0.03818 |
+| energy | tt | 0.0314 | 0.04054 | +0.009136 |
+| energy_stretch | tt | 0.0314 | 0.04054 | +0.009136 |
 | full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
-| model_height_agree | tt | 0.04613 | 0.02872 | -0.01741 |
-| model_height_agree | ss | 0.04805 | 73.99 | +73.94 |
-| model_height_agree | ff | 0.07478 | 0.00207 | -0.07271 |
-| model_width_agree | tt | 4.237 | 3.648 | -0.5892 |
-| model_width_agree | ss | 22.77 | 203.6 | +180.8 |
-| model_width_agree | ff | 1.785 | 2.103 | +0.3185 |
-| stat_eye_width | tt | 0.7549 | - | - |
-| stat_eye_width | ss | 0.4872 | - | - |
-| stat_eye_width | ff | 0.8263 | - | - |
-| training_time | tt | 5.987 | 5.936 | -0.051 |
-| training_time | ss | 5.084 | - | - |
-| training_time | ff | 5.961 | 6.254 | +0.293 |
+| model_height_agree | tt | 6.572 | 0.1889 | -6.383 |
+| model_height_agree | ss | 0.1844 | 3.489 | +3.304 |
+| model_height_agree | ff | 0.02107 | 6.084 | +6.063 |
+| model_width_agree | tt | 4.293 | 3.809 | -0.4841 |
+| model_width_agree | ss | 22.68 | 60.31 | +37.63 |
+| model_width_agree | ff | 1.516 | 2.672 | +1.156 |
+| stat_eye_width | tt | 0.7577 | - | - |
+| stat_eye_width | ss | 0.4859 | - | - |
+| stat_eye_width | ff | 0.8293 | - | - |
+| training_time | tt | 6.137 | 6.085 | -0.052 |
+| training_time | ss | 5.224 | 5.186 | -0.038 |
+| training_time | ff | 6.056 | 6.409 | +0.353 |
 | tx_window | tt | 2 | - | - |
 | tx_window | ss | 2 | - | - |
 | tx_window | ff | 1 | - | - |
@@ -155,47 +159,47 @@ statistical eye or the transmitter window, so those print "-", as does the train
 | rx_buf | 5.05 | 7.72 | +2.67 |
 | rxc_buf | 2.86 | 4.73 | +1.87 |
 | rxc_div | 2.37 | 4.21 | +1.84 |
-| tx_drv_drive | 7.12 | 7.73 | +0.611 |
+| tx_drv_drive | 7.12 | 7.73 | +0.612 |
 | tx_drv_pulse | 2.5 | 2.94 | +0.439 |
-| txc_drv_drive | 2.59 | 2.87 | +0.279 |
-| tx_mux | 0.677 | 0.951 | +0.274 |
+| txc_drv_drive | 2.59 | 2.87 | +0.278 |
+| tx_mux | 0.678 | 0.951 | +0.273 |
 | rx_dmb | 0.331 | 0.538 | +0.207 |
 | rx_dma | 0.32 | 0.52 | +0.2 |
 | rx_sb | 0.352 | 0.536 | +0.184 |
 | rx_sa | 0.351 | 0.532 | +0.181 |
-| txc_drv_pulse | 0.924 | 1.09 | +0.162 |
+| txc_drv_pulse | 0.924 | 1.09 | +0.161 |
 | rx_res | 0.198 | 0.303 | +0.104 |
 | txc_mux | 0.159 | 0.232 | +0.0726 |
 | rxc_res | 0.0733 | 0.111 | +0.0378 |
 | rxc_amp | 0.517 | 0.533 | +0.0166 |
 | tx_str | 1.06 | 1.06 | +0.00225 |
-| txc_drv_keep | -1.24e-06 | -1.09e-06 | +1.47e-07 |
-| tx_drv_keep | 1.19e-05 | 1.06e-05 | -1.35e-06 |
-| txc_str | 0.133 | 0.133 | -2.5e-05 |
-| load | -4.78e-07 | -0.000109 | -0.000108 |
-| rx_amp | 3.81 | 3.8 | -0.0134 |
+| txc_drv_keep | -1.22e-06 | -1.08e-06 | +1.36e-07 |
+| tx_drv_keep | 1.2e-05 | 1.06e-05 | -1.4e-06 |
+| txc_str | 0.133 | 0.133 | -2.4e-05 |
+| load | -1.1e-06 | -0.000107 | -0.000106 |
+| rx_amp | 3.81 | 3.8 | -0.0142 |
 
-Why the large moves, read from the run's waveforms (bench lane's figures at each node):
+Why the large moves, read from the same run's figures (bench lane's printed figures at each node, transistors
+unless said):
 - Energy at tt, 0.0314 to 0.0405 pJ/bit: the receive side's buffers pay for the wires. The data's matched buffer
   drives its replica of the clock spine (+2.7 fJ a bit), the clock buffer and the divider drive the six spine nets
   (+1.9 and +1.8 fJ, an eighth each to a bit); the data's tx_drive and tx_pulse add 1.1 fJ (the pad and pulse-gate
   wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their
   local wires). rx_amp, the strings and the keepers do not move.
-- ss, doubled wires: the eye at the receiver bump closes from 0.80 to 0.56 UI, the amplifier's output to 0.52 and
-  the restore's to 0.32 UI (against 0.78 and 0.72 with wires as estimated); the model's training found no
-  error-free transmitter code on four of the eight lines of a group (bit 0 among them) and ended with its fail
-  flag, and at the codes it ended with the clock line sits 20 mV below its receiver's threshold, so the clock's
-  crossings are too unequal to sample with: no bit comes through and the model no longer agrees with the lane (its
-  flop-input eye 0.58 UI against 0.19).
-- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by 0.01 to 0.04 UI, and the delay
-  from the transmitter's windows to the flop input grows 36 ps at tt and 21 ps at ff; the clock's path carries the
-  same leaves and loads, and no bit was sampled wrong.
-- rx_swing: the swing at the bump moves by at most 9 mV (ss: 90.7 to 99.7 mV); it stays within 80 to 170 mV at
-  every corner with either wire scale (ff 162 mV).
+- ss, doubled wires: the eye at the receiver bump closes from 0.80 to 0.65 UI, the amplifier's output from 0.78 to
+  0.58, the restore's from 0.72 to 0.49 and the flop input's from 0.70 to 0.45 UI. The training on the model ends
+  with trained codes (bit 0 tx 8 / rx 5, its clock tx 7 / rx 3), at which the clock line's settled level lies
+  8.4 mV below its receiver's threshold (320.1 against 328.5 mV): ck is high 82.7 to 119.7 ps of its 250 and the
+  ck flop samples 4.2 ps after the data's last crossing, and 2 of the 383 bits are wrong. The model, whose clock
+  stays balanced, keeps a flop-input eye of 0.72 UI there (model_width_agree 60 %).
+- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by +0.013 UI at tt and -0.038 UI at
+  ff, and the model still agrees with the lane within 4 % (eye width) and 7 % (bump height).
+- rx_swing: the swing at the bump moves by at most 8.7 mV (ss: 90.2 to 98.8 mV); it stays within 80 to 170 mV at
+  every corner with either wire scale (ff 159.9 mV).
 
-![eye at the flop input, tt, checked bits 0-191 (transistors, bench lane of that run)](docs/eye_tt.png)
+![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
-![margin scan, tt: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan_tt.png)
+![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -106,115 +106,142 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 5.987 | 8 / 7 | 7 / 5 | trained | logic on the model (bench model) |
-| ss | - | - / - | - / - | - | logic on the model (bench model) |
-| ff | - | - / - | - / - | - | logic on the model (bench model) |
+| tt | 6.137 | 8 / 7 | 7 / 5 | trained | logic on the model (bench model) |
+| ss | 5.224 | 8 / 3 | 8 / 3 | trained | logic on the model (bench model) |
+| ff | 6.056 | 7 / 6 | 6 / 7 | trained | logic on the model (bench model) |
+| tt, wires x2 | 6.085 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 5.186 | 8 / 5 | 7 / 3 | trained | logic on the model (bench lane's training) |
+| ff, wires x2 | 6.409 | 7 / 7 | 6 / 7 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
-| prbs_tt | <= 0 | bits | - | - | - | - | - | - | transistors |
-| prbs_corners | <= 0 | bits | - | - | - | - | - | - | transistors |
-| prbs_bits | >= 383 | bits | - | - | - | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | - | - | - | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | - | - | - | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | - | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | - | - | - | - | - | - | transistors |
-| full_swing_energy (stretch) | printed | pJ/bit | - | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | - | - | - | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | - | - | - | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | - | - | - | transistors |
-| prbs_bits_wire2x | >= 383 | bits | - | - | - | - | - | - | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | - | - | - | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | - | - | - | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | - | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | - | - | - | - | - | - | transistors |
-| rx_trim_seeds | >= 30 | seeds | - | - | - | - | - | - | transistors |
-| rx_pretrim_offset (stretch) | printed | mV | - | - | - | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | - | - | - | - | - | - | transistors |
-| tx_trim_down | >= 150 | mV | - | - | - | - | - | - | transistors |
-| channel_loss | 1.9 to 2.1 | dB | - | - | - | - | - | - | channel ladder in ngspice |
-| channel_fit | <= 0.25 | dB | - | - | - | - | - | - | channel ladder in ngspice |
-| channel_pulse | <= 5 | % | - | - | - | - | - | - | channel ladder in ngspice |
-| channel_cap_ground | 0.36 to 0.44 | pF | - | - | - | - | - | - | channel ladder in ngspice |
-| channel_cap_neighbour | 0.054 to 0.066 | pF | - | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7549 | - | - | - | - | - | model |
-| training_time | <= 10 | us | 5.987 | - | - | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 2 | - | - | - | - | - | model |
-| logic_bench | <= 0 | checks | - | - | - | - | - | - | logic (Icarus) |
-| logic_cases | >= 5 | cases | - | - | - | - | - | - | logic (Icarus) |
-| logic_reset | <= 0 | bits | - | - | - | - | - | - | logic (Icarus) |
-| logic_reset_outputs | >= 128 | bits | - | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_hold_slow | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_setup_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_hold_fast | >= 0 | ns | - | - | - | - | - | - | the logic's flow (not built) |
-| flow_route | <= 0 | violations | - | - | - | - | - | - | the logic's flow (not built) |
+| prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
+| prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
+| prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8986 | 0.6994 | 0.9216 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
+| full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
+| model_height_agree | <= 20 | % | 6.572 | 0.1844 | 0.02107 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.293 | 22.68 | 1.516 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 2 | 0 | transistors |
+| prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9114 | 0.4496 | 0.8834 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04054 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
+| rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.9 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
+| channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
+| channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
+| channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
+| channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
+| channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
+| stat_eye_width | >= 0.3 | UI | 0.7577 | 0.4859 | 0.8293 | - | - | - | model |
+| training_time | <= 10 | us | 6.137 | 5.224 | 6.056 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
+| logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
+| logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
+| logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
+| logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
+| flow_setup_slow | >= 0 | ns | 0.0508 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0415 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1413 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0157 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
 
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 | figure (ps unless a count) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| ck_high_mean_ps: ck's high time, mean over the checked windows | - | - | - | - | - | - |
-| ck_high_min_ps: ck's high time, least | - | - | - | - | - | - |
-| ck_high_max_ps: ck's high time, greatest | - | - | - | - | - | - |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | - | - | - | - | - | - |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | - | - | - | - | - | - |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | - | - | - | - | - | - |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | - | - | - | - | - | - |
-| ckb_high_mean_ps: ckb's high time, mean | - | - | - | - | - | - |
-| ckb_high_min_ps: ckb's high time, least | - | - | - | - | - | - |
-| ckb_high_max_ps: ckb's high time, greatest | - | - | - | - | - | - |
-| ck_flop_edges: ck's sampling edges counted | - | - | - | - | - | - |
-| ckb_flop_edges: ckb's sampling edges counted | - | - | - | - | - | - |
-| ck_missing_pulses: ck pulses missing in the windows | - | - | - | - | - | - |
-| ckb_missing_pulses: ckb pulses missing in the windows | - | - | - | - | - | - |
+| ck_high_mean_ps: ck's high time, mean over the checked windows | 115.4 | 125.2 | 121 | 126.8 | 101.9 | 126.1 |
+| ck_high_min_ps: ck's high time, least | 109.7 | 112.1 | 117.4 | 119.5 | 82.73 | 122.7 |
+| ck_high_max_ps: ck's high time, greatest | 121.3 | 139 | 125 | 134.1 | 119.7 | 129.7 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 65.34 | 48.98 | 61.6 | 63.46 | 4.187 | 59.52 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 44.67 | 35.15 | 52.27 | 48.14 | 7.734 | 50.67 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.76 | 48.67 | 57.55 | 63.18 | 26.35 | 59.41 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 53.26 | 36.22 | 54.5 | 46.8 | 29.29 | 48.2 |
+| ckb_high_mean_ps: ckb's high time, mean | 134.3 | 123.6 | 129 | 122.9 | 145.8 | 124.3 |
+| ckb_high_min_ps: ckb's high time, least | 127.9 | 109.4 | 124.6 | 115.7 | 127.4 | 120.5 |
+| ckb_high_max_ps: ckb's high time, greatest | 140.4 | 136.7 | 133.1 | 130.1 | 163.5 | 127.8 |
+| ck_flop_edges: ck's sampling edges counted | 192 | 192 | 192 | 192 | 192 | 192 |
+| ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
+| ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
+| ckb_missing_pulses: ckb pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC):
 
-The energy by block: - (bench lane's energy_*_fj at tt are missing from the run).
+| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
+|---|---|---|---|
+| tx_drv_drive | tx_drive (data) | 7.12 | 7.73 |
+| rx_buf | rx_clkbuf (data) | 5.05 | 7.72 |
+| rx_amp | rx_amp (data) | 3.81 | 3.8 |
+| rxc_buf | rx_clkbuf (clock) | 2.86 | 4.73 |
+| txc_drv_drive | tx_drive (clock) | 2.59 | 2.87 |
+| tx_drv_pulse | tx_pulse (data) | 2.5 | 2.94 |
+| rxc_div | rx_div2 (clock) | 2.37 | 4.21 |
+| tx_str | tx_rstring (data) | 1.06 | 1.06 |
+| txc_drv_pulse | tx_pulse (clock) | 0.924 | 1.09 |
+| tx_mux | tx_mux4 (data) | 0.678 | 0.951 |
+| rxc_amp | rx_amp (clock) | 0.517 | 0.533 |
+| rx_sb | rx_saff (data) | 0.352 | 0.536 |
+| rx_sa | rx_saff (data) | 0.351 | 0.532 |
+| rx_dmb | rx_demux2 (data) | 0.331 | 0.538 |
+| rx_dma | rx_demux2 (data) | 0.32 | 0.52 |
+| rx_res | rx_restore (data) | 0.198 | 0.303 |
+| txc_mux | tx_mux4 (clock) | 0.159 | 0.232 |
+| txc_str | tx_rstring (clock) | 0.133 | 0.133 |
+| rxc_res | rx_restore (clock) | 0.0733 | 0.111 |
+| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 1.06e-05 |
+| load | rx_clkload7 (clock) | -1.1e-06 | -0.000107 |
+| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | -1.08e-06 |
+| sum of the blocks | | 31.4 | 40.54 |
 
 | at tt, wires as estimated | pJ/bit |
 |---|---|
-| the lane: one data bit plus an eighth of the clock path (row energy) | - |
-| of which the data bit (vddd) | - |
-| of which an eighth of the clock path (vddc / 8) | - |
-| a full-swing inverter on the same channel (row full_swing_energy) | - |
-| the lane against it | - |
+| the lane: one data bit plus an eighth of the clock path (row energy) | 0.0314 |
+| of which the data bit (vddd) | 0.02178 |
+| of which an eighth of the clock path (vddc / 8) | 0.009627 |
+| a full-swing inverter on the same channel (row full_swing_energy) | 0.06718 |
+| the lane against it | 0.467 |
 
-The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's capacitance to ground and to both neighbours (read from the generated channel netlist) and the two 150 fF bumps, times cap_scale (- in this run), vdd the corner's supply (0.7 V at tt), and N_rise the rising transitions among the N_bits checked bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2).
+The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's capacitance to ground and to both neighbours (read from the generated channel netlist) and the two 150 fF bumps, times cap_scale (0.8204 pF in this run at tt), vdd the corner's supply (0.7 V at tt), and N_rise the rising transitions among the N_bits checked bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2): 0.167 rising edges a bit here.
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json):
+(the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.1904 | - | - | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06905 | - | - | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's aperture (ps): the larger direction's setup + hold | 5.973 | - | - | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's setup (ps) | 7.687 | - | - | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's hold (ps) | 7.687 | - | - | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| latency from the first checked bit's mux window to its rxd sample (ps) | - | - | - | transistors (bench lane) |
-| the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | - in - | - in - | model (an estimate, with the noise and jitter above) |
+| receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.1904 | 0.2485 | 0.1924 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06849 | 0.327 | 0.0399 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the flop's aperture (ps): the larger direction's setup + hold | 5.945 | 7.591 | 4.384 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the flop's setup (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the flop's hold (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| latency from the first checked bit's mux window to its rxd sample (ps) | 674.9 | 784.9 | 612.2 | transistors (bench lane) |
+| the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
 A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
 estimate with the noise and jitter above.
@@ -225,69 +252,80 @@ estimate with the noise and jitter above.
 
 The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: made by `scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py (the channel model, not this run; the ladder's figures of this run are the channel rows of section 2).
 
-- eye at the receiver bump: - (not in this run; listed below)
+![eye at the receiver bump](eye_bump.png)
 
-- eye at the flop input: - (not in this run; listed below)
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
+
+![eye at the flop input](eye_flop.png)
+
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; signoff sim of bench model at tt alone (--out build/signoff/d_model) on commit 45f5215, 2026-12-19: no other bench or corner, no report.json).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
 
-- the logic's layout: - (docs/layout.png is absent)
+![the logic's layout](layout.png)
+
+The logic's layout (docs/layout.png, from the logic's flow: not made by this script, nor from this run's folder).
 
 ## 7. What was not run, and what is missed
 
-This folder is a `signoff sim` run's: it has no report.json, so no verdict and no check's items are shown here (--no-report).
+Verdict of the run: SIGNOFF OPEN.
 
-Benches that a row reads and that left no folder in this run (not run): channel, flow, lane, logic, rx_trim, tx_trim. Not run by the sign-off at all: the block benches (`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets.
+| check | status | item | what signoff wrote | open item (signoff/pending) |
+|---|---|---|---|---|
+| logic | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
+| liberty | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
+| arcs | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
+| reference | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
+| spec | fail | model_width_agree | 22.678 % (at most 20) at ss; 3 values from 1.5164 to 22.678, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (rows of CI's .ci/run of 39091ea, bench lane at ss: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 3). Tried: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis: the transistors' threshold crossings spread wider than the model's on the same bits; the model's edge responses are isolated edges over 1 ns, so a driver whose pulses depend on the edges before them, and any settling beyond 1 ns, are not in it. Next: edge responses fitted in context (from a PRBS run) and over a longer window |
+| spec | fail | prbs_wire2x | 2 bits (at most 0) at ss wire_scale=2.0; 3 values from 0 to 2, 1 outside | at ss with every wire load doubled 2 of the 383 checked bits are wrong (rows of CI's .ci/run of 39091ea): the training on the model now ends with trained codes (tx 8 / rx 5, clock 7 / 3), but the forwarded clock is not centred on its own line: ck is high 82.7 to 119.7 ps of its 250 (mean 101.9), and the ck flop samples 4.2 ps after the data's last crossing and 7.7 ps before the next (the ckb flop 26.3 / 29.3 ps). Three attempts recorded before: the floorplan's loads (13 errors), rx_clkbuf's last pull-ups at 80 fins (6 errors), rx_amp's main inverter at 10 n / 14 p. Analysis: the clock's duty follows its receiver's offset from the clock line's level, and no step of the training centres the clock receiver on its line. Next: a clock-centring step in the sequencer on a model whose clock duty follows level and code. tt and ff pass |
+| spec | fail | eye_width_wire2x | 0.44963 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44963 to 0.91138, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (rows of CI's .ci/run of 39091ea; see prbs_wire2x: the clock's duty and the ck flop's margins). tt and ff pass |
+| spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
+| spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 6 more: simulated from the SPICE netlist, with no layout extracted | - |
+| spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.031403 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
+| spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
+| spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
+| spec | note | - | stretch row rx_pretrim_offset, measured on the schematic: -4.1731 mV (no limit) at tt; 90 values from -7.9041 to 12.657 | - |
+| spec | note | - | channel_loss: the specification gives the loss at nominal; the corners then spread every resistor and capacitor by 15 percent | - |
+| spec | note | - | channel_fit: the fit is made once, at nominal values, and the corners scale it | - |
+| spec | note | - | channel_pulse: the fit is made once, at nominal values, and the corners scale it | - |
+| spec | note | - | channel_cap_ground: the specification gives the capacitance at nominal; the corners then spread it by 15 percent | - |
+| spec | note | - | channel_cap_neighbour: the specification gives the capacitance at nominal; the corners then spread it by 15 percent | - |
+| spec | note | - | stretch row tx_window, missed on the schematic: 1 codes (at least 3) at ff; 3 values from 1 to 2, 3 outside | - |
+| spec | note | - | logic_bench: the logic's self-checking bench is digital and runs once; its loops close around the model | - |
+| spec | note | - | logic_cases: the logic's self-checking bench is digital and runs once | - |
+| spec | note | - | logic_reset: the reset test is digital and runs once, in Icarus | - |
+| spec | note | - | logic_reset_outputs: the reset test is digital and runs once, in Icarus | - |
+| spec | note | - | flow_setup_slow: the flow runs once and times its own slow and fast Liberty corners | - |
+| spec | note | - | flow_hold_slow: the flow runs once and times its own slow and fast Liberty corners | - |
+| spec | note | - | flow_setup_fast: the flow runs once and times its own slow and fast Liberty corners | - |
+| spec | note | - | flow_hold_fast: the flow runs once and times its own slow and fast Liberty corners | - |
+| spec | note | - | flow_route: the flow runs once; routing does not depend on the transistor corner | - |
+| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp, block_rx_frontend and 6 more | - |
+| spec | note | - | commands that simulate no corner: channel (the fit is made once at nominal values; the rows read it at the typical corner), logic (the logic is digital: its bench and its reset test run once, their loops closed around the model), flow (the flow times its own slow and fast Liberty corners; no transistor corner bears on the logic's layout) | - |
+| spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
+| rebuilt | note | - | no [[rebuilt]] view is listed | - |
+| goals | note | - | no [[goal]] has a bound | - |
+
+Benches that a row reads and that left no folder in this run (not run): none. Not run by the sign-off at all: the block benches (`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets.
 
 Open items (signoff/pending, as the tree holds it):
 
-- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.8 % wider than the transistor lane's (CI's run of 5f2fd64, bench lane at ss: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3). Tried: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % on the floorplan's loads -> 22.8 %, the lane's eye 0.580 -> 0.699 UI). Analysis: the transistors' threshold crossings spread wider than the model's on the same bits; the model's edge responses are isolated edges over 1 ns, so a driver whose pulses depend on the edges before them, and any settling beyond 1 ns, are not in it. Next: edge responses fitted in context (from a PRBS run) and over a longer window
-- `halswing:spec:prbs_wire2x`: at ss with every wire load doubled none of the 383 bits comes through: the logic's training on the model ended with its fail flag (no error-free transmitter code on lines 0, 3, 6 and 7, bit 0 among them), and at the codes it ended with (tx 8 / rx 4, clock 6 / 3) the clock line sits at 308.4 mV against its receiver's 328.5 mV, too far below it for the clock's crossings to stay near 50 % duty (its line swings about 90 mV) (CI's run of 5f2fd64; the training at 7 n / 10 p did not fail). Best figure 0 errors with the clock receiver set to code 2 by hand (not the logic's code; scratch rerun of the run's decks at 7 n / 10 p), else 4 (CI run of 28e59e4). Three attempts this step: the floorplan's loads (13 errors, flop-input eye 0.478 UI), rx_clkbuf's last pull-ups at 80 fins (6 errors), rx_amp's main inverter at 10 n / 14 p (the data's eye, see eye_width_wire2x; the clock trained one code lower and failed). Analysis: the forwarded clock's duty cycle follows its receiver's offset from the clock line's level (at 7 n / 10 p: code 4, 11 mV off, ck high 83.5 ps for 125, the ck flop sampling 29 ps after the data eye's middle); the logic trims the clock receiver against vmid and picks the clock's transmitter code on the model, whose clock stays balanced where the transistors' is not. Next: a centring step for the clocks' receivers in the sequencer, on a model whose clock duty follows the level and the code. tt and ff pass
-- `halswing:spec:prbs_bits_wire2x`: at ss with every wire load doubled no bit is compared (0 of 383): the outputs carry no alignment of the bits when the clock fails (see prbs_wire2x), so the bench counts them as errors and none as checked
-- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.190 UI with the failing clock (see prbs_wire2x); the data path alone: 0.478 UI at 7 n / 10 p (bump 0.731, amplifier output 0.608, restore output 0.519 UI), and block_rx_sizes puts the flop input at 0.604 UI for 10 n / 14 p against 0.320 for 7 n / 10 p on its heavier line. tt and ff pass
-- `halswing:spec:flow_setup_slow`: the logic's OpenROAD flow is not written yet
-- `halswing:spec:flow_hold_slow`: the logic's OpenROAD flow is not written yet
-- `halswing:spec:flow_setup_fast`: the logic's OpenROAD flow is not written yet
-- `halswing:spec:flow_hold_fast`: the logic's OpenROAD flow is not written yet
-- `halswing:spec:flow_route`: the logic's OpenROAD flow is not written yet
-- `flow`: the logic's stock OpenROAD flow script is not written yet
-- `fault_layout`: the layout fault (in the logic's routed layout) is not planted yet
+- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea, bench lane at ss: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 3). Tried: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis: the transistors' threshold crossings spread wider than the model's on the same bits; the model's edge responses are isolated edges over 1 ns, so a driver whose pulses depend on the edges before them, and any settling beyond 1 ns, are not in it. Next: edge responses fitted in context (from a PRBS run) and over a longer window
+- `halswing:spec:prbs_wire2x`: at ss with every wire load doubled 2 of the 383 checked bits are wrong (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea): the training on the model now ends with trained codes (tx 8 / rx 5, clock 7 / 3), but the forwarded clock is not centred on its own line: ck is high 82.7 to 119.7 ps of its 250 (mean 101.9), and the ck flop samples 4.2 ps after the data's last crossing and 7.7 ps before the next (the ckb flop 26.3 / 29.3 ps). Three attempts recorded before: the floorplan's loads (13 errors), rx_clkbuf's last pull-ups at 80 fins (6 errors), rx_amp's main inverter at 10 n / 14 p. Analysis: the clock's duty follows its receiver's offset from the clock line's level, and no step of the training centres the clock receiver on its line. Next: a clock-centring step in the sequencer on a model whose clock duty follows level and code. tt and ff pass
+- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea; see prbs_wire2x: the clock's duty and the ck flop's margins). tt and ff pass
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 
-- bench lane's log at tt: RUN/spec/lane/tt/command.log is absent
-- bench lane's log at ss: RUN/spec/lane/ss/command.log is absent
-- bench lane's log at ff: RUN/spec/lane/ff/command.log is absent
-- eye at the bump at tt: RUN/spec/lane/tt holds no segment folder
-- eye at the bump at ss: RUN/spec/lane/ss holds no segment folder
-- eye at the bump at ff: RUN/spec/lane/ff holds no segment folder
-- plot eye_bump.png: no lane waveform in the run
-- eye at the flop at tt: RUN/spec/lane/tt holds no segment folder
-- eye at the flop at ss: RUN/spec/lane/ss holds no segment folder
-- eye at the flop at ff: RUN/spec/lane/ff holds no segment folder
-- plot eye_flop.png: no lane waveform in the run
-- the bathtub of bit 0 at ss: RUN/spec/model/ss/params.json or RUN/spec/model/ss/training.json is absent
-- bench model's margin_scan.png at ss: absent
-- the bathtub of bit 0 at ff: RUN/spec/model/ff/params.json or RUN/spec/model/ff/training.json is absent
-- bench model's margin_scan.png at ff: absent
-- the training's trace at ss: RUN/spec/model/ss/training/training.json is absent
-- the training's trace at ff: RUN/spec/model/ff/training/training.json is absent
-- row training_time at ss: no figure in values.csv
-- bench model's log at ss: RUN/spec/model/ss/command.log is absent
-- row training_time at ff: no figure in values.csv
-- bench model's log at ff: RUN/spec/model/ff/command.log is absent
-- bench lane's log at tt, wires x2: RUN/spec/lane/tt_wire_scale_2.0/command.log is absent
-- bench lane's log at ss, wires x2: RUN/spec/lane/ss_wire_scale_2.0/command.log is absent
-- bench lane's log at ff, wires x2: RUN/spec/lane/ff_wire_scale_2.0/command.log is absent
-- the energy by block at tt: RUN/spec/lane/tt/command.log is missing
-- the logic's layout: docs/layout.png is absent
+- none

@@ -478,6 +478,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   the bench runs in the order of the specification's rows, and the flow's rows come last, after 17 runs (six lane
   runs, three each of model, rx_trim and tx_trim, channel, logic); 10 minutes in, the flow had not started. Fix:
   -j 32, enough for every run at once (the process pool still bounds the simulators to the cores).
+- With these, the CI form of .ci/run on a clean clone of b3858ca here ended green (SIGNOFF OPEN, the four faults
+  caught) in 5,031 s: the spec phase 2,758 s (bench flow the last to end, 46 minutes), the fault phase 2,205 s (the
+  layout fault's flow 2,200 s). Not fixed: 84 minutes against the 30 CI aims at; the two flows in series are about
+  80 % of it, and detailed routing about four fifths of each (docs/notes-flow.md).
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

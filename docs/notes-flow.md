@@ -94,8 +94,12 @@ longer moved the worst slack.
 - Scratch, the same with the layout fault's HOLD_SLACK_MARGIN = -20 given on the command line: the repair after the
   tree stopped at -19.9 ps (93 hold buffers in place of 1,714), the global route step's at -19.9 ps. Stopped in
   detailed routing: the fault phase of CI runs it to its end.
-- CI's run: see the datasheet (docs/datasheet.md), whose table names that run: its five flow rows are the bench
-  flow's figures from the routed layout of that run.
+- The CI form of .ci/run on a clean clone of b3858ca here (shared/ beside it, an empty HOME, 8 cores; the
+  datasheet's and the README's run), bench flow at 8 threads beside the simulators: setup slack +0.0508 ns slow,
+  +0.1413 ns fast; hold slack +0.0415 ns slow, +0.0157 ns fast; 0 route violations (all five rows met), 2,757 s
+  wall, 11,312 CPU-s. Its layout fault (flow_hold_margin_sign, the whole flow on the patched copy, 2,200 s wall
+  with the other faults ended early): hold slack -0.0180 ns fast, -0.0195 ns slow, setup +0.0427 / +0.1150 ns,
+  0 violations: flow_hold_fast fails there, so the fault is caught. The run: 5,031 s in all, SIGNOFF OPEN.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
@@ -105,8 +109,9 @@ placement 2:05), the tree 1:35, global routing 9:14 (of which the pin access tha
 scratch run of the window walk above, at 4 threads beside another flow: synthesis 1:25, floorplan 0:30, placement
 2:50, the tree 1:06, global routing 5:38 (pin access 4:01), detailed routing 39:57, fill and the final reports
 2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. CI runs the flow twice (the rows, then
-the layout fault on a patched copy), so the flow alone is more than the 30 minutes CI aims at. The figure for CI's
-run is in its closing record and the README.
+the layout fault on a patched copy), so the flow alone is more than the 30 minutes CI aims at: in the CI-form run
+of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all ended 31 minutes in) and
+37 minutes in the fault phase, 84 minutes for the whole of CI.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
