@@ -91,6 +91,12 @@ longer moved the worst slack.
   place of the platform's 0.25), and detailed routing computing its own pin access (no -no_pin_access). Both gave
   the same counts as the run above at 30 %, 60 % and 70 % of the first pass (1,231, 2,369): no gain, and the second
   costs the pin access again. Stopped there.
+- Scratch, the window walk with a site of padding on each side of every cell in placement
+  (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, on the command line), 4 threads
+  beside its own layout-fault copy: the tree step's hold repair took 1,451 buffers (1,714 without), the global
+  route step's pin access 8 s (241 s without) and the step 3:54 (5:38); detailed routing's first pass left 5,497
+  violations in 11:15 and 43 CPU-minutes (5,638 in 10:27 and 40.5 without). Stopped there: about two minutes a flow
+  saved, and the same detailed routing.
 - Scratch, the same with the layout fault's HOLD_SLACK_MARGIN = -20 given on the command line: the repair after the
   tree stopped at -19.9 ps (93 hold buffers in place of 1,714), the global route step's at -19.9 ps. Stopped in
   detailed routing: the fault phase of CI runs it to its end.
