@@ -70,3 +70,24 @@ Bench `lane` runs the model on the same bits, codes and neighbour patterns as th
 differences of eye width and height at the flop input (rows model_width_agree and model_height_agree) and at the
 receiver bump. The eye height at the flop input is that of a rail-to-rail signal, so the row on it says little; the
 bump's height and the flop input's width are the figures that test the model.
+
+### The model's clock against the lane's (scratch, model only)
+A scratch reading of the model's clock on the block parameters (params.json) of each bench lane run of the CI-form
+run of b3858ca, at the clock codes the logic trained there (halswing.model.clock_crossings on the clock pattern at
+the clock's settled level and its receiver's threshold, no crosstalk): the spacing from ck's rising edge to ckb's,
+125 ps + (the bump's downward crossing + clk_delay_fall_ps) - (its upward crossing + clk_delay_rise_ps), which is
+ck's high time where ckb is ck's complement, against the lane's mean ck high time (transistors, the same run):
+
+| place | clock tx / rx code | level / threshold (mV) | model (ps) | lane (ps) |
+|---|---|---|---|---|
+| tt | 7 / 5 | 331.6 / 347.4 | 120.8 | 115.4 |
+| ss | 8 / 3 | 326.0 / 328.5 | 132.7 | 125.2 |
+| ff | 6 / 7 | 354.0 / 366.5 | 123.3 | 121.0 |
+| tt, wires x2 | 7 / 5 | 343.4 / 347.4 | 131.2 | 126.8 |
+| ss, wires x2 | 7 / 3 | 322.4 / 328.5 | 132.0 | 101.9 |
+| ff, wires x2 | 6 / 7 | 361.1 / 366.5 | 127.5 | 126.1 |
+
+Within 2 to 8 ps everywhere but ss with doubled wires, where the lane's ck is high 30 ps less than the model's
+spacing: the model's clock edges take one fixed delay a direction (clk_delay_rise_ps 103.4, clk_delay_fall_ps 127.7
+there), where the transistors' clock receiver, 6.1 mV off its line's level, shortens ck's pulses with the pattern
+(82.7 to 119.7 ps). Not run: the model's clock through the data's finite-speed front end.
