@@ -87,7 +87,7 @@ ck's high time where ckb is ck's complement, against the lane's mean ck high tim
 | ss, wires x2 | 7 / 3 | 322.4 / 328.5 | 132.0 | 101.9 |
 | ff, wires x2 | 6 / 7 | 361.1 / 366.5 | 127.5 | 126.1 |
 
-Within 2 to 8 ps everywhere but ss with doubled wires, where the lane's ck is high 30 ps less than the model's
-spacing: the model's clock edges take one fixed delay a direction (clk_delay_rise_ps 103.4, clk_delay_fall_ps 127.7
-there), where the transistors' clock receiver, 6.1 mV off its line's level, shortens ck's pulses with the pattern
-(82.7 to 119.7 ps). Not run: the model's clock through the data's finite-speed front end.
+The model's spacing is 1.4 to 7.5 ps longer than the lane's ck high time everywhere but at ss with doubled wires,
+where it is 30 ps longer: there the model's clock edges take one fixed delay a direction (clk_delay_rise_ps 103.4,
+clk_delay_fall_ps 127.7), and the lane's ck, its receiver's threshold 6.1 mV above the clock line's level, is high
+82.7 to 119.7 ps. Not run: the model's clock through the data's finite-speed front end.
