@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff pending clean eye starts datasheet flow layout-png
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts datasheet flow layout-png
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -37,6 +37,7 @@ help:
 	@echo "make flow            the logic through the kit's stock OpenROAD flow alone (scripts/flow.sh): build/flow"
 	@echo "make layout-png      docs/layout.png from make flow's routed GDS (KLayout, \$$PYTHON_EXE)"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
+	@echo "make release         the release check: signoff run --release $(CONFIG) (nothing may stand open)"
 	@echo "make datasheet RUN=build/signoff/halswing RUNNAME=\"which run, commit, date\""
 	@echo "                     docs/datasheet.md, its plots and README.md's table of results from that run's folder"
 	@echo "make pending         print signoff/pending"
@@ -106,6 +107,11 @@ layout-png:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# The release check: signoff's release bars, under which nothing may stand open but a row whose three recorded
+# attempts the locked file names (out_of_reach). It runs the whole sign-off again (about as long as CI's).
+release: all
+	signoff run -j 32 --release $(CONFIG)
 
 # The datasheet from ONE sign-off run's folder (scripts/datasheet.py): docs/datasheet.md, its plots in docs/, and
 # README.md's table of results with its "Run:" line. RUNNAME names the run (which run, on which commit, when).

@@ -271,7 +271,8 @@ scikit-rf, Matplotlib, pytest, cocotb) need no step of their own: the first `mak
     make test      # makes the same, then runs the project's tests (pytest)
 
 `make help` lists the rest (`make model` runs bench model at tt; `make signoff` runs the whole sign-off, as CI does
-in `.ci/run`). After a whole sign-off run,
+in `.ci/run`; `make release` runs its release check, `signoff run --release`, under which nothing may stand open in
+signoff/pending but a row that the locked limits mark out of reach). After a whole sign-off run,
 
     make datasheet RUN=build/signoff/halswing RUNNAME="CI's .ci/run on a clean clone of COMMIT, DATE"
 
