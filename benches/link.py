@@ -143,6 +143,27 @@ def plot_margin(offsets, scan, path, corner):
     plt.close(fig)
 
 
+def clock_figures(params, codes):
+    """The clock front end's figures (block simulations) and ck's high time of each group at its trained clock
+    codes (model: the clock line settled, its two PRBS guard lines' crosstalk, model.clock_high_times): mean, least,
+    greatest over 128 clock periods and the same without crosstalk (quiet). A group whose ck has no high pulse
+    prints count 0 and no time."""
+    for name in model.Params.CLOCK_FE_FIELDS:
+        say(name, getattr(params, name))
+    bus = bus_at_codes(params, codes)
+    for group, line in ((0, 16), (1, 17)):
+        high = model.clock_high_times(bus, group, codes[line]["tx"], codes[line]["rx"])
+        if high is None:
+            say(f"model_ck_high_group{group}_count", 0)
+            note(f"group {group}: the model's ck has no high pulse at clock codes "
+                 f"{codes[line]['tx']} / {codes[line]['rx']}")
+            continue
+        say(f"model_ck_high_group{group}_count", high["count"])
+        for key in ("mean", "min", "max", "quiet"):
+            if high[key] is not None:
+                say(f"model_ck_high_group{group}_{key}_ps", high[key])
+
+
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
@@ -175,6 +196,7 @@ def model_part(setup, with_bus_figures=True):
     for line in range(18):
         say(f"code_tx_line{line}", codes[line]["tx"])
         say(f"code_rx_line{line}", codes[line]["rx"])
+    clock_figures(params, codes)
     say("code_dtc", codes[0]["tx"])
     say("code_drc", codes[0]["rx"])
     say("code_ctc", codes[16]["tx"])

@@ -20,6 +20,10 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 start each at data codes 5, 6, 8, 9, at the pairs' interpolated level (level + tau x drift, tau
                 interpolated), and at the end codes 0, 2, 12 (extrapolated starts, the nearest pair's tau); codes 1, 3
                 and 11 interpolated between the codes either side (far from any threshold; not simulated).
+                The clock line (clock pattern): its pair at code 6, and one copy (clock_copy_code) whose far
+                bump carries three rx_clock at the clock receiver's codes c, c -+ 2 (clock_rx_codes), each with the
+                group's clock load: their ck and ckb edges give the clock's front end (clock_front_end); its
+                other codes follow the data line's levels (settled_levels).
                 A 320-bit run of one copy at tt (scratch, 2 ps steps, an earlier transmitter) settled at 344.7 mV
                 at code 6 and 487.0 mV at code 10; pairs read 344.3 and 488.3 mV.
   edges         transient: one line between its neighbours, started at its settled level, with the slice's receive
@@ -185,6 +189,8 @@ class LineCopy:
     n_bits: int = 0                   # bits run and fitted, where not run_copies' n_bits and skip
     skip: int = 0
     short_tag: str = ""               # a long copy's first bits fitted as run_copies' short form, under this tag
+    clock_fronts: tuple = ()          # a clock line's copy: its receivers, rx_clock at each of these codes with the
+                                      # group's clock load (clock_front_lines), in place of the data receiver
 
     def code_of(self, line):
         if line == "d":
@@ -220,11 +226,14 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
         else:
             out += [lane.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
                     f".ic v(a{name})={vdd * int(bits[0]):.4g}",
-                    f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
-                    f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}"]
+                    f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump"]
+            if not (line == "d" and c.clock_fronts):  # (rx_clock carries its own bump wire, rxcpad)
+                out.append(f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}")
         out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
                 f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
-        if line == "d":
+        if line == "d" and c.clock_fronts:
+            out += clock_front_lines(name, far, c.clock_fronts)
+        elif line == "d":
             out += [f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
                     f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
         else:  # a neighbour: its receiver's load on its far bump, as in the lane (lane.NEIGHBOUR_RX_C)
@@ -236,6 +245,53 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
                    f"hs_channel_ic vd={levels['d']:.4f} va={levels['a']:.4f} vb={levels['b']:.4f}")
         out += lane.line_initial_conditions(f"xch{t}", ports, levels)
     return out
+
+
+CLOCK_NETS = ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")
+
+
+def clock_front_lines(name, far, codes):
+    """Deck lines of a clock line's receivers on its far bump `far`: at each code an rx_clock (replica rx_amp,
+    rx_restore, rx_clkbuf, rx_div2) with its own half of the bias current, its outputs ck_<j><name>, ckb_<j><name>, ...
+    loaded as in the group (halswing_slice): the spine's wires, rx_clkload7 (seven bits' clock pins) and the eighth
+    bit's clock pins (hs_clkpins1, clock_pins_subckt)."""
+    out = []
+    for j, code in enumerate(codes):
+        f = f"_{j}{name}"
+        nets = " ".join(f"{net}{f}" for net in CLOCK_NETS)
+        out += [f"xc{f} {far} {lane.code_nets(code)} cib{f} {nets} vdd 0 rx_clock", f"ic{f} vdd cib{f} {IREF_HALF:.4g}",
+                f"xcl{f} {nets} vdd 0 rx_clkload7", f"xcp{f} {nets} vdd 0 hs_clkpins1"]
+        out += [f"cw{net}{f} {net}{f} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
+                for net in CLOCK_NETS]
+    return out
+
+
+def clock_pins_subckt():
+    """Deck lines of hs_clkpins1, one bit's clock pins: rx_clkload7 (spice/halswing_slice.sp) at a seventh of its
+    fins and capacitance, so that with rx_clkload7 each clock net carries the eight bits' pins of the group (the
+    lane's eighth bit is its real rx_slice). Raises RuntimeError when rx_clkload7 is missing or a fin count is not a
+    multiple of seven."""
+    text = (lane.ROOT / "spice" / "halswing_slice.sp").read_text()
+    m = re.search(r"^\.subckt rx_clkload7 (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not m:
+        raise RuntimeError("spice/halswing_slice.sp has no .subckt rx_clkload7")
+    out = [f".subckt hs_clkpins1 {m.group(1).strip()}"]
+    for line in m.group(2).splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        fin = re.search(r"nfin=(\d+)", line)
+        cap = re.search(r"\{([0-9.]+)f\*", line)
+        if fin:
+            n = int(fin.group(1))
+            if n % 7:
+                raise RuntimeError(f"rx_clkload7: {line.split()[0]} has {n} fins, not seven bits' worth")
+            line = line.replace(fin.group(0), f"nfin={n // 7}")
+        elif cap:
+            line = line.replace(cap.group(0), f"{{{float(cap.group(1)) / 7:.4g}f*")
+        else:
+            raise RuntimeError(f"rx_clkload7: a line neither a device nor a capacitor: {line}")
+        out.append(line)
+    return out + [".ends hs_clkpins1"]
 
 
 def driver_states(runner, codes, vdd, pad):
@@ -326,11 +382,14 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
     bits_of = lambda c: c.n_bits or n_bits
     decks = []
     ic_path = channel_ic_netlist(setup)
-    probes_of = lambda c: [f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
+    probes_of = lambda c: ([f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
+                           + [f"v({net}_{j}d{c.tag})" for j in range(len(c.clock_fronts)) for net in ("ck", "ckb")])
     for c in copies:
         lines = [f"* line level: a line between two driven neighbours, code {c.tx_code}, start {c.start:.4f} V",
                  lane.includes(setup, True), f'.include "{ic_path}"',
                  "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
+        if c.clock_fronts:
+            lines += clock_pins_subckt()
         lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states)
         probes = " ".join(probes_of(c))
         t_end = t0 + (bits_of(c) + 1) * UI
@@ -387,6 +446,15 @@ END_BETWEEN = (1, 3, 11)  # not simulated: on the straight line between the code
 # sit 60 to 200 mV from the receiver's thresholds at tt, far outside any tx window). In a run at tt that simulated
 # them (bench model, transistors) codes 1, 3, 11 read 197.0, 266.4, 467.0 mV; the straight lines give 193.3, 260.2,
 # 474.0 mV.
+CLOCK_CODES = range(4, 11)  # the codes a clock line's copy may take (clock_copy_code): one copy in the second group
+# (clock pattern, both neighbours driven at the clock's code, its receivers rx_clock at the clock receiver's codes
+# about the trained one, whose ck and ckb give the clock's front end), at the highest code whose level (first
+# estimate) lies below the clock receiver's threshold at its middle code: where the logic trained the clock's
+# transmitter at five of the six places of the CI-form run of b3858ca (bench lane, training.json; at ff one code
+# lower). With the clock pair's code 6 these are the clock's simulated levels; at the other codes the clock's level is
+# the data line's moved by the two lines' difference at the nearest simulated code: the clock pattern's level follows
+# the data's curve (in runs of bench model at tt, ss and ss with doubled wire loads with copies at 6, 7 and 8, scratch,
+# the rule from code 7 alone put codes 6 and 8 within 0.25 mV of their copies)
 END_GROWTH = 1.5          # the first estimate of the end codes' steps grows this much a code outward
 # A neighbour that drifts couples into the victim through the channel's coupling (its level is held only by its
 # driver's pulses and keeper), so its start moves the victim's fitted level: a scratch run at tt with neighbours at
@@ -438,7 +506,14 @@ def end_guesses(levels, codes):
     return out
 
 
-def settled_levels(runner, rx_code, vmid, states, say=print):
+def clock_copy_code(estimates, theta):
+    """The clock copy's code: the highest of CLOCK_CODES whose estimated clock level ({code: V}) lies below theta
+    (the clock receiver's threshold at its middle code), or the lowest of them when none does."""
+    below = [c for c in CLOCK_CODES if estimates[c] < theta]
+    return max(below) if below else min(CLOCK_CODES)
+
+
+def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), clock_theta=None):
     """Settled levels of the data line (PRBS7) at codes 0..12 and of the clock line (clock pattern), and the
     level's time constant.
 
@@ -452,14 +527,20 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     to settle), over LEVEL_FIT bits, and every one of them moved by the bias of those fits that one more copy, at
     the near code nearest vmid over a whole PRBS7 period, finds against its own short fit (see LEVEL_SKIP_LONG); and one copy at each of END_CODES, neighbours at code 6, started at end_guesses, with the nearest
     pair's time constant: less accurate, away from any trained code; END_BETWEEN (codes 1, 3, 11) are interpolated
-    between their neighbours' codes, not simulated. The clock line's level at code k is the data line's plus the
-    two lines' difference at code 6 (not simulated at other codes).
+    between their neighbours' codes, not simulated. The clock line: the pair's level at code 6 and one copy in
+    the second group at clock_copy_code (clock_theta: the clock receiver's threshold at the first of clock_fronts;
+    None: code 7) (the clock pattern, both neighbours at the clock's code sending PRBS7, started at the data line's
+    level there plus the clock pair's difference at code 6), its receivers rx_clock at
+    each of clock_fronts with the group's clock load (their ck and ckb for clock_front_end), its settled level as a
+    single's (no pattern bias: the clock pattern has no local density of ones to follow); at the other codes the
+    data line's level plus the two lines' difference at the nearest of those codes (lower one on a tie).
     Why the neighbours at the victim's code: so they sit as in a trained bus (every line trained to a level near
     the same thresholds), in the transmitter sweeps (every data line on one code) and in the lane (its neighbours
     run the data code). It moved the level at code 9 at ss by 0.2 mV only (bench lane at ss, `signoff sim`): the
     5.6 mV between the 20-bit fit (342.7 mV) and the transistor lane (348.3 mV) was the fit's, which the long copy
     now measures (LEVEL_SKIP_LONG).
-    Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...}}."""
+    Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...},
+    'clock_waves': {code: the clock copy's waveforms}, 'clock_t0': its first bit's start (s)}."""
     n_data = LEVEL_SKIP + LEVEL_FIT + 1
     nb = n_data + 4
     prbs = level_prbs(nb)
@@ -504,10 +585,20 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     nbr_long = {"a": measure.prbs7(n_long + 4, state=0x11), "b": measure.prbs7(n_long + 4, state=0x5A)}
     longs = [LineCopy(f"l{long_code}", long_code, prbs_long, start[long_code], nbr_long, long_code, start[long_code],
                       rx_code, n_bits=n_long, skip=LEVEL_SKIP_LONG, short_tag=f"p{long_code}")]
+    # The clock line's copies, started at the data line's level plus the clock pair's difference at code 6.
+    clock_off = out["clock"][6] - interpolate_codes(pair_levels, [6])[6]
+    copy_code = 7 if clock_theta is None else clock_copy_code({c: start[c] + clock_off for c in CLOCK_CODES},
+                                                              clock_theta)
+    say(f"level_clock_copy_code = {copy_code}")
+    clocks = [LineCopy(f"c{copy_code}", copy_code, clk, start[copy_code] + clock_off, nbr, copy_code,
+                       start[copy_code], rx_code, clock_fronts=tuple(clock_fronts))]
     # One group, the long copy first so that it runs beside the short ones.
-    fits2, _ = run_copies(runner, "levels_data", longs + singles, n_data, skip=LEVEL_SKIP, states=states,
-                          tmax=LEVEL_TMAX)
+    fits2, waves2 = run_copies(runner, "levels_data", longs + singles + clocks, n_data, skip=LEVEL_SKIP,
+                               states=states, tmax=LEVEL_TMAX)
     out["fits"].update(fits2)
+    if runner is not None:  # the clock's copies' own CPU (they run in this group)
+        cpu = sum(lane.CPU_S.get(str(runner.setup.folder / f"levels_data_{c.tag}.sp"), 0.0) for c in clocks)
+        say(f"cpu_levels_clock_copies_s = {cpu:.4g}")
     for code in singled + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
@@ -521,8 +612,18 @@ def settled_levels(runner, rx_code, vmid, states, say=print):
     known = {c: out["prbs"][c] for c in range(13) if c not in END_BETWEEN}
     for code, value in interpolate_codes(known, END_BETWEEN).items():
         out["prbs"][code] = value
-    out["clock"] = out["prbs"] + (out["clock"][6] - out["prbs"][6])
-    out["tau_s"] = {"prbs": tau_data, "clock": tau_data * taus["clock"][6] / tau_data[6]}
+    tau_clock = tau_data * taus["clock"][6] / tau_data[6]
+    own = {6: out["clock"][6]}  # the pair's, unless a copy at code 6 reads it
+    for code in (c.tx_code for c in clocks):
+        level, drift, *_rest = fits2[f"c{code}"]
+        own[code] = level + tau_clock[code] * drift
+        say(f"level_clock_code{code}_mv = {own[code] * 1e3:.2f}")
+    nearest = lambda k: min(own, key=lambda c: (abs(c - k), c))
+    out["clock"] = np.array([own[k] if k in own else out["prbs"][k] + own[nearest(k)] - out["prbs"][nearest(k)]
+                             for k in range(13)])
+    out["tau_s"] = {"prbs": tau_data, "clock": tau_clock}
+    out["clock_waves"] = {c.tx_code: waves2[c.tag] for c in clocks}
+    out["clock_t0"] = 2 * UI
     if not np.all(np.isfinite(out["prbs"])):
         raise RuntimeError(f"data levels missing at codes {np.nonzero(~np.isfinite(out['prbs']))[0].tolist()}")
     if not np.all(np.diff(out["prbs"]) > 0):
@@ -791,6 +892,106 @@ def fit_front_end(t, v, pairs, direction, charges=None):
     if best[1] < 0:
         return 0.0, math.nan, math.nan  # an edge earlier than its integral: not this front end's shape
     return best
+
+
+# The clock's front end: the bump's crossings of each receiver's threshold to its outputs at the flops, each edge
+# as the data's front end (overdrive integral Q and a fixed delay), from the clock line's own copies (settled_levels)
+CLOCK_EDGES = (("ck_rise", 1, "ck", 1),     # (name, bump crossing direction, output, output direction)
+               ("ckb_rise", -1, "ckb", 1),  # ckb's rising edge: the odd bits' flops decide on it
+               ("ck_fall", -1, "ck", -1))   # ck's falling edge: with ck_rise, ck's high time
+
+
+def clock_edge_pairs(t, v, outputs, theta, vdd, t0, t1):
+    """For one clock receiver on the bump v(t) (threshold theta, its outputs {'ck': V, 'ckb': V}): {edge name:
+    [(bump crossing (s), theta, output edge at vdd/2 (s)), ...]} over bump crossings in [t0, t1]; each crossing takes
+    the first output edge of its kind after it within PATH_SPAN, and only when the bump's crossings the same way
+    before and after it lie a UI or more from it and the next one comes after that edge: the clock pattern's
+    crossings of one direction lie two UI apart, and an edge that follows a crossing which turned back and crossed
+    again belongs to neither crossing alone (at tt a clock line 28 mV below a receiver's threshold crossed up,
+    dipped back and crossed again, and its ck edge, set off by the first crossing, came 2.9 ps after the second).
+    The bump may cross back before the output edge: the fixed delay comes after the overdrive's integral."""
+    out = {}
+    for name, direction, node, out_dir in CLOCK_EDGES:
+        same = crossing_times(t, v, theta, direction, t[0], t[-1])
+        at_out = crossing_times(t, outputs[node], vdd / 2, out_dir, t0, t[-1])
+        got = []
+        for a in same[(same >= t0) & (same <= t1)]:
+            later = at_out[(at_out > a) & (at_out < a + PATH_SPAN)]
+            others = same[same != a]
+            if len(later) and not np.any(np.abs(others - a) < UI) and not np.any((others > a) & (others < later[0])):
+                got.append((float(a), float(theta), float(later[0])))
+        out[name] = got
+    return out
+
+
+def fit_clock_front_end(records, direction, n_grid=400):
+    """The front end of fit_front_end over several runs: records = [(t, v, pairs)], each a bump waveform and its
+    pairs [(bump crossing (s), threshold (V), output edge (s)), ...]. Each output edge at the crossing plus the time
+    the overdrive's integral takes to reach Q, plus D. Q on a grid up to the least integral any pair reaches within a
+    UI, refined on a grid ten times finer about the best; D the mean residual. Returns (Q (V*s), D (s), rms residual
+    (s), edges); (0, nan, nan, edges) with fewer than 4 edges or fewer than two thresholds, or when the best D is
+    negative (not this shape)."""
+    curves, delays, thetas = [], [], set()
+    for t, v, pairs in records:
+        for a, th, b in pairs:
+            curves.append(overdrive_integral(t, v, a, th, direction))
+            delays.append(b - a)
+            thetas.add(round(th, 6))
+    n = len(curves)
+    if n < 4 or len(thetas) < 2:
+        return 0.0, math.nan, math.nan, n
+    delays = np.array(delays)
+    top = min(c[1][-1] for c in curves)
+    if not top > 0:
+        return 0.0, math.nan, math.nan, n
+
+    def score(q):
+        r = delays - np.array([np.interp(q, c[1], c[0]) for c in curves])
+        d = float(np.mean(r))
+        return float(np.sqrt(np.mean((r - d) ** 2))), d
+
+    step = top / n_grid
+    grid = np.linspace(step, top, n_grid)
+    best = min(grid, key=lambda q: score(q)[0])
+    fine = np.clip(np.linspace(best - step, best + step, 21), step / 10, top)
+    q = float(min(fine, key=lambda x: score(x)[0]))
+    rms, d = score(q)
+    if d < 0:
+        return 0.0, math.nan, math.nan, n
+    return q, d, rms, n
+
+
+def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_SKIP):
+    """The clock's front end from the clock line's copies (settled_levels' 'clock_waves': {tx code: waveforms with
+    v(rpc<code>) and each receiver j's v(ck_<j>dc<code>), v(ckb_<j>dc<code>)}) with receivers at the codes `fronts`:
+    {edge name: (Q (V*s), D (s), rms (s), edges)} by fit_clock_front_end over every copy and receiver, from the
+    copies' bit skip_bits on. Raises RuntimeError when a copy lacks a waveform."""
+    records = {name: [] for name, *_ in CLOCK_EDGES}
+    for code, data in waves_by_code.items():
+        bump = f"v(rpc{code})"
+        if bump not in data:
+            raise RuntimeError(f"clock copy at code {code}: no {bump}")
+        t, v = data["time"], data[bump]
+        for j, rx in enumerate(fronts):
+            outputs = {}
+            for net in ("ck", "ckb"):
+                key = f"v({net}_{j}dc{code})"
+                if key not in data:
+                    raise RuntimeError(f"clock copy at code {code}: no {key}")
+                outputs[net] = data[key]
+            pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t0 + skip_bits * UI, t[-1] - UI)
+            for name, *_ in CLOCK_EDGES:
+                records[name].append((t, v, pairs[name]))
+    return {name: fit_clock_front_end(records[name], direction) for name, direction, *_ in CLOCK_EDGES}
+
+
+def clock_rx_codes(thr_clock, vmid):
+    """The clock receivers' codes of the clock's copies: the highest code whose threshold lies below vmid (where
+    the clock receiver's reference sweep turns, so where the logic's training leaves it: the CI-form run of b3858ca
+    trained it there at all six places) and that code -+ 2, within 0..12."""
+    below = np.nonzero(np.asarray(thr_clock) < vmid)[0]
+    c = int(np.clip(below[-1] if len(below) else 0, 2, 10))
+    return (c, c - 2, c + 2)
 
 
 def flop_deck(setup, n_cyc, shift=0.0, still=False):
@@ -1062,6 +1263,19 @@ def tx_drive_fins(netlist_text):
 # All of it
 
 
+def clock_front_end_fields(fit):
+    """model.Params' clock front-end fields from clock_front_end's fit; an edge whose fit failed (Q = 0) makes all
+    three 0, so that the model keeps the constant delays clk_delay_*_ps for both edges rather than mixing forms."""
+    names = {"ck_rise": "rise", "ckb_rise": "fall", "ck_fall": "ckfall"}
+    if any(not fit[name][0] > 0 for name in names):
+        return {name: 0.0 for key in names.values() for name in (f"clk_charge_{key}_v_ps", f"clk_fixed_{key}_ps")}
+    out = {}
+    for name, key in names.items():
+        out[f"clk_charge_{key}_v_ps"] = float(fit[name][0] * 1e12)
+        out[f"clk_fixed_{key}_ps"] = float(fit[name][1] * 1e12)
+    return out
+
+
 def block_params(setup, say=print):
     """Runs every block simulation at the setup's corner and returns (model.Params, figures dict)."""
     from concurrent.futures import ThreadPoolExecutor
@@ -1090,7 +1304,15 @@ def _block_params(setup, runner, vdd, t_start, side, say):
         say(f"rx_clock_threshold_code{k}_mv = {thr_clock[k] * 1e3:.3f}")
     say(f"block_rx_code = {rx_code}")
     states = driver_states(runner, range(13), vdd, vmid)
-    lv = settled_levels(runner, rx_code, vmid, states, say=say)
+    fronts = clock_rx_codes(thr_clock, vmid)
+    say(f"block_clock_front_codes = {' '.join(str(c) for c in fronts)}")
+    lv = settled_levels(runner, rx_code, vmid, states, say=say, clock_fronts=fronts, clock_theta=thr_clock[fronts[0]])
+    clock_fe = clock_front_end(lv["clock_waves"], fronts, thr_clock, vdd, lv["clock_t0"])
+    for name, (q, d, rms, n_edges) in clock_fe.items():
+        say(f"clk_fit_{name}_charge_v_ps = {q * 1e12:.5g}")
+        say(f"clk_fit_{name}_fixed_ps = {d * 1e12:.5g}")
+        say(f"clk_fit_{name}_rms_ps = {rms * 1e12:.4g}")
+        say(f"clk_fit_{name}_edges = {n_edges}")
     for k in range(13):
         say(f"tx_level_code{k}_mv = {lv['prbs'][k] * 1e3:.3f}")
     for k in range(13):
@@ -1135,6 +1357,7 @@ def _block_params(setup, runner, vdd, t_start, side, say):
         fe_fixed_rise_ps=float(np.nan_to_num(edges["fe_fixed_rise_s"] * 1e12)),
         fe_fixed_fall_ps=float(np.nan_to_num(edges["fe_fixed_fall_s"] * 1e12)),
         clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
+        **clock_front_end_fields(clock_fe),
         flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,
         flop_flip_rise_ps=flop["flip_rise_s"] * 1e12, flop_flip_fall_ps=flop["flip_fall_s"] * 1e12,
         flop_aperture_ps=max(flop["setup_rise_s"] + flop["hold_rise_s"], flop["setup_fall_s"] + flop["hold_fall_s"]) * 1e12,

@@ -9,7 +9,12 @@ The line at the receiver bump (volts), for a line sending bits b_k in windows [t
              + sum_nbr [ X (bn_base - 1/2) + sum_k dn_k x_s(t - t_k) + sum_k |dn_k| x_c(t - t_k) ]   crosstalk
 
   L            the settled level at the transmitter code (tx_level_v, plus the line's mismatch offset), reached with
-               the time constant level_tau_ns after a code change;
+               the time constant level_tau_ns after a code change; the block simulations' level copies (PRBS7, both
+               neighbours driven) give codes 0, 2, 4 to 10 and 12, and codes 1, 3, 11 are interpolated between the
+               codes either side (not simulated; 60 to 200 mV from any threshold at tt). The clock line's level
+               (tx_clock_level_v, the clock pattern) comes from copies of its own at codes 6, 7, 8 (where the clock's
+               transmitter trains), and at the other codes is the data's level moved by the two lines' difference at
+               the nearest of those three (not simulated there);
   d_k          b_k - b_(k-1) (+1 rising, -1 falling); g_rise, g_fall the victim's edge responses at the bump, each
                scaled to end at 1; A the mean of their end values (edge_rise_v[-1] and -edge_fall_v[-1]); b_base the
                bit before the oldest transition still inside the response window;
@@ -39,11 +44,29 @@ finds that a falling d edge is still taken some ps later than a rising one, flop
 flop_flip_fall_ps, by the delay of the flop's local inverter that makes db):
     d(t) = [v(t - d_rise) > theta] AND [v(t - d_fall) > theta]   if d_rise >= d_fall   (OR otherwise).
 The clock line is the same waveform with the clock pattern (1010..., edges in the middle of the data windows) at the
-clock's codes; each clock edge's bump crossing plus the clock path's delay (clk_delay_rise_ps for ck, the flop of the
-even bits, clk_delay_fall_ps for ckb, the odd bits) plus the flop's flip offset (flop_flip_ps) is the instant the
-flop decides. Noise: a Gaussian of rx_noise_mv_rms added to v at each decision (input-referred); jitter: a Gaussian
-of clock_jitter_ps_rms on each decision instant. A clock line that never crosses its threshold gives no clock: the
-flops hold their last bit.
+clock's codes. Its receiver (rx_clock: the replica rx_amp, rx_restore, rx_clkbuf to ck and ckb at the flops) is a
+front end of the data's form with figures of its own (clock_front_end_edges): after the clock bump crosses the clock
+receiver's threshold at t_c, an output switches at
+
+    t_c + D_int + D_fix,   int_{t_c}^{t_c + D_int} (+-(v(t) - theta_c)) dt = Q
+
+ck rising on an upward crossing (clk_charge_rise_v_ps, clk_fixed_rise_ps), ckb rising on a downward one
+(clk_charge_fall_v_ps, clk_fixed_fall_ps) and ck falling on a downward one (clk_charge_ckfall_v_ps,
+clk_fixed_ckfall_ps), fitted (blocks.fit_clock_front_end) to the ck and ckb edges of three rx_clock copies at clock
+receiver codes c-2, c, c+2 (c where the clock receiver's reference sweep turns) on the clock line's copies at
+transmitter codes 6, 7, 8, each with the group's clock load. So a clock level near its threshold gives a small
+overdrive one way: at a threshold above the clock line's level ck rises later and falls earlier, and its high time
+shrinks; a clock line that never crosses, or whose crossing turns back before Q, gives no edge. ck's rising edge
+(the flop of the even bits) and ckb's (the odd bits), each on the clock pattern without crosstalk
+(clock_front_end_delays), plus the flop's flip offset (flop_flip_ps), are the instants the flops decide
+(clock_front_end_phases). The clock line's crosstalk moves each of them by the neighbours' voltage at the crossing
+over the voltage that moves that edge by one ps (the front end's, from a level offset of -+1 mV: larger than the
+bump's slope alone makes it), in the long runs per bit and in the statistical eye as a timing spread; ck's high time
+with the crosstalk itself through the front end is clock_high_times. Params without the clock's charges (0: older
+params sets) take the constant delays clk_delay_rise_ps (ck) and clk_delay_fall_ps (ckb) after the bump's crossings
+(clock_crossings), and the bump's slopes. Noise: a Gaussian of rx_noise_mv_rms added to v at each decision
+(input-referred); jitter: a Gaussian of clock_jitter_ps_rms on each decision instant. A clock line that never
+crosses its threshold gives no clock: the flops hold their last bit.
 
 The statistical eye (Bus.stat_eye) takes the same waveform at 1e-12: the victim's bits n-5 .. n+1 enumerated
 exactly, older victim bits (mean edge shape) and every neighbour bit as independent equiprobable cursors (a
@@ -126,6 +149,14 @@ class Params:
     fe_fixed_fall_ps: float = 0.0        # (falling)
     clk_delay_rise_ps: float = 60.0      # clock bump crossing upward to ck rising at the flops
     clk_delay_fall_ps: float = 60.0      # clock bump crossing downward to ckb rising at the flops
+    clk_charge_rise_v_ps: float = 0.0    # the clock's front end (rx_clock to the flops, clock_front_end_edges): the
+                                         # overdrive integral (V*ps) from the clock bump's upward crossing to ck
+                                         # rising; 0: the constant clk_delay_rise_ps and clk_delay_fall_ps
+    clk_fixed_rise_ps: float = 0.0       # its fixed delay after the integral is reached (ck rising)
+    clk_charge_fall_v_ps: float = 0.0    # from the downward crossing to ckb rising (the odd bits' flops)
+    clk_fixed_fall_ps: float = 0.0
+    clk_charge_ckfall_v_ps: float = 0.0  # from the downward crossing to ck falling (ck's high time)
+    clk_fixed_ckfall_ps: float = 0.0
     flop_setup_ps: float = 1.0           # flop aperture: setup (worse data edge direction)
     flop_hold_ps: float = 12.0           # flop aperture: hold (worse data edge direction)
     flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
@@ -175,7 +206,26 @@ class Params:
             raise ValueError("Params: flop_flip_rise_ps and flop_flip_fall_ps come as a pair")
         if self.flop_aperture_ps is not None and self.flop_aperture_ps < 0:
             raise ValueError("Params.flop_aperture_ps must be zero or positive")
+        self._check_clock_front_end()
         return self
+
+    CLOCK_FE_FIELDS = ("clk_charge_rise_v_ps", "clk_fixed_rise_ps", "clk_charge_fall_v_ps", "clk_fixed_fall_ps",
+                       "clk_charge_ckfall_v_ps", "clk_fixed_ckfall_ps")
+
+    def _check_clock_front_end(self):
+        """The clock front end's figures: finite, zero or positive, and either all three charges positive or all
+        zero (the constant delays)."""
+        for name in self.CLOCK_FE_FIELDS:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+                raise ValueError(f"Params.{name} is {value!r}: a finite number, zero or positive")
+        charges = [getattr(self, n) > 0 for n in self.CLOCK_FE_FIELDS[::2]]
+        if any(charges) and not all(charges):
+            raise ValueError("Params: the clock's charges clk_charge_*_v_ps are all positive or all zero")
+
+    def clock_front_end(self):
+        """True when the clock's edges take the finite-speed front end (clock_front_end_edges)."""
+        return self.clk_charge_rise_v_ps > 0
 
     def flip_offsets(self):
         """(rising, falling): how much later than flop_flip_ps (the decision instant of clock_phases) a data edge of
@@ -623,9 +673,12 @@ class Bus:
     def clock_phases(self, group, t_ns, level=None):
         """Decision instants (ps after a data window opens) of even-slot bits (ck) and odd-slot bits (ckb) with
         the clock line at its level at t_ns, its crossings (ps after its transmitter edges) and slopes (V/ps);
-        None when the clock line does not cross its threshold."""
+        None when the clock line does not cross its threshold. With the clock's front end (Params.clock_front_end)
+        the instants and slopes are clock_front_end_phases'."""
         line = CLOCKS[group]
         level = self.level(line, t_ns) if level is None else level
+        if self.p.clock_front_end():
+            return clock_front_end_phases(self, level, self.threshold(line, self.clock_rx[group]))
         cross = clock_crossings(self.resp, level, self.threshold(line, self.clock_rx[group]))
         if cross is None:
             return None
@@ -1029,3 +1082,133 @@ def _clock_wave(bus, bits, nbr, tx_code):
     v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb).ravel()
     t = (np.arange(n)[:, None] * p.ui_ps + phases[None, :]).ravel() * 1e-12
     return t, v
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The clock's front end: rx_clock (replica rx_amp, rx_restore, rx_clkbuf) to ck and ckb at the flops
+
+
+CLOCK_STEP_PS = 0.5   # the grid of the clock's waveform for its front end
+CLOCK_DV = 1e-3       # V: the level offset by which clock_front_end_phases reads an edge's move per volt
+
+
+class _Delays:
+    """The three figures per direction that front_end_edges reads from a Params, for one of the clock's outputs."""
+
+    def __init__(self, rise, fall):
+        (self.fe_charge_rise_v_ps, self.fe_fixed_rise_ps, self.fe_delay_rise_ps) = rise
+        (self.fe_charge_fall_v_ps, self.fe_fixed_fall_ps, self.fe_delay_fall_ps) = fall
+
+
+def clock_front_end_edges(p: Params, t_ps, s, step_ps):
+    """The clock's outputs at the flops for the clock bump's overdrive s = v - theta (V) on a uniform grid t_ps:
+    {'ck': [(bump crossing, ck edge at vdd/2, rising), ...], 'ckb_rise': [(bump crossing, ckb rising), ...]}.
+
+    Each output is a front end of the data's form (front_end_edges): after the bump crosses the clock receiver's
+    threshold, the output switches when the overdrive's integral reaches Q, plus a fixed delay. ck rises on an
+    upward crossing (clk_charge_rise_v_ps, clk_fixed_rise_ps) and falls on a downward one (clk_charge_ckfall_v_ps,
+    clk_fixed_ckfall_ps); ckb rises on a downward crossing (clk_charge_fall_v_ps, clk_fixed_fall_ps). A crossing
+    that turns back before Q is reached gives no edge, and a line that never crosses gives none. Without the
+    clock's charges (0) the edges take the constant delays clk_delay_rise_ps (ck rising) and clk_delay_fall_ps (ckb
+    rising, and ck falling in its place)."""
+    ck = _Delays((p.clk_charge_rise_v_ps, p.clk_fixed_rise_ps, p.clk_delay_rise_ps),
+                 (p.clk_charge_ckfall_v_ps, p.clk_fixed_ckfall_ps, p.clk_delay_fall_ps))
+    ckb = _Delays((p.clk_charge_rise_v_ps, p.clk_fixed_rise_ps, p.clk_delay_rise_ps),
+                  (p.clk_charge_fall_v_ps, p.clk_fixed_fall_ps, p.clk_delay_fall_ps))
+    return {"ck": front_end_edges(ck, t_ps, s, step_ps),
+            "ckb_rise": [(tc, te) for tc, te, rising in front_end_edges(ckb, t_ps, s, step_ps) if not rising]}
+
+
+def _clock_pattern_base(bus):
+    """The clock pattern's waveform (1010..., no crosstalk) about level 0 on CLOCK_STEP_PS over the bits after the
+    responses' memory: (t_ps, v, the rising transmitter edges' times). Memoised per Bus."""
+    if "_clock_base" not in bus.__dict__:
+        resp = bus.resp
+        w = resp.width
+        n = 2 * (resp.memory // 2) + 8
+        bits = np.array([(k + 1) % 2 for k in range(n)], dtype=np.int8)  # rising edges at even k >= 2
+        rows = rows_of(np.concatenate([np.full(w - 2, bits[0], dtype=np.int8), bits]), w)[:n]
+        first = n - 6                                      # even: its window opens with a rising edge
+        phases = np.arange(int(round(bus.p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
+        v = wave(resp, rows[first:], np.tile(phases, (n - first, 1)), 0.0).ravel()
+        t = (np.arange(first, n)[:, None] * bus.p.ui_ps + phases[None, :]).ravel()
+        bus._clock_base = (t, v, first * bus.p.ui_ps)
+    return bus._clock_base
+
+
+def clock_front_end_delays(bus, level, theta):
+    """The clock's edges on the clock pattern at `level` (no crosstalk) through its front end, each in ps after
+    its transmitter edge: {'cross_up', 'cross_down' (the bump's crossings), 'ck_rise', 'ckb_rise', 'ck_fall'}, or
+    None when an output takes no edge (the line does not cross, or turns back before Q)."""
+    t, base, t_rise = _clock_pattern_base(bus)
+    period = 2 * bus.p.ui_ps
+    out = clock_front_end_edges(bus.p, t, base + level - theta, CLOCK_STEP_PS)
+    up = [(tc, te) for tc, te, r in out["ck"] if r]
+    down = [(tc, te) for tc, te, r in out["ck"] if not r]
+    if not up or not down or not out["ckb_rise"]:
+        return None
+    # The first of each kind; a crossing's delay from its transmitter edge is taken modulo the clock's period (the
+    # falling transmitter edges lie a UI after the rising ones).
+    (tu, ck_rise), (td, ck_fall), (tdb, ckb_rise) = up[0], down[0], out["ckb_rise"][0]
+    cross_up = (tu - t_rise) % period
+    cross_down = (td - t_rise - bus.p.ui_ps) % period
+    cross_down_b = (tdb - t_rise - bus.p.ui_ps) % period
+    return {"cross_up": cross_up, "cross_down": cross_down, "ck_rise": cross_up + ck_rise - tu,
+            "ck_fall": cross_down + ck_fall - td, "ckb_rise": cross_down_b + ckb_rise - tdb}
+
+
+def clock_front_end_phases(bus, level, theta):
+    """Bus.clock_phases with the clock's front end: the decision instants at ck's and ckb's rising edges
+    (clock_front_end_delays, each plus UI/2 and the flop's flip offset flop_flip_ps), the bump's crossings, and as
+    slope_up and slope_down the voltage on the clock line that moves ck's and ckb's rising edges by one ps (V/ps, by
+    a level offset of -+ CLOCK_DV; where an offset loses an edge, the bump's own slope), which the crosstalk's
+    timing terms (Bus._clock_xtalk_shift, timing_kernel) divide by; 'ck_high_ps', ck's high time without
+    crosstalk. None when the clock gives no edge."""
+    p = bus.p
+    d = clock_front_end_delays(bus, level, theta)
+    if d is None:
+        return None
+    lo, hi = clock_front_end_delays(bus, level - CLOCK_DV, theta), clock_front_end_delays(bus, level + CLOCK_DV, theta)
+    bump = clock_crossings(bus.resp, level, theta)
+    slopes = {}
+    for key, edge, direction in (("slope_up", "ck_rise", 1), ("slope_down", "ckb_rise", -1)):
+        moved = None if lo is None or hi is None else hi[edge] - lo[edge]
+        if moved is not None and direction * moved < 0:
+            slopes[key] = -2 * CLOCK_DV / moved
+        elif bump is not None:
+            slopes[key] = bump["up" if direction > 0 else "down"][1]
+        else:
+            slopes[key] = direction * 1e-3  # a line that barely crosses: 1 mV/ps, so that the terms stay finite
+    half = p.ui_ps / 2
+    return dict(even=half + d["ck_rise"] + p.flop_flip_ps, odd=half + d["ckb_rise"] + p.flop_flip_ps,
+                cross_up=d["cross_up"], cross_down=d["cross_down"], ck_high_ps=p.ui_ps + d["ck_fall"] - d["ck_rise"],
+                **slopes)
+
+
+def clock_high_times(bus, group, tx_code, rx_code, n_bits=256):
+    """ck's high time (ps) of a group's clock at these codes, its line settled, with its two PRBS guard lines
+    (the model's neighbours of that clock line, crosstalk included) through the clock's front end
+    (clock_front_end_edges; with constant delays ck falls at ckb's rising edge): {'mean', 'min', 'max', 'count',
+    'quiet' (the same without crosstalk, clock_front_end_delays)}, or None when ck has no complete high pulse."""
+    if group not in (0, 1):
+        raise ValueError(f"group {group} is not 0 or 1")
+    Bus._check_codes(tx_code, rx_code)
+    p, resp = bus.p, bus.resp
+    line = CLOCKS[group]
+    w = resp.width
+    bits = np.array([(k + 1) % 2 for k in range(n_bits)], dtype=np.int8)
+    pad = lambda b: np.concatenate([np.full(w - 2, b[0], dtype=np.int8), np.asarray(b, dtype=np.int8)])
+    slots = np.arange(n_bits)
+    nbr = [(side, rows_of(pad(bus._neighbour_bits(name, slots)), w)[:n_bits]) for side, name in neighbours(line)]
+    phases = np.arange(int(round(p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
+    level, theta = bus.settled_level(line, tx_code), bus.threshold(line, rx_code)
+    v = wave(resp, rows_of(pad(bits), w)[:n_bits], np.tile(phases, (n_bits, 1)), level, nbr).ravel()
+    t = (np.arange(n_bits)[:, None] * p.ui_ps + phases[None, :]).ravel()
+    edges = [(te, r) for tc, te, r in clock_front_end_edges(p, t, v - theta, CLOCK_STEP_PS)["ck"]
+             if tc > (resp.memory + 2) * p.ui_ps]
+    highs = [b[0] - a[0] for a, b in zip(edges[:-1], edges[1:]) if a[1] and not b[1]]
+    quiet = clock_front_end_delays(bus, level, theta)
+    if not highs:
+        return None
+    return {"mean": float(np.mean(highs)), "min": float(min(highs)), "max": float(max(highs)), "count": len(highs),
+            "quiet": None if quiet is None else p.ui_ps + quiet["ck_fall"] - quiet["ck_rise"]}
