@@ -304,6 +304,23 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   still outputs; now a segment whose outputs carry no alignment counts all its bits as errors and none as checked.
   Not fixed (the doubled-wire lane at ss is listed in signoff/pending).
 
+- The model's clock took one fixed delay a direction from the clock bump's crossings to ck and ckb, where the
+  data's edges had the front end's finite speed: at ss with doubled wire loads, the clock receiver's threshold 6.1
+  mV above the clock line's level (model), the model spaced ck's rising edge 132.0 ps before ckb's while the
+  transistor lane's ck was high 101.9 ps (82.7 to 119.7 ps; bench lane of the CI-form run of b3858ca), so training
+  on the model could keep clock codes that fail on the transistors. Cause: with little overdrive one way the
+  receiver's edge that way comes late (ck rises late and falls early when the threshold sits above the level); the
+  constant delays, read at other codes in the edge run, can't follow that. Fix: the clock's own front end (an
+  overdrive integral and a fixed delay for ck rising, ckb rising and ck falling) fitted on a copy of the clock line
+  with three rx_clock at clock receiver codes c, c-+2: the model's ck high 102.7 ps (85.2 to 120.1) there (bench
+  model, `signoff sim` of e68a040).
+- The clock front end's first fit at tt read ck rising's charge as 0 with 7.3 ps rms: one receiver 28 mV above the
+  clock line's level saw the bump cross up, dip back and cross again, and the ck edge that the first crossing set
+  off came 2.9 ps after the second. A rule that paired a crossing only when the bump did not cross back before the
+  output edge then dropped most edges at ss: the fixed delay comes after the integral, so the bump may cross back
+  first. Fix: a crossing is paired when the bump's crossings the same way lie a UI or more from it and none comes
+  before the output edge (tt: 0.39 ps rms; scratch reruns of the fit on the runs' waveforms, then bench model).
+
 ## Block benches (benches/blocks)
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
   buffer were both instances xbuf. Fix: each bit's instances carry a tag.

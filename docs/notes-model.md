@@ -9,9 +9,10 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 |---|---|
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
 | the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
+| the clock line's levels per code and the clock's front end (its receiver's finite speed) | one more copy of the clock line in the single copies' group: the clock pattern at code 7, both neighbours at code 7 (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form). Clock levels simulated at codes 6 (its pair) and 7 (this copy); at the other codes the data line's level plus the two lines' difference at the nearer of 6 and 7 (see below for how well that rule held at 6 and 8) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
-| the clock path's delay to ck and ckb | the clock pattern on the neighbour line through rx_clock |
+| the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: the model's clock where a params set has no clock front end; printed) | the clock pattern on the neighbour line through rx_clock |
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
@@ -20,7 +21,8 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 Every deck runs with one thread and takes a slot of the machine's pool first (halswing/slots.py: as many slots as
 processors, shared by every bench that signoff runs side by side), so a bench never adds more processes than the
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
-drivers' start states, the bracketing pairs (8 decks side by side), the single copies and the long copy (8), and
+drivers' start states, the bracketing pairs (8 decks side by side), the single copies, the long copy and the
+clock's copy (9: the clock's copy added by the section on the model's clock below), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
 the level copies. Their CPU, in seconds, on this machine while other work ran on it (so within about 20 % from run
 to run), before (bench lane at tt, wire scale 1, `signoff sim` of the tree of 45f5215) and after (bench
@@ -71,23 +73,77 @@ differences of eye width and height at the flop input (rows model_width_agree an
 receiver bump. The eye height at the flop input is that of a rail-to-rail signal, so the row on it says little; the
 bump's height and the flop input's width are the figures that test the model.
 
-### The model's clock against the lane's (scratch, model only)
-A scratch reading of the model's clock on the block parameters (params.json) of each bench lane run of the CI-form
-run of b3858ca, at the clock codes the logic trained there (halswing.model.clock_crossings on the clock pattern at
-the clock's settled level and its receiver's threshold, no crosstalk): the spacing from ck's rising edge to ckb's,
-125 ps + (the bump's downward crossing + clk_delay_fall_ps) - (its upward crossing + clk_delay_rise_ps), which is
-ck's high time where ckb is ck's complement, against the lane's mean ck high time (transistors, the same run):
+### The model's clock against the lane's
+The model's clock first took one fixed delay a direction from the clock bump's crossings to ck and ckb
+(clk_delay_rise_ps, clk_delay_fall_ps, from the edge run), where the data's edges take the front end's finite speed.
+At ss with doubled wire loads the logic trained the clock to codes 7 / 3 there, with the clock receiver's threshold
+6.1 mV above the clock line's level (model): the transistors' ck was high 101.9 ps on average (82.7 to 119.7 ps),
+the model's spacing from ck's rising edge to ckb's 132.0 ps. Now the clock's receiver is a front end of the data's
+form with figures of its own (the model's opening text): ck rising, ckb rising and ck falling, each an overdrive
+integral Q and a fixed delay D, fitted to the ck and ckb edges of three rx_clock (each with the group's clock load)
+at clock receiver codes c, c-2, c+2 on one copy of the clock line (clock pattern, both neighbours driven by their
+own tx_driver at the clock's code, PRBS7); c is the highest clock code whose threshold lies below vmid (where the
+training left the clock receiver at all six places), the copy's code the highest whose first level estimate lies
+below the threshold at c (code 7 in the runs below). A crossing is paired with its output edge only where the bump's
+crossings the same way lie a UI or more away (a crossing that dipped back and crossed again at tt gave a ck edge 2.9
+ps after the second crossing: first form of the pairing).
 
-| place | clock tx / rx code | level / threshold (mV) | model (ps) | lane (ps) |
+The fit per place (bench model, `signoff sim signoff/halswing.toml model --corner C [--at wire_scale=2.0] --out
+/work/runs/clock/f_<place>`, tree e68a040, block simulations: transistors); Q in V*ps, D and the rms residual in ps,
+edges the pairs fitted:
+
+| place (run) | receivers' codes c, c-2, c+2 / copy's code | clock level at the copy's code (mV) | ck rising Q / D / rms / edges | ckb rising | ck falling | CPU of the copy (s) |
+|---|---|---|---|---|---|---|
+| tt (f_tt) | 5, 3, 7 / 7 | 332.3 | 0.516 / 28.4 / 0.39 / 33 | 0.297 / 38.5 / 0.36 / 30 | 0.296 / 38.0 / 0.35 / 30 | 21.4 |
+| ss (f_ss) | 3, 1, 5 / 7 | 309.7 | 0.488 / 39.1 / 0.90 / 22 | 0.685 / 41.7 / 0.71 / 20 | 0.676 / 40.8 / 0.71 / 20 | 24.4 |
+| ss, wires x2 (f_ss_w2) | 3, 1, 5 / 7 | 322.6 | 0.959 / 51.1 / 2.20 / 33 | 1.088 / 55.7 / 2.71 / 30 | 1.101 / 53.5 / 2.88 / 30 | 28.7 |
+
+ck's high time at the lane's trained clock codes (training.json of each bench lane run of the CI-form run of
+b3858ca), group 0, from `python3 scripts/clock_vs_lane.py /work/ref/lane PLACE=RUN ...` (halswing.model.
+clock_high_times: the clock line settled, its two PRBS guard lines' crosstalk through the clock's front end, 128
+clock periods; 'quiet' the same without crosstalk). Model before: on the lane runs' own params.json (constant
+delays; the quiet figure is the spacing from ck's rising edge to ckb's that this section gave before). Model after:
+on the params.json of the runs above (the model, on block parameters from transistors). Lane: ck_high_mean_ps,
+ck_high_min_ps, ck_high_max_ps of the same lane runs (transistors):
+
+| place | clock tx / rx code | model before: quiet / mean (least to greatest) | model after | lane: mean (least to greatest) |
 |---|---|---|---|---|
-| tt | 7 / 5 | 331.6 / 347.4 | 120.8 | 115.4 |
-| ss | 8 / 3 | 326.0 / 328.5 | 132.7 | 125.2 |
-| ff | 6 / 7 | 354.0 / 366.5 | 123.3 | 121.0 |
-| tt, wires x2 | 7 / 5 | 343.4 / 347.4 | 131.2 | 126.8 |
-| ss, wires x2 | 7 / 3 | 322.4 / 328.5 | 132.0 | 101.9 |
-| ff, wires x2 | 6 / 7 | 361.1 / 366.5 | 127.5 | 126.1 |
+| tt | 7 / 5 | 120.8 / 121.6 (117.4 to 125.2) | 112.3 / 113.4 (106.8 to 118.8) | 115.4 (109.7 to 121.3) |
+| ss | 8 / 3 | 132.7 / 133.0 (122.1 to 141.7) | 124.5 / 125.4 (110.7 to 140.0) | 125.2 (112.1 to 139.0) |
+| ff | 6 / 7 | 123.3 / 124.0 (121.3 to 126.8) | not run | 121.0 (117.4 to 125.0) |
+| tt_wire_scale_2.0 | 7 / 5 | 131.2 / 131.9 (127.4 to 136.0) | not run | 126.8 (119.5 to 134.1) |
+| ss_wire_scale_2.0 | 7 / 3 | 132.0 / 131.8 (116.3 to 144.0) | 102.3 / 102.7 (85.2 to 120.1) | 101.9 (82.7 to 119.7) |
+| ff_wire_scale_2.0 | 6 / 7 | 127.5 / 128.0 (125.2 to 130.8) | not run | 126.1 (122.7 to 129.7) |
 
-The model's spacing is 1.4 to 7.5 ps longer than the lane's ck high time everywhere but at ss with doubled wires,
-where it is 30 ps longer: there the model's clock edges take one fixed delay a direction (clk_delay_rise_ps 103.4,
-clk_delay_fall_ps 127.7), and the lane's ck, its receiver's threshold 6.1 mV above the clock line's level, is high
-82.7 to 119.7 ps. Not run: the model's clock through the data's finite-speed front end.
+The bench now prints the same figure at its own trained codes for both groups (model_ck_high_group0_mean_ps, ...,
+_quiet_ps; the clock front end's fields clk_charge_*_v_ps, clk_fixed_*_ps; the fit's clk_fit_*_rms_ps and
+clk_fit_*_edges): at tt, ss and ss with doubled wires the logic, trained on the new model, kept the lane's clock
+codes (7 / 5, 8 / 3, 7 / 3), so group 0's figures there are the table's; group 1 (its own mismatch offsets) read
+116.6, 122.2 and 99.0 ps. The statistical eye's worst bit (stat_eye_width_ui, model) read 0.722 UI at tt and 0.446
+UI at ss, against 0.758 and 0.486 UI in the bench model runs of the CI-form run of b3858ca (/work/ref/model): the
+clock's decision instants now move with its duty. At ss with doubled wires (no bench model run there in the CI form)
+it read 0.220 UI, with a transmitter window of 1 code (model), where the transistor lane at the same codes had its
+ck flops' data edges 4.2 ps after and 7.7 ps before ck (ck_flop_after_ps, ck_flop_before_ps; 0 errors).
+
+What the clock's figures rest on:
+- simulated (transistors): the clock line's level at code 6 (its bracketing pair, as before) and at the copy's code;
+  the clock's front end (that copy's three receivers); the constant delays (the edge run, as before, now only the
+  fall-back for params sets without the clock's charges, and printed);
+- interpolated: the clock's level at every other code, the data line's level there moved by the two lines'
+  difference at the nearer simulated code. Scratch runs of bench model with clock copies at 6, 7 and 8 (`signoff
+  sim` at tt, ss, and ss with doubled wire loads on this change's first form, not committed) checked that rule: from
+  code 7 alone it put codes 6 and 8 within 0.25 mV of their own copies (ss with doubled wires: 0.17 and 0.24 mV; ss:
+  0.01 and 0.19 mV; tt: 0.02 and 0.13 mV), against the clock's receiver steps of 2 to 6 mV, so the copies at 6 and 8
+  (28 to 29 CPU-s each in those runs) were dropped;
+- the data line's levels at codes 1, 3 and 11 stay interpolated between the codes either side (not simulated: 60 to
+  200 mV from any threshold at tt, far outside any transmitter window);
+- not modelled: the clock path's jitter still divides the receiver's noise by the bump's slope, not by the front
+  end's move per volt (at the trained clock codes a level offset moves the clock's edges 1.1 to 2.1 times as far as
+  the bump's slope alone does at tt, ss and ss with doubled wires, model); the crosstalk in the bit-true model and
+  the statistical eye moves each clock edge linearly (the neighbours' voltage at the crossing over the front end's
+  move per volt), where clock_high_times takes it through the front end itself.
+
+CPU: the clock's copy runs in the single copies' group (levels_data), beside the others; it took 21.4 CPU-s at tt,
+24.4 at ss and 28.7 at ss with doubled wires (cpu_levels_clock_copies_s of the runs above), against 270 to 310 CPU-s
+of block simulations before (block_cpu_s of the CI-form run's bench lane runs at those places: 274.9, 309.2, 272.8);
+its wall time hides beside the long copy's.
