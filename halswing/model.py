@@ -12,9 +12,10 @@ The line at the receiver bump (volts), for a line sending bits b_k in windows [t
                the time constant level_tau_ns after a code change; the block simulations' level copies (PRBS7, both
                neighbours driven) give codes 0, 2, 4 to 10 and 12, and codes 1, 3, 11 are interpolated between the
                codes either side (not simulated; 60 to 200 mV from any threshold at tt). The clock line's level
-               (tx_clock_level_v, the clock pattern) comes from copies of its own at codes 6, 7, 8 (where the clock's
-               transmitter trains), and at the other codes is the data's level moved by the two lines' difference at
-               the nearest of those three (not simulated there);
+               (tx_clock_level_v, the clock pattern) is simulated at code 6 (its pair) and at the code of its copy
+               (blocks.clock_copy_code: just below the clock receiver's threshold, where the clock's transmitter
+               trains; 6 or 7 in the runs of docs/notes-model.md), and at the other codes is the data's level moved
+               by the two lines' difference at the nearer of those two (not simulated there);
   d_k          b_k - b_(k-1) (+1 rising, -1 falling); g_rise, g_fall the victim's edge responses at the bump, each
                scaled to end at 1; A the mean of their end values (edge_rise_v[-1] and -edge_fall_v[-1]); b_base the
                bit before the oldest transition still inside the response window;
@@ -53,8 +54,8 @@ receiver's threshold at t_c, an output switches at
 ck rising on an upward crossing (clk_charge_rise_v_ps, clk_fixed_rise_ps), ckb rising on a downward one
 (clk_charge_fall_v_ps, clk_fixed_fall_ps) and ck falling on a downward one (clk_charge_ckfall_v_ps,
 clk_fixed_ckfall_ps), fitted (blocks.fit_clock_front_end) to the ck and ckb edges of three rx_clock copies at clock
-receiver codes c-2, c, c+2 (c where the clock receiver's reference sweep turns) on the clock line's copies at
-transmitter codes 6, 7, 8, each with the group's clock load. So a clock level near its threshold gives a small
+receiver codes c-2, c, c+2 (c where the clock receiver's reference sweep turns) on the clock line's copy, each
+with the group's clock load. So a clock level near its threshold gives a small
 overdrive one way: at a threshold above the clock line's level ck rises later and falls earlier, and its high time
 shrinks; a clock line that never crosses, or whose crossing turns back before Q, gives no edge. ck's rising edge
 (the flop of the even bits) and ckb's (the odd bits), each on the clock pattern without crosstalk
