@@ -89,8 +89,9 @@ the bump's crossings the same way lie a UI or more away (a crossing that dipped 
 ck edge 2.9 ps after the second crossing: first form of the pairing).
 
 The fit per place (bench model, `signoff sim signoff/halswing.toml model --corner C [--at wire_scale=2.0] --out
-/work/runs/clock/f_<place>` at tt, ss, ff and ss with doubled wires, tree e68a040, block simulations: transistors);
-Q in V*ps, D and the rms residual in ps, edges the pairs fitted:
+/work/runs/clock/f_<place>` at every place, trees e68a040 (tt, ss, ff, ss with doubled wires) and e2488e2 (tt and ff
+with doubled wires: the same code, the model's opening text changed), block simulations: transistors); Q in V*ps, D
+and the rms residual in ps, edges the pairs fitted:
 
 | place (run) | receivers' codes c, c-2, c+2 / copy's code | clock level at the copy's code (mV) | ck rising Q / D / rms / edges | ckb rising | ck falling | CPU of the copy (s) |
 |---|---|---|---|---|---|---|
@@ -98,6 +99,8 @@ Q in V*ps, D and the rms residual in ps, edges the pairs fitted:
 | ss (f_ss) | 3, 1, 5 / 7 | 309.7 | 0.488 / 39.1 / 0.90 / 22 | 0.685 / 41.7 / 0.71 / 20 | 0.676 / 40.8 / 0.71 / 20 | 24.4 |
 | ss, wires x2 (f_ss_w2) | 3, 1, 5 / 7 | 322.6 | 0.959 / 51.1 / 2.20 / 33 | 1.088 / 55.7 / 2.71 / 30 | 1.101 / 53.5 / 2.88 / 30 | 28.7 |
 | ff (f_ff) | 7, 5, 9 / 6 | 353.6 | 0.143 / 29.4 / 0.19 / 29 | 0.399 / 25.6 / 0.28 / 26 | 0.399 / 25.3 / 0.28 / 26 | 23.6 |
+| tt, wires x2 (f_tt_w2) | 5, 3, 7 / 7 | 343.6 | 0.935 / 33.7 / 0.50 / 33 | 0.266 / 56.5 / 0.43 / 30 | 0.266 / 56.0 / 0.44 / 30 | 25.1 |
+| ff, wires x2 (f_ff_w2) | 7, 5, 9 / 6 | 360.9 | 0.188 / 36.8 / 0.22 / 33 | 0.591 / 31.4 / 0.29 / 30 | 0.581 / 31.5 / 0.29 / 30 | 33.6 |
 
 ck's high time at the lane's trained clock codes (training.json of each bench lane run of the CI-form run of
 b3858ca), group 0, from `python3 scripts/clock_vs_lane.py /work/ref/lane PLACE=RUN ...` (halswing.model.
@@ -112,21 +115,22 @@ ck_high_min_ps, ck_high_max_ps of the same lane runs (transistors):
 | tt | 7 / 5 | 120.8 / 121.6 (117.4 to 125.2) | 112.3 / 113.4 (106.8 to 118.8) | 115.4 (109.7 to 121.3) |
 | ss | 8 / 3 | 132.7 / 133.0 (122.1 to 141.7) | 124.5 / 125.4 (110.7 to 140.0) | 125.2 (112.1 to 139.0) |
 | ff | 6 / 7 | 123.3 / 124.0 (121.3 to 126.8) | 120.0 / 120.8 (117.2 to 124.5) | 121.0 (117.4 to 125.0) |
-| tt_wire_scale_2.0 | 7 / 5 | 131.2 / 131.9 (127.4 to 136.0) | not run | 126.8 (119.5 to 134.1) |
+| tt_wire_scale_2.0 | 7 / 5 | 131.2 / 131.9 (127.4 to 136.0) | 124.5 / 125.6 (117.9 to 132.2) | 126.8 (119.5 to 134.1) |
 | ss_wire_scale_2.0 | 7 / 3 | 132.0 / 131.8 (116.3 to 144.0) | 102.3 / 102.7 (85.2 to 120.1) | 101.9 (82.7 to 119.7) |
-| ff_wire_scale_2.0 | 6 / 7 | 127.5 / 128.0 (125.2 to 130.8) | not run | 126.1 (122.7 to 129.7) |
+| ff_wire_scale_2.0 | 6 / 7 | 127.5 / 128.0 (125.2 to 130.8) | 124.8 / 125.6 (121.5 to 129.9) | 126.1 (122.7 to 129.7) |
 
 The bench now prints the same figure at its own trained codes for both groups (model_ck_high_group0_mean_ps, ...,
 _quiet_ps; the clock front end's fields clk_charge_*_v_ps, clk_fixed_*_ps; the fit's clk_fit_*_rms_ps and
-clk_fit_*_edges): at tt, ss and ss with doubled wires the logic, trained on the new model, kept the lane's clock
-codes (7 / 5, 8 / 3, 7 / 3), so group 0's figures there are the table's; group 1 (its own mismatch offsets) read
-116.6, 122.2 and 99.0 ps. At ff it trained the clock to 7 / 7 (the lane's run: 6 / 7): ck high 126.3 ps (122.5 to
-130.3), group 1 127.2 ps. The statistical eye's worst bit (stat_eye_width_ui, model) read 0.722 UI at tt and 0.446
-UI at ss, against 0.758 and 0.486 UI in the bench model runs of the CI-form run of b3858ca (/work/ref/model): the
-clock's decision instants now move with its duty. At ss with doubled wires (no bench model run there in the CI form)
-it read 0.220 UI, with a transmitter window of 1 code (model), where the transistor lane at the same codes left its
-ck flop 4.2 ps from the data's last crossing to ck's sampling edge and 7.7 ps from that edge to the next crossing
-(ck_flop_after_ps, ck_flop_before_ps; 0 errors).
+clk_fit_*_edges). At five places the logic, trained on the new model, kept the lane's clock codes, so group 0's
+figures there are the table's; group 1 (its own mismatch offsets) read 116.6 ps at tt, 122.2 at ss, 129.3 at tt with
+doubled wires, 99.0 at ss with doubled wires and 126.6 at ff with doubled wires. At ff it trained the clock to 7 / 7
+(the lane's run: 6 / 7): ck high 126.3 ps (122.5 to 130.3), group 1 127.2 ps. The statistical eye's worst bit
+(stat_eye_width_ui, model) read 0.722 UI at tt, 0.446 UI at ss and 0.821 UI at ff, against 0.758, 0.486 and 0.829 UI
+in the bench model runs of the CI-form run of b3858ca (/work/ref/model): the clock's decision instants now move with
+its duty. With doubled wires (no bench model runs there in the CI form) it read 0.518 UI at tt, 0.715 UI at ff and
+0.220 UI at ss, with a transmitter window of 1 code there (model), where the transistor lane at the same codes left
+its ck flop 4.2 ps from the data's last crossing to ck's sampling edge and 7.7 ps from that edge to the next
+crossing (ck_flop_after_ps, ck_flop_before_ps; 0 errors).
 
 What the clock's figures rest on:
 - simulated (transistors): the clock line's level at code 6 (its bracketing pair, as before) and at the copy's code;
@@ -142,11 +146,12 @@ What the clock's figures rest on:
   200 mV from any threshold at tt, far outside any transmitter window);
 - not modelled: the clock path's jitter still divides the receiver's noise by the bump's slope, not by the front
   end's move per volt (at the trained clock codes a level offset moves the clock's edges 1.1 to 2.1 times as far as
-  the bump's slope alone does at tt, ss, ff and ss with doubled wires, model); the crosstalk in the bit-true model
-  and the statistical eye moves each clock edge linearly (the neighbours' voltage at the crossing over the front
-  end's move per volt), where clock_high_times takes it through the front end itself.
+  the bump's slope alone does at the six places, model); the crosstalk in the bit-true model and the statistical eye
+  moves each clock edge linearly (the neighbours' voltage at the crossing over the front end's move per volt), where
+  clock_high_times takes it through the front end itself.
 
 CPU: the clock's copy runs in the single copies' group (levels_data), beside the others; it took 21.4 CPU-s at tt,
-24.4 at ss, 23.6 at ff and 28.7 at ss with doubled wires (cpu_levels_clock_copies_s of the runs above), against 270
-to 355 CPU-s of block simulations before (block_cpu_s of the CI-form run's bench lane runs at those places: 274.9,
-309.2, 354.4, 272.8 at tt, ss, ff and ss with doubled wires).
+24.4 at ss, 23.6 at ff, 25.1 at tt with doubled wires, 28.7 at ss with doubled wires and 33.6 at ff with doubled
+wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of block simulations before
+(block_cpu_s of the CI-form run's bench lane runs at those places: 274.9, 309.2, 354.4, 281.0, 272.8, 315.2): 7 to
+11 % more.
