@@ -12,7 +12,7 @@ inverter at the right.
 Cell i drives yb while p(i) = 1 and p(i+1) = 0 (i+1 mod 4):
   pull-down  vss - N(d(i)) - N(pb(i+1)) - N(p(i)) - yb      pull-up  vdd - P(d(i)) - P(p(i+1)) - P(pb(i)) - yb
   pb(i) = not p(i) from the four local inverters, so the window needs only p(i) and p(i+1): the cell works with any
-  levels on the other phases (the clock replica, spice/tx_clock.sp, ties p0 = p3 = vdd, p1 = p2 = vss). Phase devices
+  levels on the other phases (the clock replica, spice/tx_clock.sp, ties p0 = txclk, p3 = vdd, p1 = p2 = vss). Phase devices
   sit next to yb, data devices at the rails (d(i) settles 183-186 ps before its window, at the lane's timing).
   Output inverter yb -> y = d(i).
 Sizes (lvt, l = 20n): stack devices 3 fins (2 fins left a wider data-dependent spread of y in the first cut); phase
@@ -25,11 +25,14 @@ Figures from the transistors (the leaves' schematic netlists), at tt / ss / ff:
   of which 1.0 / 1.3 / 0.9 ps between the four cells' means. The rest depends on the bits sent 3 and 4 UI before
   (the next cell's and this cell's last bits): an edge comes 2.1-2.8 / 3.2-4.5 / 1.5-1.8 ps earlier when such a bit
   equals the new one. y 20-80 %: rise 12.6 / 19.7 / 9.1 ps, fall 9.5 / 14.6 / 7.0 ps.
-  bench block_tx_mux4_replica: tied as tx_clock ties it, txclk (4 GHz) on d0. Delay from txclk's crossing to y's:
-  rising 32.4 / 45.4 / 25.0 ps, falling 33.4 / 49.0 / 24.9 ps; y 20-80 %: rise 12.7 / 19.8 / 9.1 ps,
-  fall 9.6 / 14.7 / 7.1 ps.
+  bench block_tx_mux4_replica: tied as tx_clock ties it (txclk on d3 and p0, d0 = p3 = vdd, the rest low). Delay
+  from txclk's crossing to y's: rising 24.2 / 33.9 / 18.6 ps, falling 26.4 / 38.5 / 19.7 ps; y 20-80 %: rise
+  12.6 / 19.5 / 9.0 ps, fall 8.2 / 12.4 / 6.1 ps (the first tie, txclk on d0 of cell 0 held open, took the
+  data-to-output delay: rising 32.4 / 45.4 / 25.0 ps, falling 33.4 / 49.0 / 24.9 ps, 5 to 10 ps after the data's
+  phase-to-output delay above).
   with every wire load doubled (signoff sim --at wire_scale=2, tt): block_tx_mux4 rising 36.9 ps, falling 36.3 ps,
-  spread 9.7 ps, y rise 19.6 ps, fall 14.0 ps; block_tx_mux4_replica rising 45.1 ps, falling 46.2 ps.
+  spread 9.7 ps, y rise 19.6 ps, fall 14.0 ps; block_tx_mux4_replica rising 33.5 ps, falling 36.3 ps (the first
+  tie 45.1 / 46.2 ps).
 34 devices; every net carries 0.15 fF.} -100 -1250 0 0 0.25 0.25 {}
 C {ipin.sym} -100 -460 0 0 {name=p1 lab=d0}
 C {ipin.sym} -100 -490 0 0 {name=p2 lab=d1}

@@ -366,6 +366,28 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   1.5 codes above the transistors'); the next step is a centring step for the clocks' receivers on a model whose
   clock duty follows the level and the code.
 
+## The lane's sampling margins (the clock's centring)
+Scratch lane runs (shortened decks of bench lane's CI-form run of b3858ca, transistors; the tables are in the
+Receiver clock and flop leaves notes, section "The lane's sampling margins").
+- With the clock receiver's code centring ck high (tt code 3, ss with doubled wires code 2) the flops stayed out of
+  balance: ck flop after - before +9.0 / +18.2 / +8.7 / +15.3 / +26.3 / +8.8 ps at tt / ss / ff / tt, ss, ff with
+  doubled wires, the ckb flop's the same sign. Cause: tx_clock passed txclk through the data input of a mux cell held
+  open, the mux's data-to-output path, 5 to 10 ps slower than the phase-to-output path the data bits take; the
+  clock reached the receiver bump 3 to 8 ps after the data eye's middle. Fix: the mux tied so that the clock's edges
+  pass its phase devices (d0 = p3 = vdd, d3 = p0 = txclk): the clock 2 to 4 ps ahead at the flops, both flops within
+  7.1 ps of balance at five of the six places at the same codes, the clock line's level within 0.6 mV.
+- The first tie tried for it, txclk on p0 alone (d3 low), overshot: the clock 3 to 6 ps early at tt, 12 to 14 ps at
+  ss with doubled wires, where the clock line's level rose 7.8 mV (ck high 152 ps at the code that centred the first
+  form). txclk on d0, d3 and p0 centred the skew within 2.5 ps (4.1 at ss with doubled wires) but raised the level by
+  6.4 mV at ss and 11.7 mV at ss with doubled wires. Fix: d3 and p0 (above).
+- At ss with doubled wires no tie balanced the flops: with the clock receiver centred, C's ckb flop 31.7 / 49.1 ps.
+  Causes: the clock's crossings spread 18 ps peak to peak at ck (ck high 113 to 142 ps), and the data receiver's
+  trained code 5 sits low in the bump's eye (0.653 UI at its threshold, 0.756 at code 7's), so the flop input's eye
+  is 0.459 UI (0.636 at code 7). Open: the data code is the training's; the spread's cause was not traced.
+- The first scratch decks stopped at once ("Unable to find definition of model nmos_rvt"): run outside signoff,
+  ngspice had not loaded the kit's BSIM-CMG OSDI model. Fix: a .spiceinit with the osdi line (as scripts/ngspice.sh
+  writes it) through SPICE_USERINIT_DIR.
+
 ## The energy split (meters in the blocks' supplies)
 - The lane at tt with a 0 V source in each block's supply (halswing/lane.py, meter_level_text) stopped with
   "Timestep too small": at 208 ps at xdut.xrx.d (wire loads as estimated) and at 13 ps in a neighbour's tx_pulse

@@ -265,6 +265,125 @@ Failures met by these two benches:
 - The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while these benches ran; every
   figure above is from runs with the new loads.
 
+## The lane's sampling margins: the clock's centring and the transmit mux (scratch lanes, transistors)
+
+The specification asks, at every corner and wire scale, for ck high 125 +- 10 ps and each flop's two margins (its
+edge after the data's last crossing, and before the next) within 10 ps of each other. In bench lane's CI-form run of
+b3858ca (the reference runs) ck high was 115.4 ps at tt and 101.9 ps at ss with doubled wires, and at ss, with ck
+high at 125.2 ps, both flops sampled late (ck flop 49.0 / 35.2 ps, ckb flop 48.7 / 36.2 ps).
+
+Runs (scratch, not committed; transistors, the leaves' schematic netlists of that run): each deck is
+halswing.lane.lane_deck as bench lane builds it, from the reference run's header, netlist, params.json (the model's
+start levels at the codes used) and training.json (the trained codes, then the codes named below moved by hand),
+the pattern shortened to lane.Pattern(count=88) (16 preamble, 88 checked and 12 tail bits; 16 ns), run through
+halswing.lane.run_lane (the slot pool, one thread), read with halswing.lane.measure_segments as bench lane calls
+it (bump threshold: the model's data threshold at the data receiver's code) from checked bit 8 (4.0 ns) on: 80 bits,
+40 sampling edges for each flop. Tree: 3071728 (the same lane results as b3858ca), with spice/tx_clock.sp in its
+first form or as changed below (in a copy of spice/). 37 lane runs and readings, 1.6 CPU-hours of lane runs.
+Check of the shortened reading: the reference run's own waveforms read on the same window give the same figures as
+the shortened rerun at the same codes (tt, clock rx code 5: ck flop 66.20 / 45.89 ps both; ss with doubled wires,
+code 3: 4.19 / 8.82 ps both); read over all 383 bits they give bench lane's printed figures (ss, doubled wires: ck
+high 101.9 ps, 4.19 / 7.73, 26.35 / 29.29 ps, 2 errors). With 40 edges for 192 the least margins read up to 3 ps
+larger (ss, doubled wires: ckb flop before 32.3 against 29.3 ps).
+
+"first" is spice/tx_clock.sp's first tie (txclk on d0 of cell 0 held open), "C" the tie it has now (txclk on d3 and
+p0; its text), "D" txclk on d0, d3 and p0, "p0" txclk on p0 alone with d3 low. Codes: data tx / rx, clock tx / rx.
+Margins in ps, diff = after - before. Level: the clock line's mean at the receiver bump over the first checked bits.
+
+| place | tie | codes | ck high mean (min-max) | ck flop after / before (diff) | ckb flop after / before (diff) | errors / bits | eye (UI) | clock level (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss x2 | first | 8/5, 7/1 | 145.1 (130.4-160.1) | 26.3 / 26.0 (+0.3) | 43.4 / 16.4 (+27.0) | 0 / 80 | 0.459 | 320.5 |
+| ss x2 | first | 8/5, 7/2 | 125.7 (110.4-140.3) | 38.2 / 11.8 (+26.3) | 36.2 / 23.9 (+12.3) | 0 / 80 | 0.459 | 320.5 |
+| ss x2 | first | 8/5, 7/3 (trained) | 103.0 (85.2-118.1) | 4.2 / 8.8 (-4.6) | 26.3 / 32.3 (-5.9) | 1 / 80 | 0.459 | 320.5 |
+| ss x2 | first | 8/5, 8/3 | see below | | | | | |
+| ss x2 | first | 8/7, 7/2 | 125.7 (110.4-140.3) | 48.9 / 24.5 (+24.4) | 46.1 / 35.1 (+11.0) | 0 / 80 | 0.636 | 320.5 |
+| ss x2 | p0 | 8/5, 7/2 | 152.1 (138.7-168.0) | 4.1 / 53.2 (-49.1) | 26.9 / 31.0 (-4.1) | 0 / 80 | 0.459 | 328.3 |
+| ss x2 | C | 8/5, 7/1 | 146.5 (132.7-161.5) | 11.0 / 44.1 (-33.1) | 28.8 / 30.2 (-1.4) | 0 / 80 | 0.459 | 320.9 |
+| ss x2 | C | 8/5, 7/2 | 127.2 (112.9-141.9) | 22.8 / 30.2 (-7.4) | 21.8 / 37.9 (-16.1) | 0 / 80 | 0.459 | 320.9 |
+| ss x2 | C | 8/7, 7/2 | 127.2 (112.9-141.9) | 33.5 / 42.9 (-9.4) | 31.7 / 49.1 (-17.4) | 0 / 80 | 0.636 | 320.9 |
+| ss x2 | D | 8/7, 7/4 | 127.8 (113.4-143.6) | 44.0 / 32.1 (+11.9) | 42.3 / 37.1 (+5.2) | 0 / 80 | 0.636 | 332.2 |
+| ss x2 | D | 8/7, 7/5 | 110.8 (94.5-126.9) | 53.6 / 20.5 (+33.0) | 34.2 / 43.9 (-9.8) | 0 / 80 | 0.636 | 332.2 |
+| tt | first | 8/7, 7/2 | 130.1 (124.8-134.9) | 55.7 / 54.5 (+1.3) | 63.1 / 50.0 (+13.1) | 0 / 80 | 0.899 | 335.4 |
+| tt | first | 8/7, 7/3 | 124.3 (118.9-129.2) | 60.2 / 51.2 (+9.0) | 61.1 / 52.0 (+9.1) | 0 / 80 | 0.899 | 335.4 |
+| tt | first | 8/7, 7/5 (trained) | 115.7 (110.1-120.8) | 66.2 / 45.9 (+20.3) | 58.4 / 54.7 (+3.7) | 0 / 80 | 0.899 | 335.4 |
+| tt | p0 | 8/7, 7/3 | 122.0 (115.7-126.9) | 50.4 / 58.1 (-7.7) | 49.9 / 62.8 (-12.9) | 0 / 80 | 0.899 | 334.1 |
+| tt | C | 8/7, 7/3 | 124.1 (118.1-129.2) | 51.9 / 56.9 (-4.9) | 53.8 / 59.4 (-5.6) | 0 / 80 | 0.899 | 334.7 |
+| tt | C | 8/7, 7/4 | 120.2 (114.0-125.2) | 54.9 / 54.4 (+0.5) | 52.6 / 60.6 (-8.0) | 0 / 80 | 0.899 | 334.7 |
+| tt | D | 8/7, 7/3 | 122.0 (116.5-126.9) | 57.3 / 52.9 (+4.4) | 56.5 / 56.8 (-0.3) | 0 / 80 | 0.899 | 335.6 |
+| ss | first | 8/3, 8/3 (trained) | 126.2 (115.0-137.6) | 53.4 / 35.2 (+18.2) | 58.6 / 36.2 (+22.4) | 0 / 80 | 0.708 | 326.9 |
+| ss | C | 8/3, 8/3 | 124.7 (112.7-135.9) | 42.5 / 46.0 (-3.5) | 47.7 / 47.6 (+0.1) | 0 / 80 | 0.708 | 326.3 |
+| ss | D | 8/3, 8/3 | 142.4 (131.9-154.3) | 38.2 / 50.3 (-12.1) | 60.9 / 31.8 (+29.1) | 0 / 80 | 0.708 | 333.3 |
+| ff | first | 7/6, 6/7 (trained) | 121.4 (118.0-125.0) | 61.6 / 52.3 (+9.3) | 59.3 / 56.3 (+3.0) | 0 / 80 | 0.924 | 356.4 |
+| ff | first | 7/6, 6/6 | 122.4 (119.0-126.1) | 61.3 / 52.6 (+8.7) | 60.0 / 55.7 (+4.4) | 0 / 80 | 0.924 | 356.4 |
+| ff | C | 7/6, 6/6 | 123.7 (119.5-127.5) | 55.5 / 58.1 (-2.6) | 55.2 / 59.9 (-4.7) | 0 / 80 | 0.924 | 356.8 |
+| ff | D | 7/6, 6/6 | 119.9 (116.0-123.3) | 60.3 / 53.2 (+7.1) | 56.4 / 58.9 (-2.5) | 0 / 80 | 0.924 | 356.1 |
+| tt x2 | first | 7/5, 7/5 (trained) | 127.1 (120.4-133.0) | 63.5 / 48.1 (+15.3) | 65.3 / 46.8 (+18.5) | 0 / 80 | 0.915 | 345.3 |
+| tt x2 | C | 7/5, 7/5 | 128.4 (122.1-134.6) | 52.6 / 59.7 (-7.1) | 55.5 / 56.2 (-0.7) | 0 / 80 | 0.916 | 345.9 |
+| tt x2 | D | 7/5, 7/5 | 120.4 (113.8-126.8) | 62.1 / 50.1 (+12.0) | 56.9 / 54.9 (+2.0) | 0 / 80 | 0.916 | 343.2 |
+| ff x2 | first | 7/7, 6/7 (trained) | 126.2 (123.0-129.6) | 59.5 / 50.7 (+8.8) | 61.1 / 51.0 (+10.1) | 0 / 80 | 0.892 | 364.0 |
+| ff x2 | C | 7/7, 6/7 | 127.2 (123.1-130.8) | 51.6 / 58.0 (-6.4) | 53.2 / 57.6 (-4.3) | 0 / 80 | 0.892 | 363.6 |
+| ff x2 | D | 7/7, 6/7 | 122.0 (118.6-125.6) | 58.1 / 51.8 (+6.2) | 55.1 / 56.5 (-1.4) | 0 / 80 | 0.892 | 363.1 |
+
+The rows "first ... (trained)" are the reference runs' own waveforms read on the same window (their decks ran 383
+bits); every other row is a shortened scratch run. No row had a missing clock pulse (0 / 0 on ck and ckb).
+
+Where the clock sits against the data (scratch analysis of the same waveforms, not committed: the mean phase of the
+clock line's rising and falling crossings of the clock receiver's threshold against the middle of the data eye at
+the receiver bump, at the data threshold; and of ck's and ckb's rising edges against the middle of the eye at the
+flops' d; ps, positive: the clock late):
+
+| place | first tie, bump / flops | C, bump / flops | D, bump / flops |
+|---|---|---|---|
+| tt | +6.0 / +5.8 (code 5), +5.9 / +4.1 (code 3) | -1.2 / -3.0 | +2.4 / +0.7 |
+| ss | +6.7 / +6.7 | -3.9 / -3.8 | +2.2 / +1.9 |
+| ff | +3.2 / +3.4 | -2.1 / -1.8 | +0.9 / +1.2 |
+| tt x2 | +7.8 / +7.9 | -2.4 / -2.8 | +2.7 / +2.5 |
+| ss x2 | +8.2 / +12.6 (code 3), +5.5 / +9.9 (code 2) | -9.3 / -5.0 (code 2), -9.3 / -6.6 (data rx 7) | -0.3 / +4.1 (code 4, data rx 7) |
+| ff x2 | +5.0 / +4.9 | -2.2 / -2.1 | +1.8 / +1.9 |
+
+Reading them:
+- Centring the clock receiver alone brings ck high into 125 +- 10 ps at every place (the codes that centre it: tt
+  code 3 for the trained 5, ss with doubled wires code 2 for 3; ss, ff, tt and ff with doubled wires are centred at
+  their trained codes 3, 7, 5, 7; at ff code 6 moves ck high by 1 ps, the clock's edge being steep there), but it
+  does not balance the flops: with the first tie at the centring codes the ck flop's diff is +9.0 (tt), +18.2 (ss),
+  +8.7 (ff), +15.3 (tt x2), +26.3 (ss x2), +8.8 (ff x2) ps and the ckb flop's +9.1, +22.4, +4.4, +18.5, +12.3,
+  +10.1: both flops late together, a common skew. The clock's transmitter code does not centre it at ss with doubled
+  wires either: its steps move the clock line by 12 to 18 mV there (block figures: 310.6 / 322.4 / 340.3 mV at codes
+  6 / 7 / 8) against 4 to 6 mV for the receiver's.
+- The common skew is on the line already: at the receiver bump the clock sat 3 to 8 ps after the data eye's middle,
+  and at the flops within 0.3 ps of that at the trained codes (within 2 ps at the other codes; the receive side,
+  amplifier, restore and rx_clkbuf's chains A and B against the data's matched path, adds next to nothing) except at
+  ss with doubled wires, where the flops read 4 to 4.4 ps more.
+  The transmit side: tx_clock sent txclk through the data input of a mux cell held open, the mux's data-to-output
+  path, 6.4 / 9.3 / 4.8 / 9.1 ps slower (tt / ss / ff / tt with doubled wires) than the phase-to-output path on
+  which a data bit leaves it (blocks block_tx_mux4_replica and block_tx_mux4). ck's and ckb's own skew is not in
+  it: ck high plus ckb high is 248 to 250 ps at every place, chain B following chain A.
+- The change (spice/tx_clock.sp, its text; no size changed): the clock's edges go through the mux's phase devices
+  (tie C). The mux's delay from txclk then sits 1 to 2 ps ahead of the data's (block_tx_mux4_replica: 24.2 / 26.4 ps
+  at tt, rising / falling), the clock 2 to 4 ps ahead of the eye's middle at the flops (ss with doubled wires 5 to
+  7 ps), and at the same codes both flops are within 10 ps of balance at tt, ss, ff, tt x2 and ff x2 (worst diffs
+  -5.6, -3.5, -4.7, -7.1, -6.4 ps) with ck high 123.7 to 128.4 ps. The clock line's level stays within 0.6 mV, the
+  eyes (bump and flop input) are unchanged to 0.001 UI, and the energy of the 80-bit windows within 0.03 fJ a bit
+  (tt: 39.08 against 39.10 fJ; the clock's mux 0.145 against 0.159 fJ a bit, its meter), so no code trained on the
+  model moves with it.
+- D (each edge through a data and a phase device) centres the skew better (+0.7 to +2.5 ps, +4.1 at ss with doubled
+  wires) but moves the clock line's level by +6.4 mV at ss and +11.7 mV at ss with doubled wires, and at ss ck high
+  went to 142.4 ps at the trained code; p0 (phase devices alone, d3 low) made the clock 3 to 6 ps early at tt and
+  moved the level by +7.8 mV at ss with doubled wires. Not taken.
+- ss with doubled wires stays open with every tie. (1) The data receiver's code: the trained code 5 (337.2 mV) puts
+  the data threshold low in the bump's eye: the reference run's bump eye is 0.653 UI wide at code 5's threshold,
+  0.756 at code 7's and 0.812 at code 8's; at data rx code 7 the flop input's eye opens from 0.459 to 0.636 UI (0
+  errors in 80 bits; eye_width_wire2x needs 0.5). The data code is the training's, on the model. (2) The clock's
+  crossings spread: ck high runs 110 to 144 ps, the clock line's rising crossings spread 14.7 ps peak to peak at
+  the bump and ck's 18.1 ps (tt: 5.2 and 6.8 ps), so the least margins lie 15 to 20 ps apart between edges; with C
+  and both receivers centred the ckb flop is 17 ps out of balance (31.7 / 49.1 ps) and the ck flop 9 ps. The
+  spread's cause was not traced (the clock line's neighbours, the level's movement over the window and the
+  amplifier's small overdrive are candidates).
+- Not run: the whole 383-bit lane with the change (bench lane at any place), the training on the model with it
+  (blocks.py's clock-level copies include spice/tx_clock.sp, so the next run's block figures carry the change; at
+  the levels above no trained code should move), the clock transmitter's code moved with tie C, the data codes at
+  places other than ss with doubled wires, D at its own centring codes but at tt and ss with doubled wires, mismatch.
+
 ## Design failures met (for docs/failures.md)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss

@@ -14,10 +14,13 @@ failures met. Every figure below is from the schematic netlists (no layout), fro
 | tx_rstring | vhi vmid vlo vdd vss | 4 resistors (24k, 5k, 5k, 24k) |
 
 No leaf adds a port. tx_mux4 drives y while p(i) = 1 and p(i+1) = 0 from those two phases alone (local
-inverters make the complements), so it works with the clock replica's tie-offs (spice/tx_clock.sp: p0 = p3 = vdd,
-p1 = p2 = vss): bench block_tx_mux4_replica gives 32.4 / 45.4 / 25.0 ps (rising) and 33.4 / 49.0 / 24.9 ps (falling)
-from txclk at d0 to y at tt / ss / ff, where the data's y follows its phase by 26.3-26.8 / 36.9-38.9 / 20.0-20.3 ps
-(bench block_tx_mux4).
+inverters make the complements), so it works with the clock replica's tie-offs (spice/tx_clock.sp: d0 = p3 = vdd,
+d3 = p0 = txclk, the rest low, so that the clock's edges pass the mux's phase devices as the data's do): bench
+block_tx_mux4_replica gives 24.2 / 33.9 / 18.6 ps (rising) and 26.4 / 38.5 / 19.7 ps (falling) from txclk to y at
+tt / ss / ff, where the data's y follows its phase by 26.3-26.8 / 36.9-38.9 / 20.0-20.3 ps (bench block_tx_mux4).
+The first tie-offs (p0 = p3 = vdd, p1 = p2 = vss, txclk on d0) took the data-to-output path, 32.4 / 45.4 / 25.0 and
+33.4 / 49.0 / 24.9 ps, and the clock reached the receiver 3 to 8 ps late against the data's eye (Receiver clock and
+flop leaves notes, section "The lane's sampling margins").
 
 ## Benches (benches/blocks/)
 - `tx_pulse.sp`, `tx_drive.sp`, `tx_keeper.sp` (benches block_tx_pulse, block_tx_drive, block_tx_keeper, through
@@ -119,8 +122,9 @@ range rows' levels at codes 0 and 12 come from the sign-off bench tx_trim.
   from the bits sent 3 and 4 UI before; the far end's crossings spread 7 ps at tt.
 - With every wire load doubled (wire_scale = 2, tt) the mux's delay from its phase grows by about 10 ps (36.9 ps
   rising, 36.3 ps falling, spread 9.7 ps) and the clock replica's from txclk by about 13 ps (45.1 / 46.2 ps): the
-  clock leaves its mux about 9 ps later than the data leaves theirs, measured from txclk and the phases (about
-  6.4 ps at wire_scale = 1).
+  clock left its mux about 9 ps later than the data leaves theirs, measured from txclk and the phases (about
+  6.4 ps at wire_scale = 1). With the replica's tie-offs changed (txclk on d3 and p0) it leaves 1.7 ps earlier
+  (33.5 / 36.3 ps; 1.3 ps earlier at wire_scale = 1).
 - The keeper loads the string while the data toggles: at codes 0 and 12 it draws up to 0.87 to 1.43 uA (bit mean)
   from vhi or vlo and the whole string moves by up to 18.7 mV (vmid by up to 16.1 mV; bench block_tx_rstring, all
   three corners); at code 6 up to 0.41 uA and 6.5 mV. On a string shared by several bits each keeper would add its
