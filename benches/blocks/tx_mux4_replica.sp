@@ -1,8 +1,8 @@
 * block_tx_mux4_replica: tx_mux4 as the forwarded clock's level uses it, spice/tx_clock.sp (with the wire loads
-* written there and in spice/tx_driver.sp): tied as that level ties it (txclk on d0, d3 and p0, p3 = vdd, the rest
+* written there and in spice/tx_driver.sp): tied as that level ties it (txclk on d3 and p0, d0 = p3 = vdd, the rest
 * low; its text gives the reasons), into the replica tx_driver (code 6) with its own tx_rstring, on a bump, the 2 mm
-* channel (its neighbours at rest) and a bump. Transistors: the leaves' schematic netlists, which signoff supplies at the corner
-* it is given, with the kit inverters' own netlists (ports VSS VDD A Y). Needs build/channel/channel.spice.
+* channel (its neighbours at rest) and a bump. Transistors: the leaves' schematic netlists, which signoff supplies at
+* the corner it is given, with the kit inverters' own netlists (ports VSS VDD A Y). Needs build/channel/channel.spice.
 * txclk: the 4 GHz clock as the transistor lane sends it (halswing/lane.py), a kit inverter (INVx4) fed by a PWL
 * with 15 ps edges, one edge every 125 ps. Figures over 16 rising and 16 falling edges from 3 ns on:
 *   clk_delay_rise_ps, clk_delay_fall_ps  mean delay from txclk's crossing of vdd/2 (at the mux's pins) to the mux

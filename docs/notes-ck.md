@@ -279,7 +279,8 @@ the pattern shortened to lane.Pattern(count=88) (16 preamble, 88 checked and 12 
 halswing.lane.run_lane (the slot pool, one thread), read with halswing.lane.measure_segments as bench lane calls
 it (bump threshold: the model's data threshold at the data receiver's code) from checked bit 8 (4.0 ns) on: 80 bits,
 40 sampling edges for each flop. Tree: 3071728 (the same lane results as b3858ca), with spice/tx_clock.sp in its
-first form or as changed below (in a copy of spice/). 37 lane runs and readings, 1.6 CPU-hours of lane runs.
+first form or as changed below (in a copy of spice/). 30 shortened runs (1.7 CPU-hours), one whole-length run (below)
+and the reference runs' own waveforms read the same way (7 readings).
 Check of the shortened reading: the reference run's own waveforms read on the same window give the same figures as
 the shortened rerun at the same codes (tt, clock rx code 5: ck flop 66.20 / 45.89 ps both; ss with doubled wires,
 code 3: 4.19 / 8.82 ps both); read over all 383 bits they give bench lane's printed figures (ss, doubled wires: ck
@@ -295,17 +296,20 @@ Margins in ps, diff = after - before. Level: the clock line's mean at the receiv
 | ss x2 | first | 8/5, 7/1 | 145.1 (130.4-160.1) | 26.3 / 26.0 (+0.3) | 43.4 / 16.4 (+27.0) | 0 / 80 | 0.459 | 320.5 |
 | ss x2 | first | 8/5, 7/2 | 125.7 (110.4-140.3) | 38.2 / 11.8 (+26.3) | 36.2 / 23.9 (+12.3) | 0 / 80 | 0.459 | 320.5 |
 | ss x2 | first | 8/5, 7/3 (trained) | 103.0 (85.2-118.1) | 4.2 / 8.8 (-4.6) | 26.3 / 32.3 (-5.9) | 1 / 80 | 0.459 | 320.5 |
-| ss x2 | first | 8/5, 8/3 | see below | | | | | |
+| ss x2 | first | 8/5, 8/3 | 169.8 (155.7-187.2) | 16.5 / 39.0 (-22.5) | 58.0 / 1.2 (+56.8) | 4 / 80 | 0.459 | 338.9 |
 | ss x2 | first | 8/7, 7/2 | 125.7 (110.4-140.3) | 48.9 / 24.5 (+24.4) | 46.1 / 35.1 (+11.0) | 0 / 80 | 0.636 | 320.5 |
+| ss x2 | p0 | 8/5, 7/1 | 173.0 (159.2-191.3) | 0.5 / 1.1 (-0.6) | 35.4 / 20.5 (+14.9) | 4 / 80 | 0.459 | 328.3 |
 | ss x2 | p0 | 8/5, 7/2 | 152.1 (138.7-168.0) | 4.1 / 53.2 (-49.1) | 26.9 / 31.0 (-4.1) | 0 / 80 | 0.459 | 328.3 |
 | ss x2 | C | 8/5, 7/1 | 146.5 (132.7-161.5) | 11.0 / 44.1 (-33.1) | 28.8 / 30.2 (-1.4) | 0 / 80 | 0.459 | 320.9 |
 | ss x2 | C | 8/5, 7/2 | 127.2 (112.9-141.9) | 22.8 / 30.2 (-7.4) | 21.8 / 37.9 (-16.1) | 0 / 80 | 0.459 | 320.9 |
 | ss x2 | C | 8/7, 7/2 | 127.2 (112.9-141.9) | 33.5 / 42.9 (-9.4) | 31.7 / 49.1 (-17.4) | 0 / 80 | 0.636 | 320.9 |
+| ss x2 | D | 8/7, 7/2 | 166.5 (152.6-184.5) | 21.4 / 58.1 (-36.8) | 58.2 / 18.9 (+39.3) | 2 / 80 | 0.636 | 332.2 |
 | ss x2 | D | 8/7, 7/4 | 127.8 (113.4-143.6) | 44.0 / 32.1 (+11.9) | 42.3 / 37.1 (+5.2) | 0 / 80 | 0.636 | 332.2 |
 | ss x2 | D | 8/7, 7/5 | 110.8 (94.5-126.9) | 53.6 / 20.5 (+33.0) | 34.2 / 43.9 (-9.8) | 0 / 80 | 0.636 | 332.2 |
 | tt | first | 8/7, 7/2 | 130.1 (124.8-134.9) | 55.7 / 54.5 (+1.3) | 63.1 / 50.0 (+13.1) | 0 / 80 | 0.899 | 335.4 |
 | tt | first | 8/7, 7/3 | 124.3 (118.9-129.2) | 60.2 / 51.2 (+9.0) | 61.1 / 52.0 (+9.1) | 0 / 80 | 0.899 | 335.4 |
 | tt | first | 8/7, 7/5 (trained) | 115.7 (110.1-120.8) | 66.2 / 45.9 (+20.3) | 58.4 / 54.7 (+3.7) | 0 / 80 | 0.899 | 335.4 |
+| tt | p0 | 8/7, 7/2 | 127.7 (121.6-132.5) | 46.7 / 61.9 (-15.2) | 51.9 / 60.6 (-8.7) | 0 / 80 | 0.899 | 334.1 |
 | tt | p0 | 8/7, 7/3 | 122.0 (115.7-126.9) | 50.4 / 58.1 (-7.7) | 49.9 / 62.8 (-12.9) | 0 / 80 | 0.899 | 334.1 |
 | tt | C | 8/7, 7/3 | 124.1 (118.1-129.2) | 51.9 / 56.9 (-4.9) | 53.8 / 59.4 (-5.6) | 0 / 80 | 0.899 | 334.7 |
 | tt | C | 8/7, 7/4 | 120.2 (114.0-125.2) | 54.9 / 54.4 (+0.5) | 52.6 / 60.6 (-8.0) | 0 / 80 | 0.899 | 334.7 |
@@ -326,6 +330,14 @@ Margins in ps, diff = after - before. Level: the clock line's mean at the receiv
 
 The rows "first ... (trained)" are the reference runs' own waveforms read on the same window (their decks ran 383
 bits); every other row is a shortened scratch run. No row had a missing clock pulse (0 / 0 on ck and ckb).
+
+Whole-length run (scratch, the same deck as bench lane's at tt with all 383 checked bits and 192 / 191 sampling
+edges, tie C, clock rx code 3 for the trained 5, read as bench lane reads it), against bench lane's reference run at
+tt (first tie, code 5): ck high 123.8 (117.8-130.3) against 115.4 ps; ck flop 51.2 / 56.3 ps (diff -5.0) against
+65.3 / 44.7; ckb flop 51.0 / 57.5 ps (diff -6.5) against 55.8 / 53.3; 0 errors in 383 bits; eye 0.8986 UI at the
+flop input (0.8986), 0.9394 at the bump (0.9392); rx swing 106.8 mV (106.8); latency 670.4 ps (674.9); energy
+31.435 fJ a bit (31.403): the clock's mux 0.145 fJ (0.159), the clock's rx_amp 0.566 fJ (0.517, its code 3 for 5),
+every other block within 0.002 fJ. 782 CPU-s.
 
 Where the clock sits against the data (scratch analysis of the same waveforms, not committed: the mean phase of the
 clock line's rising and falling crossings of the clock receiver's threshold against the middle of the data eye at
@@ -349,7 +361,8 @@ Reading them:
   +8.7 (ff), +15.3 (tt x2), +26.3 (ss x2), +8.8 (ff x2) ps and the ckb flop's +9.1, +22.4, +4.4, +18.5, +12.3,
   +10.1: both flops late together, a common skew. The clock's transmitter code does not centre it at ss with doubled
   wires either: its steps move the clock line by 12 to 18 mV there (block figures: 310.6 / 322.4 / 340.3 mV at codes
-  6 / 7 / 8) against 4 to 6 mV for the receiver's.
+  6 / 7 / 8) against 4 to 6 mV for the receiver's, and at code 8 (receiver code 3) ck high went from 103.0 to
+  169.8 ps, with 4 errors in 80 bits.
 - The common skew is on the line already: at the receiver bump the clock sat 3 to 8 ps after the data eye's middle,
   and at the flops within 0.3 ps of that at the trained codes (within 2 ps at the other codes; the receive side,
   amplifier, restore and rx_clkbuf's chains A and B against the data's matched path, adds next to nothing) except at
@@ -379,9 +392,13 @@ Reading them:
   and both receivers centred the ckb flop is 17 ps out of balance (31.7 / 49.1 ps) and the ck flop 9 ps. The
   spread's cause was not traced (the clock line's neighbours, the level's movement over the window and the
   amplifier's small overdrive are candidates).
-- Not run: the whole 383-bit lane with the change (bench lane at any place), the training on the model with it
-  (blocks.py's clock-level copies include spice/tx_clock.sp, so the next run's block figures carry the change; at
-  the levels above no trained code should move), the clock transmitter's code moved with tie C, the data codes at
+- The block simulations that give the model its clock line (the level copies, the edge responses) drive the
+  replica tx_driver from kit inverters, without tx_clock's mux (their decks include spice/tx_clock.sp but place no
+  tx_clock), so the model does not see the tie: the transistors' clock level has to stay where it was, which C does
+  (within 0.6 mV) and D and p0 do not (6 to 12 mV at ss). Whether the model's clock carries the mux's delay was not
+  read.
+- Not run: bench lane (the whole lane of 383 bits after the block simulations and the training) with the change at
+  any place, the training on the model with it, the clock transmitter's code moved with tie C, the data codes at
   places other than ss with doubled wires, D at its own centring codes but at tt and ss with doubled wires, mismatch.
 
 ## Design failures met (for docs/failures.md)

@@ -49,7 +49,7 @@ flop leaves notes, section "The lane's sampling margins").
   second period: the delay from the opening phase's crossing to y's (mean rising and falling, spread, the four
   cells' means, split by the bits 3 and 4 UI before) and y's 20-80 % edges.
 - `tx_mux4_replica.sp` (block_tx_mux4_replica): spice/tx_clock.sp (the mux tied as the replica ties it, txclk on
-  d0, its tx_driver and tx_rstring) on the same line; the 4 GHz txclk from a kit inverter; the delay from
+  d3 and p0, its tx_driver and tx_rstring) on the same line; the 4 GHz txclk from a kit inverter; the delay from
   txclk to the mux output over 16 rising and 16 falling edges, and its edges.
 - `tx_rstring.sp` (block_tx_rstring): the same slice, line and stimulus (127 bits of PRBS7, 64 ones, 64 zeros):
   operating points with every input held static (a = 1 and a = 0 at codes 6, 0 and 12), then transients at codes
