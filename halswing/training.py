@@ -7,18 +7,22 @@ runs the 16-bit bus from reset through training to done and returns
     {'training_us': start of training to done (the logic's own cycle count at the 1 GHz word clock),
      'done', 'fail', 'timed_out': the status flags,
      'codes': {line: {'tx': k, 'rx': k}} for lines 0..17 (16, 17 the groups' clocks), as trained (a data line's
-              rx code is the one the receiver centring RXC kept),
+              rx code is the one the receiver centring RXC kept, a clock's the one the clock centring CKC kept),
      'windows': {line: (lo, hi)} the widest error-free transmitter window of the last sweep (None where none passed),
      'errors': {line: the 13-bit error register}, 'rx_fail', 'tx_fail', 'timed_out_lines': lists of lines,
      'margin': {data line: {'level': 3, 2, 1 or 0, 'window': (lo, hi) or None}} the window DTX2 kept the code from:
               3 error-free at the receiver code and at rx-1, rx+1, rx-2, rx+2, 2 at rx and rx+-1, 1 at rx only,
-              0 none (rtl/hs_sequencer.sv's step 5),
+              0 none (rtl/hs_sequencer.sv's step DTX2),
      'ck_dtx1': {clock line: {'code': k, 'try': n}} the clock code of each group's last DTX1 sweep and its try
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
-     'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step 6)
+     'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step RXC)
               widest run of error-free receiver codes at the line's trained tx code (None where none passed),
      'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
      'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
+     'ck_windows': {clock line: (lo, hi) or None} the clock centring's (CKC, rtl/hs_sequencer.sv's step CKC) widest
+              run of clock receiver codes at which every bit of the group that passed DTX1 was error-free,
+     'ck_crx': {clock line: k} the clock receiver's code before CKC (CRX's, against vmid),
+     'cc_fail': clock lines with no such code in CKC (each kept its ck_crx code; fail is set),
      'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on ('dtx1-tx',
               'rxc-rx', ...: the step, then which code): the code just left, and for a transmitter sweep (and for
               a data line's receiver code in RXC) the error words its check counted (for a clock, its group's
@@ -69,9 +73,12 @@ BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this 
 
 # The register map of rtl/hs_regs.sv
 A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY, A_RCFAIL = range(10)
+A_CKWIN = 0x0A    # CKWIN of group 0; group 1's at 0x0B
 MODE_MISSION, MODE_REFERENCE, MODE_IDLE = 0, 1, 2
-STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "rxc", 7: "align", 8: "fin"}
+STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "rxc", 7: "align", 8: "fin", 9: "ckc"}
+STEP_ORDER = ("crx", "drx", "dtx1", "ctx", "ckc", "dtx2", "rxc", "align")   # the order the sequencer runs them in
 STEP_RXC = 6
+STEP_CKC = 9
 STEP_ALIGN = 7
 
 
@@ -89,6 +96,13 @@ def a_force(line):
 
 def a_margin(line):
     return 0x43 + 4 * line
+
+
+def a_ckwin(group):
+    """CKWIN of a group 0 or 1 (the clock centring's window of clock line 16 + group)."""
+    if group not in (0, 1):
+        raise ValueError(f"CKWIN: no group {group!r}")
+    return A_CKWIN + group
 
 
 def a_rxwin(line):
@@ -171,9 +185,18 @@ def margin_middle(lo, hi):
 
 
 def rx_middle(lo, hi):
-    """The receiver code the receiver centring (RXC, rtl/hs_sequencer.sv's step 6) keeps in its run (lo, hi) of
+    """The receiver code the receiver centring (RXC, rtl/hs_sequencer.sv's step RXC) keeps in its run (lo, hi) of
     error-free receiver codes: its middle; of two middle codes the lower one (the check's run reaches further past
     the error-free run at its top, see the sequencer's header)."""
+    if not 0 <= lo <= hi < N_CODES:
+        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
+    return (lo + hi) // 2
+
+
+def ck_middle(lo, hi):
+    """The clock receiver code the clock centring (CKC, rtl/hs_sequencer.sv) keeps in its run (lo, hi) of codes at
+    which the group's bits were error-free: its middle; of two middle codes the lower one (see the sequencer's
+    header for the measurement behind it)."""
     if not 0 <= lo <= hi < N_CODES:
         raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
     return (lo + hi) // 2
@@ -212,6 +235,12 @@ def decode_rxwin(word):
     if not lo <= hi < N_CODES:
         raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
     return {"window": (lo, hi), "before": before}
+
+
+def decode_ckwin(word):
+    """The CKWIN register of a group (rtl/hs_regs.sv): {'window': (lo, hi) or None (no run found), 'before': the
+    clock receiver's code before the clock centring (CKC)}. The same layout as RXWIN, so the same checks."""
+    return decode_rxwin(word)
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -411,8 +440,8 @@ class Link:
         counts = unpack(int(self.top.err_counts.value), N_DATA, 8) @ (1 << np.arange(8))
         for line, which in changed:
             errors = None
-            if (which == "tx" and step in ("dtx1", "ctx", "dtx2")) or (which == "rx" and step == "rxc"
-                                                                       and line < N_DATA):
+            if (which == "tx" and step in ("dtx1", "ctx", "dtx2")) or (which == "rx" and (
+                    (step == "rxc" and line < N_DATA) or (step == "ckc" and line >= N_DATA))):
                 errors = int(counts[line]) if line < N_DATA else int(counts[8 * (line - 16):8 * (line - 15)].sum())
             self.trace.append((round(float(t_ns), 3), line, f"{step}-{which}", int(prev[which][line]), errors))
 
@@ -486,6 +515,7 @@ class Link:
         aligned = await self.read(A_ALIGNED)
         cktry = await self.read(A_CKTRY)
         rcf = await self.read(A_RCFAIL)
+        ckwin = [decode_ckwin(await self.read(a_ckwin(g))) for g in range(2)]
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
         codes, windows, errors, slips, forced, margin, rx_windows, rx_dtx2 = {}, {}, {}, {}, {}, {}, {}, {}
@@ -509,6 +539,9 @@ class Link:
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
                 "margin": margin, "rx_windows": rx_windows, "rx_dtx2": rx_dtx2,
                 "rc_fail": [i for i in range(N_DATA) if (rcf >> i) & 1],
+                "ck_windows": {16 + g: ckwin[g]["window"] for g in range(2)},
+                "ck_crx": {16 + g: ckwin[g]["before"] for g in range(2)},
+                "cc_fail": [16 + g for g in range(2) if (ckf >> (4 + g)) & 1],
                 "rotation": [int(r) for r in self.rotation],
                 "ck_dtx1": {16 + g: {"code": (cktry >> (8 * g)) & 15, "try": (cktry >> (8 * g + 4)) & 15}
                             for g in range(2)}}
@@ -614,7 +647,8 @@ def train(params_path, workdir, seed=1, bus_factory=None):
     if failed or not out.exists():
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
-    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2"):
+    for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2",
+                "ck_windows", "ck_crx"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     res["trace"] = [tuple(e) for e in res["trace"]]
     return res

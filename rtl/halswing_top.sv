@@ -54,6 +54,8 @@ module halswing_top (
     logic [15:0][1:0]  m_level;
     logic [15:0][3:0]  m_lo, m_hi, rw_lo, rw_hi, rx_pre;
     logic [15:0]       rc_fail, rw_found;
+    logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
+    logic [1:0]        cw_found, cc_fail;
 
     // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
     // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
@@ -82,7 +84,8 @@ module halswing_top (
         .to_mask(to_mask), .busy(busy), .done(done), .fail(fail), .timed_out(timed_out), .step(step),
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
         .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
-        .rx_pre(rx_pre), .rc_fail(rc_fail));
+        .rx_pre(rx_pre), .rc_fail(rc_fail), .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found),
+        .ck_pre(ck_pre), .cc_fail(cc_fail));
 
     hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -91,7 +94,8 @@ module halswing_top (
         .rx_fail(rx_fail), .tx_fail(tx_fail), .to_mask(to_mask), .train_cycles(train_cycles),
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
         .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
-        .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail));
+        .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail),
+        .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes

@@ -5,11 +5,12 @@
 //   0x00 CTRL     write: bit 0 = 1 starts training (ignored while training); bits 5:4 mode (0 mission,
 //                 1 reference, 2 idle). Read: mode in bits 5:4.
 //   0x01 STATUS   bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that timed out
-//                 (steps as in hs_sequencer: 1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 RXC, 7 ALIGN, 8 done).
-//                 Fail is set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL.
+//                 (steps as in hs_sequencer: 1 CRX, 2 DRX, 3 DTX1, 4 CTX, 9 CKC, 5 DTX2, 6 RXC, 7 ALIGN, 8 done;
+//                 in that order). Fail is set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL.
 //   0x02 RXFAIL   data lines whose receiver sweep never turned
 //   0x03 TXFAIL   data lines with no passing transmitter code
-//   0x04 CKFAIL   bits 1:0 clocks' receiver sweep never turned, bits 3:2 clocks with no passing code
+//   0x04 CKFAIL   bits 1:0 clocks' receiver sweep never turned, bits 3:2 clocks with no passing code, bits 5:4
+//                 clocks with no error-free receiver code in the clock centring (CKC: each kept its code of CRX)
 //   0x05 TOMASK   data lines whose word alignment timed out
 //   0x06 CYCLES   word clocks from the start of training to done (saturating)
 //   0x07 ALIGNED  data lines aligned
@@ -17,6 +18,11 @@
 //                 in its last try, 7:4 that try (0 = the start code, 1 the next code, ...); 11:8, 15:12 group 1's
 //   0x09 RCFAIL   data lines with no error-free receiver code in the receiver centring (RXC): each kept its
 //                 receiver code of DTX2 (RXWIN's bits 15:12)
+//   0x0A + G      CKWIN (groups G = 0, 1; clock line 16 + G) the clock centring (CKC): bits 3:0 the low edge, 7:4
+//                 the high edge of the widest run of clock receiver codes at which the group's bits were error-free
+//                 (both 0 when none passed: CKFAIL's bit 4 + G), bit 8 1 = a run was found, bits 11:9 0; bits 15:12
+//                 the clock receiver's code before CKC (CRX's). CODES's rx code of the clock is the run's middle
+//                 (or, with no run, that code of before).
 //   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
 //   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
 //   0x43 + 4L     MARGIN (data lines; the clocks' read 0) bits 1:0 the margin level of the window the last data
@@ -73,7 +79,12 @@ module hs_regs #(
     input  logic [15:0][3:0]  rw_hi,
     input  logic [15:0]       rw_found,
     input  logic [15:0][3:0]  rx_pre,
-    input  logic [15:0]       rc_fail
+    input  logic [15:0]       rc_fail,
+    input  logic [1:0][3:0]   cw_lo,
+    input  logic [1:0][3:0]   cw_hi,
+    input  logic [1:0]        cw_found,
+    input  logic [1:0][3:0]   ck_pre,
+    input  logic [1:0]        cc_fail
 );
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -101,7 +112,7 @@ module hs_regs #(
     assign cktry = {ck_try[1], ck_dtx1[1], ck_try[0], ck_dtx1[0]};
     assign rxf_d = rx_fail[15:0];
     assign txf_d = tx_fail[15:0];
-    assign ckf   = {12'd0, tx_fail[17:16], rx_fail[17:16]};
+    assign ckf   = {10'd0, cc_fail, tx_fail[17:16], rx_fail[17:16]};
     always_comb begin
         rd = 16'h0000;
         case (addr)
@@ -115,6 +126,8 @@ module hs_regs #(
             8'h07: rd = aligned;
             8'h08: rd = cktry;
             8'h09: rd = rc_fail;
+            8'h0A: rd = {ck_pre[0], 3'd0, cw_found[0], cw_hi[0], cw_lo[0]};
+            8'h0B: rd = {ck_pre[1], 3'd0, cw_found[1], cw_hi[1], cw_lo[1]};
             default: ;
         endcase
         for (int i = 0; i < 18; i++) begin

@@ -54,7 +54,55 @@
 //           statistical eye on tests/cases/params_tt.json put group 1's clock code 5 there), which a check of 256
 //           bits a bit mostly passes; the early end keeps the failing codes short. No check of this length sees
 //           a rate of 1e-6 reliably: the kept code is the window's middle.
-//   5 DTX2  the data transmitters' sweep again, with the clocks' trained codes: this is what the data codes keep.
+//   5 CKC   clocks' centring: each group's clock receiver code (lines 16, 17) swept 0 to 12 under PRBS7 on its
+//           group's bits, the data lines at their codes of step 3 (DTX1's transmitter codes, DRX's receiver codes),
+//           the clock transmitters at their CTX codes. A clock receiver's threshold sets where its line crosses on
+//           the way up and on the way down, so its clock's duty and the instants at which the group's ck and ckb
+//           flops sample: the sweep reads the group's horizontal margins. A code passes, as a clock code in CTX,
+//           when every bit of the group that passed in step 3 is error-free (a bit that found no code there does
+//           not fail its group; a group none of whose bits passed fails every code). Each code is checked as in
+//           RXC: after the receiver code's change MWAIT word clocks (the threshold moves at once), SYNC words, up
+//           to CHECK_D words counted, the check ending early once both groups have an error; the first code waits
+//           SETTLE instead (the clock transmitters have just moved from CTX's last code to their trained ones).
+//           Each clock keeps the middle of its widest run of passing codes (the first such run on a tie), of two
+//           middle codes the lower one; a clock with no passing code keeps its code of CRX and sets its cc_fail
+//           bit (register CKFAIL, bits 5:4), which sets fail at the end like the rx, tx and rc fail bits. cw_lo,
+//           cw_hi and cw_found (register CKWIN) report the run, ck_pre the code of before.
+//           Why: CRX trims the clock receiver against vmid with the line still, and CTX then picks the clock's
+//           level in the transmitter's coarse steps; nothing put the group's sampling instants in the middle of
+//           its bits' eyes. In the transistor lane of the CI-form run of tree b3858ca (bench lane) the clock's bump
+//           sat 12.5 mV below its receiver's threshold at tt and 6 to 20 mV below at ss with doubled wire loads,
+//           where ck was high only 82.7 to 119.7 ps of its 250 (ck_high_min_ps, ck_high_max_ps) and the ck flop
+//           sampled 4.2 ps after the data's last crossing and 7.7 ps before the next (ck_flop_after_ps,
+//           ck_flop_before_ps; 2 bit errors in 383). The receiver's steps are a few mV, so the sweep moves the
+//           crossings in steps finer than the clock transmitter's.
+//           Place: after CTX, before DTX2, so that DTX2 and RXC choose the data codes at the sampling instants the
+//           bus then runs with. Measured (halswing.training.train, seed 1, model only; the worst bit's margin from
+//           its decision instants to the edges of its statistical eye at 1e-12, and the worst bit's eye width, at
+//           the trained codes): without the step / here / after RXC, on tests/cases/params_tt.json 18.7 / 31.1 /
+//           16.1 ps (0.315 / 0.447 / 0.307 UI): after RXC the data codes stay where they were trained at the clock
+//           of before, and the clock moves under them. On the block parameters of the CI-form run's lanes (tt,
+//           ss, ff, then each with doubled wire loads) 44.7 / 43.6 / 43.6, 36.3 / 35.7 / 35.7, 54.0 / 53.4 /
+//           53.4, 38.6 / 38.5 / 38.5, 16.3 / 16.3 / 16.3, 48.6 / 48.2 / 48.2 ps: there the model's clock at its CRX
+//           code already lies within 2.7 ps of the margin of the model's best clock receiver code, and the step
+//           keeps a code within 3.7 ps of it (the model's clock is not the lane's: it shows no offset like the
+//           lane's 12.5 mV).
+//           Check length: CHECK_D words a code, 13 codes in about 0.7 us. The run's edges are steep: in the runs
+//           above the group's worst BER goes from under 1e-12 to 1e-5 .. 1e-1 within a code at the run's top, and
+//           code 0 passes in most groups (the run clipped there). A scratch copy with 64 words a code (CHECK_C_K)
+//           kept the same runs and codes on every set it ran (CHECK_K_SETS) and made training 0.3 to 0.4 us longer.
+//           Tie-break: of two middle codes the lower: the run starts at code 0 in all 14 groups of the runs here,
+//           so the run's middle in codes lies above the middle of the clock receiver codes that would pass, and
+//           in every run of an even count (7 groups, here and after RXC) the lower code had the larger margin, by
+//           0.7 to 11.2 ps (measured at the codes the bus trained to, which DTX2 and RXC chose at the lower code).
+//           Cost: SETTLE + SYNC + CHECK_D + JT for the first code and MWAIT + SYNC + CHECK_D + JT for each other,
+//           and the window walk: LIM_CC = LIM_RC word clocks at most (0.73 us). Measured training time without /
+//           with it (the runs above): 7.65 / 8.33 us on tests/cases/params_tt.json, 6.14 / 6.85 at tt, 5.22 /
+//           5.89 at ss, 6.06 / 6.82 at ff, 6.09 / 6.83, 5.19 / 5.77, 6.41 / 7.15 with doubled wire loads.
+//           The window: the walk's level-1 tracker (it visits lines 0..17) reads at lines 16 and 17 the clocks'
+//           receiver windows (cw_lo, cw_hi, cw_found and their runs) in place of their transmitter windows, which
+//           keep CTX's results; no tracker is added.
+//   6 DTX2  the data transmitters' sweep again, with the clocks' trained codes: this is what the data codes keep.
 //           Margin: each code's check at the line's trained receiver code (phase 0, as in DTX1: the error register
 //           and the window reported are this check's) is repeated, for the lines that passed it, with the line's
 //           receiver code at rx-1, rx+1, rx-2, rx+2 (phases 1 to 4, in that order), each after MWAIT word clocks
@@ -82,7 +130,7 @@
 //           Order: the data window needs a clock level that samples well and the clock's window needs data codes
 //           that pass; one pass at the clock's start code (or its retry), the clock's sweep, then the data again
 //           breaks the loop.
-//   6 RXC   data receivers' centring: every data line at its trained transmitter code (DTX2's) and the clocks at
+//   7 RXC   data receivers' centring: every data line at its trained transmitter code (DTX2's) and the clocks at
 //           theirs, the data receivers sweep one shared code 0 to 12 under PRBS7, each code checked as in DTX2's
 //           margin phases: after the receiver code's change MWAIT word clocks (the loop's latency; the threshold
 //           moves at once, with no settle), SYNC words to load the checker, then up to CHECK_D words counted,
@@ -116,11 +164,9 @@
 //           One shared code, not offsets about each line's code: a receiver code change costs the same check on
 //           every line, one pass over 0..12 sees each line's whole run wherever it lies (offsets would need as
 //           many steps to see as much, and clip at 0 and 12), and the step's code counter does it.
-//           The clocks' receivers are not swept: a clock receiver's threshold sets where its clock line crosses,
-//           that is the sampling instants of its group's eight bits, not a decision on data. CRX trimmed it
-//           against vmid, and CTX and DTX2 chose the clock's and the data's transmitter codes at it; moving it
-//           would shift every bit of the group at once and undo those windows, and a check on the data can't
-//           tell a clock threshold from a clock level (both move the crossings).
+//           The clocks' receivers are not swept here: a clock receiver's threshold sets the sampling instants of
+//           its group's eight bits, not a decision on data; CKC (step 5) centred them before DTX2, so moving them
+//           now would undo DTX2's windows.
 //           Cost: at most SETTLE + SYNC + CHECK_D + 2 = 100 word clocks for the first code and
 //           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us; its bound LIM_RC, 0.73 us). Measured
 //           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
@@ -129,10 +175,10 @@
 //           lower: both groups on their fifth try). The worst bit's statistical eye (1e-12) at the trained codes
 //           went from 0.027 to 0.221 UI at ss and from 0.532 to 0.579 UI at tt (bit 0 from 0.101 to 0.421 UI at
 //           ss, 0.697 to 0.648 at tt).
-//   7 ALIGN the far side sends the framing word; each line's hs_aligner searches its bit slip (after FLUSH words for
+//   8 ALIGN the far side sends the framing word; each line's hs_aligner searches its bit slip (after FLUSH words for
 //           the loop's latency). Every data line must align: a line that never does (its receiver never answers)
 //           sets its bit in to_mask and timed_out.
-//   8 FIN   done; fail if any fail bit is set (rx_fail, tx_fail, rc_fail).
+//   9 FIN   done; fail if any fail bit is set (rx_fail, tx_fail, rc_fail, cc_fail).
 // Each step has a time-out: a cycle counter from the step's start against the step's own bound. The sweeps have a
 // fixed length and stay inside it; a step that outlasts it (the alignment, by design the one step that waits on
 // the far side) sets timed_out and to_step and ends training.
@@ -218,10 +264,15 @@ module hs_sequencer #(
     output logic [15:0][3:0]  rw_hi,          //      and its high edge
     output logic [15:0]       rw_found,       // RXC: some receiver code passed (the window above holds)
     output logic [15:0][3:0]  rx_pre,         // RXC: the line's receiver code before it (DTX2's, from DRX)
-    output logic [15:0]       rc_fail         // RXC: no receiver code passed; the line kept its code of before
+    output logic [15:0]       rc_fail,        // RXC: no receiver code passed; the line kept its code of before
+    output logic [1:0][3:0]   cw_lo,          // CKC: per group the clock receiver's window, low edge (0 where none)
+    output logic [1:0][3:0]   cw_hi,          //      and high edge
+    output logic [1:0]        cw_found,       // CKC: some clock receiver code passed (the window above holds)
+    output logic [1:0][3:0]   ck_pre,         // CKC: the clock receiver's code before it (CRX's)
+    output logic [1:0]        cc_fail         // CKC: no clock receiver code passed; the clock kept its code of before
 );
     localparam logic [3:0] S_IDLE = 4'd0, S_CRX = 4'd1, S_DRX = 4'd2, S_DTX1 = 4'd3, S_CTX = 4'd4,
-                           S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8;
+                           S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8, S_CKC = 4'd9;
     // A check's cycles past its last counted word: the cycle at cyc == T_EVAL and the judge stage's cycle (below).
     localparam int JT     = 2;
     localparam int WKB    = 21;   // the window walk's word clocks after a sweep's last judgement (WK below)
@@ -231,6 +282,7 @@ module hs_sequencer #(
     localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + JT) + WKB + 4;   // DTX1 with every retry
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
     localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;   // RXC
+    localparam int LIM_CC = LIM_RC;   // CKC: the same codes, waits and checks as RXC
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
@@ -279,6 +331,8 @@ module hs_sequencer #(
     // win_lo, win_hi above and in the ports)
     logic [15:0][3:0] w2_lo, w2_hi, rs2, w3_lo, w3_hi, rs3, rw_rs;
     logic [15:0]      have2, run2, have3, run3, rw_run;
+    logic [1:0][3:0]  cw_rs;    // CKC's present runs of clock receiver codes (its windows: cw_lo, cw_hi, cw_found)
+    logic [1:0]       cw_run;
     logic        fin_w;   // the step's last code is judged; the step waits for the window walk
 
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
@@ -287,7 +341,7 @@ module hs_sequencer #(
     logic [15:0] ok2;                  // the data lines' level 2 results
     logic [15:0] t_eval, t_clr, t_eval_nx, t_clr_nx;
     logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
-    assign short_wait = (mph != 3'd0) || (state == S_RXC && cur != 4'd0);
+    assign short_wait = (mph != 3'd0) || ((state == S_RXC || state == S_CKC) && cur != 4'd0);
     assign t_eval_nx = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
     assign t_clr_nx  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
     // Check-length register: the check's bounds come from a register, so the compares of cyc with them (the
@@ -312,7 +366,7 @@ module hs_sequencer #(
     assign set_tx = (state == S_CTX) ? 18'h30000 :
                     (state == S_DTX1) ? {2'b00, {8{grp_on[1]}}, {8{grp_on[0]}}} :
                     (state == S_DTX2) ? 18'h0FFFF : 18'h0;
-    assign set_chk = set_tx | ((state == S_RXC) ? 18'h0FFFF : 18'h0);   // the lines whose checks count
+    assign set_chk = set_tx | ((state == S_RXC) ? 18'h0FFFF : (state == S_CKC) ? 18'h30000 : 18'h0);   // whose checks count
 
     localparam int VOTES = 7;
     logic [17:0][2:0] votes;   // readings of 1 among the present code's last words
@@ -320,7 +374,7 @@ module hs_sequencer #(
           all_failed;
     assign rx_step   = (state == S_CRX) || (state == S_DRX);
     assign tx_step   = (state == S_DTX1) || (state == S_CTX) || (state == S_DTX2);
-    assign chk_step  = tx_step || (state == S_RXC);   // the steps of PRBS7 checks, one or more a code
+    assign chk_step  = tx_step || (state == S_RXC) || (state == S_CKC);   // the steps of PRBS7 checks
     assign rx_sample = rx_step && (cyc == 16'(RX_WAIT - 1));
     assign rx_vote   = rx_step && (cyc >= 16'(RX_WAIT - VOTES));
     // Judge stage: the code's judgement (ph_eval) is taken one cycle after the check it judges, from registers:
@@ -343,6 +397,7 @@ module hs_sequencer #(
             S_DTX1:               wd_trip = (wd >= 16'(LIM_T1));
             S_DTX2:               wd_trip = (wd >= 16'(LIM_TX));
             S_RXC:                wd_trip = (wd >= 16'(LIM_RC));
+            S_CKC:                wd_trip = (wd >= 16'(LIM_CC));
             S_CTX:                wd_trip = (wd >= 16'(LIM_CK));
             S_ALIGN:              wd_trip = (wd >= 16'(LIM_AL));
             default:              wd_trip = 1'b0;
@@ -366,6 +421,7 @@ module hs_sequencer #(
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
             rx_nx[i]   = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
+                         (state == S_CKC && i >= 16) ? cur :                   // CKC: the clocks' swept code
                          (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
         end
@@ -418,6 +474,7 @@ module hs_sequencer #(
     logic [17:0] p1, nhave;
     logic [15:0] lev2, lev3;
     logic [15:0] n2have, n3have, nrw_found;
+    logic [1:0]  ncw_found;
     always_comb begin
         p1   = (mph == 3'd0) ? q_r : ok1;                                 // the code's check at rx
         lev2 = (mph == 3'd2) ? q_r[15:0] : (mph > 3'd2) ? ok2 : 16'h0;   // and at rx-1, rx+1
@@ -427,6 +484,7 @@ module hs_sequencer #(
         n2have    = have2 | lev2;
         n3have    = have3 | lev3;
         nrw_found = rw_found | q_r[15:0];
+        ncw_found = cw_found | q_r[17:16];
     end
 
     // Window walk. Each line keeps the widest run of passing codes of the sweep so far (the first such run on a
@@ -442,7 +500,7 @@ module hs_sequencer #(
     // (fin_w). One tracker a kind in place of one a line and kind: the 66 trackers were about three quarters of
     // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
     localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
-    logic        wk_on, wk_last;
+    logic        wk_on, wk_last, wk_mc;
     logic [4:0]  wk_j;
     logic [3:0]  wk_code;
     logic [17:0] wk_p1, wk_m1;
@@ -453,11 +511,12 @@ module hs_sequencer #(
     assign wk_i = (wk_j < 5'd18) ? wk_j : 5'd0;
     assign wk_k = wk_i[3:0];
     // stage A: the line's present run (in_run, its start rs) and its window (have, lo..hi) at each kind
-    logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr;
+    logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr,
+                 a_ec;
     logic [4:0]  a_j;
     logic [3:0]  a_rs1, a_lo1, a_hi1, a_rs2, a_lo2, a_hi2, a_rs3, a_lo3, a_hi3, a_rsr, a_lor, a_hir;
     // stage B's results: the run and window after the code
-    logic        b_v, b_e1, b_e2, b_er, b_h1, b_h2, b_h3, b_hr;
+    logic        b_v, b_e1, b_e2, b_er, b_ec, b_h1, b_h2, b_h3, b_hr;
     logic [4:0]  b_j;
     logic [3:0]  b_lo1, b_hi1, b_lo2, b_hi2, b_lo3, b_hi3, b_lor, b_hir;
     logic        u_in1, u_h1, u_in2, u_h2, u_in3, u_h3, u_inr, u_hr;
@@ -495,6 +554,7 @@ module hs_sequencer #(
             wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
             wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
             wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
+            wk_mc   <= (state == S_CKC);           // the level-1 tracker on the clocks' receiver windows
         end else if (wk_on) begin
             wk_j <= wk_j + 5'd1;
             if (wk_j == 5'(WK - 2)) wk_on <= 1'b0;
@@ -505,12 +565,14 @@ module hs_sequencer #(
         a_v  <= !(rst || adv) && wk_on && (wk_j < 5'd18);
         a_j  <= wk_i;
         a_e1 <= (wk_j < 5'd18) && wk_m1[wk_i];
+        a_ec <= (wk_j == 5'd16 || wk_j == 5'd17) && wk_mc;
         a_b1 <= wk_p1[wk_i];
-        a_in1 <= in_run[wk_i];
-        a_rs1 <= run_start[wk_i];
-        a_h1  <= have[wk_i];
-        a_lo1 <= win_lo[wk_i];
-        a_hi1 <= win_hi[wk_i];
+        // CKC: the level-1 tracker reads the clocks' receiver windows in place of their transmitter windows
+        a_in1 <= wk_mc ? cw_run[wk_i[0]]   : in_run[wk_i];
+        a_rs1 <= wk_mc ? cw_rs[wk_i[0]]    : run_start[wk_i];
+        a_h1  <= wk_mc ? cw_found[wk_i[0]] : have[wk_i];
+        a_lo1 <= wk_mc ? cw_lo[wk_i[0]]    : win_lo[wk_i];
+        a_hi1 <= wk_mc ? cw_hi[wk_i[0]]    : win_hi[wk_i];
         a_e2  <= (wk_j < 5'd16) && wk_m23[wk_k];
         a_b2  <= wk_p2[wk_k];
         a_in2 <= run2[wk_k];
@@ -545,6 +607,7 @@ module hs_sequencer #(
         b_e1  <= a_e1;
         b_e2  <= a_e2;
         b_er  <= a_er;
+        b_ec  <= a_ec;
         b_h1  <= u_h1;
         b_lo1 <= u_lo1;
         b_hi1 <= u_hi1;
@@ -579,7 +642,8 @@ module hs_sequencer #(
             S_CRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DRX;
             S_DRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DTX1;
             S_DTX1:  if (fin_w && !wk_on) nstate = S_CTX;
-            S_CTX:   if (fin_w && !wk_on) nstate = S_DTX2;
+            S_CTX:   if (fin_w && !wk_on) nstate = S_CKC;
+            S_CKC:   if (fin_w && !wk_on) nstate = S_DTX2;
             S_DTX2:  if (fin_w && !wk_on) nstate = S_RXC;
             S_RXC:   if (fin_w && !wk_on) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
@@ -645,7 +709,7 @@ module hs_sequencer #(
             if (state == S_FIN) begin
                 busy <= 1'b0;
                 done <= 1'b1;
-                fail <= |(rx_fail | tx_fail) | |rc_fail;
+                fail <= |(rx_fail | tx_fail) | |rc_fail | |cc_fail;
             end
         end
     end
@@ -685,6 +749,15 @@ module hs_sequencer #(
             rw_found <= '0;
             rw_run   <= '0;
             rc_fail  <= '0;
+            for (int g = 0; g < 2; g++) begin
+                cw_lo[g]  <= '0;
+                cw_hi[g]  <= '0;
+                cw_rs[g]  <= '0;
+                ck_pre[g] <= RX_START;
+            end
+            cw_found <= '0;
+            cw_run   <= '0;
+            cc_fail  <= '0;
             found   <= '0;
             have    <= '0;
             in_run  <= '0;
@@ -735,6 +808,7 @@ module hs_sequencer #(
             if (state == S_RXC && tx_eval && cur == 4'd12) begin
                 for (int i = 0; i < 16; i++) rc_fail[i] <= ~nrw_found[i];
             end
+            if (state == S_CKC && tx_eval && cur == 4'd12) cc_fail <= ~ncw_found;
             // The walk's stage B: line a_j's runs and windows after the code.
             if (a_v && a_e1) begin
                 in_run[a_j]    <= u_in1;
@@ -742,6 +816,13 @@ module hs_sequencer #(
                 have[a_j]      <= u_h1;
                 win_lo[a_j]    <= u_lo1;
                 win_hi[a_j]    <= u_hi1;
+            end
+            if (a_v && a_ec) begin
+                cw_run[a_j[0]]   <= u_in1;
+                cw_rs[a_j[0]]    <= u_rs1;
+                cw_found[a_j[0]] <= u_h1;
+                cw_lo[a_j[0]]    <= u_lo1;
+                cw_hi[a_j[0]]    <= u_hi1;
             end
             if (a_v && a_e2) begin
                 run2[a_j[3:0]]  <= u_in2;
@@ -780,6 +861,8 @@ module hs_sequencer #(
                 end
             end
             if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);
+            for (int g = 0; g < 2; g++)                                    // CKC: a clock's receiver code
+                if (b_v && b_ec && b_h1 && b_j[0] == 1'(g)) rxc[16+g] <= mid_lower(b_lo1, b_hi1);
             // DTX1's ends of sweeps: a group that passed (or ran out of tries) leaves; one that retries moves its
             // clock to the next code.
             if (state == S_DTX1 && tx_eval && cur == 4'd12) begin
@@ -798,6 +881,7 @@ module hs_sequencer #(
                 rx_fail <= '0;
                 tx_fail <= '0;
                 rc_fail <= '0;
+                cc_fail <= '0;
             end
             if (adv && nstate == S_RXC) begin   // RXC starts: the receiver codes of DTX2 kept, the windows cleared
                 for (int i = 0; i < 16; i++) begin
@@ -808,6 +892,16 @@ module hs_sequencer #(
                 rw_found <= '0;
                 rw_run   <= '0;
                 rc_fail  <= '0;
+            end
+            if (adv && nstate == S_CKC) begin   // CKC starts: the clock receiver codes of CRX kept, windows cleared
+                for (int g = 0; g < 2; g++) begin
+                    ck_pre[g] <= rxc[16+g];
+                    cw_lo[g]  <= '0;
+                    cw_hi[g]  <= '0;
+                end
+                cw_found <= '0;
+                cw_run   <= '0;
+                cc_fail  <= '0;
             end
             if (adv && nstate == S_DTX1) begin     // each group's first try: its clock at the start code
                 grp_on  <= 2'b11;
@@ -879,7 +973,7 @@ module hs_sequencer #(
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));
         case (state)
             S_CRX, S_DRX:                 txsrc = 2'd0;
-            S_DTX1, S_CTX, S_DTX2, S_RXC: txsrc = 2'd2;
+            S_DTX1, S_CTX, S_DTX2, S_RXC, S_CKC: txsrc = 2'd2;
             S_ALIGN:                      txsrc = 2'd3;
             default:                      txsrc = (mode == 2'd0) ? 2'd1 : 2'd0;
         endcase

@@ -222,12 +222,12 @@ REGISTERS = [
     ("0x00", "CTRL", "R/W", "write: bit 0 = 1 starts training (ignored while training), bits 5:4 mode (0 mission, "
      "1 reference, 2 idle, 3 as idle); read: the mode in bits 5:4", {0x00: 0x0000}),
     ("0x01", "STATUS", "R", "bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that "
-     "timed out (1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 RXC, 7 ALIGN, 8 done); fail is set by any bit of RXFAIL, "
-     "TXFAIL, CKFAIL or RCFAIL", {0x01: 0x0000}),
+     "timed out (1 CRX, 2 DRX, 3 DTX1, 4 CTX, 9 CKC, 5 DTX2, 6 RXC, 7 ALIGN, 8 done, in that order); fail is "
+     "set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL", {0x01: 0x0000}),
     ("0x02", "RXFAIL", "R", "bit L: data line L's receiver sweep never turned", {0x02: 0x0000}),
     ("0x03", "TXFAIL", "R", "bit L: data line L had no passing transmitter code", {0x03: 0x0000}),
     ("0x04", "CKFAIL", "R", "bits 1:0 the clocks whose receiver sweep never turned, bits 3:2 the clocks with no "
-     "passing code", {0x04: 0x0000}),
+     "passing code, bits 5:4 the clocks with no error-free receiver code in the clock centring (CKC)", {0x04: 0x0000}),
     ("0x05", "TOMASK", "R", "bit L: data line L's word alignment timed out", {0x05: 0x0000}),
     ("0x06", "CYCLES", "R", "word clocks from the start of training to done (saturating at 0xFFFF)", {0x06: 0x0000}),
     ("0x07", "ALIGNED", "R", "bit L: data line L is aligned", {0x07: 0x0000}),
@@ -235,6 +235,9 @@ REGISTERS = [
      "code in its last try, 7:4 that try (0 = the start code); bits 11:8, 15:12 group 1's", {0x08: 0x0808}),
     ("0x09", "RCFAIL", "R", "bit L: data line L had no error-free receiver code in the receiver centring (RXC)",
      {0x09: 0x0000}),
+    ("0x0A + G", "CKWIN", "R", "groups G = 0, 1 (clock line 16 + G), the clock centring (CKC): bits 3:0 the low edge, "
+     "7:4 the high edge of the widest run of clock receiver codes at which the group's bits were error-free, bit 8 = "
+     "1 a run was found, bits 15:12 the clock receiver's code before CKC (CRX's)", {0x0A: 0x6000, 0x0B: 0x6000}),
     ("0x40 + 4L", "CODES", "R", "line L = 0..17 (16, 17 the clocks): bits 3:0 tx code, 7:4 rx code, 11:8 the "
      "window's low edge, 15:12 its high edge, as trained", {0x40 + 4 * i: 0x0068 for i in range(18)}),
     ("0x41 + 4L", "ERR", "R", "bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip "
@@ -280,13 +283,16 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    code is the middle of the widest error-free run. A group with no passing bit tries again with its clock's
    transmitter at the next code of 8, 7, 9, 6, 10.
 4. CTX: the clocks' transmitter sweep, each code checked by the PRBS7 of its group's bits (256 words a code).
-5. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
+5. CKC: the clocks' centring: each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (32 words a
+   code); each clock keeps the middle of its widest run of codes at which the whole group is error-free (register
+   CKWIN), the lower of two middle codes; a clock with none keeps its code of CRX and sets its CKFAIL bit (4 + G).
+6. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
-6. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
+7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
    12 under PRBS7; each line keeps the middle of its widest error-free run of receiver codes (register RXWIN), a line
    with none keeps its code and sets its RCFAIL bit.
-7. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
+8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
 reference (the data transmitters' enref set, the data held still, the clocks running), idle (the data held still,

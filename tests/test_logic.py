@@ -301,3 +301,60 @@ def test_rx_middle_takes_the_lower_of_two():
     # reads after the sweep's last code)
     assert "return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);" in seq
     assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);" in seq
+
+
+# ------------------------------------------------------------------------------------------------ the clock centring
+
+def test_ck_middle_takes_the_lower_of_two():
+    assert training.ck_middle(0, 11) == 5         # two middle codes: the lower, whichever side of 6
+    assert training.ck_middle(3, 10) == 6
+    assert training.ck_middle(2, 8) == 5
+    assert training.ck_middle(12, 12) == 12
+    with pytest.raises(ValueError):
+        training.ck_middle(8, 7)
+    with pytest.raises(ValueError):
+        training.ck_middle(0, 13)
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    # the RTL's rule is the same: the level-1 tracker's window of the clock (b_ec), its lower middle
+    assert "if (b_v && b_ec && b_h1 && b_j[0] == 1'(g)) rxc[16+g] <= mid_lower(b_lo1, b_hi1);" in seq
+
+
+def test_decode_ckwin_known_words_and_garbled():
+    assert training.decode_ckwin(0x51B0) == {"window": (0, 11), "before": 5}
+    assert training.decode_ckwin(0x4000) == {"window": None, "before": 4}       # no run: the code of before kept
+    for bad in (0x4139, 0x41D3, 0x4393, 0xD193, 0x6093):
+        with pytest.raises(ValueError):
+            training.decode_ckwin(bad)
+    assert training.a_ckwin(0) == 0x0A and training.a_ckwin(1) == 0x0B
+    for bad in (2, -1, 16):
+        with pytest.raises(ValueError):
+            training.a_ckwin(bad)
+    regs = (ROOT / "rtl" / "hs_regs.sv").read_text()
+    assert "8'h0A: rd = {ck_pre[0], 3'd0, cw_found[0], cw_hi[0], cw_lo[0]};" in regs
+    assert "8'h0B: rd = {ck_pre[1], 3'd0, cw_found[1], cw_hi[1], cw_lo[1]};" in regs
+    assert "assign ckf   = {10'd0, cc_fail, tx_fail[17:16], rx_fail[17:16]};" in regs
+
+
+def _rtl_order(seq):
+    """The steps in the order the sequencer's next-step case runs them, from S_IDLE (a step's one successor)."""
+    nxt = dict(re.findall(r"^\s*S_(\w+):\s+if \(.*\) nstate = S_(\w+);", seq, re.M))
+    order, step = [], nxt["IDLE"]
+    while step in nxt and step.lower() not in order and step != "FIN":
+        order.append(step.lower())
+        step = nxt[step]
+    return order
+
+
+def test_rtl_step_order_matches_the_harness():
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    assert _rtl_order(seq) == list(training.STEP_ORDER)
+    # the order's reader sees a swapped pair
+    swapped = seq.replace("nstate = S_CKC;", "nstate = S_TMP;").replace("nstate = S_DTX2;", "nstate = S_CKC;")
+    swapped = swapped.replace("nstate = S_TMP;", "nstate = S_DTX2;")
+    assert _rtl_order(swapped) != list(training.STEP_ORDER)
+
+
+def test_rtl_fail_takes_every_fail_bit():
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    assert "fail <= |(rx_fail | tx_fail) | |rc_fail | |cc_fail;" in seq
+    assert "if (state == S_CKC && tx_eval && cur == 4'd12) cc_fail <= ~ncw_found;" in seq

@@ -5,16 +5,20 @@ Every check is recorded (case, check, ok, detail) into the JSON-lines file $HALS
 stops on an exception records that as a failed check too. The cases:
   training     training on tests/cases/params_tt.json: done, no fail, codes equal the model's own answer
                (bus.expected; a data line's receiver code of DRX, and the receiver centring's window and code
-               against the model's error-free receiver codes at the trained tx code: rx_window_expected), training
+               against the model's error-free receiver codes at the trained tx code: rx_window_expected; the clock
+               centring's window and kept clock receiver code against the model's error-free clock receiver codes
+               with the group's bits at their codes during it: ck_window_expected), training
                time under 10 us, then mission data error-free on all 16 bits. Its clock
                levels are the first lane's (the transmitter before its redesign): at the start code 8 the clock
                line sits about 57 mV above the clock receiver's threshold and never crosses it, so both groups'
                data sweeps need the clock retry (to code 7), which the case checks against the model;
   no_code      a params copy whose data levels never reach the eye: the fail flag and exactly the right lines'
                tx fail bits, every clock retry used, the receiver centring's fail bit on every bit with its receiver
-               code kept, training ends (no hang) under 10 us;
+               code kept, the clock centring's fail bit on both clocks with their CRX codes kept (no bit of either
+               group passes, so no clock receiver code can), training ends (no hang) under 10 us;
   time_out     bit 5's receiver never answers (its returned bits stuck at 0): the alignment step times out, with
-               bit 5 alone in the time-out mask; the other bits align; bit 5 alone fails the receiver centring;
+               bit 5 alone in the time-out mask; the other bits align; bit 5 alone fails the receiver centring,
+               and its group's clock centring does not fail (a bit with no code does not fail its group);
   idle         after the training case: idle, codes held and the data lines quiet, then mission without retraining,
                data error-free at the same word latency;
   reference    reference mode: enref on the data transmitters, data held still, codes unchanged, then mission
@@ -180,6 +184,97 @@ def check_rx_centring(rec, bus, res):
                       abs(rx - mid) <= 1, f"{text}; {RXC_MIDDLE_MISS}")
 
 
+def code_at(trace, res, line, which, t_ns):
+    """A line's tx or rx code (which) at t_ns, from the harness's trace: the code the line's first change after t_ns
+    left, or, with no change after it, the code as trained (res['codes'])."""
+    for e in trace:
+        if e[1] == line and e[2].endswith("-" + which) and e[0] > t_ns:
+            return e[3]
+    return res["codes"][line][which]
+
+
+def ckc_data_codes(trace, res):
+    """Each data line's (tx, rx) codes while the clock centring (CKC) ran, from the trace: at the time of the
+    clocks' first CKC code change (the data codes do not move in CKC). Raises RuntimeError when the trace has no
+    CKC entry (the step did not run)."""
+    times = [e[0] for e in trace if e[2] == "ckc-rx" and e[1] in CLOCKS]
+    if not times:
+        raise RuntimeError("the trace has no clock centring (ckc-rx) entry")
+    t = min(times)
+    return {line: (code_at(trace, res, line, "tx", t), code_at(trace, res, line, "rx", t)) for line in range(N_DATA)}
+
+
+def ck_window_expected(params, res, group, data_codes, seed=1, tweak=None):
+    """The model's answers for the clock centring (CKC) of a group: on a fresh model.Bus of the seed, the group's
+    clock at its trained tx code and each clock receiver code 0..12 in turn (bus.stat_eye's clock_codes), every bit
+    of the group not in tx_fail at its codes during CKC (data_codes): per code the worst bit's BER at its decision
+    instants and the group's chance of an error in a bit slot (1 - prod(1 - BER)); {'window': the widest run (the
+    first on a tie) of codes whose worst bit is under 1e-12, 'seen': the widest run of codes whose group chance is
+    under BER_CHECK (the run a check of 256 bits a bit passes at least half the time), their middles as the logic
+    takes one (training.ck_middle), 'worst', 'group' per code}; a run none passes is None, and so its middle."""
+    bus = model.Bus(params, seed=seed)
+    if tweak is not None:
+        tweak(bus)
+    ck = CLOCKS[group]
+    bits = [b for b in range(8 * group, 8 * group + 8) if b not in res["tx_fail"]]
+    worst, chance = [], []
+    for code in range(N_CODES):
+        bers = [1.0]
+        if bits:
+            bers = []
+            for b in bits:
+                eye = bus.stat_eye(b, data_codes[b][0], data_codes[b][1],
+                                   clock_codes=(res["codes"][ck]["tx"], code))
+                bers.append(max(eye["ber_even"], eye["ber_odd"]))
+        worst.append(max(bers))
+        chance.append(1.0 - float(np.prod([1.0 - b for b in bers])))
+    out = {"worst": worst, "group": chance}
+    for key, values, limit in (("window", worst, model.BER_TARGET), ("seen", chance, BER_CHECK)):
+        win = widest_window(sum(1 << k for k in range(N_CODES) if values[k] >= limit))
+        out[key] = win
+        out["middle" if key == "window" else "seen_middle"] = None if win is None else training.ck_middle(*win)
+    return out
+
+
+CKC_NO_RUN_MISS = (
+    "known miss: with the group's bits at their DTX1 codes (the codes CKC runs at) the model has no clock receiver "
+    "code at which every bit of the group is under 1e-12 (in the clock-retry case group 1's worst bit is at 3e-12 "
+    "at code 0 and above it higher), so no run holds it; the logic's check (256 bits a bit) centres the run it sees, "
+    "which the counted checks hold to the model's run at the check's level")
+
+
+def check_clock_centring(rec, params, res, trace, tweak=None):
+    """CKC's results against the model (ck_window_expected for each group). As for the receiver centring, the
+    logic's check (PRBS7, 256 bits a bit of the group) passes codes whose BER in the model is far above 1e-12, so
+    the counted checks: no fail bit; the clock's receiver code of before is CRX's (the model's turn against vmid);
+    the kept code is the middle of the logic's own window; that window holds the model's 1e-12 run; the kept code
+    lies within that run; it lies within one code of the middle of the model's run at the check's level. Where
+    the model has no error-free run at all (a group whose bits at their DTX1 codes are above 1e-12 at every clock
+    receiver code), the two checks that need one are recorded as a listed known miss (CKC_NO_RUN_MISS)."""
+    rec.check("no clock fails the clock centring", res["cc_fail"] == [], f"cc_fail {res['cc_fail']}")
+    codes = ckc_data_codes(trace, res)
+    for g, ck in enumerate(CLOCKS):
+        rx, win = res["codes"][ck]["rx"], res["ck_windows"][ck]
+        m = ck_window_expected(params, res, g, codes, tweak=tweak)
+        want, mid, seen, smid = m["window"], m["middle"], m["seen"], m["seen_middle"]
+        text = (f"logic clock rx {rx} (window {win}, before CKC {res['ck_crx'][ck]}), model run at 1e-12 {want} "
+                f"middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; worst bit's BER per code "
+                + " ".join(f"{b:.0e}" for b in m["worst"]))
+        rec.check(f"clock {ck} rx code is the middle of its CKC window",
+                  win is not None and rx == training.ck_middle(*win), text)
+        holds = (f"clock {ck} CKC window holds the model's error-free clock receiver codes",
+                 win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
+        inside = (f"clock {ck} CKC rx code within the model's error-free clock receiver codes",
+                  want is not None and want[0] <= rx <= want[1], text)
+        for name, ok, detail in (holds, inside):
+            if want is None:
+                rec.known(name, ok, f"{detail}; {CKC_NO_RUN_MISS}")
+            else:
+                rec.check(name, ok, detail)
+        rec.check(f"clock {ck} CKC rx code within one code of the middle of the model's run at the check's level",
+                  smid is not None and abs(rx - smid) <= 1, text)
+
+
 def clock_tries_expected(params, res, seed=1, tweak=None):
     """Per clock line: the DTX1 clock code the logic should end on, from the model: the first code of the try order
     (training.try_codes) at which some bit of the group has an error-free window (bus.expected's tx_window, 1e-12)
@@ -193,7 +288,7 @@ def clock_tries_expected(params, res, seed=1, tweak=None):
             bus = model.Bus(params, seed=seed)
             if tweak is not None:
                 tweak(bus)
-            rx = res["codes"][line]["rx"]
+            rx = res["ck_crx"][line]   # the clock receiver's code in DTX1: CRX's (CKC comes later)
             bus.set_clock(g, 0.0, code, rx)
             bus.set_clock(g, 1.0e6, code, rx)
             if any(bus.expected(b)["tx_window"] is not None for b in range(8 * g, 8 * g + 8)):
@@ -308,7 +403,7 @@ async def train_and_read(link, rec, max_words=40000):
     return res
 
 
-def check_trained(rec, params, res, tweak=None, tx_known_miss=None):
+def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
     """A successful training's checks against the model's answer: done, no fail, no time-out, under 10 us, every
     line's codes and windows. tx_known_miss: None, or the reason why the data tx codes' equality with the model's
     is a listed known miss in this case (then recorded as such, with a counted check that the code lies within one
@@ -321,11 +416,12 @@ def check_trained(rec, params, res, tweak=None, tx_known_miss=None):
     ref_bus, answers = model_answers(params, res, tweak=tweak)
     for line in range(18):
         exp = answers[line]
-        # a data line's receiver code of DRX (against vmid) is the one RXC started from; a clock's is as trained
-        rx_drx = res["rx_dtx2"][line] if line < N_DATA else res["codes"][line]["rx"]
+        # a data line's receiver code of DRX (against vmid) is the one RXC started from; a clock's of CRX the one
+        # CKC started from
+        rx_drx = res["rx_dtx2"][line] if line < N_DATA else res["ck_crx"][line]
         ok, text = rx_agrees(ref_bus, line, rx_drx, exp)
-        rec.check(f"line {line} rx code equals the model's" + (" (DRX's, before RXC)" if line < N_DATA else ""),
-                  ok, text)
+        rec.check(f"line {line} rx code equals the model's" + (" (DRX's, before RXC)" if line < N_DATA else
+                                                                " (CRX's, before CKC)"), ok, text)
         err, win = res["errors"][line], res["windows"][line]
         rec.check(f"line {line} window is the widest run of its error register", win == widest_window(err),
                   f"window {win}, error register 0x{err:04x}")
@@ -348,6 +444,7 @@ def check_trained(rec, params, res, tweak=None, tx_known_miss=None):
             rec.check(f"clock {line} tx code is the middle of its window",
                       win is not None and c == training.middle(*win), f"code {c}, window {win}")
     check_rx_centring(rec, ref_bus, res)
+    check_clock_centring(rec, params, res, trace, tweak=tweak)
 
 
 @guarded("training")
@@ -357,7 +454,7 @@ async def case_training(dut, rec):
     cocotb.start_soon(link.run())
     await link.reset()
     res = await train_and_read(link, rec)
-    check_trained(rec, bus.p, res)
+    check_trained(rec, bus.p, res, link.trace)
     check_retry(rec, link, res, clock_tries_expected(bus.p, res))
     rec.check("the training case needs the retry (start code gives no clock)",
               all(res["ck_dtx1"][line]["try"] > 0 for line in CLOCKS), f"{res['ck_dtx1']}")
@@ -457,6 +554,18 @@ async def case_no_code(dut, rec):
     rec.check("receiver codes kept at their codes of before the centring",
               all(res["codes"][l]["rx"] == res["rx_dtx2"][l] for l in range(N_DATA)),
               f"{[(res['codes'][l]['rx'], res['rx_dtx2'][l]) for l in range(N_DATA)]}")
+    rec.check("the clock centring finds no clock receiver code for either group (its fail bits)",
+              res["cc_fail"] == list(CLOCKS) and all(res["ck_windows"][c] is None for c in CLOCKS),
+              f"cc_fail {res['cc_fail']}, windows {res['ck_windows']}")
+    rec.check("clock receiver codes kept at their codes of before the centring (CRX's)",
+              all(res["codes"][c]["rx"] == res["ck_crx"][c] for c in CLOCKS),
+              f"{[(res['codes'][c]['rx'], res['ck_crx'][c]) for c in CLOCKS]}")
+    rec.check("the clocks' codes of before are CRX's (the model's turn against vmid)",
+              all(rx_agrees(bus, c, res["ck_crx"][c], bus.expected(c))[0] for c in CLOCKS),
+              f"{[rx_agrees(bus, c, res['ck_crx'][c], bus.expected(c))[1] for c in CLOCKS]}")
+    seen = [e[3] for e in link.trace if e[2] == "ckc-rx" and e[1] == CLOCKS[0]]
+    rec.check("the clock centring swept group 0's clock receiver codes in order (the trace)",
+              seen[-(N_CODES - 1):] == list(range(N_CODES - 1)), f"codes left {seen}")
     rec.check("training time bounded", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
 
 
@@ -480,6 +589,8 @@ async def case_time_out(dut, rec):
               res["rc_fail"] == [5] and res["rx_windows"][5] is None and
               res["codes"][5]["rx"] == res["rx_dtx2"][5], f"rc_fail {res['rc_fail']}, bit 5 rx "
               f"{res['codes'][5]['rx']} (before {res['rx_dtx2'][5]}), window {res['rx_windows'][5]}")
+    rec.check("the dead bit does not fail its group's clock centring", res["cc_fail"] == [],
+              f"cc_fail {res['cc_fail']}, windows {res['ck_windows']}")
     rec.check("fail flag set", res["fail"], "")
 
 
@@ -514,6 +625,6 @@ async def case_clock_retry(dut, rec):
     want = clock_tries_expected(params, res, tweak=_retry_tweak)
     rec.check("the case's setup: group 0's clock runs at the start code, group 1's only after two retries",
               want == {CLOCKS[0]: TX_START, CLOCKS[1]: try_codes()[2]}, f"model {want}")
-    check_trained(rec, params, res, tweak=_retry_tweak, tx_known_miss=RETRY_TX_MISS)
+    check_trained(rec, params, res, link.trace, tweak=_retry_tweak, tx_known_miss=RETRY_TX_MISS)
     check_retry(rec, link, res, want)
     await check_codes_on_pins(link, rec, res, "trained")

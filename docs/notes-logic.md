@@ -31,13 +31,19 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    passing bit retries with its clock's transmitter at the next code of 8, 7, 9, 6, 10 (the clock's swing at the bump
    is only a few tens of mV, so a clock code one or two off can leave no clock).
 4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits.
-5. DTX2: the data transmitters' sweep again, with the clocks' trained codes, each code checked with margin: the
+5. CKC: the clocks' centring. Each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (the data at
+   their DTX1 codes), a code passing when every bit of the group that passed DTX1 is error-free; each clock keeps
+   the middle of its widest run of passing codes, the lower of two middle codes. A clock with none keeps its CRX
+   code and sets its bit in CKFAIL (0x04, bits 5:4), which sets the fail flag; CKWIN (0x0A + G) reports the run and
+   the code of before. Why: a clock receiver's threshold sets where its line crosses going up and going down, so
+   the group's sampling instants; CRX only trims it against vmid (section "The clock centring" below).
+6. DTX2: the data transmitters' sweep again, with the clocks' trained codes, each code checked with margin: the
    check at the trained receiver code (the error register and the window reported are this one's) repeated, for the
    lines that passed it, at rx-1, rx+1, rx-2, rx+2 (16 word clocks' wait for the loop's latency, 2 + 32 words a
    check; a receiver step is 2.7 to 7.9 mV, so about 6 to 15 mV of vertical margin each side). The kept code is the
    middle of the widest window at the highest margin level found (3: all five checks, 2: rx and rx+-1, 1: rx
    alone), the upper of two middle codes in a margin window; register MARGIN (0x43 + 4L) reports level and window.
-6. RXC: the data receivers' centring. Every data line at its trained transmitter code and the clocks at theirs,
+7. RXC: the data receivers' centring. Every data line at its trained transmitter code and the clocks at theirs,
    the data receivers sweep one shared code 0 to 12 with a PRBS7 check per code (16 word clocks' wait for the
    loop's latency, 64 before the first code while the transmitters settle from DTX2's last code, then 2 + 32
    words, an early end once every line has an error); each line keeps the middle of its widest run of error-free
@@ -46,11 +52,10 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    transmitter's steps are coarse against the eye (the model's block parameters at ss: bit 0's level at tx codes
    7, 8, 9, 10 sits -23, -5, +12, +51 mV from its DRX threshold, the bump eye about +-25 mV tall, so DTX2 kept
    code 9, 12 mV off, where the transistor lane had 10 errors in 383), the receiver's fine (2.7 to 7.9 mV a step).
-   The clocks' receivers are not swept: their thresholds set the group's sampling instants, which CTX and DTX2
-   were trained at.
-7. ALIGN: the framing word, each bit's slip search.
+   The clocks' receivers are not swept again here: CKC centred them before DTX2 chose the data codes.
+8. ALIGN: the framing word, each bit's slip search.
 Every step has a time-out; a fail flag is set when no code passes or a sweep never turns (or, in RXC, no
-receiver code passes). The transmitters start at code 8, the code whose settled level lies nearest mid-supply with
+receiver code passes, or, in CKC, no clock receiver code). The transmitters start at code 8, the code whose settled level lies nearest mid-supply with
 the present tx_drive; the receivers at code 6.
 Modes: mission, reference (enref on the data transmitters, data held still), idle (data still, codes and word
 boundaries held; mission resumes without retraining).
