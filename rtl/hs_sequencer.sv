@@ -77,24 +77,27 @@
 //           ck_flop_before_ps; 2 bit errors in 383). The receiver's steps are a few mV, so the sweep moves the
 //           crossings in steps finer than the clock transmitter's.
 //           Place: after CTX, before DTX2, so that DTX2 and RXC choose the data codes at the sampling instants the
-//           bus then runs with. Measured (halswing.training.train, seed 1, model only; the worst bit's margin from
-//           its decision instants to the edges of its statistical eye at 1e-12, and the worst bit's eye width, at
-//           the trained codes): without the step / here / after RXC, on tests/cases/params_tt.json 18.7 / 31.1 /
-//           16.1 ps (0.315 / 0.447 / 0.307 UI): after RXC the data codes stay where they were trained at the clock
-//           of before, and the clock moves under them. On the block parameters of the CI-form run's lanes (tt,
-//           ss, ff, then each with doubled wire loads) 44.7 / 43.6 / 43.6, 36.3 / 35.7 / 35.7, 54.0 / 53.4 /
-//           53.4, 38.6 / 38.5 / 38.5, 16.3 / 16.3 / 16.3, 48.6 / 48.2 / 48.2 ps: there the model's clock at its CRX
-//           code already lies within 2.7 ps of the margin of the model's best clock receiver code, and the step
-//           keeps a code within 3.7 ps of it (the model's clock is not the lane's: it shows no offset like the
-//           lane's 12.5 mV).
+//           bus then runs with; after RXC the data codes would stay those trained at the clock of before, with the
+//           clock moved under them. Measured (halswing.training.train, seed 1, model only; the worst bit's margin
+//           from its decision instants to the edges of its statistical eye at 1e-12, and its eye width, at the
+//           trained codes), without the step / here / after RXC: on tests/cases/params_tt.json 18.7 / 31.1 /
+//           16.1 ps (0.315 / 0.447 / 0.307 UI; without the step and after RXC the worst is bit 15 at the receiver
+//           code 6 that RXC kept at the clock of before, here RXC gave it another code and the worst is bit 13,
+//           33.7 ps without the step); on the block parameters of the CI-form run's lanes (tt, ss, ff, then each
+//           with doubled wire loads) 44.7 / 43.6 / 43.6, 36.3 / 35.7 / 35.7, 54.0 / 53.4 / 53.4, 38.6 / 38.5 /
+//           38.5, 16.3 / 16.3 / 16.3, 48.6 / 48.2 / 48.2 ps. So on the model the step gains nothing: with the data
+//           at their trained codes the model's clock at its CRX code lies within 2.7 ps of the margin of the
+//           model's best clock receiver code, and the code the step keeps within 3.7 ps (the model's clock shows
+//           no offset like the lane's 12.5 mV; the lane at the step's codes was not run).
 //           Check length: CHECK_D words a code, 13 codes in about 0.7 us. The run's edges are steep: in the runs
-//           above the group's worst BER goes from under 1e-12 to 1e-5 .. 1e-1 within a code at the run's top, and
-//           code 0 passes in most groups (the run clipped there). A scratch copy with 64 words a code (CHECK_C_K)
-//           kept the same runs and codes on every set it ran (CHECK_K_SETS) and made training 0.3 to 0.4 us longer.
+//           above the group's worst BER goes from under 1e-12 to 2e-5 .. 1 within a code at the run's top, and
+//           code 0 passes in every group (the run clipped there). A scratch copy with 64 words a code kept the same
+//           runs and clock codes on all seven sets above and made training 0.23 to 0.42 us longer.
 //           Tie-break: of two middle codes the lower: the run starts at code 0 in all 14 groups of the runs here,
 //           so the run's middle in codes lies above the middle of the clock receiver codes that would pass, and
-//           in every run of an even count (7 groups, here and after RXC) the lower code had the larger margin, by
-//           0.7 to 11.2 ps (measured at the codes the bus trained to, which DTX2 and RXC chose at the lower code).
+//           in every run of an even count (six groups here, one after RXC) the lower code had the larger margin, by
+//           0.7 to 11.2 ps (measured at the data codes the bus trained to, which DTX2 and RXC chose at the lower
+//           code); the model's best code lay at or below the lower middle in 11 of the 14 groups.
 //           Cost: SETTLE + SYNC + CHECK_D + JT for the first code and MWAIT + SYNC + CHECK_D + JT for each other,
 //           and the window walk: LIM_CC = LIM_RC word clocks at most (0.73 us). Measured training time without /
 //           with it (the runs above): 7.65 / 8.33 us on tests/cases/params_tt.json, 6.14 / 6.85 at tt, 5.22 /

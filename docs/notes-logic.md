@@ -65,7 +65,8 @@ cocotb on Icarus, its loops closed around the model (halswing/model.py's Bus thr
 the reset test (every output bit of halswing_top read after reset, x or z counted), the generator's first 127
 serial bits against halswing.measure.prbs7, and six cases: training on tests/cases/params_tt.json, no code passes,
 a step times out (bit 5's receiver never answers), codes survive idle, reference mode, and a clock that needs the
-retry. A check that fails counts into `failures`; a listed known miss is printed with its reason and counted
+retry; the clock centring (CKC) is checked in these cases too (section "The clock centring" below). A check that
+fails counts into `failures`; a listed known miss is printed with its reason and counted
 apart (`known_misses`): in the clock-retry case four bits keep a code one off the model's answer (two above, two
 below; before DTX2's margin checks, eight bits a code below), because a PRBS7 check with the neighbours at fixed
 phases covers only 127 pattern combinations and passes codes whose error rate in the model's statistical eye lies
@@ -179,3 +180,69 @@ step waits for the walk; the time-outs count it).
   training case, 3, 7 and 13 in the clock retry; not traced further). The training
   case 7.621 us (7.557 before), no_code 7.32 us, the clock retry 7.555 us.
 - Verilator's lint (-Wall): the four warnings of before, none in hs_sequencer.
+
+## The clock centring (CKC)
+What: a step after CTX and before DTX2 (hs_sequencer's header, step 5). Each group's clock receiver code (lines 16,
+17) is swept 0 to 12 under PRBS7 on the group's bits (the data at their DTX1 codes, the clock transmitters at their
+CTX codes); a code passes when every bit of the group that passed DTX1 is error-free (bits with no code there do not
+fail their group, as in CTX). Each code: MWAIT word clocks after the code change (SETTLE before the first, the
+clock transmitters having just moved), SYNC words, up to CHECK_D = 32 words, an early end once both groups fail.
+Each clock keeps the middle of its widest passing run, the lower of two middle codes; a clock with none keeps its
+CRX code and sets its CKFAIL bit (4 + G), which sets fail at the end. CKWIN (0x0A + G) holds the run (lo, hi,
+found) and the code of before. Its bound LIM_CC = LIM_RC (0.73 us). The window walk's level-1 tracker, which already
+visits lines 0..17, reads the clocks' receiver windows at lines 16 and 17 during CKC: no tracker is added.
+
+Why: a clock receiver's threshold sets where its line crosses going up and going down, so its clock's duty and the
+group's sampling instants, and CRX only trims it against vmid with the line still. In the transistor lane of the
+CI-form run of tree b3858ca (bench lane, /work/ref/lane) the clock's bump sat 12.5 mV below its receiver's threshold
+at tt and 6 to 20 mV below at ss with doubled wire loads, where ck was high 82.7 to 119.7 ps of its 250 and the ck
+flop sampled 4.2 ps after the data's last crossing and 7.7 ps before the next (2 bit errors in 383).
+
+Measured (scratch runs of halswing.training.train, seed 1, Icarus, model only, on tests/cases/params_tt.json and on
+the block parameters of the CI-form run's lanes, /work/ref/lane/*/params.json; each bit's statistical eye at its
+trained codes through model.Bus.stat_eye; margin = the worst bit's distance from its decision instants to its eye's
+edges at 1e-12). Without the step (tree 3071728) / with it after CTX (as committed) / with it after RXC (a scratch
+copy):
+
+| set | training us | worst margin ps | worst eye width UI |
+|---|---|---|---|
+| tests/cases/params_tt.json | 7.65 / 8.33 / 8.36 | 18.7 / 31.1 / 16.1 | 0.315 / 0.447 / 0.307 |
+| tt | 6.14 / 6.85 / 6.85 | 44.7 / 43.6 / 43.6 | 0.758 / 0.751 / 0.751 |
+| ss | 5.22 / 5.89 / 5.88 | 36.3 / 35.7 / 35.7 | 0.486 / 0.415 / 0.451 |
+| ff | 6.06 / 6.82 / 6.80 | 54.0 / 53.4 / 53.4 | 0.829 / 0.829 / 0.829 |
+| tt, doubled wire loads | 6.09 / 6.83 / 6.83 | 38.6 / 38.5 / 38.5 | 0.509 / 0.542 / 0.509 |
+| ss, doubled wire loads | 5.19 / 5.77 / 5.70 | 16.3 / 16.3 / 16.3 | 0.177 / 0.187 / 0.187 |
+| ff, doubled wire loads | 6.41 / 7.15 / 7.15 | 48.6 / 48.2 / 48.2 | 0.739 / 0.735 / 0.735 |
+
+On the model the step does not move the margins: with the data at their trained codes, the clock at its CRX code
+lies within 2.7 ps of the margin at the model's best clock receiver code (every code 0..12 evaluated), the code
+the step keeps within 3.7 ps. On params_tt.json the worst bit without the step and with it after RXC is bit 15 at
+receiver code 6 (RXC's choice at the clock of before; the bench's known miss); with the step after CTX RXC gives it
+another code, and the worst is bit 13 (33.7 ps without the step, 31.1 with it). The model's clock shows no offset
+like the lane's; the transistor lane at the step's codes was not run, so what the step does there is not measured.
+- Place: after CTX, so that DTX2 and RXC choose the data codes at the clock the bus runs with; after RXC the clock
+  moves under data codes trained at the clock of before (params_tt.json: 16.1 against 31.1 ps).
+- Check length: CHECK_D words. The run's top edge is steep (the group's worst BER from under 1e-12 to 2e-5 .. 1
+  within one code) and code 0 passes in every group, so a scratch copy with 64 words a code kept the same runs and
+  clock codes on all seven sets, 0.23 to 0.42 us longer.
+- Tie-break: the lower of two middle codes. The run starts at code 0 in all 14 groups (clipped: the passing codes
+  reach below it), so the middle in codes lies above the middle of what would pass; in every even run (six groups,
+  and one in the copy after RXC) the lower code had the larger margin, by 0.7 to 11.2 ps (at the data codes the bus
+  trained to, which DTX2 and RXC chose at the lower code), and the best code lay at or below the lower middle in 11
+  of the 14 groups.
+- Yosys 0.69 (read_slang, synth, generic cells): hs_sequencer 10,509 -> 10,695 cells (2,099 -> 2,141 flops),
+  halswing_top 17,765 -> 17,986 cells (3,372 -> 3,414 flops). A first form that wrote the kept code through the
+  walk's line index (rxc[b_j]) cost 10,991; writing lines 16 and 17 alone saves 296 cells.
+- Verilator's lint (-Wall): the four warnings of before, none in hs_sequencer or on a line changed here.
+- Bench logic (`signoff sim signoff/halswing.toml logic --out /work/runs/logic/2`, Icarus, model only, about 7 min):
+  failures 0, cases 6, unknown outputs 0 of 644, known misses 6. CKC is checked in the training and clock-retry
+  cases against the model's BER per clock receiver code with the group's bits at their codes during CKC (from the
+  trace): counted, no fail bit, the code of before is CRX's, the kept code is its run's lower middle, the run holds
+  the model's 1e-12 run, the kept code lies in it and within one code of the middle of the model's run at the
+  check's level; in no_code both clocks fail CKC and keep their CRX codes (fail set); in time_out the dead bit does
+  not fail its group's CKC. Known misses: four of the kinds listed above (bit 15's RXC code in the training case;
+  bits 3 and 7's tx codes and bit 12's RXC code in the clock retry) and two of CKC: in the clock retry group 1's bits at their DTX1
+  codes have no clock receiver code under 1e-12 in the model (worst 3e-12 at code 0), so "holds the model's
+  error-free run" and "within it" can't hold; the logic kept code 2, the middle of the model's run at the check's
+  level (0 to 5). Training: 8.336 us in the training case, 7.662 us no_code, 8.138 us clock retry (under the
+  specification's 10 us).
