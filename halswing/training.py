@@ -24,9 +24,9 @@ runs the 16-bit bus from reset through training to done and returns
      'ck_crx': {clock line: k} the clock receiver's code before CKC (CRX's, against vmid),
      'cc_fail': clock lines with no such code in CKC (each kept its ck_crx code; fail is set),
      'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on ('dtx1-tx',
-              'rxc-rx', ...: the step, then which code): the code just left, and for a transmitter sweep (and for
-              a data line's receiver code in RXC) the error words its check counted (for a clock, its group's
-              sum); a sweep's first entry, the line leaving its code of before the step, carries what the checker
+              'rxc-rx', 'ckc-rx', ...: the step, then which code): the code just left, and for a transmitter
+              sweep (and for a data line's receiver code in RXC, a clock's in CKC) the error words its check
+              counted (for a clock, its group's sum); a sweep's first entry, the line leaving its code of before the step, carries what the checker
               held then, and its last code is left as the next step begins, so that entry carries the next
               step's name}
 and raises RuntimeError when the simulation does not run or the test inside it fails.
