@@ -234,6 +234,11 @@ like the lane's; the transistor lane at the step's codes was not run, so what th
   halswing_top 17,765 -> 17,986 cells (3,372 -> 3,414 flops). A first form that wrote the kept code through the
   walk's line index (rxc[b_j]) cost 10,991; writing lines 16 and 17 alone saves 296 cells.
 - Verilator's lint (-Wall): the four warnings of before, none in hs_sequencer or on a line changed here.
+- The kit's OpenROAD flow (`FLOW_THREADS=3 make flow` on commit 8b792d8, build/flow, 79 minutes wall beside other
+  runs, detailed routing 60 of them; figures by benches/flow.py's reading of its final reports): synthesis 19,407
+  cells, 2,758 um2; setup slack +43.0 ps slow (a clk2 path, u_ser.t2; the word clock's worst +72.0 ps at
+  u_chk.count), +117.6 ps fast; hold slack +30.1 ps slow (u_seq.q_r), +14.9 ps fast (u_seq.rc_fail); 0 route
+  violations. The CI-form run of b3858ca (without the step) had +50.8 / +141.3 ps setup and +41.5 / +15.7 ps hold.
 - Bench logic (`signoff sim signoff/halswing.toml logic --out /work/runs/logic/2`, Icarus, model only, about 7 min):
   failures 0, cases 6, unknown outputs 0 of 644, known misses 6. CKC is checked in the training and clock-retry
   cases against the model's BER per clock receiver code with the group's bits at their codes during CKC (from the
