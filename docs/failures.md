@@ -327,6 +327,23 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   output edge then dropped most edges at ss: the fixed delay comes after the integral, so the bump may cross back
   first. Fix: a crossing is paired when the bump's crossings the same way lie a UI or more from it and none comes
   before the output edge (tt: 0.39 ps rms; scratch reruns of the fit on the runs' waveforms, then bench model).
+- The model's responses fitted in context met model_width_agree at ss but could not stay: the victim's and the
+  neighbours' pulse responses fitted by least squares to a line copy on PRBS7 (its victim broken by runs of 40 ones
+  and 40 zeros, the neighbours on PRBS7 at changing phases; the victim's response over 3 ns, each neighbour's over
+  1 ns; 1.2 to 1.9 mV rms residual, 0.9 to 2.3 on held-out bits) in place of the isolated edges. On a tree with
+  the clock's front end, the clock centring and the clock mux's tie as well (bench lane, `signoff sim` at tt, ss,
+  ff, both wire scales, started 13:57 UTC 2026-12-20): model_width_agree 4.37 / 17.16 / 1.10 %, model_height_agree at the
+  bump 8.06 / 7.72 / 4.90 %, but at ff the logic, trained on that model, kept clock 16 at transmitter code 8 (its
+  sweep's window 8 to 9; 4 to 9 on the isolated edges) and receiver code 3, where the transistor lane's ck was high
+  142.0 ps on average and 4.0 ps at least, the ck flop 6.5 ps from the data's next crossing and the ckb flop 9.5 ps
+  after its last: 8 of 383 bits wrong (prbs_tt and prbs_corners at ff, met before). Without the clock's front end
+  the same fitted model kept clock 16 at code 4 (window 4 to 4; bench lane at ff: no alignment, every bit counted
+  wrong). Cause: the data's transmitter windows at ff are one or two codes wide on the model (tx_window 1 at ff in
+  the CI-form run of b3858ca too), and the clock's transmitter sweep judges each clock code with the data at the
+  codes of the first data sweep, found with the clock at its start code 8, so its window moves with small changes
+  of the model (the victim's window at 2.5, 2.75 and 3 ns gave 4 to 9, 7 to 9 and 4 to 4, model only). Not kept:
+  the model uses the isolated edges; model_width_agree at ss stays in signoff/pending, and the clock sweep's
+  dependence on the first data sweep's codes is open.
 
 ## Block benches (benches/blocks)
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's

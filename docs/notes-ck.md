@@ -401,6 +401,32 @@ Reading them:
   any place, the training on the model with it, the clock transmitter's code moved with tie C, the data codes at
   places other than ss with doubled wires, D at its own centring codes but at tt and ss with doubled wires, mismatch.
 
+## The lane's sampling margins at the trained codes (bench lane, transistors)
+
+Bench lane (`signoff sim signoff/halswing.toml lane --corner c`, each corner at both wire scales, 383 bits, 192 ck
+and 191 ckb sampling edges) on the tree with the clock's front end in the model, the clock centring (CKC) in the
+logic and tie C in tx_clock, started 14:32 UTC 2026-12-20; codes as trained on the model at each place (data bit 0
+tx / rx, clock 16 tx / rx). ck high in ps (mean, least to greatest); each flop's margins after / before and their
+difference (ps); the model's ck high (group 0, model) beside it. The aim: ck high 125 +- 10 ps and each flop's two
+margins within 10 ps.
+
+| place | codes | ck high | model | ck flop (diff) | ckb flop (diff) | errors | eye (UI) |
+|---|---|---|---|---|---|---|---|
+| tt | 8/7, 7/5 | 115.1 (108.6 to 121.8) | 113.4 | 57.5 / 50.4 (+7.0) | 48.4 / 60.0 (-11.6) | 0 | 0.899 |
+| ss | 8/3, 8/4 | 111.1 (97.5 to 125.1) | 111.5 | 46.9 / 37.1 (+9.8) | 34.8 / 52.5 (-17.7) | 0 | 0.699 |
+| ff | 7/6, 7/6 | 129.1 (124.8 to 134.0) | 127.3 | 52.1 / 61.0 (-8.9) | 56.5 / 55.3 (+1.2) | 0 | 0.922 |
+| tt, wires x2 | 7/5, 7/5 | 128.0 (120.5 to 135.6) | 125.6 | 51.7 / 59.2 (-7.5) | 53.8 / 56.2 (-2.5) | 0 | 0.912 |
+| ss, wires x2 | 8/5, 7/2 | 126.2 (110.2 to 143.8) | 125.4 | 22.8 / 30.2 (-7.4) | 21.1 / 35.2 (-14.1) | 0 | 0.450 |
+| ff, wires x2 | 7/7, 6/6 | 128.2 (124.2 to 132.6) | 126.7 | 51.0 / 58.2 (-7.2) | 52.9 / 54.2 (-1.3) | 0 | 0.883 |
+
+ck high lies within 125 +- 10 ps at five places, not at ss (111.1 ps); the ck flop's two margins lie within 10 ps
+of each other everywhere, the ckb flop's not at tt (11.6 ps), ss (17.7 ps) and ss with doubled wires (14.1 ps). The model's ck high follows the
+lane's within 2.4 ps at every place, so what leaves ss at 111 ps is the centring's choice, not the model: the
+clock receiver's window of codes that pass on the model starts at code 0 at every place (ss: 0 to 8, tt: 0 to
+10), cut by the code range, so its middle lies above the code that balances the duty (the scratch lanes above: code
+3 at ss and at tt). The ckb flop's lateness at ss with doubled wires is the clock's crossing spread (above); at tt
+and ss it is the duty.
+
 ## Design failures met (for docs/failures.md)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss
