@@ -259,7 +259,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   reset by rst, as before, 57 ps of setup slack placed, which the flow's repair keeps positive); the training
   on tests/cases/params_tt.json then ran (7.557 us).
 - The clock centring's bench checks (bench logic, `signoff sim signoff/halswing.toml logic --out
-  /work/runs/logic/1`, model only) first failed twice in the clock-retry case: "clock 17 CKC window holds the
+  DIR`, model only) first failed twice in the clock-retry case: "clock 17 CKC window holds the
   model's error-free clock receiver codes" and "... rx code within" them. Cause: with group 1's bits at their DTX1
   codes (the codes CKC runs at) the model has no clock receiver code at which every bit is under 1e-12 (worst bit
   3e-12 at code 0, higher above), so there is no run to hold; the logic kept the middle of the run the model gives

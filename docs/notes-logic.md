@@ -194,12 +194,12 @@ visits lines 0..17, reads the clocks' receiver windows at lines 16 and 17 during
 
 Why: a clock receiver's threshold sets where its line crosses going up and going down, so its clock's duty and the
 group's sampling instants, and CRX only trims it against vmid with the line still. In the transistor lane of the
-CI-form run of tree b3858ca (bench lane, /work/ref/lane) the clock's bump sat 12.5 mV below its receiver's threshold
+CI-form run of tree b3858ca (bench lane) the clock's bump sat 12.5 mV below its receiver's threshold
 at tt and 6 to 20 mV below at ss with doubled wire loads, where ck was high 82.7 to 119.7 ps of its 250 and the ck
 flop sampled 4.2 ps after the data's last crossing and 7.7 ps before the next (2 bit errors in 383).
 
 Measured (scratch runs of halswing.training.train, seed 1, Icarus, model only, on tests/cases/params_tt.json and on
-the block parameters of the CI-form run's lanes, /work/ref/lane/*/params.json; each bit's statistical eye at its
+the block parameters of the CI-form run's lanes (their params.json); each bit's statistical eye at its
 trained codes through model.Bus.stat_eye; margin = the worst bit's distance from its decision instants to its eye's
 edges at 1e-12). Without the step (tree 3071728) / with it after CTX (as committed) / with it after RXC (a scratch
 copy):
@@ -239,7 +239,7 @@ like the lane's; the transistor lane at the step's codes was not run, so what th
   cells, 2,758 um2; setup slack +43.0 ps slow (a clk2 path, u_ser.t2; the word clock's worst +72.0 ps at
   u_chk.count), +117.6 ps fast; hold slack +30.1 ps slow (u_seq.q_r), +14.9 ps fast (u_seq.rc_fail); 0 route
   violations. The CI-form run of b3858ca (without the step) had +50.8 / +141.3 ps setup and +41.5 / +15.7 ps hold.
-- Bench logic (`signoff sim signoff/halswing.toml logic --out /work/runs/logic/2`, Icarus, model only, about 7 min):
+- Bench logic (`signoff sim signoff/halswing.toml logic --out DIR`, Icarus, model only, about 7 min):
   failures 0, cases 6, unknown outputs 0 of 644, known misses 6. CKC is checked in the training and clock-retry
   cases against the model's BER per clock receiver code with the group's bits at their codes during CKC (from the
   trace): counted, no fail bit, the code of before is CRX's, the kept code is its run's lower middle, the run holds

@@ -89,7 +89,7 @@ the bump's crossings the same way lie a UI or more away (a crossing that dipped 
 ck edge 2.9 ps after the second crossing: first form of the pairing).
 
 The fit per place (bench model, `signoff sim signoff/halswing.toml model --corner C [--at wire_scale=2.0] --out
-/work/runs/clock/f_<place>` at every place, trees e68a040 (tt, ss, ff, ss with doubled wires) and e2488e2 (tt and ff
+DIR` at every place, trees e68a040 (tt, ss, ff, ss with doubled wires) and e2488e2 (tt and ff
 with doubled wires: the same code, the model's opening text changed), block simulations: transistors); Q in V*ps, D
 and the rms residual in ps, edges the pairs fitted:
 
@@ -103,7 +103,7 @@ and the rms residual in ps, edges the pairs fitted:
 | ff, wires x2 (f_ff_w2) | 7, 5, 9 / 6 | 360.9 | 0.188 / 36.8 / 0.22 / 33 | 0.591 / 31.4 / 0.29 / 30 | 0.581 / 31.5 / 0.29 / 30 | 33.6 |
 
 ck's high time at the lane's trained clock codes (training.json of each bench lane run of the CI-form run of
-b3858ca), group 0, from `python3 scripts/clock_vs_lane.py /work/ref/lane PLACE=RUN ...` (halswing.model.
+b3858ca), group 0, from `python3 scripts/clock_vs_lane.py REF PLACE=RUN ...` (halswing.model.
 clock_high_times: the clock line settled, its two PRBS guard lines' crosstalk through the clock's front end, 128
 clock periods; 'quiet' the same without crosstalk). Model before: on the lane runs' own params.json (constant
 delays; the quiet figure is the spacing from ck's rising edge to ckb's that this section gave before). Model after:
@@ -126,7 +126,7 @@ figures there are the table's; group 1 (its own mismatch offsets) read 116.6 ps 
 doubled wires, 99.0 at ss with doubled wires and 126.6 at ff with doubled wires. At ff it trained the clock to 7 / 7
 (the lane's run: 6 / 7): ck high 126.3 ps (122.5 to 130.3), group 1 127.2 ps. The statistical eye's worst bit
 (stat_eye_width_ui, model) read 0.722 UI at tt, 0.446 UI at ss and 0.821 UI at ff, against 0.758, 0.486 and 0.829 UI
-in the bench model runs of the CI-form run of b3858ca (/work/ref/model): the clock's decision instants now move with
+in the bench model runs of the CI-form run of b3858ca: the clock's decision instants now move with
 its duty. With doubled wires (no bench model runs there in the CI form) it read 0.518 UI at tt, 0.715 UI at ff and
 0.220 UI at ss, with a transmitter window of 1 code there (model), where the transistor lane at the same codes left
 its ck flop 4.2 ps from the data's last crossing to ck's sampling edge and 7.7 ps from that edge to the next
