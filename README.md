@@ -18,7 +18,7 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -26,17 +26,17 @@ Run: the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an e
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
 | rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8986 | 0.6994 | 0.9216 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8985 | 0.6994 | 0.9216 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.572 | 0.1844 | 0.02107 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.293 | 22.68 | 1.516 | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 2 | 0 | transistors |
+| model_height_agree | <= 20 | % | 6.528 | 0.1842 | 0.17 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.303 | 22.67 | 1.511 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9114 | 0.4496 | 0.8834 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04054 | - | - | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9119 | 0.4497 | 0.8834 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04052 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
@@ -47,36 +47,35 @@ Run: the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an e
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7577 | 0.4859 | 0.8293 | - | - | - | model |
-| training_time | <= 10 | us | 6.137 | 5.224 | 6.056 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7074 | 0.4459 | 0.8213 | - | - | - | model |
+| training_time | <= 10 | us | 6.581 | 5.846 | 6.55 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.0508 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0415 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1413 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0157 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.043 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0301 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1176 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0149 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 ### The run
 The table above, and every figure in this section, come from one run: `.ci/run` in CI's form on a clean clone of
-commit b3858ca with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-20 at
-08:58 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder). Its last line was
-`SIGNOFF OPEN`: the spec check met 30 of its 33 items in 2,758 s (the three still missed are on signoff/pending,
-below), and the four faults were caught (faults 4 of 4, 2,205 s). CI took 84 minutes (5,031 s) in all, over the 30
-minutes it aims at: bench flow ran 46 minutes beside the simulators in the rows (the other benches had all ended 31
-minutes into the run), and the layout fault runs the whole flow again on a patched copy (36.7 minutes there, at 8
-threads with little else running; its routed layout's hold slack -18.0 ps at the fast corner and -19.5 ps at the
-slow, so flow_hold_fast fails on the patched copy); detailed routing is about four fifths of the flow's CPU
-(docs/notes-flow.md). The lane's figures are those of CI's run of 39091ea to the last digit (the same trained codes
-at every corner and wire scale); the logic's training on the model is 21 word clocks a step longer than there (the
-sequencer's window walk, docs/notes-logic.md): 6.137 / 5.224 / 6.056 us at tt / ss / ff.
+commit d8814bc with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-20 at
+15:00 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder). Its last line was
+`SIGNOFF OPEN`: the spec check met 31 of its 33 items in 2,941 s (the two still missed are on signoff/pending,
+below), and the four faults were caught (faults 4 of 4, 2,034 s). CI took 84 minutes (5,043 s) in all,
+over the 30 minutes it aims at: bench flow ran 49 minutes beside the simulators in the rows, and the layout fault
+runs the whole flow again on a patched copy (33.8 minutes there, at 8 threads with little else running; its
+routed layout's hold slack -14.9 ps at the fast corner and -10.0 ps at the slow, so flow_hold_fast fails on
+the patched copy); detailed routing is about four fifths of the flow's CPU (docs/notes-flow.md). The logic's
+training on the model, now with its clock centring step (docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt /
+ss / ff.
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png):
-18,753 cells after synthesis, 2,694 um2, on a core of 50 %; worst setup slack +50.8 ps at the slow corner and
-+141.3 ps at the fast, worst hold slack +41.5 ps and +15.7 ps, 0 violations left by detailed routing.
+worst setup slack +43.0 ps at the slow corner and +117.6 ps at the fast, worst hold slack +30.1 ps and +14.9 ps, 0
+violations left by detailed routing.
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
@@ -84,8 +83,8 @@ same bench simulated at that corner; "logic" is the RTL in Icarus; the flow's ro
 on the logic, routed. The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s in one
 run a corner and wire scale, after a 16-bit preamble, both neighbours driven with their own PRBS7, every line
 started at the settled level that the block simulations measured at its code, at the codes that the logic found on
-the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 7, 7 / 5; ss 8 / 3, 8 / 3; ff 7 / 6, 6 / 7; with
-doubled wires tt 7 / 5, 7 / 5; ss 8 / 5, 7 / 3; ff 7 / 7, 6 / 7). A short run proves no low error rate: the lane
+the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 7, 7 / 5; ss 8 / 3, 8 / 4; ff 7 / 6, 7 / 6; with
+doubled wires tt 7 / 5, 7 / 5; ss 8 / 5, 7 / 2; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
 checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
 (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
@@ -94,25 +93,28 @@ each flop's least time from the data's last crossing to its sampling edge / from
 
 | place | ck high (ps) | ck flop (ps) | ckb flop (ps) |
 |---|---|---|---|
-| tt | 115.4 (109.7 to 121.3) | 65.3 / 44.7 | 55.8 / 53.3 |
-| ss | 125.2 (112.1 to 139.0) | 49.0 / 35.2 | 48.7 / 36.2 |
-| ff | 121.0 (117.4 to 125.0) | 61.6 / 52.3 | 57.6 / 54.5 |
-| tt, wires x2 | 126.8 (119.5 to 134.1) | 63.5 / 48.1 | 63.2 / 46.8 |
-| ss, wires x2 | 101.9 (82.7 to 119.7) | 4.2 / 7.7 | 26.3 / 29.3 |
-| ff, wires x2 | 126.1 (122.7 to 129.7) | 59.5 / 50.7 | 59.4 / 48.2 |
+| tt | 115.1 (108.6 to 121.8) | 57.5 / 50.4 | 48.4 / 60.0 |
+| ss | 111.1 (97.5 to 125.1) | 46.9 / 37.1 | 34.8 / 52.5 |
+| ff | 129.1 (124.8 to 134.0) | 52.1 / 61.0 | 56.5 / 55.3 |
+| tt, wires x2 | 128.0 (120.5 to 135.6) | 51.7 / 59.2 | 53.8 / 56.2 |
+| ss, wires x2 | 126.2 (110.2 to 143.8) | 22.8 / 30.2 | 21.1 / 35.2 |
+| ff, wires x2 | 128.2 (124.2 to 132.6) | 51.0 / 58.2 | 52.9 / 54.2 |
+
+The clock centring keeps ck high within 125 +- 10 ps at five places (ss: 111.1 ps) and the ck flop's two margins
+within 10 ps of each other everywhere; the ckb flop's lie 11.6, 17.7 and 14.1 ps apart at tt, ss and ss with doubled
+wires (docs/notes-ck.md, "The lane's sampling margins at the trained codes").
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
-sample 675 / 785 / 612 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096 (0.0405 with doubled
-wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition
-density (from the channel's capacitance); bump eye at the receiver's threshold 0.939 UI / 54.1 mV at tt; the
-model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.068 / 0.327 / 0.040 ps
-rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
+sample 668 / 769 / 611 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096 (0.0405 with
+doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's
+transition density (from the channel's capacitance); bump eye at the receiver's threshold 0.939 UI / 54.1 mV at tt;
+the model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.072 / 0.280 / 0.040
+ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
 Not met (signoff/pending has each with its figure, what was tried and why): at ss the model's flop-input eye is
-22.7 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled 2 of 383 bits are
-wrong and the flop-input eye is 0.450 UI: the forwarded clock is not centred on its own line (ck high 82.7 to 119.7
-ps, the ck flop sampling 4.2 ps after the data's last crossing). The stretch rows: energy is met (0.031 against 0.3
-pJ/bit), the transmitter window is 1 to 2 codes against 3.
+22.7 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled the flop-input eye is
+0.450 UI (0 of 383 bits wrong): the data receiver's trained code sits low in the bump's eye. The stretch rows:
+energy is met (0.031 against 0.3 pJ/bit), the transmitter window is 1 to 2 codes against 3.
 
 ### How the rows move with every wire load doubled
 
@@ -124,32 +126,32 @@ lane does not make the statistical eye or the transmitter window, so those print
 |---|---|---|---|---|
 | prbs_tt | tt | 0 | 0 | +0 |
 | prbs_corners | tt | 0 | 0 | +0 |
-| prbs_corners | ss | 0 | 2 | +2 |
+| prbs_corners | ss | 0 | 0 | +0 |
 | prbs_corners | ff | 0 | 0 | +0 |
 | prbs_bits | tt | 383 | 383 | +0 |
 | prbs_bits | ss | 383 | 383 | +0 |
 | prbs_bits | ff | 383 | 383 | +0 |
-| rx_swing | tt | 106.8 | 102.7 | -4.072 |
-| rx_swing | ss | 90.16 | 98.83 | +8.675 |
-| rx_swing | ff | 159.1 | 159.9 | +0.781 |
-| eye_width | tt | 0.8986 | 0.9114 | +0.01279 |
-| eye_width | ss | 0.6994 | 0.4496 | -0.2497 |
-| eye_width | ff | 0.9216 | 0.8834 | -0.03818 |
-| energy | tt | 0.0314 | 0.04054 | +0.009136 |
-| energy_stretch | tt | 0.0314 | 0.04054 | +0.009136 |
+| rx_swing | tt | 106.8 | 102.7 | -4.109 |
+| rx_swing | ss | 90.16 | 98.83 | +8.674 |
+| rx_swing | ff | 159.1 | 159.9 | +0.794 |
+| eye_width | tt | 0.8985 | 0.9119 | +0.01344 |
+| eye_width | ss | 0.6994 | 0.4497 | -0.2497 |
+| eye_width | ff | 0.9216 | 0.8834 | -0.03814 |
+| energy | tt | 0.03139 | 0.04052 | +0.009131 |
+| energy_stretch | tt | 0.03139 | 0.04052 | +0.009131 |
 | full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
-| model_height_agree | tt | 6.572 | 0.1889 | -6.383 |
-| model_height_agree | ss | 0.1844 | 3.489 | +3.304 |
-| model_height_agree | ff | 0.02107 | 6.084 | +6.063 |
-| model_width_agree | tt | 4.293 | 3.809 | -0.4841 |
-| model_width_agree | ss | 22.68 | 60.31 | +37.63 |
-| model_width_agree | ff | 1.516 | 2.672 | +1.156 |
-| stat_eye_width | tt | 0.7577 | - | - |
-| stat_eye_width | ss | 0.4859 | - | - |
-| stat_eye_width | ff | 0.8293 | - | - |
-| training_time | tt | 6.137 | 6.085 | -0.052 |
-| training_time | ss | 5.224 | 5.186 | -0.038 |
-| training_time | ff | 6.056 | 6.409 | +0.353 |
+| model_height_agree | tt | 6.528 | 0.2103 | -6.317 |
+| model_height_agree | ss | 0.1842 | 3.486 | +3.301 |
+| model_height_agree | ff | 0.17 | 5.682 | +5.512 |
+| model_width_agree | tt | 4.303 | 3.745 | -0.558 |
+| model_width_agree | ss | 22.67 | 60.28 | +37.6 |
+| model_width_agree | ff | 1.511 | 2.503 | +0.9922 |
+| stat_eye_width | tt | 0.7074 | - | - |
+| stat_eye_width | ss | 0.4459 | - | - |
+| stat_eye_width | ff | 0.8213 | - | - |
+| training_time | tt | 6.581 | 6.395 | -0.186 |
+| training_time | ss | 5.846 | 5.44 | -0.406 |
+| training_time | ff | 6.55 | 7.152 | +0.602 |
 | tx_window | tt | 2 | - | - |
 | tx_window | ss | 2 | - | - |
 | tx_window | ff | 1 | - | - |
@@ -161,23 +163,23 @@ lane does not make the statistical eye or the transmitter window, so those print
 | rxc_div | 2.37 | 4.21 | +1.84 |
 | tx_drv_drive | 7.12 | 7.73 | +0.612 |
 | tx_drv_pulse | 2.5 | 2.94 | +0.439 |
-| txc_drv_drive | 2.59 | 2.87 | +0.278 |
-| tx_mux | 0.678 | 0.951 | +0.273 |
+| tx_mux | 0.677 | 0.951 | +0.274 |
+| txc_drv_drive | 2.59 | 2.87 | +0.273 |
 | rx_dmb | 0.331 | 0.538 | +0.207 |
-| rx_dma | 0.32 | 0.52 | +0.2 |
-| rx_sb | 0.352 | 0.536 | +0.184 |
-| rx_sa | 0.351 | 0.532 | +0.181 |
-| txc_drv_pulse | 0.924 | 1.09 | +0.161 |
+| rx_dma | 0.32 | 0.52 | +0.199 |
+| rx_sb | 0.352 | 0.537 | +0.185 |
+| rx_sa | 0.351 | 0.533 | +0.182 |
+| txc_drv_pulse | 0.923 | 1.08 | +0.162 |
 | rx_res | 0.198 | 0.303 | +0.104 |
-| txc_mux | 0.159 | 0.232 | +0.0726 |
-| rxc_res | 0.0733 | 0.111 | +0.0378 |
-| rxc_amp | 0.517 | 0.533 | +0.0166 |
+| txc_mux | 0.145 | 0.213 | +0.0678 |
+| rxc_res | 0.0733 | 0.111 | +0.0381 |
+| rxc_amp | 0.517 | 0.534 | +0.0169 |
 | tx_str | 1.06 | 1.06 | +0.00225 |
-| txc_drv_keep | -1.22e-06 | -1.08e-06 | +1.36e-07 |
+| txc_drv_keep | -1.24e-06 | -1.15e-06 | +9.39e-08 |
 | tx_drv_keep | 1.2e-05 | 1.06e-05 | -1.4e-06 |
-| txc_str | 0.133 | 0.133 | -2.4e-05 |
-| load | -1.1e-06 | -0.000107 | -0.000106 |
-| rx_amp | 3.81 | 3.8 | -0.0142 |
+| txc_str | 0.133 | 0.133 | -5.5e-05 |
+| load | 2.56e-05 | -8.11e-05 | -0.000107 |
+| rx_amp | 3.81 | 3.8 | -0.014 |
 
 Why the large moves, read from the same run's figures (bench lane's printed figures at each node, transistors
 unless said):
@@ -187,13 +189,13 @@ unless said):
   wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their
   local wires). rx_amp, the strings and the keepers do not move.
 - ss, doubled wires: the eye at the receiver bump closes from 0.80 to 0.65 UI, the amplifier's output from 0.78 to
-  0.58, the restore's from 0.72 to 0.49 and the flop input's from 0.70 to 0.45 UI. The training on the model ends
-  with trained codes (bit 0 tx 8 / rx 5, its clock tx 7 / rx 3), at which the clock line's settled level lies
-  8.4 mV below its receiver's threshold (320.1 against 328.5 mV): ck is high 82.7 to 119.7 ps of its 250 and the
-  ck flop samples 4.2 ps after the data's last crossing, and 2 of the 383 bits are wrong. The model, whose clock
-  stays balanced, keeps a flop-input eye of 0.72 UI there (model_width_agree 60 %).
+  0.58, the restore's from 0.72 to 0.49 and the flop input's from 0.70 to 0.45 UI. Every bit comes through (0 of
+  383 wrong) at the codes trained on the model (bit 0 tx 8 / rx 5, its clock tx 7 / rx 2): the clock centring puts
+  ck high at 126.2 ps (110.2 to 143.8) and the ck flop 22.8 ps after the data's last crossing and 30.2 ps before the
+  next. The flop-input eye stays under 0.5 UI: the data receiver's code 5 sits low in the bump's eye. The model keeps
+  a flop-input eye of 0.72 UI there (its width 60 % above the lane's; no row reads the model at doubled wires).
 - tt and ff, doubled wires: every bit comes through; the flop-input eye moves by +0.013 UI at tt and -0.038 UI at
-  ff, and the model still agrees with the lane within 4 % (eye width) and 7 % (bump height).
+  ff, and the model still agrees with the lane within 4 % (eye width) and 6 % (bump height).
 - rx_swing: the swing at the bump moves by at most 8.7 mV (ss: 90.2 to 98.8 mV); it stays within 80 to 170 mV at
   every corner with either wire scale (ff 159.9 mV).
 

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -62,15 +62,16 @@ in Icarus).
 | address | register | access | fields | reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | R/W | write: bit 0 = 1 starts training (ignored while training), bits 5:4 mode (0 mission, 1 reference, 2 idle, 3 as idle); read: the mode in bits 5:4 | 0x0000 |
-| 0x01 | STATUS | R | bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that timed out (1 CRX, 2 DRX, 3 DTX1, 4 CTX, 5 DTX2, 6 RXC, 7 ALIGN, 8 done); fail is set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL | 0x0000 |
+| 0x01 | STATUS | R | bit 0 busy, 1 done, 2 fail, 3 timed out; bits 7:4 the present step, 11:8 the step that timed out (1 CRX, 2 DRX, 3 DTX1, 4 CTX, 9 CKC, 5 DTX2, 6 RXC, 7 ALIGN, 8 done, in that order); fail is set by any bit of RXFAIL, TXFAIL, CKFAIL or RCFAIL | 0x0000 |
 | 0x02 | RXFAIL | R | bit L: data line L's receiver sweep never turned | 0x0000 |
 | 0x03 | TXFAIL | R | bit L: data line L had no passing transmitter code | 0x0000 |
-| 0x04 | CKFAIL | R | bits 1:0 the clocks whose receiver sweep never turned, bits 3:2 the clocks with no passing code | 0x0000 |
+| 0x04 | CKFAIL | R | bits 1:0 the clocks whose receiver sweep never turned, bits 3:2 the clocks with no passing code, bits 5:4 the clocks with no error-free receiver code in the clock centring (CKC) | 0x0000 |
 | 0x05 | TOMASK | R | bit L: data line L's word alignment timed out | 0x0000 |
 | 0x06 | CYCLES | R | word clocks from the start of training to done (saturating at 0xFFFF) | 0x0000 |
 | 0x07 | ALIGNED | R | bit L: data line L is aligned | 0x0000 |
 | 0x08 | CKTRY | R | the first data transmitter sweep (DTX1) per group: bits 3:0 group 0's clock transmitter code in its last try, 7:4 that try (0 = the start code); bits 11:8, 15:12 group 1's | 0x0808 |
 | 0x09 | RCFAIL | R | bit L: data line L had no error-free receiver code in the receiver centring (RXC) | 0x0000 |
+| 0x0A + G | CKWIN | R | groups G = 0, 1 (clock line 16 + G), the clock centring (CKC): bits 3:0 the low edge, 7:4 the high edge of the widest run of clock receiver codes at which the group's bits were error-free, bit 8 = 1 a run was found, bits 15:12 the clock receiver's code before CKC (CRX's) | 0x6000 |
 | 0x40 + 4L | CODES | R | line L = 0..17 (16, 17 the clocks): bits 3:0 tx code, 7:4 rx code, 11:8 the window's low edge, 15:12 its high edge, as trained | 0x0068 |
 | 0x41 + 4L | ERR | R | bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip (data lines) | 0x0000 |
 | 0x42 + 4L | FORCE | R/W | bit 15 force, bits 3:0 the forced tx code, 7:4 the forced rx code (written above 12: 12); while force is set the line's codes are the forced ones, training or not | 0x0068 |
@@ -89,13 +90,16 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    code is the middle of the widest error-free run. A group with no passing bit tries again with its clock's
    transmitter at the next code of 8, 7, 9, 6, 10.
 4. CTX: the clocks' transmitter sweep, each code checked by the PRBS7 of its group's bits (256 words a code).
-5. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
+5. CKC: the clocks' centring: each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (32 words a
+   code); each clock keeps the middle of its widest run of codes at which the whole group is error-free (register
+   CKWIN), the lower of two middle codes; a clock with none keeps its code of CRX and sets its CKFAIL bit (4 + G).
+6. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
-6. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
+7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
    12 under PRBS7; each line keeps the middle of its widest error-free run of receiver codes (register RXWIN), a line
    with none keeps its code and sets its RCFAIL bit.
-7. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
+8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
 reference (the data transmitters' enref set, the data held still, the clocks running), idle (the data held still,
@@ -106,17 +110,17 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 6.137 | 8 / 7 | 7 / 5 | trained | logic on the model (bench model) |
-| ss | 5.224 | 8 / 3 | 8 / 3 | trained | logic on the model (bench model) |
-| ff | 6.056 | 7 / 6 | 6 / 7 | trained | logic on the model (bench model) |
-| tt, wires x2 | 6.085 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
-| ss, wires x2 | 5.186 | 8 / 5 | 7 / 3 | trained | logic on the model (bench lane's training) |
-| ff, wires x2 | 6.409 | 7 / 7 | 6 / 7 | trained | logic on the model (bench lane's training) |
+| tt | 6.581 | 8 / 7 | 7 / 5 | trained | logic on the model (bench model) |
+| ss | 5.846 | 8 / 3 | 8 / 4 | trained | logic on the model (bench model) |
+| ff | 6.55 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
+| tt, wires x2 | 6.395 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 5.44 | 8 / 5 | 7 / 2 | trained | logic on the model (bench lane's training) |
+| ff, wires x2 | 7.152 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -126,17 +130,17 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
 | rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8986 | 0.6994 | 0.9216 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.0314 | - | - | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8985 | 0.6994 | 0.9216 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.572 | 0.1844 | 0.02107 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.293 | 22.68 | 1.516 | - | - | - | model against transistors |
-| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 2 | 0 | transistors |
+| model_height_agree | <= 20 | % | 6.528 | 0.1842 | 0.17 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.303 | 22.67 | 1.511 | - | - | - | model against transistors |
+| prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9114 | 0.4496 | 0.8834 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04054 | - | - | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9119 | 0.4497 | 0.8834 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04052 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
@@ -147,17 +151,17 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7577 | 0.4859 | 0.8293 | - | - | - | model |
-| training_time | <= 10 | us | 6.137 | 5.224 | 6.056 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7074 | 0.4459 | 0.8213 | - | - | - | model |
+| training_time | <= 10 | us | 6.581 | 5.846 | 6.55 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.0508 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0415 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1413 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0157 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.043 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0301 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1176 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0149 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
@@ -165,22 +169,22 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 | figure (ps unless a count) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| ck_high_mean_ps: ck's high time, mean over the checked windows | 115.4 | 125.2 | 121 | 126.8 | 101.9 | 126.1 |
-| ck_high_min_ps: ck's high time, least | 109.7 | 112.1 | 117.4 | 119.5 | 82.73 | 122.7 |
-| ck_high_max_ps: ck's high time, greatest | 121.3 | 139 | 125 | 134.1 | 119.7 | 129.7 |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 65.34 | 48.98 | 61.6 | 63.46 | 4.187 | 59.52 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 44.67 | 35.15 | 52.27 | 48.14 | 7.734 | 50.67 |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.76 | 48.67 | 57.55 | 63.18 | 26.35 | 59.41 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 53.26 | 36.22 | 54.5 | 46.8 | 29.29 | 48.2 |
-| ckb_high_mean_ps: ckb's high time, mean | 134.3 | 123.6 | 129 | 122.9 | 145.8 | 124.3 |
-| ckb_high_min_ps: ckb's high time, least | 127.9 | 109.4 | 124.6 | 115.7 | 127.4 | 120.5 |
-| ckb_high_max_ps: ckb's high time, greatest | 140.4 | 136.7 | 133.1 | 130.1 | 163.5 | 127.8 |
+| ck_high_mean_ps: ck's high time, mean over the checked windows | 115.1 | 111.1 | 129.1 | 128 | 126.2 | 128.2 |
+| ck_high_min_ps: ck's high time, least | 108.6 | 97.5 | 124.8 | 120.5 | 110.2 | 124.2 |
+| ck_high_max_ps: ck's high time, greatest | 121.8 | 125.1 | 134 | 135.6 | 143.8 | 132.6 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 57.45 | 46.88 | 52.15 | 51.7 | 22.76 | 50.98 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 50.43 | 37.11 | 61.03 | 59.23 | 30.18 | 58.17 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 48.37 | 34.79 | 56.49 | 53.75 | 21.06 | 52.9 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 59.99 | 52.51 | 55.29 | 56.24 | 35.16 | 54.18 |
+| ckb_high_mean_ps: ckb's high time, mean | 134.6 | 137.7 | 120.8 | 121.7 | 121.5 | 122.1 |
+| ckb_high_min_ps: ckb's high time, least | 127.8 | 123.8 | 116.2 | 114.1 | 103.7 | 118.1 |
+| ckb_high_max_ps: ckb's high time, greatest | 141.4 | 151 | 125.3 | 129.1 | 137.6 | 126.4 |
 | ck_flop_edges: ck's sampling edges counted | 192 | 192 | 192 | 192 | 192 | 192 |
 | ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
 | ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -189,7 +193,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -201,27 +205,27 @@ in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it 
 | tx_drv_pulse | tx_pulse (data) | 2.5 | 2.94 |
 | rxc_div | rx_div2 (clock) | 2.37 | 4.21 |
 | tx_str | tx_rstring (data) | 1.06 | 1.06 |
-| txc_drv_pulse | tx_pulse (clock) | 0.924 | 1.09 |
-| tx_mux | tx_mux4 (data) | 0.678 | 0.951 |
-| rxc_amp | rx_amp (clock) | 0.517 | 0.533 |
-| rx_sb | rx_saff (data) | 0.352 | 0.536 |
-| rx_sa | rx_saff (data) | 0.351 | 0.532 |
+| txc_drv_pulse | tx_pulse (clock) | 0.923 | 1.08 |
+| tx_mux | tx_mux4 (data) | 0.677 | 0.951 |
+| rxc_amp | rx_amp (clock) | 0.517 | 0.534 |
+| rx_sb | rx_saff (data) | 0.352 | 0.537 |
+| rx_sa | rx_saff (data) | 0.351 | 0.533 |
 | rx_dmb | rx_demux2 (data) | 0.331 | 0.538 |
 | rx_dma | rx_demux2 (data) | 0.32 | 0.52 |
 | rx_res | rx_restore (data) | 0.198 | 0.303 |
-| txc_mux | tx_mux4 (clock) | 0.159 | 0.232 |
+| txc_mux | tx_mux4 (clock) | 0.145 | 0.213 |
 | txc_str | tx_rstring (clock) | 0.133 | 0.133 |
 | rxc_res | rx_restore (clock) | 0.0733 | 0.111 |
+| load | rx_clkload7 (clock) | 2.56e-05 | -8.11e-05 |
 | tx_drv_keep | tx_keeper (data) | 1.2e-05 | 1.06e-05 |
-| load | rx_clkload7 (clock) | -1.1e-06 | -0.000107 |
-| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | -1.08e-06 |
-| sum of the blocks | | 31.4 | 40.54 |
+| txc_drv_keep | tx_keeper (clock) | -1.24e-06 | -1.15e-06 |
+| sum of the blocks | | 31.39 | 40.52 |
 
 | at tt, wires as estimated | pJ/bit |
 |---|---|
-| the lane: one data bit plus an eighth of the clock path (row energy) | 0.0314 |
-| of which the data bit (vddd) | 0.02178 |
-| of which an eighth of the clock path (vddc / 8) | 0.009627 |
+| the lane: one data bit plus an eighth of the clock path (row energy) | 0.03139 |
+| of which the data bit (vddd) | 0.02177 |
+| of which an eighth of the clock path (vddc / 8) | 0.009612 |
 | a full-swing inverter on the same channel (row full_swing_energy) | 0.06718 |
 | the lane against it | 0.467 |
 
@@ -231,16 +235,16 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC):
+(the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.1904 | 0.2485 | 0.1924 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06849 | 0.327 | 0.0399 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.07226 | 0.2796 | 0.0399 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's aperture (ps): the larger direction's setup + hold | 5.945 | 7.591 | 4.384 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's setup (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's hold (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| latency from the first checked bit's mux window to its rxd sample (ps) | 674.9 | 784.9 | 612.2 | transistors (bench lane) |
+| latency from the first checked bit's mux window to its rxd sample (ps) | 667.9 | 768.7 | 611.2 | transistors (bench lane) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
 A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
@@ -254,23 +258,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of b3858ca (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 08:58 UTC).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
 
 ![the logic's layout](layout.png)
 
@@ -286,13 +290,12 @@ Verdict of the run: SIGNOFF OPEN.
 | liberty | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | arcs | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | reference | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
-| spec | fail | model_width_agree | 22.678 % (at most 20) at ss; 3 values from 1.5164 to 22.678, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (rows of CI's .ci/run of 39091ea, bench lane at ss: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 3). Tried: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis: the transistors' threshold crossings spread wider than the model's on the same bits; the model's edge responses are isolated edges over 1 ns, so a driver whose pulses depend on the edges before them, and any settling beyond 1 ns, are not in it. Next: edge responses fitted in context (from a PRBS run) and over a longer window |
-| spec | fail | prbs_wire2x | 2 bits (at most 0) at ss wire_scale=2.0; 3 values from 0 to 2, 1 outside | at ss with every wire load doubled 2 of the 383 checked bits are wrong (rows of CI's .ci/run of 39091ea): the training on the model now ends with trained codes (tx 8 / rx 5, clock 7 / 3), but the forwarded clock is not centred on its own line: ck is high 82.7 to 119.7 ps of its 250 (mean 101.9), and the ck flop samples 4.2 ps after the data's last crossing and 7.7 ps before the next (the ckb flop 26.3 / 29.3 ps). Three attempts recorded before: the floorplan's loads (13 errors), rx_clkbuf's last pull-ups at 80 fins (6 errors), rx_amp's main inverter at 10 n / 14 p. Analysis: the clock's duty follows its receiver's offset from the clock line's level, and no step of the training centres the clock receiver on its line. Next: a clock-centring step in the sequencer on a model whose clock duty follows level and code. tt and ff pass |
-| spec | fail | eye_width_wire2x | 0.44963 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44963 to 0.91138, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (rows of CI's .ci/run of 39091ea; see prbs_wire2x: the clock's duty and the ck flop's margins). tt and ff pass |
+| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Tried now: the victim's and the neighbours' responses fitted in context by least squares (a PRBS7 line copy with runs, the victim over 3 ns): 17.2 % at ss, met, but the logic trained on that model kept clock 16 at tx 8 / rx 3 at ff, where the lane had 8 of 383 bits wrong, so it is not kept (Design failures, The model against the transistor lane). Analysis: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling; the fitted responses hold them, but the clock's transmitter sweep, which judges each clock code with the data at the first data sweep's codes, moves with small changes of the model at ff. Next: the clock sweep made independent of the first data sweep's codes, then the fitted responses |
+| spec | fail | eye_width_wire2x | 0.449717 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44972 to 0.91194, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass |
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 6 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
-| spec | note | - | stretch row energy_stretch, met on the schematic: 0.031403 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0313865 pJ/bit (at most 0.3) at tt | - |
 | spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
 | spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
 | spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
@@ -322,9 +325,8 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea, bench lane at ss: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 3). Tried: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis: the transistors' threshold crossings spread wider than the model's on the same bits; the model's edge responses are isolated edges over 1 ns, so a driver whose pulses depend on the edges before them, and any settling beyond 1 ns, are not in it. Next: edge responses fitted in context (from a PRBS run) and over a longer window
-- `halswing:spec:prbs_wire2x`: at ss with every wire load doubled 2 of the 383 checked bits are wrong (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea): the training on the model now ends with trained codes (tx 8 / rx 5, clock 7 / 3), but the forwarded clock is not centred on its own line: ck is high 82.7 to 119.7 ps of its 250 (mean 101.9), and the ck flop samples 4.2 ps after the data's last crossing and 7.7 ps before the next (the ckb flop 26.3 / 29.3 ps). Three attempts recorded before: the floorplan's loads (13 errors), rx_clkbuf's last pull-ups at 80 fins (6 errors), rx_amp's main inverter at 10 n / 14 p. Analysis: the clock's duty follows its receiver's offset from the clock line's level, and no step of the training centres the clock receiver on its line. Next: a clock-centring step in the sequencer on a model whose clock duty follows level and code. tt and ff pass
-- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (rows of .ci/run in CI's form on a clean clone of b3858ca, the same figures as CI's run of 39091ea; see prbs_wire2x: the clock's duty and the ck flop's margins). tt and ff pass
+- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Tried now: the victim's and the neighbours' responses fitted in context by least squares (a PRBS7 line copy with runs, the victim over 3 ns): 17.2 % at ss, met, but the logic trained on that model kept clock 16 at tx 8 / rx 3 at ff, where the lane had 8 of 383 bits wrong, so it is not kept (Design failures, The model against the transistor lane). Analysis: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling; the fitted responses hold them, but the clock's transmitter sweep, which judges each clock code with the data at the first data sweep's codes, moves with small changes of the model at ff. Next: the clock sweep made independent of the first data sweep's codes, then the fitted responses
+- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

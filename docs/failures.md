@@ -545,6 +545,10 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   caught) in 5,031 s: the spec phase 2,758 s (bench flow the last to end, 46 minutes), the fault phase 2,205 s (the
   layout fault's flow 2,200 s). Not fixed: 84 minutes against the 30 CI aims at; the two flows in series are about
   80 % of it, and detailed routing about four fifths of each (docs/notes-flow.md).
+- The CI form of .ci/run on a clean clone of d8814bc (the clock centring in the logic, 17,986 generic cells; the
+  model's clock front end; started 15:00 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults caught) in 5,043 s,
+  the spec phase 2,941 s (bench flow 2,941 s, detailed routing 1,968 s wall and 11,496 CPU-s), the fault phase
+  2,034 s. Not fixed: the same two flows in series.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

@@ -106,6 +106,12 @@ longer moved the worst slack.
   wall, 11,312 CPU-s. Its layout fault (flow_hold_margin_sign, the whole flow on the patched copy, 2,200 s wall
   with the other faults ended early): hold slack -0.0180 ns fast, -0.0195 ns slow, setup +0.0427 / +0.1150 ns,
   0 violations: flow_hold_fast fails there, so the fault is caught. The run: 5,031 s in all, SIGNOFF OPEN.
+- The CI form of .ci/run on a clean clone of d8814bc here (the logic with its clock centring step; the datasheet's
+  and the README's run, started 15:00 UTC 2026-12-20), bench flow at 8 threads beside the simulators: setup slack
+  +0.0430 ns slow, +0.1176 ns fast; hold slack +0.0301 ns slow, +0.0149 ns fast; 0 route violations (all five rows
+  met), 2,941 s wall, 13,298 CPU-s (detailed routing 1,968 s wall, 11,496 CPU-s). Its layout fault: 2,028 s wall,
+  hold slack -0.0149 ns fast, -0.0100 ns slow, setup +0.0376 / +0.1126 ns, 0 violations: caught. The run: 5,043 s
+  in all, SIGNOFF OPEN.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads

@@ -251,3 +251,12 @@ like the lane's; the transistor lane at the step's codes was not run, so what th
   error-free run" and "within it" can't hold; the logic kept code 2, the middle of the model's run at the check's
   level (0 to 5). Training: 8.336 us in the training case, 7.662 us no_code, 8.138 us clock retry (under the
   specification's 10 us).
+
+On the transistors (bench lane of the CI form of .ci/run on a clean clone of d8814bc, where the model's clock has its
+own front end and tx_clock its new tie; the whole table in the receiver clock's notes, "The lane's sampling margins at
+the trained codes"): the step's codes for clock 16 were 5 at tt, 4 at ss, 6 at ff, 5, 2 and 6 with doubled wire
+loads; the lane had no bit wrong at any place (at ss with doubled wires 2 of 383 before the step, ck high 126.2 ps
+now against 101.9, the ck flop 22.8 / 30.2 ps from the data's crossings against 4.2 / 7.7). ck high lies within
+125 +- 10 ps at five places, not at ss (111.1 ps), where the step's window ran from code 0 to 8 (cut at 0) and its
+lower middle, 4, lies above code 3, which balanced the duty in scratch lanes. The run starts at code 0 at every
+place, so the window's middle in codes is not the duty's middle where the code range cuts it: open.
