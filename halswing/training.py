@@ -196,10 +196,8 @@ def rx_middle(lo, hi):
 def ck_middle(lo, hi):
     """The clock receiver code the clock centring (CKC, rtl/hs_sequencer.sv) keeps in its run (lo, hi) of codes at
     which the group's bits were error-free: its middle; of two middle codes the lower one (see the sequencer's
-    header for the measurement behind it)."""
-    if not 0 <= lo <= hi < N_CODES:
-        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
-    return (lo + hi) // 2
+    header for the measurement behind it): the rule of rx_middle, as the RTL's mid_lower serves both steps."""
+    return rx_middle(lo, hi)
 
 
 def decode_margin(word):
