@@ -549,6 +549,23 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   model's clock front end; started 15:00 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults caught) in 5,043 s,
   the spec phase 2,941 s (bench flow 2,941 s, detailed routing 1,968 s wall and 11,496 CPU-s), the fault phase
   2,034 s. Not fixed: the same two flows in series.
+- CI's own run of 80e024f (the tree of d8814bc with docs and one training refactor, on this same 8-core machine)
+  did not end within CI's 7,200 s: every bench ran 1.5 to 2.4 times slower than in CI's form of d8814bc the same
+  day (the build 104 s against 67; bench lane at tt and with doubled wires still running at their 60 minutes against
+  25 and 26; rx_trim past its 20 minutes; bench flow past its 75 against 49), so 28 of the spec check's 33 items
+  had no value and the fault phase was cut off. Cause of the slowness: not found in the project (the same commands
+  and the same machine); the machine's cumulative steal time read afterwards was about 6 % of its processor time
+  since boot, which a slow host shows. Fixes: CI's length cut so that it has room (below); the benches' time-outs
+  with room for such a machine (bench flow 100 minutes, bench lane 80); .ci/run prints the machine's cores, load
+  and steal time at its start, and the steal time at its end.
+- The fault phase routed the logic a second time (the layout fault flow_hold_margin_sign through bench flow on the
+  patched copy, 34 minutes at 8 threads), after the rows' own routed flow. Fix: the layout fault is judged by the
+  flow's tree check (`python3 benches/flow.py tree`, a [[fault]] command): the same flow to the end of its clock
+  tree step, whose repair is where the slip acts, and that step's timing reports (flow/post_cts.tcl). Scratch, the
+  flow files of b8f83aa on a clean worktree and on the patched one side by side, 2 threads each: 491 s wall; clean hold
+  slack +30.5 ps slow / +20.0 ps fast and setup +31.6 / +106.9 ps (passes), patched hold -19.8 / -19.3 ps (fails,
+  "negative slack after the tree step"). The routed rows caught the same slip in the CI-form runs of b3858ca and
+  d8814bc (flow_hold_fast -18.0 and -14.9 ps on the patched copy); CI no longer runs that routed check.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

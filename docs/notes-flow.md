@@ -113,6 +113,19 @@ longer moved the worst slack.
   hold slack -0.0149 ns fast, -0.0100 ns slow, setup +0.0376 / +0.1126 ns, 0 violations: caught. The run: 5,043 s
   in all, SIGNOFF OPEN.
 
+- Scratch, two tries at a detailed route that starts with fewer violations, from the CI-form run of d8814bc's
+  databases (its RTL and settings), 4 threads each side by side: signal routing from M3 up (set_routing_layers
+  -signal M3-M7 before the global route step: no M2 in the guides) ended detailed routing at once with "Maze Route
+  cannot find path" on pins in every corner of the core (19 GB of memory); a core at 35 % and a placement density
+  of 0.45 (from the floorplan on) took 2,183 hold buffers at the tree step (1,714 at 50 %) and left 5,602
+  violations after detailed routing's first pass in 49.9 CPU-minutes, against 6,307 in 52.4 at 50 %: about 5 %,
+  not kept, and that run was stopped there.
+- The flow's tree check (`python3 benches/flow.py tree`, the layout fault's own test): the flow to the end of its
+  clock tree step in build/flow-tree, its repair's reports at each corner (flow/post_cts.tcl, 4_cts_*). Scratch, the
+  flow files of b8f83aa on a clean worktree and on one with the layout fault's patch, side by side at 2 threads: 491 s
+  wall and about 560 CPU-s each; clean: setup +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast;
+  patched: hold -19.8 ps slow, -19.3 ps fast, so the check fails there.
+
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
@@ -120,10 +133,11 @@ placement 2:05), the tree 1:35, global routing 9:14 (of which the pin access tha
 7:12, at about 3.6 cores), detailed routing not finished (stopped). That run never reached its end. The
 scratch run of the window walk above, at 4 threads beside another flow: synthesis 1:25, floorplan 0:30, placement
 2:50, the tree 1:06, global routing 5:38 (pin access 4:01), detailed routing 39:57, fill and the final reports
-2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. CI runs the flow twice (the rows, then
-the layout fault on a patched copy), so the flow alone is more than the 30 minutes CI aims at: in the CI-form run
-of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all ended 31 minutes in) and
-37 minutes in the fault phase, 84 minutes for the whole of CI.
+2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. Up to d8814bc CI ran the whole flow
+twice (the rows, then the layout fault on a patched copy), so the flow alone was more than the 30 minutes CI aims
+at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
+ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. From b8f83aa on, the layout
+fault runs the flow only to the end of its tree step (the tree check above, about 8 minutes).
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
