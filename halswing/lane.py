@@ -334,15 +334,12 @@ CPU_S = {}  # str(deck path) -> CPU seconds of its ngspice runs (run_ngspice; a 
 
 def run_ngspice(deck_text, path, minutes=60):
     """Runs a deck in batch mode; any error line in its log fails the run (ASAP7 can abort with exit code 0).
-    The run first takes a slot of the machine's pool (halswing.slots: the minutes count from its start), starts at
-    the pool's simulator niceness (halswing.slots.sim_niceness) and keeps its own CPU seconds, added to
-    CPU_S[str(path)], failed runs too."""
+    The run first takes a slot of the machine's pool (halswing.slots: the minutes count from its start) and keeps
+    its own CPU seconds, added to CPU_S[str(path)], failed runs too."""
     path.write_text(deck_text)
     log = path.with_suffix(".log")
-    niceness = slots.sim_niceness()
     with slots.slot(), open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent,
-                                preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+        proc = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent)
         try:
             returncode, cpu = slots.child_cpu_seconds(proc, minutes * 60)
         except TimeoutError as error:

@@ -12,11 +12,6 @@ runs. The pool holds no result of any run: it only bounds how many run at once.
 
 child_cpu_seconds(proc, timeout_s) waits for a subprocess.Popen and returns (exit code, its user + system CPU
 seconds, from os.wait4), so that runs side by side in one bench each get their own CPU time.
-
-sim_niceness() is HALSWING_SIM_NICE (default 0), the niceness that every simulator run of the pool starts with
-(halswing.lane.run_ngspice): the logic's flow (bench flow) runs beside the simulators with as many threads as the
-cores and, at its own speed, is the sign-off's longest chain, so CI runs the simulators at a lower priority than
-the flow; they still have every core the flow leaves idle.
 """
 import contextlib
 import fcntl
@@ -43,20 +38,6 @@ def pool_size():
         raise ValueError(f"HALSWING_SLOTS = {text!r} is not a whole number") from None
     if n < 1:
         raise ValueError(f"HALSWING_SLOTS = {n}: the pool needs at least one slot")
-    return n
-
-
-def sim_niceness():
-    """HALSWING_SIM_NICE as a whole number 0..19 (empty or unset: 0); raises ValueError on any other."""
-    text = os.environ.get("HALSWING_SIM_NICE", "").strip()
-    if not text:
-        return 0
-    try:
-        n = int(text)
-    except ValueError:
-        raise ValueError(f"HALSWING_SIM_NICE = {text!r} is not a whole number") from None
-    if not 0 <= n <= 19:
-        raise ValueError(f"HALSWING_SIM_NICE = {n}: a niceness of 0 to 19 (a lower priority) is taken")
     return n
 
 

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 import threading
@@ -128,33 +127,3 @@ def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, monkeypatch):
     for t in [holder] + waiters:
         t.join(10)
     assert order == ["high", "normal"]
-
-
-@pytest.mark.parametrize("text, value", [("", 0), ("0", 0), (" 10 ", 10), ("19", 19)])
-def test_sim_niceness_from_the_environment(monkeypatch, text, value):
-    monkeypatch.setenv("HALSWING_SIM_NICE", text)
-    assert slots.sim_niceness() == value
-
-
-@pytest.mark.parametrize("text", ["-5", "20", "ten", "1.5"])
-def test_a_garbled_sim_niceness_fails(monkeypatch, text):
-    monkeypatch.setenv("HALSWING_SIM_NICE", text)
-    with pytest.raises(ValueError, match="HALSWING_SIM_NICE"):
-        slots.sim_niceness()
-
-
-@pytest.mark.parametrize("nice", [0, 7])
-def test_a_simulator_run_starts_at_the_niceness(tmp_path, monkeypatch, nice):
-    """run_ngspice through a stand-in ngspice that prints its own niceness: the run's is this process's plus the
-    setting (0 leaves it as it is)."""
-    from halswing import lane
-    fake = tmp_path / "bin" / "ngspice"
-    fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho \"niceness $(nice)\"\necho \"transient analysis\"\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
-    monkeypatch.setenv("HALSWING_SIM_NICE", str(nice))
-    monkeypatch.setenv("HALSWING_SLOTS", "1")
-    monkeypatch.setenv("HALSWING_SLOT_DIR", str(tmp_path / "pool"))
-    text = lane.run_ngspice("* deck\n", tmp_path / "deck.sp", minutes=1)
-    assert f"niceness {os.nice(0) + nice}" in text

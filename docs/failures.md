@@ -566,6 +566,15 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   slack +30.5 ps slow / +20.0 ps fast and setup +31.6 / +106.9 ps (passes), patched hold -19.8 / -19.3 ps (fails,
   "negative slack after the tree step"). The routed rows caught the same slip in the CI-form runs of b3858ca and
   d8814bc (flow_hold_fast -18.0 and -14.9 ps on the patched copy); CI no longer runs that routed check.
+- Tried and not kept: the simulators at niceness 10 in CI (below bench flow, the rows' longest chain), in CI's form
+  on a clean clone of 5ef8541 (started 19:43 UTC 2026-12-20). The flow ended 46 minutes in (49 at one priority):
+  detailed routing's first pass took 8 minutes against 12, the later passes as long as before (9.2 and 5.8). But
+  the simulators had only what the flow left, about a core and a half during detailed routing: the lanes' segments
+  ran at about a fifth of a core for half an hour, bench rx_trim at every corner, tx_trim at tt and bench model at
+  tt passed their time-outs (20, 20 and 30 minutes, counted from each bench's start), and the spec check ended in
+  3,108 s with 25 of 33 items (ERROR). Fix: one priority again; the benches' time-outs doubled (the slower
+  machine above). The rows' CPU (about 7,850 CPU-s of simulators and 10,600 of the flow run alone) over 8 cores is
+  38 minutes, and the flow's chain alone about 34: no order of the same work ends the rows before about 38.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
