@@ -253,9 +253,8 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
   `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
 - The logic's layout: `flow/` (config.mk, the SDC and two hooks of the kit's stock OpenROAD flow for asap7),
   `scripts/flow.sh` (the stock Makefile with that configuration, routed to its end), bench `flow` (`benches/flow.py`,
-  its figures read from the flow's own final reports by `halswing/flowreport.py`), the flow's tree check
-  (`python3 benches/flow.py tree`: the same flow to the end of its clock tree step, which judges the layout fault),
-  `make flow`, `make layout-png` (`scripts/layout_png.py`, KLayout through $PYTHON_EXE); docs/notes-flow.md.
+  its figures read from the flow's own final reports by `halswing/flowreport.py`), `make flow`, `make layout-png`
+  (`scripts/layout_png.py`, KLayout through $PYTHON_EXE); docs/notes-flow.md.
 - Bench `starts` (`halswing/starts.py`, `make starts`): every operating point that a bench starts from, at each
   corner's process at both ends of the supply and of 0 to 100 C, with wire loads as estimated and doubled
   (docs/notes-starts.md). No row reads it.

@@ -559,13 +559,16 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   with room for such a machine (bench flow 100 minutes, bench lane 80); .ci/run prints the machine's cores, load
   and steal time at its start, and the steal time at its end.
 - The fault phase routed the logic a second time (the layout fault flow_hold_margin_sign through bench flow on the
-  patched copy, 34 minutes at 8 threads), after the rows' own routed flow. Fix: the layout fault is judged by the
-  flow's tree check (`python3 benches/flow.py tree`, a [[fault]] command): the same flow to the end of its clock
-  tree step, whose repair is where the slip acts, and that step's timing reports (flow/post_cts.tcl). Scratch, the
-  flow files of b8f83aa on a clean worktree and on the patched one side by side, 2 threads each: 491 s wall; clean hold
-  slack +30.5 ps slow / +20.0 ps fast and setup +31.6 / +106.9 ps (passes), patched hold -19.8 / -19.3 ps (fails,
-  "negative slack after the tree step"). The routed rows caught the same slip in the CI-form runs of b3858ca and
-  d8814bc (flow_hold_fast -18.0 and -14.9 ps on the patched copy); CI no longer runs that routed check.
+  patched copy, 34 minutes at 8 threads), after the rows' own routed flow. Tried first: that fault judged by an own
+  test, the flow's tree check (the flow to the end of its clock tree step, whose repair is where the slip acts, and
+  that step's timing reports). Scratch, 2 threads each, a clean worktree and a patched one side by side: 491 s wall
+  each; clean hold slack +30.5 ps slow / +20.0 ps fast (passes), patched -19.8 / -19.3 ps (fails). But signoff runs
+  a fault's own test on a clean copy first and then on the patched one (in a --only faults run, 11 minutes and then
+  8), so it saved little, and the layout fault is to be caught by a flow row; not kept. Fix: the layout fault that
+  CI runs is flow_route_end_iter, a debugging setting left in flow/config.mk (detailed routing's end iteration 1
+  for 64), caught by flow_route: its flow stops routing after the first pass (about 20 minutes in all by the step
+  times above, against 34). flow_hold_margin_sign stays, with release = true (make release): CI's form of b3858ca
+  and of d8814bc caught it (flow_hold_fast -18.0 and -14.9 ps on the patched copy).
 - Tried and not kept: the simulators at niceness 10 in CI (below bench flow, the rows' longest chain), in CI's form
   on a clean clone of 5ef8541 (started 19:43 UTC 2026-12-20). The flow ended 46 minutes in (49 at one priority):
   detailed routing's first pass took 8 minutes against 12, the later passes as long as before (9.2 and 5.8). But

@@ -120,11 +120,10 @@ longer moved the worst slack.
   of 0.45 (from the floorplan on) took 2,183 hold buffers at the tree step (1,714 at 50 %) and left 5,602
   violations after detailed routing's first pass in 49.9 CPU-minutes, against 6,307 in 52.4 at 50 %: about 5 %,
   not kept, and that run was stopped there.
-- The flow's tree check (`python3 benches/flow.py tree`, the layout fault's own test): the flow to the end of its
-  clock tree step in build/flow-tree, its repair's reports at each corner (flow/post_cts.tcl, 4_cts_*). Scratch, the
-  flow files of b8f83aa on a clean worktree and on one with the layout fault's patch, side by side at 2 threads: 491 s
-  wall and about 560 CPU-s each; clean: setup +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast;
-  patched: hold -19.8 ps slow, -19.3 ps fast, so the check fails there.
+- Scratch, a tree check (tried for the layout fault, not kept: docs/failures.md, "CI time"): the flow to the end of
+  its clock tree step with that step's timing reports at each corner, on a clean worktree and on one with
+  flow_hold_margin_sign's patch, side by side at 2 threads: 491 s wall and about 560 CPU-s each; clean: setup
+  +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast; patched: hold -19.8 ps slow, -19.3 ps fast.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
@@ -136,8 +135,9 @@ scratch run of the window walk above, at 4 threads beside another flow: synthesi
 2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. Up to d8814bc CI ran the whole flow
 twice (the rows, then the layout fault on a patched copy), so the flow alone was more than the 30 minutes CI aims
 at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
-ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. From b8f83aa on, the layout
-fault runs the flow only to the end of its tree step (the tree check above, about 8 minutes).
+ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. Now the layout fault that CI
+runs (flow_route_end_iter) stops detailed routing after its first pass, and the whole second flow
+(flow_hold_margin_sign) runs with --release only.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
