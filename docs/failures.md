@@ -566,8 +566,10 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   a fault's own test on a clean copy first and then on the patched one (in a --only faults run, 11 minutes and then
   8), so it saved little, and the layout fault is to be caught by a flow row; not kept. Fix: the layout fault that
   CI runs is flow_route_end_iter, a debugging setting left in flow/config.mk (detailed routing's end iteration 1
-  for 64), caught by flow_route: its flow stops routing after the first pass (about 20 minutes in all by the step
-  times above, against 34). flow_hold_margin_sign stays, with release = true (make release): CI's form of b3858ca
+  for 64), caught by flow_route: its flow stops detailed routing after iterations 0 and 1 (about 27 minutes in all
+  at 8 threads by the step times of the whole flow's run in the fault phase of CI's form of d8814bc, against 34).
+  Scratch, the patched flow from that run's tree-step database at 2 threads: 1,100 violations left, bench flow's
+  reading route_violations = 1100 (its slacks +42.0 / +116.9 ps setup, +30.7 / +16.3 ps hold). flow_hold_margin_sign stays, with release = true (make release): CI's form of b3858ca
   and of d8814bc caught it (flow_hold_fast -18.0 and -14.9 ps on the patched copy).
 - Tried and not kept: the simulators at niceness 10 in CI (below bench flow, the rows' longest chain), in CI's form
   on a clean clone of 5ef8541 (started 19:43 UTC 2026-12-20). The flow ended 46 minutes in (49 at one priority):

@@ -125,6 +125,12 @@ longer moved the worst slack.
   flow_hold_margin_sign's patch, side by side at 2 threads: 491 s wall and about 560 CPU-s each; clean: setup
   +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast; patched: hold -19.8 ps slow, -19.3 ps fast.
 
+- Scratch, the layout fault flow_route_end_iter (-droute_end_iter 1) from the tree-step database of CI's form of
+  d8814bc, 2 threads beside a CI-form run: detailed routing ran iterations 0 and 1 (6,307 and 1,100 violations
+  after them) in 48.9 minutes and 5,635 CPU-s, and the flow ran to its end; bench flow's reading of that folder:
+  route_violations = 1100, setup slack +0.0420 ns slow, +0.1169 ns fast, hold slack +0.0307 ns slow, +0.0163 ns
+  fast. So flow_route fails there and the fault is caught.
+
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
@@ -136,7 +142,7 @@ scratch run of the window walk above, at 4 threads beside another flow: synthesi
 twice (the rows, then the layout fault on a patched copy), so the flow alone was more than the 30 minutes CI aims
 at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
 ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. Now the layout fault that CI
-runs (flow_route_end_iter) stops detailed routing after its first pass, and the whole second flow
+runs (flow_route_end_iter) stops detailed routing after two of its five passes, and the whole second flow
 (flow_hold_margin_sign) runs with --release only.
 
 ## Not run
