@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -120,7 +120,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -169,7 +169,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -193,7 +193,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC):
+(the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -258,23 +258,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of d8814bc (shared/ beside it, an empty HOME, 8 cores), started 2026-12-20 15:00 UTC).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
 
 ![the logic's layout](layout.png)
 
@@ -320,6 +320,7 @@ Verdict of the run: SIGNOFF OPEN.
 | spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
 | rebuilt | note | - | no [[rebuilt]] view is listed | - |
 | goals | note | - | no [[goal]] has a bound | - |
+| faults | note | - | 1 faults are planted only at a release | - |
 
 Benches that a row reads and that left no folder in this run (not run): none. Not run by the sign-off at all: the block benches (`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets.
 

@@ -580,6 +580,16 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   3,108 s with 25 of 33 items (ERROR). Fix: one priority again; the benches' time-outs doubled (the slower
   machine above). The rows' CPU (about 7,850 CPU-s of simulators and 10,600 of the flow run alone) over 8 cores is
   38 minutes, and the flow's chain alone about 34: no order of the same work ends the rows before about 38.
+- The CI form of .ci/run on a clean clone of af24850 (the layout fault flow_route_end_iter, the doubled time-outs;
+  started 21:02 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults that CI runs caught) in 5,854 s, the spec
+  phase 4,082 s, the fault phase 1,712 s (the layout fault's flow 1,706 s at 8 threads, 1,100 violations left).
+  Not a clean time: a detailed route at 8 threads, left running out of /var/tmp by a sign-off run stopped here
+  before (its fault copy), ran beside it for its first 36 minutes, and a scratch flow at 2 threads for its first
+  44; bench rx_trim took 34 minutes there (its wait for the pool's slots), which the old 20-minute time-out would
+  have failed. Every row's figure equals the d8814bc run's. Estimate for the run alone (not measured): the spec
+  phase as d8814bc's, 2,941 s, and this fault phase, about 4,700 s (78 minutes) in all. Not fixed: over the 30
+  minutes CI aims at; the rows alone (about 38 minutes of CPU over 8 cores, the flow's chain 34) and the layout
+  fault's flow (28 minutes) are each near it; a much smaller logic would be needed.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

@@ -125,6 +125,10 @@ longer moved the worst slack.
   flow_hold_margin_sign's patch, side by side at 2 threads: 491 s wall and about 560 CPU-s each; clean: setup
   +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast; patched: hold -19.8 ps slow, -19.3 ps fast.
 
+- The CI form of .ci/run on a clean clone of af24850 (started 21:02 UTC 2026-12-20; the datasheet's and the
+  README's run): bench flow's figures as in the d8814bc run (setup +0.0430 / +0.1176 ns, hold +0.0301 / +0.0149
+  ns, 0 violations; a stray 8-thread detailed route of an earlier, stopped run beside it for 36 minutes). Its layout
+  fault flow_route_end_iter: 1,706 s wall at 8 threads, 1,100 route violations: caught.
 - Scratch, the layout fault flow_route_end_iter (-droute_end_iter 1) from the tree-step database of CI's form of
   d8814bc, 2 threads beside a CI-form run: detailed routing ran iterations 0 and 1 (6,307 and 1,100 violations
   after them) in 48.9 minutes and 5,635 CPU-s, and the flow ran to its end; bench flow's reading of that folder:
