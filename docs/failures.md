@@ -584,7 +584,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   started 21:02 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults that CI runs caught) in 5,854 s, the spec
   phase 4,082 s, the fault phase 1,712 s (the layout fault's flow 1,706 s at 8 threads, 1,100 violations left).
   Not a clean time: a detailed route at 8 threads, left running out of /var/tmp by a sign-off run stopped here
-  before (its fault copy), ran beside it for its first 36 minutes, and a scratch flow at 2 threads for its first
+  before (in one of its copies there), ran beside it for its first 36 minutes, and a scratch flow at 2 threads for its first
   44; bench rx_trim took 34 minutes there (its wait for the pool's slots), which the old 20-minute time-out would
   have failed. Every row's figure equals the d8814bc run's. Estimate for the run alone (not measured): the spec
   phase as d8814bc's, 2,941 s, and this fault phase, about 4,700 s (78 minutes) in all. Not fixed: over the 30
