@@ -562,15 +562,16 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   patched copy, 34 minutes at 8 threads), after the rows' own routed flow. Tried first: that fault judged by an own
   test, the flow's tree check (the flow to the end of its clock tree step, whose repair is where the slip acts, and
   that step's timing reports). Scratch, 2 threads each, a clean worktree and a patched one side by side: 491 s wall
-  each; clean hold slack +30.5 ps slow / +20.0 ps fast (passes), patched -19.8 / -19.3 ps (fails). But signoff runs
-  a fault's own test on a clean copy first and then on the patched one (in a --only faults run, 11 minutes and then
-  8), so it saved little, and the layout fault is to be caught by a flow row; not kept. Fix: the layout fault that
-  CI runs is flow_route_end_iter, a debugging setting left in flow/config.mk (detailed routing's end iteration 1
-  for 64), caught by flow_route: its flow stops detailed routing after iterations 0 and 1 (about 27 minutes in all
-  at 8 threads by the step times of the whole flow's run in the fault phase of CI's form of d8814bc, against 34).
-  Scratch, the patched flow from that run's tree-step database at 2 threads: 1,100 violations left, bench flow's
-  reading route_violations = 1100 (its slacks +42.0 / +116.9 ps setup, +30.7 / +16.3 ps hold). flow_hold_margin_sign stays, with release = true (make release): CI's form of b3858ca
-  and of d8814bc caught it (flow_hold_fast -18.0 and -14.9 ps on the patched copy).
+  each; clean hold slack +30.5 ps slow / +20.0 ps fast (passes), patched -19.8 / -19.3 ps (fails). But signoff runs a
+  fault's own test on a clean copy first and then on the patched one (in a --only faults run, 11 minutes and then 8),
+  so it saved little, and the layout fault is to be caught by a flow row; not kept. Fix: the layout fault that CI runs
+  is flow_route_end_iter, a debugging setting left in flow/config.mk (detailed routing's end iteration 1 for 64),
+  caught by flow_route: its flow stops detailed routing after iterations 0 and 1 (about 27 minutes in all at 8 threads
+  by the step times of the whole flow's run in the fault phase of CI's form of d8814bc, against 34). Scratch, the
+  patched flow from that run's tree-step database at 2 threads: 1,100 violations left, bench flow's reading
+  route_violations = 1100 (its slacks +42.0 / +116.9 ps setup, +30.7 / +16.3 ps hold). flow_hold_margin_sign stays,
+  with release = true (make release): CI's form of b3858ca and of d8814bc caught it (flow_hold_fast -18.0 and -14.9 ps
+  on the patched copy).
 - Tried and not kept: the simulators at niceness 10 in CI (below bench flow, the rows' longest chain), in CI's form
   on a clean clone of 5ef8541 (started 19:43 UTC 2026-12-20). The flow ended 46 minutes in (49 at one priority):
   detailed routing's first pass took 8 minutes against 12, the later passes as long as before (9.2 and 5.8). But
@@ -581,15 +582,15 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   machine above). The rows' CPU (about 7,850 CPU-s of simulators and 10,600 of the flow run alone) over 8 cores is
   38 minutes, and the flow's chain alone about 34: no order of the same work ends the rows before about 38.
 - The CI form of .ci/run on a clean clone of af24850 (the layout fault flow_route_end_iter, the doubled time-outs;
-  started 21:02 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults that CI runs caught) in 5,854 s, the spec
-  phase 4,082 s, the fault phase 1,712 s (the layout fault's flow 1,706 s at 8 threads, 1,100 violations left).
-  Not a clean time: a detailed route at 8 threads, left running out of /var/tmp by a sign-off run stopped here
-  before (in one of its copies there), ran beside it for its first 36 minutes, and a scratch flow at 2 threads for its first
-  44; bench rx_trim took 34 minutes there (its wait for the pool's slots), which the old 20-minute time-out would
-  have failed. Every row's figure equals the d8814bc run's. Estimate for the run alone (not measured): the spec
-  phase as d8814bc's, 2,941 s, and this fault phase, about 4,700 s (78 minutes) in all. Not fixed: over the 30
-  minutes CI aims at; the rows alone (about 38 minutes of CPU over 8 cores, the flow's chain 34) and the layout
-  fault's flow (28 minutes) are each near it; a much smaller logic would be needed.
+  started 21:02 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults that CI runs caught) in 5,854 s, the spec phase
+  4,082 s, the fault phase 1,712 s (the layout fault's flow 1,706 s at 8 threads, 1,100 violations left). Not a clean
+  time: a detailed route at 8 threads, left running out of /var/tmp by a sign-off run stopped here before (in one of
+  its copies there), ran beside it for its first 36 minutes, and a scratch flow at 2 threads for its first 44; bench
+  rx_trim took 34 minutes there (its wait for the pool's slots), which the old 20-minute time-out would have failed.
+  Every row's figure equals the d8814bc run's. Estimate for the run alone (not measured): the spec phase as d8814bc's,
+  2,941 s, and this fault phase, about 4,700 s (78 minutes) in all. Not fixed: over the 30 minutes CI aims at; the
+  rows alone (about 38 minutes of CPU over 8 cores, the flow's chain 34) and the layout fault's flow (28 minutes) are
+  each near it; a much smaller logic would be needed.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
