@@ -554,10 +554,12 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   day (the build 104 s against 67; bench lane at tt and with doubled wires still running at their 60 minutes against
   25 and 26; rx_trim past its 20 minutes; bench flow past its 75 against 49), so 28 of the spec check's 33 items
   had no value and the fault phase was cut off. Cause of the slowness: not found in the project (the same commands
-  and the same machine); the machine's cumulative steal time read afterwards was about 6 % of its processor time
-  since boot, which a slow host shows. Fixes: CI's length cut so that it has room (below); the benches' time-outs
-  with room for such a machine (bench flow 100 minutes, bench lane 80); .ci/run prints the machine's cores, load
-  and steal time at its start, and the steal time at its end.
+  and the same machine). The machine's cumulative steal time read afterwards was about 6 % of its processor time
+  since boot; and a process that a stopped sign-off run left running out of /var/tmp was seen beside a later run
+  here (below): either can slow a run so, neither is shown for that one. Fixes: the layout fault's second routed
+  flow out of CI (below); the benches' time-outs with room for such a machine (bench flow 100 minutes, bench lane
+  80, logic, tx_trim and rx_trim 40, model 60); .ci/run prints the machine's cores, load and steal time at its
+  start, and the steal time at its end.
 - The fault phase routed the logic a second time (the layout fault flow_hold_margin_sign through bench flow on the
   patched copy, 34 minutes at 8 threads), after the rows' own routed flow. Tried first: that fault judged by an own
   test, the flow's tree check (the flow to the end of its clock tree step, whose repair is where the slip acts, and

@@ -124,7 +124,6 @@ longer moved the worst slack.
   its clock tree step with that step's timing reports at each corner, on a clean worktree and on one with
   flow_hold_margin_sign's patch, side by side at 2 threads: 491 s wall and about 560 CPU-s each; clean: setup
   +31.6 ps slow, +106.9 ps fast, hold +30.5 ps slow, +20.0 ps fast; patched: hold -19.8 ps slow, -19.3 ps fast.
-
 - The CI form of .ci/run on a clean clone of af24850 (started 21:02 UTC 2026-12-20; the datasheet's and the
   README's run): bench flow's figures as in the d8814bc run (setup +0.0430 / +0.1176 ns, hold +0.0301 / +0.0149
   ns, 0 violations; a stray 8-thread detailed route of an earlier, stopped run beside it for 36 minutes). Its layout
