@@ -13,6 +13,35 @@ variables: `flow/post_cts.tcl` (POST_CTS_TCL: the SDC read again once the tree i
 legalisation), `flow/corner_reports.tcl` (POST_FINAL_REPORT_TCL: one timing report a corner and a check at the end
 of the final step) and the SDC, `flow/halswing_top.sdc`. Outputs stay in build/ and are never committed.
 
+## Stages taken over from an earlier run (bench flow)
+The stock Makefile runs seven stages in order (synth, floorplan, place, cts, grt, route, final), each from the
+results of the one before, and each stage's scripts erase, before they run, every variable that the flow's own
+list (its variables.yaml, read by its scripts/non_stage_variables.py) places in other stages only. So a stage's
+results follow from the stage before, the variables left to it, the files they name, the flow's scripts and tools,
+and the thread count. `halswing/flowstages.py` hashes these into a key a stage, chained on the key before:
+
+- the variables as the flow resolves them (`make vars`, its vars.sh), less the ones the flow erases in that stage
+  (non_stage_variables.py, run through OpenROAD as the stages run it), the project's root and the work folder
+  written as $ROOT and $WORK;
+- the project's files that those values name, by content (the RTL, the SDC, the two hooks); the configuration file
+  itself by its path only, since its settings are the variables; files outside the project (the platform's Liberty
+  and LEF) by path, size and time;
+- the flow's scripts and platform settings by content, the versions of OpenROAD and Yosys, FLOW_THREADS.
+
+After each run bench flow stores every finished stage's files under its key in build/flow-stages (a stage is
+finished when what the next stage reads is there); before a run it puts back the stages from synth on whose keys
+are unchanged, stamped in stage order and newer than every project file, so that the stock Makefile finds them up
+to date and starts at the first stage whose inputs changed. A file that no stage's patterns hold is never put back:
+the stage that needs it then runs again, which costs time, never a wrong result. The bench prints which stages it
+took over and marks their steps' times as the earlier run's.
+
+A clean clone has no build/flow-stages, so the rows' run in CI runs every stage. A fault's copy holds the project's
+build/, and with it the stages of the rows' run: the layout fault's patch changes only DETAILED_ROUTE_ARGS, which
+the flow erases in every stage but route, so its run starts at detailed routing. The hold-margin slip changes
+HOLD_SLACK_MARGIN, which the floorplan's repair reads too, so its run starts at the floorplan. Keys in a scratch
+check on this tree (the clean tree, a copy with each patch, each in another folder): synth to grt equal for the
+route fault, synth alone for the hold slip, every key equal between two copies of the clean tree.
+
 ## Settings and why
 
 | setting | value | why |
