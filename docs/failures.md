@@ -593,6 +593,24 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   2,941 s, and this fault phase, about 4,700 s (78 minutes) in all. Not fixed: over the 30 minutes CI aims at; the
   rows alone (about 38 minutes of CPU over 8 cores, the flow's chain 34) and the layout fault's flow (28 minutes) are
   each near it; a much smaller logic would be needed.
+- The layout fault's flow ran every stage again on the patched copy (synthesis to global routing, about 38 minutes
+  of the rows' 68 in the af24850 run above), though its patch changes only an argument of detailed routing. Fix:
+  bench flow takes over the stages of an earlier run whose inputs are unchanged (halswing/flowstages.py: a key a
+  stage from the variables that the flow leaves to it, the files they name, its scripts and tools and the thread
+  count; docs/notes-flow.md, "Stages taken over"), and the fault's copy holds the rows' build/ with their stages.
+  Scratch, bench flow on a patched copy with the stages of the af24850 run put back, 8 threads beside other benches
+  (load about 12): it started at detailed routing; with -droute_end_iter 1, 1,573 s wall (iteration 1 alone 15
+  minutes there) and 1,100 violations; with -droute_end_iter 0, 1,093 s wall, 3,649 CPU-s and 6,307 violations. The
+  fault now sets 0 (its first pass only). A `signoff run --only faults` here on this tree (its build/ holding the
+  stages of the af24850 run's flow, whose inputs are this tree's, stored under this tree's keys; 8 threads beside
+  other benches): the layout fault's copy took over synthesis to global routing and was caught in 1,002 s (6,307
+  violations); the other three faults were caught too (logic 647 s, rx_trim 1,137 s, model 1,591 s, all beside one
+  another and other runs).
+- The stage keys made from a shell differed from those that bench flow made under signoff (no stage taken over on
+  the fault's copy in a --only faults run): the flow's OPENROAD_ARGS carry -threads $(NUM_CORES), and `make vars`
+  without NUM_CORES takes it from nproc, which OMP_NUM_THREADS=1 (signoff's and CI's setting) bounds to 1. Fix: the
+  keys' `make vars` gets the NUM_CORES that scripts/flow.sh gives the flow; the flow's listings of its results
+  folder (RESULTS_V and the like: what a run has made so far) are left out of the keys.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
