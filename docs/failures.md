@@ -344,6 +344,28 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   of the model (the victim's window at 2.5, 2.75 and 3 ns gave 4 to 9, 7 to 9 and 4 to 4, model only). Not kept:
   the model uses the isolated edges; model_width_agree at ss stays in signoff/pending, and the clock sweep's
   dependence on the first data sweep's codes is open.
+- A second try, the same fitted responses on this tree with a check added to the model (commit e6f1802, not on
+  this line of commits): the 8 bits wrong at ff above came from four extra ck pulses of 3.7 to 19.6 ps, where the
+  guard lines' crosstalk brought the clock's bump back over its threshold at receiver code 3 for a moment (read from
+  that lane's waveforms); the model's clock_high_times showed such a pulse (25.7 ps), but its bit-true path took one
+  ck and one ckb edge a period. The check: a clock whose crosstalk gives ck or ckb a pulse too many or too few in a
+  period, at its threshold moved by the receiver's noise at 1e-12 either way, is no clock. Bench lane (`signoff sim`,
+  transistors, with the model against them) on that tree: model_width_agree 4.37 / 17.16 / 1.10 % at tt / ss / ff
+  (met at ss), 0 of 383 bits wrong at all six places; but the logic's training on that model ended without trained
+  codes at ff and at ss with doubled wires (tx fail bit 16: no clock transmitter code), so training_time and the
+  trained codes fail there. Cause (the training's trace, and a replay of the clock sweep in Python on the model):
+  at ff the first data sweep ends with windows of one or two codes on every bit of group 0 and keeps code 6 of the
+  windows 6 to 7, where the model's statistical eye reads 1e-3 to 4e-2, which that sweep's short check passed; the
+  clock sweep then saw error words at every clock code that gives a regular clock. Not kept.
+- A third try, on that tree: the clock sweep judging each clock code only on the bits whose first-sweep window is
+  three codes or wider (every bit that passed, in a group with none such), since the middle of such a window has a
+  passing code either side (commit 428e4a7, not on this line of commits). The logic's training on the fitted model,
+  on the block parameters of those lane runs (scratch, model only): trained at tt, ss and with doubled wires at tt
+  and ff, but at ff and at ss with doubled wires group 0 still trained no clock: every bit of group 0 had a window of
+  one or two codes there (at ff line 0 7 to 7, line 1 6 to 7, ...; error words 1, 1 to 6 and 2 at clock codes 5 to
+  8), so the rule fell back to all bits. Not kept. What the analysis leaves: a clock sweep that does not need the
+  group's bits error-free at one data code each (for example the clock code with the fewest error words over the
+  group, or the data swept at each clock code), not built; model_width_agree at ss stays in signoff/pending.
 
 ## Block benches (benches/blocks)
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
