@@ -365,7 +365,9 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   one or two codes there (at ff line 0 7 to 7, line 1 6 to 7, ...; error words 1, 1 to 6 and 2 at clock codes 5 to
   8), so the rule fell back to all bits. Not kept. What the analysis leaves: a clock sweep that does not need the
   group's bits error-free at one data code each (for example the clock code with the fewest error words over the
-  group, or the data swept at each clock code), not built; model_width_agree at ss stays in signoff/pending.
+  group, the data swept at each clock code, or the data receivers centred at the first sweep's codes before the
+  clock sweep, so that a two-code window's kept code reads clean), not built; model_width_agree at ss stays in
+  signoff/pending.
 
 ## Block benches (benches/blocks)
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
