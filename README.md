@@ -18,7 +18,7 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,19 +62,19 @@ Run: the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an e
 
 ### The run
 The table above, and every figure in this section, come from one run: `.ci/run` in CI's form on a clean clone of
-commit af24850 with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-20 at
-21:02 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder; every row's figure is
-the same as in that form's run of d8814bc). Its last line was `SIGNOFF OPEN`:
-the spec check met 31 of its 33 items in 4,082 s (the two still missed are on signoff/pending, below), and the four
-faults that CI runs were caught (faults 4 of 4, 1,712 s); CI took 5,854 s in all. That time is longer than the
-run's own work: for its first 36 minutes a stray detailed route of an earlier, stopped run (8 threads) and for its
-first 44 a scratch flow (2 threads) shared the machine with it. The run of d8814bc, alone on the machine, took
-2,941 s for the same spec check; with this run's fault phase that is about 4,700 s (78 minutes), still over the 30
-minutes CI aims at (docs/failures.md, "CI time"). The layout fault that CI runs (flow_route_end_iter: detailed
-routing's end iteration left at 1) ran the flow again on a patched copy, 1,706 s at 8 threads with two of the five
-routing passes: 1,100 violations, so flow_route fails there; the hold-margin slip (flow_hold_margin_sign), which
-routes the whole flow a second time, runs with `--release` only. The logic's training on the model, with its clock
-centring step (docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt / ss / ff.
+commit 36111f6 with shared/ beside it and an empty HOME, on this project's 8-core machine with no other run beside
+it, started on 2026-12-21 at 01:54 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's
+folder; every row's figure is the same as in that form's runs of af24850 and d8814bc). Its last line was
+`SIGNOFF OPEN`: the spec check met 31 of its 33 items in 3,334 s (the two still missed are on signoff/pending,
+below), and the four faults that CI runs were caught (faults 4 of 4, 844 s); CI took 4,257 s (71 minutes) in all,
+against the 30 minutes it aims at (docs/failures.md, "CI time"). The spec check lasts as long as bench flow (3,333 s
+wall, 13,978 CPU-s at 8 threads beside the simulators, which had all ended about 35 minutes into it). Bench lane and
+bench model at one corner run the block simulations once between them (halswing/blocks.py, shared_block_params).
+The layout fault that CI runs (flow_route_end_iter: detailed routing's end iteration left at 0) took over the rows'
+flow up to global routing from build/ (docs/notes-flow.md, "Stages taken over") and routed its first pass only: 837 s,
+6,307 violations, so flow_route fails there; the hold-margin slip (flow_hold_margin_sign), which routes the flow again
+from its floorplan, runs with `--release` only. The logic's training on the model, with its clock centring step
+(docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt / ss / ff.
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png):
 worst setup slack +43.0 ps at the slow corner and +117.6 ps at the fast, worst hold slack +30.1 ps and +14.9 ps, 0

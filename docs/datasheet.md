@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -120,7 +120,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -169,7 +169,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -193,7 +193,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC):
+(the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -258,23 +258,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of af24850 (shared/ beside it, an empty HOME, 8 cores, a stray flow and a scratch flow beside it for its first 36 and 44 minutes), started 2026-12-20 21:02 UTC).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
 
 ![the logic's layout](layout.png)
 
@@ -290,7 +290,7 @@ Verdict of the run: SIGNOFF OPEN.
 | liberty | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | arcs | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | reference | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
-| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Tried now: the victim's and the neighbours' responses fitted in context by least squares (a PRBS7 line copy with runs, the victim over 3 ns): 17.2 % at ss, met, but the logic trained on that model kept clock 16 at tx 8 / rx 3 at ff, where the lane had 8 of 383 bits wrong, so it is not kept (Design failures, The model against the transistor lane). Analysis: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling; the fitted responses hold them, but the clock's transmitter sweep, which judges each clock code with the data at the first data sweep's codes, moves with small changes of the model at ff. Next: the clock sweep made independent of the first data sweep's codes, then the fitted responses |
+| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, or the data swept at each clock code) is not built. Not shown out of reach. |
 | spec | fail | eye_width_wire2x | 0.449717 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44972 to 0.91194, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass |
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 6 more: simulated from the SPICE netlist, with no layout extracted | - |
@@ -326,7 +326,7 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Tried now: the victim's and the neighbours' responses fitted in context by least squares (a PRBS7 line copy with runs, the victim over 3 ns): 17.2 % at ss, met, but the logic trained on that model kept clock 16 at tx 8 / rx 3 at ff, where the lane had 8 of 383 bits wrong, so it is not kept (Design failures, The model against the transistor lane). Analysis: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling; the fitted responses hold them, but the clock's transmitter sweep, which judges each clock code with the data at the first data sweep's codes, moves with small changes of the model at ff. Next: the clock sweep made independent of the first data sweep's codes, then the fitted responses
+- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach.
 - `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):

@@ -630,6 +630,17 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   other benches): the layout fault's copy took over synthesis to global routing and was caught in 1,002 s (6,307
   violations); the other three faults were caught too (logic 647 s, rx_trim 1,137 s, model 1,591 s, all beside one
   another and other runs).
+- The CI form of .ci/run on a clean clone of 36111f6 (the stages taken over, the layout fault at end iteration 0, the
+  block simulations once for bench lane and bench model at a corner; started 01:54 UTC 2026-12-21, no other run
+  beside it): green (SIGNOFF OPEN, the four faults caught) in 4,257 s: the build 78 s, the spec phase 3,334 s (bench
+  flow 3,333 s wall and 13,978 CPU-s, every simulator ended about 35 minutes into it), the fault phase 844 s (the
+  layout fault's flow 837 s from detailed routing, 6,307 violations; logic 487 s, model 639 s, rx_trim 292 s), the
+  tests beside the sign-off (440 passed). Every row's figure equals the af24850 run's. Not fixed: 71 minutes against
+  the 30 CI aims at. The spec phase is the flow's chain: 21 minutes to the end of global routing beside the
+  simulators, then detailed routing (31.6 minutes and 11,204 CPU-s at 8 threads: its first pass left 6,307
+  violations, four more passes none), alone on the machine for its last 18 minutes; the rows' CPU (about 14,000 CPU-s
+  of the flow and 8,700 of the benches' simulators and scripts, by their printed CPU figures) over 8 cores is about
+  47 minutes. Less than that needs a smaller logic or a detailed route that starts with far fewer violations.
 - The stage keys made from a shell differed from those that bench flow made under signoff (no stage taken over on
   the fault's copy in a --only faults run): the flow's OPENROAD_ARGS carry -threads $(NUM_CORES), and `make vars`
   without NUM_CORES takes it from nproc, which OMP_NUM_THREADS=1 (signoff's and CI's setting) bounds to 1. Fix: the

@@ -163,6 +163,15 @@ longer moved the worst slack.
   route_violations = 1100, setup slack +0.0420 ns slow, +0.1169 ns fast, hold slack +0.0307 ns slow, +0.0163 ns
   fast. So flow_route fails there and the fault is caught.
 
+- The CI form of .ci/run on a clean clone of 36111f6 (started 01:54 UTC 2026-12-21, no other run beside it; the
+  datasheet's and the README's run): bench flow with no stage taken over (a clean clone), 3,333 s wall and 13,978
+  CPU-s at 8 threads beside the simulators; global routing ended 21 minutes in; detailed routing 31.6 minutes and
+  11,204 CPU-s (6,307 violations after its first pass, 1,100 after its second, none after its sixth); figures as in
+  the d8814bc run (setup +0.0430 / +0.1176 ns, hold +0.0301 / +0.0149 ns, 0 violations). Its layout fault
+  flow_route_end_iter (end iteration 0): synthesis to global routing taken over from the rows' stages in the copy's
+  build/, detailed routing's first pass and the final step 837 s wall and 3,581 CPU-s beside the other faults, 6,307
+  violations: caught.
+
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
@@ -174,8 +183,9 @@ scratch run of the window walk above, at 4 threads beside another flow: synthesi
 twice (the rows, then the layout fault on a patched copy), so the flow alone was more than the 30 minutes CI aims
 at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
 ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. Now the layout fault that CI
-runs (flow_route_end_iter) stops detailed routing after two of its five passes, and the whole second flow
-(flow_hold_margin_sign) runs with --release only.
+runs (flow_route_end_iter) takes over the rows' stages up to global routing and stops detailed routing after its
+first pass (837 s in the CI-form run of 36111f6), and the second flow from the floorplan (flow_hold_margin_sign)
+runs with --release only.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
