@@ -449,6 +449,16 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   Causes: the clock's crossings spread 18 ps peak to peak at ck (ck high 113 to 142 ps), and the data receiver's
   trained code 5 sits low in the bump's eye (0.653 UI at its threshold, 0.756 at code 7's), so the flop input's eye
   is 0.459 UI (0.636 at code 7). Open: the data code is the training's; the spread's cause was not traced.
+- Still out of balance in the CI-form run of 36111f6 (bench lane at the trained codes, transistors; ck high mean,
+  then the ck flop's and the ckb flop's margins after / before, ps): tt 115.1, 57.5 / 50.4, 48.4 / 60.0; ss 111.1,
+  46.9 / 37.1, 34.8 / 52.5; ss with doubled wires 126.2, 22.8 / 30.2, 21.1 / 35.2 (ff and tt, ff with doubled wires
+  within 125 +- 10 ps and 10 ps of balance). Read from that run's training records: the clock centring's window
+  started at receiver code 0 at all six places (tt 0 to 10, ss 0 to 8, ff 0 to 12, doubled wires 0 to 11, 0 to 4,
+  0 to 12, group 0), so the codes at the low end still passed and the window's middle lies above the middle of the
+  codes that would pass: at tt and ss the kept threshold is high on the clock line, ck's high time short, and the
+  ckb flop, which samples on ck's fall, early in its eye by 6 to 9 ps. Open: the clock receiver's codes reach no
+  failing code below the clock line's mean (a trim range reaching lower, or a centring that does not keep a clipped
+  window's middle), not built.
 - The first scratch decks stopped at once ("Unable to find definition of model nmos_rvt"): run outside signoff,
   ngspice had not loaded the kit's BSIM-CMG OSDI model. Fix: a .spiceinit with the osdi line (as scripts/ngspice.sh
   writes it) through SPICE_USERINIT_DIR.
