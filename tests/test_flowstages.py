@@ -158,12 +158,18 @@ def test_store_then_take_over_puts_back_the_unchanged_stages_in_order(tmp_path):
     assert min(stamps) > newest and max(stamps) <= time.time() and max(stamps) >= before - 2
 
 
-def test_take_over_stops_at_the_first_changed_key_and_at_a_changed_source(tmp_path):
+def a_stored_run(tmp_path, last):
+    """A tree, its work folder run through `last`, its keys and the cache that the run was stored in."""
     root, work = tree(tmp_path)
-    a_run_through(work, "final")
+    a_run_through(work, last)
     clean = keys(root, work)
     cache = tmp_path / "cache"
     fs.store(cache, work, clean)
+    return root, work, clean, cache
+
+
+def test_take_over_stops_at_the_first_changed_key_and_at_a_changed_source(tmp_path):
+    root, work, clean, cache = a_stored_run(tmp_path, "final")
     assert fs.take_over(cache, tmp_path / "f1", keys(root, work, HOLD_SLACK_MARGIN="-20")) == ["synth"]
     assert fs.take_over(cache, tmp_path / "f2", clean) == list(fs.STAGES)
     (root / "rtl" / "a.sv").write_text("module a; wire v; endmodule\n")
@@ -180,11 +186,7 @@ def test_an_unfinished_stage_is_not_stored_nor_any_after_it(tmp_path):
 
 
 def test_a_stored_stage_that_lost_a_file_is_not_taken_over(tmp_path):
-    root, work = tree(tmp_path)
-    a_run_through(work, "grt")
-    clean = keys(root, work)
-    cache = tmp_path / "cache"
-    fs.store(cache, work, clean)
+    _, _, clean, cache = a_stored_run(tmp_path, "grt")
     (cache / "place" / "files" / "results" / "3_place.sdc").unlink()
     fresh = tmp_path / "fresh"
     assert fs.take_over(cache, fresh, clean) == ["synth", "floorplan"]
