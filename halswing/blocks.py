@@ -1311,11 +1311,11 @@ def inputs_key(setup):
     """A hash of all that the block simulations read: the corner's header and the leaves' netlist (their lines less
     comments, so that each bench's title line doesn't count), the levels (spice/), the bumps, the channel, the
     kit-cell script, this package's code, and the setup's supply, corner and extra lines. Raises OSError on a missing
-    file."""
+    file (a missing channel stops the bench as lane.channel_netlist does)."""
     digest = hashlib.sha256()
     for path in (setup.header, setup.netlist):
         digest.update(_spice_text(path).encode() + b"\0")
-    files = [lane.bump_netlist(), lane.ROOT / "build" / "channel" / "channel.spice", lane.ROOT / "scripts" / "kitcells.py",
+    files = [lane.bump_netlist(), lane.channel_netlist(), lane.ROOT / "scripts" / "kitcells.py",
              *sorted((lane.ROOT / "spice").glob("*.sp")), *sorted(Path(__file__).resolve().parent.glob("*.py"))]
     for path in files:
         digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
@@ -1338,34 +1338,34 @@ def shared_block_params(setup, say=print, shared=None, simulate=None):
     folder = shared / key
     with open(shared / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if (folder / "said.txt").is_file():
+        taken = (folder / "said.txt").is_file()
+        if taken:
             for line in (folder / "said.txt").read_text().splitlines():
                 say(line)
-            params = model.Params.from_json(folder / "params.json")
-            figures = json.loads((folder / "figures.json").read_text())
-            return params, figures, True
-        said = []
+        else:
+            said = []
 
-        def record(text):
-            said.append(text)
-            say(text)
+            def record(text):
+                said.append(text)
+                say(text)
 
-        before = slots.PRIORITY
-        slots.PRIORITY = "high"
-        try:
-            params, figures = simulate(setup, say=record)
-        finally:
-            slots.PRIORITY = before
-        fresh = shared / f".{key}.{os.getpid()}"
-        fresh.mkdir()
-        params.to_json(fresh / "params.json")
-        (fresh / "figures.json").write_text(json.dumps(figures, indent=1, default=float) + "\n")
-        (fresh / "said.txt").write_text("".join(f"{line}\n" for line in said))
-        if folder.exists():
-            shutil.rmtree(folder)
-        fresh.rename(folder)
+            before = slots.PRIORITY
+            slots.PRIORITY = "high"
+            try:
+                params, figures = simulate(setup, say=record)
+            finally:
+                slots.PRIORITY = before
+            fresh = shared / f".{key}.{os.getpid()}"
+            shutil.rmtree(fresh, ignore_errors=True)
+            fresh.mkdir()
+            params.to_json(fresh / "params.json")
+            (fresh / "figures.json").write_text(json.dumps(figures, indent=1, default=float) + "\n")
+            (fresh / "said.txt").write_text("".join(f"{line}\n" for line in said))
+            if folder.exists():
+                shutil.rmtree(folder)
+            fresh.rename(folder)
         # Both ways give the stored form: the training reads params.json, the bus the returned Params.
-        return model.Params.from_json(folder / "params.json"), json.loads((folder / "figures.json").read_text()), False
+        return model.Params.from_json(folder / "params.json"), json.loads((folder / "figures.json").read_text()), taken
 
 
 def _block_params(setup, runner, vdd, t_start, side, say):
