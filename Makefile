@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts datasheet flow layout-png
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts datasheet flow flow-setup layout-png
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -35,6 +35,7 @@ help:
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
 	@echo "make starts          every bench's operating points at tt, ss, ff x vdd 0.665/0.735 x 0/100 C x wire_scale 1/2"
 	@echo "make flow            the logic through the kit's stock OpenROAD flow alone (scripts/flow.sh): build/flow"
+	@echo "make flow-setup      the flow's set-up alone: synthesis, floorplan, first global placement (build/flow-setup)"
 	@echo "make layout-png      docs/layout.png from make flow's routed GDS (KLayout, \$$PYTHON_EXE)"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
 	@echo "make release         the release check: signoff run --release $(CONFIG) (nothing may stand open)"
@@ -98,6 +99,14 @@ FLOW_GDS := $(FLOW_WORK)/results/asap7/halswing/base/6_final.gds
 
 flow:
 	FLOW_THREADS=$(FLOW_THREADS) scripts/flow.sh $(FLOW_WORK)
+
+# The flow's set-up alone: the logic through the stock steps of synthesis, the floorplan and the first global placement
+# (3_1_place_gp_skip_io), in a folder emptied first, so that the stock Makefile finds nothing of an earlier run there.
+# The layout fault that CI runs (signoff/halswing.toml) is refused by that placement.
+FLOW_SETUP_WORK := build/flow-setup
+flow-setup:
+	rm -rf $(FLOW_SETUP_WORK)
+	FLOW_THREADS=$(FLOW_THREADS) scripts/flow.sh $(FLOW_SETUP_WORK) place_gp_skip_io
 
 layout-png:
 	@test -f $(FLOW_GDS) || { echo "make layout-png: no $(FLOW_GDS); run make flow first" >&2; exit 1; }

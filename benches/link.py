@@ -165,13 +165,9 @@ def clock_figures(params, codes):
 
 
 def model_part(setup, with_bus_figures=True):
-    """Block simulations (once for bench lane and bench model at a corner: blocks.shared_block_params), params.json,
-    the training and (with_bus_figures, bench model) the bus figures; bench
+    """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
-    params, figures, taken = blocks.shared_block_params(setup, say=lambda text: print(text, flush=True))
-    if taken:
-        note("the block simulations above were taken from another bench's run of the same inputs at this corner "
-             "(halswing.blocks.shared_block_params): their lines, CPU figures among them, are that run's")
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True))
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():

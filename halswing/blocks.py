@@ -6,8 +6,6 @@ kit inverters for drive.
 Each block writes its own decks in the run folder, runs them with one thread (lane.run_ngspice: any error line in the
 log fails it; side by side as the machine's pool of slots allows, halswing.slots), and returns its figures;
 block_params() runs them all and fills a model.Params (the flop's vernier and the noise beside the level copies).
-shared_block_params() does that once for each set of inputs (inputs_key): bench lane and bench model at one corner and
-wire scale read the same simulations, so the first of them to ask simulates and the other takes its results.
 
   thresholds    op: 13 data rx_amp copies (codes 0..12) and 13 clock replicas, each with its rx_restore load and
                 its input tied to its output (the threshold is that operating point); the resistor string's vmid.
@@ -40,16 +38,10 @@ wire scale read the same simulations, so the first of them to ask simulates and 
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
 """
-import fcntl
-import hashlib
-import json
 import math
-import os
 import re
-import shutil
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -1297,75 +1289,6 @@ def block_params(setup, say=print):
         return _block_params(setup, runner, vdd, t_start, side, say)
     finally:
         side.shutdown(wait=True, cancel_futures=True)
-
-
-SHARED = lane.ROOT / "build" / "block-params"   # one folder per inputs_key: params.json, figures.json, said.txt
-
-
-def _spice_text(path):
-    """A netlist's or header's text without its comment lines ('*' first): what the simulator reads of it."""
-    return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*"))
-
-
-def inputs_key(setup):
-    """A hash of all that the block simulations read: the corner's header and the leaves' netlist (their lines less
-    comments, so that each bench's title line doesn't count), the levels (spice/), the bumps, the channel, the
-    kit-cell script, this package's code, and the setup's supply, corner and extra lines. Raises OSError on a missing
-    file (a missing channel stops the bench as lane.channel_netlist does)."""
-    digest = hashlib.sha256()
-    for path in (setup.header, setup.netlist):
-        digest.update(_spice_text(path).encode() + b"\0")
-    files = [lane.bump_netlist(), lane.channel_netlist(), lane.ROOT / "scripts" / "kitcells.py",
-             *sorted((lane.ROOT / "spice").glob("*.sp")), *sorted(Path(__file__).resolve().parent.glob("*.py"))]
-    for path in files:
-        digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
-    digest.update(f"{setup.vdd!r}\0{setup.corner}\0{setup.extra!r}".encode())
-    return digest.hexdigest()
-
-
-def shared_block_params(setup, say=print, shared=None, simulate=None):
-    """(params, figures, taken): block_params for the setup, simulated once for each inputs_key among the benches
-    on the machine. Under an exclusive lock on <shared>/<key>.lock, a run finds the key's results stored (taken =
-    True: it prints the stored lines again, the CPU figures among them being the simulating run's) or simulates
-    and stores them (taken = False). A run that waits for the lock holds no slot of the pool. While it simulates it
-    takes the pool's slots first (slots.PRIORITY high): the lane's chain waits on these results whichever bench
-    simulates. Results are written to a new folder renamed into place, so a run stopped halfway stores nothing."""
-    from . import model, slots
-    shared = Path(shared or SHARED)
-    simulate = simulate or block_params
-    key = inputs_key(setup)
-    shared.mkdir(parents=True, exist_ok=True)
-    folder = shared / key
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        taken = (folder / "said.txt").is_file()
-        if taken:
-            for line in (folder / "said.txt").read_text().splitlines():
-                say(line)
-        else:
-            said = []
-
-            def record(text):
-                said.append(text)
-                say(text)
-
-            before = slots.PRIORITY
-            slots.PRIORITY = "high"
-            try:
-                params, figures = simulate(setup, say=record)
-            finally:
-                slots.PRIORITY = before
-            fresh = shared / f".{key}.{os.getpid()}"
-            shutil.rmtree(fresh, ignore_errors=True)
-            fresh.mkdir()
-            params.to_json(fresh / "params.json")
-            (fresh / "figures.json").write_text(json.dumps(figures, indent=1, default=float) + "\n")
-            (fresh / "said.txt").write_text("".join(f"{line}\n" for line in said))
-            if folder.exists():
-                shutil.rmtree(folder)
-            fresh.rename(folder)
-        # Both ways give the stored form: the training reads params.json, the bus the returned Params.
-        return model.Params.from_json(folder / "params.json"), json.loads((folder / "figures.json").read_text()), taken
 
 
 def _block_params(setup, runner, vdd, t_start, side, say):
