@@ -36,7 +36,7 @@ help:
 	@echo "make starts          every bench's operating points at tt, ss, ff x vdd 0.665/0.735 x 0/100 C x wire_scale 1/2"
 	@echo "make flow            the logic through the kit's stock OpenROAD flow alone (scripts/flow.sh): build/flow"
 	@echo "make flow-setup      the flow's set-up alone: synthesis, floorplan, first global placement (build/flow-setup)"
-	@echo "make layout-png      docs/layout.png from make flow's routed GDS (KLayout, \$$PYTHON_EXE)"
+	@echo "make layout-png      docs/layout.png from make flow's routed GDS, or LAYOUT_GDS=... LAYOUT_RUN=\"which run\" (KLayout)"
 	@echo "make signoff         the whole sign-off: signoff run $(CONFIG)"
 	@echo "make release         the release check: signoff run --release $(CONFIG) (nothing may stand open)"
 	@echo "make datasheet RUN=build/signoff/halswing RUNNAME=\"which run, commit, date\""
@@ -108,11 +108,14 @@ flow-setup:
 	rm -rf $(FLOW_SETUP_WORK)
 	FLOW_THREADS=$(FLOW_THREADS) scripts/flow.sh $(FLOW_SETUP_WORK) place_gp_skip_io
 
+# docs/layout.png from make flow's GDS, its title naming make flow's commit; or from a sign-off run's bench flow:
+# make layout-png LAYOUT_GDS=RUN/spec/flow/tt/flow/results/asap7/halswing/base/6_final.gds LAYOUT_RUN="which run"
+LAYOUT_GDS ?= $(FLOW_GDS)
+LAYOUT_RUN ?= make flow of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow scripts/flow.sh || echo ' with changes'), $$(date -u -r $(LAYOUT_GDS) +%Y-%m-%d)
 layout-png:
-	@test -f $(FLOW_GDS) || { echo "make layout-png: no $(FLOW_GDS); run make flow first" >&2; exit 1; }
+	@test -f $(LAYOUT_GDS) || { echo "make layout-png: no $(LAYOUT_GDS); run make flow first" >&2; exit 1; }
 	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
-	$$PYTHON_EXE scripts/layout_png.py $(FLOW_GDS) docs/layout.png \
-	    "make flow of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- rtl flow scripts/flow.sh || echo ' with changes'), $$(date -u -r $(FLOW_GDS) +%Y-%m-%d)"
+	$$PYTHON_EXE scripts/layout_png.py $(LAYOUT_GDS) docs/layout.png "$(LAYOUT_RUN)"
 
 signoff: all
 	signoff run $(CONFIG)

@@ -158,8 +158,8 @@ class Params:
     clk_fixed_fall_ps: float = 0.0
     clk_charge_ckfall_v_ps: float = 0.0  # from the downward crossing to ck falling (ck's high time)
     clk_fixed_ckfall_ps: float = 0.0
-    flop_setup_ps: float = 1.0           # flop aperture: setup (worse data edge direction)
-    flop_hold_ps: float = 12.0           # flop aperture: hold (worse data edge direction)
+    flop_setup_ps: float = 1.0           # the half-window kept before the decision instant (half of one window:
+    flop_hold_ps: float = 12.0           # equal to flop_setup_ps by construction, blocks.measure_aperture)
     flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
     flop_flip_rise_ps: float | None = None  # the same for a rising data edge alone (None: flop_flip_ps)
     flop_flip_fall_ps: float | None = None  # for a falling data edge alone (None: flop_flip_ps)

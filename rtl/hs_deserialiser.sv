@@ -39,7 +39,7 @@ module hs_deserialiser (
             word <= '0;
             lvl  <= 1'b0;
         end else begin
-            word <= sr[slip +: 8];
+            word <= sr[{1'b0, slip} +: 8];   // slip (0..7) widened to sr's 4-bit index
             lvl  <= sr[15];
         end
     end

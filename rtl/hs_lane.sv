@@ -26,7 +26,10 @@ module hs_lane #(
     localparam logic [7:0] FRAME = 8'h0F;
 
     logic [7:0] prbs_word, tx_word, raw;
+    // The checker's per-word error flag: the lane reads only its count (err_count), so the flag drives nothing here.
+    /* verilator lint_off UNUSEDSIGNAL */
     logic       err_word;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     hs_prbs7_gen #(.SEED(SEED)) u_gen (.clk(clk), .rst(rst), .word(prbs_word));
 

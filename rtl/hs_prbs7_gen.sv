@@ -15,10 +15,16 @@ module hs_prbs7_gen #(
     logic [6:0]  r;
     logic [14:0] e;   // e[i] = a[n+i]
 
-    always_comb begin
-        e[6:0] = r;
-        for (int k = 7; k < 15; k++) e[k] = e[k-6] ^ e[k-7];
-    end
+    // e from r by the recurrence, in a function: in an always_comb the loop reads the variable that it drives (e, or
+    // one local to the block) before it drives its later bits, which Verilator's lint reports (ALWCOMBORDER).
+    function automatic logic [14:0] expand(input logic [6:0] s);
+        logic [14:0] a;
+        a[6:0] = s;
+        for (int k = 7; k < 15; k++) a[k] = a[k-6] ^ a[k-7];
+        return a;
+    endfunction
+
+    assign e = expand(r);
 
     assign word = e[7:0];
 

@@ -45,7 +45,11 @@ module hs_regs #(
     input  logic              clk,
     input  logic              rst,
     input  logic [7:0]        addr,
+    // No register takes wdata's bits 14:8 (CTRL takes bits 0 and 5:4, FORCE bits 15, 7:4 and 3:0): Verilator's
+    // unused-bits warning is off for this port alone.
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0]       wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic              we,
     output logic [15:0]       rdata,
     output logic              start,

@@ -403,9 +403,16 @@ def model_section(run):
               "model"),
              ("model_jitter_ps_rms", "clock path's random jitter, rms (ps; that noise over the clock line's slope)",
               "model"),
-             ("flop_aperture_ps", "the flop's aperture (ps): the larger direction's setup + hold", "model"),
-             ("flop_setup_ps", "the flop's setup (ps)", "model"),
-             ("flop_hold_ps", "the flop's hold (ps)", "model"),
+             ("flop_aperture_ps", "the flop's aperture (ps): the larger data-edge direction's setup + hold, each about "
+              "that direction's own flip; the statistical eye loses this", "model"),
+             # flop_setup_ps and flop_hold_ps are each half of one window (halswing/blocks.py, measure_aperture and
+             # stuck_flop), so they are equal; named for what they are, not as a setup and a hold time
+             ("flop_setup_ps", "the half-window the model keeps before the sampling instant (ps): half the flop's "
+              "window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a "
+              "setup time)", "model"),
+             ("flop_hold_ps", "the half-window the model keeps after the sampling instant (ps): the window's other "
+              "half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the "
+              "aperture, as the window spans both directions, whose flips differ", "model"),
              ("latency_ps", "latency from the first checked bit's mux window to its rxd sample (ps)", "lane")]
     lines = ["| figure | " + " | ".join(CORNERS) + " | bench |", "|---|" + "---|" * (len(CORNERS) + 1)]
     for name, what, bench in names:
@@ -780,8 +787,8 @@ estimate with the noise and jitter above.""")
     ]
     if layout.is_file():
         plot_lines += [f"![the logic's layout]({rel('layout.png', ROOT / 'docs')})", "",
-                       "The logic's layout (docs/layout.png, from the logic's flow: not made by this script, nor "
-                       "from this run's folder)."]
+                       "The logic's layout (docs/layout.png, drawn by scripts/layout_png.py from the routed GDS of "
+                       "the run that its title names: not made by this script)."]
     else:
         run.missing.append(("the logic's layout", "", "docs/layout.png is absent"))
         plots_missing = "- the logic's layout: - (docs/layout.png is absent)"

@@ -455,27 +455,50 @@ def test_settled_levels_take_the_short_fits_bias_from_the_long_copy(monkeypatch,
 @pytest.mark.parametrize("ck_rises", [False, True])
 def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_rises):
     # The pre-run's ck never rises (an rx_clkbuf that can't pull it up): the flop has no window to capture in, and
-    # its aperture is the whole UI; with a ck that rises, the vernier runs (here it stops at its own deck, faked).
+    # its aperture is the whole UI; with a ck that rises, the vernier runs: its deck is faked and measure_aperture is
+    # replaced by a stand-in that records what it was given, so that flop_aperture's own figures are checked and
+    # nothing it raises is let through.
     setup = type("S", (), {"folder": tmp_path, "vdd": 0.7})()
-    monkeypatch.setattr(blocks, "flop_deck", lambda setup, n, shift=0.0, still=False: (["* deck"], [], 4 * UI, 20 * UI))
+    t_first = 4 * UI
+    monkeypatch.setattr(blocks, "flop_deck",
+                        lambda setup, n, shift=0.0, still=False: (["* deck"], [], t_first, 20 * UI))
     runs = []
     monkeypatch.setattr(blocks.Runner, "run_many", lambda self, group, decks, **kw: runs.append(group))
     t = np.arange(0.0, 20 * UI, 1e-12)
-    d_up, d_dn = blocks.still_edges(4 * UI)
+    d_up, d_dn = blocks.still_edges(t_first)
     d0 = np.where((t > d_up + 20e-12) & (t < d_dn + 20e-12), 0.7, 0.0)
     ck = 0.35 + 0.3 * np.sin(2 * np.pi * t / blocks.CK_PERIOD - 0.3) if ck_rises else np.zeros_like(t)
-    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda path, probes: {"time": t, "v(ck)": ck, "v(d0)": d0})
+    read = []
+
+    def read_wrdata(path, probes):
+        read.append(path.name)
+        return {"time": t, "v(ck)": ck, "v(d0)": d0}
+
+    monkeypatch.setattr(blocks.waves, "read_wrdata", read_wrdata)
+    measured = []
+
+    def measure_aperture(data, vdd, t_from):
+        measured.append((data, vdd, t_from))
+        return {"window_s": 10e-12}
+
+    monkeypatch.setattr(blocks, "measure_aperture", measure_aperture)
     runner = blocks.Runner(setup, say=lambda s: None)
-    if ck_rises:
-        try:  # goes on to the vernier (whose faked waveforms are the pre-run's: whatever it reads of them)
-            got = blocks.flop_aperture(runner)
-            assert got["clock_stuck"] == 0
-        except (RuntimeError, KeyError, ValueError):
-            pass
-        assert runs == ["flop_clock", "flop"]
-        return
     got = blocks.flop_aperture(runner)
-    assert runs == ["flop_clock"] and got["clock_stuck"] == 1
+    if ck_rises:
+        # ck rises at vdd/2 where its sine's phase is 0: 0.3 / (2 pi) of a clock period after each nominal edge
+        # t_first + j CK_PERIOD (the formula of the sine above); d follows its PWL edges by 20 ps.
+        ck_delay = 0.3 / (2 * np.pi) * blocks.CK_PERIOD
+        assert runs == ["flop_clock", "flop"] and read == ["flop_clock.dat", "flop.dat"]
+        assert got["clock_stuck"] == 0 and got["window_s"] == 10e-12
+        assert got["ck_delay_s"] == pytest.approx(ck_delay, abs=0.5e-12)
+        assert got["d_delay_s"] == pytest.approx(20e-12, abs=2e-12)
+        assert got["vernier_shift_s"] == blocks.vernier_shift(got["ck_delay_s"], got["d_delay_s"])
+        assert len(measured) == 1
+        data, vdd, t_from = measured[0]
+        assert data["v(ck)"] is ck and vdd == 0.7
+        assert t_from == pytest.approx(t_first + 1.5 * blocks.CK_PERIOD + got["vernier_shift_s"])
+        return
+    assert runs == ["flop_clock"] and read == ["flop_clock.dat"] and not measured and got["clock_stuck"] == 1
     assert got["window_s"] == pytest.approx(UI) and got["setup_s"] + got["hold_s"] == pytest.approx(UI)
     assert got["setup_rise_s"] + got["hold_rise_s"] == pytest.approx(UI)
     assert got["d_delay_s"] == pytest.approx(20e-12, abs=2e-12)

@@ -61,6 +61,14 @@ def test_known_figures_in_their_places(tmp_path):
     # the model's noise and jitter, the aperture, the latency per corner
     assert row(text, "| receiver's input-referred noise")[1:4] == ["0.1904", "-", "-"]
     assert row(text, "| latency from the first checked bit's")[1:4] == ["675", "786", "-"]
+    # the flop: its aperture, and flop_setup_ps / flop_hold_ps named as the two halves of one window, not as a setup
+    # and a hold time
+    assert row(text, "| the flop's aperture (ps)")[1:4] == [ds.fmt(5.97266), "-", "-"]
+    before = row(text, "| the half-window the model keeps before the sampling instant (ps)")
+    after = row(text, "| the half-window the model keeps after the sampling instant (ps)")
+    assert before[1:4] == after[1:4] == [ds.fmt(7.68731), "-", "-"]
+    assert "flop_setup_ps; not a setup time" in before[0] and "flop_hold_ps; not a hold time" in after[0]
+    assert "| the flop's setup (ps) |" not in text and "| the flop's hold (ps) |" not in text
     # training: the row's time, the codes from bench model; with doubled wires from bench lane
     assert row(text, "| tt | 5.9 |")[2:5] == ["8 / 7", "7 / 5", "trained"]
     assert row(text, "| tt, wires x2 |")[1:3] == ["5.94", "7 / 5"]

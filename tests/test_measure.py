@@ -43,7 +43,8 @@ def nrz(bits, ui=UI, lo=0.0, hi=1.0, tr=4 * PS, dt=1 * PS):
 # ------------------------------------------------------------------------------------------------ patterns
 
 def test_prbs7_known_start():
-    # a[k] = a[k-6] ^ a[k-7] from seven ones, worked out by hand
+    # a[k] = a[k-6] ^ a[k-7] from seven ones: the recurrence written out for k = 7..34 (each bit the XOR of the bits
+    # six and seven before it), in groups of seven
     start = "1111111" "0000001" "0000011" "0000101" "0001111"
     assert "".join(map(str, ms.prbs7(35))) == start
 

@@ -18,7 +18,7 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,21 +62,22 @@ Run: the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an e
 
 ### The run
 The table above, and every figure in this section, come from one run: `.ci/run` in CI's form on a clean clone of
-commit 36111f6 with shared/ beside it and an empty HOME, on this project's 8-core machine with no other run beside
-it, started on 2026-12-21 at 01:54 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's
-folder; every row's figure is the same as in that form's runs of af24850 and d8814bc). Its last line was
-`SIGNOFF OPEN`: the spec check met 31 of its 33 items in 3,334 s (the two still missed are on signoff/pending,
-below), and the four faults that CI runs were caught (faults 4 of 4, 844 s); CI took 4,257 s (71 minutes) in all,
-against the 30 minutes it aims at (docs/failures.md, "CI time"). The spec check lasts as long as bench flow (3,333 s
-wall, 13,978 CPU-s at 8 threads beside the simulators, which had all ended about 35 minutes into it). Bench lane and
-bench model at one corner run the block simulations once between them (halswing/blocks.py, shared_block_params).
-The layout fault that CI runs (flow_route_end_iter: detailed routing's end iteration left at 0) took over the rows'
-flow up to global routing from build/ (docs/notes-flow.md, "Stages taken over") and routed its first pass only: 837 s,
-6,307 violations, so flow_route fails there; the hold-margin slip (flow_hold_margin_sign), which routes the flow again
-from its floorplan, runs with `--release` only. The logic's training on the model, with its clock centring step
-(docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt / ss / ff.
+commit 72895b0 with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-21 at
+08:34 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder; every row's figure is
+the same as in that form's runs of 36111f6, af24850 and d8814bc). Nothing is stored between benches or runs: each
+bench run simulates its own blocks and bench flow runs the flow from synthesis. Its last line was `SIGNOFF OPEN`:
+the spec check met 31 of its 33 items in 3,164 s (the two still missed are on signoff/pending, below), and the four
+faults that CI runs were caught (faults 4 of 4, 402 s); CI took 3,643 s (61 minutes) in all, against the 30 minutes
+it aims at (docs/failures.md, "CI time"; one other process, a run of the logic's bench, and single tests ran beside
+its first 15 minutes). The spec check lasts as long as bench flow (3,164 s wall, 13,574 CPU-s at 8 threads beside
+the simulators; detailed routing 1,896 s of it). The layout fault that CI runs (flow_core_utilization: the core's
+utilization typed 500 for 50 %) is refused by the flow's first global placement (GPL-0301), which `make flow-setup`
+shows on the patched copy and not on a clean one (docs/notes-flow.md, "The layout fault"); the hold-margin slip
+(flow_hold_margin_sign), which needs the whole flow on its copy, runs with `--release` only. The logic's training on
+the model, with its clock centring step (docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt / ss / ff.
 
-The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png):
+The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
+from that run's routed GDS):
 worst setup slack +43.0 ps at the slow corner and +117.6 ps at the fast, worst hold slack +30.1 ps and +14.9 ps, 0
 violations left by detailed routing.
 
@@ -267,10 +268,17 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 
 ## Set-up and the two commands
 
-Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Icarus Verilog, Python 3 (3.11 here) with its venv
-module, the ASAP7 kit under `$PDK_ROOT`, and signoff (above). The Python packages of requirements.txt (NumPy, SciPy,
-scikit-rf, Matplotlib, pytest, cocotb) need no step of their own: the first `make` makes a virtual environment in
-`.venv` and installs them there, and every target runs with that Python first on PATH (the benches' `python3` too).
+Needs ngspice 45 (with the kit's BSIM-CMG OSDI model), xschem, Icarus Verilog, Yosys (with its slang front end,
+read_slang, which flow/config.mk selects) and OpenROAD, Python 3 (3.11 here) with its venv module, the ASAP7 kit under
+`$PDK_ROOT`, the kit's OpenROAD flow scripts under `$FLOW_HOME` (their `flow` folder: the stock Makefile and
+`platforms/asap7`), and signoff (above). `make test` reads the floorplan's wire capacitance per micrometre back from
+`$FLOW_HOME/platforms/asap7/setRC.tcl` (tests/test_floorplan.py fails without it); bench flow, `make flow` and
+`make flow-setup` run the stock Makefile under `$FLOW_HOME`, which runs the Yosys and OpenROAD that its YOSYS_EXE and
+OPENROAD_EXE name (by default those in `tools/install` beside that folder). `.ci/run` stops at its start when yosys
+or openroad is not on PATH or `$FLOW_HOME` has no `platforms/asap7/setRC.tcl`. The Python packages of
+requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb) need no step of their own: the first `make`
+makes a virtual environment in `.venv` and installs them there, and every target runs with that Python first on PATH
+(the benches' `python3` too).
 
     make lane      # makes .venv, the netlists, the channel and the kit cells, then runs bench lane at tt
     make test      # makes the same, then runs the project's tests (pytest)

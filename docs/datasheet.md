@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -120,7 +120,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -169,7 +169,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -193,7 +193,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -235,15 +235,15 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC):
+(the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.1904 | 0.2485 | 0.1924 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.07226 | 0.2796 | 0.0399 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's aperture (ps): the larger direction's setup + hold | 5.945 | 7.591 | 4.384 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's setup (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's hold (ps) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 5.945 | 7.591 | 4.384 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | latency from the first checked bit's mux window to its rxd sample (ps) | 667.9 | 768.7 | 611.2 | transistors (bench lane) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
@@ -258,27 +258,27 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 36111f6 (shared/ beside it, an empty HOME, 8 cores, no other run beside it), started 2026-12-21 01:54 UTC).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
 
 ![the logic's layout](layout.png)
 
-The logic's layout (docs/layout.png, from the logic's flow: not made by this script, nor from this run's folder).
+The logic's layout (docs/layout.png, drawn by scripts/layout_png.py from the routed GDS of the run that its title names: not made by this script).
 
 ## 7. What was not run, and what is missed
 
@@ -290,8 +290,8 @@ Verdict of the run: SIGNOFF OPEN.
 | liberty | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | arcs | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | reference | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
-| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, or the data swept at each clock code) is not built. Not shown out of reach. |
-| spec | fail | eye_width_wire2x | 0.449717 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44972 to 0.91194, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass |
+| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach. |
+| spec | fail | eye_width_wire2x | 0.449717 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44972 to 0.91194, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). The model in context (model_width_agree's three attempts) left this figure where it is: 0.450 UI at ss with doubled wires on those trees (bench lane, transistors), the training there ending untrained once the model's clock pulse check was in. Next: a clock sweep that needs no error-free data code (see model_width_agree), then the receiver centring on the model in context. tt and ff pass |
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 6 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
@@ -326,8 +326,8 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach.
-- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). Next: the model in context (see model_width_agree), then the receiver centring on it. tt and ff pass
+- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, the CI form of .ci/run on a clean clone of 72895b0: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach.
+- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, the CI form of .ci/run on a clean clone of 72895b0, transistors; 0 of 383 bits wrong, prbs_wire2x met) at the trained codes tx 8 / rx 5, clock 7 / 2. Best figure: 0.636 UI at data rx code 7, not the trained code (tx 8 / rx 7, clock 7 / 2; 0 of 80 bits wrong; a scratch lane shortened to 80 checked bits on the decks of bench lane's CI-form run of b3858ca, transistors; Receiver clock and flop leaves notes, section 'The lane's sampling margins: the clock's centring and the transmit mux'). Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). The model in context (model_width_agree's three attempts) left this figure where it is: 0.450 UI at ss with doubled wires on those trees (bench lane, transistors), the training there ending untrained once the model's clock pulse check was in. Next: a clock sweep that needs no error-free data code (see model_width_agree), then the receiver centring on the model in context. tt and ff pass
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

@@ -419,8 +419,9 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   319.6 mV, so ck's high time is 83.5 ps for 125 (24 ps from the bump's crossings, 17 more in the clock path) and
   the ck flop samples 29 ps after the data eye's middle, the ckb flop 12 ps before it; (2) the front end: the
   amplifier and the restore each take about 0.1 UI of the bump's eye. Tried on scratch reruns of that run's decks:
-  rx_clkbuf's last pull-ups at 80 fins for 64 (6 errors, ck high 87.6 ps); the clock receiver at code 2 by hand
-  (0 errors, ck high 144.9 ps; not the logic's code, so not a fix). For (2): rx_amp's main inverter at 10 n / 14 p
+  rx_clkbuf's last pull-ups at 80 fins for 64 (6 errors, ck high 87.6 ps); the clock receiver at code 2 (set in
+  the rerun's deck in place of the trained code; 0 errors, ck high 144.9 ps; not the logic's code, so not a fix).
+  For (2): rx_amp's main inverter at 10 n / 14 p
   for 7 n / 10 p (block_rx_sizes: at ss with doubled wires the flop input keeps 0.604 UI against 0.320). With it the
   lane at ss (wires as estimated) opened from 0.580 to 0.699 UI and the model's width agreement went from 27.9 to
   22.8 %; but with doubled wires the logic trained the clock's transmitter one code lower on the model (code 6, its
@@ -651,6 +652,34 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   violations, four more passes none), alone on the machine for its last 18 minutes; the rows' CPU (about 14,000 CPU-s
   of the flow and 8,700 of the benches' simulators and scripts, by their printed CPU figures) over 8 cores is about
   47 minutes. Less than that needs a smaller logic or a detailed route that starts with far fewer violations.
+- Results stored for a later run (commits 3db04dc to a2814f1): bench flow stored every finished stage of the flow
+  under build/flow-stages and put back, on a later run, the stages whose inputs were unchanged; bench lane and bench
+  model at one corner read one set of block simulations, stored under build/block-params by whichever came first.
+  Nothing emptied either folder but `make clean`, so a later run in the same tree, or a fault's copy (which holds the
+  project's build/), took an earlier run's results; the sign-off allows no bench, run or fault copy to read what it
+  did not write itself. Fix (72895b0): both stores taken out with their tests (halswing/flowstages.py,
+  shared_block_params); every bench run simulates its own blocks, and bench flow runs the flow from synthesis in its
+  own folder. The layout fault that CI runs is now a slip the flow refuses at its first global placement
+  (flow_core_utilization: CORE_UTILIZATION = 500 for 50, GPL-0301), judged by `make flow-setup` (the flow's set-up
+  alone, in a folder emptied first: about 2.5 minutes at 2 threads) on a clean and on a patched copy; the fault
+  with detailed routing's end iteration left at 0 is taken out (without the stored stages its copy would route
+  from synthesis again, about 20 minutes more). A bench that stops gives signoff no value, which its rows count as
+  an error and not as a fail, so no flow row can catch a slip that the flow refuses (docs/notes-flow.md, "The layout
+  fault").
+- The CI form of .ci/run on a clean clone of 72895b0 (nothing stored; started 08:34 UTC 2026-12-21; one other
+  process, a run of bench logic on the next change's logic, and single tests beside its first 15 minutes): green
+  (SIGNOFF OPEN, 31 of 33, the four faults caught) in 3,643 s: the build 76 s, the spec phase 3,164 s (bench flow
+  3,164 s wall, 13,574 CPU-s at 8 threads: synthesis to global routing 1,131 s wall, detailed routing 1,896 s and
+  11,294 CPU-s, 6,307 violations after its first pass, none after its sixth), the fault phase 402 s (the layout
+  fault's make flow-setup twice, the logic, model and rx_trim faults), make test beside the sign-off (422 passed).
+  Every row's figure equals the 36111f6 run's. Not fixed: 61 minutes against the 30 CI aims at. The rows' CPU, by the
+  benches' printed figures: the flow 13,574 CPU-s; the six lane runs 6,766 (their block simulations 2,118 of it),
+  the three model runs 1,257 (block simulations 964), tx_trim about 400, rx_trim about 200, the logic about 400:
+  about 22,600 CPU-s, 47 minutes over 8 cores, and the spec phase lasted 53. CI in 30 minutes needs the rows within
+  about 27 minutes, about 13,000 CPU-s over 8 cores: the flow's detailed routing alone is 11,300. It would take a
+  logic of about a third of the cells (the sequencer is 10,440 of 17,765 generic cells, docs/notes-flow.md, "Cell
+  count") or a detailed route several times cheaper, and the lanes' simulations as they are; neither was tried in
+  this change.
 - The stage keys made from a shell differed from those that bench flow made under signoff (no stage taken over on
   the fault's copy in a --only faults run): the flow's OPENROAD_ARGS carry -threads $(NUM_CORES), and `make vars`
   without NUM_CORES takes it from nproc, which OMP_NUM_THREADS=1 (signoff's and CI's setting) bounds to 1. Fix: the

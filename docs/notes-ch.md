@@ -59,7 +59,7 @@ each of 4 pi sections:
 The generator writes the same netlist every run (checked: two runs, identical files).
 
 ## Bench `channel`: figures
-Run by hand with a tt header (both ways: through scripts/ngspice.sh, and plain `ngspice -b` with SPICE_USERINIT_DIR
+Run directly with a tt header (both ways: through scripts/ngspice.sh, and plain `ngspice -b` with SPICE_USERINIT_DIR
 set to a folder whose .spiceinit loads the OSDI model) and by `signoff sim signoff/halswing.toml channel --corner tt`;
 all three gave the same figures:
 

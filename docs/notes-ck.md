@@ -9,7 +9,7 @@ block_rx_demux2 (section "rx_div2 and rx_demux2, static: block benches"), whose 
 and demux rows. rx_saff and rx_clkbuf have theirs too, block_rx_saff and block_rx_clkbuf (section "rx_saff and
 rx_clkbuf: block benches"), whose figures replace this table's flop and buffer rows, removed from it. Each figure
 below is marked "bench" (the committed deck named)
-or "scratch" (not committed). Bench figures come from `scripts/ngspice.sh` on the per-corner wrappers, run by hand,
+or "scratch" (not committed). Bench figures come from `scripts/ngspice.sh` run directly on each per-corner wrapper,
 not through `signoff sim`.
 
 ## Cells
@@ -44,9 +44,9 @@ ck ck2 ck2b, before vdd vss, as spice/rx_clock.sp and spice/rx_slice.sp already 
 ## Benches
 
 - `benches/blocks/rx_clock_tran.sp` (circuit and analysis), with the corner wrappers `rx_clock_tt.sp`,
-  `rx_clock_ss.sp`, `rx_clock_ff.sp` (models, vdd, temperature, res/cap scales), run by hand with
-  `scripts/ngspice.sh`. Removed with its wrappers when the block benches replaced them; no committed bench remakes
-  the rows left in the table below.
+  `rx_clock_ss.sp`, `rx_clock_ff.sp` (models, vdd, temperature, res/cap scales), each run directly with
+  `scripts/ngspice.sh` (not through `signoff sim`). Removed with its wrappers when the block benches replaced them;
+  no committed bench remakes the rows left in the table below.
   - Chain: `spice/rx_clock.sp` as drawn (replica rx_amp -> rx_restore -> rx_clkbuf -> rx_div2).
   - Stimulus: a PULSE of vdd/2 +- 60 mV, 4 GHz, 20 ps edges, behind 150 ohm (res_scale), with a 150 fF bump at
     rxcpad (cap_scale). The clock rx_amp runs at the code nearest vdd/2, found in the same deck from nine rx_amp
@@ -75,11 +75,11 @@ ck ck2 ck2b, before vdd vss, as spice/rx_clock.sp and spice/rx_slice.sp already 
 
 ## Measured figures (bench: rx_clock_tran.sp; transistors, schematic, 0.15 fF per leaf net)
 
-Runs (bench, by hand): tt, ss and ff from the committed deck and wrappers. ss ran before the per-direction
-setup/hold lines (setup/hold_rise/fall_ps) and the print of the probe vectors were added, so the worse-direction rows
-are n/a at ss; after ss and ff only comment lines changed. An earlier, longer tt run of the deck (13.4 ns, 40 periods,
-0.3 ps vernier, iref drawn from vddc; setup/hold not computed there) gave ck/ckb skew 0.7 ps, clock-to-q 32.9 ps,
-0 errors of 80 bits and 550 uA for rx_clock (scratch: that version is not committed).
+Runs (bench, `scripts/ngspice.sh` on each wrapper): tt, ss and ff from the committed deck and wrappers. ss ran before
+the per-direction setup/hold lines (setup/hold_rise/fall_ps) and the print of the probe vectors were added, so the
+worse-direction rows are n/a at ss; after ss and ff only comment lines changed. An earlier, longer tt run of the deck
+(13.4 ns, 40 periods, 0.3 ps vernier, iref drawn from vddc; setup/hold not computed there) gave ck/ckb skew 0.7 ps,
+clock-to-q 32.9 ps, 0 errors of 80 bits and 550 uA for rx_clock (scratch: that version is not committed).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -274,7 +274,7 @@ high at 125.2 ps, both flops sampled late (ck flop 49.0 / 35.2 ps, ckb flop 48.7
 
 Runs (scratch, not committed; transistors, the leaves' schematic netlists of that run): each deck is
 halswing.lane.lane_deck as bench lane builds it, from the reference run's header, netlist, params.json (the model's
-start levels at the codes used) and training.json (the trained codes, then the codes named below moved by hand),
+start levels at the codes used) and training.json (the trained codes, with the codes named below put in their place),
 the pattern shortened to lane.Pattern(count=88) (16 preamble, 88 checked and 12 tail bits; 16 ns), run through
 halswing.lane.run_lane (the slot pool, one thread), read with halswing.lane.measure_segments as bench lane calls
 it (bump threshold: the model's data threshold at the data receiver's code) from checked bit 8 (4.0 ns) on: 80 bits,

@@ -13,34 +13,35 @@ variables: `flow/post_cts.tcl` (POST_CTS_TCL: the SDC read again once the tree i
 legalisation), `flow/corner_reports.tcl` (POST_FINAL_REPORT_TCL: one timing report a corner and a check at the end
 of the final step) and the SDC, `flow/halswing_top.sdc`. Outputs stay in build/ and are never committed.
 
-## Stages taken over from an earlier run (bench flow)
-The stock Makefile runs seven stages in order (synth, floorplan, place, cts, grt, route, final), each from the
-results of the one before, and each stage's scripts erase, before they run, every variable that the flow's own
-list (its variables.yaml, read by its scripts/non_stage_variables.py) places in other stages only. So a stage's
-results follow from the stage before, the variables left to it, the files they name, the flow's scripts and tools,
-and the thread count. `halswing/flowstages.py` hashes these into a key a stage, chained on the key before:
+## Every run from synthesis
+Bench flow runs the stock Makefile from synthesis to its end in the run's own folder every time: no stage of an
+earlier run is taken over and nothing is stored for a later one (a clean work folder, scripts/flow.sh with the
+folder under $SIGNOFF_DIR). Up to commit a2814f1 the bench stored each finished stage under build/flow-stages and
+put back, on a later run, the stages whose inputs were unchanged (halswing/flowstages.py, taken out with its tests),
+so that the layout fault's copy started at detailed routing from the rows' stages; the sign-off lets no bench, run
+or fault read what another run left.
 
-- the variables as the flow resolves them (`make vars`, its vars.sh), less the ones the flow erases in that stage
-  (non_stage_variables.py, run through OpenROAD as the stages run it), the project's root and the work folder
-  written as $ROOT and $WORK;
-- the project's files that those values name, by content (the RTL, the SDC, the two hooks); the configuration file
-  itself by its path only, since its settings are the variables; files outside the project (the platform's Liberty
-  and LEF) by path, size and time;
-- the flow's scripts and platform settings by content, the versions of OpenROAD and Yosys, FLOW_THREADS.
+## The layout fault
+The layout fault that CI runs, flow_core_utilization (tests/faults/flow_core_utilization.patch), types the core's
+utilization with a zero too many (CORE_UTILIZATION = 500 for 50 %). The stock floorplan accepts it and makes a core
+smaller than the cells; the flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with
+"[ERROR GPL-0301] Utilization 562.118 % exceeds 100%". Its check is `make flow-setup`: the stock steps from
+synthesis to that placement (scripts/flow.sh WORK place_gp_skip_io) in build/flow-setup, emptied first. signoff
+runs the command on a clean copy (it must pass and must not print GPL-0301) and on the patched one (it must fail
+and print it). Scratch runs on this tree at 2 threads: clean 156 s wall (synthesis, floorplan and the placement
+ended), patched 147 s (stopped at that placement).
 
-After each run bench flow stores every finished stage's files under its key in build/flow-stages (a stage is
-finished when what the next stage reads is there); before a run it puts back the stages from synth on whose keys
-are unchanged, stamped in stage order and newer than every project file, so that the stock Makefile finds them up
-to date and starts at the first stage whose inputs changed. A file that no stage's patterns hold is never put back:
-the stage that needs it then runs again, which costs time, never a wrong result. The bench prints which stages it
-took over and marks their steps' times as the earlier run's.
+Why a command and not a flow row: the flow stops, so bench flow exits non-zero with no figure, and signoff counts a
+bench that gives no value as an error of its rows, not as a fail; a fault must turn a passing item into a failing
+one. A slip that the flow takes without complaint needs the whole flow on the patched copy, about as long as the
+rows' flow: the earlier layout fault flow_route_end_iter (detailed routing's end iteration left at 0) did so, and
+took 837 s only because its copy took the rows' stages over; without them it would route from synthesis again
+(about 20 minutes more in CI). It is taken out. Two other slips were tried in scratch runs and are taken by the flow
+without complaint: PLACE_DENSITY = 60 for 0.60 (global placement ran at a target density of 60) and
+CORE_UTILIZATION = 70 with PLACE_DENSITY 0.60 (global placement raised its density to 0.78 by itself).
 
-A clean clone has no build/flow-stages, so the rows' run in CI runs every stage. A fault's copy holds the project's
-build/, and with it the stages of the rows' run: the layout fault's patch changes only DETAILED_ROUTE_ARGS, which
-the flow erases in every stage but route, so its run starts at detailed routing. The hold-margin slip changes
-HOLD_SLACK_MARGIN, which the floorplan's repair reads too, so its run starts at the floorplan. Keys in a scratch
-check on this tree (the clean tree, a copy with each patch, each in another folder): synth to grt equal for the
-route fault, synth alone for the hold slip, every key equal between two copies of the clean tree.
+The hold-margin slip flow_hold_margin_sign (HOLD_SLACK_MARGIN = -20 for 20) is caught by the row flow_hold_fast and
+needs the whole flow on the patched copy, so it runs with --release only.
 
 ## Settings and why
 
@@ -182,10 +183,11 @@ scratch run of the window walk above, at 4 threads beside another flow: synthesi
 2:00; 54 minutes in all, 2.9 CPU-hours, four fifths of them detailed routing. Up to d8814bc CI ran the whole flow
 twice (the rows, then the layout fault on a patched copy), so the flow alone was more than the 30 minutes CI aims
 at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
-ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. Now the layout fault that CI
-runs (flow_route_end_iter) takes over the rows' stages up to global routing and stops detailed routing after its
-first pass (837 s in the CI-form run of 36111f6), and the second flow from the floorplan (flow_hold_margin_sign)
-runs with --release only.
+ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. From 5a8df59 to a2814f1
+the layout fault took the rows' stored stages over up to global routing (837 s in the CI-form run of 36111f6). Now
+CI runs the flow once, in the rows, from synthesis; the layout fault that CI runs (flow_core_utilization, above)
+runs the flow's set-up alone twice, on a clean and on a patched copy, and the second whole flow
+(flow_hold_margin_sign) runs with --release only.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows

@@ -60,6 +60,18 @@ the present tx_drive; the receivers at code 6.
 Modes: mission, reference (enref on the data transmitters, data held still), idle (data still, codes and word
 boundaries held; mission resumes without retraining).
 
+## Lint
+`verilator --lint-only -Wall --top-module halswing_top rtl/*.sv` (Verilator 5.046) prints no warning. The four it
+gave before (the sections below name them as of their runs) are mended: hs_deserialiser's slip is widened to sr's
+4-bit index, hs_prbs7_gen's recurrence is a function (in an always_comb the loop read the bits that it drove, which
+Verilator reports as ALWCOMBORDER), and two warnings of unused bits are turned off beside a comment that gives the
+reason (hs_lane's err_word, the checker's per-word flag, which the lane does not read; hs_regs's wdata, whose bits
+14:8 no register takes). Yosys (read_slang, synth -top halswing_top) gives the same 17,986 generic cells before and
+after, its stat line for line; Yosys's equiv_make, equiv_simple -seq 5 and equiv_induct proved each changed module
+equal to the one before (hs_deserialiser, hs_prbs7_gen, hs_regs, hs_lane); bench logic on the changed logic:
+failures 0, 6 cases, 644 reset outputs with none unknown, the 6 known misses (benches/logic.py run directly, one
+process).
+
 ## Bench `logic` (benches/logic.py)
 cocotb on Icarus, its loops closed around the model (halswing/model.py's Bus through halswing/training.py's Link):
 the reset test (every output bit of halswing_top read after reset, x or z counted), the generator's first 127
