@@ -680,6 +680,10 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   logic of about a third of the cells (the sequencer is 10,440 of 17,765 generic cells, docs/notes-flow.md, "Cell
   count") or a detailed route several times cheaper, and the lanes' simulations as they are; neither was tried in
   this change.
+- The CI form of .ci/run on a clean clone of 8dff4b4 (the tree above with the lint-clean logic, the repairs of the
+  tests and the datasheet; started 09:48 UTC 2026-12-21, no other run beside it): green (SIGNOFF OPEN, 31 of 33, the
+  four faults caught) in 3,603 s: the build 57 s, the spec phase 3,135 s, the fault phase 410 s, make test 422
+  passed; every row's figure equals the 72895b0 run's.
 - The stage keys made from a shell differed from those that bench flow made under signoff (no stage taken over on
   the fault's copy in a --only faults run): the flow's OPENROAD_ARGS carry -threads $(NUM_CORES), and `make vars`
   without NUM_CORES takes it from nproc, which OMP_NUM_THREADS=1 (signoff's and CI's setting) bounds to 1. Fix: the
