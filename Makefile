@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts datasheet flow flow-setup layout-png
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -34,6 +34,7 @@ help:
 	@echo "make model           the model at tt (signoff sim ... model --corner tt)"
 	@echo "make eye             the lane at tt, then docs/eye_tt.png from its run"
 	@echo "make starts          every bench's operating points at tt, ss, ff x vdd 0.665/0.735 x 0/100 C x wire_scale 1/2"
+	@echo "make fits            the block simulations' fits alone at the same 24 places (FITS_CORNERS, FITS_AT, FITS_JOBS)"
 	@echo "make flow            the logic through the kit's stock OpenROAD flow alone (scripts/flow.sh): build/flow"
 	@echo "make flow-setup      the flow's set-up alone: synthesis, floorplan, first global placement (build/flow-setup)"
 	@echo "make layout-png      docs/layout.png from make flow's routed GDS, or LAYOUT_GDS=... LAYOUT_RUN=\"which run\" (KLayout)"
@@ -91,6 +92,18 @@ eye: lane
 STARTS_AT := --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2
 starts: all
 	fail=0; for c in tt ss ff; do signoff sim $(CONFIG) starts --corner $$c $(STARTS_AT) -j 3 --out build/signoff/starts-$$c || fail=1; done; exit $$fail
+
+# Bench fits (benches/link.py fits: the block simulations and every fit the model takes from them, checked) at the 24
+# places, FITS_JOBS places at once (each place's simulators take slots of the machine's pool, HALSWING_SLOTS); any
+# place where a fit fails or a path does not follow its input fails the target, and scripts/fits_summary.py prints
+# each place's fits, which failed and why. FITS_CORNERS and FITS_AT choose fewer places (e.g. FITS_CORNERS=ss
+# FITS_AT="--at vdd=0.665 --at temp=0 --at wire_scale=2").
+FITS_CORNERS ?= tt ss ff
+FITS_AT ?= --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2
+FITS_JOBS ?= 3
+fits: all
+	fail=0; for c in $(FITS_CORNERS); do signoff sim $(CONFIG) fits --corner $$c $(FITS_AT) -j $(FITS_JOBS) --out build/signoff/fits-$$c || fail=1; done; \
+	$(PYTHON) scripts/fits_summary.py $(FITS_CORNERS:%=build/signoff/fits-%) || fail=1; exit $$fail
 
 # The logic's flow alone (FLOW_THREADS, default 2, OpenROAD's threads); bench flow runs the same script in its own folder.
 FLOW_THREADS ?= 2

@@ -8,6 +8,8 @@
                                      the trained codes of bit 0 and clock 16, and the model against the transistors
                                      on the same bits
     python3 benches/link.py starts   every operating point that the benches start from, alone (halswing/starts.py)
+    python3 benches/link.py fits     the block simulations alone, every fit the model takes from them checked and
+                                     printed with whether it held (halswing/blocks.py); exits 1 when one did not
 
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (halswing/blocks.py writes its decks with them), works in $SIGNOFF_DIR,
 prints "name = number". Every figure of the bus is from the model (Python), its parameters from the block
@@ -16,7 +18,10 @@ simulations (transistors) at this corner; the lane's figures are from the transi
                       with the noise and jitter printed as model_noise_mv_rms and model_jitter_ps_rms)
   training_us         the logic's training on the model (halswing.training: the real RTL in Icarus)
   tx_window_codes     the narrowest bit's error-free transmitter window (model, at its trained receiver code)
-Exits non-zero when a simulation fails or the training can't run. A training that ends without trained codes on
+Exits non-zero (a line '# ERROR ...' on stderr) when a simulation fails, a fit that the model takes from the block
+simulations does not hold (halswing/blocks.py, FitChecks: each fit's figures and whether it held are printed), or
+the training can't run. A path of the slice that does not follow its input (stuck_<path> = 1) is a circuit result:
+the model then decides nothing, so that the bus's rows fail on it. A training that ends without trained codes on
 every line is a result: training_us is then not printed (the row gets no figure), training_stopped_us and
 training_trained = 0 are, and the bus's figures are at the codes it left.
 """
@@ -284,12 +289,32 @@ def starts_part(setup):
         raise SystemExit(1)
 
 
+def fits_part(setup):
+    """Bench `fits`: the block simulations alone, at this place, with every fit's figures and whether it held
+    (blocks.block_params with its checks gathered, not raised on); exits 1 when a fit did not hold or a path does
+    not follow its input."""
+    checks = blocks.FitChecks(say=lambda text: print(text, flush=True))
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), checks=checks)
+    for name, value in figures.items():
+        say(name, value)
+    failed = checks.summary()
+    if not failed:  # the model's parameters at this place (written only where every fit held)
+        params.to_json(setup.folder / "params.json")
+    say("cpu_bench_s", cpu_now())
+    if failed:
+        for line in failed:
+            print(f"# ERROR {line}", file=sys.stderr, flush=True)
+        raise SystemExit(1)
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "starts"):
-        raise SystemExit("usage: benches/link.py model|lane|starts")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "starts", "fits"):
+        raise SystemExit("usage: benches/link.py model|lane|starts|fits")
     setup = lane.Setup.from_environment()
     if sys.argv[1] == "starts":
         return starts_part(setup)
+    if sys.argv[1] == "fits":
+        return fits_part(setup)
     if sys.argv[1] == "lane":
         slots.PRIORITY = "high"  # the sign-off's longest chain: its runs take freed slots first (halswing.slots)
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
@@ -302,6 +327,12 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+    except blocks.FitFailed as error:
+        # Each fit that did not hold, one line each (the checks' lines '# fit NAME: FAILED: ...' above say the same).
+        for line in str(error).split(" | "):
+            print(f"# ERROR {line}", file=sys.stderr, flush=True)
+        print("# ERROR the model's block fits did not hold: the bench stops (no model on them)", file=sys.stderr)
+        sys.exit(1)
     except (RuntimeError, ValueError) as error:
-        print(f"link failed: {error}", file=sys.stderr)
+        print(f"# ERROR link failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -539,8 +539,11 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
     run the data code). It moved the level at code 9 at ss by 0.2 mV only (bench lane at ss, `signoff sim`): the
     5.6 mV between the 20-bit fit (342.7 mV) and the transistor lane (348.3 mV) was the fit's, which the long copy
     now measures (LEVEL_SKIP_LONG).
-    Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {...},
-    'clock_waves': {code: the clock copy's waveforms}, 'clock_t0': its first bit's start (s)}."""
+    Returns {'prbs': (13,), 'clock': (13,), 'tau_s': {'prbs': (13,), 'clock': (13,)}, 'fits': {tag: fit_level's
+    figures + (start,)}, 'pairs': {'p4', ..., 'c6': {'lo', 'hi': the two starts' fitted levels, 'zero', 'tau'}},
+    'settle': {tag: the time constant times the drift that a single copy's level took (V)}, 'clock_own': {code: the
+    clock line's simulated levels}, 'long_code', 'bias_v', 'clock_waves': {code: the clock copy's waveforms},
+    'clock_t0': its first bit's start (s)}; level_checks holds them to their bounds."""
     n_data = LEVEL_SKIP + LEVEL_FIT + 1
     nb = n_data + 4
     prbs = level_prbs(nb)
@@ -557,13 +560,15 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
     fits1, _ = run_copies(runner, "levels_pairs", pair, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
     near = sorted(set(PAIR_CODES) | set(SINGLE_CODES))    # the codes that take the long copy's bias
     singled = sorted(set(CENTRE_CODES) | set(SINGLE_CODES))  # the near codes with a single copy of their own
-    out = {"prbs": np.full(13, np.nan), "clock": np.full(13, np.nan), "fits": dict(fits1)}
+    out = {"prbs": np.full(13, np.nan), "clock": np.full(13, np.nan), "fits": dict(fits1), "pairs": {}, "settle": {}}
     taus = {"prbs": {}, "clock": {}}
     for pattern, codes in (("prbs", PAIR_CODES), ("clock", (6,))):
         for code in codes:
             la, sa, *_ = fits1[f"{pattern[0]}{code}lo"]
             lb, sb, *_ = fits1[f"{pattern[0]}{code}hi"]
             out[pattern][code], taus[pattern][code] = zero_of_drift(la, sa, lb, sb)
+            out["pairs"][f"{pattern[0]}{code}"] = {"lo": la, "hi": lb, "zero": out[pattern][code],
+                                                  "tau": taus[pattern][code]}
             say(f"level_pair_{pattern}_code{code}_mv = {out[pattern][code] * 1e3:.2f}")
             say(f"level_tau_{pattern}_code{code}_ns = {taus[pattern][code] * 1e9:.3f}")
     pc = list(PAIR_CODES)
@@ -602,7 +607,9 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
     for code in singled + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
         out["prbs"][code] = level + tau_data[code] * drift
+        out["settle"][f"p{code}"] = tau_data[code] * drift
     level, drift, *_rest = fits2[f"l{long_code}"]
+    out["settle"][f"l{long_code}"] = tau_data[long_code] * drift
     bias = level + tau_data[long_code] * drift - out["prbs"][long_code]
     for code in near:
         out["prbs"][code] += bias
@@ -617,8 +624,10 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
     for code in (c.tx_code for c in clocks):
         level, drift, *_rest = fits2[f"c{code}"]
         own[code] = level + tau_clock[code] * drift
+        out["settle"][f"c{code}"] = tau_clock[code] * drift
         say(f"level_clock_code{code}_mv = {own[code] * 1e3:.2f}")
     nearest = lambda k: min(own, key=lambda c: (abs(c - k), c))
+    out["clock_own"] = dict(own)
     out["clock"] = np.array([own[k] if k in own else out["prbs"][k] + own[nearest(k)] - out["prbs"][nearest(k)]
                              for k in range(13)])
     out["tau_s"] = {"prbs": tau_data, "clock": tau_clock}
@@ -754,8 +763,18 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
 
 
+def follows(n_in, n_out):
+    """Whether an output follows its input: it answers at least half of the input's crossings (n_out of n_in)."""
+    return n_in > 0 and 2 * n_out >= n_in
+
+
 def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code):
-    """The figures of the edge run from its waveforms (thr_data, thr_clock: thresholds per code, V)."""
+    """The figures of the edge run from its waveforms (thr_data, thr_clock: thresholds per code, V), with the front
+    end's fits (fe_fit_rise, fe_fit_fall: EdgeFit) and, for the front end and the clock path, why it does not follow
+    its input (front_end_stuck_why, clock_path_stuck_why: [] when it does). A path that does not follow is a
+    circuit result (printed, and the model then decides nothing: Params.stuck_paths), not a failed fit: the flop
+    input answers fewer than half of the bump's crossings of its threshold within PATH_SPAN, or fewer than half of
+    its edges go from 10 % to 90 % of the supply within half a UI (a flop input that does not swing in a bit)."""
     t = data["time"]
     grid = np.arange(RESP_UI * 125) * 1e-12
     out = {}
@@ -768,28 +787,35 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
     out["level_before_v"] = float(np.interp(t0 + 4 * UI, t, data["v(rpe)"]))
     if not out["v_rise"][-1] > 0 > out["v_fall"][-1]:
         raise RuntimeError(f"the victim's edges did not move its bump: rise {out['v_rise'][-1]:.4f} V, fall {out['v_fall'][-1]:.4f} V")
-    # Front end: the victim's bump crossings of the threshold at rx_code to the flop input's vdd/2 crossings.
+    # Front end: the victim's bump crossings of the threshold at rx_code to the flop input's vdd/2 crossings, over
+    # the crossings whose output edge the run still records (PATH_SPAN before its end).
     theta = thr_data[rx_code]
     t_all0, t_all1 = t0 + 3 * UI, t[-1] - UI
-    out["front_end_stuck"] = 0
+    why = []
     for direction, key in ((1, "rise"), (-1, "fall")):
         at_bump = crossing_times(t, data["v(rpe)"], theta, direction, t_all0, t_all1)
         at_d = crossing_times(t, data["v(xrx.d)"], vdd / 2, direction, t_all0, t[-1])
         d = paired_delays(at_bump, at_d, PATH_SPAN)
-        out[f"fe_edges_{key}"] = len(d)
-        if len(d) < 5:
-            # A circuit result, not a failed simulation: the flop input does not follow the bump's edges this way
-            # within PATH_SPAN. The model takes STUCK_DELAY (its eye then has no width).
-            out[f"fe_delay_{key}_s"], out[f"fe_delay_{key}_spread_s"] = STUCK_DELAY, math.nan
-            out[f"fe_edge_{key}_s"], out[f"fe_shift_{key}_s_per_v"] = math.nan, math.nan
-            out["front_end_stuck"] = 1
-            continue
-        out[f"fe_delay_{key}_s"] = float(np.median(d))
-        out[f"fe_delay_{key}_spread_s"] = float(np.ptp(d))
-        lo = crossing_times(t, data["v(xrx.d)"], 0.1 * vdd if direction > 0 else 0.9 * vdd, direction, t_all0, t[-1])
+        n_in = int(np.sum(at_bump < t[-1] - PATH_SPAN))
+        n_out = len(paired_delays(at_bump[at_bump < t[-1] - PATH_SPAN], at_d, PATH_SPAN))
+        out[f"fe_crossings_{key}"], out[f"fe_edges_{key}"] = n_in, len(d)
+        if n_in < 3:
+            raise RuntimeError(f"edge run: the victim's bump crossed the front end's threshold ({theta * 1e3:.1f} mV, "
+                               f"code {rx_code}) {'up' if direction > 0 else 'down'} {n_in} times in its PRBS7 bits, "
+                               "fewer than 3: the run's codes do not put its level at the threshold")
+        if not follows(n_in, n_out):
+            why.append(f"the flop input answers {n_out} of the bump's {n_in} {'upward' if direction > 0 else 'downward'} "
+                       f"crossings within {PATH_SPAN * 1e12:.0f} ps")
+        out[f"fe_delay_{key}_s"] = float(np.median(d)) if len(d) else STUCK_DELAY
+        out[f"fe_delay_{key}_spread_s"] = float(np.ptp(d)) if len(d) else math.nan
+        lo = crossing_times(t, data["v(xrx.d)"], 0.1 * vdd if direction > 0 else 0.9 * vdd, direction, t_all0, t[-1] - UI / 2)
         hi = crossing_times(t, data["v(xrx.d)"], 0.9 * vdd if direction > 0 else 0.1 * vdd, direction, t_all0, t[-1])
         slews = paired_delays(lo, hi, UI / 2)
-        out[f"fe_edge_{key}_s"] = float(np.median(slews)) if len(slews) >= 3 else math.nan
+        out[f"fe_slews_{key}"], out[f"fe_slew_starts_{key}"] = len(slews), len(lo)
+        if not follows(len(lo), len(slews)):
+            why.append(f"{len(slews)} of the flop input's {len(lo)} {'rising' if direction > 0 else 'falling'} edges go "
+                       f"from 10 % to 90 % within {UI / 2 * 1e12:.1f} ps")
+        out[f"fe_edge_{key}_s"] = float(np.median(slews)) if len(slews) else math.nan
         # Offset: the flop input's edges of the front ends at rx_code -+ 2, each against the main one's nearest edge.
         tm = crossing_times(t, data["v(odm)"], vdd / 2, direction, t_all0, t[-1])
         tp = crossing_times(t, data["v(odp)"], vdd / 2, direction, t_all0, t[-1])
@@ -799,31 +825,42 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
             if len(nm) == 1 and len(np_) == 1:
                 shift.append(np_[0] - nm[0])
         dv = thr_data[rx_code + 2] - thr_data[rx_code - 2]
+        out[f"fe_shift_{key}_pairs"] = len(shift)
         out[f"fe_shift_{key}_s_per_v"] = float(np.median(shift) / dv) if len(shift) >= 3 else math.nan
-    # The front end's speed: its charge and fixed delay per direction, from the three front ends' edges.
+    out["front_end_stuck_why"] = why
+    out["front_end_stuck"] = int(bool(why))
+    # The front end's speed: its charge and fixed delay per direction, from the three front ends' edges (clean_pairs).
     fronts = (("v(xrx.d)", rx_code), ("v(odm)", rx_code - 2), ("v(odp)", rx_code + 2))
     for direction, key in ((1, "rise"), (-1, "fall")):
         pairs = []
         for node, code in fronts:
-            theta_k = thr_data[code]
-            at_bump = crossing_times(t, data["v(rpe)"], theta_k, direction, t_all0, t_all1)
             at_d = crossing_times(t, data[node], vdd / 2, direction, t_all0, t[-1])
-            pairs += [(a, theta_k, b) for a in at_bump for b in at_d[(at_d > a) & (at_d < a + PATH_SPAN)][:1]]
-        fit = fit_front_end(t, data["v(rpe)"], pairs, direction) if out[f"fe_edges_{key}"] >= 5 else (0.0, math.nan, math.nan)
-        out[f"fe_charge_{key}_v_s"], out[f"fe_fixed_{key}_s"], out[f"fe_fit_{key}_rms_s"] = fit
-    # Clock path: neighbour b's bump crossings of the clock threshold to ck rising (upward) and ckb rising (downward).
+            pairs += clean_pairs(t, data["v(rpe)"], thr_data[code], direction, at_d, t_all0, t_all1)
+        fit = fit_edges([(t, data["v(rpe)"], pairs)], direction)
+        out[f"fe_fit_{key}"] = fit
+        out[f"fe_charge_{key}_v_s"], out[f"fe_fixed_{key}_s"], out[f"fe_fit_{key}_rms_s"] = fit.charge, fit.fixed, fit.rms
+    # Clock path: neighbour b's bump crossings of the clock threshold to ck rising (upward) and ckb rising (downward):
+    # the constant delays, printed (the model's clock is the clock front end, clock_front_end).
     theta_c = thr_clock[clock_code]
     tb0 = t0 + (N_QUIET + 2) * UI
-    out["clock_path_stuck"] = 0
+    why = []
     for direction, key, node in ((1, "rise", "v(ck)"), (-1, "fall", "v(ckb)")):
         at_bump = crossing_times(t, data["v(rbe)"], theta_c, direction, tb0, t[-1] - UI)
         at_ck = crossing_times(t, data[node], vdd / 2, 1, tb0, t[-1])
         d = paired_delays(at_bump, at_ck, PATH_SPAN)
-        out[f"clk_edges_{key}"] = len(d)
-        if len(d) < 5:
-            out[f"clk_delay_{key}_s"], out["clock_path_stuck"] = STUCK_DELAY, 1
-            continue
-        out[f"clk_delay_{key}_s"] = float(np.median(d))
+        n_in = int(np.sum(at_bump < t[-1] - PATH_SPAN))
+        n_out = len(paired_delays(at_bump[at_bump < t[-1] - PATH_SPAN], at_ck, PATH_SPAN))
+        out[f"clk_crossings_{key}"], out[f"clk_edges_{key}"] = n_in, len(d)
+        if n_in < 3:
+            raise RuntimeError(f"edge run: neighbour b's clock bump crossed the clock threshold ({theta_c * 1e3:.1f} mV, "
+                               f"code {clock_code}) {'up' if direction > 0 else 'down'} {n_in} times, fewer than 3: the "
+                               "run's clock codes do not put its level at the threshold")
+        if not follows(n_in, n_out):
+            why.append(f"{node[2:-1]} answers {n_out} of the clock bump's {n_in} "
+                       f"{'upward' if direction > 0 else 'downward'} crossings within {PATH_SPAN * 1e12:.0f} ps")
+        out[f"clk_delay_{key}_s"] = float(np.median(d)) if len(d) else STUCK_DELAY
+    out["clock_path_stuck_why"] = why
+    out["clock_path_stuck"] = int(bool(why))
     return out
 
 
@@ -867,31 +904,73 @@ def overdrive_integral(t, v, t_cross, theta, direction, span=UI):
     return tg, np.concatenate([[0.0], np.cumsum(0.5 * (s[1:] + s[:-1]) * FIT_STEP)])
 
 
-def fit_front_end(t, v, pairs, direction, charges=None):
-    """The front end as in halswing.model.front_end_edges: each flop-input edge at the bump crossing plus the time
-    the overdrive's integral takes to reach a charge Q, plus a fixed delay D. pairs: [(bump crossing (s), threshold
-    (V), flop-input edge (s)), ...] from front ends at several thresholds on one bump v(t). Returns (Q (V*s), D (s),
-    rms residual (s)) of the least-squares fit (Q on a grid, D the mean residual); (0, nan, nan) with fewer than 4
-    edges or two thresholds (the model then keeps the constant delay)."""
-    if len(pairs) < 4 or len({round(th, 6) for _, th, _ in pairs}) < 2:
-        return 0.0, math.nan, math.nan
-    curves = [overdrive_integral(t, v, a, th, direction) for a, th, _ in pairs]
-    delays = np.array([b - a for a, _, b in pairs])
+@dataclass
+class EdgeFit:
+    """A front end's fit (fit_edges): the charge Q (V*s) and fixed delay D (s), the residual's rms (s), the edges
+    fitted, the edges at each threshold ({V: count}), the grid's top (V*s: the least overdrive integral any edge
+    reaches within a UI), where on the grid the best Q lay ('inside', 'bottom' or 'top') and, when no fit could be
+    made, why (reason; charge 0, fixed and rms nan)."""
+    charge: float
+    fixed: float
+    rms: float
+    edges: int
+    per_threshold: dict
+    top: float
+    grid: str = "inside"
+    reason: str = ""
+
+
+def fit_edges(records, direction, charges=None, n_grid=400):
+    """The front end as in halswing.model.front_end_edges: each output edge at the bump crossing plus the time the
+    overdrive's integral takes to reach a charge Q, plus a fixed delay D. records = [(t, v, pairs)], each a bump
+    waveform and its pairs [(bump crossing (s), threshold (V), output edge (s)), ...] (front ends at several
+    thresholds). Q on a grid of n_grid steps up to the grid's top, refined on a grid ten times finer about the best
+    (or on `charges` as given, not refined); D the mean residual. Returns an EdgeFit; one with a reason (no fit) for
+    fewer than 4 edges, fewer than two thresholds, no overdrive, or a best D below zero (not this shape)."""
+    curves, delays, per = [], [], {}
+    for t, v, pairs in records:
+        for a, th, b in pairs:
+            curves.append(overdrive_integral(t, v, a, th, direction))
+            delays.append(b - a)
+            per[round(th, 6)] = per.get(round(th, 6), 0) + 1
+    n = len(curves)
+    none = lambda reason, top=math.nan: EdgeFit(0.0, math.nan, math.nan, n, per, top, "", reason)
+    if n < 4:
+        return none(f"{n} edges, fewer than 4")
+    if len(per) < 2:
+        return none("one threshold only")
+    delays = np.array(delays)
     top = min(c[1][-1] for c in curves)
     if not top > 0:
-        return 0.0, math.nan, math.nan
-    charges = np.linspace(top / 400, top, 400) if charges is None else np.asarray(charges)
-    best = None
-    for q in charges:
-        reach = np.array([np.interp(q, c[1], c[0]) for c in curves])  # integral rises monotonically
-        r = delays - reach
+        return none("an edge with no overdrive within a UI", top)
+
+    def score(q):
+        r = delays - np.array([np.interp(q, c[1], c[0]) for c in curves])  # each integral rises monotonically
         d = float(np.mean(r))
-        rms = float(np.sqrt(np.mean((r - d) ** 2)))
-        if best is None or rms < best[2]:
-            best = (float(q), d, rms)
-    if best[1] < 0:
-        return 0.0, math.nan, math.nan  # an edge earlier than its integral: not this front end's shape
-    return best
+        return float(np.sqrt(np.mean((r - d) ** 2))), d
+
+    if charges is not None:
+        grid = np.asarray(charges, dtype=float)
+        k = int(np.argmin([score(q)[0] for q in grid]))
+        q = float(grid[k])
+    else:
+        step = top / n_grid
+        grid = np.linspace(step, top, n_grid)
+        k = int(np.argmin([score(q)[0] for q in grid]))
+        fine = np.clip(np.linspace(grid[k] - step, grid[k] + step, 21), step / 10, top)
+        q = float(min(fine, key=lambda x: score(x)[0]))
+    rms, d = score(q)
+    where = "bottom" if k == 0 else "top" if k == len(grid) - 1 else "inside"
+    if d < 0:
+        return EdgeFit(0.0, math.nan, math.nan, n, per, top, where, f"best fixed delay {d * 1e12:.1f} ps, below 0")
+    return EdgeFit(q, d, rms, n, per, top, where)
+
+
+def fit_front_end(t, v, pairs, direction, charges=None):
+    """fit_edges on one bump waveform and its pairs: (Q (V*s), D (s), rms residual (s)); (0, nan, nan) when no fit
+    could be made (its reason in fit_edges' EdgeFit)."""
+    f = fit_edges([(t, v, pairs)], direction, charges=charges)
+    return f.charge, f.fixed, f.rms
 
 
 # The clock's front end: the bump's crossings of each receiver's threshold to its outputs at the flops, each edge
@@ -901,77 +980,62 @@ CLOCK_EDGES = (("ck_rise", 1, "ck", 1),     # (name, bump crossing direction, ou
                ("ck_fall", -1, "ck", -1))   # ck's falling edge: with ck_rise, ck's high time
 
 
+def clean_pairs(t, v, theta, direction, at_out, t0, t1):
+    """[(bump crossing (s), theta, output edge (s)), ...]: each crossing of theta the `direction` way of the bump
+    v(t) in [t0, t1] with the first output edge `at_out` (times) after it within PATH_SPAN, and only when the bump's
+    crossings the same way before and after it lie a UI or more from it and the next one comes after that edge: the
+    clock pattern's crossings of one direction lie two UI apart and the data's at least two, and an edge that follows
+    a crossing which turned back and crossed again belongs to neither crossing alone (at tt a clock line 28 mV below
+    a receiver's threshold crossed up, dipped back and crossed again, and its ck edge, set off by the first
+    crossing, came 2.9 ps after the second; in the edge run at ff the victim's bump dipped below the threshold of the
+    front end at rx-2 for 6 ps, and its crossing, paired with the next real edge 230 ps on, made the falling fit's
+    residual 22.8 ps rms: bench model at ff, CI-form run of 72895b0). The bump may cross back before the output
+    edge: the fixed delay comes after the overdrive's integral."""
+    same = crossing_times(t, v, theta, direction, t[0], t[-1])
+    at_out = np.asarray(at_out)
+    got = []
+    for a in same[(same >= t0) & (same <= t1)]:
+        later = at_out[(at_out > a) & (at_out < a + PATH_SPAN)]
+        others = same[same != a]
+        if len(later) and not np.any(np.abs(others - a) < UI) and not np.any((others > a) & (others < later[0])):
+            got.append((float(a), float(theta), float(later[0])))
+    return got
+
+
 def clock_edge_pairs(t, v, outputs, theta, vdd, t0, t1):
     """For one clock receiver on the bump v(t) (threshold theta, its outputs {'ck': V, 'ckb': V}): {edge name:
-    [(bump crossing (s), theta, output edge at vdd/2 (s)), ...]} over bump crossings in [t0, t1]; each crossing takes
-    the first output edge of its kind after it within PATH_SPAN, and only when the bump's crossings the same way
-    before and after it lie a UI or more from it and the next one comes after that edge: the clock pattern's
-    crossings of one direction lie two UI apart, and an edge that follows a crossing which turned back and crossed
-    again belongs to neither crossing alone (at tt a clock line 28 mV below a receiver's threshold crossed up,
-    dipped back and crossed again, and its ck edge, set off by the first crossing, came 2.9 ps after the second).
-    The bump may cross back before the output edge: the fixed delay comes after the overdrive's integral."""
+    [(bump crossing (s), theta, output edge at vdd/2 (s)), ...]} over bump crossings in [t0, t1], paired by
+    clean_pairs."""
     out = {}
     for name, direction, node, out_dir in CLOCK_EDGES:
-        same = crossing_times(t, v, theta, direction, t[0], t[-1])
         at_out = crossing_times(t, outputs[node], vdd / 2, out_dir, t0, t[-1])
-        got = []
-        for a in same[(same >= t0) & (same <= t1)]:
-            later = at_out[(at_out > a) & (at_out < a + PATH_SPAN)]
-            others = same[same != a]
-            if len(later) and not np.any(np.abs(others - a) < UI) and not np.any((others > a) & (others < later[0])):
-                got.append((float(a), float(theta), float(later[0])))
-        out[name] = got
+        out[name] = clean_pairs(t, v, theta, direction, at_out, t0, t1)
     return out
 
 
 def fit_clock_front_end(records, direction, n_grid=400):
-    """The front end of fit_front_end over several runs: records = [(t, v, pairs)], each a bump waveform and its
-    pairs [(bump crossing (s), threshold (V), output edge (s)), ...]. Each output edge at the crossing plus the time
-    the overdrive's integral takes to reach Q, plus D. Q on a grid up to the least integral any pair reaches within a
-    UI, refined on a grid ten times finer about the best; D the mean residual. Returns (Q (V*s), D (s), rms residual
-    (s), edges); (0, nan, nan, edges) with fewer than 4 edges or fewer than two thresholds, or when the best D is
-    negative (not this shape)."""
-    curves, delays, thetas = [], [], set()
-    for t, v, pairs in records:
-        for a, th, b in pairs:
-            curves.append(overdrive_integral(t, v, a, th, direction))
-            delays.append(b - a)
-            thetas.add(round(th, 6))
-    n = len(curves)
-    if n < 4 or len(thetas) < 2:
-        return 0.0, math.nan, math.nan, n
-    delays = np.array(delays)
-    top = min(c[1][-1] for c in curves)
-    if not top > 0:
-        return 0.0, math.nan, math.nan, n
-
-    def score(q):
-        r = delays - np.array([np.interp(q, c[1], c[0]) for c in curves])
-        d = float(np.mean(r))
-        return float(np.sqrt(np.mean((r - d) ** 2))), d
-
-    step = top / n_grid
-    grid = np.linspace(step, top, n_grid)
-    best = min(grid, key=lambda q: score(q)[0])
-    fine = np.clip(np.linspace(best - step, best + step, 21), step / 10, top)
-    q = float(min(fine, key=lambda x: score(x)[0]))
-    rms, d = score(q)
-    if d < 0:
-        return 0.0, math.nan, math.nan, n
-    return q, d, rms, n
+    """fit_edges over several runs: (Q (V*s), D (s), rms residual (s), edges); (0, nan, nan, edges) when no fit
+    could be made."""
+    f = fit_edges(records, direction, n_grid=n_grid)
+    return f.charge, f.fixed, f.rms, f.edges
 
 
 def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_SKIP):
     """The clock's front end from the clock line's copies (settled_levels' 'clock_waves': {tx code: waveforms with
-    v(rpc<code>) and each receiver j's v(ck_<j>dc<code>), v(ckb_<j>dc<code>)}) with receivers at the codes `fronts`:
-    {edge name: (Q (V*s), D (s), rms (s), edges)} by fit_clock_front_end over every copy and receiver, from the
-    copies' bit skip_bits on. Raises RuntimeError when a copy lacks a waveform."""
+    v(rpc<code>) and each receiver j's v(ck_<j>dc<code>), v(ckb_<j>dc<code>)}) with receivers at the codes `fronts`,
+    from the copies' bit skip_bits on: ({edge name: EdgeFit by fit_edges over every copy and receiver}, why the
+    clock's outputs do not follow the bump: [] when they do). An edge kind does not follow when no receiver whose
+    threshold the bump crosses (3 times or more the edge's way) answers half of those crossings with an output edge
+    of that kind within PATH_SPAN (an rx_clock whose ck or ckb does not switch: a circuit result, not a failed fit).
+    Raises RuntimeError when a copy lacks a waveform, or when the bump crosses no receiver's threshold."""
     records = {name: [] for name, *_ in CLOCK_EDGES}
+    answers = {name: [] for name, *_ in CLOCK_EDGES}  # (crossings, answered) per receiver
     for code, data in waves_by_code.items():
         bump = f"v(rpc{code})"
         if bump not in data:
             raise RuntimeError(f"clock copy at code {code}: no {bump}")
         t, v = data["time"], data[bump]
+        t_from, t_to = t0 + skip_bits * UI, t[-1] - UI
         for j, rx in enumerate(fronts):
             outputs = {}
             for net in ("ck", "ckb"):
@@ -979,10 +1043,22 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
                 if key not in data:
                     raise RuntimeError(f"clock copy at code {code}: no {key}")
                 outputs[net] = data[key]
-            pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t0 + skip_bits * UI, t[-1] - UI)
-            for name, *_ in CLOCK_EDGES:
+            pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t_from, t_to)
+            for name, direction, node, out_dir in CLOCK_EDGES:
                 records[name].append((t, v, pairs[name]))
-    return {name: fit_clock_front_end(records[name], direction) for name, direction, *_ in CLOCK_EDGES}
+                cross = crossing_times(t, v, thr_clock[rx], direction, t_from, t[-1] - PATH_SPAN)
+                at_out = crossing_times(t, outputs[node], vdd / 2, out_dir, t_from, t[-1])
+                answers[name].append((len(cross), len(paired_delays(cross, at_out, PATH_SPAN))))
+    why = []
+    for name, got in answers.items():
+        crossed = [(n, k) for n, k in got if n >= 3]
+        if not crossed:
+            raise RuntimeError(f"clock copy: the clock bump crosses no receiver's threshold 3 times the {name} way "
+                               f"(receivers at codes {', '.join(map(str, fronts))}): the copy's codes miss the thresholds")
+        if not any(follows(n, k) for n, k in crossed):
+            why.append(f"{name}: no receiver answers half of the clock bump's crossings ("
+                       + ", ".join(f"{k} of {n}" for n, k in crossed) + ")")
+    return {name: fit_edges(records[name], direction) for name, direction, *_ in CLOCK_EDGES}, why
 
 
 def clock_rx_codes(thr_clock, vmid):
@@ -1082,7 +1158,9 @@ def flop_aperture(runner):
         delay = clock_delay(ckd["time"], ckd["v(ck)"], vdd, t_first, 3)
     except RuntimeError as error:
         runner.say(f"# flop: {error}: the flops get no clock, so no window to capture in (flop_clock_stuck)")
-        return stuck_flop(d_delay)
+        out = stuck_flop(d_delay)
+        out["clock_stuck_why"] = [f"the vernier's pre-run: {error}"]
+        return out
     shift = vernier_shift(delay, d_delay)
     n_cyc = FLOP_CYCLES + 2
     lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
@@ -1096,7 +1174,7 @@ def flop_aperture(runner):
     data = waves.read_wrdata(setup.folder / "flop.dat", probes)
     out = measure_aperture(data, vdd, t_first + 1.5 * CK_PERIOD + shift)
     out["ck_delay_s"], out["vernier_shift_s"], out["d_delay_s"] = delay, shift, d_delay
-    out["clock_stuck"] = 0
+    out["clock_stuck"], out["clock_stuck_why"] = 0, []
     return out
 
 
@@ -1160,10 +1238,14 @@ def measure_aperture(data, vdd, t_from):
         clean = np.where(np.isfinite(tcq), tcq <= 1.1 * clean_tcq, exc < 0.1 * vdd)
         clean_new = off[new & clean]
         clean_old = off[~new & clean]
+        # (With no clean capture on a side, that side's edge of the window is the last capture of its kind: the
+        # flop_aperture check refuses it, clean_new_* and clean_old_* count them.)
         a = clean_new.max() if len(clean_new) else last_new
         b = clean_old.min() if len(clean_old) else first_old
         out[f"flip_{key}_s"], out[f"setup_{key}_s"], out[f"hold_{key}_s"] = flip, flip - a, b - flip
         out[f"inversions_{key}"] = int(np.sum(new & (off > first_old)) + np.sum(~new & (off < last_new)))
+        out[f"clean_new_{key}"], out[f"clean_old_{key}"] = len(clean_new), len(clean_old)
+        out[f"offsets_{key}_s"] = (float(off.min()), float(off.max()))
         spans.append((min(a, flip), max(b, flip)))
     # The aperture of the flop for either data edge: from the earlier direction's last clean new capture to the
     # later one's first clean old capture; the flop decides at its middle.
@@ -1260,38 +1342,345 @@ def tx_drive_fins(netlist_text):
 
 
 # ------------------------------------------------------------------------------------------------------------------
-# All of it
+# The fits' checks: every fit the model takes from the block simulations, held to a bound (today's figures: the
+# block runs of the CI-form run of 72895b0 at its nine places, bench model at tt, ss, ff and bench lane at the six
+# places, transistors, their stored waveforms fitted again by this code; docs/notes-model.md, "The fits over the
+# range")
+
+LEVEL_FIT_RMS_MAX = 8e-3     # V: a level copy's residual about its fit (level, drift, four bits' terms) over its bits;
+# today 1.7 to 4.0 mV rms (the long copies, over a whole PRBS7 period, the largest): twice the largest
+LEVEL_RANGE = (0.05, 0.95)   # of vdd: a settled level outside this is no line's level (today 126 to 569 mV)
+TAU_RANGE = (0.5e-9, 10e-9)  # s: a pair's time constant, the keeper's settling; today 1.29 to 2.76 ns
+PAIR_OUTSIDE_MAX = 1.0       # of a pair's bracket: how far the drift's zero may lie outside its two starts' levels
+# (the straight line extrapolated by more than its own span); today at most 0.01 of it (ff with doubled wires)
+SETTLE_NEAR_MAX = 15e-3      # V: the time constant times the drift that a single copy at codes 4..10 adds (a copy
+# started far from its level); today -3.6 to 7.3 mV: twice the largest
+SETTLE_END_MAX = 50e-3       # V: the same at the end codes 0, 2, 12 (started from extrapolated guesses, away from any
+# trained code); today up to 23.0 mV (code 12 at ss): twice it
+LONG_BIAS_MAX = 10e-3        # V: the short fits' bias that the long copy reads; today 3.9 to 5.3 mV: about twice
+CLOCK_OFFSET_MAX = 20e-3     # V: the clock line's simulated level against the data line's at the same code; today
+# -4.6 to +0.1 mV
+EDGE_FIT_RMS_MAX = 6e-12     # s: a front end's fit residual (data and clock); today 0.19 to 3.54 ps rms (0.32 to 3.54
+# for the data's, 0.19 to 2.88 for the clock's), and 22.8 ps in the data's falling fit at ff before its crossings were
+# paired by clean_pairs: 6 ps is 1.7 times today's largest, a quarter of that mispaired fit, 5 % of a UI
+FE_FIT_MIN_EDGES = 8         # the data front end's fit: edges paired over its three receivers (at most 5 a receiver
+# and direction in the edge run's PRBS7 bits: today 12 to 16)
+FE_FIT_MIN_PER_THRESHOLD = 3  # ... and at least two thresholds with this many edges each
+CLOCK_FIT_MIN_EDGES = 16     # the clock front end's fit: edges paired over its three receivers (10 or 11 a receiver and
+# direction over the copy's bits: today 20 to 33): half of what three receivers give
+CLOCK_FIT_MIN_PER_THRESHOLD = 5
+RESP_SETTLED = 0.02          # of its end value: how much a victim's edge response may still move over its last UI
+# (the model holds each response at its last value beyond the window); today at most 0.03 mV of 61 to 90 mV (0.05 %)
+RESP_ASYMMETRY = 2.0         # rising against falling end value, either way; today 0.96 to 0.99
+XTALK_MAX = 0.25             # a neighbour's crosstalk peak against the victim's own peak; today 6.6 to 8.1 %
+FE_SLEW_MIN_EDGES = 3        # flop-input 10-90 % edges measured per direction (5 in today's runs)
+FLOP_INVERSIONS_MAX = 2      # captures on the wrong side of a direction's flip (today 0 at every place): one or two
+# at the flip itself may be metastable
+FLOP_CLEAN_MIN = 3           # clean captures on each side of each direction's flip (so that setup and hold are read
+# from clean captures, not from the last capture of a kind)
+NOISE_RANGE = (1e-6, 5e-3)   # V rms: the receiver's input-referred noise; today 0.18 to 0.25 mV
+CLOCK_SLOPE_MIN = 0.05e-3 / 1e-12  # V/s: the clock line's slope at its crossing (the jitter's divisor); today 0.7 to
+# 4.8 mV/ps; 0.05 mV/ps would put 0.25 mV of noise at 5 ps of jitter
 
 
-def clock_front_end_fields(fit):
-    """model.Params' clock front-end fields from clock_front_end's fit; an edge whose fit failed (Q = 0) makes all
-    three 0, so that the model keeps the constant delays clk_delay_*_ps for both edges rather than mixing forms."""
-    names = {"ck_rise": "rise", "ckb_rise": "fall", "ck_fall": "ckfall"}
-    if any(not fit[name][0] > 0 for name in names):
-        return {name: 0.0 for key in names.values() for name in (f"clk_charge_{key}_v_ps", f"clk_fixed_{key}_ps")}
-    out = {}
-    for name, key in names.items():
-        out[f"clk_charge_{key}_v_ps"] = float(fit[name][0] * 1e12)
-        out[f"clk_fixed_{key}_ps"] = float(fit[name][1] * 1e12)
+class FitFailed(RuntimeError):
+    """A fit that the model takes from the block simulations did not hold (the reasons of every one that did not)."""
+
+
+@dataclass
+class Check:
+    """One fit's check: its figures ({name: number}) and what did not hold ([] when it held)."""
+    name: str
+    figures: dict
+    problems: list
+
+    @property
+    def held(self):
+        return not self.problems
+
+
+def _number(value):
+    return f"{value:.6g}" if isinstance(value, (float, np.floating)) else str(value)
+
+
+class FitChecks:
+    """The checks of one block_params run, each printed as it is made: '<name>_<figure> = value' for its figures,
+    '<name>_ok = 1 or 0', and a line '# fit <name>: held' or '# fit <name>: FAILED: why'; and the paths that do not
+    follow their inputs (stuck: a circuit result, printed as stuck_<path> = 0 or 1 and why)."""
+
+    def __init__(self, say=print):
+        self.say, self.checks, self.stuck = say, [], {}
+
+    def add(self, name, figures, problems):
+        c = Check(name, dict(figures), [str(x) for x in problems])
+        for key, value in c.figures.items():
+            self.say(f"{name}_{key} = {_number(value)}")
+        self.say(f"{name}_ok = {int(c.held)}")
+        self.say(f"# fit {name}: " + ("held" if c.held else "FAILED: " + "; ".join(c.problems)))
+        self.checks.append(c)
+        return c
+
+    def add_stuck(self, path, why):
+        self.stuck[path] = list(why)
+        self.say(f"stuck_{path} = {int(bool(why))}")
+        if why:
+            self.say(f"# stuck {path}: " + "; ".join(why))
+
+    def failed(self):
+        return [c for c in self.checks if not c.held]
+
+    def stuck_paths(self):
+        return [path for path, why in self.stuck.items() if why]
+
+    def reasons(self):
+        """Lines, one a failed fit or a path that does not follow its input, each with why."""
+        return ([f"fit {c.name}: " + "; ".join(c.problems) for c in self.failed()]
+                + [f"path {path} does not follow its input: " + "; ".join(self.stuck[path]) for path in self.stuck_paths()])
+
+    def summary(self):
+        """Prints the names of the fits that failed and of the paths that are stuck; returns reasons()."""
+        failed = self.failed()
+        if failed or self.stuck_paths():
+            self.say("# failed: " + " ".join([c.name for c in failed] + [f"stuck_{p}" for p in self.stuck_paths()]))
+        return self.reasons()
+
+
+def _outside(value, lo, hi):
+    """How far value lies outside [lo, hi] (0 inside)."""
+    lo, hi = min(lo, hi), max(lo, hi)
+    return max(lo - value, value - hi, 0.0)
+
+
+def level_checks(lv, vdd):
+    """The level copies' checks from settled_levels' output: [(name, figures, problems)]: each copy's fit residual
+    and level (levels_copies), each pair's time constant and the zero's place against its bracket (levels_pairs),
+    each single's settling correction (levels_settle), the long copy's bias (levels_long_bias), the table of levels
+    with its interpolated codes and the clock line's simulated levels against the data's (levels_table)."""
+    out = []
+    lo_v, hi_v = LEVEL_RANGE[0] * vdd, LEVEL_RANGE[1] * vdd
+    fig, bad = {}, []
+    for tag, f in sorted(lv["fits"].items()):
+        level, rms = f[0], f[3]
+        fig[f"rms_{tag}_mv"] = rms * 1e3
+        if not (np.isfinite(rms) and rms <= LEVEL_FIT_RMS_MAX):
+            bad.append(f"copy {tag}: residual {rms * 1e3:.2f} mV rms, over {LEVEL_FIT_RMS_MAX * 1e3:g} mV")
+        if not (np.isfinite(level) and lo_v < level < hi_v):
+            bad.append(f"copy {tag}: level {level * 1e3:.1f} mV outside {lo_v * 1e3:.0f} to {hi_v * 1e3:.0f} mV")
+    if not lv["fits"]:
+        bad.append("no level copy was fitted")
+    fig["rms_max_mv"] = max((f[3] for f in lv["fits"].values()), default=math.nan) * 1e3
+    out.append(("fit_levels_copies", fig, bad))
+    fig, bad = {}, []
+    for tag, pr in sorted(lv["pairs"].items()):
+        span = abs(pr["hi"] - pr["lo"])
+        outside = _outside(pr["zero"], pr["lo"], pr["hi"])
+        fig.update({f"{tag}_zero_mv": pr["zero"] * 1e3, f"{tag}_tau_ns": pr["tau"] * 1e9,
+                    f"{tag}_bracket_mv": span * 1e3, f"{tag}_outside_mv": outside * 1e3})
+        if not (np.isfinite(pr["tau"]) and TAU_RANGE[0] <= pr["tau"] <= TAU_RANGE[1]):
+            bad.append(f"pair {tag}: time constant {pr['tau'] * 1e9:.3g} ns outside {TAU_RANGE[0] * 1e9:g} to "
+                       f"{TAU_RANGE[1] * 1e9:g} ns")
+        if not (span > 0 and outside <= PAIR_OUTSIDE_MAX * span):
+            bad.append(f"pair {tag}: the drift's zero {pr['zero'] * 1e3:.1f} mV lies {outside * 1e3:.1f} mV outside its "
+                       f"starts' levels {pr['lo'] * 1e3:.1f} and {pr['hi'] * 1e3:.1f} mV (more than their span)")
+    if not lv["pairs"]:
+        bad.append("no bracketing pair")
+    out.append(("fit_levels_pairs", fig, bad))
+    fig, bad = {}, []
+    for tag, corr in sorted(lv["settle"].items()):
+        code = int(tag[1:])
+        bound = SETTLE_END_MAX if (tag[0] == "p" and code in END_CODES) else SETTLE_NEAR_MAX
+        fig[f"{tag}_mv"] = corr * 1e3
+        if not (np.isfinite(corr) and abs(corr) <= bound):
+            bad.append(f"copy {tag}: its settling correction (time constant x drift) {corr * 1e3:.2f} mV, over "
+                       f"{bound * 1e3:g} mV: the copy started too far from its level for the fit to carry it")
+    out.append(("fit_levels_settle", fig, bad))
+    bias = lv["bias_v"]
+    out.append(("fit_levels_long_bias", {"mv": bias * 1e3, "code": lv["long_code"]},
+                [] if np.isfinite(bias) and abs(bias) <= LONG_BIAS_MAX else
+                [f"the long copy reads the short fits {bias * 1e3:.2f} mV off, over {LONG_BIAS_MAX * 1e3:g} mV"]))
+    fig, bad = {}, []
+    prbs, clock = np.asarray(lv["prbs"], float), np.asarray(lv["clock"], float)
+    for name, table in (("data", prbs), ("clock", clock)):
+        if table.shape != (13,) or not np.all(np.isfinite(table)):
+            bad.append(f"{name} levels: not 13 finite values")
+            continue
+        if not np.all(np.diff(table) > 0):
+            bad.append(f"{name} levels not monotonic in the code: {np.round(table * 1e3, 1).tolist()}")
+        if not (lo_v < table.min() and table.max() < hi_v):
+            bad.append(f"{name} levels {table.min() * 1e3:.1f} to {table.max() * 1e3:.1f} mV, outside "
+                       f"{lo_v * 1e3:.0f} to {hi_v * 1e3:.0f} mV")
+    for code in END_BETWEEN:  # interpolated: within its neighbours' levels by construction; printed
+        fig[f"data_code{code}_mv"] = prbs[code] * 1e3
+    for code, level in sorted(lv.get("clock_own", {}).items()):
+        off = level - prbs[code]
+        fig[f"clock_code{code}_offset_mv"] = off * 1e3
+        if not (np.isfinite(off) and abs(off) <= CLOCK_OFFSET_MAX):
+            bad.append(f"clock line at code {code}: {off * 1e3:.1f} mV from the data line's level, over "
+                       f"{CLOCK_OFFSET_MAX * 1e3:g} mV (the clock's other codes are the data's moved by it)")
+    out.append(("fit_levels_table", fig, bad))
     return out
 
 
-def block_params(setup, say=print):
-    """Runs every block simulation at the setup's corner and returns (model.Params, figures dict)."""
+def edge_fit_check(name, fit, min_edges, min_per_threshold):
+    """(name, figures, problems) of a front end's fit (EdgeFit): enough edges, at two thresholds or more with
+    min_per_threshold each, a positive charge strictly inside its grid (at the grid's bottom the delays show no
+    dependence on the overdrive, at its top the data want more charge than the least integral reaches), a fixed
+    delay from 0 to PATH_SPAN, and a residual within EDGE_FIT_RMS_MAX."""
+    full = sum(1 for n in fit.per_threshold.values() if n >= min_per_threshold)
+    fig = {"charge_v_ps": fit.charge * 1e12, "fixed_ps": fit.fixed * 1e12, "rms_ps": fit.rms * 1e12,
+           "edges": fit.edges, "thresholds": len(fit.per_threshold), "grid_top_v_ps": fit.top * 1e12}
+    bad = []
+    if fit.reason:
+        bad.append(f"no fit: {fit.reason}")
+    if fit.edges < min_edges:
+        bad.append(f"{fit.edges} edges paired, fewer than {min_edges}")
+    if full < 2:
+        bad.append(f"{full} thresholds with {min_per_threshold} edges or more, fewer than 2 "
+                   f"({', '.join(f'{n} at {th * 1e3:.1f} mV' for th, n in sorted(fit.per_threshold.items())) or 'none'})")
+    if not fit.reason:
+        if not fit.charge > 0:
+            bad.append(f"charge {fit.charge * 1e12:.4g} V*ps, not positive")
+        if fit.grid != "inside":
+            bad.append(f"charge at the {fit.grid} of its grid (0 to {fit.top * 1e12:.3g} V*ps): "
+                       + ("the delays show no dependence on the overdrive" if fit.grid == "bottom" else
+                          "the edges want more charge than the least overdrive integral reaches"))
+        if not (np.isfinite(fit.fixed) and 0 <= fit.fixed <= PATH_SPAN):
+            bad.append(f"fixed delay {fit.fixed * 1e12:.1f} ps outside 0 to {PATH_SPAN * 1e12:.0f} ps")
+        if not (np.isfinite(fit.rms) and fit.rms <= EDGE_FIT_RMS_MAX):
+            bad.append(f"residual {fit.rms * 1e12:.2f} ps rms, over {EDGE_FIT_RMS_MAX * 1e12:g} ps")
+    return name, fig, bad
+
+
+def edge_checks(edges):
+    """The edge run's checks: its responses (fit_edge_responses), the front end's fit per direction (fit_fe_rise,
+    fit_fe_fall) and its flop-input edges (fit_fe_slew): [(name, figures, problems)]."""
+    out = []
+    rise, fall = np.asarray(edges["v_rise"], float), np.asarray(edges["v_fall"], float)
+    n_ui = int(round(UI / 1e-12))
+    fig, bad = {"rise_end_mv": rise[-1] * 1e3, "fall_end_mv": fall[-1] * 1e3}, []
+    for key, w in (("rise", rise), ("fall", fall)):
+        moved = float(w[-1] - w[-1 - n_ui]) if len(w) > n_ui else math.nan
+        fig[f"{key}_last_ui_mv"] = moved * 1e3
+        if not (np.isfinite(moved) and abs(moved) <= RESP_SETTLED * abs(w[-1])):
+            bad.append(f"the victim's {key} response moves {moved * 1e3:.2f} mV over its last UI, over "
+                       f"{RESP_SETTLED:.0%} of its end value {w[-1] * 1e3:.1f} mV: not settled in its window")
+    ratio = abs(rise[-1] / fall[-1]) if fall[-1] else math.inf
+    fig["rise_over_fall"] = ratio
+    if not (1 / RESP_ASYMMETRY <= ratio <= RESP_ASYMMETRY):
+        bad.append(f"rising and falling responses end at {rise[-1] * 1e3:.1f} and {fall[-1] * 1e3:.1f} mV: more than "
+                   f"{RESP_ASYMMETRY:g} times apart")
+    peak = max(float(np.max(np.abs(rise))), float(np.max(np.abs(fall))))
+    for name in ("a_rise", "a_fall", "b_rise", "b_fall"):
+        x = float(np.max(np.abs(edges[name])))
+        fig[f"xtalk_{name}_peak_mv"] = x * 1e3
+        if not (np.isfinite(x) and x <= XTALK_MAX * peak):
+            bad.append(f"crosstalk {name} peaks at {x * 1e3:.1f} mV, over {XTALK_MAX:.0%} of the victim's "
+                       f"{peak * 1e3:.1f} mV")
+    out.append(("fit_edge_responses", fig, bad))
+    for key in ("rise", "fall"):
+        out.append(edge_fit_check(f"fit_fe_{key}", edges[f"fe_fit_{key}"], FE_FIT_MIN_EDGES, FE_FIT_MIN_PER_THRESHOLD))
+    fig, bad = {}, []
+    for key in ("rise", "fall"):
+        slew, n = edges[f"fe_edge_{key}_s"], edges[f"fe_slews_{key}"]
+        fig[f"{key}_ps"], fig[f"{key}_edges"] = slew * 1e12, n
+        if n < FE_SLEW_MIN_EDGES or not np.isfinite(slew):
+            bad.append(f"{n} {key} 10-90 % edges of the flop input measured, fewer than {FE_SLEW_MIN_EDGES}")
+    out.append(("fit_fe_slew", fig, bad))
+    return out
+
+
+def flop_check(flop):
+    """The flop's vernier (measure_aperture's figures): each direction's flip with clean captures on both sides
+    and few inversions, setup and hold zero or more: (name, figures, problems)."""
+    fig, bad = {}, []
+    for key in ("rise", "fall"):
+        for item in ("flip", "setup", "hold"):
+            fig[f"{item}_{key}_ps"] = flop[f"{item}_{key}_s"] * 1e12
+        fig[f"inversions_{key}"] = flop[f"inversions_{key}"]
+        fig[f"clean_new_{key}"], fig[f"clean_old_{key}"] = flop[f"clean_new_{key}"], flop[f"clean_old_{key}"]
+        if flop[f"inversions_{key}"] > FLOP_INVERSIONS_MAX:
+            bad.append(f"{flop[f'inversions_{key}']} {key} captures on the wrong side of the flip, over "
+                       f"{FLOP_INVERSIONS_MAX}")
+        for side in ("new", "old"):
+            if flop[f"clean_{side}_{key}"] < FLOP_CLEAN_MIN:
+                bad.append(f"{flop[f'clean_{side}_{key}']} clean {key} captures of the {side} bit, fewer than "
+                           f"{FLOP_CLEAN_MIN}: the vernier does not reach past the window on that side")
+        for item in ("setup", "hold"):
+            value = flop[f"{item}_{key}_s"]
+            if not (np.isfinite(value) and value >= 0):
+                bad.append(f"{item} ({key}) {value * 1e12:.2f} ps, not zero or more")
+    fig["window_ps"], fig["probe_cycles"] = flop["window_s"] * 1e12, flop["probe_cycles"]
+    return "fit_flop_aperture", fig, bad
+
+
+def noise_check(noise_v, gain, slope, jitter_s):
+    """The receiver's noise and the clock path's jitter that the model takes: (name, figures, problems)."""
+    bad = []
+    if not (np.isfinite(noise_v) and NOISE_RANGE[0] <= noise_v <= NOISE_RANGE[1]):
+        bad.append(f"input-referred noise {noise_v * 1e3:.4g} mV rms outside {NOISE_RANGE[0] * 1e3:g} to "
+                   f"{NOISE_RANGE[1] * 1e3:g} mV")
+    if not (np.isfinite(slope) and slope >= CLOCK_SLOPE_MIN):
+        bad.append(f"the clock line's slope at its crossing {slope * 1e-9:.3g} mV/ps, under "
+                   f"{CLOCK_SLOPE_MIN * 1e-9:g} mV/ps")
+    return "fit_noise_jitter", {"noise_mv": noise_v * 1e3, "gain_vv": gain, "clock_slope_mv_per_ps": slope * 1e-9,
+                                "jitter_ps": jitter_s * 1e12}, bad
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# All of it
+
+
+CLOCK_FIELD_KEYS = {"ck_rise": "rise", "ckb_rise": "fall", "ck_fall": "ckfall"}
+
+
+def clock_front_end_fields(fit, stuck=False):
+    """model.Params' clock front-end fields from clock_front_end's fits ({edge name: EdgeFit or (Q, D, ...)}). With
+    stuck=True (a path of the slice does not follow its input: Params.stuck_paths, and the model decides nothing)
+    every field is 0. Otherwise raises FitFailed when an edge's charge is not positive or its fixed delay not finite:
+    the model takes no constant delays in their place."""
+    out = {}
+    for name, key in CLOCK_FIELD_KEYS.items():
+        q, d = (fit[name].charge, fit[name].fixed) if isinstance(fit[name], EdgeFit) else fit[name][:2]
+        if stuck:
+            q, d = 0.0, 0.0
+        elif not (q > 0 and np.isfinite(d)):
+            raise FitFailed(f"the clock front end's {name} fit gave charge {q * 1e12:.4g} V*ps and fixed delay "
+                            f"{d * 1e12:.4g} ps: no front end for the model")
+        out[f"clk_charge_{key}_v_ps"] = float(q * 1e12)
+        out[f"clk_fixed_{key}_ps"] = float(d * 1e12)
+    return out
+
+
+def block_params(setup, say=print, checks=None):
+    """Runs every block simulation at the setup's corner and returns (model.Params, figures dict). Every fit that
+    the model takes is checked (FitChecks, printed as it is made). With checks=None a fit that did not hold stops
+    it after every simulation has run and every check is printed: FitFailed, with each failed fit's reason, unless
+    a path of the slice does not follow its input (stuck: a circuit result, printed; the Params then carry
+    stuck_paths and the model decides nothing, so that every row of the model fails on it, not the bench). With a
+    FitChecks given (bench fits) nothing is raised on a check: the caller judges them."""
     from concurrent.futures import ThreadPoolExecutor
     runner = Runner(setup, say)
     vdd = setup.vdd
     t_start = time.time()
+    own = checks is None
+    checks = FitChecks(say) if own else checks
     # The flop's vernier needs nothing from the other groups and the noise only the thresholds: both run beside the
     # level copies and the edge run (one after the other, in the pool's slots), off the chain that the edge run ends.
     side = ThreadPoolExecutor(max_workers=1)
     try:
-        return _block_params(setup, runner, vdd, t_start, side, say)
+        params, figures = _block_params(setup, runner, vdd, t_start, side, say, checks)
     finally:
         side.shutdown(wait=True, cancel_futures=True)
+    if own and checks.failed():
+        if checks.stuck_paths():
+            say("# the fits that did not hold are not used: the slice's paths " + ", ".join(checks.stuck_paths())
+                + " do not follow their inputs, and the model decides nothing (no eye, no bits)")
+        else:
+            raise FitFailed(" | ".join(checks.reasons()))
+    return params, figures
 
 
-def _block_params(setup, runner, vdd, t_start, side, say):
+def _block_params(setup, runner, vdd, t_start, side, say, checks):
     from . import model
     flop_run = side.submit(flop_aperture, runner)
     thr_data, thr_clock, vmid = thresholds(runner)
@@ -1307,16 +1696,20 @@ def _block_params(setup, runner, vdd, t_start, side, say):
     fronts = clock_rx_codes(thr_clock, vmid)
     say(f"block_clock_front_codes = {' '.join(str(c) for c in fronts)}")
     lv = settled_levels(runner, rx_code, vmid, states, say=say, clock_fronts=fronts, clock_theta=thr_clock[fronts[0]])
-    clock_fe = clock_front_end(lv["clock_waves"], fronts, thr_clock, vdd, lv["clock_t0"])
-    for name, (q, d, rms, n_edges) in clock_fe.items():
-        say(f"clk_fit_{name}_charge_v_ps = {q * 1e12:.5g}")
-        say(f"clk_fit_{name}_fixed_ps = {d * 1e12:.5g}")
-        say(f"clk_fit_{name}_rms_ps = {rms * 1e12:.4g}")
-        say(f"clk_fit_{name}_edges = {n_edges}")
     for k in range(13):
         say(f"tx_level_code{k}_mv = {lv['prbs'][k] * 1e3:.3f}")
     for k in range(13):
         say(f"tx_clock_level_code{k}_mv = {lv['clock'][k] * 1e3:.3f}")
+    for check in level_checks(lv, vdd):
+        checks.add(*check)
+    clock_fe, clock_why = clock_front_end(lv["clock_waves"], fronts, thr_clock, vdd, lv["clock_t0"])
+    for name, fit in clock_fe.items():
+        say(f"clk_fit_{name}_charge_v_ps = {fit.charge * 1e12:.5g}")
+        say(f"clk_fit_{name}_fixed_ps = {fit.fixed * 1e12:.5g}")
+        say(f"clk_fit_{name}_rms_ps = {fit.rms * 1e12:.4g}")
+        say(f"clk_fit_{name}_edges = {fit.edges}")
+        checks.add(*edge_fit_check(f"fit_clock_{name}", fit, CLOCK_FIT_MIN_EDGES, CLOCK_FIT_MIN_PER_THRESHOLD))
+    checks.add_stuck("clock_front_end", clock_why)
     tx_code = nearest_code(lv["prbs"], thr_data[rx_code])
     # The edge run's receivers sit at the codes whose thresholds lie nearest their lines' levels (the victim at
     # tx_code, neighbour b at code 6), so that both edges of each cross them as after training.
@@ -1331,13 +1724,29 @@ def _block_params(setup, runner, vdd, t_start, side, say):
     say(f"block_clock_rx_code = {clock_code}")
     edges = edges_and_paths(runner, fe_code, tx_code, lv["prbs"][tx_code], thr_data, thr_clock, states, say=say,
                             clock_code=clock_code, b_code=b_code, b_level=lv["prbs"][b_code])
+    for check in edge_checks(edges):
+        checks.add(*check)
+    checks.add_stuck("front_end", edges["front_end_stuck_why"])
+    checks.add_stuck("clock_path", edges["clock_path_stuck_why"])
     flop = flop_run.result()
+    if flop["clock_stuck"]:
+        checks.add("fit_flop_aperture", {}, ["not measured: " + "; ".join(flop["clock_stuck_why"])])
+    else:
+        checks.add(*flop_check(flop))
+    checks.add_stuck("flop_clock", flop["clock_stuck_why"])
     noise_v, gain = noise_run.result()
     text = setup.netlist.read_text()
     rx_main, rx_legs = rx_amp_fins(text)
     tx_n, tx_p = tx_drive_fins(text)
-    slews = [x for x in (edges["fe_edge_rise_s"], edges["fe_edge_fall_s"]) if np.isfinite(x)]
-    fe_edge_ps = float(np.mean(slews)) * 1e12 if slews else STUCK_DELAY * 1e12
+    stuck = checks.stuck_paths()
+    # The model's front ends: the fitted charges, or (a path stuck, or a fit that did not hold, which block_params
+    # then raises on) none: the Params then carry no charges, and stuck_paths where a path is stuck.
+    fits_ok = all(c.held for c in checks.checks if c.name.startswith(("fit_fe_", "fit_clock_")))
+    usable = not stuck and fits_ok
+    slews = [edges[f"fe_edge_{k}_s"] for k in ("rise", "fall")]
+    fe_edge_ps = float(np.mean(slews)) * 1e12 if all(np.isfinite(slews)) else STUCK_DELAY * 1e12
+    fe = {k: (edges[f"fe_charge_{k}_v_s"] * 1e12, edges[f"fe_fixed_{k}_s"] * 1e12) if usable else (0.0, 0.0)
+          for k in ("rise", "fall")}
     params = model.Params(
         note=(f"Block simulations at corner {setup.corner} (transistors, schematic netlists, ngspice; "
               f"halswing/blocks.py), {time.strftime('%Y-%m-%d')}"),
@@ -1350,20 +1759,18 @@ def _block_params(setup, runner, vdd, t_start, side, say):
         xtalk_b_rise_v=[round(float(x), 7) for x in edges["b_rise"]], xtalk_b_fall_v=[round(float(x), 7) for x in edges["b_fall"]],
         fe_delay_rise_ps=edges["fe_delay_rise_s"] * 1e12, fe_delay_fall_ps=edges["fe_delay_fall_s"] * 1e12,
         fe_edge_ps=fe_edge_ps,
-        fe_shift_rise_ps_per_mv=float(np.nan_to_num(edges["fe_shift_rise_s_per_v"] * 1e9)),
+        fe_shift_rise_ps_per_mv=float(np.nan_to_num(edges["fe_shift_rise_s_per_v"] * 1e9)),  # printed, not used
         fe_shift_fall_ps_per_mv=float(np.nan_to_num(edges["fe_shift_fall_s_per_v"] * 1e9)),
-        fe_charge_rise_v_ps=float(edges["fe_charge_rise_v_s"] * 1e12),
-        fe_charge_fall_v_ps=float(edges["fe_charge_fall_v_s"] * 1e12),
-        fe_fixed_rise_ps=float(np.nan_to_num(edges["fe_fixed_rise_s"] * 1e12)),
-        fe_fixed_fall_ps=float(np.nan_to_num(edges["fe_fixed_fall_s"] * 1e12)),
+        fe_charge_rise_v_ps=float(fe["rise"][0]), fe_charge_fall_v_ps=float(fe["fall"][0]),
+        fe_fixed_rise_ps=float(fe["rise"][1]), fe_fixed_fall_ps=float(fe["fall"][1]),
         clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
-        **clock_front_end_fields(clock_fe),
+        **clock_front_end_fields(clock_fe, stuck=not usable),
         flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,
         flop_flip_rise_ps=flop["flip_rise_s"] * 1e12, flop_flip_fall_ps=flop["flip_fall_s"] * 1e12,
         flop_aperture_ps=max(flop["setup_rise_s"] + flop["hold_rise_s"], flop["setup_fall_s"] + flop["hold_fall_s"]) * 1e12,
         rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
         rx_fins_n_main=rx_main["n"], rx_fins_p_main=rx_main["p"], rx_fins_n_legs=rx_legs["n"], rx_fins_p_legs=rx_legs["p"],
-        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p)
+        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p, stuck_paths=list(stuck))
     # The clock path's jitter: the replica receiver's input-referred noise (the same rx_amp and load) over the
     # clock line's slope where it crosses its threshold (the model's clock waveform at the block codes).
     resp = model.Responses(params.check())
@@ -1372,17 +1779,23 @@ def _block_params(setup, runner, vdd, t_start, side, say):
         raise RuntimeError("the clock line at the block codes does not cross its threshold")
     slope = min(abs(cross["up"][1]), abs(cross["down"][1]))  # V/ps
     params.clock_jitter_ps_rms = noise_v / slope
+    checks.add(*noise_check(noise_v, gain, slope * 1e12, params.clock_jitter_ps_rms * 1e-12))
+    say(f"fits = {len(checks.checks)}")
+    say(f"fits_failed = {len(checks.failed())}")
+    say(f"stuck_paths = {len(stuck)}")
     figures = {"rx_gain_vv": gain, "clock_slope_mv_per_ps": slope * 1e3, "tcq_ps": flop["tcq_s"] * 1e12,
                "flop_window_ps": flop["window_s"] * 1e12, "flop_flip_rise_ps": flop["flip_rise_s"] * 1e12,
                "flop_ck_delay_ps": flop["ck_delay_s"] * 1e12, "flop_vernier_shift_ps": flop["vernier_shift_s"] * 1e12,
                "flop_d_delay_ps": flop["d_delay_s"] * 1e12,
-               "flop_clock_stuck": flop["clock_stuck"],
+               "flop_clock_stuck": flop["clock_stuck"], "clock_front_end_stuck": int(bool(clock_why)),
                "flop_flip_fall_ps": flop["flip_fall_s"] * 1e12, "flop_probe_cycles": flop["probe_cycles"],
                "front_end_stuck": edges["front_end_stuck"], "clock_path_stuck": edges["clock_path_stuck"],
                "fe_delay_rise_spread_ps": edges["fe_delay_rise_spread_s"] * 1e12,
                "fe_delay_fall_spread_ps": edges["fe_delay_fall_spread_s"] * 1e12,
                "fe_edges_rise": edges["fe_edges_rise"], "fe_edges_fall": edges["fe_edges_fall"],
+               "fe_crossings_rise": edges["fe_crossings_rise"], "fe_crossings_fall": edges["fe_crossings_fall"],
                "fe_fit_rise_rms_ps": edges["fe_fit_rise_rms_s"] * 1e12, "fe_fit_fall_rms_ps": edges["fe_fit_fall_rms_s"] * 1e12,
+               "fe_shift_rise_pairs": edges["fe_shift_rise_pairs"], "fe_shift_fall_pairs": edges["fe_shift_fall_pairs"],
                "clk_edges_rise": edges["clk_edges_rise"], "clk_edges_fall": edges["clk_edges_fall"],
                "edge_rise_final_mv": edges["v_rise"][-1] * 1e3, "edge_fall_final_mv": edges["v_fall"][-1] * 1e3,
                "xtalk_a_rise_final_mv": edges["a_rise"][-1] * 1e3, "xtalk_b_rise_final_mv": edges["b_rise"][-1] * 1e3,

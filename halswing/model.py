@@ -99,6 +99,7 @@ from pathlib import Path
 import numpy as np
 
 UI_PS = 125.0  # 8 Gb/s
+STUCK_PATHS = ("front_end", "clock_path", "clock_front_end", "flop_clock")  # halswing.blocks' names
 N_CODES = 13
 N_DATA = 16
 CLOCKS = (16, 17)
@@ -174,6 +175,9 @@ class Params:
     rx_fins_p_legs: list = field(default_factory=lambda: [1, 2, 2, 3, 3, 4])  # input device of p leg c6..c11
     tx_fins_n_pad: list = field(default_factory=list)   # tx_drive's n devices on the pad (fins each)
     tx_fins_p_pad: list = field(default_factory=list)   # tx_drive's p devices on the pad (fins each)
+    stuck_paths: list = field(default_factory=list)     # paths of the slice that the block simulations found not
+                                                        # following their inputs (STUCK_PATHS): the model then
+                                                        # decides nothing (no clock at the flops: no eye, no bits)
     extra: dict = field(default_factory=dict)           # further figures of the block runs (printed, not used)
 
     def check(self):
@@ -208,7 +212,18 @@ class Params:
         if self.flop_aperture_ps is not None and self.flop_aperture_ps < 0:
             raise ValueError("Params.flop_aperture_ps must be zero or positive")
         self._check_clock_front_end()
+        charges = [self.fe_charge_rise_v_ps, self.fe_charge_fall_v_ps]
+        if not all(isinstance(q, (int, float)) and np.isfinite(q) and q >= 0 for q in charges):
+            raise ValueError(f"Params.fe_charge_*_v_ps are {charges}: finite numbers, zero or positive")
+        if (charges[0] > 0) != (charges[1] > 0):
+            raise ValueError("Params: the front end's charges fe_charge_*_v_ps are both positive or both zero")
+        if not isinstance(self.stuck_paths, list) or any(x not in STUCK_PATHS for x in self.stuck_paths):
+            raise ValueError(f"Params.stuck_paths is {self.stuck_paths!r}: a list of {', '.join(STUCK_PATHS)}")
         return self
+
+    def decides(self):
+        """False when a path of the slice does not follow its input (stuck_paths): the flops get no clock."""
+        return not self.stuck_paths
 
     CLOCK_FE_FIELDS = ("clk_charge_rise_v_ps", "clk_fixed_rise_ps", "clk_charge_fall_v_ps", "clk_fixed_fall_ps",
                        "clk_charge_ckfall_v_ps", "clk_fixed_ckfall_ps")
@@ -677,6 +692,8 @@ class Bus:
         None when the clock line does not cross its threshold. With the clock's front end (Params.clock_front_end)
         the instants and slopes are clock_front_end_phases'."""
         line = CLOCKS[group]
+        if not self.p.decides():  # a path of the slice does not follow its input: no clock reaches the flops
+            return None
         level = self.level(line, t_ns) if level is None else level
         if self.p.clock_front_end():
             return clock_front_end_phases(self, level, self.threshold(line, self.clock_rx[group]))
@@ -873,7 +890,7 @@ def line_waveforms(bus: Bus, line, bits, nbr_bits, tx_code, rx_code, step_ps=1.0
     s = v - theta
     high = s > 0
     k = np.nonzero(high[1:] != high[:-1])[0]
-    edges = front_end_edges(p, t_ps, s, step_ps)
+    edges = front_end_edges(p, t_ps, s, step_ps) if p.decides() else []  # stuck: the flop input stays still
     ramp = p.fe_edge_ps / 0.8
     flop = np.full(len(t_ps), p.vdd_v if s[0] > 0 else 0.0)
     for _, te, rising in edges:
@@ -959,6 +976,8 @@ def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
     'fall_hi': the same per direction} of the front end (front_end_edges) over
     PRBS7 at this level and threshold, PRBS neighbours; None when no edge gets through. Memoised per Bus."""
     p, resp = bus.p, bus.resp
+    if not p.decides():
+        return None
     if p.fe_charge_rise_v_ps <= 0 and p.fe_charge_fall_v_ps <= 0:
         return {"rise": p.fe_delay_rise_ps, "fall": p.fe_delay_fall_ps,
                 "lo": min(p.fe_delay_rise_ps, p.fe_delay_fall_ps), "hi": max(p.fe_delay_rise_ps, p.fe_delay_fall_ps),
@@ -1141,6 +1160,8 @@ def clock_front_end_delays(bus, level, theta):
     """The clock's edges on the clock pattern at `level` (no crosstalk) through its front end, each in ps after
     its transmitter edge: {'cross_up', 'cross_down' (the bump's crossings), 'ck_rise', 'ckb_rise', 'ck_fall'}, or
     None when an output takes no edge (the line does not cross, or turns back before Q)."""
+    if not bus.p.decides():
+        return None
     t, base, t_rise = _clock_pattern_base(bus)
     period = 2 * bus.p.ui_ps
     out = clock_front_end_edges(bus.p, t, base + level - theta, CLOCK_STEP_PS)
@@ -1195,6 +1216,8 @@ def clock_high_times(bus, group, tx_code, rx_code, n_bits=256):
         raise ValueError(f"group {group} is not 0 or 1")
     Bus._check_codes(tx_code, rx_code)
     p, resp = bus.p, bus.resp
+    if not p.decides():
+        return None
     line = CLOCKS[group]
     w = resp.width
     bits = np.array([(k + 1) % 2 for k in range(n_bits)], dtype=np.int8)

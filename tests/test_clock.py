@@ -243,14 +243,20 @@ def test_clock_front_end_fails_on_a_missing_waveform():
         blocks.clock_front_end({7: {"time": t}}, (6,), [0.35] * 13, 0.7, 0.0)
 
 
-def test_clock_front_end_fields_all_or_none():
+def test_clock_front_end_fields_take_the_fits_or_fail():
     good = {"ck_rise": (0.4e-12, 20e-12, 1e-12, 30), "ckb_rise": (0.6e-12, 30e-12, 1e-12, 30),
             "ck_fall": (0.5e-12, 25e-12, 1e-12, 30)}
     f = blocks.clock_front_end_fields(good)
     assert f["clk_charge_rise_v_ps"] == pytest.approx(0.4) and f["clk_fixed_fall_ps"] == pytest.approx(30.0)
-    assert f["clk_fixed_ckfall_ps"] == pytest.approx(25.0)
+    assert f["clk_fixed_ckfall_ps"] == pytest.approx(25.0) and f["clk_charge_ckfall_v_ps"] == pytest.approx(0.5)
+    # A failed edge (zero charge) is no front end: no constant delays in its place, the bench stops on it.
     bad = dict(good, ck_fall=(0.0, math.nan, math.nan, 2))
-    f = blocks.clock_front_end_fields(bad)
+    with pytest.raises(blocks.FitFailed):
+        blocks.clock_front_end_fields(bad)
+    with pytest.raises(blocks.FitFailed):
+        blocks.clock_front_end_fields(dict(good, ckb_rise=(0.6e-12, math.nan, 1e-12, 30)))
+    # A stuck path (the model decides nothing): every field 0, whatever the fits.
+    f = blocks.clock_front_end_fields(good, stuck=True)
     assert set(f) == set(model.Params.CLOCK_FE_FIELDS) and not any(f.values())
 
 
