@@ -37,6 +37,35 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 first reads the clock's delay to ck, and the vernier follows it.
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
+
+The fits that the model takes from these runs, each checked as it is made (FitChecks; the bounds below, LEVEL_FIT_RMS_MAX
+and on, each argued from today's figures), printed as '<check>_<figure> = value', '<check>_ok = 1 or 0' and a line
+'# fit <check>: held' or '# fit <check>: FAILED: why':
+  fit_levels_copies     each level copy's fit (level, drift, four bits' terms): its residual, its level in range
+  fit_levels_pairs      each bracketing pair's zero of the drift and time constant: the constant in range, the zero
+                        no further outside its two starts' levels than their span
+  fit_levels_settle     each single copy's settling correction (time constant x drift): within its bound (near codes,
+                        end codes)
+  fit_levels_long_bias  the short fits' bias that the long copy reads
+  fit_levels_table      the levels per code (simulated and interpolated): finite, monotonic, in range; the clock
+                        line's simulated levels against the data line's (the clock's other codes follow the data's)
+  fit_edge_responses    the victim's edge responses settled in their window, rising against falling, the crosstalk
+  fit_fe_rise, _fall    the data front end's charge and fixed delay (fit_edges on clean_pairs of three receivers)
+  fit_fe_slew           the flop input's 10-90 % edges (the model's flop-input waveform)
+  fit_clock_ck_rise, fit_clock_ckb_rise, fit_clock_ck_fall   the clock front end's charges and fixed delays
+  fit_flop_aperture     the vernier's flips, setup and hold: clean captures on both sides, few inversions
+  fit_noise_jitter      the input-referred noise and the clock line's slope that the jitter divides it by
+An edge fit holds with enough edges at two thresholds or more, a positive charge strictly inside its grid, a fixed
+delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX. block_params stops (FitFailed, every failed fit's
+reason) once every run is done and every check printed; benches model and lane print it as '# ERROR' lines and exit
+1. No fit falls back on another form: the constant delays (fe_delay_*, clk_delay_*) are printed, not taken for a fit
+that failed. A path of the slice that does not follow its input is not a fit that failed but a circuit result
+(stuck_<path> = 1 and why: the flop input answers fewer than half of the bump's crossings, or fewer than half of its
+edges swing from 10 to 90 % within a UI; ck or ckb in the clock's copy or the edge run answers fewer than half
+of the clock bump's crossings; ck never rises in the vernier's pre-run): the Params then carry stuck_paths, the model
+decides nothing (no eye, no bits), and every row of the model fails on it, not the bench (the circuit fault that CI
+plants, tests/faults/model_clkbuf_fins.patch, is such a path at all three corners, and must move a row). Bench fits
+(benches/link.py fits, `make fits`) runs the block simulations alone and fails on either.
 """
 import math
 import re
@@ -774,7 +803,8 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
     its input (front_end_stuck_why, clock_path_stuck_why: [] when it does). A path that does not follow is a
     circuit result (printed, and the model then decides nothing: Params.stuck_paths), not a failed fit: the flop
     input answers fewer than half of the bump's crossings of its threshold within PATH_SPAN, or fewer than half of
-    its edges go from 10 % to 90 % of the supply within half a UI (a flop input that does not swing in a bit)."""
+    its edges go from 10 % to 90 % of the supply within a UI (a flop input that does not swing in a bit: the circuit
+    fault that CI plants, at tt, took 177 ps; today's edges take 9 to 39 ps)."""
     t = data["time"]
     grid = np.arange(RESP_UI * 125) * 1e-12
     out = {}
@@ -808,13 +838,13 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
                        f"crossings within {PATH_SPAN * 1e12:.0f} ps")
         out[f"fe_delay_{key}_s"] = float(np.median(d)) if len(d) else STUCK_DELAY
         out[f"fe_delay_{key}_spread_s"] = float(np.ptp(d)) if len(d) else math.nan
-        lo = crossing_times(t, data["v(xrx.d)"], 0.1 * vdd if direction > 0 else 0.9 * vdd, direction, t_all0, t[-1] - UI / 2)
+        lo = crossing_times(t, data["v(xrx.d)"], 0.1 * vdd if direction > 0 else 0.9 * vdd, direction, t_all0, t[-1] - UI)
         hi = crossing_times(t, data["v(xrx.d)"], 0.9 * vdd if direction > 0 else 0.1 * vdd, direction, t_all0, t[-1])
-        slews = paired_delays(lo, hi, UI / 2)
+        slews = paired_delays(lo, hi, UI)
         out[f"fe_slews_{key}"], out[f"fe_slew_starts_{key}"] = len(slews), len(lo)
         if not follows(len(lo), len(slews)):
             why.append(f"{len(slews)} of the flop input's {len(lo)} {'rising' if direction > 0 else 'falling'} edges go "
-                       f"from 10 % to 90 % within {UI / 2 * 1e12:.1f} ps")
+                       f"from 10 % to 90 % within a UI")
         out[f"fe_edge_{key}_s"] = float(np.median(slews)) if len(slews) else math.nan
         # Offset: the flop input's edges of the front ends at rx_code -+ 2, each against the main one's nearest edge.
         tm = crossing_times(t, data["v(odm)"], vdd / 2, direction, t_all0, t[-1])

@@ -37,8 +37,10 @@ fe_fixed_fall_ps, fitted in the block simulations' edge run to the flop-input ed
 rx-2, rx, rx+2 on one bump: blocks.fit_front_end). For a ramp of slope k through theta, D_int = sqrt(2 Q / k): an
 edge with little overdrive (a lone bit after a run, a level near the threshold) comes later, so the flop-input eye
 is narrower than the bump's by the spread of these delays over the pattern. A crossing that turns back before the
-integral reaches Q gives no edge (front_end_edges). Params without a charge (Q = 0, e.g. older params sets) take the
-constant delays fe_delay_rise_ps / fe_delay_fall_ps (the edge run's median at one code). Bus.send decides from the
+integral reaches Q gives no edge (front_end_edges). Params without a charge (Q = 0: typed-in params sets such as
+tests/cases/params_tt.json) take the constant delays fe_delay_rise_ps / fe_delay_fall_ps; the block simulations
+always give both charges (a fit that does not hold stops the bench: halswing.blocks' checks), or mark the path
+stuck (below). Bus.send decides from the
 bump at t - d_rise and t - d_fall with d_rise, d_fall the front end's mean delays over PRBS7 at the line's level and
 threshold (front_end_delays), each less the flop's flip offset of its direction (decision_delays: the vernier
 finds that a falling d edge is still taken some ps later than a rising one, flop_flip_rise_ps against
@@ -63,9 +65,14 @@ shrinks; a clock line that never crosses, or whose crossing turns back before Q,
 (clock_front_end_phases). The clock line's crosstalk moves each of them by the neighbours' voltage at the crossing
 over the voltage that moves that edge by one ps (the front end's, from a level offset of -+1 mV: larger than the
 bump's slope alone makes it), in the long runs per bit and in the statistical eye as a timing spread; ck's high time
-with the crosstalk itself through the front end is clock_high_times. Params without the clock's charges (0: older
+with the crosstalk itself through the front end is clock_high_times. Params without the clock's charges (0: typed-in
 params sets) take the constant delays clk_delay_rise_ps (ck) and clk_delay_fall_ps (ckb) after the bump's crossings
-(clock_crossings), and the bump's slopes. Noise: a Gaussian of rx_noise_mv_rms added to v at each decision
+(clock_crossings), and the bump's slopes; the block simulations never give those in place of a clock fit that
+failed (the bench stops).
+A path that the block simulations found not following its input (Params.stuck_paths: the flop input, the clock
+path, the clock's front end, the flop's clock; halswing.blocks) is a circuit result: the model then decides nothing
+(clock_phases gives no clock, so the flops hold their bit; no eye, no front-end delays, no ck high time), so that
+every row of the model fails on it. Noise: a Gaussian of rx_noise_mv_rms added to v at each decision
 (input-referred); jitter: a Gaussian of clock_jitter_ps_rms on each decision instant. A clock line that never
 crosses its threshold gives no clock: the flops hold their last bit.
 

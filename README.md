@@ -262,6 +262,10 @@ failed is on the list of open items, signoff/pending; nothing here is signed off
 - Bench `starts` (`halswing/starts.py`, `make starts`): every operating point that a bench starts from, at each
   corner's process at both ends of the supply and of 0 to 100 C, with wire loads as estimated and doubled
   (docs/notes-starts.md). No row reads it.
+- Bench `fits` (`benches/link.py fits`, `make fits`): the block simulations alone at the same 24 places, every fit
+  that the model takes from them checked and printed with whether it held (`scripts/fits_summary.py` tabulates the
+  places); a fit that does not hold stops benches model and lane (docs/notes-model.md, "The fits over the range").
+  No row reads it.
 - CI's process pool: `halswing/slots.py` (every simulator run of the benches takes a slot first, so that the benches
   that signoff runs side by side never run more processes than the cores).
 - The datasheet: docs/datasheet.md, made by `scripts/datasheet.py` (plots by `halswing/plots.py`) from one run's folder.
