@@ -394,3 +394,70 @@ def test_a_stuck_path_gives_no_eye_and_no_bits():
 def test_garbled_stuck_paths_or_one_front_end_charge_raise(kw):
     with pytest.raises(ValueError):
         sharp_params(**kw).check()
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The edge run's paths: a flop input that follows, one that never switches, one too slow to swing in a bit
+
+
+def smooth_nrz(t, bits, t_first, delay, edge, lo, hi):
+    """An NRZ waveform of bits (bit k from t_first + k UI), each edge an erf of 10-90 % `edge`, `delay` late."""
+    v = np.full(len(t), lo + (hi - lo) * bits[0], dtype=float)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            v += (hi - lo) * (int(bits[k]) - int(bits[k - 1])) * ndtr((t - t_first - k * UI - delay) / (edge / 2.563))
+    return v
+
+
+def edge_run(d_edge=12e-12, d_stuck=False, ck_stuck=False, bump_level=0.35):
+    """Waveforms of the edge run (blocks.edges_and_paths' probes) with a known front end and clock path."""
+    bits = blocks.edge_patterns()
+    n = len(bits["d"])
+    t0, vdd = 2 * UI, 0.7
+    t = np.arange(0.0, t0 + (n - 1) * UI, 0.5e-12)
+    bump = smooth_nrz(t, bits["d"], t0, 50e-12, 40e-12, bump_level - 0.03, bump_level + 0.03)
+    clock = smooth_nrz(t, bits["b"], t0, 50e-12, 40e-12, 0.32, 0.38)
+    data = {"time": t, "v(rpe)": bump, "v(rbe)": clock}
+    thr = 0.35 + 0.0025 * (np.arange(13) - 6)
+    for node, code in (("v(xrx.d)", 6), ("v(odm)", 4), ("v(odp)", 8)):
+        follow = (bump > thr[code]).astype(int)
+        k = np.nonzero(np.diff(follow))[0]
+        out = np.full(len(t), vdd * follow[0], dtype=float)
+        for i in k:
+            step = vdd * (follow[i + 1] - follow[i])
+            out += step * ndtr((t - t[i] - 40e-12) / ((d_edge if node == "v(xrx.d)" else 12e-12) / 2.563))
+        data[node] = np.zeros_like(t) if (d_stuck and node == "v(xrx.d)") else out
+    up = (clock > 0.35).astype(int)
+    k = np.nonzero(np.diff(up))[0]
+    ck = np.full(len(t), vdd * up[0], dtype=float)
+    for i in k:
+        ck += vdd * (up[i + 1] - up[i]) * ndtr((t - t[i] - 45e-12) / (8e-12 / 2.563))
+    data["v(ck)"] = np.zeros_like(t) if ck_stuck else ck
+    data["v(ckb)"] = vdd - ck
+    return data, bits, t0, vdd, thr, thr
+
+
+def test_edge_run_that_follows_is_not_stuck():
+    data, bits, t0, vdd, thr, thc = edge_run()
+    e = blocks.measure_edges(data, bits, t0, vdd, thr, thc, 6, 6)
+    assert e["front_end_stuck_why"] == [] and e["clock_path_stuck_why"] == []
+    assert e["fe_delay_rise_s"] == pytest.approx(40e-12, abs=2e-12) and e["clk_delay_rise_s"] == pytest.approx(45e-12, abs=2e-12)
+    assert e["fe_edge_rise_s"] == pytest.approx(12e-12, abs=0.5e-12) and e["fe_slews_rise"] >= 3
+    assert e["fe_fit_rise"].edges >= 8
+
+
+@pytest.mark.parametrize("kw, path, words", [({"d_stuck": True}, "front_end", "answers 0 of the bump's"),
+                                             ({"d_edge": 180e-12}, "front_end", "within a UI"),
+                                             ({"ck_stuck": True}, "clock_path", "ck answers 0 of")])
+def test_edge_run_path_that_does_not_follow_is_stuck(kw, path, words):
+    data, bits, t0, vdd, thr, thc = edge_run(**kw)
+    e = blocks.measure_edges(data, bits, t0, vdd, thr, thc, 6, 6)
+    assert any(words in x for x in e[f"{path}_stuck_why"]), e[f"{path}_stuck_why"]
+    other = "clock_path" if path == "front_end" else "front_end"
+    assert e[f"{other}_stuck_why"] == []
+
+
+def test_edge_run_whose_bump_misses_the_threshold_raises():
+    data, bits, t0, vdd, thr, thc = edge_run(bump_level=0.45)
+    with pytest.raises(RuntimeError, match="crossed the front end's threshold"):
+        blocks.measure_edges(data, bits, t0, vdd, thr, thc, 6, 6)
