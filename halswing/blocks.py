@@ -20,8 +20,9 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 start each at data codes 5, 6, 8, 9, at the pairs' interpolated level (level + tau x drift, tau
                 interpolated), and at the end codes 0, 2, 12 (extrapolated starts, the nearest pair's tau); codes 1, 3
                 and 11 interpolated between the codes either side (far from any threshold; not simulated).
-                The clock line (clock pattern): its pair at code 6, and one copy (clock_copy_code) whose far
-                bump carries three rx_clock at the clock receiver's codes c, c -+ 2 (clock_rx_codes), each with the
+                The clock line (clock pattern): its pair at code 6, and two copies (clock_copy_codes: the
+                highest code whose first estimate lies below the clock threshold at c, and the code above) whose
+                far bumps each carry three rx_clock at the clock receiver's codes c, c -+ 2 (clock_rx_codes), each with the
                 group's clock load: their ck and ckb edges give the clock's front end (clock_front_end); its
                 other codes follow the data line's levels (settled_levels).
                 A 320-bit run of one copy at tt (scratch, 2 ps steps, an earlier transmitter) settled at 344.7 mV
@@ -475,10 +476,11 @@ END_BETWEEN = (1, 3, 11)  # not simulated: on the straight line between the code
 # sit 60 to 200 mV from the receiver's thresholds at tt, far outside any tx window). In a run at tt that simulated
 # them (bench model, transistors) codes 1, 3, 11 read 197.0, 266.4, 467.0 mV; the straight lines give 193.3, 260.2,
 # 474.0 mV.
-CLOCK_CODES = range(4, 11)  # the codes a clock line's copy may take (clock_copy_code): one copy in the second group
-# (clock pattern, both neighbours driven at the clock's code, its receivers rx_clock at the clock receiver's codes
-# about the trained one, whose ck and ckb give the clock's front end), at the highest code whose level (first
-# estimate) lies below the clock receiver's threshold at its middle code: where the logic trained the clock's
+CLOCK_CODES = range(4, 11)  # the codes a clock line's copies may take (clock_copy_codes): two copies in the second
+# group (clock pattern, both neighbours driven at the clock's code, its receivers rx_clock at the clock receiver's
+# codes about the trained one, whose ck and ckb give the clock's front end), at the highest code whose level (first
+# estimate) lies below the clock receiver's threshold at its middle code, and the code above it (their estimates
+# either side of that threshold); the first is where the logic trained the clock's
 # transmitter at five of the six places of the CI-form run of b3858ca (bench lane, training.json; at ff one code
 # lower). With the clock pair's code 6 these are the clock's simulated levels; at the other codes the clock's level is
 # the data line's moved by the two lines' difference at the nearest simulated code: the clock pattern's level follows
@@ -542,6 +544,17 @@ def clock_copy_code(estimates, theta):
     return max(below) if below else min(CLOCK_CODES)
 
 
+def clock_copy_codes(estimates, theta):
+    """The clock copies' two codes: clock_copy_code and the code above it (the one below it at the top of
+    CLOCK_CODES), so that the two copies' levels lie either side of theta by their first estimates. Why two: the
+    estimates are the data pairs' straight lines, and at ss, 0 C, 0.665 V with doubled wire loads (bench fits,
+    `signoff sim`, transistors) code 8's estimate lay above the threshold at code 5 (331.7 mV) and its level 4 mV
+    below it, so the one copy went to code 7, 23 mV below: of its three receivers (thresholds 325.4, 331.7, 335.4 mV
+    under bump peaks of 349.4 mV) only the lowest switched, and the fit had one threshold (10 edges)."""
+    k = clock_copy_code(estimates, theta)
+    return (k, k + 1) if k + 1 in CLOCK_CODES else (k - 1, k)
+
+
 def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), clock_theta=None):
     """Settled levels of the data line (PRBS7) at codes 0..12 and of the clock line (clock pattern), and the
     level's time constant.
@@ -556,10 +569,10 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
     to settle), over LEVEL_FIT bits, and every one of them moved by the bias of those fits that one more copy, at
     the near code nearest vmid over a whole PRBS7 period, finds against its own short fit (see LEVEL_SKIP_LONG); and one copy at each of END_CODES, neighbours at code 6, started at end_guesses, with the nearest
     pair's time constant: less accurate, away from any trained code; END_BETWEEN (codes 1, 3, 11) are interpolated
-    between their neighbours' codes, not simulated. The clock line: the pair's level at code 6 and one copy in
-    the second group at clock_copy_code (clock_theta: the clock receiver's threshold at the first of clock_fronts;
-    None: code 7) (the clock pattern, both neighbours at the clock's code sending PRBS7, started at the data line's
-    level there plus the clock pair's difference at code 6), its receivers rx_clock at
+    between their neighbours' codes, not simulated. The clock line: the pair's level at code 6 and two copies in
+    the second group at clock_copy_codes (clock_theta: the clock receiver's threshold at the first of clock_fronts;
+    None: codes 7 and 8) (the clock pattern, both neighbours at the clock's code sending PRBS7, each started at the
+    data line's level there plus the clock pair's difference at code 6), each with its receivers rx_clock at
     each of clock_fronts with the group's clock load (their ck and ckb for clock_front_end), its settled level as a
     single's (no pattern bias: the clock pattern has no local density of ones to follow); at the other codes the
     data line's level plus the two lines' difference at the nearest of those codes (lower one on a tie).
@@ -621,11 +634,12 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
                       rx_code, n_bits=n_long, skip=LEVEL_SKIP_LONG, short_tag=f"p{long_code}")]
     # The clock line's copies, started at the data line's level plus the clock pair's difference at code 6.
     clock_off = out["clock"][6] - interpolate_codes(pair_levels, [6])[6]
-    copy_code = 7 if clock_theta is None else clock_copy_code({c: start[c] + clock_off for c in CLOCK_CODES},
-                                                              clock_theta)
-    say(f"level_clock_copy_code = {copy_code}")
-    clocks = [LineCopy(f"c{copy_code}", copy_code, clk, start[copy_code] + clock_off, nbr, copy_code,
-                       start[copy_code], rx_code, clock_fronts=tuple(clock_fronts))]
+    copy_codes = (7, 8) if clock_theta is None else clock_copy_codes({c: start[c] + clock_off for c in CLOCK_CODES},
+                                                                     clock_theta)
+    say(f"level_clock_copy_code = {copy_codes[0]}")
+    say(f"level_clock_copy_code_above = {copy_codes[1]}")
+    clocks = [LineCopy(f"c{code}", code, clk, start[code] + clock_off, nbr, code, start[code], rx_code,
+                       clock_fronts=tuple(clock_fronts)) for code in copy_codes]
     # One group, the long copy first so that it runs beside the short ones.
     fits2, waves2 = run_copies(runner, "levels_data", longs + singles + clocks, n_data, skip=LEVEL_SKIP,
                                states=states, tmax=LEVEL_TMAX)
@@ -948,6 +962,8 @@ class EdgeFit:
     top: float
     grid: str = "inside"
     reason: str = ""
+    crossings: int = 0   # the clock's: bump crossings of every receiver's threshold in its copies' windows, and
+    unlike: int = 0      # those where the fitted front end answers (or not) unlike the circuit (clock_front_end)
 
 
 def fit_edges(records, direction, charges=None, n_grid=400):
@@ -1088,7 +1104,44 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
         if not any(follows(n, k) for n, k in crossed):
             why.append(f"{name}: no receiver answers half of the clock bump's crossings ("
                        + ", ".join(f"{k} of {n}" for n, k in crossed) + ")")
-    return {name: fit_edges(records[name], direction) for name, direction, *_ in CLOCK_EDGES}, why
+    fits = {name: fit_edges(records[name], direction) for name, direction, *_ in CLOCK_EDGES}
+    # The fitted front end on every receiver's bump: does it answer the crossings that the circuit answers, and
+    # only those (a receiver whose threshold the bump crosses by too little gives no edge: at ss the one at code 5,
+    # 10.4 mV under the bump's peaks, made none)? Over the crossings with no other the same way within a UI.
+    agree = {name: [0, 0] for name in fits}
+    if all(f.charge > 0 and np.isfinite(f.fixed) for f in fits.values()):
+        for code, data in waves_by_code.items():
+            t, v = data["time"], data[f"v(rpc{code})"]
+            t_from, t_to = t0 + skip_bits * UI, t[-1] - PATH_SPAN
+            for j, rx in enumerate(fronts):
+                by_model = clock_answers_by_model(fits, t, v, thr_clock[rx])
+                for name, direction, node, out_dir in CLOCK_EDGES:
+                    same = crossing_times(t, v, thr_clock[rx], direction, t[0], t[-1])
+                    cross = [a for a in same[(same >= t_from) & (same <= t_to)]  # no other crossing within a UI
+                             if not np.any((np.abs(same - a) < UI) & (same != a))]
+                    at_out = crossing_times(t, data[f"v({node}_{j}dc{code})"], vdd / 2, out_dir, t_from, t[-1])
+                    for a in cross:
+                        circuit = bool(np.any((at_out > a) & (at_out < a + PATH_SPAN)))
+                        fitted = bool(np.any(np.abs(by_model[name] - a) < 1e-12))
+                        agree[name][0] += 1
+                        agree[name][1] += circuit != fitted
+    for name, fit in fits.items():
+        fit.crossings, fit.unlike = agree[name]
+    return fits, why
+
+
+def clock_answers_by_model(fits, t, v, theta):
+    """The bump crossings (s) of theta that the fitted clock front end (model.clock_front_end_edges' form, the
+    charges and fixed delays of fits) answers with an edge of each kind: {edge name: array of crossing times}."""
+    step = model.CLOCK_STEP_PS
+    t_ps = np.arange(t[0] * 1e12, t[-1] * 1e12, step)
+    s = np.interp(t_ps * 1e-12, t, v) - theta
+    q = {name: (f.charge * 1e12, f.fixed * 1e12, 0.0) for name, f in fits.items()}
+    ck = model.front_end_edges(model._Delays(q["ck_rise"], q["ck_fall"]), t_ps, s, step)
+    ckb = model.front_end_edges(model._Delays(q["ck_rise"], q["ckb_rise"]), t_ps, s, step)
+    return {"ck_rise": np.array([tc for tc, _, r in ck if r]) * 1e-12,
+            "ck_fall": np.array([tc for tc, _, r in ck if not r]) * 1e-12,
+            "ckb_rise": np.array([tc for tc, _, r in ckb if not r]) * 1e-12}
 
 
 def clock_rx_codes(thr_clock, vmid):
@@ -1382,14 +1435,15 @@ LEVEL_FIT_RMS_MAX = 8e-3     # V: a level copy's residual about its fit (level, 
 LEVEL_RANGE = (0.05, 0.95)   # of vdd: a settled level outside this is no line's level (today 126 to 569 mV)
 TAU_RANGE = (0.5e-9, 10e-9)  # s: a pair's time constant, the keeper's settling; today 1.29 to 2.76 ns
 PAIR_OUTSIDE_MAX = 1.0       # of a pair's bracket: how far the drift's zero may lie outside its two starts' levels
-# (the straight line extrapolated by more than its own span); today at most 0.01 of it (ff with doubled wires)
-SETTLE_NEAR_MAX = 15e-3      # V: the time constant times the drift that a single copy at codes 4..10 adds (a copy
-# started far from its level); today -3.6 to 7.3 mV: twice the largest
+# (the straight line extrapolated by more than its own span); today up to 0.40 of it (code 10 at ff with doubled
+# wires: 5.0 mV outside a 12.4 mV bracket), 0 to 0.13 elsewhere
+SETTLE_NEAR_MAX = 15e-3      # V: the time constant times the drift that a single copy at codes 4..10 (and the long
+# and the clock's copies) adds (a copy started far from its level); today -3.6 to 6.3 mV: about twice the largest
 SETTLE_END_MAX = 50e-3       # V: the same at the end codes 0, 2, 12 (started from extrapolated guesses, away from any
-# trained code); today up to 23.0 mV (code 12 at ss): twice it
+# trained code); today 3.3 to 23.0 mV (code 12 at ss): about twice the largest
 LONG_BIAS_MAX = 10e-3        # V: the short fits' bias that the long copy reads; today 3.9 to 5.3 mV: about twice
 CLOCK_OFFSET_MAX = 20e-3     # V: the clock line's simulated level against the data line's at the same code; today
-# -4.6 to +0.1 mV
+# -4.8 to -0.1 mV: four times the largest, and larger than two of the data line's steps near the trained codes
 EDGE_FIT_RMS_MAX = 6e-12     # s: a front end's fit residual (data and clock); today 0.19 to 3.54 ps rms (0.32 to 3.54
 # for the data's, 0.19 to 2.88 for the clock's), and 22.8 ps in the data's falling fit at ff before its crossings were
 # paired by clean_pairs: 6 ps is 1.7 times today's largest, a quarter of that mispaired fit, 5 % of a UI
@@ -1399,18 +1453,23 @@ FE_FIT_MIN_PER_THRESHOLD = 3  # ... and at least two thresholds with this many e
 CLOCK_FIT_MIN_EDGES = 16     # the clock front end's fit: edges paired over its three receivers (10 or 11 a receiver and
 # direction over the copy's bits: today 20 to 33): half of what three receivers give
 CLOCK_FIT_MIN_PER_THRESHOLD = 5
+UNLIKE_MAX = 0.1             # of the clock copies' crossings (every receiver's, none within a UI of another the same
+# way): those that the fitted clock front end answers unlike the circuit; today none of 26 to 30 at each place (at ss
+# the receiver at code 5, 10.4 mV under the bump's peaks, made no edge, nor did the fit)
 RESP_SETTLED = 0.02          # of its end value: how much a victim's edge response may still move over its last UI
 # (the model holds each response at its last value beyond the window); today at most 0.03 mV of 61 to 90 mV (0.05 %)
 RESP_ASYMMETRY = 2.0         # rising against falling end value, either way; today 0.96 to 0.99
-XTALK_MAX = 0.25             # a neighbour's crosstalk peak against the victim's own peak; today 6.6 to 8.1 %
+XTALK_MAX = 0.25             # a neighbour's crosstalk peak against the victim's own peak; today 4.5 to 8.6 mV
+# against 66 to 117 mV (6.6 to 7.5 %)
 FE_SLEW_MIN_EDGES = 3        # flop-input 10-90 % edges measured per direction (5 in today's runs)
 FLOP_INVERSIONS_MAX = 2      # captures on the wrong side of a direction's flip (today 0 at every place): one or two
 # at the flip itself may be metastable
 FLOP_CLEAN_MIN = 3           # clean captures on each side of each direction's flip (so that setup and hold are read
 # from clean captures, not from the last capture of a kind)
-NOISE_RANGE = (1e-6, 5e-3)   # V rms: the receiver's input-referred noise; today 0.18 to 0.25 mV
-CLOCK_SLOPE_MIN = 0.05e-3 / 1e-12  # V/s: the clock line's slope at its crossing (the jitter's divisor); today 0.7 to
-# 4.8 mV/ps; 0.05 mV/ps would put 0.25 mV of noise at 5 ps of jitter
+NOISE_RANGE = (1e-6, 5e-3)   # V rms: the receiver's input-referred noise; today 0.17 to 0.25 mV (a zero is a
+# .noise that measured nothing; 5 mV, twenty times today's, no amplifier of this slice's bias)
+CLOCK_SLOPE_MIN = 0.05e-3 / 1e-12  # V/s: the clock line's slope at its crossing (the jitter's divisor); today 0.88
+# to 4.83 mV/ps; 0.05 mV/ps would put 0.25 mV of noise at 5 ps of jitter
 
 
 class FitFailed(RuntimeError):
@@ -1559,7 +1618,13 @@ def edge_fit_check(name, fit, min_edges, min_per_threshold):
     full = sum(1 for n in fit.per_threshold.values() if n >= min_per_threshold)
     fig = {"charge_v_ps": fit.charge * 1e12, "fixed_ps": fit.fixed * 1e12, "rms_ps": fit.rms * 1e12,
            "edges": fit.edges, "thresholds": len(fit.per_threshold), "grid_top_v_ps": fit.top * 1e12}
+    if fit.crossings:
+        fig["crossings"], fig["unlike"] = fit.crossings, fit.unlike
     bad = []
+    if fit.crossings and fit.unlike > UNLIKE_MAX * fit.crossings:
+        bad.append(f"the fitted front end answers {fit.unlike} of the bump's {fit.crossings} crossings unlike the "
+                   f"circuit (an edge where the receiver made none, or none where it made one), over "
+                   f"{UNLIKE_MAX:.0%}")
     if fit.reason:
         bad.append(f"no fit: {fit.reason}")
     if fit.edges < min_edges:

@@ -233,10 +233,10 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     assert singled == {5, 6, 7, 8, 9}
     # one deck a singled code and an end code: the long copy's first bits stand for the short copy of its code, the
     # outer pair codes keep their pairs' levels
-    assert len(calls[1][1]) == len(singled) + len(blocks.END_CODES) + 1  # and the clock's one copy
+    assert len(calls[1][1]) == len(singled) + len(blocks.END_CODES) + 2  # and the clock's two copies
     clocks = [c for c in calls[1][2] if c.clock_fronts]
-    assert [c.tx_code for c in clocks] == [7] and clocks[0].clock_fronts == (6,)  # no threshold given: code 7
-    assert out["clock_waves"] == {7: {"tag": "c7"}}
+    assert [c.tx_code for c in clocks] == [7, 8] and clocks[0].clock_fronts == (6,)  # no threshold given: 7 and 8
+    assert out["clock_waves"] == {7: {"tag": "c7"}, 8: {"tag": "c8"}}
     assert not {f"p{c}" for c in set(blocks.PAIR_CODES) - singled} & set(calls[1][1])
     long = [c for c in calls[1][2] if c.n_bits]
     assert len(long) == 1 and long[0].n_bits == blocks.LEVEL_SKIP_LONG + blocks.LEVEL_FIT_LONG + 1
@@ -246,17 +246,19 @@ def test_settled_levels_on_exponential_lines(monkeypatch):
     assert np.all(err[4:11] < 0.5e-3), err * 1e3  # codes 4..10: within half a mV
     assert np.all(err < 12e-3), err * 1e3          # the ends: within 12 mV (1, 3, 11 interpolated)
     assert out["clock"][6] - out["prbs"][6] == pytest.approx(0.01, abs=0.5e-3)
-    # the clock's own copies at 6, 7, 8 (10 mV above the data line's level in these lines); elsewhere the data's
-    # level moved by the difference at the nearest of them
+    # the clock's own levels at 6 (its pair), 7, 8 (its copies), 10 mV above the data line's level in these lines;
+    # elsewhere the data's level moved by the difference at the nearest of them
     assert np.abs(out["clock"][6:9] - levels[6:9] - 0.01).max() < 0.5e-3
+    assert sorted(out["clock_own"]) == [6, 7, 8]
     assert out["clock"][2] - out["prbs"][2] == pytest.approx(out["clock"][6] - out["prbs"][6], abs=1e-9)
     assert out["clock"][11] - out["prbs"][11] == pytest.approx(out["clock"][8] - out["prbs"][8], abs=1e-9)
     for code in blocks.PAIR_CODES:
         assert out["tau_s"]["prbs"][code] == pytest.approx(taus[code], rel=1e-6)
 
 
-@pytest.mark.parametrize("theta, code", [(0.37, 8), (0.35, 7), (0.10, 4), (0.60, 10)])
-def test_settled_levels_put_the_clock_copy_below_its_threshold(monkeypatch, theta, code):
+@pytest.mark.parametrize("theta, code, codes", [(0.37, 8, [8, 9]), (0.35, 7, [7, 8]), (0.10, 4, [4, 5]),
+                                               (0.60, 10, [9, 10])])
+def test_settled_levels_put_the_clock_copies_either_side_of_its_threshold(monkeypatch, theta, code, codes):
     # The first estimates: the data pairs' interpolation plus the clock pair's difference at code 6 (13.3 mV in
     # these lines), 342.3 mV at code 7, 365.0 at 8, 387.7 at 9.
     levels = np.array([138, 190, 231, 266, 286, 304, 318, 329, 347, 365, 397, 467, 520]) * 1e-3
@@ -264,8 +266,8 @@ def test_settled_levels_put_the_clock_copy_below_its_threshold(monkeypatch, thet
     out = blocks.settled_levels(None, 6, 0.35, {}, say=lambda s: None, clock_fronts=(5, 3, 7), clock_theta=theta)
     clocks = [c for c in calls[1][2] if c.clock_fronts]
     estimate = {c.tx_code: c.start for c in clocks}
-    assert list(estimate) == [code] and list(out["clock_waves"]) == [code]
-    assert clocks[0].clock_fronts == (5, 3, 7)
+    assert list(estimate) == codes and list(out["clock_waves"]) == codes
+    assert all(c.clock_fronts == (5, 3, 7) for c in clocks)
     assert abs(out["clock"][code] - levels[code] - 0.01) < 0.5e-3
 
 
@@ -273,6 +275,9 @@ def test_clock_copy_code_takes_the_highest_below_the_threshold():
     est = {c: 0.30 + 0.015 * (c - 4) for c in blocks.CLOCK_CODES}  # 300 mV at 4 .. 390 mV at 10
     assert blocks.clock_copy_code(est, 0.346) == 7 and blocks.clock_copy_code(est, 0.344) == 6
     assert blocks.clock_copy_code(est, 0.2) == 4 and blocks.clock_copy_code(est, 0.5) == 10
+    # the two copies: that code and the one above (below at the top), their estimates either side of theta
+    assert blocks.clock_copy_codes(est, 0.346) == (7, 8) and blocks.clock_copy_codes(est, 0.344) == (6, 7)
+    assert blocks.clock_copy_codes(est, 0.2) == (4, 5) and blocks.clock_copy_codes(est, 0.5) == (9, 10)
 
 
 def test_settled_levels_refuse_non_monotonic_levels(monkeypatch):

@@ -12,7 +12,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the clock line's levels per code and the clock's front end (its receiver's finite speed) | one more copy of the clock line in the single copies' group: the clock pattern at code 7, both neighbours at code 7 (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form). Clock levels simulated at codes 6 (its pair) and 7 (this copy); at the other codes the data line's level plus the two lines' difference at the nearer of 6 and 7 (see below for how well that rule held at 6 and 8) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
-| the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: the model's clock where a params set has no clock front end; printed) | the clock pattern on the neighbour line through rx_clock |
+| the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: printed; the model's clock only in a typed-in params set without a clock front end, never in place of a clock fit that failed) | the clock pattern on the neighbour line through rx_clock |
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
@@ -134,8 +134,9 @@ crossing (ck_flop_after_ps, ck_flop_before_ps; 0 errors).
 
 What the clock's figures rest on:
 - simulated (transistors): the clock line's level at code 6 (its bracketing pair, as before) and at the copy's code;
-  the clock's front end (that copy's three receivers); the constant delays (the edge run, as before, now only the
-  fall-back for params sets without the clock's charges, and printed);
+  the clock's front end (that copy's three receivers); the constant delays (the edge run, as before, printed; the
+  block simulations no longer give them in place of a clock fit that failed: that stops the bench, "The fits over
+  the range" below);
 - interpolated: the clock's level at every other code, the data line's level there moved by the two lines'
   difference at the nearer simulated code. Scratch runs of bench model with clock copies at 6, 7 and 8 (`signoff
   sim` at tt, ss, and ss with doubled wire loads on this change's first form, not committed) checked that rule: from
