@@ -56,8 +56,8 @@ and on, each argued from today's figures), printed as '<check>_<figure> = value'
   fit_clock_ck_rise, fit_clock_ckb_rise, fit_clock_ck_fall   the clock front end's charges and fixed delays
   fit_flop_aperture     the vernier's flips, setup and hold: clean captures on both sides, few inversions
   fit_noise_jitter      the input-referred noise and the clock line's slope that the jitter divides it by
-An edge fit holds with enough edges at two thresholds or more, a positive charge strictly inside its grid, a fixed
-delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX. block_params stops (FitFailed, every failed fit's
+An edge fit holds with enough edges at two thresholds or more, a positive charge below the top of its grid, a fixed
+delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX (and the clock's, its answers like the circuit's). block_params stops (FitFailed, every failed fit's
 reason) once every run is done and every check printed; benches model and lane print it as '# ERROR' lines and exit
 1. No fit falls back on another form: the constant delays (fe_delay_*, clk_delay_*) are printed, not taken for a fit
 that failed. A path of the slice that does not follow its input is not a fit that failed but a circuit result
@@ -1612,12 +1612,16 @@ def level_checks(lv, vdd):
 
 def edge_fit_check(name, fit, min_edges, min_per_threshold):
     """(name, figures, problems) of a front end's fit (EdgeFit): enough edges, at two thresholds or more with
-    min_per_threshold each, a positive charge strictly inside its grid (at the grid's bottom the delays show no
-    dependence on the overdrive, at its top the data want more charge than the least integral reaches), a fixed
-    delay from 0 to PATH_SPAN, and a residual within EDGE_FIT_RMS_MAX."""
+    min_per_threshold each, a positive charge below the top of its grid (there the data want more charge than the
+    least integral reaches, so that the model would give such an edge none), a fixed delay from 0 to PATH_SPAN, and
+    a residual within EDGE_FIT_RMS_MAX. A charge at the grid's bottom (grid_end = -1) is printed and holds when the
+    residual does: the delays do not depend on the overdrive over the edges fitted (at ff, 0 C, 0.665 V the data's
+    rising edges took 40.0 to 41.1 ps at every threshold, 0.27 ps rms about the fit: bench fits, transistors), and
+    the fit is then a constant delay."""
     full = sum(1 for n in fit.per_threshold.values() if n >= min_per_threshold)
     fig = {"charge_v_ps": fit.charge * 1e12, "fixed_ps": fit.fixed * 1e12, "rms_ps": fit.rms * 1e12,
-           "edges": fit.edges, "thresholds": len(fit.per_threshold), "grid_top_v_ps": fit.top * 1e12}
+           "edges": fit.edges, "thresholds": len(fit.per_threshold), "grid_top_v_ps": fit.top * 1e12,
+           "grid_end": {"bottom": -1, "top": 1}.get(fit.grid, 0)}
     if fit.crossings:
         fig["crossings"], fig["unlike"] = fit.crossings, fit.unlike
     bad = []
@@ -1635,10 +1639,9 @@ def edge_fit_check(name, fit, min_edges, min_per_threshold):
     if not fit.reason:
         if not fit.charge > 0:
             bad.append(f"charge {fit.charge * 1e12:.4g} V*ps, not positive")
-        if fit.grid != "inside":
-            bad.append(f"charge at the {fit.grid} of its grid (0 to {fit.top * 1e12:.3g} V*ps): "
-                       + ("the delays show no dependence on the overdrive" if fit.grid == "bottom" else
-                          "the edges want more charge than the least overdrive integral reaches"))
+        if fit.grid == "top":
+            bad.append(f"charge at the top of its grid ({fit.top * 1e12:.3g} V*ps): the edges want more charge than "
+                       "the least overdrive integral within a UI reaches")
         if not (np.isfinite(fit.fixed) and 0 <= fit.fixed <= PATH_SPAN):
             bad.append(f"fixed delay {fit.fixed * 1e12:.1f} ps outside 0 to {PATH_SPAN * 1e12:.0f} ps")
         if not (np.isfinite(fit.rms) and fit.rms <= EDGE_FIT_RMS_MAX):

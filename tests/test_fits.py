@@ -85,11 +85,23 @@ def test_garbled_pairs_fail_on_their_residual():
     fit = blocks.fit_edges([(t, v, garbled)], 1)
     bad = blocks.edge_fit_check("f", fit, 8, 3)[2]
     assert any("residual" in x and "over 6 ps" in x for x in bad), bad
-    # delays with no overdrive dependence at all: the charge sits at the bottom of its grid
+    # delays with no overdrive dependence at all: the charge sits at the bottom of its grid, a constant delay that
+    # holds (printed as grid_end = -1); with 3 ps of scatter about it, it does not
     flat = [(a, th, a + 30e-12) for a, th, _ in pairs]
     fit = blocks.fit_edges([(t, v, flat)], 1)
-    assert fit.grid == "bottom"
-    assert any("bottom of its grid" in x for x in blocks.edge_fit_check("f", fit, 8, 3)[2])
+    name, fig, bad = blocks.edge_fit_check("f", fit, 8, 3)
+    assert fit.grid == "bottom" and fig["grid_end"] == -1 and bad == []
+    assert fit.fixed + np.sqrt(2 * fit.charge / 2e9) == pytest.approx(30e-12, abs=0.5e-12)
+    scatter = [(a, th, a + 30e-12 + (12e-12 if k % 2 else -12e-12)) for k, (a, th, _) in enumerate(pairs)]
+    bad = blocks.edge_fit_check("f", blocks.fit_edges([(t, v, scatter)], 1), 8, 3)[2]
+    assert any("residual" in x for x in bad)
+    # a fit whose best charge lies at the top of its grid (the least overdrive integral within a UI): the model
+    # would give the edge with that integral none
+    top = blocks.EdgeFit(3.4e-12, 10e-12, 0.5e-12, 18, {0.34: 6, 0.35: 6, 0.36: 6}, 3.4e-12, "top")
+    assert blocks.edge_fit_check("f", top, 8, 3)[2] == [
+        "charge at the top of its grid (3.4 V*ps): the edges want more charge than the least overdrive integral "
+        "within a UI reaches"]
+    assert blocks.edge_fit_check("f", dataclasses.replace(top, grid="bottom"), 8, 3)[2] == []
     # delays that fall with less overdrive (no charge model): a negative fixed delay or the top of the grid
     upside = [(a, th, a + 80e-12 - 40e-12 * (th - 0.34) / 0.02) for a, th, _ in pairs]
     bad = blocks.edge_fit_check("f", blocks.fit_edges([(t, v, upside)], 1), 8, 3)[2]

@@ -224,6 +224,33 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
   redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
   in rx_clkbuf's ck pull-up, which the block simulations read.
+- A fit that failed fell back on another form and nothing said so: clock_front_end_fields zeroed the clock's three
+  charges when any of its fits failed (fewer than 4 edges, one threshold, a negative fixed delay), and the model then
+  took the edge run's constant delays for ck and ckb; the data front end's fit fell back the same way to the constant
+  fe_delay_*; the flop-input edge time to one direction's or to 250 ps. Fix: every fit the model takes is checked
+  (halswing/blocks.py, FitChecks: enough edges at two thresholds or more, a positive charge inside its grid, the
+  residual, the values in range; the level copies, pairs, settling, the long copy's bias, the responses, the flop's
+  vernier, noise and jitter), printed with its figures, and one that does not hold stops benches model and lane
+  ('# ERROR'); a path that does not follow its input at all is printed as stuck and the model then decides nothing.
+  Bench fits and `make fits` run the checks over the specification's range (docs/notes-model.md, "The fits over the
+  range").
+- The data front end's falling fit at ff was wrong and nothing said so (bench model and bench lane at ff, CI-form run
+  of 72895b0, block simulations: transistors, their stored waveforms fitted again by this tree's code, scratch): in
+  the edge run the victim's bump came back above the threshold of the front end at rx-2 for 6 ps (7108 to 7114 ps),
+  and that dip's falling crossing was paired with the next real falling edge of that front end's output, 230 ps on;
+  the fit put its charge at the top of its grid (1.07 V*ps, fixed delay 17.4 ps) with a residual of 22.8 ps rms, and
+  the model at ff ran on it. Cause: the data's pairing took the first output edge within PATH_SPAN after any crossing,
+  without the guard of the clock's pairing. Fix: both pair by clean_pairs (no crossing is paired whose neighbour the
+  same way lies within a UI or before its output edge). On the same waveforms the falling fit reads 0.255 V*ps,
+  28.3 ps, 0.34 ps rms over 13 edges; the worst bit's statistical eye at that run's trained codes went from 0.821 to
+  0.807 UI (model, on those block figures).
+- At ss, 0 C, 0.665 V with doubled wire loads (bench fits, `signoff sim --at`, transistors) the clock front end's fit
+  had one threshold (10 and 11 edges): the clock line's one copy sat at code 7, 23 mV below the clock threshold at
+  the receiver's turn code 5 (331.7 mV), because code 8's first estimate (the data pairs' straight line from code 7
+  to 10) lay above that threshold while its level lay 4 mV below it; under bump peaks of 349.4 mV the receivers at
+  codes 5 and 7 (14 to 18 mV of overdrive at the peaks) never switched, and only the one at code 3 did. The model
+  then took the constant delays silently (above). Fix: two clock copies, the code below the threshold by its
+  estimate and the one above (clock_copy_codes), the clock fit over both.
 
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock

@@ -9,7 +9,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 |---|---|
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
 | the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
-| the clock line's levels per code and the clock's front end (its receiver's finite speed) | one more copy of the clock line in the single copies' group: the clock pattern at code 7, both neighbours at code 7 (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form). Clock levels simulated at codes 6 (its pair) and 7 (this copy); at the other codes the data line's level plus the two lines' difference at the nearer of 6 and 7 (see below for how well that rule held at 6 and 8) |
+| the clock line's levels per code and the clock's front end (its receiver's finite speed) | two more copies of the clock line in the single copies' group (the section on the fits over the range below: one copy first, at code 7 in the runs of this table): the clock pattern at codes k and k+1 (k the highest code whose first estimate lies below the clock threshold at c), both neighbours at the copy's code (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form; over both copies). Clock levels simulated at codes 6 (its pair), k and k+1 (the copies); at the other codes the data line's level plus the two lines' difference at the nearest of those (see below for how well that rule held at 6 and 8) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
 | the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: printed; the model's clock only in a typed-in params set without a clock front end, never in place of a clock fit that failed) | the clock pattern on the neighbour line through rx_clock |
@@ -84,7 +84,8 @@ integral Q and a fixed delay D, fitted to the ck and ckb edges of three rx_clock
 at clock receiver codes c, c-2, c+2 on one copy of the clock line (clock pattern, both neighbours driven by their
 own tx_driver at the clock's code, PRBS7); c is the highest clock code whose threshold lies below vmid (where the
 training left the clock receiver at all six places), the copy's code the highest whose first level estimate lies
-below the threshold at c (code 7 in the runs below, 6 at ff). A crossing is paired with its output edge only where
+below the threshold at c (code 7 in the runs below, 6 at ff; since the section on the fits over the range below,
+that code and the one above it, two copies). A crossing is paired with its output edge only where
 the bump's crossings the same way lie a UI or more away (a crossing that dipped back and crossed again at tt gave a
 ck edge 2.9 ps after the second crossing: first form of the pairing).
 
