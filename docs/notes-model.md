@@ -157,3 +157,67 @@ CPU: the clock's copy runs in the single copies' group (levels_data), beside the
 wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of block simulations before
 (block_cpu_s of the CI-form run's bench lane runs at those places: 274.9, 309.2, 354.4, 281.0, 272.8, 315.2): 7 to
 11 % more.
+
+## The fits over the range
+The model's parameters at a corner are fits to the block simulations (above); each fit is checked as it is made
+(halswing/blocks.py, FitChecks), printed as `<check>_<figure> = value`, `<check>_ok = 1` or `0` and a line `# fit
+<check>: held` or `# fit <check>: FAILED: why`, in benches model and lane and in bench fits. A fit that does not hold
+stops benches model and lane once every block simulation has run (a line `# ERROR fit <check>: why` on stderr for
+each, exit 1); no fit falls back on another form (the constant delays fe_delay_* and clk_delay_* are printed, never
+taken for a front end whose fit failed; before, clock_front_end_fields gave the model those constant delays whenever
+one of the clock's three fits failed, and printed nothing: the design failures' notes, "Block simulations and the
+model"). Bench fits (`python3 benches/link.py fits`, the [[bench]] fits with every leaf cell, no row) runs the block
+simulations alone and exits 1 when a fit fails; `make fits` runs it at each corner's process at both ends of the
+supply (0.665, 0.735 V) and of the temperature range (0, 100 C) with wire_scale 1 and 2, 24 places (FITS_CORNERS,
+FITS_AT and FITS_JOBS choose fewer, e.g. `make fits FITS_CORNERS=ss FITS_AT="--at vdd=0.665 --at temp=0 --at
+wire_scale=2"`), and scripts/fits_summary.py prints each place's fits, which failed and why; a place that fails fails
+the target.
+
+The bounds are argued from today's figures: the block runs of the CI-form run of 72895b0 at its nine places (bench
+model at tt, ss, ff; bench lane at the six places; transistors), their stored waveforms and logs fitted again by this
+tree's code (scratch: halswing.blocks.block_params with ngspice's runs replaced by their stored logs). Every check
+held at the nine places on that replay.
+
+| check | fit (what the model takes) | holds when | today (nine places) |
+|---|---|---|---|
+| fit_levels_copies | each level copy's level and drift (fit_level: level, drift, four bits' terms, over 20 bits after 8; the long copy over 127 after 16) | residual <= 8 mV rms; level within 5 to 95 % of vdd | 1.7 to 4.0 mV rms (the long copies the largest) |
+| fit_levels_pairs | each bracketing pair's settled level (the drift's zero) and time constant (codes 4, 7, 10 and the clock's 6) | the drift falls with the level (else the bench stops at once); time constant 0.5 to 10 ns; the zero no further outside the two starts' levels than their span | 1.29 to 2.76 ns; the zero up to 0.40 of the span outside (code 10, ff with doubled wires), 0 to 0.13 elsewhere |
+| fit_levels_settle | each single copy's level, its fit plus time constant x drift | that correction <= 15 mV at codes 4 to 10, the long copy and the clock's copies; <= 50 mV at the end codes 0, 2, 12 | -3.6 to 6.3 mV; 3.3 to 23.0 mV |
+| fit_levels_long_bias | the short fits' bias that the long copy reads, added at codes 4 to 10 | <= 10 mV | 3.9 to 5.3 mV |
+| fit_levels_table | the levels per code, codes 1, 3, 11 interpolated; the clock line's, the data's moved by the lines' difference at the nearest simulated code | 13 finite values, monotonic, within 5 to 95 % of vdd; the clock's simulated levels within 20 mV of the data's at the same code | the clock's -4.8 to -0.1 mV from the data's |
+| fit_edge_responses | the victim's edge responses and the crosstalk responses (1 ns windows) | each victim response moves <= 2 % of its end value over its last UI; rising and falling end values within a factor 2; each crosstalk peak <= 25 % of the victim's | <= 0.03 mV of 61 to 90 mV; 0.96 to 0.99; 6.6 to 7.5 % |
+| fit_fe_rise, fit_fe_fall | the data front end's charge Q and fixed delay D (fit_edges over clean_pairs of its three receivers at rx-2, rx, rx+2) | >= 8 edges, >= 2 thresholds with >= 3 each; Q > 0 and below the top of its grid (the least overdrive integral within a UI); 0 <= D <= 250 ps; residual <= 6 ps rms | 12 to 16 edges, 3 thresholds; 0.32 to 3.54 ps rms |
+| fit_fe_slew | the flop input's 10-90 % edge time (the model's flop-input waveform) | >= 3 edges measured each way (within a UI) | 4 or 5 each way, 9 to 39 ps |
+| fit_clock_ck_rise, _ckb_rise, _ck_fall | the clock front end's Q and D for each edge (fit_edges over clean_pairs of three rx_clock on each clock copy) | >= 16 edges, >= 2 thresholds with >= 5 each; Q, D and the residual as the data's; the fitted front end answers the copies' clean crossings (no other the same way within a UI) as the circuit does on >= 90 % of them | 20 to 33 edges (one copy); 0.19 to 2.88 ps rms; answers unlike the circuit's on none of 26 to 30 |
+| fit_flop_aperture | the vernier's flip, setup and hold per data-edge direction | >= 3 clean captures each side of each flip; <= 2 captures on the wrong side; setup, hold >= 0 | 0 on the wrong side; windows 11.8 to 43.2 ps |
+| fit_noise_jitter | the input-referred noise (.noise) and the clock line's slope that the jitter divides it by | noise 0.001 to 5 mV rms; slope >= 0.05 mV/ps | 0.17 to 0.25 mV; 0.88 to 4.83 mV/ps |
+
+The residual's bound, 6 ps rms for every front end, is 1.7 times the largest of today (3.54 ps, the data's rising fit
+at ss with doubled wires), a quarter of the 22.8 ps that the data's falling fit at ff read before its crossings were
+paired by clean_pairs (below), and 5 % of a UI. A charge at the bottom of its grid (grid_end = -1, the fit a constant
+delay) holds when its residual does.
+
+Paths that do not follow their inputs are not failed fits but circuit results, printed as `stuck_<path> = 1` and
+why: the flop input answering fewer than half of the bump's crossings within 250 ps, or fewer than half of its edges
+swinging from 10 to 90 % within a UI (front_end); ck or ckb in the edge run answering fewer than half of the clock
+bump's crossings (clock_path); no receiver on the clock copies answering half of its crossings for one of the three
+edges (clock_front_end); ck never rising in the vernier's pre-run (flop_clock). The model's parameters then carry
+stuck_paths and the model decides nothing (no clock at the flops: no eye, the flops hold their bit, no ck high time),
+so that every row of the model fails on it; the bench does not stop there, because signoff counts a bench that stops
+as no catch of a fault, and the circuit fault that CI plants for the model (rx_clkbuf's ck pull-up at 4 fins, a
+[[fault]] of signoff/halswing.toml) is such a path at every corner: on the stored runs of that fault in the CI-form run
+of 72895b0, replayed, the flop input's rising edges took 177 ps to swing at tt (stuck front_end), at ss ck never rose
+(stuck flop_clock, front_end and clock_front_end), and at ff every fit held (the flop input's rising edges 110 ps)
+and the model's statistical eye of every bit at that run's trained codes was 0 UI on the fits replayed (model): the
+fault stays caught at all three corners, and no bench stops on it. Bench fits fails on a stuck path as on a failed fit.
+
+What the checks found (the design failures' notes, "Block simulations and the model", have each):
+- at ff (the CI corner), the data front end's falling fit had a residual of 22.8 ps rms, its charge at the top of its
+  grid: a crossing that dipped back above the threshold of the receiver at rx-2 for 6 ps was paired with the next
+  real edge 230 ps on. Fixed by clean_pairs (the clock's pairing rule) for the data too; the fit then read 0.34 ps rms.
+- at ss, 0 C, 0.665 V with doubled wire loads, the clock fit had one threshold (10 and 11 edges) and the model took
+  the constant delays silently: the clock's one copy sat 23 mV below the clock threshold at the receivers' middle
+  code, and two of its three receivers never switched. Fixed by two copies either side of the threshold by their
+  first estimates (clock_copy_codes): there every fit then held (40 to 44 clock edges at 3 thresholds, 1.3 to 3.5 ps
+  rms, 3 of 60 crossings answered unlike the circuit). The second copy costs 25 to 30 CPU-s a place (the clock copies
+  55.4 CPU-s there against 36.6 for one).
