@@ -473,3 +473,82 @@ def test_edge_run_whose_bump_misses_the_threshold_raises():
     data, bits, t0, vdd, thr, thc = edge_run(bump_level=0.45)
     with pytest.raises(RuntimeError, match="crossed the front end's threshold"):
         blocks.measure_edges(data, bits, t0, vdd, thr, thc, 6, 6)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# Bench fits (benches/link.py fits) and its summary (scripts/fits_summary.py)
+
+import importlib.util  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeParams:
+    def __init__(self):
+        self.written = None
+
+    def to_json(self, path):
+        self.written = path
+        Path(path).write_text("{}\n")
+
+
+@pytest.mark.parametrize("failed, stuck", [(False, False), (True, False), (False, True)])
+def test_bench_fits_exits_1_on_a_failed_fit_or_a_stuck_path(monkeypatch, tmp_path, capsys, failed, stuck):
+    link = load("benches/link.py", "link_bench")
+    params = FakeParams()
+
+    def fake(setup, say=print, checks=None):
+        assert checks is not None  # bench fits judges the checks itself
+        checks.add("fit_x", {"rms_ps": 9.0 if failed else 0.5}, ["residual 9 ps rms, over 6 ps"] if failed else [])
+        checks.add_stuck("flop_clock", ["ck does not rise"] if stuck else [])
+        return params, {"block_cpu_s": 1.0}
+
+    monkeypatch.setattr(link.blocks, "block_params", fake)
+    setup = type("S", (), {"folder": tmp_path})()
+    if failed or stuck:
+        with pytest.raises(SystemExit) as stop:
+            link.fits_part(setup)
+        assert stop.value.code == 1
+        err = capsys.readouterr().err
+        assert err.startswith("# ERROR ") and ("fit fit_x: residual" in err or "path flop_clock" in err)
+        assert params.written is None  # no parameters where a fit failed
+    else:
+        link.fits_part(setup)
+        out = capsys.readouterr().out
+        assert "fit_x_ok = 1" in out and "block_cpu_s = 1" in out
+        assert params.written == tmp_path / "params.json"
+
+
+def test_fits_summary(tmp_path, capsys):
+    summary = load("scripts/fits_summary.py", "fits_summary")
+    good = tmp_path / "a" / "spec" / "fits" / "ss_temp_0.0_vdd_0.665_wire_scale_2.0"
+    bad = tmp_path / "a" / "spec" / "fits" / "ss_temp_100.0_vdd_0.735_wire_scale_2.0"
+    cut = tmp_path / "b" / "spec" / "fits" / "tt_temp_0.0_vdd_0.665_wire_scale_1.0"
+    for folder in (good, bad, cut):
+        folder.mkdir(parents=True)
+    (good / "command.log").write_text("fit_clock_ck_rise_rms_ps = 1.33\nfit_clock_ck_rise_ok = 1\nfits = 14\n"
+                                      "fits_failed = 0\nstuck_paths = 0\n")
+    (bad / "command.log").write_text("fit_fe_rise_rms_ps = 7.11\n# fit fit_fe_rise: FAILED: residual 7.11 ps rms, "
+                                     "over 6 ps\nfits = 14\nfits_failed = 1\nstuck_paths = 0\n"
+                                     "# ERROR fit fit_fe_rise: residual 7.11 ps rms, over 6 ps\n")
+    (cut / "command.log").write_text("vmid_mv = 350\n# ERROR link failed: ngspice failed on thresholds.sp\n")
+    assert summary.main([str(tmp_path / "a")]) == 1
+    out = capsys.readouterr().out
+    assert "| ss_temp_0.0_vdd_0.665_wire_scale_2.0 | yes | 14 | 0 | 0 | - / - / 1.33 / - |" in out
+    assert "| ss_temp_100.0_vdd_0.735_wire_scale_2.0 | NO |" in out
+    assert "# ss_temp_100.0_vdd_0.735_wire_scale_2.0: fit fit_fe_rise: residual 7.11 ps rms, over 6 ps" in out
+    assert "places_failed = 1" in out
+    assert summary.main([str(tmp_path / "b")]) == 1  # a run that stopped before its fits
+    out = capsys.readouterr().out
+    assert "the run stopped before its fits were all made" in out and "ngspice failed" in out
+    (bad / "command.log").unlink()
+    assert summary.main([str(tmp_path / "a")]) == 0
+    assert summary.main([str(tmp_path / "none")]) == 1  # no run at all

@@ -250,7 +250,21 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   to 10) lay above that threshold while its level lay 4 mV below it; under bump peaks of 349.4 mV the receivers at
   codes 5 and 7 (14 to 18 mV of overdrive at the peaks) never switched, and only the one at code 3 did. The model
   then took the constant delays silently (above). Fix: two clock copies, the code below the threshold by its
-  estimate and the one above (clock_copy_codes), the clock fit over both.
+  estimate and the one above (clock_copy_codes), the clock fit over both. There every fit then held (40 to 44 clock
+  edges at 3 thresholds, 1.3 to 3.5 ps rms).
+- Open (a design finding, not fixed): at ss, 100 C, 0.735 V with doubled wire loads (bench fits, `signoff sim --at`,
+  commit 8bbdfc8, transistors) two fits do not hold, and the place fails `make fits`. The data front end's rising fit
+  reads 7.11 ps rms (over 6 ps): the receiver at rx-2 (code 2, 353.4 mV) answers a single low bit whose bump dips
+  15 mV below its threshold for 70 ps with a runt (its output down to 0.33 V of 0.735 V and back), and the next
+  rising edge comes 56.5 ps after its crossing against 73 to 83 ps for the same receiver's other edges. The clock's
+  ck falling fit reads 6.12 ps rms (7.94 with one copy): on the copy at code 6 (349.7 mV) the receiver at c+2 (code
+  6, 374.3 mV, 18 mV under the bump's peaks) gives runt ck pulses (0.28 to 0.68 V), and its ck falls 54 to 80 ps
+  after the crossings against 90 to 100 ps at the other receivers. Cause: a receiver's output that has not finished
+  its swing when the bump turns back; the model's front end (an overdrive integral and a fixed delay) has no memory
+  of an unfinished swing, so it puts such an edge up to 34 ps late. Where the logic trains a receiver that near the
+  bump's peaks (or a data level that near its threshold), the model's eye at this place is not the circuit's. Not
+  fixed: the check stands at 6 ps; a front-end form with the output's state, or receivers placed nearer their
+  lines' levels in the edge run and the clock copies, are the options.
 
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
