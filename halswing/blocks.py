@@ -1769,12 +1769,12 @@ def block_params(setup, say=print, checks=None):
         params, figures = _block_params(setup, runner, vdd, t_start, side, say, checks)
     finally:
         side.shutdown(wait=True, cancel_futures=True)
-    if own and checks.failed():
-        if checks.stuck_paths():
-            say("# the fits that did not hold are not used: the slice's paths " + ", ".join(checks.stuck_paths())
-                + " do not follow their inputs, and the model decides nothing (no eye, no bits)")
-        else:
-            raise FitFailed(" | ".join(checks.reasons()))
+    if own and checks.stuck_paths():
+        say("# the slice's paths " + ", ".join(checks.stuck_paths()) + " do not follow their inputs (a circuit "
+            "result): the model decides nothing (no eye, no bits), and no fit is used"
+            + (f"; {len(checks.failed())} fits did not hold" if checks.failed() else ""))
+    elif own and checks.failed():
+        raise FitFailed(" | ".join(checks.reasons()))
     return params, figures
 
 
