@@ -47,7 +47,8 @@ def status(place):
         why.append("the run stopped before its fits were all made")
     why += [f"fit {name}: {reason}" for name, reason in place["failed"]]
     why += [f"stuck {name}: {reason}" for name, reason in place["stuck"]]
-    why += [e for e in place["errors"] if not any(e.endswith(w) for w in why)]
+    # The bench's '# ERROR fit ...' and '# ERROR path ...' lines repeat the lines above; any other stopped the run.
+    why += [e for e in place["errors"] if not e.startswith(("# ERROR fit ", "# ERROR path "))]
     return not why, why
 
 
