@@ -22,7 +22,8 @@ Every deck runs with one thread and takes a slot of the machine's pool first (ha
 processors, shared by every bench that signoff runs side by side), so a bench never adds more processes than the
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
 drivers' start states, the bracketing pairs (8 decks side by side), the single copies, the long copy and the
-clock's copy (9: the clock's copy added by the section on the model's clock below), and
+clock's copies (10: the clock's copy added by the section on the model's clock below, its second by the section on
+the fits over the range), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
 the level copies. Their CPU, in seconds, on this machine while other work ran on it (so within about 20 % from run
 to run), before (bench lane at tt, wire scale 1, `signoff sim` of the tree of 45f5215) and after (bench
