@@ -220,9 +220,9 @@ What the checks found (the design failures' notes, "Block simulations and the mo
   the constant delays silently: the clock's one copy sat 23 mV below the clock threshold at the receivers' middle
   code, and two of its three receivers never switched. Fixed by two copies either side of the threshold by their
   first estimates (clock_copy_codes): there every fit then held (40 to 44 clock edges at 3 thresholds, 1.3 to 3.5 ps
-  rms, 3 of 60 crossings answered unlike the circuit). The two copies took 42.9 to 72.6 CPU-s a place at 20 of the places (the
-  other four replayed; cpu_levels_clock_copies_s; one copy took 21.4 to 33.6 at the six places above, 36.6 at ss, 0 C, 0.665 V
-  with doubled wires), in block simulations of 253 to 430 CPU-s (block_cpu_s).
+  rms, 3 of 60 crossings answered unlike the circuit). The two copies took 42.9 to 72.6 CPU-s a place at 20 of the
+  places (the other four replayed; cpu_levels_clock_copies_s; one copy took 21.4 to 33.6 at the six places above,
+  36.6 at ss, 0 C, 0.665 V with doubled wires), in block simulations of 253 to 430 CPU-s (block_cpu_s).
 - at ff, 0 C, 0.665 V the data's rising edges took 40.0 to 41.1 ps at all three thresholds (bench fits, transistors):
   the fit's charge sat at the bottom of its grid, 0.27 ps rms, a constant delay that describes the edges; the first
   form of the check failed it as "no dependence on the overdrive", and the rule was dropped (a charge at the top of
