@@ -22,9 +22,9 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 and 11 interpolated between the codes either side (far from any threshold; not simulated).
                 The clock line (clock pattern): its pair at code 6, and two copies (clock_copy_codes: the
                 highest code whose first estimate lies below the clock threshold at c, and the code above) whose
-                far bumps each carry three rx_clock at the clock receiver's codes c, c -+ 2 (clock_rx_codes), each with the
-                group's clock load: their ck and ckb edges give the clock's front end (clock_front_end); its
-                other codes follow the data line's levels (settled_levels).
+                far bumps each carry three rx_clock at the clock receiver's codes c, c -+ 2 (clock_rx_codes),
+                each with the group's clock load: their ck and ckb edges give the clock's front end
+                (clock_front_end); its other codes follow the data line's levels (settled_levels).
                 A 320-bit run of one copy at tt (scratch, 2 ps steps, an earlier transmitter) settled at 344.7 mV
                 at code 6 and 487.0 mV at code 10; pairs read 344.3 and 488.3 mV.
   edges         transient: one line between its neighbours, started at its settled level, with the slice's receive
@@ -39,9 +39,9 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
 
-The fits that the model takes from these runs, each checked as it is made (FitChecks; the bounds below, LEVEL_FIT_RMS_MAX
-and on, each argued from today's figures), printed as '<check>_<figure> = value', '<check>_ok = 1 or 0' and a line
-'# fit <check>: held' or '# fit <check>: FAILED: why':
+The fits that the model takes from these runs, each checked as it is made (FitChecks; the bounds below,
+LEVEL_FIT_RMS_MAX and on, each argued from today's figures), printed as '<check>_<figure> = value', '<check>_ok = 1 or
+0' and a line '# fit <check>: held' or '# fit <check>: FAILED: why':
   fit_levels_copies     each level copy's fit (level, drift, four bits' terms): its residual, its level in range
   fit_levels_pairs      each bracketing pair's zero of the drift and time constant: the constant in range, the zero
                         no further outside its two starts' levels than their span
@@ -57,16 +57,18 @@ and on, each argued from today's figures), printed as '<check>_<figure> = value'
   fit_flop_aperture     the vernier's flips, setup and hold: clean captures on both sides, few inversions
   fit_noise_jitter      the input-referred noise and the clock line's slope that the jitter divides it by
 An edge fit holds with enough edges at two thresholds or more, a positive charge below the top of its grid, a fixed
-delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX (and the clock's, its answers like the circuit's). block_params stops (FitFailed, every failed fit's
-reason) once every run is done and every check printed; benches model and lane print it as '# ERROR' lines and exit
-1. No fit falls back on another form: the constant delays (fe_delay_*, clk_delay_*) are printed, not taken for a fit
-that failed. A path of the slice that does not follow its input is not a fit that failed but a circuit result
-(stuck_<path> = 1 and why: the flop input answers fewer than half of the bump's crossings, or fewer than half of its
-edges swing from 10 to 90 % within a UI; ck or ckb in the clock's copy or the edge run answers fewer than half
-of the clock bump's crossings; ck never rises in the vernier's pre-run): the Params then carry stuck_paths, the model
-decides nothing (no eye, no bits), and every row of the model fails on it, not the bench (the circuit fault that CI
-plants, tests/faults/model_clkbuf_fins.patch, is such a path at all three corners, and must move a row). Bench fits
-(benches/link.py fits, `make fits`) runs the block simulations alone and fails on either.
+delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX (and the clock's, its answers like the circuit's).
+block_params stops (FitFailed, every failed fit's reason) once every run is done and every check printed; benches
+model and lane print it as '# ERROR' lines and exit 1. No fit falls back on another form: the constant delays
+(fe_delay_*, clk_delay_*) are printed, not taken for a fit that failed. A path of the slice that does not follow its
+input is not a fit that failed but a circuit result (stuck_<path> = 1 and why: the flop input answers fewer than half
+of the bump's crossings, or fewer than half of its edges swing from 10 to 90 % within a UI; ck or ckb in the clock's
+copies or the edge run answers fewer than half of the clock bump's crossings; ck never rises in the vernier's
+pre-run): the Params then carry stuck_paths, the model decides nothing (no eye, no bits), and every row of the model
+fails on it, not the bench (the circuit fault that CI plants, tests/faults/model_clkbuf_fins.patch, must move a row,
+and signoff counts a bench that stops as no catch: with it the flop input is such a path at tt and ss, and at ff
+every fit holds). Bench fits (benches/link.py fits, `make fits`) runs the block simulations alone and fails on
+either.
 """
 import math
 import re
