@@ -9,10 +9,10 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 |---|---|
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
 | the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
-| the clock line's levels per code and the clock's front end (its receiver's finite speed) | one more copy of the clock line in the single copies' group: the clock pattern at code 7, both neighbours at code 7 (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form). Clock levels simulated at codes 6 (its pair) and 7 (this copy); at the other codes the data line's level plus the two lines' difference at the nearer of 6 and 7 (see below for how well that rule held at 6 and 8) |
+| the clock line's levels per code and the clock's front end (its receiver's finite speed) | two more copies of the clock line in the single copies' group (the section on the fits over the range below: one copy first, at code 7 in the runs of this table): the clock pattern at codes k and k+1 (k the highest code whose first estimate lies below the clock threshold at c), both neighbours at the copy's code (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form; over both copies). Clock levels simulated at codes 6 (its pair), k and k+1 (the copies); at the other codes the data line's level plus the two lines' difference at the nearest of those (see below for how well that rule held at 6 and 8) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
-| the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: the model's clock where a params set has no clock front end; printed) | the clock pattern on the neighbour line through rx_clock |
+| the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: printed; the model's clock only in a typed-in params set without a clock front end, never in place of a clock fit that failed) | the clock pattern on the neighbour line through rx_clock |
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
@@ -22,7 +22,8 @@ Every deck runs with one thread and takes a slot of the machine's pool first (ha
 processors, shared by every bench that signoff runs side by side), so a bench never adds more processes than the
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
 drivers' start states, the bracketing pairs (8 decks side by side), the single copies, the long copy and the
-clock's copy (9: the clock's copy added by the section on the model's clock below), and
+clock's copies (10: the clock's copy added by the section on the model's clock below, its second by the section on
+the fits over the range), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
 the level copies. Their CPU, in seconds, on this machine while other work ran on it (so within about 20 % from run
 to run), before (bench lane at tt, wire scale 1, `signoff sim` of the tree of 45f5215) and after (bench
@@ -84,7 +85,8 @@ integral Q and a fixed delay D, fitted to the ck and ckb edges of three rx_clock
 at clock receiver codes c, c-2, c+2 on one copy of the clock line (clock pattern, both neighbours driven by their
 own tx_driver at the clock's code, PRBS7); c is the highest clock code whose threshold lies below vmid (where the
 training left the clock receiver at all six places), the copy's code the highest whose first level estimate lies
-below the threshold at c (code 7 in the runs below, 6 at ff). A crossing is paired with its output edge only where
+below the threshold at c (code 7 in the runs below, 6 at ff; since the section on the fits over the range below,
+that code and the one above it, two copies). A crossing is paired with its output edge only where
 the bump's crossings the same way lie a UI or more away (a crossing that dipped back and crossed again at tt gave a
 ck edge 2.9 ps after the second crossing: first form of the pairing).
 
@@ -134,8 +136,9 @@ crossing (ck_flop_after_ps, ck_flop_before_ps; 0 errors).
 
 What the clock's figures rest on:
 - simulated (transistors): the clock line's level at code 6 (its bracketing pair, as before) and at the copy's code;
-  the clock's front end (that copy's three receivers); the constant delays (the edge run, as before, now only the
-  fall-back for params sets without the clock's charges, and printed);
+  the clock's front end (that copy's three receivers); the constant delays (the edge run, as before, printed; the
+  block simulations no longer give them in place of a clock fit that failed: that stops the bench, "The fits over
+  the range" below);
 - interpolated: the clock's level at every other code, the data line's level there moved by the two lines'
   difference at the nearer simulated code. Scratch runs of bench model with clock copies at 6, 7 and 8 (`signoff
   sim` at tt, ss, and ss with doubled wire loads on this change's first form, not committed) checked that rule: from
@@ -155,3 +158,133 @@ CPU: the clock's copy runs in the single copies' group (levels_data), beside the
 wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of block simulations before
 (block_cpu_s of the CI-form run's bench lane runs at those places: 274.9, 309.2, 354.4, 281.0, 272.8, 315.2): 7 to
 11 % more.
+
+## The fits over the range
+The model's parameters at a corner are fits to the block simulations (above); each fit is checked as it is made
+(halswing/blocks.py, FitChecks), printed as `<check>_<figure> = value`, `<check>_ok = 1` or `0` and a line `# fit
+<check>: held` or `# fit <check>: FAILED: why`, in benches model and lane and in bench fits. A fit that does not hold
+stops benches model and lane once every block simulation has run (a line `# ERROR fit <check>: why` on stderr for
+each, exit 1); no fit falls back on another form (the constant delays fe_delay_* and clk_delay_* are printed, never
+taken for a front end whose fit failed; before, clock_front_end_fields gave the model those constant delays whenever
+one of the clock's three fits failed, and printed nothing: the design failures' notes, "Block simulations and the
+model"). Bench fits (`python3 benches/link.py fits`, the [[bench]] fits with every leaf cell, no row) runs the block
+simulations alone and exits 1 when a fit fails; `make fits` runs it at each corner's process at both ends of the
+supply (0.665, 0.735 V) and of the temperature range (0, 100 C) with wire_scale 1 and 2, 24 places (FITS_CORNERS,
+FITS_AT and FITS_JOBS choose fewer, e.g. `make fits FITS_CORNERS=ss FITS_AT="--at vdd=0.665 --at temp=0 --at
+wire_scale=2"`), and scripts/fits_summary.py prints each place's fits, which failed and why; a place that fails fails
+the target.
+
+The bounds are argued from today's figures: the block runs of the CI-form run of 72895b0 at its nine places (bench
+model at tt, ss, ff; bench lane at the six places; transistors), their stored waveforms and logs fitted again by this
+tree's code (scratch: halswing.blocks.block_params with ngspice's runs replaced by their stored logs). Every check
+held at the nine places on that replay.
+
+| check | fit (what the model takes) | holds when | today (nine places) |
+|---|---|---|---|
+| fit_levels_copies | each level copy's level and drift (fit_level: level, drift, four bits' terms, over 20 bits after 8; the long copy over 127 after 16) | residual <= 8 mV rms; level within 5 to 95 % of vdd | 1.7 to 4.0 mV rms (the long copies the largest) |
+| fit_levels_pairs | each bracketing pair's settled level (the drift's zero) and time constant (codes 4, 7, 10 and the clock's 6) | the drift falls with the level (else the bench stops at once); time constant 0.5 to 10 ns; the zero no further outside the two starts' levels than their span | 1.29 to 2.76 ns; the zero up to 0.40 of the span outside (code 10, ff with doubled wires), 0 to 0.13 elsewhere |
+| fit_levels_settle | each single copy's level, its fit plus time constant x drift | that correction <= 15 mV at codes 4 to 10, the long copy and the clock's copies; <= 50 mV at the end codes 0, 2, 12 | -3.6 to 6.3 mV; 3.3 to 23.0 mV |
+| fit_levels_long_bias | the short fits' bias that the long copy reads, added at codes 4 to 10 | <= 10 mV | 3.9 to 5.3 mV |
+| fit_levels_table | the levels per code, codes 1, 3, 11 interpolated; the clock line's, the data's moved by the lines' difference at the nearest simulated code | 13 finite values, monotonic, within 5 to 95 % of vdd; the clock's simulated levels within 20 mV of the data's at the same code | the clock's -4.8 to -0.1 mV from the data's |
+| fit_edge_responses | the victim's edge responses and the crosstalk responses (1 ns windows) | each victim response moves <= 2 % of its end value over its last UI; rising and falling end values within a factor 2; each crosstalk peak <= 25 % of the victim's | <= 0.03 mV of 61 to 90 mV; 0.96 to 0.99; 6.6 to 7.5 % |
+| fit_fe_rise, fit_fe_fall | the data front end's charge Q and fixed delay D (fit_edges over clean_pairs of its three receivers at rx-2, rx, rx+2) | >= 8 edges, >= 2 thresholds with >= 3 each; Q > 0 and below the top of its grid (the least overdrive integral within a UI); 0 <= D <= 250 ps; residual <= 6 ps rms | 12 to 16 edges, 3 thresholds; 0.32 to 3.54 ps rms |
+| fit_fe_slew | the flop input's 10-90 % edge time (the model's flop-input waveform) | >= 3 edges measured each way (within a UI) | 4 or 5 each way, 9 to 39 ps |
+| fit_clock_ck_rise, _ckb_rise, _ck_fall | the clock front end's Q and D for each edge (fit_edges over clean_pairs of three rx_clock on each clock copy) | >= 16 edges, >= 2 thresholds with >= 5 each; Q, D and the residual as the data's; the fitted front end answers the copies' clean crossings (no other the same way within a UI) as the circuit does on >= 90 % of them | 20 to 33 edges (one copy); 0.19 to 2.88 ps rms; answers unlike the circuit's on none of 26 to 30 |
+| fit_flop_aperture | the vernier's flip, setup and hold per data-edge direction | >= 3 clean captures each side of each flip; <= 2 captures on the wrong side; setup, hold >= 0 | 0 on the wrong side; windows 11.8 to 43.2 ps |
+| fit_noise_jitter | the input-referred noise (.noise) and the clock line's slope that the jitter divides it by | noise 0.001 to 5 mV rms; slope >= 0.05 mV/ps | 0.17 to 0.25 mV; 0.88 to 4.83 mV/ps |
+
+The residual's bound, 6 ps rms for every front end, is 1.7 times the largest of today (3.54 ps, the data's rising fit
+at ss with doubled wires), a quarter of the 22.8 ps that the data's falling fit at ff read before its crossings were
+paired by clean_pairs (below), and 5 % of a UI. A charge at the bottom of its grid (grid_end = -1, the fit a constant
+delay) holds when its residual does.
+
+Paths that do not follow their inputs are not failed fits but circuit results, printed as `stuck_<path> = 1` and
+why: the flop input answering fewer than half of the bump's crossings within 250 ps, or fewer than half of its edges
+swinging from 10 to 90 % within a UI (front_end); ck or ckb in the edge run answering fewer than half of the clock
+bump's crossings (clock_path); no receiver on the clock copies answering half of its crossings for one of the three
+edges (clock_front_end); ck never rising in the vernier's pre-run (flop_clock). The model's parameters then carry
+stuck_paths and the model decides nothing (no clock at the flops: no eye, the flops hold their bit, no ck high time),
+so that every row of the model fails on it; the bench does not stop there, because signoff counts a bench that stops
+as no catch of a fault, and the circuit fault that CI plants for the model (rx_clkbuf's ck pull-up at 4 fins, a
+[[fault]] of signoff/halswing.toml) is such a path at every corner: on the stored runs of that fault in the CI-form run
+of 72895b0, replayed, the flop input's rising edges took 177 ps to swing at tt (stuck front_end), at ss ck never rose
+(stuck flop_clock, front_end and clock_front_end), and at ff every fit held (the flop input's rising edges 110 ps)
+and the model's statistical eye of every bit at that run's trained codes was 0 UI on the fits replayed (model): the
+fault stays caught at all three corners, and no bench stops on it. Bench fits fails on a stuck path as on a failed fit.
+
+What the checks found (the design failures' notes, "Block simulations and the model", have each):
+- at ff (the CI corner), the data front end's falling fit had a residual of 22.8 ps rms, its charge at the top of its
+  grid: a crossing that dipped back above the threshold of the receiver at rx-2 for 6 ps was paired with the next
+  real edge 230 ps on. Fixed by clean_pairs (the clock's pairing rule) for the data too; the fit then read 0.34 ps rms.
+- at ss, 0 C, 0.665 V with doubled wire loads, the clock fit had one threshold (10 and 11 edges) and the model took
+  the constant delays silently: the clock's one copy sat 23 mV below the clock threshold at the receivers' middle
+  code, and two of its three receivers never switched. Fixed by two copies either side of the threshold by their
+  first estimates (clock_copy_codes): there every fit then held (40 to 44 clock edges at 3 thresholds, 1.3 to 3.5 ps
+  rms, 3 of 60 crossings answered unlike the circuit). The two copies took 42.9 to 72.6 CPU-s a place at 20 of the
+  places (the other four replayed; cpu_levels_clock_copies_s; one copy took 21.4 to 33.6 at the six places above,
+  36.6 at ss, 0 C, 0.665 V with doubled wires), in block simulations of 253 to 430 CPU-s (block_cpu_s).
+- at ff, 0 C, 0.665 V the data's rising edges took 40.0 to 41.1 ps at all three thresholds (bench fits, transistors):
+  the fit's charge sat at the bottom of its grid, 0.27 ps rms, a constant delay that describes the edges; the first
+  form of the check failed it as "no dependence on the overdrive", and the rule was dropped (a charge at the top of
+  the grid still fails: the model would give the edge with the least integral none).
+- at ss, 100 C, 0.735 V with doubled wires two fits do not hold (7.11 and 6.12 ps rms): receivers two codes from the
+  middle answer a short excursion past their threshold with a runt output, and the model's front end has no memory of
+  an unfinished swing. Open: the place fails `make fits` (the design failures' notes).
+
+### The last run
+Bench fits at the 24 places, through `signoff sim signoff/halswing.toml fits --corner C --at ... -j 2 --out DIR` with
+HALSWING_SLOTS=2 (two ngspice runs at once), on 2026-12-21 from 11:03 to 12:50 UTC, in groups as the checks were
+made (run folders in scratch, not committed; block simulations: transistors, schematic netlists). Every place's last
+run, and the tree it ran on:
+- tt, all eight places: `--corner tt --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2`, tree ffc7daf
+  (its halswing/ as 3906543), 12:20 to 12:45 (256 to 434 CPU-s a place, cpu_bench_s; about 26 wall-minutes for the
+  eight at two ngspice runs at once);
+- ss, wire_scale 1, four places: `--corner ss --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1`, tree 8bbdfc8;
+- ss, 0 C, 0.665 V, wire_scale 2: tree 0b8e9d7 (the run on 8b82763 before it, one clock copy, failed: the design
+  failures' notes); ss, 0 C, 0.735 V, wire_scale 2: `make fits FITS_CORNERS=ss FITS_AT="--at vdd=0.735 --at temp=0
+  --at wire_scale=2" FITS_JOBS=2`, tree ffc7daf (the target's own run: its summary, exit 0); ss, 100 C, 0.665 V,
+  wire_scale 2 (the ss corner with doubled wires): `--corner ss --at wire_scale=2`, tree ffc7daf; ss, 100 C, 0.735 V,
+  wire_scale 2: tree 8bbdfc8;
+- ff, 100 C, four places: tree 3906543; ff, 0 C, four places: tree 0b8e9d7, whose check then failed the data's rising
+  fit at 0.665 V with wires as estimated on its charge at the bottom of its grid (a rule dropped in 8bbdfc8, above);
+  the four places' stored logs and waveforms fitted again by the checks of ffc7daf (every figure the same to the last
+  digit) hold.
+Between 0b8e9d7 and ffc7daf only the checks' rules and texts changed, not the block simulations. Also run: the
+corner tt (0.70 V, 25 C) with wire_scale 1 and 2 (tree ffc7daf): every fit held.
+
+23 of the 24 places held; ss, 100 C, 0.735 V with doubled wires did not: the data's rising fit (7.11 ps rms) and the
+clock's ck falling fit (6.12 ps rms) over 6 ps, both from receivers whose outputs are runts at small overdrive (the
+design failures' notes, "Block simulations and the model": open). No path was stuck at any place. Q in V*ps, D and
+rms in ps, edges the pairs fitted (the clock's over two copies, three receivers each):
+
+| place | held | clock ck rise Q / D / rms / edges | ckb rise | ck fall | data rise Q / D / rms / edges | data fall | levels: rms max / long bias (mV) | flop window (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 C, 0.665 V, wires x1 | yes | 0.4391 / 34.23 / 0.7031 / 62 | 0.67 / 31.89 / 0.836 / 56 | 0.6756 / 30.96 / 0.8236 / 56 | 1.356 / 14.07 / 0.4205 / 15 | 0.1831 / 46.67 / 0.5498 / 15 | 3.204 / 5.063 | 16.67 |
+| tt, 0 C, 0.665 V, wires x2 | yes | 0.7032 / 43.31 / 0.8913 / 66 | 0.7423 / 47.16 / 0.8731 / 60 | 0.7373 / 46.54 / 0.8755 / 60 | 0.03165 / 64.55 / 0.6126 / 15 | 0.9758 / 38.39 / 0.942 / 15 | 3.406 / 5.175 | 27.63 |
+| tt, 0 C, 0.735 V, wires x1 | yes | 0.369 / 30.2 / 0.4942 / 66 | 0.3614 / 33.71 / 0.4639 / 60 | 0.3631 / 33.33 / 0.4596 / 60 | 0.1219 / 36.8 / 0.2641 / 15 | 0.5846 / 26.5 / 0.4014 / 15 | 3.431 / 5.226 | 14.25 |
+| tt, 0 C, 0.735 V, wires x2 | yes | 0.7034 / 35.73 / 0.7472 / 66 | 0.4978 / 45.04 / 0.6152 / 60 | 0.4889 / 45.15 / 0.6155 / 60 | 1.619 / 19.31 / 0.5613 / 15 | 0.2458 / 52.89 / 0.6594 / 15 | 3.835 / 5.026 | 22.88 |
+| tt, 100 C, 0.665 V, wires x1 | yes | 0.5537 / 30.37 / 1.328 / 66 | 0.2633 / 45.63 / 0.9289 / 60 | 0.2561 / 45.06 / 0.9211 / 60 | 0.4396 / 34.57 / 0.5963 / 15 | 0.4832 / 37.2 / 0.506 / 15 | 3.14 / 5.086 | 16.43 |
+| tt, 100 C, 0.665 V, wires x2 | yes | 0.7379 / 41.73 / 1.504 / 66 | 0.4386 / 57.73 / 1.253 / 60 | 0.4323 / 56.97 / 1.242 / 60 | 1.932 / 15.49 / 1.686 / 15 | 0.3482 / 62.8 / 1.25 / 15 | 3.324 / 4.686 | 29.6 |
+| tt, 100 C, 0.735 V, wires x1 | yes | 0.4693 / 28.62 / 0.8625 / 66 | 0.2459 / 40.04 / 0.6162 / 60 | 0.2442 / 39.67 / 0.6185 / 60 | 1.332 / 10.47 / 0.6411 / 15 | 0.1344 / 45.16 / 0.3684 / 15 | 3.474 / 5.006 | 15.38 |
+| tt, 100 C, 0.735 V, wires x2 | yes | 0.9129 / 32.48 / 1.282 / 66 | 0.3071 / 55.23 / 0.8094 / 60 | 0.2962 / 55.14 / 0.8117 / 60 | 0.715 / 38 / 0.8133 / 15 | 0.6378 / 45.1 / 0.5785 / 15 | 3.751 / 5.162 | 24.67 |
+| ss, 0 C, 0.665 V, wires x1 | yes | 0.6017 / 40.14 / 1.262 / 66 | 0.6973 / 41.6 / 1.574 / 60 | 0.6969 / 40.55 / 1.579 / 60 | 0.1187 / 60.55 / 0.4995 / 15 | 0.8981 / 33.89 / 1.063 / 15 | 2.98 / 5.953 | 22.89 |
+| ss, 0 C, 0.665 V, wires x2 | yes | 0.7769 / 60.48 / 1.334 / 44 | 1.392 / 48.04 / 3.416 / 40 | 1.399 / 46.75 / 3.484 / 40 | 1.708 / 35.45 / 3.439 / 15 | 0.6368 / 71.9 / 1.616 / 15 | 3.081 / 5.054 | 41.22 |
+| ss, 0 C, 0.735 V, wires x1 | yes | 0.4135 / 37.82 / 1.1 / 52 | 0.9742 / 26.14 / 2.196 / 47 | 0.966 / 25.87 / 2.194 / 47 | 1.563 / 9.797 / 1.005 / 15 | 0.06398 / 60.72 / 0.9191 / 15 | 3.237 / 5.999 | 17.68 |
+| ss, 0 C, 0.735 V, wires x2 | yes | 0.7808 / 47.5 / 1.454 / 66 | 0.7028 / 55.55 / 1.416 / 60 | 0.7014 / 55.27 / 1.433 / 60 | 0.2667 / 63.67 / 1.001 / 15 | 0.9313 / 47.71 / 1.094 / 15 | 3.336 / 5.803 | 33.95 |
+| ss, 100 C, 0.665 V, wires x1 | yes | 0.4246 / 44.14 / 2.299 / 55 | 0.5018 / 49 / 2.158 / 50 | 0.4994 / 47.83 / 2.161 / 50 | 1.416 / 14.22 / 1.897 / 15 | 0.0263 / 81.71 / 1.414 / 15 | 3.325 / 4.983 | 22.03 |
+| ss, 100 C, 0.665 V, wires x2 | yes | 0.9659 / 50.37 / 4.504 / 57 | 0.8697 / 63.98 / 3.165 / 51 | 0.8237 / 63.71 / 3.311 / 52 | 2.34 / 15.34 / 3.544 / 13 | 0.593 / 73.77 / 1.971 / 12 | 3.757 / 3.963 | 43.25 |
+| ss, 100 C, 0.735 V, wires x1 | yes | 0.424 / 38.68 / 1.905 / 66 | 0.5099 / 41.91 / 2.274 / 60 | 0.5037 / 41.37 / 2.267 / 60 | 0.7445 / 29.94 / 1.439 / 15 | 0.2381 / 54.91 / 1.135 / 15 | 3.344 / 5.866 | 19.71 |
+| ss, 100 C, 0.735 V, wires x2 | NO | 0.7073 / 51.89 / 2.082 / 60 | 1.147 / 47.16 / 4.606 / 53 | 1.221 / 43.67 / 6.124 / 54 | 2.716 / 3.256 / 7.106 / 15 | 0.5104 / 68.82 / 2.061 / 15 | 3.681 / 5.013 | 35.88 |
+| ff, 0 C, 0.665 V, wires x1 | yes | 0.3221 / 28.74 / 0.3071 / 66 | 0.43 / 29.28 / 0.3248 / 60 | 0.4285 / 28.6 / 0.323 / 60 | 0.01594 / 37.74 / 0.2693 / 15 | 0.6893 / 21.07 / 0.4536 / 15 | 3.322 / 4.164 | 14.56 |
+| ff, 0 C, 0.665 V, wires x2 | yes | 0.3766 / 38.11 / 0.4234 / 66 | 0.6965 / 34.98 / 0.3879 / 60 | 0.6944 / 34.46 / 0.3864 / 60 | 1.193 / 23.19 / 0.544 / 15 | 0.3809 / 41.37 / 0.5897 / 15 | 3.717 / 3.997 | 20.61 |
+| ff, 0 C, 0.735 V, wires x1 | yes | 0.2203 / 27.04 / 0.2122 / 62 | 0.3965 / 25.61 / 0.2622 / 56 | 0.3965 / 25.31 / 0.2628 / 56 | 0.9258 / 14.58 / 0.3412 / 14 | 0.2555 / 28.27 / 0.3387 / 13 | 3.528 / 3.861 | 11.81 |
+| ff, 0 C, 0.735 V, wires x2 | yes | 0.3156 / 33.53 / 0.2606 / 66 | 0.521 / 32.63 / 0.2845 / 60 | 0.5153 / 32.66 / 0.2844 / 60 | 1.554 / 14.26 / 0.3893 / 15 | 0.16 / 40.84 / 0.3734 / 15 | 3.957 / 4.11 | 17.02 |
+| ff, 100 C, 0.665 V, wires x1 | yes | 0.6028 / 22.91 / 0.6417 / 66 | 0.1489 / 38.97 / 0.4294 / 60 | 0.1467 / 38.42 / 0.4258 / 60 | 1.237 / 12.05 / 0.451 / 15 | 0.1513 / 38.95 / 0.3212 / 15 | 3.381 / 3.959 | 13.15 |
+| ff, 100 C, 0.665 V, wires x2 | yes | 0.7069 / 31.23 / 0.8482 / 66 | 0.2683 / 46.88 / 0.6099 / 60 | 0.2683 / 46.33 / 0.6102 / 60 | 1.335 / 20.48 / 0.6157 / 15 | 0.2381 / 48.63 / 0.5061 / 15 | 3.762 / 4.243 | 18.85 |
+| ff, 100 C, 0.735 V, wires x1 | yes | 0.5489 / 21.2 / 0.554 / 66 | 0.1622 / 33.91 / 0.3374 / 60 | 0.1574 / 33.74 / 0.3384 / 60 | 1.149 / 11.76 / 0.3844 / 14 | 0.1397 / 34.75 / 0.2631 / 14 | 3.634 / 4.153 | 10.29 |
+| ff, 100 C, 0.735 V, wires x2 | yes | 0.8585 / 25.21 / 0.6729 / 66 | 0.2184 / 43.01 / 0.5081 / 60 | 0.213 / 42.99 / 0.5106 / 60 | 0.6882 / 28.53 / 0.4127 / 15 | 0.5465 / 35.03 / 0.3602 / 15 | 4.057 / 4.449 | 16.46 |
+
+The circuit fault that CI plants (rx_clkbuf's ck pull-up at 4 fins), bench fits on a copy of tree bfdc3a5 (halswing/
+as 8bbdfc8) with the fault's patch, `--corner tt,ss,ff`: at tt the flop input's rising edges do not swing in a UI
+(stuck front_end), at ss neither that nor ck in the vernier's pre-run (stuck front_end and flop_clock), and at ff
+every fit held: benches model and lane would stop at none of the three, and the model decides nothing at tt and ss.
