@@ -17,10 +17,15 @@ runs the 16-bit bus from reset through training to done and returns
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
      'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step RXC)
               widest run of error-free receiver codes at the line's trained tx code (None where none passed),
+     'rx_trimmed': {data line: (lo, hi) or None} that run after RXC's edge checks with the stress words (register
+              RXTRIM; the line's rx code is its middle, training.centre_middle), 'rx_trim_rounds': the rounds run,
      'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
      'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
      'ck_windows': {clock line: (lo, hi) or None} the clock centring's (CKC, rtl/hs_sequencer.sv's step CKC) widest
-              run of clock receiver codes at which every bit of the group that passed DTX1 was error-free,
+              run of clock receiver codes at which every bit of the group that passed DTX1 was error-free, in its
+              first sweep (the clock transmitter at CTX's code, 'ck_ctx_tx'),
+     'ck_second': {clock line: None (no second sweep) or {'tx': the clock transmitter code it ran at, 'window':
+              (lo, hi) or None, 'kept': whether its window was kept}} (registers CKWIN and CKWIN2),
      'ck_crx': {clock line: k} the clock receiver's code before CKC (CRX's, against vmid),
      'cc_fail': clock lines with no such code in CKC (each kept its ck_crx code; fail is set),
      'trace': [(t_ns, line, step, code, errors)], one entry each time a line's code moves on ('dtx1-tx',
@@ -74,6 +79,7 @@ BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this 
 # The register map of rtl/hs_regs.sv
 A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY, A_RCFAIL = range(10)
 A_CKWIN = 0x0A    # CKWIN of group 0; group 1's at 0x0B
+A_CKWIN2 = 0x0C   # CKWIN2 (CKC's second sweep) of group 0; group 1's at 0x0D
 MODE_MISSION, MODE_REFERENCE, MODE_IDLE = 0, 1, 2
 STEPS = {0: "idle", 1: "crx", 2: "drx", 3: "dtx1", 4: "ctx", 5: "dtx2", 6: "rxc", 7: "align", 8: "fin", 9: "ckc"}
 STEP_ORDER = ("crx", "drx", "dtx1", "ctx", "ckc", "dtx2", "rxc", "align")   # the order the sequencer runs them in
@@ -103,6 +109,20 @@ def a_ckwin(group):
     if group not in (0, 1):
         raise ValueError(f"CKWIN: no group {group!r}")
     return A_CKWIN + group
+
+
+def a_ckwin2(group):
+    """CKWIN2 of a group 0 or 1 (the clock centring's second sweep)."""
+    if group not in (0, 1):
+        raise ValueError(f"CKWIN2: no group {group!r}")
+    return A_CKWIN2 + group
+
+
+def a_rxtrim(line):
+    """RXTRIM of a data line 0..15 (the receiver centring's window after its edge checks)."""
+    if not 0 <= line < N_DATA:
+        raise ValueError(f"RXTRIM: no data line {line}")
+    return 0xA0 + line
 
 
 def a_rxwin(line):
@@ -193,11 +213,63 @@ def rx_middle(lo, hi):
     return (lo + hi) // 2
 
 
+def centre_middle(lo, hi):
+    """The code the receiver centring (RXC, its window after the edge checks) and the clock centring (CKC, its kept
+    window) keep (rtl/hs_sequencer.sv's mid_clip): the middle; of two middle codes the lower, but the upper where
+    the window reaches code 12 (the passing codes go on above it)."""
+    if not 0 <= lo <= hi < N_CODES:
+        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
+    half = (lo + hi) // 2
+    return half + 1 if (lo + hi) % 2 and hi == N_CODES - 1 else half
+
+
 def ck_middle(lo, hi):
-    """The clock receiver code the clock centring (CKC, rtl/hs_sequencer.sv) keeps in its run (lo, hi) of codes at
-    which the group's bits were error-free: its middle; of two middle codes the lower one (see the sequencer's
-    header for the measurement behind it): the rule of rx_middle, as the RTL's mid_lower serves both steps."""
-    return rx_middle(lo, hi)
+    """The clock receiver code the clock centring (CKC, rtl/hs_sequencer.sv) keeps in its kept run (lo, hi):
+    centre_middle, as the RTL's mid_clip serves both RXC and CKC."""
+    return centre_middle(lo, hi)
+
+
+def window_clips(window):
+    """How many ends of the code range (0 and 12) a window (lo, hi) reaches: 0, 1 or 2."""
+    lo, hi = window
+    if not 0 <= lo <= hi < N_CODES:
+        raise ValueError(f"window ({lo}, {hi}) is not within 0..12")
+    return int(lo == 0) + int(hi == N_CODES - 1)
+
+
+def ckc_second_tx(window, tx_code):
+    """CKC's second sweep for a group whose first window (lo, hi) (None: no run) came at clock transmitter code
+    tx_code: the code it runs at (tx_code + 1 where the window starts at code 0 and ends below 12, tx_code - 1
+    where it ends at 12 and starts above 0, within 0..12), or None (no second sweep), as rtl/hs_sequencer.sv."""
+    if window is None:
+        return None
+    lo, hi = window
+    window_clips(window)
+    if lo == 0 and hi != N_CODES - 1 and tx_code != N_CODES - 1:
+        return tx_code + 1
+    if hi == N_CODES - 1 and lo != 0 and tx_code != 0:
+        return tx_code - 1
+    return None
+
+
+def window_radius(window):
+    """The passing codes a window's middle has at least on each side, less one: (hi - lo) // 2 (as the RTL's
+    radius)."""
+    lo, hi = window
+    window_clips(window)
+    return (hi - lo) // 2
+
+
+def ckc_keeps_second(first, second):
+    """Whether CKC keeps its second sweep's window: found, and its middle has more passing codes on its poorer side
+    than the first's (window_radius), or as many and it reaches fewer ends of the code range (rtl/hs_sequencer.sv's
+    take_b)."""
+    if second is None:
+        return False
+    if first is None:
+        raise ValueError("a second sweep needs a first window")
+    ra, rb = window_radius(first), window_radius(second)
+    return rb > ra or (rb == ra and window_clips(second) < window_clips(first))
 
 
 def decode_margin(word):
@@ -236,9 +308,38 @@ def decode_rxwin(word):
 
 
 def decode_ckwin(word):
-    """The CKWIN register of a group (rtl/hs_regs.sv): {'window': (lo, hi) or None (no run found), 'before': the
-    clock receiver's code before the clock centring (CKC)}. The same layout as RXWIN, so the same checks."""
-    return decode_rxwin(word)
+    """The CKWIN register of a group (rtl/hs_regs.sv): {'window': (lo, hi) or None (no run found) of the first
+    sweep, 'before': the clock receiver's code before the clock centring (CKC), 'second_ran', 'second_up',
+    'second_kept': bits 9, 10, 11}. Raises ValueError for a word no sequencer writes (an edge or code past 12,
+    lo > hi, edges without a run, flags without a second sweep or a first run)."""
+    word = int(word)
+    if not 0 <= word <= 0xFFFF:
+        raise ValueError(f"0x{word:04x} is not a CKWIN word")
+    flags = (word >> 9) & 7
+    out = decode_rxwin(word & ~0x0E00)
+    ran, up, kept = bool(flags & 1), bool(flags & 2), bool(flags & 4)
+    if (up or kept) and not ran:
+        raise ValueError(f"0x{word:04x}: second-sweep flags without a second sweep")
+    if ran and out["window"] is None:
+        raise ValueError(f"0x{word:04x}: a second sweep without a first run")
+    out.update(second_ran=ran, second_up=up, second_kept=kept)
+    return out
+
+
+def decode_ckwin2(word):
+    """The CKWIN2 register of a group: {'window': (lo, hi) or None, 'ctx_tx': the clock transmitter code CTX kept}.
+    The layout of RXWIN (bits 15:12 a code), so the same checks."""
+    out = decode_rxwin(word)
+    return {"window": out["window"], "ctx_tx": out["before"]}
+
+
+def decode_rxtrim(word):
+    """The RXTRIM register of a data line: {'window': (lo, hi) or None, 'rounds': the edge-check rounds run}."""
+    word = int(word)
+    if word & 0x0E00 or not 0 <= word <= 0xFFFF:
+        raise ValueError(f"0x{word:04x} is not an RXTRIM word")
+    out = decode_rxwin(word & 0x0FFF)
+    return {"window": out["window"], "rounds": word >> 12}
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -514,9 +615,11 @@ class Link:
         cktry = await self.read(A_CKTRY)
         rcf = await self.read(A_RCFAIL)
         ckwin = [decode_ckwin(await self.read(a_ckwin(g))) for g in range(2)]
+        ckwin2 = [decode_ckwin2(await self.read(a_ckwin2(g))) for g in range(2)]
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
         codes, windows, errors, slips, forced, margin, rx_windows, rx_dtx2 = {}, {}, {}, {}, {}, {}, {}, {}
+        rx_trimmed, rounds = {}, set()
         for line in range(N_LINES):
             c = await self.read(a_codes(line))
             e = await self.read(a_err(line))
@@ -529,6 +632,9 @@ class Link:
                 margin[line] = decode_margin(await self.read(a_margin(line)))
                 rw = decode_rxwin(await self.read(a_rxwin(line)))
                 rx_windows[line], rx_dtx2[line] = rw["window"], rw["before"]
+                rt = decode_rxtrim(await self.read(a_rxtrim(line)))
+                rx_trimmed[line] = rt["window"]
+                rounds.add(rt["rounds"])
             forced[line] = {"force": f >> 15, "tx": f & 15, "rx": (f >> 4) & 15}
         return {"training_us": cycles / 1000.0, "training_cycles": cycles, "done": bool(st["done"]),
                 "fail": bool(st["fail"]), "timed_out": bool(st["timed_out"]), "to_step": st["to_step"],
@@ -537,7 +643,13 @@ class Link:
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
                 "margin": margin, "rx_windows": rx_windows, "rx_dtx2": rx_dtx2,
                 "rc_fail": [i for i in range(N_DATA) if (rcf >> i) & 1],
+                "rx_trimmed": rx_trimmed, "rx_trim_rounds": sorted(rounds),
                 "ck_windows": {16 + g: ckwin[g]["window"] for g in range(2)},
+                "ck_ctx_tx": {16 + g: ckwin2[g]["ctx_tx"] for g in range(2)},
+                "ck_second": {16 + g: (None if not ckwin[g]["second_ran"] else
+                                       {"tx": ckwin2[g]["ctx_tx"] + (1 if ckwin[g]["second_up"] else -1),
+                                        "window": ckwin2[g]["window"], "kept": ckwin[g]["second_kept"]})
+                              for g in range(2)},
                 "ck_crx": {16 + g: ckwin[g]["before"] for g in range(2)},
                 "cc_fail": [16 + g for g in range(2) if (ckf >> (4 + g)) & 1],
                 "rotation": [int(r) for r in self.rotation],
@@ -646,7 +758,10 @@ def train(params_path, workdir, seed=1, bus_factory=None):
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
     for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2",
-                "ck_windows", "ck_crx"):
+                "ck_windows", "ck_crx", "rx_trimmed", "ck_ctx_tx", "ck_second"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
+    for v in res["ck_second"].values():
+        if v is not None and v["window"] is not None:
+            v["window"] = tuple(v["window"])
     res["trace"] = [tuple(e) for e in res["trace"]]
     return res

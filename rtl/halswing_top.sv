@@ -38,7 +38,8 @@ module halswing_top (
     input  logic         reg_we,
     output logic [15:0]  reg_rdata
 );
-    logic [1:0]        txsrc, ckm;
+    logic [2:0]        txsrc;
+    logic [1:0]        ckm;
     logic              chk_clr, chk_en, align_start, align_search;
     logic [15:0]       lvl, aligned;
     logic [15:0][7:0]  err_counts;
@@ -56,6 +57,10 @@ module halswing_top (
     logic [15:0]       rc_fail, rw_found;
     logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
     logic [1:0]        cw_found, cc_fail;
+    logic [15:0][3:0]  tw_lo, tw_hi;
+    logic [3:0]        trim_rounds;
+    logic [1:0][3:0]   c2_lo, c2_hi, ck_tx0;
+    logic [1:0]        c2_found, c2_ran, c2_up, c2_kept;
 
     // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
     // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
@@ -65,7 +70,7 @@ module halswing_top (
     localparam logic [3:0] RX_START = 4'd6;
 
     for (genvar i = 0; i < 16; i++) begin : g_lane
-        hs_lane #(.SEED(7'(127 - 5 * i))) u_lane (
+        hs_lane #(.SEED(7'(127 - 5 * i)), .ODD(1'(i % 2))) u_lane (
             .clk(clk), .clk2(clk2), .rst(rst), .txsrc(txsrc), .core_word(tx_word[8*i +: 8]),
             .txd(txd[4*i +: 4]), .rxd(rxd[4*i +: 4]), .rx_word(rx_word[8*i +: 8]), .lvl(lvl[i]),
             .chk_clr(chk_clr), .chk_en(chk_en), .err_count(err_counts[i]),
@@ -85,7 +90,9 @@ module halswing_top (
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
         .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
         .rx_pre(rx_pre), .rc_fail(rc_fail), .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found),
-        .ck_pre(ck_pre), .cc_fail(cc_fail));
+        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds),
+        .c2_lo(c2_lo), .c2_hi(c2_hi), .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept),
+        .ck_tx0(ck_tx0));
 
     hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -95,7 +102,9 @@ module halswing_top (
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
         .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
         .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail),
-        .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail));
+        .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail),
+        .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds), .c2_lo(c2_lo), .c2_hi(c2_hi),
+        .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept), .ck_tx0(ck_tx0));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes

@@ -2,14 +2,19 @@
 // deserialiser with its bit-slip aligner, a PRBS7 generator and a self-synchronising checker.
 //
 // txsrc picks what the transmitter sends: HOLD (all zeros: the line quiet, for idle and reference mode and the
-// receiver sweeps), CORE (the core's word, mission), PRBS (the transmitter sweeps) or FRAME (the word alignment).
+// receiver sweeps), CORE (the core's word, mission), PRBS (the transmitter sweeps), FRAME (the word alignment), or
+// one of the stress words of the receiver centring's edge checks (hs_sequencer, RXC): STRESS_A sends 0x01 (an
+// isolated 1) on an even lane and 0xFE (an isolated 0) on an odd one, STRESS_B the other way round, so that each
+// lane's neighbours send the opposite word, their edges against its own. The checker takes the mode that matches
+// the lane's word (hs_prbs7_chk).
 module hs_lane #(
-    parameter logic [6:0] SEED = 7'h7F
+    parameter logic [6:0] SEED = 7'h7F,
+    parameter bit         ODD  = 1'b0    // the lane's index is odd (its stress word, above)
 ) (
     input  logic       clk,
     input  logic       clk2,
     input  logic       rst,
-    input  logic [1:0] txsrc,        // 0 HOLD, 1 CORE, 2 PRBS, 3 FRAME
+    input  logic [2:0] txsrc,        // 0 HOLD, 1 CORE, 2 PRBS, 3 FRAME, 4 STRESS_A, 5 STRESS_B
     input  logic [7:0] core_word,    // the core's word to send (mission)
     output logic [3:0] txd,
     input  logic [3:0] rxd,
@@ -26,6 +31,8 @@ module hs_lane #(
     localparam logic [7:0] FRAME = 8'h0F;
 
     logic [7:0] prbs_word, tx_word, raw;
+    logic       stress, isolated_one;
+    logic [1:0] chk_mode;
     // The checker's per-word error flag: the lane reads only its count (err_count), so the flag drives nothing here.
     /* verilator lint_off UNUSEDSIGNAL */
     logic       err_word;
@@ -33,12 +40,17 @@ module hs_lane #(
 
     hs_prbs7_gen #(.SEED(SEED)) u_gen (.clk(clk), .rst(rst), .word(prbs_word));
 
+    // the stress word: an isolated 1 (0x01) or an isolated 0 (0xFE), by the source and the lane's parity
+    assign stress       = (txsrc == 3'd4) || (txsrc == 3'd5);
+    assign isolated_one = (txsrc == 3'd4) ^ ODD;
+    assign chk_mode     = !stress ? 2'd0 : isolated_one ? 2'd1 : 2'd2;
     always_comb begin
         case (txsrc)
-            2'd1:    tx_word = core_word;
-            2'd2:    tx_word = prbs_word;
-            2'd3:    tx_word = FRAME;
-            default: tx_word = 8'h00;
+            3'd1:       tx_word = core_word;
+            3'd2:       tx_word = prbs_word;
+            3'd3:       tx_word = FRAME;
+            3'd4, 3'd5: tx_word = isolated_one ? 8'h01 : 8'hFE;
+            default:    tx_word = 8'h00;
         endcase
     end
 
@@ -47,7 +59,7 @@ module hs_lane #(
     hs_deserialiser u_des (.clk(clk), .clk2(clk2), .rst(rst), .rxd(rxd), .slip(slip),
                            .raw(raw), .lvl(lvl), .word(rx_word));
 
-    hs_prbs7_chk u_chk (.clk(clk), .rst(rst), .raw(raw), .clr(chk_clr), .cnt_en(chk_en),
+    hs_prbs7_chk u_chk (.clk(clk), .rst(rst), .raw(raw), .mode(chk_mode), .clr(chk_clr), .cnt_en(chk_en),
                         .err_word(err_word), .count(err_count));
 
     hs_aligner #(.FRAME(FRAME), .NEED(4)) u_aln (.clk(clk), .rst(rst), .start(align_start), .search(align_search),

@@ -18,11 +18,17 @@
 //                 in its last try, 7:4 that try (0 = the start code, 1 the next code, ...); 11:8, 15:12 group 1's
 //   0x09 RCFAIL   data lines with no error-free receiver code in the receiver centring (RXC): each kept its
 //                 receiver code of DTX2 (RXWIN's bits 15:12)
-//   0x0A + G      CKWIN (groups G = 0, 1; clock line 16 + G) the clock centring (CKC): bits 3:0 the low edge, 7:4
-//                 the high edge of the widest run of clock receiver codes at which the group's bits were error-free
-//                 (both 0 when none passed: CKFAIL's bit 4 + G), bit 8 1 = a run was found, bits 11:9 0; bits 15:12
-//                 the clock receiver's code before CKC (CRX's). CODES's rx code of the clock is the run's middle
-//                 (or, with no run, that code of before).
+//   0x0A + G      CKWIN (groups G = 0, 1; clock line 16 + G) the clock centring (CKC), its first sweep (the clock
+//                 transmitter at CTX's code): bits 3:0 the low edge, 7:4 the high edge of the widest run of clock
+//                 receiver codes at which the group's bits were error-free (both 0 when none passed: CKFAIL's bit
+//                 4 + G), bit 8 1 = a run was found; bit 9 1 = the second sweep ran for the group (the run reached
+//                 one end of the codes), bit 10 its clock transmitter code was one above CTX's (0: one below), bit 11
+//                 1 = the second sweep's run was kept (CKWIN2); bits 15:12 the clock receiver's code before CKC
+//                 (CRX's). CODES's rx code of the clock is the kept run's middle (or, with no run, that code of
+//                 before), its tx code the kept sweep's.
+//   0x0C + G      CKWIN2 (groups G = 0, 1) CKC's second sweep: bits 3:0 the low edge, 7:4 the high edge of its widest
+//                 run, bit 8 1 = a run was found (all three 0 where it did not run), bits 11:9 0; bits 15:12 the
+//                 clock transmitter code CTX kept (the first sweep's).
 //   0x40 + 4L     CODES  bits 3:0 tx code, 7:4 rx code, 11:8 window's low edge, 15:12 its high edge (as trained)
 //   0x41 + 4L     ERR    bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip
 //   0x43 + 4L     MARGIN (data lines; the clocks' read 0) bits 1:0 the margin level of the window the last data
@@ -36,7 +42,11 @@
 //                 the low edge, 7:4 the high edge of the widest run of error-free receiver codes (both 0 when none
 //                 passed: RCFAIL's bit), bit 8 1 = a run was found (0 after reset and while none has), bits 11:9
 //                 0; bits 15:12 the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid).
-//                 CODES's rx code is the run's middle (or, with no run, that code of before).
+//                 CODES's rx code is the middle of RXTRIM's window (or, with no run, that code of before).
+//   0xA0 + L      RXTRIM (data lines L = 0..15) the receiver centring's edge checks (RXC): bits 3:0 the low edge, 7:4
+//                 the high edge of the line's window after them (RXWIN's run less the edges that failed a stress
+//                 word's check; both 0 where no run was found), bit 8 as RXWIN's, bits 11:9 0; bits 15:12 the
+//                 edge-check rounds run (the same for every line).
 // Other addresses read 0.
 module hs_regs #(
     parameter logic [3:0] TX_START = 4'd8,
@@ -88,7 +98,17 @@ module hs_regs #(
     input  logic [1:0][3:0]   cw_hi,
     input  logic [1:0]        cw_found,
     input  logic [1:0][3:0]   ck_pre,
-    input  logic [1:0]        cc_fail
+    input  logic [1:0]        cc_fail,
+    input  logic [15:0][3:0]  tw_lo,
+    input  logic [15:0][3:0]  tw_hi,
+    input  logic [3:0]        trim_rounds,
+    input  logic [1:0][3:0]   c2_lo,
+    input  logic [1:0][3:0]   c2_hi,
+    input  logic [1:0]        c2_found,
+    input  logic [1:0]        c2_ran,
+    input  logic [1:0]        c2_up,
+    input  logic [1:0]        c2_kept,
+    input  logic [1:0][3:0]   ck_tx0
 );
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -130,8 +150,10 @@ module hs_regs #(
             8'h07: rd = aligned;
             8'h08: rd = cktry;
             8'h09: rd = rc_fail;
-            8'h0A: rd = {ck_pre[0], 3'd0, cw_found[0], cw_hi[0], cw_lo[0]};
-            8'h0B: rd = {ck_pre[1], 3'd0, cw_found[1], cw_hi[1], cw_lo[1]};
+            8'h0A: rd = {ck_pre[0], c2_kept[0], c2_up[0], c2_ran[0], cw_found[0], cw_hi[0], cw_lo[0]};
+            8'h0B: rd = {ck_pre[1], c2_kept[1], c2_up[1], c2_ran[1], cw_found[1], cw_hi[1], cw_lo[1]};
+            8'h0C: rd = {ck_tx0[0], 3'd0, c2_found[0], c2_hi[0], c2_lo[0]};
+            8'h0D: rd = {ck_tx0[1], 3'd0, c2_found[1], c2_hi[1], c2_lo[1]};
             default: ;
         endcase
         for (int i = 0; i < 18; i++) begin
@@ -141,8 +163,10 @@ module hs_regs #(
             if (addr == 8'(8'h43 + 4 * i) && i < 16)
                 rd = {4'd0, m_hi[i % 16], m_lo[i % 16], 2'd0, m_level[i % 16]};
         end
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < 16; i++) begin
             if (addr == 8'(8'h90 + i)) rd = {rx_pre[i], 3'd0, rw_found[i], rw_hi[i], rw_lo[i]};
+            if (addr == 8'(8'hA0 + i)) rd = {trim_rounds, 3'd0, rw_found[i], tw_hi[i], tw_lo[i]};
+        end
     end
 
     always_ff @(posedge clk) begin

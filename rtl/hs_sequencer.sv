@@ -226,7 +226,8 @@ module hs_sequencer #(
     parameter logic [3:0] TX_START = 4'd8,  // transmitters' start code: level nearest vdd/2 (see above)
     parameter logic [3:0] RX_START = 4'd6,  // receivers' reset code
     parameter int CK_TRIES = 5,    // DTX1 sweeps a group may take, each at its next clock code (1..13)
-    parameter int MWAIT    = 16    // DTX2: word clocks after a receiver code change (the loop's latency)
+    parameter int MWAIT    = 16,   // DTX2: word clocks after a receiver code change (the loop's latency)
+    parameter int TRIM_R   = 4     // RXC: edge-check rounds at most (see the header)
 ) (
     input  logic              clk,
     input  logic              rst,
@@ -236,7 +237,7 @@ module hs_sequencer #(
     input  logic [1:0]        ckm,            // groups' received clock levels, synchronised
     input  logic [15:0][7:0]  err_counts,     // data lines' checker counts
     input  logic [15:0]       aligned,
-    output logic [1:0]        txsrc,          // to every data lane: 0 HOLD, 1 CORE, 2 PRBS, 3 FRAME
+    output logic [2:0]        txsrc,          // to every data lane: 0 HOLD, 1 CORE, 2 PRBS, 3 FRAME, 4/5 STRESS_A/B
     output logic [1:0]        enref_d,        // per group: data transmitters in reference mode
     output logic [1:0]        enref_c,        // per group: clock transmitter in reference mode
     output logic              chk_clr,
@@ -272,7 +273,17 @@ module hs_sequencer #(
     output logic [1:0][3:0]   cw_hi,          //      and high edge
     output logic [1:0]        cw_found,       // CKC: some clock receiver code passed (the window above holds)
     output logic [1:0][3:0]   ck_pre,         // CKC: the clock receiver's code before it (CRX's)
-    output logic [1:0]        cc_fail         // CKC: no clock receiver code passed; the clock kept its code of before
+    output logic [1:0]        cc_fail,        // CKC: no clock receiver code passed; the clock kept its code of before
+    output logic [15:0][3:0]  tw_lo,          // RXC: the receiver window after the edge checks, low edge
+    output logic [15:0][3:0]  tw_hi,          //      and high edge (the kept code is their middle)
+    output logic [3:0]        trim_rounds,    // RXC: edge-check rounds run
+    output logic [1:0][3:0]   c2_lo,          // CKC: per group the second sweep's window (0 where it did not run)
+    output logic [1:0][3:0]   c2_hi,
+    output logic [1:0]        c2_found,
+    output logic [1:0]        c2_ran,         // CKC: the second sweep ran for the group
+    output logic [1:0]        c2_up,          //      at the clock transmitter code one above CTX's (0: one below)
+    output logic [1:0]        c2_kept,        //      and its window was kept (the clock stays at that code)
+    output logic [1:0][3:0]   ck_tx0          // CKC: the clock transmitter code CTX kept (the first sweep's)
 );
     localparam logic [3:0] S_IDLE = 4'd0, S_CRX = 4'd1, S_DRX = 4'd2, S_DTX1 = 4'd3, S_CTX = 4'd4,
                            S_DTX2 = 4'd5, S_RXC = 4'd6, S_ALIGN = 4'd7, S_FIN = 4'd8, S_CKC = 4'd9;
@@ -284,8 +295,10 @@ module hs_sequencer #(
     localparam int LIM_TX = 13 * (SETTLE + SYNC + CHECK_D + JT + 4 * (MWAIT + SYNC + CHECK_D + JT)) + WKB + 4;  // DTX2
     localparam int LIM_T1 = CK_TRIES * 13 * (SETTLE + SYNC + CHECK_D + JT) + WKB + 4;   // DTX1 with every retry
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
-    localparam int LIM_RC = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;   // RXC
-    localparam int LIM_CC = LIM_RC;   // CKC: the same codes, waits and checks as RXC
+    // a receiver sweep of 13 codes (RXC's, CKC's): SETTLE before the first, the loop's latency before the others
+    localparam int LIM_SW = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;
+    localparam int LIM_RC = LIM_SW + TRIM_R * 2 * (MWAIT + SYNC + CHECK_D + JT + 1) + 4;   // RXC, its edge checks
+    localparam int LIM_CC = 2 * LIM_SW + 4;   // CKC: its sweep and the second sweep
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
@@ -310,8 +323,22 @@ module hs_sequencer #(
         odd  = ((lo ^ hi) & 4'd1) != 4'd0;
         return half + 4'(odd ? 1 : 0);   // of two middle codes the upper
     endfunction
-    function automatic logic [3:0] mid_lower(input logic [3:0] lo, input logic [3:0] hi);
-        return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);   // of two middle codes the lower
+    // RXC and CKC: of two middle codes the lower, but the upper where the window reaches code 12 (the passing codes
+    // go on above it, so the window's true middle lies higher; at code 0 the lower is the nearer one already)
+    function automatic logic [3:0] mid_clip(input logic [3:0] lo, input logic [3:0] hi);
+        logic [3:0] half;
+        logic       odd;
+        half = 4'(({1'b0, lo} + {1'b0, hi}) >> 1);
+        odd  = ((lo ^ hi) & 4'd1) != 4'd0;
+        return half + 4'((odd && hi == 4'd12) ? 1 : 0);
+    endfunction
+    // CKC: the passing codes a window's middle has at least on each side, less one: (hi - lo) / 2, rounded down
+    function automatic logic [3:0] radius(input logic [3:0] lo, input logic [3:0] hi);
+        return (hi - lo) >> 1;
+    endfunction
+    // a window's ends at the code range's ends (0 and 12): 0, 1 or 2
+    function automatic logic [1:0] clips(input logic [3:0] lo, input logic [3:0] hi);
+        return 2'(lo == 4'd0) + 2'(hi == 4'd12);
     endfunction
 
     // DTX1's clock code at try t: TX_START, TX_START-1, TX_START+1, TX_START-2, ... clamped to 0..12
@@ -336,6 +363,18 @@ module hs_sequencer #(
     logic [15:0]      have2, run2, have3, run3, rw_run;
     logic [1:0][3:0]  cw_rs;    // CKC's present runs of clock receiver codes (its windows: cw_lo, cw_hi, cw_found)
     logic [1:0]       cw_run;
+    // CKC's second sweep: cks = 1 while it runs, ck_sw the groups that the present sweep counts, its runs c2_rs,
+    // c2_run (its windows c2_lo, c2_hi, c2_found)
+    logic             cks;
+    logic [1:0]       ck_sw, c2_run, ck_need, take_b;
+    logic [1:0][3:0]  c2_rs;
+    logic             ckc_fin, ckc_again, ckc_end;
+    // RXC's edge checks: rph 0 the sweep, 1 and 2 the two checks of a round (STRESS_A, STRESS_B), tchg a window
+    // moved in this round
+    logic [1:0]       rph;
+    logic             tchg, trim_now, trim_start, trim_eval, rxc_end, rxc_keep, any_moved, restart;
+    logic [15:0]      at_hi, t_fail, t_moved;
+    logic [15:0][3:0] tw_lo_nx, tw_hi_nx;
     logic        fin_w;   // the step's last code is judged; the step waits for the window walk
 
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
@@ -344,7 +383,8 @@ module hs_sequencer #(
     logic [15:0] ok2;                  // the data lines' level 2 results
     logic [15:0] t_eval, t_clr, t_eval_nx, t_clr_nx;
     logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
-    assign short_wait = (mph != 3'd0) || ((state == S_RXC || state == S_CKC) && cur != 4'd0);
+    assign short_wait = (mph != 3'd0) || ((state == S_RXC || state == S_CKC) && cur != 4'd0) ||
+                        (state == S_RXC && rph != 2'd0);
     assign t_eval_nx = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
     assign t_clr_nx  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
     // Check-length register: the check's bounds come from a register, so the compares of cyc with them (the
@@ -369,7 +409,7 @@ module hs_sequencer #(
     assign set_tx = (state == S_CTX) ? 18'h30000 :
                     (state == S_DTX1) ? {2'b00, {8{grp_on[1]}}, {8{grp_on[0]}}} :
                     (state == S_DTX2) ? 18'h0FFFF : 18'h0;
-    assign set_chk = set_tx | ((state == S_RXC) ? 18'h0FFFF : (state == S_CKC) ? 18'h30000 : 18'h0);   // whose checks count
+    assign set_chk = set_tx | ((state == S_RXC) ? 18'h0FFFF : (state == S_CKC) ? {ck_sw, 16'h0} : 18'h0);   // whose checks count
 
     localparam int VOTES = 7;
     logic [17:0][2:0] votes;   // readings of 1 among the present code's last words
@@ -423,8 +463,10 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) begin
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
-            rx_nx[i]   = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
-                         (state == S_CKC && i >= 16) ? cur :                   // CKC: the clocks' swept code
+            rx_nx[i]   = (state == S_RXC && i < 16 && rph == 2'd0) ? cur :     // RXC: the shared swept code
+                         (state == S_RXC && i < 16 && rw_found[i % 16]) ?      // RXC's edge checks: a window's edge
+                             (at_hi[i % 16] ? tw_hi[i % 16] : tw_lo[i % 16]) :
+                         (state == S_CKC && i >= 16 && ck_sw[i % 2]) ? cur :   // CKC: the clocks' swept code
                          (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
         end
@@ -463,7 +505,7 @@ module hs_sequencer #(
     always_ff @(posedge clk) begin
         if (rst) q_r <= '0;
         else     q_r <= q;
-        if (rst || adv || ph_eval) begin
+        if (rst || adv || ph_eval || restart) begin
             hit_r <= 1'b0;
             gt_r  <= 1'b0;
         end else begin
@@ -519,9 +561,9 @@ module hs_sequencer #(
     logic [4:0]  a_j;
     logic [3:0]  a_rs1, a_lo1, a_hi1, a_rs2, a_lo2, a_hi2, a_rs3, a_lo3, a_hi3, a_rsr, a_lor, a_hir;
     // stage B's results: the run and window after the code
-    logic        b_v, b_e1, b_e2, b_er, b_ec, b_h1, b_h2, b_h3, b_hr;
+    logic        b_v, b_e1, b_e2, b_h1, b_h2, b_h3;
     logic [4:0]  b_j;
-    logic [3:0]  b_lo1, b_hi1, b_lo2, b_hi2, b_lo3, b_hi3, b_lor, b_hir;
+    logic [3:0]  b_lo1, b_hi1, b_lo2, b_hi2, b_lo3, b_hi3;
     logic        u_in1, u_h1, u_in2, u_h2, u_in3, u_h3, u_inr, u_hr;
     logic [3:0]  u_rs1, u_lo1, u_hi1, u_rs2, u_lo2, u_hi2, u_rs3, u_lo3, u_hi3, u_rsr, u_lor, u_hir;
 
@@ -545,7 +587,7 @@ module hs_sequencer #(
         if (rst || adv) begin
             wk_on <= 1'b0;
             wk_j  <= '0;
-        end else if (tx_eval) begin
+        end else if (tx_eval && !trim_now) begin
             wk_on   <= 1'b1;
             wk_j    <= '0;
             wk_code <= cur;
@@ -568,14 +610,15 @@ module hs_sequencer #(
         a_v  <= !(rst || adv) && wk_on && (wk_j < 5'd18);
         a_j  <= wk_i;
         a_e1 <= (wk_j < 5'd18) && wk_m1[wk_i];
-        a_ec <= (wk_j == 5'd16 || wk_j == 5'd17) && wk_mc;
+        a_ec <= (wk_j == 5'd16 || wk_j == 5'd17) && wk_mc && ck_sw[wk_i[0]];
         a_b1 <= wk_p1[wk_i];
-        // CKC: the level-1 tracker reads the clocks' receiver windows in place of their transmitter windows
-        a_in1 <= wk_mc ? cw_run[wk_i[0]]   : in_run[wk_i];
-        a_rs1 <= wk_mc ? cw_rs[wk_i[0]]    : run_start[wk_i];
-        a_h1  <= wk_mc ? cw_found[wk_i[0]] : have[wk_i];
-        a_lo1 <= wk_mc ? cw_lo[wk_i[0]]    : win_lo[wk_i];
-        a_hi1 <= wk_mc ? cw_hi[wk_i[0]]    : win_hi[wk_i];
+        // CKC: the level-1 tracker reads the clocks' receiver windows (the first sweep's, or the second's) in place
+        // of their transmitter windows
+        a_in1 <= !wk_mc ? in_run[wk_i]    : cks ? c2_run[wk_i[0]]   : cw_run[wk_i[0]];
+        a_rs1 <= !wk_mc ? run_start[wk_i] : cks ? c2_rs[wk_i[0]]    : cw_rs[wk_i[0]];
+        a_h1  <= !wk_mc ? have[wk_i]      : cks ? c2_found[wk_i[0]] : cw_found[wk_i[0]];
+        a_lo1 <= !wk_mc ? win_lo[wk_i]    : cks ? c2_lo[wk_i[0]]    : cw_lo[wk_i[0]];
+        a_hi1 <= !wk_mc ? win_hi[wk_i]    : cks ? c2_hi[wk_i[0]]    : cw_hi[wk_i[0]];
         a_e2  <= (wk_j < 5'd16) && wk_m23[wk_k];
         a_b2  <= wk_p2[wk_k];
         a_in2 <= run2[wk_k];
@@ -609,8 +652,6 @@ module hs_sequencer #(
         b_j   <= a_j;
         b_e1  <= a_e1;
         b_e2  <= a_e2;
-        b_er  <= a_er;
-        b_ec  <= a_ec;
         b_h1  <= u_h1;
         b_lo1 <= u_lo1;
         b_hi1 <= u_hi1;
@@ -620,9 +661,6 @@ module hs_sequencer #(
         b_h3  <= u_h3;
         b_lo3 <= u_lo3;
         b_hi3 <= u_hi3;
-        b_hr  <= u_hr;
-        b_lor <= u_lor;
-        b_hir <= u_hir;
     end
     // DTX1's end of a sweep: a group still sweeping retries when none of its bits passed and tries remain
     logic [1:0] retry;
@@ -635,7 +673,46 @@ module hs_sequencer #(
     // the step's last code is judged (a DTX1 sweep that a group retries is not its last): the step then waits for
     // the window walk to write the kept codes (fin_w)
     logic step_end;
-    assign step_end = tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry));
+    assign step_end = tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry)) && !trim_now;
+
+    // CKC's sweeps end (the walk has written the windows): a second sweep for the groups whose window reached one
+    // end of the codes, or the step's end. Per group, the window kept: the second sweep's where its middle has more
+    // passing codes on its poorer side (radius), or as many and the window reaches fewer ends of the code range
+    // (header, step 5).
+    assign ckc_fin   = (state == S_CKC) && fin_w && !wk_on;
+    always_comb begin
+        for (int g = 0; g < 2; g++) begin
+            ck_need[g] = cw_found[g] && (((cw_lo[g] == 4'd0) && (cw_hi[g] != 4'd12) && (tx_code[16+g] != 4'd12)) ||
+                                         ((cw_hi[g] == 4'd12) && (cw_lo[g] != 4'd0) && (tx_code[16+g] != 4'd0)));
+            take_b[g]  = cks && ck_sw[g] && c2_found[g] &&
+                         ((radius(c2_lo[g], c2_hi[g]) > radius(cw_lo[g], cw_hi[g])) ||
+                          ((radius(c2_lo[g], c2_hi[g]) == radius(cw_lo[g], cw_hi[g])) &&
+                           (clips(c2_lo[g], c2_hi[g]) < clips(cw_lo[g], cw_hi[g]))));
+        end
+    end
+    assign ckc_again = ckc_fin && !cks && (|ck_need);
+    assign ckc_end   = ckc_fin && !ckc_again;
+
+    // RXC's edge checks (header, step 7): after the sweep, rounds of two checks at each line's window edges with
+    // the stress words; a line whose edge check fails moves that edge one code in (never past the other edge).
+    assign trim_now   = (state == S_RXC) && (rph != 2'd0);
+    assign trim_start = (state == S_RXC) && (rph == 2'd0) && fin_w && !wk_on;
+    assign trim_eval  = trim_now && tx_eval;
+    assign restart    = trim_start || ckc_again;
+    always_comb begin
+        for (int i = 0; i < 16; i++) begin
+            at_hi[i]    = (rph == 2'd1) ^ i[0];    // check A: even lines at their high edge, odd at their low one
+            t_fail[i]   = rw_found[i] && !q_r[i];
+            t_moved[i]  = t_fail[i] && (tw_hi[i] != tw_lo[i]);
+            tw_hi_nx[i] = (trim_eval && t_moved[i] && at_hi[i])  ? tw_hi[i] - 4'd1 : tw_hi[i];
+            tw_lo_nx[i] = (trim_eval && t_moved[i] && !at_hi[i]) ? tw_lo[i] + 4'd1 : tw_lo[i];
+        end
+        any_moved = |t_moved;
+    end
+    assign rxc_end = trim_eval && (rph == 2'd2) && !((tchg || any_moved) && (trim_rounds < 4'(TRIM_R - 1)));
+    // the kept codes are written a word clock after the last edge check, from the windows it left (registered),
+    // so that the edge's move and the middle's add are not one path
+    always_ff @(posedge clk) rxc_keep <= !rst && rxc_end;
 
     // next step
     always_comb begin
@@ -646,9 +723,9 @@ module hs_sequencer #(
             S_DRX:   if (rx_sample && (cur == 4'd0 || &(nfound | ~set_rx))) nstate = S_DTX1;
             S_DTX1:  if (fin_w && !wk_on) nstate = S_CTX;
             S_CTX:   if (fin_w && !wk_on) nstate = S_CKC;
-            S_CKC:   if (fin_w && !wk_on) nstate = S_DTX2;
+            S_CKC:   if (ckc_end) nstate = S_DTX2;
             S_DTX2:  if (fin_w && !wk_on) nstate = S_RXC;
-            S_RXC:   if (fin_w && !wk_on) nstate = S_ALIGN;
+            S_RXC:   if (rxc_end) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
             default: nstate = S_IDLE;   // S_FIN
         endcase
@@ -673,7 +750,7 @@ module hs_sequencer #(
             train_cycles <= '0;
         end else begin
             state <= nstate;
-            if (adv) fin_w <= 1'b0;
+            if (adv || restart) fin_w <= 1'b0;
             else if (step_end) fin_w <= 1'b1;
             if (adv) begin
                 cyc <= '0;
@@ -688,8 +765,12 @@ module hs_sequencer #(
                     cyc <= '0;                                   // the same code's next margin check
                 end else if (tx_eval) begin
                     cyc <= '0;
-                    // code 12 ending the step: held while the step waits for the walk; without one: a retry
-                    if (!step_end) cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;
+                    // code 12 ending the step: held while the step waits for the walk; without one: a retry;
+                    // RXC's edge checks keep it
+                    if (!step_end && !trim_now) cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;
+                end else if (restart) begin
+                    cyc <= '0;                                   // RXC's edge checks, CKC's second sweep
+                    cur <= '0;
                 end else begin
                     cyc <= cyc + 16'd1;
                 end
@@ -761,6 +842,26 @@ module hs_sequencer #(
             cw_found <= '0;
             cw_run   <= '0;
             cc_fail  <= '0;
+            cks      <= 1'b0;
+            ck_sw    <= '0;
+            c2_run   <= '0;
+            c2_found <= '0;
+            c2_ran   <= '0;
+            c2_up    <= '0;
+            c2_kept  <= '0;
+            for (int g = 0; g < 2; g++) begin
+                c2_lo[g]  <= '0;
+                c2_hi[g]  <= '0;
+                c2_rs[g]  <= '0;
+                ck_tx0[g] <= TX_START;
+            end
+            rph         <= '0;
+            trim_rounds <= '0;
+            tchg        <= 1'b0;
+            for (int i = 0; i < 16; i++) begin
+                tw_lo[i] <= '0;
+                tw_hi[i] <= '0;
+            end
             found   <= '0;
             have    <= '0;
             in_run  <= '0;
@@ -808,10 +909,10 @@ module hs_sequencer #(
                     end
                 end
             end
-            if (state == S_RXC && tx_eval && cur == 4'd12) begin
+            if (state == S_RXC && tx_eval && cur == 4'd12 && rph == 2'd0) begin
                 for (int i = 0; i < 16; i++) rc_fail[i] <= ~nrw_found[i];
             end
-            if (state == S_CKC && tx_eval && cur == 4'd12) cc_fail <= ~ncw_found;
+            if (state == S_CKC && tx_eval && cur == 4'd12 && !cks) cc_fail <= ~ncw_found;
             // The walk's stage B: line a_j's runs and windows after the code.
             if (a_v && a_e1) begin
                 in_run[a_j]    <= u_in1;
@@ -820,12 +921,19 @@ module hs_sequencer #(
                 win_lo[a_j]    <= u_lo1;
                 win_hi[a_j]    <= u_hi1;
             end
-            if (a_v && a_ec) begin
+            if (a_v && a_ec && !cks) begin
                 cw_run[a_j[0]]   <= u_in1;
                 cw_rs[a_j[0]]    <= u_rs1;
                 cw_found[a_j[0]] <= u_h1;
                 cw_lo[a_j[0]]    <= u_lo1;
                 cw_hi[a_j[0]]    <= u_hi1;
+            end
+            if (a_v && a_ec && cks) begin
+                c2_run[a_j[0]]   <= u_in1;
+                c2_rs[a_j[0]]    <= u_rs1;
+                c2_found[a_j[0]] <= u_h1;
+                c2_lo[a_j[0]]    <= u_lo1;
+                c2_hi[a_j[0]]    <= u_hi1;
             end
             if (a_v && a_e2) begin
                 run2[a_j[3:0]]  <= u_in2;
@@ -863,9 +971,60 @@ module hs_sequencer #(
                     m_hi[b_j[3:0]]    <= b_h1 ? b_hi1 : 4'd0;
                 end
             end
-            if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);
-            for (int g = 0; g < 2; g++)                                    // CKC: a clock's receiver code
-                if (b_v && b_ec && b_h1 && b_j[0] == 1'(g)) rxc[16+g] <= mid_lower(b_lo1, b_hi1);
+            // RXC: after the edge checks, a line with an error-free receiver code keeps the middle of its window
+            // as the checks left it (mid_clip); one without keeps its code of before.
+            if (trim_start) begin
+                rph         <= 2'd1;
+                trim_rounds <= '0;
+                tchg        <= 1'b0;
+                tw_lo       <= rw_lo;
+                tw_hi       <= rw_hi;
+            end
+            if (trim_eval) begin
+                tw_lo <= tw_lo_nx;
+                tw_hi <= tw_hi_nx;
+                if (rph == 2'd1) begin
+                    rph  <= 2'd2;
+                    tchg <= tchg || any_moved;
+                end else begin
+                    trim_rounds <= trim_rounds + 4'd1;
+                    rph         <= 2'd1;
+                    tchg        <= 1'b0;
+                end
+            end
+            if (rxc_keep)   // the word clock after the last edge check (ALIGN's first; its FLUSH wait covers it)
+                for (int i = 0; i < 16; i++)
+                    if (rw_found[i]) rxc[i] <= mid_clip(tw_lo[i], tw_hi[i]);
+            // CKC: after the first sweep each clock with a window keeps its middle (mid_clip); a group whose window
+            // reached one end of the codes (ck_need) sweeps again with its clock transmitter one code inwards (up
+            // where the window starts at code 0, down where it ends at 12); after that sweep a group keeps the
+            // second window's middle and its code if that middle has more passing codes on its poorer side
+            // (radius; or as many and the window reaches fewer ends), else the first window's code and its CTX
+            // transmitter code.
+            if (ckc_fin && !cks) begin
+                for (int g = 0; g < 2; g++) begin
+                    if (cw_found[g]) rxc[16+g] <= mid_clip(cw_lo[g], cw_hi[g]);
+                    if (ckc_again && ck_need[g]) begin
+                        tx_code[16+g] <= (cw_lo[g] == 4'd0) ? tx_code[16+g] + 4'd1 : tx_code[16+g] - 4'd1;
+                        c2_up[g]      <= (cw_lo[g] == 4'd0);
+                        c2_ran[g]     <= 1'b1;
+                    end
+                end
+                if (ckc_again) begin
+                    cks   <= 1'b1;
+                    ck_sw <= ck_need;
+                end
+            end
+            if (ckc_end && cks) begin
+                for (int g = 0; g < 2; g++) begin
+                    if (take_b[g]) begin
+                        rxc[16+g]  <= mid_clip(c2_lo[g], c2_hi[g]);
+                        c2_kept[g] <= 1'b1;
+                    end else if (ck_sw[g]) begin
+                        tx_code[16+g] <= ck_tx0[g];            // back to CTX's code
+                    end
+                end
+            end
             // DTX1's ends of sweeps: a group that passed (or ran out of tries) leaves; one that retries moves its
             // clock to the next code.
             if (state == S_DTX1 && tx_eval && cur == 4'd12) begin
@@ -895,6 +1054,13 @@ module hs_sequencer #(
                 rw_found <= '0;
                 rw_run   <= '0;
                 rc_fail  <= '0;
+                rph         <= '0;
+                trim_rounds <= '0;
+                tchg        <= 1'b0;
+                for (int i = 0; i < 16; i++) begin
+                    tw_lo[i] <= '0;
+                    tw_hi[i] <= '0;
+                end
             end
             if (adv && nstate == S_CKC) begin   // CKC starts: the clock receiver codes of CRX kept, windows cleared
                 for (int g = 0; g < 2; g++) begin
@@ -905,6 +1071,18 @@ module hs_sequencer #(
                 cw_found <= '0;
                 cw_run   <= '0;
                 cc_fail  <= '0;
+                cks      <= 1'b0;
+                ck_sw    <= 2'b11;
+                c2_run   <= '0;
+                c2_found <= '0;
+                c2_ran   <= '0;
+                c2_up    <= '0;
+                c2_kept  <= '0;
+                for (int g = 0; g < 2; g++) begin
+                    c2_lo[g]  <= '0;
+                    c2_hi[g]  <= '0;
+                    ck_tx0[g] <= tx_code[16+g];   // CTX's kept code (its walk wrote it before the step change)
+                end
             end
             if (adv && nstate == S_DTX1) begin     // each group's first try: its clock at the start code
                 grp_on  <= 2'b11;
@@ -975,10 +1153,11 @@ module hs_sequencer #(
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));
         case (state)
-            S_CRX, S_DRX:                 txsrc = 2'd0;
-            S_DTX1, S_CTX, S_DTX2, S_RXC, S_CKC: txsrc = 2'd2;
-            S_ALIGN:                      txsrc = 2'd3;
-            default:                      txsrc = (mode == 2'd0) ? 2'd1 : 2'd0;
+            S_CRX, S_DRX:                 txsrc = 3'd0;
+            S_DTX1, S_CTX, S_DTX2, S_CKC: txsrc = 3'd2;
+            S_RXC:                        txsrc = (rph == 2'd0) ? 3'd2 : (rph == 2'd1) ? 3'd4 : 3'd5;
+            S_ALIGN:                      txsrc = 3'd3;
+            default:                      txsrc = (mode == 2'd0) ? 3'd1 : 3'd0;
         endcase
     end
 

@@ -235,9 +235,15 @@ REGISTERS = [
      "code in its last try, 7:4 that try (0 = the start code); bits 11:8, 15:12 group 1's", {0x08: 0x0808}),
     ("0x09", "RCFAIL", "R", "bit L: data line L had no error-free receiver code in the receiver centring (RXC)",
      {0x09: 0x0000}),
-    ("0x0A + G", "CKWIN", "R", "groups G = 0, 1 (clock line 16 + G), the clock centring (CKC): bits 3:0 the low edge, "
-     "7:4 the high edge of the widest run of clock receiver codes at which the group's bits were error-free, bit 8 = "
-     "1 a run was found, bits 15:12 the clock receiver's code before CKC (CRX's)", {0x0A: 0x6000, 0x0B: 0x6000}),
+    ("0x0A + G", "CKWIN", "R", "groups G = 0, 1 (clock line 16 + G), the clock centring (CKC), its first sweep (the "
+     "clock transmitter at CTX's code): bits 3:0 the low edge, 7:4 the high edge of the widest run of clock receiver "
+     "codes at which the group's bits were error-free, bit 8 = 1 a run was found; bit 9 = 1 the second sweep ran "
+     "(the run reached one end of the codes), bit 10 = 1 it ran one clock transmitter code above CTX's (0: below), "
+     "bit 11 = 1 its run was kept; bits 15:12 the clock receiver's code before CKC (CRX's)",
+     {0x0A: 0x6000, 0x0B: 0x6000}),
+    ("0x0C + G", "CKWIN2", "R", "groups G = 0, 1, CKC's second sweep: bits 3:0 the low edge, 7:4 the high edge of its "
+     "widest run, bit 8 = 1 a run was found (0 where it did not run); bits 15:12 the clock transmitter code CTX kept",
+     {0x0C: 0x8000, 0x0D: 0x8000}),
     ("0x40 + 4L", "CODES", "R", "line L = 0..17 (16, 17 the clocks): bits 3:0 tx code, 7:4 rx code, 11:8 the "
      "window's low edge, 15:12 its high edge, as trained", {0x40 + 4 * i: 0x0068 for i in range(18)}),
     ("0x41 + 4L", "ERR", "R", "bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip "
@@ -251,6 +257,9 @@ REGISTERS = [
     ("0x90 + L", "RXWIN", "R", "data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the "
      "high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver "
      "code before RXC", {0x90 + i: 0x6000 for i in range(16)}),
+    ("0xA0 + L", "RXTRIM", "R", "data lines L = 0..15, RXC's edge checks: bits 3:0 the low edge, 7:4 the high edge of "
+     "the line's run after them (the rx code is its middle), bit 8 as RXWIN's; bits 15:12 the edge-check rounds run",
+     {0xA0 + i: 0x0000 for i in range(16)}),
 ]
 
 
@@ -284,14 +293,20 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    transmitter at the next code of 8, 7, 9, 6, 10.
 4. CTX: the clocks' transmitter sweep, each code checked by the PRBS7 of its group's bits (256 words a code).
 5. CKC: the clocks' centring: each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (32 words a
-   code); each clock keeps the middle of its widest run of codes at which the whole group is error-free (register
-   CKWIN), the lower of two middle codes; a clock with none keeps its code of CRX and sets its CKFAIL bit (4 + G).
+   code), the run of codes at which the whole group is error-free (register CKWIN); a group whose run reaches one
+   end of the codes sweeps again with its clock transmitter one code inwards (register CKWIN2) and keeps that run
+   and code where its middle has more passing codes on its poorer side. Each clock keeps the middle of its kept run
+   (of two middle codes the lower, the upper where the run reaches code 12); a clock with none keeps its code of
+   CRX and sets its CKFAIL bit (4 + G).
 6. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
 7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
-   12 under PRBS7; each line keeps the middle of its widest error-free run of receiver codes (register RXWIN), a line
-   with none keeps its code and sets its RCFAIL bit.
+   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); then up to four rounds of
+   edge checks, each line at its run's high edge sending an isolated 1 (0x01) and at its low edge an isolated 0
+   (0xFE), its neighbours the other word, an edge that fails moving one code in (register RXTRIM); each line keeps
+   the middle of what is left (the lower of two, the upper where it reaches code 12); a line with no run keeps its
+   code and sets its RCFAIL bit.
 8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),

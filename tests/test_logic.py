@@ -296,42 +296,127 @@ def test_rx_middle_takes_the_lower_of_two():
         training.rx_middle(9, 3)
     with pytest.raises(ValueError):
         training.rx_middle(0, 13)
+
+
+def test_centre_middle_takes_the_lower_of_two_but_the_upper_at_code_12():
+    assert training.centre_middle(3, 9) == 6
+    assert training.centre_middle(2, 9) == 5          # two middle codes: the lower
+    assert training.centre_middle(0, 7) == 3          # a window from code 0: the lower (nearer the cut end)
+    assert training.centre_middle(1, 12) == 7         # a window to code 12: the upper (nearer the cut end)
+    assert training.centre_middle(2, 12) == 7
+    assert training.centre_middle(0, 12) == 6
+    assert training.centre_middle(12, 12) == 12
+    for lo, hi in ((9, 3), (0, 13), (-1, 4)):
+        with pytest.raises(ValueError):
+            training.centre_middle(lo, hi)
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    # the RTL's rule is the same (function mid_lower, of the kept receiver window that the window walk's stage C
-    # reads after the sweep's last code)
-    assert "return 4'(({1'b0, lo} + {1'b0, hi}) >> 1);" in seq
-    assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_lower(b_lor, b_hir);" in seq
+    # the RTL's rule is the same (function mid_clip), for RXC's window after its edge checks and CKC's kept window
+    assert "return half + 4'((odd && hi == 4'd12) ? 1 : 0);" in seq
+    assert "if (rw_found[i]) rxc[i] <= mid_clip(tw_lo[i], tw_hi[i]);" in seq
+    assert "if (cw_found[g]) rxc[16+g] <= mid_clip(cw_lo[g], cw_hi[g]);" in seq
+    assert "rxc[16+g]  <= mid_clip(c2_lo[g], c2_hi[g]);" in seq
+
+
+def test_decode_rxtrim_known_words_and_garbled():
+    assert training.decode_rxtrim(0x2193) == {"window": (3, 9), "rounds": 2}
+    assert training.decode_rxtrim(0x4000) == {"window": None, "rounds": 4}
+    for bad in (0x2139, 0x21D3, 0x2393, 0x2093):   # lo > hi, hi past 12, stray bit, edges without a run
+        with pytest.raises(ValueError):
+            training.decode_rxtrim(bad)
+    assert training.a_rxtrim(0) == 0xA0 and training.a_rxtrim(15) == 0xAF
+    with pytest.raises(ValueError):
+        training.a_rxtrim(16)
+    regs = (ROOT / "rtl" / "hs_regs.sv").read_text()
+    assert "if (addr == 8'(8'hA0 + i)) rd = {trim_rounds, 3'd0, rw_found[i], tw_hi[i], tw_lo[i]};" in regs
+
+
+def test_rtl_rxc_edge_checks_words_and_edges():
+    """RXC's edge checks: check A (txsrc 4) puts the even lines at their high edge with the isolated 1 and the odd
+    lines at their low edge with the isolated 0, check B (txsrc 5) the other way round; a failing edge moves in."""
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    lane = (ROOT / "rtl" / "hs_lane.sv").read_text()
+    assert "S_RXC:                        txsrc = (rph == 2'd0) ? 3'd2 : (rph == 2'd1) ? 3'd4 : 3'd5;" in seq
+    assert "at_hi[i]    = (rph == 2'd1) ^ i[0];" in seq
+    assert "tw_hi_nx[i] = (trim_eval && t_moved[i] && at_hi[i])  ? tw_hi[i] - 4'd1 : tw_hi[i];" in seq
+    assert "tw_lo_nx[i] = (trim_eval && t_moved[i] && !at_hi[i]) ? tw_lo[i] + 4'd1 : tw_lo[i];" in seq
+    assert "assign isolated_one = (txsrc == 3'd4) ^ ODD;" in lane
+    assert "3'd4, 3'd5: tx_word = isolated_one ? 8'h01 : 8'hFE;" in lane
+    assert "assign chk_mode     = !stress ? 2'd0 : isolated_one ? 2'd1 : 2'd2;" in lane
+    assert re.search(r"parameter int TRIM_R\s*=\s*4\b", seq)
 
 
 # ------------------------------------------------------------------------------------------------ the clock centring
 
-def test_ck_middle_takes_the_lower_of_two():
-    assert training.ck_middle(0, 11) == 5         # two middle codes: the lower, whichever side of 6
+def test_ck_middle_is_centre_middle():
+    assert training.ck_middle(0, 11) == 5         # two middle codes: the lower
     assert training.ck_middle(3, 10) == 6
-    assert training.ck_middle(2, 8) == 5
+    assert training.ck_middle(1, 12) == 7         # to code 12: the upper
     assert training.ck_middle(12, 12) == 12
     with pytest.raises(ValueError):
         training.ck_middle(8, 7)
     with pytest.raises(ValueError):
         training.ck_middle(0, 13)
+
+
+def test_ckc_second_sweep_rule():
+    """The second sweep: one code up where the first window starts at 0 and ends below 12, one down where it ends at
+    12 and starts above 0, none otherwise (or at the end of the transmitter's codes)."""
+    assert training.ckc_second_tx((0, 10), 7) == 8
+    assert training.ckc_second_tx((2, 12), 7) == 6
+    assert training.ckc_second_tx((0, 12), 7) is None
+    assert training.ckc_second_tx((2, 9), 7) is None
+    assert training.ckc_second_tx(None, 7) is None
+    assert training.ckc_second_tx((0, 10), 12) is None
+    assert training.ckc_second_tx((3, 12), 0) is None
+    with pytest.raises(ValueError):
+        training.ckc_second_tx((5, 4), 7)
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    # the RTL's rule is the same: the level-1 tracker's window of the clock (b_ec), its lower middle
-    assert "if (b_v && b_ec && b_h1 && b_j[0] == 1'(g)) rxc[16+g] <= mid_lower(b_lo1, b_hi1);" in seq
+    assert ("ck_need[g] = cw_found[g] && (((cw_lo[g] == 4'd0) && (cw_hi[g] != 4'd12) && (tx_code[16+g] != 4'd12)) ||"
+            in seq)
+    assert "tx_code[16+g] <= (cw_lo[g] == 4'd0) ? tx_code[16+g] + 4'd1 : tx_code[16+g] - 4'd1;" in seq
+
+
+def test_ckc_keeps_second_by_radius_then_fewer_ends():
+    assert training.window_radius((0, 10)) == 5 and training.window_radius((1, 12)) == 5
+    assert training.window_radius((3, 3)) == 0
+    assert training.ckc_keeps_second((0, 10), (0, 12))          # radius 6 against 5
+    assert not training.ckc_keeps_second((0, 10), (1, 12))      # radius 5 both, one end each: the first kept
+    assert training.ckc_keeps_second((0, 8), (3, 11))           # radius 4 both, the second reaches no end
+    assert not training.ckc_keeps_second((3, 11), (0, 8))       # (and in the other order, the first stays)
+    assert not training.ckc_keeps_second((0, 11), (5, 12))      # radius 5 against 3
+    assert not training.ckc_keeps_second((0, 4), None)          # no run in the second sweep
+    assert training.ckc_keeps_second((0, 4), (3, 9))
+    with pytest.raises(ValueError):
+        training.ckc_keeps_second(None, (3, 9))
+    seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
+    assert "((radius(c2_lo[g], c2_hi[g]) > radius(cw_lo[g], cw_hi[g])) ||" in seq
+    assert "(clips(c2_lo[g], c2_hi[g]) < clips(cw_lo[g], cw_hi[g]))));" in seq
 
 
 def test_decode_ckwin_known_words_and_garbled():
-    assert training.decode_ckwin(0x51B0) == {"window": (0, 11), "before": 5}
-    assert training.decode_ckwin(0x4000) == {"window": None, "before": 4}       # no run: the code of before kept
-    for bad in (0x4139, 0x41D3, 0x4393, 0xD193, 0x6093):
-        with pytest.raises(ValueError):
+    flags = {"second_ran": False, "second_up": False, "second_kept": False}
+    assert training.decode_ckwin(0x51B0) == {"window": (0, 11), "before": 5, **flags}
+    assert training.decode_ckwin(0x4000) == {"window": None, "before": 4, **flags}   # no run: the code of before kept
+    assert training.decode_ckwin(0x5FB0) == {"window": (0, 11), "before": 5, "second_ran": True, "second_up": True,
+                                             "second_kept": True}
+    assert training.decode_ckwin(0x53C2)["second_ran"] and not training.decode_ckwin(0x53C2)["second_up"]
+    for bad in (0x4139, 0x41D3, 0xD193, 0x6093, 0x55B0, 0x59B0, 0x4200):   # ... up or kept without ran, ran
+        with pytest.raises(ValueError):                                     # without a first run
             training.decode_ckwin(bad)
+    assert training.decode_ckwin2(0x7193) == {"window": (3, 9), "ctx_tx": 7}
+    assert training.decode_ckwin2(0x8000) == {"window": None, "ctx_tx": 8}
+    assert training.a_ckwin2(0) == 0x0C and training.a_ckwin2(1) == 0x0D
+    with pytest.raises(ValueError):
+        training.a_ckwin2(2)
     assert training.a_ckwin(0) == 0x0A and training.a_ckwin(1) == 0x0B
     for bad in (2, -1, 16):
         with pytest.raises(ValueError):
             training.a_ckwin(bad)
     regs = (ROOT / "rtl" / "hs_regs.sv").read_text()
-    assert "8'h0A: rd = {ck_pre[0], 3'd0, cw_found[0], cw_hi[0], cw_lo[0]};" in regs
-    assert "8'h0B: rd = {ck_pre[1], 3'd0, cw_found[1], cw_hi[1], cw_lo[1]};" in regs
+    assert "8'h0A: rd = {ck_pre[0], c2_kept[0], c2_up[0], c2_ran[0], cw_found[0], cw_hi[0], cw_lo[0]};" in regs
+    assert "8'h0B: rd = {ck_pre[1], c2_kept[1], c2_up[1], c2_ran[1], cw_found[1], cw_hi[1], cw_lo[1]};" in regs
+    assert "8'h0C: rd = {ck_tx0[0], 3'd0, c2_found[0], c2_hi[0], c2_lo[0]};" in regs
+    assert "8'h0D: rd = {ck_tx0[1], 3'd0, c2_found[1], c2_hi[1], c2_lo[1]};" in regs
     assert "assign ckf   = {10'd0, cc_fail, tx_fail[17:16], rx_fail[17:16]};" in regs
 
 
@@ -357,4 +442,4 @@ def test_rtl_step_order_matches_the_harness():
 def test_rtl_fail_takes_every_fail_bit():
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
     assert "fail <= |(rx_fail | tx_fail) | |rc_fail | |cc_fail;" in seq
-    assert "if (state == S_CKC && tx_eval && cur == 4'd12) cc_fail <= ~ncw_found;" in seq
+    assert "if (state == S_CKC && tx_eval && cur == 4'd12 && !cks) cc_fail <= ~ncw_found;" in seq

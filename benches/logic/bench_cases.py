@@ -127,19 +127,21 @@ def model_answers(params, res, seed=1, tweak=None):
 CHECK_BITS = 32 * 8
 BER_CHECK = 1.0 - 0.5 ** (1.0 / CHECK_BITS)
 RXC_MIDDLE_MISS = (
-    "known miss: the logic's check (PRBS7, 256 bits a code, the neighbours' PRBS7 at fixed phases, so 127 pattern "
+    "known miss: the logic's sweep (PRBS7, 256 bits a code, the neighbours' PRBS7 at fixed phases, so 127 pattern "
     "combinations) passes receiver codes whose BER in the model's statistical eye is about 1e-3, at times 1e-2 or "
-    "more, so it centres the run it sees, not the model's error-free run at 1e-12; that BER falls off over more "
-    "codes above the line's level than below, so the two middles can lie two codes apart while the kept code is "
-    "error-free at 1e-12 (its counted check)")
+    "more, and its edge checks (the stress words 0x01 and 0xFE, 256 bits a check) trim the run's edges where an "
+    "isolated bit fails, but not every code the model puts above 1e-12; so the window it centres can still reach "
+    "past the model's error-free run (1e-12) unevenly on its two sides while the kept code is error-free at 1e-12 "
+    "(its counted check)")
 
 
 def rx_window_expected(bus, line, tx_code):
     """The model's answers for the receiver centring (RXC) of a data line at its trained tx code, the group's clock
     as set on bus: {'window': the widest run (the first on a tie) of receiver codes 0..12 whose BER at both
     decision instants is under 1e-12 in the statistical eye (bus.stat_eye), 'middle': its middle as the logic takes
-    a middle (training.rx_middle), 'seen': the widest run of codes under BER_CHECK (the run a check of 256 bits
-    sees), 'seen_middle': its middle, 'ber': the BER per code}; a run none passes is None, and so its middle."""
+    a middle (training.centre_middle), 'seen': the widest run of codes under BER_CHECK (the run a check of 256 bits
+    sees), 'seen_middle': its middle as the sweep's window was taken before the edge checks (training.rx_middle),
+    'ber': the BER per code}; a run none passes is None, and so its middle."""
     ber = []
     for rx in range(N_CODES):
         eye = bus.stat_eye(line, tx_code, rx)
@@ -148,40 +150,53 @@ def rx_window_expected(bus, line, tx_code):
     for key, limit in (("window", model.BER_TARGET), ("seen", BER_CHECK)):
         win = widest_window(sum(1 << k for k in range(N_CODES) if ber[k] >= limit))
         out[key] = win
-        out["middle" if key == "window" else "seen_middle"] = None if win is None else training.rx_middle(*win)
+    out["middle"] = None if out["window"] is None else training.centre_middle(*out["window"])
+    out["seen_middle"] = None if out["seen"] is None else training.rx_middle(*out["seen"])
     return out
 
 
-def check_rx_centring(rec, bus, res):
-    """RXC's results against the model (rx_window_expected at each data line's trained tx code). The logic's check
+def check_rx_centring(rec, bus, res, miss_middle=()):
+    """RXC's results against the model (rx_window_expected at each data line's trained tx code). The logic's sweep
     (PRBS7, 256 bits a code, the neighbours at fixed phases) passes receiver codes whose BER in the model's
-    statistical eye is far above 1e-12 (about 1e-3 at the run's edges, at times 1e-2 or more, as for the
-    transmitter codes), so the run it centres is the model's run at the check's own level (BER_CHECK), not the
-    model's error-free run at 1e-12, which it holds and may pass by a few codes, unevenly on the two sides. So the
-    counted checks: the logic's window holds the model's 1e-12 run; the kept code lies within that run (error-free
-    at 1e-12: what the centring is for); the kept code lies within one code of the middle of the model's run at
-    BER_CHECK (a code at an edge passes or fails by chance); and it is the middle of the logic's own window. The
-    kept code within one code of the 1e-12 run's middle is recorded as a listed known miss (RXC_MIDDLE_MISS) where
-    the model has such a run."""
+    statistical eye is far above 1e-12 (about 1e-3 at the run's edges, at times 1e-2 or more), so its run (RXWIN) is
+    the model's run at the check's own level (BER_CHECK), which holds the model's error-free run (1e-12); the edge
+    checks then trim each edge that fails a stress word (RXTRIM), and the kept code is the middle of what is left.
+    Counted: the sweep's run holds the model's 1e-12 run, and its middle (as the sweep's run was taken before the edge
+    checks, training.rx_middle) lies within one code of the middle of the model's run at BER_CHECK (a code at an
+    edge passes or fails by chance); the trimmed window lies within the sweep's run and still holds the model's
+    1e-12 run; the kept code is its middle (training.centre_middle), lies within the 1e-12 run, and within one code
+    of that run's middle. miss_middle: the lines whose last check is a listed known miss (RXC_MIDDLE_MISS) in this
+    case."""
     rec.check("no line fails the receiver centring", res["rc_fail"] == [], f"rc_fail {res['rc_fail']}")
+    rounds = res["rx_trim_rounds"]
+    rec.check("the edge checks ran one to four rounds", len(rounds) == 1 and 1 <= rounds[0] <= 4, f"rounds {rounds}")
     for line in range(N_DATA):
-        tx, rx, win = res["codes"][line]["tx"], res["codes"][line]["rx"], res["rx_windows"][line]
+        tx, rx = res["codes"][line]["tx"], res["codes"][line]["rx"]
+        win, trim = res["rx_windows"][line], res["rx_trimmed"][line]
         m = rx_window_expected(bus, line, tx)
         want, mid, seen, smid = m["window"], m["middle"], m["seen"], m["seen_middle"]
-        text = (f"logic rx {rx} (window {win}, before RXC {res['rx_dtx2'][line]}), model run at 1e-12 {want} "
-                f"middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; BER per code "
+        text = (f"logic rx {rx} (sweep {win}, after its edge checks {trim}, before RXC {res['rx_dtx2'][line]}), "
+                f"model run at 1e-12 {want} middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; BER per code "
                 + " ".join(f"{b:.0e}" for b in m["ber"]))
-        rec.check(f"line {line} rx code is the middle of its RXC window",
-                  win is not None and rx == training.rx_middle(*win), text)
-        rec.check(f"line {line} RXC window holds the model's error-free receiver codes",
+        rec.check(f"line {line} RXC sweep's window holds the model's error-free receiver codes",
                   win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
+        rec.check(f"line {line} RXC sweep's window's middle within one code of the middle of the model's run at the "
+                  f"check's level", win is not None and smid is not None and abs(training.rx_middle(*win) - smid) <= 1,
+                  text)
+        rec.check(f"line {line} RXC edge checks keep a window within the sweep's",
+                  win is not None and trim is not None and win[0] <= trim[0] <= trim[1] <= win[1], text)
+        rec.check(f"line {line} RXC window after the edge checks holds the model's error-free receiver codes",
+                  trim is not None and want is not None and trim[0] <= want[0] and trim[1] >= want[1], text)
+        rec.check(f"line {line} rx code is the middle of its window after the edge checks",
+                  trim is not None and rx == training.centre_middle(*trim), text)
         rec.check(f"line {line} RXC rx code within the model's error-free receiver codes",
                   want is not None and want[0] <= rx <= want[1], text)
-        rec.check(f"line {line} RXC rx code within one code of the middle of the model's run at the check's level",
-                  smid is not None and abs(rx - smid) <= 1, text)
-        if mid is not None:   # (no error-free run in the model: the counted checks above have failed already)
-            rec.known(f"line {line} RXC rx code within one code of the model's error-free middle",
-                      abs(rx - mid) <= 1, f"{text}; {RXC_MIDDLE_MISS}")
+        name = f"line {line} RXC rx code within one code of the model's error-free middle"
+        ok = mid is not None and abs(rx - mid) <= 1
+        if line in miss_middle:
+            rec.known(name, ok, f"{text}; {RXC_MIDDLE_MISS}")
+        else:
+            rec.check(name, ok, text)
 
 
 def code_at(trace, res, line, which, t_ns):
@@ -204,35 +219,39 @@ def ckc_data_codes(trace, res):
     return {line: (code_at(trace, res, line, "tx", t), code_at(trace, res, line, "rx", t)) for line in range(N_DATA)}
 
 
-def ck_window_expected(params, res, group, data_codes, seed=1, tweak=None):
-    """The model's answers for the clock centring (CKC) of a group: on a fresh model.Bus of the seed, the group's
-    clock at its trained tx code and each clock receiver code 0..12 in turn (bus.stat_eye's clock_codes), every bit
-    of the group not in tx_fail at its codes during CKC (data_codes): per code the worst bit's BER at its decision
-    instants and the group's chance of an error in a bit slot (1 - prod(1 - BER)); {'window': the widest run (the
-    first on a tie) of codes whose worst bit is under 1e-12, 'seen': the widest run of codes whose group chance is
-    under BER_CHECK (the run a check of 256 bits a bit passes at least half the time), their middles as the logic
-    takes one (training.ck_middle), 'worst', 'group' per code}; a run none passes is None, and so its middle."""
+def ck_window_expected(params, res, group, data_codes, tx_code, seed=1, tweak=None):
+    """The model's answers for a clock centring (CKC) sweep of a group: on a fresh model.Bus of the seed, the group's
+    clock at clock transmitter code tx_code and each clock receiver code 0..12 in turn (bus.stat_eye's
+    clock_codes), every bit of the group not in tx_fail at its codes during CKC (data_codes): per code the worst
+    bit's BER at its decision instants, its margin (margin_ps: the distance from its decision instants to its eye's
+    edges at 1e-12) and the group's chance of an error in a bit slot (1 - prod(1 - BER)); {'window': the widest run
+    (the first on a tie) of codes whose worst bit is under 1e-12, 'seen': the widest run of codes whose group chance
+    is under BER_CHECK (the run a check of 256 bits a bit passes at least half the time), their middles as the logic
+    takes one (training.ck_middle), 'best': the code with the largest worst-bit margin (the lowest on a tie; None
+    where no code has one), 'worst', 'margin', 'group' per code}; a run none passes is None, and so its middle."""
     bus = model.Bus(params, seed=seed)
     if tweak is not None:
         tweak(bus)
-    ck = CLOCKS[group]
     bits = [b for b in range(8 * group, 8 * group + 8) if b not in res["tx_fail"]]
-    worst, chance = [], []
+    worst, chance, margin = [], [], []
     for code in range(N_CODES):
-        bers = [1.0]
+        bers, ms = [1.0], [float("nan")]
         if bits:
-            bers = []
+            bers, ms = [], []
             for b in bits:
-                eye = bus.stat_eye(b, data_codes[b][0], data_codes[b][1],
-                                   clock_codes=(res["codes"][ck]["tx"], code))
+                eye = bus.stat_eye(b, data_codes[b][0], data_codes[b][1], clock_codes=(tx_code, code))
                 bers.append(max(eye["ber_even"], eye["ber_odd"]))
+                ms.append(eye["margin_ps"])
         worst.append(max(bers))
         chance.append(1.0 - float(np.prod([1.0 - b for b in bers])))
-    out = {"worst": worst, "group": chance}
+        margin.append(min(ms) if all(np.isfinite(ms)) else float("nan"))
+    out = {"worst": worst, "group": chance, "margin": margin}
     for key, values, limit in (("window", worst, model.BER_TARGET), ("seen", chance, BER_CHECK)):
         win = widest_window(sum(1 << k for k in range(N_CODES) if values[k] >= limit))
         out[key] = win
         out["middle" if key == "window" else "seen_middle"] = None if win is None else training.ck_middle(*win)
+    finite = [k for k in range(N_CODES) if np.isfinite(margin[k])]
+    out["best"] = max(finite, key=lambda k: (margin[k], -k)) if finite else None
     return out
 
 
@@ -244,35 +263,62 @@ CKC_NO_RUN_MISS = (
 
 
 def check_clock_centring(rec, params, res, trace, tweak=None):
-    """CKC's results against the model (ck_window_expected for each group). As for the receiver centring, the
-    logic's check (PRBS7, 256 bits a bit of the group) passes codes whose BER in the model is far above 1e-12, so
-    the counted checks: no fail bit; the clock's receiver code of before is CRX's (the model's turn against vmid);
-    the kept code is the middle of the logic's own window; that window holds the model's 1e-12 run; the kept code
-    lies within that run; it lies within one code of the middle of the model's run at the check's level. Where
-    the model has no error-free run at all (a group whose bits at their DTX1 codes are above 1e-12 at every clock
-    receiver code), the two checks that need one are recorded as a listed known miss (CKC_NO_RUN_MISS)."""
+    """CKC's results against the model (ck_window_expected for each group and sweep). The first sweep runs at the
+    clock transmitter code CTX kept; a group whose window reached one end of the code range and not the other sweeps
+    again with its clock one code inwards (training.ckc_second_tx); it keeps the second window where that is wider,
+    or as wide and reaching fewer ends (training.ckc_keeps_second), with that sweep's transmitter code, and the
+    middle of the kept window (training.ck_middle). As for the receiver centring, the logic's check (PRBS7, 256 bits
+    a bit of the group) passes codes whose BER in the model is far above 1e-12, so the counted checks: no fail bit;
+    the second sweep ran where, and at the code, the rule says; the window and the codes kept follow the rule from
+    the logic's own windows; each sweep's window holds the model's 1e-12 run at its transmitter code; the kept code
+    lies within the model's 1e-12 run at the kept transmitter code, within one code of the middle of the model's run
+    at the check's level there, and within one code of the model's best code there (the largest worst-bit margin).
+    Where the model has no error-free run at all (a group whose bits at their DTX1 codes are above 1e-12 at every
+    clock receiver code), the checks that need one are recorded as a listed known miss (CKC_NO_RUN_MISS)."""
     rec.check("no clock fails the clock centring", res["cc_fail"] == [], f"cc_fail {res['cc_fail']}")
     codes = ckc_data_codes(trace, res)
     for g, ck in enumerate(CLOCKS):
-        rx, win = res["codes"][ck]["rx"], res["ck_windows"][ck]
-        m = ck_window_expected(params, res, g, codes, tweak=tweak)
-        want, mid, seen, smid = m["window"], m["middle"], m["seen"], m["seen_middle"]
-        text = (f"logic clock rx {rx} (window {win}, before CKC {res['ck_crx'][ck]}), model run at 1e-12 {want} "
-                f"middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; worst bit's BER per code "
-                + " ".join(f"{b:.0e}" for b in m["worst"]))
-        rec.check(f"clock {ck} rx code is the middle of its CKC window",
-                  win is not None and rx == training.ck_middle(*win), text)
-        holds = (f"clock {ck} CKC window holds the model's error-free clock receiver codes",
-                 win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
-        inside = (f"clock {ck} CKC rx code within the model's error-free clock receiver codes",
-                  want is not None and want[0] <= rx <= want[1], text)
-        for name, ok, detail in (holds, inside):
-            if want is None:
-                rec.known(name, ok, f"{detail}; {CKC_NO_RUN_MISS}")
-            else:
-                rec.check(name, ok, detail)
-        rec.check(f"clock {ck} CKC rx code within one code of the middle of the model's run at the check's level",
-                  smid is not None and abs(rx - smid) <= 1, text)
+        tx, rx = res["codes"][ck]["tx"], res["codes"][ck]["rx"]
+        first, second, ctx_tx = res["ck_windows"][ck], res["ck_second"][ck], res["ck_ctx_tx"][ck]
+        want_tx2 = training.ckc_second_tx(first, ctx_tx)
+        rec.check(f"clock {ck} CKC's second sweep runs where its first window reaches one end of the codes, at the "
+                  f"code next to CTX's", (second is None and want_tx2 is None) or
+                  (second is not None and second["tx"] == want_tx2),
+                  f"first window {first} at CTX's code {ctx_tx}, second sweep {second}, the rule's code {want_tx2}")
+        moved = [e[3] for e in trace if e[1] == ck and e[2] == "ckc-tx"]
+        rec.check(f"clock {ck} CKC moves its transmitter code only for the second sweep (the trace)",
+                  moved == ([] if second is None else [ctx_tx]), f"codes left in CKC {moved}, second {second}")
+        keep2 = second is not None and training.ckc_keeps_second(first, second["window"])
+        rec.check(f"clock {ck} CKC keeps the second window where its middle has more passing codes on its poorer side, or as many and fewer ends",
+                  second is None or second["kept"] == keep2, f"first {first}, second {second}")
+        kept, kept_tx = (second["window"], second["tx"]) if keep2 else (first, ctx_tx)
+        rec.check(f"clock {ck} tx code is the kept CKC sweep's", tx == kept_tx,
+                  f"tx {tx}, kept sweep's {kept_tx} (CTX's {ctx_tx}, second {second})")
+        rec.check(f"clock {ck} rx code is the middle of its kept CKC window",
+                  kept is not None and rx == training.ck_middle(*kept), f"rx {rx}, kept window {kept}")
+        sweeps = [("first", first, ctx_tx)] + ([] if second is None else [("second", second["window"], second["tx"])])
+        for name, win, sweep_tx in sweeps:
+            m = ck_window_expected(params, res, g, codes, sweep_tx, tweak=tweak)
+            want, mid, seen, smid, best = m["window"], m["middle"], m["seen"], m["seen_middle"], m["best"]
+            text = (f"logic clock tx {tx} rx {rx} (the {name} sweep at tx {sweep_tx}: window {win}; before CKC rx "
+                    f"{res['ck_crx'][ck]}), model at tx {sweep_tx}: run at 1e-12 {want} middle {mid}, at BER "
+                    f"{BER_CHECK:.1e} {seen} middle {smid}, best code {best}; worst bit's BER per code "
+                    + " ".join(f"{b:.0e}" for b in m["worst"]) + "; its margin (ps) "
+                    + " ".join(f"{x:.1f}" for x in m["margin"]))
+            checks = [(f"clock {ck} CKC {name} sweep's window holds the model's error-free clock receiver codes",
+                       win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], True)]
+            if sweep_tx == kept_tx and win == kept:
+                checks += [(f"clock {ck} CKC rx code within the model's error-free clock receiver codes",
+                            want is not None and want[0] <= rx <= want[1], True),
+                           (f"clock {ck} CKC rx code within one code of the middle of the model's run at the check's "
+                            f"level", smid is not None and abs(rx - smid) <= 1, False),
+                           (f"clock {ck} CKC rx code within one code of the model's best clock receiver code",
+                            best is not None and abs(rx - best) <= 1, False)]
+            for check_name, ok, needs_run in checks:
+                if needs_run and want is None:
+                    rec.known(check_name, ok, f"{text}; {CKC_NO_RUN_MISS}")
+                else:
+                    rec.check(check_name, ok, text)
 
 
 def clock_tries_expected(params, res, seed=1, tweak=None):
@@ -403,7 +449,7 @@ async def train_and_read(link, rec, max_words=40000):
     return res
 
 
-def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
+def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None, rx_miss_middle=()):
     """A successful training's checks against the model's answer: done, no fail, no time-out, under 10 us, every
     line's codes and windows. tx_known_miss: None, or the reason why the data tx codes' equality with the model's
     is a listed known miss in this case (then recorded as such, with a counted check that the code lies within one
@@ -440,10 +486,10 @@ def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
                       win is not None and ew is not None and win[0] <= ew[0] and win[1] >= ew[1],
                       f"logic {win}, model {ew} (the logic's check is {32 * 8} bits a code, the model's 1e-12)")
         else:
-            c = res["codes"][line]["tx"]
-            rec.check(f"clock {line} tx code is the middle of its window",
+            c = res["ck_ctx_tx"][line]   # CTX's code (CKC's second sweep may move the clock a code from it)
+            rec.check(f"clock {line} CTX's tx code is the middle of its window",
                       win is not None and c == training.middle(*win), f"code {c}, window {win}")
-    check_rx_centring(rec, ref_bus, res)
+    check_rx_centring(rec, ref_bus, res, miss_middle=rx_miss_middle)
     check_clock_centring(rec, params, res, trace, tweak=tweak)
 
 
@@ -557,6 +603,8 @@ async def case_no_code(dut, rec):
     rec.check("the clock centring finds no clock receiver code for either group (its fail bits)",
               res["cc_fail"] == list(CLOCKS) and all(res["ck_windows"][c] is None for c in CLOCKS),
               f"cc_fail {res['cc_fail']}, windows {res['ck_windows']}")
+    rec.check("no second clock centring sweep (no first window)", all(res["ck_second"][c] is None for c in CLOCKS),
+              f"{res['ck_second']}")
     rec.check("clock receiver codes kept at their codes of before the centring (CRX's)",
               all(res["codes"][c]["rx"] == res["ck_crx"][c] for c in CLOCKS),
               f"{[(res['codes'][c]['rx'], res['ck_crx'][c]) for c in CLOCKS]}")
