@@ -64,10 +64,35 @@
 //           RXC: after the receiver code's change MWAIT word clocks (the threshold moves at once), SYNC words, up
 //           to CHECK_D words counted, the check ending early once both groups have an error; the first code waits
 //           SETTLE instead (the clock transmitters have just moved from CTX's last code to their trained ones).
-//           Each clock keeps the middle of its widest run of passing codes (the first such run on a tie), of two
-//           middle codes the lower one; a clock with no passing code keeps its code of CRX and sets its cc_fail
-//           bit (register CKFAIL, bits 5:4), which sets fail at the end like the rx, tx and rc fail bits. cw_lo,
-//           cw_hi and cw_found (register CKWIN) report the run, ck_pre the code of before.
+//           Each clock's widest run of passing codes (the first such run on a tie) is its window; a clock with no
+//           passing code keeps its code of CRX and sets its cc_fail bit (register CKFAIL, bits 5:4), which sets
+//           fail at the end like the rx, tx and rc fail bits. cw_lo, cw_hi and cw_found (register CKWIN) report the
+//           first sweep's run, ck_pre the code of before.
+//           Second sweep: a group whose window reaches one end of the receiver's codes and not the other (clipped:
+//           the codes beyond would pass too, so the window's middle is not the middle of what passes) sweeps the
+//           receiver codes 0 to 12 again with its clock transmitter one code inwards: one up where the window starts
+//           at code 0 (a higher clock level moves the passing thresholds up), one down where it ends at code 12
+//           (ck_need; c2_ran, c2_up). The clock's crossings depend on its level less its threshold, so a
+//           transmitter code shifts the window along the receiver's codes by its level step, 12 to 18 mV, three to
+//           five receiver codes. Its first code waits SETTLE (the clock line moves to its new level); the other
+//           group, if it has no second sweep, sits at its kept code and its checks do not count (ck_sw). The group
+//           then keeps the second window and its transmitter code where that window's middle has more passing codes
+//           on its poorer side (radius: (hi - lo) / 2), or as many and the window reaches fewer ends of the code
+//           range; else the first window and CTX's code (c2_kept; ck_tx0 the CTX code; c2_lo, c2_hi, c2_found,
+//           register CKWIN2, the second window). A window reaching both ends, or none, keeps its middle with no
+//           second sweep. The kept code is the kept window's middle: of two middle codes the lower, the upper where
+//           the window reaches code 12 (mid_clip: the passing codes go on beyond the cut end).
+//           Why the second sweep: in the CI-form run of 72895b0 the window started at code 0 at all six places of
+//           bench model and bench lane (tt 0 to 10, ss 0 to 8), so the kept middle lay above the middle of the
+//           passing thresholds: in the transistor lane ck was high 115.1 / 111.1 ps at tt / ss, and on the model
+//           (halswing.training.train on that run's block parameters) the worst bit lost 7.5 ps at tt and 7.2 ps at
+//           ss against the model's best clock receiver code. The receiver's codes cannot reach lower; the
+//           transmitter's can move the window. Why the radius rule: a first rule kept the wider window; at tt with
+//           doubled wire loads group 1 then kept 1 to 12 at tx 8 (one code wider than 0 to 10 at tx 7) and its
+//           middle, code 7, lay four codes below the model's best at that transmitter code (the window is not
+//           symmetric about the best code: the margin falls off slowly towards low thresholds), 35.5 against 38.1
+//           ps. The radius is what a middle guarantees: the passing codes on its poorer side. Measured: "Notes: the
+//           logic and its bench", section "Centring on the eye at 1e-12".
 //           Why: CRX trims the clock receiver against vmid with the line still, and CTX then picks the clock's
 //           level in the transmitter's coarse steps; nothing put the group's sampling instants in the middle of
 //           its bits' eyes. In the transistor lane of the CI-form run of tree b3858ca (bench lane) the clock's bump
@@ -93,18 +118,18 @@
 //           above the group's worst BER goes from under 1e-12 to 2e-5 .. 1 within a code at the run's top, and
 //           code 0 passes in every group (the run clipped there). A scratch copy with 64 words a code kept the same
 //           runs and clock codes on all seven sets above and made training 0.23 to 0.42 us longer.
-//           Tie-break: of two middle codes the lower: the run starts at code 0 in all 14 groups of the runs here,
-//           so the run's middle in codes lies above the middle of the clock receiver codes that would pass, and
-//           in every run of an even count (six groups here, one after RXC) the lower code had the larger margin, by
-//           0.7 to 11.2 ps (measured at the data codes the bus trained to, which DTX2 and RXC chose at the lower
-//           code); the model's best code lay at or below the lower middle in 11 of the 14 groups.
+//           Tie-break: of two middle codes the lower (the step's first form: the run started at code 0 in all 14
+//           groups of the runs above, and the lower code had the larger margin in every run of an even count), but
+//           the upper where the window reaches code 12 (mid_clip), as in RXC.
 //           Cost: SETTLE + SYNC + CHECK_D + JT for the first code and MWAIT + SYNC + CHECK_D + JT for each other,
-//           and the window walk: LIM_CC = LIM_RC word clocks at most (0.73 us). Measured training time without /
-//           with it (the runs above): 7.65 / 8.33 us on tests/cases/params_tt.json, 6.14 / 6.85 at tt, 5.22 /
-//           5.89 at ss, 6.06 / 6.82 at ff, 6.09 / 6.83, 5.19 / 5.77, 6.41 / 7.15 with doubled wire loads.
+//           and the window walk, for each sweep: LIM_CC = 2 LIM_SW + 4 word clocks at most (1.47 us). Measured
+//           training time without / with the step's first form (the runs above): 7.65 / 8.33 us on
+//           tests/cases/params_tt.json, 6.14 / 6.85 at tt, 5.22 / 5.89 at ss, 6.06 / 6.82 at ff, 6.09 / 6.83,
+//           5.19 / 5.77, 6.41 / 7.15 with doubled wire loads; the second sweep adds about 0.7 us where it runs.
 //           The window: the walk's level-1 tracker (it visits lines 0..17) reads at lines 16 and 17 the clocks'
-//           receiver windows (cw_lo, cw_hi, cw_found and their runs) in place of their transmitter windows, which
-//           keep CTX's results; no tracker is added.
+//           receiver windows (cw_lo, cw_hi, cw_found and their runs; in the second sweep c2_lo, c2_hi, c2_found) in
+//           place of their transmitter windows, which keep CTX's results; no tracker is added. The kept codes are
+//           written when a sweep's walk has ended (ckc_fin), not by the walk's stage C.
 //   6 DTX2  the data transmitters' sweep again, with the clocks' trained codes: this is what the data codes keep.
 //           Margin: each code's check at the line's trained receiver code (phase 0, as in DTX1: the error register
 //           and the window reported are this check's) is repeated, for the lines that passed it, with the line's
@@ -138,9 +163,36 @@
 //           margin phases: after the receiver code's change MWAIT word clocks (the loop's latency; the threshold
 //           moves at once, with no settle), SYNC words to load the checker, then up to CHECK_D words counted,
 //           the check ending early once every data line has an error. The first code waits SETTLE instead: the
-//           transmitters have just moved from DTX2's last code to their trained ones. Each data line keeps the
-//           middle of its widest run of error-free receiver codes (the first such run on a tie) as its trained
-//           receiver code; of two middle codes, the lower one (halswing.training.rx_middle). Why the lower: the
+//           transmitters have just moved from DTX2's last code to their trained ones. Each data line's widest run
+//           of error-free receiver codes (the first such run on a tie) is its window (register RXWIN).
+//           Edge checks: then up to TRIM_R rounds of two checks each, every line with a window at one of its
+//           window's edges (per-line receiver codes, tw_lo, tw_hi): check A (txsrc STRESS_A) puts the even lines at
+//           their high edge sending 0x01, an isolated 1 after seven 0s, and the odd lines at their low edge sending
+//           0xFE, an isolated 0 after seven 1s; check B (STRESS_B) the other way round, so that each line's two
+//           neighbours send the word opposite to its own (their edges against its edges, the classic crosstalk
+//           aggressor). An isolated 1 is the weakest 1 (it is read as 0 first when the threshold rises), an
+//           isolated 0 the weakest 0. A line whose check fails moves that edge one code in (never past the other
+//           edge); the rounds end after a round in which no edge moved, or after TRIM_R. Each check waits MWAIT word
+//           clocks (the source and the codes change at once, no settling), SYNC words, up to CHECK_D words counted
+//           (hs_prbs7_chk's stress modes). The line keeps the middle of what is left (tw_lo, tw_hi; register
+//           RXTRIM), of two middle codes the lower, the upper where the window reaches code 12 (mid_clip: the
+//           passing codes go on above the cut end). The window walk moves the edges after each check (its stage B,
+//           one line a word clock) and writes the kept codes after the last (its stage C): each check moves only
+//           the edges the next check does not use, and a walk ends within the next check's wait.
+//           Why the edge checks: with the model's noise (0.19 to 0.25 mV rms in the block parameters of bench model)
+//           a PRBS7 check is deterministic: the victim's PRBS7 meets the neighbours' at one fixed phase, 127 pattern
+//           combinations, and a longer check sees the same ones again. In the logic's bench this check passed codes
+//           whose BER in the model's statistical eye is 1e-3 to 4e-2 and kept codes up to two codes from the middle
+//           of the 1e-12 window. Scratch runs of the model alone (bus.send at every receiver code, the bits at their
+//           trained tx codes) on tests/cases/params_tt.json: the PRBS7 check at each of the 127 victim phases
+//           against the neighbours keeps a code within 1.5 codes of the 1e-12 window's middle (0.33 on average over
+//           the phases and bits), the check passing at all 127 phases within half a code on all 16 bits (0.19);
+//           the two stress words of 256 bits each with one PRBS7 phase the same, 0.5 and 0.19: the isolated bit in
+//           every eighth slot meets 32 of the neighbours' 127 states in 32 words (8 and 127 share no factor). A new
+//           PRBS7 phase each code (not built) kept codes no nearer than one fixed phase (0.33 and 1.5). Only the
+//           edges are checked, because only the edges move the middle.
+//           The step's first form kept the sweep's run's middle, of two middle codes the lower one
+//           (halswing.training.rx_middle). Why the lower then: the
 //           check passes receiver codes whose BER in the model's statistical eye is about 1e-3 (at times 1e-2:
 //           the neighbours' PRBS7 at fixed phases give 127 pattern combinations), and that BER falls off over
 //           more receiver codes above the line's level than below it (a longer tail, and smaller threshold steps
@@ -171,7 +223,9 @@
 //           its group's eight bits, not a decision on data; CKC (step 5) centred them before DTX2, so moving them
 //           now would undo DTX2's windows.
 //           Cost: at most SETTLE + SYNC + CHECK_D + 2 = 100 word clocks for the first code and
-//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us; its bound LIM_RC, 0.73 us). Measured
+//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us), and the edge checks, 52 word clocks each, two a
+//           round, TRIM_R = 4 rounds at most, and the walk after the last (0.44 us; the bound LIM_RC, 1.17 us).
+//           Measured, before the edge checks
 //           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
 //           model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on tests/cases/params_tt.json,
 //           7.44 / 8.11 us in the scratch worst case of the clock retry (that set with the clock levels 135 mV
@@ -193,11 +247,13 @@
 //                 registered from that word (every step with checks: DTX1, CTX, DTX2, RXC). Cuts the path from
 //                 the checkers' counts through the early end and the margin phases' pick to every register of the
 //                 step. Adds one word clock a check (the time-outs count it: JT).
-//   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC) visits the lines in turn after each
-//                 judgement, in three stages (read, extend the run and the window, after the last code the kept
-//                 code): the judgement only hands over the code and the passes. The walk ends WK = 21 word clocks
-//                 after the judgement, inside the next code's check; after a step's last code the step waits for
-//                 it (fin_w): WK word clocks a step, four steps.
+//   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC; and RXC's edge checks' edge move)
+//                 visits the lines in turn after each judgement, in three stages (read, extend the run and the
+//                 window or move the edge, after the last code or check the kept code): the judgement only hands
+//                 over the code and the passes. The walk ends WK = 21 word clocks after the judgement, inside the
+//                 next code's check; after a step's last code the step waits for it (fin_w): WK word clocks a
+//                 step, four steps, and in RXC after its sweep and after its last edge check, in CKC after each
+//                 sweep.
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).
 //   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
 //                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
@@ -297,7 +353,7 @@ module hs_sequencer #(
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
     // a receiver sweep of 13 codes (RXC's, CKC's): SETTLE before the first, the loop's latency before the others
     localparam int LIM_SW = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;
-    localparam int LIM_RC = LIM_SW + TRIM_R * 2 * (MWAIT + SYNC + CHECK_D + JT + 1) + 4;   // RXC, its edge checks
+    localparam int LIM_RC = LIM_SW + TRIM_R * 2 * (MWAIT + SYNC + CHECK_D + JT + 1) + WKB + 4;   // RXC, edge checks
     localparam int LIM_CC = 2 * LIM_SW + 4;   // CKC: its sweep and the second sweep
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
@@ -372,9 +428,8 @@ module hs_sequencer #(
     // RXC's edge checks: rph 0 the sweep, 1 and 2 the two checks of a round (STRESS_A, STRESS_B), tchg a window
     // moved in this round
     logic [1:0]       rph;
-    logic             tchg, trim_now, trim_start, trim_eval, rxc_end, rxc_keep, any_moved, restart;
-    logic [15:0]      at_hi, t_fail, t_moved;
-    logic [15:0][3:0] tw_lo_nx, tw_hi_nx;
+    logic             tchg, trim_now, trim_start, trim_eval, rxc_end, any_moved, restart;
+    logic [15:0]      at_hi, t_moved;
     logic        fin_w;   // the step's last code is judged; the step waits for the window walk
 
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
@@ -545,7 +600,7 @@ module hs_sequencer #(
     // (fin_w). One tracker a kind in place of one a line and kind: the 66 trackers were about three quarters of
     // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
     localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
-    logic        wk_on, wk_last, wk_mc;
+    logic        wk_on, wk_last, wk_mc, wk_mt, wk_ta;
     logic [4:0]  wk_j;
     logic [3:0]  wk_code;
     logic [17:0] wk_p1, wk_m1;
@@ -556,6 +611,8 @@ module hs_sequencer #(
     assign wk_i = (wk_j < 5'd18) ? wk_j : 5'd0;
     assign wk_k = wk_i[3:0];
     // stage A: the line's present run (in_run, its start rs) and its window (have, lo..hi) at each kind
+    logic        a_et, a_tf, a_ta, b_et, b_tf;
+    logic [3:0]  a_tlo, a_thi, b_tlo, b_thi, u_tlo, u_thi;
     logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr,
                  a_ec;
     logic [4:0]  a_j;
@@ -587,18 +644,20 @@ module hs_sequencer #(
         if (rst || adv) begin
             wk_on <= 1'b0;
             wk_j  <= '0;
-        end else if (tx_eval && !trim_now) begin
+        end else if (tx_eval) begin
             wk_on   <= 1'b1;
             wk_j    <= '0;
             wk_code <= cur;
-            wk_last <= (cur == 4'd12);
+            wk_last <= trim_now ? rxc_end : (cur == 4'd12);   // RXC's edge checks: after the last one
             wk_p1   <= p1;
             wk_p2   <= lev2;
             wk_p3   <= lev3;
             wk_pr   <= q_r[15:0];
             wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
             wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
-            wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
+            wk_mr   <= (state == S_RXC && !trim_now) ? 16'hFFFF : 16'h0;
+            wk_mt   <= trim_now;                 // RXC's edge checks: the trimmed windows (tw_lo, tw_hi)
+            wk_ta   <= (rph == 2'd1);            //   of check A (even lines at their high edge) or B
             wk_mc   <= (state == S_CKC);           // the level-1 tracker on the clocks' receiver windows
         end else if (wk_on) begin
             wk_j <= wk_j + 5'd1;
@@ -634,6 +693,11 @@ module hs_sequencer #(
         a_hi3 <= w3_hi[wk_k];
         a_er  <= (wk_j < 5'd16) && wk_mr[wk_k];
         a_br  <= wk_pr[wk_k];
+        a_et  <= (wk_j < 5'd16) && wk_mt;       // RXC's edge checks: the line's trimmed window and the edge checked
+        a_tf  <= rw_found[wk_k];
+        a_ta  <= wk_ta ^ wk_k[0];
+        a_tlo <= tw_lo[wk_k];
+        a_thi <= tw_hi[wk_k];
         a_inr <= rw_run[wk_k];
         a_rsr <= rw_rs[wk_k];
         a_hr  <= rw_found[wk_k];
@@ -646,12 +710,19 @@ module hs_sequencer #(
         track(a_b2, a_in2, a_rs2, a_h2, a_lo2, a_hi2, wk_code, u_in2, u_rs2, u_h2, u_lo2, u_hi2);
         track(a_b3, a_in3, a_rs3, a_h3, a_lo3, a_hi3, wk_code, u_in3, u_rs3, u_h3, u_lo3, u_hi3);
         track(a_br, a_inr, a_rsr, a_hr, a_lor, a_hir, wk_code, u_inr, u_rsr, u_hr, u_lor, u_hir);
+        // an edge check that failed moves that edge one code in, never past the other edge
+        u_thi = (a_tf && !a_br && a_ta && a_thi != a_tlo)  ? a_thi - 4'd1 : a_thi;
+        u_tlo = (a_tf && !a_br && !a_ta && a_thi != a_tlo) ? a_tlo + 4'd1 : a_tlo;
     end
     always_ff @(posedge clk) begin
         b_v   <= !(rst || adv) && a_v && wk_last;   // stage C acts after the sweep's last code only
         b_j   <= a_j;
         b_e1  <= a_e1;
         b_e2  <= a_e2;
+        b_et  <= a_et;
+        b_tf  <= a_tf;
+        b_tlo <= u_tlo;
+        b_thi <= u_thi;
         b_h1  <= u_h1;
         b_lo1 <= u_lo1;
         b_hi1 <= u_hi1;
@@ -673,7 +744,7 @@ module hs_sequencer #(
     // the step's last code is judged (a DTX1 sweep that a group retries is not its last): the step then waits for
     // the window walk to write the kept codes (fin_w)
     logic step_end;
-    assign step_end = tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry)) && !trim_now;
+    assign step_end = (tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry)) && !trim_now) || rxc_end;
 
     // CKC's sweeps end (the walk has written the windows): a second sweep for the groups whose window reached one
     // end of the codes, or the step's end. Per group, the window kept: the second sweep's where its middle has more
@@ -699,20 +770,16 @@ module hs_sequencer #(
     assign trim_start = (state == S_RXC) && (rph == 2'd0) && fin_w && !wk_on;
     assign trim_eval  = trim_now && tx_eval;
     assign restart    = trim_start || ckc_again;
+    // whether a check moves some line's edge (the walk moves it, below); the windows the judgement reads are the
+    // walk's of the check before (its other edges) or older, and each walk ends within the next check's wait
     always_comb begin
         for (int i = 0; i < 16; i++) begin
-            at_hi[i]    = (rph == 2'd1) ^ i[0];    // check A: even lines at their high edge, odd at their low one
-            t_fail[i]   = rw_found[i] && !q_r[i];
-            t_moved[i]  = t_fail[i] && (tw_hi[i] != tw_lo[i]);
-            tw_hi_nx[i] = (trim_eval && t_moved[i] && at_hi[i])  ? tw_hi[i] - 4'd1 : tw_hi[i];
-            tw_lo_nx[i] = (trim_eval && t_moved[i] && !at_hi[i]) ? tw_lo[i] + 4'd1 : tw_lo[i];
+            at_hi[i]   = (rph == 2'd1) ^ i[0];    // check A: even lines at their high edge, odd at their low one
+            t_moved[i] = rw_found[i] && !q_r[i] && (tw_hi[i] != tw_lo[i]);
         end
         any_moved = |t_moved;
     end
     assign rxc_end = trim_eval && (rph == 2'd2) && !((tchg || any_moved) && (trim_rounds < 4'(TRIM_R - 1)));
-    // the kept codes are written a word clock after the last edge check, from the windows it left (registered),
-    // so that the edge's move and the middle's add are not one path
-    always_ff @(posedge clk) rxc_keep <= !rst && rxc_end;
 
     // next step
     always_comb begin
@@ -725,7 +792,7 @@ module hs_sequencer #(
             S_CTX:   if (fin_w && !wk_on) nstate = S_CKC;
             S_CKC:   if (ckc_end) nstate = S_DTX2;
             S_DTX2:  if (fin_w && !wk_on) nstate = S_RXC;
-            S_RXC:   if (rxc_end) nstate = S_ALIGN;
+            S_RXC:   if (rph != 2'd0 && fin_w && !wk_on) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
             default: nstate = S_IDLE;   // S_FIN
         endcase
@@ -980,21 +1047,21 @@ module hs_sequencer #(
                 tw_lo       <= rw_lo;
                 tw_hi       <= rw_hi;
             end
+            if (a_v && a_et) begin                   // the walk's stage B: RXC's edge checks
+                tw_lo[a_j[3:0]] <= u_tlo;
+                tw_hi[a_j[3:0]] <= u_thi;
+            end
             if (trim_eval) begin
-                tw_lo <= tw_lo_nx;
-                tw_hi <= tw_hi_nx;
                 if (rph == 2'd1) begin
                     rph  <= 2'd2;
                     tchg <= tchg || any_moved;
                 end else begin
                     trim_rounds <= trim_rounds + 4'd1;
-                    rph         <= 2'd1;
+                    if (!rxc_end) rph <= 2'd1;          // (after the last check rph stays 2 while the walk ends)
                     tchg        <= 1'b0;
                 end
             end
-            if (rxc_keep)   // the word clock after the last edge check (ALIGN's first; its FLUSH wait covers it)
-                for (int i = 0; i < 16; i++)
-                    if (rw_found[i]) rxc[i] <= mid_clip(tw_lo[i], tw_hi[i]);
+            if (b_v && b_et && b_tf) rxc[b_j] <= mid_clip(b_tlo, b_thi);   // the walk's stage C after the last check
             // CKC: after the first sweep each clock with a window keeps its middle (mid_clip); a group whose window
             // reached one end of the codes (ck_need) sweeps again with its clock transmitter one code inwards (up
             // where the window starts at code 0, down where it ends at 12); after that sweep a group keeps the

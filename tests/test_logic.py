@@ -312,7 +312,7 @@ def test_centre_middle_takes_the_lower_of_two_but_the_upper_at_code_12():
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
     # the RTL's rule is the same (function mid_clip), for RXC's window after its edge checks and CKC's kept window
     assert "return half + 4'((odd && hi == 4'd12) ? 1 : 0);" in seq
-    assert "if (rw_found[i]) rxc[i] <= mid_clip(tw_lo[i], tw_hi[i]);" in seq
+    assert "if (b_v && b_et && b_tf) rxc[b_j] <= mid_clip(b_tlo, b_thi);" in seq
     assert "if (cw_found[g]) rxc[16+g] <= mid_clip(cw_lo[g], cw_hi[g]);" in seq
     assert "rxc[16+g]  <= mid_clip(c2_lo[g], c2_hi[g]);" in seq
 
@@ -336,9 +336,10 @@ def test_rtl_rxc_edge_checks_words_and_edges():
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
     lane = (ROOT / "rtl" / "hs_lane.sv").read_text()
     assert "S_RXC:                        txsrc = (rph == 2'd0) ? 3'd2 : (rph == 2'd1) ? 3'd4 : 3'd5;" in seq
-    assert "at_hi[i]    = (rph == 2'd1) ^ i[0];" in seq
-    assert "tw_hi_nx[i] = (trim_eval && t_moved[i] && at_hi[i])  ? tw_hi[i] - 4'd1 : tw_hi[i];" in seq
-    assert "tw_lo_nx[i] = (trim_eval && t_moved[i] && !at_hi[i]) ? tw_lo[i] + 4'd1 : tw_lo[i];" in seq
+    assert "at_hi[i]   = (rph == 2'd1) ^ i[0];" in seq
+    assert "u_thi = (a_tf && !a_br && a_ta && a_thi != a_tlo)  ? a_thi - 4'd1 : a_thi;" in seq
+    assert "u_tlo = (a_tf && !a_br && !a_ta && a_thi != a_tlo) ? a_tlo + 4'd1 : a_tlo;" in seq
+    assert "a_ta  <= wk_ta ^ wk_k[0];" in seq and "wk_ta   <= (rph == 2'd1);" in seq
     assert "assign isolated_one = (txsrc == 3'd4) ^ ODD;" in lane
     assert "3'd4, 3'd5: tx_word = isolated_one ? 8'h01 : 8'hFE;" in lane
     assert "assign chk_mode     = !stress ? 2'd0 : isolated_one ? 2'd1 : 2'd2;" in lane

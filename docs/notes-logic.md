@@ -32,11 +32,17 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    is only a few tens of mV, so a clock code one or two off can leave no clock).
 4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits.
 5. CKC: the clocks' centring. Each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (the data at
-   their DTX1 codes), a code passing when every bit of the group that passed DTX1 is error-free; each clock keeps
-   the middle of its widest run of passing codes, the lower of two middle codes. A clock with none keeps its CRX
-   code and sets its bit in CKFAIL (0x04, bits 5:4), which sets the fail flag; CKWIN (0x0A + G) reports the run and
-   the code of before. Why: a clock receiver's threshold sets where its line crosses going up and going down, so
-   the group's sampling instants; CRX only trims it against vmid (section "The clock centring" below).
+   their DTX1 codes), a code passing when every bit of the group that passed DTX1 is error-free; each clock's
+   widest run of passing codes is its window (CKWIN, 0x0A + G, with the code of before). A group whose window
+   reaches one end of the codes and not the other sweeps again with its clock transmitter one code inwards (up where
+   the window starts at code 0, down where it ends at 12; CKWIN2, 0x0C + G), and keeps that window and code where
+   its middle has more passing codes on its poorer side ((hi - lo) / 2), or as many and it reaches fewer ends of the
+   code range; else the first window and CTX's code. The kept code is the kept window's middle, the lower of two
+   middle codes, the upper where the window reaches code 12. A clock with no passing code keeps its CRX code and
+   sets its bit in CKFAIL (0x04, bits 5:4), which sets the fail flag. Why: a clock receiver's threshold sets where
+   its line crosses going up and going down, so the group's sampling instants; CRX only trims it against vmid
+   (section "The clock centring" below), and the first window started at code 0 at every place (section "Centring
+   on the eye at 1e-12").
 6. DTX2: the data transmitters' sweep again, with the clocks' trained codes, each code checked with margin: the
    check at the trained receiver code (the error register and the window reported are this one's) repeated, for the
    lines that passed it, at rx-1, rx+1, rx-2, rx+2 (16 word clocks' wait for the loop's latency, 2 + 32 words a
@@ -46,9 +52,14 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
 7. RXC: the data receivers' centring. Every data line at its trained transmitter code and the clocks at theirs,
    the data receivers sweep one shared code 0 to 12 with a PRBS7 check per code (16 word clocks' wait for the
    loop's latency, 64 before the first code while the transmitters settle from DTX2's last code, then 2 + 32
-   words, an early end once every line has an error); each line keeps the middle of its widest run of error-free
-   receiver codes, of two middle codes the lower. A line with none keeps its DTX2 receiver code and sets its bit
-   in RCFAIL (0x09), which sets the fail flag; RXWIN (0x90 + L) reports the run and the code of before. Why: the
+   words, an early end once every line has an error); each line's widest run of error-free receiver codes is its
+   window (RXWIN, 0x90 + L, with the code of before). Then edge checks, up to four rounds of two checks: each line
+   at its window's high edge sending 0x01 (an isolated 1) and at its low edge sending 0xFE (an isolated 0), even
+   and odd lines at opposite edges so that each line's neighbours send the other word; an edge whose check fails
+   moves one code in; the rounds end after one in which no edge moved (RXTRIM, 0xA0 + L, the window left and the
+   rounds). Each line keeps the middle of what is left, the lower of two middle codes, the upper where it reaches
+   code 12. A line with no run keeps its DTX2 receiver code and sets its bit in RCFAIL (0x09), which sets the fail
+   flag. Why the edge checks: section "Centring on the eye at 1e-12". Why the step: the
    transmitter's steps are coarse against the eye (the model's block parameters at ss: bit 0's level at tx codes
    7, 8, 9, 10 sits -23, -5, +12, +51 mV from its DRX threshold, the bump eye about +-25 mV tall, so DTX2 kept
    code 9, 12 mV off, where the transistor lane had 10 errors in 383), the receiver's fine (2.7 to 7.9 mV a step).
