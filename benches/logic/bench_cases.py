@@ -126,15 +126,6 @@ def model_answers(params, res, seed=1, tweak=None):
 # A receiver code whose BER is this passes a PRBS7 check of CHECK_BITS bits half the time (1 - (1 - p)^256 = 1/2)
 CHECK_BITS = 32 * 8
 BER_CHECK = 1.0 - 0.5 ** (1.0 / CHECK_BITS)
-RXC_MIDDLE_MISS = (
-    "known miss: the logic's sweep (PRBS7, 256 bits a code, the neighbours' PRBS7 at fixed phases, so 127 pattern "
-    "combinations) passes receiver codes whose BER in the model's statistical eye is about 1e-3, at times 1e-2 or "
-    "more, and its edge checks (the stress words 0x01 and 0xFE, 256 bits a check) trim the run's edges where an "
-    "isolated bit fails, but not every code the model puts above 1e-12; so the window it centres can still reach "
-    "past the model's error-free run (1e-12) unevenly on its two sides while the kept code is error-free at 1e-12 "
-    "(its counted check)")
-
-
 def rx_window_expected(bus, line, tx_code):
     """The model's answers for the receiver centring (RXC) of a data line at its trained tx code, the group's clock
     as set on bus: {'window': the widest run (the first on a tie) of receiver codes 0..12 whose BER at both
@@ -155,7 +146,7 @@ def rx_window_expected(bus, line, tx_code):
     return out
 
 
-def check_rx_centring(rec, bus, res, miss_middle=()):
+def check_rx_centring(rec, bus, res):
     """RXC's results against the model (rx_window_expected at each data line's trained tx code). The logic's sweep
     (PRBS7, 256 bits a code, the neighbours at fixed phases) passes receiver codes whose BER in the model's
     statistical eye is far above 1e-12 (about 1e-3 at the run's edges, at times 1e-2 or more), so its run (RXWIN) is
@@ -165,8 +156,8 @@ def check_rx_centring(rec, bus, res, miss_middle=()):
     checks, training.rx_middle) lies within one code of the middle of the model's run at BER_CHECK (a code at an
     edge passes or fails by chance); the trimmed window lies within the sweep's run and still holds the model's
     1e-12 run; the kept code is its middle (training.centre_middle), lies within the 1e-12 run, and within one code
-    of that run's middle. miss_middle: the lines whose last check is a listed known miss (RXC_MIDDLE_MISS) in this
-    case."""
+    of that run's middle (a listed known miss before the edge checks: bit 15 in the training case and bit 12 in the
+    clock retry kept codes two codes from it; both within one code since)."""
     rec.check("no line fails the receiver centring", res["rc_fail"] == [], f"rc_fail {res['rc_fail']}")
     rounds = res["rx_trim_rounds"]
     rec.check("the edge checks ran one to four rounds", len(rounds) == 1 and 1 <= rounds[0] <= 4, f"rounds {rounds}")
@@ -191,12 +182,8 @@ def check_rx_centring(rec, bus, res, miss_middle=()):
                   trim is not None and rx == training.centre_middle(*trim), text)
         rec.check(f"line {line} RXC rx code within the model's error-free receiver codes",
                   want is not None and want[0] <= rx <= want[1], text)
-        name = f"line {line} RXC rx code within one code of the model's error-free middle"
-        ok = mid is not None and abs(rx - mid) <= 1
-        if line in miss_middle:
-            rec.known(name, ok, f"{text}; {RXC_MIDDLE_MISS}")
-        else:
-            rec.check(name, ok, text)
+        rec.check(f"line {line} RXC rx code within one code of the model's error-free middle",
+                  mid is not None and abs(rx - mid) <= 1, text)
 
 
 def code_at(trace, res, line, which, t_ns):
@@ -255,13 +242,6 @@ def ck_window_expected(params, res, group, data_codes, tx_code, seed=1, tweak=No
     return out
 
 
-CKC_NO_RUN_MISS = (
-    "known miss: with the group's bits at their DTX1 codes (the codes CKC runs at) the model has no clock receiver "
-    "code at which every bit of the group is under 1e-12 (in the clock-retry case group 1's worst bit is at 3e-12 "
-    "at code 0 and above it higher), so no run holds it; the logic's check (256 bits a bit) centres the run it sees, "
-    "which the counted checks hold to the model's run at the check's level")
-
-
 def check_clock_centring(rec, params, res, trace, tweak=None):
     """CKC's results against the model (ck_window_expected for each group and sweep). The first sweep runs at the
     clock transmitter code CTX kept; a group whose window reached one end of the code range and not the other sweeps
@@ -273,8 +253,8 @@ def check_clock_centring(rec, params, res, trace, tweak=None):
     the logic's own windows; each sweep's window holds the model's 1e-12 run at its transmitter code; the kept code
     lies within the model's 1e-12 run at the kept transmitter code, within one code of the middle of the model's run
     at the check's level there, and within one code of the model's best code there (the largest worst-bit margin).
-    Where the model has no error-free run at all (a group whose bits at their DTX1 codes are above 1e-12 at every
-    clock receiver code), the checks that need one are recorded as a listed known miss (CKC_NO_RUN_MISS)."""
+    (A listed known miss before: in the clock retry group 1's bits at their DTX1 codes had no clock receiver code
+    under 1e-12 in the model, so no run to hold; they have one since, at both sweeps' transmitter codes.)"""
     rec.check("no clock fails the clock centring", res["cc_fail"] == [], f"cc_fail {res['cc_fail']}")
     codes = ckc_data_codes(trace, res)
     for g, ck in enumerate(CLOCKS):
@@ -305,20 +285,15 @@ def check_clock_centring(rec, params, res, trace, tweak=None):
                     f"{BER_CHECK:.1e} {seen} middle {smid}, best code {best}; worst bit's BER per code "
                     + " ".join(f"{b:.0e}" for b in m["worst"]) + "; its margin (ps) "
                     + " ".join(f"{x:.1f}" for x in m["margin"]))
-            checks = [(f"clock {ck} CKC {name} sweep's window holds the model's error-free clock receiver codes",
-                       win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], True)]
+            rec.check(f"clock {ck} CKC {name} sweep's window holds the model's error-free clock receiver codes",
+                      win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
             if sweep_tx == kept_tx and win == kept:
-                checks += [(f"clock {ck} CKC rx code within the model's error-free clock receiver codes",
-                            want is not None and want[0] <= rx <= want[1], True),
-                           (f"clock {ck} CKC rx code within one code of the middle of the model's run at the check's "
-                            f"level", smid is not None and abs(rx - smid) <= 1, False),
-                           (f"clock {ck} CKC rx code within one code of the model's best clock receiver code",
-                            best is not None and abs(rx - best) <= 1, False)]
-            for check_name, ok, needs_run in checks:
-                if needs_run and want is None:
-                    rec.known(check_name, ok, f"{text}; {CKC_NO_RUN_MISS}")
-                else:
-                    rec.check(check_name, ok, text)
+                rec.check(f"clock {ck} CKC rx code within the model's error-free clock receiver codes",
+                          want is not None and want[0] <= rx <= want[1], text)
+                rec.check(f"clock {ck} CKC rx code within one code of the middle of the model's run at the check's "
+                          f"level", smid is not None and abs(rx - smid) <= 1, text)
+                rec.check(f"clock {ck} CKC rx code within one code of the model's best clock receiver code",
+                          best is not None and abs(rx - best) <= 1, text)
 
 
 def clock_tries_expected(params, res, seed=1, tweak=None):
@@ -449,7 +424,7 @@ async def train_and_read(link, rec, max_words=40000):
     return res
 
 
-def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None, rx_miss_middle=()):
+def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
     """A successful training's checks against the model's answer: done, no fail, no time-out, under 10 us, every
     line's codes and windows. tx_known_miss: None, or the reason why the data tx codes' equality with the model's
     is a listed known miss in this case (then recorded as such, with a counted check that the code lies within one
@@ -489,7 +464,7 @@ def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None, rx_mi
             c = res["ck_ctx_tx"][line]   # CTX's code (CKC's second sweep may move the clock a code from it)
             rec.check(f"clock {line} CTX's tx code is the middle of its window",
                       win is not None and c == training.middle(*win), f"code {c}, window {win}")
-    check_rx_centring(rec, ref_bus, res, miss_middle=rx_miss_middle)
+    check_rx_centring(rec, ref_bus, res)
     check_clock_centring(rec, params, res, trace, tweak=tweak)
 
 

@@ -266,6 +266,26 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   at the check's level (0 to 5, code 2). Fix: where the model has no error-free run those two checks are a listed
   known miss with that reason; the counted checks against the model's run at the check's level stay.
 
+- The clock centring's second sweep (a group whose window reached one end of the codes sweeps again with its clock
+  transmitter a code inwards) first kept the wider of its two windows. At tt with doubled wire loads (the block
+  parameters of the CI-form run of 72895b0, halswing.training.train, model only, scratch) group 1 then kept 1 to 12
+  at tx 8, one code wider than 0 to 10 at tx 7, and its middle, code 7, lay four codes below the model's best clock
+  receiver code at tx 8: the worst bit's margin fell from 38.1 to 35.5 ps. Cause: the window is not symmetric about
+  the best code (the margin falls off slowly towards low thresholds there), so one code of width says little. Fix:
+  the window whose middle has more passing codes on its poorer side ((hi - lo) / 2) is kept, then the one reaching
+  fewer ends of the code range: group 1 keeps 0 to 10 at tx 7 (39.7 ps).
+- At ss with doubled wire loads the second sweep still costs margin on the model: both groups keep 3 to 9 at tx 8
+  (radius 3 against 2 for 0 to 4 at tx 7), group 1's middle 6 lies a code above the model's best code there (5),
+  and the worst bit's margin is 20.9 ps against 24.7 before, where the first window's middle (code 2 at tx 7) had
+  been the model's best code. Cause: a window's middle in codes is within a code of the best code, no nearer (the
+  margin's fall is uneven on the two sides, and the receiver's steps are 2 to 6 mV). Open: a measure nearer the
+  margin's peak than a window's middle (checks with the data receivers offset at each clock code were read on the
+  model: their error counts were flat over the three middle codes; not built).
+- A check of each receiver code at a new PRBS7 phase (the generators held a word between checks) was read on the
+  model before building (tests/cases/params_tt.json, scratch): the codes it would keep lay no nearer the middle of
+  the 1e-12 window than a fixed phase's (mean 0.33 codes, at most 1.5, both): every phase sees 127 pattern
+  combinations. Not built; RXC's edge checks with the isolated-bit words are (0.19 and 0.5).
+
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes
   agreed. Cause: the front end's delay moves with the overdrive (rises 86.9 to 98.4 ps, falls 91.5 to 103.8 ps at
