@@ -425,7 +425,9 @@ lane's within 2.4 ps at every place, so what leaves ss at 111 ps is the centring
 clock receiver's window of codes that pass on the model starts at code 0 at every place (ss: 0 to 8, tt: 0 to
 10), cut by the code range, so its middle lies above the code that balances the duty (the scratch lanes above: code
 3 at ss and at tt). The ckb flop's lateness at ss with doubled wires is the clock's crossing spread (above); at tt
-and ss it is the duty.
+and ss it is the duty. The logic's clock centring now sweeps the clock receiver again with the clock transmitter a
+code inwards where its window reaches one end of the codes ("Notes: the logic and its bench", section "Centring on
+the eye at 1e-12"; measured on the model only, the lane at the new codes not run).
 
 ## Design failures met (for docs/failures.md)
 

@@ -98,9 +98,12 @@ centring is checked, in the training and clock-retry cases, against the model's 
 bit's trained tx code (its statistical eye): counted, the logic's run holds the model's error-free run (1e-12),
 the kept code lies in that run and within one code of the middle of the model's run at the check's own level (BER
 2.7e-3, where a 256-bit check passes half the time), and it is the middle of the logic's run; listed as a known
-miss, the kept code within one code of the middle of the model's error-free run, which a bit or two miss by one
+miss, the kept code within one code of the middle of the model's error-free run, which a bit or two missed by one
 code more (the check passes codes of BER 1e-3 and at times above 1e-2 in the model, and that BER falls off over
-more codes above the level than below).
+more codes above the level than below). Since RXC's edge checks and CKC's second sweep (section "Centring on the
+eye at 1e-12") the RXC checks read the sweep's run and the window after the edge checks, the kept code within one
+code of the model's 1e-12 middle is counted, and the bench lists two known misses (the clock retry's bits 3 and 7,
+a tx code a code from the model's).
 
 Why the margin checks (scratch runs, model only, block parameters of bench model from the transistors in
 build/i-lane/spec/lane/*/params.json, halswing.training.train then each bit's statistical eye at its trained codes
@@ -282,4 +285,134 @@ loads; the lane had no bit wrong at any place (at ss with doubled wires 2 of 383
 now against 101.9, the ck flop 22.8 / 30.2 ps from the data's crossings against 4.2 / 7.7). ck high lies within
 125 +- 10 ps at five places, not at ss (111.1 ps), where the step's window ran from code 0 to 8 (cut at 0) and its
 lower middle, 4, lies above code 3, which balanced the duty in scratch lanes. The run starts at code 0 at every
-place, so the window's middle in codes is not the duty's middle where the code range cuts it: open.
+place, so the window's middle in codes is not the duty's middle where the code range cuts it: CKC's second sweep
+(section "Centring on the eye at 1e-12") moves the clock's transmitter a code where the window is cut at one end.
+
+## Centring on the eye at 1e-12 (RXC's edge checks, CKC's second sweep)
+What was wrong, in the CI-form run of 72895b0 on this machine (its training records and block parameters at the six
+places: bench model at tt, ss, ff, bench lane with doubled wire loads at the three):
+- RXC (and DTX's windows) kept the middle of the run of codes that pass a PRBS7 check of 2 + 32 words a code. With
+  the model's noise at those places (0.19 to 0.25 mV rms, jitter 0.07 to 0.28 ps rms) such a check is
+  deterministic: the victim's PRBS7 meets its neighbours' at one fixed phase, 127 pattern combinations, and a
+  longer check sees the same combinations again. Bench logic listed six known misses where the check passed codes
+  at a BER of 1e-3 to 4e-2 in the model's statistical eye, so that the kept code sat up to two codes from the
+  middle of the 1e-12 window.
+- CKC's window started at clock receiver code 0 at all six places (codes below 0 would pass too), so its middle lay
+  high: in the transistor lane ck was high 115.1 / 111.1 ps at tt / ss and the ckb flop sampled early (the receiver
+  clock's notes, "The lane's sampling margins at the trained codes"); on the model group 0's worst bit lost 7.5 ps
+  at tt and 7.2 ps at ss against the model's best clock receiver code.
+
+What the logic does now (hs_sequencer's header, steps 5 and 7):
+- RXC: after its sweep, up to four rounds of edge checks. In each round every line is checked at its window's high
+  edge sending the word 0x01 (an isolated 1 after seven 0s: the weakest 1) and at its low edge sending 0xFE (an
+  isolated 0: the weakest 0), the even lines at one edge while the odd ones are at the other, so that every line's
+  neighbours send the opposite word; an edge whose check fails moves one code in; the rounds stop after one that
+  moved no edge. The kept code is the middle of what is left. The lanes have the two words as sources (hs_lane,
+  txsrc 4 and 5) and their checker a mode for them (hs_prbs7_chk: the received word repeats with period 8 and holds
+  exactly one 1, or one 0). Registers: RXWIN keeps the sweep's run, RXTRIM (0xA0 + L) the window after the checks
+  and the rounds run.
+- CKC: a group whose window reaches one end of the receiver's codes and not the other sweeps again with its clock
+  transmitter one code inwards (up where the window starts at 0: a higher clock level moves the passing thresholds
+  up, by the level step of 12 to 18 mV, three to five receiver codes); it keeps the second window and its
+  transmitter code where that window's middle has more passing codes on its poorer side ((hi - lo) / 2), or as many
+  and the window reaches fewer ends of the code range; else the first window at CTX's code. Registers: CKWIN bits
+  9 to 11 (the second sweep ran, its direction, its window kept), CKWIN2 (0x0C + G) the second window and CTX's
+  code. Both steps keep, of two middle codes, the lower one, but the upper one where the window reaches code 12.
+
+Why these (scratch runs of the model alone, bus.send and Bus.stat_eye, no logic; the bits at the codes of
+halswing.training.train's result, tree 8dff4b4):
+- On tests/cases/params_tt.json (noise 1 mV rms) the PRBS7 check at each of the 127 victim phases against the
+  model's fixed-phase neighbours keeps codes (the middles of its windows) 0.33 codes from the middle of the 1e-12
+  window on average over the phases and the 16 bits, at most 1.5; the codes that pass at every phase, 0.19 and at
+  most 0.5. The two words 0x01 and 0xFE, 256 bits each, with one PRBS7 phase give the same 0.19 and 0.5: the
+  isolated bit in every eighth slot meets 32 of the neighbours' 127 states in 32 words (8 and 127 share no factor),
+  and it is the pattern that fails first at each edge. A new PRBS7 phase at each code (the generators held a word
+  between checks) keeps codes no nearer than one fixed phase (0.33 and 1.5): not built. At the six places the
+  PRBS7 windows were already within a code of the 1e-12 windows, cut at code 12 (tt) or code 0 (ss) like them.
+- With the clock transmitter at the code next to CTX's, the logic's clock windows (its training on the model,
+  scratch) move up the receiver's codes by three to five codes a transmitter code (tt: 0 to 10 at tx 7, 0 to 12 at
+  tx 8; ss: 0 to 8 at tx 8, 3 to 11 at tx 9). The first selection rule, the wider window, failed at tt with doubled
+  wire loads (Design failures, section "Sequencer (training)"); the radius rule replaced it.
+
+Measured (halswing.training.train, seed 1, as bench model and bench lane call it, Icarus, model only; before: the
+training records of the CI-form run of 72895b0 at the six places and a run of tree 8dff4b4 on
+tests/cases/params_tt.json; after: scratch runs of tree 56c9e6d, whose logic eb934ff keeps). Each bit's statistical eye at its trained codes
+through model.Bus.stat_eye at 1e-12; margin: the worst bit's distance from its decision instants to its eye's
+edges; data rx / tx: each bit's trained code against the middle of the run of codes (rx at its trained tx, tx at
+its trained rx) under 1e-12; clocks: trained tx/rx, the run of clock receiver codes at which every bit of the group
+(at its trained codes) is under 1e-12 and the model's best code (the largest worst-bit margin); ck high:
+model.clock_high_times' mean at the trained clock codes; flops: the largest |margin after - margin before| of the
+ck and of the ckb flop over the bits, both groups):
+
+| place | training us | worst bit's margin ps (bit) | narrowest eye UI | data rx: max / mean from the 1e-12 middle, bits over 1 code | data tx: max | clocks tx/rx (1e-12 window of clock rx codes; model's best code) | ck high ps (model) | ck, ckb flop: largest after - before in the group, ps |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.581 / 7.539 | 37.2 (12) / 45.3 (7) | 0.707 / 0.717 | 1.0, 0.25, 0 / 1.0, 0.22, 0 | 0.5 / 0.5 | 7/5 (0-10; 2), 7/5 (0-10; 2) / 8/6 (0-12; 8), 8/6 (0-12; 7) | 113.4, 110.0 / 130.0, 126.9 | 30.3, 2.0 / 10.2, 16.4 |
+| ss | 5.846 / 6.714 | 32.0 (5) / 34.4 (5) | 0.446 / 0.454 | 1.0, 0.28, 0 / 1.0, 0.28, 0 | 0.5 / 0.5 | 8/4 (0-8; 3), 8/3 (0-7; 3) / 9/7 (3-11; 8), 9/7 (3-11; 7) | 111.5, 122.2 / 135.2, 127.6 | 22.6, 12.7 / 10.4, 19.8 |
+| ff | 6.550 / 6.987 | 53.5 (12) / 53.5 (14) | 0.821 / 0.821 | 0.5, 0.41, 0 / 0.5, 0.41, 0 | 0.5 / 0.5 | 7/6 (0-12; 8), 7/6 (0-12; 7) / 7/6 (0-12; 8), 7/6 (0-12; 7) | 127.3, 125.8 / 127.3, 125.8 | 3.9, 5.3 / 3.9, 5.3 |
+| tt, wires x2 | 6.395 / 7.338 | 38.1 (10) / 39.7 (10) | 0.473 / 0.473 | 1.5, 0.47, 1 / 1.0, 0.41, 0 | 1.0 / 1.0 | 7/5 (0-10; 5), 7/5 (0-10; 4) / 7/5 (0-11; 5), 7/5 (0-10; 4) | 125.6, 121.7 / 125.6, 121.7 | 20.0, 16.1 / 19.2, 15.3 |
+| ss, wires x2 | 5.440 / 6.114 | 24.7 (9) / 20.9 (9) | 0.214 / 0.206 | 1.5, 0.84, 4 / 1.5, 0.75, 2 | 0.5 / 0.5 | 7/2 (1-4; 2), 7/2 (0-3; 2) / 8/6 (4-9; 6), 8/6 (3-9; 5) | 125.4, 121.3 / 125.6, 115.1 | 24.6, 24.5 / 31.1, 24.7 |
+| ff, wires x2 | 7.152 / 7.589 | 48.6 (3) / 49.3 (3) | 0.708 / 0.708 | 1.5, 0.91, 2 / 1.5, 0.41, 1 | 1.0 / 1.0 | 6/6 (0-12; 7), 6/6 (0-12; 7) / 6/6 (0-12; 7), 6/6 (0-12; 7) | 126.7, 125.1 / 126.7, 125.1 | 11.8, 12.7 / 11.3, 12.5 |
+| params_tt.json | 8.327 / 9.383 | 31.1 (13) / 32.1 (14) | 0.447 / 0.463 | 1.0, 0.38, 0 / 0.5, 0.19, 0 | 0.0 / 0.0 | 6/5 (0-11; 4), 6/5 (0-11; 4) / 6/5 (0-11; 4), 6/5 (0-11; 4) | 122.2, 119.1 / 122.2, 119.1 | 10.8, 6.2 / 11.3, 5.2 |
+
+- Training stays under 10 us: 7.59 us at most at the six places (+0.44 to +0.96 us: the second sweep about 0.7
+  us where it runs, the edge checks 0.1 to 0.44 us and the walk after them), 9.38 us on tests/cases/params_tt.json.
+- Data receivers: on tests/cases/params_tt.json every bit's trained code within half a code of the middle of its
+  1e-12 window (before: one code; 0.19 codes on average against 0.38). At the six places the largest distance is
+  the same or smaller (1.5 codes at ss and ff with doubled wires, where the logic's sweep run sits a code below the
+  model's 1e-12 run: it fails the code at the top that the model puts at 2e-21 and passes the one at the bottom at
+  1e-2, the model's sends and its statistical eye disagreeing there; the edge checks then find nothing to trim).
+- Clocks: the second sweep ran at tt, ss, tt and ss with doubled wires, and on params_tt.json, and was kept at tt
+  (both groups: 0 to 12 at tx 8 against 0 to 10 at tx 7), ss (3 to 11 at tx 9 against 0 to 8 and 0 to 7 at tx 8)
+  and ss with doubled wires (4 to 9 and 3 to 9 at tx 8 against 0 to 4 at tx 7). The kept clock codes are the
+  middles of the model's 1e-12 runs at their transmitter codes (before as well: those runs were cut at code 0 the
+  same way). Against the model's best clock receiver code at the kept transmitter code the worst bit now loses at
+  most 4.7 ps (ss, group 0: code 7 for 8) and 4.0 ps (ss with doubled wires, group 1: 6 for 5), before up to 10.7
+  ps (tt: 7.5 and 10.7 ps, code 5 for 2). The worst bit's margin: +8.1 ps at tt, +2.4 ps at ss, +1.6 ps at tt and
+  +0.7 ps at ff with doubled wires, none at ff, +1.0 ps on params_tt.json, and -3.8 ps at ss with doubled wires,
+  where the first window's middle had been the best code at tx 7 and the second's lies a code above the best at
+  tx 8 (open: Design failures, section "Sequencer (training)"). ck high on the model: 130.0 / 126.9 ps at tt (113.4 /
+  110.0 before), 135.2 / 127.6 ps at ss (111.5 / 122.2); as before at ff, tt and ff with doubled wires; at ss with
+  doubled wires group 1 115.1 ps (121.3).
+- The flops: the clock receiver's code moves ck's and ckb's rising edges in opposite directions and cannot move
+  them together; on the model both flops of a group often sample late or early together (at ss and ff with doubled
+  wires every bit's after - before is positive on both flops, before and after), so each flop within 10 ps of
+  balance is not met at every place on the model: the largest |after - before| went from 30.3 to 16.4 ps at tt and
+  from 22.6 to 19.8 ps at ss (each flop's: 30.3 / 2.0 to 10.2 / 16.4 at tt, 22.6 / 12.7 to 10.4 / 19.8 at ss). The
+  model's common skew is not the lane's (at ss with doubled wires the lane's flops sampled early, the model's late).
+  Not run: the transistor lane (bench lane) at the new codes, so what the change does to the lane's ck high and
+  flop margins is not measured.
+
+Bench logic (`signoff sim signoff/halswing.toml logic --out /work/scratch/train/logic4`, scratch, tree eb934ff,
+Icarus, model only, 7 minutes): failures 0, cases 6, unknown outputs 0 of 644, known misses 2; training 9.367 us in
+the training case and 9.353 us in the clock retry (in one simulation after the reset test). The RXC checks now
+compare the sweep's run with the model's run at the check's level, the window after the edge checks with the
+model's 1e-12 run (it must hold it) and the kept code with that run's middle, within one code, counted now: its two
+listed misses (bit 15 in the training case, bit 12 in the clock retry, two codes from the middle) are met and no
+longer listed. The CKC checks: the second sweep runs where and at the code the rule says (and the trace shows the
+clock's transmitter code moved for it alone), the kept window and codes follow the rule from the logic's own
+windows, each sweep's window holds the model's 1e-12 run at its transmitter code, and the kept code lies in that
+run, within one code of the middle of the model's run at the check's level and within one code of the model's best
+code; the two listed misses of clock 17 in the clock retry (no model run at 1e-12 at the DTX1 data codes) are met
+(the model has a run at both sweeps' codes: 0 to 1 at tx 9, 5 to 9 at tx 10, where the logic keeps 7) and no
+longer listed. The known misses left are the clock retry's bits 3 and 7, a tx code a code from the model's, listed
+before with their reason (tree 56c9e6d's bench run, logic3, gave the same; the first form of the edge checks, logic2
+on c7a29e6, had bit 13 a third and clock 17's two: the cases run one after another in one simulation, so a case's
+neighbour phases, and with them codes at a window's edge, move with the word clocks of the cases before it). The
+planted fault (tests/faults/logic_count_not_cleared.patch, applied with patch to a copy of tree eb934ff,
+benches/logic.py run directly, /work/scratch/train/fault2) gives failures 354 (bench logic catches it).
+
+Lint: `verilator --lint-only -Wall --top-module halswing_top rtl/*.sv` (5.046) prints no warning. Yosys 0.69
+(read_slang, synth -top halswing_top, generic cells): 17,986 -> 21,030 cells, 3,414 -> 3,621 flops; by module
+(each synthesised alone): hs_sequencer 10,695 -> 12,353, hs_regs 2,859 -> 3,244, hs_lane 234 -> 297 (16 of them;
+hs_prbs7_chk 77 -> 120 of it). A first form that moved each line's edges and wrote its kept code with an
+incrementer and an adder a line cost 120 cells more; the window walk does it now (one line a word clock, its
+stages A to C), and the stress words' error flag is registered in the checker, so that the one-hot test does not
+lengthen the path from the deserialiser (clk2) to the count. Not run: the kit's OpenROAD flow (bench flow), so the
+new paths' timing at 1 GHz is not measured; the new logic is register to register through 4-bit compares, an
+increment and a middle's add, as the window walk's stages were.
+
+Which figures move with new block parameters (the receiver's redesign): all of the table's and the training times
+(the windows, the codes kept, the second sweep's runs and choices, the margins, ck high), and the bench's known
+misses (which bits miss depends on the levels and thresholds). The logic holds no figure of the present receiver:
+the stress words, the edge-check rounds (at most four, each moving an edge one code), the second sweep's trigger
+(a window reaching one end of the codes) and its choice (radius, then ends) read only pass and fail.
