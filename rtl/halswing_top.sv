@@ -11,9 +11,10 @@
 // Every output is a register or a function of registers, all reset, except rx_word's source (sr in
 // hs_deserialiser), which fills from rxd during the reset.
 // What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
-// its reset test reads all 644 output bits) and Yosys's read_slang and synth (21465 generic cells, 3077 of them
-// flops, with the receiver centring RXC; 19098 and 2772 before it, 12693 and 2109 before DTX2's margin checks,
-// about 11.7k before the DTX1 clock retry, and mapped in a scratch run then onto the asap7 RVT TT cells about
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (21030 generic cells, 3621 of them
+// flops, with RXC's edge checks and CKC's second sweep; 17986 and 3414 before them, 21465 and 3077 with the
+// receiver centring RXC before the window walk; 19098 and 2772 before RXC, 12693 and 2109 before DTX2's margin
+// checks, about 11.7k before the DTX1 clock retry, and mapped in a scratch run then onto the asap7 RVT TT cells about
 // 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun since). The kit's stock OpenROAD
 // flow (asap7, SLVT, synthesis on the SS Liberty) in scratch runs through the clock tree, timed at the slow corner:
 // every setup slack at least +75 ps at synthesis and +85 ps at placement before repair, +69 ps after the tree and
@@ -38,7 +39,8 @@ module halswing_top (
     input  logic         reg_we,
     output logic [15:0]  reg_rdata
 );
-    logic [1:0]        txsrc, ckm;
+    logic [2:0]        txsrc;
+    logic [1:0]        ckm;
     logic              chk_clr, chk_en, align_start, align_search;
     logic [15:0]       lvl, aligned;
     logic [15:0][7:0]  err_counts;
@@ -56,6 +58,10 @@ module halswing_top (
     logic [15:0]       rc_fail, rw_found;
     logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
     logic [1:0]        cw_found, cc_fail;
+    logic [15:0][3:0]  tw_lo, tw_hi;
+    logic [3:0]        trim_rounds;
+    logic [1:0][3:0]   c2_lo, c2_hi, ck_tx0;
+    logic [1:0]        c2_found, c2_ran, c2_up, c2_kept;
 
     // Start codes: every transmitter starts (and a line with no passing code falls back) at code 8, the code whose
     // settled level lies nearest vdd/2 with the present tx_drive (scratch runs of the lumped line on its
@@ -65,7 +71,7 @@ module halswing_top (
     localparam logic [3:0] RX_START = 4'd6;
 
     for (genvar i = 0; i < 16; i++) begin : g_lane
-        hs_lane #(.SEED(7'(127 - 5 * i))) u_lane (
+        hs_lane #(.SEED(7'(127 - 5 * i)), .ODD(1'(i % 2))) u_lane (
             .clk(clk), .clk2(clk2), .rst(rst), .txsrc(txsrc), .core_word(tx_word[8*i +: 8]),
             .txd(txd[4*i +: 4]), .rxd(rxd[4*i +: 4]), .rx_word(rx_word[8*i +: 8]), .lvl(lvl[i]),
             .chk_clr(chk_clr), .chk_en(chk_en), .err_count(err_counts[i]),
@@ -85,7 +91,9 @@ module halswing_top (
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
         .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
         .rx_pre(rx_pre), .rc_fail(rc_fail), .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found),
-        .ck_pre(ck_pre), .cc_fail(cc_fail));
+        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds),
+        .c2_lo(c2_lo), .c2_hi(c2_hi), .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept),
+        .ck_tx0(ck_tx0));
 
     hs_regs #(.TX_START(TX_START), .RX_START(RX_START)) u_regs (
         .clk(clk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
@@ -95,7 +103,9 @@ module halswing_top (
         .aligned(aligned), .tx_code(tx_code), .rx_code(rx_code), .win_lo(win_lo), .win_hi(win_hi),
         .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
         .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail),
-        .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail));
+        .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail),
+        .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds), .c2_lo(c2_lo), .c2_hi(c2_hi),
+        .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept), .ck_tx0(ck_tx0));
 
     // the codes the slices see: forced, or as trained (or as being swept)
     for (genvar i = 0; i < 18; i++) begin : g_codes
