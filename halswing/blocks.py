@@ -70,6 +70,7 @@ and signoff counts a bench that stops as no catch: with it the flop input is suc
 every fit holds). Bench fits (benches/link.py fits, `make fits`) runs the block simulations alone and fails on
 either.
 """
+import dataclasses
 import math
 import re
 import time
@@ -698,6 +699,8 @@ PATH_SPAN = 2 * UI    # a front end's or clock path's output edge is paired with
 # comes within this span: same-direction crossings of a line are at least 2 UI apart, and at ss with doubled wire
 # loads the falling delays reach about 140 ps (bench model, ss wire_scale 2: bump falls to flop-input falls 136 to
 # 144 ps), more than a UI
+OUT_HELD_MIN = UI / 2  # an output edge is paired only when the output held its level this long before it (clean_pairs):
+# a bit's output holds a UI less its jitter (at most 49 ps p-p at ss at the restore output, block_rx_frontend)
 N_BUSY = 20
 EDGE_TMAX = 3e-12  # largest time step of the edge run (a retry at the lane's 2 ps if it stops). At 4 ps the edge run
 # stopped on "Timestep too small" at the victim's receiver bump (rpe) at tt and at ff (bench lane at tt and ff, wire
@@ -878,11 +881,13 @@ def measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
     # The front end's speed: its charge and fixed delay per direction, from the three front ends' edges (clean_pairs).
     fronts = (("v(xrx.d)", rx_code), ("v(odm)", rx_code - 2), ("v(odp)", rx_code + 2))
     for direction, key in ((1, "rise"), (-1, "fall")):
-        pairs = []
+        pairs, runts = [], []
         for node, code in fronts:
             at_d = crossing_times(t, data[node], vdd / 2, direction, t_all0, t[-1])
-            pairs += clean_pairs(t, data["v(rpe)"], thr_data[code], direction, at_d, t_all0, t_all1)
-        fit = fit_edges([(t, data["v(rpe)"], pairs)], direction)
+            back = crossing_times(t, data[node], vdd / 2, -direction, t[0], t[-1])
+            pairs += clean_pairs(t, data["v(rpe)"], thr_data[code], direction, at_d, t_all0, t_all1, out_back=back,
+                                 runts=runts)
+        fit = dataclasses.replace(fit_edges([(t, data["v(rpe)"], pairs)], direction), runts=len(runts))
         out[f"fe_fit_{key}"] = fit
         out[f"fe_charge_{key}_v_s"], out[f"fe_fixed_{key}_s"], out[f"fe_fit_{key}_rms_s"] = fit.charge, fit.fixed, fit.rms
     # Clock path: neighbour b's bump crossings of the clock threshold to ck rising (upward) and ckb rising (downward):
@@ -966,6 +971,7 @@ class EdgeFit:
     reason: str = ""
     crossings: int = 0   # the clock's: bump crossings of every receiver's threshold in its copies' windows, and
     unlike: int = 0      # those where the fitted front end answers (or not) unlike the circuit (clock_front_end)
+    runts: int = 0       # output edges left out because the output had not held its level (clean_pairs' out_back)
 
 
 def fit_edges(records, direction, charges=None, n_grid=400):
@@ -1028,7 +1034,7 @@ CLOCK_EDGES = (("ck_rise", 1, "ck", 1),     # (name, bump crossing direction, ou
                ("ck_fall", -1, "ck", -1))   # ck's falling edge: with ck_rise, ck's high time
 
 
-def clean_pairs(t, v, theta, direction, at_out, t0, t1):
+def clean_pairs(t, v, theta, direction, at_out, t0, t1, out_back=None, runts=None):
     """[(bump crossing (s), theta, output edge (s)), ...]: each crossing of theta the `direction` way of the bump
     v(t) in [t0, t1] with the first output edge `at_out` (times) after it within PATH_SPAN, and only when the bump's
     crossings the same way before and after it lie a UI or more from it and the next one comes after that edge: the
@@ -1038,26 +1044,41 @@ def clean_pairs(t, v, theta, direction, at_out, t0, t1):
     crossing, came 2.9 ps after the second; in the edge run at ff the victim's bump dipped below the threshold of the
     front end at rx-2 for 6 ps, and its crossing, paired with the next real edge 230 ps on, made the falling fit's
     residual 22.8 ps rms: bench model at ff, CI-form run of 72895b0). The bump may cross back before the output
-    edge: the fixed delay comes after the overdrive's integral."""
+    edge: the fixed delay comes after the overdrive's integral.
+    out_back (the output's crossings the other way, times) drops an output edge that comes less than OUT_HELD_MIN
+    after the output's last crossing the other way: that output had not held its level (a runt that turned back),
+    so its edge starts part-way and comes early by an amount that no charge and fixed delay give (at ss with
+    doubled wires the front end at rx-2 fell to 240 mV and rose again 25 ps after its falling crossing, its edge
+    23 ps early against the fit; the clock's receiver at code 0 on the copy at tx 8, 24 and 26 ps: scratch run of
+    bench lane at ss, wire_scale 2, of the tree whose rx_amp is biased from iref); each such pair goes to the list
+    runts when one is given. The model's front end has no such state, so these edges are where it and the circuit
+    differ (printed as the fit's runt_edges)."""
     same = crossing_times(t, v, theta, direction, t[0], t[-1])
     at_out = np.asarray(at_out)
+    back = np.asarray(out_back) if out_back is not None else None
     got = []
     for a in same[(same >= t0) & (same <= t1)]:
         later = at_out[(at_out > a) & (at_out < a + PATH_SPAN)]
         others = same[same != a]
         if len(later) and not np.any(np.abs(others - a) < UI) and not np.any((others > a) & (others < later[0])):
+            if back is not None and np.any((back < later[0]) & (back > later[0] - OUT_HELD_MIN)):
+                if runts is not None:
+                    runts.append((float(a), float(theta), float(later[0])))
+                continue
             got.append((float(a), float(theta), float(later[0])))
     return got
 
 
-def clock_edge_pairs(t, v, outputs, theta, vdd, t0, t1):
+def clock_edge_pairs(t, v, outputs, theta, vdd, t0, t1, runts=None):
     """For one clock receiver on the bump v(t) (threshold theta, its outputs {'ck': V, 'ckb': V}): {edge name:
     [(bump crossing (s), theta, output edge at vdd/2 (s)), ...]} over bump crossings in [t0, t1], paired by
-    clean_pairs."""
+    clean_pairs (each edge left out after an output runt goes to runts[edge name] when runts is given)."""
     out = {}
     for name, direction, node, out_dir in CLOCK_EDGES:
         at_out = crossing_times(t, outputs[node], vdd / 2, out_dir, t0, t[-1])
-        out[name] = clean_pairs(t, v, theta, direction, at_out, t0, t1)
+        back = crossing_times(t, outputs[node], vdd / 2, -out_dir, t[0], t[-1])
+        out[name] = clean_pairs(t, v, theta, direction, at_out, t0, t1, out_back=back,
+                                runts=None if runts is None else runts.setdefault(name, []))
     return out
 
 
@@ -1077,6 +1098,7 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
     of that kind within PATH_SPAN (an rx_clock whose ck or ckb does not switch: a circuit result, not a failed fit).
     Raises RuntimeError when a copy lacks a waveform, or when the bump crosses no receiver's threshold."""
     records = {name: [] for name, *_ in CLOCK_EDGES}
+    runts = {name: [] for name, *_ in CLOCK_EDGES}
     answers = {name: [] for name, *_ in CLOCK_EDGES}  # (crossings, answered) per receiver
     for code, data in waves_by_code.items():
         bump = f"v(rpc{code})"
@@ -1091,7 +1113,7 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
                 if key not in data:
                     raise RuntimeError(f"clock copy at code {code}: no {key}")
                 outputs[net] = data[key]
-            pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t_from, t_to)
+            pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t_from, t_to, runts=runts)
             for name, direction, node, out_dir in CLOCK_EDGES:
                 records[name].append((t, v, pairs[name]))
                 cross = crossing_times(t, v, thr_clock[rx], direction, t_from, t[-1] - PATH_SPAN)
@@ -1106,7 +1128,8 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
         if not any(follows(n, k) for n, k in crossed):
             why.append(f"{name}: no receiver answers half of the clock bump's crossings ("
                        + ", ".join(f"{k} of {n}" for n, k in crossed) + ")")
-    fits = {name: fit_edges(records[name], direction) for name, direction, *_ in CLOCK_EDGES}
+    fits = {name: dataclasses.replace(fit_edges(records[name], direction), runts=len(runts[name]))
+            for name, direction, *_ in CLOCK_EDGES}
     # The fitted front end on every receiver's bump: does it answer the crossings that the circuit answers, and
     # only those (a receiver whose threshold the bump crosses by too little gives no edge: at ss the one at code 5,
     # 10.4 mV under the bump's peaks, made none)? Over the crossings with no other the same way within a UI.
@@ -1623,7 +1646,7 @@ def edge_fit_check(name, fit, min_edges, min_per_threshold):
     full = sum(1 for n in fit.per_threshold.values() if n >= min_per_threshold)
     fig = {"charge_v_ps": fit.charge * 1e12, "fixed_ps": fit.fixed * 1e12, "rms_ps": fit.rms * 1e12,
            "edges": fit.edges, "thresholds": len(fit.per_threshold), "grid_top_v_ps": fit.top * 1e12,
-           "grid_end": {"bottom": -1, "top": 1}.get(fit.grid, 0)}
+           "grid_end": {"bottom": -1, "top": 1}.get(fit.grid, 0), "runt_edges": fit.runts}
     if fit.crossings:
         fig["crossings"], fig["unlike"] = fit.crossings, fit.unlike
     bad = []

@@ -135,6 +135,28 @@ def test_clean_pairs_skip_a_crossing_that_dipped_back():
     assert [round((b - a) * 1e12) for a, _, b in got] == [40, 40]
 
 
+def test_clean_pairs_skip_an_edge_after_an_output_runt():
+    # The bump rises through 0.35 V at 100 ps and at 400 ps (falling through it at 250 ps, lowest at 330 ps). The
+    # output rises at 190 ps (90 ps on), falls at 420 ps, and rises again at 445 ps: its fall, answering the bump's
+    # fall at 250 ps, turned back part-way, so the rise at 445 ps (45 ps after the bump's rise at 400 ps, against 90) starts
+    # from a level the output never left. With the output's falling crossings given, clean_pairs keeps only the rise
+    # at 100 ps; without them it keeps both; an output that held its level for 100 ps keeps its edge.
+    t = np.arange(0.0, 700e-12, 0.25e-12)
+    knots = np.array([0, 100, 175, 250, 330, 400, 475, 700]) * 1e-12
+    v = 0.35 + np.interp(t, knots, [-0.03, 0.0, 0.03, 0.0, -0.01, 0.0, 0.03, 0.03])
+    rises = np.array([190e-12, 445e-12])
+    falls = np.array([60e-12, 420e-12])
+    runts = []
+    got = blocks.clean_pairs(t, v, 0.35, 1, rises, 50e-12, 600e-12, out_back=falls, runts=runts)
+    assert [(round(a * 1e12), round(b * 1e12)) for a, _, b in got] == [(100, 190)]
+    assert [(round(a * 1e12), round(b * 1e12)) for a, _, b in runts] == [(400, 445)]
+    plain = blocks.clean_pairs(t, v, 0.35, 1, rises, 50e-12, 600e-12)
+    assert [(round(a * 1e12), round(b * 1e12)) for a, _, b in plain] == [(100, 190), (400, 445)]
+    held = blocks.clean_pairs(t, v, 0.35, 1, rises, 50e-12, 600e-12, out_back=np.array([60e-12, 345e-12]))
+    assert [(round(a * 1e12), round(b * 1e12)) for a, _, b in held] == [(100, 190), (400, 445)]
+    assert blocks.OUT_HELD_MIN == pytest.approx(UI / 2)
+
+
 # ------------------------------------------------------------------------------------------------------------------
 # The level copies
 

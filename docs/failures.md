@@ -265,6 +265,18 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   bump's peaks (or a data level that near its threshold), the model's eye at this place is not the circuit's. Not
   fixed: the check stands at 6 ps; a front-end form with the output's state, or receivers placed nearer their
   lines' levels in the edge run and the clock copies, are the options.
+- With rx_amp biased from iref, at ss with doubled wire loads (the sign-off's place; a scratch run of bench lane,
+  `signoff sim --at wire_scale=2`, transistors) the bench stopped: the data front end's rising fit read 6.94 ps rms
+  and the clock's ck rising fit 6.52 ps rms (the self-biased rx_amp: 3.54 and 4.50 ps rms, bench fits at that
+  place). Cause, read from that run's waveforms: runts as above, at the sign-off's own place. The receiver at rx-2
+  (316.2 mV) answered a low bit 69 ps long with a fall to 240 mV that turned back, and its next rise came 67.9 ps
+  after the bump's crossing against 89 to 93 ps for its other rises (23 ps early against the fit); the clock
+  receiver at code 0 on the copy at tx 8 gave two ck rises 59.6 and 62.9 ps after their crossings against 92 to 107
+  (24 and 26 ps early). The fit's form starts every edge from a settled output; these edges start part-way. Fix:
+  clean_pairs leaves out an output edge that comes less than half a UI after the output's last crossing the other
+  way, and each fit prints how many it left out (runt_edges); the check stays at 6 ps. On the same waveforms the
+  rising fit reads 2.28 ps rms (one edge left out) and ck rising 4.44 ps rms. The model's front end still has no
+  memory of an unfinished swing: at such an edge it and the circuit differ, which model_width_agree reads.
 
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
