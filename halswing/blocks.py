@@ -1227,25 +1227,32 @@ def subckt_devices(netlist_text, cell):
 
 def rx_amp_fins(netlist_text):
     """rx_amp's input devices (gate `in`): fins of the n and p devices always on, and of each n leg c0..c5 and p
-    leg c6..c11 (the input device in series with the switch that the leg's code bit gates)."""
+    leg c6..c11 (the input device in series with the switch that the leg's code bit gates). An input device from
+    out to a node that no code switch touches is a main device: that node is a rail, or a local rail that the
+    header or footer feeds (the bias generator's devices have no gate on `in`)."""
     devs = subckt_devices(netlist_text, "rx_amp")
     main = {"n": 0, "p": 0}
     legs = {"n": [0] * 6, "p": [0] * 6}
+    is_code = lambda net: re.fullmatch(r"c\d+", net) is not None
+    # a rail: vdd, vss, or a node that a device gated by neither `in` nor a code bit drives (a header or footer)
+    rails = {"vdd", "vss"} | {x for dv in devs if dv[2] != "in" and not is_code(dv[2]) for x in (dv[1], dv[3])}
     for name, d, g, s, b, model, nfin in devs:
         if g != "in":
             continue
         kind = "n" if model.startswith("n") else "p"
-        inner = [x for x in (d, s) if x not in ("out", "vdd", "vss")]
-        if not inner:
+        if "out" not in (d, s):
+            raise ValueError(f"rx_amp: input device {name} does not reach out")
+        inner = [x for x in (d, s) if x != "out"] or ["out"]
+        if inner[0] in rails:
             main[kind] += nfin
             continue
-        switch = [dv for dv in devs if dv[2].startswith("c") and inner[0] in (dv[1], dv[3])]
+        switch = [dv for dv in devs if is_code(dv[2]) and inner[0] in (dv[1], dv[3])]
         if len(switch) != 1:
             raise ValueError(f"rx_amp: {name} reaches {inner[0]}, not one code switch")
         bit = int(switch[0][2][1:])
         legs[kind][bit if kind == "n" else bit - 6] += nfin
     if not main["n"] or not main["p"]:
-        raise ValueError("rx_amp: no input device straight to a rail")
+        raise ValueError("rx_amp: no input device from out to a rail or a local rail")
     return main, legs
 
 

@@ -94,6 +94,38 @@ def test_fins_from_netlist():
         blocks.subckt_devices(NETLIST.replace("nfin=27", "w=1u"), "tx_drive")
 
 
+# rx_amp on local rails (a header to vdda, a footer to vssa, as the bias-generated amplifier has them): the main
+# devices and the legs read the same as on the rails; a bias device whose gate is not `in` is not counted.
+LOCAL = """
+.subckt rx_amp in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss
+N1 out in net13 vdd pmos_lvt l=20n nfin=17
+N2 out in net14 vss nmos_lvt l=20n nfin=12
+N3 net1 c6 net13 vdd pmos_lvt l=20n nfin=1
+N4 out in net1 vdd pmos_lvt l=20n nfin=1
+N15 out in net7 vss nmos_lvt l=20n nfin=5
+N16 net7 c0 net14 vss nmos_lvt l=20n nfin=2
+N43 net13 net15 vdd vdd pmos_lvt l=20n nfin=51
+N44 net14 net16 vss vss nmos_lvt l=20n nfin=36
+N38 net15 net19 net24 vdd pmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_fins_from_netlist_on_local_rails():
+    main, legs = blocks.rx_amp_fins(LOCAL)
+    assert main == {"n": 12, "p": 17}
+    assert legs["n"] == [5, 0, 0, 0, 0, 0] and legs["p"] == [1, 0, 0, 0, 0, 0]
+    # a second input device on a leg's node counts with that leg; the main device moved onto it leaves no n main
+    extra = LOCAL.replace(".ends", "N9 out in net7 vss nmos_lvt l=20n nfin=3\n.ends")
+    assert blocks.rx_amp_fins(extra) == ({"n": 12, "p": 17}, {"n": [8, 0, 0, 0, 0, 0], "p": [1, 0, 0, 0, 0, 0]})
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N2 out in net14", "N2 out in net7"))
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N1 out in net13", "N1 out in net1"))  # no p main device left
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N4 out in net1", "N4 net2 in net1"))  # an input device off out
+
+
 def test_printed():
     assert blocks.printed("x = 1\ngain_lf = 2.5e+01\n", "gain_lf") == 25.0
     with pytest.raises(RuntimeError):
