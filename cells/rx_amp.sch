@@ -277,15 +277,14 @@ N 540 -600 580 -600 {lab=c11}
 C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=51}
 C {lab_pin.sym} -580 -600 0 1 {name=l67 lab=vdd}
 C {res.sym} -520 -600 0 0 {name=R1 value="\{1.7k*res_scale\}" m=1}
-C {capa.sym} -720 -630 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
-C {capa.sym} -760 -570 0 0 {name=C31 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} -760 -570 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vss}
-C {capa.sym} 760 -470 0 0 {name=C28 value="\{200f*cap_scale\}" m=1}
+C {capa.sym} 760 -470 0 0 {name=C28 value="\{1p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 -440 0 1 {name=l69 lab=vss}
 C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} -580 100 0 1 {name=l70 lab=vss}
 C {res.sym} -520 100 0 0 {name=R2 value="\{1.7k*res_scale\}" m=1}
-C {capa.sym} 760 30 0 0 {name=C29 value="\{200f*cap_scale\}" m=1}
+C {capa.sym} 760 30 0 0 {name=C29 value="\{1p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 60 0 1 {name=l71 lab=vss}
 C {capa.sym} -440 280 0 0 {name=C32 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -440 310 0 1 {name=l72 lab=vss}
@@ -354,14 +353,11 @@ C {capa.sym} -440 590 0 0 {name=C42 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -440 620 0 1 {name=l107 lab=vss}
 N 820 -700 -520 -700 {lab=vdd}
 N -520 -700 -580 -700 {lab=vdd}
-N -580 -700 -720 -700 {lab=vdd}
 N -580 -700 -580 -630 {lab=vdd}
 N -580 -570 -580 -500 {lab=vdda}
 N -520 -700 -520 -630 {lab=vdd}
 N -520 -570 -520 -500 {lab=vdda}
-N -720 -700 -720 -660 {lab=vdd}
-N -760 -600 -720 -600 {lab=vgp}
-N -720 -600 -680 -600 {lab=vgp}
+N -760 -600 -680 -600 {lab=vgp}
 N -680 -600 -620 -600 {lab=vgp}
 N -680 270 -680 -600 {lab=vgp}
 N -580 0 -580 70 {lab=vssa}

@@ -548,6 +548,8 @@ def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
         return {"time": t, probes[0]: level_of(tag, t), **{p: np.zeros_like(t) for p in probes[1:]}}
 
     monkeypatch.setattr(blocks.waves, "read_wrdata", read)
+    # the receivers' start states (an ngspice run) stand in: one bias node a code
+    monkeypatch.setattr(blocks.lane, "receive_states", lambda setup, codes, name="": {c: {"net15": 0.3, "ib": 0.25} for c in codes})
     setup = blocks.lane.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     return blocks.Runner(setup, say=lambda s: None)
 
@@ -576,3 +578,18 @@ def test_run_copies_fits_a_long_copys_first_bits_as_its_short_form(monkeypatch, 
         blocks.run_copies(runner, "levels", [blocks.LineCopy("l8", 7, blocks.level_prbs(24), 0.36, nbr(24), 7, 0.36,
                                                               6, n_bits=20, skip=4, short_tag="p8")],
                           29, skip=8, states=states)
+
+
+def test_copy_amps_names_the_victims_receivers():
+    nbr = {"a": measure.prbs7(8, state=0x11), "b": measure.prbs7(8, state=0x5A)}
+    data = blocks.LineCopy("p6", 6, blocks.level_prbs(8), 0.36, nbr, 6, 0.36, 5)
+    assert blocks.copy_amps(data) == {"xadp6": (5, "ibdp6")}
+    clock = blocks.LineCopy("c7", 7, blocks.clock_bits(8), 0.36, nbr, 7, 0.36, 5, clock_fronts=(4, 2, 6))
+    assert blocks.copy_amps(clock) == {"xc_0dc7.xamp": (4, "cib_0dc7"), "xc_1dc7.xamp": (2, "cib_1dc7"),
+                                       "xc_2dc7.xamp": (6, "cib_2dc7")}
+    # the names are the deck's own: every instance and ib net that copy_amps gives is in line_copy's lines
+    for c in (data, clock):
+        text = "\n".join(blocks.line_copy(c, 2 * UI, 0.7, 0.05))
+        for path, (code, ib) in blocks.copy_amps(c).items():
+            top = path.split(".")[0]
+            assert any(l.split()[0] == top for l in text.splitlines()) and f" {ib} " in text
