@@ -4,7 +4,76 @@ K {}
 V {}
 S {}
 E {}
-T {rx_amp: text to come} -960 980 0 0 0.3 0.3 {}
+T {rx_amp: ports in out c0..c11 ib vdd vss (no added port). Inverter amplifier with six switched threshold-trim legs a side,
+as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
+vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the
+line itself, DC-coupled; it rests at the line's DC level near vdd/2, where the inverter's gain is highest.
+Drawing: top to bottom vdd, the header N43 with R1 beside it, the vdda rail, the p devices (the main N1 at the left,
+beside it the six p legs c6..c11, each a column: its code switch at vdda, its input device below it towards out), out,
+the n devices (the main N2, the six n legs c0..c5: input device at out, its code switch below it at vssa), the vssa
+rail, the footer N44 with R2, vss. in enters at the left and reaches every input gate; out runs through all the drains
+to the right edge; the code ports sit at the top (p) and bottom (n) edges, each bit's label at its switch's gate.
+Below, left to right, the bias generator: the replica inverter N31..N36, the ib diode N27 with its cascode N28 (the ib
+port at the left edge), the mirror N29 with its cascode N30, the copy N37 with R3 and its input device N38, the
+complement N39, N40 into N41, N42; vgn is wired up to the footer's gate, vgp up the left side to the header's gate.
+Figures: transistors (the schematic netlists, 0.15 fF a net), signoff sim of bench block_rx_amp
+(benches/blocks/rx_amp_dc.sp, each code's threshold with the input tied to the output) on the cells of commit ae643b9
+at tt / ss / ff where not said otherwise; the trim from bench rx_trim and the front end from block_rx_frontend, on the
+same cells (scratch runs; the receiver front end's notes hold their tables).
+
+N1 pmos_lvt nfin=17, N2 nmos_lvt nfin=12: the main inverter. The 17:12 ratio puts the code-6 threshold at vdd/2 at tt
+(+1.6 mV; ss +9.4, ff -0.7 mV). Its size scales the earlier self-biased 14 p / 10 n (kept by block_rx_sizes at ss for
+its eye with doubled wires) by 1.2: at 14 / 10 behind the header and footer the current at ss stopped at 40 uA in the p
+half, below the self-biased inverter's 45.6 uA. Gain at the code-6 threshold 29.1 / 23.9 / 29.5 V/V.
+Current (the cell's whole current from vdd: inverter, legs and bias generator; iref, from the bench's own source, not
+counted) at the code-6 threshold: 61.5 / 57.5 / 64.4 uA, -6.5 % / +4.7 % against tt (the earlier self-biased cut, the
+deck's alternative alt_self: 59.8 / 45.6 / 91.7 uA); at codes 0 and 12 75.0 and 73.4 / 71.0 and 70.0 / 73.5 and 72.4
+uA. With iref at 5 or 20 uA for 10 the code-6 current is 35.2 or 80.2 / 34.2 or 60.1 / 46.5 or 115.4 uA (at ss the
+loop runs out of headroom at 20, at ff the resistors alone carry more than 5 asks), the threshold within 2.4 mV. Mean
+current under PRBS7 at tt: 44.2 uA (block_rx_frontend at tt, scratch run), 3.9 fJ a bit at 8 Gb/s and 0.7 V.
+
+Trim legs. n leg i (c_i, 1 = on): input nmos_lvt, gate in, from out to its node, then the switch nmos_lvt, gate c_i,
+to vssa. p leg j (c(6+j), 0 = on): input pmos_lvt, gate in, from out to its node, then the switch pmos_lvt to vdda.
+The switch sits at the rail, so an off leg puts only its input device's drain on out.
+Fins, input/switch: n c0 5/2, c1 4/2, c2 4/2, c3 2/1, c4 2/1, c5 1/1; p c6 1/1, c7 2/1, c8 2/1, c9 4/2, c10 5/2,
+c11 6/3: the earlier cut's legs scaled with the main inverter. The thermometer turns c0 off first and c11 on last, so
+the legs switched at the ends of the range are the largest: this evens the steps (1.5 to 4.8 mV at tt, 1.8 to 5.9 at
+ss, 1.3 to 4.1 at ff; monotonic; 1.3 to 2.4 mV either side of code 6) and gives a range of -19.3 / +20.5 mV about vdd/2
+at tt, -16.3 / +32.2 at ss, -18.5 / +16.0 at ff. With 15 mV/sqrt(fins) on every transistor, bench rx_trim (30 seeds a
+corner) trims every seed to vmid: after the trim -4.3 to -0.0 / -6.2 to +0.4 / -3.9 to +0.2 mV, where its row asks +-15.
+The step is kept well under 10 mV on purpose: a threshold off the line's level moves the rising and falling
+crossings apart (duty-cycle distortion) by that offset over the line's slope at rxpad.
+
+Header N43 pmos_lvt nfin=51 (gate vgp, vdd to vdda) in parallel with R1 1.7 kohm; footer N44 nmos_lvt nfin=36 (gate
+vgn, vssa to vss) in parallel with R2 1.7 kohm. Neither is a current source: a saturated device in series with one
+side fixes that side's current, and that side's legs then do nothing (block_rx_amp's alternative alt_f4, a mirrored
+footer under the earlier cut's n devices: n steps 0.21 to 0.33 mV at tt). 51 = 17 x 3 and 36 = 12 x 3 fins: three fins
+for each fin of the inverter's p and n side, as the copy has 3 header fins to its 1-fin input device, so the header
+and R1 are 17 copies of the copy's; at ss, where the loop turns them on, the header and the footer drop 12 and 13 mV
+(scratch operating points). The resistors carry about half of the current at ff (R1 29 of 58 uA), where the loop
+nearly turns the transistors off: a transistor alone there sits near its threshold and its drop follows a gate error
+one for one, which spread the code-6 threshold over 30 mismatch seeds by 29 mV at ff (scratch operating points of
+copies), 5.0 mV with the resistors. 1.7 kohm is R3 / 17.
+C28, C29 1 pF on vdda and vssa: the rails follow the data's current through the header and the footer; with 200 fF
+each the restore output's eye at ss was 0.682 UI, with 1 pF 0.694 UI (block_rx_frontend at ss, scratch runs).
+C30, C32 50 fF from vgp and vgn to vss: the two gates' decoupling; to vss, since a capacitor to vdd started charged
+by vdd's step under uic.
+
+Bias generator (lvt, all 1 fin but where said). N27 nmos nfin=4, the ib diode, with its cascode N28 nmos nfin=4 (gate
+vr): it takes this cell's share of iref (about 5 of the bench's 10 uA). N29 nmos nfin=3 with its cascode N30 nmos
+nfin=3 (gate vr) mirrors 3/4 of it, 3.75 uA, out of vgp. The mirror is cascoded because its drain is vgp, which moves
+from 0.15 to 0.47 V over the corners: a plain mirror's current moved by -9 / +7 % at ss / ff (scratch operating
+points, at 14 p / 10 n). The copy of the p half at 1/17: N37 pmos nfin=3 (gate vgp) in parallel with R3 28.9 kohm
+from vdd to its node, then its input device N38 pmos (gate vr) into vgp; vgp settles where the copy carries the
+mirror's 3.75 uA, so the header lets the main p half carry 17 times that at the same point of its curve. The replica
+inverter N31..N33 pmos in series over N34..N36 nmos in series, its output vr tied to its gates: vr is its threshold,
+which drifts over the corners with the main inverter's (+6.5 / -4.5 mV from tt to ss / ff, against +7.6 / -3.0 for a
+14 p / 10 n inverter, scratch operating points); it draws 1.5 uA. With vdd/2 from a divider on the copy's gate in
+place of vr the current at the code-6 threshold was 13 % lower at ss (at 14 p / 10 n). The complement N39, N40 pmos in
+series (gate vgp) into N41, N42 nmos in series as a diode gives vgn, the footer's gate (1.0 uA): as the loop weakens
+the header it weakens the footer too, so the threshold stays near vdd/2 and both sides' trims keep working.
+lvt throughout, like the earlier cut (block_rx_amp's 2+2-fin alternatives at tt: 27.1 V/V at 10.0 uA for lvt, 38.6 at
+3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.} -960 980 0 0 0.3 0.3 {}
 C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
 C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
 C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}
