@@ -70,6 +70,24 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   large as the node's own capacitance. Fix: 7 n / 10 p and a 6/4-fin restore (0.73 UI doubled).
 - A 2 p / 1 n restore gave 0.66 UI at ss. Cause: too weak for two flop inputs and the wire. Fix: 6/4 fins.
 
+- rx_amp's current set by iref (a bias generator: the main inverter, 12 n / 17 p, and its legs on local rails fed
+  by a header, pmos 51 fins in parallel with 1.7 kohm, and a footer, nmos 36 fins in parallel with 1.7 kohm, 1 pF
+  on each rail; a 1/17 copy of the p half carrying a cascoded mirror of the ib diode's current sets the header's
+  gate, a complement pair the footer's): its current at code 6 was 61.5 / 57.5 / 64.4 uA at tt / ss / ff (-6.5 /
+  +4.7 % against tt; the self-biased cut 59.8 / 45.6 / 91.7), its threshold within 2.4 mV at half and double iref,
+  the rx_trim rows met at the three corners and the trim fault caught at tt and ff (block_rx_amp and rx_trim through
+  `signoff sim` on that branch, transistors). Not kept. (1) The sign-off's thresholds deck (13 data and 13 clock
+  rx_amp, input tied to output, each with its rx_restore, one operating point) found no operating point at tt and
+  ff: gmin and source stepping failed ("singular matrix" at nodes inside the copies), and the transient operating
+  point ran over the deck's 5 minutes (a release run on that tree: bench lane and bench model at tt and ff stopped
+  there). The same deck without the restores, or with the 13 data copies alone, converged (scratch runs at tt). (2)
+  Where it converged the answer was not unique: at ss with doubled wires the clock copy at code 0 sat 5.9 mV above
+  the data copy at code 0 of the same cell (322.1 against 316.2 mV; at tt, scratch, 3.2 mV), where the self-biased
+  cut gives the same figure to the last digit. Cause: not traced (the loop's gain and the copy's 28.9 kohm make the
+  header's gate a high-impedance node that the solver can leave anywhere within its tolerances, or the loop has more
+  than one state). Open: a bias loop with one operating point that ngspice finds from any start (a start-up path, a
+  lower-gain loop), its operating point checked in every deck that holds the cell. rx_amp stays the self-biased cut.
+
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
   within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
@@ -504,6 +522,13 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   clock stays balanced where the transistors' is not (at the 7 / 10 size it put the balanced receiver code about
   1.5 codes above the transistors'); the next step is a centring step for the clocks' receivers on a model whose
   clock duty follows the level and the code.
+- Met on a tree not kept (a scratch run of bench lane at ss, `signoff sim --at wire_scale=2`, on a tree with rx_amp
+  biased from iref (the receiver front end's notes: not kept), the model's fits checked, the receiver centring's edge checks and the clock centring's second sweep, and
+  the fits' runt rule; transistors): the logic trained on the model data tx 7 / rx 2 and clock 8 / 6 (was tx 8 / rx 5,
+  clock 7 / 2), 0 of 383 bits wrong, the flop-input eye 0.706 UI (was 0.450; bump 0.804, amplifier output 0.766,
+  restore output 0.733), ck high 120.9 ps mean (104.2 to 138.5), the ck flop 49.9 / 36.9 ps and the ckb flop 41.4 /
+  46.6 ps (after / before). The run does not say which of the changes moved which figure: no run with one of them
+  alone was made. The model's flop-input eye there was 0.895 UI, 26.8 % wider than the lane's (bump 11.1 %).
 
 ## The lane's sampling margins (the clock's centring)
 Scratch lane runs (shortened decks of bench lane's CI-form run of b3858ca, transistors; the tables are in the
