@@ -192,6 +192,14 @@ threshold becomes the pmos's gate voltage at that current. So rx_amp keeps the i
 iref, and its current is set by its own devices (42.3 uA at tt, code 6, block_rx_amp; 27.1 uA mean under PRBS7,
 block_rx_frontend at tt). At 0.7 V the latter is about 19 uW, or 2.4 fJ/bit at 8 Gb/s, for the data amplifier.
 
+A bias generator that sets the current from iref (header and footer on local rails, their gates set by a copy of
+the p half carrying a mirror of the ib diode's current) held the current within -6.5 / +4.7 % of tt at ss / ff
+with the trim's range and steps, but was not kept: the sign-off's thresholds deck (26 copies with their restores,
+one operating point) found no operating point at tt and ff, and where it did, two copies of the same cell at the
+same code differed by up to 5.9 mV (design failures, "Receiver front end"). The amplifier's current is therefore
+still its own devices' (59.8 / 45.6 / 91.7 uA at code 6 at tt / ss / ff, block_rx_amp at 10 n / 14 p), -24 / +53 %
+about tt.
+
 ## Design failures met (for docs/failures.md)
 
 - Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
