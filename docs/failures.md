@@ -558,6 +558,24 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   ckb flop, which samples on ck's fall, early in its eye by 6 to 9 ps. Open: the clock receiver's codes reach no
   failing code below the clock line's mean (a trim range reaching lower, or a centring that does not keep a clipped
   window's middle), not built.
+- With the clock centring's second sweep (CKC: where the first window reaches one end of the receiver's codes, a
+  second sweep with the clock transmitter one code inwards) and the receiver centring's edge checks, in the release
+  run of 217ceee (bench lane at the trained codes, transistors; ck high mean (min to max), then the ck flop's and
+  the ckb flop's margins after / before, ps; clock tx / rx):
+  tt 131.9 (126.1 to 138.9), 48.7 / 58.9, 56.2 / 51.9, 8 / 6; ss 133.0 (119.8 to 146.5), 37.0 / 49.4, 44.7 / 40.5,
+  9 / 7; ff 135.5 (131.3 to 140.6), 49.0 / 64.3, 59.5 / 52.2, 8 / 8; tt with doubled wires 128.0, 51.7 / 59.2,
+  53.8 / 56.2, 7 / 5; ss with doubled wires 127.2, 27.1 / 26.1, 26.5 / 29.3, 8 / 6; ff with doubled wires 128.2,
+  52.3 / 58.7, 54.3 / 54.6, 6 / 6. Against the aim (ck high 125 +- 10 ps, each flop's two margins within 10 ps):
+  ck high met at five places and 0.5 ps over at ff (it was 111.1 at ss before: the first window clipped at code 0);
+  the ckb flop within 10 ps at all six; the ck flop at the three places with doubled wires, not at tt (10.2 ps
+  apart), ss (12.4) and ff (15.4). Analysis: where ck high is long (131.9 to 135.5 ps at wire scale 1) the kept
+  clock threshold sits low on the clock line, so ck rises early and falls late by about half the excess (3.5 to
+  5.3 ps); the ck flop, which decides on ck's rise, then samples 5.1 to 7.7 ps before the data eye's middle, and the
+  ckb flop, on ck's fall, within 2.1 to 3.7 ps of it, late. The sweep keeps the middle of the passing receiver
+  codes at one transmitter code, and of two middle codes the lower one (a lower threshold: a longer ck high). Best
+  figure: the six places above. Open: a clock centring that keeps the code whose ck high
+  is nearest half the period (a duty check on the flops' two margins, or the upper middle where the window's middle
+  is even), not built.
 - The first scratch decks stopped at once ("Unable to find definition of model nmos_rvt"): run outside signoff,
   ngspice had not loaded the kit's BSIM-CMG OSDI model. Fix: a .spiceinit with the osdi line (as scripts/ngspice.sh
   writes it) through SPICE_USERINIT_DIR.
