@@ -353,6 +353,15 @@ def driver_states(runner, codes, vdd, pad):
     return states
 
 
+def copy_amps(c: LineCopy):
+    """The rx_amp instances of a copy's deck (line_copy): {instance path: (code, ib net)}, for lane.receive_ic: the
+    victim's receiver, or a clock copy's rx_clock receivers at clock_fronts (their rx_amp is xamp inside each)."""
+    name = f"d{c.tag}"
+    if c.clock_fronts:
+        return {f"xc_{j}{name}.xamp": (code, f"cib_{j}{name}") for j, code in enumerate(c.clock_fronts)}
+    return {f"xa{name}": (c.rx_code, f"ib{name}")}
+
+
 def copy_ic(c: LineCopy, states, codes=None):
     """`.ic` lines for a copy's drivers and strings from driver_states (its line nodes are set by line_copy);
     codes: {'d', 'a', 'b'} the lines' codes when they differ from the copy's."""
@@ -415,6 +424,9 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
     bits_of = lambda c: c.n_bits or n_bits
     decks = []
     ic_path = channel_ic_netlist(setup)
+    # rx_amp's bias and local rails start in their operating state at each copy's codes (lane.receive_states)
+    rx_states = lane.receive_states(setup, sorted({code for c in copies for code, _ in copy_amps(c).values()}),
+                                    name=f"{name}_rx_start")
     probes_of = lambda c: ([f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
                            + [f"v({net}_{j}d{c.tag})" for j in range(len(c.clock_fronts)) for net in ("ck", "ckb")])
     for c in copies:
@@ -423,7 +435,7 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
                  "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
         if c.clock_fronts:
             lines += clock_pins_subckt()
-        lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states)
+        lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states) + lane.receive_ic(rx_states, copy_amps(c))
         probes = " ".join(probes_of(c))
         t_end = t0 + (bits_of(c) + 1) * UI
         tran = lambda step: [lane.KLU, f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
@@ -797,6 +809,10 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     lines += lane.line_initial_conditions("xche", ports, starts)
     lines += copy_ic(LineCopy(tag, tx_code, bits["d"], level, {"a": bits["a"], "b": bits["b"]}, 6, level, rx_code), states,
                      codes={"d": tx_code, "a": 6, "b": b_code})
+    # the receivers' bias and local rails in their operating state at their codes (lane.receive_states)
+    amps = {"xrx.xamp": (rx_code, "iref"), "xrxc.xamp": (clock_code, "iref"), "xom": (rx_code - 2, "oibm"),
+            "xop": (rx_code + 2, "oibp"), "xaa": (rx_code, "iba")}
+    lines += lane.receive_ic(lane.receive_states(setup, [code for code, _ in amps.values()], name="edges_rx_start"), amps)
     t_end = t0 + (n - 1) * UI
     probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)"]
     lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -1417,25 +1433,32 @@ def subckt_devices(netlist_text, cell):
 
 def rx_amp_fins(netlist_text):
     """rx_amp's input devices (gate `in`): fins of the n and p devices always on, and of each n leg c0..c5 and p
-    leg c6..c11 (the input device in series with the switch that the leg's code bit gates)."""
+    leg c6..c11 (the input device in series with the switch that the leg's code bit gates). An input device from
+    out to a node that no code switch touches is a main device: that node is a rail, or a local rail that the
+    header or footer feeds (the bias generator's devices have no gate on `in`)."""
     devs = subckt_devices(netlist_text, "rx_amp")
     main = {"n": 0, "p": 0}
     legs = {"n": [0] * 6, "p": [0] * 6}
+    is_code = lambda net: re.fullmatch(r"c\d+", net) is not None
+    # a rail: vdd, vss, or a node that a device gated by neither `in` nor a code bit drives (a header or footer)
+    rails = {"vdd", "vss"} | {x for dv in devs if dv[2] != "in" and not is_code(dv[2]) for x in (dv[1], dv[3])}
     for name, d, g, s, b, model, nfin in devs:
         if g != "in":
             continue
         kind = "n" if model.startswith("n") else "p"
-        inner = [x for x in (d, s) if x not in ("out", "vdd", "vss")]
-        if not inner:
+        if "out" not in (d, s):
+            raise ValueError(f"rx_amp: input device {name} does not reach out")
+        inner = [x for x in (d, s) if x != "out"] or ["out"]
+        if inner[0] in rails:
             main[kind] += nfin
             continue
-        switch = [dv for dv in devs if dv[2].startswith("c") and inner[0] in (dv[1], dv[3])]
+        switch = [dv for dv in devs if is_code(dv[2]) and inner[0] in (dv[1], dv[3])]
         if len(switch) != 1:
             raise ValueError(f"rx_amp: {name} reaches {inner[0]}, not one code switch")
         bit = int(switch[0][2][1:])
         legs[kind][bit if kind == "n" else bit - 6] += nfin
     if not main["n"] or not main["p"]:
-        raise ValueError("rx_amp: no input device straight to a rail")
+        raise ValueError("rx_amp: no input device from out to a rail or a local rail")
     return main, legs
 
 

@@ -154,11 +154,13 @@ def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
 
 def includes(setup, with_levels=True, metered=False):
     """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above; with
-    metered, the levels as metered_levels writes them (a 0 V source in each block's supply)."""
+    metered (True: every metered cell, or a set of cells), the levels as metered_levels writes them (a 0 V source
+    in each such block's supply)."""
     lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
              f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"']
     if with_levels and metered:
-        lines.append(f'.include "{metered_levels(setup.folder)}"')
+        cells = METERED_CELLS if metered is True else set(metered)
+        lines.append(f'.include "{metered_levels(setup.folder, cells)}"')
     elif with_levels:
         lines += [f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS]
     return "\n".join(lines + setup.extra)
@@ -175,6 +177,14 @@ METERED_CELLS = set(LEAVES) | {"rx_clkload7"}  # rx_clkload7: the seven other bi
 # 208 ps (xdut.xrx.d) and 13 ps (a neighbour's tx_pulse), where the same deck without the meters, or with them and
 # without KLU, ran (scratch reruns of bench lane's deck at tt, 0.6 ns).
 METER_CORNERS = {"tt"}
+AMP_METERED = {"rx_amp"}  # metered at every corner: the data and the clock rx_amp's supply current over the checked
+# bits (rx_amp_current_ua, rxc_amp_current_ua), which their bias generators set from iref; those decks keep KLU.
+
+
+def metered_cells(corner):
+    """The cells whose supplies carry a meter in the lane's deck at `corner`: every block at METER_CORNERS (the
+    energy split), the two rx_amp elsewhere (AMP_METERED)."""
+    return METERED_CELLS if corner in METER_CORNERS else AMP_METERED
 
 
 def joined_lines(text):
@@ -210,10 +220,11 @@ def meter_level_text(text, cells=METERED_CELLS):
     return "\n".join(out) + "\n"
 
 
-def metered_levels(folder):
-    """Writes the levels (spice/*.sp, LEVELS) as meter_level_text gives them into folder/levels_metered.sp."""
+def metered_levels(folder, cells=METERED_CELLS):
+    """Writes the levels (spice/*.sp, LEVELS) as meter_level_text gives them (a meter in each of `cells`) into
+    folder/levels_metered.sp."""
     path = Path(folder) / "levels_metered.sp"
-    text = "".join(meter_level_text((ROOT / "spice" / f"{name}.sp").read_text()) for name in LEVELS)
+    text = "".join(meter_level_text((ROOT / "spice" / f"{name}.sp").read_text(), cells) for name in LEVELS)
     path.write_text("* The levels of spice/ with a 0 V meter in each block's supply (halswing/lane.py, meter_level_text)\n"
                     + text)
     return path
@@ -627,6 +638,60 @@ def start_ic_lines(text, pads, name="tx_start"):
     return out
 
 
+def receive_states(setup, codes, name="rx_start"):
+    """The operating state of rx_amp at each code of `codes`, for the `.ic` lines of the decks that run under uic
+    (receive_ic): one operating point of an rx_amp per code, each with its input tied to its output (its
+    threshold, where the line's level sits after the trim) and IREF / 2 into its ib (the slice's share of the
+    bench's reference). Returns {code: {node inside the cell: V}} with the ib diode's voltage under "ib" (a port,
+    which the decks name each their own way). rx_amp's bias generator (the header's and footer's gates, its
+    replica, copy and mirror) and its local rails hold charge on their capacitors: started at 0 V under uic they
+    take nanoseconds to settle. Raises RuntimeError when the operating point prints no node inside a copy."""
+    codes = sorted(set(int(c) for c in codes))
+    lines = [f"* {name}: rx_amp at codes {' '.join(map(str, codes))}, input tied to output (operating point)",
+             includes(setup, False), "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}"]  # chi: the code bits' high level
+    for code in codes:
+        lines += [f"xs{code} f{code} f{code} {code_nets(code)} ib{code} vdd 0 rx_amp", f"is{code} vdd ib{code} {IREF / 2:.4g}"]
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    text = run_ngspice("\n".join(lines) + "\n", Path(setup.folder) / f"{name}.sp", minutes=5)
+    return receive_states_from(text, codes)
+
+
+def receive_states_from(text, codes):
+    """receive_states' result from the `print all` of its operating point (see there): nodes of copy xs<code> (device
+    internal nodes, with '#', left out) and that copy's ib<code>. Raises RuntimeError on a code with no node."""
+    values = {}
+    for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        values[m.group(1).lower()] = float(m.group(2))
+    out = {}
+    for code in codes:
+        head = f"xs{code}."
+        inner = {n[len(head):]: v for n, v in values.items() if n.startswith(head)}
+        if not inner or f"ib{code}" not in values:
+            raise RuntimeError(f"rx_start: the operating point printed no node of rx_amp at code {code}")
+        inner["ib"] = values[f"ib{code}"]
+        out[code] = inner
+    return out
+
+
+def receive_ic(states, amps):
+    """`.ic` lines for the rx_amp instances of a deck from receive_states: amps = {instance path: (code, ib net)};
+    each instance's inner nodes take its code's values under its path, its ib net the ib diode's voltage (a net
+    shared by two instances, as the slice's iref, is written once). Raises RuntimeError on a code that states
+    lacks."""
+    items = {}
+    for path, (code, ib_net) in amps.items():
+        if code not in states:
+            raise RuntimeError(f"rx_start: no operating state of rx_amp at code {code} for {path}")
+        for node, value in sorted(states[code].items()):
+            if node == "ib":
+                if ib_net:
+                    items[ib_net.lower()] = value
+            else:
+                items[f"{path}.{node}".lower()] = value
+    names = sorted(items.items())
+    return [".ic " + " ".join(f"v({n})={v:.5g}" for n, v in names[k:k + 8]) for k in range(0, len(names), 8)]
+
+
 def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI):
     """The whole lane's deck; bit n occupies the mux window [t_start + n*UI, t_start + (n+1)*UI).
 
@@ -668,7 +733,8 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         start = {key: at(v_data, s_data, bit) for key, bit in first.items()}
         start["clock"] = at(v_clock, s_clock, first["clock"])
     metered = setup.corner in METER_CORNERS
-    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True, metered=metered),
+    cells = metered_cells(setup.corner)
+    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True, metered=cells),
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
              f"iiref vbench iref {IREF:.4g}"]
     lines += serial_stimulus(bits, t_start, t_end, vdd)
@@ -698,8 +764,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
               "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
-    if metered:
-        probes += [f"i(v.{p})" for p in meter_paths()]
+    probes += [f"i(v.{p})" for p, (cell, _) in meter_paths().items() if cell in cells]
     lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
     lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
@@ -715,6 +780,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         pads = {"txpad": start["data"], "txcpad": start["clock"]}
         pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS})
         lines += transmit_start(setup, stimulus, drivers, pads)
+        # The receivers' bias and local rails in their operating state at their codes (receive_states).
+        lines += receive_ic(receive_states(setup, (drc, crc)),
+                            {"xdut.xrx.xamp": (drc, "iref"), "xdut.xrxc.xamp": (crc, "iref")})
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
@@ -990,9 +1058,14 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     # The four outputs of each run, each sampled once per 4 UI in the middle of its own stable window; a stream
     # whose window falls late in the frame may start one frame later than the others (align's max_skew = 1).
     errors, checked_bits, e_data, e_clock, n_bits, rising = 0, 0, 0.0, 0.0, 0, 0
-    # The energy split: the blocks whose meters (meter_paths) every segment recorded.
-    meters = {p: side for p, (_, side) in meter_paths().items() if all(f"i(v.{p})" in s["data"] for s in segs)}
+    # The energy split: the blocks whose meters (meter_paths) every segment recorded, when all of them did; the
+    # rx_amp supplies' mean currents (AMP_METERED) whenever theirs were.
+    paths = meter_paths()
+    recorded = {p for p in paths if all(f"i(v.{p})" in s["data"] for s in segs)}
+    meters = {p: paths[p][1] for p in recorded} if recorded == set(paths) else {}
+    amp_meters = sorted(p for p in recorded if paths[p][0] in AMP_METERED)
     e_blocks = {}
+    q_amps, t_amps = {p: 0.0 for p in amp_meters}, 0.0
     for k, s in enumerate(segs):
         data, t, bits, n_pre, n_checked = s["data"], s["t"], s["bits"], s["n_pre"], s["n_checked"]
         streams, sample_times = [], []
@@ -1043,6 +1116,9 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
             # A meter's current flows from the level's supply into the block: ngspice's i(v) is already positive.
             e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(
                 t, data[f"i(v.{path})"], vdd, e0, e0 + n_checked * UI)
+        for path in amp_meters:
+            q_amps[path] += measure.mean_current(t, data[f"i(v.{path})"], e0, e0 + n_checked * UI) * n_checked * UI
+        t_amps += n_checked * UI
         n_bits += n_checked
         c = bits[s["checked"]]
         rising += int(np.sum((c[1:] == 1) & (c[:-1] == 0)))
@@ -1060,6 +1136,9 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
                 raise ValueError(f"the {side} blocks' energies add up to {part:.4g} pJ, the {side} supply's to {total:.4g}")
         for p, e in e_blocks.items():
             out[f"energy_{meter_name(p)}_fj"] = 1e3 * e / n_bits / (8 if meters[p] == "clock" else 1)
+    for path in amp_meters:
+        # rx_amp's mean supply current over the checked bits' windows (the same windows as the energy), uA
+        out[f"{meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
     out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_bits
     out["line_capacitance_pf"] = c_line * 1e12
     return out

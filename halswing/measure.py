@@ -269,6 +269,15 @@ def energy_pj_per_bit(t, i_data, i_clock, vdd, t0, t1, nbits):
     return Energy(per_bit=data + clock, data=data, clock=clock)
 
 
+def mean_current(t, i, t0, t1):
+    """Mean of the current i over [t0, t1] (trapezoidal, A), either sign as it is; raises ValueError when the window
+    lies outside the trace or is empty."""
+    t, i = _trace(t, i)
+    _window(t, t0, t1)
+    tw, iw = _clip(t, i, t0, t1)
+    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw))) / (t1 - t0)
+
+
 def supply_energy_pj(t, i, vdd, t0, t1):
     """Energy in pJ that a supply at vdd delivers over [t0, t1] with current i (positive when it delivers power),
     E = vdd * integral of i dt, trapezoidal. Either sign is returned as it is (a block can give back charge)."""

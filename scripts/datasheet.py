@@ -209,8 +209,7 @@ PIN_TEXT = {
             "(halswing_top's rxd)"),
     "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
     "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, halswing/lane.py), "
-             "drawn by a one-fin diode in each of the data and the clock rx_amp; the self-biased amplifiers' current "
-             "does not follow it"),
+             "half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it"),
     "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
     "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
     "vss": ("both", "ground", "ground"),

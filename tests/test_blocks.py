@@ -94,6 +94,38 @@ def test_fins_from_netlist():
         blocks.subckt_devices(NETLIST.replace("nfin=27", "w=1u"), "tx_drive")
 
 
+# rx_amp on local rails (a header to vdda, a footer to vssa, as the bias-generated amplifier has them): the main
+# devices and the legs read the same as on the rails; a bias device whose gate is not `in` is not counted.
+LOCAL = """
+.subckt rx_amp in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss
+N1 out in net13 vdd pmos_lvt l=20n nfin=17
+N2 out in net14 vss nmos_lvt l=20n nfin=12
+N3 net1 c6 net13 vdd pmos_lvt l=20n nfin=1
+N4 out in net1 vdd pmos_lvt l=20n nfin=1
+N15 out in net7 vss nmos_lvt l=20n nfin=5
+N16 net7 c0 net14 vss nmos_lvt l=20n nfin=2
+N43 net13 net15 vdd vdd pmos_lvt l=20n nfin=51
+N44 net14 net16 vss vss nmos_lvt l=20n nfin=36
+N38 net15 net19 net24 vdd pmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_fins_from_netlist_on_local_rails():
+    main, legs = blocks.rx_amp_fins(LOCAL)
+    assert main == {"n": 12, "p": 17}
+    assert legs["n"] == [5, 0, 0, 0, 0, 0] and legs["p"] == [1, 0, 0, 0, 0, 0]
+    # a second input device on a leg's node counts with that leg; the main device moved onto it leaves no n main
+    extra = LOCAL.replace(".ends", "N9 out in net7 vss nmos_lvt l=20n nfin=3\n.ends")
+    assert blocks.rx_amp_fins(extra) == ({"n": 12, "p": 17}, {"n": [8, 0, 0, 0, 0, 0], "p": [1, 0, 0, 0, 0, 0]})
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N2 out in net14", "N2 out in net7"))
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N1 out in net13", "N1 out in net1"))  # no p main device left
+    with pytest.raises(ValueError):
+        blocks.rx_amp_fins(LOCAL.replace("N4 out in net1", "N4 net2 in net1"))  # an input device off out
+
+
 def test_printed():
     assert blocks.printed("x = 1\ngain_lf = 2.5e+01\n", "gain_lf") == 25.0
     with pytest.raises(RuntimeError):
@@ -521,6 +553,8 @@ def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
         return {"time": t, probes[0]: level_of(tag, t), **{p: np.zeros_like(t) for p in probes[1:]}}
 
     monkeypatch.setattr(blocks.waves, "read_wrdata", read)
+    # the receivers' start states (an ngspice run) stand in: one bias node a code
+    monkeypatch.setattr(blocks.lane, "receive_states", lambda setup, codes, name="": {c: {"net15": 0.3, "ib": 0.25} for c in codes})
     setup = blocks.lane.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     return blocks.Runner(setup, say=lambda s: None)
 
@@ -549,3 +583,18 @@ def test_run_copies_fits_a_long_copys_first_bits_as_its_short_form(monkeypatch, 
         blocks.run_copies(runner, "levels", [blocks.LineCopy("l8", 7, blocks.level_prbs(24), 0.36, nbr(24), 7, 0.36,
                                                               6, n_bits=20, skip=4, short_tag="p8")],
                           29, skip=8, states=states)
+
+
+def test_copy_amps_names_the_victims_receivers():
+    nbr = {"a": measure.prbs7(8, state=0x11), "b": measure.prbs7(8, state=0x5A)}
+    data = blocks.LineCopy("p6", 6, blocks.level_prbs(8), 0.36, nbr, 6, 0.36, 5)
+    assert blocks.copy_amps(data) == {"xadp6": (5, "ibdp6")}
+    clock = blocks.LineCopy("c7", 7, blocks.clock_bits(8), 0.36, nbr, 7, 0.36, 5, clock_fronts=(4, 2, 6))
+    assert blocks.copy_amps(clock) == {"xc_0dc7.xamp": (4, "cib_0dc7"), "xc_1dc7.xamp": (2, "cib_1dc7"),
+                                       "xc_2dc7.xamp": (6, "cib_2dc7")}
+    # the names are the deck's own: every instance and ib net that copy_amps gives is in line_copy's lines
+    for c in (data, clock):
+        text = "\n".join(blocks.line_copy(c, 2 * UI, 0.7, 0.05))
+        for path, (code, ib) in blocks.copy_amps(c).items():
+            top = path.split(".")[0]
+            assert any(l.split()[0] == top for l in text.splitlines()) and f" {ib} " in text

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halswing import lane
+from halswing import lane, measure
 
 
 def setup_with(tmp_path, text):
@@ -89,6 +89,11 @@ def no_transmit_start(monkeypatch):
         calls.append(dict(pads))
         return [".ic v(xdut.xtx.xdrv.pg)=0.7"]
     monkeypatch.setattr(lane, "transmit_start", stand_in)
+
+    def receive_stand_in(setup, codes, name="rx_start"):
+        calls.append({"rx_codes": sorted(set(codes))})
+        return {c: {"net15": 0.3 + 0.01 * c, "net13": 0.68, "ib": 0.25} for c in codes}
+    monkeypatch.setattr(lane, "receive_states", receive_stand_in)
     return calls
 
 
@@ -354,7 +359,12 @@ def test_lane_deck_starts_transmitters_with_pads_at_start_levels(tmp_path, no_tr
     assert ".ic v(xdut.xtx.xdrv.pg)=0.7" in deck.splitlines()
     st = info["start"]
     assert no_transmit_start == [{"txpad": st["data"], "txcpad": st["clock"], "na_t": st["na"], "nb_t": st["nb"],
-                                  "nc_t": st["nc"], "nd_t": st["nd"]}]
+                                  "nc_t": st["nc"], "nd_t": st["nd"]}, {"rx_codes": sorted({CODES["drc"], CODES["crc"]})}]
+    # the receivers start at their codes' states: each amplifier's bias nodes under its own path, iref once
+    ic = ic_values(deck)
+    assert ic["xdut.xrx.xamp.net15"] == pytest.approx(0.3 + 0.01 * CODES["drc"])
+    assert ic["xdut.xrxc.xamp.net15"] == pytest.approx(0.3 + 0.01 * CODES["crc"])
+    assert ic["iref"] == pytest.approx(0.25) and ic["xdut.xrx.xamp.net13"] == pytest.approx(0.68)
     no_transmit_start.clear()
     lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)  # the keepers' start computes no transmitter state
     assert no_transmit_start == []
@@ -420,7 +430,8 @@ def test_lane_deck_steps_and_its_retry(tmp_path, corner):
     setup = dataclasses.replace(deck_setup(tmp_path), corner=corner)
     deck, info = lane.lane_deck(setup, CODES, TAPS)
     metered = corner in lane.METER_CORNERS
-    assert ("levels_metered.sp" in deck) == metered and ("i(v.xdut.xrx.vpxbuf)" in deck) == metered
+    assert ("levels_metered.sp" in deck) and ("i(v.xdut.xrx.vpxbuf)" in deck) == metered
+    assert "i(v.xdut.xrx.vpxamp)" in deck and "i(v.xdut.xrxc.vpxamp)" in deck  # the two rx_amp at every corner
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and (".option klu" in deck) != metered
     retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
@@ -660,10 +671,47 @@ def test_measure_lane_block_energies_add_up_or_fail():
     assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 1e-3 * 125e-12 * 1e15 / len(data_side), rel=1e-3)
     one = lane.meter_name(clock_side[0])
     assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 0.5e-3 * 125e-12 * 1e15 / 8 / len(clock_side), rel=1e-3)
+    # with every meter, the two rx_amp's currents are printed too: each the mean of its own meter
+    assert r["rx_amp_current_ua"] == pytest.approx(1e3 / len(data_side), rel=1e-6)
+    assert r["rxc_amp_current_ua"] == pytest.approx(0.5e3 / len(clock_side), rel=1e-6)
     # a block that draws more than its supply delivered: the split does not add up
     data[f"i(v.{data_side[0]})"] = data[f"i(v.{data_side[0]})"] * 3
     with pytest.raises(ValueError):
         lane.measure_lane(data, info, 0.7, 0.82e-12)
+
+
+def test_measure_lane_rx_amp_currents_from_their_meters_alone():
+    # The corners whose decks meter only the two rx_amp (lane.metered_cells): their mean currents over the checked
+    # bits, no energy split. Data amplifier 40 uA with a 20 uA step over the second half of the record, clock 55 uA.
+    data, info = synthetic_lane()
+    t = data["time"]
+    mid = 0.5 * (t[0] + t[-1])
+    data["i(v.xdut.xrx.vpxamp)"] = 40e-6 + 20e-6 * (t > mid)
+    data["i(v.xdut.xrxc.vpxamp)"] = np.full_like(t, 55e-6)
+    r = lane.measure_lane(data, info, 0.7, 0.82e-12)
+    assert r["rxc_amp_current_ua"] == pytest.approx(55.0, rel=1e-9)
+    # the checked bits' window (from the flop input's delay) sits partly after mid: between 40 and 60, not either
+    assert 40.5 < r["rx_amp_current_ua"] < 59.5
+    assert not any(k.startswith("energy_") and k.endswith("_fj") for k in r)
+    # the two meters swapped read swapped
+    data["i(v.xdut.xrx.vpxamp)"], data["i(v.xdut.xrxc.vpxamp)"] = data["i(v.xdut.xrxc.vpxamp)"], data["i(v.xdut.xrx.vpxamp)"]
+    assert lane.measure_lane(data, info, 0.7, 0.82e-12)["rx_amp_current_ua"] == pytest.approx(55.0, rel=1e-9)
+    del data["i(v.xdut.xrx.vpxamp)"]
+    assert "rx_amp_current_ua" not in lane.measure_lane(data, info, 0.7, 0.82e-12)
+
+
+def test_mean_current_known_answers():
+    t = np.linspace(0, 1e-9, 1001)
+    assert measure.mean_current(t, np.full_like(t, 3e-6), 0, 1e-9) == pytest.approx(3e-6)
+    ramp = 1e-6 * t / 1e-9  # 0 to 1 uA
+    assert measure.mean_current(t, ramp, 0, 1e-9) == pytest.approx(0.5e-6, rel=1e-9)
+    assert measure.mean_current(t, ramp, 0.5e-9, 1e-9) == pytest.approx(0.75e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.mean_current(t, ramp, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.mean_current(t, ramp[:-1], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.mean_current(t, ramp, 0.6e-9, 0.5e-9)
 
 
 # ------------------------------------------------------------------------------------------------------------------
@@ -885,3 +933,45 @@ def test_transmit_start_fails_when_no_shunt_helps(tmp_path, monkeypatch):
                             ["xtx txd0 0 txpad vddd 0 tx_slice"], {"txpad": 0.31})
     tries = sorted(p.name for p in tmp_path.glob("tx_start_0*.log"))
     assert tries == ["tx_start_0.log"] + [f"tx_start_0.try{j}.log" for j in range(len(lane.START_SHUNTS) - 1)]
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# The receivers' start (receive_states, receive_ic)
+
+RX_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+f6 = 3.512e-01
+ib6 = 2.61e-01
+xs6.net15 = 3.9e-01
+xs6.net13 = 6.75e-01
+xs6.n1#dbody = 1.0e-01
+f9 = 3.6e-01
+ib9 = 2.62e-01
+xs9.net15 = 3.8e-01
+xs9.net13 = 6.70e-01
+"""
+
+
+def test_receive_states_read_each_code_and_skip_device_nodes():
+    st = lane.receive_states_from(RX_PRINT, [6, 9])
+    assert st == {6: {"net15": 0.39, "net13": 0.675, "ib": 0.261}, 9: {"net15": 0.38, "net13": 0.67, "ib": 0.262}}
+    with pytest.raises(RuntimeError):
+        lane.receive_states_from(RX_PRINT, [6, 7])  # no copy at code 7
+    with pytest.raises(RuntimeError):
+        lane.receive_states_from(RX_PRINT.replace("ib9", "xb9"), [9])  # its ib missing
+    with pytest.raises(RuntimeError):
+        lane.receive_states_from("", [6])
+
+
+def test_receive_ic_maps_each_instance_to_its_code():
+    st = lane.receive_states_from(RX_PRINT, [6, 9])
+    lines = lane.receive_ic(st, {"xa": (9, "iba"), "xb.xamp": (6, "ibb"), "xc": (6, None)})
+    values = {}
+    for line in lines:
+        assert line.startswith(".ic ")
+        for item in line[4:].split():
+            name, value = item.split("=")
+            values[name[2:-1]] = float(value)
+    assert values == {"xa.net15": 0.38, "xa.net13": 0.67, "iba": 0.262, "xb.xamp.net15": 0.39,
+                      "xb.xamp.net13": 0.675, "ibb": 0.261, "xc.net15": 0.39, "xc.net13": 0.675}
+    with pytest.raises(RuntimeError):
+        lane.receive_ic(st, {"xa": (5, "iba")})

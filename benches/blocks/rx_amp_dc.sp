@@ -12,7 +12,8 @@
 *          and the buffer's inverters all near their switching points made the operating point fail to converge
 *          at several codes (the gain read as nan). Bench block_rx_frontend runs the whole chain.
 *   xrep   the clock replica's rx_amp on the same iref net (halswing_slice: iref biases both rx_amp instances, each
-*          through its own diode, about 5 uA each), its input tied to its output: its operating point is its
+*          through its own diode, about 5 uA each; each rx_amp's bias generator sets its current from its half), its
+*          input tied to its output: its operating point is its
 *          switching threshold, the crossover of input and output on the DC transfer curve ("Ultra-Low Swing CMOS
 *          Transceiver for 2.5-D Integrated Systems", Section 4); its rx_restore, 0.554 and 0.924 fF as in spice/rx_clock.sp.
 *          Its supply vrep gives the amplifier's current at its threshold.
@@ -25,10 +26,19 @@
 *   lsb_mid_mv                mean of the steps 5-6 and 6-7
 *   code_at_mid, vth_mid_err_mv   the code nearest vdd/2 and its threshold minus vdd/2
 *   idd_ua, idd_max_ua        the amplifier's current from its supply at its threshold, code 6 / the largest code
+*                             (the whole cell: inverter, legs and bias generator; iref comes from the bench's vdd)
+*   idd_codeK_ua              the same at each code k = 0 .. 12
+*   idd_iref_half_ua, idd_iref_double_ua, vth6_iref_half_mv, vth6_iref_double_mv   code 6's current and threshold
+*                             (minus vdd/2) with the bench's iref at 5 and at 20 uA in place of 10 (the current
+*                             follows iref while the bias generator is in its range; the threshold should not)
 *   gain_vv, gain_min_vv      |v(ao)/v(in)| of xamp at its threshold (.tf), code 6 / the lowest over the codes
 *
 * ALTERNATIVES (clearly not the design; each on its own nets, sharing only the rails and the code bits):
-*   alt_f4_*, alt_f12_*  the mirrored footer that the design does not use: rx_amp's devices as drawn with the sources
+*   alt_self_*  the self-biased inverter that rx_amp was before its bias generator (main 10 n / 14 p fins, the legs
+*          of that cut, a 1-fin diode at ib that only draws iref), input tied to output on its own supply, its own
+*          5 uA into ib: alt_self_idd_codeK_ua (K = 0, 6, 12), alt_self_vth_codeK_mv (minus vdd/2). Its current is
+*          its devices' own (at every corner), against which the design's currents are compared.
+*   alt_f4_*, alt_f12_*  the mirrored footer that the design does not use: the earlier cut's devices with the sources
 *          of all n devices (main nmos and the six n switches) on a node nf, and an nmos_lvt footer of 4 (f4) or 12
 *          (f12) fins from nf to vss mirrored from the 1-fin ib diode; two such instances (input tied to output)
 *          share an iref of 10 uA (irefalt), as xamp and xrep do. Printed: idd_ua (one instance, code 6), code0_mv
@@ -37,13 +47,13 @@
 *   alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*  a plain inverter of one 2-fin n and one 2-fin p device of each
 *          flavour, input tied to output (vth_mv minus vdd/2, idd_ua) and an open-loop copy at that input (gain_vv).
 
-.param kcode=6 irefalt=10u
+.param kcode=6 irefalt=10u irefd=10u
 
 vss vss 0 0
 vddd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vrep vrep 0 {vdd}
-iref vdd ib 10u
+iref vdd ib {irefd}
 
 * thermometer code k: ci = 0 for i < k, else vdd
 vc0 c0 vss {kcode > 0 ? 0 : vdd}
@@ -73,7 +83,8 @@ xrepr fb fbr vdd vss rx_restore
 cwfbr fbr vss {0.924f*cap_scale*wire_scale}
 
 * ---- ALTERNATIVE (not the design): rx_amp with a mirrored footer under all n devices, nff fins ----
-* Devices as in cells/rx_amp.sch (same models, fins and legs); only the n sources move from vss to nf.
+* Devices as in the earlier cut of cells/rx_amp.sch (main 10 n / 14 p, its legs; no bias generator); only the n
+* sources move from vss to nf.
 .subckt alt_rx_amp_footer in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss nff=4
 Na1 out in vdd vdd pmos_lvt l=20n nfin=14
 Na2 out in nf vss nmos_lvt l=20n nfin=10
@@ -113,6 +124,41 @@ vf12 vf12 0 {vdd}
 xf12a f12a f12a c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf12 vf12 vss alt_rx_amp_footer nff=12
 xf12b f12b f12b c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibf12 vdd vss alt_rx_amp_footer nff=12
 
+* ---- ALTERNATIVE (not the design): the self-biased inverter before the bias generator ----
+* The earlier cut's devices: main 10 n / 14 p, the legs as they were; its ib diode only draws its 5 uA.
+.subckt alt_rx_amp_self in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss
+Ns1 out in vdd vdd pmos_lvt l=20n nfin=14
+Ns2 out in vss vss nmos_lvt l=20n nfin=10
+Ns3 xp0 c6 vdd vdd pmos_lvt l=20n nfin=1
+Ns4 out in xp0 vdd pmos_lvt l=20n nfin=1
+Ns5 xp1 c7 vdd vdd pmos_lvt l=20n nfin=1
+Ns6 out in xp1 vdd pmos_lvt l=20n nfin=2
+Ns7 xp2 c8 vdd vdd pmos_lvt l=20n nfin=1
+Ns8 out in xp2 vdd pmos_lvt l=20n nfin=2
+Ns9 xp3 c9 vdd vdd pmos_lvt l=20n nfin=2
+Ns10 out in xp3 vdd pmos_lvt l=20n nfin=3
+Ns11 xp4 c10 vdd vdd pmos_lvt l=20n nfin=2
+Ns12 out in xp4 vdd pmos_lvt l=20n nfin=3
+Ns13 xp5 c11 vdd vdd pmos_lvt l=20n nfin=2
+Ns14 out in xp5 vdd pmos_lvt l=20n nfin=4
+Ns15 out in xn0 vss nmos_lvt l=20n nfin=4
+Ns16 xn0 c0 vss vss nmos_lvt l=20n nfin=2
+Ns17 out in xn1 vss nmos_lvt l=20n nfin=3
+Ns18 xn1 c1 vss vss nmos_lvt l=20n nfin=2
+Ns19 out in xn2 vss nmos_lvt l=20n nfin=3
+Ns20 xn2 c2 vss vss nmos_lvt l=20n nfin=2
+Ns21 out in xn3 vss nmos_lvt l=20n nfin=2
+Ns22 xn3 c3 vss vss nmos_lvt l=20n nfin=1
+Ns23 out in xn4 vss nmos_lvt l=20n nfin=2
+Ns24 xn4 c4 vss vss nmos_lvt l=20n nfin=1
+Ns25 out in xn5 vss nmos_lvt l=20n nfin=1
+Ns26 xn5 c5 vss vss nmos_lvt l=20n nfin=1
+Ns27 ib ib vss vss nmos_lvt l=20n nfin=1
+.ends alt_rx_amp_self
+ifs vdd ibs 5u
+vself vself 0 {vdd}
+xself fself fself c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ibs vself vss alt_rx_amp_self
+
 * ---- ALTERNATIVE (not the design): 2+2-fin inverters of each flavour ----
 * self-biased (input tied to output) on its own supply, and an open-loop copy whose input is set to that threshold
 vsl svl 0 {vdd}
@@ -146,6 +192,10 @@ let f12 = 0*vector(13)
 * 7..9 their currents, 10..12 their gains
 let alt = 0*vector(13)
 let vmid = 0*vector(1)
+let selfv = 0*vector(13)
+let selfi = 0*vector(13)
+* the design's code-6 current and threshold at iref 5 and 20 uA: 0 current, 1 threshold at 5 uA, 2 and 3 at 20 uA
+let ir = 0*vector(4)
 let k = 0
 while k < 13
   alterparam kcode = $&k
@@ -155,6 +205,8 @@ while k < 13
   let idd[k] = -i(vrep)
   let f4[k] = v(f4a)
   let f12[k] = v(f12a)
+  let selfv[k] = v(fself)
+  let selfi[k] = -i(vself)
   if k eq 6
     let alt[0] = -i(vf4)
     let alt[1] = -i(vf12)
@@ -179,6 +231,19 @@ reset
 op
 let alt[2] = v(f4a)
 let alt[3] = v(f12a)
+alterparam irefalt = 10e-6
+* the design with the bench's iref halved and doubled (code 6)
+alterparam irefd = 5e-6
+reset
+op
+let ir[0] = -i(vrep)
+let ir[1] = v(fb)
+alterparam irefd = 20e-6
+reset
+op
+let ir[2] = -i(vrep)
+let ir[3] = v(fb)
+alterparam irefd = 10e-6
 * the flavours' open-loop copies at their thresholds
 let vt = alt[4]
 alter vgl dc = $&vt
@@ -229,6 +294,33 @@ end
 let vth_mid_err_mv = 1000*(vth[code_at_mid] - vmid)
 let idd_ua = 1e6*idd[6]
 let idd_max_ua = 1e6*vecmax(idd)
+let idd_code0_ua = 1e6*idd[0]
+let idd_code1_ua = 1e6*idd[1]
+let idd_code2_ua = 1e6*idd[2]
+let idd_code3_ua = 1e6*idd[3]
+let idd_code4_ua = 1e6*idd[4]
+let idd_code5_ua = 1e6*idd[5]
+let idd_code6_ua = 1e6*idd[6]
+let idd_code7_ua = 1e6*idd[7]
+let idd_code8_ua = 1e6*idd[8]
+let idd_code9_ua = 1e6*idd[9]
+let idd_code10_ua = 1e6*idd[10]
+let idd_code11_ua = 1e6*idd[11]
+let idd_code12_ua = 1e6*idd[12]
+print idd_code0_ua idd_code1_ua idd_code2_ua idd_code3_ua idd_code4_ua idd_code5_ua idd_code6_ua
+print idd_code7_ua idd_code8_ua idd_code9_ua idd_code10_ua idd_code11_ua idd_code12_ua
+let idd_iref_half_ua = 1e6*ir[0]
+let vth6_iref_half_mv = 1000*(ir[1] - vmid)
+let idd_iref_double_ua = 1e6*ir[2]
+let vth6_iref_double_mv = 1000*(ir[3] - vmid)
+print idd_iref_half_ua vth6_iref_half_mv idd_iref_double_ua vth6_iref_double_mv
+let alt_self_idd_code0_ua = 1e6*selfi[0]
+let alt_self_idd_code6_ua = 1e6*selfi[6]
+let alt_self_idd_code12_ua = 1e6*selfi[12]
+let alt_self_vth_code0_mv = 1000*(selfv[0] - vmid)
+let alt_self_vth_code6_mv = 1000*(selfv[6] - vmid)
+let alt_self_vth_code12_mv = 1000*(selfv[12] - vmid)
+print alt_self_idd_code0_ua alt_self_idd_code6_ua alt_self_idd_code12_ua alt_self_vth_code0_mv alt_self_vth_code6_mv alt_self_vth_code12_mv
 let gain_vv = gain[6]
 let gain_min_vv = vecmin(gain)
 print range_lo_mv range_hi_mv lsb_min_mv lsb_max_mv lsb_mid_mv code_at_mid vth_mid_err_mv

@@ -2,7 +2,7 @@
 
 halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit between two chiplets on a passive silicon
 interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its forwarded 4 GHz clock in transistors (a
-pulsed driver with trim legs and a keeper; a self-biased inverter receiver, StrongARM flops on both clock edges), the
+pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing here is signed off yet.
@@ -219,9 +219,10 @@ halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, b
 passive silicon interposer, designed pre-layout on the ASAP7 FinFET models at 0.7 V. One data bit and its forwarded
 4 GHz clock are transistors: a quarter-rate 4:1 mux and a dynamic pulsed driver (its pulse timed by a replica of its
 own output devices, so that the charge it puts on the line follows the corner) with switched trim legs and a weak
-keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, a self-biased inverter amplifier
-with switched threshold-trim legs, a restoring inverter, a buffer matched to the clock's, two StrongARM flops on both
-clock edges, a divide-by-two and two 1:2 demultiplexers on the receive side. The line rests near mid-supply and swings
+keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bump, an inverter amplifier with
+switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
+inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
+demultiplexers on the receive side. The line rests near mid-supply and swings
 about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
 (serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
 model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and

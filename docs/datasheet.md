@@ -47,7 +47,7 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
 | rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
 | rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), for the deserialiser |
-| iref | RX | in | the bench's reference current (10 uA in the lane's bench, halswing/lane.py), drawn by a one-fin diode in each of the data and the clock rx_amp; the self-biased amplifiers' current does not follow it |
+| iref | RX | in | the bench's reference current (10 uA in the lane's bench, halswing/lane.py), half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it |
 | vddd | both | supply | the data bit's blocks on both chiplets, 0.7 V +-5 % |
 | vddc | both | supply | the clock path's blocks on both chiplets, the same supply as vddd, metered apart |
 | vss | both | ground | ground |

@@ -70,23 +70,45 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   large as the node's own capacitance. Fix: 7 n / 10 p and a 6/4-fin restore (0.73 UI doubled).
 - A 2 p / 1 n restore gave 0.66 UI at ss. Cause: too weak for two flop inputs and the wire. Fix: 6/4 fins.
 
-- rx_amp's current set by iref (a bias generator: the main inverter, 12 n / 17 p, and its legs on local rails fed
-  by a header, pmos 51 fins in parallel with 1.7 kohm, and a footer, nmos 36 fins in parallel with 1.7 kohm, 1 pF
-  on each rail; a 1/17 copy of the p half carrying a cascoded mirror of the ib diode's current sets the header's
-  gate, a complement pair the footer's): its current at code 6 was 61.5 / 57.5 / 64.4 uA at tt / ss / ff (-6.5 /
-  +4.7 % against tt; the self-biased cut 59.8 / 45.6 / 91.7), its threshold within 2.4 mV at half and double iref,
-  the rx_trim rows met at the three corners and the trim fault caught at tt and ff (block_rx_amp and rx_trim through
-  `signoff sim` on that branch, transistors). Not kept. (1) The sign-off's thresholds deck (13 data and 13 clock
-  rx_amp, input tied to output, each with its rx_restore, one operating point) found no operating point at tt and
-  ff: gmin and source stepping failed ("singular matrix" at nodes inside the copies), and the transient operating
-  point ran over the deck's 5 minutes (a release run on that tree: bench lane and bench model at tt and ff stopped
-  there). The same deck without the restores, or with the 13 data copies alone, converged (scratch runs at tt). (2)
-  Where it converged the answer was not unique: at ss with doubled wires the clock copy at code 0 sat 5.9 mV above
-  the data copy at code 0 of the same cell (322.1 against 316.2 mV; at tt, scratch, 3.2 mV), where the self-biased
-  cut gives the same figure to the last digit. Cause: not traced (the loop's gain and the copy's 28.9 kohm make the
-  header's gate a high-impedance node that the solver can leave anywhere within its tolerances, or the loop has more
-  than one state). Open: a bias loop with one operating point that ngspice finds from any start (a start-up path, a
-  lower-gain loop), its operating point checked in every deck that holds the cell. rx_amp stays the self-biased cut.
+- rx_amp's current set by iref, first forms (scratch operating points of copies of each form, input tied to
+  output, at tt / ss / ff; mismatch from 30 copies a code with 15 mV/sqrt(nfin) on every transistor; transistors):
+  - A header alone, its gate set by a copy of the p half (the footer a plain nmos fully on): the code-6 threshold
+    went -4.8 / +5.6 / -21.2 mV about vdd/2. Cause: throttling one side moves the threshold by about half the
+    drop. Fix: a footer too, its gate following the header's.
+  - Header and footer transistors alone (42 / 30 fins), the footer's gate from the header's through a complement
+    pair: nominal figures right (currents within -3 / +2 % of tt), but over the mismatch seeds the code-6
+    threshold's spread was 14.0 mV at tt and 28.8 mV at ff, seeds up to +107 mV, 10 of 30 out of the trim's reach
+    at ff (the complement's devices alone: 19 mV, the copy's: 11.5 mV). Cause: to halve the current at ff the
+    footer sits near its threshold (vgn 0.27 V), where its drop follows a gate error almost 1:1 and grows without
+    bound. Fix: 1.7 kohm in parallel with each, which carry most of the current at ff (the transistors nearly
+    off): spread 4.0 / 3.2 / 5.0 mV, every seed in reach.
+  - An OTA holding the main rails' midpoint at vdd/2 in place of the complement (n pair 4 slvt fins x 4 in
+    series, rvt loads): spread 9.8 mV at ss, 15 mV at ff. Cause: the OTA's offset (and its 5 mV systematic offset
+    from its finite gain) moves the midpoint, and so the threshold, one for one. Not kept.
+  - Only resistors (ideal, each rail 0.3 to 1 kohm, no loop): the current's spread over the corners went from
+    -24 / +53 % to -17 / +40 % at 1 kohm. Cause: too little degeneration at these overdrives, and res_scale moves
+    the wrong way (1.15 at ss, 0.85 at ff). Not kept alone.
+  - The copy's input device gated by vdd/2 from a divider: the current at the code-6 threshold was 13 % lower at
+    ss than at tt (49.8 against 57.5 uA, 10 n / 14 p). Cause: that threshold sits 10 mV above vdd/2 at ss, and the
+    p half's current there is lower by its transconductance times that. Fix: the copy's gate on a replica inverter's threshold (its corner drift within
+    1.6 mV of the main inverter's).
+  - The copy's current from a plain mirror: 3.30 / 3.03 / 3.55 uA for 3.33. Cause: the mirror's drain is the
+    header's gate, 0.14 to 0.39 V over the corners. Fix: both mirror devices cascoded by the replica's output.
+  - The main inverter split into a fixed part and a part behind analog switches (the switches' gates from the
+    loop, the legs on the rails): steps up to 10.3 mV at ss. Cause: with the switched part nearly off the legs
+    are strong beside what is left. Not kept.
+  - At 10 n / 14 p with the header and footer the current at ss saturated at 40 uA in the p half (45.6 uA for the
+    earlier self-biased inverter). Fix: 12 n / 17 p, the legs scaled with it.
+- rx_amp's bias under uic (scratch transient of rx_amp at its threshold, ss): (1) the header gate's decoupling to
+  vdd started charged by vdd's step at t = 0 (vgp 815 mV for 153); fix: the capacitor to vss. (2) The operating
+  point that gives the .ic values had no source on chi, the code bits' high level: every code bit floated; fix:
+  vchi in lane.receive_states. (3) Without the .ic lines the current and the footer's gate were still settling
+  6 ns in. With them the current is within 1 % of its operating point from 0.5 ns on; the header's gate starts 20
+  mV off (the devices' internal nodes, which take no .ic, start at 0 V) and comes back with a time constant of
+  about 10 ns, moving the amplifier's threshold by under 0.3 mV.
+- rx_amp's local rails at 200 fF each: the restore output's eye at ss was 0.682 UI (0.700 for the earlier
+  self-biased inverter; block_rx_frontend at ss), at 1 pF 0.694 UI (a scratch run of the same deck). Cause: the
+  rails follow the data's current through the header and footer. Fix: 1 pF each.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
@@ -840,6 +862,13 @@ transistors); runs in build/, their folders named in the flow's notes.
   longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy),
   inside +-15 mV, since the stronger main inverter makes the 1-fin leg's step smaller. Fix: the planted slip is on
   n leg 4 (2 fins, the same slip one leg over): -17.2 / -17.8 mV at tt / ss (6 and 8 seeds outside), -3.0 at ff.
+- With rx_amp's bias generator (main inverter 12 n / 17 p, legs scaled with it) the same fault is caught at tt and
+  ff only, narrowly: worst trimmed seeds -16.7 / -13.8 / -16.4 mV at tt / ss / ff (3, 0 and 2 seeds outside +-15 mV;
+  rx_trim on a patched copy of the cells of ae643b9, scratch runs). Cause: a seed ends outside only where its code-5
+  threshold lies just above vmid (+0.1 to +4.2 mV for the five caught) and its step into code 4 is large (15.0 to
+  19.3 mV at tt, 16.1 to 17.5 at ff); at ss all 30 seeds stop at code 4, but their code-5 thresholds lie +2.4 mV or
+  more above vmid and their steps are 14.9 to 16.4 mV, which leaves the lowest at -13.8 mV. Not changed: the slip is still caught, and the design is not weakened
+  for it.
 - The model fault (rx_clkbuf's ck pull-up at 4 fins for 64) was not counted in CI's run of ad21a51: at ss the
   flop's pre-run found ck never rising and bench model stopped, so stat_eye_width had no figure at ss and the
   sign-off took the row as broken, not as failing (at tt it read 0 UI). Cause: the vernier took a flop without a

@@ -11,29 +11,37 @@ rx_trim, and names its bench and corner. Figures of earlier cuts that no bench r
 
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss | 27 transistors, 27 caps of 0.15 fF |
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss | 44 transistors, 3 resistors, 41 capacitors (0.15 fF a net; 1 pF on each local rail, 50 fF on each bias gate) |
 | rx_restore | in out vdd vss | 2 transistors, 2 caps of 0.15 fF |
 
-rx_amp is a self-biased inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing
-CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7.
-- Main inverter: pmos_lvt 10 fins and nmos_lvt 7 fins. This puts the code-6 threshold at vdd/2 at tt.
-- n leg i (gate c_i, 1 = on): an input nmos (gate in) from out to xn_i, then a switch nmos from xn_i to vss.
-  Input/switch fins: c0 4/2, c1 3/2, c2 3/2, c3 2/1, c4 2/1, c5 1/1.
-- p leg j (gate c(6+j), 0 = on): an input pmos (gate in) from out to xp_j, then a switch pmos from xp_j to vdd.
-  Input/switch fins: c6 1/1, c7 2/1, c8 2/1, c9 3/2, c10 3/2, c11 4/2.
+rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
+Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
+footer its bias generator sets from iref (see "Bias through ib" below).
+- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa. The ratio puts the code-6 threshold at
+  vdd/2 at tt; the size keeps the current at ss above the earlier self-biased cut's (10 n / 14 p).
+- n leg i (gate c_i, 1 = on): an input nmos (gate in) from out to its node, then a switch nmos from there to vssa.
+  Input/switch fins: c0 5/2, c1 4/2, c2 4/2, c3 2/1, c4 2/1, c5 1/1.
+- p leg j (gate c(6+j), 0 = on): an input pmos (gate in) from out to its node, then a switch pmos from there to
+  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 2/1, c9 4/2, c10 5/2, c11 6/3.
 - The legs switched at the two ends of the code range are the largest. This evens the steps and widens the range.
-- ib: one diode-connected nmos_lvt (1 fin). It only draws iref (see "Bias through ib" below).
+- Header: pmos_lvt 51 fins in parallel with 1.7 kohm, vdd to vdda; footer: nmos_lvt 36 fins in parallel with 1.7
+  kohm, vssa to vss; 1 pF on each rail.
+- Bias generator: the ib diode (4 fins, cascoded); a cascoded mirror of 3/4 of its current into vgp, the header's
+  gate; a copy of the p half at 1/17 (pmos 3 fins in parallel with 28.9 kohm, a 1-fin input device) whose input is
+  a replica inverter's threshold vr (1-fin devices, three in series a side); a complement pair (two 1-fin pmos in
+  series, gate vgp, into two 1-fin nmos in series as a diode) giving vgn, the footer's gate.
 - iref: 10 uA into the iref net shared by the two rx_amp (data and clock replica), about 5 uA each.
 
 rx_restore is one inverter: pmos_lvt 6 fins, nmos_lvt 4 fins.
 
-Both are drawn by hand with wires (tests/test_schematics.py holds each to its netlist before the redraw). rx_amp:
-the main inverter at the left, its pull-up above its pull-down; beside the pull-up the six p legs side by side (each
-a column: the code switch at vdd, its input device below it towards out), beside the pull-down the six n legs (input
-device at out, the code switch at vss below it); in enters at the left and runs to every input gate, out is one
-wire through all the drains to the right edge; the vdd and vss rails are drawn wires across the top and bottom; each
-code bit's label sits at its switch's gate, its port at the top (c6..c11) or bottom (c0..c5) edge with its 0.15 fF;
-the ib diode at the left. rx_restore: one inverter, pull-up above pull-down, in at the left, out at the right.
+Both are drawn in xschem with wires (tests/test_schematics.py holds each to its netlist: rx_amp's reference is
+its netlist as drawn with the bias generator). rx_amp: top to bottom vdd, the header with its resistor, the vdda
+rail, the p devices (main at the left, the six p legs side by side, each a column: the code switch at vdda, its input
+device below it towards out), out, the n devices (input device at out, the code switch at vssa below it), the vssa
+rail, the footer with its resistor, vss; in enters at the left and runs to every input gate, out is one wire through
+all the drains to the right edge; each code bit's label sits at its switch's gate, its port at the top (c6..c11) or
+bottom (c0..c5) edge with its 0.15 fF; the bias generator below, left to right (replica, ib diode with the ib port
+at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up the left side to the header. rx_restore: one inverter, pull-up above pull-down, in at the left, out at the right.
 
 ## Benches
 
@@ -52,10 +60,15 @@ own netlists of the inverters; no deck keeps a copy per corner, and none uses .m
     nothing, and with it the operating point at the threshold (amplifier, restore and the buffer's inverters all near
     their switching points) failed to converge at some codes.
   - Prints: vmid_mv, vth_code0_mv .. vth_code12_mv (minus vdd/2), range_lo_mv, range_hi_mv, lsb_min_mv, lsb_max_mv,
-    lsb_mid_mv, code_at_mid, vth_mid_err_mv, idd_ua, idd_max_ua, gain_vv, gain_min_vv.
-  - Alternatives, clearly marked in the deck, each on its own nets: rx_amp's devices with a mirrored nmos footer of
-    4 or 12 fins under all n devices (two instances sharing 10 uA, then 20 uA): alt_f4_*, alt_f12_*; 2+2-fin
-    inverters of each flavour at their own threshold: alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*.
+    lsb_mid_mv, code_at_mid, vth_mid_err_mv, idd_ua, idd_max_ua, idd_code0_ua .. idd_code12_ua (the cell's whole
+    supply current at each code's threshold; iref comes from the bench's vdd), idd_iref_half_ua,
+    idd_iref_double_ua, vth6_iref_half_mv, vth6_iref_double_mv (code 6 with the bench's iref at 5 and 20 uA for
+    10), gain_vv, gain_min_vv.
+  - Alternatives, clearly marked in the deck, each on its own nets: the earlier self-biased inverter (main 10 n /
+    14 p, its legs, no bias generator): alt_self_idd_code{0,6,12}_ua, alt_self_vth_code{0,6,12}_mv; the same
+    devices with a mirrored nmos footer of 4 or 12 fins under all n devices (two instances sharing 10 uA, then 20
+    uA): alt_f4_*, alt_f12_*; 2+2-fin inverters of each flavour at their own threshold: alt_inv_lvt_*,
+    alt_inv_rvt_*, alt_inv_slvt_*.
 - block_rx_frontend, `benches/blocks/rx_frontend.sp` (transient, 200 bits of PRBS7 at 8 Gb/s, 1 ps steps)
   - The line as the lane has it: the generated channel (three lines, `make channel`), a 150 fF bump at each end of
     each line. Each line is driven through a real source impedance with real edges: a PWL of its bits (15 ps edges)
@@ -89,45 +102,48 @@ own netlists of the inverters; no deck keeps a copy per corner, and none uses .m
 
 ## Measured figures (transistors: schematic netlists, 0.15 fF per net, estimated wire loads)
 
-block_rx_amp (benches/blocks/rx_amp_dc.sp):
+block_rx_amp (benches/blocks/rx_amp_dc.sp; `signoff sim` at the commit that gives rx_amp its bias generator, the
+same cells at DC as the commit after it; the earlier self-biased cut is the deck's alternative alt_self):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | vdd/2 (mV) | 350.0 | 332.5 | 367.5 |
-| threshold - vdd/2, codes 0 .. 12 (mV) | -32.0 -25.8 -19.9 -13.0 -8.2 -2.9 +0.9 +3.6 +7.6 +11.4 +17.0 +22.0 +27.4 | -29.0 -22.0 -15.3 -7.4 -1.9 +4.3 +8.6 +11.7 +16.3 +20.6 +27.0 +32.7 +38.9 | -35.4 -29.1 -23.1 -16.1 -11.3 -5.9 -2.1 +0.6 +4.7 +8.4 +14.1 +19.2 +24.7 |
-| smallest / largest step (mV), monotonic | 2.7 / 6.9 | 3.1 / 7.9 | 2.7 / 7.0 |
-| step about code 6, mean of 5-6 and 6-7 (mV) | 3.2 | 3.7 | 3.3 |
-| code nearest vdd/2, its error (mV) | 6, +0.9 | 4, -1.9 | 7, +0.6 |
-| amplifier current at threshold, code 6 / largest over codes (uA) | 42.3 / 62.8 | 32.2 / 47.4 | 64.8 / 96.1 |
-| gain at threshold, code 6 (V/V; the lowest of all codes) | 26.9 | 22.9 | 25.0 |
-| alternative 2+2-fin inverters at their threshold, gain (V/V) at current (uA): lvt / rvt / slvt | 27.1 at 10.0 / 38.6 at 3.5 / 17.0 at 19.5 | 23.1 at 7.6 / 34.8 at 3.1 / 14.2 at 13.9 | 25.3 at 15.5 / 35.6 at 5.6 / 16.2 at 28.9 |
+| threshold - vdd/2, codes 0 .. 12 (mV) | -19.3 -15.1 -10.9 -6.0 -3.3 -0.4 +1.6 +3.0 +5.3 +7.5 +11.5 +15.7 +20.5 | -16.3 -11.0 -5.8 +0.2 +3.5 +7.0 +9.4 +11.2 +13.9 +16.5 +21.3 +26.3 +32.2 | -18.5 -15.0 -11.4 -7.3 -5.0 -2.4 -0.7 +0.6 +2.7 +4.6 +8.2 +11.9 +16.0 |
+| smallest / largest step (mV), monotonic | 1.5 / 4.8 | 1.8 / 5.9 | 1.3 / 4.1 |
+| step about code 6, mean of 5-6 and 6-7 (mV) | 1.7 | 2.1 | 1.5 |
+| code nearest vdd/2, its error (mV) | 5, -0.4 | 3, +0.2 | 7, +0.6 |
+| current at threshold, code 6 (uA; against tt) | 61.5 | 57.5 (-6.5 %) | 64.4 (+4.7 %) |
+| current at codes 0, 5, 7, 8, 12 (uA) | 75.0, 62.7, 62.4, 63.8, 73.4 | 71.0, 58.7, 58.4, 59.9, 70.0 | 73.5, 65.3, 65.0, 66.0, 72.4 |
+| code 6 with iref at 5 / 20 uA for 10: current (uA); threshold - vdd/2 (mV) | 35.2 / 80.2; +1.6 / +1.7 | 34.2 / 60.1; +11.8 / +9.8 | 46.5 / 115.4; -3.0 / -1.8 |
+| gain at threshold, code 6 (V/V; the lowest of all codes) | 29.1 | 23.9 | 29.5 |
+| earlier self-biased cut (10 n / 14 p), code 6: current (uA), threshold - vdd/2 (mV) | 59.8, +0.1 | 45.6, +7.7 | 91.7, -2.9 |
+| alternative 2+2-fin inverters at their threshold, gain (V/V) at current (uA): lvt / rvt / slvt | 27.1 at 10.0 / 38.6 at 3.5 / 17.0 at 19.5 | 23.1 at 7.6 / 34.7 at 3.1 / 14.2 at 13.9 | 25.3 at 15.5 / 35.6 at 5.6 / 16.2 at 28.9 |
 
-block_rx_frontend (benches/blocks/rx_frontend.sp; 200 bits simulated, 91 edges compared, none missing at the
-restore output, d or rxpad, eyecheck_fail = 0 at each corner):
+The current is the cell's whole supply current (inverter, legs and bias generator; iref comes from the bench's own
+vdd). At iref 5 uA the loop at ff runs out of range the other way: R1 and R2 alone then carry more than asked. At
+20 uA the loop at ss is out of headroom. The threshold does not follow iref by more than 2.4 mV.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| code used (nearest vdd/2), its threshold - vdd/2 (mV) | 6, +0.9 | 4, -1.9 | 7, +0.6 |
-| swing at rxpad, max - min (mV); its mean - vdd/2 (mV) | 123.8; -3.4 | 109.8; -2.5 | 137.1; -3.5 |
-| eye width / jitter p-p at rxpad (UI / ps) | 0.894 / 13.2 | 0.739 / 32.7 | 0.949 / 6.3 |
-| delay rxpad to restore output (ps), rise / fall | 36.7 (37.8 / 35.5) | 51.8 (47.9 / 55.6) | 22.4 (22.6 / 22.1) |
-| duty-cycle distortion, rise - fall delay (ps) | +2.3 | -7.7 | +0.5 |
-| eye width / jitter p-p at the restore output (UI / ps) | 0.883 / 14.6 | 0.606 / 49.3 | 0.947 / 6.6 |
-| through rx_clkbuf to d (the flop input): delay (ps), dcd (ps), eye (UI) | 65.0, +0.3, 0.865 | 91.5, -10.6, 0.583 | 44.1, -1.0, 0.934 |
-| flops' clock edges in the fold at d (0.5 = middle of the eye) | 0.52 | 0.16 | 0.80 |
-| mean rx_amp current under PRBS (uA) | 27.1 | 27.5 | 38.5 |
+block_rx_frontend (benches/blocks/rx_frontend.sp; `signoff sim` at the commit of rx_amp's 1 pF rails for the design,
+at the commit before the bias generator for the earlier cut; 200 bits simulated, 91 edges compared, none missing at
+the restore output, d or rxpad, eyecheck_fail = 0 in every run):
 
-The line's own jitter at rxpad dominates: the front end adds 1.4 / 16.6 / 0.3 ps p-p, most at ss, where the line's
-edges are slowest (the ss source inverters, res_scale and cap_scale 1.15) and the amplifier's gain lowest. The
-lane's receiver bump eye at ss is of the same size (0.729 UI, bench lane at ss, the CI run that signoff/pending
-names). The flops' clock phase is fixed in the deck at the middle of tt's eye at d; at ss it falls 0.16 UI after
-d's crossings (d is 26 ps later than at tt), at ff 0.80 UI (21 ps earlier).
+| figure | design tt | design ss | design ss, wires x2 | earlier cut ss | earlier cut ss, wires x2 |
+|---|---|---|---|---|---|
+| code used (nearest vdd/2), its threshold - vdd/2 (mV) | 5, -0.4 | 3, +0.2 | 3, +0.2 | 4, +0.2 | 4, +0.2 |
+| eye width / jitter p-p at rxpad (UI / ps) | 0.894 / 13.2 | 0.738 / 32.7 | 0.737 / 32.8 | 0.739 / 32.7 | 0.737 / 32.8 |
+| delay rxpad to restore output (ps); duty-cycle distortion (ps) | 30.1; -1.4 | 43.6; -1.0 | 58.5; -1.7 | 45.3; -0.0 | 61.1; -1.0 |
+| eye width / jitter p-p at the restore output (UI / ps) | 0.866 / 16.8 | 0.694 / 38.3 | 0.649 / 43.9 | 0.700 / 37.5 | 0.650 / 43.8 |
+| through rx_clkbuf to d (the flop input): delay (ps), dcd (ps), eye (UI) | 58.2, -3.5, 0.848 | 83.0, -3.9, 0.670 | 111.1, -5.1, 0.618 | 84.7, -2.8, 0.677 | 113.7, -4.3, 0.619 |
+| mean rx_amp current under PRBS (uA) | 44.2 | 49.9 | 50.6 | 37.0 | 37.8 |
 
+At ss the design's front end is 1.7 / 2.6 ps faster than the earlier cut's (wires as estimated / doubled) and its
+eye at the restore output and at d within 0.007 UI of it: the larger inverter's speed is spent on the jitter that
+the local rails' ripple adds (with 200 fF on each rail in place of 1 pF the restore output's eye at ss was 0.682 UI,
+block_rx_frontend at the commit before). block_rx_frontend was not run at ff.
 
-(The runs of block_rx_frontend and block_rx_sizes in this section were made while rx_amp's main inverter was
-7 n / 10 p. It is 10 n / 14 p since, for the margin at ss with doubled wires that the table below shows; rx_amp's
-text has the present sizes' figures from block_rx_amp, and block_rx_sizes now holds 7 n / 10 p as the alternative
-a710.)
+(The runs of block_rx_sizes below were made while rx_amp's main inverter was 7 n / 10 p, before its bias
+generator; block_rx_sizes was not rerun since. They are the reason for the 10 n / 14 p size that the present 12 n /
+17 p scales; its copies a57 and a710 are self-biased inverters of those sizes beside the design.)
 
 block_rx_sizes (benches/blocks/rx_sizes.sp): the design and the alternatives side by side on one line at ss (the
 corner where the eye is narrowest), each at its own code nearest vdd/2; 200 bits, none missing, eyecheck_fail = 0.
@@ -162,35 +178,61 @@ flop input is 0.320 UI; of these sizes only the 10 n / 14 p amplifier keeps it a
 times the design's current; 7 / 10 is well ahead of 5 / 7 there, and the larger restore helps. The leaves' sizes
 are not changed here (see Open).
 
-Mismatch (bench rx_trim, 30 fixed seeds a corner, delvtrand = agauss(0, 15 mV/sqrt(nfin), 1) on all 29 transistors
-of rx_amp and rx_restore, the threshold trimmed against tx_rstring's vmid as the sequencer trims):
+Mismatch (bench rx_trim, 30 fixed seeds a corner, delvtrand = agauss(0, 15 mV/sqrt(nfin), 1) on all 46 transistors
+of rx_amp and rx_restore, the threshold trimmed against tx_rstring's vmid as the sequencer trims; `signoff sim` at
+the commit of rx_amp's 1 pF rails, tt, ss and ff; at ff the commit before, on the same cells at DC, read the same):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| code-6 threshold - vmid: mean, sigma (mV) | +0.72, 3.28 | +8.48, 3.30 | -2.30, 3.25 |
-| smallest / largest step over all seeds (mV); seeds not monotonic | 2.14 / 8.47; 0 | 2.53 / 9.51; 0 | 2.18 / 8.48; 0 |
-| narrowest range of a seed, code 0 / code 12 - vmid (mV, from its per-seed lines) | -28.7 / +22.3 | -25.7 / +33.8 | -32.1 / +19.5 |
-| threshold after the trim - vmid, over the seeds (mV) | -5.0 to +0.2 | -6.2 to +0.2 | -3.7 to -0.3 |
-| kept codes | 4 to 7 | 3 to 5 | 5 to 8 |
+| code-6 threshold - vmid: mean, sigma (mV) | +1.83, 3.69 | +9.48, 2.65 | -2.86, 4.48 |
+| smallest / largest step over all seeds (mV); seeds not monotonic | 1.06 / 5.97; 0 | 1.43 / 6.92; 0 | 0.89 / 5.60; 0 |
+| narrowest range of a seed, code 0 / code 12 - vmid (mV, from its per-seed lines) | -9.6 / +11.7 | -10.9 / +27.5 | -10.5 / -0.1 |
+| threshold after the trim - vmid, over the seeds (mV) | -4.3 to -0.0 | -6.2 to +0.4 | -3.9 to +0.2 |
+| kept codes | 2 to 8 | 2 to 4 | 2 to 11 |
+
+The bias generator widens the spread of the code-6 threshold a little: before it, the seeds' code-6 thresholds lay
+-4.9 to +4.9 / +2.7 to +12.7 / -7.9 to +1.8 mV from vmid (row rx_pretrim_offset, the CI form of .ci/run on 72895b0
+that the README's table holds), here -5.4 to +8.4 / +5.1 to +13.6 / -14.3 to +6.4 mV. Mismatch in its copy, mirror
+and replica moves the current (the cell's current at code 6 spreads by about 20 % over the seeds: scratch operating
+points of 30 copies), and the current's change moves the rails' span and the threshold a little. At ff one seed's code 12 lies 0.1 mV below vmid; its trim keeps
+code 12, 0.1 mV off.
 
 ## Bias through ib
 
-The specification plans to lower the receiver's bias current later, so the amplifier's current was to be a mirror
-of iref. block_rx_amp keeps that alternative in its deck (marked as such): rx_amp's devices as drawn with a mirrored
-nmos footer under all the n devices, a 1-fin diode per instance, and iref of 10 uA (then 20 uA) shared by two
-instances (tt / ss / ff):
-- Footer of 4 fins (1:4):
-  - The amplifier's current falls to 16.6 / 15.5 / 18.0 uA at code 6 (42.3 / 32.2 / 64.8 uA without the footer).
-  - The n-leg steps (codes 0..6) fall to 0.48-0.73 / 1.01-1.46 / 0.22-0.30 mV.
-  - Code 0 stays 56.0 / 57.9 / 72.3 mV above vdd/2, so the trim cannot reach the line level.
-- Footer of 12 fins: code 0 is still 6.7 / 6.8 / 19.2 mV above vdd/2 (n steps 2.2-3.5 / 2.9-4.9 / 1.5-2.1 mV).
-- Doubling iref moves the code-6 threshold by -20.4 / -19.3 / -26.0 mV (1:4) and -7.7 / -7.0 / -12.0 mV (1:12).
-- A footer under the main nmos alone was tried at an earlier sizing; no bench remakes it, and it is not kept here.
+The specification plans to lower the receiver's bias current later, so iref sets the amplifier's current: each
+rx_amp's bias generator takes its share of the bench's iref (about 5 uA of 10) and holds the amplifier's current at
+17 x 3/4 of it at the copy's operating point, whatever the corner (61.5 / 57.5 / 64.4 uA at code 6, block_rx_amp,
+the cell's whole supply current; 59.8 / 45.6 / 91.7 uA for the earlier self-biased cut).
 
-The footer takes over the n side of the trim. A saturated tail sets the n current whatever the n legs are, and the
-threshold becomes the pmos's gate voltage at that current. So rx_amp keeps the ib port with a diode that only draws
-iref, and its current is set by its own devices (42.3 uA at tt, code 6, block_rx_amp; 27.1 uA mean under PRBS7,
-block_rx_frontend at tt). At 0.7 V the latter is about 19 uW, or 2.4 fJ/bit at 8 Gb/s, for the data amplifier.
+How, and why so:
+- A saturated source in series with one side fixes that side's current: the other side's legs then set the
+  threshold alone and that side's legs do nothing (block_rx_amp's alternative alt_f4 / alt_f12, a mirrored footer
+  under the earlier cut's n devices: n steps 0.21 to 0.33 mV at 1:4, code 0 72 / 77 / 87 mV above vdd/2). So the
+  inverter and its legs sit on local rails through a header and a footer that are not current sources: each a
+  transistor whose gate the loop sets, in parallel with 1.7 kohm.
+- The header's gate vgp comes from a copy of the p half at 1/17 (its header 3 fins in parallel with 28.9 kohm, its
+  input device 1 fin): a cascoded mirror of ib pulls 3.75 uA out of vgp, and vgp settles where the copy carries
+  that. The copy's input is vr, the threshold of a small replica inverter (1-fin devices, three in series a side),
+  whose drift over the corners follows the main inverter's (scratch ops: +6.5 / -4.5 mV from tt to ss / ff for the
+  replica, +7.6 / -3.0 mV for a 10 n / 14 p inverter), so the copy holds the p half at the same point of its curve at
+  every corner. vdd/2 from a divider in place of vr left the current at the code-6 threshold 13 % lower at ss.
+- The footer's gate vgn is the header's complement (two 1-fin pmos in series, gate vgp, into two 1-fin nmos in
+  series as a diode): as the loop weakens the header, it weakens the footer too, so that the threshold at code 6
+  stays near vdd/2 (+1.6 / +9.4 / -0.7 mV) and both trims keep working (ranges -19 / +21, -16 / +32, -19 / +16 mV).
+- The resistors carry about half of the current at ff (R1 29 of 58 uA), where the loop nearly turns the
+  transistors off (vgp 0.47 V, vgn 0.25 V): there a transistor alone is near its threshold and its drop follows
+  a gate error one for one, which made the code-6 threshold's spread over 30 mismatch seeds 29 mV at ff (scratch
+  op copies; 5.0 mV with the resistors). At ss the loop turns the transistors on (vgp 0.15 V); the header and the
+  footer then drop 12 and 13 mV.
+- The mirror is cascoded (by vr) because its drain is vgp, which moves from 0.15 to 0.47 V over the corners: a plain
+  mirror's current moved by -9 / +7 % at ss / ff (scratch ops, at 10 n / 14 p).
+- Under the uic starts of the lane, the level copies and the edge run the bias generator's nodes take their
+  operating point from halswing/lane.py's receive_states; without it the footer's gate was still settling 6 ns into
+  a scratch transient at ss, with it the current is within 1 % of its operating point from 0.5 ns on.
+
+Its cost: the bias generator draws 1.5 (replica) + 3.75 (copy) + 1.0 (complement) uA at tt besides the inverter,
+and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA (block_rx_frontend), 3.9 fJ a
+bit at 8 Gb/s and 0.7 V.
 
 A bias generator that sets the current from iref (header and footer on local rails, their gates set by a copy of
 the p half carrying a mirror of the ib diode's current) held the current within -6.5 / +4.7 % of tt at ss / ff
