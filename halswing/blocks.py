@@ -127,6 +127,32 @@ def printed(text, name):
 # Receiver thresholds
 
 
+def bias_fed(lines, current):
+    """Checks a deck's rx_amp instances (lines "x... rx_amp", ib the fourth node from the end): each one's ib net must
+    be fed from vdd by exactly one current source (an element whose name starts with i) of `current` amperes, and
+    by no other element. An element's kind is its name's first letter, so a source named c... is a capacitor: at DC
+    its ib is left open, the bias generator has no current and the copy settles on its resistors alone, with a node
+    that only gmin holds. Raises RuntimeError naming the instance; returns the number of instances checked."""
+    elements = [line.split() for line in lines if line.strip() and line.strip()[0] not in "*.+"]
+    amps = [tokens for tokens in elements if tokens[0][0].lower() == "x" and tokens[-1] == "rx_amp"]
+    if not amps:
+        raise RuntimeError("bias_fed: the deck has no rx_amp instance")
+    for tokens in amps:
+        ib = tokens[-4]
+        on_ib = [t for t in elements if t is not tokens and ib in t[1:3 if t[0][0].lower() in "ircvl" else -1]]
+        sources = [t for t in on_ib if t[0][0].lower() == "i" and t[1:3] == ["vdd", ib]]
+        if len(sources) != 1 or len(on_ib) != 1:
+            raise RuntimeError(f"bias_fed: {tokens[0]}'s ib net {ib} is fed by {[t[0] for t in on_ib]}, "
+                               f"not by one current source from vdd")
+        try:
+            value = float(sources[0][3])
+        except (IndexError, ValueError):
+            raise RuntimeError(f"bias_fed: {sources[0][0]} has no value") from None
+        if not math.isclose(value, current, rel_tol=1e-3):
+            raise RuntimeError(f"bias_fed: {sources[0][0]} gives {value:g} A, not {current:g}")
+    return len(amps)
+
+
 def thresholds(runner):
     """Thresholds of the data rx_amp and of the clock replica, each with its rx_restore load, at codes
     0..12, each the operating point of a copy with its input tied to its output; the string's vmid.
@@ -137,8 +163,9 @@ def thresholds(runner):
     for k in range(13):
         lines += [f"xamp{k} d{k} d{k} {lane.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
                   f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
-                  f"xcamp{k} c{k} c{k} {lane.code_nets(k)} cib{k} vdd 0 rx_amp", f"ciref{k} vdd cib{k} {IREF_HALF:.4g}",
+                  f"xcamp{k} c{k} c{k} {lane.code_nets(k)} cib{k} vdd 0 rx_amp", f"icref{k} vdd cib{k} {IREF_HALF:.4g}",
                   f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}"]
+    bias_fed(lines, IREF_HALF)
     names = ["v(vmid)"] + [f"v(d{k})" for k in range(13)] + [f"v(c{k})" for k in range(13)]
     lines += [".control", "op"] + [f"print {n}" for n in names] + [".endc", ".end"]
     text = runner.run("thresholds", lines, minutes=5).log

@@ -593,3 +593,45 @@ def test_copy_amps_names_the_victims_receivers():
         for path, (code, ib) in blocks.copy_amps(c).items():
             top = path.split(".")[0]
             assert any(l.split()[0] == top for l in text.splitlines()) and f" {ib} " in text
+
+
+def _amp_deck(source_line):
+    return ["* deck", ".include x", "vvdd vdd 0 {vdd}", "xa d d 0 0 0 0 0 0 chi chi chi chi chi chi ib vdd 0 rx_amp",
+            source_line, "cw d 0 1f"]
+
+
+def test_bias_fed_takes_one_current_source_and_refuses_a_capacitor():
+    assert blocks.bias_fed(_amp_deck("iref vdd ib 5e-06"), 5e-6) == 1
+    for bad in ("ciref vdd ib 5e-06",      # a name starting with c: a 5 uF capacitor, ib open at DC
+                "rref vdd ib 5e-06",       # a resistor
+                "iref ib vdd 5e-06",       # the current drawn out of ib
+                "iref vdd ib 1e-05",       # twice the current
+                "iref vdd ib",             # no value
+                "* iref vdd ib 5e-06"):    # no source at all
+        with pytest.raises(RuntimeError):
+            blocks.bias_fed(_amp_deck(bad), 5e-6)
+    with pytest.raises(RuntimeError):      # a second element on ib
+        blocks.bias_fed(_amp_deck("iref vdd ib 5e-06") + ["cx ib 0 1f"], 5e-6)
+    with pytest.raises(RuntimeError):      # no rx_amp to check
+        blocks.bias_fed(["* deck", "iref vdd ib 5e-06"], 5e-6)
+
+
+def test_thresholds_deck_feeds_every_copy_and_keeps_data_and_clock_apart(monkeypatch):
+    # The deck is captured by a stand-in runner, which prints data thresholds 300 + k mV and clock ones 320 + 2k mV:
+    # thresholds must return them in that order, and every one of its 26 rx_amp copies must have its own 5 uA source.
+    monkeypatch.setattr(blocks.lane, "includes", lambda setup, with_levels=True, metered=False: '.include "x"')
+    decks = []
+
+    class FakeRunner:
+        setup = None
+
+        def run(self, name, lines, minutes=10):
+            decks.append(lines)
+            log = ["v(vmid) = 3.5e-01"] + [f"v(d{k}) = {0.300 + 0.001 * k:.6e}" for k in range(13)]
+            log += [f"v(c{k}) = {0.320 + 0.002 * k:.6e}" for k in range(13)]
+            return blocks.Run(name, 0.0, "\n".join(log))
+
+    data, clock, vmid = blocks.thresholds(FakeRunner())
+    assert blocks.bias_fed(decks[0], blocks.IREF_HALF) == 26
+    assert vmid == pytest.approx(0.35)
+    assert np.allclose(data, 0.300 + 0.001 * np.arange(13)) and np.allclose(clock, 0.320 + 0.002 * np.arange(13))

@@ -264,6 +264,26 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
   redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
   in rx_clkbuf's ck pull-up, which the block simulations read.
+- With rx_amp's bias generator the thresholds deck (blocks.thresholds: 13 data and 13 clock copies, input tied to
+  output, each with its rx_restore) found no operating point at tt and ff (gmin and source stepping failed, singular
+  matrix at nodes of the clock copies' ib cascode; the transient op ran past 5 minutes), and where it converged (the
+  same deck without the restores) the clock copy gave 333.9 mV at code 0 against the data copy's 330.7 mV at tt, and
+  322.1 against 316.2 mV at ss with doubled wires. A copy of the deck stops the same way at tt (the same singular
+  nodes, past 120 s; scratch run). Cause: the deck named the clock copies' iref sources ciref<k>, and a name that
+  starts with c is a capacitor, of 5 uF: at DC each clock copy's ib was open, so its bias generator had no current
+  (ib at 20 uV, held by gmin alone; vgp at 0.700 V and vgn at 24 mV, header and footer off) and the copy ran on R1
+  and R2 alone. One copy at code 0 at tt with ib fed by 5 uA: 330.71 mV, vgp 353.5 mV, vgn 321.9 mV; the same copy
+  with the 5 uA source written as a capacitor: 333.86 mV, the clock copies' figure (transistors, scratch operating
+  points on the cells of cef9d93). It is not the cell: with reltol 1e-4 a data and a clock copy at code 0 agree to 1
+  uV when both are fed and differ by 3.1 mV when the clock copy's source is a capacitor, and a fed copy at code 0
+  started under uic from vgp, vgn, the rails, the output and ib at opposite extremes settles at the operating point's
+  values at tt (330.71 mV) and ss (316.23 mV), three starts each, and ff (348.98 mV), two starts (scratch runs). Fix:
+  the sources are icref<k>, and blocks.bias_fed refuses a deck in which an rx_amp's ib is not fed by one current
+  source of 5 uA from vdd (thresholds calls it before running; tests fail on the old naming, on a reversed or doubled
+  source and on a missing one). With the fix the whole deck converges by gmin stepping in 5 to 9 s at tt, ss, ff and
+  ss with doubled wires, and every clock copy equals the data copy at the same code to 0.001 mV (code 0: 330.708 /
+  316.234 / 348.984 mV at tt / ss / ff; blocks.thresholds of this tree on the cells of cef9d93, scratch runs,
+  transistors).
 
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
