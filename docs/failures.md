@@ -564,8 +564,9 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   clock stays balanced where the transistors' is not (at the 7 / 10 size it put the balanced receiver code about
   1.5 codes above the transistors'); the next step is a centring step for the clocks' receivers on a model whose
   clock duty follows the level and the code.
-- Met on a tree not kept (a scratch run of bench lane at ss, `signoff sim --at wire_scale=2`, on a tree with rx_amp
-  biased from iref (the receiver front end's notes: not kept), the model's fits checked, the receiver centring's edge checks and the clock centring's second sweep, and
+- Met on a tree whose thresholds deck left the clock copies' ib open (section "Block simulations and the model"
+  above: the clock thresholds and the codes trained on them are not this tree's; a scratch run of bench lane at ss,
+  `signoff sim --at wire_scale=2`, on a tree with rx_amp biased from iref, the model's fits checked, the receiver centring's edge checks and the clock centring's second sweep, and
   the fits' runt rule; transistors): the logic trained on the model data tx 7 / rx 2 and clock 8 / 6 (was tx 8 / rx 5,
   clock 7 / 2), 0 of 383 bits wrong, the flop-input eye 0.706 UI (was 0.450; bump 0.804, amplifier output 0.766,
   restore output 0.733), ck high 120.9 ps mean (104.2 to 138.5), the ck flop 49.9 / 36.9 ps and the ckb flop 41.4 /

@@ -234,14 +234,6 @@ Its cost: the bias generator draws 1.5 (replica) + 3.75 (copy) + 1.0 (complement
 and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA (block_rx_frontend), 3.9 fJ a
 bit at 8 Gb/s and 0.7 V.
 
-A bias generator that sets the current from iref (header and footer on local rails, their gates set by a copy of
-the p half carrying a mirror of the ib diode's current) held the current within -6.5 / +4.7 % of tt at ss / ff
-with the trim's range and steps, but was not kept: the sign-off's thresholds deck (26 copies with their restores,
-one operating point) found no operating point at tt and ff, and where it did, two copies of the same cell at the
-same code differed by up to 5.9 mV (design failures, "Receiver front end"). The amplifier's current is therefore
-still its own devices' (59.8 / 45.6 / 91.7 uA at code 6 at tt / ss / ff, block_rx_amp at 10 n / 14 p), -24 / +53 %
-about tt.
-
 ## Design failures met (for docs/failures.md)
 
 - Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
