@@ -896,6 +896,19 @@ transistors); runs in build/, their folders named in the flow's notes.
   clock for a failed measurement. Fix: a flop whose clock never rises has no window to capture in: its aperture is
   the whole UI (blocks.stuck_flop), the bench goes on and the statistical eye is 0.
 
+## The release check (`signoff run --release`)
+- First start, on 5568317 (rx_amp biased from iref, its thresholds deck with the clock copies' ib open: section
+  "Block simulations and the model"), a clean clone in CI's environment, 15:38 UTC: bench lane at tt, ff and both
+  with doubled wires and bench model at tt and ff stopped on the thresholds deck ("ngspice ran over its 5 minutes on
+  thresholds.sp"), so the run could give no verdict worth its length; stopped at about 16:00, before
+  its faults.
+- Second start, on 217ceee (the self-biased rx_amp, while the cause above was not yet found), 16:05 UTC: every bench
+  of the rows ran (ss: eye 0.699 UI, model_width_agree 22.9 %; ss with doubled wires: eye 0.450 UI); stopped at
+  17:14, with bench flow in detailed routing and no fault run, once the cause was found and the
+  biased rx_amp came back: that tree is not the design. No verdict.
+- Not run on the final tree: the release check's run (about 2 hours with the layout fault flow_hold_margin_sign,
+  which only --release runs) did not fit after the final tree's CI run. Open.
+
 ## Datasheet (scripts/datasheet.py)
 - A folder of `signoff sim` (bench model at tt) holds spec/values.csv and spec/table.md but no report.json, so the
   datasheet's script refused it. Cause: only `signoff run` writes the verdict. Fix: --no-report reads such a folder

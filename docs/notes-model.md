@@ -232,6 +232,11 @@ What the checks found (the design failures' notes, "Block simulations and the mo
   an unfinished swing. Open: the place fails `make fits` (the design failures' notes).
 
 ### The last run
+Not on the final tree: the tree with rx_amp biased from iref and the fits' runt rule (clean_pairs' out_back) has
+not been through `make fits`. Two starts (on 5568317, and on 217ceee with the self-biased rx_amp) were stopped before
+their ss and ff places, and no figure of them is taken here. What bench lane printed on the final form of rx_amp
+(scratch runs of 2f3744b at ss, at ss and tt with doubled wires and at ff with doubled wires, transistors): every
+fit held, none stuck. The run below is the last at the 24 places, on the trees it names.
 Bench fits at the 24 places, through `signoff sim signoff/halswing.toml fits --corner C --at ... -j 2 --out DIR` with
 HALSWING_SLOTS=2 (two ngspice runs at once), on 2026-12-21 from 11:03 to 12:50 UTC, in groups as the checks were
 made (run folders in scratch, not committed; block simulations: transistors, schematic netlists). Every place's last
