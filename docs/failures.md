@@ -572,6 +572,9 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   restore output 0.733), ck high 120.9 ps mean (104.2 to 138.5), the ck flop 49.9 / 36.9 ps and the ckb flop 41.4 /
   46.6 ps (after / before). The run does not say which of the changes moved which figure: no run with one of them
   alone was made. The model's flop-input eye there was 0.895 UI, 26.8 % wider than the lane's (bump 11.1 %).
+- Met on the final tree, the same figures (the CI-form run of d24d7dc, bench lane at ss with doubled wires,
+  transistors): 0.706 UI at tx 7 / rx 2, clock 8 / 6, 0 of 383 bits wrong; at ss 0.793 UI, model_width_agree 10.2 %
+  (tt 5.3, ff 3.3). Still short of the aim at ss with doubled wires: the model's eye 26.8 % wider than the lane's.
 
 ## The lane's sampling margins (the clock's centring)
 Scratch lane runs (shortened decks of bench lane's CI-form run of b3858ca, transistors; the tables are in the
@@ -602,23 +605,23 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   failing code below the clock line's mean (a trim range reaching lower, or a centring that does not keep a clipped
   window's middle), not built.
 - With the clock centring's second sweep (CKC: where the first window reaches one end of the receiver's codes, a
-  second sweep with the clock transmitter one code inwards) and the receiver centring's edge checks, in the release
-  run of 217ceee (bench lane at the trained codes, transistors; ck high mean (min to max), then the ck flop's and
-  the ckb flop's margins after / before, ps; clock tx / rx):
-  tt 131.9 (126.1 to 138.9), 48.7 / 58.9, 56.2 / 51.9, 8 / 6; ss 133.0 (119.8 to 146.5), 37.0 / 49.4, 44.7 / 40.5,
-  9 / 7; ff 135.5 (131.3 to 140.6), 49.0 / 64.3, 59.5 / 52.2, 8 / 8; tt with doubled wires 128.0, 51.7 / 59.2,
-  53.8 / 56.2, 7 / 5; ss with doubled wires 127.2, 27.1 / 26.1, 26.5 / 29.3, 8 / 6; ff with doubled wires 128.2,
-  52.3 / 58.7, 54.3 / 54.6, 6 / 6. Against the aim (ck high 125 +- 10 ps, each flop's two margins within 10 ps):
-  ck high met at five places and 0.5 ps over at ff (it was 111.1 at ss before: the first window clipped at code 0);
-  the ckb flop within 10 ps at all six; the ck flop at the three places with doubled wires, not at tt (10.2 ps
-  apart), ss (12.4) and ff (15.4). Analysis: where ck high is long (131.9 to 135.5 ps at wire scale 1) the kept
-  clock threshold sits low on the clock line, so ck rises early and falls late by about half the excess (3.5 to
-  5.3 ps); the ck flop, which decides on ck's rise, then samples 5.1 to 7.7 ps before the data eye's middle, and the
-  ckb flop, on ck's fall, within 2.1 to 3.7 ps of it, late. The sweep keeps the middle of the passing receiver
-  codes at one transmitter code, and of two middle codes the lower one (a lower threshold: a longer ck high). Best
-  figure: the six places above. Open: a clock centring that keeps the code whose ck high
-  is nearest half the period (a duty check on the flops' two margins, or the upper middle where the window's middle
-  is even), not built.
+  second sweep with the clock transmitter one code inwards), the receiver centring's edge checks and rx_amp biased
+  from iref, in the CI-form run of d24d7dc (bench lane at the trained codes, transistors; ck high mean, then the ck
+  flop's and the ckb flop's margins after / before, ps; clock tx / rx): tt 130.4, 48.6 / 58.2, 55.0 / 52.5, 8 / 6;
+  ss 134.4, 41.3 / 51.7, 52.4 / 43.2, 9 / 6; ff 128.2, 52.8 / 60.3, 56.1 / 55.5, 7 / 6; tt with doubled wires 125.3,
+  41.3 / 49.1, 41.2 / 49.5, 7 / 5; ss with doubled wires 120.9, 49.9 / 36.9, 41.4 / 46.6, 8 / 6; ff with doubled
+  wires 127.1, 51.9 / 57.9, 52.7 / 54.8, 6 / 6. Against the aim (ck high 125 +- 10 ps, each flop's two margins
+  within 10 ps): ck high met at all six places (111.1 at ss before, the first window clipped at code 0); the ckb
+  flop within 10 ps at all six; the ck flop at four, not at ss (10.3 ps apart) and ss with doubled wires (13.1).
+  On the self-biased tree (the release check's second start, 217ceee) the ck flop was off at tt, ss and ff (10.2,
+  12.4, 15.4) and ck high 135.5 at ff. Analysis: the ck flop ("after" is the time from the data's last crossing to
+  the sampling edge) samples 5.2 ps early in its eye at ss and 6.5 ps late at ss with doubled wires, while the ckb
+  flop is within 4.6 and 2.6 ps of the middle there: the two ss places want opposite skews of ck's rising edge,
+  which no fixed skew in the clock path gives. What sets it is ck's rise against the data's edges at the trained
+  codes: at ss the clock's receiver at code 6 with ck high 134.4 ps (a low threshold on the clock line: ck rises
+  early), at ss with doubled wires ck high 120.9 ps (ck rises late). Best figure: the six places above. Open: a
+  clock centring that keeps the receiver code whose ck high is nearest half the period, or one that reads both
+  flops' margins (the upper middle code at ss would shorten ck high), not built.
 - The first scratch decks stopped at once ("Unable to find definition of model nmos_rvt"): run outside signoff,
   ngspice had not loaded the kit's BSIM-CMG OSDI model. Fix: a .spiceinit with the osdi line (as scripts/ngspice.sh
   writes it) through SPICE_USERINIT_DIR.
