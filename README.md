@@ -5,7 +5,8 @@ interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its
 pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing here is signed off yet.
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The last CI run (below) ended `SIGNOFF PASS`;
+the release check (`signoff run --release`) has not been run on this tree.
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -18,63 +19,58 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending, so nothing
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8985 | 0.6994 | 0.9216 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159.1 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8928 | 0.7928 | 0.92 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.528 | 0.1842 | 0.17 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.303 | 22.67 | 1.511 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.165 | 0.3754 | 2.017 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.331 | 10.16 | 3.272 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9119 | 0.4497 | 0.8834 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04052 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 103.9 | 97.17 | 159.8 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7484 | 0.7056 | 0.8862 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04104 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002755 (30) | -6.221 to 0.4152 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
-| rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.9 | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.8 | - | - | - | transistors |
 | tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7074 | 0.4459 | 0.8213 | - | - | - | model |
-| training_time | <= 10 | us | 6.581 | 5.846 | 6.55 | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7086 | 0.3378 | 0.7904 | - | - | - | model |
+| training_time | <= 10 | us | 7.46 | 6.654 | 7.186 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 3 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.043 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0301 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1176 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0149 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.032 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0355 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1106 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0139 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 ### The run
-The table above, and every figure in this section, come from one run: `.ci/run` in CI's form on a clean clone of
-commit 72895b0 with shared/ beside it and an empty HOME, on this project's 8-core machine, started on 2026-12-21 at
-08:34 UTC (scripts/datasheet.py made the table and docs/datasheet.md from that run's folder; every row's figure is
-the same as in that form's runs of 36111f6, af24850 and d8814bc). Nothing is stored between benches or runs: each
-bench run simulates its own blocks and bench flow runs the flow from synthesis. Its last line was `SIGNOFF OPEN`:
-the spec check met 31 of its 33 items in 3,164 s (the two still missed are on signoff/pending, below), and the four
-faults that CI runs were caught (faults 4 of 4, 402 s); CI took 3,643 s (61 minutes) in all, against the 30 minutes
-it aims at (docs/failures.md, "CI time"; one other process, a run of the logic's bench, and single tests ran beside
-its first 15 minutes). The spec check lasts as long as bench flow (3,164 s wall, 13,574 CPU-s at 8 threads beside
-the simulators; detailed routing 1,896 s of it). The layout fault that CI runs (flow_core_utilization: the core's
-utilization typed 500 for 50 %) is refused by the flow's first global placement (GPL-0301), which `make flow-setup`
-shows on the patched copy and not on a clean one (docs/notes-flow.md, "The layout fault"); the hold-margin slip
-(flow_hold_margin_sign), which needs the whole flow on its copy, runs with `--release` only. The logic's training on
-the model, with its clock centring step (docs/notes-logic.md): 6.581 / 5.846 / 6.550 us at tt / ss / ff.
+The table above comes from one run: `.ci/run` in CI's form on a clean clone of commit d24d7dc with shared/ beside
+it and an empty HOME, on this project's 8-core machine, started on 2026-12-21 at 17:43 UTC (scripts/datasheet.py
+made the table and docs/datasheet.md from that run's folder). Nothing is stored between benches or runs. Its last
+line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 3,818 s and the four faults that CI runs were
+caught (624 s); CI took 4,515 s in all (75.3 minutes, over the 75 it is held to and the 30 it aims at: docs/failures.md,
+"CI time"). The hold-margin slip (flow_hold_margin_sign), which needs the whole flow on its copy, runs with
+`--release` only, and was not run. The prose figures below, from "The logic's flow" to the end of this section, are
+from the earlier CI-form run of 72895b0 (rx_amp self-biased, the training before its edge checks) and are not yet
+remade from this run, except the table of where the flops sample.
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
 from that run's routed GDS):
@@ -92,21 +88,21 @@ doubled wires tt 7 / 5, 7 / 5; ss 8 / 5, 7 / 2; ff 7 / 7, 6 / 6). A short run pr
 checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
 (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
-Where the flops sample (bench lane, transistors, the same run; ck's high time mean (least to most) of 250 ps, then
+Where the flops sample (bench lane, transistors; ck's high time mean over 250 ps, then
 each flop's least time from the data's last crossing to its sampling edge / from it to the next crossing):
 
 | place | ck high (ps) | ck flop (ps) | ckb flop (ps) |
 |---|---|---|---|
-| tt | 115.1 (108.6 to 121.8) | 57.5 / 50.4 | 48.4 / 60.0 |
-| ss | 111.1 (97.5 to 125.1) | 46.9 / 37.1 | 34.8 / 52.5 |
-| ff | 129.1 (124.8 to 134.0) | 52.1 / 61.0 | 56.5 / 55.3 |
-| tt, wires x2 | 128.0 (120.5 to 135.6) | 51.7 / 59.2 | 53.8 / 56.2 |
-| ss, wires x2 | 126.2 (110.2 to 143.8) | 22.8 / 30.2 | 21.1 / 35.2 |
-| ff, wires x2 | 128.2 (124.2 to 132.6) | 51.0 / 58.2 | 52.9 / 54.2 |
+| tt | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 |
+| ss | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 |
+| ff | 128.2 | 52.8 / 60.3 | 56.1 / 55.5 |
+| tt, wires x2 | 125.3 | 41.3 / 49.1 | 41.2 / 49.5 |
+| ss, wires x2 | 120.9 | 49.9 / 36.9 | 41.4 / 46.6 |
+| ff, wires x2 | 127.1 | 51.9 / 57.9 | 52.7 / 54.8 |
 
-The clock centring keeps ck high within 125 +- 10 ps at five places (ss: 111.1 ps) and the ck flop's two margins
-within 10 ps of each other everywhere; the ckb flop's lie 11.6, 17.7 and 14.1 ps apart at tt, ss and ss with doubled
-wires (docs/notes-ck.md, "The lane's sampling margins at the trained codes").
+(This table: the CI-form run of d24d7dc.) The clock centring keeps ck high within 125 +- 10 ps at all six places and
+the ckb flop's two margins within 10 ps of each other everywhere; the ck flop's lie 10.3 and 13.1 ps apart at ss and
+at ss with doubled wires (docs/failures.md, "The lane's sampling margins").
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
 sample 668 / 769 / 611 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096 (0.0405 with
@@ -115,10 +111,10 @@ transition density (from the channel's capacitance); bump eye at the receiver's 
 the model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.072 / 0.280 / 0.040
 ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
-Not met (signoff/pending has each with its figure, what was tried and why): at ss the model's flop-input eye is
-22.7 % wider than the transistors' (0.699 UI in the lane); at ss with every wire load doubled the flop-input eye is
-0.450 UI (0 of 383 bits wrong): the data receiver's trained code sits low in the bump's eye. The stretch rows:
-energy is met (0.031 against 0.3 pJ/bit), the transmitter window is 1 to 2 codes against 3.
+Every row is met in the CI-form run of d24d7dc (signoff/pending is empty). With rx_amp biased from iref the
+flop-input eye at ss with every wire load doubled is 0.706 UI and the model's width agreement at ss 10.2 %; the
+model's eye at ss with doubled wires is still 26.8 % wider than the transistors' (not a row). The stretch rows:
+energy is met (0.032 against 0.3 pJ/bit), the transmitter window is 1 to 3 codes against 3.
 
 ### How the rows move with every wire load doubled
 
@@ -230,7 +226,7 @@ the transistor lane runs at the codes it found.
 
 The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run signoff/halswing.toml` judges every
 row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
-failed is on the list of open items, signoff/pending; nothing here is signed off yet.
+failed is on the list of open items, signoff/pending.
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
   rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);

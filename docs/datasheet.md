@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -71,12 +71,14 @@ in Icarus).
 | 0x07 | ALIGNED | R | bit L: data line L is aligned | 0x0000 |
 | 0x08 | CKTRY | R | the first data transmitter sweep (DTX1) per group: bits 3:0 group 0's clock transmitter code in its last try, 7:4 that try (0 = the start code); bits 11:8, 15:12 group 1's | 0x0808 |
 | 0x09 | RCFAIL | R | bit L: data line L had no error-free receiver code in the receiver centring (RXC) | 0x0000 |
-| 0x0A + G | CKWIN | R | groups G = 0, 1 (clock line 16 + G), the clock centring (CKC): bits 3:0 the low edge, 7:4 the high edge of the widest run of clock receiver codes at which the group's bits were error-free, bit 8 = 1 a run was found, bits 15:12 the clock receiver's code before CKC (CRX's) | 0x6000 |
+| 0x0A + G | CKWIN | R | groups G = 0, 1 (clock line 16 + G), the clock centring (CKC), its first sweep (the clock transmitter at CTX's code): bits 3:0 the low edge, 7:4 the high edge of the widest run of clock receiver codes at which the group's bits were error-free, bit 8 = 1 a run was found; bit 9 = 1 the second sweep ran (the run reached one end of the codes), bit 10 = 1 it ran one clock transmitter code above CTX's (0: below), bit 11 = 1 its run was kept; bits 15:12 the clock receiver's code before CKC (CRX's) | 0x6000 |
+| 0x0C + G | CKWIN2 | R | groups G = 0, 1, CKC's second sweep: bits 3:0 the low edge, 7:4 the high edge of its widest run, bit 8 = 1 a run was found (0 where it did not run); bits 15:12 the clock transmitter code CTX kept | 0x8000 |
 | 0x40 + 4L | CODES | R | line L = 0..17 (16, 17 the clocks): bits 3:0 tx code, 7:4 rx code, 11:8 the window's low edge, 15:12 its high edge, as trained | 0x0068 |
 | 0x41 + 4L | ERR | R | bits 12:0 the error register (bit k = code k had errors), bits 15:13 the bit slip (data lines) | 0x0000 |
 | 0x42 + 4L | FORCE | R/W | bit 15 force, bits 3:0 the forced tx code, 7:4 the forced rx code (written above 12: 12); while force is set the line's codes are the forced ones, training or not | 0x0068 |
 | 0x43 + 4L | MARGIN | R | data lines (the clocks' read 0): bits 1:0 the margin level of the window DTX2 kept the code from (3 error-free also at rx-2 and rx+2, 2 at rx-1 and rx+1, 1 at rx only, 0 none), 7:4 that window's low edge, 11:8 its high edge | 0x0000 |
 | 0x90 + L | RXWIN | R | data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver code before RXC | 0x6000 |
+| 0xA0 + L | RXTRIM | R | data lines L = 0..15, RXC's edge checks: bits 3:0 the low edge, 7:4 the high edge of the line's run after them (the rx code is its middle), bit 8 as RXWIN's; bits 15:12 the edge-check rounds run | 0x0000 |
 | other | - | R | read 0 | 0x0000 |
 
 The sequencer (rtl/hs_sequencer.sv) trains all 16 data lines and both clocks, every line of a step in lockstep on
@@ -91,14 +93,20 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    transmitter at the next code of 8, 7, 9, 6, 10.
 4. CTX: the clocks' transmitter sweep, each code checked by the PRBS7 of its group's bits (256 words a code).
 5. CKC: the clocks' centring: each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (32 words a
-   code); each clock keeps the middle of its widest run of codes at which the whole group is error-free (register
-   CKWIN), the lower of two middle codes; a clock with none keeps its code of CRX and sets its CKFAIL bit (4 + G).
+   code), the run of codes at which the whole group is error-free (register CKWIN); a group whose run reaches one
+   end of the codes sweeps again with its clock transmitter one code inwards (register CKWIN2) and keeps that run
+   and code where its middle has more passing codes on its poorer side. Each clock keeps the middle of its kept run
+   (of two middle codes the lower, the upper where the run reaches code 12); a clock with none keeps its code of
+   CRX and sets its CKFAIL bit (4 + G).
 6. DTX2: the data transmitters' sweep again at the clocks' trained codes, each code checked at the trained receiver
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
 7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
-   12 under PRBS7; each line keeps the middle of its widest error-free run of receiver codes (register RXWIN), a line
-   with none keeps its code and sets its RCFAIL bit.
+   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); then up to four rounds of
+   edge checks, each line at its run's high edge sending an isolated 1 (0x01) and at its low edge an isolated 0
+   (0xFE), its neighbours the other word, an edge that fails moving one code in (register RXTRIM); each line keeps
+   the middle of what is left (the lower of two, the upper where it reaches code 12); a line with no run keeps its
+   code and sets its RCFAIL bit.
 8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
@@ -110,17 +118,17 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 6.581 | 8 / 7 | 7 / 5 | trained | logic on the model (bench model) |
-| ss | 5.846 | 8 / 3 | 8 / 4 | trained | logic on the model (bench model) |
-| ff | 6.55 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
-| tt, wires x2 | 6.395 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
-| ss, wires x2 | 5.44 | 8 / 5 | 7 / 2 | trained | logic on the model (bench lane's training) |
-| ff, wires x2 | 7.152 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
+| tt | 7.46 | 8 / 6 | 8 / 6 | trained | logic on the model (bench model) |
+| ss | 6.654 | 8 / 4 | 9 / 6 | trained | logic on the model (bench model) |
+| ff | 7.186 | 7 / 5 | 7 / 6 | trained | logic on the model (bench model) |
+| tt, wires x2 | 7.168 | 8 / 7 | 7 / 5 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 6.571 | 7 / 2 | 8 / 6 | trained | logic on the model (bench lane's training) |
+| ff, wires x2 | 7.537 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -129,39 +137,39 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.8 | 90.16 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8985 | 0.6994 | 0.9216 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03139 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159.1 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8928 | 0.7928 | 0.92 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.528 | 0.1842 | 0.17 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.303 | 22.67 | 1.511 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.165 | 0.3754 | 2.017 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.331 | 10.16 | 3.272 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.7 | 98.83 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9119 | 0.4497 | 0.8834 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04052 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | -3.663 to 0.2494 (30) | -5.93 to 0.6138 (30) | -2.954 to 0.1691 (30) | - | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 103.9 | 97.17 | 159.8 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7484 | 0.7056 | 0.8862 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04104 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002755 (30) | -6.221 to 0.4152 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
-| rx_pretrim_offset (stretch) | printed | mV | -4.906 to 4.945 (30) | 2.728 to 12.66 (30) | -7.904 to 1.807 (30) | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.9 | - | - | - | transistors |
+| rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.8 | - | - | - | transistors |
 | tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7074 | 0.4459 | 0.8213 | - | - | - | model |
-| training_time | <= 10 | us | 6.581 | 5.846 | 6.55 | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7086 | 0.3378 | 0.7904 | - | - | - | model |
+| training_time | <= 10 | us | 7.46 | 6.654 | 7.186 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 3 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.043 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0301 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1176 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0149 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.032 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0355 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1106 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0139 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
@@ -169,22 +177,22 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 | figure (ps unless a count) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| ck_high_mean_ps: ck's high time, mean over the checked windows | 115.1 | 111.1 | 129.1 | 128 | 126.2 | 128.2 |
-| ck_high_min_ps: ck's high time, least | 108.6 | 97.5 | 124.8 | 120.5 | 110.2 | 124.2 |
-| ck_high_max_ps: ck's high time, greatest | 121.8 | 125.1 | 134 | 135.6 | 143.8 | 132.6 |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 57.45 | 46.88 | 52.15 | 51.7 | 22.76 | 50.98 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 50.43 | 37.11 | 61.03 | 59.23 | 30.18 | 58.17 |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 48.37 | 34.79 | 56.49 | 53.75 | 21.06 | 52.9 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 59.99 | 52.51 | 55.29 | 56.24 | 35.16 | 54.18 |
-| ckb_high_mean_ps: ckb's high time, mean | 134.6 | 137.7 | 120.8 | 121.7 | 121.5 | 122.1 |
-| ckb_high_min_ps: ckb's high time, least | 127.8 | 123.8 | 116.2 | 114.1 | 103.7 | 118.1 |
-| ckb_high_max_ps: ckb's high time, greatest | 141.4 | 151 | 125.3 | 129.1 | 137.6 | 126.4 |
+| ck_high_mean_ps: ck's high time, mean over the checked windows | 130.4 | 134.4 | 128.2 | 125.3 | 120.9 | 127.1 |
+| ck_high_min_ps: ck's high time, least | 124.8 | 121.2 | 124.1 | 117.8 | 104.2 | 123.1 |
+| ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.2 | 132.9 | 138.5 | 131.4 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.64 | 41.31 | 52.76 | 41.33 | 49.95 | 51.93 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.2 | 51.65 | 60.32 | 49.08 | 36.86 | 57.92 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 54.97 | 52.38 | 56.07 | 41.21 | 41.36 | 52.66 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.54 | 43.2 | 55.48 | 49.51 | 46.62 | 54.77 |
+| ckb_high_mean_ps: ckb's high time, mean | 119.2 | 114.4 | 121.8 | 124.4 | 126.8 | 123.1 |
+| ckb_high_min_ps: ckb's high time, least | 113.3 | 100.1 | 117.5 | 116.8 | 108.9 | 119.1 |
+| ckb_high_max_ps: ckb's high time, greatest | 125.1 | 127.7 | 126.2 | 131.8 | 143.6 | 127.4 |
 | ck_flop_edges: ck's sampling edges counted | 192 | 192 | 192 | 192 | 192 | 192 |
 | ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
 | ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -193,41 +201,41 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
-| tx_drv_drive | tx_drive (data) | 7.12 | 7.73 |
-| rx_buf | rx_clkbuf (data) | 5.05 | 7.72 |
-| rx_amp | rx_amp (data) | 3.81 | 3.8 |
+| tx_drv_drive | tx_drive (data) | 7.12 | 7.86 |
+| rx_buf | rx_clkbuf (data) | 5.06 | 7.72 |
+| rx_amp | rx_amp (data) | 4.15 | 4.15 |
 | rxc_buf | rx_clkbuf (clock) | 2.86 | 4.73 |
-| txc_drv_drive | tx_drive (clock) | 2.59 | 2.87 |
+| txc_drv_drive | tx_drive (clock) | 2.64 | 2.87 |
 | tx_drv_pulse | tx_pulse (data) | 2.5 | 2.94 |
 | rxc_div | rx_div2 (clock) | 2.37 | 4.21 |
 | tx_str | tx_rstring (data) | 1.06 | 1.06 |
 | txc_drv_pulse | tx_pulse (clock) | 0.923 | 1.08 |
 | tx_mux | tx_mux4 (data) | 0.677 | 0.951 |
-| rxc_amp | rx_amp (clock) | 0.517 | 0.534 |
-| rx_sb | rx_saff (data) | 0.352 | 0.537 |
+| rxc_amp | rx_amp (clock) | 0.551 | 0.573 |
+| rx_sb | rx_saff (data) | 0.353 | 0.537 |
 | rx_sa | rx_saff (data) | 0.351 | 0.533 |
 | rx_dmb | rx_demux2 (data) | 0.331 | 0.538 |
 | rx_dma | rx_demux2 (data) | 0.32 | 0.52 |
-| rx_res | rx_restore (data) | 0.198 | 0.303 |
+| rx_res | rx_restore (data) | 0.199 | 0.303 |
 | txc_mux | tx_mux4 (clock) | 0.145 | 0.213 |
-| txc_str | tx_rstring (clock) | 0.133 | 0.133 |
-| rxc_res | rx_restore (clock) | 0.0733 | 0.111 |
-| load | rx_clkload7 (clock) | 2.56e-05 | -8.11e-05 |
-| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 1.06e-05 |
-| txc_drv_keep | tx_keeper (clock) | -1.24e-06 | -1.15e-06 |
-| sum of the blocks | | 31.39 | 40.52 |
+| txc_str | tx_rstring (clock) | 0.132 | 0.133 |
+| rxc_res | rx_restore (clock) | 0.073 | 0.111 |
+| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 1.05e-05 |
+| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | -1.15e-06 |
+| load | rx_clkload7 (clock) | -1.51e-06 | -6.88e-05 |
+| sum of the blocks | | 31.81 | 41.04 |
 
 | at tt, wires as estimated | pJ/bit |
 |---|---|
-| the lane: one data bit plus an eighth of the clock path (row energy) | 0.03139 |
-| of which the data bit (vddd) | 0.02177 |
-| of which an eighth of the clock path (vddc / 8) | 0.009612 |
+| the lane: one data bit plus an eighth of the clock path (row energy) | 0.03181 |
+| of which the data bit (vddd) | 0.02211 |
+| of which an eighth of the clock path (vddc / 8) | 0.009696 |
 | a full-swing inverter on the same channel (row full_swing_energy) | 0.06718 |
-| the lane against it | 0.467 |
+| the lane against it | 0.474 |
 
 The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's capacitance to ground and to both neighbours (read from the generated channel netlist) and the two 150 fF bumps, times cap_scale (0.8204 pF in this run at tt), vdd the corner's supply (0.7 V at tt), and N_rise the rising transitions among the N_bits checked bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2): 0.167 rising edges a bit here.
 
@@ -235,16 +243,16 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC):
+(the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.1904 | 0.2485 | 0.1924 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.07226 | 0.2796 | 0.0399 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.182 | 0.2366 | 0.2407 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06896 | 0.2678 | 0.0488 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 5.945 | 7.591 | 4.384 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.7 | 11.02 | 5.905 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| latency from the first checked bit's mux window to its rxd sample (ps) | 667.9 | 768.7 | 611.2 | transistors (bench lane) |
+| latency from the first checked bit's mux window to its rxd sample (ps) | 675.4 | 780.6 | 611.6 | transistors (bench lane) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
 A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
@@ -258,23 +266,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 72895b0 (shared/ beside it, an empty HOME, 8 cores), started 2026-12-21 08:34 UTC).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
 
 ![the logic's layout](layout.png)
 
@@ -282,7 +290,7 @@ The logic's layout (docs/layout.png, drawn by scripts/layout_png.py from the rou
 
 ## 7. What was not run, and what is missed
 
-Verdict of the run: SIGNOFF OPEN.
+Verdict of the run: SIGNOFF PASS.
 
 | check | status | item | what signoff wrote | open item (signoff/pending) |
 |---|---|---|---|---|
@@ -290,22 +298,20 @@ Verdict of the run: SIGNOFF OPEN.
 | liberty | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | arcs | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
 | reference | note | - | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog die-to-die slice; its benches and its model are judged by the [[spec]] rows, not by Liberty | - |
-| spec | fail | model_width_agree | 22.6735 % (at most 20) at ss; 3 values from 1.5113 to 22.674, 1 outside | at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach. |
-| spec | fail | eye_width_wire2x | 0.449717 UI (at least 0.5) at ss wire_scale=2.0; 3 values from 0.44972 to 0.91194, 1 outside | at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, signoff sim of the tree with the clock's front end, the clock centring and the clock mux's tie, 2026-12-20; 0 of 383 bits wrong, prbs_wire2x now met) at tx 8 / rx 5, clock 7 / 2. Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). The model in context (model_width_agree's three attempts) left this figure where it is: 0.450 UI at ss with doubled wires on those trees (bench lane, transistors), the training there ending untrained once the model's clock pulse check was in. Next: a clock sweep that needs no error-free data code (see model_width_agree), then the receiver centring on the model in context. tt and ff pass |
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 6 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
-| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0313865 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0318098 pJ/bit (at most 0.3) at tt | - |
 | spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
 | spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
 | spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
-| spec | note | - | stretch row rx_pretrim_offset, measured on the schematic: -4.1731 mV (no limit) at tt; 90 values from -7.9041 to 12.657 | - |
+| spec | note | - | stretch row rx_pretrim_offset, measured on the schematic: -2.18499 mV (no limit) at tt; 90 values from -14.342 to 13.589 | - |
 | spec | note | - | channel_loss: the specification gives the loss at nominal; the corners then spread every resistor and capacitor by 15 percent | - |
 | spec | note | - | channel_fit: the fit is made once, at nominal values, and the corners scale it | - |
 | spec | note | - | channel_pulse: the fit is made once, at nominal values, and the corners scale it | - |
 | spec | note | - | channel_cap_ground: the specification gives the capacitance at nominal; the corners then spread it by 15 percent | - |
 | spec | note | - | channel_cap_neighbour: the specification gives the capacitance at nominal; the corners then spread it by 15 percent | - |
-| spec | note | - | stretch row tx_window, missed on the schematic: 1 codes (at least 3) at ff; 3 values from 1 to 2, 3 outside | - |
+| spec | note | - | stretch row tx_window, missed on the schematic: 1 codes (at least 3) at ff; 3 values from 1 to 3, 2 outside | - |
 | spec | note | - | logic_bench: the logic's self-checking bench is digital and runs once; its loops close around the model | - |
 | spec | note | - | logic_cases: the logic's self-checking bench is digital and runs once | - |
 | spec | note | - | logic_reset: the reset test is digital and runs once, in Icarus | - |
@@ -315,19 +321,19 @@ Verdict of the run: SIGNOFF OPEN.
 | spec | note | - | flow_setup_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_hold_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_route: the flow runs once; routing does not depend on the transistor corner | - |
-| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp, block_rx_frontend and 6 more | - |
+| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp, block_rx_frontend and 7 more | - |
 | spec | note | - | commands that simulate no corner: channel (the fit is made once at nominal values; the rows read it at the typical corner), logic (the logic is digital: its bench and its reset test run once, their loops closed around the model), flow (the flow times its own slow and fast Liberty corners; no transistor corner bears on the logic's layout) | - |
 | spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
 | rebuilt | note | - | no [[rebuilt]] view is listed | - |
 | goals | note | - | no [[goal]] has a bound | - |
 | faults | note | - | 1 faults are planted only at a release | - |
+| - | - | - | every item passed | - |
 
 Benches that a row reads and that left no folder in this run (not run): none. Not run by the sign-off at all: the block benches (`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets.
 
 Open items (signoff/pending, as the tree holds it):
 
-- `halswing:spec:model_width_agree`: at ss the model's flop-input eye is 22.7 % wider than the transistor lane's (bench lane at ss, the CI form of .ci/run on a clean clone of 72895b0: lane 0.699 UI) at the codes trained on the model (tx 8 / rx 3, clock 8 / 4). Tried before: the finite-speed front end (80.7 % -> 60.4 % with the receiver centring), the flop's per-direction flips, the level copies' bias from a whole PRBS7 period (60.4 % -> 27.6 %), rx_amp's main inverter at 10 n / 14 p (27.9 % -> 22.8 %). Analysis of the model: the isolated edges over 1 ns miss the driver's pattern-dependent pulses and the line's settling, which responses fitted in context hold. Three attempts with the responses fitted in context (Design failures, The model against the transistor lane): (1) the fitted responses alone: 17.2 % at ss, met, but the logic trained on that model at ff kept clock 16 at tx 8 / rx 3, where the lane had 8 of 383 bits wrong; (2) with the model's check that a clock with extra or missing pulses from its guard lines' crosstalk is no clock: 17.16 % at ss (best figure, bench lane on that tree, not kept), 0 of 383 bits wrong at all six places, but the training ended untrained at ff and at ss with doubled wires (no clock transmitter code for group 0); (3) the clock sweep judging only bits whose first-sweep window is three codes or wider: group 0 still untrained at ff and at ss with doubled wires (model only), every bit of group 0 having a window of one or two codes there. Analysis: on the fitted responses the data windows at ff are one or two codes wide and the clock sweep needs the group's bits error-free at one data code each; a clock sweep that needs no such code (the fewest error words over the group, the data swept at each clock code, or the receivers centred at the first sweep's codes before the clock sweep) is not built. Not shown out of reach.
-- `halswing:spec:eye_width_wire2x`: at ss with every wire load doubled the flop-input eye is 0.450 UI (bench lane at ss, the CI form of .ci/run on a clean clone of 72895b0, transistors; 0 of 383 bits wrong, prbs_wire2x met) at the trained codes tx 8 / rx 5, clock 7 / 2. Best figure: 0.636 UI at data rx code 7, not the trained code (tx 8 / rx 7, clock 7 / 2; 0 of 80 bits wrong; a scratch lane shortened to 80 checked bits on the decks of bench lane's CI-form run of b3858ca, transistors; Receiver clock and flop leaves notes, section 'The lane's sampling margins: the clock's centring and the transmit mux'). Three attempts of the clock's centring: the clock's own finite-speed front end in the model (its ck high time within 2 ps of the lane's at six places), the sequencer's clock centring step (ck high 126.2 ps, was 101.9; the ck flop 22.8 / 30.2 ps, was 4.2 / 7.7), the clock mux's tie through its phase devices (the clock 3 to 8 ps late against the data's middle before). Analysis: the flop-input eye is the data receiver's: at its trained code 5 the bump's eye is 0.653 UI wide at the threshold against 0.756 at code 7's, and a scratch lane at rx 7 gave 0.636 UI at the flop input (80 bits, transistors); the receiver centring keeps the lower middle of the codes that pass on the model, whose flop-input eye at ss is 22.7 % wider than the lane's (model_width_agree). The model in context (model_width_agree's three attempts) left this figure where it is: 0.450 UI at ss with doubled wires on those trees (bench lane, transistors), the training there ending untrained once the model's clock pulse check was in. Next: a clock sweep that needs no error-free data code (see model_width_agree), then the receiver centring on the model in context. tt and ff pass
+- none
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

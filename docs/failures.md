@@ -851,6 +851,13 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   without NUM_CORES takes it from nproc, which OMP_NUM_THREADS=1 (signoff's and CI's setting) bounds to 1. Fix: the
   keys' `make vars` gets the NUM_CORES that scripts/flow.sh gives the flow; the flow's listings of its results
   folder (RESULTS_V and the like: what a run has made so far) are left out of the keys.
+- The CI form of .ci/run on a clean clone of d24d7dc (rx_amp biased from iref, the model's fit checks, the training's
+  edge checks and second clock sweep; shared/ beside it, an empty HOME, CI=true, 8 cores, nothing else running),
+  2026-12-21 17:43 UTC: SIGNOFF PASS, 4,515 s in all (75.3 minutes, 15 s over the 75 it is held to), spec 3,818 s,
+  faults 624 s, make test 493 passed beside it. Against the run of 8dff4b4 (3,603 s): the lane's block simulations
+  grew (two clock copies; rx_amp's 44 transistors in every copy: bench lane at ss with doubled wires 1,434 CPU-s
+  against 1,034, a scratch run), and the logic grew 17 % (21,030 Yosys cells), which bench flow, the longest chain,
+  routes. Not cut in this run.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
