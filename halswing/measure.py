@@ -269,24 +269,26 @@ def energy_pj_per_bit(t, i_data, i_clock, vdd, t0, t1, nbits):
     return Energy(per_bit=data + clock, data=data, clock=clock)
 
 
-def mean_current(t, i, t0, t1):
-    """Mean of the current i over [t0, t1] (trapezoidal, A), either sign as it is; raises ValueError when the window
-    lies outside the trace or is empty."""
+def _charge(t, i, t0, t1):
+    """Integral of the current i over [t0, t1] (trapezoidal, C) after the trace and window checks."""
     t, i = _trace(t, i)
     _window(t, t0, t1)
     tw, iw = _clip(t, i, t0, t1)
-    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw))) / (t1 - t0)
+    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)))
+
+
+def mean_current(t, i, t0, t1):
+    """Mean of the current i over [t0, t1] (trapezoidal, A), either sign as it is; raises ValueError when the window
+    lies outside the trace or is empty."""
+    return _charge(t, i, t0, t1) / (t1 - t0)
 
 
 def supply_energy_pj(t, i, vdd, t0, t1):
     """Energy in pJ that a supply at vdd delivers over [t0, t1] with current i (positive when it delivers power),
     E = vdd * integral of i dt, trapezoidal. Either sign is returned as it is (a block can give back charge)."""
-    t, i = _trace(t, i)
-    _window(t, t0, t1)
     if not vdd > 0:
         raise ValueError("vdd must be positive")
-    tw, iw = _clip(t, i, t0, t1)
-    return 1e12 * vdd * float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)))
+    return 1e12 * vdd * _charge(t, i, t0, t1)
 
 
 # ---------------------------------------------------------------------------------------------------- plot
