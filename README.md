@@ -111,10 +111,11 @@ transition density (from the channel's capacitance); bump eye at the receiver's 
 the model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.072 / 0.280 / 0.040
 ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
-Every row is met in the CI-form run of d24d7dc (signoff/pending is empty). With rx_amp biased from iref the
-flop-input eye at ss with every wire load doubled is 0.706 UI and the model's width agreement at ss 10.2 %; the
-model's eye at ss with doubled wires is still 26.8 % wider than the transistors' (not a row). The stretch rows:
-energy is met (0.032 against 0.3 pJ/bit), the transmitter window is 1 to 3 codes against 3.
+Every row is met in the CI-form run of d24d7dc (signoff/pending is empty). In that run, with rx_amp biased from
+iref, the flop-input eye at ss with every wire load doubled is 0.706 UI (bench lane, transistors) and the model's
+width agreement at ss 10.2 % (model against transistors); the model's eye at ss with doubled wires is still 26.8 %
+wider than the transistors' (not a row). The stretch rows, same run: energy is met (0.032 against 0.3 pJ/bit,
+transistors), the transmitter window is 1 to 3 codes against 3 (model).
 
 ### How the rows move with every wire load doubled
 
