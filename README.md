@@ -70,7 +70,8 @@ caught (624 s); CI took 4,515 s in all (75.3 minutes, over the 75 it is held to 
 "CI time"). The hold-margin slip (flow_hold_margin_sign), which needs the whole flow on its copy, runs with
 `--release` only, and was not run. The prose figures below, from "The logic's flow" to the end of this section, are
 from the earlier CI-form run of 72895b0 (rx_amp self-biased, the training before its edge checks) and are not yet
-remade from this run, except the table of where the flops sample.
+remade from this run, except where a figure names d24d7dc (the table of where the flops sample, the paragraph on
+what is met).
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
 from that run's routed GDS):
