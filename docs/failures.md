@@ -317,6 +317,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   way, and each fit prints how many it left out (runt_edges); the check stays at 6 ps. On the same waveforms the
   rising fit reads 2.28 ps rms (one edge left out) and ck rising 4.44 ps rms. The model's front end still has no
   memory of an unfinished swing: at such an edge it and the circuit differ, which model_width_agree reads.
+- `make fits` (FITS_JOBS=8) on a clean clone of 9eade5d, with rx_amp biased from iref and the runt rule above,
+  2026-12-21 20:29 to 21:19 UTC: every fit held at all 24 places, none stuck; the place that failed above (ss,
+  100 C, 0.735 V, doubled wires) read 1.32 ps rms on the data's rising fit and 1.43 on the clock's ck falling fit
+  (docs/notes-model.md, "The last run"; block simulations, transistors).
 - With rx_amp's bias generator the thresholds deck (blocks.thresholds: 13 data and 13 clock copies, input tied to
   output, each with its rx_restore) found no operating point at tt and ff (gmin and source stepping failed, singular
   matrix at nodes of the clock copies' ib cascode; the transient op ran past 5 minutes), and where it converged (the
@@ -858,6 +862,14 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   grew (two clock copies; rx_amp's 44 transistors in every copy: bench lane at ss with doubled wires 1,434 CPU-s
   against 1,034, a scratch run), and the logic grew 17 % (21,030 Yosys cells), which bench flow, the longest chain,
   routes. Not cut in this run.
+- The same tree's CI run at its landing (9eade5d, the project's CI) took 4,685 s, 78.1 minutes. Cause, read from
+  the d24d7dc run's logs: bench flow is the spec phase's longest chain (3,817 s of its 3,818), and the machine is
+  busy all through it: by the benches' printed CPU and the flow's logs, about 28,800 CPU-s in 3,818 s (7.5 of 8
+  processors): the flow about 15,300 (detailed routing 12,062, the global route step 2,074), the six lanes 8,476,
+  the three model runs 1,680, rx_trim 882, tx_trim 599, the logic about 700. In the flow's chain the global route
+  step took 12.5 minutes, 6.5 of them the pin access that detailed routing reuses. Fix: one site of padding each side
+  of every cell in placement (flow/config.mk; docs/notes-flow.md, "The padded placement"): in a scratch run of the
+  whole flow on this tree the global route step took 2.4 minutes and 301 CPU-s, pin access 9 s, every flow row met.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

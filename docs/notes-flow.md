@@ -51,6 +51,7 @@ needs the whole flow on the patched copy, so it runs with --release only.
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | placement, repair and the final timing see both ends (FF: 0.77 V, 25 C) |
 | ASAP7_USE_VT | SLVT | with RVT the placed logic missed 1 GHz by 601 ps at the slow corner (below) |
 | CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.60 | about 2,700 um2 of cells at the platform's placement density; at 65 % / 0.72 the global route step's setup repair ran 210 s at its 30 ps margin without reaching it, at 50 % / 0.60 48 s (scratch, the logic before the window walk) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site of padding each side of every cell: the global route step's pin access 9 s in place of 388 and the step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (below, "The padded placement") |
 | REMOVE_ABC_BUFFERS | 1 | the floorplan step's sizing-only repair ran 9 minutes on unbuffered nets without moving the worst slack |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the clocks' mean arrival, which needs the tree: the SDC is read again after it, then the same stock repair runs |
 | HOLD_SLACK_MARGIN | 20 (ps) | hold repaired 20 ps beyond zero at both corners, for what routing and extraction add |
@@ -172,6 +173,19 @@ longer moved the worst slack.
   flow_route_end_iter (end iteration 0): synthesis to global routing taken over from the rows' stages in the copy's
   build/, detailed routing's first pass and the final step 837 s wall and 3,581 CPU-s beside the other faults, 6,307
   violations: caught.
+
+- The padded placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 in
+  flow/config.mk): scripts/flow.sh on a worktree of 9eade5d with the two settings, 8 threads, with `make fits` (5
+  ngspice runs) beside it, 2026-12-21 20:29 to 21:28 UTC: 59 minutes wall and 14,567 CPU-s for the whole flow (CI's
+  run of d24d7dc, unpadded, beside the benches: 63.6 minutes and about 15,300). The global route step 2:24 and 301
+  CPU-s (12:27 and 2,074): its pin access 9 s (388 s), its setup repair 63 s (257 s), and it reached its 30 ps margin
+  (unpadded: 'Unable to repair all setup violations'); the tree's hold repair 1,700 buffers (1,649), the cells' area
+  2,992 um2 before routing as before. Detailed routing: 7,538 violations after its first pass (7,497), none after the
+  iteration that its log calls the 6th, 44 minutes wall and 13,166 CPU-s beside the fits (34.5 minutes and 12,062
+  beside the benches). bench flow's reading of that folder (benches/flow.py's figures()): setup slack +0.0370 ns slow,
+  +0.1201 ns fast; hold slack +0.0321 ns slow, +0.0128 ns fast; 0 route violations: all five rows met (unpadded:
+  +0.0320 / +0.1106, +0.0355 / +0.0139, 0). Kept: the step that the flow's chain waits on before detailed routing is
+  about 10 minutes shorter, and CI's machine about 1,800 CPU-s lighter there.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads

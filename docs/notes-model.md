@@ -232,62 +232,42 @@ What the checks found (the design failures' notes, "Block simulations and the mo
   an unfinished swing. Open: the place fails `make fits` (the design failures' notes).
 
 ### The last run
-Not on the final tree: the tree with rx_amp biased from iref and the fits' runt rule (clean_pairs' out_back) has
-not been through `make fits`. Two starts (on 5568317, and on 217ceee with the self-biased rx_amp) were stopped before
-their ss and ff places, and no figure of them is taken here. What bench lane printed on the final form of rx_amp
-(scratch runs of 2f3744b at ss, at ss and tt with doubled wires and at ff with doubled wires, transistors): every
-fit held, none stuck. The run below is the last at the 24 places, on the trees it names.
-Bench fits at the 24 places, through `signoff sim signoff/halswing.toml fits --corner C --at ... -j 2 --out DIR` with
-HALSWING_SLOTS=2 (two ngspice runs at once), on 2026-12-21 from 11:03 to 12:50 UTC, in groups as the checks were
-made (run folders in scratch, not committed; block simulations: transistors, schematic netlists). Every place's last
-run, and the tree it ran on:
-- tt, all eight places: `--corner tt --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2`, tree ffc7daf
-  (its halswing/ as 3906543), 12:20 to 12:45 (256 to 434 CPU-s a place, cpu_bench_s; about 26 wall-minutes for the
-  eight at two ngspice runs at once);
-- ss, wire_scale 1, four places: `--corner ss --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1`, tree 8bbdfc8;
-- ss, 0 C, 0.665 V, wire_scale 2: tree 0b8e9d7 (the run on 8b82763 before it, one clock copy, failed: the design
-  failures' notes); ss, 0 C, 0.735 V, wire_scale 2: `make fits FITS_CORNERS=ss FITS_AT="--at vdd=0.735 --at temp=0
-  --at wire_scale=2" FITS_JOBS=2`, tree ffc7daf (the target's own run: its summary, exit 0); ss, 100 C, 0.665 V,
-  wire_scale 2 (the ss corner with doubled wires): `--corner ss --at wire_scale=2`, tree ffc7daf; ss, 100 C, 0.735 V,
-  wire_scale 2: tree 8bbdfc8;
-- ff, 100 C, four places: tree 3906543; ff, 0 C, four places: tree 0b8e9d7, whose check then failed the data's rising
-  fit at 0.665 V with wires as estimated on its charge at the bottom of its grid (a rule dropped in 8bbdfc8, above);
-  the four places' stored logs and waveforms fitted again by the checks of ffc7daf (every figure the same to the last
-  digit) hold.
-Between 0b8e9d7 and ffc7daf only the checks' rules and texts changed, not the block simulations. Also run: the
-corner tt (0.70 V, 25 C) with wire_scale 1 and 2 (tree ffc7daf): every fit held.
-
-23 of the 24 places held; ss, 100 C, 0.735 V with doubled wires did not: the data's rising fit (7.11 ps rms) and the
-clock's ck falling fit (6.12 ps rms) over 6 ps, both from receivers whose outputs are runts at small overdrive (the
-design failures' notes, "Block simulations and the model": open). No path was stuck at any place. Q in V*ps, D and
-rms in ps, edges the pairs fitted (the clock's over two copies, three receivers each):
+`make fits FITS_JOBS=8` on a clean clone of 9eade5d (the final form of rx_amp, biased from iref, and the fits' runt
+rule; CI's environment: an empty HOME, the project's .venv first on PATH, HALSWING_SLOTS=5 in a slot folder of its
+own, one flow beside it on the machine), 2026-12-21 from 20:29 to 21:19 UTC: exit 0, `places = 24`, `places_failed
+= 0`: every fit held at all 24 places (14 checks each) and no path was stuck (block simulations: transistors,
+schematic netlists). The block simulations, their fits and checks and the cells are the same in every later tree
+that bench fits runs. The place that failed in the runs before (ss, 100 C, 0.735 V with doubled wires, on the
+self-biased rx_amp and before the runt rule: the data's rising fit 7.11 ps rms, the clock's ck falling 6.12) read
+1.32 and 1.43 ps rms here. Q in V*ps, D and rms in ps, edges the pairs fitted (the clock's over two copies, three
+receivers each); scripts/fits_summary.py's table, its places renamed:
 
 | place | held | clock ck rise Q / D / rms / edges | ckb rise | ck fall | data rise Q / D / rms / edges | data fall | levels: rms max / long bias (mV) | flop window (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0 C, 0.665 V, wires x1 | yes | 0.4391 / 34.23 / 0.7031 / 62 | 0.67 / 31.89 / 0.836 / 56 | 0.6756 / 30.96 / 0.8236 / 56 | 1.356 / 14.07 / 0.4205 / 15 | 0.1831 / 46.67 / 0.5498 / 15 | 3.204 / 5.063 | 16.67 |
-| tt, 0 C, 0.665 V, wires x2 | yes | 0.7032 / 43.31 / 0.8913 / 66 | 0.7423 / 47.16 / 0.8731 / 60 | 0.7373 / 46.54 / 0.8755 / 60 | 0.03165 / 64.55 / 0.6126 / 15 | 0.9758 / 38.39 / 0.942 / 15 | 3.406 / 5.175 | 27.63 |
-| tt, 0 C, 0.735 V, wires x1 | yes | 0.369 / 30.2 / 0.4942 / 66 | 0.3614 / 33.71 / 0.4639 / 60 | 0.3631 / 33.33 / 0.4596 / 60 | 0.1219 / 36.8 / 0.2641 / 15 | 0.5846 / 26.5 / 0.4014 / 15 | 3.431 / 5.226 | 14.25 |
-| tt, 0 C, 0.735 V, wires x2 | yes | 0.7034 / 35.73 / 0.7472 / 66 | 0.4978 / 45.04 / 0.6152 / 60 | 0.4889 / 45.15 / 0.6155 / 60 | 1.619 / 19.31 / 0.5613 / 15 | 0.2458 / 52.89 / 0.6594 / 15 | 3.835 / 5.026 | 22.88 |
-| tt, 100 C, 0.665 V, wires x1 | yes | 0.5537 / 30.37 / 1.328 / 66 | 0.2633 / 45.63 / 0.9289 / 60 | 0.2561 / 45.06 / 0.9211 / 60 | 0.4396 / 34.57 / 0.5963 / 15 | 0.4832 / 37.2 / 0.506 / 15 | 3.14 / 5.086 | 16.43 |
-| tt, 100 C, 0.665 V, wires x2 | yes | 0.7379 / 41.73 / 1.504 / 66 | 0.4386 / 57.73 / 1.253 / 60 | 0.4323 / 56.97 / 1.242 / 60 | 1.932 / 15.49 / 1.686 / 15 | 0.3482 / 62.8 / 1.25 / 15 | 3.324 / 4.686 | 29.6 |
-| tt, 100 C, 0.735 V, wires x1 | yes | 0.4693 / 28.62 / 0.8625 / 66 | 0.2459 / 40.04 / 0.6162 / 60 | 0.2442 / 39.67 / 0.6185 / 60 | 1.332 / 10.47 / 0.6411 / 15 | 0.1344 / 45.16 / 0.3684 / 15 | 3.474 / 5.006 | 15.38 |
-| tt, 100 C, 0.735 V, wires x2 | yes | 0.9129 / 32.48 / 1.282 / 66 | 0.3071 / 55.23 / 0.8094 / 60 | 0.2962 / 55.14 / 0.8117 / 60 | 0.715 / 38 / 0.8133 / 15 | 0.6378 / 45.1 / 0.5785 / 15 | 3.751 / 5.162 | 24.67 |
-| ss, 0 C, 0.665 V, wires x1 | yes | 0.6017 / 40.14 / 1.262 / 66 | 0.6973 / 41.6 / 1.574 / 60 | 0.6969 / 40.55 / 1.579 / 60 | 0.1187 / 60.55 / 0.4995 / 15 | 0.8981 / 33.89 / 1.063 / 15 | 2.98 / 5.953 | 22.89 |
-| ss, 0 C, 0.665 V, wires x2 | yes | 0.7769 / 60.48 / 1.334 / 44 | 1.392 / 48.04 / 3.416 / 40 | 1.399 / 46.75 / 3.484 / 40 | 1.708 / 35.45 / 3.439 / 15 | 0.6368 / 71.9 / 1.616 / 15 | 3.081 / 5.054 | 41.22 |
-| ss, 0 C, 0.735 V, wires x1 | yes | 0.4135 / 37.82 / 1.1 / 52 | 0.9742 / 26.14 / 2.196 / 47 | 0.966 / 25.87 / 2.194 / 47 | 1.563 / 9.797 / 1.005 / 15 | 0.06398 / 60.72 / 0.9191 / 15 | 3.237 / 5.999 | 17.68 |
-| ss, 0 C, 0.735 V, wires x2 | yes | 0.7808 / 47.5 / 1.454 / 66 | 0.7028 / 55.55 / 1.416 / 60 | 0.7014 / 55.27 / 1.433 / 60 | 0.2667 / 63.67 / 1.001 / 15 | 0.9313 / 47.71 / 1.094 / 15 | 3.336 / 5.803 | 33.95 |
-| ss, 100 C, 0.665 V, wires x1 | yes | 0.4246 / 44.14 / 2.299 / 55 | 0.5018 / 49 / 2.158 / 50 | 0.4994 / 47.83 / 2.161 / 50 | 1.416 / 14.22 / 1.897 / 15 | 0.0263 / 81.71 / 1.414 / 15 | 3.325 / 4.983 | 22.03 |
-| ss, 100 C, 0.665 V, wires x2 | yes | 0.9659 / 50.37 / 4.504 / 57 | 0.8697 / 63.98 / 3.165 / 51 | 0.8237 / 63.71 / 3.311 / 52 | 2.34 / 15.34 / 3.544 / 13 | 0.593 / 73.77 / 1.971 / 12 | 3.757 / 3.963 | 43.25 |
-| ss, 100 C, 0.735 V, wires x1 | yes | 0.424 / 38.68 / 1.905 / 66 | 0.5099 / 41.91 / 2.274 / 60 | 0.5037 / 41.37 / 2.267 / 60 | 0.7445 / 29.94 / 1.439 / 15 | 0.2381 / 54.91 / 1.135 / 15 | 3.344 / 5.866 | 19.71 |
-| ss, 100 C, 0.735 V, wires x2 | NO | 0.7073 / 51.89 / 2.082 / 60 | 1.147 / 47.16 / 4.606 / 53 | 1.221 / 43.67 / 6.124 / 54 | 2.716 / 3.256 / 7.106 / 15 | 0.5104 / 68.82 / 2.061 / 15 | 3.681 / 5.013 | 35.88 |
-| ff, 0 C, 0.665 V, wires x1 | yes | 0.3221 / 28.74 / 0.3071 / 66 | 0.43 / 29.28 / 0.3248 / 60 | 0.4285 / 28.6 / 0.323 / 60 | 0.01594 / 37.74 / 0.2693 / 15 | 0.6893 / 21.07 / 0.4536 / 15 | 3.322 / 4.164 | 14.56 |
-| ff, 0 C, 0.665 V, wires x2 | yes | 0.3766 / 38.11 / 0.4234 / 66 | 0.6965 / 34.98 / 0.3879 / 60 | 0.6944 / 34.46 / 0.3864 / 60 | 1.193 / 23.19 / 0.544 / 15 | 0.3809 / 41.37 / 0.5897 / 15 | 3.717 / 3.997 | 20.61 |
-| ff, 0 C, 0.735 V, wires x1 | yes | 0.2203 / 27.04 / 0.2122 / 62 | 0.3965 / 25.61 / 0.2622 / 56 | 0.3965 / 25.31 / 0.2628 / 56 | 0.9258 / 14.58 / 0.3412 / 14 | 0.2555 / 28.27 / 0.3387 / 13 | 3.528 / 3.861 | 11.81 |
-| ff, 0 C, 0.735 V, wires x2 | yes | 0.3156 / 33.53 / 0.2606 / 66 | 0.521 / 32.63 / 0.2845 / 60 | 0.5153 / 32.66 / 0.2844 / 60 | 1.554 / 14.26 / 0.3893 / 15 | 0.16 / 40.84 / 0.3734 / 15 | 3.957 / 4.11 | 17.02 |
-| ff, 100 C, 0.665 V, wires x1 | yes | 0.6028 / 22.91 / 0.6417 / 66 | 0.1489 / 38.97 / 0.4294 / 60 | 0.1467 / 38.42 / 0.4258 / 60 | 1.237 / 12.05 / 0.451 / 15 | 0.1513 / 38.95 / 0.3212 / 15 | 3.381 / 3.959 | 13.15 |
-| ff, 100 C, 0.665 V, wires x2 | yes | 0.7069 / 31.23 / 0.8482 / 66 | 0.2683 / 46.88 / 0.6099 / 60 | 0.2683 / 46.33 / 0.6102 / 60 | 1.335 / 20.48 / 0.6157 / 15 | 0.2381 / 48.63 / 0.5061 / 15 | 3.762 / 4.243 | 18.85 |
-| ff, 100 C, 0.735 V, wires x1 | yes | 0.5489 / 21.2 / 0.554 / 66 | 0.1622 / 33.91 / 0.3374 / 60 | 0.1574 / 33.74 / 0.3384 / 60 | 1.149 / 11.76 / 0.3844 / 14 | 0.1397 / 34.75 / 0.2631 / 14 | 3.634 / 4.153 | 10.29 |
-| ff, 100 C, 0.735 V, wires x2 | yes | 0.8585 / 25.21 / 0.6729 / 66 | 0.2184 / 43.01 / 0.5081 / 60 | 0.213 / 42.99 / 0.5106 / 60 | 0.6882 / 28.53 / 0.4127 / 15 | 0.5465 / 35.03 / 0.3602 / 15 | 4.057 / 4.449 | 16.46 |
+| tt, 0 C, 0.665 V, wires x1 | yes | 0.4095 / 34.35 / 0.5905 / 62 | 0.7096 / 30.47 / 0.748 / 56 | 0.7096 / 29.67 / 0.7609 / 56 | 1.594 / 8.97 / 0.4088 / 15 | 0.1456 / 47.67 / 0.7361 / 15 | 3.199 / 5.072 | 16.67 |
+| tt, 0 C, 0.665 V, wires x2 | yes | 0.6468 / 43.45 / 0.6868 / 66 | 0.7231 / 46.52 / 0.6553 / 60 | 0.7176 / 45.91 / 0.6594 / 60 | 0.001044 / 67.99 / 0.5205 / 15 | 0.9493 / 37.85 / 0.9255 / 15 | 3.4 / 5.185 | 27.63 |
+| tt, 0 C, 0.735 V, wires x1 | yes | 0.3953 / 29.68 / 0.5401 / 66 | 0.3695 / 34.55 / 0.4147 / 60 | 0.3682 / 34.25 / 0.4074 / 60 | 0.06853 / 39.9 / 0.3155 / 15 | 0.6148 / 26.41 / 0.4522 / 15 | 3.426 / 5.234 | 14.25 |
+| tt, 0 C, 0.735 V, wires x2 | yes | 0.7421 / 34.91 / 0.7605 / 66 | 0.5179 / 45.53 / 0.581 / 60 | 0.5106 / 45.59 / 0.5973 / 60 | 2.022 / 12.92 / 0.4401 / 15 | 0.2489 / 52.92 / 1.097 / 15 | 3.829 / 5.029 | 22.88 |
+| tt, 100 C, 0.665 V, wires x1 | yes | 0.5398 / 30.29 / 1.38 / 66 | 0.2942 / 44.84 / 0.7908 / 60 | 0.2852 / 44.32 / 0.7826 / 60 | 0.821 / 24.92 / 0.5983 / 15 | 0.3562 / 42.4 / 0.8457 / 15 | 3.135 / 5.098 | 16.43 |
+| tt, 100 C, 0.665 V, wires x2 | yes | 0.698 / 41.88 / 1.555 / 66 | 0.4191 / 58.47 / 1.014 / 60 | 0.4121 / 57.72 / 1.005 / 60 | 1.912 / 15.55 / 1.329 / 15 | 0.3891 / 60.44 / 1.72 / 15 | 3.318 / 4.693 | 29.6 |
+| tt, 100 C, 0.735 V, wires x1 | yes | 0.4749 / 27.71 / 1.009 / 66 | 0.312 / 40.29 / 0.4572 / 60 | 0.3096 / 39.92 / 0.462 / 60 | 1.384 / 10.1 / 0.505 / 15 | 0.23 / 42.4 / 1.324 / 15 | 3.471 / 5.017 | 15.38 |
+| tt, 100 C, 0.735 V, wires x2 | yes | 0.9551 / 30.53 / 1.463 / 66 | 0.4882 / 52.03 / 0.7505 / 60 | 0.4731 / 51.99 / 0.7491 / 60 | 1.668 / 17.89 / 0.5906 / 15 | 0.408 / 53.23 / 2.055 / 15 | 3.747 / 5.178 | 24.67 |
+| ss, 0 C, 0.665 V, wires x1 | yes | 0.6094 / 37.74 / 1.746 / 66 | 0.5526 / 45.07 / 1.614 / 60 | 0.5526 / 44 / 1.617 / 60 | 0.2286 / 53.68 / 0.7342 / 15 | 0.661 / 41.02 / 0.8321 / 15 | 2.979 / 5.959 | 22.89 |
+| ss, 0 C, 0.665 V, wires x2 | yes | 0.7706 / 56.97 / 2.666 / 47 | 1.102 / 53.64 / 2.343 / 40 | 1.102 / 52.54 / 2.355 / 40 | 1.64 / 35.52 / 2.3 / 13 | 0.5625 / 71.85 / 2.212 / 15 | 3.074 / 5.051 | 41.22 |
+| ss, 0 C, 0.735 V, wires x1 | yes | 0.3585 / 39.88 / 1.597 / 49 | 0.9637 / 26.59 / 1.363 / 43 | 0.9568 / 26.29 / 1.355 / 43 | 1.582 / 8.731 / 0.9662 / 15 | 0.09911 / 57.11 / 1.1 / 15 | 3.23 / 6.008 | 17.68 |
+| ss, 0 C, 0.735 V, wires x2 | yes | 0.6972 / 49.13 / 1.121 / 66 | 0.7666 / 52.88 / 1.172 / 60 | 0.7675 / 52.54 / 1.182 / 60 | 0.2395 / 64.18 / 0.8169 / 15 | 0.8938 / 47.4 / 1.271 / 15 | 3.329 / 5.814 | 33.95 |
+| ss, 100 C, 0.665 V, wires x1 | yes | 0.4053 / 42.88 / 2.252 / 58 | 0.3479 / 54.8 / 1.625 / 50 | 0.341 / 53.86 / 1.627 / 50 | 1.094 / 22.27 / 0.9247 / 13 | 0.0429 / 78.15 / 1.406 / 15 | 3.318 / 4.989 | 22.03 |
+| ss, 100 C, 0.665 V, wires x2 | yes | 0.9433 / 49.19 / 2.34 / 52 | 0.7474 / 66.66 / 1.924 / 50 | 0.7387 / 65.21 / 1.927 / 52 | 1.847 / 25.68 / 2.281 / 13 | 0.5728 / 73.16 / 2.292 / 14 | 3.749 / 3.968 | 43.25 |
+| ss, 100 C, 0.735 V, wires x1 | yes | 0.3847 / 39.43 / 1.977 / 66 | 0.4875 / 44.58 / 1.488 / 55 | 0.4796 / 44.1 / 1.481 / 55 | 1.059 / 21.79 / 0.8585 / 15 | 0.1166 / 63.51 / 1.372 / 15 | 3.34 / 5.867 | 19.71 |
+| ss, 100 C, 0.735 V, wires x2 | yes | 0.9339 / 44.31 / 1.744 / 52 | 0.6914 / 63.41 / 1.444 / 52 | 0.6607 / 63.41 / 1.431 / 52 | 1.704 / 26.72 / 1.324 / 13 | 0.1102 / 90.83 / 1.91 / 15 | 3.676 / 5.012 | 35.88 |
+| ff, 0 C, 0.665 V, wires x1 | yes | 0.3259 / 28.65 / 0.2527 / 66 | 0.4106 / 29.81 / 0.2768 / 60 | 0.4114 / 29.08 / 0.2769 / 60 | 0.02179 / 37.49 / 0.2871 / 15 | 0.6898 / 21.01 / 0.4773 / 15 | 3.317 / 4.17 | 14.56 |
+| ff, 0 C, 0.665 V, wires x2 | yes | 0.3875 / 37.54 / 0.3457 / 66 | 0.6378 / 35.97 / 0.3238 / 60 | 0.6357 / 35.45 / 0.3237 / 60 | 1.432 / 19.51 / 0.4429 / 15 | 0.2883 / 43.62 / 0.5114 / 15 | 3.711 / 4.003 | 20.61 |
+| ff, 0 C, 0.735 V, wires x1 | yes | 0.3194 / 25.37 / 0.3453 / 65 | 0.3266 / 28.6 / 0.3177 / 59 | 0.33 / 28.23 / 0.3205 / 59 | 1.341 / 9.871 / 0.2934 / 15 | 0.2144 / 30.15 / 0.3817 / 15 | 3.52 / 3.984 | 11.81 |
+| ff, 0 C, 0.735 V, wires x2 | yes | 0.4586 / 31.29 / 0.3788 / 66 | 0.432 / 36.09 / 0.3684 / 60 | 0.4291 / 36.06 / 0.3681 / 60 | 0.0015 / 44.88 / 0.3651 / 15 | 0.8321 / 26.14 / 0.5303 / 15 | 3.951 / 4.114 | 17.02 |
+| ff, 100 C, 0.665 V, wires x1 | yes | 0.5806 / 23.39 / 0.77 / 66 | 0.2173 / 38.11 / 0.4018 / 60 | 0.2097 / 37.71 / 0.3978 / 60 | 1.388 / 10.3 / 0.3786 / 15 | 0.1703 / 39.33 / 0.6193 / 15 | 3.378 / 3.961 | 13.15 |
+| ff, 100 C, 0.665 V, wires x2 | yes | 0.6617 / 32.03 / 1.033 / 66 | 0.339 / 46.38 / 0.538 / 60 | 0.3375 / 45.86 / 0.5379 / 60 | 1.685 / 15.12 / 0.6231 / 15 | 0.2563 / 48.9 / 1.034 / 15 | 3.758 / 4.252 | 18.85 |
+| ff, 100 C, 0.735 V, wires x1 | yes | 0.5365 / 22.01 / 0.6772 / 66 | 0.2546 / 33.62 / 0.3335 / 60 | 0.253 / 33.34 / 0.3361 / 60 | 1.575 / 7.154 / 0.4387 / 13 | 0.1776 / 35.15 / 0.5684 / 12 | 3.631 / 4.167 | 10.29 |
+| ff, 100 C, 0.735 V, wires x2 | yes | 0.8231 / 26.35 / 0.8195 / 66 | 0.3289 / 42.63 / 0.4715 / 60 | 0.3229 / 42.58 / 0.4726 / 60 | 1.242 / 21.8 / 0.4702 / 15 | 0.5331 / 37.37 / 0.67 / 15 | 4.053 / 4.445 | 16.46 |
 
 The circuit fault that CI plants (rx_clkbuf's ck pull-up at 4 fins), bench fits on a copy of tree bfdc3a5 (halswing/
 as 8bbdfc8) with the fault's patch, `--corner tt,ss,ff`: at tt the flop input's rising edges do not swing in a UI
