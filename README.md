@@ -5,8 +5,8 @@ interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its
 pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The last CI run (below) ended `SIGNOFF PASS`;
-the release check (`signoff run --release`) has not been run on this tree.
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
+below) on f848e37 ended `SIGNOFF PASS`.
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -19,7 +19,7 @@ the release check (`signoff run --release`) has not been run on this tree.
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -55,27 +55,27 @@ Run: the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (S
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.032 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0355 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1106 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0139 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.037 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0321 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1201 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0128 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 ### The run
-The table above comes from one run: `.ci/run` in CI's form on a clean clone of commit d24d7dc with shared/ beside
-it and an empty HOME, on this project's 8-core machine, started on 2026-12-21 at 17:43 UTC (scripts/datasheet.py
-made the table and docs/datasheet.md from that run's folder). Nothing is stored between benches or runs. Its last
-line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 3,818 s and the four faults that CI runs were
-caught (624 s); CI took 4,515 s in all (75.3 minutes, over the 75 it is held to and the 30 it aims at: docs/failures.md,
-"CI time"). The hold-margin slip (flow_hold_margin_sign), which needs the whole flow on its copy, runs with
-`--release` only, and was not run. The prose figures below, from "The logic's flow" to the end of this section, are
-from the earlier CI-form run of 72895b0 (rx_amp self-biased, the training before its edge checks) and are not yet
-remade from this run, except where a figure names d24d7dc (the table of where the flops sample, the paragraph on
-what is met).
+The table above comes from one run: the release check, `signoff run -j 32 --release signoff/halswing.toml`, in CI's
+environment (an empty HOME, the project's .venv first on PATH, 8 OpenROAD threads, 8 ngspice slots) on a clean clone
+of commit f848e37 with shared/ beside it, on this project's 8-core machine, started on 2026-12-21 at 21:31 UTC
+(scripts/datasheet.py made the table and docs/datasheet.md from that run's folder). Nothing is stored between
+benches or runs. Its last line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 3,238 s and the five
+faults were caught in 2,174 s, the hold-margin slip (flow_hold_margin_sign, which only `--release` plants: the
+whole flow on its copy, flow_hold_fast -19.8 ps there) with them; the sign-off took 5,413 s. Every figure below
+is from that run unless it names another. Every row's figure but the flow's equals that of the CI-form run of
+d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement padded since (docs/notes-flow.md,
+"The padded placement").
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
 from that run's routed GDS):
-worst setup slack +43.0 ps at the slow corner and +117.6 ps at the fast, worst hold slack +30.1 ps and +14.9 ps, 0
+worst setup slack +37.0 ps at the slow corner and +120.1 ps at the fast, worst hold slack +32.1 ps and +12.8 ps, 0
 violations left by detailed routing.
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
@@ -84,8 +84,8 @@ same bench simulated at that corner; "logic" is the RTL in Icarus; the flow's ro
 on the logic, routed. The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s in one
 run a corner and wire scale, after a 16-bit preamble, both neighbours driven with their own PRBS7, every line
 started at the settled level that the block simulations measured at its code, at the codes that the logic found on
-the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 7, 7 / 5; ss 8 / 3, 8 / 4; ff 7 / 6, 7 / 6; with
-doubled wires tt 7 / 5, 7 / 5; ss 8 / 5, 7 / 2; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
+the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 6, 8 / 6; ss 8 / 4, 9 / 6; ff 7 / 5, 7 / 6; with
+doubled wires tt 8 / 7, 7 / 5; ss 7 / 2, 8 / 6; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
 checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
 (1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
 
@@ -101,22 +101,22 @@ each flop's least time from the data's last crossing to its sampling edge / from
 | ss, wires x2 | 120.9 | 49.9 / 36.9 | 41.4 / 46.6 |
 | ff, wires x2 | 127.1 | 51.9 / 57.9 | 52.7 / 54.8 |
 
-(This table: the CI-form run of d24d7dc.) The clock centring keeps ck high within 125 +- 10 ps at all six places and
-the ckb flop's two margins within 10 ps of each other everywhere; the ck flop's lie 10.3 and 13.1 ps apart at ss and
-at ss with doubled wires (docs/failures.md, "The lane's sampling margins").
+(This table: the same run; the CI-form run of d24d7dc gave the same figures.) The clock centring keeps ck high
+within 125 +- 10 ps at all six places and the ckb flop's two margins within 10 ps of each other everywhere; the ck
+flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (docs/failures.md, "The lane's sampling margins").
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
-sample 668 / 769 / 611 ps (tt / ss / ff); energy at tt 0.0314 pJ/bit = data 0.0218 + clock / 8 0.0096 (0.0405 with
+sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0318 pJ/bit = data 0.0221 + clock / 8 0.0097 (0.0410 with
 doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's
-transition density (from the channel's capacitance); bump eye at the receiver's threshold 0.939 UI / 54.1 mV at tt;
-the model's noise 0.190 / 0.249 / 0.192 mV rms (input-referred, from .noise) and clock jitter 0.072 / 0.280 / 0.040
+transition density (from the channel's capacitance); bump eye at the receiver's threshold 0.936 UI / 53.9 mV at tt;
+the model's noise 0.182 / 0.237 / 0.241 mV rms (input-referred, from .noise) and clock jitter 0.069 / 0.268 / 0.049
 ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
-Every row is met in the CI-form run of d24d7dc (signoff/pending is empty). In that run, with rx_amp biased from
-iref, the flop-input eye at ss with every wire load doubled is 0.706 UI (bench lane, transistors) and the model's
-width agreement at ss 10.2 % (model against transistors); the model's eye at ss with doubled wires is still 26.8 %
-wider than the transistors' (not a row). The stretch rows, same run: energy is met (0.032 against 0.3 pJ/bit,
-transistors), the transmitter window is 1 to 3 codes against 3 (model).
+Every row is met in that run (signoff/pending is empty). With rx_amp biased from iref, the flop-input eye at ss with
+every wire load doubled is 0.706 UI (bench lane, transistors) and the model's width agreement at ss 10.2 % (model
+against transistors); the model's eye at ss with doubled wires is still 26.8 % wider than the transistors' (not a
+row; aimed at 20 %). The stretch rows, same run: energy is met (0.032 against 0.3 pJ/bit, transistors), the
+transmitter window is 1 to 3 codes against 3 (model).
 
 ### How the rows move with every wire load doubled
 
@@ -133,73 +133,73 @@ lane does not make the statistical eye or the transmitter window, so those print
 | prbs_bits | tt | 383 | 383 | +0 |
 | prbs_bits | ss | 383 | 383 | +0 |
 | prbs_bits | ff | 383 | 383 | +0 |
-| rx_swing | tt | 106.8 | 102.7 | -4.109 |
-| rx_swing | ss | 90.16 | 98.83 | +8.674 |
-| rx_swing | ff | 159.1 | 159.9 | +0.794 |
-| eye_width | tt | 0.8985 | 0.9119 | +0.01344 |
-| eye_width | ss | 0.6994 | 0.4497 | -0.2497 |
-| eye_width | ff | 0.9216 | 0.8834 | -0.03814 |
-| energy | tt | 0.03139 | 0.04052 | +0.009131 |
-| energy_stretch | tt | 0.03139 | 0.04052 | +0.009131 |
+| rx_swing | tt | 106.7 | 103.9 | -2.838 |
+| rx_swing | ss | 90.02 | 97.17 | +7.151 |
+| rx_swing | ff | 159.1 | 159.8 | +0.779 |
+| eye_width | tt | 0.8928 | 0.7484 | -0.1444 |
+| eye_width | ss | 0.7928 | 0.7056 | -0.08714 |
+| eye_width | ff | 0.92 | 0.8862 | -0.03376 |
+| energy | tt | 0.03181 | 0.04104 | +0.009228 |
+| energy_stretch | tt | 0.03181 | 0.04104 | +0.009228 |
 | full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
-| model_height_agree | tt | 6.528 | 0.2103 | -6.317 |
-| model_height_agree | ss | 0.1842 | 3.486 | +3.301 |
-| model_height_agree | ff | 0.17 | 5.682 | +5.512 |
-| model_width_agree | tt | 4.303 | 3.745 | -0.558 |
-| model_width_agree | ss | 22.67 | 60.28 | +37.6 |
-| model_width_agree | ff | 1.511 | 2.503 | +0.9922 |
-| stat_eye_width | tt | 0.7074 | - | - |
-| stat_eye_width | ss | 0.4459 | - | - |
-| stat_eye_width | ff | 0.8213 | - | - |
-| training_time | tt | 6.581 | 6.395 | -0.186 |
-| training_time | ss | 5.846 | 5.44 | -0.406 |
-| training_time | ff | 6.55 | 7.152 | +0.602 |
-| tx_window | tt | 2 | - | - |
+| model_height_agree | tt | 6.165 | 1.84 | -4.325 |
+| model_height_agree | ss | 0.3754 | 3.929 | +3.554 |
+| model_height_agree | ff | 2.017 | 4.565 | +2.548 |
+| model_width_agree | tt | 5.331 | 7.623 | +2.292 |
+| model_width_agree | ss | 10.16 | 26.82 | +16.66 |
+| model_width_agree | ff | 3.272 | 2.789 | -0.483 |
+| stat_eye_width | tt | 0.7086 | - | - |
+| stat_eye_width | ss | 0.3378 | - | - |
+| stat_eye_width | ff | 0.7904 | - | - |
+| training_time | tt | 7.46 | 7.168 | -0.292 |
+| training_time | ss | 6.654 | 6.571 | -0.083 |
+| training_time | ff | 7.186 | 7.537 | +0.351 |
+| tx_window | tt | 3 | - | - |
 | tx_window | ss | 2 | - | - |
 | tx_window | ff | 1 | - | - |
 
 | block (energy a bit at tt, fJ) | wires as estimated | wires doubled | change |
 |---|---|---|---|
-| rx_buf | 5.05 | 7.72 | +2.67 |
+| rx_buf | 5.06 | 7.72 | +2.66 |
 | rxc_buf | 2.86 | 4.73 | +1.87 |
 | rxc_div | 2.37 | 4.21 | +1.84 |
-| tx_drv_drive | 7.12 | 7.73 | +0.612 |
+| tx_drv_drive | 7.12 | 7.86 | +0.745 |
 | tx_drv_pulse | 2.5 | 2.94 | +0.439 |
 | tx_mux | 0.677 | 0.951 | +0.274 |
-| txc_drv_drive | 2.59 | 2.87 | +0.273 |
+| txc_drv_drive | 2.64 | 2.87 | +0.225 |
 | rx_dmb | 0.331 | 0.538 | +0.207 |
 | rx_dma | 0.32 | 0.52 | +0.199 |
-| rx_sb | 0.352 | 0.537 | +0.185 |
-| rx_sa | 0.351 | 0.533 | +0.182 |
+| rx_sb | 0.353 | 0.537 | +0.184 |
+| rx_sa | 0.351 | 0.533 | +0.183 |
 | txc_drv_pulse | 0.923 | 1.08 | +0.162 |
-| rx_res | 0.198 | 0.303 | +0.104 |
+| rx_res | 0.199 | 0.303 | +0.105 |
 | txc_mux | 0.145 | 0.213 | +0.0678 |
-| rxc_res | 0.0733 | 0.111 | +0.0381 |
-| rxc_amp | 0.517 | 0.534 | +0.0169 |
-| tx_str | 1.06 | 1.06 | +0.00225 |
-| txc_drv_keep | -1.24e-06 | -1.15e-06 | +9.39e-08 |
-| tx_drv_keep | 1.2e-05 | 1.06e-05 | -1.4e-06 |
-| txc_str | 0.133 | 0.133 | -5.5e-05 |
-| load | 2.56e-05 | -8.11e-05 | -0.000107 |
-| rx_amp | 3.81 | 3.8 | -0.014 |
+| rxc_res | 0.073 | 0.111 | +0.0384 |
+| rxc_amp | 0.551 | 0.573 | +0.0217 |
+| rx_amp | 4.15 | 4.15 | +0.00606 |
+| txc_str | 0.132 | 0.133 | +0.000425 |
+| txc_drv_keep | -1.22e-06 | -1.15e-06 | +6.58e-08 |
+| tx_drv_keep | 1.2e-05 | 1.05e-05 | -1.48e-06 |
+| load | -1.51e-06 | -6.88e-05 | -6.73e-05 |
+| tx_str | 1.06 | 1.06 | -0.00163 |
 
 Why the large moves, read from the same run's figures (bench lane's printed figures at each node, transistors
 unless said):
-- Energy at tt, 0.0314 to 0.0405 pJ/bit: the receive side's buffers pay for the wires. The data's matched buffer
+- Energy at tt, 0.0318 to 0.0410 pJ/bit: the receive side's buffers pay for the wires. The data's matched buffer
   drives its replica of the clock spine (+2.7 fJ a bit), the clock buffer and the divider drive the six spine nets
-  (+1.9 and +1.8 fJ, an eighth each to a bit); the data's tx_drive and tx_pulse add 1.1 fJ (the pad and pulse-gate
+  (+1.9 and +1.8 fJ, an eighth each to a bit); the data's tx_drive and tx_pulse add 1.2 fJ (the pad and pulse-gate
   wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their
   local wires). rx_amp, the strings and the keepers do not move.
-- ss, doubled wires: the eye at the receiver bump closes from 0.80 to 0.65 UI, the amplifier's output from 0.78 to
-  0.58, the restore's from 0.72 to 0.49 and the flop input's from 0.70 to 0.45 UI. Every bit comes through (0 of
-  383 wrong) at the codes trained on the model (bit 0 tx 8 / rx 5, its clock tx 7 / rx 2): the clock centring puts
-  ck high at 126.2 ps (110.2 to 143.8) and the ck flop 22.8 ps after the data's last crossing and 30.2 ps before the
-  next. The flop-input eye stays under 0.5 UI: the data receiver's code 5 sits low in the bump's eye. The model keeps
-  a flop-input eye of 0.72 UI there (its width 60 % above the lane's; no row reads the model at doubled wires).
-- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by +0.013 UI at tt and -0.038 UI at
-  ff, and the model still agrees with the lane within 4 % (eye width) and 6 % (bump height).
-- rx_swing: the swing at the bump moves by at most 8.7 mV (ss: 90.2 to 98.8 mV); it stays within 80 to 170 mV at
-  every corner with either wire scale (ff 159.9 mV).
+- ss, doubled wires: the eye at the receiver bump narrows from 0.83 to 0.80 UI, the amplifier's output from 0.78 to
+  0.77, the restore's from 0.77 to 0.73 and the flop input's from 0.79 to 0.71 UI. Every bit comes through (0 of
+  383 wrong) at the codes trained on the model (bit 0 tx 7 / rx 2, its clock tx 8 / rx 6): the clock centring puts
+  ck high at 120.9 ps (104.2 to 138.5) and the ck flop 49.9 ps after the data's last crossing and 36.9 ps before the
+  next. The model keeps a flop-input eye of 0.89 UI there (its width 26.8 % above the lane's; no row reads the model
+  at doubled wires).
+- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by -0.144 UI at tt (0.893 to 0.748)
+  and -0.034 UI at ff, and the model agrees with the lane within 8 % (eye width) and 5 % (bump height).
+- rx_swing: the swing at the bump moves by at most 7.2 mV (ss: 90.0 to 97.2 mV); it stays within 80 to 170 mV at
+  every corner with either wire scale (ff 159.8 mV).
 
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -128,7 +128,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -166,10 +166,10 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.032 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0355 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1106 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0139 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.037 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0321 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1201 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0128 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
@@ -177,7 +177,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -201,7 +201,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -243,7 +243,7 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)):
+(the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -266,23 +266,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
+Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of d24d7dc, 2026-12-21 17:43 UTC (SIGNOFF PASS, 4,515 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![the logic's layout](layout.png)
 
@@ -326,7 +326,6 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
 | rebuilt | note | - | no [[rebuilt]] view is listed | - |
 | goals | note | - | no [[goal]] has a bound | - |
-| faults | note | - | 1 faults are planted only at a release | - |
 | - | - | - | every item passed | - |
 
 Benches that a row reads and that left no folder in this run (not run): none. Not run by the sign-off at all: the block benches (`make blocks`, the figures in the leaves' texts) and the longer sweeps of the make targets.

@@ -928,8 +928,19 @@ transistors); runs in build/, their folders named in the flow's notes.
   of the rows ran (ss: eye 0.699 UI, model_width_agree 22.9 %; ss with doubled wires: eye 0.450 UI); stopped at
   17:14, with bench flow in detailed routing and no fault run, once the cause was found and the
   biased rx_amp came back: that tree is not the design. No verdict.
-- Not run on the final tree: the release check's run (about 2 hours with the layout fault flow_hold_margin_sign,
-  which only --release runs) did not fit after the final tree's CI run. Open.
+- Third start, on f848e37 (rx_amp biased from iref, the fits' checks, the training's edge checks, the padded
+  placement), the run of record: `signoff run -j 32 --release signoff/halswing.toml` on a clean clone with shared/
+  beside it, in CI's environment (an empty HOME, the project's .venv first on PATH, FLOW_THREADS=8, HALSWING_SLOTS=8
+  in a slot folder of its own, nothing else on the machine), 2026-12-21, `make all` from 21:31 UTC, the sign-off from
+  21:32 to 23:02. Verdict: SIGNOFF PASS (report.json: release true, nothing not run), lock 2 of 2, spec 33 of 33 in
+  3,238 s, faults 5 of 5 in 2,174 s, 5,413 s in all. signoff/pending was empty and is: no row of the specification is
+  missed, so none is held open by three attempts. The faults, each on its patched copy: flow_core_utilization (make
+  flow-setup) stopped with GPL-0301 and its clean copy passed; logic_count_not_cleared failed logic_bench (354 checks,
+  328 s); model_clkbuf_fins failed stat_eye_width at tt (0 UI, 512 s); trim_leg_gate failed rx_trim_offset at tt
+  (-16.717 mV, 294 s); flow_hold_margin_sign, the whole flow on its copy (2,167 s, 8 threads), failed flow_hold_fast
+  at -19.8 ps (hold -20.8 ps slow, setup +43.6 / +122.0 ps, 0 violations). Every row's figure but the flow's equals
+  that of the CI-form run of d24d7dc; the flow's: setup +37.0 / +120.1 ps, hold +32.1 / +12.8 ps, 0 violations. The
+  datasheet, the README's table and prose and the plots are made from this run.
 
 ## Datasheet (scripts/datasheet.py)
 - A folder of `signoff sim` (bench model at tt) holds spec/values.csv and spec/table.md but no report.json, so the

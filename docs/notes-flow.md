@@ -41,7 +41,10 @@ without complaint: PLACE_DENSITY = 60 for 0.60 (global placement ran at a target
 CORE_UTILIZATION = 70 with PLACE_DENSITY 0.60 (global placement raised its density to 0.78 by itself).
 
 The hold-margin slip flow_hold_margin_sign (HOLD_SLACK_MARGIN = -20 for 20) is caught by the row flow_hold_fast and
-needs the whole flow on the patched copy, so it runs with --release only.
+needs the whole flow on the patched copy, so it runs with --release only. In the release check on f848e37
+(docs/failures.md, "The release check") its copy's whole flow took 2,167 s at 8 threads and ended at hold slack -19.8
+ps fast and -20.8 ps slow (setup +43.6 / +122.0 ps, 0 violations): flow_hold_fast failed there, so the slip was
+caught.
 
 ## Settings and why
 

@@ -234,13 +234,13 @@ What the checks found (the design failures' notes, "Block simulations and the mo
 ### The last run
 `make fits FITS_JOBS=8` on a clean clone of 9eade5d (the final form of rx_amp, biased from iref, and the fits' runt
 rule; CI's environment: an empty HOME, the project's .venv first on PATH, HALSWING_SLOTS=5 in a slot folder of its
-own, one flow beside it on the machine), 2026-12-21 from 20:29 to 21:19 UTC: exit 0, `places = 24`, `places_failed
-= 0`: every fit held at all 24 places (14 checks each) and no path was stuck (block simulations: transistors,
-schematic netlists). The block simulations, their fits and checks and the cells are the same in every later tree
-that bench fits runs. The place that failed in the runs before (ss, 100 C, 0.735 V with doubled wires, on the
-self-biased rx_amp and before the runt rule: the data's rising fit 7.11 ps rms, the clock's ck falling 6.12) read
-1.32 and 1.43 ps rms here. Q in V*ps, D and rms in ps, edges the pairs fitted (the clock's over two copies, three
-receivers each); scripts/fits_summary.py's table, its places renamed:
+own, one flow beside it on the machine), 2026-12-21 from 20:29 to 21:19 UTC: exit 0, `places = 24`, `places_failed =
+0`: every fit held at all 24 places (14 checks each) and no path was stuck (block simulations: transistors, schematic
+netlists). From 9eade5d to f848e37, the release check's tree, only flow/config.mk, the hold fault's patch and docs
+changed: the block simulations, their fits, checks and cells are the same. The place that failed in the runs before
+(ss, 100 C, 0.735 V with doubled wires, on the self-biased rx_amp and before the runt rule: the data's rising fit 7.11
+ps rms, the clock's ck falling 6.12) read 1.32 and 1.43 ps rms here. Q in V*ps, D and rms in ps, edges the pairs
+fitted (the clock's over two copies, three receivers each); scripts/fits_summary.py's table, its places renamed:
 
 | place | held | clock ck rise Q / D / rms / edges | ckb rise | ck fall | data rise Q / D / rms / edges | data fall | levels: rms max / long bias (mV) | flop window (ps) |
 |---|---|---|---|---|---|---|---|---|
