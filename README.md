@@ -6,7 +6,8 @@ pulsed driver with trim legs and a keeper; an inverter receiver whose current ir
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
-below) on f848e37 ended `SIGNOFF PASS`.
+below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on f3ebb5b (3,656 s, docs/failures.md, "CI
+time").
 
 ```
  TX chiplet                                                                  RX chiplet

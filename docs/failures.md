@@ -870,6 +870,11 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   step took 12.5 minutes, 6.5 of them the pin access that detailed routing reuses. Fix: one site of padding each side
   of every cell in placement (flow/config.mk; docs/notes-flow.md, "The padded placement"): in a scratch run of the
   whole flow on this tree the global route step took 2.4 minutes and 301 CPU-s, pin access 9 s, every flow row met.
+  The CI form of .ci/run on a clean clone of f3ebb5b (the padded placement, the datasheet of the release check;
+  shared/ beside it, an empty HOME, CI=true, 8 cores, nothing else running), 2026-12-21 23:09 UTC: exit 0, SIGNOFF
+  PASS, 3,656 s in all (60.9 minutes, within the 75 it is held to; over the 30 it aims at): the build 62 s, spec 33
+  of 33 in 3,046 s (against 3,818), faults 4 of 4 in 548 s, make test 493 passed beside it; every row's figure
+  equals the release check's.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
