@@ -32,9 +32,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 # One site of padding each side of every cell in global and detailed placement: the global route step's pin access
-# (which detailed routing reuses, below) then took 9 s in place of 388, its setup repair 63 s in place of 257, and
-# the step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (a scratch run of the whole flow on this tree at 8
-# threads beside make fits, against CI's run of d24d7dc); the cells' area and the hold buffers stay as they were.
+# (which detailed routing reuses, below) then took 9 s in place of 388, its setup repair 63 s in place of 257, and the
+# step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (a scratch run of the whole flow on this tree, 8 threads,
+# beside make fits, against CI's run of d24d7dc); the cells' area the same, the tree's hold buffers 1,700 (1,649).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

@@ -188,7 +188,8 @@ longer moved the worst slack.
   beside the benches). bench flow's reading of that folder (benches/flow.py's figures()): setup slack +0.0370 ns slow,
   +0.1201 ns fast; hold slack +0.0321 ns slow, +0.0128 ns fast; 0 route violations: all five rows met (unpadded:
   +0.0320 / +0.1106, +0.0355 / +0.0139, 0). Kept: the step that the flow's chain waits on before detailed routing is
-  about 10 minutes shorter, and CI's machine about 1,800 CPU-s lighter there.
+  about 10 minutes shorter and 1,773 CPU-s lighter; the whole flow was 733 CPU-s lighter in this run, as its detailed
+  routing took about 1,100 CPU-s more beside the fits than beside the benches.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
