@@ -318,7 +318,7 @@ the trained codes and word boundaries kept: mission resumes without training aga
 
 def sources_text():
     return ("Sources: \"transistors\" is ngspice on the schematic netlists of the leaves (xschem) and the levels "
-            "above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the "
+            "above (SPICE written as text) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the "
             "floorplan's wire loads (no layout exists, so nothing is extracted); \"model\" is halswing/model.py on "
             "block figures that the same bench simulated in transistors at that corner; \"logic\" is the RTL in "
             "Icarus (cocotb); \"the logic's flow\" is the kit's OpenROAD flow; \"channel ladder\" is the fitted RC "

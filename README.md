@@ -232,10 +232,10 @@ row of the specification, and only a last line of `SIGNOFF PASS` is signed off. 
 failed is on the list of open items, signoff/pending.
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
-  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
+  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn in xschem (devices by function, wires, ports at the edges);
   its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
   holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
-- Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
+- Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
 - Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from

@@ -9,7 +9,7 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
   `model`, `l`, `nfin`; the instance name must start with N, which ASAP7's OSDI devices need). Models: `nmos_lvt`,
   `pmos_lvt` (fast paths), `nmos_rvt`, `pmos_rvt` (where leakage matters), `*_slvt` where a path needs it. l = 20n
   unless a comment says why. Bulk (b) of an n device to vss, of a p device to vdd.
-- Drawn by hand as a schematic a designer reads: devices placed by function (pull-up above pull-down, the signal
+- Drawn in xschem as a schematic a designer reads: devices placed by function (pull-up above pull-down, the signal
   left to right, trim legs side by side beside the device they trim, clocked devices where they act), joined by drawn
   wires (`N x1 y1 x2 y2 {lab=NET}`), ports at the edges, the text beside. A wire joins a device where its end lies
   on the pin (nfet at (X,Y): d at (X+20,Y-30), g at (X-20,Y), s at (X+20,Y+30), b at (X+20,Y); pfet at (X,Y):
@@ -28,7 +28,7 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
 - Trim codes c0..c11 are thermometer-coded: c0..c5 gate the n legs (1 = on), c6..c11 the p legs (0 = on). Code k
   (0..12) sets c0..c(k-1) to 0 and the rest to 1: code 0 is the strongest pull-down, code 12 the strongest pull-up.
 
-## Levels above (hand-written SPICE, `spice/NAME.sp`)
+## Levels above (SPICE written as text, `spice/NAME.sp`)
 - Instances of leaves, and on every net between leaves a wire load `C... net vss {C*cap_scale*wire_scale}` whose
   comment gives the length and metal layer it assumes, from the floorplan.
 - vddd feeds the data bit's blocks, vddc the clock path's; both are at {vdd} in the benches.

@@ -172,7 +172,7 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | flow_hold_fast | >= 0 | ns | 0.0128 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
-Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (hand-written SPICE) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
+Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (SPICE written as text) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
 
 ## 3. Sampling margins (transistors, bench lane)
 
