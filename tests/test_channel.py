@@ -44,7 +44,7 @@ def test_model_loss_is_2db_at_4ghz():
     # the solve moved the one free parameter: unit crowding gives less loss
     assert ch.loss_db(ch.model_network(ch.TraceParams(), [4e9]))[0] < 1.95
     assert 1.0 < p.crowding < 2.0
-    # the quick estimate of the task: Rdc + skin about 12 ohm/mm at 4 GHz
+    # Rdc + skin about 12 ohm/mm at 4 GHz (12.24: Channel notes, "The model: the specification's channel")
     assert 11.0 < (p.rdc + p.rs * np.sqrt(4e9)) * 1e-3 < 13.0
 
 

@@ -86,21 +86,23 @@ analysis of the same elements to 0.005 % of the victim's peak. Against the model
 stretch is what moves the near-end crosstalk: the all-lumped 4-section ladder gives its shape within 6 %, but
 misses the 50 ohm pulse row (8 to 9 %).
 
-## How this differs from the plan, and why
-- The plan names an RC ladder with skin branches and a T line that gives the delay back. With the trace's own
-  capacitance in the ladder and no inductance, |S21| is about 3.3 dB off the model at 16 GHz (a Python check during the
-  design): at 4 GHz the trace's w L (11 ohm/mm) is as large as its R, so it is an RLC line between 50 ohm ports, not
-  an RC one. The ladder therefore carries L0 (an R-L skin branch whose R is infinite) in every section.
-- A T line of 50 ohm as a pure delay would be exact in the 50 ohm bench only; in the lane, with high-impedance
-  ends, it would add td / 50 of capacitance and 50 td of inductance that the trace does not have. So the T line is
-  a real lossless stretch of the trace (z0 = sqrt(L0 / C0)), and the ladder's L0 and C0 are reduced by its share.
+## How the ladder differs from an RC ladder, and why
+- The specification's blocks page (halswing: blocks and ports, "Around the slice (bench side, not IP)") names an
+  RC ladder with skin and dielectric branches. With the trace's own capacitance in the ladder and no inductance,
+  |S21| is about 3.3 dB off the model at 16 GHz (a Python check during the design): at 4 GHz the trace's w L
+  (11 ohm/mm) is as large as its R, so it is an RLC line between 50 ohm ports, not an RC one. The ladder therefore
+  carries L0 (an R-L skin branch whose R is infinite) in every section.
+- A T line of 50 ohm as a pure delay, giving the ladder's delay back, would be exact in the 50 ohm bench only; in
+  the lane, with high-impedance ends, it would add td / 50 of capacitance and 50 td of inductance that the trace
+  does not have. So the T line is a real lossless stretch of the trace (z0 = sqrt(L0 / C0)), and the ladder's L0
+  and C0 are reduced by its share.
 - With its delay fitted on complex S21 (10 MHz to 16 GHz) the share comes out near zero: the lumped ladder already
   has the delay. The share is therefore fitted on the pulse response, where it matters: four lumped LC sections ring
   at 10 ps edges (8 to 9 % of the peak with no share, 1.2 % with it, in Python; 1.78 % in ngspice).
 
 ## Design failures met
 - Batched numpy solves ran for minutes instead of a tenth of a second: OpenBLAS started a thread per core on a
-  machine shared by six workers. Fix: one BLAS thread (channel.py, make_channel.py, the bench and the tests set
+  machine shared with other runs. Fix: one BLAS thread (channel.py, make_channel.py, the bench and the tests set
   OPENBLAS_NUM_THREADS / OMP_NUM_THREADS to 1 unless the caller set them before numpy is imported).
 - Fitting the delay on complex S21 gave a T line of about 0 ps and a pulse error of 5 to 9 % with 4 sections: lumped
   LC sections ring at the pulse's 10 ps edges. Fix: the T line holds a share of the trace's L and C, fitted on the
