@@ -222,7 +222,8 @@ keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bum
 switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
 inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
+about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.1 at ff: bench lane in the release check of f848e37,
+transistors). The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
 (serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
 model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
 the transistor lane runs at the codes it found.

@@ -58,8 +58,10 @@ Every net inside a leaf carries at least 0.15 fF (the leaves' own capacitors, sc
 ## Energy by block, and what the wires cost
 Bench lane meters each block's supply at tt (a 0 V source in each leaf instance's supply, halswing/lane.py,
 meter_level_text; the blocks' energies must add up to the two supplies' within 1 %) and prints energy_BLOCK_fj, the
-clock path's blocks counted an eighth (eight bits a clock), as in the energy row. Figures of one run, `signoff sim
-signoff/halswing.toml lane --corner tt` on the floorplan's loads (transistors, fJ a bit, 383 checked bits):
+clock path's blocks counted an eighth (eight bits a clock), as in the energy row. Figures of the release check
+(`signoff run -j 32 --release`) on a clean clone of f848e37, bench lane at tt on the floorplan's loads (transistors,
+fJ a bit, 383 checked bits; the energy by block of the datasheet, summed here by leaf; the keepers and the clock
+load rx_clkload7 draw under 0.0001 fJ and are left out):
 
 | block | wires as estimated | wires doubled |
 |---|---|---|
@@ -67,14 +69,14 @@ signoff/halswing.toml lane --corner tt` on the floorplan's loads (transistors, f
 | tx_pulse (data) | 2.50 | 2.94 |
 | tx_rstring (data) | 1.06 | 1.06 |
 | tx_mux4 (data) | 0.68 | 0.95 |
-| the clock's tx_drive, tx_pulse, tx_mux4, tx_rstring (/ 8) | 3.81 | 4.32 |
-| rx_amp (data) | 2.76 | 2.73 |
-| rx_clkbuf, the data's matched buffer | 5.05 | 7.72 |
-| rx_restore, two rx_saff, two rx_demux2 (data) | 1.56 | 2.44 |
+| the clock's tx_drive, tx_pulse, tx_mux4, tx_rstring (/ 8) | 3.84 | 4.30 |
+| rx_amp (data) | 4.15 | 4.15 |
+| rx_clkbuf, the data's matched buffer | 5.06 | 7.72 |
+| rx_restore, two rx_saff, two rx_demux2 (data) | 1.55 | 2.43 |
 | the clock's rx_clkbuf (/ 8) | 2.86 | 4.73 |
 | rx_div2 (/ 8) | 2.37 | 4.21 |
-| the clock's rx_amp and rx_restore (/ 8) | 0.46 | 0.52 |
-| total (the energy row) | 30.2 | 39.5 |
+| the clock's rx_amp and rx_restore (/ 8) | 0.62 | 0.68 |
+| total (the energy row) | 31.8 | 41.0 |
 
 - tx_drive and tx_pulse charge the line (bumps, channel, pad wires) and the output devices' gates: 9.6 fJ, which
   the doubled wires raise by 1.2 fJ (of their loads only the pad wire and the pulse gates' wires are wires).
@@ -84,7 +86,8 @@ signoff/halswing.toml lane --corner tt` on the floorplan's loads (transistors, f
 - Cut: the matched buffer's second output db no longer carries a replica of the spine. The data's delay does not
   depend on it (rx_slice's comment), and it cost C V^2 a rising edge, 2.3 fJ a bit at tt (computed from the replica's
   28.2 fF and the pattern's 0.167 rising edges a bit). The slice's energy at tt was 0.0338 pJ/bit (0.0466 with
-  doubled wires) in the CI run of 28e59e4, with that replica and the earlier 0.2 fF/um loads; it is 0.0302 (0.0395)
-  in the run above. The full-swing inverter on the same line takes 0.0672 pJ/bit.
+  doubled wires) in the CI run of 28e59e4, with that replica and the earlier 0.2 fF/um loads; it is 0.0318 (0.0410)
+  in the run above, with rx_amp biased from iref. The full-swing inverter on the same line takes 0.0672 pJ/bit
+  (computed, not simulated: the same run's full_swing_energy).
 - Left as they are: the d replica (the clock's sampling instant tracks the data's through it over corners and wire
   loads, the reason for the matched buffer) and the spine (its length is the group's width).
