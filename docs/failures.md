@@ -2,9 +2,13 @@
 
 Each failure met while designing the slice and its benches: what failed, its cause, its fix. Figures are from
 transistor runs of the schematic netlists (0.15 fF on every leaf net, estimated wire loads) unless a line says
-model or Python. "Scratch" marks a run whose deck is not committed.
+model or Python. "Scratch" marks a run whose deck is not committed. Where no record names the commit that a run
+was made on, the entry (or its section, for every entry in it) says which commit first wrote its figures into the
+tree ("first written in COMMIT", found with git log -S on the figures): the run was made before that commit, on a
+tree that no record names.
 
 ## Transmitter (tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring)
+Figures first written in 8a9ccf0 (the leaves' first cut, with their design benches) unless an entry names another.
 - Pulse too short. Three lvt inverters in the delay line gave a pulse of about 25 ps and only 53 mV of far-end swing
   with 72/90-fin output devices. Cause: an ASAP7 inverter stage is 5 to 8 ps. Fix: five rvt stages (44.6 ps at tt,
   tx_drive bench).
@@ -30,7 +34,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   sizes that gave 117 mV on the lumped line of the tx_drive bench. Cause: the trace is an RLC line between
   high-impedance ends; its far end overshoots a lumped line's step. Fix: every device of tx_drive scaled by 0.45,
   which keeps the up/down strength ratios that set the DC level (scratch on the channel: 116 mV at code 6, levels
-  -172 / +180 mV at codes 0 / 12).
+  -172 / +180 mV at codes 0 / 12). First written in 88d2057 (the 225 mV and the scaling) and 9579b89 (the levels).
 
 - The swing at the receiver bump spread 2.2 times over the corners (about 74 mV at ss, 175 mV at ff with doubled wire
   loads; the row is 80 to 170 mV). Cause, found in scratch channel runs: most of the bump's peak-to-peak was ringing
@@ -38,22 +42,24 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   pulse width tracked the drive only partly. Fix: tx_pulse's delay starts with a replica of the output devices
   charging a capacitor that scales with cap_scale (the charge per edge then follows the line's capacitance, not the
   device current), and the pulse ends softly (3-fin end drivers). Scratch, code near mid-supply: 85 to 88 mV at ss,
-  102 to 105 at tt, 154 to 160 at ff, doubled wires 91 to 93 (ss) and 154 to 156 (ff).
+  102 to 105 at tt, 154 to 160 at ff, doubled wires 91 to 93 (ss) and 154 to 156 (ff). First written in baca356.
 - Replica delay with sharp pulse ends: on a lumped line the spread fell from 1.9 to about 1.35, on the channel it was
   still 1.77. Cause: the ringing above. Fix: the soft pulse end. End drivers of 5 / 4 fins gave 167 mV at ff (the end
-  still too fast at ff); 3 / 3 fins are kept.
+  still too fast at ff); 3 / 3 fins are kept. First written in baca356.
 - The replica's ramp fed straight into the NOR and NAND put code 6 57 to 83 mV below vdd/2. Cause: the gates' own
   thresholds and a ramp that did not finish within a UI. Fix: a sense inverter and a driver after the replica node.
+  First written in f7141ea.
 - Not kept (scratch): an sram-Vt replica (a 110 ps pulse at ss, a lower ss eye), an R-C damper at the pad (the ringing
-  went, the step with it: tt eye 21.6 mV), a latch on the replica node (no gain).
+  went, the step with it: tt eye 21.6 mV), a latch on the replica node (no gain). First written in f7141ea.
 - Trim steps of 32 to 38 mV near the middle left at most one code inside the bump's eye. Fix: fine legs of 1 to 2
   fins nearest code 6, the last legs 0.7 of a main device for the range (steps 10 to 18 mV over codes 3 to 9; range
-  at least -199 / +175 mV at every corner, bench tx_trim).
+  at least -199 / +175 mV at every corner, bench tx_trim). First written in f7141ea (the range in baca356).
 - Scratch benches of the driver: two variants run at once wrote the same cells file (fix: one file a process); a
   `uic` start turned the PMOS on at t = 0 and knocked the line off its level (fix: an operating-point start with the
   line held by `.ic`); a one-UI eye search missed the far end's delay (fix: three UI).
 
 ## Receiver front end (rx_amp, rx_restore)
+Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.
 - A mirrored NMOS footer of iref under rx_amp's n devices killed the n-side trim (steps 0.2 to 1.5 mV, code 0 still
   56 to 72 mV above vdd/2) and moved the threshold 7 to 26 mV per doubling of iref (scratch). Cause: a saturated
   tail fixes the n current, so the n legs stop mattering. Fix: ib is a diode that only draws iref; the amplifier's
@@ -71,7 +77,8 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - A 2 p / 1 n restore gave 0.66 UI at ss. Cause: too weak for two flop inputs and the wire. Fix: 6/4 fins.
 
 - rx_amp's current set by iref, first forms (scratch operating points of copies of each form, input tied to
-  output, at tt / ss / ff; mismatch from 30 copies a code with 15 mV/sqrt(nfin) on every transistor; transistors):
+  output, at tt / ss / ff; mismatch from 30 copies a code with 15 mV/sqrt(nfin) on every transistor; transistors;
+  first written in cef9d93, rx_amp's text, as are the two entries after this one):
   - A header alone, its gate set by a copy of the p half (the footer a plain nmos fully on): the code-6 threshold
     went -4.8 / +5.6 / -21.2 mV about vdd/2. Cause: throttling one side moves the threshold by about half the
     drop. Fix: a footer too, its gate following the header's.
@@ -111,6 +118,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   rails follow the data's current through the header and footer. Fix: 1 pF each.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
+Figures first written in 8a9ccf0 (the leaves' first cut).
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
   within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
   any deck holding them singular or nearly so. Fix: a clocked feedback inverter on every latch (1-fin stacks, on
@@ -121,6 +129,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - ngspice control language: a vector named `ne` is read as the operator "not equal". Fix: renamed.
 
 ## Channel (bench side)
+Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
 - An RC ladder with the trace's own capacitance and no inductance was 3.3 dB off the scikit-rf model at 16 GHz
   (Python). Cause: at 4 GHz the trace's wL (11 ohm/mm) is as large as its R: an RLC line between 50 ohm ports. Fix:
   inductance in every section of the ladder.
@@ -133,6 +142,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   Fix: abs=0 on every comparison of such values.
 
 ## Lane bench and measurements
+Figures first written in 8a9ccf0 (the measurements' notes).
 - The code sweeps' rails were tied to a node named vss that the deck never defined: ngspice stopped on a singular
   matrix. Fix: the code nets tie to the bench's supply net or to ground (node 0).
 - `read_wrdata` refused the table of a DC sweep (its scale is not time). Fix: the receiver sweep is a quasi-static
@@ -146,12 +156,15 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   max_skew = 1.
 
 ## Benches: ngspice control language
+Figures first written in 8a9ccf0.
 - After `reset` and a second analysis, vectors made by `let` in the earlier plot were not found. Fix: print each run's
   figures right away, or `setplot const` before making results that must last.
 - `let m = x > 0` does not compare; `gt` does. `vector(n)` holds 0 .. n-1, not zeros. `$&name` takes no index.
 - Run levels first sampled at bit start + 70 ps, mid-transition at tt. Fix: sample at bit start + 130 ps.
 
 ## The transistor lane
+Figures first written in 9579b89 (the first list of design failures, with the matched data buffer) unless an entry
+names another.
 - No operating point of the whole lane: gmin stepping, source stepping and the transient op all failed (7 to 8
   minutes each time). Causes found by cutting the deck down: the dynamic latches (above); the bench's phases all
   high before their first edge, which left every branch of tx_mux4 off and its output floating; and, with both
@@ -175,7 +188,8 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   output), so its delay tracks the clock buffer's.
 - CI ran the six lane runs one after another (six runs of about 35 minutes each, stopped after the first). Cause: `.ci/run` sets OMP_NUM_THREADS=1 for
   numpy, and GNU `nproc` obeys it, so `signoff run -j "$(nproc)"` got -j 1. Fix: the core count is read with
-  `getconf _NPROCESSORS_ONLN` before the thread variables are set.
+  `getconf _NPROCESSORS_ONLN` before the thread variables are set. First written in b71c261 and ea38c87; no record
+  names the CI run's commit.
 - The level of the first checked bits had not settled: at ss, code 6, the eye centre read 370 mV over bits 0-39,
   333 over 40-79 and 301-302 mV from bit 120 on, and the code sweep averaged bits 40 to 72. Causes (scratch lanes):
   the channel's T lines started discharged under `uic` (the receiver pad fell from 361 to 96 mV in 10 ps and took
@@ -183,22 +197,24 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   and both pads jumped about 50 mV). Fix: the T lines carry `ic=` at the start level, an operating point of the
   transmit half alone (pads held at their start levels through 1 kohm in that deck only) gives the transmitters'
   initial conditions, and every line starts at the settled level the block simulations measured at its code;
-  the level then holds within 1.5 mV over the checked bits.
-- A largest time step of 4 ps aborted the lane ("Timestep too small" at 4.26 ns); 2 ps is kept.
+  the level then holds within 1.5 mV over the checked bits. First written in baca356.
+- A largest time step of 4 ps aborted the lane ("Timestep too small" at 4.26 ns); 2 ps is kept. First written in
+  baca356.
 - Bench lane stopped before its first bit at a process and temperature inside the specification's range that the
   three corners do not visit: the operating point of the transmit half's start deck (tx_start.sp) failed in gmin
   stepping, source stepping and the transient op ("timestep too small"), with wire loads as estimated and doubled;
   with `.option rshunt=1e12` in that deck alone source stepping converged with the estimated loads and still failed
   with them doubled (scratch). Reproduced by bench starts at ss, 0 C, 0.665 V, wire_scale 2 (transmitters at codes
   0, 6 and 12, lines started at vmid): the first segment's start failed at every code (each about 100 s), the second
-  converged by gmin stepping. Cause, by cutting the deck down (scratch, that place): the data transmitter alone
-  converged by source stepping, the clock transmitter and the neighbours alone by gmin stepping; in one deck source
-  stepping steps every part together and failed. The data transmitter's gmin stepping failed in each of the 8 input
-  states of txd0..3 at t = 0 with txd0 = 0 (the first segment's) and in 2 of the 8 with txd0 = 1, with tx_mux4
-  driving tx_pulse: each alone, or tx_pulse from a source, a resistor or a kit inverter, converged by
-  gmin stepping, and a shunt of 1e8 ohm on every node did not make it converge either, so it is not a node that
-  only leakage holds. The wire loads do not enter an operating point (capacitors are open at DC): with them doubled
-  the lane's codes and start levels differ, which is where the two scratch runs parted. Fix: halswing/lane.py's
+  converged by gmin stepping (these failing runs first written in 4c2354d). Cause, by cutting the deck down
+  (scratch, that place): the data transmitter alone converged by source stepping, the clock transmitter and the
+  neighbours alone by gmin stepping; in one deck source stepping steps every part together and failed. The data
+  transmitter's gmin stepping failed in each of the 8 input states of txd0..3 at t = 0 with txd0 = 0 (the first
+  segment's) and in 2 of the 8 with txd0 = 1, with tx_mux4 driving tx_pulse: each alone, or tx_pulse from a source,
+  a resistor or a kit inverter, converged by gmin stepping, and a shunt of 1e8 ohm on every node did not make it
+  converge either, so it is not a node that only leakage holds. The wire loads do not enter an operating point
+  (capacitors are open at DC): with them doubled the lane's codes and start levels differ, which is where the two
+  scratch runs parted. Fix: halswing/lane.py's
   transmit_start solves the transmit half as its independent parts (the data transmitter, the clock transmitter,
   the neighbours with their shared string; they share only ideal sources, so the operating point is the same), one
   deck each, each trying no shunt, then 1e12 and 1e10 ohm in turn. Met: bench starts (`make starts`, commit 64ad46a)
@@ -209,10 +225,11 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   lies within 0.06 mV of the one deck's (the bench starts' notes have both).
 - rx_trim's DC sweeps leave the rails at 1e12 ohm for some seeds at places the corners do not visit, as seed 28's
   does at ff (0 C, 0.735 V, again here): seed 18 at tt, 100 C, 0.665 V and seed 22 at ss, 100 C, 0.735 V (bench
-  starts, both wire scales). The bench's own ladder of shunts took each to 1e9 ohm, inside the rails; every seed
-  converged at all 24 places.
+  starts, `make starts` on 64ad46a, both wire scales). The bench's own ladder of shunts took each to 1e9 ohm,
+  inside the rails; every seed converged at all 24 places.
 
 ## Trim benches (rx_trim, tx_trim)
+Figures first written in 8f84e80 (the trim benches) unless an entry names another.
 - Every mismatch seed drew the same offsets. Cause: ngspice takes the first `.option seed` of a deck, and the
   corner's header carries seed=1; a seed line after the header's include was ignored (ngspice only warns "Multiple
   'option seed' found"). Fix: the seed line goes ahead of the header, and the bench fails if two seeds draw the same
@@ -221,9 +238,10 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   (rx_amp with the planted fault, tt, seed 13). Fix: the decision is read from a DC sweep, and a swept node outside the
   rails by more than 50 mV fails the bench.
 - tx_trim at ss, code 12, still drifted 2.84 mV per 100 bits after 64 settling bits. Fix: a second run from the
-  first run's level; the bench fails if that one still drifts.
+  first run's level; the bench fails if that one still drifts. First written in baca356.
 
 ## Logic (rtl/) and its bench
+Figures first written in 8f84e80 (the logic and its bench; the model's error rates: model).
 - A sweep's last reading was dropped, because the step change took priority over it: data codes came out 12 and
   the clock sweep found nothing. Fix: the result and the step's entry in separate branches.
 - Icarus 13 could not elaborate `a[i][k]` or `a[i][4:1]` on packed 2-D arrays inside loops. Fix: those expressions
@@ -235,6 +253,8 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   Fix: the bench waits 100 words.
 
 ## Block simulations and the model (halswing/blocks.py, halswing/model.py)
+Figures of the entries up to the first fault's replacement first written in baca356 unless an entry names another;
+the entries after them name their runs.
 - Lines started at their level sank at once. Cause: under `uic` the channel's T lines (about 0.6 of the trace's
   capacitance) start discharged; ngspice's T line ignores `.ic` on its nodes. Fix: the T lines carry `ic=` at the start
   levels (the lane's decks too).
@@ -256,14 +276,15 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   bump node: every neighbour was driven by its own receiver's inverter and ran off to about 95 or 620 mV, and the
   victim's level followed the neighbours' start (397.4 against 406.5 mV at code 10). Fix: the output is q<line><tag>;
   a test fails on the old naming. (The same slip had explained a 29 mV level drop under an earlier model fault.)
+  First written in 719b0ed.
 - Neighbours started far from their level (to save decks, the end codes put on the neighbour lines) drift, and the
   drift read into the victims 1.3 to 6 mV low. Not kept.
 - The flop's vernier placed its data edges against the clock's input edge, not against ck: with a slow rx_clkbuf
   (the model fault) ck came 87 ps late and the block failed. Fix: a three-cycle pre-run with the data held reads
-  ck's delay, and the vernier follows it.
+  ck's delay, and the vernier follows it. First written in 719b0ed.
 - The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
   redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
-  in rx_clkbuf's ck pull-up, which the block simulations read.
+  in rx_clkbuf's ck pull-up, which the block simulations read. First written in 719b0ed.
 - A fit that failed fell back on another form and nothing said so: clock_front_end_fields zeroed the clock's three
   charges when any of its fits failed (fewer than 4 edges, one threshold, a negative fixed delay), and the model then
   took the edge run's constant delays for ck and ckb; the data front end's fit fell back the same way to the constant
@@ -350,13 +371,14 @@ model or Python. "Scratch" marks a run whose deck is not committed.
 - At ss the clock line's level at the clock transmitter's first start code (6) lay about 30 mV below its
   receiver's threshold (model, block figures of the first transmitter): no clock, no data code passed. Fix: start
   code 8 (the present driver's level nearest mid-supply) and a retry of the first data sweep at the next clock codes
-  (8, 7, 9, 6, 10) for a group with no passing bit.
+  (8, 7, 9, 6, 10) for a group with no passing bit. First written in 719b0ed.
 - The kept transmitter codes sat a code low on several bits (statistical eye 0.140 UI at ss, bit 6): the PRBS7
   check, with the neighbours at fixed phases, covers 127 pattern combinations and passes codes whose error rate in
   the model's statistical eye is 1e-2 to 1e-7. Fix: the second data sweep repeats each passing code's check with the
   receiver code one and two steps either side, and keeps the middle of the widest window that passes with margin
   (ss 0.292 UI, ff 0.237 to 0.761, tt 0.593 to 0.657, model). A first version kept the lower of two middle codes
-  (the old tie towards code 6) and made ss worse (0.056 UI); the upper one is kept.
+  (the old tie towards code 6) and made ss worse (0.056 UI); the upper one is kept. First written in cac3865 and
+  719b0ed.
 - Icarus refused loop-variable indices into a two-level packed array (one array holding both margin levels'
   trackers). Fix: one array a level.
 - The kit's stock OpenROAD flow (SLVT, synthesis on the SS Liberty, the 5 % derate) missed the 1 GHz word clock at
@@ -364,10 +386,12 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   sequencer. Cause: one path of 32 to 36 cells from the margin phase and the checkers' counts through the range
   check, the early end, the judgement, the window trackers' compare and the middle's add to the code registers,
   and the step change's fanout. Fix: a judge stage (the check judged a word clock later on registered passes) and
-  a window stage (compare and middles registered while the code is checked): +74 ps at synthesis.
+  a window stage (compare and middles registered while the code is checked): +74 ps at synthesis. First written in
+  1dc7e97 (the logic's notes, "Pipeline", give the runs).
 - Then the receiver code pins (drc, crc) missed by 229 ps: the receiver codes were combinational from the margin
   phase (offset add, range check, pick) through the force mux and thermometer to the pins with the port budget.
-  Fix: the receiver codes from a register (a word clock inside the loop's waits), and the check bounds too.
+  Fix: the receiver codes from a register (a word clock inside the loop's waits), and the check bounds too. First
+  written in 1dc7e97.
 - Placed, rst into the serialisers' clk2 flops kept 57 ps: the port budget (200 ps) and the reset's tree in the
   half word period. Tried: rst registered on clk in each serialiser for its clk2 flops (rst_w). Failed: before the
   first word-clock edge rst_w is unknown, so the serialisers' first 2 GHz frames were unknown, and the training on
@@ -395,25 +419,29 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   (radius 3 against 2 for 0 to 4 at tx 7), group 1's middle 6 lies a code above the model's best code there (5),
   and the worst bit's margin is 20.9 ps against 24.7 before, where the first window's middle (code 2 at tx 7) had
   been the model's best code. Cause: a window's middle in codes is within a code of the best code, no nearer (the
-  margin's fall is uneven on the two sides, and the receiver's steps are 2 to 6 mV). Open: a measure nearer the
-  margin's peak than a window's middle (checks with the data receivers offset at each clock code were read on the
-  model: their error counts were flat over the three middle codes; not built).
+  margin's fall is uneven on the two sides, and the receiver's steps are 2 to 6 mV; model: the training record of the
+  CI-form run of 72895b0 against scratch runs of tree 56c9e6d on its block parameters, the logic's notes, "Centring
+  on the eye at 1e-12"). Open: a measure nearer the margin's peak than a window's middle (checks with the data
+  receivers offset at each clock code were read on the model: their error counts were flat over the three middle
+  codes; not built).
 - A check of each receiver code at a new PRBS7 phase (the generators held a word between checks) was read on the
-  model before building (tests/cases/params_tt.json, scratch): the codes it would keep lay no nearer the middle of
-  the 1e-12 window than a fixed phase's (mean 0.33 codes, at most 1.5, both): every phase sees 127 pattern
-  combinations. Not built; RXC's edge checks with the isolated-bit words are (0.19 and 0.5).
+  model before building (tests/cases/params_tt.json, scratch, tree 8dff4b4): the codes it would keep lay no nearer
+  the middle of the 1e-12 window than a fixed phase's (mean 0.33 codes, at most 1.5, both): every phase sees 127
+  pattern combinations. Not built; RXC's edge checks with the isolated-bit words are (0.19 and 0.5).
 
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes
   agreed. Cause: the front end's delay moves with the overdrive (rises 86.9 to 98.4 ps, falls 91.5 to 103.8 ps at
   ss), and the model used one constant delay per direction, measured at another receiver code. Fix: the front end
   as a high-gain stage of finite speed (an edge comes when the integral of the overdrive since the crossing reaches a
-  charge Q fitted in the block edge run at three receiver codes); 5.2 % against the stored lane.
+  charge Q fitted in the block edge run at three receiver codes); 5.2 % against the stored lane. First written in
+  072859e.
 - At ss with doubled wire loads the flop's vernier found too few data edges near the clock: its data edges
   followed the clock's delay but not the data inverters' own (34 ps at tt, 76 ps there). Fix: the pre-run reads
-  both delays. Its first form swapped the data's polarity (the data never rose); a test now fails on that.
+  both delays. Its first form swapped the data's polarity (the data never rose); a test now fails on that. First
+  written in 072859e.
 - At ss with doubled wire loads falling flop-input edges (136 to 144 ps) fell outside the one-UI window that pairs
-  them with the bump's crossing, and were taken as stuck. Fix: a two-UI window.
+  them with the bump's crossing, and were taken as stuck. Fix: a two-UI window. First written in 072859e.
 - With the finite-speed front end the logic trained bit 0 at ss to transmitter code 9, where the line's level sits
   12 mV above the threshold: the transistor lane's bump eye there is 0.487 UI against the model's 0.755, and 10 of
   383 bits fail (CI run of 949b360). Cause, read from that lane's waveforms (bench lane at ss, `signoff sim` on
