@@ -553,7 +553,7 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
             stale.unlink()  # never leave another run's plot beside this run's datasheet
         made[key] = None
 
-    short = run_name if len(run_name) <= 90 else run_name[:87] + "..."
+    short = "drawn by scripts/datasheet.py from " + (run_name if len(run_name) <= 90 else run_name[:87] + "...")
     for node, key in (("bump", "eye_bump"), ("flop", "eye_flop")):
         panels, why = [], []
         for corner in CORNERS:
@@ -588,7 +588,8 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
         plots.plot_eyes(panels, lane.UI, plot_dir / PLOTS[key], f"eye at the {where}, checked bits of every "
                         "segment (transistors, bench lane)", note=short)
         made[key] = (PLOTS[key], f"The eye at the {where} at each corner with wire loads as estimated, the 383 "
-                     f"checked bits of every segment of bench lane pooled (transistors; {run_name})"
+                     "checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py "
+                     f"(halswing/plots.py) from that bench's waveforms (transistors; {run_name})"
                      + (f"; no eye at {', '.join(w.split(':')[0] for w in why)}" if why else ""))
     # The model's bathtub of bit 0 at its trained codes, and bench model's margin scans.
     curves, scans = [], []
@@ -609,7 +610,8 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
                            plot_dir / PLOTS["bathtub"], "bathtub of bit 0 at its trained codes (model)", note=short)
         made["bathtub"] = (PLOTS["bathtub"], "The bathtub of bit 0: the statistical eye's bit error rate against "
                            "the instant at the receiver bump, the larger of the two flops' (dotted: their decision "
-                           "instants), at the codes the logic trained it to, from halswing.model on the run's "
+                           "instants), at the codes the logic trained it to, drawn by scripts/datasheet.py "
+                           "(halswing/plots.py) from halswing.model on the run's "
                            f"params.json of bench model at each corner (model; {run_name}); the eye width printed "
                            "is less the flop's aperture and the front end's delay spread")
     else:
@@ -619,7 +621,8 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
                            "margin scan: statistical eye width against threshold offset (model, bench model)",
                            note=short)
         made["margin_scan"] = (PLOTS["margin_scan"], "Bench model's margin scans (its margin_scan.png at each "
-                               "corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against "
+                               "corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the "
+                               "statistical eye width at 1e-12 of bit 0 and of the worst bit against "
                                f"an offset of the receiver's threshold (model; {run_name})")
     else:
         gone("margin_scan", "no margin_scan.png of bench model in the run")
@@ -646,8 +649,9 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
         made["training"] = (PLOTS["training"], "The training's trace: the code each of bit 0's and its group's "
                             "clock's transmitter and receiver left, against the time of the logic's run, and the "
                             "error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 "
-                            "and the receiver centring RXC; a clock's count is its group's sum), from "
-                            "halswing.training's trace in bench model's training/training.json at each corner "
+                            "and the receiver centring RXC; a clock's count is its group's sum), drawn by "
+                            "scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench "
+                            "model's training/training.json at each corner "
                             f"(logic on the model; {run_name})")
     else:
         gone("training", "no training trace of bench model in the run")
@@ -791,9 +795,10 @@ estimate with the noise and jitter above.""")
     plot_lines = [
         "## 6. Plots", "",
         f"![channel loss]({rel('channel_loss.png', ROOT / 'docs')})", "",
-        "The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: made by "
-        "`scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py (the channel model, not "
-        "this run; the ladder's figures of this run are the channel rows of section 2).", "",
+        "The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: drawn by "
+        "`scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py on the tree of d935f92 "
+        "(the channel model in Python, no simulation; neither file has changed since; not this run: the ladder's "
+        "figures of this run are the channel rows of section 2).", "",
         figure_md(made, "eye_bump", "eye at the receiver bump", rel), "",
         figure_md(made, "eye_flop", "eye at the flop input", rel), "",
         figure_md(made, "bathtub", "bathtub of bit 0 (model)", rel), "",

@@ -75,7 +75,7 @@ d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement 
 "The padded placement").
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
-from that run's routed GDS):
+by scripts/layout_png.py from that run's routed GDS):
 worst setup slack +37.0 ps at the slow corner and +120.1 ps at the fast, worst hold slack +32.1 ps and +12.8 ps, 0
 violations left by detailed routing.
 
@@ -204,7 +204,13 @@ unless said):
 
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
+The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
+and ff in the release check of f848e37 (transistors).
+
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
+
+The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
+scripts/datasheet.py, from the release check of f848e37 (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
@@ -240,7 +246,7 @@ failed is on the list of open items, signoff/pending.
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
 - Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
-  `halswing/floorplan.py`): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
+  `halswing/floorplan.py` on ea83ec9): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
   clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
 - Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
 - Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
@@ -304,5 +310,6 @@ design failure met, with its cause and fix; docs/conventions.md the design conve
 notes-rx.md, notes-ck.md and notes-ch.md the blocks' notes and their block benches (each leaf's text holds its
 present figures, made by those benches), docs/floorplan.md the floorplan, its wire loads and the energy by block,
 docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
-its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), made by
-`scripts/make_channel.py --plot docs/channel_loss.png`.
+its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), drawn by
+`scripts/make_channel.py --plot docs/channel_loss.png` on the tree of d935f92 (the channel model, no simulation;
+neither file has changed since).

@@ -262,27 +262,27 @@ estimate with the noise and jitter above.
 
 ![channel loss](channel_loss.png)
 
-The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: made by `scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py (the channel model, not this run; the ladder's figures of this run are the channel rows of section 2).
+The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to 16 GHz: drawn by `scripts/make_channel.py --plot docs/channel_loss.png` from halswing/channel.py on the tree of d935f92 (the channel model in Python, no simulation; neither file has changed since; not this run: the ladder's figures of this run are the channel rows of section 2).
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, from halswing.model on the run's params.json of bench model at each corner (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the release check (signoff run -j 32 --release) on a clean clone of f848e37 in CI's environment, 2026-12-21 21:31 UTC (SIGNOFF PASS, 5,413 s)).
 
 ![the logic's layout](layout.png)
 

@@ -9,6 +9,9 @@ one, and reads the kit's figures back from the flow's platform files.
 
 ![floorplan](floorplan.png)
 
+Drawn by `scripts/floorplan.py docs/floorplan.png` from `halswing/floorplan.py` on the tree of ea83ec9 (neither file
+has changed since; the floorplan's data, no simulation).
+
 ## The kit's figures
 Capacitance per micrometre of each routing layer, from the OpenROAD flow's asap7 platform, `setRC.tcl`
 (`set_layer_rc -layer Mx ... -capacitance`, its correlation result, in the platform's liberty units, fF/um):

@@ -13,7 +13,7 @@ numpy 2.4, scipy 1.17). Cited documents go by title and section only.
 | `benches/lib/bump.sp` | `.subckt hs_bump pad vss`: 150 fF of pad and ESD, `{150f*cap_scale}` |
 | `benches/channel.py` | bench `channel` (a command bench of signoff/halswing.toml) |
 | `tests/test_channel.py` | quick pytest tests of the model, fit, netlist and bench helpers (about 8 s, no ngspice) |
-| `docs/channel_loss.png` | \|S21\| of the model and the fitted ladder, DC to 16 GHz (written by `make_channel.py --plot`) |
+| `docs/channel_loss.png` | \|S21\| of the model and the fitted ladder, DC to 16 GHz (written by `make_channel.py --plot` on the tree of d935f92) |
 
 ## The model: the specification's channel
 A uniform three-conductor line, lines d, a, b, 2 mm, 50 ohm ports. The chain matrix is computed from the line's
