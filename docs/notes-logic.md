@@ -81,7 +81,7 @@ reason (hs_lane's err_word, the checker's per-word flag, which the lane does not
 after, its stat line for line; Yosys's equiv_make, equiv_simple -seq 5 and equiv_induct proved each changed module
 equal to the one before (hs_deserialiser, hs_prbs7_gen, hs_regs, hs_lane); bench logic on the changed logic:
 failures 0, 6 cases, 644 reset outputs with none unknown, the 6 known misses (benches/logic.py run directly, one
-process).
+process). These figures first written in 8dff4b4, the lint-clean logic; no record names the tree each was run on.
 
 ## Bench `logic` (benches/logic.py)
 cocotb on Icarus, its loops closed around the model (halswing/model.py's Bus through halswing/training.py's Link):
@@ -105,16 +105,18 @@ eye at 1e-12") the RXC checks read the sweep's run and the window after the edge
 code of the model's 1e-12 middle is counted, and the bench lists two known misses (the clock retry's bits 3 and 7,
 a tx code a code from the model's).
 
-Why the margin checks (scratch runs, model only, block parameters of bench model from the transistors in
-build/i-lane/spec/lane/*/params.json, halswing.training.train then each bit's statistical eye at its trained codes
-as bench model computes stat_eye_width_ui): worst bit's width at 1e-12 before / after, in UI: tt 0.593 / 0.657,
-ss 0.140 / 0.292 (bit 6 had code 7, its neighbours 8; after, bit 14 at its best code for its receiver code: 0.29
-is its eye), ff 0.237 / 0.761, tt with doubled wire loads 0.409 / 0.465, ff doubled 0.678 / 0.678. The narrowest
-model window (codes error-free at 1e-12) is unchanged by the logic: 2, 2, 1, 3, 2 codes. In every two-code margin
-window of those runs the upper code had the wider eye (ss 0.41 to 0.44 UI against 0.06 to 0.10, tt 0.68 against
-0.55 to 0.59, ff 0.77 against 0.24): hence the upper middle. Not run: the transistor lane at the new codes.
+Why the margin checks (scratch runs, model only, block parameters of bench model from the transistors in a bench
+lane run's folder, build/i-lane/spec/lane/*/params.json, first written in cac3865, no record names that run's tree;
+halswing.training.train then each bit's statistical eye at its trained codes as bench model computes
+stat_eye_width_ui): worst bit's width at 1e-12 before / after, in UI: tt 0.593 / 0.657, ss 0.140 / 0.292 (bit 6 had
+code 7, its neighbours 8; after, bit 14 at its best code for its receiver code: 0.29 is its eye), ff 0.237 / 0.761,
+tt with doubled wire loads 0.409 / 0.465, ff doubled 0.678 / 0.678. The narrowest model window (codes error-free at
+1e-12) is unchanged by the logic: 2, 2, 1, 3, 2 codes. In every two-code margin window of those runs the upper code
+had the wider eye (ss 0.41 to 0.44 UI against 0.06 to 0.10, tt 0.68 against 0.55 to 0.59, ff 0.77 against 0.24):
+hence the upper middle. Not run: the transistor lane at the new codes.
 
-Figures (bench logic through `signoff sim`, Icarus 13, model only, no transistors): failures 0, cases 6, unknown
+Figures (bench logic through `signoff sim`, Icarus 13, model only, no transistors; this paragraph's figures first
+written in 549d29a, the receiver centring's commit): failures 0, cases 6, unknown
 outputs 0 of 644 read, known misses 5 (the clock retry's four, and bit 15 of the training case, kept at receiver
 code 6 where the model's error-free run is 2 to 7, middle 4, and its run at the check's level 1 to 9, middle 5), its
 training case 7.45 us (in one simulation after the reset test); the planted fault
@@ -147,14 +149,15 @@ registers read (bench logic, below). hs_sequencer's header lists the stages too.
 | check bounds | t_eval, t_clr | the bounds' mux (step, margin phase, code) into the compares with cyc | none | state, mph and cur change only on edges that restart cyc; at cyc = 0 each compare answers the same with either check's bounds (each at least T_CLR_M) |
 | code | rx_code (hs_sequencer) | the margin offset's add and range check, the pick, the pins' force mux and thermometer, in one path with the output budget | one word clock from a receiver code's source to the pins and the register block | inside every wait for the loop's latency (RX_WAIT - VOTES = 13 words, MWAIT = 16, against the harness's 9 and the two registers here) |
 | lvl | lvl (hs_deserialiser, on clk) | the half word period from sr[15] (clk2) to the receiver sweeps' vote, their end and the step change | one word clock in the receiver sweeps' reading | inside RX_WAIT's wait, as above |
-| (reset) | not kept: rst_w (rst registered on clk for hs_serialiser's clk2 flops) left those flops unknown until the first word-clock edge, and the training on the model reads the frames from the first word (docs/failures.md); the clk2 flops take rst itself, as before | | | |
+| (reset) | not kept: rst_w (rst registered on clk for hs_serialiser's clk2 flops) left those flops unknown until the first word-clock edge, and the training on the model reads the frames from the first word (Design failures, "Sequencer (training)"); the clk2 flops take rst itself, as before | | | |
 
-Runs (scratch, not committed: the flow's settings of the flow's configuration, its SDC and its post-tree script copied
-into build/; the kit's stock OpenROAD flow, asap7, SLVT, synthesis on the SS Liberty): the stock Makefile's `synth`
-target, then OpenSTA 3.1 on its 1_2_yosys.v with the SS SLVT NLDM Liberty and the flow's SDC (5 % derate, 20 ps setup
-uncertainty, ideal clocks, no wires, ABC's buffers in); and its targets through `place` (one thread), then OpenROAD on
-3_place.odb with the platform's wire RC and placement parasitics at SS alone. Setup slack at the slow corner, before
-any timing repair of the flow (placement's own buffering and sizing are in); depth in cells.
+Runs (scratch, not committed; first written in 1dc7e97: the flow's settings of the flow's configuration, its SDC and
+its post-tree script copied into build/; the kit's stock OpenROAD flow, asap7, SLVT, synthesis on the SS Liberty):
+the stock Makefile's `synth` target, then OpenSTA 3.1 on its 1_2_yosys.v with the SS SLVT NLDM Liberty and the
+flow's SDC (5 % derate, 20 ps setup uncertainty, ideal clocks, no wires, ABC's buffers in); and its targets through
+`place` (one thread), then OpenROAD on 3_place.odb with the platform's wire RC and placement parasitics at SS alone.
+Setup slack at the slow corner, before any timing repair of the flow (placement's own buffering and sizing are in);
+depth in cells.
 
 | RTL | run | clk worst | path, depth | endpoints below 0 | clk2 worst |
 |---|---|---|---|---|---|
@@ -169,7 +172,8 @@ Before, the 30 worst endpoint families at synthesis were all in u_seq (-441 to -
 err, in_run, the margin trackers have2/3, run2/3, w2, w3, m_lo, m_hi, m_level, win_lo/hi, cur, ok1/2, tx_fail, alive,
 have, wd, rxc, cyc, mph, votes, ck_dtx1, rx_pre, ck_try, found, rc_fail); after, the worst is the checkers' count (a
 path from clk2's sr, a half word period), then the receiver code register. The flow's clock tree step on it (`cts`,
-two threads, 1.8 min, with the flow's stock repair after the tree): no setup violation before repair; hold at 724
+two threads, 1.8 min, with the flow's stock repair after the tree; first written in 4cb51ac): no setup violation
+before repair; hold at 724
 endpoints, worst -46 ps at u_des.sr (the rxd inputs, whose minimum input delay is 0 against the tree's latency),
 mended with 1743 hold buffers in 43 s; after it (OpenROAD on 4_cts.odb, propagated clocks, placement parasitics,
 slow corner alone) the worst setup slack is +69.6 ps (u_des.sr -> u_chk.count, 13 cells), rxd -> u_des.sr +169 ps.
@@ -177,7 +181,8 @@ Not run: global routing, the final timing, the fast corner's setup. The flow's s
 (one thread) and its steps through placement 4.8 min more. The stages cost flops: the flow's synthesis maps 24,198
 cells, 3,336 um2, 3,770 flops (22,467 cells, 2,987 um2, 3,077 flops before), most of it the window stage's
 registers.
-Bench logic on the RTL with rst_w (`signoff sim signoff/halswing.toml logic`, Icarus, model only, 6.3 min wall, 377 s CPU):
+Bench logic on the RTL with rst_w (as committed in 1dc7e97; `signoff sim signoff/halswing.toml logic`, Icarus,
+model only, 6.3 min wall, 377 s CPU):
 failures 0, cases 6, unknown outputs 0 of 644, known misses 3; the training case 7.537 us (7.45 before), the clock
 retry 7.462 us. Yosys (read_slang, as the flow reads it) maps every module; Verilator's lint (-Wall) gives the same four
 warnings as before the change, none on a line changed here (hs_deserialiser's slip index width, hs_prbs7_gen's order
@@ -194,7 +199,8 @@ cells): with DTX2's levels 2 and 3 cut from a scratch copy the sequencer fell fr
 a tracker, so the trackers were about three quarters of it. Now one tracker a kind visits the lines in turn after
 each judgement (hs_sequencer's header, "window walk"): the same runs and windows from the same codes and passes, the
 kept codes written after the sweep's last code, and each of DTX1, CTX, DTX2 and RXC 21 word clocks longer (the
-step waits for the walk; the time-outs count it).
+step waits for the walk; the time-outs count it). The figures below first written in 19c9114, the window walk's
+commit; no record names the tree each was run on.
 - Yosys 0.69 (read_slang, synth, generic cells): hs_sequencer 16,360 -> 10,440 cells; halswing_top 23,638 ->
   17,765 cells, 3,769 -> 3,372 flops. The flow's synthesis (SLVT, slow Liberty): 24,157 -> 18,753 cells,
   3,333 -> 2,694 um2.
@@ -227,8 +233,8 @@ flop sampled 4.2 ps after the data's last crossing and 7.7 ps before the next (2
 Measured (scratch runs of halswing.training.train, seed 1, Icarus, model only, on tests/cases/params_tt.json and on
 the block parameters of the CI-form run's lanes (their params.json); each bit's statistical eye at its
 trained codes through model.Bus.stat_eye; margin = the worst bit's distance from its decision instants to its eye's
-edges at 1e-12). Without the step (tree 3071728) / with it after CTX (as committed) / with it after RXC (a scratch
-copy):
+edges at 1e-12). Without the step (tree 3071728) / with it after CTX (as committed in 8b792d8) / with it after RXC (a
+scratch copy); first written in 048ab42:
 
 | set | training us | worst margin ps | worst eye width UI |
 |---|---|---|---|
@@ -265,18 +271,18 @@ like the lane's; the transistor lane at the step's codes was not run, so what th
   cells, 2,758 um2; setup slack +43.0 ps slow (a clk2 path, u_ser.t2; the word clock's worst +72.0 ps at
   u_chk.count), +117.6 ps fast; hold slack +30.1 ps slow (u_seq.q_r), +14.9 ps fast (u_seq.rc_fail); 0 route
   violations. The CI-form run of b3858ca (without the step) had +50.8 / +141.3 ps setup and +41.5 / +15.7 ps hold.
-- Bench logic (`signoff sim signoff/halswing.toml logic --out DIR`, Icarus, model only, about 7 min):
-  failures 0, cases 6, unknown outputs 0 of 644, known misses 6. CKC is checked in the training and clock-retry
-  cases against the model's BER per clock receiver code with the group's bits at their codes during CKC (from the
-  trace): counted, no fail bit, the code of before is CRX's, the kept code is its run's lower middle, the run holds
-  the model's 1e-12 run, the kept code lies in it and within one code of the middle of the model's run at the
-  check's level; in no_code both clocks fail CKC and keep their CRX codes (fail set); in time_out the dead bit does
-  not fail its group's CKC. Known misses: four of the kinds listed above (bit 15's RXC code in the training case;
-  bits 3 and 7's tx codes and bit 12's RXC code in the clock retry) and two of CKC: in the clock retry group 1's bits at their DTX1
-  codes have no clock receiver code under 1e-12 in the model (worst 3e-12 at code 0), so "holds the model's
-  error-free run" and "within it" can't hold; the logic kept code 2, the middle of the model's run at the check's
-  level (0 to 5). Training: 8.336 us in the training case, 7.662 us no_code, 8.138 us clock retry (under the
-  specification's 10 us).
+- Bench logic (`signoff sim signoff/halswing.toml logic --out DIR`, Icarus, model only, about 7 min; first written
+  in 048ab42, whose logic is 8b792d8's): failures 0, cases 6, unknown outputs 0 of 644, known misses 6. CKC is
+  checked in the training and clock-retry cases against the model's BER per clock receiver code with the group's
+  bits at their codes during CKC (from the trace): counted, no fail bit, the code of before is CRX's, the kept code
+  is its run's lower middle, the run holds the model's 1e-12 run, the kept code lies in it and within one code of
+  the middle of the model's run at the check's level; in no_code both clocks fail CKC and keep their CRX codes (fail
+  set); in time_out the dead bit does not fail its group's CKC. Known misses: four of the kinds listed above (bit
+  15's RXC code in the training case; bits 3 and 7's tx codes and bit 12's RXC code in the clock retry) and two of
+  CKC: in the clock retry group 1's bits at their DTX1 codes have no clock receiver code under 1e-12 in the model
+  (worst 3e-12 at code 0), so "holds the model's error-free run" and "within it" can't hold; the logic kept code 2,
+  the middle of the model's run at the check's level (0 to 5). Training: 8.336 us in the training case, 7.662 us
+  no_code, 8.138 us clock retry (under the specification's 10 us).
 
 On the transistors (bench lane of the CI form of .ci/run on a clean clone of d8814bc, where the model's clock has its
 own front end and tx_clock its new tie; the whole table in the receiver clock's notes, "The lane's sampling margins at
@@ -382,7 +388,7 @@ ck and of the ckb flop over the bits, both groups):
   Not run: the transistor lane (bench lane) at the new codes, so what the change does to the lane's ck high and
   flop margins is not measured.
 
-Bench logic (`signoff sim signoff/halswing.toml logic --out /work/scratch/train/logic4`, scratch, tree eb934ff,
+Bench logic (`signoff sim signoff/halswing.toml logic --out DIR`, scratch, tree eb934ff,
 Icarus, model only, 7 minutes): failures 0, cases 6, unknown outputs 0 of 644, known misses 2; training 9.367 us in
 the training case and 9.353 us in the clock retry (in one simulation after the reset test). The RXC checks now
 compare the sweep's run with the model's run at the check's level, the window after the edge checks with the
@@ -395,13 +401,14 @@ run, within one code of the middle of the model's run at the check's level and w
 code; the two listed misses of clock 17 in the clock retry (no model run at 1e-12 at the DTX1 data codes) are met
 (the model has a run at both sweeps' codes: 0 to 1 at tx 9, 5 to 9 at tx 10, where the logic keeps 7) and no
 longer listed. The known misses left are the clock retry's bits 3 and 7, a tx code a code from the model's, listed
-before with their reason (tree 56c9e6d's bench run, logic3, gave the same; the first form of the edge checks, logic2
+before with their reason (tree 56c9e6d's bench run gave the same; the first form of the edge checks, a bench run
 on c7a29e6, had bit 13 a third and clock 17's two: the cases run one after another in one simulation, so a case's
 neighbour phases, and with them codes at a window's edge, move with the word clocks of the cases before it). The
 planted fault (tests/faults/logic_count_not_cleared.patch, applied with patch to a copy of tree eb934ff,
-benches/logic.py run directly, /work/scratch/train/fault2) gives failures 354 (bench logic catches it).
+benches/logic.py run directly) gives failures 354 (bench logic catches it).
 
-Lint: `verilator --lint-only -Wall --top-module halswing_top rtl/*.sv` (5.046) prints no warning. Yosys 0.69
+Lint (first written in 1919805): `verilator --lint-only -Wall --top-module halswing_top rtl/*.sv` (5.046) prints no
+warning. Yosys 0.69
 (read_slang, synth -top halswing_top, generic cells): 17,986 -> 21,030 cells, 3,414 -> 3,621 flops; by module
 (each synthesised alone): hs_sequencer 10,695 -> 12,353, hs_regs 2,859 -> 3,244, hs_lane 234 -> 297 (16 of them;
 hs_prbs7_chk 77 -> 120 of it). A first form that moved each line's edges and wrote its kept code with an

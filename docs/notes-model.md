@@ -8,7 +8,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | figure | how |
 |---|---|
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
-| the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
+| the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model, first written in e9d82c2; no record names their tree); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
 | the clock line's levels per code and the clock's front end (its receiver's finite speed) | two more copies of the clock line in the single copies' group (the section on the fits over the range below: one copy first, at code 7 in the runs of this table): the clock pattern at codes k and k+1 (k the highest code whose first estimate lies below the clock threshold at c), both neighbours at the copy's code (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form; over both copies). Clock levels simulated at codes 6 (its pair), k and k+1 (the copies); at the other codes the data line's level plus the two lines' difference at the nearest of those (see below for how well that rule held at 6 and 8) |
 | the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
@@ -27,7 +27,7 @@ the fits over the range), and
 the edge run (one deck); the flop's vernier and the noise need neither the levels nor the edges and run beside
 the level copies. Their CPU, in seconds, on this machine while other work ran on it (so within about 20 % from run
 to run), before (bench lane at tt, wire scale 1, `signoff sim` of the tree of 45f5215) and after (bench
-model at tt, `signoff sim`, the same block simulations):
+model at tt, `signoff sim`, the same block simulations; first written in 48465a1, no record names that run's tree):
 
 | group | before | after | what changed |
 |---|---|---|---|
@@ -53,7 +53,8 @@ model at tt, `signoff sim`, the same block simulations):
   to the flop's decision, taken whole (an upper bound of the loss). The flop takes a falling data edge later than a
   rising one (its local inverter makes db from d: in the vernier at tt the flip lies 1.7 ps after ck for a rising
   edge and 10.7 ps for a falling one, at ss 3.1 and 17.0 ps: block runs of `signoff sim` of bench model at tt and
-  of bench lane at ss, on the tree before this accounting), while the front end's falling edges come later (66.0 against 56.0 ps at tt): each edge's
+  of bench lane at ss, on a tree before this accounting, which came in with 993d5fd and first wrote these figures;
+  no record names that tree), while the front end's falling edges come later (66.0 against 56.0 ps at tt): each edge's
   delay is taken less its own direction's flip, and the aperture lost is the larger direction's setup plus hold
   about its own flip (6.0 and 9.0 ps at ss), not the span over both directions' flips (24.4 ps at ss), which counted
   the flop's own duty-cycle offset as uncertainty and against the front end's, where the two cancel in part. Any error rate it gives is an estimate with this noise and jitter; the long runs
@@ -77,18 +78,19 @@ bump's height and the flop input's width are the figures that test the model.
 ### The model's clock against the lane's
 The model's clock first took one fixed delay a direction from the clock bump's crossings to ck and ckb
 (clk_delay_rise_ps, clk_delay_fall_ps, from the edge run), where the data's edges take the front end's finite speed.
-At ss with doubled wire loads the logic trained the clock to codes 7 / 3 there, with the clock receiver's threshold
-6.1 mV above the clock line's level (model): the transistors' ck was high 101.9 ps on average (82.7 to 119.7 ps),
-the model's spacing from ck's rising edge to ckb's 132.0 ps. Now the clock's receiver is a front end of the data's
-form with figures of its own (the model's opening text): ck rising, ckb rising and ck falling, each an overdrive
-integral Q and a fixed delay D, fitted to the ck and ckb edges of three rx_clock (each with the group's clock load)
-at clock receiver codes c, c-2, c+2 on one copy of the clock line (clock pattern, both neighbours driven by their
-own tx_driver at the clock's code, PRBS7); c is the highest clock code whose threshold lies below vmid (where the
-training left the clock receiver at all six places), the copy's code the highest whose first level estimate lies
-below the threshold at c (code 7 in the runs below, 6 at ff; since the section on the fits over the range below,
-that code and the one above it, two copies). A crossing is paired with its output edge only where
-the bump's crossings the same way lie a UI or more away (a crossing that dipped back and crossed again at tt gave a
-ck edge 2.9 ps after the second crossing: first form of the pairing).
+At ss with doubled wire loads (bench lane of the CI-form run of b3858ca) the logic trained the clock to codes 7 / 3
+there, with the clock receiver's threshold 6.1 mV above the clock line's level (model): the transistors' ck was high
+101.9 ps on average (82.7 to 119.7 ps), the model's spacing from ck's rising edge to ckb's 132.0 ps. Now the clock's
+receiver is a front end of the data's form with figures of its own (the model's opening text): ck rising, ckb rising
+and ck falling, each an overdrive integral Q and a fixed delay D, fitted to the ck and ckb edges of three rx_clock
+(each with the group's clock load) at clock receiver codes c, c-2, c+2 on one copy of the clock line (clock pattern,
+both neighbours driven by their own tx_driver at the clock's code, PRBS7); c is the highest clock code whose
+threshold lies below vmid (where the training left the clock receiver at all six places), the copy's code the
+highest whose first level estimate lies below the threshold at c (code 7 in the runs below, 6 at ff; since the
+section on the fits over the range below, that code and the one above it, two copies). A crossing is paired with its
+output edge only where the bump's crossings the same way lie a UI or more away (a crossing that dipped back and
+crossed again at tt gave a ck edge 2.9 ps after the second crossing: first form of the pairing; first written in
+e68a040).
 
 The fit per place (bench model, `signoff sim signoff/halswing.toml model --corner C [--at wire_scale=2.0] --out
 DIR` at every place, trees e68a040 (tt, ss, ff, ss with doubled wires) and e2488e2 (tt and ff
@@ -141,7 +143,8 @@ What the clock's figures rest on:
   the range" below);
 - interpolated: the clock's level at every other code, the data line's level there moved by the two lines'
   difference at the nearer simulated code. Scratch runs of bench model with clock copies at 6, 7 and 8 (`signoff
-  sim` at tt, ss, and ss with doubled wire loads on this change's first form, not committed) checked that rule: from
+  sim` at tt, ss, and ss with doubled wire loads on a first form of the change that e68a040 committed, itself not
+  committed; first written in e2a5f0e) checked that rule: from
   code 7 alone it put codes 6 and 8 within 0.25 mV of their own copies (ss with doubled wires: 0.17 and 0.24 mV; ss:
   0.01 and 0.19 mV; tt: 0.02 and 0.13 mV), against the clock's receiver steps of 2 to 6 mV, so the copies at 6 and 8
   (28 to 29 CPU-s each in those runs) were dropped;
@@ -156,8 +159,8 @@ What the clock's figures rest on:
 CPU: the clock's copy runs in the single copies' group (levels_data), beside the others; it took 21.4 CPU-s at tt,
 24.4 at ss, 23.6 at ff, 25.1 at tt with doubled wires, 28.7 at ss with doubled wires and 33.6 at ff with doubled
 wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of block simulations before
-(block_cpu_s of the CI-form run's bench lane runs at those places: 274.9, 309.2, 354.4, 281.0, 272.8, 315.2): 7 to
-11 % more.
+(block_cpu_s of the bench lane runs of the CI-form run of b3858ca at those places: 274.9, 309.2, 354.4, 281.0,
+272.8, 315.2): 7 to 11 % more.
 
 ## The fits over the range
 The model's parameters at a corner are fits to the block simulations (above); each fit is checked as it is made
@@ -221,15 +224,17 @@ What the checks found (the design failures' notes, "Block simulations and the mo
   code, and two of its three receivers never switched. Fixed by two copies either side of the threshold by their
   first estimates (clock_copy_codes): there every fit then held (40 to 44 clock edges at 3 thresholds, 1.3 to 3.5 ps
   rms, 3 of 60 crossings answered unlike the circuit). The two copies took 42.9 to 72.6 CPU-s a place at 20 of the
-  places (the other four replayed; cpu_levels_clock_copies_s; one copy took 21.4 to 33.6 at the six places above,
-  36.6 at ss, 0 C, 0.665 V with doubled wires), in block simulations of 253 to 430 CPU-s (block_cpu_s).
-- at ff, 0 C, 0.665 V the data's rising edges took 40.0 to 41.1 ps at all three thresholds (bench fits, transistors):
-  the fit's charge sat at the bottom of its grid, 0.27 ps rms, a constant delay that describes the edges; the first
-  form of the check failed it as "no dependence on the overdrive", and the rule was dropped (a charge at the top of
-  the grid still fails: the model would give the edge with the least integral none).
-- at ss, 100 C, 0.735 V with doubled wires two fits do not hold (7.11 and 6.12 ps rms): receivers two codes from the
-  middle answer a short excursion past their threshold with a runt output, and the model's front end has no memory of
-  an unfinished swing. Open: the place fails `make fits` (the design failures' notes).
+  places (the other four replayed; first written in 95ac325, no record names that run's tree;
+  cpu_levels_clock_copies_s; one copy took 21.4 to 33.6 at the six places above, 36.6 at ss, 0 C, 0.665 V with
+  doubled wires), in block simulations of 253 to 430 CPU-s (block_cpu_s).
+- at ff, 0 C, 0.665 V the data's rising edges took 40.0 to 41.1 ps at all three thresholds (bench fits, transistors;
+  first written in 8bbdfc8): the fit's charge sat at the bottom of its grid, 0.27 ps rms, a constant delay that
+  describes the edges; the first form of the check failed it as "no dependence on the overdrive", and the rule was
+  dropped (a charge at the top of the grid still fails: the model would give the edge with the least integral none).
+- at ss, 100 C, 0.735 V with doubled wires two fits do not hold (7.11 and 6.12 ps rms; bench fits, commit 8bbdfc8):
+  receivers two codes from the middle answer a short excursion past their threshold with a runt output, and the
+  model's front end has no memory of an unfinished swing. Open: the place fails `make fits` (the design failures'
+  notes).
 
 ### The last run
 `make fits FITS_JOBS=8` on a clean clone of 9eade5d (the final form of rx_amp, biased from iref, and the fits' runt

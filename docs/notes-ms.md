@@ -58,14 +58,15 @@ to 12 ns alone, the same measure gives ck high 115.7 ps (110.1 to 120.8), the ck
 flop 58.5 / 56.8 ps.
 
 ## What was run
+Figures of this section and the next first written in 8a9ccf0; no record names the commit these runs were made on.
 - `pytest tests/test_measure.py`: 62 tests, all pass (about 1 s, no simulator).
-- A mutation check in the run folder (not committed): 22 single-line changes to the two modules (argmin for
+- A mutation check in a scratch folder (not committed): 22 single-line changes to the two modules (argmin for
   argmax, the wrap gap dropped, the interpolation's end swapped, clock energy not divided by 8, sign check
   removed, order formula shifted, coverage left out of the score, row-length check loosened, and others); the
   tests fail on every one.
-- ngspice 45 was run on two small RC decks in the run folder, only to see the `wrdata` format (header, column
+- ngspice 45 was run on two small RC decks in a scratch folder, only to see the `wrdata` format (header, column
   spacing, how an expression is named) and that time strictly increases in a 56 ns run with 1 ps steps.
-- Not run: any measurement on a lane or block waveform from the project's own circuits (none existed here yet).
+- Not run: any measurement on a lane or block waveform from the project's own circuits (none existed yet).
 
 ## Failures met
 - `wrdata f v(a) -i(vdd)` wrote one column named `v(a) -i(vdd)`: ngspice read `v(a) - i(vdd)` as one

@@ -45,15 +45,17 @@ whose lane runs three segments):
 | ff (each of 8 places): 45 | 1 (string) | 41 | 3 (tx_start_c0/c6/c12_s0) | 0 | rx_trim seed 28 at ff 0 C 0.735 V (1e9 ohm, both wire scales) |
 
 No part of the transmit start took a shunt. Before the fix (transmit_start as one deck; same bench at ss, 0 C,
-0.665 V, wire_scale 2) the first segment's start failed at codes 0, 6 and 12 (gmin stepping, source stepping and
-the transient op, about 100 s each); the design failures' notes (The transistor lane) have the cause and the fix.
+0.665 V, wire_scale 2; first written in 4c2354d, no record names that run's tree) the first segment's start failed at
+codes 0, 6 and 12 (gmin stepping, source stepping and the transient op, about 100 s each); the design failures'
+notes (The transistor lane) have the cause and the fix.
 
 ## The lane's own start at its trained codes (scratch, not committed)
 The lane bench's block simulations and the logic's training on the model at ss, 0 C, 0.665 V (level copies two at
 once), then its decks for both segments (the transmit start's operating points; the lane's transient not run), on
 commit 64ad46a: with every wire load doubled the training ended with trained codes tx 8 / rx 3, clock 7 / 5, with
 the wire loads as estimated tx 9 / rx 6, clock 8 / 5; in both, every part of both segments' starts converged with no
-shunt (the first segment's data transmitter by source stepping, every other part by gmin stepping; 9.5 and 7.3 CPU-min
-in all). The split leaves the start where the one deck put it: at tt, at the codes and start levels of a bench lane
-run at tt (tx 8 / rx 7, clock 7 / 5), the 408 `.ic` values of each segment from the parts lie within 0.06 mV of those
-the one deck gave in that run (the largest at nodes between off devices of tx_drive and tx_mux4; scratch).
+shunt (the first segment's data transmitter by source stepping, every other part by gmin stepping; 9.5 and 7.3
+CPU-min in all). The split leaves the start where the one deck put it: at tt, at the codes and start levels of a
+bench lane run at tt (tx 8 / rx 7, clock 7 / 5; first written in 4c2354d, no record names that run's tree), the 408
+`.ic` values of each segment from the parts lie within 0.06 mV of those the one deck gave in that run (the largest
+at nodes between off devices of tx_drive and tx_mux4; scratch).
