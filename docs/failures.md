@@ -293,7 +293,7 @@ the entries after them name their runs.
   residual, the values in range; the level copies, pairs, settling, the long copy's bias, the responses, the flop's
   vernier, noise and jitter), printed with its figures, and one that does not hold stops benches model and lane
   ('# ERROR'); a path that does not follow its input at all is printed as stuck and the model then decides nothing.
-  Bench fits and `make fits` run the checks over the specification's range (docs/notes-model.md, "The fits over the
+  Bench fits and `make fits` run the checks over the specification's range (the model's notes, "The fits over the
   range").
 - The data front end's falling fit at ff was wrong and nothing said so (bench model and bench lane at ff, CI-form run
   of 72895b0, block simulations: transistors, their stored waveforms fitted again by this tree's code, scratch): in
@@ -341,7 +341,7 @@ the entries after them name their runs.
 - `make fits` (FITS_JOBS=8) on a clean clone of 9eade5d, with rx_amp biased from iref and the runt rule above,
   2026-12-21 20:29 to 21:19 UTC: every fit held at all 24 places, none stuck; the place that failed above (ss,
   100 C, 0.735 V, doubled wires) read 1.32 ps rms on the data's rising fit and 1.43 on the clock's ck falling fit
-  (docs/notes-model.md, "The last run"; block simulations, transistors).
+  (the model's notes, "The last run"; block simulations, transistors).
 - With rx_amp's bias generator the thresholds deck (blocks.thresholds: 13 data and 13 clock copies, input tied to
   output, each with its rx_restore) found no operating point at tt and ff (gmin and source stepping failed, singular
   matrix at nodes of the clock copies' ib cascode; the transient op ran past 5 minutes), and where it converged (the
@@ -454,7 +454,8 @@ the entries after them name their runs.
   data receiver sweeps its codes under PRBS7 at the trained transmitter code and keeps the middle of its
   error-free run, so the threshold sits within a receiver step (2.7 to 7.9 mV) of the level: bit 0 at ss now
   trains to tx 9 / rx 6 (the model's threshold 1.6 mV below the level).
-- After the centring, the transistor lane at ss (tx 9 / rx 6) had 0 errors but a flop-input eye of 0.499 UI and the
+- After the centring, the transistor lane at ss (tx 9 / rx 6; first written in 9a97cde) had 0 errors but a
+  flop-input eye of 0.499 UI and the
   model's was 60 % wider: the transistors' level at code 9 was 348.3 mV (the bit-mean over the checked PRBS bits),
   the block simulations' 342.7 mV, so the centred threshold sat 7 mV below the real level. Cause: the level copies
   fitted 20 bits after 8, and the line's level follows the pattern's local density of ones with the keeper's time
@@ -467,11 +468,12 @@ the entries after them name their runs.
   inverter makes db from d), while the front end's falling edges come later (104 against 83 ps at ss): the two
   partly cancel, and the model counted both as loss. Fix: each edge's delay to the decision less its own direction's
   flip, in the bit-true model and in the eye's spread, and the aperture the larger direction's setup + hold about
-  its own flip (9.0 ps at ss); a test gives the loss in both orders of the two offsets.
+  its own flip (9.0 ps at ss); a test gives the loss in both orders of the two offsets. First written in 993d5fd.
 
 - At ss with doubled wire loads, after the level copies' change, the training kept the clock transmitter at code 6
   (it had been 7): the clock line swung 264 to 353 mV about its receiver's threshold at 330.6 mV, ck reached only
-  0.52 V of 0.665, the divider never switched and every rxd output stood still (bench lane, `signoff sim` at ss).
+  0.52 V of 0.665, the divider never switched and every rxd output stood still (bench lane, `signoff sim` at ss;
+  first written in 1d80651).
   The model has the clock path's delay, not its swing, so it saw a clock there. The measurement then stopped on the
   still outputs; now a segment whose outputs carry no alignment counts all its bits as errors and none as checked.
   Not fixed (the doubled-wire lane at ss is listed in signoff/pending).
@@ -491,13 +493,15 @@ the entries after them name their runs.
   off came 2.9 ps after the second. A rule that paired a crossing only when the bump did not cross back before the
   output edge then dropped most edges at ss: the fixed delay comes after the integral, so the bump may cross back
   first. Fix: a crossing is paired when the bump's crossings the same way lie a UI or more from it and none comes
-  before the output edge (tt: 0.39 ps rms; scratch reruns of the fit on the runs' waveforms, then bench model).
+  before the output edge (tt: 0.39 ps rms; scratch reruns of the fit on the runs' waveforms, then bench model;
+  first written in e2a5f0e).
 - The model's responses fitted in context met model_width_agree at ss but could not stay: the victim's and the
   neighbours' pulse responses fitted by least squares to a line copy on PRBS7 (its victim broken by runs of 40 ones
   and 40 zeros, the neighbours on PRBS7 at changing phases; the victim's response over 3 ns, each neighbour's over
   1 ns; 1.2 to 1.9 mV rms residual, 0.9 to 2.3 on held-out bits) in place of the isolated edges. On a tree with
   the clock's front end, the clock centring and the clock mux's tie as well (bench lane, `signoff sim` at tt, ss,
-  ff, both wire scales, started 13:57 UTC 2026-12-20): model_width_agree 4.37 / 17.16 / 1.10 %, model_height_agree at the
+  ff, both wire scales, started 13:57 UTC 2026-12-20; first written in 0b37194, no record names the tree):
+  model_width_agree 4.37 / 17.16 / 1.10 %, model_height_agree at the
   bump 8.06 / 7.72 / 4.90 %, but at ff the logic, trained on that model, kept clock 16 at transmitter code 8 (its
   sweep's window 8 to 9; 4 to 9 on the isolated edges) and receiver code 3, where the transistor lane's ck was high
   142.0 ps on average and 4.0 ps at least, the ck flop 6.5 ps from the data's next crossing and the ckb flop 9.5 ps
@@ -535,6 +539,7 @@ the entries after them name their runs.
   signoff/pending.
 
 ## Block benches (benches/blocks)
+Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
   buffer were both instances xbuf. Fix: each bit's instances carry a tag.
 - Its second run stopped on the bench's own missing-edge check: the stimulus's PWL was written for three inversions to
@@ -579,7 +584,8 @@ the entries after them name their runs.
 
 ## The lane with every wire load doubled (ss)
 - On the floorplan's loads the lane at ss with doubled wires had 13 of 383 bits wrong, its flop-input eye 0.478 UI
-  (bump 0.731, amplifier output 0.608, restore output 0.519; bench lane at ss, `signoff sim`). Causes, read from its
+  (bump 0.731, amplifier output 0.608, restore output 0.519; bench lane at ss, `signoff sim`; first written in
+  61f6b0b, as is the rest of this entry). Causes, read from its
   waveforms: (1) the forwarded clock's duty cycle: at the clock receiver's code 4 (330.6 mV) the clock line sits at
   319.6 mV, so ck's high time is 83.5 ps for 125 (24 ps from the bump's crossings, 17 more in the clock path) and
   the ck flop samples 29 ps after the data eye's middle, the ckb flop 12 ps before it; (2) the front end: the
@@ -598,7 +604,8 @@ the entries after them name their runs.
   clock duty follows the level and the code.
 - Met on a tree whose thresholds deck left the clock copies' ib open (section "Block simulations and the model"
   above: the clock thresholds and the codes trained on them are not this tree's; a scratch run of bench lane at ss,
-  `signoff sim --at wire_scale=2`, on a tree with rx_amp biased from iref, the model's fits checked, the receiver centring's edge checks and the clock centring's second sweep, and
+  `signoff sim --at wire_scale=2`, first written in ad025ab, on a tree with rx_amp biased from iref, the model's
+  fits checked, the receiver centring's edge checks and the clock centring's second sweep, and
   the fits' runt rule; transistors): the logic trained on the model data tx 7 / rx 2 and clock 8 / 6 (was tx 8 / rx 5,
   clock 7 / 2), 0 of 383 bits wrong, the flop-input eye 0.706 UI (was 0.450; bump 0.804, amplifier output 0.766,
   restore output 0.733), ck high 120.9 ps mean (104.2 to 138.5), the ck flop 49.9 / 36.9 ps and the ckb flop 41.4 /
@@ -661,7 +668,8 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
 ## The energy split (meters in the blocks' supplies)
 - The lane at tt with a 0 V source in each block's supply (halswing/lane.py, meter_level_text) stopped with
   "Timestep too small": at 208 ps at xdut.xrx.d (wire loads as estimated) and at 13 ps in a neighbour's tx_pulse
-  (doubled), first at 3 ps and again on the 2 ps retry (bench lane at tt, `signoff sim`). Cause: KLU with the
+  (doubled), first at 3 ps and again on the 2 ps retry (bench lane at tt, `signoff sim`; first written in ea83ec9).
+  Cause: KLU with the
   meters' sources; the same deck without the meters, or with them and without KLU, ran (scratch reruns of the deck
   to 0.6 ns). Fix: only the corner that the energy rows read (tt) carries the meters, and its decks run with
   ngspice's default solver: a whole segment then took 567 s against 537 s with KLU and no meters (scratch reruns of
@@ -676,7 +684,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   pooled eye by 20 ps whichever it is); KLU as the lane's solver (the same waveforms, 7 % less CPU) and a 3 ps step
   limit (crossings within 0.95 ps of the 2 ps run's, as close as the gear method's at 2 ps; 17 % less CPU), with a
   retry at 2 ps if it stops; the block simulations' level copies four at once. Bench lane at tt (both wire scales,
-  `signoff sim`): 7.4 minutes and 26.8 CPU-min against about 25 minutes and 50 CPU-min before.
+  `signoff sim`, first written in 9a97cde): 7.4 minutes and 26.8 CPU-min against about 25 minutes and 50 CPU-min before.
 - CI's run of ad21a51 (a clean clone, .ci/run) took 41.7 minutes: the sign-off's rows 32.5 and its faults 7.8.
   With all eight processors busy every run is slower: a lane segment at tt took 8.5 CPU-min there against 4.3 run
   alone, and the block simulations 400 to 880 CPU-s against 200 to 430. At tt and ff two and four of the eight
@@ -716,7 +724,8 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   (the pairs' levels there within 0.75 mV of the singles'); tx_trim at 3 ps; rx_trim's seeds side by side; the
   lane's runs first to a freed slot; the benches and the faults in the order of their chains (lane, logic, model,
   tx_trim, rx_trim, channel; faults: logic, model, rx_trim); make test beside the sign-off in .ci/run.
-- After (`signoff sim`, one bench at a time, CPU seconds as above): bench lane at tt, wire scale 1, 1236 (block
+- After (`signoff sim`, one bench at a time, CPU seconds as above; first written in 48465a1): bench lane at tt,
+  wire scale 1, 1236 (block
   simulations 356, training 60, one segment 798; before the last two block cuts), at ss 1116 (307, 49, 740), at ff
   1350 (371, 55, 900); bench model at tt 427 (311, 69, 44); tx_trim at tt 128; rx_trim 77; logic and channel as
   before. Every figure held: at tt the trained codes, the levels at the trained codes within 0.05 mV, the flop-input
@@ -743,7 +752,8 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
 - The block groups' CPU figures, read as the change of RUSAGE_CHILDREN around a group, mix once groups run side by
   side (a child's time counts when it is reaped, whichever group waits). Fix: each run's own CPU from os.wait4
   (halswing/slots.child_cpu_seconds), summed by deck (lane.CPU_S).
-- Tried and not kept: the lane at 4 ps at tt (19 % less CPU, but the flop-input eye 0.01 UI narrower than at 3 ps
+- Tried and not kept (first written in cf1dc84): the lane at 4 ps at tt (19 % less CPU, but the flop-input eye 0.01
+  UI narrower than at 3 ps
   over both segments), the level copies at 4 ps (levels 0.9 to 2.4 mV above 3 ps), the gear method at 4 ps (further
   from 2 ps than trapezoidal 4 ps, and slower), vntol = 1e-5 with abstol = 1e-10 (5 % less CPU; stops not cured),
   the lane at ff at 3 ps (it stops, with vntol = 1e-5 too, and with the channel's T lines as LC sections at a
@@ -773,7 +783,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
 - With these, the CI form of .ci/run on a clean clone of b3858ca here ended green (SIGNOFF OPEN, the four faults
   caught) in 5,031 s: the spec phase 2,758 s (bench flow the last to end, 46 minutes), the fault phase 2,205 s (the
   layout fault's flow 2,200 s). Not fixed: 84 minutes against the 30 CI aims at; the two flows in series are about
-  80 % of it, and detailed routing about four fifths of each (docs/notes-flow.md).
+  80 % of it, and detailed routing about four fifths of each (the flow's notes).
 - The CI form of .ci/run on a clean clone of d8814bc (the clock centring in the logic, 17,986 generic cells; the
   model's clock front end; started 15:00 UTC 2026-12-20): green (SIGNOFF OPEN, the four faults caught) in 5,043 s,
   the spec phase 2,941 s (bench flow 2,941 s, detailed routing 1,968 s wall and 11,496 CPU-s), the fault phase
@@ -826,7 +836,8 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   of the rows' 68 in the af24850 run above), though its patch changes only an argument of detailed routing. Fix:
   bench flow takes over the stages of an earlier run whose inputs are unchanged (halswing/flowstages.py: a key a
   stage from the variables that the flow leaves to it, the files they name, its scripts and tools and the thread
-  count; docs/notes-flow.md, "Stages taken over"), and the fault's copy holds the rows' build/ with their stages.
+  count; the flow's notes of that time, "Stages taken over"), and the fault's copy holds the rows' build/ with
+  their stages.
   Scratch, bench flow on a patched copy with the stages of the af24850 run put back, 8 threads beside other benches
   (load about 12): it started at detailed routing; with -droute_end_iter 1, 1,573 s wall (iteration 1 alone 15
   minutes there) and 1,100 violations; with -droute_end_iter 0, 1,093 s wall, 3,649 CPU-s and 6,307 violations. The
@@ -858,7 +869,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   alone, in a folder emptied first: about 2.5 minutes at 2 threads) on a clean and on a patched copy; the fault
   with detailed routing's end iteration left at 0 is taken out (without the stored stages its copy would route
   from synthesis again, about 20 minutes more). A bench that stops gives signoff no value, which its rows count as
-  an error and not as a fail, so no flow row can catch a slip that the flow refuses (docs/notes-flow.md, "The layout
+  an error and not as a fail, so no flow row can catch a slip that the flow refuses (the flow's notes, "The layout
   fault").
 - The CI form of .ci/run on a clean clone of 72895b0 (nothing stored; started 08:34 UTC 2026-12-21; one other
   process, a run of bench logic on the next change's logic, and single tests beside its first 15 minutes): green
@@ -871,7 +882,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   the three model runs 1,257 (block simulations 964), tx_trim about 400, rx_trim about 200, the logic about 400:
   about 22,600 CPU-s, 47 minutes over 8 cores, and the spec phase lasted 53. CI in 30 minutes needs the rows within
   about 27 minutes, about 13,000 CPU-s over 8 cores: the flow's detailed routing alone is 11,300. It would take a
-  logic of about a third of the cells (the sequencer is 10,440 of 17,765 generic cells, docs/notes-flow.md, "Cell
+  logic of about a third of the cells (the sequencer is 10,440 of 17,765 generic cells, the flow's notes, "Cell
   count") or a detailed route several times cheaper, and the lanes' simulations as they are; neither was tried in
   this change.
 - The CI form of .ci/run on a clean clone of 8dff4b4 (the tree above with the lint-clean logic, the repairs of the
@@ -896,7 +907,7 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   processors): the flow about 15,300 (detailed routing 12,062, the global route step 2,074), the six lanes 8,476,
   the three model runs 1,680, rx_trim 882, tx_trim 599, the logic about 700. In the flow's chain the global route
   step took 12.5 minutes, 6.5 of them the pin access that detailed routing reuses. Fix: one site of padding each side
-  of every cell in placement (flow/config.mk; docs/notes-flow.md, "The padded placement"): in a scratch run of the
+  of every cell in placement (flow/config.mk; the flow's notes, "The padded placement"): in a scratch run of the
   whole flow on this tree the global route step took 2.4 minutes and 301 CPU-s, pin access 9 s, every flow row met.
   The CI form of .ci/run on a clean clone of f3ebb5b (the padded placement, the datasheet of the release check;
   shared/ beside it, an empty HOME, CI=true, 8 cores, nothing else running), 2026-12-21 23:09 UTC: exit 0, SIGNOFF
@@ -935,7 +946,8 @@ transistors); runs in build/, their folders named in the flow's notes.
 
 ## Faults
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no
-  longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy),
+  longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy;
+  first written in 61f6b0b),
   inside +-15 mV, since the stronger main inverter makes the 1-fin leg's step smaller. Fix: the planted slip is on
   n leg 4 (2 fins, the same slip one leg over): -17.2 / -17.8 mV at tt / ss (6 and 8 seeds outside), -3.0 at ff.
 - With rx_amp's bias generator (main inverter 12 n / 17 p, legs scaled with it) the same fault is caught at tt and
