@@ -6,7 +6,7 @@ pulsed driver with trim legs and a keeper; an inverter receiver whose current ir
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
-below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on f3ebb5b (3,656 s, docs/failures.md, "CI
+below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on f3ebb5b (3,656 s, Design failures, "CI
 time").
 
 ```
@@ -71,7 +71,7 @@ benches or runs. Its last line was `SIGNOFF PASS`: the spec check met 33 of its 
 faults were caught in 2,174 s, the hold-margin slip (flow_hold_margin_sign, which only `--release` plants: the
 whole flow on its copy, flow_hold_fast -19.8 ps there) with them; the sign-off took 5,413 s. Every figure below
 is from that run unless it names another. Every row's figure but the flow's equals that of the CI-form run of
-d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement padded since (docs/notes-flow.md,
+d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement padded since (the flow's notes,
 "The padded placement").
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
@@ -104,7 +104,7 @@ each flop's least time from the data's last crossing to its sampling edge / from
 
 (This table: the same run; the CI-form run of d24d7dc gave the same figures.) The clock centring keeps ck high
 within 125 +- 10 ps at all six places and the ckb flop's two margins within 10 ps of each other everywhere; the ck
-flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (docs/failures.md, "The lane's sampling margins").
+flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (Design failures, "The lane's sampling margins").
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
 sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0318 pJ/bit = data 0.0221 + clock / 8 0.0097 (0.0410 with
@@ -271,7 +271,7 @@ failed is on the list of open items, signoff/pending.
   (docs/notes-starts.md). No row reads it.
 - Bench `fits` (`benches/link.py fits`, `make fits`): the block simulations alone at the same 24 places, every fit
   that the model takes from them checked and printed with whether it held (`scripts/fits_summary.py` tabulates the
-  places); a fit that does not hold stops benches model and lane (docs/notes-model.md, "The fits over the range").
+  places); a fit that does not hold stops benches model and lane (the model's notes, "The fits over the range").
   No row reads it.
 - CI's process pool: `halswing/slots.py` (every simulator run of the benches takes a slot first, so that the benches
   that signoff runs side by side never run more processes than the cores).
