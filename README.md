@@ -6,7 +6,7 @@ pulsed driver with trim legs and a keeper; an inverter receiver whose current ir
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
-below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on f3ebb5b (3,656 s, docs/failures.md, "CI
+below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on f3ebb5b (3,656 s, Design failures, "CI
 time").
 
 ```
@@ -71,11 +71,11 @@ benches or runs. Its last line was `SIGNOFF PASS`: the spec check met 33 of its 
 faults were caught in 2,174 s, the hold-margin slip (flow_hold_margin_sign, which only `--release` plants: the
 whole flow on its copy, flow_hold_fast -19.8 ps there) with them; the sign-off took 5,413 s. Every figure below
 is from that run unless it names another. Every row's figure but the flow's equals that of the CI-form run of
-d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement padded since (docs/notes-flow.md,
+d24d7dc (the same circuits, benches and seeds); the flow's moved, its placement padded since (the flow's notes,
 "The padded placement").
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
-from that run's routed GDS):
+by scripts/layout_png.py from that run's routed GDS):
 worst setup slack +37.0 ps at the slow corner and +120.1 ps at the fast, worst hold slack +32.1 ps and +12.8 ps, 0
 violations left by detailed routing.
 
@@ -104,7 +104,7 @@ each flop's least time from the data's last crossing to its sampling edge / from
 
 (This table: the same run; the CI-form run of d24d7dc gave the same figures.) The clock centring keeps ck high
 within 125 +- 10 ps at all six places and the ckb flop's two margins within 10 ps of each other everywhere; the ck
-flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (docs/failures.md, "The lane's sampling margins").
+flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (Design failures, "The lane's sampling margins").
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
 sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0318 pJ/bit = data 0.0221 + clock / 8 0.0097 (0.0410 with
@@ -204,7 +204,13 @@ unless said):
 
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
+The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
+and ff in the release check of f848e37 (transistors).
+
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
+
+The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
+scripts/datasheet.py, from the release check of f848e37 (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
@@ -222,7 +228,8 @@ keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bum
 switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
 inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV. The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
+about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.1 at ff: bench lane in the release check of f848e37,
+transistors). The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
 (serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
 model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
 the transistor lane runs at the codes it found.
@@ -232,14 +239,14 @@ row of the specification, and only a last line of `SIGNOFF PASS` is signed off. 
 failed is on the list of open items, signoff/pending.
 
 - Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
-  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
+  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn in xschem (devices by function, wires, ports at the edges);
   its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
   holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
-- Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
+- Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
 - Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
-  `halswing/floorplan.py`): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
+  `halswing/floorplan.py` on ea83ec9): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
   clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
 - Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
 - Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
@@ -264,7 +271,7 @@ failed is on the list of open items, signoff/pending.
   (docs/notes-starts.md). No row reads it.
 - Bench `fits` (`benches/link.py fits`, `make fits`): the block simulations alone at the same 24 places, every fit
   that the model takes from them checked and printed with whether it held (`scripts/fits_summary.py` tabulates the
-  places); a fit that does not hold stops benches model and lane (docs/notes-model.md, "The fits over the range").
+  places); a fit that does not hold stops benches model and lane (the model's notes, "The fits over the range").
   No row reads it.
 - CI's process pool: `halswing/slots.py` (every simulator run of the benches takes a slot first, so that the benches
   that signoff runs side by side never run more processes than the cores).
@@ -303,5 +310,6 @@ design failure met, with its cause and fix; docs/conventions.md the design conve
 notes-rx.md, notes-ck.md and notes-ch.md the blocks' notes and their block benches (each leaf's text holds its
 present figures, made by those benches), docs/floorplan.md the floorplan, its wire loads and the energy by block,
 docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
-its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), made by
-`scripts/make_channel.py --plot docs/channel_loss.png`.
+its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), drawn by
+`scripts/make_channel.py --plot docs/channel_loss.png` on the tree of d935f92 (the channel model, no simulation;
+neither file has changed since).
