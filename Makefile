@@ -56,7 +56,7 @@ $(VENV)/.installed: requirements.txt
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
+build/netlist/%.spice: blocks/%/%.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
 	scripts/netlist.sh build/netlist $<
 
 channel: build/channel/channel.spice

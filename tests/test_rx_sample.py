@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurements of benches/blocks/rx_sample.py (benches block_rx_saff and block_rx_clkbuf's
+"""Known-answer tests of the measurements of blocks/rx_saff/rx_saff_tb_sample.py (benches block_rx_saff and block_rx_clkbuf's
 post), on synthetic signals whose answers are set by construction; no simulator."""
 import sys
 from pathlib import Path
@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+sys.path.insert(0, str(ROOT / "blocks" / "rx_saff"))
 
-import rx_sample as rs  # noqa: E402
+import rx_saff_tb_sample as rs  # noqa: E402
 
 PS = 1e-12
 
@@ -362,7 +362,7 @@ def test_wire_loads_are_the_levels():
     assert {top[f"cw{n}"] for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")} == {top["cwck"]}
     assert "cload_db" not in slice_
     deck = {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss \{([\d.]+)f\*cap_scale\*wire_scale\}",
-                                                       (ROOT / "benches/blocks/rx_clock.sp").read_text(), re.M)}
+                                                       (ROOT / "blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp").read_text(), re.M)}
     assert deck["cwcao"] == pytest.approx(clock["cwao"]) and deck["cwcin"] == pytest.approx(clock["cwci"])
     for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb"):
         assert deck[f"cw{n}"] == pytest.approx(top["cwck"])

@@ -138,8 +138,8 @@ def same_circuit(a, b):
 @pytest.fixture(scope="module")
 def netlisted(tmp_path_factory):
     out = tmp_path_factory.mktemp("netlist")
-    subprocess.run([str(ROOT / "scripts" / "netlist.sh"), str(out)] + [str(ROOT / "cells" / f"{c}.sch") for c in CELLS],
-                   check=True, cwd=ROOT)
+    subprocess.run([str(ROOT / "scripts" / "netlist.sh"), str(out)]
+                   + [str(ROOT / "blocks" / c / f"{c}.sch") for c in CELLS], check=True, cwd=ROOT)
     return out
 
 

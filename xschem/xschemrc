@@ -2,6 +2,6 @@
 set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH [file dirname [info script]]/symbols
 append XSCHEM_LIBRARY_PATH :$XSCHEM_SHAREDIR/xschem_library/devices
-append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/../cells
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/../blocks
 set netlist_type spice
 set spiceprefix 1

@@ -20,7 +20,7 @@ xab (NFApd/NFApc/NFAnc/NFAnd, on while ck is high), xb from xbb (NFB*, on while 
 its floating nodes left the lane's DC operating point singular, and a stopped clock would lose its state.
 No reset: the divider starts in the phase that its state at power-up gives it (ck2 rises after one ck fall or after
 the next); ck2q always lags ck2 by a quarter period, and the receiver's alignment of rxd0..3 takes either order.
-Figures, tt/ss/ff, from bench block_rx_div2 (benches/blocks/rx_div2.sp through signoff sim), transistors (the leaves'
+Figures, tt/ss/ff, from bench block_rx_div2 (blocks/rx_div2/rx_div2_tb_divide.sp through signoff sim), transistors (the leaves'
 schematic netlists), behind the real rx_clkbuf fed by kit inverters at 4 GHz, with eight bits' clock load:
 divides by two, no output edge missing or extra (0/0/0); ck fall to ck2 rise 47.2/69.0/34.9 ps, to ck2 fall
 44.6/64.2/33.1 ps; ck rise to ck2q rise 55.9/80.7/42.0 ps, to ck2q fall 57.5/81.3/43.4 ps; ck2 duty 0.495/0.490/0.496,
@@ -31,7 +31,8 @@ nodes xa, xb within 23.0/41.8/12.9 mV of their rails in their hold phases (clock
 for 2 ns low and for 2 ns high the divider kept its state (0/0/0 wrong edges after the restart), its held node within
 1.3/6.2/0.6 mV of its rail; started from the two opposite loop states it kept two opposite phases at every corner
 (phase_defined 0/0/0): the circuit does not define its phase; mean current 216/225/209 uA.
-lvt, l = 20n. Sizes are the first cut's, checked, not swept. Every internal net carries 0.15 fF.} 2100 -300 0 0 0.25 0.25 {}
+lvt, l = 20n. Sizes are the first cut's, checked, not swept. Every internal net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/rx_div2/README.md.} 2100 -300 0 0 0.25 0.25 {}
 T {latch A (open while ck is low)} -120 -290 0 0 0.3 0.3 {}
 T {its hold} 200 -290 0 0 0.3 0.3 {}
 T {xab} 420 -290 0 0 0.3 0.3 {}

@@ -17,7 +17,7 @@ Below, left to right, the bias generator: the replica inverter N31..N36, the ib 
 port at the left edge), the mirror N29 with its cascode N30, the copy N37 with R3 and its input device N38, the
 complement N39, N40 into N41, N42; vgn is wired up to the footer's gate, vgp up the left side to the header's gate.
 Figures: transistors (the schematic netlists, 0.15 fF a net), signoff sim of bench block_rx_amp
-(benches/blocks/rx_amp_dc.sp, each code's threshold with the input tied to the output) on the cells of commit ae643b9
+(blocks/rx_amp/rx_amp_tb_dc.sp, each code's threshold with the input tied to the output) on the cells of commit ae643b9
 at tt / ss / ff where not said otherwise; the trim from bench rx_trim and the front end from block_rx_frontend, on the
 same cells (scratch runs; the receiver front end's notes hold their tables).
 
@@ -73,7 +73,8 @@ place of vr the current at the code-6 threshold was 13 % lower at ss (at 14 p / 
 series (gate vgp) into N41, N42 nmos in series as a diode gives vgn, the footer's gate (1.0 uA): as the loop weakens
 the header it weakens the footer too, so the threshold stays near vdd/2 and both sides' trims keep working.
 lvt throughout, like the earlier cut (block_rx_amp's 2+2-fin alternatives at tt: 27.1 V/V at 10.0 uA for lvt, 38.6 at
-3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.} -960 980 0 0 0.3 0.3 {}
+3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/rx_amp/README.md.} -960 980 0 0 0.3 0.3 {}
 C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
 C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
 C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}

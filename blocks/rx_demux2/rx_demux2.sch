@@ -20,7 +20,7 @@ lane's DC operating point singular. Each demux puts 12 fins on ck2 and 12 on ck2
 divider's load for eight bits (spice/halswing_slice.sp, rx_clkload7).
 The demux's clock edge comes about 125 ps plus the divider's delay after the flop's clock edge, in the middle of the
 flop's 250 ps output bit, so its own timing is not critical; the margins below measure how far it is from critical.
-Figures, tt/ss, from bench block_rx_demux2 (benches/blocks/rx_demux2.sp through signoff sim), transistors (the leaves'
+Figures, tt/ss, from bench block_rx_demux2 (blocks/rx_demux2/rx_demux2_tb_margins.sp through signoff sim), transistors (the leaves'
 schematic netlists), after a real rx_saff on PRBS7 at 8 Gb/s, clocked by the real rx_div2 behind the real rx_clkbuf
 with eight bits' clock load, each rxd with 2.309 fF and a kit inverter: 0/0 errors of 32 bits (two demuxes); qa's last
 crossing before the capturing ck2 edge 138.8/144.3 ps, its next crossing after it 106.0/98.9 ps (worse of q0 and q1);
@@ -29,7 +29,8 @@ margins, how much later or earlier qa can come with every bit of q0 and q1 right
 -20.9/-27.7 ps; ck2 edge to q0 48.9/70.5 ps, to q1 45.5/69.7 ps; held nodes within 54.9/72.0 mV of their rails in
 their hold phases (clock feedthrough); the two demuxes draw 11.5/12.1 uA. At ff the bench's run is void: one hold-side
 sweep run stopped (ngspice: timestep too small), so no ff figure is given here.
-lvt, l = 20n. Every internal net carries 0.15 fF.} 1850 -300 0 0 0.25 0.25 {}
+lvt, l = 20n. Every internal net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/rx_demux2/README.md.} 1850 -300 0 0 0.25 0.25 {}
 T {path 0: q0 takes d at the rising edge of ck2} 180 -330 0 0 0.3 0.3 {}
 T {master M0 (open while ck2 is low)} 180 -280 0 0 0.2 0.2 {}
 T {its hold} 500 -280 0 0 0.2 0.2 {}

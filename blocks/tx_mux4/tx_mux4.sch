@@ -33,7 +33,8 @@ Figures from the transistors (the leaves' schematic netlists), at tt / ss / ff:
   with every wire load doubled (signoff sim --at wire_scale=2, tt): block_tx_mux4 rising 36.9 ps, falling 36.3 ps,
   spread 9.7 ps, y rise 19.6 ps, fall 14.0 ps; block_tx_mux4_replica rising 33.5 ps, falling 36.3 ps (the first
   tie 45.1 / 46.2 ps).
-34 devices; every net carries 0.15 fF.} -100 -1250 0 0 0.25 0.25 {}
+34 devices; every net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/tx_mux4/README.md.} -100 -1250 0 0 0.25 0.25 {}
 C {ipin.sym} -100 -460 0 0 {name=p1 lab=d0}
 C {ipin.sym} -100 -490 0 0 {name=p2 lab=d1}
 C {ipin.sym} -100 -520 0 0 {name=p3 lab=d2}

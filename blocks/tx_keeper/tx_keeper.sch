@@ -33,7 +33,8 @@ Sizes:
   Pass devices lvt 1 fin: small beside 150 kohm (the held levels above).
   Reference transmission gate 2 fins: the settling above (1 fin settled more slowly in an earlier cut). The data
   must stay still in reference mode: a pulse from tx_pulse would move the pad.
-9 elements (8 devices, 1 resistor); every net carries 0.15 fF.} -400 780 0 0 0.25 0.25 {}
+9 elements (8 devices, 1 resistor); every net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/tx_keeper/README.md.} -400 780 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=a}
 C {ipin.sym} -400 480 0 0 {name=p2 lab=enref}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=vhi}

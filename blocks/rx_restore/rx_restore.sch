@@ -10,7 +10,7 @@ into rail-to-rail CMOS for the data's matched buffer rx_clkbuf, which drives the
 N1 pmos_lvt nfin=6, N2 nmos_lvt nfin=4: lvt like rx_amp, with about its p:n ratio, so that its threshold tracks the
 amplifier's output level over the corners.
 Figures: transistors (schematic netlists, 0.15 fF a net, the wire loads of spice/rx_slice.sp), signoff sim of the
-block benches block_rx_frontend (benches/blocks/rx_frontend.sp: the channel with both neighbours driven, PRBS7 at
+block benches block_rx_frontend (blocks/rx_amp/rx_amp_tb_frontend.sp: the channel with both neighbours driven, PRBS7 at
 8 Gb/s, rx_amp at its code nearest vdd/2, this restore into rx_clkbuf and the flops) and block_rx_sizes
 (rx_sizes.sp), at tt / ss / ff where not said otherwise.
 Front end, rxpad to this cell's output: delay 36.7 / 51.8 / 22.4 ps (rise 37.8 / 47.9 / 22.6, fall
@@ -21,7 +21,8 @@ slice's): eye at this cell's output 0.612 UI for 4 p / 3 n, 0.590 for 6 / 4 (the
 flop input d 0.588, 0.567 and 0.578 UI. With every wire load doubled (--at wire_scale=2) 0.395, 0.416 and 0.462 UI,
 at d 0.243, 0.320 and 0.406 UI. 6 / 4 sits between: the smaller restore is wider at nominal wires, the larger one
 with doubled wires.
-l = 20n. Every net but vdd and vss carries 0.15 fF.} -300 220 0 0 0.3 0.3 {}
+l = 20n. Every net but vdd and vss carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/rx_restore/README.md.} -300 220 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 200 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 200 -140 0 0 {name=p3 lab=vdd}

@@ -17,7 +17,7 @@
 *                  rx_clkload7's seven bits of demux clock pins.
 * Supplies, all at {vdd}: vdiv feeds rx_div2 alone (its current), vddc rx_clkbuf and rx_clkload7, vddd the real
 * bit's flops and demuxes, vbench the kit inverters.
-* The divider's loop nodes, as the netlist of cells/rx_div2.sch names them: xa = net2 (latch A's output), xab =
+* The divider's loop nodes, as the netlist of blocks/rx_div2/rx_div2.sch names them: xa = net2 (latch A's output), xab =
 * net11, xb = net7 (latch B's output), xbb = net12. probe_ok checks that these follow ck2, ck2b, ck2qb, ck2q.
 *
 * Runs (tran 0.5 ps, from t = 0 with uic: the divider has no reset, so each run starts from the state set at t = 0):

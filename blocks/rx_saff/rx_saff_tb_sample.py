@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """rx_sample: block bench of rx_saff, the receiver's flop, fed and loaded as in the slice; and the measurements of
-the clock buffer's bench (benches/blocks/rx_clock.sp, bench block_rx_clkbuf).
+the clock buffer's bench (blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp, bench block_rx_clkbuf).
 
-    python3 benches/blocks/rx_sample.py              signoff's bench block_rx_saff: reads $SIGNOFF_HEADER (models,
+    python3 blocks/rx_saff/rx_saff_tb_sample.py      signoff's bench block_rx_saff: reads $SIGNOFF_HEADER (models,
                                                      corner .params), $SIGNOFF_NETLIST (the leaves), works in
                                                      $SIGNOFF_DIR, at SIGNOFF_CORNER / SIGNOFF_VDD
-    python3 benches/blocks/rx_sample.py clock-post   bench block_rx_clkbuf's post: the figures of rx_clock.sp's
+    python3 blocks/rx_saff/rx_saff_tb_sample.py clock-post bench block_rx_clkbuf's post: the figures of rx_clock.sp's
                                                      waveforms (rx_clock.dat in $SIGNOFF_DIR)
 
 The flop bench, as transistors (the leaves' schematic netlists, with the levels' wire loads):
@@ -94,7 +94,7 @@ PROBES = (["v(ck)", "v(ckb)", "v(ck2)", "v(ck2b)", "v(ck2q)", "v(ck2qb)", "v(d)"
            "v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)"]
           + [f"v(p{p}d)" for p in range(N_PROBE)] + [f"v(p{p}qa)" for p in range(N_PROBE)])
 # Wire loads (fF, each {C*cap_scale*wire_scale}) as the levels write them; tests/test_rx_sample.py holds them, and
-# benches/blocks/rx_clock.sp's, to spice/rx_clock.sp, spice/rx_slice.sp and spice/halswing_slice.sp.
+# blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp's, to spice/rx_clock.sp, spice/rx_slice.sp and spice/halswing_slice.sp.
 WIRES = {
     "cao": 0.554,     # rx_clock cwao: the clock's amplifier to its restore
     "cin": 0.924,     # rx_clock cwci: restore to the clock buffer
@@ -106,7 +106,7 @@ WIRES = {
     "q": 1.107,       # rx_slice cwqa, cwqb: flop to its demux
     "rxd": 2.309,     # rx_slice cwr0..3: demux to the deserialiser
 }
-CLOCK_DAT = "rx_clock.dat"  # what benches/blocks/rx_clock.sp writes
+CLOCK_DAT = "rx_clock.dat"  # what blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp writes
 CLOCK_PROBES = ["v(cin)", "v(ck)", "v(ckb)", "v(dr)", "v(d)", "v(db)", "i(vbuf)"]
 CLOCK_WINDOW = (1.4e-9, 4.4e-9)  # rx_clock.sp's measured window (12 clock periods after 1.4 ns of start)
 

@@ -83,7 +83,7 @@ xrepr fb fbr vdd vss rx_restore
 cwfbr fbr vss {0.924f*cap_scale*wire_scale}
 
 * ---- ALTERNATIVE (not the design): rx_amp with a mirrored footer under all n devices, nff fins ----
-* Devices as in the earlier cut of cells/rx_amp.sch (main 10 n / 14 p, its legs; no bias generator); only the n
+* Devices as in the earlier cut of blocks/rx_amp/rx_amp.sch (main 10 n / 14 p, its legs; no bias generator); only the n
 * sources move from vss to nf.
 .subckt alt_rx_amp_footer in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss nff=4
 Na1 out in vdd vdd pmos_lvt l=20n nfin=14

@@ -18,7 +18,7 @@
 *               1.107 fF each -> xdma (qa, ck2, ck2b: q0 = rxd0, q1 = rxd2) and xdmb (qb, ck2q, ck2qb: rxd1,
 *               rxd3), each rxd with 2.309 fF of wire and a kit INVx1 (the deserialiser's input), as in rx_slice.
 * Supplies, all at {vdd}: vdm feeds the two demuxes alone, vddc the clock trees, vddd the four flops, vbench the kit
-* inverters. xdma's held nodes, as the netlist of cells/rx_demux2.sch names them: m0 = net3, s0 = net8, m1 = net14,
+* inverters. xdma's held nodes, as the netlist of blocks/rx_demux2/rx_demux2.sch names them: m0 = net3, s0 = net8, m1 = net14,
 * s1 = net19.
 *
 * Runs (tran 0.5 ps from t = 0 with uic; the divider starts in the state that power-up gives it):

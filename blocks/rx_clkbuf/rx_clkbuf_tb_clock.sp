@@ -3,7 +3,7 @@
 * Bench block_rx_clkbuf of signoff/halswing.toml, run by `signoff sim signoff/halswing.toml block_rx_clkbuf --corner C`:
 * signoff supplies the corner's models, temperature and .params (vdd, res_scale, cap_scale, wire_scale), the leaves'
 * schematic netlists and the kit's cells (by name; their ports VSS VDD A Y), and runs the post
-* `python3 benches/blocks/rx_sample.py clock-post`, which reads rx_clock.dat (written below) and prints the figures
+* `python3 blocks/rx_saff/rx_saff_tb_sample.py clock-post`, which reads rx_clock.dat (written below) and prints the figures
 * (its docstring and clock_figures() say how each is taken; tests/test_rx_sample.py checks them on known signals).
 *
 * The clock path as in spice/rx_clock.sp after its amplifier: a 4 GHz clock, PULSE 0 / vdd with 15 ps edges (first

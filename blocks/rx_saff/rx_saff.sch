@@ -17,7 +17,7 @@ Nbn2); precharged oa = ob = 1 holds q, qb.
 Sizes are the first cut's, checked but not swept: tail twice an input device; 1-fin pmos (precharge and
 cross-coupled) to keep the ck load at 6 fins a flop (the clock path drives 8 bits, two flops each); NAND gates 1-fin p,
 2+2-fin n stack; lvt throughout for speed, l = 20n.
-Figures at tt/ss/ff from bench block_rx_saff (benches/blocks/rx_sample.py through signoff sim; transistors, the leaves'
+Figures at tt/ss/ff from bench block_rx_saff (blocks/rx_saff/rx_saff_tb_sample.py through signoff sim; transistors, the leaves'
 schematic netlists): the flop in eight bits of the slice, d from the data's matched rx_clkbuf (30.0 fF; its edges
 13.0/21.1/8.7 ps rising, 12.3/18.9/8.5 ps falling, 10-90 %), ck from the clock's rx_clkbuf with eight bits' flops,
 rx_div2 and the spine, both behind rx_restore; q into rx_demux2 and its wire.
@@ -32,7 +32,8 @@ since for the local inverter's delay d and db are equal. At ss the falling flip 
 cycles between 11.1 and 13.4 ps took the other side's bit, q keeping its previous value in each. The slowest capture
 of the sweep took 134/133/52 ps.
 Bits through the demuxes: 0/0/0 errors of 64/64/64.
-Every internal net carries 0.15 fF (d ck q qb db t xa xb oa ob sq sqb).} -300 520 0 0 0.25 0.25 {}
+Every internal net carries 0.15 fF (d ck q qb db t xa xb oa ob sq sqb).
+Its notes, its benches and why it is sized so: blocks/rx_saff/README.md.} -300 520 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -40 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 -400 0 0 {name=p2 lab=ck}
 C {opin.sym} 1300 -240 0 0 {name=p3 lab=q}

@@ -16,7 +16,7 @@ together whatever the corner does to the gate.
 The same cell is the data's matched buffer in rx_slice: its ck output drives the two flops' d and a replica of the
 spine's wire, so that the data's delay to the flops tracks the clock's; its ckb output drives nothing there.
 lvt, l = 20n. Sizes are the first cut's, checked, not swept.
-Figures at tt/ss/ff from bench block_rx_clkbuf (benches/blocks/rx_clock.sp through signoff sim; transistors, the
+Figures at tt/ss/ff from bench block_rx_clkbuf (blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp through signoff sim; transistors, the
 leaves' schematic netlists): in driven by rx_restore (itself fed by a kit INVx1), ck and ckb loaded as in
 halswing_slice (the real bit's two rx_saff, rx_clkload7's seven bits, rx_div2, the spine's 28.2 fF), at vdd/2:
 in to ck rising 26.5/36.6/20.7 ps, falling 28.7/39.6/22.4 ps; in to ckb falling 26.8/36.6/21.1 ps, rising
@@ -26,7 +26,8 @@ fall 12.8/19.4/9.0 ps (in, from the restore: 10.0/15.5/7.2 and 11.5/17.2/8.5 ps)
 against in's 51.2/52.0/50.9 %: the buffer adds its falling less its rising delay (2.2/3.0/1.7 ps).
 As the data's matched buffer (d: 30.0 fF and two flops): dr to d 26.3/36.4/20.5 ps rising, 28.4/39.4/22.1 ps falling,
 0.32/0.35/0.32 ps less than the clock's. Supply current of the clock's buffer at 4 GHz 261/264/262 uA.
-Every internal net carries 0.15 fF.} -200 520 0 0 0.25 0.25 {}
+Every internal net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/rx_clkbuf/README.md.} -200 520 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 1200 -250 0 0 {name=p2 lab=ck}
 C {opin.sym} 1200 250 0 0 {name=p3 lab=ckb}

@@ -53,7 +53,8 @@ Sizes:
   (no sense inverter: the level sat far below vdd/2 and the ramp did not end within a UI at ss); a sram-Vt replica (a
   longer pulse and a lower eye at ss); an R-C damper at the pad (the step fell with the ringing).
   Not run: mismatch.
-20 devices (lvt) and CD; every net carries 0.15 fF.} -200 620 0 0 0.25 0.25 {}
+20 devices (lvt) and CD; every net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/tx_pulse/README.md.} -200 620 0 0 0.25 0.25 {}
 C {ipin.sym} -160 0 0 0 {name=p1 lab=a}
 C {opin.sym} 1600 -300 0 0 {name=p2 lab=pg}
 C {opin.sym} 1600 300 0 0 {name=p3 lab=ng}

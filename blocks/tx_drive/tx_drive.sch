@@ -40,7 +40,8 @@ Figures (bench block_tx_drive: the slice's transmitter as spice/tx_slice.sp buil
   89.6 / 83.1 / 89.7, ff 167.9 / 149.7 / 161.6: at ff a code far from 6 comes near the row's 170 mV.
   Energy that the slice's supply (mux, driver and string) delivers a bit at codes 0 / 6 / 12: tt 17.6 / 16.0 / 17.4
   fJ, ss 16.1 / 14.6 / 16.0, ff 19.7 / 17.6 / 19.2 (the string's static current gives about 1 fJ of each).
-26 devices; every net carries at least 0.15 fF.} -600 860 0 0 0.25 0.25 {}
+26 devices; every net carries at least 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/tx_drive/README.md.} -600 860 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -240 0 0 {name=p1 lab=pg}
 C {ipin.sym} -600 240 0 0 {name=p2 lab=ng}
 C {ipin.sym} -600 320 0 0 {name=p3 lab=c0}

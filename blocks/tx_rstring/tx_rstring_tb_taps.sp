@@ -26,7 +26,7 @@
 *   string_ua_cK                     the string's mean current
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_slice.sp
-.include ../lib/bump.sp
+.include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 .param dyn=1 abit=1 enbit=0 code=6
 .param ahi={vdd*(dyn+(1-dyn)*(1-abit))} alo={vdd*(1-dyn)*(1-abit)}

@@ -20,7 +20,8 @@ by tx_keeper in tx_driver on the channel, the taps' wires as tx_slice writes the
   from vhi, which moves by 17.5 / 18.7 / 16.4 mV (vmid by 15.1 / 16.1 / 14.2 mV: the string moves as a whole);
   at code 12 up to 1.01 / 0.87 / 1.24 uA from vlo, which moves by 14.6 / 13.5 / 14.6 mV. Within the bits (a's
   edges included) each tap's peak-to-peak at code 6 is 10.9 to 12.0 mV.
-All resistors scale with res_scale; every net carries 0.15 fF.} -260 -640 0 0 0.25 0.25 {}
+All resistors scale with res_scale; every net carries 0.15 fF.
+Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -640 0 0 0.25 0.25 {}
 C {opin.sym} 320 -120 0 0 {name=p1 lab=vhi}
 C {opin.sym} 320 0 0 0 {name=p2 lab=vmid}
 C {opin.sym} 320 120 0 0 {name=p3 lab=vlo}
