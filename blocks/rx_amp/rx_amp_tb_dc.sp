@@ -47,7 +47,8 @@
 *   alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*  a plain inverter of one 2-fin n and one 2-fin p device of each
 *          flavour, input tied to output (vth_mv minus vdd/2, idd_ua) and an open-loop copy at that input (gain_vv).
 
-.param kcode=6 irefalt=10u irefd=10u
+.include ../../benches/lib/iref.sp
+.param kcode=6 irefalt={iref_bench} irefd={iref_bench}
 
 vss vss 0 0
 vddd vdd 0 {vdd}
@@ -226,24 +227,24 @@ while k < 13
 end
 * ALTERNATIVES: code 6 with the footers' iref doubled
 alterparam kcode = 6
-alterparam irefalt = 20e-6
+alterparam irefalt = 2*iref_bench
 reset
 op
 let alt[2] = v(f4a)
 let alt[3] = v(f12a)
-alterparam irefalt = 10e-6
+alterparam irefalt = iref_bench
 * the design with the bench's iref halved and doubled (code 6)
-alterparam irefd = 5e-6
+alterparam irefd = iref_bench/2
 reset
 op
 let ir[0] = -i(vrep)
 let ir[1] = v(fb)
-alterparam irefd = 20e-6
+alterparam irefd = 2*iref_bench
 reset
 op
 let ir[2] = -i(vrep)
 let ir[3] = v(fb)
-alterparam irefd = 10e-6
+alterparam irefd = iref_bench
 * the flavours' open-loop copies at their thresholds
 let vt = alt[4]
 alter vgl dc = $&vt
