@@ -56,7 +56,9 @@ $(VENV)/.installed: requirements.txt
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: blocks/%/%.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
+# Each leaf's schematic is blocks/<cell>/<cell>.sch: the stem twice, so its prerequisite is expanded a second time.
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
 	scripts/netlist.sh build/netlist $<
 
 channel: build/channel/channel.spice
