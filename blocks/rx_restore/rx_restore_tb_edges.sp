@@ -7,7 +7,8 @@
 *
 * The source: rx_amp, the restore's real driver, with its input on a bump driven through a real source impedance with
 * real edges. A 4 GHz square wave (the clock path's pattern, and the data's alternating bits at 8 Gb/s): a PULSE
-* 0 / vdd with 15 ps edges, crossing vdd/2 at 125 ps + m*125 ps, into a kit INVx2 and four kit INVx8 in parallel,
+* vdd / 0 with 15 ps edges, crossing vdd/2 at 125 ps + m*125 ps, into a kit INVx2 and four kit INVx8 in parallel
+* (rxpad starts high: started low, with rx_amp's output high, the operating point failed at ff, 0 C),
 * then 270 ohm to rxpad, which two 120 ohm resistors (to vbench and vss) hold at vdd/2: about 49 ohm, +-64 mV when
 * settled (rx_swing_mv: what the square wave reaches; the lane's swing at the bump is 90 to 159 mV peak to peak over
 * the corners), on a 150 fF bump
@@ -70,7 +71,7 @@ vc10 c10 vss {kcode > 10 ? 0 : vdd}
 vc11 c11 vss {kcode > 11 ? 0 : vdd}
 
 * ---- the source: a 4 GHz square wave through kit inverters and a 49 ohm divider onto the bump ----
-vps ps vss pulse(0 {vdd} 117.5p 15p 15p 110p 250p)
+vps ps vss pulse({vdd} 0 117.5p 15p 15p 110p 250p)
 xk vss vbench ps k INVx2_ASAP7_75t_R
 xk1 vss vbench k s INVx8_ASAP7_75t_R
 xk2 vss vbench k s INVx8_ASAP7_75t_R
