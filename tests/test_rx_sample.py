@@ -349,7 +349,7 @@ def level_caps(path, subckt):
 
 
 def test_wire_loads_are_the_levels():
-    """The benches load their leaves with the levels' wires: rx_sample.WIRES and rx_clock.sp's capacitors against
+    """The benches load their leaves with the levels' wires: rx_saff_tb_sample.WIRES and rx_clkbuf_tb_clock.sp's capacitors against
     spice/rx_clock.sp, spice/rx_slice.sp and spice/halswing_slice.sp, and no db load where rx_slice has none."""
     import re
     clock = level_caps("spice/rx_clock.sp", "rx_clock")

@@ -108,7 +108,7 @@ WIRES = {
 }
 CLOCK_DAT = "rx_clock.dat"  # what blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp writes
 CLOCK_PROBES = ["v(cin)", "v(ck)", "v(ckb)", "v(dr)", "v(d)", "v(db)", "i(vbuf)"]
-CLOCK_WINDOW = (1.4e-9, 4.4e-9)  # rx_clock.sp's measured window (12 clock periods after 1.4 ns of start)
+CLOCK_WINDOW = (1.4e-9, 4.4e-9)  # rx_clkbuf_tb_clock.sp's measured window (12 clock periods after 1.4 ns of start)
 
 
 # ---------------------------------------------------------------------------------------------- measurements
@@ -266,7 +266,7 @@ def vernier_offsets(p):
 
 
 def clock_figures(w, vdd, t0, t1):
-    """The clock buffer's figures (dict, ps and uA) from rx_clock.sp's waveforms over [t0, t1]: delays from its
+    """The clock buffer's figures (dict, ps and uA) from rx_clkbuf_tb_clock.sp's waveforms over [t0, t1]: delays from its
     input cin (vdd/2) to ck and ckb, for each edge of cin; ck/ckb skew; 10-90 % edges (worst); duty of cin and ck;
     ckb's rising edge after ck's; the data's matched buffer's delay from dr to d and its edges; the clock buffer's
     mean supply current over whole periods.

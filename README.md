@@ -231,10 +231,28 @@ The project needs **signoff**, its sign-off tool (`signoff help`): `signoff run 
 row of the specification, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on the list of open items, signoff/pending.
 
-- Leaves (xschem, one a file): `cells/` — tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring, rx_amp, rx_restore,
-  rx_saff, rx_div2, rx_demux2, rx_clkbuf. Each is drawn by hand (devices by function, wires, ports at the edges);
-  its text gives its topology, the reasons for its sizes and its block benches' figures. tests/test_schematics.py
-  holds each leaf's netlist to its reference (the leaf as netlisted before it was redrawn).
+- Leaves (xschem, one a folder): `blocks/<cell>/` holds each leaf's home: `<cell>.sch`, a schematic drawn in xschem
+  (devices by function, wires, ports at the edges) whose text gives its topology, the reasons for its sizes and its
+  block benches' figures; its block benches, `<cell>_tb_<what>.sp` (or .py), named after it; and its README.md,
+  its notes: ports and devices, what each bench runs, its figures' history, its design failures, what was not run
+  and what is open. The benches include their stimulus from `benches/stim/` and `benches/lib/` (the bumps, the
+  neighbours at rest, iref's value). tests/test_schematics.py holds each leaf's netlist to its case in
+  tests/cases/netlists/ (for ten leaves the first cut before it was redrawn, for rx_amp its redrawn self as of
+  ae643b9: that folder's README.md says which).
+
+  | leaf | schematic | block benches (signoff/halswing.toml) | its notes |
+  |---|---|---|---|
+  | tx_mux4 | blocks/tx_mux4/tx_mux4.sch | tx_mux4_tb_delay.sp (block_tx_mux4), tx_mux4_tb_replica.sp (block_tx_mux4_replica) | blocks/tx_mux4/README.md |
+  | tx_pulse | blocks/tx_pulse/tx_pulse.sch | tx_pulse_tb_pulses.sp (block_tx_pulse) | blocks/tx_pulse/README.md |
+  | tx_drive | blocks/tx_drive/tx_drive.sch | tx_drive_tb_codes.sp (block_tx_drive) | blocks/tx_drive/README.md |
+  | tx_keeper | blocks/tx_keeper/tx_keeper.sch | tx_keeper_tb_hold.sp (block_tx_keeper) | blocks/tx_keeper/README.md |
+  | tx_rstring | blocks/tx_rstring/tx_rstring.sch | tx_rstring_tb_taps.sp (block_tx_rstring) | blocks/tx_rstring/README.md |
+  | rx_amp | blocks/rx_amp/rx_amp.sch | rx_amp_tb_dc.sp (block_rx_amp), rx_amp_tb_frontend.sp (block_rx_frontend), rx_amp_tb_sizes.sp (block_rx_sizes) | blocks/rx_amp/README.md |
+  | rx_restore | blocks/rx_restore/rx_restore.sch | rx_restore_tb_edges.sp (block_rx_restore); and rx_amp's block_rx_frontend, block_rx_sizes | blocks/rx_restore/README.md |
+  | rx_saff | blocks/rx_saff/rx_saff.sch | rx_saff_tb_sample.py (block_rx_saff) | blocks/rx_saff/README.md |
+  | rx_div2 | blocks/rx_div2/rx_div2.sch | rx_div2_tb_divide.sp (block_rx_div2) | blocks/rx_div2/README.md |
+  | rx_demux2 | blocks/rx_demux2/rx_demux2.sch | rx_demux2_tb_margins.sp (block_rx_demux2) | blocks/rx_demux2/README.md |
+  | rx_clkbuf | blocks/rx_clkbuf/rx_clkbuf.sch | rx_clkbuf_tb_clock.sp (block_rx_clkbuf; its post in rx_saff_tb_sample.py) | blocks/rx_clkbuf/README.md |
 - Levels above (hand-written SPICE): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
@@ -250,9 +268,9 @@ failed is on the list of open items, signoff/pending.
 - Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
   training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
   self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.
-- Block benches: `benches/blocks/`, one `[[bench]]` named `block_*` each in signoff/halswing.toml, run through
-  `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No row reads them, so `signoff run`
-  leaves them out; they make the figures in the leaves' texts.
+- Block benches: in the leaves' folders (the table above), one `[[bench]]` named `block_*` each in
+  signoff/halswing.toml, run through `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No
+  row reads them, so `signoff run` leaves them out; they make the figures in the leaves' texts.
 - Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
   `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
 - The logic's layout: `flow/` (config.mk, the SDC and two hooks of the kit's stock OpenROAD flow for asap7),
@@ -299,9 +317,10 @@ line) with `scripts/datasheet.py`; the run's details under the table are not rem
 ## Open items
 
 signoff/pending is the one list of what is not met or not built yet; CI prints it. docs/failures.md holds each
-design failure met, with its cause and fix; docs/conventions.md the design conventions; docs/notes-tx.md,
-notes-rx.md, notes-ck.md and notes-ch.md the blocks' notes and their block benches (each leaf's text holds its
-present figures, made by those benches), docs/floorplan.md the floorplan, its wire loads and the energy by block,
+design failure met, with its cause and fix; docs/conventions.md the design conventions; each leaf's README
+(blocks/<cell>/) its notes and its block benches, docs/notes-tx.md, notes-rx.md and notes-ck.md what the leaves
+share, notes-ch.md the channel's (each leaf's text holds its present figures, made by its block benches),
+docs/floorplan.md the floorplan, its wire loads and the energy by block,
 docs/notes-ms.md the measurements' conventions, docs/notes-logic.md the logic, docs/notes-model.md the model and
 its block simulations. docs/channel_loss.png is the channel's loss (model and ladder), made by
 `scripts/make_channel.py --plot docs/channel_loss.png`.

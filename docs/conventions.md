@@ -3,8 +3,12 @@
 How the slice's circuits, netlists and benches are written. Every leaf, level and bench follows these.
 
 ## Leaves (xschem)
-- One leaf a file: `cells/NAME.sch`, netlisted at build by `scripts/netlist.sh build/netlist cells/NAME.sch` to
-  `build/netlist/NAME.spice` (top `.subckt` commented as `**.subckt`, which signoff reads). Never commit a netlist.
+- One leaf a folder: `blocks/NAME/NAME.sch`, beside its block benches (`NAME_tb_WHAT.sp`) and its README.md
+  (its notes, reasons and figures' history), netlisted at build by
+  `scripts/netlist.sh build/netlist blocks/NAME/NAME.sch` to `build/netlist/NAME.spice` (top `.subckt` commented as
+  `**.subckt`, which signoff reads). Never commit a netlist of the build; the one exception is the test cases in
+  tests/cases/netlists/, eleven past netlists that tests/test_schematics.py holds the leaves to (their README.md
+  says which commit netlisted each and what it guards).
 - Devices use the project's own symbols `xschem/symbols/nfet.sym` and `pfet.sym` (pins d g s b; attributes
   `model`, `l`, `nfin`; the instance name must start with N, which ASAP7's OSDI devices need). Models: `nmos_lvt`,
   `pmos_lvt` (fast paths), `nmos_rvt`, `pmos_rvt` (where leakage matters), `*_slvt` where a path needs it. l = 20n
@@ -17,7 +21,7 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
   rails (vdd, vss, bulks) and for a code bit at the gate of its leg; every other connection is a wire. Ports are
   `ipin.sym`, `opin.sym`, `iopin.sym`, placed in the port order of the specification's blocks page; the order of
   placement in the file is the order of the `.subckt` line. `xschem/xschemrc` sets the library path.
-  tests/test_schematics.py holds each leaf's netlist to its reference in tests/cases/netlists (ports in order,
+  tests/test_schematics.py holds each leaf's netlist to its case in tests/cases/netlists (ports in order,
   devices, sizes and connections, names aside).
 - Every net inside a leaf, ports but vdd and vss included, carries at least 0.15 fF to vss:
   `capa.sym` with `value="\{0.15f*cap_scale*wire_scale\}"`. A larger local wire is `\{C*cap_scale*wire_scale\}`

@@ -506,7 +506,7 @@ model or Python. "Scratch" marks a run whose deck is not committed.
   clock sweep, so that a two-code window's kept code reads clean), not built; model_width_agree at ss stays in
   signoff/pending.
 
-## Block benches (benches/blocks)
+## Block benches (blocks/<cell>/)
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
   buffer were both instances xbuf. Fix: each bit's instances carry a tag.
 - Its second run stopped on the bench's own missing-edge check: the stimulus's PWL was written for three inversions to

@@ -1,49 +1,29 @@
 # Receiver clock and flop leaves: rx_saff, rx_div2, rx_demux2, rx_clkbuf (notes)
 
 These are first-cut transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, with 0.15 fF on every
-leaf net. This pass checked the first-cut cells at three corners; no size or topology was changed by it (see "Design
+leaf net. These notes keep what the four leaves share: the first-cut clock bench, which ran them together, and the
+lane's sampling margins. Each leaf's own notes (its ports and devices, its block bench, that bench's figures and
+their reading, its design failures, what was not run and what is open) are in its README, beside its schematic and
+its bench:
+
+| leaf | its home |
+|---|---|
+| rx_saff | blocks/rx_saff/README.md (block_rx_saff; its script also measures block_rx_clkbuf) |
+| rx_clkbuf | blocks/rx_clkbuf/README.md (block_rx_clkbuf) |
+| rx_div2 | blocks/rx_div2/README.md (block_rx_div2) |
+| rx_demux2 | blocks/rx_demux2/README.md (block_rx_demux2) |
+
+The first-cut bench checked the first-cut cells at three corners; no size or topology was changed by it (see "Design
 failures met": none of the cells failed at a corner). Afterwards rx_div2 and rx_demux2 were made static (a clocked
 feedback inverter on every latch, see the cells' texts); the figures below are of the dynamic first cut, and this
-bench was not rerun since. The static rx_div2 and rx_demux2 have their own block benches, block_rx_div2 and
-block_rx_demux2 (section "rx_div2 and rx_demux2, static: block benches"), whose figures replace this table's divider
-and demux rows. rx_saff and rx_clkbuf have theirs too, block_rx_saff and block_rx_clkbuf (section "rx_saff and
-rx_clkbuf: block benches"), whose figures replace this table's flop and buffer rows, removed from it. Each figure
-below is marked "bench" (the committed deck named)
+bench was not rerun since. The leaves' block benches replace this table's divider, demux, flop and buffer rows
+(the flop and buffer rows removed from it). Each figure below is marked "bench" (the committed deck named)
 or "scratch" (not committed). Bench figures come from `scripts/ngspice.sh` run directly on each per-corner wrapper,
 not through `signoff sim`.
 
-## Cells
+## The first-cut bench
 
-| leaf | ports (in order) | devices |
-|---|---|---|
-| rx_saff | d ck q qb vdd vss | 19 transistors, 12 caps of 0.15 fF |
-| rx_div2 | ck ck2 ck2b ckb ck2q ck2qb vdd vss | 36 transistors, 22 caps of 0.15 fF (static; the first cut had 28, 18) |
-| rx_demux2 | d ck2 ck2b q0 q1 vdd vss | 42 transistors, 28 caps of 0.15 fF (static; the first cut had 22, 18) |
-| rx_clkbuf | in ck ckb vdd vss | 20 transistors, 9 caps of 0.15 fF |
-
-rx_div2 adds ckb (the clocked devices' complement) and the quadrature pair ck2q ck2qb after the specification's
-ck ck2 ck2b, before vdd vss, as spice/rx_clock.sp and spice/rx_slice.sp already use them.
-
-- rx_saff: StrongARM flop, pseudo-differential. A local inverter (1/1 fins) makes db from d. Precharge (1-fin pmos
-  on oa, ob) while ck = 0. Tail 4 fins (gate ck), input pair 2 + 2 (d, db), cross-coupled nmos 2 + 2 and pmos 1 + 1.
-  Then an SR latch of two NAND gates (1-fin p, 2 + 2-fin n stack): q = d at the ck rising edge. ck load 6 fins.
-  Drawn with wires, left to right: d and its inverter, the StrongARM (precharge pmos outside, the cross-coupled
-  pairs inside, the input pair and the clocked tail below), the two NAND gates, q and qb.
-- rx_div2: two C2MOS latches in a loop (2 fins per device). A is transparent while ck is low, B while ck is high;
-  a 1/1 inverter closes the loop (xbb = not xb) and another makes xab = not xa. Outputs through two inverters each
-  (3 n/4 p, then 16/20 fins): ck2 from xa, ck2b from xab (change after ck falls), ck2q from xbb, ck2qb from xb
-  (change after ck rises). Static: a clocked 1-fin feedback inverter on each latch, on while that latch is opaque.
-- rx_demux2: two master-slave C2MOS flops (2 fins per device) on db (a local 1/1 inverter), output
-  inverters 1/1. q0 takes d at the rising edge of ck2, q1 at the falling edge. Static: a clocked 1-fin feedback
-  inverter on each of its four latches. Clock load 12 fins on each of ck2, ck2b (8 in the dynamic first cut).
-- rx_clkbuf: chain A in -> 2/2 -> 5/6 -> 14/16 -> 54/64 -> ck (four inversions); chain B in -> 5/5 -> transmission
-  gate 4/4 (always on) -> 14/16 -> 54/64 -> ckb (three inversions, the gate matching the missing one's delay);
-  weak 1/1 inverters cross-couple a2 and b2. Drawn with wires: chain A along the top, chain B along the bottom (the
-  transmission gate as two horizontal devices), the cross-coupled pair between them.
-
-## Benches
-
-- `benches/blocks/rx_clock_tran.sp` (circuit and analysis), with the corner wrappers `rx_clock_tt.sp`,
+- `rx_clock_tran.sp` (circuit and analysis), with the corner wrappers `rx_clock_tt.sp`,
   `rx_clock_ss.sp`, `rx_clock_ff.sp` (models, vdd, temperature, res/cap scales), each run directly with
   `scripts/ngspice.sh` (not through `signoff sim`). Removed with its wrappers when the block benches replaced them;
   no committed bench remakes the rows left in the table below.
@@ -101,169 +81,11 @@ Reading the table:
 - The dynamic nodes held: at ss 100 C the worst distance from its rail was 115 mV (of 332 mV to mid-supply), and the
   next stage's sense never flipped (no bit error).
 
-## rx_saff and rx_clkbuf: block benches
+## The leaves' block benches
 
-Both run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make blocks CORNER=C` runs every listed block
-bench), with the corner's models, temperature and .params from signoff's header and the leaves' schematic netlists;
-one bench file each, no per-corner copy. Their measurements are in `benches/blocks/rx_sample.py`, checked on signals
-of known answer by `tests/test_rx_sample.py`.
-
-- block_rx_saff: `benches/blocks/rx_sample.py` (command bench; leaves rx_restore, rx_clkbuf, rx_div2, rx_saff,
-  rx_demux2).
-  - Clock: a 4 GHz PWL (15 ps edges) -> kit INVx1 (in the clock rx_amp's place) -> 0.554 fF -> rx_restore ->
-    0.924 fF -> rx_clkbuf -> ck, ckb -> rx_div2; the spine's 28.183 fF on each of the six clocks; the seven other
-    bits' demux clock pins from rx_clkload7 (`spice/halswing_slice.sp`, its flop pins on vss since the flops are real
-    here). Every wire load is the levels' (`tests/test_rx_sample.py` holds both benches' to them).
-  - Eight bits as `spice/rx_slice.sp` after its amplifier: PWL -> kit INVx1 -> 0.554 fF -> rx_restore -> 0.924 fF
-    -> the data's matched rx_clkbuf -> d (1.845 + 28.183 fF; db unloaded) -> an rx_saff on ck and one on ckb (q
-    1.107 fF). So ck and ckb each carry eight real flops. The real bit: PRBS7 at 8 Gb/s, crossings midway between
-    sampling edges, qa and qb into two rx_demux2 (rxd0..3 with 2.309 fF and a kit INVx1), checked by
-    `halswing.measure.align`. Seven probe
-    bits: a vernier, one data edge a ck period at ck's edge plus an offset that walks 0.229 ps a cycle (40 cycles
-    each, rising and falling in turn), -32 to +32 ps at the PWL and -32 to +35 ... +39 ps at the pins (the falling
-    chain is slower); their q carry a demux's d input (its 1/1 inverter's gates and 0.15 fF) and 1.107 fF.
-  - Aperture, per data direction: setup = -(latest offset still taken as the new bit with clock-to-q within 10 % of
-    its value with the data 20 ps or more ahead), hold = earliest offset taken as the old bit within the same 10 %,
-    flip = midway between the latest new capture and the earliest old one; the figure is the worse direction's.
-  - One run of 12.2 ns from zero (uic), 1 ps maximum step, KLU: 8 to 12 minutes a corner.
-- block_rx_clkbuf: `benches/blocks/rx_clock.sp` (deck) with post `python3 benches/blocks/rx_sample.py clock-post`.
-  - The clock path of `spice/rx_clock.sp` after its amplifier: PULSE (15 ps edges) -> kit INVx1 -> 0.6 fF ->
-    rx_restore -> cin -> rx_clkbuf (alone on its supply) -> ck, ckb -> rx_div2; load as in
-    `spice/halswing_slice.sp`: the spine on each of the six clocks, rx_clkload7, and the real bit after its amplifier
-    (restore, the data's matched rx_clkbuf with 30.0 fF on d, two rx_saff, two rx_demux2).
-  - 4.4 ns from zero (uic), 0.5 ps maximum step; figures over the last 3 ns (12 periods), at vdd/2 and 10-90 %.
-  - In signoff's decks the kit's cells come from signoff, with their ports in the order VSS VDD A Y.
-
-Figures (bench as named; transistors, schematic netlists, 0.15 fF per leaf net; runs of tt, ss and ff):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| rx_clkbuf: in to ck rising / falling (ps) | 26.5 / 28.7 | 36.6 / 39.6 | 20.7 / 22.4 |
-| rx_clkbuf: in to ckb falling / rising (ps) | 26.8 / 29.3 | 36.6 / 40.8 | 21.1 / 22.8 |
-| rx_clkbuf: skew ckb fall - ck rise / ckb rise - ck fall (ps) | 0.37 / 0.63 | 0.02 / 1.17 | 0.44 / 0.39 |
-| rx_clkbuf: ck rise / fall, ckb rise / fall, 10-90 % under the load (ps) | 13.4 / 12.6, 13.6 / 12.8 | 21.6 / 19.2, 21.9 / 19.4 | 9.1 / 8.9, 9.3 / 9.0 |
-| rx_clkbuf: its input from rx_restore, rise / fall (ps) | 10.0 / 11.5 | 15.5 / 17.2 | 7.2 / 8.5 |
-| rx_clkbuf: duty of ck / of its input (%) | 52.1 / 51.2 | 53.2 / 52.0 | 51.5 / 50.9 |
-| rx_clkbuf: ckb rise - ck rise (ps) | 130.9 | 134.2 | 129.2 |
-| rx_clkbuf as the data's buffer: dr to d rising / falling (ps); clock's delay less the data's (ps) | 26.3 / 28.4; 0.32 | 36.4 / 39.4; 0.35 | 20.5 / 22.1; 0.32 |
-| rx_clkbuf: supply current at 4 GHz with the eight bits' load (uA) | 261 | 264 | 262 |
-| rx_saff: clock-to-q mean / worst (ps), PRBS7 centred | 32.0 / 33.6 | 47.5 / 49.1 | 23.0 / 24.5 |
-| rx_saff: clock-to-q, q rising / q falling; ck flop / ckb flop (ps) | 30.7 / 33.2; 31.8 / 32.1 | 46.6 / 48.4; 47.3 / 47.7 | 21.6 / 24.2; 22.9 / 23.0 |
-| rx_saff: setup / hold, rising d (ps) | -0.27 / 7.6 | 0.19 / 9.4 | -0.27 / 7.1 |
-| rx_saff: setup / hold, falling d (ps) | 2.3 / 13.2 | 3.5 / 19.3 | 1.4 / 9.2 |
-| rx_saff: setup / hold / window, worse direction (ps) | 2.3 / 13.2 / 15.5 | 3.5 / 19.3 / 22.9 | 1.4 / 9.2 / 10.6 |
-| rx_saff: sampling offset (flip after ck's edge), rising / falling d / mean (ps) | 4.2 / 7.1 / 5.6 | 4.2 / 12.2 / 8.2 | 3.3 / 4.8 / 4.0 |
-| rx_saff: slowest capture of the sweep (ps); inversions rising / falling d (of 140 each) | 134; 0 / 0 | 133; 0 / 6 | 52; 0 / 0 |
-| rx_saff: d at the flops, rise / fall 10-90 % (ps) | 13.0 / 12.3 | 21.1 / 18.9 | 8.7 / 8.5 |
-| rx_saff: bit errors / bits checked through the demuxes; centring margins (ps) | 0 / 64; 57.7, 56.7 | 0 / 64; 55.3, 53.7 | 0 / 64; 59.0, 58.2 |
-
-Reading the table:
-- ck/ckb skew stays within 1.2 ps at every corner. The buffer adds to its input's duty cycle its falling less its
-  rising delay (2.2 / 3.0 / 1.7 ps); the rest comes from the restore driven by a kit inverter, not from the clock's
-  real front end, so ckb rise - ck rise here is not the slice's.
-- As the data's buffer the same cell, lighter loaded, is 0.3 ps faster than the clock's at every corner: the matched
-  buffer tracks. In the flop bench d's rising edge and ck's come 0.17 ps apart from their PWL edges at each corner.
-- The flop decides a few ps after ck's edge, later for falling d (d and db both low for the local inverter's delay)
-  than for rising d; the falling direction sets both the setup and the hold of the window. At ss the falling flip
-  is not monotonic: 6 cycles between 11.1 and 13.4 ps took the other side's bit, q keeping its previous value in
-  each (whether the flop decided there or held, q cannot tell).
-- The earlier deck's flop figures (by the better direction, with the flop's d driven by kit inverters) are not
-  comparable and were removed with it.
-
-## rx_div2 and rx_demux2, static: block benches
-
-Both run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make blocks CORNER=C`), one deck each with the
-corner from signoff's header; transistors (the leaves' schematic netlists), the kit's own INVx1/INVx2 netlists from
-signoff (pins VSS VDD A Y), the wire loads of `spice/` (28.183 fF on each clock spine, 0.924 fF at the buffer's input,
-1.845 fF on d, 1.107 fF on qa and qb, 2.309 fF on each rxd). Time step 0.5 ps, every run from t = 0 with uic, no
-.measure.
-
-- block_rx_div2, `benches/blocks/rx_div2.sp`: a 4 GHz PULSE (0 / vdd, 15 ps edges) through kit INVx1 -> INVx2 into
-  the real rx_clkbuf, then rx_div2 (alone on its supply). Load as in `spice/halswing_slice.sp` and `spice/rx_slice.sp`:
-  the spine on each of ck ckb ck2 ck2b ck2q ck2qb, rx_clkload7 (included from halswing_slice), the real bit's two
-  rx_saff (d at vss) and two rx_demux2 (each rxd with a kit INVx1). Three runs: from every node at 0 V (the figures,
-  16 ck periods); from the loop state xa = 1, xb = 0 with the clock stopped low for 2 ns; from the opposite state
-  with the clock stopped high for 2 ns (the clock of these two is three bench sources in series ahead of the kit
-  inverters). The loop nodes are probed by the names xschem gives them (net2 = xa, net11 = xab, net7 = xb, net12 =
-  xbb); probe_ok checks them against the outputs they drive. 4 to 6 minutes a corner here.
-- block_rx_demux2, `benches/blocks/rx_demux2.sp`: the same clock tree for the demuxes; the real bit's two rx_saff on a
-  second, identical tree whose source is delayed by sh, sampling PRBS7 at 8 Gb/s (PWL, 15 ps edges, kit INVx1 ->
-  INVx2, delayed with the flops by sh); their q into xdma (ck2, ck2b) and xdmb (ck2q, ck2qb), each rxd with a kit
-  INVx1. A 1.5 ns run sets the data's delay so that d crosses midway between sampling edges; the nominal run (sh = 0)
-  checks 32 bits and measures the time qa leaves the demux before and after its ck2 edges; then sh is bisected later
-  (0 to 160 ps, 5 runs, to 5 ps) and earlier (0 to 140 ps, 5 runs, to 4.4 ps), a run passing when every q0 and q1
-  bit of xdma is the bit its flop took at its sampling edge. The margin is how far qa can move against ck2; the
-  demux's own setup and hold time is the time available less the margin. Gear integration (with the trapezoidal
-  rule one sweep run stopped with "timestep too small"). 20 to 30 minutes a corner here.
-
-Figures, block_rx_div2 (transistors, schematic netlists, through signoff sim; run 0 over 16 ck periods):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| output edges missing or extra (run 0) | 0 | 0 | 0 |
-| ck fall to ck2 rise / fall (ps) | 47.2 / 44.6 | 69.0 / 64.2 | 34.9 / 33.1 |
-| ck fall to ck2b rise / fall (ps) | 55.4 / 56.6 | 80.2 / 80.8 | 41.6 / 42.5 |
-| ck rise to ck2q rise / fall (ps) | 55.9 / 57.5 | 80.7 / 81.3 | 42.0 / 43.4 |
-| ck rise to ck2qb rise / fall (ps) | 44.8 / 41.6 | 65.6 / 60.2 | 32.9 / 30.6 |
-| duty ck2 / ck2b / ck2q / ck2qb | 0.495 / 0.503 / 0.503 / 0.494 | 0.490 / 0.501 / 0.501 / 0.489 | 0.496 / 0.502 / 0.502 / 0.495 |
-| quadrature error, ck2q - ck2 - 125 ps, rising / falling (ps) | 6.4 / 10.6 | 8.2 / 13.7 | 5.4 / 8.5 |
-| complement skew ck2/ck2b, ck2q/ck2qb (ps, larger sign) | 10.9, 14.3 | 16.0, 20.5 | 8.4, 11.4 |
-| slowest 10-90 % rise / fall of the four outputs (ps) | 40.3 / 39.4 | 65.8 / 59.9 | 26.8 / 27.3 |
-| ck at the divider: 10-90 % rise / fall (ps), duty | 13.4 / 12.6, 0.508 | 21.6 / 19.2, 0.514 | 9.1 / 8.9, 0.506 |
-| held xa, xb: worst distance from rail in the hold phase (mV) | 23.0 | 41.8 | 12.9 |
-| clock stopped 2 ns low / high: wrong edges after the restart | 0 / 0 | 0 / 0 | 0 / 0 |
-| held node over the stop, low / high: worst distance from rail (mV) | 0.4 / 1.3 | 0.9 / 6.2 | 0.2 / 0.6 |
-| ck2 phase, runs 0 / 1 / 2 (0: ck2 rises after the first window period's ck fall, 1: after the next) | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 |
-| ck2q a quarter period after ck2, runs 1 and 2 | yes, yes | yes, yes | yes, yes |
-| rx_div2's mean current (uA) | 216 | 225 | 209 |
-
-Reading it: the static divider divides at every corner and keeps its state through a 2 ns stop of the clock, low or
-high, its held node within 6.2 mV of the rail. It has no reset: from the two opposite loop states it runs in the two
-opposite phases, so the phase is set at power-up, not by the circuit; ck2q lags ck2 by a quarter period in both, and
-the receiver's alignment takes the bit order as it comes. ck2b and ck2q lag by the 1-fin inverter that makes them
-(xab from xa, xbb from xb): complement skew up to 20.5 ps and quadrature error up to 13.7 ps at ss. The outputs' 10-90 %
-edges reach 66 ps at ss (the 16/20 drivers into eight bits' demux clocks and the spine).
-
-Figures, block_rx_demux2 (transistors, schematic netlists, through signoff sim). The ff run is void for signoff: its
-fourth hold-side sweep run (sh = -131.25 ps) stopped with "timestep too small" at 4.32 ns (the same place where the
-trapezoidal rule had stopped at tt, before Gear was set) and was counted as failing, so its hold margin (and hold
-time) are bounds, not measurements; its other figures come from the runs that completed, and stand here only as such.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| bit errors / bits checked (rxd0..3, both demuxes); flop errors | 0 / 32; 0 | 0 / 32; 0 | 0 / 32; 0 |
-| xdma: qa's last crossing to the capturing ck2 edge, q0 / q1 (ps) | 141.0 / 138.8 | 148.7 / 144.3 | 137.2 / 135.8 |
-| xdma: the capturing ck2 edge to qa's next crossing, q0 / q1 (ps) | 106.0 / 108.5 | 98.9 / 103.6 | 109.8 / 111.5 |
-| xdmb (qb against ck2q), worse of q0 and q1: before / after the edge (ps) | 144.7 / 102.5 | 152.6 / 95.2 | 140.6 / 106.5 |
-| setup margin (ps), the output that failed first | 105.0, q0 | 95.0, q0 | 110.0, q0 |
-| hold margin (ps), the output that failed first | 126.9, both | 131.2, q1 | 122.5 or more (the aborted run) |
-| the demux's setup / hold time (ps) | 36.0 / -20.9 | 53.7 / -27.7 | 27.2 / -11.0 or less |
-| ck2 edge to q0 / q1, mean (ps); worst of both demuxes | 48.9 / 45.5; 54.9 | 70.5 / 69.7; 86.1 | 34.0 / 31.2; 37.7 |
-| held nodes m0 s0 m1 s1 of xdma: worst distance from rail in the hold phase (mV) | 54.9 | 72.0 | 46.3 |
-| the two demuxes' mean current (uA) | 11.5 | 12.1 | 11.5 |
-| data source to d (ps); the data delay set (ps) | 19.7; 294.5 | 27.2; 303.0 | 15.1; 289.6 |
-| runs that ended early | 0 | 0 | 1 (printed 0: the guard's fault, since fixed) |
-
-Reading it: every bit right at every corner; the demux's data leaves it at least 95 ps of setup margin and 127 ps of
-hold margin (tt, ss), against its own setup time of 36 to 54 ps and a negative hold time: its timing is not critical,
-and the divider's complement skew (up to 20.5 ps) and quadrature error do not come near it. The held nodes move up to
-72 mV from their rails at ss (clock feedthrough; the static latches restore them).
-Not run: the demux with a stopped clock, wire_scale = 2, mismatch; the ff run again with a changed sweep.
-
-Failures met by these two benches:
-- signoff replaces a deck's kit cells with the kit's own netlists, whose ports are VSS VDD A Y (build/kit's are
-  A VDD VSS Y): written in build/kit's order, the clock source's INVx1 never switched and ck stayed high. Fix: kit
-  instances in the order VSS VDD A Y, no include of build/kit.
-- ngspice control language: a vector first made by `let` after `tran` lives in that run's plot, and the plot that
-  `linearize` makes does not see it ("vector nk is not available"). Fix: values that cross runs live in const-plot
-  vectors made before the first analysis and set by index.
-- After `linearize` an aborted run's time vector reaches the stop time anyway, so the demux bench's check for a
-  short run read 0 at ff; it now takes the last time point before `linearize` (the figures of complete runs do not
-  change).
-- The demux bench's first held-node figure (350 mV) came from ck2q's crossings left over from the loop over the two
-  demuxes; the hold windows now come from ck2's own crossings.
-- The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while these benches ran; every
-  figure above is from runs with the new loads.
+Each leaf now has its own block bench, through `signoff sim` at the corner given, and its figures, their reading and
+the failures those benches met are in its README (block_rx_saff, block_rx_clkbuf, block_rx_div2, block_rx_demux2;
+the table above keeps only the rows that no block bench replaces).
 
 ## The lane's sampling margins: the clock's centring and the transmit mux (scratch lanes, transistors)
 
@@ -445,43 +267,21 @@ No cell failed at a corner in this bench: no wrong division, no bit error, no he
 - Run time: the first version (13.4 ns) took 18 minutes at tt. Cut to 8.4 ns (20 ck periods in the window,
   vernier step 0.6 ps instead of 0.3 ps).
 
-Failures of the block benches block_rx_saff and block_rx_clkbuf (no cell failed in them; no cell was changed):
-- The flop bench's first tt run stopped on "device already exists": the real bit's matched buffer and the clock's
-  buffer were both instances xbuf. Fix: the bits' instances carry their own tag.
-- Its second stopped on its own check ("an edge is not followed within a period"): the PWL was written as d's
-  complement, counting three inversions to d where the buffer's ck output does not invert (two: kit INVx1,
-  rx_restore). Fix: the PWL carries d.
-- The vernier's offsets came in repeated values 1 ps apart late in the run: halswing.lane's PWL writer prints times
-  with four digits (1 ps beyond 10 ns), coarser than the 0.23 ps step. Fix: the bench writes its PWL to 1e-17 s.
-- In a deck run by signoff, the kit's cells are signoff's, with their ports in the order VSS VDD A Y, where
-  build/kit's are A VDD VSS Y (seen on a probe deck before rx_clock.sp was written). Fix: rx_clock.sp uses signoff's
-  order; the command bench includes build/kit-style cells from scripts/kitcells.py in its own decks.
+The failures of the leaves' block benches are in their READMEs.
 
 ## Not run
+
+The first-cut bench's (each leaf's block bench's: its README):
 
 - Mismatch (no seeds), noise, supply noise, wire_scale = 2, temperatures other than the three corners.
 - The real channel and bumps on the clock (150 ohm and 150 fF stand in), and neighbours.
 - The real rx_restore on the data (kit INVx1 -> INVx2 stand in); the lane as a whole.
 - Sweeps of any size in these cells: every size is the first cut's, checked, not optimised.
 - The op of the whole bench was not traced further than the per-cell .op runs above; no .nodeset was tried.
-- In block_rx_saff and block_rx_clkbuf: the clock rx_amp and the data rx_amp (a kit INVx1 drives each rx_restore,
-  so the clock's duty cycle there is not the slice's); the ckb flop's aperture (its clock-to-q only); the flop's
-  offset in volts and its sensitivity; the seven other bits' demuxes (rx_clkload7's clock pins stand in);
-  mismatch, wire_scale = 2.
 
 ## Open
 
-- Duty cycle: in block_rx_clkbuf ckb rise - ck rise is 5.9 / 9.2 / 4.2 ps over half a period at tt / ss / ff: its
-  input's duty (rx_restore fed by a kit INVx1) gives 3.0 / 5.0 / 2.1 ps, the buffer's falling less its rising delay
-  2.2 / 3.0 / 1.7 ps and its ckb rise - ck fall skew 0.6 / 1.2 / 0.4 ps. With the real front end ahead it was not
-  run. A duty-cycle corrector in rx_clkbuf, or a
-  trim of the clock rx_amp's code for duty rather than for threshold, would recentre the ckb flop.
-- ck2/ck2b and ck2q/ck2qb skew (one inverter; 8.4 to 20.5 ps in the static divider, block_rx_div2): harmless with
-  the demux's timing here (block_rx_demux2's margins), but a transmission gate or a cross-coupled pair as in
-  rx_clkbuf would match the two paths. The same inverter (xbb from xb) puts ck2q 5 to 14 ps past its quarter period.
+Each leaf's open points are in its README (the duty cycle: rx_clkbuf; the divider's skews and its static latches:
+rx_div2). Shared:
 - The clock path draws about 0.55 mA at tt. The six 32 fF spines alone, at C V f (two nets at 4 GHz, four at 2 GHz),
   account for about 0.36 mA by calculation; the rest is gate load and the cells' own nodes (not split by a run).
-- The dynamic first-cut demux and divider relied on 2 GHz and 4 GHz clocks: at a stopped or slow clock they lost
-  their state. Both are static now; block_rx_div2 stops the clock for 2 ns low and for 2 ns high and the divider
-  keeps its state at every corner (section "rx_div2 and rx_demux2, static: block benches"). The demux was not run
-  with a stopped clock.

@@ -31,7 +31,7 @@ Limits of the bench: an operating point does not see the wire loads (capacitors 
 2 give the same ops here; the lane's own start differs with the wire loads only through its trained codes and start
 levels, which only the model's training gives, so the bench takes codes 0, 6 and 12 and starts at vmid in their
 place (the lane's start at its trained codes was run apart, below). Not in it: the block benches' decks
-(benches/blocks/*.sp; their ops sit in .control loops with transients; no row reads them, `make blocks` runs them
+(blocks/*/*_tb_*.sp; their ops sit in .control loops with transients; no row reads them, `make blocks` runs them
 at the three corners) and bench channel's RC ladder (linear, no transistor).
 
 ## The last run

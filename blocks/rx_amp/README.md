@@ -1,0 +1,292 @@
+# rx_amp: the receiver's inverter amplifier, its trim legs and its bias generator
+
+Its home: this folder. `rx_amp.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
+`scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its benches.
+Benches: `rx_amp_tb_dc.sp` (block_rx_amp), `rx_amp_tb_frontend.sp` (block_rx_frontend) and `rx_amp_tb_sizes.sp`
+(block_rx_sizes), plain ngspice decks run by `signoff sim signoff/halswing.toml BENCH --corner c`; the two transient
+decks serve rx_restore too (blocks/rx_restore/README.md). The sign-off bench rx_trim (benches/rx_trim.py) trims it
+over mismatch seeds. Levels: spice/rx_slice.sp (the data) and spice/rx_clock.sp (the clock's copy); both share the
+slice's iref.
+
+From the receiver front end's notes (docs/notes-rx.md, which keep the decks' shared traps): first-cut transistor
+leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure names its bench and corner.
+
+## Ports and devices
+| leaf | ports (in order) | devices |
+|---|---|---|
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss | 44 transistors, 3 resistors, 41 capacitors (0.15 fF a net; 1 pF on each local rail, 50 fF on each bias gate) |
+
+rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
+Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
+footer its bias generator sets from iref (see "Bias through ib" below).
+- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa. The ratio puts the code-6 threshold at
+  vdd/2 at tt; the size keeps the current at ss above the earlier self-biased cut's (10 n / 14 p).
+- n leg i (gate c_i, 1 = on): an input nmos (gate in) from out to its node, then a switch nmos from there to vssa.
+  Input/switch fins: c0 5/2, c1 4/2, c2 4/2, c3 2/1, c4 2/1, c5 1/1.
+- p leg j (gate c(6+j), 0 = on): an input pmos (gate in) from out to its node, then a switch pmos from there to
+  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 2/1, c9 4/2, c10 5/2, c11 6/3.
+- The legs switched at the two ends of the code range are the largest. This evens the steps and widens the range.
+- Header: pmos_lvt 51 fins in parallel with 1.7 kohm, vdd to vdda; footer: nmos_lvt 36 fins in parallel with 1.7
+  kohm, vssa to vss; 1 pF on each rail.
+- Bias generator: the ib diode (4 fins, cascoded); a cascoded mirror of 3/4 of its current into vgp, the header's
+  gate; a copy of the p half at 1/17 (pmos 3 fins in parallel with 28.9 kohm, a 1-fin input device) whose input is
+  a replica inverter's threshold vr (1-fin devices, three in series a side); a complement pair (two 1-fin pmos in
+  series, gate vgp, into two 1-fin nmos in series as a diode) giving vgn, the footer's gate.
+- iref: 10 uA into the iref net shared by the two rx_amp (data and clock replica), about 5 uA each (the benches
+  take it from benches/lib/iref.sp, iref_bench).
+
+It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist as drawn with the bias
+generator at ae643b9: tests/cases/netlists/README.md). rx_amp: top to bottom vdd, the header with its resistor, the vdda
+rail, the p devices (main at the left, the six p legs side by side, each a column: the code switch at vdda, its input
+device below it towards out), out, the n devices (input device at out, the code switch at vssa below it), the vssa
+rail, the footer with its resistor, vss; in enters at the left and runs to every input gate, out is one wire through
+all the drains to the right edge; each code bit's label sits at its switch's gate, its port at the top (c6..c11) or
+bottom (c0..c5) edge with its 0.15 fF; the bias generator below, left to right (replica, ib diode with the ib port
+at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up the left side to the header.
+
+## Benches
+
+Three block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark, with
+rx_restore's own block_rx_restore), plain ngspice decks that signoff runs at the corner it is given: its header supplies the models, temperature, vdd,
+res_scale, cap_scale and wire_scale (`--at wire_scale=2` doubles every wire load), the leaves' netlists and the kit's
+own netlists of the inverters; no deck keeps a copy per corner, and none uses .measure.
+
+- block_rx_amp, `blocks/rx_amp/rx_amp_tb_dc.sp` (DC)
+  - The data rx_amp (input from a source, own supply) into 0.554 fF, rx_restore and 0.924 fF; the clock replica's
+    rx_amp on the same iref net (10 uA through the two diodes, as in spice/halswing_slice.sp), input tied to output.
+  - The threshold of each code 0..12 is the replica's operating point (the input = output crossover), one .op per
+    code; the gain is .tf of the data amplifier with its input at that threshold; the current is the replica's own
+    supply current at its threshold.
+  - The matched buffer rx_clkbuf that rx_restore drives in the slice is not in this deck: at DC its gates draw
+    nothing, and with it the operating point at the threshold (amplifier, restore and the buffer's inverters all near
+    their switching points) failed to converge at some codes.
+  - Prints: vmid_mv, vth_code0_mv .. vth_code12_mv (minus vdd/2), range_lo_mv, range_hi_mv, lsb_min_mv, lsb_max_mv,
+    lsb_mid_mv, code_at_mid, vth_mid_err_mv, idd_ua, idd_max_ua, idd_code0_ua .. idd_code12_ua (the cell's whole
+    supply current at each code's threshold; iref comes from the bench's vdd), idd_iref_half_ua,
+    idd_iref_double_ua, vth6_iref_half_mv, vth6_iref_double_mv (code 6 with the bench's iref at 5 and 20 uA for
+    10), gain_vv, gain_min_vv.
+  - Alternatives, clearly marked in the deck, each on its own nets: the earlier self-biased inverter (main 10 n /
+    14 p, its legs, no bias generator): alt_self_idd_code{0,6,12}_ua, alt_self_vth_code{0,6,12}_mv; the same
+    devices with a mirrored nmos footer of 4 or 12 fins under all n devices (two instances sharing 10 uA, then 20
+    uA): alt_f4_*, alt_f12_*; 2+2-fin inverters of each flavour at their own threshold: alt_inv_lvt_*,
+    alt_inv_rvt_*, alt_inv_slvt_*.
+- block_rx_frontend, `blocks/rx_amp/rx_amp_tb_frontend.sp` (transient, 200 bits of PRBS7 at 8 Gb/s, 1 ps steps)
+  - The line as the lane has it: the generated channel (three lines, `make channel`), a 150 fF bump at each end of
+    each line. Each line is driven through a real source impedance with real edges: a PWL of its bits (15 ps edges)
+    into a kit INVx2 and four kit INVx8, then 220 ohm to the near bump, which 120 ohm to each rail hold at vdd/2
+    (about 50 ohm, about +-60 mV). Both neighbours carry their own PRBS7 and end in an rx_amp and rx_restore.
+  - The receive half as spice/rx_slice.sp connects it, with its wire loads (from the floorplan): rxpad 5.148 fF,
+    rx_amp (own supply), 0.554 fF, rx_restore, 0.924 fF, rx_clkbuf (the restore's real load), d 1.845 + 28.183 fF
+    (the spine's replica), db nothing, two rx_saff clocked at 4 GHz (kit inverters) near the middle of the eye at
+    d, q 1.107 fF and a kit INVx1 each. The clock replica's rx_amp shares iref and gives each
+    code's threshold (input tied to output) before the transient, which runs at the code nearest vdd/2.
+  - Prints: code_used, vth_used_mv, delay_ps, delay_rise_ps, delay_fall_ps, dcd_ps, eye_width_ui, jitter_pp_ps (at
+    the restore output), d_delay_ps, d_dcd_ps, d_eye_width_ui, d_jitter_pp_ps (at the flop input d, through
+    rx_clkbuf), flop_phase_ui, far_jitter_pp_ps, far_eye_width_ui (at rxpad), rx_swing_mv, rx_level_mv,
+    edges_checked, edges_missing, idd_avg_ua, bits_simulated, eyecheck_fail.
+- block_rx_sizes, `blocks/rx_amp/rx_amp_tb_sizes.sp` (transient, as block_rx_frontend)
+  - Five receive halves on one line's rxpad, each with its own replica, iref and code nearest vdd/2: the design,
+    and the alternatives (marked so in the deck) of rx_amp with its main inverter at 5 n / 7 p or 10 n / 14 p fins
+    and of rx_restore at 3 n / 4 p or 6 n / 8 p fins. Each restore drives an rx_clkbuf with d's loads; two kit INVx1
+    stand in for the flops' d inputs. The five amplifier inputs load rxpad more than in the slice, so the copies
+    are compared with each other; block_rx_frontend gives the design's own figures.
+  - Prints, per copy (d0_, a57_, a1014_, r43_, r86_): code, vth_mv, eye_ui, jpp_ps, delay_ps, dcd_ps, d_eye_ui,
+    idd_ua; then edges_missing, bits_simulated, eyecheck_fail.
+- Self-check of the eye measurement (eyecheck_fail, must be 0) in both transient decks: the same control code also
+  runs on signals whose answers are known:
+  - a sine wave with a 30 ps delay;
+  - a duty-cycle offset of +-10 ps, once of each sign (dcd -20 and +20 ps, eye 0.84 UI);
+  - one group of late edges and one of early edges, in both orders (eye 0.80 UI);
+  - a flat signal and a half-flat signal, which must read as missing edges and eye 0.
+- The decks name the leaves (rx_amp, rx_restore, rx_clkbuf, rx_saff) and the kit inverters by name only; signoff
+  supplies them (the kit's inverters with their pins in the kit's order VSS VDD A Y).
+
+## Measured figures (transistors: schematic netlists, 0.15 fF per net, estimated wire loads)
+
+block_rx_amp (blocks/rx_amp/rx_amp_tb_dc.sp; `signoff sim` at the commit that gives rx_amp its bias generator, the
+same cells at DC as the commit after it; the earlier self-biased cut is the deck's alternative alt_self):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vdd/2 (mV) | 350.0 | 332.5 | 367.5 |
+| threshold - vdd/2, codes 0 .. 12 (mV) | -19.3 -15.1 -10.9 -6.0 -3.3 -0.4 +1.6 +3.0 +5.3 +7.5 +11.5 +15.7 +20.5 | -16.3 -11.0 -5.8 +0.2 +3.5 +7.0 +9.4 +11.2 +13.9 +16.5 +21.3 +26.3 +32.2 | -18.5 -15.0 -11.4 -7.3 -5.0 -2.4 -0.7 +0.6 +2.7 +4.6 +8.2 +11.9 +16.0 |
+| smallest / largest step (mV), monotonic | 1.5 / 4.8 | 1.8 / 5.9 | 1.3 / 4.1 |
+| step about code 6, mean of 5-6 and 6-7 (mV) | 1.7 | 2.1 | 1.5 |
+| code nearest vdd/2, its error (mV) | 5, -0.4 | 3, +0.2 | 7, +0.6 |
+| current at threshold, code 6 (uA; against tt) | 61.5 | 57.5 (-6.5 %) | 64.4 (+4.7 %) |
+| current at codes 0, 5, 7, 8, 12 (uA) | 75.0, 62.7, 62.4, 63.8, 73.4 | 71.0, 58.7, 58.4, 59.9, 70.0 | 73.5, 65.3, 65.0, 66.0, 72.4 |
+| code 6 with iref at 5 / 20 uA for 10: current (uA); threshold - vdd/2 (mV) | 35.2 / 80.2; +1.6 / +1.7 | 34.2 / 60.1; +11.8 / +9.8 | 46.5 / 115.4; -3.0 / -1.8 |
+| gain at threshold, code 6 (V/V; the lowest of all codes) | 29.1 | 23.9 | 29.5 |
+| earlier self-biased cut (10 n / 14 p), code 6: current (uA), threshold - vdd/2 (mV) | 59.8, +0.1 | 45.6, +7.7 | 91.7, -2.9 |
+| alternative 2+2-fin inverters at their threshold, gain (V/V) at current (uA): lvt / rvt / slvt | 27.1 at 10.0 / 38.6 at 3.5 / 17.0 at 19.5 | 23.1 at 7.6 / 34.7 at 3.1 / 14.2 at 13.9 | 25.3 at 15.5 / 35.6 at 5.6 / 16.2 at 28.9 |
+
+The current is the cell's whole supply current (inverter, legs and bias generator; iref comes from the bench's own
+vdd). At iref 5 uA the loop at ff runs out of range the other way: R1 and R2 alone then carry more than asked. At
+20 uA the loop at ss is out of headroom. The threshold does not follow iref by more than 2.4 mV.
+
+block_rx_frontend (blocks/rx_amp/rx_amp_tb_frontend.sp; `signoff sim` at the commit of rx_amp's 1 pF rails for the design,
+at the commit before the bias generator for the earlier cut; 200 bits simulated, 91 edges compared, none missing at
+the restore output, d or rxpad, eyecheck_fail = 0 in every run):
+
+| figure | design tt | design ss | design ss, wires x2 | earlier cut ss | earlier cut ss, wires x2 |
+|---|---|---|---|---|---|
+| code used (nearest vdd/2), its threshold - vdd/2 (mV) | 5, -0.4 | 3, +0.2 | 3, +0.2 | 4, +0.2 | 4, +0.2 |
+| eye width / jitter p-p at rxpad (UI / ps) | 0.894 / 13.2 | 0.738 / 32.7 | 0.737 / 32.8 | 0.739 / 32.7 | 0.737 / 32.8 |
+| delay rxpad to restore output (ps); duty-cycle distortion (ps) | 30.1; -1.4 | 43.6; -1.0 | 58.5; -1.7 | 45.3; -0.0 | 61.1; -1.0 |
+| eye width / jitter p-p at the restore output (UI / ps) | 0.866 / 16.8 | 0.694 / 38.3 | 0.649 / 43.9 | 0.700 / 37.5 | 0.650 / 43.8 |
+| through rx_clkbuf to d (the flop input): delay (ps), dcd (ps), eye (UI) | 58.2, -3.5, 0.848 | 83.0, -3.9, 0.670 | 111.1, -5.1, 0.618 | 84.7, -2.8, 0.677 | 113.7, -4.3, 0.619 |
+| mean rx_amp current under PRBS (uA) | 44.2 | 49.9 | 50.6 | 37.0 | 37.8 |
+
+At ss the design's front end is 1.7 / 2.6 ps faster than the earlier cut's (wires as estimated / doubled) and its
+eye at the restore output and at d within 0.007 UI of it: the larger inverter's speed is spent on the jitter that
+the local rails' ripple adds (with 200 fF on each rail in place of 1 pF the restore output's eye at ss was 0.682 UI,
+block_rx_frontend at the commit before). block_rx_frontend was not run at ff.
+
+(The runs of block_rx_sizes below were made while rx_amp's main inverter was 7 n / 10 p, before its bias
+generator; block_rx_sizes was not rerun since. They are the reason for the 10 n / 14 p size that the present 12 n /
+17 p scales; its copies a57 and a710 are self-biased inverters of those sizes beside the design.)
+
+block_rx_sizes (blocks/rx_amp/rx_amp_tb_sizes.sp): the design and the alternatives side by side on one line at ss (the
+corner where the eye is narrowest), each at its own code nearest vdd/2; 200 bits, none missing, eyecheck_fail = 0.
+The five amplifier inputs on rxpad make the line slower than in block_rx_frontend (the design's eye 0.590 here).
+
+| copy | code, threshold - vdd/2 (mV) | eye at restore output (UI) | jitter p-p (ps) | delay (ps) | dcd (ps) | eye at d (UI) | amplifier current (uA) |
+|---|---|---|---|---|---|---|---|
+| design: main 7 n / 10 p, restore 4 n / 6 p | 4, -1.9 | 0.590 | 51.2 | 52.2 | -8.1 | 0.567 | 27.6 |
+| main 5 n / 7 p (alternative) | 5, +1.8 | 0.633 | 45.9 | 63.0 | +5.7 | 0.615 | 19.0 |
+| main 10 n / 14 p (alternative) | 4, +0.2 | 0.689 | 38.9 | 45.7 | -0.1 | 0.667 | 37.2 |
+| restore 3 n / 4 p (alternative) | 4, -1.9 | 0.612 | 48.5 | 54.5 | -6.1 | 0.588 | 27.5 |
+| restore 6 n / 8 p (alternative) | 4, -1.9 | 0.597 | 50.4 | 51.2 | -6.6 | 0.578 | 27.7 |
+
+Each copy's residual offset at its nearest code sets the sign and much of the size of its duty-cycle distortion
+(the design at -1.9 mV: -8.1 ps; the 5/7 copy at +1.8 mV: +5.7 ps; the 10/14 copy at +0.2 mV: -0.1 ps), and so
+of its eye: at nominal wires this bench does not put the
+design ahead of the 5 n / 7 p amplifier or of the 3 n / 4 p restore; the 10 n / 14 p amplifier, at the smallest
+offset and 1.35 times the current, is the widest.
+With every wire load doubled (`--at wire_scale=2`, ss; 200 bits, eyecheck_fail = 0, edges_missing = 5, all at the
+5 n / 7 p copy's d), the same copies at the same codes:
+
+| copy | eye at restore output (UI) | jitter p-p (ps) | delay (ps) | dcd (ps) | eye at d (UI) | amplifier current (uA) |
+|---|---|---|---|---|---|---|
+| design | 0.416 | 73.0 | 69.7 | -11.9 | 0.320 | 28.3 |
+| main 5 n / 7 p | 0.140 | 107.5 | 82.1 | +4.0 | 0 (edges lost at d) | 19.6 |
+| main 10 n / 14 p | 0.635 | 45.6 | 61.5 | -1.1 | 0.604 | 37.9 |
+| restore 3 n / 4 p | 0.395 | 75.6 | 74.1 | -10.3 | 0.243 | 28.2 |
+| restore 6 n / 8 p | 0.462 | 67.2 | 66.6 | -9.0 | 0.406 | 28.4 |
+
+So with doubled wires at ss, on this line (four amplifier inputs heavier than the slice's), the design's eye at the
+flop input is 0.320 UI; of these sizes only the 10 n / 14 p amplifier keeps it above 0.5 UI (0.604), at 1.34
+times the design's current; 7 / 10 is well ahead of 5 / 7 there, and the larger restore helps. The leaves' sizes
+are not changed here (see Open).
+
+Mismatch (bench rx_trim, 30 fixed seeds a corner, delvtrand = agauss(0, 15 mV/sqrt(nfin), 1) on all 46 transistors
+of rx_amp and rx_restore, the threshold trimmed against tx_rstring's vmid as the sequencer trims; `signoff sim` at
+the commit of rx_amp's 1 pF rails, tt, ss and ff; at ff the commit before, on the same cells at DC, read the same):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| code-6 threshold - vmid: mean, sigma (mV) | +1.83, 3.69 | +9.48, 2.65 | -2.86, 4.48 |
+| smallest / largest step over all seeds (mV); seeds not monotonic | 1.06 / 5.97; 0 | 1.43 / 6.92; 0 | 0.89 / 5.60; 0 |
+| narrowest range of a seed, code 0 / code 12 - vmid (mV, from its per-seed lines) | -9.6 / +11.7 | -10.9 / +27.5 | -10.5 / -0.1 |
+| threshold after the trim - vmid, over the seeds (mV) | -4.3 to -0.0 | -6.2 to +0.4 | -3.9 to +0.2 |
+| kept codes | 2 to 8 | 2 to 4 | 2 to 11 |
+
+The bias generator widens the spread of the code-6 threshold a little: before it, the seeds' code-6 thresholds lay
+-4.9 to +4.9 / +2.7 to +12.7 / -7.9 to +1.8 mV from vmid (row rx_pretrim_offset, the CI form of .ci/run on 72895b0
+that the README's table holds), here -5.4 to +8.4 / +5.1 to +13.6 / -14.3 to +6.4 mV. Mismatch in its copy, mirror
+and replica moves the current (the cell's current at code 6 spreads by about 20 % over the seeds: scratch operating
+points of 30 copies), and the current's change moves the rails' span and the threshold a little. At ff one seed's code 12 lies 0.1 mV below vmid; its trim keeps
+code 12, 0.1 mV off.
+
+## Bias through ib
+
+The specification plans to lower the receiver's bias current later, so iref sets the amplifier's current: each
+rx_amp's bias generator takes its share of the bench's iref (about 5 uA of 10) and holds the amplifier's current at
+17 x 3/4 of it at the copy's operating point, whatever the corner (61.5 / 57.5 / 64.4 uA at code 6, block_rx_amp,
+the cell's whole supply current; 59.8 / 45.6 / 91.7 uA for the earlier self-biased cut).
+
+How, and why so:
+- A saturated source in series with one side fixes that side's current: the other side's legs then set the
+  threshold alone and that side's legs do nothing (block_rx_amp's alternative alt_f4 / alt_f12, a mirrored footer
+  under the earlier cut's n devices: n steps 0.21 to 0.33 mV at 1:4, code 0 72 / 77 / 87 mV above vdd/2). So the
+  inverter and its legs sit on local rails through a header and a footer that are not current sources: each a
+  transistor whose gate the loop sets, in parallel with 1.7 kohm.
+- The header's gate vgp comes from a copy of the p half at 1/17 (its header 3 fins in parallel with 28.9 kohm, its
+  input device 1 fin): a cascoded mirror of ib pulls 3.75 uA out of vgp, and vgp settles where the copy carries
+  that. The copy's input is vr, the threshold of a small replica inverter (1-fin devices, three in series a side),
+  whose drift over the corners follows the main inverter's (scratch ops: +6.5 / -4.5 mV from tt to ss / ff for the
+  replica, +7.6 / -3.0 mV for a 10 n / 14 p inverter), so the copy holds the p half at the same point of its curve at
+  every corner. vdd/2 from a divider in place of vr left the current at the code-6 threshold 13 % lower at ss.
+- The footer's gate vgn is the header's complement (two 1-fin pmos in series, gate vgp, into two 1-fin nmos in
+  series as a diode): as the loop weakens the header, it weakens the footer too, so that the threshold at code 6
+  stays near vdd/2 (+1.6 / +9.4 / -0.7 mV) and both trims keep working (ranges -19 / +21, -16 / +32, -19 / +16 mV).
+- The resistors carry about half of the current at ff (R1 29 of 58 uA), where the loop nearly turns the
+  transistors off (vgp 0.47 V, vgn 0.25 V): there a transistor alone is near its threshold and its drop follows
+  a gate error one for one, which made the code-6 threshold's spread over 30 mismatch seeds 29 mV at ff (scratch
+  op copies; 5.0 mV with the resistors). At ss the loop turns the transistors on (vgp 0.15 V); the header and the
+  footer then drop 12 and 13 mV.
+- The mirror is cascoded (by vr) because its drain is vgp, which moves from 0.15 to 0.47 V over the corners: a plain
+  mirror's current moved by -9 / +7 % at ss / ff (scratch ops, at 10 n / 14 p).
+- Under the uic starts of the lane, the level copies and the edge run the bias generator's nodes take their
+  operating point from halswing/lane.py's receive_states; without it the footer's gate was still settling 6 ns into
+  a scratch transient at ss, with it the current is within 1 % of its operating point from 0.5 ns on.
+
+Its cost: the bias generator draws 1.5 (replica) + 3.75 (copy) + 1.0 (complement) uA at tt besides the inverter,
+and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA (block_rx_frontend), 3.9 fJ a
+bit at 8 Gb/s and 0.7 V.
+
+## Design failures met (for docs/failures.md)
+
+- Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
+  mV above vdd/2 at 1:4), and the threshold moves 7-26 mV per doubling of iref. Cause: a saturated tail fixes the n
+  current, so the n legs stop mattering. Fix: a diode-only ib port; the amplifier's current is the inverter's own.
+- Threshold from a DC sweep with `meas when v(out)=v(in)`: in one mismatch seed, one code read far off. Cause:
+  ngspice fell into gmin stepping in the middle of the sweep, and the measure caught a false crossing. Fix: read the
+  threshold as the .op of an amplifier with its input tied to its output, one .op per code, with no sweep and no
+  .measure.
+- Earlier cuts: a main inverter of 3 n / 4 p fins with legs of 1-2 fins, then 5 n / 7 p, and a restore of 2 p / 1 n
+  fins, each gave too narrow an eye at ss; the figures of those cuts came from decks that are not kept, and the
+  comparison that stands is block_rx_sizes' (main inverter 5/7, 7/10, 10/14 n/p; restore 3/4, 4/6, 6/8 n/p).
+- The DC bench's operating point at the threshold failed to converge at several codes (the gain read nan) with the
+  matched buffer rx_clkbuf behind the restore. Cause: at input = output the amplifier, the restore and the buffer's
+  inverters all sit near their switching points, a cascade of high gains. Fix: block_rx_amp leaves the buffer out
+  (its gates draw nothing at DC); block_rx_frontend runs the whole chain.
+- The transient decks' operating points while the replica steps through the codes: block_rx_sizes' failed at ss
+  at code 12 and block_rx_frontend's at ff at code 10 (nan on every node; ngspice's gmin and source stepping and its
+  transient op all failed), each with the data amplifiers stepping with the replicas. Fix: the replicas take their
+  own code bits, and the data amplifiers (whose chains carry the buffers and flops) stay at code 6 until the
+  transient, which runs both at the code found.
+
+## Not run
+
+- The restore-referred threshold (the input at which the restore output crosses vdd/2) is not printed. The bench
+  gives the amplifier's crossover, as in the paper's Section 4.
+- Not run in these benches: the lane, noise, supply noise, temperatures other than the three corners' own, and a
+  transient with the threshold forced off the line's level (the duty-cycle distortion per mV of offset). In
+  block_rx_sizes two kit INVx1 stand in for the flops' d inputs; block_rx_frontend has the real rx_saff.
+  In the slice rx_restore drives the data's matched rx_clkbuf (and the clock's), not the flops: the receiver clock
+  benches block_rx_saff and block_rx_clkbuf run it so, with its wire, fed by a kit INVx1 in rx_amp's place. There its
+  output's edges are 10.0 / 15.5 / 7.2 ps rising and 11.5 / 17.2 / 8.5 ps falling (10-90 %, tt / ss / ff,
+  block_rx_clkbuf; transistors), its duty 51.2 / 52.0 / 50.9 %; see blocks/rx_clkbuf/README.md.
+- block_rx_sizes ran at ss only (nominal and doubled wire loads), the corner where the eye is narrowest; not at tt
+  and ff, for lack of time (a run takes 15 to 30 minutes). block_rx_frontend was not run with doubled wire loads
+  at the floorplan's loads (spice/rx_slice.sp's present ones); an earlier run at the previous estimates is not kept.
+- The comparisons of earlier cuts (a 3 n / 4 p main inverter, a 2 p / 1 n restore, an slvt amplifier's eye, the eye
+  with the code forced one step off, a footer under the main nmos alone) are not remade: their figures are gone.
+
+## Open
+
+- The lane's trim stops at the first code whose threshold lies above the reference, so up to one step of offset
+  remains (bench rx_trim: after the trim every threshold within -5.0 to +0.2 / -6.2 to +0.2 / -3.7 to -0.3 mV of
+  vmid). block_rx_frontend runs at the code nearest vdd/2 instead. The lane's eye row is at the flop input (at
+  least 0.5 UI); block_rx_frontend's eye at d is 0.865 / 0.583 / 0.934 UI.
+- The sizes: block_rx_sizes at ss does not put the drawn 7 n / 10 p main inverter or the 6 p / 4 n restore ahead of
+  their alternatives at nominal wires; the 10 n / 14 p main inverter gives the widest eye at both wire scales
+  (0.689 / 0.635 UI at the restore output against 0.590 / 0.416) at 1.35 times the current, and with doubled wires
+  the design's flop input keeps 0.320 UI on that (heavier) line. The lane's open rows at ss with doubled wires (signoff/pending) point the
+  same way. Done: the main inverter is 10 n / 14 p; block_rx_amp's thresholds, steps and ranges at that size are in
+  rx_amp's text (code 6 at +0.1 / +7.7 / -2.9 mV, steps 1.9 to 6.2 mV, monotonic).
+- Lowering the receiver's bias current later needs a different topology from a footer under this trimmed inverter,
+  for example trim legs that act on the mirror. The ib port and its diode are in place for it.
+- No row reads the block benches, so `signoff run` does not run them: `make blocks CORNER=c` does. A row on
+  block_rx_frontend's eyecheck_fail (max 0) would keep the measurement's own checks in CI.

@@ -1,0 +1,31 @@
+# The leaves' reference netlists (test cases)
+
+Eleven netlists that scripts/netlist.sh wrote from the leaves' schematics at the commits below, committed as test
+cases: tests/test_schematics.py netlists each leaf from blocks/<cell>/<cell>.sch into a temporary folder and holds
+it to its case here (the same ports in the same order, and a one-to-one map of devices and inner nets under which
+every device keeps its kind, model and sizes and every terminal its net; names aside). They are inputs of that
+test, not the build's netlists, which are made at build into build/netlist/ and never committed.
+
+Which schematic each case was netlisted from (read from the cases' history, git log; the "equal" column is
+scripts/netlist.sh run again on that commit's schematic and compared with the case, the header comments aside):
+
+| case | netlisted from | at commit | equal | what the test holds the leaf to |
+|---|---|---|---|---|
+| tx_mux4.spice | cells/tx_mux4.sch | 2584b73 | byte for byte | the first-cut leaf, before it was redrawn with wires (2effc36): the redraw and every edit since keep its circuit |
+| tx_pulse.spice | cells/tx_pulse.sch | 2584b73 | byte for byte | the same |
+| tx_drive.spice | cells/tx_drive.sch | 2584b73 | byte for byte | the same |
+| tx_keeper.spice | cells/tx_keeper.sch | 2584b73 | byte for byte | the same |
+| tx_rstring.spice | cells/tx_rstring.sch | 2584b73 | byte for byte | the same |
+| rx_restore.spice | cells/rx_restore.sch | 2584b73 | byte for byte | the same (its netlist today is still byte for byte that one) |
+| rx_saff.spice | cells/rx_saff.sch | 2584b73 | byte for byte | the same |
+| rx_div2.spice | cells/rx_div2.sch | 2584b73 | byte for byte | the same |
+| rx_demux2.spice | cells/rx_demux2.sch | 2584b73 | byte for byte | the same |
+| rx_clkbuf.spice | cells/rx_clkbuf.sch | 2584b73 | byte for byte | the same |
+| rx_amp.spice | cells/rx_amp.sch, as redrawn, with its bias generator and 1 pF rails | ae643b9 (taken out by the revert 663b038, put back unchanged by efae8aa) | byte for byte | the leaf as it was at ae643b9: it guards against a change of circuit since then, not the redraw |
+
+rx_amp's case is not the leaf before it was redrawn. Its first case was (netlisted at 2584b73, committed by
+dfc213e), and the redrawn leaf of 2effc36 matched it (the test's comparison, run again on that commit's netlist);
+61f6b0b then replaced it with the redrawn leaf's own netlist when the main inverter went to 10 n / 14 p, and
+e5362c8 and ae643b9 did again for the bias generator and its rails. Since then the case is the redrawn leaf's own
+netlist, so the test compares rx_amp with itself as of ae643b9. The ten others are the first-cut leaves' netlists,
+which the redrawn leaves still match.
