@@ -46,10 +46,11 @@ at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up 
 
 ## Benches
 
-Three block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark, with
-rx_restore's own block_rx_restore), plain ngspice decks that signoff runs at the corner it is given: its header supplies the models, temperature, vdd,
-res_scale, cap_scale and wire_scale (`--at wire_scale=2` doubles every wire load), the leaves' netlists and the kit's
-own netlists of the inverters; no deck keeps a copy per corner, and none uses .measure.
+Three block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark,
+with rx_restore's own block_rx_restore), plain ngspice decks that signoff runs at the corner it is given: its header
+supplies the models, temperature, vdd, res_scale, cap_scale and wire_scale (`--at wire_scale=2` doubles every wire
+load), the leaves' netlists and the kit's own netlists of the inverters; no deck keeps a copy per corner, and none
+uses .measure.
 
 - block_rx_amp, `blocks/rx_amp/rx_amp_tb_dc.sp` (DC)
   - The data rx_amp (input from a source, own supply) into 0.554 fF, rx_restore and 0.924 fF; the clock replica's
@@ -124,9 +125,9 @@ The current is the cell's whole supply current (inverter, legs and bias generato
 vdd). At iref 5 uA the loop at ff runs out of range the other way: R1 and R2 alone then carry more than asked. At
 20 uA the loop at ss is out of headroom. The threshold does not follow iref by more than 2.4 mV.
 
-block_rx_frontend (blocks/rx_amp/rx_amp_tb_frontend.sp; `signoff sim` at the commit of rx_amp's 1 pF rails for the design,
-at the commit before the bias generator for the earlier cut; 200 bits simulated, 91 edges compared, none missing at
-the restore output, d or rxpad, eyecheck_fail = 0 in every run):
+block_rx_frontend (blocks/rx_amp/rx_amp_tb_frontend.sp; `signoff sim` at the commit of rx_amp's 1 pF rails for the
+design, at the commit before the bias generator for the earlier cut; 200 bits simulated, 91 edges compared, none
+missing at the restore output, d or rxpad, eyecheck_fail = 0 in every run):
 
 | figure | design tt | design ss | design ss, wires x2 | earlier cut ss | earlier cut ss, wires x2 |
 |---|---|---|---|---|---|
@@ -195,8 +196,8 @@ The bias generator widens the spread of the code-6 threshold a little: before it
 -4.9 to +4.9 / +2.7 to +12.7 / -7.9 to +1.8 mV from vmid (row rx_pretrim_offset, the CI form of .ci/run on 72895b0
 that the README's table holds), here -5.4 to +8.4 / +5.1 to +13.6 / -14.3 to +6.4 mV. Mismatch in its copy, mirror
 and replica moves the current (the cell's current at code 6 spreads by about 20 % over the seeds: scratch operating
-points of 30 copies), and the current's change moves the rails' span and the threshold a little. At ff one seed's code 12 lies 0.1 mV below vmid; its trim keeps
-code 12, 0.1 mV off.
+points of 30 copies), and the current's change moves the rails' span and the threshold a little. At ff one seed's
+code 12 lies 0.1 mV below vmid; its trim keeps code 12, 0.1 mV off.
 
 ## Bias through ib
 
@@ -281,11 +282,11 @@ bit at 8 Gb/s and 0.7 V.
   vmid). block_rx_frontend runs at the code nearest vdd/2 instead. The lane's eye row is at the flop input (at
   least 0.5 UI); block_rx_frontend's eye at d is 0.865 / 0.583 / 0.934 UI.
 - The sizes: block_rx_sizes at ss does not put the drawn 7 n / 10 p main inverter or the 6 p / 4 n restore ahead of
-  their alternatives at nominal wires; the 10 n / 14 p main inverter gives the widest eye at both wire scales
-  (0.689 / 0.635 UI at the restore output against 0.590 / 0.416) at 1.35 times the current, and with doubled wires
-  the design's flop input keeps 0.320 UI on that (heavier) line. The lane's open rows at ss with doubled wires (signoff/pending) point the
-  same way. Done: the main inverter is 10 n / 14 p; block_rx_amp's thresholds, steps and ranges at that size are in
-  rx_amp's text (code 6 at +0.1 / +7.7 / -2.9 mV, steps 1.9 to 6.2 mV, monotonic).
+  their alternatives at nominal wires; the 10 n / 14 p main inverter gives the widest eye at both wire scales (0.689
+  / 0.635 UI at the restore output against 0.590 / 0.416) at 1.35 times the current, and with doubled wires the
+  design's flop input keeps 0.320 UI on that (heavier) line. The lane's open rows at ss with doubled wires
+  (signoff/pending) point the same way. Done: the main inverter is 10 n / 14 p; block_rx_amp's thresholds, steps and
+  ranges at that size are in rx_amp's text (code 6 at +0.1 / +7.7 / -2.9 mV, steps 1.9 to 6.2 mV, monotonic).
 - Lowering the receiver's bias current later needs a different topology from a footer under this trimmed inverter,
   for example trim legs that act on the mirror. The ib port and its diode are in place for it.
 - No row reads the block benches, so `signoff run` does not run them: `make blocks CORNER=c` does. A row on

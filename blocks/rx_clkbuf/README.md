@@ -22,7 +22,8 @@ leaf net.
   transmission gate as two horizontal devices), the cross-coupled pair between them.
 
 ## Bench
-- block_rx_clkbuf: `blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp` (deck) with post `python3 blocks/rx_saff/rx_saff_tb_sample.py clock-post`.
+- block_rx_clkbuf: `blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp` (deck) with post `python3
+  blocks/rx_saff/rx_saff_tb_sample.py clock-post`.
   - The clock path of `spice/rx_clock.sp` after its amplifier: PULSE (15 ps edges) -> kit INVx1 -> 0.6 fF ->
     rx_restore -> cin -> rx_clkbuf (alone on its supply) -> ck, ckb -> rx_div2; load as in
     `spice/halswing_slice.sp`: the spine on each of the six clocks, rx_clkload7, and the real bit after its amplifier
@@ -55,8 +56,9 @@ Reading the table:
 
 ## Design failures met
 - In a deck run by signoff, the kit's cells are signoff's, with their ports in the order VSS VDD A Y, where
-  build/kit's are A VDD VSS Y (seen on a probe deck before blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp was written). Fix: blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp uses signoff's
-  order; the command bench includes build/kit-style cells from scripts/kitcells.py in its own decks.
+  build/kit's are A VDD VSS Y (seen on a probe deck before blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp was written). Fix:
+  blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp uses signoff's order; the command bench includes build/kit-style cells from
+  scripts/kitcells.py in its own decks.
 
 ## Not run
 As block_rx_saff's (blocks/rx_saff/README.md, "Not run").

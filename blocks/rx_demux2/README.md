@@ -20,15 +20,15 @@ leaf net.
   inverter on each of its four latches. Clock load 12 fins on each of ck2, ck2b (8 in the dynamic first cut).
 
 ## Bench
-- block_rx_demux2, `blocks/rx_demux2/rx_demux2_tb_margins.sp`: the same clock tree for the demuxes; the real bit's two rx_saff on a
-  second, identical tree whose source is delayed by sh, sampling PRBS7 at 8 Gb/s (PWL, 15 ps edges, kit INVx1 ->
-  INVx2, delayed with the flops by sh); their q into xdma (ck2, ck2b) and xdmb (ck2q, ck2qb), each rxd with a kit
-  INVx1. A 1.5 ns run sets the data's delay so that d crosses midway between sampling edges; the nominal run (sh = 0)
-  checks 32 bits and measures the time qa leaves the demux before and after its ck2 edges; then sh is bisected later
-  (0 to 160 ps, 5 runs, to 5 ps) and earlier (0 to 140 ps, 5 runs, to 4.4 ps), a run passing when every q0 and q1
-  bit of xdma is the bit its flop took at its sampling edge. The margin is how far qa can move against ck2; the
-  demux's own setup and hold time is the time available less the margin. Gear integration (with the trapezoidal
-  rule one sweep run stopped with "timestep too small"). 20 to 30 minutes a corner here.
+- block_rx_demux2, `blocks/rx_demux2/rx_demux2_tb_margins.sp`: the same clock tree for the demuxes; the real bit's
+  two rx_saff on a second, identical tree whose source is delayed by sh, sampling PRBS7 at 8 Gb/s (PWL, 15 ps edges,
+  kit INVx1 -> INVx2, delayed with the flops by sh); their q into xdma (ck2, ck2b) and xdmb (ck2q, ck2qb), each rxd
+  with a kit INVx1. A 1.5 ns run sets the data's delay so that d crosses midway between sampling edges; the nominal
+  run (sh = 0) checks 32 bits and measures the time qa leaves the demux before and after its ck2 edges; then sh is
+  bisected later (0 to 160 ps, 5 runs, to 5 ps) and earlier (0 to 140 ps, 5 runs, to 4.4 ps), a run passing when
+  every q0 and q1 bit of xdma is the bit its flop took at its sampling edge. The margin is how far qa can move
+  against ck2; the demux's own setup and hold time is the time available less the margin. Gear integration (with the
+  trapezoidal rule one sweep run stopped with "timestep too small"). 20 to 30 minutes a corner here.
 
 ## Figures
 Figures, block_rx_demux2 (transistors, schematic netlists, through signoff sim). The ff run is void for signoff: its
@@ -70,5 +70,5 @@ Failures met by these two benches:
   change).
 - The demux bench's first held-node figure (350 mV) came from ck2q's crossings left over from the loop over the two
   demuxes; the hold windows now come from ck2's own crossings.
-- The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while this bench and block_rx_div2 ran; every
-  figure above and in blocks/rx_div2/README.md is from runs with the new loads.
+- The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while this bench and block_rx_div2
+  ran; every figure above and in blocks/rx_div2/README.md is from runs with the new loads.

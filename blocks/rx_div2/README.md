@@ -24,19 +24,19 @@ ck ck2 ck2b, before vdd vss, as spice/rx_clock.sp and spice/rx_slice.sp already 
 
 ## Bench
 It and block_rx_demux2 (blocks/rx_demux2/) run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make
-blocks CORNER=C`), one deck each with the corner from signoff's header; transistors (the leaves' schematic netlists), the kit's own INVx1/INVx2 netlists from
-signoff (pins VSS VDD A Y), the wire loads of `spice/` (28.183 fF on each clock spine, 0.924 fF at the buffer's input,
-1.845 fF on d, 1.107 fF on qa and qb, 2.309 fF on each rxd). Time step 0.5 ps, every run from t = 0 with uic, no
-.measure.
+blocks CORNER=C`), one deck each with the corner from signoff's header; transistors (the leaves' schematic
+netlists), the kit's own INVx1/INVx2 netlists from signoff (pins VSS VDD A Y), the wire loads of `spice/` (28.183 fF
+on each clock spine, 0.924 fF at the buffer's input, 1.845 fF on d, 1.107 fF on qa and qb, 2.309 fF on each rxd).
+Time step 0.5 ps, every run from t = 0 with uic, no .measure.
 
-- block_rx_div2, `blocks/rx_div2/rx_div2_tb_divide.sp`: a 4 GHz PULSE (0 / vdd, 15 ps edges) through kit INVx1 -> INVx2 into
-  the real rx_clkbuf, then rx_div2 (alone on its supply). Load as in `spice/halswing_slice.sp` and `spice/rx_slice.sp`:
-  the spine on each of ck ckb ck2 ck2b ck2q ck2qb, rx_clkload7 (included from halswing_slice), the real bit's two
-  rx_saff (d at vss) and two rx_demux2 (each rxd with a kit INVx1). Three runs: from every node at 0 V (the figures,
-  16 ck periods); from the loop state xa = 1, xb = 0 with the clock stopped low for 2 ns; from the opposite state
-  with the clock stopped high for 2 ns (the clock of these two is three bench sources in series ahead of the kit
-  inverters). The loop nodes are probed by the names xschem gives them (net2 = xa, net11 = xab, net7 = xb, net12 =
-  xbb); probe_ok checks them against the outputs they drive. 4 to 6 minutes a corner here.
+- block_rx_div2, `blocks/rx_div2/rx_div2_tb_divide.sp`: a 4 GHz PULSE (0 / vdd, 15 ps edges) through kit INVx1 ->
+  INVx2 into the real rx_clkbuf, then rx_div2 (alone on its supply). Load as in `spice/halswing_slice.sp` and
+  `spice/rx_slice.sp`: the spine on each of ck ckb ck2 ck2b ck2q ck2qb, rx_clkload7 (included from halswing_slice),
+  the real bit's two rx_saff (d at vss) and two rx_demux2 (each rxd with a kit INVx1). Three runs: from every node
+  at 0 V (the figures, 16 ck periods); from the loop state xa = 1, xb = 0 with the clock stopped low for 2 ns; from
+  the opposite state with the clock stopped high for 2 ns (the clock of these two is three bench sources in series
+  ahead of the kit inverters). The loop nodes are probed by the names xschem gives them (net2 = xa, net11 = xab,
+  net7 = xb, net12 = xbb); probe_ok checks them against the outputs they drive. 4 to 6 minutes a corner here.
 
 ## Figures
 Figures, block_rx_div2 (transistors, schematic netlists, through signoff sim; run 0 over 16 ck periods):

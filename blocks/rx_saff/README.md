@@ -23,10 +23,10 @@ leaf net.
   pairs inside, the input pair and the clocked tail below), the two NAND gates, q and qb.
 
 ## Bench
-It and block_rx_clkbuf (blocks/rx_clkbuf/) run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make blocks CORNER=C` runs every listed block
-bench), with the corner's models, temperature and .params from signoff's header and the leaves' schematic netlists;
-one bench file each, no per-corner copy. Their measurements are in `blocks/rx_saff/rx_saff_tb_sample.py`, checked on signals
-of known answer by `tests/test_rx_sample.py`.
+It and block_rx_clkbuf (blocks/rx_clkbuf/) run through `signoff sim signoff/halswing.toml BENCH --corner C` (`make
+blocks CORNER=C` runs every listed block bench), with the corner's models, temperature and .params from signoff's
+header and the leaves' schematic netlists; one bench file each, no per-corner copy. Their measurements are in
+`blocks/rx_saff/rx_saff_tb_sample.py`, checked on signals of known answer by `tests/test_rx_sample.py`.
 
 - block_rx_saff: `blocks/rx_saff/rx_saff_tb_sample.py` (command bench; leaves rx_restore, rx_clkbuf, rx_div2, rx_saff,
   rx_demux2).

@@ -25,16 +25,17 @@ The first tie-offs (p0 = p3 = vdd, p1 = p2 = vss, txclk on d0) took the data-to-
 flop leaves notes, section "The lane's sampling margins").
 
 ## Benches
-- `blocks/tx_mux4/tx_mux4_tb_delay.sp` (bench block_tx_mux4, through signoff sim at the corner given): tx_mux4 in its level, tx_slice
-  (its wire loads), into tx_driver at code 6 with tx_rstring; the pad on a bump, the 2 mm channel and a bump, at
-  the far end rx_slice's rxpad wire and 2 fF for rx_amp's input, the neighbours at rest (held by their own keepers),
-  as in the transmitter benches (docs/notes-tx.md, "Benches"). txd0..3 and ph0..3 from kit inverters (INVx2, INVx4) fed by PWLs with 15 ps edges at the
-  transistor lane's timing (txd_i changes 1.5 UI before its window); 254 bits of PRBS7 and two zeros. Over the
-  second period: the delay from the opening phase's crossing to y's (mean rising and falling, spread, the four
-  cells' means, split by the bits 3 and 4 UI before) and y's 20-80 % edges.
-- `blocks/tx_mux4/tx_mux4_tb_replica.sp` (block_tx_mux4_replica): spice/tx_clock.sp (the mux tied as the replica ties it, txclk on
-  d3 and p0, its tx_driver and tx_rstring) on the same line; the 4 GHz txclk from a kit inverter; the delay from
-  txclk to the mux output over 16 rising and 16 falling edges, and its edges.
+- `blocks/tx_mux4/tx_mux4_tb_delay.sp` (bench block_tx_mux4, through signoff sim at the corner given): tx_mux4 in
+  its level, tx_slice (its wire loads), into tx_driver at code 6 with tx_rstring; the pad on a bump, the 2 mm
+  channel and a bump, at the far end rx_slice's rxpad wire and 2 fF for rx_amp's input, the neighbours at rest (held
+  by their own keepers), as in the transmitter benches (docs/notes-tx.md, "Benches"). txd0..3 and ph0..3 from kit
+  inverters (INVx2, INVx4) fed by PWLs with 15 ps edges at the transistor lane's timing (txd_i changes 1.5 UI before
+  its window); 254 bits of PRBS7 and two zeros. Over the second period: the delay from the opening phase's crossing
+  to y's (mean rising and falling, spread, the four cells' means, split by the bits 3 and 4 UI before) and y's 20-80
+  % edges.
+- `blocks/tx_mux4/tx_mux4_tb_replica.sp` (block_tx_mux4_replica): spice/tx_clock.sp (the mux tied as the replica
+  ties it, txclk on d3 and p0, its tx_driver and tx_rstring) on the same line; the 4 GHz txclk from a kit inverter;
+  the delay from txclk to the mux output over 16 rising and 16 falling edges, and its edges.
 
 ## Design failures met
 - Mux first drawn with p(i+2) and p(i+3) standing in for the complements of p(i) and p(i+1) (no inverters). Cause

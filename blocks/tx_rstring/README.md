@@ -15,10 +15,10 @@ layout.
 | tx_rstring | vhi vmid vlo vdd vss | 4 resistors (24k, 5k, 5k, 24k) |
 
 ## Bench
-- `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): the same slice, line and stimulus (127 bits of PRBS7, 64 ones, 64 zeros):
-  operating points with every input held static (a = 1 and a = 0 at codes 6, 0 and 12), then transients at codes
-  6, 0 and 12: the current each tap gives (the resistor above it minus the one below it, read from the string's
-  own resistors) and each tap's bit-mean move from rest.
+- `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): the same slice, line and stimulus (127 bits of
+  PRBS7, 64 ones, 64 zeros): operating points with every input held static (a = 1 and a = 0 at codes 6, 0 and 12),
+  then transients at codes 6, 0 and 12: the current each tap gives (the resistor above it minus the one below it,
+  read from the string's own resistors) and each tap's bit-mean move from rest.
 
 ## Open
 - The keeper loads the string while the data toggles: at codes 0 and 12 it draws up to 0.87 to 1.43 uA (bit mean)
