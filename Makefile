@@ -14,7 +14,7 @@ CORNER ?= tt
 # The block benches (signoff/halswing.toml, "Block benches"): the figures in the leaves' texts.
 BLOCK_BENCHES_TXMUX := block_tx_mux4 block_tx_mux4_replica block_tx_rstring
 BLOCK_BENCHES_TXDRV := block_tx_pulse block_tx_drive block_tx_keeper
-BLOCK_BENCHES_RXAMP := block_rx_amp block_rx_frontend block_rx_sizes
+BLOCK_BENCHES_RXAMP := block_rx_amp block_rx_frontend block_rx_sizes block_rx_restore
 BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
@@ -56,7 +56,9 @@ $(VENV)/.installed: requirements.txt
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
+# Each leaf's schematic is blocks/<cell>/<cell>.sch: the stem twice, so its prerequisite is expanded a second time.
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch xschem/xschemrc xschem/symbols/nfet.sym xschem/symbols/pfet.sym scripts/netlist.sh
 	scripts/netlist.sh build/netlist $<
 
 channel: build/channel/channel.spice

@@ -538,7 +538,7 @@ the entries after them name their runs.
   clock sweep, so that a two-code window's kept code reads clean), not built; model_width_agree at ss stays in
   signoff/pending.
 
-## Block benches (benches/blocks)
+## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).
 - block_rx_saff's first run at tt stopped on "device already exists": the real bit's matched buffer and the clock's
   buffer were both instances xbuf. Fix: each bit's instances carry a tag.
