@@ -66,7 +66,7 @@ build/channel/channel.spice: scripts/make_channel.py halswing/channel.py | venv
 
 kit: build/kit/kit_cells.spice
 
-build/kit/kit_cells.spice: scripts/kitcells.py | venv
+build/kit/kit_cells.spice: scripts/kitcells.py halswing/sim/kit.py | venv
 	$(PYTHON) scripts/kitcells.py $@ INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R
 
 test: all

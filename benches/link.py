@@ -7,7 +7,7 @@
                                      statistical eyes, windows, long runs, margin scan), then the transistor lane at
                                      the trained codes of bit 0 and clock 16, and the model against the transistors
                                      on the same bits
-    python3 benches/link.py starts   every operating point that the benches start from, alone (halswing/starts.py)
+    python3 benches/link.py starts   every operating point that the benches start from, alone (benches/starts.py)
     python3 benches/link.py fits     the block simulations alone, every fit the model takes from them checked and
                                      printed with whether it held (halswing/blocks.py); exits 1 when one did not
 
@@ -37,7 +37,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import blocks, lane, measure, model, slots  # noqa: E402
+from halswing import blocks, lane, measure, model  # noqa: E402
+from halswing.sim import ngspice, slots, waves  # noqa: E402
 
 LONG_BITS = 100_000  # PRBS7 bits through every data line of the bus in the long run
 
@@ -69,23 +70,31 @@ def run_training(params_path, workdir):
     return result
 
 
-def bus_at_codes(params, codes, seed=1):
-    """A Bus with both groups' clocks at their trained codes, settled (t = 0)."""
-    bus = model.Bus(params, seed=seed)
-    for group, line in ((0, 16), (1, 17)):
-        bus.state[line].code = codes[line]["tx"]
-        bus.state[line].target = bus.state[line].level_ref = bus.settled_level(line, codes[line]["tx"])
-        bus.clock_rx[group] = codes[line]["rx"]
-    for line in range(16):
-        st = bus.state[line]
-        st.code = codes[line]["tx"]
-        st.target = st.level_ref = bus.settled_level(line, codes[line]["tx"])
-    return bus
+def least_of(values, what):
+    """The key of the least of `values` ({key: figure}) and that figure; of equal figures the first key in the
+    dict's order. Raises ValueError on an empty dict or a figure that is not a finite number (`what` names them)."""
+    if not values:
+        raise ValueError(f"{what}: no figure to pick from")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or not math.isfinite(value):
+            raise ValueError(f"{what}: the figure of {key!r} is {value!r}, not a finite number")
+    key = min(values, key=values.get)
+    return key, values[key]
+
+
+def worst_eye(widths):
+    """The bit whose statistical eye is narrowest: (bit, width in UI) from {bit: width} (least_of)."""
+    return least_of(widths, "the statistical eyes' widths")
+
+
+def narrowest_window(windows):
+    """The bit whose error-free transmitter window is narrowest: (bit, codes) from {bit: codes} (least_of)."""
+    return least_of(windows, "the transmitter windows")
 
 
 def bus_figures(params, codes, folder):
     """The bus at the trained codes: statistical eyes, windows, the long run, the margin scan."""
-    bus = bus_at_codes(params, codes)
+    bus = model.bus_at_codes(params, codes)
     widths, windows = {}, {}
     for line in range(16):
         tx, rx = codes[line]["tx"], codes[line]["rx"]
@@ -100,11 +109,11 @@ def bus_figures(params, codes, folder):
         say(f"stat_eye_margin_bit{line}_ps", eye["margin_ps"])
         say(f"tx_window_bit{line}_codes", window)
         say(f"expected_rx_code_bit{line}", exp["rx_code"] if exp["rx_code"] is not None else -1)
-    worst = min(widths, key=widths.get)
-    narrow = min(windows, key=windows.get)
-    say("stat_eye_width_ui", widths[worst])
+    worst, width = worst_eye(widths)
+    narrow, window = narrowest_window(windows)
+    say("stat_eye_width_ui", width)
     say("stat_eye_worst_bit", worst)
-    say("tx_window_codes", windows[narrow])
+    say("tx_window_codes", window)
     say("tx_window_narrowest_bit", narrow)
     # Long run: PRBS7 through every data line at its trained codes, noise and jitter drawn (fixed seeds).
     bits = np.resize(measure.prbs7(127), LONG_BITS).astype(np.uint8)
@@ -155,7 +164,7 @@ def clock_figures(params, codes):
     prints count 0 and no time."""
     for name in model.Params.CLOCK_FE_FIELDS:
         say(name, getattr(params, name))
-    bus = bus_at_codes(params, codes)
+    bus = model.bus_at_codes(params, codes)
     for group, line in ((0, 16), (1, 17)):
         high = model.clock_high_times(bus, group, codes[line]["tx"], codes[line]["rx"])
         if high is None:
@@ -210,7 +219,7 @@ def model_part(setup, with_bus_figures=True):
     if not with_bus_figures:
         note("lane mode: the bus's statistical eyes, code windows, long runs and margin scan are not run here "
              "(bench model gives them); the bus is set at the trained codes for the comparison")
-        return params, codes, bus_at_codes(params, codes), trained
+        return params, codes, model.bus_at_codes(params, codes), trained
     if not trained:
         note("the bus figures below are at the codes the training left (lines that failed keep their last codes)")
     t0 = cpu_now()
@@ -239,7 +248,6 @@ def lane_part(setup, params, codes, bus):
     sequences where the whole run has them; measure_segments pools their eyes and sums their errors, and the model
     runs the whole run's bits. Each segment costs its own 40 UI of lead, preamble, tail and padding (LANE_SEGMENTS)."""
     from concurrent.futures import ThreadPoolExecutor
-    from halswing import waves
     lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}
     levels = model.start_levels_for_lane(bus, lane_codes["dtc"], lane_codes["ctc"])
     for key, value in levels.items():
@@ -262,8 +270,8 @@ def lane_part(setup, params, codes, bus):
     say("lane_retries", sum(retries for _, _, retries in runs))
     say("lane_segments", len(runs))
     for k, (folder, info, _) in enumerate(runs):
-        say(f"cpu_lane_segment{k}_s", lane.CPU_S.get(str(folder / "lane.sp"), math.nan))
-        say(f"cpu_lane_start{k}_s", lane.CPU_S.get(str(folder / "tx_start.sp"), math.nan))
+        say(f"cpu_lane_segment{k}_s", ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan))
+        say(f"cpu_lane_start{k}_s", ngspice.CPU_S.get(str(folder / "tx_start.sp"), math.nan))
     pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, info, _ in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
     result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
@@ -275,16 +283,16 @@ def lane_part(setup, params, codes, bus):
         say(name, value)
     data, info = pairs[0]
     n = info["n_checked"]
-    measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], lane.UI, result["t_eye_from_ns"] * 1e-9,
+    measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], measure.UI, result["t_eye_from_ns"] * 1e-9,
                      result["t_eye_to_ns"] * 1e-9, setup.vdd / 2, setup.folder / "eye.png",
                      f"flop input, corner {setup.corner}, checked bits 0-{n - 1} (transistors)")
 
 
 def starts_part(setup):
-    """Bench `starts`: every operating point that the benches start from, at this place alone (halswing/starts.py);
-    exits 1 when one failed."""
-    from halswing import starts
-    failed = starts.run(setup, say=lambda text: print(text, flush=True))
+    """Bench `starts`: every operating point that the benches start from, at this place alone (benches/starts.py,
+    with the lane's segments at this corner); exits 1 when one failed."""
+    import starts  # benches/starts.py, beside this script
+    failed = starts.run(setup, LANE_SEGMENTS_CORNER.get(setup.corner, LANE_SEGMENTS), say=lambda text: print(text, flush=True))
     if failed:
         raise SystemExit(1)
 
@@ -310,13 +318,13 @@ def fits_part(setup):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "starts", "fits"):
         raise SystemExit("usage: benches/link.py model|lane|starts|fits")
-    setup = lane.Setup.from_environment()
+    setup = ngspice.Setup.from_environment()
     if sys.argv[1] == "starts":
         return starts_part(setup)
     if sys.argv[1] == "fits":
         return fits_part(setup)
     if sys.argv[1] == "lane":
-        slots.PRIORITY = "high"  # the sign-off's longest chain: its runs take freed slots first (halswing.slots)
+        slots.PRIORITY = "high"  # the sign-off's longest chain: its runs take freed slots first (halswing.sim.slots)
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)

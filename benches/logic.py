@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-from halswing import training  # noqa: E402
+from halswing.sim import icarus  # noqa: E402
 
 CASES = ("training", "no_code", "time_out", "idle", "reference", "clock_retry")
 
@@ -44,9 +44,9 @@ def main():
     for toplevel, module in (("tb_prbs", "bench_prbs"), ("tb_top", "bench_cases")):
         build_dir = run_dir / f"sim_{toplevel}"
         try:
-            runner = training.build(build_dir, toplevel=toplevel, log_file=run_dir / f"build_{toplevel}.log")
-            tests, failed = training.run_tests(runner, build_dir, module, toplevel, env, run_dir,
-                                               log_file=run_dir / f"sim_{toplevel}.log")
+            runner = icarus.build(build_dir, toplevel=toplevel, log_file=run_dir / f"build_{toplevel}.log")
+            tests, failed = icarus.run_tests(runner, build_dir, module, toplevel, env, run_dir,
+                                             log_file=run_dir / f"sim_{toplevel}.log")
             print(f"# {module}: {tests} cocotb tests, {failed} failed (log {run_dir / f'sim_{toplevel}.log'})")
         except RuntimeError as error:
             problems.append(f"{module}: {error}")

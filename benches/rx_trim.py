@@ -46,12 +46,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import floorplan, lane, trim  # noqa: E402
+from halswing import floorplan, trim  # noqa: E402
+from halswing.deck import IREF, code_bits  # noqa: E402
+from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 
 SEEDS = range(1, 31)
 CODES = range(12, -1, -1)  # the order the sequencer sets them
 MIDDLE = 6
-IB = 5e-6  # into the ib diode: the slice's share of the bench's 10 uA (halswing/lane.py's IREF / 2)
+IB = IREF / 2  # into the ib diode: the slice's share of the bench's reference current (halswing/deck.py's IREF)
 SWEEP_V = 0.2  # the string's supply swept +-0.2 V about vdd: vmid +-100 mV
 SWEEP_STEP = 4e-3  # string supply step: 2 mV at vmid (a scratch run of one seed at tt: under 4 uV from 0.5 mV steps)
 JOBS = 8  # seeds whose decks may run at once (the machine's pool of slots bounds them further)
@@ -79,7 +81,7 @@ def seed_deck(setup, netlist, seed, devices, rshunt=None):
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
               "print " + " ".join(f"@n.{dev_path(subckt, name)}[delvtrand]" for subckt, name, _, _ in devices)]
     for code in CODES:
-        bits = lane.code_bits(code)
+        bits = code_bits(code)
         lines += [f"alter vc{i} dc = {vdd * bit:.6g}" for i, bit in enumerate(bits)]
         lines += [f"dc vstr {vdd - SWEEP_V:.6g} {vdd + SWEEP_V:.6g} {SWEEP_STEP:.6g}",
                   f"wrdata dc_{seed}_{code}.dat v(vmid) v(ao) v(ro)"]
@@ -120,7 +122,7 @@ class RailError(RuntimeError):
 def run_seed_with(setup, netlist, seed, devices, rshunt):
     vdd = setup.vdd
     deck = seed_deck(setup, netlist, seed, devices, rshunt)
-    log = lane.run_ngspice(deck, setup.folder / f"rx_trim_{seed}.sp", minutes=5)
+    log = run_ngspice(deck, setup.folder / f"rx_trim_{seed}.sp", minutes=5)
     draws = trim.read_values(log, [f"@n.{dev_path(s, n)}[delvtrand]" for s, n, _, _ in devices])
     draws = {(s, n.lower()): draws[f"@n.{dev_path(s, n)}[delvtrand]"] for s, n, _, _ in devices}
     bits, vmids, thresholds = {}, {}, {}
@@ -142,7 +144,7 @@ def run_seed_with(setup, netlist, seed, devices, rshunt):
 
 
 def main():
-    setup = lane.Setup.from_environment()
+    setup = Setup.from_environment()
     text, devices = trim.add_mismatch(setup.netlist.read_text())
     used = [d for d in devices if d[0] in INSTANCE]
     if len([d for d in used if d[0] == "rx_amp"]) < 27 or len([d for d in used if d[0] == "rx_restore"]) < 2:

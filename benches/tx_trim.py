@@ -8,7 +8,7 @@ channel (build/channel/channel.spice) and a bump, into rx_amp (code 6) with its 
 of spice/rx_slice.sp. Both neighbours of the channel are driven like the lane's (halswing/lane.py): their own tx_driver
 copies (code 6, the middle, as trained lanes sit near it; their DC level reaches the data line through no DC
 path), their own PRBS7 phases (the lane's states 0x11 and 0x5A), their own string, bumps at both ends and
-a receiver's load each (halswing/lane.py's NEIGHBOUR_RX_C, as in the lane), on their own supply.
+a receiver's load each (halswing/deck.py's NEIGHBOUR_RX_C, as in the lane), on their own supply.
 
 The level: the mean far-end voltage (the receiver's input) over one whole PRBS7 period (127 bits). Each run starts
 from an operating point with every node of the data line, its bumps and pads held (.ic) at a start level (the
@@ -32,20 +32,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from halswing import deck as decks  # noqa: E402  (the deck toolkit; deck() below writes this bench's)
 from halswing import floorplan, lane, measure, trim  # noqa: E402
+from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 
-UI = lane.UI
+UI = measure.UI
 PERIOD = 127  # PRBS7
 LEAD = 4  # UI before the first bit's window
 NEIGHBOUR_CODE = 6
 RX_CODE = 6
-IB = 5e-6  # into each rx_amp's ib diode (halswing/lane.py's IREF / 2)
+IB = decks.IREF / 2  # into each rx_amp's ib diode (halswing/deck.py's IREF)
 MAX_DRIFT = 2e-3  # V per 100 bits
 SETTLE = 64  # bits before the measured period
 DRIFT_BITS = 32
 JOBS = 2  # the two codes' decks side by side (each ngspice run takes a slot of the machine's pool first)
 TMAX = 3e-12  # largest time step. Against 2 ps with the neighbours' rx_amp + rx_restore loads, this form (3 ps, the
-# neighbours' receiver loads as in the lane, lane.NEIGHBOUR_RX_C) read the levels at codes 0 and 12 0.23 and 0.15 mV
+# neighbours' receiver loads as in the lane, halswing/deck.py's NEIGHBOUR_RX_C) read the levels at codes 0 and 12 0.23 and 0.15 mV
 # lower and their drifts within 0.02 mV per 100 bits, with 35 % less CPU (scratch reruns of bench tx_trim's two decks
 # at tt, first runs)
 
@@ -66,27 +68,27 @@ def deck(setup, code, nsent, start_level, start_neighbours):
     t_end = t_first + nsent * UI
     bits = measure.prbs7(nbits)
     lines = [f"* tx_trim: transmitter at code {code}, PRBS7 at 8 Gb/s on the channel between driven neighbours",
-             lane.includes(setup, True),
+             decks.includes(setup, True),
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
-             lane.driven("a", "a", bits, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
-             f"xdrv a txp {lane.code_nets(code)} 0 vhi vmid vlo vdd 0 tx_driver",
+             decks.driven("a", "a", bits, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
+             f"xdrv a txp {decks.code_nets(code)} 0 vhi vmid vlo vdd 0 tx_driver",
              "xstr vhi vmid vlo vdd 0 tx_rstring",
              *[f"cw{n} {n} 0 {floorplan.load('tx_slice', n)}" for n in ("vhi", "vmid", "vlo")],
              "xbt txp 0 hs_bump", "xch txp rxp na_t na_r nb_t nb_r 0 hs_channel", "xbr rxp 0 hs_bump",
              f"cwin rxp 0 {floorplan.load('rx_slice', 'rxpad')}",
-             f"xamp rxp ao {lane.code_nets(RX_CODE)} ib vdd 0 rx_amp", f"iib vdd ib {IB:.4g}",
+             f"xamp rxp ao {decks.code_nets(RX_CODE)} ib vdd 0 rx_amp", f"iib vdd ib {IB:.4g}",
              f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}", "xres ao ro vdd 0 rx_restore",
              f"cwdr ro 0 {floorplan.load('rx_slice', 'dr')}",
              "xnstr nvhi nvmid nvlo vnb 0 tx_rstring",
              *[f"cnw{n} nv{n} 0 {floorplan.load('tx_slice', 'v' + n)}" for n in ("hi", "mid", "lo")]]
     for name, state in lane.NEIGHBOURS[:2]:
         nb = measure.prbs7(nbits, state=state)
-        lines += [lane.driven(f"{name}a", f"{name}a", nb, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
-                  f"x{name}drv {name}a {name}_t {lane.code_nets(NEIGHBOUR_CODE)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
+        lines += [decks.driven(f"{name}a", f"{name}a", nb, t_first, UI, vdd, "INVx4_ASAP7_75t_R"),
+                  f"x{name}drv {name}a {name}_t {decks.code_nets(NEIGHBOUR_CODE)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
                   f"c{name}win {name}_r 0 {floorplan.load('rx_slice', 'rxpad')}",
-                  lane.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
-    lines += lane.line_initial_conditions("xch", line_ports(),
+                  decks.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
+    lines += decks.line_initial_conditions("xch", line_ports(),
                                           {"d": start_level, "a": start_neighbours, "b": start_neighbours})
     lines += [f".tran 1p {t_end:.4e} 0 {TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata tx_trim_{code}.dat v(rxp) v(txp)", ".endc", ".end"]
@@ -102,14 +104,14 @@ def level_at(setup, code, start, vmid):
     for attempt in (1, 2):
         text, t_first = deck(setup, code, nsent, start, vmid)
         try:
-            lane.run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
+            run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
         except RuntimeError as error:
             # The deck again at the lane's 2 ps (this bench's step before 3 ps) if 3 ps stops on "Timestep too
             # small" (an ASAP7 abort); 3 ps ran at tt, and was not tried at ss and ff before a CI run.
             if "Timestep too small" not in str(error):
                 raise
-            text = text.replace(f" 0 {TMAX:.3g}\n", f" 0 {lane.TMAX:.3g}\n", 1)
-            lane.run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
+            text = text.replace(f" 0 {TMAX:.3g}\n", f" 0 {decks.TMAX:.3g}\n", 1)
+            run_ngspice(text, setup.folder / f"tx_trim_{code}_run{attempt}.sp", minutes=18)
         data = trim.read_table(setup.folder / f"tx_trim_{code}.dat", ["v(rxp)"])
         if abs(data["scale"][-1] - (t_first + nsent * UI)) > 1e-12:
             raise RuntimeError(f"code {code}: run {attempt} stopped at {data['scale'][-1]:.4g} s")
@@ -124,7 +126,7 @@ def level_at(setup, code, start, vmid):
 
 
 def main():
-    setup = lane.Setup.from_environment()
+    setup = Setup.from_environment()
     vhi, vmid, vlo = lane.string_levels(setup)
     say("vmid_mv", vmid * 1e3)
     starts = {0: vlo, 12: vhi}

@@ -3,7 +3,7 @@ schematic netlists as $SIGNOFF_NETLIST gives them, the corner's $SIGNOFF_HEADER)
 bumps (benches/lib/bump.sp), the channel (build/channel/channel.spice, with its T lines given initial voltages) and
 kit inverters for drive.
 
-Each block writes its own decks in the run folder, runs them with one thread (lane.run_ngspice: any error line in the
+Each block writes its own decks in the run folder, runs them with one thread (ngspice.run_ngspice: any error line in the
 log fails it; side by side as the machine's pool of slots allows, halswing.slots), and returns its figures;
 block_params() runs them all and fills a model.Params (the flop's vernier and the noise beside the level copies).
 
@@ -78,71 +78,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import floorplan, lane, measure, model, waves
+from . import deck, floorplan, measure, model
+from .sim import ngspice, waves
 
-UI = lane.UI
-IREF_HALF = lane.IREF / 2
-
-
-@dataclass
-class Run:
-    """One deck's run: its name, CPU seconds and the log's text."""
-    name: str
-    cpu_s: float
-    log: str
-
-
-class Runner:
-    """Runs decks in the setup's folder and keeps their CPU time (each run's own, from lane.CPU_S, so that groups
-    that run side by side each get theirs)."""
-
-    def __init__(self, setup, say=print):
-        self.setup, self.say, self.runs = setup, say, []
-        self.retried = []  # decks of this corner's run that needed their second form
-
-    def _cpu(self, names):
-        return sum(lane.CPU_S.get(str(self.setup.folder / f"{name}.sp"), 0.0) for name in names)
-
-    def run_many(self, group, decks, minutes=10, workers=None):
-        """Runs several decks side by side, each as soon as the machine's pool gives it a slot (halswing.slots;
-        `workers`, if given, bounds this group's own): decks = [(name, lines, retry)], retry None or the lines of a
-        second try when the first stops on "Timestep too small" (an ASAP7 abort); returns their logs in order and
-        prints the group's CPU seconds and the number of retries. Each deck takes its second form only when its own
-        first one stops. (Once, after two decks had needed it, every later deck of the run went straight to its
-        second form: at 5 ps every level copy at ff stopped. At 3 ps the copies that stop at ff are the clock line's
-        pair, and with the rule every data copy at ff then ran at 2 ps, its level 0.5 mV above its 3 ps form, and the
-        training's clock code at ff with wire scale 1 moved from 6 to 8: bench lane, `signoff sim`, this tree.)"""
-        from concurrent.futures import ThreadPoolExecutor
-        folder = self.setup.folder
-        retries = []
-
-        def one(deck):
-            name, lines, retry = deck
-            try:
-                return lane.run_ngspice("\n".join(lines) + "\n", folder / f"{name}.sp", minutes=minutes)
-            except RuntimeError as error:
-                if retry is None or "Timestep too small" not in str(error):
-                    raise
-                retries.append(name)
-                self.retried.append(name)
-                log = folder / f"{name}.log"
-                log.rename(folder / f"{name}.first.log")
-                return lane.run_ngspice("\n".join(retry) + "\n", folder / f"{name}.sp", minutes=minutes)
-
-        with ThreadPoolExecutor(max_workers=workers or max(1, len(decks))) as pool:
-            logs = list(pool.map(one, decks))
-        self.say(f"retries_{group} = {len(retries)}")
-        run = Run(group, self._cpu([name for name, _, _ in decks]), "")
-        self.runs.append(run)
-        self.say(f"cpu_{group}_s = {run.cpu_s:.4g}")
-        return logs
-
-    def run(self, name, lines, minutes=10):
-        text = lane.run_ngspice("\n".join(lines) + "\n", self.setup.folder / f"{name}.sp", minutes=minutes)
-        run = Run(name, self._cpu([name]), text)
-        self.runs.append(run)
-        self.say(f"cpu_{name}_s = {run.cpu_s:.4g}")
-        return run
+UI = measure.UI
+IREF_HALF = deck.IREF / 2
 
 
 def printed(text, name):
@@ -191,12 +131,12 @@ def thresholds(runner):
     0..12, each the operating point of a copy with its input tied to its output; the string's vmid.
     Returns (data thresholds (13,), clock thresholds (13,), vmid)."""
     setup = runner.setup
-    lines = ["* receiver thresholds: input tied to output, one copy per code", lane.includes(setup, False),
+    lines = ["* receiver thresholds: input tied to output, one copy per code", deck.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring"]
     for k in range(13):
-        lines += [f"xamp{k} d{k} d{k} {lane.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+        lines += [f"xamp{k} d{k} d{k} {deck.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
                   f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
-                  f"xcamp{k} c{k} c{k} {lane.code_nets(k)} cib{k} vdd 0 rx_amp", f"icref{k} vdd cib{k} {IREF_HALF:.4g}",
+                  f"xcamp{k} c{k} c{k} {deck.code_nets(k)} cib{k} vdd 0 rx_amp", f"icref{k} vdd cib{k} {IREF_HALF:.4g}",
                   f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}"]
     bias_fed(lines, IREF_HALF)
     names = ["v(vmid)"] + [f"v(d{k})" for k in range(13)] + [f"v(c{k})" for k in range(13)]
@@ -223,12 +163,12 @@ CH_PORTS = ("d", "a", "b")
 
 
 def channel_ic_netlist(setup):
-    """Writes the generated channel as hs_channel_ic (lane.channel_with_ic: its T lines charged at the parameters vd,
+    """Writes the generated channel as hs_channel_ic (deck.channel_with_ic: its T lines charged at the parameters vd,
     va, vb; under uic a T line without IC starts discharged, and a line started at its level by `.ic` on its nodes
     then shares its charge with the T line, which holds about 0.6 of the trace's capacitance) into the run folder;
     returns its path."""
     path = setup.folder / "channel_ic.spice"
-    path.write_text(lane.channel_with_ic(lane.channel_netlist().read_text()))
+    path.write_text(deck.channel_with_ic(deck.channel_netlist().read_text()))
     return path
 
 
@@ -266,7 +206,7 @@ class LineCopy:
 def line_copy(c: LineCopy, t0, vdd, swing, op=False):
     """Deck lines of one copy: victim on nodes tp<tag> (transmitter bump) and rp<tag> (receiver bump), neighbours
     ta/ra and tb/rb; each line its own tx_rstring, tx_driver fed by a kit inverter, bumps, channel and at the far end
-    the victim's rx_amp and rx_restore, each neighbour's receiver load (lane.NEIGHBOUR_RX_C); `.ic` on every node of the three lines (and the channel's T lines) at its level plus
+    the victim's rx_amp and rx_restore, each neighbour's receiver load (deck.NEIGHBOUR_RX_C); `.ic` on every node of the three lines (and the channel's T lines) at its level plus
     or minus swing/2 by its first bit. Bit k of each line is sent in [t0 + k UI, t0 + (k+1) UI).
     With op=True the same circuits for an operating point of the start: each line's pads held at its start level by
     a source, each driver's input at its first bit (start_state() reads every other node from it)."""
@@ -284,26 +224,26 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
             out += [f"vk{name} a{name} 0 {vdd * int(bits[0]):.4g}", f"vn{name} {near} 0 {levels[line]:.5f}",
                     f"vf{name} {far} 0 {levels[line]:.5f}"]
         else:
-            out += [lane.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
+            out += [deck.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
                     f".ic v(a{name})={vdd * int(bits[0]):.4g}",
                     f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump"]
             if not (line == "d" and c.clock_fronts):  # (rx_clock carries its own bump wire, rxcpad)
                 out.append(f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}")
         out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
-                f"xt{name} a{name} {near} {lane.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+                f"xt{name} a{name} {near} {deck.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
         if line == "d" and c.clock_fronts:
             out += clock_front_lines(name, far, c.clock_fronts)
         elif line == "d":
-            out += [f"xa{name} {far} o{name} {lane.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
+            out += [f"xa{name} {far} o{name} {deck.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
                     f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
-        else:  # a neighbour: its receiver's load on its far bump, as in the lane (lane.NEIGHBOUR_RX_C)
-            out.append(lane.neighbour_rx_load(f"cn{name}", far))
+        else:  # a neighbour: its receiver's load on its far bump, as in the lane (deck.NEIGHBOUR_RX_C)
+            out.append(deck.neighbour_rx_load(f"cn{name}", far))
         # (Its output was once named r{name}: for the neighbours that is their far bump's node, ra<tag> / rb<tag>, so
         # each neighbour's restoring inverter drove its own line, which ran off towards a rail.)
     if not op:
         out.append(f"xch{t} {ports['d'][0]} {ports['d'][1]} {ports['a'][0]} {ports['a'][1]} {ports['b'][0]} {ports['b'][1]} 0 "
                    f"hs_channel_ic vd={levels['d']:.4f} va={levels['a']:.4f} vb={levels['b']:.4f}")
-        out += lane.line_initial_conditions(f"xch{t}", ports, levels)
+        out += deck.line_initial_conditions(f"xch{t}", ports, levels)
     return out
 
 
@@ -319,7 +259,7 @@ def clock_front_lines(name, far, codes):
     for j, code in enumerate(codes):
         f = f"_{j}{name}"
         nets = " ".join(f"{net}{f}" for net in CLOCK_NETS)
-        out += [f"xc{f} {far} {lane.code_nets(code)} cib{f} {nets} vdd 0 rx_clock", f"ic{f} vdd cib{f} {IREF_HALF:.4g}",
+        out += [f"xc{f} {far} {deck.code_nets(code)} cib{f} {nets} vdd 0 rx_clock", f"ic{f} vdd cib{f} {IREF_HALF:.4g}",
                 f"xcl{f} {nets} vdd 0 rx_clkload7", f"xcp{f} {nets} vdd 0 hs_clkpins1"]
         out += [f"cw{net}{f} {net}{f} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
                 for net in CLOCK_NETS]
@@ -331,7 +271,7 @@ def clock_pins_subckt():
     fins and capacitance, so that with rx_clkload7 each clock net carries the eight bits' pins of the group (the
     lane's eighth bit is its real rx_slice). Raises RuntimeError when rx_clkload7 is missing or a fin count is not a
     multiple of seven."""
-    text = (lane.ROOT / "spice" / "halswing_slice.sp").read_text()
+    text = (deck.ROOT / "spice" / "halswing_slice.sp").read_text()
     m = re.search(r"^\.subckt rx_clkload7 (.*?)$(.*?)^\.ends", text, re.M | re.S)
     if not m:
         raise RuntimeError("spice/halswing_slice.sp has no .subckt rx_clkload7")
@@ -358,13 +298,13 @@ def driver_states(runner, codes, vdd, pad):
     """Every node of a tx_driver (and its string) at each code and input bit, from an operating point with its pad
     held at `pad`: {(code, bit): {node inside the driver: V}} (the static state a copy's driver starts from)."""
     codes = sorted(set(codes))
-    lines = ["* tx_driver start states: operating point per code and input bit", lane.includes(runner.setup, True),
+    lines = ["* tx_driver start states: operating point per code and input bit", deck.includes(runner.setup, True),
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vpad pad 0 {pad:.4f}"]
     for code in codes:
         for bit in (0, 1):
             n = f"{code}_{bit}"
             lines += [f"va{n} a{n} 0 {vdd * bit:.4g}", f"xs{n} vh{n} vm{n} vl{n} vdd 0 tx_rstring",
-                      f"xt{n} a{n} pad {lane.code_nets(code)} 0 vh{n} vm{n} vl{n} vdd 0 tx_driver"]
+                      f"xt{n} a{n} pad {deck.code_nets(code)} 0 vh{n} vm{n} vl{n} vdd 0 tx_driver"]
     lines += [".control", "op", "print all", ".endc", ".end"]
     text = runner.run("driver_states", lines, minutes=5).log
     states = {}
@@ -381,7 +321,7 @@ def driver_states(runner, codes, vdd, pad):
 
 
 def copy_amps(c: LineCopy):
-    """The rx_amp instances of a copy's deck (line_copy): {instance path: (code, ib net)}, for lane.receive_ic: the
+    """The rx_amp instances of a copy's deck (line_copy): {instance path: (code, ib net)}, for deck.receive_ic: the
     victim's receiver, or a clock copy's rx_clock receivers at clock_fronts (their rx_amp is xamp inside each)."""
     name = f"d{c.tag}"
     if c.clock_fronts:
@@ -441,7 +381,7 @@ def clock_bits(n):
     return np.array([(k + 1) % 2 for k in range(n)], dtype=np.uint8)
 
 
-def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_swing=None, workers=None):
+def run_copies(runner, name, copies, n_bits, skip, states, tmax=deck.TMAX, half_swing=None, workers=None):
     """Runs line copies, one deck each (side by side, as the machine's pool allows), from their start states for n_bits, and fits each victim's
     level and drift, and those of the neighbours a copy lists in fit_nbrs (under the tag f"{tag}_{a or b}"):
     {tag: (level at t_mid (V), drift (V/s), t_mid (s), residual rms (V), start (V))}."""
@@ -451,25 +391,25 @@ def run_copies(runner, name, copies, n_bits, skip, states, tmax=lane.TMAX, half_
     bits_of = lambda c: c.n_bits or n_bits
     decks = []
     ic_path = channel_ic_netlist(setup)
-    # rx_amp's bias and local rails start in their operating state at each copy's codes (lane.receive_states)
-    rx_states = lane.receive_states(setup, sorted({code for c in copies for code, _ in copy_amps(c).values()}),
+    # rx_amp's bias and local rails start in their operating state at each copy's codes (deck.receive_states)
+    rx_states = deck.receive_states(setup, sorted({code for c in copies for code, _ in copy_amps(c).values()}),
                                     name=f"{name}_rx_start")
     probes_of = lambda c: ([f"v(rp{c.tag})"] + [f"v(r{n}{c.tag})" for n in c.fit_nbrs]
                            + [f"v({net}_{j}d{c.tag})" for j in range(len(c.clock_fronts)) for net in ("ck", "ckb")])
     for c in copies:
         lines = [f"* line level: a line between two driven neighbours, code {c.tx_code}, start {c.start:.4f} V",
-                 lane.includes(setup, True), f'.include "{ic_path}"',
+                 deck.includes(setup, True), f'.include "{ic_path}"',
                  "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}"]
         if c.clock_fronts:
             lines += clock_pins_subckt()
-        lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states) + lane.receive_ic(rx_states, copy_amps(c))
+        lines += line_copy(c, t0, vdd, swing) + copy_ic(c, states) + deck.receive_ic(rx_states, copy_amps(c))
         probes = " ".join(probes_of(c))
         t_end = t0 + (bits_of(c) + 1) * UI
-        tran = lambda step: [lane.KLU, f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
+        tran = lambda step: [deck.KLU, f".tran 1p {t_end:.4e} 0 {step:.3g} uic", ".control", "set wr_singlescale",
                              "set wr_vecnames", "run", f"wrdata {name}_{c.tag}.dat {probes}", ".endc", ".end"]
         # A second try at the lane's largest step (2 ps) if ngspice stops on "Timestep too small" (at ff every copy
         # did at 5 ps in a run here).
-        decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(lane.TMAX)))
+        decks.append((f"{name}_{c.tag}", lines + tran(tmax), lines + tran(deck.TMAX)))
     runner.run_many(name, decks, minutes=20, workers=workers)
     fits, waves_out = {}, {}
     for c in copies:
@@ -687,7 +627,7 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
                                states=states, tmax=LEVEL_TMAX)
     out["fits"].update(fits2)
     if runner is not None:  # the clock's copies' own CPU (they run in this group)
-        cpu = sum(lane.CPU_S.get(str(runner.setup.folder / f"levels_data_{c.tag}.sp"), 0.0) for c in clocks)
+        cpu = sum(ngspice.CPU_S.get(str(runner.setup.folder / f"levels_data_{c.tag}.sp"), 0.0) for c in clocks)
         say(f"cpu_levels_clock_copies_s = {cpu:.4g}")
     for code in singled + list(END_CODES):
         level, drift, *_rest = fits2[f"p{code}"]
@@ -801,55 +741,55 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     tag = "e"
     ports = {"d": ("tpe", "rpe"), "a": ("tae", "rae"), "b": ("tbe", "rbe")}
     lines = ["* edges, crosstalk, front end and clock path: a line between two neighbours, the slice's receive half",
-             lane.includes(setup, True), f'.include "{channel_ic_netlist(setup)}"',
-             "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}", f"iiref vdd iref {lane.IREF:.4g}"]
+             deck.includes(setup, True), f'.include "{channel_ic_netlist(setup)}"',
+             "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}", f"iiref vdd iref {deck.IREF:.4g}"]
     starts = {}
     for line in "dab":
         near, far = ports[line]
         name = f"{line}{tag}"
         lv_line = b_level if (line == "b" and b_level is not None) else level
         starts[line] = lv_line + (half if bits[line][0] else -half)
-        lines += [lane.driven(f"k{name}", f"a{name}", bits[line], t0, UI, vdd, "INVx2_ASAP7_75t_R"),
+        lines += [deck.driven(f"k{name}", f"a{name}", bits[line], t0, UI, vdd, "INVx2_ASAP7_75t_R"),
                   f".ic v(a{name})={vdd * int(bits[line][0]):.4g}",
                   f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
                   f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
-                  f"xt{name} a{name} {near} {lane.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+                  f"xt{name} a{name} {near} {deck.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
     # Victim's receiver: the slice's receive half as rx_slice draws it, its clocks from the clock path on line b.
-    lines += [f"xrx rpe {lane.code_nets(rx_code)} iref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
-              f"xrxc rbe {lane.code_nets(clock_code)} iref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
+    lines += [f"xrx rpe {deck.code_nets(rx_code)} iref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
+              f"xrxc rbe {deck.code_nets(clock_code)} iref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
     lines += ["xload ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clkload7"]  # the other seven bits' clock pins (halswing_slice.sp)
     lines += [f"cw{net} {net} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
               for net in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")]
     lines += [f"xlr{k} rxd{k} vbench 0 lrxd{k} INVx1_ASAP7_75t_R" for k in range(4)]
     # Front ends at rx_code -+ 2 on the victim's bump (for the edges' move with the threshold).
     for name, code in (("m", rx_code - 2), ("p", rx_code + 2)):
-        lines += [f"xo{name} rpe oa{name} {lane.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
+        lines += [f"xo{name} rpe oa{name} {deck.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
                   f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} odb{name} vdd 0 rx_clkbuf",
                   f"cwoa{name} oa{name} 0 {floorplan.load('rx_slice', 'ao')}",
                   f"cwor{name} or{name} 0 {floorplan.load('rx_slice', 'dr')}",
                   f"cwod{name} od{name} 0 {floorplan.load('rx_slice', 'd')}"]
     # Neighbour a's load.
-    lines += [f"xaa rae oae {lane.code_nets(rx_code)} iba vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
+    lines += [f"xaa rae oae {deck.code_nets(rx_code)} iba vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
               "xra oae rra vdd 0 rx_restore", f"cwra rae 0 {floorplan.load('rx_slice', 'rxpad')}"]
     lines.append("xche tpe rpe tae rae tbe rbe 0 hs_channel_ic "
                  f"vd={starts['d']:.4f} va={starts['a']:.4f} vb={starts['b']:.4f}")
-    lines += lane.line_initial_conditions("xche", ports, starts)
+    lines += deck.line_initial_conditions("xche", ports, starts)
     lines += copy_ic(LineCopy(tag, tx_code, bits["d"], level, {"a": bits["a"], "b": bits["b"]}, 6, level, rx_code), states,
                      codes={"d": tx_code, "a": 6, "b": b_code})
-    # the receivers' bias and local rails in their operating state at their codes (lane.receive_states)
+    # the receivers' bias and local rails in their operating state at their codes (deck.receive_states)
     amps = {"xrx.xamp": (rx_code, "iref"), "xrxc.xamp": (clock_code, "iref"), "xom": (rx_code - 2, "oibm"),
             "xop": (rx_code + 2, "oibp"), "xaa": (rx_code, "iba")}
-    lines += lane.receive_ic(lane.receive_states(setup, [code for code, _ in amps.values()], name="edges_rx_start"), amps)
+    lines += deck.receive_ic(deck.receive_states(setup, [code for code, _ in amps.values()], name="edges_rx_start"), amps)
     t_end = t0 + (n - 1) * UI
     probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)"]
-    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [deck.KLU, f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata edges.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic"
-    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic" for x in lines]
     if tran not in lines:
         raise RuntimeError("edges: the deck has no .tran line to retry")
     # A retry at the lane's step if a larger EDGE_TMAX stops on "Timestep too small"; none when they are the same.
-    runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > lane.TMAX else None)], minutes=20)
+    runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > deck.TMAX else None)], minutes=20)
     data = waves.read_wrdata(setup.folder / "edges.dat", probes)
     return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
 
@@ -1229,10 +1169,10 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
     the clock's own delay with its load, and the data chain's)."""
     vdd = setup.vdd
     t_first = 4 * UI  # the first ck rising edge (nominal, at the PWL)
-    lines = ["* rx_saff aperture: vernier of data edges against the clock", lane.includes(setup, False),
+    lines = ["* rx_saff aperture: vernier of data edges against the clock", deck.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
     cbits = np.array([1 - (k % 2) for k in range(2 * n_cyc + 2)], dtype=np.uint8)  # 1 0 1 0 ...: rises at even k
-    lines += [lane.driven("kck", "ckin", cbits, t_first, UI, vdd, "INVx2_ASAP7_75t_R"),
+    lines += [deck.driven("kck", "ckin", cbits, t_first, UI, vdd, "INVx2_ASAP7_75t_R"),
               "xcbuf ckin ck ckb vdd 0 rx_clkbuf", f"cwck ck 0 {floorplan.load('halswing_slice', 'ck')}",
               f"cwckb ckb 0 {floorplan.load('halswing_slice', 'ckb')}"]
     for p in range(FLOP_PROBES):
@@ -1240,16 +1180,16 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
         level = 0
         for j in range(0 if still else n_cyc):
             te = t_first + j * CK_PERIOD + FLOP_FIRST + (p * FLOP_CYCLES + j) * FLOP_STEP + shift
-            times += [te - lane.EDGE / 2, te + lane.EDGE / 2]
+            times += [te - deck.EDGE / 2, te + deck.EDGE / 2]
             values += [vdd * (1 - level), vdd * level]
             level = 1 - level
         if still:
             # One rising and one falling d edge a quarter period off ck's edges, for the data chain's own delay.
             times, values = [0.0], [vdd]
             for k, te in enumerate(still_edges(t_first)):
-                times += [te - lane.EDGE / 2, te + lane.EDGE / 2]
+                times += [te - deck.EDGE / 2, te + deck.EDGE / 2]
                 values += [vdd * (1 - k), vdd * k]  # the PWL carries the complement of d
-        lines += [lane.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
+        lines += [deck.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
                   f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
                   f"cwd{p} d{p} 0 {floorplan.load('rx_slice', 'd')}",
                   f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {floorplan.load('rx_slice', 'qa')}",
@@ -1296,12 +1236,12 @@ def flop_aperture(runner):
     setup = runner.setup
     vdd = setup.vdd
     lines, probes, t_first, t_end = flop_deck(setup, 3, still=True)
-    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [deck.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop_clock.dat v(ck) v(d0)", ".endc", ".end"]
     # 2 ps if 3 ps stops, as the vernier below: at ff with doubled wire loads the pre-run at 3 ps stopped on
     # "Timestep too small" at 1.05 ns (node ckin) in a CI run of commit cf02738
     tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
-    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic" for x in lines]
     runner.run_many("flop_clock", [("flop_clock", lines, retry)], minutes=5)
     ckd = waves.read_wrdata(setup.folder / "flop_clock.dat", ["v(ck)", "v(d0)"])
     d_delay = data_delay(ckd["time"], ckd["v(d0)"], vdd, t_first)
@@ -1315,10 +1255,10 @@ def flop_aperture(runner):
     shift = vernier_shift(delay, d_delay)
     n_cyc = FLOP_CYCLES + 2
     lines, probes, t_first, t_end = flop_deck(setup, n_cyc, shift=shift)
-    lines += [lane.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [deck.KLU, f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata flop.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {FLOP_TMAX:.3g} uic"
-    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {lane.TMAX:.3g} uic" for x in lines]
+    retry = [x if x != tran else f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic" for x in lines]
     if tran not in lines:
         raise RuntimeError("flop: the deck has no .tran line to retry")
     runner.run_many("flop", [("flop", lines, retry)], minutes=10)  # 2 ps if 3 ps stops
@@ -1416,10 +1356,10 @@ def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
     input-referred noise is the output noise integrated over f_lo..f_hi (flicker included from 1 MHz: slower wander
     is left to the trim) over the low-frequency gain: (V rms, gain)."""
     setup = runner.setup
-    lines = ["* rx_amp noise at its threshold", ".option sparse", lane.includes(setup, False),
+    lines = ["* rx_amp noise at its threshold", ".option sparse", deck.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
              "cbump in 0 {150f*cap_scale}", f"cwin in 0 {floorplan.load('rx_slice', 'rxpad')}",
-             f"xamp in ao {lane.code_nets(rx_code)} ib vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
+             f"xamp in ao {deck.code_nets(rx_code)} ib vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
              "xres ao ro vdd 0 rx_restore", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
              f"cwro ro 0 {floorplan.load('rx_slice', 'dr')}",
              ".control", "op", "print v(in) v(ao)", "ac lin 1 1e6 1e6", "let gain_lf = mag(v(ao))", "print gain_lf",
@@ -1832,7 +1772,7 @@ def block_params(setup, say=print, checks=None):
     stuck_paths and the model decides nothing, so that every row of the model fails on it, not the bench). With a
     FitChecks given (bench fits) nothing is raised on a check: the caller judges them."""
     from concurrent.futures import ThreadPoolExecutor
-    runner = Runner(setup, say)
+    runner = ngspice.Runner(setup, say)
     vdd = setup.vdd
     t_start = time.time()
     own = checks is None

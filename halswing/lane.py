@@ -9,23 +9,16 @@ are driven like real lanes, with their own PRBS7 phases) and a bump. Outputs rxd
 The lane runs at the codes that the logic found on the model at the same corner (benches/link.py: bench lane), each
 line started at the settled level that the block simulations measured at its code (halswing/blocks.py).
 """
-import os
 import dataclasses
 import re
-import subprocess
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, slots, waves
+from . import deck, measure
+from .measure import UI
+from .sim.ngspice import run_ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
-UI = 125e-12  # 8 Gb/s
-EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inverter
-KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
-IREF = 10e-6  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, about 5 uA each)
-TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control takes smaller ones at the edges)
 # The whole lane's deck takes a larger step, with KLU as its linear solver, and goes back to TMAX if ngspice stops
 # on "Timestep too small" (run_lane): at ff both segments stopped at 3 ps (12 to 15 ns into their 31 ns, at nodes of
 # the receive path's amplifier and matched buffer: xdut.xrx.ao, xdut.xrx.xbuf.a1), the same without KLU, and ran
@@ -44,85 +37,7 @@ LANE_TMAX_CORNER = {"ff": 2.5e-12}  # at ff, where edges are fastest, both segme
 # 1.3 mV, the supplies' charge within 0.15 %; the segment's eye width at the flop input 0.92185 against 0.92243 UI,
 # rx_swing 157.0 against 157.5 mV, latency 612.1 against 611.7 ps. (At tt the same comparison of 4 ps against 3 ps
 # narrowed the eye by 0.01 UI, so tt and ss keep 3 ps.)
-KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
-# operating point can fail under it, and never with .noise
 NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
-NEIGHBOUR_RX_C = 8e-15  # F (times cap_scale): what a neighbour line's receiver puts on its far bump. The bench's
-# neighbours are driven like real lanes (their own tx_driver and string, bumps at both ends) and loaded at the far end
-# by this capacitor in place of an rx_amp with its rx_restore: that pair's input takes 2.9 fF at 4 GHz 100 mV below
-# its threshold and 12.7 fF at it (tt, code 7; scratch AC runs of rx_amp + rx_restore), beside the bump's 150 fF and
-# the pad's 5 fF. The victim lines keep their real receivers. Against the real pairs on the same decks (scratch reruns
-# of bench lane's decks at tt, before the change): the lane's flop input, ck and rxd crossings within 0.05 ps, the
-# bumps' bit means within 0.07 mV, the supplies' charge within 0.001 % (the first 10 ns of a segment; 8 % less CPU);
-# a level copy's fitted level within 0.01 mV and its drift within 0.03 mV/ns (seven copies at tt; 25 % less CPU).
-
-
-def neighbour_rx_load(name, node):
-    """The deck line of a neighbour line's receiver load (NEIGHBOUR_RX_C) on its far bump `node`."""
-    return f"{name} {node} 0 {{{NEIGHBOUR_RX_C * 1e15:g}f*cap_scale}}"
-LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
-
-
-@dataclass
-class Setup:
-    """Where a run reads its corner and cells, and where it works."""
-
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-    corner: str = "tt"
-    extra: list = field(default_factory=list)
-
-    @classmethod
-    def from_environment(cls):
-        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-        missing = [name for name in need if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"lane: {', '.join(missing)} not set (run it from signoff, or set them by hand)")
-        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                   float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "tt"))
-
-
-def code_bits(code):
-    """Thermometer code k (0..12) as c0..c11: c0..c(k-1) = 0, the rest 1 (the blocks page's convention)."""
-    if not 0 <= code <= 12:
-        raise ValueError(f"code {code} is outside 0..12")
-    return [0 if i < code else 1 for i in range(12)]
-
-
-def code_nets(code):
-    """Instance port list for a code bus: each bit tied to the bench's code rail 'chi' (1) or to ground (0), as
-    the register block's static outputs would hold them."""
-    return " ".join("chi" if bit else "0" for bit in code_bits(code))
-
-
-def pwl(times, values, name, node, ref="0"):
-    """A PWL voltage source, continued over lines, from breakpoints."""
-    pairs = [f"{t:.4e} {v:.4g}" for t, v in zip(times, values)]
-    lines = [f"{name} {node} {ref} pwl("]
-    for i in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[i:i + 6]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
-def nrz_breakpoints(bits, t_first, period, vdd, edge=EDGE, invert=False):
-    """Breakpoints of an NRZ waveform: bit k is held from t_first + k*period, with an edge of `edge` at each change."""
-    level = lambda b: vdd * (1 - b if invert else b)
-    times, values = [0.0], [level(bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            t = t_first + k * period
-            times += [t - edge / 2, t + edge / 2]
-            values += [level(bits[k - 1]), level(bits[k])]
-    return times, values
-
-
-def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", supply="vbench"):
-    """A kit inverter driving `node` with `bits` (its PWL input carries the complement, so `node` carries the bits)."""
-    times, values = nrz_breakpoints(bits, t_first, period, vdd, invert=True)
-    return pwl(times, values, f"v{name}", f"{name}_in") + f"\nx{name} {name}_in {supply} 0 {node} {cell}"
 
 
 def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
@@ -134,44 +49,29 @@ def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
     forms = []
     if "data" in which:
         for i in range(4):
-            forms.append((f"txd{i}", *nrz_breakpoints(bits[i::4], t_start + (i - 1.5) * UI, 4 * UI, vdd, invert=True),
+            forms.append((f"txd{i}", *deck.nrz_breakpoints(bits[i::4], t_start + (i - 1.5) * UI, 4 * UI, vdd, invert=True),
                           "INVx2_ASAP7_75t_R"))
         slots = np.arange(int(round(t_end / UI)) + 1)
         k0 = int(round(t_start / UI))
         for i in range(4):
             phase_bits = (((slots - k0 - i) % 4) < 2).astype(np.uint8)
-            forms.append((f"ph{i}", *nrz_breakpoints(phase_bits, 0.0, UI, vdd, invert=True), "INVx4_ASAP7_75t_R"))
+            forms.append((f"ph{i}", *deck.nrz_breakpoints(phase_bits, 0.0, UI, vdd, invert=True), "INVx4_ASAP7_75t_R"))
     if "clock" in which:
         clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
-        forms.append(("txclk", *nrz_breakpoints(clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, invert=True),
+        forms.append(("txclk", *deck.nrz_breakpoints(clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, invert=True),
                       "INVx4_ASAP7_75t_R"))
     lines = []
     for name, times, values, cell in forms:
-        lines.append(pwl(times, values, f"v{name}", f"{name}_in"))
+        lines.append(deck.pwl(times, values, f"v{name}", f"{name}_in"))
         lines.append(f"x{name} {name}_in vbench 0 {name} {cell}")
     return lines
 
 
-def includes(setup, with_levels=True, metered=False):
-    """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above; with
-    metered (True: every metered cell, or a set of cells), the levels as metered_levels writes them (a 0 V source
-    in each such block's supply)."""
-    lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
-             f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"']
-    if with_levels and metered:
-        cells = METERED_CELLS if metered is True else set(metered)
-        lines.append(f'.include "{metered_levels(setup.folder, cells)}"')
-    elif with_levels:
-        lines += [f'.include "{ROOT / "spice" / (name + ".sp")}"' for name in LEVELS]
-    return "\n".join(lines + setup.extra)
 
 
 # ----------------------------------------------------------------------------------------------------------------
 # The energy split: a meter in each block's supply
 
-LEAVES = ["tx_mux4", "tx_pulse", "tx_drive", "tx_keeper", "tx_rstring",
-          "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf"]
-METERED_CELLS = set(LEAVES) | {"rx_clkload7"}  # rx_clkload7: the seven other bits' clock pins (halswing_slice)
 # The corners whose lane runs carry the meters (the energy rows are at tt). Those decks run without KLU: with the
 # meters' 0 V sources, KLU stopped both of the lane's runs at tt (wire_scale 1 and 2) with "Timestep too small" at
 # 208 ps (xdut.xrx.d) and 13 ps (a neighbour's tx_pulse), where the same deck without the meters, or with them and
@@ -184,138 +84,11 @@ AMP_METERED = {"rx_amp"}  # metered at every corner: the data and the clock rx_a
 def metered_cells(corner):
     """The cells whose supplies carry a meter in the lane's deck at `corner`: every block at METER_CORNERS (the
     energy split), the two rx_amp elsewhere (AMP_METERED)."""
-    return METERED_CELLS if corner in METER_CORNERS else AMP_METERED
+    return deck.METERED_CELLS if corner in METER_CORNERS else AMP_METERED
 
 
-def joined_lines(text):
-    """SPICE text's lines with each continuation line (+ ...) joined to the line it continues."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
-def meter_level_text(text, cells=METERED_CELLS):
-    """The levels' SPICE text with each instance of a metered cell fed through its own 0 V source: in
-    `xNAME ... vdd vss CELL` the supply node (the one before vss, as every block ends with vdd vss) becomes
-    vdd_xNAME, and `vpxNAME vdd vdd_xNAME 0` joins it to the level's own supply. The source's current is the block's
-    supply current, so that ngspice reports it as i(v.PATH.vpxNAME). Continuation lines are joined first. Raises
-    ValueError when a metered instance has fewer than two nodes."""
-    out = []
-    for line in joined_lines(text):
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1] in cells:
-            nodes = words[1:-1]
-            if len(nodes) < 2:
-                raise ValueError(f"metered instance with no supply: {line!r}")
-            name, supply = words[0], nodes[-2]
-            nodes[-2] = f"vdd_{name}"
-            out.append(f"vp{name} {supply} vdd_{name} 0")
-            out.append(" ".join([name] + nodes + [words[-1]]))
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def metered_levels(folder, cells=METERED_CELLS):
-    """Writes the levels (spice/*.sp, LEVELS) as meter_level_text gives them (a meter in each of `cells`) into
-    folder/levels_metered.sp."""
-    path = Path(folder) / "levels_metered.sp"
-    text = "".join(meter_level_text((ROOT / "spice" / f"{name}.sp").read_text(), cells) for name in LEVELS)
-    path.write_text("* The levels of spice/ with a 0 V meter in each block's supply (halswing/lane.py, meter_level_text)\n"
-                    + text)
-    return path
-
-
-def meter_paths(text=None, top="xdut"):
-    """The metered blocks of halswing_slice under the instance `top`: {path: (cell, side)} with path the meter's
-    place (e.g. xdut.xtx.xdrv.vpxpulse) and side 'data' or 'clock' by the supply (vddd or vddc) that feeds it,
-    found by walking the levels' text (all of LEVELS by default) from halswing_slice down."""
-    if text is None:
-        text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEVELS)
-    subckts = {}
-    body = None
-    for line in joined_lines(text):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            body = subckts.setdefault(words[1], (words[2:], []))[1]
-        elif words[0].lower() == ".ends":
-            body = None
-        elif body is not None and words[0][0] in "xX":
-            body.append(words)
-    if "halswing_slice" not in subckts:
-        raise ValueError("the levels hold no halswing_slice")
-    found = {}
-
-    def walk(cell, path, supply_of):
-        ports, body = subckts[cell]
-        for words in body:
-            name, nodes, sub = words[0], words[1:-1], words[-1]
-            side = supply_of(nodes[-2]) if len(nodes) >= 2 else None
-            if sub in METERED_CELLS:
-                if side is None:
-                    raise ValueError(f"{path}.{name}: its supply is not one of the slice's")
-                found[f"{path}.vp{name}"] = (sub, side)
-            elif sub in subckts:
-                inner = dict(zip(subckts[sub][0], nodes))
-                walk(sub, f"{path}.{name}", lambda n, inner=inner, outer=supply_of: outer(inner.get(n, "")) if n in inner else None)
-
-    top_ports = subckts["halswing_slice"][0]
-    walk("halswing_slice", top, lambda n: {"vddd": "data", "vddc": "clock"}.get(n) if n in top_ports else None)
-    return found
-
-
-def meter_name(path, top="xdut"):
-    """The figure name of a meter: xdut.xtx.xdrv.vpxpulse -> tx_drv_pulse (the instance path without its x's)."""
-    parts = path.split(".")
-    if parts[0] != top or not parts[-1].startswith("vpx"):
-        raise ValueError(f"not a meter path: {path!r}")
-    return "_".join([p[1:] for p in parts[1:-1]] + [parts[-1][3:]])
-
-
-def kit_cells(setup):
-    path = setup.folder / "kit_cells.spice"
-    if not path.exists():
-        subprocess.run(["python3", str(ROOT / "scripts/kitcells.py"), str(path), *KIT_CELLS], check=True)
-    return path
-
-
-def bump_netlist():
-    return ROOT / "benches/lib/bump.sp"
-
-
-def channel_netlist():
-    path = ROOT / "build/channel/channel.spice"
-    if not path.exists():
-        raise SystemExit(f"lane: {path} is missing: run `make channel` first")
-    return path
-
-
-def channel_with_ic(text):
-    """The channel netlist's hs_channel as hs_channel_ic, with parameters vd, va, vb (volts, default 0) that start
-    its T lines charged at those levels under uic (IC = v1, 0, v2, 0 on each T line: its two ports at the level,
-    no current). ngspice's T line does not take its charge from `.ic` on its nodes: started without IC it is
-    discharged, and a scratch run of the lane (tt) read the receiver pad falling from 361 to 96 mV in the first
-    10 ps, the data line's level 35 mV low over the first 32 bits and settling again over some 100 bits. Raises
-    ValueError unless the text holds one hs_channel with one T line for each of d, a and b."""
-    head = re.compile(r"^\.subckt\s+hs_channel\s+(d_near d_far a_near a_far b_near b_far vss)\s*$", re.M | re.I)
-    if len(head.findall(text)) != 1 or len(re.findall(r"^\.ends\s+hs_channel\s*$", text, re.M | re.I)) != 1:
-        raise ValueError("channel netlist: expected one .subckt hs_channel d_near d_far a_near a_far b_near b_far vss")
-    text = head.sub(r".subckt hs_channel_ic \1 vd=0 va=0 vb=0", text)
-    text = re.sub(r"^\.ends\s+hs_channel\s*$", ".ends hs_channel_ic", text, flags=re.M | re.I)
-    for line in "dab":
-        t_line = re.compile(rf"^(T_{line}\s+.*?)\s*$", re.M)
-        if len(t_line.findall(text)) != 1:
-            raise ValueError(f"channel netlist: expected one T line T_{line}")
-        if re.search(rf"^T_{line}\s.*\bic\s*=", text, re.M | re.I):
-            raise ValueError(f"channel netlist: T_{line} already has an ic")
-        text = t_line.sub(lambda m: m.group(1) + f" ic={{v{line}}}, 0, {{v{line}}}, 0", text)
-    return text
 
 
 def header_param(setup, name):
@@ -331,37 +104,14 @@ def line_capacitance(setup):
     """The data line's total capacitance at the corner (F): the trace's ground capacitance and its couplings to both
     neighbours, read from the generated channel netlist, and the two 150 fF bumps, all times cap_scale."""
     from . import channel
-    caps = channel.netlist_caps(channel.read_netlist(channel_netlist().read_text()))
-    bump = re.search(r"\{([-+0-9.eE]+)f\*cap_scale\}", bump_netlist().read_text())
+    caps = channel.netlist_caps(channel.read_netlist(deck.channel_netlist().read_text()))
+    bump = re.search(r"\{([-+0-9.eE]+)f\*cap_scale\}", deck.bump_netlist().read_text())
     if not bump:
-        raise ValueError(f"{bump_netlist()}: no bump capacitance of the form {{Nf*cap_scale}}")
+        raise ValueError(f"{deck.bump_netlist()}: no bump capacitance of the form {{Nf*cap_scale}}")
     nominal = caps["d"] + caps[("a", "d")] + caps[("b", "d")] + 2 * float(bump.group(1)) * 1e-15
     return nominal * header_param(setup, "cap_scale")
 
 
-CPU_S = {}  # str(deck path) -> CPU seconds of its ngspice runs (run_ngspice; a retry on the same path adds), for the
-# benches' CPU figures
-
-
-def run_ngspice(deck_text, path, minutes=60):
-    """Runs a deck in batch mode; any error line in its log fails the run (ASAP7 can abort with exit code 0).
-    The run first takes a slot of the machine's pool (halswing.slots: the minutes count from its start) and keeps
-    its own CPU seconds, added to CPU_S[str(path)], failed runs too."""
-    path.write_text(deck_text)
-    log = path.with_suffix(".log")
-    with slots.slot(), open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent)
-        try:
-            returncode, cpu = slots.child_cpu_seconds(proc, minutes * 60)
-        except TimeoutError as error:
-            raise RuntimeError(f"ngspice ran over its {minutes} minutes on {path.name} ({error}); see {log}") from None
-    CPU_S[str(path)] = CPU_S.get(str(path), 0.0) + cpu
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line) or re.search(r"Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if returncode != 0 or bad or "analysis" not in text.lower():
-        raise RuntimeError(f"ngspice failed on {path.name} (exit {returncode}): {bad[:2]}; see {log}")
-    return text
 
 
 def run_lane(deck_text, info, path, minutes=60):
@@ -393,29 +143,6 @@ def string_levels(setup):
     return tuple(taps)
 
 
-def channel_nodes():
-    """The internal nodes of the generated channel, by line ('d', 'a', 'b'), ports left out."""
-    from . import channel
-    nodes = {"d": set(), "a": set(), "b": set()}
-    for e in channel.read_netlist(channel_netlist().read_text()):
-        for n in e.nodes:
-            if n != "vss" and n not in channel.PORTS:
-                nodes[channel._line_of(n)].add(n)
-    return {k: sorted(v) for k, v in nodes.items()}
-
-
-def line_initial_conditions(instance, ports, levels):
-    """`.ic` lines that start one hs_channel instance's three lines, their bumps and pads: `ports` maps 'd', 'a', 'b'
-    to (near net, far net), `levels` maps them to volts. Every node on a line's path (ports, ladder nodes, skin
-    branches) starts at its line's level; the dielectric branches' inner nodes (name ending _g<k>, behind their
-    series capacitor, tied to ground through their resistor) start at 0 V, where they sit at DC."""
-    out = []
-    for line, nodes in channel_nodes().items():
-        names = [(n, levels[line]) for n in ports[line]]
-        names += [(f"{instance}.{n}", 0.0 if re.search(r"_g\d+$", n) else levels[line]) for n in nodes]
-        for k in range(0, len(names), 8):
-            out.append(".ic " + " ".join(f"v({n})={v:.4f}" for n, v in names[k:k + 8]))
-    return out
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -562,7 +289,7 @@ def independent_parts(blocks, held=("0",) + START_SUPPLIES):
         return i
     owner = {}
     for i, text in enumerate(blocks):
-        for line in joined_lines(text):
+        for line in deck.joined_lines(text):
             if not line.strip() or line.lstrip().startswith("*"):
                 continue
             for node in element_nodes(line):
@@ -595,25 +322,25 @@ def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
     names the lane uses too; `pads`: {pad net: start level}. Returns `.ic` lines for every node the operating points
     print but the pads, the sources' own nodes and the devices' internal nodes (names with '#'); raises
     RuntimeError when a part finds no operating point with any shunt."""
-    head = [includes(setup, True)] + [f"v{n} {n} 0 {{vdd}}" for n in START_SUPPLIES]
+    head = [deck.includes(setup, True)] + [f"v{n} {n} 0 {{vdd}}" for n in START_SUPPLIES]
     holds = [f"rhold{k} {pad} hold{k} {HOLD_R:g}\nvhold{k} hold{k} 0 {level:.4f}" for k, (pad, level) in enumerate(pads.items())]
     blocks = list(stimulus) + list(drivers) + holds
     n_driven = len(stimulus)
     texts = []
     parts = [g for g in independent_parts(blocks) if any(n_driven <= i < n_driven + len(drivers) for i in g)]
     for k, group in enumerate(parts):
-        deck = f"{name}_{k}.sp"
+        part_deck = f"{name}_{k}.sp"
         for j, rshunt in enumerate(START_SHUNTS):
             lines = [f"* {name}, part {k}: the lane's transmit half at t = 0 (operating point)"]
             lines += ([f".option rshunt={rshunt:g}"] if rshunt else []) + head + [blocks[i] for i in group]
             lines += [".control", "op", "print all", ".endc", ".end"]
             try:
-                texts.append(run_ngspice("\n".join(lines), setup.folder / deck, minutes=10))
+                texts.append(run_ngspice("\n".join(lines), setup.folder / part_deck, minutes=10))
                 break
             except RuntimeError:
                 if j == len(START_SHUNTS) - 1:
                     raise
-                log = (setup.folder / deck).with_suffix(".log")
+                log = (setup.folder / part_deck).with_suffix(".log")
                 if log.exists():
                     log.replace(log.with_suffix(f".try{j}.log"))
     return start_ic_lines("\n".join(texts), pads, name)
@@ -638,58 +365,6 @@ def start_ic_lines(text, pads, name="tx_start"):
     return out
 
 
-def receive_states(setup, codes, name="rx_start"):
-    """The operating state of rx_amp at each code of `codes`, for the `.ic` lines of the decks that run under uic
-    (receive_ic): one operating point of an rx_amp per code, each with its input tied to its output (its
-    threshold, where the line's level sits after the trim) and IREF / 2 into its ib (the slice's share of the
-    bench's reference). Returns {code: {node inside the cell: V}} with the ib diode's voltage under "ib" (a port,
-    which the decks name each their own way). rx_amp's bias generator (the header's and footer's gates, its
-    replica, copy and mirror) and its local rails hold charge on their capacitors: started at 0 V under uic they
-    take nanoseconds to settle. Raises RuntimeError when the operating point prints no node inside a copy."""
-    codes = sorted(set(int(c) for c in codes))
-    lines = [f"* {name}: rx_amp at codes {' '.join(map(str, codes))}, input tied to output (operating point)",
-             includes(setup, False), "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}"]  # chi: the code bits' high level
-    for code in codes:
-        lines += [f"xs{code} f{code} f{code} {code_nets(code)} ib{code} vdd 0 rx_amp", f"is{code} vdd ib{code} {IREF / 2:.4g}"]
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    text = run_ngspice("\n".join(lines) + "\n", Path(setup.folder) / f"{name}.sp", minutes=5)
-    return receive_states_from(text, codes)
-
-
-def receive_states_from(text, codes):
-    """receive_states' result from the `print all` of its operating point (see there): nodes of copy xs<code> (device
-    internal nodes, with '#', left out) and that copy's ib<code>. Raises RuntimeError on a code with no node."""
-    values = {}
-    for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        values[m.group(1).lower()] = float(m.group(2))
-    out = {}
-    for code in codes:
-        head = f"xs{code}."
-        inner = {n[len(head):]: v for n, v in values.items() if n.startswith(head)}
-        if not inner or f"ib{code}" not in values:
-            raise RuntimeError(f"rx_start: the operating point printed no node of rx_amp at code {code}")
-        inner["ib"] = values[f"ib{code}"]
-        out[code] = inner
-    return out
-
-
-def receive_ic(states, amps):
-    """`.ic` lines for the rx_amp instances of a deck from receive_states: amps = {instance path: (code, ib net)};
-    each instance's inner nodes take its code's values under its path, its ib net the ib diode's voltage (a net
-    shared by two instances, as the slice's iref, is written once). Raises RuntimeError on a code that states
-    lacks."""
-    items = {}
-    for path, (code, ib_net) in amps.items():
-        if code not in states:
-            raise RuntimeError(f"rx_start: no operating state of rx_amp at code {code} for {path}")
-        for node, value in sorted(states[code].items()):
-            if node == "ib":
-                if ib_net:
-                    items[ib_net.lower()] = value
-            else:
-                items[f"{path}.{node}".lower()] = value
-    names = sorted(items.items())
-    return [".ic " + " ".join(f"v({n})={v:.5g}" for n, v in names[k:k + 8]) for k in range(0, len(names), 8)]
 
 
 def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI):
@@ -734,17 +409,17 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         start["clock"] = at(v_clock, s_clock, first["clock"])
     metered = setup.corner in METER_CORNERS
     cells = metered_cells(setup.corner)
-    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", includes(setup, True, metered=cells),
+    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", deck.includes(setup, True, metered=cells),
              "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
-             f"iiref vbench iref {IREF:.4g}"]
+             f"iiref vbench iref {deck.IREF:.4g}"]
     lines += serial_stimulus(bits, t_start, t_end, vdd)
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
-    lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {code_nets(dtc)} {code_nets(ctc)} 0 txpad txcpad"
-                 f"\n+ rxpad rxcpad {code_nets(drc)} {code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")
+    lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {deck.code_nets(dtc)} {deck.code_nets(ctc)} 0 txpad txcpad"
+                 f"\n+ rxpad rxcpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
     # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
     channel_ic = setup.folder / "channel_ic.spice"
-    channel_ic.write_text(channel_with_ic(channel_netlist().read_text()))
+    channel_ic.write_text(deck.channel_with_ic(deck.channel_netlist().read_text()))
     lines.append(f'.include "{channel_ic}"')
     lines += ["xbtd txpad 0 hs_bump", "xbrd rxpad 0 hs_bump", "xbtc txcpad 0 hs_bump", "xbrc rxcpad 0 hs_bump",
               "xchd txpad rxpad na_t na_r nb_t nb_r 0 hs_channel_ic"
@@ -755,40 +430,40 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     # inverters, with bumps at both ends and a receiver's load at the far end (NEIGHBOUR_RX_C).
     lines.append("xnstr nvhi nvmid nvlo vnb 0 tx_rstring")
     for name, _ in NEIGHBOURS:
-        lines += [driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
-                  f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
+        lines += [deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
+                  f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
-                  neighbour_rx_load(f"c{name}rx", f"{name}_r")]
+                  deck.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
     # The deserialiser's inputs.
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
               "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
-    probes += [f"i(v.{p})" for p, (cell, _) in meter_paths().items() if cell in cells]
-    lines += line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
+    probes += [f"i(v.{p})" for p, (cell, _) in deck.meter_paths().items() if cell in cells]
+    lines += deck.line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
-    lines += line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
+    lines += deck.line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
                                      {"d": start["clock"], "a": start["nc"], "b": start["nd"]})
     if levels is not None:
         # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start).
         stimulus = serial_stimulus(bits, t_start, t_end, vdd)
-        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {code_nets(dtc)} 0 txpad vddd 0 tx_slice",
-                   f"xtxc txclk {code_nets(ctc)} 0 txcpad vddc 0 tx_clock", "xnstr nvhi nvmid nvlo vnb 0 tx_rstring"]
+        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad vddd 0 tx_slice",
+                   f"xtxc txclk {deck.code_nets(ctc)} 0 txcpad vddc 0 tx_clock", "xnstr nvhi nvmid nvlo vnb 0 tx_rstring"]
         for name, _ in NEIGHBOURS:
-            stimulus.append(driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
-            drivers.append(f"x{name}drv {name}a {name}_t {code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver")
+            stimulus.append(deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
+            drivers.append(f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver")
         pads = {"txpad": start["data"], "txcpad": start["clock"]}
         pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS})
         lines += transmit_start(setup, stimulus, drivers, pads)
         # The receivers' bias and local rails in their operating state at their codes (receive_states).
-        lines += receive_ic(receive_states(setup, (drc, crc)),
+        lines += deck.receive_ic(deck.receive_states(setup, (drc, crc)),
                             {"xdut.xrx.xamp": (drc, "iref"), "xdut.xrxc.xamp": (crc, "iref")})
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
     # (no retry where the first form already takes TMAX)
-    solver = [] if metered else [KLU]  # KLU with the meters stopped at tt ("Timestep too small", xdut.xrx.d)
-    retry = "\n".join(lines + solver + [f".tran 1p {t_end:.4e} 0 {TMAX:.3g} uic"] + control) if tmax > TMAX else None
+    solver = [] if metered else [deck.KLU]  # KLU with the meters stopped at tt ("Timestep too small", xdut.xrx.d)
+    retry = "\n".join(lines + solver + [f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic"] + control) if tmax > deck.TMAX else None
     lines += solver + [f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
     neighbours = neighbour_bits(n, lead, pattern.first)
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
@@ -799,35 +474,6 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
                                   start=start, levels=None if levels is None else dict(levels))
 
 
-# ----------------------------------------------------------------------------------------------------------------
-# Measuring the lane's run.
-
-def analog_delay(t, v, bits, t_bits, threshold, span=8 * UI, step=1e-12):
-    """Delay from the mux windows to a node, and its polarity. Samples at t_bits + D + UI/2 are compared with
-    `bits` (and with their complement) for every shift D in 0..span; D is the middle of the widest run of shifts
-    that agree best, so t_bits + D + UI/2 is the middle of the node's eye. Returns (D, inverted, agreement)."""
-    delays = np.arange(0.0, span, step)
-    agree = np.array([np.mean(measure.sample(t, v, threshold, t_bits + d + UI / 2) == bits) for d in delays])
-    inverted = (1 - agree).max() > agree.max()
-    score = 1 - agree if inverted else agree
-    best = score.max()
-    if best < 0.9:
-        raise ValueError(f"no delay makes the node follow the bits (best agreement {best:.2f})")
-    good = np.concatenate([[False], score >= best - 1e-9, [False]]).astype(int)
-    starts, ends = np.nonzero(np.diff(good) == 1)[0], np.nonzero(np.diff(good) == -1)[0]
-    widest = int(np.argmax(ends - starts))
-    return float(delays[(starts[widest] + ends[widest] - 1) // 2]), bool(inverted), float(best)
-
-
-def eye_centre(t, v, bits, t_bits, delay, inverted):
-    """The eye's centre level (V) of a node: halfway between the mean of its 1 samples and the mean of its 0
-    samples, sampled at t_bits + delay + UI/2 (`inverted`: the node carries the complement). Raises ValueError when
-    the bits hold no 1 or no 0."""
-    vs = np.interp(np.asarray(t_bits) + delay + UI / 2, t, v)
-    ones = np.asarray(bits) == (0 if inverted else 1)
-    if ones.all() or not ones.any():
-        raise ValueError("the bits hold no 1 or no 0: no eye centre")
-    return float(0.5 * (vs[ones].mean() + vs[~ones].mean()))
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -959,7 +605,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         checked = slice(n_pre, n_pre + n_checked)
         t_bits = t_start + np.arange(len(bits)) * UI
         flop, pad = data[FLOP_PROBES["d"]], data["v(rxpad)"]
-        d_flop, inverted, _ = analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
+        d_flop, inverted, _ = measure.analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
         t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
         segs.append(dict(data=data, info=info, t=t, bits=bits, n_pre=n_pre, n_checked=n_checked, checked=checked,
                          t_bits=t_bits, flop=flop, pad=pad, d_flop=d_flop, inverted=inverted, t0=t0, t1=t1,
@@ -969,7 +615,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     inside = lambda s, v: v[(s["t"] > s["t0"]) & (s["t"] < s["t1"])]
     pad_mid = 0.5 * (max(inside(s, s["pad"]).max() for s in segs) + min(inside(s, s["pad"]).min() for s in segs))
     for s in segs:
-        s["d_pad"], s["pad_inverted"], _ = analog_delay(s["t"], s["pad"], s["bits"][s["checked"]], s["t_bits"][s["checked"]], pad_mid)
+        s["d_pad"], s["pad_inverted"], _ = measure.analog_delay(s["t"], s["pad"], s["bits"][s["checked"]], s["t_bits"][s["checked"]], pad_mid)
     window = lambda s, d: (s["t0"] + d, s["t1"] + d)
 
     def pooled_crossings(node, threshold, delay):
@@ -1010,7 +656,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
                                       w1=window(s, s["d_flop"])[1], r0=s["t_bits"][0] + s["d_flop"]) for s in segs], vdd))
     # The receiver bump: the eye at the receiver's threshold, or at its own centre level.
     if bump_threshold is None:
-        thr = eye_centre(s0["t"], s0["pad"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]], s0["d_pad"], s0["pad_inverted"])
+        thr = measure.eye_centre(s0["t"], s0["pad"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]], s0["d_pad"], s0["pad_inverted"])
     else:
         thr = float(bump_threshold)
         if not (np.isfinite(thr) and 0 < thr < vdd):
@@ -1027,10 +673,10 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         for s in segs:
             s[node] = s["data"][probe]
             mid = 0.5 * (inside(s, s[node]).max() + inside(s, s[node]).min()) if node == "ao" else vdd / 2
-            s[f"d_{node}"], s[f"{node}_inverted"], _ = analog_delay(s["t"], s[node], s["bits"][s["checked"]],
+            s[f"d_{node}"], s[f"{node}_inverted"], _ = measure.analog_delay(s["t"], s[node], s["bits"][s["checked"]],
                                                                     s["t_bits"][s["checked"]], mid)
         if node == "ao":
-            level = eye_centre(s0["t"], s0["ao"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]],
+            level = measure.eye_centre(s0["t"], s0["ao"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]],
                                s0["d_ao"], s0["ao_inverted"])
             out["ao_level_mv"] = 1e3 * level
         else:
@@ -1044,9 +690,9 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     w_last = min(64, last_seg["n_prbs"] // 2 if len(segs) == 1 else last_seg["n_prbs"])
     first = slice(s0["n_pre"], s0["n_pre"] + w_first)
     last = slice(last_seg["n_pre"] + last_seg["n_prbs"] - w_last, last_seg["n_pre"] + last_seg["n_prbs"])
-    lv_first = eye_centre(s0["t"], s0["pad"], s0["bits"][first], s0["t_bits"][first], s0["d_pad"], s0["pad_inverted"])
+    lv_first = measure.eye_centre(s0["t"], s0["pad"], s0["bits"][first], s0["t_bits"][first], s0["d_pad"], s0["pad_inverted"])
     ls = last_seg
-    lv_last = eye_centre(ls["t"], ls["pad"], ls["bits"][last], ls["t_bits"][last], ls["d_pad"], ls["pad_inverted"])
+    lv_last = measure.eye_centre(ls["t"], ls["pad"], ls["bits"][last], ls["t_bits"][last], ls["d_pad"], ls["pad_inverted"])
     out["level_first_mv"], out["level_last_mv"] = lv_first * 1e3, lv_last * 1e3
     out["level_drift_mv"] = (lv_last - lv_first) * 1e3
     if all("v(rxcpad)" in s["data"] for s in segs):
@@ -1060,7 +706,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     errors, checked_bits, e_data, e_clock, n_bits, rising = 0, 0, 0.0, 0.0, 0, 0
     # The energy split: the blocks whose meters (meter_paths) every segment recorded, when all of them did; the
     # rx_amp supplies' mean currents (AMP_METERED) whenever theirs were.
-    paths = meter_paths()
+    paths = deck.meter_paths()
     recorded = {p for p in paths if all(f"i(v.{p})" in s["data"] for s in segs)}
     meters = {p: paths[p][1] for p in recorded} if recorded == set(paths) else {}
     amp_meters = sorted(p for p in recorded if paths[p][0] in AMP_METERED)
@@ -1135,10 +781,10 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
             if abs(part - total) > 0.01 * abs(total):
                 raise ValueError(f"the {side} blocks' energies add up to {part:.4g} pJ, the {side} supply's to {total:.4g}")
         for p, e in e_blocks.items():
-            out[f"energy_{meter_name(p)}_fj"] = 1e3 * e / n_bits / (8 if meters[p] == "clock" else 1)
+            out[f"energy_{deck.meter_name(p)}_fj"] = 1e3 * e / n_bits / (8 if meters[p] == "clock" else 1)
     for path in amp_meters:
         # rx_amp's mean supply current over the checked bits' windows (the same windows as the energy), uA
-        out[f"{meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
+        out[f"{deck.meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
     out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_bits
     out["line_capacitance_pf"] = c_line * 1e12
     return out

@@ -10,6 +10,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+UI = 125e-12  # 8 Gb/s
+
 
 # ---------------------------------------------------------------------------------------------------- patterns
 
@@ -190,6 +192,36 @@ def align(sent, streams, max_latency, max_skew=0, checked=None):
         raise ValueError(f"no latency found: best alignment has {errors} errors in {compared} bits")
     order = tuple(slot[(p - i0 + lat) % 4] for p in range(4))
     return Alignment(latency=lat, order=order, skew=tuple(skew), bit_errors=errors, bits_checked=compared)
+
+
+# ------------------------------------------------------------------------------------ delays and levels
+
+def analog_delay(t, v, bits, t_bits, threshold, span=8 * UI, step=1e-12):
+    """Delay from the mux windows to a node, and its polarity. Samples at t_bits + D + UI/2 are compared with
+    `bits` (and with their complement) for every shift D in 0..span; D is the middle of the widest run of shifts
+    that agree best, so t_bits + D + UI/2 is the middle of the node's eye. Returns (D, inverted, agreement)."""
+    delays = np.arange(0.0, span, step)
+    agree = np.array([np.mean(sample(t, v, threshold, t_bits + d + UI / 2) == bits) for d in delays])
+    inverted = (1 - agree).max() > agree.max()
+    score = 1 - agree if inverted else agree
+    best = score.max()
+    if best < 0.9:
+        raise ValueError(f"no delay makes the node follow the bits (best agreement {best:.2f})")
+    good = np.concatenate([[False], score >= best - 1e-9, [False]]).astype(int)
+    starts, ends = np.nonzero(np.diff(good) == 1)[0], np.nonzero(np.diff(good) == -1)[0]
+    widest = int(np.argmax(ends - starts))
+    return float(delays[(starts[widest] + ends[widest] - 1) // 2]), bool(inverted), float(best)
+
+
+def eye_centre(t, v, bits, t_bits, delay, inverted):
+    """The eye's centre level (V) of a node: halfway between the mean of its 1 samples and the mean of its 0
+    samples, sampled at t_bits + delay + UI/2 (`inverted`: the node carries the complement). Raises ValueError when
+    the bits hold no 1 or no 0."""
+    vs = np.interp(np.asarray(t_bits) + delay + UI / 2, t, v)
+    ones = np.asarray(bits) == (0 if inverted else 1)
+    if ones.all() or not ones.any():
+        raise ValueError("the bits hold no 1 or no 0: no eye centre")
+    return float(0.5 * (vs[ones].mean() + vs[~ones].mean()))
 
 
 # ---------------------------------------------------------------------------------------------------- analog

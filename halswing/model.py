@@ -1023,14 +1023,14 @@ def front_end_delays(bus, level, theta, n_bits=254, step_ps=1.0):
 def lane_eyes(t, bump, flop, bits, n_pre, n_checked, vdd, bump_threshold, t_first=0.0, ui=UI_PS * 1e-12):
     """Eye width and height at the flop input (vdd/2) and at the bump (bump_threshold) over the checked bits, by
     the same definitions as the transistor lane's measurement (halswing.lane.measure_lane)."""
-    from . import lane, measure
+    from . import measure
     checked = slice(n_pre, n_pre + n_checked)
     t_bits = t_first + np.arange(len(bits)) * ui
-    d_flop, _, _ = lane.analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
+    d_flop, _, _ = measure.analog_delay(t, flop, bits[checked], t_bits[checked], vdd / 2)
     t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * ui
     win = (t > t0) & (t < t1)
     pad_mid = 0.5 * (bump[win].max() + bump[win].min())
-    d_pad, _, _ = lane.analog_delay(t, bump, bits[checked], t_bits[checked], pad_mid)
+    d_pad, _, _ = measure.analog_delay(t, bump, bits[checked], t_bits[checked], pad_mid)
     out = {"eye_width_ui": measure.eye_width_ui(t, flop, vdd / 2, ui, t0 + d_flop, t1 + d_flop)}
     phase = measure.sample_phase(t, flop, vdd / 2, ui, t0 + d_flop, t1 + d_flop)
     out["eye_height_mv"] = 1e3 * measure.eye_height(t, flop, ui, phase, t0 + d_flop, t1 + d_flop, vdd / 2)
@@ -1073,11 +1073,26 @@ def compare_with_lane(bus: Bus, info, lane_result, codes, line=0):
     return out
 
 
+def bus_at_codes(params, codes, seed=1):
+    """A Bus with both groups' clocks and every data line at their codes (codes = {line: {'tx', 'rx'}}, as the
+    logic's training returns them), each line settled at its transmitter code (t = 0)."""
+    bus = Bus(params, seed=seed)
+    for group, line in ((0, 16), (1, 17)):
+        bus.state[line].code = codes[line]["tx"]
+        bus.state[line].target = bus.state[line].level_ref = bus.settled_level(line, codes[line]["tx"])
+        bus.clock_rx[group] = codes[line]["rx"]
+    for line in range(16):
+        st = bus.state[line]
+        st.code = codes[line]["tx"]
+        st.target = st.level_ref = bus.settled_level(line, codes[line]["tx"])
+    return bus
+
+
 def start_levels_for_lane(bus: Bus, tx_code, clock_code, line=0, n_bits=254):
     """The settled lines as the lane starts them (halswing.lane.start_levels): the data line's eye centre at the bump
     (halfway between the mean 1 and mean 0 samples at its eye's centre phase) and their difference under PRBS7, and
     the same for the clock line at the clock pattern; from the model's waveforms. Returns the levels dict."""
-    from . import lane
+    from . import measure
     ui = bus.p.ui_ps * 1e-12
     out = {}
     for key, bits, code in (("data", np.resize(prbs7(127), n_bits), tx_code),
@@ -1090,8 +1105,8 @@ def start_levels_for_lane(bus: Bus, tx_code, clock_code, line=0, n_bits=254):
         t_bits = np.arange(n_bits) * ui
         sel = slice(32, n_bits - 16)
         mid = 0.5 * (v.max() + v.min())
-        d, inv, _ = lane.analog_delay(t, v, bits[sel], t_bits[sel], mid)
-        centre = lane.eye_centre(t, v, bits[sel], t_bits[sel], d, inv)
+        d, inv, _ = measure.analog_delay(t, v, bits[sel], t_bits[sel], mid)
+        centre = measure.eye_centre(t, v, bits[sel], t_bits[sel], d, inv)
         vs = np.interp(t_bits[sel] + d + ui / 2, t, v)
         ones = bits[sel] == 1
         out[key], out[f"{key}_swing"] = centre, float(abs(vs[ones].mean() - vs[~ones].mean()))

@@ -14,8 +14,9 @@ starting at "| row | limit | unit |") and the "Run: " line above it with this ru
 
 What it reads with the project's own readers: spec/values.csv with scripts/results_table.py (read_values, table),
 bench logs with scripts/wire_moves.py (read_printed) and its energy split, the lane's waveforms with
-halswing/waves.py, the lane's pattern from halswing/lane.py (Pattern, analog_delay), the model's bathtub from
-halswing/model.py on the run's params.json and trained codes (benches/link.py's bus_at_codes).
+halswing/sim/waves.py, the lane's pattern from halswing/lane.py (Pattern) and its delays from halswing/measure.py
+(analog_delay), the model's bathtub from halswing/model.py on the run's params.json and trained codes (its
+bus_at_codes).
 Missing: a figure that a bench did not print, a bench log or waveform that is absent, prints "-" and is listed in
 the datasheet's last section (and on stderr); --strict makes any missing figure an error. Fails (exit 1): a missing
 RUN_DIR, values.csv or report.json (without --no-report), a values.csv or log line that does not parse, a garbled
@@ -24,7 +25,6 @@ waveform table, a bathtub that disagrees with the figure its bench printed.
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import inspect
 import json
 import os
@@ -163,7 +163,7 @@ class Run:
 def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
     """halswing_slice's ports, from its .subckt line, buses folded (txd0..txd3), each with its description; a port
     without one stops the script (the table would no longer be the slice's)."""
-    from halswing import lane
+    from halswing import deck
     text = slice_sp.read_text()
     m = re.search(r"^\.subckt\s+halswing_slice\s+(.*?)(?=^[^+])", text, re.M | re.S)
     if not m:
@@ -183,7 +183,7 @@ def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
         if name not in PIN_TEXT:
             raise DatasheetError(f"halswing_slice's port {name} has no description in scripts/datasheet.py")
         side, direction, what = PIN_TEXT[name]
-        what = what.format(iref_ua=lane.IREF * 1e6)
+        what = what.format(iref_ua=deck.IREF * 1e6)
         label = name if lo is None else f"{name}{lo}..{name}{hi}"
         lines.append(f"| {label} | {side} | {direction} | {what} |")
     return "\n".join(lines)
@@ -208,7 +208,7 @@ PIN_TEXT = {
     "rxd": ("RX", "out", "the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser "
             "(halswing_top's rxd)"),
     "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
-    "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, halswing/lane.py), "
+    "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, benches/lib/iref.sp), "
              "half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it"),
     "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
     "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
@@ -378,8 +378,8 @@ def energy_section(run, vdd):
     if split:
         total1 = sum(e for _, e, _ in split)
         total2 = None if any(d is None for *_, d in split) else sum(d for _, _, d in split)
-        from halswing import lane
-        leaf = {lane.meter_name(path): f"{cell} ({side})" for path, (cell, side) in lane.meter_paths().items()}
+        from halswing import deck
+        leaf = {deck.meter_name(path): f"{cell} ({side})" for path, (cell, side) in deck.meter_paths().items()}
         out += ["| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as "
                 "estimated | wires doubled |", "|---|---|---|---|"]
         for block, est, dbl in sorted(split, key=lambda r: -r[1]):
@@ -515,7 +515,8 @@ def lane_eye(folder, node, vdd, threshold):
     its own delay from the mux windows to the node, lane.analog_delay at `threshold`, or at the middle of the node's
     range when None). Raises FileNotFoundError on a missing lane.dat, ValueError on a garbled one, DatasheetError
     when a record's end does not match the pattern it should carry."""
-    from halswing import lane, plots, waves
+    from halswing import lane, measure, plots
+    from halswing.sim import waves
     probe = PROBES[node]
     segments, t_start = lane_segments(folder)
     out = []
@@ -535,7 +536,7 @@ def lane_eye(folder, node, vdd, threshold):
         t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * lane.UI
         inside = v[(t > t0) & (t < t1 + 8 * lane.UI)]
         thr = 0.5 * (inside.max() + inside.min()) if threshold is None else threshold
-        delay, _, _ = lane.analog_delay(t, v, bits[checked], t_bits[checked], thr)
+        delay, _, _ = measure.analog_delay(t, v, bits[checked], t_bits[checked], thr)
         out += plots.eye_lines(t, v, lane.UI, t0 + delay, t1 + delay)
     return out
 
@@ -656,16 +657,15 @@ def make_plots(run, run_name, plot_dir, corners_vdd):
 
 def bathtub(run, corner, params_json, training_json):
     """(t_ps, ber, decision instants, width_ui) of bit 0's statistical eye at its trained codes, from the run's
-    params.json and training.json of bench model at the corner (benches/link.py's bus_at_codes, as bench model set
+    params.json and training.json of bench model at the corner (halswing/model.py's bus_at_codes, as bench model set
     the bus); the width must equal what bench model printed for bit 0 (stat_eye_width_bit0_ui)."""
     from halswing import model
-    link = _link()
     params = model.Params.from_json(params_json)
     try:
         codes = {int(k): v for k, v in json.loads(training_json.read_text())["codes"].items()}
     except (json.JSONDecodeError, KeyError) as error:
         raise DatasheetError(f"{training_json}: no codes ({error})") from None
-    bus = link.bus_at_codes(params, codes)
+    bus = model.bus_at_codes(params, codes)
     eye = bus.stat_eye(0, codes[0]["tx"], codes[0]["rx"])
     printed = run.figure("model", corner, "stat_eye_width_bit0_ui")
     if printed is not None and abs(printed - eye["width_ui"]) > 1e-3:
@@ -673,13 +673,6 @@ def bathtub(run, corner, params_json, training_json):
                              f"{printed:.4f}: the plot would not be the run's")
     marks = [eye[k] for k in ("t_even_ps", "t_odd_ps") if k in eye]
     return eye["t_ps"], eye["ber"], marks, eye["width_ui"]
-
-
-def _link():
-    spec = importlib.util.spec_from_file_location("halswing_link_bench", ROOT / "benches" / "link.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ---------------------------------------------------------------------------------------------------- assembly

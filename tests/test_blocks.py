@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from halswing import blocks, measure
+from halswing import blocks, deck, measure
+from halswing.sim import ngspice
 
 UI = 125e-12
 
@@ -331,9 +332,9 @@ def test_runner_retries_each_deck_that_stops_and_no_other(monkeypatch, tmp_path)
             raise RuntimeError("ngspice failed on x: ['Error: no such vector']")
         return "analysis done"
 
-    monkeypatch.setattr(blocks.lane, "run_ngspice", fake_run)
+    monkeypatch.setattr(ngspice, "run_ngspice", fake_run)
     setup = type("S", (), {"folder": tmp_path})()
-    runner = blocks.Runner(setup, say=lambda s: None)
+    runner = ngspice.Runner(setup, say=lambda s: None)
     decks = [(f"d{k}", ["first"], ["second"]) for k in range(4)]
     runner.run_many("g", decks, workers=1)
     # d0 and d1 stopped and took their second form; d2 and d3 ran their first form, after the two retries too
@@ -434,9 +435,8 @@ def test_data_delay_reads_both_edges_and_refuses_a_dead_input():
 def test_flop_pre_run_drives_d_up_then_down(tmp_path):
     # The pre-run's PWL carries d's complement (three inverters): high before the first edge, low after it, high
     # again after the second; a swapped pair would leave d with no rising edge (data_delay then raises).
-    from halswing import lane
     (tmp_path / "kit_cells.spice").write_text("* kit cells (test)\n")
-    setup = lane.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 0.7, "tt")
+    setup = ngspice.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 0.7, "tt")
     lines, probes, t_first, t_end = blocks.flop_deck(setup, 3, still=True)
     text = "\n".join(lines)
     start = text.index("vd0 ")
@@ -500,7 +500,7 @@ def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_r
     monkeypatch.setattr(blocks, "flop_deck",
                         lambda setup, n, shift=0.0, still=False: (["* deck"], [], t_first, 20 * UI))
     runs = []
-    monkeypatch.setattr(blocks.Runner, "run_many", lambda self, group, decks, **kw: runs.append(group))
+    monkeypatch.setattr(ngspice.Runner, "run_many", lambda self, group, decks, **kw: runs.append(group))
     t = np.arange(0.0, 20 * UI, 1e-12)
     d_up, d_dn = blocks.still_edges(t_first)
     d0 = np.where((t > d_up + 20e-12) & (t < d_dn + 20e-12), 0.7, 0.0)
@@ -519,7 +519,7 @@ def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_r
         return {"window_s": 10e-12}
 
     monkeypatch.setattr(blocks, "measure_aperture", measure_aperture)
-    runner = blocks.Runner(setup, say=lambda s: None)
+    runner = ngspice.Runner(setup, say=lambda s: None)
     got = blocks.flop_aperture(runner)
     if ck_rises:
         # ck rises at vdd/2 where its sine's phase is 0: 0.3 / (2 pi) of a clock period after each nominal edge
@@ -544,7 +544,7 @@ def test_flop_aperture_without_a_clock_is_a_whole_ui(monkeypatch, tmp_path, ck_r
 def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
     """run_copies with its decks not run: each copy's victim bump reads level_of(tag, t) (V), the neighbours' 0."""
     monkeypatch.setattr(blocks, "channel_ic_netlist", lambda setup: tmp_path / "channel_ic.spice")
-    monkeypatch.setattr(blocks.Runner, "run_many", lambda self, group, decks, **kw: [""] * len(decks))
+    monkeypatch.setattr(ngspice.Runner, "run_many", lambda self, group, decks, **kw: [""] * len(decks))
     (tmp_path / "kit_cells.spice").write_text("")
 
     def read(path, probes):
@@ -554,9 +554,9 @@ def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
 
     monkeypatch.setattr(blocks.waves, "read_wrdata", read)
     # the receivers' start states (an ngspice run) stand in: one bias node a code
-    monkeypatch.setattr(blocks.lane, "receive_states", lambda setup, codes, name="": {c: {"net15": 0.3, "ib": 0.25} for c in codes})
-    setup = blocks.lane.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
-    return blocks.Runner(setup, say=lambda s: None)
+    monkeypatch.setattr(deck, "receive_states", lambda setup, codes, name="": {c: {"net15": 0.3, "ib": 0.25} for c in codes})
+    setup = ngspice.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
+    return ngspice.Runner(setup, say=lambda s: None)
 
 
 def test_run_copies_fits_a_long_copys_first_bits_as_its_short_form(monkeypatch, tmp_path):
@@ -624,7 +624,7 @@ def test_bias_fed_takes_one_current_source_and_refuses_a_capacitor():
 def test_thresholds_deck_feeds_every_copy_and_keeps_data_and_clock_apart(monkeypatch):
     # The deck is captured by a stand-in runner, which prints data thresholds 300 + k mV and clock ones 320 + 2k mV:
     # thresholds must return them in that order, and every one of its 26 rx_amp copies must have its own 5 uA source.
-    monkeypatch.setattr(blocks.lane, "includes", lambda setup, with_levels=True, metered=False: '.include "x"')
+    monkeypatch.setattr(deck, "includes", lambda setup, with_levels=True, metered=False: '.include "x"')
     decks = []
 
     class FakeRunner:
@@ -634,7 +634,7 @@ def test_thresholds_deck_feeds_every_copy_and_keeps_data_and_clock_apart(monkeyp
             decks.append(lines)
             log = ["v(vmid) = 3.5e-01"] + [f"v(d{k}) = {0.300 + 0.001 * k:.6e}" for k in range(13)]
             log += [f"v(c{k}) = {0.320 + 0.002 * k:.6e}" for k in range(13)]
-            return blocks.Run(name, 0.0, "\n".join(log))
+            return ngspice.Run(name, 0.0, "\n".join(log))
 
     data, clock, vmid = blocks.thresholds(FakeRunner())
     assert blocks.bias_fed(decks[0], blocks.IREF_HALF) == 26

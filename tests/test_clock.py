@@ -274,7 +274,7 @@ def test_clock_pins_are_a_seventh_of_rx_clkload7(tmp_path, monkeypatch):
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "halswing_slice.sp").write_text(
         ".subckt rx_clkload7 ck vdd vss\nNsat vss ck vss vss nmos_lvt l=20n nfin=27\n.ends rx_clkload7\n")
-    monkeypatch.setattr(blocks.lane, "ROOT", tmp_path)
+    monkeypatch.setattr(blocks.deck, "ROOT", tmp_path)
     with pytest.raises(RuntimeError):
         blocks.clock_pins_subckt()
     (tmp_path / "spice" / "halswing_slice.sp").write_text("* nothing\n")

@@ -377,7 +377,7 @@ def fake_block_params(failed, stuck):
                                                    (False, True, False)])
 def test_block_params_stops_on_a_failed_fit_unless_a_path_is_stuck(monkeypatch, failed, stuck, raises):
     monkeypatch.setattr(blocks, "_block_params", fake_block_params(failed, stuck))
-    monkeypatch.setattr(blocks, "Runner", lambda setup, say: None)
+    monkeypatch.setattr(blocks.ngspice, "Runner", lambda setup, say: None)
     setup = type("S", (), {"vdd": 0.7})()
     said = []
     if raises:

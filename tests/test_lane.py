@@ -6,17 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from halswing import lane, measure
+from halswing import deck, lane, measure
+from halswing.sim import ngspice
 
 
 def setup_with(tmp_path, text):
     header = tmp_path / "header.spice"
     header.write_text(text)
-    return lane.Setup(header, tmp_path / "cells.spice", tmp_path, 0.7)
+    return ngspice.Setup(header, tmp_path / "cells.spice", tmp_path, 0.7)
 
 
 def test_line_capacitance_known_answer(tmp_path):
-    if not lane.channel_netlist().exists():
+    if not deck.channel_netlist().exists():
         pytest.fail("build/channel/channel.spice is missing: run `make channel` first")
     tt = lane.line_capacitance(setup_with(tmp_path, ".param cap_scale=1.0\n.param res_scale=1.0\n"))
     # 2 mm at 0.2 pF/mm to ground, 2 x 0.03 pF/mm to the neighbours, two 150 fF bumps: 0.82 pF.
@@ -43,17 +44,17 @@ def level_at(lines, name, t):
 
 def test_phases_open_one_branch_at_every_instant():
     bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 4, dtype=np.uint8)
-    t_start = 8 * lane.UI
-    lines = lane.serial_stimulus(bits, t_start, t_start + len(bits) * lane.UI, 0.7, which=("data",))
-    for t in np.arange(0.0, t_start + len(bits) * lane.UI, lane.UI / 4):
+    t_start = 8 * measure.UI
+    lines = lane.serial_stimulus(bits, t_start, t_start + len(bits) * measure.UI, 0.7, which=("data",))
+    for t in np.arange(0.0, t_start + len(bits) * measure.UI, measure.UI / 4):
         p = [level_at(lines, f"ph{i}", t) > 0.35 for i in range(4)]
         open_branches = [i for i in range(4) if p[i] and not p[(i + 1) % 4]]
-        if any(abs(t - (k * lane.UI)) < lane.EDGE for k in range(80)):
+        if any(abs(t - (k * measure.UI)) < deck.EDGE for k in range(80)):
             continue  # during a phase edge
         assert len(open_branches) == 1, (t, p)
     # Bit n's window opens at t_start + n*UI with branch n % 4; txd_i then carries bit n (set 1.5 UI before).
     for n in range(len(bits)):
-        t = t_start + (n + 0.5) * lane.UI
+        t = t_start + (n + 0.5) * measure.UI
         p = [level_at(lines, f"ph{i}", t) > 0.35 for i in range(4)]
         assert [i for i in range(4) if p[i] and not p[(i + 1) % 4]] == [n % 4]
         assert (level_at(lines, f"txd{n % 4}", t) > 0.35) == bool(bits[n])
@@ -93,12 +94,12 @@ def no_transmit_start(monkeypatch):
     def receive_stand_in(setup, codes, name="rx_start"):
         calls.append({"rx_codes": sorted(set(codes))})
         return {c: {"net15": 0.3 + 0.01 * c, "net13": 0.68, "ib": 0.25} for c in codes}
-    monkeypatch.setattr(lane, "receive_states", receive_stand_in)
+    monkeypatch.setattr(deck, "receive_states", receive_stand_in)
     return calls
 
 
 def deck_setup(tmp_path):
-    if not lane.channel_netlist().exists():
+    if not deck.channel_netlist().exists():
         pytest.fail("build/channel/channel.spice is missing: run `make channel` first")
     (tmp_path / "kit_cells.spice").write_text("* kit cells stand-in: the deck is only read here, never run\n")
     return setup_with(tmp_path, ".param cap_scale=1.0\n.param res_scale=1.0\n.param vdd=0.7\n")
@@ -157,7 +158,7 @@ def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
     assert set(info["neighbours"]) == {"na", "nb", "nc", "nd"}
     for name, bits in info["neighbours"].items():
         assert len(bits) == n
-        seen = [int(level_at(lines, f"{name}a", info["t_start"] + (k + 0.5) * lane.UI) > 0.35) for k in range(n)]
+        seen = [int(level_at(lines, f"{name}a", info["t_start"] + (k + 0.5) * measure.UI) > 0.35) for k in range(n)]
         assert seen == list(bits), name
     assert len({tuple(b) for b in info["neighbours"].values()}) == 4  # each its own phase
     assert info["n_prbs"] == 40 and info["n_checked"] == 48
@@ -165,7 +166,7 @@ def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
 
 # ---------------------------------------------------------------------------------------------------- measure_lane
 
-def square(t, first_rise, high, period=2 * lane.UI, edge=15e-12, vdd=0.7):
+def square(t, first_rise, high, period=2 * measure.UI, edge=15e-12, vdd=0.7):
     """A clock of `period` swinging 0..vdd with linear edges of `edge`, crossing vdd/2 upward at first_rise + k period
     (k over the whole record, first_rise may lie before it) and downward `high` after each."""
     k = np.arange(np.floor((t[0] - first_rise) / period) - 1, np.ceil((t[-1] - first_rise) / period) + 1)
@@ -188,12 +189,12 @@ def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=No
     for `ck_high`; ckb rises `ckb_lag` after ck falls and falls `ckb_lag` after ck rises (so ckb is not ck's exact
     complement). Defaults: the ck flop samples 50 ps after a crossing and 75 ps before the next, the ckb flop
     43 ps after and 82 ps before (50 + 115 + 3 - 125)."""
-    UI = lane.UI
+    UI = measure.UI
     pattern = pattern or lane.Pattern()
     bits, n_pre, n_checked = pattern.bits()
     t_start = 8 * UI
     t = np.arange(0.0, t_start + (len(bits) + 12) * UI, 1e-12)
-    nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
+    nrz = lambda b, t_first, period, edge: np.interp(t, *deck.nrz_breakpoints(b, t_first, period, 1.0, edge))
     data = {"time": t}
     data["v(rxpad)"] = level + slope * t + swing * (nrz(bits, t_start + 100e-12, UI, 40e-12) - 0.5)
     data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + flop_delay, UI, 20e-12)
@@ -246,7 +247,7 @@ def test_measure_lane_bump_eye_at_given_threshold(offset):
 @pytest.mark.parametrize("drift_mv", [+20.0, -20.0])
 def test_measure_lane_level_drift_sign_and_size(drift_mv):
     # A level that moves drift_mv over the 191 UI between the two 64-bit windows' starts.
-    slope = drift_mv * 1e-3 / (191 * lane.UI)
+    slope = drift_mv * 1e-3 / (191 * measure.UI)
     data, info = synthetic_lane(slope=slope)
     r = lane.measure_lane(data, info, 0.7, 0.82e-12)
     assert r["level_drift_mv"] == pytest.approx(drift_mv, rel=0.05)
@@ -264,12 +265,12 @@ def info_first_checked():
 
 def test_measure_lane_long_preamble_still_aligns():
     # The latency search counts from the first bit sent: a 96-bit preamble must still align.
-    UI = lane.UI
+    UI = measure.UI
     data, info = synthetic_lane()
     p = lane.Pattern(preamble=96)
     bits, n_pre, n_checked = p.bits()
     t = np.arange(0.0, 8 * UI + (len(bits) + 12) * UI, 1e-12)
-    nrz = lambda b, t_first, period, edge: np.interp(t, *lane.nrz_breakpoints(b, t_first, period, 1.0, edge))
+    nrz = lambda b, t_first, period, edge: np.interp(t, *deck.nrz_breakpoints(b, t_first, period, 1.0, edge))
     data = {"time": t, "v(rxpad)": 0.33 + 0.12 * (nrz(bits, 8 * UI + 100e-12, UI, 40e-12) - 0.5),
             "v(xdut.xrx.d)": 0.05 + 0.6 * nrz(bits, 8 * UI + 300e-12, UI, 20e-12),
             "v(xdut.ck)": square(t, 8 * UI + 350e-12, CK_HIGH), "v(xdut.ckb)": square(t, 8 * UI + 475e-12, CK_HIGH),
@@ -302,13 +303,13 @@ def test_measure_lane_refuses_missing_or_flat():
 def test_eye_centre_known_and_refuses():
     t = np.arange(0, 20e-9, 1e-12)
     bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 4, dtype=np.uint8)
-    tb = np.arange(len(bits)) * lane.UI
-    v = 0.30 + 0.1 * np.interp(t, *lane.nrz_breakpoints(bits, 0.0, lane.UI, 1.0, 20e-12))
-    assert lane.eye_centre(t, v, bits, tb, 0.0, False) == pytest.approx(0.35, abs=1e-6)
+    tb = np.arange(len(bits)) * measure.UI
+    v = 0.30 + 0.1 * np.interp(t, *deck.nrz_breakpoints(bits, 0.0, measure.UI, 1.0, 20e-12))
+    assert measure.eye_centre(t, v, bits, tb, 0.0, False) == pytest.approx(0.35, abs=1e-6)
     # Inverted: the 1 bits read the low level; the centre is the same, the split is not.
-    assert lane.eye_centre(t, 0.7 - v, bits, tb, 0.0, True) == pytest.approx(0.35, abs=1e-6)
+    assert measure.eye_centre(t, 0.7 - v, bits, tb, 0.0, True) == pytest.approx(0.35, abs=1e-6)
     with pytest.raises(ValueError):
-        lane.eye_centre(t, v, np.ones(8, np.uint8), tb[:8], 0.0, False)
+        measure.eye_centre(t, v, np.ones(8, np.uint8), tb[:8], 0.0, False)
 
 
 # ---------------------------------------------------------------------------------------------------- channel IC
@@ -324,7 +325,7 @@ T_b b4 vss b_far vss z0={45/sqrt(cap_scale)} td={1e-11*sqrt(cap_scale)} rel=10
 
 
 def test_channel_with_ic_charges_each_t_line_by_its_own_level():
-    out = lane.channel_with_ic(CHANNEL)
+    out = deck.channel_with_ic(CHANNEL)
     assert ".subckt hs_channel_ic d_near d_far a_near a_far b_near b_far vss vd=0 va=0 vb=0" in out
     assert ".ends hs_channel_ic" in out and "\n.ends hs_channel\n" not in out
     for line in "dab":
@@ -337,7 +338,7 @@ def test_channel_with_ic_charges_each_t_line_by_its_own_level():
                                   CHANNEL.replace("rel=10\nT_a", "rel=10 ic=0, 0, 0, 0\nT_a"), ""])
 def test_channel_with_ic_refuses(text):
     with pytest.raises(ValueError):
-        lane.channel_with_ic(text)
+        deck.channel_with_ic(text)
 
 
 def test_lane_deck_charges_the_channels_t_lines(tmp_path):
@@ -407,39 +408,39 @@ def test_start_ic_lines_refuses_without_a_transmitter(drop):
 def test_lane_deck_at_ff_starts_at_its_own_step_with_a_retry_at_the_small_one(tmp_path):
     import dataclasses
     setup = dataclasses.replace(deck_setup(tmp_path), corner="ff")
-    deck, info = lane.lane_deck(setup, CODES, TAPS)
-    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    assert tran[0].split()[4] == f"{lane.LANE_TMAX_CORNER['ff']:.3g}" == "2.5e-12" and ".option klu" in deck
+    text, info = lane.lane_deck(setup, CODES, TAPS)
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert tran[0].split()[4] == f"{lane.LANE_TMAX_CORNER['ff']:.3g}" == "2.5e-12" and ".option klu" in text
     retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
-    assert retry[0].split()[4] == f"{lane.TMAX:.3g}"
+    assert retry[0].split()[4] == f"{deck.TMAX:.3g}"
 
 
 def test_the_lane_neighbours_carry_a_receiver_load_and_the_victims_their_receivers(tmp_path):
-    deck, _ = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
-    lines = deck.splitlines()
+    text, _ = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    lines = text.splitlines()
     amps = sorted(l.split()[1] for l in lines if l.split() and l.split()[-1] == "rx_amp")
     assert amps == []  # the slice's own receivers sit inside halswing_slice, the neighbours carry none
     loads = {l.split()[1]: l.split()[3] for l in lines if l.startswith("cn") and l.split()[0].endswith("rx")}
     assert sorted(loads) == ["na_r", "nb_r", "nc_r", "nd_r"]
     assert all(v == "{8f*cap_scale}" for v in loads.values())
-    assert lane.neighbour_rx_load("cx", "n1") == "cx n1 0 {8f*cap_scale}"
+    assert deck.neighbour_rx_load("cx", "n1") == "cx n1 0 {8f*cap_scale}"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_lane_deck_steps_and_its_retry(tmp_path, corner):
     setup = dataclasses.replace(deck_setup(tmp_path), corner=corner)
-    deck, info = lane.lane_deck(setup, CODES, TAPS)
+    text, info = lane.lane_deck(setup, CODES, TAPS)
     metered = corner in lane.METER_CORNERS
-    assert ("levels_metered.sp" in deck) and ("i(v.xdut.xrx.vpxbuf)" in deck) == metered
-    assert "i(v.xdut.xrx.vpxamp)" in deck and "i(v.xdut.xrxc.vpxamp)" in deck  # the two rx_amp at every corner
-    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and (".option klu" in deck) != metered
+    assert ("levels_metered.sp" in text) and ("i(v.xdut.xrx.vpxbuf)" in text) == metered
+    assert "i(v.xdut.xrx.vpxamp)" in text and "i(v.xdut.xrxc.vpxamp)" in text  # the two rx_amp at every corner
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[4] == f"{lane.LANE_TMAX:.3g}" and (".option klu" in text) != metered
     retry = [line for line in info["retry_deck"].splitlines() if line.startswith(".tran")]
-    assert len(retry) == 1 and retry[0].split()[4] == f"{lane.TMAX:.3g}"
+    assert len(retry) == 1 and retry[0].split()[4] == f"{deck.TMAX:.3g}"
     assert (".option klu" in info["retry_deck"]) != metered
     # the two decks differ only there
     strip = lambda text: [l for l in text.splitlines() if not l.startswith(".tran")]
-    assert strip(deck) == strip(info["retry_deck"])
+    assert strip(text) == strip(info["retry_deck"])
 
 
 @pytest.mark.parametrize("first, second, want", [
@@ -584,18 +585,18 @@ xin a q vdd vss blk
 
 
 def test_meter_level_text_feeds_each_block_through_its_own_source():
-    text = lane.meter_level_text(LEVELS_TEXT, {"blk"})
+    text = deck.meter_level_text(LEVELS_TEXT, {"blk"})
     lines = text.splitlines()
     assert "vpxone vd vdd_xone 0" in lines and "xone a m vdd_xone vss blk" in lines
     assert "vpxtwo vc vdd_xtwo 0" in lines and "xtwo m b vdd_xtwo vss blk" in lines  # continuation joined
     assert "vpxin vdd vdd_xin 0" in lines and "xin a q vdd_xin vss blk" in lines
     assert "xmid a vd vss mid" in lines and "c1 m vss 1f" in lines  # not a metered cell: as it was
     with pytest.raises(ValueError):
-        lane.meter_level_text("xbad vss blk\n", {"blk"})
+        deck.meter_level_text("xbad vss blk\n", {"blk"})
 
 
 def test_meter_paths_of_the_slice_follow_its_supplies():
-    found = lane.meter_paths()
+    found = deck.meter_paths()
     assert found["xdut.xtx.xdrv.vpxdrive"] == ("tx_drive", "data")
     assert found["xdut.xtxc.xdrv.vpxdrive"] == ("tx_drive", "clock")
     assert found["xdut.xrx.vpxbuf"] == ("rx_clkbuf", "data")
@@ -604,11 +605,11 @@ def test_meter_paths_of_the_slice_follow_its_supplies():
     # every leaf instance of the slice: 5 + 5 on the transmit side (mux, pulse, drive, keeper, string, for data
     # and clock), 7 in rx_slice, 4 in rx_clock, and the seven bits' clock load
     assert len(found) == 22
-    assert lane.meter_name("xdut.xtx.xdrv.vpxpulse") == "tx_drv_pulse"
+    assert deck.meter_name("xdut.xtx.xdrv.vpxpulse") == "tx_drv_pulse"
     with pytest.raises(ValueError):
-        lane.meter_name("xdut.xtx.xdrv")
+        deck.meter_name("xdut.xtx.xdrv")
     with pytest.raises(ValueError):
-        lane.meter_paths(".subckt other a vdd vss\n.ends\n")
+        deck.meter_paths(".subckt other a vdd vss\n.ends\n")
 
 
 def test_meter_paths_refuse_a_block_off_the_slice_supplies():
@@ -617,7 +618,7 @@ xone a m vlocal vss tx_mux4
 .ends
 """
     with pytest.raises(ValueError):
-        lane.meter_paths(text)
+        deck.meter_paths(text)
 
 
 def with_front_end(run, ao_edge=30e-12, dr_delay=200e-12, ao_inverted=True):
@@ -625,9 +626,9 @@ def with_front_end(run, ao_edge=30e-12, dr_delay=200e-12, ao_inverted=True):
     20 ps edges) to a synthetic lane's waveforms (synthetic_lane's (data, info)), on the run's own bits."""
     data, info = run
     t = data["time"]
-    UI = lane.UI
+    UI = measure.UI
     bits = info["bits"]
-    nrz = lambda delay, edge: np.interp(t, *lane.nrz_breakpoints(bits, 8 * UI + delay, UI, 1.0, edge))
+    nrz = lambda delay, edge: np.interp(t, *deck.nrz_breakpoints(bits, 8 * UI + delay, UI, 1.0, edge))
     ao = nrz(150e-12, ao_edge)
     data["v(xdut.xrx.ao)"] = 0.35 + 0.2 * ((1 - ao) if ao_inverted else ao) - 0.1
     data["v(xdut.xrx.dr)"] = 0.7 * nrz(dr_delay, 20e-12)
@@ -659,7 +660,7 @@ def test_measure_segments_front_end_eye_pools_a_late_segment(late):
 
 def test_measure_lane_block_energies_add_up_or_fail():
     data, info = synthetic_lane()
-    paths = lane.meter_paths()
+    paths = deck.meter_paths()
     data_side = [p for p, (_, side) in paths.items() if side == "data"]
     clock_side = [p for p, (_, side) in paths.items() if side == "clock"]
     for p in data_side:
@@ -667,9 +668,9 @@ def test_measure_lane_block_energies_add_up_or_fail():
     for p in clock_side:
         data[f"i(v.{p})"] = np.full_like(data["time"], 0.5e-3 / len(clock_side))
     r = lane.measure_lane(data, info, 0.7, 0.82e-12)
-    one = lane.meter_name(data_side[0])
+    one = deck.meter_name(data_side[0])
     assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 1e-3 * 125e-12 * 1e15 / len(data_side), rel=1e-3)
-    one = lane.meter_name(clock_side[0])
+    one = deck.meter_name(clock_side[0])
     assert r[f"energy_{one}_fj"] == pytest.approx(0.7 * 0.5e-3 * 125e-12 * 1e15 / 8 / len(clock_side), rel=1e-3)
     # with every meter, the two rx_amp's currents are printed too: each the mean of its own meter
     assert r["rx_amp_current_ua"] == pytest.approx(1e3 / len(data_side), rel=1e-6)
@@ -952,19 +953,19 @@ xs9.net13 = 6.70e-01
 
 
 def test_receive_states_read_each_code_and_skip_device_nodes():
-    st = lane.receive_states_from(RX_PRINT, [6, 9])
+    st = deck.receive_states_from(RX_PRINT, [6, 9])
     assert st == {6: {"net15": 0.39, "net13": 0.675, "ib": 0.261}, 9: {"net15": 0.38, "net13": 0.67, "ib": 0.262}}
     with pytest.raises(RuntimeError):
-        lane.receive_states_from(RX_PRINT, [6, 7])  # no copy at code 7
+        deck.receive_states_from(RX_PRINT, [6, 7])  # no copy at code 7
     with pytest.raises(RuntimeError):
-        lane.receive_states_from(RX_PRINT.replace("ib9", "xb9"), [9])  # its ib missing
+        deck.receive_states_from(RX_PRINT.replace("ib9", "xb9"), [9])  # its ib missing
     with pytest.raises(RuntimeError):
-        lane.receive_states_from("", [6])
+        deck.receive_states_from("", [6])
 
 
 def test_receive_ic_maps_each_instance_to_its_code():
-    st = lane.receive_states_from(RX_PRINT, [6, 9])
-    lines = lane.receive_ic(st, {"xa": (9, "iba"), "xb.xamp": (6, "ibb"), "xc": (6, None)})
+    st = deck.receive_states_from(RX_PRINT, [6, 9])
+    lines = deck.receive_ic(st, {"xa": (9, "iba"), "xb.xamp": (6, "ibb"), "xc": (6, None)})
     values = {}
     for line in lines:
         assert line.startswith(".ic ")
@@ -974,4 +975,4 @@ def test_receive_ic_maps_each_instance_to_its_code():
     assert values == {"xa.net15": 0.38, "xa.net13": 0.67, "iba": 0.262, "xb.xamp.net15": 0.39,
                       "xb.xamp.net13": 0.675, "ibb": 0.261, "xc.net15": 0.39, "xc.net13": 0.675}
     with pytest.raises(RuntimeError):
-        lane.receive_ic(st, {"xa": (5, "iba")})
+        deck.receive_ic(st, {"xa": (5, "iba")})

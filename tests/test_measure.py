@@ -1,4 +1,4 @@
-"""Known-answer tests of halswing.waves and halswing.measure (fast: no simulator)."""
+"""Known-answer tests of halswing.sim.waves and halswing.measure (fast: no simulator)."""
 import sys
 from itertools import permutations
 from pathlib import Path
@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from halswing import measure as ms  # noqa: E402
-from halswing.waves import read_wrdata  # noqa: E402
+from halswing.sim.waves import read_wrdata  # noqa: E402
 
 UI = 125e-12
 PS = 1e-12

@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from halswing import slots
+from halswing.sim import slots
 
 
 def test_pool_never_holds_more_than_its_size(tmp_path):
@@ -34,9 +34,9 @@ def test_pool_never_holds_more_than_its_size(tmp_path):
 
 def test_a_slot_is_freed_when_its_holder_dies(tmp_path):
     # A process holds the only slot and is killed: the slot is free at once (the lock goes with the process).
-    code = ("import sys, time; sys.path.insert(0, %r); from halswing import slots\n"
+    code = ("import sys, time; sys.path.insert(0, %r); from halswing.sim import slots\n"
             "with slots.slot(size=1, folder=%r):\n    print('in', flush=True); time.sleep(60)\n") % (
-        str(slots.__file__).rsplit("/halswing/", 1)[0], str(tmp_path))
+        str(slots.__file__).rsplit("/halswing/sim/", 1)[0], str(tmp_path))
     holder = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True)
     assert holder.stdout.readline().strip() == "in"
     got = []
@@ -89,17 +89,17 @@ def test_child_cpu_seconds_kills_at_its_time_and_reports_the_exit_code():
 def test_the_command_form_holds_its_slots_and_passes_the_exit_code(tmp_path, monkeypatch):
     monkeypatch.setenv("HALSWING_SLOT_DIR", str(tmp_path))
     monkeypatch.setenv("HALSWING_SLOTS", "2")
-    root = str(slots.__file__).rsplit("/halswing/", 1)[0]
+    root = str(slots.__file__).rsplit("/halswing/sim/", 1)[0]
     probe = ("import fcntl, sys\nfrom pathlib import Path\nfree = 0\n"
              "for k in range(2):\n    h = open(Path(%r) / f'slot{k}', 'a+')\n"
              "    try:\n        fcntl.flock(h, fcntl.LOCK_EX | fcntl.LOCK_NB); free += 1\n"
              "    except BlockingIOError:\n        pass\nsys.exit(10 + free)\n") % str(tmp_path)
-    run = lambda n: subprocess.run([sys.executable, "-m", "halswing.slots", str(n), "--", sys.executable, "-c", probe],
+    run = lambda n: subprocess.run([sys.executable, "-m", "halswing.sim.slots", str(n), "--", sys.executable, "-c", probe],
                                    cwd=root).returncode
     assert run(1) == 11  # one of the two slots held by the command form, one free for the probe
     assert run(2) == 10  # both held
-    assert subprocess.run([sys.executable, "-m", "halswing.slots", "3", "--", "true"], cwd=root).returncode != 0
-    assert subprocess.run([sys.executable, "-m", "halswing.slots", "x", "--", "true"], cwd=root).returncode != 0
+    assert subprocess.run([sys.executable, "-m", "halswing.sim.slots", "3", "--", "true"], cwd=root).returncode != 0
+    assert subprocess.run([sys.executable, "-m", "halswing.sim.slots", "x", "--", "true"], cwd=root).returncode != 0
 
 
 def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, monkeypatch):

@@ -1,7 +1,12 @@
-"""Bench starts' reading of an ngspice log: which way to the operating point converged (halswing/starts.py)."""
+"""Bench starts' reading of an ngspice log: which way to the operating point converged (benches/starts.py)."""
+import sys
+from pathlib import Path
+
 import pytest
 
-from halswing import starts
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import starts  # noqa: E402  (benches/starts.py)
 
 DIRECT = """Circuit: * receiver thresholds
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000

@@ -3,7 +3,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from halswing import lane
+from halswing.sim import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +19,7 @@ def load(name):
 def test_tx_trim_deck_victim_receiver_neighbour_loads_and_step(tmp_path):
     tx_trim = load("tx_trim")
     (tmp_path / "kit_cells.spice").write_text("")
-    setup = lane.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
+    setup = ngspice.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     text, t_first = tx_trim.deck(setup, 12, 40, 0.40, 0.35)
     lines = text.splitlines()
     amps = [l.split()[1] for l in lines if l.split() and l.split()[-1] == "rx_amp"]

@@ -73,13 +73,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from halswing import measure, waves  # noqa: E402
-from halswing.lane import nrz_breakpoints  # noqa: E402
+from halswing import measure  # noqa: E402
+from halswing.deck import nrz_breakpoints  # noqa: E402
+from halswing.sim import kit, waves  # noqa: E402
 
 UI = 125e-12
 CK = 2 * UI  # the 4 GHz clock's period
 EDGE = 15e-12
-KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "INVx8_ASAP7_75t_R"]
 T_CLK0 = 400e-12  # first rising edge of the clock at its PWL source
 N_PROBE = 7  # probe bits beside the real one: eight bits on ck and ckb
 VERNIER_LO, VERNIER_HI = -32e-12, 32e-12  # data-minus-ck offsets the probes cover
@@ -337,7 +337,7 @@ class Env:
                 raise SystemExit(f"rx_sample: {p} is missing")
         self.netlist.read_text()  # the leaves this run simulates (signoff watches this read)
         self.kit = self.work / "kit_cells.spice"
-        subprocess.run([sys.executable, str(ROOT / "scripts/kitcells.py"), str(self.kit), *KIT], check=True)
+        kit.write(self.kit, kit.KIT_CELLS)
 
 
 def wire(name, node, key):

@@ -4,7 +4,7 @@ signoff runs several benches side by side (`signoff run -j N`), and a bench of t
 simulator processes of its own (the block simulations' level copies, the lane's segments): without a common bound
 the machine's load was twice its core count in CI, every process ran at half a core, and the runs at the end of the
 chain (the lane's segments) took twice their CPU time in wall time. Every ngspice run of the project's benches
-(halswing.lane.run_ngspice) and the logic's training on the model take a slot first; the pool has HALSWING_SLOTS
+(halswing.sim.ngspice.run_ngspice) and the logic's training on the model take a slot first; the pool has HALSWING_SLOTS
 slots (default: the machine's processor count), one lock file each in HALSWING_SLOT_DIR (default: a folder of the
 user's own in the system's temporary folder). A slot is an exclusive flock on its file, so a process that dies
 frees its slot; a run that waits for one tries again every POLL_S[PRIORITY] seconds, more often for the lane's
@@ -100,16 +100,16 @@ def hold(n, size=None, folder=None, poll_s=None):
 
 
 def main(argv):
-    """python3 -m halswing.slots N -- COMMAND ...: runs COMMAND holding N slots of the pool; exits with its code."""
+    """python3 -m halswing.sim.slots N -- COMMAND ...: runs COMMAND holding N slots of the pool; exits with its code."""
     import subprocess
     if len(argv) < 3 or argv[1] != "--":
-        raise SystemExit("usage: python3 -m halswing.slots N -- COMMAND [ARGS ...]")
+        raise SystemExit("usage: python3 -m halswing.sim.slots N -- COMMAND [ARGS ...]")
     try:
         n = int(argv[0])
     except ValueError:
-        raise SystemExit(f"halswing.slots: {argv[0]!r} is not a number of slots") from None
+        raise SystemExit(f"halswing.sim.slots: {argv[0]!r} is not a number of slots") from None
     if not 1 <= n <= pool_size():
-        raise SystemExit(f"halswing.slots: {n} slots asked of a pool of {pool_size()}")
+        raise SystemExit(f"halswing.sim.slots: {n} slots asked of a pool of {pool_size()}")
     with hold(n):
         return subprocess.call(argv[2:])
 

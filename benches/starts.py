@@ -1,6 +1,6 @@
 """Bench `starts`: every operating point that the sign-off's benches start from, at one place, each run as its bench
-runs it, with whether it converged and how (benches/link.py starts, through signoff sim at a corner and the vdd,
-temperature and wire_scale given to it; `make starts` runs it over the whole range).
+runs it, with whether it converged and how (benches/link.py starts runs it, through signoff sim at a corner and the
+vdd, temperature and wire_scale given to it; `make starts` runs it over the whole range).
 
 The operating points (a DC sweep's points included), by the function that runs them:
   string          lane.string_levels: one tx_rstring (bench lane, bench tx_trim)
@@ -24,14 +24,19 @@ took (op_NAME_rshunt_ohm, the smallest of the parts', 0 for none), then ops, ops
 words. Exits 1 when any failed.
 """
 import dataclasses
-import importlib.util
 import re
+import sys
 import time
 from pathlib import Path
 
-from . import blocks, lane
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import rx_trim  # noqa: E402  (benches/rx_trim.py)
+import tx_trim  # noqa: E402  (benches/tx_trim.py)
+from halswing import blocks, lane, trim  # noqa: E402
+from halswing.sim import ngspice  # noqa: E402
 
 # What ngspice 45 prints when a way to an operating point completes, in the order it tries them (a later one is
 # tried only when those before it failed): the strongest reported is the op's method.
@@ -67,15 +72,6 @@ def start_shunt(folder, name="tx_start"):
     found = [float(m) for p in Path(folder).glob(f"{name}_*.sp")
              for m in re.findall(r"^\.option rshunt=(\S+)", p.read_text(), re.M)]
     return min(found) if found else 0.0
-
-
-def load_bench(name):
-    """A bench script of benches/ (rx_trim, tx_trim) as a module."""
-    path = ROOT / "benches" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 class Starts:
@@ -120,11 +116,13 @@ class Starts:
         return failed
 
 
-def run(setup, say=print, seeds=None, segments=None):
-    """Every op of the module's list at the setup's place; returns the names of those that failed."""
+def run(setup, segments, say=print, seeds=None):
+    """Every op of the module's list at the setup's place, the lane's transmit half for each of its `segments`
+    (the count of segments that bench lane runs at the corner: benches/link.py's LANE_SEGMENTS, LANE_SEGMENTS_CORNER);
+    returns the names of those that failed."""
     folder = setup.folder
     s = Starts(setup, say)
-    runner = blocks.Runner(setup, say=lambda text: None)
+    runner = ngspice.Runner(setup, say=lambda text: None)
     taps = s.attempt("string", lambda: lane.string_levels(setup), [folder / "string.log"])
     found = s.attempt("thresholds", lambda: blocks.thresholds(runner), [folder / "thresholds.log"])
     if found is not None:
@@ -141,9 +139,6 @@ def run(setup, say=print, seeds=None, segments=None):
         say("op_noise_converged = 0")
         say("# op noise: FAILED: not run, the thresholds' op failed")
     # The lane's transmit half at t = 0, for each segment of the corner's lane.
-    if segments is None:
-        link = load_bench("link")
-        segments = link.LANE_SEGMENTS_CORNER.get(setup.corner, link.LANE_SEGMENTS)
     the_taps = taps or (vmid + 0.05, vmid, vmid - 0.05)
     for code in TX_START_CODES:
         for k, pattern in enumerate(lane.Pattern().segments(segments)):
@@ -154,8 +149,7 @@ def run(setup, say=print, seeds=None, segments=None):
             s.attempt(f"tx_start_c{code}_s{k}", lambda: lane.lane_deck(part, codes, the_taps, pattern=pattern, levels=levels),
                       lambda: start_logs(part.folder), extra=lambda _: {"rshunt": start_shunt(part.folder)})
     # rx_trim's op and DC sweeps, every seed.
-    rx_trim = load_bench("rx_trim")
-    text, devices = rx_trim.trim.add_mismatch(setup.netlist.read_text())
+    text, devices = trim.add_mismatch(setup.netlist.read_text())
     used = [d for d in devices if d[0] in rx_trim.INSTANCE]
     netlist = folder / "cells_mismatch.spice"
     netlist.write_text(text)
@@ -163,11 +157,10 @@ def run(setup, say=print, seeds=None, segments=None):
         s.attempt(f"rx_trim_s{seed}", lambda: rx_trim.run_seed(setup, netlist, seed, used),
                   [folder / f"rx_trim_{seed}.log"], extra=lambda r: {"rshunt": r["rshunt"]})
     # tx_trim's transient from its operating point, one bit.
-    tx_trim = load_bench("tx_trim")
     vhi, tap_mid, vlo = the_taps
     for code, start in ((0, vlo), (12, vhi)):
         def one(code=code, start=start):
             text, _ = tx_trim.deck(setup, code, 1, start, tap_mid)
-            return lane.run_ngspice(text, folder / f"tx_trim_c{code}.sp", minutes=10)
+            return ngspice.run_ngspice(text, folder / f"tx_trim_c{code}.sp", minutes=10)
         s.attempt(f"tx_trim_c{code}", one, [folder / f"tx_trim_c{code}.log"])
     return s.summary()
