@@ -88,7 +88,7 @@ model: all
 eye: lane
 	cp build/signoff/halswing.sim.lane/spec/lane/tt/eye.png docs/eye_tt.png
 
-# Bench starts (halswing/starts.py) at the 24 places, three at once; any place where an op fails fails the target.
+# Bench starts (benches/starts.py) at the 24 places, three at once; any place where an op fails fails the target.
 STARTS_AT := --at vdd=0.665,0.735 --at temp=0,100 --at wire_scale=1,2
 starts: all
 	fail=0; for c in tt ss ff; do signoff sim $(CONFIG) starts --corner $$c $(STARTS_AT) -j 3 --out build/signoff/starts-$$c || fail=1; done; exit $$fail

@@ -5,7 +5,7 @@ import os
 for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_var, "1")
 
-import importlib.util  # noqa: E402
+import sys  # noqa: E402
 from dataclasses import replace  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -21,10 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("channel_bench", ROOT / "benches" / "channel.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """benches/channel.py, imported from its folder (bench_channel: its name beside halswing.channel)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import channel as bench_channel
+    return bench_channel
 
 
 @pytest.fixture(scope="module")

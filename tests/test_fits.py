@@ -501,6 +501,7 @@ def test_edge_run_whose_bump_misses_the_threshold_raises():
 # Bench fits (benches/link.py fits) and its summary (scripts/fits_summary.py)
 
 import importlib.util  # noqa: E402
+import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -524,7 +525,8 @@ class FakeParams:
 
 @pytest.mark.parametrize("failed, stuck", [(False, False), (True, False), (False, True)])
 def test_bench_fits_exits_1_on_a_failed_fit_or_a_stuck_path(monkeypatch, tmp_path, capsys, failed, stuck):
-    link = load("benches/link.py", "link_bench")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link  # benches/link.py
     params = FakeParams()
 
     def fake(setup, say=print, checks=None):

@@ -1,23 +1,15 @@
 """The trim benches' decks (benches/tx_trim.py) as they are written: no simulation."""
-import importlib.util
 import sys
 from pathlib import Path
 
 from halswing.sim import ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
+import tx_trim  # noqa: E402  (benches/tx_trim.py)
 
 
 def test_tx_trim_deck_victim_receiver_neighbour_loads_and_step(tmp_path):
-    tx_trim = load("tx_trim")
     (tmp_path / "kit_cells.spice").write_text("")
     setup = ngspice.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     text, t_first = tx_trim.deck(setup, 12, 40, 0.40, 0.35)

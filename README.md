@@ -253,21 +253,25 @@ failed is on the list of open items, signoff/pending.
 - Block benches: `benches/blocks/`, one `[[bench]]` named `block_*` each in signoff/halswing.toml, run through
   `signoff sim` at the corner given (`make blocks CORNER=c` runs them all). No row reads them, so `signoff run`
   leaves them out; they make the figures in the leaves' texts.
-- Measurements: `halswing/measure.py`, `halswing/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
+- Measurements: `halswing/measure.py`, `halswing/sim/waves.py`, `halswing/trim.py`, with tests in `tests/`. Faults:
   `tests/faults/` (each a patch whose first lines say it is a deliberate test bug).
 - The logic's layout: `flow/` (config.mk, the SDC and two hooks of the kit's stock OpenROAD flow for asap7),
   `scripts/flow.sh` (the stock Makefile with that configuration, routed to its end), bench `flow` (`benches/flow.py`,
   its figures read from the flow's own final reports by `halswing/flowreport.py`), `make flow`, `make layout-png`
   (`scripts/layout_png.py`, KLayout through $PYTHON_EXE); docs/notes-flow.md.
-- Bench `starts` (`halswing/starts.py`, `make starts`): every operating point that a bench starts from, at each
+- Bench `starts` (`benches/starts.py`, `make starts`): every operating point that a bench starts from, at each
   corner's process at both ends of the supply and of 0 to 100 C, with wire loads as estimated and doubled
   (docs/notes-starts.md). No row reads it.
 - Bench `fits` (`benches/link.py fits`, `make fits`): the block simulations alone at the same 24 places, every fit
   that the model takes from them checked and printed with whether it held (`scripts/fits_summary.py` tabulates the
   places); a fit that does not hold stops benches model and lane (docs/notes-model.md, "The fits over the range").
   No row reads it.
-- CI's process pool: `halswing/slots.py` (every simulator run of the benches takes a slot first, so that the benches
+- CI's process pool: `halswing/sim/slots.py` (every simulator run of the benches takes a slot first, so that the benches
   that signoff runs side by side never run more processes than the cores).
+- The decks' toolkit: `halswing/deck.py` (codes, PWL sources, includes, meters, initial states, and iref's value,
+  read from `benches/lib/iref.sp`), which the lane, the block simulations and the benches write their decks with;
+  the simulator runners apart from the design's modules: `halswing/sim/` (ngspice, Icarus, the kit's cells, the
+  pool, the reader of ngspice's tables).
 - The datasheet: docs/datasheet.md, made by `scripts/datasheet.py` (plots by `halswing/plots.py`) from one run's folder.
 
 ## Set-up and the two commands

@@ -18,7 +18,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
 
 ## How the block simulations run
-Every deck runs with one thread and takes a slot of the machine's pool first (halswing/slots.py: as many slots as
+Every deck runs with one thread and takes a slot of the machine's pool first (halswing/sim/slots.py: as many slots as
 processors, shared by every bench that signoff runs side by side), so a bench never adds more processes than the
 pool has room for. In one bench the groups follow their data: the thresholds (one operating point), then the
 drivers' start states, the bracketing pairs (8 decks side by side), the single copies, the long copy and the

@@ -1,4 +1,4 @@
-# Notes: the lane's measurements (halswing/measure.py, halswing/waves.py, halswing/lane.py)
+# Notes: the lane's measurements (halswing/measure.py, halswing/sim/waves.py, halswing/lane.py)
 
 What the code does, the conventions it fixes, what was run, and the failures met while writing it.
 

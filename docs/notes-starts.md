@@ -9,7 +9,7 @@ figure at all.
     make starts   # signoff sim signoff/halswing.toml starts --corner c --at vdd=0.665,0.735 --at temp=0,100
                   #   --at wire_scale=1,2 -j 3, for c in tt ss ff; a place where one op fails fails the target
 
-Bench starts (`python3 benches/link.py starts`, halswing/starts.py; a [[bench]] that no row reads) runs, at one place:
+Bench starts (`python3 benches/link.py starts`, benches/starts.py; a [[bench]] that no row reads) runs, at one place:
 
 | op | what | its bench |
 |---|---|---|
