@@ -27,7 +27,7 @@ class Setup:
         need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
         missing = [name for name in need if not os.environ.get(name)]
         if missing:
-            raise SystemExit(f"lane: {', '.join(missing)} not set (run it from signoff, or set them by hand)")
+            raise SystemExit(f"lane: {', '.join(missing)} not set (run it from signoff, or export them)")
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                    float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "tt"))
 
