@@ -75,6 +75,7 @@ def neighbour_rx_load(name, node):
     """The deck line of a neighbour line's receiver load (NEIGHBOUR_RX_C) on its far bump `node`."""
     return f"{name} {node} 0 {{{NEIGHBOUR_RX_C * 1e15:g}f*cap_scale}}"
 
+
 def code_bits(code):
     """Thermometer code k (0..12) as c0..c11: c0..c(k-1) = 0, the rest 1 (the blocks page's convention)."""
     if not 0 <= code <= 12:
@@ -114,6 +115,7 @@ def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", sup
     """A kit inverter driving `node` with `bits` (its PWL input carries the complement, so `node` carries the bits)."""
     times, values = nrz_breakpoints(bits, t_first, period, vdd, invert=True)
     return pwl(times, values, f"v{name}", f"{name}_in") + f"\nx{name} {name}_in {supply} 0 {node} {cell}"
+
 
 def includes(setup, with_levels=True, metered=False):
     """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above; with
