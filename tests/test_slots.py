@@ -190,7 +190,7 @@ def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, clock, first)
     # One slot, held; a normal and a high waiter (started in either order), each refused once and asleep for its
     # priority's poll seconds (POLL_S). The holder lets go; the clock then wakes them in the order of their wake
     # times: the high one, polling ten times as often, takes the slot first.
-    order = []
+    order, left = [], []
     gate = threading.Event()
     held = threading.Event()
 
@@ -203,7 +203,9 @@ def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, clock, first)
         with slots.slot(size=1, folder=tmp_path, poll_s=slots.POLL_S[name]):
             with clock.cond:
                 order.append(name)
-                clock.cond.notify_all()
+        with clock.cond:  # its slot is free again
+            left.append(name)
+            clock.cond.notify_all()
 
     holder = threading.Thread(target=hold, name="holder")
     holder.start()
@@ -218,10 +220,10 @@ def test_a_high_priority_waiter_takes_a_freed_slot_first(tmp_path, clock, first)
     assert not holder.is_alive()
     for _ in range(4):
         with clock.cond:
-            if len(order) == 2 or not clock.sleepers:
+            if len(left) == 2 or not clock.sleepers:
                 break
         clock.wake_earliest()
-        clock.wait_for(lambda: len(order) + len(clock.sleepers) == 2)
+        clock.wait_for(lambda: len(left) + len(clock.sleepers) == 2)
     for w in waiters:
         w.join(GUARD_S)
     assert order == ["high", "normal"]
