@@ -251,7 +251,7 @@ and ss it is the duty. The logic's clock centring now sweeps the clock receiver 
 code inwards where its window reaches one end of the codes ("Notes: the logic and its bench", section "Centring on
 the eye at 1e-12"; measured on the model only, the lane at the new codes not run).
 
-## Design failures met (for docs/failures.md)
+## Design failures met (each also a note in the design failures)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss
 100 C, no slow flop, ck/ckb skew under 5 ps. So no cell was changed. Failures of the bench itself:
@@ -261,7 +261,7 @@ No cell failed at a corner in this bench: no wrong division, no bit error, no he
   by source stepping; rx_demux2 and rx_clkbuf converge directly. The bench holds 16 SR latches, 16 demuxes (64 C2MOS
   stages, half of them floating at any clock level) and the divider's loop. Fix: both runs start from zero
   (uic), and the code-nearest-vdd/2 search reads nine feedback rx_amp copies in the first run instead of 13 .op.
-  The lane met the same failure ("Transient op failed, timestep too small"); see docs/failures.md.
+  The lane met the same failure ("Transient op failed, timestep too small"); see the design failures ("The transistor lane").
 - ngspice control language: a vector named `ne` is read as the operator "not equal" (syntax error in the probe
   loop of the first tt run; setup/hold were not computed there). Renamed.
 - Run time: the first version (13.4 ns) took 18 minutes at tt. Cut to 8.4 ns (20 ck periods in the window,

@@ -236,7 +236,7 @@ Its cost: the bias generator draws 1.5 (replica) + 3.75 (copy) + 1.0 (complement
 and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA (block_rx_frontend), 3.9 fJ a
 bit at 8 Gb/s and 0.7 V.
 
-## Design failures met (for docs/failures.md)
+## Design failures met (each also a note in the design failures)
 
 - Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
   mV above vdd/2 at 1:4), and the threshold moves 7-26 mV per doubling of iref. Cause: a saturated tail fixes the n
