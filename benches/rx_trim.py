@@ -122,7 +122,10 @@ class RailError(RuntimeError):
 def run_seed_with(setup, netlist, seed, devices, rshunt):
     vdd = setup.vdd
     deck = seed_deck(setup, netlist, seed, devices, rshunt)
-    log = run_ngspice(deck, setup.folder / f"rx_trim_{seed}.sp", minutes=5)
+    # The time-out guards a hung run only (a seed's deck takes about 5 CPU-s): 15 minutes, as the patched copy of the
+    # fault trim_leg_gate at ff took over 5 on seed 9 (its operating point through gmin and source stepping) in a
+    # CI-form run of e1f8b55 on a machine loaded to about 20 on its 8 cores, and was killed there.
+    log = run_ngspice(deck, setup.folder / f"rx_trim_{seed}.sp", minutes=15)
     draws = trim.read_values(log, [f"@n.{dev_path(s, n)}[delvtrand]" for s, n, _, _ in devices])
     draws = {(s, n.lower()): draws[f"@n.{dev_path(s, n)}[delvtrand]"] for s, n, _, _ in devices}
     bits, vmids, thresholds = {}, {}, {}
