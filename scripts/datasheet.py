@@ -413,6 +413,48 @@ def energy_section(run, vdd):
     return "\n".join(out)
 
 
+# The bus that the logic serves: 16 bits at 8 Gb/s each (the specification's bus and bit rate).
+BUS_BITS = 16
+BIT_RATE_HZ = 8e9
+
+
+def logic_power_section(run):
+    """The logic's power and area at its 1 GHz word clock, from bench flow's figures (the routed layout's
+    report_power at the slow and the fast corner, with the activity flow/corner_reports.tcl states), as pJ a bit of
+    the bus (power / (16 x 8 Gb/s)) beside the slice's energy a bit (row energy, bench lane at tt)."""
+    power = {c: run.figure("flow", "tt", f"power_{c}_mw") for c in ("slow", "fast")}
+    leak = {c: run.figure("flow", "tt", f"power_leakage_{c}_mw") for c in ("slow", "fast")}
+    area = run.figure("flow", "tt", "design_area_um2")
+    util = run.figure("flow", "tt", "design_utilisation_pct")
+    slice_pj = run.figure("lane", "tt", "energy_pj_per_bit")
+    wall = run.figure("flow", "tt", "flow_wall_s", count=False)
+    cpu = run.figure("flow", "tt", "flow_cpu_s", count=False)
+
+    def per_bit(mw):
+        return None if mw is None else mw * 1e-3 / (BUS_BITS * BIT_RATE_HZ) * 1e12
+
+    def both(mw):
+        return None if mw is None or slice_pj is None else per_bit(mw) + slice_pj
+    out = ["| the logic at 1 GHz (bench flow: the routed layout's report_power) | slow corner (SS, 0.63 V, 100 C) | "
+           "fast corner (FF, 0.77 V, 25 C) |", "|---|---|---|",
+           f"| power (mW) | {fmt(power['slow'])} | {fmt(power['fast'])} |",
+           f"| of which leakage (mW) | {fmt(leak['slow'])} | {fmt(leak['fast'])} |",
+           f"| a bit of the bus: power / ({BUS_BITS} bits x {BIT_RATE_HZ / 1e9:g} Gb/s) (pJ/bit) | "
+           f"{fmt(per_bit(power['slow']))} | {fmt(per_bit(power['fast']))} |",
+           f"| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | {fmt(slice_pj)} | {fmt(slice_pj)} |",
+           f"| the two together (pJ/bit) | {fmt(both(power['slow']))} | {fmt(both(power['fast']))} |",
+           "", f"The logic's cells: {fmt(area)} um2, {fmt(util)} % of its core (the routed layout's "
+           "report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted "
+           "wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's "
+           "cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity "
+           "through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at "
+           "tt, so the two stand side by side, not as one corner."]
+    if wall is not None and cpu is not None:
+        out += ["", f"The logic's flow in this run: {fmt(wall)} s wall, {fmt(cpu)} CPU-s (bench flow's flow_wall_s and "
+                "flow_cpu_s)."]
+    return "\n".join(out)
+
+
 def model_section(run):
     names = [("model_noise_mv_rms", "receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp)",
               "model"),
@@ -777,7 +819,11 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it ({run_name}):
 
-{energy_section(run, next(float(c['vdd']) for c in corners if c['name'] == 'tt'))}""")
+{energy_section(run, next(float(c['vdd']) for c in corners if c['name'] == 'tt'))}
+
+### The logic's power and area at 1 GHz (the logic's flow)
+
+{logic_power_section(run)}""")
     sections.append(f"""## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter

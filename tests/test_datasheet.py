@@ -330,3 +330,25 @@ def test_eye_plots_from_the_lane_segments(tmp_path):
     missing = text[text.index("did not find"):]
     assert "eye at the flop at ss" in missing and "eye at the flop at tt" not in missing
     assert "no eye at ss, ff" in text
+
+
+def test_logic_power_a_bit_of_the_bus(tmp_path):
+    run = copy_case(tmp_path)
+    text = make(tmp_path, run)
+    # 12.8 mW / (16 x 8 Gb/s) = 0.1 pJ/bit at slow, 16 mW 0.125 at fast; the slice's 0.0314 beside them
+    assert row(text, "| power (mW) |")[1:] == ["12.8", "16"]
+    assert row(text, "| a bit of the bus:")[1:] == ["0.1", "0.125"]
+    assert row(text, "| the slice's energy a bit at tt")[1:] == ["0.0314", "0.0314"]
+    assert row(text, "| the two together")[1:] == ["0.1314", "0.1564"]
+    assert "3000 um2, 56 % of its core" in text
+    # the fast corner's power missing from bench flow's log: "-" and listed, never 0
+    log = run / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("power_fast_mw = 16\n", ""))
+    text = make(tmp_path, run)
+    assert row(text, "| power (mW) |")[1:] == ["12.8", "-"]
+    assert row(text, "| a bit of the bus:")[1:] == ["0.1", "-"]
+    assert "flow.power_fast_mw" in text[text.index("did not find"):]
+    # a garbled figure line fails
+    log.write_text(log.read_text().replace("power_slow_mw = 12.8", "power_slow_mw = 12.8.1"))
+    with pytest.raises(ValueError):
+        make(tmp_path, run)

@@ -114,3 +114,74 @@ def test_stage_time():
     for bad in ("", "Elapsed time: soon\n"):
         with pytest.raises(ValueError):
             fr.stage_time(bad)
+
+
+def test_power_known_answer():
+    power = fr.power_w(text("power_synth_slow.rpt"))
+    assert power["total"] == pytest.approx(1.1005e-02, rel=1e-9)
+    assert power["internal"] == pytest.approx(7.9470e-03, rel=1e-9)
+    assert power["switching"] == pytest.approx(6.7367e-04, rel=1e-9)
+    assert power["leakage"] == pytest.approx(2.3841e-03, rel=1e-9)
+    assert power["groups"]["Sequential"] == pytest.approx(7.8136e-03, rel=1e-9)
+    assert power["groups"]["Clock"] == 0.0
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: "", "unit"),
+    (lambda t: t.replace(" (Watts)", ""), "unit"),
+    (lambda t: t[:t.rindex("Total")], "no row Total"),                         # cut short
+    (lambda t: t.replace("Total                7.9470e-03", "Total                7.94x0e-03"), "no row Total"),
+    (lambda t: t.replace("Total                7.9470e-03", "Total                1.5894e-02"), "is not"),
+    (lambda t: t.replace("Sequential           6.5560e-03", "Sequential           3.2780e-03"), "is not"),
+    (lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("Combinational")), "Combinational"),
+    (lambda t: t.replace("Clock                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00",
+                         "Clock                1.0000e-03 0.0000e+00 0.0000e+00 1.0000e-03"), "groups add"),
+    (lambda t: t + t, "two rows"),
+])
+def test_power_garbled_or_missing_fails(edit, says):
+    with pytest.raises(ValueError, match=says):
+        fr.power_w(edit(text("power_synth_slow.rpt")))
+
+
+def test_design_area():
+    assert fr.design_area_um2(text("area.rpt")) == pytest.approx((3112.0, 56.0))
+    assert fr.design_area_um2("x\nDesign area 2992.51 um^2 56.2% utilization.\n") == pytest.approx((2992.51, 56.2))
+    for bad in ("", "Design area um^2 56% utilization.\n", text("area.rpt") * 2,
+                "Design area 3112 um^2 156% utilization.\n"):
+        with pytest.raises(ValueError):
+            fr.design_area_um2(bad)
+
+
+def write_logs(folder, steps):
+    folder.mkdir(parents=True, exist_ok=True)
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 97224KB.\n"
+    for name, body in steps.items():
+        (folder / f"{name}.log").write_text(body if body is not None else line.format("0:10.00", "9.00", "1.00"))
+
+
+def test_step_times_in_order(tmp_path):
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 97224KB.\n"
+    write_logs(tmp_path, {"2_1_floorplan": line.format("0:30.00", "50.00", "2.00"),
+                          "1_2_yosys": line.format("2:00.00", "100.00", "1.00"),
+                          "5_2_route": line.format("1:00:00.00", "20000.00", "100.00")})
+    (tmp_path / "5_2_route.json").write_text("{}")   # not a step's log
+    assert fr.step_times(tmp_path) == [("1_2_yosys", 120.0, pytest.approx(101.0)),
+                                       ("2_1_floorplan", 30.0, pytest.approx(52.0)),
+                                       ("5_2_route", 3600.0, pytest.approx(20100.0))]
+
+
+@pytest.mark.parametrize("steps, says", [
+    ({"1_2_yosys": None, "5_2_route": "[INFO DRT-0198] Complete detail routing.\n"}, "step 5_2_route"),
+    ({"1_2_yosys": None, "3_3_place_gp": "Elapsed time: 1:xx.00[h:]min:sec. CPU time: user 1 sys 1\n"},
+     "step 3_3_place_gp"),
+    ({"1_2_yosys": None, "2_1_floorplan.tmp": ""}, "did not end"),
+])
+def test_step_time_that_does_not_parse_fails(tmp_path, steps, says):
+    write_logs(tmp_path, steps)
+    with pytest.raises(ValueError, match=says):
+        fr.step_times(tmp_path)
+
+
+def test_no_step_logs_fails(tmp_path):
+    with pytest.raises(ValueError, match="no step log"):
+        fr.step_times(tmp_path)

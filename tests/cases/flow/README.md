@@ -20,3 +20,10 @@ wire length.
   0th iteration to its 63rd and leaves 2.
 - route_clean_drc.rpt (empty: a clean route's DRC report lists nothing) and route_left_drc.rpt (two "violation
   type:" entries, one a Short and one an EOL): the DRC reports that go with each log.
+- power_synth_slow.rpt: cut from a flow run, not typed in: report_power (OpenROAD 26Q2, -digits 4) of the logic
+  after the flow's synthesis (1_synth.odb of scripts/flow.sh on the tree of commit e1f8b55, the slow SLVT Liberty
+  alone, the synthesis's SDC, no wires and no clock tree: its Clock row is zero) with the activity that
+  flow/corner_reports.tcl sets; the table's lines only. Its Total is 1.1005e-02 W (7.9470e-03 internal, 6.7367e-04
+  switching, 2.3841e-03 leakage).
+- area.rpt: report_design_area's line as OpenROAD prints it, typed in with the synthesis's cell area (3112 um^2) and
+  the routed core's utilisation of the release check's layout (56 %).
