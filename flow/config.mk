@@ -24,13 +24,15 @@ export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
-# Floorplan and placement: about 2,700 um2 of cells (18,753 after synthesis) in 50 % of the core, at the platform's
-# placement density: at 65 % and 0.72 the global route step's setup repair ran 210 s without reaching its margin
-# (below), at 50 % and 0.60 48 s.
-export CORE_UTILIZATION = 50
+# Floorplan and placement: about 2,700 um2 of cells (18,753 after synthesis) in 35 % of the core (about 94 um a side),
+# placed at a density of 0.45: detailed routing, the flow's costliest step, is mostly M2 end-of-line keep-outs and
+# spacing between the cells' pin stubs; with the cells further apart its first pass left 12 to 25 % fewer violations
+# at each tenth it reported, and went 12 % faster, than at 50 % and 0.60 (docs/notes-flow.md, "Halving the flow's
+# cost"). At 65 % and 0.72 the global route step's setup repair ran 210 s without reaching its margin.
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 # One site of padding each side of every cell in global and detailed placement: the global route step's pin access
 # (which detailed routing reuses, below) then took 9 s in place of 388, its setup repair 63 s in place of 257, and the
 # step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (a scratch run of the whole flow on this tree, 8 threads,
