@@ -29,4 +29,8 @@ set_power_activity -input_ports [get_ports {rxd[*]}] -activity 0.5 -duty 0.5 -cl
 foreach corner $::env(CORNERS) {
   report_power -scene $corner -digits 4 > $::env(REPORTS_DIR)/6_final_power_${corner}.rpt
 }
-report_design_area > $::env(REPORTS_DIR)/6_final_area.rpt
+# report_design_area prints through OpenROAD's logger, which a '>' does not redirect: its line is caught and written.
+with_output_to_variable area { report_design_area }
+set f [open $::env(REPORTS_DIR)/6_final_area.rpt w]
+puts -nonewline $f $area
+close $f
