@@ -27,7 +27,7 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 # Floorplan and placement: about 2,700 um2 of cells (18,753 after synthesis) in 35 % of the core (about 94 um a side),
 # placed at a density of 0.45: detailed routing, the flow's costliest step, is mostly M2 end-of-line keep-outs and
 # spacing between the cells' pin stubs; with the cells further apart its first pass left 12 to 25 % fewer violations
-# at each tenth it reported, and went 12 % faster, than at 50 % and 0.60 (docs/notes-flow.md, "Halving the flow's
+# at each tenth it reported, and went 12 % faster, than at 50 % and 0.60 (the flow's notes, "Halving the flow's
 # cost"). At 65 % and 0.72 the global route step's setup repair ran 210 s without reaching its margin.
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
