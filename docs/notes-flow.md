@@ -22,29 +22,34 @@ so that the layout fault's copy started at detailed routing from the rows' stage
 or fault read what another run left.
 
 ## The layout fault
-The layout fault that CI runs, flow_core_utilization (tests/faults/flow_core_utilization.patch), types the core's
-utilization with a zero too many (CORE_UTILIZATION = 500 for 50 %). The stock floorplan accepts it and makes a core
-smaller than the cells; the flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with
-"[ERROR GPL-0301] Utilization 562.118 % exceeds 100%". Its check is `make flow-setup`: the stock steps from
-synthesis to that placement (scripts/flow.sh WORK place_gp_skip_io) in build/flow-setup, emptied first. signoff
-runs the command on a clean copy (it must pass and must not print GPL-0301) and on the patched one (it must fail
-and print it). Scratch runs on this tree at 2 threads: clean 156 s wall (synthesis, floorplan and the placement
-ended), patched 147 s (stopped at that placement).
+Two layout faults run in CI (signoff/halswing.toml), each a slip that a designer could make in flow/config.mk:
 
-Why a command and not a flow row: the flow stops, so bench flow exits non-zero with no figure, and signoff counts a
-bench that gives no value as an error of its rows, not as a fail; a fault must turn a passing item into a failing
-one. A slip that the flow takes without complaint needs the whole flow on the patched copy, about as long as the
-rows' flow: the earlier layout fault flow_route_end_iter (detailed routing's end iteration left at 0) did so, and
-took 837 s only because its copy took the rows' stages over; without them it would route from synthesis again
-(about 20 minutes more in CI). It is taken out. Two other slips were tried in scratch runs and are taken by the flow
-without complaint: PLACE_DENSITY = 60 for 0.60 (global placement ran at a target density of 60) and
-CORE_UTILIZATION = 70 with PLACE_DENSITY 0.60 (global placement raised its density to 0.78 by itself).
+- flow_hold_margin_sign (tests/faults/flow_hold_margin_sign.patch): the hold repair's margin typed with the wrong sign,
+  HOLD_SLACK_MARGIN = -20 for 20 (ps). The flow takes it without complaint and ends with hold paths up to 20 ps short
+  of zero: the row flow_hold_fast fails on the patched copy. It is the fault of the routed layout: signoff runs
+  bench flow whole, from synthesis, on the patched copy (nothing taken over from the rows' run), after the rows. Up
+  to e1f8b55 it ran with --release only, its whole flow being about as long as the rows' (2,167 s at 8 threads in
+  the release check on f848e37); CI planted only flow_core_utilization below, which no row of the routed layout
+  catches. Runs that showed it caught, each the whole flow on a patched copy: the release check on f848e37 (core at
+  50 %, docs/failures.md, "The release check"): hold slack -19.8 ps fast and -20.8 ps slow, setup +43.6 / +122.0
+  ps, 0 violations; the CI forms of b3858ca and d8814bc: flow_hold_fast -18.0 and -14.9 ps. On this tree's core
+  (35 %, below) it has not been run whole yet (below, "Not run").
+- flow_core_utilization (tests/faults/flow_core_utilization.patch): the core's utilization typed with a zero too many
+  (CORE_UTILIZATION = 350 for 35 %). The stock floorplan accepts it and makes a core smaller than the cells; the
+  flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with "[ERROR GPL-0301] Utilization ...
+  exceeds 100%" (562.118 % for the same slip, 500 for 50, on e1f8b55's core). Its check is `make flow-setup`: the
+  stock steps from synthesis to that placement (scripts/flow.sh WORK place_gp_skip_io) in build/flow-setup, emptied
+  first. signoff runs the command on a clean copy (it must pass and must not print GPL-0301) and on the patched one
+  (it must fail and print it). Scratch runs on e1f8b55's tree at 2 threads: clean 156 s wall (synthesis, floorplan
+  and the placement ended), patched 147 s (stopped at that placement). Why a command and not a flow row: the flow
+  stops, so bench flow exits non-zero with no figure, and signoff counts a bench that gives no value as an error of
+  its rows, not as a fail; a fault must turn a passing item into a failing one.
 
-The hold-margin slip flow_hold_margin_sign (HOLD_SLACK_MARGIN = -20 for 20) is caught by the row flow_hold_fast and
-needs the whole flow on the patched copy, so it runs with --release only. In the release check on f848e37
-(docs/failures.md, "The release check") its copy's whole flow took 2,167 s at 8 threads and ended at hold slack -19.8
-ps fast and -20.8 ps slow (setup +43.6 / +122.0 ps, 0 violations): flow_hold_fast failed there, so the slip was
-caught.
+Other slips tried in scratch runs: detailed routing's end iteration left at 0 (flow_route_end_iter, caught by
+flow_route with 6,307 and 1,100 violations left; up to a2814f1 it ran in CI on stages that the rows' run had stored,
+which the sign-off no longer allows, and it is taken out); PLACE_DENSITY = 60 for 0.60 (global placement ran at a
+target density of 60) and CORE_UTILIZATION = 70 with PLACE_DENSITY 0.60 (global placement raised its density to
+0.78 by itself): both taken by the flow without complaint and no row fails.
 
 ## Settings and why
 
@@ -53,7 +58,7 @@ caught.
 | CORNER | WC | synthesis maps onto the slow Liberty (SS, 0.63 V, 100 C); the flow's default is the fast one |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | placement, repair and the final timing see both ends (FF: 0.77 V, 25 C) |
 | ASAP7_USE_VT | SLVT | with RVT the placed logic missed 1 GHz by 601 ps at the slow corner (below) |
-| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.60 | about 2,700 um2 of cells at the platform's placement density; at 65 % / 0.72 the global route step's setup repair ran 210 s at its 30 ps margin without reaching it, at 50 % / 0.60 48 s (scratch, the logic before the window walk) |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | about 2,700 um2 of cells, placed further apart than at the platform's density (0.60): detailed routing's first pass, mostly M2 end-of-line keep-outs, left 12 to 25 % fewer violations at each tenth it reported and went 12 % faster than at 50 % / 0.60 (below, "Halving the flow's cost"); at 65 % / 0.72 the global route step's setup repair ran 210 s at its 30 ps margin without reaching it, at 50 % / 0.60 48 s (scratch, the logic before the window walk) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site of padding each side of every cell: the global route step's pin access 9 s in place of 388 and the step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (below, "The padded placement") |
 | REMOVE_ABC_BUFFERS | 1 | the floorplan step's sizing-only repair ran 9 minutes on unbuffered nets without moving the worst slack |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the clocks' mean arrival, which needs the tree: the SDC is read again after it, then the same stock repair runs |
@@ -61,7 +66,7 @@ caught.
 | SETUP_SLACK_MARGIN | 30 (ps) | setup repaired 30 ps beyond zero after the tree and at the global route step: with no margin the routed layout of CI's run of 525aa0f had -25.9 ps at the slow corner |
 | DETAILED_ROUTE_ARGS | the stock arguments and -no_pin_access | detailed routing takes the access points that the global route step stored instead of computing them again (about 9 minutes at 2 threads) |
 | SKIP_REPORT_METRICS | 1 | the stock reports of each step cost about 50 s of timing a step; the bench reads only the final step's per-corner reports |
-| POST_FINAL_REPORT_TCL | flow/corner_reports.tcl | report_checks at each corner of CORNERS (the stock final report gives the worst over both corners only) |
+| POST_FINAL_REPORT_TCL | flow/corner_reports.tcl | report_checks at each corner of CORNERS (the stock final report gives the worst over both corners only); report_power at each corner with the activity set and stated there, and report_design_area (below, "The logic's power and area") |
 
 Everything else is the platform's default: the PDN (M1, M2, M5, M6), routing on M2 to M7, timing- and
 routability-driven global placement, the flow's antenna repair and fill.
@@ -191,6 +196,54 @@ longer moved the worst slack.
   about 10 minutes shorter and 1,773 CPU-s lighter; the whole flow was 733 CPU-s lighter in this run, as its detailed
   routing took about 1,100 CPU-s more beside the fits than beside the benches.
 
+## Halving the flow's cost
+Where bench flow's time goes, and the tries at halving it. Every run of this section shared the machine (8 cores)
+with a CI-form run of e1f8b55 (bench flow at 8 threads beside the simulators) and three other sessions' work: the load
+average stood at 12 to 23 throughout, so a step's CPU-s are up to twice what the same step took on a quieter machine
+(detailed routing's first pass: 59 CPU-minutes here at 2 threads and 61 in that CI-form run at 8, against 29 in the
+release check on f848e37), and only runs side by side compare.
+
+### Measured on e1f8b55's tree (scratch, 2 threads, build/scratch/base)
+The stock steps of flow/config.mk of e1f8b55 (core 50 %, density 0.60), each step's wall and CPU from its log:
+synthesis 147 s wall / 146 CPU-s (1_1, 1_2, 1_synth; one thread), the floorplan 40 s / 41, global placement
+(3_1 to 3_3) 200 s / 247, resizing and detailed placement 65 s / 63, the tree and its repair (4_1) 184 s / 258, global
+routing with its pin access and repair (5_1) 244 s / 280: 879 s wall and 1,036 CPU-s up to detailed routing.
+Detailed routing's first pass (iteration 0) then took 36:57 wall and 59:07 of CPU and left 7,538 violations on
+139.8 mm of wire (M2 44.0 mm, M3 62.3 mm, M4 23.0 mm, M5 9.7 mm, M6 and M7 0.7 mm) with 263,298 vias (81,183 from M1
+to M2, the pins' access, and 153,833 from M2 to M3). The run was stopped in the second pass to free the machine.
+
+| violations after the first pass | M1 | M2 | V2 | M3 | V3 | M4 | V4 | M5 |
+|---|---|---|---|---|---|---|---|---|
+| eolKeepOut | 0 | 3,321 | 0 | 254 | 0 | 90 | 0 | 3 |
+| Recheck | 0 | 1,054 | 0 | 466 | 0 | 52 | 0 | 6 |
+| EOL | 0 | 625 | 0 | 81 | 0 | 20 | 0 | 0 |
+| Short | 11 | 544 | 12 | 97 | 5 | 22 | 5 | 21 |
+| Metal Spacing | 264 | 160 | 0 | 358 | 0 | 12 | 0 | 2 |
+| CutSpcTbl | 0 | 0 | 0 | 0 | 35 | 0 | 18 | 0 |
+
+Three quarters of them (5,704) are on M2, most of them end-of-line keep-outs: the M2 stubs by which the router
+reaches the cells' M1 pins, and the short M2 jogs between M3 wires, too close to each other's ends. The global
+route's report agrees: M2 and M3 carry 47 % and 43 % of their capacity, M4 15 %, M5 9 %, M6 and M7 under 1 %.
+Where they sit: detailed routing writes its DRC report only from its second pass on (-drc_report_iter_step 1 wrote
+none after the first), so no map of the first pass's violations was made; the placement (3_5_place_dp.odb) is even,
+45 to 54 % of every 10 um bin inside the core with flops spread over it (20 to 82 a bin), u_seq in the middle and
+the lanes at the left and lower edges, and the port buffers along the edges.
+
+The tree's hold repair (4_cts.odb): 1,700 BUFx2 buffers, of which 769 on paths from the ports (277 from rxd, 171 from
+tx_word, 8 from reg_wdata directly and 313 behind the flow's input buffers), 279 on the deserialisers' shift registers
+(u_des.sr, flop to flop on clk2), 136 on the serialisers' (u_ser.w and u_ser.t), and about 120 elsewhere. The
+ports' share follows from their budgets (none at least, counted from the clock's mean arrival: a minimum input delay
+of 0), the shift registers' from the tree's skew between neighbouring flops; the margin is 20 ps at both corners.
+No budget or margin was changed.
+
+### The core at 35 % and a density of 0.45 (scratch, 2 threads, beside the run above, build/scratch/u35)
+CORE_UTILIZATION = 35, PLACE_DENSITY = 0.45 on the command line, e1f8b55's tree otherwise: core 8,854 um2 (6,194 at
+50 %); the tree's hold repair 1,986 buffers (1,700), the global route step's 176 (167) and its setup repair 175 s (98 s)
+with its 30 ps margin reached; global routing 194 mm (175 mm), M2 39 % and M3 36 % of their capacity (47, 43). Detailed
+routing's first pass, reported each tenth: 1,335 violations at 30 % (1,790 at 50 %), 2,893 at 60 % (3,306), reached
+18:35 after its start (21:11). The run was stopped there (the machine's memory: each detailed route held 6 to 7 GB).
+Kept: flow/config.mk's CORE_UTILIZATION 35 and PLACE_DENSITY 0.45 (commit 8cb72a8).
+
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
@@ -203,9 +256,9 @@ twice (the rows, then the layout fault on a patched copy), so the flow alone was
 at: in the CI-form run of b3858ca above, 46 minutes in the rows (8 threads beside the simulators, which had all
 ended 31 minutes in) and 37 minutes in the fault phase, 84 minutes for the whole of CI. From 5a8df59 to a2814f1
 the layout fault took the rows' stored stages over up to global routing (837 s in the CI-form run of 36111f6). Now
-CI runs the flow once, in the rows, from synthesis; the layout fault that CI runs (flow_core_utilization, above)
-runs the flow's set-up alone twice, on a clean and on a patched copy, and the second whole flow
-(flow_hold_margin_sign) runs with --release only.
+CI runs the flow twice again, each from synthesis: in the rows, and on the copy that flow_hold_margin_sign patches,
+after the rows (above, "The layout fault"); flow_core_utilization runs the flow's set-up alone twice, on a clean and on
+a patched copy.
 
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
