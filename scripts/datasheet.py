@@ -450,7 +450,7 @@ def logic_power_section(run):
            "through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at "
            "tt, so the two stand side by side, not as one corner."]
     if wall is not None and cpu is not None:
-        out += ["", f"The logic's flow in this run: {fmt(wall)} s wall, {fmt(cpu)} CPU-s (bench flow's flow_wall_s and "
+        out += ["", f"The logic's flow in this run: {wall:.0f} s wall, {cpu:.0f} CPU-s (bench flow's flow_wall_s and "
                 "flow_cpu_s)."]
     return "\n".join(out)
 

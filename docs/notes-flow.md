@@ -31,7 +31,7 @@ Two layout faults run in CI (signoff/halswing.toml), each a slip that a designer
   to e1f8b55 it ran with --release only, its whole flow being about as long as the rows' (2,167 s at 8 threads in
   the release check on f848e37); CI planted only flow_core_utilization below, which no row of the routed layout
   catches. Runs that showed it caught, each the whole flow on a patched copy: the release check on f848e37 (core at
-  50 %, docs/failures.md, "The release check"): hold slack -19.8 ps fast and -20.8 ps slow, setup +43.6 / +122.0
+  50 %; the project's failures, "The release check"): hold slack -19.8 ps fast and -20.8 ps slow, setup +43.6 / +122.0
   ps, 0 violations; the CI forms of b3858ca and d8814bc: flow_hold_fast -18.0 and -14.9 ps. On this tree's core
   (35 %, below) it has not been run whole yet (below, "Not run").
 - flow_core_utilization (tests/faults/flow_core_utilization.patch): the core's utilization typed with a zero too many
@@ -244,6 +244,57 @@ routing's first pass, reported each tenth: 1,335 violations at 30 % (1,790 at 50
 18:35 after its start (21:11). The run was stopped there (the machine's memory: each detailed route held 6 to 7 GB).
 Kept: flow/config.mk's CORE_UTILIZATION 35 and PLACE_DENSITY 0.45 (commit 8cb72a8).
 
+### The CI-form run of e1f8b55 (the baseline; 8 threads, beside CI's benches)
+The CI form of .ci/run on a clean clone of e1f8b55, started 04:06 UTC 2026-12-22, its bench flow at 8 threads beside
+the simulators and the runs of this section: the flow 5,936 s wall (bench flow's own timing) and 14,305 CPU-s (its
+steps together: 5,863 s wall), of which detailed routing 3,815 s and 12,887 CPU-s (its passes: 7,538, 1,187, 899, 43,
+7, 7 and 0 violations; the first 27.6 minutes and 61 CPU-minutes, the second 13.9 and 72, the third 10.9 and 47),
+global placement (3_1 to 3_3) 573 s, the tree 358 s, global routing 466 s, synthesis 255 s. Its figures equal the
+release check's on f848e37: setup +0.0370 / +0.1201 ns, hold +0.0321 / +0.0128 ns (slow / fast), 0 violations. An
+earlier CI-form run of e1f8b55 on a quiet machine (the whole of CI 2,190 s) gave bench flow 1,847 s wall and 7,103
+CPU-s; this load made the same flow three times as long in wall and twice in CPU, so a cost is judged against a run
+beside it, not against that figure.
+
+### The final setting, whole: core 35 %, density 0.45 (bench flow, 4 threads, build/final)
+`signoff sim signoff/halswing.toml flow --out build/final` on commit 4e6271b, FLOW_THREADS 4, 05:14 to 06:20 UTC 2026-12-22, beside
+the CI-form run of e1f8b55 above (its detailed routing until about 05:44, then its faults) and three other sessions'
+work (load average 11 to 14). Every flow row met:
+
+| row | figure | the CI-form run of e1f8b55 beside it |
+|---|---|---|
+| flow_setup_slow | +0.0422 ns | +0.0370 ns |
+| flow_hold_slow | +0.0293 ns | +0.0321 ns |
+| flow_setup_fast | +0.1216 ns | +0.1201 ns |
+| flow_hold_fast | +0.0122 ns | +0.0128 ns |
+| flow_route | 0 violations | 0 |
+
+Its cost (bench flow's flow_wall_s and flow_cpu_s): 3,757 s wall and 11,680 CPU-s at 4 threads, against 5,936 s and
+14,305 CPU-s for e1f8b55's setting at 8 threads beside it: 0.63 of the wall and 0.82 of the CPU, not the half that
+was aimed at, and the two ran at different thread counts under a load that moved. Steps (wall / CPU-s): synthesis
+142 / 144, the floorplan 47 / 50, global placement 172 / 273, resizing and detailed placement 55 / 63, the tree 100
+/ 165 (1,986 hold buffers), global routing 175 / 346 (176 more), detailed routing 2,865 / 10,464, fill and the final
+reports 162 / 176. Detailed routing, pass by pass (violations left, CPU-minutes, minutes), against e1f8b55's beside
+it at 8 threads: 6,391, 54.7, 15.5 (7,538, 61.1, 27.6); 1,042, 65.2, 17.6 (1,187, 72.1, 13.9); 689, 37.1, 9.7 (899,
+47.0, 10.9); 7, 13.9, 3.7 (43, 18.0, 4.9); 0 after the fifth pass (0 after the seventh): 171 CPU-minutes in all
+against 212, on 155.6 mm of wire (139.8). The cells' area 3,405 um2, 38 % of the core.
+
+What the try shows: spreading the cells takes about a fifth off detailed routing's CPU and two passes off its
+end, and costs more hold buffers (+286) and wire (+11 %); it is no lever for a half. The violations are M2's and
+M3's in every pass, where three quarters of the wire lie, and a denser or sparser placement moves them little; the levers left
+untried here are the ones that change what is routed: the global route's layer use (M4 to M7 carry 17 % of the wire
+at 35 %), the ports' hold budgets (769 of the 1,700 buffers at 50 %) and the logic's size (u_seq is about 10,400 of
+the 17,765 cells before mapping).
+
+### The logic's power and area (the same run)
+The final step's report_power (flow/corner_reports.tcl), the routed layout with its extracted wires: 19.92 mW at the
+slow corner (internal 14.65, switching 2.69, leakage 2.58; the registers 8.04, the logic 4.66, the clock tree 7.22)
+and 24.28 mW at the fast (leakage 0.27). The activity it assumes is set there, not OpenSTA's default of 0.1 on every
+input: tx_word and rxd carry random data (a change in half of their clock's cycles, clk's for tx_word and clk2's for
+rxd), rst, the register port and ck_mon are held, the clocks toggle as the SDC defines them, and OpenSTA carries that
+through the logic without vectors. A bit of the bus (16 bits at 8 Gb/s): 0.156 pJ/bit slow, 0.190 fast, five to six
+times the slice's 0.0318 pJ/bit at tt (transistors, the release check on f848e37). The cells' area 3,405 um2 (38 % of
+the 8,854 um2 core). scripts/datasheet.py gives these from a run's bench flow output (its section on energy).
+
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
 while other work ran on the machine: synthesis 2:04 (one thread), floorplan 0:44, placement 3:48 (global
@@ -264,3 +315,11 @@ a patched copy.
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
   are read from the flow's own reports. The flow's `make lvs` fails as installed (not run).
 - The flow alone on an idle machine at 8 threads: not timed here (every run above shared the machine).
+- The layout fault flow_hold_margin_sign on the core of 35 %: its whole flow on a patched copy of the final tree was
+  started (scratch, 2 threads) and stopped in global placement to give the final setting's run 4 threads; not run
+  since. Its earlier catches (above, "The layout fault") are on the core of 50 %.
+- A whole run of e1f8b55's setting at 4 threads beside the final setting's: not made (its scratch run at 2 threads
+  was stopped in detailed routing's second pass); the final setting is compared with the CI-form run of e1f8b55 that
+  ran beside it at 8 threads, and pass by pass with that run's detailed routing.
+- A map of where detailed routing's first-pass violations sit: the router writes no DRC report of its first pass
+  (above); only their layers and kinds are known.
