@@ -37,7 +37,8 @@ Two layout faults run in CI (signoff/halswing.toml), each a slip that a designer
 - flow_core_utilization (tests/faults/flow_core_utilization.patch): the core's utilization typed with a zero too many
   (CORE_UTILIZATION = 350 for 35 %). The stock floorplan accepts it and makes a core smaller than the cells; the
   flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with "[ERROR GPL-0301] Utilization ...
-  exceeds 100%" (562.118 % for the same slip, 500 for 50, on e1f8b55's core). Its check is `make flow-setup`: the
+  exceeds 100%" (467.250 % in `make flow-setup` on a patched copy of 1fd5a86, 2 threads; 562.118 % for the same
+  slip, 500 for 50, on e1f8b55's core). Its check is `make flow-setup`: the
   stock steps from synthesis to that placement (scripts/flow.sh WORK place_gp_skip_io) in build/flow-setup, emptied
   first. signoff runs the command on a clean copy (it must pass and must not print GPL-0301) and on the patched one
   (it must fail and print it). Scratch runs on e1f8b55's tree at 2 threads: clean 156 s wall (synthesis, floorplan
