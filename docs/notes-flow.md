@@ -254,7 +254,9 @@ global placement (3_1 to 3_3) 573 s, the tree 358 s, global routing 466 s, synth
 release check's on f848e37: setup +0.0370 / +0.1201 ns, hold +0.0321 / +0.0128 ns (slow / fast), 0 violations. An
 earlier CI-form run of e1f8b55 on a quiet machine (the whole of CI 2,190 s) gave bench flow 1,847 s wall and 7,103
 CPU-s; this load made the same flow three times as long in wall and twice in CPU, so a cost is judged against a run
-beside it, not against that figure.
+beside it, not against that figure. That CI run ended SIGNOFF FAIL after 7,056 s, not on the flow's rows (all five
+met) but on bench model, which ran past its 60 minutes at tt under the same load, and on two faults that followed
+from it; bench flow's 5,936 s there came within 64 s of its own time-out (minutes = 100 in signoff/halswing.toml).
 
 ### The final setting, whole: core 35 %, density 0.45 (bench flow, 4 threads, build/final)
 `signoff sim signoff/halswing.toml flow --out build/final` on commit 4e6271b, FLOW_THREADS 4, 05:14 to 06:20 UTC 2026-12-22, beside
