@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .sim import waves
+
 SIGMA_1FIN = 0.015  # threshold sigma of a one-fin device (V); the specification: falling with sqrt(fins)
 DEVICE_MODELS = re.compile(r"^[np]mos_(lvt|rvt|slvt|sram)$", re.I)
 
@@ -94,12 +96,7 @@ def read_table(path, names):
     rows = [ln.split() for ln in lines[1:]]
     if any(len(r) != len(header) for r in rows):
         raise ValueError(f"{path}: a row's length differs from the header's ({len(header)} names)")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as err:
-        raise ValueError(f"{path}: non-numeric field ({err})") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
+    table = waves.numeric_table(path, rows)
     out = {"scale": table[:, 0]}
     for name in names:
         if header.count(name.lower()) != 1:

@@ -36,6 +36,18 @@ def _column(header, name):
     return folded[0]
 
 
+def numeric_table(path, rows):
+    """The rows of a table (lists of fields, every row as long as the header) as a float array; raises ValueError on
+    a non-numeric or non-finite field."""
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as err:
+        raise ValueError(f"{path}: non-numeric field ({err})") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value in the table")
+    return table
+
+
 def read_wrdata(path, names):
     """Read the columns `names` (and 'time') of a `wrdata` table into a dict of float arrays.
 
@@ -61,12 +73,7 @@ def read_wrdata(path, names):
     for k, row in enumerate(rows):
         if len(row) != len(header):
             raise ValueError(f"{path}: row {k + 2} has {len(row)} fields, the header {len(header)} names")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as err:
-        raise ValueError(f"{path}: non-numeric field ({err})") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value in the table")
+    table = numeric_table(path, rows)
     time = table[:, 0]
     if len(time) > 1 and not np.all(np.diff(time) > 0):
         k = int(np.argmax(np.diff(time) <= 0))
