@@ -33,12 +33,12 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
-# One site of padding each side of every cell in global and detailed placement: the global route step's pin access
-# (which detailed routing reuses, below) then took 9 s in place of 388, its setup repair 63 s in place of 257, and the
-# step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (a scratch run of the whole flow on this tree, 8 threads,
-# beside make fits, against CI's run of d24d7dc); the cells' area the same, the tree's hold buffers 1,700 (1,649).
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# Two sites of padding each side of every cell in global and detailed placement (one site took the global route
+# step's pin access from 388 s to 9 s, CI's run of d24d7dc against a scratch run): the pin stubs of neighbouring cells
+# further apart on M2, where most of detailed routing's violations lie; with the layer capacities below, its first pass
+# left 5,002 violations in place of 6,391 at one site (the flow's notes, "Halving the flow's cost").
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # The tree's own repair is skipped: flow/post_cts.tcl reads the SDC again once the tree is built (its port budgets
 # count from the clocks' mean arrival, which needs the tree) and then runs the same stock repair. The SDC's path
@@ -66,3 +66,9 @@ export POST_FINAL_REPORT_TCL = $(HALSWING_ROOT)/flow/corner_reports.tcl
 # floorplan (sizing only) chases violations that buffering removes: take ABC's buffers out there instead and leave
 # buffering and repair to placement, the tree and global routing.
 export REMOVE_ABC_BUFFERS = 1
+
+# Global routing's layer capacities (flow/fastroute.tcl, the stock FASTROUTE_TCL hook in place of the platform's
+# fastroute.tcl, which derates M2 to M7 alike by 0.25): M2 by 0.55 and M3 by 0.45, so that global routing puts more of
+# the wire on M4 and M5 (under 11 % of their capacity used with the platform's file) and detailed routing meets fewer
+# wires on M2 and M3 (the flow's notes, "Halving the flow's cost").
+export FASTROUTE_TCL    = $(HALSWING_ROOT)/flow/fastroute.tcl

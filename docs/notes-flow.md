@@ -60,7 +60,8 @@ target density of 60) and CORE_UTILIZATION = 70 with PLACE_DENSITY 0.60 (global 
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | placement, repair and the final timing see both ends (FF: 0.77 V, 25 C) |
 | ASAP7_USE_VT | SLVT | with RVT the placed logic missed 1 GHz by 601 ps at the slow corner (below) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | about 2,700 um2 of cells, placed further apart than at the platform's density (0.60): detailed routing's first pass, mostly M2 end-of-line keep-outs, left 12 to 25 % fewer violations at each tenth it reported and went 12 % faster than at 50 % / 0.60 (below, "Halving the flow's cost"); at 65 % / 0.72 the global route step's setup repair ran 210 s at its 30 ps margin without reaching it, at 50 % / 0.60 48 s (scratch, the logic before the window walk) |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one site of padding each side of every cell: the global route step's pin access 9 s in place of 388 and the step 2.4 minutes and 301 CPU-s in place of 12.5 and 2,074 (below, "The padded placement") |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 2, 2 | padding each side of every cell: one site took the global route step's pin access from 388 s to 9 s (below, "The padded placement"); two, with FASTROUTE_TCL, left 5,002 violations after detailed routing's first pass in place of 6,391 (below, "The setting kept") |
+| FASTROUTE_TCL | flow/fastroute.tcl | global routing's capacity of M2 derated by 0.55 and of M3 by 0.45 (the platform's 0.25 on M4 to M7): more wire on M4 and M5, fewer wires for detailed routing on M2 and M3 (below, "The setting kept") |
 | REMOVE_ABC_BUFFERS | 1 | the floorplan step's sizing-only repair ran 9 minutes on unbuffered nets without moving the worst slack |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the clocks' mean arrival, which needs the tree: the SDC is read again after it, then the same stock repair runs |
 | HOLD_SLACK_MARGIN | 20 (ps) | hold repaired 20 ps beyond zero at both corners, for what routing and extraction add |
@@ -258,7 +259,7 @@ beside it, not against that figure. That CI run ended SIGNOFF FAIL after 7,056 s
 met) but on bench model, which ran past its 60 minutes at tt under the same load, and on two faults that followed
 from it; bench flow's 5,936 s there came within 64 s of its own time-out (minutes = 100 in signoff/halswing.toml).
 
-### The final setting, whole: core 35 %, density 0.45 (bench flow, 4 threads, build/final)
+### The core at 35 % and a density of 0.45, whole (bench flow, 4 threads, build/final)
 `signoff sim signoff/halswing.toml flow --out build/final` on commit 4e6271b, FLOW_THREADS 4, 05:14 to 06:20 UTC 2026-12-22, beside
 the CI-form run of e1f8b55 above (its detailed routing until about 05:44, then its faults) and three other sessions'
 work (load average 11 to 14). Every flow row met:
@@ -287,6 +288,26 @@ M3's in every pass, where three quarters of the wire lie, and a denser or sparse
 untried here are the ones that change what is routed: the global route's layer use (M4 to M7 carry 17 % of the wire
 at 35 %), the ports' hold budgets (769 of the 1,700 buffers at 50 %) and the logic's size (u_seq is about 10,400 of
 the 17,765 cells before mapping).
+
+### The setting kept: two sites of padding and M2 / M3 derated for global routing (scratch, 4 threads)
+On top of the 35 % core above: CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2 (1) and
+flow/fastroute.tcl as the stock FASTROUTE_TCL, which derates M2's global-routing capacity by 0.55 and M3's by 0.45 (the
+platform's file: 0.25 on M2 to M7 alike) so that more of the wire goes to M4 and M5. One whole run of scripts/flow.sh
+(the stock Makefile from synthesis to the end, not through signoff), FLOW_THREADS 4, on the tree of d522101 with these
+two changes, 06:15 to 07:05 UTC 2026-12-22, on a lighter machine than the runs above (load average 3 to 5: the CI-form
+run had ended and no other flow ran). Every flow row met, read from its final reports by bench flow's own reader:
+setup +31.3 ps slow and +112.4 ps fast, hold +28.7 ps and +10.9 ps, 0 violations; power 20.12 mW slow and 24.47 mW
+fast; 3,406 um2 of cells. Global routing's demand on M2 / M3 / M4 / M5: 71,193 / 102,600 / 55,602 / 36,763 (at one
+site and the platform's capacities, the run above: 100,652 / 119,770 / 27,040 / 16,819). Detailed routing's passes left
+5,002, 494, 219, 6 and 0 violations (the run above: 6,391, 1,042, 689, 7, 0); its wire 157.1 mm (M2 40.8, M3 60.7, M4
+33.0, M5 20.7, M6 1.6, M7 0.3) and 239,689 vias (263,298 at 50 %). The tree's hold repair: 1,920 buffers. Cost, the
+steps' own times: 2,939 s wall and 9,349 CPU-s, of which detailed routing 2,170 s and 8,197 CPU-s (the run above:
+3,757 s and 11,680 CPU-s, detailed routing 2,865 and 10,464, under a load of 11 to 14). The two runs did not share
+the machine's load, so their CPU-s do not compare closely; the violations left after each pass do (no thread or
+load enters them), and each pass left 22 to 68 % fewer. The earlier try of an M2 derate (above, "Runs, slacks and
+violations": no gain) started from a stored 4_cts.odb, after the floorplan step, which is the only stock step that
+sources FASTROUTE_TCL, so that try's setting was probably never read. Kept (flow/config.mk, flow/fastroute.tcl). Its cost in CI's
+form (8 threads beside the benches) is in the design failures, "CI time", from the CI-form run of this tree.
 
 ### The logic's power and area (the same run)
 The final step's report_power (flow/corner_reports.tcl), the routed layout with its extracted wires: 19.92 mW at the
