@@ -914,6 +914,25 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   PASS, 3,656 s in all (60.9 minutes, over the 30 that CI aims at): the build 62 s, spec 33
   of 33 in 3,046 s (against 3,818), faults 4 of 4 in 548 s, make test 493 passed beside it; every row's figure
   equals the release check's.
+- The layout fault in CI, and the 30 minutes aimed at. flow_hold_margin_sign (the hold margin typed with the wrong
+  sign) now runs in CI, so CI routes the logic twice from synthesis, one flow after the other: in the rows, and on
+  the fault's copy after them. The CI form of .ci/run on a clean clone of 754b931 (the leaves' homes, the deck
+  toolkit, the flow at a 35 % core with two sites of padding and M2 / M3 derated for global routing; shared/ beside
+  it, an empty HOME, CI=true, no standard input, 8 cores, nothing else running), started 07:05 UTC 2026-12-22: the
+  build 64 s; the rows' phase 2,927 s, 33 of 33 met, every row's figure but the flow's equal, to the last digit of
+  values.csv, to the CI-form run of e1f8b55 before it (whose bench model ran past its 60 minutes at tt under the
+  load of other runs beside it: its rows stat_eye_width, training_time and tx_window equal instead the release check's on f848e37
+  and, at tt, a bench model run of e1f8b55); the transistor benches had all ended 38 minutes in
+  (the last lane at 07:44) and bench flow ended the phase at 49 minutes (2,927 s wall and 10,112 CPU-s at 8
+  threads, detailed routing 1,783 s and 8,732 CPU-s, its last 11.3 minutes alone on the machine); the faults' phase 1,935 s, 5 of 5 caught, flow_hold_margin_sign's whole flow on its copy 1,926 s wall and 8,672 CPU-s (flow_hold_fast -18.8 ps there, hold -19.5 ps slow); in all
+  4,928 s (82.1 minutes), SIGNOFF PASS, make test 550 passed beside it. Not met: the 60 minutes that this form of CI was to keep, and the 30 that CI aims at. What it would take,
+  from this run's figures: the two flows in series are about 49 + 32 minutes of it; within 60, each flow
+  would need to come in under about 27 minutes at 8 threads beside the benches, about 0.55 of this run's; within 30,
+  the rows' flow would have to end with the transistor benches (about 38 minutes here, themselves over 30) and the
+  fault's flow take under about 10, which the logic's present size (18,753 cells, 3,621 flops; detailed routing's
+  first pass alone 14 minutes at 8 threads) does not allow; the levers left are what is routed: the logic's size
+  (the sequencer is about 10,400 of its 17,765 cells before mapping), the ports' hold budgets (769 of the 1,700 hold
+  buffers at the 50 % core sit on paths from the ports).
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

@@ -32,8 +32,9 @@ Two layout faults run in CI (signoff/halswing.toml), each a slip that a designer
   the release check on f848e37); CI planted only flow_core_utilization below, which no row of the routed layout
   catches. Runs that showed it caught, each the whole flow on a patched copy: the release check on f848e37 (core at
   50 %; the project's failures, "The release check"): hold slack -19.8 ps fast and -20.8 ps slow, setup +43.6 / +122.0
-  ps, 0 violations; the CI forms of b3858ca and d8814bc: flow_hold_fast -18.0 and -14.9 ps. On this tree's core
-  (35 %, below) it has not been run whole yet (below, "Not run").
+  ps, 0 violations; the CI forms of b3858ca and d8814bc: flow_hold_fast -18.0 and -14.9 ps; on the setting kept
+  (below), the CI form of .ci/run on a clean clone of 754b931: hold slack -18.8 ps fast and -19.5 ps slow, setup
+  +48.3 / +121.5 ps, 0 violations, its whole flow 1,926 s wall and 8,672 CPU-s at 8 threads after the rows.
 - flow_core_utilization (tests/faults/flow_core_utilization.patch): the core's utilization typed with a zero too many
   (CORE_UTILIZATION = 350 for 35 %). The stock floorplan accepts it and makes a core smaller than the cells; the
   flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with "[ERROR GPL-0301] Utilization ...
@@ -200,7 +201,7 @@ longer moved the worst slack.
 
 ## Halving the flow's cost
 Where bench flow's time goes, and the tries at halving it. Every run of this section shared the machine (8 cores)
-with a CI-form run of e1f8b55 (bench flow at 8 threads beside the simulators) and three other sessions' work: the load
+with a CI-form run of e1f8b55 (bench flow at 8 threads beside the simulators) and three other runs' work: the load
 average stood at 12 to 23 throughout, so a step's CPU-s are up to twice what the same step took on a quieter machine
 (detailed routing's first pass: 59 CPU-minutes here at 2 threads and 61 in that CI-form run at 8, against 29 in the
 release check on f848e37), and only runs side by side compare.
@@ -261,7 +262,7 @@ from it; bench flow's 5,936 s there came within 64 s of its own time-out (minute
 
 ### The core at 35 % and a density of 0.45, whole (bench flow, 4 threads, build/final)
 `signoff sim signoff/halswing.toml flow --out build/final` on commit 4e6271b, FLOW_THREADS 4, 05:14 to 06:20 UTC 2026-12-22, beside
-the CI-form run of e1f8b55 above (its detailed routing until about 05:44, then its faults) and three other sessions'
+the CI-form run of e1f8b55 above (its detailed routing until about 05:44, then its faults) and three other runs'
 work (load average 11 to 14). Every flow row met:
 
 | row | figure | the CI-form run of e1f8b55 beside it |
@@ -309,6 +310,17 @@ violations": no gain) started from a stored 4_cts.odb, after the floorplan step,
 sources FASTROUTE_TCL, so that try's setting was probably never read. Kept (flow/config.mk, flow/fastroute.tcl). Its cost in CI's
 form (8 threads beside the benches) is in the design failures, "CI time", from the CI-form run of this tree.
 
+### The setting kept, in CI's form (bench flow, 8 threads, beside the transistor benches)
+The CI form of .ci/run on a clean clone of 754b931, started 07:05 UTC 2026-12-22, nothing else on the machine: bench
+flow in the rows 2,927 s wall and 10,112 CPU-s (its flow_wall_s and flow_cpu_s), detailed routing 1,783 s and 8,732
+CPU-s (the same five passes, 5,002 to 0 violations), global placement 170 s, the tree 133 s, global routing 272 s,
+synthesis 167 s; the transistor benches beside it ended 38 minutes in, and the flow ran its last 11.3 minutes alone.
+Its figures: setup +31.3 / +112.4 ps, hold +28.7 / +10.9 ps, 0 violations, the same as the scratch run's. Against
+e1f8b55's setting in the CI-form run before it (5,936 s and 14,305 CPU-s, under a load of other runs that tripled its
+wall): 0.49 of the wall and 0.71 of the CPU; against the quiet CI-form run of e1f8b55 (1,847 s and 7,103 CPU-s) it is
+1.6 times the wall and 1.4 times the CPU. Runs of the same flow on this machine spread by 2 to 3 times with the load,
+and no pair of whole flows was run one after the other on an otherwise idle machine: the half is not shown.
+
 ### The logic's power and area (the same run)
 The final step's report_power (flow/corner_reports.tcl), the routed layout with its extracted wires: 19.92 mW at the
 slow corner (internal 14.65, switching 2.69, leakage 2.58; the registers 8.04, the logic 4.66, the clock tree 7.22)
@@ -339,9 +351,8 @@ a patched copy.
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
   are read from the flow's own reports. The flow's `make lvs` fails as installed (not run).
 - The flow alone on an idle machine at 8 threads: not timed here (every run above shared the machine).
-- The layout fault flow_hold_margin_sign on the core of 35 %: its whole flow on a patched copy of the final tree was
-  started (scratch, 2 threads) and stopped in global placement to give the final setting's run 4 threads; not run
-  since. Its earlier catches (above, "The layout fault") are on the core of 50 %.
+- The layout fault flow_hold_margin_sign outside CI on the setting kept: its one whole run on it is the CI-form run
+  of 754b931 (above, "The layout fault").
 - A whole run of e1f8b55's setting at 4 threads beside the final setting's: not made (its scratch run at 2 threads
   was stopped in detailed routing's second pass); the final setting is compared with the CI-form run of e1f8b55 that
   ran beside it at 8 threads, and pass by pass with that run's detailed routing.
