@@ -68,7 +68,7 @@ export POST_FINAL_REPORT_TCL = $(HALSWING_ROOT)/flow/corner_reports.tcl
 export REMOVE_ABC_BUFFERS = 1
 
 # Global routing's layer capacities (flow/fastroute.tcl, the stock FASTROUTE_TCL hook in place of the platform's
-# fastroute.tcl, which derates M2 to M7 alike by 0.25): M2 by 0.55 and M3 by 0.45, so that global routing puts more of
+# fastroute.tcl, which derates M2 to M7 alike by 0.25): M2 by 0.70 and M3 by 0.60, so that global routing puts more of
 # the wire on M4 and M5 (under 11 % of their capacity used with the platform's file) and detailed routing meets fewer
-# wires on M2 and M3 (the flow's notes, "Halving the flow's cost").
+# wires on M2 and M3 (the flow's notes, "Halving the flow's cost": 0.55 and 0.45 before; 0.80 and 0.65 cost the same).
 export FASTROUTE_TCL    = $(HALSWING_ROOT)/flow/fastroute.tcl

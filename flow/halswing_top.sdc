@@ -29,13 +29,22 @@ set outputs_ck2 [get_ports {txd[*]}]
 set_driving_cell -lib_cell BUFx4_ASAP7_75t_SL -pin Y [all_inputs]
 set_load 5 [all_outputs]
 
-# Port budgets: 20 % of the port's clock period outside at most, none at least.
+# Port budgets: 20 % of the port's clock period outside at most. At least: a register's clock-to-output, 21 ps,
+# counted from the same mean arrival. Every input comes from a register on its clock outside the block, the core's
+# (a kit flop) or, for rxd, the receive slice's demultiplexer, and neither output moves sooner after its clock edge:
+# DFFHQNx1_ASAP7_75t_SL, the kit's fastest flop, has a clock-to-Q of 22.3 ps falling and 24.8 ps rising at the FF
+# Liberty (0.77 V, 25 C) at its least slew (5 ps) and load (0.72 fF), 21.2 ps with the 5 % early derate; rx_demux2's
+# ck2 edge to q takes 31.2 ps on average at ff, its fastest corner (its block bench, transistors;
+# blocks/rx_demux2/README.md). With none at least, the tree's hold repair of e1f8b55 put 769 of its 1,700 buffers on
+# the ports' paths, and with this budget the kept setting's inserts 1,415 in place of 1,920 (the flow's notes,
+# "Halving the flow's cost"). The outputs keep no hold budget outside (a minimum output delay of 0).
+set in_min 21
 set at_clk [at_mean_arrival clk]
 set at_ck2 [at_mean_arrival clk2]
 set_input_delay  {*}$at_clk -max [expr {0.2 * $clk_period}]  $inputs_clk
-set_input_delay  {*}$at_clk -min 0 $inputs_clk
+set_input_delay  {*}$at_clk -min $in_min $inputs_clk
 set_input_delay  {*}$at_ck2 -max [expr {0.2 * $clk2_period}] $inputs_ck2
-set_input_delay  {*}$at_ck2 -min 0 $inputs_ck2
+set_input_delay  {*}$at_ck2 -min $in_min $inputs_ck2
 set_output_delay {*}$at_clk -max [expr {0.2 * $clk_period}]  $outputs_clk
 set_output_delay {*}$at_clk -min 0 $outputs_clk
 set_output_delay {*}$at_ck2 -max [expr {0.2 * $clk2_period}] $outputs_ck2

@@ -79,8 +79,10 @@ routability-driven global placement, the flow's antenna repair and fill.
   the two are one family and every crossing is timed (clk2 to clk: 500 ps).
 - Clock uncertainty 20 ps setup, 10 ps hold (jitter, and the skew between the two clock ports' sources).
 - The specification's 5 % derate: `set_timing_derate -late 1.05` and `-early 0.95`, cells and nets, clock and data.
-- Ports: inputs driven by BUFx4 (SLVT), 5 fF on every output; 20 % of the port's clock period outside at most and
-  none at least, counted from the clock's mean arrival at the registers (`source /opt/signoff/sdc.tcl`,
+- Ports: inputs driven by BUFx4 (SLVT), 5 fF on every output; 20 % of the port's clock period outside at most,
+  and at least 21 ps on the inputs (a register's clock-to-output: the kit's fastest flop at the FF Liberty with the
+  early derate; the receive slice's demultiplexer is slower; the SDC's text gives the figures) and none on the
+  outputs, counted from the clock's mean arrival at the registers (`source /opt/signoff/sdc.tcl`,
   `at_mean_arrival`: `-clock CLK` before the tree, `-reference_pin` of the register nearest the mean after it).
   rxd and txd are on clk2, the rest on clk.
 - ck_mon (the received clock level, asynchronous): `set_max_delay 500 -ignore_clock_latency` to the synchroniser's
@@ -320,6 +322,55 @@ e1f8b55's setting in the CI-form run before it (5,936 s and 14,305 CPU-s, under 
 wall): 0.49 of the wall and 0.71 of the CPU; against the quiet CI-form run of e1f8b55 (1,847 s and 7,103 CPU-s) it is
 1.6 times the wall and 1.4 times the CPU. Runs of the same flow on this machine spread by 2 to 3 times with the load,
 and no pair of whole flows was run one after the other on an otherwise idle machine: the half is not shown.
+
+### The ports' least input delay and M2 / M3 derated further (two scratch runs side by side, 4 threads each)
+On 754b931's setting: the inputs' least delay 21 ps in place of none (a register's clock-to-output: the kit's fastest
+flop, DFFHQNx1, at the FF Liberty with the 5 % early derate; the SDC gives the figures and why), and global routing's
+M2 and M3 derated by 0.70 and 0.60 (run X) or 0.80 and 0.65 (run Y) in place of 0.55 and 0.45. Two whole runs of
+scripts/flow.sh, FLOW_THREADS 4 each, side by side on an otherwise idle machine, 09:04 to 09:24 UTC 2026-12-22
+(build/ of each run outside the tree, /work/runs/X and /work/runs/Y; not committed). Both met every flow row:
+
+| | X (0.70 / 0.60) | Y (0.80 / 0.65) |
+|---|---|---|
+| setup slow / fast (ps) | +48.2 / +124.2 | +38.2 / +114.4 |
+| hold slow / fast (ps) | +17.1 / +14.5 | +16.6 / +10.5 |
+| violations left by each pass of detailed routing | 4,251, 431, 183, 0 | 4,187, 424, 126, 4, 0 |
+| the tree's hold buffers; global routing's | 1,415; 185 | 1,415; 185 |
+| the steps' wall / CPU-s | 1,163 / 3,643 | 1,160 / 3,630 |
+| detailed routing's wall / CPU-s | 831 / 3,123 | 831 / 3,124 |
+
+The least input delay took the tree's hold buffers from 1,920 to 1,415 (the same in both runs: the layer capacities
+enter only global routing); global routing's demand on M2 fell to 35,476 in Y (71,193 at 0.55), M3 to 77,414
+(102,600), and M4 rose to 82,843 (55,602). The two derates cost the same; X, with the better slacks, is kept.
+
+### The kept setting against e1f8b55's, one after the other, alone (bench flow, 8 threads each)
+`signoff sim signoff/halswing.toml flow --corner tt` under `/usr/bin/time`, FLOW_THREADS 8, nothing else on the
+machine, first on e1f8b55's tree (09:27 to 09:48 UTC 2026-12-22), then at once on this setting (X, 09:48 to 10:02):
+
+| | e1f8b55 | the kept setting | ratio |
+|---|---|---|---|
+| wall, the steps' own (s) | 1,233 | 831 | 0.67 |
+| CPU, the steps' own (s) | 6,765 | 3,982 | 0.59 |
+| wall and CPU-s under /usr/bin/time (bench flow whole) | 1,257 and 6,792 | 854 and 4,009 | 0.68, 0.59 |
+| detailed routing, wall / CPU-s | 875 / 6,070 | 474 / 3,311 | 0.54, 0.55 |
+| its passes' violations | 7,538, 1,187, 899, 43, 7, 7, 0 | 4,251, 431, 183, 0 | |
+| its first two passes, CPU-minutes | 28.7, 34.8 | 19.6, 23.9 | |
+| global placement, the tree, global routing, final reports (wall s) | 51, 54, 54, 52 | 53, 39, 62, 67 | |
+| setup slow / fast, hold slow / fast (ps); violations | +37.0 / +120.1, +32.1 / +12.8; 0 | +48.2 / +124.2, +17.1 / +14.5; 0 | |
+
+e1f8b55's figures equal its release check's and CI-form runs' to the last digit. Bench flow's own flow_wall_s and
+flow_cpu_s for the kept setting: 854 s and 3,982 CPU-s. So on this machine the flow costs 0.67 of e1f8b55's wall and
+0.59 of its CPU: not the half (at most 617 s and 3,383 CPU-s). Where the rest goes: detailed routing is 57 % of the
+wall and 83 % of the CPU, and its first two passes are three quarters of it: the second took more CPU than the
+first in both trees, although it started from 4,251 violations here against 7,538 there, so the passes' cost follows
+the nets and pins routed more than the violations left. The steps before and after it take 357 s of wall at 8 threads, more than half the wall that a half
+allows, synthesis (53 s, one thread) and the final reports (67 s, with the stock flow's images) among them. A half
+needs the routed logic smaller by about a third (an estimate from the passes' cost, not a run): the cells after
+synthesis are 22,228 (the run's synth_stat), of which 3,621 flops and 1,845 buffers that the flow takes out before
+placement, and 1,600 hold buffers are added. In Yosys's generic synthesis 3,161 of the flops have a synchronous reset
+and 1,266 an enable; the kit's flops have neither, so each costs gates in front of its flop (the mapped logic holds
+2,221 AND2, 2,326 AO21 and 1,601 OA211 cells; how many of them serve the resets and enables was not counted). Not tried here: registers without a reset where nothing reads them before they are loaded (the
+reset test in Icarus holds every output known after the reset), the sequencer's per-line results in fewer flops.
 
 ### The logic's power and area (the same run)
 The final step's report_power (flow/corner_reports.tcl), the routed layout with its extracted wires: 19.92 mW at the
