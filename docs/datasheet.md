@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -128,7 +128,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -166,10 +166,10 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.0313 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0287 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1124 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0109 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.0482 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0171 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1242 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0145 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (SPICE written as text) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
@@ -177,7 +177,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -201,7 +201,7 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)):
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
 |---|---|---|---|
@@ -243,21 +243,21 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 | the logic at 1 GHz (bench flow: the routed layout's report_power) | slow corner (SS, 0.63 V, 100 C) | fast corner (FF, 0.77 V, 25 C) |
 |---|---|---|
-| power (mW) | 20.12 | 24.47 |
-| of which leakage (mW) | 2.582 | 0.267 |
-| a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1572 | 0.1912 |
+| power (mW) | 19.76 | 23.99 |
+| of which leakage (mW) | 2.56 | 0.2646 |
+| a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1544 | 0.1874 |
 | the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.03181 | 0.03181 |
-| the two together (pJ/bit) | 0.189 | 0.223 |
+| the two together (pJ/bit) | 0.1862 | 0.2192 |
 
-The logic's cells: 3406 um2, 38 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
+The logic's cells: 3369 um2, 38 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 2927 s wall, 10112 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1267 s wall, 4258 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)):
+(the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -280,23 +280,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 754b931, 2026-12-22 07:05 UTC (SIGNOFF PASS, 4,928 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
 
 ![the logic's layout](layout.png)
 

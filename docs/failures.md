@@ -933,6 +933,23 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   first pass alone 14 minutes at 8 threads) does not allow; the levers left are what is routed: the logic's size
   (the sequencer is about 10,400 of its 17,765 cells before mapping), the ports' hold budgets (769 of the 1,700 hold
   buffers at the 50 % core sit on paths from the ports).
+- The 60 minutes met, not the 30. Fix: the inputs' least delay 21 ps in the SDC (a register's clock-to-output, in
+  place of none: the tree's hold buffers 1,415 in place of 1,920) and global routing's M2 and M3 derated by 0.70 and
+  0.60 (0.55 and 0.45 before): detailed routing's passes left 4,251, 431, 183, 0 violations in place of 5,002, 494,
+  219, 6, 0 (the flow's notes, "Halving the flow's cost"). The CI form of .ci/run on a clean clone of 167cc27 (shared/
+  beside it, an empty HOME, CI=true, no standard input, 8 cores, nothing else running), started 10:14 UTC 2026-12-22:
+  exit 0, SIGNOFF PASS, 2,226 s in all (37.1 minutes): the build 32 s; the rows' phase 1,267 s, 33 of 33 met, the
+  transistor benches all ended about 17.5 minutes in (the last, bench lane at ff, at about 1,053 s from the start),
+  bench flow ended the phase (1,267 s wall and 4,258 CPU-s at 8 threads, detailed routing 713 s and 3,306 CPU-s);
+  the faults' phase 926 s, 5 of 5 caught, flow_hold_margin_sign's whole flow on its copy 920 s (flow_hold_fast -9.2
+  ps, hold -8.5 ps slow); make test 550 passed beside it. Every row's figure but the flow's equals the CI-form run of
+  754b931 (the datasheet and the README's table made from both differ in the flow's lines alone). This machine ran
+  the same work about twice as fast as during the runs above (bench flow of e1f8b55 alone: 1,257 s here), so the
+  two CI times compare only roughly; the flow's own pair does (the flow's notes: 0.68 of e1f8b55's wall and 0.59 of
+  its CPU). What the 30 minutes would take, from this run's figures: the two flows in series are 1,267 + 920 s of
+  its 2,226; with the rows' flow ending when the transistor benches do (about 1,050 s), the fault's flow would have
+  to take under about 700 s, about three quarters of this run's, or each flow about four fifths of its present
+  time; bench flow alone at 8 threads took 854 s, of which 357 s are the steps other than detailed routing.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

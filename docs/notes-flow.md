@@ -34,7 +34,11 @@ Two layout faults run in CI (signoff/halswing.toml), each a slip that a designer
   50 %; the project's failures, "The release check"): hold slack -19.8 ps fast and -20.8 ps slow, setup +43.6 / +122.0
   ps, 0 violations; the CI forms of b3858ca and d8814bc: flow_hold_fast -18.0 and -14.9 ps; on the setting kept
   (below), the CI form of .ci/run on a clean clone of 754b931: hold slack -18.8 ps fast and -19.5 ps slow, setup
-  +48.3 / +121.5 ps, 0 violations, its whole flow 1,926 s wall and 8,672 CPU-s at 8 threads after the rows.
+  +48.3 / +121.5 ps, 0 violations, its whole flow 1,926 s wall and 8,672 CPU-s at 8 threads after the rows; with the
+  inputs' least delay of 21 ps (below), the CI form of .ci/run on a clean clone of 167cc27: hold slack -9.2 ps fast
+  and -8.5 ps slow, setup +57.4 / +132.0 ps, 0 violations, its whole flow 920 s wall at 8 threads (the tree's hold
+  repair inserted 75 buffers there, 1,415 on the clean copy). The least input delay gives the ports' paths the 21 ps
+  that the wrong margin takes, so the worst path left is about 9 ps short, not 19: still caught.
 - flow_core_utilization (tests/faults/flow_core_utilization.patch): the core's utilization typed with a zero too many
   (CORE_UTILIZATION = 350 for 35 %). The stock floorplan accepts it and makes a core smaller than the cells; the
   flow's first global placement (the step 3_1_place_gp_skip_io) refuses it with "[ERROR GPL-0301] Utilization ...
@@ -372,7 +376,15 @@ and 1,266 an enable; the kit's flops have neither, so each costs gates in front 
 2,221 AND2, 2,326 AO21 and 1,601 OA211 cells; how many of them serve the resets and enables was not counted). Not tried here: registers without a reset where nothing reads them before they are loaded (the
 reset test in Icarus holds every output known after the reset), the sequencer's per-line results in fewer flops.
 
-### The logic's power and area (the same run)
+### The kept setting in CI's form (bench flow, 8 threads, beside the transistor benches)
+The CI form of .ci/run on a clean clone of 167cc27, started 10:14 UTC 2026-12-22, nothing else on the machine: bench
+flow in the rows 1,267 s wall and 4,258 CPU-s (flow_wall_s, flow_cpu_s), detailed routing 713 s and 3,306 CPU-s (the
+same four passes, 4,251 to 0 violations), global placement 119 s, the tree 55 s, global routing 93 s, synthesis 73 s;
+the transistor benches beside it had ended about 17.5 minutes in. Its figures: setup +48.2 / +124.2 ps, hold +17.1 /
++14.5 ps, 0 violations, the same as the scratch runs' and the pair's. The whole CI took 2,226 s (the project's
+failures, "CI time").
+
+### The logic's power and area (the CI-form run of 754b931; then 167cc27's)
 The final step's report_power (flow/corner_reports.tcl), the routed layout with its extracted wires: 19.92 mW at the
 slow corner (internal 14.65, switching 2.69, leakage 2.58; the registers 8.04, the logic 4.66, the clock tree 7.22)
 and 24.28 mW at the fast (leakage 0.27). The activity it assumes is set there, not OpenSTA's default of 0.1 on every
@@ -380,7 +392,9 @@ input: tx_word and rxd carry random data (a change in half of their clock's cycl
 rxd), rst, the register port and ck_mon are held, the clocks toggle as the SDC defines them, and OpenSTA carries that
 through the logic without vectors. A bit of the bus (16 bits at 8 Gb/s): 0.156 pJ/bit slow, 0.190 fast, five to six
 times the slice's 0.0318 pJ/bit at tt (transistors, the release check on f848e37). The cells' area 3,405 um2 (38 % of
-the 8,854 um2 core). scripts/datasheet.py gives these from a run's bench flow output (its section on energy).
+the 8,854 um2 core). scripts/datasheet.py gives these from a run's bench flow output (its section on energy). In the
+CI-form run of 167cc27 (the inputs' least delay, 505 fewer hold buffers), bench flow's power_slow_mw and
+power_fast_mw: 19.76 and 23.99 mW (leakage 2.56 and 0.265), 0.154 and 0.187 pJ a bit of the bus; the cells 3,369 um2.
 
 ## Times
 Wall times of the flow's steps (their logs' "Elapsed time"), the scratch run of the pipelined logic at 4 threads
@@ -401,9 +415,10 @@ a patched copy.
 ## Not run
 - The sign-off tool's own timing, layout or LVS checks: the configuration is of kind models, and the flow's rows
   are read from the flow's own reports. The flow's `make lvs` fails as installed (not run).
-- The flow alone on an idle machine at 8 threads: not timed here (every run above shared the machine).
+- The flow alone on an idle machine at 8 threads: timed once a tree, e1f8b55's and the kept setting's, one after the
+  other (above, "The kept setting against e1f8b55's"); no repeat of either.
 - The layout fault flow_hold_margin_sign outside CI on the setting kept: its one whole run on it is the CI-form run
-  of 754b931 (above, "The layout fault").
+  of 167cc27 (above, "The layout fault").
 - A whole run of e1f8b55's setting at 4 threads beside the final setting's: not made (its scratch run at 2 threads
   was stopped in detailed routing's second pass); the final setting is compared with the CI-form run of e1f8b55 that
   ran beside it at 8 threads, and pass by pass with that run's detailed routing.
