@@ -346,7 +346,7 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- none
+- `flow_cost`: the logic's flow is not at half of e1f8b55's cost: bench flow alone at 8 threads took 854 s wall and 3,982 CPU-s against e1f8b55's 1,257 s and 6,765 CPU-s, run one after the other on this machine on 2026-12-22 (0.68 and 0.59; the flow's notes, "Halving the flow's cost"); every flow row met. Three attempts recorded there: (1) the core at 35 % and a placement density of 0.45; (2) two sites of padding and global routing's M2 and M3 derated by 0.55 and 0.45; (3) the inputs' least delay 21 ps and M2 / M3 derated by 0.70 and 0.60 (kept: detailed routing 474 s and 3,311 CPU-s against 875 and 6,070). Analysis: detailed routing's first two passes are three quarters of its cost and follow the nets and pins routed, not the violations left; the other steps take 357 s of wall, more than half of the 617 s a half allows; a half needs the routed logic smaller by about a third (22,228 cells after synthesis, 3,621 flops, 1,600 hold buffers). Next: registers without a reset where nothing reads them before they are loaded, the sequencer's per-line results in fewer flops.
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 
