@@ -588,16 +588,23 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     samples of every segment's checked window pooled (every segment's bits sit on the same grid t_start + k UI, so
     crossings fold modulo UI together), the swing over all of them, the bit errors and bits checked summed over
     each segment's own word alignment (each run's divider starts in its own phase), the energy summed over the
-    windows, the level's drift from the first segment's first 64 checked bits to the last PRBS bits (up to 64) of
+    windows of the checked bits (the row energy) and, apart, over those of their PRBS7 bits alone (the first n_prbs
+    of each segment's checked bits), each with a full-swing inverter's energy at the same bits' transition density
+    and the gain (bits_energy, energy_figures), the level's drift from the first segment's first 64 checked bits to the last PRBS bits (up to 64) of
     the segment holding the last. latency_ps and rxd_order are the first segment's (rxd_order_k each segment's).
     A segment whose rxd streams carry no alignment of its bits (measure.align finds none: an error rate of 10 % or
     more, or outputs that never switch, rxd_static counting them) counts all its checked bits as errors and none as
     checked (align_failed counts such segments), so both rows fail on it rather than the bench. Where the flops
     sample (sampling_margins: the clocks' high times, each flop's least time from the data's last crossing to its
     sampling edge and from it to the next, missing clock pulses) is read on the same windows at the flops' pins
-    (FLOP_PROBES); a record without ck or ckb raises ValueError."""
+    (FLOP_PROBES); a record without ck or ckb raises ValueError. The runs are taken in the order of their infos'
+    'first' (the segment's first checked bit in the whole run), which every run must have when there are several;
+    every info must have 'n_prbs' (segment_prbs)."""
     if not runs:
         raise ValueError("measure_segments: no run")
+    if len(runs) > 1 and not all("first" in info for _, info in runs):
+        raise ValueError("a segment's info has no 'first' (where its checked bits start in the whole run)")
+    runs = sorted(runs, key=lambda run: run[1].get("first", 0))  # in the whole run's order, however given
     segs = []
     for data, info in runs:
         t = data["time"]
@@ -609,7 +616,7 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         t0, t1 = t_bits[n_pre], t_bits[n_pre] + n_checked * UI
         segs.append(dict(data=data, info=info, t=t, bits=bits, n_pre=n_pre, n_checked=n_checked, checked=checked,
                          t_bits=t_bits, flop=flop, pad=pad, d_flop=d_flop, inverted=inverted, t0=t0, t1=t1,
-                         n_prbs=info.get("n_prbs", n_checked), first=info.get("first", 0)))
+                         n_prbs=segment_prbs(info), first=info.get("first", 0)))
     if len({s["inverted"] for s in segs}) != 1:
         raise ValueError("the segments' flop inputs disagree on the lane's polarity")
     inside = lambda s, v: v[(s["t"] > s["t0"]) & (s["t"] < s["t1"])]
@@ -703,14 +710,12 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
         out["clock_level_first_mv"], out["clock_level_drift_mv"] = c_first * 1e3, (c_last - c_first) * 1e3
     # The four outputs of each run, each sampled once per 4 UI in the middle of its own stable window; a stream
     # whose window falls late in the frame may start one frame later than the others (align's max_skew = 1).
-    errors, checked_bits, e_data, e_clock, n_bits, rising = 0, 0, 0.0, 0.0, 0, 0
+    errors, checked_bits = 0, 0
     # The energy split: the blocks whose meters (meter_paths) every segment recorded, when all of them did; the
-    # rx_amp supplies' mean currents (AMP_METERED) whenever theirs were.
+    # rx_amp supplies' mean currents (AMP_METERED) whenever theirs were. A record with some of the other meters
+    # but not all of them raises (energy_meters).
     paths = deck.meter_paths()
-    recorded = {p for p in paths if all(f"i(v.{p})" in s["data"] for s in segs)}
-    meters = {p: paths[p][1] for p in recorded} if recorded == set(paths) else {}
-    amp_meters = sorted(p for p in recorded if paths[p][0] in AMP_METERED)
-    e_blocks = {}
+    meters, amp_meters = energy_meters(paths, [s["data"] for s in segs])
     q_amps, t_amps = {p: 0.0 for p in amp_meters}, 0.0
     for k, s in enumerate(segs):
         data, t, bits, n_pre, n_checked = s["data"], s["t"], s["bits"], s["n_pre"], s["n_checked"]
@@ -753,38 +758,118 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
                 frame = (found.latency // 4) + found.skew[slot]
                 out["latency_ps"] = (sample_times[slot][frame] - s["t_bits"][n_pre]) * 1e12
                 out["rxd_order"] = order
-        # Energy over n_checked UI, centred on the checked bits' passage through the lane.
-        e0 = s["t0"] + s["d_flop"] / 2
-        energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n_checked * UI, n_checked)
-        e_data += energy.data * n_checked
-        e_clock += energy.clock * n_checked
-        for path in meters:
-            # A meter's current flows from the level's supply into the block: ngspice's i(v) is already positive.
-            e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(
-                t, data[f"i(v.{path})"], vdd, e0, e0 + n_checked * UI)
+        e0 = s["t0"] + s["d_flop"] / 2  # the energy's windows start here (bits_energy)
         for path in amp_meters:
             q_amps[path] += measure.mean_current(t, data[f"i(v.{path})"], e0, e0 + n_checked * UI) * n_checked * UI
         t_amps += n_checked * UI
-        n_bits += n_checked
-        c = bits[s["checked"]]
-        rising += int(np.sum((c[1:] == 1) & (c[:-1] == 0)))
-        if k > 0:  # the bit before this segment's first checked bit is the last of the one before
-            rising += int(c[0] == 1 and bits[n_pre - 1] == 0)
     out["bit_errors"], out["bits_checked"] = errors, checked_bits
-    out["energy_pj_per_bit"] = (e_data + e_clock) / n_bits
-    out["energy_data_pj_per_bit"], out["energy_clock_pj_per_bit"] = e_data / n_bits, e_clock / n_bits
+    # The energy a bit over the whole pattern (the row energy) and over its PRBS7 bits alone, each beside a
+    # full-swing inverter's on the same line at the same bits' transition density (bits_energy, energy_figures).
+    out.update(energy_figures(bits_energy(segs, vdd, meters, "pattern"), vdd, c_line, meters, ""))
+    out.update(energy_figures(bits_energy(segs, vdd, meters, "prbs"), vdd, c_line, meters, "_prbs"))
+    for path in amp_meters:
+        # rx_amp's mean supply current over the checked bits' windows (the same windows as the energy), uA
+        out[f"{deck.meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
+    out["line_capacitance_pf"] = c_line * 1e12
+    return out
+
+
+def segment_prbs(info):
+    """A segment's checked bits that are PRBS7 (info['n_prbs'], the first of its checked bits: Pattern.n_prbs),
+    checked to be a whole number from 0 to n_checked; raises ValueError when it is absent or is not."""
+    if "n_prbs" not in info:
+        raise ValueError("the lane's info has no 'n_prbs' (the checked bits that are PRBS7)")
+    n = info["n_prbs"]
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 0 <= n <= info["n_checked"]:
+        raise ValueError(f"n_prbs = {n!r} is not a count of the {info['n_checked']} checked bits")
+    return int(n)
+
+
+def energy_meters(paths, records):
+    """({path: supply side} of the energy split, [rx_amp meters' paths]) from meter_paths() and the records of
+    every segment: the split takes every block's meter, when every record has all of them ({} when none has any
+    but the rx_amp ones, as at the corners outside METER_CORNERS); the rx_amp meters (AMP_METERED) that every
+    record has. Raises ValueError when the records carry some of the split's other meters but not all of them
+    (a split that would miss a block) or carry one in some segments and not in others."""
+    recorded = {p for p in paths if all(f"i(v.{p})" in r for r in records)}
+    seen = {p for p in paths if any(f"i(v.{p})" in r for r in records)}
+    amp = sorted(p for p in recorded if paths[p][0] in AMP_METERED)
+    others = {p for p in seen if paths[p][0] not in AMP_METERED}
+    if others and recorded != set(paths):
+        lost = sorted(set(paths) - recorded)
+        raise ValueError(f"the lane's record has {len(seen)} of the {len(paths)} blocks' meters: no energy split "
+                         f"without {', '.join(lost[:4])}{' ...' if len(lost) > 4 else ''}")
+    if seen != recorded:
+        raise ValueError(f"meters recorded in some segments only: {', '.join(sorted(seen - recorded))}")
+    return ({p: paths[p][1] for p in recorded} if recorded == set(paths) else {}), amp
+
+
+def rising_edges(bits, n_pre, n, first):
+    """The rising edges among a segment's first n checked bits (bits[n_pre:n_pre + n]): each 0 -> 1 between two
+    of them, and into the first of them from the bit before it when the segment does not start the checked bits
+    (first > 0: that bit is the last checked bit of the segment before, a bit of the same window)."""
+    if n <= 0:
+        return 0
+    c = bits[n_pre:n_pre + n]
+    rising = int(np.sum((c[1:] == 1) & (c[:-1] == 0)))
+    if first > 0:
+        rising += int(c[0] == 1 and bits[n_pre - 1] == 0)
+    return rising
+
+
+def bits_energy(segs, vdd, meters, which):
+    """The supplies' energy over the lane's checked bits (which = 'pattern', n_checked of each segment) or over
+    their PRBS7 bits alone ('prbs', the first n_prbs of each segment's checked bits): in each segment the window of
+    those bits, n UI from the checked bits' first window e0 = t0 + d_flop / 2 (centred on their passage through the
+    lane), on -i(vvddd) and -i(vvddc) (measure.energy_pj_per_bit) and on each block's meter ({path: side}, none
+    when empty). A segment without such bits adds nothing. Returns dict(data, clock: pJ in all, the clock supply's
+    whole (not an eighth); blocks: {path: pJ}; bits; rising: rising edges of the same bits, rising_edges). Raises
+    ValueError when no segment has such a bit, or on what measure.energy_pj_per_bit refuses."""
+    if which not in ("pattern", "prbs"):
+        raise ValueError(f"bits_energy: which = {which!r}, not 'pattern' or 'prbs'")
+    e_data, e_clock, n_bits, rising, e_blocks = 0.0, 0.0, 0, 0, {}
+    for s in segs:
+        n = s["n_checked"] if which == "pattern" else s["n_prbs"]
+        if n == 0:
+            continue
+        t, data = s["t"], s["data"]
+        e0 = s["t0"] + s["d_flop"] / 2
+        energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n * UI, n)
+        e_data += energy.data * n
+        e_clock += energy.clock * n
+        for path in meters:
+            # A meter's current flows from the level's supply into the block: ngspice's i(v) is already positive.
+            e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(t, data[f"i(v.{path})"], vdd, e0, e0 + n * UI)
+        n_bits += n
+        rising += rising_edges(s["bits"], s["n_pre"], n, s["first"])
+    if n_bits == 0:
+        raise ValueError(f"no segment has a checked {'PRBS7 ' if which == 'prbs' else ''}bit: no energy a bit")
+    return dict(data=e_data, clock=e_clock * 8, blocks=e_blocks, bits=n_bits, rising=rising)
+
+
+def energy_figures(e, vdd, c_line, meters, tag):
+    """The figures of one bits_energy result, their names tagged ('' for the whole pattern, '_prbs' for its
+    PRBS7 bits): energy{tag}_pj_per_bit (the data bit plus an eighth of the clock path), its _data_ and _clock_
+    parts, full_swing{tag}_pj_per_bit (C_line x vdd^2 x rising edges / bits: a full-swing inverter on the same line
+    at the same bits' transition density), energy{tag}_gain (full swing / low swing), energy{tag}_bits and
+    energy{tag}_rising_edges, and with the meters each block's share energy{tag}_BLOCK_fj (the clock path's
+    blocks counted an eighth, as in the total). The blocks of each supply must add up to what that supply
+    delivered, within 1 %, or it raises ValueError."""
+    out = {}
+    n_bits, e_data, e_clock = e["bits"], e["data"], e["clock"] / 8
+    out[f"energy{tag}_pj_per_bit"] = (e_data + e_clock) / n_bits
+    out[f"energy{tag}_data_pj_per_bit"], out[f"energy{tag}_clock_pj_per_bit"] = e_data / n_bits, e_clock / n_bits
     if meters:
         # Each block's share of the energy a bit in fJ, the clock path's blocks counted an eighth as in the total;
         # the blocks of each supply must add up to what that supply delivered.
         for side, total in (("data", e_data), ("clock", e_clock * 8)):
-            part = sum(e for p, e in e_blocks.items() if meters[p] == side)
+            part = sum(v for p, v in e["blocks"].items() if meters[p] == side)
             if abs(part - total) > 0.01 * abs(total):
-                raise ValueError(f"the {side} blocks' energies add up to {part:.4g} pJ, the {side} supply's to {total:.4g}")
-        for p, e in e_blocks.items():
-            out[f"energy_{deck.meter_name(p)}_fj"] = 1e3 * e / n_bits / (8 if meters[p] == "clock" else 1)
-    for path in amp_meters:
-        # rx_amp's mean supply current over the checked bits' windows (the same windows as the energy), uA
-        out[f"{deck.meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
-    out["full_swing_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * rising / n_bits
-    out["line_capacitance_pf"] = c_line * 1e12
+                raise ValueError(f"the {side} blocks' energies add up to {part:.4g} pJ, the {side} supply's to {total:.4g}"
+                                 + (" (PRBS7 bits)" if tag else ""))
+        for p, v in e["blocks"].items():
+            out[f"energy{tag}_{deck.meter_name(p)}_fj"] = 1e3 * v / n_bits / (8 if meters[p] == "clock" else 1)
+    out[f"full_swing{tag}_pj_per_bit"] = 1e12 * c_line * vdd ** 2 * e["rising"] / n_bits
+    out[f"energy{tag}_gain"] = out[f"full_swing{tag}_pj_per_bit"] / out[f"energy{tag}_pj_per_bit"]
+    out[f"energy{tag}_bits"], out[f"energy{tag}_rising_edges"] = n_bits, e["rising"]
     return out

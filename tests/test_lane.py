@@ -976,3 +976,180 @@ def test_receive_ic_maps_each_instance_to_its_code():
                       "xb.xamp.net13": 0.675, "ibb": 0.261, "xc.net15": 0.39, "xc.net13": 0.675}
     with pytest.raises(RuntimeError):
         deck.receive_ic(st, {"xa": (5, "iba")})
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The energy over the whole pattern and over its PRBS7 bits alone, each beside a full-swing inverter's
+
+def bit_currents(data, info, d_flop, values, outside):
+    """A current (A) of values[k] over the energy window of the whole run's checked bit k (first + j for this
+    segment's checked bit j: [e0 + j UI, e0 + (j + 1) UI) with e0 = the first checked bit's window + d_flop / 2, as
+    bits_energy takes it), `outside` before and after the segment's checked bits."""
+    UI = measure.UI
+    t = data["time"]
+    e0 = info["t_start"] + info["n_pre"] * UI + d_flop / 2
+    j = np.floor((t - e0) / UI).astype(int)
+    inside = (j >= 0) & (j < info["n_checked"])
+    out = np.full_like(t, outside)
+    out[inside] = np.asarray(values)[info.get("first", 0) + j[inside]]
+    return out
+
+
+# The supplies' currents over the 383 checked bits: the data supply (k + 1) x 10 uA over checked bit k, so that a
+# window one bit late or the PRBS7 bits taken from the pattern's end read other means; the clock supply 0.4 mA over
+# the PRBS7 bits and 0.8 mA over the runs; 2 mA and 1.6 mA outside the checked bits, so that a window reaching past
+# them reads more. The record's 1 ps steps put each step of these currents on a sample: the trapezoid takes half a
+# sample of the value beside it at each window's end, some 5e-5 of the energy, hence the tolerance of 5e-4, below
+# what one bit late or early moves each figure (0.17 % or more).
+N_CHECKED, N_PRBS = 383, 255
+I_DATA = 10e-6 * np.arange(1, N_CHECKED + 1)
+I_CLOCK = np.where(np.arange(N_CHECKED) < N_PRBS, 0.4e-3, 0.8e-3)
+VDD, C_LINE, UI_S = 0.7, 0.82e-12, 125e-12
+REL = 5e-4
+
+
+def energy_run(pattern=None, data_meters=None, clock_meters=None):
+    """A synthetic lane (synthetic_lane) whose supplies draw I_DATA and I_CLOCK over its checked bits, placed on
+    the flop input's delay that the measurement itself reads; with the meters {path: fraction}, each meter carries
+    that fraction of its supply's current (every other meter of the split none)."""
+    data, info = synthetic_lane(pattern=pattern)
+    d_flop = 1e-12 * lane.measure_lane(*synthetic_lane(), VDD, C_LINE)["delay_flop_ps"]
+    i_data = bit_currents(data, info, d_flop, I_DATA, 2e-3)
+    i_clock = bit_currents(data, info, d_flop, I_CLOCK, 1.6e-3)
+    data["i(vvddd)"], data["i(vvddc)"] = -i_data, -i_clock
+    if data_meters is not None:
+        for p in deck.meter_paths():
+            data[f"i(v.{p})"] = np.zeros_like(i_data)
+        for p, f in data_meters.items():
+            data[f"i(v.{p})"] = f * i_data
+        for p, f in clock_meters.items():
+            data[f"i(v.{p})"] = f * i_clock
+    return data, info
+
+
+def expected_energy():
+    """The known answers (pJ a bit): the data part, the clock part (an eighth), the full-swing inverter's, for the
+    whole pattern ('') and its PRBS7 bits ('_prbs'); 64 rising edges in either (lane_pattern)."""
+    pj = lambda i: 1e12 * VDD * UI_S * i
+    out = {}
+    for tag, n in (("", N_CHECKED), ("_prbs", N_PRBS)):
+        data, clock = pj(I_DATA[:n].mean()), pj(I_CLOCK[:n].mean()) / 8
+        full = 1e12 * C_LINE * VDD ** 2 * 64 / n
+        out[tag] = dict(data=data, clock=clock, total=data + clock, full=full, gain=full / (data + clock), bits=n)
+    return out
+
+
+def assert_energy(r):
+    want = expected_energy()
+    for tag, w in want.items():
+        assert r[f"energy{tag}_data_pj_per_bit"] == pytest.approx(w["data"], rel=REL), tag
+        assert r[f"energy{tag}_clock_pj_per_bit"] == pytest.approx(w["clock"], rel=REL), tag
+        assert r[f"energy{tag}_pj_per_bit"] == pytest.approx(w["total"], rel=REL), tag
+        assert r[f"full_swing{tag}_pj_per_bit"] == pytest.approx(w["full"], rel=1e-12), tag
+        assert r[f"energy{tag}_gain"] == pytest.approx(w["gain"], rel=REL), tag
+        assert (r[f"energy{tag}_bits"], r[f"energy{tag}_rising_edges"]) == (w["bits"], 64), tag
+
+
+def test_energy_known_answers_whole_pattern_and_prbs_bits():
+    r = lane.measure_lane(*energy_run(), VDD, C_LINE)
+    assert_energy(r)
+    want = expected_energy()
+    # the known answers themselves tell the cases apart: the PRBS7 bits' data mean is 128 x 10 uA, the whole
+    # pattern's 192 x, the last 255 bits' 256 x; one bit late reads 129 x; the full-swing densities 0.251 and 0.167
+    assert want["_prbs"]["data"] == pytest.approx(1e12 * VDD * UI_S * 1.28e-3)
+    assert want[""]["data"] == pytest.approx(1e12 * VDD * UI_S * 1.92e-3)
+    assert want["_prbs"]["full"] / want[""]["full"] == pytest.approx(383 / 255)
+    late = 1e12 * VDD * UI_S * (I_DATA[1:N_PRBS + 1].mean())
+    assert abs(r["energy_prbs_data_pj_per_bit"] / late - 1) > 5e-3
+    assert abs(r["energy_prbs_data_pj_per_bit"] / (1e12 * VDD * UI_S * I_DATA[-N_PRBS:].mean()) - 1) > 0.4
+
+
+@pytest.mark.parametrize("k", [2, 3])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_energy_over_segments_in_either_order(k, reverse):
+    # 2 segments: 192 + 63 PRBS7 bits (the PRBS7 bits cross the boundary, and so does a rising edge's count);
+    # 3 segments: 128, 127 and none (a segment without PRBS7 bits adds nothing to their energy)
+    runs = [energy_run(pattern=s) for s in lane.Pattern().segments(k)]
+    assert [info["n_prbs"] for _, info in runs] == ([192, 63] if k == 2 else [128, 127, 0])
+    r = lane.measure_segments(runs[::-1] if reverse else runs, VDD, C_LINE)
+    assert_energy(r)
+
+
+def test_energy_by_block_over_prbs_bits():
+    paths = deck.meter_paths()
+    data_side = sorted(p for p, (_, side) in paths.items() if side == "data")
+    clock_side = sorted(p for p, (_, side) in paths.items() if side == "clock")
+    a, b, c = data_side[0], data_side[1], clock_side[0]
+    want = expected_energy()
+    for fa, fb in ((0.25, 0.75), (0.75, 0.25)):  # unequal shares, in both orders: each figure follows its meter
+        r = lane.measure_lane(*energy_run(data_meters={a: fa, b: fb}, clock_meters={c: 1.0}), VDD, C_LINE)
+        for tag in ("", "_prbs"):
+            assert r[f"energy{tag}_{deck.meter_name(a)}_fj"] == pytest.approx(1e3 * fa * want[tag]["data"], rel=REL)
+            assert r[f"energy{tag}_{deck.meter_name(b)}_fj"] == pytest.approx(1e3 * fb * want[tag]["data"], rel=REL)
+            assert r[f"energy{tag}_{deck.meter_name(c)}_fj"] == pytest.approx(1e3 * want[tag]["clock"], rel=REL)
+            assert r[f"energy{tag}_{deck.meter_name(data_side[2])}_fj"] == 0
+        assert_energy(r)
+    # a block that draws more over the PRBS7 bits alone than its supply delivered there: that split fails too
+    data, info = energy_run(data_meters={a: 0.25, b: 0.75}, clock_meters={c: 1.0})
+    d_flop = 1e-12 * lane.measure_lane(*synthetic_lane(), VDD, C_LINE)["delay_flop_ps"]
+    # +0.5 mA over the PRBS7 bits, less over the runs by as much charge: the whole pattern's split still adds up
+    extra = np.where(np.arange(N_CHECKED) < N_PRBS, 0.5e-3, -0.5e-3 * N_PRBS / (N_CHECKED - N_PRBS))
+    assert extra.sum() == pytest.approx(0, abs=1e-12)
+    data[f"i(v.{a})"] = data[f"i(v.{a})"] + bit_currents(data, info, d_flop, extra, 0.0)
+    with pytest.raises(ValueError, match="PRBS7"):  # (the whole pattern's check, made first, passed)
+        lane.measure_lane(data, info, VDD, C_LINE)
+
+
+def test_energy_missing_inputs_fail():
+    paths = deck.meter_paths()
+    a = sorted(p for p, (_, side) in paths.items() if side == "data")[0]
+    c = sorted(p for p, (_, side) in paths.items() if side == "clock")[0]
+    data, info = energy_run(data_meters={a: 1.0}, clock_meters={c: 1.0})
+    lane.measure_lane(data, info, VDD, C_LINE)  # every meter recorded: runs
+    # a meter of the split missing: no split without that block, and no silent want of it
+    one = sorted(p for p in paths if paths[p][0] == "tx_drive")[0]
+    del data[f"i(v.{one})"]
+    with pytest.raises(ValueError, match="meters"):
+        lane.measure_lane(data, info, VDD, C_LINE)
+    # n_prbs missing or garbled
+    for bad in (None, -1, 384, 12.5, True):
+        data, info = energy_run()
+        if bad is None:
+            del info["n_prbs"]
+        else:
+            info["n_prbs"] = bad
+        with pytest.raises(ValueError, match="n_prbs"):
+            lane.measure_lane(data, info, VDD, C_LINE)
+    # segments without 'first': their bits can't be placed in the whole run
+    runs = [energy_run(pattern=s) for s in lane.Pattern().segments(2)]
+    del runs[1][1]["first"]
+    with pytest.raises(ValueError, match="first"):
+        lane.measure_segments(runs, VDD, C_LINE)
+    # a meter recorded in one segment and not the other
+    runs = [energy_run(pattern=s) for s in lane.Pattern().segments(2)]
+    runs[0][0]["i(v.xdut.xrx.vpxamp)"] = np.full_like(runs[0][0]["time"], 40e-6)
+    with pytest.raises(ValueError, match="some segments"):
+        lane.measure_segments(runs, VDD, C_LINE)
+
+
+def test_energy_no_prbs_bit_fails():
+    data, info = energy_run()
+    info["n_prbs"] = 0
+    with pytest.raises(ValueError):  # (the level's drift, read on the PRBS7 bits, fails first)
+        lane.measure_lane(data, info, VDD, C_LINE)
+    with pytest.raises(ValueError, match="PRBS7"):  # and the energy's window of no bit
+        lane.bits_energy([dict(n_checked=128, n_prbs=0), dict(n_checked=127, n_prbs=0)], VDD, {}, "prbs")
+
+
+def test_rising_edges_known_answers():
+    bits = np.array([1, 0, 0, 1, 0, 1, 1, 0, 1], np.uint8)
+    assert lane.rising_edges(bits, 2, 7, first=0) == 3  # 0 1 0 1 1 0 1
+    assert lane.rising_edges(bits, 2, 2, first=0) == 1  # 0 1
+    assert lane.rising_edges(bits, 3, 2, first=0) == 0  # 1 0, the 0 -> 1 into it not counted at the run's start
+    assert lane.rising_edges(bits, 3, 2, first=5) == 1  # ... and counted inside the run (the bit before is checked)
+    assert lane.rising_edges(bits, 4, 3, first=0) == lane.rising_edges(bits, 4, 3, first=5) == 1  # 0 1 1 after a 1
+    assert lane.rising_edges(bits, 5, 2, first=0) == 0  # 1 1
+    assert lane.rising_edges(bits, 5, 2, first=5) == 1
+    assert lane.rising_edges(bits, 2, 0, first=5) == 0
+    with pytest.raises(ValueError):
+        lane.bits_energy([], 0.7, {}, "runs")
