@@ -364,6 +364,25 @@ def sampling_section(run):
     return "\n".join(lines)
 
 
+# The two sets of bits whose energy bench lane prints at tt: (the figures' tag, the name in the tables).
+ENERGY_PATTERNS = (("", "the whole pattern"), ("_prbs", "its PRBS7 bits alone"))
+
+
+def energy_gain(run, tag):
+    """Bench lane's energy{tag}_gain (full swing / low swing) at tt, or None where it or a figure it is read against
+    is missing; raises DatasheetError when it disagrees with the printed energies it comes from (beyond their six
+    printed digits)."""
+    gain = run.figure("lane", "tt", f"energy{tag}_gain")
+    low = run.figure("lane", "tt", f"energy{tag}_pj_per_bit")
+    full = run.figure("lane", "tt", f"full_swing{tag}_pj_per_bit")
+    if gain is None or low is None or full is None:
+        return None
+    if not (low > 0 and abs(gain - full / low) <= 1e-4 * abs(gain)):
+        raise DatasheetError(f"bench lane's energy{tag}_gain = {gain:g} is not full_swing{tag}_pj_per_bit / "
+                             f"energy{tag}_pj_per_bit = {full:g} / {low:g}")
+    return gain
+
+
 def energy_section(run, vdd):
     out = []
     try:
@@ -371,45 +390,85 @@ def energy_section(run, vdd):
     except (OSError, ValueError) as error:
         # wire_moves needs both wire scales' logs: with the doubled one absent, the estimated column alone.
         one = run.printed("lane", "tt") or {}
-        split = [(k[len("energy_"):-len("_fj")], v, None) for k, v in one.items()
-                 if k.startswith("energy_") and k.endswith("_fj")]
+        split = [(k, v, None) for k, v in wire_moves.block_energies(one).items()]
         run.missing.append(("the energy by block" + (" with doubled wires" if split else ""), "tt",
                             str(error).replace(str(run.folder), "RUN")))
+    total = run.figure("lane", "tt", "energy_pj_per_bit")
+    total_prbs = run.figure("lane", "tt", "energy_prbs_pj_per_bit")
     if split:
+        prbs = wire_moves.block_energies(run.printed("lane", "tt") or {}, prbs=True)
+        lost = [block for block, *_ in split if block not in prbs]
+        if lost:
+            run.missing.append(("the energy by block over the PRBS7 bits", "tt",
+                                "not printed for " + ", ".join(f"energy_prbs_{b}_fj" for b in lost)))
+        share = lambda e, whole: "-" if e is None or not whole else f"{100 * e / (1e3 * whole):.1f} %"
         total1 = sum(e for _, e, _ in split)
         total2 = None if any(d is None for *_, d in split) else sum(d for _, _, d in split)
+        total3 = None if lost else sum(prbs[b] for b, *_ in split)
         from halswing import deck
         leaf = {deck.meter_name(path): f"{cell} ({side})" for path, (cell, side) in deck.meter_paths().items()}
         out += ["| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as "
-                "estimated | wires doubled |", "|---|---|---|---|"]
+                "estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the "
+                "lane's there |", "|---|---|---|---|---|---|---|"]
         for block, est, dbl in sorted(split, key=lambda r: -r[1]):
-            out.append(f"| {block} | {leaf.get(block, '-')} | {est:.3g} | {fmt(dbl, 3)} |")
-        out.append(f"| sum of the blocks | | {total1:.4g} | {fmt(total2)} |")
+            out.append(f"| {block} | {leaf.get(block, '-')} | {est:.3g} | {share(est, total)} | {fmt(dbl, 3)} | "
+                       f"{fmt(prbs.get(block), 3)} | {share(prbs.get(block), total_prbs)} |")
+        out.append(f"| sum of the blocks | | {total1:.4g} | {share(total1, total)} | {fmt(total2)} | "
+                   f"{fmt(total3)} | {share(total3, total_prbs)} |")
     else:
         out.append("The energy by block: - (bench lane's energy_*_fj at tt are missing from the run).")
-    total = run.figure("lane", "tt", "energy_pj_per_bit")
-    data = run.figure("lane", "tt", "energy_data_pj_per_bit")
-    clock = run.figure("lane", "tt", "energy_clock_pj_per_bit")
-    full = run.figure("lane", "tt", "full_swing_pj_per_bit")
+    fig = {tag: {k: run.figure("lane", "tt", n) for k, n in (
+        ("total", f"energy{tag}_pj_per_bit"), ("data", f"energy{tag}_data_pj_per_bit"),
+        ("clock", f"energy{tag}_clock_pj_per_bit"), ("full", f"full_swing{tag}_pj_per_bit"),
+        ("bits", f"energy{tag}_bits"), ("rising", f"energy{tag}_rising_edges"))} for tag, _ in ENERGY_PATTERNS}
+    for tag, _ in ENERGY_PATTERNS:
+        fig[tag]["gain"] = energy_gain(run, tag)
     cap = run.figure("lane", "tt", "line_capacitance_pf")
-    ratio = "-" if total is None or full is None or full == 0 else f"{total / full:.3g}"
-    out += ["", "| at tt, wires as estimated | pJ/bit |", "|---|---|",
-            f"| the lane: one data bit plus an eighth of the clock path (row energy) | {fmt(total)} |",
-            f"| of which the data bit (vddd) | {fmt(data)} |",
-            f"| of which an eighth of the clock path (vddc / 8) | {fmt(clock)} |",
-            f"| a full-swing inverter on the same channel (row full_swing_energy) | {fmt(full)} |",
-            f"| the lane against it | {ratio} |"]
-    dens = None
-    if full is not None and cap:
-        dens = full / (cap * vdd ** 2)
-    out += ["", "The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): "
+
+    def cells(key, show=fmt):
+        return " | ".join(show(fig[tag][key]) for tag, _ in ENERGY_PATTERNS)
+
+    def ratio(f):
+        return "-" if f["total"] is None or not f["full"] else f"{f['total'] / f['full']:.3g}"
+
+    def density(f):
+        if f["bits"] and f["rising"] is not None:
+            return f"{f['rising'] / f['bits']:.3f} ({fmt(f['rising'])} in {fmt(f['bits'])})"
+        if f["full"] is not None and cap:
+            return f"{f['full'] / (cap * vdd ** 2):.3f}"
+        return "-"
+
+    def gain(g):
+        return "-" if g is None else f"{g:.3g}x the efficiency of a full-swing link"
+
+    out += ["", "| at tt, wires as estimated | " + " | ".join(name for _, name in ENERGY_PATTERNS) + " |",
+            "|---|---|---|",
+            f"| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy over the whole pattern) "
+            f"| {cells('total')} |",
+            f"| of which the data bit (vddd), pJ/bit | {cells('data')} |",
+            f"| of which an eighth of the clock path (vddc / 8), pJ/bit | {cells('clock')} |",
+            "| rising edges a bit | " + " | ".join(density(fig[tag]) for tag, _ in ENERGY_PATTERNS) + " |",
+            f"| a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy over the "
+            f"whole pattern) | {cells('full')} |",
+            "| the lane against it (low swing / full swing) | "
+            + " | ".join(ratio(fig[tag]) for tag, _ in ENERGY_PATTERNS) + " |",
+            f"| the gain (full swing / low swing) | {cells('gain', gain)} |"]
+    out += ["", "The gain is counted as in \"Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems\" "
+            "(Section 6): the energy a bit of a full-swing link on the same interconnect over that of the low-swing "
+            "one, at the same transition density. Both columns come from the same run of bench lane: the whole "
+            "pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few "
+            "transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a "
+            "pseudo-random bit sequence). The lane's share that does not scale with the transitions (the keeper, "
+            "the resistor string, the receiver's bias, the clock path) weighs more where the bits change less."]
+    out += ["", "The full-swing figure is computed, not simulated (halswing/lane.py, energy_figures): "
             "C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's "
             "capacitance to ground and to both neighbours (read from the generated channel netlist) and the two "
             "150 fF bumps, times cap_scale"
             + (f" ({fmt(cap)} pF in this run at tt)" if cap is not None else " (- in this run)")
-            + f", vdd the corner's supply ({vdd:g} V at tt), and N_rise the rising transitions among the N_bits checked "
-              "bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2)"
-            + (f": {dens:.3f} rising edges a bit here" if dens is not None else "") + "."]
+            + f", vdd the corner's supply ({vdd:g} V at tt), and N_rise the rising transitions among the N_bits bits "
+              "of each column (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2)"
+            + "".join(f"; {name}: {density(fig[tag]).split(' ')[0]} rising edges a bit"
+                      for tag, name in ENERGY_PATTERNS if density(fig[tag]) != "-") + "."]
     return "\n".join(out)
 
 
@@ -814,7 +873,8 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
     sections.append(f"""## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it ({run_name}):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
+both from the same run ({run_name}); then the lane against a full-swing link on the same channel, for each:
 
 {energy_section(run, next(float(c['vdd']) for c in corners if c['name'] == 'tt'))}
 

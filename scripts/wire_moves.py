@@ -95,16 +95,28 @@ def moves(run, limits):
     return out
 
 
+PRBS_BLOCKS = "energy_prbs_"  # bench lane's energy_prbs_BLOCK_fj: a block's share over the PRBS7 bits alone
+
+
+def block_energies(printed, prbs=False):
+    """{block: fJ a bit} from bench lane's printed figures: energy_BLOCK_fj, each block's share over the whole
+    pattern, or with `prbs` energy_prbs_BLOCK_fj, its share over the pattern's PRBS7 bits alone (never one for
+    the other)."""
+    prefix = PRBS_BLOCKS if prbs else "energy_"
+    return {k[len(prefix):-len("_fj")]: v for k, v in printed.items()
+            if k.startswith(prefix) and k.endswith("_fj") and (prbs or not k.startswith(PRBS_BLOCKS))}
+
+
 def energy_split(run, corner="tt"):
-    """[(block, estimated fJ, doubled fJ)] from bench lane's energy_*_fj at the corner, wire_scale 1 and 2."""
-    one, two = (read_printed(lane_log(run, corner, w)) for w in (1.0, 2.0))
-    blocks = [k for k in one if k.startswith("energy_") and k.endswith("_fj")]
-    if not blocks:
+    """[(block, estimated fJ, doubled fJ)] from bench lane's energy_*_fj at the corner, wire_scale 1 and 2 (the
+    whole pattern's, block_energies)."""
+    one, two = (block_energies(read_printed(lane_log(run, corner, w))) for w in (1.0, 2.0))
+    if not one:
         raise ValueError(f"bench lane printed no energy by block at {corner}")
-    missing = [k for k in blocks if k not in two]
+    missing = [f"energy_{k}_fj" for k in one if k not in two]
     if missing:
         raise ValueError(f"bench lane printed {missing} at {corner} but not with wire_scale 2")
-    return [(k[len("energy_"):-len("_fj")], one[k], two[k]) for k in blocks]
+    return [(k, one[k], two[k]) for k in one]
 
 
 def table(rows, split):

@@ -54,10 +54,24 @@ def test_known_figures_in_their_places(tmp_path):
     lines = text.splitlines()
     first = [k for k, line in enumerate(lines) if line.startswith("| tx_drv_drive |")][0]
     assert lines[first + 1].startswith("| rx_buf |") and lines[first + 2].startswith("| rx_amp |")
-    assert row(text, "| sum of the blocks |")[2:] == ["15.98", "19.25"]
+    # each block over the whole pattern (its share of the row energy's 31.4 fJ), with doubled wires, and over the
+    # PRBS7 bits alone (its share of their 33.6 fJ)
+    assert row(text, "| sum of the blocks |")[2:] == ["15.98", "50.9 %", "19.25", "17.8", "53.0 %"]
+    assert row(text, "| tx_drv_drive |")[2:] == ["7.12", "22.7 %", "7.73", "8.9", "26.5 %"]
+    assert row(text, "| rx_buf |")[2:] == ["5.05", "16.1 %", "7.72", "5.1", "15.2 %"]
     assert row(text, "| rx_amp |")[1] == "rx_amp (data)" and row(text, "| rx_buf |")[1] == "rx_clkbuf (data)"
-    assert row(text, "| the lane against it |")[1] == "0.467"
-    assert "0.167 rising edges a bit" in text  # 0.06718 pJ / (0.82 pF x 0.7^2 V^2)
+    # both patterns side by side: the whole pattern, then its PRBS7 bits alone
+    assert row(text, "| at tt, wires as estimated |")[1:] == ["the whole pattern", "its PRBS7 bits alone"]
+    assert row(text, "| the lane: one data bit plus")[1:] == ["0.0314", "0.0336"]
+    assert row(text, "| of which the data bit")[1:] == ["0.0218", "0.024"]
+    assert row(text, "| of which an eighth of the clock path")[1:] == ["0.0096", "0.0096"]
+    assert row(text, "| a full-swing inverter on the same channel")[1:] == ["0.06718", "0.1008"]
+    assert row(text, "| rising edges a bit |")[1:] == ["0.167 (64 in 383)", "0.251 (64 in 255)"]
+    assert row(text, "| the lane against it (low swing / full swing) |")[1:] == ["0.467", "0.333"]
+    assert row(text, "| the gain (full swing / low swing) |")[1:] == [
+        "2.14x the efficiency of a full-swing link", "3x the efficiency of a full-swing link"]
+    assert "0.167 rising edges a bit" in text and "0.251 rising edges a bit" in text
+    assert "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems\" (Section 6)" in text
     # the model's noise and jitter, the aperture, the latency per corner
     assert row(text, "| receiver's input-referred noise")[1:4] == ["0.1904", "-", "-"]
     assert row(text, "| latency from the first checked bit's")[1:4] == ["675", "786", "-"]
@@ -113,6 +127,42 @@ def test_missing_inputs_fail(tmp_path):
         make(tmp_path, tmp_path / "nowhere", "--no-report")
     with pytest.raises(ds.DatasheetError):
         make(tmp_path, copy_case(tmp_path / "b"), "--pending", str(tmp_path / "no_pending"))
+
+
+def edit_tt_lane(run, drop=(), change=None):
+    log = run / "spec" / "lane" / "tt" / "command.log"
+    lines = [line for line in log.read_text().splitlines() if line.split(" = ")[0] not in drop]
+    log.write_text("\n".join(change(line) if change else line for line in lines) + "\n")
+
+
+def test_energy_of_the_prbs_bits_missing_is_listed(tmp_path):
+    # the PRBS7 bits' energy, gain and one block's share absent: "-" in their cells, each listed as missing; the
+    # whole pattern's column stays
+    run = copy_case(tmp_path)
+    edit_tt_lane(run, drop=("energy_prbs_pj_per_bit", "energy_prbs_gain", "energy_prbs_rx_amp_fj"))
+    text = make(tmp_path, run)
+    assert row(text, "| the lane: one data bit plus")[1:] == ["0.0314", "-"]
+    assert row(text, "| the gain (full swing / low swing) |")[1:] == ["2.14x the efficiency of a full-swing link", "-"]
+    assert row(text, "| rx_amp |")[5:] == ["-", "-"] and row(text, "| tx_drv_drive |")[5:] == ["8.9", "-"]
+    assert row(text, "| sum of the blocks |")[5:] == ["-", "-"]
+    missing = text[text.index("did not find"):]
+    for what in ("lane.energy_prbs_pj_per_bit at tt", "lane.energy_prbs_gain at tt", "energy_prbs_rx_amp_fj"):
+        assert what in missing, what
+    # the whole pattern's gain absent: its cell "-", listed
+    run = copy_case(tmp_path / "b")
+    edit_tt_lane(run, drop=("energy_gain",))
+    text = make(tmp_path, run)
+    assert row(text, "| the gain (full swing / low swing) |")[1:] == ["-", "3x the efficiency of a full-swing link"]
+    assert "lane.energy_gain at tt" in text[text.index("did not find"):]
+
+
+@pytest.mark.parametrize("name, value", [("energy_prbs_gain", "0.333"), ("energy_gain", "4.27898")])
+def test_a_gain_that_disagrees_with_its_energies_fails(tmp_path, name, value):
+    # a gain printed upside down (low / full) or from the other column's energies: not the printed ratio
+    run = copy_case(tmp_path)
+    edit_tt_lane(run, change=lambda line: f"{name} = {value}" if line.startswith(f"{name} = ") else line)
+    with pytest.raises(ds.DatasheetError, match=name):
+        make(tmp_path, run)
 
 
 @pytest.mark.parametrize("where, old, new", [

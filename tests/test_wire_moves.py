@@ -96,3 +96,16 @@ def test_a_model_figure_that_bench_lane_does_not_make_prints_a_dash(tmp_path):
         log.write_text(log.read_text().replace("training_us", "other_us"))
     with pytest.raises(ValueError):
         wm.moves(run, LIMITS)
+
+
+def test_block_energies_keep_the_prbs_bits_apart(tmp_path):
+    # energy_prbs_BLOCK_fj (the PRBS7 bits alone) is never taken for a block of the whole pattern, nor the other way
+    printed = {"energy_rx_buf_fj": 10.0, "energy_prbs_rx_buf_fj": 13.0, "energy_prbs_pj_per_bit": 0.03,
+               "energy_load_fj": 2.0, "energy_prbs_load_fj": 1.5, "energy_pj_per_bit": 0.02}
+    assert wm.block_energies(printed) == {"rx_buf": 10.0, "load": 2.0}
+    assert wm.block_energies(printed, prbs=True) == {"rx_buf": 13.0, "load": 1.5}
+    run = make_run(tmp_path)
+    for folder in ("tt", "tt_wire_scale_2.0"):
+        log = run / "spec" / "lane" / folder / "command.log"
+        log.write_text(log.read_text() + "energy_prbs_rx_buf_fj = 99\n")
+    assert {b: (e, d) for b, e, d in wm.energy_split(run)} == {"rx_buf": (10, 18), "load": (2, 2.5)}

@@ -154,6 +154,13 @@ Figures first written in 8a9ccf0 (the measurements' notes).
 - A test expected `align` to fail on a stream one frame late; it did not (the 64-ones and 64-zeros runs still match,
   29 errors in 383). Fix: the test expects the errors; the skewed case is found without errors only with
   max_skew = 1.
+- measure_segments took its runs in the order given: the first of the list stood for the first segment, and a
+  rising edge into a segment's first checked bit was counted by its place in the list (k > 0). A test giving the
+  three segments of the pattern in reverse order (the first of them then the one without PRBS7 bits) stopped in the
+  level's drift ("no eye centre"), and the edge count could take the preamble's last bit for a checked one (Python,
+  tests/test_lane.py on synthetic waveforms; bench lane gives its segments in order, so no bench figure moved).
+  Fix: the runs are sorted by their first checked bit (`first`, required when there are several) and the edge into
+  a segment is counted where first > 0.
 
 ## Benches: ngspice control language
 Figures first written in 8a9ccf0.
