@@ -401,7 +401,11 @@ def energy_section(run, vdd):
         if lost:
             run.missing.append(("the energy by block over the PRBS7 bits", "tt",
                                 "not printed for " + ", ".join(f"energy_prbs_{b}_fj" for b in lost)))
-        share = lambda e, whole: "-" if e is None or not whole else f"{100 * e / (1e3 * whole):.1f} %"
+        def share(e, whole):
+            if e is None or not whole:
+                return "-"
+            pct = 100 * e / (1e3 * whole)
+            return f"{0.0 if abs(pct) < 0.05 else pct:.1f} %"  # a block's few aJ: 0.0 %, never -0.0 %
         total1 = sum(e for _, e, _ in split)
         total2 = None if any(d is None for *_, d in split) else sum(d for _, _, d in split)
         total3 = None if lost else sum(prbs[b] for b, *_ in split)
@@ -443,13 +447,13 @@ def energy_section(run, vdd):
 
     out += ["", "| at tt, wires as estimated | " + " | ".join(name for _, name in ENERGY_PATTERNS) + " |",
             "|---|---|---|",
-            f"| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy over the whole pattern) "
+            f"| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) "
             f"| {cells('total')} |",
             f"| of which the data bit (vddd), pJ/bit | {cells('data')} |",
             f"| of which an eighth of the clock path (vddc / 8), pJ/bit | {cells('clock')} |",
             "| rising edges a bit | " + " | ".join(density(fig[tag]) for tag, _ in ENERGY_PATTERNS) + " |",
-            f"| a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy over the "
-            f"whole pattern) | {cells('full')} |",
+            f"| a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy: the "
+            f"whole pattern's) | {cells('full')} |",
             "| the lane against it (low swing / full swing) | "
             + " | ".join(ratio(fig[tag]) for tag, _ in ENERGY_PATTERNS) + " |",
             f"| the gain (full swing / low swing) | {cells('gain', gain)} |"]
@@ -458,8 +462,10 @@ def energy_section(run, vdd):
             "one, at the same transition density. Both columns come from the same run of bench lane: the whole "
             "pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few "
             "transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a "
-            "pseudo-random bit sequence). The lane's share that does not scale with the transitions (the keeper, "
-            "the resistor string, the receiver's bias, the clock path) weighs more where the bits change less."]
+            "pseudo-random bit sequence). What the lane draws whatever the bits (the resistor string, the "
+            "receiver amplifier's bias, the clock path) is the same a bit in both columns, while the full-swing "
+            "inverter's energy follows the transitions alone: so the gain is the higher where the bits change "
+            "more."]
     out += ["", "The full-swing figure is computed, not simulated (halswing/lane.py, energy_figures): "
             "C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's "
             "capacitance to ground and to both neighbours (read from the generated channel netlist) and the two "

@@ -60,6 +60,7 @@ def test_known_figures_in_their_places(tmp_path):
     assert row(text, "| tx_drv_drive |")[2:] == ["7.12", "22.7 %", "7.73", "8.9", "26.5 %"]
     assert row(text, "| rx_buf |")[2:] == ["5.05", "16.1 %", "7.72", "5.1", "15.2 %"]
     assert row(text, "| rx_amp |")[1] == "rx_amp (data)" and row(text, "| rx_buf |")[1] == "rx_clkbuf (data)"
+    assert row(text, "| load |")[2:] == ["-1.5e-06", "0.0 %", "-6.9e-05", "-1.2e-05", "0.0 %"]  # a few aJ: 0.0 %
     # both patterns side by side: the whole pattern, then its PRBS7 bits alone
     assert row(text, "| at tt, wires as estimated |")[1:] == ["the whole pattern", "its PRBS7 bits alone"]
     assert row(text, "| the lane: one data bit plus")[1:] == ["0.0314", "0.0336"]

@@ -92,5 +92,13 @@ load rx_clkload7 draw under 0.0001 fJ and are left out):
   doubled wires) in the CI run of 28e59e4, with that replica and the earlier 0.2 fF/um loads; it is 0.0318 (0.0410)
   in the run above, with rx_amp biased from iref. The full-swing inverter on the same line takes 0.0672 pJ/bit
   (computed, not simulated: the same run's full_swing_energy).
+- Over the pattern's PRBS7 bits alone (the first 255 of the 383 checked bits: 0.251 rising edges a bit against
+  the whole pattern's 0.167; the same run's windows, no second simulation), bench lane at tt (`signoff sim` on the
+  tree of 58f5b84, transistors; every figure of its rows equal to the last digit to a run of 167cc27's tree just
+  before it): 0.0399 pJ/bit (the data bit 0.0302, an eighth of the clock path 0.0097) against the full-swing
+  inverter's 0.1009, a gain of 2.53x, where the whole pattern's is 2.11x (0.0318 against 0.0672). With doubled
+  wires 0.0515 pJ/bit and 1.96x (the whole pattern's 0.0410 and 1.64x). The blocks that the transitions drive rise
+  with the density (tx_drive 7.12 to 10.7 fJ, the matched buffer 5.06 to 7.56, tx_pulse 2.50 to 3.73), those that
+  draw whatever the bits hold (rx_amp 4.15 to 4.21, the string 1.06, the clock path's 9.7 fJ).
 - Left as they are: the d replica (the clock's sampling instant tracks the data's through it over corners and wire
   loads, the reason for the matched buffer) and the spine (its length is the group's width).
