@@ -3,10 +3,10 @@
 Its home: this folder. `rx_amp.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its benches.
 Benches: `rx_amp_tb_dc.sp` (block_rx_amp), `rx_amp_tb_frontend.sp` (block_rx_frontend) and `rx_amp_tb_sizes.sp`
-(block_rx_sizes), plain ngspice decks run by `signoff sim signoff/halswing.toml BENCH --corner c`; the two transient
-decks serve rx_restore too (blocks/rx_restore/README.md). The sign-off bench rx_trim (benches/rx_trim.py) trims it
-over mismatch seeds. Levels: spice/rx_slice.sp (the data) and spice/rx_clock.sp (the clock's copy); both share the
-slice's iref.
+(block_rx_sizes), plain ngspice decks, and `rx_amp_tb_bias.py` (block_rx_bias), which writes its own decks; all run
+by `signoff sim signoff/halswing.toml BENCH --corner c`; the two transient decks serve rx_restore too
+(blocks/rx_restore/README.md). The sign-off bench rx_trim (benches/rx_trim.py) trims it over mismatch seeds.
+Levels: spice/rx_slice.sp (the data) and spice/rx_clock.sp (the clock's copy); both share the slice's iref.
 
 From the receiver front end's notes (docs/notes-rx.md, which keep the decks' shared traps): first-cut transistor
 leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure names its bench and corner.
@@ -46,7 +46,7 @@ at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up 
 
 ## Benches
 
-Three block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark,
+Four block benches of signoff/halswing.toml (between "# -- block benches: rx_amp, rx_restore" and its end mark,
 with rx_restore's own block_rx_restore), plain ngspice decks that signoff runs at the corner it is given: its header
 supplies the models, temperature, vdd, res_scale, cap_scale and wire_scale (`--at wire_scale=2` doubles every wire
 load), the leaves' netlists and the kit's own netlists of the inverters; no deck keeps a copy per corner, and none
@@ -93,6 +93,28 @@ uses .measure.
     are compared with each other; block_rx_frontend gives the design's own figures.
   - Prints, per copy (d0_, a57_, a1014_, r43_, r86_): code, vth_mv, eye_ui, jpp_ps, delay_ps, dcd_ps, d_eye_ui,
     idd_ua; then edges_missing, bits_simulated, eyecheck_fail.
+- block_rx_bias, `blocks/rx_amp/rx_amp_tb_bias.py` (DC, mismatch and one transient; three decks it writes itself,
+  one ngspice run each, one thread)
+  - The cells as block_rx_amp connects them: the data rx_amp and the clock replica (input tied to output) on one ib net
+    fed by the bench's iref, each into 0.554 fF, rx_restore and 0.924 fF. The current is the replica's own supply
+    current at its threshold (the whole cell), the threshold its operating point.
+  - dc: one .op a point, codes 0..12 with iref at x1 and codes 0, 6, 12 with iref at x0.5 and x2.
+  - seeds: the netlist with 15 mV/sqrt(fins) of threshold offset on every transistor as bench rx_trim draws it, seeds
+    1..30, code 6 at iref x1.
+  - startup: the supply ramped 0 to vdd in 20 ns through 10 ohm, iref, the code bits and the data input's vdd/2
+    ramped with it, from uic; 400 ns at 0.1 ns steps.
+  - Prints: idd_cC_xF_ua and ratio_cC_xF (code C = 0, 6, 12, iref times F = 0.5, 1, 2; the ratio is to k x F x
+    iref_bench, k = 17 x 3/4 / 2 = 6.375, the present generator's intended ratio), ratio_min, ratio_max,
+    ratio_span_pct, prop_half_pct and prop_double_pct (code 6: 100 x (idd(xF) / (F x idd(x1)) - 1)),
+    code_spread_pct (codes 0, 6, 12 at x1), the thresholds vth_code0_mv .. vth_code12_mv, lsb_min_mv, lsb_max_mv,
+    lsb_mid_mv, range_lo_mv, range_hi_mv, vth6_x0p5_mv, vth6_x2_mv; seed_idd_mean_ua, seed_idd_sigma_ua,
+    seed_idd_min_ua, seed_idd_max_ua, seed_3sigma_pct, seed_span_pct, mismatch_samples; settle_ns (from the start of
+    the ramp to the last time the current leaves 1 % of its end value), startup_final_ua, startup_drift_pct.
+  - It fails when a run fails, a value is missing or not finite, the seeds' currents repeat (the seed not in force),
+    the current still drifts more than 0.2 % over the transient's last tenth, or the transient's end current is not
+    the .op's within 1 %. Its measurements have known-answer tests (tests/test_rx_bias.py).
+  - The temperature ends are the same bench with `--at temp=0` at ss and `--at temp=100` at ff (the corners of the
+    sign-off run ss at 100 C and ff at 0 C; the specification's range is 0 to 100 C).
 - Self-check of the eye measurement (eyecheck_fail, must be 0) in both transient decks: the same control code also
   runs on signals whose answers are known:
   - a sine wave with a 30 ps delay;
@@ -236,6 +258,85 @@ Its cost: the bias generator draws 1.5 (replica) + 3.75 (copy) + 1.0 (complement
 and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA (block_rx_frontend), 3.9 fJ a
 bit at 8 Gb/s and 0.7 V.
 
+## The current against iref (block_rx_bias)
+
+The aim: rx_amp's current (data and clock copies alike) at k x iref within +-10 % at tt, ss and ff, at ss 0 C and
+ff 100 C, at codes 0, 6 and 12, proportional to iref from half to twice its value within +-10 %, and over mismatch
+within +-10 % at 3 sigma, with the trim's range and steps and the amplifier's gain and speed kept. None of it is met
+yet; the leaf is unchanged.
+
+The present generator (transistors; block_rx_bias, `signoff sim` at 08d78b3, the cells of the main line; ss0 and
+ff100 are `--corner ss --at temp=0` and `--corner ff --at temp=100`). Current in uA (whole cell), in brackets its
+ratio to k x iref with k = 6.375 (63.75 uA at iref_bench = 10 uA):
+
+| code, iref | tt | ss | ff | ss 0 C | ff 100 C |
+|---|---|---|---|---|---|
+| 0, x0.5 | 40.6 (1.27) | 39.9 (1.25) | 53.0 (1.66) | 37.9 (1.19) | 68.1 (2.14) |
+| 6, x0.5 | 35.2 (1.10) | 34.2 (1.07) | 46.5 (1.46) | 30.9 (0.97) | 59.8 (1.88) |
+| 12, x0.5 | 40.1 (1.26) | 39.7 (1.24) | 52.3 (1.64) | 37.3 (1.17) | 67.5 (2.12) |
+| 0, x1 | 75.0 (1.18) | 71.0 (1.11) | 73.5 (1.15) | 55.6 (0.87) | 81.3 (1.28) |
+| 6, x1 | 61.5 (0.96) | 57.5 (0.90) | 64.4 (1.01) | 44.8 (0.70) | 71.6 (1.12) |
+| 12, x1 | 73.4 (1.15) | 70.0 (1.10) | 72.4 (1.14) | 54.5 (0.85) | 80.5 (1.26) |
+| 0, x2 | 98.9 (0.78) | 74.2 (0.58) | 141.9 (1.11) | 56.2 (0.44) | 147.9 (1.16) |
+| 6, x2 | 80.2 (0.63) | 60.1 (0.47) | 115.4 (0.90) | 45.3 (0.36) | 121.5 (0.95) |
+| 12, x2 | 96.2 (0.75) | 73.1 (0.57) | 136.8 (1.07) | 55.1 (0.43) | 143.9 (1.13) |
+| code 6 against F x its x1 current, x0.5 / x2 (%) | +14.6 / -34.8 | +18.9 / -47.7 | +44.5 / -10.4 | +38.1 / -49.4 | +67.2 / -15.1 |
+| codes 0, 6, 12 at x1: max / min - 1 (%) | 21.9 | 23.5 | 14.2 | 24.1 | 13.6 |
+| threshold - vdd/2 at codes 0 / 6 / 12 (mV) | -19.3 / +1.6 / +20.5 | -16.3 / +9.4 / +32.2 | -18.5 / -0.7 / +16.0 | -16.2 / +2.6 / +19.3 | -16.2 / +7.0 / +28.2 |
+| smallest / largest step (mV) | 1.47 / 4.83 | 1.75 / 5.94 | 1.32 / 4.13 | 1.28 / 4.35 | 1.68 / 5.36 |
+| code 6 over 30 seeds: mean, sigma, min to max (uA) | 60.0, 11.0, 39.9 to 79.7 | 54.9, 4.1, 44.4 to 60.6 | 64.2, 12.7, 46.1 to 88.2 | 44.3, 2.1, 39.7 to 48.0 | 72.0, 7.7, 60.5 to 88.5 |
+| 3 sigma / mean (%) | 55.0 | 22.3 | 59.3 | 14.3 | 32.0 |
+| start-up: settled within 1 % (ns from the ramp's start) | 50.3 | 28.6 | 35.1 | 21.1 | 37.8 |
+
+So the present generator misses every +-10 % aim but the start-up (the 20 ns ramp, no hang): the current at code 6
+and x1 spans 44.8 to 71.6 uA over the five points; at x2 it stops at the supply's limit at ss and ss 0 C; at x0.5
+the resistors R1 and R2 hold it up at ff; codes 0 and 12 draw 14 to 24 % more than code 6; and the mismatch of its
+1-fin copy, replica and complement spreads it by 55 % (3 sigma) at tt and 59 % at ff, far more than the 20 % read
+from scratch copies before.
+
+Two limits that any bias of this inverter meets (transistors; scratch operating points of the 17 p / 12 n main
+inverter alone, input tied to output, on ideal rails d above vss and d below vdd, ngspice on the kit's models):
+
+| corner | current at d = 0 / 20 / 40 / 60 / 80 / 100 mV (uA) |
+|---|---|
+| tt 25 C, 0.70 V | 72.2 / 54.5 / 39.4 / 27.1 / 17.6 / 10.6 |
+| ss 100 C, 0.665 V | 55.0 / 43.0 / 32.7 / 23.9 / 16.9 / 11.4 |
+| ss 0 C, 0.665 V | 37.9 / 26.3 / 17.1 / 10.4 / 5.8 / 3.0 |
+| ff 0 C, 0.735 V | 110.6 / 84.5 / 62.0 / 43.1 / 28.2 / 17.2 |
+| ff 100 C, 0.735 V | 134.7 / 110.7 / 89.0 / 69.6 / 52.9 / 38.9 |
+
+- Headroom: at ss 0 C the inverter carries 37.9 uA with its rails at the supply, nothing left for a header or a
+  footer. A current of k x iref that holds at twice iref there must be at most about 37.9 / 2.2 = 17 uA at iref x1
+  for this inverter (against 55 uA at tt today), or the inverter must be about three times larger for today's
+  current (its input capacitance and legs with it). At x1 alone it must stay under about 35 uA. Either costs the
+  speed at tt that the aim keeps; the aim at ss 0 C with iref x2 is not reachable at today's size and speed.
+- Mismatch: the same inverter alone on ideal rails, with 15 mV/sqrt(fins) on its two devices, 30 seeds (seeds 1..30):
+  sigma 3.9 % of 71.4 uA at tt with d = 0 (3 sigma 11.7 %), 4.5 % at d = 20 mV, 5.2 % at d = 40 mV; 3.9 % at ss
+  100 C (d = 20 mV), 5.1 % at ss 0 C (d = 0), 5.9 % at ff 0 C (d = 60 mV), 4.9 % at ff 100 C (d = 100 mV). A bias
+  that sets the rails from a copy, however exact, leaves this spread of the inverter's own: 3 sigma 12 to 18 %, over
+  the +-10 % aim. Only a loop that senses the inverter's own current (a drop in series with it, compared with a
+  copy of iref) removes it, and that drop is headroom again (above).
+
+Tries toward a bias that follows iref (transistors; scratch netlists, not kept: block_rx_bias run on each through
+$SIGNOFF_HEADER of the runs above, ratios to the intended k = 4.77, that is 30 uA of inverter and 17.7 uA of
+generator for iref_bench = 10 uA):
+- Two loops that hold the inverter's trip point at vdd/2 from a divider: the main inverter 16 p / 12 n on a
+  48-fin header (gate vgp) and a 36-fin footer (gate vgn), no resistors; a quarter copy of each half (header copy 12
+  fins into a 4-fin pmos with its gate at the divider's vdd/2, footer copy 9 fins under a 3-fin nmos the same), each
+  copy's drain the loop node of its own gate, forced to 7.5 uA by mirrors of ib. At code 6 and x1 the current was
+  54.4 / 52.8 / 57.2 / 47.5 / 60.2 uA (tt, ss, ff, ss 0 C, ff 100 C; ratio 1.00 to 1.26), proportional within +5.7 to
+  +12.3 % at x0.5 but -7 to -41 % at x2 (the supply's limit at ss and ss 0 C), codes 0 to 12 within 2.6 to 17.6 %;
+  but the code-6 threshold moved to -16.7 mV at ff and -28.5 mV at ff 100 C (-43 and -59 mV at x0.5), which takes
+  vmid out of the trim's range there, and 30 seeds spread the current by 46 to 78 % (3 sigma): the quarter copies
+  are small. Cause of the threshold's move: each copy's drain sits at its loop node (vgp 0.25 to 0.56 V, vgn 0.2 to
+  0.4 V) and not at the trip point, so at ff, where the loop weakens the header, the copies' drain-source voltages
+  differ from the inverter's by 0.1 to 0.2 V and the copies no longer stand for it. A cascode of each copy with its
+  gate on a divider tap (0.1 and 0.6 of vdd) did not help: at ff vgp lies above the trip point, leaving the copy
+  and its cascode 0.13 V between them.
+- The same copies diode-connected (gate and drain together) and two five-transistor amplifiers holding each copy's
+  drain at the divider's vdd/2 by its gate: worse, the code-6 threshold -47 mV at ff 100 C and no operating point at
+  ff. The amplifiers' own gain (one stage of 20 nm fins at 0.7 V) leaves their inputs 26 mV apart at ff 100 C.
+
 ## Design failures met (each also a note in the design failures)
 
 - Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
@@ -258,6 +359,15 @@ bit at 8 Gb/s and 0.7 V.
   own code bits, and the data amplifiers (whose chains carry the buffers and flops) stay at code 6 until the
   transient, which runs both at the code found.
 
+- The bias generator's copy (its 1-fin input device, 3-fin header copy, 1-fin replica and complement) as the
+  reference of the inverter's current: over 30 mismatch seeds the code-6 current spread 55 % at tt and 59 % at ff
+  (3 sigma; block_rx_bias), and at twice iref it stopped at 60 uA at ss. Cause: 1-fin devices (15 mV of threshold
+  sigma) set the current of a 29-fin inverter, and the loop runs out of range at the supply's limit. Fix not found
+  (see "The current against iref").
+- Two loops with quarter copies of each half, their drains at the loop nodes: the code-6 threshold at ff 100 C
+  -28.5 mV (-59 mV at half iref), out of the trim's range. Cause: the copies' drain-source voltages are not the
+  inverter's where the loop weakens the header. Not kept.
+
 ## Not run
 
 - The restore-referred threshold (the input at which the restore output crosses vdd/2) is not printed. The bench
@@ -275,6 +385,10 @@ bit at 8 Gb/s and 0.7 V.
 - The comparisons of earlier cuts (a 3 n / 4 p main inverter, a 2 p / 1 n restore, an slvt amplifier's eye, the eye
   with the code forced one step off, a footer under the main nmos alone) are not remade: their figures are gone.
 
+- block_rx_bias: its mismatch seeds run code 6 at iref x1 only; the start-up one ramp (20 ns through 10 ohm); not
+  run in the lane. The two tries above ran block_rx_bias alone: their gain and speed (block_rx_amp,
+  block_rx_frontend) were not run, nor rx_trim.
+
 ## Open
 
 - The lane's trim stops at the first code whose threshold lies above the reference, so up to one step of offset
@@ -291,3 +405,9 @@ bit at 8 Gb/s and 0.7 V.
   for example trim legs that act on the mirror. The ib port and its diode are in place for it.
 - No row reads the block benches, so `signoff run` does not run them: `make blocks CORNER=c` does. A row on
   block_rx_frontend's eyecheck_fail (max 0) would keep the measurement's own checks in CI.
+- A current at k x iref within +-10 % everywhere: not reached (see "The current against iref"). At ss 0 C with twice
+  iref the inverter's own headroom bounds it, and the inverter's own mismatch (3 sigma 12 to 18 % on ideal rails)
+  is over the mismatch aim whatever sets the rails. Routes left: a lower k with the current defined by a drop in
+  series with the inverter that a loop compares with a copy of iref (which also removes the inverter's own
+  mismatch), at the cost of speed at tt; or a larger inverter, legs scaled with it, whose input load the front end
+  would have to carry.
