@@ -57,6 +57,12 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
 - Scratch benches of the driver: two variants run at once wrote the same cells file (fix: one file a process); a
   `uic` start turned the PMOS on at t = 0 and knocked the line off its level (fix: an operating-point start with the
   line held by `.ic`); a one-UI eye search missed the far end's delay (fix: three UI).
+- tx_rstring shared by a group's nine keepers (bench block_tx_rstring_shared, transistors, a scratch branch of
+  this tree, 2026-12-22): the taps moved by up to 92.7 / 97.5 / 87.6 mV (tt / ss / ff, vhi at code 0 in a run of
+  ones), nearly as much with every line toggling. Cause: each tap's source of about 14 kohm against nine keepers that
+  draw a mean current, which no tap capacitor holds. Fix tried: the string divided by 16 (up to 9.4 mV at the string,
+  12.6 mV at the spine's far ends), not kept until the lane carries one string a group: with one string a slice every
+  lane would pay 16 times its string's current (tx_rstring's text, "The string shared by a group").
 
 ## Receiver front end (rx_amp, rx_restore)
 Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.
@@ -116,6 +122,17 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
 - rx_amp's local rails at 200 fF each: the restore output's eye at ss was 0.682 UI (0.700 for the earlier
   self-biased inverter; block_rx_frontend at ss), at 1 pF 0.694 UI (a scratch run of the same deck). Cause: the
   rails follow the data's current through the header and footer. Fix: 1 pF each.
+
+- rx_amp's current against iref (bench block_rx_bias, transistors, 2026-12-22): the present bias generator misses
+  k x iref within +-10 %: at code 6 and iref x1 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C; at twice iref
+  60.1 uA at ss and 45.3 at ss 0 C for 127.5 aimed at; the mismatch spread 55 % (3 sigma) at tt. Cause: 1-fin copy,
+  replica and complement devices set the current of a 29-fin inverter, and at twice iref the loop runs out of range
+  at the supply (on ideal rails the inverter alone carries at most 37.9 uA at ss 0 C). Fix: none found yet.
+- Two loops holding the trip point at a vdd/2 divider with quarter-size copies (a scratch try, not kept): the code-6
+  threshold moved to -28.5 mV at ff 100 C, outside the trim range. Cause: each copy's drain sits at its loop node
+  (vgp 0.25 to 0.56 V, vgn 0.2 to 0.4 V), not at the trip point; a cascode on a divider tap did not help. The same
+  copies held at vdd/2 by one-stage amplifiers: no operating point at ff, -47 mV at ff 100 C (the amplifiers' low
+  gain). rx_amp's text, "The current against iref (block_rx_bias)", has the figures.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).
