@@ -145,6 +145,18 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   starts from zero (uic).
 - ngspice control language: a vector named `ne` is read as the operator "not equal". Fix: renamed.
 
+- The data's matched buffer at a quarter (rx_databuf: rx_clkbuf's chain A at 1/1, 1/1, 4/4, 12 n / 17 p fins, its
+  loads as gate-only devices in place of the 28.2 fF spine replica; a scratch branch of this tree, 2026-12-22, bench
+  lane through signoff sim, transistors): the delay stayed matched (the clock's less the data's 0.28 / 0.26 / 0.27 ps
+  at tt / ss / ff against 0.23 / 0.22 / 0.25), the energy at tt 27.5 fJ a bit against 31.8 (the buffer 0.73 fJ
+  against 5.06), every lane row met at the six places run, but the flops' margins before the next crossing 0.1 to
+  0.2 ps below today's at tt and ss and the tt eye 0.002 UI narrower; with N4 at 13 / 16 every ss margin was 0.3 to
+  0.8 ps below (d's falling edge 1.2 ps ahead of its rising one). Its first cut failed the model's flop-aperture fit
+  ("2 clean fall captures"): the flop vernier's d had lost its 30 fF load, and the fit was kept at the old load.
+  Not kept: the final sizing was not run at ff nor with doubled wires, its margins are short of today's by those
+  tenths of a ps, and the vernier's d load no longer matches the lane's. Next: the vernier on the new buffer's
+  edges, and the buffer's last stage sized for the margins, then the lane at every place.
+
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
 - An RC ladder with the trace's own capacitance and no inductance was 3.3 dB off the scikit-rf model at 16 GHz
