@@ -6,8 +6,8 @@ pulsed driver with trim legs and a keeper; an inverter receiver whose current ir
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
-below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on 167cc27, with the layout fault's whole flow
-in it (2,226 s: within 60 minutes, over the 30 that CI aims at; Design failures, "CI time").
+below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on 9ddefb4, with the layout fault's whole flow
+in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures, "CI time").
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -20,7 +20,7 @@ in it (2,226 s: within 60 minutes, over the 30 that CI aims at; Design failures,
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,20 +64,21 @@ Run: the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (S
 
 ### The run
 The table above comes from one run: the CI form of .ci/run (`signoff run -j 32 signoff/halswing.toml` and make test
-beside it) on a clean clone of commit 167cc27 with shared/ beside it, an empty HOME, CI=true and no standard input,
-on this project's 8-core machine with nothing else running, started on 2026-12-22 at 10:14 UTC (scripts/datasheet.py
+beside it) on a clean clone of commit 9ddefb4 with shared/ beside it, an empty HOME, CI=true and no standard input,
+on this project's 8-core machine with nothing else running, started on 2026-12-22 at 12:31 UTC (scripts/datasheet.py
 made the table, docs/datasheet.md and the plots from that run's folder). Nothing is stored between benches or runs.
-Its last line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,267 s and the faults were caught, 5 of 5, in 926 s (among them the hold-margin slip flow_hold_margin_sign, the whole flow on its copy: flow_hold_fast -9.2 ps there);
-the whole of CI took 2,226 s, 37 minutes (Design failures, "CI time": within the 60 minutes that CI's form was to keep,
-over the 30 it aims at). Every row's figure but the flow's equals the CI-form run of 754b931 (the datasheet and this
-table made from both differ in the flow's lines alone), whose figures equal, to the last digit of values.csv, the
+Its last line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,179 s and the faults were caught, 5 of 5, in 867 s (among them the hold-margin slip flow_hold_margin_sign, the whole flow on its copy: flow_hold_fast -9.2 ps there);
+the whole of CI took 2,079 s, 35 minutes (Design failures, "CI time": within the 60 minutes that CI's form was to keep,
+over the 30 it aims at). Its values.csv equals, to the last digit, that of the CI-form run of 167cc27, whose every row's
+figure but the flow's equals the CI-form run of 754b931 (the datasheet and this table made from both differ in the
+flow's lines alone), whose figures equal, to the last digit of values.csv, the
 CI-form run of e1f8b55 and the release check of f848e37 (the same circuits, benches and seeds): the prose figures
 below that name the release check of f848e37 are therefore this run's too.
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
 by scripts/layout_png.py from this run's routed GDS): worst setup slack +48.2 ps at the slow corner and +124.2 ps at
-the fast, worst hold slack +17.1 ps and +14.5 ps, 0 violations left by detailed routing; bench flow took 1,267 s
-wall and 4,258 CPU-s at 8 threads beside the transistor benches, and 854 s and 3,982 CPU-s alone, 0.68 and 0.59 of
+the fast, worst hold slack +17.1 ps and +14.5 ps, 0 violations left by detailed routing; bench flow took 1,178 s
+wall and 3,930 CPU-s at 8 threads beside the transistor benches, and 854 s and 3,982 CPU-s alone, 0.68 and 0.59 of
 e1f8b55's flow run just before it on the same machine (the flow's notes, "Halving the flow's cost": the half is not
 reached). The logic's power at 1 GHz (the routed layout's report_power, vectorless, random data on tx_word and rxd):
 19.8 mW at the slow corner and 24.0 mW at the fast, 0.154 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a bit,
@@ -113,7 +114,9 @@ flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (Design fai
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
 sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0318 pJ/bit = data 0.0221 + clock / 8 0.0097 (0.0410 with
 doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's
-transition density (from the channel's capacitance); bump eye at the receiver's threshold 0.936 UI / 53.9 mV at tt;
+transition density (from the channel's capacitance), 2.11x; over the pattern's 255 PRBS7 bits alone 0.0399 pJ/bit
+against 0.1009 for the full-swing inverter at their 0.25 rising edges a bit, 2.53x (docs/datasheet.md, the energy by
+block on both); bump eye at the receiver's threshold 0.936 UI / 53.9 mV at tt;
 the model's noise 0.182 / 0.237 / 0.241 mV rms (input-referred, from .noise) and clock jitter 0.069 / 0.268 / 0.049
 ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
 
@@ -209,12 +212,12 @@ unless said):
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
 The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
-and ff in the CI-form run of 167cc27 (transistors).
+and ff in the CI-form run of 9ddefb4 (transistors).
 
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
 
 The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
-scripts/datasheet.py, from the CI-form run of 167cc27 (model).
+scripts/datasheet.py, from the CI-form run of 9ddefb4 (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -128,7 +128,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -177,7 +177,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -201,43 +201,48 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
-in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it (the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)):
+in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
+both from the same run (the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)); then the lane against a full-swing link on the same channel, for each:
 
-| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | wires doubled |
-|---|---|---|---|
-| tx_drv_drive | tx_drive (data) | 7.12 | 7.86 |
-| rx_buf | rx_clkbuf (data) | 5.06 | 7.72 |
-| rx_amp | rx_amp (data) | 4.15 | 4.15 |
-| rxc_buf | rx_clkbuf (clock) | 2.86 | 4.73 |
-| txc_drv_drive | tx_drive (clock) | 2.64 | 2.87 |
-| tx_drv_pulse | tx_pulse (data) | 2.5 | 2.94 |
-| rxc_div | rx_div2 (clock) | 2.37 | 4.21 |
-| tx_str | tx_rstring (data) | 1.06 | 1.06 |
-| txc_drv_pulse | tx_pulse (clock) | 0.923 | 1.08 |
-| tx_mux | tx_mux4 (data) | 0.677 | 0.951 |
-| rxc_amp | rx_amp (clock) | 0.551 | 0.573 |
-| rx_sb | rx_saff (data) | 0.353 | 0.537 |
-| rx_sa | rx_saff (data) | 0.351 | 0.533 |
-| rx_dmb | rx_demux2 (data) | 0.331 | 0.538 |
-| rx_dma | rx_demux2 (data) | 0.32 | 0.52 |
-| rx_res | rx_restore (data) | 0.199 | 0.303 |
-| txc_mux | tx_mux4 (clock) | 0.145 | 0.213 |
-| txc_str | tx_rstring (clock) | 0.132 | 0.133 |
-| rxc_res | rx_restore (clock) | 0.073 | 0.111 |
-| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 1.05e-05 |
-| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | -1.15e-06 |
-| load | rx_clkload7 (clock) | -1.51e-06 | -6.88e-05 |
-| sum of the blocks | | 31.81 | 41.04 |
+| block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
+|---|---|---|---|---|---|---|
+| tx_drv_drive | tx_drive (data) | 7.12 | 22.4 % | 7.86 | 10.7 | 26.8 % |
+| rx_buf | rx_clkbuf (data) | 5.06 | 15.9 % | 7.72 | 7.56 | 18.9 % |
+| rx_amp | rx_amp (data) | 4.15 | 13.0 % | 4.15 | 4.21 | 10.5 % |
+| rxc_buf | rx_clkbuf (clock) | 2.86 | 9.0 % | 4.73 | 2.86 | 7.2 % |
+| txc_drv_drive | tx_drive (clock) | 2.64 | 8.3 % | 2.87 | 2.65 | 6.6 % |
+| tx_drv_pulse | tx_pulse (data) | 2.5 | 7.9 % | 2.94 | 3.73 | 9.4 % |
+| rxc_div | rx_div2 (clock) | 2.37 | 7.4 % | 4.21 | 2.37 | 5.9 % |
+| tx_str | tx_rstring (data) | 1.06 | 3.3 % | 1.06 | 1.06 | 2.6 % |
+| txc_drv_pulse | tx_pulse (clock) | 0.923 | 2.9 % | 1.08 | 0.924 | 2.3 % |
+| tx_mux | tx_mux4 (data) | 0.677 | 2.1 % | 0.951 | 0.876 | 2.2 % |
+| rxc_amp | rx_amp (clock) | 0.551 | 1.7 % | 0.573 | 0.551 | 1.4 % |
+| rx_sb | rx_saff (data) | 0.353 | 1.1 % | 0.537 | 0.421 | 1.1 % |
+| rx_sa | rx_saff (data) | 0.351 | 1.1 % | 0.533 | 0.421 | 1.1 % |
+| rx_dmb | rx_demux2 (data) | 0.331 | 1.0 % | 0.538 | 0.475 | 1.2 % |
+| rx_dma | rx_demux2 (data) | 0.32 | 1.0 % | 0.52 | 0.474 | 1.2 % |
+| rx_res | rx_restore (data) | 0.199 | 0.6 % | 0.303 | 0.298 | 0.7 % |
+| txc_mux | tx_mux4 (clock) | 0.145 | 0.5 % | 0.213 | 0.145 | 0.4 % |
+| txc_str | tx_rstring (clock) | 0.132 | 0.4 % | 0.133 | 0.132 | 0.3 % |
+| rxc_res | rx_restore (clock) | 0.073 | 0.2 % | 0.111 | 0.0731 | 0.2 % |
+| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 0.0 % | 1.05e-05 | -1.58e-06 | 0.0 % |
+| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | 0.0 % | -1.15e-06 | -1.94e-06 | 0.0 % |
+| load | rx_clkload7 (clock) | -1.51e-06 | 0.0 % | -6.88e-05 | -1.22e-05 | 0.0 % |
+| sum of the blocks | | 31.81 | 100.0 % | 41.04 | 39.93 | 100.0 % |
 
-| at tt, wires as estimated | pJ/bit |
-|---|---|
-| the lane: one data bit plus an eighth of the clock path (row energy) | 0.03181 |
-| of which the data bit (vddd) | 0.02211 |
-| of which an eighth of the clock path (vddc / 8) | 0.009696 |
-| a full-swing inverter on the same channel (row full_swing_energy) | 0.06718 |
-| the lane against it | 0.474 |
+| at tt, wires as estimated | the whole pattern | its PRBS7 bits alone |
+|---|---|---|
+| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.03181 | 0.03993 |
+| of which the data bit (vddd), pJ/bit | 0.02211 | 0.03023 |
+| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.009696 | 0.0097 |
+| rising edges a bit | 0.167 (64 in 383) | 0.251 (64 in 255) |
+| a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy: the whole pattern's) | 0.06718 | 0.1009 |
+| the lane against it (low swing / full swing) | 0.474 | 0.396 |
+| the gain (full swing / low swing) | 2.11x the efficiency of a full-swing link | 2.53x the efficiency of a full-swing link |
 
-The full-swing figure is computed, not simulated (halswing/lane.py, measure_segments): C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's capacitance to ground and to both neighbours (read from the generated channel netlist) and the two 150 fF bumps, times cap_scale (0.8204 pF in this run at tt), vdd the corner's supply (0.7 V at tt), and N_rise the rising transitions among the N_bits checked bits of the lane's pattern (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2): 0.167 rising edges a bit here.
+The gain is counted as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems" (Section 6): the energy a bit of a full-swing link on the same interconnect over that of the low-swing one, at the same transition density. Both columns come from the same run of bench lane: the whole pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a pseudo-random bit sequence). What the lane draws whatever the bits (the resistor string, the receiver amplifier's bias, the clock path) is the same a bit in both columns, while the full-swing inverter's energy follows the transitions alone: so the gain is the higher where the bits change more.
+
+The full-swing figure is computed, not simulated (halswing/lane.py, energy_figures): C_line x vdd^2 x N_rise / N_bits, where C_line is the data line's whole capacitance, the trace's capacitance to ground and to both neighbours (read from the generated channel netlist) and the two 150 fF bumps, times cap_scale (0.8204 pF in this run at tt), vdd the corner's supply (0.7 V at tt), and N_rise the rising transitions among the N_bits bits of each column (each a charge of C_line from 0 to vdd, drawn from the supply as C vdd^2); the whole pattern: 0.167 rising edges a bit; its PRBS7 bits alone: 0.251 rising edges a bit.
 
 ### The logic's power and area at 1 GHz (the logic's flow)
 
@@ -251,13 +256,13 @@ The full-swing figure is computed, not simulated (halswing/lane.py, measure_segm
 
 The logic's cells: 3369 um2, 38 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1267 s wall, 4258 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1178 s wall, 3930 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)):
+(the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -280,23 +285,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 167cc27, 2026-12-22 10:14 UTC (SIGNOFF PASS, 2,226 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s)).
 
 ![the logic's layout](layout.png)
 
@@ -335,7 +340,7 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | flow_setup_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_hold_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_route: the flow runs once; routing does not depend on the transistor corner | - |
-| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp, block_rx_frontend and 8 more | - |
+| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_rstring_shared, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp and 10 more | - |
 | spec | note | - | commands that simulate no corner: channel (the fit is made once at nominal values; the rows read it at the typical corner), logic (the logic is digital: its bench and its reset test run once, their loops closed around the model), flow (the flow times its own slow and fast Liberty corners; no transistor corner bears on the logic's layout) | - |
 | spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
 | rebuilt | note | - | no [[rebuilt]] view is listed | - |

@@ -985,7 +985,11 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   its CPU). What the 30 minutes would take, from this run's figures: the two flows in series are 1,267 + 920 s of
   its 2,226; with the rows' flow ending when the transistor benches do (about 1,050 s), the fault's flow would have
   to take under about 700 s, about three quarters of this run's, or each flow about four fifths of its present
-  time; bench flow alone at 8 threads took 854 s, of which 357 s are the steps other than detailed routing.
+  time; bench flow alone at 8 threads took 854 s, of which 357 s are the steps other than detailed routing. The CI
+  form of .ci/run on a clean clone of 9ddefb4 (the same circuits, benches and flow, with bench lane's energy over the
+  PRBS7 bits and two block benches that no row runs), started 12:31 UTC: SIGNOFF PASS in 2,079 s (rows 1,179 s,
+  bench flow 1,178 s and 3,930 CPU-s; faults 867 s, the fault's flow 861 s; make test 575 passed), its values.csv
+  equal to the run of 167cc27's to the last digit.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
