@@ -140,7 +140,7 @@ def test_measurement_known_answer(tmp_path):
                 far = np.concatenate([levels(f"{tap}0")[bits], levels(f"{tap}8")[bits]]) - STATIC[node]
                 assert out[f"devfar_{tap}_{case}_mv_c{k}"] == pytest.approx(worst(far) * 1e3, abs=0.05), (tap, case)
                 assert out[f"ik_{tap}_{case}_ua_c{k}"] == pytest.approx(worst(i[tap][bits]) * 1e6, abs=0.02), (tap, case)
-    # the figures that the table states, by hand
+    # the figures that the table states, typed in from the known answer (not recomputed from the table)
     assert out["dev_hi_ones_mv_c0"] == pytest.approx(10.0, abs=0.05)
     assert out["dev_hi_prbs_mv_c0"] == pytest.approx(-3.0, abs=0.05)
     assert out["devfar_hi_prbs_mv_c0"] == pytest.approx(-8.0, abs=0.05)  # column 8's
