@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png scan-iref scan-iref-table
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -42,6 +42,10 @@ help:
 	@echo "make release         the release check: signoff run --release $(CONFIG) (nothing may stand open)"
 	@echo "make datasheet RUN=build/signoff/halswing RUNNAME=\"which run, commit, date\""
 	@echo "                     docs/datasheet.md, its plots and README.md's table of results from that run's folder"
+	@echo "make scan-iref       the margin scan against the receiver's current (not part of CI: ten lane runs, about an"
+	@echo "                     hour): bench lane at tt and at ss with doubled wires at iref x SCAN_SCALES (1 0.5 0.25"
+	@echo "                     0.35 0.75), SCAN_JOBS (3) at once, in build/scan/; then docs/scan_iref.md and .png"
+	@echo "make scan-iref-table docs/scan_iref.md and docs/scan_iref.png alone, from the runs in build/scan/"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
 
@@ -148,6 +152,43 @@ DATASHEET_FLAGS ?=
 datasheet: venv
 	@test -n "$(strip $(RUNNAME))" || { echo 'make datasheet: give RUNNAME="which run, on which commit, when"' >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py $(RUN) --run "$(RUNNAME)" --out docs/datasheet.md --readme README.md $(DATASHEET_FLAGS)
+
+# The margin scan against the receiver's current (scripts/scan_iref.py). Bench lane at two places, tt (wire loads as
+# estimated; wire_scale=1 is given so that the lane's *_wire2x rows do not add a second run at tt) and ss with every
+# wire load doubled, at each scale S of SCAN_SCALES on the bench's reference current (`--at iref_scale=S`: signoff
+# sets $$SIGNOFF_IREF_SCALE, and halswing/deck.py's IREF is iref_bench times it, for the lane, its block simulations
+# and the model alike; the block decks that read {iref_bench} themselves are not scanned). Each run in
+# build/scan/<place>_<S> (its signoff output, its log <place>_<S>.log, its exit status <place>_<S>.rc and its start
+# and end times beside it), SCAN_JOBS runs at once (each takes its own slots of the machine's pool), in the order of
+# SCAN_SCALES; a run whose rows fail is a result and does not stop the others. Then the table and the plot from those
+# runs. Not part of CI (.ci/run and signoff run do not run it): a longer sweep (ten lane runs, about an hour of wall
+# on a shared machine) whose results are recorded in docs/scan_iref.md. SCAN_RUNNAME names the run in the table.
+SCAN_SCALES ?= 1 0.5 0.25 0.35 0.75
+SCAN_JOBS ?= 3
+SCAN_DIR := build/scan
+SCAN_PLACE_tt := --corner tt --at wire_scale=1
+SCAN_PLACE_ss_wire2 := --corner ss --at wire_scale=2
+SCAN_RUNS := $(foreach s,$(SCAN_SCALES),tt_$(s) ss_wire2_$(s))
+scan_scale = $(lastword $(subst _, ,$(1)))
+scan_place = $(patsubst %_$(call scan_scale,$(1)),%,$(1))
+SCAN_RUNNAME ?= make scan-iref on commit $$(cat $(SCAN_DIR)/tree.txt | head -1 | cut -c1-7)
+
+scan-iref: all
+	mkdir -p $(SCAN_DIR)
+	{ git rev-parse HEAD; git status --porcelain --untracked-files=no | wc -l; date -u +%Y-%m-%dT%H:%M:%SZ; } > $(SCAN_DIR)/tree.txt
+	$(MAKE) --no-print-directory -k -j $(SCAN_JOBS) $(SCAN_RUNS:%=scan-run-%)
+	$(MAKE) --no-print-directory scan-iref-table
+
+scan-run-%: all
+	@test -n "$(SCAN_PLACE_$(call scan_place,$*))" || { echo "make scan-iref: no place $(call scan_place,$*)" >&2; exit 1; }
+	mkdir -p $(SCAN_DIR); rm -f $(SCAN_DIR)/$*.rc $(SCAN_DIR)/$*.end; date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/$*.start
+	rc=0; signoff sim $(CONFIG) lane $(SCAN_PLACE_$(call scan_place,$*)) --at iref_scale=$(call scan_scale,$*) \
+	  --out $(SCAN_DIR)/$* > $(SCAN_DIR)/$*.log 2>&1 || rc=$$?; echo $$rc > $(SCAN_DIR)/$*.rc; \
+	  date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/$*.end
+
+scan-iref-table: venv
+	$(PYTHON) scripts/scan_iref.py $(SCAN_DIR) --scales "$(SCAN_SCALES)" --run "$(SCAN_RUNNAME)" \
+	  --md docs/scan_iref.md --png docs/scan_iref.png $(SCAN_FLAGS)
 
 pending:
 	@cat signoff/pending

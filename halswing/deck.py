@@ -8,9 +8,12 @@
   initial states   line_initial_conditions (the lines, bumps and pads of a channel), receive_states and receive_ic
               (rx_amp's bias and local rails at its codes), for the decks that run from initial conditions (uic)
   IREF        the bench's reference current into the slice's iref pin, read from benches/lib/iref.sp, the one
-              place that holds it (the block decks include that file)
+              place that holds it (the block decks include that file), times $SIGNOFF_IREF_SCALE when a run sets
+              it (`signoff sim ... --at iref_scale=S`: iref_scale); every user of IREF in the run takes the product.
+              The block decks that read {iref_bench} themselves do not take the scale.
   TMAX, KLU   the transient runs' largest step and their linear solver
 """
+import os
 import re
 from pathlib import Path
 
@@ -50,7 +53,28 @@ def read_iref(path=IREF_FILE):
     return iref_value(path.read_text(), str(path))
 
 
-IREF = read_iref()  # the bench's reference current into iref (shared by the data and clock rx_amp diodes, half each)
+IREF_SCALE_VAR = "SIGNOFF_IREF_SCALE"  # set by `signoff sim ... --at iref_scale=S` (the margin scan, make scan-iref)
+
+
+def iref_scale(environ=None):
+    """The scale on iref_bench that a run asks for in $SIGNOFF_IREF_SCALE (of `environ`, default os.environ): 1 when
+    the variable is absent, else its value, a whole positive number or decimal (2, 0.5, .35, 1.); surrounding blanks
+    are dropped. Raises ValueError on anything else (empty, a sign, an exponent, a suffix, a word, zero)."""
+    environ = os.environ if environ is None else environ
+    if IREF_SCALE_VAR not in environ:
+        return 1.0
+    text = environ[IREF_SCALE_VAR].strip()
+    if not re.fullmatch(r"[0-9]+(\.[0-9]*)?|\.[0-9]+", text):
+        raise ValueError(f"${IREF_SCALE_VAR} = {environ[IREF_SCALE_VAR]!r} is not a whole positive number or decimal")
+    value = float(text)
+    if not value > 0:
+        raise ValueError(f"${IREF_SCALE_VAR} = {environ[IREF_SCALE_VAR]!r} is not positive")
+    return value
+
+
+IREF_BENCH = read_iref()  # iref_bench as benches/lib/iref.sp holds it
+IREF = IREF_BENCH * iref_scale()  # the bench's reference current into iref (shared by the data and clock rx_amp
+# diodes, half each): iref_bench times the run's $SIGNOFF_IREF_SCALE (1 when it is not set)
 
 EDGE = 15e-12  # PWL edge (10-90 % is about 0.8 of this) ahead of each kit inverter
 

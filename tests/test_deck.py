@@ -5,7 +5,8 @@ from halswing import deck
 
 
 def test_iref_is_the_file_value_and_keeps_its_form_in_the_decks():
-    assert deck.IREF == deck.read_iref(deck.IREF_FILE) == 10e-6
+    assert deck.IREF_BENCH == deck.read_iref(deck.IREF_FILE) == 10e-6
+    assert deck.IREF == deck.IREF_BENCH * deck.iref_scale()  # the tests run without $SIGNOFF_IREF_SCALE: scale 1
     assert f"{deck.IREF:.4g}" == "1e-05" and f"{deck.IREF / 2:.4g}" == "5e-06"  # as the decks print it
 
 
@@ -34,3 +35,39 @@ def test_a_missing_or_garbled_iref_fails(text):
 def test_a_missing_iref_file_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         deck.read_iref(tmp_path / "iref.sp")
+
+
+@pytest.mark.parametrize("text, scale", [("1", 1.0), ("0.5", 0.5), ("0.35", 0.35), (".25", 0.25), ("2", 2.0),
+                                         ("0.75", 0.75), ("3.", 3.0), (" 0.5\n", 0.5)])
+def test_iref_scale_known_answers(text, scale):
+    assert deck.iref_scale({deck.IREF_SCALE_VAR: text}) == pytest.approx(scale, rel=1e-12, abs=0)
+
+
+def test_iref_scale_absent_is_one():
+    assert deck.iref_scale({}) == 1.0
+    assert deck.iref_scale({"SIGNOFF_WIRE_SCALE": "2"}) == 1.0  # another run parameter is not the scale
+
+
+@pytest.mark.parametrize("text", ["", " ", "half", "0", "0.0", "-0.5", "+0.5", "5e-1", "0.5u", "1/2", "0,5", "0.5.1",
+                                  "nan", "inf"])
+def test_a_garbled_iref_scale_fails(text):
+    with pytest.raises(ValueError, match="SIGNOFF_IREF_SCALE"):
+        deck.iref_scale({deck.IREF_SCALE_VAR: text})
+
+
+@pytest.mark.parametrize("text, amps", [("0.5", "5e-06"), ("0.35", "3.5e-06"), ("0.25", "2.5e-06"), ("1", "1e-05")])
+def test_a_run_scale_reaches_every_user_of_iref(tmp_path, text, amps):
+    """A fresh interpreter with $SIGNOFF_IREF_SCALE set: deck.IREF, the block simulations' half (blocks.IREF_HALF)
+    and the lane deck's source line all take the product; a garbled value stops the import."""
+    import os
+    import subprocess
+    import sys
+    code = ("from halswing import deck, blocks; print(f'{deck.IREF:.4g} {blocks.IREF_HALF:.4g}')")
+    env = {**os.environ, deck.IREF_SCALE_VAR: text}
+    done = subprocess.run([sys.executable, "-c", code], cwd=deck.ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    full, half = done.stdout.split()
+    assert full == amps and float(half) == pytest.approx(float(amps) / 2, rel=1e-9)
+    env[deck.IREF_SCALE_VAR] = "half"
+    done = subprocess.run([sys.executable, "-c", code], cwd=deck.ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "SIGNOFF_IREF_SCALE" in done.stderr
