@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png scan-iref scan-iref-table
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png scan-iref scan-iref-model scan-iref-table
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -45,6 +45,7 @@ help:
 	@echo "make scan-iref       the margin scan against the receiver's current (not part of CI: ten lane runs, about an"
 	@echo "                     hour): bench lane at tt and at ss with doubled wires at iref x SCAN_SCALES (1 0.5 0.25"
 	@echo "                     0.35 0.75), SCAN_JOBS (3) at once, in build/scan/; then docs/scan_iref.md and .png"
+	@echo "make scan-iref-model SCAN_MODEL_SCALE=S   bench model at ss at iref x S, in build/scan/model_ss_S"
 	@echo "make scan-iref-table docs/scan_iref.md and docs/scan_iref.png alone, from the runs in build/scan/"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
@@ -185,6 +186,16 @@ scan-run-%: all
 	rc=0; signoff sim $(CONFIG) lane $(SCAN_PLACE_$(call scan_place,$*)) --at iref_scale=$(call scan_scale,$*) \
 	  --out $(SCAN_DIR)/$* > $(SCAN_DIR)/$*.log 2>&1 || rc=$$?; echo $$rc > $(SCAN_DIR)/$*.rc; \
 	  date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/$*.end
+
+# Bench model at ss (wire loads as estimated) at one scale, SCAN_MODEL_SCALE, beside the scan's runs in
+# build/scan/model_ss_<S>: the model's statistical eye at the scan's lowest scale (scan-iref-table reads it).
+scan-iref-model: all
+	@test -n "$(SCAN_MODEL_SCALE)" || { echo "make scan-iref-model: give SCAN_MODEL_SCALE=S" >&2; exit 1; }
+	mkdir -p $(SCAN_DIR); rm -f $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).rc $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).end
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).start
+	rc=0; signoff sim $(CONFIG) model --corner ss --at iref_scale=$(SCAN_MODEL_SCALE) --out $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE) \
+	  > $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).log 2>&1 || rc=$$?; echo $$rc > $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).rc; \
+	  date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/model_ss_$(SCAN_MODEL_SCALE).end
 
 scan-iref-table: venv
 	$(PYTHON) scripts/scan_iref.py $(SCAN_DIR) --scales "$(SCAN_SCALES)" --run "$(SCAN_RUNNAME)" \

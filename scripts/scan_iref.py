@@ -22,7 +22,7 @@ every such row holds at both places and the flop-input eye at ss with doubled wi
 A run folder, log, header, deck line or figure that is missing or garbled stops the script (exit 1), as does a run
 that printed no figure at all without a '# ERROR' line. A run that stopped with a '# ERROR' line is a result (its
 rows have no figure, so they fail). A point with no run folder and no .rc file is an error unless --allow-not-run
-is given, when it is listed as not run.
+is given, when it is listed as not run, as is then a run that has not ended (its folder without its .rc file).
 """
 import argparse
 import math
@@ -99,6 +99,19 @@ def read_iref(point_dir):
     return values.pop()
 
 
+SIGNOFF_ROW = re.compile(r"^row (\w+), (\w+) ")
+
+
+def signoff_missed(path):
+    """The rows that signoff sim itself printed as not met in its log <run>.log ("row NAME, STATUS ..."; met and
+    measured are met). signoff sim holds every row of the bench at the run's one point (its --at wire_scale stands
+    in for each row's own), so this names rows that the sign-off holds elsewhere too."""
+    if not path.is_file():
+        raise ScanError(f"{path} is missing (signoff sim's own output)")
+    lines = [SIGNOFF_ROW.match(line) for line in path.read_text().splitlines()]
+    return [m.group(1) for m in lines if m and m.group(2) not in ("met", "measured")]
+
+
 def read_rc(path):
     text = path.read_text().strip()
     if not re.fullmatch(r"[0-9]+", text):
@@ -123,9 +136,10 @@ def point_dir(folder, bench):
     return found[0]
 
 
-def read_run(scan_dir, place, scale_text, bench="lane"):
+def read_run(scan_dir, place, scale_text, bench="lane", unfinished_ok=False):
     """One run of the scan: a dict with its place, scale, times, exit status, iref, printed figures and, where it
-    stopped, its error line; or None where neither its folder nor its .rc file exists (not run)."""
+    stopped, its error line; or None where neither its folder nor its .rc file exists (not run), and with
+    unfinished_ok where its folder exists without its .rc file (a run that has not ended: not run either)."""
     corner, wire, _ = PLACES[place] if bench == "lane" else ("ss", 1.0, "ss")
     name = f"{place}_{scale_text}"
     folder, rc_path = scan_dir / name, scan_dir / f"{name}.rc"
@@ -134,6 +148,8 @@ def read_run(scan_dir, place, scale_text, bench="lane"):
     if not folder.is_dir():
         raise ScanError(f"{folder}: no run folder beside {rc_path.name}")
     if not rc_path.is_file():
+        if unfinished_ok:
+            return None
         raise ScanError(f"{rc_path} is missing: the run {name} has not ended (or its status was lost)")
     where = point_dir(folder, bench)
     got_corner, params = read_header(where / "header.spice")
@@ -154,8 +170,9 @@ def read_run(scan_dir, place, scale_text, bench="lane"):
         else:
             raise ScanError(str(error)) from None
     run = {"name": name, "place": place, "corner": corner, "wire": wire, "scale": scale, "scale_text": scale_text,
-           "rc": read_rc(rc_path), "start": read_time(scan_dir / f"{name}.start"), "end": read_time(scan_dir / f"{name}.end"),
-           "printed": printed, "error": errors[0] if errors else None, "folder": folder}
+           "rc": read_rc(rc_path), "start": read_time(scan_dir / f"{name}.start"),
+           "end": read_time(scan_dir / f"{name}.end"), "printed": printed, "error": errors[0] if errors else None,
+           "folder": folder, "signoff_missed": signoff_missed(scan_dir / f"{name}.log")}
     if bench == "lane":
         run["iref"] = read_iref(where) if printed else None
         need = FIGURES + (ENERGY if corner == "tt" else ())
@@ -252,7 +269,7 @@ def scan(scan_dir, scale_texts, limits, allow_not_run=False):
     runs = {}
     for s in scale_texts:
         for place in PLACES:
-            run = read_run(scan_dir, place, s)
+            run = read_run(scan_dir, place, s, unfinished_ok=allow_not_run)
             if run is None and not allow_not_run:
                 raise ScanError(f"{scan_dir}/{place}_{s}: no run (give --allow-not-run to list it as not run)")
             if run is not None:
@@ -293,6 +310,8 @@ def read_time_text(text):
 
 def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=None):
     commit, changed, started = tree
+    order = scale_texts
+    scale_texts = sorted(scale_texts, key=lambda s: -scale_of(s))
     done = [r for r in runs.values() if r is not None]
     ends = sorted(r["end"] for r in done if r["end"])
     lines = ["# The margin scan against the receiver's current", "",
@@ -373,20 +392,26 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
                              + " (stretch)" * bool(spec.get("stretch")) for spec, v, held in m["rows"])
             eye = fmt(m["printed"].get("stat_eye_width_ui"))
             lines.append(f"| {m['scale_text']} | {eye} | {rows} | {m['name']}, {m['start']} to {m['end']}, exit {m['rc']} |")
-    lines += ["", "## The runs", "", "| run | start | end | exit status |", "|---|---|---|---|"]
-    for s in scale_texts:
+    lines += ["", "## The runs", "", f"In the order started (scales {' '.join(order)}, both places each).", "",
+              "| run | start | end | exit status | rows signoff sim printed as missed |", "|---|---|---|---|---|"]
+    for s in order:
         for place in PLACES:
             run = runs[(place, s)]
-            lines.append(f"| {place}_{s} | " + (f"{run['start'] or '-'} | {run['end'] or '-'} | {run['rc']} |"
-                                                 if run else "not run | - | - |"))
+            lines.append(f"| {place}_{s} | " + (f"{run['start'] or '-'} | {run['end'] or '-'} | {run['rc']} | "
+                                                 f"{', '.join(run['signoff_missed']) or 'none'} |"
+                                                 if run else "not run | - | - | - |"))
     lines.append("")
-    lines.append("signoff sim exits 1 when a row fails, so a run whose rows fail has exit status 1 with its figures "
-                 "all printed.")
+    lines.append("signoff sim exits 1 when a row it holds fails. It holds every lane row at the run's one point (the "
+                 "run's --at wire_scale stands in for each row's own), so with doubled wires it holds rows that the "
+                 "sign-off holds with wire loads as estimated alone (model_width_agree, model_height_agree, energy, "
+                 "...), and at tt the *_wire2x rows at wire loads as estimated; the scan holds each run against the "
+                 "rows of its own place alone (the table of rows above).")
     if png_name:
         lines += ["", f"![eye, worst sampling margin and energy against the data rx_amp's current]({png_name})", "",
                   f"{png_name}: the flop-input eye, the least of the four sampling margins and the energy a bit against "
-                  "the data rx_amp's current, at both places (transistors, the runs above; energy where the lane is "
-                  "metered, tt)."]
+                  "the data rx_amp's current, at both places (transistors, the runs above). Dashed: the "
+                  "row eye_width's 0.5 UI; dotted: the scan's 0.6 UI at ss with doubled wires; each point is marked with its "
+                  "scale S (the energy row's limit, 0.5 pJ/bit at tt, is off the plot's scale)."]
     return "\n".join(lines) + "\n"
 
 
@@ -418,11 +443,13 @@ def plot(runs, scale_texts, run_name, path):
             xy = [(x, pt[1 + k]) for pt in pts for x in [pt[0]] if pt[1 + k] is not None]
             if xy:
                 axes[k].plot(*zip(*xy), "o-", label=where)
+                for pt in pts:
+                    if pt[1 + k] is not None:
+                        axes[k].annotate(pt[4], (pt[0], pt[1 + k]), fontsize=6, xytext=(2, 3), textcoords="offset points")
             axes[k].set_xlabel("data rx_amp current (uA)")
             axes[k].set_title(label, fontsize=9)
     axes[0].axhline(0.5, color="grey", lw=0.8, ls="--")
     axes[0].axhline(EYE_SS_WIRE2_UI, color="grey", lw=0.8, ls=":")
-    axes[2].axhline(0.5, color="grey", lw=0.8, ls="--")
     axes[0].legend(fontsize=8)
     fig.suptitle(f"iref scan, bench lane (transistors): {run_name}", fontsize=8)
     fig.tight_layout()

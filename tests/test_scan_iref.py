@@ -34,6 +34,8 @@ def make_run(scan, place, s, figures=None, rc=0, error=None, iref=None, header=N
         value = IREF_BENCH * float(s) if iref is None else iref
         (point / f"segment{k}" / "lane.sp").write_text(f"* lane\nvvddd vddd 0 {{vdd}}\niiref vbench iref {value:.4g}\n")
     (scan / f"{place}_{s}.rc").write_text(f"{rc}\n")
+    (scan / f"{place}_{s}.log").write_text(f"row eye_width, met on the schematic: 0.8 UI\n"
+                                           f"row model_width_agree, missed on the schematic: 26 %\n" * (corner == "ss"))
     (scan / f"{place}_{s}.start").write_text("2026-12-22T14:29:00Z\n")
     (scan / f"{place}_{s}.end").write_text("2026-12-22T14:45:00Z\n")
     return point
@@ -59,6 +61,7 @@ def test_known_answers_and_the_lowest_scale(tmp_path):
     assert runs[("ss_wire2", "0.5")]["bounds"] == ["eye_width_ui < 0.6 UI"]
     assert runs[("tt", "0.5")]["iref"] == pytest.approx(5e-6)
     assert models == []
+    assert runs[("ss_wire2", "1")]["signoff_missed"] == ["model_width_agree"] and runs[("tt", "1")]["signoff_missed"] == []
     md = scan_iref.markdown(runs, models, lowest, ok, ["1", "0.5"], "test run", scan_iref.tree_text(scan), "x.png")
     assert "S = 1 (iref 10 uA); the data rx_amp draws 61.5 uA at tt and 61.5 uA at ss" in md
     assert "The next scale down, S = 0.5: eye_width_ui < 0.6 UI." in md
@@ -117,11 +120,17 @@ def test_not_run_needs_the_flag(tmp_path):
         scan_iref.scan(scan, ["1", "0.5"], LIMITS)
     runs, _, lowest, ok = scan_iref.scan(scan, ["1", "0.5"], LIMITS, allow_not_run=True)
     assert runs[("tt", "0.5")] is None and ok[0.5] is None and lowest == 1.0
+    make_run(scan, "tt", "0.5")
+    (scan / "tt_0.5.rc").unlink()  # a run that has not ended
+    with pytest.raises(scan_iref.ScanError, match="has not ended"):
+        scan_iref.scan(scan, ["1", "0.5"], LIMITS)
+    runs, _, _, _ = scan_iref.scan(scan, ["1", "0.5"], LIMITS, allow_not_run=True)
+    assert runs[("tt", "0.5")] is None
 
 
 @pytest.mark.parametrize("spoil", ["no_log", "garbled_line", "lost_figure", "header_scale", "header_corner",
                                    "no_header", "no_deck", "two_iref_lines", "segments_differ", "no_rc", "bad_rc",
-                                   "bad_time", "no_tree"])
+                                   "bad_time", "no_tree", "no_signoff_log"])
 def test_missing_or_garbled_inputs_fail(tmp_path, spoil):
     scan = make_scan(tmp_path, ("1",))
     point = next((scan / "tt_1" / "spec" / "lane").iterdir())
@@ -151,6 +160,8 @@ def test_missing_or_garbled_inputs_fail(tmp_path, spoil):
         (scan / "tt_1.rc").write_text("ok\n")
     elif spoil == "bad_time":
         (scan / "tt_1.end").write_text("later\n")
+    elif spoil == "no_signoff_log":
+        (scan / "tt_1.log").unlink()
     elif spoil == "no_tree":
         (scan / "tree.txt").unlink()
     with pytest.raises(scan_iref.ScanError):
@@ -181,8 +192,10 @@ def test_a_model_run_is_read_with_its_rows(tmp_path):
     (point / "header.spice").write_text("* ss iref_scale=0.5\n")
     (point / "command.log").write_text("stat_eye_width_ui = 0.25\ntraining_us = 4\ntx_window_codes = 5\n")
     (scan / "model_ss_0.5.rc").write_text("1\n")
+    (scan / "model_ss_0.5.log").write_text("row stat_eye_width, missed on the schematic: 0.25 UI\n")
     _, models, _, _ = scan_iref.scan(scan, ["1"], LIMITS)
     (model,) = models
     assert model["printed"]["stat_eye_width_ui"] == 0.25
     assert [(spec["name"], held) for spec, _, held in model["rows"] if spec["name"] == "stat_eye_width"] == [
         ("stat_eye_width", False)]
+    assert model["signoff_missed"] == ["stat_eye_width"]
