@@ -169,6 +169,7 @@ SCAN_JOBS ?= 3
 SCAN_DIR := build/scan
 SCAN_PLACE_tt := --corner tt --at wire_scale=1
 SCAN_PLACE_ss_wire2 := --corner ss --at wire_scale=2
+SCAN_PLACE_ff := --corner ff --at wire_scale=1
 SCAN_RUNS := $(foreach s,$(SCAN_SCALES),tt_$(s) ss_wire2_$(s))
 scan_scale = $(lastword $(subst _, ,$(1)))
 scan_place = $(patsubst %_$(call scan_scale,$(1)),%,$(1))
@@ -187,6 +188,8 @@ scan-run-%: all
 	  --out $(SCAN_DIR)/$* > $(SCAN_DIR)/$*.log 2>&1 || rc=$$?; echo $$rc > $(SCAN_DIR)/$*.rc; \
 	  date -u +%Y-%m-%dT%H:%M:%SZ > $(SCAN_DIR)/$*.end
 
+# One run alone: make scan-run-<place>_<S> (place tt, ss_wire2, or ff: bench lane at ff, wire loads as estimated,
+# which the table shows beside the two places where it is there, and which does not bound the scan).
 # Bench model at ss (wire loads as estimated) at one scale, SCAN_MODEL_SCALE, beside the scan's runs in
 # build/scan/model_ss_<S>: the model's statistical eye at the scan's lowest scale (scan-iref-table reads it).
 scan-iref-model: all

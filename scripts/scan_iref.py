@@ -37,6 +37,8 @@ from wire_moves import read_printed  # noqa: E402
 
 EYE_SS_WIRE2_UI = 0.6  # the flop-input eye that the scan asks at ss with doubled wires, beyond the row's 0.5 UI
 PLACES = {"tt": ("tt", 1.0, "tt"), "ss_wire2": ("ss", 2.0, "ss, wires x2")}  # place: corner, wire_scale, its name
+EXTRA_PLACES = {"ff": ("ff", 1.0, "ff")}  # read where a run is there (make scan-run-ff_S): shown, not the scan's bound
+ALL_PLACES = PLACES | EXTRA_PLACES
 MARGINS = ("ck_flop_after_ps", "ck_flop_before_ps", "ckb_flop_after_ps", "ckb_flop_before_ps")
 FIGURES = ("rx_amp_current_ua", "rxc_amp_current_ua", "eye_width_ui", *MARGINS, "bit_errors", "bits_checked",
            "rx_swing_mv")  # printed by bench lane at every place
@@ -140,7 +142,7 @@ def read_run(scan_dir, place, scale_text, bench="lane", unfinished_ok=False):
     """One run of the scan: a dict with its place, scale, times, exit status, iref, printed figures and, where it
     stopped, its error line; or None where neither its folder nor its .rc file exists (not run), and with
     unfinished_ok where its folder exists without its .rc file (a run that has not ended: not run either)."""
-    corner, wire, _ = PLACES[place] if bench == "lane" else ("ss", 1.0, "ss")
+    corner, wire, _ = ALL_PLACES[place] if bench == "lane" else ("ss", 1.0, "ss")
     name = f"{place}_{scale_text}"
     folder, rc_path = scan_dir / name, scan_dir / f"{name}.rc"
     if not folder.exists() and not rc_path.exists():
@@ -277,6 +279,13 @@ def scan(scan_dir, scale_texts, limits, allow_not_run=False):
             runs[(place, s)] = run
     if all(run is None for run in runs.values()):
         raise ScanError(f"{scan_dir}: none of the scan's runs is there")
+    for s in scale_texts:
+        for place in EXTRA_PLACES:
+            if (scan_dir / f"{place}_{s}").exists() or (scan_dir / f"{place}_{s}.rc").exists():
+                run = read_run(scan_dir, place, s, unfinished_ok=allow_not_run)
+                if run is not None:
+                    run["rows"], run["bounds"] = judge(run, limits)
+                    runs[(place, s)] = run
     models = []
     for folder in sorted(scan_dir.glob("model_ss_*")):
         if folder.is_dir():
@@ -331,7 +340,9 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
             "bits", "rx swing mV", "rows"]
     lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for s in scale_texts:
-        for place, (_, _, where) in PLACES.items():
+        for place, (_, _, where) in ALL_PLACES.items():
+            if (place, s) not in runs:
+                continue
             run = runs[(place, s)]
             if run is None:
                 lines.append(f"| {s} | - | {where} | " + " | ".join(["not run"] + ["-"] * (len(head) - 4)) + " |")
@@ -353,8 +364,8 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
     rowhead = ["S", "place"] + sorted({spec["name"] for r in done for spec, _, _ in r["rows"]}, key=row_order(done))
     lines += ["| " + " | ".join(rowhead) + " |", "|" + "---|" * len(rowhead)]
     for s in scale_texts:
-        for place, (_, _, where) in PLACES.items():
-            run = runs[(place, s)]
+        for place, (_, _, where) in ALL_PLACES.items():
+            run = runs.get((place, s))
             if run is None:
                 continue
             got = {spec["name"]: (spec, v, held) for spec, v, held in run["rows"]}
@@ -378,7 +389,9 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
         lines.append(f"Lowest scale at which every lane row holds at both places and the eye at ss with doubled wires "
                      f"is at least {EYE_SS_WIRE2_UI:g} UI, at it and at every scanned scale above it: S = {text} "
                      f"(iref {fmt(runs[('tt', text)]['iref'] * 1e6)} uA); the data rx_amp draws {fmt(cur['tt'])} uA "
-                     f"at tt and {fmt(cur['ss_wire2'])} uA at ss with doubled wires.")
+                     f"at tt and {fmt(cur['ss_wire2'])} uA at ss with doubled wires"
+                     + "".join(f", {fmt(runs[(p, text)]['printed'].get('rx_amp_current_ua'))} uA at {ALL_PLACES[p][2]}"
+                               for p in EXTRA_PLACES if runs.get((p, text))) + ".")
         if below:
             nxt = below[0]
             ntext = [s for s in scale_texts if scale_of(s) == nxt][0]
@@ -395,7 +408,9 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
     lines += ["", "## The runs", "", f"In the order started (scales {' '.join(order)}, both places each).", "",
               "| run | start | end | exit status | rows signoff sim printed as missed |", "|---|---|---|---|---|"]
     for s in order:
-        for place in PLACES:
+        for place in ALL_PLACES:
+            if (place, s) not in runs:
+                continue
             run = runs[(place, s)]
             lines.append(f"| {place}_{s} | " + (f"{run['start'] or '-'} | {run['end'] or '-'} | {run['rc']} | "
                                                  f"{', '.join(run['signoff_missed']) or 'none'} |"

@@ -20,7 +20,7 @@ GOOD = {"rx_amp_current_ua": 61.5, "rxc_amp_current_ua": 60.0, "eye_width_ui": 0
 
 
 def make_run(scan, place, s, figures=None, rc=0, error=None, iref=None, header=None, segments=1, log=None):
-    corner, wire, _ = scan_iref.PLACES[place]
+    corner, wire, _ = scan_iref.ALL_PLACES[place]
     figures = dict(GOOD if figures is None else figures)
     if corner != "tt":
         figures = {k: v for k, v in figures.items() if not k.startswith("energy")}
@@ -199,3 +199,12 @@ def test_a_model_run_is_read_with_its_rows(tmp_path):
     assert [(spec["name"], held) for spec, _, held in model["rows"] if spec["name"] == "stat_eye_width"] == [
         ("stat_eye_width", False)]
     assert model["signoff_missed"] == ["stat_eye_width"]
+
+
+def test_an_ff_run_is_shown_and_does_not_bound(tmp_path):
+    scan = make_scan(tmp_path, ("1", "0.5"))
+    make_run(scan, "ff", "0.5", dict(GOOD, rx_amp_current_ua=70.0, bit_errors=3))
+    runs, _, lowest, ok = scan_iref.scan(scan, ["1", "0.5"], LIMITS)
+    assert lowest == 0.5 and set(runs[("ff", "0.5")]["bounds"]) == {"prbs_corners"}
+    md = scan_iref.markdown(runs, [], lowest, ok, ["1", "0.5"], "test run", scan_iref.tree_text(scan))
+    assert "61.5 uA at ss with doubled wires, 70 uA at ff." in md and "| 0.5 | 5 | ff | 70 |" in md
