@@ -40,8 +40,9 @@ PLACES = {"tt": ("tt", 1.0, "tt"), "ss_wire2": ("ss", 2.0, "ss, wires x2")}  # p
 EXTRA_PLACES = {"ff": ("ff", 1.0, "ff")}  # read where a run is there (make scan-run-ff_S): shown, not the scan's bound
 ALL_PLACES = PLACES | EXTRA_PLACES
 MARGINS = ("ck_flop_after_ps", "ck_flop_before_ps", "ckb_flop_after_ps", "ckb_flop_before_ps")
+CODES = ("code_dtc", "code_drc", "code_ctc", "code_crc")  # the trained codes of the lane's data and clock line
 FIGURES = ("rx_amp_current_ua", "rxc_amp_current_ua", "eye_width_ui", *MARGINS, "bit_errors", "bits_checked",
-           "rx_swing_mv")  # printed by bench lane at every place
+           "rx_swing_mv", *CODES)  # printed by bench lane at every place
 ENERGY = ("energy_pj_per_bit", "energy_prbs_pj_per_bit")  # printed where the lane's energy meters are (tt)
 IREF_LINE = re.compile(r"^iiref\s+vbench\s+iref\s+(\S+)\s*$", re.M)
 SCALE_TEXT = re.compile(r"[0-9]+(\.[0-9]*)?|\.[0-9]+")
@@ -227,7 +228,7 @@ def judge(run, limits):
     if run["place"] == "ss_wire2":
         eye = run["printed"].get("eye_width_ui")
         if eye is None or not eye >= EYE_SS_WIRE2_UI:
-            bounds.append(f"eye_width_ui < {EYE_SS_WIRE2_UI:g} UI")
+            bounds.append(f"eye_width_ui {fmt(eye)} < {EYE_SS_WIRE2_UI:g} UI")
     return results, bounds
 
 
@@ -289,7 +290,10 @@ def scan(scan_dir, scale_texts, limits, allow_not_run=False):
     models = []
     for folder in sorted(scan_dir.glob("model_ss_*")):
         if folder.is_dir():
-            model = read_run(scan_dir, "model_ss", folder.name[len("model_ss_"):], bench="model")
+            model = read_run(scan_dir, "model_ss", folder.name[len("model_ss_"):], bench="model",
+                             unfinished_ok=allow_not_run)
+            if model is None:
+                continue
             rows = rows_at(limits, "model", "ss", 1.0)
             model["rows"] = [(spec, model["printed"].get(spec["figure_name"]), None) for spec in rows]
             model["rows"] = [(spec, v, holds(spec, v)) for spec, v, _ in model["rows"]]
@@ -334,10 +338,12 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
              "simulations and the model alike (the project's deck toolkit, IREF); the block decks that read "
              "{iref_bench} themselves are not part of the scan. Places: tt with wire loads as estimated, and ss with "
              "every wire load doubled. iref below is read from each run's lane deck; the receiver currents are the "
-             "data and clock rx_amp's mean supply current over the checked bits.", ""]
+             "data and clock rx_amp's mean supply current over the checked bits; the codes are those the logic "
+             "trained on the model at that place and scale (transmitter and receiver code of the data line, dtc and "
+             "drc, and of the clock line, ctc and crc), at which the lane then ran.", ""]
     head = ["S", "iref uA", "place", "data rx_amp uA", "clock rx_amp uA", "eye UI", "ck after ps", "ck before ps",
             "ckb after ps", "ckb before ps", "worst margin ps", "energy pJ/bit", "PRBS7 energy pJ/bit", "bit errors",
-            "bits", "rx swing mV", "rows"]
+            "bits", "rx swing mV", "codes dtc/drc/ctc/crc", "rows"]
     lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for s in scale_texts:
         for place, (_, _, where) in ALL_PLACES.items():
@@ -356,7 +362,8 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
                 status = "all hold" if not run["bounds"] else "fails " + ", ".join(run["bounds"])
             cells = [s, fmt(run["iref"] * 1e6 if run["iref"] else None), where,
                      *(fmt(p.get(k)) for k in ("rx_amp_current_ua", "rxc_amp_current_ua", "eye_width_ui", *MARGINS)),
-                     worst, *(fmt(p.get(k)) for k in (*ENERGY, "bit_errors", "bits_checked", "rx_swing_mv")), status]
+                     worst, *(fmt(p.get(k)) for k in (*ENERGY, "bit_errors", "bits_checked", "rx_swing_mv")),
+                     "/".join(fmt(p.get(k)) for k in CODES), status]
             lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "The rows each run is held against (the locked limits at its place; a stretch row is shown and does "
               "not bound the scan), and the scan's own bound: the flop-input eye at ss with doubled wires at least "
@@ -393,10 +400,19 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
                      + "".join(f", {fmt(runs[(p, text)]['printed'].get('rx_amp_current_ua'))} uA at {ALL_PLACES[p][2]}"
                                for p in EXTRA_PLACES if runs.get((p, text))) + ".")
         if below:
-            nxt = below[0]
-            ntext = [s for s in scale_texts if scale_of(s) == nxt][0]
-            why = "not run" if ok[nxt] is None else ", ".join(bound_at[ntext])
-            lines.append(f"The next scale down, S = {ntext}: {why}.")
+            parts = []
+            for scale in below:
+                btext = [s for s in scale_texts if scale_of(s) == scale][0]
+                why = "not run" if ok[scale] is None else ", ".join(bound_at[btext]) or "every row holds"
+                parts.append(f"S = {btext}: {why}")
+            lines.append("The scales below it: " + "; ".join(parts) + ".")
+    for place, (_, _, where) in PLACES.items():
+        codes = {s: "/".join(fmt(runs[(place, s)]["printed"].get(k)) for k in CODES)
+                 for s in scale_texts if runs[(place, s)] and not runs[(place, s)]["stopped"]}
+        if len(set(codes.values())) > 1:
+            lines.append(f"At {where} the codes that the logic trained differ between the scales (dtc/drc/ctc/crc): "
+                         + ", ".join(f"S = {s}: {c}" for s, c in codes.items())
+                         + "; the lane's figures at each scale are at its own codes.")
     if models:
         lines += ["", "## The model at ss", "",
                   "| S | stat eye UI | rows | run |", "|---|---|---|---|"]

@@ -16,7 +16,8 @@ IREF_BENCH = 10e-6
 GOOD = {"rx_amp_current_ua": 61.5, "rxc_amp_current_ua": 60.0, "eye_width_ui": 0.8, "ck_flop_after_ps": 40.0,
         "ck_flop_before_ps": 50.0, "ckb_flop_after_ps": 45.0, "ckb_flop_before_ps": 55.0, "bit_errors": 0,
         "bits_checked": 383, "rx_swing_mv": 120.0, "energy_pj_per_bit": 0.3, "energy_prbs_pj_per_bit": 0.28,
-        "full_swing_pj_per_bit": 0.6, "model_height_err_bump_pct": 5.0, "model_width_err_pct": 3.0}
+        "full_swing_pj_per_bit": 0.6, "model_height_err_bump_pct": 5.0, "model_width_err_pct": 3.0,
+        "code_dtc": 8, "code_drc": 6, "code_ctc": 8, "code_crc": 5}
 
 
 def make_run(scan, place, s, figures=None, rc=0, error=None, iref=None, header=None, segments=1, log=None):
@@ -58,14 +59,15 @@ def test_known_answers_and_the_lowest_scale(tmp_path):
     scan = make_scan(tmp_path, ("1", "0.5"), {("ss_wire2", "0.5"): {"eye_width_ui": 0.55, "rx_amp_current_ua": 30.0}})
     runs, models, lowest, ok = scan_iref.scan(scan, ["1", "0.5"], LIMITS)
     assert lowest == 1.0 and ok == {1.0: True, 0.5: False}
-    assert runs[("ss_wire2", "0.5")]["bounds"] == ["eye_width_ui < 0.6 UI"]
+    assert runs[("ss_wire2", "0.5")]["bounds"] == ["eye_width_ui 0.55 < 0.6 UI"]
     assert runs[("tt", "0.5")]["iref"] == pytest.approx(5e-6)
     assert models == []
     assert runs[("ss_wire2", "1")]["signoff_missed"] == ["model_width_agree"] and runs[("tt", "1")]["signoff_missed"] == []
     md = scan_iref.markdown(runs, models, lowest, ok, ["1", "0.5"], "test run", scan_iref.tree_text(scan), "x.png")
     assert "S = 1 (iref 10 uA); the data rx_amp draws 61.5 uA at tt and 61.5 uA at ss" in md
-    assert "The next scale down, S = 0.5: eye_width_ui < 0.6 UI." in md
-    assert "| 0.5 | 5 | ss, wires x2 | 30 | 60 | 0.55 | 40 | 50 | 45 | 55 | 40 (ck_after) | - | - | 0 | 383 | 120 |" in md
+    assert "The scales below it: S = 0.5: eye_width_ui 0.55 < 0.6 UI." in md
+    assert "codes that the logic trained differ" not in md
+    assert "| 0.5 | 5 | ss, wires x2 | 30 | 60 | 0.55 | 40 | 50 | 45 | 55 | 40 (ck_after) | - | - | 0 | 383 | 120 | 8/6/8/5 |" in md
 
 
 def test_a_row_fails_at_tt_bounds_the_scan(tmp_path):
@@ -73,6 +75,8 @@ def test_a_row_fails_at_tt_bounds_the_scan(tmp_path):
     runs, _, lowest, ok = scan_iref.scan(scan, ["1", "0.75", "0.5"], LIMITS)
     assert lowest == 0.75
     assert set(runs[("tt", "0.5")]["bounds"]) == {"prbs_tt", "prbs_corners"}
+    md = scan_iref.markdown(runs, [], lowest, ok, ["1", "0.75", "0.5"], "test run", scan_iref.tree_text(scan))
+    assert "The scales below it: S = 0.5: prbs_tt, prbs_corners." in md
 
 
 def test_the_lowest_scale_is_not_taken_past_a_failing_one(tmp_path):
@@ -202,9 +206,11 @@ def test_a_model_run_is_read_with_its_rows(tmp_path):
 
 
 def test_an_ff_run_is_shown_and_does_not_bound(tmp_path):
-    scan = make_scan(tmp_path, ("1", "0.5"))
+    scan = make_scan(tmp_path, ("1", "0.5"), {("ss_wire2", "0.5"): {"code_drc": 2}})
     make_run(scan, "ff", "0.5", dict(GOOD, rx_amp_current_ua=70.0, bit_errors=3))
     runs, _, lowest, ok = scan_iref.scan(scan, ["1", "0.5"], LIMITS)
     assert lowest == 0.5 and set(runs[("ff", "0.5")]["bounds"]) == {"prbs_corners"}
     md = scan_iref.markdown(runs, [], lowest, ok, ["1", "0.5"], "test run", scan_iref.tree_text(scan))
     assert "61.5 uA at ss with doubled wires, 70 uA at ff." in md and "| 0.5 | 5 | ff | 70 |" in md
+    assert "At ss, wires x2 the codes that the logic trained differ between the scales (dtc/drc/ctc/crc): S = 1: " \
+           "8/6/8/5, S = 0.5: 8/2/8/5;" in md
