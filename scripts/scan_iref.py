@@ -420,7 +420,23 @@ def markdown(runs, models, lowest, ok, scale_texts, run_name, tree, png_name=Non
             rows = ", ".join(f"{spec['name']} {fmt(v)} ({limit_text(spec)}) " + ("holds" if held else "fails")
                              + " (stretch)" * bool(spec.get("stretch")) for spec, v, held in m["rows"])
             eye = fmt(m["printed"].get("stat_eye_width_ui"))
+            if "stat_eye_worst_bit" in m["printed"]:
+                eye += f" (bit {fmt(m['printed']['stat_eye_worst_bit'])})"
             lines.append(f"| {m['scale_text']} | {eye} | {rows} | {m['name']}, {m['start']} to {m['end']}, exit {m['rc']} |")
+    lines += ["", "## Not run", ""]
+    missing = [f"{place}_{s}" for s in order for place in PLACES if runs[(place, s)] is None]
+    lines.append("- Points of the scan: " + (", ".join(missing) + " (not run or not ended)" if missing else "none left out")
+                 + ".")
+    extra = {p: [s for s in order if runs.get((p, s))] for p in EXTRA_PLACES}
+    for p, have in extra.items():
+        lines.append(f"- Bench lane at {ALL_PLACES[p][2]}: " + (f"at S = {', '.join(have)} alone" if have else "not run")
+                     + " (shown, not the scan's bound).")
+    lines.append("- Bench model at ss: " + (f"at S = {', '.join(m['scale_text'] for m in models)} alone"
+                                           if models else "not run") + ".")
+    lines.append("- Not part of the scan, not run with a scale: the block benches whose decks read {iref_bench} "
+                 "themselves (block_rx_amp, block_rx_bias, block_rx_frontend, block_rx_sizes, block_rx_restore), "
+                 "benches rx_trim and tx_trim (which take the scaled IREF when given the scale), the other corners, "
+                 "temperatures and supplies, and ss with wire loads as estimated.")
     lines += ["", "## The runs", "", f"In the order started (scales {' '.join(order)}, both places each).", "",
               "| run | start | end | exit status | rows signoff sim printed as missed |", "|---|---|---|---|---|"]
     for s in order:

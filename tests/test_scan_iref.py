@@ -67,6 +67,7 @@ def test_known_answers_and_the_lowest_scale(tmp_path):
     assert "S = 1 (iref 10 uA); the data rx_amp draws 61.5 uA at tt and 61.5 uA at ss" in md
     assert "The scales below it: S = 0.5: eye_width_ui 0.55 < 0.6 UI." in md
     assert "codes that the logic trained differ" not in md
+    assert "- Points of the scan: none left out." in md and "- Bench model at ss: not run." in md
     assert "| 0.5 | 5 | ss, wires x2 | 30 | 60 | 0.55 | 40 | 50 | 45 | 55 | 40 (ck_after) | - | - | 0 | 383 | 120 | 8/6/8/5 |" in md
 
 
@@ -124,6 +125,8 @@ def test_not_run_needs_the_flag(tmp_path):
         scan_iref.scan(scan, ["1", "0.5"], LIMITS)
     runs, _, lowest, ok = scan_iref.scan(scan, ["1", "0.5"], LIMITS, allow_not_run=True)
     assert runs[("tt", "0.5")] is None and ok[0.5] is None and lowest == 1.0
+    md = scan_iref.markdown(runs, [], lowest, ok, ["1", "0.5"], "test run", scan_iref.tree_text(scan))
+    assert "- Points of the scan: tt_0.5, ss_wire2_0.5 (not run or not ended)." in md
     make_run(scan, "tt", "0.5")
     (scan / "tt_0.5.rc").unlink()  # a run that has not ended
     with pytest.raises(scan_iref.ScanError, match="has not ended"):

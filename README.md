@@ -305,6 +305,13 @@ failed is on the list of open items, signoff/pending.
   the simulator runners apart from the design's modules: `halswing/sim/` (ngspice, Icarus, the kit's cells, the
   pool, the reader of ngspice's tables).
 - The datasheet: docs/datasheet.md, made by `scripts/datasheet.py` (plots by `halswing/plots.py`) from one run's folder.
+- The margin scan against the receiver's current: `make scan-iref` runs bench lane at tt and at ss with doubled wires
+  at five scales of the bench's reference current (`signoff sim ... --at iref_scale=S`, which `halswing/deck.py`'s
+  IREF takes from $SIGNOFF_IREF_SCALE for the lane, its block simulations and the model alike; the block decks that
+  read {iref_bench} themselves are not scanned), then `scripts/scan_iref.py` makes its table and plot from those runs
+  (`make scan-iref-model SCAN_MODEL_SCALE=S`: bench model at ss beside them). Not part of CI (neither .ci/run nor
+  `signoff run` runs it): a longer sweep, about an hour of wall on a shared machine, whose results are recorded in
+  their own page, "The margin scan against the receiver's current".
 
 ## Set-up and the two commands
 

@@ -133,6 +133,15 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   (vgp 0.25 to 0.56 V, vgn 0.2 to 0.4 V), not at the trip point; a cascode on a divider tap did not help. The same
   copies held at vdd/2 by one-stage amplifiers: no operating point at ff, -47 mV at ff 100 C (the amplifiers' low
   gain). rx_amp's text, "The current against iref (block_rx_bias)", has the figures.
+- Less reference current for less receiver current (the margin scan against the receiver's current: make scan-iref
+  on 2304c95, 2026-12-22, bench lane at tt and at ss with doubled wires, transistors): below iref x1 the flop-input
+  eye at ss with doubled wires falls under the 0.6 UI that the scan asks (0.550 UI at x0.75, 0.595 at x0.5, 0.565 at
+  x0.35, 0.559 at x0.25; 0.706 at x1), though every lane row holds at every scale at both places. Cause, read from
+  the runs' figures: there the logic trains the data line on the model at transmitter code 8 and receiver code 5
+  (7 and 2 at x1), at which the bump's eye is 0.71 to 0.75 UI (0.80 at x1) and the model's flop-input eye is 46 to
+  53 % wider than the lane's (27 % at x1); and below x0.5 rx_amp's current stops following iref (27.0 to 28.4 uA
+  at tt from x0.5 down to x0.25; rx_amp's text, "The current against iref"). Fix: none; iref_bench stays at 10 uA.
+  The page "The margin scan against the receiver's current" has every figure and run.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).

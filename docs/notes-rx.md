@@ -15,6 +15,22 @@ BENCH --corner c`, at the tt / ss / ff corners of the locked limits file; `make 
 in the sign-off bench rx_trim, and names its bench and corner. Figures of earlier cuts that no bench remakes were
 removed.
 
+## The margin scan against the receiver's current
+
+Bench lane at tt (wire loads as estimated) and at ss with every wire load doubled, with the bench's reference current
+at iref_bench x S for S = 1, 0.75, 0.5, 0.35 and 0.25 (`make scan-iref` on 2304c95, 2026-12-22 14:28 to 15:02 UTC,
+transistors; the scale reaches the lane, its block simulations and the model through the deck toolkit's IREF, not
+the block decks that read {iref_bench} themselves). Its page, "The margin scan against the receiver's current",
+holds the table, the plot and the runs. Every lane row holds at every scale at both places; the flop-input eye at ss
+with doubled wires is 0.706 UI at x1 and 0.550 to 0.595 UI below it, so the lowest scale at which that eye stays at
+or above 0.6 UI is S = 1 (iref 10 uA). There the data rx_amp draws 47.4 uA at tt, 54.8 uA at ss with doubled wires
+and 50.1 uA at ff (bench lane at ff at x1, wire loads as estimated), and bench model at ss gives a statistical eye
+of 0.338 UI (worst bit 8; row stat_eye_width, at least 0.3). Below x0.5 the receiver's current hardly falls (27.0
+to 28.4 uA at tt): the present bias does not follow iref there (rx_amp's text, "The current against iref"). At ss
+with doubled wires the logic trains other codes below x1 (data line 8/5 for 7/2), and the eye at x0.75 (0.550 UI)
+is narrower than at x0.5 (0.595 UI): the bound comes with the trained codes more than with the current itself.
+The energy a bit at tt moves from 0.0318 pJ at x1 to 0.0298 at x0.25.
+
 ## The decks' shared traps (design failures of the benches)
 
 - Kit inverters in a deck run by signoff: signoff supplies the kit's own netlists, whose pins are VSS VDD A Y (not
