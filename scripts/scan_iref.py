@@ -28,6 +28,7 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -474,7 +475,7 @@ def plot(runs, scale_texts, run_name, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=100)
+    fig, axes = plt.subplots(1, 3, figsize=(10, 3.5), dpi=100)
     keys = [("eye_width_ui", "flop-input eye (UI)"), ("worst", "worst sampling margin (ps)"),
             ("energy_pj_per_bit", "energy (pJ/bit)")]
     for place, (_, _, where) in PLACES.items():
@@ -490,15 +491,16 @@ def plot(runs, scale_texts, run_name, path):
             xy = [(x, pt[1 + k]) for pt in pts for x in [pt[0]] if pt[1 + k] is not None]
             if xy:
                 axes[k].plot(*zip(*xy), "o-", label=where)
-                for pt in pts:
+                for n, pt in enumerate(pts):  # labels above and below by turns, where points crowd
                     if pt[1 + k] is not None:
-                        axes[k].annotate(pt[4], (pt[0], pt[1 + k]), fontsize=6, xytext=(2, 3), textcoords="offset points")
+                        axes[k].annotate(pt[4], (pt[0], pt[1 + k]), fontsize=6, xytext=(2, 4 if n % 2 else -9),
+                                         textcoords="offset points")
             axes[k].set_xlabel("data rx_amp current (uA)")
             axes[k].set_title(label, fontsize=9)
     axes[0].axhline(0.5, color="grey", lw=0.8, ls="--")
     axes[0].axhline(EYE_SS_WIRE2_UI, color="grey", lw=0.8, ls=":")
     axes[0].legend(fontsize=8)
-    fig.suptitle(f"iref scan, bench lane (transistors): {run_name}", fontsize=8)
+    fig.suptitle(textwrap.fill(f"iref scan, bench lane (transistors): {run_name}", 150), fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
