@@ -163,7 +163,9 @@ datasheet: venv
 # and end times beside it), SCAN_JOBS runs at once (each takes its own slots of the machine's pool), in the order of
 # SCAN_SCALES; a run whose rows fail is a result and does not stop the others. Then the table and the plot from those
 # runs. Not part of CI (.ci/run and signoff run do not run it): a longer sweep (ten lane runs, about an hour of wall
-# on a shared machine) whose results are recorded in docs/scan_iref.md. SCAN_RUNNAME names the run in the table.
+# on a shared machine) whose results are recorded in their page, "The margin scan against the receiver's current".
+# SCAN_RUNNAME names the run in the table; SCAN_FLAGS=--allow-not-run lists a point with no run (or one that has not
+# ended) as not run, where without it the table refuses to be made.
 SCAN_SCALES ?= 1 0.5 0.25 0.35 0.75
 SCAN_JOBS ?= 3
 SCAN_DIR := build/scan
