@@ -133,6 +133,17 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   (vgp 0.25 to 0.56 V, vgn 0.2 to 0.4 V), not at the trip point; a cascode on a divider tap did not help. The same
   copies held at vdd/2 by one-stage amplifiers: no operating point at ff, -47 mV at ff 100 C (the amplifiers' low
   gain). rx_amp's text, "The current against iref (block_rx_bias)", has the figures.
+- A third try, a quarter-size replica of the amplifier in the loop (scratch netlist, block_rx_bias's decks, not
+  kept): the replica (4 p / 3 n fins, at code 6, input tied to output) fed 4.2 uA by a pmos whose drain a loop holds
+  at the same voltage as its reference copy's, its trip point held at a vdd/2 divider by the footer's gate, the main
+  vdda held at the replica's rail by the header's gate, one-stage amplifiers. The code-6 current met k x iref (k =
+  3.0) within 0.99 to 1.03 at tt, ss, ff and ff 100 C (0.89 at ss 0 C) and the code-6 threshold stayed within 3.8 mV
+  of vdd/2, but over 30 seeds the threshold spread 21 to 25 mV (sigma), outside the trim's -18 / +13 mV; codes 0
+  and 12 drew 16 to 24 % more than code 6; and some operating points were not found (6 of 19 points of the dc deck
+  at ff, 4 of 30 seeds at tt). Cause: the one-stage amplifiers' offsets (8-fin pairs, 1- and 2-fin loads) and the
+  replica's own reach the amplifier's threshold one for one; the replica at code 6 cannot hold the current over the
+  codes without undoing the trim; two-stage amplifiers, accurate, found no operating point at ff more often. Fix not
+  found: rx_amp's text, "Third attempt: a replica of the amplifier in the loop", has the figures.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).

@@ -337,6 +337,108 @@ generator for iref_bench = 10 uA):
   drain at the divider's vdd/2 by its gate: worse, the code-6 threshold -47 mV at ff 100 C and no operating point at
   ff. The amplifiers' own gain (one stage of 20 nm fins at 0.7 V) leaves their inputs 26 mV apart at ff 100 C.
 
+## Third attempt: a replica of the amplifier in the loop (block_rx_bias on a scratch netlist; not kept)
+
+A bias whose loop holds a quarter-size replica of the amplifier at its trip point at a current set by iref, with the
+main amplifier's rails slaved to the replica's. It ran as a SPICE netlist written by hand (53 transistors, 2
+resistors), not as a drawn leaf: the leaf, its reference netlist and the benches are unchanged, and no figure above
+comes from it. Transistors throughout: the kit's models at each corner through a header equal to signoff's (models,
+temperature, vdd, res_scale and cap_scale), the rx_restore of the main line.
+
+The topology (sizes in fins, l = 20n, lvt unless said):
+- Main inverter pmos 16 / nmos 12 (16 for 17, so that the replica is an exact quarter), the twelve legs unchanged, on
+  vdda and vssa (1 pF each); header pmos 48 (gate vgp) and footer nmos 36 (gate vgn), no resistors: the loops set
+  the rails, so the 1.7 kohm floor is not needed.
+- Replica: pmos 4 / nmos 3, input tied to output (its node vtr, its threshold), its p source on its own rail vddr, its
+  n source on the main vssa: one footer carries both, so no footer copy can mismatch. It has no trim legs, that is,
+  it sits at code 6 (all legs off). With legs at the amplifier's code, loop 1 below would hold its trip point at
+  vdd/2 at every code, and the amplifier on its rails with it: the trim would move nothing.
+- Reference current: the ib diode a self-cascode of two 8-fin nmos (both gates at ib), a 2-fin self-cascode copy
+  that sinks a quarter of the cell's ib (1.25 uA at iref_bench) from node x, which a 3-fin pmos (gate pg) feeds; a
+  10-fin pmos on the same gate feeds vddr. Loop 3: an amplifier holds x at vddr through pg, so the two pmos see the
+  same gate and drain voltages and the replica carries 10/3 of the copy's current (4.2 uA) even with 40 to 100 mV
+  across it. k is that one ratio, 10 fins: k = 3.0 (30.1 uA at code 6 and iref_bench = 10 uA at tt, the whole cell).
+- Loop 1: an amplifier (pmos slvt 8-fin input pair, 2-fin nmos mirror load, so that its balanced output sits at an
+  nmos gate voltage near the footer's) drives vgn until vtr equals vref, the middle of two 1 Mohm resistors.
+- Loop 2: an amplifier (nmos 8-fin pair, 2-fin pmos mirror) drives vgp until vdda equals vddr. Then the main
+  amplifier sees the replica's rails: at code 6 its current is four times the replica's and its threshold the
+  replica's, to their mismatch.
+- The three amplifiers are one-stage, 0.6 uA tails from 1-fin copies of ib.
+
+Figures: block_rx_bias's own script (blocks/rx_amp/rx_amp_tb_bias.py, its three decks) with $SIGNOFF_NETLIST the
+scratch netlist; at ss the bench itself (it ran through); at tt, ff, ss 0 C and ff 100 C a copy of its loop that
+counts a run without an operating point and goes on (the bench stops at the first). Current in uA (the cell's whole
+supply current at its threshold), in brackets its ratio to k x F x iref_bench with k = 3.0; "failed": no operating
+point.
+
+| code, iref | tt | ss | ff | ss 0 C | ff 100 C |
+|---|---|---|---|---|---|
+| 0, x0.5 | 19.2 (1.28) | 18.8 (1.26) | failed | 18.3 (1.22) | 20.0 (1.33) |
+| 6, x0.5 | 15.4 (1.03) | 15.2 (1.01) | 15.7 (1.05) | 15.1 (1.00) | 15.9 (1.06) |
+| 12, x0.5 | 19.1 (1.27) | 18.8 (1.26) | 19.6 (1.31) | 18.2 (1.22) | 19.8 (1.32) |
+| 0, x1 | 36.2 (1.21) | 35.7 (1.19) | failed | 30.9 (1.03) | 38.1 (1.27) |
+| 6, x1 | 30.1 (1.00) | 29.8 (0.99) | 30.6 (1.02) | 26.6 (0.89) | 30.8 (1.03) |
+| 12, x1 | 36.1 (1.20) | 35.8 (1.19) | 37.2 (1.24) | 30.8 (1.03) | 38.0 (1.27) |
+| 0, x2 | 59.5 (0.99) | 55.9 (0.93) | 67.7 (1.13) | 44.0 (0.73) | 72.4 (1.21) |
+| 6, x2 | 51.8 (0.86) | 48.8 (0.81) | 58.1 (0.97) | 38.9 (0.65) | 60.4 (1.01) |
+| 12, x2 | 59.3 (0.99) | 56.0 (0.93) | 67.2 (1.12) | 43.9 (0.73) | 72.2 (1.20) |
+| code 6 against F x its x1 current, x0.5 / x2 (%) | +2.5 / -13.9 | +2.0 / -18.2 | +3.0 / -4.9 | +13.3 / -26.8 | +3.1 / -1.9 |
+| codes 0, 6, 12 at x1: max / min - 1 (%) | 20.3 | 20.1 | not run (code 0 failed) | 16.2 | 23.7 |
+| threshold - vdd/2 at codes 0 / 6 / 12 (mV) | -18.4 / -0.1 / +12.8 | -21.8 / +0.5 / +16.8 | failed / +0.4 / +12.8 | -21.8 / -3.0 / +7.6 | -18.0 / +1.1 / +17.9 |
+| threshold - vdd/2 at code 6, x0.5 / x2 (mV) | +0.7 / -3.8 | +1.1 / -2.3 | +0.7 / -2.8 | -0.1 / -3.1 | +0.9 / +0.7 |
+| smallest / largest step (mV) | 1.00 / 4.24 | 1.27 / 5.18 | codes 0 to 4 failed | 0.82 / 4.37 | 1.27 / 4.45 |
+| code 6 over 30 seeds: runs with an operating point | 26 (not 4, 10, 11, 13) | 30 | 2 of the first 7 (stopped there) | 28 (not 15, 25) | 30 |
+| current over those seeds: mean, sigma, min to max (uA) | 30.7, 6.4, 16.3 to 41.3 | 29.9, 5.1, 18.2 to 38.0 | not run | 25.5, 5.3, 15.4 to 37.2 | 33.0, 8.5, 18.0 to 54.6 |
+| 3 sigma / mean (%) | 62.9 | 51.6 | not run | 62.5 | 77.6 |
+| code-6 threshold - vmid over those seeds: sigma, min to max (mV) | 22.1, -20.0 to +61.3 | 22.1, -36.0 to +61.8 | not run | 21.3, -21.3 to +59.6 | 24.9, -38.8 to +64.9 |
+| start-up: settled within 1 % (ns from the ramp's start) | 130.2 | 102.1 | not run | 54.5 | stopped (time step too small at 34 ns) |
+
+block_rx_amp's deck (blocks/rx_amp/rx_amp_tb_dc.sp) on the same netlist at tt: code 6 at -0.09 mV, the range -18.4 /
++12.8 mV, steps 1.00 to 4.23 mV, the gain at code 6 36.2 V/V (29.1 on the main line's leaf), 30.1 uA.
+
+What it meets and misses, against the aims of "The current against iref":
+- Meets: the code-6 current at x1 within 0.99 to 1.03 of k x iref at tt, ss, ff and ff 100 C; proportional at half
+  iref within +2.0 to +3.1 % there; at twice iref within -1.9 / -4.9 % at ff 100 C and ff; the code-6 threshold within
+  3.8 mV of vdd/2 at every corner and both ends of iref (the loop holds the replica's trip point at the divider);
+  the start-up settles in 54 to 130 ns where it ran. The gain at tt rises to 36.2 V/V at half the current.
+- Misses: at ss 0 C the current is 0.89 of k x iref (x1), +13.3 % at half iref and -26.8 % at twice (the supply's
+  limit, as foreseen: 38.9 uA where 60 is asked, with the inverter unchanged); at tt and ss -13.9 and -18.2 % at
+  twice iref (the rails then near the supply); codes 0 and 12 draw 16 to 24 % more than code 6, because the
+  replica sits at code 6 and the legs change the amplifier's current on rails that the loops hold; over mismatch the
+  current spreads 52 to 78 % (3 sigma) and the code-6 threshold 21 to 25 mV (sigma), far outside the trim's range
+  (-18.4 / +12.8 mV at tt); and there is no operating point at some points and seeds at ff, tt and ss 0 C.
+- Why the threshold spreads (single seeds' operating points at tt): seed 9, vdda 23 mV under vddr and vtr 5.5 mV
+  under vref; seed 5, vtr 59 mV over vref and x 56 mV under vddr. The one-stage amplifiers (a gain of the order of 15 for one stage of 20 nm devices, an estimate; their
+  8-fin pairs 5.3 mV sigma a device, their 1- and 2-fin loads 15 and 10.6 mV) leave errors of tens of mV, and the
+  replica's own offset (7 fins) reaches the amplifier's threshold one for one.
+- Why the current spreads: the copies that set it are small and in weak inversion (the 2-fin copy of ib, the 3-
+  and 10-fin pmos pair, the two cells' 8-fin diodes that split iref), plus the inverter's own 12 to 18 %.
+- Operating points: in the deck of block_rx_bias (both rx_amp with their rx_restore) the first .op at ff and 6 of
+  19 points failed ("timestep too small, trouble with node ib" after gmin and source stepping). A shorter deck of
+  the same cells (both rx_amp, both rx_restore, no wire loads, one .op) found the point at ff, and the same short
+  deck of an earlier variant failed with both restores and ran with either alone: whether ngspice's stepping finds
+  the point depends on its path, with the loops and the two restores at their high-gain points together.
+
+Variants tried on the way (scratch operating points, not kept):
+- Loop 1's amplifier with a pmos mirror load (balanced output about 0.45 V where the footer needs 0.25): vtr 17 mV
+  under vref at tt.
+- Two-stage amplifiers (Miller 0.2 to 1 pF) in all three loops: vtr at vref within 0.5 mV and x at vddr within 3 mV,
+  but no operating point at ff at 6 to 10 of 19 points, nor at two of the three half-iref points at tt; from uic at ff the loops had not
+  settled after 1 us.
+- The replica's source a plain pmos mirror of a diode (no loop 3): out of saturation with 80 mV across it, 4.12 uA
+  of 5.39 at tt and 6.29 of 10.38 at twice iref. The nmos copy of ib without a cascode: 1.47 uA for 1.25 at ss
+  (its drain at 0.6 V, the diode's at 0.25 V). Cascodes with their gates at vref: "trouble with node ib" wherever
+  vref is low (source stepping, the ramp); self-cascodes (both gates at ib) ran at ss 0 C where those failed.
+- Loop 2 dropped, the main header on the replica header's gate pg: the current flat over the codes (29.9 to 31.4 uA at
+  tt) but the p legs dead (codes 6 to 12 within 3.1 mV): a header at a set gate is a current source again.
+- 20 kohm across the header and the footer, 1 pF on ib, node sets in the cell, rshunt, gmin and itl options: none
+  gave an operating point at every point at ff.
+
+Not kept: the leaf is not redrawn, and rx_trim, block_rx_frontend, block_rx_sizes and the lane were not run on it
+but for rx_trim at tt (below). A fourth attempt would need the accuracy of two-stage amplifiers with an operating
+point that ngspice finds from scratch, and the replica and the amplifiers' pairs and loads four to eight times
+larger for their offsets, which costs current that k leaves to the amplifier.
+
 ## Design failures met (each also a note in the design failures)
 
 - Footer mirror of iref in rx_amp: the n-side trim dies (block_rx_amp's alternative: steps 0.2-1.5 mV, code 0 56-72
@@ -367,6 +469,10 @@ generator for iref_bench = 10 uA):
 - Two loops with quarter copies of each half, their drains at the loop nodes: the code-6 threshold at ff 100 C
   -28.5 mV (-59 mV at half iref), out of the trim's range. Cause: the copies' drain-source voltages are not the
   inverter's where the loop weakens the header. Not kept.
+- The third attempt, a quarter-size replica in the loop with the main rails slaved to its own: the threshold's
+  spread over 30 seeds 21 to 25 mV (sigma), outside the trim's range, and some operating points not found at ff.
+  Cause: the offsets of the replica and of its three one-stage amplifiers reach the amplifier's threshold. Not kept
+  (see "Third attempt: a replica of the amplifier in the loop").
 
 ## Not run
 
