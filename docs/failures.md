@@ -142,8 +142,11 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   and 12 drew 16 to 24 % more than code 6; and some operating points were not found (6 of 19 points of the dc deck
   at ff, 4 of 30 seeds at tt). Cause: the one-stage amplifiers' offsets (8-fin pairs, 1- and 2-fin loads) and the
   replica's own reach the amplifier's threshold one for one; the replica at code 6 cannot hold the current over the
-  codes without undoing the trim; two-stage amplifiers, accurate, found no operating point at ff more often. Fix not
-  found: rx_amp's text, "Third attempt: a replica of the amplifier in the loop", has the figures.
+  codes without undoing the trim; two-stage amplifiers, accurate, found no operating point at ff more often. rx_trim
+  at tt on it: 8 of 30 seeds found no operating point, 3 of the other 22 no code, the worst kept threshold +19.1 mV
+  from vmid (row rx_trim_offset +-15). With a half-size replica and 32-fin pairs and 16-fin loads the threshold's
+  sigma fell to 8.8 mV at tt, and operating points were still missing at ff and ss 0 C. Fix not found: rx_amp's
+  text, "Third attempt: a replica of the amplifier in the loop", has the figures.
 
 ## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).

@@ -356,8 +356,9 @@ The topology (sizes in fins, l = 20n, lvt unless said):
 - Reference current: the ib diode a self-cascode of two 8-fin nmos (both gates at ib), a 2-fin self-cascode copy
   that sinks a quarter of the cell's ib (1.25 uA at iref_bench) from node x, which a 3-fin pmos (gate pg) feeds; a
   10-fin pmos on the same gate feeds vddr. Loop 3: an amplifier holds x at vddr through pg, so the two pmos see the
-  same gate and drain voltages and the replica carries 10/3 of the copy's current (4.2 uA) even with 40 to 100 mV
-  across it. k is that one ratio, 10 fins: k = 3.0 (30.1 uA at code 6 and iref_bench = 10 uA at tt, the whole cell).
+  same gate and drain voltages and the replica carries 10/3 of the copy's current (4.2 uA) even in triode, with as
+  little as 40 mV across it at twice iref (scratch operating points). k is that one ratio, 10 fins: k = 3.0 (30.1
+  uA at code 6 and iref_bench = 10 uA at tt, the whole cell).
 - Loop 1: an amplifier (pmos slvt 8-fin input pair, 2-fin nmos mirror load, so that its balanced output sits at an
   nmos gate voltage near the footer's) drives vgn until vtr equals vref, the middle of two 1 Mohm resistors.
 - Loop 2: an amplifier (nmos 8-fin pair, 2-fin pmos mirror) drives vgp until vdda equals vddr. Then the main
@@ -408,9 +409,10 @@ What it meets and misses, against the aims of "The current against iref":
   current spreads 52 to 78 % (3 sigma) and the code-6 threshold 21 to 25 mV (sigma), far outside the trim's range
   (-18.4 / +12.8 mV at tt); and there is no operating point at some points and seeds at ff, tt and ss 0 C.
 - Why the threshold spreads (single seeds' operating points at tt): seed 9, vdda 23 mV under vddr and vtr 5.5 mV
-  under vref; seed 5, vtr 59 mV over vref and x 56 mV under vddr. The one-stage amplifiers (a gain of the order of 15 for one stage of 20 nm devices, an estimate; their
-  8-fin pairs 5.3 mV sigma a device, their 1- and 2-fin loads 15 and 10.6 mV) leave errors of tens of mV, and the
-  replica's own offset (7 fins) reaches the amplifier's threshold one for one.
+  under vref; seed 5, vtr 59 mV over vref and x 56 mV under vddr. The one-stage amplifiers (a gain of the order of
+  15 for one stage of 20 nm devices, an estimate; their 8-fin pairs 5.3 mV sigma a device, their 1- and 2-fin loads
+  15 and 10.6 mV) leave errors of tens of mV, and the replica's own offset (7 fins) reaches the amplifier's
+  threshold one for one.
 - Why the current spreads: the copies that set it are small and in weak inversion (the 2-fin copy of ib, the 3-
   and 10-fin pmos pair, the two cells' 8-fin diodes that split iref), plus the inverter's own 12 to 18 %.
 - Operating points: in the deck of block_rx_bias (both rx_amp with their rx_restore) the first .op at ff and 6 of
@@ -423,8 +425,8 @@ Variants tried on the way (scratch operating points, not kept):
 - Loop 1's amplifier with a pmos mirror load (balanced output about 0.45 V where the footer needs 0.25): vtr 17 mV
   under vref at tt.
 - Two-stage amplifiers (Miller 0.2 to 1 pF) in all three loops: vtr at vref within 0.5 mV and x at vddr within 3 mV,
-  but no operating point at ff at 6 to 10 of 19 points, nor at two of the three half-iref points at tt; from uic at ff the loops had not
-  settled after 1 us.
+  but no operating point at ff at 6 to 10 of 19 points, nor at two of the three half-iref points at tt; from uic
+  at ff the loops had not settled after 1 us.
 - The replica's source a plain pmos mirror of a diode (no loop 3): out of saturation with 80 mV across it, 4.12 uA
   of 5.39 at tt and 6.29 of 10.38 at twice iref. The nmos copy of ib without a cascode: 1.47 uA for 1.25 at ss
   (its drain at 0.6 V, the diode's at 0.25 V). Cascodes with their gates at vref: "trouble with node ib" wherever
@@ -434,10 +436,29 @@ Variants tried on the way (scratch operating points, not kept):
 - 20 kohm across the header and the footer, 1 pF on ib, node sets in the cell, rshunt, gmin and itl options: none
   gave an operating point at every point at ff.
 
-Not kept: the leaf is not redrawn, and rx_trim, block_rx_frontend, block_rx_sizes and the lane were not run on it
-but for rx_trim at tt (below). A fourth attempt would need the accuracy of two-stage amplifiers with an operating
-point that ngspice finds from scratch, and the replica and the amplifiers' pairs and loads four to eight times
-larger for their offsets, which costs current that k leaves to the amplifier.
+rx_trim at tt on the same netlist (the bench's own per-seed code, benches/rx_trim.py, two seeds at a time; a seed
+without an operating point counted and passed over, where the bench stops): 22 of 30 seeds ran (seeds 2, 4, 6, 9,
+11, 13, 16 and 20 found no operating point, with each of the bench's shunts); of those, 3 found no code (seeds 1,
+15 and 25: even code 0's threshold lies above vmid, at +3.3, +19.1 and +1.4 mV), and the threshold after the trim
+lies -9.3 to +19.1 mV from vmid, where row rx_trim_offset asks +-15; the code-6 threshold before the trim -23.5 to
++41.5 mV from vmid (sigma 14.5 mV; 3.7 mV on the main line's leaf). The row is missed.
+
+Larger devices for the offsets (one more scratch netlist, block_rx_bias's decks at tt): the replica at 8 p / 6 n (a
+half-size copy, fed 8.4 uA by a 20-fin pmos), the amplifiers' input pairs at 32 fins and their mirror loads at 16.
+All 30 seeds found an operating point; over them the code-6 threshold spread sigma 8.8 mV (-12.7 to +18.9 mV; 22.1
+with the smaller devices) and the current 3 sigma 51.1 % (mean 29.8 uA). The code-6 current 29.5 uA at x1, 16.4 at
+x0.5 (+11.2 %), 48.1 at x2 (-18.6 %); codes 0 and 12 draw 15.2 % more than code 6; the code-6 threshold -3.6 mV,
+the range -21.7 / +7.8 mV about vdd/2; start-up settled in 90.6 ns. At ss 0 C (the same decks) one point (code 6
+at half iref) and 6 of 30 seeds found no operating point; over the other 24 seeds the threshold spread sigma 8.2 mV
+and the current 3 sigma 43.7 %; code 6 drew 24.5 uA at x1 (0.82 of k x iref) and 36.8 at x2; start-up 61.4 ns. At ff
+the dc deck's first .op and 8 of its 19 points found none, nor did the first three seeds (the run was stopped
+there). It was not run at ss or ff 100 C, nor through rx_trim or block_rx_amp.
+
+Not kept: the leaf is not redrawn, and block_rx_frontend, block_rx_sizes and the lane were not run on either
+netlist. A fourth attempt would need amplifiers accurate to a few mV (two stages) with an operating point that
+ngspice finds from scratch at every corner, the replica and the amplifiers' devices larger still (the half-size
+replica and 16- to 32-fin amplifiers halve the threshold's spread but leave 8.8 mV sigma), and a way to hold the
+current over the codes that does not undo the trim.
 
 ## Design failures met (each also a note in the design failures)
 
