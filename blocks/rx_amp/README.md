@@ -453,6 +453,12 @@ at half iref) and 6 of 30 seeds found no operating point; over the other 24 seed
 and the current 3 sigma 43.7 %; code 6 drew 24.5 uA at x1 (0.82 of k x iref) and 36.8 at x2; start-up 61.4 ns. At ff
 the dc deck's first .op and 8 of its 19 points found none, nor did the first three seeds (the run was stopped
 there). It was not run at ss or ff 100 C, nor through rx_trim or block_rx_amp.
+The same larger devices with two-stage amplifiers (Miller 0.2 to 1 pF, second stages scaled to their loads), at
+tt: all 19 points of the dc deck found an operating point, the code-6 current 37.3 uA at x1, +2.4 % at half iref and
+-3.7 % at twice, codes 0 and 12 19.8 % above code 6, the code-6 threshold -0.7 mV; but 5 of 30 seeds found none, over
+the other 25 the current ranged 20.0 to 93.0 uA (3 sigma 113 %) and the threshold sigma 9.0 mV, and from the ramp
+the current had not settled within 1 % at 400 ns. At ff the dc deck's first .op and 6 of its points found none (the
+run was stopped after its first seed failed too).
 
 Not kept: the leaf is not redrawn, and block_rx_frontend, block_rx_sizes and the lane were not run on either
 netlist. A fourth attempt would need amplifiers accurate to a few mV (two stages) with an operating point that
