@@ -543,4 +543,6 @@ current over the codes that does not undo the trim.
   is over the mismatch aim whatever sets the rails. Routes left: a lower k with the current defined by a drop in
   series with the inverter that a loop compares with a copy of iref (which also removes the inverter's own
   mismatch), at the cost of speed at tt; or a larger inverter, legs scaled with it, whose input load the front end
-  would have to carry.
+  would have to carry. A replica of the amplifier in the loop (third attempt, not kept) held the code-6 current at
+  k x iref over four of the five points but put its own and its amplifiers' offsets into the threshold (see "Third
+  attempt: a replica of the amplifier in the loop").
