@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 BASE_PYTHON ?= python3
-CELLS := tx_mux4 tx_pulse tx_drive tx_keeper tx_rstring rx_amp rx_restore rx_saff rx_div2 rx_demux2 rx_clkbuf
+CELLS := tx_mux4 tx_pulse tx_drive tx_keeper tx_rstring rx_amp rx_restore rx_saff rx_div2 rx_demux2 rx_clkbuf rx_databuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/halswing.toml
 BENCH ?= lane
@@ -15,7 +15,7 @@ CORNER ?= tt
 BLOCK_BENCHES_TXMUX := block_tx_mux4 block_tx_mux4_replica block_tx_rstring
 BLOCK_BENCHES_TXDRV := block_tx_pulse block_tx_drive block_tx_keeper
 BLOCK_BENCHES_RXAMP := block_rx_amp block_rx_frontend block_rx_sizes block_rx_restore
-BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf
+BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf block_rx_databuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
@@ -23,7 +23,7 @@ BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_R
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
-	@echo "make netlists        netlist the eleven xschem leaves into build/netlist/"
+	@echo "make netlists        netlist the twelve xschem leaves into build/netlist/"
 	@echo "make channel         fit the channel model to its RC ladder: build/channel/channel.spice"
 	@echo "make kit             the kit inverters the benches drive with: build/kit/kit_cells.spice"
 	@echo "make all             everything above"

@@ -730,7 +730,7 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     """One run: the victim (tx_code, started at its settled level `level`; neighbour a at code 6, neighbour b at
     b_code, started at b_level) with the receive half of the slice at its
     far end (rx_slice at rx_code, clocked by rx_clock on neighbour b's far end with the group's clock load), and two
-    more front ends (rx_amp, rx_restore, rx_clkbuf with rx_slice's wire loads) at rx_code -+ 2 on the victim's bump;
+    more front ends (rx_amp, rx_restore, rx_databuf with rx_slice's wire loads) at rx_code -+ 2 on the victim's bump;
     neighbour a loaded by rx_amp + rx_restore. Returns the responses and delays (see block_params)."""
     setup = runner.setup
     vdd, t0 = setup.vdd, 2 * UI
@@ -764,7 +764,7 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     # Front ends at rx_code -+ 2 on the victim's bump (for the edges' move with the threshold).
     for name, code in (("m", rx_code - 2), ("p", rx_code + 2)):
         lines += [f"xo{name} rpe oa{name} {deck.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
-                  f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} odb{name} vdd 0 rx_clkbuf",
+                  f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} vdd 0 rx_databuf",
                   f"cwoa{name} oa{name} 0 {floorplan.load('rx_slice', 'ao')}",
                   f"cwor{name} or{name} 0 {floorplan.load('rx_slice', 'dr')}",
                   f"cwod{name} od{name} 0 {floorplan.load('rx_slice', 'd')}"]
@@ -1163,8 +1163,8 @@ def clock_rx_codes(thr_clock, vmid):
 
 def flop_deck(setup, n_cyc, shift=0.0, still=False):
     """The vernier deck's lines and probes: rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF
-    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the 34 fF that d
-    carries in rx_slice, its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
+    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the wire that d
+    carries in rx_slice (rx_databuf's own load replica is not there), its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
     INVx1 and 1.2 fF. still=True gives every d one rising and one falling edge between ck's edges (still_edges:
     the clock's own delay with its load, and the data chain's)."""
     vdd = setup.vdd

@@ -135,7 +135,7 @@ def includes(setup, with_levels=True, metered=False):
 # Meters: a 0 V source in each block's supply
 
 LEAVES = ["tx_mux4", "tx_pulse", "tx_drive", "tx_keeper", "tx_rstring",
-          "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf"]
+          "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf", "rx_databuf"]
 METERED_CELLS = set(LEAVES) | {"rx_clkload7"}  # rx_clkload7: the seven other bits' clock pins (halswing_slice)
 
 

@@ -66,7 +66,6 @@ WIRES = [
     Wire("rx_slice", "ao", 3, "M2", "amplifier to restore"),
     Wire("rx_slice", "dr", 6, "M3", "restore to the matched buffer"),
     Wire("rx_slice", "d", 10, "M2", "matched buffer to both flops, side by side"),
-    Wire("rx_slice", "d", SPINE_UM, "M6", "the matched buffer's replica of one clock spine, folded in the column"),
     Wire("rx_slice", "qa", 6, "M2", "ck flop to its demux"),
     Wire("rx_slice", "qb", 6, "M2", "ckb flop to its demux"),
     *[Wire("rx_slice", f"rxd{i}", 15, "M3", "demux to the deserialiser's flops inward") for i in range(4)],
@@ -96,7 +95,7 @@ WRITTEN_ELSEWHERE = {
 # and for the lengths above: the leaves of a column follow the signal.
 TX_STACK = [("tx_driver: tx_drive, tx_pulse, tx_keeper", 0, 8), ("tx_rstring", 8, 4), ("tx_mux4", 12, 6),
             ("serialiser's last flops", 27, 6)]
-RX_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf (matched buffer)", 8, 6),
+RX_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_databuf (matched buffer)", 8, 6),
             ("rx_saff x2", 16, 5), ("rx_demux2 x2", 22, 6), ("deserialiser", 37, 6)]
 RX_CLOCK_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf", 8, 6), ("rx_div2", 16, 6)]
 SPINE_Y_UM = 18.0  # the spine's M6 tracks run along x over the flop row

@@ -2,7 +2,7 @@
 # Netlists xschem leaf schematics to SPICE, headless: scripts/netlist.sh OUTDIR CELL.sch [CELL.sch ...]
 # Each netlist keeps its top .subckt commented as **.subckt, the form signoff reads. A run counts as good only if
 # xschem exits 0 AND the file it wrote holds the cell's subcircuit line AND no device of it is missing. What xschem
-# 3.4.7 (this machine's) does: it exits 0 on every good run (the eleven leaves, HOME an empty folder or not, stdin
+# 3.4.7 (this machine's) does: it exits 0 on every good run (the twelve leaves, HOME an empty folder or not, stdin
 # closed); it exits 1 when the schematic, the rc file or a usable HOME is missing; it exits 0 but writes
 # "* NAME - SYMBOL IS MISSING !!!!" in place of a device whose symbol it does not find, and exits 0 writing nothing
 # when it cannot write to the output folder. Any other exit code is a failure too.

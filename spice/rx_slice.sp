@@ -1,30 +1,29 @@
 * rx_slice: the data bit's receiver: rx_amp (the line's own DC level biases it; codes drc0..11; bias from ib),
-* rx_restore to full swing, an rx_clkbuf as the data's matched buffer, two rx_saff (on ck and on ckb, both edges of
+* rx_restore to full swing, rx_databuf as the data's matched buffer, two rx_saff (on ck and on ckb, both edges of
 * the forwarded 4 GHz clock), each followed by an rx_demux2: rxd0, rxd2 from the ck flop (clocks ck2, ck2b), rxd1,
 * rxd3 from the ckb flop (ck2q, ck2qb).
 * Matched buffer: the forwarded clock reaches the flops through rx_amp, rx_restore and rx_clkbuf (spice/rx_clock.sp),
-* so the data takes the same three leaves: its rx_clkbuf's ck output (non-inverting) drives the flops' d and carries
-* a replica of one clock spine (cload_d: the spine's length on the spine's layer, folded in the lane's column), so
-* that its delay tracks the clock buffer's over corners and wire loads and the clock, sent in quadrature, samples in
-* the middle of the data's eye. Without the matched buffer the flops sampled 88 ps after the data's crossings (25 ps
-* past the middle) at tt, and 6 bits failed at tt with every wire load doubled (bench lane, first lane). Its other
-* output db drives nothing: the ck chain's delay does not see db's load (the two chains meet only in the weak
-* cross-coupled pair at a2 / b2, ahead of the last two stages), so db carries no replica: one there would cost
-* C V^2 a rising edge, 2.3 fJ a bit at tt at the lane pattern's 0.167 rising edges a bit (28.2 fF, 0.7 V; computed,
-* not simulated; docs/floorplan.md has the energy by block).
+* so the data takes rx_amp, rx_restore and a buffer whose delay from the restore to the flops' d equals rx_clkbuf's
+* from its restore to ck and ckb at the flops, so that its delay tracks the clock buffer's over corners and wire loads
+* and the clock, sent in quadrature, samples in the middle of the data's eye. Without a matched buffer the flops
+* sampled 88 ps after the data's crossings (25 ps past the middle) at tt, and 6 bits failed at tt with every wire
+* load doubled (bench lane, first lane). The buffer is rx_databuf (blocks/rx_databuf: rx_clkbuf's chain A at a
+* quarter, with the loads of the clock's restore and of its spine as gate-only devices inside the leaf), in place of
+* the rx_clkbuf with a 28.2 fF replica of one clock spine on d that it was first: the same delay within 0.4 ps at
+* tt, ss, ff and with every wire doubled, at 14 % of that buffer's supply current (bench block_rx_databuf). d
+* carries no replica capacitor any more, only its wire.
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   rxpad   30 um M5 x 0.1716 =  5.148 fF  a far-row bump to the amplifier
 *   ao       3 um M2 x 0.1845 =  0.554 fF  amplifier to restore
 *   dr       6 um M3 x 0.1540 =  0.924 fF  restore to the matched buffer
 *   d       10 um M2 x 0.1845 =  1.845 fF  matched buffer to both flops, side by side
-*   d      160 um M6 x 0.1761 = 28.183 fF  the replica of one clock spine (cload_d)
 *   qa, qb   6 um M2 x 0.1845 =  1.107 fF each  flop to its demux
 *   rxd0..3 15 um M3 x 0.1540 =  2.309 fF each  demux to the deserialiser's flops inward
 .subckt rx_slice rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd vss
 xamp rxpad ao drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib vdd vss rx_amp
 xres ao dr vdd vss rx_restore
-xbuf dr d db vdd vss rx_clkbuf
+xbuf dr d vdd vss rx_databuf
 xsa d ck qa qab vdd vss rx_saff
 xsb d ckb qb qbb vdd vss rx_saff
 xdma qa ck2 ck2b rxd0 rxd2 vdd vss rx_demux2
@@ -33,7 +32,6 @@ cwin rxpad vss {5.148f*cap_scale*wire_scale}
 cwao ao vss {0.554f*cap_scale*wire_scale}
 cwdr dr vss {0.924f*cap_scale*wire_scale}
 cwd d vss {1.845f*cap_scale*wire_scale}
-cload_d d vss {28.183f*cap_scale*wire_scale}
 cwqa qa vss {1.107f*cap_scale*wire_scale}
 cwqb qb vss {1.107f*cap_scale*wire_scale}
 cwr0 rxd0 vss {2.309f*cap_scale*wire_scale}

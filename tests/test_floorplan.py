@@ -112,9 +112,13 @@ def test_readers_refuse_garbled_input():
     assert setrc_figures("set_layer_rc -layer M3 -resistance 3.6E-02 -capacitance 1.5E-01") == {"M3": 0.15}
 
 
-def test_load_sums_a_nets_wires():
-    # rx_slice's d: 10 um of M2 and the 160 um replica on M6
-    want = round(10 * fp.LAYER_C_FF_PER_UM["M2"], 3) + round(160 * fp.LAYER_C_FF_PER_UM["M6"], 3)
+def test_load_sums_a_nets_wires(monkeypatch):
+    # rx_slice's d: its 10 um of M2 alone (rx_databuf carries its load replica; no replica wire on d)
+    one = round(10 * fp.LAYER_C_FF_PER_UM["M2"], 3)
+    assert fp.load("rx_slice", "d") == f"{{{one:g}f*cap_scale*wire_scale}}"
+    # a second wire on the same net is added to it
+    monkeypatch.setattr(fp, "WIRES", fp.WIRES + [fp.Wire("rx_slice", "d", 160, "M6", "a second wire (test)")])
+    want = one + round(160 * fp.LAYER_C_FF_PER_UM["M6"], 3)
     assert fp.load("rx_slice", "d") == f"{{{round(want, 3):g}f*cap_scale*wire_scale}}"
     assert fp.load("rx_slice", "ao") == "{0.554f*cap_scale*wire_scale}"
     with pytest.raises(KeyError):

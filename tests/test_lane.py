@@ -599,7 +599,7 @@ def test_meter_paths_of_the_slice_follow_its_supplies():
     found = deck.meter_paths()
     assert found["xdut.xtx.xdrv.vpxdrive"] == ("tx_drive", "data")
     assert found["xdut.xtxc.xdrv.vpxdrive"] == ("tx_drive", "clock")
-    assert found["xdut.xrx.vpxbuf"] == ("rx_clkbuf", "data")
+    assert found["xdut.xrx.vpxbuf"] == ("rx_databuf", "data")
     assert found["xdut.xrxc.vpxbuf"] == ("rx_clkbuf", "clock")
     assert found["xdut.vpxload"] == ("rx_clkload7", "clock")
     # every leaf instance of the slice: 5 + 5 on the transmit side (mux, pulse, drive, keeper, string, for data

@@ -248,7 +248,7 @@ def clock_waves(ck_rise=30 * PS, ck_fall=34 * PS, ckb_fall=32 * PS, ckb_rise=35 
     dr_f = dr_r + period
     _, dr = clock(dr_r - h, dr_f - h, ramp, ramp, t_end)
     _, d = clock(dr_r + d_delay - h, dr_f + d_delay - h, ramp, ramp, t_end)
-    return {"time": t, "v(cin)": cin, "v(ck)": ck, "v(ckb)": ckb, "v(dr)": dr, "v(d)": d, "v(db)": 1 - d,
+    return {"time": t, "v(cin)": cin, "v(ck)": ck, "v(ckb)": ckb, "v(dr)": dr, "v(d)": d,
             "i(vbuf)": np.full_like(t, -100e-6)}
 
 
@@ -262,7 +262,7 @@ def test_clock_figures_known_answer():
     assert out["skew_rise_ps"] == pytest.approx(2, abs=0.05)  # ckb falls 2 ps after ck rises
     assert out["skew_fall_ps"] == pytest.approx(1, abs=0.05)  # ckb rises 1 ps after ck falls
     assert out["skew_ps"] == pytest.approx(2, abs=0.05)
-    for n in ("cin", "ck", "ckb", "d", "db"):
+    for n in ("cin", "ck", "ckb", "d"):
         assert out[f"{n}_rise_ps"] == pytest.approx(16, abs=0.05) and out[f"{n}_fall_ps"] == pytest.approx(16, abs=0.05)
     assert out["cin_duty_pct"] == pytest.approx(50, abs=0.05)
     assert out["ck_duty_pct"] == pytest.approx(100 * (125 + 4) / 250, abs=0.05)
@@ -350,23 +350,23 @@ def level_caps(path, subckt):
 
 def test_wire_loads_are_the_levels():
     """The benches load their leaves with the levels' wires: rx_saff_tb_sample.WIRES and rx_clkbuf_tb_clock.sp's capacitors against
-    spice/rx_clock.sp, spice/rx_slice.sp and spice/halswing_slice.sp, and no db load where rx_slice has none."""
+    spice/rx_clock.sp, spice/rx_slice.sp and spice/halswing_slice.sp, and no replica capacitor on d where rx_slice has none (rx_databuf carries its load replica)."""
     import re
     clock = level_caps("spice/rx_clock.sp", "rx_clock")
     slice_ = level_caps("spice/rx_slice.sp", "rx_slice")
     top = level_caps("spice/halswing_slice.sp", "halswing_slice")
     want = {"cao": clock["cwao"], "cin": clock["cwci"], "spine": top["cwck"], "ao": slice_["cwao"],
-            "dr": slice_["cwdr"], "d": slice_["cwd"], "d_replica": slice_["cload_d"], "q": slice_["cwqa"],
+            "dr": slice_["cwdr"], "d": slice_["cwd"], "q": slice_["cwqa"],
             "rxd": slice_["cwr0"]}
     assert rs.WIRES == pytest.approx(want)
     assert {top[f"cw{n}"] for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")} == {top["cwck"]}
-    assert "cload_db" not in slice_
+    assert "cload_d" not in slice_ and "cload_db" not in slice_
     deck = {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss \{([\d.]+)f\*cap_scale\*wire_scale\}",
                                                        (ROOT / "blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp").read_text(), re.M)}
     assert deck["cwcao"] == pytest.approx(clock["cwao"]) and deck["cwcin"] == pytest.approx(clock["cwci"])
     for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb"):
         assert deck[f"cw{n}"] == pytest.approx(top["cwck"])
-    for mine, theirs in (("cwdao", "cwao"), ("cwdr", "cwdr"), ("cwd", "cwd"), ("cload_d", "cload_d"), ("cwqa", "cwqa"),
+    for mine, theirs in (("cwdao", "cwao"), ("cwdr", "cwdr"), ("cwd", "cwd"), ("cwqa", "cwqa"),
                          ("cwqb", "cwqb"), ("cwr0", "cwr0"), ("cwr3", "cwr3")):
         assert deck[mine] == pytest.approx(slice_[theirs])
-    assert "cload_db" not in deck
+    assert "cload_d" not in deck and "cload_db" not in deck

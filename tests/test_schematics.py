@@ -15,7 +15,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["tx_mux4", "tx_pulse", "tx_drive", "tx_keeper", "tx_rstring",
-         "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf"]
+         "rx_amp", "rx_restore", "rx_saff", "rx_div2", "rx_demux2", "rx_clkbuf", "rx_databuf"]
 
 
 # ------------------------------------------------------------------------------------------------------------------

@@ -12,8 +12,8 @@
 * Load, as in spice/halswing_slice.sp and spice/rx_slice.sp: the clock spine on each of ck ckb ck2 ck2b ck2q ck2qb;
 * rx_clkload7 (the clock pins of the seven other bits); the real bit after its amplifier: its data (PULSE 0 / vdd,
 * 15 ps edges, two bits high and two low at 8 Gb/s, edges midway between ck and ckb rising) -> kit INVx1 -> ao ->
-* rx_restore -> dr -> the data's matched rx_clkbuf (xdbuf) -> d (its wire and the spine's replica; db drives nothing,
-* as in rx_slice); two rx_saff (ck, ckb), q, two rx_demux2, rxd0..3 and a kit INVx1 each.
+* rx_restore -> dr -> the data's matched buffer rx_databuf (xdbuf) -> d (its wire; the buffer's load replica is in
+* the leaf, as in rx_slice); two rx_saff (ck, ckb), q, two rx_demux2, rxd0..3 and a kit INVx1 each.
 * Every wire load is the levels' (the comments in spice/rx_clock.sp, rx_slice.sp, halswing_slice.sp give their
 * lengths and layers); tests/test_rx_sample.py holds this deck's to theirs.
 * Supplies: vbuf the clock's rx_clkbuf, vddc the clock's restore and rx_div2 (and rx_clkload7's rails), vddd the
@@ -50,9 +50,8 @@ xdk vss vbench ds dao INVx1_ASAP7_75t_R
 cwdao dao vss {0.554f*cap_scale*wire_scale}
 xdres dao dr vddd vss rx_restore
 cwdr dr vss {0.924f*cap_scale*wire_scale}
-xdbuf dr d db vddd vss rx_clkbuf
+xdbuf dr d vddd vss rx_databuf
 cwd d vss {1.845f*cap_scale*wire_scale}
-cload_d d vss {28.183f*cap_scale*wire_scale}
 xsa d ck qa qab vddd vss rx_saff
 xsb d ckb qb qbb vddd vss rx_saff
 cwqa qa vss {1.107f*cap_scale*wire_scale}
@@ -74,6 +73,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata rx_clock.dat v(cin) v(ck) v(ckb) v(dr) v(d) v(db) i(vbuf)
+wrdata rx_clock.dat v(cin) v(ck) v(ckb) v(dr) v(d) i(vbuf)
 .endc
 .end

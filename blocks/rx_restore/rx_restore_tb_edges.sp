@@ -1,8 +1,8 @@
-* rx_restore block bench (block_rx_restore): the restore behind its real source rx_amp, into its real load rx_clkbuf
+* rx_restore block bench (block_rx_restore): the restore behind its real source rx_amp, into its real load rx_databuf
 *
 * Run by signoff sim (signoff/halswing.toml, bench block_rx_restore) at the corner it is given: its header supplies
 * the models, temperature, vdd and the corner's res_scale, cap_scale and wire_scale (--at wire_scale=2 doubles the
-* wire loads), the leaves' netlists (rx_amp, rx_restore, rx_clkbuf, rx_saff as netlisted from xschem: transistors)
+* wire loads), the leaves' netlists (rx_amp, rx_restore, rx_databuf, rx_saff as netlisted from xschem: transistors)
 * and the kit's own netlists of the inverters (by name; their pins VSS VDD A Y).
 *
 * The source: rx_amp, the restore's real driver, with its input on a bump driven through a real source impedance with
@@ -17,8 +17,8 @@
 *
 * The chain, as spice/rx_slice.sp connects it, with its wire loads:
 *   rxpad -> rx_amp (xamp at code kcode = 6, own supply vamp) -> ao 0.554 fF -> rx_restore (xres, the cell under
-*   test, alone on its supply vres) -> dr 0.924 fF -> rx_clkbuf (the data's matched buffer, the restore's real load)
-*   -> d 1.845 fF + 28.183 fF (the spine's replica), db nothing; d -> two rx_saff (on ck and on ckb), q 1.107 fF and a
+*   test, alone on its supply vres) -> dr 0.924 fF -> rx_databuf (the data's matched buffer, the restore's real load)
+*   -> d 1.845 fF (its load replica is inside the leaf); d -> two rx_saff (on ck and on ckb), q 1.107 fF and a
 *   kit INVx1 each (in rx_demux2's place). The flops' clocks, 4 GHz, each a PULSE into a kit INVx2 and a kit INVx4.
 * The clock replica's rx_amp (xrep) shares iref with xamp, as in spice/halswing_slice.sp (each through its own
 * diode), its input tied to its output, with its rx_restore and 0.554 / 0.924 fF as in spice/rx_clock.sp.
@@ -30,7 +30,7 @@
 *   delay_ps                       their mean; dcd_ps = delay_rise_ps - delay_fall_ps (the restore's own distortion
 *                                  of the duty cycle: > 0 makes dr's high time shorter)
 *   chain_rise_ps, chain_fall_ps   rxpad crossing to dr crossing (rx_amp and rx_restore), dr rising / falling
-*   dr_rise_ps, dr_fall_ps         dr's 10-90 % rise and fall times, mean (the edges rx_clkbuf receives)
+*   dr_rise_ps, dr_fall_ps         dr's 10-90 % rise and fall times, mean (the edges rx_databuf receives)
 *   ao_rise_ps, ao_fall_ps         ao's rise and fall times between 10 % and 90 % of its own swing (the restore's input)
 *   ao_low_mv, ao_high_mv          ao's lowest and highest voltage in the window (rx_amp's output swing)
 *   duty_ao, duty_dr               high time over the period: the mean time from a rise to the next fall at vdd/2
@@ -88,9 +88,8 @@ xamp rxpad ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vamp vss rx_amp
 cwao ao vss {0.554f*cap_scale*wire_scale}
 xres ao dr vres vss rx_restore
 cwdr dr vss {0.924f*cap_scale*wire_scale}
-xbuf dr d db vdd vss rx_clkbuf
+xbuf dr d vdd vss rx_databuf
 cwd d vss {1.845f*cap_scale*wire_scale}
-cload_d d vss {28.183f*cap_scale*wire_scale}
 xsa d ck qa qab vdd vss rx_saff
 xsb d ckb qb qbb vdd vss rx_saff
 cwqa qa vss {1.107f*cap_scale*wire_scale}

@@ -15,8 +15,8 @@ The flop bench, as transistors (the leaves' schematic netlists, with the levels'
          other bits' demux clock pins (rx_clkload7 of spice/halswing_slice.sp, its flop pins on vss: here the
          seven bits' flops are real).
   bits   eight bits as in spice/rx_slice.sp after the amplifier: PWL (15 ps edges) -> kit INVx1 -> wire ->
-         rx_restore -> wire -> rx_clkbuf (the data's matched buffer) -> d (its wire and the spine's replica; db
-         drives nothing, as in rx_slice); d into two rx_saff, one on ck and one on ckb (q with its wire). So ck and
+         rx_restore -> wire -> rx_databuf (the data's matched buffer, its load replica inside the leaf) -> d (its
+         wire, as in rx_slice); d into two rx_saff, one on ck and one on ckb (q with its wire). So ck and
          ckb each carry eight real flops, rx_div2 and the spine, as in the slice.
            the real bit: PRBS7 at 8 Gb/s, d's crossings placed midway between consecutive sampling edges (ck
              rising, ckb rising); qa, qb into two rx_demux2 (rxd0, rxd2 on ck2, ck2b; rxd1, rxd3 on ck2q, ck2qb),
@@ -102,12 +102,11 @@ WIRES = {
     "ao": 0.554,      # rx_slice cwao: amplifier to restore
     "dr": 0.924,      # rx_slice cwdr: restore to the matched buffer
     "d": 1.845,       # rx_slice cwd: matched buffer to both flops
-    "d_replica": 28.183,  # rx_slice cload_d: the replica of one clock spine on d (db carries none)
     "q": 1.107,       # rx_slice cwqa, cwqb: flop to its demux
     "rxd": 2.309,     # rx_slice cwr0..3: demux to the deserialiser
 }
 CLOCK_DAT = "rx_clock.dat"  # what blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp writes
-CLOCK_PROBES = ["v(cin)", "v(ck)", "v(ckb)", "v(dr)", "v(d)", "v(db)", "i(vbuf)"]
+CLOCK_PROBES = ["v(cin)", "v(ck)", "v(ckb)", "v(dr)", "v(d)", "i(vbuf)"]
 CLOCK_WINDOW = (1.4e-9, 4.4e-9)  # rx_clkbuf_tb_clock.sp's measured window (12 clock periods after 1.4 ns of start)
 
 
@@ -283,7 +282,7 @@ def clock_figures(w, vdd, t0, t1):
     s1, s2 = skew_pair(kr, bf), skew_pair(kf, br)
     out["skew_rise_ps"], out["skew_fall_ps"] = 1e12 * s1, 1e12 * s2
     out["skew_ps"] = 1e12 * max(abs(s1), abs(s2))
-    for n in ("cin", "ck", "ckb", "d", "db"):
+    for n in ("cin", "ck", "ckb", "d"):
         r, f = transition_times(t, w[f"v({n})"], 0.1 * vdd, 0.9 * vdd, t0, t1)
         if len(r) == 0 or len(f) == 0:
             raise ValueError(f"{n} lacks a rising or a falling edge in the window")
@@ -346,12 +345,12 @@ def wire(name, node, key):
 
 def bit_lines(n, pwl_text, supply, real):
     """One bit of the slice after its amplifier (spice/rx_slice.sp): kit INVx1 -> rx_restore -> its matched
-    rx_clkbuf -> d, two rx_saff (ck, ckb); `n` prefixes its nets (the real bit: none, with its two demuxes)."""
+    rx_databuf -> d, two rx_saff (ck, ckb); `n` prefixes its nets (the real bit: none, with its two demuxes)."""
     d, qa, qb = f"{n}d", f"{n}qa", f"{n}qb"
     i = n or "r"  # the instances' and capacitors' tag
     lines = [pwl_text, f"x{i}ka {n}ds vbench 0 {n}ao INVx1_ASAP7_75t_R", wire(f"c{i}ao", f"{n}ao", "ao"),
              f"x{i}res {n}ao {n}dr {supply} 0 rx_restore", wire(f"c{i}dr", f"{n}dr", "dr"),
-             f"x{i}buf {n}dr {d} {n}db {supply} 0 rx_clkbuf", wire(f"c{i}wd", d, "d"), wire(f"c{i}ld", d, "d_replica"),
+             f"x{i}buf {n}dr {d} {supply} 0 rx_databuf", wire(f"c{i}wd", d, "d"),
              f"x{i}sa {d} ck {qa} {n}qab {supply} 0 rx_saff", f"x{i}sb {d} ckb {qb} {n}qbb {supply} 0 rx_saff",
              wire(f"c{i}wqa", qa, "q"), wire(f"c{i}wqb", qb, "q")]
     if real:
