@@ -1161,10 +1161,18 @@ def clock_rx_codes(thr_clock, vmid):
     return (c, c - 2, c + 2)
 
 
+# The vernier's load on each probe's d: the 1.845 fF wire and the 28.183 fF spine replica that d carried in
+# rx_slice while the data's matched buffer was an rx_clkbuf. With the wire alone (rx_slice's d since rx_databuf,
+# whose own load replica is gates inside the leaf) the INVx8's edges were so much sharper that the aperture fit
+# failed ("2 clean fall captures of the new bit, fewer than 3", bench lane at tt on 83c2dff); the slice's d edges
+# are now 9.3 / 13.7 / 7.2 ps at tt / ss / ff (block_rx_databuf) against 13.0 / 21.1 / 8.6 with that load.
+FLOP_D_LOAD = "{30.028f*cap_scale*wire_scale}"
+
+
 def flop_deck(setup, n_cyc, shift=0.0, still=False):
     """The vernier deck's lines and probes: rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF
-    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into the wire that d
-    carries in rx_slice (rx_databuf's own load replica is not there), its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
+    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into FLOP_D_LOAD (the 30 fF
+    that d carried in rx_slice before rx_databuf), its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
     INVx1 and 1.2 fF. still=True gives every d one rising and one falling edge between ck's edges (still_edges:
     the clock's own delay with its load, and the data chain's)."""
     vdd = setup.vdd
@@ -1191,7 +1199,7 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
                 values += [vdd * (1 - k), vdd * k]  # the PWL carries the complement of d
         lines += [deck.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
                   f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
-                  f"cwd{p} d{p} 0 {floorplan.load('rx_slice', 'd')}",
+                  f"cwd{p} d{p} 0 {FLOP_D_LOAD}",
                   f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {floorplan.load('rx_slice', 'qa')}",
                   f"xlq{p} q{p} vbench 0 lq{p} INVx1_ASAP7_75t_R", f"xlqb{p} qb{p} vbench 0 lqb{p} INVx1_ASAP7_75t_R"]
     t_end = t_first + n_cyc * CK_PERIOD

@@ -117,7 +117,7 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   self-biased inverter; block_rx_frontend at ss), at 1 pF 0.694 UI (a scratch run of the same deck). Cause: the
   rails follow the data's current through the header and footer. Fix: 1 pF each.
 
-## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
+## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf, rx_databuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
   within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
@@ -127,6 +127,16 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   ran for over 10 minutes). Cause: the dynamic latches above, and rx_saff's cross-coupled pair. Fix: that bench
   starts from zero (uic).
 - ngspice control language: a vector named `ne` is read as the operator "not equal". Fix: renamed.
+- The data's matched buffer at a quarter with a capacitor as its load (scratch runs of block_rx_databuf's circuit,
+  transistors, commit 7451acb's leaves): rx_clkbuf's chain A at 1/4 (1/1, 1/1, 4/4, 13/16 fins) with 3.7 to 4.0 fF
+  on d matched the clock buffer at tt (the clock's delay less the data's -0.2 to -0.4 ps, against 0.23 with the
+  rx_clkbuf of that time) but not over corners: -1.3 to -1.6 ps at ss, +0.4 to +0.5 ps at ff, and -3.5 ps at tt with
+  every wire doubled. Cause: its inner nets are mostly the fixed 0.15 fF of each net and its load a capacitor, all
+  scaling with cap_scale and wire_scale, where the clock buffer's nets are mostly gates. A first stage of 1 / 1 fins
+  also made the data's restore 1.1 to 1.6 ps faster than the clock's (2 fins of load for 14). Fix (rx_databuf):
+  the load as gate-only devices, 24 / 24 fins on d and no capacitor, and 6 / 6 fins on its input so that each
+  restore drives 14 fins: 0.36 / 0.37 / 0.33 ps at tt / ss / ff and 0.02 ps at tt with doubled wires (bench
+  block_rx_databuf; scratch for the doubled wires).
 
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).

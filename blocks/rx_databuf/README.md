@@ -1,0 +1,114 @@
+# rx_databuf: the data's matched buffer (restore to the flops' d)
+
+Its home: this folder. `rx_databuf.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
+`scripts/netlist.sh`); its text gives the topology and the reason for each size. Bench: `rx_databuf_tb_delay.sp`
+(block_rx_databuf), a plain ngspice deck run by `signoff sim signoff/halswing.toml block_rx_databuf --corner c`,
+whose figures its post, `python3 blocks/rx_databuf/rx_databuf_tb_delay.py`, reads from the waveforms it writes
+(rx_databuf.dat; the measurements' definitions are in the post's docstring, their known-answer tests in
+tests/test_rx_databuf.py). Level: spice/rx_slice.sp (xbuf, between the data's rx_restore and the two flops).
+
+Transistor leaf on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every leaf net.
+
+## Why it exists
+The forwarded clock reaches the flops through rx_amp, rx_restore and rx_clkbuf (spice/rx_clock.sp), so the data
+takes rx_amp, rx_restore and a buffer of the same delay: the clock, sent in quadrature, then samples in the middle
+of the data's eye at every corner and wire load. That buffer was first an rx_clkbuf whose ck output drove d and a
+28.2 fF replica of one clock spine: 5.06 fJ a bit at tt, the second largest share of the lane's energy after the
+data's tx_drive (bench lane, the CI-form run of 167cc27). rx_databuf keeps the delay at about a seventh of the
+supply current.
+
+## Ports and devices
+| leaf | ports (in order) | devices |
+|---|---|---|
+| rx_databuf | in d vdd vss | 8 transistors in four inverters, 4 gate-only load devices, 5 caps of 0.15 fF |
+
+- Four inverters in -> N1 (1 n / 1 p fins) -> a1 -> N2 (1/1) -> a2 -> N3 (4/4) -> a3 -> N4 (13/16) -> d: rx_clkbuf's
+  chain A (2/2, 5/6, 14/16, 54/64) at a quarter (k = 4), non-inverting as ck is. Its last two stages at a quarter
+  are 3.5/4 and 13.5/16 fins (N3 4/4, N4 13/16); the first two (0.5/0.5 and 1.25/1.5) cannot go under one fin.
+  No chain B and no cross-coupled pair: the data needs only the in-phase output.
+- Load replicas, gate-only devices (source and drain on their own rail, as rx_clkload7's clock pins are):
+  NLip / NLin (6/6) on in, so that the data's restore drives 14 fins as the clock's does (rx_clkbuf's NA1 2/2 and
+  NB1 5/5); NLop / NLon (24/24) on d in place of the spine's replica capacitor.
+- Drawn with wires, left to right: the input's replica, the four stages (pull-ups above, pull-downs below), the
+  output's replica; ports at the edges.
+
+## How k and the load were chosen
+Scratch runs (the circuit of block_rx_databuf with a candidate in xdbuf's place; transistors, the leaves' schematic
+netlists of 7451acb; run folders /work/runs/buffer/scratch, not committed), read as block_rx_databuf's post reads
+them (the clock's delay less the data's, mean of both edges; ps):
+
+| candidate | tt | ss | ff | tt, wires x2 | data buffer's current at tt (uA) |
+|---|---|---|---|---|---|
+| rx_clkbuf with 28.2 fF on d (the slice before) | 0.23 | 0.22 | 0.25 | 0.09 | 84.7 |
+| k = 2: 1/1, 3/3, 7/8, 27/32 fins, 12.0 fF on d | -0.22 | -0.91 | 0.21 | - | 30.8 |
+| k = 4: 1/1, 1/1, 4/4, 13/16 fins, 3.7 fF on d | -0.18 | -1.31 | 0.52 | - | 14.3 |
+| the same with 6/6 gate fins on in | -0.69 | -1.94 | 0.09 | -3.48 | 14.3 |
+| the same, 24/24 gate fins on d and 1.3 fF | -0.59 | -1.16 | -0.28 | - | 14.0 |
+| the same, 32/32 gate fins on d and 0.5 fF | -0.56 | -0.90 | -0.40 | - | 14.0 |
+| the same, 32/32 gate fins on d, no capacitor | -0.20 | -0.32 | -0.17 | - | 13.3 |
+| the same, 28/28 gate fins on d, no capacitor | 0.08 | 0.02 | 0.08 | - | 12.7 |
+| rx_databuf: 24/24 gate fins on d, no capacitor | 0.36 | 0.37 | 0.33 | 0.02 | 12.2 |
+
+- With a capacitor for its load the scaled chain does not track: its inner nets are mostly the fixed 0.15 fF of
+  each net, which, like the capacitor, scale with cap_scale (1.15 at ss, 0.85 at ff) and wire_scale, where the
+  clock buffer's nets are mostly gates: the data became 1.1 to 1.7 ps slower than the clock at ss, and 3.5 ps at tt
+  with every wire doubled. Moving the load from the capacitor to gates pulls ss back; all of it on gates (24/24
+  fins) tracks within 0.15 ps of the slice's buffer before at tt, ss and ff, and 0.07 ps of it at tt with doubled
+  wires.
+- A first stage of 1/1 fins alone would leave the data's restore 2 fins of load for the clock restore's 14: the data's
+  restore 1.1 to 1.6 ps faster than the clock's (scratch, k = 4 without the input's replica). NLip / NLin restore it:
+  the two restores now differ by 0.04 to 0.05 ps (restore_clock_ps, restore_data_ps below).
+- k = 8 (2/2 and 7/8 fins last) was faster than the clock by 1.4 ps at tt with 1.1 fF on d (scratch), and its d
+  carries little more than the flops and its wire, so no load is left to tune; k = 4 was kept.
+
+## Bench
+- block_rx_databuf: `blocks/rx_databuf/rx_databuf_tb_delay.sp` (deck) with post
+  `python3 blocks/rx_databuf/rx_databuf_tb_delay.py`.
+  - block_rx_clkbuf's circuit: the clock path of spice/rx_clock.sp after its amplifier (PULSE, 15 ps edges -> kit
+    INVx1 -> 0.554 fF -> rx_restore -> cin -> rx_clkbuf on its own supply -> ck, ckb -> rx_div2, the spine, the
+    seven bits' clock pins) and the real bit of spice/rx_slice.sp after its amplifier (PULSE -> kit INVx1 -> 0.554 fF
+    -> rx_restore -> dr -> rx_databuf on its own supply vdbuf -> d, two rx_saff, two rx_demux2, kit INVx1 loads).
+  - 4.4 ns from zero (uic), 0.5 ps maximum step; figures over the last 3 ns (12 clock periods, 6 data periods), at
+    vdd/2 and 10-90 %.
+
+## Figures
+block_rx_databuf at tt, ss and ff (runs /work/runs/buffer/databuf-tt, -ss, -ff on 83c2dff; transistors, the
+leaves' schematic netlists, 0.15 fF per leaf net), beside the slice's buffer before it (rx_clkbuf with 28.2 fF on d:
+block_rx_clkbuf's runs on 7451acb, /work/runs/buffer/base-clkbuf-tt, -ss, -ff, read the same way by the scratch
+script; its current from the same deck with that buffer on its own supply, scratch):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clock: cin to ck rising / falling (ps) | 26.47 / 28.70 | 36.61 / 39.61 | 20.67 / 22.36 |
+| clock: cin to ckb rising / falling (ps) | 29.33 / 26.84 | 40.77 / 36.64 | 22.75 / 21.11 |
+| data, rx_databuf: dr to d rising / falling (ps) | 26.47 / 27.99 | 36.86 / 38.63 | 20.55 / 21.82 |
+| data, before (rx_clkbuf, 28.2 fF): dr to d rising / falling (ps) | 26.28 / 28.44 | 36.43 / 39.35 | 20.47 / 22.07 |
+| clock's less data's, rising / falling / mean (ps), rx_databuf | -0.01 / 0.72 / 0.36 | -0.24 / 0.98 / 0.37 | 0.12 / 0.54 / 0.33 |
+| the same, before | 0.19 / 0.27 / 0.23 | 0.18 / 0.25 / 0.22 | 0.20 / 0.29 / 0.25 |
+| ckb's mean less the data's (ps), rx_databuf / before | 0.85 / 0.73 | 0.96 / 0.81 | 0.74 / 0.66 |
+| restores: the clock's / the data's, cao to cin and dao to dr (ps) | 7.59 / 7.64 | 11.32 / 11.37 | 5.39 / 5.43 |
+| whole paths from the restores' inputs, clock's less data's (ps), rx_databuf / before | 0.31 / 0.23 | 0.32 / 0.22 | 0.29 / 0.25 |
+| d's 10-90 % edges, rising / falling (ps), rx_databuf / before | 9.3 / 9.3, 13.0 / 12.3 | 13.7 / 12.9, 21.1 / 18.9 | 7.2 / 7.4, 8.6 / 8.5 |
+| supply current of the data's buffer (uA), rx_databuf / before | 12.4 / 84.7 | 11.7 / 84.8 | 13.9 / 88.8 |
+| supply current of the clock's rx_clkbuf (uA) | 260.5 | 264.3 | 262.2 |
+
+Reading the table:
+- The mean difference moves by 0.13 / 0.15 / 0.08 ps from the buffer before (tt / ss / ff), each edge's by at most
+  0.73 ps (the falling edge at ss): within 1 ps of the buffer before at every corner, by edge and in the mean.
+  With every wire doubled (scratch, tt) the mean difference is 0.02 ps against 0.09 before; at ss with doubled
+  wires -0.30 ps (the buffer before was not run there).
+- d's edges are sharper than before (9.3 against 13.0 ps at tt): N4 drives about 4.5 fF where the last stage of
+  rx_clkbuf drove 30 fF and a quarter would be 7.5 fF; the first two stages at 1 fin are slower than a quarter
+  would be, and the two cancel in the delay.
+- The data's buffer draws 14 to 16 % of what the rx_clkbuf before drew for the same pattern (two bits high, two
+  low).
+
+## Design failures met
+- The scaled chain with a capacitor as its load did not track over corners and wire loads, and a one-fin input made
+  the data's restore faster than the clock's (see "How k and the load were chosen"; also in the design failures,
+  "Receiver clock and flops").
+
+## Not run
+- Mismatch (no seeds), noise, supply noise; block_rx_databuf with every wire doubled through signoff (the doubled
+  wires above are scratch runs at tt and ss).
+- Sweeps beyond the table above: k = 8 once at tt; the gate fins on d at 24, 28 and 32 only.
