@@ -39,7 +39,7 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   driver carries the data's 30 um pad wire too and stays its replica.
 - Each column stacks its lane's leaves inward from the bump field in signal order. TX: tx_driver (tx_drive,
   tx_pulse, tx_keeper), tx_rstring, tx_mux4, then 15 um inward the serialiser's last flops. RX: rx_amp,
-  rx_restore, the matched rx_clkbuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
+  rx_restore, the matched buffer rx_databuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
   deserialiser. The clock's RX column: rx_amp, rx_restore, rx_clkbuf, rx_div2.
 
 ## The wires
@@ -49,9 +49,10 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - The receive side's clock spine: six nets (ck, ckb from rx_clkbuf; ck2, ck2b, ck2q, ck2qb from rx_div2), each
   160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Each lane's
   flops and demuxes sit under the spine and reach it through via stacks (no length counted).
-- The matched buffer's replica: the data's rx_clkbuf drives the flops' d and a replica of one spine (160 um of M6
-  folded in the lane's column), so that the data's delay tracks the clock's over corners and with doubled wires.
-  Its other output db drives nothing and carries no replica (rx_slice's comment gives the reason).
+- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2 and carries no wire replica. It was an
+  rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf, that
+  cell's chain A at a quarter, holds its load replica as gate-only devices inside the leaf, and its delay tracks the
+  clock buffer's over corners and with doubled wires (blocks/rx_databuf/README.md).
 - The TX phase tree: each lane's four phases come down 15 um of M3 from the group's phase spine; the spine's own
   share is not in the slice's levels (it is the phase generator's load, outside the slice).
 - Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
@@ -92,5 +93,10 @@ load rx_clkload7 draw under 0.0001 fJ and are left out):
   doubled wires) in the CI run of 28e59e4, with that replica and the earlier 0.2 fF/um loads; it is 0.0318 (0.0410)
   in the run above, with rx_amp biased from iref. The full-swing inverter on the same line takes 0.0672 pJ/bit
   (computed, not simulated: the same run's full_swing_energy).
-- Left as they are: the d replica (the clock's sampling instant tracks the data's through it over corners and wire
-  loads, the reason for the matched buffer) and the spine (its length is the group's width).
+- Cut since: the d replica. The data's matched buffer is rx_databuf (rx_clkbuf's chain A at a quarter, its load
+  replica as gates inside the leaf, no wire replica on d), whose delay tracks the clock buffer's as the replica did
+  (blocks/rx_databuf/README.md). Bench lane at tt on bfea421 (transistors, 383 checked bits, both wire scales): the
+  data's buffer 0.73 fJ a bit (0.96 with doubled wires) in place of 5.06 (7.72) in the table above, the slice
+  0.0275 pJ/bit (0.0343) in place of 0.0318 (0.0410). That run is not a release check: the table above stays the
+  release check's.
+- Left as it is: the spine (its length is the group's width).

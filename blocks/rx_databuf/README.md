@@ -103,6 +103,41 @@ Reading the table:
 - The data's buffer draws 14 to 16 % of what the rx_clkbuf before drew for the same pattern (two bits high, two
   low).
 
+## The lane with rx_databuf (bench lane, transistors)
+Bench lane on bfea421 (`signoff sim signoff/halswing.toml lane --corner c`, one thread a run, two at a time; tt at
+both wire scales in /work/runs/buffer/lane-tt, ss and ff with `--at wire_scale=1.0` in /work/runs/buffer/lane-ss,
+-ff), against main's figures (the README's results, the CI-form run of 167cc27). Codes: data tx / rx, clock tx / rx,
+as the logic trained them on the model in each run. Margins: each flop's least time from the data's last crossing
+to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in 383 bits.
+
+| place | codes | ck high mean (ps) | ck flop after / before (ps) | ckb flop after / before (ps) | flop-input eye (UI) |
+|---|---|---|---|---|---|
+| tt, rx_databuf | 8/7, 8/6 | 130.4 | 50.3 / 58.9 | 56.5 / 53.2 | 0.9112 |
+| tt, main | 8/6, 8/6 | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 | 0.8928 |
+| ss, rx_databuf | 8/4, 9/6 | 134.4 | 41.0 / 50.9 | 52.1 / 42.5 | 0.7848 |
+| ss, main | 8/4, 9/6 | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 | 0.7928 |
+| ff, rx_databuf | 7/5, 7/6 | 128.2 | 53.1 / 60.4 | 56.4 / 55.5 | 0.9223 |
+| ff, main | 7/5, 7/6 | 128.2 | 52.8 / 60.3 | 56.1 / 55.5 | 0.9200 |
+| tt wires x2, rx_databuf | 8/7, 7/5 | 125.3 | 41.6 / 49.4 | 41.4 / 49.8 | 0.7530 |
+| tt wires x2, main | 8/7, 7/5 | 125.3 | 41.3 / 49.1 | 41.2 / 49.5 | 0.7484 |
+
+- tt, ff and tt with doubled wires: every margin as main's or better (by 0.0 to 1.7 ps), the eye wider.
+- ss: every margin is smaller than main's, by 0.3 (ck flop after, ckb flop after) to 0.8 ps (ck flop before; ckb
+  flop before 0.7 ps), and the flop-input eye 0.008 UI narrower, at the same codes. The likely cause is in the
+  table above: at ss rx_databuf's falling edge leads the clock's by 0.98 ps and its rising edge lags by 0.24 ps, a
+  1.2 ps spread between d's two edges (0.07 ps before), which closes d's eye by about that much (0.010 UI); at tt the
+  spread is 0.72 ps and ff 0.41 ps. Not fixed here (the p / n ratio of N3 or N4 would move it; not tried).
+- Energy at tt (the meters): the slice 0.02753 pJ/bit against 0.03181 (0.03427 with doubled wires against
+  0.04104); the data's buffer (rx_buf) 0.727 fJ a bit against 5.06 (0.960 against 7.72), from the second largest
+  share to the ninth; rx_restore 0.187 against 0.199 fJ; rx_amp 4.21 against 4.15 fJ (its trained code 7 against 6).
+- Other rows, rx_databuf / main: rx_swing 106.7 / 106.7, 90.0 / 90.0, 159.1 / 159.1 mV (tt / ss / ff);
+  model_height_agree 7.13 / 6.17, 0.38 / 0.38, 0.35 / 2.02 %; model_width_agree 4.47 / 5.33, 10.11 / 10.16,
+  3.23 / 3.27 %; latency 675 / 675, 781 / 781, 612 / 612 ps; tt with doubled wires: rx_swing 103.9 / 103.9 mV,
+  eye 0.7530 / 0.7484 UI, energy 0.0343 / 0.0410 pJ/bit. Every row met.
+- The model's block simulations now carry rx_databuf in their front-end copies and a 30 fF load on the flop
+  vernier's d (halswing/blocks.py, FLOP_D_LOAD: with d's wire alone the aperture fit failed, so the vernier keeps
+  the load d had before).
+
 ## Design failures met
 - The scaled chain with a capacitor as its load did not track over corners and wire loads, and a one-fin input made
   the data's restore faster than the clock's (see "How k and the load were chosen"; also in the design failures,
@@ -111,4 +146,7 @@ Reading the table:
 ## Not run
 - Mismatch (no seeds), noise, supply noise; block_rx_databuf with every wire doubled through signoff (the doubled
   wires above are scratch runs at tt and ss).
+- Bench lane at ss and ff with doubled wires (started at the end, see the report of that run if any); the whole
+  sign-off; block_rx_restore and block_rx_saff, whose data paths now carry rx_databuf (their READMEs' figures are of
+  the rx_clkbuf before); the model's flop vernier with rx_databuf's own edges on d.
 - Sweeps beyond the table above: k = 8 once at tt; the gate fins on d at 24, 28 and 32 only.
