@@ -758,7 +758,7 @@ A "-" is a figure that the run does not hold; the last section lists each one.
 halswing is a single-ended, low-swing die-to-die data slice at 8 Gb/s per bit, between two chiplets on a passive
 silicon interposer (a 2 mm trace, a micro-bump with 150 fF of pad and ESD at each end), on the ASAP7 FinFET models.
 One data bit and its forwarded 4 GHz clock are transistors (halswing_slice: tx_mux4, tx_pulse, tx_drive, tx_keeper,
-tx_rstring on the transmit side; rx_amp, rx_restore, rx_clkbuf, two rx_saff, rx_div2, two rx_demux2 on the receive
+tx_rstring on the transmit side; rx_amp, rx_restore, rx_databuf, rx_clkbuf, two rx_saff, rx_div2, two rx_demux2 on the receive
 side; the clock through replicas of the same driver and amplifier). The 16-bit bus, two groups of eight bits each
 with its forwarded clock, is SystemVerilog logic (rtl/: serialisers, deserialisers with word alignment, PRBS7,
 registers, the training sequencer) and a Python model built from block simulations at each corner

@@ -55,7 +55,7 @@ def test_known_figures_in_their_places(tmp_path):
     first = [k for k, line in enumerate(lines) if line.startswith("| tx_drv_drive |")][0]
     assert lines[first + 1].startswith("| rx_buf |") and lines[first + 2].startswith("| rx_amp |")
     assert row(text, "| sum of the blocks |")[2:] == ["15.98", "19.25"]
-    assert row(text, "| rx_amp |")[1] == "rx_amp (data)" and row(text, "| rx_buf |")[1] == "rx_clkbuf (data)"
+    assert row(text, "| rx_amp |")[1] == "rx_amp (data)" and row(text, "| rx_buf |")[1] == "rx_databuf (data)"
     assert row(text, "| the lane against it |")[1] == "0.467"
     assert "0.167 rising edges a bit" in text  # 0.06718 pJ / (0.82 pF x 0.7^2 V^2)
     # the model's noise and jitter, the aperture, the latency per corner
