@@ -12,9 +12,9 @@ in it (2,226 s: within 60 minutes, over the 30 that CI aims at; Design failures,
 ```
  TX chiplet                                                                  RX chiplet
  core words (1 GHz) -> rtl: serialiser 8:4, PRBS7, framing          rtl: deserialiser 4:8, word alignment, PRBS7 check -> core words
- txd0..3 (2 GHz), ph0..3 -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = 2 mm channel = bump -> rx_amp -> rx_restore -> rx_clkbuf -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
-                      tx_keeper + tx_rstring (vhi vmid vlo) -+   (2 driven neighbours)         ^ drc0..11              (matched) +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
-                                     ^ dtc0..11, enref                                                                   ck, ckb ^ ck2, ck2q ^  rxck2
+ txd0..3 (2 GHz), ph0..3 -> tx_mux4 -> tx_pulse -> tx_drive -+-> bump = 2 mm channel = bump -> rx_amp -> rx_restore -> rx_databuf -+-> rx_saff(ck)  -> rx_demux2 -> rxd0 rxd2
+                      tx_keeper + tx_rstring (vhi vmid vlo) -+   (2 driven neighbours)         ^ drc0..11               (matched) +-> rx_saff(ckb) -> rx_demux2 -> rxd1 rxd3
+                                     ^ dtc0..11, enref                                                                    ck, ckb ^ ck2, ck2q ^  rxck2
  txclk (4 GHz, quadrature) -> replica tx_mux4 -> tx_driver -> bump = channel = bump -> replica rx_amp -> rx_restore -> rx_clkbuf -> rx_div2
                                                  ^ ctc0..11                             ^ crc0..11
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
@@ -264,6 +264,7 @@ failed is on the list of open items, signoff/pending.
   | rx_div2 | blocks/rx_div2/rx_div2.sch | rx_div2_tb_divide.sp (block_rx_div2) | blocks/rx_div2/README.md |
   | rx_demux2 | blocks/rx_demux2/rx_demux2.sch | rx_demux2_tb_margins.sp (block_rx_demux2) | blocks/rx_demux2/README.md |
   | rx_clkbuf | blocks/rx_clkbuf/rx_clkbuf.sch | rx_clkbuf_tb_clock.sp (block_rx_clkbuf; its post in rx_saff_tb_sample.py) | blocks/rx_clkbuf/README.md |
+  | rx_databuf | blocks/rx_databuf/rx_databuf.sch | rx_databuf_tb_delay.sp (block_rx_databuf) | blocks/rx_databuf/README.md |
 - Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
