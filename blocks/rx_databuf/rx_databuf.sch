@@ -8,10 +8,10 @@ T {rx_databuf: ports in d vdd vss. The data bit's matched buffer in rx_slice: re
 It replaces an rx_clkbuf (whose ck output drove d and a 28.2 fF replica of one clock spine) at about a seventh of its
 supply current, with the same delay from in to d as the clock's rx_clkbuf has from its input to ck and ckb.
 Left to right: the input's load replica NLip/NLin, then four inverters in -> N1 (1 n/1 p fins) -> a1 -> N2 (1/1) -> a2 ->
-N3 (4/4) -> a3 -> N4 (13/16) -> d (non-inverting, as ck follows the clock's input), then the output's load replica
+N3 (4/4) -> a3 -> N4 (12/17) -> d (non-inverting, as ck follows the clock's input), then the output's load replica
 NLop/NLon on d. Pull-ups above, pull-downs below.
 Why so: chain A of rx_clkbuf (2/2, 5/6, 14/16, 54/64) at a quarter (k = 4): its last two stages 3.5/4 and 13.5/16 give
-N3 4/4 and N4 13/16; the first two (0.5/0.5, 1.25/1.5) cannot go under one fin, so N1 and N2 are 1/1. No chain B and
+N3 4/4 and N4 12/17 (13/16 left d falling 1.2 ps ahead of rising at ss); the first two (0.5/0.5, 1.25/1.5) cannot go under one fin, so N1 and N2 are 1/1. No chain B and
 no cross-coupled pair: the data needs only the in-phase output, and a second output would switch for nothing.
 The load replicas are gate-only devices (source and drain on their own rail), as rx_clkload7's clock pins are:
 NLip/NLin (6/6) give the restore ahead the 14 fins that the clock's restore drives (rx_clkbuf's NA1 2/2 and NB1 5/5),
@@ -86,10 +86,10 @@ N 600 0 680 0 {lab=a3}
 C {capa.sym} 600 60 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 N 600 0 600 30 {lab=a3}
 C {lab_pin.sym} 600 90 0 0 {name=l22 lab=vss}
-C {pfet.sym} 700 -50 0 0 {name=N4p model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 700 -50 0 0 {name=N4p model=pmos_lvt l=20n nfin=17}
 C {lab_pin.sym} 720 -80 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 720 -50 0 1 {name=l24 lab=vdd}
-C {nfet.sym} 700 50 0 0 {name=N4n model=nmos_lvt l=20n nfin=13}
+C {nfet.sym} 700 50 0 0 {name=N4n model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 720 50 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 720 80 0 1 {name=l26 lab=vss}
 N 680 -50 680 0 {lab=a3}
