@@ -22,9 +22,10 @@ supply current.
 |---|---|---|
 | rx_databuf | in d vdd vss | 8 transistors in four inverters, 4 gate-only load devices, 5 caps of 0.15 fF |
 
-- Four inverters in -> N1 (1 n / 1 p fins) -> a1 -> N2 (1/1) -> a2 -> N3 (4/4) -> a3 -> N4 (13/16) -> d: rx_clkbuf's
+- Four inverters in -> N1 (1 n / 1 p fins) -> a1 -> N2 (1/1) -> a2 -> N3 (4/4) -> a3 -> N4 (12/17) -> d: rx_clkbuf's
   chain A (2/2, 5/6, 14/16, 54/64) at a quarter (k = 4), non-inverting as ck is. Its last two stages at a quarter
-  are 3.5/4 and 13.5/16 fins (N3 4/4, N4 13/16); the first two (0.5/0.5 and 1.25/1.5) cannot go under one fin.
+  are 3.5/4 and 13.5/16 fins (N3 4/4; N4 first 13/16, now 12/17, below); the first two (0.5/0.5 and 1.25/1.5)
+  cannot go under one fin.
   No chain B and no cross-coupled pair: the data needs only the in-phase output.
 - Load replicas, gate-only devices (source and drain on their own rail, as rx_clkload7's clock pins are):
   NLip / NLin (6/6) on in, so that the data's restore drives 14 fins as the clock's does (rx_clkbuf's NA1 2/2 and
@@ -47,7 +48,9 @@ them (the clock's delay less the data's, mean of both edges; ps):
 | the same, 32/32 gate fins on d and 0.5 fF | -0.56 | -0.90 | -0.40 | - | 14.0 |
 | the same, 32/32 gate fins on d, no capacitor | -0.20 | -0.32 | -0.17 | - | 13.3 |
 | the same, 28/28 gate fins on d, no capacitor | 0.08 | 0.02 | 0.08 | - | 12.7 |
-| rx_databuf: 24/24 gate fins on d, no capacitor | 0.36 | 0.37 | 0.33 | 0.02 | 12.2 |
+| 24/24 gate fins on d, no capacitor (rx_databuf as first committed, 83c2dff) | 0.36 | 0.37 | 0.33 | 0.02 | 12.2 |
+| the same with N3 5/4 | 0.26 | 0.28 | 0.23 | - | 12.3 |
+| rx_databuf: the same with N4 12/17 | 0.28 | 0.26 | 0.27 | - | 12.2 |
 
 - With a capacitor for its load the scaled chain does not track: its inner nets are mostly the fixed 0.15 fF of
   each net, which, like the capacitor, scale with cap_scale (1.15 at ss, 0.85 at ff) and wire_scale, where the
@@ -55,6 +58,11 @@ them (the clock's delay less the data's, mean of both edges; ps):
   with every wire doubled. Moving the load from the capacitor to gates pulls ss back; all of it on gates (24/24
   fins) tracks within 0.15 ps of the slice's buffer before at tt, ss and ff, and 0.07 ps of it at tt with doubled
   wires.
+- With N4 at 13/16, d's falling edge led the clock's by 0.72 / 0.98 / 0.54 ps (tt / ss / ff) and its rising
+  edge by -0.01 / -0.24 / 0.12 ps: up to 1.2 ps between d's two edges, where the buffer before had 0.1 ps, and bench
+  lane at ss lost 0.3 to 0.8 ps of margin with it (below). N4 at 12/17 (a weaker pull-down, a stronger pull-up)
+  brings both edges within 0.4 ps of the clock's at every corner (by edge: 0.29 / 0.27, 0.16 / 0.37, 0.37 / 0.17
+  ps); N3 at 5/4 moved them the other way too far (0.65 / -0.13 ps at tt).
 - A first stage of 1/1 fins alone would leave the data's restore 2 fins of load for the clock restore's 14: the data's
   restore 1.1 to 1.6 ps faster than the clock's (scratch, k = 4 without the input's replica). NLip / NLin restore it:
   the two restores now differ by 0.04 to 0.05 ps (restore_clock_ps, restore_data_ps below).
@@ -72,7 +80,7 @@ them (the clock's delay less the data's, mean of both edges; ps):
     vdd/2 and 10-90 %.
 
 ## Figures
-block_rx_databuf at tt, ss and ff (runs /work/runs/buffer/databuf-tt, -ss, -ff on 83c2dff; transistors, the
+block_rx_databuf at tt, ss and ff (runs /work/runs/buffer/databuf2-tt, -ss, -ff on a4d24f9; transistors, the
 leaves' schematic netlists, 0.15 fF per leaf net), beside the slice's buffer before it (rx_clkbuf with 28.2 fF on d:
 block_rx_clkbuf's runs on 7451acb, /work/runs/buffer/base-clkbuf-tt, -ss, -ff, read the same way by the scratch
 script; its current from the same deck with that buffer on its own supply, scratch):
@@ -81,30 +89,30 @@ script; its current from the same deck with that buffer on its own supply, scrat
 |---|---|---|---|
 | clock: cin to ck rising / falling (ps) | 26.47 / 28.70 | 36.61 / 39.61 | 20.67 / 22.36 |
 | clock: cin to ckb rising / falling (ps) | 29.33 / 26.84 | 40.77 / 36.64 | 22.75 / 21.11 |
-| data, rx_databuf: dr to d rising / falling (ps) | 26.47 / 27.99 | 36.86 / 38.63 | 20.55 / 21.82 |
+| data, rx_databuf: dr to d rising / falling (ps) | 26.18 / 28.43 | 36.46 / 39.24 | 20.30 / 22.19 |
 | data, before (rx_clkbuf, 28.2 fF): dr to d rising / falling (ps) | 26.28 / 28.44 | 36.43 / 39.35 | 20.47 / 22.07 |
-| clock's less data's, rising / falling / mean (ps), rx_databuf | -0.01 / 0.72 / 0.36 | -0.24 / 0.98 / 0.37 | 0.12 / 0.54 / 0.33 |
+| clock's less data's, rising / falling / mean (ps), rx_databuf | 0.29 / 0.27 / 0.28 | 0.16 / 0.37 / 0.26 | 0.37 / 0.17 / 0.27 |
 | the same, before | 0.19 / 0.27 / 0.23 | 0.18 / 0.25 / 0.22 | 0.20 / 0.29 / 0.25 |
-| ckb's mean less the data's (ps), rx_databuf / before | 0.85 / 0.73 | 0.96 / 0.81 | 0.74 / 0.66 |
+| ckb's mean less the data's (ps), rx_databuf / before | 0.78 / 0.73 | 0.85 / 0.81 | 0.69 / 0.66 |
 | restores: the clock's / the data's, cao to cin and dao to dr (ps) | 7.59 / 7.64 | 11.32 / 11.37 | 5.39 / 5.43 |
-| whole paths from the restores' inputs, clock's less data's (ps), rx_databuf / before | 0.31 / 0.23 | 0.32 / 0.22 | 0.29 / 0.25 |
-| d's 10-90 % edges, rising / falling (ps), rx_databuf / before | 9.3 / 9.3, 13.0 / 12.3 | 13.7 / 12.9, 21.1 / 18.9 | 7.2 / 7.4, 8.6 / 8.5 |
-| supply current of the data's buffer (uA), rx_databuf / before | 12.4 / 84.7 | 11.7 / 84.8 | 13.9 / 88.8 |
+| whole paths from the restores' inputs, clock's less data's (ps), rx_databuf / before | 0.24 / 0.23 | 0.21 / 0.22 | 0.23 / 0.25 |
+| d's 10-90 % edges, rising / falling (ps), rx_databuf / before | 9.0 / 9.8, 13.0 / 12.3 | 13.1 / 13.6, 21.1 / 18.9 | 7.0 / 7.8, 8.6 / 8.5 |
+| supply current of the data's buffer (uA), rx_databuf / before | 12.4 / 84.7 | 11.7 / 84.8 | 14.0 / 88.8 |
 | supply current of the clock's rx_clkbuf (uA) | 260.5 | 264.3 | 262.2 |
 
 Reading the table:
-- The mean difference moves by 0.13 / 0.15 / 0.08 ps from the buffer before (tt / ss / ff), each edge's by at most
-  0.73 ps (the falling edge at ss): within 1 ps of the buffer before at every corner, by edge and in the mean.
-  With every wire doubled (scratch, tt) the mean difference is 0.02 ps against 0.09 before; at ss with doubled
-  wires -0.30 ps (the buffer before was not run there).
-- d's edges are sharper than before (9.3 against 13.0 ps at tt): N4 drives about 4.5 fF where the last stage of
+- The mean difference moves by 0.05 / 0.04 / 0.02 ps from the buffer before (tt / ss / ff), each edge's by at most
+  0.17 ps: within 1 ps of the buffer before at every corner, by edge and in the mean. With every wire doubled
+  (scratch, N4 at 13/16) the mean difference was 0.02 ps at tt against 0.09 before, -0.30 ps at ss (the buffer
+  before was not run there); with N4 at 12/17 not run.
+- d's edges are sharper than before (9.0 / 9.8 against 13.0 / 12.3 ps at tt): N4 drives about 4.5 fF where the last stage of
   rx_clkbuf drove 30 fF and a quarter would be 7.5 fF; the first two stages at 1 fin are slower than a quarter
   would be, and the two cancel in the delay.
 - The data's buffer draws 14 to 16 % of what the rx_clkbuf before drew for the same pattern (two bits high, two
   low).
 
 ## The lane with rx_databuf (bench lane, transistors)
-Bench lane on bfea421 (`signoff sim signoff/halswing.toml lane --corner c`, one thread a run, two at a time; tt at
+With N4 at 13/16: bench lane on bfea421 (`signoff sim signoff/halswing.toml lane --corner c`, one thread a run, two at a time; tt at
 both wire scales in /work/runs/buffer/lane-tt, ss and ff with `--at wire_scale=1.0` in /work/runs/buffer/lane-ss,
 -ff), against main's figures (the README's results, the CI-form run of 167cc27). Codes: data tx / rx, clock tx / rx,
 as the logic trained them on the model in each run. Margins: each flop's least time from the data's last crossing
