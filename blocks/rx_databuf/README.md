@@ -114,22 +114,26 @@ Reading the table:
 ## The lane with rx_databuf (bench lane, transistors)
 With N4 at 13/16: bench lane on bfea421 (`signoff sim signoff/halswing.toml lane --corner c`, one thread a run, two at a time; tt at
 both wire scales in /work/runs/buffer/lane-tt, ss and ff with `--at wire_scale=1.0` in /work/runs/buffer/lane-ss,
--ff), against main's figures (the README's results, the CI-form run of 167cc27). Codes: data tx / rx, clock tx / rx,
+-ff, and ss, ff with `--at wire_scale=2.0` in /work/runs/buffer/lane-ss-x2, -ff-x2), against main's figures (the README's results, the CI-form run of 167cc27). Codes: data tx / rx, clock tx / rx,
 as the logic trained them on the model in each run. Margins: each flop's least time from the data's last crossing
 to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in 383 bits.
 
 | place | codes | ck high mean (ps) | ck flop after / before (ps) | ckb flop after / before (ps) | flop-input eye (UI) |
 |---|---|---|---|---|---|
-| tt, rx_databuf | 8/7, 8/6 | 130.4 | 50.3 / 58.9 | 56.5 / 53.2 | 0.9112 |
+| tt, rx_databuf 13/16 | 8/7, 8/6 | 130.4 | 50.3 / 58.9 | 56.5 / 53.2 | 0.9112 |
 | tt, main | 8/6, 8/6 | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 | 0.8928 |
-| ss, rx_databuf | 8/4, 9/6 | 134.4 | 41.0 / 50.9 | 52.1 / 42.5 | 0.7848 |
+| ss, rx_databuf 13/16 | 8/4, 9/6 | 134.4 | 41.0 / 50.9 | 52.1 / 42.5 | 0.7848 |
 | ss, main | 8/4, 9/6 | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 | 0.7928 |
-| ff, rx_databuf | 7/5, 7/6 | 128.2 | 53.1 / 60.4 | 56.4 / 55.5 | 0.9223 |
+| ff, rx_databuf 13/16 | 7/5, 7/6 | 128.2 | 53.1 / 60.4 | 56.4 / 55.5 | 0.9223 |
 | ff, main | 7/5, 7/6 | 128.2 | 52.8 / 60.3 | 56.1 / 55.5 | 0.9200 |
-| tt wires x2, rx_databuf | 8/7, 7/5 | 125.3 | 41.6 / 49.4 | 41.4 / 49.8 | 0.7530 |
+| tt wires x2, rx_databuf 13/16 | 8/7, 7/5 | 125.3 | 41.6 / 49.4 | 41.4 / 49.8 | 0.7530 |
 | tt wires x2, main | 8/7, 7/5 | 125.3 | 41.3 / 49.1 | 41.2 / 49.5 | 0.7484 |
+| ss wires x2, rx_databuf 13/16 | 7/2, 8/6 | 120.9 | 49.9 / 37.5 | 41.4 / 47.2 | 0.7111 |
+| ss wires x2, main | 7/2, 8/6 | 120.9 | 49.9 / 36.9 | 41.4 / 46.6 | 0.7056 |
+| ff wires x2, rx_databuf 13/16 | 7/7, 6/6 | 127.1 | 52.3 / 58.1 | 53.0 / 54.9 | 0.8902 |
+| ff wires x2, main | 7/7, 6/6 | 127.1 | 51.9 / 57.9 | 52.7 / 54.8 | 0.8862 |
 
-- tt, ff and tt with doubled wires: every margin as main's or better (by 0.0 to 1.7 ps), the eye wider.
+- tt, ff and every place with doubled wires: every margin as main's or better (by 0.0 to 1.7 ps), the eye wider.
 - ss: every margin is smaller than main's, by 0.3 (ck flop after, ckb flop after) to 0.8 ps (ck flop before; ckb
   flop before 0.7 ps), and the flop-input eye 0.008 UI narrower, at the same codes. The likely cause is in the
   table above: at ss rx_databuf's falling edge leads the clock's by 0.98 ps and its rising edge lags by 0.24 ps, a
@@ -154,7 +158,6 @@ to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in
 ## Not run
 - Mismatch (no seeds), noise, supply noise; block_rx_databuf with every wire doubled through signoff (the doubled
   wires above are scratch runs at tt and ss).
-- Bench lane at ss and ff with doubled wires (started at the end, see the report of that run if any); the whole
-  sign-off; block_rx_restore and block_rx_saff, whose data paths now carry rx_databuf (their READMEs' figures are of
+- Bench lane with N4 at 12/17 at ff and at any place with doubled wires; the whole sign-off; block_rx_restore and block_rx_saff, whose data paths now carry rx_databuf (their READMEs' figures are of
   the rx_clkbuf before); the model's flop vernier with rx_databuf's own edges on d.
 - Sweeps beyond the table above: k = 8 once at tt; the gate fins on d at 24, 28 and 32 only.
