@@ -139,8 +139,8 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   block_rx_databuf; scratch for the doubled wires).
 - rx_databuf with N4 at 13 n / 16 p: d's falling edge led the clock's by 0.98 ps at ss and its rising edge lagged by
   0.24 ps (block_rx_databuf on 83c2dff), a 1.2 ps spread between d's edges; bench lane at ss (bfea421) lost 0.3 to
-  0.8 ps of every margin and 0.008 UI of the flop-input eye against main. Cause: the quarter's 13.5 / 16 rounded
-  down on the pmos side relative to the nmos. Fix: N4 at 12 / 17 (both edges within 0.4 ps of the clock's at tt,
+  0.8 ps of every margin and 0.008 UI of the flop-input eye against main. Cause: the chain's pull-up / pull-down
+  balance differs from chain A's (its first two stages at 1 / 1 fins); not traced further. Fix: N4 at 12 / 17 (both edges within 0.4 ps of the clock's at tt,
   ss, ff; a4d24f9).
 
 ## Channel (bench side)
