@@ -124,6 +124,7 @@ to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in
 | tt, main | 8/6, 8/6 | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 | 0.8928 |
 | ss, rx_databuf 13/16 | 8/4, 9/6 | 134.4 | 41.0 / 50.9 | 52.1 / 42.5 | 0.7848 |
 | ss, main | 8/4, 9/6 | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 | 0.7928 |
+| ss, rx_databuf 12/17 (a4d24f9, /work/runs/buffer/lane2-ss) | 8/4, 9/6 | 134.4 | 41.4 / 51.5 | 52.5 / 43.1 | 0.7928 |
 | ff, rx_databuf 13/16 | 7/5, 7/6 | 128.2 | 53.1 / 60.4 | 56.4 / 55.5 | 0.9223 |
 | ff, main | 7/5, 7/6 | 128.2 | 52.8 / 60.3 | 56.1 / 55.5 | 0.9200 |
 | tt wires x2, rx_databuf 13/16 | 8/7, 7/5 | 125.3 | 41.6 / 49.4 | 41.4 / 49.8 | 0.7530 |
@@ -138,7 +139,9 @@ to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in
   flop before 0.7 ps), and the flop-input eye 0.008 UI narrower, at the same codes. The likely cause is in the
   table above: at ss rx_databuf's falling edge leads the clock's by 0.98 ps and its rising edge lags by 0.24 ps, a
   1.2 ps spread between d's two edges (0.07 ps before), which closes d's eye by about that much (0.010 UI); at tt the
-  spread is 0.72 ps and ff 0.41 ps. Not fixed here (the p / n ratio of N3 or N4 would move it; not tried).
+  spread is 0.72 ps and ff 0.41 ps. With N4 at 12/17 (a4d24f9; spread 0.21 ps at ss) bench lane at ss gives the
+  eye of main (0.7928 UI) and margins within 0.2 ps of main's: ck flop 41.4 / 51.5 against 41.3 / 51.7, ckb flop
+  52.5 / 43.1 against 52.4 / 43.2 ps; the two 'before' margins are still 0.2 and 0.1 ps smaller than main's.
 - Energy at tt (the meters): the slice 0.02753 pJ/bit against 0.03181 (0.03427 with doubled wires against
   0.04104); the data's buffer (rx_buf) 0.727 fJ a bit against 5.06 (0.960 against 7.72), from the second largest
   share to the ninth; rx_restore 0.187 against 0.199 fJ; rx_amp 4.21 against 4.15 fJ (its trained code 7 against 6).
