@@ -122,6 +122,7 @@ to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in
 |---|---|---|---|---|---|
 | tt, rx_databuf 13/16 | 8/7, 8/6 | 130.4 | 50.3 / 58.9 | 56.5 / 53.2 | 0.9112 |
 | tt, main | 8/6, 8/6 | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 | 0.8928 |
+| tt, rx_databuf 12/17 (a4d24f9, /work/runs/buffer/lane2-tt) | 8/6, 8/6 | 130.4 | 48.7 / 58.0 | 55.0 / 52.3 | 0.8909 |
 | ss, rx_databuf 13/16 | 8/4, 9/6 | 134.4 | 41.0 / 50.9 | 52.1 / 42.5 | 0.7848 |
 | ss, main | 8/4, 9/6 | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 | 0.7928 |
 | ss, rx_databuf 12/17 (a4d24f9, /work/runs/buffer/lane2-ss) | 8/4, 9/6 | 134.4 | 41.4 / 51.5 | 52.5 / 43.1 | 0.7928 |
@@ -142,6 +143,10 @@ to its sampling edge / from it to the next crossing (ps). Every run: 0 errors in
   spread is 0.72 ps and ff 0.41 ps. With N4 at 12/17 (a4d24f9; spread 0.21 ps at ss) bench lane at ss gives the
   eye of main (0.7928 UI) and margins within 0.2 ps of main's: ck flop 41.4 / 51.5 against 41.3 / 51.7, ckb flop
   52.5 / 43.1 against 52.4 / 43.2 ps; the two 'before' margins are still 0.2 and 0.1 ps smaller than main's.
+  At tt with N4 at 12/17 (main's codes 8/6, 8/6 this time): ck flop 48.7 / 58.0 against 48.6 / 58.2, ckb flop
+  55.0 / 52.3 against 55.0 / 52.5 ps, eye 0.8909 against 0.8928 UI: the 'before' margins 0.2 ps smaller than
+  main's, the eye 0.002 UI narrower; energy 0.02747 pJ/bit, rx_buf 0.727 fJ. The 13/16 run's better tt figures
+  came with another trained data rx code (7).
 - Energy at tt (the meters): the slice 0.02753 pJ/bit against 0.03181 (0.03427 with doubled wires against
   0.04104); the data's buffer (rx_buf) 0.727 fJ a bit against 5.06 (0.960 against 7.72), from the second largest
   share to the ninth; rx_restore 0.187 against 0.199 fJ; rx_amp 4.21 against 4.15 fJ (its trained code 7 against 6).
