@@ -134,7 +134,7 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   copies held at vdd/2 by one-stage amplifiers: no operating point at ff, -47 mV at ff 100 C (the amplifiers' low
   gain). rx_amp's text, "The current against iref (block_rx_bias)", has the figures.
 
-## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
+## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf, rx_databuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
   within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
@@ -144,6 +144,21 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   ran for over 10 minutes). Cause: the dynamic latches above, and rx_saff's cross-coupled pair. Fix: that bench
   starts from zero (uic).
 - ngspice control language: a vector named `ne` is read as the operator "not equal". Fix: renamed.
+- The data's matched buffer at a quarter with a capacitor as its load (scratch runs of block_rx_databuf's circuit,
+  transistors, commit 7451acb's leaves): rx_clkbuf's chain A at 1/4 (1/1, 1/1, 4/4, 13/16 fins) with 3.7 to 4.0 fF
+  on d matched the clock buffer at tt (the clock's delay less the data's -0.2 to -0.4 ps, against 0.23 with the
+  rx_clkbuf of that time) but not over corners: -1.3 to -1.6 ps at ss, +0.4 to +0.5 ps at ff, and -3.5 ps at tt with
+  every wire doubled. Cause: its inner nets are mostly the fixed 0.15 fF of each net and its load a capacitor, all
+  scaling with cap_scale and wire_scale, where the clock buffer's nets are mostly gates. A first stage of 1 / 1 fins
+  also made the data's restore 1.1 to 1.6 ps faster than the clock's (2 fins of load for 14). Fix (rx_databuf):
+  the load as gate-only devices, 24 / 24 fins on d and no capacitor, and 6 / 6 fins on its input so that each
+  restore drives 14 fins: 0.36 / 0.37 / 0.33 ps at tt / ss / ff and 0.02 ps at tt with doubled wires (bench
+  block_rx_databuf; scratch for the doubled wires).
+- rx_databuf with N4 at 13 n / 16 p: d's falling edge led the clock's by 0.98 ps at ss and its rising edge lagged by
+  0.24 ps (block_rx_databuf on 83c2dff), a 1.2 ps spread between d's edges; bench lane at ss (bfea421) lost 0.3 to
+  0.8 ps of every margin and 0.008 UI of the flop-input eye against main. Cause: the chain's pull-up / pull-down
+  balance differs from chain A's (its first two stages at 1 / 1 fins); not traced further. Fix: N4 at 12 / 17 (both edges within 0.4 ps of the clock's at tt,
+  ss, ff; a4d24f9).
 
 - The data's matched buffer at a quarter (rx_databuf: rx_clkbuf's chain A at 1/1, 1/1, 4/4, 12 n / 17 p fins, its
   loads as gate-only devices in place of the 28.2 fF spine replica; a scratch branch of this tree, 2026-12-22, bench
