@@ -1161,18 +1161,19 @@ def clock_rx_codes(thr_clock, vmid):
     return (c, c - 2, c + 2)
 
 
-# The vernier's load on each probe's d: the 1.845 fF wire and the 28.183 fF spine replica that d carried in
-# rx_slice while the data's matched buffer was an rx_clkbuf. With the wire alone (rx_slice's d since rx_databuf,
-# whose own load replica is gates inside the leaf) the INVx8's edges were so much sharper that the aperture fit
-# failed ("2 clean fall captures of the new bit, fewer than 3", bench lane at tt on 83c2dff); the slice's d edges
-# are now 9.3 / 13.7 / 7.2 ps at tt / ss / ff (block_rx_databuf) against 13.0 / 21.1 / 8.6 with that load.
-FLOP_D_LOAD = "{30.028f*cap_scale*wire_scale}"
+# The vernier's probes' d as rx_slice drives it: a kit INVx2 (the PWL's edge through a real source) into the dr
+# wire and rx_databuf, whose last stage drives d's own wire, the probe's flop on ck and a second rx_saff on ckb
+# (rx_slice's xsb, so that d carries both flops' inputs as in the slice). Before, d was a kit INVx1 -> INVx2 ->
+# INVx8 chain into 30.028 fF (d's wire and the 28.183 fF spine replica of the rx_clkbuf that was the matched buffer);
+# with that chain and the wire alone the INVx8's edges were so much sharper than the slice's that the aperture fit
+# failed ("2 clean fall captures of the new bit, fewer than 3", bench lane at tt on 83c2dff).
+FLOP_D_CELL = "rx_databuf"
 
 
 def flop_deck(setup, n_cyc, shift=0.0, still=False):
     """The vernier deck's lines and probes: rx_saff probes clocked by an rx_clkbuf's ck (fed by a kit inverter, 32 fF
-    of spine on ck and ckb), each probe's d driven by a kit INVx1 -> INVx2 -> INVx8 chain into FLOP_D_LOAD (the 30 fF
-    that d carried in rx_slice before rx_databuf), its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
+    of spine on ck and ckb), each probe's d driven as rx_slice drives it (FLOP_D_CELL: a kit INVx2 into the dr wire
+    and rx_databuf, d's wire, a second rx_saff on ckb as the slice's ckb flop), its edges walking FLOP_STEP a cycle against ck and moved by `shift` (s); q loaded by a kit
     INVx1 and 1.2 fF. still=True gives every d one rising and one falling edge between ck's edges (still_edges:
     the clock's own delay with its load, and the data chain's)."""
     vdd = setup.vdd
@@ -1197,9 +1198,10 @@ def flop_deck(setup, n_cyc, shift=0.0, still=False):
             for k, te in enumerate(still_edges(t_first)):
                 times += [te - deck.EDGE / 2, te + deck.EDGE / 2]
                 values += [vdd * (1 - k), vdd * k]  # the PWL carries the complement of d
-        lines += [deck.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dk{p} INVx1_ASAP7_75t_R",
-                  f"xkdb{p} dk{p} vbench 0 dkb{p} INVx2_ASAP7_75t_R", f"xkdd{p} dkb{p} vbench 0 d{p} INVx8_ASAP7_75t_R",
-                  f"cwd{p} d{p} 0 {FLOP_D_LOAD}",
+        lines += [deck.pwl(times, values, f"vd{p}", f"din{p}"), f"xkd{p} din{p} vbench 0 dr{p} INVx2_ASAP7_75t_R",
+                  f"cwdr{p} dr{p} 0 {floorplan.load('rx_slice', 'dr')}", f"xbuf{p} dr{p} d{p} vdd 0 {FLOP_D_CELL}",
+                  f"cwd{p} d{p} 0 {floorplan.load('rx_slice', 'd')}",
+                  f"xsb{p} d{p} ckb qs{p} qsb{p} vdd 0 rx_saff", f"cwqs{p} qs{p} 0 {floorplan.load('rx_slice', 'qb')}",
                   f"xsa{p} d{p} ck q{p} qb{p} vdd 0 rx_saff", f"cwq{p} q{p} 0 {floorplan.load('rx_slice', 'qa')}",
                   f"xlq{p} q{p} vbench 0 lq{p} INVx1_ASAP7_75t_R", f"xlqb{p} qb{p} vbench 0 lqb{p} INVx1_ASAP7_75t_R"]
     t_end = t_first + n_cyc * CK_PERIOD
@@ -1282,7 +1284,7 @@ def stuck_flop(d_delay):
     captures cleanly, so the aperture is the whole UI (setup and hold half a UI each way, in both directions) and
     the statistical eye loses all of it; the delays are STUCK_DELAY, as for a stuck path (edges_and_paths)."""
     half = UI / 2
-    out = {"tcq_s": STUCK_DELAY, "probe_cycles": 0, "flip_s": 0.0, "window_s": UI, "setup_s": half, "hold_s": half,
+    out = {"tcq_s": STUCK_DELAY, "tcq_rise_s": STUCK_DELAY, "tcq_fall_s": STUCK_DELAY, "probe_cycles": 0, "flip_s": 0.0, "window_s": UI, "setup_s": half, "hold_s": half,
            "ck_delay_s": STUCK_DELAY, "vernier_shift_s": 0.0, "d_delay_s": d_delay, "clock_stuck": 1}
     for key in ("rise", "fall"):
         out[f"flip_{key}_s"], out[f"setup_{key}_s"], out[f"hold_{key}_s"], out[f"inversions_{key}"] = 0.0, half, half, 0
@@ -1294,7 +1296,8 @@ def measure_aperture(data, vdd, t_from):
     edge nearest it (offset = data crossing - ck crossing, at vdd/2), whether q took the new bit, and q's delay.
     Per data edge direction: the flip halfway between the latest offset that took the new bit and the earliest that
     took the old one, setup and hold from the latest clean new capture to the flip and from the flip to the earliest
-    clean old capture (clean: clock-to-q within 10 % of its value far ahead of the clock). The flop's window spans
+    clean old capture (clean: clock-to-q within 10 % of its value far ahead of the clock for the way q moved, rising
+    or falling: tcq_rise_s, tcq_fall_s; tcq_s is their pooled median). The flop's window spans
     both directions' (rising and falling data flip at different offsets), flip_s is its middle, and setup_s and
     hold_s reach from its ends to that middle."""
     t = data["time"]
@@ -1316,25 +1319,39 @@ def measure_aperture(data, vdd, t_from):
             moved = crossing_times(t, q, vdd / 2, 1 if not q_before else -1, tc, tc + 0.8 * CK_PERIOD)
             tcq = float(moved[0] - tc) if len(moved) else math.nan
             excursion = np.max(np.abs(q[window] - (vdd if q_before else 0.0))) if np.any(window) else 0.0
-            rows.append((te - tc, int(q_after) == new, excursion, tcq, direction))
+            rows.append((te - tc, int(q_after) == new, excursion, tcq, direction, -1 if q_before else 1))
     if len(rows) < FLOP_PROBES * (FLOP_CYCLES - 4):
         raise RuntimeError(f"flop: only {len(rows)} probe cycles found a data edge near the clock")
     rows = np.array(rows, dtype=float)
     captured_new = rows[:, 1] > 0.5
-    clean_tcq = np.nanmedian(rows[captured_new & (rows[:, 0] < -20e-12), 3])
+    far = captured_new & (rows[:, 0] < -20e-12)
+    clean_tcq = np.nanmedian(rows[far, 3]) if np.any(far) else math.nan
     if not np.isfinite(clean_tcq):
         raise RuntimeError("flop: no clean capture far ahead of the clock")
-    out = {"tcq_s": float(clean_tcq), "probe_cycles": len(rows)}
+    # The clean clock-to-q of each way q moves (rx_saff's q falls about 23 % slower than it rises: 38.5 against
+    # 31.4 ps at tt), from the captures far ahead of the clock in which q moved that way; a capture is clean against
+    # its own way's. (One median over both ways judged every capture in which q fell against q's rise, or the
+    # reverse, as whichever way had more captures ahead of -20 ps happened to give.)
+    clean_by_move = {}
+    for move in (1, -1):
+        sel = far & (rows[:, 5] == move) & np.isfinite(rows[:, 3])
+        if not np.any(sel):
+            raise RuntimeError(f"flop: no capture far ahead of the clock in which q {'rose' if move > 0 else 'fell'}")
+        clean_by_move[move] = float(np.median(rows[sel, 3]))
+    out = {"tcq_s": float(clean_tcq), "probe_cycles": len(rows), "tcq_rise_s": clean_by_move[1],
+           "tcq_fall_s": clean_by_move[-1]}
     spans = []
     for direction, key in ((1, "rise"), (-1, "fall")):
         sel = rows[:, 4] == direction
-        off, new, exc, tcq = rows[sel, 0], captured_new[sel], rows[sel, 2], rows[sel, 3]
+        off, new, exc, tcq, move = rows[sel, 0], captured_new[sel], rows[sel, 2], rows[sel, 3], rows[sel, 5]
         if not np.any(new) or not np.any(~new):
             raise RuntimeError(f"flop: the {key} probes never flipped from the new bit to the old one")
         last_new, first_old = off[new].max(), off[~new].min()
         flip = 0.5 * (last_new + first_old)
-        # Clean: q moved within 10 % of the clean clock-to-q, or (it kept its value) never left its rail by 10 %.
-        clean = np.where(np.isfinite(tcq), tcq <= 1.1 * clean_tcq, exc < 0.1 * vdd)
+        # Clean: q moved within 10 % of the clean clock-to-q of the way it moved, or (it kept its value) never left
+        # its rail by 10 %.
+        ref = np.where(move > 0, clean_by_move[1], clean_by_move[-1])
+        clean = np.where(np.isfinite(tcq), tcq <= 1.1 * ref, exc < 0.1 * vdd)
         clean_new = off[new & clean]
         clean_old = off[~new & clean]
         # (With no clean capture on a side, that side's edge of the window is the last capture of its kind: the

@@ -133,10 +133,12 @@ def test_printed():
         blocks.printed("gain = 3\n", "gain_lf")
 
 
-def synthetic_vernier(flip=5e-12, window=(-1e-12, 12e-12), tcq=30e-12, vdd=0.7, swap=False, flip_fall=None):
+def synthetic_vernier(flip=5e-12, window=(-1e-12, 12e-12), tcq=30e-12, vdd=0.7, swap=False, flip_fall=None,
+                      tcq_fall=None):
     """ck, d and q of the vernier probes with a flop that takes the new bit when data - ck < flip (else the bit
     before it), and whose clock-to-q grows to 1.3 tcq inside `window` (swap: the decision the wrong way round, a
-    broken flop)."""
+    broken flop); tcq_fall, when given, is q's clock-to-q when it falls (tcq when it rises), as rx_saff's q falls
+    slower than it rises."""
     step = 0.2e-12
     n_cyc = blocks.FLOP_CYCLES + 2
     t_first = 4 * UI
@@ -151,6 +153,7 @@ def synthetic_vernier(flip=5e-12, window=(-1e-12, 12e-12), tcq=30e-12, vdd=0.7, 
         d = np.zeros_like(t)
         q = np.zeros_like(t)
         level = 0
+        q_was = 0
         for j in range(n_cyc):
             te = ck_rises[j] + blocks.FLOP_FIRST + (p * blocks.FLOP_CYCLES + j) * blocks.FLOP_STEP
             d[t >= te] = vdd * (1 - level)
@@ -159,8 +162,10 @@ def synthetic_vernier(flip=5e-12, window=(-1e-12, 12e-12), tcq=30e-12, vdd=0.7, 
             rising = level == 1
             new = (off < (flip if rising or flip_fall is None else flip_fall)) != swap
             took = level if new else 1 - level  # late: the data as it was before its edge
-            delay = tcq * (1.3 if window[0] < off < window[1] else 1.0)
+            base = tcq_fall if (tcq_fall is not None and q_was == 1 and took == 0) else tcq
+            delay = base * (1.3 if window[0] < off < window[1] else 1.0)
             q[t >= ck_rises[j] + delay] = vdd * took
+            q_was = took
         data[f"v(d{p})"] = np.convolve(d, np.ones(25) / 25, mode="same")
         data[f"v(q{p})"] = np.convolve(q, np.ones(25) / 25, mode="same")
     return data, t_first + 1.5 * blocks.CK_PERIOD
@@ -174,6 +179,25 @@ def test_measure_aperture_known_flop():
     assert got["window_s"] == pytest.approx(13e-12, abs=2.5e-12)
     assert got["setup_s"] + got["hold_s"] == pytest.approx(got["window_s"])
     assert got["flip_rise_s"] == pytest.approx(5e-12, abs=1.2e-12) and got["flip_fall_s"] == pytest.approx(5e-12, abs=1.2e-12)
+
+
+def test_measure_aperture_clean_against_the_way_q_moves():
+    # q falls 25 % slower than it rises (rx_saff: 38.5 against 31.4 ps at tt): each capture is clean against its
+    # own way's clock-to-q, so both directions keep their clean captures on both sides whichever way has more
+    # captures far ahead (one median over both ways left 2 clean fall captures of the new bit in the vernier at tt)
+    data, t_from = synthetic_vernier(tcq=30e-12, tcq_fall=37.5e-12)
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["tcq_rise_s"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert got["tcq_fall_s"] == pytest.approx(37.5e-12, abs=1.5e-12)
+    for key in ("rise", "fall"):
+        assert got[f"clean_new_{key}"] >= 10 and got[f"clean_old_{key}"] >= 10, (key, got)
+    assert got["flip_s"] == pytest.approx(5e-12, abs=1.2e-12)
+    assert got["window_s"] == pytest.approx(13e-12, abs=2.5e-12)
+    # the reverse (q rises slower): the same
+    data, t_from = synthetic_vernier(tcq=37.5e-12, tcq_fall=30e-12)
+    got = blocks.measure_aperture(data, 0.7, t_from)
+    assert got["tcq_rise_s"] == pytest.approx(37.5e-12, abs=1.5e-12) and got["tcq_fall_s"] == pytest.approx(30e-12, abs=1.5e-12)
+    assert min(got[f"clean_{side}_{key}"] for side in ("new", "old") for key in ("rise", "fall")) >= 10
 
 
 def test_measure_aperture_later_flip_and_wrong_flop():
