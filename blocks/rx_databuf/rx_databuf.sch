@@ -5,21 +5,23 @@ V {}
 S {}
 E {}
 T {rx_databuf: ports in d vdd vss. The data bit's matched buffer in rx_slice: restore output in -> d, the two flops' d.
-It replaces an rx_clkbuf (whose ck output drove d and a 28.2 fF replica of one clock spine) at about a seventh of its
-supply current, with the same delay from in to d as the clock's rx_clkbuf has from its input to ck and ckb.
-Left to right: the input's load replica NLip/NLin, then four inverters in -> N1 (1 n/1 p fins) -> a1 -> N2 (1/1) -> a2 ->
-N3 (4/4) -> a3 -> N4 (12/17) -> d (non-inverting, as ck follows the clock's input), then the output's load replica
-NLop/NLon on d. Pull-ups above, pull-downs below.
-Why so: chain A of rx_clkbuf (2/2, 5/6, 14/16, 54/64) at a quarter (k = 4): its last two stages 3.5/4 and 13.5/16 give
-N3 4/4 and N4 12/17 (13/16 left d falling 1.2 ps ahead of rising at ss); the first two (0.5/0.5, 1.25/1.5) cannot go under one fin, so N1 and N2 are 1/1. No chain B and
-no cross-coupled pair: the data needs only the in-phase output, and a second output would switch for nothing.
-The load replicas are gate-only devices (source and drain on their own rail), as rx_clkload7's clock pins are:
-NLip/NLin (6/6) give the restore ahead the 14 fins that the clock's restore drives (rx_clkbuf's NA1 2/2 and NB1 5/5),
-so that both restores have the same delay; NLop/NLon (24/24) stand for the spine and the flops' clock pins at a quarter.
-Gate capacitance in place of a capacitor on d: with only 0.15 fF nets and a capacitor the buffer slowed by 1.6 ps
-more than the clock at ss and sped up at ff (its internal nets are mostly the fixed 0.15 fF, which scale with
-cap_scale); with the load as gates it tracks within 0.4 ps at tt, ss, ff and with every wire doubled.
-lvt, l = 20n; 0.15 fF on each of in, a1, a2, a3, d. Sized by runs of bench block_rx_databuf's circuit.
+It replaces an rx_clkbuf (whose ck output drove d and a 28.2 fF replica of one clock spine) at about a third of its
+supply current, with the same delay from in to d, edge by edge, as that buffer had (and the clock's rx_clkbuf has to ck).
+Left to right: the input's load replica NLip/NLin, then four inverters in -> N1 (1 n/1 p fins) -> a1 -> N2 (3/3) -> a2 ->
+N3 (7/8) -> a3 -> N4 (27/34) -> d (non-inverting, as ck follows the clock's input), then d's load: CL (7.5 fF) and the
+gate-only NLop/NLon (13/13). Pull-ups above, pull-downs below.
+Why so: chain A of rx_clkbuf (2/2, 5/6, 14/16, 54/64) at a half, every stage in proportion (N2's 2.5 n rounded to 3), so
+that its inner nets weigh as the clock buffer's do; N4's pull-up at 34 p (32 at a half) brings d's rising and falling
+edges each within 0.4 ps of the buffer before at tt, ss, ff and with every wire doubled. No chain B and no cross-coupled
+pair: the data needs only the in-phase output, and a second output would switch for nothing.
+d's load stands for half of what the buffer before drove: CL for the spine's wire (it scales with cap_scale and
+wire_scale, as the spine does, so that the delay follows doubled wires as the clock's does), NLop/NLon (source and drain
+on their own rail, as rx_clkload7's clock pins are) for the gates; 7.5 fF and 13/13 set the delay. At a quarter
+(1/1, 1/1, 4/4, 12/17, gates alone on d) the delay matched at tt, ss, ff but d's falling edge came 1.2 ps late at ss
+with doubled wires (its one-fin stages' nets are mostly the fixed 0.15 fF); with gates alone the half did not follow
+doubled wires, with a capacitor alone it followed them twice as much.
+NLip/NLin (6/6) give the restore ahead the 14 fins that the clock's restore drives (rx_clkbuf's NA1 2/2 and NB1 5/5).
+lvt, l = 20n; 0.15 fF on each of in, a1, a2, a3, d. Sized by scratch replays of bench lane's records (the README).
 Figures: blocks/rx_databuf/README.md (bench block_rx_databuf, blocks/rx_databuf/rx_databuf_tb_delay.sp).} -200 300 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 1100 0 0 0 {name=p2 lab=d}
@@ -56,10 +58,10 @@ N 200 0 280 0 {lab=a1}
 C {capa.sym} 200 60 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 N 200 0 200 30 {lab=a1}
 C {lab_pin.sym} 200 90 0 0 {name=l12 lab=vss}
-C {pfet.sym} 300 -50 0 0 {name=N2p model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 300 -50 0 0 {name=N2p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 320 -80 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 -50 0 1 {name=l14 lab=vdd}
-C {nfet.sym} 300 50 0 0 {name=N2n model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 300 50 0 0 {name=N2n model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 320 50 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 80 0 1 {name=l16 lab=vss}
 N 280 -50 280 0 {lab=a1}
@@ -71,10 +73,10 @@ N 400 0 480 0 {lab=a2}
 C {capa.sym} 400 60 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 N 400 0 400 30 {lab=a2}
 C {lab_pin.sym} 400 90 0 0 {name=l17 lab=vss}
-C {pfet.sym} 500 -50 0 0 {name=N3p model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 500 -50 0 0 {name=N3p model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 520 -80 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 520 -50 0 1 {name=l19 lab=vdd}
-C {nfet.sym} 500 50 0 0 {name=N3n model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 500 50 0 0 {name=N3n model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 520 50 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 520 80 0 1 {name=l21 lab=vss}
 N 480 -50 480 0 {lab=a2}
@@ -86,10 +88,10 @@ N 600 0 680 0 {lab=a3}
 C {capa.sym} 600 60 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 N 600 0 600 30 {lab=a3}
 C {lab_pin.sym} 600 90 0 0 {name=l22 lab=vss}
-C {pfet.sym} 700 -50 0 0 {name=N4p model=pmos_lvt l=20n nfin=17}
+C {pfet.sym} 700 -50 0 0 {name=N4p model=pmos_lvt l=20n nfin=34}
 C {lab_pin.sym} 720 -80 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 720 -50 0 1 {name=l24 lab=vdd}
-C {nfet.sym} 700 50 0 0 {name=N4n model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 700 50 0 0 {name=N4n model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 720 50 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 720 80 0 1 {name=l26 lab=vss}
 N 680 -50 680 0 {lab=a3}
@@ -100,13 +102,16 @@ N 720 0 820 0 {lab=d}
 N 820 0 940 0 {lab=d}
 N 940 0 1100 0 {lab=d}
 C {capa.sym} 820 60 0 0 {name=C5 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 880 60 0 0 {name=CL value="\{7.5f*cap_scale*wire_scale\}" m=1}
+N 880 0 880 30 {lab=d}
+C {lab_pin.sym} 880 90 0 0 {name=l40 lab=vss}
 N 820 0 820 30 {lab=d}
 C {lab_pin.sym} 820 90 0 0 {name=l27 lab=vss}
-C {pfet.sym} 960 -50 0 0 {name=NLop model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 960 -50 0 0 {name=NLop model=pmos_lvt l=20n nfin=13}
 C {lab_pin.sym} 980 -80 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 980 -50 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 980 -20 0 1 {name=l30 lab=vdd}
-C {nfet.sym} 960 50 0 0 {name=NLon model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 960 50 0 0 {name=NLon model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} 980 20 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 980 50 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 980 80 0 1 {name=l33 lab=vss}

@@ -21,7 +21,7 @@ scripts/netlist.sh run again on that commit's schematic and compared with the ca
 | rx_div2.spice | cells/rx_div2.sch | 2584b73 | byte for byte | the same |
 | rx_demux2.spice | cells/rx_demux2.sch | 2584b73 | byte for byte | the same |
 | rx_clkbuf.spice | cells/rx_clkbuf.sch | 2584b73 | byte for byte | the same |
-| rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, with N4 at 12 n / 17 p | the commit that set N4 so (after 83c2dff drew it at 13 / 16) | byte for byte (the header comments aside) | the leaf as first drawn: it guards against a change of circuit since then |
+| rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, at half of rx_clkbuf's chain A (N4 27 n / 34 p) with 7.5 fF and 13 / 13 gate fins on d | the commit that sized it so (83c2dff drew it at a quarter, N4 13 / 16, then 12 / 17) | byte for byte (the header comments aside) | the leaf as first drawn: it guards against a change of circuit since then |
 | rx_amp.spice | cells/rx_amp.sch, as redrawn, with its bias generator and 1 pF rails | ae643b9 (taken out by the revert 663b038, put back unchanged by efae8aa) | byte for byte | the leaf as it was at ae643b9: it guards against a change of circuit since then, not the redraw |
 
 rx_amp's case is not the leaf before it was redrawn. Its first case was (netlisted at 2584b73, committed by
