@@ -8,10 +8,10 @@
 * and the clock, sent in quadrature, samples in the middle of the data's eye. Without a matched buffer the flops
 * sampled 88 ps after the data's crossings (25 ps past the middle) at tt, and 6 bits failed at tt with every wire
 * load doubled (bench lane, first lane). The buffer is rx_databuf (blocks/rx_databuf: rx_clkbuf's chain A at a
-* quarter, with the loads of the clock's restore and of its spine as gate-only devices inside the leaf), in place of
-* the rx_clkbuf with a 28.2 fF replica of one clock spine on d that it was first: the same delay within 0.4 ps at
-* tt, ss, ff and with every wire doubled, at 14 % of that buffer's supply current (bench block_rx_databuf). d
-* carries no replica capacitor any more, only its wire.
+* half, d loaded by 7.5 fF for the spine's wire and gate-only devices for its pins, both inside the leaf), in place of
+* the rx_clkbuf with a 28.2 fF replica of one clock spine on d that it was first: each of d's edges within 0.45 ps of
+* that buffer's at tt, ss, ff and with every wire doubled, at a third of its supply current (bench
+* block_rx_databuf). d carries only its wire outside the leaf.
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   rxpad   30 um M5 x 0.1716 =  5.148 fF  a far-row bump to the amplifier

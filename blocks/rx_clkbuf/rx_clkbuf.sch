@@ -13,8 +13,8 @@ gates on vss and vdd: always on) -> b2 -> NB3 (14/16) -> b3 -> NB4 (54/64) -> ck
 in for the missing one's delay; NB1 is larger than NA1 because it drives the gate and NB3 through it. Between the rows,
 NX1 and NX2 (1/1 inverters, a2 -> b2 and b2 -> a2) cross-couple the chains' second nodes so that a2 and b2 cross
 together whatever the corner does to the gate.
-The data's matched buffer in rx_slice is rx_databuf (blocks/rx_databuf), this cell's chain A at a quarter with its
-load replica as gates; it was first this cell, its ck output on d with a replica of the spine's wire.
+The data's matched buffer in rx_slice is rx_databuf (blocks/rx_databuf), this cell's chain A at a half with 7.5 fF
+and gate-only devices on d; it was first this cell, its ck output on d with a replica of the spine's wire.
 lvt, l = 20n. Sizes are the first cut's, checked, not swept.
 Figures at tt/ss/ff from bench block_rx_clkbuf (blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp through signoff sim; transistors, the
 leaves' schematic netlists): in driven by rx_restore (itself fed by a kit INVx1), ck and ckb loaded as in
@@ -24,8 +24,8 @@ in to ck rising 26.5/36.6/20.7 ps, falling 28.7/39.6/22.4 ps; in to ckb falling 
 Edges under the load (10-90 %, worst): ck rise 13.4/21.6/9.1 ps, fall 12.6/19.2/8.9 ps; ckb rise 13.6/21.9/9.3 ps,
 fall 12.8/19.4/9.0 ps (in, from the restore: 10.0/15.5/7.2 and 11.5/17.2/8.5 ps). Duty of ck 52.1/53.2/51.5 %
 against in's 51.2/52.0/50.9 %: the buffer adds its falling less its rising delay (2.2/3.0/1.7 ps).
-The data's rx_databuf (N4 13/16) in the same bench: dr to d 26.5/36.9/20.5 ps rising, 28.0/38.6/21.8 ps falling,
-0.42/0.45/0.39 ps less than the clock's (0.32/0.35/0.32 with this cell and 30.0 fF there). Supply current of the clock's buffer at 4 GHz 261/264/262 uA.
+The data's rx_databuf in the same bench: dr to d 26.6/36.6/20.8 ps rising, 28.1/39.1/21.8 ps falling,
+0.32/0.38/0.29 ps less than the clock's (0.32/0.35/0.32 with this cell and 30.0 fF there). Supply current of the clock's buffer at 4 GHz 261/264/262 uA.
 Every internal net carries 0.15 fF.
 Its notes, its benches and why it is sized so: blocks/rx_clkbuf/README.md.} -200 520 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}

@@ -12,7 +12,7 @@ N3 (7/8) -> a3 -> N4 (27/34) -> d (non-inverting, as ck follows the clock's inpu
 gate-only NLop/NLon (13/13). Pull-ups above, pull-downs below.
 Why so: chain A of rx_clkbuf (2/2, 5/6, 14/16, 54/64) at a half, every stage in proportion (N2's 2.5 n rounded to 3), so
 that its inner nets weigh as the clock buffer's do; N4's pull-up at 34 p (32 at a half) brings d's rising and falling
-edges each within 0.4 ps of the buffer before at tt, ss, ff and with every wire doubled. No chain B and no cross-coupled
+edges each within 0.45 ps of the buffer before at tt, ss, ff and with every wire doubled (replays of bench lane). No chain B and no cross-coupled
 pair: the data needs only the in-phase output, and a second output would switch for nothing.
 d's load stands for half of what the buffer before drove: CL for the spine's wire (it scales with cap_scale and
 wire_scale, as the spine does, so that the delay follows doubled wires as the clock's does), NLop/NLon (source and drain

@@ -171,6 +171,16 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   Not kept: the final sizing was not run at ff nor with doubled wires, its margins are short of today's by those
   tenths of a ps, and the vernier's d load no longer matches the lane's. Next: the vernier on the new buffer's
   edges, and the buffer's last stage sized for the margins, then the lane at every place.
+- The quarter (rx_databuf at 1/1, 1/1, 4/4, 12 n / 17 p, gates alone on d) at ss with every wire doubled (bench
+  lane, transistors, 2026-12-22, the same codes as main's): the ck and ckb flops' margins after the last crossing 0.86
+  and 0.75 ps below main's, the flop-input eye 0.7004 against 0.7056 UI. Cause: d's falling edge 1.16 ps later than the
+  buffer before's there (scratch replays of main's lane records at main's codes: within 0.35 ps at the other five
+  places); the quarter's one-fin first stages drive nets that are mostly the fixed 0.15 fF, which doubles with
+  wire_scale, through pull-ups weaker than their pull-downs, and a second fin moves the edge by 3 to 6 ps. Fix:
+  rx_databuf at a half of chain A (1/1, 3/3, 7/8, 27 n / 34 p) with 7.5 fF (cap_scale x wire_scale) and 13 / 13 gate
+  fins on d: each of d's edges within 0.45 ps of the buffer before's at all six places in the replays (the worst
+  margin -0.35 ps at ss with doubled wires, -0.13 at ss, +0.23 to +0.40 elsewhere, at main's codes). With gates alone
+  the half followed wire_scale too little, with a capacitor alone twice as much.
 
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
@@ -333,6 +343,12 @@ the entries after them name their runs.
 - The flop's vernier placed its data edges against the clock's input edge, not against ck: with a slow rx_clkbuf
   (the model fault) ck came 87 ps late and the block failed. Fix: a three-cycle pre-run with the data held reads
   ck's delay, and the vernier follows it. First written in 719b0ed.
+- The flop's vernier with each probe's d driven by rx_databuf, as rx_slice drives it (in place of a kit INVx8 into
+  30 fF), failed its fit at tt: 2 clean fall captures of the new bit, fewer than 3. Cause: a capture was clean when q
+  moved within 10 % of one clock-to-q, the median of the captures far ahead of the clock, and rx_saff's q falls slower
+  than it rises (38.5 against 31.4 ps at tt): the way that had more captures ahead of -20 ps set the median, and every
+  capture of the other way was unclean. Fix: each capture against the clock-to-q of the way q moved (a test holds a
+  flop whose q falls 25 % slower, which the old rule fails).
 - The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
   redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
   in rx_clkbuf's ck pull-up, which the block simulations read. First written in 719b0ed.

@@ -6,7 +6,8 @@ Bench: `rx_clkbuf_tb_clock.sp` (block_rx_clkbuf), a plain ngspice deck run by `s
 block_rx_clkbuf --corner c`, whose figures its post, `python3 blocks/rx_saff/rx_saff_tb_sample.py clock-post`, reads
 from the waveforms it writes (rx_clock.dat; the measurements and their tests: blocks/rx_saff/README.md). Levels:
 spice/rx_clock.sp (the clock's). The data's matched buffer in spice/rx_slice.sp is rx_databuf (blocks/rx_databuf),
-this cell's chain A at a quarter; it was first this cell with a 28.2 fF replica of the spine on d.
+this cell's chain A at a half with 7.5 fF and gates on d; it was first this cell with a 28.2 fF replica of the spine
+on d.
 
 From the receiver clock and flop leaves' notes (docs/notes-ck.md, which keep the first-cut clock bench and the
 lane's sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
@@ -45,7 +46,8 @@ net; runs of tt, ss and ff; block_rx_saff's rows are in blocks/rx_saff/README.md
 | rx_clkbuf: its input from rx_restore, rise / fall (ps) | 10.0 / 11.5 | 15.5 / 17.2 | 7.2 / 8.5 |
 | rx_clkbuf: duty of ck / of its input (%) | 52.1 / 51.2 | 53.2 / 52.0 | 51.5 / 50.9 |
 | rx_clkbuf: ckb rise - ck rise (ps) | 130.9 | 134.2 | 129.2 |
-| the data's rx_databuf (N4 at 13/16, runs on bfea421): dr to d rising / falling (ps); clock's delay less the data's (ps) | 26.5 / 28.0; 0.42 | 36.9 / 38.6; 0.45 | 20.5 / 21.8; 0.39 |
+| the data's rx_databuf (runs /work/runs/buffer2/clkbuf-tt, -ss, -ff on 8c3c654): dr to d rising / falling (ps); clock's delay less the data's (ps) | 26.6 / 28.1; 0.32 | 36.6 / 39.1; 0.38 | 20.8 / 21.8; 0.29 |
+| the quarter that came first (N4 at 13/16, runs on bfea421): the same | 26.5 / 28.0; 0.42 | 36.9 / 38.6; 0.45 | 20.5 / 21.8; 0.39 |
 | before, rx_clkbuf as the data's buffer (30.0 fF on d; runs on 7451acb): the same | 26.3 / 28.4; 0.32 | 36.4 / 39.4; 0.35 | 20.5 / 22.1; 0.32 |
 | rx_clkbuf: supply current at 4 GHz with the eight bits' load (uA) | 261 | 264 | 262 |
 
@@ -53,10 +55,12 @@ Reading the table:
 - ck/ckb skew stays within 1.2 ps at every corner. The buffer adds to its input's duty cycle its falling less its
   rising delay (2.2 / 3.0 / 1.7 ps); the rest comes from the restore driven by a kit inverter, not from the clock's
   real front end, so ckb rise - ck rise here is not the slice's.
-- The data's buffer rx_databuf (N4 at 13/16; at 12/17 0.3 ps, block_rx_databuf) is 0.4 ps faster than the clock's at every corner (rx_clkbuf itself, lighter loaded,
-  was 0.3 ps faster there): the matched buffer tracks (blocks/rx_databuf/README.md). The clock's rows are the same
-  to the last digit with either data buffer (runs /work/runs/buffer/clkbuf-tt, -ss, -ff on bfea421 and
-  base-clkbuf-tt, -ss, -ff on 7451acb). In the flop bench d's rising edge and ck's come 0.17 ps apart from their PWL edges at each corner.
+- The data's buffer rx_databuf is 0.29 to 0.38 ps faster than the clock's at tt, ss, ff (this cell as the data's
+  buffer, lighter loaded, was 0.32 to 0.35 ps faster there): the matched buffer tracks. Its rising edge comes 0.2 to
+  0.3 ps later and its falling edge 0.3 ps earlier than this cell's did as the data's buffer (blocks/rx_databuf/README.md
+  has why each edge is held to that buffer's, and the quarter that came first). The clock's rows are the same to the
+  last digit with each data buffer (runs /work/runs/buffer2/clkbuf-tt, -ss, -ff on 8c3c654, /work/runs/buffer/clkbuf-tt,
+  -ss, -ff on bfea421 and base-clkbuf-tt, -ss, -ff on 7451acb). In the flop bench d's rising edge and ck's come 0.17 ps apart from their PWL edges at each corner.
 
 ## Design failures met
 - In a deck run by signoff, the kit's cells are signoff's, with their ports in the order VSS VDD A Y, where
