@@ -49,10 +49,11 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - The receive side's clock spine: six nets (ck, ckb from rx_clkbuf; ck2, ck2b, ck2q, ck2qb from rx_div2), each
   160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Each lane's
   flops and demuxes sit under the spine and reach it through via stacks (no length counted).
-- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2 and carries no wire replica. It was an
-  rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf, that
-  cell's chain A at a quarter, holds its load replica as gate-only devices inside the leaf, and its delay tracks the
-  clock buffer's over corners and with doubled wires (blocks/rx_databuf/README.md).
+- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2, with no wire replica outside the leaf. It
+  was an rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf,
+  that cell's chain A at a half, holds its load replica inside the leaf: 7.5 fF for half the spine's wire (a
+  capacitor that scales as the wires do) and gate-only devices for the pins, so that d's edges follow the buffer
+  before's over corners and with doubled wires (blocks/rx_databuf/README.md).
 - The TX phase tree: each lane's four phases come down 15 um of M3 from the group's phase spine; the spine's own
   share is not in the slice's levels (it is the phase generator's load, outside the slice).
 - Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
@@ -101,10 +102,11 @@ load rx_clkload7 draw under 0.0001 fJ and are left out):
   wires 0.0515 pJ/bit and 1.96x (the whole pattern's 0.0410 and 1.64x). The blocks that the transitions drive rise
   with the density (tx_drive 7.12 to 10.7 fJ, the matched buffer 5.06 to 7.56, tx_pulse 2.50 to 3.73), those that
   draw whatever the bits hold (rx_amp 4.15 to 4.21, the string 1.06, the clock path's 9.7 fJ).
-- Cut since: the d replica. The data's matched buffer is rx_databuf (rx_clkbuf's chain A at a quarter, its load
-  replica as gates inside the leaf, no wire replica on d), whose delay tracks the clock buffer's as the replica did
-  (blocks/rx_databuf/README.md). Bench lane at tt on bfea421 (transistors, 383 checked bits, both wire scales): the
-  data's buffer 0.73 fJ a bit (0.96 with doubled wires) in place of 5.06 (7.72) in the table above, the slice
-  0.0275 pJ/bit (0.0343) in place of 0.0318 (0.0410). That run is not a release check: the table above stays the
-  release check's.
+- Cut since: the d replica outside the leaf. The data's matched buffer is rx_databuf (rx_clkbuf's chain A at a half,
+  with 7.5 fF for the spine's wire and gate-only devices for its pins on d, inside the leaf), whose edges follow the
+  buffer before's over corners and wire loads (blocks/rx_databuf/README.md). Bench lane at tt on 8c3c654
+  (transistors, 383 checked bits): the data's buffer 1.57 fJ a bit in place of 5.06 in the table above, the slice
+  0.0284 pJ/bit in place of 0.0318 (at its trained data rx code 7, main's 6); with doubled wires see the README. A
+  quarter (the first rx_databuf) drew 0.73 fJ but lost up to 0.86 ps of margin at ss with doubled wires. That run is
+  not a release check: the table above stays the release check's.
 - Left as it is: the spine (its length is the group's width).

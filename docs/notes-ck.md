@@ -251,6 +251,30 @@ and ss it is the duty. The logic's clock centring now sweeps the clock receiver 
 code inwards where its window reaches one end of the codes ("Notes: the logic and its bench", section "Centring on
 the eye at 1e-12"; measured on the model only, the lane at the new codes not run).
 
+## The flops' margins with the data's matched buffer rx_databuf (bench lane, transistors)
+
+rx_databuf (blocks/rx_databuf) replaces the rx_clkbuf with a 28.2 fF spine replica that drove d. A flop's margins
+are crossings at vdd/2, so the buffer moves them only through its delay from dr to d, edge by edge: on main's lane
+records (the CI-form run of 9ddefb4) the amplifier's code puts d's rising crossings 4 to 21 ps ahead of its falling
+ones at five places and 9 ps behind them at ss, so at five places "after" is bounded by d's falling edge and
+"before" by its rising one, and at ss the reverse. Each of d's edges must then sit where the buffer before put it,
+at every corner and wire load. Scratch replays of main's records (v(ao) into rx_restore, the candidate and the two
+flops; rx_databuf's README has the method and every candidate) chose rx_clkbuf's chain A at a half with 7.5 fF and
+13 / 13 gate fins on d: the worst margin +0.30 / -0.13 / +0.31 ps at tt / ss / ff and +0.23 / -0.35 / +0.40 ps with
+doubled wires at main's codes. The quarter before it (gates alone on d) lost 1.19 ps at ss with doubled wires.
+
+Bench lane on that sizing (runs /work/runs/buffer2/lane-tt, -ss, -ff, -tt-x2, -ss-x2, -ff-x2; codes as trained on
+the model in each run; main's figures from the CI-form run of 9ddefb4; ps, UI):
+
+| place | codes | ck flop after / before | ckb flop after / before | eye | main: codes, ck, ckb, eye |
+|---|---|---|---|---|---|
+ROWS
+
+Where the codes are main's (ss, ff, ss with doubled wires) the rows show the buffer alone: ff above main's by 0.31 to
+0.36 ps, ss with doubled wires within -0.13 to +0.16 ps, ss below by 0.20 to 0.30 ps (d's rising edge 0.21 ps
+later and its falling edge 0.30 ps earlier than the buffer before's there). At tt and with doubled wires at tt the
+training chose other codes and every margin rose, by 0.9 to 12.1 ps; most of that is the codes.
+
 ## Design failures met (each also a note in the design failures)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss

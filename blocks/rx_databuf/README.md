@@ -163,7 +163,62 @@ quarter at tt, ss, ss and ff with doubled wires (scratch) and in every bench run
 vernier's shift already takes the new chain's own delay off, so the probes' offsets cover what they covered.
 
 ## The lane with rx_databuf (bench lane, transistors)
-LANE_SECTION
+Bench lane on 8c3c654's circuit (the tt and ss runs on 8c3c654, the others on 1631bb6, which changed text only; `make all`, then `signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w --out
+/work/runs/buffer2/lane-<place>`; one thread a run, two at a time; the CI-form run of 9ddefb4,
+/work/runs/ci-9ddefb4/spec/lane, for main), 383 checked bits at each place, 0 errors at every place. Codes: data tx /
+rx, clock tx / rx, as the logic trained them on the model in each run (the model's block simulations carry rx_databuf
+in their front-end copies and the flop vernier on its edges, above). Margins: each flop's least time from the data's
+last crossing to its sampling edge / from it to the next crossing (ps); energy at the run's own corner (fJ a bit; the
+buffer's share, energy_rx_buf_fj, is printed at tt only). The two quarter rows are the first rx_databuf (N4 12/17,
+gates alone on d) with the same vernier, on ccb8875 (/work/runs/buffer2/lane-q1217-tt, -ss-x2).
+
+| place | codes | ck high mean (ps) | ck flop after / before (ps) | ckb flop after / before (ps) | flop-input eye (UI) | against main: ck, ckb (ps); eye (UI) | energy / the buffer's (fJ a bit) |
+|---|---|---|---|---|---|---|---|
+| tt, rx_databuf | 8/7, 8/6 | 130.4 | 50.21 / 59.17 | 56.43 / 53.46 | 0.9128 | +1.57 / +0.97, +1.47 / +0.92; +0.0200 | 28.37 / 1.57 |
+| tt, main | 8/6, 8/6 | 130.4 | 48.64 / 58.20 | 54.97 / 52.54 | 0.8928 | - | 31.81 / 5.06 |
+| ss, rx_databuf | 8/4, 9/6 | 134.4 | 41.06 / 51.45 | 52.08 / 42.99 | 0.7891 | -0.25 / -0.20, -0.30 / -0.22; -0.0037 | 26.86 / - |
+| ss, main | 8/4, 9/6 | 134.4 | 41.31 / 51.65 | 52.38 / 43.20 | 0.7928 | - | 30.20 / - |
+| ff, rx_databuf | 7/5, 7/6 | 128.2 | 53.07 / 60.68 | 56.38 / 55.80 | 0.9250 | +0.31 / +0.36, +0.31 / +0.32; +0.0050 | 30.73 / - |
+| ff, main | 7/5, 7/6 | 128.2 | 52.76 / 60.32 | 56.07 / 55.48 | 0.9200 | - | 34.60 / - |
+| tt, wires x2, rx_databuf | 7/5, 7/5 | 125.3 | 53.40 / 56.71 | 52.78 / 56.38 | 0.9213 | +12.07 / +7.64, +11.57 / +6.87; +0.1729 | 35.66 / 2.44 |
+| tt, wires x2, main | 8/7, 7/5 | 125.3 | 41.33 / 49.08 | 41.21 / 49.51 | 0.7484 | - | 41.04 / 7.72 |
+| ss, wires x2, rx_databuf | 7/2, 8/6 | 120.9 | 49.81 / 37.02 | 41.34 / 46.70 | 0.7069 | -0.13 / +0.16, -0.01 / +0.08; +0.0012 | 34.74 / - |
+| ss, wires x2, main | 7/2, 8/6 | 120.9 | 49.95 / 36.86 | 41.36 / 46.62 | 0.7056 | - | 39.95 / - |
+| ff, wires x2, rx_databuf | not run | | | | | | |
+| ff, wires x2, main | 7/7, 6/6 | 127.1 | 51.93 / 57.92 | 52.66 / 54.77 | 0.8862 | - | 43.13 / - |
+| tt, the quarter (12/17) | 8/7, 8/6 | 130.4 | 49.88 / 58.57 | 56.06 / 52.86 | 0.9052 | +1.24 / +0.38, +1.10 / +0.32; +0.0124 | 27.53 / 0.73 |
+| ss, wires x2, the quarter (12/17) | 7/2, 8/6 | 120.9 | 49.09 / 36.94 | 40.61 / 46.63 | 0.7004 | -0.86 / +0.08, -0.75 / +0.01; -0.0052 | 33.25 / - |
+
+Reading the table:
+- ss, ff and ss with doubled wires trained main's codes, so these rows show the buffer alone: at ff every margin is
+  0.31 to 0.36 ps above main's and the eye 0.005 UI wider; at ss with doubled wires the ck and ckb flops' "before"
+  margins are 0.16 and 0.08 ps above main's, their "after" margins 0.13 and 0.01 ps below, the eye 0.0012 UI wider
+  (the quarter there: 0.86 and 0.75 ps below, 0.0052 UI narrower); at ss every margin is 0.20 to 0.30 ps below
+  main's and the eye 0.0037 UI narrower. That is what the replays said (ss -0.13, ss with doubled wires -0.35 ps at
+  worst), a little worse at ss and better with doubled wires: at ss d's rising edge is 0.21 ps later and its falling
+  edge 0.30 ps earlier than the buffer before's (block_rx_databuf), and at ss the later rising edge bounds "after"
+  and the earlier falling edge bounds "before" (the ss row of the first table).
+- tt and tt with doubled wires trained other codes than main's (the data's rx code 7 for 6 at tt; 7/5 for 8/7 with
+  doubled wires): every margin is 0.9 to 1.6 ps above main's at tt and 6.9 to 12.1 ps with doubled wires, the eye
+  0.020 and 0.173 UI wider. The codes, not the buffer, make most of that: the quarter at tt trained the same codes
+  and gained 0.3 to 1.2 ps, and the replays at main's codes gave this buffer +0.30 ps at tt and +0.23 ps with doubled
+  wires.
+- So the sizing keeps the margins and the eye as today's or better at five of the six places and at ss leaves them
+  0.20 to 0.30 ps (0.0037 UI) short; no sizing replayed here met ss and ss with doubled wires together (above).
+- Energy at tt: the slice 28.37 fJ a bit against main's 31.81, the data's buffer 1.57 fJ against 5.06 (the quarter
+  0.73); with doubled wires 35.66 against 41.04, the buffer 2.44 against 7.72.
+- Other rows, rx_databuf / main: rx_swing 106.7 / 106.7, 90.0 / 90.0, 159.1 / 159.1 mV (tt / ss / ff), 102.5 / 103.9,
+  97.2 / 97.2 mV (tt, ss with doubled wires); model_height_agree 7.13 / 6.17, 0.38 / 0.38, 0.35 / 2.02 %;
+  model_width_agree 4.26 / 5.33, 10.06 / 10.16, 2.89 / 3.27 %; latency 675 / 675, 781 / 781, 612 / 612 ps. Every
+  row of each place met. (With `--at wire_scale=2.0` signoff also reads model_width_agree, a row of the corners at
+  wire scale 1, at ss with doubled wires: 26.5 %, main's run 26.8 % there.)
+
+## The model at ss (bench model)
+`signoff sim signoff/halswing.toml model --corner ss --out /work/runs/buffer2/model-ss` on 8c3c654 (the model's
+block simulations on transistors, the bus's figures from the model): stat_eye_width 0.3611 UI (limit at least 0.3)
+against main's 0.3378 (the CI-form run of 9ddefb4), worst bit 8 in both; training_time 6.896 us against 6.654;
+tx_window 2 codes against 2 (a stretch row, missed in both). The vernier's flop setup and hold 10.09 ps each against
+11.02 (d's edges now the slice's, sharper than the old 30 fF stand-in's); codes 8/4, 9/6 as main's.
 
 ## Design failures met
 - The scaled chain with a capacitor as its load did not track over corners and wire loads, and a one-fin input made
@@ -175,7 +230,12 @@ LANE_SECTION
 
 ## Not run
 - Mismatch (no seeds), noise, supply noise.
-- block_rx_databuf at ff with doubled wires; the whole sign-off; block_rx_restore and block_rx_saff, whose data paths
-  now carry rx_databuf (their READMEs' figures are of the rx_clkbuf before).
-- Sweeps beyond the replays above: the capacitor and gates at a half at 12.8 fF, 7.5 / 20, 7.0 / 20 and 7.5 / 13
-  only, N4 at 27/32, 26/34 and 27/34; no candidate was replayed at every place except the two marked so.
+- block_rx_databuf at ff with doubled wires (the replays cover that place); the whole sign-off; bench model at tt and
+  ff (run at ss only); block_rx_restore and block_rx_saff, whose data paths now carry rx_databuf (their READMEs'
+  figures are of the rx_clkbuf before).
+- A lane run of any other candidate than the two quarter runs and this sizing; a lane at main's codes (the lane
+  trains its own; the replays are at main's codes).
+- Sweeps beyond the replays above: at a half the capacitor and gates at 12.8 fF, 7.5 fF / 20, 7.0 / 20 and 7.5 / 13
+  fins, N4 at 27/32, 26/34 and 27/34; a third at four loads; the quarter at six variants. Not tried: a capacitor on an
+  inner net, or a chain B, either of which might move d's edges apart differently at ss and at ss with doubled
+  wires, the one thing no candidate here did.
