@@ -268,10 +268,15 @@ the model in each run; main's figures from the CI-form run of 9ddefb4; ps, UI):
 
 | place | codes | ck flop after / before | ckb flop after / before | eye | main: codes, ck, ckb, eye |
 |---|---|---|---|---|---|
-ROWS
+| tt | 8/7, 8/6 | 50.2 / 59.2 | 56.4 / 53.5 | 0.9128 | 8/6, 8/6; 48.6 / 58.2, 55.0 / 52.5; 0.8928 |
+| ss | 8/4, 9/6 | 41.1 / 51.4 | 52.1 / 43.0 | 0.7891 | 8/4, 9/6; 41.3 / 51.7, 52.4 / 43.2; 0.7928 |
+| ff | 7/5, 7/6 | 53.1 / 60.7 | 56.4 / 55.8 | 0.9250 | 7/5, 7/6; 52.8 / 60.3, 56.1 / 55.5; 0.9200 |
+| tt, wires x2 | 7/5, 7/5 | 53.4 / 56.7 | 52.8 / 56.4 | 0.9213 | 8/7, 7/5; 41.3 / 49.1, 41.2 / 49.5; 0.7484 |
+| ss, wires x2 | 7/2, 8/6 | 49.8 / 37.0 | 41.3 / 46.7 | 0.7069 | 7/2, 8/6; 49.9 / 36.9, 41.4 / 46.6; 0.7056 |
+| ff, wires x2 | 7/7, 6/6 | 52.2 / 58.3 | 53.0 / 55.1 | 0.8918 | 7/7, 6/6; 51.9 / 57.9, 52.7 / 54.8; 0.8862 |
 
-Where the codes are main's (ss, ff, ss with doubled wires) the rows show the buffer alone: ff above main's by 0.31 to
-0.36 ps, ss with doubled wires within -0.13 to +0.16 ps, ss below by 0.20 to 0.30 ps (d's rising edge 0.21 ps
+Where the codes are main's (ss, ff, ss and ff with doubled wires) the rows show the buffer alone: ff and ff with
+doubled wires above main's by 0.30 to 0.39 ps, ss with doubled wires within -0.13 to +0.16 ps, ss below by 0.20 to 0.30 ps (d's rising edge 0.21 ps
 later and its falling edge 0.30 ps earlier than the buffer before's there). At tt and with doubled wires at tt the
 training chose other codes and every margin rose, by 0.9 to 12.1 ps; most of that is the codes.
 

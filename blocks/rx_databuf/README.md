@@ -163,7 +163,7 @@ quarter at tt, ss, ss and ff with doubled wires (scratch) and in every bench run
 vernier's shift already takes the new chain's own delay off, so the probes' offsets cover what they covered.
 
 ## The lane with rx_databuf (bench lane, transistors)
-Bench lane on 8c3c654's circuit (the tt and ss runs on 8c3c654, the others on 1631bb6, which changed text only; `make all`, then `signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w --out
+Bench lane on 8c3c654's circuit (the tt and ss runs on 8c3c654, the others on the commits after it, which changed text only; `make all`, then `signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w --out
 /work/runs/buffer2/lane-<place>`; one thread a run, two at a time; the CI-form run of 9ddefb4,
 /work/runs/ci-9ddefb4/spec/lane, for main), 383 checked bits at each place, 0 errors at every place. Codes: data tx /
 rx, clock tx / rx, as the logic trained them on the model in each run (the model's block simulations carry rx_databuf
@@ -184,18 +184,19 @@ gates alone on d) with the same vernier, on ccb8875 (/work/runs/buffer2/lane-q12
 | tt, wires x2, main | 8/7, 7/5 | 125.3 | 41.33 / 49.08 | 41.21 / 49.51 | 0.7484 | - | 41.04 / 7.72 |
 | ss, wires x2, rx_databuf | 7/2, 8/6 | 120.9 | 49.81 / 37.02 | 41.34 / 46.70 | 0.7069 | -0.13 / +0.16, -0.01 / +0.08; +0.0012 | 34.74 / - |
 | ss, wires x2, main | 7/2, 8/6 | 120.9 | 49.95 / 36.86 | 41.36 / 46.62 | 0.7056 | - | 39.95 / - |
-| ff, wires x2, rx_databuf | not run | | | | | | |
+| ff, wires x2, rx_databuf | 7/7, 6/6 | 127.1 | 52.23 / 58.31 | 53.00 / 55.12 | 0.8918 | +0.30 / +0.39, +0.35 / +0.35; +0.0055 | 37.58 / - |
 | ff, wires x2, main | 7/7, 6/6 | 127.1 | 51.93 / 57.92 | 52.66 / 54.77 | 0.8862 | - | 43.13 / - |
 | tt, the quarter (12/17) | 8/7, 8/6 | 130.4 | 49.88 / 58.57 | 56.06 / 52.86 | 0.9052 | +1.24 / +0.38, +1.10 / +0.32; +0.0124 | 27.53 / 0.73 |
 | ss, wires x2, the quarter (12/17) | 7/2, 8/6 | 120.9 | 49.09 / 36.94 | 40.61 / 46.63 | 0.7004 | -0.86 / +0.08, -0.75 / +0.01; -0.0052 | 33.25 / - |
 
 Reading the table:
-- ss, ff and ss with doubled wires trained main's codes, so these rows show the buffer alone: at ff every margin is
-  0.31 to 0.36 ps above main's and the eye 0.005 UI wider; at ss with doubled wires the ck and ckb flops' "before"
+- ss, ff and ss and ff with doubled wires trained main's codes, so these rows show the buffer alone: at ff every
+  margin is 0.31 to 0.36 ps above main's and the eye 0.005 UI wider, at ff with doubled wires 0.30 to 0.39 ps and
+  0.0055 UI; at ss with doubled wires the ck and ckb flops' "before"
   margins are 0.16 and 0.08 ps above main's, their "after" margins 0.13 and 0.01 ps below, the eye 0.0012 UI wider
   (the quarter there: 0.86 and 0.75 ps below, 0.0052 UI narrower); at ss every margin is 0.20 to 0.30 ps below
   main's and the eye 0.0037 UI narrower. That is what the replays said (ss -0.13, ss with doubled wires -0.35 ps at
-  worst), a little worse at ss and better with doubled wires: at ss d's rising edge is 0.21 ps later and its falling
+  worst; ff +0.31, ff with doubled wires +0.40), a little worse at ss and better with doubled wires: at ss d's rising edge is 0.21 ps later and its falling
   edge 0.30 ps earlier than the buffer before's (block_rx_databuf), and at ss the later rising edge bounds "after"
   and the earlier falling edge bounds "before" (the ss row of the first table).
 - tt and tt with doubled wires trained other codes than main's (the data's rx code 7 for 6 at tt; 7/5 for 8/7 with
@@ -203,14 +204,18 @@ Reading the table:
   0.020 and 0.173 UI wider. The codes, not the buffer, make most of that: the quarter at tt trained the same codes
   and gained 0.3 to 1.2 ps, and the replays at main's codes gave this buffer +0.30 ps at tt and +0.23 ps with doubled
   wires.
-- So the sizing keeps the margins and the eye as today's or better at five of the six places and at ss leaves them
-  0.20 to 0.30 ps (0.0037 UI) short; no sizing replayed here met ss and ss with doubled wires together (above).
+- So every margin and the eye are as today's or better at tt, ff, tt with doubled wires and ff with doubled wires; at ss with
+  doubled wires the eye is wider and the "before" margins larger, the "after" margins 0.13 and 0.01 ps short; at ss
+  every margin is 0.20 to 0.30 ps short and the eye 0.0037 UI narrower. The aim, every margin as today's or
+  better at all six places, is not met at ss and, by 0.13 ps, at ss with doubled wires; no sizing replayed here met
+  ss and ss with doubled wires together (above).
 - Energy at tt: the slice 28.37 fJ a bit against main's 31.81, the data's buffer 1.57 fJ against 5.06 (the quarter
   0.73); with doubled wires 35.66 against 41.04, the buffer 2.44 against 7.72.
 - Other rows, rx_databuf / main: rx_swing 106.7 / 106.7, 90.0 / 90.0, 159.1 / 159.1 mV (tt / ss / ff), 102.5 / 103.9,
   97.2 / 97.2 mV (tt, ss with doubled wires); model_height_agree 7.13 / 6.17, 0.38 / 0.38, 0.35 / 2.02 %;
-  model_width_agree 4.26 / 5.33, 10.06 / 10.16, 2.89 / 3.27 %; latency 675 / 675, 781 / 781, 612 / 612 ps. Every
-  row of each place met. (With `--at wire_scale=2.0` signoff also reads model_width_agree, a row of the corners at
+  model_width_agree 4.26 / 5.33, 10.06 / 10.16, 2.89 / 3.27 %; latency 675 / 675, 781 / 781, 612 / 612 ps; ff with
+  doubled wires rx_swing 159.9 / 159.8 mV, latency 667 / 667 ps. Every row of each place met, 0 errors in 383 bits
+  at each. (With `--at wire_scale=2.0` signoff also reads model_width_agree, a row of the corners at
   wire scale 1, at ss with doubled wires: 26.5 %, main's run 26.8 % there.)
 
 ## The model at ss (bench model)
