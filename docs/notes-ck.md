@@ -255,7 +255,7 @@ the eye at 1e-12"; measured on the model only, the lane at the new codes not run
 
 rx_databuf (blocks/rx_databuf) replaces the rx_clkbuf with a 28.2 fF spine replica that drove d. A flop's margins
 are crossings at vdd/2, so the buffer moves them only through its delay from dr to d, edge by edge: on main's lane
-records (the CI-form run of 9ddefb4) the amplifier's code puts d's rising crossings 4 to 21 ps ahead of its falling
+records (the CI-form run of 9ddefb4) the amplifier's code puts d's rising crossings 2 to 21 ps ahead of its falling
 ones at five places and 9 ps behind them at ss, so at five places "after" is bounded by d's falling edge and
 "before" by its rising one, and at ss the reverse. Each of d's edges must then sit where the buffer before put it,
 at every corner and wire load. Scratch replays of main's records (v(ao) into rx_restore, the candidate and the two

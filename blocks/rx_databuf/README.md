@@ -51,7 +51,7 @@ crossings spread:
 | ff, wires x2 | 7/7, 6/6 | +2.86 | -5.04 | -7.22 | 12.7 / 14.9 |
 
 (ao is inverted against dr and d.) The amplifier's threshold, set by the trained code in steps, puts d's rising
-crossings 4 to 21 ps ahead of its falling ones at five places and 9 ps behind them at ss; the buffer before added
+crossings 2 to 21 ps ahead of its falling ones at five places and 9 ps behind them at ss; the buffer before added
 its own -2.2 ps (its falling edge slower). So at five places the data's last crossing before a sampling edge is a
 falling one and the next after it a rising one, and at ss the reverse; read on the replays below, each margin moved
 by the move of the one edge that bounds it: "after" by minus the move of d's falling edge (at ss its rising edge),
