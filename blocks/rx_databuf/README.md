@@ -241,6 +241,9 @@ tx_window 2 codes against 2 (a stretch row, missed in both). The vernier's flop 
 - A lane run of any other candidate than the two quarter runs and this sizing; a lane at main's codes (the lane
   trains its own; the replays are at main's codes).
 - Sweeps beyond the replays above: at a half the capacitor and gates at 12.8 fF, 7.5 fF / 20, 7.0 / 20 and 7.5 / 13
-  fins, N4 at 27/32, 26/34 and 27/34; a third at four loads; the quarter at six variants. Not tried: a capacitor on an
-  inner net, or a chain B, either of which might move d's edges apart differently at ss and at ss with doubled
-  wires, the one thing no candidate here did.
+  fins, N4 at 27/32, 26/34 and 27/34; a third at four loads; the quarter at six variants. Two replays at ss and at ss
+  with doubled wires only, after the lane runs: 0.4 fF (cap_scale x wire_scale) on a2 moved d's rising edge later
+  against its falling one by 0.48 ps at ss and 0.83 ps with doubled wires, and N2 at 3 n / 2 p by 4.3 and 5.1 ps: the
+  two places moved apart in the direction the margins need (about 0.55 ps of it), but each with a delay or an edge
+  difference of several ps that another change would have to take back without undoing it; neither was sized
+  further, nor run in the lane. A chain B was not tried.
