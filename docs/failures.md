@@ -181,6 +181,12 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   fins on d: each of d's edges within 0.45 ps of the buffer before's at all six places in the replays (the worst
   margin -0.35 ps at ss with doubled wires, -0.13 at ss, +0.23 to +0.40 elsewhere, at main's codes). With gates alone
   the half followed wire_scale too little, with a capacitor alone twice as much.
+- rx_databuf at the half (bench lane at the six places, transistors, 2026-12-22): at ss, at main's codes, every flop
+  margin 0.20 to 0.30 ps below main's and the flop-input eye 0.0037 UI narrower (the other places as main's or better,
+  ss with doubled wires 0.13 ps below on one margin). Cause: at ss d's rising edge is 0.21 ps later and its falling
+  edge 0.30 ps earlier than the buffer before's, and at ss those two edges bound the margins; the N4 ratio that puts
+  them back costs ss with doubled wires as much. Fix: none found; a capacitor on a2 or a weaker N2 pull-up moved the
+  two places apart in replays, not sized (rx_databuf's README).
 
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
