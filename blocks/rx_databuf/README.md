@@ -245,5 +245,8 @@ tx_window 2 codes against 2 (a stretch row, missed in both). The vernier's flop 
   with doubled wires only, after the lane runs: 0.4 fF (cap_scale x wire_scale) on a2 moved d's rising edge later
   against its falling one by 0.48 ps at ss and 0.83 ps with doubled wires, and N2 at 3 n / 2 p by 4.3 and 5.1 ps: the
   two places moved apart in the direction the margins need (about 0.55 ps of it), but each with a delay or an edge
-  difference of several ps that another change would have to take back without undoing it; neither was sized
-  further, nor run in the lane. A chain B was not tried.
+  difference of several ps that another change would have to take back without undoing it. N2 at 3 n / 4 p with N4
+  at 40 n / 34 p (both with 7.5 fF and 13/13) came nearest: d's rising edge against its falling one +0.08 ps at ss
+  and +0.92 ps at ss with doubled wires against this sizing, ss with doubled wires then -0.08 ps at worst, but ss
+  -0.68 and tt -0.13 ps (replays at ss, ss with doubled wires and tt only); N2 3/5 with N4 53/34 and N2 3/4 with N4
+  44/34 (7.0 fF) were further off. None was sized further or run in the lane. A chain B was not tried.
