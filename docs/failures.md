@@ -157,7 +157,7 @@ Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names a
   sigma fell to 8.8 mV at tt, and operating points were still missing at ff and ss 0 C. Fix not found: rx_amp's
   text, "Third attempt: a replica of the amplifier in the loop", has the figures.
 
-## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf)
+## Receiver clock and flops (rx_saff, rx_div2, rx_demux2, rx_clkbuf, rx_databuf)
 Figures first written in 8a9ccf0 (the leaves' first cut).
 - Dynamic C2MOS latches in rx_div2 and rx_demux2: held nodes of the demux drooped by up to 114.5 mV at ss, 100 C,
   within their 250 ps (the rx_clock_tran bench of that cut, since replaced by block_rx_clkbuf and block_rx_saff; no bit error), and their floating nodes made the DC operating point of
@@ -167,6 +167,21 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   ran for over 10 minutes). Cause: the dynamic latches above, and rx_saff's cross-coupled pair. Fix: that bench
   starts from zero (uic).
 - ngspice control language: a vector named `ne` is read as the operator "not equal". Fix: renamed.
+- The data's matched buffer at a quarter with a capacitor as its load (scratch runs of block_rx_databuf's circuit,
+  transistors, commit 7451acb's leaves): rx_clkbuf's chain A at 1/4 (1/1, 1/1, 4/4, 13/16 fins) with 3.7 to 4.0 fF
+  on d matched the clock buffer at tt (the clock's delay less the data's -0.2 to -0.4 ps, against 0.23 with the
+  rx_clkbuf of that time) but not over corners: -1.3 to -1.6 ps at ss, +0.4 to +0.5 ps at ff, and -3.5 ps at tt with
+  every wire doubled. Cause: its inner nets are mostly the fixed 0.15 fF of each net and its load a capacitor, all
+  scaling with cap_scale and wire_scale, where the clock buffer's nets are mostly gates. A first stage of 1 / 1 fins
+  also made the data's restore 1.1 to 1.6 ps faster than the clock's (2 fins of load for 14). Fix (rx_databuf):
+  the load as gate-only devices, 24 / 24 fins on d and no capacitor, and 6 / 6 fins on its input so that each
+  restore drives 14 fins: 0.36 / 0.37 / 0.33 ps at tt / ss / ff and 0.02 ps at tt with doubled wires (bench
+  block_rx_databuf; scratch for the doubled wires).
+- rx_databuf with N4 at 13 n / 16 p: d's falling edge led the clock's by 0.98 ps at ss and its rising edge lagged by
+  0.24 ps (block_rx_databuf on 83c2dff), a 1.2 ps spread between d's edges; bench lane at ss (bfea421) lost 0.3 to
+  0.8 ps of every margin and 0.008 UI of the flop-input eye against main. Cause: the chain's pull-up / pull-down
+  balance differs from chain A's (its first two stages at 1 / 1 fins); not traced further. Fix: N4 at 12 / 17 (both edges within 0.4 ps of the clock's at tt,
+  ss, ff; a4d24f9).
 
 - The data's matched buffer at a quarter (rx_databuf: rx_clkbuf's chain A at 1/1, 1/1, 4/4, 12 n / 17 p fins, its
   loads as gate-only devices in place of the 28.2 fF spine replica; a scratch branch of this tree, 2026-12-22, bench
@@ -179,6 +194,22 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   Not kept: the final sizing was not run at ff nor with doubled wires, its margins are short of today's by those
   tenths of a ps, and the vernier's d load no longer matches the lane's. Next: the vernier on the new buffer's
   edges, and the buffer's last stage sized for the margins, then the lane at every place.
+- The quarter (rx_databuf at 1/1, 1/1, 4/4, 12 n / 17 p, gates alone on d) at ss with every wire doubled (bench
+  lane, transistors, 2026-12-22, the same codes as main's): the ck and ckb flops' margins after the last crossing 0.86
+  and 0.75 ps below main's, the flop-input eye 0.7004 against 0.7056 UI. Cause: d's falling edge 1.16 ps later than the
+  buffer before's there (scratch replays of main's lane records at main's codes: within 0.35 ps at the other five
+  places); the quarter's one-fin first stages drive nets that are mostly the fixed 0.15 fF, which doubles with
+  wire_scale, through pull-ups weaker than their pull-downs, and a second fin moves the edge by 3 to 6 ps. Fix:
+  rx_databuf at a half of chain A (1/1, 3/3, 7/8, 27 n / 34 p) with 7.5 fF (cap_scale x wire_scale) and 13 / 13 gate
+  fins on d: each of d's edges within 0.45 ps of the buffer before's at all six places in the replays (the worst
+  margin -0.35 ps at ss with doubled wires, -0.13 at ss, +0.23 to +0.40 elsewhere, at main's codes). With gates alone
+  the half followed wire_scale too little, with a capacitor alone twice as much.
+- rx_databuf at the half (bench lane at the six places, transistors, 2026-12-22): at ss, at main's codes, every flop
+  margin 0.20 to 0.30 ps below main's and the flop-input eye 0.0037 UI narrower (the other places as main's or better,
+  ss with doubled wires 0.13 ps below on one margin). Cause: at ss d's rising edge is 0.21 ps later and its falling
+  edge 0.30 ps earlier than the buffer before's, and at ss those two edges bound the margins; the N4 ratio that puts
+  them back costs ss with doubled wires as much. Fix: none found; a capacitor on a2 or a weaker N2 pull-up moved the
+  two places apart in replays, not sized (rx_databuf's README).
 
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
@@ -341,6 +372,12 @@ the entries after them name their runs.
 - The flop's vernier placed its data edges against the clock's input edge, not against ck: with a slow rx_clkbuf
   (the model fault) ck came 87 ps late and the block failed. Fix: a three-cycle pre-run with the data held reads
   ck's delay, and the vernier follows it. First written in 719b0ed.
+- The flop's vernier with each probe's d driven by rx_databuf, as rx_slice drives it (in place of a kit INVx8 into
+  30 fF), failed its fit at tt: 2 clean fall captures of the new bit, fewer than 3. Cause: a capture was clean when q
+  moved within 10 % of one clock-to-q, the median of the captures far ahead of the clock, and rx_saff's q falls slower
+  than it rises (38.5 against 31.4 ps at tt): the way that had more captures ahead of -20 ps set the median, and every
+  capture of the other way was unclean. Fix: each capture against the clock-to-q of the way q moved (a test holds a
+  flop whose q falls 25 % slower, which the old rule fails).
 - The first circuit fault aimed at the model (rx_restore's pmos at 1 fin) no longer moved stat_eye_width with the
   redesigned transmitter (0.576 UI): the clock path carries the same rx_restore and slows with it. Replaced by a slip
   in rx_clkbuf's ck pull-up, which the block simulations read. First written in 719b0ed.

@@ -39,7 +39,7 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   driver carries the data's 30 um pad wire too and stays its replica.
 - Each column stacks its lane's leaves inward from the bump field in signal order. TX: tx_driver (tx_drive,
   tx_pulse, tx_keeper), tx_rstring, tx_mux4, then 15 um inward the serialiser's last flops. RX: rx_amp,
-  rx_restore, the matched rx_clkbuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
+  rx_restore, the matched buffer rx_databuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
   deserialiser. The clock's RX column: rx_amp, rx_restore, rx_clkbuf, rx_div2.
 
 ## The wires
@@ -49,9 +49,11 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - The receive side's clock spine: six nets (ck, ckb from rx_clkbuf; ck2, ck2b, ck2q, ck2qb from rx_div2), each
   160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Each lane's
   flops and demuxes sit under the spine and reach it through via stacks (no length counted).
-- The matched buffer's replica: the data's rx_clkbuf drives the flops' d and a replica of one spine (160 um of M6
-  folded in the lane's column), so that the data's delay tracks the clock's over corners and with doubled wires.
-  Its other output db drives nothing and carries no replica (rx_slice's comment gives the reason).
+- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2, with no wire replica outside the leaf. It
+  was an rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf,
+  that cell's chain A at a half, holds its load replica inside the leaf: 7.5 fF for half the spine's wire (a
+  capacitor that scales as the wires do) and gate-only devices for the pins, so that d's edges follow the buffer
+  before's over corners and with doubled wires (blocks/rx_databuf/README.md).
 - The TX phase tree: each lane's four phases come down 15 um of M3 from the group's phase spine; the spine's own
   share is not in the slice's levels (it is the phase generator's load, outside the slice).
 - Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
@@ -100,5 +102,11 @@ load rx_clkload7 draw under 0.0001 fJ and are left out):
   wires 0.0515 pJ/bit and 1.96x (the whole pattern's 0.0410 and 1.64x). The blocks that the transitions drive rise
   with the density (tx_drive 7.12 to 10.7 fJ, the matched buffer 5.06 to 7.56, tx_pulse 2.50 to 3.73), those that
   draw whatever the bits hold (rx_amp 4.15 to 4.21, the string 1.06, the clock path's 9.7 fJ).
-- Left as they are: the d replica (the clock's sampling instant tracks the data's through it over corners and wire
-  loads, the reason for the matched buffer) and the spine (its length is the group's width).
+- Cut since: the d replica outside the leaf. The data's matched buffer is rx_databuf (rx_clkbuf's chain A at a half,
+  with 7.5 fF for the spine's wire and gate-only devices for its pins on d, inside the leaf), whose edges follow the
+  buffer before's over corners and wire loads (blocks/rx_databuf/README.md). Bench lane at tt on 8c3c654
+  (transistors, 383 checked bits): the data's buffer 1.57 fJ a bit in place of 5.06 in the table above, the slice
+  0.0284 pJ/bit in place of 0.0318 (at its trained data rx code 7, main's 6); with doubled wires see the README. A
+  quarter (the first rx_databuf) drew 0.73 fJ but lost up to 0.86 ps of margin at ss with doubled wires. That run is
+  not a release check: the table above stays the release check's.
+- Left as it is: the spine (its length is the group's width).
