@@ -64,6 +64,22 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
   12.6 mV at the spine's far ends), not kept until the lane carries one string a group: with one string a slice every
   lane would pay 16 times its string's current (tx_rstring's text, "The string shared by a group").
 
+- One tx_rstring for a group, carried by the lane (a scratch branch of this tree, 2026-12-22, not kept): the string
+  at a tenth of the first cut (2.4k / 500 / 500 / 2.4k, 120.7 uA at tt, 1.32 fJ a data bit against 1.19 for a
+  string in each lane), the slices taking vhi, vmid and vlo as ports, the string in the clock's column with the taps
+  on an M6 spine, nine keepers on it in the lane (the data bit's, the clock's, the four neighbours' and three more
+  tx_driver copies on a third channel). block_tx_rstring_shared: worst tap move 14.3 / 17.0, 14.4 / 16.8, 13.9 / 17.2
+  mV at tt / ss / ff (string / the spine's far ends; 19.5 to 20.6 mV at the far ends with doubled wires). Bench lane
+  (transistors) met every row at tt, ss and at the three corners with doubled wires (energy 31.99 fJ a bit at tt
+  against 31.81; 23 to 37 % more CPU a checked bit), but at ff all 383 bits were in error. Cause: the training on
+  the model at ff left group 0's clock untrained (its transmitter sweep read errors at clock codes 5 to 8), and the
+  lane ran the clock at code 9; the model's fitted crosstalk at ff had moved by at most 0.018 mV of 8.2 to 8.7 mV,
+  and scratch trainings with the former crosstalk responses passed: the clock's training at ff sits on a knife
+  edge (its transmitter window is one code wide there, row tx_window). The lane's transistors at the former ff
+  codes had no error (eye 0.920 UI). Tap capacitors (an eighth with 4 pF a tap) only looked better: the taps'
+  common mode settles in about 18 ns, longer than the bench's pattern, and no capacitor holds the keepers' mean
+  current. Fix: not yet; the lane keeps a string in each slice until the training holds at ff with the shared one.
+
 ## Receiver front end (rx_amp, rx_restore)
 Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.
 - A mirrored NMOS footer of iref under rx_amp's n devices killed the n-side trim (steps 0.2 to 1.5 mV, code 0 still
