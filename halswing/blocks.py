@@ -1078,11 +1078,12 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
     from the copies' bit skip_bits on: ({edge name: EdgeFit by fit_edges over every copy and receiver}, why the
     clock's outputs do not follow the bump: [] when they do). An edge kind does not follow when no receiver whose
     threshold the bump crosses (3 times or more the edge's way) answers half of those crossings with an output edge
-    of that kind within PATH_SPAN (an rx_clock whose ck or ckb does not switch: a circuit result, not a failed fit).
+    of that kind within PATH_SPAN that starts from a held level (not after an output runt: clean_pairs), an rx_clock
+    whose ck or ckb does not switch, or does not swing in half a UI: a circuit result, not a failed fit.
     Raises RuntimeError when a copy lacks a waveform, or when the bump crosses no receiver's threshold."""
     records = {name: [] for name, *_ in CLOCK_EDGES}
     runts = {name: [] for name, *_ in CLOCK_EDGES}
-    answers = {name: [] for name, *_ in CLOCK_EDGES}  # (crossings, answered) per receiver
+    answers = {name: [] for name, *_ in CLOCK_EDGES}  # (crossings, answered, runts) per receiver
     for code, data in waves_by_code.items():
         bump = f"v(rpc{code})"
         if bump not in data:
@@ -1096,21 +1097,25 @@ def clock_front_end(waves_by_code, fronts, thr_clock, vdd, t0, skip_bits=LEVEL_S
                 if key not in data:
                     raise RuntimeError(f"clock copy at code {code}: no {key}")
                 outputs[net] = data[key]
+            before = {name: len(runts[name]) for name in runts}
             pairs = clock_edge_pairs(t, v, outputs, thr_clock[rx], vdd, t_from, t_to, runts=runts)
             for name, direction, node, out_dir in CLOCK_EDGES:
                 records[name].append((t, v, pairs[name]))
                 cross = crossing_times(t, v, thr_clock[rx], direction, t_from, t[-1] - PATH_SPAN)
                 at_out = crossing_times(t, outputs[node], vdd / 2, out_dir, t_from, t[-1])
-                answers[name].append((len(cross), len(paired_delays(cross, at_out, PATH_SPAN))))
+                answers[name].append((len(cross), len(paired_delays(cross, at_out, PATH_SPAN)),
+                                      len(runts[name]) - before[name]))
     why = []
     for name, got in answers.items():
-        crossed = [(n, k) for n, k in got if n >= 3]
+        crossed = [(n, k, r) for n, k, r in got if n >= 3]
         if not crossed:
             raise RuntimeError(f"clock copy: the clock bump crosses no receiver's threshold 3 times the {name} way "
                                f"(receivers at codes {', '.join(map(str, fronts))}): the copy's codes miss the thresholds")
-        if not any(follows(n, k) for n, k in crossed):
-            why.append(f"{name}: no receiver answers half of the clock bump's crossings ("
-                       + ", ".join(f"{k} of {n}" for n, k in crossed) + ")")
+        # An answer counts when its output edge starts from a held level: an edge after an output runt (the output
+        # turned back before it reached its level: a clock stage that can't swing in a half UI) is no answer.
+        if not any(follows(n, max(0, k - r)) for n, k, r in crossed):
+            why.append(f"{name}: no receiver answers half of the clock bump's crossings from a held level ("
+                       + ", ".join(f"{k} of {n}, {r} after a runt" for n, k, r in crossed) + ")")
     fits = {name: dataclasses.replace(fit_edges(records[name], direction), runts=len(runts[name]))
             for name, direction, *_ in CLOCK_EDGES}
     # The fitted front end on every receiver's bump: does it answer the crossings that the circuit answers, and

@@ -313,13 +313,15 @@ def test_noise_check():
 # The clock's copy: a front end that follows, one whose ck never switches, a copy that misses the thresholds
 
 
-def clock_copy(level=0.35, amp=0.03, ck_stuck=False, n=24, code=7):
+def clock_copy(level=0.35, amp=0.03, ck_stuck=False, ck_runt=False, n=24, code=7):
     t = np.arange(0.0, n * 2 * UI, 0.5e-12)
     v = level + amp * np.sin(2 * np.pi * (t - UI / 2) / (2 * UI))
     s = v - 0.35
     ck = np.where(np.interp(t - 30e-12, t, s) > 0, 0.7, 0.0)  # ck follows the bump 30 ps later
     if ck_stuck:
         ck = np.zeros_like(t)
+    if ck_runt:  # ck rises 30 ps after each rising crossing and falls 20 ps later: high for 20 ps of its 125
+        ck = np.where(np.interp(t - 30e-12, t, s) > 0, 0.7, 0.0) * np.where(np.interp(t - 50e-12, t, s) > 0, 0.0, 1.0)
     data = {"time": t, f"v(rpc{code})": v}
     for j in range(3):
         data[f"v(ck_{j}dc{code})"] = ck
@@ -338,6 +340,14 @@ def test_clock_copy_whose_ck_never_switches_is_stuck():
     fits, why = blocks.clock_front_end(clock_copy(ck_stuck=True), (6, 4, 8), [0.35] * 13, 0.7, 0.0, skip_bits=2)
     assert len(why) == 2 and why[0].startswith("ck_rise") and why[1].startswith("ck_fall")
     assert fits["ck_rise"].edges == 0 and fits["ckb_rise"].edges > 0
+
+
+def test_clock_copy_whose_ck_falls_after_a_runt_is_stuck():
+    # every falling edge of ck comes 20 ps after its rising one, less than OUT_HELD_MIN (a half UI): no ck_fall
+    # answer starts from a held level, while its rising edges (after 105 ps low) and ckb answer cleanly
+    fits, why = blocks.clock_front_end(clock_copy(ck_runt=True), (6, 4, 8), [0.35] * 13, 0.7, 0.0, skip_bits=2)
+    assert len(why) == 1 and why[0].startswith("ck_fall") and "after a runt" in why[0]
+    assert fits["ck_fall"].edges == 0 and fits["ck_fall"].runts > 0 and fits["ck_rise"].edges > 0
 
 
 def test_clock_copy_that_crosses_no_threshold_raises():
