@@ -63,11 +63,12 @@ model and lane print it as '# ERROR' lines and exit 1. No fit falls back on anot
 (fe_delay_*, clk_delay_*) are printed, not taken for a fit that failed. A path of the slice that does not follow its
 input is not a fit that failed but a circuit result (stuck_<path> = 1 and why: the flop input answers fewer than half
 of the bump's crossings, or fewer than half of its edges swing from 10 to 90 % within a UI; ck or ckb in the clock's
-copies or the edge run answers fewer than half of the clock bump's crossings; ck never rises in the vernier's
-pre-run): the Params then carry stuck_paths, the model decides nothing (no eye, no bits), and every row of the model
-fails on it, not the bench (the circuit fault that CI plants, tests/faults/model_clkbuf_fins.patch, must move a row,
-and signoff counts a bench that stops as no catch: with it the flop input is such a path at tt and ss, and at ff
-every fit holds). Bench fits (benches/link.py fits, `make fits`) runs the block simulations alone and fails on
+copies or the edge run answers fewer than half of the clock bump's crossings with an edge from a held level, not
+after an output runt; ck never rises in the vernier's pre-run): the Params then carry stuck_paths, the model decides
+nothing (no eye, no bits), and every row of the model fails on it, not the bench (the circuit fault that CI plants,
+tests/faults/model_clkbuf_fins.patch, must move a row, and signoff counts a bench that stops as no catch: with it
+the clock's front end is such a path at tt, its ck falling after a runt at every crossing, and the vernier's ck at
+ss; at ff every fit holds and the eye narrows). Bench fits (benches/link.py fits, `make fits`) runs the block simulations alone and fails on
 either.
 """
 import dataclasses

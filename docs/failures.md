@@ -1097,6 +1097,15 @@ transistors); runs in build/, their folders named in the flow's notes.
   -no_pin_access (detailed routing takes the access points stored by the global route step).
 
 ## Faults
+- With the data's matched buffer a leaf of its own (rx_databuf), the fault model_clkbuf_fins (rx_clkbuf's last
+  pull-up at 4 fins for 64) was no longer caught: the CI form of .ci/run on a clean clone of c20ac84 gave SIGNOFF
+  FAIL, "no item of spec:stat_eye_width went from pass to fail", since bench model on the patched copy stopped at tt
+  (the clock's fit fit_clock_ck_fall: 0 edges, 60 runt edges) while ss (0 UI) and ff (0.294 UI) failed the row. Cause:
+  the slip no longer slows the data's path (which made the flop input a stuck path at tt and ss before), only the
+  clock's, whose falling edges at tt all came after a runt, and the clock copies counted those as answers, so the
+  path read as following and its fit failed. Fix: a clock copy's edge counts as an answer only from a held level
+  (halswing/blocks.py, clock_front_end, with a test): the scratch run of bench model at tt on the patched copy of
+  the fixed tree reads the clock's front end as a stuck path and stat_eye_width_ui 0. The planted slip is unchanged.
 - After rx_amp's main inverter grew to 10 n / 14 p, the fault trim_leg_gate (n leg 5's input gate on c5) was no
   longer caught: its worst trimmed seed sat at -14.0 / -11.1 / -12.7 mV (tt / ss / ff, rx_trim on a patched copy;
   first written in 61f6b0b),
