@@ -20,7 +20,7 @@ in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures,
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (SIGNOFF PASS, 2,079 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -28,17 +28,17 @@ Run: the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (S
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
 | rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8928 | 0.7928 | 0.92 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03181 | - | - | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.9128 | 0.7891 | 0.925 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.165 | 0.3754 | 2.017 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 5.331 | 10.16 | 3.272 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 7.127 | 0.3751 | 0.3472 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 4.258 | 10.06 | 2.893 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 103.9 | 97.17 | 159.8 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.7484 | 0.7056 | 0.8862 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.04104 | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7069 | 0.8918 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03566 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002755 (30) | -6.221 to 0.4152 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
@@ -49,9 +49,9 @@ Run: the CI form of .ci/run on a clean clone of 9ddefb4, 2026-12-22 12:31 UTC (S
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7086 | 0.3378 | 0.7904 | - | - | - | model |
-| training_time | <= 10 | us | 7.46 | 6.654 | 7.186 | - | - | - | model |
-| tx_window (stretch) | >= 3 | codes | 3 | 2 | 1 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7118 | 0.3611 | 0.8052 | - | - | - | model |
+| training_time | <= 10 | us | 7.344 | 6.896 | 7.174 | - | - | - | model |
+| tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |

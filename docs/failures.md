@@ -1065,7 +1065,9 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   form of .ci/run on a clean clone of 9ddefb4 (the same circuits, benches and flow, with bench lane's energy over the
   PRBS7 bits and two block benches that no row runs), started 12:31 UTC: SIGNOFF PASS in 2,079 s (rows 1,179 s,
   bench flow 1,178 s and 3,930 CPU-s; faults 867 s, the fault's flow 861 s; make test 575 passed), its values.csv
-  equal to the run of 167cc27's to the last digit.
+  equal to the run of 167cc27's to the last digit. The CI form of .ci/run on a clean clone of e898443 (rx_databuf at
+  a half, the margin scan's make target, the clock copies' answers from a held level), started 17:53 UTC: SIGNOFF
+  PASS in 2,203 s (rows 1,276 s, faults 893 s, make test 640 passed), over the 30 minutes aimed at, within the 60.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
