@@ -4,22 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {tx_rstring: resistor string (Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems, Section 3).
+T {tx_rstring: resistor string (Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems, Section 3), one for a
+group: it gives the taps to the group's nine keepers (eight data lines and the forwarded clock's).
 vdd - R1 - vhi - R2 - vmid - R3 - vlo - R4 - vss, drawn top to bottom with the taps out to the right.
 Ports: vhi vmid vlo vdd vss.
-R1 = R4 = 24 kohm, R2 = R3 = 5 kohm (58 kohm): 0.7 V / 58 kohm = 12.07 uA (the paper's 12 uA), vmid = vdd/2,
-vhi and vlo 5/58 of vdd either side. Each tap's source resistance is about 14 kohm (vhi, vlo: 24k || 34k;
-vmid: 29k || 29k), so the keeper's current moves the taps: small at rest (at most 0.12 uA, see below), larger while
-the data toggles, when the keeper's 150 kohm carries current from a pad that the pulses drive away from its tap.
-Figures from bench block_tx_rstring (transistors: the leaves' schematic netlists; the string in tx_slice, loaded
-by tx_keeper in tx_driver on the channel, the taps' wires as tx_slice writes them), at tt / ss / ff:
-  at rest (code 6, inputs static): 12.07 / 9.93 / 14.91 uA; vhi - vmid = vmid - vlo = 60.3 / 57.5 / 63.4 mV;
-  vmid - vdd/2 = 0.01 / 0.92 / -0.01 mV; the keeper draws at most 2.3 / 77 / 0.5 nA (119 nA at ss, code 12).
-  PRBS7, 64 ones, 64 zeros at 8 Gb/s through the slice's mux, bit means: at code 6 the keeper draws up to
-  0.40 / 0.35 / 0.41 uA and moves a tap by up to 4.5 / 6.5 / 3.3 mV; at code 0 it draws up to 1.20 / 1.06 / 1.43 uA
-  from vhi, which moves by 17.5 / 18.7 / 16.4 mV (vmid by 15.1 / 16.1 / 14.2 mV: the string moves as a whole);
-  at code 12 up to 1.01 / 0.87 / 1.24 uA from vlo, which moves by 14.6 / 13.5 / 14.6 mV. Within the bits (a's
-  edges included) each tap's peak-to-peak at code 6 is 10.9 to 12.0 mV.
+R1 = R4 = 1.5 kohm, R2 = R3 = 312.5 ohm (3.625 kohm): the first cut's 24k / 5k / 5k / 24k divided by 16, so the
+taps keep their places (vmid = vdd/2, vhi and vlo 5/58 of vdd either side, 60.3 mV at tt) and each tap's source
+resistance falls from about 14 kohm to about 0.88 kohm (vhi, vlo: 1.5k || 2.125k; vmid: 1.8125k || 1.8125k).
+Why lower resistance, not decoupling: shared by nine keepers, the first cut's string moved by up to 99 mV (bench
+block_tx_rstring_shared, before this change, code 0, ss, every line in a run of ones), and by nearly as much with
+every line toggling (the keepers' current has a mean: 6.2 of the runs' 6.7 uA at tt), so a capacitor on the taps,
+which holds only what changes faster than the tap's R*C, cannot hold it; only a stiffer string does. Each keeper
+(150 kohm) sees the string's source resistance times nine, so dividing by 16 (more than nine) leaves the taps
+moving less than one keeper moved the first cut's string (18.7 mV), also at the spine's far ends, whose 0.95 kohm of
+M6 each way adds its own.
+Cost: 0.7 V / 3.625 kohm = 193 uA, 135 uW at tt, shared by the group's nine lines: 15.0 uW, 1.88 fJ a bit of each
+line at 8 Gb/s (2.11 fJ a data bit with the clock's ninth on the eight data bits), against the first cut's own
+string in each lane, 12.07 uA, 8.4 uW, 1.06 fJ a bit. Area: four resistors, no capacitor.
+FIGURES
 All resistors scale with res_scale; every net carries 0.15 fF.
 Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -640 0 0 0.25 0.25 {}
 C {opin.sym} 320 -120 0 0 {name=p1 lab=vhi}
@@ -29,27 +31,27 @@ C {iopin.sym} -200 -240 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -200 240 0 1 {name=p5 lab=vss}
 N -200 -240 0 -240 {lab=vdd}
 N 0 -240 0 -210 {lab=vdd}
-C {res.sym} 0 -180 0 0 {name=R1 value="\{24k*res_scale\}" m=1}
+C {res.sym} 0 -180 0 0 {name=R1 value="\{1.5k*res_scale\}" m=1}
 N 0 -150 0 -120 {lab=vhi}
 N 0 -120 0 -90 {lab=vhi}
 N 0 -120 160 -120 {lab=vhi}
 N 160 -120 320 -120 {lab=vhi}
 C {capa.sym} 160 -90 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 -60 0 0 {name=l1 lab=vss}
-C {res.sym} 0 -60 0 0 {name=R2 value="\{5k*res_scale\}" m=1}
+C {res.sym} 0 -60 0 0 {name=R2 value="\{312.5*res_scale\}" m=1}
 N 0 -30 0 0 {lab=vmid}
 N 0 0 0 30 {lab=vmid}
 N 0 0 160 0 {lab=vmid}
 N 160 0 320 0 {lab=vmid}
 C {capa.sym} 160 30 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 60 0 0 {name=l2 lab=vss}
-C {res.sym} 0 60 0 0 {name=R3 value="\{5k*res_scale\}" m=1}
+C {res.sym} 0 60 0 0 {name=R3 value="\{312.5*res_scale\}" m=1}
 N 0 90 0 120 {lab=vlo}
 N 0 120 0 150 {lab=vlo}
 N 0 120 160 120 {lab=vlo}
 N 160 120 320 120 {lab=vlo}
 C {capa.sym} 160 150 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 180 0 0 {name=l3 lab=vss}
-C {res.sym} 0 180 0 0 {name=R4 value="\{24k*res_scale\}" m=1}
+C {res.sym} 0 180 0 0 {name=R4 value="\{1.5k*res_scale\}" m=1}
 N 0 210 0 240 {lab=vss}
 N -200 240 0 240 {lab=vss}
