@@ -21,9 +21,17 @@ M6 each way adds its own.
 Cost: 0.7 V / 3.625 kohm = 193 uA, 135 uW at tt, shared by the group's nine lines: 15.0 uW, 1.88 fJ a bit of each
 line at 8 Gb/s (2.11 fJ a data bit with the clock's ninth on the eight data bits), against the first cut's own
 string in each lane, 12.07 uA, 8.4 uW, 1.06 fJ a bit. Area: four resistors, no capacitor.
-FIGURES
+Figures (transistors: the leaves' schematic netlists), tt / ss / ff:
+  Bench block_tx_rstring_shared (this string, nine tx_driver copies on three channels, each line its own PRBS7, then
+  all in a run of ones and of zeros, codes 0, 12, 6; the taps on an 80 um M6 spine each way): the worst bit-mean
+  move of any tap from its static level 9.2 / 9.4 / 9.1 mV at the string, 12.3 / 11.8 / 12.6 mV at the spine's far
+  ends (code 0, every line in a run of ones: vhi down; the first cut's string: 92.7 / 97.5 / 87.6 and 94.5 / 99.1 /
+  89.6 mV). The string's current 193.1 / 159.3 / 238.5 uA static.
+  Bench block_tx_rstring (this string under one keeper, in the slice, PRBS7 then the runs): at code 0 the keeper
+  draws up to 1.42 / 1.11 / 1.64 uA from vhi, which moves by 1.28 / 1.24 / 1.25 mV (first cut 17.5 / 18.7 / 16.4);
+  at code 12 vlo moves by 1.04 / 0.90 / 1.06 mV; vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV at rest.
 All resistors scale with res_scale; every net carries 0.15 fF.
-Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -640 0 0 0.25 0.25 {}
+Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -900 0 0 0.25 0.25 {}
 C {opin.sym} 320 -120 0 0 {name=p1 lab=vhi}
 C {opin.sym} 320 0 0 0 {name=p2 lab=vmid}
 C {opin.sym} 320 120 0 0 {name=p3 lab=vlo}

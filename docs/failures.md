@@ -57,6 +57,14 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
 - Scratch benches of the driver: two variants run at once wrote the same cells file (fix: one file a process); a
   `uic` start turned the PMOS on at t = 0 and knocked the line off its level (fix: an operating-point start with the
   line held by `.ic`); a one-UI eye search missed the far end's delay (fix: three UI).
+- One tx_rstring shared by a group's nine keepers (bench block_tx_rstring_shared, the first cut's 24k / 5k / 5k /
+  24k, run on the tree of f860f35): at code 0 the taps moved down by up to 92.7 / 97.5 / 87.6 mV at tt / ss / ff with
+  every line in a run of ones (vhi; 94.5 / 99.1 / 89.6 at the taps' spine's far ends). With every line toggling they
+  moved 82.9 / 89.3 / 79.5 mV, and at code 12 up to 77.8 / 64.4 / 78.1 mV (vlo). Cause: each keeper's 150 kohm sees
+  the string's 14 kohm times nine. The keepers' current also has a mean (6.2 uA of the runs' 6.7 at tt), which no
+  tap capacitor holds. Fix: every resistor of the string divided by 16 (1.5k / 312.5 / 312.5 / 1.5k, 193 uA at tt).
+  The worst move is then 9.2 / 9.4 / 9.1 mV at the string and 12.3 / 11.8 / 12.6 mV at the far ends (the same bench
+  on the tree of 905c970).
 
 ## Receiver front end (rx_amp, rx_restore)
 Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.

@@ -26,6 +26,9 @@ history, its design failures and open points) is in its README, beside its schem
   settle before it measures (block_tx_drive prints how far each level still moves). What each runs and prints:
   its leaf's README. The two tx_mux4 decks and tx_rstring's (blocks/tx_mux4/, blocks/tx_rstring/) put the same
   line and neighbours under their own stimulus.
+- blocks/tx_rstring/tx_rstring_tb_shared.sp (bench block_tx_rstring_shared) is set up otherwise: one tx_rstring
+  for a group and nine tx_driver copies fed as the lane feeds its neighbours (kit inverters into tx_driver's input),
+  on three copies of the channel, the taps on a spine along the group (blocks/tx_rstring/README.md).
 - The stimulus is included, not pasted: each PWL body once in benches/stim/ (tx_*_txin.sp, tx_mux4_*.sp,
   tx_rstring_*.sp, tx_drive_codes.sp), and the neighbours at rest (their keepers, string, wire loads and bumps) in
   benches/lib/neighbours_rest.sp, whose keepers' inputs each deck holds still itself (from kit inverters on the

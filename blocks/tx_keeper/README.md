@@ -35,6 +35,9 @@ layout.
   reference mode from a 60 ns transient (enref rising at 1 ns), not from an operating point.
 
 ## Open
+- Its figures of how far the string's taps move (tx_keeper's text, bench block_tx_keeper) are from the first cut's
+  string (24k / 5k / 5k / 24k), before tx_rstring's resistors were divided by 16 for a string shared by the group
+  (blocks/tx_rstring/README.md); block_tx_keeper has not been run with the new string.
 - At ss (100 C) the output stage's leakage holds a resting pad 16.2 / 19.9 mV above vhi / vlo against the 150 kohm
   keeper (0.2 / 0.5 mV at tt; bench block_tx_keeper): a long idle line rests above its keeper taps at ss.
 - Away from code 6 the keeper pulls the level toward vhi or vlo during long runs: 64 bits at codes 0 and 12 move
