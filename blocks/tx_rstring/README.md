@@ -102,6 +102,9 @@ in mV, signed, with the tap that moved most. The target is one keeper's move on 
 Worst over every case and code, at the string / at the far ends, in mV:
 - Before: 92.7 / 94.5 at tt, 97.5 / 99.1 at ss, 87.6 / 89.6 at ff.
 - After: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff.
+- After, every wire load doubled (`--at wire_scale=2`: the spine's resistance and capacitance too), the leaf's netlist
+  of 905c970: 9.4 / 14.7 at ss, 9.0 / 16.2 at ff (vhi, code 0, every line in a run of ones). tt was not run so. The
+  spine's share grows with its resistance: a wider spine would keep the far ends near the string's figure.
 
 The keepers pull the string as a whole. At code 0 they draw from vhi (after: up to 11.1 / 9.1 / 12.7 uA in all, bit
 mean, at tt / ss / ff, every line in a run of ones), and at code 12 they draw from vlo (up to 9.3 / 7.6 / 11.1 uA, every line in a run of zeros). Static taps (every
@@ -140,7 +143,6 @@ resistance) take the leaf as it is now. None of these has been run with the new 
 - The lane, its energy row and the model's fits with the new string; benches tx_trim, rx_trim, block_tx_keeper and
   block_tx_drive with it (their figures, and tx_keeper's text on how far the string moves, are from the first cut's
   string).
-- block_tx_rstring_shared with doubled wire loads (wire_scale 2: the spine's resistance doubles, so the far ends would
-  move more), with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the
-  data lines), and with mismatch.
+- block_tx_rstring_shared at tt with doubled wire loads; at any corner with the lines at different codes, with a
+  clock line that toggles 1010 (here it sends PRBS7 like the data lines), or with mismatch.
 - Tap decoupling (not tried: see "Why these values").
