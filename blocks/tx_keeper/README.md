@@ -35,13 +35,11 @@ layout.
   reference mode from a 60 ns transient (enref rising at 1 ns), not from an operating point.
 
 ## Open
-- Its figures of how far the string's taps move (tx_keeper's text, bench block_tx_keeper) are from the first cut's
-  string (24k / 5k / 5k / 24k), before tx_rstring's resistors were divided by 16 for a string shared by the group
-  (blocks/tx_rstring/README.md); block_tx_keeper has not been run with the new string.
-- At ss (100 C) the output stage's leakage holds a resting pad 16.2 / 19.9 mV above vhi / vlo against the 150 kohm
+- At ss (100 C) the output stage's leakage holds a resting pad 16.1 / 20.0 mV above vhi / vlo against the 150 kohm
   keeper (0.2 / 0.5 mV at tt; bench block_tx_keeper): a long idle line rests above its keeper taps at ss.
 - Away from code 6 the keeper pulls the level toward vhi or vlo during long runs: 64 bits at codes 0 and 12 move
-  the receiver bump by up to 9.6 mV at tt and 12.7 mV at ff (bench block_tx_keeper). The receiver bump's
+  the receiver bump by up to 10.1 mV at tt and 13.3 mV at ff (bench block_tx_keeper with the group's string, the
+  leaves of 905c970; 9.6 and 12.7 mV on the first cut's string, whose taps gave way). The receiver bump's
   peak-to-peak at codes 0 / 6 / 12 is 108.2 / 98.6 / 105.4 mV at tt and 167.9 / 149.7 / 161.6 mV at ff with the
   neighbours at rest (bench block_tx_drive): a trained code far from 6 at ff could pass the 170 mV row, more so
   with the neighbours' crosstalk.

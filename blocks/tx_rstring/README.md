@@ -137,12 +137,14 @@ level above them (halswing_slice or a group level) with the taps' spine as this 
 way, or a wider wire, which would trim the up to 3.5 mV that the far columns add); the lane's data, clock and
 neighbour drivers on that one string; and the floorplan's wire list given the spine. The model's block simulations
 (halswing/blocks.py: each line its own tx_rstring), bench tx_trim and bench rx_trim (vmid through its source
-resistance) take the leaf as it is now. None of these has been run with the new string.
+resistance) take the leaf as it is now. None of these has been run with the new string. Bench block_tx_keeper has
+been run with it: a long run's move at the receiver bump grows by 0.2 to 1.0 mV, since the taps no longer give way,
+and reference mode settles in 11.1 ns in place of 21.8 at tt.
 
 ## Not run
-- The lane, its energy row and the model's fits with the new string; benches tx_trim, rx_trim, block_tx_keeper and
-  block_tx_drive with it (their figures, and tx_keeper's text on how far the string moves, are from the first cut's
-  string).
+- The lane, its energy row and the model's fits with the new string; benches tx_trim, rx_trim and block_tx_drive
+  with it (their figures are from the first cut's string). block_tx_keeper was run with it at tt, ss and ff, and its
+  figures are in tx_keeper's text.
 - block_tx_rstring_shared at tt with doubled wire loads; at any corner with the lines at different codes, with a
   clock line that toggles 1010 (here it sends PRBS7 like the data lines), or with mismatch.
 - Tap decoupling (not tried: see "Why these values").
