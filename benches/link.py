@@ -269,9 +269,15 @@ def lane_part(setup, params, codes, bus):
         runs = list(pool.map(one, range(len(segments)), segments))
     say("lane_retries", sum(retries for _, _, retries in runs))
     say("lane_segments", len(runs))
+    cpu_lane = 0.0
     for k, (folder, info, _) in enumerate(runs):
-        say(f"cpu_lane_segment{k}_s", ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan))
+        cpu_k = ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan)
+        say(f"cpu_lane_segment{k}_s", cpu_k)
         say(f"cpu_lane_start{k}_s", ngspice.CPU_S.get(str(folder / "tx_start.sp"), math.nan))
+        cpu_lane += cpu_k
+    # The lane's transient CPU over its checked bits (every segment's run, its preamble and tail included): what a
+    # checked bit costs (nan when a run's CPU was not read).
+    say("cpu_lane_s_per_bit", cpu_lane / sum(info["n_checked"] for _, info, _ in runs))
     pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, info, _ in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
     result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)

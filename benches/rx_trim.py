@@ -11,7 +11,7 @@ does, tests/test_trim_kit.py). Seeds 1..30, one deck each, its `.option seed=N` 
 (the first seed option of a deck is the one ngspice uses, and the header carries its own).
 
 The input: the amplifier's input is tx_rstring's vmid tap itself, through the tap's own source resistance (about
-0.9 kohm, the group's string), not through the reference mode's path (tx_keeper's transmission gate, bumps, channel). The amplifier's
+1.45 kohm, the group's string), not through the reference mode's path (tx_keeper's transmission gate, bumps, channel). The amplifier's
 gate takes no DC current, so that path drops nothing of its own at DC; what moves the line's reference level off
 the tap is the transmitter's leakage through the gate (tx_keeper's schematic text gives the reference mode's
 offset from vdd/2 as under 5 mV at every corner), which belongs to the transmitter's blocks, not in this bench's

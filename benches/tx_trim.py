@@ -2,7 +2,9 @@
 """Bench `tx_trim`: the transmitter's DC-level trim range, the settled line level at codes 0 and 12 under PRBS7.
 
 One deck a code, on the leaves as netlisted from xschem (transistors) at the corner that signoff gives: tx_driver
-(tx_pulse, tx_drive, tx_keeper) with its tx_rstring and the string's wire loads of spice/tx_slice.sp, fed PRBS7
+(tx_pulse, tx_drive, tx_keeper) with a tx_rstring of its own and the taps' wire loads of spice/tx_slice.sp (the
+leaf at the group's value, standing for the group's one string, whose taps' move under the group's nine keepers is
+bench block_tx_rstring_shared's; the lane carries that string itself), fed PRBS7
 at 8 Gb/s by a kit inverter (INVx4, a PWL with real edges at its input) in place of the mux, on a bump, the 2 mm
 channel (build/channel/channel.spice) and a bump, into rx_amp (code 6) with its rx_restore load and the wire loads
 of spice/rx_slice.sp. Both neighbours of the channel are driven like the lane's (halswing/lane.py): their own tx_driver

@@ -205,7 +205,9 @@ class LineCopy:
 
 def line_copy(c: LineCopy, t0, vdd, swing, op=False):
     """Deck lines of one copy: victim on nodes tp<tag> (transmitter bump) and rp<tag> (receiver bump), neighbours
-    ta/ra and tb/rb; each line its own tx_rstring, tx_driver fed by a kit inverter, bumps, channel and at the far end
+    ta/ra and tb/rb; each line its own tx_rstring (the leaf at the group's value, standing for the group's one
+    string: the taps' move under its nine keepers is bench block_tx_rstring_shared's, and the lane carries the
+    string itself), tx_driver fed by a kit inverter, bumps, channel and at the far end
     the victim's rx_amp and rx_restore, each neighbour's receiver load (deck.NEIGHBOUR_RX_C); `.ic` on every node of the three lines (and the channel's T lines) at its level plus
     or minus swing/2 by its first bit. Bit k of each line is sent in [t0 + k UI, t0 + (k+1) UI).
     With op=True the same circuits for an operating point of the start: each line's pads held at its start level by

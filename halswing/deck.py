@@ -59,7 +59,7 @@ TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control
 KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
 # operating point can fail under it, and never with .noise
 
-LEVELS = ["tx_driver", "tx_slice", "tx_clock", "rx_slice", "rx_clock", "halswing_slice"]
+LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "halswing_slice"]
 
 NEIGHBOUR_RX_C = 8e-15  # F (times cap_scale): what a neighbour line's receiver puts on its far bump. The bench's
 # neighbours are driven like real lanes (their own tx_driver and string, bumps at both ends) and loaded at the far end

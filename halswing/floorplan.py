@@ -52,7 +52,7 @@ WIRES = [
     # branch for this bit comes down from the group's phase spine (M6, along the edge) on M3.
     *[Wire("tx_slice", f"txd{i}", 15, "M3", "serialiser's last flop to the mux") for i in range(4)],
     *[Wire("tx_slice", f"ph{i}", 15, "M3", "this bit's branch of the phase tree to the mux") for i in range(4)],
-    *[Wire("tx_slice", n, 8, "M2", "resistor string to the keeper") for n in ("vhi", "vmid", "vlo")],
+    *[Wire("tx_slice", n, 8, "M2", "the taps' spine to the keeper") for n in ("vhi", "vmid", "vlo")],
     # tx_driver (inside tx_slice, and the clock's replica in tx_clock): mux, pulse gates, output devices, bump.
     Wire("tx_driver", "a", 6, "M2", "mux output to the pulse gates and the keeper"),
     Wire("tx_driver", "pg", 4, "M2", "pulse gate to the output pull-up and its legs"),
@@ -60,7 +60,11 @@ WIRES = [
     Wire("tx_driver", "pad", PAD_FAR_UM, "M5", "output devices and keeper to a far-row bump (the clock's replica too)"),
     # tx_clock (clock column, TX chiplet)
     Wire("tx_clock", "txclk", 15, "M3", "the group's clock tree to the clock's mux"),
-    *[Wire("tx_clock", n, 8, "M2", "resistor string to the keeper") for n in ("vhi", "vmid", "vlo")],
+    *[Wire("tx_clock", n, 8, "M2", "the taps' spine to the keeper") for n in ("vhi", "vmid", "vlo")],
+    # tx_taps (the group's resistor string in the clock column and its taps' spine, TX chiplet): each tap on M6 along
+    # the group, 80 um each way, one 20 um segment's load at each of the nine column nodes (tK: tap t, column K).
+    *[Wire("tx_taps", f"{t}{k}", LANE_PITCH_UM, "M6", "the taps' spine, one column's segment")
+      for t in "hml" for k in range(BITS_PER_GROUP + 1)],
     # rx_slice (data column, RX chiplet)
     Wire("rx_slice", "rxpad", PAD_FAR_UM, "M5", "a far-row bump to the amplifier"),
     Wire("rx_slice", "ao", 3, "M2", "amplifier to restore"),
@@ -88,6 +92,7 @@ WIRES = [
 WRITTEN_ELSEWHERE = {
     ("tx_slice", "y"): ("tx_driver", "a"),
     ("tx_clock", "yc"): ("tx_driver", "a"),
+    **{("halswing_slice", f"s{t}{k}"): ("tx_taps", f"{t}{k}") for t in "hml" for k in (1, 4)},
     ("rx_clock", "ck"): ("halswing_slice", "ck"),
     ("rx_clock", "ckb"): ("halswing_slice", "ckb"),
 }
@@ -100,6 +105,7 @@ RX_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf (matched buffer)
             ("rx_saff x2", 16, 5), ("rx_demux2 x2", 22, 6), ("deserialiser", 37, 6)]
 RX_CLOCK_STACK = [("rx_amp", 0, 4), ("rx_restore", 5, 2), ("rx_clkbuf", 8, 6), ("rx_div2", 16, 6)]
 SPINE_Y_UM = 18.0  # the spine's M6 tracks run along x over the flop row
+TAPS_Y_UM = 10.0  # the taps' spine (TX): M6 along x over the clock column's string (tx_rstring, y 8 to 12)
 
 
 def wires_of(level):

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import deck, measure
+from . import deck, floorplan, measure
 from .measure import UI
 from .sim.ngspice import run_ngspice
 
@@ -38,6 +38,22 @@ LANE_TMAX_CORNER = {"ff": 2.5e-12}  # at ff, where edges are fastest, both segme
 # rx_swing 157.0 against 157.5 mV, latency 612.1 against 611.7 ps. (At tt the same comparison of 4 ps against 3 ps
 # narrowed the eye by 0.01 UI, so tt and ss keep 3 ps.)
 NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a, b of the data and of the clock channel, PRBS7 states
+# The group's three other lines on the taps' spine: a third copy of the channel (its lines a, d, b), each driven like
+# a neighbour with its own PRBS7 phase. They couple to neither the data line nor the clock line; they are here for
+# the keepers' current that they draw from the group's one string, so that it carries nine keepers as the group's
+# does (block_tx_rstring_shared: the string under nine).
+GROUP_LINES = (("ga", 0x4C), ("gd", 0x19), ("gb", 0x73))
+# Each driver's column on the taps' spine (spice/halswing_slice.sp: the data bit column 1, the clock column 4, with
+# the string): columns 3m, 3m + 1, 3m + 2 are lines a, d, b of channel m (the data's, the clock's, the third), as
+# block_tx_rstring_shared places them.
+COLUMNS = {"na": 0, "nb": 2, "nc": 3, "nd": 5, "ga": 6, "gd": 7, "gb": 8}
+# halswing_slice's ports for the taps of the columns that are not its own (data 1, clock 4), in its port order
+TAP_PORTS = " ".join(f"s{t}{k}" for t in "hml" for k in (0, 2, 3, 5, 6, 7, 8))
+
+
+def column_taps(k):
+    """The taps' spine at column k as the lane's nets: vhi, vmid, vlo."""
+    return f"sh{k} sm{k} sl{k}"
 
 
 def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
@@ -233,9 +249,10 @@ def neighbour_bits(n, lead=8, offset=0):
     return {name: measure.prbs7(n + lead + offset, state=state)[lead + offset:] for name, state in NEIGHBOURS}
 
 
-def neighbour_drive(n, lead=8, offset=0):
-    """The neighbours' bits from t = 0 (lead bits before t_start), as their kit inverters are driven."""
-    return {name: measure.prbs7(n + lead + offset, state=state)[offset:] for name, state in NEIGHBOURS}
+def neighbour_drive(n, lead=8, offset=0, lines=NEIGHBOURS):
+    """The neighbours' bits (or those of `lines`, e.g. GROUP_LINES) from t = 0 (lead bits before t_start), as their
+    kit inverters are driven."""
+    return {name: measure.prbs7(n + lead + offset, state=state)[offset:] for name, state in lines}
 
 
 def whole_run(pattern=None, t_start=8 * UI):
@@ -346,9 +363,16 @@ def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
     return start_ic_lines("\n".join(texts), pads, name)
 
 
+# The start decks' nodes that sit inside halswing_slice in the lane: the transmit blocks xtx, xtxc and the taps' xtaps
+# (their inner nodes), and the slice's own columns' taps (its inner nets).
+INNER_PREFIXES = ("xtx.", "xtxc.", "xtaps.")
+INNER_NETS = {f"s{t}{k}" for t in "hml" for k in (1, 4)}
+
+
 def start_ic_lines(text, pads, name="tx_start"):
     """`.ic` lines from the `print all` of transmit_start's operating point (see there); nodes of the transmit
-    blocks xtx and xtxc become xdut.xtx... and xdut.xtxc..., as they sit inside halswing_slice in the lane."""
+    blocks xtx, xtxc and xtaps become xdut.xtx..., xdut.xtxc..., xdut.xtaps..., and the slice's own columns' taps
+    (INNER_NETS) xdut.sh1 ..., as they sit inside halswing_slice in the lane."""
     skip = set(pads) | set(START_SUPPLIES) | {f"hold{k}" for k in range(len(pads))}
     values = {}
     for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
@@ -359,7 +383,7 @@ def start_ic_lines(text, pads, name="tx_start"):
     if not any(node.startswith("xtx.") for node in values) or not any(node.startswith("xtxc.") for node in values):
         raise RuntimeError(f"{name}.sp printed no node of the data or the clock transmitter")
     out = []
-    names = [(("xdut." + n) if n.startswith(("xtx.", "xtxc.")) else n, v) for n, v in sorted(values.items())]
+    names = [(("xdut." + n) if n.startswith(INNER_PREFIXES) or n in INNER_NETS else n, v) for n, v in sorted(values.items())]
     for k in range(0, len(names), 8):
         out.append(".ic " + " ".join(f"v({n})={v:.5g}" for n, v in names[k:k + 8]))
     return out
@@ -397,7 +421,8 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     t_end = t_start + nb * UI + 4 * UI
     lead = int(round(t_start / UI))
     nbr_all = neighbour_drive(nb, lead, pattern.first)
-    first = {name: int(nbr_all[name][0]) for name, _ in NEIGHBOURS}
+    nbr_all.update(neighbour_drive(nb, lead, pattern.first, GROUP_LINES))
+    first = {name: int(nbr_all[name][0]) for name, _ in NEIGHBOURS + GROUP_LINES}
     first["data"], first["clock"] = int(bits[0]), 1  # txclk starts high
     if levels is None:
         vhi, _, vlo = taps
@@ -415,7 +440,8 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     lines += serial_stimulus(bits, t_start, t_end, vdd)
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {deck.code_nets(dtc)} {deck.code_nets(ctc)} 0 txpad txcpad"
-                 f"\n+ rxpad rxcpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc 0 halswing_slice")
+                 f"\n+ rxpad rxcpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
+                 f"\n+ {TAP_PORTS} iref vddd vddc 0 halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
     # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
     channel_ic = setup.folder / "channel_ic.spice"
@@ -426,14 +452,19 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
               f" vd={start['data']:.4f} va={start['na']:.4f} vb={start['nb']:.4f}",
               "xchc txcpad rxcpad nc_t nc_r nd_t nd_r 0 hs_channel_ic"
               f" vd={start['clock']:.4f} va={start['nc']:.4f} vb={start['nd']:.4f}"]
-    # Neighbours: tx_driver copies on their own supply, fed full-rate PRBS7 of their own phase through kit
-    # inverters, with bumps at both ends and a receiver's load at the far end (NEIGHBOUR_RX_C).
-    lines.append("xnstr nvhi nvmid nvlo vnb 0 tx_rstring")
-    for name, _ in NEIGHBOURS:
+    # The group's three other lines on a third copy of the channel, started like the neighbours.
+    lines.append("xchg gd_t gd_r ga_t ga_r gb_t gb_r 0 hs_channel_ic"
+                 f" vd={start['gd']:.4f} va={start['ga']:.4f} vb={start['gb']:.4f}")
+    # Neighbours and the group's other lines: tx_driver copies on their own supply, fed full-rate PRBS7 of their own
+    # phase through kit inverters, with bumps at both ends and a receiver's load at the far end (NEIGHBOUR_RX_C),
+    # each keeper on its column's taps (COLUMNS) through the column's drop (tx_slice's 8 um of M2 on each tap).
+    for name, _ in NEIGHBOURS + GROUP_LINES:
+        col = COLUMNS[name]
         lines += [deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
-                  f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver",
+                  f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 {column_taps(col)} vnb 0 tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
                   deck.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
+        lines += [f"c{name}w{t} s{t}{col} 0 {floorplan.load('tx_slice', tap)}" for t, tap in zip("hml", ("vhi", "vmid", "vlo"))]
     # The deserialiser's inputs.
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
@@ -444,16 +475,19 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
     lines += deck.line_initial_conditions("xchc", {"d": ("txcpad", "rxcpad"), "a": ("nc_t", "nc_r"), "b": ("nd_t", "nd_r")},
                                      {"d": start["clock"], "a": start["nc"], "b": start["nd"]})
+    lines += deck.line_initial_conditions("xchg", {"d": ("gd_t", "gd_r"), "a": ("ga_t", "ga_r"), "b": ("gb_t", "gb_r")},
+                                     {"d": start["gd"], "a": start["ga"], "b": start["gb"]})
     if levels is not None:
         # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start).
         stimulus = serial_stimulus(bits, t_start, t_end, vdd)
-        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad vddd 0 tx_slice",
-                   f"xtxc txclk {deck.code_nets(ctc)} 0 txcpad vddc 0 tx_clock", "xnstr nvhi nvmid nvlo vnb 0 tx_rstring"]
-        for name, _ in NEIGHBOURS:
+        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad {column_taps(1)} vddd 0 tx_slice",
+                   f"xtxc txclk {deck.code_nets(ctc)} 0 txcpad {column_taps(4)} vddc 0 tx_clock",
+                   f"xtaps {' '.join(column_taps(k) for k in range(9))} vddc 0 tx_taps"]
+        for name, _ in NEIGHBOURS + GROUP_LINES:
             stimulus.append(deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
-            drivers.append(f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 nvhi nvmid nvlo vnb 0 tx_driver")
+            drivers.append(f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 {column_taps(COLUMNS[name])} vnb 0 tx_driver")
         pads = {"txpad": start["data"], "txcpad": start["clock"]}
-        pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS})
+        pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS + GROUP_LINES})
         lines += transmit_start(setup, stimulus, drivers, pads)
         # The receivers' bias and local rails in their operating state at their codes (receive_states).
         lines += deck.receive_ic(deck.receive_states(setup, (drc, crc)),

@@ -169,24 +169,34 @@ def pins_table(slice_sp=ROOT / "spice" / "halswing_slice.sp"):
     if not m:
         raise DatasheetError(f"{slice_sp}: no .subckt halswing_slice")
     ports = " ".join(line.lstrip("+") for line in m.group(1).splitlines()).split()
-    groups = []
+    groups = []  # [name, [numbers] or None]: a bus's ports side by side fold into one row, gaps and all
     for port in ports:
         base = re.fullmatch(r"([a-z]+?)(\d+)", port)
-        if base and groups and groups[-1][0] == base.group(1) and groups[-1][2] == int(base.group(2)) - 1:
-            groups[-1][2] = int(base.group(2))
+        if base and groups and groups[-1][0] == base.group(1) and groups[-1][1] and groups[-1][1][-1] < int(base.group(2)):
+            groups[-1][1].append(int(base.group(2)))
         elif base and base.group(1) in PIN_TEXT:
-            groups.append([base.group(1), int(base.group(2)), int(base.group(2))])
+            groups.append([base.group(1), [int(base.group(2))]])
         else:
-            groups.append([port, None, None])
+            groups.append([port, None])
     lines = ["| pin | side | direction | what |", "|---|---|---|---|"]
-    for name, lo, hi in groups:
+    for name, numbers in groups:
         if name not in PIN_TEXT:
             raise DatasheetError(f"halswing_slice's port {name} has no description in scripts/datasheet.py")
         side, direction, what = PIN_TEXT[name]
         what = what.format(iref_ua=deck.IREF * 1e6)
-        label = name if lo is None else f"{name}{lo}..{name}{hi}"
-        lines.append(f"| {label} | {side} | {direction} | {what} |")
+        lines.append(f"| {name if numbers is None else bus_label(name, numbers)} | {side} | {direction} | {what} |")
     return "\n".join(lines)
+
+
+def bus_label(name, numbers):
+    """A bus's ports as one label, each run of consecutive numbers folded: txd0..txd3; sh0, sh2..sh3, sh5..sh8."""
+    runs = []
+    for n in numbers:
+        if runs and runs[-1][1] == n - 1:
+            runs[-1][1] = n
+        else:
+            runs.append([n, n])
+    return ", ".join(f"{name}{a}" if a == b else f"{name}{a}..{name}{b}" for a, b in runs)
 
 
 PIN_TEXT = {
@@ -210,6 +220,10 @@ PIN_TEXT = {
     "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
     "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, benches/lib/iref.sp), "
              "half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it"),
+    "sh": ("TX", "out", "the group's string's vhi on the taps' spine at the group's other columns (column K: shK; "
+           "the data bit is column 1, the clock column 4), for those lines' keepers"),
+    "sm": ("TX", "out", "the same for vmid"),
+    "sl": ("TX", "out", "the same for vlo"),
     "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
     "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
     "vss": ("both", "ground", "ground"),

@@ -24,7 +24,7 @@ def column_x(k):
     return k * fp.LANE_PITCH_UM
 
 
-def draw_side(ax, title, data_stack, clock_stack, spine):
+def draw_side(ax, title, data_stack, clock_stack, spine, taps=False):
     pitch = fp.LANE_PITCH_UM
     for k in range(COLUMNS):
         x0 = column_x(k)
@@ -47,6 +47,13 @@ def draw_side(ax, title, data_stack, clock_stack, spine):
         ax.plot([xc - half, xc + half], [fp.SPINE_Y_UM, fp.SPINE_Y_UM], color="#cb181d", lw=2)
         ax.text(xc, 47, f"red: the clock spine on M6, y = {fp.SPINE_Y_UM:.0f} um over the flops, {fp.SPINE_UM:.0f} um "
                 "on each of six nets", ha="center", fontsize=6, color="#cb181d")
+    if taps:
+        # the taps' spine: the group's one string in the clock's column, its taps along the group on M6
+        y = fp.TAPS_Y_UM
+        ax.plot([column_x(0) + pitch / 2, column_x(COLUMNS - 1) + pitch / 2], [y, y], color="#6a51a3", lw=1.5)
+        ax.text(column_x(CLOCK_COLUMN) + pitch / 2, 47, f"purple: the taps' spine on M6 from the group's one string (clock "
+                f"column), {fp.SPINE_UM / 2:.0f} um each way, to every column's keeper", ha="center", fontsize=6,
+                color="#6a51a3")
     ax.set_title(title, fontsize=8)
     ax.set_xlim(-95, column_x(COLUMNS) + 80)
     ax.set_ylim(-52, 52)
@@ -57,7 +64,9 @@ def draw_side(ax, title, data_stack, clock_stack, spine):
 def main(out):
     fig, axes = plt.subplots(2, 1, figsize=(7.2, 5.0), dpi=110)
     draw_side(axes[0], "TX chiplet: one group (8 data lanes and the clock's, 20 um pitch; bumps 40 um, two rows)",
-              fp.TX_STACK, [(n.replace("tx_driver", "tx_driver replica"), y, h) for n, y, h in fp.TX_STACK[:3]], False)
+              [(n, y, h) for n, y, h in fp.TX_STACK if n != "tx_rstring"],
+              [(n.replace("tx_driver", "tx_driver replica").replace("tx_rstring", "tx_rstring (the group's)"), y, h)
+               for n, y, h in fp.TX_STACK[:3]], False, taps=True)
     draw_side(axes[1], "RX chiplet: the same group, the clock's column in the middle driving the spine",
               fp.RX_STACK, fp.RX_CLOCK_STACK, True)
     fig.text(0.5, 0.01, "Drawn by scripts/floorplan.py from halswing/floorplan.py (on paper: the kit has no analog "

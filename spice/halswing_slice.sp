@@ -2,6 +2,13 @@
 * channel lie outside, on the bench). vddd feeds the data bit's blocks on both chiplets, vddc the clock path's, both
 * at {vdd}: energy per bit = (E(vddd) + E(vddc)/8) / bits. iref is the bench's reference current; it biases the
 * two rx_amp instances (data and clock replica), whose diodes share it.
+* The group's resistor string and its taps' spine (tx_taps, spice/tx_taps.sp): one tx_rstring for the group's nine
+* keepers, in the clock's column (4) on the clock supply, its taps along the group on M6. The slice's data bit is
+* column 1 (a far-row bump, one column from the group's end: three spine segments from the string), its keeper on
+* sh1 sm1 sl1; the clock's replica driver on sh4 sm4 sl4, at the string. The other seven columns' taps (shK smK slK,
+* K = 0, 2, 3, 5, 6, 7, 8) are ports, for the bench's copies of the other lines' drivers. With the string on vddc
+* the energy a bit above counts an eighth of it for the data bit: the eight data bits share it (the clock's replica
+* keeper, one of its nine loads, is the clock path's, which the eight bits share the same way).
 * The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
 * rx_clkload7, the clock pins of the seven other bits of the group: the clocked devices of their two rx_saff and two
 * rx_demux2 each, with their other terminals on the rails, so each clock net sees the same gate capacitance (and the
@@ -17,9 +24,11 @@
 *   iref    20 um M4 x 0.1894 = 3.789 fF  the bias's entry in the clock column to the data lane's amplifier
 *   enref   20 um M4 x 0.1894 = 3.789 fF  the reference-mode control to the data lane's and the clock's drivers
 .subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad
-+ rxpad rxcpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2 iref vddd vddc vss
-xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad vddd vss tx_slice
-xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad vddc vss tx_clock
++ rxpad rxcpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2
++ sh0 sh2 sh3 sh5 sh6 sh7 sh8 sm0 sm2 sm3 sm5 sm6 sm7 sm8 sl0 sl2 sl3 sl5 sl6 sl7 sl8 iref vddd vddc vss
+xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad sh1 sm1 sl1 vddd vss tx_slice
+xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad sh4 sm4 sl4 vddc vss tx_clock
+xtaps sh0 sm0 sl0 sh1 sm1 sl1 sh2 sm2 sl2 sh3 sm3 sl3 sh4 sm4 sl4 sh5 sm5 sl5 sh6 sm6 sl6 sh7 sm7 sl7 sh8 sm8 sl8 vddc vss tx_taps
 xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
 xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
 xload ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload7

@@ -1,5 +1,6 @@
 * tx_clock: the forwarded clock's transmitter. txclk (4 GHz, in quadrature to the data) passes through a tx_mux4,
-* then the replica tx_driver (codes ctc0..11) and a tx_rstring of its own on the clock supply.
+* then the replica tx_driver (codes ctc0..11). The keeper's taps vhi, vmid, vlo are ports: the group's one
+* tx_rstring, in this column, gives them (spice/tx_taps.sp, placed by halswing_slice).
 * The mux's ties, d0 d1 d2 d3 p0 p1 p2 p3 = vdd vss vss txclk txclk vss vss vdd: cell 0 (d0 while p0 = 1, p1 = 0)
 * pulls yb low while txclk is high, cell 3 (d3 while p3 = 1, p0 = 0) pulls it high while txclk is low, cells 1 and 2
 * stay off (p1 = p2 = 0), so yc = txclk. Each rising clock edge opens cell 0 through its phase device (p0, next to
@@ -22,11 +23,10 @@
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   txclk  15 um M3 x 0.1540 = 2.309 fF  from the group's clock tree
-*   vhi, vmid, vlo  8 um M2 x 0.1845 = 1.476 fF each  string to keeper
-.subckt tx_clock txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad vdd vss
+*   vhi, vmid, vlo  8 um M2 x 0.1845 = 1.476 fF each  the taps' spine to the keeper
+.subckt tx_clock txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad vhi vmid vlo vdd vss
 xmux vdd vss vss txclk txclk vss vss vdd yc vdd vss tx_mux4
 xdrv yc txcpad ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref vhi vmid vlo vdd vss tx_driver
-xstr vhi vmid vlo vdd vss tx_rstring
 cwck txclk vss {2.309f*cap_scale*wire_scale}
 cwhi vhi vss {1.476f*cap_scale*wire_scale}
 cwmid vmid vss {1.476f*cap_scale*wire_scale}

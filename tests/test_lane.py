@@ -162,6 +162,36 @@ def test_lane_deck_neighbours_are_the_bits_driven(tmp_path):
         assert seen == list(bits), name
     assert len({tuple(b) for b in info["neighbours"].values()}) == 4  # each its own phase
     assert info["n_prbs"] == 40 and info["n_checked"] == 48
+    # The group's three other lines: driven too, each its own phase, none the same as a neighbour's.
+    group = lane.neighbour_drive(n, int(round(info["t_start"] / measure.UI)), 0, lane.GROUP_LINES)
+    lead = int(round(info["t_start"] / measure.UI))
+    for name, bits in group.items():
+        seen = [int(level_at(lines, f"{name}a", info["t_start"] + (k + 0.5) * measure.UI) > 0.35) for k in range(n)]
+        assert seen == list(bits[lead:lead + n]), name
+    assert len({tuple(b[lead:lead + n]) for b in group.values()} | {tuple(b) for b in info["neighbours"].values()}) == 7
+
+
+def test_lane_deck_puts_nine_keepers_on_the_groups_one_string(tmp_path):
+    deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    lines = deck.replace("\n+ ", " ").splitlines()
+    # no string of the deck's own: the one string is halswing_slice's (its tx_taps)
+    assert not [line for line in lines if line.split() and line.split()[-1] == "tx_rstring"]
+    dut = next(line for line in lines if line.startswith("xdut "))
+    assert dut.split()[-6:-5] == ["sl8"] and lane.TAP_PORTS in dut
+    # each copy's keeper on its own column's taps, through the column's drop
+    drivers = {line.split()[0]: line.split() for line in lines if line.split() and line.split()[-1] == "tx_driver"}
+    assert sorted(drivers) == sorted(f"x{n}drv" for n in ("na", "nb", "nc", "nd", "ga", "gd", "gb"))
+    cols = set()
+    for name, words in drivers.items():
+        col = lane.COLUMNS[name[1:3]]
+        assert words[-6:-3] == [f"sh{col}", f"sm{col}", f"sl{col}"], name
+        cols.add(col)
+        for t in "hml":
+            assert any(line.startswith(f"c{name[1:3]}w{t} s{t}{col} 0 ") for line in lines), (name, t)
+    assert cols == {0, 2, 3, 5, 6, 7, 8}  # with the data bit's 1 and the clock's 4: the group's nine columns
+    # the third channel carries the group's lines a, d, b, started at their levels
+    ch = next(line for line in lines if line.startswith("xchg "))
+    assert ch.split()[1:8] == ["gd_t", "gd_r", "ga_t", "ga_r", "gb_t", "gb_r", "0"]
 
 
 # ---------------------------------------------------------------------------------------------------- measure_lane
@@ -360,7 +390,8 @@ def test_lane_deck_starts_transmitters_with_pads_at_start_levels(tmp_path, no_tr
     assert ".ic v(xdut.xtx.xdrv.pg)=0.7" in deck.splitlines()
     st = info["start"]
     assert no_transmit_start == [{"txpad": st["data"], "txcpad": st["clock"], "na_t": st["na"], "nb_t": st["nb"],
-                                  "nc_t": st["nc"], "nd_t": st["nd"]}, {"rx_codes": sorted({CODES["drc"], CODES["crc"]})}]
+                                  "nc_t": st["nc"], "nd_t": st["nd"], "ga_t": st["ga"], "gd_t": st["gd"],
+                                  "gb_t": st["gb"]}, {"rx_codes": sorted({CODES["drc"], CODES["crc"]})}]
     # the receivers start at their codes' states: each amplifier's bias nodes under its own path, iref once
     ic = ic_values(deck)
     assert ic["xdut.xrx.xamp.net15"] == pytest.approx(0.3 + 0.01 * CODES["drc"])
@@ -384,6 +415,9 @@ xnadrv.pg = 6.9e-01
 xtx.xdrv.pg = 6.8e-01
 xtx.xdrv.xdrive.xp0 = 4.2e-01
 xtxc.xdrv.ng = 1.0e-06
+xtaps.rsh0 = 1.0e-03
+sh1 = 4.1e-01
+sh0 = 4.2e-01
 Total analysis time (seconds) = 0.05
 """
 
@@ -392,7 +426,8 @@ def test_start_ic_lines_maps_and_skips():
     lines = lane.start_ic_lines(OP_PRINT, {"txpad": 0.31})
     values = dict(item[2:].split(")=") for line in lines for item in line[4:].split())
     assert values == {"naa": "0.7", "ph0": "0.69", "xnadrv.pg": "0.69", "xdut.xtx.xdrv.pg": "0.68",
-                      "xdut.xtx.xdrv.xdrive.xp0": "0.42", "xdut.xtxc.xdrv.ng": "1e-06"}
+                      "xdut.xtx.xdrv.xdrive.xp0": "0.42", "xdut.xtxc.xdrv.ng": "1e-06",
+                      "xdut.xtaps.rsh0": "0.001", "xdut.sh1": "0.41", "sh0": "0.42"}  # sh1: the slice's own column
     assert all(line.startswith(".ic ") for line in lines)
 
 
@@ -602,10 +637,14 @@ def test_meter_paths_of_the_slice_follow_its_supplies():
     assert found["xdut.xrx.vpxbuf"] == ("rx_clkbuf", "data")
     assert found["xdut.xrxc.vpxbuf"] == ("rx_clkbuf", "clock")
     assert found["xdut.vpxload"] == ("rx_clkload7", "clock")
-    # every leaf instance of the slice: 5 + 5 on the transmit side (mux, pulse, drive, keeper, string, for data
-    # and clock), 7 in rx_slice, 4 in rx_clock, and the seven bits' clock load
-    assert len(found) == 22
+    # the group's one string, in tx_taps on the clock supply (the energy counts it an eighth)
+    assert found["xdut.xtaps.vpxstr"] == ("tx_rstring", "clock")
+    assert [p for p, (cell, _) in found.items() if cell == "tx_rstring"] == ["xdut.xtaps.vpxstr"]
+    # every leaf instance of the slice: 4 + 4 on the transmit side (mux, pulse, drive, keeper, for data and clock),
+    # the group's string, 7 in rx_slice, 4 in rx_clock, and the seven bits' clock load
+    assert len(found) == 21
     assert deck.meter_name("xdut.xtx.xdrv.vpxpulse") == "tx_drv_pulse"
+    assert deck.meter_name("xdut.xtaps.vpxstr") == "taps_str"
     with pytest.raises(ValueError):
         deck.meter_name("xdut.xtx.xdrv")
     with pytest.raises(ValueError):

@@ -55,7 +55,11 @@ Xen 0 vbench enin enref INVx1_ASAP7_75t_R
 .include ../../benches/stim/tx_drive_codes.sp
 
 * the slice's transmitter, spice/tx_slice.sp: tx_mux4, tx_driver (spice/tx_driver.sp), tx_rstring and their wire loads
-xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vddd 0 tx_slice
+xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vhi vmid vlo vddd 0 tx_slice
+* the keeper's taps: the group's one tx_rstring gives them in the lane (spice/tx_taps.sp, nine keepers on it);
+* here the slice alone has a tx_rstring of its own at the group's value, which stands for the group's string
+* (the taps' move under the group's nine keepers is bench block_tx_rstring_shared's)
+Xstr vhi vmid vlo vddd 0 tx_rstring
 
 * the line: bump, the 2 mm channel between its two neighbours, bump
 xbt txpad 0 hs_bump

@@ -70,7 +70,11 @@ Vc10 c10 0 {(code > 10) ? 0 : vdd}
 Vc11 c11 0 {(code > 11) ? 0 : vdd}
 
 * the slice's transmitter, spice/tx_slice.sp: tx_mux4, tx_driver (spice/tx_driver.sp), tx_rstring and their wire loads
-xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vddd 0 tx_slice
+xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vhi vmid vlo vddd 0 tx_slice
+* the keeper's taps: the group's one tx_rstring gives them in the lane (spice/tx_taps.sp, nine keepers on it);
+* here the slice alone has a tx_rstring of its own at the group's value, which stands for the group's string
+* (the taps' move under the group's nine keepers is bench block_tx_rstring_shared's)
+Xstr vhi vmid vlo vddd 0 tx_rstring
 
 * the line: bump, the 2 mm channel between its two neighbours, bump
 xbt txpad 0 hs_bump
@@ -100,13 +104,13 @@ alterparam code=6
 reset
 op
 let hv = v(vddd) / 2
-let keep_hi_mv = (v(txpad) - v(xslice.vhi)) * 1000
-let vhi_rest = v(xslice.vhi)
-let vmid_rest = v(xslice.vmid)
-let vlo_rest = v(xslice.vlo)
-let tap_hi_mv = (v(xslice.vhi) - v(xslice.vmid)) * 1000
-let tap_lo_mv = (v(xslice.vmid) - v(xslice.vlo)) * 1000
-let tap_mid_mv = (v(xslice.vmid) - hv) * 1000
+let keep_hi_mv = (v(txpad) - v(vhi)) * 1000
+let vhi_rest = v(vhi)
+let vmid_rest = v(vmid)
+let vlo_rest = v(vlo)
+let tap_hi_mv = (v(vhi) - v(vmid)) * 1000
+let tap_lo_mv = (v(vmid) - v(vlo)) * 1000
+let tap_mid_mv = (v(vmid) - hv) * 1000
 echo "keep_hi_mv = $&keep_hi_mv"
 echo "tap_hi_mv = $&tap_hi_mv"
 echo "tap_lo_mv = $&tap_lo_mv"
@@ -118,17 +122,17 @@ set hv0 = $&hv
 alterparam abit=0
 reset
 op
-let keep_lo_mv = (v(txpad) - v(xslice.vlo)) * 1000
+let keep_lo_mv = (v(txpad) - v(vlo)) * 1000
 echo "keep_lo_mv = $&keep_lo_mv"
 * reference mode: a = 0 (still), enref rises at 1 ns; the receiver bump to within 3 mV of vmid, and the levels at 60 ns
 alterparam enstep=1
 reset
 tran 1p 60n 0 1p
-let dv = abs(v(rxpad) - v(xslice.vmid))
+let dv = abs(v(rxpad) - v(vmid))
 meas tran tset when dv=3m fall=last
 meas tran fin find v(rxpad) at=60n
 meas tran fpad find v(txpad) at=60n
-meas tran fmid find v(xslice.vmid) at=60n
+meas tran fmid find v(vmid) at=60n
 let ref_settle_ns = (tset - 1n) * 1e9
 let ref_vmid_mv = (fin - fmid) * 1000
 let ref_pad_vmid_mv = (fpad - fmid) * 1000
@@ -143,9 +147,9 @@ alterparam still=0
 alterparam code=0
 reset
 tran 1p 29000p 0 1p
-meas tran h0 avg v(xslice.vhi) from=4500p to=12500p
-meas tran m0 avg v(xslice.vmid) from=4500p to=12500p
-meas tran l0 avg v(xslice.vlo) from=4500p to=12500p
+meas tran h0 avg v(vhi) from=4500p to=12500p
+meas tran m0 avg v(vmid) from=4500p to=12500p
+meas tran l0 avg v(vlo) from=4500p to=12500p
 meas tran os0 avg v(rxpad) from=13000p to=13500p
 meas tran oe0 avg v(rxpad) from=20000p to=20500p
 meas tran zs0 avg v(rxpad) from=21000p to=21500p
@@ -167,9 +171,9 @@ echo "tap_lo_move_code0_mv = $&tl0"
 alterparam code=6
 reset
 tran 1p 29000p 0 1p
-meas tran h6 avg v(xslice.vhi) from=4500p to=12500p
-meas tran m6 avg v(xslice.vmid) from=4500p to=12500p
-meas tran l6 avg v(xslice.vlo) from=4500p to=12500p
+meas tran h6 avg v(vhi) from=4500p to=12500p
+meas tran m6 avg v(vmid) from=4500p to=12500p
+meas tran l6 avg v(vlo) from=4500p to=12500p
 meas tran os6 avg v(rxpad) from=13000p to=13500p
 meas tran oe6 avg v(rxpad) from=20000p to=20500p
 meas tran zs6 avg v(rxpad) from=21000p to=21500p
@@ -191,9 +195,9 @@ echo "tap_lo_move_code6_mv = $&tl6"
 alterparam code=12
 reset
 tran 1p 29000p 0 1p
-meas tran h12 avg v(xslice.vhi) from=4500p to=12500p
-meas tran m12 avg v(xslice.vmid) from=4500p to=12500p
-meas tran l12 avg v(xslice.vlo) from=4500p to=12500p
+meas tran h12 avg v(vhi) from=4500p to=12500p
+meas tran m12 avg v(vmid) from=4500p to=12500p
+meas tran l12 avg v(vlo) from=4500p to=12500p
 meas tran os12 avg v(rxpad) from=13000p to=13500p
 meas tran oe12 avg v(rxpad) from=20000p to=20500p
 meas tran zs12 avg v(rxpad) from=21000p to=21500p

@@ -53,7 +53,11 @@ Xph2 0 vbench ph2_in ph2 INVx4_ASAP7_75t_R
 Xph3 0 vbench ph3_in ph3 INVx4_ASAP7_75t_R
 
 * the slice at code 6 (c0..c5 = 0, c6..c11 = 1)
-Xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 0 0 0 0 0 0 chi chi chi chi chi chi enref txpad vddd 0 tx_slice
+Xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 0 0 0 0 0 0 chi chi chi chi chi chi enref txpad vhi vmid vlo vddd 0 tx_slice
+* the keeper's taps: the group's one tx_rstring gives them in the lane (spice/tx_taps.sp, nine keepers on it);
+* here the slice alone has a tx_rstring of its own at the group's value, which stands for the group's string
+* (the taps' move under the group's nine keepers is bench block_tx_rstring_shared's)
+Xstr vhi vmid vlo vddd 0 tx_rstring
 
 * the line (bench side): bump, the 2 mm channel (build/channel/channel.spice) between its two neighbours, bump; at
 * the far end rx_slice's rxpad wire (its cwin in spice/rx_slice.sp) and 2 fF standing in for rx_amp's input

@@ -25,7 +25,11 @@ Venref enref 0 0
 Xtxclk 0 vbench txclk_in txclk INVx4_ASAP7_75t_R
 
 * the clock's transmitter at code 6 (c0..c5 = 0, c6..c11 = 1)
-Xclk txclk 0 0 0 0 0 0 chi chi chi chi chi chi enref txcpad vddc 0 tx_clock
+Xclk txclk 0 0 0 0 0 0 chi chi chi chi chi chi enref txcpad vhi vmid vlo vddc 0 tx_clock
+* the keeper's taps: the group's one tx_rstring gives them in the lane (spice/tx_taps.sp, nine keepers on it);
+* here the clock's replica alone has a tx_rstring of its own at the group's value, which stands for the group's string
+* (the taps' move under the group's nine keepers is bench block_tx_rstring_shared's)
+Xstr vhi vmid vlo vddc 0 tx_rstring
 
 * the line (bench side): bump, the 2 mm channel (build/channel/channel.spice) between its two neighbours, bump; at
 * the far end rx_slice's rxpad wire (its cwin in spice/rx_slice.sp) and 2 fF standing in for rx_amp's input

@@ -68,7 +68,11 @@ Xph2 0 vbench ph2_in ph2 INVx4_ASAP7_75t_R
 .include ../../benches/stim/tx_rstring_ph3.sp
 Xph3 0 vbench ph3_in ph3 INVx4_ASAP7_75t_R
 
-Xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vddd 0 tx_slice
+Xslice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 enref txpad vhi vmid vlo vddd 0 tx_slice
+* the keeper's taps: the group's one tx_rstring gives them in the lane (spice/tx_taps.sp, nine keepers on it);
+* here the slice alone has a tx_rstring of its own at the group's value, which stands for the group's string
+* (the taps' move under the group's nine keepers is bench block_tx_rstring_shared's)
+Xstr vhi vmid vlo vddd 0 tx_rstring
 
 * the line (bench side): bump, the 2 mm channel (build/channel/channel.spice) between its two neighbours, bump; at
 * the far end rx_slice's rxpad wire (its cwin in spice/rx_slice.sp) and 2 fF standing in for rx_amp's input
@@ -96,17 +100,17 @@ alterparam enbit=0
 alterparam code=6
 reset
 op
-let string_ua = @r.xslice.xstr.r1[i] * 1e6
-let tap_hi_mv = (v(xslice.vhi) - v(xslice.vmid)) * 1e3
-let tap_lo_mv = (v(xslice.vmid) - v(xslice.vlo)) * 1e3
-let tap_mid_mv = (v(xslice.vmid) - v(vddd) / 2) * 1e3
-let keep_hi_na = (@r.xslice.xstr.r1[i] - @r.xslice.xstr.r2[i]) * 1e9
+let string_ua = @r.xstr.r1[i] * 1e6
+let tap_hi_mv = (v(vhi) - v(vmid)) * 1e3
+let tap_lo_mv = (v(vmid) - v(vlo)) * 1e3
+let tap_mid_mv = (v(vmid) - v(vddd) / 2) * 1e3
+let keep_hi_na = (@r.xstr.r1[i] - @r.xstr.r2[i]) * 1e9
 * the resting taps, kept as set variables (a let vector does not outlive its plot across reset)
-let vr = v(xslice.vhi)
+let vr = v(vhi)
 set vhi_rest = "$&vr"
-let vr = v(xslice.vmid)
+let vr = v(vmid)
 set vmid_rest = "$&vr"
-let vr = v(xslice.vlo)
+let vr = v(vlo)
 set vlo_rest = "$&vr"
 echo "string_ua = $&string_ua"
 echo "tap_hi_mv = $&tap_hi_mv"
@@ -116,8 +120,8 @@ echo "keep_hi_na = $&keep_hi_na"
 alterparam abit=0
 reset
 op
-let keep_lo_na = (@r.xslice.xstr.r3[i] - @r.xslice.xstr.r4[i]) * 1e9
-let vr = v(xslice.vlo)
+let keep_lo_na = (@r.xstr.r3[i] - @r.xstr.r4[i]) * 1e9
+let vr = v(vlo)
 set vlo_rest0 = "$&vr"
 echo "keep_lo_na = $&keep_lo_na"
 * operating points at codes 0 and 12
@@ -127,15 +131,15 @@ foreach k 0 12
   alterparam abit=1
   reset
   op
-  let ik = (@r.xslice.xstr.r1[i] - @r.xslice.xstr.r2[i]) * 1e9
-  let sh = (v(xslice.vhi) - $vhi_rest) * 1e3
+  let ik = (@r.xstr.r1[i] - @r.xstr.r2[i]) * 1e9
+  let sh = (v(vhi) - $vhi_rest) * 1e3
   echo "keep_hi_na_c$k = $&ik"
   echo "shift_hi_mv_c$k = $&sh"
   alterparam abit=0
   reset
   op
-  let ik = (@r.xslice.xstr.r3[i] - @r.xslice.xstr.r4[i]) * 1e9
-  let sh = (v(xslice.vlo) - $vlo_rest0) * 1e3
+  let ik = (@r.xstr.r3[i] - @r.xstr.r4[i]) * 1e9
+  let sh = (v(vlo) - $vlo_rest0) * 1e3
   echo "keep_lo_na_c$k = $&ik"
   echo "shift_lo_mv_c$k = $&sh"
 end
@@ -145,10 +149,10 @@ alterparam abit=1
 foreach k 6 0 12
   alterparam code=$k
   reset
-  save v(xslice.vhi) v(xslice.vmid) v(xslice.vlo) @r.xslice.xstr.r1[i] @r.xslice.xstr.r2[i] @r.xslice.xstr.r3[i] @r.xslice.xstr.r4[i]
+  save v(vhi) v(vmid) v(vlo) @r.xstr.r1[i] @r.xstr.r2[i] @r.xstr.r3[i] @r.xstr.r4[i]
   tran 0.5p 32500p 0 1p
-  let ikhi = @r.xslice.xstr.r1[i] - @r.xslice.xstr.r2[i]
-  let iklo = @r.xslice.xstr.r3[i] - @r.xslice.xstr.r4[i]
+  let ikhi = @r.xstr.r1[i] - @r.xstr.r2[i]
+  let iklo = @r.xstr.r3[i] - @r.xstr.r4[i]
   let ihm = 0
   let ilm = 0
   let dhm = 0
@@ -160,9 +164,9 @@ foreach k 6 0 12
     let t1 = t0 + 125e-12
     meas tran mh avg ikhi from=$&t0 to=$&t1 > /dev/null
     meas tran ml avg iklo from=$&t0 to=$&t1 > /dev/null
-    meas tran vh avg v(xslice.vhi) from=$&t0 to=$&t1 > /dev/null
-    meas tran vm avg v(xslice.vmid) from=$&t0 to=$&t1 > /dev/null
-    meas tran vl avg v(xslice.vlo) from=$&t0 to=$&t1 > /dev/null
+    meas tran vh avg v(vhi) from=$&t0 to=$&t1 > /dev/null
+    meas tran vm avg v(vmid) from=$&t0 to=$&t1 > /dev/null
+    meas tran vl avg v(vlo) from=$&t0 to=$&t1 > /dev/null
     if abs(mh) > ihm
       let ihm = abs(mh)
     end
@@ -185,9 +189,9 @@ foreach k 6 0 12
   let dhm = dhm * 1e3
   let dmm = dmm * 1e3
   let dlm = dlm * 1e3
-  let pph = (vecmax(v(xslice.vhi)) - vecmin(v(xslice.vhi))) * 1e3
-  let ppl = (vecmax(v(xslice.vlo)) - vecmin(v(xslice.vlo))) * 1e3
-  let istr_v = @r.xslice.xstr.r1[i]
+  let pph = (vecmax(v(vhi)) - vecmin(v(vhi))) * 1e3
+  let ppl = (vecmax(v(vlo)) - vecmin(v(vlo))) * 1e3
+  let istr_v = @r.xstr.r1[i]
   meas tran istr avg istr_v from=500p to=32500p > /dev/null
   let istr_ua = istr * 1e6
   echo "ik_hi_max_na_c$k = $&ihm"

@@ -9,8 +9,8 @@ one, and reads the kit's figures back from the flow's platform files.
 
 ![floorplan](floorplan.png)
 
-Drawn by `scripts/floorplan.py docs/floorplan.png` from `halswing/floorplan.py` on the tree of ea83ec9 (neither file
-has changed since; the floorplan's data, no simulation).
+Drawn by `scripts/floorplan.py docs/floorplan.png` from `halswing/floorplan.py` on the tree of the commit that put
+the group's one string and its taps' spine in the TX side (the floorplan's data, no simulation).
 
 ## The kit's figures
 Capacitance per micrometre of each routing layer, from the OpenROAD flow's asap7 platform, `setRC.tcl`
@@ -38,7 +38,8 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   The clock's receiver pad is 12 um. tx_driver is one level for the data and the clock, so the clock's replica
   driver carries the data's 30 um pad wire too and stays its replica.
 - Each column stacks its lane's leaves inward from the bump field in signal order. TX: tx_driver (tx_drive,
-  tx_pulse, tx_keeper), tx_rstring, tx_mux4, then 15 um inward the serialiser's last flops. RX: rx_amp,
+  tx_pulse, tx_keeper), tx_rstring (the clock's column alone: one string for the group), tx_mux4, then 15 um inward
+  the serialiser's last flops. RX: rx_amp,
   rx_restore, the matched rx_clkbuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
   deserialiser. The clock's RX column: rx_amp, rx_restore, rx_clkbuf, rx_div2.
 
@@ -55,6 +56,11 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - The TX phase tree: each lane's four phases come down 15 um of M3 from the group's phase spine; the spine's own
   share is not in the slice's levels (it is the phase generator's load, outside the slice).
 - Static nets of the group inside halswing_slice: iref (the bias) and enref (the reference mode), 20 um of M4 each.
+- The taps' spine (spice/tx_taps.sp, in halswing_slice): the group's one tx_rstring sits in the clock's column and
+  its three taps run along the group on M6, 80 um each way, 20 um a column (0.2372 kohm and 3.523 fF a segment, the
+  kit's M6 resistance and capacitance), to each column's keeper through its 8 um M2 drop (tx_slice's and tx_clock's
+  vhi, vmid, vlo). The data lane simulated is column 1; the lane bench's other seven drivers sit on the other
+  columns. Its resistance is the only wire resistance in the levels: it carries nine keepers' currents.
 
 Every net inside a leaf carries at least 0.15 fF (the leaves' own capacitors, scaled by wire_scale like the wires).
 
@@ -64,7 +70,9 @@ meter_level_text; the blocks' energies must add up to the two supplies' within 1
 clock path's blocks counted an eighth (eight bits a clock), as in the energy row. Figures of the release check
 (`signoff run -j 32 --release`) on a clean clone of f848e37, bench lane at tt on the floorplan's loads (transistors,
 fJ a bit, 383 checked bits; the energy by block of the datasheet, summed here by leaf; the keepers and the clock
-load rx_clkload7 draw under 0.0001 fJ and are left out):
+load rx_clkload7 draw under 0.0001 fJ and are left out). That run had a string in each lane (the data's and the
+clock's own); the group's one string in its place is blocks/tx_rstring/README.md's (bench lane prints its share as
+energy_taps_str_fj):
 
 | block | wires as estimated | wires doubled |
 |---|---|---|

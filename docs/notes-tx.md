@@ -18,7 +18,9 @@ history, its design failures and open points) is in its README, beside its schem
 - blocks/tx_pulse/tx_pulse_tb_pulses.sp, blocks/tx_drive/tx_drive_tb_codes.sp, blocks/tx_keeper/tx_keeper_tb_hold.sp
   (benches block_tx_pulse, block_tx_drive, block_tx_keeper, through signoff sim at the corner given;
   `make blocks CORNER=c` runs them with the others): the slice's transmitter as
-  spice/tx_slice.sp builds it (tx_mux4, tx_driver of spice/tx_driver.sp, tx_rstring, their wire loads), txd0..3 and
+  spice/tx_slice.sp builds it (tx_mux4, tx_driver of spice/tx_driver.sp, their wire loads) with a tx_rstring of its
+  own on the slice's tap ports (the leaf at the group's value, standing for the group's one string: the taps' move
+  under the group's nine keepers is bench block_tx_rstring_shared's, and the lane carries that string), txd0..3 and
   ph0..3 from kit inverters (INVx2, INVx4) fed by PWL and PULSE sources with 15 ps edges at the transistor lane's
   timing, the pad on a bump (150 fF), the 2 mm channel (build/channel/channel.spice) and a bump, at the far end
   rx_slice's rxpad wire and 2 fF for rx_amp's input; both neighbours at rest, each held by its own tx_keeper on its
@@ -29,6 +31,13 @@ history, its design failures and open points) is in its README, beside its schem
 - blocks/tx_rstring/tx_rstring_tb_shared.sp (bench block_tx_rstring_shared) is set up otherwise: one tx_rstring
   for a group and nine tx_driver copies fed as the lane feeds its neighbours (kit inverters into tx_driver's input),
   on three copies of the channel, the taps on a spine along the group (blocks/tx_rstring/README.md).
+- The levels: tx_slice and tx_clock take the keeper's taps vhi, vmid, vlo as ports. The group's one tx_rstring and
+  the taps' spine are spice/tx_taps.sp (the string in the clock's column 4, 20 um M6 segments of 0.2372 kohm and
+  3.523 fF to each of the nine columns), which halswing_slice places on the clock supply: the data bit on column 1,
+  the clock's replica driver on column 4, the other seven columns' taps as the slice's ports. The transistor lane
+  (halswing/lane.py) puts its four neighbours' tx_driver copies on columns 0, 2, 3 and 5 and three more copies, on
+  a third copy of the channel with their own PRBS7 phases, on columns 6, 7 and 8: nine keepers on the one string,
+  as in bench block_tx_rstring_shared.
 - The stimulus is included, not pasted: each PWL body once in benches/stim/ (tx_*_txin.sp, tx_mux4_*.sp,
   tx_rstring_*.sp, tx_drive_codes.sp), and the neighbours at rest (their keepers, string, wire loads and bumps) in
   benches/lib/neighbours_rest.sp, whose keepers' inputs each deck holds still itself (from kit inverters on the

@@ -21,6 +21,11 @@ layout.
   60 ns transient from a = 0 with enref rising at 1 ns; then 96 bits of PRBS7, 64 ones and 64 zeros at codes 0,
   6 and 12: how far the runs move and how far the taps move from rest.
 
+The figures of tx_keeper's text with the group's string are from the string divided by 16 (the leaves of 905c970).
+tx_rstring is now the first cut divided by 10 (blocks/tx_rstring/README.md), and block_tx_keeper has not been run
+with it: its taps give way about 1.6 times as much under one keeper as the sixteenth's did, still far less than the
+first cut's.
+
 ## Design failures met
 - Keeper without a series resistor (pass devices only, rvt 2-stack): its current grew with the pad's distance from
   the tap, since the pass device's gate-source voltage grows with it, enough to move a long run at code 0 and to
