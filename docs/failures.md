@@ -65,6 +65,26 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
   tap capacitor holds. Fix: every resistor of the string divided by 16 (1.5k / 312.5 / 312.5 / 1.5k, 193 uA at tt).
   The worst move is then 9.2 / 9.4 / 9.1 mV at the string and 12.3 / 11.8 / 12.6 mV at the far ends (the same bench
   on the tree of 905c970).
+- The string at a sixteenth, while each lane still had a string of its own, would have cost each lane 16 times its
+  string's energy (16.9 fJ a bit), and shared by the group it cost 2.11 fJ a data bit against the 1.19 of a string
+  in each lane. Cause: the division was chosen for the move alone. Fix: the slices take the taps as ports, one string
+  a group sits in the clock's column with the taps' spine (spice/tx_taps.sp in halswing_slice, on the clock supply,
+  an eighth of it a data bit), and the string is divided by 10 (2.4k / 500 / 500 / 2.4k, 120.7 uA, 1.32 fJ a data
+  bit), the least division that kept the far ends within one keeper's move on the first cut (18.7 mV): worst move
+  14.3 / 17.0, 14.4 / 16.8 and 13.9 / 17.2 mV at tt / ss / ff (bench block_tx_rstring_shared, string / far ends).
+- Tap capacitors (a scratch run: the string at an eighth with 4 pF on each tap, bench block_tx_rstring_shared at tt,
+  code 0) read 12.4 / 14.9 mV, less than the tenth without them, but the string's mean current rose only 2.5 uA of
+  the 5 or so that an eighth's mean move needs. Cause: the three taps move together, and their common mode charges
+  12 pF through 1.5 kohm, about 18 ns, against the bench's 32 ns of pattern, so the bench showed the move before it
+  settled. Fix: not kept; a capacitor cannot hold the keepers' mean current (blocks/tx_rstring/README.md).
+- Bench lane at ff with the group's one string (the string at a tenth, this change): all 383 bits in error. Cause:
+  the training on the model at ff left group 0's clock untrained (tx_fail [16]: CTX read errors at clock codes 5 to
+  8 where main's run of 9ddefb4 read none), and the lane ran its clock at code 9, 33 mV above the level at main's
+  code 7. The model's fits at ff moved by 0.01 to 0.03 mV in the line's edge and crosstalk responses (the block
+  simulations' line copies now carry the stiffer string). Scratch trainings with main's edge and crosstalk
+  responses in this run's parameters passed with main's codes; with any other group of main's parameters they
+  failed as here. The training at ff sits on a knife edge. Fix: none yet. At main's codes the same tree's transistor lane at ff had 0 errors of 383
+  (eye width 0.920 UI, as main's), so the lane's failure is the training's (blocks/tx_rstring/README.md).
 
 ## Receiver front end (rx_amp, rx_restore)
 Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.

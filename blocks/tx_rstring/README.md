@@ -1,41 +1,72 @@
-# tx_rstring: the resistor string that gives the keepers their taps
+# tx_rstring: the resistor string that gives the group's keepers their taps
 
 Its home: this folder. `tx_rstring.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
-`scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its benches.
+`scripts/netlist.sh`); its text gives the topology, the reason for each size and where its figures are.
 Benches: `tx_rstring_tb_shared.sp` (block_tx_rstring_shared, the string as a group shares it) and
 `tx_rstring_tb_taps.sp` (block_tx_rstring, the string under one keeper), plain ngspice decks run by `signoff sim
-signoff/halswing.toml BENCH --corner c`. Level: spice/tx_slice.sp (and spice/tx_clock.sp), each with a string of its
-own; the group's one string (below, "What the lane would need") is not yet a level.
+signoff/halswing.toml BENCH --corner c`.
+
+Level: spice/tx_taps.sp, the group's one string in the clock's column with the taps' spine to the group's nine
+columns, placed by spice/halswing_slice.sp on the clock supply. tx_slice and tx_clock take the taps (vhi, vmid, vlo)
+as ports. The transistor lane (bench lane) puts nine keepers on that one string: the data bit's (column 1), the
+clock's replica (column 4), the four neighbours' tx_driver copies (columns 0, 2, 3, 5) and three more on a third
+copy of the channel (columns 6, 7, 8), each its own PRBS7 phase. The benches of one slice alone (block_tx_rstring,
+block_tx_keeper, block_tx_pulse, block_tx_drive, block_tx_mux4, block_tx_mux4_replica, bench tx_trim, and the
+model's block simulations in halswing/blocks.py) give the slice a string of its own at this value. That string
+stands for the group's; the taps' move under nine keepers is block_tx_rstring_shared's and the lane's.
 
 From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
-with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp and spice/tx_slice.sp in the benches; no
-layout.
+with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp, spice/tx_slice.sp and spice/tx_taps.sp in
+the benches; no layout.
 
 ## Ports and devices
 | leaf | ports | devices |
 |---|---|---|
-| tx_rstring | vhi vmid vlo vdd vss | 4 resistors (1.5k, 312.5, 312.5, 1.5k; the first cut's 24k, 5k, 5k, 24k divided by 16) |
+| tx_rstring | vhi vmid vlo vdd vss | 4 resistors (2.4k, 500, 500, 2.4k: the first cut's 24k, 5k, 5k, 24k divided by 10) |
 
 ## Why these values
 The specification's overview leaves "sharing the resistor string across bits" for later, and its blocks page gives
-the string as shareable across bits later. Shared by a group (eight data lines and the forwarded clock), one string feeds nine
-keepers, each a 150 kohm from its pad to a tap. Each keeper then sees the tap's source resistance times nine. With the
-first cut's string (a tap's source about 14 kohm) the nine keepers moved every tap by up to 99 mV (table below). The
-move is nearly as large with every line toggling as in the runs (at tt, code 0: 82.9 against 92.7 mV; the taps give a
-mean current, 6.2 uA against the runs' 6.7), so it comes from a mean current and not from a transient. A capacitor on
-the taps holds only what changes faster than the tap's R*C, so it cannot hold this move, and it was not tried. A string
-of lower resistance holds it. Dividing every resistor by 16 keeps the taps where they were (vmid = vdd/2, vhi and vlo
-5/58 of vdd either side) and brings each tap's source to about 0.88 kohm (vhi, vlo: 1.5k || 2.125k) or 0.91 kohm
-(vmid). Sixteen rather than nine: the taps' spine along the group adds its own 0.95 kohm each way (0.24 kohm for each
-20 um of M6) and carries the far columns' currents, so at the far ends the taps move up to 3.5 mV more than at the
-string (table below).
+the string as shareable across bits later. Shared by a group (eight data lines and the forwarded clock), one string
+feeds nine keepers, each a 150 kohm from its pad to a tap, so each keeper sees the tap's source resistance times
+nine. With the first cut's string (a tap's source about 14 kohm) the nine keepers moved every tap by up to 99 mV
+(table below). The division keeps the taps where they were (vmid = vdd/2, vhi and vlo 5/58 of vdd either side) and
+divides each tap's source by the same factor. The string was chosen by two aims:
+- the worst tap move under the nine keepers no larger than one keeper's move on the first cut's string, 18.7 mV
+  (bench block_tx_rstring at ss, code 0), at the string and at the spine's far ends;
+- the string's energy a data bit no more than the first cut's string in each lane plus the clock's own string at an
+  eighth: 1.06 + 0.13 = 1.19 fJ (bench lane's energy_tx_str_fj and energy_txc_str_fj at tt, before this change).
 
-Cost: 0.7 V / 3.625 kohm = 193.1 uA, 135.2 uW at tt (159.3 uA at ss, 238.5 uA at ff; bench block_tx_rstring_shared,
-static). The group's nine lines share it, 15.0 uW a line, which is 1.88 fJ a bit at 8 Gb/s, or 2.11 fJ a data bit with the
-whole string on the eight data bits. The first cut's own string in each lane took 12.07 uA, 8.45 uW: 1.06 fJ a bit,
-plus the clock's string at an eighth, 1.19 fJ a data bit. So a shared string costs 0.92 fJ a data bit more than a string
-in each lane, against the energy row's 500 fJ. Area: four resistors and no capacitor. The kit has no resistor layout,
-so there is no area figure.
+| string | current at tt | fJ a data bit (an eighth of the string) | worst move at the string / at the far ends, tt | the same at ss | at ff |
+|---|---|---|---|---|---|
+| first cut, 24k / 5k / 5k / 24k | 12.07 uA | 0.13 (1.19 with a string in each lane) | 92.7 / 94.5 mV | 97.5 / 99.1 mV | 87.6 / 89.6 mV |
+| a sixteenth, 1.5k / 312.5 / 312.5 / 1.5k | 193.1 uA | 2.11 | 9.2 / 12.3 mV | 9.4 / 11.8 mV | 9.1 / 12.6 mV |
+| a tenth, 2.4k / 500 / 500 / 2.4k (kept) | 120.7 uA | 1.32 | 14.3 / 17.0 mV | 14.4 / 16.8 mV | 13.9 / 17.2 mV |
+| an eighth with 4 pF on each tap (scratch) | 96.6 uA | 1.06 (and the capacitors' area) | 12.4 / 14.9 mV (code 0 only) | not run | not run |
+
+No division meets both aims. An eighth of the first cut's resistance is the largest current that stays within the
+energy aim (1.06 fJ), and a ninth would just meet it (1.19 fJ). But the move scales with the tap's source
+resistance: the sixteenth's 9.1 to 9.4 mV at the string would be about 18.4 to 18.8 mV at an eighth and 16.4 to
+16.7 at a ninth, and the spine adds 2.4 to 3.5 mV at the far ends. Both would miss the move aim at the far ends
+(about 21 to 22 mV at an eighth, 19 to 20 at a ninth).
+The move aim is the one the line feels (a tap's move is the level the keeper holds a long run at), while the
+string's whole share is 4 % of the lane's 31.8 fJ at tt. So the move aim decides, and the string is the smallest
+current that meets it with a margin: a tenth (predicted 14.7 / 17.8 mV at tt from the sixteenth's figures,
+measured 14.3 / 17.0). It costs 0.13 fJ a data bit more than the strings in each lane did (1.32 against 1.19), and
+0.79 fJ less than a sixteenth.
+
+Why no tap capacitors. The keepers' current has a mean: with every line toggling the taps move nearly as far as
+with every line in a run (a tenth at tt, code 0: 13.2 against 14.3 mV at the string; the string's mean current
+over the whole pattern is 124.8 uA against 120.7 static, 4.1 uA more). A capacitor on the taps holds only what
+changes faster than the string's R*C, and the mean is not such a change. The scratch run with an eighth and 4 pF on
+each tap (transistors, bench block_tx_rstring_shared at tt on a copy of this tree whose leaf netlist had 3k / 625 /
+625 / 3k and 4 pF * cap_scale on each tap; stopped after code 0) read smaller moves than the tenth without
+capacitors: 12.4 / 14.9 mV in a run of ones, 8.3 / 11.2 mV toggling. The capacitors did not hold the move, though.
+The string's mean current rose by only 2.5 uA (99.0 against 96.6 uA static), where an eighth's taps would need
+1.25 times the tenth's mean move. The three taps move together (all down at code 0), and their common mode charges
+12 pF through R1 || R4 = 1.5 kohm, about 18 ns, longer than the bench's 32 ns pattern lets it settle. A line that
+runs on sends its mean for good, and the taps go on to the mean move. The bench's pattern is too short to show it,
+so the capacitors' figures flatter them. Not kept: a tap capacitor would have to be judged on a run many times
+18 ns long, and it cannot take away a mean.
 
 ## Benches
 - `blocks/tx_rstring/tx_rstring_tb_shared.sp` (block_tx_rstring_shared): one tx_rstring and nine tx_driver copies
@@ -46,105 +77,153 @@ so there is no area figure.
   has a bump (150 fF) at each end and a receiver's 8 fF at the far end, as the lane's neighbours have. The string
   sits in the clock's column, and the taps reach the nine keepers on a spine of 80 um of M6 each way (20 um segments,
   0.2372 kohm and 3.523 fF each, both scaled by wire_scale, from the OpenROAD flow's asap7 platform figures) with
-  the 8 um M2 drop to each keeper. The bits (benches/stim/tx_rstring_shared_lines.sp): each line sends 127 bits of
-  PRBS7 of its own phase (line j is the sequence from all ones shifted by 14*j bits), then all nine together send 64
-  ones and 64 zeros at 8 Gb/s. At codes 0, 12 and 6 the bench takes the taps' static levels from an operating point
-  with every input at a = 1, then runs the transient. For each of the three cases (prbs: bits 0..126, every line
-  toggling; ones: 127..190; zeros: 191..254) it prints each tap's largest bit-mean move from its static level, at the
-  string (dev_T_C_mv_cK) and at the spine's far ends (devfar_T_C_mv_cK, the larger of columns 0 and 8), and the
-  largest bit-mean current each tap gives (ik_T_C_ua_cK). It also prints the string's static and mean currents.
+  the 8 um M2 drop to each keeper: spice/tx_taps.sp draws the same spine for the lane. The bits
+  (benches/stim/tx_rstring_shared_lines.sp): each line sends 127 bits of PRBS7 of its own phase (line j is the
+  sequence from all ones shifted by 14*j bits), then all nine together send 64 ones and 64 zeros at 8 Gb/s. At
+  codes 0, 12 and 6 the bench takes the taps' static levels from an operating point with every input at a = 1,
+  then runs the transient. For each of the three cases (prbs: bits 0..126, every line toggling; ones: 127..190;
+  zeros: 191..254) it prints each tap's largest bit-mean move from its static level, at the string
+  (dev_T_C_mv_cK) and at the spine's far ends (devfar_T_C_mv_cK, the larger of columns 0 and 8), and the largest
+  bit-mean current each tap gives (ik_T_C_ua_cK). It also prints the string's static and mean currents.
   tests/test_rstring_shared.py reads the nine lines' bits back from the stimulus. It also runs the deck's own
   measurement in ngspice on a known answer (PWL taps on a string of known resistors, both orders at the far ends)
   and on a circuit without a node it reads, which must fail.
 - `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): one string under one keeper, in the slice
-  (spice/tx_slice.sp, through its mux), on the channel with its neighbours at rest. It sends 127 bits of PRBS7, 64
-  ones and 64 zeros. The bench takes operating points with every input held static (a = 1 and a = 0 at codes 6, 0
-  and 12), then transients at codes 6, 0 and 12. It prints the current each tap gives (read from the string's own
-  resistors) and each tap's bit-mean move from rest.
+  (spice/tx_slice.sp, through its mux, the slice's taps on a string of the bench's own), on the channel with its
+  neighbours at rest. It sends 127 bits of PRBS7, 64 ones and 64 zeros. The bench takes operating points with every
+  input held static (a = 1 and a = 0 at codes 6, 0 and 12), then transients at codes 6, 0 and 12. It prints the
+  current each tap gives (read from the string's own resistors) and each tap's bit-mean move from rest.
 
 ## Figures: the string shared by nine keepers
-Bench block_tx_rstring_shared, transistors, `signoff sim ... --corner c`, one ngspice thread, about 12 minutes a
-corner. "Before" is the first cut's string (24k / 5k / 5k / 24k), run on the tree of f860f35. "After" is the string
-divided by 16, run on the tree of 905c970. Each cell gives the largest bit-mean move of any tap from its static level,
-in mV, signed, with the tap that moved most. The target is one keeper's move on the first cut's string, 18.7 mV
-(bench block_tx_rstring at ss, code 0).
+Bench block_tx_rstring_shared, transistors, `signoff sim ... --corner c`, one ngspice thread, about 12 to 16 minutes a
+corner. "First cut" is the first cut's string (24k / 5k / 5k / 24k), run on the tree of f860f35; "a sixteenth" is
+the string divided by 16, run on the tree of 905c970; "a tenth" is this leaf, run on this branch's tree before its
+first commit (the leaf and the bench as committed; run folders shared10-tt, shared10-ss, shared10-ff). Each cell
+gives the largest bit-mean move of any tap from its static level, in mV, signed, with the tap that moved most
+(where two taps tie to 0.1 mV, the first of vhi, vmid, vlo).
 
-| corner | case | code | before: at the string | before: far ends | after: at the string | after: far ends |
-|---|---|---|---|---|---|---|
-| tt | ones | 0 | -92.7 (vhi) | -94.5 (vhi) | -9.2 (vhi) | -12.3 (vhi) |
-| tt | ones | 12 | +63.4 (vlo) | +64.4 (vlo) | +5.3 (vhi) | +6.9 (vhi) |
-| tt | ones | 6 | -19.6 (vhi) | -20.0 (vhi) | -2.2 (vhi) | -3.2 (vhi) |
-| tt | zeros | 0 | -86.2 (vhi) | -87.6 (vhi) | -5.6 (vmid) | -6.4 (vhi) |
-| tt | zeros | 12 | +77.8 (vlo) | +79.3 (vlo) | +7.6 (vlo) | +9.9 (vlo) |
-| tt | zeros | 6 | -19.2 (vhi) | -19.5 (vhi) | -0.7 (vhi) | -1.2 (vhi) |
-| tt | toggling | 0 | -82.9 (vhi) | -84.6 (vhi) | -8.7 (vhi) | -11.8 (vhi) |
-| tt | toggling | 12 | +70.4 (vlo) | +72.2 (vlo) | +7.1 (vlo) | +9.6 (vlo) |
-| tt | toggling | 6 | -17.6 (vhi) | -18.3 (vhi) | -2.0 (vhi) | -3.0 (vhi) |
-| ss | ones | 0 | -97.5 (vhi) | -99.1 (vhi) | -9.4 (vhi) | -11.8 (vhi) |
-| ss | ones | 12 | +52.2 (vlo) | +53.1 (vlo) | +3.9 (vhi) | +4.8 (vhi) |
-| ss | ones | 6 | -30.4 (vhi) | -30.9 (vhi) | -2.8 (vhi) | -3.9 (vhi) |
-| ss | zeros | 0 | -92.8 (vhi) | -94.2 (vhi) | -6.2 (vhi) | -7.2 (vhi) |
-| ss | zeros | 12 | +64.4 (vlo) | +65.7 (vlo) | +6.7 (vlo) | +8.6 (vlo) |
-| ss | zeros | 6 | -30.0 (vhi) | -30.5 (vhi) | -1.6 (vhi) | -2.2 (vhi) |
-| ss | toggling | 0 | -89.3 (vhi) | -90.8 (vhi) | -8.7 (vhi) | -11.3 (vhi) |
-| ss | toggling | 12 | +57.3 (vlo) | +58.8 (vlo) | +6.0 (vlo) | +8.0 (vlo) |
-| ss | toggling | 6 | -27.7 (vhi) | -28.5 (vhi) | -2.6 (vhi) | -3.6 (vhi) |
-| ff | ones | 0 | -87.6 (vhi) | -89.6 (vhi) | -9.1 (vhi) | -12.6 (vhi) |
-| ff | ones | 12 | +63.7 (vlo) | +64.8 (vlo) | +6.4 (vhi) | +8.6 (vhi) |
-| ff | ones | 6 | -11.9 (vhi) | -12.2 (vhi) | -1.6 (vhi) | -2.5 (vhi) |
-| ff | zeros | 0 | -78.8 (vhi) | -80.3 (vhi) | -5.0 (vmid) | -6.7 (vlo) |
-| ff | zeros | 12 | +78.1 (vlo) | +79.8 (vlo) | +7.9 (vlo) | +10.8 (vlo) |
-| ff | zeros | 6 | -11.8 (vhi) | -12.1 (vhi) | +0.8 (vlo) | +1.5 (vlo) |
-| ff | toggling | 0 | -79.5 (vhi) | -81.3 (vhi) | -8.6 (vhi) | -12.1 (vhi) |
-| ff | toggling | 12 | +72.7 (vlo) | +75.0 (vlo) | +7.4 (vlo) | +10.6 (vlo) |
-| ff | toggling | 6 | -11.1 (vhi) | -11.8 (vhi) | -1.5 (vhi) | -2.5 (vhi) |
+| corner | case | code | first cut: at the string | far ends | a sixteenth: at the string | far ends | a tenth: at the string | far ends |
+|---|---|---|---|---|---|---|---|---|
+| tt | ones | 0 | -92.7 (vhi) | -94.5 (vhi) | -9.2 (vhi) | -12.3 (vhi) | -14.3 (vhi) | -17.0 (vhi) |
+| tt | ones | 12 | +63.4 (vlo) | +64.4 (vlo) | +5.3 (vhi) | +6.9 (vhi) | +8.4 (vhi) | +9.8 (vhi) |
+| tt | ones | 6 | -19.6 (vhi) | -20.0 (vhi) | -2.2 (vhi) | -3.2 (vhi) | -3.1 (vhi) | -4.1 (vhi) |
+| tt | zeros | 0 | -86.2 (vhi) | -87.6 (vhi) | -5.6 (vmid) | -6.4 (vhi) | -9.6 (vhi) | -10.7 (vhi) |
+| tt | zeros | 12 | +77.8 (vlo) | +79.3 (vlo) | +7.6 (vlo) | +9.9 (vlo) | +11.5 (vlo) | +13.7 (vlo) |
+| tt | zeros | 6 | -19.2 (vhi) | -19.5 (vhi) | -0.7 (vhi) | -1.2 (vhi) | -1.7 (vhi) | -2.2 (vhi) |
+| tt | toggling | 0 | -82.9 (vhi) | -84.6 (vhi) | -8.7 (vhi) | -11.8 (vhi) | -13.2 (vhi) | -16.2 (vhi) |
+| tt | toggling | 12 | +70.4 (vlo) | +72.2 (vlo) | +7.1 (vlo) | +9.6 (vlo) | +10.9 (vlo) | +13.1 (vlo) |
+| tt | toggling | 6 | -17.6 (vhi) | -18.3 (vhi) | -2.0 (vhi) | -3.0 (vhi) | -2.9 (vhi) | -3.9 (vhi) |
+| ss | ones | 0 | -97.5 (vhi) | -99.1 (vhi) | -9.4 (vhi) | -11.8 (vhi) | -14.4 (vhi) | -16.8 (vhi) |
+| ss | ones | 12 | +52.2 (vlo) | +53.1 (vlo) | +3.9 (vhi) | +4.8 (vhi) | +6.3 (vmid) | +7.1 (vhi) |
+| ss | ones | 6 | -30.4 (vhi) | -30.9 (vhi) | -2.8 (vhi) | -3.9 (vhi) | -4.3 (vhi) | -5.2 (vhi) |
+| ss | zeros | 0 | -92.8 (vhi) | -94.2 (vhi) | -6.2 (vhi) | -7.2 (vhi) | -10.6 (vhi) | -11.8 (vhi) |
+| ss | zeros | 12 | +64.4 (vlo) | +65.7 (vlo) | +6.7 (vlo) | +8.6 (vlo) | +9.9 (vlo) | +11.8 (vlo) |
+| ss | zeros | 6 | -30.0 (vhi) | -30.5 (vhi) | -1.6 (vhi) | -2.2 (vhi) | -3.1 (vhi) | -3.7 (vhi) |
+| ss | toggling | 0 | -89.3 (vhi) | -90.8 (vhi) | -8.7 (vhi) | -11.3 (vhi) | -13.3 (vhi) | -15.9 (vhi) |
+| ss | toggling | 12 | +57.3 (vlo) | +58.8 (vlo) | +6.0 (vlo) | +8.0 (vlo) | +9.1 (vlo) | +11.0 (vlo) |
+| ss | toggling | 6 | -27.7 (vhi) | -28.5 (vhi) | -2.6 (vhi) | -3.6 (vhi) | -3.9 (vhi) | -4.9 (vhi) |
+| ff | ones | 0 | -87.6 (vhi) | -89.6 (vhi) | -9.1 (vhi) | -12.6 (vhi) | -13.9 (vhi) | -17.2 (vhi) |
+| ff | ones | 12 | +63.7 (vlo) | +64.8 (vlo) | +6.4 (vhi) | +8.6 (vhi) | +9.8 (vhi) | +11.9 (vhi) |
+| ff | ones | 6 | -11.9 (vhi) | -12.2 (vhi) | -1.6 (vhi) | -2.5 (vhi) | -2.2 (vhi) | -3.1 (vhi) |
+| ff | zeros | 0 | -78.8 (vhi) | -80.3 (vhi) | -5.0 (vmid) | -6.7 (vlo) | -8.7 (vmid) | -9.6 (vlo) |
+| ff | zeros | 12 | +78.1 (vlo) | +79.8 (vlo) | +7.9 (vlo) | +10.8 (vlo) | +11.9 (vlo) | +14.5 (vlo) |
+| ff | zeros | 6 | -11.8 (vhi) | -12.1 (vhi) | +0.8 (vlo) | +1.5 (vlo) | +0.8 (vlo) | +1.4 (vlo) |
+| ff | toggling | 0 | -79.5 (vhi) | -81.3 (vhi) | -8.6 (vhi) | -12.1 (vhi) | -13.2 (vhi) | -16.5 (vhi) |
+| ff | toggling | 12 | +72.7 (vlo) | +75.0 (vlo) | +7.4 (vlo) | +10.6 (vlo) | +11.5 (vlo) | +14.4 (vlo) |
+| ff | toggling | 6 | -11.1 (vhi) | -11.8 (vhi) | -1.5 (vhi) | -2.5 (vhi) | -2.1 (vhi) | -3.0 (vhi) |
 
 Worst over every case and code, at the string / at the far ends, in mV:
-- Before: 92.7 / 94.5 at tt, 97.5 / 99.1 at ss, 87.6 / 89.6 at ff.
-- After: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff.
-- After, every wire load doubled (`--at wire_scale=2`: the spine's resistance and capacitance too), the leaf's netlist
-  of 905c970: 9.4 / 14.7 at ss, 9.0 / 16.2 at ff (vhi, code 0, every line in a run of ones). tt was not run so. The
-  spine's share grows with its resistance: a wider spine would keep the far ends near the string's figure.
+- First cut: 92.7 / 94.5 at tt, 97.5 / 99.1 at ss, 87.6 / 89.6 at ff.
+- A sixteenth: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff; with every wire load doubled (`--at
+  wire_scale=2`: the spine's resistance and capacitance too) 9.4 / 14.7 at ss, 9.0 / 16.2 at ff.
+- A tenth: 14.3 / 17.0 at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff. With every wire load doubled: not run (from the sixteenth's figures the spine's share at the far
+  ends doubles from about 2.4 to 3.5 mV to 5.3 to 7.2 mV, which would take the far ends past 18.7 mV at ss and
+  ff; a wider spine would keep them nearer the string's figure).
 
-The keepers pull the string as a whole. At code 0 they draw from vhi (after: up to 11.1 / 9.1 / 12.7 uA in all, bit
-mean, at tt / ss / ff, every line in a run of ones), and at code 12 they draw from vlo (up to 9.3 / 7.6 / 11.1 uA, every line in a run of zeros). Static taps (every
-input at a = 1) at ss: the first cut's vhi sat at 397.1 / 404.3 mV at codes 0 / 12, the new string's at 390.3 /
-390.8 mV. The first cut's was 6.8 / 13.5 mV higher, pushed up by the nine output stages' leakage at 100 C. The string's mean current under the pattern after the change is 189.8 to 197.3 uA at tt
-(static 193.1).
+The keepers pull the string as a whole: at code 0 they draw from vhi (a tenth: up to 10.6 / 8.7 / 12.2 uA in all, bit mean, at
+tt / ss / ff, every line in a run of ones), at code 12 they push into vlo (up to 8.6 / 7.1 / 10.4 uA, every line in a run of zeros). The
+string's current, static: 120.7 / 99.3 / 149.1 uA at tt / ss / ff; its mean over the pattern 124.8 / 117.5 / 121.4 uA
+at tt, 103.1 / 97.1 / 100.3 at ss and 153.8 / 144.9 / 149.6 at ff, at codes 0 / 12 / 6.
+
+## Figures: the lane with the group's one string
+Bench lane (`signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w`, this branch's tree as
+committed with the string at a tenth; transistors for the lane, the model for the training's codes), against the
+CI form of .ci/run on a clean clone of 9ddefb4 (main's datasheet and README table; a string in each lane, the first
+cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, lane-ff-w2 (all six run; and lane-ff-maincodes, a scratch run below).
+
+| row's figure | tt: main / here | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / **383** | 0 / 0 | 0 / 0 | 0 / 0 |
+| rx_swing_mv | 106.7 / 106.7 | 90.0 / 90.0 | 159.1 / 159.0 | 103.9 / 103.9 | 97.2 / 97.2 | 159.8 / 159.9 |
+| eye_width_ui (flop input) | 0.893 / 0.907 | 0.793 / 0.793 | 0.920 / 0.920 | 0.748 / 0.748 | 0.706 / 0.706 | 0.886 / 0.886 |
+| energy_pj_per_bit | 0.03181 / 0.03199 | 0.03020 / 0.03031 | 0.03460 / 0.03557 | 0.04104 / 0.04117 | 0.03995 / 0.04006 | 0.04313 / 0.04331 |
+| model_width_err_pct | 5.33 / 4.88 | 10.16 / 10.25 | 3.27 / 3.20 | 7.62 / 7.52 | 26.8 / 27.0 | 2.79 / 2.76 |
+| model_height_err_bump_pct | 6.17 / 6.99 | 0.38 / 0.43 | 2.02 / 2.00 | 1.84 / 1.87 | 3.93 / 3.92 | 4.56 / 5.09 |
+| the string's share, fJ a data bit | 1.057 + 0.132 / 1.323 | (tt only) | | 1.056 + 0.133 / 1.322 | | |
+| cpu_lane_segment0_s | 357 / 438 | 315 / 373 | 389 / 522 | 340 / 464 | 297 / 414 | 373 / 507 |
+| CPU-s a checked bit | 0.93 / 1.14 | 0.82 / 0.97 | 1.02 / 1.36 | 0.89 / 1.21 | 0.78 / 1.08 | 0.97 / 1.32 |
+
+- The string's share (energy_taps_str_fj at tt, the meter in tx_taps' tx_rstring on the clock supply, an eighth
+  of it a data bit, as the energy row counts the clock supply): 1.323 fJ a data bit at tt (1.322 with doubled
+  wires), against 1.057 + 0.132 = 1.190 for the data's and the clock's own strings. An eighth and not a ninth each
+  with the clock's ninth in the clock's eighth: the two give the same total (1/9 + 1/72 = 1/8). Putting the string
+  on the clock supply, where it sits, lets the energy row's own formula count it, with no share of its own to keep.
+  The whole energy a bit rises by 0.18 fJ at tt (0.13 of it the string's; the lane's four neighbours and three more
+  lines, on their own supply, load the taps too). The data supply's part falls by 1.0 fJ and the clock's rises by
+  1.2. The row's limit is 500 fJ.
+- The CPU: the lane's transient takes 81 to 135 CPU-s more a run (23 to 37 % a checked bit: 0.93 to 1.14 s at tt).
+  The three more tx_driver copies and the third copy of the channel cost that; the taps' spine itself is 24
+  resistors. The sign-off runs six lanes, so it takes about 11 CPU-minutes more. Not tried: a shorter line for the
+  three more copies, which block_tx_rstring_shared would first have to show draws the same current from the taps.
+- The level and the lines: the data line's eye centre at the bump over the first checked bits is the same as
+  main's to 0.1 mV at tt, ss and ff (352.8 / 330.9 / 366.9 mV), and so is its drift. The rows' figures at ss, and at
+  tt and ss with doubled wires, are main's to the last digit or within 0.5 %. tt's eye width (0.907 against
+  0.893) is another data receiver code: the training on the model at tt kept drc 7 where main's kept 6 (line 0),
+  from block simulations whose fits moved by fractions of a millivolt with the new string in each line copy.
+- ff: **the lane failed**, all 383 bits in error (its energy, 35.57 fJ, is at the clock's code 9). Cause: the training on the model at ff left group 0's clock
+  untrained (tx_fail [16]): its transmitter sweep CTX read errors at clock codes 5 to 8 (17 to 29 words), where
+  main's read none at 5 to 9. CKC then moved the clock to code 9, and the transistor lane ran the clock line at
+  code 9 (its level 400.7 mV against 367.2 at main's code 7; the ck flop's sampling edge 1.1 ps before the data's
+  next crossing). The model's parameters at ff moved very little. Scratch trainings (run folder trainff; the
+  logic on the model, ~30 CPU-s each) on this run's params.json, each with one group of parameters taken from
+  main's run, show which: with main's edge and crosstalk responses (edge_rise_v, edge_fall_v, xtalk_a/b_rise/fall_v,
+  which differ by 0.01 to 0.03 mV) the training passes with main's codes. With main's levels, front-end delays,
+  clock-path figures or level time constant it fails as here. So the training at ff sits on a knife edge that a
+  0.03 mV change of the line's fitted edge response moves. That is a fragility of the training on the model at ff,
+  which this change exposed but did not cause in substance. It is not fixed here. The transistors at ff with main's codes:
+  a scratch run of bench lane's transistor part (benches/link.py's lane_part, run folder lane-ff-maincodes) on this
+  branch's tree and this run's ff parameters, at the codes that main's training kept at ff (dtc 7, drc 5, ctc 7,
+  crc 6). 0 errors of 383, eye width 0.920 UI (main 0.920), rx_swing 159.0 mV (159.1), energy 34.77 fJ a bit (34.60),
+  model_width_err 3.20 % and model_height_err_bump 2.01 % (3.27 and 2.02), the clock line's level 367.2 mV (367.2),
+  the lane's CPU 527 s (1.38 s a checked bit). The lane's own figures at ff with the group's string are main's, and
+  the failure is the training's.
 
 ## Figures: one keeper (bench block_tx_rstring)
-Bench block_tx_rstring with the new string (transistors, run on the tree of 905c970, tt / ss / ff; each under 7
-minutes). At rest (code 6, inputs static) the string draws 193.1 / 159.5 / 238.5 uA. vhi - vmid = vmid - vlo =
-60.3 / 57.3 / 63.4 mV, vmid - vdd/2 = 0.00 / 0.06 / -0.00 mV, and the keeper draws at most 2.3 / 77 / 0.5 nA (120 nA at
-ss, code 12). Under PRBS7, 64 ones and 64 zeros (bit means): at code 0 the keeper draws up to 1.42 / 1.11 / 1.64 uA
-from vhi, which moves by 1.28 / 1.24 / 1.25 mV (first cut: 17.5 / 18.7 / 16.4). At code 12 it draws up to 1.14 /
-0.89 / 1.37 uA from vlo, which moves by 1.04 / 0.90 / 1.06 mV (first cut: 14.6 / 13.5 / 14.6). At code 6 a tap moves
-at most 0.40 / 0.47 / 0.32 mV (first cut: 4.5 / 6.5 / 3.3). Within the bits (a's edges included), each tap's
-peak-to-peak at code 6 is 2.1 to 2.6 mV (first cut: 10.9 to 12.0).
+Not run with this leaf. With the sixteenth (transistors, run on the tree of 905c970, tt / ss / ff): at rest (code
+6, inputs static) the string drew 193.1 / 159.5 / 238.5 uA, vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV; at
+code 0 the keeper drew up to 1.42 / 1.11 / 1.64 uA from vhi, which moved by 1.28 / 1.24 / 1.25 mV (first cut: 17.5 /
+18.7 / 16.4). A tenth's taps have 1.6 times the sixteenth's source resistance, so one keeper would move them about
+2 mV; the bench has not been run to say so.
 
 ## Design failures met
 - One string shared by the group's nine keepers, at the first cut's values, moved its taps by up to 99 mV. Cause: a
-  tap's 14 kohm against nine keepers, whose current has a mean. Fix: every resistor divided by 16 (above, and
-  docs/failures.md).
-
-## What the lane would need
-This change leaves the lane (halswing/lane.py, spice/) as it is. The lane still puts a string in each tx_slice and
-tx_clock (spice/tx_slice.sp, spice/tx_clock.sp), and its neighbours get one string of their own (lane.py's xnstr).
-With this leaf each of those strings now draws 193 uA, so until the lane changes, its tx_rstring energy is 16.9 fJ a
-bit (data) and 2.1 fJ (the clock's, an eighth) in place of 1.06 and 0.13. To share the string, the lane would need:
-tx_slice and tx_clock without their xstr, taking vhi, vmid and vlo as ports; one tx_rstring for the group at the
-level above them (halswing_slice or a group level) with the taps' spine as this bench draws it (80 um of M6 each
-way, or a wider wire, which would trim the up to 3.5 mV that the far columns add); the lane's data, clock and
-neighbour drivers on that one string; and the floorplan's wire list given the spine. The model's block simulations
-(halswing/blocks.py: each line its own tx_rstring), bench tx_trim and bench rx_trim (vmid through its source
-resistance) take the leaf as it is now. None of these has been run with the new string. Bench block_tx_keeper has
-been run with it: a long run's move at the receiver bump grows by 0.2 to 1.0 mV, since the taps no longer give way,
-and reference mode settles in 11.1 ns in place of 21.8 at tt.
+  tap's 14 kohm against nine keepers, whose current has a mean. Fix: every resistor divided (by 16 first, then by
+  10 as the least division that meets the move aim at the far ends; above, and docs/failures.md).
+- A sixteenth, kept as the string of each lane before the lane carried one string a group, would have cost every
+  lane 16 times its string's energy (16.9 fJ a bit). Fix: the lane carries the group's one string (spice/tx_taps.sp
+  in halswing_slice), and the energy counts an eighth of it a data bit.
+- Tap capacitors looked as though they held the move (an eighth with 4 pF: 14.9 mV at the far ends), but only because
+  the bench's pattern is shorter than the taps' common-mode time constant (about 18 ns). Not kept (above).
 
 ## Not run
-- The lane, its energy row and the model's fits with the new string; benches tx_trim, rx_trim and block_tx_drive
-  with it (their figures are from the first cut's string). block_tx_keeper was run with it at tt, ss and ff, and its
-  figures are in tx_keeper's text.
-- block_tx_rstring_shared at tt with doubled wire loads; at any corner with the lines at different codes, with a
-  clock line that toggles 1010 (here it sends PRBS7 like the data lines), or with mismatch.
-- Tap decoupling (not tried: see "Why these values").
+- block_tx_rstring (one keeper) with this leaf; block_tx_rstring_shared with doubled wire loads, at any corner
+  with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
+  lines), or with mismatch.
+- The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
+  settle.
+- Bench block_tx_keeper's figures in tx_keeper's text are from the sixteenth (the tree of 905c970), not this leaf.
+- bench block_tx_rstring, the model's bench (model) and benches rx_trim, block_tx_drive, block_tx_pulse,
+  block_tx_mux4, block_tx_mux4_replica and block_tx_keeper with this leaf; tx_trim ran at tt only (dc_down 205.9 /
+  dc_up 184.1 mV against main's 206.0 / 184.2).
+- The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
+  operating point of the nine transmitters on one string (it was three parts); at tt, ss and ff it converged.
