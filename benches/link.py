@@ -239,6 +239,17 @@ LANE_SEGMENTS_CORNER = {}  # corners that take another count
 # 491 CPU-s, at ff three of 380, 408 and 420.
 
 
+def cpu_per_bit(cpus, checked):
+    """The lane's transient CPU a checked bit: every segment's run (its preamble and tail included) over all their
+    checked bits. nan when a run's CPU was not read (nan among cpus); ValueError when the lists differ in length or
+    no bit was checked."""
+    if len(cpus) != len(checked) or not cpus:
+        raise ValueError(f"cpu_per_bit: {len(cpus)} CPU figures for {len(checked)} segments")
+    if sum(checked) <= 0:
+        raise ValueError("cpu_per_bit: no checked bit")
+    return float(sum(cpus)) / sum(checked)
+
+
 def lane_part(setup, params, codes, bus):
     """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
     the model against the transistors on the same bits, codes and neighbour patterns. The 383 checked bits run as
@@ -269,15 +280,12 @@ def lane_part(setup, params, codes, bus):
         runs = list(pool.map(one, range(len(segments)), segments))
     say("lane_retries", sum(retries for _, _, retries in runs))
     say("lane_segments", len(runs))
-    cpu_lane = 0.0
+    cpus = []
     for k, (folder, info, _) in enumerate(runs):
-        cpu_k = ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan)
-        say(f"cpu_lane_segment{k}_s", cpu_k)
+        cpus.append(ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan))
+        say(f"cpu_lane_segment{k}_s", cpus[-1])
         say(f"cpu_lane_start{k}_s", ngspice.CPU_S.get(str(folder / "tx_start.sp"), math.nan))
-        cpu_lane += cpu_k
-    # The lane's transient CPU over its checked bits (every segment's run, its preamble and tail included): what a
-    # checked bit costs (nan when a run's CPU was not read).
-    say("cpu_lane_s_per_bit", cpu_lane / sum(info["n_checked"] for _, info, _ in runs))
+    say("cpu_lane_s_per_bit", cpu_per_bit(cpus, [info["n_checked"] for _, info, _ in runs]))
     pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, info, _ in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
     result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)

@@ -42,3 +42,14 @@ def test_a_missing_or_garbled_figure_fails(values):
         link.worst_eye(values)
     with pytest.raises(ValueError):
         link.narrowest_window(values)
+
+
+def test_cpu_per_bit_over_every_segment():
+    assert link.cpu_per_bit([438.2], [383]) == pytest.approx(1.1441, abs=1e-4)
+    # two segments: their CPU summed over their bits, not the mean of their ratios
+    assert link.cpu_per_bit([300.0, 100.0], [100, 300]) == pytest.approx(1.0)
+    assert link.cpu_per_bit([100.0, 300.0], [100, 300]) == pytest.approx(1.0)
+    assert math.isnan(link.cpu_per_bit([math.nan, 100.0], [100, 300]))  # a run whose CPU was not read
+    for cpus, checked in (([], []), ([1.0], [0]), ([1.0, 2.0], [383])):
+        with pytest.raises(ValueError):
+            link.cpu_per_bit(cpus, checked)
