@@ -80,10 +80,10 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
 - Bench lane at ff with the group's one string (the string at a tenth, this change): all 383 bits in error. Cause:
   the training on the model at ff left group 0's clock untrained (tx_fail [16]: CTX read errors at clock codes 5 to
   8 where main's run of 9ddefb4 read none), and the lane ran its clock at code 9, 33 mV above the level at main's
-  code 7. The model's fits at ff moved by 0.01 to 0.03 mV in the line's edge and crosstalk responses (the block
-  simulations' line copies now carry the stiffer string). Scratch trainings with main's edge and crosstalk
-  responses in this run's parameters passed with main's codes; with any other group of main's parameters they
-  failed as here. The training at ff sits on a knife edge. Fix: none yet. At main's codes the same tree's transistor lane at ff had 0 errors of 383
+  code 7. The model's fits at ff moved by fractions of a millivolt (the block simulations' line copies now carry
+  the stiffer string). Scratch trainings with main's crosstalk responses (at most 0.018 mV apart of 8.2 to 8.7 mV)
+  in this run's parameters passed with main's codes; with main's edge responses, levels, front-end or clock-path
+  figures they failed as here. The training at ff sits on a knife edge. Fix: none yet. At main's codes the same tree's transistor lane at ff had 0 errors of 383
   (eye width 0.920 UI, as main's), so the lane's failure is the training's (blocks/tx_rstring/README.md).
 
 ## Receiver front end (rx_amp, rx_restore)

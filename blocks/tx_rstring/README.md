@@ -186,10 +186,11 @@ cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, la
   code 9 (its level 400.7 mV against 367.2 at main's code 7; the ck flop's sampling edge 1.1 ps before the data's
   next crossing). The model's parameters at ff moved very little. Scratch trainings (run folder trainff; the
   logic on the model, ~30 CPU-s each) on this run's params.json, each with one group of parameters taken from
-  main's run, show which: with main's edge and crosstalk responses (edge_rise_v, edge_fall_v, xtalk_a/b_rise/fall_v,
-  which differ by 0.01 to 0.03 mV) the training passes with main's codes. With main's levels, front-end delays,
-  clock-path figures or level time constant it fails as here. So the training at ff sits on a knife edge that a
-  0.03 mV change of the line's fitted edge response moves. That is a fragility of the training on the model at ff,
+  main's run, show which: with main's crosstalk responses (xtalk_a/b_rise/fall_v, the neighbours' steps on the
+  victim, which differ by at most 0.018 mV of their 8.2 to 8.7 mV peaks) the training passes with main's codes.
+  With main's edge responses, levels, front-end delays, clock-path figures or level time constant it fails as here.
+  So the training at ff sits on a knife edge that a 0.02 mV change of the fitted crosstalk moves. (Main's own DTX1
+  windows at ff are one code wide on 7 of the 16 data lines.) That is a fragility of the training on the model at ff,
   which this change exposed but did not cause in substance. It is not fixed here. The transistors at ff with main's codes:
   a scratch run of bench lane's transistor part (benches/link.py's lane_part, run folder lane-ff-maincodes) on this
   branch's tree and this run's ff parameters, at the codes that main's training kept at ff (dtc 7, drc 5, ctc 7,
