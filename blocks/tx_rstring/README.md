@@ -189,8 +189,8 @@ cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, la
   main's run, show which: with main's crosstalk responses (xtalk_a/b_rise/fall_v, the neighbours' steps on the
   victim, which differ by at most 0.018 mV of their 8.2 to 8.7 mV peaks) the training passes with main's codes.
   With main's edge responses, levels, front-end delays, clock-path figures or level time constant it fails as here.
-  So the training at ff sits on a knife edge that a 0.02 mV change of the fitted crosstalk moves. (Main's own DTX1
-  windows at ff are one code wide on 7 of the 16 data lines.) That is a fragility of the training on the model at ff,
+  So the training at ff sits on a knife edge that a 0.02 mV change of the fitted crosstalk moves. (Main's own data
+  transmitter windows at ff, the last sweep's, are one code wide on 6 of the 16 data lines.) That is a fragility of the training on the model at ff,
   which this change exposed but did not cause in substance. It is not fixed here. The transistors at ff with main's codes:
   a scratch run of bench lane's transistor part (benches/link.py's lane_part, run folder lane-ff-maincodes) on this
   branch's tree and this run's ff parameters, at the codes that main's training kept at ff (dtc 7, drc 5, ctc 7,
