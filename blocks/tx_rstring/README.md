@@ -61,11 +61,13 @@ changes faster than the string's R*C, and the mean is not such a change. The scr
 each tap (transistors, bench block_tx_rstring_shared at tt on a copy of this tree whose leaf netlist had 3k / 625 /
 625 / 3k and 4 pF * cap_scale on each tap; stopped after code 0) read smaller moves than the tenth without
 capacitors: 12.4 / 14.9 mV in a run of ones, 8.3 / 11.2 mV toggling. The capacitors did not hold the move, though.
-The string's mean current rose by only 2.5 uA (99.0 against 96.6 uA static), where an eighth's taps would need
-1.25 times the tenth's mean move. The three taps move together (all down at code 0), and their common mode charges
-12 pF through R1 || R4 = 1.5 kohm, about 18 ns, longer than the bench's 32 ns pattern lets it settle. A line that
-runs on sends its mean for good, and the taps go on to the mean move. The bench's pattern is too short to show it,
-so the capacitors' figures flatter them. Not kept: a tap capacitor would have to be judged on a run many times
+The string's mean current over the pattern rose by only 2.5 uA (99.0 against 96.6 uA static). Settled, it would
+rise by about 4 uA, as the tenth's did (4.1 uA): the keepers' mean current is the same at any division, and it
+comes out of R1 whatever R1 is. The three taps move together (all down at code 0), and their common mode charges
+12 pF through R1 || R4 = 1.5 kohm, a time constant of about 18 ns. Over the bench's 32 ns pattern, started from the
+static taps, such a step reaches about half its end on average (1 - (18/32)(1 - e^(-32/18)) = 0.53), as the 2.5 of
+4 uA shows. A line that runs on sends its mean for good, and the taps go on to the whole mean move. The bench's
+pattern is too short to show it, so the capacitors' figures flatter them. Not kept: a tap capacitor would have to be judged on a run many times
 18 ns long, and it cannot take away a mean.
 
 ## Benches
