@@ -138,9 +138,11 @@ Worst over every case and code, at the string / at the far ends, in mV:
 - First cut: 92.7 / 94.5 at tt, 97.5 / 99.1 at ss, 87.6 / 89.6 at ff.
 - A sixteenth: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff; with every wire load doubled (`--at
   wire_scale=2`: the spine's resistance and capacitance too) 9.4 / 14.7 at ss, 9.0 / 16.2 at ff.
-- A tenth: 14.3 / 17.0 at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff. With every wire load doubled: not run (from the sixteenth's figures the spine's share at the far
-  ends doubles from about 2.4 to 3.5 mV to 5.3 to 7.2 mV, which would take the far ends past 18.7 mV at ss and
-  ff; a wider spine would keep them nearer the string's figure).
+- A tenth: 14.3 / 17.0 at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff. With every wire load doubled (run folders
+  shared10-ss-w2, shared10-ff-w2): 14.3 / 19.5 at ss, 13.8 / 20.6 at ff (vhi, code 0, every line in a run of ones),
+  the far ends over the 18.7 mV aim. The spine's share at the far ends doubles with its resistance (2.4 to 3.3 mV
+  at wire scale 1, 5.2 to 6.8 at 2). A spine of twice the width would halve it, about 17 mV at the far ends with
+  doubled wires. Not tried; tt with doubled wires not run.
 
 The keepers pull the string as a whole: at code 0 they draw from vhi (a tenth: up to 10.6 / 8.7 / 12.2 uA in all, bit mean, at
 tt / ss / ff, every line in a run of ones), at code 12 they push into vlo (up to 8.6 / 7.1 / 10.4 uA, every line in a run of zeros). The
