@@ -204,11 +204,15 @@ cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, la
   the failure is the training's.
 
 ## Figures: one keeper (bench block_tx_rstring)
-Not run with this leaf. With the sixteenth (transistors, run on the tree of 905c970, tt / ss / ff): at rest (code
-6, inputs static) the string drew 193.1 / 159.5 / 238.5 uA, vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV; at
-code 0 the keeper drew up to 1.42 / 1.11 / 1.64 uA from vhi, which moved by 1.28 / 1.24 / 1.25 mV (first cut: 17.5 /
-18.7 / 16.4). A tenth's taps have 1.6 times the sixteenth's source resistance, so one keeper would move them about
-2 mV; the bench has not been run to say so.
+Bench block_tx_rstring with this leaf (transistors, run on this branch's tree as committed, run folders taps10-tt,
+taps10-ss, taps10-ff, tt / ss / ff; each under 7 minutes). At rest (code 6, inputs static) the string draws 120.7
+/ 99.7 / 149.1 uA, vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV, vmid - vdd/2 = 0.00 / 0.09 / -0.00 mV, and the
+keeper draws at most 2.3 / 77 / 0.5 nA. Under PRBS7, 64 ones and 64 zeros (bit means): at code 0 the keeper draws
+up to 1.41 / 1.10 / 1.64 uA from vhi, which moves by 2.02 / 1.94 / 1.98 mV (a sixteenth: 1.28 / 1.24 / 1.25; first
+cut: 17.5 / 18.7 / 16.4). At code 12 it draws up to 1.13 / 0.89 / 1.37 uA from vlo, which moves by 1.64 / 1.42 /
+1.69 mV (a sixteenth: 1.04 / 0.90 / 1.06). At code 6 a tap moves at most 0.63 / 0.72 / 0.50 mV (a sixteenth: 0.40
+/ 0.47 / 0.32). Within the bits (a's edges included), each tap's peak-to-peak at code 6 is 3.0 to 3.6 mV (a
+sixteenth: 2.1 to 2.6).
 
 ## Design failures met
 - One string shared by the group's nine keepers, at the first cut's values, moved its taps by up to 99 mV. Cause: a
@@ -221,13 +225,13 @@ code 0 the keeper drew up to 1.42 / 1.11 / 1.64 uA from vhi, which moved by 1.28
   the bench's pattern is shorter than the taps' common-mode time constant (about 18 ns). Not kept (above).
 
 ## Not run
-- block_tx_rstring (one keeper) with this leaf; block_tx_rstring_shared with doubled wire loads, at any corner
+- block_tx_rstring_shared at tt with doubled wire loads, at any corner
   with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
   settle.
 - Bench block_tx_keeper's figures in tx_keeper's text are from the sixteenth (the tree of 905c970), not this leaf.
-- bench block_tx_rstring, the model's bench (model) and benches rx_trim, block_tx_drive, block_tx_pulse,
+- the model's bench (model) and benches rx_trim, block_tx_drive, block_tx_pulse,
   block_tx_mux4, block_tx_mux4_replica and block_tx_keeper with this leaf; tx_trim ran at tt only (dc_down 205.9 /
   dc_up 184.1 mV against main's 206.0 / 184.2).
 - The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
