@@ -223,6 +223,9 @@ sixteenth: 2.1 to 2.6).
   in halswing_slice), and the energy counts an eighth of it a data bit.
 - Tap capacitors looked as though they held the move (an eighth with 4 pF: 14.9 mV at the far ends), but only because
   the bench's pattern is shorter than the taps' common-mode time constant (about 18 ns). Not kept (above).
+- Bench lane at ff with the group's string: all 383 bits in error, because the training on the model at ff left
+  group 0's clock untrained, on a knife edge of the fitted crosstalk (0.02 mV); at main's codes the transistors
+  pass. Open (above, "Figures: the lane with the group's one string", and docs/failures.md).
 
 ## Not run
 - block_tx_rstring_shared at tt with doubled wire loads, at any corner
