@@ -15,20 +15,21 @@ Drawing: the inputs at the left (vhi at the top, then a, vlo, enref); the keeper
   mirrored, their gates to the right); R1 from k to the pad bus and its port at the right; under the bus the
   transmission gate to vmid (its port at the bottom) and the enref inverter, whose enb crosses the bus to N2b and N4p.
 Figures (bench block_tx_keeper: the slice's transmitter as spice/tx_slice.sp builds it, on bump - channel - bump with
-  both neighbours at rest; transistors; the group's string, tx_rstring divided by 16, run on the leaves of 905c970),
-  tt / ss / ff:
-  Held at rest (code 6, the data still): pad minus vhi +0.23 / +16.1 / -0.08 mV (a = 1), pad minus vlo +0.50 / +20.0 /
+  both neighbours at rest; transistors; the slice's taps on a tx_rstring of its own at the group's value, the first
+  cut divided by 10), tt / ss / ff:
+  Held at rest (code 6, the data still): pad minus vhi +0.23 / +16.1 / -0.09 mV (a = 1), pad minus vlo +0.50 / +20.0 /
   +0.00 mV (a = 0): the output stage's leakage against 150 kohm, largest at ss (100 C).
-  Reference mode (from a = 0 at rest, enref rising): the receiver bump stays within 3 mV of vmid from 11.1 / 14.3 /
-  6.9 ns on (21.8 / 21.7 / 14.1 on the first cut's string); 60 ns after the edge it is -0.00 / +0.41 / -0.01 mV from
-  vmid and -0.00 / +0.49 / -0.01 mV from vdd/2.
+  Reference mode (from a = 0 at rest, enref rising): the receiver bump stays within 3 mV of vmid from 11.9 / 15.0 /
+  7.5 ns on (21.8 / 21.7 / 14.1 on the first cut's string); 60 ns after the edge it is -0.00 / +0.41 / -0.01 mV from
+  vmid and -0.00 / +0.53 / -0.01 mV from vdd/2.
   Runs of 64 bits after PRBS7, the receiver bump's move from the run's bits 4..7 to its last 4 (+ = up): code 6, the
-  ones run +2.2 / +2.4 / +2.0 mV, the zeros run -0.0 / +0.7 / -0.6; code 0: +10.1 / +8.0 / +13.3 and +5.4 / +4.9 /
-  +8.0; code 12: -6.1 / -3.4 / -9.9 and -7.9 / -4.9 / -11.0 (the keeper pulls toward vhi or vlo, about 60 mV from
+  ones run +2.2 / +2.4 / +2.0 mV, the zeros run -0.0 / +0.7 / -0.6; code 0: +10.1 / +8.0 / +13.3 and +5.3 / +4.9 /
+  +7.9; code 12: -6.1 / -3.4 / -9.8 and -7.9 / -4.9 / -11.0 (the keeper pulls toward vhi or vlo, about 60 mV from
   vmid; on the first cut's string, whose taps gave way, 0.2 to 1.0 mV less).
-  The string's vmid under PRBS7 against rest (bits 32..95): -0.74 / -0.75 / -0.74 mV at code 0, +0.63 / +0.51 / +0.69
-  at code 12, -0.08 / -0.12 / -0.05 at code 6 (vhi and vlo move with it within 0.1 mV; the first cut's string moved
-  -11.1 / -11.5 / -11.0 and +9.4 / +7.6 / +10.3 mV; bench block_tx_rstring has the currents).
+  The string's vmid under PRBS7 against rest (bits 32..95): -1.17 / -1.20 / -1.18 mV at code 0, +1.00 / +0.82 / +1.11
+  at code 12, -0.13 / -0.19 / -0.07 at code 6 (vhi and vlo move with it within 0.15 mV; the first cut's string moved
+  -11.1 / -11.5 / -11.0 and +9.4 / +7.6 / +10.3 mV; bench block_tx_rstring has the currents). In the lane the
+  group's nine keepers share one string (blocks/tx_rstring/README.md: bench block_tx_rstring_shared).
 Sizes:
   150 kohm in series: without it the pass devices' current grew with the pad's distance from its tap (their
   gate-source voltage grows with it), enough in an earlier cut to move a long run at code 0 and to pull a tap of

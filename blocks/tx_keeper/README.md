@@ -21,10 +21,11 @@ layout.
   60 ns transient from a = 0 with enref rising at 1 ns; then 96 bits of PRBS7, 64 ones and 64 zeros at codes 0,
   6 and 12: how far the runs move and how far the taps move from rest.
 
-The figures of tx_keeper's text with the group's string are from the string divided by 16 (the leaves of 905c970).
-tx_rstring is now the first cut divided by 10 (blocks/tx_rstring/README.md), and block_tx_keeper has not been run
-with it: its taps give way about 1.6 times as much under one keeper as the sixteenth's did, still far less than the
-first cut's.
+The figures of tx_keeper's text are from bench block_tx_keeper with tx_rstring at the group's value, the first cut
+divided by 10 (blocks/tx_rstring/README.md; transistors, tt / ss / ff, run folders keeper10-tt, keeper10-ss,
+keeper10-ff of the branch that set it). Against the string divided by 16 (the leaves of 905c970): reference mode
+settles 0.6 to 0.8 ns later (11.9 / 15.0 / 7.5 ns), the runs move the receiver bump within 0.1 mV of the same, and
+vmid moves 1.2 mV at code 0 in place of 0.75.
 
 ## Design failures met
 - Keeper without a series resistor (pass devices only, rvt 2-stack): its current grew with the pad's distance from
@@ -43,8 +44,8 @@ first cut's.
 - At ss (100 C) the output stage's leakage holds a resting pad 16.1 / 20.0 mV above vhi / vlo against the 150 kohm
   keeper (0.2 / 0.5 mV at tt; bench block_tx_keeper): a long idle line rests above its keeper taps at ss.
 - Away from code 6 the keeper pulls the level toward vhi or vlo during long runs: 64 bits at codes 0 and 12 move
-  the receiver bump by up to 10.1 mV at tt and 13.3 mV at ff (bench block_tx_keeper with the group's string, the
-  leaves of 905c970; 9.6 and 12.7 mV on the first cut's string, whose taps gave way). The receiver bump's
+  the receiver bump by up to 10.1 mV at tt and 13.3 mV at ff (bench block_tx_keeper with the group's string at a
+  tenth; 9.6 and 12.7 mV on the first cut's string, whose taps gave way). The receiver bump's
   peak-to-peak at codes 0 / 6 / 12 is 108.2 / 98.6 / 105.4 mV at tt and 167.9 / 149.7 / 161.6 mV at ff with the
   neighbours at rest (bench block_tx_drive): a trained code far from 6 at ff could pass the 170 mV row, more so
   with the neighbours' crosstalk.

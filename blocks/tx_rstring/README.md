@@ -233,9 +233,9 @@ sixteenth: 2.1 to 2.6).
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
   settle.
-- Bench block_tx_keeper's figures in tx_keeper's text are from the sixteenth (the tree of 905c970), not this leaf.
 - the model's bench (model) and benches rx_trim, block_tx_drive, block_tx_pulse,
-  block_tx_mux4, block_tx_mux4_replica and block_tx_keeper with this leaf; tx_trim ran at tt only (dc_down 205.9 /
+  block_tx_mux4 and block_tx_mux4_replica with this leaf (block_tx_keeper ran at tt, ss and ff: tx_keeper's text);
+  tx_trim ran at tt only (dc_down 205.9 /
   dc_up 184.1 mV against main's 206.0 / 184.2).
 - The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
   operating point of the nine transmitters on one string (it was three parts); at tt, ss and ff it converged.
