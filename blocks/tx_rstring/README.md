@@ -233,9 +233,11 @@ sixteenth: 2.1 to 2.6).
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
   settle.
-- the model's bench (model) and benches rx_trim, block_tx_drive, block_tx_pulse,
-  block_tx_mux4 and block_tx_mux4_replica with this leaf (block_tx_keeper ran at tt, ss and ff: tx_keeper's text);
-  tx_trim ran at tt only (dc_down 205.9 /
+- The model's bench (model) and bench rx_trim with this leaf. block_tx_keeper ran at tt, ss and ff (tx_keeper's
+  text). block_tx_mux4, block_tx_mux4_replica and block_tx_pulse ran at tt only (their decks now give the slice its
+  own string): y's delay 26.3 / 26.8 ps, the replica's 24.2 / 26.4 ps, pg's pulses 71.1 ps and the bump's 100.9 mV
+  peak-to-peak, as their leaves' texts give them to 0.1. block_tx_drive ran at tt too: its levels at codes 0 to 12 (-205.4 to
+  +184.9 mV from vdd/2) within 0.1 mV of its text's. tx_trim ran at tt only (dc_down 205.9 /
   dc_up 184.1 mV against main's 206.0 / 184.2).
 - The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
   operating point of the nine transmitters on one string (it was three parts); at tt, ss and ff it converged.
