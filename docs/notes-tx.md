@@ -48,7 +48,13 @@ history, its design failures and open points) is in its README, beside its schem
 
 ## Figures
 The figures of these benches are in each leaf's schematic text (blocks/tx_*/tx_*.sch), each with the bench that made
-it; no separate table was kept.
+it; no separate table was kept. With the group's string at a tenth of the first cut's resistance (transistors):
+block_tx_rstring_shared moves a tap by at most 14.4 mV at the string and 17.2 mV at the spine's far ends (tt, ss,
+ff; 20.6 mV with doubled wires at ff); bench lane carries the string with nine keepers, its share 1.32 fJ a data
+bit at tt, the lane's rows as main's at tt, ss and with doubled wires at tt, ss, ff, and at ff a failure of the
+training on the model (blocks/tx_rstring/README.md, "Figures: the lane with the group's one string").
+block_tx_keeper ran at tt, ss and ff with it (tx_keeper's text), block_tx_mux4, block_tx_mux4_replica,
+block_tx_pulse and block_tx_drive at tt (their texts' figures to 0.1).
 
 ## Design failures met
 Each leaf's own are in its README; these are the benches' own, shared by the decks:
