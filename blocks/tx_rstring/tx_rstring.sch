@@ -24,8 +24,8 @@ Figures (transistors: the leaves' schematic netlists), tt / ss / ff:
   Bench block_tx_rstring_shared (this string, nine tx_driver copies on three channels, each line its own PRBS7,
   then all in a run of ones and of zeros, codes 0, 12, 6; the taps on an 80 um M6 spine each way): the worst
   bit-mean move of any tap from its static level 14.3 / 14.4 / 13.9 mV at the string, 17.0 / 16.8 / 17.2 mV at the
-  spine's far ends (code 0, every line in a run of ones: vhi down); with every wire load doubled 19.5 / 20.6 mV at
-  the far ends at ss / ff. The string's current 120.7 / 99.3 / 149.1 uA static.
+  spine's far ends (code 0, every line in a run of ones: vhi down); with every wire load doubled 19.8 / 19.5 / 20.6 mV
+  at the far ends. The string's current 120.7 / 99.3 / 149.1 uA static.
   Bench block_tx_rstring (this string under one keeper, in the slice, PRBS7 then the runs): at code 0 the keeper
   draws up to 1.41 / 1.10 / 1.64 uA from vhi, which moves by 2.02 / 1.94 / 1.98 mV (first cut 17.5 / 18.7 / 16.4);
   at code 12 vlo moves by 1.64 / 1.42 / 1.69 mV; vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV at rest.

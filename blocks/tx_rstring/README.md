@@ -139,10 +139,10 @@ Worst over every case and code, at the string / at the far ends, in mV:
 - A sixteenth: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff; with every wire load doubled (`--at
   wire_scale=2`: the spine's resistance and capacitance too) 9.4 / 14.7 at ss, 9.0 / 16.2 at ff.
 - A tenth: 14.3 / 17.0 at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff. With every wire load doubled (run folders
-  shared10-ss-w2, shared10-ff-w2): 14.3 / 19.5 at ss, 13.8 / 20.6 at ff (vhi, code 0, every line in a run of ones),
-  the far ends over the 18.7 mV aim. The spine's share at the far ends doubles with its resistance (2.4 to 3.3 mV
-  at wire scale 1, 5.2 to 6.8 at 2). A spine of twice the width would halve it, about 17 mV at the far ends with
-  doubled wires. Not tried; tt with doubled wires not run.
+  shared10-tt-w2, shared10-ss-w2, shared10-ff-w2): 14.2 / 19.8 at tt, 14.3 / 19.5 at ss, 13.8 / 20.6 at ff (vhi,
+  code 0, every line in a run of ones), the far ends over the 18.7 mV aim. The spine's share at the far ends
+  doubles with its resistance (2.4 to 3.3 mV at wire scale 1, 5.2 to 6.8 at 2). A spine of twice the width would
+  halve it, about 17 mV at the far ends with doubled wires. Not tried.
 
 The keepers pull the string as a whole: at code 0 they draw from vhi (a tenth: up to 10.6 / 8.7 / 12.2 uA in all, bit mean, at
 tt / ss / ff, every line in a run of ones), at code 12 they push into vlo (up to 8.6 / 7.1 / 10.4 uA, every line in a run of zeros). The
@@ -228,8 +228,7 @@ sixteenth: 2.1 to 2.6).
   pass. Open (above, "Figures: the lane with the group's one string", and docs/failures.md).
 
 ## Not run
-- block_tx_rstring_shared at tt with doubled wire loads, at any corner
-  with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
+- block_tx_rstring_shared at any corner with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
   settle.
