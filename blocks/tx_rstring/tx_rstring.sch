@@ -4,24 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {tx_rstring: resistor string (Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems, Section 3).
+T {tx_rstring: resistor string (Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems, Section 3), one for a
+group: it gives the taps to the group's nine keepers (eight data lines and the forwarded clock's), from the clock's
+column on the taps' spine (spice/tx_taps.sp).
 vdd - R1 - vhi - R2 - vmid - R3 - vlo - R4 - vss, drawn top to bottom with the taps out to the right.
 Ports: vhi vmid vlo vdd vss.
-R1 = R4 = 24 kohm, R2 = R3 = 5 kohm (58 kohm): 0.7 V / 58 kohm = 12.07 uA (the paper's 12 uA), vmid = vdd/2,
-vhi and vlo 5/58 of vdd either side. Each tap's source resistance is about 14 kohm (vhi, vlo: 24k || 34k;
-vmid: 29k || 29k), so the keeper's current moves the taps: small at rest (at most 0.12 uA, see below), larger while
-the data toggles, when the keeper's 150 kohm carries current from a pad that the pulses drive away from its tap.
-Figures from bench block_tx_rstring (transistors: the leaves' schematic netlists; the string in tx_slice, loaded
-by tx_keeper in tx_driver on the channel, the taps' wires as tx_slice writes them), at tt / ss / ff:
-  at rest (code 6, inputs static): 12.07 / 9.93 / 14.91 uA; vhi - vmid = vmid - vlo = 60.3 / 57.5 / 63.4 mV;
-  vmid - vdd/2 = 0.01 / 0.92 / -0.01 mV; the keeper draws at most 2.3 / 77 / 0.5 nA (119 nA at ss, code 12).
-  PRBS7, 64 ones, 64 zeros at 8 Gb/s through the slice's mux, bit means: at code 6 the keeper draws up to
-  0.40 / 0.35 / 0.41 uA and moves a tap by up to 4.5 / 6.5 / 3.3 mV; at code 0 it draws up to 1.20 / 1.06 / 1.43 uA
-  from vhi, which moves by 17.5 / 18.7 / 16.4 mV (vmid by 15.1 / 16.1 / 14.2 mV: the string moves as a whole);
-  at code 12 up to 1.01 / 0.87 / 1.24 uA from vlo, which moves by 14.6 / 13.5 / 14.6 mV. Within the bits (a's
-  edges included) each tap's peak-to-peak at code 6 is 10.9 to 12.0 mV.
+R1 = R4 = 2.4 kohm, R2 = R3 = 500 ohm (5.8 kohm): the first cut's 24k / 5k / 5k / 24k divided by 10, so the taps
+keep their places (vmid = vdd/2, vhi and vlo 5/58 of vdd either side, 60.3 mV at tt) and each tap's source
+resistance falls from about 14 kohm to about 1.4 kohm (vhi, vlo: 2.4k || 3.4k; vmid: 2.9k || 2.9k).
+Why ten: each keeper (150 kohm) sees the tap's source resistance times nine, and the keepers' current has a mean
+(every line toggling moves the taps nearly as far as every line in a run), so only a stiffer string holds the taps;
+a tap capacitor holds only what changes faster than the string's R*C. Ten is the least division whose worst move
+stays under one keeper's move on the first cut's string (18.7 mV, bench block_tx_rstring at ss) at the spine's far
+ends, where the spine's 0.95 kohm of M6 each way adds its own; a sixteenth moved less and cost 1.6 times as much.
+Cost: 0.7 V / 5.8 kohm = 120.7 uA, 84.5 uW at tt; on the clock supply, an eighth to each of the eight data bits:
+10.6 uW, 1.32 fJ a data bit at 8 Gb/s, against the first cut's string in each lane and the clock's own (1.06 + 0.13
+= 1.19 fJ a data bit). Area: four resistors, no capacitor.
+Figures (transistors: the leaves' schematic netlists), tt / ss / ff:
+  Bench block_tx_rstring_shared (this string, nine tx_driver copies on three channels, each line its own PRBS7,
+  then all in a run of ones and of zeros, codes 0, 12, 6; the taps on an 80 um M6 spine each way): the worst
+  bit-mean move of any tap from its static level 14.3 / 14.4 / 13.9 mV at the string, 17.0 / 16.8 / 17.2 mV at the
+  spine's far ends (code 0, every line in a run of ones: vhi down); with every wire load doubled 19.8 / 19.5 / 20.6 mV
+  at the far ends. The string's current 120.7 / 99.3 / 149.1 uA static.
+  Bench block_tx_rstring (this string under one keeper, in the slice, PRBS7 then the runs): at code 0 the keeper
+  draws up to 1.41 / 1.10 / 1.64 uA from vhi, which moves by 2.02 / 1.94 / 1.98 mV (first cut 17.5 / 18.7 / 16.4);
+  at code 12 vlo moves by 1.64 / 1.42 / 1.69 mV; vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV at rest.
+  Bench lane (nine keepers on this string, spice/tx_taps.sp): blocks/tx_rstring/README.md.
 All resistors scale with res_scale; every net carries 0.15 fF.
-Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -640 0 0 0.25 0.25 {}
+Its notes, its benches and why it is sized so: blocks/tx_rstring/README.md.} -260 -900 0 0 0.25 0.25 {}
 C {opin.sym} 320 -120 0 0 {name=p1 lab=vhi}
 C {opin.sym} 320 0 0 0 {name=p2 lab=vmid}
 C {opin.sym} 320 120 0 0 {name=p3 lab=vlo}
@@ -29,27 +39,27 @@ C {iopin.sym} -200 -240 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -200 240 0 1 {name=p5 lab=vss}
 N -200 -240 0 -240 {lab=vdd}
 N 0 -240 0 -210 {lab=vdd}
-C {res.sym} 0 -180 0 0 {name=R1 value="\{24k*res_scale\}" m=1}
+C {res.sym} 0 -180 0 0 {name=R1 value="\{2.4k*res_scale\}" m=1}
 N 0 -150 0 -120 {lab=vhi}
 N 0 -120 0 -90 {lab=vhi}
 N 0 -120 160 -120 {lab=vhi}
 N 160 -120 320 -120 {lab=vhi}
 C {capa.sym} 160 -90 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 -60 0 0 {name=l1 lab=vss}
-C {res.sym} 0 -60 0 0 {name=R2 value="\{5k*res_scale\}" m=1}
+C {res.sym} 0 -60 0 0 {name=R2 value="\{500*res_scale\}" m=1}
 N 0 -30 0 0 {lab=vmid}
 N 0 0 0 30 {lab=vmid}
 N 0 0 160 0 {lab=vmid}
 N 160 0 320 0 {lab=vmid}
 C {capa.sym} 160 30 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 60 0 0 {name=l2 lab=vss}
-C {res.sym} 0 60 0 0 {name=R3 value="\{5k*res_scale\}" m=1}
+C {res.sym} 0 60 0 0 {name=R3 value="\{500*res_scale\}" m=1}
 N 0 90 0 120 {lab=vlo}
 N 0 120 0 150 {lab=vlo}
 N 0 120 160 120 {lab=vlo}
 N 160 120 320 120 {lab=vlo}
 C {capa.sym} 160 150 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 160 180 0 0 {name=l3 lab=vss}
-C {res.sym} 0 180 0 0 {name=R4 value="\{24k*res_scale\}" m=1}
+C {res.sym} 0 180 0 0 {name=R4 value="\{2.4k*res_scale\}" m=1}
 N 0 210 0 240 {lab=vss}
 N -200 240 0 240 {lab=vss}

@@ -1,51 +1,242 @@
-# tx_rstring: the resistor string that gives the keeper its taps
+# tx_rstring: the resistor string that gives the group's keepers their taps
 
 Its home: this folder. `tx_rstring.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
-`scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
-Bench: `tx_rstring_tb_taps.sp` (block_tx_rstring), a plain ngspice deck run by `signoff sim signoff/halswing.toml
-block_tx_rstring --corner c`. Level: spice/tx_slice.sp (and spice/tx_clock.sp).
+`scripts/netlist.sh`); its text gives the topology, the reason for each size and where its figures are.
+Benches: `tx_rstring_tb_shared.sp` (block_tx_rstring_shared, the string as a group shares it) and
+`tx_rstring_tb_taps.sp` (block_tx_rstring, the string under one keeper), plain ngspice decks run by `signoff sim
+signoff/halswing.toml BENCH --corner c`.
+
+Level: spice/tx_taps.sp, the group's one string in the clock's column with the taps' spine to the group's nine
+columns, placed by spice/halswing_slice.sp on the clock supply. tx_slice and tx_clock take the taps (vhi, vmid, vlo)
+as ports. The transistor lane (bench lane) puts nine keepers on that one string: the data bit's (column 1), the
+clock's replica (column 4), the four neighbours' tx_driver copies (columns 0, 2, 3, 5) and three more on a third
+copy of the channel (columns 6, 7, 8), each its own PRBS7 phase. The benches of one slice alone (block_tx_rstring,
+block_tx_keeper, block_tx_pulse, block_tx_drive, block_tx_mux4, block_tx_mux4_replica, bench tx_trim, and the
+model's block simulations in halswing/blocks.py) give the slice a string of its own at this value. That string
+stands for the group's; the taps' move under nine keepers is block_tx_rstring_shared's and the lane's.
 
 From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
-with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp and spice/tx_slice.sp in the benches; no
-layout.
+with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp, spice/tx_slice.sp and spice/tx_taps.sp in
+the benches; no layout.
 
 ## Ports and devices
 | leaf | ports | devices |
 |---|---|---|
-| tx_rstring | vhi vmid vlo vdd vss | 4 resistors (24k, 5k, 5k, 24k) |
+| tx_rstring | vhi vmid vlo vdd vss | 4 resistors (2.4k, 500, 500, 2.4k: the first cut's 24k, 5k, 5k, 24k divided by 10) |
 
-## Bench
-- `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): the same slice, line and stimulus (127 bits of
-  PRBS7, 64 ones, 64 zeros): operating points with every input held static (a = 1 and a = 0 at codes 6, 0 and 12),
-  then transients at codes 6, 0 and 12: the current each tap gives (the resistor above it minus the one below it,
-  read from the string's own resistors) and each tap's bit-mean move from rest.
+## Why these values
+The specification's overview leaves "sharing the resistor string across bits" for later, and its blocks page gives
+the string as shareable across bits later. Shared by a group (eight data lines and the forwarded clock), one string
+feeds nine keepers, each a 150 kohm from its pad to a tap, so each keeper sees the tap's source resistance times
+nine. With the first cut's string (a tap's source about 14 kohm) the nine keepers moved every tap by up to 99 mV
+(table below). The division keeps the taps where they were (vmid = vdd/2, vhi and vlo 5/58 of vdd either side) and
+divides each tap's source by the same factor. The string was chosen by two aims:
+- the worst tap move under the nine keepers no larger than one keeper's move on the first cut's string, 18.7 mV
+  (bench block_tx_rstring at ss, code 0), at the string and at the spine's far ends;
+- the string's energy a data bit no more than the first cut's string in each lane plus the clock's own string at an
+  eighth: 1.06 + 0.13 = 1.19 fJ (bench lane's energy_tx_str_fj and energy_txc_str_fj at tt, before this change).
 
-## The string shared by a group (bench block_tx_rstring_shared)
+| string | current at tt | fJ a data bit (an eighth of the string) | worst move at the string / at the far ends, tt | the same at ss | at ff |
+|---|---|---|---|---|---|
+| first cut, 24k / 5k / 5k / 24k | 12.07 uA | 0.13 (1.19 with a string in each lane) | 92.7 / 94.5 mV | 97.5 / 99.1 mV | 87.6 / 89.6 mV |
+| a sixteenth, 1.5k / 312.5 / 312.5 / 1.5k | 193.1 uA | 2.11 | 9.2 / 12.3 mV | 9.4 / 11.8 mV | 9.1 / 12.6 mV |
+| a tenth, 2.4k / 500 / 500 / 2.4k (kept) | 120.7 uA | 1.32 | 14.3 / 17.0 mV | 14.4 / 16.8 mV | 13.9 / 17.2 mV |
+| an eighth with 4 pF on each tap (scratch) | 96.6 uA | 1.06 (and the capacitors' area) | 12.4 / 14.9 mV (code 0 only) | not run | not run |
+
+No division meets both aims. An eighth of the first cut's resistance is the largest current that stays within the
+energy aim (1.06 fJ), and a ninth would just meet it (1.19 fJ). But the move scales with the tap's source
+resistance: the sixteenth's 9.1 to 9.4 mV at the string would be about 18.4 to 18.8 mV at an eighth and 16.4 to
+16.7 at a ninth, and the spine adds 2.4 to 3.5 mV at the far ends. Both would miss the move aim at the far ends
+(about 21 to 22 mV at an eighth, 19 to 20 at a ninth).
+The move aim is the one the line feels (a tap's move is the level the keeper holds a long run at), while the
+string's whole share is 4 % of the lane's 31.8 fJ at tt. So the move aim decides, and the string is the smallest
+current that meets it with a margin: a tenth (predicted 14.7 / 17.8 mV at tt from the sixteenth's figures,
+measured 14.3 / 17.0). It costs 0.13 fJ a data bit more than the strings in each lane did (1.32 against 1.19), and
+0.79 fJ less than a sixteenth.
+
+Why no tap capacitors. The keepers' current has a mean: with every line toggling the taps move nearly as far as
+with every line in a run (a tenth at tt, code 0: 13.2 against 14.3 mV at the string; the string's mean current
+over the whole pattern is 124.8 uA against 120.7 static, 4.1 uA more). A capacitor on the taps holds only what
+changes faster than the string's R*C, and the mean is not such a change. The scratch run with an eighth and 4 pF on
+each tap (transistors, bench block_tx_rstring_shared at tt on a copy of this tree whose leaf netlist had 3k / 625 /
+625 / 3k and 4 pF * cap_scale on each tap; stopped after code 0) read smaller moves than the tenth without
+capacitors: 12.4 / 14.9 mV in a run of ones, 8.3 / 11.2 mV toggling. The capacitors did not hold the move, though.
+The string's mean current over the pattern rose by only 2.5 uA (99.0 against 96.6 uA static). Settled, it would
+rise by about 4 uA, as the tenth's did (4.1 uA): the keepers' mean current is the same at any division, and it
+comes out of R1 whatever R1 is. The three taps move together (all down at code 0), and their common mode charges
+12 pF through R1 || R4 = 1.5 kohm, a time constant of about 18 ns. Over the bench's 32 ns pattern, started from the
+static taps, such a step reaches about half its end on average (1 - (18/32)(1 - e^(-32/18)) = 0.53), as the 2.5 of
+4 uA shows. A line that runs on sends its mean for good, and the taps go on to the whole mean move. The bench's
+pattern is too short to show it, so the capacitors' figures flatter them. Not kept: a tap capacitor would have to be judged on a run many times
+18 ns long, and it cannot take away a mean.
+
+## Benches
 - `blocks/tx_rstring/tx_rstring_tb_shared.sp` (block_tx_rstring_shared): one tx_rstring and nine tx_driver copies
-  (tx_pulse, tx_drive, tx_keeper: the group's eight data lines and the clock's replica driver, all at one code,
-  enref low), each fed as the lane feeds its neighbours (a kit INVx4 on the bench supply driven by a PWL with 15 ps
-  edges); the nine pads on three copies of the 2 mm channel, a bump (150 fF) at each end and a receiver's 8 fF at the
-  far end; the string in the clock's column, its taps reaching the keepers on a spine of 80 um of M6 each way (20 um
-  segments, 0.2372 kohm and 3.523 fF each, scaled by wire_scale). The bits (benches/stim/tx_rstring_shared_lines.sp):
-  127 bits of PRBS7 a line, each line its own phase, then all nine in 64 ones and 64 zeros. At codes 0, 12 and 6 it
-  prints each tap's largest bit-mean move from its static level, at the string and at the spine's far ends, with
-  every line toggling, in a run of ones and in a run of zeros. Tests: tests/test_rstring_shared.py.
-- The leaf as it is (24k, 5k, 5k, 24k) shared by nine keepers: the worst tap move 92.7 / 97.5 / 87.6 mV at the string
-  and 94.5 / 99.1 / 89.6 mV at the far ends (tt / ss / ff; transistors, signoff sim of the bench on a scratch
-  branch of this tree, 2026-12-22), in every case vhi at code 0 in a run of ones; with every line toggling nearly as
-  much (82.9 against 92.7 mV at tt, code 0): a mean current of the keepers (about 6 uA), which a capacitor on the taps
-  does not hold, so none was tried.
-- Tried on that branch, not kept in the leaf: every resistor divided by 16 (1.5k, 312.5, 312.5, 1.5k; a tap's source
-  about 0.9 kohm): the worst move 9.2 / 9.4 / 9.1 mV at the string, 12.3 / 11.8 / 12.6 mV at the far ends (14.7 / 16.2
-  at ss / ff with doubled wires), 193.1 uA at tt (1.88 fJ a bit shared by nine lines, 0.92 fJ a data bit more than a
-  string in each lane). Not kept because the lane still has one string a slice (spice/tx_slice.sp, spice/tx_clock.sp):
-  with the leaf at a sixteenth every lane's own string would draw 16 times today's 12.07 uA (its share of the energy
-  from 1.06 to about 16.9 fJ a bit). What the lane needs first: the slices take vhi, vmid and vlo as ports, one
-  tx_rstring a group in the level above with the taps' spine as the bench draws it, the data, clock and neighbours'
-  drivers on it, the energy counting the string shared by the nine lines; then the string at a sixteenth.
+  (tx_pulse, tx_drive, tx_keeper), the group's eight data lines and the clock's replica driver, all at one code,
+  enref low. Each driver is fed as the lane feeds its neighbours: a kit inverter (INVx4) on the bench supply, driven
+  by a PWL with 15 ps edges, into tx_driver's input a. The nine pads run on three copies of the 2 mm channel (columns
+  3m, 3m+1, 3m+2 are lines a, d, b of channel m, so the clock's line, column 4, is the middle channel's d). Each line
+  has a bump (150 fF) at each end and a receiver's 8 fF at the far end, as the lane's neighbours have. The string
+  sits in the clock's column, and the taps reach the nine keepers on a spine of 80 um of M6 each way (20 um segments,
+  0.2372 kohm and 3.523 fF each, both scaled by wire_scale, from the OpenROAD flow's asap7 platform figures) with
+  the 8 um M2 drop to each keeper: spice/tx_taps.sp draws the same spine for the lane. The bits
+  (benches/stim/tx_rstring_shared_lines.sp): each line sends 127 bits of PRBS7 of its own phase (line j is the
+  sequence from all ones shifted by 14*j bits), then all nine together send 64 ones and 64 zeros at 8 Gb/s. At
+  codes 0, 12 and 6 the bench takes the taps' static levels from an operating point with every input at a = 1,
+  then runs the transient. For each of the three cases (prbs: bits 0..126, every line toggling; ones: 127..190;
+  zeros: 191..254) it prints each tap's largest bit-mean move from its static level, at the string
+  (dev_T_C_mv_cK) and at the spine's far ends (devfar_T_C_mv_cK, the larger of columns 0 and 8), and the largest
+  bit-mean current each tap gives (ik_T_C_ua_cK). It also prints the string's static and mean currents.
+  tests/test_rstring_shared.py reads the nine lines' bits back from the stimulus. It also runs the deck's own
+  measurement in ngspice on a known answer (PWL taps on a string of known resistors, both orders at the far ends)
+  and on a circuit without a node it reads, which must fail.
+- `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): one string under one keeper, in the slice
+  (spice/tx_slice.sp, through its mux, the slice's taps on a string of the bench's own), on the channel with its
+  neighbours at rest. It sends 127 bits of PRBS7, 64 ones and 64 zeros. The bench takes operating points with every
+  input held static (a = 1 and a = 0 at codes 6, 0 and 12), then transients at codes 6, 0 and 12. It prints the
+  current each tap gives (read from the string's own resistors) and each tap's bit-mean move from rest.
 
-## Open
-- The keeper loads the string while the data toggles: at codes 0 and 12 it draws up to 0.87 to 1.43 uA (bit mean)
-  from vhi or vlo and the whole string moves by up to 18.7 mV (vmid by up to 16.1 mV; bench block_tx_rstring, all
-  three corners); at code 6 up to 0.41 uA and 6.5 mV. On a string shared by several bits each keeper would add its
-  own.
+## Figures: the string shared by nine keepers
+Bench block_tx_rstring_shared, transistors, `signoff sim ... --corner c`, one ngspice thread, about 12 to 16 minutes a
+corner. "First cut" is the first cut's string (24k / 5k / 5k / 24k), run on the tree of f860f35; "a sixteenth" is
+the string divided by 16, run on the tree of 905c970; "a tenth" is this leaf, run on this branch's tree before its
+first commit (the leaf and the bench as committed; run folders shared10-tt, shared10-ss, shared10-ff). Each cell
+gives the largest bit-mean move of any tap from its static level, in mV, signed, with the tap that moved most
+(where two taps tie to 0.1 mV, the first of vhi, vmid, vlo).
+
+| corner | case | code | first cut: at the string | far ends | a sixteenth: at the string | far ends | a tenth: at the string | far ends |
+|---|---|---|---|---|---|---|---|---|
+| tt | ones | 0 | -92.7 (vhi) | -94.5 (vhi) | -9.2 (vhi) | -12.3 (vhi) | -14.3 (vhi) | -17.0 (vhi) |
+| tt | ones | 12 | +63.4 (vlo) | +64.4 (vlo) | +5.3 (vhi) | +6.9 (vhi) | +8.4 (vhi) | +9.8 (vhi) |
+| tt | ones | 6 | -19.6 (vhi) | -20.0 (vhi) | -2.2 (vhi) | -3.2 (vhi) | -3.1 (vhi) | -4.1 (vhi) |
+| tt | zeros | 0 | -86.2 (vhi) | -87.6 (vhi) | -5.6 (vmid) | -6.4 (vhi) | -9.6 (vhi) | -10.7 (vhi) |
+| tt | zeros | 12 | +77.8 (vlo) | +79.3 (vlo) | +7.6 (vlo) | +9.9 (vlo) | +11.5 (vlo) | +13.7 (vlo) |
+| tt | zeros | 6 | -19.2 (vhi) | -19.5 (vhi) | -0.7 (vhi) | -1.2 (vhi) | -1.7 (vhi) | -2.2 (vhi) |
+| tt | toggling | 0 | -82.9 (vhi) | -84.6 (vhi) | -8.7 (vhi) | -11.8 (vhi) | -13.2 (vhi) | -16.2 (vhi) |
+| tt | toggling | 12 | +70.4 (vlo) | +72.2 (vlo) | +7.1 (vlo) | +9.6 (vlo) | +10.9 (vlo) | +13.1 (vlo) |
+| tt | toggling | 6 | -17.6 (vhi) | -18.3 (vhi) | -2.0 (vhi) | -3.0 (vhi) | -2.9 (vhi) | -3.9 (vhi) |
+| ss | ones | 0 | -97.5 (vhi) | -99.1 (vhi) | -9.4 (vhi) | -11.8 (vhi) | -14.4 (vhi) | -16.8 (vhi) |
+| ss | ones | 12 | +52.2 (vlo) | +53.1 (vlo) | +3.9 (vhi) | +4.8 (vhi) | +6.3 (vmid) | +7.1 (vhi) |
+| ss | ones | 6 | -30.4 (vhi) | -30.9 (vhi) | -2.8 (vhi) | -3.9 (vhi) | -4.3 (vhi) | -5.2 (vhi) |
+| ss | zeros | 0 | -92.8 (vhi) | -94.2 (vhi) | -6.2 (vhi) | -7.2 (vhi) | -10.6 (vhi) | -11.8 (vhi) |
+| ss | zeros | 12 | +64.4 (vlo) | +65.7 (vlo) | +6.7 (vlo) | +8.6 (vlo) | +9.9 (vlo) | +11.8 (vlo) |
+| ss | zeros | 6 | -30.0 (vhi) | -30.5 (vhi) | -1.6 (vhi) | -2.2 (vhi) | -3.1 (vhi) | -3.7 (vhi) |
+| ss | toggling | 0 | -89.3 (vhi) | -90.8 (vhi) | -8.7 (vhi) | -11.3 (vhi) | -13.3 (vhi) | -15.9 (vhi) |
+| ss | toggling | 12 | +57.3 (vlo) | +58.8 (vlo) | +6.0 (vlo) | +8.0 (vlo) | +9.1 (vlo) | +11.0 (vlo) |
+| ss | toggling | 6 | -27.7 (vhi) | -28.5 (vhi) | -2.6 (vhi) | -3.6 (vhi) | -3.9 (vhi) | -4.9 (vhi) |
+| ff | ones | 0 | -87.6 (vhi) | -89.6 (vhi) | -9.1 (vhi) | -12.6 (vhi) | -13.9 (vhi) | -17.2 (vhi) |
+| ff | ones | 12 | +63.7 (vlo) | +64.8 (vlo) | +6.4 (vhi) | +8.6 (vhi) | +9.8 (vhi) | +11.9 (vhi) |
+| ff | ones | 6 | -11.9 (vhi) | -12.2 (vhi) | -1.6 (vhi) | -2.5 (vhi) | -2.2 (vhi) | -3.1 (vhi) |
+| ff | zeros | 0 | -78.8 (vhi) | -80.3 (vhi) | -5.0 (vmid) | -6.7 (vlo) | -8.7 (vmid) | -9.6 (vlo) |
+| ff | zeros | 12 | +78.1 (vlo) | +79.8 (vlo) | +7.9 (vlo) | +10.8 (vlo) | +11.9 (vlo) | +14.5 (vlo) |
+| ff | zeros | 6 | -11.8 (vhi) | -12.1 (vhi) | +0.8 (vlo) | +1.5 (vlo) | +0.8 (vlo) | +1.4 (vlo) |
+| ff | toggling | 0 | -79.5 (vhi) | -81.3 (vhi) | -8.6 (vhi) | -12.1 (vhi) | -13.2 (vhi) | -16.5 (vhi) |
+| ff | toggling | 12 | +72.7 (vlo) | +75.0 (vlo) | +7.4 (vlo) | +10.6 (vlo) | +11.5 (vlo) | +14.4 (vlo) |
+| ff | toggling | 6 | -11.1 (vhi) | -11.8 (vhi) | -1.5 (vhi) | -2.5 (vhi) | -2.1 (vhi) | -3.0 (vhi) |
+
+Worst over every case and code, at the string / at the far ends, in mV:
+- First cut: 92.7 / 94.5 at tt, 97.5 / 99.1 at ss, 87.6 / 89.6 at ff.
+- A sixteenth: 9.2 / 12.3 at tt, 9.4 / 11.8 at ss, 9.1 / 12.6 at ff; with every wire load doubled (`--at
+  wire_scale=2`: the spine's resistance and capacitance too) 9.4 / 14.7 at ss, 9.0 / 16.2 at ff.
+- A tenth: 14.3 / 17.0 at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff. With every wire load doubled (run folders
+  shared10-tt-w2, shared10-ss-w2, shared10-ff-w2): 14.2 / 19.8 at tt, 14.3 / 19.5 at ss, 13.8 / 20.6 at ff (vhi,
+  code 0, every line in a run of ones), the far ends over the 18.7 mV aim. The spine's share at the far ends
+  doubles with its resistance (2.4 to 3.3 mV at wire scale 1, 5.2 to 6.8 at 2). A spine of twice the width would
+  halve it, about 17 mV at the far ends with doubled wires. Not tried.
+
+The keepers pull the string as a whole: at code 0 they draw from vhi (a tenth: up to 10.6 / 8.7 / 12.2 uA in all, bit mean, at
+tt / ss / ff, every line in a run of ones), at code 12 they push into vlo (up to 8.6 / 7.1 / 10.4 uA, every line in a run of zeros). The
+string's current, static: 120.7 / 99.3 / 149.1 uA at tt / ss / ff; its mean over the pattern 124.8 / 117.5 / 121.4 uA
+at tt, 103.1 / 97.1 / 100.3 at ss and 153.8 / 144.9 / 149.6 at ff, at codes 0 / 12 / 6.
+
+## Figures: the lane with the group's one string
+Bench lane (`signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w`, this branch's tree as
+committed with the string at a tenth; transistors for the lane, the model for the training's codes), against the
+CI form of .ci/run on a clean clone of 9ddefb4 (main's datasheet and README table; a string in each lane, the first
+cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, lane-ff-w2 (all six run; and lane-ff-maincodes, a scratch run below).
+
+| row's figure | tt: main / here | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / **383** | 0 / 0 | 0 / 0 | 0 / 0 |
+| rx_swing_mv | 106.7 / 106.7 | 90.0 / 90.0 | 159.1 / 159.0 | 103.9 / 103.9 | 97.2 / 97.2 | 159.8 / 159.9 |
+| eye_width_ui (flop input) | 0.893 / 0.907 | 0.793 / 0.793 | 0.920 / 0.920 | 0.748 / 0.748 | 0.706 / 0.706 | 0.886 / 0.886 |
+| energy_pj_per_bit | 0.03181 / 0.03199 | 0.03020 / 0.03031 | 0.03460 / 0.03557 | 0.04104 / 0.04117 | 0.03995 / 0.04006 | 0.04313 / 0.04331 |
+| model_width_err_pct | 5.33 / 4.88 | 10.16 / 10.25 | 3.27 / 3.20 | 7.62 / 7.52 | 26.8 / 27.0 | 2.79 / 2.76 |
+| model_height_err_bump_pct | 6.17 / 6.99 | 0.38 / 0.43 | 2.02 / 2.00 | 1.84 / 1.87 | 3.93 / 3.92 | 4.56 / 5.09 |
+| the string's share, fJ a data bit | 1.057 + 0.132 / 1.323 | (tt only) | | 1.056 + 0.133 / 1.322 | | |
+| cpu_lane_segment0_s | 357 / 438 | 315 / 373 | 389 / 522 | 340 / 464 | 297 / 414 | 373 / 507 |
+| CPU-s a checked bit | 0.93 / 1.14 | 0.82 / 0.97 | 1.02 / 1.36 | 0.89 / 1.21 | 0.78 / 1.08 | 0.97 / 1.32 |
+
+- The string's share (energy_taps_str_fj at tt, the meter in tx_taps' tx_rstring on the clock supply, an eighth
+  of it a data bit, as the energy row counts the clock supply): 1.323 fJ a data bit at tt (1.322 with doubled
+  wires), against 1.057 + 0.132 = 1.190 for the data's and the clock's own strings. An eighth and not a ninth each
+  with the clock's ninth in the clock's eighth: the two give the same total (1/9 + 1/72 = 1/8). Putting the string
+  on the clock supply, where it sits, lets the energy row's own formula count it, with no share of its own to keep.
+  The whole energy a bit rises by 0.18 fJ at tt (0.13 of it the string's; the lane's four neighbours and three more
+  lines, on their own supply, load the taps too). The data supply's part falls by 1.0 fJ and the clock's rises by
+  1.2. The row's limit is 500 fJ.
+- The CPU: the lane's transient takes 81 to 135 CPU-s more a run (23 to 37 % a checked bit: 0.93 to 1.14 s at tt).
+  The three more tx_driver copies and the third copy of the channel cost that; the taps' spine itself is 24
+  resistors. The sign-off runs six lanes, so it takes about 11 CPU-minutes more. Not tried: a shorter line for the
+  three more copies, which block_tx_rstring_shared would first have to show draws the same current from the taps.
+- The level and the lines: the data line's eye centre at the bump over the first checked bits is the same as
+  main's to 0.1 mV at tt, ss and ff (352.8 / 330.9 / 366.9 mV), and so is its drift. The rows' figures at ss, and at
+  tt and ss with doubled wires, are main's to the last digit or within 0.5 %. tt's eye width (0.907 against
+  0.893) is another data receiver code: the training on the model at tt kept drc 7 where main's kept 6 (line 0),
+  from block simulations whose fits moved by fractions of a millivolt with the new string in each line copy.
+- ff: **the lane failed**, all 383 bits in error (its energy, 35.57 fJ, is at the clock's code 9). Cause: the training on the model at ff left group 0's clock
+  untrained (tx_fail [16]): its transmitter sweep CTX read errors at clock codes 5 to 8 (17 to 29 words), where
+  main's read none at 5 to 9. CKC then moved the clock to code 9, and the transistor lane ran the clock line at
+  code 9 (its level 400.7 mV against 367.2 at main's code 7; the ck flop's sampling edge 1.1 ps before the data's
+  next crossing). The model's parameters at ff moved very little. Scratch trainings (run folder trainff; the
+  logic on the model, ~30 CPU-s each) on this run's params.json, each with one group of parameters taken from
+  main's run, show which: with main's crosstalk responses (xtalk_a/b_rise/fall_v, the neighbours' steps on the
+  victim, which differ by at most 0.018 mV of their 8.2 to 8.7 mV peaks) the training passes with main's codes.
+  With main's edge responses, levels, front-end delays, clock-path figures or level time constant it fails as here.
+  So the training at ff sits on a knife edge that a 0.02 mV change of the fitted crosstalk moves. (Main's own data
+  transmitter windows at ff, the last sweep's, are one code wide on 6 of the 16 data lines.) That is a fragility of the training on the model at ff,
+  which this change exposed but did not cause in substance. It is not fixed here. The transistors at ff with main's codes:
+  a scratch run of bench lane's transistor part (benches/link.py's lane_part, run folder lane-ff-maincodes) on this
+  branch's tree and this run's ff parameters, at the codes that main's training kept at ff (dtc 7, drc 5, ctc 7,
+  crc 6). 0 errors of 383, eye width 0.920 UI (main 0.920), rx_swing 159.0 mV (159.1), energy 34.77 fJ a bit (34.60),
+  model_width_err 3.20 % and model_height_err_bump 2.01 % (3.27 and 2.02), the clock line's level 367.2 mV (367.2),
+  the lane's CPU 527 s (1.38 s a checked bit). The lane's own figures at ff with the group's string are main's, and
+  the failure is the training's.
+
+## Figures: one keeper (bench block_tx_rstring)
+Bench block_tx_rstring with this leaf (transistors, run on this branch's tree as committed, run folders taps10-tt,
+taps10-ss, taps10-ff, tt / ss / ff; each under 7 minutes). At rest (code 6, inputs static) the string draws 120.7
+/ 99.7 / 149.1 uA, vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV, vmid - vdd/2 = 0.00 / 0.09 / -0.00 mV, and the
+keeper draws at most 2.3 / 77 / 0.5 nA. Under PRBS7, 64 ones and 64 zeros (bit means): at code 0 the keeper draws
+up to 1.41 / 1.10 / 1.64 uA from vhi, which moves by 2.02 / 1.94 / 1.98 mV (a sixteenth: 1.28 / 1.24 / 1.25; first
+cut: 17.5 / 18.7 / 16.4). At code 12 it draws up to 1.13 / 0.89 / 1.37 uA from vlo, which moves by 1.64 / 1.42 /
+1.69 mV (a sixteenth: 1.04 / 0.90 / 1.06). At code 6 a tap moves at most 0.63 / 0.72 / 0.50 mV (a sixteenth: 0.40
+/ 0.47 / 0.32). Within the bits (a's edges included), each tap's peak-to-peak at code 6 is 3.0 to 3.6 mV (a
+sixteenth: 2.1 to 2.6).
+
+## Design failures met
+- One string shared by the group's nine keepers, at the first cut's values, moved its taps by up to 99 mV. Cause: a
+  tap's 14 kohm against nine keepers, whose current has a mean. Fix: every resistor divided (by 16 first, then by
+  10 as the least division that meets the move aim at the far ends; above, and docs/failures.md).
+- A sixteenth, kept as the string of each lane before the lane carried one string a group, would have cost every
+  lane 16 times its string's energy (16.9 fJ a bit). Fix: the lane carries the group's one string (spice/tx_taps.sp
+  in halswing_slice), and the energy counts an eighth of it a data bit.
+- Tap capacitors looked as though they held the move (an eighth with 4 pF: 14.9 mV at the far ends), but only because
+  the bench's pattern is shorter than the taps' common-mode time constant (about 18 ns). Not kept (above).
+- Bench lane at ff with the group's string: all 383 bits in error, because the training on the model at ff left
+  group 0's clock untrained, on a knife edge of the fitted crosstalk (0.02 mV); at main's codes the transistors
+  pass. Open (above, "Figures: the lane with the group's one string", and docs/failures.md).
+
+## Not run
+- block_tx_rstring_shared at any corner with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
+  lines), or with mismatch.
+- The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
+  settle.
+- The model's bench (model) and bench rx_trim with this leaf. block_tx_keeper ran at tt, ss and ff (tx_keeper's
+  text). block_tx_mux4, block_tx_mux4_replica and block_tx_pulse ran at tt only (their decks now give the slice its
+  own string): y's delay 26.3 / 26.8 ps, the replica's 24.2 / 26.4 ps, pg's pulses 71.1 ps and the bump's 100.9 mV
+  peak-to-peak, as their leaves' texts give them to 0.1. block_tx_drive ran at tt too: its levels at codes 0 to 12 (-205.4 to
+  +184.9 mV from vdd/2) within 0.1 mV of its text's. tx_trim ran at tt only (dc_down 205.9 /
+  dc_up 184.1 mV against main's 206.0 / 184.2).
+- The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
+  operating point of the nine transmitters on one string (it was three parts); at tt, ss and ff it converged.
