@@ -378,6 +378,27 @@ def sampling_section(run):
     return "\n".join(lines)
 
 
+# bench lane's CPU a checked bit at each place before the lane carried the group's one resistor string (a string in
+# each slice): typed in from the CI form of .ci/run on a clean clone of e898443 (bench lane's cpu_lane_segment0_s over
+# its 383 checked bits), in the order of sampling_section's places: tt, ss, ff, then each with doubled wires.
+CPU_BEFORE_SHARED_STRING = (0.9625, 0.8691, 1.079, 0.9411, 0.7873, 1.051)
+
+
+def lane_cost_section(run):
+    """The transistor lane's CPU a checked bit at every place (bench lane's cpu_lane_s_per_bit), beside the figures
+    of before the group's one string (CPU_BEFORE_SHARED_STRING)."""
+    places = [(c, w) for w in WIRES for c in CORNERS]
+    if len(places) != len(CPU_BEFORE_SHARED_STRING):
+        raise DatasheetError(f"{len(places)} places against {len(CPU_BEFORE_SHARED_STRING)} figures of before")
+    lines = ["| CPU-s a checked bit (bench lane) | " + " | ".join(place_name(c, w) for c, w in places) + " |",
+             "|" + "---|" * (len(places) + 1),
+             "| this run: cpu_lane_s_per_bit | "
+             + " | ".join(fmt(run.figure("lane", c, "cpu_lane_s_per_bit", w)) for c, w in places) + " |",
+             "| before the group's one string (a string in each slice; CI form of e898443) | "
+             + " | ".join(fmt(v) for v in CPU_BEFORE_SHARED_STRING) + " |"]
+    return "\n".join(lines)
+
+
 # The two sets of bits whose energy bench lane prints at tt: (the figures' tag, the name in the tables).
 ENERGY_PATTERNS = (("", "the whole pattern"), ("_prbs", "its PRBS7 bits alone"))
 
@@ -889,7 +910,13 @@ over the checked bits of every segment of bench lane at each corner and wire sca
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
-{sampling_section(run)}""")
+{sampling_section(run)}
+
+The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
+the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy
+of the channel cost most of the difference):
+
+{lane_cost_section(run)}""")
     sections.append(f"""## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as

@@ -405,3 +405,17 @@ def test_logic_power_a_bit_of_the_bus(tmp_path):
     log.write_text(log.read_text().replace("power_slow_mw = 12.8", "power_slow_mw = 12.8.1"))
     with pytest.raises(ValueError):
         make(tmp_path, run)
+
+
+def test_lane_cost_beside_the_figures_of_before(tmp_path):
+    text = make(tmp_path, copy_case(tmp_path))
+    # tt's log prints 1.082 s a checked bit; the other places print none: "-", never 0
+    assert row(text, "| this run: cpu_lane_s_per_bit |")[1:] == ["1.082", "-", "-", "-", "-", "-"]
+    assert row(text, "| before the group's one string")[1:] == ["0.9625", "0.8691", "1.079", "0.9411", "0.7873",
+                                                                "1.051"]
+
+
+def test_lane_cost_figures_of_before_must_match_the_places(monkeypatch):
+    monkeypatch.setattr(ds, "CPU_BEFORE_SHARED_STRING", (1.0, 2.0))
+    with pytest.raises(ds.DatasheetError):
+        ds.lane_cost_section(None)

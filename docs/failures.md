@@ -77,30 +77,21 @@ Figures first written in 8a9ccf0 (the leaves' first cut, with their design bench
   the 5 or so that an eighth's mean move needs. Cause: the three taps move together, and their common mode charges
   12 pF through 1.5 kohm, about 18 ns, against the bench's 32 ns of pattern, so the bench showed the move before it
   settled. Fix: not kept; a capacitor cannot hold the keepers' mean current (blocks/tx_rstring/README.md).
-- Bench lane at ff with the group's one string (the string at a tenth, this change): all 383 bits in error. Cause:
-  the training on the model at ff left group 0's clock untrained (tx_fail [16]: CTX read errors at clock codes 5 to
-  8 where main's run of 9ddefb4 read none), and the lane ran its clock at code 9, 33 mV above the level at main's
-  code 7. The model's fits at ff moved by fractions of a millivolt (the block simulations' line copies now carry
-  the stiffer string). Scratch trainings with main's crosstalk responses (at most 0.018 mV apart of 8.2 to 8.7 mV)
-  in this run's parameters passed with main's codes; with main's edge responses, levels, front-end or clock-path
-  figures they failed as here. The training at ff sits on a knife edge. Fix: none yet. At main's codes the same tree's transistor lane at ff had 0 errors of 383
-  (eye width 0.920 UI, as main's), so the lane's failure is the training's (blocks/tx_rstring/README.md).
-
-- One tx_rstring for a group, carried by the lane (a scratch branch of this tree, 2026-12-22, not kept): the string
-  at a tenth of the first cut (2.4k / 500 / 500 / 2.4k, 120.7 uA at tt, 1.32 fJ a data bit against 1.19 for a
-  string in each lane), the slices taking vhi, vmid and vlo as ports, the string in the clock's column with the taps
-  on an M6 spine, nine keepers on it in the lane (the data bit's, the clock's, the four neighbours' and three more
-  tx_driver copies on a third channel). block_tx_rstring_shared: worst tap move 14.3 / 17.0, 14.4 / 16.8, 13.9 / 17.2
-  mV at tt / ss / ff (string / the spine's far ends; 19.5 to 20.6 mV at the far ends with doubled wires). Bench lane
-  (transistors) met every row at tt, ss and at the three corners with doubled wires (energy 31.99 fJ a bit at tt
-  against 31.81; 23 to 37 % more CPU a checked bit), but at ff all 383 bits were in error. Cause: the training on
-  the model at ff left group 0's clock untrained (its transmitter sweep read errors at clock codes 5 to 8), and the
-  lane ran the clock at code 9; the model's fitted crosstalk at ff had moved by at most 0.018 mV of 8.2 to 8.7 mV,
-  and scratch trainings with the former crosstalk responses passed: the clock's training at ff sits on a knife
-  edge (its transmitter window is one code wide there, row tx_window). The lane's transistors at the former ff
-  codes had no error (eye 0.920 UI). Tap capacitors (an eighth with 4 pF a tap) only looked better: the taps'
-  common mode settles in about 18 ns, longer than the bench's pattern, and no capacitor holds the keepers' mean
-  current. Fix: not yet; the lane keeps a string in each slice until the training holds at ff with the shared one.
+- Bench lane at ff with the group's one string (the string at a tenth, the slices taking its taps as ports, nine
+  keepers on it in the lane; first run on the tree before rx_databuf, 2026-12-22): all 383 bits in error. Cause:
+  the training on the model at ff left group 0's clock untrained (tx_fail [16]: CTX read errors at every clock
+  code with the group's data at their DTX1 codes, line 0 at tx 6 of a window 6 to 7, where the run of 9ddefb4 kept
+  tx 7 of a window 7 to 7), and CKC moved the clock to code 9, 33 mV above its level at code 7; there the ck flop
+  sampled 1.1 ps before the data's next crossing. The model's fits at ff had moved by fractions of a millivolt (the
+  block simulations' line copies carry the stiffer string): scratch trainings with 9ddefb4's crosstalk responses
+  (at most 0.018 mV apart of 8.2 to 8.7 mV) in that run's parameters passed with 9ddefb4's codes, and at those codes
+  the same tree's transistor lane at ff had 0 errors of 383 (eye width 0.920 UI). Fix: none in the training. On the
+  tree with rx_databuf (686206c) the training at ff passes and bench lane meets every row at all six places
+  (blocks/tx_rstring/README.md, "Figures: the lane with the group's one string"); the training's knife edge at ff
+  (transmitter windows one or two codes wide) stays open. A scratch change of DTX1's rule (the upper of two middle
+  codes for the data lines; the logic on the model, halswing.training.train, seed 1) moved codes at 23 of 32
+  parameter sets of earlier runs, passed the one above, and failed on another (ss with doubled wires of an earlier
+  rx_databuf sizing): not kept.
 
 ## Receiver front end (rx_amp, rx_restore)
 Figures first written in 8a9ccf0 (the leaves' first cut) unless an entry names another.

@@ -51,8 +51,9 @@ The figures of these benches are in each leaf's schematic text (blocks/tx_*/tx_*
 it; no separate table was kept. With the group's string at a tenth of the first cut's resistance (transistors):
 block_tx_rstring_shared moves a tap by at most 14.4 mV at the string and 17.2 mV at the spine's far ends (tt, ss,
 ff; 20.6 mV with doubled wires at ff); bench lane carries the string with nine keepers, its share 1.32 fJ a data
-bit at tt, the lane's rows as main's at tt, ss and with doubled wires at tt, ss, ff, and at ff a failure of the
-training on the model (blocks/tx_rstring/README.md, "Figures: the lane with the group's one string").
+bit at tt, every lane row met at the six places on the tree of 686206c (blocks/tx_rstring/README.md, "Figures:
+the lane with the group's one string", which also keeps the first run's failure at ff, on the tree before
+rx_databuf, a failure of the training on the model).
 block_tx_keeper ran at tt, ss and ff with it (tx_keeper's text), block_tx_mux4, block_tx_mux4_replica,
 block_tx_pulse and block_tx_drive at tt (their texts' figures to 0.1).
 

@@ -150,58 +150,57 @@ string's current, static: 120.7 / 99.3 / 149.1 uA at tt / ss / ff; its mean over
 at tt, 103.1 / 97.1 / 100.3 at ss and 153.8 / 144.9 / 149.6 at ff, at codes 0 / 12 / 6.
 
 ## Figures: the lane with the group's one string
-Bench lane (`signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w`, this branch's tree as
-committed with the string at a tenth; transistors for the lane, the model for the training's codes), against the
-CI form of .ci/run on a clean clone of 9ddefb4 (main's datasheet and README table; a string in each lane, the first
-cut's values). Run folders lane-tt, lane-ss, lane-ff, lane-tt-w2, lane-ss-w2, lane-ff-w2 (all six run; and lane-ff-maincodes, a scratch run below).
+Bench lane (`signoff sim signoff/halswing.toml lane --corner c --at wire_scale=w`, transistors for the lane, the
+model for the training's codes), on the tree of 686206c (the string at a tenth, the lane's nine keepers, with the
+data's matched buffer rx_databuf), against the CI form of .ci/run on a clean clone of e898443 (a string in each
+slice, the first cut's values; main's datasheet). Run folders /work/runs/s3/lane-* of this machine, 2026-12-22, each
+place run once. Each cell: e898443 / here.
 
-| row's figure | tt: main / here | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+| figure | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / **383** | 0 / 0 | 0 / 0 | 0 / 0 |
-| rx_swing_mv | 106.7 / 106.7 | 90.0 / 90.0 | 159.1 / 159.0 | 103.9 / 103.9 | 97.2 / 97.2 | 159.8 / 159.9 |
-| eye_width_ui (flop input) | 0.893 / 0.907 | 0.793 / 0.793 | 0.920 / 0.920 | 0.748 / 0.748 | 0.706 / 0.706 | 0.886 / 0.886 |
-| energy_pj_per_bit | 0.03181 / 0.03199 | 0.03020 / 0.03031 | 0.03460 / 0.03557 | 0.04104 / 0.04117 | 0.03995 / 0.04006 | 0.04313 / 0.04331 |
-| model_width_err_pct | 5.33 / 4.88 | 10.16 / 10.25 | 3.27 / 3.20 | 7.62 / 7.52 | 26.8 / 27.0 | 2.79 / 2.76 |
-| model_height_err_bump_pct | 6.17 / 6.99 | 0.38 / 0.43 | 2.02 / 2.00 | 1.84 / 1.87 | 3.93 / 3.92 | 4.56 / 5.09 |
-| the string's share, fJ a data bit | 1.057 + 0.132 / 1.323 | (tt only) | | 1.056 + 0.133 / 1.322 | | |
-| cpu_lane_segment0_s | 357 / 438 | 315 / 373 | 389 / 522 | 340 / 464 | 297 / 414 | 373 / 507 |
-| CPU-s a checked bit | 0.93 / 1.14 | 0.82 / 0.97 | 1.02 / 1.36 | 0.89 / 1.21 | 0.78 / 1.08 | 0.97 / 1.32 |
+| bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| rx_swing_mv | 106.7 / 106.7 | 90.02 / 90.02 | 159.1 / 159.0 | 102.5 / 102.5 | 97.17 / 97.17 | 159.9 / 159.9 |
+| eye_width_ui (flop input) | 0.9128 / 0.8988 | 0.7891 / 0.7892 | 0.925 / 0.9327 | 0.9213 / 0.9213 | 0.7069 / 0.7068 | 0.8918 / 0.8918 |
+| energy_pj_per_bit | 0.02837 / 0.02845 | 0.02686 / 0.02697 | 0.03073 / 0.03084 | 0.03566 / 0.03579 | 0.03474 / 0.03484 | 0.03758 / 0.03775 |
+| energy_prbs_pj_per_bit | 0.03475 / 0.03483 | 0.03282 / 0.03292 | 0.03757 / 0.03768 | 0.04345 / 0.04358 | 0.04213 / 0.04224 | 0.0458 / 0.04597 |
+| the string's share, fJ a data bit | 1.057 + 0.1325 / 1.323 | | | 1.06 + 0.1329 / 1.326 | | |
+| model_width_err_pct | 4.258 / 5.151 | 10.06 / 10.16 | 2.893 / 2.136 | 2.733 / 2.623 | 26.54 / 26.75 | 2.851 / 2.764 |
+| model_height_err_bump_pct | 7.127 / 6.009 | 0.3751 / 0.4335 | 0.3472 / 1.396 | 0.05218 / 0.1197 | 3.929 / 3.924 | 5.075 / 5.088 |
+| ck_flop_after_ps | 50.21 / 48.97 | 41.06 / 41.07 | 53.07 / 53.39 | 53.4 / 53.39 | 49.81 / 49.81 | 52.23 / 52.22 |
+| ck_flop_before_ps | 59.17 / 58.67 | 51.45 / 51.45 | 60.68 / 61.28 | 56.71 / 56.72 | 37.02 / 37.01 | 58.31 / 58.31 |
+| ckb_flop_after_ps | 56.43 / 55.31 | 52.08 / 52.08 | 56.38 / 56.66 | 52.78 / 52.78 | 41.34 / 41.34 | 53 / 53.01 |
+| ckb_flop_before_ps | 53.46 / 52.91 | 42.99 / 43 | 55.8 / 56.47 | 56.38 / 56.38 | 46.7 / 46.7 | 55.12 / 55.11 |
+| cpu_lane_segment0_s | 368.7 / 414.4 | 332.8 / 374.2 | 413.3 / 449.3 | 360.4 / 399.3 | 301.5 / 348.4 | 402.4 / 442.7 |
+| cpu_lane_s_per_bit (CPU-s a checked bit) | 0.9625 / 1.082 | 0.8691 / 0.9769 | 1.079 / 1.173 | 0.9411 / 1.042 | 0.7873 / 0.9097 | 1.051 / 1.156 |
 
+- Every lane row is met at the six places. The model's width agreement at ss with doubled wires (26.75 %) is not a
+  row there (row model_width_agree is held at tt, ss and ff), as it was not before (26.54 %).
 - The string's share (energy_taps_str_fj at tt, the meter in tx_taps' tx_rstring on the clock supply, an eighth
-  of it a data bit, as the energy row counts the clock supply): 1.323 fJ a data bit at tt (1.322 with doubled
-  wires), against 1.057 + 0.132 = 1.190 for the data's and the clock's own strings. An eighth and not a ninth each
+  of it a data bit, as the energy row counts the clock supply): 1.323 fJ a data bit at tt (1.326 with doubled
+  wires), against 1.057 + 0.133 = 1.190 for the data's and the clock's own strings. An eighth and not a ninth each
   with the clock's ninth in the clock's eighth: the two give the same total (1/9 + 1/72 = 1/8). Putting the string
   on the clock supply, where it sits, lets the energy row's own formula count it, with no share of its own to keep.
-  The whole energy a bit rises by 0.18 fJ at tt (0.13 of it the string's; the lane's four neighbours and three more
-  lines, on their own supply, load the taps too). The data supply's part falls by 1.0 fJ and the clock's rises by
-  1.2. The row's limit is 500 fJ.
-- The CPU: the lane's transient takes 81 to 135 CPU-s more a run (23 to 37 % a checked bit: 0.93 to 1.14 s at tt).
+  The whole energy a bit rises by 0.08 fJ at tt (28.45 against 28.37): the string's 0.13 and the lane's four
+  neighbours and three more lines, on their own supply, loading the taps. The row's limit is 500 fJ.
+- The CPU: the lane's transient takes 36 to 47 CPU-s more a run (9 to 16 % a checked bit: 0.96 to 1.08 s at tt).
   The three more tx_driver copies and the third copy of the channel cost that; the taps' spine itself is 24
-  resistors. The sign-off runs six lanes, so it takes about 11 CPU-minutes more. Not tried: a shorter line for the
+  resistors. The sign-off runs six lanes, so it takes about 4 CPU-minutes more. Not tried: a shorter line for the
   three more copies, which block_tx_rstring_shared would first have to show draws the same current from the taps.
-- The level and the lines: the data line's eye centre at the bump over the first checked bits is the same as
-  main's to 0.1 mV at tt, ss and ff (352.8 / 330.9 / 366.9 mV), and so is its drift. The rows' figures at ss, and at
-  tt and ss with doubled wires, are main's to the last digit or within 0.5 %. tt's eye width (0.907 against
-  0.893) is another data receiver code: the training on the model at tt kept drc 7 where main's kept 6 (line 0),
-  from block simulations whose fits moved by fractions of a millivolt with the new string in each line copy.
-- ff: **the lane failed**, all 383 bits in error (its energy, 35.57 fJ, is at the clock's code 9). Cause: the training on the model at ff left group 0's clock
-  untrained (tx_fail [16]): its transmitter sweep CTX read errors at clock codes 5 to 8 (17 to 29 words), where
-  main's read none at 5 to 9. CKC then moved the clock to code 9, and the transistor lane ran the clock line at
-  code 9 (its level 400.7 mV against 367.2 at main's code 7; the ck flop's sampling edge 1.1 ps before the data's
-  next crossing). The model's parameters at ff moved very little. Scratch trainings (run folder trainff; the
-  logic on the model, ~30 CPU-s each) on this run's params.json, each with one group of parameters taken from
-  main's run, show which: with main's crosstalk responses (xtalk_a/b_rise/fall_v, the neighbours' steps on the
-  victim, which differ by at most 0.018 mV of their 8.2 to 8.7 mV peaks) the training passes with main's codes.
-  With main's edge responses, levels, front-end delays, clock-path figures or level time constant it fails as here.
-  So the training at ff sits on a knife edge that a 0.02 mV change of the fitted crosstalk moves. (Main's own data
-  transmitter windows at ff, the last sweep's, are one code wide on 6 of the 16 data lines.) That is a fragility of the training on the model at ff,
-  which this change exposed but did not cause in substance. It is not fixed here. The transistors at ff with main's codes:
-  a scratch run of bench lane's transistor part (benches/link.py's lane_part, run folder lane-ff-maincodes) on this
-  branch's tree and this run's ff parameters, at the codes that main's training kept at ff (dtc 7, drc 5, ctc 7,
-  crc 6). 0 errors of 383, eye width 0.920 UI (main 0.920), rx_swing 159.0 mV (159.1), energy 34.77 fJ a bit (34.60),
-  model_width_err 3.20 % and model_height_err_bump 2.01 % (3.27 and 2.02), the clock line's level 367.2 mV (367.2),
-  the lane's CPU 527 s (1.38 s a checked bit). The lane's own figures at ff with the group's string are main's, and
-  the failure is the training's.
+- The codes: the training on the model kept other codes than e898443's at tt (the eye width 0.899 against 0.913
+  UI), from block simulations whose fits moved by fractions of a millivolt with the new string in each line copy.
+  The rows' figures at ss and at the three corners with doubled wires are e898443's to 0.5 % or better.
+- ff: the training on the model kept group 0's data and clock at tx 7 (the data line's rx 6, its clock's rx 6) and
+  group 1's clock at tx 5 / rx 5 after its second clock sweep (window 0 to 10 there; the transistor lane runs
+  group 0 alone, so group 1's clock code is the model's alone). The lane had no error (eye 0.933 UI).
+- The first run of this change, on the tree before rx_databuf (string2's branch, 2026-12-22): every row met at tt,
+  ss and the three corners with doubled wires, but at ff all 383 bits in error: the training on the model at ff
+  left group 0's clock untrained (tx_fail [16]: CTX read errors at every clock code with the group's data at
+  their DTX1 codes, where line 0 kept tx 6 of a window 6 to 7), and CKC moved the clock to tx 9, where the ck
+  flop sampled 1.1 ps before the data's next crossing. Scratch trainings on that run's parameters: with the former
+  crosstalk responses (at most 0.018 mV apart of 8.2 to 8.7 mV) the training passed. The training at ff sits on a
+  knife edge (the data's transmitter windows at ff one or two codes wide, a window of two keeping the code nearer
+  6): the tree with rx_databuf moved it back to a pass, but the edge is the training's and stays; it is not fixed
+  here.
 
 ## Figures: one keeper (bench block_tx_rstring)
 Bench block_tx_rstring with this leaf (transistors, run on this branch's tree as committed, run folders taps10-tt,
@@ -223,9 +222,10 @@ sixteenth: 2.1 to 2.6).
   in halswing_slice), and the energy counts an eighth of it a data bit.
 - Tap capacitors looked as though they held the move (an eighth with 4 pF: 14.9 mV at the far ends), but only because
   the bench's pattern is shorter than the taps' common-mode time constant (about 18 ns). Not kept (above).
-- Bench lane at ff with the group's string: all 383 bits in error, because the training on the model at ff left
-  group 0's clock untrained, on a knife edge of the fitted crosstalk (0.02 mV); at main's codes the transistors
-  pass. Open (above, "Figures: the lane with the group's one string", and docs/failures.md).
+- Bench lane at ff with the group's string, on the tree before rx_databuf: all 383 bits in error, because the
+  training on the model at ff left group 0's clock untrained, on a knife edge of the fitted crosstalk (0.02 mV);
+  at that run's former codes the transistors passed. On the tree with rx_databuf the training at ff passes and the
+  lane has no error (above); the knife edge is the training's and stays open (docs/failures.md).
 
 ## Not run
 - block_tx_rstring_shared at any corner with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
