@@ -20,37 +20,37 @@ in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures,
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.9128 | 0.7891 | 0.925 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8988 | 0.7892 | 0.9327 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 7.127 | 0.3751 | 0.3472 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.258 | 10.06 | 2.893 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.009 | 0.4335 | 1.396 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.151 | 10.16 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7069 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03566 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002755 (30) | -6.221 to 0.4152 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7068 | 0.8918 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.8 | - | - | - | transistors |
-| tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.1 | 174.9 | 188.7 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 205.9 | 199.6 | 198.3 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7118 | 0.3611 | 0.8052 | - | - | - | model |
-| training_time | <= 10 | us | 7.344 | 6.896 | 7.174 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.362 | 0.7854 | - | - | - | model |
+| training_time | <= 10 | us | 7.304 | 6.792 | 7.765 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |

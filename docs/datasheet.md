@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -47,6 +47,9 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
 | rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
 | rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), for the deserialiser |
+| sh0, sh2..sh3, sh5..sh8 | TX | out | the group's string's vhi on the taps' spine at the group's other columns (column K: shK; the data bit is column 1, the clock column 4), for those lines' keepers |
+| sm0, sm2..sm3, sm5..sm8 | TX | out | the same for vmid |
+| sl0, sl2..sl3, sl5..sl8 | TX | out | the same for vlo |
 | iref | RX | in | the bench's reference current (10 uA in the lane's bench, benches/lib/iref.sp), half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it |
 | vddd | both | supply | the data bit's blocks on both chiplets, 0.7 V +-5 % |
 | vddc | both | supply | the clock path's blocks on both chiplets, the same supply as vddd, metered apart |
@@ -118,17 +121,17 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 7.344 | 8 / 7 | 8 / 6 | trained | logic on the model (bench model) |
-| ss | 6.896 | 8 / 4 | 9 / 6 | trained | logic on the model (bench model) |
-| ff | 7.174 | 7 / 5 | 7 / 6 | trained | logic on the model (bench model) |
+| tt | 7.304 | 8 / 6 | 8 / 6 | trained | logic on the model (bench model) |
+| ss | 6.792 | 8 / 4 | 9 / 6 | trained | logic on the model (bench model) |
+| ff | 7.765 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
 | tt, wires x2 | 7.168 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
-| ss, wires x2 | 6.578 | 7 / 2 | 8 / 6 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 7.387 | 7 / 2 | 8 / 6 | trained | logic on the model (bench lane's training) |
 | ff, wires x2 | 7.535 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -137,30 +140,30 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159.1 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.9128 | 0.7891 | 0.925 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02837 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8988 | 0.7892 | 0.9327 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 7.127 | 0.3751 | 0.3472 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 4.258 | 10.06 | 2.893 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.009 | 0.4335 | 1.396 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.151 | 10.16 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7069 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03566 | - | - | transistors |
-| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002755 (30) | -6.221 to 0.4152 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7068 | 0.8918 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
+| rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
-| tx_trim_up | >= 150 | mV | 184.2 | 175 | 188.8 | - | - | - | transistors |
-| tx_trim_down | >= 150 | mV | 206 | 199.7 | 198.4 | - | - | - | transistors |
+| tx_trim_up | >= 150 | mV | 184.1 | 174.9 | 188.7 | - | - | - | transistors |
+| tx_trim_down | >= 150 | mV | 205.9 | 199.6 | 198.3 | - | - | - | transistors |
 | channel_loss | 1.9 to 2.1 | dB | 1.958 | - | - | - | - | - | channel ladder in ngspice |
 | channel_fit | <= 0.25 | dB | 0.08 | - | - | - | - | - | channel ladder in ngspice |
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7118 | 0.3611 | 0.8052 | - | - | - | model |
-| training_time | <= 10 | us | 7.344 | 6.896 | 7.174 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.362 | 0.7854 | - | - | - | model |
+| training_time | <= 10 | us | 7.304 | 6.792 | 7.765 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
@@ -177,44 +180,53 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 | figure (ps unless a count) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| ck_high_mean_ps: ck's high time, mean over the checked windows | 130.4 | 134.4 | 128.2 | 125.3 | 120.9 | 127.1 |
+| ck_high_mean_ps: ck's high time, mean over the checked windows | 130.5 | 134.4 | 128.2 | 125.3 | 120.9 | 127.2 |
 | ck_high_min_ps: ck's high time, least | 124.8 | 121.2 | 124.1 | 117.9 | 104.2 | 123.1 |
-| ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.2 | 132.7 | 138.5 | 131.4 |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 50.21 | 41.06 | 53.07 | 53.4 | 49.81 | 52.23 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 59.17 | 51.45 | 60.68 | 56.71 | 37.02 | 58.31 |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 56.43 | 52.08 | 56.38 | 52.78 | 41.34 | 53 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 53.46 | 42.99 | 55.8 | 56.38 | 46.7 | 55.12 |
+| ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.1 | 132.7 | 138.5 | 131.4 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.97 | 41.07 | 53.39 | 53.39 | 49.81 | 52.22 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.67 | 51.45 | 61.28 | 56.72 | 37.01 | 58.31 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.31 | 52.08 | 56.66 | 52.78 | 41.34 | 53.01 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.91 | 43 | 56.47 | 56.38 | 46.7 | 55.11 |
 | ckb_high_mean_ps: ckb's high time, mean | 119.2 | 114.4 | 121.8 | 124.4 | 126.8 | 123.1 |
 | ckb_high_min_ps: ckb's high time, least | 113.3 | 100.1 | 117.5 | 116.9 | 108.9 | 119.1 |
-| ckb_high_max_ps: ckb's high time, greatest | 125 | 127.7 | 126.2 | 131.8 | 143.6 | 127.4 |
+| ckb_high_max_ps: ckb's high time, greatest | 125.1 | 127.7 | 126.2 | 131.7 | 143.6 | 127.4 |
 | ck_flop_edges: ck's sampling edges counted | 192 | 192 | 192 | 192 | 192 | 192 |
 | ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
 | ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
 | ckb_missing_pulses: ckb pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
 
+The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
+the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy
+of the channel cost most of the difference):
+
+| CPU-s a checked bit (bench lane) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| this run: cpu_lane_s_per_bit | 1.287 | 1.108 | 1.371 | 1.265 | 1.081 | 1.341 |
+| before the group's one string (a string in each slice; CI form of e898443) | 0.9625 | 0.8691 | 1.079 | 0.9411 | 0.7873 | 1.051 |
+
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
-both from the same run (the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)); then the lane against a full-swing link on the same channel, for each:
+both from the same run (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); then the lane against a full-swing link on the same channel, for each:
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
 |---|---|---|---|---|---|---|
-| tx_drv_drive | tx_drive (data) | 7.12 | 25.1 % | 7.73 | 10.7 | 30.8 % |
-| rx_amp | rx_amp (data) | 4.21 | 14.8 % | 4.19 | 4.27 | 12.3 % |
+| tx_drv_drive | tx_drive (data) | 7.12 | 25.0 % | 7.73 | 10.7 | 30.7 % |
+| rx_amp | rx_amp (data) | 4.15 | 14.6 % | 4.19 | 4.21 | 12.1 % |
 | rxc_buf | rx_clkbuf (clock) | 2.86 | 10.1 % | 4.73 | 2.86 | 8.2 % |
 | txc_drv_drive | tx_drive (clock) | 2.64 | 9.3 % | 2.87 | 2.65 | 7.6 % |
 | tx_drv_pulse | tx_pulse (data) | 2.5 | 8.8 % | 2.94 | 3.73 | 10.7 % |
 | rxc_div | rx_div2 (clock) | 2.37 | 8.3 % | 4.21 | 2.37 | 6.8 % |
 | rx_buf | rx_databuf (data) | 1.57 | 5.5 % | 2.44 | 2.35 | 6.8 % |
-| tx_str | tx_rstring (data) | 1.06 | 3.7 % | 1.06 | 1.06 | 3.0 % |
-| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.3 % | 1.08 | 0.924 | 2.7 % |
+| taps_str | tx_rstring (clock) | 1.32 | 4.7 % | 1.33 | 1.32 | 3.8 % |
+| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.2 % | 1.08 | 0.924 | 2.7 % |
 | tx_mux | tx_mux4 (data) | 0.677 | 2.4 % | 0.951 | 0.876 | 2.5 % |
 | rxc_amp | rx_amp (clock) | 0.551 | 1.9 % | 0.573 | 0.551 | 1.6 % |
 | rx_sb | rx_saff (data) | 0.353 | 1.2 % | 0.536 | 0.421 | 1.2 % |
@@ -223,22 +235,21 @@ both from the same run (the CI form of .ci/run on a clean clone of e898443, 2026
 | rx_dma | rx_demux2 (data) | 0.32 | 1.1 % | 0.52 | 0.474 | 1.4 % |
 | rx_res | rx_restore (data) | 0.187 | 0.7 % | 0.291 | 0.281 | 0.8 % |
 | txc_mux | tx_mux4 (clock) | 0.145 | 0.5 % | 0.213 | 0.145 | 0.4 % |
-| txc_str | tx_rstring (clock) | 0.132 | 0.5 % | 0.133 | 0.132 | 0.4 % |
 | rxc_res | rx_restore (clock) | 0.073 | 0.3 % | 0.111 | 0.0731 | 0.2 % |
-| tx_drv_keep | tx_keeper (data) | 1.2e-05 | 0.0 % | 1.06e-05 | -1.58e-06 | 0.0 % |
-| load | rx_clkload7 (clock) | -1.07e-06 | 0.0 % | -6.97e-05 | -1.24e-05 | 0.0 % |
-| txc_drv_keep | tx_keeper (clock) | -1.22e-06 | 0.0 % | -1.15e-06 | -1.94e-06 | 0.0 % |
-| sum of the blocks | | 28.37 | 100.0 % | 35.66 | 34.75 | 100.0 % |
+| tx_drv_keep | tx_keeper (data) | 1.22e-05 | 0.0 % | 1.06e-05 | -1.58e-06 | 0.0 % |
+| txc_drv_keep | tx_keeper (clock) | -1.28e-06 | 0.0 % | -1.21e-06 | -2.02e-06 | 0.0 % |
+| load | rx_clkload7 (clock) | -1.57e-06 | 0.0 % | -6.97e-05 | -1.22e-05 | 0.0 % |
+| sum of the blocks | | 28.45 | 100.0 % | 35.79 | 34.83 | 100.0 % |
 
 | at tt, wires as estimated | the whole pattern | its PRBS7 bits alone |
 |---|---|---|
-| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.02837 | 0.03475 |
-| of which the data bit (vddd), pJ/bit | 0.01868 | 0.02505 |
-| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.009696 | 0.0097 |
+| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.02845 | 0.03483 |
+| of which the data bit (vddd), pJ/bit | 0.01756 | 0.02394 |
+| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.01089 | 0.01089 |
 | rising edges a bit | 0.167 (64 in 383) | 0.251 (64 in 255) |
 | a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy: the whole pattern's) | 0.06718 | 0.1009 |
-| the lane against it (low swing / full swing) | 0.422 | 0.344 |
-| the gain (full swing / low swing) | 2.37x the efficiency of a full-swing link | 2.9x the efficiency of a full-swing link |
+| the lane against it (low swing / full swing) | 0.423 | 0.345 |
+| the gain (full swing / low swing) | 2.36x the efficiency of a full-swing link | 2.9x the efficiency of a full-swing link |
 
 The gain is counted as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems" (Section 6): the energy a bit of a full-swing link on the same interconnect over that of the low-swing one, at the same transition density. Both columns come from the same run of bench lane: the whole pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a pseudo-random bit sequence). What the lane draws whatever the bits (the resistor string, the receiver amplifier's bias, the clock path) is the same a bit in both columns, while the full-swing inverter's energy follows the transitions alone: so the gain is the higher where the bits change more.
 
@@ -251,23 +262,23 @@ The full-swing figure is computed, not simulated (halswing/lane.py, energy_figur
 | power (mW) | 19.76 | 23.99 |
 | of which leakage (mW) | 2.56 | 0.2646 |
 | a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1544 | 0.1874 |
-| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02837 | 0.02837 |
-| the two together (pJ/bit) | 0.1827 | 0.2158 |
+| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02845 | 0.02845 |
+| the two together (pJ/bit) | 0.1828 | 0.2159 |
 
 The logic's cells: 3369 um2, 38 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1276 s wall, 4197 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1662 s wall, 4347 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)):
+(the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.182 | 0.2366 | 0.2407 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06897 | 0.2677 | 0.04987 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06896 | 0.2677 | 0.04987 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 7.539 | 10.55 | 6.042 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
@@ -285,23 +296,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of e898443, 2026-12-22 17:53 UTC (SIGNOFF PASS, 2,203 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
 
 ![the logic's layout](layout.png)
 
@@ -320,11 +331,11 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 7 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
-| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0283719 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0284459 pJ/bit (at most 0.3) at tt | - |
 | spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
 | spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
 | spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
-| spec | note | - | stretch row rx_pretrim_offset, measured on the schematic: -2.18499 mV (no limit) at tt; 90 values from -14.342 to 13.589 | - |
+| spec | note | - | stretch row rx_pretrim_offset, measured on the schematic: -2.18495 mV (no limit) at tt; 90 values from -14.342 to 13.59 | - |
 | spec | note | - | channel_loss: the specification gives the loss at nominal; the corners then spread every resistor and capacitor by 15 percent | - |
 | spec | note | - | channel_fit: the fit is made once, at nominal values, and the corners scale it | - |
 | spec | note | - | channel_pulse: the fit is made once, at nominal values, and the corners scale it | - |
@@ -355,8 +366,7 @@ Open items (signoff/pending, as the tree holds it):
 - `rx_bias_iref`: rx_amp's current does not follow iref within +-10 %: after three recorded attempts (rx_amp's text, "The current against iref" and "Third attempt: a replica of the amplifier in the loop") the leaf keeps its present generator, whose code-6 current at iref x1 spans 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C (block_rx_bias, transistors), 60.1 uA at ss at twice iref against 127.5, 3 sigma 55 % at tt. Best figures, the third attempt (a scratch netlist, not kept): k x iref within 0.99 to 1.03 at tt, ss, ff and ff 100 C, 0.89 at ss 0 C, -14 to -27 % at twice iref at tt, ss and ss 0 C, but the threshold's sigma over 30 seeds 21 to 25 mV (rx_trim at tt: +19.1 mV against +-15) and operating points missing at ff. Analysis: at ss 0 C the inverter alone carries at most 37.9 uA with its rails at the supply, so a current that follows iref to twice must be at most about 17 uA at x1; the inverter's own mismatch is 3 sigma 12 to 18 %; a replica's and its amplifiers' offsets reach the threshold one for one.
 - `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref, its page "The margin scan against the receiver's current", transistors) finds iref x1 the lowest scale at which every lane row holds and the flop-input eye at ss with doubled wires stays at least 0.6 UI (0.706 UI at x1; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trains the data line at other codes); iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt).
 - `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires (bench lane at main's codes, transistors; +0.3 to +1.6 ps at tt, ff and ff with doubled wires), every row met. Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
-- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 28.4 fJ and 2.37x with rx_databuf at a half (bench lane at tt, transistors; 31.8 fJ and 2.11x before it). What remains: the receiver's current (rx_current_half) and the transmitter's drive (tx_drive 7.1 fJ), the resistor string shared by a group.
-- `string_shared`: the lane does not yet carry one resistor string for a group: each slice keeps its own tx_rstring (the first cut's 24k / 5k / 5k / 24k), whose nine keepers on one string would move a tap by up to 97.5 mV (block_tx_rstring_shared, ss). Tried (a scratch branch, the design failures, "One tx_rstring for a group, carried by the lane"): the string at a tenth with the slices taking its taps as ports, nine keepers in the lane; every lane row met at tt, ss and with doubled wires at tt, ss and ff, but at ff the training on the model left the clock untrained (a knife edge of the fitted crosstalk, 0.018 mV) and all 383 bits were in error. Next: a clock training at ff with more than one code of window.
+- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 28.45 fJ and 2.36x with rx_databuf at a half and the group's one resistor string (bench lane at tt on 686206c, transistors; 31.8 fJ and 2.11x before rx_databuf). The group's string does not save energy here: nine keepers on one string need it ten times stiffer, 1.32 fJ a data bit against 1.19 for a string in each slice. What remains: the receiver's current (rx_current_half) and the transmitter's drive (tx_drive 7.1 fJ).
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

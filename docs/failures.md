@@ -1081,6 +1081,14 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   equal to the run of 167cc27's to the last digit. The CI form of .ci/run on a clean clone of e898443 (rx_databuf at
   a half, the margin scan's make target, the clock copies' answers from a held level), started 17:53 UTC: SIGNOFF
   PASS in 2,203 s (rows 1,276 s, faults 893 s, make test 640 passed), over the 30 minutes aimed at, within the 60.
+- The CI form of .ci/run on a clean clone of 3a102ff (the lane on the group's one resistor string, nine keepers),
+  started 20:21 UTC while three scratch trainings and block simulations of other work shared the machine (load
+  average up to 24): SIGNOFF PASS but in 3,611 s, over the 60 minutes (rows 2,526 s, the flow's detailed routing
+  alone about 25 minutes; faults 1,047 s). Cause: the other work's processes at the same priority as CI's for its
+  first 20 minutes. Fix: the same tree's CI form run again at 21:24 UTC with other work held at the lowest priority
+  throughout: SIGNOFF PASS in 2,898 s (rows 1,662 s, faults 1,206 s, make test 646 passed), within the 60, over the
+  30 aimed at; its values.csv equals the first run's. The lane's CPU a checked bit in it, 1.08 to 1.37 s, is a loaded
+  machine's (1.08 s at tt run alone).
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

@@ -232,11 +232,12 @@ sixteenth: 2.1 to 2.6).
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
   settle.
-- The model's bench (model) and bench rx_trim with this leaf. block_tx_keeper ran at tt, ss and ff (tx_keeper's
-  text). block_tx_mux4, block_tx_mux4_replica and block_tx_pulse ran at tt only (their decks now give the slice its
+- The block benches of one slice at ss and ff, but block_tx_keeper (tt, ss and ff, tx_keeper's text). (Bench
+  model, bench rx_trim and bench tx_trim did run with this leaf at tt, ss and ff, in the CI form of .ci/run on a
+  clean clone of 3a102ff: every row met, stat_eye_width 0.712 / 0.362 / 0.785 UI, tx_trim 184.1 / 174.9 / 188.7 mV
+  up and 205.9 / 199.6 / 198.3 mV down.) block_tx_mux4, block_tx_mux4_replica and block_tx_pulse ran at tt only (their decks now give the slice its
   own string): y's delay 26.3 / 26.8 ps, the replica's 24.2 / 26.4 ps, pg's pulses 71.1 ps and the bump's 100.9 mV
   peak-to-peak, as their leaves' texts give them to 0.1. block_tx_drive ran at tt too: its levels at codes 0 to 12 (-205.4 to
-  +184.9 mV from vdd/2) within 0.1 mV of its text's. tx_trim ran at tt only (dc_down 205.9 /
-  dc_up 184.1 mV against main's 206.0 / 184.2).
+  +184.9 mV from vdd/2) within 0.1 mV of its text's.
 - The make targets starts and fits (every start and fit at 24 places): the lane's transmit start is now one
   operating point of the nine transmitters on one string (it was three parts); at tt, ss and ff it converged.
