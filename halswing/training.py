@@ -17,8 +17,11 @@ runs the 16-bit bus from reset through training to done and returns
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
      'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step RXC)
               widest run of error-free receiver codes at the line's trained tx code (None where none passed),
-     'rx_trimmed': {data line: (lo, hi) or None} that run after RXC's edge checks with the stress words (register
-              RXTRIM; the line's rx code is its middle, training.centre_middle), 'rx_trim_rounds': the rounds run,
+     'rx_stress': {data line: (lo, hi) or None} RXC's widest run, among the receiver codes of rx_windows' check
+              that pass, of codes at the least stress count (register RXSTR: the error words of the code's two
+              stress checks, the group's clock receiver one code below and one above its kept CKC window); the
+              line's rx code is its middle (training.centre_middle), 'rx_stress_count': {data line: that least
+              count, or None where no code passed},
      'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
      'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
      'ck_windows': {clock line: (lo, hi) or None} the clock centring's (CKC, rtl/hs_sequencer.sv's step CKC) widest
@@ -118,10 +121,10 @@ def a_ckwin2(group):
     return A_CKWIN2 + group
 
 
-def a_rxtrim(line):
-    """RXTRIM of a data line 0..15 (the receiver centring's window after its edge checks)."""
+def a_rxstr(line):
+    """RXSTR of a data line 0..15 (the receiver centring's run of codes at the least stress count)."""
     if not 0 <= line < N_DATA:
-        raise ValueError(f"RXTRIM: no data line {line}")
+        raise ValueError(f"RXSTR: no data line {line}")
     return 0xA0 + line
 
 
@@ -333,13 +336,21 @@ def decode_ckwin2(word):
     return {"window": out["window"], "ctx_tx": out["before"]}
 
 
-def decode_rxtrim(word):
-    """The RXTRIM register of a data line: {'window': (lo, hi) or None, 'rounds': the edge-check rounds run}."""
+def decode_rxstr(word):
+    """The RXSTR register of a data line (rtl/hs_regs.sv): {'window': (lo, hi) or None (no code passed), 'count':
+    the least stress count (0..127), or None}. Raises ValueError for a word no sequencer writes (an edge past 12,
+    lo > hi, edges or a count without a run)."""
     word = int(word)
-    if word & 0x0E00 or not 0 <= word <= 0xFFFF:
-        raise ValueError(f"0x{word:04x} is not an RXTRIM word")
-    out = decode_rxwin(word & 0x0FFF)
-    return {"window": out["window"], "rounds": word >> 12}
+    if not 0 <= word <= 0xFFFF:
+        raise ValueError(f"0x{word:04x} is not an RXSTR word")
+    lo, hi, found, count = word & 15, (word >> 4) & 15, (word >> 8) & 1, word >> 9
+    if not found:
+        if lo or hi or count:
+            raise ValueError(f"0x{word:04x}: a run or a count without a passing code")
+        return {"window": None, "count": None}
+    if not lo <= hi < N_CODES:
+        raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
+    return {"window": (lo, hi), "count": count}
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -619,7 +630,7 @@ class Link:
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
         codes, windows, errors, slips, forced, margin, rx_windows, rx_dtx2 = {}, {}, {}, {}, {}, {}, {}, {}
-        rx_trimmed, rounds = {}, set()
+        rx_stress, rx_stress_count = {}, {}
         for line in range(N_LINES):
             c = await self.read(a_codes(line))
             e = await self.read(a_err(line))
@@ -632,9 +643,8 @@ class Link:
                 margin[line] = decode_margin(await self.read(a_margin(line)))
                 rw = decode_rxwin(await self.read(a_rxwin(line)))
                 rx_windows[line], rx_dtx2[line] = rw["window"], rw["before"]
-                rt = decode_rxtrim(await self.read(a_rxtrim(line)))
-                rx_trimmed[line] = rt["window"]
-                rounds.add(rt["rounds"])
+                rt = decode_rxstr(await self.read(a_rxstr(line)))
+                rx_stress[line], rx_stress_count[line] = rt["window"], rt["count"]
             forced[line] = {"force": f >> 15, "tx": f & 15, "rx": (f >> 4) & 15}
         return {"training_us": cycles / 1000.0, "training_cycles": cycles, "done": bool(st["done"]),
                 "fail": bool(st["fail"]), "timed_out": bool(st["timed_out"]), "to_step": st["to_step"],
@@ -643,7 +653,7 @@ class Link:
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
                 "margin": margin, "rx_windows": rx_windows, "rx_dtx2": rx_dtx2,
                 "rc_fail": [i for i in range(N_DATA) if (rcf >> i) & 1],
-                "rx_trimmed": rx_trimmed, "rx_trim_rounds": sorted(rounds),
+                "rx_stress": rx_stress, "rx_stress_count": rx_stress_count,
                 "ck_windows": {16 + g: ckwin[g]["window"] for g in range(2)},
                 "ck_ctx_tx": {16 + g: ckwin2[g]["ctx_tx"] for g in range(2)},
                 "ck_second": {16 + g: (None if not ckwin[g]["second_ran"] else
@@ -715,7 +725,7 @@ def train(params_path, workdir, seed=1, bus_factory=None):
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
     for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2",
-                "ck_windows", "ck_crx", "rx_trimmed", "ck_ctx_tx", "ck_second"):
+                "ck_windows", "ck_crx", "rx_stress", "rx_stress_count", "ck_ctx_tx", "ck_second"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     for v in res["ck_second"].values():
         if v is not None and v["window"] is not None:

@@ -59,7 +59,7 @@ module halswing_top (
     logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
     logic [1:0]        cw_found, cc_fail;
     logic [15:0][3:0]  tw_lo, tw_hi;
-    logic [3:0]        trim_rounds;
+    logic [15:0][6:0]  ts_best;
     logic [1:0][3:0]   c2_lo, c2_hi, ck_tx0;
     logic [1:0]        c2_found, c2_ran, c2_up, c2_kept;
 
@@ -91,7 +91,7 @@ module halswing_top (
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
         .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
         .rx_pre(rx_pre), .rc_fail(rc_fail), .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found),
-        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds),
+        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .ts_best(ts_best),
         .c2_lo(c2_lo), .c2_hi(c2_hi), .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept),
         .ck_tx0(ck_tx0));
 
@@ -104,7 +104,7 @@ module halswing_top (
         .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
         .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail),
         .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail),
-        .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds), .c2_lo(c2_lo), .c2_hi(c2_hi),
+        .tw_lo(tw_lo), .tw_hi(tw_hi), .ts_best(ts_best), .c2_lo(c2_lo), .c2_hi(c2_hi),
         .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept), .ck_tx0(ck_tx0));
 
     // the codes the slices see: forced, or as trained (or as being swept)

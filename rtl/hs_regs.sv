@@ -42,11 +42,13 @@
 //                 the low edge, 7:4 the high edge of the widest run of error-free receiver codes (both 0 when none
 //                 passed: RCFAIL's bit), bit 8 1 = a run was found (0 after reset and while none has), bits 11:9
 //                 0; bits 15:12 the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid).
-//                 CODES's rx code is the middle of RXTRIM's window (or, with no run, that code of before).
-//   0xA0 + L      RXTRIM (data lines L = 0..15) the receiver centring's edge checks (RXC): bits 3:0 the low edge, 7:4
-//                 the high edge of the line's window after them (RXWIN's run less the edges that failed a stress
-//                 word's check; both 0 where no run was found), bit 8 as RXWIN's, bits 11:9 0; bits 15:12 the
-//                 edge-check rounds run (the same for every line).
+//                 CODES's rx code is the middle of RXSTR's run (or, with no run, that code of before).
+//   0xA0 + L      RXSTR (data lines L = 0..15) the receiver centring's stress checks (RXC): bits 3:0 the low edge,
+//                 7:4 the high edge of the widest run of receiver codes (among those of RXWIN's check that pass) at
+//                 the least stress count, the error words of the code's two stress checks (the group's clock
+//                 receiver one code below and one above its kept CKC window); both 0 where no code passed; bit 8
+//                 as RXWIN's; bits 15:9 that least count (0 where no code passed). CODES's rx code is the middle of
+//                 this run.
 // Other addresses read 0.
 module hs_regs #(
     parameter logic [3:0] TX_START = 4'd8,
@@ -101,7 +103,7 @@ module hs_regs #(
     input  logic [1:0]        cc_fail,
     input  logic [15:0][3:0]  tw_lo,
     input  logic [15:0][3:0]  tw_hi,
-    input  logic [3:0]        trim_rounds,
+    input  logic [15:0][6:0]  ts_best,
     input  logic [1:0][3:0]   c2_lo,
     input  logic [1:0][3:0]   c2_hi,
     input  logic [1:0]        c2_found,
@@ -165,7 +167,7 @@ module hs_regs #(
         end
         for (int i = 0; i < 16; i++) begin
             if (addr == 8'(8'h90 + i)) rd = {rx_pre[i], 3'd0, rw_found[i], rw_hi[i], rw_lo[i]};
-            if (addr == 8'(8'hA0 + i)) rd = {trim_rounds, 3'd0, rw_found[i], tw_hi[i], tw_lo[i]};
+            if (addr == 8'(8'hA0 + i)) rd = {ts_best[i], rw_found[i], tw_hi[i], tw_lo[i]};
         end
     end
 

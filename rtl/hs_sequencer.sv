@@ -282,8 +282,7 @@ module hs_sequencer #(
     parameter logic [3:0] TX_START = 4'd8,  // transmitters' start code: level nearest vdd/2 (see above)
     parameter logic [3:0] RX_START = 4'd6,  // receivers' reset code
     parameter int CK_TRIES = 5,    // DTX1 sweeps a group may take, each at its next clock code (1..13)
-    parameter int MWAIT    = 16,   // DTX2: word clocks after a receiver code change (the loop's latency)
-    parameter int TRIM_R   = 4     // RXC: edge-check rounds at most (see the header)
+    parameter int MWAIT    = 16    // DTX2: word clocks after a receiver code change (the loop's latency)
 ) (
     input  logic              clk,
     input  logic              rst,
@@ -330,9 +329,9 @@ module hs_sequencer #(
     output logic [1:0]        cw_found,       // CKC: some clock receiver code passed (the window above holds)
     output logic [1:0][3:0]   ck_pre,         // CKC: the clock receiver's code before it (CRX's)
     output logic [1:0]        cc_fail,        // CKC: no clock receiver code passed; the clock kept its code of before
-    output logic [15:0][3:0]  tw_lo,          // RXC: the receiver window after the edge checks, low edge
-    output logic [15:0][3:0]  tw_hi,          //      and high edge (the kept code is their middle)
-    output logic [3:0]        trim_rounds,    // RXC: edge-check rounds run
+    output logic [15:0][3:0]  tw_lo,          // RXC: the widest run of receiver codes at the least stress count,
+    output logic [15:0][3:0]  tw_hi,          //      low and high edge (the kept code is their middle)
+    output logic [15:0][6:0]  ts_best,        // RXC: that least stress count (error words of both stress checks)
     output logic [1:0][3:0]   c2_lo,          // CKC: per group the second sweep's window (0 where it did not run)
     output logic [1:0][3:0]   c2_hi,
     output logic [1:0]        c2_found,
@@ -353,7 +352,7 @@ module hs_sequencer #(
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
     // a receiver sweep of 13 codes (RXC's, CKC's): SETTLE before the first, the loop's latency before the others
     localparam int LIM_SW = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;
-    localparam int LIM_RC = LIM_SW + TRIM_R * 2 * (MWAIT + SYNC + CHECK_D + JT + 1) + WKB + 4;   // RXC, edge checks
+    localparam int LIM_RC = LIM_SW + 13 * 2 * (MWAIT + SYNC + CHECK_D + JT);   // RXC: and two stress checks a code
     localparam int LIM_CC = 2 * LIM_SW + 4;   // CKC: its sweep and the second sweep
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
@@ -392,6 +391,10 @@ module hs_sequencer #(
     function automatic logic [3:0] radius(input logic [3:0] lo, input logic [3:0] hi);
         return (hi - lo) >> 1;
     endfunction
+    // an error count as a 7-bit stress count (RXC's two stress checks give at most 2 CHECK_D words)
+    function automatic logic [6:0] sat7(input logic [7:0] n);
+        return n[7] ? 7'h7F : n[6:0];
+    endfunction
     // a window's ends at the code range's ends (0 and 12): 0, 1 or 2
     function automatic logic [1:0] clips(input logic [3:0] lo, input logic [3:0] hi);
         return 2'(lo == 4'd0) + 2'(hi == 4'd12);
@@ -425,11 +428,12 @@ module hs_sequencer #(
     logic [1:0]       ck_sw, c2_run, ck_need, take_b;
     logic [1:0][3:0]  c2_rs;
     logic             ckc_fin, ckc_again, ckc_end;
-    // RXC's edge checks: rph 0 the sweep, 1 and 2 the two checks of a round (STRESS_A, STRESS_B), tchg a window
-    // moved in this round
-    logic [1:0]       rph;
-    logic             tchg, trim_now, trim_start, trim_eval, rxc_end, any_moved, restart;
-    logic [15:0]      at_hi, t_moved;
+    // RXC's stress checks: each group's clock receiver at the stress codes (one below its kept CKC window, one
+    // above it, within 0..12); per line the present run of codes at the least count (ts_in, ts_rs)
+    logic             restart, rx_str;
+    logic [1:0][3:0]  ck_slo, ck_shi;
+    logic [15:0][3:0] ts_rs;
+    logic [15:0]      ts_in;
     logic        fin_w;   // the step's last code is judged; the step waits for the window walk
 
     // DTX2's checks of a code: phase 0 at the trained receiver code, then 1..4 at rx-1, rx+1, rx-2, rx+2
@@ -438,8 +442,7 @@ module hs_sequencer #(
     logic [15:0] ok2;                  // the data lines' level 2 results
     logic [15:0] t_eval, t_clr, t_eval_nx, t_clr_nx;
     logic        short_wait;   // a receiver code change alone: the loop's latency, no settle
-    assign short_wait = (mph != 3'd0) || ((state == S_RXC || state == S_CKC) && cur != 4'd0) ||
-                        (state == S_RXC && rph != 2'd0);
+    assign short_wait = (mph != 3'd0) || ((state == S_RXC || state == S_CKC) && cur != 4'd0);
     assign t_eval_nx = (state == S_CTX) ? 16'(T_EVAL_C) : short_wait ? 16'(T_EVAL_M) : 16'(T_EVAL_D);
     assign t_clr_nx  = short_wait ? 16'(T_CLR_M) : 16'(T_CLR);
     // Check-length register: the check's bounds come from a register, so the compares of cyc with them (the
@@ -518,9 +521,8 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) begin
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
-            rx_nx[i]   = (state == S_RXC && i < 16 && rph == 2'd0) ? cur :     // RXC: the shared swept code
-                         (state == S_RXC && i < 16 && rw_found[i % 16]) ?      // RXC's edge checks: a window's edge
-                             (at_hi[i % 16] ? tw_hi[i % 16] : tw_lo[i % 16]) :
+            rx_nx[i]   = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
+                         (rx_str && i >= 16) ? ((mph == 3'd1) ? ck_slo[i % 2] : ck_shi[i % 2]) :   // its stress
                          (state == S_CKC && i >= 16 && ck_sw[i % 2]) ? cur :   // CKC: the clocks' swept code
                          (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
@@ -554,8 +556,10 @@ module hs_sequencer #(
         for (int i = 0; i < 18; i++) rbit[i] = ((votes[i] + 3'(rnow[i])) >= 3'd4);   // majority of seven
         nfound = found | (set_rx & rbit);
         q          = pass & alive & roff_ok;          // passes this check and every earlier one of the code
-        all_failed = &(~q_r | ~set_chk);              // judged on the registered passes (judge stage)
-        more       = (state == S_DTX2) && (mph < 3'd4) && |(q_r & set_tx);
+        // judged on the registered passes (judge stage); a stress check of RXC counts all its words (no early end)
+        all_failed = &(~q_r | ~set_chk) && !rx_str;
+        more       = ((state == S_DTX2) && (mph < 3'd4) && |(q_r & set_tx)) ||
+                     ((state == S_RXC) && (((mph == 3'd0) && |q_r[15:0]) || (mph == 3'd1)));
     end
     always_ff @(posedge clk) begin
         if (rst) q_r <= '0;
@@ -583,7 +587,7 @@ module hs_sequencer #(
         nhave     = have | p1;
         n2have    = have2 | lev2;
         n3have    = have3 | lev3;
-        nrw_found = rw_found | q_r[15:0];
+        nrw_found = rw_found | p1[15:0];
         ncw_found = cw_found | q_r[17:16];
     end
 
@@ -600,7 +604,8 @@ module hs_sequencer #(
     // (fin_w). One tracker a kind in place of one a line and kind: the 66 trackers were about three quarters of
     // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
     localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
-    logic        wk_on, wk_last, wk_mc, wk_mt, wk_ta;
+    logic        wk_on, wk_last, wk_mc;
+    logic [15:0][6:0] wk_sc;   // RXC: each line's stress count of the code (both stress checks' error words)
     logic [4:0]  wk_j;
     logic [3:0]  wk_code;
     logic [17:0] wk_p1, wk_m1;
@@ -611,8 +616,11 @@ module hs_sequencer #(
     assign wk_i = (wk_j < 5'd18) ? wk_j : 5'd0;
     assign wk_k = wk_i[3:0];
     // stage A: the line's present run (in_run, its start rs) and its window (have, lo..hi) at each kind
-    logic        a_et, a_tf, a_ta, b_et, b_tf;
-    logic [3:0]  a_tlo, a_thi, b_tlo, b_thi, u_tlo, u_thi;
+    // RXC's least-count tracker: the line's least count so far (bs), its present run at that count (tin, trs) and
+    // the widest such run (tlo..thi)
+    logic        a_tin, u_tin, b_er, b_hr;
+    logic [6:0]  a_sc, a_bs, u_bs;
+    logic [3:0]  a_trs, u_trs, a_tlo, a_thi, b_tlo, b_thi, u_tlo, u_thi;
     logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr,
                  a_ec;
     logic [4:0]  a_j;
@@ -648,16 +656,16 @@ module hs_sequencer #(
             wk_on   <= 1'b1;
             wk_j    <= '0;
             wk_code <= cur;
-            wk_last <= trim_now ? rxc_end : (cur == 4'd12);   // RXC's edge checks: after the last one
+            wk_last <= (cur == 4'd12);
             wk_p1   <= p1;
             wk_p2   <= lev2;
             wk_p3   <= lev3;
-            wk_pr   <= q_r[15:0];
+            wk_pr   <= p1[15:0];                 // RXC: the code's check at the trained clock codes
+            for (int i = 0; i < 16; i++)         // and its stress count (at most 2 CHECK_D words: saturated)
+                wk_sc[i] <= sat7(err_counts[i]);
             wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
             wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
-            wk_mr   <= (state == S_RXC && !trim_now) ? 16'hFFFF : 16'h0;
-            wk_mt   <= trim_now;                 // RXC's edge checks: the trimmed windows (tw_lo, tw_hi)
-            wk_ta   <= (rph == 2'd1);            //   of check A (even lines at their high edge) or B
+            wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
             wk_mc   <= (state == S_CKC);           // the level-1 tracker on the clocks' receiver windows
         end else if (wk_on) begin
             wk_j <= wk_j + 5'd1;
@@ -693,9 +701,10 @@ module hs_sequencer #(
         a_hi3 <= w3_hi[wk_k];
         a_er  <= (wk_j < 5'd16) && wk_mr[wk_k];
         a_br  <= wk_pr[wk_k];
-        a_et  <= (wk_j < 5'd16) && wk_mt;       // RXC's edge checks: the line's trimmed window and the edge checked
-        a_tf  <= rw_found[wk_k];
-        a_ta  <= wk_ta ^ wk_k[0];
+        a_sc  <= wk_sc[wk_k];                    // RXC: the code's stress count, the least so far and its run
+        a_bs  <= ts_best[wk_k];
+        a_tin <= ts_in[wk_k];
+        a_trs <= ts_rs[wk_k];
         a_tlo <= tw_lo[wk_k];
         a_thi <= tw_hi[wk_k];
         a_inr <= rw_run[wk_k];
@@ -710,17 +719,36 @@ module hs_sequencer #(
         track(a_b2, a_in2, a_rs2, a_h2, a_lo2, a_hi2, wk_code, u_in2, u_rs2, u_h2, u_lo2, u_hi2);
         track(a_b3, a_in3, a_rs3, a_h3, a_lo3, a_hi3, wk_code, u_in3, u_rs3, u_h3, u_lo3, u_hi3);
         track(a_br, a_inr, a_rsr, a_hr, a_lor, a_hir, wk_code, u_inr, u_rsr, u_hr, u_lor, u_hir);
-        // an edge check that failed moves that edge one code in, never past the other edge
-        u_thi = (a_tf && !a_br && a_ta && a_thi != a_tlo)  ? a_thi - 4'd1 : a_thi;
-        u_tlo = (a_tf && !a_br && !a_ta && a_thi != a_tlo) ? a_tlo + 4'd1 : a_tlo;
+        // RXC's least-count run: among the codes that pass at the trained clock codes, a count below the least
+        // so far starts a new run (and window) at this code, an equal one extends the present run (the widest run
+        // at the least count kept, the first on a tie), a larger count or a failing code ends the run
+        u_bs  = a_bs;
+        u_tin = 1'b0;
+        u_trs = a_trs;
+        u_tlo = a_tlo;
+        u_thi = a_thi;
+        if (a_br && (!a_hr || a_sc < a_bs)) begin
+            u_bs  = a_sc;
+            u_tin = 1'b1;
+            u_trs = wk_code;
+            u_tlo = wk_code;
+            u_thi = wk_code;
+        end else if (a_br && a_sc == a_bs) begin
+            u_tin = 1'b1;
+            u_trs = a_tin ? a_trs : wk_code;
+            if ((wk_code - u_trs) > (a_thi - a_tlo)) begin
+                u_tlo = u_trs;
+                u_thi = wk_code;
+            end
+        end
     end
     always_ff @(posedge clk) begin
         b_v   <= !(rst || adv) && a_v && wk_last;   // stage C acts after the sweep's last code only
         b_j   <= a_j;
         b_e1  <= a_e1;
         b_e2  <= a_e2;
-        b_et  <= a_et;
-        b_tf  <= a_tf;
+        b_er  <= a_er;
+        b_hr  <= u_hr;
         b_tlo <= u_tlo;
         b_thi <= u_thi;
         b_h1  <= u_h1;
@@ -744,7 +772,7 @@ module hs_sequencer #(
     // the step's last code is judged (a DTX1 sweep that a group retries is not its last): the step then waits for
     // the window walk to write the kept codes (fin_w)
     logic step_end;
-    assign step_end = (tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry)) && !trim_now) || rxc_end;
+    assign step_end = tx_eval && (cur == 4'd12) && !((state == S_DTX1) && (|retry));
 
     // CKC's sweeps end (the walk has written the windows): a second sweep for the groups whose window reached one
     // end of the codes, or the step's end. Per group, the window kept: the second sweep's where its middle has more
@@ -764,22 +792,18 @@ module hs_sequencer #(
     assign ckc_again = ckc_fin && !cks && (|ck_need);
     assign ckc_end   = ckc_fin && !ckc_again;
 
-    // RXC's edge checks (header, step 7): after the sweep, rounds of two checks at each line's window edges with
-    // the stress words; a line whose edge check fails moves that edge one code in (never past the other edge).
-    assign trim_now   = (state == S_RXC) && (rph != 2'd0);
-    assign trim_start = (state == S_RXC) && (rph == 2'd0) && fin_w && !wk_on;
-    assign trim_eval  = trim_now && tx_eval;
-    assign restart    = trim_start || ckc_again;
-    // whether a check moves some line's edge (the walk moves it, below); the windows the judgement reads are the
-    // walk's of the check before (its other edges) or older, and each walk ends within the next check's wait
+    assign restart = ckc_again;
+    // RXC's stress checks (header, step 7): phases 1 and 2 of a receiver code, the clocks' receivers at the stress
+    // codes: one below the group's kept CKC window and one above it (the window's own end where it reaches 0 or 12)
+    assign rx_str = (state == S_RXC) && (mph != 3'd0);
     always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            at_hi[i]   = (rph == 2'd1) ^ i[0];    // check A: even lines at their high edge, odd at their low one
-            t_moved[i] = rw_found[i] && !q_r[i] && (tw_hi[i] != tw_lo[i]);
+        for (int g = 0; g < 2; g++) begin
+            ck_slo[g] = c2_kept[g] ? c2_lo[g] : cw_lo[g];
+            ck_shi[g] = c2_kept[g] ? c2_hi[g] : cw_hi[g];
+            ck_slo[g] = (ck_slo[g] == 4'd0) ? 4'd0 : ck_slo[g] - 4'd1;
+            ck_shi[g] = (ck_shi[g] >= 4'd12) ? 4'd12 : ck_shi[g] + 4'd1;
         end
-        any_moved = |t_moved;
     end
-    assign rxc_end = trim_eval && (rph == 2'd2) && !((tchg || any_moved) && (trim_rounds < 4'(TRIM_R - 1)));
 
     // next step
     always_comb begin
@@ -792,7 +816,7 @@ module hs_sequencer #(
             S_CTX:   if (fin_w && !wk_on) nstate = S_CKC;
             S_CKC:   if (ckc_end) nstate = S_DTX2;
             S_DTX2:  if (fin_w && !wk_on) nstate = S_RXC;
-            S_RXC:   if (rph != 2'd0 && fin_w && !wk_on) nstate = S_ALIGN;
+            S_RXC:   if (fin_w && !wk_on) nstate = S_ALIGN;
             S_ALIGN: if (cyc > 16'(FLUSH + 1) && all_aligned) nstate = S_FIN;
             default: nstate = S_IDLE;   // S_FIN
         endcase
@@ -832,11 +856,10 @@ module hs_sequencer #(
                     cyc <= '0;                                   // the same code's next margin check
                 end else if (tx_eval) begin
                     cyc <= '0;
-                    // code 12 ending the step: held while the step waits for the walk; without one: a retry;
-                    // RXC's edge checks keep it
-                    if (!step_end && !trim_now) cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;
+                    // code 12 ending the step: held while the step waits for the walk; without one: a retry
+                    if (!step_end) cur <= (cur == 4'd12) ? 4'd0 : cur + 4'd1;
                 end else if (restart) begin
-                    cyc <= '0;                                   // RXC's edge checks, CKC's second sweep
+                    cyc <= '0;                                   // CKC's second sweep
                     cur <= '0;
                 end else begin
                     cyc <= cyc + 16'd1;
@@ -922,13 +945,13 @@ module hs_sequencer #(
                 c2_rs[g]  <= '0;
                 ck_tx0[g] <= TX_START;
             end
-            rph         <= '0;
-            trim_rounds <= '0;
-            tchg        <= 1'b0;
             for (int i = 0; i < 16; i++) begin
-                tw_lo[i] <= '0;
-                tw_hi[i] <= '0;
+                tw_lo[i]   <= '0;
+                tw_hi[i]   <= '0;
+                ts_rs[i]   <= '0;
+                ts_best[i] <= '0;
             end
+            ts_in   <= '0;
             found   <= '0;
             have    <= '0;
             in_run  <= '0;
@@ -976,10 +999,16 @@ module hs_sequencer #(
                     end
                 end
             end
-            if (state == S_RXC && tx_eval && cur == 4'd12 && rph == 2'd0) begin
+            if (state == S_RXC && tx_eval && cur == 4'd12) begin
                 for (int i = 0; i < 16; i++) rc_fail[i] <= ~nrw_found[i];
             end
             if (state == S_CKC && tx_eval && cur == 4'd12 && !cks) cc_fail <= ~ncw_found;
+            // A clock that CTX found no passing code for (its tx fail bit) but whose CKC found a window passes:
+            // CKC's check is the same PRBS7 check of the group's bits, at the clock receiver codes it keeps.
+            if (ckc_end) begin
+                for (int g = 0; g < 2; g++)
+                    if (cw_found[g] || take_b[g]) tx_fail[16+g] <= 1'b0;
+            end
             // The walk's stage B: line a_j's runs and windows after the code.
             if (a_v && a_e1) begin
                 in_run[a_j]    <= u_in1;
@@ -1038,30 +1067,17 @@ module hs_sequencer #(
                     m_hi[b_j[3:0]]    <= b_h1 ? b_hi1 : 4'd0;
                 end
             end
-            // RXC: after the edge checks, a line with an error-free receiver code keeps the middle of its window
-            // as the checks left it (mid_clip); one without keeps its code of before.
-            if (trim_start) begin
-                rph         <= 2'd1;
-                trim_rounds <= '0;
-                tchg        <= 1'b0;
-                tw_lo       <= rw_lo;
-                tw_hi       <= rw_hi;
+            // RXC: the walk's stage B writes each line's least-count run; stage C, after the sweep's last code,
+            // keeps the middle of its widest run at the least count (mid_clip); a line with no passing code keeps
+            // its code of before.
+            if (a_v && a_er) begin
+                ts_best[a_j[3:0]] <= u_bs;
+                ts_in[a_j[3:0]]   <= u_tin;
+                ts_rs[a_j[3:0]]   <= u_trs;
+                tw_lo[a_j[3:0]]   <= u_tlo;
+                tw_hi[a_j[3:0]]   <= u_thi;
             end
-            if (a_v && a_et) begin                   // the walk's stage B: RXC's edge checks
-                tw_lo[a_j[3:0]] <= u_tlo;
-                tw_hi[a_j[3:0]] <= u_thi;
-            end
-            if (trim_eval) begin
-                if (rph == 2'd1) begin
-                    rph  <= 2'd2;
-                    tchg <= tchg || any_moved;
-                end else begin
-                    trim_rounds <= trim_rounds + 4'd1;
-                    if (!rxc_end) rph <= 2'd1;          // (after the last check rph stays 2 while the walk ends)
-                    tchg        <= 1'b0;
-                end
-            end
-            if (b_v && b_et && b_tf) rxc[b_j] <= mid_clip(b_tlo, b_thi);   // the walk's stage C after the last check
+            if (b_v && b_er && b_hr) rxc[b_j] <= mid_clip(b_tlo, b_thi);
             // CKC: after the first sweep each clock with a window keeps its middle (mid_clip); a group whose window
             // reached one end of the codes (ck_need) sweeps again with its clock transmitter one code inwards (up
             // where the window starts at code 0, down where it ends at 12); after that sweep a group keeps the
@@ -1121,13 +1137,13 @@ module hs_sequencer #(
                 rw_found <= '0;
                 rw_run   <= '0;
                 rc_fail  <= '0;
-                rph         <= '0;
-                trim_rounds <= '0;
-                tchg        <= 1'b0;
                 for (int i = 0; i < 16; i++) begin
-                    tw_lo[i] <= '0;
-                    tw_hi[i] <= '0;
+                    tw_lo[i]   <= '0;
+                    tw_hi[i]   <= '0;
+                    ts_rs[i]   <= '0;
+                    ts_best[i] <= '0;
                 end
+                ts_in <= '0;
             end
             if (adv && nstate == S_CKC) begin   // CKC starts: the clock receiver codes of CRX kept, windows cleared
                 for (int g = 0; g < 2; g++) begin
@@ -1215,14 +1231,15 @@ module hs_sequencer #(
 
     // what the lines do
     always_comb begin
-        chk_clr      = chk_step && (cyc < t_clr);
+        // RXC's second stress check adds its error words to the first's (the count is the code's stress count)
+        chk_clr      = chk_step && (cyc < t_clr) && !(rx_str && mph == 3'd2);
         chk_en       = chk_step && (cyc >= t_clr) && (cyc < t_eval);
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));
         case (state)
             S_CRX, S_DRX:                 txsrc = 3'd0;
             S_DTX1, S_CTX, S_DTX2, S_CKC: txsrc = 3'd2;
-            S_RXC:                        txsrc = (rph == 2'd0) ? 3'd2 : (rph == 2'd1) ? 3'd4 : 3'd5;
+            S_RXC:                        txsrc = 3'd2;
             S_ALIGN:                      txsrc = 3'd3;
             default:                      txsrc = (mode == 2'd0) ? 3'd1 : 3'd0;
         endcase
