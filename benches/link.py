@@ -92,6 +92,38 @@ def narrowest_window(windows):
     return least_of(windows, "the transmitter windows")
 
 
+def best_eye(bus, line, n_codes=13):
+    """The widest statistical eye (Bus.stat_eye at 1e-12) that any transmitter and receiver code pair (0 ..
+    n_codes - 1 each) gives a data line, its group's clock as set on bus: (width in UI, tx, rx); of equal widths the
+    first pair in (tx, rx) order. Raises ValueError when a width is not a finite number (a check that can't run)."""
+    best = None
+    for tx in range(n_codes):
+        for rx in range(n_codes):
+            width = bus.stat_eye(line, tx, rx)["width_ui"]
+            if isinstance(width, bool) or not isinstance(width, (int, float, np.integer, np.floating)) \
+                    or not math.isfinite(width):
+                raise ValueError(f"line {line} at tx {tx} rx {rx}: eye width {width!r} is not a finite number")
+            if best is None or width > best[0]:
+                best = (float(width), tx, rx)
+    if best is None:
+        raise ValueError("best_eye: no code to try")
+    return best
+
+
+def shortfalls(widths, best):
+    """Each bit's shortfall, its best eye's width (best: {bit: (width, tx, rx)}, best_eye) less its eye at the
+    trained codes (widths: {bit: width}), and the bit that falls shortest of its best: ({bit: shortfall},
+    (bit, shortfall)), the largest shortfall, of equal ones the first bit in widths' order. Raises ValueError when
+    the two don't name the same bits, or a figure is not a finite number (least_of)."""
+    if set(widths) != set(best) or not widths:
+        raise ValueError(f"shortfalls: the trained widths name bits {sorted(widths)}, the best eyes {sorted(best)}")
+    least_of(widths, "the statistical eyes' widths")
+    least_of({k: v[0] for k, v in best.items()}, "the best eyes' widths")
+    out = {bit: float(best[bit][0] - widths[bit]) for bit in widths}
+    bit, neg = least_of({k: -v for k, v in out.items()}, "the shortfalls")
+    return out, (bit, -neg)
+
+
 def bus_figures(params, codes, folder):
     """The bus at the trained codes: statistical eyes, windows, the long run, the margin scan."""
     bus = model.bus_at_codes(params, codes)
@@ -113,6 +145,19 @@ def bus_figures(params, codes, folder):
     narrow, window = narrowest_window(windows)
     say("stat_eye_width_ui", width)
     say("stat_eye_worst_bit", worst)
+    # Each bit's widest eye over every code pair (its group's clock at its trained codes) and the trained codes'
+    # shortfall against it: what the training leaves of what the codes could give.
+    best = {line: best_eye(bus, line) for line in range(16)}
+    short, (short_bit, short_ui) = shortfalls(widths, best)
+    for line in range(16):
+        say(f"stat_eye_best_bit{line}_ui", best[line][0])
+        say(f"stat_eye_best_tx_bit{line}", best[line][1])
+        say(f"stat_eye_best_rx_bit{line}", best[line][2])
+        say(f"stat_eye_shortfall_bit{line}_ui", short[line])
+    say("stat_eye_shortfall_ui", short_ui)
+    say("stat_eye_shortfall_bit", short_bit)
+    note("stat_eye_shortfall_ui: the largest of the 16 bits' best eye (any tx, rx code pair 0..12, clocks at their "
+         "trained codes) less the eye at its trained codes; model estimate")
     say("tx_window_codes", window)
     say("tx_window_narrowest_bit", narrow)
     # Long run: PRBS7 through every data line at its trained codes, noise and jitter drawn (fixed seeds).

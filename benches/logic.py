@@ -7,8 +7,8 @@ Builds rtl/*.sv with each bench wrapper (benches/logic/tb_top.sv, tb_prbs.sv) in
 tests (benches/logic/bench_cases.py: the reset test and the six cases; bench_prbs.py: the generator's first 127
 serial bits), and prints
     failures = N               failed checks, every case's and the reset test's and the PRBS test's
-    cases = N                  of the six cases (training, no_code, time_out, idle, reference, clock_retry), those
-                               that ran
+    cases = N                  of the eight cases (training, no_code, time_out, idle, reference, clock_retry,
+                               widest_eye, rxc_time_out), those that ran
     unknown_outputs = N        output bits of halswing_top that are x or z after reset
     reset_outputs_checked = N  output bits the reset test read
     known_misses = N           listed known misses that missed (each printed with its reason; not in failures)
@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from halswing.sim import icarus  # noqa: E402
 
-CASES = ("training", "no_code", "time_out", "idle", "reference", "clock_retry")
+CASES = ("training", "no_code", "time_out", "idle", "reference", "clock_retry", "widest_eye", "rxc_time_out")
 
 
 def main():

@@ -18,9 +18,9 @@ runs the 16-bit bus from reset through training to done and returns
      'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step RXC)
               widest run of error-free receiver codes at the line's trained tx code (None where none passed),
      'rx_stress': {data line: (lo, hi) or None} RXC's widest run, among the receiver codes of rx_windows' check
-              that pass, of codes at the least stress count (register RXSTR: the error words of the code's two
-              stress checks, the group's clock receiver one code below and one above its kept CKC window); the
-              line's rx code is its middle (training.centre_middle), 'rx_stress_count': {data line: that least
+              that pass, of codes at the least stress count (register RXSTR: the error words of the code's
+              stress check, the group's clock receiver one code below its kept CKC window, saturated at STR_SAT);
+              the line's rx code is its middle (training.centre_middle), 'rx_stress_count': {data line: that least
               count, or None where no code passed},
      'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
      'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
@@ -78,6 +78,7 @@ RX_START = 6      # the receivers' reset code
 MID_CODE = 6      # the thermometer's middle: the window's tie-break (rtl/hs_sequencer.sv)
 CK_TRIES = 5      # DTX1's sweeps a group may take, each at its next clock code (rtl/hs_sequencer.sv)
 BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this code) when it names none
+STR_SAT = 16      # RXC's stress count saturates here (rtl/hs_sequencer.sv's STR_SAT)
 
 # The register map of rtl/hs_regs.sv
 A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY, A_RCFAIL = range(10)
@@ -216,6 +217,36 @@ def rx_middle(lo, hi):
     return (lo + hi) // 2
 
 
+def stress_run(passes, counts):
+    """RXC's least-count run (rtl/hs_sequencer.sv, step RXC): among the receiver codes that pass the check at the
+    trained clock codes (passes: 13 booleans, code 0 first), the widest run of consecutive passing codes at the least
+    stress count (counts: 13 error-word counts of the code's stress check, 0..255, read only where the code passes,
+    each saturated at STR_SAT as the logic's), the first such run on a tie: ((lo, hi), count), or (None, None) where
+    no code passes. Raises ValueError for lists of another length, a count that is not a whole number 0..255 at a
+    passing code."""
+    passes, counts = list(passes), list(counts)
+    if len(passes) != N_CODES or len(counts) != N_CODES:
+        raise ValueError(f"stress_run: {len(passes)} passes and {len(counts)} counts, not {N_CODES} each")
+    best, window, run_start = None, None, None
+    for code in range(N_CODES):
+        if not passes[code]:
+            run_start = None
+            continue
+        c = counts[code]
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= 255:
+            raise ValueError(f"stress_run: code {code}'s count {c!r} is not 0..255")
+        c = min(int(c), STR_SAT)
+        if best is None or c < best:
+            best, window, run_start = int(c), (code, code), code
+        elif c == best:
+            run_start = code if run_start is None else run_start
+            if code - run_start > window[1] - window[0]:
+                window = (run_start, code)
+        else:
+            run_start = None
+    return window, best
+
+
 def centre_middle(lo, hi):
     """The code the receiver centring (RXC, its window after the edge checks) and the clock centring (CKC, its kept
     window) keep (rtl/hs_sequencer.sv's mid_clip): the middle; of two middle codes the lower, but the upper where
@@ -338,10 +369,10 @@ def decode_ckwin2(word):
 
 def decode_rxstr(word):
     """The RXSTR register of a data line (rtl/hs_regs.sv): {'window': (lo, hi) or None (no code passed), 'count':
-    the least stress count (0..127), or None}. Raises ValueError for a word no sequencer writes (an edge past 12,
-    lo > hi, edges or a count without a run)."""
+    the least stress count (0..STR_SAT), or None}. Raises ValueError for a word no sequencer writes (bits 15:14 set,
+    a count past STR_SAT, an edge past 12, lo > hi, edges or a count without a run)."""
     word = int(word)
-    if not 0 <= word <= 0xFFFF:
+    if word & 0xC000 or not 0 <= word <= 0xFFFF or (word >> 9) > STR_SAT:
         raise ValueError(f"0x{word:04x} is not an RXSTR word")
     lo, hi, found, count = word & 15, (word >> 4) & 15, (word >> 8) & 1, word >> 9
     if not found:

@@ -59,7 +59,7 @@ module halswing_top (
     logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
     logic [1:0]        cw_found, cc_fail;
     logic [15:0][3:0]  tw_lo, tw_hi;
-    logic [15:0][6:0]  ts_best;
+    logic [15:0][4:0]  ts_best;
     logic [1:0][3:0]   c2_lo, c2_hi, ck_tx0;
     logic [1:0]        c2_found, c2_ran, c2_up, c2_kept;
 

@@ -43,12 +43,12 @@
 //                 passed: RCFAIL's bit), bit 8 1 = a run was found (0 after reset and while none has), bits 11:9
 //                 0; bits 15:12 the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid).
 //                 CODES's rx code is the middle of RXSTR's run (or, with no run, that code of before).
-//   0xA0 + L      RXSTR (data lines L = 0..15) the receiver centring's stress checks (RXC): bits 3:0 the low edge,
+//   0xA0 + L      RXSTR (data lines L = 0..15) the receiver centring's stress check (RXC): bits 3:0 the low edge,
 //                 7:4 the high edge of the widest run of receiver codes (among those of RXWIN's check that pass) at
-//                 the least stress count, the error words of the code's two stress checks (the group's clock
-//                 receiver one code below and one above its kept CKC window); both 0 where no code passed; bit 8
-//                 as RXWIN's; bits 15:9 that least count (0 where no code passed). CODES's rx code is the middle of
-//                 this run.
+//                 the least stress count, the error words of the code's stress check (the group's clock receiver
+//                 one code below its kept CKC window), saturated at 16; both 0 where no code passed; bit 8 as
+//                 RXWIN's; bits 13:9 that least count (0 where no code passed), bits 15:14 0. CODES's rx code is the
+//                 middle of this run.
 // Other addresses read 0.
 module hs_regs #(
     parameter logic [3:0] TX_START = 4'd8,
@@ -103,7 +103,7 @@ module hs_regs #(
     input  logic [1:0]        cc_fail,
     input  logic [15:0][3:0]  tw_lo,
     input  logic [15:0][3:0]  tw_hi,
-    input  logic [15:0][6:0]  ts_best,
+    input  logic [15:0][4:0]  ts_best,
     input  logic [1:0][3:0]   c2_lo,
     input  logic [1:0][3:0]   c2_hi,
     input  logic [1:0]        c2_found,
@@ -167,7 +167,7 @@ module hs_regs #(
         end
         for (int i = 0; i < 16; i++) begin
             if (addr == 8'(8'h90 + i)) rd = {rx_pre[i], 3'd0, rw_found[i], rw_hi[i], rw_lo[i]};
-            if (addr == 8'(8'hA0 + i)) rd = {ts_best[i], rw_found[i], tw_hi[i], tw_lo[i]};
+            if (addr == 8'(8'hA0 + i)) rd = {2'd0, ts_best[i], rw_found[i], tw_hi[i], tw_lo[i]};
         end
     end
 

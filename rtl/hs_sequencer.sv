@@ -48,7 +48,12 @@
 //   4 CTX   forwarded clocks' transmitter sweep, codes 0 to 12, the same settle and check, a clock code passing when
 //           every bit of its group that passed in step 3 is error-free at its code of step 3 (a bit that found no
 //           code there, such as a dead receiver, does not fail its group's clock; a group none of whose bits
-//           passed fails its clock). A clock with no passing code keeps its step 3 code. Its check is longer,
+//           passed fails its clock). A clock with no passing code keeps its step 3 code and sets its tx fail bit,
+//           which CKC clears where it finds the clock a window (step 5): CKC checks the same group's bits under the
+//           same PRBS7 at each clock receiver code, so a window there is a clock that samples the group error-free.
+//           Why: on one set of the lane's block parameters at ff (a string2 lane run) group 0's bits at their DTX1
+//           codes saw errors at every clock transmitter code in CTX's 2048 bits a bit, with the clock receiver at
+//           CRX's code, and training failed; CKC's second sweep then found group 0 a window (5 to 7 at tx 9). Its check is longer,
 //           CHECK_C words (8 x 2048 bits a group at 256): a clock level off by a code skews the sampling
 //           instants of all eight bits and can leave error rates of 1e-4 to 1e-6 (a scratch run of the model's
 //           statistical eye on tests/cases/params_tt.json put group 1's clock code 5 there), which a check of 256
@@ -165,32 +170,41 @@
 //           the check ending early once every data line has an error. The first code waits SETTLE instead: the
 //           transmitters have just moved from DTX2's last code to their trained ones. Each data line's widest run
 //           of error-free receiver codes (the first such run on a tie) is its window (register RXWIN).
-//           Edge checks: then up to TRIM_R rounds of two checks each, every line with a window at one of its
-//           window's edges (per-line receiver codes, tw_lo, tw_hi): check A (txsrc STRESS_A) puts the even lines at
-//           their high edge sending 0x01, an isolated 1 after seven 0s, and the odd lines at their low edge sending
-//           0xFE, an isolated 0 after seven 1s; check B (STRESS_B) the other way round, so that each line's two
-//           neighbours send the word opposite to its own (their edges against its edges, the classic crosstalk
-//           aggressor). An isolated 1 is the weakest 1 (it is read as 0 first when the threshold rises), an
-//           isolated 0 the weakest 0. A line whose check fails moves that edge one code in (never past the other
-//           edge); the rounds end after a round in which no edge moved, or after TRIM_R. Each check waits MWAIT word
-//           clocks (the source and the codes change at once, no settling), SYNC words, up to CHECK_D words counted
-//           (hs_prbs7_chk's stress modes). The line keeps the middle of what is left (tw_lo, tw_hi; register
-//           RXTRIM), of two middle codes the lower, the upper where the window reaches code 12 (mid_clip: the
-//           passing codes go on above the cut end). The window walk moves the edges after each check (its stage B,
-//           one line a word clock) and writes the kept codes after the last (its stage C): each check moves only
-//           the edges the next check does not use, and a walk ends within the next check's wait.
-//           Why the edge checks: with the model's noise (0.19 to 0.25 mV rms in the block parameters of bench model)
-//           a PRBS7 check is deterministic: the victim's PRBS7 meets the neighbours' at one fixed phase, 127 pattern
-//           combinations, and a longer check sees the same ones again. In the logic's bench this check passed codes
-//           whose BER in the model's statistical eye is 1e-3 to 4e-2 and kept codes up to two codes from the middle
-//           of the 1e-12 window. Scratch runs of the model alone (bus.send at every receiver code, the bits at their
-//           trained tx codes) on tests/cases/params_tt.json: the PRBS7 check at each of the 127 victim phases
-//           against the neighbours keeps a code within 1.5 codes of the 1e-12 window's middle (0.33 on average over
-//           the phases and bits), the check passing at all 127 phases within half a code on all 16 bits (0.19);
-//           the two stress words of 256 bits each with one PRBS7 phase the same, 0.5 and 0.19: the isolated bit in
-//           every eighth slot meets 32 of the neighbours' 127 states in 32 words (8 and 127 share no factor). A new
-//           PRBS7 phase each code (not built) kept codes no nearer than one fixed phase (0.33 and 1.5). Only the
-//           edges are checked, because only the edges move the middle.
+//           Stress checks: a receiver code that some data line passes is checked twice more (mph 1 and 2), each
+//           group's clock receiver at a stress code: one code below its kept CKC window (ck_slo) and then one code
+//           above it (ck_shi), each within 0..12 (a window reaching code 0 or 12 is stressed at that end itself). A
+//           clock receiver's threshold moves its line's rising and falling crossings opposite ways, so the ck and
+//           ckb flops' sampling instants (section "The clock centring" of the notes): outside the window that CKC
+//           found the group's bits begin to fail, so each check pushes the sampling instants of all eight bits
+//           towards their eyes' edges, the first the even bits' one way and the odd bits' the other, the second the
+//           other way round. Each waits MWAIT word clocks (the clock threshold moves at once), SYNC words, then
+//           CHECK_D words counted in full (no early end: the counts are compared); the second check does not clear
+//           the checkers (chk_clr), so each line's count after it is the code's stress count, the error words of
+//           both checks (at most 64). The window walk's RXC tracker keeps per line the least count so far among
+//           the codes that pass the check at the trained clock codes (ts_best) and the widest run of such codes at
+//           that count (tw_lo, tw_hi; a lower count starts a new run, an equal one extends the present run, the
+//           first widest run kept on a tie; register RXSTR); the line keeps the middle of that run, of two middle
+//           codes the lower, the upper where the run reaches code 12 (mid_clip). A code no line passes gets no
+//           stress checks. Where no stress check finds an error (tt and ff: the clock's whole code range passes),
+//           the run is the sweep's run and its middle is kept, as before the stress checks.
+//           Why: the eye is not symmetric about the middle of the run of passing receiver codes: the inverter
+//           receiver's crossings move with its threshold (the front end's rise and fall delays are equal only
+//           near one threshold, and its delay spread over the pattern grows as the threshold moves off the line's
+//           level), and the receiver's threshold steps are finer in the upper half of the codes, so the run reaches
+//           further in codes above the widest eye than below it. On bench model's parameters at ss (the CI-form
+//           run of e898443) every line kept a code one to two above that of its widest statistical eye (bit 0: rx
+//           4, 0.44 UI, where rx 2 gives 0.54). A check at the trained clock passes the whole run, since the eye's
+//           width is far more than the sampling instants need at the check's rate; pushed towards the edges by
+//           the clock receiver, the instants fail first at the codes of narrower eyes. In scratch runs of the model
+//           alone (bus.send, 256 PRBS7 bits a code, the clock receiver moved 0 to 6 codes each way) the least
+//           error count of the two stress codes fell at or next to the widest eye on every line at ss; a pass-fail
+//           rule (the run that passes at the highest stress) kept codes one to two off (at the highest stress
+//           that some code passes the run is still most of the passing run) and was not built. Measured: "Notes:
+//           the logic and its bench", section "The receiver's widest eye".
+//           The edge checks (isolated 1s and 0s at each run edge, up to four rounds, register RXTRIM) that came
+//           before in this place trimmed the run to its 1e-12 edges and kept its middle: that middle is the one
+//           the eye's asymmetry moves off the widest eye, so they are replaced (hs_lane's stress words stay, unused
+//           by the sequencer).
 //           The step's first form kept the sweep's run's middle, of two middle codes the lower one
 //           (halswing.training.rx_middle). Why the lower then: the
 //           check passes receiver codes whose BER in the model's statistical eye is about 1e-3 (at times 1e-2:
@@ -223,8 +237,8 @@
 //           its group's eight bits, not a decision on data; CKC (step 5) centred them before DTX2, so moving them
 //           now would undo DTX2's windows.
 //           Cost: at most SETTLE + SYNC + CHECK_D + 2 = 100 word clocks for the first code and
-//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us), and the edge checks, 52 word clocks each, two a
-//           round, TRIM_R = 4 rounds at most, and the walk after the last (0.44 us; the bound LIM_RC, 1.17 us).
+//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us), and two stress checks of 52 word clocks a code
+//           that some line passes (1.35 us for all 13; the bound LIM_RC, 2.10 us with the walk).
 //           Measured, before the edge checks
 //           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
 //           model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on tests/cases/params_tt.json,
@@ -247,13 +261,12 @@
 //                 registered from that word (every step with checks: DTX1, CTX, DTX2, RXC). Cuts the path from
 //                 the checkers' counts through the early end and the margin phases' pick to every register of the
 //                 step. Adds one word clock a check (the time-outs count it: JT).
-//   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC; and RXC's edge checks' edge move)
-//                 visits the lines in turn after each judgement, in three stages (read, extend the run and the
-//                 window or move the edge, after the last code or check the kept code): the judgement only hands
-//                 over the code and the passes. The walk ends WK = 21 word clocks after the judgement, inside the
-//                 next code's check; after a step's last code the step waits for it (fin_w): WK word clocks a
-//                 step, four steps, and in RXC after its sweep and after its last edge check, in CKC after each
-//                 sweep.
+//   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC's run and its least-count run) visits
+//                 the lines in turn after each judgement, in three stages (read, extend the run and the window,
+//                 after the last code the kept code): the judgement only hands over the code, the passes and, in
+//                 RXC, each line's stress count (wk_sc). The walk ends WK = 21 word clocks after the judgement,
+//                 inside the next code's check; after a step's last code the step waits for it (fin_w): WK word
+//                 clocks a step, four steps, and in CKC after each sweep.
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).
 //   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
 //                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
@@ -282,7 +295,8 @@ module hs_sequencer #(
     parameter logic [3:0] TX_START = 4'd8,  // transmitters' start code: level nearest vdd/2 (see above)
     parameter logic [3:0] RX_START = 4'd6,  // receivers' reset code
     parameter int CK_TRIES = 5,    // DTX1 sweeps a group may take, each at its next clock code (1..13)
-    parameter int MWAIT    = 16    // DTX2: word clocks after a receiver code change (the loop's latency)
+    parameter int MWAIT    = 16,   // DTX2: word clocks after a receiver code change (the loop's latency)
+    parameter int STR_SAT  = 16    // RXC: a stress count saturates here (a check that most words fail: see the header)
 ) (
     input  logic              clk,
     input  logic              rst,
@@ -331,7 +345,7 @@ module hs_sequencer #(
     output logic [1:0]        cc_fail,        // CKC: no clock receiver code passed; the clock kept its code of before
     output logic [15:0][3:0]  tw_lo,          // RXC: the widest run of receiver codes at the least stress count,
     output logic [15:0][3:0]  tw_hi,          //      low and high edge (the kept code is their middle)
-    output logic [15:0][6:0]  ts_best,        // RXC: that least stress count (error words of both stress checks)
+    output logic [15:0][4:0]  ts_best,        // RXC: that least stress count (the stress check's error words)
     output logic [1:0][3:0]   c2_lo,          // CKC: per group the second sweep's window (0 where it did not run)
     output logic [1:0][3:0]   c2_hi,
     output logic [1:0]        c2_found,
@@ -352,7 +366,7 @@ module hs_sequencer #(
     localparam int LIM_CK = 13 * (SETTLE + SYNC + CHECK_C + JT) + WKB + 4;
     // a receiver sweep of 13 codes (RXC's, CKC's): SETTLE before the first, the loop's latency before the others
     localparam int LIM_SW = (SETTLE + SYNC + CHECK_D + JT) + 12 * (MWAIT + SYNC + CHECK_D + JT) + WKB + 4;
-    localparam int LIM_RC = LIM_SW + 13 * 2 * (MWAIT + SYNC + CHECK_D + JT);   // RXC: and two stress checks a code
+    localparam int LIM_RC = LIM_SW + 13 * (MWAIT + SYNC + CHECK_D + JT);   // RXC: and a stress check a code
     localparam int LIM_CC = 2 * LIM_SW + 4;   // CKC: its sweep and the second sweep
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
     localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
@@ -391,9 +405,9 @@ module hs_sequencer #(
     function automatic logic [3:0] radius(input logic [3:0] lo, input logic [3:0] hi);
         return (hi - lo) >> 1;
     endfunction
-    // an error count as a 7-bit stress count (RXC's two stress checks give at most 2 CHECK_D words)
-    function automatic logic [6:0] sat7(input logic [7:0] n);
-        return n[7] ? 7'h7F : n[6:0];
+    // an error count as RXC's stress count: saturated at STR_SAT (at most 31)
+    function automatic logic [4:0] sat_str(input logic [7:0] n);
+        return (n >= 8'(STR_SAT)) ? 5'(STR_SAT) : n[4:0];
     endfunction
     // a window's ends at the code range's ends (0 and 12): 0, 1 or 2
     function automatic logic [1:0] clips(input logic [3:0] lo, input logic [3:0] hi);
@@ -428,10 +442,10 @@ module hs_sequencer #(
     logic [1:0]       ck_sw, c2_run, ck_need, take_b;
     logic [1:0][3:0]  c2_rs;
     logic             ckc_fin, ckc_again, ckc_end;
-    // RXC's stress checks: each group's clock receiver at the stress codes (one below its kept CKC window, one
-    // above it, within 0..12); per line the present run of codes at the least count (ts_in, ts_rs)
+    // RXC's stress check: each group's clock receiver at its stress code (one below its kept CKC window, within
+    // 0..12); per line the present run of codes at the least count (ts_in, ts_rs)
     logic             restart, rx_str;
-    logic [1:0][3:0]  ck_slo, ck_shi;
+    logic [1:0][3:0]  ck_slo;
     logic [15:0][3:0] ts_rs;
     logic [15:0]      ts_in;
     logic        fin_w;   // the step's last code is judged; the step waits for the window walk
@@ -522,7 +536,7 @@ module hs_sequencer #(
             // a margin past the receiver's code range can't be checked, so it isn't claimed: the check fails
             roff_ok[i] = ($signed({1'b0, rxc[i]}) + roff >= 0) && ($signed({1'b0, rxc[i]}) + roff <= 12);
             rx_nx[i]   = (state == S_RXC && i < 16) ? cur :                    // RXC: the shared swept code
-                         (rx_str && i >= 16) ? ((mph == 3'd1) ? ck_slo[i % 2] : ck_shi[i % 2]) :   // its stress
+                         (rx_str && i >= 16) ? ck_slo[i % 2] :                  // RXC's stress check
                          (state == S_CKC && i >= 16 && ck_sw[i % 2]) ? cur :   // CKC: the clocks' swept code
                          (state == S_DTX2 && mph != 3'd0 && i < 16 && roff_ok[i]) ? 4'($signed({1'b0, rxc[i]}) + roff)
                                                                                : rxc[i];
@@ -559,7 +573,7 @@ module hs_sequencer #(
         // judged on the registered passes (judge stage); a stress check of RXC counts all its words (no early end)
         all_failed = &(~q_r | ~set_chk) && !rx_str;
         more       = ((state == S_DTX2) && (mph < 3'd4) && |(q_r & set_tx)) ||
-                     ((state == S_RXC) && (((mph == 3'd0) && |q_r[15:0]) || (mph == 3'd1)));
+                     ((state == S_RXC) && (mph == 3'd0) && |q_r[15:0]);
     end
     always_ff @(posedge clk) begin
         if (rst) q_r <= '0;
@@ -605,7 +619,7 @@ module hs_sequencer #(
     // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
     localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
     logic        wk_on, wk_last, wk_mc;
-    logic [15:0][6:0] wk_sc;   // RXC: each line's stress count of the code (both stress checks' error words)
+    logic [15:0][4:0] wk_sc;   // RXC: each line's stress count of the code (its stress check's error words)
     logic [4:0]  wk_j;
     logic [3:0]  wk_code;
     logic [17:0] wk_p1, wk_m1;
@@ -619,7 +633,7 @@ module hs_sequencer #(
     // RXC's least-count tracker: the line's least count so far (bs), its present run at that count (tin, trs) and
     // the widest such run (tlo..thi)
     logic        a_tin, u_tin, b_er, b_hr;
-    logic [6:0]  a_sc, a_bs, u_bs;
+    logic [4:0]  a_sc, a_bs, u_bs;
     logic [3:0]  a_trs, u_trs, a_tlo, a_thi, b_tlo, b_thi, u_tlo, u_thi;
     logic        a_v, a_e1, a_b1, a_in1, a_h1, a_e2, a_b2, a_in2, a_h2, a_b3, a_in3, a_h3, a_er, a_br, a_inr, a_hr,
                  a_ec;
@@ -661,8 +675,8 @@ module hs_sequencer #(
             wk_p2   <= lev2;
             wk_p3   <= lev3;
             wk_pr   <= p1[15:0];                 // RXC: the code's check at the trained clock codes
-            for (int i = 0; i < 16; i++)         // and its stress count (at most 2 CHECK_D words: saturated)
-                wk_sc[i] <= sat7(err_counts[i]);
+            for (int i = 0; i < 16; i++)         // and its stress count, saturated at STR_SAT
+                wk_sc[i] <= sat_str(err_counts[i]);
             wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
             wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
             wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
@@ -793,15 +807,13 @@ module hs_sequencer #(
     assign ckc_end   = ckc_fin && !ckc_again;
 
     assign restart = ckc_again;
-    // RXC's stress checks (header, step 7): phases 1 and 2 of a receiver code, the clocks' receivers at the stress
-    // codes: one below the group's kept CKC window and one above it (the window's own end where it reaches 0 or 12)
+    // RXC's stress check (header, step 7): phase 1 of a receiver code, each group's clock receiver at its stress
+    // code, one below the group's kept CKC window (the window's own end where it starts at code 0)
     assign rx_str = (state == S_RXC) && (mph != 3'd0);
     always_comb begin
         for (int g = 0; g < 2; g++) begin
             ck_slo[g] = c2_kept[g] ? c2_lo[g] : cw_lo[g];
-            ck_shi[g] = c2_kept[g] ? c2_hi[g] : cw_hi[g];
             ck_slo[g] = (ck_slo[g] == 4'd0) ? 4'd0 : ck_slo[g] - 4'd1;
-            ck_shi[g] = (ck_shi[g] >= 4'd12) ? 4'd12 : ck_shi[g] + 4'd1;
         end
     end
 
@@ -1231,8 +1243,7 @@ module hs_sequencer #(
 
     // what the lines do
     always_comb begin
-        // RXC's second stress check adds its error words to the first's (the count is the code's stress count)
-        chk_clr      = chk_step && (cyc < t_clr) && !(rx_str && mph == 3'd2);
+        chk_clr      = chk_step && (cyc < t_clr);
         chk_en       = chk_step && (cyc >= t_clr) && (cyc < t_eval);
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));

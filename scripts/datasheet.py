@@ -271,8 +271,10 @@ REGISTERS = [
     ("0x90 + L", "RXWIN", "R", "data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the "
      "high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver "
      "code before RXC", {0x90 + i: 0x6000 for i in range(16)}),
-    ("0xA0 + L", "RXTRIM", "R", "data lines L = 0..15, RXC's edge checks: bits 3:0 the low edge, 7:4 the high edge of "
-     "the line's run after them (the rx code is its middle), bit 8 as RXWIN's; bits 15:12 the edge-check rounds run",
+    ("0xA0 + L", "RXSTR", "R", "data lines L = 0..15, RXC's stress checks: bits 3:0 the low edge, 7:4 the high edge "
+     "of the widest run of passing receiver codes at the least stress count (the error words of the code's two "
+     "checks with the group's clock receiver one code below and one above its kept CKC window; the rx code is the "
+     "run's middle), bit 8 as RXWIN's; bits 15:9 that least count",
      {0xA0 + i: 0x0000 for i in range(16)}),
 ]
 
@@ -316,11 +318,12 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
 7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
-   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); then up to four rounds of
-   edge checks, each line at its run's high edge sending an isolated 1 (0x01) and at its low edge an isolated 0
-   (0xFE), its neighbours the other word, an edge that fails moving one code in (register RXTRIM); each line keeps
-   the middle of what is left (the lower of two, the upper where it reaches code 12); a line with no run keeps its
-   code and sets its RCFAIL bit.
+   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); each code that some line
+   passes is checked twice more, each group's clock receiver one code below and then one above its kept CKC window
+   (the sampling instants pushed towards the bits' eye edges), and the error words of both checks are the code's
+   stress count; each line keeps the middle of its widest run of passing codes at its least count (register RXSTR;
+   the lower of two middle codes, the upper where the run reaches code 12); a line with no run keeps its code and
+   sets its RCFAIL bit.
 8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),

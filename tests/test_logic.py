@@ -310,40 +310,84 @@ def test_centre_middle_takes_the_lower_of_two_but_the_upper_at_code_12():
         with pytest.raises(ValueError):
             training.centre_middle(lo, hi)
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    # the RTL's rule is the same (function mid_clip), for RXC's window after its edge checks and CKC's kept window
+    # the RTL's rule is the same (function mid_clip), for RXC's least-count run and CKC's kept window
     assert "return half + 4'((odd && hi == 4'd12) ? 1 : 0);" in seq
-    assert "if (b_v && b_et && b_tf) rxc[b_j] <= mid_clip(b_tlo, b_thi);" in seq
+    assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_clip(b_tlo, b_thi);" in seq
     assert "if (cw_found[g]) rxc[16+g] <= mid_clip(cw_lo[g], cw_hi[g]);" in seq
     assert "rxc[16+g]  <= mid_clip(c2_lo[g], c2_hi[g]);" in seq
 
 
-def test_decode_rxtrim_known_words_and_garbled():
-    assert training.decode_rxtrim(0x2193) == {"window": (3, 9), "rounds": 2}
-    assert training.decode_rxtrim(0x4000) == {"window": None, "rounds": 4}
-    for bad in (0x2139, 0x21D3, 0x2393, 0x2093):   # lo > hi, hi past 12, stray bit, edges without a run
+def test_decode_rxstr_known_words_and_garbled():
+    assert training.decode_rxstr(0x0532) == {"window": (2, 3), "count": 2}
+    assert training.decode_rxstr(0x0100 | (7 << 4) | 4) == {"window": (4, 7), "count": 0}
+    assert training.decode_rxstr((16 << 9) | 0x0111) == {"window": (1, 1), "count": 16}
+    assert training.decode_rxstr(0x0000) == {"window": None, "count": None}
+    # lo > hi, hi past 12, edges or a count without a run, a count past 16, bits 15:14
+    for bad in (0x0139, 0x01D3, 0x0093, 0x0200, 0x0003, (17 << 9) | 0x0111, 0x4111, 0x8111):
         with pytest.raises(ValueError):
-            training.decode_rxtrim(bad)
-    assert training.a_rxtrim(0) == 0xA0 and training.a_rxtrim(15) == 0xAF
+            training.decode_rxstr(bad)
+    assert training.a_rxstr(0) == 0xA0 and training.a_rxstr(15) == 0xAF
     with pytest.raises(ValueError):
-        training.a_rxtrim(16)
+        training.a_rxstr(16)
     regs = (ROOT / "rtl" / "hs_regs.sv").read_text()
-    assert "if (addr == 8'(8'hA0 + i)) rd = {trim_rounds, 3'd0, rw_found[i], tw_hi[i], tw_lo[i]};" in regs
+    assert "if (addr == 8'(8'hA0 + i)) rd = {2'd0, ts_best[i], rw_found[i], tw_hi[i], tw_lo[i]};" in regs
 
 
-def test_rtl_rxc_edge_checks_words_and_edges():
-    """RXC's edge checks: check A (txsrc 4) puts the even lines at their high edge with the isolated 1 and the odd
-    lines at their low edge with the isolated 0, check B (txsrc 5) the other way round; a failing edge moves in."""
+def test_stress_run_keeps_the_least_count_not_the_middle_of_the_passing_run():
+    """The case the step is for (bit 8 at ss, the model's sends, the clock receiver 5 codes low): codes 0..8 pass
+    at the trained clock, the stress counts fall to their least at code 2, so the kept code is 2, where the passing
+    run's middle is 4."""
+    passes = [True] * 9 + [False] * 4
+    counts = [29, 20, 2, 7, 9, 13, 25, 31, 53, 0, 0, 0, 0]
+    assert training.stress_run(passes, counts) == ((2, 2), 2)
+    assert training.centre_middle(2, 2) == 2 and training.centre_middle(0, 8) == 4
+    # a run of equal least counts: its middle (of two the lower); the widest such run, the first on a tie
+    assert training.stress_run(passes, [5, 3, 3, 3, 3, 4, 3, 3, 9, 0, 0, 0, 0]) == ((1, 4), 3)
+    assert training.stress_run(passes, [5, 3, 3, 4, 3, 3, 9, 9, 9, 0, 0, 0, 0]) == ((1, 2), 3)
+    assert training.stress_run(passes, [5, 3, 3, 4, 9, 3, 3, 3, 9, 0, 0, 0, 0]) == ((5, 7), 3)
+    # unequal counts in both orders: the least wins wherever it lies
+    assert training.stress_run(passes, [1, 2] + [9] * 11) == ((0, 0), 1)
+    assert training.stress_run(passes, [2, 1] + [9] * 11) == ((1, 1), 1)
+    # a failing code breaks a run, and its count is not read
+    gap = [True, True, False, True, True, True] + [False] * 7
+    assert training.stress_run(gap, [0, 0, "x", 0, 0, 0] + [None] * 7) == ((3, 5), 0)
+    # no stress count at all (every code error-free): the widest passing run, as before the stress checks
+    assert training.stress_run(passes, [0] * 13) == ((0, 8), 0)
+    # counts at or past the saturation (a stress check that most words fail: the clock, not the eye) are equal
+    assert training.STR_SAT == 16
+    assert training.stress_run(passes, [31, 29, 32, 30, 29, 31, 30, 29, 17, 0, 0, 0, 0]) == ((0, 8), 16)
+    assert training.stress_run(passes, [31, 29, 15, 30, 29, 31, 30, 29, 17, 0, 0, 0, 0]) == ((2, 2), 15)
+    assert training.stress_run([False] * 13, [0] * 13) == (None, None)
+
+
+@pytest.mark.parametrize("passes, counts", [
+    ([True] * 12, [0] * 13),                      # too short
+    ([True] * 13, [0] * 12),
+    ([True] * 13, [0] * 12 + [256]),              # past the checker's 8 bits
+    ([True] * 13, [0] * 12 + [-1]),
+    ([True] * 13, [0] * 12 + [1.5]),
+    ([True] * 13, [0] * 12 + [None]),             # a count missing at a passing code
+])
+def test_stress_run_fails_on_garbled_input(passes, counts):
+    with pytest.raises(ValueError):
+        training.stress_run(passes, counts)
+
+
+def test_rtl_rxc_stress_checks():
+    """RXC's stress check in the RTL: one phase after a passing code, the clocks' receivers one code below the kept
+    CKC window (clamped to 0), no early end in it, its count saturated at STR_SAT, and the kept code the middle
+    (mid_clip) of the least-count run."""
     seq = (ROOT / "rtl" / "hs_sequencer.sv").read_text()
-    lane = (ROOT / "rtl" / "hs_lane.sv").read_text()
-    assert "S_RXC:                        txsrc = (rph == 2'd0) ? 3'd2 : (rph == 2'd1) ? 3'd4 : 3'd5;" in seq
-    assert "at_hi[i]   = (rph == 2'd1) ^ i[0];" in seq
-    assert "u_thi = (a_tf && !a_br && a_ta && a_thi != a_tlo)  ? a_thi - 4'd1 : a_thi;" in seq
-    assert "u_tlo = (a_tf && !a_br && !a_ta && a_thi != a_tlo) ? a_tlo + 4'd1 : a_tlo;" in seq
-    assert "a_ta  <= wk_ta ^ wk_k[0];" in seq and "wk_ta   <= (rph == 2'd1);" in seq
-    assert "assign isolated_one = (txsrc == 3'd4) ^ ODD;" in lane
-    assert "3'd4, 3'd5: tx_word = isolated_one ? 8'h01 : 8'hFE;" in lane
-    assert "assign chk_mode     = !stress ? 2'd0 : isolated_one ? 2'd1 : 2'd2;" in lane
-    assert re.search(r"parameter int TRIM_R\s*=\s*4\b", seq)
+    assert "((state == S_RXC) && (mph == 3'd0) && |q_r[15:0]);" in seq
+    assert "(rx_str && i >= 16) ? ck_slo[i % 2] :" in seq
+    assert "ck_slo[g] = c2_kept[g] ? c2_lo[g] : cw_lo[g];" in seq
+    assert "ck_slo[g] = (ck_slo[g] == 4'd0) ? 4'd0 : ck_slo[g] - 4'd1;" in seq
+    assert "all_failed = &(~q_r | ~set_chk) && !rx_str;" in seq
+    assert "return (n >= 8'(STR_SAT)) ? 5'(STR_SAT) : n[4:0];" in seq
+    assert re.search(r"parameter int STR_SAT\s*=\s*16\b", seq)
+    assert "if (a_br && (!a_hr || a_sc < a_bs)) begin" in seq
+    assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_clip(b_tlo, b_thi);" in seq
+    assert "S_RXC:                        txsrc = 3'd2;" in seq
 
 
 # ------------------------------------------------------------------------------------------------ the clock centring

@@ -146,44 +146,51 @@ def rx_window_expected(bus, line, tx_code):
     return out
 
 
-def check_rx_centring(rec, bus, res):
+def widest_rx(bus, line, tx_code):
+    """The model's widest statistical eye (1e-12) of a data line over the receiver codes 0..12 at its tx code, the
+    group's clock as set on bus: (width in UI, rx code; the lowest code on a tie), and every code's width."""
+    widths = [bus.stat_eye(line, tx_code, rx)["width_ui"] for rx in range(N_CODES)]
+    best = max(range(N_CODES), key=lambda k: (widths[k], -k))
+    return widths[best], best, widths
+
+
+def check_rx_centring(rec, bus, res, eye_tol=None):
     """RXC's results against the model (rx_window_expected at each data line's trained tx code). The logic's sweep
     (PRBS7, 256 bits a code, the neighbours at fixed phases) passes receiver codes whose BER in the model's
     statistical eye is far above 1e-12 (about 1e-3 at the run's edges, at times 1e-2 or more), so its run (RXWIN) is
-    the model's run at the check's own level (BER_CHECK), which holds the model's error-free run (1e-12); the edge
-    checks then trim each edge that fails a stress word (RXTRIM), and the kept code is the middle of what is left.
-    Counted: the sweep's run holds the model's 1e-12 run, and its middle (as the sweep's run was taken before the edge
-    checks, training.rx_middle) lies within one code of the middle of the model's run at BER_CHECK (a code at an
-    edge passes or fails by chance); the trimmed window lies within the sweep's run and still holds the model's
-    1e-12 run; the kept code is its middle (training.centre_middle), lies within the 1e-12 run, and within one code
-    of that run's middle (a listed known miss before the edge checks: bit 15 in the training case and bit 12 in the
-    clock retry kept codes two codes from it; both within one code since)."""
+    the model's run at the check's own level (BER_CHECK), which holds the model's error-free run (1e-12). Its stress
+    checks (the group's clock receiver one code below and one above its kept CKC window) give each passing code a
+    count, and the line keeps the middle of the widest run at the least count (RXSTR). Counted: the sweep's run holds
+    the model's 1e-12 run, and its middle (training.rx_middle) lies within one code of the middle of the model's run
+    at BER_CHECK; the least-count run lies within the sweep's run; the kept code is its middle
+    (training.centre_middle) and lies within the model's 1e-12 run; with eye_tol, the kept code's statistical eye is
+    within eye_tol UI of the model's widest over the receiver codes at the line's trained tx code (widest_rx)."""
     rec.check("no line fails the receiver centring", res["rc_fail"] == [], f"rc_fail {res['rc_fail']}")
-    rounds = res["rx_trim_rounds"]
-    rec.check("the edge checks ran one to four rounds", len(rounds) == 1 and 1 <= rounds[0] <= 4, f"rounds {rounds}")
     for line in range(N_DATA):
         tx, rx = res["codes"][line]["tx"], res["codes"][line]["rx"]
-        win, trim = res["rx_windows"][line], res["rx_trimmed"][line]
+        win, run, count = res["rx_windows"][line], res["rx_stress"][line], res["rx_stress_count"][line]
         m = rx_window_expected(bus, line, tx)
         want, mid, seen, smid = m["window"], m["middle"], m["seen"], m["seen_middle"]
-        text = (f"logic rx {rx} (sweep {win}, after its edge checks {trim}, before RXC {res['rx_dtx2'][line]}), "
-                f"model run at 1e-12 {want} middle {mid}, at BER {BER_CHECK:.1e} {seen} middle {smid}; BER per code "
-                + " ".join(f"{b:.0e}" for b in m["ber"]))
+        text = (f"logic rx {rx} (sweep {win}, least stress count {count} at {run}, before RXC "
+                f"{res['rx_dtx2'][line]}), model run at 1e-12 {want} middle {mid}, at BER {BER_CHECK:.1e} {seen} "
+                f"middle {smid}; BER per code " + " ".join(f"{b:.0e}" for b in m["ber"]))
         rec.check(f"line {line} RXC sweep's window holds the model's error-free receiver codes",
                   win is not None and want is not None and win[0] <= want[0] and win[1] >= want[1], text)
         rec.check(f"line {line} RXC sweep's window's middle within one code of the middle of the model's run at the "
                   f"check's level", win is not None and smid is not None and abs(training.rx_middle(*win) - smid) <= 1,
                   text)
-        rec.check(f"line {line} RXC edge checks keep a window within the sweep's",
-                  win is not None and trim is not None and win[0] <= trim[0] <= trim[1] <= win[1], text)
-        rec.check(f"line {line} RXC window after the edge checks holds the model's error-free receiver codes",
-                  trim is not None and want is not None and trim[0] <= want[0] and trim[1] >= want[1], text)
-        rec.check(f"line {line} rx code is the middle of its window after the edge checks",
-                  trim is not None and rx == training.centre_middle(*trim), text)
+        rec.check(f"line {line} RXC least-count run within the sweep's window",
+                  win is not None and run is not None and win[0] <= run[0] <= run[1] <= win[1], text)
+        rec.check(f"line {line} rx code is the middle of its least-count run",
+                  run is not None and rx == training.centre_middle(*run), text)
         rec.check(f"line {line} RXC rx code within the model's error-free receiver codes",
                   want is not None and want[0] <= rx <= want[1], text)
-        rec.check(f"line {line} RXC rx code within one code of the model's error-free middle",
-                  mid is not None and abs(rx - mid) <= 1, text)
+        if eye_tol is not None:
+            best, best_rx, widths = widest_rx(bus, line, tx)
+            rec.check(f"line {line} RXC rx code's eye within {eye_tol} UI of the model's widest at its tx code",
+                      widths[rx] >= best - eye_tol,
+                      f"{text}; eye {widths[rx]:.3f} UI at rx {rx}, widest {best:.3f} at rx {best_rx}; per code "
+                      + " ".join(f"{w:.2f}" for w in widths))
 
 
 def code_at(trace, res, line, which, t_ns):
@@ -424,7 +431,7 @@ async def train_and_read(link, rec, max_words=40000):
     return res
 
 
-def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
+def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None, eye_tol=None):
     """A successful training's checks against the model's answer: done, no fail, no time-out, under 10 us, every
     line's codes and windows. tx_known_miss: None, or the reason why the data tx codes' equality with the model's
     is a listed known miss in this case (then recorded as such, with a counted check that the code lies within one
@@ -464,7 +471,7 @@ def check_trained(rec, params, res, trace, tweak=None, tx_known_miss=None):
             c = res["ck_ctx_tx"][line]   # CTX's code (CKC's second sweep may move the clock a code from it)
             rec.check(f"clock {line} CTX's tx code is the middle of its window",
                       win is not None and c == training.middle(*win), f"code {c}, window {win}")
-    check_rx_centring(rec, ref_bus, res)
+    check_rx_centring(rec, ref_bus, res, eye_tol=eye_tol)
     check_clock_centring(rec, params, res, trace, tweak=tweak)
 
 
@@ -651,3 +658,77 @@ async def case_clock_retry(dut, rec):
     check_trained(rec, params, res, link.trace, tweak=_retry_tweak, tx_known_miss=RETRY_TX_MISS)
     check_retry(rec, link, res, want)
     await check_codes_on_pins(link, rec, res, "trained")
+
+
+# ------------------------------------------------------------------------------------------------ RXC's own cases
+
+PARAMS_SS = ROOT / "tests" / "cases" / "params_ss.json"
+WIDEST_TOL_UI = 0.03      # the kept receiver code's eye against the widest at its tx code (widest_eye case)
+# RXC's bound in word clocks (rtl/hs_sequencer.sv's LIM_RC with its parameters SETTLE 64, SYNC 2, CHECK_D 32,
+# MWAIT 16, the judge stage's JT 2 and the walk's WKB 21): the first code, twelve more, two stress checks a code
+RXC_BOUND = (64 + 2 + 32 + 2) + 12 * (16 + 2 + 32 + 2) + 21 + 4 + 13 * 2 * (16 + 2 + 32 + 2)
+
+
+@guarded("widest_eye")
+async def case_widest_eye(dut, rec):
+    """Training on bench model's own block parameters at ss, where the receiver's widest eye is not the middle of
+    the run of receiver codes that pass (the inverter receiver's crossings move with its threshold, and its
+    threshold steps are finer above the line's level than below): the setup check finds such lines in the model,
+    then the trained codes must give an eye within WIDEST_TOL_UI of the widest at each line's tx code."""
+    params = model.Params.from_json(PARAMS_SS)
+    bus = model.Bus(params, seed=1)
+    link = Link(dut, bus, seed=1)
+    cocotb.start_soon(link.run())
+    await link.reset()
+    res = await train_and_read(link, rec)
+    ref_bus, _ = model_answers(params, res)
+    off = []
+    for line in range(N_DATA):
+        tx = res["codes"][line]["tx"]
+        _, best_rx, _ = widest_rx(ref_bus, line, tx)
+        m = rx_window_expected(ref_bus, line, tx)
+        if m["window"] is not None and abs(best_rx - m["middle"]) >= 2:
+            off.append((line, best_rx, m["window"]))
+    rec.check("the case's setup: on at least four lines the model's widest eye lies two or more codes from the "
+              "middle of its error-free receiver codes", len(off) >= 4, f"(line, widest rx, 1e-12 run): {off}")
+    rec.check("no fail flag", not res["fail"], f"tx_fail {res['tx_fail']} rc_fail {res['rc_fail']}")
+    rec.check("no time-out", not res["timed_out"], f"step {res['to_step']}")
+    rec.check("training under 10 us", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
+    check_rx_centring(rec, ref_bus, res, eye_tol=WIDEST_TOL_UI)
+
+
+@guarded("rxc_time_out")
+async def case_rxc_time_out(dut, rec):
+    """RXC's time-out: training on tests/cases/params_tt.json with the step's end held off (the sequencer's fin_w
+    forced low once RXC begins, so its last code is checked again and again): the watchdog must end the step at its
+    bound, set timed_out with RXC as the step, and end training; the force is then released."""
+    from cocotb.handle import Force, Release
+    from cocotb.triggers import RisingEdge
+    bus = model.Bus(model.Params.from_json(PARAMS_TT), seed=1)
+    link = Link(dut, bus, seed=1)
+    cocotb.start_soon(link.run())
+    await link.reset()
+    seq = dut.u_dut.u_seq
+    marks = {}
+
+    async def hold_rxc():
+        while int(seq.state.value) != training.STEP_RXC:
+            await RisingEdge(dut.tick)
+        marks["rxc"] = link.now_ns()
+        seq.fin_w.value = Force(0)
+        while int(seq.state.value) == training.STEP_RXC:
+            await RisingEdge(dut.tick)
+        marks["end"] = link.now_ns()
+        seq.fin_w.value = Release()
+
+    cocotb.start_soon(hold_rxc())
+    res = await train_and_read(link, rec)
+    rec.check("the step was held (RXC began and ended)", "rxc" in marks and "end" in marks, f"{marks}")
+    rec.check("timed-out flag set", res["timed_out"], "")
+    rec.check("the receiver centring timed out", res["to_step"] == training.STEP_RXC, f"step {res['to_step']}")
+    rec.check("no alignment time-out mask (the step after never ran)", res["timed_out_lines"] == [],
+              f"{res['timed_out_lines']}")
+    held = marks.get("end", 0.0) - marks.get("rxc", 0.0)
+    rec.check("RXC ended at its bound (LIM_RC word clocks)", abs(held - RXC_BOUND) <= 3,
+              f"held {held:.0f} ns, bound {RXC_BOUND} word clocks")
+    rec.check("training ends under 10 us", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
