@@ -170,23 +170,23 @@
 //           the check ending early once every data line has an error. The first code waits SETTLE instead: the
 //           transmitters have just moved from DTX2's last code to their trained ones. Each data line's widest run
 //           of error-free receiver codes (the first such run on a tie) is its window (register RXWIN).
-//           Stress checks: a receiver code that some data line passes is checked twice more (mph 1 and 2), each
-//           group's clock receiver at a stress code: one code below its kept CKC window (ck_slo) and then one code
-//           above it (ck_shi), each within 0..12 (a window reaching code 0 or 12 is stressed at that end itself). A
-//           clock receiver's threshold moves its line's rising and falling crossings opposite ways, so the ck and
-//           ckb flops' sampling instants (section "The clock centring" of the notes): outside the window that CKC
-//           found the group's bits begin to fail, so each check pushes the sampling instants of all eight bits
-//           towards their eyes' edges, the first the even bits' one way and the odd bits' the other, the second the
-//           other way round. Each waits MWAIT word clocks (the clock threshold moves at once), SYNC words, then
-//           CHECK_D words counted in full (no early end: the counts are compared); the second check does not clear
-//           the checkers (chk_clr), so each line's count after it is the code's stress count, the error words of
-//           both checks (at most 64). The window walk's RXC tracker keeps per line the least count so far among
-//           the codes that pass the check at the trained clock codes (ts_best) and the widest run of such codes at
-//           that count (tw_lo, tw_hi; a lower count starts a new run, an equal one extends the present run, the
-//           first widest run kept on a tie; register RXSTR); the line keeps the middle of that run, of two middle
-//           codes the lower, the upper where the run reaches code 12 (mid_clip). A code no line passes gets no
-//           stress checks. Where no stress check finds an error (tt and ff: the clock's whole code range passes),
-//           the run is the sweep's run and its middle is kept, as before the stress checks.
+//           Stress check: a receiver code that some data line passes is checked once more (mph 1), each group's
+//           clock receiver at its stress code, one code below its kept CKC window (ck_slo; the window's own end
+//           where it starts at code 0). A clock receiver's threshold moves its line's rising and falling crossings
+//           opposite ways, so the ck and ckb flops' sampling instants (section "The clock centring" of the notes):
+//           below the window that CKC found the group's bits begin to fail, the even bits' instants pushed towards
+//           one edge of their eye and the odd bits' towards the other, so that one check stresses both edges of
+//           every line's eye (its even and odd bits share the line's eye). The check waits MWAIT word clocks (the
+//           clock threshold moves at once), SYNC words, then CHECK_D words counted in full (no early end: the
+//           counts are compared); each line's error words are the code's stress count, saturated at STR_SAT = 16
+//           (sat_str). The window walk's RXC tracker keeps per line the least count so far among the codes that
+//           pass the check at the trained clock codes (ts_best) and the widest run of such codes at that count
+//           (tw_lo, tw_hi; a lower count starts a new run, an equal one extends the present run, the first widest
+//           run kept on a tie; register RXSTR); the line keeps the middle of that run, of two middle codes the
+//           lower, the upper where the run reaches code 12 (mid_clip). A code no line passes gets no stress check.
+//           Where the stress check finds no error (tt and ff on the model: the eyes are wide against the clock's
+//           whole code range) or saturates at every code, the run is the sweep's run and its middle is kept, as
+//           before the stress check.
 //           Why: the eye is not symmetric about the middle of the run of passing receiver codes: the inverter
 //           receiver's crossings move with its threshold (the front end's rise and fall delays are equal only
 //           near one threshold, and its delay spread over the pattern grows as the threshold moves off the line's
@@ -195,12 +195,18 @@
 //           run of e898443) every line kept a code one to two above that of its widest statistical eye (bit 0: rx
 //           4, 0.44 UI, where rx 2 gives 0.54). A check at the trained clock passes the whole run, since the eye's
 //           width is far more than the sampling instants need at the check's rate; pushed towards the edges by
-//           the clock receiver, the instants fail first at the codes of narrower eyes. In scratch runs of the model
-//           alone (bus.send, 256 PRBS7 bits a code, the clock receiver moved 0 to 6 codes each way) the least
-//           error count of the two stress codes fell at or next to the widest eye on every line at ss; a pass-fail
-//           rule (the run that passes at the highest stress) kept codes one to two off (at the highest stress
-//           that some code passes the run is still most of the passing run) and was not built. Measured: "Notes:
-//           the logic and its bench", section "The receiver's widest eye".
+//           the clock receiver, the instants fail first at the codes of narrower eyes. Scratch runs of the model
+//           alone (bus.send, 256 PRBS7 bits a code, the clock receiver moved 6 codes each way, on 32 sets of block
+//           parameters) chose the rule: the least count one code below the window kept every line's eye within
+//           0.132 UI of its widest over every code pair on every set (0.244 before on the worst set); two checks, one
+//           below and one above the window, did as well where they worked but failed where the clock itself
+//           dies beyond the window (every word wrong on a whole group, or at random on the 1 mV noise of
+//           tests/cases/params_tt.json: the counts there are noise, and bench logic's training case kept codes
+//           outside the model's error-free runs, with mission errors); the saturation at 16 words makes such a
+//           check a tie. A pass-fail rule (the middle of the run that passes at every clock offset up to the
+//           highest that some code passes) gained nothing at ss (bench model's parameters: 0.22 UI short, as
+//           before: at that stress most of the passing run still passes) and was not built. Measured: "Notes: the
+//           logic and its bench", section "The receiver's widest eye".
 //           The edge checks (isolated 1s and 0s at each run edge, up to four rounds, register RXTRIM) that came
 //           before in this place trimmed the run to its 1e-12 edges and kept its middle: that middle is the one
 //           the eye's asymmetry moves off the widest eye, so they are replaced (hs_lane's stress words stay, unused
@@ -237,8 +243,8 @@
 //           its group's eight bits, not a decision on data; CKC (step 5) centred them before DTX2, so moving them
 //           now would undo DTX2's windows.
 //           Cost: at most SETTLE + SYNC + CHECK_D + 2 = 100 word clocks for the first code and
-//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us), and two stress checks of 52 word clocks a code
-//           that some line passes (1.35 us for all 13; the bound LIM_RC, 2.10 us with the walk).
+//           MWAIT + SYNC + CHECK_D + 2 = 52 for each other (0.72 us), and a stress check of 52 word clocks a code
+//           that some line passes (0.68 us for all 13; the bound LIM_RC, 1.43 us with the walk).
 //           Measured, before the edge checks
 //           (halswing.training.train, seed 1, model only), training without / with it: 4.37 / 4.99 us on the
 //           model's block parameters at ss, 5.10 / 5.81 us at tt, 6.86 / 7.53 us on tests/cases/params_tt.json,
@@ -264,7 +270,7 @@
 //   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC's run and its least-count run) visits
 //                 the lines in turn after each judgement, in three stages (read, extend the run and the window,
 //                 after the last code the kept code): the judgement only hands over the code, the passes and, in
-//                 RXC, each line's stress count (wk_sc). The walk ends WK = 21 word clocks after the judgement,
+//                 RXC, each line's stress count (wk_sc, 5 bits a line). The walk ends WK = 21 word clocks after the judgement,
 //                 inside the next code's check; after a step's last code the step waits for it (fin_w): WK word
 //                 clocks a step, four steps, and in CKC after each sweep.
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).

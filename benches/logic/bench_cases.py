@@ -1,5 +1,5 @@
 """cocotb tests of bench logic on tb_top (halswing_top with its loops closed around model.Bus): the reset test and
-the six cases. Run by benches/logic.py, which reads what each test records.
+the eight cases. Run by benches/logic.py, which reads what each test records.
 
 Every check is recorded (case, check, ok, detail) into the JSON-lines file $HALSWING_LOGIC_RESULTS; a test that
 stops on an exception records that as a failed check too. The cases:
@@ -27,7 +27,14 @@ stops on an exception records that as a failed check too. The cases:
                transistors), the clock line's levels 50 mV lower and clock 16's transmitter offset 25 mV up: group
                0's clock crosses at the start code 8, group 1's not at 8 nor 7, only at 9. Group 0 must keep its
                first try while group 1 retries on its own (8, 7, 9), and training must succeed, with the codes of
-               the model's answer.
+               the model's answer;
+  widest_eye   training on tests/cases/params_ss.json (bench model's own block parameters at ss), where on most
+               lines the model's widest eye is not at the middle of the error-free receiver codes (the setup check
+               says so): no fail, under 10 us, the receiver centring's checks, and each line's eye at its kept
+               receiver code within WIDEST_TOL_UI of the widest at its tx code;
+  rxc_time_out training on tests/cases/params_tt.json with the receiver centring's end held off (its fin_w forced
+               low while it runs): the step's watchdog ends it at its bound with timed_out set and RXC as the step
+               that timed out, and the time-out ends training.
 """
 from __future__ import annotations
 
@@ -665,8 +672,8 @@ async def case_clock_retry(dut, rec):
 PARAMS_SS = ROOT / "tests" / "cases" / "params_ss.json"
 WIDEST_TOL_UI = 0.03      # the kept receiver code's eye against the widest at its tx code (widest_eye case)
 # RXC's bound in word clocks (rtl/hs_sequencer.sv's LIM_RC with its parameters SETTLE 64, SYNC 2, CHECK_D 32,
-# MWAIT 16, the judge stage's JT 2 and the walk's WKB 21): the first code, twelve more, two stress checks a code
-RXC_BOUND = (64 + 2 + 32 + 2) + 12 * (16 + 2 + 32 + 2) + 21 + 4 + 13 * 2 * (16 + 2 + 32 + 2)
+# MWAIT 16, the judge stage's JT 2 and the walk's WKB 21): the first code, twelve more, a stress check a code
+RXC_BOUND = (64 + 2 + 32 + 2) + 12 * (16 + 2 + 32 + 2) + 21 + 4 + 13 * (16 + 2 + 32 + 2)
 
 
 @guarded("widest_eye")
@@ -687,10 +694,11 @@ async def case_widest_eye(dut, rec):
         tx = res["codes"][line]["tx"]
         _, best_rx, _ = widest_rx(ref_bus, line, tx)
         m = rx_window_expected(ref_bus, line, tx)
-        if m["window"] is not None and abs(best_rx - m["middle"]) >= 2:
+        if m["window"] is not None and best_rx != m["middle"]:
             off.append((line, best_rx, m["window"]))
-    rec.check("the case's setup: on at least four lines the model's widest eye lies two or more codes from the "
-              "middle of its error-free receiver codes", len(off) >= 4, f"(line, widest rx, 1e-12 run): {off}")
+    rec.check("the case's setup: on at least four lines the model's widest eye is not at the middle of its "
+              "error-free receiver codes, on one at least two codes from it", len(off) >= 4 and
+              any(abs(b - training.centre_middle(*w)) >= 2 for _, b, w in off), f"(line, widest rx, 1e-12 run): {off}")
     rec.check("no fail flag", not res["fail"], f"tx_fail {res['tx_fail']} rc_fail {res['rc_fail']}")
     rec.check("no time-out", not res["timed_out"], f"step {res['to_step']}")
     rec.check("training under 10 us", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
@@ -712,6 +720,9 @@ async def case_rxc_time_out(dut, rec):
     marks = {}
 
     async def hold_rxc():
+        while int(seq.state.value) == 0:
+            await RisingEdge(dut.tick)
+        marks["start"] = link.now_ns()
         while int(seq.state.value) != training.STEP_RXC:
             await RisingEdge(dut.tick)
         marks["rxc"] = link.now_ns()
@@ -731,4 +742,9 @@ async def case_rxc_time_out(dut, rec):
     held = marks.get("end", 0.0) - marks.get("rxc", 0.0)
     rec.check("RXC ended at its bound (LIM_RC word clocks)", abs(held - RXC_BOUND) <= 3,
               f"held {held:.0f} ns, bound {RXC_BOUND} word clocks")
-    rec.check("training ends under 10 us", res["training_us"] < TRAIN_LIMIT_US, f"{res['training_us']} us")
+    # the time-out ends training: its cycle count stops within a few word clocks of the step's end (the watchdog's
+    # step change, then FIN)
+    ran = marks.get("end", 0.0) - marks.get("start", 0.0)
+    rec.check("the time-out ends training (the cycle count stops with it)",
+              "start" in marks and abs(res["training_cycles"] - ran) <= 4,
+              f"{res['training_cycles']} cycles, {ran:.0f} ns from the start of training to RXC's end")

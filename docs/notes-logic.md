@@ -13,7 +13,7 @@ SystemVerilog on the 1 GHz word clock `clk`, with its 2 GHz companion `clk2` (sa
 | hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1, the order of halswing/measure.py's prbs7), eight bits a word; a self-synchronising checker counting error words, which works at any word boundary |
 | hs_sync2 | two-flop synchroniser of each group's received clock level (ck_mon) |
 | hs_therm | code 0..12 to the 12-bit thermometer of the blocks page |
-| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes, per data line the receiver centring's window (RXWIN) and fail bit (RCFAIL) |
+| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes, per data line the receiver centring's window (RXWIN), its least-count run (RXSTR) and fail bit (RCFAIL) |
 | hs_sequencer | the training steps, the modes, the time-outs |
 
 Ports of halswing_top: per bit the core's word in and out, txd (4 bits at 2 GHz to tx_mux4), rxd (4 bits at 2 GHz
@@ -30,7 +30,9 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    constant) and a PRBS7 check per code; the kept code is the middle of the widest error-free run. A group with no
    passing bit retries with its clock's transmitter at the next code of 8, 7, 9, 6, 10 (the clock's swing at the bump
    is only a few tens of mV, so a clock code one or two off can leave no clock).
-4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits.
+4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits. A clock with no passing code
+   keeps its DTX1 code and sets its tx fail bit (CKFAIL bit 2 + G), which CKC clears where it finds the clock a
+   window of receiver codes (the same PRBS7 check of the group's bits).
 5. CKC: the clocks' centring. Each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (the data at
    their DTX1 codes), a code passing when every bit of the group that passed DTX1 is error-free; each clock's
    widest run of passing codes is its window (CKWIN, 0x0A + G, with the code of before). A group whose window
@@ -53,13 +55,13 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    the data receivers sweep one shared code 0 to 12 with a PRBS7 check per code (16 word clocks' wait for the
    loop's latency, 64 before the first code while the transmitters settle from DTX2's last code, then 2 + 32
    words, an early end once every line has an error); each line's widest run of error-free receiver codes is its
-   window (RXWIN, 0x90 + L, with the code of before). Then edge checks, up to four rounds of two checks: each line
-   at its window's high edge sending 0x01 (an isolated 1) and at its low edge sending 0xFE (an isolated 0), even
-   and odd lines at opposite edges so that each line's neighbours send the other word; an edge whose check fails
-   moves one code in; the rounds end after one in which no edge moved (RXTRIM, 0xA0 + L, the window left and the
-   rounds). Each line keeps the middle of what is left, the lower of two middle codes, the upper where it reaches
-   code 12. A line with no run keeps its DTX2 receiver code and sets its bit in RCFAIL (0x09), which sets the fail
-   flag. Why the edge checks: section "Centring on the eye at 1e-12". Why the step: the
+   window (RXWIN, 0x90 + L, with the code of before). A code that some line passes is checked once more with each
+   group's clock receiver one code below its kept CKC window (the window's own end where it starts at code 0): the
+   stress check, 2 + 32 words counted in full, its error words the code's stress count, saturated at 16. Each line
+   keeps the middle of its widest run of passing codes at its least stress count (RXSTR, 0xA0 + L: the run and the
+   count), the lower of two middle codes, the upper where the run reaches code 12. A line with no run keeps its
+   DTX2 receiver code and sets its bit in RCFAIL (0x09), which sets the fail flag. Why the stress check: section
+   "The receiver's widest eye". Why the step: the
    transmitter's steps are coarse against the eye (the model's block parameters at ss: bit 0's level at tx codes
    7, 8, 9, 10 sits -23, -5, +12, +51 mV from its DRX threshold, the bump eye about +-25 mV tall, so DTX2 kept
    code 9, 12 mV off, where the transistor lane had 10 errors in 383), the receiver's fine (2.7 to 7.9 mV a step).
@@ -135,6 +137,115 @@ Yosys (read_slang, synth -top halswing_top): 21,465 generic cells, 3,077 flops (
 centring: 305 flops for its run trackers, the receiver codes of before and the step's fourth bit; 12,693 and 2,109
 before the margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's
 OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+
+## The receiver's widest eye (RXC's stress check)
+What was wrong: RXC kept the middle of each line's run of passing receiver codes (after the edge checks, the middle
+of its 1e-12 run), and the eye is not symmetric about it. The inverter receiver's crossings move with its
+threshold: the front end's rise and fall delays are equal near one threshold only, and its delay spread over the
+pattern grows as the threshold moves off the line's level; and the receiver's threshold steps are finer in the upper
+half of the codes (at ss 5.3, 5.2, 5.9 mV a step at codes 0 to 3, 1.8 to 3.6 mV at codes 4 to 9), so the run
+reaches further in codes above the widest eye than below it. On bench model's own parameters at ss (the CI-form run
+of e898443; halswing.training.train, seed 1, then Bus.stat_eye at 1e-12, model only) every line kept a receiver
+code one to two above that of its widest eye: bit 0 rx 4, 0.44 UI, where rx 2 gives 0.54 at the same tx code; the
+worst of the 16 was bit 8 at 0.36 UI.
+
+What the logic does now (hs_sequencer's header, step 7): each receiver code that some line passes at the trained
+clock codes is checked once more with each group's clock receiver one code below its kept CKC window (the window's
+own end where it starts at code 0), 2 + 32 words counted in full; each line's error words are the code's stress
+count, saturated at 16. Each line keeps the middle of its widest run of passing codes at its least count (of two
+middle codes the lower, the upper where the run reaches code 12). Why it works: a clock receiver's threshold moves
+its line's rising and falling crossings opposite ways, so the ck and ckb flops' sampling instants ("The clock
+centring"); below the window CKC found, the group's bits begin to fail, the even bits' instants pushed towards one
+edge of the eye and the odd bits' towards the other, so the check stresses both edges of each line's eye, and the
+codes of narrower eyes fail first. Where no stress check finds an error (tt and ff on the model: the eyes are wide
+against the clock's whole code range) the run is the sweep's run and its middle is kept, as before. Registers:
+RXSTR (0xA0 + L, in place of RXTRIM): bits 3:0 and 7:4 the least-count run, bit 8 a run found, bits 13:9 the least
+count. The edge checks are gone (hs_lane keeps its stress words; the sequencer does not use them). A clock that CTX
+finds no passing code for now passes where CKC finds it a window (its tx fail bit cleared at CKC's end), as CKC's
+check is the same PRBS7 check of the group's bits.
+
+How the rule was chosen (scratch runs of the model alone, no logic; the bits at the codes of today's logic's
+training on each of the 32 parameter sets below; per line, code and clock receiver offset -6 .. +6 from its trained
+code, the error words of 256 PRBS7 bits through Bus.send; and each line's Bus.stat_eye width at every tx, rx pair):
+- pass-fail, the middle of the run that passes at every clock offset up to the highest that some code passes (as
+  DTX2's margin levels do vertically, offsets +-1 .. +-6): no gain at ss on bench model's parameters of e898443
+  (worst eye 0.36 UI, shortfall 0.22, as before), worst shortfall 0.22 UI over the sets: at the highest stress that
+  some code passes most of the passing run still passes, and one more step fails every code;
+- the least count at the stress codes one beyond both ends of the kept CKC window: within 0.13 UI everywhere on the
+  send figures, but in the logic (a first form, commit 276ec03) it kept codes outside the model's 1e-12 runs on
+  tests/cases/params_tt.json (noise 1 mV rms; counts 15 to 24 of 64 words at every code: the clock beyond the
+  window's top end crosses too near its swing's peak and the errors are the clock's, not the eye's), with errors in
+  mission data on bits 3 to 6 (bench logic, training, idle and reference cases), and on string2's lane block
+  parameters at ff, where group 0's window is 5 to 7, the clock below it gave every word wrong (29 to 32 of 32): worst
+  eye 0.26 UI; and it took training on params_tt.json to 10.15 us;
+- the window's own ends as the stress codes: safe, but no discrimination at ss (bench model's parameters: 0.36 UI as
+  before);
+- one check, one code below the window, saturated at 16 words (kept): the dead-clock check becomes a tie (the
+  sweep's run), and on the send figures every set's worst line within 0.132 UI of its best over every code pair.
+
+Measured (scratch runs; halswing.training.train, seed 1, Icarus, model only, through the scratch runner on each
+set's params.json, then each line's Bus.stat_eye at 1e-12, the clocks at their trained codes, against its widest
+over every tx, rx pair 0..12 (benches/link.py's best_eye and shortfalls); before: the logic of tree 686206c (its
+trainings of today on the same sets), after: tree 07d3eb6's logic; the sets are bench model's and bench lane's
+own parameters in the CI-form runs of 9ddefb4 and e898443 and in the lane runs of string2 and buffer2, their folders
+named as in the runs' root; "at its tx code": the shortfall against the widest over the receiver codes alone):
+
+| set (run folder under the runs' root, bench, place) | worst eye UI (bit) before / after | worst shortfall UI (bit) before / after | at its tx code, before / after | training us before / after |
+|---|---|---|---|---|
+| buffer2/lane-ff-x2/lane/ff_wire_scale_2.0 | 0.755 (12) / 0.755 (12) | 0.035 (12) / 0.035 (12) | 0.029 / 0.029 | 7.535 / 7.774 |
+| buffer2/lane-ff/lane/ff_wire_scale_1.0 | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| buffer2/lane-q1217-ss-x2/lane/ss_wire_scale_2.0 | 0.288 (3) / 0.333 (8) | 0.132 (3) / 0.089 (8) | 0.128 / 0.079 | 7.499 / 7.886 |
+| buffer2/lane-q1217-tt/lane/tt_wire_scale_1.0 | 0.723 (12) / 0.723 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.385 / 7.832 |
+| buffer2/lane-ss-x2/lane/ss_wire_scale_2.0 | 0.151 (11) / 0.306 (8) | 0.244 (11) / 0.087 (8) | 0.219 / 0.083 | 6.578 / 6.972 |
+| buffer2/lane-ss/lane/ss_wire_scale_1.0 | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| buffer2/lane-tt-x2/lane/tt_wire_scale_2.0 | 0.564 (6) / 0.564 (6) | 0.131 (6) / 0.131 (6) | 0.131 / 0.131 | 7.168 / 7.615 |
+| buffer2/lane-tt/lane/tt_wire_scale_1.0 | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| ci-9ddefb4/lane/ff | 0.790 (12) / 0.790 (12) | 0.031 (12) / 0.031 (12) | 0.030 / 0.030 | 7.186 / 7.425 |
+| ci-9ddefb4/lane/ff_wire_scale_2.0 | 0.742 (13) / 0.733 (11) | 0.022 (13) / 0.031 (13) | 0.021 / 0.030 | 7.537 / 7.776 |
+| ci-9ddefb4/lane/ss | 0.338 (8) / 0.523 (11) | 0.230 (8) / 0.048 (11) | 0.215 / 0.048 | 6.654 / 7.039 |
+| ci-9ddefb4/lane/ss_wire_scale_2.0 | 0.151 (3) / 0.235 (5) | 0.140 (3) / 0.056 (5) | 0.137 / 0.051 | 6.571 / 6.966 |
+| ci-9ddefb4/lane/tt | 0.709 (12) / 0.709 (12) | 0.048 (12) / 0.048 (12) | 0.046 / 0.046 | 7.460 / 8.011 |
+| ci-9ddefb4/lane/tt_wire_scale_2.0 | 0.506 (6) / 0.506 (6) | 0.132 (6) / 0.132 (6) | 0.132 / 0.132 | 7.168 / 7.615 |
+| ci-9ddefb4/model/ff | 0.790 (12) / 0.790 (12) | 0.031 (12) / 0.031 (12) | 0.030 / 0.030 | 7.186 / 7.425 |
+| ci-9ddefb4/model/ss | 0.338 (8) / 0.523 (11) | 0.230 (8) / 0.048 (11) | 0.215 / 0.048 | 6.654 / 7.039 |
+| ci-9ddefb4/model/tt | 0.709 (12) / 0.709 (12) | 0.048 (12) / 0.048 (12) | 0.046 / 0.046 | 7.460 / 8.011 |
+| ci-e898443/lane/ff | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| ci-e898443/lane/ff_wire_scale_2.0 | 0.755 (12) / 0.755 (12) | 0.035 (12) / 0.035 (12) | 0.029 / 0.029 | 7.535 / 7.774 |
+| ci-e898443/lane/ss | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| ci-e898443/lane/ss_wire_scale_2.0 | 0.151 (11) / 0.306 (8) | 0.244 (11) / 0.087 (8) | 0.219 / 0.083 | 6.578 / 6.972 |
+| ci-e898443/lane/tt | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| ci-e898443/lane/tt_wire_scale_2.0 | 0.564 (6) / 0.564 (6) | 0.131 (6) / 0.131 (6) | 0.131 / 0.131 | 7.168 / 7.615 |
+| ci-e898443/model/ff | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| ci-e898443/model/ss | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| ci-e898443/model/tt | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| string2/lane-ff-w2/lane/ff_wire_scale_2.0 | 0.738 (13) / 0.733 (11) | 0.026 (13) / 0.031 (13) | 0.021 / 0.026 | 7.533 / 7.772 |
+| string2/lane-ff/lane/ff_wire_scale_1.0 | 0.773 (4) / 0.766 (5) | 0.029 (12) / 0.029 (12) | 0.029 / 0.029 | 7.700 (fail) / 7.939 |
+| string2/lane-ss-w2/lane/ss_wire_scale_2.0 | 0.156 (3) / 0.218 (10) | 0.139 (3) / 0.074 (10) | 0.132 / 0.069 | 6.571 / 6.966 |
+| string2/lane-ss/lane/ss_wire_scale_1.0 | 0.339 (8) / 0.523 (11) | 0.229 (8) / 0.049 (11) | 0.215 / 0.049 | 6.663 / 7.039 |
+| string2/lane-tt-w2/lane/tt_wire_scale_2.0 | 0.510 (5) / 0.510 (5) | 0.127 (5) / 0.127 (5) | 0.127 / 0.127 | 7.168 / 7.615 |
+| string2/lane-tt/lane/tt_wire_scale_1.0 | 0.709 (12) / 0.709 (12) | 0.040 (12) / 0.040 (12) | 0.040 / 0.040 | 7.336 / 7.887 |
+
+- No set fails training (before: string2's lane at ff, CTX finding no clock code for group 0). Training 6.97 to
+  8.01 us (6.57 to 7.70 before): the stress check costs 52 word clocks a code that some line passes, the edge checks
+  it replaces cost 0.1 to 0.44 us; RXC's bound LIM_RC is 1.43 us (1.17 before).
+- At ss the worst of 16 is 0.52 to 0.54 UI on bench model's own parameters (0.34 to 0.36 before) and the worst
+  shortfall 0.048 to 0.054 UI (0.22 to 0.23); what is left at ss is mostly the tx code: bit 0's best is tx 9 / rx 8
+  (0.59 UI) against 0.54 at its trained tx 8. With doubled wire loads at ss the worst eye is 0.22 to 0.33 UI (0.15
+  to 0.29) and the shortfall 0.06 to 0.09 (0.13 to 0.24).
+- At tt and ff nothing moved: the stress check finds no error at any code (the lines' runs span most of the codes
+  and the eyes are wide against the clock's shift), so the kept code is the run's middle as before. Left: 0.04 to
+  0.05 UI at tt (bit 12 at tx 8 keeps rx 6 of a run 0 to 12, its widest eye at rx 3 to 4) and 0.13 UI at tt with
+  doubled wire loads (bit 6 at tx 7, run 0 to 10, widest at rx 2); the aim of 0.02 UI on every line is not met
+  there, nor at ss (0.05).
+- Not run: the transistor lane (bench lane) at the new codes.
+
+Yosys 0.69 (read_slang, synth -top halswing_top, generic cells; scratch): 21,030 cells and 3,621 flops (tree
+686206c) -> 19,887 cells and 3,833 flops: the least-count tracker's registers (the least count, 5 bits a line, the
+present run's start and flag) and the walk's hand-over of the counts (5 bits a line), less the edge checks' logic.
+The hand-over (80 flops) could go if the checkers' counts held through the walk (their clear only in the wait's
+last word clock): not built. Verilator's lint (-Wall, 5.046): no warning. Not run: the kit's OpenROAD flow, so the
+new paths' timing is not measured (the stress count's path is the checker's count through a compare into a 5-bit
+register, then the walk's compare of two 5-bit counts, as the window walk's stages are).
 
 ## Pipeline (the word clock at the kit's slow corner)
 The sequencer's training steps judge one code every 50 to 300 word clocks, so their slow control logic is cut by
@@ -295,6 +406,8 @@ place, so the window's middle in codes is not the duty's middle where the code r
 (section "Centring on the eye at 1e-12") moves the clock's transmitter a code where the window is cut at one end.
 
 ## Centring on the eye at 1e-12 (RXC's edge checks, CKC's second sweep)
+RXC's edge checks below are no longer built: the stress check replaced them (section "The receiver's widest eye");
+CKC's second sweep is as described. The figures of this section are those of the logic with the edge checks.
 What was wrong, in the CI-form run of 72895b0 on this machine (its training records and block parameters at the six
 places: bench model at tt, ss, ff, bench lane with doubled wire loads at the three):
 - RXC (and DTX's windows) kept the middle of the run of codes that pass a PRBS7 check of 2 + 32 words a code. With
