@@ -4,7 +4,7 @@ closed around the model (halswing/model.py's Bus, through halswing/training.py's
     python3 benches/logic.py          (signoff's bench "logic"; works in $SIGNOFF_DIR, or build/logic-bench)
 
 Builds rtl/*.sv with each bench wrapper (benches/logic/tb_top.sv, tb_prbs.sv) into the run folder, runs the cocotb
-tests (benches/logic/bench_cases.py: the reset test and the six cases; bench_prbs.py: the generator's first 127
+tests (benches/logic/bench_cases.py: the reset test and the eight cases; bench_prbs.py: the generator's first 127
 serial bits), and prints
     failures = N               failed checks, every case's and the reset test's and the PRBS test's
     cases = N                  of the eight cases (training, no_code, time_out, idle, reference, clock_retry,

@@ -248,7 +248,7 @@ def stress_run(passes, counts):
 
 
 def centre_middle(lo, hi):
-    """The code the receiver centring (RXC, its window after the edge checks) and the clock centring (CKC, its kept
+    """The code the receiver centring (RXC, its run at the least stress count) and the clock centring (CKC, its kept
     window) keep (rtl/hs_sequencer.sv's mid_clip): the middle; of two middle codes the lower, but the upper where
     the window reaches code 12 (the passing codes go on above it)."""
     if not 0 <= lo <= hi < N_CODES:

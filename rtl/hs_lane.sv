@@ -3,10 +3,10 @@
 //
 // txsrc picks what the transmitter sends: HOLD (all zeros: the line quiet, for idle and reference mode and the
 // receiver sweeps), CORE (the core's word, mission), PRBS (the transmitter sweeps), FRAME (the word alignment), or
-// one of the stress words of the receiver centring's edge checks (hs_sequencer, RXC): STRESS_A sends 0x01 (an
-// isolated 1) on an even lane and 0xFE (an isolated 0) on an odd one, STRESS_B the other way round, so that each
-// lane's neighbours send the opposite word, their edges against its own. The checker takes the mode that matches
-// the lane's word (hs_prbs7_chk).
+// one of the stress words (written for the receiver centring's edge checks, which its stress check has replaced:
+// hs_sequencer no longer drives txsrc 4 or 5): STRESS_A sends 0x01 (an isolated 1) on an even lane and 0xFE (an
+// isolated 0) on an odd one, STRESS_B the other way round, so that each lane's neighbours send the opposite word,
+// their edges against its own. The checker takes the mode that matches the lane's word (hs_prbs7_chk).
 module hs_lane #(
     parameter logic [6:0] SEED = 7'h7F,
     parameter bit         ODD  = 1'b0    // the lane's index is odd (its stress word, above)

@@ -138,7 +138,8 @@ def rx_window_expected(bus, line, tx_code):
     as set on bus: {'window': the widest run (the first on a tie) of receiver codes 0..12 whose BER at both
     decision instants is under 1e-12 in the statistical eye (bus.stat_eye), 'middle': its middle as the logic takes
     a middle (training.centre_middle), 'seen': the widest run of codes under BER_CHECK (the run a check of 256 bits
-    sees), 'seen_middle': its middle as the sweep's window was taken before the edge checks (training.rx_middle),
+    sees), 'seen_middle': its middle as the sweep's window was taken before RXC's edge checks and stress check
+    (training.rx_middle),
     'ber': the BER per code}; a run none passes is None, and so its middle."""
     ber = []
     for rx in range(N_CODES):

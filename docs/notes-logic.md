@@ -138,6 +138,26 @@ centring: 305 flops for its run trackers, the receiver codes of before and the s
 before the margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's
 OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
 
+Since RXC's stress check (tree fdf6ba8's bench; `signoff sim signoff/halswing.toml logic --out DIR`, Icarus 13,
+model only): eight cases. New: widest_eye (training on tests/cases/params_ss.json, bench model's own block parameters
+at ss in the CI-form run of e898443, where the model's widest eye lies off the middle of the error-free receiver
+codes on most lines: its setup check counts them; then no fail, under 10 us, the RXC checks, and each line's eye
+at its kept receiver code within 0.03 UI of the widest over the receiver codes at its tx code) and rxc_time_out
+(training on params_tt.json with RXC's end held off by forcing the sequencer's fin_w low while the step runs: the
+watchdog ends RXC at its bound, 1425 word clocks, with timed_out and RXC as the step, and the time-out ends
+training). The RXC checks read RXSTR now: the least-count run lies within the sweep's run, the kept code is its
+middle and lies within the model's 1e-12 run. Run of tree 07d3eb6's logic (the bench of that tree, its clock-retry
+miss then not yet listed): failures 1, cases 8, known misses 2 (the clock retry's bits 3 and 7, as before), unknown
+outputs 0 of 644; training 9.502 us in the training case, 9.490 us in the clock retry, 7.069 us in widest_eye,
+7.662 us in no_code; rxc_time_out held RXC 1426 ns against its bound of 1425 word clocks, the cycle count 9633 at
+9632 ns. The miss: the clock retry's bit 15, its sweep's run 1 to 10 against the model's run at the check's level
+3 to 11 (middle 5 against 7; the model's statistical eye puts codes 1 and 2 at BER 6e-2 and 3e-2): listed since as
+a known miss with its reason (the sweep's edge codes move with the check's timing, and the stress check adds a check
+to each passing code); its kept code 6 lies in the model's 1e-12 run 4 to 9. The first form of the stress check
+(two checks, beyond both ends of the clock window; commit 276ec03) failed the bench: codes outside the model's
+1e-12 run on 8 lines of the training case and 8 of the clock retry, errors in mission data on bits 3 to 6, training
+10.15 and 10.23 us (section "The receiver's widest eye").
+
 ## The receiver's widest eye (RXC's stress check)
 What was wrong: RXC kept the middle of each line's run of passing receiver codes (after the edge checks, the middle
 of its 1e-12 run), and the eye is not symmetric about it. The inverter receiver's crossings move with its
@@ -237,6 +257,13 @@ named as in the runs' root; "at its tx code": the shortfall against the widest o
   0.05 UI at tt (bit 12 at tx 8 keeps rx 6 of a run 0 to 12, its widest eye at rx 3 to 4) and 0.13 UI at tt with
   doubled wire loads (bit 6 at tx 7, run 0 to 10, widest at rx 2); the aim of 0.02 UI on every line is not met
   there, nor at ss (0.05).
+- Bench model at ss (`signoff sim signoff/halswing.toml model --corner ss`, tree fdf6ba8, its own block
+  simulations on the transistors, then the logic's training and the bus figures on the model): stat_eye_width 0.537
+  UI, bit 7 (0.361 UI, bit 8, in the CI-form run of e898443), training_time 7.135 us (6.896), tx_window 2 codes
+  (2: the row's limit of 3 missed, as before), long run 0 errors in 1.6e6 bits (0); the new rows:
+  stat_eye_shortfall_ui 0.053 (bit 0: best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8 / rx 3), three
+  bits at their best (2, 11, 12), nine within 0.02 UI, fifteen within 0.05. The receiver codes kept: 2 to 4 (3 or 4 before), the
+  clocks tx 9 / rx 6 as before.
 - Not run: the transistor lane (bench lane) at the new codes.
 
 Yosys 0.69 (read_slang, synth -top halswing_top, generic cells; scratch): 21,030 cells and 3,621 flops (tree
