@@ -269,10 +269,11 @@
 //                 step. Adds one word clock a check (the time-outs count it: JT).
 //   window walk   one window tracker a kind (level 1, levels 2 and 3, RXC's run and its least-count run) visits
 //                 the lines in turn after each judgement, in three stages (read, extend the run and the window,
-//                 after the last code the kept code): the judgement only hands over the code, the passes and, in
-//                 RXC, each line's stress count (wk_sc, 5 bits a line). The walk ends WK = 21 word clocks after the judgement,
-//                 inside the next code's check; after a step's last code the step waits for it (fin_w): WK word
-//                 clocks a step, four steps, and in CKC after each sweep.
+//                 after the last code the kept code): the judgement only hands over the code and the passes; in
+//                 RXC stage A reads each line's stress count from the checkers' counts, which hold through the
+//                 next check's wait until its last word clock (chk_clr). The walk ends WK = 21 word clocks after
+//                 the judgement, inside the next code's check; after a step's last code the step waits for it
+//                 (fin_w): WK word clocks a step, four steps, and in CKC after each sweep.
 //   check bounds  t_eval, t_clr from a register (no cycle: see there).
 //   code register rx_code: the receiver codes to the pins a word clock after their source (inside the loop's
 //                 waits). lvl is registered on clk in hs_deserialiser (one word clock more in the receiver sweeps'
@@ -625,7 +626,6 @@ module hs_sequencer #(
     // the sequencer's cells ("Notes: the logic and its bench", section Pipeline, "The window walk").
     localparam int WK = WKB;  // word clocks from a judgement to the walk's end and the step's change
     logic        wk_on, wk_last, wk_mc;
-    logic [15:0][4:0] wk_sc;   // RXC: each line's stress count of the code (its stress check's error words)
     logic [4:0]  wk_j;
     logic [3:0]  wk_code;
     logic [17:0] wk_p1, wk_m1;
@@ -681,8 +681,6 @@ module hs_sequencer #(
             wk_p2   <= lev2;
             wk_p3   <= lev3;
             wk_pr   <= p1[15:0];                 // RXC: the code's check at the trained clock codes
-            for (int i = 0; i < 16; i++)         // and its stress count, saturated at STR_SAT
-                wk_sc[i] <= sat_str(err_counts[i]);
             wk_m1   <= set_tx & ~retry_lines;    // a group that retries starts its windows afresh
             wk_m23  <= (state == S_DTX2) ? 16'hFFFF : 16'h0;
             wk_mr   <= (state == S_RXC) ? 16'hFFFF : 16'h0;
@@ -721,7 +719,9 @@ module hs_sequencer #(
         a_hi3 <= w3_hi[wk_k];
         a_er  <= (wk_j < 5'd16) && wk_mr[wk_k];
         a_br  <= wk_pr[wk_k];
-        a_sc  <= wk_sc[wk_k];                    // RXC: the code's stress count, the least so far and its run
+        // RXC: the code's stress count (the checker's count, which holds through the walk: chk_clr), the least so
+        // far and its run
+        a_sc  <= sat_str(err_counts[wk_k]);
         a_bs  <= ts_best[wk_k];
         a_tin <= ts_in[wk_k];
         a_trs <= ts_rs[wk_k];
@@ -1249,7 +1249,10 @@ module hs_sequencer #(
 
     // what the lines do
     always_comb begin
-        chk_clr      = chk_step && (cyc < t_clr);
+        // the checkers' clear in the wait's last word clock alone: their counts hold through the first t_clr - 1
+        // word clocks of the next check's wait, where the window walk reads RXC's stress counts (stage A, line j at
+        // cyc = j <= 15 < T_CLR_M - 1), with no copy of their own; nothing else reads a count before the check
+        chk_clr      = chk_step && (cyc == t_clr - 16'd1);
         chk_en       = chk_step && (cyc >= t_clr) && (cyc < t_eval);
         align_start  = (state == S_ALIGN) && (cyc == 16'(FLUSH));
         align_search = (state == S_ALIGN) && (cyc > 16'(FLUSH));

@@ -384,6 +384,11 @@ def test_rtl_rxc_stress_checks():
     assert "ck_slo[g] = (ck_slo[g] == 4'd0) ? 4'd0 : ck_slo[g] - 4'd1;" in seq
     assert "all_failed = &(~q_r | ~set_chk) && !rx_str;" in seq
     assert "return (n >= 8'(STR_SAT)) ? 5'(STR_SAT) : n[4:0];" in seq
+    # the walk reads the stress count from the checkers' counts, which the clear leaves alone until the wait's last
+    # word clock (after line 15's read at cyc = 15)
+    assert "a_sc  <= sat_str(err_counts[wk_k]);" in seq
+    assert "chk_clr      = chk_step && (cyc == t_clr - 16'd1);" in seq
+    assert re.search(r"localparam int T_CLR_M\s*=\s*MWAIT \+ SYNC;", seq)
     assert re.search(r"parameter int STR_SAT\s*=\s*16\b", seq)
     assert "if (a_br && (!a_hr || a_sc < a_bs)) begin" in seq
     assert "if (b_v && b_er && b_hr) rxc[b_j] <= mid_clip(b_tlo, b_thi);" in seq
