@@ -11,7 +11,7 @@
 // Every output is a register or a function of registers, all reset, except rx_word's source (sr in
 // hs_deserialiser), which fills from rxd during the reset.
 // What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
-// its reset test reads all 644 output bits) and Yosys's read_slang and synth (19887 generic cells, 3833 of them
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (20017 generic cells, 3753 of them
 // flops, with RXC's stress check in place of its edge checks; 21030 and 3621 with the edge checks and CKC's second
 // sweep; 17986 and 3414 before them, 21465 and 3077 with the
 // receiver centring RXC before the window walk; 19098 and 2772 before RXC, 12693 and 2109 before DTX2's margin

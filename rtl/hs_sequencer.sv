@@ -376,10 +376,10 @@ module hs_sequencer #(
     localparam int LIM_RC = LIM_SW + 13 * (MWAIT + SYNC + CHECK_D + JT);   // RXC: and a stress check a code
     localparam int LIM_CC = 2 * LIM_SW + 4;   // CKC: its sweep and the second sweep
     localparam int LIM_AL = FLUSH + 2 + ALIGN_TO;
-    localparam int T_CLR  = SETTLE + SYNC;            // checker cleared while cyc < T_CLR
+    localparam int T_CLR  = SETTLE + SYNC;            // checker cleared at cyc == T_CLR - 1, counts from T_CLR
     localparam int T_EVAL_D = SETTLE + SYNC + CHECK_D;  // code judged at cyc == T_EVAL (or earlier: all failed)
     localparam int T_EVAL_C = SETTLE + SYNC + CHECK_C;
-    localparam int T_CLR_M  = MWAIT + SYNC;            // DTX2's margin checks: cleared while cyc < T_CLR_M
+    localparam int T_CLR_M  = MWAIT + SYNC;            // DTX2's margin checks (and RXC's): cleared at T_CLR_M - 1
     localparam int T_EVAL_M = MWAIT + SYNC + CHECK_D;   // (and RXC's receiver codes after its first)
     localparam logic [3:0] MID_CODE = 4'd6;   // the thermometer's middle (the window's tie-break)
 

@@ -206,7 +206,8 @@ code, the error words of 256 PRBS7 bits through Bus.send; and each line's Bus.st
 Measured (scratch runs; halswing.training.train, seed 1, Icarus, model only, through the scratch runner on each
 set's params.json, then each line's Bus.stat_eye at 1e-12, the clocks at their trained codes, against its widest
 over every tx, rx pair 0..12 (benches/link.py's best_eye and shortfalls); before: the logic of tree 686206c (its
-trainings of today on the same sets), after: tree 07d3eb6's logic; the sets are bench model's and bench lane's
+trainings of today on the same sets), after: tree 07d3eb6's logic (scratch run tr/a2 in runs/train; tree
+4d12fc4's gives the same trainings, tr/a3); the sets are bench model's and bench lane's
 own parameters in the CI-form runs of 9ddefb4 and e898443 and in the lane runs of string2 and buffer2, their folders
 named as in the runs' root; "at its tx code": the shortfall against the widest over the receiver codes alone):
 
@@ -267,10 +268,13 @@ named as in the runs' root; "at its tx code": the shortfall against the widest o
 - Not run: the transistor lane (bench lane) at the new codes.
 
 Yosys 0.69 (read_slang, synth -top halswing_top, generic cells; scratch): 21,030 cells and 3,621 flops (tree
-686206c) -> 19,887 cells and 3,833 flops: the least-count tracker's registers (the least count, 5 bits a line, the
-present run's start and flag) and the walk's hand-over of the counts (5 bits a line), less the edge checks' logic.
-The hand-over (80 flops) could go if the checkers' counts held through the walk (their clear only in the wait's
-last word clock): not built. Verilator's lint (-Wall, 5.046): no warning. Not run: the kit's OpenROAD flow, so the
+686206c) -> 20,017 cells and 3,753 flops (tree 4d12fc4): the least-count tracker's registers (the least count, 5
+bits a line, the present run's start and flag: 132 flops) less the edge checks' logic. A first form (07d3eb6)
+handed the counts to the walk in a copy of its own (5 bits a line: 19,887 cells, 3,833 flops); now the checkers'
+clear comes only in the wait's last word clock, so their counts hold through the walk's reads (line j at cyc = j,
+at most 15, against T_CLR_M - 1 = 17) and stage A reads them through a 16-way mux: 80 flops fewer, 130 generic
+cells more. The 32 sets' trainings on the two forms are identical (codes, windows, runs, counts, error registers,
+training times: the scratch runs tr/a2 and tr/a3 in the run folder runs/train). Verilator's lint (-Wall, 5.046): no warning. Not run: the kit's OpenROAD flow, so the
 new paths' timing is not measured (the stress count's path is the checker's count through a compare into a 5-bit
 register, then the walk's compare of two 5-bit counts, as the window walk's stages are).
 
