@@ -146,11 +146,15 @@ at its kept receiver code within 0.03 UI of the widest over the receiver codes a
 (training on params_tt.json with RXC's end held off by forcing the sequencer's fin_w low while the step runs: the
 watchdog ends RXC at its bound, 1425 word clocks, with timed_out and RXC as the step, and the time-out ends
 training). The RXC checks read RXSTR now: the least-count run lies within the sweep's run, the kept code is its
-middle and lies within the model's 1e-12 run. Run of tree 07d3eb6's logic (the bench of that tree, its clock-retry
-miss then not yet listed): failures 1, cases 8, known misses 2 (the clock retry's bits 3 and 7, as before), unknown
-outputs 0 of 644; training 9.502 us in the training case, 9.490 us in the clock retry, 7.069 us in widest_eye,
-7.662 us in no_code; rxc_time_out held RXC 1426 ns against its bound of 1425 word clocks, the cycle count 9633 at
-9632 ns. The miss: the clock retry's bit 15, its sweep's run 1 to 10 against the model's run at the check's level
+middle and lies within the model's 1e-12 run. Run on tree 4d12fc4 (bench logic through `signoff sim`, run folder
+runs/train/logic-a4): failures 0, cases 8, known misses 3 (the clock retry's bits 3 and 7 as before, and its bit
+15, below), unknown outputs 0 of 644; training 9.502 us in the training case, 9.490 us in the clock retry, 7.069
+us in widest_eye (its setup: 14 of 16 lines with the model's widest eye off the 1e-12 run's middle, e.g. bit 0 rx 2
+in a run 0 to 7; all 16 within 0.03 UI of the widest at their tx code), 7.662 us in no_code; rxc_time_out held RXC
+1426 ns against its bound of 1425 word clocks, the cycle count 9633 at 9632 ns. The run of tree 07d3eb6's logic
+(before the clock-retry miss was listed) gave the same figures with failures 1. The planted fault
+(tests/faults/logic_count_not_cleared.patch on a copy of tree fdf6ba8, benches/logic.py run directly): failures
+366. The new listed miss: the clock retry's bit 15, its sweep's run 1 to 10 against the model's run at the check's level
 3 to 11 (middle 5 against 7; the model's statistical eye puts codes 1 and 2 at BER 6e-2 and 3e-2): listed since as
 a known miss with its reason (the sweep's edge codes move with the check's timing, and the stress check adds a check
 to each passing code); its kept code 6 lies in the model's 1e-12 run 4 to 9. The first form of the stress check
