@@ -258,7 +258,12 @@ named as in the runs' root; "at its tx code": the shortfall against the widest o
   (0.59 UI) against 0.54 at its trained tx 8. With doubled wire loads at ss the worst eye is 0.22 to 0.33 UI (0.15
   to 0.29) and the shortfall 0.06 to 0.09 (0.13 to 0.24).
 - At tt and ff nothing moved: the stress check finds no error at any code (the lines' runs span most of the codes
-  and the eyes are wide against the clock's shift), so the kept code is the run's middle as before. Left: 0.04 to
+  and the eyes are wide against the clock's shift), so the kept code is the run's middle as before. On bench model's
+  parameters at tt (e898443) the clock receiver's whole code range moves a group's sampling instants only about
+  +-12 ps (bit 12: t_even 119.0 to 141.6 ps, t_odd 144.7 to 121.6 ps over clock codes 0 to 12), against 48 to 50 ps
+  from the instants to the eye's edges at 1e-12 at every receiver code 1 to 11; what makes the widths differ there
+  (0.56 to 0.75 UI) is the front end's delay spread over the pattern, 12 to 27 ps, which a check at these instants
+  does not reach. Left: 0.04 to
   0.05 UI at tt (bit 12 at tx 8 keeps rx 6 of a run 0 to 12, its widest eye at rx 3 to 4) and 0.13 UI at tt with
   doubled wire loads (bit 6 at tx 7, run 0 to 10, widest at rx 2); the aim of 0.02 UI on every line is not met
   there, nor at ss (0.05).
