@@ -267,6 +267,12 @@ named as in the runs' root; "at its tx code": the shortfall against the widest o
   0.05 UI at tt (bit 12 at tx 8 keeps rx 6 of a run 0 to 12, its widest eye at rx 3 to 4) and 0.13 UI at tt with
   doubled wire loads (bit 6 at tx 7, run 0 to 10, widest at rx 2); the aim of 0.02 UI on every line is not met
   there, nor at ss (0.05).
+- The transmitter code, tried on the send figures only (scratch, model alone, each line's plain check and stress
+  check at its trained tx code and one code either side, the tx code of the least count kept, ties to the trained
+  code): not built. The least count is no reliable judge across transmitter codes: the worst line at ss on bench
+  model's parameters (e898443) went from 0.538 to 0.506 UI (0.546 with tx + 1 alone), with doubled wires from 0.313
+  to 0.388, at tt and ff nothing moved; and a second sweep at another tx code would cost about 1.2 us, where the
+  training case (tests/cases/params_tt.json) is at 9.50 us already.
 - Bench model at ss (`signoff sim signoff/halswing.toml model --corner ss`, tree fdf6ba8, its own block
   simulations on the transistors, then the logic's training and the bus figures on the model): stat_eye_width 0.537
   UI, bit 7 (0.361 UI, bit 8, in the CI-form run of e898443), training_time 7.135 us (6.896), tx_window 2 codes
