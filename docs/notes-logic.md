@@ -189,7 +189,7 @@ finds no passing code for now passes where CKC finds it a window (its tx fail bi
 check is the same PRBS7 check of the group's bits.
 
 How the rule was chosen (scratch runs of the model alone, no logic; the bits at the codes of today's logic's
-training on each of the 32 parameter sets below; per line, code and clock receiver offset -6 .. +6 from its trained
+training (tree 686206c) on each of the 32 parameter sets below; per line, code and clock receiver offset -6 .. +6 from its trained
 code, the error words of 256 PRBS7 bits through Bus.send; and each line's Bus.stat_eye width at every tx, rx pair):
 - pass-fail, the middle of the run that passes at every clock offset up to the highest that some code passes (as
   DTX2's margin levels do vertically, offsets +-1 .. +-6): no gain at ss on bench model's parameters of e898443
@@ -197,8 +197,8 @@ code, the error words of 256 PRBS7 bits through Bus.send; and each line's Bus.st
   some code passes most of the passing run still passes, and one more step fails every code;
 - the least count at the stress codes one beyond both ends of the kept CKC window: within 0.13 UI everywhere on the
   send figures, but in the logic (a first form, commit 276ec03) it kept codes outside the model's 1e-12 runs on
-  tests/cases/params_tt.json (noise 1 mV rms; counts 15 to 24 of 64 words at every code: the clock beyond the
-  window's top end crosses too near its swing's peak and the errors are the clock's, not the eye's), with errors in
+  tests/cases/params_tt.json (noise 1 mV rms; counts 15 to 24 of 64 words at every code, alike across the codes: errors of the clock at the
+  stress codes, not of the eyes; not traced further), with errors in
   mission data on bits 3 to 6 (bench logic, training, idle and reference cases), and on string2's lane block
   parameters at ff, where group 0's window is 5 to 7, the clock below it gave every word wrong (29 to 32 of 32): worst
   eye 0.26 UI; and it took training on params_tt.json to 10.15 us;
