@@ -199,10 +199,11 @@
 //           alone (bus.send, 256 PRBS7 bits a code, the clock receiver moved 6 codes each way, on 32 sets of block
 //           parameters) chose the rule: the least count one code below the window kept every line's eye within
 //           0.132 UI of its widest over every code pair on every set (0.244 before on the worst set); two checks, one
-//           below and one above the window, did as well where they worked but failed where the clock itself
-//           dies beyond the window (every word wrong on a whole group, or at random on the 1 mV noise of
-//           tests/cases/params_tt.json: the counts there are noise, and bench logic's training case kept codes
-//           outside the model's error-free runs, with mission errors); the saturation at 16 words makes such a
+//           below and one above the window, did as well where they worked but failed where the stress code's
+//           errors are the clock's, not the eyes' (every word wrong on a whole group at string2's lane parameters
+//           at ff; 15 to 24 of 64 words at every code, alike across the codes, on tests/cases/params_tt.json with
+//           its 1 mV rms noise, where bench logic's training case kept codes outside the model's error-free runs,
+//           with mission errors); the saturation at 16 words makes such a
 //           check a tie. A pass-fail rule (the middle of the run that passes at every clock offset up to the
 //           highest that some code passes) gained nothing at ss (bench model's parameters: 0.22 UI short, as
 //           before: at that stress most of the passing run still passes) and was not built. Measured: "Notes: the
