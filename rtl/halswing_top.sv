@@ -11,8 +11,9 @@
 // Every output is a register or a function of registers, all reset, except rx_word's source (sr in
 // hs_deserialiser), which fills from rxd during the reset.
 // What was run on it: bench logic (benches/logic.py: cocotb on Icarus 13, the loops closed around the model's Bus;
-// its reset test reads all 644 output bits) and Yosys's read_slang and synth (21030 generic cells, 3621 of them
-// flops, with RXC's edge checks and CKC's second sweep; 17986 and 3414 before them, 21465 and 3077 with the
+// its reset test reads all 644 output bits) and Yosys's read_slang and synth (20017 generic cells, 3753 of them
+// flops, with RXC's stress check in place of its edge checks; 21030 and 3621 with the edge checks and CKC's second
+// sweep; 17986 and 3414 before them, 21465 and 3077 with the
 // receiver centring RXC before the window walk; 19098 and 2772 before RXC, 12693 and 2109 before DTX2's margin
 // checks, about 11.7k before the DTX1 clock retry, and mapped in a scratch run then onto the asap7 RVT TT cells about
 // 11.1k cells and 1450 um2 with 2091 flops: that mapping was not rerun since). The kit's stock OpenROAD
@@ -59,7 +60,7 @@ module halswing_top (
     logic [1:0][3:0]   cw_lo, cw_hi, ck_pre;
     logic [1:0]        cw_found, cc_fail;
     logic [15:0][3:0]  tw_lo, tw_hi;
-    logic [3:0]        trim_rounds;
+    logic [15:0][4:0]  ts_best;
     logic [1:0][3:0]   c2_lo, c2_hi, ck_tx0;
     logic [1:0]        c2_found, c2_ran, c2_up, c2_kept;
 
@@ -91,7 +92,7 @@ module halswing_top (
         .to_step(to_step), .train_cycles(train_cycles), .ck_try(ck_try), .ck_dtx1(ck_dtx1),
         .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi), .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found),
         .rx_pre(rx_pre), .rc_fail(rc_fail), .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found),
-        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds),
+        .ck_pre(ck_pre), .cc_fail(cc_fail), .tw_lo(tw_lo), .tw_hi(tw_hi), .ts_best(ts_best),
         .c2_lo(c2_lo), .c2_hi(c2_hi), .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept),
         .ck_tx0(ck_tx0));
 
@@ -104,7 +105,7 @@ module halswing_top (
         .err(err), .slip(slip), .ck_try(ck_try), .ck_dtx1(ck_dtx1), .m_level(m_level), .m_lo(m_lo), .m_hi(m_hi),
         .rw_lo(rw_lo), .rw_hi(rw_hi), .rw_found(rw_found), .rx_pre(rx_pre), .rc_fail(rc_fail),
         .cw_lo(cw_lo), .cw_hi(cw_hi), .cw_found(cw_found), .ck_pre(ck_pre), .cc_fail(cc_fail),
-        .tw_lo(tw_lo), .tw_hi(tw_hi), .trim_rounds(trim_rounds), .c2_lo(c2_lo), .c2_hi(c2_hi),
+        .tw_lo(tw_lo), .tw_hi(tw_hi), .ts_best(ts_best), .c2_lo(c2_lo), .c2_hi(c2_hi),
         .c2_found(c2_found), .c2_ran(c2_ran), .c2_up(c2_up), .c2_kept(c2_kept), .ck_tx0(ck_tx0));
 
     // the codes the slices see: forced, or as trained (or as being swept)
