@@ -139,6 +139,51 @@ def bus_figures(params, codes, folder):
     return bus, widths, windows
 
 
+BUDGET_ROW_UI = 0.3  # the width a row of the budget's eye would ask (the specification's eye width, 0.3 UI)
+BUDGET_AIM_UI = 0.5  # the budget's aim
+
+
+def budget_figures(params, codes, budget=None):
+    """The statistical eye under the budget between two chiplets (model.Budget, model.stat_eye_budget: each
+    chiplet's supply noise through the block simulations' supply sensitivities, the bench clock source's random
+    jitter, the receiver's own noise and jitter): stat_eye_budget_width_ui (the worst line at its trained codes),
+    its margin over BUDGET_ROW_UI, every term of the budget for each group, the eye without supply noise, and the
+    largest supply noise on both chiplets under which the eye keeps BUDGET_ROW_UI and BUDGET_AIM_UI. A Params whose
+    paths are stuck (the model decides nothing) gives no eye: 0 UI, and no terms. Figures from the model (Python)
+    on block parameters from transistors."""
+    budget = budget or model.Budget()
+    for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "band_lo_hz", "band_hi_hz", "source_jitter_ps_rms"):
+        say(f"budget_{name}", getattr(budget, name))
+    if not params.decides() or not params.supply_sens:
+        say("stat_eye_budget_width_ui", 0.0)
+        say("stat_eye_budget_margin_ui", -BUDGET_ROW_UI)
+        note("the budget's eye: none (" + ("a path of the slice does not follow its input" if not params.decides()
+                                            else "no supply sensitivities") + ")")
+        return None
+    eye = model.stat_eye_budget(params, codes, budget)
+    for group, terms in eye["terms"].items():
+        for name, value in terms.items():
+            if name == "jitter_worst":
+                note(f"budget group {group}: the worst jitter at data edge / clock phase {value}")
+                continue
+            say(f"budget_group{group}_{name}", value)
+    say("budget_noise_mv_rms", eye["noise_mv_rms"])
+    say("budget_jitter_ps_rms", eye["jitter_ps_rms"])
+    for line in range(16):
+        say(f"stat_eye_budget_width_bit{line}_ui", eye["widths"][line])
+    say("stat_eye_budget_width_ui", eye["width_ui"])
+    say("stat_eye_budget_worst_bit", eye["worst_line"])
+    say("stat_eye_budget_margin_ui", eye["width_ui"] - BUDGET_ROW_UI)
+    quiet = model.stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_rms=0.0, supply_rx_mv_rms=0.0))
+    say("stat_eye_budget_nosupply_width_ui", quiet["width_ui"])
+    for target, tag in ((BUDGET_ROW_UI, "0p3"), (BUDGET_AIM_UI, "0p5")):
+        say(f"budget_supply_tolerated_{tag}ui_mv_rms", model.supply_tolerated(params, codes, budget, target))
+    note("stat_eye_budget_width_ui: model estimate at 1e-12 under the budget printed above (budget_*); no row of "
+         "the locked limits holds it; budget_supply_tolerated_*: the largest supply noise on both chiplets under "
+         "which that eye keeps 0.3 / 0.5 UI, the budget's other terms kept")
+    return eye
+
+
 def plot_margin(offsets, scan, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -181,7 +226,7 @@ def clock_figures(params, codes):
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
-    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True))
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), supply=with_bus_figures)
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():
@@ -226,6 +271,10 @@ def model_part(setup, with_bus_figures=True):
     with slots.slot():  # this script's own numerical work, in one slot of the machine's pool
         bus, widths, windows = bus_figures(params, codes, setup.folder)
     say("cpu_bus_figures_s", cpu_now() - t0)
+    t0 = cpu_now()
+    with slots.slot():
+        budget_figures(params, codes)
+    say("cpu_budget_figures_s", cpu_now() - t0)
     return params, codes, bus, trained
 
 
@@ -316,7 +365,8 @@ def fits_part(setup):
     (blocks.block_params with its checks gathered, not raised on); exits 1 when a fit did not hold or a path does
     not follow its input."""
     checks = blocks.FitChecks(say=lambda text: print(text, flush=True))
-    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), checks=checks)
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), checks=checks,
+                                          supply=True)
     for name, value in figures.items():
         say(name, value)
     failed = checks.summary()

@@ -192,6 +192,9 @@ class LineCopy:
     short_tag: str = ""               # a long copy's first bits fitted as run_copies' short form, under this tag
     clock_fronts: tuple = ()          # a clock line's copy: its receivers, rx_clock at each of these codes with the
                                       # group's clock load (clock_front_lines), in place of the data receiver
+    tx_supply_dv: float = None        # the transmitter chiplet's supply less vdd (V): every line's tx_driver, string,
+                                      # code rail and the kit inverter that feeds it on a supply vt<tag> of its own
+                                      # (supply_level_copies); None: everything on vdd
 
     def code_of(self, line):
         if line == "d":
@@ -219,6 +222,10 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
              "b": (c.nbr_bits["b"], c.code_of("b"), c.start_of("b"))}
     ports = {"d": (f"tp{t}", f"rp{t}"), "a": (f"ta{t}", f"ra{t}"), "b": (f"tb{t}", f"rb{t}")}
     levels = {}
+    own_tx = c.tx_supply_dv is not None and not op
+    txs = f"vt{t}" if own_tx else "vdd"  # the transmitters' supply
+    if own_tx:
+        out.append(f"vvt{t} vt{t} 0 {{vdd+({c.tx_supply_dv:.6g})}}")
     for line, (bits, code, start) in lines.items():
         near, far = ports[line]
         name = f"{line}{t}"
@@ -227,13 +234,15 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
             out += [f"vk{name} a{name} 0 {vdd * int(bits[0]):.4g}", f"vn{name} {near} 0 {levels[line]:.5f}",
                     f"vf{name} {far} 0 {levels[line]:.5f}"]
         else:
-            out += [deck.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R"),
+            out += [deck.driven(f"k{name}", f"a{name}", bits, t0, UI, vdd, "INVx2_ASAP7_75t_R",
+                                supply=txs if own_tx else "vbench"),
                     f".ic v(a{name})={vdd * int(bits[0]):.4g}",
                     f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump"]
             if not (line == "d" and c.clock_fronts):  # (rx_clock carries its own bump wire, rxcpad)
                 out.append(f"cwr{name} {far} 0 {floorplan.load('rx_slice', 'rxpad')}")
-        out += [f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
-                f"xt{name} a{name} {near} {deck.code_nets(code)} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+        tx_codes = " ".join(txs if n == "chi" else n for n in deck.code_nets(code).split())
+        out += [f"xs{name} vh{name} vm{name} vl{name} {txs} 0 tx_rstring",
+                f"xt{name} a{name} {near} {tx_codes} 0 vh{name} vm{name} vl{name} {txs} 0 tx_driver"]
         if line == "d" and c.clock_fronts:
             out += clock_front_lines(name, far, c.clock_fronts)
         elif line == "d":
@@ -1410,6 +1419,324 @@ def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
 
 
 # ------------------------------------------------------------------------------------------------------------------
+# Supply sensitivities: how a supply's move reaches the decision (the model's budget, model.Budget)
+
+SUPPLY_STEP = 0.02   # V: every sensitivity is a central difference over the supply at vdd - and + this (about 3 % of
+                     # vdd, inside the specification's +-5 %; a scratch op at tt read rx_amp's threshold at code 6
+                     # 341.3, 351.6 and 362.2 mV at 0.68, 0.70 and 0.72 V: a straight line to 0.3 mV)
+SUPPLY_CODE = 6      # rx_amp's trim code for the threshold's sensitivity (the middle of the range; trained codes 5-7)
+SUPPLY_SIDES = (("m", -1), ("z", 0), ("p", 1))  # the copies' tags and their supplies, vdd + sign x SUPPLY_STEP
+SUPPLY_AC = (1e6, 1e10, 10)  # the AC sweep of the threshold's move: from, to (Hz), points a decade
+SUPPLY_SWING = 0.06  # V: the paths' input swings this far either side of each copy's own threshold (the data
+                     # line's eye at the bump is about +-60 mV about its threshold after training)
+SUPPLY_EDGE = 40e-12  # s: the input's PWL ramp, before 50 ohm into the bump's 150 fF (the bump's 10-90 % edge under
+                      # PRBS7 is 40 to 60 ps in the edge run)
+SUPPLY_HALF = 4      # UI: the data path's input holds each level this long (isolated edges); the clock's toggles
+                     # every UI (the clock pattern)
+SUPPLY_EDGES = 4     # input edges of each kind after the first (left out: the start); 5 measured a kind
+SUPPLY_TMAX = 2e-12  # largest time step of the paths' transient
+
+
+def on_supply(lines, node):
+    """Deck lines with every node token `vdd` and `chi` (the code rail) moved to `node`: a copy on a supply of its
+    own. Only whole tokens move ({vdd} in a parameter expression stays)."""
+    out = []
+    for line in lines:
+        out.append("\n".join(" ".join(node if tok in ("vdd", "chi") else tok for tok in ln.split(" "))
+                             for ln in line.split("\n")))
+    return out
+
+
+def supply_slope(values, step=SUPPLY_STEP):
+    """The central difference of a figure taken at vdd - step, vdd, vdd + step ({'m', 'z', 'p'} or a sequence of
+    three): d figure / d vdd. Raises ValueError when one is missing or not finite, or step is not positive."""
+    if isinstance(values, dict):
+        missing = [k for k, _ in SUPPLY_SIDES if k not in values]
+        if missing:
+            raise ValueError(f"supply_slope: no figure at the supply {missing}")
+        values = [values[k] for k, _ in SUPPLY_SIDES]
+    values = [float(v) for v in values]
+    if len(values) != 3 or not all(math.isfinite(v) for v in values):
+        raise ValueError(f"supply_slope: need three finite figures, got {values}")
+    if not step > 0:
+        raise ValueError(f"supply_slope: step {step} is not positive")
+    return (values[2] - values[0]) / (2 * step)
+
+
+def supply_dc_ac(runner, theta):
+    """One deck: the operating points of rx_amp at SUPPLY_CODE (data copy with its rx_restore load, and the clock
+    replica with its own) and of tx_rstring, each at vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP on its own supply
+    (the code rail and the bias current on it too); then an AC sweep of two more data copies with their input held
+    at the threshold `theta` (the thresholds run's at SUPPLY_CODE) through 50 ohm and the bump's 150 fF, as the noise
+    run holds it: one with 1 V of AC on its supply, one with 1 V of AC on its input. The threshold's move a volt of
+    supply at f is the first output over the second (the output's move from the supply, referred to the input
+    through the amplifier's own gain at f).
+    Returns {'theta_data', 'theta_clock', 'vmid': {'m', 'z', 'p': V}, 'f_hz', 'ac_v_per_v': arrays, 'gain_lf'}."""
+    setup = runner.setup
+    lines = ["* supply: rx_amp's threshold and tx_rstring's vmid against their supply (op), and the threshold's move "
+             "against the supply's frequency (ac)", deck.includes(setup, False)]
+    for k, sign in SUPPLY_SIDES:
+        lines.append(f"vs{k} vr{k} 0 {{vdd+({sign * SUPPLY_STEP:.4g})}}")
+        lines += on_supply([
+            f"xamp{k} d{k} d{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+            f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
+            f"xcamp{k} c{k} c{k} {deck.code_nets(SUPPLY_CODE)} cib{k} vdd 0 rx_amp",
+            f"icref{k} vdd cib{k} {IREF_HALF:.4g}", f"xcres{k} c{k} cr{k} vdd 0 rx_restore",
+            f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}", f"xstr{k} vh{k} vm{k} vl{k} vdd 0 tx_rstring"], f"vr{k}")
+    for k, sup_ac, in_ac in (("a", 1, 0), ("b", 0, 1)):
+        lines.append(f"vs{k} vr{k} 0 dc {{vdd}} ac {sup_ac}")
+        lines += on_supply([
+            f"vin{k} vs_{k} 0 dc {theta:.6f} ac {in_ac}", f"rin{k} vs_{k} in{k} {{50*res_scale}}",
+            f"cb{k} in{k} 0 {{150f*cap_scale}}", f"cwi{k} in{k} 0 {floorplan.load('rx_slice', 'rxpad')}",
+            f"xamp{k} in{k} ao{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+            f"xres{k} ao{k} ro{k} vdd 0 rx_restore", f"cwao{k} ao{k} 0 {floorplan.load('rx_slice', 'ao')}",
+            f"cwro{k} ro{k} 0 {floorplan.load('rx_slice', 'dr')}"], f"vr{k}")
+    names = [f"v({n}{k})" for k, _ in SUPPLY_SIDES for n in ("d", "c", "vm")] + ["v(aoa)", "v(aob)"]
+    f_lo, f_hi, per_dec = SUPPLY_AC
+    lines += [".control", "op"] + [f"print {n}" for n in names]
+    lines += [f"ac dec {per_dec} {f_lo:.3g} {f_hi:.3g}", "let s_sup = mag(v(aoa))", "let s_in = mag(v(aob))",
+              "set wr_singlescale", "set wr_vecnames", "wrdata supply_ac.dat s_sup s_in", ".endc", ".end"]
+    text = runner.run("supply_dc_ac", lines, minutes=5).log
+    out = {"theta_data": {}, "theta_clock": {}, "vmid": {}}
+    for k, _ in SUPPLY_SIDES:
+        out["theta_data"][k] = printed(text, f"v(d{k})")
+        out["theta_clock"][k] = printed(text, f"v(c{k})")
+        out["vmid"][k] = printed(text, f"v(vm{k})")
+    f, s_sup, s_in = read_ac_table(setup.folder / "supply_ac.dat", ("s_sup", "s_in"))
+    out.update(supply_ac_ratio(f, s_sup, s_in))
+    return out
+
+
+def read_ac_table(path, names):
+    """The frequency column and the columns `names` of an AC wrdata table (real vectors: one column each, after
+    the frequency). Raises ValueError on a missing file or column, or fields that are not finite numbers."""
+    from pathlib import Path
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no AC table {path}")
+    rows = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if len(rows) < 3:
+        raise ValueError(f"{path}: fewer than two rows")
+    header = [h.lower() for h in rows[0]]
+    if header[0] != "frequency":
+        raise ValueError(f"{path}: the header does not start with 'frequency'")
+    try:
+        table = np.array([[float(x) for x in r] for r in rows[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a field is not a number") from None
+    if table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: rows do not match the header, or a field is not finite")
+    cols = []
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path}: no column {name}")
+        cols.append(table[:, header.index(name.lower())])
+    return (table[:, 0],) + tuple(cols)
+
+
+def supply_ac_ratio(f, s_sup, s_in):
+    """The threshold's move a volt of supply against frequency: the output's response to the supply over its
+    response to the input (both magnitudes, V/V): {'f_hz', 'ac_v_per_v', 'gain_lf' (the input's at the lowest
+    frequency)}. Raises ValueError when the amplifier has no gain (under 2 at the lowest frequency: not biased), the
+    arrays differ in length or a figure is not finite."""
+    f, s_sup, s_in = (np.asarray(x, dtype=float) for x in (f, s_sup, s_in))
+    if not (f.shape == s_sup.shape == s_in.shape) or len(f) < 2:
+        raise ValueError("supply_ac_ratio: the columns differ in length or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s_sup)) and np.all(np.isfinite(s_in))):
+        raise ValueError("supply_ac_ratio: a figure is not finite")
+    if not np.all(np.diff(f) > 0):
+        raise ValueError("supply_ac_ratio: the frequencies do not rise")
+    if not s_in[0] >= 2:
+        raise ValueError(f"supply_ac_ratio: the amplifier's gain is {s_in[0]:.3g} at {f[0]:.3g} Hz: not biased")
+    return {"f_hz": f, "ac_v_per_v": s_sup / s_in, "gain_lf": float(s_in[0])}
+
+
+def supply_input_pwl(name, node, theta, clock):
+    """The paths' input: a PWL source about `theta` (+- SUPPLY_SWING) with SUPPLY_EDGE ramps, the clock pattern
+    (a change every UI) or isolated edges (every SUPPLY_HALF UI), low first; its breakpoints as deck lines and the
+    ramps' middles (s)."""
+    half = UI if clock else SUPPLY_HALF * UI
+    n_changes = 2 * (SUPPLY_EDGES + 2)
+    lo, hi = theta - SUPPLY_SWING, theta + SUPPLY_SWING
+    times, values, mids = [0.0], [lo], []
+    level = lo
+    for j in range(n_changes):
+        t = 2 * UI + j * half
+        nxt = hi if level == lo else lo
+        times += [t - SUPPLY_EDGE / 2, t + SUPPLY_EDGE / 2]
+        values += [level, nxt]
+        mids.append(t)
+        level = nxt
+    return deck.pwl(times, values, name, node), mids
+
+
+def supply_paths_deck(setup, thetas, clock):
+    """The deck of the data path (clock=False: rx_slice, its flops' clocks held low, d as in the slice) or of the
+    clock path (rx_clock with the group's clock load, clock_front_lines) at vdd - SUPPLY_STEP, vdd, vdd +
+    SUPPLY_STEP, each copy on its own supply with its code rail and bias on it, its input a PWL about its own
+    threshold (thetas {'m', 'z', 'p'}: the operating points' at that supply) through 50 ohm into the bump's
+    150 fF. Returns (lines, probes, input ramps' middles)."""
+    name = "supply_clock" if clock else "supply_data"
+    lines = [f"* {name}: the {'clock' if clock else 'data'} path's delays against its supply", deck.includes(setup, True)]
+    if clock:
+        lines += clock_pins_subckt()
+    probes, mids = [], None
+    for k, sign in SUPPLY_SIDES:
+        lines.append(f"vs{k} vr{k} 0 {{vdd+({sign * SUPPLY_STEP:.4g})}}")
+        src, mids = supply_input_pwl(f"vin{k}", f"s{k}", thetas[k], clock)
+        lines += [src, f"rin{k} s{k} in{k} {{50*res_scale}}", f"cb{k} in{k} 0 {{150f*cap_scale}}"]
+        if clock:
+            lines += on_supply(clock_front_lines(f"p{k}", f"in{k}", (SUPPLY_CODE,)), f"vr{k}")
+            probes += [f"v(in{k})", f"v(ck_0p{k})", f"v(ckb_0p{k})"]
+        else:
+            lines += on_supply([f"xsl{k} in{k} {deck.code_nets(SUPPLY_CODE)} ib{k} 0 0 0 0 0 0 q0{k} q1{k} q2{k} q3{k} "
+                                f"vdd 0 rx_slice", f"iref{k} vdd ib{k} {IREF_HALF:.4g}"], f"vr{k}")
+            probes += [f"v(in{k})", f"v(xsl{k}.d)"]
+    t_end = mids[-1] + 2 * UI
+    if clock:  # the clock copies' operating point (rx_div2's latches) failed in gmin and source stepping at tt
+        lines.append(".option rshunt=1e12")  # (known traps, ngspice: 1 Tohm from every node to ground)
+    lines += [f".tran 1p {t_end:.4e} 0 {SUPPLY_TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
+    return lines, probes, mids
+
+
+def path_delay(t, v_in, v_out, theta, out_mid, direction, out_direction, t_first):
+    """The mean delay (s) from the input's crossings of theta in `direction` after t_first to the output's first
+    crossing of out_mid in `out_direction` within PATH_SPAN after each, and how many were paired. Raises
+    ValueError when fewer than half of the input's crossings find an output edge (the path does not follow)."""
+    t_in = crossing_times(t, v_in, theta, direction, t_first, t[-1])
+    t_out = crossing_times(t, v_out, out_mid, out_direction, t_first, t[-1])
+    if len(t_in) == 0:
+        raise ValueError("path_delay: the input never crosses its threshold")
+    d = paired_delays(t_in, t_out, PATH_SPAN)
+    if len(d) < max(1, len(t_in) / 2):
+        raise ValueError(f"path_delay: {len(d)} output edges for {len(t_in)} input crossings")
+    return float(np.mean(d)), len(d)
+
+
+SUPPLY_PATH_EDGES = {  # name: (deck, output probe, input crossing direction, output direction)
+    "data_rise": ("data", "d", 1, 1), "data_fall": ("data", "d", -1, -1),
+    "ck_rise": ("clock", "ck", 1, 1), "ckb_rise": ("clock", "ckb", -1, 1)}
+
+
+def supply_paths(runner, dc):
+    """The data and clock paths' delays at the three supplies (two decks side by side) and their sensitivities:
+    {'delay_<edge>_s': {'m', 'z', 'p'}, 'edges_<edge>': count, '<edge>_s_per_v': d delay / d vdd} for the edges of
+    SUPPLY_PATH_EDGES; each delay from the input's crossing of its copy's own threshold, so that the threshold's
+    own move (a voltage, dc's) is not counted again here."""
+    setup = runner.setup
+    decks, built = [], {}
+    for kind, thetas in (("data", dc["theta_data"]), ("clock", dc["theta_clock"])):
+        lines, probes, mids = supply_paths_deck(setup, thetas, kind == "clock")
+        built[kind] = (probes, mids, thetas)
+        decks.append((f"supply_{kind}", lines, None))
+    runner.run_many("supply_paths", decks, minutes=20)
+    out = {}
+    for kind, (probes, mids, thetas) in built.items():
+        data = waves.read_wrdata(setup.folder / f"supply_{kind}.dat", probes)
+        t_first = mids[2] - UI / 2  # the first two edges (one of each kind) left out
+        for edge, (deck_kind, probe, direction, out_dir) in SUPPLY_PATH_EDGES.items():
+            if deck_kind != kind:
+                continue
+            delays, counts = {}, []
+            for k, sign in SUPPLY_SIDES:
+                node = f"v(xsl{k}.d)" if probe == "d" else f"v({probe}_0p{k})"
+                vdd_k = setup.vdd + sign * SUPPLY_STEP
+                try:
+                    delays[k], n = path_delay(data["time"], data[f"v(in{k})"], data[node], thetas[k], vdd_k / 2,
+                                              direction, out_dir, t_first)
+                except ValueError:  # the path does not follow its input (a circuit result: supply_check fails it)
+                    delays[k], n = math.nan, 0
+                counts.append(n)
+            out[f"delay_{edge}_s"] = delays
+            out[f"edges_{edge}"] = min(counts)
+            out[f"{edge}_s_per_v"] = supply_slope(delays) if min(counts) else math.nan
+    return out
+
+
+def supply_level_copies(runner, code, start, tau, rx_code, states):
+    """The data line's settled level at `code` with the transmitter chiplet's supply (every line's tx_driver, its
+    string, its code rail and the kit inverter that feeds it) at vdd -+ SUPPLY_STEP, the receivers at vdd: two
+    single copies (neighbours at the same code, PRBS7) started at the level `start` moved by half the step, each
+    settled as a single copy is (its fit plus the time constant tau times its drift). Returns {'level_v': {'m',
+    'p'}, 'settle_v': {'m', 'p'}, 'rms_v': {'m', 'p'}, 's_v_per_v': d level / d vdd}."""
+    n_data = LEVEL_SKIP + LEVEL_FIT + 1
+    nb = n_data + 4
+    prbs = level_prbs(nb)
+    nbr = {"a": measure.prbs7(nb, state=0x11), "b": measure.prbs7(nb, state=0x5A)}
+    copies = []
+    for k, sign in SUPPLY_SIDES:
+        if sign == 0:
+            continue
+        s = start + 0.5 * sign * SUPPLY_STEP
+        copies.append(LineCopy(f"v{k}", code, prbs, s, nbr, code, s, rx_code, tx_supply_dv=sign * SUPPLY_STEP))
+    fits, _ = run_copies(runner, "supply_levels", copies, n_data, skip=LEVEL_SKIP, states=states, tmax=LEVEL_TMAX)
+    out = {"level_v": {}, "settle_v": {}, "rms_v": {}}
+    for k in ("m", "p"):
+        level, drift, _t, rms, _s = fits[f"v{k}"]
+        out["level_v"][k], out["settle_v"][k], out["rms_v"][k] = level + tau * drift, tau * drift, rms
+    out["s_v_per_v"] = (out["level_v"]["p"] - out["level_v"]["m"]) / (2 * SUPPLY_STEP)
+    return out
+
+
+def supply_sensitivities(runner, theta, code, start, tau, rx_code, states):
+    """Every supply sensitivity the model's budget takes (model.Budget): supply_dc_ac, supply_paths and
+    supply_level_copies, one after the other (each group's decks side by side). Returns the Params' supply_sens
+    dict (model.SUPPLY_SENS_KEYS; mV/mV, ps/mV, Hz) and the figures behind it."""
+    dc = supply_dc_ac(runner, theta)
+    paths = supply_paths(runner, dc)
+    level = supply_level_copies(runner, code, start, tau, rx_code, states)
+    sens = {"rx_threshold_mv_per_mv": supply_slope(dc["theta_data"]),
+            "rx_clock_threshold_mv_per_mv": supply_slope(dc["theta_clock"]),
+            "tx_vmid_mv_per_mv": supply_slope(dc["vmid"]),
+            "tx_level_mv_per_mv": level["s_v_per_v"],
+            "rx_threshold_ac_hz": [float(x) for x in dc["f_hz"]],
+            "rx_threshold_ac_mv_per_mv": [float(x) for x in dc["ac_v_per_v"]]}
+    for edge in SUPPLY_PATH_EDGES:
+        sens[f"{edge}_ps_per_mv"] = paths[f"{edge}_s_per_v"] * 1e12 * 1e-3
+        sens[f"{edge}_delay_ps"] = paths[f"delay_{edge}_s"]["z"] * 1e12
+    return sens, {"dc": dc, "paths": paths, "level": level}
+
+
+SUPPLY_THRESHOLD_RANGE = (0.05, 1.0)  # mV/mV: rx_amp's threshold rises with its supply (an inverter's trip point;
+                                      # 0.52 at tt in a scratch op; a fall, or none, is a swapped or dead copy)
+SUPPLY_VMID_RANGE = (0.45, 0.55)      # mV/mV: the string's vmid is vdd/2 by its equal resistors (0.5 exactly)
+SUPPLY_LEVEL_RANGE = (0.05, 1.0)      # mV/mV: the line's level rises with the transmitter's supply
+SUPPLY_DELAY_MAX = 2.0                # ps/mV: a path's delay move (about 0.05 to 0.5 expected at 50 ps of delay)
+SUPPLY_PATH_MIN_EDGES = 4             # input edges each copy's output follows, per edge kind
+
+
+def supply_check(sens, figures):
+    """The supply sensitivities that the model's budget takes: (name, figures, problems)."""
+    bad, fig = [], {}
+    for key, (lo, hi) in (("rx_threshold_mv_per_mv", SUPPLY_THRESHOLD_RANGE),
+                          ("rx_clock_threshold_mv_per_mv", SUPPLY_THRESHOLD_RANGE),
+                          ("tx_vmid_mv_per_mv", SUPPLY_VMID_RANGE), ("tx_level_mv_per_mv", SUPPLY_LEVEL_RANGE)):
+        value = sens[key]
+        fig[key] = value
+        if not (np.isfinite(value) and lo <= value <= hi):
+            bad.append(f"{key} {value:.4g} outside {lo:g} to {hi:g}")
+    for edge in SUPPLY_PATH_EDGES:
+        value = sens[f"{edge}_ps_per_mv"]
+        fig[f"{edge}_ps_per_mv"] = value
+        fig[f"{edge}_edges"] = figures["paths"][f"edges_{edge}"]
+        if not (np.isfinite(value) and abs(value) <= SUPPLY_DELAY_MAX):
+            bad.append(f"{edge} moves {value:.4g} ps/mV, beyond {SUPPLY_DELAY_MAX:g}")
+        if figures["paths"][f"edges_{edge}"] < SUPPLY_PATH_MIN_EDGES:
+            bad.append(f"{edge}: {figures['paths'][f'edges_{edge}']} edges, under {SUPPLY_PATH_MIN_EDGES}")
+    ac = np.asarray(sens["rx_threshold_ac_mv_per_mv"], float)
+    fig["ac_points"] = len(ac)
+    if not (len(ac) >= 2 and np.all(np.isfinite(ac)) and np.all(ac >= 0)):
+        bad.append("the threshold's AC move is not a finite curve")
+    for k in ("m", "p"):
+        settle = figures["level"]["settle_v"][k]
+        fig[f"level_settle_{k}_mv"] = settle * 1e3
+        if not abs(settle) <= SETTLE_NEAR_MAX:
+            bad.append(f"the level copy at {k} took {settle * 1e3:.3g} mV of settling, over {SETTLE_NEAR_MAX * 1e3:g}")
+    return "fit_supply", fig, bad
+
+
+# ------------------------------------------------------------------------------------------------------------------
 # Fin counts from the netlist (for the model's mismatch)
 
 
@@ -1797,13 +2124,15 @@ def clock_front_end_fields(fit, stuck=False):
     return out
 
 
-def block_params(setup, say=print, checks=None):
+def block_params(setup, say=print, checks=None, supply=False):
     """Runs every block simulation at the setup's corner and returns (model.Params, figures dict). Every fit that
     the model takes is checked (FitChecks, printed as it is made). With checks=None a fit that did not hold stops
     it after every simulation has run and every check is printed: FitFailed, with each failed fit's reason, unless
     a path of the slice does not follow its input (stuck: a circuit result, printed; the Params then carry
     stuck_paths and the model decides nothing, so that every row of the model fails on it, not the bench). With a
-    FitChecks given (bench fits) nothing is raised on a check: the caller judges them."""
+    FitChecks given (bench fits) nothing is raised on a check: the caller judges them. With supply=True (benches
+    model and fits) the supply sensitivities run too (supply_sensitivities, beside the edge run; checked as
+    fit_supply) and fill Params.supply_sens; bench lane, whose rows do not take them, leaves them out."""
     from concurrent.futures import ThreadPoolExecutor
     runner = ngspice.Runner(setup, say)
     vdd = setup.vdd
@@ -1814,7 +2143,7 @@ def block_params(setup, say=print, checks=None):
     # level copies and the edge run (one after the other, in the pool's slots), off the chain that the edge run ends.
     side = ThreadPoolExecutor(max_workers=1)
     try:
-        params, figures = _block_params(setup, runner, vdd, t_start, side, say, checks)
+        params, figures = _block_params(setup, runner, vdd, t_start, side, say, checks, supply)
     finally:
         side.shutdown(wait=True, cancel_futures=True)
     if own and checks.stuck_paths():
@@ -1826,7 +2155,7 @@ def block_params(setup, say=print, checks=None):
     return params, figures
 
 
-def _block_params(setup, runner, vdd, t_start, side, say, checks):
+def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
     from . import model
     flop_run = side.submit(flop_aperture, runner)
     thr_data, thr_clock, vmid = thresholds(runner)
@@ -1862,6 +2191,10 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks):
     fe_code = int(np.clip(nearest_code(thr_data, lv["prbs"][tx_code]), 2, 10))
     say(f"block_tx_code = {tx_code}")
     say(f"block_fe_code = {fe_code}")
+    # The supply sensitivities need the level at the block's transmitter code (its two level copies start there):
+    # beside the edge run, after the vernier and the noise.
+    supply_run = side.submit(supply_sensitivities, runner, thr_data[SUPPLY_CODE], tx_code, lv["prbs"][tx_code],
+                             lv["tau_s"]["prbs"][tx_code], rx_code, states) if supply else None
     # Neighbour b carries the clock pattern for the clock path's delays: at the code whose clock level lies nearest
     # the clock receiver's threshold at rx_code, its receiver at the code nearest that level.
     b_code = nearest_code(lv["clock"], thr_clock[rx_code])
@@ -1881,6 +2214,22 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks):
         checks.add(*flop_check(flop))
     checks.add_stuck("flop_clock", flop["clock_stuck_why"])
     noise_v, gain = noise_run.result()
+    supply_sens = {}
+    if supply_run is not None:
+        supply_sens, supply_figures = supply_run.result()
+        for key in model.SUPPLY_SENS_SCALARS:
+            say(f"supply_{key} = {supply_sens[key]:.6g}")
+        for k, _ in SUPPLY_SIDES:
+            say(f"supply_rx_threshold_{k}_mv = {supply_figures['dc']['theta_data'][k] * 1e3:.4f}")
+            say(f"supply_tx_vmid_{k}_mv = {supply_figures['dc']['vmid'][k] * 1e3:.4f}")
+        for k in ("m", "p"):
+            say(f"supply_tx_level_{k}_mv = {supply_figures['level']['level_v'][k] * 1e3:.4f}")
+        for f_hz, a in zip(supply_sens["rx_threshold_ac_hz"], supply_sens["rx_threshold_ac_mv_per_mv"]):
+            if abs(math.log10(f_hz) - round(math.log10(f_hz))) < 1e-6:  # one a decade
+                say(f"supply_rx_threshold_ac_{f_hz:.0e}hz_mv_per_mv = {a:.5g}".replace("+", ""))
+        if not checks.add(*supply_check(supply_sens, supply_figures)).held:
+            supply_sens = {}  # no budget on sensitivities that did not hold (the bench stops on the check, unless
+            # a path is stuck: then the model decides nothing, and the budget's eye is none)
     text = setup.netlist.read_text()
     rx_main, rx_legs = rx_amp_fins(text)
     tx_n, tx_p = tx_drive_fins(text)
@@ -1916,7 +2265,7 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks):
         flop_aperture_ps=max(flop["setup_rise_s"] + flop["hold_rise_s"], flop["setup_fall_s"] + flop["hold_fall_s"]) * 1e12,
         rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
         rx_fins_n_main=rx_main["n"], rx_fins_p_main=rx_main["p"], rx_fins_n_legs=rx_legs["n"], rx_fins_p_legs=rx_legs["p"],
-        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p, stuck_paths=list(stuck))
+        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p, stuck_paths=list(stuck), supply_sens=supply_sens)
     # The clock path's jitter: the replica receiver's input-referred noise (the same rx_amp and load) over the
     # clock line's slope where it crosses its threshold (the model's clock waveform at the block codes).
     resp = model.Responses(params.check())

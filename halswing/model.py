@@ -185,6 +185,9 @@ class Params:
     stuck_paths: list = field(default_factory=list)     # paths of the slice that the block simulations found not
                                                         # following their inputs (STUCK_PATHS): the model then
                                                         # decides nothing (no clock at the flops: no eye, no bits)
+    supply_sens: dict = field(default_factory=dict)     # the supply sensitivities of the block simulations
+                                                        # (SUPPLY_SENS_KEYS; blocks.supply_sensitivities), which
+                                                        # the budget (Budget) takes; {} in typed-in params sets
     extra: dict = field(default_factory=dict)           # further figures of the block runs (printed, not used)
 
     def check(self):
@@ -226,6 +229,8 @@ class Params:
             raise ValueError("Params: the front end's charges fe_charge_*_v_ps are both positive or both zero")
         if not isinstance(self.stuck_paths, list) or any(x not in STUCK_PATHS for x in self.stuck_paths):
             raise ValueError(f"Params.stuck_paths is {self.stuck_paths!r}: a list of {', '.join(STUCK_PATHS)}")
+        if self.supply_sens:
+            check_supply_sens(self.supply_sens)
         return self
 
     def decides(self):
@@ -285,6 +290,221 @@ class Params:
         if not isinstance(data, dict):
             raise ValueError(f"{path}: not a JSON object")
         return cls.from_dict(data)
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The noise and jitter budget between two chiplets
+
+SUPPLY_SENS_SCALARS = ("rx_threshold_mv_per_mv", "rx_clock_threshold_mv_per_mv", "tx_vmid_mv_per_mv",
+                       "tx_level_mv_per_mv", "data_rise_ps_per_mv", "data_fall_ps_per_mv", "ck_rise_ps_per_mv",
+                       "ckb_rise_ps_per_mv", "data_rise_delay_ps", "data_fall_delay_ps", "ck_rise_delay_ps",
+                       "ckb_rise_delay_ps")
+SUPPLY_SENS_CURVES = ("rx_threshold_ac_hz", "rx_threshold_ac_mv_per_mv")
+SUPPLY_SENS_KEYS = SUPPLY_SENS_SCALARS + SUPPLY_SENS_CURVES
+
+
+def check_supply_sens(sens):
+    """Raises ValueError unless `sens` holds every SUPPLY_SENS_KEYS: finite numbers, and the threshold's AC move
+    as two equal-length lists (at least two points, frequencies rising, moves zero or more)."""
+    if not isinstance(sens, dict):
+        raise ValueError(f"supply_sens is {type(sens).__name__}, not a dict")
+    missing = [k for k in SUPPLY_SENS_KEYS if k not in sens]
+    if missing:
+        raise ValueError(f"supply_sens: missing {missing}")
+    unknown = sorted(set(sens) - set(SUPPLY_SENS_KEYS))
+    if unknown:
+        raise ValueError(f"supply_sens: unknown {unknown}")
+    for k in SUPPLY_SENS_SCALARS:
+        v = sens[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) or not math.isfinite(v):
+            raise ValueError(f"supply_sens.{k} is {v!r}, not a finite number")
+    f = np.asarray(sens["rx_threshold_ac_hz"], dtype=float)
+    a = np.asarray(sens["rx_threshold_ac_mv_per_mv"], dtype=float)
+    if f.ndim != 1 or f.shape != a.shape or len(f) < 2 or not (np.all(np.isfinite(f)) and np.all(np.isfinite(a))):
+        raise ValueError("supply_sens: the threshold's AC move needs two finite lists of equal length")
+    if not np.all(np.diff(f) > 0) or f[0] <= 0 or np.any(a < 0):
+        raise ValueError("supply_sens: the AC frequencies must rise from above 0 and the moves be zero or more")
+
+
+@dataclass
+class Budget:
+    """The noise and jitter that the budget's statistical eye assumes (stat_eye_budget), beside the receiver's own.
+
+    Stated, not simulated (the project's aims for two chiplets on supplies of their own):
+      supply_tx_mv_rms, supply_rx_mv_rms   each chiplet's supply noise, Gaussian, flat over band_lo_hz..band_hi_hz
+                                           (10 MHz to 1 GHz: below, the supplies' regulation; above, the dies' own
+                                           decoupling), the two chiplets' uncorrelated
+      source_jitter_ps_rms                 the random jitter of the bench's clock source, on each edge its own draw:
+                                           the data's edges (from the quarter-rate phases) and the forwarded clock's
+                                           (from the 4 GHz clock) are different edges, so that the forwarded clock
+                                           cancels none of it, and the flop sees sqrt(2) times it
+    From the block simulations at the corner (Params; docs/notes-model.md, "The budget"):
+      the receiver's own noise and the clock path's own jitter (rx_noise_mv_rms, clock_jitter_ps_rms)
+      the supply sensitivities (Params.supply_sens, blocks.supply_sensitivities), which budget_terms carries to
+      the decision:
+      - rx_amp's threshold a mV of the receiver's supply against frequency (AC, rx_threshold_ac_*: its local rails'
+        header and footer and 1 pF each filter the supply's fast part), taken as its rms over the band: a voltage at
+        the data's decision, and for the clock's replica (its DC move rx_clock_threshold_mv_per_mv over the data's
+        times the same rms) a time, through the clock edge's slope;
+      - the transmitter's settled level a mV of its supply (tx_level_mv_per_mv: two level copies, DC), through a
+        first-order low pass of the level's own time constant (level_tau_ns: the level follows the supply through the
+        drivers' legs and keeper onto the line's capacitance as it follows a code change), a voltage on the data's
+        level and, on the clock line's, a time through the clock edge's slope;
+      - the data path's and the clock path's delays a mV of the receiver's supply (front end to d, to ck and ckb;
+        DC, taken over the whole band): the forwarded clock cancels what both move alike, as far as the supply's
+        noise is the same at the instants the two edges pass, so that the relative delay's variance is sigma^2 (S_d^2
+        + S_c^2 - 2 S_d S_c rho(dt)), rho the band's correlation over dt = UI/2 + |D_d - D_c| (a data edge at the
+        eye's edge passes its path half a UI from the clock edge that samples, plus the paths' delay difference):
+        the band's slow part (rho near 1) cancels into (S_d - S_c), its fast part does not.
+    The voltage terms add in quadrature (rx_noise_mv_rms of a Params), the time terms too (clock_jitter_ps_rms),
+    each taken at the worst of the data's two edge directions and the clock's two phases; terms that share one
+    supply (the data's and the clock's thresholds, the data's and the clock's levels) are taken as independent. Not
+    counted: the transmitter's delays against its supply (its data driver and the clock's replica driver on one
+    supply, alike), the flop's own, the supply's effect on the swing."""
+
+    supply_tx_mv_rms: float = 10.0
+    supply_rx_mv_rms: float = 10.0
+    band_lo_hz: float = 10e6
+    band_hi_hz: float = 1e9
+    source_jitter_ps_rms: float = 0.5
+
+    def check(self):
+        for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "source_jitter_ps_rms"):
+            v = getattr(self, name)
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+                raise ValueError(f"Budget.{name} is {v!r}: a finite number, zero or more")
+        if not (0 < self.band_lo_hz < self.band_hi_hz and math.isfinite(self.band_hi_hz)):
+            raise ValueError(f"Budget: the band {self.band_lo_hz} to {self.band_hi_hz} Hz is not a band")
+        return self
+
+
+def band_mean_square(f_hz, s, lo, hi, n=4001):
+    """The mean of s(f)^2 over [lo, hi] (Hz) for a flat noise density: int s^2 df / (hi - lo), s taken between
+    its points linearly in log f. Raises ValueError when the points do not cover the band."""
+    f_hz, s = np.asarray(f_hz, float), np.asarray(s, float)
+    if len(f_hz) < 2 or f_hz[0] > lo * (1 + 1e-9) or f_hz[-1] < hi * (1 - 1e-9):
+        raise ValueError(f"band_mean_square: the points ({f_hz[0] if len(f_hz) else None} to "
+                         f"{f_hz[-1] if len(f_hz) else None} Hz) do not cover {lo:.3g} to {hi:.3g} Hz")
+    f = np.linspace(lo, hi, n)
+    v = np.interp(np.log(f), np.log(f_hz), s) ** 2
+    return float(np.trapezoid(v, f) / (hi - lo))
+
+
+def lowpass_mean_square(tau_s, lo, hi):
+    """The mean of |H|^2 of a first-order low pass of time constant tau_s over [lo, hi] (flat density):
+    fc (atan(hi / fc) - atan(lo / fc)) / (hi - lo), fc = 1 / (2 pi tau); 1 for tau = 0."""
+    if not tau_s >= 0:
+        raise ValueError(f"lowpass_mean_square: tau {tau_s} is not zero or more")
+    if tau_s == 0:
+        return 1.0
+    fc = 1.0 / (2 * math.pi * tau_s)
+    return fc * (math.atan(hi / fc) - math.atan(lo / fc)) / (hi - lo)
+
+
+def band_correlation(dt_s, lo, hi):
+    """The correlation of a noise flat over [lo, hi] (Hz) with itself dt_s later:
+    (sin(2 pi hi dt) - sin(2 pi lo dt)) / (2 pi dt (hi - lo)); 1 at dt = 0."""
+    if dt_s == 0:
+        return 1.0
+    w = 2 * math.pi * dt_s
+    return (math.sin(w * hi) - math.sin(w * lo)) / (w * (hi - lo))
+
+
+def relative_delay_rms(sigma, s_d, s_c, rho):
+    """The rms of s_d v(t) - s_c v(t + dt) for a noise v of rms sigma and correlation rho over dt."""
+    return sigma * math.sqrt(max(0.0, s_d ** 2 + s_c ** 2 - 2 * s_d * s_c * rho))
+
+
+def budget_terms(p: Params, budget: Budget, phases):
+    """The budget's terms at the decision for one group's clock (phases: Bus.clock_phases at its trained codes, with
+    slope_up and slope_down, V/ps): {name: figure} (mV rms, ps rms, mV/mV, ps/mV, ps), with 'noise_mv_rms' and
+    'jitter_ps_rms' the totals (the jitter's at the worst of the data's edge directions and the clock's phases).
+    Raises ValueError when the Params carry no supply sensitivities (a typed-in set) or there is no clock."""
+    budget.check()
+    if not p.supply_sens:
+        raise ValueError("budget_terms: the Params carry no supply sensitivities (supply_sens)")
+    if phases is None:
+        raise ValueError("budget_terms: no clock at the flops")
+    s = p.supply_sens
+    lo, hi = budget.band_lo_hz, budget.band_hi_hz
+    out = {}
+    th_band = math.sqrt(band_mean_square(s["rx_threshold_ac_hz"], s["rx_threshold_ac_mv_per_mv"], lo, hi))
+    out["rx_threshold_band_mv_per_mv"] = th_band
+    out["level_band_factor"] = lp = math.sqrt(lowpass_mean_square(p.level_tau_ns * 1e-9, lo, hi))
+    out["noise_own_mv_rms"] = p.rx_noise_mv_rms
+    out["noise_rx_threshold_mv_rms"] = th_band * budget.supply_rx_mv_rms
+    out["noise_tx_level_mv_rms"] = s["tx_level_mv_per_mv"] * lp * budget.supply_tx_mv_rms
+    out["noise_mv_rms"] = math.sqrt(out["noise_own_mv_rms"] ** 2 + out["noise_rx_threshold_mv_rms"] ** 2
+                                    + out["noise_tx_level_mv_rms"] ** 2)
+    out["jitter_own_ps_rms"] = p.clock_jitter_ps_rms
+    out["jitter_source_ps_rms"] = math.sqrt(2) * budget.source_jitter_ps_rms
+    d_data = 0.5 * (s["data_rise_delay_ps"] + s["data_fall_delay_ps"])
+    d_clock = 0.5 * (s["ck_rise_delay_ps"] + s["ckb_rise_delay_ps"])
+    out["delay_lag_ps"] = dt = 0.5 * p.ui_ps + abs(d_data - d_clock)
+    out["delay_correlation"] = rho = band_correlation(dt * 1e-12, lo, hi)
+    clock_th = th_band * s["rx_clock_threshold_mv_per_mv"] / s["rx_threshold_mv_per_mv"]  # mV/mV over the band
+    worst = None
+    for phase, slope_key, own_key in (("ck", "slope_up", "ck_rise_ps_per_mv"), ("ckb", "slope_down", "ckb_rise_ps_per_mv")):
+        slope = phases[slope_key] * 1e3  # mV/ps, signed: a threshold up by 1 mV moves this edge by 1 / slope ps
+        out[f"clock_slope_{phase}_mv_per_ps"] = slope
+        s_c = s[own_key] + clock_th / slope
+        out[f"clock_{phase}_ps_per_mv"] = s_c
+        tx = abs(s["tx_level_mv_per_mv"] * lp * budget.supply_tx_mv_rms / slope)
+        out[f"jitter_tx_clock_level_{phase}_ps_rms"] = tx
+        for edge in ("rise", "fall"):
+            rx = relative_delay_rms(budget.supply_rx_mv_rms, s[f"data_{edge}_ps_per_mv"], s_c, rho)
+            out[f"jitter_rx_{edge}_{phase}_ps_rms"] = rx
+            total = math.sqrt(out["jitter_own_ps_rms"] ** 2 + out["jitter_source_ps_rms"] ** 2 + rx ** 2 + tx ** 2)
+            if worst is None or total > worst[0]:
+                worst = (total, f"{edge}_{phase}", rx, tx)
+    out["jitter_ps_rms"], out["jitter_worst"] = worst[0], worst[1]
+    out["jitter_rx_supply_ps_rms"], out["jitter_tx_supply_ps_rms"] = worst[2], worst[3]
+    return out
+
+
+def _group_phases(bus, group):
+    line = CLOCKS[group]
+    return bus.clock_phases(group, bus.state[line].t_last_ns)
+
+
+def stat_eye_budget(params: Params, codes, budget: Budget, seed=1):
+    """The statistical eye at 1e-12 of every data line at its trained codes (codes as bus_at_codes takes them) under
+    the budget: the receiver's noise and the clock's jitter replaced by budget_terms' totals (the worse of the two
+    groups' for every line). Returns {'width_ui' (the worst line's), 'worst_line', 'widths': {line: UI}, 'terms':
+    {group: budget_terms}, 'noise_mv_rms', 'jitter_ps_rms'}; a width of 0 where there is no clock (no eye)."""
+    bus = bus_at_codes(params, codes, seed=seed)
+    terms = {}
+    for group in (0, 1):
+        phases = _group_phases(bus, group)
+        if phases is None:  # no clock at the flops (a stuck path, or a clock line that never crosses): no eye
+            return {"width_ui": 0.0, "worst_line": -1, "widths": {}, "terms": {}, "noise_mv_rms": math.nan,
+                    "jitter_ps_rms": math.nan}
+        terms[group] = budget_terms(params, budget, phases)
+    noise = max(t["noise_mv_rms"] for t in terms.values())
+    jitter = max(t["jitter_ps_rms"] for t in terms.values())
+    q = dataclasses.replace(params, rx_noise_mv_rms=noise, clock_jitter_ps_rms=jitter)
+    under = bus_at_codes(q, codes, seed=seed)
+    widths = {line: under.stat_eye(line, codes[line]["tx"], codes[line]["rx"])["width_ui"] for line in range(N_DATA)}
+    worst = min(widths, key=widths.get)
+    return {"width_ui": widths[worst], "worst_line": worst, "widths": widths, "terms": terms, "noise_mv_rms": noise,
+            "jitter_ps_rms": jitter}
+
+
+def supply_tolerated(params: Params, codes, budget: Budget, width_ui, hi_mv=25.0, steps=11):
+    """The largest supply noise (mV rms, the same on both chiplets, the budget's other terms kept) under which the
+    budget's eye (stat_eye_budget) keeps at least width_ui, by bisection over 0..hi_mv to hi_mv / 2^steps: 0 when
+    it is narrower even without supply noise, hi_mv when it holds there."""
+    at = lambda mv: stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_rms=mv,
+                                                                        supply_rx_mv_rms=mv))["width_ui"]
+    if at(0.0) < width_ui:
+        return 0.0
+    if at(hi_mv) >= width_ui:
+        return hi_mv
+    lo, hi = 0.0, hi_mv
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if at(mid) >= width_ui else (lo, mid)
+    return lo
 
 
 # ------------------------------------------------------------------------------------------------------------------

@@ -376,7 +376,7 @@ def test_fit_checks_print_and_judge():
 
 
 def fake_block_params(failed, stuck):
-    def fake(setup, runner, vdd, t_start, side, say, checks):
+    def fake(setup, runner, vdd, t_start, side, say, checks, supply=False):
         checks.add("fit_x", {"v": 1.0}, ["bad"] if failed else [])
         checks.add_stuck("front_end", ["never follows"] if stuck else [])
         return "params", {}
@@ -539,7 +539,7 @@ def test_bench_fits_exits_1_on_a_failed_fit_or_a_stuck_path(monkeypatch, tmp_pat
     import link  # benches/link.py
     params = FakeParams()
 
-    def fake(setup, say=print, checks=None):
+    def fake(setup, say=print, checks=None, supply=False):
         assert checks is not None  # bench fits judges the checks itself
         checks.add("fit_x", {"rms_ps": 9.0 if failed else 0.5}, ["residual 9 ps rms, over 6 ps"] if failed else [])
         checks.add_stuck("flop_clock", ["ck does not rise"] if stuck else [])
