@@ -18,6 +18,10 @@ simulations (transistors) at this corner; the lane's figures are from the transi
                       with the noise and jitter printed as model_noise_mv_rms and model_jitter_ps_rms)
   training_us         the logic's training on the model (halswing.training: the real RTL in Icarus)
   tx_window_codes     the narrowest bit's error-free transmitter window (model, at its trained receiver code)
+Printed, no row: stat_eye_budget_width_ui, the statistical eye at 1e-12 of the worst bit at its trained codes under
+the budget between two chiplets (model.Budget: each chiplet's supply noise through the supply sensitivities that the
+block simulations measure, the bench clock source's jitter, the receiver's own noise and jitter; budget_figures),
+its margin over 0.3 UI and the budget's terms (bench model only).
 Exits non-zero (a line '# ERROR ...' on stderr) when a simulation fails, a fit that the model takes from the block
 simulations does not hold (halswing/blocks.py, FitChecks: each fit's figures and whether it held are printed), or
 the training can't run. A path of the slice that does not follow its input (stuck_<path> = 1) is a circuit result:

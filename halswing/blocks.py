@@ -38,6 +38,15 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 first reads the clock's delay to ck, and the vernier follows it.
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
+  supply        (benches model and fits: block_params' supply=True; beside the edge run) the sensitivities that the
+                model's budget between two chiplets takes (model.Budget), each a central difference over the supply
+                at vdd -+ SUPPLY_STEP on a supply of the copy's own: op of rx_amp at code 6 (data copy and clock
+                replica, each with its load and bias) and of tx_rstring (vmid); AC of rx_amp with its input held at
+                its threshold, 1 V on its supply against 1 V on its input (the threshold's move against frequency);
+                transient of rx_slice (the data to d) and of rx_clock with the group's clock load (to ck and ckb),
+                each input a PWL through 50 ohm into the bump's 150 fF about its copy's own threshold (the delay
+                counted from that threshold's crossing); two level copies with the transmitter chiplet's supply
+                (every line's tx_driver, string, code rail and feeding inverter) at vdd -+ SUPPLY_STEP.
 
 The fits that the model takes from these runs, each checked as it is made (FitChecks; the bounds below,
 LEVEL_FIT_RMS_MAX and on, each argued from today's figures), printed as '<check>_<figure> = value', '<check>_ok = 1 or
@@ -56,6 +65,9 @@ LEVEL_FIT_RMS_MAX and on, each argued from today's figures), printed as '<check>
   fit_clock_ck_rise, fit_clock_ckb_rise, fit_clock_ck_fall   the clock front end's charges and fixed delays
   fit_flop_aperture     the vernier's flips, setup and hold: clean captures on both sides, few inversions
   fit_noise_jitter      the input-referred noise and the clock line's slope that the jitter divides it by
+  fit_supply            the supply sensitivities (supply=True): threshold, vmid and level rising with their supply
+                        within their bounds, the paths' delay moves finite and bounded with enough edges, the
+                        level copies' settling within SETTLE_NEAR_MAX
 An edge fit holds with enough edges at two thresholds or more, a positive charge below the top of its grid, a fixed
 delay from 0 to PATH_SPAN and a residual within EDGE_FIT_RMS_MAX (and the clock's, its answers like the circuit's).
 block_params stops (FitFailed, every failed fit's reason) once every run is done and every check printed; benches

@@ -86,7 +86,13 @@ flips) and the spread of the delays from bump crossing to decision (the front en
 flip offset; highest less lowest, both edge directions, over PRBS7 at the line's level and threshold:
 front_end_spread; with constant delays and no per-direction flips |d_rise - d_fall|), taken whole: an upper bound,
 as if the latest bump crossing also took the longest delay. Not modelled: the front end's delays under noise (its
-spread is taken on the noise-free waveform), supply noise, and any noise but the receiver's input-referred .noise.
+spread is taken on the noise-free waveform), and in the eye above any noise but the receiver's input-referred .noise.
+The budget between two chiplets (Budget, budget_terms, stat_eye_budget) is a second statistical eye of its own: each
+chiplet's supply noise (stated: 10 mV rms over 10 MHz to 1 GHz on each, uncorrelated) carried to the decision through
+the supply sensitivities that the block simulations measure at the corner (Params.supply_sens), the bench clock
+source's random jitter (stated: 0.5 ps rms) and the receiver's own noise and jitter, each voltage term added in
+quadrature to rx_noise_mv_rms and each time term to clock_jitter_ps_rms (Budget's text says how each term takes its
+part of the band).
 The block runs' fe_shift (edge move per mV of threshold) is printed, not used: the charge model gives that move
 itself.
 

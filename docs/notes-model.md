@@ -16,6 +16,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
+| the supply sensitivities of the budget between two chiplets (bench model and bench fits only) | the section on the budget below: op of rx_amp at code 6 (data copy and clock replica) and of tx_rstring at vdd - 20, vdd, vdd + 20 mV, each on a supply of its own; AC of rx_amp with its input held at its threshold, 1 V on its supply against 1 V on its input; transients of rx_slice (to d) and rx_clock with the group's clock load (to ck, ckb) at the three supplies; two level copies with the transmitter chiplet's supply at vdd -+ 20 mV |
 
 ## How the block simulations run
 Every deck runs with one thread and takes a slot of the machine's pool first (halswing/sim/slots.py: as many slots as
@@ -44,6 +45,8 @@ model at tt, `signoff sim`, the same block simulations; first written in 48465a1
   other source of noise.
 - Jitter: the clock path's random jitter, Gaussian, from that noise over the clock's slope; no transmitter jitter and
   no supply-induced jitter.
+- Supply noise and the bench clock source's jitter: not in that eye; a second eye, the budget's (the section on the
+  budget between two chiplets below), adds them.
 - Mismatch: 15 mV of threshold offset for a one-fin device, over sqrt(fins), drawn per line of the bus from a fixed
   seed (bit 0 and group 0's clock draw none: they are the nominal ones that the transistor lane carries); the
   receiver's threshold moves by the fin-weighted mean of its input devices' offsets, the transmitter's level by the
@@ -60,6 +63,100 @@ model at tt, `signoff sim`, the same block simulations; first written in 48465a1
   the flop's own duty-cycle offset as uncertainty and against the front end's, where the two cancel in part. Any error rate it gives is an estimate with this noise and jitter; the long runs
   (10^5 bits of PRBS7 through every bit of the bus) count errors of the bit-true model with the same noise and
   jitter drawn from fixed seeds.
+
+## The budget between two chiplets (stat_eye_budget_width_ui)
+The model's own eye (above) has only the receiver's own noise and jitter, both chiplets on one ideal supply, so that
+the transmitter's vmid and level and the receiver's threshold follow the same supply and cancel. The budget
+(halswing/model.py, Budget, budget_terms, stat_eye_budget; printed by bench model, budget_figures in
+benches/link.py) states what two chiplets on supplies of their own add, carries it to the decision through
+sensitivities that block simulations measure at the corner (halswing/blocks.py, supply_sensitivities: transistors),
+and gives a second statistical eye at 1e-12, the worst of the 16 bits at their trained codes. It is a figure of its
+own: no row of the locked limits holds it; the margin printed is its width less the 0.3 UI a row would ask.
+
+The budget (stated, the project's aims, not simulated):
+- each chiplet's supply noise: 10 mV rms, Gaussian, flat over 10 MHz to 1 GHz, the two chiplets' uncorrelated;
+- the bench clock source's random jitter: 0.5 ps rms on each edge, its own draw: the data's edges (launched by the
+  quarter-rate phases) and the forwarded clock's (by the 4 GHz clock) are different edges, so the forwarded clock
+  cancels none of it and the flop sees sqrt(2) x 0.5 = 0.71 ps rms;
+- the receiver's own noise and the clock path's own jitter: the model's (.noise of rx_amp; that over the clock's slope).
+
+The sensitivities (block simulations at the corner, each a central difference over vdd -+ 20 mV, each copy on a
+supply of its own with its code rail and its bias current on it; checked as fit_supply):
+- rx_amp's threshold at code 6 a mV of the receiver's supply (op, input tied to output, its rx_restore load, data
+  copy and clock replica: the same cell and load, the same figure), and against frequency (AC: the amplifier's
+  output from 1 V on its supply over its output from 1 V on its input, input held at its threshold through 50 ohm
+  and the bump's 150 fF, 1 MHz to 10 GHz). Its local rails' header and footer with 1 pF each filter the supply's
+  fast part: 0.52 mV/mV at DC and 0.50 at 100 MHz fall to 0.22 at 1 GHz at tt. The budget takes the move's rms over
+  the band (0.38 mV/mV at tt), as a voltage at the data's decision and, for the clock's replica, as a time through
+  the clock edge's move per volt (the model's clock front end at the trained clock codes: slope_up, slope_down);
+- tx_rstring's vmid a mV of its supply: 0.500 (equal resistors; printed as the known answer, not used);
+- the data line's settled level a mV of the transmitter chiplet's supply (two level copies at the block's
+  transmitter code, neighbours at the same code, every line's tx_driver, string, code rail and feeding inverter on
+  vdd -+ 20 mV, the receivers on vdd; each settled as a single copy): 0.64 at tt, above vmid's 0.5 (the drivers'
+  legs and pulses grow with the supply). It reaches the line through a first-order low pass of the level's own
+  time constant (level_tau_ns, the pairs' fit: the level follows the supply through the legs and keeper onto the
+  line's capacitance as it follows a code change; an assumption, not simulated against frequency), which passes
+  0.31 of the band's rms at tt; a voltage on the data's level, and on the clock line's (the same driver) a time
+  through the clock edge's move per volt;
+- the delays a mV of the receiver's supply from the input's crossing of the copy's own threshold (so that the
+  threshold's move, a voltage above, is not counted twice) to d (rx_slice: rx_amp, rx_restore, rx_databuf, both
+  flops' d; rising and falling) and to ck rising and ckb rising (rx_clock with the group's clock load), the input a
+  PWL of 40 ps ramps +-60 mV about that threshold through 50 ohm into the bump's 150 fF, five edges of each kind.
+  DC figures, taken over the whole band. The forwarded clock cancels what both paths move alike as far as the
+  supply's noise is the same when the two edges pass: a data edge at the eye's edge passes its path half a UI from
+  the clock edge that samples, plus the paths' delay difference, dt = UI/2 + |D_d - D_c| (about 63 ps), and the
+  relative delay's rms is sigma sqrt(S_d^2 + S_c^2 - 2 S_d S_c rho(dt)), rho the band's correlation over dt (0.974
+  for 10 MHz to 1 GHz). The band's slow part (below about 1/(2 pi dt) = 2.5 GHz, here all of it, rho near 1)
+  cancels into S_d - S_c; the rest (1 - rho) does not. With S_d and S_c within 0.01 ps/mV of each other (below),
+  the paths' own delays add 0.1 to 0.2 ps rms; what does not cancel is the clock replica's threshold, which moves
+  ck one way and ckb the other (S_c of ck = its own delay's move + the threshold's / slope_up, of ckb the same with
+  slope_down, negative).
+The voltage terms add in quadrature to the receiver's own noise and the time terms to its own jitter, each at the
+worst of the data's edge directions and the clock's two phases, and of the two groups; terms on one supply (the
+data's and the clock's thresholds, the data's and the clock's levels) are taken as independent. Not counted: the
+transmitter's delays against its supply (its data driver and the clock's replica driver are the same tx_driver on
+one supply), the flop's own aperture against its supply, the supply's effect on the swing.
+
+Bench model, `signoff sim signoff/halswing.toml model --corner C --out /work/runs/budget/model_C` at tt, ss and ff,
+one after the other, HALSWING_SLOTS=2: ss and ff on the code of commit 2ccad8b (ff with this section's opening
+texts, no code, changed), tt on the same code before one change to supply_tolerated's search (up to 40 mV in 12
+steps, in place of 25 mV in 11); block simulations: transistors; every other figure: the model. Sensitivities (mV/mV,
+ps/mV; the delays' own in ps at vdd):
+
+| corner | threshold DC / band rms | level DC (its copies, mV) / band factor (tau ns) | d rise / fall (delay) | ck / ckb rise (delay) | clock's move per volt ck / ckb (mV/ps) |
+|---|---|---|---|---|---|
+| tt | 0.523 / 0.381 | 0.637 (334.5, 360.0) / 0.312 (2.25) | -0.072 / -0.064 (49.4, 52.3) | -0.068 / -0.068 (49.2, 53.3) | 1.89 / -1.86 |
+| ss | 0.475 / 0.387 | 0.556 (315.1, 337.4) / 0.287 (2.64) | -0.104 / -0.114 (66.4, 71.1) | -0.102 / -0.118 (66.0, 72.3) | 0.62 / -0.60 |
+| ff | 0.500 / 0.342 | 0.665 (346.8, 373.4) / 0.351 (1.78) | -0.036 / -0.046 (39.1, 41.5) | -0.035 / -0.048 (39.1, 42.4) | 3.85 / -3.82 |
+
+The budget's terms (group 0 unless said; the totals are the worse group's) and its eye:
+
+| corner | threshold (mV rms) | level (mV rms) | noise in all | source | rx supply (worst edge / phase) | tx supply on the clock's level | jitter in all (ps rms) | stat_eye_budget_width_ui (margin) | no supply noise | supply tolerated for 0.3 / 0.5 UI (mV rms, both chiplets) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.81 | 1.99 | 4.30 | 0.71 | 2.10 (group 1 2.15) | 1.07 (group 1 1.11) | 2.52 | 0 (-0.3) | 0.664 | 6.2 / 6.2 |
+| ss | 3.87 | 1.59 | 4.19 | 0.71 | 6.62 (group 1 6.75) | 2.65 (group 1 2.74) | 7.32 | 0 (-0.3) | 0.326 | 0.8 / 0 |
+| ff | 3.42 | 2.34 | 4.15 | 0.71 | 1.02 (group 1 1.44) | 0.61 (group 1 0.92) | 1.85 | 0.089 (-0.211) | 0.737 | 2.7 / 2.6 |
+
+So the eye does not hold the budget: at 10 mV rms on each chiplet it is closed at tt and ss and 0.09 UI at ff,
+against the aim of 0.5 UI. What closes it is the receiver's supply (the same runs' params.json and training.json,
+model, scratch: with the receiver's supply alone 0 UI at tt and ss, 0.125 at ff; with the transmitter's alone 0.584,
+0.078 and 0.193 UI): rx_amp's threshold follows its own supply at 0.34 to 0.39 mV/mV over the band, 3.4 to 3.9 mV
+rms at the data's decision, and the clock replica's the same, 1 to 6.6 ps rms on the clock's edges (at ss the clock
+front end's shallow move per volt, 0.6 mV/ps, makes it the largest term). The eye keeps 0.5 UI up to 6.2 mV rms on
+both supplies at tt and 2.6 at ff, and none at ss even without supply noise (0.326 UI: the source's 0.71 ps against
+0.362 UI with the receiver's own 0.27 ps); at tt the width falls slowly (0.548 UI at 6 mV rms) and then shuts in one
+step, where the vertical eye at 1e-12 closes (about 2.6 mV rms of noise in all). A threshold that follows the
+transmitter's vmid rather than the receiver's own supply (the two cancel only on one supply) is what the budget asks
+for; no such change is made here.
+
+The same runs' rows against the bench model runs of the CI-form run of e898443 (model; this tree is string3's, with
+one tx_rstring a group): stat_eye_width_ui 0.712 / 0.362 / 0.785 UI at tt / ss / ff against 0.712 / 0.361 / 0.805;
+training_us 7.304 / 6.792 / 7.765 against 7.344 / 6.896 / 7.174; tx_window_codes 2 / 2 / 1 against 2 / 2 / 1;
+long_errors 0 at each; the worst bit 12 / 8 / 14 as there; the clock codes as there (8 / 6 at tt, 9 / 6 at ss, both
+groups) except group 1's at ff (5 / 5 against 7 / 6). CPU: the supply's block simulations took 47 to 50 CPU-s a corner (cpu_supply_dc_ac_s,
+cpu_supply_paths_s, cpu_supply_levels_s: 1.3, 31 to 38, 9 to 12), block_cpu_s 225 to 241 against 184 to 210 there
+(the trees differ beyond them); the budget's figures 10 to 23 CPU-s (cpu_budget_figures_s). Bench lane runs no
+supply simulation and prints no budget.
 
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
