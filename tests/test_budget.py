@@ -323,3 +323,30 @@ def test_supply_check_catches_a_swapped_sign():
     few = {"paths": {**fig["paths"], "edges_data_fall": 0}, "level": fig["level"]}
     _, _, bad = blocks.supply_check(sens(), few)
     assert any("data_fall" in b for b in bad)
+
+
+@pytest.mark.parametrize("clock", [False, True])
+def test_paths_deck_puts_each_copy_on_its_own_supply(tmp_path, clock):
+    from halswing.sim import ngspice
+    setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
+    (tmp_path / "kit_cells.spice").write_text("* kit\n")  # deck.includes names it; the deck is not run here
+    thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
+    lines, probes, mids = blocks.supply_paths_deck(setup, thetas, clock)
+    text = "\n".join(lines)
+    assert "chi" not in text.split()
+    cells = ("rx_clock", "rx_clkload7", "hs_clkpins1") if clock else ("rx_slice",)
+    for k, sign in blocks.SUPPLY_SIDES:
+        assert f"vs{k} vr{k} 0 {{vdd+({sign * STEP:.4g})}}" in lines
+        inst = [ln for ln in text.splitlines() if ln.split() and ln.split()[-1] in cells and f"p{k}" in ln.split()[0]
+                or (ln.startswith(f"xsl{k} "))]
+        assert inst and all(ln.split()[-3] == f"vr{k}" for ln in inst)
+        assert f"v(in{k})" in probes
+        # the input swings SUPPLY_SWING about this copy's own threshold
+        src = text.split(f"vin{k} s{k} 0 pwl(")[1].split(")")[0]
+        fields = " ".join(ln[1:] for ln in src.splitlines() if ln.startswith("+ ")).split()
+        values = [float(x) for x in fields[1::2]]
+        assert min(values) == pytest.approx(thetas[k] - blocks.SUPPLY_SWING, abs=1e-4)
+        assert max(values) == pytest.approx(thetas[k] + blocks.SUPPLY_SWING, abs=1e-4)
+    assert len(mids) == 2 * (blocks.SUPPLY_EDGES + 2)
+    gaps = np.diff(mids)
+    assert np.allclose(gaps, blocks.UI if clock else blocks.SUPPLY_HALF * blocks.UI)

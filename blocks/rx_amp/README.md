@@ -221,6 +221,20 @@ and replica moves the current (the cell's current at code 6 spreads by about 20 
 points of 30 copies), and the current's change moves the rails' span and the threshold a little. At ff one seed's
 code 12 lies 0.1 mV below vmid; its trim keeps code 12, 0.1 mV off.
 
+## The threshold against the receiver's own supply (the model's budget between two chiplets)
+
+The model's block simulations (halswing/blocks.py, supply_dc_ac; bench model, `signoff sim` at tt, ss, ff in
+/work/runs/budget/model_C on commit 2ccad8b; transistors) hold rx_amp at code 6 with its rx_restore load and iref / 2
+on a supply of its own at vdd - 20, vdd, vdd + 20 mV: its threshold moves 0.523 / 0.475 / 0.500 mV a mV of its
+supply at tt / ss / ff, the clock replica's the same. Against frequency (AC, its input held at the threshold through
+50 ohm and the bump's 150 fF; 1 V on the supply over 1 V on the input at the output) the move is 0.50 mV/mV at 100
+MHz and 0.22 / 0.24 / 0.16 at 1 GHz: the header and footer with 1 pF on each local rail filter only the fast part,
+and over 10 MHz to 1 GHz its rms is 0.38 / 0.39 / 0.34 mV/mV. With the receiver chiplet's supply apart from the
+transmitter's (whose vmid and level follow their own supply), 10 mV rms of supply noise moves the threshold by 3.4 to
+3.9 mV rms against the line, which alone closes the model's eye at 1e-12 at tt and ss (docs/notes-model.md, the
+section on the budget). The trip point of a trimmed inverter follows its rails; a threshold that follows the
+transmitter's vmid would cancel it. Not changed here.
+
 ## Bias through ib
 
 The specification plans to lower the receiver's bias current later, so iref sets the amplifier's current: each
