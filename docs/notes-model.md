@@ -95,9 +95,13 @@ supply of its own with its code rail and its bias current on it; checked as fit_
   vdd -+ 20 mV, the receivers on vdd; each settled as a single copy): 0.64 at tt, above vmid's 0.5 (the drivers'
   legs and pulses grow with the supply). It reaches the line through a first-order low pass of the level's own
   time constant (level_tau_ns, the pairs' fit: the level follows the supply through the legs and keeper onto the
-  line's capacitance as it follows a code change; an assumption, not simulated against frequency), which passes
-  0.31 of the band's rms at tt; a voltage on the data's level, and on the clock line's (the same driver) a time
-  through the clock edge's move per volt;
+  line's capacitance as it follows a code change), which passes 0.31 of the band's rms at tt; a voltage on the
+  data's level, and on the clock line's (the same driver) a time through the clock edge's move per volt. The low
+  pass is the budget's assumption; one scratch check at tt (transistors: the level copy at code 8 with 10 mV of sine
+  on the transmitter's supply against the same copy without it, 168 bits, bit means fitted after 24 bits; the
+  cells and header of the tt run below; /work/runs/budget/scratch/lac, level_ac.py) read the level's move 0.370 /
+  0.112 / 0.046 mV/mV at 100 MHz / 300 MHz / 1 GHz against the low pass's 0.368 / 0.146 / 0.045 (fit residuals 0.6
+  to 0.9 mV rms, so about +-0.01 mV/mV); not run at ss or ff;
 - the delays a mV of the receiver's supply from the input's crossing of the copy's own threshold (so that the
   threshold's move, a voltage above, is not counted twice) to d (rx_slice: rx_amp, rx_restore, rx_databuf, both
   flops' d; rising and falling) and to ck rising and ckb rising (rx_clock with the group's clock load), the input a
@@ -107,8 +111,8 @@ supply of its own with its code rail and its bias current on it; checked as fit_
   the clock edge that samples, plus the paths' delay difference, dt = UI/2 + |D_d - D_c| (about 63 ps), and the
   relative delay's rms is sigma sqrt(S_d^2 + S_c^2 - 2 S_d S_c rho(dt)), rho the band's correlation over dt (0.974
   for 10 MHz to 1 GHz). The band's slow part (below about 1/(2 pi dt) = 2.5 GHz, here all of it, rho near 1)
-  cancels into S_d - S_c; the rest (1 - rho) does not. With S_d and S_c within 0.01 ps/mV of each other (below),
-  the paths' own delays add 0.1 to 0.2 ps rms; what does not cancel is the clock replica's threshold, which moves
+  cancels into S_d - S_c; the rest (1 - rho) does not. With S_d and S_c within 0.015 ps/mV of each other (below),
+  the paths' own delays add 0.1 to 0.3 ps rms; what does not cancel is the clock replica's threshold, which moves
   ck one way and ckb the other (S_c of ck = its own delay's move + the threshold's / slope_up, of ckb the same with
   slope_down, negative).
 The voltage terms add in quadrature to the receiver's own noise and the time terms to its own jitter, each at the
@@ -141,7 +145,7 @@ So the eye does not hold the budget: at 10 mV rms on each chiplet it is closed a
 against the aim of 0.5 UI. What closes it is the receiver's supply (the same runs' params.json and training.json,
 model, scratch: with the receiver's supply alone 0 UI at tt and ss, 0.125 at ff; with the transmitter's alone 0.584,
 0.078 and 0.193 UI): rx_amp's threshold follows its own supply at 0.34 to 0.39 mV/mV over the band, 3.4 to 3.9 mV
-rms at the data's decision, and the clock replica's the same, 1 to 6.6 ps rms on the clock's edges (at ss the clock
+rms at the data's decision, and the clock replica's the same, 1.0 to 6.8 ps rms on the clock's edges (with the paths' own delays) (at ss the clock
 front end's shallow move per volt, 0.6 mV/ps, makes it the largest term). The eye keeps 0.5 UI up to 6.2 mV rms on
 both supplies at tt and 2.6 at ff, and none at ss even without supply noise (0.326 UI: the source's 0.71 ps against
 0.362 UI with the receiver's own 0.27 ps); at tt the width falls slowly (0.548 UI at 6 mV rms) and then shuts in one
@@ -153,10 +157,16 @@ The same runs' rows against the bench model runs of the CI-form run of e898443 (
 one tx_rstring a group): stat_eye_width_ui 0.712 / 0.362 / 0.785 UI at tt / ss / ff against 0.712 / 0.361 / 0.805;
 training_us 7.304 / 6.792 / 7.765 against 7.344 / 6.896 / 7.174; tx_window_codes 2 / 2 / 1 against 2 / 2 / 1;
 long_errors 0 at each; the worst bit 12 / 8 / 14 as there; the clock codes as there (8 / 6 at tt, 9 / 6 at ss, both
-groups) except group 1's at ff (5 / 5 against 7 / 6). CPU: the supply's block simulations took 47 to 50 CPU-s a corner (cpu_supply_dc_ac_s,
-cpu_supply_paths_s, cpu_supply_levels_s: 1.3, 31 to 38, 9 to 12), block_cpu_s 225 to 241 against 184 to 210 there
+groups) except group 1's at ff (5 / 5 against 7 / 6). CPU: the supply's block simulations took 42 to 48 CPU-s a corner
+(cpu_supply_dc_ac_s, cpu_supply_paths_s, cpu_supply_levels_s: 1.3, 31 to 38, 9 to 12), block_cpu_s 225 to 241 against 184 to 210 there
 (the trees differ beyond them); the budget's figures 10 to 23 CPU-s (cpu_budget_figures_s). Bench lane runs no
 supply simulation and prints no budget.
+
+The circuit fault that CI plants for the model (tests/faults/model_clkbuf_fins.patch on a clone of 475d406, bench
+model at tt, `signoff sim`, /work/runs/budget/fault_tt): the clock's front end stuck as before (stuck_clock_front_end
+= 1), the supply's block simulations ran and held (ck's delay there moves -0.166 ps/mV against -0.068 without the
+fault: the weaker pull-up), the model decides nothing, stat_eye_width_ui and stat_eye_budget_width_ui are 0 and
+training_us is not printed: the rows stat_eye_width and training_time fail on it and the bench does not stop.
 
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
