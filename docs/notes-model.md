@@ -151,7 +151,9 @@ both supplies at tt and 2.6 at ff, and none at ss even without supply noise (0.3
 0.362 UI with the receiver's own 0.27 ps); at tt the width falls slowly (0.548 UI at 6 mV rms) and then shuts in one
 step, where the vertical eye at 1e-12 closes (about 2.6 mV rms of noise in all). A threshold that follows the
 transmitter's vmid rather than the receiver's own supply (the two cancel only on one supply) is what the budget asks
-for; no such change is made here.
+for first; it would not be enough: with the threshold's move set to zero (model, scratch what-if on the same runs'
+params.json, /work/runs/budget/whatif.py) the eye reads 0.584 / 0.078 / 0.193 UI at tt / ss / ff, the level's 1.6 to
+2.3 mV rms and its move of the clock's edges (2.7 ps rms at ss) still against it. No design change is made here.
 
 The same runs' rows against the bench model runs of the CI-form run of e898443 (model; this tree is string3's, with
 one tx_rstring a group): stat_eye_width_ui 0.712 / 0.362 / 0.785 UI at tt / ss / ff against 0.712 / 0.361 / 0.805;
@@ -166,7 +168,10 @@ The circuit fault that CI plants for the model (tests/faults/model_clkbuf_fins.p
 model at tt, `signoff sim`, /work/runs/budget/fault_tt): the clock's front end stuck as before (stuck_clock_front_end
 = 1), the supply's block simulations ran and held (ck's delay there moves -0.166 ps/mV against -0.068 without the
 fault: the weaker pull-up), the model decides nothing, stat_eye_width_ui and stat_eye_budget_width_ui are 0 and
-training_us is not printed: the rows stat_eye_width and training_time fail on it and the bench does not stop.
+training_us is not printed: the rows stat_eye_width and training_time fail on it and the bench does not stop. At ss
+(the same clone, /work/runs/budget/fault_ss) ck never rises in the supply's clock copies either: fit_supply does not
+hold (ck's delay not measured), the model takes no sensitivities, and with two paths stuck the bench again goes on
+to the same failing rows and stat_eye_budget_width_ui = 0. Not run under the fault at ff.
 
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
