@@ -558,6 +558,43 @@ def logic_power_section(run):
     return "\n".join(out)
 
 
+# The budget between two chiplets and the training's shortfall, as bench model prints them (benches/link.py's
+# budget_figures and bus_figures): (figure, what the row says), every one a model figure at the corner.
+BUDGET_ROWS = [
+    ("budget_supply_tx_mv_rms", "the budget: supply noise on the transmitter chiplet, rms over the band (mV)"),
+    ("budget_supply_rx_mv_rms", "the budget: supply noise on the receiver chiplet, rms over the band (mV)"),
+    ("budget_band_lo_hz", "the budget: the supply noise's band, from (Hz)"),
+    ("budget_band_hi_hz", "the budget: the supply noise's band, to (Hz)"),
+    ("budget_source_jitter_ps_rms", "the budget: the bench clock source's random jitter, rms (ps)"),
+    ("supply_rx_threshold_mv_per_mv", "the receiver threshold's move a mV of its own supply, DC (block simulation)"),
+    ("supply_tx_level_mv_per_mv", "the line's settled level's move a mV of the transmitter's supply, DC (block "
+     "simulation)"),
+    ("supply_data_rise_ps_per_mv", "the data path's delay (rising) a mV of the receiver's supply (ps/mV; block "
+     "simulation)"),
+    ("supply_ck_rise_ps_per_mv", "the clock path's delay to ck a mV of the receiver's supply (ps/mV; block "
+     "simulation)"),
+    ("budget_noise_mv_rms", "the budget's noise at the decision, all terms, rms (mV; the worse group)"),
+    ("budget_jitter_ps_rms", "the budget's jitter at the flop, all terms, rms (ps; the worse group)"),
+    ("stat_eye_budget_nosupply_width_ui", "statistical eye at 1e-12 under the budget without its supply noise, worst "
+     "bit (UI)"),
+    ("stat_eye_budget_width_ui", "stat_eye_budget_width: statistical eye at 1e-12 under the whole budget, worst bit "
+     "at its trained codes (UI; aim 0.5, no row of the locked limits yet)"),
+    ("stat_eye_budget_margin_ui", "its margin over the 0.3 UI a row of it would ask (UI)"),
+    ("budget_supply_tolerated_0p3ui_mv_rms", "the largest supply noise on both chiplets that keeps that eye at 0.3 UI "
+     "(mV rms)"),
+    ("stat_eye_shortfall_ui", "the training's shortfall: the largest of the 16 bits' widest eye over every code pair "
+     "less its eye at the trained codes (UI; aim 0.02)"),
+    ("stat_eye_shortfall_bit", "the bit of that shortfall"),
+]
+
+
+def budget_rows(run):
+    """The model section's rows of the budget between two chiplets and of the training's shortfall (BUDGET_ROWS),
+    each from bench model at every corner."""
+    return [f"| {what} | " + " | ".join(fmt(run.figure("model", c, name)) for c in CORNERS) + " | model (bench model) |"
+            for name, what in BUDGET_ROWS]
+
+
 def model_section(run):
     names = [("model_noise_mv_rms", "receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp)",
               "model"),
@@ -580,6 +617,7 @@ def model_section(run):
         src = ("block simulations (transistors) at the corner, as the model takes them (bench model)"
                if bench == "model" else "transistors (bench lane)")
         lines.append(f"| {what} | " + " | ".join(cells) + f" | {src} |")
+    lines += budget_rows(run)
     long_bits = [run.figure("model", c, "long_bits") for c in CORNERS]
     long_err = [run.figure("model", c, "long_errors") for c in CORNERS]
     lines.append("| the model's long run: errors in bits (PRBS7 through each of the 16 bits) | "

@@ -419,3 +419,12 @@ def test_lane_cost_figures_of_before_must_match_the_places(monkeypatch):
     monkeypatch.setattr(ds, "CPU_BEFORE_SHARED_STRING", (1.0, 2.0))
     with pytest.raises(ds.DatasheetError):
         ds.lane_cost_section(None)
+
+
+def test_budget_and_shortfall_rows_from_bench_model(tmp_path):
+    text = make(tmp_path, copy_case(tmp_path))
+    # tt's model log prints three of them; ss and ff have no model log: "-" (never 0); a figure missing from tt's log is listed
+    assert row(text, "| the budget: supply noise on the receiver chiplet")[1:5] == ["10", "-", "-", "model (bench model)"]
+    assert row(text, "| stat_eye_budget_width:")[1:4] == ["0.125", "-", "-"]
+    assert row(text, "| the training's shortfall:")[1:4] == ["0.0412", "-", "-"]
+    assert "model.stat_eye_shortfall_bit at tt: not printed" in text  # a figure absent from a log that exists

@@ -488,6 +488,15 @@ the entries after them name their runs.
   316.234 / 348.984 mV at tt / ss / ff; blocks.thresholds of this tree on the cells of cef9d93, scratch runs,
   transistors).
 
+- The budget's supply paths (bench model's block simulation of the supply sensitivities): the clock deck's operating
+  point failed at tt (rx_div2's latches; gmin and source stepping both failed). Fix: `.option rshunt=1e12` in that
+  deck. A budget test at 200 mV of supply noise hung on a huge noise grid: the test uses 40 mV, and the search for
+  the tolerated supply noise stops at 25 mV. This NumPy has no np.trapz: np.trapezoid.
+- The budget's eye (bench model, transistors for the sensitivities, the model for the eye): 0 / 0 / 0.089 UI at tt
+  / ss / ff under 10 mV rms on each chiplet's supply, against the aim of 0.5. Cause: the receiver's own supply moves
+  rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV at DC (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at the
+  decision, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply
+  alone leaves 0.58 / 0.08 / 0.19 UI. Fix: none yet (signoff/pending, stat_eye_budget).
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
   sweep needed all eight bits error-free, so the clock never passed and fell back to a code with no clock. Fix: a
@@ -554,6 +563,24 @@ the entries after them name their runs.
   the middle of the 1e-12 window than a fixed phase's (mean 0.33 codes, at most 1.5, both): every phase sees 127
   pattern combinations. Not built; RXC's edge checks with the isolated-bit words are (0.19 and 0.5).
 
+- RXC's stress check, first form (276ec03, scratch trainings on the model): two stress checks a receiver code, the
+  group's clock receiver one code beyond each end of its kept CKC window. The counts were the clock's errors, not
+  the eyes': on tests/cases/params_tt.json (1 mV of noise) 15 to 24 of 64 words at every code, so codes outside the
+  model's 1e-12 runs were kept and the mission data had errors on bits 3 to 6; on the parameters of the shared
+  string's first ff run every word failed; training reached 10.15 us there, over the 10 of row training_time.
+  Cause: above the window's top the clock itself fails. Fix: one check, one code below the window (or at code 0),
+  its count saturated at 16 (where the clock fails at the stress code every code saturates and the line keeps the
+  middle of its whole run, as before).
+- A pass-fail rule for the stress check (the middle of the run that passes at the highest stress level, as DTX2's
+  margin levels), and the window's own ends as stress codes, were read on the model's sends before building
+  (scratch): the first gained nothing at ss (0.22 UI short of the best: at the highest stress most of the run
+  still passes), the second was safe but did not tell the codes apart at ss. Not built; the count is.
+- The transmitter code chosen by the stress count at tx +- 1 (the model's sends, scratch): gains and losses mixed
+  (ss 0.538 to 0.506 UI, ss with doubled wires 0.313 to 0.388), and a second sweep would add about 1.2 us to bench
+  logic's training case (9.50 us). Not built.
+- CTX found no clock code for group 0 on the parameters of the shared string's first ff run (the knife edge in
+  the transmitter's notes). Fix: a clock that CTX found no code for has its tx fail bit cleared where CKC finds it a
+  window (CKC runs the same PRBS7 check on the group's bits); that set then trains with no fail.
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes
   agreed. Cause: the front end's delay moves with the overdrive (rises 86.9 to 98.4 ps, falls 91.5 to 103.8 ps at

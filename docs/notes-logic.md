@@ -280,7 +280,32 @@ named as in the runs' root; "at its tx code": the shortfall against the widest o
   stat_eye_shortfall_ui 0.053 (bit 0: best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8 / rx 3), three
   bits at their best (2, 11, 12), nine within 0.02 UI, fifteen within 0.05. The receiver codes kept: 2 to 4 (3 or 4 before), the
   clocks tx 9 / rx 6 as before.
-- Not run: the transistor lane (bench lane) at the new codes.
+- Bench lane at the six places on the merge of this logic and the model's budget onto 3a102ff (`signoff sim
+  signoff/halswing.toml lane --corner c --at wire_scale=w`, the transistors at the codes that the logic trained on
+  the model; run folders /work/runs/i26/lane-* of this machine, 2026-12-22), against the CI form of .ci/run on a
+  clean clone of 3a102ff (the edge checks). Each cell: 3a102ff / here.
+
+  | figure | tt | ss | ff | tt x2 | ss x2 | ff x2 |
+  |---|---|---|---|---|---|---|
+  | data line 0's trained tx/rx codes | 8/6 / 8/6 | 8/4 / 8/3 | 7/6 / 7/6 | 7/5 / 7/5 | 7/2 / 7/1 | 7/7 / 7/7 |
+  | bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+  | eye_width_ui (flop input) | 0.8988 / 0.8988 | 0.7892 / 0.807 | 0.9327 / 0.9327 | 0.9213 / 0.9213 | 0.7068 / 0.55 | 0.8918 / 0.8918 |
+  | energy_pj_per_bit | 0.02845 / 0.02845 | 0.02697 / 0.02709 | 0.03084 / 0.03084 | 0.03579 / 0.03579 | 0.03484 / 0.03504 | 0.03775 / 0.03775 |
+  | model_width_err_pct | 5.151 / 5.148 | 10.16 / 16.54 | 2.136 / 2.136 | 2.623 / 2.606 | 26.75 / 44.07 | 2.764 / 2.759 |
+  | model_height_err_bump_pct | 6.009 / 6.007 | 0.4335 / 0.156 | 1.396 / 1.397 | 0.1197 / 0.1197 | 3.924 / 4.392 | 5.088 / 5.062 |
+  | ck_flop_after_ps | 48.97 / 48.97 | 41.07 / 43.54 | 53.39 / 53.39 | 53.39 / 53.39 | 49.81 / 41.71 | 52.22 / 52.22 |
+  | ck_flop_before_ps | 58.67 / 58.67 | 51.45 / 54.34 | 61.28 / 61.28 | 56.72 / 56.72 | 37.01 / 25.05 | 58.31 / 58.31 |
+  | ckb_flop_after_ps | 55.31 / 55.31 | 52.08 / 52.12 | 56.66 / 56.66 | 52.78 / 52.78 | 41.34 / 33.71 | 53.01 / 53.01 |
+  | ckb_flop_before_ps | 52.91 / 52.91 | 43 / 46.14 | 56.47 / 56.47 | 56.38 / 56.38 | 46.7 / 35.05 | 55.11 / 55.11 |
+
+  Every lane row is met. At tt, ff and their doubled-wire places the codes and figures are 3a102ff's. At ss the
+  data line keeps rx 3 for 4 and the flop-input eye widens (0.789 to 0.807 UI), but the model's width agreement
+  moves from 10.2 % to 16.5 % (row model_width_agree, at most 20). At ss with doubled wires the data line keeps rx 1
+  for 2 and the transistors' eye narrows, 0.707 to 0.550 UI (row eye_width_wire2x: at least 0.5), every flop margin
+  7.6 to 12.0 ps less: there the model's width is 44 % off the transistors' (26.8 % before; no row holds the
+  agreement at that place), so what is the widest eye on the model is not on the transistors. The training is as
+  good as the model it runs on at each place; what is known of the model at ss with doubled wire loads is in the
+  design failures, section "The lane with every wire load doubled (ss)".
 
 Yosys 0.69 (read_slang, synth -top halswing_top, generic cells; scratch): 21,030 cells and 3,621 flops (tree
 686206c) -> 20,017 cells and 3,753 flops (tree 4d12fc4): the least-count tracker's registers (the least count, 5
