@@ -497,6 +497,17 @@ the entries after them name their runs.
   rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV at DC (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at the
   decision, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply
   alone leaves 0.58 / 0.08 / 0.19 UI. Fix: none yet (signoff/pending, stat_eye_budget).
+- The two chiplets on their own supplies (a branch of this tree, 2026-12-22, not merged): the slice's ports vddd_t
+  vddc_t vss_t and vddd_r vddc_r vss_r, each chiplet through a network (package and interposer 0.10 ohm and 100 pH,
+  micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling behind 1 ohm; a designer's estimate), 10 mV rms of noise
+  over 10 MHz to 1 GHz on each chiplet from fixed seeds and 0.5 ps rms on every edge of the bench's clocks and phases
+  (bench lane, transistors): every row met at tt, ff and both with doubled wires; at ss the model's width was 51.6 %
+  off (row model_width_agree) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x), a lone bit at the flop
+  input 74 ps wide, sampled 14 ps before its falling crossing. Cause: the transmitter's vmid follows its chiplet's
+  clock rail and the receiver's threshold its own data rail, 13.4 mV rms apart, and the model (so the training)
+  knows no supply noise; the same deck with the noise at 0 V received every bit (36.6 ps least margin). The lane's
+  CPU a checked bit rose to 1.8 to 2.4 s, mostly the jitter's separate breakpoints. Fix: not yet (signoff/pending,
+  two_chiplets; a threshold that follows the transmitter's vmid, the model with the supply's noise).
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
   sweep needed all eight bits error-free, so the clock never passed and fell back to a code with no clock. Fix: a
