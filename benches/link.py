@@ -203,11 +203,15 @@ def budget_figures(params, codes, budget=None):
     budget = budget or model.Budget()
     for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "band_lo_hz", "band_hi_hz", "source_jitter_ps_rms"):
         say(f"budget_{name}", getattr(budget, name))
-    if not params.decides() or not params.supply_sens:
+    if not params.decides():
         say("stat_eye_budget_width_ui", 0.0)
         say("stat_eye_budget_margin_ui", -BUDGET_ROW_UI)
-        note("the budget's eye: none (" + ("a path of the slice does not follow its input" if not params.decides()
-                                            else "no supply sensitivities") + ")")
+        note("the budget's eye: none (a path of the slice does not follow its input)")
+        return None
+    if not params.supply_sens:
+        # not measured (fit_supply failed): no figure, never a zero
+        note("the budget's eye: not measured (no supply sensitivities: fit_supply did not hold); "
+             "stat_eye_budget_width_ui not printed")
         return None
     eye = model.stat_eye_budget(params, codes, budget)
     for group, terms in eye["terms"].items():

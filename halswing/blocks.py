@@ -2162,9 +2162,17 @@ def block_params(setup, say=print, checks=None, supply=False):
         say("# the slice's paths " + ", ".join(checks.stuck_paths()) + " do not follow their inputs (a circuit "
             "result): the model decides nothing (no eye, no bits), and no fit is used"
             + (f"; {len(checks.failed())} fits did not hold" if checks.failed() else ""))
-    elif own and checks.failed():
+    elif own and [c for c in checks.failed() if c.name not in BUDGET_ONLY_FITS]:
         raise FitFailed(" | ".join(checks.reasons()))
+    elif own and checks.failed():
+        say("# " + ", ".join(c.name for c in checks.failed()) + " did not hold: the budget between two chiplets is "
+            "not measured (no supply sensitivities), and no row takes it; every fit of the rows held")
     return params, figures
+
+
+# Fits that only the budget between two chiplets takes (its printed figure, no row): one that fails leaves the
+# Params without supply sensitivities (the budget's eye not printed), and does not stop the rows' model.
+BUDGET_ONLY_FITS = ("fit_supply",)
 
 
 def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
@@ -2228,7 +2236,12 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
     noise_v, gain = noise_run.result()
     supply_sens = {}
     if supply_run is not None:
-        supply_sens, supply_figures = supply_run.result()
+        try:
+            supply_sens, supply_figures = supply_run.result()
+        except RuntimeError as error:  # a supply deck ngspice could not run: the budget is not measured
+            checks.add("fit_supply", {}, ["not measured: " + str(error).splitlines()[0][:300]])
+            supply_run, supply_sens = None, {}
+    if supply_run is not None:
         for key in model.SUPPLY_SENS_SCALARS:
             say(f"supply_{key} = {supply_sens[key]:.6g}")
         for k, _ in SUPPLY_SIDES:

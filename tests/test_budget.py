@@ -350,3 +350,22 @@ def test_paths_deck_puts_each_copy_on_its_own_supply(tmp_path, clock):
     assert len(mids) == 2 * (blocks.SUPPLY_EDGES + 2)
     gaps = np.diff(mids)
     assert np.allclose(gaps, blocks.UI if clock else blocks.SUPPLY_HALF * blocks.UI)
+
+
+def test_budget_eye_without_sensitivities_is_not_printed_never_a_zero(capsys):
+    p = dataclasses.replace(params(), supply_sens={})
+    assert p.decides()
+    link.budget_figures(p, codes_at())
+    out = capsys.readouterr().out
+    assert "stat_eye_budget_width_ui" not in out.replace("stat_eye_budget_width_ui not printed", "")
+    assert "not measured" in out
+
+
+def test_a_failed_budget_fit_does_not_stop_the_rows_but_a_failed_row_fit_does():
+    assert blocks.BUDGET_ONLY_FITS == ("fit_supply",)
+    checks = blocks.FitChecks(say=lambda text: None)
+    checks.add("fit_supply", {}, ["not measured: ngspice failed on supply_clock.sp"])
+    fatal = [c for c in checks.failed() if c.name not in blocks.BUDGET_ONLY_FITS]
+    assert [c.name for c in checks.failed()] == ["fit_supply"] and fatal == []
+    checks.add("fit_fe_rise", {}, ["a made-up failure"])
+    assert [c.name for c in checks.failed() if c.name not in blocks.BUDGET_ONLY_FITS] == ["fit_fe_rise"]

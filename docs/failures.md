@@ -1177,6 +1177,16 @@ transistors); runs in build/, their folders named in the flow's notes.
   clock for a failed measurement. Fix: a flop whose clock never rises has no window to capture in: its aperture is
   the whole UI (blocks.stuck_flop), the bench goes on and the statistical eye is 0.
 
+- The CI form of .ci/run on a clean clone of 6734858 (RXC's stress check and the model's budget merged; 22:39 UTC):
+  SIGNOFF FAIL in 2,376 s, faults 3 of 5 (spec 33 of 33 in 1,380 s). (1) logic_count_not_cleared: its patch no
+  longer applied (the checkers' clear now comes only in the wait's last word clock, `cyc == t_clr - 1`). Fix: the
+  same slip written against the new line (the clear only where cur == 0), header unchanged. (2) model_clkbuf_fins:
+  at ff bench model on the patched copy stopped, ngspice failing on the budget's supply clock deck ("Transient op
+  failed, timestep too small"), so stat_eye_width had no figure at ff and the item went from pass to no value, not
+  to fail. Cause: a supply deck that could not run raised through the block simulations and stopped the rows'
+  model. Fix: such a deck fails fit_supply ("not measured"), and a failed fit_supply (BUDGET_ONLY_FITS, the budget's
+  alone) leaves the Params without supply sensitivities and the budget's eye not printed (never a zero), without
+  stopping the rows; a failed fit that a row takes still stops the bench. Tests for both.
 ## The release check (`signoff run --release`)
 - First start, on 5568317 (rx_amp biased from iref, its thresholds deck with the clock copies' ib open: section
   "Block simulations and the model"), a clean clone in CI's environment, 15:38 UTC: bench lane at tt, ff and both
