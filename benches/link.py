@@ -18,6 +18,10 @@ simulations (transistors) at this corner; the lane's figures are from the transi
                       with the noise and jitter printed as model_noise_mv_rms and model_jitter_ps_rms)
   training_us         the logic's training on the model (halswing.training: the real RTL in Icarus)
   tx_window_codes     the narrowest bit's error-free transmitter window (model, at its trained receiver code)
+Printed, no row: stat_eye_budget_width_ui, the statistical eye at 1e-12 of the worst bit at its trained codes under
+the budget between two chiplets (model.Budget: each chiplet's supply noise through the supply sensitivities that the
+block simulations measure, the bench clock source's jitter, the receiver's own noise and jitter; budget_figures),
+its margin over 0.3 UI and the budget's terms (bench model only).
 Exits non-zero (a line '# ERROR ...' on stderr) when a simulation fails, a fit that the model takes from the block
 simulations does not hold (halswing/blocks.py, FitChecks: each fit's figures and whether it held are printed), or
 the training can't run. A path of the slice that does not follow its input (stuck_<path> = 1) is a circuit result:
@@ -92,6 +96,38 @@ def narrowest_window(windows):
     return least_of(windows, "the transmitter windows")
 
 
+def best_eye(bus, line, n_codes=13):
+    """The widest statistical eye (Bus.stat_eye at 1e-12) that any transmitter and receiver code pair (0 ..
+    n_codes - 1 each) gives a data line, its group's clock as set on bus: (width in UI, tx, rx); of equal widths the
+    first pair in (tx, rx) order. Raises ValueError when a width is not a finite number (a check that can't run)."""
+    best = None
+    for tx in range(n_codes):
+        for rx in range(n_codes):
+            width = bus.stat_eye(line, tx, rx)["width_ui"]
+            if isinstance(width, bool) or not isinstance(width, (int, float, np.integer, np.floating)) \
+                    or not math.isfinite(width):
+                raise ValueError(f"line {line} at tx {tx} rx {rx}: eye width {width!r} is not a finite number")
+            if best is None or width > best[0]:
+                best = (float(width), tx, rx)
+    if best is None:
+        raise ValueError("best_eye: no code to try")
+    return best
+
+
+def shortfalls(widths, best):
+    """Each bit's shortfall, its best eye's width (best: {bit: (width, tx, rx)}, best_eye) less its eye at the
+    trained codes (widths: {bit: width}), and the bit that falls shortest of its best: ({bit: shortfall},
+    (bit, shortfall)), the largest shortfall, of equal ones the first bit in widths' order. Raises ValueError when
+    the two don't name the same bits, or a figure is not a finite number (least_of)."""
+    if set(widths) != set(best) or not widths:
+        raise ValueError(f"shortfalls: the trained widths name bits {sorted(widths)}, the best eyes {sorted(best)}")
+    least_of(widths, "the statistical eyes' widths")
+    least_of({k: v[0] for k, v in best.items()}, "the best eyes' widths")
+    out = {bit: float(best[bit][0] - widths[bit]) for bit in widths}
+    bit, neg = least_of({k: -v for k, v in out.items()}, "the shortfalls")
+    return out, (bit, -neg)
+
+
 def bus_figures(params, codes, folder):
     """The bus at the trained codes: statistical eyes, windows, the long run, the margin scan."""
     bus = model.bus_at_codes(params, codes)
@@ -113,6 +149,19 @@ def bus_figures(params, codes, folder):
     narrow, window = narrowest_window(windows)
     say("stat_eye_width_ui", width)
     say("stat_eye_worst_bit", worst)
+    # Each bit's widest eye over every code pair (its group's clock at its trained codes) and the trained codes'
+    # shortfall against it: what the training leaves of what the codes could give.
+    best = {line: best_eye(bus, line) for line in range(16)}
+    short, (short_bit, short_ui) = shortfalls(widths, best)
+    for line in range(16):
+        say(f"stat_eye_best_bit{line}_ui", best[line][0])
+        say(f"stat_eye_best_tx_bit{line}", best[line][1])
+        say(f"stat_eye_best_rx_bit{line}", best[line][2])
+        say(f"stat_eye_shortfall_bit{line}_ui", short[line])
+    say("stat_eye_shortfall_ui", short_ui)
+    say("stat_eye_shortfall_bit", short_bit)
+    note("stat_eye_shortfall_ui: the largest of the 16 bits' best eye (any tx, rx code pair 0..12, clocks at their "
+         "trained codes) less the eye at its trained codes; model estimate")
     say("tx_window_codes", window)
     say("tx_window_narrowest_bit", narrow)
     # Long run: PRBS7 through every data line at its trained codes, noise and jitter drawn (fixed seeds).
@@ -137,6 +186,55 @@ def bus_figures(params, codes, folder):
         scan[line] = [bus.stat_eye(line, codes[line]["tx"], codes[line]["rx"], theta_shift_v=o)["width_ui"] for o in offsets]
     plot_margin(offsets, scan, folder / "margin_scan.png", params.corner)
     return bus, widths, windows
+
+
+BUDGET_ROW_UI = 0.3  # the width a row of the budget's eye would ask (the specification's eye width, 0.3 UI)
+BUDGET_AIM_UI = 0.5  # the budget's aim
+
+
+def budget_figures(params, codes, budget=None):
+    """The statistical eye under the budget between two chiplets (model.Budget, model.stat_eye_budget: each
+    chiplet's supply noise through the block simulations' supply sensitivities, the bench clock source's random
+    jitter, the receiver's own noise and jitter): stat_eye_budget_width_ui (the worst line at its trained codes),
+    its margin over BUDGET_ROW_UI, every term of the budget for each group, the eye without supply noise, and the
+    largest supply noise on both chiplets under which the eye keeps BUDGET_ROW_UI and BUDGET_AIM_UI. A Params whose
+    paths are stuck (the model decides nothing) gives no eye: 0 UI, and no terms. Figures from the model (Python)
+    on block parameters from transistors."""
+    budget = budget or model.Budget()
+    for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "band_lo_hz", "band_hi_hz", "source_jitter_ps_rms"):
+        say(f"budget_{name}", getattr(budget, name))
+    if not params.decides():
+        say("stat_eye_budget_width_ui", 0.0)
+        say("stat_eye_budget_margin_ui", -BUDGET_ROW_UI)
+        note("the budget's eye: none (a path of the slice does not follow its input)")
+        return None
+    if not params.supply_sens:
+        # not measured (fit_supply failed): no figure, never a zero
+        note("the budget's eye: not measured (no supply sensitivities: fit_supply did not hold); "
+             "stat_eye_budget_width_ui not printed")
+        return None
+    eye = model.stat_eye_budget(params, codes, budget)
+    for group, terms in eye["terms"].items():
+        for name, value in terms.items():
+            if name == "jitter_worst":
+                note(f"budget group {group}: the worst jitter at data edge / clock phase {value}")
+                continue
+            say(f"budget_group{group}_{name}", value)
+    say("budget_noise_mv_rms", eye["noise_mv_rms"])
+    say("budget_jitter_ps_rms", eye["jitter_ps_rms"])
+    for line in range(16):
+        say(f"stat_eye_budget_width_bit{line}_ui", eye["widths"][line])
+    say("stat_eye_budget_width_ui", eye["width_ui"])
+    say("stat_eye_budget_worst_bit", eye["worst_line"])
+    say("stat_eye_budget_margin_ui", eye["width_ui"] - BUDGET_ROW_UI)
+    quiet = model.stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_rms=0.0, supply_rx_mv_rms=0.0))
+    say("stat_eye_budget_nosupply_width_ui", quiet["width_ui"])
+    for target, tag in ((BUDGET_ROW_UI, "0p3"), (BUDGET_AIM_UI, "0p5")):
+        say(f"budget_supply_tolerated_{tag}ui_mv_rms", model.supply_tolerated(params, codes, budget, target))
+    note("stat_eye_budget_width_ui: model estimate at 1e-12 under the budget printed above (budget_*); no row of "
+         "the locked limits holds it; budget_supply_tolerated_*: the largest supply noise on both chiplets under "
+         "which that eye keeps 0.3 / 0.5 UI, the budget's other terms kept")
+    return eye
 
 
 def plot_margin(offsets, scan, path, corner):
@@ -181,7 +279,7 @@ def clock_figures(params, codes):
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
-    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True))
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), supply=with_bus_figures)
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():
@@ -226,6 +324,10 @@ def model_part(setup, with_bus_figures=True):
     with slots.slot():  # this script's own numerical work, in one slot of the machine's pool
         bus, widths, windows = bus_figures(params, codes, setup.folder)
     say("cpu_bus_figures_s", cpu_now() - t0)
+    t0 = cpu_now()
+    with slots.slot():
+        budget_figures(params, codes)
+    say("cpu_budget_figures_s", cpu_now() - t0)
     return params, codes, bus, trained
 
 
@@ -316,7 +418,8 @@ def fits_part(setup):
     (blocks.block_params with its checks gathered, not raised on); exits 1 when a fit did not hold or a path does
     not follow its input."""
     checks = blocks.FitChecks(say=lambda text: print(text, flush=True))
-    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), checks=checks)
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), checks=checks,
+                                          supply=True)
     for name, value in figures.items():
         say(name, value)
     failed = checks.summary()

@@ -17,8 +17,11 @@ runs the 16-bit bus from reset through training to done and returns
               (0 = the start code TX_START; more where no bit passed at the earlier codes: the clock retry),
      'rx_windows': {data line: (lo, hi) or None} the receiver centring's (RXC, rtl/hs_sequencer.sv's step RXC)
               widest run of error-free receiver codes at the line's trained tx code (None where none passed),
-     'rx_trimmed': {data line: (lo, hi) or None} that run after RXC's edge checks with the stress words (register
-              RXTRIM; the line's rx code is its middle, training.centre_middle), 'rx_trim_rounds': the rounds run,
+     'rx_stress': {data line: (lo, hi) or None} RXC's widest run, among the receiver codes of rx_windows' check
+              that pass, of codes at the least stress count (register RXSTR: the error words of the code's
+              stress check, the group's clock receiver one code below its kept CKC window, saturated at STR_SAT);
+              the line's rx code is its middle (training.centre_middle), 'rx_stress_count': {data line: that least
+              count, or None where no code passed},
      'rx_dtx2': {data line: k} the line's receiver code before RXC (DTX2's, as DRX trimmed it against vmid),
      'rc_fail': data lines with no error-free receiver code in RXC (each kept its rx_dtx2 code; fail is set),
      'ck_windows': {clock line: (lo, hi) or None} the clock centring's (CKC, rtl/hs_sequencer.sv's step CKC) widest
@@ -75,6 +78,7 @@ RX_START = 6      # the receivers' reset code
 MID_CODE = 6      # the thermometer's middle: the window's tie-break (rtl/hs_sequencer.sv)
 CK_TRIES = 5      # DTX1's sweeps a group may take, each at its next clock code (rtl/hs_sequencer.sv)
 BUS_RESET_CODE = 6  # a model Bus's own start state (every line settled at this code) when it names none
+STR_SAT = 16      # RXC's stress count saturates here (rtl/hs_sequencer.sv's STR_SAT)
 
 # The register map of rtl/hs_regs.sv
 A_CTRL, A_STATUS, A_RXFAIL, A_TXFAIL, A_CKFAIL, A_TOMASK, A_CYCLES, A_ALIGNED, A_CKTRY, A_RCFAIL = range(10)
@@ -118,10 +122,10 @@ def a_ckwin2(group):
     return A_CKWIN2 + group
 
 
-def a_rxtrim(line):
-    """RXTRIM of a data line 0..15 (the receiver centring's window after its edge checks)."""
+def a_rxstr(line):
+    """RXSTR of a data line 0..15 (the receiver centring's run of codes at the least stress count)."""
     if not 0 <= line < N_DATA:
-        raise ValueError(f"RXTRIM: no data line {line}")
+        raise ValueError(f"RXSTR: no data line {line}")
     return 0xA0 + line
 
 
@@ -213,8 +217,38 @@ def rx_middle(lo, hi):
     return (lo + hi) // 2
 
 
+def stress_run(passes, counts):
+    """RXC's least-count run (rtl/hs_sequencer.sv, step RXC): among the receiver codes that pass the check at the
+    trained clock codes (passes: 13 booleans, code 0 first), the widest run of consecutive passing codes at the least
+    stress count (counts: 13 error-word counts of the code's stress check, 0..255, read only where the code passes,
+    each saturated at STR_SAT as the logic's), the first such run on a tie: ((lo, hi), count), or (None, None) where
+    no code passes. Raises ValueError for lists of another length, a count that is not a whole number 0..255 at a
+    passing code."""
+    passes, counts = list(passes), list(counts)
+    if len(passes) != N_CODES or len(counts) != N_CODES:
+        raise ValueError(f"stress_run: {len(passes)} passes and {len(counts)} counts, not {N_CODES} each")
+    best, window, run_start = None, None, None
+    for code in range(N_CODES):
+        if not passes[code]:
+            run_start = None
+            continue
+        c = counts[code]
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= 255:
+            raise ValueError(f"stress_run: code {code}'s count {c!r} is not 0..255")
+        c = min(int(c), STR_SAT)
+        if best is None or c < best:
+            best, window, run_start = int(c), (code, code), code
+        elif c == best:
+            run_start = code if run_start is None else run_start
+            if code - run_start > window[1] - window[0]:
+                window = (run_start, code)
+        else:
+            run_start = None
+    return window, best
+
+
 def centre_middle(lo, hi):
-    """The code the receiver centring (RXC, its window after the edge checks) and the clock centring (CKC, its kept
+    """The code the receiver centring (RXC, its run at the least stress count) and the clock centring (CKC, its kept
     window) keep (rtl/hs_sequencer.sv's mid_clip): the middle; of two middle codes the lower, but the upper where
     the window reaches code 12 (the passing codes go on above it)."""
     if not 0 <= lo <= hi < N_CODES:
@@ -333,13 +367,21 @@ def decode_ckwin2(word):
     return {"window": out["window"], "ctx_tx": out["before"]}
 
 
-def decode_rxtrim(word):
-    """The RXTRIM register of a data line: {'window': (lo, hi) or None, 'rounds': the edge-check rounds run}."""
+def decode_rxstr(word):
+    """The RXSTR register of a data line (rtl/hs_regs.sv): {'window': (lo, hi) or None (no code passed), 'count':
+    the least stress count (0..STR_SAT), or None}. Raises ValueError for a word no sequencer writes (bits 15:14 set,
+    a count past STR_SAT, an edge past 12, lo > hi, edges or a count without a run)."""
     word = int(word)
-    if word & 0x0E00 or not 0 <= word <= 0xFFFF:
-        raise ValueError(f"0x{word:04x} is not an RXTRIM word")
-    out = decode_rxwin(word & 0x0FFF)
-    return {"window": out["window"], "rounds": word >> 12}
+    if word & 0xC000 or not 0 <= word <= 0xFFFF or (word >> 9) > STR_SAT:
+        raise ValueError(f"0x{word:04x} is not an RXSTR word")
+    lo, hi, found, count = word & 15, (word >> 4) & 15, (word >> 8) & 1, word >> 9
+    if not found:
+        if lo or hi or count:
+            raise ValueError(f"0x{word:04x}: a run or a count without a passing code")
+        return {"window": None, "count": None}
+    if not lo <= hi < N_CODES:
+        raise ValueError(f"0x{word:04x}: window ({lo}, {hi}) is not within 0..12")
+    return {"window": (lo, hi), "count": count}
 
 
 def try_codes(start=TX_START, tries=CK_TRIES):
@@ -619,7 +661,7 @@ class Link:
         rx_fail = [i for i in range(N_DATA) if (rxf >> i) & 1] + [16 + g for g in range(2) if (ckf >> g) & 1]
         tx_fail = [i for i in range(N_DATA) if (txf >> i) & 1] + [16 + g for g in range(2) if (ckf >> (2 + g)) & 1]
         codes, windows, errors, slips, forced, margin, rx_windows, rx_dtx2 = {}, {}, {}, {}, {}, {}, {}, {}
-        rx_trimmed, rounds = {}, set()
+        rx_stress, rx_stress_count = {}, {}
         for line in range(N_LINES):
             c = await self.read(a_codes(line))
             e = await self.read(a_err(line))
@@ -632,9 +674,8 @@ class Link:
                 margin[line] = decode_margin(await self.read(a_margin(line)))
                 rw = decode_rxwin(await self.read(a_rxwin(line)))
                 rx_windows[line], rx_dtx2[line] = rw["window"], rw["before"]
-                rt = decode_rxtrim(await self.read(a_rxtrim(line)))
-                rx_trimmed[line] = rt["window"]
-                rounds.add(rt["rounds"])
+                rt = decode_rxstr(await self.read(a_rxstr(line)))
+                rx_stress[line], rx_stress_count[line] = rt["window"], rt["count"]
             forced[line] = {"force": f >> 15, "tx": f & 15, "rx": (f >> 4) & 15}
         return {"training_us": cycles / 1000.0, "training_cycles": cycles, "done": bool(st["done"]),
                 "fail": bool(st["fail"]), "timed_out": bool(st["timed_out"]), "to_step": st["to_step"],
@@ -643,7 +684,7 @@ class Link:
                 "aligned": [i for i in range(N_DATA) if (aligned >> i) & 1], "slips": slips, "forced": forced,
                 "margin": margin, "rx_windows": rx_windows, "rx_dtx2": rx_dtx2,
                 "rc_fail": [i for i in range(N_DATA) if (rcf >> i) & 1],
-                "rx_trimmed": rx_trimmed, "rx_trim_rounds": sorted(rounds),
+                "rx_stress": rx_stress, "rx_stress_count": rx_stress_count,
                 "ck_windows": {16 + g: ckwin[g]["window"] for g in range(2)},
                 "ck_ctx_tx": {16 + g: ckwin2[g]["ctx_tx"] for g in range(2)},
                 "ck_second": {16 + g: (None if not ckwin[g]["second_ran"] else
@@ -715,7 +756,7 @@ def train(params_path, workdir, seed=1, bus_factory=None):
         raise RuntimeError(f"training run failed in the simulation (see {workdir / 'sim.log'})")
     res = json.loads(out.read_text())
     for key in ("codes", "windows", "errors", "forced", "slips", "ck_dtx1", "margin", "rx_windows", "rx_dtx2",
-                "ck_windows", "ck_crx", "rx_trimmed", "ck_ctx_tx", "ck_second"):
+                "ck_windows", "ck_crx", "rx_stress", "rx_stress_count", "ck_ctx_tx", "ck_second"):
         res[key] = {int(k): (tuple(v) if isinstance(v, list) else v) for k, v in res[key].items()}
     for v in res["ck_second"].values():
         if v is not None and v["window"] is not None:

@@ -271,8 +271,10 @@ REGISTERS = [
     ("0x90 + L", "RXWIN", "R", "data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the "
      "high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver "
      "code before RXC", {0x90 + i: 0x6000 for i in range(16)}),
-    ("0xA0 + L", "RXTRIM", "R", "data lines L = 0..15, RXC's edge checks: bits 3:0 the low edge, 7:4 the high edge of "
-     "the line's run after them (the rx code is its middle), bit 8 as RXWIN's; bits 15:12 the edge-check rounds run",
+    ("0xA0 + L", "RXSTR", "R", "data lines L = 0..15, RXC's stress checks: bits 3:0 the low edge, 7:4 the high edge "
+     "of the widest run of passing receiver codes at the least stress count (the error words of the code's two "
+     "checks with the group's clock receiver one code below and one above its kept CKC window; the rx code is the "
+     "run's middle), bit 8 as RXWIN's; bits 15:9 that least count",
      {0xA0 + i: 0x0000 for i in range(16)}),
 ]
 
@@ -316,11 +318,12 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
 7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
-   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); then up to four rounds of
-   edge checks, each line at its run's high edge sending an isolated 1 (0x01) and at its low edge an isolated 0
-   (0xFE), its neighbours the other word, an edge that fails moving one code in (register RXTRIM); each line keeps
-   the middle of what is left (the lower of two, the upper where it reaches code 12); a line with no run keeps its
-   code and sets its RCFAIL bit.
+   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); each code that some line
+   passes is checked twice more, each group's clock receiver one code below and then one above its kept CKC window
+   (the sampling instants pushed towards the bits' eye edges), and the error words of both checks are the code's
+   stress count; each line keeps the middle of its widest run of passing codes at its least count (register RXSTR;
+   the lower of two middle codes, the upper where the run reaches code 12); a line with no run keeps its code and
+   sets its RCFAIL bit.
 8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
@@ -555,6 +558,43 @@ def logic_power_section(run):
     return "\n".join(out)
 
 
+# The budget between two chiplets and the training's shortfall, as bench model prints them (benches/link.py's
+# budget_figures and bus_figures): (figure, what the row says), every one a model figure at the corner.
+BUDGET_ROWS = [
+    ("budget_supply_tx_mv_rms", "the budget: supply noise on the transmitter chiplet, rms over the band (mV)"),
+    ("budget_supply_rx_mv_rms", "the budget: supply noise on the receiver chiplet, rms over the band (mV)"),
+    ("budget_band_lo_hz", "the budget: the supply noise's band, from (Hz)"),
+    ("budget_band_hi_hz", "the budget: the supply noise's band, to (Hz)"),
+    ("budget_source_jitter_ps_rms", "the budget: the bench clock source's random jitter, rms (ps)"),
+    ("supply_rx_threshold_mv_per_mv", "the receiver threshold's move a mV of its own supply, DC (block simulation)"),
+    ("supply_tx_level_mv_per_mv", "the line's settled level's move a mV of the transmitter's supply, DC (block "
+     "simulation)"),
+    ("supply_data_rise_ps_per_mv", "the data path's delay (rising) a mV of the receiver's supply (ps/mV; block "
+     "simulation)"),
+    ("supply_ck_rise_ps_per_mv", "the clock path's delay to ck a mV of the receiver's supply (ps/mV; block "
+     "simulation)"),
+    ("budget_noise_mv_rms", "the budget's noise at the decision, all terms, rms (mV; the worse group)"),
+    ("budget_jitter_ps_rms", "the budget's jitter at the flop, all terms, rms (ps; the worse group)"),
+    ("stat_eye_budget_nosupply_width_ui", "statistical eye at 1e-12 under the budget without its supply noise, worst "
+     "bit (UI)"),
+    ("stat_eye_budget_width_ui", "stat_eye_budget_width: statistical eye at 1e-12 under the whole budget, worst bit "
+     "at its trained codes (UI; aim 0.5, no row of the locked limits yet)"),
+    ("stat_eye_budget_margin_ui", "its margin over the 0.3 UI a row of it would ask (UI)"),
+    ("budget_supply_tolerated_0p3ui_mv_rms", "the largest supply noise on both chiplets that keeps that eye at 0.3 UI "
+     "(mV rms)"),
+    ("stat_eye_shortfall_ui", "the training's shortfall: the largest of the 16 bits' widest eye over every code pair "
+     "less its eye at the trained codes (UI; aim 0.02)"),
+    ("stat_eye_shortfall_bit", "the bit of that shortfall"),
+]
+
+
+def budget_rows(run):
+    """The model section's rows of the budget between two chiplets and of the training's shortfall (BUDGET_ROWS),
+    each from bench model at every corner."""
+    return [f"| {what} | " + " | ".join(fmt(run.figure("model", c, name)) for c in CORNERS) + " | model (bench model) |"
+            for name, what in BUDGET_ROWS]
+
+
 def model_section(run):
     names = [("model_noise_mv_rms", "receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp)",
               "model"),
@@ -577,6 +617,7 @@ def model_section(run):
         src = ("block simulations (transistors) at the corner, as the model takes them (bench model)"
                if bench == "model" else "transistors (bench lane)")
         lines.append(f"| {what} | " + " | ".join(cells) + f" | {src} |")
+    lines += budget_rows(run)
     long_bits = [run.figure("model", c, "long_bits") for c in CORNERS]
     long_err = [run.figure("model", c, "long_errors") for c in CORNERS]
     lines.append("| the model's long run: errors in bits (PRBS7 through each of the 16 bits) | "

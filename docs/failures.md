@@ -488,6 +488,26 @@ the entries after them name their runs.
   316.234 / 348.984 mV at tt / ss / ff; blocks.thresholds of this tree on the cells of cef9d93, scratch runs,
   transistors).
 
+- The budget's supply paths (bench model's block simulation of the supply sensitivities): the clock deck's operating
+  point failed at tt (rx_div2's latches; gmin and source stepping both failed). Fix: `.option rshunt=1e12` in that
+  deck. A budget test at 200 mV of supply noise hung on a huge noise grid: the test uses 40 mV, and the search for
+  the tolerated supply noise stops at 25 mV. This NumPy has no np.trapz: np.trapezoid.
+- The budget's eye (bench model, transistors for the sensitivities, the model for the eye): 0 / 0 / 0.089 UI at tt
+  / ss / ff under 10 mV rms on each chiplet's supply, against the aim of 0.5. Cause: the receiver's own supply moves
+  rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV at DC (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at the
+  decision, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply
+  alone leaves 0.58 / 0.08 / 0.19 UI. Fix: none yet (signoff/pending, stat_eye_budget).
+- The two chiplets on their own supplies (a branch of this tree, 2026-12-22, not merged): the slice's ports vddd_t
+  vddc_t vss_t and vddd_r vddc_r vss_r, each chiplet through a network (package and interposer 0.10 ohm and 100 pH,
+  micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling behind 1 ohm; a designer's estimate), 10 mV rms of noise
+  over 10 MHz to 1 GHz on each chiplet from fixed seeds and 0.5 ps rms on every edge of the bench's clocks and phases
+  (bench lane, transistors): every row met at tt, ff and both with doubled wires; at ss the model's width was 51.6 %
+  off (row model_width_agree) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x), a lone bit at the flop
+  input 74 ps wide, sampled 14 ps before its falling crossing. Cause: the transmitter's vmid follows its chiplet's
+  clock rail and the receiver's threshold its own data rail, 13.4 mV rms apart, and the model (so the training)
+  knows no supply noise; the same deck with the noise at 0 V received every bit (36.6 ps least margin). The lane's
+  CPU a checked bit rose to 1.8 to 2.4 s, mostly the jitter's separate breakpoints. Fix: not yet (signoff/pending,
+  two_chiplets; a threshold that follows the transmitter's vmid, the model with the supply's noise).
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
   sweep needed all eight bits error-free, so the clock never passed and fell back to a code with no clock. Fix: a
@@ -554,6 +574,24 @@ the entries after them name their runs.
   the middle of the 1e-12 window than a fixed phase's (mean 0.33 codes, at most 1.5, both): every phase sees 127
   pattern combinations. Not built; RXC's edge checks with the isolated-bit words are (0.19 and 0.5).
 
+- RXC's stress check, first form (276ec03, scratch trainings on the model): two stress checks a receiver code, the
+  group's clock receiver one code beyond each end of its kept CKC window. The counts were the clock's errors, not
+  the eyes': on tests/cases/params_tt.json (1 mV of noise) 15 to 24 of 64 words at every code, so codes outside the
+  model's 1e-12 runs were kept and the mission data had errors on bits 3 to 6; on the parameters of the shared
+  string's first ff run every word failed; training reached 10.15 us there, over the 10 of row training_time.
+  Cause: above the window's top the clock itself fails. Fix: one check, one code below the window (or at code 0),
+  its count saturated at 16 (where the clock fails at the stress code every code saturates and the line keeps the
+  middle of its whole run, as before).
+- A pass-fail rule for the stress check (the middle of the run that passes at the highest stress level, as DTX2's
+  margin levels), and the window's own ends as stress codes, were read on the model's sends before building
+  (scratch): the first gained nothing at ss (0.22 UI short of the best: at the highest stress most of the run
+  still passes), the second was safe but did not tell the codes apart at ss. Not built; the count is.
+- The transmitter code chosen by the stress count at tx +- 1 (the model's sends, scratch): gains and losses mixed
+  (ss 0.538 to 0.506 UI, ss with doubled wires 0.313 to 0.388), and a second sweep would add about 1.2 us to bench
+  logic's training case (9.50 us). Not built.
+- CTX found no clock code for group 0 on the parameters of the shared string's first ff run (the knife edge in
+  the transmitter's notes). Fix: a clock that CTX found no code for has its tx fail bit cleared where CKC finds it a
+  window (CKC runs the same PRBS7 check on the group's bits); that set then trains with no fail.
 ## The model against the transistor lane
 - At ss the model's flop-input eye was 21.4 % wider than the lane's (0.859 against 0.707 UI) while the bump eyes
   agreed. Cause: the front end's delay moves with the overdrive (rises 86.9 to 98.4 ps, falls 91.5 to 103.8 ps at
@@ -1147,6 +1185,16 @@ transistors); runs in build/, their folders named in the flow's notes.
   clock for a failed measurement. Fix: a flop whose clock never rises has no window to capture in: its aperture is
   the whole UI (blocks.stuck_flop), the bench goes on and the statistical eye is 0.
 
+- The CI form of .ci/run on a clean clone of 6734858 (RXC's stress check and the model's budget merged; 22:39 UTC):
+  SIGNOFF FAIL in 2,376 s, faults 3 of 5 (spec 33 of 33 in 1,380 s). (1) logic_count_not_cleared: its patch no
+  longer applied (the checkers' clear now comes only in the wait's last word clock, `cyc == t_clr - 1`). Fix: the
+  same slip written against the new line (the clear only where cur == 0), header unchanged. (2) model_clkbuf_fins:
+  at ff bench model on the patched copy stopped, ngspice failing on the budget's supply clock deck ("Transient op
+  failed, timestep too small"), so stat_eye_width had no figure at ff and the item went from pass to no value, not
+  to fail. Cause: a supply deck that could not run raised through the block simulations and stopped the rows'
+  model. Fix: such a deck fails fit_supply ("not measured"), and a failed fit_supply (BUDGET_ONLY_FITS, the budget's
+  alone) leaves the Params without supply sensitivities and the budget's eye not printed (never a zero), without
+  stopping the rows; a failed fit that a row takes still stops the bench. Tests for both.
 ## The release check (`signoff run --release`)
 - First start, on 5568317 (rx_amp biased from iref, its thresholds deck with the clock copies' ib open: section
   "Block simulations and the model"), a clean clone in CI's environment, 15:38 UTC: bench lane at tt, ff and both

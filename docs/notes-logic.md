@@ -13,7 +13,7 @@ SystemVerilog on the 1 GHz word clock `clk`, with its 2 GHz companion `clk2` (sa
 | hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1, the order of halswing/measure.py's prbs7), eight bits a word; a self-synchronising checker counting error words, which works at any word boundary |
 | hs_sync2 | two-flop synchroniser of each group's received clock level (ck_mon) |
 | hs_therm | code 0..12 to the 12-bit thermometer of the blocks page |
-| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes, per data line the receiver centring's window (RXWIN) and fail bit (RCFAIL) |
+| hs_regs | the register block (map in its header): control, status, fail and time-out masks, cycle count, per line its codes, window, 13-bit error register, slip and forced codes, per data line the receiver centring's window (RXWIN), its least-count run (RXSTR) and fail bit (RCFAIL) |
 | hs_sequencer | the training steps, the modes, the time-outs |
 
 Ports of halswing_top: per bit the core's word in and out, txd (4 bits at 2 GHz to tx_mux4), rxd (4 bits at 2 GHz
@@ -30,7 +30,9 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    constant) and a PRBS7 check per code; the kept code is the middle of the widest error-free run. A group with no
    passing bit retries with its clock's transmitter at the next code of 8, 7, 9, 6, 10 (the clock's swing at the bump
    is only a few tens of mV, so a clock code one or two off can leave no clock).
-4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits.
+4. CTX: the clocks' transmitter sweep, checked by the PRBS of their group's bits. A clock with no passing code
+   keeps its DTX1 code and sets its tx fail bit (CKFAIL bit 2 + G), which CKC clears where it finds the clock a
+   window of receiver codes (the same PRBS7 check of the group's bits).
 5. CKC: the clocks' centring. Each clock receiver's code swept 0 to 12 under PRBS7 on its group's bits (the data at
    their DTX1 codes), a code passing when every bit of the group that passed DTX1 is error-free; each clock's
    widest run of passing codes is its window (CKWIN, 0x0A + G, with the code of before). A group whose window
@@ -53,13 +55,13 @@ the register port (address, write data, write enable, read data); clk, clk2, rst
    the data receivers sweep one shared code 0 to 12 with a PRBS7 check per code (16 word clocks' wait for the
    loop's latency, 64 before the first code while the transmitters settle from DTX2's last code, then 2 + 32
    words, an early end once every line has an error); each line's widest run of error-free receiver codes is its
-   window (RXWIN, 0x90 + L, with the code of before). Then edge checks, up to four rounds of two checks: each line
-   at its window's high edge sending 0x01 (an isolated 1) and at its low edge sending 0xFE (an isolated 0), even
-   and odd lines at opposite edges so that each line's neighbours send the other word; an edge whose check fails
-   moves one code in; the rounds end after one in which no edge moved (RXTRIM, 0xA0 + L, the window left and the
-   rounds). Each line keeps the middle of what is left, the lower of two middle codes, the upper where it reaches
-   code 12. A line with no run keeps its DTX2 receiver code and sets its bit in RCFAIL (0x09), which sets the fail
-   flag. Why the edge checks: section "Centring on the eye at 1e-12". Why the step: the
+   window (RXWIN, 0x90 + L, with the code of before). A code that some line passes is checked once more with each
+   group's clock receiver one code below its kept CKC window (the window's own end where it starts at code 0): the
+   stress check, 2 + 32 words counted in full, its error words the code's stress count, saturated at 16. Each line
+   keeps the middle of its widest run of passing codes at its least stress count (RXSTR, 0xA0 + L: the run and the
+   count), the lower of two middle codes, the upper where the run reaches code 12. A line with no run keeps its
+   DTX2 receiver code and sets its bit in RCFAIL (0x09), which sets the fail flag. Why the stress check: section
+   "The receiver's widest eye". Why the step: the
    transmitter's steps are coarse against the eye (the model's block parameters at ss: bit 0's level at tx codes
    7, 8, 9, 10 sits -23, -5, +12, +51 mV from its DRX threshold, the bump eye about +-25 mV tall, so DTX2 kept
    code 9, 12 mV off, where the transistor lane had 10 errors in 383), the receiver's fine (2.7 to 7.9 mV a step).
@@ -135,6 +137,186 @@ Yosys (read_slang, synth -top halswing_top): 21,465 generic cells, 3,077 flops (
 centring: 305 flops for its run trackers, the receiver codes of before and the step's fourth bit; 12,693 and 2,109
 before the margin checks: the two extra window trackers a bit and the receiver code offsets). Not run: the kit's
 OpenROAD flow, so no timing of the 2 GHz and 1 GHz paths exists yet.
+
+Since RXC's stress check (tree fdf6ba8's bench; `signoff sim signoff/halswing.toml logic --out DIR`, Icarus 13,
+model only): eight cases. New: widest_eye (training on tests/cases/params_ss.json, bench model's own block parameters
+at ss in the CI-form run of e898443, where the model's widest eye lies off the middle of the error-free receiver
+codes on most lines: its setup check counts them; then no fail, under 10 us, the RXC checks, and each line's eye
+at its kept receiver code within 0.03 UI of the widest over the receiver codes at its tx code) and rxc_time_out
+(training on params_tt.json with RXC's end held off by forcing the sequencer's fin_w low while the step runs: the
+watchdog ends RXC at its bound, 1425 word clocks, with timed_out and RXC as the step, and the time-out ends
+training). The RXC checks read RXSTR now: the least-count run lies within the sweep's run, the kept code is its
+middle and lies within the model's 1e-12 run. Run on tree 4d12fc4 (bench logic through `signoff sim`, run folder
+runs/train/logic-a4): failures 0, cases 8, known misses 3 (the clock retry's bits 3 and 7 as before, and its bit
+15, below), unknown outputs 0 of 644; training 9.502 us in the training case, 9.490 us in the clock retry, 7.069
+us in widest_eye (its setup: 14 of 16 lines with the model's widest eye off the 1e-12 run's middle, e.g. bit 0 rx 2
+in a run 0 to 7; all 16 within 0.03 UI of the widest at their tx code), 7.662 us in no_code; rxc_time_out held RXC
+1426 ns against its bound of 1425 word clocks, the cycle count 9633 at 9632 ns. The run of tree 07d3eb6's logic
+(before the clock-retry miss was listed) gave the same figures with failures 1. The planted fault
+(tests/faults/logic_count_not_cleared.patch on a copy of tree fdf6ba8, benches/logic.py run directly): failures
+366. The new listed miss: the clock retry's bit 15, its sweep's run 1 to 10 against the model's run at the check's level
+3 to 11 (middle 5 against 7; the model's statistical eye puts codes 1 and 2 at BER 6e-2 and 3e-2): listed since as
+a known miss with its reason (the sweep's edge codes move with the check's timing, and the stress check adds a check
+to each passing code); its kept code 6 lies in the model's 1e-12 run 4 to 9. The first form of the stress check
+(two checks, beyond both ends of the clock window; commit 276ec03) failed the bench: codes outside the model's
+1e-12 run on 8 lines of the training case and 8 of the clock retry, errors in mission data on bits 3 to 6, training
+10.15 and 10.23 us (section "The receiver's widest eye").
+
+## The receiver's widest eye (RXC's stress check)
+What was wrong: RXC kept the middle of each line's run of passing receiver codes (after the edge checks, the middle
+of its 1e-12 run), and the eye is not symmetric about it. The inverter receiver's crossings move with its
+threshold: the front end's rise and fall delays are equal near one threshold only, and its delay spread over the
+pattern grows as the threshold moves off the line's level; and the receiver's threshold steps are finer in the upper
+half of the codes (at ss 5.3, 5.2, 5.9 mV a step at codes 0 to 3, 1.8 to 3.6 mV at codes 4 to 9), so the run
+reaches further in codes above the widest eye than below it. On bench model's own parameters at ss (the CI-form run
+of e898443; halswing.training.train, seed 1, then Bus.stat_eye at 1e-12, model only) every line kept a receiver
+code one to two above that of its widest eye: bit 0 rx 4, 0.44 UI, where rx 2 gives 0.54 at the same tx code; the
+worst of the 16 was bit 8 at 0.36 UI.
+
+What the logic does now (hs_sequencer's header, step 7): each receiver code that some line passes at the trained
+clock codes is checked once more with each group's clock receiver one code below its kept CKC window (the window's
+own end where it starts at code 0), 2 + 32 words counted in full; each line's error words are the code's stress
+count, saturated at 16. Each line keeps the middle of its widest run of passing codes at its least count (of two
+middle codes the lower, the upper where the run reaches code 12). Why it works: a clock receiver's threshold moves
+its line's rising and falling crossings opposite ways, so the ck and ckb flops' sampling instants ("The clock
+centring"); below the window CKC found, the group's bits begin to fail, the even bits' instants pushed towards one
+edge of the eye and the odd bits' towards the other, so the check stresses both edges of each line's eye, and the
+codes of narrower eyes fail first. Where no stress check finds an error (tt and ff on the model: the eyes are wide
+against the clock's whole code range) the run is the sweep's run and its middle is kept, as before. Registers:
+RXSTR (0xA0 + L, in place of RXTRIM): bits 3:0 and 7:4 the least-count run, bit 8 a run found, bits 13:9 the least
+count. The edge checks are gone (hs_lane keeps its stress words; the sequencer does not use them). A clock that CTX
+finds no passing code for now passes where CKC finds it a window (its tx fail bit cleared at CKC's end), as CKC's
+check is the same PRBS7 check of the group's bits.
+
+How the rule was chosen (scratch runs of the model alone, no logic; the bits at the codes of today's logic's
+training (tree 686206c) on each of the 32 parameter sets below; per line, code and clock receiver offset -6 .. +6 from its trained
+code, the error words of 256 PRBS7 bits through Bus.send; and each line's Bus.stat_eye width at every tx, rx pair):
+- pass-fail, the middle of the run that passes at every clock offset up to the highest that some code passes (as
+  DTX2's margin levels do vertically, offsets +-1 .. +-6): no gain at ss on bench model's parameters of e898443
+  (worst eye 0.36 UI, shortfall 0.22, as before), worst shortfall 0.22 UI over the sets: at the highest stress that
+  some code passes most of the passing run still passes, and one more step fails every code;
+- the least count at the stress codes one beyond both ends of the kept CKC window: within 0.13 UI everywhere on the
+  send figures, but in the logic (a first form, commit 276ec03) it kept codes outside the model's 1e-12 runs on
+  tests/cases/params_tt.json (noise 1 mV rms; counts 15 to 24 of 64 words at every code, alike across the codes: errors of the clock at the
+  stress codes, not of the eyes; not traced further), with errors in
+  mission data on bits 3 to 6 (bench logic, training, idle and reference cases), and on string2's lane block
+  parameters at ff, where group 0's window is 5 to 7, the clock below it gave every word wrong (29 to 32 of 32): worst
+  eye 0.26 UI; and it took training on params_tt.json to 10.15 us;
+- the window's own ends as the stress codes: safe, but no discrimination at ss (bench model's parameters: 0.36 UI as
+  before);
+- one check, one code below the window, saturated at 16 words (kept): the dead-clock check becomes a tie (the
+  sweep's run), and on the send figures every set's worst line within 0.132 UI of its best over every code pair.
+
+Measured (scratch runs; halswing.training.train, seed 1, Icarus, model only, through the scratch runner on each
+set's params.json, then each line's Bus.stat_eye at 1e-12, the clocks at their trained codes, against its widest
+over every tx, rx pair 0..12 (benches/link.py's best_eye and shortfalls); before: the logic of tree 686206c (its
+trainings of today on the same sets), after: tree 07d3eb6's logic (scratch run tr/a2 in runs/train; tree
+4d12fc4's gives the same trainings, tr/a3); the sets are bench model's and bench lane's
+own parameters in the CI-form runs of 9ddefb4 and e898443 and in the lane runs of string2 and buffer2, their folders
+named as in the runs' root; "at its tx code": the shortfall against the widest over the receiver codes alone):
+
+| set (run folder under the runs' root, bench, place) | worst eye UI (bit) before / after | worst shortfall UI (bit) before / after | at its tx code, before / after | training us before / after |
+|---|---|---|---|---|
+| buffer2/lane-ff-x2/lane/ff_wire_scale_2.0 | 0.755 (12) / 0.755 (12) | 0.035 (12) / 0.035 (12) | 0.029 / 0.029 | 7.535 / 7.774 |
+| buffer2/lane-ff/lane/ff_wire_scale_1.0 | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| buffer2/lane-q1217-ss-x2/lane/ss_wire_scale_2.0 | 0.288 (3) / 0.333 (8) | 0.132 (3) / 0.089 (8) | 0.128 / 0.079 | 7.499 / 7.886 |
+| buffer2/lane-q1217-tt/lane/tt_wire_scale_1.0 | 0.723 (12) / 0.723 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.385 / 7.832 |
+| buffer2/lane-ss-x2/lane/ss_wire_scale_2.0 | 0.151 (11) / 0.306 (8) | 0.244 (11) / 0.087 (8) | 0.219 / 0.083 | 6.578 / 6.972 |
+| buffer2/lane-ss/lane/ss_wire_scale_1.0 | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| buffer2/lane-tt-x2/lane/tt_wire_scale_2.0 | 0.564 (6) / 0.564 (6) | 0.131 (6) / 0.131 (6) | 0.131 / 0.131 | 7.168 / 7.615 |
+| buffer2/lane-tt/lane/tt_wire_scale_1.0 | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| ci-9ddefb4/lane/ff | 0.790 (12) / 0.790 (12) | 0.031 (12) / 0.031 (12) | 0.030 / 0.030 | 7.186 / 7.425 |
+| ci-9ddefb4/lane/ff_wire_scale_2.0 | 0.742 (13) / 0.733 (11) | 0.022 (13) / 0.031 (13) | 0.021 / 0.030 | 7.537 / 7.776 |
+| ci-9ddefb4/lane/ss | 0.338 (8) / 0.523 (11) | 0.230 (8) / 0.048 (11) | 0.215 / 0.048 | 6.654 / 7.039 |
+| ci-9ddefb4/lane/ss_wire_scale_2.0 | 0.151 (3) / 0.235 (5) | 0.140 (3) / 0.056 (5) | 0.137 / 0.051 | 6.571 / 6.966 |
+| ci-9ddefb4/lane/tt | 0.709 (12) / 0.709 (12) | 0.048 (12) / 0.048 (12) | 0.046 / 0.046 | 7.460 / 8.011 |
+| ci-9ddefb4/lane/tt_wire_scale_2.0 | 0.506 (6) / 0.506 (6) | 0.132 (6) / 0.132 (6) | 0.132 / 0.132 | 7.168 / 7.615 |
+| ci-9ddefb4/model/ff | 0.790 (12) / 0.790 (12) | 0.031 (12) / 0.031 (12) | 0.030 / 0.030 | 7.186 / 7.425 |
+| ci-9ddefb4/model/ss | 0.338 (8) / 0.523 (11) | 0.230 (8) / 0.048 (11) | 0.215 / 0.048 | 6.654 / 7.039 |
+| ci-9ddefb4/model/tt | 0.709 (12) / 0.709 (12) | 0.048 (12) / 0.048 (12) | 0.046 / 0.046 | 7.460 / 8.011 |
+| ci-e898443/lane/ff | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| ci-e898443/lane/ff_wire_scale_2.0 | 0.755 (12) / 0.755 (12) | 0.035 (12) / 0.035 (12) | 0.029 / 0.029 | 7.535 / 7.774 |
+| ci-e898443/lane/ss | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| ci-e898443/lane/ss_wire_scale_2.0 | 0.151 (11) / 0.306 (8) | 0.244 (11) / 0.087 (8) | 0.219 / 0.083 | 6.578 / 6.972 |
+| ci-e898443/lane/tt | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| ci-e898443/lane/tt_wire_scale_2.0 | 0.564 (6) / 0.564 (6) | 0.131 (6) / 0.131 (6) | 0.131 / 0.131 | 7.168 / 7.615 |
+| ci-e898443/model/ff | 0.805 (14) / 0.805 (14) | 0.019 (14) / 0.019 (14) | 0.016 / 0.016 | 7.174 / 7.344 |
+| ci-e898443/model/ss | 0.361 (8) / 0.537 (7) | 0.218 (8) / 0.054 (0) | 0.197 / 0.047 | 6.896 / 7.135 |
+| ci-e898443/model/tt | 0.712 (12) / 0.712 (12) | 0.048 (12) / 0.048 (12) | 0.040 / 0.040 | 7.344 / 7.895 |
+| string2/lane-ff-w2/lane/ff_wire_scale_2.0 | 0.738 (13) / 0.733 (11) | 0.026 (13) / 0.031 (13) | 0.021 / 0.026 | 7.533 / 7.772 |
+| string2/lane-ff/lane/ff_wire_scale_1.0 | 0.773 (4) / 0.766 (5) | 0.029 (12) / 0.029 (12) | 0.029 / 0.029 | 7.700 (fail) / 7.939 |
+| string2/lane-ss-w2/lane/ss_wire_scale_2.0 | 0.156 (3) / 0.218 (10) | 0.139 (3) / 0.074 (10) | 0.132 / 0.069 | 6.571 / 6.966 |
+| string2/lane-ss/lane/ss_wire_scale_1.0 | 0.339 (8) / 0.523 (11) | 0.229 (8) / 0.049 (11) | 0.215 / 0.049 | 6.663 / 7.039 |
+| string2/lane-tt-w2/lane/tt_wire_scale_2.0 | 0.510 (5) / 0.510 (5) | 0.127 (5) / 0.127 (5) | 0.127 / 0.127 | 7.168 / 7.615 |
+| string2/lane-tt/lane/tt_wire_scale_1.0 | 0.709 (12) / 0.709 (12) | 0.040 (12) / 0.040 (12) | 0.040 / 0.040 | 7.336 / 7.887 |
+
+- No set fails training (before: string2's lane at ff, CTX finding no clock code for group 0). Training 6.97 to
+  8.01 us (6.57 to 7.70 before): the stress check costs 52 word clocks a code that some line passes, the edge checks
+  it replaces cost 0.1 to 0.44 us; RXC's bound LIM_RC is 1.43 us (1.17 before).
+- At ss the worst of 16 is 0.52 to 0.54 UI on bench model's own parameters (0.34 to 0.36 before) and the worst
+  shortfall 0.048 to 0.054 UI (0.22 to 0.23); what is left at ss is mostly the tx code: bit 0's best is tx 9 / rx 8
+  (0.59 UI) against 0.54 at its trained tx 8. With doubled wire loads at ss the worst eye is 0.22 to 0.33 UI (0.15
+  to 0.29) and the shortfall 0.06 to 0.09 (0.13 to 0.24).
+- At tt and ff nothing moved: the stress check finds no error at any code (the lines' runs span most of the codes
+  and the eyes are wide against the clock's shift), so the kept code is the run's middle as before. On bench model's
+  parameters at tt (e898443) the clock receiver's whole code range moves a group's sampling instants only about
+  +-12 ps (bit 12: t_even 119.0 to 141.6 ps, t_odd 144.7 to 121.6 ps over clock codes 0 to 12), against 48 to 50 ps
+  from the instants to the eye's edges at 1e-12 at every receiver code 1 to 11; what makes the widths differ there
+  (0.56 to 0.75 UI) is the front end's delay spread over the pattern, 12 to 27 ps, which a check at these instants
+  does not reach. Left: 0.04 to
+  0.05 UI at tt (bit 12 at tx 8 keeps rx 6 of a run 0 to 12, its widest eye at rx 3 to 4) and 0.13 UI at tt with
+  doubled wire loads (bit 6 at tx 7, run 0 to 10, widest at rx 2); the aim of 0.02 UI on every line is not met
+  there, nor at ss (0.05).
+- The transmitter code, tried on the send figures only (scratch, model alone, each line's plain check and stress
+  check at its trained tx code and one code either side, the tx code of the least count kept, ties to the trained
+  code): not built. The least count is no reliable judge across transmitter codes: the worst line at ss on bench
+  model's parameters (e898443) went from 0.538 to 0.506 UI (0.546 with tx + 1 alone), with doubled wires from 0.313
+  to 0.388, at tt and ff nothing moved; and a second sweep at another tx code would cost about 1.2 us, where the
+  training case (tests/cases/params_tt.json) is at 9.50 us already.
+- Bench model at ss (`signoff sim signoff/halswing.toml model --corner ss`, tree fdf6ba8, its own block
+  simulations on the transistors, then the logic's training and the bus figures on the model): stat_eye_width 0.537
+  UI, bit 7 (0.361 UI, bit 8, in the CI-form run of e898443), training_time 7.135 us (6.896), tx_window 2 codes
+  (2: the row's limit of 3 missed, as before), long run 0 errors in 1.6e6 bits (0); the new rows:
+  stat_eye_shortfall_ui 0.053 (bit 0: best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8 / rx 3), three
+  bits at their best (2, 11, 12), nine within 0.02 UI, fifteen within 0.05. The receiver codes kept: 2 to 4 (3 or 4 before), the
+  clocks tx 9 / rx 6 as before.
+- Bench lane at the six places on the merge of this logic and the model's budget onto 3a102ff (`signoff sim
+  signoff/halswing.toml lane --corner c --at wire_scale=w`, the transistors at the codes that the logic trained on
+  the model; run folders /work/runs/i26/lane-* of this machine, 2026-12-22), against the CI form of .ci/run on a
+  clean clone of 3a102ff (the edge checks). Each cell: 3a102ff / here.
+
+  | figure | tt | ss | ff | tt x2 | ss x2 | ff x2 |
+  |---|---|---|---|---|---|---|
+  | data line 0's trained tx/rx codes | 8/6 / 8/6 | 8/4 / 8/3 | 7/6 / 7/6 | 7/5 / 7/5 | 7/2 / 7/1 | 7/7 / 7/7 |
+  | bit_errors (of 383) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+  | eye_width_ui (flop input) | 0.8988 / 0.8988 | 0.7892 / 0.807 | 0.9327 / 0.9327 | 0.9213 / 0.9213 | 0.7068 / 0.55 | 0.8918 / 0.8918 |
+  | energy_pj_per_bit | 0.02845 / 0.02845 | 0.02697 / 0.02709 | 0.03084 / 0.03084 | 0.03579 / 0.03579 | 0.03484 / 0.03504 | 0.03775 / 0.03775 |
+  | model_width_err_pct | 5.151 / 5.148 | 10.16 / 16.54 | 2.136 / 2.136 | 2.623 / 2.606 | 26.75 / 44.07 | 2.764 / 2.759 |
+  | model_height_err_bump_pct | 6.009 / 6.007 | 0.4335 / 0.156 | 1.396 / 1.397 | 0.1197 / 0.1197 | 3.924 / 4.392 | 5.088 / 5.062 |
+  | ck_flop_after_ps | 48.97 / 48.97 | 41.07 / 43.54 | 53.39 / 53.39 | 53.39 / 53.39 | 49.81 / 41.71 | 52.22 / 52.22 |
+  | ck_flop_before_ps | 58.67 / 58.67 | 51.45 / 54.34 | 61.28 / 61.28 | 56.72 / 56.72 | 37.01 / 25.05 | 58.31 / 58.31 |
+  | ckb_flop_after_ps | 55.31 / 55.31 | 52.08 / 52.12 | 56.66 / 56.66 | 52.78 / 52.78 | 41.34 / 33.71 | 53.01 / 53.01 |
+  | ckb_flop_before_ps | 52.91 / 52.91 | 43 / 46.14 | 56.47 / 56.47 | 56.38 / 56.38 | 46.7 / 35.05 | 55.11 / 55.11 |
+
+  Every lane row is met. At tt, ff and their doubled-wire places the codes and figures are 3a102ff's. At ss the
+  data line keeps rx 3 for 4 and the flop-input eye widens (0.789 to 0.807 UI), but the model's width agreement
+  moves from 10.2 % to 16.5 % (row model_width_agree, at most 20). At ss with doubled wires the data line keeps rx 1
+  for 2 and the transistors' eye narrows, 0.707 to 0.550 UI (row eye_width_wire2x: at least 0.5), every flop margin
+  7.6 to 12.0 ps less: there the model's width is 44 % off the transistors' (26.8 % before; no row holds the
+  agreement at that place), so what is the widest eye on the model is not on the transistors. The training is as
+  good as the model it runs on at each place; what is known of the model at ss with doubled wire loads is in the
+  design failures, section "The lane with every wire load doubled (ss)".
+
+Yosys 0.69 (read_slang, synth -top halswing_top, generic cells; scratch): 21,030 cells and 3,621 flops (tree
+686206c) -> 20,017 cells and 3,753 flops (tree 4d12fc4): the least-count tracker's registers (the least count, 5
+bits a line, the present run's start and flag: 132 flops) less the edge checks' logic. A first form (07d3eb6)
+handed the counts to the walk in a copy of its own (5 bits a line: 19,887 cells, 3,833 flops); now the checkers'
+clear comes only in the wait's last word clock, so their counts hold through the walk's reads (line j at cyc = j,
+at most 15, against T_CLR_M - 1 = 17) and stage A reads them through a 16-way mux: 80 flops fewer, 130 generic
+cells more. The 32 sets' trainings on the two forms are identical (codes, windows, runs, counts, error registers,
+training times: the scratch runs tr/a2 and tr/a3 in the run folder runs/train). Verilator's lint (-Wall, 5.046): no warning. Not run: the kit's OpenROAD flow, so the
+new paths' timing is not measured (the stress count's path is the checker's count through a compare into a 5-bit
+register, then the walk's compare of two 5-bit counts, as the window walk's stages are).
 
 ## Pipeline (the word clock at the kit's slow corner)
 The sequencer's training steps judge one code every 50 to 300 word clocks, so their slow control logic is cut by
@@ -295,6 +477,8 @@ place, so the window's middle in codes is not the duty's middle where the code r
 (section "Centring on the eye at 1e-12") moves the clock's transmitter a code where the window is cut at one end.
 
 ## Centring on the eye at 1e-12 (RXC's edge checks, CKC's second sweep)
+RXC's edge checks below are no longer built: the stress check replaced them (section "The receiver's widest eye");
+CKC's second sweep is as described. The figures of this section are those of the logic with the edge checks.
 What was wrong, in the CI-form run of 72895b0 on this machine (its training records and block parameters at the six
 places: bench model at tt, ss, ff, bench lane with doubled wire loads at the three):
 - RXC (and DTX's windows) kept the middle of the run of codes that pass a PRBS7 check of 2 + 32 words a code. With
