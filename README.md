@@ -20,24 +20,24 @@ in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures,
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8988 | 0.7892 | 0.9327 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
 | energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.009 | 0.4335 | 1.396 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 5.151 | 10.16 | 2.136 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.007 | 0.156 | 1.397 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7068 | 0.8918 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
 | energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
@@ -49,17 +49,17 @@ Run: the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PAS
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.362 | 0.7854 | - | - | - | model |
-| training_time | <= 10 | us | 7.304 | 6.792 | 7.765 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5372 | 0.7854 | - | - | - | model |
+| training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
-| logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
+| logic_cases | >= 5 | cases | 8 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.0482 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0171 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1242 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0145 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.0602 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0398 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1369 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0165 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 ### The run

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -81,7 +81,7 @@ in Icarus).
 | 0x42 + 4L | FORCE | R/W | bit 15 force, bits 3:0 the forced tx code, 7:4 the forced rx code (written above 12: 12); while force is set the line's codes are the forced ones, training or not | 0x0068 |
 | 0x43 + 4L | MARGIN | R | data lines (the clocks' read 0): bits 1:0 the margin level of the window DTX2 kept the code from (3 error-free also at rx-2 and rx+2, 2 at rx-1 and rx+1, 1 at rx only, 0 none), 7:4 that window's low edge, 11:8 its high edge | 0x0000 |
 | 0x90 + L | RXWIN | R | data lines L = 0..15, the receiver centring (RXC): bits 3:0 the low edge, 7:4 the high edge of the widest run of error-free receiver codes, bit 8 = 1 a run was found, bits 15:12 the receiver code before RXC | 0x6000 |
-| 0xA0 + L | RXTRIM | R | data lines L = 0..15, RXC's edge checks: bits 3:0 the low edge, 7:4 the high edge of the line's run after them (the rx code is its middle), bit 8 as RXWIN's; bits 15:12 the edge-check rounds run | 0x0000 |
+| 0xA0 + L | RXSTR | R | data lines L = 0..15, RXC's stress checks: bits 3:0 the low edge, 7:4 the high edge of the widest run of passing receiver codes at the least stress count (the error words of the code's two checks with the group's clock receiver one code below and one above its kept CKC window; the rx code is the run's middle), bit 8 as RXWIN's; bits 15:9 that least count | 0x0000 |
 | other | - | R | read 0 | 0x0000 |
 
 The sequencer (rtl/hs_sequencer.sv) trains all 16 data lines and both clocks, every line of a step in lockstep on
@@ -105,11 +105,12 @@ whose sweep finds no code sets its lines' fail bits and the fail flag):
    code and, for the lines that pass, at rx-1, rx+1, rx-2, rx+2; the kept code is the middle of the widest window at
    the highest margin level found (register MARGIN).
 7. RXC: the data receivers' centring: every line at its trained transmitter code, one shared receiver code swept 0 to
-   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); then up to four rounds of
-   edge checks, each line at its run's high edge sending an isolated 1 (0x01) and at its low edge an isolated 0
-   (0xFE), its neighbours the other word, an edge that fails moving one code in (register RXTRIM); each line keeps
-   the middle of what is left (the lower of two, the upper where it reaches code 12); a line with no run keeps its
-   code and sets its RCFAIL bit.
+   12 under PRBS7, each line's widest error-free run of receiver codes (register RXWIN); each code that some line
+   passes is checked twice more, each group's clock receiver one code below and then one above its kept CKC window
+   (the sampling instants pushed towards the bits' eye edges), and the error words of both checks are the code's
+   stress count; each line keeps the middle of its widest run of passing codes at its least count (register RXSTR;
+   the lower of two middle codes, the upper where the run reaches code 12); a line with no run keeps its code and
+   sets its RCFAIL bit.
 8. ALIGN: the framing word 0x0F; each line's bit-slip search (four matching words in a row).
 Then done (STATUS bit 1), with fail (bit 2) if any fail bit is set. The transmitters start at code 8, the receivers
 at code 6 (the reset values of CODES). Modes (CTRL bits 5:4): mission (the core's words at the trained codes),
@@ -121,17 +122,17 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 7.304 | 8 / 6 | 8 / 6 | trained | logic on the model (bench model) |
-| ss | 6.792 | 8 / 4 | 9 / 6 | trained | logic on the model (bench model) |
-| ff | 7.765 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
-| tt, wires x2 | 7.168 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
-| ss, wires x2 | 7.387 | 7 / 2 | 8 / 6 | trained | logic on the model (bench lane's training) |
-| ff, wires x2 | 7.535 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
+| tt | 7.855 | 8 / 6 | 8 / 6 | trained | logic on the model (bench model) |
+| ss | 7.135 | 8 / 3 | 9 / 6 | trained | logic on the model (bench model) |
+| ff | 7.951 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
+| tt, wires x2 | 7.615 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 7.886 | 7 / 1 | 8 / 6 | trained | logic on the model (bench lane's training) |
+| ff, wires x2 | 7.774 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -140,17 +141,17 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.02 | 159 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8988 | 0.7892 | 0.9327 | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
 | energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.009 | 0.4335 | 1.396 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 5.151 | 10.16 | 2.136 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.007 | 0.156 | 1.397 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.7068 | 0.8918 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
 | energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
@@ -162,17 +163,17 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.362 | 0.7854 | - | - | - | model |
-| training_time | <= 10 | us | 7.304 | 6.792 | 7.765 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5372 | 0.7854 | - | - | - | model |
+| training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
-| logic_cases | >= 5 | cases | 6 | - | - | - | - | - | logic (Icarus) |
+| logic_cases | >= 5 | cases | 8 | - | - | - | - | - | logic (Icarus) |
 | logic_reset | <= 0 | bits | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_reset_outputs | >= 128 | bits | 644 | - | - | - | - | - | logic (Icarus) |
-| flow_setup_slow | >= 0 | ns | 0.0482 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_slow | >= 0 | ns | 0.0171 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_setup_fast | >= 0 | ns | 0.1242 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
-| flow_hold_fast | >= 0 | ns | 0.0145 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_slow | >= 0 | ns | 0.0602 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_slow | >= 0 | ns | 0.0398 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_setup_fast | >= 0 | ns | 0.1369 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
+| flow_hold_fast | >= 0 | ns | 0.0165 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (SPICE written as text) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
@@ -180,7 +181,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -189,10 +190,10 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 | ck_high_mean_ps: ck's high time, mean over the checked windows | 130.5 | 134.4 | 128.2 | 125.3 | 120.9 | 127.2 |
 | ck_high_min_ps: ck's high time, least | 124.8 | 121.2 | 124.1 | 117.9 | 104.2 | 123.1 |
 | ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.1 | 132.7 | 138.5 | 131.4 |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.97 | 41.07 | 53.39 | 53.39 | 49.81 | 52.22 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.67 | 51.45 | 61.28 | 56.72 | 37.01 | 58.31 |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.31 | 52.08 | 56.66 | 52.78 | 41.34 | 53.01 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.91 | 43 | 56.47 | 56.38 | 46.7 | 55.11 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.97 | 43.54 | 53.39 | 53.39 | 41.71 | 52.22 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.67 | 54.34 | 61.28 | 56.72 | 25.05 | 58.31 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.31 | 52.12 | 56.66 | 52.78 | 33.71 | 53.01 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.91 | 46.14 | 56.47 | 56.38 | 35.05 | 55.11 |
 | ckb_high_mean_ps: ckb's high time, mean | 119.2 | 114.4 | 121.8 | 124.4 | 126.8 | 123.1 |
 | ckb_high_min_ps: ckb's high time, least | 113.3 | 100.1 | 117.5 | 116.9 | 108.9 | 119.1 |
 | ckb_high_max_ps: ckb's high time, greatest | 125.1 | 127.7 | 126.2 | 131.7 | 143.6 | 127.4 |
@@ -207,14 +208,14 @@ of the channel cost most of the difference):
 
 | CPU-s a checked bit (bench lane) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| this run: cpu_lane_s_per_bit | 1.287 | 1.108 | 1.371 | 1.265 | 1.081 | 1.341 |
+| this run: cpu_lane_s_per_bit | 1.147 | 1.026 | 1.281 | 1.152 | 1.015 | 1.216 |
 | before the group's one string (a string in each slice; CI form of e898443) | 0.9625 | 0.8691 | 1.079 | 0.9411 | 0.7873 | 1.051 |
 
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
-both from the same run (the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); then the lane against a full-swing link on the same channel, for each:
+both from the same run (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); then the lane against a full-swing link on the same channel, for each:
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
 |---|---|---|---|---|---|---|
@@ -259,21 +260,21 @@ The full-swing figure is computed, not simulated (halswing/lane.py, energy_figur
 
 | the logic at 1 GHz (bench flow: the routed layout's report_power) | slow corner (SS, 0.63 V, 100 C) | fast corner (FF, 0.77 V, 25 C) |
 |---|---|---|
-| power (mW) | 19.76 | 23.99 |
-| of which leakage (mW) | 2.56 | 0.2646 |
-| a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1544 | 0.1874 |
+| power (mW) | 19.85 | 23.97 |
+| of which leakage (mW) | 2.588 | 0.2676 |
+| a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1551 | 0.1873 |
 | the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02845 | 0.02845 |
-| the two together (pJ/bit) | 0.1828 | 0.2159 |
+| the two together (pJ/bit) | 0.1835 | 0.2157 |
 
-The logic's cells: 3369 um2, 38 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
+The logic's cells: 3386 um2, 39 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1662 s wall, 4347 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1325 s wall, 3927 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)):
+(the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -283,6 +284,23 @@ on each decision instant; the statistical eye counts both at 1e-12, and the long
 | the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | latency from the first checked bit's mux window to its rxd sample (ps) | 675.4 | 780.6 | 611.6 | transistors (bench lane) |
+| the budget: supply noise on the transmitter chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
+| the budget: supply noise on the receiver chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
+| the budget: the supply noise's band, from (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
+| the budget: the supply noise's band, to (Hz) | 1e+09 | 1e+09 | 1e+09 | model (bench model) |
+| the budget: the bench clock source's random jitter, rms (ps) | 0.5 | 0.5 | 0.5 | model (bench model) |
+| the receiver threshold's move a mV of its own supply, DC (block simulation) | 0.5227 | 0.4747 | 0.4999 | model (bench model) |
+| the line's settled level's move a mV of the transmitter's supply, DC (block simulation) | 0.637 | 0.5561 | 0.6652 | model (bench model) |
+| the data path's delay (rising) a mV of the receiver's supply (ps/mV; block simulation) | -0.07175 | -0.1041 | -0.03643 | model (bench model) |
+| the clock path's delay to ck a mV of the receiver's supply (ps/mV; block simulation) | -0.06795 | -0.1021 | -0.03473 | model (bench model) |
+| the budget's noise at the decision, all terms, rms (mV; the worse group) | 4.297 | 4.194 | 4.15 | model (bench model) |
+| the budget's jitter at the flop, all terms, rms (ps; the worse group) | 2.525 | 7.324 | 1.851 | model (bench model) |
+| statistical eye at 1e-12 under the budget without its supply noise, worst bit (UI) | 0.6641 | 0.5012 | 0.7374 | model (bench model) |
+| stat_eye_budget_width: statistical eye at 1e-12 under the whole budget, worst bit at its trained codes (UI; aim 0.5, no row of the locked limits yet) | 0 | 0 | 0.08938 | model (bench model) |
+| its margin over the 0.3 UI a row of it would ask (UI) | -0.3 | -0.3 | -0.2106 | model (bench model) |
+| the largest supply noise on both chiplets that keeps that eye at 0.3 UI (mV rms) | 6.238 | 3.174 | 2.747 | model (bench model) |
+| the training's shortfall: the largest of the 16 bits' widest eye over every code pair less its eye at the trained codes (UI; aim 0.02) | 0.04041 | 0.05328 | 0.02327 | model (bench model) |
+| the bit of that shortfall | 12 | 0 | 11 | model (bench model) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
 A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
@@ -296,23 +314,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 3a102ff (2026-12-22, SIGNOFF PASS in 2,898 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
 
 ![the logic's layout](layout.png)
 
@@ -367,6 +385,10 @@ Open items (signoff/pending, as the tree holds it):
 - `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref, its page "The margin scan against the receiver's current", transistors) finds iref x1 the lowest scale at which every lane row holds and the flop-input eye at ss with doubled wires stays at least 0.6 UI (0.706 UI at x1; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trains the data line at other codes); iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt).
 - `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires (bench lane at main's codes, transistors; +0.3 to +1.6 ps at tt, ff and ff with doubled wires), every row met. Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
 - `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 28.45 fJ and 2.36x with rx_databuf at a half and the group's one resistor string (bench lane at tt on 686206c, transistors; 31.8 fJ and 2.11x before rx_databuf). The group's string does not save energy here: nine keepers on one string need it ten times stiffer, 1.32 fJ a data bit against 1.19 for a string in each slice. What remains: the receiver's current (rx_current_half) and the transmitter's drive (tx_drive 7.1 fJ).
+- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model on the merge of RXC's stress check onto 3a102ff, block simulations on the transistors, the eye on the model), 0.13 at tt with doubled wires on bench lane's parameters (scratch trainings); the worst of 16 at ss is 0.537 UI (0.361 with the edge checks), within the 0.45 asked. Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the new codes narrow the flop-input eye from 0.707 to 0.550 UI, where the model's width is 44 % off.
+- `stat_eye_budget`: the statistical eye under the stated budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width 0 / 0 / 0.089 UI at tt / ss / ff (bench model on the merge of the budget onto 3a102ff: 10 mV rms on each chiplet's supply, 10 MHz to 1 GHz, uncorrelated; 0.5 ps rms on the bench's clock source; the receiver's own noise; sensitivities from block simulations on the transistors, the eye on the model); the eye without the supply's part 0.664 / 0.501 / 0.737 UI; the largest supply noise on both chiplets that keeps 0.3 UI 6.2 / 3.2 / 2.7 mV rms. No row of the locked limits holds the figure yet. Analysis: the receiver's own supply moves rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at a decision whose eye is about +-25 mV tall, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply alone leaves 0.58 / 0.08 / 0.19 UI. Not yet attempted: a receiver threshold that follows the transmitter's vmid (a forwarded reference) rather than its own supply, on-die decoupling that the two-chiplet network gives.
+- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of this tree (not merged; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm, a designer's estimate), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and neither the model nor so the training knows the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit.
+- `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

@@ -1127,6 +1127,10 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   throughout: SIGNOFF PASS in 2,898 s (rows 1,662 s, faults 1,206 s, make test 646 passed), within the 60, over the
   30 aimed at; its values.csv equals the first run's. The lane's CPU a checked bit in it, 1.08 to 1.37 s, is a loaded
   machine's (1.08 s at tt run alone).
+- The CI form of .ci/run on a clean clone of 30c0df0 (RXC's stress check, the model's budget, the two faults' fixes),
+  started 23:30 UTC on a quiet machine: SIGNOFF PASS in 2,302 s (rows 1,325 s, faults 938 s, make test 709 passed),
+  within the 60 minutes, over the 30 aimed at. The budget's supply simulations add about 45 CPU-s to each bench
+  model run.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
