@@ -46,7 +46,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import floorplan, trim  # noqa: E402
+from halswing import deck as decks, floorplan, trim  # noqa: E402
 from halswing.deck import IREF, code_bits  # noqa: E402
 from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 
@@ -70,9 +70,13 @@ def seed_deck(setup, netlist, seed, devices, rshunt=None):
              f".option seed={seed}",  # ahead of the header's own seed option: the first one counts
              f".option rshunt={rshunt:g}",  # see SHUNTS
              f'.include "{setup.header}"', f'.include "{netlist}"',
+             f'.include "{decks.refline_netlist()}"', f'.include "{decks.ROOT / "spice" / "rx_vref.sp"}"',
              "vvdd vdd 0 {vdd}", "vstr str 0 {vdd}", "iib vdd ib %.4g" % IB,
              "xstr vhi vmid vlo str 0 tx_rstring",
-             "xamp vmid ao " + " ".join(f"c{i}" for i in range(12)) + " ib vdd 0 rx_amp",
+             # The forwarded reference from the transmit supply at vdd: the sweep moves the line's string alone, so
+             # that each code's threshold is read against the reference that the line's vmid equals at rest.
+             decks.vref_source("vref", "vdd"),
+             "xamp vmid ao " + " ".join(f"c{i}" for i in range(12)) + " ib vref vdd 0 rx_amp",
              "xres ao ro vdd 0 rx_restore",
              f"cwin vmid 0 {floorplan.load('rx_slice', 'rxpad')}", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
              f"cwdr ro 0 {floorplan.load('rx_slice', 'dr')}"]

@@ -114,7 +114,8 @@ def printed(text, name):
 
 
 def bias_fed(lines, current):
-    """Checks a deck's rx_amp instances (lines "x... rx_amp", ib the fourth node from the end): each one's ib net must
+    """Checks a deck's rx_amp instances (lines "x... rx_amp", ib the fifth node from the end, before vref, vdd, vss):
+    each one's ib net must
     be fed from vdd by exactly one current source (an element whose name starts with i) of `current` amperes, and
     by no other element. An element's kind is its name's first letter, so a source named c... is a capacitor: at DC
     its ib is left open, the bias generator has no current and the copy settles on its resistors alone, with a node
@@ -124,7 +125,7 @@ def bias_fed(lines, current):
     if not amps:
         raise RuntimeError("bias_fed: the deck has no rx_amp instance")
     for tokens in amps:
-        ib = tokens[-4]
+        ib = tokens[-5]
         on_ib = [t for t in elements if t is not tokens and ib in t[1:3 if t[0][0].lower() in "ircvl" else -1]]
         sources = [t for t in on_ib if t[0][0].lower() == "i" and t[1:3] == ["vdd", ib]]
         if len(sources) != 1 or len(on_ib) != 1:
@@ -145,11 +146,11 @@ def thresholds(runner):
     Returns (data thresholds (13,), clock thresholds (13,), vmid)."""
     setup = runner.setup
     lines = ["* receiver thresholds: input tied to output, one copy per code", deck.includes(setup, False),
-             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring"]
+             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", "xstr vhi vmid vlo vdd 0 tx_rstring", deck.vref_source(tx_supply="vdd")]
     for k in range(13):
-        lines += [f"xamp{k} d{k} d{k} {deck.code_nets(k)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+        lines += [f"xamp{k} d{k} d{k} {deck.code_nets(k)} ib{k} vref vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
                   f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
-                  f"xcamp{k} c{k} c{k} {deck.code_nets(k)} cib{k} vdd 0 rx_amp", f"icref{k} vdd cib{k} {IREF_HALF:.4g}",
+                  f"xcamp{k} c{k} c{k} {deck.code_nets(k)} cib{k} vref vdd 0 rx_amp", f"icref{k} vdd cib{k} {IREF_HALF:.4g}",
                   f"xcres{k} c{k} cr{k} vdd 0 rx_restore", f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}"]
     bias_fed(lines, IREF_HALF)
     names = ["v(vmid)"] + [f"v(d{k})" for k in range(13)] + [f"v(c{k})" for k in range(13)]
@@ -238,6 +239,8 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
     txs = f"vt{t}" if own_tx else "vdd"  # the transmitters' supply
     if own_tx:
         out.append(f"vvt{t} vt{t} 0 {{vdd+({c.tx_supply_dv:.6g})}}")
+    # The receivers' forwarded reference, from the transmitters' supply (a copy on a supply of its own moves it).
+    out += deck.vref_lines(f"vref{t}", txs, f"xvr{t}", ic=None if op else 0.5 * (vdd + (c.tx_supply_dv if own_tx else 0.0)))
     for line, (bits, code, start) in lines.items():
         near, far = ports[line]
         name = f"{line}{t}"
@@ -256,9 +259,9 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
         out += [f"xs{name} vh{name} vm{name} vl{name} {txs} 0 tx_rstring",
                 f"xt{name} a{name} {near} {tx_codes} 0 vh{name} vm{name} vl{name} {txs} 0 tx_driver"]
         if line == "d" and c.clock_fronts:
-            out += clock_front_lines(name, far, c.clock_fronts)
+            out += clock_front_lines(name, far, c.clock_fronts, vref=f"vref{t}")
         elif line == "d":
-            out += [f"xa{name} {far} o{name} {deck.code_nets(c.rx_code)} ib{name} vdd 0 rx_amp",
+            out += [f"xa{name} {far} o{name} {deck.code_nets(c.rx_code)} ib{name} vref{t} vdd 0 rx_amp",
                     f"ii{name} vdd ib{name} {IREF_HALF:.4g}", f"xr{name} o{name} q{name} vdd 0 rx_restore"]
         else:  # a neighbour: its receiver's load on its far bump, as in the lane (deck.NEIGHBOUR_RX_C)
             out.append(deck.neighbour_rx_load(f"cn{name}", far))
@@ -274,16 +277,16 @@ def line_copy(c: LineCopy, t0, vdd, swing, op=False):
 CLOCK_NETS = ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")
 
 
-def clock_front_lines(name, far, codes):
+def clock_front_lines(name, far, codes, vref="vref"):
     """Deck lines of a clock line's receivers on its far bump `far`: at each code an rx_clock (replica rx_amp,
     rx_restore, rx_clkbuf, rx_div2) with its own half of the bias current, its outputs ck_<j><name>, ckb_<j><name>, ...
     loaded as in the group (halswing_slice): the spine's wires, rx_clkload7 (seven bits' clock pins) and the eighth
-    bit's clock pins (hs_clkpins1, clock_pins_subckt)."""
+    bit's clock pins (hs_clkpins1, clock_pins_subckt); each decides against the deck's reference net `vref`."""
     out = []
     for j, code in enumerate(codes):
         f = f"_{j}{name}"
         nets = " ".join(f"{net}{f}" for net in CLOCK_NETS)
-        out += [f"xc{f} {far} {deck.code_nets(code)} cib{f} {nets} vdd 0 rx_clock", f"ic{f} vdd cib{f} {IREF_HALF:.4g}",
+        out += [f"xc{f} {far} {deck.code_nets(code)} cib{f} {vref} {nets} vdd 0 rx_clock", f"ic{f} vdd cib{f} {IREF_HALF:.4g}",
                 f"xcl{f} {nets} vdd 0 rx_clkload7", f"xcp{f} {nets} vdd 0 hs_clkpins1"]
         out += [f"cw{net}{f} {net}{f} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
                 for net in CLOCK_NETS]
@@ -767,6 +770,7 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     lines = ["* edges, crosstalk, front end and clock path: a line between two neighbours, the slice's receive half",
              deck.includes(setup, True), f'.include "{channel_ic_netlist(setup)}"',
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vchi chi 0 {vdd}", f"iiref vdd iref {deck.IREF:.4g}"]
+    lines += deck.vref_lines(tx_supply="vdd", ic=vdd / 2)
     starts = {}
     for line in "dab":
         near, far = ports[line]
@@ -779,21 +783,21 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
                   f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
                   f"xt{name} a{name} {near} {deck.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
     # Victim's receiver: the slice's receive half as rx_slice draws it, its clocks from the clock path on line b.
-    lines += [f"xrx rpe {deck.code_nets(rx_code)} iref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
-              f"xrxc rbe {deck.code_nets(clock_code)} iref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
+    lines += [f"xrx rpe {deck.code_nets(rx_code)} iref vref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
+              f"xrxc rbe {deck.code_nets(clock_code)} iref vref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
     lines += ["xload ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clkload7"]  # the other seven bits' clock pins (halswing_slice.sp)
     lines += [f"cw{net} {net} 0 {floorplan.load('halswing_slice', 'rxck2' if net == 'ck2' else net)}"
               for net in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")]
     lines += [f"xlr{k} rxd{k} vbench 0 lrxd{k} INVx1_ASAP7_75t_R" for k in range(4)]
     # Front ends at rx_code -+ 2 on the victim's bump (for the edges' move with the threshold).
     for name, code in (("m", rx_code - 2), ("p", rx_code + 2)):
-        lines += [f"xo{name} rpe oa{name} {deck.code_nets(code)} oib{name} vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
+        lines += [f"xo{name} rpe oa{name} {deck.code_nets(code)} oib{name} vref vdd 0 rx_amp", f"io{name} vdd oib{name} {IREF_HALF:.4g}",
                   f"xor{name} oa{name} or{name} vdd 0 rx_restore", f"xob{name} or{name} od{name} vdd 0 rx_databuf",
                   f"cwoa{name} oa{name} 0 {floorplan.load('rx_slice', 'ao')}",
                   f"cwor{name} or{name} 0 {floorplan.load('rx_slice', 'dr')}",
                   f"cwod{name} od{name} 0 {floorplan.load('rx_slice', 'd')}"]
     # Neighbour a's load.
-    lines += [f"xaa rae oae {deck.code_nets(rx_code)} iba vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
+    lines += [f"xaa rae oae {deck.code_nets(rx_code)} iba vref vdd 0 rx_amp", f"iia vdd iba {IREF_HALF:.4g}",
               "xra oae rra vdd 0 rx_restore", f"cwra rae 0 {floorplan.load('rx_slice', 'rxpad')}"]
     lines.append("xche tpe rpe tae rae tbe rbe 0 hs_channel_ic "
                  f"vd={starts['d']:.4f} va={starts['a']:.4f} vb={starts['b']:.4f}")
@@ -1411,9 +1415,10 @@ def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
     is left to the trim) over the low-frequency gain: (V rms, gain)."""
     setup = runner.setup
     lines = ["* rx_amp noise at its threshold", ".option sparse", deck.includes(setup, False),
-             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
+             "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", deck.vref_source(tx_supply="vdd"),
+             f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
              "cbump in 0 {150f*cap_scale}", f"cwin in 0 {floorplan.load('rx_slice', 'rxpad')}",
-             f"xamp in ao {deck.code_nets(rx_code)} ib vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
+             f"xamp in ao {deck.code_nets(rx_code)} ib vref vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
              "xres ao ro vdd 0 rx_restore", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
              f"cwro ro 0 {floorplan.load('rx_slice', 'dr')}",
              ".control", "op", "print v(in) v(ao)", "ac lin 1 1e6 1e6", "let gain_lf = mag(v(ao))", "print gain_lf",
@@ -1478,45 +1483,105 @@ def supply_slope(values, step=SUPPLY_STEP):
 def supply_dc_ac(runner, theta):
     """One deck: the operating points of rx_amp at SUPPLY_CODE (data copy with its rx_restore load, and the clock
     replica with its own) and of tx_rstring, each at vdd - SUPPLY_STEP, vdd, vdd + SUPPLY_STEP on its own supply
-    (the code rail and the bias current on it too); then an AC sweep of two more data copies with their input held
-    at the threshold `theta` (the thresholds run's at SUPPLY_CODE) through 50 ohm and the bump's 150 fF, as the noise
-    run holds it: one with 1 V of AC on its supply, one with 1 V of AC on its input. The threshold's move a volt of
-    supply at f is the first output over the second (the output's move from the supply, referred to the input
-    through the amplifier's own gain at f).
-    Returns {'theta_data', 'theta_clock', 'vmid': {'m', 'z', 'p': V}, 'f_hz', 'ac_v_per_v': arrays, 'gain_lf'}."""
+    (the code rail and the bias current on it too), every copy deciding against one forwarded reference (bench_vref)
+    that the transmit supply vtx holds at {vdd}; two more data copies on {vdd} with the reference's transmit supply at
+    vdd -+ SUPPLY_STEP (the threshold's move through the reference); then an AC sweep of two more data copies with
+    their input held at the threshold `theta` (the thresholds run's at SUPPLY_CODE) through 50 ohm and the bump's
+    150 fF, as the noise run holds it: one with 1 V of AC on its supply, one with 1 V of AC on its input. The
+    threshold's move a volt of supply at f is the first output over the second (the output's move from the supply,
+    referred to the input through the amplifier's own gain at f). In the same sweep, the reference's own path as the
+    lane has it (ref_path_lines: the group's string and its taps' spine on a transmit supply with 1 V of AC, the
+    string's vmid to the reference's bump, trace, bump and rx_vref): its low pass's time constant.
+    Returns {'theta_data', 'theta_clock', 'vmid': {'m', 'z', 'p': V}, 'theta_ref', 'vref': {'m', 'p': V}, 'f_hz',
+    'ac_v_per_v': arrays, 'gain_lf', 'ref_ac': the reference's |v(vref)| a volt of transmit supply, 'ref_tau_s'}."""
     setup = runner.setup
     lines = ["* supply: rx_amp's threshold and tx_rstring's vmid against their supply (op), and the threshold's move "
-             "against the supply's frequency (ac)", deck.includes(setup, False)]
+             "against the supply's frequency (ac)", deck.includes(setup, False), "vvtx vtx 0 {vdd}",
+             deck.vref_source("vref", "vtx")]
     for k, sign in SUPPLY_SIDES:
         lines.append(f"vs{k} vr{k} 0 {{vdd+({sign * SUPPLY_STEP:.4g})}}")
         lines += on_supply([
-            f"xamp{k} d{k} d{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+            f"xamp{k} d{k} d{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vref vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
             f"xres{k} d{k} dr{k} vdd 0 rx_restore", f"cwd{k} d{k} 0 {floorplan.load('rx_slice', 'ao')}",
-            f"xcamp{k} c{k} c{k} {deck.code_nets(SUPPLY_CODE)} cib{k} vdd 0 rx_amp",
+            f"xcamp{k} c{k} c{k} {deck.code_nets(SUPPLY_CODE)} cib{k} vref vdd 0 rx_amp",
             f"icref{k} vdd cib{k} {IREF_HALF:.4g}", f"xcres{k} c{k} cr{k} vdd 0 rx_restore",
             f"cwc{k} c{k} 0 {floorplan.load('rx_clock', 'cao')}", f"xstr{k} vh{k} vm{k} vl{k} vdd 0 tx_rstring"], f"vr{k}")
+    # The threshold's move through the reference: the receiver on {vdd}, the reference's transmit supply moved.
+    lines.append("vrx vrx 0 {vdd}")
+    for k, sign in SUPPLY_SIDES:
+        if sign == 0:
+            continue
+        lines += [f"vt{k} vt{k} 0 {{vdd+({sign * SUPPLY_STEP:.4g})}}", deck.vref_source(f"vref{k}", f"vt{k}", f"xvref{k}")]
+        lines += on_supply([
+            f"xtamp{k} t{k} t{k} {deck.code_nets(SUPPLY_CODE)} tib{k} vref{k} vdd 0 rx_amp",
+            f"itref{k} vdd tib{k} {IREF_HALF:.4g}", f"xtres{k} t{k} tr{k} vdd 0 rx_restore",
+            f"cwt{k} t{k} 0 {floorplan.load('rx_slice', 'ao')}"], "vrx")
     for k, sup_ac, in_ac in (("a", 1, 0), ("b", 0, 1)):
         lines.append(f"vs{k} vr{k} 0 dc {{vdd}} ac {sup_ac}")
         lines += on_supply([
             f"vin{k} vs_{k} 0 dc {theta:.6f} ac {in_ac}", f"rin{k} vs_{k} in{k} {{50*res_scale}}",
             f"cb{k} in{k} 0 {{150f*cap_scale}}", f"cwi{k} in{k} 0 {floorplan.load('rx_slice', 'rxpad')}",
-            f"xamp{k} in{k} ao{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
+            f"xamp{k} in{k} ao{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vref vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
             f"xres{k} ao{k} ro{k} vdd 0 rx_restore", f"cwao{k} ao{k} 0 {floorplan.load('rx_slice', 'ao')}",
             f"cwro{k} ro{k} 0 {floorplan.load('rx_slice', 'dr')}"], f"vr{k}")
-    names = [f"v({n}{k})" for k, _ in SUPPLY_SIDES for n in ("d", "c", "vm")] + ["v(aoa)", "v(aob)"]
+    lines += ref_path_lines()
+    names = ([f"v({n}{k})" for k, _ in SUPPLY_SIDES for n in ("d", "c", "vm")] + ["v(tm)", "v(tp)", "v(vrefm)", "v(vrefp)"]
+             + ["v(aoa)", "v(aob)", "v(rpvref)"])
     f_lo, f_hi, per_dec = SUPPLY_AC
     lines += [".control", "op"] + [f"print {n}" for n in names]
     lines += [f"ac dec {per_dec} {f_lo:.3g} {f_hi:.3g}", "let s_sup = mag(v(aoa))", "let s_in = mag(v(aob))",
-              "set wr_singlescale", "set wr_vecnames", "wrdata supply_ac.dat s_sup s_in", ".endc", ".end"]
+              "let s_ref = mag(v(rpvref))", "set wr_singlescale", "set wr_vecnames",
+              "wrdata supply_ac.dat s_sup s_in s_ref", ".endc", ".end"]
     text = runner.run("supply_dc_ac", lines, minutes=5).log
-    out = {"theta_data": {}, "theta_clock": {}, "vmid": {}}
-    for k, _ in SUPPLY_SIDES:
+    out = {"theta_data": {}, "theta_clock": {}, "vmid": {}, "theta_ref": {}, "vref": {}}
+    for k, sign in SUPPLY_SIDES:
         out["theta_data"][k] = printed(text, f"v(d{k})")
         out["theta_clock"][k] = printed(text, f"v(c{k})")
         out["vmid"][k] = printed(text, f"v(vm{k})")
-    f, s_sup, s_in = read_ac_table(setup.folder / "supply_ac.dat", ("s_sup", "s_in"))
+        if sign:
+            out["theta_ref"][k] = printed(text, f"v(t{k})")
+            out["vref"][k] = printed(text, f"v(vref{k})")
+    f, s_sup, s_in, s_ref = read_ac_table(setup.folder / "supply_ac.dat", ("s_sup", "s_in", "s_ref"))
     out.update(supply_ac_ratio(f, s_sup, s_in))
+    out["ref_ac"] = s_ref
+    out["ref_tau_s"] = first_order_tau(f, s_ref)
     return out
+
+
+REF_PATH_SUPPLY_AC = "vtxa"  # the reference path's own transmit supply in supply_dc_ac's deck (1 V of AC on it)
+
+
+def ref_path_lines():
+    """The forwarded reference's path as halswing_slice and the lane draw it, for supply_dc_ac's AC sweep: the group's
+    string and its taps' spine (tx_taps, every column's taps on the spine with its wires) on a transmit supply of its
+    own carrying 1 V of AC, the string's vmid at its column (m4) through the 12 um M5 drop to the reference's bump,
+    hs_refline, the far bump and rx_vref; its output rpvref loaded by the gates of nine receivers' bias copies, which
+    draw no current (left out: gates only, the node's wire is in rx_vref)."""
+    taps = " ".join(f"rp{t}{k}" for k in range(9) for t in "hml")
+    return [f'.include "{deck.ROOT / "spice" / "tx_taps.sp"}"', f"v{REF_PATH_SUPPLY_AC} {REF_PATH_SUPPLY_AC} 0 dc {{vdd}} ac 1",
+            f"xrptaps {taps} {REF_PATH_SUPPLY_AC} 0 tx_taps", "rrpw rpm4 rptx {231.6*wire_scale}",
+            f"crpw rptx 0 {floorplan.load('halswing_slice', 'txrpad')}", "xrpbt rptx 0 hs_bump",
+            "xrpl rptx rprx 0 hs_refline", "xrpbr rprx 0 hs_bump", "xrpv rprx rpvref 0 rx_vref"]
+
+
+def first_order_tau(f, mag):
+    """The time constant (s) of a low pass from its magnitude against frequency: 1 / (2 pi f3), f3 where the magnitude
+    first falls to 1/sqrt(2) of its value at the lowest frequency (interpolated in log f). Raises ValueError when the
+    curve does not start flat enough (its second point more than 5 % off its first), never falls that far, or is not
+    finite and positive."""
+    f, mag = np.asarray(f, float), np.asarray(mag, float)
+    if len(f) < 3 or f.shape != mag.shape or not (np.all(np.isfinite(mag)) and np.all(mag > 0) and np.all(f > 0)):
+        raise ValueError("first_order_tau: need three or more finite, positive points")
+    if abs(mag[1] / mag[0] - 1) > 0.05:
+        raise ValueError(f"first_order_tau: the curve is not flat at {f[0]:.3g} Hz")
+    target = mag[0] / math.sqrt(2)
+    below = np.nonzero(mag <= target)[0]
+    if len(below) == 0:
+        raise ValueError(f"first_order_tau: the magnitude never falls to 1/sqrt(2) by {f[-1]:.3g} Hz")
+    j = below[0]
+    x0, x1 = math.log(f[j - 1]), math.log(f[j])
+    f3 = math.exp(x0 + (x1 - x0) * (mag[j - 1] - target) / (mag[j - 1] - mag[j]))
+    return 1.0 / (2 * math.pi * f3)
 
 
 def read_ac_table(path, names):
@@ -1589,7 +1654,8 @@ def supply_paths_deck(setup, thetas, clock):
     threshold (thetas {'m', 'z', 'p'}: the operating points' at that supply) through 50 ohm into the bump's
     150 fF. Returns (lines, probes, input ramps' middles)."""
     name = "supply_clock" if clock else "supply_data"
-    lines = [f"* {name}: the {'clock' if clock else 'data'} path's delays against its supply", deck.includes(setup, True)]
+    lines = [f"* {name}: the {'clock' if clock else 'data'} path's delays against its supply", deck.includes(setup, True),
+             "vvtx vtx 0 {vdd}", deck.vref_source("vref", "vtx")]  # the reference stays with the transmitter
     if clock:
         lines += clock_pins_subckt()
     probes, mids = [], None
@@ -1601,7 +1667,7 @@ def supply_paths_deck(setup, thetas, clock):
             lines += on_supply(clock_front_lines(f"p{k}", f"in{k}", (SUPPLY_CODE,)), f"vr{k}")
             probes += [f"v(in{k})", f"v(ck_0p{k})", f"v(ckb_0p{k})"]
         else:
-            lines += on_supply([f"xsl{k} in{k} {deck.code_nets(SUPPLY_CODE)} ib{k} 0 0 0 0 0 0 q0{k} q1{k} q2{k} q3{k} "
+            lines += on_supply([f"xsl{k} in{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vref 0 0 0 0 0 0 q0{k} q1{k} q2{k} q3{k} "
                                 f"vdd 0 rx_slice", f"iref{k} vdd ib{k} {IREF_HALF:.4g}"], f"vr{k}")
             probes += [f"v(in{k})", f"v(xsl{k}.d)"]
     t_end = mids[-1] + 2 * UI
@@ -1691,6 +1757,21 @@ def supply_level_copies(runner, code, start, tau, rx_code, states):
     return out
 
 
+def ref_follow(theta, vref):
+    """The threshold's move a volt of its forwarded reference, from two copies whose reference sits at vref {'m', 'p'}
+    with thresholds theta {'m', 'p'}: (theta_p - theta_m) / (vref_p - vref_m). Raises ValueError when a figure is
+    missing or not finite, or the two references are not apart."""
+    try:
+        t_m, t_p, v_m, v_p = (float(d[k]) for d, k in ((theta, "m"), (theta, "p"), (vref, "m"), (vref, "p")))
+    except KeyError as e:
+        raise ValueError(f"ref_follow: no figure at {e}") from None
+    if not all(math.isfinite(v) for v in (t_m, t_p, v_m, v_p)):
+        raise ValueError("ref_follow: a figure is not finite")
+    if not abs(v_p - v_m) > 1e-4:
+        raise ValueError(f"ref_follow: the references {v_m:.5f} and {v_p:.5f} V are not apart")
+    return (t_p - t_m) / (v_p - v_m)
+
+
 def supply_sensitivities(runner, theta, code, start, tau, rx_code, states):
     """Every supply sensitivity the model's budget takes (model.Budget): supply_dc_ac, supply_paths and
     supply_level_copies, one after the other (each group's decks side by side). Returns the Params' supply_sens
@@ -1703,15 +1784,23 @@ def supply_sensitivities(runner, theta, code, start, tau, rx_code, states):
             "tx_vmid_mv_per_mv": supply_slope(dc["vmid"]),
             "tx_level_mv_per_mv": level["s_v_per_v"],
             "rx_threshold_ac_hz": [float(x) for x in dc["f_hz"]],
-            "rx_threshold_ac_mv_per_mv": [float(x) for x in dc["ac_v_per_v"]]}
+            "rx_threshold_ac_mv_per_mv": [float(x) for x in dc["ac_v_per_v"]],
+            "rx_ref_follow": ref_follow(dc["theta_ref"], dc["vref"]),
+            "ref_tau_ns": dc["ref_tau_s"] * 1e9}
     for edge in SUPPLY_PATH_EDGES:
         sens[f"{edge}_ps_per_mv"] = paths[f"{edge}_s_per_v"] * 1e12 * 1e-3
         sens[f"{edge}_delay_ps"] = paths[f"delay_{edge}_s"]["z"] * 1e12
     return sens, {"dc": dc, "paths": paths, "level": level}
 
 
-SUPPLY_THRESHOLD_RANGE = (0.05, 1.0)  # mV/mV: rx_amp's threshold rises with its supply (an inverter's trip point;
-                                      # 0.52 at tt in a scratch op; a fall, or none, is a swapped or dead copy)
+SUPPLY_THRESHOLD_RANGE = (-0.5, 1.0)  # mV/mV: rx_amp's threshold against its own supply, the reference held: near
+                                      # 0 with the bias loops that set its rails from vref (0.5 to 0.52, an
+                                      # inverter's trip point, before them); beyond these, a copy off its operating
+                                      # point (a rail at the supply, a loop out of range)
+SUPPLY_REF_FOLLOW_RANGE = (0.5, 1.5)  # threshold / reference: it follows the forwarded reference (1 with the loops);
+                                      # none, or a fall, is a dead or swapped reference input
+SUPPLY_REF_TAU_RANGE = (1e-9, 100e-9)  # s: the reference's low pass (rx_vref's 10 ns and the string's tap and trace);
+                                       # outside, a path cut or shorted
 SUPPLY_VMID_RANGE = (0.45, 0.55)      # mV/mV: the string's vmid is vdd/2 by its equal resistors (0.5 exactly)
 SUPPLY_LEVEL_RANGE = (0.05, 1.0)      # mV/mV: the line's level rises with the transmitter's supply
 SUPPLY_DELAY_MAX = 2.0                # ps/mV: a path's delay move (about 0.05 to 0.5 expected at 50 ps of delay)
@@ -1736,6 +1825,12 @@ def supply_check(sens, figures):
             bad.append(f"{edge} moves {value:.4g} ps/mV, beyond {SUPPLY_DELAY_MAX:g}")
         if figures["paths"][f"edges_{edge}"] < SUPPLY_PATH_MIN_EDGES:
             bad.append(f"{edge}: {figures['paths'][f'edges_{edge}']} edges, under {SUPPLY_PATH_MIN_EDGES}")
+    for key, (lo, hi), scale in (("rx_ref_follow", SUPPLY_REF_FOLLOW_RANGE, 1.0),
+                                 ("ref_tau_ns", SUPPLY_REF_TAU_RANGE, 1e-9)):
+        value = sens[key]
+        fig[key] = value
+        if not (np.isfinite(value) and lo <= value * scale <= hi):
+            bad.append(f"{key} {value:.4g} outside {lo / scale:g} to {hi / scale:g}")
     ac = np.asarray(sens["rx_threshold_ac_mv_per_mv"], float)
     fig["ac_points"] = len(ac)
     if not (len(ac) >= 2 and np.all(np.isfinite(ac)) and np.all(ac >= 0)):

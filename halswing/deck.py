@@ -83,7 +83,7 @@ TMAX = 2e-12  # largest time step of the transient runs (ngspice's error control
 KLU = ".option klu"  # KLU as the linear solver: only in transient runs from initial conditions (uic), since an
 # operating point can fail under it, and never with .noise
 
-LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "halswing_slice"]
+LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "rx_vref", "halswing_slice"]
 
 NEIGHBOUR_RX_C = 8e-15  # F (times cap_scale): what a neighbour line's receiver puts on its far bump. The bench's
 # neighbours are driven like real lanes (their own tx_driver and string, bumps at both ends) and loaded at the far end
@@ -146,7 +146,9 @@ def includes(setup, with_levels=True, metered=False):
     metered (True: every metered cell, or a set of cells), the levels as metered_levels writes them (a 0 V source
     in each such block's supply)."""
     lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
-             f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"']
+             f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"', f'.include "{refline_netlist()}"']
+    if not with_levels:  # the reference's receive-side low pass, which bench_vref places (the levels hold it too)
+        lines.append(f'.include "{ROOT / "spice" / "rx_vref.sp"}"')
     if with_levels and metered:
         cells = METERED_CELLS if metered is True else set(metered)
         lines.append(f'.include "{metered_levels(setup.folder, cells)}"')
@@ -269,6 +271,29 @@ def bump_netlist():
     return ROOT / "benches/lib/bump.sp"
 
 
+def refline_netlist():
+    """The forwarded reference's trace (hs_refline) and the block decks' reference source (bench_vref)."""
+    return ROOT / "benches/lib/refline.sp"
+
+
+def vref_source(node="vref", tx_supply="vtx", name="xvref"):
+    """The receivers' forwarded reference for a deck with no transmitter: bench_vref (benches/lib/refline.sp) from the
+    transmit supply `tx_supply` into `node`. A deck that moves a receiver's supply keeps tx_supply on a source of its
+    own (the default vtx, which the deck defines), so that the reference stays where the transmitter holds it."""
+    return f"{name} {node} {tx_supply} 0 bench_vref"
+
+
+def vref_lines(node="vref", tx_supply="vtx", name="xvref", ic=None):
+    """vref_source's line and, for a deck run under uic, `.ic` lines that start the reference's nodes (its bumps, its
+    trace's inner nodes and `node`) at `ic` volts, the level its source holds at DC: from 0 V the low pass and the
+    trace take some 20 ns to charge."""
+    out = [vref_source(node, tx_supply, name)]
+    if ic is not None:
+        nets = [node, f"{name}.tm", f"{name}.rm"] + [f"{name}.xl.n{k}" for k in (1, 2, 3)]
+        out.append(".ic " + " ".join(f"v({n})={ic:.5f}" for n in nets))
+    return out
+
+
 def channel_netlist():
     path = ROOT / "build/channel/channel.spice"
     if not path.exists():
@@ -336,9 +361,10 @@ def receive_states(setup, codes, name="rx_start"):
     take nanoseconds to settle. Raises RuntimeError when the operating point prints no node inside a copy."""
     codes = sorted(set(int(c) for c in codes))
     lines = [f"* {name}: rx_amp at codes {' '.join(map(str, codes))}, input tied to output (operating point)",
-             includes(setup, False), "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}"]  # chi: the code bits' high level
+             includes(setup, False), "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}",  # chi: the code bits' high level
+             vref_source(tx_supply="vdd")]
     for code in codes:
-        lines += [f"xs{code} f{code} f{code} {code_nets(code)} ib{code} vdd 0 rx_amp", f"is{code} vdd ib{code} {IREF / 2:.4g}"]
+        lines += [f"xs{code} f{code} f{code} {code_nets(code)} ib{code} vref vdd 0 rx_amp", f"is{code} vdd ib{code} {IREF / 2:.4g}"]
     lines += [".control", "op", "print all", ".endc", ".end"]
     text = run_ngspice("\n".join(lines) + "\n", Path(setup.folder) / f"{name}.sp", minutes=5)
     return receive_states_from(text, codes)

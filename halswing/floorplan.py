@@ -85,6 +85,11 @@ WIRES = [
     # next to it (20 um).
     Wire("halswing_slice", "iref", 20, "M4", "the bias's entry in the clock column to the data lane's amplifier"),
     Wire("halswing_slice", "enref", 20, "M4", "the reference-mode control to the data lane's and the clock's drivers"),
+    # The forwarded reference: the string's vmid (clock column, TX chiplet) to its near-row bump; on the RX chiplet
+    # its bump to rx_vref's low pass, and vref along the group to the nine receivers, under the clock spine.
+    Wire("halswing_slice", "txrpad", PAD_NEAR_UM, "M5", "the string's vmid to the reference's near-row bump"),
+    Wire("rx_vref", "rxrpad", PAD_NEAR_UM, "M5", "the reference's near-row bump to its low pass"),
+    Wire("rx_vref", "vref", SPINE_UM, "M4", "vref along the group to the nine receivers"),
 ]
 
 # Nets between blocks whose wire a level further in or out writes: (level, net) -> (level, net) that carries it.
@@ -92,6 +97,7 @@ WRITTEN_ELSEWHERE = {
     ("tx_slice", "y"): ("tx_driver", "a"),
     ("tx_clock", "yc"): ("tx_driver", "a"),
     **{("halswing_slice", f"s{t}{k}"): ("tx_taps", f"{t}{k}") for t in "hml" for k in (1, 4)},
+    ("halswing_slice", "vref"): ("rx_vref", "vref"),
     ("rx_clock", "ck"): ("halswing_slice", "ck"),
     ("rx_clock", "ckb"): ("halswing_slice", "ckb"),
 }

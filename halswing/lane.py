@@ -51,6 +51,11 @@ COLUMNS = {"na": 0, "nb": 2, "nc": 3, "nd": 5, "ga": 6, "gd": 7, "gb": 8}
 TAP_PORTS = " ".join(f"s{t}{k}" for t in "hml" for k in (0, 2, 3, 5, 6, 7, 8))
 
 
+# The forwarded reference's nodes outside the transmit blocks (its pads, its trace's inner nodes, the receive die's
+# vref), which the lane starts at the string's vmid.
+REF_NODES = ("txrpad", "rxrpad", "xrl.n1", "xrl.n2", "xrl.n3", "xdut.vref")
+
+
 def column_taps(k):
     """The taps' spine at column k as the lane's nets: vhi, vmid, vlo."""
     return f"sh{k} sm{k} sl{k}"
@@ -440,7 +445,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     lines += serial_stimulus(bits, t_start, t_end, vdd)
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {deck.code_nets(dtc)} {deck.code_nets(ctc)} 0 txpad txcpad"
-                 f"\n+ rxpad rxcpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
+                 f" txrpad\n+ rxpad rxcpad rxrpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
                  f"\n+ {TAP_PORTS} iref vddd vddc 0 halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
     # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
@@ -452,6 +457,10 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
               f" vd={start['data']:.4f} va={start['na']:.4f} vb={start['nb']:.4f}",
               "xchc txcpad rxcpad nc_t nc_r nd_t nd_r 0 hs_channel_ic"
               f" vd={start['clock']:.4f} va={start['nc']:.4f} vb={start['nd']:.4f}"]
+    # The forwarded reference: the string's vmid from halswing_slice's txrpad over its bumps and shielded trace to
+    # rxrpad (benches/lib/refline.sp), started at the string's vmid (it carries no current at DC).
+    lines += ["xbtr txrpad 0 hs_bump", "xbrr rxrpad 0 hs_bump", "xrl txrpad rxrpad 0 hs_refline"]
+    lines.append(".ic " + " ".join(f"v({n})={taps[1]:.5f}" for n in REF_NODES))
     # The group's three other lines on a third copy of the channel, started like the neighbours.
     lines.append("xchg gd_t gd_r ga_t ga_r gb_t gb_r 0 hs_channel_ic"
                  f" vd={start['gd']:.4f} va={start['ga']:.4f} vb={start['gb']:.4f}")

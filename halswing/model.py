@@ -304,7 +304,7 @@ class Params:
 SUPPLY_SENS_SCALARS = ("rx_threshold_mv_per_mv", "rx_clock_threshold_mv_per_mv", "tx_vmid_mv_per_mv",
                        "tx_level_mv_per_mv", "data_rise_ps_per_mv", "data_fall_ps_per_mv", "ck_rise_ps_per_mv",
                        "ckb_rise_ps_per_mv", "data_rise_delay_ps", "data_fall_delay_ps", "ck_rise_delay_ps",
-                       "ckb_rise_delay_ps")
+                       "ckb_rise_delay_ps", "rx_ref_follow", "ref_tau_ns")
 SUPPLY_SENS_CURVES = ("rx_threshold_ac_hz", "rx_threshold_ac_mv_per_mv")
 SUPPLY_SENS_KEYS = SUPPLY_SENS_SCALARS + SUPPLY_SENS_CURVES
 

@@ -213,6 +213,9 @@ PIN_TEXT = {
     "txcpad": ("TX", "out", "the forwarded clock's transmit bump"),
     "rxpad": ("RX", "in", "the data line's receive bump"),
     "rxcpad": ("RX", "in", "the forwarded clock's receive bump"),
+    "txrpad": ("TX", "out", "the forwarded reference's transmit bump: the group string's vmid (no current at DC)"),
+    "rxrpad": ("RX", "in", "the forwarded reference's receive bump, into rx_vref's low pass (vref for the group's "
+               "nine receivers)"),
     "drc": ("RX", "in", "the data receiver's threshold trim code c0..c11 (thermometer, rx_amp), halswing_top's drc"),
     "crc": ("RX", "in", "the clock receiver's threshold trim code c0..c11, halswing_top's crc"),
     "rxd": ("RX", "out", "the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser "

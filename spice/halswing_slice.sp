@@ -9,6 +9,10 @@
 * K = 0, 2, 3, 5, 6, 7, 8) are ports, for the bench's copies of the other lines' drivers. With the string on vddc
 * the energy a bit above counts an eighth of it for the data bit: the eight data bits share it (the clock's replica
 * keeper, one of its nine loads, is the clock path's, which the eight bits share the same way).
+* The forwarded reference: the string's vmid at its own column (sm4) reaches the group's reference bump txrpad
+* through its 12 um M5 drop (its resistance written, as the spine's is); the bench puts the reference's trace between
+* txrpad and rxrpad; on the receive die rx_vref (spice/rx_vref.sp) low-passes it into vref, against which the data
+* bit's rx_amp and the clock's replica decide (their bias loops set each amplifier's rails from vref: blocks/rx_amp).
 * The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
 * rx_clkload7, the clock pins of the seven other bits of the group: the clocked devices of their two rx_saff and two
 * rx_demux2 each, with their other terminals on the rails, so each clock net sees the same gate capacitance (and the
@@ -22,15 +26,20 @@
 *                        clock's column in the middle to the four lanes on each side (20 um pitch), 80 um each way;
 *                        each lane's flops and demuxes sit under it (via stacks)
 *   iref    20 um M4 x 0.1894 = 3.789 fF  the bias's entry in the clock column to the data lane's amplifier
+*   txrpad  12 um M5 x 0.1716 = 2.059 fF  the string's vmid (its column) to the reference's near-row bump; its
+*                        resistance 12 um x 0.0193 kohm/um = 231.6 ohm (setRC.tcl, set_layer_rc M5 -resistance)
 *   enref   20 um M4 x 0.1894 = 3.789 fF  the reference-mode control to the data lane's and the clock's drivers
-.subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad
-+ rxpad rxcpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2
+.subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad txrpad
++ rxpad rxcpad rxrpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2
 + sh0 sh2 sh3 sh5 sh6 sh7 sh8 sm0 sm2 sm3 sm5 sm6 sm7 sm8 sl0 sl2 sl3 sl5 sl6 sl7 sl8 iref vddd vddc vss
 xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad sh1 sm1 sl1 vddd vss tx_slice
 xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad sh4 sm4 sl4 vddc vss tx_clock
 xtaps sh0 sm0 sl0 sh1 sm1 sl1 sh2 sm2 sl2 sh3 sm3 sl3 sh4 sm4 sl4 sh5 sm5 sl5 sh6 sm6 sl6 sh7 sm7 sl7 sh8 sm8 sl8 vddc vss tx_taps
-xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
-xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
+xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
+xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
+xrv rxrpad vref vss rx_vref
+rwref sm4 txrpad {231.6*wire_scale}
+cwtxr txrpad vss {2.059f*cap_scale*wire_scale}
 xload ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload7
 cwck ck vss {28.183f*cap_scale*wire_scale}
 cwckb ckb vss {28.183f*cap_scale*wire_scale}

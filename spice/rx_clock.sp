@@ -1,4 +1,5 @@
-* rx_clock: the forwarded clock's receiver: a replica rx_amp (codes crc0..11, bias from ib) and rx_restore, as in
+* rx_clock: the forwarded clock's receiver: a replica rx_amp (codes crc0..11, bias from ib, its threshold at the
+* group's forwarded reference vref as the data's) and rx_restore, as in
 * the data path so that the clock's delay tracks the data's, then rx_clkbuf (ck, ckb for the eight bits of the
 * group) and rx_div2 (2 GHz: ck2, ck2b for the ck flops' demuxes, ck2q, ck2qb for the ckb flops').
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
@@ -7,8 +8,8 @@
 *   cao     3 um M2 x 0.1845 = 0.554 fF  amplifier to restore
 *   cin     6 um M3 x 0.1540 = 0.924 fF  restore to the clock buffer
 *   ck, ckb, ck2, ck2b, ck2q, ck2qb: the wire to the eight bits is written in halswing_slice, with their loads.
-.subckt rx_clock rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 ib ck ckb ck2 ck2b ck2q ck2qb vdd vss
-xamp rxcpad cao crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 ib vdd vss rx_amp
+.subckt rx_clock rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 ib vref ck ckb ck2 ck2b ck2q ck2qb vdd vss
+xamp rxcpad cao crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 ib vref vdd vss rx_amp
 xres cao cin vdd vss rx_restore
 xbuf cin ck ckb vdd vss rx_clkbuf
 xdiv ck ck2 ck2b ckb ck2q ck2qb vdd vss rx_div2

@@ -1,4 +1,5 @@
-* rx_slice: the data bit's receiver: rx_amp (the line's own DC level biases it; codes drc0..11; bias from ib),
+* rx_slice: the data bit's receiver: rx_amp (its threshold at the group's forwarded reference vref, spice/rx_vref.sp;
+* codes drc0..11; bias from ib),
 * rx_restore to full swing, rx_databuf as the data's matched buffer, two rx_saff (on ck and on ckb, both edges of
 * the forwarded 4 GHz clock), each followed by an rx_demux2: rxd0, rxd2 from the ck flop (clocks ck2, ck2b), rxd1,
 * rxd3 from the ckb flop (ck2q, ck2qb).
@@ -20,8 +21,8 @@
 *   d       10 um M2 x 0.1845 =  1.845 fF  matched buffer to both flops, side by side
 *   qa, qb   6 um M2 x 0.1845 =  1.107 fF each  flop to its demux
 *   rxd0..3 15 um M3 x 0.1540 =  2.309 fF each  demux to the deserialiser's flops inward
-.subckt rx_slice rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd vss
-xamp rxpad ao drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib vdd vss rx_amp
+.subckt rx_slice rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib vref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd vss
+xamp rxpad ao drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 ib vref vdd vss rx_amp
 xres ao dr vdd vss rx_restore
 xbuf dr d vdd vss rx_databuf
 xsa d ck qa qab vdd vss rx_saff

@@ -625,7 +625,7 @@ def test_copy_amps_names_the_victims_receivers():
 
 
 def _amp_deck(source_line):
-    return ["* deck", ".include x", "vvdd vdd 0 {vdd}", "xa d d 0 0 0 0 0 0 chi chi chi chi chi chi ib vdd 0 rx_amp",
+    return ["* deck", ".include x", "vvdd vdd 0 {vdd}", "xa d d 0 0 0 0 0 0 chi chi chi chi chi chi ib vref vdd 0 rx_amp",
             source_line, "cw d 0 1f"]
 
 

@@ -12,7 +12,7 @@ import pytest
 from halswing import floorplan as fp
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "halswing_slice"]
+LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "rx_vref", "halswing_slice"]
 RAILS = {"vdd", "vss", "vddd", "vddc", "0"}
 WIRE = re.compile(r"^c\S*\s+(\S+)\s+vss\s+\{([0-9.]+)f\*cap_scale\*wire_scale\}\s*$", re.I)
 

@@ -1,0 +1,97 @@
+"""The forwarded reference's measurements (halswing/blocks.py: first_order_tau, ref_follow) and its deck lines
+(halswing/deck.py: vref_source, vref_lines), on signals with known answers, and the levels' reference wiring."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from halswing import blocks, deck
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _lowpass(tau, f, gain=0.5):
+    return gain / np.sqrt(1 + (2 * math.pi * f * tau) ** 2)
+
+
+def test_first_order_tau_reads_a_known_low_pass():
+    f = np.logspace(6, 10, 41)  # 10 points a decade, as the supply deck's AC sweep
+    for tau in (10e-9, 3e-9):   # two, so that a factor of 2 or more shows
+        assert blocks.first_order_tau(f, _lowpass(tau, f)) == pytest.approx(tau, rel=0.03)
+    # the gain at DC does not matter, only the corner
+    assert blocks.first_order_tau(f, _lowpass(10e-9, f, gain=3.0)) == pytest.approx(10e-9, rel=0.03)
+
+
+def test_first_order_tau_refuses_a_curve_that_never_falls_or_does_not_start_flat_or_is_garbled():
+    f = np.logspace(6, 10, 41)
+    with pytest.raises(ValueError):
+        blocks.first_order_tau(f, np.full_like(f, 0.5))                 # never falls to 1/sqrt(2)
+    with pytest.raises(ValueError):
+        blocks.first_order_tau(f, _lowpass(1e-6, f))                    # already falling at the first points
+    bad = _lowpass(10e-9, f)
+    bad[5] = math.nan
+    with pytest.raises(ValueError):
+        blocks.first_order_tau(f, bad)
+    with pytest.raises(ValueError):
+        blocks.first_order_tau(f[:2], _lowpass(10e-9, f[:2]))           # too few points
+    with pytest.raises(ValueError):
+        blocks.first_order_tau(f, -_lowpass(10e-9, f))                  # not a magnitude
+
+
+def test_ref_follow_is_the_threshold_over_the_reference_with_its_sign():
+    assert blocks.ref_follow({"m": 0.340, "p": 0.360}, {"m": 0.340, "p": 0.360}) == pytest.approx(1.0)
+    assert blocks.ref_follow({"m": 0.345, "p": 0.355}, {"m": 0.340, "p": 0.360}) == pytest.approx(0.5)
+    # swapped copies read a falling threshold: the sign shows
+    assert blocks.ref_follow({"m": 0.360, "p": 0.340}, {"m": 0.340, "p": 0.360}) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        blocks.ref_follow({"m": 0.34}, {"m": 0.34, "p": 0.36})          # a missing figure
+    with pytest.raises(ValueError):
+        blocks.ref_follow({"m": 0.34, "p": math.nan}, {"m": 0.34, "p": 0.36})
+    with pytest.raises(ValueError):
+        blocks.ref_follow({"m": 0.34, "p": 0.36}, {"m": 0.35, "p": 0.35})  # references not apart
+
+
+def test_supply_check_holds_the_reference_figures():
+    sens = {k: 0.0 for k in ("rx_threshold_mv_per_mv", "rx_clock_threshold_mv_per_mv")}
+    sens.update(tx_vmid_mv_per_mv=0.5, tx_level_mv_per_mv=0.64, rx_ref_follow=1.0, ref_tau_ns=11.0,
+                rx_threshold_ac_mv_per_mv=[0.01, 0.02])
+    for edge in blocks.SUPPLY_PATH_EDGES:
+        sens[f"{edge}_ps_per_mv"] = 0.1
+    figures = {"paths": {f"edges_{e}": 5 for e in blocks.SUPPLY_PATH_EDGES},
+               "level": {"settle_v": {"m": 0.0, "p": 0.0}}}
+    name, fig, bad = blocks.supply_check(sens, figures)
+    assert name == "fit_supply" and not bad and fig["rx_ref_follow"] == 1.0
+    for key, value in (("rx_ref_follow", 0.0), ("rx_ref_follow", -1.0), ("ref_tau_ns", 0.1), ("ref_tau_ns", math.nan)):
+        _, _, bad = blocks.supply_check(dict(sens, **{key: value}), figures)
+        assert any(key in b for b in bad), (key, value)
+
+
+def test_vref_lines_start_every_reference_node_and_keep_the_transmit_supply():
+    lines = deck.vref_lines("vrefx", "vtx", "xv", ic=0.35)
+    assert lines[0] == "xv vrefx vtx 0 bench_vref"
+    ic = lines[1].split()
+    assert ic[0] == ".ic"
+    nodes = {w.split("=")[0] for w in ic[1:]}
+    assert nodes == {"v(vrefx)", "v(xv.tm)", "v(xv.rm)", "v(xv.xl.n1)", "v(xv.xl.n2)", "v(xv.xl.n3)"}
+    assert all(w.endswith("=0.35000") for w in ic[1:])
+    assert deck.vref_lines() == ["xvref vref vtx 0 bench_vref"]          # no .ic unless asked
+
+
+def test_bench_vref_and_refline_nodes_exist_as_the_ic_lines_name_them():
+    text = (ROOT / "benches" / "lib" / "refline.sp").read_text()
+    assert ".subckt hs_refline a b vss" in text and ".subckt bench_vref vref vtx vss" in text
+    for node in ("n1", "n2", "n3"):
+        assert f" {node} " in text or f" {node}\n" in text
+    assert "xl tm rm vss hs_refline" in text and "xrv rm vref vss rx_vref" in text
+
+
+def test_every_receiver_of_the_slice_decides_against_the_one_reference():
+    slice_ = (ROOT / "spice" / "halswing_slice.sp").read_text()
+    assert "xrv rxrpad vref vss rx_vref" in slice_
+    rx = [l for l in slice_.splitlines() if l.startswith(("xrx ", "xrxc "))]
+    assert len(rx) == 2 and all(" iref vref " in l for l in rx)
+    for level, inst in (("rx_slice", "xamp"), ("rx_clock", "xamp")):
+        text = (ROOT / "spice" / f"{level}.sp").read_text()
+        amp = [l for l in text.splitlines() if l.startswith(inst + " ")][0].split()
+        assert amp[-1] == "rx_amp" and amp[-5:-1] == ["ib", "vref", "vdd", "vss"]
