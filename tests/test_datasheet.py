@@ -78,10 +78,10 @@ def test_known_figures_in_their_places(tmp_path):
     assert row(text, "| latency from the first checked bit's")[1:4] == ["675", "786", "-"]
     # the flop: its aperture, and flop_setup_ps / flop_hold_ps named as the two halves of one window, not as a setup
     # and a hold time
-    assert row(text, "| the flop's aperture (ps)")[1:4] == [ds.fmt(5.97266), "-", "-"]
+    assert row(text, "| the flop's aperture (ps)")[1:4] == ["5.973", "-", "-"]  # 5.97266 in tt's log
     before = row(text, "| the half-window the model keeps before the sampling instant (ps)")
     after = row(text, "| the half-window the model keeps after the sampling instant (ps)")
-    assert before[1:4] == after[1:4] == [ds.fmt(7.68731), "-", "-"]
+    assert before[1:4] == after[1:4] == ["7.687", "-", "-"]  # 7.68731 in tt's log
     assert "flop_setup_ps; not a setup time" in before[0] and "flop_hold_ps; not a hold time" in after[0]
     assert "| the flop's setup (ps) |" not in text and "| the flop's hold (ps) |" not in text
     # training: the row's time, the codes from bench model; with doubled wires from bench lane
@@ -407,12 +407,17 @@ def test_logic_power_a_bit_of_the_bus(tmp_path):
         make(tmp_path, run)
 
 
-def test_lane_cost_beside_the_figures_of_before(tmp_path):
+def test_lane_cost_beside_the_figures_of_before(tmp_path, monkeypatch):
+    # six unequal figures of before, one a place: each must land under its own place's column (the constant's order
+    # is tt, ss, ff, then each with doubled wires), beside this run's figure read from the lane's logs
+    monkeypatch.setattr(ds, "CPU_BEFORE_SHARED_STRING", (1.5, 2.5, 3.5, 4.5, 5.5, 6.5))
     text = make(tmp_path, copy_case(tmp_path))
+    assert row(text, "| CPU-s a checked bit (bench lane) |")[1:] == [
+        "tt", "ss", "ff", "tt, wires x2", "ss, wires x2", "ff, wires x2"]
     # tt's log prints 1.082 s a checked bit; the other places print none: "-", never 0
     assert row(text, "| this run: cpu_lane_s_per_bit |")[1:] == ["1.082", "-", "-", "-", "-", "-"]
-    assert row(text, "| before the group's one string")[1:] == ["0.9625", "0.8691", "1.079", "0.9411", "0.7873",
-                                                                "1.051"]
+    assert row(text, "| before the group's one string")[1:] == ["1.5", "2.5", "3.5", "4.5", "5.5", "6.5"]
+    assert "cpu_lane_s_per_bit at ss" in text[text.index("did not find"):]
 
 
 def test_lane_cost_figures_of_before_must_match_the_places(monkeypatch):
