@@ -385,9 +385,9 @@ Open items (signoff/pending, as the tree holds it):
 - `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref, its page "The margin scan against the receiver's current", transistors) finds iref x1 the lowest scale at which every lane row holds and the flop-input eye at ss with doubled wires stays at least 0.6 UI (0.706 UI at x1; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trains the data line at other codes); iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt).
 - `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires (bench lane at main's codes, transistors; +0.3 to +1.6 ps at tt, ff and ff with doubled wires), every row met. Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
 - `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 28.45 fJ and 2.36x with rx_databuf at a half and the group's one resistor string (bench lane at tt on 686206c, transistors; 31.8 fJ and 2.11x before rx_databuf). The group's string does not save energy here: nine keepers on one string need it ten times stiffer, 1.32 fJ a data bit against 1.19 for a string in each slice. What remains: the receiver's current (rx_current_half) and the transmitter's drive (tx_drive 7.1 fJ).
-- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model on the merge of RXC's stress check onto 3a102ff, block simulations on the transistors, the eye on the model), 0.13 at tt with doubled wires on bench lane's parameters (scratch trainings); the worst of 16 at ss is 0.537 UI (0.361 with the edge checks), within the 0.45 asked. Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the new codes narrow the flop-input eye from 0.707 to 0.550 UI, where the model's width is 44 % off.
-- `stat_eye_budget`: the statistical eye under the stated budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width 0 / 0 / 0.089 UI at tt / ss / ff (bench model on the merge of the budget onto 3a102ff: 10 mV rms on each chiplet's supply, 10 MHz to 1 GHz, uncorrelated; 0.5 ps rms on the bench's clock source; the receiver's own noise; sensitivities from block simulations on the transistors, the eye on the model); the eye without the supply's part 0.664 / 0.501 / 0.737 UI; the largest supply noise on both chiplets that keeps 0.3 UI 6.2 / 3.2 / 2.7 mV rms. No row of the locked limits holds the figure yet. Analysis: the receiver's own supply moves rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at a decision whose eye is about +-25 mV tall, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply alone leaves 0.58 / 0.08 / 0.19 UI. Not yet attempted: a receiver threshold that follows the transmitter's vmid (a forwarded reference) rather than its own supply, on-die decoupling that the two-chiplet network gives.
-- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of this tree (not merged; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm, a designer's estimate), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and neither the model nor so the training knows the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit.
+- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model on the merge of RXC's stress check onto 3a102ff, block simulations on the transistors, the eye on the model), 0.13 at tt with doubled wires on bench lane's parameters (scratch trainings); the worst of 16 at ss is 0.537 UI (0.361 with the edge checks), over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the new codes narrow the flop-input eye from 0.707 to 0.550 UI, where the model's width is 44 % off.
+- `stat_eye_budget`: the statistical eye under the stated budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width 0 / 0 / 0.089 UI at tt / ss / ff (bench model on the merge of the budget onto 3a102ff: 10 mV rms on each chiplet's supply, 10 MHz to 1 GHz, uncorrelated; 0.5 ps rms on the bench's clock source; the receiver's own noise; sensitivities from block simulations on the transistors, the eye on the model); the eye without the supply's part 0.664 / 0.501 / 0.737 UI; the largest supply noise on both chiplets that keeps 0.3 UI 6.2 / 3.2 / 2.7 mV rms. No row of the locked limits holds the figure yet. Analysis: the receiver's own supply moves rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at a decision whose eye is about +-25 mV tall, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply alone leaves 0.58 / 0.08 / 0.19 UI. Not yet attempted: a receiver threshold that follows the transmitter's vmid (a forwarded reference) rather than its own supply, the on-die decoupling that the two-chiplet branch's network states (that branch is not in this repository).
+- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of this tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and neither the model nor so the training knows the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit.
 - `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):

@@ -402,7 +402,9 @@ the entries after them name their runs.
   (the model fault) ck came 87 ps late and the block failed. Fix: a three-cycle pre-run with the data held reads
   ck's delay, and the vernier follows it. First written in 719b0ed.
 - The flop's vernier with each probe's d driven by rx_databuf, as rx_slice drives it (in place of a kit INVx8 into
-  30 fF), failed its fit at tt: 2 clean fall captures of the new bit, fewer than 3. Cause: a capture was clean when q
+  30 fF), failed its fit at tt (the block simulations' flop vernier, a scratch run at tt in /work/runs/buffer2/vernier,
+  transistors; rx_databuf's text, "The flop vernier on rx_databuf's edges"; the fix in commit ccb8875): 2 clean fall
+  captures of the new bit, fewer than 3. Cause: a capture was clean when q
   moved within 10 % of one clock-to-q, the median of the captures far ahead of the clock, and rx_saff's q falls slower
   than it rises (38.5 against 31.4 ps at tt): the way that had more captures ahead of -20 ps set the median, and every
   capture of the other way was unclean. Fix: each capture against the clock-to-q of the way q moved (a test holds a
@@ -497,9 +499,12 @@ the entries after them name their runs.
   rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV at DC (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at the
   decision, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply
   alone leaves 0.58 / 0.08 / 0.19 UI. Fix: none yet (signoff/pending, stat_eye_budget).
-- The two chiplets on their own supplies (a branch of this tree, 2026-12-22, not merged): the slice's ports vddd_t
+- The two chiplets on their own supplies (a branch of this tree, 2026-12-22, not merged and not in this repository:
+  its decks, its commit and its run folders are not here, so every figure of this entry is that branch's as recorded
+  when it ran and none can be rerun from this tree): the slice's ports vddd_t
   vddc_t vss_t and vddd_r vddc_r vss_r, each chiplet through a network (package and interposer 0.10 ohm and 100 pH,
-  micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling behind 1 ohm; a designer's estimate), 10 mV rms of noise
+  micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling behind 1 ohm: values stated for the branch's network, not
+  derived from the floorplan), 10 mV rms of noise
   over 10 MHz to 1 GHz on each chiplet from fixed seeds and 0.5 ps rms on every edge of the bench's clocks and phases
   (bench lane, transistors): every row met at tt, ff and both with doubled wires; at ss the model's width was 51.6 %
   off (row model_width_agree) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x), a lone bit at the flop
