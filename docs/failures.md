@@ -725,7 +725,8 @@ Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their blo
   mid-supply. Fix: reference mode is read from a 60 ns transient.
 - block_tx_drive's first deck drove each neighbour with a whole tx_driver and loaded the far end with rx_amp and
   rx_restore: 1.4 CPU-s a bit, hours a corner. Fix: the neighbours held by their keepers, a capacitor for rx_amp's
-  input, one sweep over the codes in one run (30 to 32 CPU-min a corner).
+  input, one sweep over the codes in one run (30 to 32 CPU-min a corner). The runs behind these CPU figures are
+  not recorded (first written in 2effc36).
 - block_tx_rstring kept its resting taps as `let` vectors, which the next `reset` dropped. Fix: `set` variables.
 - A `meas` inside a control loop printed under its own name, which signoff read as a figure. Fix: each such
   measure's output goes to /dev/null.

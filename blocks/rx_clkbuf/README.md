@@ -4,13 +4,13 @@ Its home: this folder. `rx_clkbuf.sch` is the leaf, a schematic drawn in xschem 
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
 Bench: `rx_clkbuf_tb_clock.sp` (block_rx_clkbuf), a plain ngspice deck run by `signoff sim signoff/halswing.toml
 block_rx_clkbuf --corner c`, whose figures its post, `python3 blocks/rx_saff/rx_saff_tb_sample.py clock-post`, reads
-from the waveforms it writes (rx_clock.dat; the measurements and their tests: blocks/rx_saff/README.md). Levels:
+from the waveforms it writes (rx_clock.dat; the measurements and their tests: rx_saff's text, "Bench"). Levels:
 spice/rx_clock.sp (the clock's). The data's matched buffer in spice/rx_slice.sp is rx_databuf (blocks/rx_databuf),
 this cell's chain A at a half with 7.5 fF and gates on d; it was first this cell with a 28.2 fF replica of the spine
 on d.
 
-From the receiver clock and flop leaves' notes (docs/notes-ck.md, which keep the first-cut clock bench and the
-lane's sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
+From the receiver clock and flop leaves' notes (which keep the first-cut clock bench, "The first-cut bench", and the
+lane\'s sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
 leaf net.
 
 ## Ports and devices
@@ -35,7 +35,7 @@ leaf net.
 
 ## Figures
 block_rx_clkbuf's rows of the two benches' table (bench as named; transistors, schematic netlists, 0.15 fF per leaf
-net; runs of tt, ss and ff; block_rx_saff's rows are in blocks/rx_saff/README.md):
+net; runs of tt, ss and ff; block_rx_saff's rows are in rx_saff's text, "Figures"):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -57,8 +57,9 @@ Reading the table:
   real front end, so ckb rise - ck rise here is not the slice's.
 - The data's buffer rx_databuf is 0.29 to 0.38 ps faster than the clock's at tt, ss, ff (this cell as the data's
   buffer, lighter loaded, was 0.32 to 0.35 ps faster there): the matched buffer tracks. Its rising edge comes 0.2 to
-  0.3 ps later and its falling edge 0.3 ps earlier than this cell's did as the data's buffer (blocks/rx_databuf/README.md
-  has why each edge is held to that buffer's, and the quarter that came first). The clock's rows are the same to the
+  0.3 ps later and its falling edge 0.3 ps earlier than this cell's did as the data's buffer (rx_databuf's text
+  has why each edge is held to that buffer's, "What sets the flops' margins: d's two edges, each against the buffer
+  before", and the quarter that came first, "How the size was chosen"). The clock's rows are the same to the
   last digit with each data buffer (runs /work/runs/buffer2/clkbuf-tt, -ss, -ff on 8c3c654, /work/runs/buffer/clkbuf-tt,
   -ss, -ff on bfea421 and base-clkbuf-tt, -ss, -ff on 7451acb). In the flop bench d's rising edge and ck's come 0.17 ps apart from their PWL edges at each corner.
 
@@ -69,7 +70,7 @@ Reading the table:
   scripts/kitcells.py in its own decks.
 
 ## Not run
-As block_rx_saff's (blocks/rx_saff/README.md, "Not run").
+As block_rx_saff's (rx_saff's text, "Not run").
 
 ## Open
 - Duty cycle: in block_rx_clkbuf ckb rise - ck rise is 5.9 / 9.2 / 4.2 ps over half a period at tt / ss / ff: its

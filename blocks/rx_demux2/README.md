@@ -3,11 +3,11 @@
 Its home: this folder. `rx_demux2.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
 Bench: `rx_demux2_tb_margins.sp` (block_rx_demux2), a plain ngspice deck run by `signoff sim signoff/halswing.toml
-block_rx_demux2 --corner c`, set up as block_rx_div2 (blocks/rx_div2/README.md, "Bench"). Level: spice/rx_slice.sp
+block_rx_demux2 --corner c`, set up as block_rx_div2 (rx_div2's text, "Bench"). Level: spice/rx_slice.sp
 (two, one after each flop).
 
-From the receiver clock and flop leaves' notes (docs/notes-ck.md, which keep the first-cut clock bench and the
-lane's sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
+From the receiver clock and flop leaves' notes (which keep the first-cut clock bench, "The first-cut bench", and the
+lane\'s sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
 leaf net.
 
 ## Ports and devices
@@ -71,4 +71,4 @@ Failures met by these two benches:
 - The demux bench's first held-node figure (350 mV) came from ck2q's crossings left over from the loop over the two
   demuxes; the hold windows now come from ck2's own crossings.
 - The levels' wire loads changed (the floorplan's 28.183 fF spines and the rest) while this bench and block_rx_div2
-  ran; every figure above and in blocks/rx_div2/README.md is from runs with the new loads.
+  ran; every figure above and in rx_div2's text is from runs with the new loads.

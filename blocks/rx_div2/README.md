@@ -5,8 +5,8 @@ Its home: this folder. `rx_div2.sch` is the leaf, a schematic drawn in xschem (n
 Bench: `rx_div2_tb_divide.sp` (block_rx_div2), a plain ngspice deck run by `signoff sim signoff/halswing.toml
 block_rx_div2 --corner c`. Level: spice/rx_clock.sp; its load in spice/halswing_slice.sp and spice/rx_slice.sp.
 
-From the receiver clock and flop leaves' notes (docs/notes-ck.md, which keep the first-cut clock bench and the
-lane's sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
+From the receiver clock and flop leaves' notes (which keep the first-cut clock bench, "The first-cut bench", and the
+lane\'s sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
 leaf net.
 
 ## Ports and devices
@@ -67,7 +67,7 @@ the receiver's alignment takes the bit order as it comes. ck2b and ck2q lag by t
 (xab from xa, xbb from xb): complement skew up to 20.5 ps and quadrature error up to 13.7 ps at ss. The outputs' 10-90 %
 edges reach 66 ps at ss (the 16/20 drivers into eight bits' demux clocks and the spine).
 
-The failures that this bench and block_rx_demux2 met are in blocks/rx_demux2/README.md ("Design failures met").
+The failures that this bench and block_rx_demux2 met are in rx_demux2's text ("Design failures met").
 
 ## Open
 - ck2/ck2b and ck2q/ck2qb skew (one inverter; 8.4 to 20.5 ps in the static divider, block_rx_div2): harmless with

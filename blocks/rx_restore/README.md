@@ -5,8 +5,8 @@ Its home: this folder. `rx_restore.sch` is the leaf, a schematic drawn in xschem
 `rx_restore_tb_edges.sp` (block_rx_restore), a plain ngspice deck run by `signoff sim signoff/halswing.toml
 block_rx_restore --corner c`. Two of rx_amp's benches run it too, behind the channel: block_rx_frontend
 (blocks/rx_amp/rx_amp_tb_frontend.sp) and block_rx_sizes (blocks/rx_amp/rx_amp_tb_sizes.sp); their set-up and
-figures are in blocks/rx_amp/README.md. Levels: spice/rx_slice.sp (after the data's rx_amp, into the data's
-matched rx_clkbuf) and spice/rx_clock.sp (the clock's copy, into the clock's rx_clkbuf).
+figures are in rx_amp's text ("Benches" and "Measured figures"). Levels: spice/rx_slice.sp (after the data's
+rx_amp, into the data's matched rx_clkbuf) and spice/rx_clock.sp (the clock's copy, into the clock's rx_clkbuf).
 
 ## Ports and devices
 
@@ -16,7 +16,7 @@ matched rx_clkbuf) and spice/rx_clock.sp (the clock's copy, into the clock's rx_
 
 rx_restore is one inverter: pmos_lvt 6 fins, nmos_lvt 4 fins. It is drawn in xschem with wires: one inverter,
 pull-up above pull-down, in at the left, out at the right (tests/test_schematics.py holds it to its netlist of
-2584b73, tests/cases/netlists/README.md).
+2584b73, as "The leaves' reference netlists (test cases)" records).
 
 ## Bench
 
@@ -64,12 +64,12 @@ sets. The chain's asymmetry at ss (45.2 against 30.5 ps from rxpad) is rx_amp's,
 code-6 threshold lies 9.4 mV above vdd/2 at ss, block_rx_amp; here on an 87 mV swing).
 
 In the slice the same restore, fed by a kit INVx1 in rx_amp's place, drives rx_clkbuf in the clock benches: its
-output's edges there are in blocks/rx_clkbuf/README.md (block_rx_clkbuf, "its input from rx_restore").
+output's edges there are in rx_clkbuf's text, "Figures" (block_rx_clkbuf, "its input from rx_restore").
 
 ## Not run
 
 - block_rx_restore: PRBS (block_rx_frontend runs the restore on PRBS7 behind the channel), the code nearest vdd/2
   (it runs at code 6), doubled wire loads (`--at wire_scale=2`), mismatch, noise, supply noise.
-- The restore-referred threshold (the input at which its output crosses vdd/2; blocks/rx_amp/README.md, "Not run").
+- The restore-referred threshold (the input at which its output crosses vdd/2; rx_amp's text, "Not run").
 - Its size against 3 n / 4 p and 6 n / 8 p alternatives: block_rx_sizes at ss, before rx_amp's bias generator
-  (blocks/rx_amp/README.md and this leaf's text).
+  (rx_amp's text, "Benches", and this leaf's schematic text).

@@ -4,11 +4,11 @@ Its home: this folder. `rx_saff.sch` is the leaf, a schematic drawn in xschem (n
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
 Bench: `rx_saff_tb_sample.py` (block_rx_saff, a command bench that writes its own decks), run by `signoff sim
 signoff/halswing.toml block_rx_saff --corner c`; its measurements, checked on signals of known answer by
-tests/test_rx_sample.py, also make block_rx_clkbuf's figures (blocks/rx_clkbuf/README.md). Level: spice/rx_slice.sp
+tests/test_rx_sample.py, also make block_rx_clkbuf's figures (rx_clkbuf's text, "Figures"). Level: spice/rx_slice.sp
 (two, on ck and on ckb), its clock load in spice/halswing_slice.sp (rx_clkload7).
 
-From the receiver clock and flop leaves' notes (docs/notes-ck.md, which keep the first-cut clock bench and the
-lane's sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
+From the receiver clock and flop leaves' notes (which keep the first-cut clock bench, "The first-cut bench", and the
+lane\'s sampling margins): transistor leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n, 0.15 fF on every
 leaf net.
 
 ## Ports and devices
@@ -49,7 +49,7 @@ header and the leaves' schematic netlists; one bench file each, no per-corner co
 
 ## Figures
 block_rx_saff's rows of the two benches' table (bench as named; transistors, schematic netlists, 0.15 fF per leaf net;
-runs of tt, ss and ff; block_rx_clkbuf's rows are in blocks/rx_clkbuf/README.md):
+runs of tt, ss and ff; block_rx_clkbuf's rows are in rx_clkbuf's text, "Figures"):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

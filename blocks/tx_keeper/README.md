@@ -3,11 +3,11 @@
 Its home: this folder. `tx_keeper.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
 Bench: `tx_keeper_tb_hold.sp` (block_tx_keeper), a plain ngspice deck run by `signoff sim signoff/halswing.toml
-block_tx_keeper --corner c`; its set-up is the transmitter notes' (docs/notes-tx.md, "Benches"). Level:
+block_tx_keeper --corner c`; its set-up is the transmitter notes' (section "Benches"). Level:
 spice/tx_driver.sp, in spice/tx_slice.sp; the neighbours at rest of every transmitter block deck are two keepers
 (benches/lib/neighbours_rest.sp).
 
-From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
+From the transmitter leaves' notes (which keep the benches' shared set-up, "Benches"): schematic netlists
 with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp and spice/tx_slice.sp in the benches; no
 layout.
 
@@ -22,7 +22,7 @@ layout.
   6 and 12: how far the runs move and how far the taps move from rest.
 
 The figures of tx_keeper's text are from bench block_tx_keeper with tx_rstring at the group's value, the first cut
-divided by 10 (blocks/tx_rstring/README.md; transistors, tt / ss / ff, run folders keeper10-tt, keeper10-ss,
+divided by 10 (tx_rstring's text, "Why these values"; transistors, tt / ss / ff, run folders keeper10-tt, keeper10-ss,
 keeper10-ff of the branch that set it). Against the string divided by 16 (the leaves of 905c970): reference mode
 settles 0.6 to 0.8 ns later (11.9 / 15.0 / 7.5 ns), the runs move the receiver bump within 0.1 mV of the same, and
 vmid moves 1.2 mV at code 0 in place of 0.75.

@@ -6,7 +6,7 @@ Benches: `tx_mux4_tb_delay.sp` (block_tx_mux4) and `tx_mux4_tb_replica.sp` (bloc
 decks run by `signoff sim signoff/halswing.toml BENCH --corner c` (`make blocks CORNER=c` runs every block bench).
 Levels: spice/tx_slice.sp (the data) and spice/tx_clock.sp (the clock's replica).
 
-From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
+From the transmitter leaves' notes (which keep the benches' shared set-up, "Benches"): schematic netlists
 with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp and spice/tx_slice.sp in the benches; no
 layout.
 
@@ -28,10 +28,10 @@ flop leaves notes, section "The lane's sampling margins").
 - `blocks/tx_mux4/tx_mux4_tb_delay.sp` (bench block_tx_mux4, through signoff sim at the corner given): tx_mux4 in
   its level, tx_slice (its wire loads), into tx_driver at code 6 with tx_rstring; the pad on a bump, the 2 mm
   channel and a bump, at the far end rx_slice's rxpad wire and 2 fF for rx_amp's input, the neighbours at rest (held
-  by their own keepers), as in the transmitter benches (docs/notes-tx.md, "Benches"). txd0..3 and ph0..3 from kit
-  inverters (INVx2, INVx4) fed by PWLs with 15 ps edges at the transistor lane's timing (txd_i changes 1.5 UI before
-  its window); 254 bits of PRBS7 and two zeros. Over the second period: the delay from the opening phase's crossing
-  to y's (mean rising and falling, spread, the four cells' means, split by the bits 3 and 4 UI before) and y's 20-80
+  by their own keepers), as in the transmitter benches (the transmitter leaves' notes, "Benches"). txd0..3 and
+  ph0..3 from kit inverters (INVx2, INVx4) fed by PWLs with 15 ps edges at the transistor lane's timing (txd_i
+  changes 1.5 UI before its window); 254 bits of PRBS7 and two zeros. Over the second period: the delay from the
+  opening phase's crossing to y's (mean rising and falling, spread, the four cells' means, split by the bits 3 and 4 UI before) and y's 20-80
   % edges.
 - `blocks/tx_mux4/tx_mux4_tb_replica.sp` (block_tx_mux4_replica): spice/tx_clock.sp (the mux tied as the replica
   ties it, txclk on d3 and p0, its tx_driver and tx_rstring) on the same line; the 4 GHz txclk from a kit inverter;

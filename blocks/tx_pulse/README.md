@@ -4,9 +4,9 @@ Its home: this folder. `tx_pulse.sch` is the leaf, a schematic drawn in xschem (
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and the present figures of its bench.
 Bench: `tx_pulse_tb_pulses.sp` (block_tx_pulse), a plain ngspice deck run by `signoff sim signoff/halswing.toml
 block_tx_pulse --corner c`; its set-up, the slice's transmitter on the channel, is the transmitter notes'
-(docs/notes-tx.md, "Benches"). Level: spice/tx_driver.sp (with tx_drive and tx_keeper), in spice/tx_slice.sp.
+(section "Benches"). Level: spice/tx_driver.sp (with tx_drive and tx_keeper), in spice/tx_slice.sp.
 
-From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
+From the transmitter leaves' notes (which keep the benches' shared set-up, "Benches"): schematic netlists
 with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp and spice/tx_slice.sp in the benches; no
 layout.
 
@@ -28,4 +28,6 @@ layout.
 - Reference mode needs the data still: tx_pulse has no enable, so a toggling a moves the pad off vmid. The logic
   must hold txd (or tx_pulse gets an enable) while enref = 1.
 - With every wire load doubled, tx_pulse's longest pulse at ss is 123.8 ps wide against the 125 ps UI (bench
-  block_tx_pulse, --at wire_scale=2): no room left for a longer delay at ss.
+  block_tx_pulse at ss, `--at wire_scale=2`, transistors: first written in commit 2effc36, whose run is not
+  recorded; the same bench on bea7cf8, run folder /work/runs/repairs/tx_pulse_ss_x2, read 123.82 ps, pg's mean
+  121.67 ps, 117.32 at the least): no room left for a longer delay at ss.
