@@ -1198,7 +1198,8 @@ transistors); runs in build/, their folders named in the flow's notes.
 - The CI form of .ci/run on a clean clone of 6734858 (RXC's stress check and the model's budget merged; 22:39 UTC):
   SIGNOFF FAIL in 2,376 s, faults 3 of 5 (spec 33 of 33 in 1,380 s). (1) logic_count_not_cleared: its patch no
   longer applied (the checkers' clear now comes only in the wait's last word clock, `cyc == t_clr - 1`). Fix: the
-  same slip written against the new line (the clear only where cur == 0), header unchanged. (2) model_clkbuf_fins:
+  same slip written against the new line (the clear only where cur == 0); its header since says what it does
+  there (bench logic on a patched copy of bea7cf8, /work/runs/repairs/logic_fault: 366 checks failed). (2) model_clkbuf_fins:
   at ff bench model on the patched copy stopped, ngspice failing on the budget's supply clock deck ("Transient op
   failed, timestep too small"), so stat_eye_width had no figure at ff and the item went from pass to no value, not
   to fail. Cause: a supply deck that could not run raised through the block simulations and stopped the rows'
