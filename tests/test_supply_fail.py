@@ -80,11 +80,14 @@ def failed_run(name):
 
 
 def dc_log():
-    """A supply_dc_ac log with its operating points: thresholds and vmid rising with their supply."""
+    """A supply_dc_ac log with its operating points: thresholds and vmid rising with their supply, and the copies
+    whose forwarded reference moves with the transmit supply following it."""
     lines = ["Circuit: supply", "Doing analysis at TEMP = 27.000000"]
     for k, sign in blocks.SUPPLY_SIDES:
         lines += [f"v(d{k}) = {0.347 + sign * 0.0104:.6e}", f"v(c{k}) = {0.347 + sign * 0.0104:.6e}",
                   f"v(vm{k}) = {0.350 + sign * 0.0100:.6e}"]
+        if sign:
+            lines += [f"v(t{k}) = {0.347 + sign * 0.0098:.6e}", f"v(vref{k}) = {0.350 + sign * 0.0100:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -104,8 +107,9 @@ class StandInRunner:
         if self.how == "dc no figures":
             return ngspice.Run(name, 0.0, "Circuit: supply\nDoing analysis at TEMP = 27.000000\n")
         (self.setup.folder / "supply_ac.dat").write_text(
-            "frequency s_sup s_in\n" + "".join(f"{f:.6e} {0.5 * 30 / (1 + f / 1e9):.6e} 30\n"
-                                               for f in np.logspace(6, 10, 41)))
+            "frequency s_sup s_in s_ref\n" + "".join(f"{f:.6e} {0.5 * 30 / (1 + f / 1e9):.6e} 30 "
+                                                     f"{0.5 / (1 + f / 15e6):.6e}\n"
+                                                     for f in np.logspace(6, 10, 41)))
         run = ngspice.Run(name, 0.0, dc_log())
         self.runs.append(run)
         return run
