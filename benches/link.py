@@ -276,6 +276,56 @@ def clock_figures(params, codes):
                 say(f"model_ck_high_group{group}_{key}_ps", high[key])
 
 
+REF_BAND_HZ = (10e6, 1e9)  # the band of the receivers' supply sensitivity figures (the budget's band)
+
+
+def reference_figures(params, codes):
+    """The receivers' supply sensitivities with the forwarded reference (block simulations at the corner,
+    Params.supply_sens; transistors), and what they make of the clock's crossing through each group's clock edge at
+    its trained codes (the model's clock phases: slope_up for ck, slope_down for ckb):
+      ref_rx_threshold_dc_mv_per_mv, ref_rx_clock_threshold_dc_mv_per_mv   the data and clock receivers' threshold a
+                                         mV of the receive chiplet's supply, its reference held (DC)
+      ref_rx_threshold_band_rms_mv_per_mv  the data receiver's, as rms over REF_BAND_HZ (flat density, AC)
+      ref_follow                         the threshold a mV of the reference (DC)
+      ref_tau_ns                         the reference path's low pass, from the string's vmid to vref
+      ref_tx_line_less_threshold_mv_per_mv  the line's settled level less the threshold, a mV of the transmit
+                                         chiplet's supply (DC): tx_level - ref_follow x tx_vmid
+      ref_clock_crossing_rx_ps_per_mv, ref_clock_crossing_tx_ps_per_mv   the clock's sampling edge a mV of the receive
+                                         / transmit chiplet's supply (DC; the larger of ck's and ckb's, both groups):
+                                         its path's delay move plus the clock threshold's move over the edge's
+                                         slope, and the clock line's level less the reference over the slope.
+    Prints nothing but a note when the Params carry no sensitivities."""
+    s = params.supply_sens
+    if not s:
+        note("no supply sensitivities (the fit fit_supply failed or did not run): the receivers' reference figures "
+             "are not printed")
+        return
+    say("ref_rx_threshold_dc_mv_per_mv", s["rx_threshold_mv_per_mv"])
+    say("ref_rx_clock_threshold_dc_mv_per_mv", s["rx_clock_threshold_mv_per_mv"])
+    band = model.band_mean_square(s["rx_threshold_ac_hz"], s["rx_threshold_ac_mv_per_mv"], *REF_BAND_HZ)
+    say("ref_rx_threshold_band_rms_mv_per_mv", math.sqrt(band))
+    say("ref_follow", s["rx_ref_follow"])
+    say("ref_tau_ns", s["ref_tau_ns"])
+    tx_less = s["tx_level_mv_per_mv"] - s["rx_ref_follow"] * s["tx_vmid_mv_per_mv"]
+    say("ref_tx_line_less_threshold_mv_per_mv", tx_less)
+    bus = model.bus_at_codes(params, codes)
+    worst_rx = worst_tx = None
+    for group, line in ((0, 16), (1, 17)):
+        phases = bus.clock_phases(group, bus.state[line].t_last_ns)
+        if phases is None:
+            note(f"group {group}: no clock at its trained codes: its clock crossing's supply figures are not printed")
+            continue
+        for slope_key, own_key in (("slope_up", "ck_rise_ps_per_mv"), ("slope_down", "ckb_rise_ps_per_mv")):
+            slope = phases[slope_key] * 1e3  # mV/ps
+            rx = s[own_key] + s["rx_clock_threshold_mv_per_mv"] / slope
+            tx = tx_less / slope
+            worst_rx = rx if worst_rx is None or abs(rx) > abs(worst_rx) else worst_rx
+            worst_tx = tx if worst_tx is None or abs(tx) > abs(worst_tx) else worst_tx
+    if worst_rx is not None:
+        say("ref_clock_crossing_rx_ps_per_mv", worst_rx)
+        say("ref_clock_crossing_tx_ps_per_mv", worst_tx)
+
+
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
@@ -328,6 +378,7 @@ def model_part(setup, with_bus_figures=True):
     with slots.slot():
         budget_figures(params, codes)
     say("cpu_budget_figures_s", cpu_now() - t0)
+    reference_figures(params, codes)
     return params, codes, bus, trained
 
 

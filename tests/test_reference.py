@@ -95,3 +95,71 @@ def test_every_receiver_of_the_slice_decides_against_the_one_reference():
         text = (ROOT / "spice" / f"{level}.sp").read_text()
         amp = [l for l in text.splitlines() if l.startswith(inst + " ")][0].split()
         assert amp[-1] == "rx_amp" and amp[-5:-1] == ["ib", "vref", "vdd", "vss"]
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# benches/link.py's reference_figures on typed-in sensitivities (not a simulation: round figures chosen for their
+# known answers) over the typed-in params of tests/cases/params_tt.json
+
+import dataclasses  # noqa: E402
+import sys  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import link  # noqa: E402  (benches/link.py)
+from halswing import model  # noqa: E402
+
+SENS = {"rx_threshold_mv_per_mv": 0.02, "rx_clock_threshold_mv_per_mv": 0.04, "tx_vmid_mv_per_mv": 0.5,
+        "tx_level_mv_per_mv": 0.64, "data_rise_ps_per_mv": 0.1, "data_fall_ps_per_mv": 0.1, "ck_rise_ps_per_mv": 0.2,
+        "ckb_rise_ps_per_mv": -0.3, "data_rise_delay_ps": 60.0, "data_fall_delay_ps": 60.0, "ck_rise_delay_ps": 60.0,
+        "ckb_rise_delay_ps": 60.0, "rx_ref_follow": 1.0, "ref_tau_ns": 11.0,
+        "rx_threshold_ac_hz": [1e6, 1e10], "rx_threshold_ac_mv_per_mv": [0.05, 0.05]}
+
+
+def _printed(capsys):
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line and not line.startswith("#"):
+            k, v = line.split(" = ", 1)
+            out[k.strip()] = float(v)
+    return out
+
+
+def _params(sens):
+    p = model.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+    return dataclasses.replace(p, supply_sens=dict(sens))
+
+
+def _codes():
+    return {line: {"tx": 6, "rx": 6} for line in range(18)}
+
+
+def test_reference_figures_known_answers(capsys):
+    p = _params(SENS)
+    link.reference_figures(p, _codes())
+    got = _printed(capsys)
+    assert got["ref_rx_threshold_dc_mv_per_mv"] == pytest.approx(0.02)
+    assert got["ref_rx_threshold_band_rms_mv_per_mv"] == pytest.approx(0.05)   # a flat curve is its own rms
+    assert got["ref_tx_line_less_threshold_mv_per_mv"] == pytest.approx(0.64 - 0.5)
+    bus = model.bus_at_codes(p, _codes())
+    rx, tx = [], []
+    for group, line in ((0, 16), (1, 17)):
+        ph = bus.clock_phases(group, bus.state[line].t_last_ns)
+        up, down = ph["slope_up"] * 1e3, ph["slope_down"] * 1e3
+        rx += [0.2 + 0.04 / up, -0.3 + 0.04 / down]
+        tx += [0.14 / up, 0.14 / down]
+    assert got["ref_clock_crossing_rx_ps_per_mv"] == pytest.approx(max(rx, key=abs), rel=1e-4)
+    assert got["ref_clock_crossing_tx_ps_per_mv"] == pytest.approx(max(tx, key=abs), rel=1e-4)
+
+
+def test_reference_figures_pick_the_worse_edge_in_both_orders(capsys):
+    for ck, ckb in ((0.2, -0.9), (-0.9, 0.2)):
+        link.reference_figures(_params(dict(SENS, ck_rise_ps_per_mv=ck, ckb_rise_ps_per_mv=ckb)), _codes())
+        got = _printed(capsys)
+        assert abs(got["ref_clock_crossing_rx_ps_per_mv"]) > 0.8   # the -0.9 ps/mV edge, whichever phase carries it
+
+
+def test_reference_figures_without_sensitivities_print_no_figure(capsys):
+    link.reference_figures(_params({}), _codes())
+    assert not _printed(capsys)
+    with pytest.raises(KeyError):   # a garbled set (a key missing) fails, never prints a zero
+        link.reference_figures(_params({k: v for k, v in SENS.items() if k != "rx_ref_follow"}), _codes())
