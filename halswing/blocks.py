@@ -1554,12 +1554,12 @@ REF_PATH_SUPPLY_AC = "vtxa"  # the reference path's own transmit supply in suppl
 def ref_path_lines():
     """The forwarded reference's path as halswing_slice and the lane draw it, for supply_dc_ac's AC sweep: the group's
     string and its taps' spine (tx_taps, every column's taps on the spine with its wires) on a transmit supply of its
-    own carrying 1 V of AC, the string's vmid at its column (m4) through the 12 um M5 drop to the reference's bump,
+    own carrying 1 V of AC, the string's vmid at its column (m4) through its 48 um M5 pad wire to the reference's bump,
     hs_refline, the far bump and rx_vref; its output rpvref loaded by the gates of nine receivers' bias copies, which
     draw no current (left out: gates only, the node's wire is in rx_vref)."""
     taps = " ".join(f"rp{t}{k}" for k in range(9) for t in "hml")
     return [f'.include "{deck.ROOT / "spice" / "tx_taps.sp"}"', f"v{REF_PATH_SUPPLY_AC} {REF_PATH_SUPPLY_AC} 0 dc {{vdd}} ac 1",
-            f"xrptaps {taps} {REF_PATH_SUPPLY_AC} 0 tx_taps", "rrpw rpm4 rptx {231.6*wire_scale}",
+            f"xrptaps {taps} {REF_PATH_SUPPLY_AC} 0 tx_taps", "rrpw rpm4 rptx {926.4*wire_scale}",
             f"crpw rptx 0 {floorplan.load('halswing_slice', 'txrpad')}", "xrpbt rptx 0 hs_bump",
             "xrpl rptx rprx 0 hs_refline", "xrpbr rprx 0 hs_bump", "xrpv rprx rpvref 0 rx_vref"]
 

@@ -30,6 +30,12 @@ SPINE_UM = 2 * (BITS_PER_GROUP // 2) * LANE_PITCH_UM  # 160 um on each clock net
 BUMP_Y_UM = (-12.0, -30.0)
 PAD_FAR_UM = 30.0
 PAD_NEAR_UM = 12.0
+# The group's forwarded reference (the string's vmid) has a bump of its own in the bump field's third row, 48 um
+# from the leaves' first pin, under the clock's column (the rows behind the two signal rows hold the supply bumps;
+# one site there is the group's reference). Its pad wire on M5 runs from that bump's centre to the string's vmid
+# (TX) or to rx_vref's low pass (RX).
+BUMP_REF_Y_UM = -48.0
+PAD_REF_UM = 48.0
 
 
 @dataclass(frozen=True)
@@ -85,10 +91,10 @@ WIRES = [
     # next to it (20 um).
     Wire("halswing_slice", "iref", 20, "M4", "the bias's entry in the clock column to the data lane's amplifier"),
     Wire("halswing_slice", "enref", 20, "M4", "the reference-mode control to the data lane's and the clock's drivers"),
-    # The forwarded reference: the string's vmid (clock column, TX chiplet) to its near-row bump; on the RX chiplet
+    # The forwarded reference: the string's vmid (clock column, TX chiplet) to its third-row bump; on the RX chiplet
     # its bump to rx_vref's low pass, and vref along the group to the nine receivers, under the clock spine.
-    Wire("halswing_slice", "txrpad", PAD_NEAR_UM, "M5", "the string's vmid to the reference's near-row bump"),
-    Wire("rx_vref", "rxrpad", PAD_NEAR_UM, "M5", "the reference's near-row bump to its low pass"),
+    Wire("halswing_slice", "txrpad", PAD_REF_UM, "M5", "the string's vmid to the reference's third-row bump"),
+    Wire("rx_vref", "rxrpad", PAD_REF_UM, "M5", "the reference's third-row bump to its low pass"),
     Wire("rx_vref", "vref", SPINE_UM, "M4", "vref along the group to the nine receivers"),
 ]
 

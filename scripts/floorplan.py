@@ -35,7 +35,11 @@ def draw_side(ax, title, data_stack, clock_stack, spine, taps=False):
         for name, y, h in (clock_stack if clock else data_stack):
             ax.add_patch(Rectangle((x0 + 1.5, y), pitch - 3, h, fc="#9ecae1" if clock else "#c7e9c0", ec="k", lw=0.4))
         label = "clk" if clock else f"b{k if k < CLOCK_COLUMN else k - 1}"
-        ax.text(x0 + pitch / 2, -44, label, ha="center", va="center", fontsize=6)
+        ax.text(x0 + pitch / 2, -40.5, label, ha="center", va="center", fontsize=6)
+    # the group's forwarded reference (the string's vmid): a bump of its own in the third row, under the clock column
+    xr = column_x(CLOCK_COLUMN) + pitch / 2
+    ax.add_patch(Circle((xr, fp.BUMP_REF_Y_UM), 5, fc="#a1d99b", ec="k", lw=0.5))
+    ax.text(xr, fp.BUMP_REF_Y_UM, "ref", ha="center", va="center", fontsize=4)
     # the leaves' names, once, beside the first column
     for name, y, h in data_stack:
         ax.text(-2, y + h / 2, name, ha="right", va="center", fontsize=6)
@@ -56,7 +60,7 @@ def draw_side(ax, title, data_stack, clock_stack, spine, taps=False):
                 color="#6a51a3")
     ax.set_title(title, fontsize=8)
     ax.set_xlim(-95, column_x(COLUMNS) + 80)
-    ax.set_ylim(-52, 52)
+    ax.set_ylim(-58, 52)
     ax.set_aspect("equal")
     ax.axis("off")
 

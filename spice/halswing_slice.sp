@@ -10,7 +10,7 @@
 * the energy a bit above counts an eighth of it for the data bit: the eight data bits share it (the clock's replica
 * keeper, one of its nine loads, is the clock path's, which the eight bits share the same way).
 * The forwarded reference: the string's vmid at its own column (sm4) reaches the group's reference bump txrpad
-* through its 12 um M5 drop (its resistance written, as the spine's is); the bench puts the reference's trace between
+* through its 48 um M5 pad wire (its resistance written, as the spine's is); the bench puts the reference's trace between
 * txrpad and rxrpad; on the receive die rx_vref (spice/rx_vref.sp) low-passes it into vref, against which the data
 * bit's rx_amp and the clock's replica decide (their bias loops set each amplifier's rails from vref: blocks/rx_amp).
 * The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
@@ -26,8 +26,9 @@
 *                        clock's column in the middle to the four lanes on each side (20 um pitch), 80 um each way;
 *                        each lane's flops and demuxes sit under it (via stacks)
 *   iref    20 um M4 x 0.1894 = 3.789 fF  the bias's entry in the clock column to the data lane's amplifier
-*   txrpad  12 um M5 x 0.1716 = 2.059 fF  the string's vmid (its column) to the reference's near-row bump; its
-*                        resistance 12 um x 0.0193 kohm/um = 231.6 ohm (setRC.tcl, set_layer_rc M5 -resistance)
+*   txrpad  48 um M5 x 0.1716 = 8.236 fF  the string's vmid (its column) to the reference's bump in the bump field's
+*                        third row; its resistance 48 um x 0.0193 kohm/um = 926.4 ohm (setRC.tcl, set_layer_rc M5
+*                        -resistance)
 *   enref   20 um M4 x 0.1894 = 3.789 fF  the reference-mode control to the data lane's and the clock's drivers
 .subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad txrpad
 + rxpad rxcpad rxrpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2
@@ -38,8 +39,8 @@ xtaps sh0 sm0 sl0 sh1 sm1 sl1 sh2 sm2 sl2 sh3 sm3 sl3 sh4 sm4 sl4 sh5 sm5 sl5 sh
 xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd vss rx_slice
 xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clock
 xrv rxrpad vref vss rx_vref
-rwref sm4 txrpad {231.6*wire_scale}
-cwtxr txrpad vss {2.059f*cap_scale*wire_scale}
+rwref sm4 txrpad {926.4*wire_scale}
+cwtxr txrpad vss {8.236f*cap_scale*wire_scale}
 xload ck ckb rxck2 ck2b ck2q ck2qb vddc vss rx_clkload7
 cwck ck vss {28.183f*cap_scale*wire_scale}
 cwckb ckb vss {28.183f*cap_scale*wire_scale}

@@ -11,11 +11,12 @@
 * Resistor and capacitor ideal with the corners' spread (the kit has none).
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its
 * layer times the kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl):
-*   rxrpad  12 um M5 x 0.1716 =  2.059 fF  the reference's near-row bump (beside the clock's) to the low pass
+*   rxrpad  48 um M5 x 0.1716 =  8.236 fF  the reference's bump (the bump field's third row, under the clock's
+*                                          column) to the low pass
 *   vref   160 um M4 x 0.1894 = 30.309 fF  along the group to the nine receivers, under the clock spine
 .subckt rx_vref rxrpad vref vss
 rf rxrpad vref {10k*res_scale}
 cf vref vss {1p*cap_scale}
-cwp rxrpad vss {2.059f*cap_scale*wire_scale}
+cwp rxrpad vss {8.236f*cap_scale*wire_scale}
 cwv vref vss {30.309f*cap_scale*wire_scale}
 .ends rx_vref

@@ -163,3 +163,15 @@ def test_reference_figures_without_sensitivities_print_no_figure(capsys):
     assert not _printed(capsys)
     with pytest.raises(KeyError):   # a garbled set (a key missing) fails, never prints a zero
         link.reference_figures(_params({k: v for k, v in SENS.items() if k != "rx_ref_follow"}), _codes())
+
+
+def test_the_reference_pad_wire_is_one_figure_in_the_slice_and_the_block_simulations():
+    import re
+    slice_ = (ROOT / "spice" / "halswing_slice.sp").read_text()
+    r_slice = re.search(r"^rwref sm4 txrpad \{([0-9.]+)\*wire_scale\}$", slice_, re.M)
+    r_sims = [l for l in blocks.ref_path_lines() if l.startswith("rrpw ")]
+    assert r_slice and len(r_sims) == 1
+    assert r_sims[0] == f"rrpw rpm4 rptx {{{r_slice.group(1)}*wire_scale}}"
+    from halswing import floorplan
+    # 48 um of M5 at setRC.tcl's 0.0193005 kohm/um (the figure typed in above)
+    assert float(r_slice.group(1)) == pytest.approx(floorplan.PAD_REF_UM * 19.3005, abs=0.1)

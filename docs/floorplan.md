@@ -37,6 +37,12 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   simulate is a far-row lane: its pad wires (tx_driver's pad, rx_slice's rxpad) are the longer ones, 30 um of M5.
   The clock's receiver pad is 12 um. tx_driver is one level for the data and the clock, so the clock's replica
   driver carries the data's 30 um pad wire too and stays its replica.
+- The group's forwarded reference has a bump of its own in the bump field's third row (48 um from the leaves' first
+  pin), under the clock's column: on the TX chiplet its pad wire (48 um of M5, 8.2 fF and 926 ohm) runs from the
+  group string's vmid in the clock column; on the RX chiplet from the bump to rx_vref's low pass (10 kohm, 1 pF),
+  whose output vref runs along the group under the clock spine (160 um of M4, 30.3 fF) to the nine receivers. The
+  rows behind the two signal rows hold the supply bumps; one site there is the group's reference. Between the
+  chiplets its trace is shielded by a ground line on each side (the bench's hs_refline).
 - Each column stacks its lane's leaves inward from the bump field in signal order. TX: tx_driver (tx_drive,
   tx_pulse, tx_keeper), tx_rstring (the clock's column alone: one string for the group), tx_mux4, then 15 um inward
   the serialiser's last flops. RX: rx_amp,
