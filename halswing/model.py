@@ -235,8 +235,8 @@ class Params:
             raise ValueError("Params: the front end's charges fe_charge_*_v_ps are both positive or both zero")
         if not isinstance(self.stuck_paths, list) or any(x not in STUCK_PATHS for x in self.stuck_paths):
             raise ValueError(f"Params.stuck_paths is {self.stuck_paths!r}: a list of {', '.join(STUCK_PATHS)}")
-        if self.supply_sens:
-            check_supply_sens(self.supply_sens)
+        if self.supply_sens:  # a params.json written before the forwarded reference loads; the budget asks for it
+            check_supply_sens(self.supply_sens, complete=False)
         return self
 
     def decides(self):
@@ -304,26 +304,39 @@ class Params:
 SUPPLY_SENS_SCALARS = ("rx_threshold_mv_per_mv", "rx_clock_threshold_mv_per_mv", "tx_vmid_mv_per_mv",
                        "tx_level_mv_per_mv", "data_rise_ps_per_mv", "data_fall_ps_per_mv", "ck_rise_ps_per_mv",
                        "ckb_rise_ps_per_mv", "data_rise_delay_ps", "data_fall_delay_ps", "ck_rise_delay_ps",
-                       "ckb_rise_delay_ps")
+                       "ckb_rise_delay_ps", "ref_tau_ns", "rx_ref_follow")
 SUPPLY_SENS_CURVES = ("rx_threshold_ac_hz", "rx_threshold_ac_mv_per_mv")
 SUPPLY_SENS_KEYS = SUPPLY_SENS_SCALARS + SUPPLY_SENS_CURVES
+# The forwarded reference's (spice/rx_vref.sp): the time constant from the transmitter's vmid to the receivers' vref
+# (ns: the low pass, the string's tap and the line) and the receiver threshold's move a mV of vref (mV/mV). A
+# params.json written before them has neither: Params.check lets both be absent (check_supply_sens complete=False),
+# every budget asks for both (complete=True).
+SUPPLY_SENS_REF = ("ref_tau_ns", "rx_ref_follow")
+BUDGET_ROW_UI = 0.3  # the width a row of the budget's eye would ask (the specification's eye width): its margin
 
 
-def check_supply_sens(sens):
-    """Raises ValueError unless `sens` holds every SUPPLY_SENS_KEYS: finite numbers, and the threshold's AC move
-    as two equal-length lists (at least two points, frequencies rising, moves zero or more)."""
+def check_supply_sens(sens, complete=True):
+    """Raises ValueError unless `sens` holds every SUPPLY_SENS_KEYS (with complete=False the SUPPLY_SENS_REF keys
+    may be absent: a params.json written before the forwarded reference) and no other: finite numbers, ref_tau_ns
+    zero or more, and the threshold's AC move as two equal-length lists (at least two points, frequencies rising,
+    moves zero or more)."""
     if not isinstance(sens, dict):
         raise ValueError(f"supply_sens is {type(sens).__name__}, not a dict")
-    missing = [k for k in SUPPLY_SENS_KEYS if k not in sens]
+    need = SUPPLY_SENS_KEYS if complete else tuple(k for k in SUPPLY_SENS_KEYS if k not in SUPPLY_SENS_REF)
+    missing = [k for k in need if k not in sens]
     if missing:
         raise ValueError(f"supply_sens: missing {missing}")
     unknown = sorted(set(sens) - set(SUPPLY_SENS_KEYS))
     if unknown:
         raise ValueError(f"supply_sens: unknown {unknown}")
     for k in SUPPLY_SENS_SCALARS:
+        if k not in sens:
+            continue
         v = sens[k]
         if isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) or not math.isfinite(v):
             raise ValueError(f"supply_sens.{k} is {v!r}, not a finite number")
+    if sens.get("ref_tau_ns", 0.0) < 0:
+        raise ValueError(f"supply_sens.ref_tau_ns is {sens['ref_tau_ns']!r}: zero or more")
     f = np.asarray(sens["rx_threshold_ac_hz"], dtype=float)
     a = np.asarray(sens["rx_threshold_ac_mv_per_mv"], dtype=float)
     if f.ndim != 1 or f.shape != a.shape or len(f) < 2 or not (np.all(np.isfinite(f)) and np.all(np.isfinite(a))):
@@ -332,41 +345,316 @@ def check_supply_sens(sens):
         raise ValueError("supply_sens: the AC frequencies must rise from above 0 and the moves be zero or more")
 
 
+def _budget_sens(p: Params):
+    """The Params' supply sensitivities, every key of them (check_supply_sens complete): ValueError when the Params
+    carry none (a typed-in set, or fit_supply did not hold) or lack one."""
+    if not p.supply_sens:
+        raise ValueError("the budget: the Params carry no supply sensitivities (supply_sens)")
+    check_supply_sens(p.supply_sens, complete=True)
+    return p.supply_sens
+
+
 @dataclass
 class Budget:
-    """The noise and jitter that the budget's statistical eye assumes (stat_eye_budget), beside the receiver's own.
+    """The budget between two chiplets with a bounded supply ripple (stat_eye_budget), beside the receiver's own noise.
 
     Stated, not simulated (the project's aims for two chiplets on supplies of their own):
-      supply_tx_mv_rms, supply_rx_mv_rms   each chiplet's supply noise, Gaussian, flat over band_lo_hz..band_hi_hz
-                                           (10 MHz to 1 GHz: below, the supplies' regulation; above, the dies' own
-                                           decoupling), the two chiplets' uncorrelated
-      source_jitter_ps_rms                 the random jitter of the bench's clock source, on each edge its own draw:
-                                           the data's edges (from the quarter-rate phases) and the forwarded clock's
-                                           (from the 4 GHz clock) are different edges, so that the forwarded clock
-                                           cancels none of it, and the flop sees sqrt(2) times it
-    From the block simulations at the corner (Params; docs/notes-model.md, "The budget"):
-      the receiver's own noise and the clock path's own jitter (rx_noise_mv_rms, clock_jitter_ps_rms)
-      the supply sensitivities (Params.supply_sens, blocks.supply_sensitivities), which budget_terms carries to
-      the decision:
-      - rx_amp's threshold a mV of the receiver's supply against frequency (AC, rx_threshold_ac_*: its local rails'
-        header and footer and 1 pF each filter the supply's fast part), taken as its rms over the band: a voltage at
-        the data's decision, and for the clock's replica (its DC move rx_clock_threshold_mv_per_mv over the data's
-        times the same rms) a time, through the clock edge's slope;
-      - the transmitter's settled level a mV of its supply (tx_level_mv_per_mv: two level copies, DC), through a
-        first-order low pass of the level's own time constant (level_tau_ns: the level follows the supply through the
-        drivers' legs and keeper onto the line's capacitance as it follows a code change), a voltage on the data's
-        level and, on the clock line's, a time through the clock edge's slope;
-      - the data path's and the clock path's delays a mV of the receiver's supply (front end to d, to ck and ckb;
-        DC, taken over the whole band): the forwarded clock cancels what both move alike, as far as the supply's
-        noise is the same at the instants the two edges pass, so that the relative delay's variance is sigma^2 (S_d^2
-        + S_c^2 - 2 S_d S_c rho(dt)), rho the band's correlation over dt = UI/2 + |D_d - D_c| (a data edge at the
-        eye's edge passes its path half a UI from the clock edge that samples, plus the paths' delay difference):
-        the band's slow part (rho near 1) cancels into (S_d - S_c), its fast part does not.
-    The voltage terms add in quadrature (rx_noise_mv_rms of a Params), the time terms too (clock_jitter_ps_rms),
-    each taken at the worst of the data's two edge directions and the clock's two phases; terms that share one
-    supply (the data's and the clock's thresholds, the data's and the clock's levels) are taken as independent. Not
+      supply_tx_mv_peak, supply_rx_mv_peak  each chiplet's supply ripple: a sine of this peak (14 mV: 2 % of 0.7 V,
+                                           leaving 3 % of the specification's +-5 % to the DC set point; the DC
+                                           offset between the chiplets is the training's), at the worst frequency of
+                                           band_lo_hz..band_hi_hz (10 MHz to 1 GHz: below, the supplies'
+                                           regulation; above, the dies' own decoupling), swept over
+                                           band_points log-spaced points inside the band and its two ends
+                                           (frequencies), the two chiplets' at one frequency and their worst
+                                           relative phase: their terms add in magnitude
+      source_jitter_ps_rms                 the random jitter of the bench's clock source, Gaussian, on each edge its
+                                           own draw: the data's edges (from the quarter-rate phases) and the
+                                           forwarded clock's (from the 4 GHz clock) are different edges, so that the
+                                           forwarded clock cancels none of it, and the flop sees sqrt(2) times it
+    From the block simulations at the corner (Params; docs/notes-model.md, "The budget"): the receiver's own noise and
+    the clock path's own jitter (rx_noise_mv_rms, clock_jitter_ps_rms: Gaussian), and the supply sensitivities
+    (Params.supply_sens, blocks.supply_sensitivities) that budget_terms carries to the decision at a frequency f as
+    a bounded voltage V(f) (mV peak, on the decision's threshold against the line) and a bounded time T(f) (ps peak,
+    on the decision instant against the data):
+      V = A_rx S_th(f) + A_tx |S_lev H_lev(f) - k_ref S_ref H_ref(f)|
+        S_th(f)  rx_amp's threshold a mV of its own supply (AC, rx_threshold_ac_*: its magnitude; its phase is not
+                 measured, so that it adds in magnitude to the transmitter's term, as the worst phase would)
+        S_lev    the transmitter's settled level a mV of its supply (tx_level_mv_per_mv, DC), through H_lev, a
+                 first-order low pass of level_tau_ns (the level follows the supply as it follows a code change)
+        S_ref    the transmitter's vmid a mV of its supply (tx_vmid_mv_per_mv), forwarded to the receivers' vref
+                 through H_ref, a first-order low pass of ref_tau_ns, and k_ref = rx_ref_follow the threshold's
+                 move a mV of vref: the threshold follows the transmitter's supply as the line's level does
+      T = A_rx S_th,c(f) / |k_c| + A_rx |S_d - S_c exp(-j 2 pi f dt)| + A_tx |S_lev H_lev - k_ref S_ref H_ref| / |k_c|
+        the clock replica's threshold (S_th,c = S_th(f) rx_clock_threshold_mv_per_mv / rx_threshold_mv_per_mv) over
+        the clock edge's move per volt k_c (slope_up for ck, slope_down for ckb: Bus.clock_phases at the trained
+        clock codes); the data's and the clock's path delays a mV of the receiver's supply (S_d data_rise or
+        data_fall_ps_per_mv, S_c ck_rise or ckb_rise_ps_per_mv, DC), of which the forwarded clock cancels what the
+        supply's sine moves alike over the lag dt = UI/2 + |D_d - D_c| between the two edges' passages (the means
+        of the *_delay_ps); the clock line's level against the clock receiver's threshold, both on the transmitter's
+        supply, over the slope. Each a magnitude, added (the worst phases); T at the worst of the data's two edge
+        directions and the clock's two phases.
+    The eye (stat_eye_budget): Bus.stat_eye with the Gaussian parts (rx_noise_mv_rms; clock_jitter_ps_rms and
+    sqrt(2) source_jitter_ps_rms in quadrature) and its decision threshold moved by +V and by -V, an instant kept
+    where the BER is under 1e-12 at both (eye_under_offset), the width less 2 T (the instants move by +-T). Not
     counted: the transmitter's delays against its supply (its data driver and the clock's replica driver on one
-    supply, alike), the flop's own, the supply's effect on the swing."""
+    supply, alike), the flop's own, the supply's effect on the swing, the ripple's harmonics."""
+
+    supply_tx_mv_peak: float = 14.0
+    supply_rx_mv_peak: float = 14.0
+    band_lo_hz: float = 10e6
+    band_hi_hz: float = 1e9
+    band_points: int = 25
+    source_jitter_ps_rms: float = 0.5
+
+    def check(self):
+        for name in ("supply_tx_mv_peak", "supply_rx_mv_peak", "source_jitter_ps_rms"):
+            v = getattr(self, name)
+            if isinstance(v, bool) or not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+                raise ValueError(f"Budget.{name} is {v!r}: a finite number, zero or more")
+        if not (0 < self.band_lo_hz < self.band_hi_hz and math.isfinite(self.band_hi_hz)):
+            raise ValueError(f"Budget: the band {self.band_lo_hz} to {self.band_hi_hz} Hz is not a band")
+        if isinstance(self.band_points, bool) or not isinstance(self.band_points, int) or self.band_points < 0:
+            raise ValueError(f"Budget.band_points is {self.band_points!r}: an integer, zero or more")
+        return self
+
+    def frequencies(self):
+        """The ripple's frequencies swept (Hz): band_points log-spaced inside the band and its two ends."""
+        return np.geomspace(self.band_lo_hz, self.band_hi_hz, self.band_points + 2)
+
+    def jitter_ps_rms(self, p: Params):
+        """The Gaussian jitter at the flop: the clock path's own and sqrt(2) times the source's, in quadrature."""
+        return math.sqrt(p.clock_jitter_ps_rms ** 2 + 2 * self.source_jitter_ps_rms ** 2)
+
+
+def lowpass(tau_ns, f_hz):
+    """A first-order low pass of time constant tau_ns at f_hz: 1 / (1 + j 2 pi f tau) (1 at tau = 0)."""
+    if not tau_ns >= 0:
+        raise ValueError(f"lowpass: tau {tau_ns} ns is not zero or more")
+    return 1.0 / (1.0 + 2j * math.pi * f_hz * tau_ns * 1e-9)
+
+
+def threshold_move(sens, f_hz):
+    """rx_amp's threshold a mV of its own supply at f_hz (mV/mV): the AC curve (rx_threshold_ac_*) between its
+    points linearly in log f. Raises ValueError outside the curve's points."""
+    f = np.asarray(sens["rx_threshold_ac_hz"], float)
+    a = np.asarray(sens["rx_threshold_ac_mv_per_mv"], float)
+    if not f[0] * (1 - 1e-9) <= f_hz <= f[-1] * (1 + 1e-9):
+        raise ValueError(f"the threshold's AC move runs {f[0]:.3g} to {f[-1]:.3g} Hz: none at {f_hz:.3g} Hz")
+    return float(np.interp(math.log(f_hz), np.log(f), a))
+
+
+def tx_difference(p: Params, f_hz):
+    """The decision's move a mV of the transmitter's supply at f_hz (complex, mV/mV): the line's level through its
+    low pass less the threshold that follows the forwarded vmid through the reference's,
+    S_lev H_lev(f) - k_ref S_ref H_ref(f)."""
+    s = p.supply_sens
+    return (s["tx_level_mv_per_mv"] * lowpass(p.level_tau_ns, f_hz)
+            - s["rx_ref_follow"] * s["tx_vmid_mv_per_mv"] * lowpass(s["ref_tau_ns"], f_hz))
+
+
+def _delay_lag_ps(p: Params):
+    """dt: a data edge at the eye's edge passes its path half a UI from the clock edge that samples it, plus the
+    paths' delay difference."""
+    s = p.supply_sens
+    d_data = 0.5 * (s["data_rise_delay_ps"] + s["data_fall_delay_ps"])
+    d_clock = 0.5 * (s["ck_rise_delay_ps"] + s["ckb_rise_delay_ps"])
+    return 0.5 * p.ui_ps + abs(d_data - d_clock)
+
+
+CLOCK_EDGES = (("ck", "slope_up", "ck_rise_ps_per_mv"), ("ckb", "slope_down", "ckb_rise_ps_per_mv"))
+
+
+def _slope_mv_per_ps(phases, key):
+    slope = phases[key] * 1e3  # mV/ps, signed: a threshold up by 1 mV moves this edge by 1 / slope ps
+    if not (math.isfinite(slope) and slope != 0):
+        raise ValueError(f"the budget: the clock edge's {key} is {phases[key]!r} V/ps")
+    return slope
+
+
+def budget_terms(p: Params, budget: Budget, phases, f_hz):
+    """The bounded budget's terms for one group's clock (phases: Bus.clock_phases at its trained codes, with
+    slope_up and slope_down, V/ps) with the ripple at f_hz (Budget's text gives the equations): {name: figure}
+    (mV peak, ps peak, mV/mV, ps), with 'v_mv' the vertical term (v_rx_threshold_mv + v_tx_level_mv) and 't_ps' the
+    timing term at the worst of the data's edge directions and the clock's phases ('t_worst': edge_phase; its
+    parts t_clock_threshold_ps, t_rx_path_ps, t_tx_clock_level_ps). Raises ValueError when the Params carry no
+    (or not every) supply sensitivity, there is no clock, or f_hz lies outside the threshold's AC curve."""
+    budget.check()
+    s = _budget_sens(p)
+    if phases is None:
+        raise ValueError("budget_terms: no clock at the flops")
+    a_rx, a_tx = budget.supply_rx_mv_peak, budget.supply_tx_mv_peak
+    out = {"f_hz": float(f_hz)}
+    out["rx_threshold_mv_per_mv"] = th = threshold_move(s, f_hz)
+    out["level_lowpass"] = abs(lowpass(p.level_tau_ns, f_hz))
+    out["ref_lowpass"] = abs(lowpass(s["ref_tau_ns"], f_hz))
+    out["tx_difference_mv_per_mv"] = tx = abs(tx_difference(p, f_hz))
+    out["v_rx_threshold_mv"] = a_rx * th
+    out["v_tx_level_mv"] = a_tx * tx
+    out["v_mv"] = out["v_rx_threshold_mv"] + out["v_tx_level_mv"]
+    out["delay_lag_ps"] = dt = _delay_lag_ps(p)
+    lag = np.exp(-2j * math.pi * f_hz * dt * 1e-12)
+    clock_th = th * s["rx_clock_threshold_mv_per_mv"] / s["rx_threshold_mv_per_mv"]  # mV/mV at f
+    worst = None
+    for phase, slope_key, own_key in CLOCK_EDGES:
+        slope = _slope_mv_per_ps(phases, slope_key)
+        out[f"clock_slope_{phase}_mv_per_ps"] = slope
+        t_th = out[f"t_clock_threshold_{phase}_ps"] = a_rx * clock_th / abs(slope)
+        t_tx = out[f"t_tx_clock_level_{phase}_ps"] = a_tx * tx / abs(slope)
+        for edge in ("rise", "fall"):
+            t_path = a_rx * abs(s[f"data_{edge}_ps_per_mv"] - s[own_key] * lag)
+            out[f"t_rx_path_{edge}_{phase}_ps"] = t_path
+            total = out[f"t_{edge}_{phase}_ps"] = t_th + t_path + t_tx
+            if worst is None or total > worst[0]:
+                worst = (total, f"{edge}_{phase}", t_th, t_path, t_tx)
+    out["t_ps"], out["t_worst"] = worst[0], worst[1]
+    out["t_clock_threshold_ps"], out["t_rx_path_ps"], out["t_tx_clock_level_ps"] = worst[2:]
+    return out
+
+
+def eye_under_offset(bus, line, tx_code, rx_code, v_mv):
+    """The eye width (ps) of a data line at its codes under a bounded offset of its decision threshold: Bus.stat_eye
+    (its Gaussian noise and jitter, its group's clock as set) with the threshold moved by +v_mv and by -v_mv (the
+    decision's own threshold: the BER and the front end's delays at it), the instants kept where the BER is under
+    1e-12 at both, less the flop's aperture and the front end's delay spread over both thresholds (the lowest to the
+    highest, taken whole as Bus.stat_eye takes it). 0 with no clock or no edge through the front end; at v_mv = 0
+    Bus.stat_eye's width."""
+    if isinstance(v_mv, bool) or not (isinstance(v_mv, (int, float, np.floating)) and math.isfinite(v_mv) and v_mv >= 0):
+        raise ValueError(f"eye_under_offset: the offset {v_mv!r} mV is not a finite number, zero or more")
+    shifts = (v_mv * 1e-3, -v_mv * 1e-3) if v_mv > 0 else (0.0,)
+    eyes = [bus.stat_eye(line, tx_code, rx_code, theta_shift_v=x) for x in shifts]
+    if not all(e["clock"] for e in eyes):
+        return 0.0
+    spreads = [front_end_spread(bus, line, tx_code, rx_code, x) for x in shifts]
+    if any(x is None for x in spreads):
+        return 0.0
+    ber = np.max([e["ber"] for e in eyes], axis=0)
+    open_ps, _, _ = eye_from_ber(eyes[0]["t_ps"], ber)
+    lost = bus.p.aperture() + max(x[1] for x in spreads) - min(x[0] for x in spreads)
+    return max(0.0, open_ps - lost)
+
+
+def _group_phases(bus, group):
+    line = CLOCKS[group]
+    return bus.clock_phases(group, bus.state[line].t_last_ns)
+
+
+class _BoundedEyes:
+    """stat_eye_budget's and supply_tolerated's eyes: every data line at its trained codes under the Gaussian parts,
+    with each line's eye under an offset memoised, and the budget's terms at each frequency of the sweep for each
+    group; `scale` multiplies both peaks (V and T are linear in them)."""
+
+    def __init__(self, params: Params, codes, budget: Budget, seed=1):
+        budget.check()
+        self.p, self.codes, self.budget = params, codes, budget
+        bus = bus_at_codes(params, codes, seed=seed)
+        self.phases = {group: _group_phases(bus, group) for group in (0, 1)}
+        self.clock = all(ph is not None for ph in self.phases.values())
+        self.freqs = budget.frequencies()
+        if not self.clock:  # no clock at the flops (a stuck path, or a clock line that never crosses): no eye
+            return
+        self.terms = {g: [budget_terms(params, budget, self.phases[g], f) for f in self.freqs] for g in (0, 1)}
+        self.jitter = budget.jitter_ps_rms(params)
+        self.under = bus_at_codes(dataclasses.replace(params, clock_jitter_ps_rms=self.jitter), codes, seed=seed)
+        self._open = {}
+        self.order_f, self.order_line = list(range(len(self.freqs))), list(range(N_DATA))
+        # For each group the frequencies that no other one dominates (V and T both at least as large, one larger,
+        # or both equal at a lower frequency): an eye that narrows as its offset grows is narrowest at one of them.
+        vt = {g: [(self.terms[0][k]["v_mv"], self.terms[g][k]["t_ps"]) for k in range(len(self.freqs))] for g in (0, 1)}
+        self.undominated = {g: {k for k, (v, t) in enumerate(vt[g])
+                                if not any((v2 >= v and t2 >= t) and ((v2, t2) != (v, t) or j < k)
+                                           for j, (v2, t2) in enumerate(vt[g]) if j != k)} for g in (0, 1)}
+
+    def open_ps(self, line, v_mv):
+        key = (line, round(float(v_mv), 9))
+        if key not in self._open:
+            c = self.codes[line]
+            self._open[key] = eye_under_offset(self.under, line, c["tx"], c["rx"], key[1])
+        return self._open[key]
+
+    def width_ui(self, line, k, scale=1.0):
+        """Line's width (UI) with the ripple at frequency k of the sweep, both peaks times scale."""
+        v = scale * self.terms[0][k]["v_mv"]
+        t = scale * self.terms[line // 8][k]["t_ps"]
+        return max(0.0, self.open_ps(line, v) - 2 * t) / self.p.ui_ps
+
+    def holds(self, width_ui, scale):
+        """True when every line keeps width_ui at every frequency that its group's terms do not dominate (the others
+        cannot be narrower where the eye narrows as its offset grows, as supply_tolerated's bisection takes it),
+        stopping at the first that does not keep it, which is then tried first next time."""
+        for k in list(self.order_f):
+            for line in list(self.order_line):
+                if k not in self.undominated[line // 8]:
+                    continue
+                if self.width_ui(line, k, scale) < width_ui:
+                    self.order_f.remove(k)
+                    self.order_f.insert(0, k)
+                    self.order_line.remove(line)
+                    self.order_line.insert(0, line)
+                    return False
+        return True
+
+
+def stat_eye_budget(params: Params, codes, budget: Budget, seed=1):
+    """The statistical eye at 1e-12 of every data line at its trained codes (codes as bus_at_codes takes them) under
+    the bounded budget (Budget): at each frequency of the sweep each line's eye under its offset V
+    (eye_under_offset, the Gaussian parts only) less 2 T of its group's clock, and the frequency whose narrowest line
+    is narrowest (of equals, the one of the largest V, then T). Returns {'width_ui' (the worst line's at the worst
+    frequency), 'margin_ui' (width_ui less
+    BUDGET_ROW_UI), 'worst_line', 'worst_f_hz', 'widths': {line: UI} there, 'f_hz': the sweep, 'width_f_ui': the
+    narrowest line's width at each, 'terms': {group: budget_terms at the worst frequency}, 'v_mv', 't_ps' (the
+    worse group's), 'noise_mv_rms', 'jitter_ps_rms' (the Gaussian parts)}; a width of 0 and no terms where there is
+    no clock (no eye)."""
+    eyes = _BoundedEyes(params, codes, budget, seed=seed)
+    if not eyes.clock:
+        return {"width_ui": 0.0, "margin_ui": -BUDGET_ROW_UI, "worst_line": -1, "worst_f_hz": math.nan,
+                "widths": {}, "f_hz": list(eyes.freqs), "width_f_ui": [], "terms": {}, "v_mv": math.nan,
+                "t_ps": math.nan, "noise_mv_rms": params.rx_noise_mv_rms, "jitter_ps_rms": budget.jitter_ps_rms(params)}
+    per_f = [{line: eyes.width_ui(line, k) for line in range(N_DATA)} for k in range(len(eyes.freqs))]
+    narrowest = [min(w.values()) for w in per_f]
+    # Of equal narrowest widths (several closed eyes, 0 UI) the frequency of the largest V, then the largest T.
+    k = min(range(len(eyes.freqs)), key=lambda j: (narrowest[j], -eyes.terms[0][j]["v_mv"],
+                                                   -max(eyes.terms[g][j]["t_ps"] for g in (0, 1)), j))
+    widths = per_f[k]
+    worst = min(widths, key=widths.get)
+    terms = {g: eyes.terms[g][k] for g in (0, 1)}
+    return {"width_ui": widths[worst], "margin_ui": widths[worst] - BUDGET_ROW_UI, "worst_line": worst,
+            "worst_f_hz": float(eyes.freqs[k]), "widths": widths, "f_hz": [float(f) for f in eyes.freqs],
+            "width_f_ui": narrowest, "terms": terms, "v_mv": terms[0]["v_mv"],
+            "t_ps": max(t["t_ps"] for t in terms.values()), "noise_mv_rms": params.rx_noise_mv_rms,
+            "jitter_ps_rms": eyes.jitter}
+
+
+def supply_tolerated(params: Params, codes, budget: Budget, width_ui, hi_mv=40.0, steps=8, seed=1):
+    """The largest supply ripple (mV peak, the same on both chiplets, at the worst frequency of the band and
+    relative phase; the budget's other terms kept) under which the bounded budget's eye (stat_eye_budget) keeps at
+    least width_ui, by bisection over 0..hi_mv to hi_mv / 2^steps: 0 when it is narrower even without ripple (or
+    there is no clock), hi_mv when it holds there. Like any bisection it takes the eye to narrow as the ripple
+    grows."""
+    unit = dataclasses.replace(budget, supply_tx_mv_peak=1.0, supply_rx_mv_peak=1.0)
+    eyes = _BoundedEyes(params, codes, unit, seed=seed)
+    if not eyes.clock or not eyes.holds(width_ui, 0.0):
+        return 0.0
+    if eyes.holds(width_ui, hi_mv):
+        return hi_mv
+    lo, hi = 0.0, hi_mv
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if eyes.holds(width_ui, mid) else (lo, mid)
+    return lo
+
+
+# --- The Gaussian form (the budget as first stated), printed beside the bounded one
+
+@dataclass
+class GaussBudget:
+    """The budget's Gaussian form (stat_eye_budget_gauss): each chiplet's supply noise Gaussian, flat over
+    band_lo_hz..band_hi_hz, of supply_tx_mv_rms and supply_rx_mv_rms (10 mV rms, read at 1e-12: about +-70 mV,
+    twice the specification's whole +-35 mV), the two chiplets' uncorrelated; the source's jitter as in Budget. The
+    same sensitivities as Budget carried as rms over the band (budget_terms_gauss): the threshold's AC move's rms,
+    the transmitter's term's (S_lev H_lev - k_ref S_ref H_ref: tx_difference_mean_square), the paths' delays'
+    relative rms over the band's correlation at dt (relative_delay_rms; the clock replica's threshold over the slope
+    in S_c); each voltage term added in quadrature to rx_noise_mv_rms and each time term to clock_jitter_ps_rms, at
+    the worst of the data's edge directions and the clock's phases; terms on one supply taken as independent."""
 
     supply_tx_mv_rms: float = 10.0
     supply_rx_mv_rms: float = 10.0
@@ -377,10 +665,10 @@ class Budget:
     def check(self):
         for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "source_jitter_ps_rms"):
             v = getattr(self, name)
-            if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
-                raise ValueError(f"Budget.{name} is {v!r}: a finite number, zero or more")
+            if isinstance(v, bool) or not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+                raise ValueError(f"GaussBudget.{name} is {v!r}: a finite number, zero or more")
         if not (0 < self.band_lo_hz < self.band_hi_hz and math.isfinite(self.band_hi_hz)):
-            raise ValueError(f"Budget: the band {self.band_lo_hz} to {self.band_hi_hz} Hz is not a band")
+            raise ValueError(f"GaussBudget: the band {self.band_lo_hz} to {self.band_hi_hz} Hz is not a band")
         return self
 
 
@@ -407,6 +695,15 @@ def lowpass_mean_square(tau_s, lo, hi):
     return fc * (math.atan(hi / fc) - math.atan(lo / fc)) / (hi - lo)
 
 
+def lowpass_difference_mean_square(a, tau1_s, b, tau2_s, lo, hi):
+    """The mean of |a H1 - b H2|^2 over [lo, hi] (flat density), H1, H2 first-order low passes of tau1_s, tau2_s:
+    a^2 m1 + b^2 m2 - 2 a b (tau1 m1 + tau2 m2) / (tau1 + tau2), m = lowpass_mean_square (Re H1 H2* splits into
+    tau1 / (tau1 + tau2) |H1|^2 + tau2 / (tau1 + tau2) |H2|^2); (a - b)^2 when both taus are 0."""
+    m1, m2 = lowpass_mean_square(tau1_s, lo, hi), lowpass_mean_square(tau2_s, lo, hi)
+    cross = 1.0 if tau1_s + tau2_s == 0 else (tau1_s * m1 + tau2_s * m2) / (tau1_s + tau2_s)
+    return max(0.0, a * a * m1 + b * b * m2 - 2 * a * b * cross)
+
+
 def band_correlation(dt_s, lo, hi):
     """The correlation of a noise flat over [lo, hi] (Hz) with itself dt_s later:
     (sin(2 pi hi dt) - sin(2 pi lo dt)) / (2 pi dt (hi - lo)); 1 at dt = 0."""
@@ -421,41 +718,38 @@ def relative_delay_rms(sigma, s_d, s_c, rho):
     return sigma * math.sqrt(max(0.0, s_d ** 2 + s_c ** 2 - 2 * s_d * s_c * rho))
 
 
-def budget_terms(p: Params, budget: Budget, phases):
-    """The budget's terms at the decision for one group's clock (phases: Bus.clock_phases at its trained codes, with
-    slope_up and slope_down, V/ps): {name: figure} (mV rms, ps rms, mV/mV, ps/mV, ps), with 'noise_mv_rms' and
-    'jitter_ps_rms' the totals (the jitter's at the worst of the data's edge directions and the clock's phases).
-    Raises ValueError when the Params carry no supply sensitivities (a typed-in set) or there is no clock."""
+def budget_terms_gauss(p: Params, budget: GaussBudget, phases):
+    """The Gaussian form's terms at the decision for one group's clock (phases as budget_terms takes them):
+    {name: figure} (mV rms, ps rms, mV/mV, ps/mV, ps), with 'noise_mv_rms' and 'jitter_ps_rms' the totals (the
+    jitter's at the worst of the data's edge directions and the clock's phases). Raises ValueError as budget_terms."""
     budget.check()
-    if not p.supply_sens:
-        raise ValueError("budget_terms: the Params carry no supply sensitivities (supply_sens)")
+    s = _budget_sens(p)
     if phases is None:
-        raise ValueError("budget_terms: no clock at the flops")
-    s = p.supply_sens
+        raise ValueError("budget_terms_gauss: no clock at the flops")
     lo, hi = budget.band_lo_hz, budget.band_hi_hz
     out = {}
     th_band = math.sqrt(band_mean_square(s["rx_threshold_ac_hz"], s["rx_threshold_ac_mv_per_mv"], lo, hi))
     out["rx_threshold_band_mv_per_mv"] = th_band
-    out["level_band_factor"] = lp = math.sqrt(lowpass_mean_square(p.level_tau_ns * 1e-9, lo, hi))
+    out["tx_difference_band_mv_per_mv"] = tx_band = math.sqrt(lowpass_difference_mean_square(
+        s["tx_level_mv_per_mv"], p.level_tau_ns * 1e-9, s["rx_ref_follow"] * s["tx_vmid_mv_per_mv"],
+        s["ref_tau_ns"] * 1e-9, lo, hi))
     out["noise_own_mv_rms"] = p.rx_noise_mv_rms
     out["noise_rx_threshold_mv_rms"] = th_band * budget.supply_rx_mv_rms
-    out["noise_tx_level_mv_rms"] = s["tx_level_mv_per_mv"] * lp * budget.supply_tx_mv_rms
+    out["noise_tx_level_mv_rms"] = tx_band * budget.supply_tx_mv_rms
     out["noise_mv_rms"] = math.sqrt(out["noise_own_mv_rms"] ** 2 + out["noise_rx_threshold_mv_rms"] ** 2
                                     + out["noise_tx_level_mv_rms"] ** 2)
     out["jitter_own_ps_rms"] = p.clock_jitter_ps_rms
     out["jitter_source_ps_rms"] = math.sqrt(2) * budget.source_jitter_ps_rms
-    d_data = 0.5 * (s["data_rise_delay_ps"] + s["data_fall_delay_ps"])
-    d_clock = 0.5 * (s["ck_rise_delay_ps"] + s["ckb_rise_delay_ps"])
-    out["delay_lag_ps"] = dt = 0.5 * p.ui_ps + abs(d_data - d_clock)
+    out["delay_lag_ps"] = dt = _delay_lag_ps(p)
     out["delay_correlation"] = rho = band_correlation(dt * 1e-12, lo, hi)
     clock_th = th_band * s["rx_clock_threshold_mv_per_mv"] / s["rx_threshold_mv_per_mv"]  # mV/mV over the band
     worst = None
-    for phase, slope_key, own_key in (("ck", "slope_up", "ck_rise_ps_per_mv"), ("ckb", "slope_down", "ckb_rise_ps_per_mv")):
-        slope = phases[slope_key] * 1e3  # mV/ps, signed: a threshold up by 1 mV moves this edge by 1 / slope ps
+    for phase, slope_key, own_key in CLOCK_EDGES:
+        slope = _slope_mv_per_ps(phases, slope_key)
         out[f"clock_slope_{phase}_mv_per_ps"] = slope
         s_c = s[own_key] + clock_th / slope
         out[f"clock_{phase}_ps_per_mv"] = s_c
-        tx = abs(s["tx_level_mv_per_mv"] * lp * budget.supply_tx_mv_rms / slope)
+        tx = abs(tx_band * budget.supply_tx_mv_rms / slope)
         out[f"jitter_tx_clock_level_{phase}_ps_rms"] = tx
         for edge in ("rise", "fall"):
             rx = relative_delay_rms(budget.supply_rx_mv_rms, s[f"data_{edge}_ps_per_mv"], s_c, rho)
@@ -468,40 +762,36 @@ def budget_terms(p: Params, budget: Budget, phases):
     return out
 
 
-def _group_phases(bus, group):
-    line = CLOCKS[group]
-    return bus.clock_phases(group, bus.state[line].t_last_ns)
-
-
-def stat_eye_budget(params: Params, codes, budget: Budget, seed=1):
-    """The statistical eye at 1e-12 of every data line at its trained codes (codes as bus_at_codes takes them) under
-    the budget: the receiver's noise and the clock's jitter replaced by budget_terms' totals (the worse of the two
-    groups' for every line). Returns {'width_ui' (the worst line's), 'worst_line', 'widths': {line: UI}, 'terms':
-    {group: budget_terms}, 'noise_mv_rms', 'jitter_ps_rms'}; a width of 0 where there is no clock (no eye)."""
+def stat_eye_budget_gauss(params: Params, codes, budget: GaussBudget, seed=1):
+    """The statistical eye at 1e-12 of every data line at its trained codes under the Gaussian form: the receiver's
+    noise and the clock's jitter replaced by budget_terms_gauss' totals (the worse of the two groups' for every
+    line). Returns {'width_ui' (the worst line's), 'margin_ui' (less BUDGET_ROW_UI), 'worst_line', 'widths': {line:
+    UI}, 'terms': {group: budget_terms_gauss}, 'noise_mv_rms', 'jitter_ps_rms'}; a width of 0 where there is no
+    clock (no eye)."""
     bus = bus_at_codes(params, codes, seed=seed)
     terms = {}
     for group in (0, 1):
         phases = _group_phases(bus, group)
         if phases is None:  # no clock at the flops (a stuck path, or a clock line that never crosses): no eye
-            return {"width_ui": 0.0, "worst_line": -1, "widths": {}, "terms": {}, "noise_mv_rms": math.nan,
-                    "jitter_ps_rms": math.nan}
-        terms[group] = budget_terms(params, budget, phases)
+            return {"width_ui": 0.0, "margin_ui": -BUDGET_ROW_UI, "worst_line": -1, "widths": {}, "terms": {},
+                    "noise_mv_rms": math.nan, "jitter_ps_rms": math.nan}
+        terms[group] = budget_terms_gauss(params, budget, phases)
     noise = max(t["noise_mv_rms"] for t in terms.values())
     jitter = max(t["jitter_ps_rms"] for t in terms.values())
     q = dataclasses.replace(params, rx_noise_mv_rms=noise, clock_jitter_ps_rms=jitter)
     under = bus_at_codes(q, codes, seed=seed)
     widths = {line: under.stat_eye(line, codes[line]["tx"], codes[line]["rx"])["width_ui"] for line in range(N_DATA)}
     worst = min(widths, key=widths.get)
-    return {"width_ui": widths[worst], "worst_line": worst, "widths": widths, "terms": terms, "noise_mv_rms": noise,
-            "jitter_ps_rms": jitter}
+    return {"width_ui": widths[worst], "margin_ui": widths[worst] - BUDGET_ROW_UI, "worst_line": worst,
+            "widths": widths, "terms": terms, "noise_mv_rms": noise, "jitter_ps_rms": jitter}
 
 
-def supply_tolerated(params: Params, codes, budget: Budget, width_ui, hi_mv=25.0, steps=11):
-    """The largest supply noise (mV rms, the same on both chiplets, the budget's other terms kept) under which the
-    budget's eye (stat_eye_budget) keeps at least width_ui, by bisection over 0..hi_mv to hi_mv / 2^steps: 0 when
-    it is narrower even without supply noise, hi_mv when it holds there."""
-    at = lambda mv: stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_rms=mv,
-                                                                        supply_rx_mv_rms=mv))["width_ui"]
+def supply_tolerated_gauss(params: Params, codes, budget: GaussBudget, width_ui, hi_mv=25.0, steps=11):
+    """The largest Gaussian supply noise (mV rms, the same on both chiplets, the budget's other terms kept) under
+    which the Gaussian form's eye (stat_eye_budget_gauss) keeps at least width_ui, by bisection over 0..hi_mv to
+    hi_mv / 2^steps: 0 when it is narrower even without supply noise, hi_mv when it holds there."""
+    at = lambda mv: stat_eye_budget_gauss(params, codes, dataclasses.replace(
+        budget, supply_tx_mv_rms=mv, supply_rx_mv_rms=mv))["width_ui"]
     if at(0.0) < width_ui:
         return 0.0
     if at(hi_mv) >= width_ui:
