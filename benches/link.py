@@ -18,10 +18,12 @@ simulations (transistors) at this corner; the lane's figures are from the transi
                       with the noise and jitter printed as model_noise_mv_rms and model_jitter_ps_rms)
   training_us         the logic's training on the model (halswing.training: the real RTL in Icarus)
   tx_window_codes     the narrowest bit's error-free transmitter window (model, at its trained receiver code)
-Printed, no row: stat_eye_budget_width_ui, the statistical eye at 1e-12 of the worst bit at its trained codes under
-the budget between two chiplets (model.Budget: each chiplet's supply noise through the supply sensitivities that the
-block simulations measure, the bench clock source's jitter, the receiver's own noise and jitter; budget_figures),
-its margin over 0.3 UI and the budget's terms (bench model only).
+Printed, no row (benches model and lane, budget_figures): stat_eye_budget_width_ui, the statistical eye at 1e-12 of
+the worst bit at its trained codes under the budget between two chiplets (model.Budget: each chiplet's supply ripple
+a sine of stated peak at the band's worst frequency through the supply sensitivities that the block simulations
+measure, a bounded offset of the decision and of its instant; the bench clock source's jitter and the receiver's own
+noise and jitter Gaussian), and beside it stat_eye_budget_gauss_width_ui, the same eye under the budget's Gaussian
+form (model.GaussBudget: each chiplet's supply noise Gaussian), each with its margin over 0.3 UI and its terms.
 Exits non-zero (a line '# ERROR ...' on stderr) when a simulation fails, a fit that the model takes from the block
 simulations does not hold (halswing/blocks.py, FitChecks: each fit's figures and whether it held are printed), or
 the training can't run. A path of the slice that does not follow its input (stuck_<path> = 1) is a circuit result:
@@ -188,53 +190,102 @@ def bus_figures(params, codes, folder):
     return bus, widths, windows
 
 
-BUDGET_ROW_UI = 0.3  # the width a row of the budget's eye would ask (the specification's eye width, 0.3 UI)
+BUDGET_ROW_UI = model.BUDGET_ROW_UI  # the width a row of the budget's eye would ask (the specification's 0.3 UI)
 BUDGET_AIM_UI = 0.5  # the budget's aim
 
 
-def budget_figures(params, codes, budget=None):
-    """The statistical eye under the budget between two chiplets (model.Budget, model.stat_eye_budget: each
-    chiplet's supply noise through the block simulations' supply sensitivities, the bench clock source's random
-    jitter, the receiver's own noise and jitter): stat_eye_budget_width_ui (the worst line at its trained codes),
-    its margin over BUDGET_ROW_UI, every term of the budget for each group, the eye without supply noise, and the
-    largest supply noise on both chiplets under which the eye keeps BUDGET_ROW_UI and BUDGET_AIM_UI. A Params whose
-    paths are stuck (the model decides nothing) gives no eye: 0 UI, and no terms. Figures from the model (Python)
-    on block parameters from transistors."""
+def budget_figures(params, codes, budget=None, gauss=None):
+    """The statistical eyes under the budget between two chiplets, both forms, each the worst line at its trained
+    codes, with its margin over BUDGET_ROW_UI, every term for each group, the eye without the supply's part, and the
+    largest supply ripple (noise) on both chiplets under which it keeps BUDGET_ROW_UI and BUDGET_AIM_UI:
+      stat_eye_budget_width_ui        the bounded form (model.Budget, model.stat_eye_budget): each chiplet's supply
+                                      ripple a sine of stated peak at the band's worst frequency (budget_worst_f_hz)
+                                      and relative phase, a bounded offset of the decision (budget_v_mv) and of its
+                                      instant (budget_t_ps), the source's and the receiver's own Gaussian;
+      stat_eye_budget_gauss_width_ui  the Gaussian form (model.GaussBudget, model.stat_eye_budget_gauss): each
+                                      chiplet's supply noise Gaussian, in quadrature with the receiver's own.
+    A Params whose paths are stuck (the model decides nothing) gives no eye: 0 UI, and no terms; one without supply
+    sensitivities (fit_supply did not hold), or without the forwarded reference's (ref_tau_ns, rx_ref_follow), no
+    figure (never a zero). Figures from the model (Python) on block parameters from transistors."""
     budget = budget or model.Budget()
-    for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "band_lo_hz", "band_hi_hz", "source_jitter_ps_rms"):
+    gauss = gauss or model.GaussBudget()
+    for name in ("supply_tx_mv_peak", "supply_rx_mv_peak", "band_lo_hz", "band_hi_hz", "band_points",
+                 "source_jitter_ps_rms"):
         say(f"budget_{name}", getattr(budget, name))
+    for name in ("supply_tx_mv_rms", "supply_rx_mv_rms", "band_lo_hz", "band_hi_hz", "source_jitter_ps_rms"):
+        say(f"budget_gauss_{name}", getattr(gauss, name))
     if not params.decides():
-        say("stat_eye_budget_width_ui", 0.0)
-        say("stat_eye_budget_margin_ui", -BUDGET_ROW_UI)
-        note("the budget's eye: none (a path of the slice does not follow its input)")
+        for form in ("", "_gauss"):
+            say(f"stat_eye_budget{form}_width_ui", 0.0)
+            say(f"stat_eye_budget{form}_margin_ui", -BUDGET_ROW_UI)
+        note("the budget's eyes: none (a path of the slice does not follow its input)")
         return None
     if not params.supply_sens:
         # not measured (fit_supply failed): no figure, never a zero
-        note("the budget's eye: not measured (no supply sensitivities: fit_supply did not hold); "
-             "stat_eye_budget_width_ui not printed")
+        note("the budget's eyes: not measured (no supply sensitivities: fit_supply did not hold); "
+             "stat_eye_budget_width_ui and stat_eye_budget_gauss_width_ui not printed")
+        return None
+    try:
+        model.check_supply_sens(params.supply_sens, complete=True)
+    except ValueError as error:
+        note(f"the budget's eyes: not measured ({error}); stat_eye_budget_width_ui and "
+             "stat_eye_budget_gauss_width_ui not printed")
         return None
     eye = model.stat_eye_budget(params, codes, budget)
+    say("budget_worst_f_hz", eye["worst_f_hz"])
     for group, terms in eye["terms"].items():
         for name, value in terms.items():
-            if name == "jitter_worst":
-                note(f"budget group {group}: the worst jitter at data edge / clock phase {value}")
+            if name == "t_worst":
+                note(f"budget group {group}: the worst timing term at data edge / clock phase {value}")
                 continue
             say(f"budget_group{group}_{name}", value)
+    say("budget_v_mv", eye["v_mv"])
+    say("budget_t_ps", eye["t_ps"])
     say("budget_noise_mv_rms", eye["noise_mv_rms"])
     say("budget_jitter_ps_rms", eye["jitter_ps_rms"])
+    for k, (f_hz, width) in enumerate(zip(eye["f_hz"], eye["width_f_ui"])):
+        say(f"budget_sweep{k}_f_hz", f_hz)
+        say(f"stat_eye_budget_sweep{k}_width_ui", width)
     for line in range(16):
         say(f"stat_eye_budget_width_bit{line}_ui", eye["widths"][line])
     say("stat_eye_budget_width_ui", eye["width_ui"])
     say("stat_eye_budget_worst_bit", eye["worst_line"])
-    say("stat_eye_budget_margin_ui", eye["width_ui"] - BUDGET_ROW_UI)
-    quiet = model.stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_rms=0.0, supply_rx_mv_rms=0.0))
+    say("stat_eye_budget_margin_ui", eye["margin_ui"])
+    quiet = model.stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_peak=0.0,
+                                                                     supply_rx_mv_peak=0.0))
     say("stat_eye_budget_nosupply_width_ui", quiet["width_ui"])
     for target, tag in ((BUDGET_ROW_UI, "0p3"), (BUDGET_AIM_UI, "0p5")):
-        say(f"budget_supply_tolerated_{tag}ui_mv_rms", model.supply_tolerated(params, codes, budget, target))
-    note("stat_eye_budget_width_ui: model estimate at 1e-12 under the budget printed above (budget_*); no row of "
-         "the locked limits holds it; budget_supply_tolerated_*: the largest supply noise on both chiplets under "
-         "which that eye keeps 0.3 / 0.5 UI, the budget's other terms kept")
-    return eye
+        say(f"budget_supply_tolerated_{tag}ui_mv_peak", model.supply_tolerated(params, codes, budget, target))
+    note("stat_eye_budget_width_ui: model estimate at 1e-12 under the bounded budget printed above (budget_*: each "
+         "chiplet's supply ripple a sine of budget_supply_*_mv_peak at the band's worst frequency budget_worst_f_hz, "
+         "its offset of the decision budget_v_mv and of its instant budget_t_ps, the Gaussian noise and jitter "
+         "budget_noise_mv_rms, budget_jitter_ps_rms); no row of the locked limits holds it; "
+         "budget_supply_tolerated_*_mv_peak: the largest ripple on both chiplets under which that eye keeps 0.3 / "
+         "0.5 UI, the budget's other terms kept")
+    g_eye = model.stat_eye_budget_gauss(params, codes, gauss)
+    for group, terms in g_eye["terms"].items():
+        for name, value in terms.items():
+            if name == "jitter_worst":
+                note(f"budget_gauss group {group}: the worst jitter at data edge / clock phase {value}")
+                continue
+            say(f"budget_gauss_group{group}_{name}", value)
+    say("budget_gauss_noise_mv_rms", g_eye["noise_mv_rms"])
+    say("budget_gauss_jitter_ps_rms", g_eye["jitter_ps_rms"])
+    for line in range(16):
+        say(f"stat_eye_budget_gauss_width_bit{line}_ui", g_eye["widths"][line])
+    say("stat_eye_budget_gauss_width_ui", g_eye["width_ui"])
+    say("stat_eye_budget_gauss_worst_bit", g_eye["worst_line"])
+    say("stat_eye_budget_gauss_margin_ui", g_eye["margin_ui"])
+    g_quiet = model.stat_eye_budget_gauss(params, codes, dataclasses.replace(gauss, supply_tx_mv_rms=0.0,
+                                                                              supply_rx_mv_rms=0.0))
+    say("stat_eye_budget_gauss_nosupply_width_ui", g_quiet["width_ui"])
+    for target, tag in ((BUDGET_ROW_UI, "0p3"), (BUDGET_AIM_UI, "0p5")):
+        say(f"budget_gauss_supply_tolerated_{tag}ui_mv_rms", model.supply_tolerated_gauss(params, codes, gauss, target))
+    note("stat_eye_budget_gauss_width_ui: the same eye under the budget's Gaussian form (budget_gauss_*: each "
+         "chiplet's supply noise Gaussian of budget_gauss_supply_*_mv_rms over the band, read at 1e-12), printed "
+         "beside the bounded form; budget_gauss_supply_tolerated_*_mv_rms: the largest such noise that keeps 0.3 / "
+         "0.5 UI")
+    return eye, g_eye
 
 
 def plot_margin(offsets, scan, path, corner):
@@ -279,7 +330,8 @@ def clock_figures(params, codes):
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
-    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), supply=with_bus_figures)
+    # The supply sensitivities run in both benches (the budget's figures, budget_figures, are printed by both).
+    params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), supply=True)
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():
@@ -445,6 +497,10 @@ def main():
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
         lane_part(setup, params, codes, bus)
+        t0 = cpu_now()
+        with slots.slot():  # the budget's eyes after the lane (the sign-off's longest chain runs first)
+            budget_figures(params, codes)
+        say("cpu_budget_figures_s", cpu_now() - t0)
     say("training_trained", int(trained))
     say("cpu_bench_s", cpu_now())  # this script and every child process it ran (simulators, the training)
 

@@ -599,11 +599,10 @@ def stat_eye_budget(params: Params, codes, budget: Budget, seed=1):
     the bounded budget (Budget): at each frequency of the sweep each line's eye under its offset V
     (eye_under_offset, the Gaussian parts only) less 2 T of its group's clock, and the frequency whose narrowest line
     is narrowest (of equals, the one of the largest V, then T). Returns {'width_ui' (the worst line's at the worst
-    frequency), 'margin_ui' (width_ui less
-    BUDGET_ROW_UI), 'worst_line', 'worst_f_hz', 'widths': {line: UI} there, 'f_hz': the sweep, 'width_f_ui': the
-    narrowest line's width at each, 'terms': {group: budget_terms at the worst frequency}, 'v_mv', 't_ps' (the
-    worse group's), 'noise_mv_rms', 'jitter_ps_rms' (the Gaussian parts)}; a width of 0 and no terms where there is
-    no clock (no eye)."""
+    frequency), 'margin_ui' (width_ui less BUDGET_ROW_UI), 'worst_line', 'worst_f_hz', 'widths': {line: UI} there,
+    'f_hz': the sweep, 'width_f_ui': the narrowest line's width at each, 'terms': {group: budget_terms at the worst
+    frequency}, 'v_mv', 't_ps' (the worse group's), 'noise_mv_rms', 'jitter_ps_rms' (the Gaussian parts)}; a width
+    of 0 and no terms where there is no clock (no eye)."""
     eyes = _BoundedEyes(params, codes, budget, seed=seed)
     if not eyes.clock:
         return {"width_ui": 0.0, "margin_ui": -BUDGET_ROW_UI, "worst_line": -1, "worst_f_hz": math.nan,

@@ -558,30 +558,54 @@ def logic_power_section(run):
     return "\n".join(out)
 
 
-# The budget between two chiplets and the training's shortfall, as bench model prints them (benches/link.py's
-# budget_figures and bus_figures): (figure, what the row says), every one a model figure at the corner.
+# The budget between two chiplets (both forms) and the training's shortfall, as bench model prints them
+# (benches/link.py's budget_figures and bus_figures): (figure, what the row says), every one a model figure at the
+# corner but the sensitivities, which are block simulations'.
 BUDGET_ROWS = [
-    ("budget_supply_tx_mv_rms", "the budget: supply noise on the transmitter chiplet, rms over the band (mV)"),
-    ("budget_supply_rx_mv_rms", "the budget: supply noise on the receiver chiplet, rms over the band (mV)"),
-    ("budget_band_lo_hz", "the budget: the supply noise's band, from (Hz)"),
-    ("budget_band_hi_hz", "the budget: the supply noise's band, to (Hz)"),
-    ("budget_source_jitter_ps_rms", "the budget: the bench clock source's random jitter, rms (ps)"),
+    ("budget_supply_tx_mv_peak", "the budget: supply ripple on the transmitter chiplet, a sine's peak (mV)"),
+    ("budget_supply_rx_mv_peak", "the budget: supply ripple on the receiver chiplet, a sine's peak (mV)"),
+    ("budget_band_lo_hz", "the budget: the ripple's band swept, from (Hz)"),
+    ("budget_band_hi_hz", "the budget: the ripple's band swept, to (Hz)"),
+    ("budget_source_jitter_ps_rms", "the budget: the bench clock source's random jitter, rms (ps; Gaussian)"),
     ("supply_rx_threshold_mv_per_mv", "the receiver threshold's move a mV of its own supply, DC (block simulation)"),
     ("supply_tx_level_mv_per_mv", "the line's settled level's move a mV of the transmitter's supply, DC (block "
+     "simulation)"),
+    ("supply_tx_vmid_mv_per_mv", "the transmitter's vmid (the forwarded reference) a mV of its supply, DC (block "
+     "simulation)"),
+    ("supply_ref_tau_ns", "the forwarded reference's time constant, the transmitter's vmid to the receivers' vref "
+     "(ns; block simulation)"),
+    ("supply_rx_ref_follow", "the receiver threshold's move a mV of the forwarded reference (mV/mV; block "
      "simulation)"),
     ("supply_data_rise_ps_per_mv", "the data path's delay (rising) a mV of the receiver's supply (ps/mV; block "
      "simulation)"),
     ("supply_ck_rise_ps_per_mv", "the clock path's delay to ck a mV of the receiver's supply (ps/mV; block "
      "simulation)"),
-    ("budget_noise_mv_rms", "the budget's noise at the decision, all terms, rms (mV; the worse group)"),
-    ("budget_jitter_ps_rms", "the budget's jitter at the flop, all terms, rms (ps; the worse group)"),
-    ("stat_eye_budget_nosupply_width_ui", "statistical eye at 1e-12 under the budget without its supply noise, worst "
-     "bit (UI)"),
-    ("stat_eye_budget_width_ui", "stat_eye_budget_width: statistical eye at 1e-12 under the whole budget, worst bit "
-     "at its trained codes (UI; aim 0.5, no row of the locked limits yet)"),
+    ("budget_worst_f_hz", "the ripple's worst frequency in the band (Hz)"),
+    ("budget_v_mv", "the ripple's offset of the decision there, peak (mV)"),
+    ("budget_group0_v_rx_threshold_mv", "of which the receiver's threshold on its own supply (mV)"),
+    ("budget_group0_v_tx_level_mv", "of which the line's level against the forwarded reference (mV)"),
+    ("budget_t_ps", "the ripple's move of the decision instant there, peak (ps; the worse group)"),
+    ("budget_noise_mv_rms", "the budget's Gaussian noise at the decision: the receiver's own, rms (mV)"),
+    ("budget_jitter_ps_rms", "the budget's Gaussian jitter at the flop: the clock path's own and the source's, rms "
+     "(ps)"),
+    ("stat_eye_budget_nosupply_width_ui", "statistical eye at 1e-12 under the budget without its ripple, worst bit "
+     "(UI)"),
+    ("stat_eye_budget_width_ui", "stat_eye_budget_width: statistical eye at 1e-12 under the whole budget (the "
+     "ripple bounded), worst bit at its trained codes (UI; aim 0.5, no row of the locked limits yet)"),
     ("stat_eye_budget_margin_ui", "its margin over the 0.3 UI a row of it would ask (UI)"),
-    ("budget_supply_tolerated_0p3ui_mv_rms", "the largest supply noise on both chiplets that keeps that eye at 0.3 UI "
-     "(mV rms)"),
+    ("budget_supply_tolerated_0p3ui_mv_peak", "the largest ripple on both chiplets that keeps that eye at 0.3 UI "
+     "(mV peak)"),
+    ("budget_gauss_supply_tx_mv_rms", "the budget's Gaussian form: supply noise on the transmitter chiplet, rms "
+     "over the band (mV)"),
+    ("budget_gauss_supply_rx_mv_rms", "the budget's Gaussian form: supply noise on the receiver chiplet, rms over "
+     "the band (mV)"),
+    ("budget_gauss_noise_mv_rms", "the Gaussian form's noise at the decision, all terms, rms (mV; the worse group)"),
+    ("budget_gauss_jitter_ps_rms", "the Gaussian form's jitter at the flop, all terms, rms (ps; the worse group)"),
+    ("stat_eye_budget_gauss_width_ui", "stat_eye_budget_gauss_width: statistical eye at 1e-12 under the Gaussian "
+     "form, worst bit at its trained codes (UI)"),
+    ("stat_eye_budget_gauss_margin_ui", "its margin over 0.3 UI (UI)"),
+    ("budget_gauss_supply_tolerated_0p3ui_mv_rms", "the largest Gaussian supply noise on both chiplets that keeps "
+     "that eye at 0.3 UI (mV rms)"),
     ("stat_eye_shortfall_ui", "the training's shortfall: the largest of the 16 bits' widest eye over every code pair "
      "less its eye at the trained codes (UI; aim 0.02)"),
     ("stat_eye_shortfall_bit", "the bit of that shortfall"),
@@ -589,8 +613,8 @@ BUDGET_ROWS = [
 
 
 def budget_rows(run):
-    """The model section's rows of the budget between two chiplets and of the training's shortfall (BUDGET_ROWS),
-    each from bench model at every corner."""
+    """The model section's rows of the budget between two chiplets (its bounded form and its Gaussian form) and of
+    the training's shortfall (BUDGET_ROWS), each from bench model at every corner."""
     return [f"| {what} | " + " | ".join(fmt(run.figure("model", c, name)) for c in CORNERS) + " | model (bench model) |"
             for name, what in BUDGET_ROWS]
 

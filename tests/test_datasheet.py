@@ -422,9 +422,20 @@ def test_lane_cost_figures_of_before_must_match_the_places(monkeypatch):
 
 
 def test_budget_and_shortfall_rows_from_bench_model(tmp_path):
-    text = make(tmp_path, copy_case(tmp_path))
-    # tt's model log prints three of them; ss and ff have no model log: "-" (never 0); a figure missing from tt's log is listed
-    assert row(text, "| the budget: supply noise on the receiver chiplet")[1:5] == ["10", "-", "-", "model (bench model)"]
+    run = copy_case(tmp_path)
+    # the case's log is of before the bounded budget: its Gaussian form's figures under their names of now
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("budget_supply_rx_mv_rms = 10\n", "budget_supply_rx_mv_peak = 14\n"
+                                           "budget_gauss_supply_rx_mv_rms = 10\nstat_eye_budget_gauss_width_ui = 0\n"))
+    text = make(tmp_path, run)
+    # tt's model log prints five of them; ss and ff have no model log: "-" (never 0); a figure missing from tt's log is listed
+    assert row(text, "| the budget: supply ripple on the receiver chiplet")[1:5] == ["14", "-", "-",
+                                                                                   "model (bench model)"]
+    assert row(text, "| the budget's Gaussian form: supply noise on the receiver chiplet")[1:4] == ["10", "-", "-"]
     assert row(text, "| stat_eye_budget_width:")[1:4] == ["0.125", "-", "-"]
+    assert row(text, "| stat_eye_budget_gauss_width:")[1:4] == ["0", "-", "-"]
+    missing = text[text.index("did not find"):]
+    assert "model.budget_worst_f_hz at tt: not printed" in missing
+    assert "model.stat_eye_budget_gauss_width_ui at tt" not in missing
     assert row(text, "| the training's shortfall:")[1:4] == ["0.0412", "-", "-"]
     assert "model.stat_eye_shortfall_bit at tt: not printed" in text  # a figure absent from a log that exists
