@@ -87,12 +87,18 @@ flip offset; highest less lowest, both edge directions, over PRBS7 at the line's
 front_end_spread; with constant delays and no per-direction flips |d_rise - d_fall|), taken whole: an upper bound,
 as if the latest bump crossing also took the longest delay. Not modelled: the front end's delays under noise (its
 spread is taken on the noise-free waveform), and in the eye above any noise but the receiver's input-referred .noise.
-The budget between two chiplets (Budget, budget_terms, stat_eye_budget) is a second statistical eye of its own: each
-chiplet's supply noise (stated: 10 mV rms over 10 MHz to 1 GHz on each, uncorrelated) carried to the decision through
-the supply sensitivities that the block simulations measure at the corner (Params.supply_sens), the bench clock
-source's random jitter (stated: 0.5 ps rms) and the receiver's own noise and jitter, each voltage term added in
-quadrature to rx_noise_mv_rms and each time term to clock_jitter_ps_rms (Budget's text says how each term takes its
-part of the band).
+The budget between two chiplets (Budget, budget_terms, eye_under_offset, stat_eye_budget, supply_tolerated) is a
+second statistical eye of its own: each chiplet's supply ripple bounded (stated: a sine of 14 mV peak on each, at the
+worst frequency of a sweep over 10 MHz to 1 GHz and the two chiplets' worst relative phase), carried to the decision
+through the supply sensitivities that the block simulations measure at the corner (Params.supply_sens: the
+receiver's threshold on its own supply against frequency, the transmitter's level through the level's low pass
+against the threshold that follows the transmitter's vmid forwarded through the reference's low pass, the paths'
+delays with the forwarded clock cancelling what moves alike, each clock edge's move per volt) as a bounded offset V
+of the decision's threshold and T of its instant. The eye is Bus.stat_eye with the Gaussian parts only (the
+receiver's own noise; its own jitter and sqrt(2) times the bench clock source's 0.5 ps rms) at the threshold moved by
++V and by -V, an instant kept where the BER is under 1e-12 at both, less 2 T (Budget's text gives the equations).
+The budget's first form, the supply as Gaussian noise of 10 mV rms on each chiplet added in quadrature
+(GaussBudget, budget_terms_gauss, stat_eye_budget_gauss), is kept beside it.
 The block runs' fe_shift (edge move per mV of threshold) is printed, not used: the charge model gives that move
 itself.
 

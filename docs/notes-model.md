@@ -64,62 +64,140 @@ model at tt, `signoff sim`, the same block simulations; first written in 48465a1
   (10^5 bits of PRBS7 through every bit of the bus) count errors of the bit-true model with the same noise and
   jitter drawn from fixed seeds.
 
-## The budget between two chiplets (stat_eye_budget_width_ui)
+## The budget between two chiplets (stat_eye_budget_width_ui, stat_eye_budget_gauss_width_ui)
 The model's own eye (above) has only the receiver's own noise and jitter, both chiplets on one ideal supply, so that
 the transmitter's vmid and level and the receiver's threshold follow the same supply and cancel. The budget
-(halswing/model.py, Budget, budget_terms, stat_eye_budget; printed by bench model, budget_figures in
-benches/link.py) states what two chiplets on supplies of their own add, carries it to the decision through
-sensitivities that block simulations measure at the corner (halswing/blocks.py, supply_sensitivities: transistors),
-and gives a second statistical eye at 1e-12, the worst of the 16 bits at their trained codes. It is a figure of its
-own: no row of the locked limits holds it; the margin printed is its width less the 0.3 UI a row would ask.
+(halswing/model.py: Budget, budget_terms, eye_under_offset, stat_eye_budget, supply_tolerated; printed by benches
+model and lane, budget_figures in benches/link.py) states what two chiplets on supplies of their own add, carries it
+to the decision through sensitivities that block simulations measure at the corner (halswing/blocks.py,
+supply_sensitivities: transistors), and gives a second statistical eye at 1e-12, the worst of the 16 bits at their
+trained codes. It is a figure of its own: no row of the locked limits holds it; the margin printed is its width less
+the 0.3 UI a row would ask. Its first form, the supply as Gaussian noise, is printed beside it under names of its own
+(stat_eye_budget_gauss_*, budget_gauss_*: GaussBudget, budget_terms_gauss, stat_eye_budget_gauss,
+supply_tolerated_gauss).
 
-The budget (stated, the project's aims, not simulated):
-- each chiplet's supply noise: 10 mV rms, Gaussian, flat over 10 MHz to 1 GHz, the two chiplets' uncorrelated;
-- the bench clock source's random jitter: 0.5 ps rms on each edge, its own draw: the data's edges (launched by the
-  quarter-rate phases) and the forwarded clock's (by the 4 GHz clock) are different edges, so the forwarded clock
-  cancels none of it and the flop sees sqrt(2) x 0.5 = 0.71 ps rms;
-- the receiver's own noise and the clock path's own jitter: the model's (.noise of rx_amp; that over the clock's slope).
+Stated (the project's aims, not simulated):
+- each chiplet's supply ripple: bounded, a sine of 14 mV peak on each chiplet (2 % of 0.7 V, leaving +-3 % of the
+  specification's +-5 % to the DC set point; the DC offset between the chiplets is left to the training), at the
+  worst frequency of 10 MHz to 1 GHz (below, the supplies' regulation; above, the dies' own decoupling): the band
+  swept at 25 log-spaced points inside it and its two ends, the frequency whose narrowest bit is narrowest taken (of
+  equal widths, as where several close the eye, the one of the largest vertical term). Both chiplets at that
+  frequency at their worst relative phase: their terms add in magnitude. (The first form's 10 mV rms of Gaussian
+  noise read at 1e-12 is about +-70 mV, twice the specification's whole +-35 mV; a supply's ripple is bounded.)
+- the bench clock source's random jitter: 0.5 ps rms, Gaussian, on each edge its own draw: the data's edges
+  (launched by the quarter-rate phases) and the forwarded clock's (by the 4 GHz clock) are different edges, so the
+  forwarded clock cancels none of it and the flop sees sqrt(2) x 0.5 = 0.71 ps rms;
+- the receiver's own noise and the clock path's own jitter, Gaussian: the model's (.noise of rx_amp; that over the
+  clock's slope).
+- the Gaussian form beside it: each chiplet's supply noise 10 mV rms, flat over the same band, uncorrelated.
 
-The sensitivities (block simulations at the corner, each a central difference over vdd -+ 20 mV, each copy on a
-supply of its own with its code rail and its bias current on it; checked as fit_supply):
-- rx_amp's threshold at code 6 a mV of the receiver's supply (op, input tied to output, its rx_restore load, data
-  copy and clock replica: the same cell and load, the same figure), and against frequency (AC: the amplifier's
-  output from 1 V on its supply over its output from 1 V on its input, input held at its threshold through 50 ohm
-  and the bump's 150 fF, 1 MHz to 10 GHz). Its local rails' header and footer with 1 pF each filter the supply's
-  fast part: 0.52 mV/mV at DC and 0.50 at 100 MHz fall to 0.22 at 1 GHz at tt. The budget takes the move's rms over
-  the band (0.38 mV/mV at tt), as a voltage at the data's decision and, for the clock's replica, as a time through
-  the clock edge's move per volt (the model's clock front end at the trained clock codes: slope_up, slope_down);
-- tx_rstring's vmid a mV of its supply: 0.500 (equal resistors; printed as the known answer, not used);
-- the data line's settled level a mV of the transmitter chiplet's supply (two level copies at the block's
+Simulated (block simulations at the corner, each a central difference over vdd -+ 20 mV, each copy on a supply of
+its own with its code rail and its bias current on it; checked as fit_supply), each a supply_sens key:
+- S_th(f), rx_amp's threshold at code 6 a mV of the receiver's own supply (op, input tied to output, its rx_restore
+  load, data copy and clock replica: rx_threshold_mv_per_mv, rx_clock_threshold_mv_per_mv) and against frequency
+  (AC: the amplifier's output from 1 V on its supply over its output from 1 V on its input, input held at its
+  threshold through 50 ohm and the bump's 150 fF, 1 MHz to 10 GHz: rx_threshold_ac_hz, rx_threshold_ac_mv_per_mv).
+  Its local rails' header and footer with 1 pF each filter the supply's fast part: 0.52 mV/mV at DC and 0.50 at
+  100 MHz fall to 0.22 at 1 GHz at tt (the runs of 2ccad8b below). Only its magnitude is measured;
+- S_ref, tx_rstring's vmid a mV of its supply (tx_vmid_mv_per_mv: 0.500, equal resistors);
+- S_lev, the data line's settled level a mV of the transmitter chiplet's supply (two level copies at the block's
   transmitter code, neighbours at the same code, every line's tx_driver, string, code rail and feeding inverter on
-  vdd -+ 20 mV, the receivers on vdd; each settled as a single copy): 0.64 at tt, above vmid's 0.5 (the drivers'
-  legs and pulses grow with the supply). It reaches the line through a first-order low pass of the level's own
-  time constant (level_tau_ns, the pairs' fit: the level follows the supply through the legs and keeper onto the
-  line's capacitance as it follows a code change), which passes 0.31 of the band's rms at tt; a voltage on the
-  data's level, and on the clock line's (the same driver) a time through the clock edge's move per volt. The low
-  pass is the budget's assumption; one scratch check at tt (transistors: the level copy at code 8 with 10 mV of sine
-  on the transmitter's supply against the same copy without it, 168 bits, bit means fitted after 24 bits; the
-  cells and header of the tt run below; /work/runs/budget/scratch/lac, level_ac.py) read the level's move 0.370 /
-  0.112 / 0.046 mV/mV at 100 MHz / 300 MHz / 1 GHz against the low pass's 0.368 / 0.146 / 0.045 (fit residuals 0.6
-  to 0.9 mV rms, so about +-0.01 mV/mV); not run at ss or ff;
-- the delays a mV of the receiver's supply from the input's crossing of the copy's own threshold (so that the
-  threshold's move, a voltage above, is not counted twice) to d (rx_slice: rx_amp, rx_restore, rx_databuf, both
-  flops' d; rising and falling) and to ck rising and ckb rising (rx_clock with the group's clock load), the input a
-  PWL of 40 ps ramps +-60 mV about that threshold through 50 ohm into the bump's 150 fF, five edges of each kind.
-  DC figures, taken over the whole band. The forwarded clock cancels what both paths move alike as far as the
-  supply's noise is the same when the two edges pass: a data edge at the eye's edge passes its path half a UI from
-  the clock edge that samples, plus the paths' delay difference, dt = UI/2 + |D_d - D_c| (about 63 ps), and the
-  relative delay's rms is sigma sqrt(S_d^2 + S_c^2 - 2 S_d S_c rho(dt)), rho the band's correlation over dt (0.974
-  for 10 MHz to 1 GHz). The band's slow part (below about 1/(2 pi dt) = 2.5 GHz, here all of it, rho near 1)
-  cancels into S_d - S_c; the rest (1 - rho) does not. With S_d and S_c within 0.015 ps/mV of each other (below),
-  the paths' own delays add 0.1 to 0.3 ps rms; what does not cancel is the clock replica's threshold, which moves
-  ck one way and ckb the other (S_c of ck = its own delay's move + the threshold's / slope_up, of ckb the same with
-  slope_down, negative).
-The voltage terms add in quadrature to the receiver's own noise and the time terms to its own jitter, each at the
-worst of the data's edge directions and the clock's two phases, and of the two groups; terms on one supply (the
-data's and the clock's thresholds, the data's and the clock's levels) are taken as independent. Not counted: the
-transmitter's delays against its supply (its data driver and the clock's replica driver are the same tx_driver on
-one supply), the flop's own aperture against its supply, the supply's effect on the swing.
+  vdd -+ 20 mV, the receivers on vdd; each settled as a single copy: tx_level_mv_per_mv): 0.64 at tt, above vmid's
+  0.5 (the drivers' legs and pulses grow with the supply). It reaches the line through H_lev, a first-order low pass
+  of the level's own time constant (level_tau_ns, the pairs' fit: the level follows the supply through the legs and
+  keeper onto the line's capacitance as it follows a code change). The low pass is the budget's assumption; one
+  scratch check at tt (transistors: the level copy at code 8 with 10 mV of sine on the transmitter's supply against
+  the same copy without it, 168 bits, bit means fitted after 24 bits; /work/runs/budget/scratch/lac, level_ac.py, on
+  the tree of the runs of 2ccad8b) read the level's move 0.370 / 0.112 / 0.046 mV/mV at 100 MHz / 300 MHz / 1 GHz
+  against the low pass's 0.368 / 0.146 / 0.045 (fit residuals 0.6 to 0.9 mV rms, so about +-0.01 mV/mV); not run at
+  ss or ff;
+- the forwarded reference (spice/rx_vref.sp: the receivers decide against the transmitter's vmid forwarded on a
+  bump of its own, an interposer trace and a low pass of 10 kohm and 1 pF): ref_tau_ns, the time constant of H_ref
+  from the transmitter's vmid to the receivers' vref (the low pass with the string's tap and the line), and
+  rx_ref_follow = k_ref, the threshold's move a mV of vref. Both are keys of supply_sens that the block simulations
+  are to give (halswing/blocks.py does not give them at this commit); a params.json without them still loads
+  (Params.check), and the budget is then not printed (budget_figures says which key is missing);
+- S_d, S_c, the delays a mV of the receiver's supply from the input's crossing of the copy's own threshold (so that
+  the threshold's move, a voltage, is not counted twice) to d (rx_slice: rx_amp, rx_restore, rx_databuf, both flops'
+  d; rising and falling: data_rise_ps_per_mv, data_fall_ps_per_mv) and to ck rising and ckb rising (rx_clock with
+  the group's clock load: ck_rise_ps_per_mv, ckb_rise_ps_per_mv), the input a PWL of 40 ps ramps +-60 mV about that
+  threshold through 50 ohm into the bump's 150 fF, five edges of each kind; DC figures, and the paths' own delays
+  (*_delay_ps);
+- k_c, the clock edge's move per volt: the model's clock front end at the trained clock codes (slope_up for ck,
+  slope_down for ckb; model).
+
+The bounded form's equations, at a ripple frequency f with peaks A_tx, A_rx (budget_terms):
+
+    V(f) = A_rx S_th(f) + A_tx |S_lev H_lev(f) - k_ref S_ref H_ref(f)|                         (mV peak)
+    T(f) = A_rx S_th,c(f) / |k_c| + A_rx |S_d - S_c exp(-j 2 pi f dt)| + A_tx |S_lev H_lev(f) - k_ref S_ref H_ref(f)| / |k_c|   (ps peak)
+
+with H(f) = 1 / (1 + j 2 pi f tau), S_th,c = S_th(f) rx_clock_threshold_mv_per_mv / rx_threshold_mv_per_mv (the clock
+replica's threshold, whose AC move is not simulated apart), and dt = UI/2 + |D_d - D_c| (a data edge at the eye's
+edge passes its path half a UI from the clock edge that samples it, plus the paths' delay difference, the means of
+the *_delay_ps; about 63 ps): the forwarded clock cancels what the sine moves alike in the two paths over dt, so that
+alike moves cancel at the band's bottom and opposite ones add. V's first term is the threshold on the receiver's own
+supply; its second the line's level against the threshold that follows the forwarded vmid, both on the transmitter's
+supply (no reference, k_ref = 0: the level alone; a reference that follows as the level does, k_ref S_ref = S_lev and
+ref_tau_ns = level_tau_ns: none). T's terms are the clock replica's threshold over the clock edge's slope, the paths'
+relative delay, and the clock line's level against the clock receiver's (forwarded) threshold over the slope. Each
+term is a magnitude and they add (the chiplets' worst relative phase; S_th's phase is not measured, so its terms add
+too); T is taken at the worst of the data's two edge directions and the clock's two phases, for each group.
+
+The eye under them (stat_eye_budget): a bounded term is a deterministic offset, not a Gaussian. Each bit's
+statistical eye (Bus.stat_eye: its Gaussian noise rx_noise_mv_rms and jitter sqrt(clock_jitter_ps_rms^2 + 2 x 0.5^2)
+at 1e-12) with the decision's threshold moved by +V and by -V (Bus.stat_eye's own threshold offset: the BER and the
+front end's delays at the moved threshold, the same eye as the line's level moved the other way), an instant kept
+where the BER is under 1e-12 at both, less the flop's aperture and the front end's delay spread over both thresholds
+(eye_under_offset), then less 2 T of its group's clock (the decision instants move by +-T). The width printed is the
+worst bit's at the worst frequency; budget_supply_tolerated_0p3ui_mv_peak and _0p5ui_ the largest peak on both
+chiplets that keeps 0.3 / 0.5 UI (bisection to 40 / 2^8 mV; like any bisection it takes the eye to narrow as the
+ripple grows, and so it tries, of the frequencies, only those that no other one's V and T both exceed). Not counted:
+the transmitter's delays against its supply (its data driver and the clock's replica driver are the same tx_driver
+on one supply), the flop's own aperture against its supply, the supply's effect on the swing, the ripple's
+harmonics.
+
+The Gaussian form (budget_terms_gauss): the same sensitivities as rms over the band for a flat noise density: the
+threshold's AC move's rms (times 10 mV rms), the transmitter's term's rms, mean |S_lev H_lev - k_ref S_ref H_ref|^2 =
+S_lev^2 m_lev + (k_ref S_ref)^2 m_ref - 2 S_lev k_ref S_ref (tau_lev m_lev + tau_ref m_ref) / (tau_lev + tau_ref) with
+m the low pass's mean |H|^2 (lowpass_difference_mean_square; with k_ref = 0 the form's first statement, S_lev^2 m_lev),
+the paths' relative delay's rms sigma sqrt(S_d^2 + S_c^2 - 2 S_d S_c rho(dt)) with rho the band's correlation over dt
+(0.974 for 10 MHz to 1 GHz) and S_c the clock path's own plus the clock replica's threshold over the slope; the
+voltage terms in quadrature with the receiver's own noise, the time terms with its own jitter and the source's, at the
+worst of the edge directions, phases and groups; terms on one supply taken as independent.
+
+The bounded form on typed-in sensitivities (model, not transistors, and not a bench run: benches/link.py's
+budget_figures from a scratch script, /work/runs/budget/typed/run.py, on the code of commit 598911d, one file a case
+in that folder). The sensitivities are typed in from the tt and ss rows of the table of the runs of 2ccad8b below
+(the threshold's AC move as three points: its DC figure at 1 MHz, 0.50 at 100 MHz, 0.22 at 1 GHz at tt; at ss 0.454
+at 100 MHz, tt's scaled by the DC figures, not simulated, and 0.24 at 1 GHz), ref_tau_ns = 10 (the rx_vref low pass
+alone) and k_ref = 1 (the aim of the forwarded reference; neither simulated). Params: at tt the typed-in params set
+of the model's tests (level_tau_ns 10, rx_noise 1 mV, jitter 1 ps: typed in), also with the level's 2.25 ns of the
+tt runs below; at ss bench model's own of the CI-form run of e898443 (transistors; level_tau_ns 2.64). Codes: each
+bit at its widest eye's codes with the clocks at 6 / 6 (tt) and 9 / 6 (ss), in place of a training:
+
+| case | worst f (MHz) | V: threshold + level (mV peak) | T: clock threshold + paths + clock level (ps peak, worse group) | stat_eye_budget_width_ui (margin) | no ripple | tolerated 0.3 / 0.5 UI (mV peak) | Gaussian form: width, noise (mV rms), jitter (ps rms); tolerated 0.3 / 0.5 UI (mV rms) |
+|---|---|---|---|---|---|---|---|
+| tt, k_ref 1, level 10 ns | 10 | 7.16 + 1.62 = 8.79 | 3.77 + 0.06 + 0.86 = 4.68 | 0.219 (-0.081) | 0.523 | 11.9 / 2.0 | 0, 3.54, 2.19; 6.6 / 2.6 |
+| tt, k_ref 0, level 10 ns | 10 | 7.16 + 7.55 = 14.71 | 3.77 + 0.06 + 3.98 = 7.81 | 0 (-0.3) | 0.523 | 7.0 / 1.3 | 0, 3.63, 2.23; 6.4 / 2.6 |
+| tt, k_ref 1, level 2.25 ns | 35 | 7.07 + 6.04 = 13.11 | 3.73 + 0.06 + 3.18 = 6.96 | 0 (-0.3) | 0.523 | 7.8 / 1.4 | 0, 3.86, 2.34; 6.0 / 2.4 |
+| ss, k_ref 1 | 29 | 6.44 + 4.70 = 11.14 | 11.06 + 0.17 + 8.08 = 19.31 | 0 (-0.3) | 0.529 | 4.7 / 0.6 | 0, 3.49, 6.13; 4.3 / 1.1 |
+| ss, k_ref 0 | 10 | 6.50 + 7.68 = 14.18 | 11.18 + 0.17 + 13.20 = 24.54 | 0 (-0.3) | 0.529 | 3.6 / 0.5 | 0, 3.67, 6.42; 4.1 / 1.0 |
+
+On these typed-in figures the bounded ripple of 14 mV peak closes the eye but in the one case whose level and
+reference share a time constant (0.219 UI against the 0.3 UI a row would ask). Two terms close it. The receiver's own
+supply on its threshold, 7.1 to 7.2 mV peak at the decision and through the clock replica 3.7 ps at tt, 11 ps at ss
+(the clock front end's shallow 0.6 mV/ps), is untouched by the forwarded reference in these figures, which are of
+the threshold before the reference was placed: what the bias loops that set the threshold at vref leave of it is for
+the block simulations to give. The level against the reference: with the reference's 10 ns against the level's 2.25
+ns (tt) or 2.64 ns (ss) the two low passes differ through the middle of the band, 6.0 mV peak at 35 MHz at tt and
+4.7 at 29 MHz at ss, against 7.6 to 7.7 mV at 10 MHz without the reference; with equal time constants the term is
+(S_lev - S_ref) |H| A_tx, at most 1.9 mV peak at tt. The Gaussian form gives 0 UI in every case. CPU: 27.5 to 38.5
+CPU-s for the whole of budget_figures a case (both forms, their eyes without the supply's part and the four
+tolerated figures), of which about 12 for the bounded eye's 27 frequencies.
+
+### The Gaussian form in the runs of 2ccad8b (before the forwarded reference)
+These runs printed the Gaussian form, without the forwarded reference (k_ref = 0), under the name stat_eye_budget_width_ui
+(now stat_eye_budget_gauss_width_ui) and its tolerated noise as budget_supply_tolerated_*_mv_rms (now budget_gauss_...).
 
 Bench model, `signoff sim signoff/halswing.toml model --corner C --out /work/runs/budget/model_C` at tt, ss and ff,
 one after the other, HALSWING_SLOTS=2: ss and ff on the code of commit 2ccad8b (ff with this section's opening
@@ -135,7 +213,7 @@ ps/mV; the delays' own in ps at vdd):
 
 The budget's terms (group 0 unless said; the totals are the worse group's) and its eye:
 
-| corner | threshold (mV rms) | level (mV rms) | noise in all | source | rx supply (worst edge / phase) | tx supply on the clock's level | jitter in all (ps rms) | stat_eye_budget_width_ui (margin) | no supply noise | supply tolerated for 0.3 / 0.5 UI (mV rms, both chiplets) |
+| corner | threshold (mV rms) | level (mV rms) | noise in all | source | rx supply (worst edge / phase) | tx supply on the clock's level | jitter in all (ps rms) | the Gaussian eye (margin) | no supply noise | supply tolerated for 0.3 / 0.5 UI (mV rms, both chiplets) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 3.81 | 1.99 | 4.30 | 0.71 | 2.10 (group 1 2.15) | 1.07 (group 1 1.11) | 2.52 | 0 (-0.3) | 0.664 | 6.2 / 6.2 |
 | ss | 3.87 | 1.59 | 4.19 | 0.71 | 6.62 (group 1 6.75) | 2.65 (group 1 2.74) | 7.32 | 0 (-0.3) | 0.326 | 0.8 / 0 |
@@ -161,17 +239,18 @@ training_us 7.304 / 6.792 / 7.765 against 7.344 / 6.896 / 7.174; tx_window_codes
 long_errors 0 at each; the worst bit 12 / 8 / 14 as there; the clock codes as there (8 / 6 at tt, 9 / 6 at ss, both
 groups) except group 1's at ff (5 / 5 against 7 / 6). CPU: the supply's block simulations took 42 to 48 CPU-s a corner
 (cpu_supply_dc_ac_s, cpu_supply_paths_s, cpu_supply_levels_s: 1.3, 31 to 38, 9 to 12), block_cpu_s 225 to 241 against 184 to 210 there
-(the trees differ beyond them); the budget's figures 10 to 23 CPU-s (cpu_budget_figures_s). Bench lane runs no
-supply simulation and prints no budget.
+(the trees differ beyond them); the budget's figures 10 to 23 CPU-s (cpu_budget_figures_s). Bench lane then ran no
+supply simulation and printed no budget (it now runs them and prints both forms; not run so here).
 
 The circuit fault that CI plants for the model (tests/faults/model_clkbuf_fins.patch on a clone of 475d406, bench
 model at tt, `signoff sim`, /work/runs/budget/fault_tt): the clock's front end stuck as before (stuck_clock_front_end
 = 1), the supply's block simulations ran and held (ck's delay there moves -0.166 ps/mV against -0.068 without the
-fault: the weaker pull-up), the model decides nothing, stat_eye_width_ui and stat_eye_budget_width_ui are 0 and
+fault: the weaker pull-up), the model decides nothing, stat_eye_width_ui and the budget's eye are 0 and
 training_us is not printed: the rows stat_eye_width and training_time fail on it and the bench does not stop. At ss
 (the same clone, /work/runs/budget/fault_ss) ck never rises in the supply's clock copies either: fit_supply does not
 hold (ck's delay not measured), the model takes no sensitivities, and with two paths stuck the bench again goes on
-to the same failing rows and stat_eye_budget_width_ui = 0. Not run under the fault at ff.
+to the same failing rows and the budget's eye 0. Not run under the fault at ff. (Under the bounded form a stuck
+slice prints both forms' eyes as 0 UI: tests, not a bench run.)
 
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
