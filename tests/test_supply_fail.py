@@ -167,7 +167,7 @@ def test_a_supply_deck_that_cannot_run_fails_fit_supply_and_the_rows_go_on(monke
     out = capsys.readouterr().out
     printed = [line for line in out.splitlines() if line.startswith("stat_eye_budget_")]
     assert printed == [], printed
-    assert "not measured" in out and "stat_eye_budget_width_ui not printed" in out
+    assert "not measured" in out and "stat_eye_budget_width_ui and stat_eye_budget_gauss_width_ui not printed" in out
     assert model.bus_at_codes(params, {line: {"tx": 6, "rx": 4} for line in range(18)}).stat_eye(0, 6, 4)[
         "width_ui"] > 0  # the rows' eye on the same Params
 
