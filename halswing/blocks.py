@@ -1672,7 +1672,10 @@ def supply_paths_deck(setup, thetas, clock):
             probes += [f"v(in{k})", f"v(xsl{k}.d)"]
     t_end = mids[-1] + 2 * UI
     if clock:  # the clock copies' operating point (rx_div2's latches) failed in gmin and source stepping at tt
-        lines.append(".option rshunt=1e12")  # (known traps, ngspice: 1 Tohm from every node to ground)
+        # (known traps, ngspice: a shunt from every node to ground). 1 Tohm served until the receivers took the
+        # forwarded reference; with it the same operating point failed again at tt (bench model, scratch run
+        # /work/runs/main/model_tt1), where 10 Gohm and 1 Gohm both converged (scratch reruns of that deck)
+        lines.append(".option rshunt=1e10")
     lines += [f".tran 1p {t_end:.4e} 0 {SUPPLY_TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
     return lines, probes, mids
