@@ -1,7 +1,8 @@
 """Bench block_tx_rstring_shared (blocks/tx_rstring/tx_rstring_tb_shared.sp): its stimulus (the nine lines' bits, read
 back from benches/stim/tx_rstring_shared_lines.sp) and its measurement (the deck's own control section, run by ngspice
-on a known-answer circuit: PWL taps on a string of the leaf's values, whose bit means and currents are known; and on
-a circuit that lacks a node the measurement reads, which must fail)."""
+on a known-answer circuit: PWL taps on a string of the leaf's values, read from the leaf's netlist that the build
+writes, build/netlist/tx_rstring.spice, whose bit means and currents are known; and on a circuit that lacks a node
+the measurement reads, which must fail)."""
 import re
 import shutil
 from pathlib import Path
@@ -60,9 +61,51 @@ def test_pwl_reader_refuses_a_missing_or_garbled_source():
 # ------------------------------------------------------------------------------------------------------------------
 # The measurement, on a known answer
 
+LEAF = ROOT / "build/netlist/tx_rstring.spice"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (2.4k, 62.5, 1.5meg, 4p). Raises ValueError on anything else."""
+    m = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip(), re.I)
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def leaf_resistors(text):
+    """R1..R4 of the tx_rstring netlist `text` (ohm, at res_scale = 1), each checked to sit between its two nets
+    (vdd-vhi, vhi-vmid, vmid-vlo, vlo-vss) and to scale with res_scale. Raises ValueError when one is missing, sits
+    elsewhere, or its value is garbled."""
+    nets = {"R1": ("vdd", "vhi"), "R2": ("vhi", "vmid"), "R3": ("vmid", "vlo"), "R4": ("vlo", "vss")}
+    found = {}
+    for name, (a, b) in nets.items():
+        m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+\{{([^*}}]+)\*res_scale\}}", text, re.M)
+        if not m:
+            raise ValueError(f"tx_rstring netlist: no {name} scaled by res_scale")
+        if {m.group(1), m.group(2)} != {a, b}:
+            raise ValueError(f"tx_rstring netlist: {name} between {m.group(1)} and {m.group(2)}, not {a} and {b}")
+        found[name] = spice_number(m.group(3))
+    return tuple(found[n] for n in ("R1", "R2", "R3", "R4"))
+
+
+def test_leaf_resistor_reader():
+    good = ("R1 vdd vhi {300*res_scale} m=1\nC1 vhi vss {2p*cap_scale} m=1\nR2 vhi vmid {62.5*res_scale} m=1\n"
+            "R3 vmid vlo {62.5*res_scale} m=1\nR4 vlo vss {0.3k*res_scale} m=1\n")
+    assert leaf_resistors(good) == pytest.approx((300.0, 62.5, 62.5, 300.0))
+    with pytest.raises(ValueError):
+        leaf_resistors(good.replace("R4 vlo vss", "R4 vlo vdd"))
+    with pytest.raises(ValueError):
+        leaf_resistors(good.replace("R3 vmid vlo {62.5*res_scale}", "R3 vmid vlo {62.5x*res_scale}"))
+    with pytest.raises(ValueError):
+        leaf_resistors(good.replace("R2 vhi vmid {62.5*res_scale} m=1\n", ""))
+
+
+if not LEAF.exists():
+    raise FileNotFoundError(f"{LEAF} is missing: run make all (scripts/netlist.sh writes it) before these tests")
 VDD = 0.7
-R = (24e3, 5e3, 5e3, 24e3)
-STATIC = {"vhi": VDD * 34 / 58, "vmid": VDD / 2, "vlo": VDD * 24 / 58}
+R = leaf_resistors(LEAF.read_text())
+STATIC = {"vhi": VDD * sum(R[1:]) / sum(R), "vmid": VDD * sum(R[2:]) / sum(R), "vlo": VDD * R[3] / sum(R)}
 # (node, first bit, last bit, step in V): a tap's bit-level offsets from its static value; every other bit at rest
 STEPS = {
     "vhi": [(20, 22, -0.003), (150, 160, 0.010), (200, 201, -0.004), (230, 230, 0.002)],
@@ -77,6 +120,11 @@ STEPS = {
     "lo8": [(11, 11, 0.002), (189, 189, -0.0045), (220, 220, -0.006)],
 }
 BASE = {"hi0": "vhi", "hi8": "vhi", "mid0": "vmid", "mid8": "vmid", "lo0": "vlo", "lo8": "vlo"}
+
+
+# the currents' tolerance: the voltages' 0.05 mV across the string's smallest resistor, twice (each PWL step's 1 ps
+# ramp sits inside its bit's mean: 0.4 % of the step); 0.02 uA on the first cut's string, 1.6 uA on 62.5 ohm
+ITOL = 2 * 0.05e-3 / min(R) * 1e6
 
 
 def levels(node):
@@ -139,13 +187,21 @@ def test_measurement_known_answer(tmp_path):
                 assert out[f"dev_{tap}_{case}_mv_c{k}"] == pytest.approx(want, abs=0.05), (tap, case)
                 far = np.concatenate([levels(f"{tap}0")[bits], levels(f"{tap}8")[bits]]) - STATIC[node]
                 assert out[f"devfar_{tap}_{case}_mv_c{k}"] == pytest.approx(worst(far) * 1e3, abs=0.05), (tap, case)
-                assert out[f"ik_{tap}_{case}_ua_c{k}"] == pytest.approx(worst(i[tap][bits]) * 1e6, abs=0.02), (tap, case)
+                assert out[f"ik_{tap}_{case}_ua_c{k}"] == pytest.approx(worst(i[tap][bits]) * 1e6, abs=ITOL), (tap, case)
     # the figures that the table states, typed in from the known answer (not recomputed from the table)
     assert out["dev_hi_ones_mv_c0"] == pytest.approx(10.0, abs=0.05)
     assert out["dev_hi_prbs_mv_c0"] == pytest.approx(-3.0, abs=0.05)
     assert out["devfar_hi_prbs_mv_c0"] == pytest.approx(-8.0, abs=0.05)  # column 8's
     assert out["devfar_hi_ones_mv_c0"] == pytest.approx(9.0, abs=0.05)   # column 0's
-    assert out["ik_hi_ones_ua_c0"] == pytest.approx(-(0.010 / 24e3 + 0.010 / 5e3) * 1e6, abs=0.02)
+    assert out["ik_hi_ones_ua_c0"] == pytest.approx(-(0.010 / R[0] + 0.010 / R[1]) * 1e6, abs=ITOL)
+    # vmid's summary: its worst over the three cases (bit 250's +7 mV, zeros), the span of its bit means (+7 less
+    # bit 170's -2), and the same at the far ends: the worst column 0's (-6 mV), the span column 8's +4 mV less
+    # column 0's -6 mV (both columns, so both orders)
+    for k in (0, 12, 6):
+        assert out[f"vmid_worst_mv_c{k}"] == pytest.approx(7.0, abs=0.05)
+        assert out[f"vmid_span_mv_c{k}"] == pytest.approx(9.0, abs=0.05)
+        assert out[f"vmidfar_worst_mv_c{k}"] == pytest.approx(-6.0, abs=0.05)
+        assert out[f"vmidfar_span_mv_c{k}"] == pytest.approx(10.0, abs=0.05)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")

@@ -31,6 +31,11 @@
 *   devfar_T_C_mv_cK   the same at the spine's far ends (columns 0 and 8, the larger)
 *   ik_T_C_ua_cK       the largest bit-mean current that tap T gives, signed, case C
 *   string_ua_cK       the string's mean current over bits 0..254
+* and for vmid, the group's forwarded reference (the receivers decide against it):
+*   vmid_worst_mv_cK, vmidfar_worst_mv_cK   vmid's largest move over the three cases, signed, at the string and at
+*                                           the spine's far ends (the larger of columns 0 and 8)
+*   vmid_span_mv_cK, vmidfar_span_mv_cK     the span of vmid's bit means over bits 0..254 (highest less lowest; at
+*                                           the far ends each column's move from its own static level, both columns)
 * (ngspice's meas also prints each measure it takes under its own name.)
 .include ../../spice/tx_driver.sp
 .include ../../benches/lib/bump.sp
@@ -224,6 +229,11 @@ foreach k 0 12 6
   let ih = vector(3) * 0
   let im = vector(3) * 0
   let il = vector(3) * 0
+  * vmid's bit means over bits 0..254: highest and lowest at the string (mx, mn) and at the far ends (fx, fn)
+  let mx = -1
+  let mn = 2
+  let fx = -1
+  let fn = 2
   let n = 0
   while n < 255
     let c = 0
@@ -292,6 +302,24 @@ foreach k 0 12 6
     if abs(ql) > abs(il[c])
       let il[c] = ql
     end
+    if mm > mx
+      let mx = mm
+    end
+    if mm < mn
+      let mn = mm
+    end
+    if mm0 - $smid0 > fx
+      let fx = mm0 - $smid0
+    end
+    if mm0 - $smid0 < fn
+      let fn = mm0 - $smid0
+    end
+    if mm8 - $smid8 > fx
+      let fx = mm8 - $smid8
+    end
+    if mm8 - $smid8 < fn
+      let fn = mm8 - $smid8
+    end
     let n = n + 1
   end
   let dh = dh * 1e3
@@ -357,6 +385,28 @@ foreach k 0 12 6
   echo "ik_mid_zeros_ua_c$k = $&pr"
   let pr = il[2]
   echo "ik_lo_zeros_ua_c$k = $&pr"
+  * vmid, the group's forwarded reference: its worst move over the three cases at the string and at the far ends
+  * (signed), and the span of its bit means over the whole pattern (highest less lowest: its move with the pattern)
+  let pr = dm[0]
+  if abs(dm[1]) > abs(pr)
+    let pr = dm[1]
+  end
+  if abs(dm[2]) > abs(pr)
+    let pr = dm[2]
+  end
+  echo "vmid_worst_mv_c$k = $&pr"
+  let pr = fm[0]
+  if abs(fm[1]) > abs(pr)
+    let pr = fm[1]
+  end
+  if abs(fm[2]) > abs(pr)
+    let pr = fm[2]
+  end
+  echo "vmidfar_worst_mv_c$k = $&pr"
+  let pr = (mx - mn) * 1e3
+  echo "vmid_span_mv_c$k = $&pr"
+  let pr = (fx - fn) * 1e3
+  echo "vmidfar_span_mv_c$k = $&pr"
   let istr_v = @r.xstr.r1[i]
   meas tran istr avg istr_v from=500p to=32375p > /dev/null
   let pr = istr * 1e6
