@@ -74,38 +74,86 @@ def spice_number(text):
 
 
 def leaf_resistors(text):
-    """R1..R4 of the tx_rstring netlist `text` (ohm, at res_scale = 1), each checked to sit between its two nets
-    (vdd-vhi, vhi-vmid, vmid-vlo, vlo-vss) and to scale with res_scale. Raises ValueError when one is missing, sits
-    elsewhere, or its value is garbled."""
-    nets = {"R1": ("vdd", "vhi"), "R2": ("vhi", "vmid"), "R3": ("vmid", "vlo"), "R4": ("vlo", "vss")}
+    """The resistors of the tx_rstring netlist `text`: {name: (net, net, ohm at res_scale = 1)}, every one scaled by
+    res_scale. Raises ValueError when a resistor line is garbled, a value unreadable or not scaled by res_scale, or
+    when the taps vhi, vmid, vlo are not each joined to vdd and vss through the resistors."""
     found = {}
-    for name, (a, b) in nets.items():
-        m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+\{{([^*}}]+)\*res_scale\}}", text, re.M)
+    for line in text.splitlines():
+        if not re.match(r"R\w*\s", line):
+            continue
+        m = re.fullmatch(r"(R\w*)\s+(\S+)\s+(\S+)\s+\{([^*}]+)\*res_scale\}(?:\s+m=1)?\s*", line)
         if not m:
-            raise ValueError(f"tx_rstring netlist: no {name} scaled by res_scale")
-        if {m.group(1), m.group(2)} != {a, b}:
-            raise ValueError(f"tx_rstring netlist: {name} between {m.group(1)} and {m.group(2)}, not {a} and {b}")
-        found[name] = spice_number(m.group(3))
-    return tuple(found[n] for n in ("R1", "R2", "R3", "R4"))
+            raise ValueError(f"tx_rstring netlist: garbled resistor line {line!r}")
+        found[m.group(1)] = (m.group(2), m.group(3), spice_number(m.group(4)))
+    for tap in ("vhi", "vmid", "vlo"):
+        for rail in ("vdd", "vss"):
+            seen, todo = {tap}, [tap]
+            while todo:
+                n = todo.pop()
+                for a, b, _ in found.values():
+                    for x, y in ((a, b), (b, a)):
+                        if x == n and y not in seen and (y not in ("vdd", "vss") or y == rail):
+                            seen.add(y)
+                            todo.append(y)
+            if rail not in seen:
+                raise ValueError(f"tx_rstring netlist: {tap} has no resistive path to {rail}")
+    return found
+
+
+def solve(res, fixed):
+    """Node voltages of the resistor network `res` with the nets of `fixed` ({net: V}) held; the others solved."""
+    free = sorted({n for a, b, _ in res.values() for n in (a, b)} - set(fixed))
+    k = {n: i for i, n in enumerate(free)}
+    g, rhs = np.zeros((len(free), len(free))), np.zeros(len(free))
+    for a, b, r in res.values():
+        for x, y in ((a, b), (b, a)):
+            if x in k:
+                g[k[x], k[x]] += 1 / r
+                if y in k:
+                    g[k[x], k[y]] -= 1 / r
+                else:
+                    rhs[k[x]] += fixed[y] / r
+    v = dict(fixed)
+    v.update(zip(free, np.linalg.solve(g, rhs)))
+    return v
+
+
+def gives(res, v, tap):
+    """The current that `tap` gives its load: the sum of the currents its resistors bring it (node voltages v)."""
+    return sum((v[b if a == tap else a] - v[tap]) / r for a, b, r in res.values() if tap in (a, b))
 
 
 def test_leaf_resistor_reader():
-    good = ("R1 vdd vhi {300*res_scale} m=1\nC1 vhi vss {2p*cap_scale} m=1\nR2 vhi vmid {62.5*res_scale} m=1\n"
-            "R3 vmid vlo {62.5*res_scale} m=1\nR4 vlo vss {0.3k*res_scale} m=1\n")
-    assert leaf_resistors(good) == pytest.approx((300.0, 62.5, 62.5, 300.0))
+    good = ("R1 vdd vhi {300*res_scale} m=1\nC1 vhi vss {2p*cap_scale} m=1\nR2 vhi vc {62.5*res_scale} m=1\n"
+            "R3 vc vlo {62.5*res_scale} m=1\nR4 vlo vss {0.3k*res_scale} m=1\nR5 vdd vmid {1.5k*res_scale} m=1\n"
+            "R6 vmid vss {1.5k*res_scale} m=1\n")
+    res = leaf_resistors(good)
+    assert {n: r for n, (_, _, r) in res.items()} == pytest.approx(
+        {"R1": 300.0, "R2": 62.5, "R3": 62.5, "R4": 300.0, "R5": 1500.0, "R6": 1500.0})
+    v = solve(res, {"vdd": 0.7, "vss": 0.0})
+    assert v["vhi"] == pytest.approx(0.7 * 425 / 725) and v["vmid"] == pytest.approx(0.35)
+    # vhi held 10 mV below its static level, vlo at its own: vhi gives 10 mV / 300 ohm more from R1 and sends
+    # 10 mV / 125 ohm less down R2 and R3: 113.3 uA; vlo gives 80 uA less; vmid, on its own divider, nothing
+    st = solve(res, {"vdd": 0.7, "vss": 0.0})
+    v = solve(res, {"vdd": 0.7, "vss": 0.0, "vhi": st["vhi"] - 0.01, "vlo": st["vlo"], "vmid": st["vmid"]})
+    assert gives(res, v, "vhi") == pytest.approx(113.33e-6, rel=1e-3)
+    assert gives(res, v, "vlo") == pytest.approx(-80.0e-6, rel=1e-3)
+    assert gives(res, v, "vmid") == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(ValueError):
-        leaf_resistors(good.replace("R4 vlo vss", "R4 vlo vdd"))
+        leaf_resistors(good.replace("R6 vmid vss", "R6 vmid vdd"))
     with pytest.raises(ValueError):
-        leaf_resistors(good.replace("R3 vmid vlo {62.5*res_scale}", "R3 vmid vlo {62.5x*res_scale}"))
+        leaf_resistors(good.replace("R3 vc vlo {62.5*res_scale}", "R3 vc vlo {62.5x*res_scale}"))
     with pytest.raises(ValueError):
-        leaf_resistors(good.replace("R2 vhi vmid {62.5*res_scale} m=1\n", ""))
+        leaf_resistors(good.replace("R3 vc vlo {62.5*res_scale}", "R3 vc vlo {62.5}"))
 
 
 if not LEAF.exists():
     raise FileNotFoundError(f"{LEAF} is missing: run make all (scripts/netlist.sh writes it) before these tests")
 VDD = 0.7
-R = leaf_resistors(LEAF.read_text())
-STATIC = {"vhi": VDD * sum(R[1:]) / sum(R), "vmid": VDD * sum(R[2:]) / sum(R), "vlo": VDD * R[3] / sum(R)}
+RES = leaf_resistors(LEAF.read_text())
+_V0 = solve(RES, {"vdd": VDD, "vss": 0.0})
+STATIC = {t: _V0[t] for t in ("vhi", "vmid", "vlo")}
+STRING_A = gives(RES, _V0, "vdd") * -1  # what vdd gives the string: the sum of its resistors' currents from vdd
 # (node, first bit, last bit, step in V): a tap's bit-level offsets from its static value; every other bit at rest
 STEPS = {
     "vhi": [(20, 22, -0.003), (150, 160, 0.010), (200, 201, -0.004), (230, 230, 0.002)],
@@ -124,7 +172,7 @@ BASE = {"hi0": "vhi", "hi8": "vhi", "mid0": "vmid", "mid8": "vmid", "lo0": "vlo"
 
 # the currents' tolerance: the voltages' 0.05 mV across the string's smallest resistor, twice (each PWL step's 1 ps
 # ramp sits inside its bit's mean: 0.4 % of the step); 0.02 uA on the first cut's string, 1.6 uA on 62.5 ohm
-ITOL = 2 * 0.05e-3 / min(R) * 1e6
+ITOL = 2 * 0.05e-3 / min(r for _, _, r in RES.values()) * 1e6
 
 
 def levels(node):
@@ -156,8 +204,9 @@ def control_section():
 def known_deck(drop=None):
     nodes = [n for n in STEPS if n != drop]
     lines = ["* known answer for block_tx_rstring_shared's measurement", f".param vdd={VDD} dyn=1 abit=1 code=0",
-             ".subckt fake_rstring vhi vmid vlo vdd vss", f"r1 vdd vhi {R[0]:g}", f"r2 vhi vmid {R[1]:g}",
-             f"r3 vmid vlo {R[2]:g}", f"r4 vlo vss {R[3]:g}", ".ends fake_rstring", "Vddd vddd 0 {vdd}",
+             ".subckt fake_rstring vhi vmid vlo vdd vss"]
+    lines += [f"{name.lower()} {a} {b} {r:g}" for name, (a, b, r) in RES.items()]
+    lines += [".ends fake_rstring", "Vddd vddd 0 {vdd}",
              "Xstr vhi vmid vlo vddd 0 fake_rstring"]
     lines += [pwl_of(n) for n in nodes]
     return "\n".join(lines + [control_section(), ".end"]) + "\n"
@@ -175,12 +224,15 @@ def worst(x):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_measurement_known_answer(tmp_path):
     out = printed(run_ngspice(known_deck(), tmp_path / "known.sp", minutes=5))
-    i = {"hi": (VDD - levels("vhi")) / R[0] - (levels("vhi") - levels("vmid")) / R[1],
-         "mid": (levels("vhi") - levels("vmid")) / R[1] - (levels("vmid") - levels("vlo")) / R[2],
-         "lo": (levels("vmid") - levels("vlo")) / R[2] - levels("vlo") / R[3]}
+    # each tap's current, bit by bit, from the leaf's own resistors with the taps held at their bit levels
+    i = {"hi": np.zeros(NBITS), "mid": np.zeros(NBITS), "lo": np.zeros(NBITS)}
+    for n in range(NBITS):
+        v = solve(RES, {"vdd": VDD, "vss": 0.0, **{t: levels(t)[n] for t in ("vhi", "vmid", "vlo")}})
+        for tap in i:
+            i[tap][n] = gives(RES, v, "v" + tap)
     for k in (0, 12, 6):
         assert out[f"static_hi_mv_c{k}"] == pytest.approx(STATIC["vhi"] * 1e3, abs=1e-3)
-        assert out[f"static_string_ua_c{k}"] == pytest.approx(VDD / sum(R) * 1e6, rel=1e-4)
+        assert out[f"static_string_ua_c{k}"] == pytest.approx(STRING_A * 1e6, rel=1e-4)
         for case, bits in CASES.items():
             for tap, node in (("hi", "vhi"), ("mid", "vmid"), ("lo", "vlo")):
                 want = worst(levels(node)[bits] - STATIC[node]) * 1e3
@@ -193,7 +245,13 @@ def test_measurement_known_answer(tmp_path):
     assert out["dev_hi_prbs_mv_c0"] == pytest.approx(-3.0, abs=0.05)
     assert out["devfar_hi_prbs_mv_c0"] == pytest.approx(-8.0, abs=0.05)  # column 8's
     assert out["devfar_hi_ones_mv_c0"] == pytest.approx(9.0, abs=0.05)   # column 0's
-    assert out["ik_hi_ones_ua_c0"] == pytest.approx(-(0.010 / R[0] + 0.010 / R[1]) * 1e6, abs=ITOL)
+    # vhi 10 mV up over bits 150..160 with vlo at rest: it gives 10 mV over R1 less and sends 10 mV over the
+    # resistance down to vlo more (the leaf's own resistors)
+    r1 = next(r for a, b, r in RES.values() if {a, b} == {"vdd", "vhi"})
+    down = sum(r for a, b, r in RES.values() if {a, b} != {"vdd", "vhi"} and ("vhi" in (a, b) or "vlo" in (a, b))
+               and "vss" not in (a, b) and "vmid" not in (a, b))
+    assert down > 0, "the leaf has no resistor from vhi down to vlo"
+    assert out["ik_hi_ones_ua_c0"] == pytest.approx(-(0.010 / r1 + 0.010 / down) * 1e6, abs=ITOL)
     # vmid's summary: its worst over the three cases (bit 250's +7 mV, zeros), the span of its bit means (+7 less
     # bit 170's -2), and the same at the far ends: the worst column 0's (-6 mV), the span column 8's +4 mV less
     # column 0's -6 mV (both columns, so both orders)

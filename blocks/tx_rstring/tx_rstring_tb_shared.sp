@@ -20,8 +20,8 @@
 * bit n at the inverters' outputs from 500 ps + n*125 ps. With dyn = 0 every input holds abit.
 * Per code k (0, 12, 6; suffix _cK): an operating point with every input static at a = 1 (the taps' static levels,
 * which the keepers hardly load: their pads have no other DC path), then the transient. A tap "gives" the current
-* of the resistor above it minus that of the resistor below it (the nine keepers' and the wires' sum); the string's
-* current is R1's. Printed, as name = number:
+* of the resistor above it minus that of the resistor below it (the nine keepers' and the wires' sum): vhi R1 - R2,
+* vlo R3 - R4 on the keepers' string, vmid R5 - R6 on its own divider; the string's current is R1's plus R5's. Printed, as name = number:
 *   static_hi_mv_cK, static_mid_mv_cK, static_lo_mv_cK   the static taps at the string, mV
 *   static_string_ua_cK                                  the string's current, static
 * and, from each bit's means (bits 0..254) in three cases: prbs (bits 0..126, every line toggling on its own
@@ -209,15 +209,15 @@ foreach k 0 12 6
   echo "static_mid_mv_c$k = $&pr"
   let pr = v(vlo) * 1e3
   echo "static_lo_mv_c$k = $&pr"
-  let pr = @r.xstr.r1[i] * 1e6
+  let pr = (@r.xstr.r1[i] + @r.xstr.r5[i]) * 1e6
   echo "static_string_ua_c$k = $&pr"
   * the transient
   alterparam dyn=1
   reset
-  save v(vhi) v(vmid) v(vlo) v(hi0) v(mid0) v(lo0) v(hi8) v(mid8) v(lo8) @r.xstr.r1[i] @r.xstr.r2[i] @r.xstr.r3[i] @r.xstr.r4[i]
+  save v(vhi) v(vmid) v(vlo) v(hi0) v(mid0) v(lo0) v(hi8) v(mid8) v(lo8) @r.xstr.r1[i] @r.xstr.r2[i] @r.xstr.r3[i] @r.xstr.r4[i] @r.xstr.r5[i] @r.xstr.r6[i]
   tran 0.5p 32500p 0 1p
   let ihi = @r.xstr.r1[i] - @r.xstr.r2[i]
-  let imid = @r.xstr.r2[i] - @r.xstr.r3[i]
+  let imid = @r.xstr.r5[i] - @r.xstr.r6[i]
   let ilo = @r.xstr.r3[i] - @r.xstr.r4[i]
   * worst of each case (index 0 prbs, 1 ones, 2 zeros), signed: d* at the string, f* at the far ends, i* currents
   let dh = vector(3) * 0
@@ -407,7 +407,7 @@ foreach k 0 12 6
   echo "vmid_span_mv_c$k = $&pr"
   let pr = (fx - fn) * 1e3
   echo "vmidfar_span_mv_c$k = $&pr"
-  let istr_v = @r.xstr.r1[i]
+  let istr_v = @r.xstr.r1[i] + @r.xstr.r5[i]
   meas tran istr avg istr_v from=500p to=32375p > /dev/null
   let pr = istr * 1e6
   echo "string_ua_c$k = $&pr"

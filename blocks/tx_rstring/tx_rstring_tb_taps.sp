@@ -7,7 +7,8 @@
 * ones), 64 ones, 64 zeros and a one at 8 Gb/s, bit n in [500 ps + n*125 ps, +125 ps). With dyn = 0 every PWL holds
 * a static level: ph0 = ph3 = 1, ph1 = ph2 = 0 (the mux's cell 0 open), txd0 = abit, txd1..3 = 0, so a = abit.
 * enref from a kit inverter (INVx1) at a static level. A tap "gives" the current of the resistor above it minus that
-* of the resistor below it: what its load (the keeper, the wire) draws; the string's current is R1's.
+* of the resistor below it: what its load (the keeper, the wire) draws (vhi R1 - R2, vlo R3 - R4 on the keepers'
+* string); the string's current is R1's plus R5's (vmid's own divider).
 * Operating points (dyn = 0), code 6:
 *   string_ua                        the string's current, a = 1
 *   tap_hi_mv, tap_lo_mv, tap_mid_mv vhi - vmid, vmid - vlo, vmid - vdd/2, a = 1
@@ -22,7 +23,7 @@
 *   ik_hi_max_na_cK, ik_lo_max_na_cK  the largest bit-mean current that vhi / vlo gives
 *   dev_hi_mv_cK, dev_mid_mv_cK, dev_lo_mv_cK  the largest bit-mean move of each tap from its resting value at
 *                                     code 6 (a = 1)
-*   pp_hi_mv_cK, pp_lo_mv_cK          each tap's peak-to-peak, a's edges included
+*   pp_hi_mv_cK, pp_lo_mv_cK, pp_mid_mv_cK   each tap's peak-to-peak, a's edges included
 *   string_ua_cK                     the string's mean current
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_slice.sp
@@ -100,7 +101,7 @@ alterparam enbit=0
 alterparam code=6
 reset
 op
-let string_ua = @r.xstr.r1[i] * 1e6
+let string_ua = (@r.xstr.r1[i] + @r.xstr.r5[i]) * 1e6
 let tap_hi_mv = (v(vhi) - v(vmid)) * 1e3
 let tap_lo_mv = (v(vmid) - v(vlo)) * 1e3
 let tap_mid_mv = (v(vmid) - v(vddd) / 2) * 1e3
@@ -149,7 +150,7 @@ alterparam abit=1
 foreach k 6 0 12
   alterparam code=$k
   reset
-  save v(vhi) v(vmid) v(vlo) @r.xstr.r1[i] @r.xstr.r2[i] @r.xstr.r3[i] @r.xstr.r4[i]
+  save v(vhi) v(vmid) v(vlo) @r.xstr.r1[i] @r.xstr.r2[i] @r.xstr.r3[i] @r.xstr.r4[i] @r.xstr.r5[i]
   tran 0.5p 32500p 0 1p
   let ikhi = @r.xstr.r1[i] - @r.xstr.r2[i]
   let iklo = @r.xstr.r3[i] - @r.xstr.r4[i]
@@ -191,7 +192,8 @@ foreach k 6 0 12
   let dlm = dlm * 1e3
   let pph = (vecmax(v(vhi)) - vecmin(v(vhi))) * 1e3
   let ppl = (vecmax(v(vlo)) - vecmin(v(vlo))) * 1e3
-  let istr_v = @r.xstr.r1[i]
+  let ppm = (vecmax(v(vmid)) - vecmin(v(vmid))) * 1e3
+  let istr_v = @r.xstr.r1[i] + @r.xstr.r5[i]
   meas tran istr avg istr_v from=500p to=32500p > /dev/null
   let istr_ua = istr * 1e6
   echo "ik_hi_max_na_c$k = $&ihm"
@@ -201,6 +203,7 @@ foreach k 6 0 12
   echo "dev_lo_mv_c$k = $&dlm"
   echo "pp_hi_mv_c$k = $&pph"
   echo "pp_lo_mv_c$k = $&ppl"
+  echo "pp_mid_mv_c$k = $&ppm"
   echo "string_ua_c$k = $&istr_ua"
 end
 .endc
