@@ -1233,3 +1233,17 @@ transistors); runs in build/, their folders named in the flow's notes.
 - `make datasheet` (and `make test`) in a fresh worktree tried to make .venv again, and failed, where .venv is a
   link to a venv made before the worktree's requirements.txt was checked out (the file is newer than
   .venv/.installed). `make -o .venv/.installed TARGET` runs the target with the existing venv.
+
+## The group's string as the forwarded reference (tx_rstring with decoupled taps)
+- vmid on the keepers' string moved by up to 12.2 mV under the nine keepers (block_tx_rstring_shared, the tenth,
+  tt, code 0, transistors), where the forwarded reference may move 2 mV. Cause: vmid carries no keeper's current,
+  but on the string it sits between vhi and vlo, with a transfer resistance of 1.2 kohm from each (0.85 of vhi's
+  own move). Fix: vmid on a divider of its own (2.9k / 2.9k); the keepers' string kept at the tenth. vmid's move:
+  at most 0.002 mV at tt, ss and ff (blocks/tx_rstring/README.md, "Why these values").
+- Tap capacitors cannot take that move away: the keepers' current has a mean, and the move is its mean times the
+  tap's resistance. One string stiff enough (the first cut divided by 80, 965.5 uA, 2 pF a tap; scratch run at tt,
+  code 0) moved vmid by 1.55 mV, as the tenth's figure scaled gives, at 10.56 fJ a data bit (8 times the tenth's).
+  Not kept: the divider of vmid's own meets the aim at 2.64 fJ.
+- Decoupling larger than the taps' settling allows: a capacitor whose time constant passes the bench's 8 ns runs
+  makes the bench read less than the settled move (as the eighth with 4 pF did before). Fix: 1 pF a tap, time
+  constants 2.5 / 1.5 / 0.43 ns at tt (3.3 at ss), the runs 91 to 96 % settled.
