@@ -9,12 +9,15 @@
 * capacitance at each column node. The drops' own resistance (8 um of M2, one keeper's current each) is left out,
 * as the levels leave out every wire's resistance but this spine's, which carries nine keepers' currents.
 * Why one string a group and its value: blocks/tx_rstring/README.md.
+* The taps' decoupling (1 pF on each of vhi, vmid, vlo) is tx_rstring's own, in the leaf at this string end: every
+* deck that carries a tx_rstring sees it (bench block_tx_rstring_shared draws its own spine and takes the leaf).
+* vmid, the group's forwarded reference too, comes from a divider of its own in the leaf (a 1.45 kohm source).
 * Figures (transistors, schematic netlists): bench block_tx_rstring_shared draws this spine with nine keepers on it
-* and moves a tap by at most 14.4 mV at the string and 17.2 mV at the far columns 0 and 8 (tt, ss, ff; 20.6 mV with
-* every wire load doubled, ff). Bench lane carries it with nine keepers (the data bit, the clock's replica, the four
-* neighbours, three more lines on a third channel): the string's share 1.32 fJ a data bit at tt (energy_taps_str_fj),
-* the data line's level as with a string in each lane to 0.1 mV at tt, ss and ff; the lane's CPU 23 to 37 % more a
-* checked bit (blocks/tx_rstring/README.md, "Figures: the lane with the group's one string").
+* and moves vhi or vlo by at most [SPINEFIG], vmid by at most [SPINEVMID] (run folders /work/runs/string/split_*; the leaf of
+* 3e5fb43). Bench lane, on the leaf before vmid's divider (the keepers' string alone): the string's share 1.32 fJ a
+* data bit at tt (energy_taps_str_fj); on this leaf 2.64 fJ from its current, the lane not run
+* (tx_rstring's notes, "tx_rstring: the group's keepers' taps and the group's forwarded reference", sections
+* "Why these values" and "Figures: the lane with the group's one string").
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   hK, mK, lK  20 um M6 x 0.1761 = 3.523 fF each, at every column K: the spine's segment into that column

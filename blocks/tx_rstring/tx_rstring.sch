@@ -21,8 +21,23 @@ settles within about 12 ns. They cannot hold a mean, which the resistors set. A 
 0.052 fF a fin at 20 nm (the kit's nmos_lvt, AC at the taps' 0.29 to 0.41 V: 0.044 to 0.057), 19,000 fins, on
 the kit's 27 nm fin and 54 nm gate pitch about 28 um2 of fins, about 55 um2 drawn; the three about 170 um2,
 8.5 um of the clock's 20 um column.
-Ports: vhi vmid vlo vdd vss. Current 120.7 + 120.7 = 241.4 uA at tt, on the clock supply: 2.64 fJ a data bit.
-Figures and the reasons for each value: blocks/tx_rstring/README.md ("Why these values", "Figures").
+Why these values: the keepers' string keeps the tenth's 1.41 kohm, the least that holds vhi and vlo as the tenth
+did (a ninth would move them 10/9 as far); vmid's divider keeps vmid's 1.45 kohm source (reference mode, the
+forwarded reference). One string stiff enough for vmid (the first cut / 80, 965.5 uA) would cost 10.56 fJ a bit.
+Ports: vhi vmid vlo vdd vss. Current 120.7 + 120.7 = 241.4 uA at tt (199.1 ss, 298.2 ff), on the clock supply:
+169 uW, an eighth to each data bit at 8 Gb/s: 2.64 fJ a data bit (the tenth alone: 1.32).
+Figures (transistors: the leaves' schematic netlists; this leaf at 3e5fb43), tt / ss / ff:
+  Bench block_tx_rstring_shared (nine tx_driver copies on three channels, each line its own PRBS7, then all in a
+  run of ones and of zeros, codes 0, 12, 6; the taps on an 80 um M6 spine each way; run folders
+  /work/runs/string/split_tt, _ss, _ff): the worst bit-mean move of vhi or vlo 13.7 / 13.8 / 13.3 mV at the
+  string, 16.3 / 16.1 / 16.2 mV at the far ends (code 0, a run of ones; the tenth's 14.3 / 14.4 / 13.9 and
+  17.0 / 16.8 / 17.2); with every wire load doubled [W2S]. vmid at most 0.0003 / 0.0013 / 0.0004 mV at the
+  string, 0.0007 / 0.0015 / 0.0008 at the far ends (the tenth's string: 12.2 mV at tt).
+  Bench block_tx_rstring (one keeper in the slice; run folders /work/runs/string/taps_tt, _ss, _ff): at code 0
+  vhi moves 1.63 / 1.67 / 1.60 mV; each tap's peak-to-peak within the bits at code 6 0.43 / 0.54 / 0.34 mV
+  (the tenth without capacitors: 3.0 to 3.6).
+Its notes: "tx_rstring: the group's keepers' taps and the group's forwarded reference" (this folder's README),
+sections "Why these values" and "Figures".
 All resistors scale with res_scale, the decaps with cap_scale; every net carries 0.15 fF.} -260 -980 0 0 0.25 0.25 {}
 C {opin.sym} 440 -120 0 0 {name=p1 lab=vhi}
 C {opin.sym} 440 0 0 0 {name=p2 lab=vmid}

@@ -1239,7 +1239,8 @@ transistors); runs in build/, their folders named in the flow's notes.
   tt, code 0, transistors), where the forwarded reference may move 2 mV. Cause: vmid carries no keeper's current,
   but on the string it sits between vhi and vlo, with a transfer resistance of 1.2 kohm from each (0.85 of vhi's
   own move). Fix: vmid on a divider of its own (2.9k / 2.9k); the keepers' string kept at the tenth. vmid's move:
-  at most 0.002 mV at tt, ss and ff (blocks/tx_rstring/README.md, "Why these values").
+  at most 0.002 mV at tt, ss and ff (tx_rstring's notes, "tx_rstring: the group's keepers' taps and the group's
+  forwarded reference", section "Why these values").
 - Tap capacitors cannot take that move away: the keepers' current has a mean, and the move is its mean times the
   tap's resistance. One string stiff enough (the first cut divided by 80, 965.5 uA, 2 pF a tap; scratch run at tt,
   code 0) moved vmid by 1.55 mV, as the tenth's figure scaled gives, at 10.56 fJ a data bit (8 times the tenth's).

@@ -1,4 +1,4 @@
-# tx_rstring: the resistor string that gives the group's keepers their taps
+# tx_rstring: the group's keepers' taps and the group's forwarded reference
 
 Its home: this folder. `tx_rstring.sch` is the leaf, a schematic drawn in xschem (netlisted at build by
 `scripts/netlist.sh`); its text gives the topology, the reason for each size and where its figures are.
@@ -15,6 +15,9 @@ block_tx_keeper, block_tx_pulse, block_tx_drive, block_tx_mux4, block_tx_mux4_re
 model's block simulations in halswing/blocks.py) give the slice a string of its own at this value. That string
 stands for the group's; the taps' move under nine keepers is block_tx_rstring_shared's and the lane's.
 
+The string's vmid also gives the group's forwarded reference (a bump, a 2 mm shielded trace and the receive die's
+10 kohm / 1 pF low pass, spice/rx_vref.sp), against which every receiver of the group decides.
+
 From the transmitter leaves' notes (docs/notes-tx.md, which keep the benches' shared set-up): schematic netlists
 with 0.15 fF on every leaf net and the wire loads of spice/tx_driver.sp, spice/tx_slice.sp and spice/tx_taps.sp in
 the benches; no layout.
@@ -22,9 +25,89 @@ the benches; no layout.
 ## Ports and devices
 | leaf | ports | devices |
 |---|---|---|
-| tx_rstring | vhi vmid vlo vdd vss | 4 resistors (2.4k, 500, 500, 2.4k: the first cut's 24k, 5k, 5k, 24k divided by 10) |
+| tx_rstring | vhi vmid vlo vdd vss | the keepers' string, 4 resistors (2.4k, 500, 500, 2.4k: the first cut's 24k, 5k, 5k, 24k divided by 10; its middle vc no tap); vmid's divider, 2 resistors (2.9k, 2.9k); 3 capacitors of 1 pF (ideal, {1p*cap_scale}), one on each tap |
 
 ## Why these values
+vmid now also gives the group's forwarded reference, so the leaf was set by three aims: the keepers' taps move no
+more than on the tenth (its worst bit-mean move under the nine keepers, at the string / at the spine's far ends:
+14.3 / 17.0 mV at tt, 14.4 / 16.8 at ss, 13.9 / 17.2 at ff), vmid's worst bit-mean move at most 2 mV, and the least
+current that meets both. The figure chosen: 241.4 uA at tt (the keepers' string 120.7 uA and vmid's divider 120.7
+uA), 2.64 fJ a data bit.
+
+On one string vmid cannot be quiet at a current worth paying. vmid carries no keeper's current in the data modes
+(each keeper takes vhi or vlo; vmid only in reference mode), but on the string it sits between the two loaded taps:
+its transfer resistance from vhi or vlo is R1 (R3 + R4) / (R1 + R2 + R3 + R4) = 1.2 kohm on the tenth, beside vhi's
+own 1.41 kohm, so it moves 0.85 of vhi's move. Bench block_tx_rstring_shared on the tenth (transistors, tt, run
+folder /work/runs/string/base10_tt, this branch's tree before its leaf commit): vmid -12.2 mV at code 0 (every line
+in a run of ones), +9.8 at code 12, -2.7 at code 6, at the string and at the far ends alike. Tap capacitors cannot
+take that away: the keepers' current has a mean (the string's mean current over the pattern rises 4.1 uA at code 0),
+and a capacitor holds only what changes faster than its time constant. The move scales with the string's
+resistance (a linear network fed by the keepers' currents, which their 150 kohm sets): the first cut divided by 80
+(300 / 62.5 / 62.5 / 300 ohm, 965.5 uA, 2 pF on each tap; a scratch run of the bench's deck at tt through code 0,
+transistors, /work/runs/string/scratch/s80c2) moved vmid by -1.55 mV, against -12.17 / 8 = -1.52 scaled from the
+tenth. So one string meets 2 mV at about that current: 10.56 fJ a data bit, eight times the tenth's 1.32.
+
+| one string, with decoupling | current at tt | fJ a data bit | vmid, worst, tt | worst tap at the string / far ends, tt |
+|---|---|---|---|---|
+| the first cut, 24k / 5k / 5k / 24k | 12.07 uA | 0.13 | about -122 mV (scaled) | -92.7 / -94.5 mV (measured on f860f35, no decap) |
+| a half of it, 12k / 2.5k / 2.5k / 12k | 24.1 uA | 0.26 | about -61 mV (scaled) | about -71 / -74 mV (scaled) |
+| a quarter, 6k / 1.25k / 1.25k / 6k | 48.3 uA | 0.53 | about -30 mV (scaled) | about -36 / -38 mV (scaled) |
+| a tenth, 2.4k / 500 / 500 / 2.4k (without decap) | 120.7 uA | 1.32 | -12.2 mV | -14.3 / -17.0 mV |
+| an eightieth, 300 / 62.5 / 62.5 / 300, 2 pF a tap | 965.5 uA | 10.56 | -1.55 mV (code 0) | -1.8 / -5.2 mV (code 0) |
+
+"Scaled": the tenth's measured figure times the ratio of the resistances (the far ends add the spine's 2.7 mV at
+tt, which the string's value does not change). The settled moves are the same with or without decoupling; on the
+bench's 32 ns pattern a weak string with decoupling reads smaller, because its taps' common-mode time constant
+(R1 || R4 on two taps' capacitors: 6 ns for a quarter with 1 pF a tap, 24 ns for the first cut) is longer than the
+bench's runs (the design failures below, and "Why the tenth" below for the scratch run that showed it).
+
+vmid on a divider of its own. The leaf keeps the keepers' string at the tenth for vhi and vlo (its middle vc is no
+tap) and gives vmid two resistors of its own, R5 and R6 of 2.9 kohm from vdd and vss: vmid stays at vdd / 2 (the
+same ratio at every corner, res_scale scaling all six), its source stays 1.45 kohm as on the tenth, and no keeper's
+current reaches it in the data modes. Measured (block_tx_rstring_shared, transistors, run folders
+/work/runs/string/split_tt, split_ss, split_ff, on the leaf of 3e5fb43): vmid's worst bit-mean move at most 0.0015 mV at the far ends (ss, code 12), against the tenth's 12.2 mV at tt; the span of its
+bit means over the whole pattern at most 0.0020 mV. The keepers' taps: vhi's or vlo's worst move at the string / far ends 13.7 / 16.3 mV at tt, 13.8 / 16.1 at ss, 13.3 / 16.2 at ff, each under the tenth's.
+- The keepers' string stays at the tenth. vhi's and vlo's source (R1 || (R2 + R3 + R4) = 1.41 kohm) is what the
+  first aim needs: a ninth would move them 10 / 9 as far (about 15.3 / 17.9 mV at tt, the leaf's figures below
+  scaled, the spine's 2.6 mV unscaled), over the aim. The leaf's figures came out 0.5 to 0.9 mV under the tenth's: the capacitors smooth the
+  bit means' peaks over a bit or two, the settled level is the same.
+- vmid's divider keeps the tenth's 1.45 kohm: reference mode (the nine pads on vmid through their keepers'
+  gates) and the forwarded reference see the source they saw, and the reference bench's Thevenin (two 2.9 kohm)
+  is now the leaf's own two resistors. Its current is not set by a move (it carries none in the data modes); a
+  weaker divider would save up to 1.32 fJ a data bit against a slower reference mode. Not tried.
+- The cost: 0.7 V x 241.4 uA = 169.0 uW at tt on the clock supply, an eighth to each data bit at 8 Gb/s: 2.64 fJ a
+  data bit against the tenth's 1.32 (199.1 uA at ss, 298.2 uA at ff, static). The lane's energy a bit that it implies,
+  the string's share alone: 28.45 - 1.32 + 2.64 = 29.77 fJ at tt (bench lane not run on this leaf); one string at
+  an eightieth would give 37.69.
+
+The decoupling: 1 pF on each tap (CD1, CD2, CD3, ideal, {1p*cap_scale}, the corners' +-15 %), in the leaf. What
+it is for: what changes within a bit or a few (the keepers' switching, the transmit supply's ripple) no longer
+reaches all nine lines and the reference unfiltered: without it each tap's time constant was near 65 ps (about 45
+fF of spine and drops on 1.4 kohm). With it, one keeper's taps' peak-to-peak within the bits at code 6 falls from 3.0 to 3.6 mV to 0.43 mV at tt and 0.54 at ss (bench block_tx_rstring, "Figures: one keeper" below). Why 1 pF and no more (the leaf's R and C with the spine, computed
+from the netlist's values, no transistors): the taps' time constants are 2.5 / 1.5 / 0.43 ns at tt (vhi and vlo
+together through R1 || R4, vmid, vhi against vlo; 3.3 / 2.0 / 0.57 at ss, 1.8 / 1.1 / 0.31 at ff). A code change
+(a step of the keepers' mean current) settles within 1 % in 11.2 ns at tt, 14.8 at ss, 8.1 at ff, where without
+the capacitors it took under 1 ns; a training holds each code far longer. A 64-bit run (8 ns) sees 96 % (tt) to 91 %
+(ss) of its settled step, and the runs start from the pattern's mean, which the taps have reached by then: the
+bench's figures are the settled ones to about 0.1 mV. Ten times the capacitance would put the time constants past
+the bench's runs, which then no longer show the settled move (the design failures below). Reference mode
+(the nine pads dumped on vmid at once) settles through vmid's 1.45 kohm as before, now with CD2 holding the first
+nanosecond; not run (below).
+
+Why in the leaf and not at the spine's string end in spice/tx_taps.sp: the capacitors sit with the string in the
+clock's column either way; in the leaf every deck that carries a tx_rstring sees them, bench
+block_tx_rstring_shared (which draws its own spine and takes the leaf, not tx_taps) and the benches of one slice,
+whose string of its own stands for the group's.
+
+Area: the kit has no capacitor; a MOS capacitor of 1 pF. The kit's nmos_lvt at l = 20 nm gives 0.052 fF of gate
+capacitance a fin (an AC run of the model at 0.35 V, 0.044 to 0.057 over the taps' 0.29 to 0.41 V; gate leakage 0.04
+pA a fin); 1 pF is about 19,200 fins, which on the kit's 27 nm fin pitch and 54 nm gate pitch take 28 um2 of fins,
+about 55 um2 drawn (fin cuts, diffusion breaks, contacts and taps about double it). The three: about 170 um2. They
+fit the clock's column: the floorplan's transmit stack leaves 9 um between tx_mux4 (to y = 18 um) and the
+serialiser's last flops (from y = 27 um), 20 x 9 = 180 um2, in the clock's column as in every column, right above
+the string (y = 8 to 12 um) and the taps' spine (y = 10 um).
+
+## Why the tenth (the keepers' string, set before vmid had a divider of its own)
 The specification's overview leaves "sharing the resistor string across bits" for later, and its blocks page gives
 the string as shareable across bits later. Shared by a group (eight data lines and the forwarded clock), one string
 feeds nine keepers, each a 150 kohm from its pad to a tap, so each keeper sees the tap's source resistance times
@@ -54,7 +137,8 @@ current that meets it with a margin: a tenth (predicted 14.7 / 17.8 mV at tt fro
 measured 14.3 / 17.0). It costs 0.13 fJ a data bit more than the strings in each lane did (1.32 against 1.19), and
 0.79 fJ less than a sixteenth.
 
-Why no tap capacitors. The keepers' current has a mean: with every line toggling the taps move nearly as far as
+Why no tap capacitors then (the argument stands for the mean; this leaf's 1 pF a tap is for what changes within a
+few bits, sized so that the bench still reads the settled move: "Why these values"). The keepers' current has a mean: with every line toggling the taps move nearly as far as
 with every line in a run (a tenth at tt, code 0: 13.2 against 14.3 mV at the string; the string's mean current
 over the whole pattern is 124.8 uA against 120.7 static, 4.1 uA more). A capacitor on the taps holds only what
 changes faster than the string's R*C, and the mean is not such a change. The scratch run with an eighth and 4 pF on
@@ -86,17 +170,75 @@ pattern is too short to show it, so the capacitors' figures flatter them. Not ke
   then runs the transient. For each of the three cases (prbs: bits 0..126, every line toggling; ones: 127..190;
   zeros: 191..254) it prints each tap's largest bit-mean move from its static level, at the string
   (dev_T_C_mv_cK) and at the spine's far ends (devfar_T_C_mv_cK, the larger of columns 0 and 8), and the largest
-  bit-mean current each tap gives (ik_T_C_ua_cK). It also prints the string's static and mean currents.
+  bit-mean current each tap gives (ik_T_C_ua_cK: vhi R1 - R2, vlo R3 - R4, vmid R5 - R6). It also prints the
+  string's static and mean currents (R1's plus R5's) and, for vmid, the reference: its worst move over the three
+  cases at the string and at the far ends (vmid_worst_mv_cK, vmidfar_worst_mv_cK) and the span of its bit means
+  over the whole pattern, highest less lowest (vmid_span_mv_cK, vmidfar_span_mv_cK).
   tests/test_rstring_shared.py reads the nine lines' bits back from the stimulus. It also runs the deck's own
-  measurement in ngspice on a known answer (PWL taps on a string of known resistors, both orders at the far ends)
-  and on a circuit without a node it reads, which must fail.
+  measurement in ngspice on a known answer (PWL taps on the leaf's own resistors, read from the leaf's netlist
+  that the build writes, with the taps' currents and static levels solved from them, so the test follows the leaf;
+  both orders at the far ends and for vmid's span) and on a circuit without a node it reads, which must fail.
 - `blocks/tx_rstring/tx_rstring_tb_taps.sp` (block_tx_rstring): one string under one keeper, in the slice
   (spice/tx_slice.sp, through its mux, the slice's taps on a string of the bench's own), on the channel with its
   neighbours at rest. It sends 127 bits of PRBS7, 64 ones and 64 zeros. The bench takes operating points with every
   input held static (a = 1 and a = 0 at codes 6, 0 and 12), then transients at codes 6, 0 and 12. It prints the
-  current each tap gives (read from the string's own resistors) and each tap's bit-mean move from rest.
+  current each tap gives (read from the string's own resistors), each tap's bit-mean move from rest and each tap's
+  peak-to-peak, a's edges included (pp_hi, pp_lo, pp_mid).
 
-## Figures: the string shared by nine keepers
+## Figures: this leaf (the keepers' string, vmid's divider, 1 pF on each tap)
+Bench block_tx_rstring_shared, transistors (the leaves' schematic netlists), `signoff sim signoff/halswing.toml
+block_tx_rstring_shared --corner c --out /work/runs/string/split_c`, on the leaf of 3e5fb43 with the bench as
+committed there; one ngspice thread, about 17 minutes a corner. Each cell gives the largest bit-mean move of any tap
+from its static level, in mV, signed, with the tap that moved most; the last column vmid's own.
+
+| corner | case | code | at the string | far ends | vmid at the string / far ends |
+|---|---|---|---|---|---|
+| tt | ones | 0 | -13.7 (vhi) | -16.3 (vhi) | +0.0001 / +0.0003 |
+| tt | ones | 12 | +9.3 (vlo) | +10.6 (vhi) | +0.0001 / +0.0004 |
+| tt | ones | 6 | -2.9 (vhi) | -3.4 (vhi) | +0.0001 / +0.0003 |
+| tt | zeros | 0 | -13.3 (vhi) | -13.8 (vhi) | -0.0003 / -0.0007 |
+| tt | zeros | 12 | +10.9 (vlo) | +12.9 (vlo) | -0.0003 / -0.0006 |
+| tt | zeros | 6 | -2.8 (vhi) | -3.1 (vhi) | -0.0002 / -0.0006 |
+| tt | toggling | 0 | -11.4 (vhi) | -14.8 (vhi) | -0.0002 / -0.0006 |
+| tt | toggling | 12 | +9.8 (vlo) | +12.0 (vlo) | -0.0002 / -0.0005 |
+| tt | toggling | 6 | -2.2 (vhi) | -3.4 (vhi) | -0.0002 / -0.0004 |
+| ss | ones | 0 | -13.8 (vhi) | -16.1 (vhi) | -0.0006 / -0.0007 |
+| ss | ones | 12 | +7.7 (vlo) | +8.1 (vlo) | +0.0013 / +0.0015 |
+| ss | ones | 6 | -4.0 (vhi) | -4.6 (vhi) | +0.0001 / +0.0003 |
+| ss | zeros | 0 | -13.6 (vhi) | -14.2 (vhi) | -0.0011 / -0.0012 |
+| ss | zeros | 12 | +9.4 (vlo) | +11.1 (vlo) | +0.0011 / +0.0015 |
+| ss | zeros | 6 | -3.9 (vhi) | -4.3 (vhi) | -0.0002 / -0.0006 |
+| ss | toggling | 0 | -11.7 (vhi) | -14.6 (vhi) | -0.0007 / -0.0011 |
+| ss | toggling | 12 | +8.0 (vlo) | +9.9 (vlo) | +0.0007 / +0.0010 |
+| ss | toggling | 6 | -3.2 (vhi) | -4.4 (vhi) | -0.0001 / -0.0005 |
+| ff | ones | 0 | -13.3 (vhi) | -16.2 (vhi) | +0.0002 / +0.0003 |
+| ff | ones | 12 | +10.4 (vhi) | +12.5 (vhi) | +0.0002 / +0.0003 |
+| ff | ones | 6 | -1.8 (vhi) | -2.4 (vhi) | +0.0001 / +0.0002 |
+| ff | zeros | 0 | -12.4 (vhi) | -13.0 (vhi) | -0.0004 / -0.0008 |
+| ff | zeros | 12 | +11.0 (vlo) | +13.5 (vlo) | -0.0004 / -0.0007 |
+| ff | zeros | 6 | -1.8 (vhi) | -2.0 (vhi) | -0.0003 / -0.0006 |
+| ff | toggling | 0 | -11.3 (vhi) | -15.1 (vhi) | -0.0003 / -0.0006 |
+| ff | toggling | 12 | +10.5 (vlo) | +13.3 (vlo) | -0.0003 / -0.0005 |
+| ff | toggling | 6 | -1.4 (vhi) | -2.5 (vhi) | -0.0002 / -0.0005 |
+
+Worst over every case and code, at the string / at the far ends, in mV (the tenth's in brackets):
+- vhi or vlo: 13.7 / 16.3 at tt (14.3 / 17.0), 13.8 / 16.1 at ss (14.4 / 16.8), 13.3 / 16.2 at ff (13.9 / 17.2),
+  each vhi at code 0, every line in a run of ones. With every wire load doubled (`--at wire_scale=2`, ff, run
+  folder /work/runs/string/split_ff_w2): [W2].
+- vmid: at most 0.0013 / 0.0015 mV (ss, code 12; tt 0.0003 / 0.0007, ff 0.0004 / 0.0008), where the tenth moved it
+  by 12.2 mV at tt (run folder /work/runs/string/base10_tt). The span of vmid's bit means over the whole pattern
+  (vmid_span_mv, vmidfar_span_mv) at most 0.0014 / 0.0020 mV (ss, code 12): a few microvolts. The bench does not
+  couple the spine's three wires to each other, which a layout would (not modelled).
+- With every line in a run of zeros at code 0 vhi now moves 12.4 to 13.6 mV, where on the tenth it moved 9.6 to
+  10.6: the zeros follow the ones at once, and the capacitors carry the ones' move into the zeros' first bits
+  (time constant 2.5 ns at tt); the worst of the pattern stays the ones'.
+- The keepers' current (bit means read at the string's resistors, which the capacitors smooth): at code 0 up to
+  9.8 / 8.1 / 11.2 uA from vhi at tt / ss / ff (every line in a run of ones), at code 12 up to 7.8 / 6.5 / 9.2 uA
+  into vlo (a run of zeros). The string's current, static: 241.4 / 199.1 / 298.2 uA at tt / ss / ff (the keepers'
+  string and vmid's divider alike); its mean over the pattern 245.3 / 238.5 / 242.1 uA at tt, 202.6 / 197.1 /
+  200.0 at ss and 302.7 / 294.3 / 298.7 at ff, at codes 0 / 12 / 6.
+
+## Figures: the string shared by nine keepers (the keepers' string alone, before vmid's divider)
 Bench block_tx_rstring_shared, transistors, `signoff sim ... --corner c`, one ngspice thread, about 12 to 16 minutes a
 corner. "First cut" is the first cut's string (24k / 5k / 5k / 24k), run on the tree of f860f35; "a sixteenth" is
 the string divided by 16, run on the tree of 905c970; "a tenth" is this leaf, run on this branch's tree before its
@@ -203,15 +345,18 @@ place run once. Each cell: e898443 / here.
   here.
 
 ## Figures: one keeper (bench block_tx_rstring)
-Bench block_tx_rstring with this leaf (transistors, run on this branch's tree as committed, run folders taps10-tt,
-taps10-ss, taps10-ff, tt / ss / ff; each under 7 minutes). At rest (code 6, inputs static) the string draws 120.7
-/ 99.7 / 149.1 uA, vhi - vmid = vmid - vlo = 60.3 / 57.3 / 63.4 mV, vmid - vdd/2 = 0.00 / 0.09 / -0.00 mV, and the
-keeper draws at most 2.3 / 77 / 0.5 nA. Under PRBS7, 64 ones and 64 zeros (bit means): at code 0 the keeper draws
-up to 1.41 / 1.10 / 1.64 uA from vhi, which moves by 2.02 / 1.94 / 1.98 mV (a sixteenth: 1.28 / 1.24 / 1.25; first
-cut: 17.5 / 18.7 / 16.4). At code 12 it draws up to 1.13 / 0.89 / 1.37 uA from vlo, which moves by 1.64 / 1.42 /
-1.69 mV (a sixteenth: 1.04 / 0.90 / 1.06). At code 6 a tap moves at most 0.63 / 0.72 / 0.50 mV (a sixteenth: 0.40
-/ 0.47 / 0.32). Within the bits (a's edges included), each tap's peak-to-peak at code 6 is 3.0 to 3.6 mV (a
-sixteenth: 2.1 to 2.6).
+Bench block_tx_rstring with this leaf (transistors, the leaf of 3e5fb43 and the bench as committed with it, run
+folders /work/runs/string/taps_tt, taps_ss, taps_ff; each under 8 minutes), tt / ss / ff; the tenth's figures
+(without vmid's divider and the capacitors, run folders taps10-*) in brackets. At rest (code 6, inputs static) the
+string draws 241.4 / 199.4 / 298.2 uA, vhi - vmid = 60.3 / 57.4 / 63.4 mV, vmid - vlo = 60.3 / 57.3 / 63.4 mV,
+vmid - vdd/2 = 0.000 / 0.000 / 0.000 mV (0.00 / 0.09 / -0.00: vmid no longer feels the keepers' leakage at ss), and
+the keeper draws at most 2.3 / 77 / 0.5 nA. Under PRBS7, 64 ones and 64 zeros (bit means): at code 0 the keeper
+draws up to 1.17 / 0.97 / 1.34 uA from vhi (read at the string's resistors, which the capacitors smooth; 1.41 /
+1.10 / 1.64), which moves by 1.63 / 1.67 / 1.60 mV (2.02 / 1.94 / 1.98). At code 12 vlo moves by 1.30 / 1.15 /
+1.33 mV (1.64 / 1.42 / 1.69). At code 6 a tap moves at most 0.36 / 0.49 / 0.23 mV (0.63 / 0.72 / 0.50). vmid
+moves at most 0.0001 mV at every code. Within the bits (a's edges included), each tap's peak-to-peak at code 6 is
+0.43 / 0.54 / 0.34 mV, where on the tenth it was 3.0 to 3.6 mV: the capacitors hold what the keeper's switching
+puts on the taps; vmid's peak-to-peak is 0.0002 mV at most.
 
 ## Design failures met
 - One string shared by the group's nine keepers, at the first cut's values, moved its taps by up to 99 mV. Cause: a
@@ -226,8 +371,21 @@ sixteenth: 2.1 to 2.6).
   training on the model at ff left group 0's clock untrained, on a knife edge of the fitted crosstalk (0.02 mV);
   at that run's former codes the transistors passed. On the tree with rx_databuf the training at ff passes and the
   lane has no error (above); the knife edge is the training's and stays open (docs/failures.md).
+- vmid, now the group's forwarded reference, moved by up to 12.2 mV on the tenth's string (tt, code 0), against an
+  aim of 2 mV. Cause: on the string vmid sits between vhi and vlo, 1.2 kohm from each, and the keepers' current
+  has a mean, which no capacitor holds. One string at the first cut divided by 80 met it (1.55 mV, scratch run at
+  tt) at 10.56 fJ a data bit. Fix: vmid on a divider of its own (2.9k / 2.9k), 2.64 fJ in all; vmid's move at most
+  0.0015 mV at tt, ss and ff ("Why these values").
+- Decoupling whose time constant passes the bench's 8 ns runs would show less than the settled move (the eighth
+  with 4 pF above). Fix: 1 pF a tap, time constants 2.5 ns at tt and 3.3 ns at ss, the runs 91 to 96 % settled.
 
 ## Not run
+- This leaf in bench lane (the main developer's: the lane's energy a bit is 29.77 fJ by the string's share alone,
+  not measured), in block_tx_keeper (reference mode's settling with nine pads on vmid's divider and CD2), or in
+  the block benches of one slice other than block_tx_rstring; block_tx_rstring_shared with doubled wires at tt and
+  ss; the forwarded reference's trace and low pass on vmid (the main developer's: CD2 then carries the trace too).
+- One string with decoupling at a quarter, a half and the first cut's values: their figures above are the tenth's
+  scaled; the eightieth ran at tt through code 0 only (stopped there to free the machine).
 - block_tx_rstring_shared at any corner with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
   lines), or with mismatch.
 - The eighth with tap capacitors at ss and ff, at codes 12 and 6, or on a pattern long enough for its taps to
