@@ -13,7 +13,8 @@
 * deck that carries a tx_rstring sees it (bench block_tx_rstring_shared draws its own spine and takes the leaf).
 * vmid, the group's forwarded reference too, comes from a divider of its own in the leaf (a 1.45 kohm source).
 * Figures (transistors, schematic netlists): bench block_tx_rstring_shared draws this spine with nine keepers on it
-* and moves vhi or vlo by at most [SPINEFIG], vmid by at most [SPINEVMID] (run folders /work/runs/string/split_*; the leaf of
+* and moves vhi or vlo by at most 13.8 mV at the string and 16.3 mV at the far columns 0 and 8 (tt, ss, ff; 19.8 mV
+* with every wire load doubled, ff), vmid by at most 0.0015 mV (run folders /work/runs/string/split_*; the leaf of
 * 3e5fb43). Bench lane, on the leaf before vmid's divider (the keepers' string alone): the string's share 1.32 fJ a
 * data bit at tt (energy_taps_str_fj); on this leaf 2.64 fJ from its current, the lane not run
 * (tx_rstring's notes, "tx_rstring: the group's keepers' taps and the group's forwarded reference", sections

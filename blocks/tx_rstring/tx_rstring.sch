@@ -31,7 +31,7 @@ Figures (transistors: the leaves' schematic netlists; this leaf at 3e5fb43), tt 
   run of ones and of zeros, codes 0, 12, 6; the taps on an 80 um M6 spine each way; run folders
   /work/runs/string/split_tt, _ss, _ff): the worst bit-mean move of vhi or vlo 13.7 / 13.8 / 13.3 mV at the
   string, 16.3 / 16.1 / 16.2 mV at the far ends (code 0, a run of ones; the tenth's 14.3 / 14.4 / 13.9 and
-  17.0 / 16.8 / 17.2); with every wire load doubled [W2S]. vmid at most 0.0003 / 0.0013 / 0.0004 mV at the
+  17.0 / 16.8 / 17.2); with every wire load doubled 13.0 / 19.8 mV at ff (the tenth's 13.8 / 20.6). vmid at most 0.0003 / 0.0013 / 0.0004 mV at the
   string, 0.0007 / 0.0015 / 0.0008 at the far ends (the tenth's string: 12.2 mV at tt).
   Bench block_tx_rstring (one keeper in the slice; run folders /work/runs/string/taps_tt, _ss, _ff): at code 0
   vhi moves 1.63 / 1.67 / 1.60 mV; each tap's peak-to-peak within the bits at code 6 0.43 / 0.54 / 0.34 mV

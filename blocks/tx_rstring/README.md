@@ -41,11 +41,11 @@ own 1.41 kohm, so it moves 0.85 of vhi's move. Bench block_tx_rstring_shared on 
 folder /work/runs/string/base10_tt, this branch's tree before its leaf commit): vmid -12.2 mV at code 0 (every line
 in a run of ones), +9.8 at code 12, -2.7 at code 6, at the string and at the far ends alike. Tap capacitors cannot
 take that away: the keepers' current has a mean (the string's mean current over the pattern rises 4.1 uA at code 0),
-and a capacitor holds only what changes faster than its time constant. The move scales with the string's
-resistance (a linear network fed by the keepers' currents, which their 150 kohm sets): the first cut divided by 80
-(300 / 62.5 / 62.5 / 300 ohm, 965.5 uA, 2 pF on each tap; a scratch run of the bench's deck at tt through code 0,
-transistors, /work/runs/string/scratch/s80c2) moved vmid by -1.55 mV, against -12.17 / 8 = -1.52 scaled from the
-tenth. So one string meets 2 mV at about that current: 10.56 fJ a data bit, eight times the tenth's 1.32.
+and a capacitor holds only what changes faster than its time constant. The move scales with the string's resistance
+(a linear network fed by the keepers' currents, which their 150 kohm sets): the first cut divided by 80 (300 / 62.5
+/ 62.5 / 300 ohm, 965.5 uA, 2 pF on each tap; a scratch run of the bench's deck at tt through code 0, transistors,
+/work/runs/string/scratch/s80c2) moved vmid by -1.55 mV, against -12.17 / 8 = -1.52 scaled from the tenth. So one
+string meets 2 mV at about that current: 10.56 fJ a data bit, eight times the tenth's 1.32.
 
 | one string, with decoupling | current at tt | fJ a data bit | vmid, worst, tt | worst tap at the string / far ends, tt |
 |---|---|---|---|---|
@@ -55,49 +55,54 @@ tenth. So one string meets 2 mV at about that current: 10.56 fJ a data bit, eigh
 | a tenth, 2.4k / 500 / 500 / 2.4k (without decap) | 120.7 uA | 1.32 | -12.2 mV | -14.3 / -17.0 mV |
 | an eightieth, 300 / 62.5 / 62.5 / 300, 2 pF a tap | 965.5 uA | 10.56 | -1.55 mV (code 0) | -1.8 / -5.2 mV (code 0) |
 
-"Scaled": the tenth's measured figure times the ratio of the resistances (the far ends add the spine's 2.7 mV at
-tt, which the string's value does not change). The settled moves are the same with or without decoupling; on the
-bench's 32 ns pattern a weak string with decoupling reads smaller, because its taps' common-mode time constant
-(R1 || R4 on two taps' capacitors: 6 ns for a quarter with 1 pF a tap, 24 ns for the first cut) is longer than the
-bench's runs (the design failures below, and "Why the tenth" below for the scratch run that showed it).
+"Scaled": the tenth's measured figure times the ratio of the resistances (the far ends add the spine's 2.7 mV at tt,
+which the string's value does not change). The settled moves are the same with or without decoupling; on the bench's
+32 ns pattern a weak string with decoupling reads smaller, because its taps' common-mode time constant (R1 || R4 on
+two taps' capacitors: 6 ns for a quarter with 1 pF a tap, 24 ns for the first cut) is longer than the bench's runs
+(the design failures below, and "Why the tenth" below for the scratch run that showed it).
 
 vmid on a divider of its own. The leaf keeps the keepers' string at the tenth for vhi and vlo (its middle vc is no
 tap) and gives vmid two resistors of its own, R5 and R6 of 2.9 kohm from vdd and vss: vmid stays at vdd / 2 (the
 same ratio at every corner, res_scale scaling all six), its source stays 1.45 kohm as on the tenth, and no keeper's
 current reaches it in the data modes. Measured (block_tx_rstring_shared, transistors, run folders
-/work/runs/string/split_tt, split_ss, split_ff, on the leaf of 3e5fb43): vmid's worst bit-mean move at most 0.0015 mV at the far ends (ss, code 12), against the tenth's 12.2 mV at tt; the span of its
-bit means over the whole pattern at most 0.0020 mV. The keepers' taps: vhi's or vlo's worst move at the string / far ends 13.7 / 16.3 mV at tt, 13.8 / 16.1 at ss, 13.3 / 16.2 at ff, each under the tenth's.
+/work/runs/string/split_tt, split_ss, split_ff, on the leaf of 3e5fb43): vmid's worst bit-mean move at most 0.0015
+mV at the far ends (ss, code 12), against the tenth's 12.2 mV at tt; the span of its bit means over the whole
+pattern at most 0.0020 mV. The keepers' taps: vhi's or vlo's worst move at the string / far ends 13.7 / 16.3 mV at
+tt, 13.8 / 16.1 at ss, 13.3 / 16.2 at ff, each under the tenth's.
 - The keepers' string stays at the tenth. vhi's and vlo's source (R1 || (R2 + R3 + R4) = 1.41 kohm) is what the
   first aim needs: a ninth would move them 10 / 9 as far (about 15.3 / 17.9 mV at tt, the leaf's figures below
-  scaled, the spine's 2.6 mV unscaled), over the aim. The leaf's figures came out 0.5 to 0.9 mV under the tenth's: the capacitors smooth the
-  bit means' peaks over a bit or two, the settled level is the same.
-- vmid's divider keeps the tenth's 1.45 kohm: reference mode (the nine pads on vmid through their keepers'
-  gates) and the forwarded reference see the source they saw, and the reference bench's Thevenin (two 2.9 kohm)
-  is now the leaf's own two resistors. Its current is not set by a move (it carries none in the data modes); a
-  weaker divider would save up to 1.32 fJ a data bit against a slower reference mode. Not tried.
+  scaled, the spine's 2.6 mV unscaled), over the aim. The leaf's figures came out 0.5 to 0.9 mV under the tenth's:
+  the capacitors smooth the bit means' peaks over a bit or two, the settled level is the same.
+- vmid's divider keeps the tenth's 1.45 kohm: reference mode (the nine pads on vmid through their keepers' gates)
+  and the forwarded reference see the source they saw, and the reference bench's Thevenin (two 2.9 kohm) is now
+  the leaf's own two resistors. Its current is not set by a move (it carries none in the data modes); a weaker
+  divider would save up to 1.32 fJ a data bit against a slower reference mode. Not tried.
 - The cost: 0.7 V x 241.4 uA = 169.0 uW at tt on the clock supply, an eighth to each data bit at 8 Gb/s: 2.64 fJ a
-  data bit against the tenth's 1.32 (199.1 uA at ss, 298.2 uA at ff, static). The lane's energy a bit that it implies,
-  the string's share alone: 28.45 - 1.32 + 2.64 = 29.77 fJ at tt (bench lane not run on this leaf); one string at
-  an eightieth would give 37.69.
+  data bit against the tenth's 1.32 (199.1 uA at ss, 298.2 uA at ff, static). The lane's energy a bit that it
+  implies, the string's share alone: 28.45 - 1.32 + 2.64 = 29.77 fJ at tt (bench lane not run on this leaf); one
+  string at an eightieth would give 37.69.
 
-The decoupling: 1 pF on each tap (CD1, CD2, CD3, ideal, {1p*cap_scale}, the corners' +-15 %), in the leaf. What
-it is for: what changes within a bit or a few (the keepers' switching, the transmit supply's ripple) no longer
-reaches all nine lines and the reference unfiltered: without it each tap's time constant was near 65 ps (about 45
-fF of spine and drops on 1.4 kohm). With it, one keeper's taps' peak-to-peak within the bits at code 6 falls from 3.0 to 3.6 mV to 0.43 mV at tt and 0.54 at ss (bench block_tx_rstring, "Figures: one keeper" below). Why 1 pF and no more (the leaf's R and C with the spine, computed
-from the netlist's values, no transistors): the taps' time constants are 2.5 / 1.5 / 0.43 ns at tt (vhi and vlo
-together through R1 || R4, vmid, vhi against vlo; 3.3 / 2.0 / 0.57 at ss, 1.8 / 1.1 / 0.31 at ff). A code change
-(a step of the keepers' mean current) settles within 1 % in 11.2 ns at tt, 14.8 at ss, 8.1 at ff, where without
-the capacitors it took under 1 ns; a training holds each code far longer. A 64-bit run (8 ns) sees 96 % (tt) to 91 %
-(ss) of its settled step, and the runs start from the pattern's mean, which the taps have reached by then: the
-bench's figures are the settled ones to about 0.1 mV. Ten times the capacitance would put the time constants past
-the bench's runs, which then no longer show the settled move (the design failures below). Reference mode
-(the nine pads dumped on vmid at once) settles through vmid's 1.45 kohm as before, now with CD2 holding the first
-nanosecond; not run (below).
+The decoupling: 1 pF on each tap (CD1, CD2, CD3, ideal, {1p*cap_scale}, the corners' +-15 %), in the leaf. What it
+is for: what changes within a bit or a few (the keepers' switching, the transmit supply's ripple) no longer reaches
+all nine lines and the reference unfiltered: without it each tap's time constant was near 65 ps (about 45 fF of
+spine and drops on 1.4 kohm). With it, one keeper's taps' peak-to-peak within the bits at code 6 falls from 3.0 to
+3.6 mV to 0.43 mV at tt and 0.54 at ss (bench block_tx_rstring, "Figures: one keeper" below). Why 1 pF and no more
+(the leaf's R and C with the spine, computed from the netlist's values, no transistors): the taps' time constants
+are 2.5 / 1.5 / 0.43 ns at tt (vhi and vlo together through R1 || R4, vmid, vhi against vlo; 3.3 / 2.0 / 0.57 at ss,
+1.8 / 1.1 / 0.31 at ff). A code change (a step of the keepers' mean current) settles within 1 % in 11.2 ns at tt,
+14.8 at ss, 8.1 at ff, where without the capacitors it took under 1 ns; a training holds each code far longer. A
+64-bit run (8 ns) sees 96 % (tt) to 91 % (ss) of its settled step, and the runs start from the pattern's mean, which
+the taps have reached by then: the bench's figures are the settled ones to about 0.1 mV. Ten times the capacitance
+would put the time constants past the bench's runs, which then no longer show the settled move (the design failures
+below). Reference mode settles through vmid's 1.45 kohm as before: bench block_tx_keeper with this leaf (one keeper,
+transistors, tt, run folder /work/runs/string/keeper_tt) settles it in 12.0 ns (tx_keeper's text: 11.9 on the
+tenth), with the runs' droop at code 0 -10.1 mV as there and vmid's move 0.0 mV at codes 0, 6, 12 (1.2 mV at code 0
+on the tenth). The nine pads on vmid at once were not run (below).
 
 Why in the leaf and not at the spine's string end in spice/tx_taps.sp: the capacitors sit with the string in the
-clock's column either way; in the leaf every deck that carries a tx_rstring sees them, bench
-block_tx_rstring_shared (which draws its own spine and takes the leaf, not tx_taps) and the benches of one slice,
-whose string of its own stands for the group's.
+clock's column either way; in the leaf every deck that carries a tx_rstring sees them, bench block_tx_rstring_shared
+(which draws its own spine and takes the leaf, not tx_taps) and the benches of one slice, whose string of its own
+stands for the group's.
 
 Area: the kit has no capacitor; a MOS capacitor of 1 pF. The kit's nmos_lvt at l = 20 nm gives 0.052 fF of gate
 capacitance a fin (an AC run of the model at 0.35 V, 0.044 to 0.057 over the taps' 0.29 to 0.41 V; gate leakage 0.04
@@ -224,7 +229,7 @@ from its static level, in mV, signed, with the tap that moved most; the last col
 Worst over every case and code, at the string / at the far ends, in mV (the tenth's in brackets):
 - vhi or vlo: 13.7 / 16.3 at tt (14.3 / 17.0), 13.8 / 16.1 at ss (14.4 / 16.8), 13.3 / 16.2 at ff (13.9 / 17.2),
   each vhi at code 0, every line in a run of ones. With every wire load doubled (`--at wire_scale=2`, ff, run
-  folder /work/runs/string/split_ff_w2): [W2].
+  folder /work/runs/string/split_ff_w2): 13.0 / 19.8 mV (vhi, code 0, every line toggling; the tenth's 13.8 / 20.6), vmid at most 0.0013 mV at the far ends.
 - vmid: at most 0.0013 / 0.0015 mV (ss, code 12; tt 0.0003 / 0.0007, ff 0.0004 / 0.0008), where the tenth moved it
   by 12.2 mV at tt (run folder /work/runs/string/base10_tt). The span of vmid's bit means over the whole pattern
   (vmid_span_mv, vmidfar_span_mv) at most 0.0014 / 0.0020 mV (ss, code 12): a few microvolts. The bench does not
@@ -381,9 +386,10 @@ puts on the taps; vmid's peak-to-peak is 0.0002 mV at most.
 
 ## Not run
 - This leaf in bench lane (the main developer's: the lane's energy a bit is 29.77 fJ by the string's share alone,
-  not measured), in block_tx_keeper (reference mode's settling with nine pads on vmid's divider and CD2), or in
-  the block benches of one slice other than block_tx_rstring; block_tx_rstring_shared with doubled wires at tt and
-  ss; the forwarded reference's trace and low pass on vmid (the main developer's: CD2 then carries the trace too).
+  not measured), in block_tx_keeper at ss and ff, in reference mode with nine pads on vmid at once, or in the
+  block benches of one slice other than block_tx_rstring and block_tx_keeper (tt); block_tx_rstring_shared with
+  doubled wires at tt and ss; the forwarded reference's trace and low pass on vmid (the main developer's: CD2
+  then carries the trace too).
 - One string with decoupling at a quarter, a half and the first cut's values: their figures above are the tenth's
   scaled; the eightieth ran at tt through code 0 only (stopped there to free the machine).
 - block_tx_rstring_shared at any corner with the lines at different codes, with a clock line that toggles 1010 (here it sends PRBS7 like the data
