@@ -175,3 +175,18 @@ def test_the_reference_pad_wire_is_one_figure_in_the_slice_and_the_block_simulat
     from halswing import floorplan
     # 48 um of M5 at setRC.tcl's 0.0193005 kohm/um (the figure typed in above)
     assert float(r_slice.group(1)) == pytest.approx(floorplan.PAD_REF_UM * 19.3005, abs=0.1)
+
+
+def test_bench_vref_takes_the_leafs_vmid_divider_and_decoupling():
+    import re
+    leaf = (ROOT / "build" / "netlist" / "tx_rstring.spice").read_text()
+    bench = (ROOT / "benches" / "lib" / "refline.sp").read_text()
+    body = bench[bench.index(".subckt bench_vref"):]
+
+    def value(text, pattern):
+        m = re.search(pattern, text, re.M)
+        assert m, pattern
+        return m.group(1)
+    assert value(leaf, r"^R5 vdd vmid \{(\S+)\*res_scale\}") == value(body, r"^rtu vtx tm \{(\S+)\*res_scale\}")
+    assert value(leaf, r"^R6 vmid vss \{(\S+)\*res_scale\}") == value(body, r"^rtd tm vss \{(\S+)\*res_scale\}")
+    assert value(leaf, r"^CD2 vmid vss \{(\S+)\*cap_scale\}") == value(body, r"^ctd tm vss \{(\S+)\*cap_scale\}")

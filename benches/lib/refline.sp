@@ -14,13 +14,14 @@ rl4 n3 b {4.5*res_scale}
 cl4 b vss {0.13p*cap_scale}
 .ends hs_refline
 * bench_vref: the reference as a receive block's bench gets it, for the decks that have no transmitter: the transmit
-* die's vmid as the group's string gives it (its vmid tap's Thevenin, two 2.9 kohm from the transmit supply vtx, the
-* string at a tenth: 2.4k / 500 / 500 / 2.4k), the reference's bump (150 fF) at each end of hs_refline, and the
+* die's vmid as the group's string gives it (tx_rstring's vmid divider: two 2.9 kohm from the transmit supply vtx and
+* its 1 pF of decoupling, as the leaf draws them), the reference's bump (150 fF) at each end of hs_refline, and the
 * receive die's rx_vref (spice/rx_vref.sp, which the deck includes). vtx is the transmit die's supply: a deck that
-* moves the receiver's supply keeps vtx where it is.
+* moves the receiver's supply keeps vtx where it is. tests/test_reference.py holds these values to the leaf's.
 .subckt bench_vref vref vtx vss
 rtu vtx tm {2.9k*res_scale}
 rtd tm vss {2.9k*res_scale}
+ctd tm vss {1p*cap_scale}
 ctb tm vss {150f*cap_scale}
 xl tm rm vss hs_refline
 crb rm vss {150f*cap_scale}

@@ -25,7 +25,9 @@ The figures of tx_keeper's text are from bench block_tx_keeper with tx_rstring a
 divided by 10 (tx_rstring's text, "Why these values"; transistors, tt / ss / ff, run folders keeper10-tt, keeper10-ss,
 keeper10-ff of the branch that set it). Against the string divided by 16 (the leaves of 905c970): reference mode
 settles 0.6 to 0.8 ns later (11.9 / 15.0 / 7.5 ns), the runs move the receiver bump within 0.1 mV of the same, and
-vmid moves 1.2 mV at code 0 in place of 0.75.
+vmid moves 1.2 mV at code 0 in place of 0.75. Since tx_rstring gives vmid a divider of its own with 1 pF (its text,
+"Why these values"), vmid moves 0.0 mV at codes 0, 6 and 12 and reference mode settles in 12.0 ns at tt (bench
+block_tx_keeper on the leaf of 3e5fb43, transistors, run folder keeper_tt of that branch); ss and ff were not rerun.
 
 ## Design failures met
 - Keeper without a series resistor (pass devices only, rvt 2-stack): its current grew with the pad's distance from

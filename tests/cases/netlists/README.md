@@ -15,7 +15,7 @@ scripts/netlist.sh run again on that commit's schematic and compared with the ca
 | tx_pulse.spice | cells/tx_pulse.sch | 2584b73 | byte for byte | the same |
 | tx_drive.spice | cells/tx_drive.sch | 2584b73 | byte for byte | the same |
 | tx_keeper.spice | cells/tx_keeper.sch | 2584b73 | byte for byte | the same |
-| tx_rstring.spice | blocks/tx_rstring/tx_rstring.sch, the group's string (its resistors divided by 10) | the commit that set them so (its message says so) | byte for byte, the header comments aside | the leaf as it was then: it guards against a change of circuit since, not the redraw (the first cut's case, netlisted at 2584b73, matched the redrawn leaf until then) |
+| tx_rstring.spice | blocks/tx_rstring/tx_rstring.sch, the group's string (the keepers' string divided by 10, vmid on a divider of its own, 1 pF on each tap) | 3e5fb43, which drew vmid's divider and the decoupling (its message says so) | byte for byte, the header comments aside | the leaf as it was then: it guards against a change of circuit since, not the redraw (the first cut's case, netlisted at 2584b73, matched the redrawn leaf until then) |
 | rx_restore.spice | cells/rx_restore.sch | 2584b73 | byte for byte | the same (its netlist today is still byte for byte that one) |
 | rx_saff.spice | cells/rx_saff.sch | 2584b73 | byte for byte | the same |
 | rx_div2.spice | cells/rx_div2.sch | 2584b73 | byte for byte | the same |
@@ -29,5 +29,6 @@ dfc213e), and the redrawn leaf of 2effc36 matched it (the test's comparison, run
 61f6b0b then replaced it with the redrawn leaf's own netlist when the main inverter went to 10 n / 14 p, and
 e5362c8 and ae643b9 did again for the bias generator and its rails. Since then the case is the redrawn leaf's own
 netlist, so the test compares rx_amp with itself as of ae643b9. tx_rstring's case, likewise, has been the leaf's own
-netlist since its resistors were divided for a string shared by the group (by 10 now). The nine others are the first-cut
+netlist since its resistors were divided for a string shared by the group (by 10), and since 3e5fb43 with vmid
+on a divider of its own and 1 pF on each tap. The nine others are the first-cut
 leaves' netlists, which the redrawn leaves still match.
