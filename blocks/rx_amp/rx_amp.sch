@@ -90,6 +90,7 @@ C {ipin.sym} 140 -600 0 0 {name=p12 lab=c9}
 C {ipin.sym} 340 -600 0 0 {name=p13 lab=c10}
 C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
 C {ipin.sym} -1240 840 0 0 {name=p15 lab=ib}
+C {ipin.sym} -1240 300 0 0 {name=p18 lab=vref}
 C {iopin.sym} 820 -700 0 0 {name=p16 lab=vdd}
 C {iopin.sym} 820 200 0 0 {name=p17 lab=vss}
 C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=17}
@@ -346,40 +347,18 @@ N 340 -600 380 -600 {lab=c10}
 N 540 -600 580 -600 {lab=c11}
 C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=51}
 C {lab_pin.sym} -580 -600 0 1 {name=l67 lab=vdd}
-C {res.sym} -520 -600 0 0 {name=R1 value="\{1.7k*res_scale\}" m=1}
+C {res.sym} -520 -600 0 0 {name=R1 value="\{6.8k*res_scale\}" m=1}
 C {capa.sym} -760 -570 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
-C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vss}
-C {capa.sym} 760 -470 0 0 {name=C28 value="\{1p*cap_scale\}" m=1}
+C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vdd}
+C {capa.sym} 760 -470 0 0 {name=C28 value="\{2p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 -440 0 1 {name=l69 lab=vss}
 C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} -580 100 0 1 {name=l70 lab=vss}
-C {res.sym} -520 100 0 0 {name=R2 value="\{1.7k*res_scale\}" m=1}
-C {capa.sym} 760 30 0 0 {name=C29 value="\{1p*cap_scale\}" m=1}
+C {res.sym} -520 100 0 0 {name=R2 value="\{6.8k*res_scale\}" m=1}
+C {capa.sym} 760 30 0 0 {name=C29 value="\{2p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 60 0 1 {name=l71 lab=vss}
 C {capa.sym} -440 280 0 0 {name=C32 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -440 310 0 1 {name=l72 lab=vss}
-C {pfet.sym} -1120 360 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 330 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -1100 360 0 1 {name=l74 lab=vdd}
-C {pfet.sym} -1120 440 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 440 0 1 {name=l75 lab=vdd}
-C {pfet.sym} -1120 520 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 520 0 1 {name=l76 lab=vdd}
-C {nfet.sym} -1120 600 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 600 0 1 {name=l77 lab=vss}
-C {nfet.sym} -1120 680 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 680 0 1 {name=l78 lab=vss}
-C {nfet.sym} -1120 760 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -1100 760 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} -1100 790 0 1 {name=l80 lab=vss}
-C {capa.sym} -1040 430 0 0 {name=C33 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -1040 460 0 1 {name=l81 lab=vss}
-C {capa.sym} -1040 510 0 0 {name=C34 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -1040 540 0 1 {name=l82 lab=vss}
-C {capa.sym} -1040 670 0 0 {name=C35 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -1040 700 0 1 {name=l83 lab=vss}
-C {capa.sym} -1040 750 0 0 {name=C36 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -1040 780 0 1 {name=l84 lab=vss}
 C {capa.sym} -1000 590 0 0 {name=C37 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -1000 620 0 1 {name=l85 lab=vss}
 C {nfet.sym} -900 560 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
@@ -398,29 +377,15 @@ C {lab_pin.sym} -760 660 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -760 690 0 1 {name=l92 lab=vss}
 C {capa.sym} -740 640 0 0 {name=C39 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -740 670 0 1 {name=l93 lab=vss}
-C {pfet.sym} -660 440 0 0 {name=N38 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} -660 440 0 0 {name=N38 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -640 440 0 1 {name=l94 lab=vdd}
-C {pfet.sym} -620 360 0 1 {name=N37 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} -620 360 0 1 {name=N37 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} -640 360 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} -640 330 0 0 {name=l96 lab=vdd}
-C {res.sym} -700 360 0 0 {name=R3 value="\{28.9k*res_scale\}" m=1}
+C {res.sym} -700 360 0 0 {name=R3 value="\{57.8k*res_scale\}" m=1}
 C {lab_pin.sym} -700 330 0 0 {name=l97 lab=vdd}
 C {capa.sym} -600 430 0 0 {name=C40 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -600 460 0 1 {name=l99 lab=vss}
-C {pfet.sym} -500 360 0 0 {name=N39 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -480 330 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} -480 360 0 1 {name=l101 lab=vdd}
-C {pfet.sym} -500 440 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -480 440 0 1 {name=l102 lab=vdd}
-C {nfet.sym} -500 520 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -480 520 0 1 {name=l103 lab=vss}
-C {nfet.sym} -500 600 0 0 {name=N42 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -480 600 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} -480 630 0 1 {name=l105 lab=vss}
-C {capa.sym} -440 430 0 0 {name=C41 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -440 460 0 1 {name=l106 lab=vss}
-C {capa.sym} -440 590 0 0 {name=C42 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -440 620 0 1 {name=l107 lab=vss}
 N 820 -700 -520 -700 {lab=vdd}
 N -520 -700 -580 -700 {lab=vdd}
 N -580 -700 -580 -630 {lab=vdd}
@@ -440,42 +405,11 @@ N -640 100 -620 100 {lab=vgn}
 N -640 250 -640 100 {lab=vgn}
 N -440 250 -640 250 {lab=vgn}
 N -420 250 -440 250 {lab=vgn}
-N -420 480 -420 250 {lab=vgn}
-N -1100 390 -1100 400 {lab=r1}
-N -1100 400 -1100 410 {lab=r1}
-N -1100 400 -1040 400 {lab=r1}
-N -1100 470 -1100 480 {lab=r2}
-N -1100 480 -1100 490 {lab=r2}
-N -1100 480 -1040 480 {lab=r2}
-N -1100 550 -1100 560 {lab=vr}
-N -1100 560 -1100 570 {lab=vr}
-N -1100 630 -1100 640 {lab=r3}
-N -1100 640 -1100 650 {lab=r3}
-N -1100 640 -1040 640 {lab=r3}
-N -1100 710 -1100 720 {lab=r4}
-N -1100 720 -1100 730 {lab=r4}
-N -1100 720 -1040 720 {lab=r4}
-N -1160 300 -1160 360 {lab=vr}
-N -1160 360 -1160 440 {lab=vr}
-N -1160 440 -1160 520 {lab=vr}
-N -1160 520 -1160 560 {lab=vr}
-N -1160 560 -1160 600 {lab=vr}
-N -1160 600 -1160 680 {lab=vr}
-N -1160 680 -1160 760 {lab=vr}
-N -1160 360 -1140 360 {lab=vr}
-N -1160 440 -1140 440 {lab=vr}
-N -1160 520 -1140 520 {lab=vr}
-N -1160 600 -1140 600 {lab=vr}
-N -1160 680 -1140 680 {lab=vr}
-N -1160 760 -1140 760 {lab=vr}
-N -1160 560 -1100 560 {lab=vr}
-N -1100 560 -1000 560 {lab=vr}
-N -1000 560 -920 560 {lab=vr}
-N -1160 300 -800 300 {lab=vr}
-N -800 300 -720 300 {lab=vr}
-N -800 300 -800 560 {lab=vr}
-N -720 300 -720 440 {lab=vr}
-N -720 440 -680 440 {lab=vr}
+N -1000 560 -920 560 {lab=vref}
+N -800 300 -720 300 {lab=vref}
+N -800 300 -800 560 {lab=vref}
+N -720 300 -720 440 {lab=vref}
+N -720 440 -680 440 {lab=vref}
 N -880 590 -880 610 {lab=y0}
 N -880 610 -880 630 {lab=y0}
 N -880 610 -860 610 {lab=y0}
@@ -505,22 +439,59 @@ N -560 400 -560 360 {lab=vgp}
 N -560 360 -600 360 {lab=vgp}
 N -560 360 -560 270 {lab=vgp}
 N -560 270 -680 270 {lab=vgp}
-N -560 400 -540 400 {lab=vgp}
-N -540 360 -540 400 {lab=vgp}
-N -540 400 -540 440 {lab=vgp}
-N -540 360 -520 360 {lab=vgp}
-N -540 440 -520 440 {lab=vgp}
-N -480 390 -480 400 {lab=x1}
-N -480 400 -480 410 {lab=x1}
-N -480 400 -440 400 {lab=x1}
-N -480 470 -480 480 {lab=vgn}
-N -480 480 -480 490 {lab=vgn}
-N -540 480 -480 480 {lab=vgn}
-N -480 480 -420 480 {lab=vgn}
-N -540 480 -540 520 {lab=vgn}
-N -540 520 -540 600 {lab=vgn}
-N -540 520 -520 520 {lab=vgn}
-N -540 600 -520 600 {lab=vgn}
-N -480 550 -480 560 {lab=x2}
-N -480 560 -480 570 {lab=x2}
-N -480 560 -440 560 {lab=x2}
+N -1240 300 -1000 300 {lab=vref}
+N -1000 300 -800 300 {lab=vref}
+N -1000 300 -1000 560 {lab=vref}
+C {pfet.sym} -300 360 0 0 {name=N49 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -280 330 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} -280 360 0 1 {name=l109 lab=vdd}
+C {nfet.sym} -300 520 0 0 {name=N48 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -320 520 0 0 {name=l110 lab=vref}
+C {lab_pin.sym} -280 520 0 1 {name=l111 lab=vss}
+C {nfet.sym} -300 600 0 0 {name=N47 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -320 600 0 0 {name=l112 lab=ib}
+C {lab_pin.sym} -280 600 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} -280 630 0 1 {name=l114 lab=vss}
+C {capa.sym} -240 450 0 0 {name=C45 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -240 480 0 1 {name=l115 lab=vss}
+C {capa.sym} -240 590 0 0 {name=C44 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -240 620 0 1 {name=l116 lab=vss}
+C {pfet.sym} -160 360 0 0 {name=N50 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -140 330 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} -140 360 0 1 {name=l118 lab=vdd}
+C {nfet.sym} -160 520 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} -180 520 0 0 {name=l119 lab=vref}
+C {lab_pin.sym} -140 520 0 1 {name=l120 lab=vss}
+C {nfet.sym} -160 600 0 0 {name=N45 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} -140 600 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} -140 630 0 1 {name=l122 lab=vss}
+C {res.sym} -80 600 0 0 {name=R4 value="\{40.8k*res_scale\}" m=1}
+C {lab_pin.sym} -80 630 0 1 {name=l123 lab=vss}
+C {capa.sym} -20 590 0 0 {name=C43 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -20 620 0 1 {name=l124 lab=vss}
+N -320 360 -340 360 {lab=pd}
+N -340 360 -340 420 {lab=pd}
+N -340 420 -280 420 {lab=pd}
+N -280 390 -280 420 {lab=pd}
+N -280 420 -280 490 {lab=pd}
+N -280 420 -240 420 {lab=pd}
+N -340 360 -340 300 {lab=pd}
+N -340 300 -200 300 {lab=pd}
+N -200 300 -200 360 {lab=pd}
+N -200 360 -180 360 {lab=pd}
+N -280 550 -280 560 {lab=ym}
+N -280 560 -280 570 {lab=ym}
+N -280 560 -240 560 {lab=ym}
+N -140 390 -140 440 {lab=vgn}
+N -140 440 -140 490 {lab=vgn}
+N -180 600 -200 600 {lab=vgn}
+N -200 600 -200 440 {lab=vgn}
+N -200 440 -140 440 {lab=vgn}
+N -140 440 -100 440 {lab=vgn}
+N -100 440 -100 250 {lab=vgn}
+N -100 250 -420 250 {lab=vgn}
+N -140 550 -140 560 {lab=zn}
+N -140 560 -140 570 {lab=zn}
+N -140 560 -80 560 {lab=zn}
+N -80 560 -80 570 {lab=zn}
+N -80 560 -20 560 {lab=zn}
