@@ -134,10 +134,10 @@ def circuit(supply, code_src):
     (input tied to output, supply rs) on one ib net fed from `supply`; code bits from `code_src(i)` (their sources)."""
     return ["vss vss 0 0", f"vddd vdd {supply} 0", f"vdda vdda {supply} 0", f"vrep rs {supply} 0",
             *[code_src(i) for i in range(12)],
-            "xamp vin ao " + " ".join(f"c{i}" for i in range(12)) + " ib vdda vss rx_amp",
+            "xamp vin ao " + " ".join(f"c{i}" for i in range(12)) + " ib vref vdda vss rx_amp",
             "cwao ao vss {0.554f*cap_scale*wire_scale}", "xres ao dr vdd vss rx_restore",
             "cwdr dr vss {0.924f*cap_scale*wire_scale}",
-            "xrep fb fb " + " ".join(f"c{i}" for i in range(12)) + " ib rs vss rx_amp",
+            "xrep fb fb " + " ".join(f"c{i}" for i in range(12)) + " ib vref rs vss rx_amp",
             "cwfb fb vss {0.554f*cap_scale*wire_scale}", "xrepr fb fbr vdd vss rx_restore",
             "cwfbr fbr vss {0.924f*cap_scale*wire_scale}"]
 

@@ -48,12 +48,19 @@
 *          flavour, input tied to output (vth_mv minus vdd/2, idd_ua) and an open-loop copy at that input (gain_vv).
 
 .include ../../benches/lib/iref.sp
-.param kcode=6 irefalt={iref_bench} irefd={iref_bench}
+.include ../../benches/lib/refline.sp
+.include ../../spice/rx_vref.sp
+.param kcode=6 irefalt={iref_bench} irefd={iref_bench} dvrep=0 dvtx=0
 
 vss vss 0 0
 vddd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vrep vrep 0 {vdd}
+vrep vrep 0 {vdd+dvrep}
+* the forwarded reference (benches/lib/refline.sp's bench_vref: the transmit die's vmid through the trace and the
+* receive die's rx_vref); its second port is the transmit supply vtx, its own source, which stays put while the
+* replica's supply vrep moves (dvrep) and moves alone for the threshold against vref (dvtx)
+vtx vtx 0 {vdd+dvtx}
+xvref vref vtx vss bench_vref
 iref vdd ib {irefd}
 
 * thermometer code k: ci = 0 for i < k, else vdd
@@ -72,16 +79,43 @@ vc11 c11 vss {kcode > 11 ? 0 : vdd}
 
 * the data amplifier and its loads (spice/rx_slice.sp)
 vin vin vss {vdd/2}
-xamp vin ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdda vss rx_amp
+xamp vin ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdda vss rx_amp
 cwao ao vss {0.554f*cap_scale*wire_scale}
 xres ao dr vdd vss rx_restore
 cwdr dr vss {0.924f*cap_scale*wire_scale}
 
 * the clock replica's amplifier on the same iref net, input tied to output (spice/rx_clock.sp's loads)
-xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vrep vss rx_amp
+xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vrep vss rx_amp
 cwfb fb vss {0.554f*cap_scale*wire_scale}
 xrepr fb fbr vdd vss rx_restore
 cwfbr fbr vss {0.924f*cap_scale*wire_scale}
+
+* the supply's move at AC (as the model's block simulations measure it): two more data amplifiers at code 6, each on
+* its own supply and iref (5 uA, half of the bench's), their input held at the code-6 threshold through 50 ohm and
+* the bump's 150 fF and rxpad's wire; xsa with 1 V of AC on its supply, xsb with 1 V of AC on its input; the move of
+* the threshold a volt of supply at f is |v(aosa)| / |v(aosb)|
+vssa ssa 0 dc {vdd} ac 1
+vssb ssb 0 dc {vdd} ac 0
+vins ins 0 dc {vdd/2}
+vinsb insb 0 dc {vdd/2} ac 1
+rinsa ins ina {50*res_scale}
+rinsb insb inb {50*res_scale}
+cbsa ina vss {150f*cap_scale}
+cbsb inb vss {150f*cap_scale}
+cwsa ina vss {5.148f*cap_scale*wire_scale}
+cwsb inb vss {5.148f*cap_scale*wire_scale}
+vsc0 s0 vss 0
+vsc1 s1 vss {vdd}
+xsa ina aosa s0 s0 s0 s0 s0 s0 s1 s1 s1 s1 s1 s1 ibsa vref ssa vss rx_amp
+xsb inb aosb s0 s0 s0 s0 s0 s0 s1 s1 s1 s1 s1 s1 ibsb vref ssb vss rx_amp
+irsa ssa ibsa {iref_bench/2}
+irsb ssb ibsb {iref_bench/2}
+xrsa aosa rosa ssa vss rx_restore
+xrsb aosb rosb ssb vss rx_restore
+cwsao aosa vss {0.554f*cap_scale*wire_scale}
+cwsbo aosb vss {0.554f*cap_scale*wire_scale}
+cwsar rosa vss {0.924f*cap_scale*wire_scale}
+cwsbr rosb vss {0.924f*cap_scale*wire_scale}
 
 * ---- ALTERNATIVE (not the design): rx_amp with a mirrored footer under all n devices, nff fins ----
 * Devices as in the earlier cut of blocks/rx_amp/rx_amp.sch (main 10 n / 14 p, its legs; no bias generator); only the n
@@ -197,6 +231,9 @@ let selfv = 0*vector(13)
 let selfi = 0*vector(13)
 * the design's code-6 current and threshold at iref 5 and 20 uA: 0 current, 1 threshold at 5 uA, 2 and 3 at 20 uA
 let ir = 0*vector(4)
+* code 6 against the replica's supply and against vref: 0, 1 threshold and vref at vrep - 20 / + 20 mV; 2..5 the
+* same at vtx - 40 / + 40 mV (vref - 20 / + 20 mV)
+let sv = 0*vector(8)
 let k = 0
 while k < 13
   alterparam kcode = $&k
@@ -218,7 +255,7 @@ while k < 13
     let alt[8] = -i(vsr)
     let alt[9] = -i(vsls)
   end
-  let vmid[0] = v(vdd)/2
+  let vmid[0] = v(vref)
   let vt = v(fb)
   alter vin dc = $&vt
   tf v(ao) vin
@@ -245,6 +282,37 @@ op
 let ir[2] = -i(vrep)
 let ir[3] = v(fb)
 alterparam irefd = iref_bench
+* code 6 against the replica's own supply (vref held: vtx stays) and against vref (vtx moved)
+alterparam dvrep = -0.02
+reset
+op
+let sv[0] = v(fb)
+alterparam dvrep = 0.02
+reset
+op
+let sv[1] = v(fb)
+alterparam dvrep = 0
+alterparam dvtx = -0.04
+reset
+op
+let sv[2] = v(fb)
+let sv[3] = v(vref)
+alterparam dvtx = 0.04
+reset
+op
+let sv[4] = v(fb)
+let sv[5] = v(vref)
+alterparam dvtx = 0
+reset
+op
+let th6 = v(fb)
+alter vins dc = $&th6
+alter vinsb dc = $&th6
+ac lin 991 10e6 1e9
+let hs = mag(v(aosa))/mag(v(aosb))
+let sv[6] = sqrt(mean(hs*hs))
+let sv[7] = hs[9]
+setplot const
 * the flavours' open-loop copies at their thresholds
 let vt = alt[4]
 alter vgl dc = $&vt
@@ -326,6 +394,11 @@ let gain_vv = gain[6]
 let gain_min_vv = vecmin(gain)
 print range_lo_mv range_hi_mv lsb_min_mv lsb_max_mv lsb_mid_mv code_at_mid vth_mid_err_mv
 print idd_ua idd_max_ua gain_vv gain_min_vv
+let dvth_dvdd_mv_per_mv = (sv[1] - sv[0])/0.04
+let dvth_dvref = (sv[4] - sv[2])/(sv[5] - sv[3])
+let dvth_dvdd_ac_rms = sv[6]
+let dvth_dvdd_ac_100mhz = sv[7]
+print dvth_dvdd_mv_per_mv dvth_dvref dvth_dvdd_ac_rms dvth_dvdd_ac_100mhz
 * ALTERNATIVES
 let f4s = 1000*(f4[1,6] - f4[0,5])
 let f12s = 1000*(f12[1,6] - f12[0,5])

@@ -45,6 +45,8 @@
 *                   must read as missing edges and eye 0.
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/refline.sp
+.include ../../spice/rx_vref.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 
@@ -123,17 +125,17 @@ xbfb rxb vss hs_bump
 
 * ---- the neighbours' receivers: code 6 (c0..c5 = 0, c6..c11 = 1), their own reference ----
 cwina rxa vss {5.148f*cap_scale*wire_scale}
-xana rxa oa vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vdd vss rx_amp
+xana rxa oa vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vref vdd vss rx_amp
 cwoa oa vss {0.554f*cap_scale*wire_scale}
 xrna oa qna vdd vss rx_restore
 cwinb rxb vss {5.148f*cap_scale*wire_scale}
-xanb rxb ob vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vdd vss rx_amp
+xanb rxb ob vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vref vdd vss rx_amp
 cwob ob vss {0.554f*cap_scale*wire_scale}
 xrnb ob qnb vdd vss rx_restore
 
 * ---- the slice's receive half on rxpad (spice/rx_slice.sp) ----
 cwin rxpad vss {5.148f*cap_scale*wire_scale}
-xamp rxpad ao a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 ib vdda vss rx_amp
+xamp rxpad ao a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 ib vref vdda vss rx_amp
 cwao ao vss {0.554f*cap_scale*wire_scale}
 xres ao dr vdd vss rx_restore
 cwdr dr vss {0.924f*cap_scale*wire_scale}
@@ -155,7 +157,7 @@ xckb1 vss vbench ckbi ckb1 INVx2_ASAP7_75t_R
 xckb2 vss vbench ckb1 ckb INVx4_ASAP7_75t_R
 
 * ---- the clock replica's rx_amp on the same iref net, input tied to output (spice/rx_clock.sp's loads) ----
-xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vrep vss rx_amp
+xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vrep vss rx_amp
 cwfb fb vss {0.554f*cap_scale*wire_scale}
 xrepr fb fbr vdd vss rx_restore
 cwfbr fbr vss {0.924f*cap_scale*wire_scale}

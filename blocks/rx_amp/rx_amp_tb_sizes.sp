@@ -34,6 +34,8 @@
 *   eyecheck_fail           the measurement's known-answer checks that failed (must be 0), as in block_rx_frontend
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/refline.sp
+.include ../../spice/rx_vref.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 
@@ -160,11 +162,11 @@ xbfd rxpad vss hs_bump
 xbfa rxa vss hs_bump
 xbfb rxb vss hs_bump
 cwina rxa vss {5.148f*cap_scale*wire_scale}
-xana rxa oa vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vdd vss rx_amp
+xana rxa oa vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vref vdd vss rx_amp
 cwoa oa vss {0.554f*cap_scale*wire_scale}
 xrna oa qna vdd vss rx_restore
 cwinb rxb vss {5.148f*cap_scale*wire_scale}
-xanb rxb ob vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vdd vss rx_amp
+xanb rxb ob vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd ibn vref vdd vss rx_amp
 cwob ob vss {0.554f*cap_scale*wire_scale}
 xrnb ob qnb vdd vss rx_restore
 cwin rxpad vss {5.148f*cap_scale*wire_scale}
@@ -174,7 +176,7 @@ xkd0 d0c0 d0c1 d0c2 d0c3 d0c4 d0c5 d0c6 d0c7 d0c8 d0c9 d0c10 d0c11 vss codebits 
 xkpd0 d0p0 d0p1 d0p2 d0p3 d0p4 d0p5 d0p6 d0p7 d0p8 d0p9 d0p10 d0p11 vss codebits k={kpd0}
 ird0 vdd ibd0 {iref_bench}
 vad0 vad0 0 {vdd}
-xad0 rxpad aod0 d0c0 d0c1 d0c2 d0c3 d0c4 d0c5 d0c6 d0c7 d0c8 d0c9 d0c10 d0c11 ibd0 vad0 vss rx_amp
+xad0 rxpad aod0 d0c0 d0c1 d0c2 d0c3 d0c4 d0c5 d0c6 d0c7 d0c8 d0c9 d0c10 d0c11 ibd0 vref vad0 vss rx_amp
 cwad0 aod0 vss {0.554f*cap_scale*wire_scale}
 xrd0 aod0 drd0 vdd vss rx_restore
 cwrd0 drd0 vss {0.924f*cap_scale*wire_scale}
@@ -183,7 +185,7 @@ cwdd0 dd0 vss {1.845f*cap_scale*wire_scale}
 cldd0 dd0 vss {28.183f*cap_scale*wire_scale}
 xl1d0 vss vbench dd0 l1d0 INVx1_ASAP7_75t_R
 xl2d0 vss vbench dd0 l2d0 INVx1_ASAP7_75t_R
-xpd0 fbd0 fbd0 d0p0 d0p1 d0p2 d0p3 d0p4 d0p5 d0p6 d0p7 d0p8 d0p9 d0p10 d0p11 ibd0 vdd vss rx_amp
+xpd0 fbd0 fbd0 d0p0 d0p1 d0p2 d0p3 d0p4 d0p5 d0p6 d0p7 d0p8 d0p9 d0p10 d0p11 ibd0 vref vdd vss rx_amp
 cwpd0 fbd0 vss {0.554f*cap_scale*wire_scale}
 xprd0 fbd0 fbrd0 vdd vss rx_restore
 cwprd0 fbrd0 vss {0.924f*cap_scale*wire_scale}
@@ -231,7 +233,7 @@ xkr43 r43c0 r43c1 r43c2 r43c3 r43c4 r43c5 r43c6 r43c7 r43c8 r43c9 r43c10 r43c11 
 xkpr43 r43p0 r43p1 r43p2 r43p3 r43p4 r43p5 r43p6 r43p7 r43p8 r43p9 r43p10 r43p11 vss codebits k={kpr43}
 irr43 vdd ibr43 {iref_bench}
 var43 var43 0 {vdd}
-xar43 rxpad aor43 r43c0 r43c1 r43c2 r43c3 r43c4 r43c5 r43c6 r43c7 r43c8 r43c9 r43c10 r43c11 ibr43 var43 vss rx_amp
+xar43 rxpad aor43 r43c0 r43c1 r43c2 r43c3 r43c4 r43c5 r43c6 r43c7 r43c8 r43c9 r43c10 r43c11 ibr43 vref var43 vss rx_amp
 cwar43 aor43 vss {0.554f*cap_scale*wire_scale}
 xrr43 aor43 drr43 vdd vss alt_rx_restore nn=3 np=4
 cwrr43 drr43 vss {0.924f*cap_scale*wire_scale}
@@ -240,7 +242,7 @@ cwdr43 dr43 vss {1.845f*cap_scale*wire_scale}
 cldr43 dr43 vss {28.183f*cap_scale*wire_scale}
 xl1r43 vss vbench dr43 l1r43 INVx1_ASAP7_75t_R
 xl2r43 vss vbench dr43 l2r43 INVx1_ASAP7_75t_R
-xpr43 fbr43 fbr43 r43p0 r43p1 r43p2 r43p3 r43p4 r43p5 r43p6 r43p7 r43p8 r43p9 r43p10 r43p11 ibr43 vdd vss rx_amp
+xpr43 fbr43 fbr43 r43p0 r43p1 r43p2 r43p3 r43p4 r43p5 r43p6 r43p7 r43p8 r43p9 r43p10 r43p11 ibr43 vref vdd vss rx_amp
 cwpr43 fbr43 vss {0.554f*cap_scale*wire_scale}
 xprr43 fbr43 fbrr43 vdd vss alt_rx_restore nn=3 np=4
 cwprr43 fbrr43 vss {0.924f*cap_scale*wire_scale}
@@ -250,7 +252,7 @@ xkr86 r86c0 r86c1 r86c2 r86c3 r86c4 r86c5 r86c6 r86c7 r86c8 r86c9 r86c10 r86c11 
 xkpr86 r86p0 r86p1 r86p2 r86p3 r86p4 r86p5 r86p6 r86p7 r86p8 r86p9 r86p10 r86p11 vss codebits k={kpr86}
 irr86 vdd ibr86 {iref_bench}
 var86 var86 0 {vdd}
-xar86 rxpad aor86 r86c0 r86c1 r86c2 r86c3 r86c4 r86c5 r86c6 r86c7 r86c8 r86c9 r86c10 r86c11 ibr86 var86 vss rx_amp
+xar86 rxpad aor86 r86c0 r86c1 r86c2 r86c3 r86c4 r86c5 r86c6 r86c7 r86c8 r86c9 r86c10 r86c11 ibr86 vref var86 vss rx_amp
 cwar86 aor86 vss {0.554f*cap_scale*wire_scale}
 xrr86 aor86 drr86 vdd vss alt_rx_restore nn=6 np=8
 cwrr86 drr86 vss {0.924f*cap_scale*wire_scale}
@@ -259,7 +261,7 @@ cwdr86 dr86 vss {1.845f*cap_scale*wire_scale}
 cldr86 dr86 vss {28.183f*cap_scale*wire_scale}
 xl1r86 vss vbench dr86 l1r86 INVx1_ASAP7_75t_R
 xl2r86 vss vbench dr86 l2r86 INVx1_ASAP7_75t_R
-xpr86 fbr86 fbr86 r86p0 r86p1 r86p2 r86p3 r86p4 r86p5 r86p6 r86p7 r86p8 r86p9 r86p10 r86p11 ibr86 vdd vss rx_amp
+xpr86 fbr86 fbr86 r86p0 r86p1 r86p2 r86p3 r86p4 r86p5 r86p6 r86p7 r86p8 r86p9 r86p10 r86p11 ibr86 vref vdd vss rx_amp
 cwpr86 fbr86 vss {0.554f*cap_scale*wire_scale}
 xprr86 fbr86 fbrr86 vdd vss alt_rx_restore nn=6 np=8
 cwprr86 fbrr86 vss {0.924f*cap_scale*wire_scale}

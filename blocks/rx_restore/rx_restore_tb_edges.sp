@@ -46,6 +46,8 @@
 *                                  10 / falling 30 ps, and 30 / 10), and a flat output, which must read as missing.
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/refline.sp
+.include ../../spice/rx_vref.sp
 .include ../../benches/lib/bump.sp
 
 .param kcode=6
@@ -84,7 +86,7 @@ xbump rxpad vss hs_bump
 
 * ---- the receive half (spice/rx_slice.sp): rx_amp, the restore under test, its real load ----
 cwin rxpad vss {5.148f*cap_scale*wire_scale}
-xamp rxpad ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vamp vss rx_amp
+xamp rxpad ao c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vamp vss rx_amp
 cwao ao vss {0.554f*cap_scale*wire_scale}
 xres ao dr vres vss rx_restore
 cwdr dr vss {0.924f*cap_scale*wire_scale}
@@ -105,7 +107,7 @@ xckb1 vss vbench ckbi ckb1 INVx2_ASAP7_75t_R
 xckb2 vss vbench ckb1 ckb INVx4_ASAP7_75t_R
 
 * ---- the clock replica's rx_amp on the same iref net, input tied to output (spice/rx_clock.sp's loads) ----
-xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vrep vss rx_amp
+xrep fb fb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vrep vss rx_amp
 cwfb fb vss {0.554f*cap_scale*wire_scale}
 xrepr fb fbr vdd vss rx_restore
 cwfbr fbr vss {0.924f*cap_scale*wire_scale}
