@@ -50,9 +50,9 @@ from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 from halswing.sim.waves import read_wrdata  # noqa: E402
 
 # The present bias generator's intended ratio of the amplifier's current to the bench's iref: each cell's diode
-# takes half of iref, its cascoded mirror pulls 3/4 of that out of the copy, and the header lets the p half carry
-# 17 times the copy's current: 17 x 3/4 / 2 = 6.375 (63.75 uA for iref_bench = 10 uA).
-K_RATIO = 17 * 0.75 / 2
+# takes half of iref, its cascoded mirror pulls 3/4 of that out of the p copy, and the header (8.5 times the copy's)
+# lets the p half carry 8.5 times the copy's current: 8.5 x 3/4 / 2 = 3.1875 (31.9 uA for iref_bench = 10 uA).
+K_RATIO = 8.5 * 0.75 / 2
 CODES = range(13)
 ENDS = (0, 6, 12)
 FACTORS = (0.5, 1.0, 2.0)
@@ -126,6 +126,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 def cells(netlist, header):
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "benches" / "lib" / "iref.sp"}"',
+            f'.include "{ROOT / "benches" / "lib" / "refline.sp"}"', f'.include "{ROOT / "spice" / "rx_vref.sp"}"',
             ".param irefd={iref_bench}"]
 
 
@@ -133,6 +134,7 @@ def circuit(supply, code_src):
     """The slice's receive half as block_rx_amp has it: the data amplifier (own supply vdda) and the clock replica
     (input tied to output, supply rs) on one ib net fed from `supply`; code bits from `code_src(i)` (their sources)."""
     return ["vss vss 0 0", f"vddd vdd {supply} 0", f"vdda vdda {supply} 0", f"vrep rs {supply} 0",
+            f"xvref vref {supply} vss bench_vref",
             *[code_src(i) for i in range(12)],
             "xamp vin ao " + " ".join(f"c{i}" for i in range(12)) + " ib vref vdda vss rx_amp",
             "cwao ao vss {0.554f*cap_scale*wire_scale}", "xres ao dr vdd vss rx_restore",
@@ -154,7 +156,7 @@ def static_circuit():
 
 def dc_deck(netlist, header):
     lines = ["* block_rx_bias: dc", *cells(netlist, header), *static_circuit(),
-             ".control", "set num_threads=1", "op", "let vddv = v(vdd)", "let vmid = v(vdd)/2",
+             ".control", "set num_threads=1", "op", "let vddv = v(vdd)", "let vmid = v(vref)",
              "echo \"vmid_v = $&vmid\""]
     points = [(c, 1.0) for c in CODES] + [(c, f) for f in (0.5, 2.0) for c in ENDS]
     for code, factor in points:
@@ -181,8 +183,8 @@ def startup_deck(netlist, header):
              f"vin vin vss {ramp('vdd/2')}",
              *circuit("vs", lambda i: f"vc{i} c{i} vss {'0' if i < 6 else ramp('vdd')}"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran {TSTEP_S:g} {TSTOP_S:g} 0 {TSTEP_S:g} uic", "let irep = -i(vrep)",
-             "wrdata startup.dat irep", ".endc", ".end"]
+             f"tran {TSTEP_S:g} {TSTOP_S:g} 0 {TSTEP_S:g} uic", "let irep = -i(vrep)", "let vrf = v(vref)",
+             "wrdata startup.dat irep vrf", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,11 +236,12 @@ def main():
         raise RuntimeError(f"the netlist's rx_amp holds fewer transistors than drawn: {used}")
     mnet = folder / "cells_mismatch.spice"
     mnet.write_text(mis)
-    seed_idd = []
+    seed_idd, seed_vth = [], []
     for seed in SEEDS:
         log = run_ngspice(seed_deck(mnet, setup.header, seed), folder / f"bias_seed_{seed}.sp", minutes=10)
         s = trim.read_values(log, ["idd_seed", "vth_seed"])
         seed_idd.append(s["idd_seed"] * 1e6)
+        seed_vth.append((s["vth_seed"] - vmid) * 1e3)
         print(f"seed {seed}: idd {seed_idd[-1]:.3f} uA, vth - vmid {(s['vth_seed'] - vmid) * 1e3:.2f} mV", flush=True)
     if len(set(round(x, 6) for x in seed_idd)) < len(seed_idd) // 2:
         raise RuntimeError("the seeds' currents repeat: the decks' seeds are not in force")
@@ -250,10 +253,15 @@ def main():
     say("seed_idd_max_ua", sp["max"])
     say("seed_3sigma_pct", sp["three_sigma_pct"])
     say("seed_span_pct", sp["half_span_pct"])
+    vt = np.asarray(seed_vth)
+    say("seed_vth_mean_mv", float(vt.mean()))
+    say("seed_vth_sigma_mv", float(vt.std(ddof=1)))
+    say("seed_vth_min_mv", float(vt.min()))
+    say("seed_vth_max_mv", float(vt.max()))
 
     run_ngspice(startup_deck(setup.netlist, setup.header), folder / "bias_startup.sp", minutes=20)
-    table = read_wrdata(folder / "startup.dat", ["irep"])
-    t, i = np.asarray(table["time"]), np.asarray(table["irep"])
+    table = read_wrdata(folder / "startup.dat", ["irep", "vrf"])
+    t, i, vr = np.asarray(table["time"]), np.asarray(table["irep"]), np.asarray(table["vrf"])
     tail = t >= 0.9 * t[-1]
     final = float(i[tail].mean())
     drift = 100 * (float(i[tail][-1]) - float(i[tail][0])) / final
@@ -265,6 +273,9 @@ def main():
         raise RuntimeError(f"start-up: the end current {final * 1e6:.3f} uA is not the operating point's "
                            f"{v['idd_c6_x1'] * 1e6:.3f} uA within 1 %")
     say("settle_ns", settle_time(t, i, final) * 1e9)
+    vr_final = float(vr[tail].mean())
+    say("vref_final_mv", vr_final * 1e3)
+    say("vref_settle_ns", settle_time(t, vr, vr_final) * 1e9)
 
 
 if __name__ == "__main__":

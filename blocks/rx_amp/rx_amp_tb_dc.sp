@@ -311,7 +311,7 @@ alter vinsb dc = $&th6
 ac lin 991 10e6 1e9
 let hs = mag(v(aosa))/mag(v(aosb))
 let sv[6] = sqrt(mean(hs*hs))
-let sv[7] = hs[9]
+let sv[7] = hs[90]
 setplot const
 * the flavours' open-loop copies at their thresholds
 let vt = alt[4]
