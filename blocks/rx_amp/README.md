@@ -5,16 +5,16 @@ Its home: this folder. `rx_amp.sch` is the leaf, a schematic drawn in xschem (ne
 Benches: `rx_amp_tb_dc.sp` (block_rx_amp), `rx_amp_tb_frontend.sp` (block_rx_frontend) and `rx_amp_tb_sizes.sp`
 (block_rx_sizes), plain ngspice decks, and `rx_amp_tb_bias.py` (block_rx_bias), which writes its own decks; all run
 by `signoff sim signoff/halswing.toml BENCH --corner c`; the two transient decks serve rx_restore too
-(blocks/rx_restore/README.md). The sign-off bench rx_trim (benches/rx_trim.py) trims it over mismatch seeds.
+(rx_restore's own notes). The sign-off bench rx_trim trims it over mismatch seeds.
 Levels: spice/rx_slice.sp (the data) and spice/rx_clock.sp (the clock's copy); both share the slice's iref.
 
-From the receiver front end's notes (docs/notes-rx.md, which keep the decks' shared traps): first-cut transistor
+From the receiver front end's notes (they keep the decks' shared traps): first-cut transistor
 leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure names its bench and corner.
 
 ## Ports and devices
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vdd vss | 44 transistors, 3 resistors, 41 capacitors (0.15 fF a net; 1 pF on each local rail, 50 fF on each bias gate) |
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 42 transistors, 4 resistors, 39 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
 
 rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
 Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
@@ -36,7 +36,7 @@ footer its bias generator sets from iref (see "Bias through ib" below).
   take it from benches/lib/iref.sp, iref_bench).
 
 It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist as drawn with the bias
-generator at ae643b9: tests/cases/netlists/README.md). rx_amp: top to bottom vdd, the header with its resistor, the vdda
+generator at ae643b9, and since the commit that gave it vref to that netlist: the netlist cases' notes). rx_amp: top to bottom vdd, the header with its resistor, the vdda
 rail, the p devices (main at the left, the six p legs side by side, each a column: the code switch at vdda, its input
 device below it towards out), out, the n devices (input device at out, the code switch at vssa below it), the vssa
 rail, the footer with its resistor, vss; in enters at the left and runs to every input gate, out is one wire through
@@ -231,9 +231,62 @@ supply at tt / ss / ff, the clock replica's the same. Against frequency (AC, its
 MHz and 0.22 / 0.24 / 0.16 at 1 GHz: the header and footer with 1 pF on each local rail filter only the fast part,
 and over 10 MHz to 1 GHz its rms is 0.38 / 0.39 / 0.34 mV/mV. With the receiver chiplet's supply apart from the
 transmitter's (whose vmid and level follow their own supply), 10 mV rms of supply noise moves the threshold by 3.4 to
-3.9 mV rms against the line, which alone closes the model's eye at 1e-12 at tt and ss (docs/notes-model.md, the
+3.9 mV rms against the line, which alone closes the model's eye at 1e-12 at tt and ss (the model's notes, the
 section on the budget). The trip point of a trimmed inverter follows its rails; a threshold that follows the
 transmitter's vmid would cancel it. Not changed here.
+
+## The forwarded reference (vref)
+
+The port vref (after ib) takes the transmitter's vmid as the group's rx_vref gives it (10 kohm and 1 pF; gates
+only, no DC current). The threshold follows vref, not the receive die's own supply:
+- The p copy's input (N38, 2 fins) has its gate at vref, so the copy holds its node (zp) at vref plus the input's
+  source-gate voltage, and the main header (a scaled copy of the copy's header: 51 fins and 6.8 kohm against 6
+  fins and 57.8 kohm, 8.5 : 1) holds vdda relative to vref, not to vdd.
+- The complement pair is replaced by an n copy of the n half at 1/6 (footer copy N45 6 fins, gate vgn, in parallel
+  with R4 40.8 kohm; input N46 2 fins, gate vref, drain vgn), fed 5 uA from ib (N47 4 fins with its cascode N48 into
+  the pmos diode N49, 4 fins, and N50, 4 fins, into vgn): it holds vssa relative to vref. At code 6 all legs are
+  off, so the copies scale the main 17 p / 12 n fins alone.
+- The cascodes' gates (N28, N30, N48) are at vref; the replica inverter is removed (1.5 uA saved).
+- Why the copies run at half the former current density (3.75 uA in 2 fins, 5 uA in 2 fins): with the rails
+  regulated, the header and the footer need a drop at the lowest supply (ss, 0.645 V): at 3.75 uA a fin the p copy
+  needed 0.34 V (tt), the whole half-supply, and the loop sat at its end (vdda 13 mV under vdd: 0.51 mV/mV against
+  vdd in a scratch deck). So the main inverter carries about 34 uA at code 6 (was 55).
+- R1, R2 6.8 kohm (was 1.7): at 1.7 kohm the resistors alone carried more than the loop asked at ff (the header
+  off, 0.36 mV/mV there). vgp's 50 fF goes to vdd (the header keeps its gate-source voltage at high frequency, a
+  current source there) and the rails' decoupling is 2 pF each (1 pF: 0.084 / 0.125 / 0.049 rms at tt / ss / ff).
+
+Scratch decks (/work/runs/rxref/scratch, gen.py: the leaf as SPICE text, the replica on its own supply at vdd +-20
+mV, vtx +-40 mV, the AC pair of the model's block simulations; transistors), code 6, move against the supply at DC,
+then against vref, then the AC rms over 10 MHz..1 GHz (tt / ss / ff):
+| attempt | dvth/dvdd | dvth/dvref | AC rms |
+|---|---|---|---|
+| p copy's gate to vref alone, complement kept (B) | 0.51 / - / - (tt) | 0.00 (tt) | 0.43 (tt) |
+| suggested n copy, 1-fin copies at 3.75 / 5 uA (A) | 0.28 (tt) | 0.37 (tt) | 0.44 (tt) |
+| 2-fin copies, 1.7 kohm (A2) | 0.14 / 0.18 / 0.36 | 0.71 / 0.65 / 0.31 | 0.21 / 0.22 / 0.18 |
+| 3.4 kohm (E1) | -0.01 / 0.07 / -0.03 | 0.91 / 0.78 / 0.90 | 0.21 / 0.21 / 0.18 |
+| + vgp's capacitor to vdd (E2) | same | same | 0.10 / 0.14 / 0.08 |
+| + 6.8 kohm (E5) | -0.04 / 0.04 / -0.10 | 0.94 / 0.81 / 0.96 | 0.084 / 0.125 / 0.049 |
+| + 2 pF rails (E6, drawn) | -0.04 / 0.04 / -0.10 | 0.94 / 0.81 / 0.96 | 0.046 / 0.075 / 0.027 |
+| 4-fin copies at the same currents (E7) | 0.10 / 0.18 / -0.00 | 0.65 / 0.54 / 0.77 | 0.055 / 0.075 / 0.039 |
+
+block_rx_amp on the drawn leaf (`signoff sim`, /work/runs/rxref/dc_tt and dc_ss at commit af05c53's cells;
+transistors; its AC rms over a linear sweep): tt / ss
+- dvth_dvdd_mv_per_mv -0.038 / +0.041; dvth_dvdd_ac_rms 0.046 / 0.068; dvth_dvref 0.94 / 0.81 (ss misses 0.9).
+- threshold - vref, codes 0 / 6 / 12: -20.8 / -2.2 / +12.9 (tt), -24.4 / +1.2 / +18.4 mV (ss): the range above vref
+  misses +15 at tt; steps 1.19 to 4.33 / 1.37 to 5.92 mV, monotonic; gain at code 6 32.7 / 27.0 V/V.
+- current at code 6 48.1 / 47.9 uA (61.5 / 57.5 before); with iref x0.5 / x2: 25.1 / 86.6 (tt), 25.5 / 71.9 uA (ss).
+- ff: the run's operating points fell into gmin and source stepping and it had not ended when this was written
+  (scratch E6 at ff: code 6 at -9.1 mV, -0.10 mV/mV, 0.96, 0.027 rms).
+block_rx_bias at tt (/work/runs/rxref/bias_tt): 30 seeds, the code-6 threshold - vref mean -4.1, sigma 18.4 mV
+(-38.1 to +29.5): far outside the aim of about 5 mV and the trim's range. Start-up (supply, vtx and iref ramped in
+20 ns): the current settles within 1 % in 74.5 ns, vref in 67.5 ns (348.7 mV).
+
+Design failure met: the copies set each rail against vref on their own, so each copy's offset (2-fin inputs,
+10.6 mV; their headers, the mirrors and the n copy's pmos feed) reaches the threshold at about half its size, and
+nothing cancels it (the complement pair it replaces moved both rails together). Fix not found in the time: larger
+copies cost current at this density (the 4-fin copies also tracked vref worse, E7); a route is one copy of the
+whole inverter (p and n in series, input at vref) whose output a loop holds at vref, so that a single loop sets
+the split. bench rx_trim was not run: its deck (benches/rx_trim.py) instantiates rx_amp without vref.
 
 ## Bias through ib
 
@@ -354,7 +407,7 @@ generator for iref_bench = 10 uA):
 ## Third attempt: a replica of the amplifier in the loop (block_rx_bias on a scratch netlist; not kept)
 
 A bias whose loop holds a quarter-size replica of the amplifier at its trip point at a current set by iref, with the
-main amplifier's rails slaved to the replica's. It ran as a SPICE netlist written by hand (53 transistors, 2
+main amplifier's rails slaved to the replica's. It ran as a scratch netlist written as SPICE text (53 transistors, 2
 resistors), not as a drawn leaf: the leaf, its reference netlist and the benches are unchanged, and no figure above
 comes from it. Transistors throughout: the kit's models at each corner through a header equal to signoff's (models,
 temperature, vdd, res_scale and cap_scale), the rx_restore of the main line.
@@ -525,7 +578,7 @@ current over the codes that does not undo the trim.
   In the slice rx_restore drives the data's matched rx_clkbuf (and the clock's), not the flops: the receiver clock
   benches block_rx_saff and block_rx_clkbuf run it so, with its wire, fed by a kit INVx1 in rx_amp's place. There its
   output's edges are 10.0 / 15.5 / 7.2 ps rising and 11.5 / 17.2 / 8.5 ps falling (10-90 %, tt / ss / ff,
-  block_rx_clkbuf; transistors), its duty 51.2 / 52.0 / 50.9 %; see blocks/rx_clkbuf/README.md.
+  block_rx_clkbuf; transistors), its duty 51.2 / 52.0 / 50.9 %; see rx_clkbuf's notes.
 - block_rx_sizes ran at ss only (nominal and doubled wire loads), the corner where the eye is narrowest; not at tt
   and ff, for lack of time (a run takes 15 to 30 minutes). block_rx_frontend was not run with doubled wire loads
   at the floorplan's loads (spice/rx_slice.sp's present ones); an earlier run at the previous estimates is not kept.
