@@ -4,7 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {rx_amp: ports in out c0..c11 ib vdd vss (no added port). Inverter amplifier with six switched threshold-trim legs a side,
+T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref (the transmitter's vmid forwarded, gates only) sets the threshold:
+the p copy (N37 6 fins || R3 57.8k, input N38 2 fins, gate vref) fixes vdda - vref through the header (8.5 x the copy), an
+n copy (N45 6 fins || R4 40.8k, input N46 2 fins, gate vref; fed 5 uA by N47/N48 into the pmos diode N49 and N50) fixes
+vref - vssa through the footer (6 x); the cascodes' gates at vref; the replica inverter and the complement pair removed.
+Copies at half the former density so the header and footer keep a drop at ss; R1, R2 6.8k so that at ff the resistors
+do not carry more than asked; vgp's 50 fF to vdd and 2 pF rails for the supply's move at 10 MHz..1 GHz. Figures of this
+cut (block_rx_amp tt / ss): -0.038 / +0.041 mV/mV against vdd, 0.046 / 0.068 rms AC, 0.94 / 0.81 against vref, code 6
+at 48.1 / 47.9 uA; mismatch sigma 18.4 mV at tt (block_rx_bias), a miss. The text below is of the cut before vref
+(its figures are that cut's; the README's section on the forwarded reference holds this cut's).
+Earlier cut: Inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
 vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the
 line itself, DC-coupled; it rests at the line's DC level near vdd/2, where the inverter's gain is highest.

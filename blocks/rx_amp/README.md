@@ -14,7 +14,7 @@ leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure name
 ## Ports and devices
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 42 transistors, 4 resistors, 39 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 40 transistors, 4 resistors, 38 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
 
 rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
 Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
