@@ -85,7 +85,7 @@ lvt throughout, like the earlier cut (block_rx_amp's 2+2-fin alternatives at tt:
 3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.
 Its notes, its benches and why it is sized so: blocks/rx_amp/README.md.} -960 980 0 0 0.3 0.3 {}
 C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
-C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
+C {opin.sym} 1160 -250 0 0 {name=p2 lab=out}
 C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}
 C {ipin.sym} -260 100 0 0 {name=p4 lab=c1}
 C {ipin.sym} -60 100 0 0 {name=p5 lab=c2}
@@ -100,8 +100,8 @@ C {ipin.sym} 340 -600 0 0 {name=p13 lab=c10}
 C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
 C {ipin.sym} -1240 840 0 0 {name=p15 lab=ib}
 C {ipin.sym} -1240 300 0 0 {name=p18 lab=vref}
-C {iopin.sym} 820 -700 0 0 {name=p16 lab=vdd}
-C {iopin.sym} 820 200 0 0 {name=p17 lab=vss}
+C {iopin.sym} 1160 -700 0 0 {name=p16 lab=vdd}
+C {iopin.sym} 1160 200 0 0 {name=p17 lab=vss}
 C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=17}
 C {lab_pin.sym} -580 -340 0 1 {name=l1 lab=vdd}
 C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=12}
@@ -116,42 +116,42 @@ C {lab_pin.sym} -220 -440 0 0 {name=l6 lab=c7}
 C {lab_pin.sym} -180 -440 0 1 {name=l7 lab=vdd}
 C {pfet.sym} -200 -340 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -180 -340 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -20 -440 0 0 {name=l9 lab=c8}
 C {lab_pin.sym} 20 -440 0 1 {name=l10 lab=vdd}
-C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
-C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 180 -440 0 0 {name=l12 lab=c9}
 C {lab_pin.sym} 220 -440 0 1 {name=l13 lab=vdd}
-C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 220 -340 0 1 {name=l14 lab=vdd}
-C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 380 -440 0 0 {name=l15 lab=c10}
 C {lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd}
-C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=5}
+C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 420 -340 0 1 {name=l17 lab=vdd}
-C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 580 -440 0 0 {name=l18 lab=c11}
 C {lab_pin.sym} 620 -440 0 1 {name=l19 lab=vdd}
-C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=11}
 C {lab_pin.sym} 620 -340 0 1 {name=l20 lab=vdd}
-C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} -380 -190 0 1 {name=l21 lab=vss}
-C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} -420 -90 0 0 {name=l22 lab=c0}
 C {lab_pin.sym} -380 -90 0 1 {name=l23 lab=vss}
-C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} -180 -190 0 1 {name=l24 lab=vss}
-C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} -220 -90 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} -180 -90 0 1 {name=l26 lab=vss}
-C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 20 -190 0 1 {name=l27 lab=vss}
 C {nfet.sym} 0 -90 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -20 -90 0 0 {name=l28 lab=c2}
 C {lab_pin.sym} 20 -90 0 1 {name=l29 lab=vss}
-C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 220 -190 0 1 {name=l30 lab=vss}
 C {nfet.sym} 200 -90 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 180 -90 0 0 {name=l31 lab=c3}
@@ -275,7 +275,7 @@ N 20 -250 220 -250 {lab=out}
 N 220 -250 420 -250 {lab=out}
 N 420 -250 620 -250 {lab=out}
 N 620 -250 740 -250 {lab=out}
-N 740 -250 820 -250 {lab=out}
+N 740 -250 1160 -250 {lab=out}
 N -380 -410 -380 -390 {lab=xp0}
 N -380 -390 -380 -370 {lab=xp0}
 N -380 -390 -340 -390 {lab=xp0}
@@ -354,16 +354,16 @@ N -60 -600 -20 -600 {lab=c8}
 N 140 -600 180 -600 {lab=c9}
 N 340 -600 380 -600 {lab=c10}
 N 540 -600 580 -600 {lab=c11}
-C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=51}
+C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} -580 -600 0 1 {name=l67 lab=vdd}
-C {res.sym} -520 -600 0 0 {name=R1 value="\{6.8k*res_scale\}" m=1}
+C {res.sym} -520 -600 0 0 {name=R1 value="\{5.4k*res_scale\}" m=1}
 C {capa.sym} -760 -570 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vdd}
 C {capa.sym} 760 -470 0 0 {name=C28 value="\{2p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 -440 0 1 {name=l69 lab=vss}
-C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=36}
+C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=108}
 C {lab_pin.sym} -580 100 0 1 {name=l70 lab=vss}
-C {res.sym} -520 100 0 0 {name=R2 value="\{6.8k*res_scale\}" m=1}
+C {res.sym} -520 100 0 0 {name=R2 value="\{20k*res_scale\}" m=1}
 C {capa.sym} 760 30 0 0 {name=C29 value="\{2p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 60 0 1 {name=l71 lab=vss}
 C {capa.sym} -440 280 0 0 {name=C32 value="\{50f*cap_scale\}" m=1}
@@ -395,7 +395,7 @@ C {res.sym} -700 360 0 0 {name=R3 value="\{57.8k*res_scale\}" m=1}
 C {lab_pin.sym} -700 330 0 0 {name=l97 lab=vdd}
 C {capa.sym} -600 430 0 0 {name=C40 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -600 460 0 1 {name=l99 lab=vss}
-N 820 -700 -520 -700 {lab=vdd}
+N 1160 -700 -520 -700 {lab=vdd}
 N -520 -700 -580 -700 {lab=vdd}
 N -580 -700 -580 -630 {lab=vdd}
 N -580 -570 -580 -500 {lab=vdda}
@@ -408,7 +408,7 @@ N -580 0 -580 70 {lab=vssa}
 N -580 130 -580 200 {lab=vss}
 N -520 0 -520 70 {lab=vssa}
 N -520 130 -520 200 {lab=vss}
-N 820 200 -520 200 {lab=vss}
+N 1160 200 -520 200 {lab=vss}
 N -520 200 -580 200 {lab=vss}
 N -640 100 -620 100 {lab=vgn}
 N -640 250 -640 100 {lab=vgn}
@@ -451,56 +451,22 @@ N -560 270 -680 270 {lab=vgp}
 N -1240 300 -1000 300 {lab=vref}
 N -1000 300 -800 300 {lab=vref}
 N -1000 300 -1000 560 {lab=vref}
-C {pfet.sym} -300 360 0 0 {name=N49 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -280 330 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} -280 360 0 1 {name=l109 lab=vdd}
-C {nfet.sym} -300 520 0 0 {name=N48 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -320 520 0 0 {name=l110 lab=vref}
-C {lab_pin.sym} -280 520 0 1 {name=l111 lab=vss}
-C {nfet.sym} -300 600 0 0 {name=N47 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -320 600 0 0 {name=l112 lab=ib}
-C {lab_pin.sym} -280 600 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} -280 630 0 1 {name=l114 lab=vss}
-C {capa.sym} -240 450 0 0 {name=C45 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -240 480 0 1 {name=l115 lab=vss}
-C {capa.sym} -240 590 0 0 {name=C44 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -240 620 0 1 {name=l116 lab=vss}
-C {pfet.sym} -160 360 0 0 {name=N50 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -140 330 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} -140 360 0 1 {name=l118 lab=vdd}
-C {nfet.sym} -160 520 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} -180 520 0 0 {name=l119 lab=vref}
-C {lab_pin.sym} -140 520 0 1 {name=l120 lab=vss}
-C {nfet.sym} -160 600 0 0 {name=N45 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} -140 600 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} -140 630 0 1 {name=l122 lab=vss}
-C {res.sym} -80 600 0 0 {name=R4 value="\{40.8k*res_scale\}" m=1}
-C {lab_pin.sym} -80 630 0 1 {name=l123 lab=vss}
-C {capa.sym} -20 590 0 0 {name=C43 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} -20 620 0 1 {name=l124 lab=vss}
-N -320 360 -340 360 {lab=pd}
-N -340 360 -340 420 {lab=pd}
-N -340 420 -280 420 {lab=pd}
-N -280 390 -280 420 {lab=pd}
-N -280 420 -280 490 {lab=pd}
-N -280 420 -240 420 {lab=pd}
-N -340 360 -340 300 {lab=pd}
-N -340 300 -200 300 {lab=pd}
-N -200 300 -200 360 {lab=pd}
-N -200 360 -180 360 {lab=pd}
-N -280 550 -280 560 {lab=ym}
-N -280 560 -280 570 {lab=ym}
-N -280 560 -240 560 {lab=ym}
-N -140 390 -140 440 {lab=vgn}
-N -140 440 -140 490 {lab=vgn}
-N -180 600 -200 600 {lab=vgn}
-N -200 600 -200 440 {lab=vgn}
-N -200 440 -140 440 {lab=vgn}
-N -140 440 -100 440 {lab=vgn}
-N -100 440 -100 250 {lab=vgn}
-N -100 250 -420 250 {lab=vgn}
-N -140 550 -140 560 {lab=zn}
-N -140 560 -140 570 {lab=zn}
-N -140 560 -80 560 {lab=zn}
-N -80 560 -80 570 {lab=zn}
-N -80 560 -20 560 {lab=zn}
+N 1080 250 -420 250 {lab=vgn}
+C {pfet.sym} 980 -340 0 0 {name=N51 model=pmos_lvt l=20n nfin=7}
+C {lab_pin.sym} 1000 -340 0 1 {name=l108 lab=vdd}
+C {nfet.sym} 980 -190 0 0 {name=N52 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1000 -190 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 920 -265 0 0 {name=l110 lab=vref}
+N 760 -500 1000 -500 {lab=vdda}
+N 1000 -500 1000 -370 {lab=vdda}
+N 760 0 1000 0 {lab=vssa}
+N 1000 0 1000 -160 {lab=vssa}
+N 1000 -310 1000 -270 {lab=vgn}
+N 1000 -270 1000 -220 {lab=vgn}
+N 1000 -270 1080 -270 {lab=vgn}
+N 1080 -270 1080 250 {lab=vgn}
+N 960 -340 940 -340 {lab=vref}
+N 940 -340 940 -265 {lab=vref}
+N 940 -265 940 -190 {lab=vref}
+N 940 -190 960 -190 {lab=vref}
+N 940 -265 920 -265 {lab=vref}
