@@ -47,6 +47,10 @@
 *   alt_inv_lvt_*, alt_inv_rvt_*, alt_inv_slvt_*  a plain inverter of one 2-fin n and one 2-fin p device of each
 *          flavour, input tied to output (vth_mv minus vdd/2, idd_ua) and an open-loop copy at that input (gain_vv).
 
+* 10 Gohm from every node to ground (35 pA at vdd/2, against uA in every branch): without a shunt, code 2's operating
+* point at ff failed after gmin stepping, source stepping and the transient op (/work/runs/rxref2/dc_ff, the second
+* cut's replica loop); with 1 Tohm codes 0, 1, 3 and 4 failed there (dc_ff2); with 10 Gohm all 13 ran.
+.option rshunt=1e10
 .include ../../benches/lib/iref.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
