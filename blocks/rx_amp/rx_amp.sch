@@ -4,15 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref (the transmitter's vmid forwarded, gates only) sets the threshold:
-the p copy (N37 6 fins || R3 57.8k, input N38 2 fins, gate vref) fixes vdda - vref through the header (8.5 x the copy), an
-n copy (N45 6 fins || R4 40.8k, input N46 2 fins, gate vref; fed 5 uA by N47/N48 into the pmos diode N49 and N50) fixes
-vref - vssa through the footer (6 x); the cascodes' gates at vref; the replica inverter and the complement pair removed.
-Copies at half the former density so the header and footer keep a drop at ss; R1, R2 6.8k so that at ff the resistors
-do not carry more than asked; vgp's 50 fF to vdd and 2 pF rails for the supply's move at 10 MHz..1 GHz. Figures of this
-cut (block_rx_amp tt / ss): -0.038 / +0.041 mV/mV against vdd, 0.046 / 0.068 rms AC, 0.94 / 0.81 against vref, code 6
-at 48.1 / 47.9 uA; mismatch sigma 18.4 mV at tt (block_rx_bias), a miss. The text below is of the cut before vref
-(its figures are that cut's; the README's section on the forwarded reference holds this cut's).
+T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref (the transmitter's vmid forwarded, gates only) sets the threshold.
+Second cut with vref (the one drawn): the threshold loop is a REPLICA of the main inverter at code 6, N51 pmos 7 fins over
+N52 nmos 6 fins (about 1/2.4 of the main 17 p / 12 n, whose legs are all off at code 6), on the same rails vdda / vssa,
+its gates at vref, its output vgn wired straight to the footer N44's gate: a replica trip above vref puts vgn up, the
+footer pulls vssa down and the trip comes back to vref. The main inverter on the same rails then switches at vref plus
+the two inverters' mismatch (and the replica's error, (vgn - trip) / its gain of about 20 to 30): no error amplifier,
+no separate copy for each rail. The header's loop is the first cut's p copy (N37 6 fins || R3 57.8k, input N38 2 fins
+at vref, fed 3.75 uA by the mirror N29/N30 of the ib diode N27/N28): it sets vgp, so the current, not the threshold.
+The first cut's n copy and its feed (N45..N50, R4) are removed: each rail set by a copy of its own put each copy's
+offset into the threshold (sigma 18.4 mV over 30 seeds at tt).
+Sizes and why. Replica 7 p / 6 n: its mismatch (15 mV / sqrt(fins), about 4.2 mV at its trip) against its current (about
+14 uA); rx_trim's code-6 spread is 5.75 / 5.68 mV sigma at tt / ss with it (see the figures). The p:n ratio 7:6 lies a
+little under the main 17:12, which puts code 6 1 to 3 mV above vref and the range about vref. Header N43 64 fins || R1
+5.4k (51 fins, 6.8k before): the header carries the replica's current as well. Footer N44 108 fins || R2 20k: at ss
+vssa sits 30 to 40 mV above vss with the footer in triode, and a wider footer needs less swing of vgn for a move of
+vssa (dvth/dvref 0.92 at ss with 108 fins, 0.88 with 36 and 72, scratch operating points). Trim legs widened against
+the earlier cut's, since the rails now move with the legs' current: p (input/switch) c6 1/1, c7 2/1, c8 4/2, c9 6/3,
+c10 9/4, c11 11/5; n c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1 (with the earlier legs code 12 lay +10.5 mV above
+vref at ff). 2 pF on each rail, vgp's 50 fF to vdd, vgn's 50 fF to vss.
+Figures (transistors, schematic netlists, 0.15 fF a net; signoff sim, runs in /work/runs/rxref2; code 6, vref from
+bench_vref on a fixed transmit supply), tt / ss / ff, block_rx_amp (dc3_tt, dc3_ss, dc3_ff): threshold against its
+own supply at DC -0.002 / +0.002 / -0.001 mV/mV, rms over 10 MHz..1 GHz 0.062 / 0.072 / 0.044; against vref 0.957 /
+0.919 / 0.957; code 6 at +1.4 / +2.9 / -0.2 mV from vdd/2; codes 0 / 12 at -20.2 / +23.0, -24.7 / +30.1, -19.1 /
++18.7 mV; steps 1.18 to 5.32, 1.48 to 6.76, 1.04 to 4.65 mV, monotonic; gain 33.2 / 26.8 / 33.2 V/V; current 47.4 /
+48.7 / 47.0 uA (52.2 / 55.5 / 50.3 at the largest code). rx_trim (trim_tt, trim_ss, trim_ff): see the README's
+section on the forwarded reference. The text below is of the cut before vref (its figures are that cut's).
 Earlier cut: Inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
 vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the

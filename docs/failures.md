@@ -1240,3 +1240,17 @@ transistors); runs in build/, their folders named in the flow's notes.
 - `make datasheet` (and `make test`) in a fresh worktree tried to make .venv again, and failed, where .venv is a
   link to a venv made before the worktree's requirements.txt was checked out (the file is newer than
   .venv/.installed). `make -o .venv/.installed TARGET` runs the target with the existing venv.
+
+## rx_amp's forwarded reference: a copy for each rail spread the threshold (first cut with vref)
+
+- What failed: the first cut of rx_amp's vref port set each local rail with a copy of its own against vref (a p copy
+  for the header, an n copy for the footer). Over 30 mismatch seeds at tt (block_rx_bias) the code-6 threshold - vref
+  spread 18.4 mV sigma (3.7 before vref), beyond the trim's range; code 12 lay only +12.9 mV above vref at tt,
+  dvth/dvref was 0.81 at ss, and block_rx_amp's operating points at ff stalled in gmin and source stepping.
+- Cause: each copy's offset (2-fin inputs, their headers, the n copy's pmos feed) reached the threshold at about half
+  its size, and nothing cancelled it; the header and the footer, each at a set gate, were current sources, which
+  took back part of every leg's step.
+- Fix: one threshold loop, a replica of the code-6 inverter (7 p / 6 n, gates at vref) on the same rails as the main
+  inverter, its output the footer's gate; the p copy only sets the current. The legs were widened, the footer made
+  108 fins, and block_rx_amp's deck carries a 10 Gohm shunt for ff's operating points. rx_trim: code-6 sigma 5.75 /
+  5.68 mV at tt / ss, every seed trimmed within -5.4 to +0.4 mV (/work/runs/rxref2, trim_tt and trim_ss).

@@ -14,35 +14,42 @@ leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure name
 ## Ports and devices
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 40 transistors, 4 resistors, 38 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 36 transistors, 3 resistors, 35 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
 
 rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
-Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
-footer its bias generator sets from iref (see "Bias through ib" below).
-- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa. The ratio puts the code-6 threshold at
-  vdd/2 at tt; the size keeps the current at ss above the earlier self-biased cut's (10 n / 14 p).
+Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa. The leaf as drawn
+is the second cut with vref (see "The forwarded reference"); the bullets give it, and say where the cut before vref
+differed.
+- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa (unchanged since before vref).
 - n leg i (gate c_i, 1 = on): an input nmos (gate in) from out to its node, then a switch nmos from there to vssa.
-  Input/switch fins: c0 5/2, c1 4/2, c2 4/2, c3 2/1, c4 2/1, c5 1/1.
+  Input/switch fins: c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1 (before vref: 5/2, 4/2, 4/2, 2/1, 2/1, 1/1).
 - p leg j (gate c(6+j), 0 = on): an input pmos (gate in) from out to its node, then a switch pmos from there to
-  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 2/1, c9 4/2, c10 5/2, c11 6/3.
+  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 4/2, c9 6/3, c10 9/4, c11 11/5 (before vref: 1/1, 2/1, 2/1, 4/2, 5/2,
+  6/3).
 - The legs switched at the two ends of the code range are the largest. This evens the steps and widens the range.
-- Header: pmos_lvt 51 fins in parallel with 1.7 kohm, vdd to vdda; footer: nmos_lvt 36 fins in parallel with 1.7
-  kohm, vssa to vss; 1 pF on each rail.
-- Bias generator: the ib diode (4 fins, cascoded); a cascoded mirror of 3/4 of its current into vgp, the header's
-  gate; a copy of the p half at 1/17 (pmos 3 fins in parallel with 28.9 kohm, a 1-fin input device) whose input is
-  a replica inverter's threshold vr (1-fin devices, three in series a side); a complement pair (two 1-fin pmos in
-  series, gate vgp, into two 1-fin nmos in series as a diode) giving vgn, the footer's gate.
+- Header: pmos_lvt 64 fins (gate vgp) in parallel with 5.4 kohm, vdd to vdda; footer: nmos_lvt 108 fins (gate vgn)
+  in parallel with 20 kohm, vssa to vss; 2 pF on each rail (before vref: 51 and 36 fins, 1.7 kohm each, 1 pF).
+- Header's bias (the current): the ib diode (4 fins, cascode 4 fins with its gate at vref); a cascoded mirror of 3/4
+  of its current (3 fins, cascode at vref) out of vgp; a copy of the p half (pmos 6 fins in parallel with 57.8 kohm,
+  a 2-fin input device with its gate at vref) that sets vgp where it carries that current.
+- Threshold loop: a replica of the main inverter at code 6 (pmos 7 fins over nmos 6 fins, gates at vref) on vdda /
+  vssa, its output vgn the footer's gate.
+- Before vref the bias generator had a 1-fin replica inverter's threshold vr at the copy's input and a complement
+  pair (two 1-fin pmos, gate vgp, into two 1-fin nmos as a diode) for vgn; the first cut with vref had an n copy in
+  its place (see "The forwarded reference").
 - iref: 10 uA into the iref net shared by the two rx_amp (data and clock replica), about 5 uA each (the benches
   take it from benches/lib/iref.sp, iref_bench).
 
-It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist as drawn with the bias
-generator at ae643b9, and since the commit that gave it vref to that netlist: the netlist cases' notes). rx_amp: top to bottom vdd, the header with its resistor, the vdda
+It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist case, the leaf as drawn at the
+second cut with vref: the netlist cases' notes). rx_amp: top to bottom vdd, the header with its resistor, the vdda
 rail, the p devices (main at the left, the six p legs side by side, each a column: the code switch at vdda, its input
 device below it towards out), out, the n devices (input device at out, the code switch at vssa below it), the vssa
 rail, the footer with its resistor, vss; in enters at the left and runs to every input gate, out is one wire through
 all the drains to the right edge; each code bit's label sits at its switch's gate, its port at the top (c6..c11) or
-bottom (c0..c5) edge with its 0.15 fF; the bias generator below, left to right (replica, ib diode with the ib port
-at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up the left side to the header.
+bottom (c0..c5) edge with its 0.15 fF; right of the legs, on the rails carried on from the legs, the replica (pmos
+above nmos, gates on vref), its output wired down the right side and along the bottom to the footer's gate; the
+header's bias below, left to right (ib diode with the ib port at the left edge, mirror, copy), vgp up the left side
+to the header.
 
 ## Benches
 
@@ -125,6 +132,8 @@ uses .measure.
   supplies them (the kit's inverters with their pins in the kit's order VSS VDD A Y).
 
 ## Measured figures (transistors: schematic netlists, 0.15 fF per net, estimated wire loads)
+
+The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
 
 block_rx_amp (blocks/rx_amp/rx_amp_tb_dc.sp; `signoff sim` at the commit that gives rx_amp its bias generator, the
 same cells at DC as the commit after it; the earlier self-biased cut is the deck's alternative alt_self):
@@ -223,6 +232,8 @@ code 12 lies 0.1 mV below vmid; its trim keeps code 12, 0.1 mV off.
 
 ## The threshold against the receiver's own supply (the model's budget between two chiplets)
 
+The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
+
 The model's block simulations (halswing/blocks.py, supply_dc_ac; bench model, `signoff sim` at tt, ss, ff in
 /work/runs/budget/model_C on commit 2ccad8b; transistors) hold rx_amp at code 6 with its rx_restore load and iref / 2
 on a supply of its own at vdd - 20, vdd, vdd + 20 mV: its threshold moves 0.523 / 0.475 / 0.500 mV a mV of its
@@ -238,7 +249,74 @@ transmitter's vmid would cancel it. Not changed here.
 ## The forwarded reference (vref)
 
 The port vref (after ib) takes the transmitter's vmid as the group's rx_vref gives it (10 kohm and 1 pF; gates
-only, no DC current). The threshold follows vref, not the receive die's own supply:
+only, no DC current). The threshold follows vref, not the receive die's own supply.
+
+### Second cut (drawn): a replica of the code-6 inverter holds the rails
+
+- The threshold loop: a replica of the main inverter at code 6 (at code 6 every leg is off, so the replica is the
+  main pair alone, scaled: pmos 7 fins over nmos 6 fins, about 1/2.4 of 17 / 12), on the same rails vdda / vssa as
+  the main inverter, its gates at vref, its output vgn wired straight to the footer's gate (108 fins, in parallel
+  with 20 kohm). Polarity: a replica trip above vref leaves vref under its trip, its output rises, the footer
+  pulls vssa down, the trip falls. The loop holds the replica's output where the footer carries the current, so the
+  replica's trip sits at vref within (vgn - trip) / its gain (about 20 at ss 100 C, 30 at tt). The main inverter on
+  the same rails switches at vref plus the two inverters' mismatch and the difference of their p:n ratios (7:6
+  against 17:12, which puts code 6 1 to 3 mV above vref at tt and ss, a little under at ff).
+- The header's loop is the first cut's p copy, unchanged (6 fins || 57.8 kohm, a 2-fin input at vref, 3.75 uA from
+  the ib mirror): it sets vgp and so the current through the header (64 fins || 5.4 kohm, scaled up from 51 fins ||
+  6.8 kohm for the replica's current). It need not track vref: what is left of its error the replica loop takes out
+  with vssa. The first cut's n copy and its 5 uA feed (N45..N50, R4) are removed.
+- No error amplifier and no copy a rail: one loop with one small inverter, whose offset is the only one added.
+- Why 7 p / 6 n (sigma against current): 15 mV / sqrt(fins) a device puts about 4.2 mV of sigma on the replica's
+  trip and 2.8 mV on the main's (their own two devices each, half-weighted); the replica draws about 14 uA. rx_trim
+  gives 5.75 mV (tt) and 5.68 mV (ss) of sigma for the code-6 threshold - vref over 30 seeds with it (the restore and
+  header's bias included). A 1/2 replica would cost about 4 uA more for about 0.4 mV less (estimate, not run).
+- Why the footer is 108 fins: at ss the rails sit near the supply (vdda 0.61 V of 0.665, vssa 30 to 40 mV) with the
+  footer in triode, where a move of vssa needs a move of vgn in proportion to the footer's overdrive, and that move
+  over the replica's gain is the error of dvth/dvref: 0.84 to 0.88 at ss with 18 to 72 fins, 0.92 with 108 (scratch
+  operating points, /work/runs/rxref2/scratch, C1, E1, F1). 20 kohm: the resistor takes little of the current
+  change when vssa moves.
+- Why the legs are wider: on rails that a loop and a current-setting header hold, a leg's current moves the rails
+  and takes back part of its step; with the earlier legs code 12 lay at +13.6 (tt) and +10.5 mV (ff) above vref
+  (scratch A1), under the +15 aimed at. The legs now: n c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1; p c6 1/1, c7
+  2/1, c8 4/2, c9 6/3, c10 9/4, c11 11/5 (input/switch fins).
+- Rails' resistors, capacitors: 5.4 / 20 kohm (above), 2 pF on each rail and vgp's 50 fF to vdd as in the first cut;
+  vgn keeps its 50 fF to vss. The AC aim is met with them (below).
+
+block_rx_amp (`signoff sim`, runs /work/runs/rxref2/dc3_tt, dc3_ss, dc3_ff on the commit after d753113; transistors;
+code 6; vref from bench_vref on a fixed transmit supply, the replica's own supply moved; AC rms over a linear sweep
+10 MHz..1 GHz):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dvth / dvdd (own supply), DC (mV/mV) | -0.002 | +0.002 | -0.001 |
+| the same, rms over 10 MHz..1 GHz; at 100 MHz | 0.062; 0.019 | 0.072; 0.066 | 0.044; 0.008 |
+| dvth / dvref | 0.957 | 0.919 | 0.957 |
+| threshold - vdd/2 (= vref here), codes 0 / 6 / 12 (mV) | -20.2 / +1.4 / +23.0 | -24.7 / +2.9 / +30.1 | -19.1 / -0.2 / +18.7 |
+| smallest / largest step (mV), monotonic | 1.18 / 5.32 | 1.48 / 6.76 | 1.04 / 4.65 |
+| gain at threshold, code 6 (V/V) | 33.2 | 26.8 | 33.2 |
+| current at code 6 / the largest over the codes (uA) | 47.4 / 52.2 | 48.7 / 55.5 | 47.0 / 50.3 |
+| code 6 with iref x0.5 / x2: current (uA); threshold - vdd/2 (mV) | 24.2 / 87.9; -0.4 / +4.3 | 25.8 / 74.5; -0.2 / +7.7 | 25.3 / 95.8; -1.7 / +2.0 |
+
+The deck's operating points at ff needed a shunt: without one code 2's failed (/work/runs/rxref2/dc_ff), with 1 Tohm
+four codes' (dc_ff2); the deck now carries 10 Gohm from every node (dc3_ff: all 13 codes ran).
+
+rx_trim (`signoff sim`, 30 seeds, 15 mV / sqrt(fins) on all 38 transistors of rx_amp and rx_restore; runs
+/work/runs/rxref2/trim_tt, trim_ss, trim_ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| threshold after the trim - vmid, over the seeds (mV); row rx_trim_offset (+-15) | -4.42 to +0.12, met | -5.39 to +0.35, met | FFTRIM |
+| code-6 threshold - vmid: mean, sigma (mV); min to max | +0.83, 5.75; -10.9 to +11.8 | +2.30, 5.68; -9.6 to +13.3 | FFPRE |
+| narrowest seed: its code 0 / code 12 - vmid (mV) | -12.0 / +6.6 | -16.5 / +13.6 | FFNARROW |
+| kept codes; trim failures; seeds not monotonic | 2 to 10; 0; 0 | 2 to 9; 0; 0 | FFCODES |
+| smallest / largest step over all seeds (mV) | 0.74 / 6.49 | 1.18 / 7.92 | FFSTEP |
+
+Against the aims: (a) and (b) met at all three corners; (c) met (0.919 at ss the lowest); (d) met; (e) gain 26.8 V/V
+and more, 47 to 49 uA at code 6 (61.5 before vref, 48 in the first cut), every operating point found. The pre-trim
+sigma (5.7 mV) is well down from the first cut's 18.4 and above the 3.7 mV before vref: the replica's own offset.
+
+### First cut: a copy for each rail (history)
+
 - The p copy's input (N38, 2 fins) has its gate at vref, so the copy holds its node (zp) at vref plus the input's
   source-gate voltage, and the main header (a scaled copy of the copy's header: 51 fins and 6.8 kohm against 6
   fins and 57.8 kohm, 8.5 : 1) holds vdda relative to vref, not to vdd.
@@ -254,6 +332,7 @@ only, no DC current). The threshold follows vref, not the receive die's own supp
 - R1, R2 6.8 kohm (was 1.7): at 1.7 kohm the resistors alone carried more than the loop asked at ff (the header
   off, 0.36 mV/mV there). vgp's 50 fF goes to vdd (the header keeps its gate-source voltage at high frequency, a
   current source there) and the rails' decoupling is 2 pF each (1 pF: 0.084 / 0.125 / 0.049 rms at tt / ss / ff).
+
 
 Scratch decks (/work/runs/rxref/scratch, gen.py: the leaf as SPICE text, the replica on its own supply at vdd +-20
 mV, vtx +-40 mV, the AC pair of the model's block simulations; transistors), code 6, move against the supply at DC,
@@ -286,9 +365,11 @@ Design failure met: the copies set each rail against vref on their own, so each 
 nothing cancels it (the complement pair it replaces moved both rails together). Fix not found in the time: larger
 copies cost current at this density (the 4-fin copies also tracked vref worse, E7); a route is one copy of the
 whole inverter (p and n in series, input at vref) whose output a loop holds at vref, so that a single loop sets
-the split. bench rx_trim was not run: its deck (benches/rx_trim.py) instantiates rx_amp without vref.
+the split. bench rx_trim was not run on it (its deck then instantiated rx_amp without vref).
 
 ## Bias through ib
+
+The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
 
 The specification plans to lower the receiver's bias current later, so iref sets the amplifier's current: each
 rx_amp's bias generator takes its share of the bench's iref (about 5 uA of 10) and holds the amplifier's current at
@@ -326,6 +407,8 @@ and iref's 5 uA; at tt the data amplifier's mean current under PRBS7 is 44.2 uA 
 bit at 8 Gb/s and 0.7 V.
 
 ## The current against iref (block_rx_bias)
+
+The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
 
 The aim: rx_amp's current (data and clock copies alike) at k x iref within +-10 % at tt, ss and ff, at ss 0 C and
 ff 100 C, at codes 0, 6 and 12, proportional to iref from half to twice its value within +-10 %, and over mismatch

@@ -22,12 +22,12 @@ scripts/netlist.sh run again on that commit's schematic and compared with the ca
 | rx_demux2.spice | cells/rx_demux2.sch | 2584b73 | byte for byte | the same |
 | rx_clkbuf.spice | cells/rx_clkbuf.sch | 2584b73 | byte for byte | the same |
 | rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, at half of rx_clkbuf's chain A (N4 27 n / 34 p) with 7.5 fF and 13 / 13 gate fins on d | the commit that sized it so (83c2dff drew it at a quarter, N4 13 / 16, then 12 / 17) | byte for byte (the header comments aside) | the leaf as first drawn: it guards against a change of circuit since then |
-| rx_amp.spice | cells/rx_amp.sch, as redrawn, with its bias generator and 1 pF rails | ae643b9 (taken out by the revert 663b038, put back unchanged by efae8aa) | byte for byte | the leaf as it was at ae643b9: it guards against a change of circuit since then, not the redraw |
+| rx_amp.spice | blocks/rx_amp/rx_amp.sch, the second cut with vref (a replica of the code-6 inverter, 7 p / 6 n with its gates at vref, drives the footer's gate; the first cut's n copy removed; header 64 fins, footer 108, legs widened) | the commit that drew that cut (its message says so) | byte for byte, the header comments aside | the leaf as drawn then: it guards against a change of circuit since, not a redraw (earlier cases: ae643b9's, then the first cut with vref's) |
 
 rx_amp's case is not the leaf before it was redrawn. Its first case was (netlisted at 2584b73, committed by
 dfc213e), and the redrawn leaf of 2effc36 matched it (the test's comparison, run again on that commit's netlist);
 61f6b0b then replaced it with the redrawn leaf's own netlist when the main inverter went to 10 n / 14 p, and
-e5362c8 and ae643b9 did again for the bias generator and its rails. Since then the case is the redrawn leaf's own
-netlist, so the test compares rx_amp with itself as of ae643b9. tx_rstring's case, likewise, has been the leaf's own
+e5362c8 and ae643b9 did again for the bias generator and its rails, and the two cuts with vref did again. Since then the
+case is the redrawn leaf's own netlist, so the test compares rx_amp with itself as of its second cut with vref. tx_rstring's case, likewise, has been the leaf's own
 netlist since its resistors were divided for a string shared by the group (by 10 now). The nine others are the first-cut
 leaves' netlists, which the redrawn leaves still match.
