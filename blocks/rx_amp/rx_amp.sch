@@ -431,9 +431,10 @@ N -640 100 -620 100 {lab=vgn}
 N -640 250 -640 100 {lab=vgn}
 N -440 250 -640 250 {lab=vgn}
 N -420 250 -440 250 {lab=vgn}
-N -1000 560 -920 560 {lab=vref}
+N -960 660 -960 560 {lab=ib}
+N -960 560 -920 560 {lab=ib}
 N -800 300 -720 300 {lab=vref}
-N -800 300 -800 560 {lab=vref}
+N -800 560 -840 560 {lab=ib}
 N -720 300 -720 440 {lab=vref}
 N -720 440 -680 440 {lab=vref}
 N -880 590 -880 610 {lab=y0}
@@ -441,7 +442,8 @@ N -880 610 -880 630 {lab=y0}
 N -880 610 -860 610 {lab=y0}
 N -880 530 -880 500 {lab=ib}
 N -880 500 -840 500 {lab=ib}
-N -840 500 -840 660 {lab=ib}
+N -840 500 -840 560 {lab=ib}
+N -840 560 -840 660 {lab=ib}
 N -840 660 -840 840 {lab=ib}
 N -840 660 -800 660 {lab=ib}
 N -840 840 -960 840 {lab=ib}
