@@ -12,6 +12,8 @@ footer pulls vssa down and the trip comes back to vref. The main inverter on the
 the two inverters' mismatch (and the replica's error, (vgn - trip) / its gain of about 20 to 30): no error amplifier,
 no separate copy for each rail. The header's loop is the first cut's p copy (N37 6 fins || R3 57.8k, input N38 2 fins
 at vref, fed 3.75 uA by the mirror N29/N30 of the ib diode N27/N28): it sets vgp, so the current, not the threshold.
+The cascodes N28 and N30 have their gates at ib (self-cascodes): with them at vref (the first cut) rx_trim's seed 20
+at ff found no operating point ("trouble with node ib", /work/runs/rxref2/trim_ff).
 The first cut's n copy and its feed (N45..N50, R4) are removed: each rail set by a copy of its own put each copy's
 offset into the threshold (sigma 18.4 mV over 30 seeds at tt).
 Sizes and why. Replica 7 p / 6 n: its mismatch (15 mV / sqrt(fins), about 4.2 mV at its trip) against its current (about

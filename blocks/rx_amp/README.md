@@ -29,8 +29,8 @@ differed.
 - The legs switched at the two ends of the code range are the largest. This evens the steps and widens the range.
 - Header: pmos_lvt 64 fins (gate vgp) in parallel with 5.4 kohm, vdd to vdda; footer: nmos_lvt 108 fins (gate vgn)
   in parallel with 20 kohm, vssa to vss; 2 pF on each rail (before vref: 51 and 36 fins, 1.7 kohm each, 1 pF).
-- Header's bias (the current): the ib diode (4 fins, cascode 4 fins with its gate at vref); a cascoded mirror of 3/4
-  of its current (3 fins, cascode at vref) out of vgp; a copy of the p half (pmos 6 fins in parallel with 57.8 kohm,
+- Header's bias (the current): the ib diode (4 fins, cascode 4 fins with its gate at ib); a cascoded mirror of 3/4
+  of its current (3 fins, cascode's gate at ib) out of vgp; a copy of the p half (pmos 6 fins in parallel with 57.8 kohm,
   a 2-fin input device with its gate at vref) that sets vgp where it carries that current.
 - Threshold loop: a replica of the main inverter at code 6 (pmos 7 fins over nmos 6 fins, gates at vref) on vdda /
   vssa, its output vgn the footer's gate.
@@ -261,8 +261,9 @@ only, no DC current). The threshold follows vref, not the receive die's own supp
   replica's trip sits at vref within (vgn - trip) / its gain (about 20 at ss 100 C, 30 at tt). The main inverter on
   the same rails switches at vref plus the two inverters' mismatch and the difference of their p:n ratios (7:6
   against 17:12, which puts code 6 1 to 3 mV above vref at tt and ss, a little under at ff).
-- The header's loop is the first cut's p copy, unchanged (6 fins || 57.8 kohm, a 2-fin input at vref, 3.75 uA from
-  the ib mirror): it sets vgp and so the current through the header (64 fins || 5.4 kohm, scaled up from 51 fins ||
+- The header's loop is the first cut's p copy (6 fins || 57.8 kohm, a 2-fin input at vref, 3.75 uA from the ib
+  mirror), with the ib diode's and the mirror's cascodes now self-cascodes (gates at ib, not vref: with vref there,
+  rx_trim's seed 20 at ff found no operating point, "trouble with node ib", /work/runs/rxref2/trim_ff): it sets vgp and so the current through the header (64 fins || 5.4 kohm, scaled up from 51 fins ||
   6.8 kohm for the replica's current). It need not track vref: what is left of its error the replica loop takes out
   with vssa. The first cut's n copy and its 5 uA feed (N45..N50, R4) are removed.
 - No error amplifier and no copy a rail: one loop with one small inverter, whose offset is the only one added.
