@@ -25,13 +25,14 @@ vssa (dvth/dvref 0.92 at ss with 108 fins, 0.88 with 36 and 72, scratch operatin
 the earlier cut's, since the rails now move with the legs' current: p (input/switch) c6 1/1, c7 2/1, c8 4/2, c9 6/3,
 c10 9/4, c11 11/5; n c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1 (with the earlier legs code 12 lay +10.5 mV above
 vref at ff). 2 pF on each rail, vgp's 50 fF to vdd, vgn's 50 fF to vss.
-Figures (transistors, schematic netlists, 0.15 fF a net; signoff sim, runs in /work/runs/rxref2; code 6, vref from
-bench_vref on a fixed transmit supply), tt / ss / ff, block_rx_amp (dc3_tt, dc3_ss, dc3_ff): threshold against its
-own supply at DC -0.002 / +0.002 / -0.001 mV/mV, rms over 10 MHz..1 GHz 0.062 / 0.072 / 0.044; against vref 0.957 /
-0.919 / 0.957; code 6 at +1.4 / +2.9 / -0.2 mV from vdd/2; codes 0 / 12 at -20.2 / +23.0, -24.7 / +30.1, -19.1 /
-+18.7 mV; steps 1.18 to 5.32, 1.48 to 6.76, 1.04 to 4.65 mV, monotonic; gain 33.2 / 26.8 / 33.2 V/V; current 47.4 /
-48.7 / 47.0 uA (52.2 / 55.5 / 50.3 at the largest code). rx_trim (trim_tt, trim_ss, trim_ff): see the README's
-section on the forwarded reference. The text below is of the cut before vref (its figures are that cut's).
+Figures (transistors, schematic netlists, 0.15 fF a net; signoff sim, runs in /work/runs/rxref2 on the cells of c631e3a;
+code 6, vref from bench_vref on a fixed transmit supply), tt / ss / ff, block_rx_amp (dc4_tt, dc4_ss, dc4_ff): threshold
+against its own supply at DC -0.001 / +0.004 / -0.000 mV/mV, rms over 10 MHz..1 GHz 0.065 / 0.074 / 0.045; against
+vref 0.957 / 0.919 / 0.958; code 6 at +1.5 / +2.9 / -0.1 mV from vdd/2; codes 0 / 12 at -20.2 / +23.2, -24.7 / +30.2,
+-19.2 / +19.0 mV; steps 1.19 to 5.35, 1.49 to 6.78, 1.05 to 4.70 mV, monotonic; gain 33.1 / 26.7 / 33.1 V/V; current
+48.5 / 49.1 / 48.9 uA (53.5 / 56.1 / 52.3 at the largest code). rx_trim (trim2_tt, trim2_ss, trim2_ff): code-6
+threshold - vmid sigma 5.63 / 5.56 / 5.63 mV over 30 seeds, after the trim -5.05 to +0.08 / -5.58 to +0.57 / -4.08 to
++0.05 mV, no trim failure, monotonic. The text below is of the cut before vref (its figures are that cut's).
 Earlier cut: Inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
 vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the

@@ -1252,5 +1252,6 @@ transistors); runs in build/, their folders named in the flow's notes.
   took back part of every leg's step.
 - Fix: one threshold loop, a replica of the code-6 inverter (7 p / 6 n, gates at vref) on the same rails as the main
   inverter, its output the footer's gate; the p copy only sets the current. The legs were widened, the footer made
-  108 fins, and block_rx_amp's deck carries a 10 Gohm shunt for ff's operating points. rx_trim: code-6 sigma 5.75 /
-  5.68 mV at tt / ss, every seed trimmed within -5.4 to +0.4 mV (/work/runs/rxref2, trim_tt and trim_ss).
+  108 fins, the ib diode's and mirror's cascodes self-cascoded (with their gates at vref rx_trim's seed 20 at ff found
+  no operating point), and block_rx_amp's deck carries a 10 Gohm shunt for ff's operating points. rx_trim: code-6
+  sigma 5.6 mV at tt, ss and ff, every seed trimmed within -5.6 to +0.6 mV (/work/runs/rxref2, trim2_tt/ss/ff).

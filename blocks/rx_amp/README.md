@@ -269,8 +269,8 @@ only, no DC current). The threshold follows vref, not the receive die's own supp
 - No error amplifier and no copy a rail: one loop with one small inverter, whose offset is the only one added.
 - Why 7 p / 6 n (sigma against current): 15 mV / sqrt(fins) a device puts about 4.2 mV of sigma on the replica's
   trip and 2.8 mV on the main's (their own two devices each, half-weighted); the replica draws about 14 uA. rx_trim
-  gives 5.75 mV (tt) and 5.68 mV (ss) of sigma for the code-6 threshold - vref over 30 seeds with it (the restore and
-  header's bias included). A 1/2 replica would cost about 4 uA more for about 0.4 mV less (estimate, not run).
+  gives 5.63 / 5.56 / 5.63 mV (tt / ss / ff) of sigma for the code-6 threshold - vref over 30 seeds with it (the
+  restore and the header's bias included). A 1/2 replica would cost about 4 uA more for about 0.4 mV less (estimate, not run).
 - Why the footer is 108 fins: at ss the rails sit near the supply (vdda 0.61 V of 0.665, vssa 30 to 40 mV) with the
   footer in triode, where a move of vssa needs a move of vgn in proportion to the footer's overdrive, and that move
   over the replica's gain is the error of dvth/dvref: 0.84 to 0.88 at ss with 18 to 72 fins, 0.92 with 108 (scratch
@@ -283,38 +283,50 @@ only, no DC current). The threshold follows vref, not the receive die's own supp
 - Rails' resistors, capacitors: 5.4 / 20 kohm (above), 2 pF on each rail and vgp's 50 fF to vdd as in the first cut;
   vgn keeps its 50 fF to vss. The AC aim is met with them (below).
 
-block_rx_amp (`signoff sim`, runs /work/runs/rxref2/dc3_tt, dc3_ss, dc3_ff on the commit after d753113; transistors;
+block_rx_amp (`signoff sim`, runs /work/runs/rxref2/dc4_tt, dc4_ss, dc4_ff on the cells of c631e3a; transistors;
 code 6; vref from bench_vref on a fixed transmit supply, the replica's own supply moved; AC rms over a linear sweep
 10 MHz..1 GHz):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| dvth / dvdd (own supply), DC (mV/mV) | -0.002 | +0.002 | -0.001 |
-| the same, rms over 10 MHz..1 GHz; at 100 MHz | 0.062; 0.019 | 0.072; 0.066 | 0.044; 0.008 |
-| dvth / dvref | 0.957 | 0.919 | 0.957 |
-| threshold - vdd/2 (= vref here), codes 0 / 6 / 12 (mV) | -20.2 / +1.4 / +23.0 | -24.7 / +2.9 / +30.1 | -19.1 / -0.2 / +18.7 |
-| smallest / largest step (mV), monotonic | 1.18 / 5.32 | 1.48 / 6.76 | 1.04 / 4.65 |
-| gain at threshold, code 6 (V/V) | 33.2 | 26.8 | 33.2 |
-| current at code 6 / the largest over the codes (uA) | 47.4 / 52.2 | 48.7 / 55.5 | 47.0 / 50.3 |
-| code 6 with iref x0.5 / x2: current (uA); threshold - vdd/2 (mV) | 24.2 / 87.9; -0.4 / +4.3 | 25.8 / 74.5; -0.2 / +7.7 | 25.3 / 95.8; -1.7 / +2.0 |
+| dvth / dvdd (own supply), DC (mV/mV) | -0.001 | +0.004 | -0.000 |
+| the same, rms over 10 MHz..1 GHz; at 100 MHz | 0.065; 0.019 | 0.074; 0.068 | 0.045; 0.008 |
+| dvth / dvref | 0.957 | 0.919 | 0.958 |
+| threshold - vdd/2 (= vref here), codes 0 / 6 / 12 (mV) | -20.2 / +1.5 / +23.2 | -24.7 / +2.9 / +30.2 | -19.2 / -0.1 / +19.0 |
+| smallest / largest step (mV), monotonic | 1.19 / 5.35 | 1.49 / 6.78 | 1.05 / 4.70 |
+| gain at threshold, code 6 (V/V) | 33.1 | 26.7 | 33.1 |
+| current at code 6 / the largest over the codes (uA) | 48.5 / 53.5 | 49.1 / 56.1 | 48.9 / 52.3 |
+| code 6 with iref x0.5 / x2: current (uA); threshold - vdd/2 (mV) | 25.3 / 87.7; -0.3 / +4.3 | 26.6 / 74.6; -0.1 / +7.8 | 26.4 / 96.8; -1.6 / +2.1 |
 
-The deck's operating points at ff needed a shunt: without one code 2's failed (/work/runs/rxref2/dc_ff), with 1 Tohm
-four codes' (dc_ff2); the deck now carries 10 Gohm from every node (dc3_ff: all 13 codes ran).
+The deck's operating points at ff needed a shunt: without one code 2's failed (/work/runs/rxref2/dc_ff, on d753113),
+with 1 Tohm four codes' (dc_ff2); the deck now carries 10 Gohm from every node (dc3_ff and dc4_ff: all 13 codes ran).
+The same cut with the cascodes' gates at vref (d753113's cells, dc3_*) read within 0.3 mV, 0.003 and 2 uA of these.
 
 rx_trim (`signoff sim`, 30 seeds, 15 mV / sqrt(fins) on all 38 transistors of rx_amp and rx_restore; runs
-/work/runs/rxref2/trim_tt, trim_ss, trim_ff):
+/work/runs/rxref2/trim2_tt, trim2_ss, trim2_ff on the cells of c631e3a):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| threshold after the trim - vmid, over the seeds (mV); row rx_trim_offset (+-15) | -4.42 to +0.12, met | -5.39 to +0.35, met | FFTRIM |
-| code-6 threshold - vmid: mean, sigma (mV); min to max | +0.83, 5.75; -10.9 to +11.8 | +2.30, 5.68; -9.6 to +13.3 | FFPRE |
-| narrowest seed: its code 0 / code 12 - vmid (mV) | -12.0 / +6.6 | -16.5 / +13.6 | FFNARROW |
-| kept codes; trim failures; seeds not monotonic | 2 to 10; 0; 0 | 2 to 9; 0; 0 | FFCODES |
-| smallest / largest step over all seeds (mV) | 0.74 / 6.49 | 1.18 / 7.92 | FFSTEP |
+| threshold after the trim - vmid, over the seeds (mV); row rx_trim_offset (+-15) | -5.05 to +0.08, met | -5.58 to +0.57, met | -4.08 to +0.05, met |
+| code-6 threshold - vmid: mean, sigma (mV); min to max | +0.86, 5.63; -9.8 to +12.0 | +2.33, 5.56; -8.6 to +13.4 | -0.73, 5.63; -11.3 to +10.2 |
+| narrowest seed: the highest code 0 / the lowest code 12 - vmid (mV) | -12.2 / +9.5 | -16.5 / +16.0 | -11.0 / +5.5 |
+| kept codes; trim failures; seeds not monotonic | 2 to 9; 0; 0 | 2 to 9; 0; 0 | 2 to 10; 0; 0 |
+| smallest / largest step over all seeds (mV) | 0.86 / 6.57 | 1.18 / 8.00 | 0.70 / 5.76 |
+| CPU (s) | 52 | 41 | 1953 |
 
-Against the aims: (a) and (b) met at all three corners; (c) met (0.919 at ss the lowest); (d) met; (e) gain 26.8 V/V
-and more, 47 to 49 uA at code 6 (61.5 before vref, 48 in the first cut), every operating point found. The pre-trim
-sigma (5.7 mV) is well down from the first cut's 18.4 and above the 3.7 mV before vref: the replica's own offset.
+At ff the seeds' DC sweeps went through gmin and source stepping at many points (seeds 5 to 8, 28 and 30 took
+minutes each): the bench ran, but in 17 minutes of wall time at two slots. With the cascodes' gates at vref
+(d753113's cells) the ff run stopped at seed 20 ("trouble with node ib", /work/runs/rxref2/trim_ff); at tt and ss
+those cells gave sigma 5.75 / 5.68 mV and trimmed every seed within -5.4 to +0.4 mV (trim_tt, trim_ss).
+
+Against the aims: (a) and (b) met at all three corners; (c) met (0.919 at ss the lowest); (d) met at tt, ss and ff;
+(e) gain 26.7 V/V and more, 48.5 to 49.1 uA at code 6 (61.5 before vref, 48 in the first cut), every operating
+point of block_rx_amp found (with the shunt). The pre-trim sigma (5.6 mV) is well down from the first cut's 18.4
+and above the 3.7 mV before vref: the replica's own offset. The trim range about vref is narrowest at ff (-19.2 /
++19.0 mV nominal); there the seed furthest down keeps 5.5 mV of range above vmid.
+
+Not run on this cut: block_rx_bias (its start-up transient and its seeds' current spread), block_rx_frontend and
+block_rx_sizes (the eye with the main inverter's current now about 34 uA of the 48), the lane, ss 0 C and ff 100 C.
 
 ### First cut: a copy for each rail (history)
 
