@@ -17,7 +17,7 @@ at ff found no operating point ("trouble with node ib", /work/runs/rxref2/trim_f
 The first cut's n copy and its feed (N45..N50, R4) are removed: each rail set by a copy of its own put each copy's
 offset into the threshold (sigma 18.4 mV over 30 seeds at tt).
 Sizes and why. Replica 7 p / 6 n: its mismatch (15 mV / sqrt(fins), about 4.2 mV at its trip) against its current (about
-14 uA); rx_trim's code-6 spread is 5.75 / 5.68 mV sigma at tt / ss with it (see the figures). The p:n ratio 7:6 lies a
+14 uA); rx_trim's code-6 spread is 5.63 / 5.56 / 5.63 mV sigma at tt / ss / ff with it (see the figures). The p:n ratio 7:6 lies a
 little under the main 17:12, which puts code 6 1 to 3 mV above vref and the range about vref. Header N43 64 fins || R1
 5.4k (51 fins, 6.8k before): the header carries the replica's current as well. Footer N44 108 fins || R2 20k: at ss
 vssa sits 30 to 40 mV above vss with the footer in triode, and a wider footer needs less swing of vgn for a move of

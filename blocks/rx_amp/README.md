@@ -664,6 +664,12 @@ current over the codes that does not undo the trim.
   Cause: the offsets of the replica and of its three one-stage amplifiers reach the amplifier's threshold. Not kept
   (see "Third attempt: a replica of the amplifier in the loop").
 
+- The first cut with vref, a copy for each rail against vref: the code-6 threshold's spread over 30 seeds 18.4 mV
+  sigma at tt, code 12 only +12.9 mV above vref. Cause: each copy's offset reached the threshold and nothing
+  cancelled it. Fix: the second cut's one replica loop (see "The forwarded reference").
+- The second cut with the ib diode's and mirror's cascodes at vref: rx_trim's seed 20 at ff found no operating
+  point ("trouble with node ib"). Fix: self-cascodes (gates at ib).
+
 ## Not run
 
 - The restore-referred threshold (the input at which the restore output crosses vdd/2) is not printed. The bench
