@@ -1647,7 +1647,16 @@ def supply_input_pwl(name, node, theta, clock):
     return deck.pwl(times, values, name, node), mids
 
 
-def supply_paths_deck(setup, thetas, clock):
+# The clock copies' shunt from every node to ground (known traps, ngspice), and the one that a second try takes when the
+# first stops on "Timestep too small" (an operating point that failed): the copies' operating point (rx_div2's
+# latches) failed in gmin and source stepping at tt without one; 1 Tohm served until the receivers took the forwarded
+# reference, then failed at tt (bench model, scratch runs /work/runs/main/model_tt1 and model_tt2), where 10 Gohm served
+# the receivers before their replica loop and failed with it, and 1 Gohm and 100 Mohm converged (scratch reruns of
+# that deck): 1 Gohm is 1e4 times any node's own resistance in these paths, so the delays do not move.
+SUPPLY_CLOCK_SHUNTS = (1e9, 1e8)
+
+
+def supply_paths_deck(setup, thetas, clock, rshunt=SUPPLY_CLOCK_SHUNTS[0]):
     """The deck of the data path (clock=False: rx_slice, its flops' clocks held low, d as in the slice) or of the
     clock path (rx_clock with the group's clock load, clock_front_lines) at vdd - SUPPLY_STEP, vdd, vdd +
     SUPPLY_STEP, each copy on its own supply with its code rail and bias on it, its input a PWL about its own
@@ -1671,11 +1680,8 @@ def supply_paths_deck(setup, thetas, clock):
                                 f"vdd 0 rx_slice", f"iref{k} vdd ib{k} {IREF_HALF:.4g}"], f"vr{k}")
             probes += [f"v(in{k})", f"v(xsl{k}.d)"]
     t_end = mids[-1] + 2 * UI
-    if clock:  # the clock copies' operating point (rx_div2's latches) failed in gmin and source stepping at tt
-        # (known traps, ngspice: a shunt from every node to ground). 1 Tohm served until the receivers took the
-        # forwarded reference; with it the same operating point failed again at tt (bench model, scratch run
-        # /work/runs/main/model_tt1), where 10 Gohm and 1 Gohm both converged (scratch reruns of that deck)
-        lines.append(".option rshunt=1e10")
+    if clock:  # SUPPLY_CLOCK_SHUNTS
+        lines.append(f".option rshunt={rshunt:g}")
     lines += [f".tran 1p {t_end:.4e} 0 {SUPPLY_TMAX:.3g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
     return lines, probes, mids
@@ -1710,7 +1716,8 @@ def supply_paths(runner, dc):
     for kind, thetas in (("data", dc["theta_data"]), ("clock", dc["theta_clock"])):
         lines, probes, mids = supply_paths_deck(setup, thetas, kind == "clock")
         built[kind] = (probes, mids, thetas)
-        decks.append((f"supply_{kind}", lines, None))
+        retry = supply_paths_deck(setup, thetas, True, SUPPLY_CLOCK_SHUNTS[1])[0] if kind == "clock" else None
+        decks.append((f"supply_{kind}", lines, retry))
     runner.run_many("supply_paths", decks, minutes=20)
     out = {}
     for kind, (probes, mids, thetas) in built.items():

@@ -190,3 +190,18 @@ def test_bench_vref_takes_the_leafs_vmid_divider_and_decoupling():
     assert value(leaf, r"^R5 vdd vmid \{(\S+)\*res_scale\}") == value(body, r"^rtu vtx tm \{(\S+)\*res_scale\}")
     assert value(leaf, r"^R6 vmid vss \{(\S+)\*res_scale\}") == value(body, r"^rtd tm vss \{(\S+)\*res_scale\}")
     assert value(leaf, r"^CD2 vmid vss \{(\S+)\*cap_scale\}") == value(body, r"^ctd tm vss \{(\S+)\*cap_scale\}")
+
+
+def test_the_clock_paths_deck_takes_its_shunt_and_its_retry_the_next(tmp_path):
+    from halswing.sim import ngspice
+    setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
+    (tmp_path / "kit_cells.spice").write_text("* kit\n")
+    thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
+    first = blocks.supply_paths_deck(setup, thetas, True)[0]
+    second = blocks.supply_paths_deck(setup, thetas, True, blocks.SUPPLY_CLOCK_SHUNTS[1])[0]
+    data = blocks.supply_paths_deck(setup, thetas, False)[0]
+    assert [l for l in first if l.startswith(".option rshunt")] == [".option rshunt=1e+09"]
+    assert [l for l in second if l.startswith(".option rshunt")] == [".option rshunt=1e+08"]
+    assert not [l for l in data if l.startswith(".option rshunt")]
+    # every copy decides against the one reference, which the transmit supply vtx holds (not a moved copy's supply)
+    assert "xvref vref vtx 0 bench_vref" in first and "vvtx vtx 0 {vdd}" in first
