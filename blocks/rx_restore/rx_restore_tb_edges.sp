@@ -48,6 +48,9 @@
 .include ../../benches/lib/iref.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
+* the receivers' forwarded reference: the transmit die's vmid as benches/lib/refline.sp's bench_vref gives it, from
+* the bench's supply (the receivers' supply here too: this deck does not move it)
+xvref vref vdd vss bench_vref
 .include ../../benches/lib/bump.sp
 
 .param kcode=6
