@@ -1241,7 +1241,6 @@ transistors); runs in build/, their folders named in the flow's notes.
   link to a venv made before the worktree's requirements.txt was checked out (the file is newer than
   .venv/.installed). `make -o .venv/.installed TARGET` runs the target with the existing venv.
 
-<<<<<<< HEAD
 ## The group's string as the forwarded reference (tx_rstring with decoupled taps)
 - vmid on the keepers' string moved by up to 12.2 mV under the nine keepers (block_tx_rstring_shared, the tenth,
   tt, code 0, transistors), where the forwarded reference may move 2 mV. Cause: vmid carries no keeper's current,
@@ -1256,7 +1255,7 @@ transistors); runs in build/, their folders named in the flow's notes.
 - Decoupling larger than the taps' settling allows: a capacitor whose time constant passes the bench's 8 ns runs
   makes the bench read less than the settled move (as the eighth with 4 pF did before). Fix: 1 pF a tap, time
   constants 2.5 / 1.5 / 0.43 ns at tt (3.3 at ss), the runs 91 to 96 % settled.
-=======
+
 ## rx_amp's forwarded reference: a copy for each rail spread the threshold (first cut with vref)
 
 - What failed: the first cut of rx_amp's vref port set each local rail with a copy of its own against vref (a p copy
@@ -1271,4 +1270,3 @@ transistors); runs in build/, their folders named in the flow's notes.
   108 fins, the ib diode's and mirror's cascodes self-cascoded (with their gates at vref rx_trim's seed 20 at ff found
   no operating point), and block_rx_amp's deck carries a 10 Gohm shunt for ff's operating points. rx_trim: code-6
   sigma 5.6 mV at tt, ss and ff, every seed trimmed within -5.6 to +0.6 mV (/work/runs/rxref2, trim2_tt/ss/ff).
->>>>>>> rxref
