@@ -1807,8 +1807,10 @@ SUPPLY_THRESHOLD_RANGE = (-0.5, 1.0)  # mV/mV: rx_amp's threshold against its ow
                                       # 0 with the bias loops that set its rails from vref (0.5 to 0.52, an
                                       # inverter's trip point, before them); beyond these, a copy off its operating
                                       # point (a rail at the supply, a loop out of range)
-SUPPLY_REF_FOLLOW_RANGE = (0.5, 1.5)  # threshold / reference: it follows the forwarded reference (1 with the loops);
-                                      # none, or a fall, is a dead or swapped reference input
+SUPPLY_REF_FOLLOW_RANGE = (-0.1, 1.5)  # threshold / reference: 0 while rx_amp's bias takes no part of vref (the
+                                       # leaf as it is: its port carries 0.15 fF and no device), about 1 for a bias
+                                       # that sets the threshold from it (the cuts tried, 0.92 to 0.96); a fall past
+                                       # -0.1 or a rise past 1.5 is a swapped or broken copy of the deck
 SUPPLY_REF_TAU_RANGE = (1e-9, 100e-9)  # s: the reference's low pass (rx_vref's 10 ns and the string's tap and trace);
                                        # outside, a path cut or shorted
 SUPPLY_VMID_RANGE = (0.45, 0.55)      # mV/mV: the string's vmid is vdd/2 by its equal resistors (0.5 exactly)

@@ -62,7 +62,9 @@ def test_supply_check_holds_the_reference_figures():
                "level": {"settle_v": {"m": 0.0, "p": 0.0}}}
     name, fig, bad = blocks.supply_check(sens, figures)
     assert name == "fit_supply" and not bad and fig["rx_ref_follow"] == 1.0
-    for key, value in (("rx_ref_follow", 0.0), ("rx_ref_follow", -1.0), ("ref_tau_ns", 0.1), ("ref_tau_ns", math.nan)):
+    assert not blocks.supply_check(dict(sens, rx_ref_follow=0.0), figures)[2]   # the leaf as it is: no part of vref
+    for key, value in (("rx_ref_follow", -1.0), ("rx_ref_follow", 2.0), ("rx_ref_follow", math.nan),
+                       ("ref_tau_ns", 0.1), ("ref_tau_ns", math.nan)):
         _, _, bad = blocks.supply_check(dict(sens, **{key: value}), figures)
         assert any(key in b for b in bad), (key, value)
 

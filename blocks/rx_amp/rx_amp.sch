@@ -4,36 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref (the transmitter's vmid forwarded, gates only) sets the threshold.
-Second cut with vref (the one drawn): the threshold loop is a REPLICA of the main inverter at code 6, N51 pmos 7 fins over
-N52 nmos 6 fins (about 1/2.4 of the main 17 p / 12 n, whose legs are all off at code 6), on the same rails vdda / vssa,
-its gates at vref, its output vgn wired straight to the footer N44's gate: a replica trip above vref puts vgn up, the
-footer pulls vssa down and the trip comes back to vref. The main inverter on the same rails then switches at vref plus
-the two inverters' mismatch (and the replica's error, (vgn - trip) / its gain of about 20 to 30): no error amplifier,
-no separate copy for each rail. The header's loop is the first cut's p copy (N37 6 fins || R3 57.8k, input N38 2 fins
-at vref, fed 3.75 uA by the mirror N29/N30 of the ib diode N27/N28): it sets vgp, so the current, not the threshold.
-The cascodes N28 and N30 have their gates at ib (self-cascodes): with them at vref (the first cut) rx_trim's seed 20
-at ff found no operating point ("trouble with node ib", /work/runs/rxref2/trim_ff).
-The first cut's n copy and its feed (N45..N50, R4) are removed: each rail set by a copy of its own put each copy's
-offset into the threshold (sigma 18.4 mV over 30 seeds at tt).
-Sizes and why. Replica 7 p / 6 n: its mismatch (15 mV / sqrt(fins), about 4.2 mV at its trip) against its current (about
-14 uA); rx_trim's code-6 spread is 5.63 / 5.56 / 5.63 mV sigma at tt / ss / ff with it (see the figures). The p:n ratio 7:6 lies a
-little under the main 17:12, which puts code 6 1 to 3 mV above vref and the range about vref. Header N43 64 fins || R1
-5.4k (51 fins, 6.8k before): the header carries the replica's current as well. Footer N44 108 fins || R2 20k: at ss
-vssa sits 30 to 40 mV above vss with the footer in triode, and a wider footer needs less swing of vgn for a move of
-vssa (dvth/dvref 0.92 at ss with 108 fins, 0.88 with 36 and 72, scratch operating points). Trim legs widened against
-the earlier cut's, since the rails now move with the legs' current: p (input/switch) c6 1/1, c7 2/1, c8 4/2, c9 6/3,
-c10 9/4, c11 11/5; n c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1 (with the earlier legs code 12 lay +10.5 mV above
-vref at ff). 2 pF on each rail, vgp's 50 fF to vdd, vgn's 50 fF to vss.
-Figures (transistors, schematic netlists, 0.15 fF a net; signoff sim, runs in /work/runs/rxref2 on the cells of c631e3a;
-code 6, vref from bench_vref on a fixed transmit supply), tt / ss / ff, block_rx_amp (dc4_tt, dc4_ss, dc4_ff): threshold
-against its own supply at DC -0.001 / +0.004 / -0.000 mV/mV, rms over 10 MHz..1 GHz 0.065 / 0.074 / 0.045; against
-vref 0.957 / 0.919 / 0.958; code 6 at +1.5 / +2.9 / -0.1 mV from vdd/2; codes 0 / 12 at -20.2 / +23.2, -24.7 / +30.2,
--19.2 / +19.0 mV; steps 1.19 to 5.35, 1.49 to 6.78, 1.05 to 4.70 mV, monotonic; gain 33.1 / 26.7 / 33.1 V/V; current
-48.5 / 49.1 / 48.9 uA (53.5 / 56.1 / 52.3 at the largest code). rx_trim (trim2_tt, trim2_ss, trim2_ff): code-6
-threshold - vmid sigma 5.63 / 5.56 / 5.63 mV over 30 seeds, after the trim -5.05 to +0.08 / -5.58 to +0.57 / -4.08 to
-+0.05 mV, no trim failure, monotonic. The text below is of the cut before vref (its figures are that cut's).
-Earlier cut: Inverter amplifier with six switched threshold-trim legs a side,
+T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref, the group's forwarded reference (spice/rx_vref.sp), reaches this
+cut as a port with its 0.15 fF and no device: the bias below sets the threshold from the cell's own supply, as before the
+reference was placed. Three cuts whose loops set the rails from vref were drawn and simulated and none is kept (the
+notes, "The forwarded reference": the first spread the threshold 18.4 mV sigma over mismatch seeds, the second and
+its variants met the supply aims and the trim but slowed the front end, whose fits no longer held at ss).
+Inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
 vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the
 line itself, DC-coupled; it rests at the line's DC level near vdd/2, where the inverter's gain is highest.
@@ -105,7 +81,7 @@ lvt throughout, like the earlier cut (block_rx_amp's 2+2-fin alternatives at tt:
 3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.
 Its notes, its benches and why it is sized so: blocks/rx_amp/README.md.} -960 980 0 0 0.3 0.3 {}
 C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
-C {opin.sym} 1160 -250 0 0 {name=p2 lab=out}
+C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
 C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}
 C {ipin.sym} -260 100 0 0 {name=p4 lab=c1}
 C {ipin.sym} -60 100 0 0 {name=p5 lab=c2}
@@ -119,9 +95,9 @@ C {ipin.sym} 140 -600 0 0 {name=p12 lab=c9}
 C {ipin.sym} 340 -600 0 0 {name=p13 lab=c10}
 C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
 C {ipin.sym} -1240 840 0 0 {name=p15 lab=ib}
-C {ipin.sym} -1240 300 0 0 {name=p18 lab=vref}
-C {iopin.sym} 1160 -700 0 0 {name=p16 lab=vdd}
-C {iopin.sym} 1160 200 0 0 {name=p17 lab=vss}
+C {ipin.sym} -1240 960 0 0 {name=p18 lab=vref}
+C {iopin.sym} 820 -700 0 0 {name=p16 lab=vdd}
+C {iopin.sym} 820 200 0 0 {name=p17 lab=vss}
 C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=17}
 C {lab_pin.sym} -580 -340 0 1 {name=l1 lab=vdd}
 C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=12}
@@ -136,42 +112,42 @@ C {lab_pin.sym} -220 -440 0 0 {name=l6 lab=c7}
 C {lab_pin.sym} -180 -440 0 1 {name=l7 lab=vdd}
 C {pfet.sym} -200 -340 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -180 -340 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -20 -440 0 0 {name=l9 lab=c8}
 C {lab_pin.sym} 20 -440 0 1 {name=l10 lab=vdd}
-C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
-C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 180 -440 0 0 {name=l12 lab=c9}
 C {lab_pin.sym} 220 -440 0 1 {name=l13 lab=vdd}
-C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 220 -340 0 1 {name=l14 lab=vdd}
-C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 380 -440 0 0 {name=l15 lab=c10}
 C {lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd}
-C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=9}
+C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 420 -340 0 1 {name=l17 lab=vdd}
-C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=5}
+C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 580 -440 0 0 {name=l18 lab=c11}
 C {lab_pin.sym} 620 -440 0 1 {name=l19 lab=vdd}
-C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=11}
+C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 620 -340 0 1 {name=l20 lab=vdd}
-C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=7}
+C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} -380 -190 0 1 {name=l21 lab=vss}
-C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -420 -90 0 0 {name=l22 lab=c0}
 C {lab_pin.sym} -380 -90 0 1 {name=l23 lab=vss}
-C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -180 -190 0 1 {name=l24 lab=vss}
-C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -220 -90 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} -180 -90 0 1 {name=l26 lab=vss}
-C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 -190 0 1 {name=l27 lab=vss}
 C {nfet.sym} 0 -90 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -20 -90 0 0 {name=l28 lab=c2}
 C {lab_pin.sym} 20 -90 0 1 {name=l29 lab=vss}
-C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 -190 0 1 {name=l30 lab=vss}
 C {nfet.sym} 200 -90 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 180 -90 0 0 {name=l31 lab=c3}
@@ -295,7 +271,7 @@ N 20 -250 220 -250 {lab=out}
 N 220 -250 420 -250 {lab=out}
 N 420 -250 620 -250 {lab=out}
 N 620 -250 740 -250 {lab=out}
-N 740 -250 1160 -250 {lab=out}
+N 740 -250 820 -250 {lab=out}
 N -380 -410 -380 -390 {lab=xp0}
 N -380 -390 -380 -370 {lab=xp0}
 N -380 -390 -340 -390 {lab=xp0}
@@ -374,20 +350,42 @@ N -60 -600 -20 -600 {lab=c8}
 N 140 -600 180 -600 {lab=c9}
 N 340 -600 380 -600 {lab=c10}
 N 540 -600 580 -600 {lab=c11}
-C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=64}
+C {pfet.sym} -600 -600 0 0 {name=N43 model=pmos_lvt l=20n nfin=51}
 C {lab_pin.sym} -580 -600 0 1 {name=l67 lab=vdd}
-C {res.sym} -520 -600 0 0 {name=R1 value="\{5.4k*res_scale\}" m=1}
+C {res.sym} -520 -600 0 0 {name=R1 value="\{1.7k*res_scale\}" m=1}
 C {capa.sym} -760 -570 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
-C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vdd}
-C {capa.sym} 760 -470 0 0 {name=C28 value="\{2p*cap_scale\}" m=1}
+C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vss}
+C {capa.sym} 760 -470 0 0 {name=C28 value="\{1p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 -440 0 1 {name=l69 lab=vss}
-C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=108}
+C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} -580 100 0 1 {name=l70 lab=vss}
-C {res.sym} -520 100 0 0 {name=R2 value="\{20k*res_scale\}" m=1}
-C {capa.sym} 760 30 0 0 {name=C29 value="\{2p*cap_scale\}" m=1}
+C {res.sym} -520 100 0 0 {name=R2 value="\{1.7k*res_scale\}" m=1}
+C {capa.sym} 760 30 0 0 {name=C29 value="\{1p*cap_scale\}" m=1}
 C {lab_pin.sym} 760 60 0 1 {name=l71 lab=vss}
 C {capa.sym} -440 280 0 0 {name=C32 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -440 310 0 1 {name=l72 lab=vss}
+C {pfet.sym} -1120 360 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 330 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} -1100 360 0 1 {name=l74 lab=vdd}
+C {pfet.sym} -1120 440 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 440 0 1 {name=l75 lab=vdd}
+C {pfet.sym} -1120 520 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 520 0 1 {name=l76 lab=vdd}
+C {nfet.sym} -1120 600 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 600 0 1 {name=l77 lab=vss}
+C {nfet.sym} -1120 680 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 680 0 1 {name=l78 lab=vss}
+C {nfet.sym} -1120 760 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1100 760 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} -1100 790 0 1 {name=l80 lab=vss}
+C {capa.sym} -1040 430 0 0 {name=C33 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -1040 460 0 1 {name=l81 lab=vss}
+C {capa.sym} -1040 510 0 0 {name=C34 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -1040 540 0 1 {name=l82 lab=vss}
+C {capa.sym} -1040 670 0 0 {name=C35 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -1040 700 0 1 {name=l83 lab=vss}
+C {capa.sym} -1040 750 0 0 {name=C36 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -1040 780 0 1 {name=l84 lab=vss}
 C {capa.sym} -1000 590 0 0 {name=C37 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -1000 620 0 1 {name=l85 lab=vss}
 C {nfet.sym} -900 560 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
@@ -399,6 +397,8 @@ C {capa.sym} -860 640 0 0 {name=C38 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -860 670 0 1 {name=l89 lab=vss}
 C {capa.sym} -1000 870 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -1000 900 0 1 {name=l54 lab=vss}
+C {capa.sym} -1000 990 0 0 {name=C43 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -1000 1020 0 1 {name=l200 lab=vss}
 C {nfet.sym} -780 560 0 0 {name=N30 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} -760 560 0 1 {name=l90 lab=vss}
 C {nfet.sym} -780 660 0 0 {name=N29 model=nmos_lvt l=20n nfin=3}
@@ -406,16 +406,30 @@ C {lab_pin.sym} -760 660 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -760 690 0 1 {name=l92 lab=vss}
 C {capa.sym} -740 640 0 0 {name=C39 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -740 670 0 1 {name=l93 lab=vss}
-C {pfet.sym} -660 440 0 0 {name=N38 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} -660 440 0 0 {name=N38 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -640 440 0 1 {name=l94 lab=vdd}
-C {pfet.sym} -620 360 0 1 {name=N37 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} -620 360 0 1 {name=N37 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} -640 360 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} -640 330 0 0 {name=l96 lab=vdd}
-C {res.sym} -700 360 0 0 {name=R3 value="\{57.8k*res_scale\}" m=1}
+C {res.sym} -700 360 0 0 {name=R3 value="\{28.9k*res_scale\}" m=1}
 C {lab_pin.sym} -700 330 0 0 {name=l97 lab=vdd}
 C {capa.sym} -600 430 0 0 {name=C40 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -600 460 0 1 {name=l99 lab=vss}
-N 1160 -700 -520 -700 {lab=vdd}
+C {pfet.sym} -500 360 0 0 {name=N39 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -480 330 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} -480 360 0 1 {name=l101 lab=vdd}
+C {pfet.sym} -500 440 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -480 440 0 1 {name=l102 lab=vdd}
+C {nfet.sym} -500 520 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -480 520 0 1 {name=l103 lab=vss}
+C {nfet.sym} -500 600 0 0 {name=N42 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -480 600 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} -480 630 0 1 {name=l105 lab=vss}
+C {capa.sym} -440 430 0 0 {name=C41 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -440 460 0 1 {name=l106 lab=vss}
+C {capa.sym} -440 590 0 0 {name=C42 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} -440 620 0 1 {name=l107 lab=vss}
+N 820 -700 -520 -700 {lab=vdd}
 N -520 -700 -580 -700 {lab=vdd}
 N -580 -700 -580 -630 {lab=vdd}
 N -580 -570 -580 -500 {lab=vdda}
@@ -428,25 +442,54 @@ N -580 0 -580 70 {lab=vssa}
 N -580 130 -580 200 {lab=vss}
 N -520 0 -520 70 {lab=vssa}
 N -520 130 -520 200 {lab=vss}
-N 1160 200 -520 200 {lab=vss}
+N 820 200 -520 200 {lab=vss}
 N -520 200 -580 200 {lab=vss}
 N -640 100 -620 100 {lab=vgn}
 N -640 250 -640 100 {lab=vgn}
 N -440 250 -640 250 {lab=vgn}
 N -420 250 -440 250 {lab=vgn}
-N -960 660 -960 560 {lab=ib}
-N -960 560 -920 560 {lab=ib}
-N -800 300 -720 300 {lab=vref}
-N -800 560 -840 560 {lab=ib}
-N -720 300 -720 440 {lab=vref}
-N -720 440 -680 440 {lab=vref}
+N -420 480 -420 250 {lab=vgn}
+N -1100 390 -1100 400 {lab=r1}
+N -1100 400 -1100 410 {lab=r1}
+N -1100 400 -1040 400 {lab=r1}
+N -1100 470 -1100 480 {lab=r2}
+N -1100 480 -1100 490 {lab=r2}
+N -1100 480 -1040 480 {lab=r2}
+N -1100 550 -1100 560 {lab=vr}
+N -1100 560 -1100 570 {lab=vr}
+N -1100 630 -1100 640 {lab=r3}
+N -1100 640 -1100 650 {lab=r3}
+N -1100 640 -1040 640 {lab=r3}
+N -1100 710 -1100 720 {lab=r4}
+N -1100 720 -1100 730 {lab=r4}
+N -1100 720 -1040 720 {lab=r4}
+N -1160 300 -1160 360 {lab=vr}
+N -1160 360 -1160 440 {lab=vr}
+N -1160 440 -1160 520 {lab=vr}
+N -1160 520 -1160 560 {lab=vr}
+N -1160 560 -1160 600 {lab=vr}
+N -1160 600 -1160 680 {lab=vr}
+N -1160 680 -1160 760 {lab=vr}
+N -1160 360 -1140 360 {lab=vr}
+N -1160 440 -1140 440 {lab=vr}
+N -1160 520 -1140 520 {lab=vr}
+N -1160 600 -1140 600 {lab=vr}
+N -1160 680 -1140 680 {lab=vr}
+N -1160 760 -1140 760 {lab=vr}
+N -1160 560 -1100 560 {lab=vr}
+N -1100 560 -1000 560 {lab=vr}
+N -1000 560 -920 560 {lab=vr}
+N -1160 300 -800 300 {lab=vr}
+N -800 300 -720 300 {lab=vr}
+N -800 300 -800 560 {lab=vr}
+N -720 300 -720 440 {lab=vr}
+N -720 440 -680 440 {lab=vr}
 N -880 590 -880 610 {lab=y0}
 N -880 610 -880 630 {lab=y0}
 N -880 610 -860 610 {lab=y0}
 N -880 530 -880 500 {lab=ib}
 N -880 500 -840 500 {lab=ib}
-N -840 500 -840 560 {lab=ib}
-N -840 560 -840 660 {lab=ib}
+N -840 500 -840 660 {lab=ib}
 N -840 660 -840 840 {lab=ib}
 N -840 660 -800 660 {lab=ib}
 N -840 840 -960 840 {lab=ib}
@@ -470,25 +513,23 @@ N -560 400 -560 360 {lab=vgp}
 N -560 360 -600 360 {lab=vgp}
 N -560 360 -560 270 {lab=vgp}
 N -560 270 -680 270 {lab=vgp}
-N -1240 300 -1000 300 {lab=vref}
-N -1000 300 -800 300 {lab=vref}
-N -1000 300 -1000 560 {lab=vref}
-N 1080 250 -420 250 {lab=vgn}
-C {pfet.sym} 980 -340 0 0 {name=N51 model=pmos_lvt l=20n nfin=7}
-C {lab_pin.sym} 1000 -340 0 1 {name=l108 lab=vdd}
-C {nfet.sym} 980 -190 0 0 {name=N52 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1000 -190 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 920 -265 0 0 {name=l110 lab=vref}
-N 760 -500 1000 -500 {lab=vdda}
-N 1000 -500 1000 -370 {lab=vdda}
-N 760 0 1000 0 {lab=vssa}
-N 1000 0 1000 -160 {lab=vssa}
-N 1000 -310 1000 -270 {lab=vgn}
-N 1000 -270 1000 -220 {lab=vgn}
-N 1000 -270 1080 -270 {lab=vgn}
-N 1080 -270 1080 250 {lab=vgn}
-N 960 -340 940 -340 {lab=vref}
-N 940 -340 940 -265 {lab=vref}
-N 940 -265 940 -190 {lab=vref}
-N 940 -190 960 -190 {lab=vref}
-N 940 -265 920 -265 {lab=vref}
+N -560 400 -540 400 {lab=vgp}
+N -540 360 -540 400 {lab=vgp}
+N -540 400 -540 440 {lab=vgp}
+N -540 360 -520 360 {lab=vgp}
+N -540 440 -520 440 {lab=vgp}
+N -480 390 -480 400 {lab=x1}
+N -480 400 -480 410 {lab=x1}
+N -480 400 -440 400 {lab=x1}
+N -480 470 -480 480 {lab=vgn}
+N -480 480 -480 490 {lab=vgn}
+N -540 480 -480 480 {lab=vgn}
+N -480 480 -420 480 {lab=vgn}
+N -540 480 -540 520 {lab=vgn}
+N -540 520 -540 600 {lab=vgn}
+N -540 520 -520 520 {lab=vgn}
+N -540 600 -520 600 {lab=vgn}
+N -480 550 -480 560 {lab=x2}
+N -480 560 -480 570 {lab=x2}
+N -480 560 -440 560 {lab=x2}
+N -1240 960 -1000 960 {lab=vref}

@@ -50,9 +50,9 @@ from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 from halswing.sim.waves import read_wrdata  # noqa: E402
 
 # The present bias generator's intended ratio of the amplifier's current to the bench's iref: each cell's diode
-# takes half of iref, its cascoded mirror pulls 3/4 of that out of the p copy, and the header (8.5 times the copy's)
-# lets the p half carry 8.5 times the copy's current: 8.5 x 3/4 / 2 = 3.1875 (31.9 uA for iref_bench = 10 uA).
-K_RATIO = 8.5 * 0.75 / 2
+# takes half of iref, its cascoded mirror pulls 3/4 of that out of the copy, and the header lets the p half carry
+# 17 times the copy's current: 17 x 3/4 / 2 = 6.375 (63.75 uA for iref_bench = 10 uA).
+K_RATIO = 17 * 0.75 / 2
 CODES = range(13)
 ENDS = (0, 6, 12)
 FACTORS = (0.5, 1.0, 2.0)
