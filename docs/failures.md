@@ -1270,3 +1270,29 @@ transistors); runs in build/, their folders named in the flow's notes.
   108 fins, the ib diode's and mirror's cascodes self-cascoded (with their gates at vref rx_trim's seed 20 at ff found
   no operating point), and block_rx_amp's deck carries a 10 Gohm shunt for ff's operating points. rx_trim: code-6
   sigma 5.6 mV at tt, ss and ff, every seed trimmed within -5.6 to +0.6 mV (/work/runs/rxref2, trim2_tt/ss/ff).
+
+## The receivers against the forwarded reference: the second cut's front end
+- What failed: rx_amp's second cut with vref (a replica of the code-6 inverter on the local rails driving the
+  footer's gate) met every supply aim and rx_trim's rows at tt, ss and ff, but in bench lane at ss the model's
+  front-end fits did not hold (fit_fe_rise 6.61 and fit_fe_fall 15.72 ps rms, over 6) and, with doubled wires, the
+  block simulations found the clock path not following its input (run /work/runs/main/lane_ss1, cells of 165991b):
+  the bench stops and no lane row at ss is measured.
+- Cause, as far as the runs show: the main inverter carried about 34 of the cell's 48 uA (the front end slower: 122.1
+  against 111.1 ps to d at ss with doubled wires, block_rx_frontend), and the replica on the same rails moves the
+  footer with every edge's current, so the front end's delay follows the pattern in a way the model's charge fit
+  does not carry. More current (74 uA at code 6) brought the delay back (116.3 ps) but not the fits (8.44 / 8.89 ps
+  rms) and lost the supply aims; a slower loop and other rails made the fits worse (rx_amp's notes, "The forwarded
+  reference").
+- Fix: none found; the leaf keeps the bias of before with the port vref (0.15 fF, no device). Pending row
+  rx_reference.
+
+## The forwarded reference in the decks
+- rx_amp's transient block decks (block_rx_frontend, block_rx_sizes, rx_restore's block_rx_restore) took the port
+  vref and the includes of its source but no source on the net: the amplifiers biased on a floating gate (code 0
+  chosen, the threshold 73 mV off, eye 0 at ss with doubled wires; /work/runs/main/fe/scr). Fix: bench_vref on vref
+  in each deck.
+- The clock path's supply deck (supply_paths, the clock copies with rx_div2's latches) found no operating point at tt
+  once the reference's nodes were in it, at the 1 Tohm shunt that served before (bench model, scratch runs
+  /work/runs/main/model_tt1 and model_tt2). Fix: 1 Gohm, with a retry at 100 Mohm on "Timestep too small" (both
+  converged in reruns of that deck; 10 Gohm did with one cut of the leaf and not with another).
+

@@ -15,6 +15,25 @@ BENCH --corner c`, at the tt / ss / ff corners of the locked limits file; `make 
 in the sign-off bench rx_trim, and names its bench and corner. Figures of earlier cuts that no bench remakes were
 removed.
 
+## The forwarded reference
+
+Between two chiplets on supplies of their own, a receiver whose threshold sits at half of its own supply sees every
+ripple that the two supplies do not share at its decision. So the transmit chiplet forwards the level it sends about:
+the group's string gives vmid on a divider of its own (tx_rstring: 2.9 kohm and 2.9 kohm with 1 pF, so that no
+keeper's current reaches it in the data modes), which goes out through the reference's own bump (the bump field's
+third row, under the clock's column; 48 um of M5 on each die) over a shielded trace (the bench's hs_refline: 2 mm,
+0.26 pF/mm, a ground line each side) to the receive chiplet, where rx_vref (spice/rx_vref.sp: 1 kohm and 0.2 pF)
+gives vref to the group's nine receivers. The path's time constant from the string's vmid to vref is measured by the
+model's block simulations (ref_tau_ns; about 3.7 ns at tt) against the line level's own (level_tau_ns, about 2.2 ns
+at tt), so that the reference follows a ripple of the transmit supply about as the line's level does. vref feeds
+gates only: at DC it is the transmitter's vmid.
+
+The receivers do not yet decide against it: rx_amp's port vref carries 0.15 fF and no device, and its threshold
+still follows its own supply (0.52 mV a mV at tt). The three cuts whose loops took vref, and why none is kept, are in
+rx_amp's notes ("The forwarded reference"); the pending row rx_reference holds the aim. The model carries the
+reference as the block simulations measure it (rx_ref_follow, the threshold's move a mV of vref: 0 for the leaf as
+it is), so its budget between two chiplets is the figure of the slice as drawn.
+
 ## The margin scan against the receiver's current
 
 Bench lane at tt (wire loads as estimated) and at ss with every wire load doubled, with the bench's reference current

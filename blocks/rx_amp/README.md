@@ -14,42 +14,38 @@ leaves on ASAP7 (schematic, pre-layout), lvt devices, l = 20n; every figure name
 ## Ports and devices
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 36 transistors, 3 resistors, 35 capacitors (0.15 fF a net; 2 pF on each local rail, 50 fF on each bias gate) |
+| rx_amp | in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 ib vref vdd vss | 44 transistors, 3 resistors, 42 capacitors (0.15 fF a net; 1 pF on each local rail, 50 fF on each bias gate) |
 
 rx_amp is an inverter amplifier with six switched threshold-trim legs a side, after "Ultra-Low Swing CMOS
-Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa. The leaf as drawn
-is the second cut with vref (see "The forwarded reference"); the bullets give it, and say where the cut before vref
-differed.
-- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa (unchanged since before vref).
+Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and vssa whose header and
+footer its bias generator sets from iref (see "Bias through ib" below).
+- Main inverter: pmos_lvt 17 fins and nmos_lvt 12 fins, on vdda / vssa. The ratio puts the code-6 threshold at
+  vdd/2 at tt; the size keeps the current at ss above the earlier self-biased cut's (10 n / 14 p).
 - n leg i (gate c_i, 1 = on): an input nmos (gate in) from out to its node, then a switch nmos from there to vssa.
-  Input/switch fins: c0 7/3, c1 6/3, c2 5/2, c3 3/1, c4 2/1, c5 1/1 (before vref: 5/2, 4/2, 4/2, 2/1, 2/1, 1/1).
+  Input/switch fins: c0 5/2, c1 4/2, c2 4/2, c3 2/1, c4 2/1, c5 1/1.
 - p leg j (gate c(6+j), 0 = on): an input pmos (gate in) from out to its node, then a switch pmos from there to
-  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 4/2, c9 6/3, c10 9/4, c11 11/5 (before vref: 1/1, 2/1, 2/1, 4/2, 5/2,
-  6/3).
+  vdda. Input/switch fins: c6 1/1, c7 2/1, c8 2/1, c9 4/2, c10 5/2, c11 6/3.
 - The legs switched at the two ends of the code range are the largest. This evens the steps and widens the range.
-- Header: pmos_lvt 64 fins (gate vgp) in parallel with 5.4 kohm, vdd to vdda; footer: nmos_lvt 108 fins (gate vgn)
-  in parallel with 20 kohm, vssa to vss; 2 pF on each rail (before vref: 51 and 36 fins, 1.7 kohm each, 1 pF).
-- Header's bias (the current): the ib diode (4 fins, cascode 4 fins with its gate at ib); a cascoded mirror of 3/4
-  of its current (3 fins, cascode's gate at ib) out of vgp; a copy of the p half (pmos 6 fins in parallel with 57.8 kohm,
-  a 2-fin input device with its gate at vref) that sets vgp where it carries that current.
-- Threshold loop: a replica of the main inverter at code 6 (pmos 7 fins over nmos 6 fins, gates at vref) on vdda /
-  vssa, its output vgn the footer's gate.
-- Before vref the bias generator had a 1-fin replica inverter's threshold vr at the copy's input and a complement
-  pair (two 1-fin pmos, gate vgp, into two 1-fin nmos as a diode) for vgn; the first cut with vref had an n copy in
-  its place (see "The forwarded reference").
+- Header: pmos_lvt 51 fins in parallel with 1.7 kohm, vdd to vdda; footer: nmos_lvt 36 fins in parallel with 1.7
+  kohm, vssa to vss; 1 pF on each rail.
+- Bias generator: the ib diode (4 fins, cascoded); a cascoded mirror of 3/4 of its current into vgp, the header's
+  gate; a copy of the p half at 1/17 (pmos 3 fins in parallel with 28.9 kohm, a 1-fin input device) whose input is
+  a replica inverter's threshold vr (1-fin devices, three in series a side); a complement pair (two 1-fin pmos in
+  series, gate vgp, into two 1-fin nmos in series as a diode) giving vgn, the footer's gate.
+- vref: the group's forwarded reference (spice/rx_vref.sp) enters at the left edge below ib and carries its 0.15 fF
+  and no device: this bias sets the threshold from the cell's own supply, and none of the three cuts whose loops took
+  vref is kept ("The forwarded reference" below).
 - iref: 10 uA into the iref net shared by the two rx_amp (data and clock replica), about 5 uA each (the benches
   take it from benches/lib/iref.sp, iref_bench).
 
-It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist case, the leaf as drawn at the
-second cut with vref: the netlist cases' notes). rx_amp: top to bottom vdd, the header with its resistor, the vdda
+It is drawn in xschem with wires (tests/test_schematics.py holds it to its netlist case: the leaf with its bias
+generator as at ae643b9 and the port vref; the netlist cases' notes). rx_amp: top to bottom vdd, the header with its resistor, the vdda
 rail, the p devices (main at the left, the six p legs side by side, each a column: the code switch at vdda, its input
 device below it towards out), out, the n devices (input device at out, the code switch at vssa below it), the vssa
 rail, the footer with its resistor, vss; in enters at the left and runs to every input gate, out is one wire through
 all the drains to the right edge; each code bit's label sits at its switch's gate, its port at the top (c6..c11) or
-bottom (c0..c5) edge with its 0.15 fF; right of the legs, on the rails carried on from the legs, the replica (pmos
-above nmos, gates on vref), its output wired down the right side and along the bottom to the footer's gate; the
-header's bias below, left to right (ib diode with the ib port at the left edge, mirror, copy), vgp up the left side
-to the header.
+bottom (c0..c5) edge with its 0.15 fF; the bias generator below, left to right (replica, ib diode with the ib port
+at the left edge, mirror, copy, complement), vgn wired to the footer and vgp up the left side to the header.
 
 ## Benches
 
@@ -133,7 +129,8 @@ uses .measure.
 
 ## Measured figures (transistors: schematic netlists, 0.15 fF per net, estimated wire loads)
 
-The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
+The figures of this section are of the leaf's present circuit, measured before its port vref was added (the port
+carries 0.15 fF and no device, so no figure here moves with it).
 
 block_rx_amp (blocks/rx_amp/rx_amp_tb_dc.sp; `signoff sim` at the commit that gives rx_amp its bias generator, the
 same cells at DC as the commit after it; the earlier self-biased cut is the deck's alternative alt_self):
@@ -232,7 +229,8 @@ code 12 lies 0.1 mV below vmid; its trim keeps code 12, 0.1 mV off.
 
 ## The threshold against the receiver's own supply (the model's budget between two chiplets)
 
-The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
+The figures of this section are of the leaf's present circuit, measured before its port vref was added (the port
+carries 0.15 fF and no device, so no figure here moves with it).
 
 The model's block simulations (halswing/blocks.py, supply_dc_ac; bench model, `signoff sim` at tt, ss, ff in
 /work/runs/budget/model_C on commit 2ccad8b; transistors) hold rx_amp at code 6 with its rx_restore load and iref / 2
@@ -248,10 +246,47 @@ transmitter's vmid would cancel it. Not changed here.
 
 ## The forwarded reference (vref)
 
-The port vref (after ib) takes the transmitter's vmid as the group's rx_vref gives it (10 kohm and 1 pF; gates
-only, no DC current). The threshold follows vref, not the receive die's own supply.
+The port vref (after ib) takes the transmitter's vmid as the group's rx_vref gives it (gates only, no DC current).
+The aim: the threshold follows vref, not the receive die's own supply (at most 0.1 mV a mV of its own supply at DC
+and as rms over 10 MHz to 1 GHz, within 0.1 mV a mV of the line's level against the transmitter's supply, the clock
+receiver's crossing at most 0.2 ps a mV of either supply at ss), with rx_trim's rows met. It is not met: the leaf as
+drawn keeps the bias of before (its threshold moves 0.52 mV a mV of its own supply at tt), with the port vref
+carrying 0.15 fF and no device. Three cuts whose loops set the rails from vref were drawn and simulated (below, in
+the order tried); none is kept:
+1. A copy for each rail (first cut): the supply aims met at tt and ss, the threshold's spread over 30 mismatch seeds
+   18.4 mV sigma at tt (3.7 before), beyond the trim's range.
+2. A replica of the code-6 inverter on the rails driving the footer (second cut): every supply aim met at tt, ss and
+   ff and rx_trim's rows met at every corner (sigma 5.6 mV), but the main inverter carries about 34 of its 48 uA, the
+   front end is slower (block_rx_frontend at ss with doubled wires: delay to d 122.1 ps and d's eye 0.559 UI, against
+   111.1 ps and 0.618 UI for the leaf before vref; runs /work/runs/main/fe/scrb and fe/old), and in bench lane at ss
+   (run /work/runs/main/lane_ss1, the cells of 165991b) the model's front-end fits did not hold (fit_fe_rise 6.61,
+   fit_fe_fall 15.72 ps rms, over 6) and with doubled wires the clock path did not follow its input in the block
+   simulations: the bench stops, and every lane row at ss goes unmeasured.
+3. The second cut with more current and its variants (scratch netlists, `signoff sim` with the cell's netlist
+   edited, transistors; this is where the time went):
+   - the header's mirror at 4/4 of ib and the header 96 fins || 3.6 kohm (74.2 / 68.6 / 82.1 uA at code 6 at tt /
+     ss / ff; block_rx_amp, /work/runs/main/v3/dc): the front end back near the leaf before vref (delay to d 116.3
+     ps, d's eye 0.604 UI at ss with doubled wires, /work/runs/main/fe/scr2c), but the supply aims missed (own
+     supply 0.008 / 0.076 / 0.022 mV/mV at DC, 0.118 / 0.212 / 0.200 rms; dvth/dvref 0.946 / 0.668 / 0.897), and bench
+     lane at ss still stopped on the front-end fits (8.44 / 8.89 ps rms; with doubled wires the clock's fits too,
+     /work/runs/main/v3/lane_ss);
+   - the mirror at 4/4 with the header kept (64.5 / 62.9 / 65.1 uA; 0.137 / 0.154 / 0.068 rms, dvth/dvref 0.81 at ss;
+     /work/runs/main/dcv/scrm): bench model at ss stopped on the same fits (9.00 / 8.09 ps rms,
+     /work/runs/main/fit_scr);
+   - that with 100 kohm between the replica's output and the footer's gate (the loop slowed to about 30 MHz): the fits
+     further off (15.1 / 22.8 ps rms, /work/runs/main/fit_scr3); with 1 pF rails (8.3 / 12.2) and 1 pF rails with 2.7
+     and 5 kohm (no fit / 32.0 ps rms), /work/runs/main/fit2_scr and fit2_scr3.
+Analysis: a loop that sets the rails from vref leaves the rails' common mode to a loop whose replica sits on the same
+rails as the main inverter, so every edge's current through the header and footer moves the replica's output and
+the footer with it: the front end's delay then depends on the pattern before each edge in a way that the model's
+charge fit (the front end's delay against the bump's overdrive) does not carry, at ss most. Neither more current, a
+slower loop nor other rails took it back. Not yet tried: regulating the rails from vref with a loop of its own
+outside the amplifier's rails (a replica on rails of its own, its footer gate copied to the amplifier's), and the
+model's front end with a term for the rails' state. Pending row rx_reference holds this.
 
-### Second cut (drawn): a replica of the code-6 inverter holds the rails
+### Second cut (not kept): a replica of the code-6 inverter holds the rails
+
+Its schematic is blocks/rx_amp/rx_amp.sch at commit 2d8a6c3 (the leaf of the run folders named below).
 
 - The threshold loop: a replica of the main inverter at code 6 (at code 6 every leg is off, so the replica is the
   main pair alone, scaled: pmos 7 fins over nmos 6 fins, about 1/2.4 of 17 / 12), on the same rails vdda / vssa as
@@ -382,7 +417,8 @@ the split. bench rx_trim was not run on it (its deck then instantiated rx_amp wi
 
 ## Bias through ib
 
-The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
+The figures of this section are of the leaf's present circuit, measured before its port vref was added (the port
+carries 0.15 fF and no device, so no figure here moves with it).
 
 The specification plans to lower the receiver's bias current later, so iref sets the amplifier's current: each
 rx_amp's bias generator takes its share of the bench's iref (about 5 uA of 10) and holds the amplifier's current at
@@ -421,7 +457,8 @@ bit at 8 Gb/s and 0.7 V.
 
 ## The current against iref (block_rx_bias)
 
-The figures of this section are of the cut before vref (the leaf before its vref port: 51 / 36-fin header and footer, 1.7 kohm, the earlier legs, the complement pair), not of the leaf as drawn; the drawn leaf's are in "The forwarded reference".
+The figures of this section are of the leaf's present circuit, measured before its port vref was added (the port
+carries 0.15 fF and no device, so no figure here moves with it).
 
 The aim: rx_amp's current (data and clock copies alike) at k x iref within +-10 % at tt, ss and ff, at ss 0 C and
 ff 100 C, at codes 0, 6 and 12, proportional to iref from half to twice its value within +-10 %, and over mismatch
