@@ -11,8 +11,8 @@
 * keeper, one of its nine loads, is the clock path's, which the eight bits share the same way).
 * The forwarded reference: the string's vmid at its own column (sm4) reaches the group's reference bump txrpad
 * through its 48 um M5 pad wire (its resistance written, as the spine's is); the bench puts the reference's trace between
-* txrpad and rxrpad; on the receive die rx_vref (spice/rx_vref.sp) low-passes it into vref, against which the data
-* bit's rx_amp and the clock's replica decide (their bias loops set each amplifier's rails from vref: blocks/rx_amp).
+* txrpad and rxrpad; on the receive die rx_vref (spice/rx_vref.sp) low-passes it into vref, which reaches the data
+* bit's rx_amp and the clock's replica (their port vref carries 0.15 fF and no device yet: rx_amp's notes).
 * The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
 * rx_clkload7, the clock pins of the seven other bits of the group: the clocked devices of their two rx_saff and two
 * rx_demux2 each, with their other terminals on the rails, so each clock net sees the same gate capacitance (and the

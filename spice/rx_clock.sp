@@ -1,5 +1,5 @@
-* rx_clock: the forwarded clock's receiver: a replica rx_amp (codes crc0..11, bias from ib, its threshold at the
-* group's forwarded reference vref as the data's) and rx_restore, as in
+* rx_clock: the forwarded clock's receiver: a replica rx_amp (codes crc0..11, bias from ib, the group's
+* forwarded reference vref at its port as the data's) and rx_restore, as in
 * the data path so that the clock's delay tracks the data's, then rx_clkbuf (ck, ckb for the eight bits of the
 * group) and rx_div2 (2 GHz: ck2, ck2b for the ck flops' demuxes, ck2q, ck2qb for the ckb flops').
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the

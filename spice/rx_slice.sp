@@ -1,5 +1,5 @@
-* rx_slice: the data bit's receiver: rx_amp (its threshold at the group's forwarded reference vref, spice/rx_vref.sp;
-* codes drc0..11; bias from ib),
+* rx_slice: the data bit's receiver: rx_amp (codes drc0..11; bias from ib; the group's forwarded reference vref at its
+* port, which carries no device yet: rx_amp's notes),
 * rx_restore to full swing, rx_databuf as the data's matched buffer, two rx_saff (on ck and on ckb, both edges of
 * the forwarded 4 GHz clock), each followed by an rx_demux2: rxd0, rxd2 from the ck flop (clocks ck2, ck2b), rxd1,
 * rxd3 from the ckb flop (ck2q, ck2qb).

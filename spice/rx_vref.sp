@@ -1,9 +1,10 @@
 * rx_vref: the group's forwarded reference on the receive die. The transmit die's group string (tx_rstring, in the
 * clock's column) puts its vmid tap on a bump of its own; a shielded interposer trace (the bench's hs_refline) brings
 * it to this die's bump rxrpad, and this low pass gives vref to the group's nine receivers (the eight data rx_amp and
-* the clock's replica), which decide against it: their bias loops set each amplifier's local rails so that its
-* threshold sits at vref, not at half of the receive die's own supply (blocks/rx_amp/README.md, "The forwarded
-* reference"). vref feeds gates only: no DC current flows, so vref is the transmitter's vmid at DC.
+* the clock's replica), for them to decide against in place of half of the receive die's own supply. They do not yet:
+* rx_amp's port vref carries 0.15 fF and no device, since none of the bias loops that took it was kept (rx_amp's
+* notes, "The forwarded reference"). vref feeds gates only: no DC current flows, so vref is the transmitter's vmid at
+* DC.
 * Why so light a low pass (1 kohm, 0.2 pF): the transmitter's line level follows its supply through the keeper and
 * the drivers with a time constant of 2.3 to 2.6 ns (the model's level_tau_ns from the block simulations), and the
 * reference should follow the transmit supply's ripple as the line's level does; the string's vmid already sits
