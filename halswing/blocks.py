@@ -1647,13 +1647,14 @@ def supply_input_pwl(name, node, theta, clock):
     return deck.pwl(times, values, name, node), mids
 
 
-# The clock copies' shunt from every node to ground (known traps, ngspice), and the one that a second try takes when the
-# first stops on "Timestep too small" (an operating point that failed): the copies' operating point (rx_div2's
-# latches) failed in gmin and source stepping at tt without one; 1 Tohm served until the receivers took the forwarded
-# reference, then failed at tt (bench model, scratch runs /work/runs/main/model_tt1 and model_tt2), where 10 Gohm served
-# the receivers before their replica loop and failed with it, and 1 Gohm and 100 Mohm converged (scratch reruns of
-# that deck): 1 Gohm is 1e4 times any node's own resistance in these paths, so the delays do not move.
-SUPPLY_CLOCK_SHUNTS = (1e9, 1e8)
+# The clock copies' shunt from every node to ground (known traps, ngspice), each of these in turn while the deck's
+# operating point fails: the copies' operating point (rx_div2's latches) failed in gmin and source stepping at tt
+# without one. 1 Tohm served until the reference's nodes were in the deck; since then one shunt that converges at
+# one corner fails at another (scratch reruns of bench model's deck: at tt with a cut of rx_amp that took vref,
+# 1 Tohm and 10 Gohm failed and 1 Gohm and 100 Mohm ran, /work/runs/main/model_tt2; at ff with the leaf as it is,
+# 1 Gohm and 100 Mohm failed and 10 Gohm to 1 Tohm ran, /work/runs/main/fb/model). The least of them, 100 Mohm, is
+# 1e3 times any node's own resistance in these paths, so the delays do not move.
+SUPPLY_CLOCK_SHUNTS = (1e9, 1e12, 1e10, 1e8)
 
 
 def supply_paths_deck(setup, thetas, clock, rshunt=SUPPLY_CLOCK_SHUNTS[0]):
@@ -1687,6 +1688,18 @@ def supply_paths_deck(setup, thetas, clock, rshunt=SUPPLY_CLOCK_SHUNTS[0]):
     return lines, probes, mids
 
 
+def run_clock_shunts(runner, thetas, first_error):
+    """The clock path's supply deck again at each shunt of SUPPLY_CLOCK_SHUNTS after the first, in turn, until one
+    runs; raises RuntimeError with every try's reason when none does."""
+    reasons = [f"rshunt {SUPPLY_CLOCK_SHUNTS[0]:g}: {first_error}"]
+    for rshunt in SUPPLY_CLOCK_SHUNTS[1:]:
+        try:
+            return runner.run("supply_clock", supply_paths_deck(runner.setup, thetas, True, rshunt)[0], minutes=20)
+        except RuntimeError as error:
+            reasons.append(f"rshunt {rshunt:g}: {error}")
+    raise RuntimeError("the clock path's supply deck found no operating point at any shunt: " + "; ".join(reasons))
+
+
 def path_delay(t, v_in, v_out, theta, out_mid, direction, out_direction, t_first):
     """The mean delay (s) from the input's crossings of theta in `direction` after t_first to the output's first
     crossing of out_mid in `out_direction` within PATH_SPAN after each, and how many were paired. Raises
@@ -1716,9 +1729,13 @@ def supply_paths(runner, dc):
     for kind, thetas in (("data", dc["theta_data"]), ("clock", dc["theta_clock"])):
         lines, probes, mids = supply_paths_deck(setup, thetas, kind == "clock")
         built[kind] = (probes, mids, thetas)
-        retry = supply_paths_deck(setup, thetas, True, SUPPLY_CLOCK_SHUNTS[1])[0] if kind == "clock" else None
-        decks.append((f"supply_{kind}", lines, retry))
-    runner.run_many("supply_paths", decks, minutes=20)
+        decks.append((f"supply_{kind}", lines, None))
+    try:
+        runner.run_many("supply_paths", decks, minutes=20)
+    except RuntimeError as error:
+        if "supply_clock" not in str(error):
+            raise
+        run_clock_shunts(runner, dc["theta_clock"], error)
     out = {}
     for kind, (probes, mids, thetas) in built.items():
         data = waves.read_wrdata(setup.folder / f"supply_{kind}.dat", probes)

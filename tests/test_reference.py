@@ -200,10 +200,35 @@ def test_the_clock_paths_deck_takes_its_shunt_and_its_retry_the_next(tmp_path):
     (tmp_path / "kit_cells.spice").write_text("* kit\n")
     thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
     first = blocks.supply_paths_deck(setup, thetas, True)[0]
-    second = blocks.supply_paths_deck(setup, thetas, True, blocks.SUPPLY_CLOCK_SHUNTS[1])[0]
+    second = blocks.supply_paths_deck(setup, thetas, True, 1e8)[0]
     data = blocks.supply_paths_deck(setup, thetas, False)[0]
     assert [l for l in first if l.startswith(".option rshunt")] == [".option rshunt=1e+09"]
     assert [l for l in second if l.startswith(".option rshunt")] == [".option rshunt=1e+08"]
     assert not [l for l in data if l.startswith(".option rshunt")]
     # every copy decides against the one reference, which the transmit supply vtx holds (not a moved copy's supply)
     assert "xvref vref vtx 0 bench_vref" in first and "vvtx vtx 0 {vdd}" in first
+
+
+def test_the_clock_paths_deck_tries_each_shunt_in_turn_and_fails_when_none_runs(tmp_path):
+    from halswing.sim import ngspice
+    setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
+    (tmp_path / "kit_cells.spice").write_text("* kit\n")
+    thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
+
+    class Runner:
+        def __init__(self, good):
+            self.setup, self.good, self.tried = setup, good, []
+
+        def run(self, name, lines, minutes=10):
+            shunt = [l for l in lines if l.startswith(".option rshunt")][0].split("=")[1]
+            self.tried.append(float(shunt))
+            if float(shunt) != self.good:
+                raise RuntimeError(f"ngspice failed on {name}.sp: timestep too small")
+            return "ran"
+    r = Runner(good=1e10)
+    assert blocks.run_clock_shunts(r, thetas, RuntimeError("first")) == "ran"
+    assert r.tried == [1e12, 1e10]                      # in SUPPLY_CLOCK_SHUNTS' order, from the second
+    r = Runner(good=-1.0)
+    with pytest.raises(RuntimeError, match="no operating point at any shunt"):
+        blocks.run_clock_shunts(r, thetas, RuntimeError("first"))
+    assert r.tried == list(blocks.SUPPLY_CLOCK_SHUNTS[1:])

@@ -106,6 +106,8 @@ class StandInRunner:
             raise failed_run(name)
         if self.how == "dc no figures":
             return ngspice.Run(name, 0.0, "Circuit: supply\nDoing analysis at TEMP = 27.000000\n")
+        if name == "supply_clock":  # 'paths fail': the clock deck's tries at the other shunts fail too
+            raise failed_run(name)
         (self.setup.folder / "supply_ac.dat").write_text(
             "frequency s_sup s_in s_ref\n" + "".join(f"{f:.6e} {0.5 * 30 / (1 + f / 1e9):.6e} 30 "
                                                      f"{0.5 / (1 + f / 15e6):.6e}\n"
