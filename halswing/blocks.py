@@ -2267,8 +2267,8 @@ def block_params(setup, say=print, checks=None, supply=False):
     a path of the slice does not follow its input (stuck: a circuit result, printed; the Params then carry
     stuck_paths and the model decides nothing, so that every row of the model fails on it, not the bench). With a
     FitChecks given (bench fits) nothing is raised on a check: the caller judges them. With supply=True (benches
-    model and fits) the supply sensitivities run too (supply_sensitivities, beside the edge run; checked as
-    fit_supply) and fill Params.supply_sens; bench lane, whose rows do not take them, leaves them out."""
+    model, lane and fits) the supply sensitivities run too (supply_sensitivities, beside the edge run; checked as
+    fit_supply) and fill Params.supply_sens, which the budget between two chiplets takes (no row reads it)."""
     from concurrent.futures import ThreadPoolExecutor
     runner = ngspice.Runner(setup, say)
     vdd = setup.vdd

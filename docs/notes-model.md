@@ -16,7 +16,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
-| the supply sensitivities of the budget between two chiplets (bench model and bench fits only) | the section on the budget below: op of rx_amp at code 6 (data copy and clock replica) and of tx_rstring at vdd - 20, vdd, vdd + 20 mV, each on a supply of its own; AC of rx_amp with its input held at its threshold, 1 V on its supply against 1 V on its input; transients of rx_slice (to d) and rx_clock with the group's clock load (to ck, ckb) at the three supplies; two level copies with the transmitter chiplet's supply at vdd -+ 20 mV |
+| the supply sensitivities of the budget between two chiplets (benches model, lane and fits) | the section on the budget below: op of rx_amp at code 6 (data copy and clock replica) and of tx_rstring at vdd - 20, vdd, vdd + 20 mV, each on a supply of its own; AC of rx_amp with its input held at its threshold, 1 V on its supply against 1 V on its input; transients of rx_slice (to d) and rx_clock with the group's clock load (to ck, ckb) at the three supplies; two level copies with the transmitter chiplet's supply at vdd -+ 20 mV |
 
 ## How the block simulations run
 Every deck runs with one thread and takes a slot of the machine's pool first (halswing/sim/slots.py: as many slots as
@@ -386,7 +386,7 @@ held at the nine places on that replay.
 | fit_clock_ck_rise, _ckb_rise, _ck_fall | the clock front end's Q and D for each edge (fit_edges over clean_pairs of three rx_clock on each clock copy) | >= 16 edges, >= 2 thresholds with >= 5 each; Q, D and the residual as the data's; the fitted front end answers the copies' clean crossings (no other the same way within a UI) as the circuit does on >= 90 % of them | 20 to 33 edges (one copy); 0.19 to 2.88 ps rms; answers unlike the circuit's on none of 26 to 30 |
 | fit_flop_aperture | the vernier's flip, setup and hold per data-edge direction | >= 3 clean captures each side of each flip; <= 2 captures on the wrong side; setup, hold >= 0 | 0 on the wrong side; windows 11.8 to 43.2 ps |
 | fit_noise_jitter | the input-referred noise (.noise) and the clock line's slope that the jitter divides it by | noise 0.001 to 5 mV rms; slope >= 0.05 mV/ps | 0.17 to 0.25 mV; 0.88 to 4.83 mV/ps |
-| fit_supply (benches model and fits only; when it fails, or a supply deck cannot run, the budget's eye is not printed and the rows' model goes on: blocks.BUDGET_ONLY_FITS) | the supply sensitivities of the budget (the section on the budget between two chiplets) | rx_amp's threshold (data, clock replica) and the line's level rise 0.05 to 1 mV/mV with their supply, vmid 0.45 to 0.55; each path's delay moves at most 2 ps/mV with >= 4 edges of each kind measured at each supply; the threshold's AC move finite and >= 0; each level copy's settling <= 15 mV | bench model at tt, ss, ff and bench fits at tt (/work/runs/budget/fits_tt, 15 fits, all held), not over the 24 places of make fits: 0.475 to 0.523 mV/mV, 0.500, 0.556 to 0.665; -0.035 to -0.118 ps/mV, 5 edges; settling -0.9 to 3.0 mV |
+| fit_supply (benches model, lane and fits; when it fails, or a supply deck cannot run, the budget's eye is not printed and the rows' model goes on: blocks.BUDGET_ONLY_FITS) | the supply sensitivities of the budget (the section on the budget between two chiplets) | rx_amp's threshold (data, clock replica) moves -0.5 to 1 mV/mV with its own supply (the forwarded reference held) and -0.1 to 1.5 mV a mV of the reference, the reference path's time constant 1 to 100 ns, the line's level rises 0.05 to 1 mV/mV with its supply, vmid 0.45 to 0.55; each path's delay moves at most 2 ps/mV with >= 4 edges of each kind measured at each supply; the threshold's AC move finite and >= 0; each level copy's settling <= 15 mV | bench model at tt, ss, ff and bench fits at tt (/work/runs/budget/fits_tt, 15 fits, all held), not over the 24 places of make fits: 0.475 to 0.523 mV/mV, 0.500, 0.556 to 0.665; -0.035 to -0.118 ps/mV, 5 edges; settling -0.9 to 3.0 mV |
 
 The residual's bound, 6 ps rms for every front end, is 1.7 times the largest of today (3.54 ps, the data's rising fit
 at ss with doubled wires), a quarter of the 22.8 ps that the data's falling fit at ff read before its crossings were
