@@ -615,6 +615,33 @@ BUDGET_ROWS = [
 ]
 
 
+# The receivers' supply figures with the forwarded reference, as bench model prints them (benches/link.py's
+# reference_figures): block simulations on the transistors at the corner, and the clock crossing through the
+# model's clock edge at the trained codes.
+REF_ROWS = [
+    ("ref_rx_threshold_dc_mv_per_mv", "the data receiver's threshold a mV of its own chiplet's supply, the reference "
+     "held, DC (mV/mV; aim at most 0.1)"),
+    ("ref_rx_threshold_band_rms_mv_per_mv", "the same as rms over 10 MHz to 1 GHz (mV/mV; aim at most 0.1)"),
+    ("ref_rx_clock_threshold_dc_mv_per_mv", "the clock receiver's threshold a mV of its own chiplet's supply, DC "
+     "(mV/mV)"),
+    ("ref_follow", "the threshold a mV of the forwarded reference, DC (mV/mV; 0 while rx_amp's bias takes none of it)"),
+    ("ref_tau_ns", "the reference path's time constant, the string's vmid to vref (ns)"),
+    ("ref_tx_line_less_threshold_mv_per_mv", "the line's level less the threshold a mV of the transmit chiplet's "
+     "supply, DC (mV/mV; aim at most 0.1)"),
+    ("ref_clock_crossing_rx_ps_per_mv", "the clock's sampling edge a mV of the receive chiplet's supply (ps/mV; the "
+     "worse of ck and ckb; aim at ss at most 0.2)"),
+    ("ref_clock_crossing_tx_ps_per_mv", "the clock's sampling edge a mV of the transmit chiplet's supply (ps/mV; aim "
+     "at ss at most 0.2)"),
+]
+
+
+def ref_rows(run):
+    """The model section's rows of the receivers' supply figures with the forwarded reference (REF_ROWS), from bench
+    model at every corner."""
+    return [f"| {what} | " + " | ".join(fmt(run.figure("model", c, name)) for c in CORNERS)
+            + " | block simulations (transistors) and the model's clock edge (bench model) |" for name, what in REF_ROWS]
+
+
 def budget_rows(run):
     """The model section's rows of the budget between two chiplets (its bounded form and its Gaussian form) and of
     the training's shortfall (BUDGET_ROWS), each from bench model at every corner."""
@@ -644,6 +671,7 @@ def model_section(run):
         src = ("block simulations (transistors) at the corner, as the model takes them (bench model)"
                if bench == "model" else "transistors (bench lane)")
         lines.append(f"| {what} | " + " | ".join(cells) + f" | {src} |")
+    lines += ref_rows(run)
     lines += budget_rows(run)
     long_bits = [run.figure("model", c, "long_bits") for c in CORNERS]
     long_err = [run.figure("model", c, "long_errors") for c in CORNERS]

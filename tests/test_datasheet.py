@@ -444,3 +444,16 @@ def test_budget_and_shortfall_rows_from_bench_model(tmp_path):
     assert "model.stat_eye_budget_gauss_width_ui at tt" not in missing
     assert row(text, "| the training's shortfall:")[1:4] == ["0.0412", "-", "-"]
     assert "model.stat_eye_shortfall_bit at tt: not printed" in text  # a figure absent from a log that exists
+
+
+def test_reference_rows_from_bench_model(tmp_path):
+    run = copy_case(tmp_path)
+    # the case's log is of before the forwarded reference: two of its figures added under their names, unequal
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text() + "ref_rx_threshold_dc_mv_per_mv = 0.522694\nref_follow = 0.958\n")
+    text = make(tmp_path, run)
+    assert row(text, "| the data receiver's threshold a mV of its own chiplet's supply")[1:4] == ["0.5227", "-", "-"]
+    assert row(text, "| the threshold a mV of the forwarded reference")[1:4] == ["0.958", "-", "-"]
+    missing = text[text.index("did not find"):]
+    assert "model.ref_tau_ns at tt: not printed" in missing          # absent from a log that exists: listed
+    assert "model.ref_follow at tt" not in missing
