@@ -5,9 +5,8 @@ interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its
 pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The release check (`signoff run --release`,
-below) on f848e37 ended `SIGNOFF PASS`; so did the CI form of .ci/run on 9ddefb4, with the layout fault's whole flow
-in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures, "CI time").
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI form of .ci/run on a clean clone of 93e44e6 ended
+`SIGNOFF PASS` in 2,521 s (below, "The run"); signoff/pending lists what is not met or not built.
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -17,10 +16,12 @@ in it (2,079 s: within 60 minutes, over the 30 that CI aims at; Design failures,
                                      ^ dtc0..11, enref                                                                    ck, ckb ^ ck2, ck2q ^  rxck2
  txclk (4 GHz, quadrature) -> replica tx_mux4 -> tx_driver -> bump = channel = bump -> replica rx_amp -> rx_restore -> rx_clkbuf -> rx_div2
                                                  ^ ctc0..11                             ^ crc0..11
+ tx_rstring's vmid (its own divider) -> reference bump = shielded trace = bump -> rx_vref (1k, 0.2 pF) -> vref: the port of every rx_amp
+                                                                 of the group (it carries no device yet: rx_amp's notes)
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -29,16 +30,16 @@ Run: the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PAS
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
 | rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
 | eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.007 | 0.156 | 1.397 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.017 | 0.1555 | 1.395 | - | - | - | model against transistors |
 | model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
 | eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03711 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
@@ -49,7 +50,7 @@ Run: the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PAS
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5372 | 0.7854 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5371 | 0.7854 | - | - | - | model |
 | training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
@@ -64,25 +65,34 @@ Run: the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PAS
 
 ### The run
 The table above comes from one run: the CI form of .ci/run (`signoff run -j 32 signoff/halswing.toml` and make test
-beside it) on a clean clone of commit 9ddefb4 with shared/ beside it, an empty HOME, CI=true and no standard input,
-on this project's 8-core machine with nothing else running, started on 2026-12-22 at 12:31 UTC (scripts/datasheet.py
-made the table, docs/datasheet.md and the plots from that run's folder). Nothing is stored between benches or runs.
-Its last line was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,179 s and the faults were caught, 5 of 5, in 867 s (among them the hold-margin slip flow_hold_margin_sign, the whole flow on its copy: flow_hold_fast -9.2 ps there);
-the whole of CI took 2,079 s, 35 minutes (Design failures, "CI time": within the 60 minutes that CI's form was to keep,
-over the 30 it aims at). Its values.csv equals, to the last digit, that of the CI-form run of 167cc27, whose every row's
-figure but the flow's equals the CI-form run of 754b931 (the datasheet and this table made from both differ in the
-flow's lines alone), whose figures equal, to the last digit of values.csv, the
-CI-form run of e1f8b55 and the release check of f848e37 (the same circuits, benches and seeds): the prose figures
-below that name the release check of f848e37 are therefore this run's too.
+beside it) on a clean clone of commit 93e44e6 with shared/ beside it, an empty HOME, CI=true and no standard input,
+on this project's 8-core machine with nothing else running, started on 2026-12-23 at 05:25 UTC (scripts/datasheet.py
+made the table, docs/datasheet.md and the plots from that run's folder, scripts/wire_moves.py the two tables below,
+scripts/layout_png.py docs/layout.png from its routed GDS). Nothing is stored between benches or runs. Its last line
+was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,474 s and the faults were caught, 5 of 5, in 1,012 s
+(rx_trim_offset -16.7 mV at tt for the trim leg's gate; logic_bench 366 checks for the uncleared count; stat_eye_width
+0 UI at tt for the clock buffer's fins; flow_hold_fast -11.7 ps for the hold margin's sign, the whole flow on its copy;
+the flow's set-up stopping on GPL-0301 for the core's utilization); make test passed 772 tests; the whole of CI took
+2,521 s, 42 minutes (Design failures, "CI time": within the 60 minutes that CI's form is to keep, over the 30 it
+aims at). signoff/pending, printed at its end, lists what is not met or not built: rx_reference, stat_eye_budget,
+two_chiplets, range_ends, training_shortfall, tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins
+and flow_cost. The tree handed in after it differs from 93e44e6 in the datasheet's script (the reference's rows of its
+model section, with a test) and in docs.
 
-The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png, drawn
-by scripts/layout_png.py from this run's routed GDS): worst setup slack +48.2 ps at the slow corner and +124.2 ps at
-the fast, worst hold slack +17.1 ps and +14.5 ps, 0 violations left by detailed routing; bench flow took 1,178 s
-wall and 3,930 CPU-s at 8 threads beside the transistor benches, and 854 s and 3,982 CPU-s alone, 0.68 and 0.59 of
-e1f8b55's flow run just before it on the same machine (the flow's notes, "Halving the flow's cost": the half is not
-reached). The logic's power at 1 GHz (the routed layout's report_power, vectorless, random data on tx_word and rxd):
-19.8 mW at the slow corner and 24.0 mW at the fast, 0.154 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a bit,
-beside the slice's 0.0318 pJ/bit at tt (transistors); its cells 3,369 um2.
+Against the table of the run before this tree's changes (the CI-form run of 30c0df0, which the README held before),
+the rows moved in energy alone (0.02845 to 0.02977 pJ/bit at tt, 0.03579 to 0.03711 with doubled wires) and in the
+fourth digit of model_height_agree (6.007 / 0.156 / 1.397 to 6.017 / 0.1555 / 1.395 %) and stat_eye_width at ss
+(0.5372 to 0.5371 UI): the group's string now gives vmid a divider of its own (2.64 fJ a data bit against 1.32), the
+forwarded reference's path (vmid's bump, trace and rx_vref) reaches the receivers' port vref, which no device takes
+yet (rx_amp's notes, "The forwarded reference"; pending row rx_reference), and the taps carry 1 pF each.
+
+The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png): worst
+setup slack +60.2 ps at the slow corner and +136.9 ps at the fast, worst hold slack +39.8 ps and +16.5 ps, 0
+violations left by detailed routing; bench flow took 1,474 s wall and 4,256 CPU-s at 8 threads beside the transistor
+benches (the flow's notes, "Halving the flow's cost": the half is not reached). The logic's power at 1 GHz (the routed
+layout's report_power, vectorless, random data on tx_word and rxd): 19.85 mW at the slow corner and 23.97 mW at the
+fast, 0.155 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a bit, beside the slice's 0.0298 pJ/bit at tt
+(transistors); its cells 3,386 um2 at 39 % utilization.
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
@@ -90,41 +100,37 @@ same bench simulated at that corner; "logic" is the RTL in Icarus; the flow's ro
 on the logic, routed. The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s in one
 run a corner and wire scale, after a 16-bit preamble, both neighbours driven with their own PRBS7, every line
 started at the settled level that the block simulations measured at its code, at the codes that the logic found on
-the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 6, 8 / 6; ss 8 / 4, 9 / 6; ff 7 / 5, 7 / 6; with
-doubled wires tt 8 / 7, 7 / 5; ss 7 / 2, 8 / 6; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
+the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 6, 8 / 6; ss 8 / 3, 9 / 6; ff 7 / 6, 7 / 6; with
+doubled wires tt 7 / 5, 7 / 5; ss 7 / 1, 8 / 6; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
 checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
-(1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter below).
+(1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter of docs/datasheet.md, section 5).
 
-Where the flops sample (bench lane, transistors; ck's high time mean over 250 ps, then
-each flop's least time from the data's last crossing to its sampling edge / from it to the next crossing):
+Where the flops sample (bench lane, transistors, the same run; ck's high time mean over the checked windows, then each
+flop's least time from the data's last crossing to its sampling edge / from it to the next crossing; the datasheet,
+section 3, has every figure):
 
 | place | ck high (ps) | ck flop (ps) | ckb flop (ps) |
 |---|---|---|---|
-| tt | 130.4 | 48.6 / 58.2 | 55.0 / 52.5 |
-| ss | 134.4 | 41.3 / 51.7 | 52.4 / 43.2 |
-| ff | 128.2 | 52.8 / 60.3 | 56.1 / 55.5 |
-| tt, wires x2 | 125.3 | 41.3 / 49.1 | 41.2 / 49.5 |
-| ss, wires x2 | 120.9 | 49.9 / 36.9 | 41.4 / 46.6 |
-| ff, wires x2 | 127.1 | 51.9 / 57.9 | 52.7 / 54.8 |
+| tt | 130.5 | 49.0 / 58.7 | 55.3 / 52.9 |
+| ss | 134.4 | 43.5 / 54.3 | 52.1 / 46.1 |
+| ff | 128.2 | 53.4 / 61.3 | 56.7 / 56.5 |
+| tt, wires x2 | 125.3 | 53.4 / 56.7 | 52.8 / 56.4 |
+| ss, wires x2 | 120.9 | 41.7 / 25.1 | 33.7 / 35.1 |
+| ff, wires x2 | 127.2 | 52.2 / 58.3 | 53.0 / 55.1 |
 
-(This table: the same run; the CI-form run of d24d7dc gave the same figures.) The clock centring keeps ck high
-within 125 +- 10 ps at all six places and the ckb flop's two margins within 10 ps of each other everywhere; the ck
-flop's lie 10.3 and 13.1 ps apart at ss and at ss with doubled wires (Design failures, "The lane's sampling margins").
+At ss with doubled wires the ck flop keeps 25.1 ps before the data's next crossing, the least of the six places;
+there the model's eye width is 44.1 % off the lane's (bench lane's model_width_err_pct, no row reads that place) and
+the flop-input eye is 0.550 UI, the same as in the run before.
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
-sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0318 pJ/bit = data 0.0221 + clock / 8 0.0097 (0.0410 with
-doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's
-transition density (from the channel's capacitance), 2.11x; over the pattern's 255 PRBS7 bits alone 0.0399 pJ/bit
-against 0.1009 for the full-swing inverter at their 0.25 rising edges a bit, 2.53x (docs/datasheet.md, the energy by
-block on both); bump eye at the receiver's threshold 0.936 UI / 53.9 mV at tt;
-the model's noise 0.182 / 0.237 / 0.241 mV rms (input-referred, from .noise) and clock jitter 0.069 / 0.268 / 0.049
-ps rms, the flop's aperture 5.9 / 7.6 / 4.4 ps (tt / ss / ff, block simulations).
-
-Every row is met in that run (signoff/pending is empty). With rx_amp biased from iref, the flop-input eye at ss with
-every wire load doubled is 0.706 UI (bench lane, transistors) and the model's width agreement at ss 10.2 % (model
-against transistors); the model's eye at ss with doubled wires is still 26.8 % wider than the transistors' (not a
-row; aimed at 20 %). The stretch rows, same run: energy is met (0.032 against 0.3 pJ/bit, transistors), the
-transmitter window is 1 to 3 codes against 3 (model).
+sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0298 pJ/bit = data 0.0176 + clock / 8 0.0122 (0.0371 with
+doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition
+density (from the channel's capacitance), 2.26x; over the pattern's 255 PRBS7 bits alone 0.0362 pJ/bit against
+0.1009, 2.79x (docs/datasheet.md, the energy by block on both). The budget between two chiplets (bench model, the
+model on block simulations of the transistors): under a ripple of 14 mV peak on each chiplet's supply the eye closes
+at every corner (stat_eye_budget_width 0 / 0 / 0 UI; 0.664 / 0.501 / 0.737 UI without the ripple), the receivers'
+threshold still following their own supply (0.52 / 0.47 / 0.50 mV a mV) and the line's level against it 0.63 / 0.55
+/ 0.66 mV a mV of the transmitter's (pending rows stat_eye_budget and rx_reference).
 
 ### How the rows move with every wire load doubled
 
@@ -141,83 +147,81 @@ lane does not make the statistical eye or the transmitter window, so those print
 | prbs_bits | tt | 383 | 383 | +0 |
 | prbs_bits | ss | 383 | 383 | +0 |
 | prbs_bits | ff | 383 | 383 | +0 |
-| rx_swing | tt | 106.7 | 103.9 | -2.838 |
-| rx_swing | ss | 90.02 | 97.17 | +7.151 |
-| rx_swing | ff | 159.1 | 159.8 | +0.779 |
-| eye_width | tt | 0.8928 | 0.7484 | -0.1444 |
-| eye_width | ss | 0.7928 | 0.7056 | -0.08714 |
-| eye_width | ff | 0.92 | 0.8862 | -0.03376 |
-| energy | tt | 0.03181 | 0.04104 | +0.009228 |
-| energy_stretch | tt | 0.03181 | 0.04104 | +0.009228 |
+| rx_swing | tt | 106.7 | 102.5 | -4.176 |
+| rx_swing | ss | 90.04 | 97.17 | +7.134 |
+| rx_swing | ff | 159 | 159.9 | +0.932 |
+| eye_width | tt | 0.8988 | 0.9213 | +0.02245 |
+| eye_width | ss | 0.807 | 0.55 | -0.257 |
+| eye_width | ff | 0.9327 | 0.8918 | -0.0409 |
+| energy | tt | 0.02977 | 0.03711 | +0.007344 |
+| energy_stretch | tt | 0.02977 | 0.03711 | +0.007344 |
 | full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
-| model_height_agree | tt | 6.165 | 1.84 | -4.325 |
-| model_height_agree | ss | 0.3754 | 3.929 | +3.554 |
-| model_height_agree | ff | 2.017 | 4.565 | +2.548 |
-| model_width_agree | tt | 5.331 | 7.623 | +2.292 |
-| model_width_agree | ss | 10.16 | 26.82 | +16.66 |
-| model_width_agree | ff | 3.272 | 2.789 | -0.483 |
-| stat_eye_width | tt | 0.7086 | - | - |
-| stat_eye_width | ss | 0.3378 | - | - |
-| stat_eye_width | ff | 0.7904 | - | - |
-| training_time | tt | 7.46 | 7.168 | -0.292 |
-| training_time | ss | 6.654 | 6.571 | -0.083 |
-| training_time | ff | 7.186 | 7.537 | +0.351 |
-| tx_window | tt | 3 | - | - |
+| model_height_agree | tt | 6.017 | 0.1136 | -5.903 |
+| model_height_agree | ss | 0.1555 | 4.391 | +4.235 |
+| model_height_agree | ff | 1.395 | 5.067 | +3.672 |
+| model_width_agree | tt | 5.148 | 2.608 | -2.54 |
+| model_width_agree | ss | 16.54 | 44.07 | +27.53 |
+| model_width_agree | ff | 2.136 | 2.76 | +0.6238 |
+| stat_eye_width | tt | 0.7121 | - | - |
+| stat_eye_width | ss | 0.5371 | - | - |
+| stat_eye_width | ff | 0.7854 | - | - |
+| training_time | tt | 7.855 | 7.615 | -0.24 |
+| training_time | ss | 7.135 | 7.886 | +0.751 |
+| training_time | ff | 7.951 | 7.774 | -0.177 |
+| tx_window | tt | 2 | - | - |
 | tx_window | ss | 2 | - | - |
 | tx_window | ff | 1 | - | - |
 
 | block (energy a bit at tt, fJ) | wires as estimated | wires doubled | change |
 |---|---|---|---|
-| rx_buf | 5.06 | 7.72 | +2.66 |
 | rxc_buf | 2.86 | 4.73 | +1.87 |
 | rxc_div | 2.37 | 4.21 | +1.84 |
-| tx_drv_drive | 7.12 | 7.86 | +0.745 |
+| rx_buf | 1.57 | 2.44 | +0.866 |
+| tx_drv_drive | 7.12 | 7.73 | +0.612 |
 | tx_drv_pulse | 2.5 | 2.94 | +0.439 |
 | tx_mux | 0.677 | 0.951 | +0.274 |
 | txc_drv_drive | 2.64 | 2.87 | +0.225 |
 | rx_dmb | 0.331 | 0.538 | +0.207 |
 | rx_dma | 0.32 | 0.52 | +0.199 |
-| rx_sb | 0.353 | 0.537 | +0.184 |
-| rx_sa | 0.351 | 0.533 | +0.183 |
+| rx_sb | 0.353 | 0.536 | +0.183 |
+| rx_sa | 0.351 | 0.533 | +0.182 |
 | txc_drv_pulse | 0.923 | 1.08 | +0.162 |
-| rx_res | 0.199 | 0.303 | +0.105 |
+| rx_res | 0.187 | 0.291 | +0.104 |
 | txc_mux | 0.145 | 0.213 | +0.0678 |
+| rx_amp | 4.15 | 4.19 | +0.0457 |
 | rxc_res | 0.073 | 0.111 | +0.0384 |
 | rxc_amp | 0.551 | 0.573 | +0.0217 |
-| rx_amp | 4.15 | 4.15 | +0.00606 |
-| txc_str | 0.132 | 0.133 | +0.000425 |
-| txc_drv_keep | -1.22e-06 | -1.15e-06 | +6.58e-08 |
-| tx_drv_keep | 1.2e-05 | 1.05e-05 | -1.48e-06 |
-| load | -1.51e-06 | -6.88e-05 | -6.73e-05 |
-| tx_str | 1.06 | 1.06 | -0.00163 |
+| taps_str | 2.64 | 2.65 | +0.00333 |
+| txc_drv_keep | -1.28e-06 | -1.22e-06 | +6.41e-08 |
+| tx_drv_keep | 1.22e-05 | 1.06e-05 | -1.59e-06 |
+| load | -1.66e-06 | -6.96e-05 | -6.8e-05 |
 
 Why the large moves, read from the same run's figures (bench lane's printed figures at each node, transistors
 unless said):
-- Energy at tt, 0.0318 to 0.0410 pJ/bit: the receive side's buffers pay for the wires. The data's matched buffer
-  drives its replica of the clock spine (+2.7 fJ a bit), the clock buffer and the divider drive the six spine nets
-  (+1.9 and +1.8 fJ, an eighth each to a bit); the data's tx_drive and tx_pulse add 1.2 fJ (the pad and pulse-gate
-  wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their
-  local wires). rx_amp, the strings and the keepers do not move.
-- ss, doubled wires: the eye at the receiver bump narrows from 0.83 to 0.80 UI, the amplifier's output from 0.78 to
-  0.77, the restore's from 0.77 to 0.73 and the flop input's from 0.79 to 0.71 UI. Every bit comes through (0 of
-  383 wrong) at the codes trained on the model (bit 0 tx 7 / rx 2, its clock tx 8 / rx 6): the clock centring puts
-  ck high at 120.9 ps (104.2 to 138.5) and the ck flop 49.9 ps after the data's last crossing and 36.9 ps before the
-  next. The model keeps a flop-input eye of 0.89 UI there (its width 26.8 % above the lane's; no row reads the model
-  at doubled wires).
-- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by -0.144 UI at tt (0.893 to 0.748)
-  and -0.034 UI at ff, and the model agrees with the lane within 8 % (eye width) and 5 % (bump height).
-- rx_swing: the swing at the bump moves by at most 7.2 mV (ss: 90.0 to 97.2 mV); it stays within 80 to 170 mV at
-  every corner with either wire scale (ff 159.8 mV).
+- Energy at tt, 0.0298 to 0.0371 pJ/bit: the receive side's buffers pay for the wires. The clock buffer and the
+  divider drive the six spine nets (+1.9 and +1.8 fJ, an eighth each to a bit), the data's matched buffer its own
+  wire (+0.9 fJ); the data's tx_drive and tx_pulse add 1.1 fJ (the pad and pulse-gate wires), its mux 0.3 (the data
+  and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their local wires). rx_amp, the string
+  and the keepers do not move.
+- ss, doubled wires: the flop-input eye narrows from 0.807 to 0.550 UI, every bit still through (0 of 383 wrong) at
+  the codes trained on the model (bit 0 tx 7 / rx 1, its clock tx 8 / rx 6): the clock centring puts ck high at
+  120.9 ps (104.2 to 138.5) and the ck flop 41.7 ps after the data's last crossing and 25.1 ps before the next. The
+  model's width there is 44.1 % off the lane's (no row reads the model at doubled wires; pending row
+  training_shortfall).
+- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by +0.022 UI at tt and -0.041 UI at
+  ff, and the model agrees with the lane within 3 % (eye width) and 6 % (bump height).
+- rx_swing: the swing at the bump moves by at most 7.1 mV (ss: 90.0 to 97.2 mV); it stays within 80 to 170 mV at
+  every corner with either wire scale (ff 159.9 mV).
 
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
 The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
-and ff in the CI-form run of 9ddefb4 (transistors).
+and ff in the CI-form run of 93e44e6 (transistors).
 
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
 
 The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
-scripts/datasheet.py, from the CI-form run of 9ddefb4 (model).
+scripts/datasheet.py, from the CI-form run of 93e44e6 (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
@@ -235,8 +239,12 @@ keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bum
 switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
 inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.1 at ff: bench lane in the release check of f848e37,
-transistors). The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
+about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.0 at ff: bench lane in the CI-form run of 93e44e6,
+transistors). The group's resistor string holds the keepers' taps (1 pF on each) and gives vmid from a divider of
+its own, which the transmit chiplet forwards on a bump of its own over a shielded trace to the receive chiplet's
+rx_vref; the receivers' port vref takes it, but their bias does not use it yet (the receiver notes, "The forwarded
+reference"; pending row rx_reference). The model states a budget between two chiplets on supplies of their own (a
+bounded ripple on each, the bench clock's jitter, the receiver's noise) and gives its eye (docs/notes-model.md). The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
 (serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
 model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and
 the transistor lane runs at the codes it found.
@@ -252,7 +260,7 @@ failed is on the list of open items, signoff/pending.
   and what is open. The benches include their stimulus from `benches/stim/` and `benches/lib/` (the bumps, the
   neighbours at rest, iref's value). tests/test_schematics.py holds each leaf's netlist to its case in
   tests/cases/netlists/ (for ten leaves the first cut before it was redrawn, for rx_amp its redrawn self as of
-  ae643b9: that folder's README.md says which).
+  ae643b9 with the port vref, for tx_rstring its own as of 3e5fb43: that folder's README.md says which).
 
   | leaf | schematic | block benches (signoff/halswing.toml) | its notes |
   |---|---|---|---|
@@ -268,18 +276,21 @@ failed is on the list of open items, signoff/pending.
   | rx_demux2 | blocks/rx_demux2/rx_demux2.sch | rx_demux2_tb_margins.sp (block_rx_demux2) | blocks/rx_demux2/README.md |
   | rx_clkbuf | blocks/rx_clkbuf/rx_clkbuf.sch | rx_clkbuf_tb_clock.sp (block_rx_clkbuf; its post in rx_saff_tb_sample.py) | blocks/rx_clkbuf/README.md |
   | rx_databuf | blocks/rx_databuf/rx_databuf.sch | rx_databuf_tb_delay.sp (block_rx_databuf) | blocks/rx_databuf/README.md |
-- Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, rx_slice, rx_clock, halswing_slice,
+- Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, tx_taps, rx_slice, rx_clock,
+  rx_vref (the forwarded reference's receive-side low pass), halswing_slice,
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
 - Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
-  `halswing/floorplan.py` on ea83ec9): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
-  clock a group with the clock's column in the middle and its 160 um spine on M6; the energy by block.
+  `halswing/floorplan.py` on 36da5b5): bumps on a 40 um pitch in two staggered rows, lanes on 20 um, eight lanes and their
+  clock a group with the clock's column in the middle and its 160 um spine on M6, the group's reference bump in the
+  third row under the clock's column; the energy by block.
 - Logic (SystemVerilog, one module a file): `rtl/` — halswing_top and its modules; docs/notes-logic.md.
 - Model (Python): `halswing/model.py` (its equations in its opening text), its parameters from the block
   simulations of `halswing/blocks.py` at the corner; the logic's training on it: `halswing/training.py` (cocotb on
   Icarus).
 - Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
-  ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD).
+  ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD); `benches/lib/refline.sp` (the forwarded
+  reference's shielded trace, and bench_vref, the reference as the receive blocks' decks get it).
 - Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
   training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
   self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -41,8 +41,10 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 | enref | TX | in | reference mode: 1 holds both pads at vmid through tx_keeper (the data and the clock transmitter; the logic drives enref_d and enref_c per group) |
 | txpad | TX | out | the data line's transmit bump |
 | txcpad | TX | out | the forwarded clock's transmit bump |
+| txrpad | TX | out | the forwarded reference's transmit bump: the group string's vmid (no current at DC) |
 | rxpad | RX | in | the data line's receive bump |
 | rxcpad | RX | in | the forwarded clock's receive bump |
+| rxrpad | RX | in | the forwarded reference's receive bump, into rx_vref's low pass (vref for the group's nine receivers) |
 | drc0..drc11 | RX | in | the data receiver's threshold trim code c0..c11 (thermometer, rx_amp), halswing_top's drc |
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
 | rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
@@ -132,7 +134,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -143,16 +145,16 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
 | rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
 | eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02845 | - | - | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.007 | 0.156 | 1.397 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 6.017 | 0.1555 | 1.395 | - | - | - | model against transistors |
 | model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
 | rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
 | eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03579 | - | - | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03711 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
@@ -163,7 +165,7 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5372 | 0.7854 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5371 | 0.7854 | - | - | - | model |
 | training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
@@ -181,7 +183,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -191,9 +193,9 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 | ck_high_min_ps: ck's high time, least | 124.8 | 121.2 | 124.1 | 117.9 | 104.2 | 123.1 |
 | ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.1 | 132.7 | 138.5 | 131.4 |
 | ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.97 | 43.54 | 53.39 | 53.39 | 41.71 | 52.22 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.67 | 54.34 | 61.28 | 56.72 | 25.05 | 58.31 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.66 | 54.34 | 61.28 | 56.72 | 25.05 | 58.31 |
 | ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.31 | 52.12 | 56.66 | 52.78 | 33.71 | 53.01 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.91 | 46.14 | 56.47 | 56.38 | 35.05 | 55.11 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.94 | 46.13 | 56.47 | 56.37 | 35.05 | 55.11 |
 | ckb_high_mean_ps: ckb's high time, mean | 119.2 | 114.4 | 121.8 | 124.4 | 126.8 | 123.1 |
 | ckb_high_min_ps: ckb's high time, least | 113.3 | 100.1 | 117.5 | 116.9 | 108.9 | 119.1 |
 | ckb_high_max_ps: ckb's high time, greatest | 125.1 | 127.7 | 126.2 | 131.7 | 143.6 | 127.4 |
@@ -208,49 +210,49 @@ of the channel cost most of the difference):
 
 | CPU-s a checked bit (bench lane) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| this run: cpu_lane_s_per_bit | 1.147 | 1.026 | 1.281 | 1.152 | 1.015 | 1.216 |
+| this run: cpu_lane_s_per_bit | 1.34 | 1.215 | 1.437 | 1.333 | 1.097 | 1.424 |
 | before the group's one string (a string in each slice; CI form of e898443) | 0.9625 | 0.8691 | 1.079 | 0.9411 | 0.7873 | 1.051 |
 
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
-both from the same run (the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); then the lane against a full-swing link on the same channel, for each:
+both from the same run (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); then the lane against a full-swing link on the same channel, for each:
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
 |---|---|---|---|---|---|---|
-| tx_drv_drive | tx_drive (data) | 7.12 | 25.0 % | 7.73 | 10.7 | 30.7 % |
-| rx_amp | rx_amp (data) | 4.15 | 14.6 % | 4.19 | 4.21 | 12.1 % |
-| rxc_buf | rx_clkbuf (clock) | 2.86 | 10.1 % | 4.73 | 2.86 | 8.2 % |
-| txc_drv_drive | tx_drive (clock) | 2.64 | 9.3 % | 2.87 | 2.65 | 7.6 % |
-| tx_drv_pulse | tx_pulse (data) | 2.5 | 8.8 % | 2.94 | 3.73 | 10.7 % |
-| rxc_div | rx_div2 (clock) | 2.37 | 8.3 % | 4.21 | 2.37 | 6.8 % |
-| rx_buf | rx_databuf (data) | 1.57 | 5.5 % | 2.44 | 2.35 | 6.8 % |
-| taps_str | tx_rstring (clock) | 1.32 | 4.7 % | 1.33 | 1.32 | 3.8 % |
-| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.2 % | 1.08 | 0.924 | 2.7 % |
-| tx_mux | tx_mux4 (data) | 0.677 | 2.4 % | 0.951 | 0.876 | 2.5 % |
-| rxc_amp | rx_amp (clock) | 0.551 | 1.9 % | 0.573 | 0.551 | 1.6 % |
+| tx_drv_drive | tx_drive (data) | 7.12 | 23.9 % | 7.73 | 10.7 | 29.6 % |
+| rx_amp | rx_amp (data) | 4.15 | 13.9 % | 4.19 | 4.21 | 11.7 % |
+| rxc_buf | rx_clkbuf (clock) | 2.86 | 9.6 % | 4.73 | 2.86 | 7.9 % |
+| taps_str | tx_rstring (clock) | 2.64 | 8.9 % | 2.65 | 2.64 | 7.3 % |
+| txc_drv_drive | tx_drive (clock) | 2.64 | 8.9 % | 2.87 | 2.65 | 7.3 % |
+| tx_drv_pulse | tx_pulse (data) | 2.5 | 8.4 % | 2.94 | 3.73 | 10.3 % |
+| rxc_div | rx_div2 (clock) | 2.37 | 8.0 % | 4.21 | 2.37 | 6.5 % |
+| rx_buf | rx_databuf (data) | 1.57 | 5.3 % | 2.44 | 2.35 | 6.5 % |
+| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.1 % | 1.08 | 0.924 | 2.6 % |
+| tx_mux | tx_mux4 (data) | 0.677 | 2.3 % | 0.951 | 0.876 | 2.4 % |
+| rxc_amp | rx_amp (clock) | 0.551 | 1.9 % | 0.573 | 0.551 | 1.5 % |
 | rx_sb | rx_saff (data) | 0.353 | 1.2 % | 0.536 | 0.421 | 1.2 % |
 | rx_sa | rx_saff (data) | 0.351 | 1.2 % | 0.533 | 0.421 | 1.2 % |
-| rx_dmb | rx_demux2 (data) | 0.331 | 1.2 % | 0.538 | 0.475 | 1.4 % |
-| rx_dma | rx_demux2 (data) | 0.32 | 1.1 % | 0.52 | 0.474 | 1.4 % |
-| rx_res | rx_restore (data) | 0.187 | 0.7 % | 0.291 | 0.281 | 0.8 % |
+| rx_dmb | rx_demux2 (data) | 0.331 | 1.1 % | 0.538 | 0.475 | 1.3 % |
+| rx_dma | rx_demux2 (data) | 0.32 | 1.1 % | 0.52 | 0.474 | 1.3 % |
+| rx_res | rx_restore (data) | 0.187 | 0.6 % | 0.291 | 0.281 | 0.8 % |
 | txc_mux | tx_mux4 (clock) | 0.145 | 0.5 % | 0.213 | 0.145 | 0.4 % |
-| rxc_res | rx_restore (clock) | 0.073 | 0.3 % | 0.111 | 0.0731 | 0.2 % |
-| tx_drv_keep | tx_keeper (data) | 1.22e-05 | 0.0 % | 1.06e-05 | -1.58e-06 | 0.0 % |
-| txc_drv_keep | tx_keeper (clock) | -1.28e-06 | 0.0 % | -1.21e-06 | -2.02e-06 | 0.0 % |
-| load | rx_clkload7 (clock) | -1.57e-06 | 0.0 % | -6.97e-05 | -1.22e-05 | 0.0 % |
-| sum of the blocks | | 28.45 | 100.0 % | 35.79 | 34.83 | 100.0 % |
+| rxc_res | rx_restore (clock) | 0.073 | 0.2 % | 0.111 | 0.0731 | 0.2 % |
+| tx_drv_keep | tx_keeper (data) | 1.22e-05 | 0.0 % | 1.06e-05 | -1.65e-06 | 0.0 % |
+| txc_drv_keep | tx_keeper (clock) | -1.28e-06 | 0.0 % | -1.22e-06 | -2.04e-06 | 0.0 % |
+| load | rx_clkload7 (clock) | -1.66e-06 | 0.0 % | -6.96e-05 | -1.25e-05 | 0.0 % |
+| sum of the blocks | | 29.77 | 100.0 % | 37.11 | 36.15 | 100.0 % |
 
 | at tt, wires as estimated | the whole pattern | its PRBS7 bits alone |
 |---|---|---|
-| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.02845 | 0.03483 |
+| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.02977 | 0.03615 |
 | of which the data bit (vddd), pJ/bit | 0.01756 | 0.02394 |
-| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.01089 | 0.01089 |
+| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.01221 | 0.01221 |
 | rising edges a bit | 0.167 (64 in 383) | 0.251 (64 in 255) |
 | a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy: the whole pattern's) | 0.06718 | 0.1009 |
-| the lane against it (low swing / full swing) | 0.423 | 0.345 |
-| the gain (full swing / low swing) | 2.36x the efficiency of a full-swing link | 2.9x the efficiency of a full-swing link |
+| the lane against it (low swing / full swing) | 0.443 | 0.358 |
+| the gain (full swing / low swing) | 2.26x the efficiency of a full-swing link | 2.79x the efficiency of a full-swing link |
 
 The gain is counted as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems" (Section 6): the energy a bit of a full-swing link on the same interconnect over that of the low-swing one, at the same transition density. Both columns come from the same run of bench lane: the whole pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a pseudo-random bit sequence). What the lane draws whatever the bits (the resistor string, the receiver amplifier's bias, the clock path) is the same a bit in both columns, while the full-swing inverter's energy follows the transitions alone: so the gain is the higher where the bits change more.
 
@@ -263,43 +265,66 @@ The full-swing figure is computed, not simulated (halswing/lane.py, energy_figur
 | power (mW) | 19.85 | 23.97 |
 | of which leakage (mW) | 2.588 | 0.2676 |
 | a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1551 | 0.1873 |
-| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02845 | 0.02845 |
-| the two together (pJ/bit) | 0.1835 | 0.2157 |
+| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02977 | 0.02977 |
+| the two together (pJ/bit) | 0.1848 | 0.217 |
 
 The logic's cells: 3386 um2, 39 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1325 s wall, 3927 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1474 s wall, 4256 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)):
+(the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.182 | 0.2366 | 0.2407 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06896 | 0.2677 | 0.04987 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06897 | 0.2678 | 0.04987 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 7.539 | 10.55 | 6.042 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
 | latency from the first checked bit's mux window to its rxd sample (ps) | 675.4 | 780.6 | 611.6 | transistors (bench lane) |
-| the budget: supply noise on the transmitter chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
-| the budget: supply noise on the receiver chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
-| the budget: the supply noise's band, from (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
-| the budget: the supply noise's band, to (Hz) | 1e+09 | 1e+09 | 1e+09 | model (bench model) |
-| the budget: the bench clock source's random jitter, rms (ps) | 0.5 | 0.5 | 0.5 | model (bench model) |
+| the data receiver's threshold a mV of its own chiplet's supply, the reference held, DC (mV/mV; aim at most 0.1) | 0.5227 | 0.4747 | 0.4999 | block simulations (transistors) and the model's clock edge (bench model) |
+| the same as rms over 10 MHz to 1 GHz (mV/mV; aim at most 0.1) | 0.3806 | 0.3873 | 0.3422 | block simulations (transistors) and the model's clock edge (bench model) |
+| the clock receiver's threshold a mV of its own chiplet's supply, DC (mV/mV) | 0.5227 | 0.4747 | 0.4999 | block simulations (transistors) and the model's clock edge (bench model) |
+| the threshold a mV of the forwarded reference, DC (mV/mV; 0 while rx_amp's bias takes none of it) | 5.4e-08 | 6.25e-08 | -2.1e-08 | block simulations (transistors) and the model's clock edge (bench model) |
+| the reference path's time constant, the string's vmid to vref (ns) | 3.732 | 4.806 | 2.793 | block simulations (transistors) and the model's clock edge (bench model) |
+| the line's level less the threshold a mV of the transmit chiplet's supply, DC (mV/mV; aim at most 0.1) | 0.6346 | 0.5535 | 0.6633 | block simulations (transistors) and the model's clock edge (bench model) |
+| the clock's sampling edge a mV of the receive chiplet's supply (ps/mV; the worse of ck and ckb; aim at ss at most 0.2) | -0.3486 | -0.9083 | -0.1786 | block simulations (transistors) and the model's clock edge (bench model) |
+| the clock's sampling edge a mV of the transmit chiplet's supply (ps/mV; aim at ss at most 0.2) | 0.3547 | 0.9515 | 0.2601 | block simulations (transistors) and the model's clock edge (bench model) |
+| the budget: supply ripple on the transmitter chiplet, a sine's peak (mV) | 14 | 14 | 14 | model (bench model) |
+| the budget: supply ripple on the receiver chiplet, a sine's peak (mV) | 14 | 14 | 14 | model (bench model) |
+| the budget: the ripple's band swept, from (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
+| the budget: the ripple's band swept, to (Hz) | 1e+09 | 1e+09 | 1e+09 | model (bench model) |
+| the budget: the bench clock source's random jitter, rms (ps; Gaussian) | 0.5 | 0.5 | 0.5 | model (bench model) |
 | the receiver threshold's move a mV of its own supply, DC (block simulation) | 0.5227 | 0.4747 | 0.4999 | model (bench model) |
-| the line's settled level's move a mV of the transmitter's supply, DC (block simulation) | 0.637 | 0.5561 | 0.6652 | model (bench model) |
+| the line's settled level's move a mV of the transmitter's supply, DC (block simulation) | 0.6346 | 0.5535 | 0.6633 | model (bench model) |
+| the transmitter's vmid (the forwarded reference) a mV of its supply, DC (block simulation) | 0.5 | 0.5 | 0.5 | model (bench model) |
+| the forwarded reference's time constant, the transmitter's vmid to the receivers' vref (ns; block simulation) | 3.732 | 4.806 | 2.793 | model (bench model) |
+| the receiver threshold's move a mV of the forwarded reference (mV/mV; block simulation) | 5.4e-08 | 6.25e-08 | -2.1e-08 | model (bench model) |
 | the data path's delay (rising) a mV of the receiver's supply (ps/mV; block simulation) | -0.07175 | -0.1041 | -0.03643 | model (bench model) |
-| the clock path's delay to ck a mV of the receiver's supply (ps/mV; block simulation) | -0.06795 | -0.1021 | -0.03473 | model (bench model) |
-| the budget's noise at the decision, all terms, rms (mV; the worse group) | 4.297 | 4.194 | 4.15 | model (bench model) |
-| the budget's jitter at the flop, all terms, rms (ps; the worse group) | 2.525 | 7.324 | 1.851 | model (bench model) |
-| statistical eye at 1e-12 under the budget without its supply noise, worst bit (UI) | 0.6641 | 0.5012 | 0.7374 | model (bench model) |
-| stat_eye_budget_width: statistical eye at 1e-12 under the whole budget, worst bit at its trained codes (UI; aim 0.5, no row of the locked limits yet) | 0 | 0 | 0.08938 | model (bench model) |
-| its margin over the 0.3 UI a row of it would ask (UI) | -0.3 | -0.3 | -0.2106 | model (bench model) |
-| the largest supply noise on both chiplets that keeps that eye at 0.3 UI (mV rms) | 6.238 | 3.174 | 2.747 | model (bench model) |
-| the training's shortfall: the largest of the 16 bits' widest eye over every code pair less its eye at the trained codes (UI; aim 0.02) | 0.04041 | 0.05328 | 0.02327 | model (bench model) |
+| the clock path's delay to ck a mV of the receiver's supply (ps/mV; block simulation) | -0.068 | -0.102 | -0.03478 | model (bench model) |
+| the ripple's worst frequency in the band (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
+| the ripple's offset of the decision there, peak (mV) | 16.18 | 14.57 | 16.22 | model (bench model) |
+| of which the receiver's threshold on its own supply (mV) | 7.38 | 6.926 | 6.992 | model (bench model) |
+| of which the line's level against the forwarded reference (mV) | 8.797 | 7.645 | 9.228 | model (bench model) |
+| the ripple's move of the decision instant there, peak (ps; the worse group) | 9.095 | 25.21 | 6.514 | model (bench model) |
+| the budget's Gaussian noise at the decision: the receiver's own, rms (mV) | 0.182 | 0.2366 | 0.2407 | model (bench model) |
+| the budget's Gaussian jitter at the flop: the clock path's own and the source's, rms (ps) | 0.7105 | 0.7561 | 0.7089 | model (bench model) |
+| statistical eye at 1e-12 under the budget without its ripple, worst bit (UI) | 0.6641 | 0.5011 | 0.7374 | model (bench model) |
+| stat_eye_budget_width: statistical eye at 1e-12 under the whole budget (the ripple bounded), worst bit at its trained codes (UI; aim 0.5, no row of the locked limits yet) | 0 | 0 | 0 | model (bench model) |
+| its margin over the 0.3 UI a row of it would ask (UI) | -0.3 | -0.3 | -0.3 | model (bench model) |
+| the largest ripple on both chiplets that keeps that eye at 0.3 UI (mV peak) | 12.81 | 3.125 | 3.906 | model (bench model) |
+| the budget's Gaussian form: supply noise on the transmitter chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
+| the budget's Gaussian form: supply noise on the receiver chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
+| the Gaussian form's noise at the decision, all terms, rms (mV; the worse group) | 4.294 | 4.191 | 4.147 | model (bench model) |
+| the Gaussian form's jitter at the flop, all terms, rms (ps; the worse group) | 2.522 | 7.32 | 1.85 | model (bench model) |
+| stat_eye_budget_gauss_width: statistical eye at 1e-12 under the Gaussian form, worst bit at its trained codes (UI) | 0 | 0 | 0.08938 | model (bench model) |
+| its margin over 0.3 UI (UI) | -0.3 | -0.3 | -0.2106 | model (bench model) |
+| the largest Gaussian supply noise on both chiplets that keeps that eye at 0.3 UI (mV rms) | 6.238 | 3.186 | 2.747 | model (bench model) |
+| the training's shortfall: the largest of the 16 bits' widest eye over every code pair less its eye at the trained codes (UI; aim 0.02) | 0.04041 | 0.05329 | 0.02328 | model (bench model) |
 | the bit of that shortfall | 12 | 0 | 11 | model (bench model) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
@@ -314,23 +339,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 30c0df0 (2026-12-22, SIGNOFF PASS in 2,302 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
 
 ![the logic's layout](layout.png)
 
@@ -349,7 +374,7 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 7 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
-| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0284459 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.029766 pJ/bit (at most 0.3) at tt | - |
 | spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
 | spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
 | spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
@@ -380,15 +405,17 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `flow_cost`: the logic's flow is not at half of e1f8b55's cost: bench flow alone at 8 threads took 854 s wall and 3,982 CPU-s against e1f8b55's 1,257 s and 6,765 CPU-s, run one after the other on this machine on 2026-12-22 (0.68 and 0.59; the flow's notes, "Halving the flow's cost"); every flow row met. Three attempts recorded there: (1) the core at 35 % and a placement density of 0.45; (2) two sites of padding and global routing's M2 and M3 derated by 0.55 and 0.45; (3) the inputs' least delay 21 ps and M2 / M3 derated by 0.70 and 0.60 (kept: detailed routing 474 s and 3,311 CPU-s against 875 and 6,070). Analysis: detailed routing's first two passes are three quarters of its cost and follow the nets and pins routed, not the violations left; the other steps take 357 s of wall, more than half of the 617 s a half allows; a half needs the routed logic smaller by about a third (22,228 cells after synthesis, 3,621 flops, 1,600 hold buffers). Next: registers without a reset where nothing reads them before they are loaded, the sequencer's per-line results in fewer flops.
-- `rx_bias_iref`: rx_amp's current does not follow iref within +-10 %: after three recorded attempts (rx_amp's text, "The current against iref" and "Third attempt: a replica of the amplifier in the loop") the leaf keeps its present generator, whose code-6 current at iref x1 spans 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C (block_rx_bias, transistors), 60.1 uA at ss at twice iref against 127.5, 3 sigma 55 % at tt. Best figures, the third attempt (a scratch netlist, not kept): k x iref within 0.99 to 1.03 at tt, ss, ff and ff 100 C, 0.89 at ss 0 C, -14 to -27 % at twice iref at tt, ss and ss 0 C, but the threshold's sigma over 30 seeds 21 to 25 mV (rx_trim at tt: +19.1 mV against +-15) and operating points missing at ff. Analysis: at ss 0 C the inverter alone carries at most 37.9 uA with its rails at the supply, so a current that follows iref to twice must be at most about 17 uA at x1; the inverter's own mismatch is 3 sigma 12 to 18 %; a replica's and its amplifiers' offsets reach the threshold one for one.
-- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref, its page "The margin scan against the receiver's current", transistors) finds iref x1 the lowest scale at which every lane row holds and the flop-input eye at ss with doubled wires stays at least 0.6 UI (0.706 UI at x1; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trains the data line at other codes); iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt).
-- `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires (bench lane at main's codes, transistors; +0.3 to +1.6 ps at tt, ff and ff with doubled wires), every row met. Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
-- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 28.45 fJ and 2.36x with rx_databuf at a half and the group's one resistor string (bench lane at tt on 686206c, transistors; 31.8 fJ and 2.11x before rx_databuf). The group's string does not save energy here: nine keepers on one string need it ten times stiffer, 1.32 fJ a data bit against 1.19 for a string in each slice. What remains: the receiver's current (rx_current_half) and the transmitter's drive (tx_drive 7.1 fJ).
-- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model on the merge of RXC's stress check onto 3a102ff, block simulations on the transistors, the eye on the model), 0.13 at tt with doubled wires on bench lane's parameters (scratch trainings); the worst of 16 at ss is 0.537 UI (0.361 with the edge checks), over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the new codes narrow the flop-input eye from 0.707 to 0.550 UI, where the model's width is 44 % off.
-- `stat_eye_budget`: the statistical eye under the stated budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width 0 / 0 / 0.089 UI at tt / ss / ff (bench model on the merge of the budget onto 3a102ff: 10 mV rms on each chiplet's supply, 10 MHz to 1 GHz, uncorrelated; 0.5 ps rms on the bench's clock source; the receiver's own noise; sensitivities from block simulations on the transistors, the eye on the model); the eye without the supply's part 0.664 / 0.501 / 0.737 UI; the largest supply noise on both chiplets that keeps 0.3 UI 6.2 / 3.2 / 2.7 mV rms. No row of the locked limits holds the figure yet. Analysis: the receiver's own supply moves rx_amp's threshold 0.52 / 0.48 / 0.50 mV a mV (0.38 / 0.39 / 0.34 over the band), 3.4 to 3.9 mV rms at a decision whose eye is about +-25 mV tall, and the clock replica's threshold moves ck and ckb apart (1.0 to 6.8 ps rms); the transmitter's supply alone leaves 0.58 / 0.08 / 0.19 UI. Not yet attempted: a receiver threshold that follows the transmitter's vmid (a forwarded reference) rather than its own supply, the on-die decoupling that the two-chiplet branch's network states (that branch is not in this repository).
-- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of this tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and neither the model nor so the training knows the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit.
+- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff and its start from a supply ramp in block_rx_bias), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 93e44e6; transistors for the block simulations, the clock's edge through the model). Three cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop or other rails: the fits at ss still 8.1 to 32 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.67 of vref at ss). Analysis: a replica on the amplifier's own rails carries every edge's current through the footer's gate into the front end's delay, which the model's charge fit of the front end does not hold; a regulator of the rails with a replica on rails of its own, or the model's front end with the rails' state, are not yet tried.
+- `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 9.1 / 25.2 / 6.5 ps peak; without the ripple 0.664 / 0.501 / 0.737 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 3.1 / 3.9 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.089 UI (bench model in the CI-form run of 93e44e6, sensitivities from block simulations on the transistors, the eye on the model). No row of the locked limits holds the figure yet. Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
+- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of an earlier tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and the training does not know the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit. The forwarded reference's path is now in the lane, but the receivers do not yet decide against it (rx_reference).
 - `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
+- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (bits 12 / 0 / 11; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of 93e44e6, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.537 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the trained codes (data 7 / 1, clock 8 / 6) give a flop-input eye of 0.550 UI, where the model's width is 44.1 % off the lane's (bench lane in the CI-form run of 93e44e6; no row reads that place's agreement).
+- `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of 93e44e6, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
+- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 29.77 fJ and 2.26x (bench lane at tt in the CI-form run of 93e44e6, transistors; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
+- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of 93e44e6, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
+- `rx_bias_iref`: rx_amp's current does not follow iref within +-10 %: after three recorded attempts (rx_amp's text, "The current against iref" and "Third attempt: a replica of the amplifier in the loop") the leaf keeps its present generator, whose code-6 current at iref x1 spans 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C (block_rx_bias, transistors), 60.1 uA at ss at twice iref against 127.5, 3 sigma 55 % at tt. Best figures, the third attempt (a scratch netlist, not kept): k x iref within 0.99 to 1.03 at tt, ss, ff and ff 100 C, 0.89 at ss 0 C, -14 to -27 % at twice iref at tt, ss and ss 0 C, but the threshold's sigma over 30 seeds 21 to 25 mV (rx_trim at tt: +19.1 mV against +-15) and operating points missing at ff. Analysis: at ss 0 C the inverter alone carries at most 37.9 uA with its rails at the supply, so a current that follows iref to twice must be at most about 17 uA at x1; the inverter's own mismatch is 3 sigma 12 to 18 %; a replica's and its amplifiers' offsets reach the threshold one for one.
+- `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires, every row met (bench lane on the merge of rx_databuf, transistors; at ss, ff and both with doubled wires the training gave the codes of the tree before it, so those figures are the buffer's alone; at tt and at tt with doubled wires it gave codes of their own, and replays at the former codes there gave +0.30 and +0.23 ps: rx_databuf's text). Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
+- `flow_cost`: the logic's flow is not at half of e1f8b55's cost: bench flow alone at 8 threads took 854 s wall and 3,982 CPU-s against e1f8b55's 1,257 s and 6,765 CPU-s, run one after the other on this machine on 2026-12-22 (0.68 and 0.59; the flow's notes, "Halving the flow's cost"); every flow row met. Three attempts recorded there: (1) the core at 35 % and a placement density of 0.45; (2) two sites of padding and global routing's M2 and M3 derated by 0.55 and 0.45; (3) the inputs' least delay 21 ps and M2 / M3 derated by 0.70 and 0.60 (kept: detailed routing 474 s and 3,311 CPU-s against 875 and 6,070). Analysis: detailed routing's first two passes are three quarters of its cost and follow the nets and pins routed, not the violations left; the other steps take 357 s of wall, more than half of the 617 s a half allows; a half needs the routed logic smaller by about a third (22,228 cells after synthesis, 3,621 flops, 1,600 hold buffers). Next: registers without a reset where nothing reads them before they are loaded, the sequencer's per-line results in fewer flops.
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):
 

@@ -1137,6 +1137,11 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   started 23:30 UTC on a quiet machine: SIGNOFF PASS in 2,302 s (rows 1,325 s, faults 938 s, make test 709 passed),
   within the 60 minutes, over the 30 aimed at. The budget's supply simulations add about 45 CPU-s to each bench
   model run.
+- The CI form of .ci/run on a clean clone of 93e44e6 (the forwarded reference's path in the levels and the lane, the
+  group's string with vmid on a divider of its own and 1 pF on each tap, the budget with a bounded ripple, the supply
+  simulations in bench lane too), started 05:25 UTC on a quiet machine: SIGNOFF PASS in 2,521 s (rows 1,474 s, bench
+  flow 1,474 s and 4,256 CPU-s beside them; faults 1,012 s; make test 772 passed in 423 s beside the sign-off),
+  within the 60 minutes, over the 30 aimed at. The lane's CPU a checked bit 1.10 to 1.44 s (1.34 at tt).
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not

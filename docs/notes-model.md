@@ -111,11 +111,14 @@ its own with its code rail and its bias current on it; checked as fit_supply), e
   the tree of the runs of 2ccad8b) read the level's move 0.370 / 0.112 / 0.046 mV/mV at 100 MHz / 300 MHz / 1 GHz
   against the low pass's 0.368 / 0.146 / 0.045 (fit residuals 0.6 to 0.9 mV rms, so about +-0.01 mV/mV); not run at
   ss or ff;
-- the forwarded reference (spice/rx_vref.sp: the receivers decide against the transmitter's vmid forwarded on a
-  bump of its own, an interposer trace and a low pass of 10 kohm and 1 pF): ref_tau_ns, the time constant of H_ref
-  from the transmitter's vmid to the receivers' vref (the low pass with the string's tap and the line), and
-  rx_ref_follow = k_ref, the threshold's move a mV of vref. Both are keys of supply_sens that the block simulations
-  are to give (halswing/blocks.py does not give them at this commit); a params.json without them still loads
+- the forwarded reference (the transmitter's vmid on a bump of its own, an interposer trace and rx_vref's low pass
+  of 1 kohm and 0.2 pF to the receivers' port vref; the receiver notes, "The forwarded reference"): ref_tau_ns, the
+  time constant of H_ref from the string's vmid to vref (supply_dc_ac's AC sweep of the path as the lane draws it:
+  tx_taps with the string on a transmit supply of its own carrying 1 V of AC, the 48 um pad wire, the bumps, the
+  trace, rx_vref; the frequency where |v(vref)| falls to 1/sqrt(2)), and rx_ref_follow = k_ref, the threshold's move
+  a mV of vref (two more copies of the data rx_amp on vdd whose reference's transmit supply is at vdd -+ 20 mV). The
+  leaf as it is takes no part of vref (its port carries 0.15 fF and no device: rx_amp's notes), so k_ref is 0 there
+  and the budget's transmitter term is the level alone; a params.json without the two keys still loads
   (Params.check), and the budget is then not printed (budget_figures says which key is missing);
 - S_d, S_c, the delays a mV of the receiver's supply from the input's crossing of the copy's own threshold (so that
   the threshold's move, a voltage, is not counted twice) to d (rx_slice: rx_amp, rx_restore, rx_databuf, both flops'
@@ -165,7 +168,30 @@ the paths' relative delay's rms sigma sqrt(S_d^2 + S_c^2 - 2 S_d S_c rho(dt)) wi
 voltage terms in quadrature with the receiver's own noise, the time terms with its own jitter and the source's, at the
 worst of the edge directions, phases and groups; terms on one supply taken as independent.
 
-The bounded form on typed-in sensitivities (model, not transistors, and not a bench run: benches/link.py's
+The budget in the CI-form run (bench model, block simulations on the transistors, the eye on the model):
+bench model at tt / ss / ff in the CI-form run of 93e44e6 (the leaf of rx_amp as drawn, whose port vref carries no
+device: k_ref = 0.000 at every corner):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rx_amp's threshold a mV of its own supply: DC; rms over the band (mV/mV) | 0.523; 0.381 | 0.475; 0.387 | 0.500; 0.342 |
+| the line's level a mV of the transmitter's supply, S_lev (mV/mV); k_ref | 0.635; 0.000 | 0.554; 0.000 | 0.663; 0.000 |
+| the reference path's time constant ref_tau_ns; the level's level_tau_ns | 3.73; 2.25 | 4.81; 2.64 | 2.79; 1.78 |
+| the worst frequency (MHz); V: threshold + level (mV peak) | 10; 7.38 + 8.80 = 16.18 | 10; 6.93 + 7.65 = 14.57 | 10; 6.99 + 9.23 = 16.22 |
+| T (ps peak, the worse group) | 9.10 | 25.21 | 6.51 |
+| stat_eye_budget_width_ui (margin); without the ripple | 0 (-0.3); 0.664 | 0 (-0.3); 0.501 | 0 (-0.3); 0.737 |
+| the largest ripple on both chiplets that keeps 0.3 UI (mV peak) | 12.8 | 3.1 | 3.9 |
+| the Gaussian form: width (UI); the largest noise for 0.3 UI (mV rms) | 0; 6.24 | 0; 3.19 | 0.089; 2.75 |
+
+With the receivers' threshold on their own supply and none of the reference taken, the ripple of 14 mV peak closes the
+eye at every corner: the two halves of V are of one size (the threshold's own-supply move and the line's level, each
+about 7 to 9 mV peak at the band's bottom, where both follow their supplies whole), and at ss the clock's shallow edge
+turns the clock replica's threshold move into 25 ps. The reference's path is measured (3.7 / 4.8 / 2.8 ns, 1.2 to 2.2
+times the level's own time constant), so that a receiver which took it would leave the level's move above vmid's,
+0.13 / 0.05 / 0.16 mV a mV, through the two low passes' difference.
+
+The bounded form on typed-in sensitivities, before the reference's path was simulated (model, not transistors, and
+not a bench run: benches/link.py's
 budget_figures from a scratch script, /work/runs/budget/typed/run.py, on the code of commit 598911d, one file a case
 in that folder). The sensitivities are typed in from the tt and ss rows of the table of the runs of 2ccad8b below
 (the threshold's AC move as three points: its DC figure at 1 MHz, 0.50 at 100 MHz, 0.22 at 1 GHz at tt; at ss 0.454

@@ -24,7 +24,7 @@ keeper's current reaches it in the data modes), which goes out through the refer
 third row, under the clock's column; 48 um of M5 on each die) over a shielded trace (the bench's hs_refline: 2 mm,
 0.26 pF/mm, a ground line each side) to the receive chiplet, where rx_vref (spice/rx_vref.sp: 1 kohm and 0.2 pF)
 gives vref to the group's nine receivers. The path's time constant from the string's vmid to vref is measured by the
-model's block simulations (ref_tau_ns; about 3.7 ns at tt) against the line level's own (level_tau_ns, about 2.2 ns
+model's block simulations (ref_tau_ns; about 3.7 ns at tt in the CI-form run of 93e44e6) against the line level's own (level_tau_ns, 2.2 ns
 at tt), so that the reference follows a ripple of the transmit supply about as the line's level does. vref feeds
 gates only: at DC it is the transmitter's vmid.
 

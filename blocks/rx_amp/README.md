@@ -276,6 +276,10 @@ the order tried); none is kept:
    - that with 100 kohm between the replica's output and the footer's gate (the loop slowed to about 30 MHz): the fits
      further off (15.1 / 22.8 ps rms, /work/runs/main/fit_scr3); with 1 pF rails (8.3 / 12.2) and 1 pF rails with 2.7
      and 5 kohm (no fit / 32.0 ps rms), /work/runs/main/fit2_scr and fit2_scr3.
+The reference's start from power-up on the leaf as drawn (block_rx_bias at tt, transistors, run
+/work/runs/main/bias_tt; bench_vref with its transmit supply ramped with the cell's own, 0 to vdd in 20 ns through
+10 ohm): vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on; the cell's current from 50.6 ns on (61.3 uA).
+
 Analysis: a loop that sets the rails from vref leaves the rails' common mode to a loop whose replica sits on the same
 rails as the main inverter, so every edge's current through the header and footer moves the replica's output and
 the footer with it: the front end's delay then depends on the pattern before each edge in a way that the model's
