@@ -607,7 +607,7 @@ What it meets and misses, against the aims of "The current against iref":
   3.8 mV of vdd/2 at every corner and both ends of iref (the loop holds the replica's trip point at the divider);
   the start-up settles in 54 to 130 ns where it ran. The gain at tt rises to 36.2 V/V at half the current.
 - Misses: at ss 0 C the current is 0.89 of k x iref (x1), +13.3 % at half iref and -26.8 % at twice (the supply's
-  limit, as foreseen: 38.9 uA where 60 is asked, with the inverter unchanged); at tt and ss -13.9 and -18.2 % at
+  limit, as foreseen: 38.9 uA where the aim of k x iref at twice iref asks 60, with the inverter unchanged); at tt and ss -13.9 and -18.2 % at
   twice iref (the rails then near the supply); codes 0 and 12 draw 16 to 24 % more than code 6, because the
   replica sits at code 6 and the legs change the amplifier's current on rails that the loops hold; over mismatch the
   current spreads 52 to 78 % (3 sigma) and the code-6 threshold 21 to 25 mV (sigma), far outside the trim's range
