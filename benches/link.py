@@ -194,6 +194,25 @@ BUDGET_ROW_UI = model.BUDGET_ROW_UI  # the width a row of the budget's eye would
 BUDGET_AIM_UI = 0.5  # the budget's aim
 
 
+def say_eye(form, eye, worst_key, worst_what):
+    """One form's eye under the budget (form "" the bounded one, "_gauss" the Gaussian): each group's terms (the
+    worst edge and phase, worst_key, as a note), the Gaussian noise and jitter at the decision, each bit's width, the
+    worst bit's and its margin."""
+    for group, terms in eye["terms"].items():
+        for name, value in terms.items():
+            if name == worst_key:
+                note(f"budget{form} group {group}: {worst_what} at data edge / clock phase {value}")
+                continue
+            say(f"budget{form}_group{group}_{name}", value)
+    say(f"budget{form}_noise_mv_rms", eye["noise_mv_rms"])
+    say(f"budget{form}_jitter_ps_rms", eye["jitter_ps_rms"])
+    for line in range(16):
+        say(f"stat_eye_budget{form}_width_bit{line}_ui", eye["widths"][line])
+    say(f"stat_eye_budget{form}_width_ui", eye["width_ui"])
+    say(f"stat_eye_budget{form}_worst_bit", eye["worst_line"])
+    say(f"stat_eye_budget{form}_margin_ui", eye["margin_ui"])
+
+
 def budget_figures(params, codes, budget=None, gauss=None):
     """The statistical eyes under the budget between two chiplets, both forms, each the worst line at its trained
     codes, with its margin over BUDGET_ROW_UI, every term for each group, the eye without the supply's part, and the
@@ -233,24 +252,12 @@ def budget_figures(params, codes, budget=None, gauss=None):
         return None
     eye = model.stat_eye_budget(params, codes, budget)
     say("budget_worst_f_hz", eye["worst_f_hz"])
-    for group, terms in eye["terms"].items():
-        for name, value in terms.items():
-            if name == "t_worst":
-                note(f"budget group {group}: the worst timing term at data edge / clock phase {value}")
-                continue
-            say(f"budget_group{group}_{name}", value)
+    say_eye("", eye, "t_worst", "the worst timing term")
     say("budget_v_mv", eye["v_mv"])
     say("budget_t_ps", eye["t_ps"])
-    say("budget_noise_mv_rms", eye["noise_mv_rms"])
-    say("budget_jitter_ps_rms", eye["jitter_ps_rms"])
     for k, (f_hz, width) in enumerate(zip(eye["f_hz"], eye["width_f_ui"])):
         say(f"budget_sweep{k}_f_hz", f_hz)
         say(f"stat_eye_budget_sweep{k}_width_ui", width)
-    for line in range(16):
-        say(f"stat_eye_budget_width_bit{line}_ui", eye["widths"][line])
-    say("stat_eye_budget_width_ui", eye["width_ui"])
-    say("stat_eye_budget_worst_bit", eye["worst_line"])
-    say("stat_eye_budget_margin_ui", eye["margin_ui"])
     quiet = model.stat_eye_budget(params, codes, dataclasses.replace(budget, supply_tx_mv_peak=0.0,
                                                                      supply_rx_mv_peak=0.0))
     say("stat_eye_budget_nosupply_width_ui", quiet["width_ui"])
@@ -263,19 +270,7 @@ def budget_figures(params, codes, budget=None, gauss=None):
          "budget_supply_tolerated_*_mv_peak: the largest ripple on both chiplets under which that eye keeps 0.3 / "
          "0.5 UI, the budget's other terms kept")
     g_eye = model.stat_eye_budget_gauss(params, codes, gauss)
-    for group, terms in g_eye["terms"].items():
-        for name, value in terms.items():
-            if name == "jitter_worst":
-                note(f"budget_gauss group {group}: the worst jitter at data edge / clock phase {value}")
-                continue
-            say(f"budget_gauss_group{group}_{name}", value)
-    say("budget_gauss_noise_mv_rms", g_eye["noise_mv_rms"])
-    say("budget_gauss_jitter_ps_rms", g_eye["jitter_ps_rms"])
-    for line in range(16):
-        say(f"stat_eye_budget_gauss_width_bit{line}_ui", g_eye["widths"][line])
-    say("stat_eye_budget_gauss_width_ui", g_eye["width_ui"])
-    say("stat_eye_budget_gauss_worst_bit", g_eye["worst_line"])
-    say("stat_eye_budget_gauss_margin_ui", g_eye["margin_ui"])
+    say_eye("_gauss", g_eye, "jitter_worst", "the worst jitter")
     g_quiet = model.stat_eye_budget_gauss(params, codes, dataclasses.replace(gauss, supply_tx_mv_rms=0.0,
                                                                               supply_rx_mv_rms=0.0))
     say("stat_eye_budget_gauss_nosupply_width_ui", g_quiet["width_ui"])
