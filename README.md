@@ -77,7 +77,8 @@ the flow's set-up stopping on GPL-0301 for the core's utilization); make test pa
 aims at). signoff/pending, printed at its end, lists what is not met or not built: rx_reference, stat_eye_budget,
 two_chiplets, range_ends, training_shortfall, tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins
 and flow_cost. The tree handed in after it differs from 93e44e6 in the datasheet's script (the reference's rows of its
-model section, with a test) and in docs.
+model section, with a test), in benches/link.py (the budget's two eyes printed by one function; bench model at ff on
+it printed the same figures) and in docs.
 
 Against the table of the run before this tree's changes (the CI-form run of 30c0df0, which the README held before),
 the rows moved in energy alone (0.02845 to 0.02977 pJ/bit at tt, 0.03579 to 0.03711 with doubled wires) and in the
