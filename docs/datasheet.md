@@ -405,7 +405,7 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 93e44e6; transistors for the block simulations, the clock's edge through the model). Three cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop or other rails: the fits at ss still 8.1 to 32 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.67 of vref at ss). Analysis: a replica on the amplifier's own rails carries every edge's current through the footer's gate into the front end's delay, which the model's charge fit of the front end does not hold; a regulator of the rails with a replica on rails of its own, or the model's front end with the rails' state, are not yet tried.
+- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 93e44e6; transistors for the block simulations, the clock's edge through the model). Three cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms (the falling edge's the worst) and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss). Analysis: with the loop kept out of the amplifier's rails the fits still fail, which points (not shown) to the amplifier's own rails moving with the pattern on the larger resistors and capacitors that the supply aims need, a move that the model's charge fit of the front end does not hold; not yet tried: the model's front end with a term for the rails' state, and rails stiff enough (a regulator of their own) that the pattern does not move them.
 - `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 9.1 / 25.2 / 6.5 ps peak; without the ripple 0.664 / 0.501 / 0.737 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 3.1 / 3.9 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.089 UI (bench model in the CI-form run of 93e44e6, sensitivities from block simulations on the transistors, the eye on the model). No row of the locked limits holds the figure yet. Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
 - `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of an earlier tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and the training does not know the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit. The forwarded reference's path is now in the lane, but the receivers do not yet decide against it (rx_reference).
 - `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).

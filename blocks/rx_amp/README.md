@@ -276,6 +276,13 @@ the order tried); none is kept:
    - that with 100 kohm between the replica's output and the footer's gate (the loop slowed to about 30 MHz): the fits
      further off (15.1 / 22.8 ps rms, /work/runs/main/fit_scr3); with 1 pF rails (8.3 / 12.2) and 1 pF rails with 2.7
      and 5 kohm (no fit / 32.0 ps rms), /work/runs/main/fit2_scr and fit2_scr3.
+   - a replica on rails of its own (its own header 20 fins || 17 kohm and footer 34 fins || 64 kohm with 0.6 pF each,
+     the main inverter's footer gate a copy of its output, the mirror at 4/4; 71.8 / 66.8 / 77.5 uA): 0.16 / 0.17 /
+     0.14 mV/mV at DC, 0.13 / 0.16 / 0.07 rms, 0.61 / 0.55 / 0.65 of vref (block_rx_amp, /work/runs/try4/dc), and
+     bench model at ss stopped on fit_fe_fall (32.6 ps rms; fit_fe_rise 5.5, /work/runs/try4/model_ss);
+   - the footer's gate held by 2 pF in place of 50 fF (the on-rail replica of the second cut, and with the mirror at
+     4/4): bench model at ss 11.6 / 29.0 and 9.6 / 16.5 ps rms on the front end's fits, five and six fits failed
+     (/work/runs/try4/model_ss2 on the second cut's cells with that capacitor, /work/runs/try5/model_ss2).
 The reference's start from power-up on the leaf as drawn (block_rx_bias at tt, transistors, run
 /work/runs/main/bias_tt; bench_vref with its transmit supply ramped with the cell's own, 0 to vdd in 20 ns through
 10 ohm): vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on; the cell's current from 50.6 ns on (61.3 uA).
@@ -284,9 +291,11 @@ Analysis: a loop that sets the rails from vref leaves the rails' common mode to 
 rails as the main inverter, so every edge's current through the header and footer moves the replica's output and
 the footer with it: the front end's delay then depends on the pattern before each edge in a way that the model's
 charge fit (the front end's delay against the bump's overdrive) does not carry, at ss most. Neither more current, a
-slower loop nor other rails took it back. Not yet tried: regulating the rails from vref with a loop of its own
-outside the amplifier's rails (a replica on rails of its own, its footer gate copied to the amplifier's), and the
-model's front end with a term for the rails' state. Pending row rx_reference holds this.
+slower loop nor other rails took it back. A replica on rails of its own, whose footer gate the amplifier's copies, keeps
+the amplifier's edges out of the loop but not the fits (the falling edge's residual the largest of all), so the
+front end's own rails moving with the pattern, not the loop, may be what the fit does not hold; not yet tried: the
+model's front end with a term for the rails' state, and rails stiff enough (a regulator of their own) that the
+pattern does not move them. Pending row rx_reference holds this.
 
 ### Second cut (not kept): a replica of the code-6 inverter holds the rails
 
