@@ -112,3 +112,8 @@ def test_decks_hold_the_points_and_the_seed():
     assert seed.index(".option seed=17") < seed.index('.include "header.spice"')
     up = rb.startup_deck(Path("cells.spice"), Path("header.spice"))
     assert f"rsup vramp vs {rb.RSUP:g}" in up and "uic" in up
+    # the start-up's end point: code 6 at iref x1, the supply moved down by RSUP times the cells' whole current
+    # (i(vsup) is negative for a source that delivers current), after the other points
+    tail = dc[dc.index('echo "idd_c12_x2 = $&ii"'):]
+    assert f"let vsend = v(vsup) + {rb.RSUP:g} * i(vsup)" in tail and "alter vsup dc = $&vsend" in tail
+    assert tail.index("alter vsup dc") < tail.index('echo "idd_c6_rsup = $&ii"')

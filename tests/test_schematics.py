@@ -1,7 +1,7 @@
 """The leaves' circuits stay the same when a schematic is redrawn or moved: each leaf as netlisted from
 blocks/<cell>/<cell>.sch now (by scripts/netlist.sh, into a temporary folder) against its case in
 tests/cases/netlists/ (the same script's netlist of the leaf at a past commit: for nine leaves the first cut before
-it was redrawn, for rx_amp its redrawn self as of its threshold loop on the forwarded reference vref, for tx_rstring its own as the group's string;
+it was redrawn, for rx_amp its redrawn self as of its second cut with the forwarded reference vref, for tx_rstring its own as the group's string;
 tests/cases/netlists/README.md says which). Equal means: the same ports in the same order, and a one-to-one map of
 the devices and of the inner nets under which every device keeps its kind, model and sizes and every terminal its
 net. Device names and inner net names do not count; a transistor's drain and source may swap (the kit's finFETs are

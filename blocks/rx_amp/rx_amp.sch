@@ -4,30 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref, the group's forwarded reference (spice/rx_vref.sp), sets the
-threshold: a replica of the code-6 cell at 1/3 on rails of its own, its input at vref, drives vc, the gates of an analog
-leg pair of the main inverter and of its own, so that the threshold sits at vref and not at the receive die's own
-mid-supply (the notes, "The threshold loop"; four earlier cuts whose loops set the rails are recorded there).
+T {rx_amp: ports in out c0..c11 ib vref vdd vss. vref, the group's forwarded reference (spice/rx_vref.sp), reaches this
+cut as a port with its 0.15 fF and no device: the bias below sets the threshold from the cell's own supply, as before the
+reference was placed. Five cuts whose loops took vref were drawn and simulated and none is kept (the notes, "The
+forwarded reference": the first spread the threshold over mismatch seeds, the second to fourth set the rails and lost
+the front end or the headroom at ss, the fifth, on an analog leg pair, met the DC aim but not the lane at ff).
 Inverter amplifier with six switched threshold-trim legs a side,
 as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems", Section 4, Figs. 6 and 7, on local rails vdda and
 vssa fed through a header and a footer whose gates a bias generator sets from the current into ib. The input is the
 line itself, DC-coupled; it rests at the line's DC level near vdd/2, where the inverter's gain is highest.
 Drawing: top to bottom vdd, the header N43 with R1 beside it, the vdda rail, the p devices (the main N1 at the left,
-beside it the six p legs c6..c11, each a column: its code switch at vdda, its input device below it towards out, then
-the analog leg's column at the right: N45 at vdda with its gate at vc, N46 below it), out,
-the n devices (the main N2, the six n legs c0..c5: input device at out, its code switch below it at vssa; N47 and N48
-the analog leg's), the vssa
+beside it the six p legs c6..c11, each a column: its code switch at vdda, its input device below it towards out), out,
+the n devices (the main N2, the six n legs c0..c5: input device at out, its code switch below it at vssa), the vssa
 rail, the footer N44 with R2, vss. in enters at the left and reaches every input gate; out runs through all the drains
 to the right edge; the code ports sit at the top (p) and bottom (n) edges, each bit's label at its switch's gate.
 Below, left to right, the bias generator: the replica inverter N31..N36, the ib diode N27 with its cascode N28 (the ib
 port at the left edge), the mirror N29 with its cascode N30, the copy N37 with R3 and its input device N38, the
-complement N39, N40 into N41, N42; vgn is wired up to the footer's gate, vgp up the left side to the header's gate;
-at the right the replica: its header N49 (gate vgp) with R4 and C46 at vdr, its inputs N50 (p) and N53 (n) at vref,
-its analog legs N51 / N52 and N54 / N55 beside them, vc between (C50), its footer N56 (gate vgn) with R5 and C49 at vsr.
+complement N39, N40 into N41, N42; vgn is wired up to the footer's gate, vgp up the left side to the header's gate.
 Figures: transistors (the schematic netlists, 0.15 fF a net), signoff sim of bench block_rx_amp
 (blocks/rx_amp/rx_amp_tb_dc.sp, each code's threshold with the input tied to the output) on the cells of commit ae643b9
 at tt / ss / ff where not said otherwise; the trim from bench rx_trim and the front end from block_rx_frontend, on the
 same cells (scratch runs; the receiver front end's notes hold their tables).
+
 N1 pmos_lvt nfin=17, N2 nmos_lvt nfin=12: the main inverter. The 17:12 ratio puts the code-6 threshold at vdd/2 at tt
 (+1.6 mV; ss +9.4, ff -0.7 mV). Its size scales the earlier self-biased 14 p / 10 n (kept by block_rx_sizes at ss for
 its eye with doubled wires) by 1.2: at 14 / 10 behind the header and footer the current at ss stopped at 40 uA in the p
@@ -38,6 +36,7 @@ deck's alternative alt_self: 59.8 / 45.6 / 91.7 uA); at codes 0 and 12 75.0 and 
 uA. With iref at 5 or 20 uA for 10 the code-6 current is 35.2 or 80.2 / 34.2 or 60.1 / 46.5 or 115.4 uA (at ss the
 loop runs out of headroom at 20, at ff the resistors alone carry more than 5 asks), the threshold within 2.4 mV. Mean
 current under PRBS7 at tt: 44.2 uA (block_rx_frontend at tt, scratch run), 3.9 fJ a bit at 8 Gb/s and 0.7 V.
+
 Trim legs. n leg i (c_i, 1 = on): input nmos_lvt, gate in, from out to its node, then the switch nmos_lvt, gate c_i,
 to vssa. p leg j (c(6+j), 0 = on): input pmos_lvt, gate in, from out to its node, then the switch pmos_lvt to vdda.
 The switch sits at the rail, so an off leg puts only its input device's drain on out.
@@ -49,6 +48,7 @@ at tt, -16.3 / +32.2 at ss, -18.5 / +16.0 at ff. With 15 mV/sqrt(fins) on every 
 corner) trims every seed to vmid: after the trim -4.3 to -0.0 / -6.2 to +0.4 / -3.9 to +0.2 mV, where its row asks +-15.
 The step is kept well under 10 mV on purpose: a threshold off the line's level moves the rising and falling
 crossings apart (duty-cycle distortion) by that offset over the line's slope at rxpad.
+
 Header N43 pmos_lvt nfin=51 (gate vgp, vdd to vdda) in parallel with R1 1.7 kohm; footer N44 nmos_lvt nfin=36 (gate
 vgn, vssa to vss) in parallel with R2 1.7 kohm. Neither is a current source: a saturated device in series with one
 side fixes that side's current, and that side's legs then do nothing (block_rx_amp's alternative alt_f4, a mirrored
@@ -63,6 +63,7 @@ C28, C29 1 pF on vdda and vssa: the rails follow the data's current through the 
 each the restore output's eye at ss was 0.682 UI, with 1 pF 0.694 UI (block_rx_frontend at ss, scratch runs).
 C30, C32 50 fF from vgp and vgn to vss: the two gates' decoupling; to vss, since a capacitor to vdd started charged
 by vdd's step under uic.
+
 Bias generator (lvt, all 1 fin but where said). N27 nmos nfin=4, the ib diode, with its cascode N28 nmos nfin=4 (gate
 vr): it takes this cell's share of iref (about 5 of the bench's 10 uA). N29 nmos nfin=3 with its cascode N30 nmos
 nfin=3 (gate vr) mirrors 3/4 of it, 3.75 uA, out of vgp. The mirror is cascoded because its drain is vgp, which moves
@@ -80,7 +81,7 @@ lvt throughout, like the earlier cut (block_rx_amp's 2+2-fin alternatives at tt:
 3.5 uA for rvt, 17.0 at 19.5 uA for slvt). l = 20n. Every net but vdd and vss carries at least 0.15 fF.
 Its notes, its benches and why it is sized so: blocks/rx_amp/README.md.} -960 980 0 0 0.3 0.3 {}
 C {ipin.sym} -960 -280 0 0 {name=p1 lab=in}
-C {opin.sym} 1020 -250 0 0 {name=p2 lab=out}
+C {opin.sym} 820 -250 0 0 {name=p2 lab=out}
 C {ipin.sym} -460 100 0 0 {name=p3 lab=c0}
 C {ipin.sym} -260 100 0 0 {name=p4 lab=c1}
 C {ipin.sym} -60 100 0 0 {name=p5 lab=c2}
@@ -95,76 +96,76 @@ C {ipin.sym} 340 -600 0 0 {name=p13 lab=c10}
 C {ipin.sym} 540 -600 0 0 {name=p14 lab=c11}
 C {ipin.sym} -1240 840 0 0 {name=p15 lab=ib}
 C {ipin.sym} -1240 960 0 0 {name=p18 lab=vref}
-C {iopin.sym} 1020 -700 0 0 {name=p16 lab=vdd}
-C {iopin.sym} 1020 200 0 0 {name=p17 lab=vss}
+C {iopin.sym} 820 -700 0 0 {name=p16 lab=vdd}
+C {iopin.sym} 820 200 0 0 {name=p17 lab=vss}
 C {pfet.sym} -600 -340 0 0 {name=N1 model=pmos_lvt l=20n nfin=17}
 C {lab_pin.sym} -580 -340 0 1 {name=l1 lab=vdd}
 C {nfet.sym} -600 -190 0 0 {name=N2 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} -580 -190 0 1 {name=l2 lab=vss}
-C {pfet.sym} -400 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} -400 -440 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -420 -440 0 0 {name=l3 lab=c6}
 C {lab_pin.sym} -380 -440 0 1 {name=l4 lab=vdd}
-C {pfet.sym} -400 -340 0 0 {name=N4 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} -400 -340 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -380 -340 0 1 {name=l5 lab=vdd}
-C {pfet.sym} -200 -440 0 0 {name=N5 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} -200 -440 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -220 -440 0 0 {name=l6 lab=c7}
 C {lab_pin.sym} -180 -440 0 1 {name=l7 lab=vdd}
-C {pfet.sym} -200 -340 0 0 {name=N6 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} -200 -340 0 0 {name=N6 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -180 -340 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 -440 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -20 -440 0 0 {name=l9 lab=c8}
 C {lab_pin.sym} 20 -440 0 1 {name=l10 lab=vdd}
-C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 0 -340 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -340 0 1 {name=l11 lab=vdd}
-C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 200 -440 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 180 -440 0 0 {name=l12 lab=c9}
 C {lab_pin.sym} 220 -440 0 1 {name=l13 lab=vdd}
-C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 200 -340 0 0 {name=N10 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 220 -340 0 1 {name=l14 lab=vdd}
-C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 -440 0 0 {name=N11 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 380 -440 0 0 {name=l15 lab=c10}
 C {lab_pin.sym} 420 -440 0 1 {name=l16 lab=vdd}
-C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=10}
+C {pfet.sym} 400 -340 0 0 {name=N12 model=pmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 420 -340 0 1 {name=l17 lab=vdd}
-C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 600 -440 0 0 {name=N13 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 580 -440 0 0 {name=l18 lab=c11}
 C {lab_pin.sym} 620 -440 0 1 {name=l19 lab=vdd}
-C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=12}
+C {pfet.sym} 600 -340 0 0 {name=N14 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 620 -340 0 1 {name=l20 lab=vdd}
-C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} -400 -190 0 0 {name=N15 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} -380 -190 0 1 {name=l21 lab=vss}
-C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} -400 -90 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -420 -90 0 0 {name=l22 lab=c0}
 C {lab_pin.sym} -380 -90 0 1 {name=l23 lab=vss}
-C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} -200 -190 0 0 {name=N17 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -180 -190 0 1 {name=l24 lab=vss}
-C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} -200 -90 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -220 -90 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} -180 -90 0 1 {name=l26 lab=vss}
-C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 -190 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 -190 0 1 {name=l27 lab=vss}
-C {nfet.sym} 0 -90 0 0 {name=N20 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 -90 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -20 -90 0 0 {name=l28 lab=c2}
 C {lab_pin.sym} 20 -90 0 1 {name=l29 lab=vss}
-C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 200 -190 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 -190 0 1 {name=l30 lab=vss}
-C {nfet.sym} 200 -90 0 0 {name=N22 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 200 -90 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 180 -90 0 0 {name=l31 lab=c3}
 C {lab_pin.sym} 220 -90 0 1 {name=l32 lab=vss}
-C {nfet.sym} 400 -190 0 0 {name=N23 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 400 -190 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 420 -190 0 1 {name=l33 lab=vss}
-C {nfet.sym} 400 -90 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 400 -90 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 380 -90 0 0 {name=l34 lab=c4}
 C {lab_pin.sym} 420 -90 0 1 {name=l35 lab=vss}
-C {nfet.sym} 600 -190 0 0 {name=N25 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 600 -190 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 -190 0 1 {name=l36 lab=vss}
-C {nfet.sym} 600 -90 0 0 {name=N26 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 600 -90 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 580 -90 0 0 {name=l37 lab=c5}
 C {lab_pin.sym} 620 -90 0 1 {name=l38 lab=vss}
 C {capa.sym} -800 -250 0 0 {name=C1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -800 -220 0 1 {name=l40 lab=vss}
-C {capa.sym} 940 -220 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 940 -190 0 1 {name=l41 lab=vss}
+C {capa.sym} 740 -220 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 740 -190 0 1 {name=l41 lab=vss}
 C {capa.sym} -420 130 0 0 {name=C3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -420 160 0 1 {name=l42 lab=vss}
 C {capa.sym} -220 130 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
@@ -269,9 +270,8 @@ N -180 -250 20 -250 {lab=out}
 N 20 -250 220 -250 {lab=out}
 N 220 -250 420 -250 {lab=out}
 N 420 -250 620 -250 {lab=out}
-N 620 -250 820 -250 {lab=out}
-N 820 -250 940 -250 {lab=out}
-N 940 -250 1020 -250 {lab=out}
+N 620 -250 740 -250 {lab=out}
+N 740 -250 820 -250 {lab=out}
 N -380 -410 -380 -390 {lab=xp0}
 N -380 -390 -380 -370 {lab=xp0}
 N -380 -390 -340 -390 {lab=xp0}
@@ -308,8 +308,7 @@ N 420 -140 460 -140 {lab=xn4}
 N 620 -160 620 -140 {lab=xn5}
 N 620 -140 620 -120 {lab=xn5}
 N 620 -140 660 -140 {lab=xn5}
-N 820 -500 620 -500 {lab=vdda}
-N 960 -500 820 -500 {lab=vdda}
+N 760 -500 620 -500 {lab=vdda}
 N 620 -500 420 -500 {lab=vdda}
 N 420 -500 220 -500 {lab=vdda}
 N 220 -500 20 -500 {lab=vdda}
@@ -324,8 +323,7 @@ N 20 -500 20 -470 {lab=vdda}
 N 220 -500 220 -470 {lab=vdda}
 N 420 -500 420 -470 {lab=vdda}
 N 620 -500 620 -470 {lab=vdda}
-N 820 0 620 0 {lab=vssa}
-N 960 0 820 0 {lab=vssa}
+N 760 0 620 0 {lab=vssa}
 N 620 0 420 0 {lab=vssa}
 N 420 0 220 0 {lab=vssa}
 N 220 0 20 0 {lab=vssa}
@@ -357,13 +355,13 @@ C {lab_pin.sym} -580 -600 0 1 {name=l67 lab=vdd}
 C {res.sym} -520 -600 0 0 {name=R1 value="\{1.7k*res_scale\}" m=1}
 C {capa.sym} -760 -570 0 0 {name=C30 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -760 -540 0 1 {name=l68 lab=vss}
-C {capa.sym} 960 -470 0 0 {name=C28 value="\{1p*cap_scale\}" m=1}
-C {lab_pin.sym} 960 -440 0 1 {name=l69 lab=vss}
+C {capa.sym} 760 -470 0 0 {name=C28 value="\{1p*cap_scale\}" m=1}
+C {lab_pin.sym} 760 -440 0 1 {name=l69 lab=vss}
 C {nfet.sym} -600 100 0 0 {name=N44 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} -580 100 0 1 {name=l70 lab=vss}
 C {res.sym} -520 100 0 0 {name=R2 value="\{1.7k*res_scale\}" m=1}
-C {capa.sym} 960 30 0 0 {name=C29 value="\{1p*cap_scale\}" m=1}
-C {lab_pin.sym} 960 60 0 1 {name=l71 lab=vss}
+C {capa.sym} 760 30 0 0 {name=C29 value="\{1p*cap_scale\}" m=1}
+C {lab_pin.sym} 760 60 0 1 {name=l71 lab=vss}
 C {capa.sym} -440 280 0 0 {name=C32 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} -440 310 0 1 {name=l72 lab=vss}
 C {pfet.sym} -1120 360 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
@@ -431,60 +429,7 @@ C {capa.sym} -440 430 0 0 {name=C41 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -440 460 0 1 {name=l106 lab=vss}
 C {capa.sym} -440 590 0 0 {name=C42 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} -440 620 0 1 {name=l107 lab=vss}
-C {pfet.sym} 800 -440 0 0 {name=N45 model=pmos_lvt l=20n nfin=24}
-C {lab_pin.sym} 780 -440 0 0 {name=l108 lab=vc}
-C {lab_pin.sym} 820 -440 0 1 {name=l109 lab=vdd}
-C {pfet.sym} 800 -340 0 0 {name=N46 model=pmos_lvt l=20n nfin=24}
-C {lab_pin.sym} 820 -340 0 1 {name=l110 lab=vdd}
-C {nfet.sym} 800 -190 0 0 {name=N47 model=nmos_lvt l=20n nfin=24}
-C {lab_pin.sym} 820 -190 0 1 {name=l111 lab=vss}
-C {nfet.sym} 800 -90 0 0 {name=N48 model=nmos_lvt l=20n nfin=24}
-C {lab_pin.sym} 780 -90 0 0 {name=l112 lab=vc}
-C {lab_pin.sym} 820 -90 0 1 {name=l113 lab=vss}
-C {capa.sym} 860 -360 0 0 {name=C44 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 860 -330 0 1 {name=l114 lab=vss}
-C {capa.sym} 860 -110 0 0 {name=C45 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 860 -80 0 1 {name=l115 lab=vss}
-C {pfet.sym} -200 340 0 0 {name=N49 model=pmos_lvt l=20n nfin=17}
-C {lab_pin.sym} -180 310 0 1 {name=l116 lab=vdd}
-C {lab_pin.sym} -180 340 0 1 {name=l117 lab=vdd}
-C {res.sym} -100 340 0 0 {name=R4 value="\{5.1k*res_scale\}" m=1}
-C {lab_pin.sym} -100 310 0 1 {name=l118 lab=vdd}
-C {capa.sym} -40 410 0 0 {name=C46 value="\{0.333p*cap_scale\}" m=1}
-C {lab_pin.sym} -40 440 0 1 {name=l119 lab=vss}
-C {pfet.sym} -200 420 0 0 {name=N50 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} -220 420 0 0 {name=l120 lab=vref}
-C {lab_pin.sym} -180 420 0 1 {name=l121 lab=vdd}
-C {pfet.sym} 0 420 0 0 {name=N51 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -20 420 0 0 {name=l122 lab=vc}
-C {lab_pin.sym} 20 420 0 1 {name=l123 lab=vdd}
-C {pfet.sym} 0 500 0 0 {name=N52 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -20 500 0 0 {name=l124 lab=vref}
-C {lab_pin.sym} 20 500 0 1 {name=l125 lab=vdd}
-C {capa.sym} 60 490 0 0 {name=C47 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 60 520 0 1 {name=l126 lab=vss}
-C {nfet.sym} -200 620 0 0 {name=N53 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -220 620 0 0 {name=l127 lab=vref}
-C {lab_pin.sym} -180 620 0 1 {name=l128 lab=vss}
-C {nfet.sym} 0 620 0 0 {name=N54 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -20 620 0 0 {name=l129 lab=vref}
-C {lab_pin.sym} 20 620 0 1 {name=l130 lab=vss}
-C {nfet.sym} 0 700 0 0 {name=N55 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -20 700 0 0 {name=l131 lab=vc}
-C {lab_pin.sym} 20 700 0 1 {name=l132 lab=vss}
-C {capa.sym} 60 690 0 0 {name=C48 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 60 720 0 1 {name=l133 lab=vss}
-C {capa.sym} 120 590 0 0 {name=C50 value="\{30f*cap_scale\}" m=1}
-C {lab_pin.sym} 120 620 0 1 {name=l134 lab=vss}
-C {nfet.sym} -200 820 0 0 {name=N56 model=nmos_lvt l=20n nfin=12}
-C {lab_pin.sym} -180 820 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} -180 850 0 1 {name=l136 lab=vss}
-C {res.sym} -100 800 0 0 {name=R5 value="\{5.1k*res_scale\}" m=1}
-C {lab_pin.sym} -100 830 0 1 {name=l137 lab=vss}
-C {capa.sym} -40 790 0 0 {name=C49 value="\{0.333p*cap_scale\}" m=1}
-C {lab_pin.sym} -40 820 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} -180 560 0 0 {name=l139 lab=vc}
-N 1020 -700 -520 -700 {lab=vdd}
+N 820 -700 -520 -700 {lab=vdd}
 N -520 -700 -580 -700 {lab=vdd}
 N -580 -700 -580 -630 {lab=vdd}
 N -580 -570 -580 -500 {lab=vdda}
@@ -497,7 +442,7 @@ N -580 0 -580 70 {lab=vssa}
 N -580 130 -580 200 {lab=vss}
 N -520 0 -520 70 {lab=vssa}
 N -520 130 -520 200 {lab=vss}
-N 1020 200 -520 200 {lab=vss}
+N 820 200 -520 200 {lab=vss}
 N -520 200 -580 200 {lab=vss}
 N -640 100 -620 100 {lab=vgn}
 N -640 250 -640 100 {lab=vgn}
@@ -588,50 +533,3 @@ N -480 550 -480 560 {lab=x2}
 N -480 560 -480 570 {lab=x2}
 N -480 560 -440 560 {lab=x2}
 N -1240 960 -1000 960 {lab=vref}
-N 820 -500 820 -470 {lab=vdda}
-N 820 -410 820 -390 {lab=xpa}
-N 820 -390 820 -370 {lab=xpa}
-N 820 -390 860 -390 {lab=xpa}
-N 820 -310 820 -250 {lab=out}
-N 820 -250 820 -220 {lab=out}
-N 820 -160 820 -140 {lab=xna}
-N 820 -140 820 -120 {lab=xna}
-N 820 -140 860 -140 {lab=xna}
-N 820 0 820 -60 {lab=vssa}
-N 560 -280 760 -280 {lab=in}
-N 760 -280 760 -340 {lab=in}
-N 760 -340 780 -340 {lab=in}
-N 760 -280 760 -190 {lab=in}
-N 760 -190 780 -190 {lab=in}
-N -180 370 -180 380 {lab=vdr}
-N -180 380 -180 390 {lab=vdr}
-N -180 380 -100 380 {lab=vdr}
-N -100 370 -100 380 {lab=vdr}
-N -100 380 -40 380 {lab=vdr}
-N -40 380 20 380 {lab=vdr}
-N 20 380 20 390 {lab=vdr}
-N 20 450 20 460 {lab=r7}
-N 20 460 20 470 {lab=r7}
-N 20 460 60 460 {lab=r7}
-N -180 450 -180 560 {lab=vc}
-N 20 530 20 560 {lab=vc}
-N -180 560 20 560 {lab=vc}
-N -180 560 -180 590 {lab=vc}
-N 20 560 20 590 {lab=vc}
-N 20 560 120 560 {lab=vc}
-N 20 650 20 660 {lab=r6}
-N 20 660 20 670 {lab=r6}
-N 20 660 60 660 {lab=r6}
-N -180 650 -180 760 {lab=vsr}
-N 20 730 20 760 {lab=vsr}
-N -180 760 -100 760 {lab=vsr}
-N -100 760 -40 760 {lab=vsr}
-N -40 760 20 760 {lab=vsr}
-N -100 760 -100 770 {lab=vsr}
-N -180 760 -180 790 {lab=vsr}
-N -560 270 -260 270 {lab=vgp}
-N -260 270 -260 340 {lab=vgp}
-N -260 340 -220 340 {lab=vgp}
-N -420 250 -240 250 {lab=vgn}
-N -240 250 -240 820 {lab=vgn}
-N -240 820 -220 820 {lab=vgn}

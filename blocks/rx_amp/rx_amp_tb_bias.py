@@ -21,7 +21,8 @@ Three decks, one ngspice run each, one thread, no .measure:
   startup   the supply ramped from 0 to vdd in RAMP_S through RSUP (the source's impedance), iref ramped with it; the
             replica's supply current against time, from uic at 0; settle_ns is the time from the start of the ramp
             after which the current stays within 1 % of its value at the end (the last tenth's mean), which must
-            itself agree with the dc deck's operating point within 1 %, and the last tenth must not drift by more
+            itself agree within 1 % with the dc deck's operating point at code 6 with the supply behind RSUP at the
+            cells' whole current (startup_op_ua), and the last tenth must not drift by more
             than 0.2 %; else the bench fails.
 Printed ("name = number"):
   idd_cC_xF_ua, ratio_cC_xF     the current at code C (0, 6, 12) with iref at F (0.5, 1, 2) times the bench's
@@ -33,7 +34,7 @@ Printed ("name = number"):
   vth6_x0p5_mv, vth6_x2_mv     the threshold trim's figures (iref x1) and code 6's threshold at x0.5 and x2
   seed_idd_mean_ua, seed_idd_sigma_ua, seed_idd_min_ua, seed_idd_max_ua, seed_3sigma_pct (100 x 3 sigma / mean),
   seed_span_pct (100 x (max - min) / mean / 2, the half-span), mismatch_samples
-  settle_ns, startup_final_ua, startup_drift_pct
+  settle_ns, startup_final_ua, startup_op_ua, startup_drift_pct
 Exits non-zero when a run fails, a value is missing or not finite, or a check above fails.
 """
 import math
@@ -163,6 +164,12 @@ def dc_deck(netlist, header):
         lines += [f"alterparam irefd = {factor:g}*iref_bench", "reset", "let vddv = v(vdd)", *set_code(code), "op",
                   "let ii = -i(vrep)", "let vv = v(fb)",
                   f"echo \"idd_c{code}_{tag(factor)} = $&ii\"", f"echo \"vth_c{code}_{tag(factor)} = $&vv\""]
+    # The start-up's end point (startup_deck): code 6, iref x1, the cells' supply behind RSUP at their whole current
+    # (the code bits stay at vdd, as the start-up's sources do); one step, the current's own change through RSUP
+    # being a thousandth of the drop.
+    lines += ["alterparam irefd = 1*iref_bench", "reset", "let vddv = v(vdd)", *set_code(6), "op",
+              f"let vsend = v(vsup) + {RSUP:g} * i(vsup)", "alter vsup dc = $&vsend", "op", "let ii = -i(vrep)",
+              "echo \"idd_c6_rsup = $&ii\""]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -197,6 +204,7 @@ def main():
     log = run_ngspice(dc_deck(setup.netlist, setup.header), folder / "bias_dc.sp", minutes=10)
     names = [f"idd_c{c}_x1" for c in CODES] + [f"vth_c{c}_x1" for c in CODES] + ["vmid_v"]
     names += [f"{q}_c{c}_{tag(f)}" for q in ("idd", "vth") for f in (0.5, 2.0) for c in ENDS]
+    names.append("idd_c6_rsup")
     v = trim.read_values(log, names)
     iref = IREF
     ratios = []
@@ -269,9 +277,10 @@ def main():
     say("startup_drift_pct", drift)
     if abs(drift) > 0.2:
         raise RuntimeError(f"start-up: the current still drifts {drift:.3f} % over the last tenth")
-    if abs(final / v["idd_c6_x1"] - 1) > 0.01:
+    say("startup_op_ua", v["idd_c6_rsup"] * 1e6)
+    if abs(final / v["idd_c6_rsup"] - 1) > 0.01:
         raise RuntimeError(f"start-up: the end current {final * 1e6:.3f} uA is not the operating point's "
-                           f"{v['idd_c6_x1'] * 1e6:.3f} uA within 1 %")
+                           f"{v['idd_c6_rsup'] * 1e6:.3f} uA (code 6, the supply behind {RSUP:g} ohm) within 1 %")
     say("settle_ns", settle_time(t, i, final) * 1e9)
     vr_final = float(vr[tail].mean())
     say("vref_final_mv", vr_final * 1e3)

@@ -44,11 +44,6 @@
 *                   late and one early group of edges in both orders) and on a flat and a half-flat signal, which
 *                   must read as missing edges and eye 0.
 
-* 10 Gohm from every node to ground (35 pA at vdd/2, against uA in every branch): with rx_amp's threshold loop on vref the
-* transient's operating point at ss failed after gmin and source stepping, "trouble with node xvref.tm" (block_rx_frontend
-* at ss, run /work/runs/ref4/fe); with this shunt the same deck ran through, its eye at d within 0.0003 UI of the
-* figures that run still printed (/work/runs/ref4/fetry).
-.option rshunt=1e10
 .include ../../benches/lib/iref.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp

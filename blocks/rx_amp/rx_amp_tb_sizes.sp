@@ -33,11 +33,6 @@
 *   edges_missing           edges missing or extra over every copy's restore output and d (must be 0)
 *   eyecheck_fail           the measurement's known-answer checks that failed (must be 0), as in block_rx_frontend
 
-* 10 Gohm from every node to ground (35 pA at vdd/2, against uA in every branch): with rx_amp's threshold loop on vref the
-* transient's operating point at ss failed after gmin and source stepping, "trouble with node xvref.tm" (block_rx_frontend
-* at ss, run /work/runs/ref4/fe); with this shunt the same deck ran through, its eye at d within 0.0003 UI of the
-* figures that run still printed (/work/runs/ref4/fetry).
-.option rshunt=1e10
 .include ../../benches/lib/iref.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp

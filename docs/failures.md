@@ -1289,7 +1289,64 @@ transistors); runs in build/, their folders named in the flow's notes.
   rms) and lost the supply aims; a slower loop and other rails made the fits worse (rx_amp's notes, "The forwarded
   reference").
 - Fix: none found; the leaf keeps the bias of before with the port vref (0.15 fF, no device). Pending row
-  rx_reference.
+  rx_reference. Two later cuts are below.
+
+## The receivers against the forwarded reference: what the failed front-end fits were
+- What failed: the front end's fits of the second and third cuts (above) were read as the pattern moving the
+  amplifier's rails. Fitted again with the product's fit_edges on the edge runs' stored waveforms, edge by edge
+  (a scratch script, not in the repository), most of each residual sat in the run's first two edges, the rising one
+  at 0.8 ns and the falling one at 1.8 ns after the deck's start under uic: 8 to 15 ps early and 7 to 119 ps late
+  against the fit. With the edges after 5 ns alone, the second cut's fits at ss were 4.75 / 5.56 ps rms (rise /
+  fall; bench lane at ss, run /work/runs/main/lane_ss1) and the replica on rails of its own 1.94 / 2.21 ps
+  (/work/runs/try4/model_ss), against 6.61 / 15.72 and 5.50 / 32.59 over all edges; the leaf without a loop on vref
+  fits its first edges within about 1 ps (0.49 / 0.64 ps rms at tt, 0.92 / 1.44 at ss, CI-form run of 93e44e6).
+- Cause: the edge run presets every rx_amp node from an operating point with the input tied to the output
+  (deck.receive_states), the crowbar state; on the second and third cuts' rails (5.4 and 20 kohm, 2 pF, or a loop
+  of their own) the cells then take several nanoseconds to reach their operating state on the line, so the first
+  edges meet other rails than the later ones. The later edges still spread by up to +-7 ps with the pattern on the
+  second cut's rails.
+- Fix: none to the fit (its edges and bound stay as they are); the fifth cut's loop (below) left the amplifier's rails
+  as they were before the reference, and its fits held over every edge (0.33 to 1.73 ps rms at tt, ss and ff).
+
+## The receivers against the forwarded reference: a replica of the whole cell on the footer (fourth cut)
+- What failed: a replica of the code-6 cell at 1/3 (6 p / 4 n at vref, its own header 17 fins || 5.1 kohm and
+  footer 12 fins || 5.1 kohm, 0.333 pF each) whose output drove both footers' gates, the amplifier's rails as before
+  the reference (main 18 p / 12 n): at ss the threshold still moved 0.38 mV a mV of its own supply at DC and 0.13 of
+  vref (0.12 / 0.54 at tt, 0.025 / 0.87 at ff; bench model, runs /work/runs/ref4/model_tt, model_ss, model_ff, a
+  scratch netlist). With the main p side at 12 fins the loop reached 0.16 at ss (0.055 at tt, 0.57 of vref at ss;
+  runs m12_tt, m12_ss, m12_ff), but the front end at ss with doubled wires fell to 0.441 UI at d (delay 118.6 ps;
+  block_rx_frontend, run fe12_ss2) against 0.618 for the leaf before the reference.
+- Cause: at ss the footer and the header sit fully on (vdda 12 mV under vdd, vssa 11 mV over vss; scratch operating
+  points): a footer loop can raise the threshold but not lower it, and the natural threshold at ss lies above vdd/2
+  (+9.4 mV), so the loop rests at its end. A weaker p side moves that point under vref, but costs the rising edge at ss.
+- Fix: none kept; the fifth cut moved the loop off the rails (next entry).
+
+## The receivers against the forwarded reference: the loop on an analog leg (fifth cut)
+- What failed: an analog leg pair (24 / 24 fins) whose series devices take vc, the output of a 1/3 replica of the
+  code-6 cell on rails of its own with its input at vref (rx_amp's notes, "Fifth cut"; its schematic at b1c9304) met
+  the DC aim at tt, ss and ff (0.076 / 0.084 / 0.066 mV/mV), every fit and rx_trim, but bench lane at ff found no bit
+  alignment (no bit checked: rows prbs_tt, prbs_corners, prbs_bits) and at ss with doubled wires its flop-input eye
+  was 0.502 UI (0.550 before; runs /work/runs/ref4/lane_ff, lane_ss). On the way: with the trim legs as they were the
+  range at ff narrowed to -13.3 / +10.7 mV and the model trained bit 11 at ff to 0.318 UI (run g4_ff); with twice
+  their fins the input's gates grew from 67 to 153 fins and block_rx_frontend's eye at d at ss with doubled wires fell
+  to 0.546 UI (0.618 before); that deck's operating point at ss needed a 10 Gohm shunt; the cell's current doubled
+  (115.4 uA at tt, code 6) and spread 58.9 to 151.9 uA over 30 mismatch seeds at tt.
+- Cause: the lane's failures are the training's codes: on the model, group 0's clock window at ff was the one code
+  9 (33 mV above its receiver's threshold), and at ss with doubled wires the model was 50 % wide of the lane; the two
+  variants run in bench lane at ss (the trim legs as before; 18 / 18 legs) gave 0.415 and 0.507 UI where the model
+  gave 0.64 to 0.75 for the same codes.
+- Fix: none kept; the leaf keeps the bias of before. What the loop needs first is a model true at ss with doubled
+  wires and a training that does not pick such codes. Pending row rx_reference.
+
+## block_rx_bias: the start-up against an operating point without the supply's 10 ohm
+- What failed: on the fifth cut, block_rx_bias at ss stopped: the start-up's end current, 111.46 uA, was 1.4 % under
+  the operating point's 113.04 (the check asks 1 %).
+- Cause: the start-up deck ramps the supply through 10 ohm (the source's impedance) while the operating point it is
+  compared with had none; the cells' own current drops the supply there, and that cut's current follows its supply
+  (113.04 uA without the drop, 111.40 with it).
+- Fix: the dc deck takes one more operating point, code 6 at iref x1 with the supply lowered by 10 ohm times the cells'
+  whole current (startup_op_ua), and the start-up is checked against it: 111.40 against 111.46 uA at ss on that cut
+  (run /work/runs/ref4/bias_ss); a test holds the deck's point.
 
 ## The forwarded reference in the decks
 - rx_amp's transient block decks (block_rx_frontend, block_rx_sizes, rx_restore's block_rx_restore) took the port

@@ -29,7 +29,7 @@ at tt), so that the reference follows a ripple of the transmit supply about as t
 gates only: at DC it is the transmitter's vmid.
 
 The receivers do not yet decide against it: rx_amp's port vref carries 0.15 fF and no device, and its threshold
-still follows its own supply (0.52 mV a mV at tt). The three cuts whose loops took vref, and why none is kept, are in
+still follows its own supply (0.52 mV a mV at tt). The five cuts whose loops took vref, and why none is kept, are in
 rx_amp's notes ("The forwarded reference"); the pending row rx_reference holds the aim. The model carries the
 reference as the block simulations measure it (rx_ref_follow, the threshold's move a mV of vref: 0 for the leaf as
 it is), so its budget between two chiplets is the figure of the slice as drawn.

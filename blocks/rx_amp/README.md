@@ -33,7 +33,7 @@ footer its bias generator sets from iref (see "Bias through ib" below).
   a replica inverter's threshold vr (1-fin devices, three in series a side); a complement pair (two 1-fin pmos in
   series, gate vgp, into two 1-fin nmos in series as a diode) giving vgn, the footer's gate.
 - vref: the group's forwarded reference (spice/rx_vref.sp) enters at the left edge below ib and carries its 0.15 fF
-  and no device: this bias sets the threshold from the cell's own supply, and none of the three cuts whose loops took
+  and no device: this bias sets the threshold from the cell's own supply, and none of the five cuts whose loops took
   vref is kept ("The forwarded reference" below).
 - iref: 10 uA into the iref net shared by the two rx_amp (data and clock replica), about 5 uA each (the benches
   take it from benches/lib/iref.sp, iref_bench).
@@ -112,10 +112,11 @@ uses .measure.
     code_spread_pct (codes 0, 6, 12 at x1), the thresholds vth_code0_mv .. vth_code12_mv, lsb_min_mv, lsb_max_mv,
     lsb_mid_mv, range_lo_mv, range_hi_mv, vth6_x0p5_mv, vth6_x2_mv; seed_idd_mean_ua, seed_idd_sigma_ua,
     seed_idd_min_ua, seed_idd_max_ua, seed_3sigma_pct, seed_span_pct, mismatch_samples; settle_ns (from the start of
-    the ramp to the last time the current leaves 1 % of its end value), startup_final_ua, startup_drift_pct.
+    the ramp to the last time the current leaves 1 % of its end value), startup_final_ua, startup_op_ua (the operating
+    point at code 6 with the supply behind the start-up's 10 ohm), startup_drift_pct.
   - It fails when a run fails, a value is missing or not finite, the seeds' currents repeat (the seed not in force),
     the current still drifts more than 0.2 % over the transient's last tenth, or the transient's end current is not
-    the .op's within 1 %. Its measurements have known-answer tests (tests/test_rx_bias.py).
+    startup_op_ua within 1 %. Its measurements have known-answer tests (tests/test_rx_bias.py).
   - The temperature ends are the same bench with `--at temp=0` at ss and `--at temp=100` at ff (the corners of the
     sign-off run ss at 100 C and ff at 0 C; the specification's range is 0 to 100 C).
 - Self-check of the eye measurement (eyecheck_fail, must be 0) in both transient decks: the same control code also
@@ -251,8 +252,8 @@ The aim: the threshold follows vref, not the receive die's own supply (at most 0
 and as rms over 10 MHz to 1 GHz, within 0.1 mV a mV of the line's level against the transmitter's supply, the clock
 receiver's crossing at most 0.2 ps a mV of either supply at ss), with rx_trim's rows met. It is not met: the leaf as
 drawn keeps the bias of before (its threshold moves 0.52 mV a mV of its own supply at tt), with the port vref
-carrying 0.15 fF and no device. Three cuts whose loops set the rails from vref were drawn and simulated (below, in
-the order tried); none is kept:
+carrying 0.15 fF and no device. Five cuts whose loops took vref were drawn and simulated (below, in the order tried;
+the fourth and fifth in their own subsections); none is kept:
 1. A copy for each rail (first cut): the supply aims met at tt and ss, the threshold's spread over 30 mismatch seeds
    18.4 mV sigma at tt (3.7 before), beyond the trim's range.
 2. A replica of the code-6 inverter on the rails driving the footer (second cut): every supply aim met at tt, ss and
@@ -287,15 +288,97 @@ The reference's start from power-up on the leaf as drawn (block_rx_bias at tt, t
 /work/runs/main/bias_tt; bench_vref with its transmit supply ramped with the cell's own, 0 to vdd in 20 ns through
 10 ohm): vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on; the cell's current from 50.6 ns on (61.3 uA).
 
-Analysis: a loop that sets the rails from vref leaves the rails' common mode to a loop whose replica sits on the same
-rails as the main inverter, so every edge's current through the header and footer moves the replica's output and
-the footer with it: the front end's delay then depends on the pattern before each edge in a way that the model's
-charge fit (the front end's delay against the bump's overdrive) does not carry, at ss most. Neither more current, a
-slower loop nor other rails took it back. A replica on rails of its own, whose footer gate the amplifier's copies, keeps
-the amplifier's edges out of the loop but not the fits (the falling edge's residual the largest of all), so the
-front end's own rails moving with the pattern, not the loop, may be what the fit does not hold; not yet tried: the
-model's front end with a term for the rails' state, and rails stiff enough (a regulator of their own) that the
-pattern does not move them. Pending row rx_reference holds this.
+4. A replica of the whole code-6 cell at 1/3 on rails of its own driving the footers (fourth cut): at ss the footer
+   and header sit fully on and the loop rests at its end (0.38 mV/mV at ss); with a weaker p side it reached 0.16 at
+   ss but the front end at ss with doubled wires fell to 0.441 UI at d ("Fourth cut" below).
+5. An analog leg pair whose series devices a 1/3 replica of the code-6 cell on rails of its own sets (fifth cut): the
+   DC aim met at tt, ss and ff (0.076 / 0.084 / 0.066 mV/mV), rx_trim met with the threshold centred on vmid at every
+   corner, the bounded budget's eye 0.581 / 0.184 / 0.181 UI; but bench lane at ff received no bit (the training put
+   the clock line at a code the transistors could not align to) and at ss with doubled wires the flop-input eye was
+   0.502 UI ("Fifth cut" below).
+
+Analysis as recorded after the third cut: a loop that sets the rails from vref moves them with every edge's current,
+so the front end's delay follows the pattern in a way that the model's charge fit does not carry. Read again edge by
+edge (the design failures, "The receivers against the forwarded reference: what the failed front-end fits were"),
+most of the failed fits' residual sat in the edge run's first two edges after the deck's start, where the cells on
+those cuts' slower rails had not reached their operating state; without them the second cut's fits at ss were 4.75 /
+5.56 ps rms and the replica on rails of its own 1.94 / 2.21 ps (over 6 with them). The fourth cut found the other
+limit of a loop on the rails, headroom at ss; the fifth took the loop off the rails, met the DC aim and every fit,
+and stopped at the lane: its training on the model put the clock at ff and the data at ss with doubled wires at codes
+where the transistors did worse than the model said (the model 50 % wide of the lane at ss with doubled wires, as it
+is already for the leaf before the loop: 44 %). What the fifth cut needs first is a model true at ss with doubled
+wires and a training that does not pick such codes; its band rms (0.16 to 0.26) and the line's level against the
+threshold (0.15 to 0.23, most of it the level moving more than vmid: 0.55 to 0.66 against 0.5) stay above 0.1 even
+then. Pending row rx_reference holds this.
+
+### Fifth cut (not kept): the threshold loop on an analog leg
+
+Its schematic is blocks/rx_amp/rx_amp.sch at commit b1c9304 (with its netlist case, the trim fault's patch on it and
+the shunt its decks needed); the runs below are of that netlist, in /work/runs/ref4 (not in the repository).
+
+- The loop: an analog leg pair on the main inverter, n and p 24 / 24 fins, each an input device at out (gate in) in
+  series with a control device at the rail (gate vc); raising vc strengthens the n leg and weakens the p leg, so the
+  threshold falls. vc is the output of a threshold replica: the code-6 cell at 1/3 (6 p / 4 n at vref, its own
+  analog legs 8 / 8 at vc) on rails of its own (a header of 17 fins || 5.1 kohm at vgp, a footer of 12 fins || 5.1
+  kohm at vgn, 0.333 pF each: the main's rails at 1/3), with 30 fF on vc. A replica whose threshold lies above vref
+  sees its input under the threshold, its output vc rises, and the legs pull the threshold down. The main's rails
+  are those of the leaf before the loop, so the loop needs no headroom (the fourth cut's limit) and the front end's
+  rails do not move with it.
+- Why 24 / 24 and twice the trim legs' fins: with 12 / 12 and 18 / 18 the loop held 0.64 and 0.75 of vref at ss and
+  0.139 and 0.102 mV/mV of the supply (scratch operating points); 24 / 24 held 0.80 and 0.084. The legs' conduction
+  narrows the trim's steps: with the trim legs as before the range at ff was -13.3 / +10.7 mV about vmid and the model trained bit 11
+  at ff to 0.318 UI against its best 0.830 (bench model at ff, run g4_ff, 100 fF on vc), so the trim legs went to
+  twice their fins (range -20.9 / +19.2 at ff). 30 fF on vc against 100: the band rms at ss 0.26 against 0.37 (bench
+  model at ss, runs h2_ss and h1_ss).
+
+Its figures (transistors; the model's block simulations for the supply figures, the eye on the model):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| threshold - vdd/2, codes 0 / 6 / 12 (mV; block_rx_amp, run blk) | -23.9 / -1.6 / +22.9 | -27.5 / -0.7 / +29.4 | -20.9 / -1.5 / +19.2 |
+| smallest / largest step (mV), monotonic; gain at code 6 (V/V) | 2.04 / 5.82; 31.2 | 2.51 / 7.25; 25.7 | 1.76 / 4.77; 31.7 |
+| cell current at code 6 (uA; 61.5 / 57.5 / 64.4 before the loop) | 115.4 | 113.0 | 105.3 |
+| threshold against its own supply, DC; band rms (mV/mV; bench model, run modelh2) | 0.076; 0.206 | 0.084; 0.261 | 0.066; 0.155 |
+| threshold against vref (ref_follow) | 0.860 | 0.813 | 0.866 |
+| the line's level less the threshold against the transmit supply (mV/mV) | 0.205 | 0.148 | 0.232 |
+| the clock's sampling edge against the receive / transmit supply (ps/mV) | -0.103 / -0.128 | -0.242 / +0.280 | -0.103 / -0.155 |
+| bounded budget's eye (UI; without the ripple) | 0.581 (0.694) | 0.184 (0.479) | 0.181 (0.705) |
+| statistical eye at the trained codes (UI) | 0.742 | 0.511 | 0.749 |
+| front end's fits, rise / fall (ps rms) | 0.47 / 0.55 | 1.73 / 1.53 | 0.60 / 0.33 |
+| rx_trim: after the trim - vmid (mV); pre-trim mean, sigma (mV) (run trim) | -3.93 to +0.08; -0.04, 3.39 | -4.09 to +0.50; +0.56, 2.94 | -4.65 to -0.03; -0.00, 3.55 |
+| the cell's current over 30 mismatch seeds: mean, sigma, min to max (uA; block_rx_bias, run blk) | 118.5, 32.1, 58.9 to 151.9 | 106.8, 13.5, 69.0 to 117.7 | 119.7, 41.1, 74.3 to 207.4 |
+| start-up from the supply's ramp: the current within 1 % from (ns); vref (ns) | 54.0; 28.6 | 30.4; 32.2 | 35.4; 25.7 |
+
+The trim fault (tests/faults/trim_leg_gate.patch as at b1c9304) was caught on it: 15 seeds outside +-15 mV at tt
+and ff, the worst -34.2 mV (bench rx_trim, run trimbug). block_rx_frontend: the eye at d 0.845 UI at tt, 0.617 at ss
+(the deck with the shunt, run fetry) and 0.546 at ss with doubled wires, against 0.618 for the leaf before the loop
+on the same machine (runs fe2b and fe2_pre): the input's gates grew from 67 to 153 fins and its falling delay at ss
+with doubled wires from 59.4 to 62.9 ps (duty-cycle distortion at d -11.3 against -5.1 ps).
+
+Bench lane (runs lane_tt, lane_ss, lane_ff): at tt every row met (the flop-input eye 0.857 UI, 0.755 with doubled
+wires; energy 34.8 fJ a bit against 29.8), at ss every row met (0.765 UI; 0.502 with doubled wires, model_width_agree
+19.4 %), at ff with doubled wires every row met (0.900 UI), but at ff the lane's bit alignment failed and no bit was
+checked (rows prbs_tt, prbs_corners and prbs_bits missed): the training on the model put group 0's clock line at tx
+code 9, the only code of its window [9, 9] (the leaf before the loop: [5, 9], code 7), 33 mV above its receiver's
+threshold. Two variants, each with bench lane at ss (runs lanea_ss, laneb_ss): the trim legs as before with 30 fF on
+vc (the front end at d 0.626 UI at ss with doubled wires with 100 fF, run feg4_ss2): 0.415 UI with doubled wires and
+model_width_agree 21.6 %; analog legs 18 / 18 with the trim legs at 1.5 times: 0.507 UI at ss and 27.1 %. In each the
+training's codes, not the circuit alone, set the lane's eye: the same codes' eye on the model was 0.64 to 0.75 UI.
+
+Not run on it: block_rx_sizes, rx_restore's benches and the other receive block benches, ss 0 C and ff 100 C, and
+CI's form of .ci/run.
+
+### Fourth cut (not kept): a replica of the whole cell drives the footers
+
+A scratch netlist (the leaf before the loop with its complement pair replaced by the replica below; runs in
+/work/runs/ref4: model_tt, model_ss, model_ff, m12_tt, m12_ss, m12_ff, fe12_ss2): the code-6 cell at 1/3 (6 p / 4 n at
+vref, a header of 17 fins || 5.1 kohm at vgp, a footer of 12 fins || 5.1 kohm, 0.333 pF each), its output the gate of
+its own footer and of the main's. At ss the threshold moved 0.38 mV a mV of its own supply and 0.13 of vref (tt 0.12 /
+0.54, ff 0.025 / 0.87; bench model): the header and the footer sit fully on at ss (vdda 12 mV under vdd, vssa 11 mV
+over vss; scratch operating points), and the cell's natural threshold there is +9.4 mV above vdd/2, which a footer
+can raise but not lower. With the main p side at 12 fins (the natural threshold under vref) the loop reached 0.164 at
+ss (0.055 at tt, 0.57 of vref at ss), but the front end at ss with doubled wires fell to 0.441 UI at d (delay 118.6 ps;
+block_rx_frontend) against 0.618.
 
 ### Second cut (not kept): a replica of the code-6 inverter holds the rails
 
@@ -719,6 +802,15 @@ current over the codes that does not undo the trim.
   cancelled it. Fix: the second cut's one replica loop (see "The forwarded reference").
 - The second cut with the ib diode's and mirror's cascodes at vref: rx_trim's seed 20 at ff found no operating
   point ("trouble with node ib"). Fix: self-cascodes (gates at ib).
+- The second and third cuts' front-end fits at ss over 6 ps rms: most of the residual in the edge run's first two
+  edges, before those cuts' slower rails reached their operating state (4.75 / 5.56 and 1.94 / 2.21 ps rms without
+  them). Not a fix of the fit; recorded ("The forwarded reference", the analysis).
+- The fourth cut, a replica of the whole cell driving the footers: at ss the rails sit at the supply and a footer
+  can only raise the threshold (0.38 mV/mV at ss). Not kept.
+- The fifth cut, the loop on an analog leg pair: the DC aim met, but bench lane at ff found no bit alignment at the
+  trained codes and at ss with doubled wires the eye was 0.502 UI. Not kept ("Fifth cut").
+- block_rx_bias at ss on the fifth cut: the start-up's end 1.4 % under an operating point taken without the supply's
+  10 ohm. Fix: the check compares with the operating point behind the same 10 ohm (startup_op_ua).
 
 ## Not run
 

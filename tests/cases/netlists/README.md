@@ -22,13 +22,13 @@ scripts/netlist.sh run again on that commit's schematic and compared with the ca
 | rx_demux2.spice | cells/rx_demux2.sch | 2584b73 | byte for byte | the same |
 | rx_clkbuf.spice | cells/rx_clkbuf.sch | 2584b73 | byte for byte | the same |
 | rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, at half of rx_clkbuf's chain A (N4 27 n / 34 p) with 7.5 fF and 13 / 13 gate fins on d | the commit that sized it so (83c2dff drew it at a quarter, N4 13 / 16, then 12 / 17) | byte for byte (the header comments aside) | the leaf as first drawn: it guards against a change of circuit since then |
-| rx_amp.spice | blocks/rx_amp/rx_amp.sch, the threshold loop on vref (a replica of the code-6 cell at 1/3 on rails of its own, its output vc on an analog leg pair of the main inverter and of the replica; trim legs at twice the fins) | the commit that drew that loop (its message says so) | byte for byte, the header comments aside | the leaf as drawn then: it guards against a change of circuit since, not a redraw (earlier cases: ae643b9's, the two cuts with vref, then the leaf before the loop with the port vref) |
+| rx_amp.spice | blocks/rx_amp/rx_amp.sch, the second cut with vref (a replica of the code-6 inverter, 7 p / 6 n with its gates at vref, drives the footer's gate; the first cut's n copy removed; header 64 fins, footer 108, legs widened) | the commit that drew that cut (its message says so) | byte for byte, the header comments aside | the leaf as drawn then: it guards against a change of circuit since, not a redraw (earlier cases: ae643b9's, then the first cut with vref's) |
 
 rx_amp's case is not the leaf before it was redrawn. Its first case was (netlisted at 2584b73, committed by
 dfc213e), and the redrawn leaf of 2effc36 matched it (the test's comparison, run again on that commit's netlist);
 61f6b0b then replaced it with the redrawn leaf's own netlist when the main inverter went to 10 n / 14 p, and
-e5362c8 and ae643b9 did again for the bias generator and its rails, and the two cuts with vref, the leaf before the loop with its port vref and the loop on vref did again. Since
-then the case is the redrawn leaf's own netlist, so the test compares rx_amp with itself as of the loop on vref.
+e5362c8 and ae643b9 did again for the bias generator and its rails, and the two cuts with vref did again. Since then the
+case is the redrawn leaf's own netlist, so the test compares rx_amp with itself as of its second cut with vref.
 tx_rstring's case, likewise, has been the leaf's own netlist since its resistors were divided for a string shared by
 the group (by 10), and since 3e5fb43 with vmid on a divider of its own and 1 pF on each tap. The nine others are the first-cut
 leaves' netlists, which the redrawn leaves still match.
