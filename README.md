@@ -5,8 +5,8 @@ interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its
 pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI form of .ci/run on a clean clone of 93e44e6 ended
-`SIGNOFF PASS` in 2,521 s (below, "The run"); signoff/pending lists what is not met or not built.
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI form of .ci/run on a clean clone of 64c907c ended
+`SIGNOFF PASS` in 2,322 s (below, "The run"); signoff/pending lists what is not met or not built.
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -21,7 +21,7 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI for
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,31 +65,29 @@ Run: the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:
 
 ### The run
 The table above comes from one run: the CI form of .ci/run (`signoff run -j 32 signoff/halswing.toml` and make test
-beside it) on a clean clone of commit 93e44e6 with shared/ beside it, an empty HOME, CI=true and no standard input,
-on this project's 8-core machine with nothing else running, started on 2026-12-23 at 05:25 UTC (scripts/datasheet.py
+beside it) on a clean clone of commit 64c907c with shared/ beside it, an empty HOME, CI=true and no standard input,
+on this project's 8-core machine with nothing else running, started on 2026-12-23 at 08:52 UTC (scripts/datasheet.py
 made the table, docs/datasheet.md and the plots from that run's folder, scripts/wire_moves.py the two tables below,
 scripts/layout_png.py docs/layout.png from its routed GDS). Nothing is stored between benches or runs. Its last line
-was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,474 s and the faults were caught, 5 of 5, in 1,012 s
+was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,366 s and the faults were caught, 5 of 5, in 923 s
 (rx_trim_offset -16.7 mV at tt for the trim leg's gate; logic_bench 366 checks for the uncleared count; stat_eye_width
 0 UI at tt for the clock buffer's fins; flow_hold_fast -11.7 ps for the hold margin's sign, the whole flow on its copy;
-the flow's set-up stopping on GPL-0301 for the core's utilization); make test passed 772 tests; the whole of CI took
-2,521 s, 42 minutes (Design failures, "CI time": within the 60 minutes that CI's form is to keep, over the 30 it
+the flow's set-up stopping on GPL-0301 for the core's utilization); make test passed 773 tests; the whole of CI took
+2,322 s, 39 minutes (Design failures, "CI time": within the 60 minutes that CI's form is to keep, over the 30 it
 aims at). signoff/pending, printed at its end, lists what is not met or not built: rx_reference, stat_eye_budget,
 two_chiplets, range_ends, training_shortfall, tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins
-and flow_cost. The tree handed in after it differs from 93e44e6 in the datasheet's script (the reference's rows of its
-model section, with a test), in benches/link.py (the budget's two eyes printed by one function; bench model at ff on
-it printed the same figures) and in docs.
+and flow_cost.
 
-Against the table of the run before this tree's changes (the CI-form run of 30c0df0, which the README held before),
-the rows moved in energy alone (0.02845 to 0.02977 pJ/bit at tt, 0.03579 to 0.03711 with doubled wires) and in the
-fourth digit of model_height_agree (6.007 / 0.156 / 1.397 to 6.017 / 0.1555 / 1.395 %) and stat_eye_width at ss
-(0.5372 to 0.5371 UI): the group's string now gives vmid a divider of its own (2.64 fJ a data bit against 1.32), the
-forwarded reference's path (vmid's bump, trace and rx_vref) reaches the receivers' port vref, which no device takes
-yet (rx_amp's notes, "The forwarded reference"; pending row rx_reference), and the taps carry 1 pF each.
+Against the table of the run before (the CI-form run of 93e44e6, which the README held before), no row moved: the
+circuits are the same. Between the two, rx_amp's fourth and fifth cuts with loops on the forwarded reference were
+drawn or simulated and not kept (rx_amp's notes, "The forwarded reference": the fifth, its schematic at b1c9304, met
+the threshold's DC aim against its own supply at every corner, but at its trained codes bench lane at ff found no bit
+alignment and at ss with doubled wires its flop-input eye was 0.502 UI; pending row rx_reference), and block_rx_bias
+now checks its start-up against an operating point behind the same 10 ohm as the start-up's supply.
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png): worst
 setup slack +60.2 ps at the slow corner and +136.9 ps at the fast, worst hold slack +39.8 ps and +16.5 ps, 0
-violations left by detailed routing; bench flow took 1,474 s wall and 4,256 CPU-s at 8 threads beside the transistor
+violations left by detailed routing; bench flow took 1,366 s wall and 3,961 CPU-s at 8 threads beside the transistor
 benches (the flow's notes, "Halving the flow's cost": the half is not reached). The logic's power at 1 GHz (the routed
 layout's report_power, vectorless, random data on tx_word and rxd): 19.85 mW at the slow corner and 23.97 mW at the
 fast, 0.155 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a bit, beside the slice's 0.0298 pJ/bit at tt
@@ -217,12 +215,12 @@ unless said):
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
 The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
-and ff in the CI-form run of 93e44e6 (transistors).
+and ff in the CI-form run of 64c907c (transistors).
 
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
 
 The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
-scripts/datasheet.py, from the CI-form run of 93e44e6 (model).
+scripts/datasheet.py, from the CI-form run of 64c907c (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
@@ -240,11 +238,11 @@ keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bum
 switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
 inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.0 at ff: bench lane in the CI-form run of 93e44e6,
+about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.0 at ff: bench lane in the CI-form run of 64c907c,
 transistors). The group's resistor string holds the keepers' taps (1 pF on each) and gives vmid from a divider of
 its own, which the transmit chiplet forwards on a bump of its own over a shielded trace to the receive chiplet's
-rx_vref; the receivers' port vref takes it, but their bias does not use it yet (the receiver notes, "The forwarded
-reference"; pending row rx_reference). The model states a budget between two chiplets on supplies of their own (a
+rx_vref; the receivers' port vref takes it, but their bias does not use it yet: five cuts whose loops took it are
+recorded and none is kept (the receiver notes, "The forwarded reference"; pending row rx_reference). The model states a budget between two chiplets on supplies of their own (a
 bounded ripple on each, the bench clock's jitter, the receiver's noise) and gives its eye (docs/notes-model.md). The 16-bit bus, two groups of eight bits each with its forwarded clock, is SystemVerilog logic
 (serialisers, deserialisers with word alignment, PRBS7, registers and the training sequencer, in rtl/) and a Python
 model built from block simulations at each corner (halswing/model.py); the logic trains the link on the model, and

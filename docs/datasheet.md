@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -134,7 +134,7 @@ then ran at):
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -183,7 +183,7 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
@@ -210,14 +210,14 @@ of the channel cost most of the difference):
 
 | CPU-s a checked bit (bench lane) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| this run: cpu_lane_s_per_bit | 1.34 | 1.215 | 1.437 | 1.333 | 1.097 | 1.424 |
+| this run: cpu_lane_s_per_bit | 1.22 | 1.061 | 1.369 | 1.22 | 1.031 | 1.292 |
 | before the group's one string (a string in each slice; CI form of e898443) | 0.9625 | 0.8691 | 1.079 | 0.9411 | 0.7873 | 1.051 |
 
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
-both from the same run (the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); then the lane against a full-swing link on the same channel, for each:
+both from the same run (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); then the lane against a full-swing link on the same channel, for each:
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
 |---|---|---|---|---|---|---|
@@ -270,13 +270,13 @@ The full-swing figure is computed, not simulated (halswing/lane.py, energy_figur
 
 The logic's cells: 3386 um2, 39 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1474 s wall, 4256 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1366 s wall, 3961 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)):
+(the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -339,23 +339,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 93e44e6 (2026-12-23, started 05:25 UTC; SIGNOFF PASS in 2,521 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
 
 ![the logic's layout](layout.png)
 
@@ -405,14 +405,14 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 93e44e6; transistors for the block simulations, the clock's edge through the model). Three cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms (the falling edge's the worst) and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss). Analysis: with the loop kept out of the amplifier's rails the fits still fail, which points (not shown) to the amplifier's own rails moving with the pattern on the larger resistors and capacitors that the supply aims need, a move that the model's charge fit of the front end does not hold; not yet tried: the model's front end with a term for the rails' state, and rails stiff enough (a regulator of their own) that the pattern does not move them.
-- `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 9.1 / 25.2 / 6.5 ps peak; without the ripple 0.664 / 0.501 / 0.737 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 3.1 / 3.9 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.089 UI (bench model in the CI-form run of 93e44e6, sensitivities from block simulations on the transistors, the eye on the model). No row of the locked limits holds the figure yet. Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
+- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 64c907c; transistors for the block simulations, the clock's edge through the model). Five cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss); (4) a replica of the whole code-6 cell at 1/3 on rails of its own driving both footers: 0.38 mV/mV at ss (0.12 / 0.025 at tt / ff), and with the main p side at 12 fins 0.16 at ss but the front end's eye at d at ss with doubled wires 0.441 UI against 0.618; (5) an analog leg pair of the inverter whose series devices a 1/3 replica of the code-6 cell on rails of its own sets (its schematic at commit b1c9304): the best figures of any cut that kept every fit and rx_trim, own supply 0.076 / 0.084 / 0.066 mV/mV at DC (the aim met), 0.21 / 0.26 / 0.16 rms over the band, 0.86 / 0.81 / 0.87 of vref, the line's level against it 0.21 / 0.15 / 0.23, the clock's sampling edge -0.10 / -0.24 / -0.10 ps a mV of the receive supply and -0.13 / +0.28 / -0.15 of the transmit supply, the bounded budget's eye 0.581 / 0.184 / 0.181 UI (bench model, runs in /work/runs/ref4; transistors for the block simulations, the eye on the model), but bench lane at ff found no bit alignment at its trained codes (the training put group 0's clock at tx code 9, its window one code wide, 33 mV above its receiver's threshold) and at ss with doubled wires its flop-input eye was 0.502 UI (0.550 before), the cell's current nearly doubled (115.4 uA at tt, 61.5 before) and spread 58.9 to 151.9 uA over 30 mismatch seeds at tt. Analysis: the second and third cuts' fits failed mostly on the edge run's first two edges, before those cuts' slower rails reached their operating state (4.75 / 5.56 and 1.94 / 2.21 ps rms without them); a loop on the rails has no headroom at ss, where the header and footer sit fully on (the fourth cut); off the rails (the fifth) the circuit meets the DC aim and stops at the training, whose model is 50 % wide of the lane at ss with doubled wires (44 % already before the loop) and whose clock window at ff shrank to one code: the loop needs a model true there and a training that does not pick such codes first. The band's rms needs a loop faster than the local rails' pole, and the line's level moves 0.55 to 0.66 mV a mV of the transmitter's supply against vmid's 0.5, so a threshold that followed vref whole would still leave 0.05 to 0.16 of that aim's 0.1.
+- `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 9.1 / 25.2 / 6.5 ps peak; without the ripple 0.664 / 0.501 / 0.737 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 3.1 / 3.9 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.089 UI (bench model in the CI-form run of 64c907c, sensitivities from block simulations on the transistors, the eye on the model). No row of the locked limits holds the figure yet. The fifth cut of rx_amp's loop on vref (rx_reference; not kept) gave 0.581 / 0.184 / 0.181 UI on the model (bench model, runs in /work/runs/ref4). Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
 - `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of an earlier tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and the training does not know the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit. The forwarded reference's path is now in the lane, but the receivers do not yet decide against it (rx_reference).
 - `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
-- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (bits 12 / 0 / 11; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of 93e44e6, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.537 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the trained codes (data 7 / 1, clock 8 / 6) give a flop-input eye of 0.550 UI, where the model's width is 44.1 % off the lane's (bench lane in the CI-form run of 93e44e6; no row reads that place's agreement).
-- `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of 93e44e6, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
-- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 29.77 fJ and 2.26x (bench lane at tt in the CI-form run of 93e44e6, transistors; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
-- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of 93e44e6, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
+- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (bits 12 / 0 / 11; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of 64c907c, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.537 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the trained codes (data 7 / 1, clock 8 / 6) give a flop-input eye of 0.550 UI, where the model's width is 44.1 % off the lane's (bench lane in the CI-form run of 64c907c; no row reads that place's agreement).
+- `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of 64c907c, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
+- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 29.77 fJ and 2.26x (bench lane at tt in the CI-form run of 64c907c, transistors; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
+- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of 64c907c, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
 - `rx_bias_iref`: rx_amp's current does not follow iref within +-10 %: after three recorded attempts (rx_amp's text, "The current against iref" and "Third attempt: a replica of the amplifier in the loop") the leaf keeps its present generator, whose code-6 current at iref x1 spans 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C (block_rx_bias, transistors), 60.1 uA at ss at twice iref against 127.5, 3 sigma 55 % at tt. Best figures, the third attempt (a scratch netlist, not kept): k x iref within 0.99 to 1.03 at tt, ss, ff and ff 100 C, 0.89 at ss 0 C, -14 to -27 % at twice iref at tt, ss and ss 0 C, but the threshold's sigma over 30 seeds 21 to 25 mV (rx_trim at tt: +19.1 mV against +-15) and operating points missing at ff. Analysis: at ss 0 C the inverter alone carries at most 37.9 uA with its rails at the supply, so a current that follows iref to twice must be at most about 17 uA at x1; the inverter's own mismatch is 3 sigma 12 to 18 %; a replica's and its amplifiers' offsets reach the threshold one for one.
 - `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires, every row met (bench lane on the merge of rx_databuf, transistors; at ss, ff and both with doubled wires the training gave the codes of the tree before it, so those figures are the buffer's alone; at tt and at tt with doubled wires it gave codes of their own, and replays at the former codes there gave +0.30 and +0.23 ps: rx_databuf's text). Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
 - `flow_cost`: the logic's flow is not at half of e1f8b55's cost: bench flow alone at 8 threads took 854 s wall and 3,982 CPU-s against e1f8b55's 1,257 s and 6,765 CPU-s, run one after the other on this machine on 2026-12-22 (0.68 and 0.59; the flow's notes, "Halving the flow's cost"); every flow row met. Three attempts recorded there: (1) the core at 35 % and a placement density of 0.45; (2) two sites of padding and global routing's M2 and M3 derated by 0.55 and 0.45; (3) the inputs' least delay 21 ps and M2 / M3 derated by 0.70 and 0.60 (kept: detailed routing 474 s and 3,311 CPU-s against 875 and 6,070). Analysis: detailed routing's first two passes are three quarters of its cost and follow the nets and pins routed, not the violations left; the other steps take 357 s of wall, more than half of the 617 s a half allows; a half needs the routed logic smaller by about a third (22,228 cells after synthesis, 3,621 flops, 1,600 hold buffers). Next: registers without a reset where nothing reads them before they are loaded, the sequencer's per-line results in fewer flops.
