@@ -165,8 +165,9 @@ def dc_deck(netlist, header):
                   "let ii = -i(vrep)", "let vv = v(fb)",
                   f"echo \"idd_c{code}_{tag(factor)} = $&ii\"", f"echo \"vth_c{code}_{tag(factor)} = $&vv\""]
     # The start-up's end point (startup_deck): code 6, iref x1, the cells' supply behind RSUP at their whole current
-    # (the code bits stay at vdd, as the start-up's sources do); one step, the current's own change through RSUP
-    # being a thousandth of the drop.
+    # (the code bits stay at vdd, as the start-up's sources do); one step: the current's change between the two points
+    # changes the drop in the same proportion (1.4 % of it on the fifth cut of rx_amp's loop on vref), which a second
+    # step would take in.
     lines += ["alterparam irefd = 1*iref_bench", "reset", "let vddv = v(vdd)", *set_code(6), "op",
               f"let vsend = v(vsup) + {RSUP:g} * i(vsup)", "alter vsup dc = $&vsend", "op", "let ii = -i(vrep)",
               "echo \"idd_c6_rsup = $&ii\""]

@@ -1346,7 +1346,9 @@ transistors); runs in build/, their folders named in the flow's notes.
   (113.04 uA without the drop, 111.40 with it).
 - Fix: the dc deck takes one more operating point, code 6 at iref x1 with the supply lowered by 10 ohm times the cells'
   whole current (startup_op_ua), and the start-up is checked against it: 111.40 against 111.46 uA at ss on that cut
-  (run /work/runs/ref4/bias_ss); a test holds the deck's point.
+  (run /work/runs/ref4/bias_ss); on the leaf as drawn 61.35 / 56.95 / 64.20 against 61.35 / 56.95 / 64.21 uA at tt /
+  ss / ff (against 61.48 / 57.48 / 64.39 without the 10 ohm; run /work/runs/main/bias_fix); a test holds the deck's
+  point.
 
 ## The forwarded reference in the decks
 - rx_amp's transient block decks (block_rx_frontend, block_rx_sizes, rx_restore's block_rx_restore) took the port
