@@ -76,7 +76,9 @@ the flow's set-up stopping on GPL-0301 for the core's utilization); make test pa
 2,322 s, 39 minutes (Design failures, "CI time": within the 60 minutes that CI's form is to keep, over the 30 it
 aims at). signoff/pending, printed at its end, lists what is not met or not built: rx_reference, stat_eye_budget,
 two_chiplets, range_ends, training_shortfall, tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins
-and flow_cost.
+and flow_cost. The tree handed in after it differs from 64c907c in docs, the figures' runs named in signoff/pending
+and a comment of block_rx_bias's script (a bench that no row reads; make test in a new user's clean clone of the
+handed-in tree passed its 773 tests).
 
 Against the table of the run before (the CI-form run of 93e44e6, which the README held before), no row moved: the
 circuits are the same. Between the two, rx_amp's fourth and fifth cuts with loops on the forwarded reference were

@@ -326,10 +326,10 @@ the shunt its decks needed); the runs below are of that netlist, in /work/runs/r
   rails do not move with it.
 - Why 24 / 24 and twice the trim legs' fins: with 12 / 12 and 18 / 18 the loop held 0.64 and 0.75 of vref at ss and
   0.139 and 0.102 mV/mV of the supply (scratch operating points); 24 / 24 held 0.80 and 0.084. The legs' conduction
-  narrows the trim's steps: with the trim legs as before the range at ff was -13.3 / +10.7 mV about vmid and the model trained bit 11
-  at ff to 0.318 UI against its best 0.830 (bench model at ff, run g4_ff, 100 fF on vc), so the trim legs went to
-  twice their fins (range -20.9 / +19.2 at ff). 30 fF on vc against 100: the band rms at ss 0.26 against 0.37 (bench
-  model at ss, runs h2_ss and h1_ss).
+  narrows the trim's steps: with the trim legs as before the range at ff was -13.3 / +10.7 mV about vmid and the
+  model trained bit 11 at ff to 0.318 UI against its best 0.830 (bench model at ff, run g4_ff, 100 fF on vc), so the
+  trim legs went to twice their fins (range -20.9 / +19.2 at ff). 30 fF on vc against 100: the band rms at ss 0.26
+  against 0.37 (bench model at ss, runs h2_ss and h1_ss).
 
 Its figures (transistors; the model's block simulations for the supply figures, the eye on the model):
 
