@@ -208,9 +208,13 @@ def metered_levels(folder, cells=METERED_CELLS):
     return path
 
 
+# halswing_slice's supply ports, each chiplet's own, by the side of the energy split that each feeds
+SLICE_SUPPLIES = {"vddd_t": "data", "vddd_r": "data", "vddc_t": "clock", "vddc_r": "clock"}
+
+
 def meter_paths(text=None, top="xdut"):
     """The metered blocks of halswing_slice under the instance `top`: {path: (cell, side)} with path the meter's
-    place (e.g. xdut.xtx.xdrv.vpxpulse) and side 'data' or 'clock' by the supply (vddd or vddc) that feeds it,
+    place (e.g. xdut.xtx.xdrv.vpxpulse) and side 'data' or 'clock' by the supply (SLICE_SUPPLIES) that feeds it,
     found by walking the levels' text (all of LEVELS by default) from halswing_slice down."""
     if text is None:
         text = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEVELS)
@@ -244,7 +248,7 @@ def meter_paths(text=None, top="xdut"):
                 walk(sub, f"{path}.{name}", lambda n, inner=inner, outer=supply_of: outer(inner.get(n, "")) if n in inner else None)
 
     top_ports = subckts["halswing_slice"][0]
-    walk("halswing_slice", top, lambda n: {"vddd": "data", "vddc": "clock"}.get(n) if n in top_ports else None)
+    walk("halswing_slice", top, lambda n: SLICE_SUPPLIES.get(n) if n in top_ports else None)
     return found
 
 

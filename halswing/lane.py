@@ -446,7 +446,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
     lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {deck.code_nets(dtc)} {deck.code_nets(ctc)} 0 txpad txcpad"
                  f" txrpad\n+ rxpad rxcpad rxrpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
-                 f"\n+ {TAP_PORTS} iref vddd vddc 0 halswing_slice")
+                 f"\n+ {TAP_PORTS} iref vddd vddc 0 vddd vddc 0 halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
     # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
     channel_ic = setup.folder / "channel_ic.spice"

@@ -227,9 +227,14 @@ PIN_TEXT = {
            "the data bit is column 1, the clock column 4), for those lines' keepers"),
     "sm": ("TX", "out", "the same for vmid"),
     "sl": ("TX", "out", "the same for vlo"),
-    "vddd": ("both", "supply", "the data bit's blocks on both chiplets, 0.7 V +-5 %"),
-    "vddc": ("both", "supply", "the clock path's blocks on both chiplets, the same supply as vddd, metered apart"),
-    "vss": ("both", "ground", "ground"),
+    "vddd_t": ("TX", "supply", "the data bit's blocks on the transmit chiplet, 0.7 V +-5 % at the die"),
+    "vddc_t": ("TX", "supply", "the clock path's blocks and the group's string on the transmit chiplet, the same "
+               "supply as vddd_t, metered apart"),
+    "vss_t": ("TX", "ground", "the transmit chiplet's ground"),
+    "vddd_r": ("RX", "supply", "the data bit's blocks on the receive chiplet, 0.7 V +-5 % at the die"),
+    "vddc_r": ("RX", "supply", "the clock path's blocks on the receive chiplet, the same supply as vddd_r, metered "
+               "apart"),
+    "vss_r": ("RX", "ground", "the receive chiplet's ground"),
 }
 
 # The register block (rtl/hs_regs.sv, its header's map; the reset values as its reset and hs_sequencer's set them).

@@ -13,8 +13,8 @@ from halswing import floorplan as fp
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_driver", "tx_slice", "tx_clock", "tx_taps", "rx_slice", "rx_clock", "rx_vref", "halswing_slice"]
-RAILS = {"vdd", "vss", "vddd", "vddc", "0"}
-WIRE = re.compile(r"^c\S*\s+(\S+)\s+vss\s+\{([0-9.]+)f\*cap_scale\*wire_scale\}\s*$", re.I)
+RAILS = {"vdd", "vss", "vddd", "vddc", "0", "vddd_t", "vddc_t", "vss_t", "vddd_r", "vddc_r", "vss_r"}
+WIRE = re.compile(r"^c\S*\s+(\S+)\s+vss(?:_[tr])?\s+\{([0-9.]+)f\*cap_scale\*wire_scale\}\s*$", re.I)
 
 
 def level_body(level):

@@ -177,7 +177,7 @@ def test_lane_deck_puts_nine_keepers_on_the_groups_one_string(tmp_path):
     # no string of the deck's own: the one string is halswing_slice's (its tx_taps)
     assert not [line for line in lines if line.split() and line.split()[-1] == "tx_rstring"]
     dut = next(line for line in lines if line.startswith("xdut "))
-    assert dut.split()[-6:-5] == ["sl8"] and lane.TAP_PORTS in dut
+    assert dut.split()[-9:-8] == ["sl8"] and lane.TAP_PORTS in dut
     # each copy's keeper on its own column's taps, through the column's drop
     drivers = {line.split()[0]: line.split() for line in lines if line.split() and line.split()[-1] == "tx_driver"}
     assert sorted(drivers) == sorted(f"x{n}drv" for n in ("na", "nb", "nc", "nd", "ga", "gd", "gb"))

@@ -90,7 +90,7 @@ def test_bench_vref_and_refline_nodes_exist_as_the_ic_lines_name_them():
 
 def test_every_receiver_of_the_slice_decides_against_the_one_reference():
     slice_ = (ROOT / "spice" / "halswing_slice.sp").read_text()
-    assert "xrv rxrpad vref vss rx_vref" in slice_
+    assert "xrv rxrpad vref vss_r rx_vref" in slice_
     rx = [l for l in slice_.splitlines() if l.startswith(("xrx ", "xrxc "))]
     assert len(rx) == 2 and all(" iref vref " in l for l in rx)
     for level, inst in (("rx_slice", "xamp"), ("rx_clock", "xamp")):

@@ -345,7 +345,7 @@ def level_caps(path, subckt):
     text = (ROOT / path).read_text()
     m = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S)
     assert m, f"no subckt {subckt} in {path}"
-    return {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss \{([\d.]+)f\*cap_scale\*wire_scale\}", m.group(0), re.M)}
+    return {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss(?:_[tr])? \{([\d.]+)f\*cap_scale\*wire_scale\}", m.group(0), re.M)}
 
 
 def test_wire_loads_are_the_levels():
@@ -361,7 +361,7 @@ def test_wire_loads_are_the_levels():
     assert rs.WIRES == pytest.approx(want)
     assert {top[f"cw{n}"] for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")} == {top["cwck"]}
     assert "cload_d" not in slice_ and "cload_db" not in slice_
-    deck = {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss \{([\d.]+)f\*cap_scale\*wire_scale\}",
+    deck = {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss(?:_[tr])? \{([\d.]+)f\*cap_scale\*wire_scale\}",
                                                        (ROOT / "blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp").read_text(), re.M)}
     assert deck["cwcao"] == pytest.approx(clock["cwao"]) and deck["cwcin"] == pytest.approx(clock["cwci"])
     for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb"):
