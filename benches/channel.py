@@ -17,7 +17,8 @@ works in $SIGNOFF_DIR, and prints its figures as "name = number" on stdout (note
 
 The channel netlist is build/channel/channel.spice, written at build by
 `python3 scripts/make_channel.py build/channel/channel.spice`; the bench does not write it and fails when it is
-missing. The model is compared at the header's res_scale and cap_scale (its R and C scaled as the ladder's are).
+missing. The model is compared at the line's scales (its R and C scaled as the ladder's are): the header's
+line_res_scale and line_cap_scale when the run gives them, else its res_scale and cap_scale (line_scales).
 ngspice: plain `ngspice -b` when SPICE_USERINIT_DIR is set (signoff's environment), else scripts/ngspice.sh; the log
 is read for errors either way. Exit status 1 on any failure.
 """
@@ -68,12 +69,23 @@ def header_scale(text, name):
     return 1.0 if val is None else val
 
 
-def deck_text(header, netlist, pulse):
+def line_scales(text):
+    """(line_res_scale, line_cap_scale) of the header text: each its own .param when present, else res_scale or
+    cap_scale (header_scale: 1 when that is absent too), as halswing/deck.py's line_scales reads a corner's header."""
+    def one(name, default):
+        given = any(re.match(r"^\s*\.param\b", line, re.I) and re.search(rf"\b{name}\s*=", line, re.I)
+                    for line in text.splitlines())
+        return header_scale(text, name if given else default)
+    return one("line_res_scale", "res_scale"), one("line_cap_scale", "cap_scale")
+
+
+def deck_text(header, netlist, pulse, line_res=1.0, line_cap=1.0):
     pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in pulse.pwl())
     step = pulse.dt
     return f"""* bench channel: the fitted ladder in 50 ohm ports (S21, loss, pulse), and its capacitances by .ac
 .param cap_scale=1 res_scale=1 wire_scale=1 vdd=0.7
 .include {header}
+.param line_res_scale={line_res:.6g} line_cap_scale={line_cap:.6g}
 .include {netlist}
 * S21 and the pulse: a 50 ohm source at d_near, 50 ohm at d_far, both neighbours in 50 ohm at both ends.
 * The 50 ohm port resistors define S21 and are not scaled.
@@ -134,13 +146,13 @@ def run_ngspice(deck, log):
 
 def measure(work, header, netlist):
     text = Path(header).read_text()
-    res_scale, cap_scale = header_scale(text, "res_scale"), header_scale(text, "cap_scale")
+    res_scale, cap_scale = line_scales(text)  # the line's: the ladder's R and C are scaled by these
     elements = channel.read_netlist(Path(netlist).read_text())
     caps_nl = {k: v * cap_scale for k, v in channel.netlist_caps(elements).items()}
 
     pulse = channel.Pulse()
     deck = work / "channel.cir"
-    deck.write_text(deck_text(header, netlist, pulse))
+    deck.write_text(deck_text(header, netlist, pulse, res_scale, cap_scale))
     for name in ("ch_ac.txt", "ch_ac4.txt", "ch_cap.txt", "ch_tran.txt"):
         (work / name).unlink(missing_ok=True)
     run_ngspice(deck, work / "channel.log")
@@ -174,7 +186,7 @@ def measure(work, header, netlist):
             raise BenchError(f"capacitance to {name}: {meas * 1e12:.5f} pF by ac, {nl * 1e12:.5f} pF in the netlist")
     note(f"capacitances by ac at 10 MHz: ground {c_ground * 1e12:.5f} pF, a {c_a * 1e12:.5f} pF, "
          f"b {c_b * 1e12:.5f} pF; netlist sums {caps_nl['d'] * 1e12:.5f}, {caps_nl[('a', 'd')] * 1e12:.5f}, "
-         f"{caps_nl[('b', 'd')] * 1e12:.5f} pF (res_scale {res_scale:g}, cap_scale {cap_scale:g})")
+         f"{caps_nl[('b', 'd')] * 1e12:.5f} pF (line_res_scale {res_scale:g}, line_cap_scale {cap_scale:g})")
 
     tr = channel.read_wrdata(work / "ch_tran.txt", ["vfar"])
     t_ng, v_ng = tr["time"], tr["vfar"]

@@ -69,7 +69,7 @@ def seed_deck(setup, netlist, seed, devices, rshunt=None):
     lines = [f"* rx_trim: rx_amp + rx_restore, mismatch seed {seed}",
              f".option seed={seed}",  # ahead of the header's own seed option: the first one counts
              f".option rshunt={rshunt:g}",  # see SHUNTS
-             f'.include "{setup.header}"', f'.include "{netlist}"',
+             f'.include "{setup.header}"', decks.line_scale_lines(setup.header), f'.include "{netlist}"',
              f'.include "{decks.refline_netlist()}"', f'.include "{decks.ROOT / "spice" / "rx_vref.sp"}"',
              "vvdd vdd 0 {vdd}", "vstr str 0 {vdd}", "iib vdd ib %.4g" % IB,
              "xstr vhi vmid vlo str 0 tx_rstring",

@@ -1417,7 +1417,7 @@ def rx_noise(runner, rx_code, theta, f_lo=1e6, f_hi=100e9):
     lines = ["* rx_amp noise at its threshold", ".option sparse", deck.includes(setup, False),
              "vvdd vdd 0 {vdd}", "vchi chi 0 {vdd}", deck.vref_source(tx_supply="vdd"),
              f"vin vs 0 dc {theta:.6f} ac 1", "rin vs in {50*res_scale}",
-             "cbump in 0 {150f*cap_scale}", f"cwin in 0 {floorplan.load('rx_slice', 'rxpad')}",
+             "cbump in 0 {150f*line_cap_scale}", f"cwin in 0 {floorplan.load('rx_slice', 'rxpad')}",
              f"xamp in ao {deck.code_nets(rx_code)} ib vref vdd 0 rx_amp", f"iib vdd ib {IREF_HALF:.4g}",
              "xres ao ro vdd 0 rx_restore", f"cwao ao 0 {floorplan.load('rx_slice', 'ao')}",
              f"cwro ro 0 {floorplan.load('rx_slice', 'dr')}",
@@ -1520,7 +1520,7 @@ def supply_dc_ac(runner, theta):
         lines.append(f"vs{k} vr{k} 0 dc {{vdd}} ac {sup_ac}")
         lines += on_supply([
             f"vin{k} vs_{k} 0 dc {theta:.6f} ac {in_ac}", f"rin{k} vs_{k} in{k} {{50*res_scale}}",
-            f"cb{k} in{k} 0 {{150f*cap_scale}}", f"cwi{k} in{k} 0 {floorplan.load('rx_slice', 'rxpad')}",
+            f"cb{k} in{k} 0 {{150f*line_cap_scale}}", f"cwi{k} in{k} 0 {floorplan.load('rx_slice', 'rxpad')}",
             f"xamp{k} in{k} ao{k} {deck.code_nets(SUPPLY_CODE)} ib{k} vref vdd 0 rx_amp", f"iref{k} vdd ib{k} {IREF_HALF:.4g}",
             f"xres{k} ao{k} ro{k} vdd 0 rx_restore", f"cwao{k} ao{k} 0 {floorplan.load('rx_slice', 'ao')}",
             f"cwro{k} ro{k} 0 {floorplan.load('rx_slice', 'dr')}"], f"vr{k}")
@@ -1672,7 +1672,7 @@ def supply_paths_deck(setup, thetas, clock, rshunt=SUPPLY_CLOCK_SHUNTS[0]):
     for k, sign in SUPPLY_SIDES:
         lines.append(f"vs{k} vr{k} 0 {{vdd+({sign * SUPPLY_STEP:.4g})}}")
         src, mids = supply_input_pwl(f"vin{k}", f"s{k}", thetas[k], clock)
-        lines += [src, f"rin{k} s{k} in{k} {{50*res_scale}}", f"cb{k} in{k} 0 {{150f*cap_scale}}"]
+        lines += [src, f"rin{k} s{k} in{k} {{50*res_scale}}", f"cb{k} in{k} 0 {{150f*line_cap_scale}}"]
         if clock:
             lines += on_supply(clock_front_lines(f"p{k}", f"in{k}", (SUPPLY_CODE,)), f"vr{k}")
             probes += [f"v(in{k})", f"v(ck_0p{k})", f"v(ckb_0p{k})"]

@@ -574,6 +574,7 @@ def build_ladder(params=None, n_sections=N_SECTIONS):
 # ------------------------------------------------------------------------------------------- netlist in and out
 
 SUBCKT = "hs_channel"
+RES, CAP = "line_res_scale", "line_cap_scale"  # the parameters that scale the trace's R and C in the netlist
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -601,22 +602,24 @@ def spice_text(ladder, generator="scripts/make_channel.py"):
         % len(sh.branches),
         "* T lines behind the ladders hold %.4f of L0 and C0: d z0 %.4g ohm td %.4g ps; a, b z0 %.4g ohm td %.4g ps."
         % (ladder.frac, zt, tt * 1e12, za, ta * 1e12),
-        "* Every R is {value*res_scale}, every C {value*cap_scale}; inductors are not scaled. A T line keeps its",
-        "* inductance z0 td and scales its capacitance td / z0 by cap_scale: z0 / sqrt(cap_scale),",
-        "* td * sqrt(cap_scale) (its delay scales as sqrt(cap_scale)).",
+        "* Every R is {value*line_res_scale}, every C {value*line_cap_scale}: the interposer's own scales, which a",
+        "* deck sets after the corner's header (halswing/deck.py, line_scale_lines: the corner's res_scale and",
+        "* cap_scale unless the run gives line_res_scale, line_cap_scale). Inductors are not scaled. A T line keeps",
+        "* its inductance z0 td and scales its capacitance td / z0 by line_cap_scale: z0 / sqrt(line_cap_scale),",
+        "* td * sqrt(line_cap_scale) (its delay scales as sqrt(line_cap_scale)).",
         f".subckt {SUBCKT} {' '.join(PORTS)} vss",
     ]
     for e in ladder.elements:
         nodes = " ".join(e.nodes)
         if e.kind == "R":
-            lines.append(f"{e.name} {nodes} {{{_fmt(e.value)}*res_scale}}")
+            lines.append(f"{e.name} {nodes} {{{_fmt(e.value)}*{RES}}}")
         elif e.kind == "C":
-            lines.append(f"{e.name} {nodes} {{{_fmt(e.value)}*cap_scale}}")
+            lines.append(f"{e.name} {nodes} {{{_fmt(e.value)}*{CAP}}}")
         elif e.kind == "L":
             lines.append(f"{e.name} {nodes} {_fmt(e.value)}")
         elif e.kind == "T":
             z0, td = e.value
-            lines.append(f"{e.name} {nodes} z0={{{_fmt(z0)}/sqrt(cap_scale)}} td={{{_fmt(td)}*sqrt(cap_scale)}} rel=10")
+            lines.append(f"{e.name} {nodes} z0={{{_fmt(z0)}/sqrt({CAP})}} td={{{_fmt(td)}*sqrt({CAP})}} rel=10")
         else:
             raise ValueError(f"unknown element kind {e.kind!r}")
     lines.append(f".ends {SUBCKT}")
@@ -633,10 +636,10 @@ def read_netlist(text):
         raise ValueError(f"no .subckt {SUBCKT} ... .ends in the netlist")
     if m.group(1).split() != list(PORTS) + ["vss"]:
         raise ValueError(f".subckt {SUBCKT} ports are {m.group(1).split()}, not {list(PORTS) + ['vss']}")
-    rcl = re.compile(rf"^([RCLrcl]\S*)\s+(\S+)\s+(\S+)\s+(?:\{{({_NUM})\*(res_scale|cap_scale)\}}|({_NUM}))\s*$")
-    tln = re.compile(rf"^([Tt]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+z0=\{{({_NUM})/sqrt\(cap_scale\)\}}\s+"
-                     rf"td=\{{({_NUM})\*sqrt\(cap_scale\)\}}\s+rel=10\s*$")
-    want = {"R": "res_scale", "C": "cap_scale", "L": None}
+    rcl = re.compile(rf"^([RCLrcl]\S*)\s+(\S+)\s+(\S+)\s+(?:\{{({_NUM})\*({RES}|{CAP})\}}|({_NUM}))\s*$")
+    tln = re.compile(rf"^([Tt]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+z0=\{{({_NUM})/sqrt\({CAP}\)\}}\s+"
+                     rf"td=\{{({_NUM})\*sqrt\({CAP}\)\}}\s+rel=10\s*$")
+    want = {"R": RES, "C": CAP, "L": None}
     out = []
     for raw in m.group(2).splitlines():
         line = raw.strip()

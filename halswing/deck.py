@@ -142,10 +142,12 @@ def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", sup
 
 
 def includes(setup, with_levels=True, metered=False):
-    """Model header, the leaves as signoff gives them, kit cells, bumps, the channel and the levels above; with
+    """Model header (and the line's scales after it, line_scale_lines), the leaves as signoff gives them, kit cells,
+    bumps, the channel and the levels above; with
     metered (True: every metered cell, or a set of cells), the levels as metered_levels writes them (a 0 V source
     in each such block's supply)."""
-    lines = [f'.include "{setup.header}"', f'.include "{setup.netlist}"', f'.include "{kit_cells(setup)}"',
+    lines = [f'.include "{setup.header}"', line_scale_lines(setup.header), f'.include "{setup.netlist}"',
+             f'.include "{kit_cells(setup)}"',
              f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"', f'.include "{refline_netlist()}"']
     if not with_levels:  # the reference's receive-side low pass, which bench_vref places (the levels hold it too)
         lines.append(f'.include "{ROOT / "spice" / "rx_vref.sp"}"')
@@ -269,6 +271,55 @@ def kit_cells(setup):
     if not path.exists():
         kit.write(path, kit.KIT_CELLS)
     return path
+
+
+# The interposer's R and C apart from the die's: the channel (build/channel/channel.spice), the bumps (hs_bump) and the
+# forwarded reference's trace and bumps (benches/lib/refline.sp) scale their resistors by line_res_scale and their
+# capacitors by line_cap_scale; the die's wire loads, its leaves and the benches' own sources keep res_scale and
+# cap_scale. A run sets them with `signoff sim ... --at line_res_scale=0.85 --at line_cap_scale=0.85` (signoff writes
+# `.param line_res_scale=0.85` into the corner's header); unset, each is the corner's own scale, so that such a run
+# is the corner as it was. Every deck that includes those files takes line_scale_lines after the header.
+LINE_SCALES = {"line_res_scale": "res_scale", "line_cap_scale": "cap_scale"}  # each one's default: the corner's
+
+
+def header_params(text):
+    """The `.param NAME=VALUE` pairs of a SPICE header text as {name (lower case): [VALUE text, ...]}, in order."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*\.param\s+(.*)$", line, re.I)
+        if m:
+            for p in re.finditer(r"(\w+)\s*=\s*([^\s$;]+)", m.group(1).split("$")[0]):
+                out.setdefault(p.group(1).lower(), []).append(p.group(2))
+    return out
+
+
+def line_scales(text, where="header"):
+    """(line_res_scale, line_cap_scale) of a corner's header text: each the header's own .param when the run gave it,
+    else the header's res_scale or cap_scale. Raises ValueError when a scale it reads is absent, given twice, not a
+    plain number or not positive."""
+    params = header_params(text)
+    out = []
+    for name, default in LINE_SCALES.items():
+        source = name if name in params else default
+        if source not in params:
+            raise ValueError(f"{where}: no .param {default}, so no {name}")
+        if len(params[source]) != 1:
+            raise ValueError(f"{where}: .param {source} is given {len(params[source])} times")
+        raw = params[source][0]
+        if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", raw):
+            raise ValueError(f"{where}: .param {source} = {raw!r} is not a number")
+        if not float(raw) > 0:
+            raise ValueError(f"{where}: .param {source} = {raw} is not positive")
+        out.append(float(raw))
+    return tuple(out)
+
+
+def line_scale_lines(header):
+    """The `.param` line of line_res_scale and line_cap_scale (line_scales of the header file `header`), for a deck to
+    write after its `.include` of the header and before the channel, bump and reference trace are used."""
+    res, cap = line_scales(Path(header).read_text(), str(header))
+    return (f".param line_res_scale={res:.6g} line_cap_scale={cap:.6g}"
+            "  $ the interposer's R and C scales (halswing/deck.py, line_scales)")
 
 
 def bump_netlist():

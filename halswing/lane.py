@@ -123,14 +123,15 @@ def header_param(setup, name):
 
 def line_capacitance(setup):
     """The data line's total capacitance at the corner (F): the trace's ground capacitance and its couplings to both
-    neighbours, read from the generated channel netlist, and the two 150 fF bumps, all times cap_scale."""
+    neighbours, read from the generated channel netlist, and the two 150 fF bumps, all times line_cap_scale (the
+    interposer's scale: deck.line_scales, the corner's cap_scale unless the run gives it)."""
     from . import channel
     caps = channel.netlist_caps(channel.read_netlist(deck.channel_netlist().read_text()))
-    bump = re.search(r"\{([-+0-9.eE]+)f\*cap_scale\}", deck.bump_netlist().read_text())
+    bump = re.search(r"\{([-+0-9.eE]+)f\*line_cap_scale\}", deck.bump_netlist().read_text())
     if not bump:
-        raise ValueError(f"{deck.bump_netlist()}: no bump capacitance of the form {{Nf*cap_scale}}")
+        raise ValueError(f"{deck.bump_netlist()}: no bump capacitance of the form {{Nf*line_cap_scale}}")
     nominal = caps["d"] + caps[("a", "d")] + caps[("b", "d")] + 2 * float(bump.group(1)) * 1e-15
-    return nominal * header_param(setup, "cap_scale")
+    return nominal * deck.line_scales(setup.header.read_text(), str(setup.header))[1]
 
 
 

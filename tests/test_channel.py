@@ -181,9 +181,9 @@ def test_bad_inputs_fail(tmp_path, ladder):
         ch.read_netlist(text.replace(".subckt hs_channel d_near d_far", ".subckt hs_channel d_far d_near"))
     cg = next(ln for ln in text.splitlines() if ln.startswith("Cg_d1 "))
     with pytest.raises(ValueError):
-        ch.read_netlist(text.replace(cg, cg.replace("*cap_scale}", "}")))    # a capacitor left unscaled
+        ch.read_netlist(text.replace(cg, cg.replace("*line_cap_scale}", "}")))    # a capacitor left unscaled
     with pytest.raises(ValueError):
-        ch.read_netlist(text.replace(cg, cg.replace("*cap_scale}", "*res_scale}")))
+        ch.read_netlist(text.replace(cg, cg.replace("*line_cap_scale}", "*line_res_scale}")))
     with pytest.raises(ValueError):
         ch.read_netlist(text.replace("R0_d0 d_near", "R0_d0 d_near garbage", 1))
     with pytest.raises(ValueError):

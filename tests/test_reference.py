@@ -198,6 +198,7 @@ def test_the_clock_paths_deck_takes_its_shunt_and_its_retry_the_next(tmp_path):
     from halswing.sim import ngspice
     setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
     (tmp_path / "kit_cells.spice").write_text("* kit\n")
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")
     thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
     first = blocks.supply_paths_deck(setup, thetas, True)[0]
     second = blocks.supply_paths_deck(setup, thetas, True, 1e8)[0]
@@ -213,6 +214,7 @@ def test_the_clock_paths_deck_tries_each_shunt_in_turn_and_fails_when_none_runs(
     from halswing.sim import ngspice
     setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
     (tmp_path / "kit_cells.spice").write_text("* kit\n")
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")
     thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
 
     class Runner:

@@ -46,7 +46,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 from halswing import trim  # noqa: E402
-from halswing.deck import IREF, code_bits  # noqa: E402
+from halswing.deck import IREF, code_bits, line_scale_lines  # noqa: E402
 from halswing.sim.ngspice import Setup, run_ngspice  # noqa: E402
 from halswing.sim.waves import read_wrdata  # noqa: E402
 
@@ -126,7 +126,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 def cells(netlist, header):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "benches" / "lib" / "iref.sp"}"',
+    return [f'.include "{header}"', line_scale_lines(header), f'.include "{netlist}"', f'.include "{ROOT / "benches" / "lib" / "iref.sp"}"',
             f'.include "{ROOT / "benches" / "lib" / "refline.sp"}"', f'.include "{ROOT / "spice" / "rx_vref.sp"}"',
             ".param irefd={iref_bench}"]
 
