@@ -43,7 +43,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from halswing import blocks, lane, measure, model  # noqa: E402
+from halswing import blocks, deck, lane, measure, model  # noqa: E402
 from halswing.sim import ngspice, slots, waves  # noqa: E402
 
 LONG_BITS = 100_000  # PRBS7 bits through every data line of the bus in the long run
@@ -372,11 +372,45 @@ def reference_figures(params, codes):
         say("ref_clock_crossing_tx_ps_per_mv", worst_tx)
 
 
+CHIPLET_SUPPLIES = ("vdd_tx", "vdd_rx")  # each chiplet's supply, when a run sets it (--at vdd_tx=V --at vdd_rx=V)
+
+
+def chiplet_offsets_mv(header_text, vdd):
+    """(vdd_tx - vdd, vdd_rx - vdd) in mV from the corner's header text: each the header's `.param vdd_tx` or
+    `.param vdd_rx` (signoff writes them for `--at vdd_tx=V`), 0 where the run does not give it. Raises ValueError
+    on one given twice or not a positive number."""
+    params = deck.header_params(header_text)
+    out = []
+    for name in CHIPLET_SUPPLIES:
+        if name not in params:
+            out.append(0.0)
+            continue
+        if len(params[name]) != 1:
+            raise ValueError(f"header: .param {name} is given {len(params[name])} times")
+        try:
+            value = float(params[name][0])
+        except ValueError:
+            raise ValueError(f"header: .param {name} = {params[name][0]!r} is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"header: .param {name} = {params[name][0]} is not a positive number")
+        out.append(round((value - vdd) * 1e3, 6))
+    return tuple(out)
+
+
 def model_part(setup, with_bus_figures=True):
     """Block simulations, params.json, the training and (with_bus_figures, bench model) the bus figures; bench
     lane passes with_bus_figures=False: its rows need only the trained codes and the bus at them (bus_at_codes)."""
     # The supply sensitivities run in both benches (the budget's figures, budget_figures, are printed by both).
     params, figures = blocks.block_params(setup, say=lambda text: print(text, flush=True), supply=True)
+    # Each chiplet's own supply, when the run sets it: the block simulations ran at the corner's vdd, and the model
+    # (so the training) takes the two chiplets' DC offsets through their supply sensitivities (at_chiplet_supplies).
+    d_tx, d_rx = chiplet_offsets_mv(setup.header.read_text(), setup.vdd)
+    if d_tx or d_rx:
+        params = model.at_chiplet_supplies(params, d_tx, d_rx)
+        say("model_supply_tx_offset_mv", d_tx)
+        say("model_supply_rx_offset_mv", d_rx)
+        note(f"the model at the chiplets' supplies: transmitter {d_tx:+g} mV, receiver {d_rx:+g} mV from vdd, a DC "
+             "linearisation on the block simulations' supply sensitivities (model.at_chiplet_supplies)")
     params_path = setup.folder / "params.json"
     params.to_json(params_path)
     for name, value in figures.items():

@@ -288,7 +288,7 @@ def header_params(text):
     for line in text.splitlines():
         m = re.match(r"^\s*\.param\s+(.*)$", line, re.I)
         if m:
-            for p in re.finditer(r"(\w+)\s*=\s*([^\s$;]+)", m.group(1).split("$")[0]):
+            for p in re.finditer(r"(\w+)\s*=\s*([^\s$;]*)", m.group(1).split("$")[0]):
                 out.setdefault(p.group(1).lower(), []).append(p.group(2))
     return out
 

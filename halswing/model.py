@@ -517,6 +517,59 @@ def budget_terms(p: Params, budget: Budget, phases, f_hz):
     return out
 
 
+def at_chiplet_supplies(p: Params, d_tx_mv, d_rx_mv):
+    """The Params with each chiplet's supply held d_tx_mv, d_rx_mv (mV) off the corner's vdd at which the block
+    simulations ran (vdd_tx - vdd, vdd_rx - vdd): a DC linearisation on the supply sensitivities those simulations
+    measure at vdd -+ 20 mV (Params.supply_sens, DC figures), so that the model, and the training on it, sees the
+    two chiplets apart. Each shift is a sensitivity times its chiplet's offset:
+      the transmitter (d_tx): every data and clock line's settled level (tx_level_v, tx_clock_level_v) by
+        tx_level_mv_per_mv, the string's vmid (vmid_v: the line in reference mode) by tx_vmid_mv_per_mv, and every
+        receiver's threshold through the forwarded reference by rx_ref_follow times vmid's move;
+      the receiver (d_rx): the data receivers' thresholds (rx_threshold_v) by rx_threshold_mv_per_mv, the clock
+        replica's (rx_clock_threshold_v) by rx_clock_threshold_mv_per_mv, the data path's delays to the flops
+        (fe_delay_*_ps, and fe_fixed_*_ps where the front end's charges take them) by data_rise and
+        data_fall_ps_per_mv, the clock path's to ck rising (clk_delay_rise_ps, clk_fixed_rise_ps) by
+        ck_rise_ps_per_mv and to ckb rising (clk_delay_fall_ps, clk_fixed_fall_ps) by ckb_rise_ps_per_mv, and ck
+        falling (clk_fixed_ckfall_ps, not simulated apart) with ckb rising, its complement. A later edge is a
+        larger delay: the sensitivities' signs are the simulations' (negative: a higher supply, a faster path).
+    Not shifted: the line's edge and crosstalk responses (the swing's move with the supply is not measured), the
+    transmitter's delays (its data driver and the clock's replica driver are on one supply and move alike, the
+    budget's assumption), the noise, the flop's own timing. Every code's figure takes the same shift (the
+    sensitivities are measured at one code). With both offsets 0 the Params are returned as they are; otherwise
+    ValueError when they carry no (or not every) supply sensitivity or an offset is not a finite number."""
+    for name, d in (("d_tx_mv", d_tx_mv), ("d_rx_mv", d_rx_mv)):
+        if isinstance(d, bool) or not isinstance(d, (int, float)) or not math.isfinite(d):
+            raise ValueError(f"at_chiplet_supplies: {name} is {d!r}, not a finite number")
+    if d_tx_mv == 0 and d_rx_mv == 0:
+        return p
+    if not p.supply_sens:
+        raise ValueError("at_chiplet_supplies: the Params carry no supply sensitivities (supply_sens)")
+    check_supply_sens(p.supply_sens, complete=True)
+    s = p.supply_sens
+    level = 1e-3 * s["tx_level_mv_per_mv"] * d_tx_mv  # V
+    vmid = 1e-3 * s["tx_vmid_mv_per_mv"] * d_tx_mv
+    follow = s["rx_ref_follow"] * vmid
+    th_data = 1e-3 * s["rx_threshold_mv_per_mv"] * d_rx_mv + follow
+    th_clock = 1e-3 * s["rx_clock_threshold_mv_per_mv"] * d_rx_mv + follow
+    shift = lambda values, dv: [float(v) + dv for v in values]
+    d_rise, d_fall = s["data_rise_ps_per_mv"] * d_rx_mv, s["data_fall_ps_per_mv"] * d_rx_mv  # ps
+    d_ck, d_ckb = s["ck_rise_ps_per_mv"] * d_rx_mv, s["ckb_rise_ps_per_mv"] * d_rx_mv
+    # the fixed parts move only where the front end takes them (its charges positive; else they are 0 and unused)
+    fe, ck = (1.0 if p.fe_charge_rise_v_ps > 0 else 0.0), (1.0 if p.clock_front_end() else 0.0)
+    note = f"{p.note}; " if p.note else ""
+    return dataclasses.replace(
+        p, note=f"{note}at the chiplets' supplies vdd {d_tx_mv:+g} mV (transmitter), {d_rx_mv:+g} mV (receiver): "
+                f"at_chiplet_supplies, DC linearisation on supply_sens",
+        tx_level_v=shift(p.tx_level_v, level), tx_clock_level_v=shift(p.tx_clock_level_v, level),
+        vmid_v=p.vmid_v + vmid,
+        rx_threshold_v=shift(p.rx_threshold_v, th_data), rx_clock_threshold_v=shift(p.rx_clock_threshold_v, th_clock),
+        fe_delay_rise_ps=p.fe_delay_rise_ps + d_rise, fe_delay_fall_ps=p.fe_delay_fall_ps + d_fall,
+        fe_fixed_rise_ps=p.fe_fixed_rise_ps + fe * d_rise, fe_fixed_fall_ps=p.fe_fixed_fall_ps + fe * d_fall,
+        clk_delay_rise_ps=p.clk_delay_rise_ps + d_ck, clk_fixed_rise_ps=p.clk_fixed_rise_ps + ck * d_ck,
+        clk_delay_fall_ps=p.clk_delay_fall_ps + d_ckb, clk_fixed_fall_ps=p.clk_fixed_fall_ps + ck * d_ckb,
+        clk_fixed_ckfall_ps=p.clk_fixed_ckfall_ps + ck * d_ckb).check()
+
+
 def eye_under_offset(bus, line, tx_code, rx_code, v_mv):
     """The eye width (ps) of a data line at its codes under a bounded offset of its decision threshold: Bus.stat_eye
     (its Gaussian noise and jitter, its group's clock as set) with the threshold moved by +v_mv and by -v_mv (the

@@ -460,6 +460,7 @@ def test_flop_pre_run_drives_d_up_then_down(tmp_path):
     # The pre-run's PWL carries d's complement (three inverters): high before the first edge, low after it, high
     # again after the second; a swapped pair would leave d with no rising edge (data_delay then raises).
     (tmp_path / "kit_cells.spice").write_text("* kit cells (test)\n")
+    (tmp_path / "h.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")  # the corner's header: the decks read the line's scales from it
     setup = ngspice.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 0.7, "tt")
     lines, probes, t_first, t_end = blocks.flop_deck(setup, 3, still=True)
     text = "\n".join(lines)
@@ -579,6 +580,7 @@ def _copies_on_known_lines(monkeypatch, tmp_path, level_of):
     monkeypatch.setattr(blocks.waves, "read_wrdata", read)
     # the receivers' start states (an ngspice run) stand in: one bias node a code
     monkeypatch.setattr(deck, "receive_states", lambda setup, codes, name="": {c: {"net15": 0.3, "ib": 0.25} for c in codes})
+    (tmp_path / "h.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")  # the corner's header: the decks read the line's scales from it
     setup = ngspice.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     return ngspice.Runner(setup, say=lambda s: None)
 

@@ -606,6 +606,7 @@ def test_paths_deck_puts_each_copy_on_its_own_supply(tmp_path, clock):
     from halswing.sim import ngspice
     setup = ngspice.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.7)
     (tmp_path / "kit_cells.spice").write_text("* kit\n")  # deck.includes names it; the deck is not run here
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")  # deck.includes reads the line's scales from it
     thetas = {"m": 0.341, "z": 0.351, "p": 0.362}
     lines, probes, mids = blocks.supply_paths_deck(setup, thetas, clock)
     text = "\n".join(lines)

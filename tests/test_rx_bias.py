@@ -100,7 +100,9 @@ def test_set_code_is_the_thermometer():
         rb.set_code(13)
 
 
-def test_decks_hold_the_points_and_the_seed():
+def test_decks_hold_the_points_and_the_seed(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)  # the decks read the line's scales from the corner's header, here header.spice
+    Path("header.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")
     dc = rb.dc_deck(Path("cells.spice"), Path("header.spice"))
     for c in (0, 6, 12):
         for f in ("x0p5", "x1", "x2"):

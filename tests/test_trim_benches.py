@@ -11,6 +11,7 @@ import tx_trim  # noqa: E402  (benches/tx_trim.py)
 
 def test_tx_trim_deck_victim_receiver_neighbour_loads_and_step(tmp_path):
     (tmp_path / "kit_cells.spice").write_text("")
+    (tmp_path / "h.spice").write_text(".param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n")  # deck.includes reads the line's scales from it
     setup = ngspice.Setup(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", folder=tmp_path, vdd=0.7)
     text, t_first = tx_trim.deck(setup, 12, 40, 0.40, 0.35)
     lines = text.splitlines()

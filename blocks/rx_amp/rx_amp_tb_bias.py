@@ -126,7 +126,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 def cells(netlist, header):
-    return [f'.include "{header}"', line_scale_lines(header), f'.include "{netlist}"', f'.include "{ROOT / "benches" / "lib" / "iref.sp"}"',
+    return [f'.include "{header}"', line_scale_lines(header), f'.include "{netlist}"',
+            f'.include "{ROOT / "benches" / "lib" / "iref.sp"}"',
             f'.include "{ROOT / "benches" / "lib" / "refline.sp"}"', f'.include "{ROOT / "spice" / "rx_vref.sp"}"',
             ".param irefd={iref_bench}"]
 

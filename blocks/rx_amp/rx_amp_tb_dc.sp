@@ -52,6 +52,7 @@
 * cut's replica loop); with 1 Tohm codes 0, 1, 3 and 4 failed there (dc_ff2); with 10 Gohm all 13 ran.
 .option rshunt=1e10
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
 .param kcode=6 irefalt={iref_bench} irefd={iref_bench} dvrep=0 dvtx=0

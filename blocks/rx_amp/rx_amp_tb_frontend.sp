@@ -45,6 +45,7 @@
 *                   must read as missing edges and eye 0.
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
 * the receivers' forwarded reference: the transmit die's vmid as benches/lib/refline.sp's bench_vref gives it, from

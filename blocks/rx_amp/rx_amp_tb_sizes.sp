@@ -34,6 +34,7 @@
 *   eyecheck_fail           the measurement's known-answer checks that failed (must be 0), as in block_rx_frontend
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
 * the receivers' forwarded reference: the transmit die's vmid as benches/lib/refline.sp's bench_vref gives it, from

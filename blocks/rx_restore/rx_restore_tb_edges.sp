@@ -46,6 +46,7 @@
 *                                  10 / falling 30 ps, and 30 / 10), and a flat output, which must read as missing.
 
 .include ../../benches/lib/iref.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/refline.sp
 .include ../../spice/rx_vref.sp
 * the receivers' forwarded reference: the transmit die's vmid as benches/lib/refline.sp's bench_vref gives it, from

@@ -25,6 +25,7 @@
 
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_slice.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 

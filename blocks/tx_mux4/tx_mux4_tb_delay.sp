@@ -23,6 +23,7 @@
 *   mux_rise_b3is1_ps .. mux_fall_b3is0_ps  the same split by the bit 3 UI before (the next cell's previous bit)
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_slice.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 

@@ -11,6 +11,7 @@
 *   yc_rise_ps, yc_fall_ps                the mux output's 20-80 % edge times, mean
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_clock.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 

@@ -38,6 +38,7 @@
 *                                           the far ends each column's move from its own static level, both columns)
 * (ngspice's meas also prints each measure it takes under its own name.)
 .include ../../spice/tx_driver.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 .param dyn=1 abit=1 code=0

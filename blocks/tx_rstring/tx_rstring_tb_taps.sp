@@ -27,6 +27,7 @@
 *   string_ua_cK                     the string's mean current
 .include ../../spice/tx_driver.sp
 .include ../../spice/tx_slice.sp
+.include ../../benches/lib/line_scales.sp
 .include ../../benches/lib/bump.sp
 .include ../../build/channel/channel.spice
 .param dyn=1 abit=1 enbit=0 code=6
