@@ -19,7 +19,7 @@ BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf block_rx_databuf
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
-.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png scan-iref scan-iref-model scan-iref-table
+.PHONY: help all venv netlists channel kit test bench blocks lane model signoff release pending clean eye starts fits datasheet flow flow-setup layout-png scan-iref scan-iref-model scan-iref-table range-ends range-ends-table
 
 help:
 	@echo "make venv            the project's Python in .venv, from requirements.txt (every target makes it first)"
@@ -47,6 +47,11 @@ help:
 	@echo "                     0.35 0.75), SCAN_JOBS (3) at once, in build/scan/; then docs/scan_iref.md and .png"
 	@echo "make scan-iref-model SCAN_MODEL_SCALE=S   bench model at ss at iref x S, in build/scan/model_ss_S"
 	@echo "make scan-iref-table docs/scan_iref.md and docs/scan_iref.png alone, from the runs in build/scan/"
+	@echo "make range-ends      the range's other ends (not part of CI: four lane runs, about an hour): bench lane at tt"
+	@echo "                     with the chiplets' supplies at 0.735/0.665 V and 0.665/0.735 V, at ss with the line's R"
+	@echo "                     and C at -15 % and at ff at +15 %, RANGE_JOBS (2) at once, in build/range/; then"
+	@echo "                     docs/range_ends.md"
+	@echo "make range-ends-table docs/range_ends.md alone, from the runs in build/range/ (RANGE_FLAGS=--allow-not-run)"
 	@echo "make pending         print signoff/pending"
 	@echo "make clean           remove build/ (the venv stays; rm -rf .venv removes it)"
 
@@ -205,6 +210,44 @@ scan-iref-model: all
 scan-iref-table: venv
 	$(PYTHON) scripts/scan_iref.py $(SCAN_DIR) --scales "$(SCAN_SCALES)" --run "$(SCAN_RUNNAME)" \
 	  --md docs/scan_iref.md --png docs/scan_iref.png $(SCAN_FLAGS)
+
+# The range's other ends (scripts/range_ends.py): bench lane at four points, wire loads as estimated at each
+# (wire_scale=1 is given so that the lane's *_wire2x rows do not add a second run): tt with the transmitter chiplet's
+# supply at 0.735 V and the receiver's at 0.665 V, and the reverse (`--at vdd_tx=V --at vdd_rx=V`: the lane's two
+# chiplets on supplies of their own, and the model, so the training, with each chiplet's DC offset through the block
+# simulations' supply sensitivities, model.at_chiplet_supplies); and the die at ss with the interposer's R and C (the
+# channel, the bumps, the forwarded reference's trace) at -15 %, at ff with them at +15 % (`--at line_res_scale=S
+# --at line_cap_scale=S`: halswing/deck.py, line_scales; the die's wire loads keep the corner's res_scale and
+# cap_scale). Each run in build/range/<point> (its signoff output, its log <point>.log, its exit status <point>.rc,
+# its start and end times and the tree it ran on, <point>.tree, beside it), RANGE_JOBS runs at once (each takes its
+# own slots of the machine's pool); a run whose rows fail is a result and does not stop the others. Then the table,
+# docs/range_ends.md. Not part of CI (.ci/run and signoff run do not run it): four lane runs, about an hour of wall
+# on a shared machine at two at once. RANGE_FLAGS=--allow-not-run lists a point with no run (or one that has not
+# ended) as such, where without it the table refuses to be made. One point alone: make range-run-<point>.
+RANGE_JOBS ?= 2
+RANGE_DIR := build/range
+RANGE_POINTS := tt_txhi_rxlo tt_txlo_rxhi ss_line_m15 ff_line_p15
+RANGE_AT_tt_txhi_rxlo := --corner tt --at wire_scale=1 --at vdd_tx=0.735 --at vdd_rx=0.665
+RANGE_AT_tt_txlo_rxhi := --corner tt --at wire_scale=1 --at vdd_tx=0.665 --at vdd_rx=0.735
+RANGE_AT_ss_line_m15 := --corner ss --at wire_scale=1 --at line_res_scale=0.85 --at line_cap_scale=0.85
+RANGE_AT_ff_line_p15 := --corner ff --at wire_scale=1 --at line_res_scale=1.15 --at line_cap_scale=1.15
+
+range-ends: all
+	mkdir -p $(RANGE_DIR)
+	$(MAKE) --no-print-directory -k -j $(RANGE_JOBS) $(RANGE_POINTS:%=range-run-%)
+	$(MAKE) --no-print-directory range-ends-table
+
+range-run-%: all
+	@test -n "$(RANGE_AT_$*)" || { echo "make range-ends: no point $* (the points: $(RANGE_POINTS))" >&2; exit 1; }
+	@git rev-parse --verify -q HEAD > /dev/null || { echo "make range-ends: not in a git tree (each run records its commit)" >&2; exit 1; }
+	mkdir -p $(RANGE_DIR); rm -f $(RANGE_DIR)/$*.rc $(RANGE_DIR)/$*.end
+	{ git rev-parse HEAD; git status --porcelain --untracked-files=no | wc -l; } > $(RANGE_DIR)/$*.tree
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(RANGE_DIR)/$*.start
+	rc=0; signoff sim $(CONFIG) lane $(RANGE_AT_$*) --out $(RANGE_DIR)/$* > $(RANGE_DIR)/$*.log 2>&1 || rc=$$?; \
+	  echo $$rc > $(RANGE_DIR)/$*.rc; date -u +%Y-%m-%dT%H:%M:%SZ > $(RANGE_DIR)/$*.end
+
+range-ends-table: venv
+	$(PYTHON) scripts/range_ends.py $(RANGE_DIR) --md docs/range_ends.md $(RANGE_FLAGS)
 
 pending:
 	@cat signoff/pending

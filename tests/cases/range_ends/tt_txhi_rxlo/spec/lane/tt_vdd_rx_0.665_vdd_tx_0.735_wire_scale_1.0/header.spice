@@ -1,0 +1,3 @@
+* tt vdd_rx=0.665 vdd_tx=0.735 wire_scale=1.0
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7

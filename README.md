@@ -325,6 +325,17 @@ failed is on the list of open items, signoff/pending.
   (`make scan-iref-model SCAN_MODEL_SCALE=S`: bench model at ss beside them). Not part of CI (neither .ci/run nor
   `signoff run` runs it): a longer sweep, about an hour of wall on a shared machine, whose results are recorded in
   their own page, "The margin scan against the receiver's current".
+- The range's other ends: `make range-ends` runs bench lane at four points, wire loads as estimated, RANGE_JOBS (2)
+  at once, each into `build/range/<point>/` with its log, exit status, start and end times and commit beside it: tt
+  with the transmitter chiplet's supply at 0.735 V and the receiver's at 0.665 V, and the reverse (`--at vdd_tx=V
+  --at vdd_rx=V`; the model, so the training on it, takes each chiplet's DC offset through the block simulations'
+  supply sensitivities, `model.at_chiplet_supplies`), and the die at ss with the interposer's R and C (the channel,
+  the bumps, the forwarded reference's trace) at -15 % and at ff at +15 % (`--at line_res_scale=S --at
+  line_cap_scale=S`, read from the corner's header by `halswing/deck.py`'s line_scales; unset, the corner's own
+  res_scale and cap_scale, so that every other run is as it was). `make range-ends-table` then makes
+  docs/range_ends.md by `scripts/range_ends.py` from the runs' own folders (RANGE_FLAGS=--allow-not-run lists a
+  point with no finished run as such). Not part of CI: four lane runs, about an hour of wall; its page, "The
+  range's other ends", says which points ran.
 
 ## Set-up and the two commands
 

@@ -26,7 +26,8 @@ How the slice's circuits, netlists and benches are written. Every leaf, level an
 - Every net inside a leaf, ports but vdd and vss included, carries at least 0.15 fF to vss:
   `capa.sym` with `value="\{0.15f*cap_scale*wire_scale\}"`. A larger local wire is `\{C*cap_scale*wire_scale\}`
   with its assumed length in a comment. Every other capacitor is `\{C*cap_scale\}`, every resistor `\{R*res_scale\}`
-  (xschem's `res.sym`).
+  (xschem's `res.sym`). The interposer's parts beside the die (the channel, the bumps, the forwarded reference's trace;
+  bench side) scale by line_cap_scale and line_res_scale in their place ("Channel notes", the scaling).
 - A text (`T {...}`) in the schematic gives the topology and the reason for each size. Cite documents by title and
   section only.
 - Trim codes c0..c11 are thermometer-coded: c0..c5 gate the n legs (1 = on), c6..c11 the p legs (0 = on). Code k

@@ -10,7 +10,7 @@ numpy 2.4, scipy 1.17). Cited documents go by title and section only.
 | `halswing/channel.py` | the scikit-rf model (three-line RLGC), the fits, the ladder's elements, nodal analysis, the netlist writer and reader, the pulse response by inverse FFT |
 | `scripts/make_channel.py` | the build step: `python3 scripts/make_channel.py build/channel/channel.spice [--plot PNG]` (the Makefile's `make channel`) |
 | `build/channel/channel.spice` | generated, never committed: `.subckt hs_channel d_near d_far a_near a_far b_near b_far vss` |
-| `benches/lib/bump.sp` | `.subckt hs_bump pad vss`: 150 fF of pad and ESD, `{150f*cap_scale}` |
+| `benches/lib/bump.sp` | `.subckt hs_bump pad vss`: 150 fF of pad and ESD, `{150f*line_cap_scale}` |
 | `benches/channel.py` | bench `channel` (a command bench of signoff/halswing.toml) |
 | `tests/test_channel.py` | quick pytest tests of the model, fit, netlist and bench helpers (about 8 s, no ngspice) |
 | `docs/channel_loss.png` | \|S21\| of the model and the fitted ladder, DC to 16 GHz (written by `make_channel.py --plot` on the tree of d935f92) |
@@ -52,9 +52,16 @@ each of 4 pi sections:
   a grid search and a bounded refinement (no random start) on the largest error of the 125 ps pulse response
   (10 ps edges, 50 ohm ports) against the model's, both by inverse FFT in Python. Result: share 0.613,
   d: z0 48.51 ohm, td 11.85 ps; a, b: z0 45.24 ohm, td 12.71 ps.
-- scaling: every R `{value*res_scale}`, every C `{value*cap_scale}`, inductors unscaled; each T line is written
-  `z0={z0/sqrt(cap_scale)} td={td*sqrt(cap_scale)}`, so it keeps its inductance and its capacitance follows cap_scale,
-  and its delay scales as sqrt(cap_scale).
+- scaling: every R `{value*line_res_scale}`, every C `{value*line_cap_scale}`, inductors unscaled; each T line is
+  written `z0={z0/sqrt(line_cap_scale)} td={td*sqrt(line_cap_scale)}`, so it keeps its inductance and its capacitance
+  follows line_cap_scale, and its delay scales as sqrt(line_cap_scale). line_res_scale and line_cap_scale are the
+  interposer's own scales, apart from the die's: the channel, the bumps (hs_bump) and the forwarded reference's trace
+  and bumps (benches/lib/refline.sp) take them, the die's leaves and wire loads keep res_scale and cap_scale. A deck
+  writes them after the corner's header (halswing/deck.py, line_scale_lines): the header's own `.param
+  line_res_scale`, `.param line_cap_scale` when the run gives them (`signoff sim ... --at line_res_scale=0.85 --at
+  line_cap_scale=0.85`), else the corner's res_scale and cap_scale, so that a run without them has every value it had
+  before (tests/test_line_scales.py holds that by ngspice's own element values). The block benches' plain decks
+  include benches/lib/line_scales.sp (the corner's own) ahead of the bumps and the channel.
 - size: 178 elements (75 R, 60 L, 40 C, 3 T), 94 nodes for the three lines.
 The generator writes the same netlist every run (checked: two runs, identical files).
 
@@ -74,7 +81,8 @@ all three gave the same figures:
 The printed capacitances are the ac measurements; the bench also sums the netlist's capacitors (the T lines'
 td / z0 included) and fails when the two differ by more than 1 % (they agree to 5 digits). The bench reads the
 netlist from build/channel/channel.spice and fails when it is missing; it does not run the generator. The model is
-compared at the header's res_scale and cap_scale. With an ss header (1.15, 1.15; informational, the rows are at tt):
+compared at the line's scales (the header's line_res_scale and line_cap_scale, else its res_scale and cap_scale).
+With an ss header (1.15, 1.15; informational, the rows are at tt):
 loss 2.241 dB, fit error 0.148 dB, pulse error 2.35 %, 0.4605 pF, 0.0690 pF.
 
 ## Cross-check in a lane-like environment (a scratch run, not a bench)

@@ -278,6 +278,43 @@ hold (ck's delay not measured), the model takes no sensitivities, and with two p
 to the same failing rows and the budget's eye 0. Not run under the fault at ff. (Under the bounded form a stuck
 slice prints both forms' eyes as 0 UI: tests, not a bench run.)
 
+## The two chiplets' supply set points (at_chiplet_supplies)
+The block simulations run at the corner's vdd, both chiplets on it. When a run sets each chiplet's supply
+(`signoff sim ... --at vdd_tx=V --at vdd_rx=V`; benches model and lane read both from the corner's header,
+benches/link.py chiplet_offsets_mv), the model takes the two chiplets' DC offsets d_tx = vdd_tx - vdd and d_rx =
+vdd_rx - vdd through the supply sensitivities of the budget above (halswing/model.py, at_chiplet_supplies): a DC
+linearisation on those block simulations' central differences over vdd -+ 20 mV, not a simulation at the offset
+supplies. The training then runs on that model, so that it nulls the offset between the two supplies as the logic
+would see it. Each shift, the same at every code (the sensitivities are measured at one code):
+
+- every data and clock line's settled level: S_lev d_tx (tx_level_mv_per_mv); the string's vmid, the line in
+  reference mode against which the receivers are trained: S_ref d_tx (tx_vmid_mv_per_mv, 0.500); every receiver's
+  threshold through the forwarded reference: k_ref S_ref d_tx (rx_ref_follow, 0 for the leaf as drawn);
+- the data receivers' thresholds: S_th d_rx (rx_threshold_mv_per_mv, DC), the clock replica's: its own DC figure;
+- the data path's delays to the flops (the constant delays, and the fixed parts where the front end's charges take
+  them): S_d d_rx (data_rise, data_fall_ps_per_mv); the clock path's to ck rising and to ckb rising: S_c d_rx
+  (ck_rise, ckb_rise_ps_per_mv), ck falling with ckb rising (not simulated apart).
+
+Not shifted: the edge and crosstalk responses (the swing's move with the supply is not measured), the transmitter's
+delays (its data driver and the clock's replica driver on one supply move alike, as the budget takes them), the
+noise, the flop's own timing. How big the shifts are at +-35 mV (the specification's +-5 % of 0.7 V), each chiplet
+at an opposite end (d_tx = +35, d_rx = -35 mV; the reverse ends reverse every sign):
+
+| figure | tt (the sensitivities' table above: bench model at tt) | ss (the block simulations of bench lane at ss with the line's R and C at -15 %, commit ce80dad, /work/runs/ends/ss_line_m15: its params.json) |
+|---|---|---|
+| line level | +22.3 mV (0.637) | +19.5 mV (0.556) |
+| vmid | +17.5 mV (0.500) | +17.5 mV (0.500) |
+| data and clock thresholds | -18.3 mV (0.523; k_ref 0) | -16.6 mV (0.475; k_ref 0.000) |
+| vmid against the threshold (what the receiver's training nulls) | +35.8 mV | +34.1 mV |
+| data path rise / fall | +2.5 / +2.2 ps (-0.072 / -0.064) | +3.6 / +3.9 ps (-0.103 / -0.112) |
+| clock path ck / ckb rising | +2.4 / +2.4 ps (-0.068 / -0.068) | +3.5 / +4.1 ps (-0.101 / -0.118) |
+
+Arithmetic on the sensitivities (model; the sensitivities themselves from transistors), not a run at the offset
+supplies. The receiver's code range (13 codes, some 4 mV a code) must reach that 35 mV between vmid and the
+threshold: at ss the run's thresholds span 316 to 365 mV with vmid at 332.5 mV, so that with the transmitter high and
+the receiver low (vmid at 350.0 mV, thresholds 300 to 348 mV) no code would read vmid as low. Tests with known answers
+and both signs: tests/test_chiplet_supplies.py.
+
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
 side: the serialisers' bits go to the model at the codes the logic drives, and the bits the model's flops decide come
