@@ -143,9 +143,8 @@ def driven(name, node, bits, t_first, period, vdd, cell="INVx2_ASAP7_75t_R", sup
 
 def includes(setup, with_levels=True, metered=False):
     """Model header (and the line's scales after it, line_scale_lines), the leaves as signoff gives them, kit cells,
-    bumps, the channel and the levels above; with
-    metered (True: every metered cell, or a set of cells), the levels as metered_levels writes them (a 0 V source
-    in each such block's supply)."""
+    bumps, the channel and the levels above; with metered (True: every metered cell, or a set of cells), the levels
+    as metered_levels writes them (a 0 V source in each such block's supply)."""
     lines = [f'.include "{setup.header}"', line_scale_lines(setup.header), f'.include "{setup.netlist}"',
              f'.include "{kit_cells(setup)}"',
              f'.include "{bump_netlist()}"', f'.include "{channel_netlist()}"', f'.include "{refline_netlist()}"']
