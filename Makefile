@@ -223,7 +223,8 @@ scan-iref-table: venv
 # own slots of the machine's pool); a run whose rows fail is a result and does not stop the others. Then the table,
 # docs/range_ends.md. Not part of CI (.ci/run and signoff run do not run it): four lane runs, about an hour of wall
 # on a shared machine at two at once. RANGE_FLAGS=--allow-not-run lists a point with no run (or one that has not
-# ended) as such, where without it the table refuses to be made. One point alone: make range-run-<point>.
+# ended) as such, where without it the table refuses to be made; RANGE_RUNNAME names the runs in the page. One point
+# alone: make range-run-<point>.
 RANGE_JOBS ?= 2
 RANGE_DIR := build/range
 RANGE_POINTS := tt_txhi_rxlo tt_txlo_rxhi ss_line_m15 ff_line_p15
@@ -231,6 +232,7 @@ RANGE_AT_tt_txhi_rxlo := --corner tt --at wire_scale=1 --at vdd_tx=0.735 --at vd
 RANGE_AT_tt_txlo_rxhi := --corner tt --at wire_scale=1 --at vdd_tx=0.665 --at vdd_rx=0.735
 RANGE_AT_ss_line_m15 := --corner ss --at wire_scale=1 --at line_res_scale=0.85 --at line_cap_scale=0.85
 RANGE_AT_ff_line_p15 := --corner ff --at wire_scale=1 --at line_res_scale=1.15 --at line_cap_scale=1.15
+RANGE_RUNNAME ?= make range-ends in $(RANGE_DIR), each point on the commit its row names
 
 range-ends: all
 	mkdir -p $(RANGE_DIR)
@@ -247,7 +249,7 @@ range-run-%: all
 	  echo $$rc > $(RANGE_DIR)/$*.rc; date -u +%Y-%m-%dT%H:%M:%SZ > $(RANGE_DIR)/$*.end
 
 range-ends-table: venv
-	$(PYTHON) scripts/range_ends.py $(RANGE_DIR) --md docs/range_ends.md $(RANGE_FLAGS)
+	$(PYTHON) scripts/range_ends.py $(RANGE_DIR) --run "$(RANGE_RUNNAME)" --md docs/range_ends.md $(RANGE_FLAGS)
 
 pending:
 	@cat signoff/pending

@@ -16,6 +16,7 @@ import range_ends  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "range_ends"
 LIMITS = tomllib.loads((ROOT / "signoff" / "halswing.limits.toml").read_text())
+RUN = "the case's made-up runs"
 
 
 def case(tmp_path):
@@ -31,7 +32,7 @@ def log_of(folder, point):
 
 def test_the_known_table(tmp_path):
     out = tmp_path / "range_ends.md"
-    assert range_ends.main([str(case(tmp_path)), "--md", str(out), "--allow-not-run"]) == 0
+    assert range_ends.main([str(case(tmp_path)), "--run", RUN, "--md", str(out), "--allow-not-run"]) == 0
     assert out.read_text() == (CASE / "expected.md").read_text()
 
 
@@ -53,16 +54,16 @@ def test_known_answers_of_the_runs(tmp_path):
 def test_a_missing_or_unfinished_point_fails_unless_allowed(tmp_path):
     folder = case(tmp_path)
     out = tmp_path / "t.md"
-    assert range_ends.main([str(folder), "--md", str(out)]) == 1  # ff has not ended
+    assert range_ends.main([str(folder), "--run", RUN, "--md", str(out)]) == 1  # ff has not ended
     assert not out.exists()
     shutil.rmtree(folder / "ff_line_p15")
     (folder / "ff_line_p15.start").unlink()
-    assert range_ends.main([str(folder), "--md", str(out)]) == 1  # ff not run
-    assert range_ends.main([str(folder), "--md", str(out), "--allow-not-run"]) == 0
+    assert range_ends.main([str(folder), "--run", RUN, "--md", str(out)]) == 1  # ff not run
+    assert range_ends.main([str(folder), "--run", RUN, "--md", str(out), "--allow-not-run"]) == 0
     assert "| ff_line_p15 (die at ff, the interposer's R and C at +15 %) | not run |" in out.read_text()
     assert "Points without a finished run: ff_line_p15 (not run)." in out.read_text()
     (folder / "ss_line_m15.rc").unlink()  # a run folder whose status was lost is not ended either
-    assert range_ends.main([str(folder), "--md", str(out)]) == 1
+    assert range_ends.main([str(folder), "--run", RUN, "--md", str(out)]) == 1
 
 
 @pytest.mark.parametrize("where, old, new", [
@@ -84,7 +85,7 @@ def test_a_garbled_input_fails(tmp_path, where, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
-    assert range_ends.main([str(folder), "--md", str(tmp_path / "t.md"), "--allow-not-run"]) == 1
+    assert range_ends.main([str(folder), "--run", RUN, "--md", str(tmp_path / "t.md"), "--allow-not-run"]) == 1
     assert not (tmp_path / "t.md").exists()
 
 
@@ -137,4 +138,9 @@ def test_make_range_ends_runs_each_point_into_its_folder():
     assert bad.returncode != 0 and "no point tt_nowhere" in bad.stderr
     table = subprocess.run(["make", "-n", "--no-print-directory", "range-ends-table", "RANGE_FLAGS=--allow-not-run"],
                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    assert "scripts/range_ends.py build/range --md docs/range_ends.md --allow-not-run" in table
+    assert ('scripts/range_ends.py build/range --run "make range-ends in build/range, each point on the commit its row '
+            'names" --md docs/range_ends.md --allow-not-run') in table
+
+
+def test_the_runs_must_be_named(tmp_path):
+    assert range_ends.main([str(case(tmp_path)), "--run", " ", "--md", str(tmp_path / "t.md"), "--allow-not-run"]) == 1
