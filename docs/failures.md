@@ -1360,3 +1360,12 @@ transistors); runs in build/, their folders named in the flow's notes.
   /work/runs/main/model_tt1 and model_tt2). Fix: 1 Gohm, with a retry at 100 Mohm on "Timestep too small" (both
   converged in reruns of that deck; 10 Gohm did with one cut of the leaf and not with another).
 
+
+## The range's other ends (make range-ends)
+- At ff with the interposer's R and C at +15 % (bench lane, `--corner ff --at wire_scale=1 --at line_res_scale=1.15
+  --at line_cap_scale=1.15`, commit 8ebfbb7, /work/runs/ends/range/ff_line_p15) the row model_height_agree misses:
+  the model's eye height at the bump is 28.66 mV against the transistors' 21.08 mV, 35.9 % (at most 20). Every other
+  lane row holds there (0 of 383 bits wrong, flop-input eye 0.934 UI, rx swing 131.1 mV, the model's width 1.3 % off),
+  and at ss with the line at -15 % both agreements hold (3.3 %, 4.4 %; /work/runs/ends/range/ss_line_m15). Cause:
+  not found yet (the bump's eye is small there, 21 mV, where the same row read 1.4 % at ff with the line at the
+  die's scale in the CI-form run of 64c907c). Fix: none yet.
