@@ -1369,3 +1369,11 @@ transistors); runs in build/, their folders named in the flow's notes.
   and at ss with the line at -15 % both agreements hold (3.3 %, 4.4 %; /work/runs/ends/range/ss_line_m15). Cause:
   not found yet (the bump's eye is small there, 21 mV, where the same row read 1.4 % at ff with the line at the
   die's scale in the CI-form run of 64c907c). Fix: none yet.
+- With the two chiplets' supplies at opposite ends of +-5 % at tt (0.735 / 0.665 V and the reverse) the receivers'
+  training fails on every line, on the model (bench model at tt, `--at vdd_tx=V --at vdd_rx=V`, commit 552f21b,
+  /work/runs/ends/model_tt_txhi_rxlo and model_tt_txlo_rxhi; the model takes each chiplet's DC offset through the
+  block simulations' supply sensitivities). Cause: the threshold moves with the receiver's own supply (0.52 mV/mV) and
+  vmid with the transmitter's (0.50), 35.8 mV apart at these ends, while the receiver's 13 codes reach about 20 mV
+  each way from vmid (330.7 to 370.5 mV at tt); the leaf as drawn takes no part of the forwarded reference (k_ref 0),
+  which would carry the transmitter's move to the threshold. Fix: none yet. Not run in the transistor lane (it needs
+  each chiplet's supply in the lane).

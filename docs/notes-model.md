@@ -300,13 +300,13 @@ delays (its data driver and the clock's replica driver on one supply move alike,
 noise, the flop's own timing. How big the shifts are at +-35 mV (the specification's +-5 % of 0.7 V), each chiplet
 at an opposite end (d_tx = +35, d_rx = -35 mV; the reverse ends reverse every sign):
 
-| figure | tt (the sensitivities' table above: bench model at tt) | ss (the block simulations of bench lane at ss with the line's R and C at -15 %, commit ce80dad, /work/runs/ends/ss_line_m15: its params.json) |
+| figure | tt (the block simulations of bench model at tt below, commit 552f21b: its params.json) | ss (the block simulations of bench lane at ss with the line's R and C at -15 %, commit ce80dad, /work/runs/ends/ss_line_m15: its params.json) |
 |---|---|---|
-| line level | +22.3 mV (0.637) | +19.5 mV (0.556) |
+| line level | +22.2 mV (0.635) | +19.5 mV (0.556) |
 | vmid | +17.5 mV (0.500) | +17.5 mV (0.500) |
 | data and clock thresholds | -18.3 mV (0.523; k_ref 0) | -16.6 mV (0.475; k_ref 0.000) |
 | vmid against the threshold (what the receiver's training nulls) | +35.8 mV | +34.1 mV |
-| data path rise / fall | +2.5 / +2.2 ps (-0.072 / -0.064) | +3.6 / +3.9 ps (-0.103 / -0.112) |
+| data path rise / fall | +2.5 / +2.3 ps (-0.072 / -0.065) | +3.6 / +3.9 ps (-0.103 / -0.112) |
 | clock path ck / ckb rising | +2.4 / +2.4 ps (-0.068 / -0.068) | +3.5 / +4.1 ps (-0.101 / -0.118) |
 
 Arithmetic on the sensitivities (model; the sensitivities themselves from transistors), not a run at the offset
@@ -314,6 +314,19 @@ supplies. The receiver's code range (13 codes, some 4 mV a code) must reach that
 threshold: at ss the run's thresholds span 316 to 365 mV with vmid at 332.5 mV, so that with the transmitter high and
 the receiver low (vmid at 350.0 mV, thresholds 300 to 348 mV) no code would read vmid as low. Tests with known answers
 and both signs: tests/test_chiplet_supplies.py.
+
+Bench model at tt at both ends (`signoff sim signoff/halswing.toml model --corner tt --at wire_scale=1 --at
+vdd_tx=0.735 --at vdd_rx=0.665`, and 0.665 / 0.735; commit 552f21b, one after the other, HALSWING_SLOTS=1,
+/work/runs/ends/model_tt_txhi_rxlo and model_tt_txlo_rxhi; block simulations on the transistors at vdd 0.7 V, the
+shifts and the training on the model): the training nulls neither offset. The block simulations' thresholds run
+330.7 mV (code 0) to 370.5 mV (code 12) about vmid's 350.0 mV, some 20 mV each way; the model's vmid against its
+thresholds moves 35.8 mV. With the transmitter high (vmid 367.5 mV, thresholds 312.4 to 352.2 mV) every code reads
+vmid high, with it low (vmid 332.5 mV) every code reads it low: the receiver's training fails on all 18 lines at
+both ends (training_fail = 1, training_us not printed; the transmitters' sweeps did not fail). The bus's figures at
+the codes it left: stat_eye_width_ui 0.716 and 0.516 UI, tx_window 3 and 1 codes. The receiver's threshold follows
+its own chiplet's supply (0.52 mV/mV) and not the forwarded reference (k_ref 0 for the leaf as drawn), while vmid
+follows the transmitter's (0.50): the code range does not reach the two supplies' opposite ends (the design
+failures, "The range's other ends").
 
 ## Training on the model
 halswing/training.py runs the real RTL (rtl/halswing_top.sv) in Icarus under cocotb with the model as its analog
