@@ -47,7 +47,7 @@ help:
 	@echo "                     0.35 0.75), SCAN_JOBS (3) at once, in build/scan/; then docs/scan_iref.md and .png"
 	@echo "make scan-iref-model SCAN_MODEL_SCALE=S   bench model at ss at iref x S, in build/scan/model_ss_S"
 	@echo "make scan-iref-table docs/scan_iref.md and docs/scan_iref.png alone, from the runs in build/scan/"
-	@echo "make range-ends      the range's other ends (not part of CI: four lane runs, about an hour): bench lane at tt"
+	@echo "make range-ends      the range's other ends (not part of CI: four lane runs): bench lane at tt"
 	@echo "                     with the chiplets' supplies at 0.735/0.665 V and 0.665/0.735 V, at ss with the line's R"
 	@echo "                     and C at -15 % and at ff at +15 %, RANGE_JOBS (2) at once, in build/range/; then"
 	@echo "                     docs/range_ends.md"
@@ -221,8 +221,8 @@ scan-iref-table: venv
 # cap_scale). Each run in build/range/<point> (its signoff output, its log <point>.log, its exit status <point>.rc,
 # its start and end times and the tree it ran on, <point>.tree, beside it), RANGE_JOBS runs at once (each takes its
 # own slots of the machine's pool); a run whose rows fail is a result and does not stop the others. Then the table,
-# docs/range_ends.md. Not part of CI (.ci/run and signoff run do not run it): four lane runs, about an hour of wall
-# on a shared machine at two at once. RANGE_FLAGS=--allow-not-run lists a point with no run (or one that has not
+# docs/range_ends.md. Not part of CI (.ci/run and signoff run do not run it): four lane runs (the ss and ff points
+# took 10 and 11 minutes of wall each, one slot, on a machine shared with other runs). RANGE_FLAGS=--allow-not-run lists a point with no run (or one that has not
 # ended) as such, where without it the table refuses to be made; RANGE_RUNNAME names the runs in the page. One point
 # alone: make range-run-<point>.
 RANGE_JOBS ?= 2

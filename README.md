@@ -334,8 +334,8 @@ failed is on the list of open items, signoff/pending.
   line_cap_scale=S`, read from the corner's header by `halswing/deck.py`'s line_scales; unset, the corner's own
   res_scale and cap_scale, so that every other run is as it was). `make range-ends-table` then makes
   docs/range_ends.md by `scripts/range_ends.py` from the runs' own folders (RANGE_FLAGS=--allow-not-run lists a
-  point with no finished run as such). Not part of CI: four lane runs, about an hour of wall; its page, "The
-  range's other ends", says which points ran.
+  point with no finished run as such). Not part of CI: four lane runs (some 10 minutes of wall each at ss and ff);
+  its page, "The range's other ends", says which points ran.
 
 ## Set-up and the two commands
 
