@@ -1366,9 +1366,11 @@ transistors); runs in build/, their folders named in the flow's notes.
   --at line_cap_scale=1.15`, commit 8ebfbb7, /work/runs/ends/range/ff_line_p15) the row model_height_agree misses:
   the model's eye height at the bump is 28.66 mV against the transistors' 21.08 mV, 35.9 % (at most 20). Every other
   lane row holds there (0 of 383 bits wrong, flop-input eye 0.934 UI, rx swing 131.1 mV, the model's width 1.3 % off),
-  and at ss with the line at -15 % both agreements hold (3.3 %, 4.4 %; /work/runs/ends/range/ss_line_m15). Cause:
-  not found yet (the bump's eye is small there, 21 mV, where the same row read 1.4 % at ff with the line at the
-  die's scale in the CI-form run of 64c907c). Fix: none yet.
+  and at ss with the line at -15 % both agreements hold (3.3 %, 4.4 %; /work/runs/ends/range/ss_line_m15). Beside
+  it, bench lane at ff with the line at the die's scale (0.85; `--corner ff --at wire_scale=1`, commit 552f21b, the
+  same code, /work/runs/ends/ff_nominal): the bump's eye 32.71 mV on the transistors against 32.25 mV on the model
+  (1.4 %), rx swing 159.0 mV, codes dtc/drc/ctc/crc 7/6/7/6 (7/5/6/7 with the line at +15 %). So the heavier line
+  takes 11.6 mV from the transistors' bump eye and 3.6 mV from the model's. Cause: not found yet. Fix: none yet.
 - With the two chiplets' supplies at opposite ends of +-5 % at tt (0.735 / 0.665 V and the reverse) the receivers'
   training fails on every line, on the model (bench model at tt, `--at vdd_tx=V --at vdd_rx=V`, commit 552f21b,
   /work/runs/ends/model_tt_txhi_rxlo and model_tt_txlo_rxhi; the model takes each chiplet's DC offset through the
