@@ -62,6 +62,8 @@ LEVEL_FIT_RMS_MAX and on, each argued from today's figures), printed as '<check>
   fit_edge_responses    the victim's edge responses settled in their window, rising against falling, the crosstalk
   fit_fe_rise, _fall    the data front end's charge and fixed delay (fit_edges on clean_pairs of three receivers)
   fit_fe_slew           the flop input's 10-90 % edges (the model's flop-input waveform)
+  fit_tx_mux            the serialiser's output ramps (model.mux_shifts) from the victim's tx_mux4 output in the edge
+                        run: each edge's departure against an isolated one's, within MUX_FIT_RMS_MAX
   fit_clock_ck_rise, fit_clock_ckb_rise, fit_clock_ck_fall   the clock front end's charges and fixed delays
   fit_flop_aperture     the vernier's flips, setup and hold: clean captures on both sides, few inversions
   fit_noise_jitter      the input-referred noise and the clock line's slope that the jitter divides it by
@@ -91,7 +93,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import deck, floorplan, measure, model
+from . import deck, floorplan, lane, measure, model
 from .sim import ngspice, waves
 
 UI = measure.UI
@@ -697,6 +699,14 @@ def settled_levels(runner, rx_code, vmid, states, say=print, clock_fronts=(6,), 
 # half of the slice at the far ends
 
 RESP_UI = 8  # edge and crosstalk responses are recorded over 8 UI (1 ns) after the transmitter's edge
+# VICTIM_SERIALISED: the victim of the edge run is tx_slice (tx_mux4, then tx_driver), driven as the lane drives it,
+# and its responses start where bit k's mux window opens (t0 + k UI); the neighbours are tx_driver copies behind
+# kit inverters that switch there, as in the lane. Before, the victim was a tx_driver behind a kit inverter too:
+# at ss with doubled wire loads the lane's mux output takes some 75 ps from its window to its mid-swing against
+# the inverter's few, and its edges are slow, so the lane's bump crossed the trained threshold (code 1, 321.5 mV)
+# over 37 ps of phase against the model's 18, and its bump eye peaked 4 mV higher (328 against 324 mV). With the
+# victim serialised the model's bump eye at that threshold went from 0.901 to 0.854 UI (the lane's 0.705) and
+# peaked at 326-328 mV (the lane's 328): the model's notes, section "The model at ss with doubled wires".
 EVENTS = {"v_rise": ("d", 4), "v_fall": ("d", 12), "a_rise": ("a", 20), "a_fall": ("a", 28), "b_rise": ("b", 36),
           "b_fall": ("b", 44)}
 N_QUIET = 52     # bits of isolated edges; then the victim sends PRBS7 and neighbour b the clock pattern
@@ -777,11 +787,23 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
         name = f"{line}{tag}"
         lv_line = b_level if (line == "b" and b_level is not None) else level
         starts[line] = lv_line + (half if bits[line][0] else -half)
+        code_nets = deck.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])
+        if line == "d":
+            # The victim as the lane sends it: tx_slice, its serialiser tx_mux4 on the lane's txd0..3 and quarter-rate
+            # phases (lane.serial_stimulus, bit k's window opening at t0 + k UI), then its tx_driver: the mux
+            # output's edges, slow at ss with doubled wires, set when the driver fires (VICTIM_SERIALISED).
+            lines += lane.serial_stimulus(bits[line], t0, t0 + (n + 2) * UI, vdd, which=("data",))
+            lines += [f".ic v(xt{name}.y)={vdd * int(bits[line][0]):.4g}",
+                      f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
+                      f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
+                      f"xt{name} txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {code_nets} 0 {near} vh{name} vm{name} vl{name} vdd 0"
+                      " tx_slice"]
+            continue
         lines += [deck.driven(f"k{name}", f"a{name}", bits[line], t0, UI, vdd, "INVx2_ASAP7_75t_R"),
                   f".ic v(a{name})={vdd * int(bits[line][0]):.4g}",
                   f"xbn{name} {near} 0 hs_bump", f"xbf{name} {far} 0 hs_bump",
                   f"xs{name} vh{name} vm{name} vl{name} vdd 0 tx_rstring",
-                  f"xt{name} a{name} {near} {deck.code_nets({'d': tx_code, 'a': 6, 'b': b_code}[line])} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
+                  f"xt{name} a{name} {near} {code_nets} 0 vh{name} vm{name} vl{name} vdd 0 tx_driver"]
     # Victim's receiver: the slice's receive half as rx_slice draws it, its clocks from the clock path on line b.
     lines += [f"xrx rpe {deck.code_nets(rx_code)} iref vref ck ckb ck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vdd 0 rx_slice",
               f"xrxc rbe {deck.code_nets(clock_code)} iref vref ck ckb ck2 ck2b ck2q ck2qb vdd 0 rx_clock"]
@@ -802,14 +824,16 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     lines.append("xche tpe rpe tae rae tbe rbe 0 hs_channel_ic "
                  f"vd={starts['d']:.4f} va={starts['a']:.4f} vb={starts['b']:.4f}")
     lines += deck.line_initial_conditions("xche", ports, starts)
-    lines += copy_ic(LineCopy(tag, tx_code, bits["d"], level, {"a": bits["a"], "b": bits["b"]}, 6, level, rx_code), states,
-                     codes={"d": tx_code, "a": 6, "b": b_code})
+    # the drivers' start states (driver_states); the victim's tx_driver sits inside its tx_slice as xdrv
+    lines += [x.replace(f"v(xtd{tag}.", f"v(xtd{tag}.xdrv.") for x in
+              copy_ic(LineCopy(tag, tx_code, bits["d"], level, {"a": bits["a"], "b": bits["b"]}, 6, level, rx_code), states,
+                      codes={"d": tx_code, "a": 6, "b": b_code})]
     # the receivers' bias and local rails in their operating state at their codes (deck.receive_states)
     amps = {"xrx.xamp": (rx_code, "iref"), "xrxc.xamp": (clock_code, "iref"), "xom": (rx_code - 2, "oibm"),
             "xop": (rx_code + 2, "oibp"), "xaa": (rx_code, "iba")}
     lines += deck.receive_ic(deck.receive_states(setup, [code for code, _ in amps.values()], name="edges_rx_start"), amps)
     t_end = t0 + (n - 1) * UI
-    probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)"]
+    probes = ["v(rpe)", "v(rbe)", "v(xrx.d)", "v(odm)", "v(odp)", "v(ck)", "v(ckb)", f"v(xtd{tag}.y)"]
     lines += [deck.KLU, f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata edges.dat " + " ".join(probes), ".endc", ".end"]
     tran = f".tran 1p {t_end:.4e} 0 {EDGE_TMAX:.3g} uic"
@@ -819,7 +843,91 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
     # A retry at the lane's step if a larger EDGE_TMAX stops on "Timestep too small"; none when they are the same.
     runner.run_many("edges", [("edges", lines, retry if EDGE_TMAX > deck.TMAX else None)], minutes=20)
     data = waves.read_wrdata(setup.folder / "edges.dat", probes)
-    return measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
+    out = measure_edges(data, bits, t0, vdd, thr_data, thr_clock, rx_code, clock_code)
+    out["tx_mux"] = fit_tx_mux(mux_departures(t=data["time"], y=data[f"v(xtd{tag}.y)"], bits=bits["d"], t0=t0, vdd=vdd),
+                               bits["d"])
+    return out
+
+
+# The serialiser's memory (model.mux_shifts): at ss with doubled wire loads tx_mux4's output y swings rail to rail
+# in more than a UI, so after a one-bit run it starts part-way and fires tx_driver early (edge run with the victim
+# serialised, ss wire_scale 2: y at mid-swing 75-77 ps after its window opens after a run of 4 or more bits, 58.5
+# and 60.8 ps falling after a lone 1, 67.5 / 67.9 ps in 1010.., 73.5 ps rising after 000101). The bump's crossing
+# moves with it; the lane's bump eye at the trained threshold was 0.705 UI against the model's 0.854 without it.
+MUX_FIRST_BIT = 4          # the edge run's first victim edge (EVENTS v_rise); y's start-up before it is left out
+MUX_GRID_PS = np.arange(0.0, 3 * UI * 1e12 + 0.5, 1.0)  # the ramps' rail-to-rail times tried (0: none)
+MUX_FIT_RMS_MAX = 3e-12    # s: the fit's residual over the edge run's victim edges; today (scratch edge runs with the
+# victim serialised, tree of this change) 1.6 ps at ss with doubled wires (141 and 145 ps), 0.9 at ss (134, 136), 0.7
+# at tt (131, 132)
+MUX_FIT_MIN_SHORT = 4      # edges after a one-bit run (where the ramp shows: 5 in the edge run's PRBS7 bits)
+
+
+def mux_departures(t, y, bits, t0, vdd):
+    """The serialiser output's mid-swing crossings for each victim transition of the edge run from bit MUX_FIRST_BIT
+    on: [(bit k, rising, y's crossing of vdd/2 after bit k's window opens at t0 + k UI (s))], the first crossing
+    the transition's way within 1.5 UI. Raises RuntimeError when a transition has none (y does not follow)."""
+    out = []
+    for k in range(max(MUX_FIRST_BIT, 1), len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        rising = bool(bits[k] > bits[k - 1])
+        w0 = t0 + k * UI
+        c = crossing_times(t, y, vdd / 2, 1 if rising else -1, w0, min(w0 + 1.5 * UI, t[-1]))
+        if not len(c):
+            raise RuntimeError(f"edge run: the serialiser's output does not cross mid-swing after bit {k}'s window")
+        out.append((k, rising, float(c[0] - w0)))
+    return out
+
+
+def mux_shift_grid(bits, rise_ps, fall_ps, ui_ps):
+    """model.mux_shifts along one bit sequence for arrays of ramp times (broadcast): (len(bits), *shape), the
+    shift (ps) at each bit where it changes; the first bit settled."""
+    rise_ps, fall_ps = np.broadcast_arrays(np.asarray(rise_ps, float), np.asarray(fall_ps, float))
+    with np.errstate(divide="ignore"):
+        up = np.where(rise_ps > 0, ui_ps / np.where(rise_ps > 0, rise_ps, 1.0), np.inf)
+        down = np.where(fall_ps > 0, ui_ps / np.where(fall_ps > 0, fall_ps, 1.0), np.inf)
+    y = np.full(rise_ps.shape, float(bits[0]))
+    out = np.zeros((len(bits),) + rise_ps.shape)
+    for j in range(1, len(bits)):
+        if bits[j] > bits[j - 1]:
+            out[j] = -y * rise_ps
+        elif bits[j] < bits[j - 1]:
+            out[j] = -(1.0 - y) * fall_ps
+        y = np.minimum(1.0, y + up) if bits[j] else np.maximum(0.0, y - down)
+    return out
+
+
+def fit_tx_mux(departures, bits, grid_ps=MUX_GRID_PS):
+    """The serialiser's ramps (model.mux_shifts) from its departures (mux_departures): each edge's departure less
+    that of the first edge of its direction after a run of four bits or more (the isolated edge: no shift), fitted
+    by the ramps' rise and fall times on grid_ps (least squares; of equal residuals the shorter times). Returns
+    {'rise_ps', 'fall_ps', 'rms_ps', 'edges' (fitted, the two reference edges left out), 'short' (edges after a
+    one-bit run), 'reference_rise_ps', 'reference_fall_ps', 'reason' ('' or why no fit)}."""
+    bits = np.asarray(bits)
+    out = {"rise_ps": math.nan, "fall_ps": math.nan, "rms_ps": math.nan, "edges": 0, "short": 0,
+           "reference_rise_ps": math.nan, "reference_fall_ps": math.nan, "reason": ""}
+    ref = {}
+    for k, rising, dep in departures:
+        if rising not in ref and k >= 4 and np.all(bits[k - 4:k] == bits[k - 1]):
+            ref[rising] = (k, dep * 1e12)
+    if len(ref) < 2:
+        out["reason"] = "no isolated edge of each direction (a run of four bits or more before it)"
+        return out
+    out["reference_rise_ps"], out["reference_fall_ps"] = ref[True][1], ref[False][1]
+    used = [(k, r, dep * 1e12 - ref[r][1]) for k, r, dep in departures if k != ref[r][0]]
+    out["edges"] = len(used)
+    out["short"] = sum(1 for k, _, _ in used if k >= 2 and bits[k - 1] != bits[k - 2])
+    if out["short"] < MUX_FIT_MIN_SHORT:
+        out["reason"] = f"{out['short']} edges after a one-bit run, fewer than {MUX_FIT_MIN_SHORT}"
+        return out
+    g = np.asarray(grid_ps, float)
+    tr, tf = np.meshgrid(g, g, indexing="ij")
+    shifts = mux_shift_grid(bits, tr, tf, UI * 1e12)
+    resid = np.stack([shifts[k] - d for k, _, d in used])
+    rms = np.sqrt(np.mean(resid ** 2, axis=0))
+    best = np.unravel_index(np.argmin(rms + 1e-9 * (tr + tf)), rms.shape)  # ties: the shorter ramps
+    out.update(rise_ps=float(tr[best]), fall_ps=float(tf[best]), rms_ps=float(rms[best]))
+    return out
 
 
 def follows(n_in, n_out):
@@ -2195,7 +2303,26 @@ def edge_checks(edges):
         if n < FE_SLEW_MIN_EDGES or not np.isfinite(slew):
             bad.append(f"{n} {key} 10-90 % edges of the flop input measured, fewer than {FE_SLEW_MIN_EDGES}")
     out.append(("fit_fe_slew", fig, bad))
+    out.append(mux_check(edges["tx_mux"]))
     return out
+
+
+def mux_check(fit):
+    """The serialiser's ramps (fit_tx_mux): a fit made, on enough edges after a one-bit run, the times inside their
+    grid, the residual within MUX_FIT_RMS_MAX: (name, figures, problems)."""
+    fig = {k: fit[k] for k in ("rise_ps", "fall_ps", "rms_ps", "edges", "short", "reference_rise_ps",
+                               "reference_fall_ps")}
+    bad = []
+    if fit["reason"]:
+        bad.append(f"no fit: {fit['reason']}")
+    else:
+        top = float(MUX_GRID_PS[-1])
+        for key in ("rise_ps", "fall_ps"):
+            if not 0 <= fit[key] < top:
+                bad.append(f"the {key[:-3]} ramp at {fit[key]:.0f} ps, at the top of its grid ({top:.0f} ps)")
+        if not (np.isfinite(fit["rms_ps"]) and fit["rms_ps"] <= MUX_FIT_RMS_MAX * 1e12):
+            bad.append(f"residual {fit['rms_ps']:.2f} ps rms, over {MUX_FIT_RMS_MAX * 1e12:g} ps")
+    return "fit_tx_mux", fig, bad
 
 
 def flop_check(flop):
@@ -2391,6 +2518,8 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
     fe_edge_ps = float(np.mean(slews)) * 1e12 if all(np.isfinite(slews)) else STUCK_DELAY * 1e12
     fe = {k: (edges[f"fe_charge_{k}_v_s"] * 1e12, edges[f"fe_fixed_{k}_s"] * 1e12) if usable else (0.0, 0.0)
           for k in ("rise", "fall")}
+    mux = edges["tx_mux"]  # a fit that did not hold stops the bench (fit_tx_mux); its figures are then not taken
+    mux_ok = not mux["reason"] and mux_check(mux)[2] == []
     params = model.Params(
         note=(f"Block simulations at corner {setup.corner} (transistors, schematic netlists, ngspice; "
               f"halswing/blocks.py), {time.strftime('%Y-%m-%d')}"),
@@ -2407,6 +2536,7 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
         fe_shift_fall_ps_per_mv=float(np.nan_to_num(edges["fe_shift_fall_s_per_v"] * 1e9)),
         fe_charge_rise_v_ps=float(fe["rise"][0]), fe_charge_fall_v_ps=float(fe["fall"][0]),
         fe_fixed_rise_ps=float(fe["rise"][1]), fe_fixed_fall_ps=float(fe["fall"][1]),
+        tx_mux_rise_ps=float(mux["rise_ps"]) if mux_ok else 0.0, tx_mux_fall_ps=float(mux["fall_ps"]) if mux_ok else 0.0,
         clk_delay_rise_ps=edges["clk_delay_rise_s"] * 1e12, clk_delay_fall_ps=edges["clk_delay_fall_s"] * 1e12,
         **clock_front_end_fields(clock_fe, stuck=not usable),
         flop_setup_ps=flop["setup_s"] * 1e12, flop_hold_ps=flop["hold_s"] * 1e12, flop_flip_ps=flop["flip_s"] * 1e12,

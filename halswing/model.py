@@ -17,8 +17,14 @@ The line at the receiver bump (volts), for a line sending bits b_k in windows [t
                trains; 6 or 7 in the runs of docs/notes-model.md), and at the other codes is the data's level moved
                by the two lines' difference at the nearer of those two (not simulated there);
   d_k          b_k - b_(k-1) (+1 rising, -1 falling); g_rise, g_fall the victim's edge responses at the bump, each
-               scaled to end at 1; A the mean of their end values (edge_rise_v[-1] and -edge_fall_v[-1]); b_base the
-               bit before the oldest transition still inside the response window;
+               scaled to end at 1, from where bit k's serialiser window opens (the edge run drives the victim through
+               tx_slice as the lane does); A the mean of their end values (edge_rise_v[-1] and -edge_fall_v[-1]);
+               b_base the bit before the oldest transition still inside the response window;
+  t_k          bit k's window plus its serialiser shift (mux_shifts, 0 or negative): tx_mux4's output, which fires
+               tx_driver at its mid-swing, is a ramp between its rails of tx_mux_rise_ps / tx_mux_fall_ps; where that
+               is over a UI (131 to 145 ps at tt, ss and ss with doubled wires) an edge after a short run leaves
+               early, by up to 19 ps after a lone bit at ss with doubled wires (blocks.fit_tx_mux). Not given to the
+               clock line (its replica serialiser toggles every UI);
   x_s, x_c     the symmetric part (rise - fall)/2 and the common part (rise + fall)/2 minus its end value of a
                neighbour's crosstalk responses at the victim's bump; X = x_s(end), the part that stays.
 Beyond the recorded window (1 ns in the block runs) the responses hold their last values (the slow return of a
@@ -178,6 +184,9 @@ class Params:
     clk_fixed_fall_ps: float = 0.0
     clk_charge_ckfall_v_ps: float = 0.0  # from the downward crossing to ck falling (ck's high time)
     clk_fixed_ckfall_ps: float = 0.0
+    tx_mux_rise_ps: float = 0.0          # the serialiser's output (tx_mux4's y, which fires tx_driver): its rail-to-rail
+    tx_mux_fall_ps: float = 0.0          # rise and fall times as ramps (mux_shifts); 0: it reaches its rail within a
+                                         # UI, so every edge leaves at the time of an isolated one
     flop_setup_ps: float = 1.0           # the half-window kept before the decision instant (half of one window:
     flop_hold_ps: float = 12.0           # equal to flop_setup_ps by construction, blocks.measure_aperture)
     flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
@@ -234,6 +243,10 @@ class Params:
         if self.flop_aperture_ps is not None and self.flop_aperture_ps < 0:
             raise ValueError("Params.flop_aperture_ps must be zero or positive")
         self._check_clock_front_end()
+        for name in ("tx_mux_rise_ps", "tx_mux_fall_ps"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+                raise ValueError(f"Params.{name} is {value!r}: a finite number, zero or positive")
         charges = [self.fe_charge_rise_v_ps, self.fe_charge_fall_v_ps]
         if not all(isinstance(q, (int, float)) and np.isfinite(q) and q >= 0 for q in charges):
             raise ValueError(f"Params.fe_charge_*_v_ps are {charges}: finite numbers, zero or positive")
@@ -831,6 +844,7 @@ class Responses:
             self.x_c[side] = common - common[-1]
             self.x_end[side] = self.x_s[side][-1]                 # X
         self.span = self.t[-1]
+        self.mux = (float(p.tx_mux_rise_ps), float(p.tx_mux_fall_ps))  # the serialiser's ramps (mux_shifts)
         self.memory = int(math.ceil(self.span / self.ui)) + 1    # transitions older than this have settled
         self.width = self.memory + 3                              # a row: bits n-memory-1 .. n+1
 
@@ -850,9 +864,33 @@ def _steps(rows):
     return d
 
 
-def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True):
+def mux_shifts(rows, rise_ps, fall_ps, ui_ps):
+    """Each victim transition's departure from an isolated edge's time (ps, 0 or negative), for rows (N, width) of
+    bits: the serialiser's output y (tx_mux4, which fires tx_driver at its mid-swing) as a ramp between its rails,
+    0 to 1 in rise_ps and 1 to 0 in fall_ps, each bit's ramp starting where its window opens. An edge after a run
+    long enough for y to reach its rail leaves as an isolated edge (shift 0); after a shorter one y starts part-way
+    and crosses mid-swing early: a rising edge from y by y * rise_ps, a falling one from y by (1 - y) * fall_ps.
+    The row's first bit is taken as settled (y at its rail). rise_ps = fall_ps = 0: no shift (y at its rail within
+    a UI). Returns (N, width), the shift at each column where the bit changes (0 elsewhere)."""
+    rows = np.asarray(rows, dtype=np.int8)
+    out = np.zeros(rows.shape)
+    if rise_ps <= 0 and fall_ps <= 0:
+        return out
+    up = ui_ps / rise_ps if rise_ps > 0 else np.inf     # the ramp's travel in a UI (fraction of the swing)
+    down = ui_ps / fall_ps if fall_ps > 0 else np.inf
+    y = rows[:, 0].astype(float)
+    for j in range(1, rows.shape[1]):
+        b, prev = rows[:, j], rows[:, j - 1]
+        out[:, j] = np.where(b > prev, -y * rise_ps, np.where(b < prev, -(1.0 - y) * fall_ps, 0.0))
+        y = np.where(b > 0, np.minimum(1.0, y + up), np.maximum(0.0, y - down))
+    return out
+
+
+def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True, mux=True):
     """The bump voltage of the module's equations. rows (N, width): each decision's bits n-memory-1 .. n+1;
-    t_ps (N, J): instants after bit n's window opens; level: (N,) or scalar; nbr_rows: [(side, rows), ...]."""
+    t_ps (N, J): instants after bit n's window opens; level: (N,) or scalar; nbr_rows: [(side, rows), ...].
+    mux: the victim's edges leave as the serialiser's ramps set them (mux_shifts; a data line); False for the
+    clock line (the clock pattern through tx_clock's replica serialiser, not given them)."""
     rows = np.asarray(rows, dtype=np.int8)
     t_ps = np.asarray(t_ps, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != resp.width:
@@ -863,7 +901,9 @@ def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True):
     v = np.broadcast_to(np.asarray(level, float), (rows.shape[0],))[:, None] + np.zeros(t_ps.shape)
     if victim:
         d = _steps(rows)[:, None, :]
-        moving = (d > 0) * resp.at(resp.g_rise, ages) - (d < 0) * resp.at(resp.g_fall, ages)
+        # each edge's response from where the serialiser lets it leave (mux_shifts: 0 or earlier)
+        late = ages - mux_shifts(rows, *resp.mux, resp.ui)[:, None, :] if mux else ages
+        moving = (d > 0) * resp.at(resp.g_rise, late) - (d < 0) * resp.at(resp.g_fall, late)
         v = v + resp.amp * ((rows[:, :1] - 0.5) + np.sum(moving, axis=2))
     for side, nrows in nbr_rows:
         nrows = np.asarray(nrows, dtype=np.int8)
@@ -900,7 +940,7 @@ def clock_crossings(resp: Responses, level, theta, step=0.25):
     out = {}
     times = np.arange(0.0, 2 * resp.ui, step)
     for want, name in ((1, "up"), (-1, "down")):
-        v = wave(resp, clock_pattern_rows(resp, want), times[None, :], level)[0]
+        v = wave(resp, clock_pattern_rows(resp, want), times[None, :], level, mux=False)[0]
         s = v - theta
         hit = (s[:-1] <= 0) & (s[1:] > 0) if want > 0 else (s[:-1] >= 0) & (s[1:] < 0)
         idx = np.nonzero(hit)[0]
@@ -1642,7 +1682,7 @@ def _clock_wave(bus, bits, nbr, tx_code):
     rows = rows_of(pad(bits), w)[:n]
     nb = [(side, rows_of(pad(nbr[side][:n]), w)[:n]) for side in ("a", "b")]
     phases = np.arange(int(round(p.ui_ps)), dtype=float)  # one UI of 1 ps phases
-    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb).ravel()
+    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb, mux=False).ravel()
     t = (np.arange(n)[:, None] * p.ui_ps + phases[None, :]).ravel() * 1e-12
     return t, v
 
@@ -1693,7 +1733,7 @@ def _clock_pattern_base(bus):
         rows = rows_of(np.concatenate([np.full(w - 2, bits[0], dtype=np.int8), bits]), w)[:n]
         first = n - 6                                      # even: its window opens with a rising edge
         phases = np.arange(int(round(bus.p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
-        v = wave(resp, rows[first:], np.tile(phases, (n - first, 1)), 0.0).ravel()
+        v = wave(resp, rows[first:], np.tile(phases, (n - first, 1)), 0.0, mux=False).ravel()
         t = (np.arange(first, n)[:, None] * bus.p.ui_ps + phases[None, :]).ravel()
         bus._clock_base = (t, v, first * bus.p.ui_ps)
     return bus._clock_base
@@ -1769,7 +1809,7 @@ def clock_high_times(bus, group, tx_code, rx_code, n_bits=256):
     nbr = [(side, rows_of(pad(bus._neighbour_bits(name, slots)), w)[:n_bits]) for side, name in neighbours(line)]
     phases = np.arange(int(round(p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
     level, theta = bus.settled_level(line, tx_code), bus.threshold(line, rx_code)
-    v = wave(resp, rows_of(pad(bits), w)[:n_bits], np.tile(phases, (n_bits, 1)), level, nbr).ravel()
+    v = wave(resp, rows_of(pad(bits), w)[:n_bits], np.tile(phases, (n_bits, 1)), level, nbr, mux=False).ravel()
     t = (np.arange(n_bits)[:, None] * p.ui_ps + phases[None, :]).ravel()
     edges = [(te, r) for tc, te, r in clock_front_end_edges(p, t, v - theta, CLOCK_STEP_PS)["ck"]
              if tc > (resp.memory + 2) * p.ui_ps]
