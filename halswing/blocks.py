@@ -900,7 +900,8 @@ def mux_shift_grid(bits, rise_ps, fall_ps, ui_ps):
 def fit_tx_mux(departures, bits, grid_ps=MUX_GRID_PS):
     """The serialiser's ramps (model.mux_shifts) from its departures (mux_departures): each edge's departure less
     that of the first edge of its direction after a run of four bits or more (the isolated edge: no shift), fitted
-    by the ramps' rise and fall times on grid_ps (least squares; of equal residuals the shorter times). Returns
+    by the ramps' rise and fall times on grid_ps (least squares; of equal residuals the pair nearest equal, then the
+    shorter). Returns
     {'rise_ps', 'fall_ps', 'rms_ps', 'edges' (fitted, the two reference edges left out), 'short' (edges after a
     one-bit run), 'reference_rise_ps', 'reference_fall_ps', 'reason' ('' or why no fit)}."""
     bits = np.asarray(bits)
@@ -925,7 +926,9 @@ def fit_tx_mux(departures, bits, grid_ps=MUX_GRID_PS):
     shifts = mux_shift_grid(bits, tr, tf, UI * 1e12)
     resid = np.stack([shifts[k] - d for k, _, d in used])
     rms = np.sqrt(np.mean(resid ** 2, axis=0))
-    best = np.unravel_index(np.argmin(rms + 1e-9 * (tr + tf)), rms.shape)  # ties: the shorter ramps
+    # Of equal residuals (the edge run's bits do not tell every pair apart: where the fall reaches its rail after a
+    # lone 1, only (1 - UI / rise) * fall shows), the pair nearest equal, then the shorter: one node's two ramps.
+    best = np.unravel_index(np.argmin(np.round(rms, 6) + 1e-7 * np.abs(tr - tf) + 1e-10 * (tr + tf)), rms.shape)
     out.update(rise_ps=float(tr[best]), fall_ps=float(tf[best]), rms_ps=float(rms[best]))
     return out
 

@@ -232,12 +232,21 @@ def edges_case():
     ok = blocks.EdgeFit(0.4e-12, 30e-12, 0.4e-12, 15, {0.34: 5, 0.35: 5, 0.36: 5}, 3e-12)
     return {"v_rise": 0.07 * g, "v_fall": -0.072 * g, "a_rise": 0.005 * g, "a_fall": -0.005 * g,
             "b_rise": 0.006 * g, "b_fall": -0.006 * g, "fe_fit_rise": ok, "fe_fit_fall": ok,
-            "fe_edge_rise_s": 13e-12, "fe_edge_fall_s": 12e-12, "fe_slews_rise": 5, "fe_slews_fall": 5}
+            "fe_edge_rise_s": 13e-12, "fe_edge_fall_s": 12e-12, "fe_slews_rise": 5, "fe_slews_fall": 5,
+            "tx_mux": {"rise_ps": 141.0, "fall_ps": 145.0, "rms_ps": 1.6, "edges": 8, "short": 5,
+                       "reference_rise_ps": 75.1, "reference_fall_ps": 77.3, "reason": ""}}
 
 
 def test_edge_checks_that_hold_pass():
     got = {name: bad for name, _, bad in blocks.edge_checks(edges_case())}
-    assert set(got) == {"fit_edge_responses", "fit_fe_rise", "fit_fe_fall", "fit_fe_slew"} and not any(got.values())
+    assert set(got) == {"fit_edge_responses", "fit_fe_rise", "fit_fe_fall", "fit_fe_slew", "fit_tx_mux"}
+    assert not any(got.values())
+
+
+def test_edge_checks_stop_on_a_serialiser_fit_that_failed():
+    e = edges_case()
+    e["tx_mux"] = dict(e["tx_mux"], rms_ps=4.0)
+    assert {name: bad for name, _, bad in blocks.edge_checks(e)}["fit_tx_mux"] == ["residual 4.00 ps rms, over 3 ps"]
 
 
 @pytest.mark.parametrize("key", ["v_rise", "v_fall"])

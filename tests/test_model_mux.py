@@ -1,0 +1,88 @@
+"""Tests of the serialiser's shifts in the model (model.mux_shifts and their use in wave): known answers on made-up
+ramps, both directions with unequal ramps, the clock line left without them, and a garbled Params."""
+import dataclasses
+
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+from halswing import model
+
+UI = 125.0
+
+
+def sharp(amp=0.12, t50=50.0, n=1000):
+    """Params with a near-ideal step at the bump (10-90 % of 2 ps), no crosstalk."""
+    t = np.arange(n) * 1.0
+    g = ndtr((t - t50) / (2.0 / 2.563))
+    z = [0.0] * n
+    codes = np.arange(13)
+    return model.Params(
+        note="test", vdd_v=0.7, vmid_v=0.35,
+        rx_threshold_v=list(0.35 + 0.005 * (codes - 6)), rx_clock_threshold_v=list(0.35 + 0.005 * (codes - 6)),
+        tx_level_v=list(0.35 + 0.02 * (codes - 6)), tx_clock_level_v=list(0.35 + 0.02 * (codes - 6)),
+        edge_rise_v=list(amp * g), edge_fall_v=list(-amp * g),
+        xtalk_a_rise_v=z, xtalk_a_fall_v=z, xtalk_b_rise_v=z, xtalk_b_fall_v=z,
+        fe_delay_rise_ps=40.0, fe_delay_fall_ps=40.0, clk_delay_rise_ps=40.0, clk_delay_fall_ps=40.0,
+        flop_setup_ps=1.0, flop_hold_ps=2.0, flop_flip_ps=0.0, rx_noise_mv_rms=0.0, clock_jitter_ps_rms=0.0,
+        tx_fins_n_pad=[27, 10], tx_fins_p_pad=[34, 4])
+
+
+def test_mux_shifts_known_answers():
+    # 150 ps ramps at 125 ps a bit: a lone 1 reaches 125/150 of the swing, so its fall leaves 25 ps early.
+    rows = np.array([[0, 0, 0, 1, 0, 0, 0], [1, 1, 1, 0, 1, 1, 1]], dtype=np.int8)
+    s = model.mux_shifts(rows, 150.0, 150.0, UI)
+    assert s[0] == pytest.approx([0, 0, 0, 0, -25.0, 0, 0])
+    assert s[1] == pytest.approx([0, 0, 0, 0, -25.0, 0, 0])
+    # After two bits the ramp has reached its rail: no shift.
+    s2 = model.mux_shifts(np.array([[0, 0, 1, 1, 0, 0]], dtype=np.int8), 150.0, 150.0, UI)
+    assert s2[0] == pytest.approx(np.zeros(6))
+    # Ramps within a UI (or none): every edge leaves as an isolated one.
+    alt = np.array([[0, 1, 0, 1, 0, 1]], dtype=np.int8)
+    assert model.mux_shifts(alt, 100.0, 100.0, UI)[0] == pytest.approx(np.zeros(6))
+    assert model.mux_shifts(alt, 0.0, 0.0, UI)[0] == pytest.approx(np.zeros(6))
+
+
+def test_mux_shifts_unequal_ramps_both_orders():
+    # rise 150, fall 200 ps: after a lone 1 (from 0 to 125/150) the fall leaves (1 - 5/6) * 200 = 33.3 ps early;
+    # after a lone 0 (from 1 down by 125/200) the rise leaves 0.375 * 150 = 56.25 ps early. Swapping the two
+    # ramps swaps the answers, so a swapped field is caught.
+    up = np.array([[0, 0, 1, 0, 0]], dtype=np.int8)
+    down = np.array([[1, 1, 0, 1, 1]], dtype=np.int8)
+    assert model.mux_shifts(up, 150.0, 200.0, UI)[0][3] == pytest.approx(-200.0 / 6)
+    assert model.mux_shifts(down, 150.0, 200.0, UI)[0][3] == pytest.approx(-56.25)
+    assert model.mux_shifts(up, 200.0, 150.0, UI)[0][3] == pytest.approx(-(1 - 125 / 200) * 150.0)
+    assert model.mux_shifts(down, 200.0, 150.0, UI)[0][3] == pytest.approx(-(1 - 125 / 150) * 200.0)
+
+
+def _crossings(t, v, level):
+    high = v > level
+    k = np.nonzero(high[1:] != high[:-1])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def test_wave_moves_the_edge_after_a_lone_bit():
+    p = sharp()
+    bus0 = model.Bus(p)
+    bus1 = model.Bus(dataclasses.replace(p, tx_mux_rise_ps=150.0, tx_mux_fall_ps=150.0))
+    bits = np.array([0] * 12 + [1] + [0] * 12)
+    theta = bus0.threshold(0, 6)
+    c0 = _crossings(*model.line_waveforms(bus0, 0, bits, None, 6, 6)[:2], theta)
+    c1 = _crossings(*model.line_waveforms(bus1, 0, bits, None, 6, 6)[:2], theta)
+    assert len(c0) == len(c1) == 2
+    assert (c1[0] - c0[0]) * 1e12 == pytest.approx(0.0, abs=0.2)      # the rise after a long run: on time
+    assert (c1[1] - c0[1]) * 1e12 == pytest.approx(-25.0, abs=0.5)    # the fall after the lone 1: 25 ps early
+
+
+def test_clock_line_takes_no_shift():
+    p = sharp()
+    bus0 = model.Bus(p)
+    bus1 = model.Bus(dataclasses.replace(p, tx_mux_rise_ps=150.0, tx_mux_fall_ps=200.0))
+    a, b = model.clock_crossings(bus0.resp, 0.35, 0.35), model.clock_crossings(bus1.resp, 0.35, 0.35)
+    assert a["up"][0] == pytest.approx(b["up"][0]) and a["down"][0] == pytest.approx(b["down"][0])
+
+
+@pytest.mark.parametrize("value", [-1.0, float("nan"), float("inf"), True])
+def test_params_rejects_a_garbled_ramp(value):
+    with pytest.raises(ValueError, match="tx_mux"):
+        dataclasses.replace(sharp(), tx_mux_fall_ps=value).check()
