@@ -705,6 +705,17 @@ the entries after them name their runs.
   group, the data swept at each clock code, or the data receivers centred at the first sweep's codes before the
   clock sweep, so that a two-code window's kept code reads clean), not built; model_width_agree at ss stays in
   signoff/pending.
+- At ss with doubled wire loads the model's flop-input eye was 44.1 % wider than the lane's (0.792 against 0.550 UI at
+  tx 7 / rx 1; CI-form run of 1b1115f, bench lane), its bump eye 27.7 % wider (0.901 against 0.705). Cause, read
+  edge by edge from that run's waveforms against the model on the same bits: the lane's bump crossed the threshold
+  over 21.6 / 26.1 ps of phase (rising / falling) against the model's 6.3 / 8.6, while the front end's delays and the
+  clock's duty agreed; tx_mux4's output at ss with doubled wires swings rail to rail in 141 / 145 ps, more than a UI,
+  so after a one-bit run it fires tx_driver early (by 17 to 19 ps after a lone 1), and the edge run drove the
+  victim's tx_driver from a kit inverter. Fix: the edge run's victim through tx_slice as the lane drives it, and the
+  serialiser's output fitted as a ramp between its rails (fit_tx_mux, checked) that moves the model's data edges
+  (model.mux_shifts): model_width_err_pct 9.9 % at ss with doubled wires (bench model's params of this tree on the
+  stored lane), 4.5 % at ss and 1.2 % at tt (offline, the CI run's params with this tree's edge run and ramps). The
+  model's notes, section "The model at ss with doubled wires".
 
 ## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).

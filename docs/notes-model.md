@@ -10,7 +10,8 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | each receiver's threshold per code, data and clock replica | an operating point of 13 rx_amp (input tied to output) with their rx_restore loads, for each path |
 | the settled line level per transmitter code, under PRBS7 with both neighbours driven, and the clock line's at the clock pattern | tx_driver, bump, channel, bump, rx_amp and rx_restore between two driven neighbours (each its own tx_driver and string, bumps, and its receiver's load on its far bump, as in the lane): two starts bracketing the level at codes 4, 7, 10 (and the clock's code 6), neighbours at code 6, the level where the drift is zero and the time constant from the drift's slope; then one start at each of codes 5 to 9 with both neighbours at the victim's own code (at codes 4 and 10 the pairs' levels stand) (as in a trained bus, the transmitter sweeps and the lane), from the pairs' levels and their interpolation, each fitted over 20 bits and moved by the bias of such fits that one more copy, at the code nearest vmid over a whole PRBS7 period, finds (that copy's first 29 bits stand for the 20-bit fit at its own code) (the level follows the pattern's local density of ones over about 20 bits: 5.1 mV at ss, 4.0 mV at ff in `signoff sim` runs of bench model, first written in e9d82c2; no record names their tree); at 0, 2, 12 with neighbours at code 6; codes 1, 3, 11 interpolated (60 to 200 mV from any threshold) |
 | the clock line's levels per code and the clock's front end (its receiver's finite speed) | two more copies of the clock line in the single copies' group (the section on the fits over the range below: one copy first, at code 7 in the runs of this table): the clock pattern at codes k and k+1 (k the highest code whose first estimate lies below the clock threshold at c), both neighbours at the copy's code (each its own tx_driver and string, PRBS7), its far bump carrying three rx_clock (replica rx_amp, rx_restore, rx_clkbuf, rx_div2) at clock receiver codes c, c-2, c+2 (c the highest code whose threshold lies below vmid: where the clock receiver's reference sweep turns and the training leaves it), each with the group's clock load (the spine's wires, rx_clkload7 and one more bit's clock pins); its level (settled as a single copy's) and its ck and ckb edges over 20 bits after 8: the charge Q and fixed delay of ck rising, ckb rising and ck falling (blocks.fit_clock_front_end, the data's form; over both copies). Clock levels simulated at codes 6 (its pair), k and k+1 (the copies); at the other codes the data line's level plus the two lines' difference at the nearest of those (see below for how well that rule held at 6 and 8) |
-| the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each |
+| the victim's edge responses at the receiver bump and each neighbour's crosstalk response | isolated edges through the slice's receive half (rx_slice clocked by rx_clock), 1 ns each, from where the bit's serialiser window opens: the victim is tx_slice (tx_mux4, then tx_driver) on the lane's txd0..3 and phases, the neighbours tx_driver copies behind kit inverters, as in the lane |
+| the serialiser's memory (tx_mux_rise_ps, tx_mux_fall_ps) | the same run: tx_mux4's output y at mid-swing after each victim edge's window against an isolated edge's, fitted by y as a ramp between its rails (blocks.fit_tx_mux; section "The model at ss with doubled wires") |
 | the front end's delays and how overdrive moves them | the same run with PRBS7 on the victim, three front ends at receiver codes rx-2, rx, rx+2 on one bump: the charge Q and fixed delay of each edge direction fitted (blocks.fit_front_end) |
 | the clock path's constant delays to ck and ckb (clk_delay_rise_ps, clk_delay_fall_ps: printed; the model's clock only in a typed-in params set without a clock front end, never in place of a clock fit that failed) | the clock pattern on the neighbour line through rx_clock |
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
@@ -378,6 +379,75 @@ CPU: the clock's copy runs in the single copies' group (levels_data), beside the
 wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of block simulations before
 (block_cpu_s of the bench lane runs of the CI-form run of b3858ca at those places: 274.9, 309.2, 354.4, 281.0,
 272.8, 315.2): 7 to 11 % more.
+
+### The model at ss with doubled wires
+The specification's review asked why the model's flop-input eye was 44.1 % wider than the transistor lane's at ss
+with doubled wire loads (model_width_err_pct; CI-form run of 1b1115f, bench lane: tx 7 / rx 1, clock 8 / 6, the
+lane's flop-input eye 0.550 UI, the model's 0.792; elsewhere 2.1 to 16.5 %). Read from that run's stored waveforms
+(segment0/lane.dat: the bump, rx_amp's output ao, the restore's dr, the flop input d; transistors) against the model
+on that run's params.json, on the same bits, codes and neighbours (model.compare_with_lane, line_waveforms,
+front_end_edges), edge by edge over the 130 edges of the 383 checked bits, times after each bit's mux window (the
+model's bump aligned to the lane's by its least-squares offset):
+
+| | rising edges | falling edges |
+|---|---|---|
+| the lane's bump, crossing the trained threshold (321.5 mV) | 80.5 to 102.1 ps (21.6) | 91.2 to 117.3 ps (26.1) |
+| the model's bump | 89.9 to 96.2 ps (6.3) | 93.7 to 102.3 ps (8.6) |
+| the lane's front end, bump crossing to d | 96.2 to 106.8 ps | 109.8 to 120.9 ps |
+| the model's front end | 104.4 to 108.0 ps | 113.7 to 122.4 ps |
+
+So the miss lay at the bump (the lane's bump eye at that threshold 0.705 UI, the model's 0.901), not in the front
+end's delays, the clock's duty (ck high 120.9 ps mean in the lane, 122.4 in the model) or the flop (the width compared
+is the flop input's, before the flop's aperture). The lane's bump eye against the threshold peaked at 328 mV (0.808
+UI), the model's at 324 mV (0.937): at code 1 the lane sat on the eye's lower slope. The lane's crossings departed
+from the model's by amounts that repeat with the PRBS7 period (bits 66 and 193: 7.7 and 9.5 ps late; 30 and 157: 8.5
+and 7.2 ps early), so they are the pattern's, not noise; and no set of edge responses could give them: the least-
+squares fit of the lane's own bump by superposed victim and neighbour responses (1,200 free samples of six responses,
+5 ps apart) left 2.53 mV rms and a bump eye of 0.800 UI at 321.5 mV.
+
+The cause is the serialiser. The edge run drove the victim's tx_driver from a kit inverter; the lane drives it from
+tx_mux4, whose output y takes some 75 ps from its window to mid-swing at ss with doubled wires and swings rail to rail
+in more than a UI, and tx_pulse fires its charge on y's mid-swing. After a one-bit run y starts part-way and fires
+early. A scratch edge run with the victim as tx_slice (this tree's blocks.edges_and_paths on the CI run's edges deck,
+y probed; transistors): y at mid-swing 75.1 / 77.3 ps after its window after runs of four bits or more (rising /
+falling), 58.5 and 60.8 ps falling after a lone 1, 67.5 and 67.9 ps inside 1010, 73.5 ps rising after 000101. y as a
+ramp between its rails, 141 ps up and 145 ps down, gives those eight edges within 1.6 ps rms (ss 134 / 136 ps, 0.9 ps;
+tt 131 / 132 ps, 0.7 ps).
+
+What changed (halswing/blocks.py, halswing/model.py):
+- the edge run's victim is tx_slice on the lane's serial stimulus (lane.serial_stimulus), its responses from where
+  the bit's window opens, and the neighbours switch there, as in the lane (VICTIM_SERIALISED);
+- its y is probed and fitted (blocks.mux_departures, fit_tx_mux: least squares over the ramps' two times on a 1 ps grid
+  to 3 UI; of equal residuals the pair nearest equal, since where the fall reaches its rail after a lone 1 the run's
+  bits show only (1 - UI / rise) x fall); the check fit_tx_mux holds with five edges after a one-bit run or more, the
+  times inside their grid and the residual within 3 ps rms (MUX_FIT_RMS_MAX), and stops the bench as the others do;
+- the model moves each victim edge of a data line by the ramp's shift (model.mux_shifts, in wave: the bit-true model,
+  the training, the statistical eye's exact bits, the comparison with the lane).
+
+The model against the stored lanes of that CI run, recomputed offline on this tree's code (model_width_err_pct, the
+flop-input width; in brackets the bump's, model_width_err_bump_pct):
+
+| place | before | responses serialised | and the ramps | bench model of this tree (its own block runs) |
+|---|---|---|---|---|
+| ss, doubled wires | 44.1 (27.7) | 34.9 (21.0) | 9.2 (0.04), ramps 141 / 145 ps | 9.9 (0.04): params of bench model at ss x2 below |
+| ss | 16.5 (5.4) | 14.6 (8.1) | 4.5 (0.8), 134 / 136 ps | |
+| tt | 5.1 (2.5) | 3.9 (2.4) | 1.2 (1.7), 131 / 132 ps | |
+
+("responses serialised" and "and the ramps" take the scratch edge runs' responses into the CI run's params; the last
+column is the params.json of bench model at ss with doubled wires of this tree, run /work/runs/model2/model_ss2.)
+
+Tried and not kept: the data front end with memory, its amplifier's output as an integrator of the overdrive between
+its rails (-Q_rise, +Q_fall): after a short bit it starts part-way and its next edge comes early. Offline at ss with
+doubled wires it moved the model's rising front-end delays to 85.1 to 108.6 ps (the lane's 96.2 to 106.8) and its
+width to 0.441 UI, 19.9 % narrow of the lane's, with the ramps; with the charges fitted on edges from a rail it has
+too much memory. The lane's front end does have some: its rising delays spread 10.6 ps against the model's 6.3.
+
+Not modelled: the clock line's replica serialiser (tx_clock's tx_mux4) toggles every UI; with ramps over a UI both of
+its edges leave early, by (ramp - UI) / 2 at equal ramps (about 8 ps at ss with doubled wires). The ramp's steady
+toggling with unequal ramps is not symmetric (at 141 / 145 ps it left one edge of each pair on time and the other
+19.5 ps early: ck high 142 ps in the model against the lane's 120.9), so the clock line takes no shift. The lane's
+neighbours (and now the edge run's) are tx_driver copies behind inverters, switching where the victim's window opens;
+in the bus they are serialised lines like the victim; the model follows the lane.
 
 ## The fits over the range
 The model's parameters at a corner are fits to the block simulations (above); each fit is checked as it is made
