@@ -53,7 +53,9 @@ def stand_ins(monkeypatch, p, row_fit_fails=False):
         "fe_charge_rise_v_s": 0.3e-12, "fe_charge_fall_v_s": 0.3e-12,
         "fe_fixed_rise_s": 20e-12, "fe_fixed_fall_s": 20e-12,
         "clk_delay_rise_s": p.clk_delay_rise_ps * 1e-12, "clk_delay_fall_s": p.clk_delay_fall_ps * 1e-12,
-        "front_end_stuck_why": [], "clock_path_stuck_why": []})
+        "front_end_stuck_why": [], "clock_path_stuck_why": [],
+        "tx_mux": {"rise_ps": p.tx_mux_rise_ps, "fall_ps": p.tx_mux_fall_ps, "rms_ps": 0.5, "edges": 8, "short": 5,
+                   "reference_rise_ps": 70.0, "reference_fall_ps": 72.0, "reason": ""}})
     monkeypatch.setattr(blocks, "edges_and_paths", lambda *a, **k: edges)
     row_fit = ("fit_fe_rise", {"rms_ps": 9.0 if row_fit_fails else 1.0},
                ["residual 9 ps rms, over 6 ps"] if row_fit_fails else [])
