@@ -857,8 +857,9 @@ def edges_and_paths(runner, rx_code, tx_code, level, thr_data, thr_clock, states
 MUX_FIRST_BIT = 4          # the edge run's first victim edge (EVENTS v_rise); y's start-up before it is left out
 MUX_GRID_PS = np.arange(0.0, 3 * UI * 1e12 + 0.5, 1.0)  # the ramps' rail-to-rail times tried (0: none)
 MUX_FIT_RMS_MAX = 3e-12    # s: the fit's residual over the edge run's victim edges; today (scratch edge runs with the
-# victim serialised, tree of this change) 1.6 ps at ss with doubled wires (141 and 145 ps), 0.9 at ss (134, 136), 0.7
-# at tt (131, 132)
+# victim serialised on the edge decks of the CI-form run of 1b1115f; transistors) 1.6 ps at ss with doubled wires (141
+# and 145 ps), 0.9 at ss (134, 136), 0.7 at tt (131, 132), 0.4 at ff (129, 130), 1.0 at tt with doubled wires (134,
+# 136), 0.7 at ff with doubled wires (131, 133)
 MUX_FIT_MIN_SHORT = 4      # edges after a one-bit run (where the ramp shows: 5 in the edge run's PRBS7 bits)
 
 

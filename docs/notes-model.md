@@ -412,14 +412,15 @@ early. A scratch edge run with the victim as tx_slice (this tree's blocks.edges_
 y probed; transistors): y at mid-swing 75.1 / 77.3 ps after its window after runs of four bits or more (rising /
 falling), 58.5 and 60.8 ps falling after a lone 1, 67.5 and 67.9 ps inside 1010, 73.5 ps rising after 000101. y as a
 ramp between its rails, 141 ps up and 145 ps down, gives those eight edges within 1.6 ps rms (ss 134 / 136 ps, 0.9 ps;
-tt 131 / 132 ps, 0.7 ps).
+tt 131 / 132 ps, 0.7 ps; ff 129 / 130 ps, 0.4 ps; tt with doubled wires 134 / 136 ps, 1.0 ps; ff with doubled wires
+131 / 133 ps, 0.7 ps: at every place the ramps are a little over a UI, the shifts at ss with doubled wires largest).
 
 What changed (halswing/blocks.py, halswing/model.py):
 - the edge run's victim is tx_slice on the lane's serial stimulus (lane.serial_stimulus), its responses from where
   the bit's window opens, and the neighbours switch there, as in the lane (VICTIM_SERIALISED);
 - its y is probed and fitted (blocks.mux_departures, fit_tx_mux: least squares over the ramps' two times on a 1 ps grid
   to 3 UI; of equal residuals the pair nearest equal, since where the fall reaches its rail after a lone 1 the run's
-  bits show only (1 - UI / rise) x fall); the check fit_tx_mux holds with five edges after a one-bit run or more, the
+  bits show only (1 - UI / rise) x fall); the check fit_tx_mux holds with four edges after a one-bit run or more, the
   times inside their grid and the residual within 3 ps rms (MUX_FIT_RMS_MAX), and stops the bench as the others do;
 - the model moves each victim edge of a data line by the ramp's shift (model.mux_shifts, in wave: the bit-true model,
   the training, the statistical eye's exact bits, the comparison with the lane).
@@ -432,9 +433,23 @@ flop-input width; in brackets the bump's, model_width_err_bump_pct):
 | ss, doubled wires | 44.1 (27.7) | 34.9 (21.0) | 9.2 (0.04), ramps 141 / 145 ps | 9.9 (0.04): params of bench model at ss x2 below |
 | ss | 16.5 (5.4) | 14.6 (8.1) | 4.5 (0.8), 134 / 136 ps | |
 | tt | 5.1 (2.5) | 3.9 (2.4) | 1.2 (1.7), 131 / 132 ps | |
+| ff | 2.1 (1.2) | 2.3 (0.8) | 1.5 (2.0), 129 / 130 ps | |
+| tt, doubled wires | 2.6 (3.8) | 1.1 (3.8) | 8.1 (2.6), 134 / 136 ps | |
+| ff, doubled wires | 2.8 (2.2) | 4.3 (2.7) | 1.9 (3.2), 131 / 133 ps | |
 
 ("responses serialised" and "and the ramps" take the scratch edge runs' responses into the CI run's params; the last
 column is the params.json of bench model at ss with doubled wires of this tree, run /work/runs/model2/model_ss2.)
+
+On this tree, bench lane at ss with doubled wires (`signoff sim ... lane --corner ss --at wire_scale=2`, run
+/work/runs/model2/lane_ss2; block simulations and lane on the transistors, training on the model): every fit held
+(fit_tx_mux 141 / 145 ps, 1.59 ps rms), the logic trained data tx 7 / rx 2 (was rx 1) and clock 8 / 6 in 7.051 us;
+the lane's flop-input eye 0.707 UI (bump 0.803, ao 0.766, dr 0.733), 0 of 383 bits wrong, the ck flop 49.7 / 36.8 ps
+and the ckb flop 41.3 / 46.7 ps (after / before), ck high 120.9 ps mean; the model's flop-input eye 0.755 UI,
+model_width_err_pct 6.9 % (bump 0.9 %), the bump's height 4.8 % (model_height_err_bump_pct). The same bench's model part alone (bench model,
+run /work/runs/model2/model_ss2): the statistical eye's worst bit 0.067 UI (bit 2; bit 0 0.176), where the earlier
+model gave 0.313 on the CI run's params at its codes (recomputed offline): the model's transmitter now spreads the
+bump's crossings as the lane's does, and the statistical eye takes every pattern's worst at 1e-12 with the front
+end's spread whole; tx_window 1 code, training 7.051 us. No row reads bench model at that place.
 
 Tried and not kept: the data front end with memory, its amplifier's output as an integrator of the overdrive between
 its rails (-Q_rise, +Q_fall): after a short bit it starts part-way and its next edge comes early. Offline at ss with
