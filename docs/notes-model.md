@@ -445,11 +445,12 @@ On this tree, bench lane at ss with doubled wires (`signoff sim ... lane --corne
 (fit_tx_mux 141 / 145 ps, 1.59 ps rms), the logic trained data tx 7 / rx 2 (was rx 1) and clock 8 / 6 in 7.051 us;
 the lane's flop-input eye 0.707 UI (bump 0.803, ao 0.766, dr 0.733), 0 of 383 bits wrong, the ck flop 49.7 / 36.8 ps
 and the ckb flop 41.3 / 46.7 ps (after / before), ck high 120.9 ps mean; the model's flop-input eye 0.755 UI,
-model_width_err_pct 6.9 % (bump 0.9 %), the bump's height 4.8 % (model_height_err_bump_pct). The same bench's model part alone (bench model,
-run /work/runs/model2/model_ss2): the statistical eye's worst bit 0.067 UI (bit 2; bit 0 0.176), where the earlier
-model gave 0.313 on the CI run's params at its codes (recomputed offline): the model's transmitter now spreads the
-bump's crossings as the lane's does, and the statistical eye takes every pattern's worst at 1e-12 with the front
-end's spread whole; tx_window 1 code, training 7.051 us. No row reads bench model at that place.
+model_width_err_pct 6.9 % (bump 0.9 %), the bump's height 4.8 % (model_height_err_bump_pct). Bench model at the
+same place (run /work/runs/model2/model_ss2, the same block runs and codes): the statistical eye's worst bit 0.067 UI
+(bit 2; bit 0 0.176), where the earlier model gave 0.313 on the CI run's params at its codes (recomputed offline):
+the model's transmitter now spreads the bump's crossings as the lane's does, and the statistical eye takes every
+pattern's worst at 1e-12 with the front end's spread whole; tx_window 1 code, training 7.051 us. No row reads bench
+model at that place.
 
 Tried and not kept: the data front end with memory, its amplifier's output as an integrator of the overdrive between
 its rails (-Q_rise, +Q_fall): after a short bit it starts part-way and its next edge comes early. Offline at ss with
