@@ -22,7 +22,7 @@ The line at the receiver bump (volts), for a line sending bits b_k in windows [t
                b_base the bit before the oldest transition still inside the response window;
   t_k          bit k's window plus its serialiser shift (mux_shifts, 0 or negative): tx_mux4's output, which fires
                tx_driver at its mid-swing, is a ramp between its rails of tx_mux_rise_ps / tx_mux_fall_ps; where that
-               is over a UI (131 to 145 ps at tt, ss and ss with doubled wires) an edge after a short run leaves
+               is over a UI (129 to 145 ps at the six places of the range) an edge after a short run leaves
                early, by up to 19 ps after a lone bit at ss with doubled wires (blocks.fit_tx_mux). Not given to the
                clock line (its replica serialiser toggles every UI);
   x_s, x_c     the symmetric part (rise - fall)/2 and the common part (rise + fall)/2 minus its end value of a
