@@ -23,8 +23,9 @@ The line at the receiver bump (volts), for a line sending bits b_k in windows [t
   t_k          bit k's window plus its serialiser shift (mux_shifts, 0 or negative): tx_mux4's output, which fires
                tx_driver at its mid-swing, is a ramp between its rails of tx_mux_rise_ps / tx_mux_fall_ps; where that
                is over a UI (129 to 145 ps at the six places of the range) an edge after a short run leaves
-               early, by up to 19 ps after a lone bit at ss with doubled wires (blocks.fit_tx_mux). Not given to the
-               clock line (its replica serialiser toggles every UI);
+               early, by up to 19 ps after a lone bit at ss with doubled wires (blocks.fit_tx_mux). The clock line's
+               replica serialiser toggles every UI: each of its edges leaves (ramp - UI) / 2 early
+               (clock_mux_shift, the mean of the two ramps);
   x_s, x_c     the symmetric part (rise - fall)/2 and the common part (rise + fall)/2 minus its end value of a
                neighbour's crosstalk responses at the victim's bump; X = x_s(end), the part that stays.
 Beyond the recorded window (1 ns in the block runs) the responses hold their last values (the slow return of a
@@ -184,9 +185,9 @@ class Params:
     clk_fixed_fall_ps: float = 0.0
     clk_charge_ckfall_v_ps: float = 0.0  # from the downward crossing to ck falling (ck's high time)
     clk_fixed_ckfall_ps: float = 0.0
-    tx_mux_rise_ps: float = 0.0          # the serialiser's output (tx_mux4's y, which fires tx_driver): its rail-to-rail
-    tx_mux_fall_ps: float = 0.0          # rise and fall times as ramps (mux_shifts); 0: it reaches its rail within a
-                                         # UI, so every edge leaves at the time of an isolated one
+    tx_mux_rise_ps: float = 0.0          # the serialiser's output (tx_mux4's y, which fires tx_driver): its rail to
+    tx_mux_fall_ps: float = 0.0          # rail rise and fall times as ramps (mux_shifts, clock_mux_shift); 0: at its
+                                         # rail within a UI, every edge leaves at the time of an isolated one
     flop_setup_ps: float = 1.0           # the half-window kept before the decision instant (half of one window:
     flop_hold_ps: float = 12.0           # equal to flop_setup_ps by construction, blocks.measure_aperture)
     flop_flip_ps: float = 5.0            # data - ck offset at which the captured bit flips (the decision instant)
@@ -845,6 +846,7 @@ class Responses:
             self.x_end[side] = self.x_s[side][-1]                 # X
         self.span = self.t[-1]
         self.mux = (float(p.tx_mux_rise_ps), float(p.tx_mux_fall_ps))  # the serialiser's ramps (mux_shifts)
+        self.clock_shift = clock_mux_shift(*self.mux, self.ui)            # the clock line's (clock_mux_shift)
         self.memory = int(math.ceil(self.span / self.ui)) + 1    # transitions older than this have settled
         self.width = self.memory + 3                              # a row: bits n-memory-1 .. n+1
 
@@ -886,11 +888,22 @@ def mux_shifts(rows, rise_ps, fall_ps, ui_ps):
     return out
 
 
+def clock_mux_shift(rise_ps, fall_ps, ui_ps):
+    """The clock line's edges against an isolated edge (ps, 0 or negative): tx_clock's replica serialiser toggles
+    every UI, and a node that toggles so with ramps over a UI swings symmetrically about mid-swing, so both of its
+    edges leave (ramp - UI) / 2 early, the ramp the mean of the data serialiser's two (the replica's, taken as the
+    data's). 0 without ramps or with ramps within a UI. (mux_shifts' ramp, started from a rail, does not settle
+    symmetrically: with unequal ramps it ends with one edge of each pair on time.)"""
+    if rise_ps <= 0 or fall_ps <= 0:
+        return 0.0
+    return -max(0.0, (0.5 * (rise_ps + fall_ps) - ui_ps) / 2)
+
+
 def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True, mux=True):
     """The bump voltage of the module's equations. rows (N, width): each decision's bits n-memory-1 .. n+1;
     t_ps (N, J): instants after bit n's window opens; level: (N,) or scalar; nbr_rows: [(side, rows), ...].
-    mux: the victim's edges leave as the serialiser's ramps set them (mux_shifts; a data line); False for the
-    clock line (the clock pattern through tx_clock's replica serialiser, not given them)."""
+    mux: True, the victim's edges leave as the serialiser's ramps set them (mux_shifts: a data line); "clock", all
+    of them by clock_mux_shift (the clock pattern through tx_clock's replica serialiser); False, none."""
     rows = np.asarray(rows, dtype=np.int8)
     t_ps = np.asarray(t_ps, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != resp.width:
@@ -902,7 +915,10 @@ def wave(resp: Responses, rows, t_ps, level, nbr_rows=(), victim=True, mux=True)
     if victim:
         d = _steps(rows)[:, None, :]
         # each edge's response from where the serialiser lets it leave (mux_shifts: 0 or earlier)
-        late = ages - mux_shifts(rows, *resp.mux, resp.ui)[:, None, :] if mux else ages
+        if mux == "clock":
+            late = ages - resp.clock_shift
+        else:
+            late = ages - mux_shifts(rows, *resp.mux, resp.ui)[:, None, :] if mux else ages
         moving = (d > 0) * resp.at(resp.g_rise, late) - (d < 0) * resp.at(resp.g_fall, late)
         v = v + resp.amp * ((rows[:, :1] - 0.5) + np.sum(moving, axis=2))
     for side, nrows in nbr_rows:
@@ -940,7 +956,7 @@ def clock_crossings(resp: Responses, level, theta, step=0.25):
     out = {}
     times = np.arange(0.0, 2 * resp.ui, step)
     for want, name in ((1, "up"), (-1, "down")):
-        v = wave(resp, clock_pattern_rows(resp, want), times[None, :], level, mux=False)[0]
+        v = wave(resp, clock_pattern_rows(resp, want), times[None, :], level, mux="clock")[0]
         s = v - theta
         hit = (s[:-1] <= 0) & (s[1:] > 0) if want > 0 else (s[:-1] >= 0) & (s[1:] < 0)
         idx = np.nonzero(hit)[0]
@@ -1682,7 +1698,7 @@ def _clock_wave(bus, bits, nbr, tx_code):
     rows = rows_of(pad(bits), w)[:n]
     nb = [(side, rows_of(pad(nbr[side][:n]), w)[:n]) for side in ("a", "b")]
     phases = np.arange(int(round(p.ui_ps)), dtype=float)  # one UI of 1 ps phases
-    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb, mux=False).ravel()
+    v = wave(resp, rows, np.tile(phases, (n, 1)), bus.settled_level(CLOCKS[0], tx_code), nb, mux="clock").ravel()
     t = (np.arange(n)[:, None] * p.ui_ps + phases[None, :]).ravel() * 1e-12
     return t, v
 
@@ -1733,7 +1749,7 @@ def _clock_pattern_base(bus):
         rows = rows_of(np.concatenate([np.full(w - 2, bits[0], dtype=np.int8), bits]), w)[:n]
         first = n - 6                                      # even: its window opens with a rising edge
         phases = np.arange(int(round(bus.p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
-        v = wave(resp, rows[first:], np.tile(phases, (n - first, 1)), 0.0, mux=False).ravel()
+        v = wave(resp, rows[first:], np.tile(phases, (n - first, 1)), 0.0, mux="clock").ravel()
         t = (np.arange(first, n)[:, None] * bus.p.ui_ps + phases[None, :]).ravel()
         bus._clock_base = (t, v, first * bus.p.ui_ps)
     return bus._clock_base
@@ -1809,7 +1825,7 @@ def clock_high_times(bus, group, tx_code, rx_code, n_bits=256):
     nbr = [(side, rows_of(pad(bus._neighbour_bits(name, slots)), w)[:n_bits]) for side, name in neighbours(line)]
     phases = np.arange(int(round(p.ui_ps / CLOCK_STEP_PS))) * CLOCK_STEP_PS
     level, theta = bus.settled_level(line, tx_code), bus.threshold(line, rx_code)
-    v = wave(resp, rows_of(pad(bits), w)[:n_bits], np.tile(phases, (n_bits, 1)), level, nbr, mux=False).ravel()
+    v = wave(resp, rows_of(pad(bits), w)[:n_bits], np.tile(phases, (n_bits, 1)), level, nbr, mux="clock").ravel()
     t = (np.arange(n_bits)[:, None] * p.ui_ps + phases[None, :]).ravel()
     edges = [(te, r) for tc, te, r in clock_front_end_edges(p, t, v - theta, CLOCK_STEP_PS)["ck"]
              if tc > (resp.memory + 2) * p.ui_ps]

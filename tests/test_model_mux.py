@@ -74,15 +74,21 @@ def test_wave_moves_the_edge_after_a_lone_bit():
     assert (c1[1] - c0[1]) * 1e12 == pytest.approx(-25.0, abs=0.5)    # the fall after the lone 1: 25 ps early
 
 
-def test_clock_line_takes_no_shift():
-    p = sharp()
-    bus0 = model.Bus(p)
-    bus1 = model.Bus(dataclasses.replace(p, tx_mux_rise_ps=150.0, tx_mux_fall_ps=200.0))
-    a, b = model.clock_crossings(bus0.resp, 0.35, 0.35), model.clock_crossings(bus1.resp, 0.35, 0.35)
-    assert a["up"][0] == pytest.approx(b["up"][0]) and a["down"][0] == pytest.approx(b["down"][0])
-
-
 @pytest.mark.parametrize("value", [-1.0, float("nan"), float("inf"), True])
 def test_params_rejects_a_garbled_ramp(value):
     with pytest.raises(ValueError, match="tx_mux"):
         dataclasses.replace(sharp(), tx_mux_fall_ps=value).check()
+
+
+@pytest.mark.parametrize("rise,fall", [(140.0, 160.0), (160.0, 140.0)])
+def test_clock_line_leaves_early_by_half_the_ramp_over_a_ui(rise, fall):
+    # tx_clock's replica toggles every UI: both clock edges early by (mean ramp - UI) / 2 = 12.5 ps, in either
+    # order of the two ramps; none with ramps within a UI or without.
+    p = sharp()
+    a = model.clock_crossings(model.Bus(p).resp, 0.35, 0.35)
+    ramps = model.Bus(dataclasses.replace(p, tx_mux_rise_ps=rise, tx_mux_fall_ps=fall))
+    b = model.clock_crossings(ramps.resp, 0.35, 0.35)
+    assert b["up"][0] - a["up"][0] == pytest.approx(-12.5, abs=0.3)
+    assert b["down"][0] - a["down"][0] == pytest.approx(-12.5, abs=0.3)
+    assert model.clock_mux_shift(rise, fall, UI) == pytest.approx(-12.5)
+    assert model.clock_mux_shift(110.0, 120.0, UI) == 0.0 and model.clock_mux_shift(0.0, 0.0, UI) == 0.0
