@@ -716,6 +716,14 @@ the entries after them name their runs.
   (model.mux_shifts): model_width_err_pct 9.9 % at ss with doubled wires (bench model's params of this tree on the
   stored lane), 4.5 % at ss and 1.2 % at tt (offline, the CI run's params with this tree's edge run and ramps). The
   model's notes, section "The model at ss with doubled wires".
+- With the ramps alone (the clock line left without them) the logic trained data rx 2 at ss with doubled wires and
+  the lane's flop-input eye was 0.707 UI, but the model's clock bump crossed 7.6 / 10.4 ps later than the lane's
+  (tx_clock's replica serialiser toggles every UI and leaves (ramp - UI) / 2 early) and bench model's statistical
+  eye at ss fell to 0.256 UI at its trained codes (row stat_eye_width asks 0.3). Fix kept: the clock line's edges
+  that shift (clock_mux_shift; the model's clock bump then within 1.4 ps of the lane's at ss with doubled wires and
+  0.8 ps at tt). With it the logic trains data rx 1 there again and the lane's eye is 0.550 UI (0 errors, the
+  agreement 9.9 %): the receiver centring keeps rx 1, where the model's own eye on the lane's bits is 0.605 UI
+  against 0.755 at rx 2. Open: pending row training_shortfall (the model's notes, same section).
 
 ## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).
