@@ -32,7 +32,8 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
                 load) and two more front ends at codes -+2: isolated rising and falling edges of the victim and of
                 each neighbour (the edge and crosstalk responses at the victim's bump, 1 ns each), then PRBS7 on the
                 victim and the clock pattern on neighbour b (the front end's and the clock path's delays, the flop
-                input's edge time, the edges' move with the threshold).
+                input's edge time, the edges' move with the threshold). The victim is tx_slice on the lane's serial
+                stimulus (its serialiser's output probed: the ramps of fit_tx_mux), the neighbours tx_driver copies.
   flop          transient: rx_saff probes clocked by an rx_clkbuf, a vernier of data edges against the clock:
                 setup, hold and the flip offset, for both data edge directions; a short run with the data held
                 first reads the clock's delay to ck, and the vernier follows it.
