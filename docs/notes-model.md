@@ -423,7 +423,8 @@ What changed (halswing/blocks.py, halswing/model.py):
   bits show only (1 - UI / rise) x fall); the check fit_tx_mux holds with four edges after a one-bit run or more, the
   times inside their grid and the residual within 3 ps rms (MUX_FIT_RMS_MAX), and stops the bench as the others do;
 - the model moves each victim edge of a data line by the ramp's shift (model.mux_shifts, in wave: the bit-true model,
-  the training, the statistical eye's exact bits, the comparison with the lane).
+  the training, the statistical eye's exact bits, the comparison with the lane), and every edge of the clock line by
+  (ramp - UI) / 2 (model.clock_mux_shift, below).
 
 The model against the stored lanes of that CI run, recomputed offline on this tree's code (model_width_err_pct, the
 flop-input width; in brackets the bump's, model_width_err_bump_pct):
