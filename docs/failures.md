@@ -723,7 +723,9 @@ the entries after them name their runs.
   that shift (clock_mux_shift; the model's clock bump then within 1.4 ps of the lane's at ss with doubled wires and
   0.8 ps at tt). With it the logic trains data rx 1 there again and the lane's eye is 0.550 UI (0 errors, the
   agreement 9.9 %): the receiver centring keeps rx 1, where the model's own eye on the lane's bits is 0.605 UI
-  against 0.755 at rx 2. Open: pending row training_shortfall (the model's notes, same section).
+  against 0.755 at rx 2. With the model's clock path 4.7 / 2.2 ps longer and its data front end's rising edges 6 ps
+  sooner, as the lane's are there, the training alone (scratch) kept rx 2. Open: pending row training_shortfall
+  (the model's notes, same section).
 
 ## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).

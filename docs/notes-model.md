@@ -472,11 +472,16 @@ clock path from the clock bump to ck and ckb takes 4.7 / 2.2 ps more in the lane
 / 117.4 ps against 111.7 / 115.2; at tt 51.7 / 56.4 against 51.7 / 55.5), and the data front end's rising edges
 take about 6 ps less (bump to d 102.7 to 113.6 ps against the model's 109.2 to 118.2). With the clock path lengthened
 by the lane's difference (clk_fixed_* + 4.7 / 2.2 ps on lane_ss2_b's params; scratch, the training alone, run
-/work/runs/model2/train_exp) the logic still trained data rx 1 (clock 8 / 5). The training's receiver centring
+/work/runs/model2/train_exp) the logic still trained data rx 1 (clock 8 / 5); with the data front end's rising edges
+also 6 ps sooner (fe_fixed_rise_ps - 6: the lane's rising bump-to-d delays at rx 1 average 102.5 ps against the
+model's 106.9, though the model's overdrive integral over the 30 ps after each rising crossing is the larger, 319
+against 268 mV*ps) it trained rx 2 (window 0 to 4, stress 2; clock 8 / 5; no lane run at those codes). The training's receiver centring
 (RXC: the middle of the least-stress run of error-free codes, 0 to 3 here) keeps rx 1 where the model's own bit-true
 eye on the lane's bits is 0.605 UI against 0.755 at rx 2; the statistical eye of line 0 at tx 7 reads 0.231 UI at rx
 1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, costs it the lead).
-So what is left at ss with doubled wires is the receiver code the training keeps; signoff/pending's training_shortfall.
+So what is left at ss with doubled wires is where the model samples against the data (the clock path from the bump to
+the flops, and the data front end's rising delay, each some 4 to 6 ps off the lane's), which moves the receiver code
+the training keeps; signoff/pending's training_shortfall.
 
 Tried and not kept: the data front end with memory, its amplifier's output as an integrator of the overdrive between
 its rails (-Q_rise, +Q_fall): after a short bit it starts part-way and its next edge comes early. Offline at ss with
