@@ -479,6 +479,15 @@ against 268 mV*ps) it trained rx 2 (window 0 to 4, stress 2; clock 8 / 5; no lan
 (RXC: the middle of the least-stress run of error-free codes, 0 to 3 here) keeps rx 1 where the model's own bit-true
 eye on the lane's bits is 0.605 UI against 0.755 at rx 2; the statistical eye of line 0 at tx 7 reads 0.231 UI at rx
 1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, costs it the lead).
+Edge by edge after the fix (lane_ss2_b against the model on its params; model minus lane, means by the run before
+each edge): after a lone bit the lane's bump crosses 6.7 / 4.8 ps later than the model's (rising / falling), after a
+two-bit run 8.1 / 8.7 ps earlier, after three bits 5.6 / 4.7 ps earlier, after four or more within 3 ps; at d after
+two bits 14.0 / 12.4 ps earlier, after three 9.1 / 7.7. The edge run's PRBS7 bits hold no edge after a two- or
+three-bit run (lone bits, 1010, and runs of six and seven), so the ramps are fitted on lone bits alone, and a ramp at
+its rail within two UI gives no shift after two bits: the serialiser's (and the front end's) output has a tail that
+the ramp lacks. The next step: edges after two- and three-bit runs in the edge run, and the serialiser's node with a
+tail (an exponential approach, one time constant a direction: about 77 ps from the lone bits' 17.5 ps, which would
+give 3 ps after two bits, less than the lane's 8).
 So what is left at ss with doubled wires is where the model samples against the data (the clock path from the bump to
 the flops, and the data front end's rising delay, each some 4 to 6 ps off the lane's), which moves the receiver code
 the training keeps; signoff/pending's training_shortfall.
