@@ -451,7 +451,7 @@ tree:
 |---|---|---|---|---|---|---|---|
 | CI-form run of 1b1115f, ss x2 | before | 7 / 1, 8 / 6 | 0.550 | 0 | 44.1 (27.7) | 41.7 / 25.0, 33.7 / 35.0 | |
 | lane_ss2, model_ss2: ss x2 | A | 7 / 2, 8 / 6 | 0.707 | 0 | 6.9 (0.9) | 49.7 / 36.8, 41.3 / 46.7 | 0.067 (bit 2) |
-| lane_ss2_b: ss x2 | B | 7 / 1, 8 / 6 | 0.550 | 0 | 9.9 (0.04) | 41.2 / 24.8, 33.4 / 35.0 | |
+| lane_ss2_b: ss x2 | B | 7 / 1, 8 / 6 | 0.550 | 0 | 9.9 (0.04) | 41.2 / 24.8, 33.4 / 35.0 | 0.159 (offline, its params and codes) |
 | CI-form run of 1b1115f, ss | before | 8 / 3, 9 / 6 | 0.807 | 0 | 16.5 (5.4) | | 0.537 |
 | lane_ss, model_ss: ss | A | 8 / 4, 8 / 4 | 0.789 | 0 | 3.3 (0.1) | 57.5 / 33.0, 37.7 / 59.0 | 0.256 (bit 4) |
 | lane_ss_b, model_ss_b: ss | B | 8 / 3, 9 / 7 | 0.807 | 0 | 4.4 (0.8) | 45.6 / 52.0, 49.4 / 49.2 | 0.324 (bit 13) |
@@ -478,7 +478,7 @@ model's 106.9, though the model's overdrive integral over the 30 ps after each r
 against 268 mV*ps) it trained rx 2 (window 0 to 4, stress 2; clock 8 / 5; no lane run at those codes). The training's receiver centring
 (RXC: the middle of the least-stress run of error-free codes, 0 to 3 here) keeps rx 1 where the model's own bit-true
 eye on the lane's bits is 0.605 UI against 0.755 at rx 2; the statistical eye of line 0 at tx 7 reads 0.231 UI at rx
-1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, costs it the lead).
+1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, puts it behind).
 Edge by edge after the fix (lane_ss2_b against the model on its params; model minus lane, means by the run before
 each edge): after a lone bit the lane's bump crosses 6.7 / 4.8 ps later than the model's (rising / falling), after a
 two-bit run 8.1 / 8.7 ps earlier, after three bits 5.6 / 4.7 ps earlier, after four or more within 3 ps; at d after
