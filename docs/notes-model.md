@@ -457,11 +457,14 @@ tree:
 | lane_ss_b, model_ss_b: ss | B | 8 / 3, 9 / 7 | 0.807 | 0 | 4.4 (0.8) | 45.6 / 52.0, 49.4 / 49.2 | 0.324 (bit 13) |
 | CI-form run of 1b1115f, tt | before | 8 / 6, 8 / 6 | 0.899 | 0 | 5.1 (2.5) | 49.0 / 58.7, 55.3 / 52.9 | 0.712 |
 | lane_tt: tt | A | 8 / 7, 8 / 6 | 0.913 | 0 | 1.2 (1.9) | 50.2 / 59.2, 56.4 / 53.4 | |
-| lane_tt_b: tt | B | 8 / 7, 8 / 6 | 0.913 | 0 | 1.2 (1.9) | 50.2 / 59.2, 56.4 / 53.4 | 0.701 (offline, its params and codes) |
+| lane_tt_b, model_tt_b: tt | B | 8 / 7, 8 / 6 | 0.913 | 0 | 1.2 (1.9) | 50.2 / 59.2, 56.4 / 53.4 | 0.701 |
+| CI-form run of 1b1115f, ff | before | 7 / 6, 7 / 6 | 0.933 | | 2.1 (1.2) | | 0.785 |
+| model_ff_b: ff | B | | | | | | 0.756 |
 
 Every row of bench lane met in these runs (at ss x2 eye_width_wire2x asks 0.5 UI); bench model at ss missed
 stat_eye_width (0.3 UI) with form A and met it with form B; tx_window at ss 2 codes with form B (3 asked, 2 in the CI
-run), stat_eye_shortfall_ui 0.127 UI (0.053 in the CI run). The aim for ss with doubled wires, the trained codes'
+run), stat_eye_shortfall_ui 0.127 UI (0.053 in the CI run); at tt and ff (bench model, form B) stat_eye_width 0.701 and
+0.756 UI, tx_window 2 and 1 codes (as in the CI run), stat_eye_shortfall_ui 0.016 and 0.011 UI (0.040 and 0.023). The aim for ss with doubled wires, the trained codes'
 flop-input eye at 0.7 UI or more, was met with form A (0.707 UI at rx 2) and not with form B (0.550 UI at rx 1, the
 codes of the CI run). Form B is kept: its clock is the lane's at the bump (above), and with form A the statistical eye
 at ss fell to 0.256 UI at its trained codes (0.387 at the CI run's codes, recomputed offline), where form B's training
