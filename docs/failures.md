@@ -724,8 +724,9 @@ the entries after them name their runs.
   0.8 ps at tt). With it the logic trains data rx 1 there again and the lane's eye is 0.550 UI (0 errors, the
   agreement 9.9 %): the receiver centring keeps rx 1, where the model's own eye on the lane's bits is 0.605 UI
   against 0.755 at rx 2. With the model's clock path 4.7 / 2.2 ps longer and its data front end's rising edges 6 ps
-  sooner, as the lane's are there, the training alone (scratch) kept rx 2. Open: pending row training_shortfall
-  (the model's notes, same section).
+  sooner, as the lane's are there, the training alone (scratch) kept rx 2. At tt with doubled wires the logic now
+  trains tx 8 / rx 7 (the CI run's tx 7 / rx 5 gave 0.921 UI) and the lane's eye is 0.753 UI, 0 errors, the model
+  4.5 % of it. Open: pending row training_shortfall (the model's notes, same section).
 
 ## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).

@@ -459,30 +459,35 @@ tree:
 | lane_tt: tt | A | 8 / 7, 8 / 6 | 0.913 | 0 | 1.2 (1.9) | 50.2 / 59.2, 56.4 / 53.4 | |
 | lane_tt_b, model_tt_b: tt | B | 8 / 7, 8 / 6 | 0.913 | 0 | 1.2 (1.9) | 50.2 / 59.2, 56.4 / 53.4 | 0.701 |
 | CI-form run of 1b1115f, ff | before | 7 / 6, 7 / 6 | 0.933 | | 2.1 (1.2) | | 0.785 |
-| model_ff_b: ff | B | | | | | | 0.756 |
+| lane_ff_b, model_ff_b: ff | B | 7 / 6, 6 / 6 | 0.933 | 0 | 1.5 (2.0) | 56.3 / 58.2, 53.8 / 59.3 | 0.756 |
+| CI-form run of 1b1115f, tt x2 | before | 7 / 5, 7 / 5 | 0.921 | | 2.6 (3.8) | | |
+| lane_tt2_b: tt x2 | B | 8 / 7, 7 / 5 | 0.753 | 0 | 4.5 (4.4) | 41.6 / 49.4, 41.5 / 49.8 | |
+| CI-form run of 1b1115f, ff x2 | before | 7 / 7, 6 / 6 | 0.892 | | 2.8 (2.2) | | |
+| lane_ff2_b: ff x2 | B | 7 / 8, 6 / 6 | 0.902 | 0 | 1.8 (3.2) | 53.2 / 58.7, 54.0 / 55.4 | |
 
-Every row of bench lane met in these runs (at ss x2 eye_width_wire2x asks 0.5 UI); bench model at ss missed
-stat_eye_width (0.3 UI) with form A and met it with form B; tx_window at ss 2 codes with form B (3 asked, 2 in the CI
-run), stat_eye_shortfall_ui 0.127 UI (0.053 in the CI run); at tt and ff (bench model, form B) stat_eye_width 0.701 and
-0.756 UI, tx_window 2 and 1 codes (as in the CI run), stat_eye_shortfall_ui 0.016 and 0.011 UI (0.040 and 0.023). The
-aim for ss with doubled wires, the trained codes' flop-input eye at 0.7 UI or more, was met with form A (0.707 UI at rx
-2) and not with form B (0.550 UI at rx 1, the codes of the CI run). Form B is kept: its clock is the lane's at the bump
-(above), and with form A the statistical eye at ss fell to 0.256 UI at its trained codes (0.387 at the CI run's codes,
-recomputed offline), where form B's training keeps the CI run's data codes. What the lanes say of the two: the model's
-sampling instants against its own flop input, read as the lane's margins are (after less before, ck and ckb), lie 2.1 ps
-late of the lane's with form A and 6.9 ps early with form B (lane_ss2's codes; lane 12.9 / -5.4 ps, form A 5.2 / 10.8,
-form B -12.8 / -7.2). Of those 6.9 ps the clock path from the clock bump to ck and ckb takes 4.7 / 2.2 ps more in the
-lane than in the model (lane_ss2: 116.4 / 117.4 ps against 111.7 / 115.2; at tt 51.7 / 56.4 against 51.7 / 55.5), and
-the data front end's rising edges take about 6 ps less (bump to d 102.7 to 113.6 ps against the model's 109.2 to 118.2).
-With the clock path lengthened by the lane's difference (clk_fixed_* + 4.7 / 2.2 ps on lane_ss2_b's params; scratch, the
-training alone, run /work/runs/model2/train_exp) the logic still trained data rx 1 (clock 8 / 5); with the data front
-end's rising edges also 6 ps sooner (fe_fixed_rise_ps - 6: the lane's rising bump-to-d delays at rx 1 average 102.5 ps
-against the model's 106.9, though the model's overdrive integral over the 30 ps after each rising crossing is the
-larger, 319 against 268 mV*ps) it trained rx 2 (window 0 to 4, stress 2; clock 8 / 5; no lane run at those codes). The
-training's receiver centring (RXC: the middle of the least-stress run of error-free codes, 0 to 3 here) keeps rx 1 where
-the model's own bit-true eye on the lane's bits is 0.605 UI against 0.755 at rx 2; the statistical eye of line 0 at tx 7
-reads 0.231 UI at rx 1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, puts
-it behind).
+Every row of bench lane met in these runs (eye_width_wire2x asks 0.5 UI; at tt with doubled wires the logic trained tx 8
+/ rx 7, the threshold 9.5 mV under the level, where the CI run's tx 7 / rx 5 gave 0.921 UI, and the lane's eye was 0.753
+with the model 4.5 % of it); bench model at ss missed stat_eye_width (0.3 UI) with form A and met it with form B;
+tx_window at ss 2 codes with form B (3 asked, 2 in the CI run), stat_eye_shortfall_ui 0.127 UI (0.053 in the CI run); at
+tt and ff (bench model, form B) stat_eye_width 0.701 and 0.756 UI, tx_window 2 and 1 codes (as in the CI run),
+stat_eye_shortfall_ui 0.016 and 0.011 UI (0.040 and 0.023). The aim for ss with doubled wires, the trained codes'
+flop-input eye at 0.7 UI or more, was met with form A (0.707 UI at rx 2) and not with form B (0.550 UI at rx 1, the
+codes of the CI run). Form B is kept: its clock is the lane's at the bump (above), and with form A the statistical eye
+at ss fell to 0.256 UI at its trained codes (0.387 at the CI run's codes, recomputed offline), where form B's training
+keeps the CI run's data codes. What the lanes say of the two: the model's sampling instants against its own flop input,
+read as the lane's margins are (after less before, ck and ckb), lie 2.1 ps late of the lane's with form A and 6.9 ps
+early with form B (lane_ss2's codes; lane 12.9 / -5.4 ps, form A 5.2 / 10.8, form B -12.8 / -7.2). Of those 6.9 ps the
+clock path from the clock bump to ck and ckb takes 4.7 / 2.2 ps more in the lane than in the model (lane_ss2: 116.4 /
+117.4 ps against 111.7 / 115.2; at tt 51.7 / 56.4 against 51.7 / 55.5), and the data front end's rising edges take about
+6 ps less (bump to d 102.7 to 113.6 ps against the model's 109.2 to 118.2). With the clock path lengthened by the lane's
+difference (clk_fixed_* + 4.7 / 2.2 ps on lane_ss2_b's params; scratch, the training alone, run
+/work/runs/model2/train_exp) the logic still trained data rx 1 (clock 8 / 5); with the data front end's rising edges
+also 6 ps sooner (fe_fixed_rise_ps - 6: the lane's rising bump-to-d delays at rx 1 average 102.5 ps against the model's
+106.9, though the model's overdrive integral over the 30 ps after each rising crossing is the larger, 319 against 268
+mV*ps) it trained rx 2 (window 0 to 4, stress 2; clock 8 / 5; no lane run at those codes). The training's receiver
+centring (RXC: the middle of the least-stress run of error-free codes, 0 to 3 here) keeps rx 1 where the model's own
+bit-true eye on the lane's bits is 0.605 UI against 0.755 at rx 2; the statistical eye of line 0 at tx 7 reads 0.231 UI
+at rx 1 and 0.200 at rx 2 (front_end_spread taken whole: the larger spread at rx 2, above the level, puts it behind).
 Edge by edge after the fix (lane_ss2_b against the model on its params; means by the run before each edge, the lane's
 less the model's): after a lone bit the lane's bump crosses 6.7 / 4.8 ps later than the model's (rising / falling),
 after a two-bit run 8.1 / 8.7 ps earlier, after three bits 5.6 / 4.7 ps earlier, after four or more within 3 ps; at d
