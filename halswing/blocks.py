@@ -36,6 +36,10 @@ block_params() runs them all and fills a model.Params (the flop's vernier and th
   flop          transient: rx_saff probes clocked by an rx_clkbuf, a vernier of data edges against the clock:
                 setup, hold and the flip offset, for both data edge directions; a short run with the data held
                 first reads the clock's delay to ck, and the vernier follows it.
+  spine         transient (spine_deck, bench block_rx_spine's deck): rx_clock's buffers after its amplifier driving
+                the group's clock spine (rx_spine: RC ladders of M6 to the eight data columns, each column's clock
+                pins on its tap): each column's ck and ckb rising-edge delay from the root (Params.spine_ck_ps,
+                spine_ckb_ps), which the model adds to each data line's decision instants (its column's).
   noise         .noise of rx_amp (rx_restore load) at its threshold, sparse solver (KLU breaks .noise): the
                 input-referred noise; the clock path's jitter is that noise over the clock line's slope.
   supply        (benches model and fits: block_params' supply=True; beside the edge run) the sensitivities that the
@@ -319,6 +323,112 @@ def clock_pins_subckt():
             raise RuntimeError(f"rx_clkload7: a line neither a device nor a capacitor: {line}")
         out.append(line)
     return out + [".ends hs_clkpins1"]
+
+
+# ------------------------------------------------------------------------------------------------------------------
+# The group's clock spine: each column's clock delay from the root (rx_spine in spice/halswing_slice.sp)
+
+SPINE_T_END = 2.9e-9     # the run: from zero (uic), the divider started by 0.6 ns; edges read from SPINE_T0 on
+SPINE_T0 = 1.2e-9        # (seven ck and seven ckb rising edges at the root, 4 GHz)
+SPINE_TMAX = 0.5e-12     # largest time step (as block_rx_clkbuf's deck): a 3 ps step quantises a 0.1 ps tap delay
+SPINE_EDGES_MIN = 5      # rising edges at the root that each tap must follow, within SPINE_SPAN each
+SPINE_SPAN = 60e-12      # a tap's edge is paired with the root's edge before it when it comes within this
+SPINE_SPREAD_MAX = 0.5e-12  # the periodic deck's tap delays repeat edge to edge; more spread is a garbled run
+SPINE_PROBES = tuple(f"{net}_{k}" for net in ("ck", "ckb") for k in floorplan.DATA_COLUMNS)
+
+
+def spine_deck(setup):
+    """The spine's deck (bench block_rx_spine and block_params' spine run): the clock path of spice/rx_clock.sp after
+    its amplifier, driving the group's spine (rx_spine) with every column's clock pins on its tap, as block_rx_clkbuf
+    feeds it: a 4 GHz PULSE 0 / vdd with 15 ps edges through a kit INVx1 (the clock rx_amp's place, the real source
+    impedance) -> cao -> rx_restore -> cin -> rx_clkbuf -> ck, ckb at the root (column 4) -> rx_div2 -> ck2 .. ck2qb;
+    the deserialiser's INVx1 on ck2 (rxck2) at the root; rx_spine's seven rx_clkload1 taps and, at column 0, the real
+    bit after its amplifier (rx_restore, the matched buffer rx_databuf, two rx_saff, two rx_demux2 and their loads,
+    data two bits high and two low at 8 Gb/s, as block_rx_clkbuf draws it). Every wire load is the levels' (the
+    floorplan's). Supplies: vddc the clock path and the spine's pins, vddd the real bit, vbench the kit inverters.
+    Returns (lines, probes)."""
+    load = floorplan.load
+    lines = ["* the group's clock spine: rx_clock's buffers into rx_spine with every column's clock pins",
+             deck.includes(setup, True),
+             "vvddc vddc 0 {vdd}", "vvddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
+             "vcks cks 0 pulse(0 {vdd} 392.5p 15p 15p 110p 250p)",
+             "xcks cks vbench 0 cao INVx1_ASAP7_75t_R",
+             f"cwcao cao 0 {load('rx_clock', 'cao')}",
+             "xcres cao cin vddc 0 rx_restore",
+             f"cwcin cin 0 {load('rx_clock', 'cin')}",
+             "xbuf cin ck ckb vddc 0 rx_clkbuf",
+             "xdiv ck ck2 ck2b ckb ck2q ck2qb vddc 0 rx_div2",
+             "xlck2 ck2 vbench 0 lck2 INVx1_ASAP7_75t_R",
+             "xsp ck ckb ck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vddc 0 rx_spine",
+             # the real bit at column 0, after its amplifier (the PULSE carries d: kit INVx1 and rx_restore invert)
+             "vds ds 0 pulse(0 {vdd} 455p 15p 15p 235p 500p)",
+             "xdk ds vbench 0 dao INVx1_ASAP7_75t_R",
+             f"cwdao dao 0 {load('rx_slice', 'ao')}",
+             "xdres dao dr vddd 0 rx_restore",
+             f"cwdr dr 0 {load('rx_slice', 'dr')}",
+             "xdbuf dr d vddd 0 rx_databuf",
+             f"cwd d 0 {load('rx_slice', 'd')}",
+             "xsa d ck_0 qa qab vddd 0 rx_saff",
+             "xsb d ckb_0 qb qbb vddd 0 rx_saff",
+             f"cwqa qa 0 {load('rx_slice', 'qa')}",
+             f"cwqb qb 0 {load('rx_slice', 'qb')}",
+             "xdma qa ck2_0 ck2b_0 rxd0 rxd2 vddd 0 rx_demux2",
+             "xdmb qb ck2q_0 ck2qb_0 rxd1 rxd3 vddd 0 rx_demux2"]
+    for k in range(4):
+        lines += [f"cwr{k} rxd{k} 0 {load('rx_slice', f'rxd{k}')}", f"xlr{k} rxd{k} vbench 0 lr{k} INVx1_ASAP7_75t_R"]
+    probes = ["v(ck)", "v(ckb)"] + [f"v({n})" if n.endswith("_0") else f"v(xsp.{n})" for n in SPINE_PROBES]
+    lines += [f".tran 0.5p {SPINE_T_END:.4e} 0 {SPINE_TMAX:.3g} uic", ".control", "set num_threads=1", "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata spine.dat " + " ".join(probes), ".endc", ".end"]
+    return lines, probes
+
+
+def spine_figures(t, root, taps, vdd, t0=SPINE_T0, t1=None):
+    """Each tap's rising-edge delay from the root's (s): root = {'ck': v, 'ckb': v} at column 4, taps = {('ck', k): v,
+    ...} for the data columns k; each delay the mean over the root's rising edges at vdd/2 in [t0, t1] of the first
+    rising vdd/2 crossing of the tap after it (within SPINE_SPAN). Returns {'ck': {k: s}, 'ckb': {k: s}, 'spread':
+    {(net, k): s}, 'edges': n}. Raises RuntimeError when a tap misses an edge, its delays spread by more than
+    SPINE_SPREAD_MAX, too few edges lie in the window, or a tap is missing."""
+    t = np.asarray(t, dtype=float)
+    t1 = t[-1] if t1 is None else t1
+    out = {"ck": {}, "ckb": {}, "spread": {}, "edges": None}
+    for net in ("ck", "ckb"):
+        at_root = crossing_times(t, np.asarray(root[net], dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
+        if len(at_root) < SPINE_EDGES_MIN:
+            raise RuntimeError(f"spine: {net} at the root rises {len(at_root)} times in the window, under {SPINE_EDGES_MIN}")
+        out["edges"] = len(at_root) if out["edges"] is None else min(out["edges"], len(at_root))
+        for k in floorplan.DATA_COLUMNS:
+            if (net, k) not in taps:
+                raise RuntimeError(f"spine: no trace of {net} at column {k}")
+            at_tap = crossing_times(t, np.asarray(taps[(net, k)], dtype=float), vdd / 2, 1, t0, t1)
+            d = paired_delays(at_root, at_tap, SPINE_SPAN)
+            if len(d) != len(at_root):
+                raise RuntimeError(f"spine: {net} at column {k} follows {len(d)} of the root's {len(at_root)} edges")
+            if np.ptp(d) > SPINE_SPREAD_MAX:
+                raise RuntimeError(f"spine: {net} at column {k}: its delays spread {np.ptp(d) * 1e12:.2f} ps")
+            out[net][k] = float(np.mean(d))
+            out["spread"][(net, k)] = float(np.ptp(d))
+    return out
+
+
+def spine_delays(runner):
+    """Runs spine_deck at the setup's corner: spine_figures of its taps (each data column's ck and ckb delay from the
+    root)."""
+    setup = runner.setup
+    lines, probes = spine_deck(setup)
+    runner.run("spine", lines, minutes=15)
+    data = waves.read_wrdata(setup.folder / "spine.dat", probes)
+    taps = {}
+    for name, probe in zip(SPINE_PROBES, probes[2:]):
+        net, k = name.rsplit("_", 1)
+        taps[(net, int(k))] = data[probe]
+    return spine_figures(data["time"], {"ck": data["v(ck)"], "ckb": data["v(ckb)"]}, taps, setup.vdd)
+
+
+def spine_params(fig):
+    """Params' spine_ck_ps and spine_ckb_ps (model.Params: one value a column 0..8, the clock's column 4 at 0) from
+    spine_figures."""
+    return {f"spine_{net}_ps": [0.0 if k == floorplan.CLOCK_COLUMN else round(fig[net][k] * 1e12, 4)
+                                for k in range(floorplan.BITS_PER_GROUP + 1)] for net in ("ck", "ckb")}
 
 
 def driver_states(runner, codes, vdd, pad):
@@ -2302,6 +2412,7 @@ BUDGET_ONLY_FITS = ("fit_supply",)
 def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
     from . import model
     flop_run = side.submit(flop_aperture, runner)
+    spine_run = side.submit(spine_delays, runner)  # the clock spine's delay to each column (no input from the rest)
     thr_data, thr_clock, vmid = thresholds(runner)
     rx_code = nearest_code(thr_data, vmid)
     noise_run = side.submit(rx_noise, runner, rx_code, thr_data[rx_code])
@@ -2358,6 +2469,10 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
         checks.add(*flop_check(flop))
     checks.add_stuck("flop_clock", flop["clock_stuck_why"])
     noise_v, gain = noise_run.result()
+    spine = spine_params(spine_run.result())  # a run that fails or a tap that misses an edge stops the bench
+    for net in ("ck", "ckb"):
+        for k, d in enumerate(spine[f"spine_{net}_ps"]):
+            say(f"spine_{net}_col{k}_ps = {d:.4g}")
     supply_sens = {}
     if supply_run is not None:
         try:
@@ -2414,7 +2529,7 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
         flop_aperture_ps=max(flop["setup_rise_s"] + flop["hold_rise_s"], flop["setup_fall_s"] + flop["hold_fall_s"]) * 1e12,
         rx_noise_mv_rms=noise_v * 1e3, clock_jitter_ps_rms=0.0,
         rx_fins_n_main=rx_main["n"], rx_fins_p_main=rx_main["p"], rx_fins_n_legs=rx_legs["n"], rx_fins_p_legs=rx_legs["p"],
-        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p, stuck_paths=list(stuck), supply_sens=supply_sens)
+        tx_fins_n_pad=tx_n, tx_fins_p_pad=tx_p, stuck_paths=list(stuck), supply_sens=supply_sens, **spine)
     # The clock path's jitter: the replica receiver's input-referred noise (the same rx_amp and load) over the
     # clock line's slope where it crosses its threshold (the model's clock waveform at the block codes).
     resp = model.Responses(params.check())

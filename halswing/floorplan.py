@@ -18,12 +18,57 @@ from dataclasses import dataclass
 # floorplan runs on M1.
 LAYER_C_FF_PER_UM = {"M2": 0.184542, "M3": 0.153955, "M4": 0.189434, "M5": 0.171593, "M6": 0.176146, "M7": 0.147030}
 SETRC = "platforms/asap7/setRC.tcl"  # under $FLOW_HOME
+# The same file's resistance per micrometre of each layer ("set_layer_rc -layer Mx -resistance", kohm/um): the
+# levels write a wire's resistance only where it carries current along the group (the taps' spine, the reference's
+# pad wire) or delays a clock edge to a column (the clock spine).
+LAYER_R_KOHM_PER_UM = {"M2": 0.0462311, "M3": 0.0363251, "M4": 0.0203083, "M5": 0.0193005, "M6": 0.0118619,
+                       "M7": 0.0125311}
 
 BUMP_PITCH_UM = 40.0  # each of the two staggered rows
 LANE_PITCH_UM = 20.0  # along the edge: two rows of 40 um, offset by 20 um
 BITS_PER_GROUP = 8
 # The clock spine: from the clock column in the middle to the farthest bit, four lanes away, each way.
 SPINE_UM = 2 * (BITS_PER_GROUP // 2) * LANE_PITCH_UM  # 160 um on each clock net of the group
+CLOCK_COLUMN = BITS_PER_GROUP // 2  # column 4 of 0..8: the clock's, with rx_clock (the spine's root)
+# The group's data columns in the order of the model's bus lines: line 8g + i of group g sits in column
+# DATA_COLUMNS[i], so that line 0 (the lane's data bit) is the far column 0 and line 7 the far column 8.
+DATA_COLUMNS = tuple(k for k in range(BITS_PER_GROUP + 1) if k != CLOCK_COLUMN)
+# The clock spine as an RC ladder (rx_spine in spice/halswing_slice.sp): each net runs 20 um of M6 from column to
+# column; each segment's resistance between the two columns' nodes and half its capacitance at each (so column 4,
+# the root, and columns 1..3, 5..7 carry 20 um each, the end columns 0 and 8 10 um). The rule of the taps' spine
+# (spice/tx_taps.sp) scales the resistance: {R*wire_scale} (no res_scale: that is the corner's scale of the
+# resistors' own material, not of the metal), the capacitance {C f*cap_scale*wire_scale} as every wire load.
+SPINE_NETS = ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")  # rx_spine's nets (ck2 is halswing_slice's rxck2)
+SPINE_SEGMENT_UM = LANE_PITCH_UM
+
+
+def spine_node(net, k):
+    """rx_spine's node of `net` at column k: the root's own name at the clock's column, NET_K elsewhere."""
+    return net if k == CLOCK_COLUMN else f"{net}_{k}"
+
+
+def spine_node_um(k):
+    """The spine's wire length whose capacitance sits at column k's node: half of each segment that meets it."""
+    return SPINE_SEGMENT_UM / 2 * (1 if k in (0, BITS_PER_GROUP) else 2)
+
+
+def spine_segment_ohm():
+    """One segment's resistance (ohm, to 0.1 ohm) before wire_scale: its length times M6's figure."""
+    return round(SPINE_SEGMENT_UM * LAYER_R_KOHM_PER_UM["M6"] * 1e3, 1)
+
+
+def spine_elmore_ps(k, pin_ff=0.0, wire_scale=1.0):
+    """The Elmore delay (ps) of the ladder from the root to column k's node, with pin_ff of pins at every column
+    but the clock's: the sum over the segments between them of each one's resistance times the capacitance beyond it
+    (that side's nodes from the segment's far end on). R and C both scale with wire_scale (four times at 2)."""
+    side = range(k, CLOCK_COLUMN) if k < CLOCK_COLUMN else range(CLOCK_COLUMN + 1, k + 1)
+    r = spine_segment_ohm() * wire_scale
+    node_c = {j: spine_node_um(j) * LAYER_C_FF_PER_UM["M6"] * wire_scale + pin_ff for j in range(BITS_PER_GROUP + 1)}
+    total = 0.0
+    for j in side:  # the segment between column j and the one nearer the root
+        beyond = [i for i in node_c if (i <= j if k < CLOCK_COLUMN else i >= j)]
+        total += r * sum(node_c[i] for i in beyond) * 1e-3
+    return total
 # The two bump rows' centres (y, um): even columns (the clock's among them) in the near row, odd in the far row.
 # A pad's wire runs from its bump's centre to the driver's or amplifier's pin at y = 0: 12 um from the near row,
 # 30 um from the far. The data lane simulated is a far-row lane (the longer pad wire); the clock's is near.
@@ -85,8 +130,12 @@ WIRES = [
     Wire("rx_clock", "cin", 6, "M3", "restore to the clock buffer"),
     # halswing_slice: the group's clock spine, each net from the clock column to the four lanes on each side; the
     # flops and demuxes of each lane sit under it (via stacks, no length).
-    *[Wire("halswing_slice", n, SPINE_UM, "M6", "the group's clock spine, 80 um each way")
-      for n in ("ck", "ckb", "rxck2", "ck2b", "ck2q", "ck2qb")],
+    # rx_spine (the group's clock spine, inside spice/halswing_slice.sp): each of its six nets from the clock column
+    # to the four lanes on each side, 80 um each way, as a ladder of 20 um segments: each column's node carries half
+    # of each segment that meets it (spine_node_um); each lane's flops and demuxes sit under it (via stacks, no
+    # length) at its own column's node.
+    *[Wire("rx_spine", spine_node(n, k), spine_node_um(k), "M6", "the group's clock spine at one column's node")
+      for n in SPINE_NETS for k in range(BITS_PER_GROUP + 1)],
     # Static nets of the group: the bias current and the reference-mode control, from the clock column to the lane
     # next to it (20 um).
     Wire("halswing_slice", "iref", 20, "M4", "the bias's entry in the clock column to the data lane's amplifier"),
@@ -102,11 +151,16 @@ WIRES = [
 WRITTEN_ELSEWHERE = {
     ("tx_slice", "y"): ("tx_driver", "a"),
     ("tx_clock", "yc"): ("tx_driver", "a"),
-    **{("halswing_slice", f"s{t}{k}"): ("tx_taps", f"{t}{k}") for t in "hml" for k in (1, 4)},
+    **{("halswing_slice", f"s{t}{k}"): ("tx_taps", f"{t}{k}") for t in "hml" for k in (0, 4)},
     ("halswing_slice", "vref"): ("rx_vref", "vref"),
-    ("rx_clock", "ck"): ("halswing_slice", "ck"),
-    ("rx_clock", "ckb"): ("halswing_slice", "ckb"),
+    ("rx_clock", "ck"): ("rx_spine", "ck"),
+    ("rx_clock", "ckb"): ("rx_spine", "ckb"),
+    # the spine's root (rx_clock's outputs) and its column-0 tap (the slice's data bit's clock pins), in rx_spine
+    **{("halswing_slice", ("rxck2" if n == "ck2" else n)): ("rx_spine", n) for n in SPINE_NETS},
+    **{("halswing_slice", spine_node(n, 0)): ("rx_spine", spine_node(n, 0)) for n in SPINE_NETS},
 }
+# halswing_slice's net for each spine net at the root (its port rxck2 is rx_spine's ck2)
+SLICE_SPINE_NET = {n: ("rxck2" if n == "ck2" else n) for n in SPINE_NETS}
 
 # Each column's stack, inward from the bump field (y, um, of each leaf's lower edge and its height), for the drawing
 # and for the lengths above: the leaves of a column follow the signal.
@@ -130,8 +184,14 @@ def wires_of(level):
 
 def load(level, net):
     """The wire load of `net` as spice/LEVEL.sp writes it, for a bench's own copy of that net:
-    "{C f*cap_scale*wire_scale}" with C the sum of the net's wires in fF. Raises KeyError for a net the floorplan
-    does not hold."""
+    "{C f*cap_scale*wire_scale}" with C the sum of the net's wires in fF. A spine net of halswing_slice (ck, ckb,
+    rxck2, ck2b, ck2q, ck2qb) gives the whole spine of that net lumped (every column's node of rx_spine: 28.183 fF),
+    for a deck that lumps the group's clock load at its root (the block simulations' rx_clock copies). Raises
+    KeyError for a net the floorplan does not hold."""
+    if level == "halswing_slice" and net in SLICE_SPINE_NET.values():
+        spine = [n for n, s in SLICE_SPINE_NET.items() if s == net][0]
+        wires = [w for k in range(BITS_PER_GROUP + 1) for w in wires_of("rx_spine")[spine_node(spine, k)]]
+        return f"{{{round(sum(w.c_ff for w in wires), 3):g}f*cap_scale*wire_scale}}"
     wires = wires_of(level).get(net)
     if not wires:
         raise KeyError(f"the floorplan holds no wire {level}.{net}")

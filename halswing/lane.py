@@ -43,12 +43,13 @@ NEIGHBOURS = (("na", 0x11), ("nb", 0x5A), ("nc", 0x2B), ("nd", 0x66))  # lines a
 # the keepers' current that they draw from the group's one string, so that it carries nine keepers as the group's
 # does (block_tx_rstring_shared: the string under nine).
 GROUP_LINES = (("ga", 0x4C), ("gd", 0x19), ("gb", 0x73))
-# Each driver's column on the taps' spine (spice/halswing_slice.sp: the data bit column 1, the clock column 4, with
-# the string): columns 3m, 3m + 1, 3m + 2 are lines a, d, b of channel m (the data's, the clock's, the third), as
-# block_tx_rstring_shared places them.
-COLUMNS = {"na": 0, "nb": 2, "nc": 3, "nd": 5, "ga": 6, "gd": 7, "gb": 8}
-# halswing_slice's ports for the taps of the columns that are not its own (data 1, clock 4), in its port order
-TAP_PORTS = " ".join(f"s{t}{k}" for t in "hml" for k in (0, 2, 3, 5, 6, 7, 8))
+# Each driver's column on the taps' spine (spice/halswing_slice.sp: the data bit column 0, the group's far column,
+# where its clock pins sit at the clock spine's far tap too; the clock column 4, with the string). The data line's
+# neighbour a sits beside it in column 1; the other lines as block_tx_rstring_shared places them, three a channel.
+COLUMNS = {"na": 1, "nb": 2, "nc": 3, "nd": 5, "ga": 6, "gd": 7, "gb": 8}
+DATA_COLUMN = 0  # the slice's data bit
+# halswing_slice's ports for the taps of the columns that are not its own (data 0, clock 4), in its port order
+TAP_PORTS = " ".join(f"s{t}{k}" for t in "hml" for k in (1, 2, 3, 5, 6, 7, 8))
 
 
 # The forwarded reference's nodes outside the transmit blocks (its pads, its trace's inner nodes, the receive die's
@@ -371,13 +372,13 @@ def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
 # The start decks' nodes that sit inside halswing_slice in the lane: the transmit blocks xtx, xtxc and the taps' xtaps
 # (their inner nodes), and the slice's own columns' taps (its inner nets).
 INNER_PREFIXES = ("xtx.", "xtxc.", "xtaps.")
-INNER_NETS = {f"s{t}{k}" for t in "hml" for k in (1, 4)}
+INNER_NETS = {f"s{t}{k}" for t in "hml" for k in (DATA_COLUMN, 4)}
 
 
 def start_ic_lines(text, pads, name="tx_start"):
     """`.ic` lines from the `print all` of transmit_start's operating point (see there); nodes of the transmit
     blocks xtx, xtxc and xtaps become xdut.xtx..., xdut.xtxc..., xdut.xtaps..., and the slice's own columns' taps
-    (INNER_NETS) xdut.sh1 ..., as they sit inside halswing_slice in the lane."""
+    (INNER_NETS) xdut.sh0 ..., as they sit inside halswing_slice in the lane."""
     skip = set(pads) | set(START_SUPPLIES) | {f"hold{k}" for k in range(len(pads))}
     values = {}
     for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
@@ -478,7 +479,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
         lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
-              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
+              FLOP_PROBES["d"], FLOP_PROBES["ck"], FLOP_PROBES["ckb"], "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
     probes += [f"i(v.{p})" for p, (cell, _) in deck.meter_paths().items() if cell in cells]
     lines += deck.line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
@@ -489,7 +490,7 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     if levels is not None:
         # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start).
         stimulus = serial_stimulus(bits, t_start, t_end, vdd)
-        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad {column_taps(1)} vddd 0 tx_slice",
+        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad {column_taps(DATA_COLUMN)} vddd 0 tx_slice",
                    f"xtxc txclk {deck.code_nets(ctc)} 0 txcpad {column_taps(4)} vddc 0 tx_clock",
                    f"xtaps {' '.join(column_taps(k) for k in range(9))} vddc 0 tx_taps"]
         for name, _ in NEIGHBOURS + GROUP_LINES:
@@ -523,12 +524,12 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
 # Where the flops sample: the clocks' high times and each flop's sampling edge against the data's crossings.
 
 # The flops' own pins in the slice. Both rx_saff of rx_slice take d from xdut.xrx.d (rx_slice's net d, the data's
-# matched rx_clkbuf's ck output); the ck flop (xdut.xrx.xsa) takes its clock pin from halswing_slice's net ck
-# (xdut.ck) and the ckb flop (xdut.xrx.xsb) from ckb (xdut.ckb), rx_clock's rx_clkbuf outputs on the group's
-# spine. Each of these nets is one node (its wire load lumped on it), so the node is the pin. rx_saff samples d at
+# matched buffer's output); the ck flop (xdut.xrx.xsa) takes its clock pin from halswing_slice's net ck_0 (xdut.ck_0)
+# and the ckb flop (xdut.xrx.xsb) from ckb_0 (xdut.ckb_0): the group's clock spine (rx_spine) at the data bit's own
+# column 0, its far tap, where its pins sit (via stacks, no length), 80 um of M6 from rx_clock's rx_clkbuf outputs. rx_saff samples d at
 # the rising edge of its ck pin (its schematic text): the ck flop at ck's rising edges, the ckb flop at ckb's rising
 # edges (ck's falling edges, as rx_clkbuf makes them).
-FLOP_PROBES = {"d": "v(xdut.xrx.d)", "ck": "v(xdut.ck)", "ckb": "v(xdut.ckb)"}
+FLOP_PROBES = {"d": "v(xdut.xrx.d)", "ck": f"v(xdut.ck_{DATA_COLUMN})", "ckb": f"v(xdut.ckb_{DATA_COLUMN})"}
 CLOCK_PERIOD = 2 * UI  # the forwarded clock at the flops: 4 GHz
 
 

@@ -122,6 +122,12 @@ STUCK_PATHS = ("front_end", "clock_path", "clock_front_end", "flop_clock")  # ha
 N_CODES = 13
 N_DATA = 16
 CLOCKS = (16, 17)
+# The data lines' columns in their group (halswing.floorplan.DATA_COLUMNS): line 8g + i sits in column
+# DATA_COLUMNS[i] of group g's nine (the clock's, 4, in the middle), line 0 (the transistor lane's data bit) in the
+# far column 0. Each column's flops take their clock at that column's tap of the group's clock spine.
+DATA_COLUMNS = (0, 1, 2, 3, 5, 6, 7, 8)
+SPINE_COLUMNS = 9
+CLOCK_COLUMN = 4
 BER_TARGET = 1e-12
 PRBS7_STATE = 0x7F
 FE_LEVEL_STEP_V = 0.5e-3  # front_end_delays memoises its delays per level on this grid
@@ -197,6 +203,11 @@ class Params:
     stuck_paths: list = field(default_factory=list)     # paths of the slice that the block simulations found not
                                                         # following their inputs (STUCK_PATHS): the model then
                                                         # decides nothing (no clock at the flops: no eye, no bits)
+    spine_ck_ps: list = field(default_factory=list)     # 9: ck's rising edge at each column's tap of the group's
+                                                        # clock spine (columns 0..8) after its edge at the root
+                                                        # (column 4, 0 there): blocks.spine_delays; [] in typed-in
+                                                        # sets without a spine (every line at the root's instant)
+    spine_ckb_ps: list = field(default_factory=list)    # 9: the same for ckb
     supply_sens: dict = field(default_factory=dict)     # the supply sensitivities of the block simulations
                                                         # (SUPPLY_SENS_KEYS; blocks.supply_sensitivities), which
                                                         # the budget (Budget) takes; {} in typed-in params sets
@@ -241,9 +252,35 @@ class Params:
             raise ValueError("Params: the front end's charges fe_charge_*_v_ps are both positive or both zero")
         if not isinstance(self.stuck_paths, list) or any(x not in STUCK_PATHS for x in self.stuck_paths):
             raise ValueError(f"Params.stuck_paths is {self.stuck_paths!r}: a list of {', '.join(STUCK_PATHS)}")
+        self._check_spine()
         if self.supply_sens:  # a params.json written before the forwarded reference loads; the budget asks for it
             check_supply_sens(self.supply_sens, complete=False)
         return self
+
+    def _check_spine(self):
+        """spine_ck_ps and spine_ckb_ps: both empty (no spine) or both SPINE_COLUMNS finite values, 0 at the clock's
+        column and none below -1 ps (a tap's edge comes after the root's)."""
+        lists = [self.spine_ck_ps, self.spine_ckb_ps]
+        if not isinstance(lists[0], list) or not isinstance(lists[1], list):
+            raise ValueError("Params.spine_ck_ps and spine_ckb_ps must be lists")
+        if not lists[0] and not lists[1]:
+            return
+        for name, values in zip(("spine_ck_ps", "spine_ckb_ps"), lists):
+            if len(values) != SPINE_COLUMNS or any(isinstance(x, bool) or not isinstance(x, (int, float))
+                                                   or not np.isfinite(x) for x in values):
+                raise ValueError(f"Params.{name} is {values!r}: need {SPINE_COLUMNS} finite delays (ps), columns 0..8")
+            if values[CLOCK_COLUMN] != 0 or min(values) < -1.0:
+                raise ValueError(f"Params.{name}: the root's column {CLOCK_COLUMN} must be 0 and no tap ahead of it")
+
+    def spine_delay_ps(self, line):
+        """(ck, ckb): the delays (ps) of data line `line`'s clock at its column's tap after the root (DATA_COLUMNS);
+        (0, 0) without a spine."""
+        if not (isinstance(line, (int, np.integer)) and 0 <= line < N_DATA):
+            raise ValueError(f"spine_delay_ps: line {line!r} is not a data line 0..15")
+        if not self.spine_ck_ps:
+            return 0.0, 0.0
+        col = DATA_COLUMNS[line % 8]
+        return float(self.spine_ck_ps[col]), float(self.spine_ckb_ps[col])
 
     def decides(self):
         """False when a path of the slice does not follow its input (stuck_paths): the flops get no clock."""
@@ -1218,7 +1255,9 @@ class Bus:
         """Decision instants (ps after a data window opens) of even-slot bits (ck) and odd-slot bits (ckb) with
         the clock line at its level at t_ns, its crossings (ps after its transmitter edges) and slopes (V/ps);
         None when the clock line does not cross its threshold. With the clock's front end (Params.clock_front_end)
-        the instants and slopes are clock_front_end_phases'."""
+        the instants and slopes are clock_front_end_phases'. These are the instants at the group's clock spine's
+        root (the block simulations' clock copies lump the group's clock load there); a data line's own are
+        line_phases'."""
         line = CLOCKS[group]
         if not self.p.decides():  # a path of the slice does not follow its input: no clock reaches the flops
             return None
@@ -1233,6 +1272,14 @@ class Bus:
                     odd=half + cross["down"][0] + p.clk_delay_fall_ps + p.flop_flip_ps,
                     cross_up=cross["up"][0], cross_down=cross["down"][0],
                     slope_up=cross["up"][1], slope_down=cross["down"][1])
+
+    def line_phases(self, line, phases):
+        """A data line's own decision instants from its group's clock_phases: each later by the spine's delay to
+        the line's column (Params.spine_delay_ps: ck's for the even slots, ckb's for the odd); None stays None."""
+        if phases is None:
+            return None
+        ck, ckb = self.p.spine_delay_ps(line)
+        return dict(phases, even=phases["even"] + ck, odd=phases["odd"] + ckb)
 
     def send(self, line, t_ns, bits, tx_code, rx_code, noise=True, neighbour_bits=None):
         """The bits the flops decide for `bits` sent through data line `line` from t_ns at 8 Gb/s (no latency).
@@ -1256,7 +1303,7 @@ class Bus:
         all_bits = np.concatenate([hist[-(w - 2):], bits.astype(np.int8)])
         st.history = all_bits[-(w - 2):].copy()
         st.t_last_ns = t_ns + n * p.ui_ps * 1e-3
-        phases = self.clock_phases(line // 8, t_ns + 0.5 * n * p.ui_ps * 1e-3)
+        phases = self.line_phases(line, self.clock_phases(line // 8, t_ns + 0.5 * n * p.ui_ps * 1e-3))
         if phases is None:
             return np.full(n, st.held, dtype=np.uint8)
         rows = rows_of(all_bits, w)[:n]
@@ -1322,6 +1369,7 @@ class Bus:
             self.clock_rx[group] = saved
         else:
             phases = self.clock_phases(group, self.state[CLOCKS[group]].t_last_ns)
+        phases = self.line_phases(line, phases)
         level = self._target(line, tx_code)
         theta = self.threshold(line, rx_code) + theta_shift_v
         raw = g.ber(level, theta)

@@ -224,7 +224,7 @@ PIN_TEXT = {
     "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, benches/lib/iref.sp), "
              "half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it"),
     "sh": ("TX", "out", "the group's string's vhi on the taps' spine at the group's other columns (column K: shK; "
-           "the data bit is column 1, the clock column 4), for those lines' keepers"),
+           "the data bit is column 0, the clock column 4), for those lines' keepers"),
     "sm": ("TX", "out", "the same for vmid"),
     "sl": ("TX", "out", "the same for vlo"),
     "vddd_t": ("TX", "supply", "the data bit's blocks on the transmit chiplet, 0.7 V +-5 % at the die"),

@@ -34,25 +34,132 @@
 *   enref   20 um M4 x 0.1894 = 3.789 fF  the reference-mode control to the data lane's and the clock's drivers
 .subckt halswing_slice txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txpad txcpad txrpad
 + rxpad rxcpad rxrpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 rxd0 rxd1 rxd2 rxd3 rxck2
-+ sh0 sh2 sh3 sh5 sh6 sh7 sh8 sm0 sm2 sm3 sm5 sm6 sm7 sm8 sl0 sl2 sl3 sl5 sl6 sl7 sl8 iref vddd_t vddc_t vss_t vddd_r vddc_r vss_r
-xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad sh1 sm1 sl1 vddd_t vss_t tx_slice
++ sh1 sh2 sh3 sh5 sh6 sh7 sh8 sm1 sm2 sm3 sm5 sm6 sm7 sm8 sl1 sl2 sl3 sl5 sl6 sl7 sl8 iref vddd_t vddc_t vss_t vddd_r vddc_r vss_r
+xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 dtc10 dtc11 enref txpad sh0 sm0 sl0 vddd_t vss_t tx_slice
 xtxc txclk ctc0 ctc1 ctc2 ctc3 ctc4 ctc5 ctc6 ctc7 ctc8 ctc9 ctc10 ctc11 enref txcpad sh4 sm4 sl4 vddc_t vss_t tx_clock
 xtaps sh0 sm0 sl0 sh1 sm1 sl1 sh2 sm2 sl2 sh3 sm3 sl3 sh4 sm4 sl4 sh5 sm5 sl5 sh6 sm6 sl6 sh7 sm7 sl7 sh8 sm8 sl8 vddc_t vss_t tx_taps
-xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb rxd0 rxd1 rxd2 rxd3 vddd_r vss_r rx_slice
+xrx rxpad drc0 drc1 drc2 drc3 drc4 drc5 drc6 drc7 drc8 drc9 drc10 drc11 iref vref ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 rxd0 rxd1 rxd2 rxd3 vddd_r vss_r rx_slice
 xrxc rxcpad crc0 crc1 crc2 crc3 crc4 crc5 crc6 crc7 crc8 crc9 crc10 crc11 iref vref ck ckb rxck2 ck2b ck2q ck2qb vddc_r vss_r rx_clock
 xrv rxrpad vref vss_r rx_vref
 rwref sm4 txrpad {926.4*wire_scale}
 cwtxr txrpad vss_t {8.236f*cap_scale*wire_scale}
-xload ck ckb rxck2 ck2b ck2q ck2qb vddc_r vss_r rx_clkload7
-cwck ck vss_r {28.183f*cap_scale*wire_scale}
-cwckb ckb vss_r {28.183f*cap_scale*wire_scale}
-cwck2 rxck2 vss_r {28.183f*cap_scale*wire_scale}
-cwck2b ck2b vss_r {28.183f*cap_scale*wire_scale}
-cwck2q ck2q vss_r {28.183f*cap_scale*wire_scale}
-cwck2qb ck2qb vss_r {28.183f*cap_scale*wire_scale}
+xspine ck ckb rxck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vddc_r vss_r rx_spine
 cwiref iref vss_r {3.789f*cap_scale*wire_scale}
 cwenref enref vss_t {3.789f*cap_scale*wire_scale}
 .ends halswing_slice
+
+* SPINE_TEXT
+.subckt rx_spine ck ckb ck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vdd vss
+rck_s0 ck_0 ck_1 {237.2*wire_scale}
+rck_s1 ck_1 ck_2 {237.2*wire_scale}
+rck_s2 ck_2 ck_3 {237.2*wire_scale}
+rck_s3 ck_3 ck {237.2*wire_scale}
+rck_s4 ck ck_5 {237.2*wire_scale}
+rck_s5 ck_5 ck_6 {237.2*wire_scale}
+rck_s6 ck_6 ck_7 {237.2*wire_scale}
+rck_s7 ck_7 ck_8 {237.2*wire_scale}
+cwck_0 ck_0 vss {1.761f*cap_scale*wire_scale}
+cwck_1 ck_1 vss {3.523f*cap_scale*wire_scale}
+cwck_2 ck_2 vss {3.523f*cap_scale*wire_scale}
+cwck_3 ck_3 vss {3.523f*cap_scale*wire_scale}
+cwck_4 ck vss {3.523f*cap_scale*wire_scale}
+cwck_5 ck_5 vss {3.523f*cap_scale*wire_scale}
+cwck_6 ck_6 vss {3.523f*cap_scale*wire_scale}
+cwck_7 ck_7 vss {3.523f*cap_scale*wire_scale}
+cwck_8 ck_8 vss {1.761f*cap_scale*wire_scale}
+rckb_s0 ckb_0 ckb_1 {237.2*wire_scale}
+rckb_s1 ckb_1 ckb_2 {237.2*wire_scale}
+rckb_s2 ckb_2 ckb_3 {237.2*wire_scale}
+rckb_s3 ckb_3 ckb {237.2*wire_scale}
+rckb_s4 ckb ckb_5 {237.2*wire_scale}
+rckb_s5 ckb_5 ckb_6 {237.2*wire_scale}
+rckb_s6 ckb_6 ckb_7 {237.2*wire_scale}
+rckb_s7 ckb_7 ckb_8 {237.2*wire_scale}
+cwckb_0 ckb_0 vss {1.761f*cap_scale*wire_scale}
+cwckb_1 ckb_1 vss {3.523f*cap_scale*wire_scale}
+cwckb_2 ckb_2 vss {3.523f*cap_scale*wire_scale}
+cwckb_3 ckb_3 vss {3.523f*cap_scale*wire_scale}
+cwckb_4 ckb vss {3.523f*cap_scale*wire_scale}
+cwckb_5 ckb_5 vss {3.523f*cap_scale*wire_scale}
+cwckb_6 ckb_6 vss {3.523f*cap_scale*wire_scale}
+cwckb_7 ckb_7 vss {3.523f*cap_scale*wire_scale}
+cwckb_8 ckb_8 vss {1.761f*cap_scale*wire_scale}
+rck2_s0 ck2_0 ck2_1 {237.2*wire_scale}
+rck2_s1 ck2_1 ck2_2 {237.2*wire_scale}
+rck2_s2 ck2_2 ck2_3 {237.2*wire_scale}
+rck2_s3 ck2_3 ck2 {237.2*wire_scale}
+rck2_s4 ck2 ck2_5 {237.2*wire_scale}
+rck2_s5 ck2_5 ck2_6 {237.2*wire_scale}
+rck2_s6 ck2_6 ck2_7 {237.2*wire_scale}
+rck2_s7 ck2_7 ck2_8 {237.2*wire_scale}
+cwck2_0 ck2_0 vss {1.761f*cap_scale*wire_scale}
+cwck2_1 ck2_1 vss {3.523f*cap_scale*wire_scale}
+cwck2_2 ck2_2 vss {3.523f*cap_scale*wire_scale}
+cwck2_3 ck2_3 vss {3.523f*cap_scale*wire_scale}
+cwck2_4 ck2 vss {3.523f*cap_scale*wire_scale}
+cwck2_5 ck2_5 vss {3.523f*cap_scale*wire_scale}
+cwck2_6 ck2_6 vss {3.523f*cap_scale*wire_scale}
+cwck2_7 ck2_7 vss {3.523f*cap_scale*wire_scale}
+cwck2_8 ck2_8 vss {1.761f*cap_scale*wire_scale}
+rck2b_s0 ck2b_0 ck2b_1 {237.2*wire_scale}
+rck2b_s1 ck2b_1 ck2b_2 {237.2*wire_scale}
+rck2b_s2 ck2b_2 ck2b_3 {237.2*wire_scale}
+rck2b_s3 ck2b_3 ck2b {237.2*wire_scale}
+rck2b_s4 ck2b ck2b_5 {237.2*wire_scale}
+rck2b_s5 ck2b_5 ck2b_6 {237.2*wire_scale}
+rck2b_s6 ck2b_6 ck2b_7 {237.2*wire_scale}
+rck2b_s7 ck2b_7 ck2b_8 {237.2*wire_scale}
+cwck2b_0 ck2b_0 vss {1.761f*cap_scale*wire_scale}
+cwck2b_1 ck2b_1 vss {3.523f*cap_scale*wire_scale}
+cwck2b_2 ck2b_2 vss {3.523f*cap_scale*wire_scale}
+cwck2b_3 ck2b_3 vss {3.523f*cap_scale*wire_scale}
+cwck2b_4 ck2b vss {3.523f*cap_scale*wire_scale}
+cwck2b_5 ck2b_5 vss {3.523f*cap_scale*wire_scale}
+cwck2b_6 ck2b_6 vss {3.523f*cap_scale*wire_scale}
+cwck2b_7 ck2b_7 vss {3.523f*cap_scale*wire_scale}
+cwck2b_8 ck2b_8 vss {1.761f*cap_scale*wire_scale}
+rck2q_s0 ck2q_0 ck2q_1 {237.2*wire_scale}
+rck2q_s1 ck2q_1 ck2q_2 {237.2*wire_scale}
+rck2q_s2 ck2q_2 ck2q_3 {237.2*wire_scale}
+rck2q_s3 ck2q_3 ck2q {237.2*wire_scale}
+rck2q_s4 ck2q ck2q_5 {237.2*wire_scale}
+rck2q_s5 ck2q_5 ck2q_6 {237.2*wire_scale}
+rck2q_s6 ck2q_6 ck2q_7 {237.2*wire_scale}
+rck2q_s7 ck2q_7 ck2q_8 {237.2*wire_scale}
+cwck2q_0 ck2q_0 vss {1.761f*cap_scale*wire_scale}
+cwck2q_1 ck2q_1 vss {3.523f*cap_scale*wire_scale}
+cwck2q_2 ck2q_2 vss {3.523f*cap_scale*wire_scale}
+cwck2q_3 ck2q_3 vss {3.523f*cap_scale*wire_scale}
+cwck2q_4 ck2q vss {3.523f*cap_scale*wire_scale}
+cwck2q_5 ck2q_5 vss {3.523f*cap_scale*wire_scale}
+cwck2q_6 ck2q_6 vss {3.523f*cap_scale*wire_scale}
+cwck2q_7 ck2q_7 vss {3.523f*cap_scale*wire_scale}
+cwck2q_8 ck2q_8 vss {1.761f*cap_scale*wire_scale}
+rck2qb_s0 ck2qb_0 ck2qb_1 {237.2*wire_scale}
+rck2qb_s1 ck2qb_1 ck2qb_2 {237.2*wire_scale}
+rck2qb_s2 ck2qb_2 ck2qb_3 {237.2*wire_scale}
+rck2qb_s3 ck2qb_3 ck2qb {237.2*wire_scale}
+rck2qb_s4 ck2qb ck2qb_5 {237.2*wire_scale}
+rck2qb_s5 ck2qb_5 ck2qb_6 {237.2*wire_scale}
+rck2qb_s6 ck2qb_6 ck2qb_7 {237.2*wire_scale}
+rck2qb_s7 ck2qb_7 ck2qb_8 {237.2*wire_scale}
+cwck2qb_0 ck2qb_0 vss {1.761f*cap_scale*wire_scale}
+cwck2qb_1 ck2qb_1 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_2 ck2qb_2 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_3 ck2qb_3 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_4 ck2qb vss {3.523f*cap_scale*wire_scale}
+cwck2qb_5 ck2qb_5 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_6 ck2qb_6 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_7 ck2qb_7 vss {3.523f*cap_scale*wire_scale}
+cwck2qb_8 ck2qb_8 vss {1.761f*cap_scale*wire_scale}
+xload1 ck_1 ckb_1 ck2_1 ck2b_1 ck2q_1 ck2qb_1 vdd vss rx_clkload1
+xload2 ck_2 ckb_2 ck2_2 ck2b_2 ck2q_2 ck2qb_2 vdd vss rx_clkload1
+xload3 ck_3 ckb_3 ck2_3 ck2b_3 ck2q_3 ck2qb_3 vdd vss rx_clkload1
+xload5 ck_5 ckb_5 ck2_5 ck2b_5 ck2q_5 ck2qb_5 vdd vss rx_clkload1
+xload6 ck_6 ckb_6 ck2_6 ck2b_6 ck2q_6 ck2qb_6 vdd vss rx_clkload1
+xload7 ck_7 ckb_7 ck2_7 ck2b_7 ck2q_7 ck2qb_7 vdd vss rx_clkload1
+xload8 ck_8 ckb_8 ck2_8 ck2b_8 ck2q_8 ck2qb_8 vdd vss rx_clkload1
+.ends rx_spine
 
 * rx_clkload7: the clock pins of seven bits of the group (see halswing_slice), from the leaves' netlists, per bit:
 *   rx_saff, clock ck:    Ntl nmos_lvt 4 fins; Nra, Nrb pmos_lvt 1 fin each
@@ -82,3 +189,28 @@ cck2b ck2b vss {1.05f*cap_scale*wire_scale}
 cck2q ck2q vss {1.05f*cap_scale*wire_scale}
 cck2qb ck2qb vss {1.05f*cap_scale*wire_scale}
 .ends rx_clkload7
+
+* rx_clkload1: the clock pins of one bit of the group at its column's tap of the spine (rx_spine): the clocked
+* devices of its two rx_saff (one on ck, one on ckb) and two rx_demux2 (one on ck2, ck2b, one on ck2q, ck2qb), each
+* with its source and drain on its own rail, per bit as rx_clkload7 lists them, and the leaves' 0.15 fF on those
+* clock ports; tests/test_levels.py checks these counts against the leaves' netlists.
+.subckt rx_clkload1 ck ckb ck2 ck2b ck2q ck2qb vdd vss
+Nsat vss ck vss vss nmos_lvt l=20n nfin=4
+Nsar vdd ck vdd vdd pmos_lvt l=20n nfin=2
+Nsbt vss ckb vss vss nmos_lvt l=20n nfin=4
+Nsbr vdd ckb vdd vdd pmos_lvt l=20n nfin=2
+Nda1 vss ck2 vss vss nmos_lvt l=20n nfin=6
+Nda2 vdd ck2 vdd vdd pmos_lvt l=20n nfin=6
+Nda3 vss ck2b vss vss nmos_lvt l=20n nfin=6
+Nda4 vdd ck2b vdd vdd pmos_lvt l=20n nfin=6
+Ndb1 vss ck2q vss vss nmos_lvt l=20n nfin=6
+Ndb2 vdd ck2q vdd vdd pmos_lvt l=20n nfin=6
+Ndb3 vss ck2qb vss vss nmos_lvt l=20n nfin=6
+Ndb4 vdd ck2qb vdd vdd pmos_lvt l=20n nfin=6
+cck ck vss {0.15f*cap_scale*wire_scale}
+cckb ckb vss {0.15f*cap_scale*wire_scale}
+cck2 ck2 vss {0.15f*cap_scale*wire_scale}
+cck2b ck2b vss {0.15f*cap_scale*wire_scale}
+cck2q ck2q vss {0.15f*cap_scale*wire_scale}
+cck2qb ck2qb vss {0.15f*cap_scale*wire_scale}
+.ends rx_clkload1

@@ -185,7 +185,7 @@ def test_garbled_inputs_fail(tmp_path, where, old, new):
 def test_pins_from_the_slice_and_an_unknown_port(tmp_path):
     table = ds.pins_table()
     assert "| txd0..txd3 | TX | in |" in table and "| dtc0..dtc11 |" in table and "| vddc_t | TX | supply |" in table and "| vss_r | RX | ground |" in table
-    assert "| sh0, sh2..sh3, sh5..sh8 | TX | out |" in table and "| sl0, sl2..sl3, sl5..sl8 |" in table
+    assert "| sh1..sh3, sh5..sh8 | TX | out |" in table and "| sl1..sl3, sl5..sl8 |" in table
     assert ds.bus_label("x", [1, 2, 3]) == "x1..x3" and ds.bus_label("x", [0, 4]) == "x0, x4"
     fake = tmp_path / "slice.sp"
     fake.write_text(".subckt halswing_slice txd0 txd1 mystery\n+ vss_t\nx1 a b c\n.ends\n")

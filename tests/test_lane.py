@@ -188,7 +188,9 @@ def test_lane_deck_puts_nine_keepers_on_the_groups_one_string(tmp_path):
         cols.add(col)
         for t in "hml":
             assert any(line.startswith(f"c{name[1:3]}w{t} s{t}{col} 0 ") for line in lines), (name, t)
-    assert cols == {0, 2, 3, 5, 6, 7, 8}  # with the data bit's 1 and the clock's 4: the group's nine columns
+    assert cols == {1, 2, 3, 5, 6, 7, 8}  # with the data bit's 0 and the clock's 4: the group's nine columns
+    # the slice's data bit on column 0's taps (its own, the spine's far end), in the transmit start's drivers too
+    assert "xtx " not in deck or all(" sh0 sm0 sl0 " in line for line in lines if line.startswith("xtx "))
     # the third channel carries the group's lines a, d, b, started at their levels
     ch = next(line for line in lines if line.startswith("xchg "))
     assert ch.split()[1:8] == ["gd_t", "gd_r", "ga_t", "ga_r", "gb_t", "gb_r", "0"]
@@ -229,8 +231,8 @@ def synthetic_lane(level=0.33, slope=0.0, swing=0.12, flop=(0.05, 0.65), flip=No
     data["v(rxpad)"] = level + slope * t + swing * (nrz(bits, t_start + 100e-12, UI, 40e-12) - 0.5)
     data["v(xdut.xrx.d)"] = flop[0] + (flop[1] - flop[0]) * nrz(bits, t_start + flop_delay, UI, 20e-12)
     ck_rise = t_start + flop_delay + ck_after
-    data["v(xdut.ck)"] = square(t, ck_rise, ck_high, vdd=vdd)
-    data["v(xdut.ckb)"] = square(t, ck_rise + ck_high + ckb_lag, 2 * UI - ck_high, vdd=vdd)
+    data["v(xdut.ck_0)"] = square(t, ck_rise, ck_high, vdd=vdd)
+    data["v(xdut.ckb_0)"] = square(t, ck_rise + ck_high + ckb_lag, 2 * UI - ck_high, vdd=vdd)
     out_bits = bits.copy()
     if flip is not None:
         out_bits[flip] ^= 1
@@ -303,7 +305,7 @@ def test_measure_lane_long_preamble_still_aligns():
     nrz = lambda b, t_first, period, edge: np.interp(t, *deck.nrz_breakpoints(b, t_first, period, 1.0, edge))
     data = {"time": t, "v(rxpad)": 0.33 + 0.12 * (nrz(bits, 8 * UI + 100e-12, UI, 40e-12) - 0.5),
             "v(xdut.xrx.d)": 0.05 + 0.6 * nrz(bits, 8 * UI + 300e-12, UI, 20e-12),
-            "v(xdut.ck)": square(t, 8 * UI + 350e-12, CK_HIGH), "v(xdut.ckb)": square(t, 8 * UI + 475e-12, CK_HIGH),
+            "v(xdut.ck_0)": square(t, 8 * UI + 350e-12, CK_HIGH), "v(xdut.ckb_0)": square(t, 8 * UI + 475e-12, CK_HIGH),
             "i(vvddd)": np.full_like(t, -1e-3), "i(vvddc)": np.full_like(t, -0.5e-3)}
     for k in range(4):
         data[f"v(rxd{k})"] = 0.7 * nrz(bits[k::4], 8 * UI + 500e-12 + k * UI, 4 * UI, 20e-12)
@@ -416,8 +418,8 @@ xtx.xdrv.pg = 6.8e-01
 xtx.xdrv.xdrive.xp0 = 4.2e-01
 xtxc.xdrv.ng = 1.0e-06
 xtaps.rsh0 = 1.0e-03
-sh1 = 4.1e-01
-sh0 = 4.2e-01
+sh0 = 4.1e-01
+sh1 = 4.2e-01
 Total analysis time (seconds) = 0.05
 """
 
@@ -427,7 +429,7 @@ def test_start_ic_lines_maps_and_skips():
     values = dict(item[2:].split(")=") for line in lines for item in line[4:].split())
     assert values == {"naa": "0.7", "ph0": "0.69", "xnadrv.pg": "0.69", "xdut.xtx.xdrv.pg": "0.68",
                       "xdut.xtx.xdrv.xdrive.xp0": "0.42", "xdut.xtxc.xdrv.ng": "1e-06",
-                      "xdut.xtaps.rsh0": "0.001", "xdut.sh1": "0.41", "sh0": "0.42"}  # sh1: the slice's own column
+                      "xdut.xtaps.rsh0": "0.001", "xdut.sh0": "0.41", "sh1": "0.42"}  # sh0: the slice's own column
     assert all(line.startswith(".ic ") for line in lines)
 
 
@@ -636,13 +638,15 @@ def test_meter_paths_of_the_slice_follow_its_supplies():
     assert found["xdut.xtxc.xdrv.vpxdrive"] == ("tx_drive", "clock")
     assert found["xdut.xrx.vpxbuf"] == ("rx_databuf", "data")
     assert found["xdut.xrxc.vpxbuf"] == ("rx_clkbuf", "clock")
-    assert found["xdut.vpxload"] == ("rx_clkload7", "clock")
+    # the seven other bits' clock pins (rx_clkload1 on the spine's taps) carry no meter: gate loads on the clock
+    # supply, which its total counts
+    assert not [p for p in found if ".xspine." in p]
     # the group's one string, in tx_taps on the clock supply (the energy counts it an eighth)
     assert found["xdut.xtaps.vpxstr"] == ("tx_rstring", "clock")
     assert [p for p, (cell, _) in found.items() if cell == "tx_rstring"] == ["xdut.xtaps.vpxstr"]
     # every leaf instance of the slice: 4 + 4 on the transmit side (mux, pulse, drive, keeper, for data and clock),
-    # the group's string, 7 in rx_slice, 4 in rx_clock, and the seven bits' clock load
-    assert len(found) == 21
+    # the group's string, 7 in rx_slice, 4 in rx_clock
+    assert len(found) == 20
     assert deck.meter_name("xdut.xtx.xdrv.vpxpulse") == "tx_drv_pulse"
     assert deck.meter_name("xdut.xtaps.vpxstr") == "taps_str"
     with pytest.raises(ValueError):
@@ -876,16 +880,16 @@ def test_sampling_margins_clock_that_never_rises():
 
 def test_sampling_margins_missing_or_garbled_waveforms_fail():
     data, info = synthetic_lane()
-    del data["v(xdut.ckb)"]
+    del data["v(xdut.ckb_0)"]
     with pytest.raises(ValueError):
         lane.measure_lane(data, info, 0.7, 0.82e-12)
     data, info = synthetic_lane()
-    data["v(xdut.ck)"] = data["v(xdut.ck)"].copy()
-    data["v(xdut.ck)"][5000] = np.nan
+    data["v(xdut.ck_0)"] = data["v(xdut.ck_0)"].copy()
+    data["v(xdut.ck_0)"][5000] = np.nan
     with pytest.raises(ValueError):
         lane.measure_lane(data, info, 0.7, 0.82e-12)
     data, info = synthetic_lane()
-    data["v(xdut.ck)"] = data["v(xdut.ck)"][:-10]  # a column shorter than the time
+    data["v(xdut.ck_0)"] = data["v(xdut.ck_0)"][:-10]  # a column shorter than the time
     with pytest.raises(ValueError):
         lane.measure_lane(data, info, 0.7, 0.82e-12)
     with pytest.raises(ValueError):

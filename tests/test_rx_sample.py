@@ -354,12 +354,17 @@ def test_wire_loads_are_the_levels():
     import re
     clock = level_caps("spice/rx_clock.sp", "rx_clock")
     slice_ = level_caps("spice/rx_slice.sp", "rx_slice")
-    top = level_caps("spice/halswing_slice.sp", "halswing_slice")
+    # the group's clock spine (rx_spine's ladder in halswing_slice.sp), which these benches lump at its root: each
+    # net's capacitors at its nine columns' nodes, summed
+    spine = level_caps("spice/halswing_slice.sp", "rx_spine")
+    whole = {n: sum(v for c, v in spine.items() if re.fullmatch(rf"cw{n}_\d", c)) for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")}
+    assert all(len([c for c in spine if re.fullmatch(rf"cw{n}_\d", c)]) == 9 for n in whole)
+    assert len(set(round(v, 6) for v in whole.values())) == 1
+    top = {"cwck": whole["ck"]}
     want = {"cao": clock["cwao"], "cin": clock["cwci"], "spine": top["cwck"], "ao": slice_["cwao"],
             "dr": slice_["cwdr"], "d": slice_["cwd"], "q": slice_["cwqa"],
             "rxd": slice_["cwr0"]}
     assert rs.WIRES == pytest.approx(want)
-    assert {top[f"cw{n}"] for n in ("ck", "ckb", "ck2", "ck2b", "ck2q", "ck2qb")} == {top["cwck"]}
     assert "cload_d" not in slice_ and "cload_db" not in slice_
     deck = {c.lower(): float(v) for c, v in re.findall(r"^(c\w+) \S+ vss(?:_[tr])? \{([\d.]+)f\*cap_scale\*wire_scale\}",
                                                        (ROOT / "blocks/rx_clkbuf/rx_clkbuf_tb_clock.sp").read_text(), re.M)}
