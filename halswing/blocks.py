@@ -329,7 +329,7 @@ def clock_pins_subckt():
 # The group's clock spine: each column's clock delay from the root (rx_spine in spice/halswing_slice.sp)
 
 SPINE_T_END = 2.9e-9     # the run: from zero (uic), the divider started by 0.6 ns; edges read from SPINE_T0 on
-SPINE_T0 = 1.2e-9        # (seven ck and seven ckb rising edges at the root, 4 GHz)
+SPINE_T0 = 1.2e-9        # (six or seven ck and ckb rising edges at the root, 4 GHz)
 SPINE_TMAX = 0.5e-12     # largest time step (as block_rx_clkbuf's deck): a 3 ps step quantises a 0.1 ps tap delay
 SPINE_EDGES_MIN = 5      # rising edges at the root that each tap must follow, within SPINE_SPAN each
 SPINE_SPAN = 60e-12      # a tap's edge is paired with the root's edge before it when it comes within this
@@ -337,99 +337,142 @@ SPINE_SPREAD_MAX = 0.5e-12  # the periodic deck's tap delays repeat edge to edge
 SPINE_PROBES = tuple(f"{net}_{k}" for net in ("ck", "ckb") for k in floorplan.DATA_COLUMNS)
 
 
-def spine_deck(setup):
-    """The spine's deck (bench block_rx_spine and block_params' spine run): the clock path of spice/rx_clock.sp after
-    its amplifier, driving the group's spine (rx_spine) with every column's clock pins on its tap, as block_rx_clkbuf
-    feeds it: a 4 GHz PULSE 0 / vdd with 15 ps edges through a kit INVx1 (the clock rx_amp's place, the real source
-    impedance) -> cao -> rx_restore -> cin -> rx_clkbuf -> ck, ckb at the root (column 4) -> rx_div2 -> ck2 .. ck2qb;
-    the deserialiser's INVx1 on ck2 (rxck2) at the root; rx_spine's seven rx_clkload1 taps and, at column 0, the real
-    bit after its amplifier (rx_restore, the matched buffer rx_databuf, two rx_saff, two rx_demux2 and their loads,
-    data two bits high and two low at 8 Gb/s, as block_rx_clkbuf draws it). Every wire load is the levels' (the
-    floorplan's). Supplies: vddc the clock path and the spine's pins, vddd the real bit, vbench the kit inverters.
-    Returns (lines, probes)."""
+def _clock_chain(tag, vsupply):
+    """The clock path of spice/rx_clock.sp after its amplifier, copy `tag`: the 4 GHz source's kit INVx1 (the clock
+    rx_amp's place: the real source impedance) -> cao -> rx_restore -> cin -> rx_clkbuf -> ck, ckb -> rx_div2, and
+    the deserialiser's INVx1 on ck2 (rxck2); its nets NET<tag>."""
     load = floorplan.load
-    lines = ["* the group's clock spine: rx_clock's buffers into rx_spine with every column's clock pins",
-             deck.includes(setup, True),
-             "vvddc vddc 0 {vdd}", "vvddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
-             "vcks cks 0 pulse(0 {vdd} 392.5p 15p 15p 110p 250p)",
-             "xcks cks vbench 0 cao INVx1_ASAP7_75t_R",
-             f"cwcao cao 0 {load('rx_clock', 'cao')}",
-             "xcres cao cin vddc 0 rx_restore",
-             f"cwcin cin 0 {load('rx_clock', 'cin')}",
-             "xbuf cin ck ckb vddc 0 rx_clkbuf",
-             "xdiv ck ck2 ck2b ckb ck2q ck2qb vddc 0 rx_div2",
-             "xlck2 ck2 vbench 0 lck2 INVx1_ASAP7_75t_R",
-             "xsp ck ckb ck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vddc 0 rx_spine",
-             # the real bit at column 0, after its amplifier (the PULSE carries d: kit INVx1 and rx_restore invert)
-             "vds ds 0 pulse(0 {vdd} 455p 15p 15p 235p 500p)",
-             "xdk ds vbench 0 dao INVx1_ASAP7_75t_R",
-             f"cwdao dao 0 {load('rx_slice', 'ao')}",
-             "xdres dao dr vddd 0 rx_restore",
-             f"cwdr dr 0 {load('rx_slice', 'dr')}",
-             "xdbuf dr d vddd 0 rx_databuf",
-             f"cwd d 0 {load('rx_slice', 'd')}",
-             "xsa d ck_0 qa qab vddd 0 rx_saff",
-             "xsb d ckb_0 qb qbb vddd 0 rx_saff",
-             f"cwqa qa 0 {load('rx_slice', 'qa')}",
-             f"cwqb qb 0 {load('rx_slice', 'qb')}",
-             "xdma qa ck2_0 ck2b_0 rxd0 rxd2 vddd 0 rx_demux2",
-             "xdmb qb ck2q_0 ck2qb_0 rxd1 rxd3 vddd 0 rx_demux2"]
+    n = lambda net: f"{net}{tag}"
+    return [f"xcks{tag} cks vbench 0 {n('cao')} INVx1_ASAP7_75t_R",
+            f"cwcao{tag} {n('cao')} 0 {load('rx_clock', 'cao')}",
+            f"xcres{tag} {n('cao')} {n('cin')} {vsupply} 0 rx_restore",
+            f"cwcin{tag} {n('cin')} 0 {load('rx_clock', 'cin')}",
+            f"xbuf{tag} {n('cin')} {n('ck')} {n('ckb')} {vsupply} 0 rx_clkbuf",
+            f"xdiv{tag} {n('ck')} {n('ck2')} {n('ck2b')} {n('ckb')} {n('ck2q')} {n('ck2qb')} {vsupply} 0 rx_div2",
+            f"xlck2{tag} {n('ck2')} vbench 0 {n('lck2')} INVx1_ASAP7_75t_R"]
+
+
+def spine_deck(setup):
+    """The spine's deck (bench block_rx_spine and block_params' spine run). Two copies of the clock path of
+    spice/rx_clock.sp after its amplifier (_clock_chain), side by side on one 4 GHz PULSE 0 / vdd with 15 ps edges,
+    as block_rx_clkbuf feeds it:
+      the spine    its ck ... ck2qb at the root (column 4) of rx_spine, the group's clock spine as halswing_slice
+                   draws it (RC ladders of M6, rx_clkload1 on each tap) and, at column 0, the real bit after its
+                   amplifier (rx_restore, the matched buffer rx_databuf, two rx_saff, two rx_demux2 and their loads,
+                   data two bits high and two low at 8 Gb/s, as block_rx_clkbuf draws it);
+      the lumped   (nets NET_l) the group's clock load lumped at the root as the block simulations' clock copies
+                   take it (clock_front_lines: the whole spine's wire on each net, rx_clkload7 and hs_clkpins1),
+                   whose ck and ckb edges the model's clock front end is fitted to.
+    Every wire load is the levels' (the floorplan's). Supplies: vddc the spine copy's clock path and pins, vddl the
+    lumped copy's, vddd the real bit, vbench the kit inverters. Returns (lines, probes)."""
+    load = floorplan.load
+    lines = ["* the group's clock spine: rx_clock's buffers into rx_spine with every column's clock pins, beside the "
+             "same buffers into the load lumped at the root", deck.includes(setup, True), *clock_pins_subckt(),
+             "vvddc vddc 0 {vdd}", "vvddl vddl 0 {vdd}", "vvddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
+             "vcks cks 0 pulse(0 {vdd} 392.5p 15p 15p 110p 250p)"]
+    lines += _clock_chain("", "vddc")
+    lines += ["xsp ck ckb ck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vddc 0 rx_spine"]
+    lumped = " ".join(f"{net}_l" for net in CLOCK_NETS)
+    lines += _clock_chain("_l", "vddl")
+    lines += [f"xcl_l {lumped} vddl 0 rx_clkload7", f"xcp_l {lumped} vddl 0 hs_clkpins1"]
+    lines += [f"cw{net}_l {net}_l 0 {load('halswing_slice', floorplan.SLICE_SPINE_NET[net])}" for net in CLOCK_NETS]
+    # the real bit at column 0, after its amplifier (the PULSE carries d: kit INVx1 and rx_restore invert)
+    lines += ["vds ds 0 pulse(0 {vdd} 455p 15p 15p 235p 500p)",
+              "xdk ds vbench 0 dao INVx1_ASAP7_75t_R",
+              f"cwdao dao 0 {load('rx_slice', 'ao')}",
+              "xdres dao dr vddd 0 rx_restore",
+              f"cwdr dr 0 {load('rx_slice', 'dr')}",
+              "xdbuf dr d vddd 0 rx_databuf",
+              f"cwd d 0 {load('rx_slice', 'd')}",
+              "xsa d ck_0 qa qab vddd 0 rx_saff",
+              "xsb d ckb_0 qb qbb vddd 0 rx_saff",
+              f"cwqa qa 0 {load('rx_slice', 'qa')}",
+              f"cwqb qb 0 {load('rx_slice', 'qb')}",
+              "xdma qa ck2_0 ck2b_0 rxd0 rxd2 vddd 0 rx_demux2",
+              "xdmb qb ck2q_0 ck2qb_0 rxd1 rxd3 vddd 0 rx_demux2"]
     for k in range(4):
         lines += [f"cwr{k} rxd{k} 0 {load('rx_slice', f'rxd{k}')}", f"xlr{k} rxd{k} vbench 0 lr{k} INVx1_ASAP7_75t_R"]
-    probes = ["v(ck)", "v(ckb)"] + [f"v({n})" if n.endswith("_0") else f"v(xsp.{n})" for n in SPINE_PROBES]
+    probes = ["v(ck)", "v(ckb)", "v(ck_l)", "v(ckb_l)"]
+    probes += [f"v({n})" if n.endswith("_0") else f"v(xsp.{n})" for n in SPINE_PROBES]
     lines += [f".tran 0.5p {SPINE_T_END:.4e} 0 {SPINE_TMAX:.3g} uic", ".control", "set num_threads=1", "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata spine.dat " + " ".join(probes), ".endc", ".end"]
     return lines, probes
 
 
-def spine_figures(t, root, taps, vdd, t0=SPINE_T0, t1=None):
-    """Each tap's rising-edge delay from the root's (s): root = {'ck': v, 'ckb': v} at column 4, taps = {('ck', k): v,
-    ...} for the data columns k; each delay the mean over the root's rising edges at vdd/2 in [t0, t1] of the first
-    rising vdd/2 crossing of the tap after it (within SPINE_SPAN). Returns {'ck': {k: s}, 'ckb': {k: s}, 'spread':
-    {(net, k): s}, 'edges': n}. Raises RuntimeError when a tap misses an edge, its delays spread by more than
-    SPINE_SPREAD_MAX, too few edges lie in the window, or a tap is missing."""
+def _paired(t, ref, trace, vdd, t0, t1, what):
+    """The delays (s) of trace's rising vdd/2 crossings after ref's, edge by edge over ref's in [t0, t1 - SPAN]."""
+    at_ref = crossing_times(t, np.asarray(ref, dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
+    if len(at_ref) < SPINE_EDGES_MIN:
+        raise RuntimeError(f"spine: {what}: the reference rises {len(at_ref)} times in the window, under {SPINE_EDGES_MIN}")
+    at = crossing_times(t, np.asarray(trace, dtype=float), vdd / 2, 1, t0, t1)
+    d = paired_delays(at_ref, at, SPINE_SPAN)
+    if len(d) != len(at_ref):
+        raise RuntimeError(f"spine: {what} follows {len(d)} of the reference's {len(at_ref)} edges")
+    if np.ptp(d) > SPINE_SPREAD_MAX:
+        raise RuntimeError(f"spine: {what}: its delays spread {np.ptp(d) * 1e12:.2f} ps")
+    return d
+
+
+def spine_figures(t, root, taps, vdd, lumped=None, t0=SPINE_T0, t1=None):
+    """Each tap's rising-edge delay (s): root = {'ck': v, 'ckb': v} at the spine's root (column 4), taps = {('ck', k):
+    v, ...} for the data columns k, lumped = {'ck': v, 'ckb': v} of the copy with the load lumped at the root (or
+    None). Each delay the mean over the root's rising edges at vdd/2 in [t0, t1] of the first rising vdd/2 crossing
+    of the tap after it (within SPINE_SPAN); with `lumped`, the root's own delay from the lumped copy's edges (a
+    negative one: the ladder's resistance shields the far columns' load from the buffer), and so each tap's from the
+    lumped copy (the root's plus the tap's). Returns {'ck': {k: s}, 'ckb': {k: s}, 'root_vs_lumped': {'ck': s, 'ckb':
+    s} or None, 'vs_lumped': {'ck': {k: s}, 'ckb': ...} or None, 'edges': n}. Raises RuntimeError when a tap misses an
+    edge, its delays spread by more than SPINE_SPREAD_MAX, too few edges lie in the window, or a tap is missing."""
     t = np.asarray(t, dtype=float)
     t1 = t[-1] if t1 is None else t1
-    out = {"ck": {}, "ckb": {}, "spread": {}, "edges": None}
+    out = {"ck": {}, "ckb": {}, "root_vs_lumped": None, "vs_lumped": None, "edges": None}
     for net in ("ck", "ckb"):
-        at_root = crossing_times(t, np.asarray(root[net], dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
-        if len(at_root) < SPINE_EDGES_MIN:
-            raise RuntimeError(f"spine: {net} at the root rises {len(at_root)} times in the window, under {SPINE_EDGES_MIN}")
-        out["edges"] = len(at_root) if out["edges"] is None else min(out["edges"], len(at_root))
         for k in floorplan.DATA_COLUMNS:
             if (net, k) not in taps:
                 raise RuntimeError(f"spine: no trace of {net} at column {k}")
-            at_tap = crossing_times(t, np.asarray(taps[(net, k)], dtype=float), vdd / 2, 1, t0, t1)
-            d = paired_delays(at_root, at_tap, SPINE_SPAN)
-            if len(d) != len(at_root):
-                raise RuntimeError(f"spine: {net} at column {k} follows {len(d)} of the root's {len(at_root)} edges")
-            if np.ptp(d) > SPINE_SPREAD_MAX:
-                raise RuntimeError(f"spine: {net} at column {k}: its delays spread {np.ptp(d) * 1e12:.2f} ps")
+            d = _paired(t, root[net], taps[(net, k)], vdd, t0, t1, f"{net} at column {k}")
             out[net][k] = float(np.mean(d))
-            out["spread"][(net, k)] = float(np.ptp(d))
+            out["edges"] = len(d) if out["edges"] is None else min(out["edges"], len(d))
+    if lumped is not None:
+        # the root's edge against the lumped copy's: either may lead, so the pairing takes the earlier one as ref
+        out["root_vs_lumped"], out["vs_lumped"] = {}, {}
+        for net in ("ck", "ckb"):
+            a = crossing_times(t, np.asarray(lumped[net], dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
+            b = crossing_times(t, np.asarray(root[net], dtype=float), vdd / 2, 1, t0 - SPINE_SPAN, t1)
+            if len(a) < SPINE_EDGES_MIN:
+                raise RuntimeError(f"spine: the lumped copy's {net} rises {len(a)} times in the window")
+            d = np.array([b[np.argmin(np.abs(b - x))] - x if len(b) else np.nan for x in a])
+            if not np.all(np.isfinite(d)) or np.max(np.abs(d)) > SPINE_SPAN or np.ptp(d) > SPINE_SPREAD_MAX:
+                raise RuntimeError(f"spine: the root's {net} does not follow the lumped copy's edge by edge")
+            out["root_vs_lumped"][net] = float(np.mean(d))
+            out["vs_lumped"][net] = {k: out["root_vs_lumped"][net] + out[net][k] for k in floorplan.DATA_COLUMNS}
     return out
 
 
 def spine_delays(runner):
     """Runs spine_deck at the setup's corner: spine_figures of its taps (each data column's ck and ckb delay from the
-    root)."""
+    root, and from the lumped copy)."""
     setup = runner.setup
     lines, probes = spine_deck(setup)
     runner.run("spine", lines, minutes=15)
     data = waves.read_wrdata(setup.folder / "spine.dat", probes)
     taps = {}
-    for name, probe in zip(SPINE_PROBES, probes[2:]):
+    for name, probe in zip(SPINE_PROBES, probes[4:]):
         net, k = name.rsplit("_", 1)
         taps[(net, int(k))] = data[probe]
-    return spine_figures(data["time"], {"ck": data["v(ck)"], "ckb": data["v(ckb)"]}, taps, setup.vdd)
+    return spine_figures(data["time"], {"ck": data["v(ck)"], "ckb": data["v(ckb)"]}, taps, setup.vdd,
+                         lumped={"ck": data["v(ck_l)"], "ckb": data["v(ckb_l)"]})
 
 
 def spine_params(fig):
-    """Params' spine_ck_ps and spine_ckb_ps (model.Params: one value a column 0..8, the clock's column 4 at 0) from
-    spine_figures."""
-    return {f"spine_{net}_ps": [0.0 if k == floorplan.CLOCK_COLUMN else round(fig[net][k] * 1e12, 4)
+    """Params' spine_ck_ps and spine_ckb_ps (model.Params: one value a column 0..8) from spine_figures with its
+    lumped copy: each column's clock edge at its tap after the edge that the model's clock front end gives (the
+    block simulations' copies, the group's load lumped at the root); the clock's column 4 holds the spine's root's
+    (the ladder's own node there). Raises RuntimeError without the lumped copy's figures."""
+    if not fig.get("vs_lumped"):
+        raise RuntimeError("spine: no lumped copy's figures: the model's instants need the taps against it")
+    return {f"spine_{net}_ps": [round((fig["root_vs_lumped"][net] if k == floorplan.CLOCK_COLUMN
+                                       else fig["vs_lumped"][net][k]) * 1e12, 4)
                                 for k in range(floorplan.BITS_PER_GROUP + 1)] for net in ("ck", "ckb")}
-
 
 def driver_states(runner, codes, vdd, pad):
     """Every node of a tx_driver (and its string) at each code and input bit, from an operating point with its pad

@@ -128,6 +128,7 @@ CLOCKS = (16, 17)
 DATA_COLUMNS = (0, 1, 2, 3, 5, 6, 7, 8)
 SPINE_COLUMNS = 9
 CLOCK_COLUMN = 4
+SPINE_LIMIT_PS = 100.0  # a spine delay beyond this (most of a UI) is a garbled figure
 BER_TARGET = 1e-12
 PRBS7_STATE = 0x7F
 FE_LEVEL_STEP_V = 0.5e-3  # front_end_delays memoises its delays per level on this grid
@@ -204,9 +205,11 @@ class Params:
                                                         # following their inputs (STUCK_PATHS): the model then
                                                         # decides nothing (no clock at the flops: no eye, no bits)
     spine_ck_ps: list = field(default_factory=list)     # 9: ck's rising edge at each column's tap of the group's
-                                                        # clock spine (columns 0..8) after its edge at the root
-                                                        # (column 4, 0 there): blocks.spine_delays; [] in typed-in
-                                                        # sets without a spine (every line at the root's instant)
+                                                        # clock spine (columns 0..8; column 4, the clock's, the
+                                                        # spine's root) after ck's edge with the group's load lumped
+                                                        # at the root, the form of the clock front end's copies
+                                                        # (blocks.spine_params); [] in typed-in sets without a
+                                                        # spine (every line at the lumped clock's instants)
     spine_ckb_ps: list = field(default_factory=list)    # 9: the same for ckb
     supply_sens: dict = field(default_factory=dict)     # the supply sensitivities of the block simulations
                                                         # (SUPPLY_SENS_KEYS; blocks.supply_sensitivities), which
@@ -258,8 +261,8 @@ class Params:
         return self
 
     def _check_spine(self):
-        """spine_ck_ps and spine_ckb_ps: both empty (no spine) or both SPINE_COLUMNS finite values, 0 at the clock's
-        column and none below -1 ps (a tap's edge comes after the root's)."""
+        """spine_ck_ps and spine_ckb_ps: both empty (no spine) or both SPINE_COLUMNS finite values within
+        SPINE_LIMIT_PS, no tap's ahead of the root's (column 4's) by more than 1 ps."""
         lists = [self.spine_ck_ps, self.spine_ckb_ps]
         if not isinstance(lists[0], list) or not isinstance(lists[1], list):
             raise ValueError("Params.spine_ck_ps and spine_ckb_ps must be lists")
@@ -267,14 +270,15 @@ class Params:
             return
         for name, values in zip(("spine_ck_ps", "spine_ckb_ps"), lists):
             if len(values) != SPINE_COLUMNS or any(isinstance(x, bool) or not isinstance(x, (int, float))
-                                                   or not np.isfinite(x) for x in values):
-                raise ValueError(f"Params.{name} is {values!r}: need {SPINE_COLUMNS} finite delays (ps), columns 0..8")
-            if values[CLOCK_COLUMN] != 0 or min(values) < -1.0:
-                raise ValueError(f"Params.{name}: the root's column {CLOCK_COLUMN} must be 0 and no tap ahead of it")
+                                                   or not np.isfinite(x) or abs(x) > SPINE_LIMIT_PS for x in values):
+                raise ValueError(f"Params.{name} is {values!r}: need {SPINE_COLUMNS} finite delays (ps) within "
+                                 f"{SPINE_LIMIT_PS:g} ps, columns 0..8")
+            if min(values) < values[CLOCK_COLUMN] - 1.0:
+                raise ValueError(f"Params.{name}: a tap's edge ahead of the root's (column {CLOCK_COLUMN})")
 
     def spine_delay_ps(self, line):
-        """(ck, ckb): the delays (ps) of data line `line`'s clock at its column's tap after the root (DATA_COLUMNS);
-        (0, 0) without a spine."""
+        """(ck, ckb): the delays (ps) of data line `line`'s clock at its column's tap (DATA_COLUMNS) after the
+        clock front end's instants (the group's load lumped at the root); (0, 0) without a spine."""
         if not (isinstance(line, (int, np.integer)) and 0 <= line < N_DATA):
             raise ValueError(f"spine_delay_ps: line {line!r} is not a data line 0..15")
         if not self.spine_ck_ps:
