@@ -6,27 +6,29 @@
 * rx_amp instances (data and clock replica), whose diodes share it.
 * The group's resistor string and its taps' spine (tx_taps, spice/tx_taps.sp): one tx_rstring for the group's nine
 * keepers, in the clock's column (4) on the clock supply, its taps along the group on M6. The slice's data bit is
-* column 1 (a far-row bump, one column from the group's end: three spine segments from the string), its keeper on
-* sh1 sm1 sl1; the clock's replica driver on sh4 sm4 sl4, at the string. The other seven columns' taps (shK smK slK,
-* K = 0, 2, 3, 5, 6, 7, 8) are ports, for the bench's copies of the other lines' drivers. With the string on vddc_t
+* column 0 (the group's far column: four spine segments from the string, and the clock spine's far tap on the
+* receive die), its keeper on sh0 sm0 sl0; the clock's replica driver on sh4 sm4 sl4, at the string. The other seven
+* columns' taps (shK smK slK, K = 1, 2, 3, 5, 6, 7, 8) are ports, for the bench's copies of the other lines' drivers. With the string on vddc_t
 * the energy a bit above counts an eighth of it for the data bit: the eight data bits share it (the clock's replica
 * keeper, one of its nine loads, is the clock path's, which the eight bits share the same way).
 * The forwarded reference: the string's vmid at its own column (sm4) reaches the group's reference bump txrpad
 * through its 48 um M5 pad wire (its resistance written, as the spine's is); the bench puts the reference's trace between
 * txrpad and rxrpad; on the receive die rx_vref (spice/rx_vref.sp) low-passes it into vref, which reaches the data
 * bit's rx_amp and the clock's replica (their port vref carries 0.15 fF and no device yet: rx_amp's notes).
-* The clock path drives eight bits' worth of clock load: the real bit's flops and demuxes (in rx_slice) and, here,
-* rx_clkload7, the clock pins of the seven other bits of the group: the clocked devices of their two rx_saff and two
-* rx_demux2 each, with their other terminals on the rails, so each clock net sees the same gate capacitance (and the
-* cells' 0.15 fF) as in seven whole bits, and the clock path's supply pays for charging it. Whole flops in their
-* place would add the other bits' own switching to vddc_r (an over-count of the slice's energy) and made the lane's
-* run three times slower. The seven bits' devices are one device per clocked position with seven times the fins
-* (seven copies of a one-bit cell cost the lane 72 more device evaluations a time step for the same charge).
+* The group's clock spine (rx_spine, below): rx_clock's six clock nets (ck, ckb, rxck2, ck2b, ck2q, ck2qb at the
+* root, the clock's column 4) run on M6 to the eight data columns, each an RC ladder of 20 um segments, and each
+* column's bit takes its clocks at its own column's tap: the real bit's flops and demuxes (rx_slice) at column 0,
+* the far tap (nets ck_0 ... ck2qb_0), and at columns 1, 2, 3, 5, 6, 7, 8 the clock pins of the seven other bits
+* (rx_clkload1: the clocked devices of a bit's two rx_saff and two rx_demux2, with their other terminals on the
+* rails, so each tap sees one bit's gate capacitance and the cells' 0.15 fF, and the clock path's supply pays for
+* charging it). Whole flops in their place would add the other bits' own switching to vddc_r (an over-count of the
+* slice's energy) and made the lane's run three times slower. Each tap holds its own bit's devices (84 devices where
+* the lumped rx_clkload7 held 12): bench lane's CPU in the notes, "Receiver clock and flop leaves: notes", section
+* "The group's clock spine and its skew", with each column's delay (bench block_rx_spine). rx_clkload7 (the seven
+* bits lumped) stays for the block simulations, whose clock copies lump the group's load at the root.
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
-*   ck, ckb, rxck2, ck2b, ck2q, ck2qb  160 um M6 x 0.1761 = 28.183 fF each: the group's clock spine, from the
-*                        clock's column in the middle to the four lanes on each side (20 um pitch), 80 um each way;
-*                        each lane's flops and demuxes sit under it (via stacks)
+*   ck, ckb, rxck2, ck2b, ck2q, ck2qb  the group's clock spine, 160 um of M6 a net: written in rx_spine (below)
 *   iref    20 um M4 x 0.1894 = 3.789 fF  the bias's entry in the clock column to the data lane's amplifier
 *   txrpad  48 um M5 x 0.1716 = 8.236 fF  the string's vmid (its column) to the reference's bump in the bump field's
 *                        third row; its resistance 48 um x 0.0193 kohm/um = 926.4 ohm (setRC.tcl, set_layer_rc M5
@@ -48,7 +50,17 @@ cwiref iref vss_r {3.789f*cap_scale*wire_scale}
 cwenref enref vss_t {3.789f*cap_scale*wire_scale}
 .ends halswing_slice
 
-* SPINE_TEXT
+* rx_spine: the group's clock spine, six nets (ck, ckb, ck2, ck2b, ck2q, ck2qb: halswing_slice's ck, ckb, rxck2,
+* ck2b, ck2q, ck2qb) from the root (the clock's column 4, NET, where rx_clock's rx_clkbuf and rx_div2 drive them) to
+* the data columns 0..3 and 5..8 (NET_K) on M6 over the flop row, 20 um a column (floorplan, "The wires"). Each net a
+* ladder: between columns K and K+1 one 20 um segment, 237.2 ohm (20 um x the kit's M6 resistance, 0.011862
+* kohm/um: the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc M6 -resistance) x wire_scale, as the taps'
+* spine (spice/tx_taps.sp) scales it (metal: no res_scale); half of each segment's capacitance at each of its two
+* columns' nodes, {C*cap_scale*wire_scale}:
+*   NET_0, NET_8           10 um M6 x 0.1761 = 1.761 fF  the end columns (half a segment)
+*   NET (column 4), NET_1..NET_3, NET_5..NET_7  20 um M6 x 0.1761 = 3.523 fF  (two halves)
+* 28.183 fF a net in all. Each column's clock pins at its node (via stacks, no length): rx_clkload1 at columns 1, 2,
+* 3, 5, 6, 7, 8; column 0's are ports (NET_0), for the slice's own bit (rx_slice).
 .subckt rx_spine ck ckb ck2 ck2b ck2q ck2qb ck_0 ckb_0 ck2_0 ck2b_0 ck2q_0 ck2qb_0 vdd vss
 rck_s0 ck_0 ck_1 {237.2*wire_scale}
 rck_s1 ck_1 ck_2 {237.2*wire_scale}
@@ -161,7 +173,8 @@ xload7 ck_7 ckb_7 ck2_7 ck2b_7 ck2q_7 ck2qb_7 vdd vss rx_clkload1
 xload8 ck_8 ckb_8 ck2_8 ck2b_8 ck2q_8 ck2qb_8 vdd vss rx_clkload1
 .ends rx_spine
 
-* rx_clkload7: the clock pins of seven bits of the group (see halswing_slice), from the leaves' netlists, per bit:
+* rx_clkload7: the clock pins of seven bits of the group lumped on one node, for the block simulations' clock copies
+* (halswing/blocks.py), which lump the group's load at the spine's root; from the leaves' netlists, per bit:
 *   rx_saff, clock ck:    Ntl nmos_lvt 4 fins; Nra, Nrb pmos_lvt 1 fin each
 *   rx_demux2, clock ck2: pmos_lvt 2 + 2 + 1 + 1 fins (NM0pc, NS1pc, NFS0pc, NFM1pc), nmos_lvt 2 + 2 + 1 + 1
 *                         (NS0nc, NM1nc, NFM0nc, NFS1nc); clock ck2b the same counts (the other halves)

@@ -12,7 +12,12 @@
 * half, d loaded by 7.5 fF for the spine's wire and gate-only devices for its pins, both inside the leaf), in place of
 * the rx_clkbuf with a 28.2 fF replica of one clock spine on d that it was first: each of d's edges within 0.45 ps of
 * that buffer's at tt, ss, ff and with every wire doubled, at a third of its supply current (bench
-* block_rx_databuf). d carries only its wire outside the leaf.
+* block_rx_databuf). d carries only its wire outside the leaf. Inside it, 30 um of M6 between its output stage and d
+* put the group's clock spine's mean delay (its taps' against the clock lumped at the root) into the data's path:
+* the spine makes each column's clock later than the lumped clock by up to 5 ps (19 ps with doubled wires) at the
+* far columns, and at the far column the lane lost a bit at ss with doubled wires ("Receiver clock and flop leaves:
+* notes", section "The group's clock spine and its skew"). The clock pins ck ... ck2qb are the bit's own column's
+* tap of the spine (halswing_slice's rx_spine).
 * Wire loads, {C*cap_scale*wire_scale}, from the floorplan (halswing/floorplan.py, docs/floorplan.md): length on its layer times the
 * kit's capacitance per um of that layer (the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc -capacitance, fF/um):
 *   rxpad   30 um M5 x 0.1716 =  5.148 fF  a far-row bump to the amplifier

@@ -240,6 +240,28 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   them back costs ss with doubled wires as much. Fix: none found; a capacitor on a2 or a weaker N2 pull-up moved the
   two places apart in replays, not sized (rx_databuf's README).
 
+## The group's clock spine (rx_spine, the data bit at the far column)
+- What failed: bench lane at ss with doubled wires, with the spine drawn as its RC ladder and the data bit at the
+  far column 0 (rx_databuf as it was): 1 bit error in 383; the ck flop's margin before the data's next crossing 5.55
+  ps (25.05 with the spine lumped at the root, the CI-form run of main), the ckb flop's 15.45 (35.05) (run
+  /work/runs/spine/lane_ss2_a). Cause: the far column's clock comes 18.9 ps (ck) and 19.9 ps (ckb) after the clock with
+  the group's load lumped at the root, which the data's matched buffer was made to follow (bench block_rx_spine at ss
+  with doubled wires, /work/runs/spine/b_ss2): the spine's RC, 237 ohm and 3.5 fF a 20 um segment, four times with
+  doubled wires, and the pins beyond each segment. Fix: the spine's mean delay in the data's matched path: 30 um of
+  M6 from rx_databuf's output stage to its port d (two 15 um segments), which adds 3.1 to 4.6 ps (8.6 to 12.1 with
+  doubled wires) against the spine's means over the eight columns of 2.6 to 3.1 (10.6 to 11.3) ps (scratch runs,
+  /work/runs/spine/rep; "Receiver clock and flop leaves: notes", section "The group's clock spine and its skew").
+- What failed: bench block_rx_spine's first run at tt stopped: ck never rose at the root. Cause: the deck's kit
+  inverters took their nets in the order VSS VDD A Y, where the kit's cells are A VDD VSS Y (their .SUBCKT lines), so
+  the clock's source inverter had its input on ground. Fix: the kit's order in the deck.
+- What failed: the model's per-column delays were first read from the ladder's root, while the model's clock front
+  end is fitted on clock copies with the group's load lumped at the root: the ladder's root comes earlier than the
+  lumped clock (3.0 ps at tt, 12.1 ps at ss with doubled wires; scratch runs of the deck with the load lumped,
+  /work/runs/spine/scratch), so the model would have put the far column 3 to 12 ps later than the transistors do.
+  Fix: the spine's deck carries a second copy of the clock path with the load lumped as the clock copies take it,
+  and the model's delays are each tap's after that copy's edge (Params.spine_ck_ps, spine_ckb_ps; the root's own at
+  column 4).
+
 ## Channel (bench side)
 Figures first written in 8a9ccf0 (the channel's notes; the channel's code is d935f92's, unchanged since).
 - An RC ladder with the trace's own capacitance and no inductance was 3.3 dB off the scikit-rf model at 16 GHz

@@ -34,7 +34,10 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - A group is eight data lanes and their forwarded clock: nine columns of 20 um, the clock's column in the middle
   with four data lanes on each side. Even columns (the clock's among them) have their bump in the near row (centre
   12 um from the leaves' first pin), odd columns in the far row (30 um). The data lane that the lane benches
-  simulate is a far-row lane: its pad wires (tx_driver's pad, rx_slice's rxpad) are the longer ones, 30 um of M5.
+  simulate sits in column 0, the group's far column, whose clock pins are the clock spine's far tap and whose keeper
+  is the taps' spine's far tap; it keeps a far-row lane's pad wires (tx_driver's pad, rx_slice's rxpad: the longer
+  ones, 30 um of M5; column 0's own bump is in the near row, 12 um), so that the lane simulated carries the far
+  column and the long pad together, the worse of each.
   The clock's receiver pad is 12 um. tx_driver is one level for the data and the clock, so the clock's replica
   driver carries the data's 30 um pad wire too and stays its replica.
 - The group's forwarded reference has a bump of its own in the bump field's third row (48 um from the leaves' first
@@ -54,9 +57,18 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   each).
 - The pads: M5, from the bump's centre down to the driver's output or the amplifier's input.
 - The receive side's clock spine: six nets (ck, ckb from rx_clkbuf; ck2, ck2b, ck2q, ck2qb from rx_div2), each
-  160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Each lane's
-  flops and demuxes sit under the spine and reach it through via stacks (no length counted).
-- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2, with no wire replica outside the leaf. It
+  160 um of M6 along the edge over the flop row, 80 um each way from the clock's column: 28.2 fF each. Drawn as
+  rx_spine (in spice/halswing_slice.sp), a ladder of 20 um segments from column to column: each segment 237.2 ohm
+  (20 um x the kit's M6 resistance, 0.011862 kohm/um, setRC.tcl, set_layer_rc M6 -resistance) x wire_scale, the taps'
+  spine's rule (metal: no res_scale), and half its 3.523 fF at each of its two columns' nodes (the end columns 1.761
+  fF, the root and the others 3.523 fF), x cap_scale x wire_scale. Each lane's flops and demuxes sit under the spine
+  at their own column's node and reach it through via stacks (no length counted): the slice's own bit (rx_slice) at
+  column 0, the seven others' clock pins (rx_clkload1) at columns 1, 2, 3, 5, 6, 7, 8. The block simulations' clock
+  copies lump each net's 28.183 fF at the root (floorplan.load of halswing_slice's net gives it so). Its delays and
+  skew: "Receiver clock and flop leaves: notes", section "The group's clock spine and its skew".
+- The matched buffer: rx_databuf drives the flops' d over its 10 um of M2, with no wire replica outside the leaf;
+  inside it, 30 um of M6 (two 15 um segments with their resistance) between its output stage and d carry the clock
+  spine's mean delay over the group's columns into the data's path. It
   was an rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf,
   that cell's chain A at a half, holds its load replica inside the leaf: 7.5 fF for half the spine's wire (a
   capacitor that scales as the wires do) and gate-only devices for the pins, so that d's edges follow the buffer
@@ -67,8 +79,10 @@ Directions are the technology LEF's of the same platform. One figure per layer i
 - The taps' spine (spice/tx_taps.sp, in halswing_slice): the group's one tx_rstring sits in the clock's column and
   its three taps run along the group on M6, 80 um each way, 20 um a column (0.2372 kohm and 3.523 fF a segment, the
   kit's M6 resistance and capacitance), to each column's keeper through its 8 um M2 drop (tx_slice's and tx_clock's
-  vhi, vmid, vlo). The data lane simulated is column 1; the lane bench's other seven drivers sit on the other
-  columns. Its resistance is the only wire resistance in the levels: it carries nine keepers' currents.
+  vhi, vmid, vlo). The data lane simulated is column 0 (its far end); the lane bench's other seven drivers sit on
+  the other columns (the data line's neighbour a at column 1). Its resistance, the clock spine's and rx_databuf's 30
+  um of M6 are the wire resistances in the levels: the taps' spine carries nine keepers' currents, the clock spine
+  and its replica set the clock's delay to each column and the data's to its flops.
 
 Every net inside a leaf carries at least 0.15 fF (the leaves' own capacitors, scaled by wire_scale like the wires).
 

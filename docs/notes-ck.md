@@ -280,6 +280,84 @@ doubled wires above main's by 0.30 to 0.39 ps, ss with doubled wires within -0.1
 later and its falling edge 0.30 ps earlier than the buffer before's there). At tt and with doubled wires at tt the
 training chose other codes and every margin rose, by 0.9 to 12.1 ps; most of that is the codes.
 
+## The group's clock spine and its skew (bench block_rx_spine and bench lane, transistors)
+
+The spine as the floorplan draws it ("The slice's floorplan, and its wire loads", section "The wires"): each of the
+six clock nets (ck, ckb from rx_clkbuf, ck2, ck2b, ck2q, ck2qb from rx_div2) runs on M6 from the clock's column 4,
+where rx_clock drives it, 80 um each way to the eight data columns 0..3 and 5..8. In spice/halswing_slice.sp it is
+rx_spine: for each net a ladder of eight 20 um segments, each 237.2 ohm (20 um x the kit's M6 figure, 0.011862
+kohm/um, the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc M6 -resistance) x wire_scale, the rule of the
+taps' spine (metal, so no res_scale), and half of each segment's 3.523 fF at each of its two column nodes, x
+cap_scale x wire_scale, as every wire load (the end columns 1.761 fF, the others and the root 3.523 fF; 28.183 fF a
+net in all, what was lumped at the root before). At each data column's node sit that bit's clock pins: rx_clkload1
+(its two rx_saff's and two rx_demux2's clocked devices, one device a clocked position, as rx_clkload7 draws them for
+seven bits) at columns 1, 2, 3, 5, 6, 7, 8, and the slice's own rx_slice at column 0, the far column, on both dies
+(its keeper on the taps' spine's column 0, the neighbour that sat there now at column 1). The lane's flop probes are
+the data bit's own pins (v(xdut.ck_0), v(xdut.ckb_0)). rx_clkload7 is kept: the block simulations' clock copies
+lump the group's load at the root with it. Seven rx_clkload1 hold 84 devices where rx_clkload7 held 12 (no merge:
+each tap carries its own bit's pins); the lane's CPU is below.
+
+Bench block_rx_spine (blocks/rx_clkbuf/rx_clkbuf_tb_spine.py; the deck halswing.blocks.spine_deck, which bench
+model's block simulations run too): the clock path of spice/rx_clock.sp after its amplifier (a 4 GHz PULSE with 15
+ps edges through a kit INVx1, rx_restore, rx_clkbuf, rx_div2) into rx_spine with every tap's load and the real bit
+after its amplifier at column 0, and beside it on the same source a second copy with the group's load lumped at its
+root as the block simulations take it. Each column's rising-edge delay at vdd/2 from the root, over six or seven
+edges. Runs (`signoff sim signoff/halswing.toml block_rx_spine --corner c [--at wire_scale=2]`, the tree of a09ba14,
+folders /work/runs/spine/b_tt, b_ss, b_ff, b_tt2, b_ss2, b_ff2; ps):
+
+| place | ck at columns 0 / 1 / 2 / 3 (5 / 6 / 7 / 8) after the root | ckb at columns 0 / 3 | skew ck / ckb (column 0 less 3) | the root after the lumped copy, ck | columns 0 / 3 after the lumped copy, ck | Elmore to 0 / 3, the wires alone |
+|---|---|---|---|---|---|---|
+| tt | 7.66 / 7.11 / 5.55 / 2.96 (2.96 / 5.56 / 7.11 / 7.65) | 7.60 / 2.93 | 4.70 / 4.67 | -2.99 | 4.67 / -0.03 | 6.68 / 2.92 |
+| ss | 9.02 / 8.42 / 6.69 / 3.78 (3.78 / 6.70 / 8.42 / 9.01) | 8.95 / 3.73 | 5.24 / 5.22 | -3.89 | 5.13 / -0.11 | 6.68 / 2.92 |
+| ff | 6.47 / 5.96 / 4.58 / 2.30 (2.30 / 4.58 / 5.97 / 6.46) | 6.43 / 2.29 | 4.16 / 4.14 | -2.21 | 4.26 / 0.10 | 6.68 / 2.92 |
+| tt, wires x2 | 26.17 / 24.12 / 17.93 / 7.65 (7.66 / 17.94 / 24.12 / 26.14) | 26.30 / 7.75 | 18.52 / 18.56 | -7.69 | 18.48 / -0.04 | 26.74 / 11.70 |
+| ss, wires x2 | 31.02 / 28.73 / 21.82 / 10.22 (10.23 / 21.84 / 28.75 / 31.01) | 31.61 / 10.63 | 20.80 / 20.97 | -12.13 | 18.89 / -1.91 | 26.74 / 11.70 |
+| ff, wires x2 | 22.03 / 20.22 / 14.79 / 5.91 (5.91 / 14.80 / 20.21 / 21.99) | 22.05 / 5.93 | 16.12 / 16.11 | -5.09 | 16.94 / 0.82 | 26.74 / 11.70 |
+
+Reading them:
+- The far columns' clock comes 6.5 to 9.0 ps after the root's (22 to 31 ps with doubled wires), against the Elmore
+  estimate of the wires alone of 6.7 ps (26.7 ps: R and C both doubled, four times); the clock pins on the taps add
+  the rest, more at ss. The two sides agree within 0.05 ps, ck and ckb within 0.6 ps. The group's skew (far less
+  near) is 4.2 to 5.2 ps, 16 to 21 ps with doubled wires.
+- The root itself comes earlier than with the load lumped there (by 2.2 to 3.9 ps, 5 to 12 ps with doubled wires):
+  the ladder's resistance shields the far load from rx_clkbuf. Against the lumped clock that the data's matched
+  buffer was made to follow, the near columns 3 and 5 sit within 0.1 ps (1.9 ps at ss with doubled wires) and the
+  far ones 4.3 to 5.1 ps later (17 to 19 ps with doubled wires). The model takes these "after the lumped copy"
+  figures (Params.spine_ck_ps, spine_ckb_ps: "Notes: the model", section "Each line's own sampling instant").
+
+Bench lane with the spine and the data bit at column 0, rx_databuf as it was (the tree of a09ba14; runs
+/work/runs/spine/lane_tt_a, lane_ss2_a; `signoff sim ... lane --corner tt` runs both wire scales): at ss with
+doubled wires 1 bit error in 383; the ck flop's margins 61.19 after / 5.55 before ps, the ckb flop's 52.57 / 15.45
+(the CI-form run of main's tree in /work/ci3: 41.71 / 25.05 and 33.71 / 35.05): the far column's clock moved 19 to
+20 ps later against the data, as the spine bench's 18.9 / 19.9 ps. At tt 0 errors, 54.93 / 54.44 and 61.21 / 48.73
+ps (main: 48.97 / 58.66 and 55.31 / 52.94); at tt with doubled wires 0 errors, 71.98 / 38.04 and 71.30 / 37.72 ps.
+
+The fix: the spine's mean delay in the data's matched path. rx_databuf's output stage (its load replica, 7.5 fF and
+13 / 13 gate fins, as before) now reaches its port d through 30 um of M6 (two 15 um segments, 177.9 ohm x
+wire_scale each, their 5.284 fF split half to each end of each, x cap_scale x wire_scale), folded in the data's
+column: a replica of the clock's route to the group's middle, so that it follows corners and doubled wires as the
+spine does. Scratch runs (decks in /work/runs/spine/rep: restore, rx_databuf and the replica into two rx_saff's d,
+beside the same without it; the corners' headers of the block_rx_spine runs) of the delay it adds, rising / falling:
+3.14 / 3.21 (tt), 4.60 / 4.25 (ss), 2.29 / 2.49 (ff), 8.64 / 8.63, 12.05 / 10.95, 6.46 / 6.91 ps (tt, ss, ff with
+doubled wires), against the spine's means over the eight columns after the lumped copy of 2.83, 3.09, 2.62, 11.28,
+10.83, 10.64 ps (ck). 20 um added 2.0 / 7.1 ps (tt / ss with doubled wires) and 40 um 4.5 / 16.5 ps. So the far
+column is left at most 9 ps late against the data (ss with doubled wires: 18.9 / 19.9 ps of ck / ckb against 11.0
+to 12.1 ps) and the near columns at most 14 ps early (-1.9 ps against 12.1), where the lane's flops had 25 ps and
+42 ps on those sides (main, ss with doubled wires). Cost: 5.3 fF more on
+d, about 0.4 fJ a bit at tt (computed). Why not the others: drive from the middle harder moves the root and every
+tap alike (the skew is the wire's RC and the pins' load beyond each segment); a wider spine is not in the kit's
+figures (one figure a layer), and two M6 tracks side by side halve R and double C, the wires' RC unchanged; no layer
+above M6 has a lower resistance in the kit (M7: 0.012531 kohm/um); a balanced tree gives every column the far
+column's delay and so needs the same delay in the data's path, with 60 % more wire.
+
+LANE_AFTER_FIX
+
+Not run: the spine bench with mismatch, noise or supply noise; block_rx_spine on the leaf with the data's replica
+(the clocks' figures above do not depend on it: the real bit's d is not on the spine); bench lane at ss, ff and ff
+with doubled wires with the spine; block_rx_databuf, block_rx_saff and block_rx_clkbuf on the leaf with the replica
+(their decks draw d as the slice did; their figures in the leaves' notes are of the leaf before); the columns other
+than 0 in the transistor lane (the model carries them).
+
 ## Design failures met (each also a note in the design failures)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss

@@ -16,6 +16,7 @@ signoff gives, through the corner's header and the leaves' netlists; no bench sh
 | the flop's aperture | a vernier of eight rx_saff probes clocked by a real rx_clkbuf, data edges walking across ck (after a pre-run that reads ck's and the data's delays): per data-edge direction the offset at which the captured bit flips and the setup and hold about it |
 | the receiver's input-referred noise | .noise of rx_amp at its bias (sparse solver: KLU breaks .noise), 1 MHz to 100 GHz |
 | the clock path's random jitter | that noise over the clock line's slope at its crossing |
+| each data column's clock delay on the group's clock spine (Params.spine_ck_ps, spine_ckb_ps) | the deck of bench block_rx_spine (blocks.spine_deck): rx_clock's buffers after its amplifier into rx_spine with every column's clock pins, beside a copy with the group's load lumped at the root as the clock copies above take it; each column's ck and ckb rising edge at its tap after the lumped copy's, over six or seven edges (blocks.spine_figures, spine_params); about 25 CPU-s, beside the level copies |
 | the supply sensitivities of the budget between two chiplets (benches model, lane and fits) | the section on the budget below: op of rx_amp at code 6 (data copy and clock replica) and of tx_rstring at vdd - 20, vdd, vdd + 20 mV, each on a supply of its own; AC of rx_amp with its input held at its threshold, 1 V on its supply against 1 V on its input; transients of rx_slice (to d) and rx_clock with the group's clock load (to ck, ckb) at the three supplies; two level copies with the transmitter chiplet's supply at vdd -+ 20 mV |
 
 ## How the block simulations run
@@ -39,6 +40,34 @@ model at tt, `signoff sim`, the same block simulations; first written in 48465a1
 | flop's vernier and its pre-run | 35 | 29 | at 3 ps (20 against 30 CPU-s on the same deck), beside the level copies |
 | noise | 0.2 | 0.2 | beside the level copies |
 | in all | 474 | 311 | |
+
+## Each line's own sampling instant (the group's clock spine)
+The clock copies above lump the group's clock load at the spine's root, so the clock front end's instants are those
+of a clock with its whole load there. The transistors' spine is a ladder (rx_spine: "Receiver clock and flop
+leaves: notes", section "The group's clock spine and its skew"), and each data column takes its clock at its own tap.
+The block simulation "spine" gives, per column K = 0..8, the delay of ck's and ckb's rising edge at K's tap after the
+lumped copy's (column 4, the clock's, holds the ladder's root; it comes earlier than the lumped clock, by 3 ps at tt
+and 12 ps at ss with doubled wires). Params carries them as spine_ck_ps and spine_ckb_ps (nine values each; both
+empty in typed-in sets, such as tests/cases/params_tt.json: every line then at the lumped clock's instants; a list
+of another length, a value not finite or beyond 100 ps, a tap more than 1 ps ahead of the root, one of the pair
+without the other, fails Params.check).
+
+The bus's lines and the columns: line 8g + i of group g sits in column (0, 1, 2, 3, 5, 6, 7, 8)[i] (model.DATA_COLUMNS,
+halswing.floorplan.DATA_COLUMNS), so that line 0 is the group's far column 0, the transistor lane's data bit, and
+line 7 the other far column. Bus.line_phases gives a data line its own instants: its group's clock_phases (the even
+slots' at ck, the odd slots' at ckb) each later by its column's spine_ck_ps or spine_ckb_ps; Bus.send and
+Bus.stat_eye take them, and through them the training on the model, the statistical eyes of the 16-bit bus, its
+long runs and the budget's eyes (eye_under_offset). What does not move with a line's column: the clock line's
+crossings and slopes (the crosstalk's timing terms, the budget's clock terms), ck's high time (clock_high_times: the
+spine delays ck's two edges alike), and the flop-input waveforms that the lane comparison takes (the data's).
+
+Figures (block simulations of bench lane, transistors; runs /work/runs/spine/lane_tt_a and lane_ss2_a, the tree of
+a09ba14): spine_ck_ps at columns 0 / 4 of 4.67 / -2.99 ps at tt and 18.89 / -12.13 ps at ss with doubled wires
+(spine_ckb_ps 4.68 / -2.92 and 19.90 / -11.71). With the data's matched path carrying the spine's mean delay
+(rx_databuf's 30 um of M6) the data's own front end follows it: the edge run's rx_slice and its copies at codes -+2
+take rx_databuf whole, so the model's data delays include it.
+
+MODEL_AFTER_FIX
 
 ## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
 - Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no

@@ -33,9 +33,10 @@ history, its design failures and open points) is in its README, beside its schem
   on three copies of the channel, the taps on a spine along the group (blocks/tx_rstring/README.md).
 - The levels: tx_slice and tx_clock take the keeper's taps vhi, vmid, vlo as ports. The group's one tx_rstring and
   the taps' spine are spice/tx_taps.sp (the string in the clock's column 4, 20 um M6 segments of 0.2372 kohm and
-  3.523 fF to each of the nine columns), which halswing_slice places on the clock supply: the data bit on column 1,
-  the clock's replica driver on column 4, the other seven columns' taps as the slice's ports. The transistor lane
-  (halswing/lane.py) puts its four neighbours' tx_driver copies on columns 0, 2, 3 and 5 and three more copies, on
+  3.523 fF to each of the nine columns), which halswing_slice places on the clock supply: the data bit on column 0
+  (the group's far column, as its clock pins on the receive die's clock spine), the clock's replica driver on column
+  4, the other seven columns' taps as the slice's ports. The transistor lane (halswing/lane.py) puts its four
+  neighbours' tx_driver copies on columns 1, 2, 3 and 5 and three more copies, on
   a third copy of the channel with their own PRBS7 phases, on columns 6, 7 and 8: nine keepers on the one string,
   as in bench block_tx_rstring_shared.
 - The stimulus is included, not pasted: each PWL body once in benches/stim/ (tx_*_txin.sp, tx_mux4_*.sp,
