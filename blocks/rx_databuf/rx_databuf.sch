@@ -9,9 +9,9 @@ It replaces an rx_clkbuf (whose ck output drove d and a 28.2 fF replica of one c
 supply current, with the same delay from in to d, edge by edge, as that buffer had (and the clock's rx_clkbuf has to ck).
 Left to right: the input's load replica NLip/NLin, then four inverters in -> N1 (1 n/1 p fins) -> a1 -> N2 (3/3) -> a2 ->
 N3 (7/8) -> a3 -> N4 (27/34) -> dl (non-inverting, as ck follows the clock's input), then dl's load: CL (7.5 fF) and
-the gate-only NLop/NLon (13/13), then the spine's mean delay: 30 um of M6 from dl to the port d, two 15 um segments
-RW1, RW2 (177.9 ohm each, 0.011862 kohm/um, x wire_scale as the clock spine's) with their capacitance CW1, CW2, CW3
-(half a segment's at each end, 2.642 fF between, x cap_scale x wire_scale). Pull-ups above, pull-downs below.
+the gate-only NLop/NLon (13/13), then two of the clock spine's own segments: 40 um of M6 from dl to the port d, two
+20 um segments RW1, RW2 (237.2 ohm each, 0.011862 kohm/um, x wire_scale as the clock spine's) with their capacitance
+CW1, CW2, CW3 (1.761 / 3.523 / 1.761 fF: half a segment's at each end, x cap_scale x wire_scale). Pull-ups above, pull-downs below.
 Why so: chain A of rx_clkbuf (2/2, 5/6, 14/16, 54/64) at a half, every stage in proportion (N2's 2.5 n rounded to 3), so
 that its inner nets weigh as the clock buffer's do; N4's pull-up at 34 p (32 at a half) brings d's rising and falling
 edges each within 0.45 ps of the buffer before at tt, ss, ff and with every wire doubled (replays of bench lane). No chain B and no cross-coupled
@@ -23,11 +23,12 @@ on their own rail, as rx_clkload7's clock pins are) for the gates; 7.5 fF and 13
 with doubled wires (its one-fin stages' nets are mostly the fixed 0.15 fF); with gates alone the half did not follow
 doubled wires, with a capacitor alone it followed them twice as much.
 NLip/NLin (6/6) give the restore ahead the 14 fins that the clock's restore drives (rx_clkbuf's NA1 2/2 and NB1 5/5).
-The 30 um of M6: the group's clock spine delays each column's clock after the load lumped at its root by -2 to +19 ps
+The 40 um of M6: the group's clock spine delays each column's clock after the load lumped at its root by -2 to +19 ps
 (ss, doubled wires; column 0, the far one, the most), and the far column's clock came 20 ps later than the data's
-crossings allowed (one bit error, bench lane at ss with doubled wires); these 30 um put the spine's mean over the
-eight columns into the data's path (3.2 / 4.4 / 2.4 ps at tt / ss / ff, 8.6 / 11.5 / 6.7 ps with doubled wires,
-against the spine's means of 2.8 / 3.1 / 2.6 and 11.3 / 10.8 / 10.6 ps; block_rx_spine).
+crossings allowed (one bit error, bench lane at ss with doubled wires). The two segments add 4.5 / 6.2 / 3.4 ps at
+tt / ss / ff and 12.5 / 16.5 / 9.8 ps with doubled wires: at ss with doubled wires, where the flops' margins were
+least (25 ps before the data's next crossing, 42 ps after its last), they leave the far column's and the near
+column's least margins equal (about 23 ps each); 30 um (the spine's mean) left the far column 8 ps late.
 lvt, l = 20n; 0.15 fF on each of in, a1, a2, a3, dl, dm, d. Sized by scratch replays of bench lane's records (the README).
 Figures: blocks/rx_databuf/README.md (bench block_rx_databuf, blocks/rx_databuf/rx_databuf_tb_delay.sp).} -200 300 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
@@ -124,19 +125,19 @@ C {lab_pin.sym} 980 80 0 1 {name=l33 lab=vss}
 N 940 -50 940 0 {lab=dl}
 N 940 0 940 50 {lab=dl}
 C {lab_pin.sym} 940 0 0 1 {name=l41 lab=dl}
-C {res.sym} 1000 100 0 0 {name=RW1 value="\{177.9*wire_scale\}" m=1}
+C {res.sym} 1000 100 0 0 {name=RW1 value="\{237.2*wire_scale\}" m=1}
 C {lab_pin.sym} 1000 70 0 1 {name=l42 lab=dl}
 C {lab_pin.sym} 1000 130 0 1 {name=l43 lab=dm}
-C {res.sym} 1060 100 0 0 {name=RW2 value="\{177.9*wire_scale\}" m=1}
+C {res.sym} 1060 100 0 0 {name=RW2 value="\{237.2*wire_scale\}" m=1}
 C {lab_pin.sym} 1060 70 0 1 {name=l44 lab=dm}
 C {lab_pin.sym} 1060 130 0 1 {name=l45 lab=d}
-C {capa.sym} 1000 220 0 0 {name=CW1 value="\{1.321f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1000 220 0 0 {name=CW1 value="\{1.761f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 1000 190 0 1 {name=l46 lab=dl}
 C {lab_pin.sym} 1000 250 0 1 {name=l47 lab=vss}
-C {capa.sym} 1060 220 0 0 {name=CW2 value="\{2.642f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1060 220 0 0 {name=CW2 value="\{3.523f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 1060 190 0 1 {name=l48 lab=dm}
 C {lab_pin.sym} 1060 250 0 1 {name=l49 lab=vss}
-C {capa.sym} 1120 220 0 0 {name=CW3 value="\{1.321f*cap_scale*wire_scale\}" m=1}
+C {capa.sym} 1120 220 0 0 {name=CW3 value="\{1.761f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 1120 190 0 1 {name=l50 lab=d}
 C {lab_pin.sym} 1120 250 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l52 lab=d}

@@ -21,7 +21,7 @@ scripts/netlist.sh run again on that commit's schematic and compared with the ca
 | rx_div2.spice | cells/rx_div2.sch | 2584b73 | byte for byte | the same |
 | rx_demux2.spice | cells/rx_demux2.sch | 2584b73 | byte for byte | the same |
 | rx_clkbuf.spice | cells/rx_clkbuf.sch | 2584b73 | byte for byte | the same |
-| rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, at half of rx_clkbuf's chain A (N4 27 n / 34 p) with 7.5 fF and 13 / 13 gate fins on its output stage, then 30 um of M6 (two 15 um segments, the clock spine's mean delay) to d | the commit that drew the 30 um of M6 (before it, the leaf of the commit that sized it at a half, 83c2dff having drawn it at a quarter) | byte for byte (the header comments aside) | the leaf with the spine's mean delay: it guards against a change of circuit since then |
+| rx_databuf.spice | blocks/rx_databuf/rx_databuf.sch, at half of rx_clkbuf's chain A (N4 27 n / 34 p) with 7.5 fF and 13 / 13 gate fins on its output stage, then 40 um of M6 (two of the clock spine's 20 um segments) to d | the commit that drew the 40 um of M6 (before it, the leaf of the commit that sized it at a half, 83c2dff having drawn it at a quarter) | byte for byte (the header comments aside) | the leaf with the two spine segments: it guards against a change of circuit since then |
 | rx_amp.spice | blocks/rx_amp/rx_amp.sch, the second cut with vref (a replica of the code-6 inverter, 7 p / 6 n with its gates at vref, drives the footer's gate; the first cut's n copy removed; header 64 fins, footer 108, legs widened) | the commit that drew that cut (its message says so) | byte for byte, the header comments aside | the leaf as drawn then: it guards against a change of circuit since, not a redraw (earlier cases: ae643b9's, then the first cut with vref's) |
 
 rx_amp's case is not the leaf before it was redrawn. Its first case was (netlisted at 2584b73, committed by
