@@ -12,8 +12,8 @@
 * half, d loaded by 7.5 fF for the spine's wire and gate-only devices for its pins, both inside the leaf), in place of
 * the rx_clkbuf with a 28.2 fF replica of one clock spine on d that it was first: each of d's edges within 0.45 ps of
 * that buffer's at tt, ss, ff and with every wire doubled, at a third of its supply current (bench
-* block_rx_databuf). d carries only its wire outside the leaf. Inside it, 30 um of M6 between its output stage and d
-* put the group's clock spine's mean delay (its taps' against the clock lumped at the root) into the data's path:
+* block_rx_databuf). d carries only its wire outside the leaf. Inside it, 40 um of M6 (two of the clock spine's
+* segments) between its output stage and d put the group's clock spine's delay into the data's path:
 * the spine makes each column's clock later than the lumped clock by up to 5 ps (19 ps with doubled wires) at the
 * far columns, and at the far column the lane lost a bit at ss with doubled wires ("Receiver clock and flop leaves:
 * notes", section "The group's clock spine and its skew"). The clock pins ck ... ck2qb are the bit's own column's

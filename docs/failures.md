@@ -247,10 +247,22 @@ Figures first written in 8a9ccf0 (the leaves' first cut).
   /work/runs/spine/lane_ss2_a). Cause: the far column's clock comes 18.9 ps (ck) and 19.9 ps (ckb) after the clock with
   the group's load lumped at the root, which the data's matched buffer was made to follow (bench block_rx_spine at ss
   with doubled wires, /work/runs/spine/b_ss2): the spine's RC, 237 ohm and 3.5 fF a 20 um segment, four times with
-  doubled wires, and the pins beyond each segment. Fix: the spine's mean delay in the data's matched path: 30 um of
-  M6 from rx_databuf's output stage to its port d (two 15 um segments), which adds 3.1 to 4.6 ps (8.6 to 12.1 with
-  doubled wires) against the spine's means over the eight columns of 2.6 to 3.1 (10.6 to 11.3) ps (scratch runs,
-  /work/runs/spine/rep; "Receiver clock and flop leaves: notes", section "The group's clock spine and its skew").
+  doubled wires, and the pins beyond each segment. Fix: the spine's delay in the data's matched path: two of the
+  spine's own 20 um segments (40 um of M6) from rx_databuf's output stage to its port d, which add 3.4 to 6.2 ps
+  (9.8 to 16.5 with doubled wires), so that at ss with doubled wires the far and the near column's least margins come
+  out equal (scratch runs, /work/runs/spine/rep; "Receiver clock and flop leaves: notes", section "The group's clock
+  spine and its skew").
+- What failed: with 30 um in place of the 40 (the spine's mean over the columns), bench lane at ss with doubled
+  wires (run /work/runs/spine/lane_ss2_b): the training on the model took data receiver code 0 for bit 0, where the
+  lane's eye at the flop input was 0.344 UI (the row asks 0.5), and 1 bit error. Cause: the receiver code the training
+  takes there turns on a small move of the model's window (its stress window [0, 1] against main's [1, 1]), and the
+  lane at code 0 is 0.2 UI narrower than at code 1 (the model's width 82 % wide of the lane's; 44 % on main); the
+  circuit itself ran clean at code 1 (0 errors, 0.562 UI: a scratch rerun of the lane's transistor part at that run's
+  block figures, /work/runs/spine/forced). The 40 um (for the margins' sake above) did not change the training's
+  code: bench lane at ss with doubled wires on it (run /work/runs/spine/lane_ss2) took code 0 again, 0 errors but the
+  eye 0.321 UI (rows eye_width and eye_width_wire2x missed), where the same run's transistor part at code 1 gives 0
+  errors and 0.557 UI (/work/runs/spine/forced2). Not fixed: the code is the training's on the model, whose width at
+  ss with doubled wires is 42 to 96 % wide of the lane's (44 % on main; pending row rx_reference names it).
 - What failed: bench block_rx_spine's first run at tt stopped: ck never rose at the root. Cause: the deck's kit
   inverters took their nets in the order VSS VDD A Y, where the kit's cells are A VDD VSS Y (their .SUBCKT lines), so
   the clock's source inverter had its input on ground. Fix: the kit's order in the deck.

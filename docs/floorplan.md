@@ -67,8 +67,8 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   copies lump each net's 28.183 fF at the root (floorplan.load of halswing_slice's net gives it so). Its delays and
   skew: "Receiver clock and flop leaves: notes", section "The group's clock spine and its skew".
 - The matched buffer: rx_databuf drives the flops' d over its 10 um of M2, with no wire replica outside the leaf;
-  inside it, 30 um of M6 (two 15 um segments with their resistance) between its output stage and d carry the clock
-  spine's mean delay over the group's columns into the data's path. It
+  inside it, 40 um of M6 (two of the clock spine's 20 um segments, with their resistance) between its output stage
+  and d put the clock spine's delay into the data's path. It
   was an rx_clkbuf with a replica of one spine on d (160 um of M6 folded in the lane's column, 28.2 fF); rx_databuf,
   that cell's chain A at a half, holds its load replica inside the leaf: 7.5 fF for half the spine's wire (a
   capacitor that scales as the wires do) and gate-only devices for the pins, so that d's edges follow the buffer

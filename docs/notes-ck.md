@@ -332,29 +332,75 @@ doubled wires 1 bit error in 383; the ck flop's margins 61.19 after / 5.55 befor
 20 ps later against the data, as the spine bench's 18.9 / 19.9 ps. At tt 0 errors, 54.93 / 54.44 and 61.21 / 48.73
 ps (main: 48.97 / 58.66 and 55.31 / 52.94); at tt with doubled wires 0 errors, 71.98 / 38.04 and 71.30 / 37.72 ps.
 
-The fix: the spine's mean delay in the data's matched path. rx_databuf's output stage (its load replica, 7.5 fF and
-13 / 13 gate fins, as before) now reaches its port d through 30 um of M6 (two 15 um segments, 177.9 ohm x
-wire_scale each, their 5.284 fF split half to each end of each, x cap_scale x wire_scale), folded in the data's
-column: a replica of the clock's route to the group's middle, so that it follows corners and doubled wires as the
-spine does. Scratch runs (decks in /work/runs/spine/rep: restore, rx_databuf and the replica into two rx_saff's d,
-beside the same without it; the corners' headers of the block_rx_spine runs) of the delay it adds, rising / falling:
-3.14 / 3.21 (tt), 4.60 / 4.25 (ss), 2.29 / 2.49 (ff), 8.64 / 8.63, 12.05 / 10.95, 6.46 / 6.91 ps (tt, ss, ff with
-doubled wires), against the spine's means over the eight columns after the lumped copy of 2.83, 3.09, 2.62, 11.28,
-10.83, 10.64 ps (ck). 20 um added 2.0 / 7.1 ps (tt / ss with doubled wires) and 40 um 4.5 / 16.5 ps. So the far
-column is left at most 9 ps late against the data (ss with doubled wires: 18.9 / 19.9 ps of ck / ckb against 11.0
-to 12.1 ps) and the near columns at most 14 ps early (-1.9 ps against 12.1), where the lane's flops had 25 ps and
-42 ps on those sides (main, ss with doubled wires). Cost: 5.3 fF more on
-d, about 0.4 fJ a bit at tt (computed). Why not the others: drive from the middle harder moves the root and every
-tap alike (the skew is the wire's RC and the pins' load beyond each segment); a wider spine is not in the kit's
-figures (one figure a layer), and two M6 tracks side by side halve R and double C, the wires' RC unchanged; no layer
-above M6 has a lower resistance in the kit (M7: 0.012531 kohm/um); a balanced tree gives every column the far
-column's delay and so needs the same delay in the data's path, with 60 % more wire.
+The fix: the spine's delay in the data's matched path. rx_databuf's output stage (its load replica, 7.5 fF and 13 /
+13 gate fins, as before) now reaches its port d through two of the spine's own segments, 40 um of M6 (237.2 ohm x
+wire_scale each, 1.761 / 3.523 / 1.761 fF x cap_scale x wire_scale at their three nodes), folded in the data's
+column: a replica of the clock's route, so that it follows corners and doubled wires as the spine does. Scratch runs
+(decks in /work/runs/spine/rep: restore, rx_databuf and the replica into two rx_saff's d, beside the same without
+it; the corners' headers of the block_rx_spine runs) of the delay it adds, rising / falling edges, ps:
 
-LANE_AFTER_FIX
+| place | 20 um | 30 um | 40 um | the spine after the lumped copy: mean over the eight columns / far / near (ck) |
+|---|---|---|---|---|
+| tt | 1.97 / 2.03 | 3.14 / 3.21 | 4.44 / 4.51 | 2.83 / 4.67 / -0.03 |
+| ss | 2.92 / 2.71 | 4.60 / 4.25 | 6.44 / 5.92 | 3.09 / 5.13 / -0.11 |
+| ff | 1.42 / 1.56 | 2.29 / 2.49 | 3.25 / 3.53 | 2.62 / 4.26 / 0.10 |
+| tt, wires x2 | 5.27 / 5.29 | 8.64 / 8.63 | 12.55 / 12.47 | 11.28 / 18.48 / -0.04 |
+| ss, wires x2 | 7.43 / 6.79 | 12.05 / 10.95 | 17.35 / 15.66 | 10.83 / 18.89 / -1.91 |
+| ff, wires x2 | 3.91 / 4.19 | 6.46 / 6.91 | 9.42 / 10.12 | 10.64 / 16.94 / 0.82 |
 
-Not run: the spine bench with mismatch, noise or supply noise; block_rx_spine on the leaf with the data's replica
-(the clocks' figures above do not depend on it: the real bit's d is not on the spine); bench lane at ss, ff and ff
-with doubled wires with the spine; block_rx_databuf, block_rx_saff and block_rx_clkbuf on the leaf with the replica
+Why 40 um: the flops' least margins on main's lane at ss with doubled wires are 25.0 ps before the data's next
+crossing and 41.7 ps after its last (ck flop; the clock already 8 ps late there), so the far column (clock 18.9 ps
+later than the lumped clock) loses on the "before" side and the near ones (-1.9 ps) on the "after" side as the data
+is delayed: 25.0 - 18.9 + x = 41.7 - 1.9 - x at x = 16.9 ps, which the two segments give (16.5 ps, the edges'
+mean); that leaves both about 23 ps at ss with doubled wires, and at tt the far column's "before" at about 58 ps and
+the near column's "after" at about 44 ps (main's figures moved by the table's; not simulated at the other columns).
+30 um (the spine's mean over the columns) was tried first in bench lane (the tree of 67eb8ba; runs
+/work/runs/spine/lane_ss2_b, lane_tt_b): at ss with doubled wires the training on the model took data receiver code
+0 for bit 0 (main and the first spine run: code 1) and the lane failed, 1 bit error, eye 0.344 UI (dr 0.424, bump
+0.596), ck flop 38.87 / 1.79 ps, ckb 30.42 / 11.27; that tree's lane at code 1 (the first run's codes, data 7 / 1,
+clock 8 / 6; a scratch rerun of bench lane's transistor part, /work/runs/spine/forced, from that run's params.json)
+ran clean: 0 errors, eye 0.562 UI, ck flop 48.83 / 19.78 ps, ckb 45.75 / 24.25. At tt that tree gave 0 errors,
+eye 0.898 UI, ck flop 50.30 / 57.19 ps, ckb 56.69 / 51.53 (main 48.97 / 58.66, 55.31 / 52.94), and at tt with doubled
+wires 0 errors, eye 0.922 UI, 62.95 / 47.06 and 62.26 / 46.79 ps. Cost of the 40 um: 7.0 fF more on d, about 0.6 fJ
+a bit at tt (computed from the pattern's 0.167 rising edges a bit). Why not the others: drive from the middle harder
+moves the root and every tap alike (the skew is the wire's RC and the pins' load beyond each segment); a wider spine
+is not in the kit's figures (one figure a layer), and two M6 tracks side by side halve R and double C, the wires'
+RC unchanged; no layer above M6 has a lower resistance in the kit (M7: 0.012531 kohm/um); a balanced tree gives
+every column the far column's delay and so needs that delay in the data's path, with 60 % more wire.
+
+Bench lane on the tree with the 40 um (e20e32e; runs /work/runs/spine/lane_tt, lane_ss2; codes as trained on the
+model in each run: data bit 0 tx / rx, clock 16 tx / rx; ps, UI; main's figures from the CI-form run in /work/ci3):
+
+| place | codes | errors / bits | eye (UI) | ck flop after / before | ckb flop after / before | main: codes, eye, ck, ckb |
+|---|---|---|---|---|---|---|
+| tt | 8/7, 8/6 | 0 / 383 | 0.912 | 50.18 / 59.11 | 56.47 / 53.37 | 8/6, 8/6; 0.899; 48.97 / 58.66; 55.31 / 52.94 |
+| tt, wires x2 | 7/5, 7/5 | 0 / 383 | 0.921 | 58.97 / 51.02 | 58.29 / 50.69 | 7/5, 7/5; 0.921; 53.39 / 56.72; 52.78 / 56.37 |
+| ss, wires x2 | 7/0, 8/5 | 0 / 383 | 0.321 | 28.25 / 10.61 | 29.82 / 10.35 | 7/1, 8/6; 0.550; 41.71 / 25.05; 33.71 / 35.05 |
+| ss, wires x2, data rx code 1 (scratch) | 7/1, 8/5 | 0 / 383 | 0.557 | 38.48 / 30.73 | 44.26 / 25.42 | |
+
+At ss with doubled wires the training took data receiver code 0 again (as with 30 um), and the eye at the flop
+input is 0.321 UI, under the 0.5 of rows eye_width and eye_width_wire2x (bump 0.596, dr 0.424 UI at that code's
+threshold, 316.2 mV, 8 mV under the line's level); the model gave 0.79 UI there (model_width_err_pct 95.8). The last
+row is a scratch rerun of that run's transistor part at data rx code 1 (/work/runs/spine/forced2: bench lane's
+lane_part on that run's params.json and training.json with line 0's rx code put to 1): 0 errors, 0.557 UI, and both
+flops' margins within 13 ps of balance, 25 ps or more on every side (main: 25.05 least). So the circuit with the spine
+and the data's two segments meets the rows at the codes main trained; the code that the training takes at ss with
+doubled wires is the model's, whose width there is 42 to 96 % wide of the lane's (44 % on main): open. Other figures
+of the three runs: rx_swing 106.7 / 102.5 / 97.2 mV, energy 0.0304 pJ/bit at tt (main 0.0298) and 0.0382 with
+doubled wires (0.0371), the data's buffer 2.19 fJ a bit at tt (energy_rx_buf_fj), model_width_err_pct 4.34 / 2.55 /
+95.79, model_height_err_bump_pct 7.00 / 0.11 / 4.99.
+
+The lane's CPU with the spine: the whole lane's deck of bench lane at tt (run /work/runs/spine/lane_tt's segment0,
+the tree of e20e32e), run again by itself with one thread, 418.3 s (ngspice's analysis time; the bench's own figure
+for its run 422.8 s); the same deck with the spine put back lumped at the root (rx_clkload7 and 28.183 fF on each
+root net, the data bit's pins on the root nets; everything else, rx_databuf included, the same), 405.7 s: the
+spine's 84 load devices and 48 segments cost 3.1 % (decks and logs in /work/runs/spine/cpu; the two runs minutes
+apart, other work on the machine). The CI-form run of main's tree gave 451.0 s for its lane at tt on a busier machine.
+
+block_rx_spine at ss with doubled wires on the tree with the 40 um (e20e32e, /work/runs/spine/b_ss2_final) gave the
+figures of the table above to 0.01 ps (the real bit's d is not on the spine); at the other places it was not rerun.
+Not run: the spine bench with mismatch, noise or supply noise; bench lane at ss, ff and ff with doubled wires with
+the spine; block_rx_databuf, block_rx_saff and block_rx_clkbuf on the leaf with the replica
 (their decks draw d as the slice did; their figures in the leaves' notes are of the leaf before); the columns other
 than 0 in the transistor lane (the model carries them).
 

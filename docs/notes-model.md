@@ -63,11 +63,17 @@ spine delays ck's two edges alike), and the flop-input waveforms that the lane c
 
 Figures (block simulations of bench lane, transistors; runs /work/runs/spine/lane_tt_a and lane_ss2_a, the tree of
 a09ba14): spine_ck_ps at columns 0 / 4 of 4.67 / -2.99 ps at tt and 18.89 / -12.13 ps at ss with doubled wires
-(spine_ckb_ps 4.68 / -2.92 and 19.90 / -11.71). With the data's matched path carrying the spine's mean delay
-(rx_databuf's 30 um of M6) the data's own front end follows it: the edge run's rx_slice and its copies at codes -+2
+(spine_ckb_ps 4.68 / -2.92 and 19.90 / -11.71). With the data's matched path carrying the spine's delay
+(rx_databuf's 40 um of M6) the data's own front end follows it: the edge run's rx_slice and its copies at codes -+2
 take rx_databuf whole, so the model's data delays include it.
 
-MODEL_AFTER_FIX
+Bench model at tt on the tree with rx_databuf's 40 um (e20e32e; run /work/runs/spine/model_tt; the model, its block
+simulations on the transistors): every row met, stat_eye_width 0.685 UI (its worst line 2; main's CI-form run 0.712,
+line 12), training_time 8.011 us (7.855), tx_window 3 codes (2); line 0's eye 0.746 UI with 48.7 ps of margin at its
+decision instants (main 0.759, 49.1 ps), line 3's (a near column) 0.758 UI and 53.1 ps (0.756, 48.6), line 7's (the
+other far column) 0.754 UI and 47.6 ps (0.753, 47.8). At ss with doubled wires the training on the model took data
+receiver code 0 for line 0 on this tree and on the one with 30 um (main: 1), where the lane's eye is 0.32 to 0.34
+UI ("Receiver clock and flop leaves: notes", section "The group's clock spine and its skew").
 
 ## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
 - Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no

@@ -20,7 +20,7 @@ about a third of its supply current.
 ## Ports and devices
 | leaf | ports (in order) | devices |
 |---|---|---|
-| rx_databuf | in d vdd vss | 8 transistors in four inverters, 4 gate-only load devices, 7.5 fF on the output stage dl, 30 um of M6 (two resistors, three capacitors) from dl to d, 7 caps of 0.15 fF |
+| rx_databuf | in d vdd vss | 8 transistors in four inverters, 4 gate-only load devices, 7.5 fF on the output stage dl, 40 um of M6 (two resistors, three capacitors) from dl to d, 7 caps of 0.15 fF |
 
 - Four inverters in -> N1 (1 n / 1 p fins) -> a1 -> N2 (3/3) -> a2 -> N3 (7/8) -> a3 -> N4 (27/34) -> d: rx_clkbuf's
   chain A (2/2, 5/6, 14/16, 54/64) at a half, non-inverting as ck is; N2's 2.5 n fins rounded up to 3, N4's pull-up
@@ -33,16 +33,17 @@ about a third of its supply current.
 - Drawn with wires, left to right: the input's replica, the four stages (pull-ups above, pull-downs below), d's
   capacitor and gate load; ports at the edges.
 
-- The clock spine's mean delay: the output stage's node dl (with CL and NLop / NLon) reaches the port d through 30 um
-  of M6, two 15 um segments RW1, RW2 of 177.9 ohm x wire_scale (the kit's 0.011862 kohm/um; the clock spine's rule)
-  and their capacitance CW1, CW2, CW3 (1.321 / 2.642 / 1.321 fF x cap_scale x wire_scale). Since the group's clock
+- The clock spine's delay: the output stage's node dl (with CL and NLop / NLon) reaches the port d through 40 um
+  of M6, two of the clock spine's 20 um segments RW1, RW2 of 237.2 ohm x wire_scale (the kit's 0.011862 kohm/um; the
+  clock spine's rule) and their capacitance CW1, CW2, CW3 (1.761 / 3.523 / 1.761 fF x cap_scale x wire_scale). Since the group's clock
   spine is drawn as its RC ladder, each data column's clock comes later than the clock with the load lumped at the
   root that the sizes above follow: up to 5.1 ps (19.9 ps with doubled wires) at the far columns, within 2 ps at the
-  near ones; at the far column the lane lost a bit at ss with doubled wires. The 30 um add 3.1 / 4.4 / 2.4 ps at tt /
-  ss / ff and 8.6 / 11.5 / 6.7 ps with doubled wires (rising and falling edges' mean), near the spine's means over
-  the group's eight columns (2.8 / 3.1 / 2.6 and 11.3 / 10.8 / 10.6 ps). Figures, runs and the options weighed:
+  near ones; at the far column the lane lost a bit at ss with doubled wires. The 40 um add 4.5 / 6.2 / 3.4 ps at tt /
+  ss / ff and 12.5 / 16.5 / 9.8 ps with doubled wires (rising and falling edges' mean), so that at ss with doubled
+  wires the far column's and the near column's least margins come out equal; 30 um (the spine's mean over the
+  columns) was tried first. Figures, runs and the options weighed:
   "Receiver clock and flop leaves: notes", section "The group's clock spine and its skew". The figures below (bench
-  block_rx_databuf, the lane with rx_databuf, the vernier) are of the leaf before the 30 um, not rerun on it.
+  block_rx_databuf, the lane with rx_databuf, the vernier) are of the leaf before the 40 um, not rerun on it.
 
 ## What sets the flops' margins: d's two edges, each against the buffer before
 A flop's margins (halswing/lane.py, sampling_margins: the least time from the data's last crossing to the sampling
