@@ -74,6 +74,14 @@ decision instants (main 0.759, 49.1 ps), line 3's (a near column) 0.758 UI and 5
 other far column) 0.754 UI and 47.6 ps (0.753, 47.8). At ss with doubled wires the training on the model took data
 receiver code 0 for line 0 on this tree and on the one with 30 um (main: 1), where the lane's eye is 0.32 to 0.34
 UI ("Receiver clock and flop leaves: notes", section "The group's clock spine and its skew").
+The training alone (halswing.training.train, Icarus and the model, scratch runs in /work/runs/spine/train) on that
+run's params.json (bench lane at ss with doubled wires on e20e32e) took for line 0 tx / rx 7 / 0 (its receiver window
+0 to 4, the stress window 0 to 1) and for the clock 8 / 5, as the bench did; on the same params.json with
+spine_ck_ps and spine_ckb_ps emptied (every line at the lumped clock's instants, the data's 40 um still in the model's
+front end) it took 8 / 5 for line 0 (window 1 to 9, stress 3 to 8) and 8 / 6 for the clock. So at ss with doubled
+wires line 0's code turns on its decision instant within a few ps: the far column's clock 18.9 ps after the lumped
+one against the data's 16.5 ps there. Main's training had the same window 0 to 4 for line 0 and a stress window of 1
+to 1 (code 1). Not run: the lane at the codes of the run without the spine's delays.
 
 ## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
 - Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no
