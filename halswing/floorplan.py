@@ -71,7 +71,8 @@ def spine_elmore_ps(k, pin_ff=0.0, wire_scale=1.0):
     return total
 # The two bump rows' centres (y, um): even columns (the clock's among them) in the near row, odd in the far row.
 # A pad's wire runs from its bump's centre to the driver's or amplifier's pin at y = 0: 12 um from the near row,
-# 30 um from the far. The data lane simulated is a far-row lane (the longer pad wire); the clock's is near.
+# 30 um from the far. The data lane simulated sits in column 0, the group's far column, with a far-row lane's pad wires
+# (the longer ones; column 0's own bump is near): the far column and the long pad together. The clock's is near.
 BUMP_Y_UM = (-12.0, -30.0)
 PAD_FAR_UM = 30.0
 PAD_NEAR_UM = 12.0
