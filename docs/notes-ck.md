@@ -377,13 +377,16 @@ model in each run: data bit 0 tx / rx, clock 16 tx / rx; ps, UI; main's figures 
 | tt, wires x2 | 7/5, 7/5 | 0 / 383 | 0.921 | 58.97 / 51.02 | 58.29 / 50.69 | 7/5, 7/5; 0.921; 53.39 / 56.72; 52.78 / 56.37 |
 | ss, wires x2 | 7/0, 8/5 | 0 / 383 | 0.321 | 28.25 / 10.61 | 29.82 / 10.35 | 7/1, 8/6; 0.550; 41.71 / 25.05; 33.71 / 35.05 |
 | ss, wires x2, data rx code 1 (scratch) | 7/1, 8/5 | 0 / 383 | 0.557 | 38.48 / 30.73 | 44.26 / 25.42 | |
+| ss, wires x2, the codes trained without the spine's delays (scratch) | 8/5, 8/6 | 0 / 383 | 0.546 | 38.40 / 27.42 | 35.24 / 31.97 | |
 
 At ss with doubled wires the training took data receiver code 0 again (as with 30 um), and the eye at the flop
 input is 0.321 UI, under the 0.5 of rows eye_width and eye_width_wire2x (bump 0.596, dr 0.424 UI at that code's
 threshold, 316.2 mV, 8 mV under the line's level); the model gave 0.79 UI there (model_width_err_pct 95.8). The last
 row is a scratch rerun of that run's transistor part at data rx code 1 (/work/runs/spine/forced2: bench lane's
 lane_part on that run's params.json and training.json with line 0's rx code put to 1): 0 errors, 0.557 UI, and both
-flops' margins within 13 ps of balance, 25 ps or more on every side (main: 25.05 least). So the circuit with the spine
+flops' margins within 19 ps of balance, 25 ps or more on every side (main: 25.05 least); at the codes that the
+training takes on the same block figures with the model's spine delays emptied ("Notes: the model", section "Each
+line's own sampling instant"; /work/runs/spine/forced3) 0 errors, 0.546 UI. So the circuit with the spine
 and the data's two segments meets the rows at the codes main trained; the code that the training takes at ss with
 doubled wires is the model's, whose width there is 42 to 96 % wide of the lane's (44 % on main): open. Other figures
 of the three runs: rx_swing 106.7 / 102.5 / 97.2 mV, energy 0.0304 pJ/bit at tt (main 0.0298) and 0.0382 with

@@ -81,7 +81,8 @@ spine_ck_ps and spine_ckb_ps emptied (every line at the lumped clock's instants,
 front end) it took 8 / 5 for line 0 (window 1 to 9, stress 3 to 8) and 8 / 6 for the clock. So at ss with doubled
 wires line 0's code turns on its decision instant within a few ps: the far column's clock 18.9 ps after the lumped
 one against the data's 16.5 ps there. Main's training had the same window 0 to 4 for line 0 and a stress window of 1
-to 1 (code 1). Not run: the lane at the codes of the run without the spine's delays.
+to 1 (code 1). The lane's transistor part at those codes (data 8 / 5, clock 8 / 6; a scratch rerun on that run's
+block figures, /work/runs/spine/forced3): 0 errors in 383, eye 0.546 UI, ck flop 38.40 / 27.42 ps, ckb 35.24 / 31.97.
 
 ## What the model assumes (printed by the benches as model_noise_mv_rms and model_jitter_ps_rms)
 - Noise: the receiver's input-referred noise from .noise, Gaussian, added at each decision; no supply noise and no
