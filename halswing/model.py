@@ -129,6 +129,13 @@ STUCK_PATHS = ("front_end", "clock_path", "clock_front_end", "flop_clock")  # ha
 N_CODES = 13
 N_DATA = 16
 CLOCKS = (16, 17)
+# The data lines' columns in their group (halswing.floorplan.DATA_COLUMNS): line 8g + i sits in column
+# DATA_COLUMNS[i] of group g's nine (the clock's, 4, in the middle), line 0 (the transistor lane's data bit) in the
+# far column 0. Each column's flops take their clock at that column's tap of the group's clock spine.
+DATA_COLUMNS = (0, 1, 2, 3, 5, 6, 7, 8)
+SPINE_COLUMNS = 9
+CLOCK_COLUMN = 4
+SPINE_LIMIT_PS = 100.0  # a spine delay beyond this (most of a UI) is a garbled figure
 BER_TARGET = 1e-12
 PRBS7_STATE = 0x7F
 FE_LEVEL_STEP_V = 0.5e-3  # front_end_delays memoises its delays per level on this grid
@@ -207,6 +214,13 @@ class Params:
     stuck_paths: list = field(default_factory=list)     # paths of the slice that the block simulations found not
                                                         # following their inputs (STUCK_PATHS): the model then
                                                         # decides nothing (no clock at the flops: no eye, no bits)
+    spine_ck_ps: list = field(default_factory=list)     # 9: ck's rising edge at each column's tap of the group's
+                                                        # clock spine (columns 0..8; column 4, the clock's, the
+                                                        # spine's root) after ck's edge with the group's load lumped
+                                                        # at the root, the form of the clock front end's copies
+                                                        # (blocks.spine_params); [] in typed-in sets without a
+                                                        # spine (every line at the lumped clock's instants)
+    spine_ckb_ps: list = field(default_factory=list)    # 9: the same for ckb
     supply_sens: dict = field(default_factory=dict)     # the supply sensitivities of the block simulations
                                                         # (SUPPLY_SENS_KEYS; blocks.supply_sensitivities), which
                                                         # the budget (Budget) takes; {} in typed-in params sets
@@ -255,9 +269,36 @@ class Params:
             raise ValueError("Params: the front end's charges fe_charge_*_v_ps are both positive or both zero")
         if not isinstance(self.stuck_paths, list) or any(x not in STUCK_PATHS for x in self.stuck_paths):
             raise ValueError(f"Params.stuck_paths is {self.stuck_paths!r}: a list of {', '.join(STUCK_PATHS)}")
+        self._check_spine()
         if self.supply_sens:  # a params.json written before the forwarded reference loads; the budget asks for it
             check_supply_sens(self.supply_sens, complete=False)
         return self
+
+    def _check_spine(self):
+        """spine_ck_ps and spine_ckb_ps: both empty (no spine) or both SPINE_COLUMNS finite values within
+        SPINE_LIMIT_PS, no tap's ahead of the root's (column 4's) by more than 1 ps."""
+        lists = [self.spine_ck_ps, self.spine_ckb_ps]
+        if not isinstance(lists[0], list) or not isinstance(lists[1], list):
+            raise ValueError("Params.spine_ck_ps and spine_ckb_ps must be lists")
+        if not lists[0] and not lists[1]:
+            return
+        for name, values in zip(("spine_ck_ps", "spine_ckb_ps"), lists):
+            if len(values) != SPINE_COLUMNS or any(isinstance(x, bool) or not isinstance(x, (int, float))
+                                                   or not np.isfinite(x) or abs(x) > SPINE_LIMIT_PS for x in values):
+                raise ValueError(f"Params.{name} is {values!r}: need {SPINE_COLUMNS} finite delays (ps) within "
+                                 f"{SPINE_LIMIT_PS:g} ps, columns 0..8")
+            if min(values) < values[CLOCK_COLUMN] - 1.0:
+                raise ValueError(f"Params.{name}: a tap's edge ahead of the root's (column {CLOCK_COLUMN})")
+
+    def spine_delay_ps(self, line):
+        """(ck, ckb): the delays (ps) of data line `line`'s clock at its column's tap (DATA_COLUMNS) after the
+        clock front end's instants (the group's load lumped at the root); (0, 0) without a spine."""
+        if not (isinstance(line, (int, np.integer)) and 0 <= line < N_DATA):
+            raise ValueError(f"spine_delay_ps: line {line!r} is not a data line 0..15")
+        if not self.spine_ck_ps:
+            return 0.0, 0.0
+        col = DATA_COLUMNS[line % 8]
+        return float(self.spine_ck_ps[col]), float(self.spine_ckb_ps[col])
 
     def decides(self):
         """False when a path of the slice does not follow its input (stuck_paths): the flops get no clock."""
@@ -1327,7 +1368,9 @@ class Bus:
         """Decision instants (ps after a data window opens) of even-slot bits (ck) and odd-slot bits (ckb) with
         the clock line at its level at t_ns, its crossings (ps after its transmitter edges) and slopes (V/ps);
         None when the clock line does not cross its threshold. With the clock's front end (Params.clock_front_end)
-        the instants and slopes are clock_front_end_phases'."""
+        the instants and slopes are clock_front_end_phases'. These are the instants at the group's clock spine's
+        root (the block simulations' clock copies lump the group's clock load there); a data line's own are
+        line_phases'."""
         line = CLOCKS[group]
         if not self.p.decides():  # a path of the slice does not follow its input: no clock reaches the flops
             return None
@@ -1342,6 +1385,14 @@ class Bus:
                     odd=half + cross["down"][0] + p.clk_delay_fall_ps + p.flop_flip_ps,
                     cross_up=cross["up"][0], cross_down=cross["down"][0],
                     slope_up=cross["up"][1], slope_down=cross["down"][1])
+
+    def line_phases(self, line, phases):
+        """A data line's own decision instants from its group's clock_phases: each later by the spine's delay to
+        the line's column (Params.spine_delay_ps: ck's for the even slots, ckb's for the odd); None stays None."""
+        if phases is None:
+            return None
+        ck, ckb = self.p.spine_delay_ps(line)
+        return dict(phases, even=phases["even"] + ck, odd=phases["odd"] + ckb)
 
     def send(self, line, t_ns, bits, tx_code, rx_code, noise=True, neighbour_bits=None):
         """The bits the flops decide for `bits` sent through data line `line` from t_ns at 8 Gb/s (no latency).
@@ -1365,7 +1416,7 @@ class Bus:
         all_bits = np.concatenate([hist[-(w - 2):], bits.astype(np.int8)])
         st.history = all_bits[-(w - 2):].copy()
         st.t_last_ns = t_ns + n * p.ui_ps * 1e-3
-        phases = self.clock_phases(line // 8, t_ns + 0.5 * n * p.ui_ps * 1e-3)
+        phases = self.line_phases(line, self.clock_phases(line // 8, t_ns + 0.5 * n * p.ui_ps * 1e-3))
         if phases is None:
             return np.full(n, st.held, dtype=np.uint8)
         rows = rows_of(all_bits, w)[:n]
@@ -1431,6 +1482,7 @@ class Bus:
             self.clock_rx[group] = saved
         else:
             phases = self.clock_phases(group, self.state[CLOCKS[group]].t_last_ns)
+        phases = self.line_phases(line, phases)
         level = self._target(line, tx_code)
         theta = self.threshold(line, rx_code) + theta_shift_v
         raw = g.ber(level, theta)

@@ -280,6 +280,133 @@ doubled wires above main's by 0.30 to 0.39 ps, ss with doubled wires within -0.1
 later and its falling edge 0.30 ps earlier than the buffer before's there). At tt and with doubled wires at tt the
 training chose other codes and every margin rose, by 0.9 to 12.1 ps; most of that is the codes.
 
+## The group's clock spine and its skew (bench block_rx_spine and bench lane, transistors)
+
+The spine as the floorplan draws it ("The slice's floorplan, and its wire loads", section "The wires"): each of the
+six clock nets (ck, ckb from rx_clkbuf, ck2, ck2b, ck2q, ck2qb from rx_div2) runs on M6 from the clock's column 4,
+where rx_clock drives it, 80 um each way to the eight data columns 0..3 and 5..8. In spice/halswing_slice.sp it is
+rx_spine: for each net a ladder of eight 20 um segments, each 237.2 ohm (20 um x the kit's M6 figure, 0.011862
+kohm/um, the OpenROAD flow's asap7 platform, setRC.tcl, set_layer_rc M6 -resistance) x wire_scale, the rule of the
+taps' spine (metal, so no res_scale), and half of each segment's 3.523 fF at each of its two column nodes, x
+cap_scale x wire_scale, as every wire load (the end columns 1.761 fF, the others and the root 3.523 fF; 28.183 fF a
+net in all, what was lumped at the root before). At each data column's node sit that bit's clock pins: rx_clkload1
+(its two rx_saff's and two rx_demux2's clocked devices, one device a clocked position, as rx_clkload7 draws them for
+seven bits) at columns 1, 2, 3, 5, 6, 7, 8, and the slice's own rx_slice at column 0, the far column, on both dies
+(its keeper on the taps' spine's column 0, the neighbour that sat there now at column 1). The lane's flop probes are
+the data bit's own pins (v(xdut.ck_0), v(xdut.ckb_0)). rx_clkload7 is kept: the block simulations' clock copies
+lump the group's load at the root with it. Seven rx_clkload1 hold 84 devices where rx_clkload7 held 12 (no merge:
+each tap carries its own bit's pins); the lane's CPU is below.
+
+Bench block_rx_spine (blocks/rx_clkbuf/rx_clkbuf_tb_spine.py; the deck halswing.blocks.spine_deck, which bench
+model's block simulations run too): the clock path of spice/rx_clock.sp after its amplifier (a 4 GHz PULSE with 15
+ps edges through a kit INVx1, rx_restore, rx_clkbuf, rx_div2) into rx_spine with every tap's load and the real bit
+after its amplifier at column 0, and beside it on the same source a second copy with the group's load lumped at its
+root as the block simulations take it. Each column's rising-edge delay at vdd/2 from the root, over six or seven
+edges. Runs (`signoff sim signoff/halswing.toml block_rx_spine --corner c [--at wire_scale=2]`, the tree of a09ba14,
+folders /work/runs/spine/b_tt, b_ss, b_ff, b_tt2, b_ss2, b_ff2; ps):
+
+| place | ck at columns 0 / 1 / 2 / 3 (5 / 6 / 7 / 8) after the root | ckb at columns 0 / 3 | skew ck / ckb (column 0 less 3) | the root after the lumped copy, ck | columns 0 / 3 after the lumped copy, ck | Elmore to 0 / 3, the wires alone |
+|---|---|---|---|---|---|---|
+| tt | 7.66 / 7.11 / 5.55 / 2.96 (2.96 / 5.56 / 7.11 / 7.65) | 7.60 / 2.93 | 4.70 / 4.67 | -2.99 | 4.67 / -0.03 | 6.68 / 2.92 |
+| ss | 9.02 / 8.42 / 6.69 / 3.78 (3.78 / 6.70 / 8.42 / 9.01) | 8.95 / 3.73 | 5.24 / 5.22 | -3.89 | 5.13 / -0.11 | 6.68 / 2.92 |
+| ff | 6.47 / 5.96 / 4.58 / 2.30 (2.30 / 4.58 / 5.97 / 6.46) | 6.43 / 2.29 | 4.16 / 4.14 | -2.21 | 4.26 / 0.10 | 6.68 / 2.92 |
+| tt, wires x2 | 26.17 / 24.12 / 17.93 / 7.65 (7.66 / 17.94 / 24.12 / 26.14) | 26.30 / 7.75 | 18.52 / 18.56 | -7.69 | 18.48 / -0.04 | 26.74 / 11.70 |
+| ss, wires x2 | 31.02 / 28.73 / 21.82 / 10.22 (10.23 / 21.84 / 28.75 / 31.01) | 31.61 / 10.63 | 20.80 / 20.97 | -12.13 | 18.89 / -1.91 | 26.74 / 11.70 |
+| ff, wires x2 | 22.03 / 20.22 / 14.79 / 5.91 (5.91 / 14.80 / 20.21 / 21.99) | 22.05 / 5.93 | 16.12 / 16.11 | -5.09 | 16.94 / 0.82 | 26.74 / 11.70 |
+
+Reading them:
+- The far columns' clock comes 6.5 to 9.0 ps after the root's (22 to 31 ps with doubled wires), against the Elmore
+  estimate of the wires alone of 6.7 ps (26.7 ps: R and C both doubled, four times); the clock pins on the taps add
+  the rest, more at ss. The two sides agree within 0.05 ps, ck and ckb within 0.6 ps. The group's skew (far less
+  near) is 4.2 to 5.2 ps, 16 to 21 ps with doubled wires.
+- The root itself comes earlier than with the load lumped there (by 2.2 to 3.9 ps, 5 to 12 ps with doubled wires):
+  the ladder's resistance shields the far load from rx_clkbuf. Against the lumped clock that the data's matched
+  buffer was made to follow, the near columns 3 and 5 sit within 0.1 ps (1.9 ps at ss with doubled wires) and the
+  far ones 4.3 to 5.1 ps later (17 to 19 ps with doubled wires). The model takes these "after the lumped copy"
+  figures (Params.spine_ck_ps, spine_ckb_ps: "Notes: the model", section "Each line's own sampling instant").
+
+Bench lane with the spine and the data bit at column 0, rx_databuf as it was (the tree of a09ba14; runs
+/work/runs/spine/lane_tt_a, lane_ss2_a; `signoff sim ... lane --corner tt` runs both wire scales): at ss with
+doubled wires 1 bit error in 383; the ck flop's margins 61.19 after / 5.55 before ps, the ckb flop's 52.57 / 15.45
+(the CI-form run of main's tree in /work/ci3: 41.71 / 25.05 and 33.71 / 35.05): the far column's clock moved 19 to
+20 ps later against the data, as the spine bench's 18.9 / 19.9 ps. At tt 0 errors, 54.93 / 54.44 and 61.21 / 48.73
+ps (main: 48.97 / 58.66 and 55.31 / 52.94); at tt with doubled wires 0 errors, 71.98 / 38.04 and 71.30 / 37.72 ps.
+
+The fix: the spine's delay in the data's matched path. rx_databuf's output stage (its load replica, 7.5 fF and 13 /
+13 gate fins, as before) now reaches its port d through two of the spine's own segments, 40 um of M6 (237.2 ohm x
+wire_scale each, 1.761 / 3.523 / 1.761 fF x cap_scale x wire_scale at their three nodes), folded in the data's
+column: a replica of the clock's route, so that it follows corners and doubled wires as the spine does. Scratch runs
+(decks in /work/runs/spine/rep: restore, rx_databuf and the replica into two rx_saff's d, beside the same without
+it; the corners' headers of the block_rx_spine runs) of the delay it adds, rising / falling edges, ps:
+
+| place | 20 um | 30 um | 40 um | the spine after the lumped copy: mean over the eight columns / far / near (ck) |
+|---|---|---|---|---|
+| tt | 1.97 / 2.03 | 3.14 / 3.21 | 4.44 / 4.51 | 2.83 / 4.67 / -0.03 |
+| ss | 2.92 / 2.71 | 4.60 / 4.25 | 6.44 / 5.92 | 3.09 / 5.13 / -0.11 |
+| ff | 1.42 / 1.56 | 2.29 / 2.49 | 3.25 / 3.53 | 2.62 / 4.26 / 0.10 |
+| tt, wires x2 | 5.27 / 5.29 | 8.64 / 8.63 | 12.55 / 12.47 | 11.28 / 18.48 / -0.04 |
+| ss, wires x2 | 7.43 / 6.79 | 12.05 / 10.95 | 17.35 / 15.66 | 10.83 / 18.89 / -1.91 |
+| ff, wires x2 | 3.91 / 4.19 | 6.46 / 6.91 | 9.42 / 10.12 | 10.64 / 16.94 / 0.82 |
+
+Why 40 um: the flops' least margins on main's lane at ss with doubled wires are 25.0 ps before the data's next
+crossing and 41.7 ps after its last (ck flop; the clock already 8 ps late there), so the far column (clock 18.9 ps
+later than the lumped clock) loses on the "before" side and the near ones (-1.9 ps) on the "after" side as the data
+is delayed: 25.0 - 18.9 + x = 41.7 - 1.9 - x at x = 16.9 ps, which the two segments give (16.5 ps, the edges'
+mean); that leaves both about 23 ps at ss with doubled wires, and at tt the far column's "before" at about 58 ps and
+the near column's "after" at about 44 ps (main's figures moved by the table's; not simulated at the other columns).
+30 um (the spine's mean over the columns) was tried first in bench lane (the tree of 67eb8ba; runs
+/work/runs/spine/lane_ss2_b, lane_tt_b): at ss with doubled wires the training on the model took data receiver code
+0 for bit 0 (main and the first spine run: code 1) and the lane failed, 1 bit error, eye 0.344 UI (dr 0.424, bump
+0.596), ck flop 38.87 / 1.79 ps, ckb 30.42 / 11.27; that tree's lane at code 1 (the first run's codes, data 7 / 1,
+clock 8 / 6; a scratch rerun of bench lane's transistor part, /work/runs/spine/forced, from that run's params.json)
+ran clean: 0 errors, eye 0.562 UI, ck flop 48.83 / 19.78 ps, ckb 45.75 / 24.25. At tt that tree gave 0 errors,
+eye 0.898 UI, ck flop 50.30 / 57.19 ps, ckb 56.69 / 51.53 (main 48.97 / 58.66, 55.31 / 52.94), and at tt with doubled
+wires 0 errors, eye 0.922 UI, 62.95 / 47.06 and 62.26 / 46.79 ps. Cost of the 40 um: 7.0 fF more on d, about 0.6 fJ
+a bit at tt (computed from the pattern's 0.167 rising edges a bit). Why not the others: drive from the middle harder
+moves the root and every tap alike (the skew is the wire's RC and the pins' load beyond each segment); a wider spine
+is not in the kit's figures (one figure a layer), and two M6 tracks side by side halve R and double C, the wires'
+RC unchanged; no layer above M6 has a lower resistance in the kit (M7: 0.012531 kohm/um); a balanced tree gives
+every column the far column's delay and so needs that delay in the data's path, with 60 % more wire.
+
+Bench lane on the tree with the 40 um (e20e32e; runs /work/runs/spine/lane_tt, lane_ss2; codes as trained on the
+model in each run: data bit 0 tx / rx, clock 16 tx / rx; ps, UI; main's figures from the CI-form run in /work/ci3):
+
+| place | codes | errors / bits | eye (UI) | ck flop after / before | ckb flop after / before | main: codes, eye, ck, ckb |
+|---|---|---|---|---|---|---|
+| tt | 8/7, 8/6 | 0 / 383 | 0.912 | 50.18 / 59.11 | 56.47 / 53.37 | 8/6, 8/6; 0.899; 48.97 / 58.66; 55.31 / 52.94 |
+| tt, wires x2 | 7/5, 7/5 | 0 / 383 | 0.921 | 58.97 / 51.02 | 58.29 / 50.69 | 7/5, 7/5; 0.921; 53.39 / 56.72; 52.78 / 56.37 |
+| ss, wires x2 | 7/0, 8/5 | 0 / 383 | 0.321 | 28.25 / 10.61 | 29.82 / 10.35 | 7/1, 8/6; 0.550; 41.71 / 25.05; 33.71 / 35.05 |
+| ss, wires x2, data rx code 1 (scratch) | 7/1, 8/5 | 0 / 383 | 0.557 | 38.48 / 30.73 | 44.26 / 25.42 | |
+| ss, wires x2, the codes trained without the spine's delays (scratch) | 8/5, 8/6 | 0 / 383 | 0.546 | 38.40 / 27.42 | 35.24 / 31.97 | |
+
+At ss with doubled wires the training took data receiver code 0 again (as with 30 um), and the eye at the flop
+input is 0.321 UI, under the 0.5 of rows eye_width and eye_width_wire2x (bump 0.596, dr 0.424 UI at that code's
+threshold, 316.2 mV, 8 mV under the line's level); the model gave 0.79 UI there (model_width_err_pct 95.8). The last
+row is a scratch rerun of that run's transistor part at data rx code 1 (/work/runs/spine/forced2: bench lane's
+lane_part on that run's params.json and training.json with line 0's rx code put to 1): 0 errors, 0.557 UI, and both
+flops' margins within 19 ps of balance, 25 ps or more on every side (main: 25.05 least); at the codes that the
+training takes on the same block figures with the model's spine delays emptied ("Notes: the model", section "Each
+line's own sampling instant"; /work/runs/spine/forced3) 0 errors, 0.546 UI. So the circuit with the spine
+and the data's two segments meets the rows at the codes main trained; the code that the training takes at ss with
+doubled wires is the model's, whose width there is 42 to 96 % wide of the lane's (44 % on main): open. Other figures
+of the three runs: rx_swing 106.7 / 102.5 / 97.2 mV, energy 0.0304 pJ/bit at tt (main 0.0298) and 0.0382 with
+doubled wires (0.0371), the data's buffer 2.19 fJ a bit at tt (energy_rx_buf_fj), model_width_err_pct 4.34 / 2.55 /
+95.79, model_height_err_bump_pct 7.00 / 0.11 / 4.99.
+
+The lane's CPU with the spine: the whole lane's deck of bench lane at tt (run /work/runs/spine/lane_tt's segment0,
+the tree of e20e32e), run again by itself with one thread, 418.3 s (ngspice's analysis time; the bench's own figure
+for its run 422.8 s); the same deck with the spine put back lumped at the root (rx_clkload7 and 28.183 fF on each
+root net, the data bit's pins on the root nets; everything else, rx_databuf included, the same), 405.7 s: the
+spine's 84 load devices and 48 segments cost 3.1 % (decks and logs in /work/runs/spine/cpu; the two runs minutes
+apart, other work on the machine). The CI-form run of main's tree gave 451.0 s for its lane at tt on a busier machine.
+
+block_rx_spine at ss with doubled wires on the tree with the 40 um (e20e32e, /work/runs/spine/b_ss2_final) gave the
+figures of the table above to 0.01 ps (the real bit's d is not on the spine); at the other places it was not rerun.
+Not run: the spine bench with mismatch, noise or supply noise; bench lane at ss, ff and ff with doubled wires with
+the spine; block_rx_databuf, block_rx_saff and block_rx_clkbuf on the leaf with the replica
+(their decks draw d as the slice did; their figures in the leaves' notes are of the leaf before); the columns other
+than 0 in the transistor lane (the model carries them).
+
 ## Design failures met (each also a note in the design failures)
 
 No cell failed at a corner in this bench: no wrong division, no bit error, no held node near mid-supply at ss
