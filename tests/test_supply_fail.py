@@ -57,6 +57,13 @@ def stand_ins(monkeypatch, p, row_fit_fails=False):
         "tx_mux": {"rise_ps": p.tx_mux_rise_ps, "fall_ps": p.tx_mux_fall_ps, "rms_ps": 0.5, "edges": 8, "short": 5,
                    "reference_rise_ps": 70.0, "reference_fall_ps": 72.0, "reason": ""}})
     monkeypatch.setattr(blocks, "edges_and_paths", lambda *a, **k: edges)
+    # the clock spine's run (spine_delays) stands in too: each data column 1 ps a column from the root, the root
+    # 1 ps before the lumped copy
+    cols = [k for k in range(9) if k != 4]
+    spine = {"ck": {k: 1e-12 * abs(4 - k) for k in cols}, "ckb": {k: 1e-12 * abs(4 - k) for k in cols},
+             "root_vs_lumped": {"ck": -1e-12, "ckb": -1e-12}, "edges": 8}
+    spine["vs_lumped"] = {n: {k: -1e-12 + spine[n][k] for k in cols} for n in ("ck", "ckb")}
+    monkeypatch.setattr(blocks, "spine_delays", lambda runner: spine)
     row_fit = ("fit_fe_rise", {"rms_ps": 9.0 if row_fit_fails else 1.0},
                ["residual 9 ps rms, over 6 ps"] if row_fit_fails else [])
     monkeypatch.setattr(blocks, "edge_checks", lambda edges: [row_fit, ("fit_fe_fall", {"rms_ps": 1.0}, [])])
