@@ -213,7 +213,7 @@ def say_eye(form, eye, worst_key, worst_what):
     say(f"stat_eye_budget{form}_margin_ui", eye["margin_ui"])
 
 
-def budget_figures(params, codes, budget=None, gauss=None):
+def budget_figures(params, codes, budget=None, gauss=None, eye=None):
     """The statistical eyes under the budget between two chiplets, both forms, each the worst line at its trained
     codes, with its margin over BUDGET_ROW_UI, every term for each group, the eye without the supply's part, and the
     largest supply ripple (noise) on both chiplets under which it keeps BUDGET_ROW_UI and BUDGET_AIM_UI:
@@ -225,7 +225,9 @@ def budget_figures(params, codes, budget=None, gauss=None):
                                       chiplet's supply noise Gaussian, in quadrature with the receiver's own.
     A Params whose paths are stuck (the model decides nothing) gives no eye: 0 UI, and no terms; one without supply
     sensitivities (fit_supply did not hold), or without the forwarded reference's (ref_tau_ns, rx_ref_follow), no
-    figure (never a zero). Figures from the model (Python) on block parameters from transistors."""
+    figure (never a zero). Figures from the model (Python) on block parameters from transistors. `eye`: the bounded
+    form's model.stat_eye_budget at these params, codes and budget when the caller has it (bench lane's ripple lane,
+    ripple_budget), so that it is not computed twice."""
     budget = budget or model.Budget()
     gauss = gauss or model.GaussBudget()
     for name in ("supply_tx_mv_peak", "supply_rx_mv_peak", "band_lo_hz", "band_hi_hz", "band_points",
@@ -250,7 +252,7 @@ def budget_figures(params, codes, budget=None, gauss=None):
         note(f"the budget's eyes: not measured ({error}); stat_eye_budget_width_ui and "
              "stat_eye_budget_gauss_width_ui not printed")
         return None
-    eye = model.stat_eye_budget(params, codes, budget)
+    eye = eye if eye is not None else model.stat_eye_budget(params, codes, budget)
     say("budget_worst_f_hz", eye["worst_f_hz"])
     say_eye("", eye, "t_worst", "the worst timing term")
     say("budget_v_mv", eye["v_mv"])
@@ -450,6 +452,48 @@ def cpu_per_bit(cpus, checked):
     return float(sum(cpus)) / sum(checked)
 
 
+# The places (corner, wire_scale) where bench lane runs the ripple lane beside the rows' lane (lane.Ripple: each
+# chiplet's supply a sine of the budget's peak at the budget's worst frequency, the chiplets in opposite phase, and
+# random jitter on every bench edge). Its figures (ripple_*) are printed, and no row reads them.
+RIPPLE_PLACES = {("tt", 1.0), ("ss", 1.0), ("ff", 1.0), ("tt", 2.0), ("ss", 2.0), ("ff", 2.0)}
+
+
+def ripple_budget(params, codes):
+    """The budget's bounded eye (model.stat_eye_budget at model.Budget()) that the ripple lane takes its frequency and
+    peak from, or (None, why) where budget_figures prints none (a stuck path, no supply sensitivities)."""
+    if not params.decides():
+        return None, "a path of the slice does not follow its input (the model decides nothing)"
+    if not params.supply_sens:
+        return None, "no supply sensitivities (fit_supply did not hold)"
+    try:
+        model.check_supply_sens(params.supply_sens, complete=True)
+    except ValueError as error:
+        return None, str(error)
+    eye = model.stat_eye_budget(params, codes, model.Budget())
+    if not (math.isfinite(eye["worst_f_hz"]) and eye["worst_f_hz"] > 0):
+        return None, "the budget's eye has no worst frequency (no clock at the trained codes)"
+    return eye, ""
+
+
+def say_ripple(result, budget_eye, cpu):
+    """The ripple lane's figures, prefixed ripple_: bit errors and bits checked, the flop input's eye, the least
+    sampling margin and which, the on-die supplies' sine and extremes, and beside them the model's budget eye at the
+    same place (stat_eye_budget_width_ui and bit 0's, as budget_figures prints them)."""
+    for name in ("bit_errors", "bits_checked", "eye_width_ui", "eye_height_mv", "least_margin_ps",
+                 "least_margin_which", "rx_swing_mv", "bump_eye_width_ui", "ck_flop_after_ps", "ck_flop_before_ps",
+                 "ckb_flop_after_ps", "ckb_flop_before_ps"):
+        if name in result:
+            say(f"ripple_{name}", result[name])
+    for name, value in result.items():
+        if name.startswith("lane_supply_"):
+            say("ripple_" + name[len("lane_"):], value)
+    note("ripple_least_margin_which: 1 ck flop after the data's crossing, 2 ck flop before the next, 3 and 4 the "
+         "ckb flop's")
+    say("ripple_stat_eye_budget_width_ui", budget_eye["width_ui"])
+    say("ripple_stat_eye_budget_width_bit0_ui", budget_eye["widths"][0])
+    say("cpu_ripple_lane_s", cpu)
+
+
 def lane_part(setup, params, codes, bus):
     """The transistor lane at the trained codes of bit 0 and clock 16, started at the model's settled levels, and
     the model against the transistors on the same bits, codes and neighbour patterns. The 383 checked bits run as
@@ -457,27 +501,59 @@ def lane_part(setup, params, codes, bus):
     ...), each from the settled levels with the
     preamble's bits that come before its first checked bit in the whole run (lane.Pattern) and its neighbours'
     sequences where the whole run has them; measure_segments pools their eyes and sums their errors, and the model
-    runs the whole run's bits. Each segment costs its own 40 UI of lead, preamble, tail and padding (LANE_SEGMENTS)."""
+    runs the whole run's bits. Each segment costs its own 40 UI of lead, preamble, tail and padding (LANE_SEGMENTS).
+    Both chiplets sit on their own supply networks (lane.supply_network). At RIPPLE_PLACES the ripple lane runs
+    beside them, one deck of the whole run in folder ripple (lane.Ripple at the budget's worst frequency and peak).
+    Returns the budget's eye when the ripple lane computed it (for budget_figures), else None."""
     from concurrent.futures import ThreadPoolExecutor
     lane_codes = {"dtc": codes[0]["tx"], "ctc": codes[16]["tx"], "drc": codes[0]["rx"], "crc": codes[16]["rx"]}
     levels = model.start_levels_for_lane(bus, lane_codes["dtc"], lane_codes["ctc"])
     for key, value in levels.items():
         say(f"lane_start_{key}_mv", value * 1e3)
+    vdd_tx, vdd_rx = lane.chiplet_levels(setup)
+    say("lane_vdd_tx_v", vdd_tx)
+    say("lane_vdd_rx_v", vdd_rx)
     taps = lane.string_levels(setup)
     segments = lane.Pattern().segments(LANE_SEGMENTS_CORNER.get(setup.corner, LANE_SEGMENTS))
+    place = (setup.corner, lane.header_param(setup, "wire_scale"))
+    budget_eye, ripple = None, None
+    if place in RIPPLE_PLACES:
+        budget_eye, why = ripple_budget(params, codes)
+        if budget_eye is None:
+            say("ripple_ran", 0)
+            note(f"the ripple lane did not run: {why}")
+        else:
+            b = model.Budget()
+            if b.supply_tx_mv_peak != b.supply_rx_mv_peak:
+                raise ValueError("the budget's two chiplets' ripples differ: the ripple lane takes one peak")
+            ripple = lane.Ripple(f_hz=float(budget_eye["worst_f_hz"]), peak_v=b.supply_tx_mv_peak * 1e-3)
+            say("ripple_f_hz", ripple.f_hz)
+            say("ripple_peak_mv", ripple.peak_v * 1e3)
+            say("ripple_jitter_ps_rms", ripple.jitter_s * 1e12)
+            say("ripple_jitter_seed", ripple.seed)
+    else:
+        note(f"the ripple lane does not run at corner {place[0]}, wire scale {place[1]:g} (RIPPLE_PLACES)")
 
-    def one(k, segment):
+    def one(k, segment, rip=None):
         # Each segment's deck (its transmitters' start state is an operating point of its own) and its run, side
         # by side as the machine's pool of slots allows.
-        folder = setup.folder / f"segment{k}"
+        folder = setup.folder / (f"segment{k}" if rip is None else "ripple")
         folder.mkdir(exist_ok=True)
         part = dataclasses.replace(setup, folder=folder)
-        deck, info = lane.lane_deck(part, lane_codes, taps, pattern=segment, levels=levels)
+        deck, info = lane.lane_deck(part, lane_codes, taps, pattern=segment, levels=levels, ripple=rip)
         _, retries = lane.run_lane(deck, info, folder / "lane.sp", minutes=55)
         return folder, info, retries
 
-    with ThreadPoolExecutor(max_workers=len(segments)) as pool:
+    def ripple_one():
+        try:
+            return one(0, lane.Pattern(), ripple), None
+        except (RuntimeError, ValueError) as error:
+            return None, error
+
+    with ThreadPoolExecutor(max_workers=len(segments) + 1) as pool:
+        ripple_job = pool.submit(ripple_one) if ripple is not None else None
         runs = list(pool.map(one, range(len(segments)), segments))
+        ripple_run = ripple_job.result() if ripple_job is not None else None
     say("lane_retries", sum(retries for _, _, retries in runs))
     say("lane_segments", len(runs))
     cpus = []
@@ -488,18 +564,41 @@ def lane_part(setup, params, codes, bus):
     say("cpu_lane_s_per_bit", cpu_per_bit(cpus, [info["n_checked"] for _, info, _ in runs]))
     pairs = [(waves.read_wrdata(folder / "lane.dat", info["probes"]), info) for folder, info, _ in runs]
     threshold = bus.threshold(0, lane_codes["drc"])
-    result = lane.measure_segments(pairs, setup.vdd, lane.line_capacitance(setup), bump_threshold=threshold)
+    c_line = lane.line_capacitance(setup)
+    result = lane.measure_segments(pairs, vdd_rx, c_line, bump_threshold=threshold)
     for name, value in result.items():
         if isinstance(value, (int, float, np.integer, np.floating)):
             say(name, value)
+    note("energy: the slice's own, at its four supply ports (each chiplet's vddd and vddc, metered between the "
+         "on-die node and the port, charge times the chiplet's level); what the networks dissipate and the group's "
+         "other lines' drivers (vmnb) draw are not the slice's")
     agree = model.compare_with_lane(bus, lane.whole_run(), result, lane_codes)
     for name, value in agree.items():
         say(name, value)
     data, info = pairs[0]
     n = info["n_checked"]
     measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], measure.UI, result["t_eye_from_ns"] * 1e-9,
-                     result["t_eye_to_ns"] * 1e-9, setup.vdd / 2, setup.folder / "eye.png",
+                     result["t_eye_to_ns"] * 1e-9, vdd_rx / 2, setup.folder / "eye.png",
                      f"flop input, corner {setup.corner}, checked bits 0-{n - 1} (transistors)")
+    if ripple_run is not None:
+        done, error = ripple_run
+        if done is None:
+            say("ripple_ran", 0)
+            note(f"the ripple lane failed: {error}")
+        else:
+            folder, info, retries = done
+            say("ripple_ran", 1)
+            say("ripple_retries", retries)
+            try:
+                rdata = waves.read_wrdata(folder / "lane.dat", info["probes"])
+                r = lane.measure_segments([(rdata, info)], vdd_rx, c_line, bump_threshold=threshold)
+            except (RuntimeError, ValueError) as error:
+                say("ripple_measured", 0)
+                note(f"the ripple lane's record could not be measured: {error}")
+            else:
+                say("ripple_measured", 1)
+                say_ripple(r, budget_eye, ngspice.CPU_S.get(str(folder / "lane.sp"), math.nan))
+    return budget_eye
 
 
 def starts_part(setup):
@@ -542,10 +641,10 @@ def main():
         slots.PRIORITY = "high"  # the sign-off's longest chain: its runs take freed slots first (halswing.sim.slots)
     params, codes, bus, trained = model_part(setup, with_bus_figures=sys.argv[1] == "model")
     if sys.argv[1] == "lane":
-        lane_part(setup, params, codes, bus)
+        budget_eye = lane_part(setup, params, codes, bus)
         t0 = cpu_now()
         with slots.slot():  # the budget's eyes after the lane (the sign-off's longest chain runs first)
-            budget_figures(params, codes)
+            budget_figures(params, codes, eye=budget_eye)
         say("cpu_budget_figures_s", cpu_now() - t0)
     say("training_trained", int(trained))
     say("cpu_bench_s", cpu_now())  # this script and every child process it ran (simulators, the training)

@@ -136,3 +136,46 @@ def load(level, net):
     if not wires:
         raise KeyError(f"the floorplan holds no wire {level}.{net}")
     return f"{{{round(sum(w.c_ff for w in wires), 3):g}f*cap_scale*wire_scale}}"
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# Each chiplet's supply network for the group (the lane's networks: benches/lib/supply.sp, hs_chiplet_supply)
+#
+# On-die decoupling. The kit's densest decoupling cell is DECAPx10_ASAP7_75t_R: its size from the kit's LEF (the
+# OpenROAD flow's asap7 platform, lef/asap7sc7p5t_28_R_1x_220121a.lef, MACRO DECAPx10_ASAP7_75t_R, SIZE 1.188 BY
+# 0.27 um; DECAPx1 is 0.216 BY 0.27), its capacitance and series resistance from an ngspice AC run of the cell's
+# netlist (the kit's CDL, asap7sc7p5t_28_R.cdl: one nmos_rvt and one pmos_rvt of 30 fins, each gate held on by the
+# other's drain) at tt (7nm_TT.pm, 25 C, 0.7 V, 0.1 to 1 GHz): 3.956 fF and 258.6 ohm in series at 1 GHz (271.6 at
+# 0.1 GHz), leakage 23 pA. DECAPx1 gives 0.3956 fF on 0.0583 um^2 (6.78 fF/um^2), DECAPx10 12.33 fF/um^2: the
+# larger cell is taken. scripts/decap.py reruns that simulation; tests/test_supply.py checks the figures below
+# against it and the LEF.
+DECAP_CELL = "DECAPx10_ASAP7_75t_R"
+DECAP_CELL_UM = (1.188, 0.27)  # its SIZE in the LEF
+DECAP_CELL_FF = 3.956  # its capacitance, AC at 1 GHz, tt (above)
+DECAP_CELL_ESR_OHM = 258.6  # its series resistance there
+DECAP_FF_PER_UM2 = round(DECAP_CELL_FF / (DECAP_CELL_UM[0] * DECAP_CELL_UM[1]), 3)  # 12.333 fF/um^2 of cells
+# Where the group's decoupling sits on each die (um^2), the same on the transmit and the receive chiplet:
+#   the bump field: the group's 180 um of edge (nine 20 um columns) over the four bump rows (two signal rows, the
+#     reference's and the supply bumps' two rows behind them, centres 18 um apart from y = -12 to -66), from y = -75
+#     to -3: 72 um x 180 um = 12960 um^2, less a 15 x 15 um keep-out under each of its 18 bumps (four rows of 4.5
+#     bumps on the 40 um pitch) for the pad, its ESD and its via stack: 12960 - 18 x 225 = 8910 um^2; the cells
+#     use M1 and M2 only, so the pad wires (M5) and the bumps' supply straps pass over them;
+#   the strip between the leaves and the (de)serialiser's flops: 9 um deep in every column (TX y 18 to 27 between
+#     tx_mux4 and the serialiser's last flops; RX y 28 to 37 between rx_demux2 and the deserialiser) x 180 um =
+#     1620 um^2, under the M3 wires that cross it.
+DECAP_AREA_UM2 = {"bump field": 8910.0, "strip": 1620.0}
+DECAP_FILL = 0.9  # of that area that rows of DECAPx10 fill (rows of 0.27 um cut around the keep-outs and the ends)
+# The die's decoupling split between its two supplies (to its ground), half each: the clock path's supply draws
+# about as much charge a UI as the data bits' (the clock path's 9.7 fJ an eighth a bit is 78 fJ a UI for the group,
+# the eight data bits' some 90 fJ: the energy by block, docs/floorplan.md).
+DECAP_SPLIT = {"vddd": 0.5, "vddc": 0.5}
+
+
+# The group's supply bumps: the two rows behind the signal rows hold nine sites over the group's 180 um (40 um pitch,
+# staggered), one of them the forwarded reference's (BUMP_REF_Y_UM): the other eight, on each chiplet, vddd 3,
+# vddc 2, vss 3 (the ground carries both supplies' return).
+SUPPLY_BUMPS = {"vddd": 3, "vddc": 2, "vss": 3}
+# The package and interposer's share for the group in each supply and the ground, and one micro-bump: stated, not
+# derived (the kit has no package): the figures that the two chiplets' networks were first tried with.
+PACKAGE_OHM, PACKAGE_PH = 0.10, 100.0
+BUMP_OHM, BUMP_PH = 0.03, 15.0

@@ -61,31 +61,73 @@ def column_taps(k):
     return f"sh{k} sm{k} sl{k}"
 
 
-def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock")):
+def serial_stimulus(bits, t_start, t_end, vdd, which=("data", "clock"), supply=None, jitter=None):
     """The transmitter's inputs as the lane sends them: txd0..3 (txd_i carries bits 4k + i and changes 1.5 UI before
     its window [t_start + n*UI, +UI) opens), the quarter-rate phases ph0..3 (ph_i high for 2 UI from t_start + i*UI,
     period 4 UI, running from t = 0, so that exactly one branch of the mux is open at every instant) and the 4 GHz
-    forwarded clock txclk (edges in the middle of each window), each a PWL with real edges into a kit inverter."""
+    forwarded clock txclk (edges in the middle of each window), each a PWL with real edges into a kit inverter.
+    supply: {"data": (supply, ground), "clock": (supply, ground)}, the nets that the data's inverters (txd, ph: the
+    serialiser's last stages) and the clock's (txclk: the group's clock tree's last stage) draw from (default the
+    bench's vbench and ground); jitter: an Edges (jittered) that moves every edge, or None."""
+    supply = supply or {"data": ("vbench", "0"), "clock": ("vbench", "0")}
     nb = len(bits)
     forms = []
     if "data" in which:
         for i in range(4):
             forms.append((f"txd{i}", *deck.nrz_breakpoints(bits[i::4], t_start + (i - 1.5) * UI, 4 * UI, vdd, invert=True),
-                          "INVx2_ASAP7_75t_R"))
+                          "INVx2_ASAP7_75t_R", "data"))
         slots = np.arange(int(round(t_end / UI)) + 1)
         k0 = int(round(t_start / UI))
         for i in range(4):
             phase_bits = (((slots - k0 - i) % 4) < 2).astype(np.uint8)
-            forms.append((f"ph{i}", *deck.nrz_breakpoints(phase_bits, 0.0, UI, vdd, invert=True), "INVx4_ASAP7_75t_R"))
+            forms.append((f"ph{i}", *deck.nrz_breakpoints(phase_bits, 0.0, UI, vdd, invert=True), "INVx4_ASAP7_75t_R", "data"))
     if "clock" in which:
         clock_bits = np.array([(k + 1) % 2 for k in range(nb + 16)], dtype=np.uint8)
         forms.append(("txclk", *deck.nrz_breakpoints(clock_bits, t_start - 8 * UI + UI / 2, UI, vdd, invert=True),
-                      "INVx4_ASAP7_75t_R"))
+                      "INVx4_ASAP7_75t_R", "clock"))
     lines = []
-    for name, times, values, cell in forms:
+    for name, times, values, cell, side in forms:
+        if jitter is not None:
+            times = jitter.move(times)
         lines.append(deck.pwl(times, values, f"v{name}", f"{name}_in"))
-        lines.append(f"x{name} {name}_in vbench 0 {name} {cell}")
+        lines.append(f"x{name} {name}_in {supply[side][0]} {supply[side][1]} {name} {cell}")
     return lines
+
+
+class Edges:
+    """Random jitter on a bench's edges: each edge of a PWL from deck.nrz_breakpoints (its two breakpoints, EDGE
+    apart) moved as a whole by a Gaussian draw of `rms` seconds, from numpy's default_rng(seed), the draws taken in
+    the order the deck writes its sources and their edges (so a deck's jitter is the same on every run)."""
+
+    def __init__(self, rms, seed):
+        if not (np.isfinite(rms) and rms >= 0):
+            raise ValueError(f"jitter rms {rms!r} is not a finite number >= 0")
+        self.rms, self.seed = float(rms), seed
+        self.rng = np.random.default_rng(seed)
+        self.draws = []
+
+    def move(self, times):
+        """The breakpoints `times` (0, then pairs t - EDGE/2, t + EDGE/2) with each pair moved by one draw; raises
+        ValueError when they are not of that form or a move would put them out of order."""
+        times = np.asarray(times, dtype=float)
+        if len(times) % 2 != 1 or times[0] != 0.0:
+            raise ValueError("jitter: breakpoints are not 0 and pairs of an edge's two ends")
+        dt = self.rng.normal(0.0, self.rms, (len(times) - 1) // 2)
+        self.draws.extend(dt.tolist())
+        out = times.copy()
+        out[1::2] += dt
+        out[2::2] += dt
+        if np.any(np.diff(out) <= 0) or out[1] <= 0:
+            raise ValueError("jitter moved an edge past its neighbour or before t = 0")
+        return out.tolist()
+
+
+def driven_on(name, node, bits, t_first, period, vdd, cell, supply, ground, jitter=None):
+    """deck.driven with the inverter on the nets `supply`, `ground` and its edges moved by `jitter` (Edges)."""
+    times, values = deck.nrz_breakpoints(bits, t_first, period, vdd, invert=True)
+    if jitter is not None:
+        times = jitter.move(times)
+    return deck.pwl(times, values, f"v{name}", f"{name}_in") + f"\nx{name} {name}_in {supply} {ground} {node} {cell}"
 
 
 
@@ -164,6 +206,160 @@ def string_levels(setup):
     return tuple(taps)
 
 
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# Each chiplet's supplies: its network, its level, its meters
+
+SUPPLY_FILE = deck.ROOT / "benches" / "lib" / "supply.sp"  # hs_chiplet_supply
+# The on-die nodes of each chiplet (its data supply, its clock supply, its ground) and the slice's ports behind the
+# four meters, each a 0 V source from the on-die node to the port: what the slice draws, which the energy reads.
+DIE_NODES = {"t": ("tdd", "tdc", "tss"), "r": ("rdd", "rdc", "rss")}
+PORT_METERS = {"vddd_t": ("vmdd_t", "tdd", "pdd_t"), "vddc_t": ("vmdc_t", "tdc", "pdc_t"),
+               "vddd_r": ("vmdd_r", "rdd", "pdd_r"), "vddc_r": ("vmdc_r", "rdc", "pdc_r")}
+NEIGHBOUR_METER = "vmnb"  # the group's other lines' tx_driver copies, from the transmit die's data supply (vnb)
+# The receive die's reference current: an ideal source from its clock supply (the bias's entry sits in the clock
+# column) with IREF_ROUT_OHM across it, the output resistance of the die's reference (a mirror's output outside the
+# slice). Stated, not simulated: 1 Mohm, a plain mirror output of the kit at 10 uA (its drain conductance about
+# 1 uS). Its source is set so that the sum is IREF at the operating point (the ib diode's voltage from
+# receive_states): the resistance adds only what the die's supply moves, 14 nA at 14 mV (0.14 % of IREF), where
+# rx_amp's threshold moves some 0.5 mV a mV of the same supply directly.
+IREF_ROUT_OHM = 1e6
+VDD_TX_VAR, VDD_RX_VAR = "SIGNOFF_VDD_TX", "SIGNOFF_VDD_RX"  # `signoff sim ... --at vdd_tx=V --at vdd_rx=V`
+
+
+def chiplet_levels(setup, environ=None):
+    """(vdd_tx, vdd_rx): each chiplet's bench supply level, from $SIGNOFF_VDD_TX and $SIGNOFF_VDD_RX (of `environ`,
+    default os.environ) when a run sets them, else the corner's vdd. Raises ValueError on a value that is not a
+    positive number within 0.5 to 1.0 V."""
+    import os
+    environ = os.environ if environ is None else environ
+    out = []
+    for var in (VDD_TX_VAR, VDD_RX_VAR):
+        if var not in environ:
+            out.append(float(setup.vdd))
+            continue
+        text = environ[var].strip()
+        if not re.fullmatch(r"[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?", text):
+            raise ValueError(f"${var} = {environ[var]!r} is not a number")
+        value = float(text)
+        if not 0.5 <= value <= 1.0:
+            raise ValueError(f"${var} = {value} V lies outside 0.5 to 1.0 V")
+        out.append(value)
+    return tuple(out)
+
+
+def slice_chiplets(text=None):
+    """{instance of halswing_slice: 't' or 'r'}: the chiplet of each instance, by its supply port (the node before its
+    ground: vddd_t, vddc_t on the transmit die, vddd_r, vddc_r on the receive die). Raises ValueError when an
+    instance's supply is neither."""
+    text = text if text is not None else (deck.ROOT / "spice" / "halswing_slice.sp").read_text()
+    out, inside = {}, False
+    for line in deck.joined_lines(text):
+        words = line.split()
+        if words[:2] == [".subckt", "halswing_slice"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "xX":
+            if words[-3] in deck.SLICE_SUPPLIES:
+                out[words[0].lower()] = words[-3][-1]
+            elif words[-2] in ("vss_t", "vss_r"):  # a block on its die's ground alone (rx_vref, an RC)
+                out[words[0].lower()] = words[-2][-1]
+            else:
+                raise ValueError(f"halswing_slice's {words[0]}: neither a supply nor a ground of the slice's ports")
+    if not out:
+        raise ValueError("no halswing_slice instance found")
+    return out
+
+
+def meter_chiplet(path, chiplets):
+    """'t' or 'r': the chiplet of a block meter's path (xdut.INSTANCE....), from slice_chiplets; KeyError if unknown."""
+    parts = path.lower().split(".")
+    if len(parts) < 2 or parts[0] != "xdut" or not parts[-1].startswith("vpx"):
+        raise ValueError(f"not a meter path under xdut: {path!r}")
+    # the slice's own instance that holds it: the meter's own (xdut.vpxload: xload) or the first below xdut
+    return chiplets["x" + parts[1][3:] if len(parts) == 2 else parts[1]]
+
+
+def ripple_wave(t, f_hz, peak, t_low):
+    """The ripple lane's sine on the transmit chiplet: -peak at t_low (cos), so that from there it rises to +peak
+    half a period later; the receive chiplet's is its opposite."""
+    return -peak * np.cos(2 * np.pi * f_hz * (np.asarray(t, dtype=float) - t_low))
+
+
+def ripple_source(name, plus, minus, f_hz, peak, t_low, sign=+1):
+    """A SIN source (ngspice SIN(VO VA FREQ TD THETA PHASE), PHASE in degrees) of sign x ripple_wave."""
+    phase = (-90.0 if sign > 0 else 90.0) - 360.0 * f_hz * t_low
+    phase = (phase + 180.0) % 360.0 - 180.0
+    return f"{name} {plus} {minus} sin(0 {peak:.6g} {f_hz:.6g} 0 0 {phase:.6f})"
+
+
+def supply_network(vdd_tx, vdd_rx, ripple=None, t_low=0.0):
+    """The deck lines of both chiplets' networks: each chiplet's bench supply (an ideal source at its level, with
+    the ripple's sine in series when `ripple` = (f_hz, peak_v): the transmit chiplet's ripple_wave, the receive
+    chiplet's its opposite), its hs_chiplet_supply (the receive die's data supply at share 8: one bit of eight),
+    the four port meters, and `.ic` lines that start the on-die nodes, the decoupling and the networks' inner nodes
+    at the level the bench holds at t = 0 (the networks carry no current at DC but the dies' own, whose IR drop,
+    under 1 mV, is left out; the inductors start at 0 A). Returns (lines, {chiplet: level at t = 0})."""
+    lines, at0 = [], {}
+    for side, level, share, sign in (("t", vdd_tx, 1, +1), ("r", vdd_rx, 8, -1)):
+        dd, dc, ss = DIE_NODES[side]
+        lines.append(f"vb{side} b{side}s 0 {level:.6g}")
+        if ripple:
+            f_hz, peak = ripple
+            lines.append(ripple_source(f"vrip{side}", f"b{side}", f"b{side}s", f_hz, peak, t_low, sign))
+            v0 = level + sign * float(ripple_wave(0.0, f_hz, peak, t_low))
+        else:
+            lines.append(f"vrip{side} b{side} b{side}s 0")
+            v0 = level
+        at0[side] = v0
+        lines.append(f"xs{side} b{side} 0 {dd} {dc} {ss} hs_chiplet_supply share_d={share}")
+        inner = [f"xs{side}.{n}" for n in ("pd1", "pd2", "pd3", "ed", "pc1", "pc2", "pc3", "ec")]
+        lines.append(".ic " + " ".join(f"v({n})={v0:.6g}" for n in [dd, dc] + inner))
+        lines.append(".ic " + " ".join(f"v({n})=0" for n in [ss] + [f"xs{side}.{k}" for k in ("ps1", "ps2", "ps3")]))
+    for port, (meter, die, net) in PORT_METERS.items():
+        lines.append(f"{meter} {die} {net} 0")
+        lines.append(f".ic v({net})={at0[port[-1]]:.6g}")
+    return lines, at0
+
+
+@dataclass(frozen=True)
+class Ripple:
+    """The ripple lane's stimulus (lane_deck's ripple): a sine of peak_v on each chiplet's bench supply at f_hz, the
+    two chiplets in opposite phase (ripple_wave), and jitter_s rms of random jitter on every bench edge from
+    numpy's default_rng(seed) (Edges)."""
+    f_hz: float
+    peak_v: float = 0.014
+    jitter_s: float = 0.5e-12
+    seed: int = 20261223
+
+    def __post_init__(self):
+        for name in ("f_hz", "peak_v", "jitter_s"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+                raise ValueError(f"Ripple.{name} = {value!r} is not a finite number >= 0")
+        if not self.f_hz > 0:
+            raise ValueError(f"Ripple.f_hz = {self.f_hz!r} is not positive")
+
+
+def rx_setup(setup, level):
+    """`setup` with its header's vdd at `level` (a copy of the header in its folder, header_rx.spice), for the
+    receive die's start states (deck.receive_states holds its supply at {vdd}); `setup` itself when equal."""
+    if abs(level - setup.vdd) < 1e-9:
+        return setup
+    text = setup.header.read_text()
+    new, n = re.subn(r"^(\.param\s+vdd\s*=\s*)\{?\s*[-+0-9.eE]+\s*\}?", lambda m: f"{m.group(1)}{level:.6g}", text, flags=re.M)
+    if n != 1:
+        raise ValueError(f"{setup.header}: expected one .param vdd=VALUE, found {n}")
+    path = setup.folder / "header_rx.spice"
+    path.write_text(new)
+    return dataclasses.replace(setup, header=path, vdd=level)
+
+
+def die_code_nets(code, high, low):
+    """deck.code_nets with the code's 1 on `high` and its 0 on `low` (a register's static outputs on its die)."""
+    return " ".join(high if bit else low for bit in deck.code_bits(code))
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -328,7 +524,7 @@ def independent_parts(blocks, held=("0",) + START_SUPPLIES):
     return sorted(groups.values(), key=lambda g: g[0])
 
 
-def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
+def transmit_start(setup, stimulus, drivers, pads, name="tx_start", supplies=None):
     """The transmitters' state at t = 0 as `.ic` lines: operating points of the lane's transmit half alone (which
     converge, unlike the whole lane's) with the same stimulus at t = 0, each pad held at its start level through
     HOLD_R from a source (only in these decks, which compute the start; the lane holds no pad). Without it the
@@ -341,15 +537,18 @@ def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
     way ngspice has, where the data transmitter alone converged by source stepping and the other two by gmin
     stepping). Each part tries START_SHUNTS in turn; a failed try's log is kept as {name}_{k}.tryN.log.
     `stimulus`: deck texts of the sources and kit inverters; `drivers`: instance lines of the transmit blocks, whose
-    names the lane uses too; `pads`: {pad net: start level}. Returns `.ic` lines for every node the operating points
+    names the lane uses too; `pads`: {pad net: start level}; `supplies`: {net: volts} of the ideal DC sources that hold
+    the transmit die's supplies (default START_SUPPLIES at {vdd}). Returns `.ic` lines for every node the operating points
     print but the pads, the sources' own nodes and the devices' internal nodes (names with '#'); raises
     RuntimeError when a part finds no operating point with any shunt."""
-    head = [deck.includes(setup, True)] + [f"v{n} {n} 0 {{vdd}}" for n in START_SUPPLIES]
+    supplies = supplies or {n: "{vdd}" for n in START_SUPPLIES}
+    head = [deck.includes(setup, True)] + [f"vs_{n} {n} 0 {v if isinstance(v, str) else format(v, '.6g')}"
+                                           for n, v in supplies.items()]
     holds = [f"rhold{k} {pad} hold{k} {HOLD_R:g}\nvhold{k} hold{k} 0 {level:.4f}" for k, (pad, level) in enumerate(pads.items())]
     blocks = list(stimulus) + list(drivers) + holds
     n_driven = len(stimulus)
     texts = []
-    parts = [g for g in independent_parts(blocks) if any(n_driven <= i < n_driven + len(drivers) for i in g)]
+    parts = [g for g in independent_parts(blocks, held=("0",) + tuple(supplies)) if any(n_driven <= i < n_driven + len(drivers) for i in g)]
     for k, group in enumerate(parts):
         part_deck = f"{name}_{k}.sp"
         for j, rshunt in enumerate(START_SHUNTS):
@@ -365,7 +564,7 @@ def transmit_start(setup, stimulus, drivers, pads, name="tx_start"):
                 log = (setup.folder / part_deck).with_suffix(".log")
                 if log.exists():
                     log.replace(log.with_suffix(f".try{j}.log"))
-    return start_ic_lines("\n".join(texts), pads, name)
+    return start_ic_lines("\n".join(texts), pads, name, held=tuple(supplies))
 
 
 # The start decks' nodes that sit inside halswing_slice in the lane: the transmit blocks xtx, xtxc and the taps' xtaps
@@ -374,11 +573,11 @@ INNER_PREFIXES = ("xtx.", "xtxc.", "xtaps.")
 INNER_NETS = {f"s{t}{k}" for t in "hml" for k in (1, 4)}
 
 
-def start_ic_lines(text, pads, name="tx_start"):
+def start_ic_lines(text, pads, name="tx_start", held=START_SUPPLIES):
     """`.ic` lines from the `print all` of transmit_start's operating point (see there); nodes of the transmit
     blocks xtx, xtxc and xtaps become xdut.xtx..., xdut.xtxc..., xdut.xtaps..., and the slice's own columns' taps
     (INNER_NETS) xdut.sh1 ..., as they sit inside halswing_slice in the lane."""
-    skip = set(pads) | set(START_SUPPLIES) | {f"hold{k}" for k in range(len(pads))}
+    skip = set(pads) | set(held) | {f"hold{k}" for k in range(len(pads))}
     values = {}
     for m in re.finditer(r"^\s*([A-Za-z][^\s=#()]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         node, value = m.group(1).lower(), float(m.group(2))
@@ -396,7 +595,7 @@ def start_ic_lines(text, pads, name="tx_start"):
 
 
 
-def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI):
+def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI, ripple=None):
     """The whole lane's deck; bit n occupies the mux window [t_start + n*UI, t_start + (n+1)*UI).
 
     codes = {'dtc', 'ctc', 'drc', 'crc'} (0..12 each); taps = the string's (vhi, vmid, vlo); levels = the settled
@@ -437,18 +636,37 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
         at = lambda level, swing, bit: level + (0.5 if bit else -0.5) * swing
         start = {key: at(v_data, s_data, bit) for key, bit in first.items()}
         start["clock"] = at(v_clock, s_clock, first["clock"])
-    metered = setup.corner in METER_CORNERS
-    cells = metered_cells(setup.corner)
-    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s", deck.includes(setup, True, metered=cells),
-             "vvddd vddd 0 {vdd}", "vvddc vddc 0 {vdd}", "vbench vbench 0 {vdd}", "vnb vnb 0 {vdd}", "vchi chi 0 {vdd}",
-             f"iiref vbench iref {deck.IREF:.4g}"]
-    lines += serial_stimulus(bits, t_start, t_end, vdd)
+    metered = setup.corner in METER_CORNERS and ripple is None
+    cells = metered_cells(setup.corner) if ripple is None else AMP_METERED
+    vdd_tx, vdd_rx = chiplet_levels(setup)
+    jitter = Edges(ripple.jitter_s, ripple.seed) if ripple is not None else None
+    t_low = t_start + n_pre * UI  # the checked bits' first window: the transmit chiplet's ripple at -peak there
+    tdd, tdc, tss = DIE_NODES["t"]
+    rdd, rdc, rss = DIE_NODES["r"]
+    lines = ["* halswing lane: one data bit and its forwarded clock at 8 Gb/s, each chiplet on its own supply network",
+             deck.includes(setup, True, metered=cells), f'.include "{SUPPLY_FILE}"']
+    net_lines, at0 = supply_network(vdd_tx, vdd_rx, None if ripple is None else (ripple.f_hz, ripple.peak_v), t_low)
+    lines += net_lines
+    # The group's other lines' drivers draw from the transmit die's data supply through their own meter (vnb).
+    lines.append(f"{NEIGHBOUR_METER} {tdd} vnb 0")
+    lines.append(f".ic v(vnb)={at0['t']:.6g}")
+    # The receive die's reference current (IREF_ROUT_OHM): its source less what the resistance carries at the
+    # operating point, so that iref takes IREF there.
     dtc, ctc, drc, crc = (codes[key] for key in ("dtc", "ctc", "drc", "crc"))
-    lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {deck.code_nets(dtc)} {deck.code_nets(ctc)} 0 txpad txcpad"
-                 f" txrpad\n+ rxpad rxcpad rxrpad {deck.code_nets(drc)} {deck.code_nets(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
-                 f"\n+ {TAP_PORTS} iref vddd vddc 0 vddd vddc 0 halswing_slice")
+    states = deck.receive_states(rx_setup(setup, at0["r"]), (drc, crc)) if levels is not None else None
+    v_ib = states[drc]["ib"] if states else at0["r"] / 2
+    i_src = deck.IREF - (vdd_rx - v_ib) / IREF_ROUT_OHM
+    lines += [f"iiref {rdc} iref {i_src:.6g}", f"riref {rdc} iref {IREF_ROUT_OHM:g}"]
+    tx_supply = {"data": (tdd, tss), "clock": (tdc, tss)}
+    lines += serial_stimulus(bits, t_start, t_end, vdd_tx, supply=tx_supply, jitter=jitter)
+    tx_codes = lambda c: die_code_nets(c, tdd, tss)
+    rx_codes = lambda c: die_code_nets(c, rdd, rss)
+    lines.append(f"xdut txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 txclk {tx_codes(dtc)} {tx_codes(ctc)} {tss} txpad txcpad"
+                 f" txrpad\n+ rxpad rxcpad rxrpad {rx_codes(drc)} {rx_codes(crc)} rxd0 rxd1 rxd2 rxd3 rxck2"
+                 f"\n+ {TAP_PORTS} iref pdd_t pdc_t {tss} pdd_r pdc_r {rss} halswing_slice")
     # The interposer: bump, channel, bump for the data line and for the clock line, each between two neighbours.
-    # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels.
+    # The channels are hs_channel_ic (channel_with_ic), their T lines started at the lines' start levels. The bumps'
+    # pads and the channel's ground are the interposer's (the bench's ground).
     channel_ic = setup.folder / "channel_ic.spice"
     channel_ic.write_text(deck.channel_with_ic(deck.channel_netlist().read_text()))
     lines.append(f'.include "{channel_ic}"')
@@ -464,21 +682,25 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     # The group's three other lines on a third copy of the channel, started like the neighbours.
     lines.append("xchg gd_t gd_r ga_t ga_r gb_t gb_r 0 hs_channel_ic"
                  f" vd={start['gd']:.4f} va={start['ga']:.4f} vb={start['gb']:.4f}")
-    # Neighbours and the group's other lines: tx_driver copies on their own supply, fed full-rate PRBS7 of their own
-    # phase through kit inverters, with bumps at both ends and a receiver's load at the far end (NEIGHBOUR_RX_C),
-    # each keeper on its column's taps (COLUMNS) through the column's drop (tx_slice's 8 um of M2 on each tap).
+    # Neighbours and the group's other lines: tx_driver copies on the transmit die's data supply (vnb, metered apart),
+    # fed full-rate PRBS7 of their own phase through kit inverters on the same die, with bumps at both ends and a
+    # receiver's load at the far end (NEIGHBOUR_RX_C), each keeper on its column's taps (COLUMNS) through the
+    # column's drop (tx_slice's 8 um of M2 on each tap).
     for name, _ in NEIGHBOURS + GROUP_LINES:
         col = COLUMNS[name]
-        lines += [deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"),
-                  f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 {column_taps(col)} vnb 0 tx_driver",
+        lines += [driven_on(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd_tx, "INVx4_ASAP7_75t_R",
+                            tdd, tss, jitter),
+                  f"x{name}drv {name}a {name}_t {tx_codes(dtc)} {tss} {column_taps(col)} vnb {tss} tx_driver",
                   f"x{name}bt {name}_t 0 hs_bump", f"x{name}br {name}_r 0 hs_bump",
                   deck.neighbour_rx_load(f"c{name}rx", f"{name}_r")]
-        lines += [f"c{name}w{t} s{t}{col} 0 {floorplan.load('tx_slice', tap)}" for t, tap in zip("hml", ("vhi", "vmid", "vlo"))]
-    # The deserialiser's inputs.
+        lines += [f"c{name}w{t} s{t}{col} {tss} {floorplan.load('tx_slice', tap)}" for t, tap in zip("hml", ("vhi", "vmid", "vlo"))]
+    # The deserialiser's inputs, on the receive die's data supply.
     for out in ("rxd0", "rxd1", "rxd2", "rxd3", "rxck2"):
-        lines.append(f"xl{out} {out} vbench 0 l{out} INVx1_ASAP7_75t_R")
+        lines.append(f"xl{out} {out} {rdd} {rss} l{out} INVx1_ASAP7_75t_R")
     probes = ["v(rxd0)", "v(rxd1)", "v(rxd2)", "v(rxd3)", "v(rxck2)", "v(rxpad)", "v(txpad)", "v(rxcpad)",
-              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)", "i(vvddd)", "i(vvddc)"]
+              "v(xdut.xrx.d)", "v(xdut.ck)", "v(xdut.ckb)", "v(xdut.xrx.ao)", "v(xdut.xrx.dr)"]
+    probes += [f"i({meter})" for meter, _, _ in PORT_METERS.values()] + [f"i({NEIGHBOUR_METER})"]
+    probes += [f"v({n})" for side in "tr" for n in DIE_NODES[side]]
     probes += [f"i(v.{p})" for p, (cell, _) in deck.meter_paths().items() if cell in cells]
     lines += deck.line_initial_conditions("xchd", {"d": ("txpad", "rxpad"), "a": ("na_t", "na_r"), "b": ("nb_t", "nb_r")},
                                      {"d": start["data"], "a": start["na"], "b": start["nb"]})
@@ -487,20 +709,23 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     lines += deck.line_initial_conditions("xchg", {"d": ("gd_t", "gd_r"), "a": ("ga_t", "ga_r"), "b": ("gb_t", "gb_r")},
                                      {"d": start["gd"], "a": start["ga"], "b": start["gb"]})
     if levels is not None:
-        # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start).
-        stimulus = serial_stimulus(bits, t_start, t_end, vdd)
-        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {deck.code_nets(dtc)} 0 txpad {column_taps(1)} vddd 0 tx_slice",
-                   f"xtxc txclk {deck.code_nets(ctc)} 0 txcpad {column_taps(4)} vddc 0 tx_clock",
-                   f"xtaps {' '.join(column_taps(k) for k in range(9))} vddc 0 tx_taps"]
+        # The transmitters start in their state at t = 0 with the pads at their start levels (transmit_start), their
+        # die's supplies held by ideal sources at the level the network starts at (its IR drop left out).
+        stimulus = serial_stimulus(bits, t_start, t_end, vdd_tx, supply=tx_supply)
+        drivers = [f"xtx txd0 txd1 txd2 txd3 ph0 ph1 ph2 ph3 {tx_codes(dtc)} {tss} txpad {column_taps(1)} {tdd} {tss} tx_slice",
+                   f"xtxc txclk {tx_codes(ctc)} {tss} txcpad {column_taps(4)} {tdc} {tss} tx_clock",
+                   f"xtaps {' '.join(column_taps(k) for k in range(9))} {tdc} {tss} tx_taps"]
         for name, _ in NEIGHBOURS + GROUP_LINES:
-            stimulus.append(deck.driven(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd, "INVx4_ASAP7_75t_R"))
-            drivers.append(f"x{name}drv {name}a {name}_t {deck.code_nets(dtc)} 0 {column_taps(COLUMNS[name])} vnb 0 tx_driver")
+            stimulus.append(driven_on(f"{name}a", f"{name}a", nbr_all[name], t_start - lead * UI, UI, vdd_tx,
+                                      "INVx4_ASAP7_75t_R", tdd, tss))
+            drivers.append(f"x{name}drv {name}a {name}_t {tx_codes(dtc)} {tss} {column_taps(COLUMNS[name])} vnb {tss} tx_driver")
         pads = {"txpad": start["data"], "txcpad": start["clock"]}
         pads.update({f"{name}_t": start[name] for name, _ in NEIGHBOURS + GROUP_LINES})
-        lines += transmit_start(setup, stimulus, drivers, pads)
-        # The receivers' bias and local rails in their operating state at their codes (receive_states).
-        lines += deck.receive_ic(deck.receive_states(setup, (drc, crc)),
-                            {"xdut.xrx.xamp": (drc, "iref"), "xdut.xrxc.xamp": (crc, "iref")})
+        lines += transmit_start(setup, stimulus, drivers, pads,
+                                supplies={tdd: at0["t"], tdc: at0["t"], "vnb": at0["t"], tss: 0.0})
+        # The receivers' bias and local rails in their operating state at their codes (receive_states, at the
+        # receive die's level).
+        lines += deck.receive_ic(states, {"xdut.xrx.xamp": (drc, "iref"), "xdut.xrxc.xamp": (crc, "iref")})
     control = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage",
                "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     tmax = LANE_TMAX_CORNER.get(setup.corner, LANE_TMAX)
@@ -514,7 +739,9 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
                                   retry_deck=retry,
                                   t_start=t_start, t_end=t_end, probes=probes, neighbours=neighbours,
                                   neighbour_lines={"na": "data a", "nb": "data b", "nc": "clock a", "nd": "clock b"},
-                                  start=start, levels=None if levels is None else dict(levels))
+                                  start=start, levels=None if levels is None else dict(levels),
+                                  vdd_tx=vdd_tx, vdd_rx=vdd_rx, t_low=t_low, ripple=ripple,
+                                  jitter_draws=None if jitter is None else list(jitter.draws))
 
 
 
@@ -615,6 +842,82 @@ def sampling_margins(segments, vdd):
     return out
 
 
+# The four sampling margins (sampling_margins) and the code least_margin_which prints for each.
+MARGIN_KEYS = {"ck_flop_after_ps": 1, "ck_flop_before_ps": 2, "ckb_flop_after_ps": 3, "ckb_flop_before_ps": 4}
+
+
+def least_margin(figures):
+    """(the least of the four sampling margins in ps, its code in MARGIN_KEYS: 1 ck flop after the data's crossing,
+    2 ck flop before the next, 3 and 4 the same for the ckb flop); of equal ones the first in that order. Raises
+    ValueError when one of the four is missing or is not a finite number."""
+    values = {}
+    for key in MARGIN_KEYS:
+        if key not in figures:
+            raise ValueError(f"least_margin: no {key}")
+        value = figures[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or not np.isfinite(value):
+            raise ValueError(f"least_margin: {key} = {value!r} is not a finite number")
+        values[key] = float(value)
+    key = min(values, key=lambda k: (values[k], MARGIN_KEYS[k]))
+    return values[key], MARGIN_KEYS[key]
+
+
+SUPPLY_RAILS = {"tx_data": ("tdd", "tss", "t"), "tx_clock": ("tdc", "tss", "t"),
+                "rx_data": ("rdd", "rss", "r"), "rx_clock": ("rdc", "rss", "r")}
+SETTLE_BITS = 64  # the checked bits at each end over which the on-die supplies' means are compared
+
+
+def sine_amplitude(t, v, f_hz, t0, t1):
+    """The amplitude (peak) of the sine at f_hz in v over [t0, t1]: a least-squares fit of a cos + b sin + c on the
+    trace resampled evenly (16 points a UI); raises ValueError on a garbled trace, a window outside it or one shorter
+    than a tenth of the sine's period."""
+    t, v = measure._trace(t, v)
+    measure._window(t, t0, t1)
+    if not (f_hz > 0 and (t1 - t0) * f_hz >= 0.1):
+        raise ValueError(f"sine_amplitude: the window of {(t1 - t0) * 1e9:.3g} ns is too short for {f_hz:.3g} Hz")
+    tt = np.linspace(t0, t1, max(64, int(16 * (t1 - t0) / UI)))
+    vv = np.interp(tt, t, v)
+    w = 2 * np.pi * f_hz * (tt - t0)
+    basis = np.column_stack([np.cos(w), np.sin(w), np.ones_like(w)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, vv, rcond=None)
+    return float(np.hypot(a, b))
+
+
+def supply_figures(segments, levels, f_hz=None):
+    """The on-die supplies (each die's supply less its ground) over the checked bits of segments = [(t, data, t0,
+    t1), ...] in the whole run's order: for each rail of SUPPLY_RAILS lane_supply_RAIL_first_mv and _last_mv (the
+    means over the first and the last SETTLE_BITS checked bits), _mean_mv, _min_mv, _max_mv over all of them, and
+    _drop_mv (its chiplet's bench level, levels = {'t': V, 'r': V}, less the mean); lane_supply_settle_mv, the
+    largest |last - first|; with f_hz, lane_supply_RAIL_sine_mv, the sine at f_hz that the rail carries (sine_amplitude
+    over the whole run's checked bits, one segment). Raises ValueError on a record without the die nodes."""
+    out, settle = {}, 0.0
+    for rail, (node, ground, side) in SUPPLY_RAILS.items():
+        parts = []
+        for t, data, t0, t1 in segments:
+            if f"v({node})" not in data or f"v({ground})" not in data:
+                raise ValueError(f"the lane's record has no v({node}) or v({ground}): no on-die supply figure")
+            parts.append((t, data[f"v({node})"] - data[f"v({ground})"], t0, t1))
+        mean = lambda t, v, a, b: measure.mean_current(t, v, a, b)  # a trace's mean over [a, b]
+        t, v, t0, t1 = parts[0]
+        first = mean(t, v, t0, min(t1, t0 + SETTLE_BITS * UI))
+        t, v, t0, t1 = parts[-1]
+        last = mean(t, v, max(t0, t1 - SETTLE_BITS * UI), t1)
+        inside = [v[(t >= a) & (t <= b)] for t, v, a, b in parts]
+        whole = sum(mean(t, v, a, b) * (b - a) for t, v, a, b in parts) / sum(b - a for _, _, a, b in parts)
+        out[f"lane_supply_{rail}_first_mv"], out[f"lane_supply_{rail}_last_mv"] = 1e3 * first, 1e3 * last
+        out[f"lane_supply_{rail}_mean_mv"] = 1e3 * whole
+        out[f"lane_supply_{rail}_min_mv"] = 1e3 * min(float(x.min()) for x in inside)
+        out[f"lane_supply_{rail}_max_mv"] = 1e3 * max(float(x.max()) for x in inside)
+        out[f"lane_supply_{rail}_drop_mv"] = 1e3 * (levels[side] - whole)
+        settle = max(settle, abs(last - first))
+        if f_hz:
+            if len(parts) != 1:
+                raise ValueError("the ripple's sine is read on one segment")
+            out[f"lane_supply_{rail}_sine_mv"] = 1e3 * sine_amplitude(*parts[0][:2], f_hz, *parts[0][2:])
+    out["lane_supply_settle_mv"] = 1e3 * settle
+    return out
+
+
 def measure_lane(data, info, vdd, c_line, bump_threshold=None):
     """The lane's figures from its waveforms (see benches/link.py for their meaning), all on the checked bits:
     eye width and height at the flop input (threshold vdd/2, the height at the eye's centre phase), and at the
@@ -704,6 +1007,8 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     out.update(sampling_margins([dict(t=s["t"], d=s["flop"], ck=s["data"][FLOP_PROBES["ck"]],
                                       ckb=s["data"][FLOP_PROBES["ckb"]], w0=window(s, s["d_flop"])[0],
                                       w1=window(s, s["d_flop"])[1], r0=s["t_bits"][0] + s["d_flop"]) for s in segs], vdd))
+    if all(k in out for k in MARGIN_KEYS):  # both clocks sampled (a clock with no edge gives no margin)
+        out["least_margin_ps"], out["least_margin_which"] = least_margin(out)
     # The receiver bump: the eye at the receiver's threshold, or at its own centre level.
     if bump_threshold is None:
         thr = measure.eye_centre(s0["t"], s0["pad"], s0["bits"][s0["checked"]], s0["t_bits"][s0["checked"]], s0["d_pad"], s0["pad_inverted"])
@@ -808,8 +1113,15 @@ def measure_segments(runs, vdd, c_line, bump_threshold=None):
     out["bit_errors"], out["bits_checked"] = errors, checked_bits
     # The energy a bit over the whole pattern (the row energy) and over its PRBS7 bits alone, each beside a
     # full-swing inverter's on the same line at the same bits' transition density (bits_energy, energy_figures).
-    out.update(energy_figures(bits_energy(segs, vdd, meters, "pattern"), vdd, c_line, meters, ""))
-    out.update(energy_figures(bits_energy(segs, vdd, meters, "prbs"), vdd, c_line, meters, "_prbs"))
+    vdd_tx = s0["info"].get("vdd_tx", vdd)  # the full-swing inverter's on the transmit chiplet's level
+    out.update(energy_figures(bits_energy(segs, vdd, meters, "pattern"), vdd_tx, c_line, meters, ""))
+    out.update(energy_figures(bits_energy(segs, vdd, meters, "prbs"), vdd_tx, c_line, meters, "_prbs"))
+    # The on-die supplies over the checked bits (when the record has them: the lane on its networks).
+    if all(f"v({n})" in s["data"] for s in segs for side in "tr" for n in DIE_NODES[side]):
+        ripple = s0["info"].get("ripple")
+        out.update(supply_figures([(s["t"], s["data"], s["t0"], s["t1"]) for s in segs],
+                                  {"t": vdd_tx, "r": s0["info"].get("vdd_rx", vdd)},
+                                  None if ripple is None else ripple.f_hz))
     for path in amp_meters:
         # rx_amp's mean supply current over the checked bits' windows (the same windows as the energy), uA
         out[f"{deck.meter_name(path)}_current_ua"] = 1e6 * q_amps[path] / t_amps
@@ -860,34 +1172,65 @@ def rising_edges(bits, n_pre, n, first):
     return rising
 
 
+def slice_supply_energy(t, data, levels, t0, t1):
+    """(data pJ, clock pJ) that the slice's supplies delivered over [t0, t1]: with the four port meters (PORT_METERS,
+    each i(v) positive from the on-die node into the slice's port) each meter's charge times its chiplet's level
+    (levels = {'t': vdd_tx, 'r': vdd_rx}); in a record of the lane on ideal sources (i(vvddd), i(vvddc)) -i times
+    the transmit level. Raises ValueError when the record has some of the port meters but not all, none of either
+    form, or a side's energy is not positive (a current of the wrong sign)."""
+    names = {port: f"i({meter})" for port, (meter, _, _) in PORT_METERS.items()}
+    have = [port for port, name in names.items() if name in data]
+    if have and len(have) != len(names):
+        raise ValueError(f"the lane's record has the port meters of {', '.join(have)} only: no slice energy")
+    if have:
+        energy = {"data": 0.0, "clock": 0.0}
+        for port, name in names.items():
+            side = deck.SLICE_SUPPLIES[port]
+            energy[side] += measure.supply_energy_pj(t, data[name], levels[port[-1]], t0, t1)
+        e_data, e_clock = energy["data"], energy["clock"]
+    elif "i(vvddd)" in data and "i(vvddc)" in data:
+        e_data = measure.supply_energy_pj(t, -data["i(vvddd)"], levels["t"], t0, t1)
+        e_clock = measure.supply_energy_pj(t, -data["i(vvddc)"], levels["t"], t0, t1)
+    else:
+        raise ValueError("the lane's record has neither the slice's port meters nor i(vvddd), i(vvddc): no energy")
+    if e_data <= 0 or e_clock <= 0:
+        raise ValueError(f"supply energy not positive (data {e_data:g} pJ, clock {e_clock:g} pJ)")
+    return e_data, e_clock
+
+
 def bits_energy(segs, vdd, meters, which):
     """The supplies' energy over the lane's checked bits (which = 'pattern', n_checked of each segment) or over
     their PRBS7 bits alone ('prbs', the first n_prbs of each segment's checked bits): in each segment the window of
     those bits, n UI from the checked bits' first window e0 = t0 + d_flop / 2 (centred on their passage through the
-    lane), on -i(vvddd) and -i(vvddc) (measure.energy_pj_per_bit) and on each block's meter ({path: side}, none
-    when empty). A segment without such bits adds nothing. Returns dict(data, clock: pJ in all, the clock supply's
-    whole (not an eighth); blocks: {path: pJ}; bits; rising: rising edges of the same bits, rising_edges). Raises
-    ValueError when no segment has such a bit, or on what measure.energy_pj_per_bit refuses."""
+    lane), on the slice's four port meters (slice_supply_energy: each chiplet's charge times its level, the
+    segment's info 'vdd_tx', 'vdd_rx', else vdd) and on each block's meter ({path: side}, none when empty; each
+    times its chiplet's level, slice_chiplets). A segment without such bits adds nothing. Returns dict(data, clock:
+    pJ in all, the clock supply's whole (not an eighth); blocks: {path: pJ}; bits; rising: rising edges of the same
+    bits, rising_edges). Raises ValueError when no segment has such a bit, or on what slice_supply_energy refuses."""
     if which not in ("pattern", "prbs"):
         raise ValueError(f"bits_energy: which = {which!r}, not 'pattern' or 'prbs'")
     e_data, e_clock, n_bits, rising, e_blocks = 0.0, 0.0, 0, 0, {}
+    chiplets = slice_chiplets() if meters else {}
     for s in segs:
         n = s["n_checked"] if which == "pattern" else s["n_prbs"]
         if n == 0:
             continue
         t, data = s["t"], s["data"]
+        info = s.get("info", {})
+        levels = {"t": info.get("vdd_tx", vdd), "r": info.get("vdd_rx", vdd)}
         e0 = s["t0"] + s["d_flop"] / 2
-        energy = measure.energy_pj_per_bit(t, -data["i(vvddd)"], -data["i(vvddc)"], vdd, e0, e0 + n * UI, n)
-        e_data += energy.data * n
-        e_clock += energy.clock * n
+        d, c = slice_supply_energy(t, data, levels, e0, e0 + n * UI)
+        e_data += d
+        e_clock += c
         for path in meters:
             # A meter's current flows from the level's supply into the block: ngspice's i(v) is already positive.
-            e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(t, data[f"i(v.{path})"], vdd, e0, e0 + n * UI)
+            level = levels[meter_chiplet(path, chiplets)]
+            e_blocks[path] = e_blocks.get(path, 0.0) + measure.supply_energy_pj(t, data[f"i(v.{path})"], level, e0, e0 + n * UI)
         n_bits += n
         rising += rising_edges(s["bits"], s["n_pre"], n, s["first"])
     if n_bits == 0:
         raise ValueError(f"no segment has a checked {'PRBS7 ' if which == 'prbs' else ''}bit: no energy a bit")
-    return dict(data=e_data, clock=e_clock * 8, blocks=e_blocks, bits=n_bits, rising=rising)
+    return dict(data=e_data, clock=e_clock, blocks=e_blocks, bits=n_bits, rising=rising)
 
 
 def energy_figures(e, vdd, c_line, meters, tag):

@@ -86,7 +86,7 @@ def no_transmit_start(monkeypatch):
     that records the pads it was given."""
     calls = []
 
-    def stand_in(setup, stimulus, drivers, pads, name="tx_start"):
+    def stand_in(setup, stimulus, drivers, pads, name="tx_start", supplies=None):
         calls.append(dict(pads))
         return [".ic v(xdut.xtx.xdrv.pg)=0.7"]
     monkeypatch.setattr(lane, "transmit_start", stand_in)
@@ -185,9 +185,10 @@ def test_lane_deck_puts_nine_keepers_on_the_groups_one_string(tmp_path):
     for name, words in drivers.items():
         col = lane.COLUMNS[name[1:3]]
         assert words[-6:-3] == [f"sh{col}", f"sm{col}", f"sl{col}"], name
+        assert words[-3:-1] == ["vnb", "tss"], name  # on the transmit die's data supply, metered apart (vmnb)
         cols.add(col)
         for t in "hml":
-            assert any(line.startswith(f"c{name[1:3]}w{t} s{t}{col} 0 ") for line in lines), (name, t)
+            assert any(line.startswith(f"c{name[1:3]}w{t} s{t}{col} tss ") for line in lines), (name, t)
     assert cols == {0, 2, 3, 5, 6, 7, 8}  # with the data bit's 1 and the clock's 4: the group's nine columns
     # the third channel carries the group's lines a, d, b, started at their levels
     ch = next(line for line in lines if line.startswith("xchg "))
@@ -389,9 +390,10 @@ def test_lane_deck_starts_transmitters_with_pads_at_start_levels(tmp_path, no_tr
     deck, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels=levels)
     assert ".ic v(xdut.xtx.xdrv.pg)=0.7" in deck.splitlines()
     st = info["start"]
-    assert no_transmit_start == [{"txpad": st["data"], "txcpad": st["clock"], "na_t": st["na"], "nb_t": st["nb"],
+    assert no_transmit_start == [{"rx_codes": sorted({CODES["drc"], CODES["crc"]})},
+                                 {"txpad": st["data"], "txcpad": st["clock"], "na_t": st["na"], "nb_t": st["nb"],
                                   "nc_t": st["nc"], "nd_t": st["nd"], "ga_t": st["ga"], "gd_t": st["gd"],
-                                  "gb_t": st["gb"]}, {"rx_codes": sorted({CODES["drc"], CODES["crc"]})}]
+                                  "gb_t": st["gb"]}]
     # the receivers start at their codes' states: each amplifier's bias nodes under its own path, iref once
     ic = ic_values(deck)
     assert ic["xdut.xrx.xamp.net15"] == pytest.approx(0.3 + 0.01 * CODES["drc"])
