@@ -349,7 +349,7 @@ def rx_setup(setup, level):
     if abs(level - setup.vdd) < 1e-9:
         return setup
     text = setup.header.read_text()
-    new, n = re.subn(r"^(\.param\s+vdd\s*=\s*)\{?\s*[-+0-9.eE]+\s*\}?", lambda m: f"{m.group(1)}{level:.6g}", text, flags=re.M)
+    new, n = re.subn(r"^(\.param[ \t]+vdd[ \t]*=[ \t]*)\{?[ \t]*[-+0-9.eE]+[ \t]*\}?", lambda m: f"{m.group(1)}{level:.6g}", text, flags=re.M)
     if n != 1:
         raise ValueError(f"{setup.header}: expected one .param vdd=VALUE, found {n}")
     path = setup.folder / "header_rx.spice"
