@@ -8,6 +8,22 @@ are driven like real lanes, with their own PRBS7 phases) and a bump. Outputs rxd
 
 The lane runs at the codes that the logic found on the model at the same corner (benches/link.py: bench lane), each
 line started at the settled level that the block simulations measured at its code (halswing/blocks.py).
+
+Each chiplet sits on its own supply network (supply_network; benches/lib/supply.sp, hs_chiplet_supply): from the
+bench's ideal supply at the chiplet's level (vdd_tx, vdd_rx: the corner's vdd, or $SIGNOFF_VDD_TX / _RX from
+`signoff sim ... --at vdd_tx=V --at vdd_rx=V`) and the bench's ground through the package and interposer's R and L
+and the group's supply micro-bumps to the die's vddd, vddc and vss, where the group's on-die decoupling (the kit's
+DECAPx10 cells on the floorplan's area for it, times cap_scale, with their series resistance) holds them. What the
+transmit die carries draws from its on-die nodes (tdd, tdc, tss): the slice's transmit blocks through its ports,
+the serialiser's stand-ins (the kit inverters of txd and ph on tdd, txclk's on tdc: the logic's last stages on that
+die), the group's other lines' tx_driver copies and their kit inverters (on tdd, their drivers through the meter
+vmnb, apart from the slice), the code bits (static register outputs on the die's supply and ground). On the receive
+die (rdd, rdc, rss): the slice's receive blocks, the deserialiser's load inverters (rdd) and the reference current
+(IREF_ROUT_OHM, from rdc). The receive die's data supply is the group's eighth (share 8): the lane has one data bit's
+receiver of eight. The slice's energy is read at four 0 V meters between the on-die nodes and its ports (PORT_METERS):
+what the networks dissipate is not the slice's. The ripple lane (lane_deck's ripple, Ripple) adds a sine in series
+with each chiplet's bench supply, the two chiplets in opposite phase, which the network then filters as the die sees
+it, and random jitter on every bench edge (Edges).
 """
 import dataclasses
 import re
@@ -226,6 +242,23 @@ NEIGHBOUR_METER = "vmnb"  # the group's other lines' tx_driver copies, from the 
 # rx_amp's threshold moves some 0.5 mV a mV of the same supply directly.
 IREF_ROUT_OHM = 1e6
 VDD_TX_VAR, VDD_RX_VAR = "SIGNOFF_VDD_TX", "SIGNOFF_VDD_RX"  # `signoff sim ... --at vdd_tx=V --at vdd_rx=V`
+
+
+def decap_cells(rail):
+    """The kit's DECAPx10 cells on one supply of one die for the group (rail 'vddd' or 'vddc'): its share of the
+    decoupling area's filled part (floorplan's DECAP_AREA_UM2, DECAP_FILL, DECAP_SPLIT) over the cell's LEF area."""
+    area = sum(floorplan.DECAP_AREA_UM2.values()) * floorplan.DECAP_FILL * floorplan.DECAP_SPLIT[rail]
+    return int(area // (floorplan.DECAP_CELL_UM[0] * floorplan.DECAP_CELL_UM[1]))
+
+
+def decap_pf(rail):
+    """The group's decoupling on one supply of one die, pF (before cap_scale): its cells times the cell's figure."""
+    return round(decap_cells(rail) * floorplan.DECAP_CELL_FF * 1e-3, 3)
+
+
+def decap_esr_ohm(rail):
+    """Its series resistance: the cell's over its count in parallel (the die's grid between them is not counted)."""
+    return round(floorplan.DECAP_CELL_ESR_OHM / decap_cells(rail), 5)
 
 
 def chiplet_levels(setup, environ=None):

@@ -1194,3 +1194,82 @@ def test_rising_edges_known_answers():
     assert lane.rising_edges(bits, 2, 0, first=5) == 0
     with pytest.raises(ValueError):
         lane.bits_energy([], 0.7, {}, "runs")
+
+
+# ---------------------------------------------------------------------------------------------------- supply networks
+
+def test_lane_deck_puts_each_chiplet_on_its_own_network(tmp_path):
+    levels = {"data": 0.31, "clock": 0.37}
+    deck_text, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels=levels)
+    lines = deck_text.replace("\n+ ", " ").splitlines()
+    assert f'.include "{lane.SUPPLY_FILE}"' in lines
+    assert "xst bt 0 tdd tdc tss hs_chiplet_supply share_d=1" in lines
+    assert "xsr br 0 rdd rdc rss hs_chiplet_supply share_d=8" in lines
+    assert "vbt bts 0 0.7" in lines and "vbr brs 0 0.7" in lines
+    assert not [line for line in lines if line.split()[:1] in (["vvddd"], ["vvddc"], ["vbench"], ["vnb"], ["vchi"])]
+    dut = next(line for line in lines if line.startswith("xdut "))
+    assert dut.split()[-8:] == ["iref", "pdd_t", "pdc_t", "tss", "pdd_r", "pdc_r", "rss", "halswing_slice"]
+    for meter, die, port in (("vmdd_t", "tdd", "pdd_t"), ("vmdc_t", "tdc", "pdc_t"), ("vmdd_r", "rdd", "pdd_r"),
+                             ("vmdc_r", "rdc", "pdc_r"), ("vmnb", "tdd", "vnb")):
+        assert f"{meter} {die} {port} 0" in lines
+        assert f"i({meter})" in info["probes"]
+    inverters = {line.split()[0]: line.split()[2:4] for line in lines if line.split() and line.split()[-1].startswith("INVx")}
+    assert inverters["xtxd0"] == ["tdd", "tss"] and inverters["xph3"] == ["tdd", "tss"]
+    assert inverters["xtxclk"] == ["tdc", "tss"]
+    assert inverters["xnaa"] == ["tdd", "tss"] and inverters["xgba"] == ["tdd", "tss"]
+    assert inverters["xlrxd0"] == ["rdd", "rss"] and inverters["xlrxck2"] == ["rdd", "rss"]
+    # the reference current from the receive die's clock supply, its source less what 1 Mohm carries at the op
+    src = next(line for line in lines if line.startswith("iiref "))
+    assert src.split()[1:3] == ["rdc", "iref"]
+    assert float(src.split()[3]) == pytest.approx(deck.IREF - (0.7 - 0.25) / 1e6, rel=1e-5)
+    assert "riref rdc iref 1e+06" in lines
+    ic = ic_values(deck_text)
+    for node in ("tdd", "tdc", "rdd", "rdc", "pdd_t", "pdc_r", "xst.ed", "xsr.ec", "vnb"):
+        assert ic[node] == pytest.approx(0.7), node
+    assert ic["tss"] == 0 and ic["rss"] == 0
+    assert info["vdd_tx"] == info["vdd_rx"] == 0.7 and info["ripple"] is None
+    # the code bits on their die's supply and ground
+    assert dut.split()[10:22] == lane.die_code_nets(CODES["dtc"], "tdd", "tss").split()
+
+
+def test_lane_deck_takes_each_chiplets_level(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_TX", "0.735")
+    monkeypatch.setenv("SIGNOFF_VDD_RX", "0.665")
+    deck_text, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, levels={"data": 0.31, "clock": 0.37})
+    lines = deck_text.splitlines()
+    assert "vbt bts 0 0.735" in lines and "vbr brs 0 0.665" in lines
+    assert (info["vdd_tx"], info["vdd_rx"]) == (0.735, 0.665)
+    ic = ic_values(deck_text)
+    assert ic["tdd"] == pytest.approx(0.735) and ic["rdc"] == pytest.approx(0.665)
+    # the serialiser's stand-ins swing to the transmit chiplet's level
+    words = [w for w in deck_text[deck_text.index("\nvtxclk "):].split("+ )")[0].split() if w != "+"][4:]
+    assert max(float(v) for v in words[1::2]) == pytest.approx(0.735)
+    monkeypatch.setenv("SIGNOFF_VDD_RX", "0.66.5")
+    with pytest.raises(ValueError):
+        lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+
+
+def test_ripple_deck_adds_the_sines_and_the_jitter(tmp_path):
+    plain, _ = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS)
+    rip = lane.Ripple(f_hz=1e7)
+    deck_text, info = lane.lane_deck(deck_setup(tmp_path), CODES, TAPS, ripple=rip)
+    lines = deck_text.splitlines()
+    t_low = info["t_start"] + info["n_pre"] * measure.UI
+    assert lane.ripple_source("vript", "bt", "bts", 1e7, 0.014, t_low, +1) in lines
+    assert lane.ripple_source("vripr", "br", "brs", 1e7, 0.014, t_low, -1) in lines
+    assert "vript bt bts 0" in plain.splitlines() and "vripr br brs 0" in plain.splitlines()
+    ic = ic_values(deck_text)
+    assert ic["tdd"] == pytest.approx(0.7 + float(lane.ripple_wave(0.0, 1e7, 0.014, t_low)), abs=1e-6)
+    assert ic["rdd"] == pytest.approx(0.7 - float(lane.ripple_wave(0.0, 1e7, 0.014, t_low)), abs=1e-6)
+    draws = np.array(info["jitter_draws"])
+    assert len(draws) > 500 and np.std(draws) == pytest.approx(0.5e-12, rel=0.15)
+    # every edge of every bench source moved by its draw: the same sources, the same values, other times
+    pwl = lambda text, name: [w for w in text[text.index(f"\nv{name} "):].split("+ )")[0].split() if w != "+"][4:]
+    for name in ("txd0", "ph1", "txclk", "naa", "gda"):
+        a, b = np.array(pwl(plain, name), dtype=float), np.array(pwl(deck_text, name), dtype=float)
+        assert a.shape == b.shape and np.array_equal(a[1::2], b[1::2]), name
+        moved = np.abs(a[::2] - b[::2])
+        assert 0 < moved.max() < 3e-12, name
+    # no block meters but the rx_amp ones (the ripple lane carries no energy split), and KLU
+    assert not [p for p in info["probes"] if "vpxdrive" in p]
+    assert deck.KLU in lines

@@ -24,19 +24,19 @@
 * the slice's energy (the lane meters the slice at its ports, between these on-die nodes and the slice).
 * tests/test_supply.py holds these values to the floorplan's figures.
 .subckt hs_chiplet_supply vdd_b vss_b vddd vddc vss share_d=1
-rpd vdd_b pd1 {0.10*share_d}
+rpd vdd_b pd1 {0.1*share_d}
 lpd pd1 pd2 {100p*share_d}
 rbd pd2 pd3 {0.01*share_d}
 lbd pd3 vddd {5p*share_d}
 resd vddd ed {0.01751*share_d}
 cdd ed vss {58.438p*cap_scale/share_d}
-rpc vdd_b pc1 0.10
+rpc vdd_b pc1 0.1
 lpc pc1 pc2 100p
 rbc pc2 pc3 0.015
 lbc pc3 vddc 7.5p
 resc vddc ec 0.01751
 cdc ec vss {58.438p*cap_scale}
-rps vss_b ps1 0.10
+rps vss_b ps1 0.1
 lps ps1 ps2 100p
 rbs ps2 ps3 0.01
 lbs ps3 vss 5p
