@@ -530,7 +530,8 @@ def lane_part(setup, params, codes, bus):
             say("ripple_f_hz", ripple.f_hz)
             say("ripple_peak_mv", ripple.peak_v * 1e3)
             say("ripple_jitter_ps_rms", ripple.jitter_s * 1e12)
-            say("ripple_jitter_seed", ripple.seed)
+            note(f"the ripple lane's jitter: every bench edge moved by a Gaussian draw from numpy's "
+                 f"default_rng({ripple.seed}), in the deck's order")
     else:
         note(f"the ripple lane does not run at corner {place[0]}, wire scale {place[1]:g} (RIPPLE_PLACES)")
 
