@@ -49,6 +49,18 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   rx_restore, the matched buffer rx_databuf, the two rx_saff side by side, the two rx_demux2, then 15 um inward the
   deserialiser. The clock's RX column: rx_amp, rx_restore, rx_clkbuf, rx_div2.
 
+## Supply bumps and decoupling
+- The group's supply bumps, on each chiplet: the two rows behind the signal rows hold nine sites over the group's
+  180 um; one is the forwarded reference's, the other eight are vddd 3, vddc 2, vss 3 (halswing/floorplan.py,
+  SUPPLY_BUMPS).
+- On-die decoupling, on each chiplet for the group: the kit's DECAPx10_ASAP7_75t_R (1.188 x 0.27 um in the kit's LEF;
+  3.956 fF with 258.6 ohm in series at 1 GHz, an AC run of its netlist at tt: `python3 scripts/decap.py`), 12.33
+  fF/um^2 of cells, on the bump field (72 x 180 um less a 15 x 15 um keep-out under each of its 18 bumps: 8910 um^2;
+  the cells use M1 and M2 only, under the pad wires and the bumps' straps) and on the strip between the leaves and
+  the (de)serialiser's flops (9 um over the nine columns: 1620 um^2), 90 % filled, half on each supply: 58.4 pF on
+  vddd and on vddc. The lane's supply networks take these (docs/notes-supply.md; the network itself is the bench's,
+  benches/lib/supply.sp).
+
 ## The wires
 - Local wires between leaves of one column: M2 along x, M3 along y, a few micrometres each (the levels' comments give
   each).
