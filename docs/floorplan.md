@@ -58,7 +58,7 @@ Directions are the technology LEF's of the same platform. One figure per layer i
   fF/um^2 of cells, on the bump field (72 x 180 um less a 15 x 15 um keep-out under each of its 18 bumps: 8910 um^2;
   the cells use M1 and M2 only, under the pad wires and the bumps' straps) and on the strip between the leaves and
   the (de)serialiser's flops (9 um over the nine columns: 1620 um^2), 90 % filled, half on each supply: 58.4 pF on
-  vddd and on vddc. The lane's supply networks take these (docs/notes-supply.md; the network itself is the bench's,
+  vddd and on vddc. The lane's supply networks take these (Notes: each chiplet on its own supply, and the ripple lane; the network is the bench's,
   benches/lib/supply.sp).
 
 ## The wires
