@@ -195,16 +195,18 @@ def line_capacitance(setup):
 
 def run_lane(deck_text, info, path, minutes=60):
     """Runs the lane's deck (lane_deck); when ngspice stops on "Timestep too small" at its larger step, runs its
-    retry_deck (TMAX, still with KLU) in its place. Returns (log text, retries: 0 or 1); raises RuntimeError
-    on any other failure or when the retry fails too."""
-    try:
-        return run_ngspice(deck_text, path, minutes=minutes), 0
-    except RuntimeError as error:
-        if "Timestep too small" not in str(error) or not info.get("retry_deck"):
-            raise
-        first = path.with_suffix(".first.log")
-        path.with_suffix(".log").replace(first)
-    return run_ngspice(info["retry_deck"], path, minutes=minutes), 1
+    retry_deck (TMAX, still with KLU) in its place, and when that stops too and the deck has a retry_sparse_deck
+    (TMAX without KLU: the decks with KLU), that one. Returns (log text, retries: 0, 1 or 2); raises RuntimeError
+    on any other failure or when the last retry fails too. The logs of the tries that stopped are kept as
+    lane.first.log and lane.second.log."""
+    tries = [deck_text] + [info[k] for k in ("retry_deck", "retry_sparse_deck") if info.get(k)]
+    for k, text in enumerate(tries):
+        try:
+            return run_ngspice(text, path, minutes=minutes), k
+        except RuntimeError as error:
+            if "Timestep too small" not in str(error) or k == len(tries) - 1:
+                raise
+            path.with_suffix(".log").replace(path.with_suffix((".first", ".second")[k] + ".log"))
 
 
 def string_levels(setup):
@@ -765,11 +767,15 @@ def lane_deck(setup, codes, taps, pattern=Pattern(), levels=None, t_start=8 * UI
     # (no retry where the first form already takes TMAX)
     solver = [] if metered else [deck.KLU]  # KLU with the meters stopped at tt ("Timestep too small", xdut.xrx.d)
     retry = "\n".join(lines + solver + [f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic"] + control) if tmax > deck.TMAX else None
+    # With KLU and the supply networks' 0 V meters (the slice's ports, vmnb), ngspice stopped bench lane's deck at ff
+    # with doubled wires 0.19 ns in, at the larger step and at TMAX (the design failures, "The two chiplets on their
+    # own supplies, in this tree"): the last try is the deck at TMAX without KLU.
+    sparse = "\n".join(lines + [f".tran 1p {t_end:.4e} 0 {deck.TMAX:.3g} uic"] + control) if solver else None
     lines += solver + [f".tran 1p {t_end:.4e} 0 {tmax:.3g} uic"] + control
     neighbours = neighbour_bits(n, lead, pattern.first)
     return "\n".join(lines), dict(bits=bits[:n], n_pre=n_pre, n_checked=n_checked, n_prbs=pattern.n_prbs(),
                                   first=pattern.first,
-                                  retry_deck=retry,
+                                  retry_deck=retry, retry_sparse_deck=sparse,
                                   t_start=t_start, t_end=t_end, probes=probes, neighbours=neighbours,
                                   neighbour_lines={"na": "data a", "nb": "data b", "nc": "clock a", "nd": "clock b"},
                                   start=start, levels=None if levels is None else dict(levels),

@@ -498,13 +498,50 @@ def test_run_lane_retries_only_a_stopped_step(tmp_path, monkeypatch, first, seco
         return text
 
     monkeypatch.setattr(lane, "run_ngspice", fake)
-    info = {"retry_deck": "retry"}
+    info = {"retry_deck": "retry", "retry_sparse_deck": None}
     if want is RuntimeError:
         with pytest.raises(RuntimeError):
             lane.run_lane("deck", info, tmp_path / "lane.sp")
         return
     assert lane.run_lane("deck", info, tmp_path / "lane.sp") == want
     assert (tmp_path / "lane.first.log").exists() == (want[1] == 1)
+
+
+@pytest.mark.parametrize("failures, want", [
+    (["Timestep too small", "Timestep too small"], ("sparse", 2)),   # the sparse deck after both KLU tries
+    (["Timestep too small"], ("retry", 1)),
+    (["Timestep too small", "exit 1: Error on line 8"], RuntimeError),  # another failure of the retry: no more tries
+    (["Timestep too small"] * 3, RuntimeError),                          # the last try stops too
+])
+def test_run_lane_goes_on_to_the_deck_without_klu(tmp_path, monkeypatch, failures, want):
+    calls = []
+
+    def fake(text, path, minutes=60):
+        calls.append(text)
+        path.with_suffix(".log").write_text(f"log {len(calls)}")
+        if len(calls) <= len(failures):
+            raise RuntimeError(f"ngspice failed on {path.name}: ['{failures[len(calls) - 1]}']")
+        return text
+
+    monkeypatch.setattr(lane, "run_ngspice", fake)
+    info = {"retry_deck": "retry", "retry_sparse_deck": "sparse"}
+    if want is RuntimeError:
+        with pytest.raises(RuntimeError):
+            lane.run_lane("deck", info, tmp_path / "lane.sp")
+        return
+    assert lane.run_lane("deck", info, tmp_path / "lane.sp") == want
+    assert calls == ["deck", "retry", "sparse"][:want[1] + 1]
+    assert (tmp_path / "lane.first.log").read_text() == "log 1"
+    assert (tmp_path / "lane.second.log").exists() == (want[1] == 2)
+
+
+def test_lane_deck_sparse_retry_is_the_retry_without_klu(tmp_path):
+    import dataclasses
+    text, info = lane.lane_deck(dataclasses.replace(deck_setup(tmp_path), corner="ff"), CODES, TAPS)
+    assert ".option klu" in info["retry_deck"] and ".option klu" not in info["retry_sparse_deck"]
+    assert info["retry_deck"].replace(".option klu\n", "") == info["retry_sparse_deck"]
+    _, info = lane.lane_deck(dataclasses.replace(deck_setup(tmp_path), corner="tt"), CODES, TAPS)
+    assert info["retry_sparse_deck"] is None  # the metered deck runs without KLU already
 
 
 # ---------------------------------------------------------------------------------------------------- segments
