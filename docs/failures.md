@@ -513,6 +513,47 @@ the entries after them name their runs.
   knows no supply noise; the same deck with the noise at 0 V received every bit (36.6 ps least margin). The lane's
   CPU a checked bit rose to 1.8 to 2.4 s, mostly the jitter's separate breakpoints. Fix: not yet (signoff/pending,
   two_chiplets; a threshold that follows the transmitter's vmid, the model with the supply's noise).
+- The two chiplets on their own supplies, in this tree (bench lane, `signoff sim signoff/halswing.toml lane` with
+  --corner tt, ss, ff and ff with --at wire_scale=2, transistors; the networks of benches/lib/supply.sp, the notes
+  "Each chiplet on its own supply, and the ripple lane"). Three failures met:
+  - The receive states of the ripple lane's deck (rx_start, its supply at the receive die's level at t = 0, a copy of
+    the header with vdd rewritten) stopped ngspice on `.param vdd=0.713752.param res_scale=1.0`: the rewrite's
+    pattern took the line's end with the blanks after the value. Found on a scratch run of the deck before any bench
+    run (a first bench run at tt on that code was stopped by hand and is not a result). Fix: blanks and tabs only
+    (lane.rx_setup; its test rewrites vdd alone in a three-line header).
+  - At ff with doubled wires the rows' lane stopped 0.19 ns in with "Timestep too small" at vgaa#branch and, in its
+    retry at 2 ps, at vnba#branch (the group lines' and a neighbour's PWL sources into their kit inverters, on the
+    transmit die's data supply), both with KLU, as the metered decks at tt stopped with KLU before (METER_CORNERS).
+    The supply networks' 0 V meters (the slice's four ports and vmnb) are such sources, and the start's inrush (every
+    block's inner node charging from 0 V under uic) moves the dies' supply and ground together by up to 38 mV in the
+    first 0.25 ns while each die's supply less its ground stays within 8 mV and is within 0.5 mV of its level after
+    0.5 ns (a scratch run of the deck at tt, 5 ns). Fix: run_lane's last try is the deck at 2 ps without KLU
+    (retry_sparse_deck); with it the place ran (the runs below). The ripple lane at the same place ran with KLU.
+  - The ripple lane at ss with doubled wires: 25 of 383 bits wrong, the flop input's eye 0.609 UI, the least
+    sampling margin 4.4 ps (the ckb flop, after the data's crossing), where the rows' lane at the same place and codes
+    received every bit (least margin 25.3 ps) and the ripple lane at ss with the wires as estimated received every
+    bit (least margin 13.1 ps). Over the run the margins are least where the sine is at its extreme (the transmit
+    chiplet at -14 mV, the receive chiplet at +14 mV, the first 8 ns of checked bits: the ck flop's least time to the
+    data's next crossing 4.7 ps, the ckb flop's from the last 4.4 ps; 35 ps and more from 20 ns on, where the sine
+    passes zero). Cause: the two chiplets' supplies 28 mV apart move the line's level against the receiver's
+    threshold and the data's delay against the clock's (the budget's two terms, signoff/pending stat_eye_budget);
+    the training does not know the ripple. Where the errors fall was not read bit by bit. Fix: none yet (signoff/
+    pending, two_chiplets). The ripple's other extreme (the transmit chiplet at +14 mV) falls on the pattern's 64
+    ones and 64 zeros, which carry two transitions, so its timing is not swept by the PRBS bits.
+  Figures of these runs, the rows' lane on its networks against the last CI run's on ideal sources (the same codes
+  at every place): bits wrong 0 of 383 at tt, ss, ff, with both wire scales at tt and ss; the flop input's eye
+  0.901 / 0.912 / 0.808 / 0.557 / 0.933 UI (tt, tt doubled wires, ss, ss doubled, ff) against 0.899 / 0.921 / 0.807 /
+  0.550 / 0.933; rx_swing 106.7 / 103.2 / 89.7 / 96.7 / 159.6 mV against 106.7 / 102.5 / 90.0 / 97.2 / 159.0; the
+  energy 0.02976 / 0.03709 / 0.02811 / 0.03606 / 0.03252 pJ/bit against 0.02977 / 0.03711 / 0.02812 / 0.03608 /
+  0.03255; the least sampling margin 49.4 / 52.2 / 44.7 / 25.3 / 53.4 ps against 49.0 / 52.8 / 43.5 / 25.0 / 53.4;
+  model_width_agree 4.8 / 16.4 / 2.1 % at tt / ss / ff (CI 5.1 / 16.5 / 2.1). The dies' supplies less their grounds
+  over the checked bits: their mean 0.13 to 0.39 mV below the bench's level (the IR drop that the start decks leave
+  out), their first and last 64 bits' means within 0.09 mV, their extremes within 4.5 mV of their level on the
+  transmit die (tx_data 695.8 to 703.4 mV at tt) and 3.9 mV on the receive die. The ripple lane: 0 / 0 / 0 / 25 / 0
+  bits wrong, eye 0.846 / 0.723 / 0.550 / 0.609 / 0.900 UI, least margin 43.0 / 26.9 / 13.1 / 4.4 / 50.5 ps, the
+  on-die sine 13.96 to 14.03 mV on every rail (the network passes 10 MHz), CPU 483 / 443 / 435 / 421 / 619 s against
+  the rows' lane's 434 / 382 / 347 / 324 / 493; the model's budget eye at the same places 0 UI (bit 0: 0.366 / 0 /
+  0 / 0 / 0.054 UI).
 ## Sequencer (training)
 - With the transmitters' start code at 8, a dead bit (the bench's time-out case) failed its whole group: the clock
   sweep needed all eight bits error-free, so the clock never passed and fell back to a code with no clock. Fix: a
