@@ -83,5 +83,21 @@ Both lanes print least_margin_ps, the least of ck_flop_after_ps, ck_flop_before_
 ckb_flop_before_ps, and least_margin_which (1 to 4 in that order).
 
 ## Runs
-See the design failures ("The two chiplets on their own supplies") and signoff/pending (two_chiplets) for the runs of
-this tree and their figures.
+Bench lane on this tree (`signoff sim signoff/halswing.toml lane --corner C`, each corner with both wire scales, and
+ff with doubled wires again after the fix of the design failures' "The two chiplets on their own supplies, in this
+tree"; transistors), the rows' lane on its networks and, beside it, the ripple lane:
+
+| place | bits wrong | eye (UI) | swing (mV) | energy (pJ/bit) | least margin (ps) | ripple lane: bits wrong, eye, least margin | on-die sine (mV) | CPU rows / ripple (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.901 | 106.7 | 0.02976 | 49.4 | 0, 0.846, 43.0 | 13.97 to 14.03 | 434 / 483 |
+| tt, doubled wires | 0 | 0.912 | 103.2 | 0.03709 | 52.2 | 0, 0.723, 26.9 | 13.96 to 14.03 | 382 / 443 |
+| ss | 0 | 0.808 | 89.7 | 0.02811 | 44.7 | 0, 0.550, 13.1 | 13.97 to 14.03 | 347 / 435 |
+| ss, doubled wires | 0 | 0.557 | 96.7 | 0.03606 | 25.3 | 25, 0.609, 4.4 | 13.96 to 14.03 | 324 / 421 |
+| ff | 0 | 0.933 | 159.6 | 0.03252 | 53.4 | 0, 0.900, 50.5 | 13.97 to 14.03 | 493 / 619 |
+
+Every row of bench lane was met at those places. The same figures on ideal sources (the last CI run, same codes):
+eye 0.899 / 0.921 / 0.807 / 0.550 / 0.933 UI, energy 0.02977 / 0.03711 / 0.02812 / 0.03608 / 0.03255 pJ/bit,
+least margin 49.0 / 52.8 / 43.5 / 25.0 / 53.4 ps. The on-die supplies less their grounds: their mean over the
+checked bits 0.13 to 0.39 mV under the bench's level, their first and last 64 bits' means within 0.09 mV, their
+extremes within 4.5 mV of the level on the transmit die and 3.9 mV on the receive die. The model's budget eye at the
+same places is 0 UI (bit 0: 0.366 / 0 / 0 / 0 / 0.054 UI at tt, tt doubled, ss, ss doubled, ff).
