@@ -685,3 +685,20 @@ def test_a_failed_budget_fit_does_not_stop_the_rows_but_a_failed_row_fit_does(mo
         blocks.block_params(setup, say=said.append, supply=True)
     fails[:] = []
     assert blocks.block_params(setup, say=said.append, supply=True) == ("params", {})
+
+
+def test_ripple_budget_gives_the_eye_or_why_not():
+    p = params()
+    eye, why = link.ripple_budget(p, codes_at())
+    assert why == "" and eye["worst_f_hz"] > 0
+    assert eye["width_ui"] == pytest.approx(model.stat_eye_budget(p, codes_at(), model.Budget())["width_ui"], abs=1e-9)
+    eye, why = link.ripple_budget(dataclasses.replace(p, supply_sens={}), codes_at())
+    assert eye is None and "supply sensitivities" in why
+
+
+def test_budget_figures_take_the_ripple_lanes_eye(capsys):
+    p = params()
+    eye = dict(model.stat_eye_budget(p, codes_at(), model.Budget(band_points=1)), width_ui=0.123456)
+    link.budget_figures(p, codes_at(), budget=model.Budget(band_points=1), eye=eye)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line and not line.startswith("#"))
+    assert float(figures["stat_eye_budget_width_ui"]) == pytest.approx(0.123456)
