@@ -551,10 +551,14 @@ def lane_part(setup, params, codes, bus):
         except (RuntimeError, ValueError) as error:
             return None, error
 
-    with ThreadPoolExecutor(max_workers=len(segments) + 1) as pool:
-        ripple_job = pool.submit(ripple_one) if ripple is not None else None
+    # The ripple lane runs beside the segments; the rows' figures are measured and printed before it is waited for.
+    pool = ThreadPoolExecutor(max_workers=len(segments) + 1)
+    ripple_job = pool.submit(ripple_one) if ripple is not None else None
+    try:
         runs = list(pool.map(one, range(len(segments)), segments))
-        ripple_run = ripple_job.result() if ripple_job is not None else None
+    except BaseException:
+        pool.shutdown(wait=True)
+        raise
     say("lane_retries", sum(retries for _, _, retries in runs))
     say("lane_segments", len(runs))
     cpus = []
@@ -581,6 +585,8 @@ def lane_part(setup, params, codes, bus):
     measure.plot_eye(data["time"], data["v(xdut.xrx.d)"], measure.UI, result["t_eye_from_ns"] * 1e-9,
                      result["t_eye_to_ns"] * 1e-9, vdd_rx / 2, setup.folder / "eye.png",
                      f"flop input, corner {setup.corner}, checked bits 0-{n - 1} (transistors)")
+    ripple_run = ripple_job.result() if ripple_job is not None else None
+    pool.shutdown(wait=True)
     if ripple_run is not None:
         done, error = ripple_run
         if done is None:
