@@ -539,7 +539,11 @@ the entries after them name their runs.
     threshold and the data's delay against the clock's (the budget's two terms, signoff/pending stat_eye_budget);
     the training does not know the ripple. Where the errors fall was not read bit by bit. Fix: none yet (signoff/
     pending, two_chiplets). The ripple's other extreme (the transmit chiplet at +14 mV) falls on the pattern's 64
-    ones and 64 zeros, which carry two transitions, so its timing is not swept by the PRBS bits.
+    ones and 64 zeros, which carry two transitions, so its timing is not swept by the PRBS bits; a scratch rerun of
+    the same deck with the two chiplets' phases swapped (the transmit chiplet at +14 mV at the first checked bit, the
+    receive chiplet at -14 mV; the transmit start's inner nodes left at the first deck's level, 27 mV off) had 10 of
+    383 bits wrong, the flop input's eye 0.123 UI and the least margin 2.1 ps (the ck flop, before the data's next
+    crossing), again least in the first 8 ns: both extremes fail there.
   Figures of these runs, the rows' lane on its networks against the last CI run's on ideal sources (the same codes
   at every place): bits wrong 0 of 383 at tt, ss, ff, with both wire scales at tt and ss; the flop input's eye
   0.901 / 0.912 / 0.808 / 0.557 / 0.933 UI (tt, tt doubled wires, ss, ss doubled, ff) against 0.899 / 0.921 / 0.807 /
