@@ -61,7 +61,8 @@ transmit die's stand-ins swing to its level, the receive states are taken at the
 lane_vdd_tx_v and lane_vdd_rx_v. The block simulations and the model's training stay at the corner's vdd.
 
 ## The ripple lane
-Beside the rows' lane, at the places of RIPPLE_PLACES (benches/link.py; every corner and wire scale as committed),
+Beside the rows' lane, at the places of RIPPLE_PLACES (benches/link.py; every corner and wire scale but ff with
+doubled wires, where its deck ran over 31 CPU-minutes without ending),
 bench lane runs a second deck of the whole run (folder ripple) with the same networks and:
 - on each chiplet's bench supply a sine in series, of the budget's peak (model.Budget: 14 mV) at the budget's worst
   frequency at that place (model.stat_eye_budget's worst_f_hz, which bench lane computes before its lanes), the two
