@@ -456,8 +456,8 @@ def cpu_per_bit(cpus, checked):
 # chiplet's supply a sine of the budget's peak at the budget's worst frequency, the chiplets in opposite phase, and
 # random jitter on every bench edge). Its figures (ripple_*) are printed, and no row reads them. Its CPU in bench lane
 # (`signoff sim`, this tree): 483 / 443 / 435 / 421 / 619 s at tt, tt with doubled wires, ss, ss doubled, ff, beside
-# the rows' lane's 434 / 382 / 347 / 324 / 493; at ff with doubled wires its deck (KLU, 2.5 ps) had run over 31
-# CPU-minutes without ending, so that place is left out.
+# the rows' lane's 434 / 382 / 347 / 324 / 493; at ff with doubled wires its deck (KLU, 2.5 ps) ran over run_lane's
+# 55 minutes and was stopped, so that place is left out.
 RIPPLE_PLACES = {("tt", 1.0), ("ss", 1.0), ("ff", 1.0), ("tt", 2.0), ("ss", 2.0)}
 
 

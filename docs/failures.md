@@ -530,8 +530,8 @@ the entries after them name their runs.
     0.5 ns (a scratch run of the deck at tt, 5 ns). Fix: run_lane's last try is the deck at 2 ps without KLU
     (retry_sparse_deck); with it the rows' lane at that place ran (519 s): 0 of 383 bits wrong, the flop input's eye
     0.894 UI (the last CI run on ideal sources 0.892), rx_swing 161.0 mV (159.9), the energy 0.03943 pJ/bit (0.03947),
-    the least margin 52.2 ps (52.2); lane.measure_segments on that run's record, read apart while the bench waited
-    on its ripple lane, which with KLU had run over 31 CPU-minutes (619 s at ff with the wires as estimated).
+    the least margin 52.2 ps (52.2), every row of bench lane met at that place; its ripple lane (KLU, 2.5 ps) ran over
+    run_lane's 55 minutes and was stopped (619 s at ff with the wires as estimated): RIPPLE_PLACES leaves it out.
   - The ripple lane at ss with doubled wires: 25 of 383 bits wrong, the flop input's eye 0.609 UI, the least
     sampling margin 4.4 ps (the ckb flop, after the data's crossing), where the rows' lane at the same place and codes
     received every bit (least margin 25.3 ps) and the ripple lane at ss with the wires as estimated received every

@@ -62,7 +62,7 @@ lane_vdd_tx_v and lane_vdd_rx_v. The block simulations and the model's training 
 
 ## The ripple lane
 Beside the rows' lane, at the places of RIPPLE_PLACES (benches/link.py; every corner and wire scale but ff with
-doubled wires, where its deck ran over 31 CPU-minutes without ending),
+doubled wires, where its deck ran over its 55 minutes),
 bench lane runs a second deck of the whole run (folder ripple) with the same networks and:
 - on each chiplet's bench supply a sine in series, of the budget's peak (model.Budget: 14 mV) at the budget's worst
   frequency at that place (model.stat_eye_budget's worst_f_hz, which bench lane computes before its lanes), the two
@@ -95,12 +95,12 @@ tree"; transistors), the rows' lane on its networks and, beside it, the ripple l
 | ss | 0 | 0.808 | 89.7 | 0.02811 | 44.7 | 0, 0.550, 13.1 | 13.97 to 14.03 | 347 / 435 |
 | ss, doubled wires | 0 | 0.557 | 96.7 | 0.03606 | 25.3 | 25, 0.609, 4.4 | 13.96 to 14.03 | 324 / 421 |
 | ff | 0 | 0.933 | 159.6 | 0.03252 | 53.4 | 0, 0.900, 50.5 | 13.97 to 14.03 | 493 / 619 |
-| ff, doubled wires | 0 | 0.894 | 161.0 | 0.03943 | 52.2 | not finished (over 31 CPU-min, below) | | 519 (no KLU) / - |
+| ff, doubled wires | 0 | 0.894 | 161.0 | 0.03943 | 52.2 | did not end (ran over its 55 minutes) | | 519 (no KLU) / over 3300 |
 
-Every row of bench lane was met at the first five places. At ff with doubled wires the rows' lane ran on its last
-try without KLU (the design failures, "The two chiplets on their own supplies, in this tree"); its figures above are
-lane.measure_segments on that run's record, read apart while the bench still waited on its ripple lane, whose deck
-had run 31 CPU-minutes (against 619 s at ff with the wires as estimated) when this was written. The same figures on ideal sources (the last CI run, same codes):
+Every row of bench lane was met at all six places. At ff with doubled wires (`--corner ff --at wire_scale=2`) the
+rows' lane ran on its last try without KLU (the design failures, "The two chiplets on their own supplies, in this
+tree"), and its ripple lane ran over run_lane's 55 minutes and was stopped (ripple_ran = 0), so RIPPLE_PLACES leaves
+that place out. The same figures on ideal sources (the last CI run, same codes):
 eye 0.899 / 0.921 / 0.807 / 0.550 / 0.933 UI, energy 0.02977 / 0.03711 / 0.02812 / 0.03608 / 0.03255 pJ/bit,
 least margin 49.0 / 52.8 / 43.5 / 25.0 / 53.4 ps. The on-die supplies less their grounds: their mean over the
 checked bits 0.13 to 0.39 mV under the bench's level, their first and last 64 bits' means within 0.09 mV, their
