@@ -95,7 +95,7 @@ tree"; transistors), the rows' lane on its networks and, beside it, the ripple l
 | ss | 0 | 0.808 | 89.7 | 0.02811 | 44.7 | 0, 0.550, 13.1 | 13.97 to 14.03 | 347 / 435 |
 | ss, doubled wires | 0 | 0.557 | 96.7 | 0.03606 | 25.3 | 25, 0.609, 4.4 | 13.96 to 14.03 | 324 / 421 |
 | ff | 0 | 0.933 | 159.6 | 0.03252 | 53.4 | 0, 0.900, 50.5 | 13.97 to 14.03 | 493 / 619 |
-| ff, doubled wires | 0 | 0.894 | 161.0 | 0.03943 | 52.2 | did not end (ran over its 55 minutes) | | 519 (no KLU) / over 3300 |
+| ff, doubled wires | 0 | 0.894 | 161.0 | 0.03943 | 52.2 | did not end (ran over its 55 minutes) | | 575 in its three tries (the last, without KLU, 519 s wall) / over 3300 |
 
 Every row of bench lane was met at all six places. At ff with doubled wires (`--corner ff --at wire_scale=2`) the
 rows' lane ran on its last try without KLU (the design failures, "The two chiplets on their own supplies, in this
