@@ -1,13 +1,12 @@
 """The two chiplets' DC supply set points in the model (model.at_chiplet_supplies) and how bench model and lane read
-them from the corner's header (benches/link.py, chiplet_offsets_mv): known answers, both signs, garbled inputs."""
+them from the corner's header (halswing/lane.py, chiplet_offsets_mv): known answers, both signs, garbled inputs."""
 import dataclasses
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
-from halswing import model
+from halswing import lane, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "params_tt.json"
@@ -107,23 +106,15 @@ def test_no_offset_keeps_the_params_and_bad_inputs_fail():
     assert "+35 mV (transmitter), -35 mV (receiver)" in r.note and r.supply_sens == q.supply_sens
 
 
-def _link():
-    spec = importlib.util.spec_from_file_location("link_bench", ROOT / "benches" / "link.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 HEADER = "* tt\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n"
 
 
 def test_the_bench_reads_each_chiplets_supply_from_the_header():
-    link = _link()
-    assert link.chiplet_offsets_mv(HEADER, 0.7) == (0.0, 0.0)
-    assert link.chiplet_offsets_mv(HEADER + ".param vdd_rx=0.665\n.param vdd_tx=0.735\n", 0.7) == (35.0, -35.0)
-    assert link.chiplet_offsets_mv(HEADER + ".param vdd_tx=0.665 vdd_rx=0.735\n", 0.7) == (-35.0, 35.0)
-    assert link.chiplet_offsets_mv(HEADER + ".param vdd_tx=0.735\n", 0.7) == (35.0, 0.0)
+    assert lane.chiplet_offsets_mv(HEADER, 0.7) == (0.0, 0.0)
+    assert lane.chiplet_offsets_mv(HEADER + ".param vdd_rx=0.665\n.param vdd_tx=0.735\n", 0.7) == (35.0, -35.0)
+    assert lane.chiplet_offsets_mv(HEADER + ".param vdd_tx=0.665 vdd_rx=0.735\n", 0.7) == (-35.0, 35.0)
+    assert lane.chiplet_offsets_mv(HEADER + ".param vdd_tx=0.735\n", 0.7) == (35.0, 0.0)
     for bad in (".param vdd_tx=\n", ".param vdd_tx=high\n", ".param vdd_tx=-0.7\n", ".param vdd_rx={vdd}\n",
                 ".param vdd_tx=0.735\n.param vdd_tx=0.7\n"):
         with pytest.raises(ValueError):
-            link.chiplet_offsets_mv(HEADER + bad, 0.7)
+            lane.chiplet_offsets_mv(HEADER + bad, 0.7)
