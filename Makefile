@@ -15,7 +15,7 @@ CORNER ?= tt
 BLOCK_BENCHES_TXMUX := block_tx_mux4 block_tx_mux4_replica block_tx_rstring
 BLOCK_BENCHES_TXDRV := block_tx_pulse block_tx_drive block_tx_keeper
 BLOCK_BENCHES_RXAMP := block_rx_amp block_rx_bias block_rx_frontend block_rx_sizes block_rx_restore
-BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf block_rx_databuf
+BLOCK_BENCHES_RXSAFF := block_rx_saff block_rx_clkbuf block_rx_databuf block_rx_spine
 BLOCK_BENCHES_RXDIV := block_rx_div2 block_rx_demux2
 BLOCK_BENCHES := $(BLOCK_BENCHES_TXMUX) $(BLOCK_BENCHES_TXDRV) $(BLOCK_BENCHES_RXAMP) $(BLOCK_BENCHES_RXSAFF) $(BLOCK_BENCHES_RXDIV)
 
