@@ -402,17 +402,23 @@ def spine_deck(setup):
     return lines, probes
 
 
+class SpineStuck(RuntimeError):
+    """The spine's clock does not follow its input (too few edges at the root or the lumped copy, a tap that misses
+    an edge, delays that spread): a circuit result, as a stuck path is (block_params: stuck_clock_spine), not a
+    deck that failed."""
+
+
 def _paired(t, ref, trace, vdd, t0, t1, what):
     """The delays (s) of trace's rising vdd/2 crossings after ref's, edge by edge over ref's in [t0, t1 - SPAN]."""
     at_ref = crossing_times(t, np.asarray(ref, dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
     if len(at_ref) < SPINE_EDGES_MIN:
-        raise RuntimeError(f"spine: {what}: the reference rises {len(at_ref)} times in the window, under {SPINE_EDGES_MIN}")
+        raise SpineStuck(f"spine: {what}: the reference rises {len(at_ref)} times in the window, under {SPINE_EDGES_MIN}")
     at = crossing_times(t, np.asarray(trace, dtype=float), vdd / 2, 1, t0, t1)
     d = paired_delays(at_ref, at, SPINE_SPAN)
     if len(d) != len(at_ref):
-        raise RuntimeError(f"spine: {what} follows {len(d)} of the reference's {len(at_ref)} edges")
+        raise SpineStuck(f"spine: {what} follows {len(d)} of the reference's {len(at_ref)} edges")
     if np.ptp(d) > SPINE_SPREAD_MAX:
-        raise RuntimeError(f"spine: {what}: its delays spread {np.ptp(d) * 1e12:.2f} ps")
+        raise SpineStuck(f"spine: {what}: its delays spread {np.ptp(d) * 1e12:.2f} ps")
     return d
 
 
@@ -424,7 +430,8 @@ def spine_figures(t, root, taps, vdd, lumped=None, t0=SPINE_T0, t1=None):
     negative one: the ladder's resistance shields the far columns' load from the buffer), and so each tap's from the
     lumped copy (the root's plus the tap's). Returns {'ck': {k: s}, 'ckb': {k: s}, 'root_vs_lumped': {'ck': s, 'ckb':
     s} or None, 'vs_lumped': {'ck': {k: s}, 'ckb': ...} or None, 'edges': n}. Raises RuntimeError when a tap misses an
-    edge, its delays spread by more than SPINE_SPREAD_MAX, too few edges lie in the window, or a tap is missing."""
+    edge, its delays spread by more than SPINE_SPREAD_MAX or too few edges lie in the window (SpineStuck, a
+    RuntimeError), or a tap is missing."""
     t = np.asarray(t, dtype=float)
     t1 = t[-1] if t1 is None else t1
     out = {"ck": {}, "ckb": {}, "root_vs_lumped": None, "vs_lumped": None, "edges": None}
@@ -442,10 +449,10 @@ def spine_figures(t, root, taps, vdd, lumped=None, t0=SPINE_T0, t1=None):
             a = crossing_times(t, np.asarray(lumped[net], dtype=float), vdd / 2, 1, t0, t1 - SPINE_SPAN)
             b = crossing_times(t, np.asarray(root[net], dtype=float), vdd / 2, 1, t0 - SPINE_SPAN, t1)
             if len(a) < SPINE_EDGES_MIN:
-                raise RuntimeError(f"spine: the lumped copy's {net} rises {len(a)} times in the window")
+                raise SpineStuck(f"spine: the lumped copy's {net} rises {len(a)} times in the window")
             d = np.array([b[np.argmin(np.abs(b - x))] - x if len(b) else np.nan for x in a])
             if not np.all(np.isfinite(d)) or np.max(np.abs(d)) > SPINE_SPAN or np.ptp(d) > SPINE_SPREAD_MAX:
-                raise RuntimeError(f"spine: the root's {net} does not follow the lumped copy's edge by edge")
+                raise SpineStuck(f"spine: the root's {net} does not follow the lumped copy's edge by edge")
             out["root_vs_lumped"][net] = float(np.mean(d))
             out["vs_lumped"][net] = {k: out["root_vs_lumped"][net] + out[net][k] for k in floorplan.DATA_COLUMNS}
     return out
@@ -2644,7 +2651,13 @@ def _block_params(setup, runner, vdd, t_start, side, say, checks, supply=False):
         checks.add(*flop_check(flop))
     checks.add_stuck("flop_clock", flop["clock_stuck_why"])
     noise_v, gain = noise_run.result()
-    spine = spine_params(spine_run.result())  # a run that fails or a tap that misses an edge stops the bench
+    # The clock spine: a run that fails stops the bench; a clock that does not follow its input through the spine
+    # (SpineStuck) is a circuit result, a stuck path, and the model then decides nothing (no spine delays).
+    try:
+        spine, spine_why = spine_params(spine_run.result()), []
+    except SpineStuck as error:
+        spine, spine_why = {"spine_ck_ps": [], "spine_ckb_ps": []}, [str(error)]
+    checks.add_stuck("clock_spine", spine_why)
     for net in ("ck", "ckb"):
         for k, d in enumerate(spine[f"spine_{net}_ps"]):
             say(f"spine_{net}_col{k}_ps = {d:.4g}")

@@ -125,7 +125,7 @@ from pathlib import Path
 import numpy as np
 
 UI_PS = 125.0  # 8 Gb/s
-STUCK_PATHS = ("front_end", "clock_path", "clock_front_end", "flop_clock")  # halswing.blocks' names
+STUCK_PATHS = ("front_end", "clock_path", "clock_front_end", "flop_clock", "clock_spine")  # halswing.blocks' names
 N_CODES = 13
 N_DATA = 16
 CLOCKS = (16, 17)

@@ -52,6 +52,7 @@ SAMPLING = [  # bench lane's sampling margins, at every corner and wire scale
     ("ck_flop_before_ps", "ck flop: least time from a sampling edge to the data's next crossing"),
     ("ckb_flop_after_ps", "ckb flop: least time from the data's last crossing to a sampling edge"),
     ("ckb_flop_before_ps", "ckb flop: least time from a sampling edge to the data's next crossing"),
+    ("least_margin_ps", "the least of the four flop margins above"),
 ]
 SAMPLING_EXTRA = [("ckb_high_mean_ps", "ckb's high time, mean"), ("ckb_high_min_ps", "ckb's high time, least"),
                   ("ckb_high_max_ps", "ckb's high time, greatest"),
@@ -386,6 +387,80 @@ def sampling_section(run):
         count = (name, what) in SAMPLING
         cells = [fmt(run.figure("lane", c, name, w, count=count)) for c, w in places]
         lines.append(f"| {name}: {what} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# The ripple lane beside the rows' lane (bench lane, benches/link.py: RIPPLE_PLACES), its figures by name.
+RIPPLE = [
+    ("ripple_bit_errors", "bits wrong"),
+    ("ripple_bits_checked", "bits checked"),
+    ("ripple_eye_width_ui", "flop-input eye (UI)"),
+    ("ripple_least_margin_ps", "least sampling margin (ps)"),
+    ("ripple_rx_swing_mv", "receiver bump swing (mV)"),
+    ("ripple_supply_tx_data_sine_mv", "the sine on the transmit die's data supply, peak (mV)"),
+    ("ripple_supply_rx_data_sine_mv", "the sine on the receive die's data supply, peak (mV)"),
+    ("ripple_stat_eye_budget_width_ui", "the model's budget eye at that place, worst bit (UI)"),
+    ("ripple_stat_eye_budget_width_bit0_ui", "the model's budget eye at that place, bit 0 (UI)"),
+    ("cpu_ripple_lane_s", "its transient's CPU (s)"),
+]
+# The on-die supplies of the rows' lane (bench lane: each chiplet's rail at the die, over the checked bits).
+ON_DIE = [(f"lane_supply_{side}_{rail}_{what}_mv", f"{die} die's {rail} supply, {text} (mV)")
+          for side, die in (("tx", "transmit"), ("rx", "receive")) for rail in ("data", "clock")
+          for what, text in (("mean", "mean"), ("min", "least"), ("max", "greatest"), ("drop", "IR drop"))]
+
+
+def places():
+    return [(c, w) for w in WIRES for c in CORNERS]
+
+
+def ripple_section(run):
+    """The ripple lane's figures at every place (bench lane), a place where it did not run marked so."""
+    head = "| figure | " + " | ".join(place_name(c, w) for c, w in places()) + " |"
+    lines = [head, "|" + "---|" * (len(places()) + 1)]
+    ran = {(c, w): run.figure("lane", c, "ripple_ran", w) for c, w in places()}
+    for name, what in RIPPLE:
+        cells = [fmt(run.figure("lane", c, name, w)) if ran[(c, w)] == 1 else
+                 ("not run" if ran[(c, w)] == 0 else "-") for c, w in places()]
+        lines.append(f"| {what} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def on_die_section(run):
+    """The on-die supplies of the rows' lane at every place (bench lane)."""
+    head = "| figure | " + " | ".join(place_name(c, w) for c, w in places()) + " |"
+    lines = [head, "|" + "---|" * (len(places()) + 1)]
+    for name, what in ON_DIE:
+        lines.append(f"| {what} | " + " | ".join(fmt(run.figure("lane", c, name, w)) for c, w in places()) + " |")
+    return "\n".join(lines)
+
+
+def spine_section(run):
+    """The clock spine's delay to each column after the model's clock edge (the block simulation that bench lane
+    runs at every place: spine_ck_colK_ps, spine_ckb_colK_ps; column 4 the root's own), and the skew across the
+    group's data columns (the largest less the least)."""
+    head = "| column | " + " | ".join(place_name(c, w) for c, w in places()) + " |"
+    lines = [head, "|" + "---|" * (len(places()) + 1)]
+    for net in ("ck", "ckb"):
+        for k in range(9):
+            cells = [fmt(run.figure("lane", c, f"spine_{net}_col{k}_ps", w)) for c, w in places()]
+            lines.append(f"| {net}, column {k}{' (the root)' if k == 4 else ''} | " + " | ".join(cells) + " |")
+        skew = []
+        for c, w in places():
+            got = [run.figure("lane", c, f"spine_{net}_col{k}_ps", w, count=False) for k in range(9) if k != 4]
+            skew.append(fmt(max(got) - min(got)) if all(v is not None for v in got) else "-")
+        lines.append(f"| {net}: skew across the eight data columns | " + " | ".join(skew) + " |")
+    return "\n".join(lines)
+
+
+def model_width_section(run):
+    """The model's flop-input width against the lane's at every place (bench lane's model_width_err_pct; the row
+    model_width_agree reads the places with the estimated wire loads)."""
+    head = "| figure | " + " | ".join(place_name(c, w) for c, w in places()) + " |"
+    lines = [head, "|" + "---|" * (len(places()) + 1)]
+    for name, what in (("model_width_err_pct", "the model's flop-input eye width against the lane's (%)"),
+                       ("eye_width_ui", "the lane's flop-input eye (UI)"),
+                       ("code_drc", "the data receiver's trained code")):
+        lines.append(f"| {what} | " + " | ".join(fmt(run.figure("lane", c, name, w)) for c, w in places()) + " |")
     return "\n".join(lines)
 
 
@@ -967,9 +1042,11 @@ registers, the training sequencer) and a Python model built from block simulatio
 section 2 holds this run's figure at every corner). No layout exists: every transistor figure is from the schematic
 netlists with estimated wire loads.
 
-Supply: one supply, 0.7 V +-5 %, metered as two sources, vddd for the data bit's blocks and vddc for the clock
-path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or external reference (iref is the
-bench's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
+Supplies: each chiplet has its own, 0.7 V +-5 %, reached through a network of its own (section 3), each split in two
+rails, vddd_t / vddd_r for the data bit's blocks and vddc_t / vddc_r for the clock path's, so that energy a bit =
+(E(vddd_t + vddd_r) + E(vddc_t + vddc_r) / 8) / bits, each metered at the slice's port (the network's own loss is
+not the slice's); the receivers' reference is forwarded from the transmitter's string (iref is the receive
+chiplet's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
 locked limits file; res_scale and cap_scale multiply every resistor and capacitor, wire_scale every estimated wire
 load, and the rows "*_wire2x" run at wire_scale 2):
 
@@ -1012,6 +1089,39 @@ the sampling clock and the least time from the data's last crossing to a samplin
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 {sampling_section(run)}
+
+The model against the lane at every place, on the same bits, codes and neighbour patterns (bench lane; the model's
+figure from block simulations on the transistors, the lane's from the transistors):
+
+{model_width_section(run)}
+
+### The group's clock spine
+
+The six clock nets run from the clock's column (4) along the group on M6 to the eight data columns, an RC ladder of
+20 um segments with each bit's clock pins at its tap (spice/halswing_slice.sp, rx_spine); the lane's data bit sits
+at the far column 0. Each column's rising edge after the clock edge that the model's clock front end gives (the
+group's load lumped at the root), from the block simulation that bench lane runs at each place (transistors, ps);
+the model gives each data line its column's instant:
+
+{spine_section(run)}
+
+### Each chiplet on its own supply network
+
+Each chiplet's data and clock supplies and its ground reach the die from the bench through the package and
+interposer, the group's supply micro-bumps and the on-die decoupling (benches/lib/supply.sp; its values and what each
+rests on in its header and in docs/notes-supply.md). The rows' lane runs so at every place; its on-die supplies over
+the checked bits:
+
+{on_die_section(run)}
+
+### The ripple lane (a figure, not a row)
+
+Beside the rows' lane, bench lane runs the same deck with a sine of 14 mV peak on each chiplet's bench supply at the
+band's worst frequency for the model's budget eye, the two chiplets in opposite phase, and 0.5 ps rms of random
+jitter on every bench edge from a fixed seed (transistors; the model's budget eye beside it is the model's). No row
+reads these figures; where they miss, signoff/pending says so:
+
+{ripple_section(run)}
 
 The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
 the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy

@@ -199,3 +199,34 @@ def test_supply_sensitivities_raise_as_the_runner_does(monkeypatch, tmp_path):
     setup = setup_in(tmp_path)
     with pytest.raises(RuntimeError, match="ngspice failed on supply_dc_ac.sp"):
         blocks.supply_sensitivities(StandInRunner(setup, how="dc fails"), 0.347, 6, 0.344, 1e-8, 6, {})
+
+
+def test_a_spine_clock_that_does_not_follow_is_a_stuck_path(monkeypatch, tmp_path):
+    # the clock spine's run ends but its root's clock rises too few times (a clock buffer too weak to reach its
+    # level): a circuit result, stuck_clock_spine = 1, the Params without spine delays, and the model decides nothing
+    # (so that the model's rows fail on it), not a bench that stops
+    p = model.Params.from_json(CASE)
+    stand_ins(monkeypatch, p)
+
+    def stuck(runner):
+        raise blocks.SpineStuck("spine: ck at column 0: the reference rises 0 times in the window, under 5")
+    monkeypatch.setattr(blocks, "spine_delays", stuck)
+    runner_of(monkeypatch, "dc fails")
+    said = []
+    params, _ = blocks.block_params(setup_in(tmp_path), say=said.append, supply=True)
+    assert "stuck_clock_spine = 1" in said and any("stuck clock_spine: spine: ck at column 0" in s for s in said)
+    assert "clock_spine" in params.stuck_paths and not params.decides()
+    assert params.spine_ck_ps == [] and params.spine_ckb_ps == []
+
+
+def test_a_spine_run_that_fails_still_stops(monkeypatch, tmp_path):
+    # the deck itself failing (ngspice's error, a RuntimeError that is not SpineStuck) is no circuit result
+    p = model.Params.from_json(CASE)
+    stand_ins(monkeypatch, p)
+
+    def fails(runner):
+        raise failed_run("spine")
+    monkeypatch.setattr(blocks, "spine_delays", fails)
+    runner_of(monkeypatch, "dc fails")
+    with pytest.raises(RuntimeError, match="ngspice failed on spine"):
+        blocks.block_params(setup_in(tmp_path), say=[].append, supply=True)

@@ -275,10 +275,12 @@ failed is on the list of open items, signoff/pending.
   | rx_saff | blocks/rx_saff/rx_saff.sch | rx_saff_tb_sample.py (block_rx_saff) | blocks/rx_saff/README.md |
   | rx_div2 | blocks/rx_div2/rx_div2.sch | rx_div2_tb_divide.sp (block_rx_div2) | blocks/rx_div2/README.md |
   | rx_demux2 | blocks/rx_demux2/rx_demux2.sch | rx_demux2_tb_margins.sp (block_rx_demux2) | blocks/rx_demux2/README.md |
-  | rx_clkbuf | blocks/rx_clkbuf/rx_clkbuf.sch | rx_clkbuf_tb_clock.sp (block_rx_clkbuf; its post in rx_saff_tb_sample.py) | blocks/rx_clkbuf/README.md |
+  | rx_clkbuf | blocks/rx_clkbuf/rx_clkbuf.sch | rx_clkbuf_tb_clock.sp (block_rx_clkbuf; its post in rx_saff_tb_sample.py), rx_clkbuf_tb_spine.py (block_rx_spine: the group's clock spine, each column's delay and the skew) | blocks/rx_clkbuf/README.md |
   | rx_databuf | blocks/rx_databuf/rx_databuf.sch | rx_databuf_tb_delay.sp (block_rx_databuf) | blocks/rx_databuf/README.md |
 - Levels above (SPICE written as text): `spice/` — tx_driver, tx_slice, tx_clock, tx_taps, rx_slice, rx_clock,
-  rx_vref (the forwarded reference's receive-side low pass), halswing_slice,
+  rx_vref (the forwarded reference's receive-side low pass), halswing_slice (each chiplet's supplies and ground its
+  own ports; the group's clock spine, rx_spine, an RC ladder of 20 um M6 segments from the clock's column to the
+  eight data columns with each bit's clock pins at its tap, the lane's data bit at the far column 0),
   each net between leaves with its wire load from the floorplan: its length and metal layer, times the kit's
   capacitance per micrometre of that layer (the OpenROAD flow's asap7 platform, setRC.tcl).
 - Floorplan: `docs/floorplan.md` and `docs/floorplan.png` (drawn by `scripts/floorplan.py` from
@@ -291,7 +293,13 @@ failed is on the list of open items, signoff/pending.
   Icarus).
 - Channel (bench side): `halswing/channel.py` (the scikit-rf RLGC model) and `scripts/make_channel.py` (its fitted
   ladder, generated at build); `benches/lib/bump.sp` (150 fF of pad and ESD); `benches/lib/refline.sp` (the forwarded
-  reference's shielded trace, and bench_vref, the reference as the receive blocks' decks get it).
+  reference's shielded trace, and bench_vref, the reference as the receive blocks' decks get it); the line's R and C
+  apart from the die's (line_res_scale, line_cap_scale; `benches/lib/line_scales.sp` for the plain block decks).
+- Each chiplet's supply network (bench side): `benches/lib/supply.sp` (hs_chiplet_supply: the package and
+  interposer's R and L, the group's supply micro-bumps, the on-die decoupling from the kit's DECAPx10 on the
+  floorplan's area for it, `scripts/decap.py`), which the lane puts under each chiplet (docs/notes-supply.md); the
+  ripple lane beside the rows' lane in bench lane (a bounded sine on each chiplet's supply, the two in opposite
+  phase, and random jitter on every bench edge; figures, no row).
 - Benches of the sign-off: `benches/link.py` (benches `model` and `lane`: block simulations, model, the logic's
   training, then for `lane` the whole transistor lane and the model against it), `benches/logic.py` (the logic's
   self-checking bench and reset test), `benches/rx_trim.py`, `benches/tx_trim.py`, `benches/channel.py`.

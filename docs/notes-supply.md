@@ -56,7 +56,7 @@ largest difference), its mean, least and greatest over the checked bits.
 
 ## Each chiplet's level
 `signoff sim signoff/halswing.toml lane ... --at vdd_tx=0.735 --at vdd_rx=0.665` sets each chiplet's bench supply
-(signoff hands them to the bench as $SIGNOFF_VDD_TX and $SIGNOFF_VDD_RX); both default to the corner's vdd. The
+(signoff writes them into the corner's header as .param vdd_tx and .param vdd_rx, which lane.chiplet_levels reads, the model's supply offsets too); both default to the corner's vdd. The
 transmit die's stand-ins swing to its level, the receive states are taken at the receive die's, and the lane prints
 lane_vdd_tx_v and lane_vdd_rx_v. The block simulations and the model's training stay at the corner's vdd.
 
