@@ -30,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from scan_iref import (MARGINS, CODES, ScanError, fmt, holds, limit_text, point_dir, read_header,  # noqa: E402
-                       read_rc, read_time, rows_at, worst_margin)
+                       read_limits, read_rc, read_time, rows_at, worst_margin)
 from wire_moves import read_printed  # noqa: E402
 
 # point: (corner, {--at name: value}, what it is). The Makefile's RANGE_AT_<point> gives the same (tests hold them).
@@ -230,10 +230,7 @@ def main(argv=None):
     try:
         if not args.run.strip():
             raise ScanError("--run is empty: name the runs")
-        limits_path = Path(args.limits)
-        if not limits_path.is_file():
-            raise ScanError(f"{limits_path} is missing")
-        limits = tomllib.loads(limits_path.read_text())
+        limits = read_limits(args.limits)
         runs = read_range(args.range_dir, limits, args.allow_not_run)
         Path(args.md).write_text(markdown(runs, args.run.strip()))
     except (ScanError, tomllib.TOMLDecodeError, KeyError) as error:

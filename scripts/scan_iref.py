@@ -506,6 +506,14 @@ def plot(runs, scale_texts, run_name, path):
     plt.close(fig)
 
 
+def read_limits(path):
+    """The locked limits as a dict; ScanError when the file is missing (tomllib's error when it does not parse)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ScanError(f"{path} is missing")
+    return tomllib.loads(path.read_text())
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("scan_dir")
@@ -519,10 +527,7 @@ def main(argv=None):
     try:
         if not args.run.strip():
             raise ScanError("--run is empty: name the run")
-        limits_path = Path(args.limits)
-        if not limits_path.is_file():
-            raise ScanError(f"{limits_path} is missing")
-        limits = tomllib.loads(limits_path.read_text())
+        limits = read_limits(args.limits)
         scale_texts = args.scales.split()
         runs, models, lowest, ok = scan(args.scan_dir, scale_texts, limits, args.allow_not_run)
         tree = tree_text(args.scan_dir)

@@ -563,7 +563,7 @@ the entries after them name their runs.
     first 0.25 ns while each die's supply less its ground stays within 8 mV and is within 0.5 mV of its level after
     0.5 ns (a scratch run of the deck at tt, 5 ns). Fix: run_lane's last try is the deck at 2 ps without KLU
     (retry_sparse_deck); with it the rows' lane at that place ran (519 s): 0 of 383 bits wrong, the flop input's eye
-    0.894 UI (the last CI run on ideal sources 0.892), rx_swing 161.0 mV (159.9), the energy 0.03943 pJ/bit (0.03947),
+    0.894 UI (the CI-form run of 1b1115f on ideal sources 0.892), rx_swing 161.0 mV (159.9), the energy 0.03943 pJ/bit (0.03947),
     the least margin 52.2 ps (52.2), every row of bench lane met at that place; its ripple lane (KLU, 2.5 ps) ran over
     run_lane's 55 minutes and was stopped (619 s at ff with the wires as estimated): RIPPLE_PLACES leaves it out.
   - The ripple lane at ss with doubled wires: 25 of 383 bits wrong, the flop input's eye 0.609 UI, the least
@@ -581,7 +581,7 @@ the entries after them name their runs.
     receive chiplet at -14 mV; the transmit start's inner nodes left at the first deck's level, 27 mV off) had 10 of
     383 bits wrong, the flop input's eye 0.123 UI and the least margin 2.1 ps (the ck flop, before the data's next
     crossing), again least in the first 8 ns: both extremes fail there.
-  Figures of these runs, the rows' lane on its networks against the last CI run's on ideal sources (the same codes
+  Figures of these runs, the rows' lane on its networks against the CI-form run of 1b1115f on ideal sources (the same codes
   at every place): bits wrong 0 of 383 at tt, ss, ff, with both wire scales at tt and ss; the flop input's eye
   0.901 / 0.912 / 0.808 / 0.557 / 0.933 UI (tt, tt doubled wires, ss, ss doubled, ff) against 0.899 / 0.921 / 0.807 /
   0.550 / 0.933; rx_swing 106.7 / 103.2 / 89.7 / 96.7 / 159.6 mV against 106.7 / 102.5 / 90.0 / 97.2 / 159.0; the
@@ -809,6 +809,16 @@ the entries after them name their runs.
   sooner, as the lane's are there, the training alone (scratch) kept rx 2. At tt with doubled wires the logic now
   trains tx 8 / rx 7 (the CI run's tx 7 / rx 5 gave 0.921 UI) and the lane's eye is 0.753 UI, 0 errors, the model
   4.5 % of it. Open: pending row training_shortfall (the model's notes, same section).
+- On the tree with the clock spine's ladder (bench lane at ss with doubled wires on the merge of the spine, before the
+  chiplets' networks, /work/runs/main/m1/ss2: its waveforms against the model on its own parameters), the same change of the model's clock
+  path (+5.4 / +1.6 ps) and data front end (-4.1 / -2.0 ps) to the lane's left the training at rx 1 (scratch
+  trainings on the model). What decides the code is the flop's own flip, a falling d taken about 22 ps later than a
+  rising one (2.76 against 24.78 ps, the vernier): with both flips at their mean the training keeps rx 2. The vernier
+  was then given its clock through rx_clock's buffers and the spine's ladder, as the lane's flop at column 0 gets it
+  (ck's rise 117 ps against 48 on the lumped load; a scratch branch, not merged): the flips moved about 1 ps and the
+  lane at ss with doubled wires was again 0.550 UI at rx 1, 0 errors. Counted at the flop (each edge less its
+  direction's flip) rx 1 and rx 2 are within 2 ps; the eye at vdd/2 on d leaves the flip out. Open: pending row
+  wire2x_eye_aim.
 
 ## Block benches (blocks/<cell>/)
 Figures first written in 2effc36 and c88d2dc (the leaves redrawn, with their block benches).

@@ -84,9 +84,12 @@ Both lanes print least_margin_ps, the least of ck_flop_after_ps, ck_flop_before_
 ckb_flop_before_ps, and least_margin_which (1 to 4 in that order).
 
 ## Runs
-Bench lane on this tree (`signoff sim signoff/halswing.toml lane --corner C`, each corner with both wire scales, and
-ff with doubled wires again after the fix of the design failures' "The two chiplets on their own supplies, in this
-tree"; transistors), the rows' lane on its networks and, beside it, the ripple lane:
+The figures of the CI-form run of a669027 (both lanes at every place, the on-die supplies, the model's budget eye
+beside them) are in the datasheet, section 3, and the ripple lane's misses in signoff/pending (ripple_lane). The
+table below is bench lane on the tree that first put the networks in (before the group's clock spine was drawn as its
+ladder and the model took the serialiser's ramps; `signoff sim signoff/halswing.toml lane --corner C`, each corner
+with both wire scales, and ff with doubled wires again after the fix of the design failures' "The two chiplets on
+their own supplies, in this tree"; transistors), the rows' lane on its networks and, beside it, the ripple lane:
 
 | place | bits wrong | eye (UI) | swing (mV) | energy (pJ/bit) | least margin (ps) | ripple lane: bits wrong, eye, least margin | on-die sine (mV) | CPU rows / ripple (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -100,7 +103,7 @@ tree"; transistors), the rows' lane on its networks and, beside it, the ripple l
 Every row of bench lane was met at all six places. At ff with doubled wires (`--corner ff --at wire_scale=2`) the
 rows' lane ran on its last try without KLU (the design failures, "The two chiplets on their own supplies, in this
 tree"), and its ripple lane ran over run_lane's 55 minutes and was stopped (ripple_ran = 0), so RIPPLE_PLACES leaves
-that place out. The same figures on ideal sources (the last CI run, same codes):
+that place out. The same figures on ideal sources (the CI-form run of 1b1115f, same codes):
 eye 0.899 / 0.921 / 0.807 / 0.550 / 0.933 UI, energy 0.02977 / 0.03711 / 0.02812 / 0.03608 / 0.03255 pJ/bit,
 least margin 49.0 / 52.8 / 43.5 / 25.0 / 53.4 ps. The on-die supplies less their grounds: their mean over the
 checked bits 0.13 to 0.39 mV under the bench's level, their first and last 64 bits' means within 0.09 mV, their
