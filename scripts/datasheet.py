@@ -127,6 +127,13 @@ class Run:
             return base / f"{corner}_wire_scale_1.0"
         return base / corner
 
+    def notes(self, bench, corner, wire=1.0):
+        """The bench's notes at the place (its log's lines that start with '# ', without it); [] without a log."""
+        log = self.bench_dir(bench, corner, wire) / "command.log"
+        if not log.is_file():
+            return []
+        return [line[2:].strip() for line in log.read_text().splitlines() if line.startswith("# ")]
+
     def printed(self, bench, corner, wire=1.0):
         """{name: value} that the bench printed at the place, or None (recorded as missing) where its log is absent
         or printed no figure; a figure line that does not parse raises (wire_moves.read_printed)."""
@@ -403,6 +410,8 @@ RIPPLE = [
     ("ripple_stat_eye_budget_width_bit0_ui", "the model's budget eye at that place, bit 0 (UI)"),
     ("cpu_ripple_lane_s", "its transient's CPU (s)"),
 ]
+# bench lane's note at a place outside RIPPLE_PLACES (benches/link.py)
+RIPPLE_NOTE = "the ripple lane does not run at corner {corner}, wire scale {wire} (RIPPLE_PLACES)"
 # The on-die supplies of the rows' lane (bench lane: each chiplet's rail at the die, over the checked bits).
 ON_DIE = [(f"lane_supply_{side}_{rail}_{what}_mv", f"{die} die's {rail} supply, {text} (mV)")
           for side, die in (("tx", "transmit"), ("rx", "receive")) for rail in ("data", "clock")
@@ -417,10 +426,20 @@ def ripple_section(run):
     """The ripple lane's figures at every place (bench lane), a place where it did not run marked so."""
     head = "| figure | " + " | ".join(place_name(c, w) for c, w in places()) + " |"
     lines = [head, "|" + "---|" * (len(places()) + 1)]
-    ran = {(c, w): run.figure("lane", c, "ripple_ran", w) for c, w in places()}
+    # ripple_ran: 1 ran, 0 did not (a note says why); absent where the place is outside RIPPLE_PLACES (bench lane
+    # then notes "the ripple lane does not run at corner ..."), read from its note
+    ran = {}
+    for c, w in places():
+        ran[(c, w)] = run.figure("lane", c, "ripple_ran", w, count=False)
+        if ran[(c, w)] is None and run.printed("lane", c, w) is not None:
+            log = RIPPLE_NOTE.format(corner=c, wire=f"{w:g}")
+            ran[(c, w)] = "outside" if log in run.notes("lane", c, w) else None
+            if ran[(c, w)] is None:
+                run.missing.append(("lane.ripple_ran", place_name(c, w), "not printed, and no note of RIPPLE_PLACES"))
     for name, what in RIPPLE:
         cells = [fmt(run.figure("lane", c, name, w)) if ran[(c, w)] == 1 else
-                 ("not run" if ran[(c, w)] == 0 else "-") for c, w in places()]
+                 ("not run" if ran[(c, w)] == 0 else "not run (RIPPLE_PLACES)" if ran[(c, w)] == "outside" else "-")
+                 for c, w in places()]
         lines.append(f"| {what} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -5,8 +5,8 @@ interposer, pre-layout on the ASAP7 FinFET models at 0.7 V: one data bit and its
 pulsed driver with trim legs and a keeper; an inverter receiver whose current iref sets, StrongARM flops on both clock edges), the
 16-bit bus in SystemVerilog logic and a Python model, on which the logic trains the link. Datasheet: docs/datasheet.md.
 Its sign-off is **signoff** (`signoff run signoff/halswing.toml`, below): only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI form of .ci/run on a clean clone of 64c907c ended
-`SIGNOFF PASS` in 2,322 s (below, "The run"); signoff/pending lists what is not met or not built.
+off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI form of .ci/run on a clean clone of a669027 ended
+`SIGNOFF PASS` in 3,283 s (below, "The run"); signoff/pending lists what is not met or not built.
 
 ```
  TX chiplet                                                                  RX chiplet
@@ -21,25 +21,25 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI for
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
 ```
 ## Results
-Run: the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
+Run: the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
 
 | row | limit | unit | tt | ss | ff | tt wires x2 | ss wires x2 | ff wires x2 | source |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.9 | 89.6 | 160.2 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.9167 | 0.8099 | 0.9255 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03042 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03042 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.017 | 0.1555 | 1.395 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 4.321 | 5.361 | 7.083 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 1.646 | 3.965 | 1.73 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03711 | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 103.4 | 96.89 | 158.4 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9093 | 0.5496 | 0.9271 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03813 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
@@ -50,8 +50,8 @@ Run: the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5371 | 0.7854 | - | - | - | model |
-| training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7021 | 0.324 | 0.7423 | - | - | - | model |
+| training_time | <= 10 | us | 7.925 | 7.099 | 7.111 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 8 | - | - | - | - | - | logic (Icarus) |
@@ -65,35 +65,47 @@ Run: the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:
 
 ### The run
 The table above comes from one run: the CI form of .ci/run (`signoff run -j 32 signoff/halswing.toml` and make test
-beside it) on a clean clone of commit 64c907c with shared/ beside it, an empty HOME, CI=true and no standard input,
-on this project's 8-core machine with nothing else running, started on 2026-12-23 at 08:52 UTC (scripts/datasheet.py
-made the table, docs/datasheet.md and the plots from that run's folder, scripts/wire_moves.py the two tables below,
+beside it) on a clean clone of commit a669027 with shared/ beside it, an empty HOME, CI=true and no standard input,
+on this project's 8-core machine, started on 2026-12-23 at 14:22 UTC (scripts/datasheet.py made the table,
+docs/datasheet.md and the plots from that run's folder, scripts/wire_moves.py the two tables below,
 scripts/layout_png.py docs/layout.png from its routed GDS). Nothing is stored between benches or runs. Its last line
-was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 1,366 s and the faults were caught, 5 of 5, in 923 s
-(rx_trim_offset -16.7 mV at tt for the trim leg's gate; logic_bench 366 checks for the uncleared count; stat_eye_width
-0 UI at tt for the clock buffer's fins; flow_hold_fast -11.7 ps for the hold margin's sign, the whole flow on its copy;
-the flow's set-up stopping on GPL-0301 for the core's utilization); make test passed 773 tests; the whole of CI took
-2,322 s, 39 minutes (Design failures, "CI time": within the 60 minutes that CI's form is to keep, over the 30 it
-aims at). signoff/pending, printed at its end, lists what is not met or not built: rx_reference, stat_eye_budget,
-two_chiplets, range_ends, training_shortfall, tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins
-and flow_cost. The tree handed in after it differs from 64c907c in docs, the figures' runs named in signoff/pending
-and a comment of block_rx_bias's script (a bench that no row reads; make test in a new user's clean clone of the
-handed-in tree passed its 773 tests).
+was `SIGNOFF PASS`: the spec check met 33 of its 33 items in 2,382 s and the faults were caught, 5 of 5, in
+870 s; make test passed 889 tests; the whole of CI took 3,283 s (54 minutes: within the 60 minutes
+that CI's form is to keep, over the 30 it aims at; the design failures, "CI time"). A run of the same form on
+57c0b28 before it met every row but missed one fault: with rx_clkbuf's last pull-up at 4 fins of 64 the spine's
+block simulation stopped bench model at ss and ff where it should have found a stuck clock, so the fault's row had no
+figure there (a669027 makes that a stuck path, stuck_clock_spine, and the row then fails on it: the design
+failures, "Faults"); its rows' figures are the same as a669027's. signoff/pending, printed at the end, lists what is
+not met or not built: rx_reference, stat_eye_budget, ripple_lane, range_ends, training_shortfall, wire2x_eye_aim,
+tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins and flow_cost.
 
-Against the table of the run before (the CI-form run of 93e44e6, which the README held before), no row moved: the
-circuits are the same. Between the two, rx_amp's fourth and fifth cuts with loops on the forwarded reference were
-drawn or simulated and not kept (rx_amp's notes, "The forwarded reference": the fifth, its schematic at b1c9304, met
-the threshold's DC aim against its own supply at every corner, but at its trained codes bench lane at ff found no bit
-alignment and at ss with doubled wires its flop-input eye was 0.502 UI; pending row rx_reference), and block_rx_bias
-now checks its start-up against an operating point behind the same 10 ohm as the start-up's supply.
+What this run carries that the README's run before (the CI-form run of 64c907c) did not, each in the datasheet's
+section 3 with its figures:
+- each chiplet on its own supply network (benches/lib/supply.sp: the package and interposer's 0.1 ohm and 100 pH,
+  the group's supply micro-bumps, 58.4 pF of on-die decoupling on each supply from the kit's DECAPx10 on the
+  floorplan's area for it; docs/notes-supply.md), the slice metered at its four supply ports: every row met at every
+  place; the on-die supplies within 0.4 mV of the bench's level on average;
+- beside the rows' lane, the ripple lane (a sine of 14 mV peak at 10 MHz on each chiplet's bench supply, the two in
+  opposite phase, 0.5 ps rms of jitter on every bench edge): bits wrong 0 / 1 / 0 at tt / ss / ff, 0 at tt with
+  doubled wires, 34 at ss with doubled wires (not run at ff with doubled wires); the model's budget eye at those
+  places 0 UI (pending rows ripple_lane, stat_eye_budget);
+- the group's clock spine as its RC ladder to the eight data columns, the lane's data bit at the far column 0: the
+  far column's clock 4.7 / 5.1 / 4.3 ps after the lumped clock's at tt / ss / ff and 18.5 / 18.9 / 16.9 ps with
+  doubled wires, the skew across the group 21 ps at ss with doubled wires (ck's columns 0 and 8 against 3 and 5;
+  block simulations, transistors), which the model gives each data line of the bus; rx_databuf now drives d through
+  two of the spine's segments (40 um of M6);
+- the model with the serialiser's ramps (the model's notes, "The model at ss with doubled wires"): its flop-input
+  width within 1.6 to 10.5 % of the lane's at all six places (44.1 % at ss with doubled wires before), bench lane's
+  least sampling margin one figure (least_margin_ps);
+- the line's R and C apart from the die's (line_res_scale, line_cap_scale) and `make range-ends` (below).
 
 The logic's flow (bench flow: the kit's stock OpenROAD flow on the logic, 8 threads, routed; docs/layout.png): worst
 setup slack +60.2 ps at the slow corner and +136.9 ps at the fast, worst hold slack +39.8 ps and +16.5 ps, 0
-violations left by detailed routing; bench flow took 1,366 s wall and 3,961 CPU-s at 8 threads beside the transistor
-benches (the flow's notes, "Halving the flow's cost": the half is not reached). The logic's power at 1 GHz (the routed
-layout's report_power, vectorless, random data on tx_word and rxd): 19.85 mW at the slow corner and 23.97 mW at the
-fast, 0.155 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a bit, beside the slice's 0.0298 pJ/bit at tt
-(transistors); its cells 3,386 um2 at 39 % utilization.
+violations left by detailed routing (the same as in the run before: the logic is unchanged); bench flow took 1,689 s
+wall and 4,019 CPU-s at 8 threads beside the transistor benches (the flow's notes, "Halving the flow's cost": the half
+is not reached). The logic's power at 1 GHz (the routed layout's report_power, vectorless, random data on tx_word and
+rxd): 19.85 mW at the slow corner and 23.97 mW at the fast, 0.155 and 0.187 pJ a bit of the 16-bit bus at 8 Gb/s a
+bit, beside the slice's 0.0304 pJ/bit at tt (transistors); its cells 3,386 um2 at 39 % utilization.
 
 "transistors" is ngspice 45 on the schematic netlists with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and
 the floorplan's wire loads (no layout of the slice exists); "model" is halswing/model.py on block figures that the
@@ -101,35 +113,36 @@ same bench simulated at that corner; "logic" is the RTL in Icarus; the flow's ro
 on the logic, routed. The lane (bench lane): the 383 checked bits (255 PRBS7, 64 ones, 64 zeros) at 8 Gb/s in one
 run a corner and wire scale, after a 16-bit preamble, both neighbours driven with their own PRBS7, every line
 started at the settled level that the block simulations measured at its code, at the codes that the logic found on
-the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 6, 8 / 6; ss 8 / 3, 9 / 6; ff 7 / 6, 7 / 6; with
-doubled wires tt 7 / 5, 7 / 5; ss 7 / 1, 8 / 6; ff 7 / 7, 6 / 6). A short run proves no low error rate: the lane
+the model for bit 0 and its clock (tx / rx, clock tx / rx: tt 8 / 7, 8 / 6; ss 8 / 3, 9 / 7; ff 7 / 5, 8 / 4; with
+doubled wires tt 7 / 5, 7 / 5; ss 7 / 1, 8 / 6; ff 6 / 5, 6 / 6). A short run proves no low error rate: the lane
 checks 383 bits a corner; the model's long runs sent 10^5 bits of PRBS7 through each of the 16 bits at every corner
-(1.6e6 bits, 0 errors at tt, ss and ff: an estimate with the noise and jitter of docs/datasheet.md, section 5).
+(an estimate with the noise and jitter of docs/datasheet.md, section 5).
 
 Where the flops sample (bench lane, transistors, the same run; ck's high time mean over the checked windows, then each
-flop's least time from the data's last crossing to its sampling edge / from it to the next crossing; the datasheet,
-section 3, has every figure):
+flop's least time from the data's last crossing to its sampling edge / from it to the next crossing, and the least of
+the four; the datasheet, section 3, has every figure):
 
-| place | ck high (ps) | ck flop (ps) | ckb flop (ps) |
-|---|---|---|---|
-| tt | 130.5 | 49.0 / 58.7 | 55.3 / 52.9 |
-| ss | 134.4 | 43.5 / 54.3 | 52.1 / 46.1 |
-| ff | 128.2 | 53.4 / 61.3 | 56.7 / 56.5 |
-| tt, wires x2 | 125.3 | 53.4 / 56.7 | 52.8 / 56.4 |
-| ss, wires x2 | 120.9 | 41.7 / 25.1 | 33.7 / 35.1 |
-| ff, wires x2 | 127.2 | 52.2 / 58.3 | 53.0 / 55.1 |
+| place | ck high (ps) | ck flop (ps) | ckb flop (ps) | least (ps) |
+|---|---|---|---|---|
+| tt | 130.6 | 50.6 / 59.3 | 57.1 / 53.6 | 50.6 |
+| ss | 129.3 | 45.1 / 53.5 | 49.3 / 50.1 | 45.1 |
+| ff | 139.8 | 48.3 / 65.6 | 63.5 / 48.6 | 48.3 |
+| tt, wires x2 | 124.2 | 59.5 / 51.0 | 57.6 / 49.8 | 49.8 |
+| ss, wires x2 | 119.4 | 43.4 / 21.5 | 36.7 / 32.2 | 21.5 |
+| ff, wires x2 | 126.4 | 61.5 / 53.5 | 61.6 / 50.8 | 50.8 |
 
-At ss with doubled wires the ck flop keeps 25.1 ps before the data's next crossing, the least of the six places;
-there the model's eye width is 44.1 % off the lane's (bench lane's model_width_err_pct, no row reads that place) and
-the flop-input eye is 0.550 UI, the same as in the run before.
+At ss with doubled wires the ck flop keeps 21.5 ps before the data's next crossing, the least of the six places
+(25.1 in the run before, with the spine lumped at its root); the flop-input eye there is 0.550 UI, the model 10.5 %
+of it, against the aim of 0.7 UI (pending row wire2x_eye_aim: the training keeps data rx 1, where the flop's own
+flips, a falling d taken about 22 ps later than a rising one, make rx 1 and rx 2 equal within 2 ps at the decision).
 
 Further figures of the same run (transistors unless said): latency from the first checked bit's window to its rxd
-sample 675 / 781 / 612 ps (tt / ss / ff); energy at tt 0.0298 pJ/bit = data 0.0176 + clock / 8 0.0122 (0.0371 with
+sample 678 / 783 / 622 ps (tt / ss / ff); energy at tt 0.0304 pJ/bit = data 0.0182 + clock / 8 0.0122 (0.0381 with
 doubled wires), against 0.0672 pJ/bit for a full-swing inverter on the same 0.820 pF line at the pattern's transition
-density (from the channel's capacitance), 2.26x; over the pattern's 255 PRBS7 bits alone 0.0362 pJ/bit against
-0.1009, 2.79x (docs/datasheet.md, the energy by block on both). The budget between two chiplets (bench model, the
+density (from the channel's capacitance), 2.21x; over the pattern's 255 PRBS7 bits alone 0.0371 pJ/bit against
+0.1009, 2.72x (docs/datasheet.md, the energy by block on both). The budget between two chiplets (bench model, the
 model on block simulations of the transistors): under a ripple of 14 mV peak on each chiplet's supply the eye closes
-at every corner (stat_eye_budget_width 0 / 0 / 0 UI; 0.664 / 0.501 / 0.737 UI without the ripple), the receivers'
+at every corner (stat_eye_budget_width 0 / 0 / 0 UI; 0.653 / 0.292 / 0.694 UI without the ripple), the receivers'
 threshold still following their own supply (0.52 / 0.47 / 0.50 mV a mV) and the line's level against it 0.63 / 0.55
 / 0.66 mV a mV of the transmitter's (pending rows stat_eye_budget and rx_reference).
 
@@ -148,81 +161,80 @@ lane does not make the statistical eye or the transmitter window, so those print
 | prbs_bits | tt | 383 | 383 | +0 |
 | prbs_bits | ss | 383 | 383 | +0 |
 | prbs_bits | ff | 383 | 383 | +0 |
-| rx_swing | tt | 106.7 | 102.5 | -4.176 |
-| rx_swing | ss | 90.04 | 97.17 | +7.134 |
-| rx_swing | ff | 159 | 159.9 | +0.932 |
-| eye_width | tt | 0.8988 | 0.9213 | +0.02245 |
-| eye_width | ss | 0.807 | 0.55 | -0.257 |
-| eye_width | ff | 0.9327 | 0.8918 | -0.0409 |
-| energy | tt | 0.02977 | 0.03711 | +0.007344 |
-| energy_stretch | tt | 0.02977 | 0.03711 | +0.007344 |
+| rx_swing | tt | 106.9 | 103.4 | -3.492 |
+| rx_swing | ss | 89.6 | 96.89 | +7.287 |
+| rx_swing | ff | 160.2 | 158.4 | -1.738 |
+| eye_width | tt | 0.9167 | 0.9093 | -0.007389 |
+| eye_width | ss | 0.8099 | 0.5496 | -0.2603 |
+| eye_width | ff | 0.9255 | 0.9271 | +0.001619 |
+| energy | tt | 0.03042 | 0.03813 | +0.00771 |
+| energy_stretch | tt | 0.03042 | 0.03813 | +0.00771 |
 | full_swing_energy | tt | 0.06718 | 0.06718 | +0 |
-| model_height_agree | tt | 6.017 | 0.1136 | -5.903 |
-| model_height_agree | ss | 0.1555 | 4.391 | +4.235 |
-| model_height_agree | ff | 1.395 | 5.067 | +3.672 |
-| model_width_agree | tt | 5.148 | 2.608 | -2.54 |
-| model_width_agree | ss | 16.54 | 44.07 | +27.53 |
-| model_width_agree | ff | 2.136 | 2.76 | +0.6238 |
-| stat_eye_width | tt | 0.7121 | - | - |
-| stat_eye_width | ss | 0.5371 | - | - |
-| stat_eye_width | ff | 0.7854 | - | - |
-| training_time | tt | 7.855 | 7.615 | -0.24 |
-| training_time | ss | 7.135 | 7.886 | +0.751 |
-| training_time | ff | 7.951 | 7.774 | -0.177 |
+| model_height_agree | tt | 4.321 | 1.671 | -2.65 |
+| model_height_agree | ss | 5.361 | 8.213 | +2.851 |
+| model_height_agree | ff | 7.083 | 1.829 | -5.254 |
+| model_width_agree | tt | 1.646 | 6.464 | +4.818 |
+| model_width_agree | ss | 3.965 | 10.54 | +6.577 |
+| model_width_agree | ff | 1.73 | 2.139 | +0.4092 |
+| stat_eye_width | tt | 0.7021 | - | - |
+| stat_eye_width | ss | 0.324 | - | - |
+| stat_eye_width | ff | 0.7423 | - | - |
+| training_time | tt | 7.925 | 7.584 | -0.341 |
+| training_time | ss | 7.099 | 7.597 | +0.498 |
+| training_time | ff | 7.111 | 7.871 | +0.76 |
 | tx_window | tt | 2 | - | - |
 | tx_window | ss | 2 | - | - |
 | tx_window | ff | 1 | - | - |
 
 | block (energy a bit at tt, fJ) | wires as estimated | wires doubled | change |
 |---|---|---|---|
-| rxc_buf | 2.86 | 4.73 | +1.87 |
-| rxc_div | 2.37 | 4.21 | +1.84 |
-| rx_buf | 1.57 | 2.44 | +0.866 |
-| tx_drv_drive | 7.12 | 7.73 | +0.612 |
+| rxc_div | 2.37 | 4.17 | +1.8 |
+| rxc_buf | 2.86 | 4.59 | +1.73 |
+| rx_buf | 2.19 | 3.66 | +1.47 |
+| tx_drv_drive | 7.12 | 7.72 | +0.6 |
 | tx_drv_pulse | 2.5 | 2.94 | +0.439 |
-| tx_mux | 0.677 | 0.951 | +0.274 |
-| txc_drv_drive | 2.64 | 2.87 | +0.225 |
-| rx_dmb | 0.331 | 0.538 | +0.207 |
-| rx_dma | 0.32 | 0.52 | +0.199 |
-| rx_sb | 0.353 | 0.536 | +0.183 |
-| rx_sa | 0.351 | 0.533 | +0.182 |
-| txc_drv_pulse | 0.923 | 1.08 | +0.162 |
+| tx_mux | 0.676 | 0.951 | +0.275 |
+| txc_drv_drive | 2.64 | 2.86 | +0.225 |
+| rx_dmb | 0.331 | 0.537 | +0.206 |
+| rx_dma | 0.32 | 0.519 | +0.198 |
+| rx_sb | 0.353 | 0.544 | +0.191 |
+| rx_sa | 0.35 | 0.54 | +0.19 |
+| txc_drv_pulse | 0.923 | 1.08 | +0.161 |
 | rx_res | 0.187 | 0.291 | +0.104 |
-| txc_mux | 0.145 | 0.213 | +0.0678 |
-| rx_amp | 4.15 | 4.19 | +0.0457 |
-| rxc_res | 0.073 | 0.111 | +0.0384 |
-| rxc_amp | 0.551 | 0.573 | +0.0217 |
-| taps_str | 2.64 | 2.65 | +0.00333 |
-| txc_drv_keep | -1.28e-06 | -1.22e-06 | +6.41e-08 |
-| tx_drv_keep | 1.22e-05 | 1.06e-05 | -1.59e-06 |
-| load | -1.66e-06 | -6.96e-05 | -6.8e-05 |
+| txc_mux | 0.145 | 0.212 | +0.0676 |
+| rxc_res | 0.0729 | 0.111 | +0.0384 |
+| rxc_amp | 0.551 | 0.573 | +0.0214 |
+| taps_str | 2.64 | 2.65 | +0.00325 |
+| txc_drv_keep | -1.39e-06 | -1.34e-06 | +5.01e-08 |
+| tx_drv_keep | 1.12e-05 | 9.49e-06 | -1.72e-06 |
+| rx_amp | 4.21 | 4.19 | -0.0148 |
 
 Why the large moves, read from the same run's figures (bench lane's printed figures at each node, transistors
 unless said):
-- Energy at tt, 0.0298 to 0.0371 pJ/bit: the receive side's buffers pay for the wires. The clock buffer and the
-  divider drive the six spine nets (+1.9 and +1.8 fJ, an eighth each to a bit), the data's matched buffer its own
-  wire (+0.9 fJ); the data's tx_drive and tx_pulse add 1.1 fJ (the pad and pulse-gate wires), its mux 0.3 (the data
-  and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their local wires). rx_amp, the string
-  and the keepers do not move.
-- ss, doubled wires: the flop-input eye narrows from 0.807 to 0.550 UI, every bit still through (0 of 383 wrong) at
-  the codes trained on the model (bit 0 tx 7 / rx 1, its clock tx 8 / rx 6): the clock centring puts ck high at
-  120.9 ps (104.2 to 138.5) and the ck flop 41.7 ps after the data's last crossing and 25.1 ps before the next. The
-  model's width there is 44.1 % off the lane's (no row reads the model at doubled wires; pending row
-  training_shortfall).
-- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by +0.022 UI at tt and -0.041 UI at
-  ff, and the model agrees with the lane within 3 % (eye width) and 6 % (bump height).
-- rx_swing: the swing at the bump moves by at most 7.1 mV (ss: 90.0 to 97.2 mV); it stays within 80 to 170 mV at
-  every corner with either wire scale (ff 159.9 mV).
+- Energy at tt, 0.0304 to 0.0381 pJ/bit: the receive side's buffers pay for the wires. The clock divider and the
+  clock buffer drive the six spine nets (+1.8 and +1.7 fJ, an eighth each to a bit), the data's matched buffer its own
+  wire and its two spine segments (+1.5 fJ); the data's tx_drive and tx_pulse add 1.0 fJ (the pad and pulse-gate
+  wires), its mux 0.3 (the data and phase wires), the clock's transmitter 0.5, the flops and demuxes 0.8 (their local
+  wires). rx_amp, the string and the keepers do not move.
+- ss, doubled wires: the flop-input eye narrows from 0.810 to 0.550 UI, every bit still through (0 of 383 wrong) at
+  the codes trained on the model (bit 0 tx 7 / rx 1, its clock tx 8 / rx 6): ck is high 119.4 ps on average and the
+  ck flop samples 43.4 ps after the data's last crossing and 21.5 ps before the next, the far column's clock 18.9 ps
+  after the lumped clock's. The model's width there is 10.5 % of the lane's (44.1 % in the run before; no row reads
+  the model at doubled wires; pending row wire2x_eye_aim).
+- tt and ff, doubled wires: every bit comes through; the flop-input eye moves by -0.007 UI at tt and +0.002 UI at
+  ff, and the model agrees with the lane within 6.5 % (eye width) and 2 % (bump height).
+- rx_swing: the swing at the bump moves by at most 7.3 mV (ss: 89.6 to 96.9 mV); it stays within 80 to 170 mV at
+  every corner with either wire scale (ff 160.2 mV).
 
 ![eye at the flop input at each corner (transistors, bench lane of that run)](docs/eye_flop.png)
 
 The eye at the flop input: drawn by scripts/datasheet.py (halswing/plots.py) from bench lane's waveforms at tt, ss
-and ff in the CI-form run of 64c907c (transistors).
+and ff in the CI-form run of a669027 (transistors).
 
 ![margin scans: statistical eye width against threshold offset (model, bench model of that run)](docs/margin_scan.png)
 
 The margin scans: bench model's margin_scan.png at tt, ss and ff (drawn by benches/link.py), set side by side by
-scripts/datasheet.py, from the CI-form run of 64c907c (model).
+scripts/datasheet.py, from the CI-form run of a669027 (model).
 
 
 The datasheet, docs/datasheet.md (made by `scripts/datasheet.py` from one run's folder: `make datasheet
@@ -240,7 +252,7 @@ keeper on the transmit side; across a micro-bump, the 2 mm trace and a micro-bum
 switched threshold-trim legs on local rails whose header and footer a bias generator sets from iref, a restoring
 inverter, a buffer matched to the clock's, two StrongARM flops on both clock edges, a divide-by-two and two 1:2
 demultiplexers on the receive side. The line rests near mid-supply and swings
-about 100 mV at tt (rx_swing 106.7 mV; 90.0 at ss, 159.0 at ff: bench lane in the CI-form run of 64c907c,
+about 100 mV at tt (rx_swing 106.9 mV; 89.6 at ss, 160.2 at ff: bench lane in the CI-form run of a669027,
 transistors). The group's resistor string holds the keepers' taps (1 pF on each) and gives vmid from a divider of
 its own, which the transmit chiplet forwards on a bump of its own over a shielded trace to the receive chiplet's
 rx_vref; the receivers' port vref takes it, but their bias does not use it yet: five cuts whose loops took it are

@@ -1,6 +1,6 @@
 # halswing: datasheet
 
-Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)**. Every figure below is from that run
+Made by `scripts/datasheet.py` from the folder of one run: **the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)**. Every figure below is from that run
 unless it says otherwise, and each names its source: transistors, model, logic (Icarus) or the logic's flow.
 A "-" is a figure that the run does not hold; the last section lists each one.
 
@@ -17,9 +17,11 @@ registers, the training sequencer) and a Python model built from block simulatio
 section 2 holds this run's figure at every corner). No layout exists: every transistor figure is from the schematic
 netlists with estimated wire loads.
 
-Supply: one supply, 0.7 V +-5 %, metered as two sources, vddd for the data bit's blocks and vddc for the clock
-path's, so that energy a bit = (E(vddd) + E(vddc) / 8) / bits; no second supply or external reference (iref is the
-bench's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
+Supplies: each chiplet has its own, 0.7 V +-5 %, reached through a network of its own (section 3), each split in two
+rails, vddd_t / vddd_r for the data bit's blocks and vddc_t / vddc_r for the clock path's, so that energy a bit =
+(E(vddd_t + vddd_r) + E(vddc_t + vddc_r) / 8) / bits, each metered at the slice's port (the network's own loss is
+not the slice's); the receivers' reference is forwarded from the transmitter's string (iref is the receive
+chiplet's reference current). Temperature 0 to 100 C. The corners of every bench (the specification's, from the
 locked limits file; res_scale and cap_scale multiply every resistor and capacitor, wire_scale every estimated wire
 load, and the rows "*_wire2x" run at wire_scale 2):
 
@@ -49,13 +51,16 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
 | rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
 | rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), for the deserialiser |
-| sh0, sh2..sh3, sh5..sh8 | TX | out | the group's string's vhi on the taps' spine at the group's other columns (column K: shK; the data bit is column 1, the clock column 4), for those lines' keepers |
-| sm0, sm2..sm3, sm5..sm8 | TX | out | the same for vmid |
-| sl0, sl2..sl3, sl5..sl8 | TX | out | the same for vlo |
+| sh1..sh3, sh5..sh8 | TX | out | the group's string's vhi on the taps' spine at the group's other columns (column K: shK; the data bit is column 0, the clock column 4), for those lines' keepers |
+| sm1..sm3, sm5..sm8 | TX | out | the same for vmid |
+| sl1..sl3, sl5..sl8 | TX | out | the same for vlo |
 | iref | RX | in | the bench's reference current (10 uA in the lane's bench, benches/lib/iref.sp), half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it |
-| vddd | both | supply | the data bit's blocks on both chiplets, 0.7 V +-5 % |
-| vddc | both | supply | the clock path's blocks on both chiplets, the same supply as vddd, metered apart |
-| vss | both | ground | ground |
+| vddd_t | TX | supply | the data bit's blocks on the transmit chiplet, 0.7 V +-5 % at the die |
+| vddc_t | TX | supply | the clock path's blocks and the group's string on the transmit chiplet, the same supply as vddd_t, metered apart |
+| vss_t | TX | ground | the transmit chiplet's ground |
+| vddd_r | RX | supply | the data bit's blocks on the receive chiplet, 0.7 V +-5 % at the die |
+| vddc_r | RX | supply | the clock path's blocks on the receive chiplet, the same supply as vddd_r, metered apart |
+| vss_r | RX | ground | the receive chiplet's ground |
 
 ### Modes, registers and training
 
@@ -124,17 +129,17 @@ then ran at):
 
 | corner | training time (us), row training_time | trained codes of bit 0 tx / rx | its clock's tx / rx | training | source |
 |---|---|---|---|---|---|
-| tt | 7.855 | 8 / 6 | 8 / 6 | trained | logic on the model (bench model) |
-| ss | 7.135 | 8 / 3 | 9 / 6 | trained | logic on the model (bench model) |
-| ff | 7.951 | 7 / 6 | 7 / 6 | trained | logic on the model (bench model) |
-| tt, wires x2 | 7.615 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
-| ss, wires x2 | 7.886 | 7 / 1 | 8 / 6 | trained | logic on the model (bench lane's training) |
-| ff, wires x2 | 7.774 | 7 / 7 | 6 / 6 | trained | logic on the model (bench lane's training) |
+| tt | 7.925 | 8 / 7 | 8 / 6 | trained | logic on the model (bench model) |
+| ss | 7.099 | 8 / 3 | 9 / 7 | trained | logic on the model (bench model) |
+| ff | 7.111 | 7 / 5 | 8 / 4 | trained | logic on the model (bench model) |
+| tt, wires x2 | 7.584 | 7 / 5 | 7 / 5 | trained | logic on the model (bench lane's training) |
+| ss, wires x2 | 7.597 | 7 / 1 | 8 / 6 | trained | logic on the model (bench lane's training) |
+| ff, wires x2 | 7.871 | 6 / 5 | 6 / 6 | trained | logic on the model (bench lane's training) |
 
 ## 2. Every row of the specification
 
 Every row at every corner, with wire loads as estimated and with every one of them doubled (wires x2), as
-`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); the limits are the
+`scripts/results_table.py` makes it from the run's spec/values.csv (the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)); the limits are the
 specification's (the locked limits file). A "-" is a place where the row does not run or the run gave no value
 (section 7 lists the run's misses).
 
@@ -143,18 +148,18 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | prbs_tt | <= 0 | bits | 0 | - | - | - | - | - | transistors |
 | prbs_corners | <= 0 | bits | 0 | 0 | 0 | - | - | - | transistors |
 | prbs_bits | >= 383 | bits | 383 | 383 | 383 | - | - | - | transistors |
-| rx_swing | 80 to 170 | mV | 106.7 | 90.04 | 159 | - | - | - | transistors |
-| eye_width | >= 0.5 | UI | 0.8988 | 0.807 | 0.9327 | - | - | - | transistors |
-| energy | <= 0.5 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
-| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.02977 | - | - | - | - | - | transistors |
+| rx_swing | 80 to 170 | mV | 106.9 | 89.6 | 160.2 | - | - | - | transistors |
+| eye_width | >= 0.5 | UI | 0.9167 | 0.8099 | 0.9255 | - | - | - | transistors |
+| energy | <= 0.5 | pJ/bit | 0.03042 | - | - | - | - | - | transistors |
+| energy_stretch (stretch) | <= 0.3 | pJ/bit | 0.03042 | - | - | - | - | - | transistors |
 | full_swing_energy (stretch) | printed | pJ/bit | 0.06718 | - | - | - | - | - | transistors |
-| model_height_agree | <= 20 | % | 6.017 | 0.1555 | 1.395 | - | - | - | model against transistors |
-| model_width_agree | <= 20 | % | 5.148 | 16.54 | 2.136 | - | - | - | model against transistors |
+| model_height_agree | <= 20 | % | 4.321 | 5.361 | 7.083 | - | - | - | model against transistors |
+| model_width_agree | <= 20 | % | 1.646 | 3.965 | 1.73 | - | - | - | model against transistors |
 | prbs_wire2x | <= 0 | bits | - | - | - | 0 | 0 | 0 | transistors |
 | prbs_bits_wire2x | >= 383 | bits | - | - | - | 383 | 383 | 383 | transistors |
-| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 102.5 | 97.17 | 159.9 | transistors |
-| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9213 | 0.55 | 0.8918 | transistors |
-| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03711 | - | - | transistors |
+| rx_swing_wire2x | 80 to 170 | mV | - | - | - | 103.4 | 96.89 | 158.4 | transistors |
+| eye_width_wire2x | >= 0.5 | UI | - | - | - | 0.9093 | 0.5496 | 0.9271 | transistors |
+| energy_wire2x | <= 0.5 | pJ/bit | - | - | - | 0.03813 | - | - | transistors |
 | rx_trim_offset | -15 to 15 | mV | -4.301 to -0.002682 (30) | -6.221 to 0.4153 (30) | -3.934 to 0.1983 (30) | - | - | - | transistors |
 | rx_trim_seeds | >= 30 | seeds | 30 | 30 | 30 | - | - | - | transistors |
 | rx_pretrim_offset (stretch) | printed | mV | -5.398 to 8.351 (30) | 5.097 to 13.59 (30) | -14.34 to 6.438 (30) | - | - | - | transistors |
@@ -165,8 +170,8 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | channel_pulse | <= 5 | % | 1.777 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_ground | 0.36 to 0.44 | pF | 0.4004 | - | - | - | - | - | channel ladder in ngspice |
 | channel_cap_neighbour | 0.054 to 0.066 | pF | 0.06 | - | - | - | - | - | channel ladder in ngspice |
-| stat_eye_width | >= 0.3 | UI | 0.7121 | 0.5371 | 0.7854 | - | - | - | model |
-| training_time | <= 10 | us | 7.855 | 7.135 | 7.951 | - | - | - | model |
+| stat_eye_width | >= 0.3 | UI | 0.7021 | 0.324 | 0.7423 | - | - | - | model |
+| training_time | <= 10 | us | 7.925 | 7.099 | 7.111 | - | - | - | model |
 | tx_window (stretch) | >= 3 | codes | 2 | 2 | 1 | - | - | - | model |
 | logic_bench | <= 0 | checks | 0 | - | - | - | - | - | logic (Icarus) |
 | logic_cases | >= 5 | cases | 8 | - | - | - | - | - | logic (Icarus) |
@@ -183,26 +188,113 @@ Sources: "transistors" is ngspice on the schematic netlists of the leaves (xsche
 ## 3. Sampling margins (transistors, bench lane)
 
 Where each flop takes its bit in the transistor lane, at vdd/2 on every node (the flop's own offset not counted),
-over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)): the high time of
+over the checked bits of every segment of bench lane at each corner and wire scale (the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)): the high time of
 the sampling clock and the least time from the data's last crossing to a sampling edge (after) and from the edge
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 | figure (ps unless a count) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| ck_high_mean_ps: ck's high time, mean over the checked windows | 130.5 | 134.4 | 128.2 | 125.3 | 120.9 | 127.2 |
-| ck_high_min_ps: ck's high time, least | 124.8 | 121.2 | 124.1 | 117.9 | 104.2 | 123.1 |
-| ck_high_max_ps: ck's high time, greatest | 137.3 | 147.9 | 133.1 | 132.7 | 138.5 | 131.4 |
-| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 48.97 | 43.54 | 53.39 | 53.39 | 41.71 | 52.22 |
-| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 58.66 | 54.34 | 61.28 | 56.72 | 25.05 | 58.31 |
-| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 55.31 | 52.12 | 56.66 | 52.78 | 33.71 | 53.01 |
-| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 52.94 | 46.13 | 56.47 | 56.37 | 35.05 | 55.11 |
-| ckb_high_mean_ps: ckb's high time, mean | 119.2 | 114.4 | 121.8 | 124.4 | 126.8 | 123.1 |
-| ckb_high_min_ps: ckb's high time, least | 113.3 | 100.1 | 117.5 | 116.9 | 108.9 | 119.1 |
-| ckb_high_max_ps: ckb's high time, greatest | 125.1 | 127.7 | 126.2 | 131.7 | 143.6 | 127.4 |
+| ck_high_mean_ps: ck's high time, mean over the checked windows | 130.6 | 129.3 | 139.8 | 124.2 | 119.4 | 126.4 |
+| ck_high_min_ps: ck's high time, least | 125 | 116.1 | 135.2 | 116.5 | 100.8 | 122.7 |
+| ck_high_max_ps: ck's high time, greatest | 136.9 | 142.3 | 145.2 | 131.7 | 137.2 | 130.4 |
+| ck_flop_after_ps: ck flop: least time from the data's last crossing to a sampling edge | 50.56 | 45.08 | 48.31 | 59.52 | 43.39 | 61.52 |
+| ck_flop_before_ps: ck flop: least time from a sampling edge to the data's next crossing | 59.28 | 53.45 | 65.58 | 50.99 | 21.48 | 53.55 |
+| ckb_flop_after_ps: ckb flop: least time from the data's last crossing to a sampling edge | 57.08 | 49.34 | 63.52 | 57.64 | 36.7 | 61.63 |
+| ckb_flop_before_ps: ckb flop: least time from a sampling edge to the data's next crossing | 53.61 | 50.11 | 48.64 | 49.84 | 32.2 | 50.79 |
+| least_margin_ps: the least of the four flop margins above | 50.56 | 45.08 | 48.31 | 49.84 | 21.48 | 50.79 |
+| ckb_high_mean_ps: ckb's high time, mean | 118.5 | 118.7 | 109.7 | 123.9 | 125.4 | 122.8 |
+| ckb_high_min_ps: ckb's high time, least | 112.3 | 104.7 | 105.4 | 116.1 | 106 | 118.6 |
+| ckb_high_max_ps: ckb's high time, greatest | 124.2 | 131.4 | 114.3 | 131.1 | 143.5 | 127.2 |
 | ck_flop_edges: ck's sampling edges counted | 192 | 192 | 192 | 192 | 192 | 192 |
 | ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
 | ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
 | ckb_missing_pulses: ckb pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The model against the lane at every place, on the same bits, codes and neighbour patterns (bench lane; the model's
+figure from block simulations on the transistors, the lane's from the transistors):
+
+| figure | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| the model's flop-input eye width against the lane's (%) | 1.646 | 3.965 | 1.73 | 6.464 | 10.54 | 2.139 |
+| the lane's flop-input eye (UI) | 0.9167 | 0.8099 | 0.9255 | 0.9093 | 0.5496 | 0.9271 |
+| the data receiver's trained code | 7 | 3 | 5 | 5 | 1 | 5 |
+
+### The group's clock spine
+
+The six clock nets run from the clock's column (4) along the group on M6 to the eight data columns, an RC ladder of
+20 um segments with each bit's clock pins at its tap (spice/halswing_slice.sp, rx_spine); the lane's data bit sits
+at the far column 0. Each column's rising edge after the clock edge that the model's clock front end gives (the
+group's load lumped at the root), from the block simulation that bench lane runs at each place (transistors, ps);
+the model gives each data line its column's instant:
+
+| column | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| ck, column 0 | 4.669 | 5.133 | 4.259 | 18.48 | 18.89 | 16.94 |
+| ck, column 1 | 4.12 | 4.528 | 3.758 | 16.43 | 16.6 | 15.12 |
+| ck, column 2 | 2.564 | 2.804 | 2.369 | 10.24 | 9.693 | 9.696 |
+| ck, column 3 | -0.026 | -0.1095 | 0.0965 | -0.0365 | -1.909 | 0.817 |
+| ck, column 4 (the root) | -2.989 | -3.889 | -2.207 | -7.688 | -12.13 | -5.095 |
+| ck, column 5 | -0.0248 | -0.108 | 0.0974 | -0.0322 | -1.898 | 0.8188 |
+| ck, column 6 | 2.569 | 2.808 | 2.373 | 10.25 | 9.715 | 9.703 |
+| ck, column 7 | 4.124 | 4.527 | 3.763 | 16.44 | 16.62 | 15.12 |
+| ck, column 8 | 4.661 | 5.121 | 4.249 | 18.46 | 18.89 | 16.9 |
+| ck: skew across the eight data columns | 4.695 | 5.242 | 4.163 | 18.52 | 20.8 | 16.12 |
+| ckb, column 0 | 4.682 | 5.161 | 4.267 | 18.71 | 19.9 | 16.98 |
+| ckb, column 1 | 4.133 | 4.555 | 3.765 | 16.65 | 17.6 | 15.17 |
+| ckb, column 2 | 2.581 | 2.833 | 2.377 | 10.46 | 10.68 | 9.743 |
+| ckb, column 3 | 0.0119 | -0.0631 | 0.1287 | 0.1531 | -1.074 | 0.8745 |
+| ckb, column 4 (the root) | -2.921 | -3.788 | -2.165 | -7.592 | -11.71 | -5.057 |
+| ckb, column 5 | 0.0131 | -0.0615 | 0.1297 | 0.1562 | -1.068 | 0.8761 |
+| ckb, column 6 | 2.586 | 2.836 | 2.382 | 10.47 | 10.7 | 9.75 |
+| ckb, column 7 | 4.136 | 4.555 | 3.77 | 16.66 | 17.61 | 15.16 |
+| ckb, column 8 | 4.673 | 5.147 | 4.256 | 18.68 | 19.88 | 16.94 |
+| ckb: skew across the eight data columns | 4.67 | 5.224 | 4.138 | 18.56 | 20.97 | 16.11 |
+
+### Each chiplet on its own supply network
+
+Each chiplet's data and clock supplies and its ground reach the die from the bench through the package and
+interposer, the group's supply micro-bumps and the on-die decoupling (benches/lib/supply.sp; its values and what each
+rests on in its header and in docs/notes-supply.md). The rows' lane runs so at every place; its on-die supplies over
+the checked bits:
+
+| figure | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| transmit die's data supply, mean (mV) | 699.6 | 664.7 | 734.6 | 699.6 | 664.6 | 734.6 |
+| transmit die's data supply, least (mV) | 695.8 | 661.6 | 730.6 | 695.5 | 661.3 | 730.4 |
+| transmit die's data supply, greatest (mV) | 703.4 | 667.7 | 738.7 | 703.8 | 667.9 | 738.8 |
+| transmit die's data supply, IR drop (mV) | 0.3516 | 0.3387 | 0.3662 | 0.3937 | 0.3855 | 0.4039 |
+| transmit die's clock supply, mean (mV) | 699.7 | 664.7 | 734.7 | 699.7 | 664.7 | 734.7 |
+| transmit die's clock supply, least (mV) | 695.8 | 661.3 | 730.4 | 695.4 | 660.8 | 729.9 |
+| transmit die's clock supply, greatest (mV) | 702.9 | 667.6 | 738.5 | 703 | 667.9 | 738.7 |
+| transmit die's clock supply, IR drop (mV) | 0.2757 | 0.2612 | 0.2946 | 0.3056 | 0.2936 | 0.3202 |
+| receive die's data supply, mean (mV) | 699.9 | 664.8 | 734.9 | 699.8 | 664.8 | 734.8 |
+| receive die's data supply, least (mV) | 697 | 661.7 | 730.9 | 694.9 | 659.3 | 728.3 |
+| receive die's data supply, greatest (mV) | 702.5 | 667.7 | 737.9 | 704.4 | 670 | 739.5 |
+| receive die's data supply, IR drop (mV) | 0.1458 | 0.1562 | 0.1499 | 0.2053 | 0.2294 | 0.2048 |
+| receive die's clock supply, mean (mV) | 699.9 | 664.9 | 734.9 | 699.8 | 664.8 | 734.8 |
+| receive die's clock supply, least (mV) | 699.1 | 664.2 | 734 | 698.7 | 663.8 | 733.5 |
+| receive die's clock supply, greatest (mV) | 700.7 | 665.5 | 735.9 | 701 | 665.8 | 736.2 |
+| receive die's clock supply, IR drop (mV) | 0.1321 | 0.1367 | 0.1327 | 0.2086 | 0.2132 | 0.2026 |
+
+### The ripple lane (a figure, not a row)
+
+Beside the rows' lane, bench lane runs the same deck with a sine of 14 mV peak on each chiplet's bench supply at the
+band's worst frequency for the model's budget eye, the two chiplets in opposite phase, and 0.5 ps rms of random
+jitter on every bench edge from a fixed seed (transistors; the model's budget eye beside it is the model's). No row
+reads these figures; where they miss, signoff/pending says so:
+
+| figure | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| bits wrong | 0 | 1 | 0 | 0 | 34 | not run (RIPPLE_PLACES) |
+| bits checked | 383 | 383 | 383 | 383 | 383 | not run (RIPPLE_PLACES) |
+| flop-input eye (UI) | 0.8325 | 0.5557 | 0.9089 | 0.7232 | 0.6074 | not run (RIPPLE_PLACES) |
+| least sampling margin (ps) | 41.89 | 9.556 | 47.19 | 24.6 | 0.9214 | not run (RIPPLE_PLACES) |
+| receiver bump swing (mV) | 114.3 | 91.81 | 166 | 110.2 | 98.89 | not run (RIPPLE_PLACES) |
+| the sine on the transmit die's data supply, peak (mV) | 14.03 | 14.03 | 14.03 | 14.03 | 14.03 | not run (RIPPLE_PLACES) |
+| the sine on the receive die's data supply, peak (mV) | 13.97 | 13.96 | 13.97 | 13.95 | 13.94 | not run (RIPPLE_PLACES) |
+| the model's budget eye at that place, worst bit (UI) | 0 | 0 | 0 | 0 | 0 | not run (RIPPLE_PLACES) |
+| the model's budget eye at that place, bit 0 (UI) | 0.3359 | 0 | 0.01165 | 0 | 0 | not run (RIPPLE_PLACES) |
+| its transient's CPU (s) | 702.4 | 745.2 | 807.9 | 529.2 | 530.4 | not run (RIPPLE_PLACES) |
 
 The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
 the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy
@@ -210,49 +302,48 @@ of the channel cost most of the difference):
 
 | CPU-s a checked bit (bench lane) | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
 |---|---|---|---|---|---|---|
-| this run: cpu_lane_s_per_bit | 1.22 | 1.061 | 1.369 | 1.22 | 1.031 | 1.292 |
+| this run: cpu_lane_s_per_bit | 1.315 | 1.641 | 2.826 | 1.394 | 1.113 | 1.474 |
 | before the group's one string (a string in each slice; CI form of e898443) | 0.9625 | 0.8691 | 1.079 | 0.9411 | 0.7873 | 1.051 |
 
 ## 4. Energy a bit (transistors, bench lane at tt)
 
 Each block's share of the energy a bit, from a meter in its supply (the clock path's blocks counted an eighth, as
 in the row energy), over the checked bits, as `scripts/wire_moves.py` splits it, and over their PRBS7 bits alone,
-both from the same run (the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); then the lane against a full-swing link on the same channel, for each:
+both from the same run (the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)); then the lane against a full-swing link on the same channel, for each:
 
 | block (its meter's instance path) | leaf (supply side) | energy a bit at tt (fJ), wires as estimated | share of the lane's | wires doubled | over the PRBS7 bits alone (fJ) | share of the lane's there |
 |---|---|---|---|---|---|---|
-| tx_drv_drive | tx_drive (data) | 7.12 | 23.9 % | 7.73 | 10.7 | 29.6 % |
-| rx_amp | rx_amp (data) | 4.15 | 13.9 % | 4.19 | 4.21 | 11.7 % |
-| rxc_buf | rx_clkbuf (clock) | 2.86 | 9.6 % | 4.73 | 2.86 | 7.9 % |
-| taps_str | tx_rstring (clock) | 2.64 | 8.9 % | 2.65 | 2.64 | 7.3 % |
-| txc_drv_drive | tx_drive (clock) | 2.64 | 8.9 % | 2.87 | 2.65 | 7.3 % |
-| tx_drv_pulse | tx_pulse (data) | 2.5 | 8.4 % | 2.94 | 3.73 | 10.3 % |
-| rxc_div | rx_div2 (clock) | 2.37 | 8.0 % | 4.21 | 2.37 | 6.5 % |
-| rx_buf | rx_databuf (data) | 1.57 | 5.3 % | 2.44 | 2.35 | 6.5 % |
-| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.1 % | 1.08 | 0.924 | 2.6 % |
-| tx_mux | tx_mux4 (data) | 0.677 | 2.3 % | 0.951 | 0.876 | 2.4 % |
-| rxc_amp | rx_amp (clock) | 0.551 | 1.9 % | 0.573 | 0.551 | 1.5 % |
-| rx_sb | rx_saff (data) | 0.353 | 1.2 % | 0.536 | 0.421 | 1.2 % |
-| rx_sa | rx_saff (data) | 0.351 | 1.2 % | 0.533 | 0.421 | 1.2 % |
-| rx_dmb | rx_demux2 (data) | 0.331 | 1.1 % | 0.538 | 0.475 | 1.3 % |
-| rx_dma | rx_demux2 (data) | 0.32 | 1.1 % | 0.52 | 0.474 | 1.3 % |
+| tx_drv_drive | tx_drive (data) | 7.12 | 23.4 % | 7.72 | 10.7 | 28.8 % |
+| rx_amp | rx_amp (data) | 4.21 | 13.8 % | 4.19 | 4.27 | 11.5 % |
+| rxc_buf | rx_clkbuf (clock) | 2.86 | 9.4 % | 4.59 | 2.86 | 7.7 % |
+| taps_str | tx_rstring (clock) | 2.64 | 8.7 % | 2.65 | 2.64 | 7.1 % |
+| txc_drv_drive | tx_drive (clock) | 2.64 | 8.7 % | 2.86 | 2.64 | 7.1 % |
+| tx_drv_pulse | tx_pulse (data) | 2.5 | 8.2 % | 2.94 | 3.73 | 10.1 % |
+| rxc_div | rx_div2 (clock) | 2.37 | 7.8 % | 4.17 | 2.37 | 6.4 % |
+| rx_buf | rx_databuf (data) | 2.19 | 7.2 % | 3.66 | 3.27 | 8.8 % |
+| txc_drv_pulse | tx_pulse (clock) | 0.923 | 3.0 % | 1.08 | 0.923 | 2.5 % |
+| tx_mux | tx_mux4 (data) | 0.676 | 2.2 % | 0.951 | 0.876 | 2.4 % |
+| rxc_amp | rx_amp (clock) | 0.551 | 1.8 % | 0.573 | 0.551 | 1.5 % |
+| rx_sb | rx_saff (data) | 0.353 | 1.2 % | 0.544 | 0.42 | 1.1 % |
+| rx_sa | rx_saff (data) | 0.35 | 1.2 % | 0.54 | 0.42 | 1.1 % |
+| rx_dmb | rx_demux2 (data) | 0.331 | 1.1 % | 0.537 | 0.475 | 1.3 % |
+| rx_dma | rx_demux2 (data) | 0.32 | 1.1 % | 0.519 | 0.474 | 1.3 % |
 | rx_res | rx_restore (data) | 0.187 | 0.6 % | 0.291 | 0.281 | 0.8 % |
-| txc_mux | tx_mux4 (clock) | 0.145 | 0.5 % | 0.213 | 0.145 | 0.4 % |
-| rxc_res | rx_restore (clock) | 0.073 | 0.2 % | 0.111 | 0.0731 | 0.2 % |
-| tx_drv_keep | tx_keeper (data) | 1.22e-05 | 0.0 % | 1.06e-05 | -1.65e-06 | 0.0 % |
-| txc_drv_keep | tx_keeper (clock) | -1.28e-06 | 0.0 % | -1.22e-06 | -2.04e-06 | 0.0 % |
-| load | rx_clkload7 (clock) | -1.66e-06 | 0.0 % | -6.96e-05 | -1.25e-05 | 0.0 % |
-| sum of the blocks | | 29.77 | 100.0 % | 37.11 | 36.15 | 100.0 % |
+| txc_mux | tx_mux4 (clock) | 0.145 | 0.5 % | 0.212 | 0.145 | 0.4 % |
+| rxc_res | rx_restore (clock) | 0.0729 | 0.2 % | 0.111 | 0.073 | 0.2 % |
+| tx_drv_keep | tx_keeper (data) | 1.12e-05 | 0.0 % | 9.49e-06 | -1.32e-06 | 0.0 % |
+| txc_drv_keep | tx_keeper (clock) | -1.39e-06 | 0.0 % | -1.34e-06 | -2.1e-06 | 0.0 % |
+| sum of the blocks | | 30.42 | 100.0 % | 38.13 | 37.11 | 100.0 % |
 
 | at tt, wires as estimated | the whole pattern | its PRBS7 bits alone |
 |---|---|---|
-| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.02977 | 0.03615 |
-| of which the data bit (vddd), pJ/bit | 0.01756 | 0.02394 |
-| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.01221 | 0.01221 |
+| the lane: one data bit plus an eighth of the clock path, pJ/bit (row energy: the whole pattern's) | 0.03042 | 0.03711 |
+| of which the data bit (vddd), pJ/bit | 0.01823 | 0.02491 |
+| of which an eighth of the clock path (vddc / 8), pJ/bit | 0.01219 | 0.0122 |
 | rising edges a bit | 0.167 (64 in 383) | 0.251 (64 in 255) |
 | a full-swing inverter on the same channel at that density, pJ/bit (row full_swing_energy: the whole pattern's) | 0.06718 | 0.1009 |
-| the lane against it (low swing / full swing) | 0.443 | 0.358 |
-| the gain (full swing / low swing) | 2.26x the efficiency of a full-swing link | 2.79x the efficiency of a full-swing link |
+| the lane against it (low swing / full swing) | 0.453 | 0.368 |
+| the gain (full swing / low swing) | 2.21x the efficiency of a full-swing link | 2.72x the efficiency of a full-swing link |
 
 The gain is counted as in "Ultra-Low Swing CMOS Transceiver for 2.5-D Integrated Systems" (Section 6): the energy a bit of a full-swing link on the same interconnect over that of the low-swing one, at the same transition density. Both columns come from the same run of bench lane: the whole pattern is the checked bits (255 bits of PRBS7, then 64 ones and 64 zeros, whose runs hold few transitions), the second column the windows of its PRBS7 bits alone, the paper's DATA mode (a pseudo-random bit sequence). What the lane draws whatever the bits (the resistor string, the receiver amplifier's bias, the clock path) is the same a bit in both columns, while the full-swing inverter's energy follows the transitions alone: so the gain is the higher where the bits change more.
 
@@ -265,35 +356,35 @@ The full-swing figure is computed, not simulated (halswing/lane.py, energy_figur
 | power (mW) | 19.85 | 23.97 |
 | of which leakage (mW) | 2.588 | 0.2676 |
 | a bit of the bus: power / (16 bits x 8 Gb/s) (pJ/bit) | 0.1551 | 0.1873 |
-| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.02977 | 0.02977 |
-| the two together (pJ/bit) | 0.1848 | 0.217 |
+| the slice's energy a bit at tt (row energy, transistors; pJ/bit) | 0.03042 | 0.03042 |
+| the two together (pJ/bit) | 0.1855 | 0.2177 |
 
 The logic's cells: 3386 um2, 39 % of its core (the routed layout's report_design_area). The power is OpenSTA's vectorless estimate on the routed layout with its extracted wires, at the SDC's clocks (clk 1 GHz, clk2 2 GHz): tx_word and rxd change in half of their clock's cycles (random data), the register port, rst and ck_mon are held, and OpenSTA carries that activity through the logic (flow/corner_reports.tcl states it); the slice's figure is a transistor simulation at tt, so the two stand side by side, not as one corner.
 
-The logic's flow in this run: 1366 s wall, 3961 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
+The logic's flow in this run: 1689 s wall, 4019 CPU-s (bench flow's flow_wall_s and flow_cpu_s).
 
 ## 5. What the model assumes; aperture and latency
 
 The model (halswing/model.py) adds a Gaussian noise at the receiver's input at each decision and a Gaussian jitter
 on each decision instant; the statistical eye counts both at 1e-12, and the long runs draw them from fixed seeds
-(the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)):
+(the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | receiver's input-referred noise, rms (mV; Gaussian, from .noise of rx_amp) | 0.182 | 0.2366 | 0.2407 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06897 | 0.2678 | 0.04987 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 7.539 | 10.55 | 6.042 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.088 | 10.09 | 5.481 | block simulations (transistors) at the corner, as the model takes them (bench model) |
-| latency from the first checked bit's mux window to its rxd sample (ps) | 675.4 | 780.6 | 611.6 | transistors (bench lane) |
+| clock path's random jitter, rms (ps; that noise over the clock line's slope) | 0.06676 | 0.228 | 0.04931 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the flop's aperture (ps): the larger data-edge direction's setup + hold, each about that direction's own flip; the statistical eye loses this | 7.536 | 10.54 | 6.129 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the half-window the model keeps before the sampling instant (ps): half the flop's window over both data-edge directions, from the window's start to its middle (flop_setup_ps; not a setup time) | 7.862 | 11.58 | 5.525 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| the half-window the model keeps after the sampling instant (ps): the window's other half, equal to the row above by construction (flop_hold_ps; not a hold time); wider than half the aperture, as the window spans both directions, whose flips differ | 7.862 | 11.58 | 5.525 | block simulations (transistors) at the corner, as the model takes them (bench model) |
+| latency from the first checked bit's mux window to its rxd sample (ps) | 678.1 | 783.1 | 621.5 | transistors (bench lane) |
 | the data receiver's threshold a mV of its own chiplet's supply, the reference held, DC (mV/mV; aim at most 0.1) | 0.5227 | 0.4747 | 0.4999 | block simulations (transistors) and the model's clock edge (bench model) |
 | the same as rms over 10 MHz to 1 GHz (mV/mV; aim at most 0.1) | 0.3806 | 0.3873 | 0.3422 | block simulations (transistors) and the model's clock edge (bench model) |
 | the clock receiver's threshold a mV of its own chiplet's supply, DC (mV/mV) | 0.5227 | 0.4747 | 0.4999 | block simulations (transistors) and the model's clock edge (bench model) |
 | the threshold a mV of the forwarded reference, DC (mV/mV; 0 while rx_amp's bias takes none of it) | 5.4e-08 | 6.25e-08 | -2.1e-08 | block simulations (transistors) and the model's clock edge (bench model) |
 | the reference path's time constant, the string's vmid to vref (ns) | 3.732 | 4.806 | 2.793 | block simulations (transistors) and the model's clock edge (bench model) |
 | the line's level less the threshold a mV of the transmit chiplet's supply, DC (mV/mV; aim at most 0.1) | 0.6346 | 0.5535 | 0.6633 | block simulations (transistors) and the model's clock edge (bench model) |
-| the clock's sampling edge a mV of the receive chiplet's supply (ps/mV; the worse of ck and ckb; aim at ss at most 0.2) | -0.3486 | -0.9083 | -0.1786 | block simulations (transistors) and the model's clock edge (bench model) |
-| the clock's sampling edge a mV of the transmit chiplet's supply (ps/mV; aim at ss at most 0.2) | 0.3547 | 0.9515 | 0.2601 | block simulations (transistors) and the model's clock edge (bench model) |
+| the clock's sampling edge a mV of the receive chiplet's supply (ps/mV; the worse of ck and ckb; aim at ss at most 0.2) | -0.3487 | -0.852 | -0.2455 | block simulations (transistors) and the model's clock edge (bench model) |
+| the clock's sampling edge a mV of the transmit chiplet's supply (ps/mV; aim at ss at most 0.2) | 0.3577 | 1.075 | -0.2624 | block simulations (transistors) and the model's clock edge (bench model) |
 | the budget: supply ripple on the transmitter chiplet, a sine's peak (mV) | 14 | 14 | 14 | model (bench model) |
 | the budget: supply ripple on the receiver chiplet, a sine's peak (mV) | 14 | 14 | 14 | model (bench model) |
 | the budget: the ripple's band swept, from (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
@@ -304,28 +395,28 @@ on each decision instant; the statistical eye counts both at 1e-12, and the long
 | the transmitter's vmid (the forwarded reference) a mV of its supply, DC (block simulation) | 0.5 | 0.5 | 0.5 | model (bench model) |
 | the forwarded reference's time constant, the transmitter's vmid to the receivers' vref (ns; block simulation) | 3.732 | 4.806 | 2.793 | model (bench model) |
 | the receiver threshold's move a mV of the forwarded reference (mV/mV; block simulation) | 5.4e-08 | 6.25e-08 | -2.1e-08 | model (bench model) |
-| the data path's delay (rising) a mV of the receiver's supply (ps/mV; block simulation) | -0.07175 | -0.1041 | -0.03643 | model (bench model) |
+| the data path's delay (rising) a mV of the receiver's supply (ps/mV; block simulation) | -0.07511 | -0.1098 | -0.03722 | model (bench model) |
 | the clock path's delay to ck a mV of the receiver's supply (ps/mV; block simulation) | -0.068 | -0.102 | -0.03478 | model (bench model) |
 | the ripple's worst frequency in the band (Hz) | 1e+07 | 1e+07 | 1e+07 | model (bench model) |
 | the ripple's offset of the decision there, peak (mV) | 16.18 | 14.57 | 16.22 | model (bench model) |
 | of which the receiver's threshold on its own supply (mV) | 7.38 | 6.926 | 6.992 | model (bench model) |
 | of which the line's level against the forwarded reference (mV) | 8.797 | 7.645 | 9.228 | model (bench model) |
-| the ripple's move of the decision instant there, peak (ps; the worse group) | 9.095 | 25.21 | 6.514 | model (bench model) |
+| the ripple's move of the decision instant there, peak (ps; the worse group) | 9.218 | 28.55 | 6.564 | model (bench model) |
 | the budget's Gaussian noise at the decision: the receiver's own, rms (mV) | 0.182 | 0.2366 | 0.2407 | model (bench model) |
-| the budget's Gaussian jitter at the flop: the clock path's own and the source's, rms (ps) | 0.7105 | 0.7561 | 0.7089 | model (bench model) |
-| statistical eye at 1e-12 under the budget without its ripple, worst bit (UI) | 0.6641 | 0.5011 | 0.7374 | model (bench model) |
+| the budget's Gaussian jitter at the flop: the clock path's own and the source's, rms (ps) | 0.7103 | 0.743 | 0.7088 | model (bench model) |
+| statistical eye at 1e-12 under the budget without its ripple, worst bit (UI) | 0.6529 | 0.292 | 0.6943 | model (bench model) |
 | stat_eye_budget_width: statistical eye at 1e-12 under the whole budget (the ripple bounded), worst bit at its trained codes (UI; aim 0.5, no row of the locked limits yet) | 0 | 0 | 0 | model (bench model) |
 | its margin over the 0.3 UI a row of it would ask (UI) | -0.3 | -0.3 | -0.3 | model (bench model) |
-| the largest ripple on both chiplets that keeps that eye at 0.3 UI (mV peak) | 12.81 | 3.125 | 3.906 | model (bench model) |
+| the largest ripple on both chiplets that keeps that eye at 0.3 UI (mV peak) | 12.81 | 0 | 2.031 | model (bench model) |
 | the budget's Gaussian form: supply noise on the transmitter chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
 | the budget's Gaussian form: supply noise on the receiver chiplet, rms over the band (mV) | 10 | 10 | 10 | model (bench model) |
 | the Gaussian form's noise at the decision, all terms, rms (mV; the worse group) | 4.294 | 4.191 | 4.147 | model (bench model) |
-| the Gaussian form's jitter at the flop, all terms, rms (ps; the worse group) | 2.522 | 7.32 | 1.85 | model (bench model) |
-| stat_eye_budget_gauss_width: statistical eye at 1e-12 under the Gaussian form, worst bit at its trained codes (UI) | 0 | 0 | 0.08938 | model (bench model) |
-| its margin over 0.3 UI (UI) | -0.3 | -0.3 | -0.2106 | model (bench model) |
-| the largest Gaussian supply noise on both chiplets that keeps that eye at 0.3 UI (mV rms) | 6.238 | 3.186 | 2.747 | model (bench model) |
-| the training's shortfall: the largest of the 16 bits' widest eye over every code pair less its eye at the trained codes (UI; aim 0.02) | 0.04041 | 0.05329 | 0.02328 | model (bench model) |
-| the bit of that shortfall | 12 | 0 | 11 | model (bench model) |
+| the Gaussian form's jitter at the flop, all terms, rms (ps; the worse group) | 2.568 | 8.293 | 1.876 | model (bench model) |
+| stat_eye_budget_gauss_width: statistical eye at 1e-12 under the Gaussian form, worst bit at its trained codes (UI) | 0 | 0 | 0.05432 | model (bench model) |
+| its margin over 0.3 UI (UI) | -0.3 | -0.3 | -0.2457 | model (bench model) |
+| the largest Gaussian supply noise on both chiplets that keeps that eye at 0.3 UI (mV rms) | 6.25 | 0 | 2.063 | model (bench model) |
+| the training's shortfall: the largest of the 16 bits' widest eye over every code pair less its eye at the trained codes (UI; aim 0.02) | 0.01622 | 0.09869 | 0.01042 | model (bench model) |
+| the bit of that shortfall | 2 | 12 | 4 | model (bench model) |
 | the model's long run: errors in bits (PRBS7 through each of the 16 bits) | 0 in 1.6e+06 | 0 in 1.6e+06 | 0 in 1.6e+06 | model (an estimate, with the noise and jitter above) |
 
 A short transistor run proves no low error rate: the lane checks 383 bits a corner; a rate from the model is an
@@ -339,23 +430,23 @@ The channel's loss, |S21| of the scikit-rf model and of its fitted ladder, DC to
 
 ![eye at the receiver bump](eye_bump.png)
 
-The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
+The eye at the receiver bump v(rxpad) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)).
 
 ![eye at the flop input](eye_flop.png)
 
-The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
+The eye at the flop input v(xdut.xrx.d) at each corner with wire loads as estimated, the 383 checked bits of every segment of bench lane pooled, drawn by scripts/datasheet.py (halswing/plots.py) from that bench's waveforms (transistors; the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)).
 
 ![bathtub of bit 0 (model)](bathtub.png)
 
-The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
+The bathtub of bit 0: the statistical eye's bit error rate against the instant at the receiver bump, the larger of the two flops' (dotted: their decision instants), at the codes the logic trained it to, drawn by scripts/datasheet.py (halswing/plots.py) from halswing.model on the run's params.json of bench model at each corner (model; the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)); the eye width printed is less the flop's aperture and the front end's delay spread.
 
 ![margin scans (model)](margin_scan.png)
 
-Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
+Bench model's margin scans (its margin_scan.png at each corner, drawn by benches/link.py, set side by side by scripts/datasheet.py): the statistical eye width at 1e-12 of bit 0 and of the worst bit against an offset of the receiver's threshold (model; the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)).
 
 ![training trace (logic on the model)](training_trace.png)
 
-The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of 64c907c (2026-12-23, started 08:52 UTC; SIGNOFF PASS in 2,322 s)).
+The training's trace: the code each of bit 0's and its group's clock's transmitter and receiver left, against the time of the logic's run, and the error words that a code's PRBS7 check counted (the transmitter sweeps DTX1, CTX, DTX2 and the receiver centring RXC; a clock's count is its group's sum), drawn by scripts/datasheet.py (halswing/plots.py) from halswing.training's trace in bench model's training/training.json at each corner (logic on the model; the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s)).
 
 ![the logic's layout](layout.png)
 
@@ -374,7 +465,7 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | prbs_tt: the lane is first signed off at the typical corner alone; prbs_corners holds the same figure at every corner | - |
 | spec | note | - | tx_mux4, tx_pulse, tx_drive, tx_keeper, tx_rstring and 7 more: simulated from the SPICE netlist, with no layout extracted | - |
 | spec | note | - | energy: the specification sets energy per bit at the typical corner | - |
-| spec | note | - | stretch row energy_stretch, met on the schematic: 0.029766 pJ/bit (at most 0.3) at tt | - |
+| spec | note | - | stretch row energy_stretch, met on the schematic: 0.0304213 pJ/bit (at most 0.3) at tt | - |
 | spec | note | - | stretch row full_swing_energy, measured on the schematic: 0.0671761 pJ/bit (no limit) at tt | - |
 | spec | note | - | energy_wire2x: the specification sets energy per bit at the typical corner | - |
 | spec | note | - | rx_amp, rx_restore, tx_rstring: simulated from the SPICE netlist, with no layout extracted | - |
@@ -394,7 +485,7 @@ Verdict of the run: SIGNOFF PASS.
 | spec | note | - | flow_setup_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_hold_fast: the flow runs once and times its own slow and fast Liberty corners | - |
 | spec | note | - | flow_route: the flow runs once; routing does not depend on the transistor corner | - |
-| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_rstring_shared, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp and 11 more | - |
+| spec | note | - | not run, as no row uses them: block_tx_mux4, block_tx_mux4_replica, block_tx_rstring, block_tx_rstring_shared, block_tx_pulse, block_tx_drive, block_tx_keeper, block_rx_amp and 12 more | - |
 | spec | note | - | commands that simulate no corner: channel (the fit is made once at nominal values; the rows read it at the typical corner), logic (the logic is digital: its bench and its reset test run once, their loops closed around the model), flow (the flow times its own slow and fast Liberty corners; no transistor corner bears on the logic's layout) | - |
 | spec | note | - | the project's own commands, whose figures are taken as printed: lane, rx_trim, tx_trim, channel, model, logic, flow | - |
 | rebuilt | note | - | no [[rebuilt]] view is listed | - |
@@ -405,16 +496,17 @@ Benches that a row reads and that left no folder in this run (not run): none. No
 
 Open items (signoff/pending, as the tree holds it):
 
-- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge 0.35 / 0.91 / 0.18 ps a mV of the receive chiplet's supply and 0.35 / 0.95 / 0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of 64c907c; transistors for the block simulations, the clock's edge through the model). Five cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss); (4) a replica of the whole code-6 cell at 1/3 on rails of its own driving both footers: 0.38 mV/mV at ss (0.12 / 0.025 at tt / ff), and with the main p side at 12 fins 0.16 at ss but the front end's eye at d at ss with doubled wires 0.441 UI against 0.618; (5) an analog leg pair of the inverter whose series devices a 1/3 replica of the code-6 cell on rails of its own sets (its schematic at commit b1c9304): the best figures of any cut that kept every fit and rx_trim, own supply 0.076 / 0.084 / 0.066 mV/mV at DC (the aim met), 0.21 / 0.26 / 0.16 rms over the band, 0.86 / 0.81 / 0.87 of vref, the line's level against it 0.21 / 0.15 / 0.23, the clock's sampling edge -0.10 / -0.24 / -0.10 ps a mV of the receive supply and -0.13 / +0.28 / -0.15 of the transmit supply, the bounded budget's eye 0.581 / 0.184 / 0.181 UI (bench model, runs in /work/runs/ref4; transistors for the block simulations, the eye on the model), but bench lane at ff found no bit alignment at its trained codes (the training put group 0's clock at tx code 9, its window one code wide, 33 mV above its receiver's threshold) and at ss with doubled wires its flop-input eye was 0.502 UI (0.550 before), the cell's current nearly doubled (115.4 uA at tt, 61.5 before) and spread 58.9 to 151.9 uA over 30 mismatch seeds at tt. Analysis: the second and third cuts' fits failed mostly on the edge run's first two edges, before those cuts' slower rails reached their operating state (4.75 / 5.56 and 1.94 / 2.21 ps rms without them); a loop on the rails has no headroom at ss, where the header and footer sit fully on (the fourth cut); off the rails (the fifth) the circuit meets the DC aim and stops at the training, whose model is 50 % wide of the lane at ss with doubled wires (44 % already before the loop) and whose clock window at ff shrank to one code: the loop needs a model true there and a training that does not pick such codes first. The band's rms needs a loop faster than the local rails' pole, and the line's level moves 0.55 to 0.66 mV a mV of the transmitter's supply against vmid's 0.5, so a threshold that followed vref whole would still leave 0.05 to 0.16 of that aim's 0.1.
-- `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 9.1 / 25.2 / 6.5 ps peak; without the ripple 0.664 / 0.501 / 0.737 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 3.1 / 3.9 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.089 UI (bench model in the CI-form run of 64c907c, sensitivities from block simulations on the transistors, the eye on the model). No row of the locked limits holds the figure yet. The fifth cut of rx_amp's loop on vref (rx_reference; not kept) gave 0.581 / 0.184 / 0.181 UI on the model (bench model, runs in /work/runs/ref4). Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
-- `two_chiplets`: the slice's transmit and receive sides do not yet sit on supplies and grounds of their own in the lane that CI runs: bench lane runs both chiplets on one ideal vddd / vddc and one ground, with no supply noise and no jitter on the bench's clocks and phases. Tried on a branch of an earlier tree (not merged and not in this repository: its figures below are that branch's as recorded when it ran, and none can be rerun from this tree; the design failures, "The two chiplets on their own supplies"): each chiplet's vddd / vddc / vss through a stated network (package and interposer 0.10 ohm and 100 pH, micro-bump 0.03 ohm and 15 pH, 20 pF of on-die decoupling with 1 ohm: values stated for the branch's network, not derived from the floorplan), 10 mV rms of noise from 10 MHz to 1 GHz on each chiplet (fixed seeds) and 0.5 ps rms on every edge of the bench's clocks and phases: bench lane met every row at tt, ff and both with doubled wires, but at ss the model's width was 51.6 % off (row model_width_agree, at most 20) and with doubled wires 1 bit of 383 was wrong (row prbs_wire2x); the lane's CPU a checked bit 1.8 to 2.4 s. Analysis: the transmitter's vmid follows its chiplet's rail and the receiver's threshold its own, 13.4 mV rms apart, and the training does not know the supply's noise (stat_eye_budget); the same deck with the noise at 0 V received every bit. The forwarded reference's path is now in the lane, but the receivers do not yet decide against it (rx_reference).
+- `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge -0.35 / -0.85 / -0.25 ps a mV of the receive chiplet's supply and +0.36 / +1.08 / -0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of a669027; transistors for the block simulations, the clock's edge through the model). Five cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss); (4) a replica of the whole code-6 cell at 1/3 on rails of its own driving both footers: 0.38 mV/mV at ss (0.12 / 0.025 at tt / ff), and with the main p side at 12 fins 0.16 at ss but the front end's eye at d at ss with doubled wires 0.441 UI against 0.618; (5) an analog leg pair of the inverter whose series devices a 1/3 replica of the code-6 cell on rails of its own sets (its schematic at commit b1c9304): the best figures of any cut that kept every fit and rx_trim, own supply 0.076 / 0.084 / 0.066 mV/mV at DC (the aim met), 0.21 / 0.26 / 0.16 rms over the band, 0.86 / 0.81 / 0.87 of vref, the line's level against it 0.21 / 0.15 / 0.23, the clock's sampling edge -0.10 / -0.24 / -0.10 ps a mV of the receive supply and -0.13 / +0.28 / -0.15 of the transmit supply, the bounded budget's eye 0.581 / 0.184 / 0.181 UI (bench model, runs in /work/runs/ref4; transistors for the block simulations, the eye on the model), but bench lane at ff found no bit alignment at its trained codes (the training put group 0's clock at tx code 9, its window one code wide, 33 mV above its receiver's threshold) and at ss with doubled wires its flop-input eye was 0.502 UI (0.550 before), the cell's current nearly doubled (115.4 uA at tt, 61.5 before) and spread 58.9 to 151.9 uA over 30 mismatch seeds at tt. Analysis: the second and third cuts' fits failed mostly on the edge run's first two edges, before those cuts' slower rails reached their operating state (4.75 / 5.56 and 1.94 / 2.21 ps rms without them); a loop on the rails has no headroom at ss, where the header and footer sit fully on (the fourth cut); off the rails (the fifth) the circuit meets the DC aim and stops at the training, whose model is 50 % wide of the lane at ss with doubled wires (44 % already before the loop) and whose clock window at ff shrank to one code: the loop needs a model true there and a training that does not pick such codes first. The band's rms needs a loop faster than the local rails' pole, and the line's level moves 0.55 to 0.66 mV a mV of the transmitter's supply against vmid's 0.5, so a threshold that followed vref whole would still leave 0.05 to 0.16 of that aim's 0.1.
+- `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 8.8 / 25.9 / 6.6 ps peak; without the ripple 0.653 / 0.292 / 0.694 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 0 / 2.0 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.054 UI (bench model in the CI-form run of a669027, sensitivities from block simulations on the transistors, the eye on the model). In the transistor lane the same bounded ripple (the ripple lane, pending row ripple_lane) received every bit at tt and ff and 1 and 34 of 383 wrong at ss and at ss with doubled wires. No row of the locked limits holds the figure yet. The fifth cut of rx_amp's loop on vref (rx_reference; not kept) gave 0.581 / 0.184 / 0.181 UI on the model (bench model, runs in /work/runs/ref4). Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
+- `ripple_lane`: the ripple lane misses at ss: every row of bench lane is met with each chiplet on its own supply network (benches/lib/supply.sp: the package and interposer's 0.1 ohm and 100 pH, the group's supply micro-bumps, 58.4 pF of on-die decoupling on each supply from the kit's DECAPx10 on the floorplan's area for it; the notes "Each chiplet on its own supply, and the ripple lane"), but the ripple lane beside it (the same deck with a sine of 14 mV peak at the budget's worst frequency, 10 MHz, on each chiplet's bench supply, the two in opposite phase, the checked bits sweeping the chiplets' difference from -28 to +28 mV, and 0.5 ps rms of random jitter on every bench edge; a figure, no row) received 0 / 1 / 0 of 383 bits wrong at tt / ss / ff, 0 at tt with doubled wires and 34 at ss with doubled wires, its flop-input eye 0.833 / 0.556 / 0.909 / 0.723 / 0.607 UI and its least sampling margin 41.9 / 9.6 / 47.2 / 24.6 / 0.9 ps (bench lane in the CI-form run of a669027, transistors), the model's budget eye at those places 0 UI (bit 0: 0.336 / 0 / 0.012 / 0 / 0 UI); at ff with doubled wires it is not run (RIPPLE_PLACES: its deck ran over its 55 minutes on a branch of this tree, so it would hold CI's longest chain by that much). Analysis: the line's level against the receiver's threshold and the data's delay against the clock's both follow the chiplets' difference, since the threshold follows the receive chiplet's own supply (0.47 mV a mV at ss) and the line's level the transmit chiplet's (0.55), not the forwarded reference (rx_reference); the training does not know the ripple. Not tried: a ripple lane with the two phases swapped in CI (a scratch rerun of the ss deck with doubled wires on a branch of this tree: 10 of 383 wrong, eye 0.123 UI, least margin 2.1 ps).
 - `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
-- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.040 / 0.053 / 0.023 UI at tt / ss / ff (bits 12 / 0 / 11; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of 64c907c, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.537 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. In the transistor lane at ss with doubled wires the trained codes (data 7 / 1, clock 8 / 6) give a flop-input eye of 0.550 UI, where the model's width is 44.1 % off the lane's (bench lane in the CI-form run of 64c907c; no row reads that place's agreement).
-- `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of 64c907c, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
-- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 29.77 fJ and 2.26x (bench lane at tt in the CI-form run of 64c907c, transistors; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
-- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of 64c907c, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
+- `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.016 / 0.099 / 0.010 UI at tt / ss / ff (bits 2 / 12 / 4; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of a669027, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.324 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. Since the model took the serialiser's ramps (the model's notes, "The model at ss with doubled wires") the shortfall at ss rose from 0.053 to 0.099 UI and the worst eye there fell from 0.537 to 0.324 UI: the model's eye is narrower where the lane's is (pending row wire2x_eye_aim).
+- `wire2x_eye_aim`: the flop-input eye at ss with doubled wires is not back to the aim of 0.7 UI: 0.550 UI at the trained codes (data 7 / 1, clock 8 / 6), 0 of 383 bits wrong, least sampling margin 21.5 ps (bench lane in the CI-form run of a669027, transistors; the row eye_width_wire2x asks 0.5), where the model's width is now 10.5 % of the lane's (44.1 % before; at the other five places 1.6 to 6.5 %, every place within the 20 % aim). Attempts recorded (the model's notes, "The model at ss with doubled wires", and the design failures): (1) the serialiser's ramps on the data line's edges alone (fit_tx_mux): the training chose rx 2 and the lane gave 0.707 UI, but bench model at ss then missed stat_eye_width (0.256 UI under 0.3) and the model's clock bump came 9 ps late; (2) with the clock line's shift as well (kept): the clock's bump within 1.4 ps of the lane's, the training back at rx 1, 0.550 UI; (3) a front end with memory (its output an integrator between its rails), offline on the lane's waveforms: the model 19.9 % narrow, not kept; (4) scratch trainings on the model with the lane's clock path (4.7 / 2.2 ps longer from the clock bump to ck / ckb than the model's) kept rx 1, and with the lane's faster data front end as well kept rx 2 (no lane run at those codes). (5) the flop's vernier with its clock through rx_clock's buffers and the spine's ladder to column 0, as the lane's flop sees it (its ck's 10-90 % rise 117 ps against 48 ps on the lumped load; a scratch branch, not merged): the flop's flips moved about 1 ps (2.76 / 24.78 to 3.85 / 25.49 ps at ss with doubled wires), the training kept rx 1 and the lane gave 0.550 UI again, every row met (bench lane at ss with doubled wires and at tt on that branch, transistors). Analysis (the waveforms of bench lane at ss with doubled wires on the merge of the spine, before the chiplets' networks, at the same codes, 0.537 UI, against the model on its parameters): the receiver centring re-checks each code with the group's clock receiver a code below its window and keeps the least errors (line 0: 12 / 5 / 10 / 21 at rx 0 / 1 / 2 / 3), and what decides them is the flop's own flip, which takes a falling d about 22 ps later than a rising one (2.76 against 24.78 ps, the vernier, transistors): with both flips set to their mean a scratch training keeps rx 2, while moving the model's clock path (+5.4 / +1.6 ps to the lane's) or its data front end (-4.1 / -2.0 ps) keeps rx 1. Counted at the flop (each edge less its direction's flip) rx 1 holds 17.8 to 20.2 ps and rx 2 (the earlier lane's 0.707 UI) 20.1 ps: the two codes are within 2 ps where the bit is decided, and the eye at vdd/2 on d, which the aim reads, leaves the flip out and so prefers rx 2, whose rising and falling edges are balanced. Open: a flop whose flips are even (its db inverter), or an aim read at the flop's decision.
+- `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of a669027, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
+- `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 30.42 fJ and 2.21x (bench lane at tt in the CI-form run of a669027, transistors, each chiplet on its own network, the slice metered at its four supply ports; 29.77 fJ and 2.26x on one ideal supply before the group's clock spine was drawn as its ladder and rx_databuf took two of its segments; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
+- `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of a669027, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
 - `rx_bias_iref`: rx_amp's current does not follow iref within +-10 %: after three recorded attempts (rx_amp's text, "The current against iref" and "Third attempt: a replica of the amplifier in the loop") the leaf keeps its present generator, whose code-6 current at iref x1 spans 44.8 to 71.6 uA over tt, ss, ff, ss 0 C and ff 100 C (block_rx_bias, transistors), 60.1 uA at ss at twice iref against 127.5, 3 sigma 55 % at tt. Best figures, the third attempt (a scratch netlist, not kept): k x iref within 0.99 to 1.03 at tt, ss, ff and ff 100 C, 0.89 at ss 0 C, -14 to -27 % at twice iref at tt, ss and ss 0 C, but the threshold's sigma over 30 seeds 21 to 25 mV (rx_trim at tt: +19.1 mV against +-15) and operating points missing at ff. Analysis: at ss 0 C the inverter alone carries at most 37.9 uA with its rails at the supply, so a current that follows iref to twice must be at most about 17 uA at x1; the inverter's own mismatch is 3 sigma 12 to 18 %; a replica's and its amplifiers' offsets reach the threshold one for one.
-- `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires, every row met (bench lane on the merge of rx_databuf, transistors; at ss, ff and both with doubled wires the training gave the codes of the tree before it, so those figures are the buffer's alone; at tt and at tt with doubled wires it gave codes of their own, and replays at the former codes there gave +0.30 and +0.23 ps: rx_databuf's text). Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart.
+- `rx_databuf_margins`: the data's matched buffer at its smallest size does not keep every sampling margin as before it: rx_databuf at half of rx_clkbuf's chain A leaves the four flop margins 0.20 to 0.30 ps below the former buffer's at ss and the two "after" margins 0.13 and 0.01 ps below at ss with doubled wires, every row met (bench lane on the merge of rx_databuf, transistors; at ss, ff and both with doubled wires the training gave the codes of the tree before it, so those figures are the buffer's alone; at tt and at tt with doubled wires it gave codes of their own, and replays at the former codes there gave +0.30 and +0.23 ps: rx_databuf's text). Three sizings recorded (rx_databuf's text and the design failures): the quarter with N4 at 13 / 16 (0.3 to 0.8 ps below at ss), the quarter at 12 / 17 (0.75 to 0.86 ps below at ss with doubled wires), the half (kept: 28.4 fJ a bit at tt against 31.8). Analysis: each of d's edges must sit where the former buffer put it at every corner and wire load, and no sizing replayed moved ss and ss with doubled wires apart. Since the group's clock spine is drawn as its RC ladder (the lane's data bit at the far column 0), rx_databuf drives d through two of the spine's 20 um segments (40 um of M6), so that the far and the near column's least margins at ss with doubled wires come out equal (rx_databuf's text; the notes on the receiver's clock, the spine's section); its block bench block_rx_databuf is not rerun on that leaf.
 - `flow_cost`: the logic's flow is not at half of e1f8b55's cost: bench flow alone at 8 threads took 854 s wall and 3,982 CPU-s against e1f8b55's 1,257 s and 6,765 CPU-s, run one after the other on this machine on 2026-12-22 (0.68 and 0.59; the flow's notes, "Halving the flow's cost"); every flow row met. Three attempts recorded there: (1) the core at 35 % and a placement density of 0.45; (2) two sites of padding and global routing's M2 and M3 derated by 0.55 and 0.45; (3) the inputs' least delay 21 ps and M2 / M3 derated by 0.70 and 0.60 (kept: detailed routing 474 s and 3,311 CPU-s against 875 and 6,070). Analysis: detailed routing's first two passes are three quarters of its cost and follow the nets and pins routed, not the violations left; the other steps take 357 s of wall, more than half of the 617 s a half allows; a half needs the routed logic smaller by about a third (22,228 cells after synthesis, 3,621 flops, 1,600 hold buffers). Next: registers without a reset where nothing reads them before they are loaded, the sequencer's per-line results in fewer flops.
 
 Figures this datasheet asked the run for and did not find (each printed "-" above; RUN is the run's folder):

@@ -1256,6 +1256,13 @@ Receiver clock and flop leaves notes, section "The lane's sampling margins").
   simulations in bench lane too), started 05:25 UTC on a quiet machine: SIGNOFF PASS in 2,521 s (rows 1,474 s, bench
   flow 1,474 s and 4,256 CPU-s beside them; faults 1,012 s; make test 772 passed in 423 s beside the sign-off),
   within the 60 minutes, over the 30 aimed at. The lane's CPU a checked bit 1.10 to 1.44 s (1.34 at tt).
+- The CI form of .ci/run on a clean clone of a669027 (each chiplet on its own supply network, the ripple lane beside the
+  rows' lane at five places, the clock spine's ladder with 84 clock-pin devices in the lane, the spine's and the
+  serialiser's block simulations), started 14:22 UTC: SIGNOFF PASS in 3,283 s (rows 2,382 s, faults 870 s, make test
+  889 passed beside the sign-off), within the 60 minutes, over the 30 aimed at, against 2,322 s for 64c907c: the
+  ripple lanes add 530 to 810 CPU-s each beside their rows' lanes (cpu_ripple_lane_s), and bench lane at tt, whose
+  ripple lane ran longest, ended the rows. Two scratch lane runs shared the machine for the run's first 15 minutes.
+  The run of 57c0b28 before it (the same benches, one fault missed: "Faults") took 3,094 s.
 
 ## The logic's flow (the kit's stock OpenROAD flow on asap7)
 Figures from the flow's own logs and reports, or from OpenSTA sessions on its databases (the logic's flow, not
@@ -1287,6 +1294,15 @@ transistors); runs in build/, their folders named in the flow's notes.
   -no_pin_access (detailed routing takes the access points stored by the global route step).
 
 ## Faults
+- With the group's clock spine drawn as its RC ladder and the model taking each column's delay from a block
+  simulation of it, the fault model_clkbuf_fins (rx_clkbuf's last pull-up at 4 fins of 64) was missed in the CI form
+  of .ci/run on a clean clone of 57c0b28 (every row met; faults 4 of 5): on the patched copy bench model stopped at ss
+  and at ff, where the spine's run found the root's ck rising no time in its window (ss) or not following the
+  lumped copy's edges (ff), and raised as for a deck that failed, so the row stat_eye_width had no figure at two of
+  three corners. Cause: a clock that does not follow its input through the spine is a circuit result, as the other
+  stuck paths are, not a failed run. Fix: SpineStuck, a stuck path stuck_clock_spine (the model then decides
+  nothing, so the row fails on it); a spine deck that ngspice cannot run still stops the bench. Bench model on the
+  patched copy of d63701b: stat_eye_width_ui 0 at tt, ss and ff (scratch runs, /work/runs/main/fault1).
 - With the data's matched buffer a leaf of its own (rx_databuf), the fault model_clkbuf_fins (rx_clkbuf's last
   pull-up at 4 fins for 64) was no longer caught: the CI form of .ci/run on a clean clone of c20ac84 gave SIGNOFF
   FAIL, "no item of spec:stat_eye_width went from pass to fail", since bench model on the patched copy stopped at tt

@@ -475,7 +475,7 @@ wires (cpu_levels_clock_copies_s of the runs above), against 273 to 355 CPU-s of
 272.8, 315.2): 7 to 11 % more.
 
 ### The model at ss with doubled wires
-The specification's review asked why the model's flop-input eye was 44.1 % wider than the transistor lane's at ss
+The model's flop-input eye was 44.1 % wider than the transistor lane's at ss
 with doubled wire loads (model_width_err_pct; CI-form run of 1b1115f, bench lane: tx 7 / rx 1, clock 8 / 6, the
 lane's flop-input eye 0.550 UI, the model's 0.792; elsewhere 2.1 to 16.5 %). Read from that run's stored waveforms
 (segment0/lane.dat: the bump, rx_amp's output ao, the restore's dr, the flop input d; transistors) against the model
