@@ -1142,6 +1142,10 @@ reads these figures; where they miss, signoff/pending says so:
 
 {ripple_section(run)}
 
+The range's other ends (the two chiplets' supplies at opposite ends of +-5 % at tt, the die at ss with the
+interposer's R and C at -15 % and at ff at +15 %) are not part of this run: `make range-ends` runs them, and its last
+run is recorded in its own page, "The range's other ends" (docs/range_ends.md).
+
 The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
 the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy
 of the channel cost most of the difference):

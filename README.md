@@ -19,6 +19,8 @@ off; `SIGNOFF OPEN` means that all that failed is on signoff/pending. The CI for
  tx_rstring's vmid (its own divider) -> reference bump = shielded trace = bump -> rx_vref (1k, 0.2 pF) -> vref: the port of every rx_amp
                                                                  of the group (it carries no device yet: rx_amp's notes)
  rtl: registers and the training sequencer drive dtc/drc/ctc/crc and enref; the bus is two groups of eight bits, each with its clock
+ each chiplet on its own supply network (package and interposer, supply micro-bumps, on-die decoupling); on the RX chiplet the clock
+ buffers drive the group's spine, an RC ladder from the clock's column to the eight data columns (the simulated bit at the far one)
 ```
 ## Results
 Run: the CI form of .ci/run on a clean clone of a669027 (2026-12-23, started 14:22 UTC; SIGNOFF PASS in 3,283 s) (`scripts/results_table.py` on its spec/values.csv; wires x2: every wire load doubled).
@@ -354,8 +356,10 @@ failed is on the list of open items, signoff/pending.
   line_cap_scale=S`, read from the corner's header by `halswing/deck.py`'s line_scales; unset, the corner's own
   res_scale and cap_scale, so that every other run is as it was). `make range-ends-table` then makes
   docs/range_ends.md by `scripts/range_ends.py` from the runs' own folders (RANGE_FLAGS=--allow-not-run lists a
-  point with no finished run as such). Not part of CI: four lane runs (some 10 minutes of wall each at ss and ff);
-  its page, "The range's other ends", says which points ran.
+  point with no finished run as such). Not part of CI: four lane runs (about 15 minutes of wall, four at once, each
+  with its ripple lane); its page, "The range's other ends", holds the last run (7e9b5ee: every lane row held at the
+  four points, but at both supply ends the training on the model ended without trained codes: pending row
+  range_ends).
 
 ## Set-up and the two commands
 

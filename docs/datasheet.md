@@ -296,6 +296,10 @@ reads these figures; where they miss, signoff/pending says so:
 | the model's budget eye at that place, bit 0 (UI) | 0.3359 | 0 | 0.01165 | 0 | 0 | not run (RIPPLE_PLACES) |
 | its transient's CPU (s) | 702.4 | 745.2 | 807.9 | 529.2 | 530.4 | not run (RIPPLE_PLACES) |
 
+The range's other ends (the two chiplets' supplies at opposite ends of +-5 % at tt, the die at ss with the
+interposer's R and C at -15 % and at ff at +15 %) are not part of this run: `make range-ends` runs them, and its last
+run is recorded in its own page, "The range's other ends" (docs/range_ends.md).
+
 The transistor lane's cost: its transient's CPU over its checked bits at each place, against the same figure before
 the lane carried the group's one resistor string with nine keepers (the three more tx_driver copies on a third copy
 of the channel cost most of the difference):
@@ -499,7 +503,7 @@ Open items (signoff/pending, as the tree holds it):
 - `rx_reference`: the receivers do not decide against the forwarded reference: the reference's path is built (the group string's vmid on a divider of its own with 1 pF, its own bump, a shielded trace and rx_vref's low pass to the port vref of every rx_amp of the group, in the levels and the lane; its time constant 3.7 / 4.8 / 2.8 ns at tt / ss / ff; from a supply ramp of 20 ns vref stays within 1 % of its end, 348.5 mV, from 28.5 ns on at tt: block_rx_bias, transistors, run /work/runs/main/bias_tt on this tree's leaf), but rx_amp's port vref carries 0.15 fF and no device: its threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply at DC and 0.38 / 0.39 / 0.34 rms over 10 MHz to 1 GHz (aims at most 0.1 each), the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's supply (aim 0.1), the clock's sampling edge -0.35 / -0.85 / -0.25 ps a mV of the receive chiplet's supply and +0.36 / +1.08 / -0.26 of the transmit chiplet's (aim at ss 0.2) (bench model in the CI-form run of a669027; transistors for the block simulations, the clock's edge through the model). Five cuts whose loops took vref were drawn and simulated (rx_amp's notes, "The forwarded reference", and the design failures): (1) a copy for each rail: the threshold's spread over 30 seeds 18.4 mV sigma at tt; (2) a replica of the code-6 inverter on the rails driving the footer: every supply aim met (own supply -0.001 / +0.004 / -0.000 mV/mV at DC, 0.065 / 0.074 / 0.045 rms; 0.957 / 0.919 / 0.958 of vref) and rx_trim met at tt, ss and ff (sigma 5.6 mV), but the main inverter at 34 of 48 uA slowed the front end and bench lane at ss stopped on the model's front-end fits (6.61 and 15.72 ps rms, over 6) and, with doubled wires, on a clock path that did not follow; (3) that replica with more current (64 to 82 uA at code 6), a slowed loop, other rails, 2 pF on the footer's gate, or a replica on rails of its own whose footer gate the amplifier's copies: the fits at ss still 8.1 to 32.6 ps rms and the supply aims lost with the current (0.12 to 0.21 rms, 0.55 to 0.67 of vref at ss); (4) a replica of the whole code-6 cell at 1/3 on rails of its own driving both footers: 0.38 mV/mV at ss (0.12 / 0.025 at tt / ff), and with the main p side at 12 fins 0.16 at ss but the front end's eye at d at ss with doubled wires 0.441 UI against 0.618; (5) an analog leg pair of the inverter whose series devices a 1/3 replica of the code-6 cell on rails of its own sets (its schematic at commit b1c9304): the best figures of any cut that kept every fit and rx_trim, own supply 0.076 / 0.084 / 0.066 mV/mV at DC (the aim met), 0.21 / 0.26 / 0.16 rms over the band, 0.86 / 0.81 / 0.87 of vref, the line's level against it 0.21 / 0.15 / 0.23, the clock's sampling edge -0.10 / -0.24 / -0.10 ps a mV of the receive supply and -0.13 / +0.28 / -0.15 of the transmit supply, the bounded budget's eye 0.581 / 0.184 / 0.181 UI (bench model, runs in /work/runs/ref4; transistors for the block simulations, the eye on the model), but bench lane at ff found no bit alignment at its trained codes (the training put group 0's clock at tx code 9, its window one code wide, 33 mV above its receiver's threshold) and at ss with doubled wires its flop-input eye was 0.502 UI (0.550 before), the cell's current nearly doubled (115.4 uA at tt, 61.5 before) and spread 58.9 to 151.9 uA over 30 mismatch seeds at tt. Analysis: the second and third cuts' fits failed mostly on the edge run's first two edges, before those cuts' slower rails reached their operating state (4.75 / 5.56 and 1.94 / 2.21 ps rms without them); a loop on the rails has no headroom at ss, where the header and footer sit fully on (the fourth cut); off the rails (the fifth) the circuit meets the DC aim and stops at the training, whose model is 50 % wide of the lane at ss with doubled wires (44 % already before the loop) and whose clock window at ff shrank to one code: the loop needs a model true there and a training that does not pick such codes first. The band's rms needs a loop faster than the local rails' pole, and the line's level moves 0.55 to 0.66 mV a mV of the transmitter's supply against vmid's 0.5, so a threshold that followed vref whole would still leave 0.05 to 0.16 of that aim's 0.1.
 - `stat_eye_budget`: the statistical eye under the budget between two chiplets misses its aim of 0.5 UI, and the 0.3 UI a row of it would ask: stat_eye_budget_width (the bounded form: a sine of 14 mV peak on each chiplet's supply at the band's worst frequency, 10 MHz to 1 GHz swept, the chiplets at their worst relative phase; 0.5 ps rms on the bench's clock source and the receiver's own noise Gaussian) is 0 / 0 / 0 UI at tt / ss / ff, its worst frequency 10 MHz at each, its offset of the decision 16.2 / 14.6 / 16.2 mV peak (the receiver's threshold on its own supply 7.4 / 6.9 / 7.0, the line's level against the threshold 8.8 / 7.6 / 9.2) and its move of the instant 8.8 / 25.9 / 6.6 ps peak; without the ripple 0.653 / 0.292 / 0.694 UI; the largest ripple on both chiplets that keeps 0.3 UI 12.8 / 0 / 2.0 mV peak; the Gaussian form beside it (10 mV rms each) 0 / 0 / 0.054 UI (bench model in the CI-form run of a669027, sensitivities from block simulations on the transistors, the eye on the model). In the transistor lane the same bounded ripple (the ripple lane, pending row ripple_lane) received every bit at tt and ff and 1 and 34 of 383 wrong at ss and at ss with doubled wires. No row of the locked limits holds the figure yet. The fifth cut of rx_amp's loop on vref (rx_reference; not kept) gave 0.581 / 0.184 / 0.181 UI on the model (bench model, runs in /work/runs/ref4). Analysis: both terms are the receivers' not following the forwarded reference (rx_reference): the threshold moves 0.52 / 0.47 / 0.50 mV a mV of its own supply (0.38 / 0.39 / 0.34 rms over the band), and the line's level against it 0.63 / 0.55 / 0.66 mV a mV of the transmitter's; with a threshold at the reference (k_ref 1) the second term falls to what the level moves above vmid's 0.5 (0.13 / 0.05 / 0.16), through the two paths' time constants (the reference's 3.7 / 4.8 / 2.8 ns against the level's 2.2 / 2.6 / 1.8).
 - `ripple_lane`: the ripple lane misses at ss: every row of bench lane is met with each chiplet on its own supply network (benches/lib/supply.sp: the package and interposer's 0.1 ohm and 100 pH, the group's supply micro-bumps, 58.4 pF of on-die decoupling on each supply from the kit's DECAPx10 on the floorplan's area for it; the notes "Each chiplet on its own supply, and the ripple lane"), but the ripple lane beside it (the same deck with a sine of 14 mV peak at the budget's worst frequency, 10 MHz, on each chiplet's bench supply, the two in opposite phase, the checked bits sweeping the chiplets' difference from -28 to +28 mV, and 0.5 ps rms of random jitter on every bench edge; a figure, no row) received 0 / 1 / 0 of 383 bits wrong at tt / ss / ff, 0 at tt with doubled wires and 34 at ss with doubled wires, its flop-input eye 0.833 / 0.556 / 0.909 / 0.723 / 0.607 UI and its least sampling margin 41.9 / 9.6 / 47.2 / 24.6 / 0.9 ps (bench lane in the CI-form run of a669027, transistors), the model's budget eye at those places 0 UI (bit 0: 0.336 / 0 / 0.012 / 0 / 0 UI); at ff with doubled wires it is not run (RIPPLE_PLACES: its deck ran over its 55 minutes on a branch of this tree, so it would hold CI's longest chain by that much). Analysis: the line's level against the receiver's threshold and the data's delay against the clock's both follow the chiplets' difference, since the threshold follows the receive chiplet's own supply (0.47 mV a mV at ss) and the line's level the transmit chiplet's (0.55), not the forwarded reference (rx_reference); the training does not know the ripple. Not tried: a ripple lane with the two phases swapped in CI (a scratch rerun of the ss deck with doubled wires on a branch of this tree: 10 of 383 wrong, eye 0.123 UI, least margin 2.1 ps).
-- `range_ends`: the range's other ends are not yet recorded: no make target's run puts the two supplies at opposite ends of +-5 % at tt, nor the die at ss with the line's R and C at -15 % or at ff with them at +15 % (the two-chiplet branch has a target for the supplies' points, not run: it needs the two supplies in the lane).
+- `range_ends`: the range's other ends are recorded (make range-ends on 7e9b5ee, its circuits and benches a669027's, started 15:19 UTC; its page "The range's other ends"; transistors): every lane row holds at all four points, 0 of 383 bits wrong, flop-input eye 0.862 / 0.856 UI with the transmitter chiplet at 0.735 V and the receiver at 0.665 V and the reverse, 0.782 UI at ss with the interposer's R and C at -15 % and 0.940 UI at ff with them at +15 % (least sampling margin 42.8 / 40.7 / 36.0 / 54.4 ps; the ripple lane beside them 0 / 0 / 7 / 0 wrong); but the training does not null the two supplies' offset: at both supply ends the logic's training on the model ended without trained codes (rx_fail on all 18 lines, training_fail 1), and the lane ran at the codes it left (data 6 / 8, clock 6 / 6; data 10 / 10, clock 10 / 7). Analysis: the model takes each chiplet's DC offset through the block simulations' supply sensitivities (a linearisation, model.at_chiplet_supplies), which put vmid 35.8 mV from the receiver's threshold at tt (the threshold follows its own supply, 0.52 mV a mV, not the forwarded reference: rx_reference), beyond the receiver code range's about 20 mV each way, so the first data sweep passes no receiver code; the transistor lane at the left codes received every bit, so at those codes the model is more pessimistic than the lane. Not tried: a first sweep that retries at other transmitter codes (as the clock's does), or block simulations at each chiplet's own supply. Not run: the ends with doubled wires, the supply ends at ss and ff, the temperatures' ends.
 - `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.016 / 0.099 / 0.010 UI at tt / ss / ff (bits 2 / 12 / 4; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of a669027, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.324 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. Since the model took the serialiser's ramps (the model's notes, "The model at ss with doubled wires") the shortfall at ss rose from 0.053 to 0.099 UI and the worst eye there fell from 0.537 to 0.324 UI: the model's eye is narrower where the lane's is (pending row wire2x_eye_aim).
 - `wire2x_eye_aim`: the flop-input eye at ss with doubled wires is not back to the aim of 0.7 UI: 0.550 UI at the trained codes (data 7 / 1, clock 8 / 6), 0 of 383 bits wrong, least sampling margin 21.5 ps (bench lane in the CI-form run of a669027, transistors; the row eye_width_wire2x asks 0.5), where the model's width is now 10.5 % of the lane's (44.1 % before; at the other five places 1.6 to 6.5 %, every place within the 20 % aim). Attempts recorded (the model's notes, "The model at ss with doubled wires", and the design failures): (1) the serialiser's ramps on the data line's edges alone (fit_tx_mux): the training chose rx 2 and the lane gave 0.707 UI, but bench model at ss then missed stat_eye_width (0.256 UI under 0.3) and the model's clock bump came 9 ps late; (2) with the clock line's shift as well (kept): the clock's bump within 1.4 ps of the lane's, the training back at rx 1, 0.550 UI; (3) a front end with memory (its output an integrator between its rails), offline on the lane's waveforms: the model 19.9 % narrow, not kept; (4) scratch trainings on the model with the lane's clock path (4.7 / 2.2 ps longer from the clock bump to ck / ckb than the model's) kept rx 1, and with the lane's faster data front end as well kept rx 2 (no lane run at those codes). (5) the flop's vernier with its clock through rx_clock's buffers and the spine's ladder to column 0, as the lane's flop sees it (its ck's 10-90 % rise 117 ps against 48 ps on the lumped load; a scratch branch, not merged): the flop's flips moved about 1 ps (2.76 / 24.78 to 3.85 / 25.49 ps at ss with doubled wires), the training kept rx 1 and the lane gave 0.550 UI again, every row met (bench lane at ss with doubled wires and at tt on that branch, transistors). Analysis (the waveforms of bench lane at ss with doubled wires on the merge of the spine, before the chiplets' networks, at the same codes, 0.537 UI, against the model on its parameters): the receiver centring re-checks each code with the group's clock receiver a code below its window and keeps the least errors (line 0: 12 / 5 / 10 / 21 at rx 0 / 1 / 2 / 3), and what decides them is the flop's own flip, which takes a falling d about 22 ps later than a rising one (2.76 against 24.78 ps, the vernier, transistors): with both flips set to their mean a scratch training keeps rx 2, while moving the model's clock path (+5.4 / +1.6 ps to the lane's) or its data front end (-4.1 / -2.0 ps) keeps rx 1. Counted at the flop (each edge less its direction's flip) rx 1 holds 17.8 to 20.2 ps and rx 2 (the earlier lane's 0.707 UI) 20.1 ps: the two codes are within 2 ps where the bit is decided, and the eye at vdd/2 on d, which the aim reads, leaves the flip out and so prefers rx 2, whose rising and falling edges are balanced. Open: a flop whose flips are even (its db inverter), or an aim read at the flop's decision.
 - `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of a669027, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
