@@ -79,7 +79,10 @@ block simulation stopped bench model at ss and ff where it should have found a s
 figure there (a669027 makes that a stuck path, stuck_clock_spine, and the row then fails on it: the design
 failures, "Faults"); its rows' figures are the same as a669027's. signoff/pending, printed at the end, lists what is
 not met or not built: rx_reference, stat_eye_budget, ripple_lane, range_ends, training_shortfall, wire2x_eye_aim,
-tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins and flow_cost.
+tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins and flow_cost. The tree handed in after it
+differs from a669027 in docs, signoff/pending, the datasheet's script (a table of the ripple lane, a pointer to the
+range's page), the range's and the margin scan's scripts (the limits read in one place), the text of the clock
+buffer's fault and make range-ends' page; make test on the handed-in tree passed its 889 tests.
 
 What this run carries that the README's run before (the CI-form run of 64c907c) did not, each in the datasheet's
 section 3 with its figures:
