@@ -553,7 +553,7 @@ the entries after them name their runs.
   - The receive states of the ripple lane's deck (rx_start, its supply at the receive die's level at t = 0, a copy of
     the header with vdd rewritten) stopped ngspice on `.param vdd=0.713752.param res_scale=1.0`: the rewrite's
     pattern took the line's end with the blanks after the value. Found on a scratch run of the deck before any bench
-    run (a first bench run at tt on that code was stopped by hand and is not a result). Fix: blanks and tabs only
+    run (a first bench run at tt on that code was stopped (killed before its end) and is not a result). Fix: blanks and tabs only
     (lane.rx_setup; its test rewrites vdd alone in a three-line header).
   - At ff with doubled wires the rows' lane stopped 0.19 ns in with "Timestep too small" at vgaa#branch and, in its
     retry at 2 ps, at vnba#branch (the group lines' and a neighbour's PWL sources into their kit inverters, on the
