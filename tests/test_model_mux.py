@@ -4,28 +4,11 @@ import dataclasses
 
 import numpy as np
 import pytest
-from scipy.special import ndtr
 
 from halswing import model
+from test_model import sharp  # a near-ideal step at the bump, no crosstalk (its defaults)
 
 UI = 125.0
-
-
-def sharp(amp=0.12, t50=50.0, n=1000):
-    """Params with a near-ideal step at the bump (10-90 % of 2 ps), no crosstalk."""
-    t = np.arange(n) * 1.0
-    g = ndtr((t - t50) / (2.0 / 2.563))
-    z = [0.0] * n
-    codes = np.arange(13)
-    return model.Params(
-        note="test", vdd_v=0.7, vmid_v=0.35,
-        rx_threshold_v=list(0.35 + 0.005 * (codes - 6)), rx_clock_threshold_v=list(0.35 + 0.005 * (codes - 6)),
-        tx_level_v=list(0.35 + 0.02 * (codes - 6)), tx_clock_level_v=list(0.35 + 0.02 * (codes - 6)),
-        edge_rise_v=list(amp * g), edge_fall_v=list(-amp * g),
-        xtalk_a_rise_v=z, xtalk_a_fall_v=z, xtalk_b_rise_v=z, xtalk_b_fall_v=z,
-        fe_delay_rise_ps=40.0, fe_delay_fall_ps=40.0, clk_delay_rise_ps=40.0, clk_delay_fall_ps=40.0,
-        flop_setup_ps=1.0, flop_hold_ps=2.0, flop_flip_ps=0.0, rx_noise_mv_rms=0.0, clock_jitter_ps_rms=0.0,
-        tx_fins_n_pad=[27, 10], tx_fins_p_pad=[34, 4])
 
 
 def test_mux_shifts_known_answers():
