@@ -9,7 +9,8 @@
 //
 // The receive side's 2 GHz clock (rxck2, from the forwarded clock through rx_div2) is mesochronous with the word
 // clock; in this one-top model of the two chiplets both come from one source and the frames are taken on clk2.
-// Whatever fixed phase lies between them is a fixed count of bits, which the slip search absorbs.
+// The slip absorbs a whole-bit offset only: on an edge between rxd's four changes a frame takes bits of two, which
+// no slip undoes, so on a chip sr is clocked by rxck2 (the datasheet, "Pins").
 //
 // raw (the newest eight bits) feeds the self-synchronising PRBS7 checker, which needs no word boundary; lvl (the
 // newest bit, registered on the word clock) is what the receiver's reference sweep reads. sr has no reset: it fills

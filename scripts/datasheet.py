@@ -209,7 +209,10 @@ def bus_label(name, numbers):
 
 PIN_TEXT = {
     "txd": ("TX", "in", "the four 2 GHz quarter-rate bits of the data line from the logic's 8:4 serialiser "
-            "(halswing_top's txd), to tx_mux4"),
+            "(halswing_top's txd), to tx_mux4; the four change together (hs_serialiser's one register on clk2), and "
+            "the change must reach tx_mux4 at ph0's rising edge, where cell 0's window opens: inside a window it "
+            "cuts that window's bit, and at another window's opening the bits leave out of order. Bench lane drives "
+            "each txd_i 1.5 UI before its own window instead; the tolerance about ph0's edge is not measured"),
     "ph": ("TX", "in", "the four 2 GHz quarter-rate phases, 0/90/180/270 degrees (from the bench)"),
     "txclk": ("TX", "in", "the 4 GHz half-rate clock in quadrature to the data (from the bench), into the clock's "
               "replica driver"),
@@ -227,8 +230,12 @@ PIN_TEXT = {
     "drc": ("RX", "in", "the data receiver's threshold trim code c0..c11 (thermometer, rx_amp), halswing_top's drc"),
     "crc": ("RX", "in", "the clock receiver's threshold trim code c0..c11, halswing_top's crc"),
     "rxd": ("RX", "out", "the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser "
-            "(halswing_top's rxd)"),
-    "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), for the deserialiser"),
+            "(halswing_top's rxd); they change at four instants a UI apart, rxd0 first after rxck2's rising edge and "
+            "rxd3 last, and hold one frame together only around rxck2's rising edge. How far the deserialiser's edge "
+            "may sit from it is not measured; with every wire load doubled at ss, rxck2's own edge falls among their "
+            "changes"),
+    "rxck2": ("RX", "out", "the received clock divided by two (rx_div2, 2 GHz), the clock of hs_deserialiser's "
+              "2 GHz flops: they take rxd0..3 on its rising edge (the logic's one-top model runs them on clk2)"),
     "iref": ("RX", "in", "the bench's reference current ({iref_ua:g} uA in the lane's bench, benches/lib/iref.sp), "
              "half of it into each of the data and the clock rx_amp, whose bias generator sets its current from it"),
     "sh": ("TX", "out", "the group's string's vhi on the taps' spine at the group's other columns (column K: shK; "
@@ -395,6 +402,37 @@ def sampling_section(run):
         cells = [fmt(run.figure("lane", c, name, w, count=count)) for c, w in places]
         lines.append(f"| {name}: {what} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+# The codes at ss with doubled wires (data tx / rx, clock tx / rx) at which the whole slice was also run from a
+# supply ramp, outside the project's benches: there the lane sits at the edge of error, so bench lane's figures at
+# those codes are its stimulus alone.
+WIRE2X_SS_EDGE_CODES = (7, 1, 8, 6)
+
+
+def wire2x_ss_note(run):
+    """What bench lane's figures at ss with doubled wires stand for: at WIRE2X_SS_EDGE_CODES the note of the edge of
+    error with this run's figures; at other codes, that no such run was made at them."""
+    where = "At ss with every wire load doubled"
+    codes = [run.figure("lane", "ss", n, 2.0) for n in ("code_dtc", "code_drc", "code_ctc", "code_crc")]
+    edge = "data {} / {}, clock {} / {}".format(*WIRE2X_SS_EDGE_CODES)
+    if any(c is None for c in codes):
+        return (f"{where} this run holds no trained codes of bench lane; runs of the whole slice from a supply ramp at "
+                f"{edge} (transistors, not among the project's benches) found the lane at the edge of error there.")
+    trained = "data {} / {}, clock {} / {}".format(*(fmt(c) for c in codes))
+    if tuple(codes) != WIRE2X_SS_EDGE_CODES:
+        return (f"{where} this run trained {trained}. Runs of the whole slice from a supply ramp at {edge} "
+                "(transistors, not among the project's benches) found the lane at the edge of error there; none was "
+                "made at this run's codes.")
+    figures = (f"the {fmt(run.figure('lane', 'ss', 'bit_errors', 2.0))} of "
+               f"{fmt(run.figure('lane', 'ss', 'bits_checked', 2.0))} bits wrong, the flop-input eye of "
+               f"{fmt(run.figure('lane', 'ss', 'eye_width_ui', 2.0))} UI and the least sampling margin of "
+               f"{fmt(run.figure('lane', 'ss', 'least_margin_ps', 2.0))} ps")
+    return (f"{where}, at the codes this run trained there ({trained}), the lane sits at the edge of error: runs of "
+            "the whole slice at those codes from a supply ramp (transistors, not among the project's benches) left a "
+            "flop-input eye under 0.5 UI with every transmit stimulus tried, the serialiser's four bits loaded at "
+            "once among them, and with bench lane's neighbour edges and phases took bits wrong; "
+            f"{figures} are bench lane's stimulus alone.")
 
 
 # The ripple lane beside the rows' lane (bench lane, benches/link.py: RIPPLE_PLACES), its figures by name.
@@ -1099,6 +1137,8 @@ specification's (the locked limits file). A "-" is a place where the row does no
 
 {results_table.table(run.values, specs)}
 
+What bench lane's figures at ss with every wire load doubled stand for: section 3, after the sampling margins.
+
 {sources_text()}""")
     sections.append(f"""## 3. Sampling margins (transistors, bench lane)
 
@@ -1108,6 +1148,8 @@ the sampling clock and the least time from the data's last crossing to a samplin
 to the data's next crossing (before), for the flop on ck and the flop on ckb.
 
 {sampling_section(run)}
+
+{wire2x_ss_note(run)}
 
 The model against the lane at every place, on the same bits, codes and neighbour patterns (bench lane; the model's
 figure from block simulations on the transistors, the lane's from the transistors):

@@ -457,3 +457,43 @@ def test_reference_rows_from_bench_model(tmp_path):
     missing = text[text.index("did not find"):]
     assert "model.ref_tau_ns at tt: not printed" in missing          # absent from a log that exists: listed
     assert "model.ref_follow at tt" not in missing
+
+
+def wire2x_ss_lane(run, codes, errors=0, eye=0.5496, margin=21.48):
+    folder = run / "spec" / "lane" / "ss_wire_scale_2.0"
+    folder.mkdir(parents=True)
+    names = ("code_dtc", "code_drc", "code_ctc", "code_crc")
+    (folder / "command.log").write_text("".join(f"{n} = {c}\n" for n, c in zip(names, codes)) +
+                                        f"bit_errors = {errors}\nbits_checked = 383\neye_width_ui = {eye}\n"
+                                        f"least_margin_ps = {margin}\n")
+
+
+def test_wire2x_ss_note_at_the_codes_of_the_edge_runs(tmp_path):
+    # at data 7 / 1, clock 8 / 6 the note stands, with this run's figures (unequal, each in its own place)
+    run = copy_case(tmp_path)
+    wire2x_ss_lane(run, (7, 1, 8, 6), errors=2, eye=0.61, margin=17.5)
+    text = make(tmp_path, run)
+    note = [line for line in text.splitlines() if line.startswith("At ss with every wire load doubled")]
+    assert len(note) == 1 and "sits at the edge of error" in note[0]
+    assert "(data 7 / 1, clock 8 / 6)" in note[0]
+    assert "the 2 of 383 bits wrong, the flop-input eye of 0.61 UI and the least sampling margin of 17.5 ps" in note[0]
+    assert "What bench lane's figures at ss with every wire load doubled stand for: section 3" in text
+
+
+@pytest.mark.parametrize("codes", [(7, 2, 8, 6), (1, 7, 6, 8), (8, 6, 7, 1)])
+def test_wire2x_ss_note_at_other_codes_claims_no_edge(tmp_path, codes):
+    # another receiver code, or the four codes in another order: the note names both sets and claims no run at these
+    run = copy_case(tmp_path)
+    wire2x_ss_lane(run, codes)
+    note = [line for line in make(tmp_path, run).splitlines() if line.startswith("At ss with every wire load doubled")]
+    assert len(note) == 1 and "sits at the edge" not in note[0] and "bench lane's stimulus alone" not in note[0]
+    assert "this run trained data {} / {}, clock {} / {}".format(*codes) in note[0]
+    assert "at data 7 / 1, clock 8 / 6" in note[0] and "none was made at this run's codes" in note[0]
+
+
+def test_wire2x_ss_note_without_the_lane_there(tmp_path):
+    # the case has no lane log at ss with doubled wires: no codes, no claim about them, and the log listed as missing
+    text = make(tmp_path, copy_case(tmp_path))
+    note = [line for line in text.splitlines() if line.startswith("At ss with every wire load doubled")]
+    assert len(note) == 1 and "holds no trained codes of bench lane" in note[0] and "sits at the edge" not in note[0]
+    assert "bench lane's log at ss, wires x2" in text[text.index("did not find"):]

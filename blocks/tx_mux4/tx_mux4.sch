@@ -13,7 +13,8 @@ Cell i drives yb while p(i) = 1 and p(i+1) = 0 (i+1 mod 4):
   pull-down  vss - N(d(i)) - N(pb(i+1)) - N(p(i)) - yb      pull-up  vdd - P(d(i)) - P(p(i+1)) - P(pb(i)) - yb
   pb(i) = not p(i) from the four local inverters, so the window needs only p(i) and p(i+1): the cell works with any
   levels on the other phases (the clock replica, spice/tx_clock.sp, ties p0 = txclk, p3 = vdd, p1 = p2 = vss). Phase devices
-  sit next to yb, data devices at the rails (d(i) settles 183-186 ps before its window, at the lane's timing).
+  sit next to yb, data devices at the rails (at the lane's timing, which staggers txd, d(i) settles 183-186 ps before its
+  window; from hs_serialiser, d0 changes as its window opens).
   Output inverter yb -> y = d(i).
 Sizes (lvt, l = 20n): stack devices 3 fins (2 fins left a wider data-dependent spread of y in the first cut); phase
   inverters N4/P4: they set how much later the pull-up opens than the pull-down (pb one inverter after p); output

@@ -35,7 +35,7 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 
 | pin | side | direction | what |
 |---|---|---|---|
-| txd0..txd3 | TX | in | the four 2 GHz quarter-rate bits of the data line from the logic's 8:4 serialiser (halswing_top's txd), to tx_mux4 |
+| txd0..txd3 | TX | in | the four 2 GHz quarter-rate bits of the data line from the logic's 8:4 serialiser (halswing_top's txd), to tx_mux4; the four change together (hs_serialiser's one register on clk2), and the change must reach tx_mux4 at ph0's rising edge, where cell 0's window opens: inside a window it cuts that window's bit, and at another window's opening the bits leave out of order. Bench lane drives each txd_i 1.5 UI before its own window instead; the tolerance about ph0's edge is not measured |
 | ph0..ph3 | TX | in | the four 2 GHz quarter-rate phases, 0/90/180/270 degrees (from the bench) |
 | txclk | TX | in | the 4 GHz half-rate clock in quadrature to the data (from the bench), into the clock's replica driver |
 | dtc0..dtc11 | TX | in | the data transmitter's trim code c0..c11 (thermometer, tx_drive), halswing_top's dtc |
@@ -49,8 +49,8 @@ load, and the rows "*_wire2x" run at wire_scale 2):
 | rxrpad | RX | in | the forwarded reference's receive bump, into rx_vref's low pass (vref for the group's nine receivers) |
 | drc0..drc11 | RX | in | the data receiver's threshold trim code c0..c11 (thermometer, rx_amp), halswing_top's drc |
 | crc0..crc11 | RX | in | the clock receiver's threshold trim code c0..c11, halswing_top's crc |
-| rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd) |
-| rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), for the deserialiser |
+| rxd0..rxd3 | RX | out | the four 2 GHz bits from the two rx_demux2 to the logic's 4:8 deserialiser (halswing_top's rxd); they change at four instants a UI apart, rxd0 first after rxck2's rising edge and rxd3 last, and hold one frame together only around rxck2's rising edge. How far the deserialiser's edge may sit from it is not measured; with every wire load doubled at ss, rxck2's own edge falls among their changes |
+| rxck2 | RX | out | the received clock divided by two (rx_div2, 2 GHz), the clock of hs_deserialiser's 2 GHz flops: they take rxd0..3 on its rising edge (the logic's one-top model runs them on clk2) |
 | sh1..sh3, sh5..sh8 | TX | out | the group's string's vhi on the taps' spine at the group's other columns (column K: shK; the data bit is column 0, the clock column 4), for those lines' keepers |
 | sm1..sm3, sm5..sm8 | TX | out | the same for vmid |
 | sl1..sl3, sl5..sl8 | TX | out | the same for vlo |
@@ -183,6 +183,8 @@ specification's (the locked limits file). A "-" is a place where the row does no
 | flow_hold_fast | >= 0 | ns | 0.0165 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 | flow_route | <= 0 | violations | 0 | - | - | - | - | - | the logic's routed layout (OpenROAD flow) |
 
+What bench lane's figures at ss with every wire load doubled stand for: section 3, after the sampling margins.
+
 Sources: "transistors" is ngspice on the schematic netlists of the leaves (xschem) and the levels above (SPICE written as text) with the ASAP7 BSIM-CMG models, 0.15 fF on every leaf net and the floorplan's wire loads (no layout exists, so nothing is extracted); "model" is halswing/model.py on block figures that the same bench simulated in transistors at that corner; "logic" is the RTL in Icarus (cocotb); "the logic's flow" is the kit's OpenROAD flow; "channel ladder" is the fitted RC ladder of the channel's scikit-rf model, in ngspice.
 
 ## 3. Sampling margins (transistors, bench lane)
@@ -209,6 +211,8 @@ to the data's next crossing (before), for the flop on ck and the flop on ckb.
 | ckb_flop_edges: ckb's sampling edges counted | 191 | 191 | 191 | 191 | 191 | 191 |
 | ck_missing_pulses: ck pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
 | ckb_missing_pulses: ckb pulses missing in the windows | 0 | 0 | 0 | 0 | 0 | 0 |
+
+At ss with every wire load doubled, at the codes this run trained there (data 7 / 1, clock 8 / 6), the lane sits at the edge of error: runs of the whole slice at those codes from a supply ramp (transistors, not among the project's benches) left a flop-input eye under 0.5 UI with every transmit stimulus tried, the serialiser's four bits loaded at once among them, and with bench lane's neighbour edges and phases took bits wrong; the 0 of 383 bits wrong, the flop-input eye of 0.5496 UI and the least sampling margin of 21.48 ps are bench lane's stimulus alone.
 
 The model against the lane at every place, on the same bits, codes and neighbour patterns (bench lane; the model's
 figure from block simulations on the transistors, the lane's from the transistors):
@@ -505,7 +509,7 @@ Open items (signoff/pending, as the tree holds it):
 - `ripple_lane`: the ripple lane misses at ss: every row of bench lane is met with each chiplet on its own supply network (benches/lib/supply.sp: the package and interposer's 0.1 ohm and 100 pH, the group's supply micro-bumps, 58.4 pF of on-die decoupling on each supply from the kit's DECAPx10 on the floorplan's area for it; the notes "Each chiplet on its own supply, and the ripple lane"), but the ripple lane beside it (the same deck with a sine of 14 mV peak at the budget's worst frequency, 10 MHz, on each chiplet's bench supply, the two in opposite phase, the checked bits sweeping the chiplets' difference from -28 to +28 mV, and 0.5 ps rms of random jitter on every bench edge; a figure, no row) received 0 / 1 / 0 of 383 bits wrong at tt / ss / ff, 0 at tt with doubled wires and 34 at ss with doubled wires, its flop-input eye 0.833 / 0.556 / 0.909 / 0.723 / 0.607 UI and its least sampling margin 41.9 / 9.6 / 47.2 / 24.6 / 0.9 ps (bench lane in the CI-form run of a669027, transistors), the model's budget eye at those places 0 UI (bit 0: 0.336 / 0 / 0.012 / 0 / 0 UI); at ff with doubled wires it is not run (RIPPLE_PLACES: its deck ran over its 55 minutes on a branch of this tree, so it would hold CI's longest chain by that much). Analysis: the line's level against the receiver's threshold and the data's delay against the clock's both follow the chiplets' difference, since the threshold follows the receive chiplet's own supply (0.47 mV a mV at ss) and the line's level the transmit chiplet's (0.55), not the forwarded reference (rx_reference); the training does not know the ripple. Not tried: a ripple lane with the two phases swapped in CI (a scratch rerun of the ss deck with doubled wires on a branch of this tree: 10 of 383 wrong, eye 0.123 UI, least margin 2.1 ps).
 - `range_ends`: the range's other ends are recorded (make range-ends on 7e9b5ee, its circuits and benches a669027's, started 15:19 UTC; its page "The range's other ends"; transistors): every lane row holds at all four points, 0 of 383 bits wrong, flop-input eye 0.862 / 0.856 UI with the transmitter chiplet at 0.735 V and the receiver at 0.665 V and the reverse, 0.782 UI at ss with the interposer's R and C at -15 % and 0.940 UI at ff with them at +15 % (least sampling margin 42.8 / 40.7 / 36.0 / 54.4 ps; the ripple lane beside them 0 / 0 / 7 / 0 wrong); but the training does not null the two supplies' offset: at both supply ends the logic's training on the model ended without trained codes (rx_fail on all 18 lines, training_fail 1), and the lane ran at the codes it left (data 6 / 8, clock 6 / 6; data 10 / 10, clock 10 / 7). Analysis: the model takes each chiplet's DC offset through the block simulations' supply sensitivities (a linearisation, model.at_chiplet_supplies), which put vmid 35.8 mV from the receiver's threshold at tt (the threshold follows its own supply, 0.52 mV a mV, not the forwarded reference: rx_reference), beyond the receiver code range's about 20 mV each way, so the first data sweep passes no receiver code; the transistor lane at the left codes received every bit, so at those codes the model is more pessimistic than the lane. Not tried: a first sweep that retries at other transmitter codes (as the clock's does), or block simulations at each chiplet's own supply. Not run: the ends with doubled wires, the supply ends at ss and ff, the temperatures' ends.
 - `training_shortfall`: the trained codes' statistical eye is not within 0.02 UI of each line's best on the model at every corner: bench model's stat_eye_shortfall_ui is 0.016 / 0.099 / 0.010 UI at tt / ss / ff (bits 2 / 12 / 4; the largest of the 16 bits' widest eye over every tx, rx code pair less its eye at the trained codes; bench model in the CI-form run of a669027, block simulations on the transistors, the eye on the model); the worst of 16 at ss is 0.324 UI, over the specification's 0.3 UI (row stat_eye_width). Attempts recorded (the logic's notes, "The receiver's widest eye", and the design failures): (1) two stress checks beyond both ends of the clock's window (the counts were the clock's errors), (2) a pass-fail rule at the highest stress level and (3) the window's own ends as stress codes (both read on the model's sends: no gain at ss), the transmitter code by the stress count (mixed). Analysis: what is left at ss is the transmitter code (bit 0's best tx 9 / rx 8, 0.591 UI, against 0.538 at its trained tx 8: the logic's notes), whose steps are coarse and whose second sweep would cost about 1.2 us of a training already at 9.50 us in bench logic's case; at tt the clock receiver's code range moves the sampling instants about 12 ps each way against 48 to 50 ps of margin, so the stress check finds no error. Since the model took the serialiser's ramps (the model's notes, "The model at ss with doubled wires") the shortfall at ss rose from 0.053 to 0.099 UI and the worst eye there fell from 0.537 to 0.324 UI: the model's eye is narrower where the lane's is (pending row wire2x_eye_aim).
-- `wire2x_eye_aim`: the flop-input eye at ss with doubled wires is not back to the aim of 0.7 UI: 0.550 UI at the trained codes (data 7 / 1, clock 8 / 6), 0 of 383 bits wrong, least sampling margin 21.5 ps (bench lane in the CI-form run of a669027, transistors; the row eye_width_wire2x asks 0.5), where the model's width is now 10.5 % of the lane's (44.1 % before; at the other five places 1.6 to 6.5 %, every place within the 20 % aim). Attempts recorded (the model's notes, "The model at ss with doubled wires", and the design failures): (1) the serialiser's ramps on the data line's edges alone (fit_tx_mux): the training chose rx 2 and the lane gave 0.707 UI, but bench model at ss then missed stat_eye_width (0.256 UI under 0.3) and the model's clock bump came 9 ps late; (2) with the clock line's shift as well (kept): the clock's bump within 1.4 ps of the lane's, the training back at rx 1, 0.550 UI; (3) a front end with memory (its output an integrator between its rails), offline on the lane's waveforms: the model 19.9 % narrow, not kept; (4) scratch trainings on the model with the lane's clock path (4.7 / 2.2 ps longer from the clock bump to ck / ckb than the model's) kept rx 1, and with the lane's faster data front end as well kept rx 2 (no lane run at those codes). (5) the flop's vernier with its clock through rx_clock's buffers and the spine's ladder to column 0, as the lane's flop sees it (its ck's 10-90 % rise 117 ps against 48 ps on the lumped load; a scratch branch, not merged): the flop's flips moved about 1 ps (2.76 / 24.78 to 3.85 / 25.49 ps at ss with doubled wires), the training kept rx 1 and the lane gave 0.550 UI again, every row met (bench lane at ss with doubled wires and at tt on that branch, transistors). Analysis (the waveforms of bench lane at ss with doubled wires on the merge of the spine, before the chiplets' networks, at the same codes, 0.537 UI, against the model on its parameters): the receiver centring re-checks each code with the group's clock receiver a code below its window and keeps the least errors (line 0: 12 / 5 / 10 / 21 at rx 0 / 1 / 2 / 3), and what decides them is the flop's own flip, which takes a falling d about 22 ps later than a rising one (2.76 against 24.78 ps, the vernier, transistors): with both flips set to their mean a scratch training keeps rx 2, while moving the model's clock path (+5.4 / +1.6 ps to the lane's) or its data front end (-4.1 / -2.0 ps) keeps rx 1. Counted at the flop (each edge less its direction's flip) rx 1 holds 17.8 to 20.2 ps and rx 2 (the earlier lane's 0.707 UI) 20.1 ps: the two codes are within 2 ps where the bit is decided, and the eye at vdd/2 on d, which the aim reads, leaves the flip out and so prefers rx 2, whose rising and falling edges are balanced. Open: a flop whose flips are even (its db inverter), or an aim read at the flop's decision.
+- `wire2x_eye_aim`: the flop-input eye at ss with doubled wires is not back to the aim of 0.7 UI: 0.550 UI at the trained codes (data 7 / 1, clock 8 / 6), 0 of 383 bits wrong, least sampling margin 21.5 ps (bench lane in the CI-form run of a669027, transistors; the row eye_width_wire2x asks 0.5), where the model's width is now 10.5 % of the lane's (44.1 % before; at the other five places 1.6 to 6.5 %, every place within the 20 % aim). At these codes the lane sits at the edge of error: runs of the whole slice at them from a supply ramp (transistors, not among the project's benches) left a flop-input eye under 0.5 UI with every transmit stimulus tried, the serialiser's four bits loaded at once among them, and with bench lane's neighbour edges and phases took bits wrong; the 0 errors, the 0.550 UI and the 21.5 ps are bench lane's stimulus alone. Attempts recorded (the model's notes, "The model at ss with doubled wires", and the design failures): (1) the serialiser's ramps on the data line's edges alone (fit_tx_mux): the training chose rx 2 and the lane gave 0.707 UI, but bench model at ss then missed stat_eye_width (0.256 UI under 0.3) and the model's clock bump came 9 ps late; (2) with the clock line's shift as well (kept): the clock's bump within 1.4 ps of the lane's, the training back at rx 1, 0.550 UI; (3) a front end with memory (its output an integrator between its rails), offline on the lane's waveforms: the model 19.9 % narrow, not kept; (4) scratch trainings on the model with the lane's clock path (4.7 / 2.2 ps longer from the clock bump to ck / ckb than the model's) kept rx 1, and with the lane's faster data front end as well kept rx 2 (no lane run at those codes). (5) the flop's vernier with its clock through rx_clock's buffers and the spine's ladder to column 0, as the lane's flop sees it (its ck's 10-90 % rise 117 ps against 48 ps on the lumped load; a scratch branch, not merged): the flop's flips moved about 1 ps (2.76 / 24.78 to 3.85 / 25.49 ps at ss with doubled wires), the training kept rx 1 and the lane gave 0.550 UI again, every row met (bench lane at ss with doubled wires and at tt on that branch, transistors). Analysis (the waveforms of bench lane at ss with doubled wires on the merge of the spine, before the chiplets' networks, at the same codes, 0.537 UI, against the model on its parameters): the receiver centring re-checks each code with the group's clock receiver a code below its window and keeps the least errors (line 0: 12 / 5 / 10 / 21 at rx 0 / 1 / 2 / 3), and what decides them is the flop's own flip, which takes a falling d about 22 ps later than a rising one (2.76 against 24.78 ps, the vernier, transistors): with both flips set to their mean a scratch training keeps rx 2, while moving the model's clock path (+5.4 / +1.6 ps to the lane's) or its data front end (-4.1 / -2.0 ps) keeps rx 1. Counted at the flop (each edge less its direction's flip) rx 1 holds 17.8 to 20.2 ps and rx 2 (the earlier lane's 0.707 UI) 20.1 ps: the two codes are within 2 ps where the bit is decided, and the eye at vdd/2 on d, which the aim reads, leaves the flip out and so prefers rx 2, whose rising and falling edges are balanced. Open: a flop whose flips are even (its db inverter), or an aim read at the flop's decision.
 - `tx_window`: the stretch row tx_window (at least 3 codes) is missed: the narrowest of the 16 bits' error-free transmitter windows at their trained receiver codes is 2 / 2 / 1 codes at tt / ss / ff (bench model in the CI-form run of a669027, the model); a stretch row gates nothing and is printed. Not attempted: the transmitter's swing, whose window at ss is narrower and at ff wider than its level's steps need (no swing trim exists).
 - `energy_aim`: the lane's energy misses the aim of 25 fJ a bit on the specification's pattern at tt and a gain of 2.7x against full swing: 30.42 fJ and 2.21x (bench lane at tt in the CI-form run of a669027, transistors, each chiplet on its own network, the slice metered at its four supply ports; 29.77 fJ and 2.26x on one ideal supply before the group's clock spine was drawn as its ladder and rx_databuf took two of its segments; 28.45 fJ and 2.36x before the group's string gave vmid a divider of its own, 31.8 fJ and 2.11x before rx_databuf). The group's string costs 2.64 fJ a data bit now (its keepers' string at the tenth and vmid's own divider of 2.9 kohm a side, 241.4 uA at tt: tx_rstring's text), against 1.32 for the one string and 1.19 for a string in each slice: vmid, the receivers' forwarded reference, must not move with the keepers' current (tx_rstring's text, "Why these values"). What remains: the receiver's current (rx_current_half), the transmitter's drive (tx_drive 7.1 fJ) and vmid's divider, which could be weaker at the cost of the reference's time constant (not tried).
 - `rx_current_half`: the data receiver is not at half of its 61.5 uA (block_rx_amp, tt, code 6): the margin scan against the receiver's current (make scan-iref on 2304c95, its page "The margin scan against the receiver's current", transistors) found iref x1 the lowest scale at which every lane row held and the flop-input eye at ss with doubled wires stayed at least 0.6 UI (0.706 UI at x1 then; 0.550 / 0.595 / 0.565 / 0.559 UI at x0.75 / x0.5 / x0.35 / x0.25, where the logic trained the data line at other codes). Since the training's stress check that eye is 0.550 UI at x1 itself (bench lane in the CI-form run of a669027, transistors: data rx 1, clock 8 / 6 there), under the scan's own 0.6, so no lower scale can be kept by that rule either; iref_bench stays at 10 uA. The present bias also stops following iref below x0.5 (27.0 to 28.4 uA mean at tt, the scan's run). Not rerun in this tree: make scan-iref.
