@@ -81,8 +81,13 @@ failures, "Faults"); its rows' figures are the same as a669027's. signoff/pendin
 not met or not built: rx_reference, stat_eye_budget, ripple_lane, range_ends, training_shortfall, wire2x_eye_aim,
 tx_window, energy_aim, rx_current_half, rx_bias_iref, rx_databuf_margins and flow_cost. The tree handed in after it
 differs from a669027 in docs, signoff/pending, the datasheet's script (a table of the ripple lane, a pointer to the
-range's page), the range's and the margin scan's scripts (the limits read in one place), the text of the clock
-buffer's fault and make range-ends' page; make test on the handed-in tree passed its 889 tests.
+range's page, the pins' timing of txd and rxd, a note on the lane at ss with doubled wires), the range's and the
+margin scan's scripts (the limits read in one place), the text of the clock buffer's fault, make range-ends' page,
+tx_mux4's text and hs_deserialiser's header; no circuit, bench, logic or limit. The CI form of .ci/run on a clean
+clone of 26d8539, the handed-in tree but for this sentence, started on 2026-12-24 at 03:09 UTC, ended `SIGNOFF PASS`
+in 3,080 s (the spec check 33 of 33 in 2,111 s, the faults 5 of 5 in 940 s) and make test passed its 894 tests;
+its rows' figures are a669027's, and docs/datasheet.md made from its folder differs from the one above only in the
+run's name, its CPU and wall times and the plots' paths.
 
 What this run carries that the README's run before (the CI-form run of 64c907c) did not, each in the datasheet's
 section 3 with its figures:
